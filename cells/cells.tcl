@@ -1,0 +1,9 @@
+# ilsynth release-1 library: each cell's function, declared once.
+# declare_cell NAME OUTPUT FUNCTION NEAREST_KIT_CELL
+declare_cell ils_hd__inv_1   Y {!$A}                          inv_1
+declare_cell ils_hd__inv_2   Y {!$A}                          inv_2
+declare_cell ils_hd__buf_1   X {$A}                           buf_1
+declare_cell ils_hd__maj3_1  X {($A&&$B)||($A&&$C)||($B&&$C)} maj3_1
+declare_cell ils_hd__maji3_1 Y {!(($A&&$B)||($A&&$C)||($B&&$C))} maj3_1
+# threshold gate: weights A=2, B=1, C=1, threshold 1.5
+declare_cell ils_hd__tw211_1 X {2*$A + $B + $C >= 1.5}        a21o_1

@@ -1,0 +1,52 @@
+# Abutment array of our cells, checked with Magic drc(full), written to GDS.
+# Env: ILS_BUILD, ILS_CELLS (space-separated cell names).
+# Top cell ils_hd_array is a stack of row pairs: the lower row N, the upper
+# row the same segments mirrored in Y (shares VPWR with the lower row; the
+# next pair shares VGND with it), as placed rows do.
+#   pair 0:    tap c tap        for every cell c, in N and X-flip
+#   pair 1..:  tap a b tap      for one ordered pair (a,b) (a==b included),
+#              in all 4 combos of N / X-flip for a and b
+# Exit 1 on DRC errors, 2 on setup failure.
+source [file join [file dirname [info script]] common.tcl]
+ils_setup
+set cells $env(ILS_CELLS)
+set T [list $ils_tap ""]
+load ils_hd_array -silent
+
+# Y-mirrored orientation of a row orientation (getcell names).
+array set ymir {"" v h 180}
+
+# Place one row pair at y: each segment (list of {cell orient}) between two
+# taps; lower row as given, upper row everything (taps too) mirrored in Y.
+proc pair_rows {segs y} {
+    global T ymir ils_rowh
+    set xl 0
+    set xu 0
+    foreach seg $segs {
+        set seg [concat [list $T] $seg [list $T]]
+        set m {}
+        foreach it $seg {lappend m [list [lindex $it 0] $ymir([lindex $it 1])]}
+        set xl [ils_row $seg $xl $y]
+        set xu [ils_row $m $xu [expr {$y + $ils_rowh}]]
+    }
+}
+
+puts "\[array\] [llength $cells] cells: placing ..."
+set segs {}
+foreach c $cells {lappend segs [list [list $c ""]] [list [list $c h]]}
+set y 0
+pair_rows $segs $y
+foreach a $cells {
+    foreach b $cells {
+        set segs {}
+        foreach oa {"" h} {foreach ob {"" h} {lappend segs [list [list $a $oa] [list $b $ob]]}}
+        incr y [expr {2 * $ils_rowh}]
+        pair_rows $segs $y
+    }
+}
+puts "\[array\] [expr {$y / $ils_rowh + 2}] rows; DRC ..."
+set n [ils_drc array]
+file mkdir $env(ILS_BUILD)/gds
+gds write $env(ILS_BUILD)/gds/ils_hd_array.gds
+puts "\[array\] wrote $env(ILS_BUILD)/gds/ils_hd_array.gds"
+exit [expr {$n > 0}]

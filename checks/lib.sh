@@ -1,0 +1,21 @@
+# Shared bash helpers for checks/*.sh (sourced).
+: "${PDK_ROOT:=/opt/pdk}"; export PDK_ROOT
+CHECKS=$(dirname "$(realpath "${BASH_SOURCE[0]}")")
+MAGICRC=$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
+
+# ils_magic SCRIPT.tcl LOG : run Magic in batch (env vars pass the arguments)
+# from a scratch cwd; sets MAGIC_RC.
+ils_magic() {
+  ( cd "$(dirname "$2")" && magic -dnull -noconsole -rcfile "$MAGICRC" "$1" \
+      </dev/null >"$2" 2>&1 )
+  MAGIC_RC=$?
+}
+
+# ils_show LOG LABEL : print our lines from a Magic log; if the script printed
+# neither a result nor FAIL, print a FAIL line and the log tail.
+ils_show() {
+  grep -E '^\[[a-z]+\]|^(DRC|EXT) .*(errors|FAIL|ok)|^FAIL|^  +[0-9]+  ' "$1"
+  if ! grep -qE '^(DRC|EXT) .*(errors|ok)|^FAIL' "$1"; then
+    echo "$2: FAIL (magic rc=$MAGIC_RC, no result line)"; tail -15 "$1"; return 1
+  fi
+}

@@ -1,0 +1,90 @@
+# ilsynth core: sources every stage.  Each stage is a proc on plain data;
+# only netlist_xschem and run_magic call tools.
+set ::ilsynth_src [file dirname [file normalize [info script]]]
+set ::ilsynth_root [file dirname $::ilsynth_src]
+foreach f {tech function netlist fold order place route layout} {
+    source [file join $::ilsynth_src $f.tcl]
+}
+
+proc progress {msg} { puts $msg; flush stdout }
+
+proc run_magic {script_file logfile} {
+    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    if {[catch {exec magic -dnull -noconsole -rcfile $rc $script_file >& $logfile} msg]} {
+        # magic returns non-zero on some harmless warnings; outputs are checked
+    }
+}
+
+# Place and route, widening boundaries between columns until li1 routing
+# succeeds: first none, then each single boundary, then every boundary.
+proc place_and_route {cell order max_sites} {
+    set nb [expr {[llength [dict get $order columns]] - 1}]
+    set spreads [list {}]
+    for {set b 0} {$b < $nb} {incr b} {
+        set s [lrepeat $nb 0]; lset s $b 2; lappend spreads $s
+    }
+    if {$nb > 1} { lappend spreads [lrepeat $nb 2] }
+    set why ""
+    foreach spread $spreads {
+        set place [place_cell $cell $order $spread]
+        if {$max_sites > 0 && [dict get $place sites] > $max_sites} {
+            set why "needs [dict get $place sites] sites, over the limit of $max_sites"
+            continue
+        }
+        if {![catch {route_cell $cell $place} routed]} { return [list $place $routed] }
+        set why $routed
+    }
+    error "[dict get $cell name]: cannot be placed and routed: $why"
+}
+
+# Build one cell from its schematic.  Returns a dict of figures for reports.
+# Nothing is left behind if any stage fails.
+proc build_cell {sch args} {
+    set opt [dict merge {build build max_sites 0 tag ""} $args]
+    set build [dict get $opt build]
+    set name [file rootname [file tail $sch]]
+    set tag [dict get $opt tag]
+    set outputs [list [file join $build mag $name.mag] [file join $build gds $name.gds] \
+                      [file join $build cells $name.dict]]
+    foreach f $outputs { file delete -force $f }
+    if {[catch {build_cell_stages $sch $name $opt} result opts]} {
+        foreach f $outputs { file delete -force $f }
+        return -options $opts $result
+    }
+    return $result
+}
+
+proc build_cell_stages {sch name opt} {
+    set build [dict get $opt build]
+    set tag [dict get $opt tag]
+    foreach d {netlist mag gds magic cells} { file mkdir [file join $build $d] }
+    set text [netlist_xschem $sch [file join $build netlist]]
+    set cell [parse_spice $text $name]
+    set function [cell_function $name]
+    set cell [check_cell $cell $function]
+    progress "$tag$name netlist ok [llength [dict get $cell devices]] devices"
+    set cell [fold_devices $cell]
+    progress "$tag$name fold ok [llength [dict get $cell devices]] devices after folding"
+    set order [euler_order [dict get $cell devices]]
+    validate_order [dict get $cell devices] $order
+    progress "$tag$name order ok [dict get $order breaks] breaks"
+    lassign [place_and_route $cell $order [dict get $opt max_sites]] place routed
+    progress "$tag$name place ok [dict get $place sites] sites, spread {[dict get $place spread]}"
+    progress "$tag$name route ok [dict get $routed attempts] attempts"
+    set script [magic_script $cell $place $routed $function \
+        [file normalize [file join $build mag]] [file normalize [file join $build gds]]]
+    set sf [file join $build magic $name.tcl]
+    set f [open $sf w]; puts $f $script; close $f
+    run_magic $sf [file join $build magic $name.log]
+    foreach ext {mag gds} {
+        if {![file exists [file join $build $ext $name.$ext]]} {
+            error "$name: magic wrote no $ext (see [file join $build magic $name.log])"
+        }
+    }
+    progress "$tag$name layout ok [file join $build gds $name.gds]"
+    set stats [dict create cell $name sites [dict get $place sites] \
+        width [dict get $place width] devices [llength [dict get $cell devices]] \
+        breaks [dict get $order breaks] kit [dict get $function kit]]
+    set f [open [file join $build cells $name.dict] w]; puts $f $stats; close $f
+    return $stats
+}

@@ -1,0 +1,165 @@
+# Stage 6: layout.  Turns place + route data into shapes (plain lists of
+# {layer x1 y1 x2 y2} in um, Magic layer names), then into a Magic Tcl
+# script that paints, labels and saves the cell and writes its GDS.
+
+proc li_shapes {grid width} {
+    set out {}
+    set h [expr {[tech::r li.1] / 2}]
+    dict for {key net} $grid {
+        lassign [split $key ,] k j
+        set x [tech::node_x $k]; set y [tech::row_y $j]
+        lappend out [list locali {*}[rect [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]]]
+        # merge with the same net's right and upper neighbours
+        foreach {dk dj} {1 0 0 1} {
+            set key2 [route_node_key [expr {$k + $dk}] [expr {$j + $dj}]]
+            if {![dict exists $grid $key2] || [dict get $grid $key2] ne $net} continue
+            set x2 [tech::node_x [expr {$k + $dk}]]; set y2 [tech::row_y [expr {$j + $dj}]]
+            lappend out [list locali {*}[rect [expr {$x - $h}] [expr {$y - $h}] [expr {$x2 + $h}] [expr {$y2 + $h}]]]
+        }
+    }
+    # li1 rails run the whole width so abutting cells join
+    foreach y [list 0 $::tech::cell_h] {
+        lappend out [list locali {*}[rect 0 [expr {$y - $h}] $width [expr {$y + $h}]]]
+    }
+    return $out
+}
+
+proc cell_shapes {cell place routed} {
+    set W [dict get $place width]
+    set H $::tech::cell_h
+    set s {}
+    # wells
+    lappend s [list nwell {*}[rect -$::tech::nwell_ext $::tech::nwell_bot \
+        [expr {$W + $::tech::nwell_ext}] [expr {$H + $::tech::nwell_ext}]]]
+    # diffusion and gates
+    foreach row {n p} {
+        foreach r [dict get $place diff $row] {
+            lappend s [list [expr {$row eq "n" ? "ndiff" : "pdiff"}] {*}$r]
+        }
+    }
+    set gate_y1 [expr {$::tech::ndiff_bot - [tech::r poly.8]}]
+    set gate_y2 [expr {$::tech::pdiff_top + [tech::r poly.8]}]
+    foreach g [dict get $place gates] {
+        set x [tech::node_x [dict get $g k]]; set L [dict get $g L]
+        lappend s [list poly {*}[rect [expr {$x - $L / 2}] $gate_y1 [expr {$x + $L / 2}] $gate_y2]]
+    }
+    foreach f [dict get $place fets] {
+        lappend s [list [expr {[dict get $f row] eq "n" ? "scnfet" : "scpfethvt"}] {*}[dict get $f rect]]
+    }
+    # poly contacts; same-net pads on one row of neighbouring gates merge
+    set pads [dict get $routed pads]
+    foreach {k j yc net} $pads {
+        lappend s [list poly {*}[pad_poly $k $yc]]
+        lappend s [list polycont {*}[pad_licon $k $yc]]
+        foreach {k2 j2 yc2 net2} $pads {
+            if {$k2 > $k && $k2 - $k < 4 && $yc2 == $yc && $net2 eq $net} {
+                lassign [pad_poly $k $yc] x1 y1
+                lassign [pad_poly $k2 $yc] - - x2 y2
+                lappend s [list poly $x1 $y1 $x2 $y2]
+            }
+        }
+    }
+    # diffusion contacts
+    set c [tech::r licon.1]
+    foreach ct [dict get $place contacts] {
+        set x [tech::node_x [dict get $ct k]]
+        foreach y [dict get $ct cuts] {
+            lappend s [list [expr {[dict get $ct row] eq "n" ? "ndiffc" : "pdiffc"}] \
+                {*}[rect [expr {$x - $c / 2}] $y [expr {$x + $c / 2}] [expr {$y + $c}]]]
+        }
+    }
+    lappend s {*}[li_shapes [dict get $routed grid] $W]
+    # rails: mcon on every hd track, met1 rail
+    set rw [expr {[tech::r rail_w] / 2}]
+    foreach y [list 0 $H] {
+        for {set k 0} {$k < [dict get $place nodes]} {incr k 2} {
+            set x [tech::node_x $k]
+            lappend s [list viali {*}[rect [expr {$x - $c / 2}] [expr {$y - $c / 2}] [expr {$x + $c / 2}] [expr {$y + $c / 2}]]]
+        }
+        lappend s [list metal1 {*}[rect 0 [expr {$y - $rw}] $W [expr {$y + $rw}]]]
+    }
+    # a pwell patch under the VGND rail carries the VNB label, as kit cells do
+    set x [tech::node_x 0]
+    lappend s [list pwell {*}[rect [expr {$x - $c / 2}] [expr {-$c / 2}] [expr {$x + $c / 2}] [expr {$c / 2}]]]
+    return $s
+}
+
+# Pin of each signal port: an li1 node of the net on an hd track.
+proc cell_pins {cell routed} {
+    set pins {}
+    set grid [dict get $routed grid]
+    foreach p [dict get $cell ports] {
+        if {$p in $::tech::ports_power} continue
+        set best ""
+        foreach key [lsort -dictionary [dict keys $grid]] {
+            if {[dict get $grid $key] ne $p} continue
+            lassign [split $key ,] k j
+            if {$k % 2 == 0 && $j % 2 == 1} { set best [list $k $j]; break }
+        }
+        if {$best eq ""} { error "[dict get $cell name]: port $p has no pin on an hd track" }
+        dict set pins $p $best
+    }
+    return $pins
+}
+
+proc magic_box {r} {
+    lassign $r x1 y1 x2 y2
+    return "box values [tech::iu $x1] [tech::iu $y1] [tech::iu $x2] [tech::iu $y2]"
+}
+
+# Magic Tcl that draws the cell and saves it to magdir, GDS to gdsdir.
+proc magic_script {cell place routed function magdir gdsdir} {
+    set name [dict get $cell name]
+    set W [dict get $place width]
+    set H $::tech::cell_h
+    set lines [list "units internal" "snap internal" "drc off" "load $name -silent" \
+        "tech unlock scnfet" "tech unlock scpfethvt" "select top cell" "erase *"]
+    foreach sh [cell_shapes $cell $place $routed] {
+        lappend lines [magic_box [lrange $sh 1 4]] "paint [lindex $sh 0]"
+    }
+    # ports, numbered in the schematic's order
+    set half [expr {[tech::r li.1] / 2}]
+    set pins [cell_pins $cell $routed]
+    set i 0
+    foreach p [dict get $cell ports] {
+        incr i
+        if {$p in $::tech::ports_power} {
+            # VNB/VPB at the first hd track, VGND/VPWR at the last: one
+            # label under each port's box
+            set x [tech::node_x [expr {$p in {VNB VPB} ? 0 : [dict get $place nodes] - 1}]]
+            switch $p {
+                VGND { set r [rect [expr {$x - $half}] -$half [expr {$x + $half}] $half]; set layer metal1; set use ground }
+                VNB  { set r [rect [expr {$x - $half}] -$half [expr {$x + $half}] $half]; set layer pwell;  set use ground }
+                VPWR { set r [rect [expr {$x - $half}] [expr {$H - $half}] [expr {$x + $half}] [expr {$H + $half}]]; set layer metal1; set use power }
+                VPB  { set r [rect [expr {$x - $half}] [expr {$H - $half}] [expr {$x + $half}] [expr {$H + $half}]]; set layer nwell;  set use power }
+            }
+            set class bidirectional
+        } else {
+            lassign [dict get $pins $p] k j
+            set x [tech::node_x $k]; set y [tech::row_y $j]
+            set r [rect [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
+            set layer locali; set use signal
+            set class [expr {$p eq [dict get $function output] ? "output" : "input"}]
+        }
+        lappend lines [magic_box $r] "label $p FreeSans 0.1um 0 0 0 c $layer" \
+            "port make $i" "port class $class" "port use $use"
+        if {$p in {VPWR VGND}} {
+            # the whole rail is the abutment shape
+            set y [expr {$p eq "VGND" ? 0 : $H}]
+            set rw [expr {[tech::r rail_w] / 2}]
+            lappend lines [magic_box [rect 0 [expr {$y - $rw}] $W [expr {$y + $rw}]]] \
+                "select area metal1" "port $p shape abutment"
+        }
+        lappend lines "select clear"
+    }
+    set e $::tech::impl_ext
+    lappend lines \
+        "property FIXED_BBOX 0 0 [tech::iu $W] [tech::iu $H]" \
+        "property MASKHINTS_NSDM 0 [tech::iu -$e] [tech::iu $W] [tech::iu $::tech::nsdm_top]" \
+        "property MASKHINTS_PSDM 0 [tech::iu $::tech::psdm_bot] [tech::iu $W] [tech::iu [expr {$H + $e}]]" \
+        "property MASKHINTS_HVTP 0 [tech::iu $::tech::nwell_bot] [tech::iu $W] [tech::iu [expr {$H + $e}]]" \
+        "property LEFclass CORE" "property LEFsite unithd" "property LEFsymmetry X Y" \
+        "select top cell" "save [file join $magdir $name.mag]" \
+        "gds write [file join $gdsdir $name.gds]" "quit -noprompt"
+    return [join $lines \n]
+}

@@ -1,0 +1,158 @@
+# Stage 1: schematic -> cell dict.
+# A cell is a dict: name, ports (list, schematic order), devices (list of
+# device dicts: name type model w l nf d g s b).
+
+# Run xschem in batch on one schematic; return the SPICE text.
+proc netlist_xschem {sch outdir} {
+    if {![file exists $sch]} { error "no such schematic: $sch" }
+    file mkdir $outdir
+    set name [file rootname [file tail $sch]]
+    set out [file join $outdir $name.spice]
+    file delete -force $out
+    set rc [file join $::env(PDK_ROOT) sky130A libs.tech xschem xschemrc]
+    if {[catch {exec xschem -n -s -q -x --rcfile $rc -o $outdir \
+            --tcl "set lvs_netlist 1; set top_subckt 1" $sch 2>@1} msg]} {
+        # xschem prints warnings on stderr; only a missing netlist is fatal
+    }
+    if {![file exists $out]} { error "xschem produced no netlist for $sch" }
+    set f [open $out]; set text [read $f]; close $f
+    return $text
+}
+
+# Parse one .subckt of an LVS-style SPICE netlist into a cell dict.
+proc parse_spice {text cellname} {
+    # join continuation lines, drop comments
+    set lines {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        if {[string index $line 0] eq "+"} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    set ports {}; set devices {}; set inside 0; set found 0
+    foreach line $lines {
+        set w [regexp -all -inline {\S+} $line]
+        set key [string tolower [lindex $w 0]]
+        if {$key eq ".subckt" && [lindex $w 1] eq $cellname} {
+            set inside 1; set found 1
+            foreach p [lrange $w 2 end] {
+                if {[string match *=* $p]} break
+                lappend ports $p
+            }
+            continue
+        }
+        if {!$inside} continue
+        if {$key eq ".ends"} { set inside 0; continue }
+        set first [string toupper [string index $key 0]]
+        if {$first ni {X M}} {
+            error "$cellname: unsupported element [lindex $w 0] (only transistors allowed)"
+        }
+        # terminals are the words before the model; the model is the last
+        # word that is not a key=value parameter
+        set params {}; set words {}
+        foreach t [lrange $w 1 end] {
+            if {[regexp {^([^=]+)=(.*)$} $t -> k v]} {
+                dict set params [string tolower $k] $v
+            } else { lappend words $t }
+        }
+        set model [lindex $words end]
+        set terms [lrange $words 0 end-1]
+        if {[llength $terms] != 4} {
+            error "$cellname: [lindex $w 0] ($model) is not a 4-terminal transistor"
+        }
+        lassign $terms d g s b
+        foreach {k def} {w {} l {} nf 1 mult 1 m 1} {
+            if {![dict exists $params $k]} {
+                if {$def eq ""} { error "$cellname: [lindex $w 0] has no $k" }
+                dict set params $k $def
+            }
+        }
+        lappend devices [dict create name [lindex $w 0] model $model \
+            w [spice_number [dict get $params w]] \
+            l [spice_number [dict get $params l]] \
+            nf [expr {int([dict get $params nf])}] \
+            mult [expr {int([dict get $params mult]) * int([dict get $params m])}] \
+            d $d g $g s $s b $b]
+    }
+    if {!$found} { error "no .subckt $cellname in the netlist" }
+    return [dict create name $cellname ports $ports devices $devices]
+}
+
+# SPICE numbers as xschem writes them (plain, or with a scale suffix).
+proc spice_number {v} {
+    set v [string tolower $v]
+    if {[regexp {^([-+0-9.eE]+)(meg|[fpnumk]?)[a-z]*$} $v -> n s]} {
+        set scale [dict get {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 {} 1} $s]
+        # device sizes are written in um by xschem (W=0.42)
+        if {$s eq "u"} { return [expr {$n}] }
+        return [expr {$n * $scale}]
+    }
+    error "bad number: $v"
+}
+
+# Check the cell against the template and its declared function; return the
+# cell with device types filled in.  Every failure is one clear message.
+proc check_cell {cell function} {
+    set name [dict get $cell name]
+    set ports [dict get $cell ports]
+    foreach p $::tech::ports_power {
+        if {$p ni $ports} { error "$name: power port $p missing" }
+    }
+    set typed {}
+    foreach dev [dict get $cell devices] {
+        set model [dict get $dev model]
+        if {![dict exists $::tech::models $model]} {
+            error "$name: device [dict get $dev name] is $model, outside the template (allowed: [dict keys $::tech::models])"
+        }
+        set type [dict get $::tech::models $model]
+        set body [expr {$type eq "nfet" ? "VNB" : "VPB"}]
+        if {[dict get $dev b] ne $body} {
+            error "$name: [dict get $dev name] body is [dict get $dev b], not $body"
+        }
+        if {abs([dict get $dev l] - 0.15) > 1e-9 && [dict get $dev l] < 0.15} {
+            error "$name: [dict get $dev name] L=[dict get $dev l] below 0.15"
+        }
+        lappend typed [dict replace $dev type $type]
+    }
+    if {![llength $typed]} { error "$name: no transistors" }
+    # every signal net must touch a gate and a diffusion, or be a port
+    set use {}
+    foreach dev $typed {
+        foreach t {d s} { dict lappend use [dict get $dev $t] diff }
+        dict lappend use [dict get $dev g] gate
+    }
+    dict for {net how} $use {
+        if {$net in $::tech::ports_power} continue
+        set ndiff [llength [lsearch -all $how diff]]
+        set ngate [llength [lsearch -all $how gate]]
+        if {$net in $ports} {
+            if {$ndiff + $ngate == 0} { error "$name: port $net is unconnected" }
+            continue
+        }
+        if {$ngate == 0 && $ndiff < 2} {
+            error "$name: net $net is floating (one diffusion terminal, no gate, not a port)"
+        }
+        if {$ndiff == 0} {
+            error "$name: net $net drives only gates (undriven)"
+        }
+    }
+    foreach p $ports {
+        if {$p in $::tech::ports_power} continue
+        if {![dict exists $use $p]} { error "$name: port $p is unconnected" }
+    }
+    # ports against the declared function
+    set declared [concat [dict get $function inputs] [dict get $function output]]
+    foreach p $ports {
+        if {$p in $::tech::ports_power} continue
+        if {$p ni $declared} {
+            error "$name: port $p is missing from the declared function ([dict get $function expr])"
+        }
+    }
+    foreach p $declared {
+        if {$p ni $ports} { error "$name: declared pin $p is not a port of the schematic" }
+    }
+    return [dict replace $cell devices $typed]
+}

@@ -1,0 +1,268 @@
+# Stage 4: place.  Turns an order (columns of p/n device entries sharing a
+# gate) into geometry on the node grid: gate columns, diffusion slots,
+# diffusion rectangles, contacts with their li1 strips, and the rows where
+# each gate may take its poly contact.
+#
+# Node grid: x node k at 0.23*(k+1) um, y row j at 0.17*j um.  Slots (source/
+# drain contacts) and gates alternate on consecutive nodes, which gives the
+# contacted poly pitch of one site (0.46 um).  A diffusion break puts the
+# next slot three nodes on (difftap.3 between the two diffusions).
+
+proc rect {x1 y1 x2 y2} {
+    return [list [tech::snap $x1] [tech::snap $y1] [tech::snap $x2] [tech::snap $y2]]
+}
+
+# Largest of the x and y gaps between two rectangles (0 when they overlap);
+# requiring it to be at least a spacing implies the Euclidean spacing too.
+proc rect_gap {a b} {
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    set dx [expr {max($bx1 - $ax2, $ax1 - $bx2, 0)}]
+    set dy [expr {max($by1 - $ay2, $ay1 - $by2, 0)}]
+    return [expr {max($dx, $dy)}]
+}
+
+# y extent of a device of width w in a row (p row mirrored about mid-height).
+proc diff_span {row w} {
+    if {$row eq "n"} {
+        return [list $::tech::ndiff_bot [tech::snap [expr {$::tech::ndiff_bot + $w}]]]
+    }
+    return [list [tech::snap [expr {$::tech::pdiff_top - $w}]] $::tech::pdiff_top]
+}
+
+proc mirror_row {row j} {
+    return [expr {$row eq "n" ? $j : $::tech::rows - $j}]
+}
+
+# Contact cuts of a slot of width w: returns {licon_y_list strip_lo strip_hi}
+# in rows, computed for the n row and mirrored for the p row.
+proc slot_contact {row w power} {
+    set lo [expr {$::tech::ndiff_bot + [tech::r licon.5c]}]
+    set hi [expr {$::tech::ndiff_bot + $w - [tech::r licon.5c]}]
+    # a signal strip starts at row 2: row 1 touches the rail (li.3)
+    set base [expr {$power ? 0 : 2}]
+    set strip_bot [expr {[tech::row_y $base] - [tech::r li.1] / 2.0}]
+    set lo [expr {max($lo, $strip_bot + [tech::r li.5])}]
+    set c [tech::r licon.1]
+    # cuts stop where the strip would leave the diffusion's own rows and
+    # enter the channel kept free for poly contacts and crossing routes
+    set cap [dict get $::tech::strip_max_row $row]
+    set cuts {}
+    for {set y $lo} {$y + $c <= $hi + 1e-9} {set y [expr {$y + $c + [tech::r licon.2]}]} {
+        if {[strip_top_row [expr {$y + $c}]] > $cap} break
+        lappend cuts [tech::snap $y]
+    }
+    if {![llength $cuts]} { error "slot of width $w has no room for a contact" }
+    set hirow [strip_top_row [expr {[lindex $cuts end] + $c}]]
+    set rows [list $base $hirow]
+    if {$row eq "p"} {
+        set m {}
+        foreach y $cuts { lappend m [tech::snap [expr {$::tech::cell_h - $y - $c}]] }
+        set cuts $m
+        set rows [list [mirror_row p $hirow] [mirror_row p $base]]
+    }
+    return [list $cuts {*}$rows]
+}
+
+# Top row of an li1 strip enclosing a cut whose top is at y (li.5).
+proc strip_top_row {y} {
+    set top [expr {$y + [tech::r li.5]}]
+    return [expr {int(ceil(($top - [tech::r li.1] / 2.0) / $::tech::y_pitch - 1e-9))}]
+}
+
+# Which signal nets need a contact at a slot: nets seen at more than one
+# terminal position, and ports.  A net used by one slot only is a series
+# node inside shared diffusion and needs none.
+proc nets_needing_contact {cell columns} {
+    set count {}
+    foreach col $columns {
+        dict incr count [dict get $col gate]
+        foreach row {p n} {
+            set e [dict get $col $row]
+            if {$e eq ""} continue
+            foreach t {left right} { dict set seen $row,[dict get $e $t] 1 }
+        }
+    }
+    set need {}
+    foreach key [dict keys $seen] {
+        lassign [split $key ,] row net
+        dict incr count $net
+    }
+    dict for {net n} $count {
+        if {$n > 1 || $net in [dict get $cell ports]} { lappend need $net }
+    }
+    return $need
+}
+
+# Is the boundary after column c shared diffusion in every row that has a
+# device on either side?  Otherwise it is a break (or a row ends there).
+proc boundary_tight {a b} {
+    foreach row {p n} {
+        set ea [dict get $a $row]; set eb [dict get $b $row]
+        if {$ea eq "" && $eb eq ""} continue
+        if {$ea eq "" || $eb eq "" || [dict get $ea right] ne [dict get $eb left]} { return 0 }
+    }
+    return 1
+}
+
+# place_cell CELL ORDER ?SPREAD?: SPREAD lists, per boundary between
+# columns, extra nodes that widen it (room for routes between poly contacts).
+proc place_cell {cell order {spread {}}} {
+    set name [dict get $cell name]
+    set columns [dict get $order columns]
+    set need [nets_needing_contact $cell $columns]
+    set devs {}
+    foreach d [dict get $cell devices] { dict set devs [dict get $d name] $d }
+    set ncol [llength $columns]
+
+    # 1. node positions.  Each column: left slot range, gate, right slot range.
+    set cols {}
+    set lo 1; set hi 1
+    for {set c 0} {$c < $ncol} {incr c} {
+        set col [lindex $columns $c]
+        set g [expr {$hi + 1}]
+        set extra [expr {$c < [llength $spread] ? [lindex $spread $c] : 0}]
+        set rlo [expr {$g + 1}]
+        set item [dict create llo $lo lhi $hi gate $g col $col]
+        if {$c + 1 < $ncol && [boundary_tight $col [lindex $columns [expr {$c + 1}]]]} {
+            set rhi [expr {$rlo + $extra}]
+            set lo $rlo; set hi $rhi
+        } else {
+            # a break: difftap.3 between the two diffusions needs 3 nodes
+            set rhi $rlo
+            set lo [expr {$rlo + 3 + $extra}]; set hi $lo
+        }
+        dict set item rlo $rlo
+        dict set item rhi $rhi
+        lappend cols $item
+    }
+    set last [dict get [lindex $cols end] rhi]
+    # boundary: diffusion edge plus half of difftap.3 from the cell edge
+    set need_x [expr {[tech::node_x $last] + [tech::r licon.1] / 2 + [tech::r licon.5a] + [tech::r difftap.3] / 2}]
+    set sites [expr {int(ceil($need_x / [tech::r site_w] - 1e-9))}]
+    set width [tech::snap [expr {$sites * [tech::r site_w]}]]
+    set nodes [expr {2 * $sites - 1}]
+
+    # 2. diffusion, transistors, slots (a slot: row, node range, net, width)
+    set half_c [expr {[tech::r licon.1] / 2 + [tech::r licon.5a]}]
+    set diff {p {} n {}}
+    set fets {}
+    set gates {}
+    set slots {}
+    foreach pc $cols {
+        set col [dict get $pc col]
+        set xg [tech::node_x [dict get $pc gate]]
+        set L [tech::r poly.1a]
+        foreach row {p n} {
+            set e [dict get $col $row]
+            if {$e eq ""} continue
+            set d [dict get $devs [dict get $e dev]]
+            set w [dict get $d w]
+            set L [dict get $d l]
+            lassign [diff_span $row $w] y1 y2
+            dict lappend diff $row [rect [expr {[tech::node_x [dict get $pc lhi]] - $half_c}] $y1 \
+                                         [expr {[tech::node_x [dict get $pc rlo]] + $half_c}] $y2]
+            lappend fets [dict create row $row dev [dict get $e dev] net [dict get $col gate] \
+                rect [rect [expr {$xg - $L / 2}] $y1 [expr {$xg + $L / 2}] $y2]]
+            foreach side {l r} net [list [dict get $e left] [dict get $e right]] {
+                set key $row,[dict get $pc ${side}lo]
+                if {[dict exists $slots $key]} {
+                    set s [dict get $slots $key]
+                    if {[dict get $s net] ne $net} { error "$name: slot $key has two nets" }
+                    dict set slots $key w [expr {min([dict get $s w], $w)}]
+                } else {
+                    dict set slots $key [dict create row $row lo [dict get $pc ${side}lo] \
+                        hi [dict get $pc ${side}hi] net $net w $w]
+                }
+            }
+        }
+        lappend gates [dict create k [dict get $pc gate] net [dict get $col gate] L $L]
+    }
+    # 3. slot diffusion bridges and contacts (at the middle of a slot)
+    set contacts {}
+    dict for {key s} $slots {
+        set row [dict get $s row]
+        set net [dict get $s net]
+        if {[dict get $s hi] > [dict get $s lo]} {
+            lassign [diff_span $row [dict get $s w]] y1 y2
+            dict lappend diff $row [rect [expr {[tech::node_x [dict get $s lo]] - $half_c}] $y1 \
+                [expr {[tech::node_x [dict get $s hi]] + $half_c}] $y2]
+        }
+        set power [expr {$net in {VPWR VGND}}]
+        if {$power} {
+            set want [expr {$row eq "p" ? "VPWR" : "VGND"}]
+            if {$net ne $want} { error "$name: $net in the $row row (static CMOS only)" }
+        } elseif {$net ni $need} continue
+        lassign [slot_contact $row [dict get $s w] $power] cuts rlo rhi
+        set k [expr {([dict get $s lo] + [dict get $s hi]) / 2}]
+        lappend contacts [dict create row $row k $k net $net cuts $cuts rowlo $rlo rowhi $rhi]
+    }
+
+    set place [dict create name $name sites $sites width $width nodes $nodes \
+        diff $diff fets $fets gates $gates contacts $contacts spread $spread]
+    # 4. where each gate may carry its poly contact
+    set cand {}
+    foreach g $gates {
+        dict set cand [dict get $g k] [pad_rows $place [dict get $g k] [dict get $g net]]
+    }
+    dict set place pad_rows $cand
+    return $place
+}
+
+# Poly contact at gate node k with its licon centred at yc: the li1 pad is
+# the three nodes of rows r-1..r+1, which enclose the licon by li.5 when yc
+# is within 0.09 of row r.  Poly pad: licon.8 on the sides, licon.8a above
+# and below.
+proc pad_licon {k yc} {
+    set x [tech::node_x $k]; set h [expr {[tech::r licon.1] / 2}]
+    return [rect [expr {$x - $h}] [expr {$yc - $h}] [expr {$x + $h}] [expr {$yc + $h}]]
+}
+proc pad_poly {k yc} {
+    set x [tech::node_x $k]
+    set hx [expr {[tech::r licon.1] / 2 + [tech::r licon.8]}]
+    set hy [expr {[tech::r licon.1] / 2 + [tech::r licon.8a]}]
+    return [rect [expr {$x - $hx}] [expr {$yc - $hy}] [expr {$x + $hx}] [expr {$yc + $hy}]]
+}
+
+# Candidate pads of the gate at node k: list of {r yc}.
+proc pad_rows {place k net} {
+    set ok {}
+    set slack [expr {$::tech::y_pitch + [tech::r li.1] / 2 - [tech::r li.5] - [tech::r licon.1] / 2}]
+    for {set r 2} {$r <= $::tech::rows - 2} {incr r} {
+        # li1 pad nodes must not touch another net's contact strip
+        set clash 0
+        foreach c [dict get $place contacts] {
+            if {abs([dict get $c k] - $k) > 1 || [dict get $c net] eq $net} continue
+            if {[dict get $c rowlo] <= $r + 2 && [dict get $c rowhi] >= $r - 2} { set clash 1 }
+        }
+        if {$clash || $r - 1 < 2 || $r + 1 > $::tech::rows - 2} continue
+        # try licon centres from the row outwards, on the grid
+        set y0 [tech::row_y $r]
+        foreach dy {0 -0.01 0.01 -0.02 0.02 -0.03 0.03 -0.04 0.04 -0.05 0.05 -0.06 0.06 -0.07 0.07 -0.08 0.08 -0.09 0.09} {
+            if {abs($dy) > $slack + 1e-9} continue
+            set yc [tech::snap [expr {$y0 + $dy}]]
+            set lic [pad_licon $k $yc]
+            set pad [pad_poly $k $yc]
+            set fine 1
+            foreach row {p n} {
+                foreach d [dict get $place diff $row] {
+                    set space [tech::r [expr {$row eq "p" ? "licon.9" : "licon.14"}]]
+                    if {[rect_gap $lic $d] < $space - 1e-9 ||
+                        [rect_gap $pad $d] < [tech::r poly.4] - 1e-9} { set fine 0 }
+                }
+            }
+            if {$fine} { lappend ok [list $r $yc]; break }
+        }
+    }
+    return $ok
+}
+
+# Two poly pads may sit on neighbouring gates only if they can be merged
+# (same net, same row) or are far enough apart for poly.2.
+proc pads_compatible {k1 y1 net1 k2 y2 net2} {
+    set a [pad_poly $k1 $y1]; set b [pad_poly $k2 $y2]
+    if {$net1 eq $net2 && $y1 == $y2} { return 1 }
+    # the other pad against this gate's plain poly column is always clear at
+    # one site; only pad-to-pad needs checking
+    return [expr {[rect_gap $a $b] >= [tech::r poly.2] - 1e-9}]
+}

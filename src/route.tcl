@@ -1,0 +1,226 @@
+# Stage 5: route every signal on li1, on the node grid of place.tcl.
+#
+# A node is a 0.17 um li1 square at (x node k, row j).  Two nets never own
+# 8-neighbouring nodes: at a 0.23 x 0.17 pitch that keeps li.3 (0.17) between
+# them; nodes of one net that touch are drawn merged.  Poly contacts (one per
+# gate column) sit at rows chosen among place's pad_rows so that neighbouring
+# pads keep poly.2; the router tries pad assignments and net orders until all
+# nets connect, or says the cell cannot be routed.
+
+proc route_node_key {k j} { return "$k,$j" }
+
+# All pad-row assignments, in a deterministic order, at most $limit of them.
+proc pad_assignments {place limit} {
+    set gates [lsort -command {apply {{a b} {expr {[dict get $a k] - [dict get $b k]}}}} [dict get $place gates]]
+    set out {}
+    pad_assign_rec $place $gates 0 {} out $limit
+    return $out
+}
+proc pad_assign_rec {place gates i chosen outVar limit} {
+    upvar 1 $outVar out
+    if {[llength $out] >= $limit} return
+    if {$i == [llength $gates]} { lappend out $chosen; return }
+    set g [lindex $gates $i]
+    set k [dict get $g k]
+    set cands [dict get $place pad_rows $k]
+    # prefer the middle of the channel first
+    set mid [expr {$::tech::rows / 2}]
+    set cands [lsort -command [list apply {{m a b} {expr {abs([lindex $a 0]-$m) - abs([lindex $b 0]-$m)}}} $mid] $cands]
+    foreach cand $cands {
+        lassign $cand j yc
+        set ok 1
+        foreach {kk jj yy nn} $chosen {
+            if {abs($kk - $k) < 4 && ![pads_compatible $kk $yy $nn $k $yc [dict get $g net]]} { set ok 0; break }
+        }
+        if {$ok} {
+            pad_assign_rec $place $gates [expr {$i + 1}] [concat $chosen [list $k $j $yc [dict get $g net]]] out $limit
+        }
+    }
+}
+
+# The grid: dict key "k,j" -> net.  Returns "" if the fixed shapes clash.
+proc route_fixed_grid {place pads} {
+    set grid {}
+    set n [dict get $place nodes]
+    for {set k 0} {$k < $n} {incr k} {
+        dict set grid [route_node_key $k 0] VGND
+        dict set grid [route_node_key $k $::tech::rows] VPWR
+    }
+    set terms {}
+    foreach c [dict get $place contacts] {
+        set nodes {}
+        for {set j [dict get $c rowlo]} {$j <= [dict get $c rowhi]} {incr j} {
+            lappend nodes [list [dict get $c k] $j]
+        }
+        lappend terms [dict get $c net] $nodes
+    }
+    foreach {k j yc net} $pads {
+        lappend terms $net [list [list $k [expr {$j - 1}]] [list $k $j] [list $k [expr {$j + 1}]]]
+    }
+    foreach {net nodes} $terms {
+        foreach nd $nodes {
+            lassign $nd k j
+            set key [route_node_key $k $j]
+            if {[dict exists $grid $key] && [dict get $grid $key] ne $net} { return "" }
+            dict set grid $key $net
+        }
+    }
+    dict for {key net} $grid {
+        lassign [split $key ,] k j
+        if {![route_free $grid $k $j $net $n]} { return "" }
+    }
+    return [list $grid $terms]
+}
+
+# May net own node (k,j)?  Inside the grid, and no other net on it or on
+# any of its eight neighbours.
+proc route_free {grid k j net n} {
+    if {$k < 0 || $k >= $n || $j < 0 || $j > $::tech::rows} { return 0 }
+    for {set dk -1} {$dk <= 1} {incr dk} {
+        for {set dj -1} {$dj <= 1} {incr dj} {
+            set key [route_node_key [expr {$k + $dk}] [expr {$j + $dj}]]
+            if {[dict exists $grid $key] && [dict get $grid $key] ne $net} { return 0 }
+        }
+    }
+    return 1
+}
+
+# Breadth-first search from the net's tree to any node of `targets` (a dict
+# key -> 1).  Returns the path (list of keys) or "" if none.
+proc route_search {grid tree targets net n} {
+    set prev {}
+    set queue {}
+    foreach key $tree { dict set prev $key ""; lappend queue $key }
+    while {[llength $queue]} {
+        set next {}
+        foreach key $queue {
+            if {[dict exists $targets $key]} {
+                set path {}
+                while {$key ne ""} { lappend path $key; set key [dict get $prev $key] }
+                return $path
+            }
+            lassign [split $key ,] k j
+            foreach {dk dj} {1 0 -1 0 0 1 0 -1} {
+                set k2 [expr {$k + $dk}]; set j2 [expr {$j + $dj}]
+                set key2 [route_node_key $k2 $j2]
+                if {[dict exists $prev $key2]} continue
+                if {![route_free $grid $k2 $j2 $net $n]} continue
+                dict set prev $key2 $key
+                lappend next $key2
+            }
+        }
+        set queue $next
+    }
+    return ""
+}
+
+# Route all signal nets once, in the given order.  Returns the grid or "".
+proc route_once {place grid terms order ports} {
+    set n [dict get $place nodes]
+    foreach net $order {
+        set groups {}
+        foreach {tn nodes} $terms {
+            if {$tn ne $net} continue
+            set keys {}
+            foreach nd $nodes { lappend keys [route_node_key {*}$nd] }
+            lappend groups $keys
+        }
+        set tree [lindex $groups 0]
+        foreach g [lrange $groups 1 end] {
+            set inside 0
+            foreach key $g { if {$key in $tree} { set inside 1 } }
+            if {$inside} continue
+            set targets {}
+            foreach key $g { dict set targets $key 1 }
+            set path [route_search $grid $tree $targets $net $n]
+            if {$path eq ""} { return "" }
+            foreach key $path { dict set grid $key $net; if {$key ni $tree} { lappend tree $key } }
+            foreach key $g { if {$key ni $tree} { lappend tree $key } }
+        }
+        # a port needs a pin on an hd track: x node even, row odd
+        if {$net in $ports} {
+            set has 0
+            foreach key $tree {
+                lassign [split $key ,] k j
+                if {$k % 2 == 0 && $j % 2 == 1} { set has 1 }
+            }
+            if {!$has} {
+                set targets {}
+                for {set k 0} {$k < $n} {incr k 2} {
+                    for {set j 1} {$j < $::tech::rows} {incr j 2} {
+                        if {[route_free $grid $k $j $net $n]} { dict set targets [route_node_key $k $j] 1 }
+                    }
+                }
+                set path [route_search $grid $tree $targets $net $n]
+                if {$path eq ""} { return "" }
+                foreach key $path { dict set grid $key $net }
+            }
+        }
+    }
+    return [route_fill_corners $grid $n]
+}
+
+# Nodes of one net touching only at a corner would be 0.06 um apart:
+# fill a corner node so the shapes merge, or give up on this attempt.
+proc route_fill_corners {grid n} {
+    dict for {key net} $grid {
+        lassign [split $key ,] k j
+        foreach {dk dj} {1 1 1 -1} {
+            set k2 [expr {$k + $dk}]; set j2 [expr {$j + $dj}]
+            set key2 [route_node_key $k2 $j2]
+            if {![dict exists $grid $key2] || [dict get $grid $key2] ne $net} continue
+            set a [route_node_key $k2 $j]; set b [route_node_key $k $j2]
+            if {([dict exists $grid $a] && [dict get $grid $a] eq $net) ||
+                ([dict exists $grid $b] && [dict get $grid $b] eq $net)} continue
+            if {[route_free $grid $k2 $j $net $n]} {
+                dict set grid $a $net
+            } elseif {[route_free $grid $k $j2 $net $n]} {
+                dict set grid $b $net
+            } else { return "" }
+        }
+    }
+    return $grid
+}
+
+# Signal nets to route, in a first order: most terminals first.
+proc route_nets {terms} {
+    set count {}
+    foreach {net nodes} $terms {
+        if {$net in {VPWR VGND}} continue
+        dict incr count $net
+    }
+    return [lsort -command [list apply {{c a b} {expr {[dict get $c $b] - [dict get $c $a]}}} $count] [dict keys $count]]
+}
+
+# Deterministic permutations for retries (a fixed-seed shuffle).
+proc route_shuffle {list seed} {
+    set out $list
+    for {set i [expr {[llength $out] - 1}]} {$i > 0} {incr i -1} {
+        set seed [expr {($seed * 1103515245 + 12345) % 2147483648}]
+        set r [expr {$seed % ($i + 1)}]
+        set t [lindex $out $i]; lset out $i [lindex $out $r]; lset out $r $t
+    }
+    return $out
+}
+
+proc route_cell {cell place {tries 12} {pad_limit 40}} {
+    set ports {}
+    foreach p [dict get $cell ports] { if {$p ni $::tech::ports_power} { lappend ports $p } }
+    set attempts 0
+    foreach pads [pad_assignments $place $pad_limit] {
+        set fixed [route_fixed_grid $place $pads]
+        if {$fixed eq ""} continue
+        lassign $fixed grid terms
+        set nets [route_nets $terms]
+        foreach p $ports { if {$p ni $nets} { lappend nets $p } }
+        for {set t 0} {$t < $tries} {incr t} {
+            incr attempts
+            set order [expr {$t == 0 ? $nets : [route_shuffle $nets $t]}]
+            set result [route_once $place $grid $terms $order $ports]
+            if {$result ne ""} {
+                return [dict create grid $result pads $pads attempts $attempts]
+            }
+        }
+    }
+    error "[dict get $cell name]: cannot be routed on li1 in [dict get $place sites] sites ($attempts attempts)"
+}

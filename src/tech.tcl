@@ -1,0 +1,96 @@
+# Technology numbers for ilsynth: the hd template and the sky130A rules the
+# generator relies on.  Every number used to draw a cell lives here, with the
+# kit's rule name beside it (sky130 periphery rules).  Units: micrometres.
+
+namespace eval tech {
+    variable rule
+    array set rule {
+        grid        0.005
+        site_w      0.46
+        cell_h      2.72
+        rail_w      0.48
+
+        li.1        0.17
+        li.3        0.17
+        li.5        0.08
+        li.6        0.0561
+
+        licon.1     0.17
+        licon.2     0.17
+        licon.5a    0.04
+        licon.5c    0.06
+        licon.8     0.05
+        licon.8a    0.08
+        licon.11    0.055
+        licon.14    0.19
+        licon.9     0.235
+        licon.9_note {poly licon to pdiff: licon.9 + psdm.5a as Magic checks it}
+
+        poly.1a     0.15
+        poly.2      0.21
+        poly.4      0.075
+        poly.7      0.25
+        poly.8      0.13
+
+        difftap.1   0.15
+        difftap.3   0.27
+        difftap.8   0.18
+        difftap.9   0.34
+
+        ct.1        0.17
+        ct.2        0.19
+        m1.4        0.03
+
+        nwell.1     0.84
+        nsd.enc     0.125
+    }
+
+    # Derived template geometry (hd conventions: li1 tracks x 0.23+0.46i,
+    # y 0.17+0.34j; rails centred on y=0 and y=2.72).
+    variable x_pitch 0.23       ;# routing/placement node pitch: half a site
+    variable y_pitch 0.17       ;# half an li1 track
+    variable rows 16            ;# y node rows 0..16 span the cell height
+    variable cell_h 2.72        ;# hd row height
+    # Diffusion edges: poly endcap (poly.8) plus half of poly.2 from the
+    # boundary keeps mirrored rows clean: 0.105 + 0.13 = 0.235.
+    variable ndiff_bot 0.235
+    variable pdiff_top [expr {2.72 - 0.235}]
+    variable nwell_bot 1.305    ;# kit template well edge (hd cells)
+    variable nwell_ext 0.19     ;# nwell beyond the boundary, as kit rows share it
+    variable nsdm_top 1.015
+    variable psdm_bot 1.355
+    variable impl_ext 0.19      ;# implants past the rails, shared by abutting rows
+    # Fold limits: the widest finger that still leaves one row of poly
+    # contacts in the channel (licon.14 from both diffusions).
+    variable max_w {nfet 0.65 pfet 1.00}
+    variable min_w 0.42
+    # contact strips stay below/above these rows (p mirrored), leaving the
+    # channel between them to poly contacts and li1 crossings
+    variable strip_max_row {n 4 p 5}
+    # The only devices a cell may use.
+    variable models {
+        sky130_fd_pr__nfet_01v8     nfet
+        sky130_fd_pr__pfet_01v8_hvt pfet
+    }
+    variable ports_power {VPWR VGND VPB VNB}
+}
+
+proc tech::r {name} {
+    variable rule
+    if {![info exists rule($name)]} { error "tech: no rule $name" }
+    return $rule($name)
+}
+
+# Snap to the manufacturing grid; all geometry passes through here.
+proc tech::snap {v} {
+    return [expr {round($v / 0.005) * 0.005}]
+}
+
+# Magic internal units (magscale 1 2: 1 unit = 5 nm).
+proc tech::iu {v} {
+    return [expr {int(round($v / 0.005))}]
+}
+
+# x of routing node k and y of row j.
+proc tech::node_x {k} { variable x_pitch; return [snap [expr {$x_pitch * ($k + 1)}]] }
+proc tech::row_y  {j} { variable y_pitch; return [snap [expr {$y_pitch * $j}]] }
