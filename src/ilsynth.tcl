@@ -18,6 +18,15 @@ proc run_magic {script_file logfile} {
 # Place and route, widening boundaries between columns until li1 routing
 # succeeds: first none, then each single boundary, then every boundary.
 proc place_and_route {cell order max_sites} {
+    set why ""
+    foreach variant [order_variants [dict get $cell devices] $order] {
+        if {![catch {place_and_route_order $cell $variant $max_sites} res]} { return $res }
+        set why $res
+    }
+    error "[dict get $cell name]: cannot be placed and routed: $why"
+}
+
+proc place_and_route_order {cell order max_sites} {
     set nb [expr {[llength [dict get $order columns]] - 1}]
     set spreads [list {}]
     for {set b 0} {$b < $nb} {incr b} {
@@ -31,10 +40,10 @@ proc place_and_route {cell order max_sites} {
             set why "needs [dict get $place sites] sites, over the limit of $max_sites"
             continue
         }
-        if {![catch {route_cell $cell $place} routed]} { return [list $place $routed] }
+        if {![catch {route_cell $cell $place 6 20} routed]} { return [list $place $routed $order] }
         set why $routed
     }
-    error "[dict get $cell name]: cannot be placed and routed: $why"
+    error $why
 }
 
 # Build one cell from its schematic.  Returns a dict of figures for reports.
@@ -68,7 +77,7 @@ proc build_cell_stages {sch name opt} {
     set order [euler_order [dict get $cell devices]]
     validate_order [dict get $cell devices] $order
     progress "$tag$name order ok [dict get $order breaks] breaks"
-    lassign [place_and_route $cell $order [dict get $opt max_sites]] place routed
+    lassign [place_and_route $cell $order [dict get $opt max_sites]] place routed order
     progress "$tag$name place ok [dict get $place sites] sites, spread {[dict get $place spread]}"
     progress "$tag$name route ok [dict get $routed attempts] attempts"
     set script [magic_script $cell $place $routed $function \

@@ -48,16 +48,9 @@ proc cell_shapes {cell place routed} {
     }
     # poly contacts; same-net pads on one row of neighbouring gates merge
     set pads [dict get $routed pads]
-    foreach {k j yc net} $pads {
-        lappend s [list poly {*}[pad_poly $k $yc]]
+    foreach {k j yc net ks} $pads {
+        lappend s [list poly {*}[group_bar $ks $k $yc]]
         lappend s [list polycont {*}[pad_licon $k $yc]]
-        foreach {k2 j2 yc2 net2} $pads {
-            if {$k2 > $k && $k2 - $k < 4 && $yc2 == $yc && $net2 eq $net} {
-                lassign [pad_poly $k $yc] x1 y1
-                lassign [pad_poly $k2 $yc] - - x2 y2
-                lappend s [list poly $x1 $y1 $x2 $y2]
-            }
-        }
     }
     # diffusion contacts
     set c [tech::r licon.1]

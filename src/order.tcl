@@ -788,3 +788,61 @@ proc validate_order {devices order} {
     }
     return 1
 }
+
+# ---------------------------------------------------------------------------
+# Alternatives for the router
+# ---------------------------------------------------------------------------
+
+# Orders with the same column pairing as `order` and no more breaks, from
+# permutations of its columns (the first one is `order` itself).  The router
+# tries them in turn: equal breaks can still differ in routability, e.g.
+# an output shared in the middle versus split to both ends.
+proc order_variants {devices order {max 24} {max_columns 7}} {
+    set devmap [order_device_map $devices]
+    set seq {}
+    foreach col [dict get $order columns] {
+        set p [dict get $col p]; set n [dict get $col n]
+        lappend seq [list [dict get $col gate] [expr {$p eq "" ? "" : [dict get $p dev]}] \
+                                              [expr {$n eq "" ? "" : [dict get $n dev]}]]
+    }
+    set out [list $order]
+    if {[llength $seq] > $max_columns} { return $out }
+    set seen [dict create [dict get $order columns] 1]
+    foreach perm [order_permutations $seq] {
+        set built [order_build_columns $perm $devmap]
+        # each row may also be read with every device turned round
+        foreach flip {{} p n {p n}} {
+            set cols [order_flip_rows $built $flip]
+            set b [count_breaks $cols]
+            if {$b > [dict get $order breaks] || [dict exists $seen $cols]} continue
+            dict set seen $cols 1
+            lappend out [dict create columns $cols breaks $b method [dict get $order method]]
+            if {[llength $out] >= $max} { return $out }
+        }
+    }
+    return $out
+}
+
+proc order_flip_rows {columns rows} {
+    set out {}
+    foreach col $columns {
+        foreach row $rows {
+            set e [dict get $col $row]
+            if {$e ne ""} {
+                dict set col $row [dict create dev [dict get $e dev] left [dict get $e right] right [dict get $e left]]
+            }
+        }
+        lappend out $col
+    }
+    return $out
+}
+
+proc order_permutations {list} {
+    if {[llength $list] <= 1} { return [list $list] }
+    set out {}
+    for {set i 0} {$i < [llength $list]} {incr i} {
+        set rest [lreplace $list $i $i]
+        foreach p [order_permutations $rest] { lappend out [linsert $p 0 [lindex $list $i]] }
+    }
+    return $out
+}

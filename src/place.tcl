@@ -200,12 +200,32 @@ proc place_cell {cell order {spread {}}} {
 
     set place [dict create name $name sites $sites width $width nodes $nodes \
         diff $diff fets $fets gates $gates contacts $contacts spread $spread]
-    # 4. where each gate may carry its poly contact
-    set cand {}
-    foreach g $gates {
-        dict set cand [dict get $g k] [pad_rows $place [dict get $g k] [dict get $g net]]
+    # 4. gate groups: neighbouring columns of one gate net share a poly bar
+    # and one poly contact, which may sit on a gate or on a slot beside it
+    set groups {}
+    foreach g [lsort -command {apply {{a b} {expr {[dict get $a k] - [dict get $b k]}}}} $gates] {
+        set last [lindex $groups end]
+        if {$last ne "" && [dict get $last net] eq [dict get $g net] &&
+            [dict get $g k] - [lindex [dict get $last ks] end] == 2} {
+            dict lappend last ks [dict get $g k]
+            lset groups end $last
+        } else {
+            lappend groups [dict create net [dict get $g net] ks [list [dict get $g k]]]
+        }
     }
-    dict set place pad_rows $cand
+    set out {}
+    foreach grp $groups {
+        set ks [dict get $grp ks]
+        set cands {}
+        for {set k [expr {[lindex $ks 0] - 1}]} {$k <= [lindex $ks end] + 1} {incr k} {
+            if {$k < 0 || $k >= $nodes} continue
+            foreach rc [pad_rows $place $k [dict get $grp net]] {
+                lappend cands [list $k {*}$rc]
+            }
+        }
+        lappend out [dict replace $grp cands $cands]
+    }
+    dict set place groups $out
     return $place
 }
 
@@ -255,6 +275,17 @@ proc pad_rows {place k net} {
         }
     }
     return $ok
+}
+
+# Poly of a gate group with its contact at node k, centre yc: the bar that
+# joins its columns and reaches the pad, as one rectangle (no notches).
+proc group_bar {ks k yc} {
+    set hx [expr {[tech::r licon.1] / 2 + [tech::r licon.8]}]
+    set hy [expr {[tech::r licon.1] / 2 + [tech::r licon.8a]}]
+    set half [expr {[tech::r poly.1a] / 2}]
+    set x1 [expr {min([tech::node_x $k] - $hx, [tech::node_x [lindex $ks 0]] - $half)}]
+    set x2 [expr {max([tech::node_x $k] + $hx, [tech::node_x [lindex $ks end]] + $half)}]
+    return [rect $x1 [expr {$yc - $hy}] $x2 [expr {$yc + $hy}]]
 }
 
 # Two poly pads may sit on neighbouring gates only if they can be merged

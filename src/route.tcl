@@ -9,31 +9,47 @@
 
 proc route_node_key {k j} { return "$k,$j" }
 
-# All pad-row assignments, in a deterministic order, at most $limit of them.
+# Poly contact choices, one per gate group, that keep poly.2 between every
+# group's bar and the other nets' poly; at most $limit of them.
+# An assignment is a flat list: k r yc net ks, one group after another.
 proc pad_assignments {place limit} {
-    set gates [lsort -command {apply {{a b} {expr {[dict get $a k] - [dict get $b k]}}}} [dict get $place gates]]
     set out {}
-    pad_assign_rec $place $gates 0 {} out $limit
+    pad_assign_rec $place [dict get $place groups] 0 {} out $limit
     return $out
 }
-proc pad_assign_rec {place gates i chosen outVar limit} {
+proc pad_assign_rec {place groups i chosen outVar limit} {
     upvar 1 $outVar out
     if {[llength $out] >= $limit} return
-    if {$i == [llength $gates]} { lappend out $chosen; return }
-    set g [lindex $gates $i]
-    set k [dict get $g k]
-    set cands [dict get $place pad_rows $k]
-    # prefer the middle of the channel first
+    if {$i == [llength $groups]} { lappend out $chosen; return }
+    set grp [lindex $groups $i]
+    set net [dict get $grp net]
+    set ks [dict get $grp ks]
     set mid [expr {$::tech::rows / 2}]
-    set cands [lsort -command [list apply {{m a b} {expr {abs([lindex $a 0]-$m) - abs([lindex $b 0]-$m)}}} $mid] $cands]
+    set cands [lsort -command [list apply {{m a b} {expr {abs([lindex $a 1]-$m) - abs([lindex $b 1]-$m)}}} $mid] [dict get $grp cands]]
+    set half [expr {[tech::r poly.1a] / 2}]
+    set y1 [expr {$::tech::ndiff_bot - [tech::r poly.8]}]
+    set y2 [expr {$::tech::pdiff_top + [tech::r poly.8]}]
     foreach cand $cands {
-        lassign $cand j yc
+        lassign $cand k j yc
+        set bar [group_bar $ks $k $yc]
         set ok 1
-        foreach {kk jj yy nn} $chosen {
-            if {abs($kk - $k) < 4 && ![pads_compatible $kk $yy $nn $k $yc [dict get $g net]]} { set ok 0; break }
+        foreach other $groups {
+            if {$other eq $grp} continue
+            foreach kk [dict get $other ks] {
+                set x [tech::node_x $kk]
+                if {[rect_gap $bar [rect [expr {$x - $half}] $y1 [expr {$x + $half}] $y2]] < [tech::r poly.2] - 1e-9} { set ok 0 }
+            }
+        }
+        foreach row {p n} {
+            foreach d [dict get $place diff $row] {
+                if {[rect_gap $bar $d] < [tech::r poly.4] - 1e-9} { set ok 0 }
+            }
+        }
+        foreach {kk jj yy nn kss} $chosen {
+            if {[rect_gap $bar [group_bar $kss $kk $yy]] < [tech::r poly.2] - 1e-9} { set ok 0 }
         }
         if {$ok} {
-            pad_assign_rec $place $gates [expr {$i + 1}] [concat $chosen [list $k $j $yc [dict get $g net]]] out $limit
+            pad_assign_rec $place $groups [expr {$i + 1}] [concat $chosen [list $k $j $yc $net $ks]] out $limit
         }
     }
 }
@@ -54,7 +70,7 @@ proc route_fixed_grid {place pads} {
         }
         lappend terms [dict get $c net] $nodes
     }
-    foreach {k j yc net} $pads {
+    foreach {k j yc net ks} $pads {
         lappend terms $net [list [list $k [expr {$j - 1}]] [list $k $j] [list $k [expr {$j + 1}]]]
     }
     foreach {net nodes} $terms {
