@@ -15,35 +15,36 @@ proc run_magic {script_file logfile} {
     }
 }
 
-# Place and route, widening boundaries between columns until li1 routing
-# succeeds: first none, then each single boundary, then every boundary.
+# Place and route.  Orders with the fewest breaks can differ in whether li1
+# alone can connect them (a net split to both sides of an output that
+# crosses the cell cannot be joined on one layer), so every such order is
+# tried; boundaries between columns are widened when routing needs room:
+# first none, then every boundary, then each single one.
 proc place_and_route {cell order max_sites} {
-    set why ""
-    foreach variant [order_variants [dict get $cell devices] $order] {
-        if {![catch {place_and_route_order $cell $variant $max_sites} res]} { return $res }
-        set why $res
-    }
-    error "[dict get $cell name]: cannot be placed and routed: $why"
-}
-
-proc place_and_route_order {cell order max_sites} {
+    set variants [order_variants [dict get $cell devices] $order 240]
     set nb [expr {[llength [dict get $order columns]] - 1}]
     set spreads [list {}]
-    for {set b 0} {$b < $nb} {incr b} {
-        set s [lrepeat $nb 0]; lset s $b 2; lappend spreads $s
-    }
-    if {$nb > 1} { lappend spreads [lrepeat $nb 2] }
-    set why ""
-    foreach spread $spreads {
-        set place [place_cell $cell $order $spread]
-        if {$max_sites > 0 && [dict get $place sites] > $max_sites} {
-            set why "needs [dict get $place sites] sites, over the limit of $max_sites"
-            continue
+    if {$nb > 0} { lappend spreads [lrepeat $nb 2] }
+    if {$nb > 1} {
+        for {set b 0} {$b < $nb} {incr b} {
+            set s [lrepeat $nb 0]; lset s $b 2; lappend spreads $s
         }
-        if {![catch {route_cell $cell $place 6 20} routed]} { return [list $place $routed $order] }
-        set why $routed
     }
-    error $why
+    set why "no placement"
+    foreach spread $spreads {
+        foreach variant $variants {
+            set place [place_cell $cell $variant $spread]
+            if {$max_sites > 0 && [dict get $place sites] > $max_sites} {
+                set why "needs [dict get $place sites] sites, over the limit of $max_sites"
+                continue
+            }
+            if {![catch {route_cell $cell $place 4 10} routed]} {
+                return [list $place $routed $variant]
+            }
+            set why $routed
+        }
+    }
+    error "[dict get $cell name]: cannot be placed and routed: $why"
 }
 
 # Build one cell from its schematic.  Returns a dict of figures for reports.

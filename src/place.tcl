@@ -71,23 +71,13 @@ proc strip_top_row {y} {
 }
 
 # Which signal nets need a contact at a slot: nets seen at more than one
-# terminal position, and ports.  A net used by one slot only is a series
-# node inside shared diffusion and needs none.
-proc nets_needing_contact {cell columns} {
+# slot or gate, and ports.  A net at one slot only is a series node inside
+# shared diffusion and needs none.
+proc nets_needing_contact {cell slots gates} {
     set count {}
-    foreach col $columns {
-        dict incr count [dict get $col gate]
-        foreach row {p n} {
-            set e [dict get $col $row]
-            if {$e eq ""} continue
-            foreach t {left right} { dict set seen $row,[dict get $e $t] 1 }
-        }
-    }
+    dict for {key s} $slots { dict incr count [dict get $s net] }
+    foreach g $gates { dict incr count [dict get $g net] }
     set need {}
-    foreach key [dict keys $seen] {
-        lassign [split $key ,] row net
-        dict incr count $net
-    }
     dict for {net n} $count {
         if {$n > 1 || $net in [dict get $cell ports]} { lappend need $net }
     }
@@ -110,7 +100,6 @@ proc boundary_tight {a b} {
 proc place_cell {cell order {spread {}}} {
     set name [dict get $cell name]
     set columns [dict get $order columns]
-    set need [nets_needing_contact $cell $columns]
     set devs {}
     foreach d [dict get $cell devices] { dict set devs [dict get $d name] $d }
     set ncol [llength $columns]
@@ -179,6 +168,7 @@ proc place_cell {cell order {spread {}}} {
         lappend gates [dict create k [dict get $pc gate] net [dict get $col gate] L $L]
     }
     # 3. slot diffusion bridges and contacts (at the middle of a slot)
+    set need [nets_needing_contact $cell $slots $gates]
     set contacts {}
     dict for {key s} $slots {
         set row [dict get $s row]
