@@ -19,17 +19,17 @@ proc run_magic {script_file logfile} {
 # alone can connect them (a net split to both sides of an output that
 # crosses the cell cannot be joined on one layer), so every such order is
 # tried; boundaries between columns are widened when routing needs room:
-# first none, then every boundary, then each single one.
+# first none, then each single one, then every boundary.
 proc place_and_route {cell order max_sites} {
     set variants [order_variants [dict get $cell devices] $order 240]
     set nb [expr {[llength [dict get $order columns]] - 1}]
     set spreads [list {}]
-    if {$nb > 0} { lappend spreads [lrepeat $nb 2] }
     if {$nb > 1} {
         for {set b 0} {$b < $nb} {incr b} {
             set s [lrepeat $nb 0]; lset s $b 2; lappend spreads $s
         }
     }
+    if {$nb > 0} { lappend spreads [lrepeat $nb 2] }
     set why "no placement"
     foreach spread $spreads {
         foreach variant $variants {

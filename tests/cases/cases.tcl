@@ -1,0 +1,8 @@
+# Declared functions of the project's own test cases (tests/cases/*.sch).
+declare_cell bad_lvt   Y {!$A}                inv_1
+declare_cell bad_res   Y {!$A}                inv_1
+declare_cell bad_float Y {!$A}                inv_1
+# bad_port's schematic is a NAND2: its port B is missing from this function
+declare_cell bad_port  Y {!$A}                inv_1
+declare_cell too_wide  Y {!($A&&$B&&$C&&$D&&$E&&$F&&$G&&$H)} nand4_1
+declare_cell nand2     Y {!($A&&$B)}          nand2_1

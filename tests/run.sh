@@ -1,0 +1,84 @@
+#!/bin/bash
+# Every check of `make test`.  Usage: tests/run.sh BUILD CELL...
+# Prints one line per check and ends with "N passed, N failed".
+set -u
+BUILD=$1; shift
+CELLS="$*"
+ROOT=$(cd "$(dirname "$0")/.." && pwd)
+cd "$ROOT"
+OUT=$BUILD/test; rm -rf "$OUT"; mkdir -p "$OUT"
+RESULTS=$OUT/results.tsv; : > "$RESULTS"
+pass=0; fail=0; n=0
+start=$(date +%s)
+ok()  { pass=$((pass+1)); echo "ok   $*"; }
+bad() { fail=$((fail+1)); echo "FAIL $*"; }
+# run NAME CMD...: passes when CMD exits 0; its output goes to OUT/NAME.log
+run() {
+  local name=$1; shift
+  if "$@" >"$OUT/$name.log" 2>&1; then ok "$name: $(tail -1 "$OUT/$name.log")"
+  else bad "$name: $(grep -m3 -E 'FAIL|error|[1-9][0-9]* (errors|items)' "$OUT/$name.log" | tr '\n' ' ')"; tail -20 "$OUT/$name.log"; fi
+}
+
+echo "== unit tests (no tools)"
+run unit_order tclsh tests/unit/test_order.tcl
+run unit_core  tclsh tests/unit/test_core.tcl
+
+echo "== per cell: Magic drc(full) between taps, extraction, netgen LVS"
+total=$(echo $CELLS | wc -w); i=0
+for c in $CELLS; do
+  i=$((i+1))
+  if checks/drc_tapped.sh "$BUILD" "$c" >"$OUT/drc_$c.log" 2>&1; then
+    ok "[$i/$total] $c drc $(grep -m1 '^DRC' "$OUT/drc_$c.log")"; printf '%s\tdrc\t0 errors\n' "$c" >>"$RESULTS"
+  else
+    bad "[$i/$total] $c drc $(grep -m1 '^DRC' "$OUT/drc_$c.log")"; cat "$OUT/drc_$c.log"
+    printf '%s\tdrc\tFAIL\n' "$c" >>"$RESULTS"
+  fi
+  if checks/extract.sh "$BUILD" "$c" >"$OUT/lvs_$c.log" 2>&1 &&
+     checks/lvs.sh "$BUILD/lvs/$c.ext.spice" "$BUILD/netlist/$c.spice" "$c" "$BUILD/lvs/$c.lvs" >>"$OUT/lvs_$c.log" 2>&1; then
+    ok "[$i/$total] $c lvs $(grep -m1 '^LVS' "$OUT/lvs_$c.log")"; printf '%s\tlvs\tmatch uniquely\n' "$c" >>"$RESULTS"
+  else
+    bad "[$i/$total] $c lvs $(grep -m1 -E '^LVS|FAIL' "$OUT/lvs_$c.log")"; tail -20 "$OUT/lvs_$c.log"
+    printf '%s\tlvs\tFAIL\n' "$c" >>"$RESULTS"
+  fi
+done
+
+echo "== abutment array: Magic drc(full) and the kit KLayout deck (feol beol offgrid)"
+run array_magic_drc checks/array.sh "$BUILD" $CELLS
+run array_klayout_drc checks/klayout_drc.sh "$BUILD/gds/ils_hd_array.gds" ils_hd_array
+run library_gds test -s "$BUILD/gds/ils_hd.gds"
+
+echo "== diffusion breaks: ilsynth against the exhaustive minimum"
+# every schematic in cells/, including those not yet routed
+run euler tclsh scripts/euler_report.tcl reports/euler.csv cells/*.sch
+
+echo "== bad input: one-line error, non-zero exit, no partial cell"
+CASES=$BUILD/cases
+# expect_error NAME PATTERN SCH [ARGS...]
+expect_error() {
+  local name=$1 pattern=$2 sch=$3; shift 3
+  local cell; cell=$(basename "$sch" .sch)
+  bin/ilsynth build "$sch" --build "$CASES" --manifest tests/cases/cases.tcl "$@" >"$OUT/case_$name.out" 2>"$OUT/case_$name.err"
+  local rc=$? lines; lines=$(wc -l <"$OUT/case_$name.err")
+  if [ $rc -ne 0 ] && [ "$lines" -eq 1 ] && grep -q -- "$pattern" "$OUT/case_$name.err" &&
+     [ ! -e "$CASES/mag/$cell.mag" ] && [ ! -e "$CASES/gds/$cell.gds" ]; then
+    ok "case $name: $(cat "$OUT/case_$name.err")"
+  else
+    bad "case $name: rc=$rc, $lines stderr lines, want '$pattern': $(head -3 "$OUT/case_$name.err")"
+  fi
+}
+expect_error missing_schematic "no such schematic" tests/cases/does_not_exist.sch
+expect_error lvt_device  "outside the template" tests/cases/bad_lvt.sch
+expect_error resistor    "res_generic_po" tests/cases/bad_res.sch
+expect_error floating    "net nfloat is floating" tests/cases/bad_float.sch
+expect_error port_not_in_function "port B is missing from the declared function" tests/cases/bad_port.sch
+expect_error cannot_fit  "over the limit of 6" tests/cases/too_wide.sch --max-sites 6
+# the same harness accepts a good cell (so the cases above fail for their reason)
+if bin/ilsynth build tests/cases/nand2.sch --build "$CASES" --manifest tests/cases/cases.tcl >"$OUT/case_nand2.log" 2>&1 &&
+   [ -s "$CASES/gds/nand2.gds" ]; then ok "case good nand2: builds"; else bad "case good nand2"; cat "$OUT/case_nand2.log"; fi
+
+echo "== reports"
+run cells_report tclsh scripts/cells_report.tcl "$BUILD" reports/cells.md $CELLS
+
+echo "test time: $(( $(date +%s) - start )) s"
+echo "$pass passed, $fail failed"
+[ $fail -eq 0 ]

@@ -1,0 +1,54 @@
+# Unit tests of the core stages on plain data, without Magic.
+source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] src ilsynth.tcl]
+set pass 0; set fail 0
+proc check {name cond} {
+    if {[uplevel 1 [list expr $cond]]} { incr ::pass } else { incr ::fail; puts "FAIL: $name" }
+}
+proc fails {name script pattern} {
+    if {[catch {uplevel 1 $script} msg] && [string match $pattern $msg]} { incr ::pass } else {
+        incr ::fail; puts "FAIL: $name (got: $msg)"
+    }
+}
+set spice {
+.subckt t_inv A Y VGND VNB VPB VPWR
+XM1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=2 nf=1 m=1
+XM2 Y A VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=1.3 nf=1 m=1
+.ends
+}
+declare_cell t_inv Y {!$A} inv_2
+set cell [parse_spice $spice t_inv]
+check "parse ports" {[dict get $cell ports] eq {A Y VGND VNB VPB VPWR}}
+check "parse devices" {[llength [dict get $cell devices]] == 2}
+set cell [check_cell $cell [cell_function t_inv]]
+set folded [fold_devices $cell]
+set ws [lmap d [dict get $folded devices] {dict get $d w}]
+check "fold: 2 p fingers of 1.0 and 2 n fingers of 0.65" {[lsort -real $ws] eq {0.65 0.65 1.0 1.0}}
+check "fold keeps total width" {abs([tcl::mathop::+ {*}$ws] - 3.3) < 1e-9}
+# declared function
+check "eval maj" {[eval_function [dict create name m output X inputs {A B C} expr {($A&&$B)||($A&&$C)||($B&&$C)}] {A 1 B 0 C 1}] == 1}
+check "eval tw211 B alone is 0" {[eval_function [dict create inputs {A B C} expr {2*$A + $B + $C >= 1.5}] {A 0 B 1 C 0}] == 0}
+# bad input
+fails "unknown device" {check_cell [parse_spice [string map {nfet_01v8 nfet_01v8_lvt} $spice] t_inv] [cell_function t_inv]} {*outside the template*}
+fails "port missing from function" {
+    declare_cell t_inv Y {!$B} inv_1
+    check_cell [parse_spice $spice t_inv] [cell_function t_inv]} {*port A is missing from the declared function*}
+declare_cell t_inv Y {!$A} inv_2
+fails "no subckt" {parse_spice $spice nosuch} {no .subckt nosuch*}
+# place + route of the folded inverter: width, contacts, li1 spacing
+set order [euler_order [dict get $folded devices]]
+lassign [place_and_route $folded $order 0] place routed
+check "inv_2 fits 4 sites" {[dict get $place sites] == 4}
+set grid [dict get $routed grid]
+set clash 0
+dict for {key net} $grid {
+    lassign [split $key ,] k j
+    foreach {dk dj} {1 0 0 1 1 1 1 -1} {
+        set k2 [expr {$k+$dk}],[expr {$j+$dj}]
+        if {[dict exists $grid $k2] && [dict get $grid $k2] ne $net} { incr clash }
+    }
+}
+check "no two nets on neighbouring li1 nodes" {$clash == 0}
+check "every port has a pin on an hd track" {[llength [dict keys [cell_pins $folded $routed]]] == 2}
+fails "width limit" {place_and_route $folded $order 3} {*over the limit of 3*}
+puts "core: $pass passed, $fail failed"
+exit [expr {$fail > 0}]

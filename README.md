@@ -1,0 +1,103 @@
+# ilsynth
+
+ilsynth is a standard-cell layout synthesiser for SKY130 (sky130A), written in
+Tcl. It builds threshold-logic cells for the always-on domain of sensor-node
+tiles, so each cell is judged first on standby leakage and then on area,
+delay and energy against the kit's `sky130_fd_sc_hd` cells. A cell's xschem
+schematic is its only source. ilsynth turns it into an hd-compatible layout
+and then checks that layout.
+
+    make          # builds the library: every cell, in parallel, into build/
+    make test     # builds it, then runs every check; ends with "N passed, N failed"
+
+`.ci/run` does a clean `make test`. On 2 cores (`taskset -c 0,1 bash .ci/run`)
+it takes **19 s** (measured 2026-12-16).
+
+To build one cell:
+
+    bin/ilsynth build cells/ils_hd__inv_1.sch [--build DIR] [--manifest FILE] [--max-sites N]
+
+## Tools (all already on a `chip` machine; nothing is installed)
+| tool | version found | used for |
+|---|---|---|
+| xschem | 3.4.7 | batch netlist (`lvs_netlist 1`, `top_subckt 1`) |
+| Magic | 8.3.629 | painting, drc(full), extraction, GDS |
+| netgen | 1.5.321 | LVS, with the kit's `sky130A_setup.tcl` |
+| KLayout | 0.30.8 | the kit's `sky130A_mr.drc` deck with feol, beol and offgrid |
+| tclsh | 8.6 | ilsynth itself |
+
+The kit is `$PDK_ROOT/sky130A` (default `/opt/pdk`).
+
+## How it works
+A cell is a Tcl dict of ports and devices. Each stage is a proc that takes
+plain data and returns plain data. Only the tool calls (xschem, Magic) touch
+files.
+
+1. **netlist** (`src/netlist.tcl`): runs xschem in batch and parses the SPICE
+   into a dict. `check_cell` rejects anything outside the template with a
+   one-line error: other devices, floating or undriven nets, and ports that
+   don't match the cell's declared function.
+2. **fold** (`src/fold.tcl`): splits any device wider than the template
+   allows (nfet 0.65 um, pfet 1.00 um) into equal fingers.
+3. **order** (`src/order.tcl`): `euler_order` puts the pull-up and pull-down
+   along shared Euler trails with one common gate order (Uehara–van
+   Cleemput). `exhaustive_order` is an exact branch and bound over every
+   ordering, pairing and orientation, for cells of up to 12 devices.
+   `order_variants` lists the other orders with equally few breaks, for the
+   router.
+4. **place** (`src/place.tcl`): puts slots and gates on a grid of 0.23 x
+   0.17 um nodes, which gives a contacted gate pitch of one site (0.46 um).
+   A break adds space for difftap.3. It also draws the diffusion, transistor
+   and contact geometry. Neighbouring columns of the same gate net share a
+   poly bar and one poly contact.
+5. **route** (`src/route.tcl`): a maze router on li1 alone. Two nets never
+   own neighbouring nodes, which keeps li.3 by construction. It tries
+   poly-contact positions (keeping poly.2, licon.14 and licon.9) and net
+   orders. If routing fails, `place_and_route` widens column boundaries and
+   tries the other equal-break orders. If nothing fits, the cell fails with
+   "cannot be placed and routed".
+6. **layout** (`src/layout.tcl`): writes a Magic Tcl script with full-width
+   implants via MASKHINTS, `FIXED_BBOX`, and ports. Magic runs it, which
+   saves `build/mag/<cell>.mag` and `build/gds/<cell>.gds`.
+   `build/gds/ils_hd.gds` holds every cell.
+
+Every rule number is in `src/tech.tcl`, next to the kit's rule name. Each
+cell's function is declared once, in `cells/cells.tcl`, independently of its
+schematic.
+
+## Checks (`make test`)
+- Unit tests of the stages, without Magic (`tests/unit/`).
+- Magic drc(full) on each cell placed between two `tapvpwrvgnd_1` cells.
+- Magic extraction and netgen LVS against the xschem netlist. A check passes
+  only on "match uniquely" with no property errors.
+- An abutment array (`checks/array.sh`) with every cell between taps, plus
+  every ordered pair in normal and X-flipped orientation, over two rows with
+  the second mirrored in Y. It is checked with Magic drc(full) and with the
+  kit's KLayout deck (feol, beol, offgrid).
+- `reports/euler.csv`: the breaks ilsynth finds against the exhaustive
+  minimum, for every schematic in `cells/`.
+- Bad input (`tests/cases/`): a missing schematic, an lvt nfet, a resistor,
+  a floating net, a port missing from the declared function, and a cell over
+  a width limit. Each must give a one-line error, a non-zero exit and no
+  partial cell. A good NAND2 goes through the same harness as a control.
+- `reports/cells.md`: sites, area, devices, breaks, DRC and LVS for each
+  cell, next to the nearest kit cell.
+
+## Status (release 1, issue 2)
+| cell | state |
+|---|---|
+| ils_hd__inv_1, ils_hd__inv_2, ils_hd__buf_1, ils_hd__tw211_1 | built; Magic DRC, KLayout deck and LVS clean; abut cleanly |
+| ils_hd__maj3_1, ils_hd__maji3_1 | schematics and Euler orders done (0 breaks); **they cannot yet be routed on li1 alone** |
+
+The mirror majority gate has inputs A and B in two columns each. Their
+connection has to cross the output's pull-up to pull-down connection, and
+one routing layer cannot do that. The same gate columns also stop a poly
+bar from joining them. `make pending` tries the two cells and shows the
+error. The next step is to route poly jumpers between gate columns, or to
+move to a majority topology whose duplicated inputs sit on one side of the
+output.
+
+Area: inv_1 matches the kit's width (3 sites). inv_2 (4), buf_1 (5) and
+tw211_1 (9) are wider than inv_2 (3), buf_1 (3) and a21o_1 (6). The causes
+are the one-site contacted pitch and the li1-only routing; `reports/cells.md`
+gives the figures.
