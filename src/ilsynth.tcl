@@ -19,7 +19,8 @@ proc run_magic {script_file logfile} {
 # alone can connect them (a net split to both sides of an output that
 # crosses the cell cannot be joined on one layer), so every such order is
 # tried; boundaries between columns are widened when routing needs room:
-# first none, then each single one, then every boundary.
+# first none, then each single one, then every boundary; and only then with
+# a poly jumper column for a net that must cross another.
 proc place_and_route {cell order max_sites} {
     set variants [order_variants [dict get $cell devices] $order 240]
     set nb [expr {[llength [dict get $order columns]] - 1}]
@@ -31,9 +32,9 @@ proc place_and_route {cell order max_sites} {
     }
     if {$nb > 0} { lappend spreads [lrepeat $nb 2] }
     set why "no placement"
-    foreach spread $spreads {
+    foreach {jumpers spread} [concat [join [lmap sp $spreads {list 0 $sp}]] [join [lmap sp $spreads {list 1 $sp}]]] {
         foreach variant $variants {
-            set place [place_cell $cell $variant $spread]
+            set place [place_cell $cell $variant $spread $jumpers]
             if {$max_sites > 0 && [dict get $place sites] > $max_sites} {
                 set why "needs [dict get $place sites] sites, over the limit of $max_sites"
                 continue

@@ -52,6 +52,25 @@ proc cell_shapes {cell place routed} {
         lappend s [list poly {*}[group_bar $ks $k $yc]]
         lappend s [list polycont {*}[pad_licon $k $yc]]
     }
+    # poly jumpers: a wire along the column between its contacts
+    set jump [dict get $routed jump]
+    set span {}
+    foreach {k j net} [concat [dict get $jump wire] [dict get $jump vias]] {
+        if {[dict exists $span $k]} {
+            lassign [dict get $span $k] lo hi
+            dict set span $k [list [expr {min($lo, $j)}] [expr {max($hi, $j)}]]
+        } else { dict set span $k [list $j $j] }
+    }
+    set half [expr {[tech::r poly.1a] / 2}]
+    dict for {k lohi} $span {
+        set x [tech::node_x $k]
+        lassign $lohi lo hi
+        lappend s [list poly {*}[rect [expr {$x - $half}] [tech::row_y $lo] [expr {$x + $half}] [tech::row_y $hi]]]
+    }
+    foreach {k j net} [dict get $jump vias] {
+        lappend s [list poly {*}[pad_poly $k [tech::row_y $j]]]
+        lappend s [list polycont {*}[pad_licon $k [tech::row_y $j]]]
+    }
     # diffusion contacts
     set c [tech::r licon.1]
     foreach ct [dict get $place contacts] {

@@ -95,9 +95,11 @@ proc boundary_tight {a b} {
     return 1
 }
 
-# place_cell CELL ORDER ?SPREAD?: SPREAD lists, per boundary between
-# columns, extra nodes that widen it (room for routes between poly contacts).
-proc place_cell {cell order {spread {}}} {
+# place_cell CELL ORDER ?SPREAD? ?JUMPERS?: SPREAD lists, per boundary
+# between columns, extra nodes that widen it (room for routes between poly
+# contacts).  JUMPERS adds that many poly jumper columns after the last slot:
+# poly wires over no diffusion, which let one net cross li1 routes.
+proc place_cell {cell order {spread {}} {jumpers 0}} {
     set name [dict get $cell name]
     set columns [dict get $order columns]
     set devs {}
@@ -128,6 +130,15 @@ proc place_cell {cell order {spread {}}} {
     set last [dict get [lindex $cols end] rhi]
     # boundary: diffusion edge plus half of difftap.3 from the cell edge
     set need_x [expr {[tech::node_x $last] + [tech::r licon.1] / 2 + [tech::r licon.5a] + [tech::r difftap.3] / 2}]
+    # jumper columns: two nodes from the diffusion (poly.4, licon.14 and
+    # licon.9 for their contacts), three apart (poly.2 between contacts);
+    # their contacts keep half of poly.2 from the cell edge
+    set jks {}
+    for {set i 0} {$i < $jumpers} {incr i} {
+        set kj [expr {$last + 2 + 3 * $i}]
+        lappend jks $kj
+        set need_x [expr {max($need_x, [tech::node_x $kj] + [tech::r licon.1] / 2 + [tech::r licon.8] + [tech::r poly.2] / 2)}]
+    }
     set sites [expr {int(ceil($need_x / [tech::r site_w] - 1e-9))}]
     set width [tech::snap [expr {$sites * [tech::r site_w]}]]
     set nodes [expr {2 * $sites - 1}]
@@ -189,7 +200,7 @@ proc place_cell {cell order {spread {}}} {
     }
 
     set place [dict create name $name sites $sites width $width nodes $nodes \
-        diff $diff fets $fets gates $gates contacts $contacts spread $spread]
+        diff $diff fets $fets gates $gates contacts $contacts spread $spread jumpers $jks]
     # 4. gate groups: neighbouring columns of one gate net share a poly bar
     # and one poly contact, which may sit on a gate or on a slot beside it
     set groups {}

@@ -45,6 +45,12 @@ proc pad_assign_rec {place groups i chosen outVar limit} {
                 if {[rect_gap $bar $d] < [tech::r poly.4] - 1e-9} { set ok 0 }
             }
         }
+        # jumper columns may carry a contact anywhere along them
+        foreach kj [dict get $place jumpers] {
+            set x [tech::node_x $kj]
+            set hx [expr {[tech::r licon.1] / 2 + [tech::r licon.8]}]
+            if {[rect_gap $bar [rect [expr {$x - $hx}] $y1 [expr {$x + $hx}] $y2]] < [tech::r poly.2] - 1e-9} { set ok 0 }
+        }
         foreach {kk jj yy nn kss} $chosen {
             if {[rect_gap $bar [group_bar $kss $kk $yy]] < [tech::r poly.2] - 1e-9} { set ok 0 }
         }
@@ -102,8 +108,11 @@ proc route_free {grid k j net n} {
 }
 
 # Breadth-first search from the net's tree to any node of `targets` (a dict
-# key -> 1).  Returns the path (list of keys) or "" if none.
-proc route_search {grid tree targets net n} {
+# key -> 1).  Returns the path (list of keys) or "" if none.  Besides li1
+# nodes "k,j" the search may use poly jumpers: "k,j,p" on a jumper column
+# (a poly wire over no diffusion) that no other net owns, entered and left
+# through a poly contact whose li1 pad is the nodes j-1..j+1.
+proc route_search {grid tree targets net n {jumpers {}} {poly {}}} {
     set prev {}
     set queue {}
     foreach key $tree { dict set prev $key ""; lappend queue $key }
@@ -115,12 +124,26 @@ proc route_search {grid tree targets net n} {
                 while {$key ne ""} { lappend path $key; set key [dict get $prev $key] }
                 return $path
             }
-            lassign [split $key ,] k j
-            foreach {dk dj} {1 0 -1 0 0 1 0 -1} {
-                set k2 [expr {$k + $dk}]; set j2 [expr {$j + $dj}]
-                set key2 [route_node_key $k2 $j2]
+            lassign [split $key ,] k j layer
+            set moves {}
+            if {$layer eq "p"} {
+                foreach dj {1 -1} {
+                    set j2 [expr {$j + $dj}]
+                    if {$j2 >= 3 && $j2 <= $::tech::rows - 3} { lappend moves "$k,$j2,p" }
+                }
+                if {[route_via_free $grid $k $j $net $n]} { lappend moves "$k,$j" }
+            } else {
+                foreach {dk dj} {1 0 -1 0 0 1 0 -1} {
+                    set k2 [expr {$k + $dk}]; set j2 [expr {$j + $dj}]
+                    if {[route_free $grid $k2 $j2 $net $n]} { lappend moves [route_node_key $k2 $j2] }
+                }
+                if {$k in $jumpers && (![dict exists $poly $k] || [dict get $poly $k] eq $net)
+                    && $j >= 3 && $j <= $::tech::rows - 3 && [route_via_free $grid $k $j $net $n]} {
+                    lappend moves "$k,$j,p"
+                }
+            }
+            foreach key2 $moves {
                 if {[dict exists $prev $key2]} continue
-                if {![route_free $grid $k2 $j2 $net $n]} continue
                 dict set prev $key2 $key
                 lappend next $key2
             }
@@ -130,9 +153,44 @@ proc route_search {grid tree targets net n} {
     return ""
 }
 
-# Route all signal nets once, in the given order.  Returns the grid or "".
+# A poly contact at (k,j) needs the li1 pad nodes j-1..j+1 (li.5).
+proc route_via_free {grid k j net n} {
+    foreach dj {-1 0 1} {
+        if {![route_free $grid $k [expr {$j + $dj}] $net $n]} { return 0 }
+    }
+    return 1
+}
+
+# Claim a found path: li1 nodes into the grid, poly nodes and contacts into
+# the jumper record (dict: poly k -> net, vias and wire lists of k j net).
+proc route_claim {gridVar jumpVar path net} {
+    upvar 1 $gridVar grid $jumpVar jump
+    set last ""
+    foreach key $path {
+        lassign [split $key ,] k j layer
+        if {$layer eq "p"} {
+            dict set jump poly $k $net
+            dict lappend jump wire $k $j $net
+        } else {
+            dict set grid [route_node_key $k $j] $net
+        }
+        if {$last ne ""} {
+            lassign [split $last ,] - - llayer
+            if {$llayer ne $layer} {
+                # a layer change: the contact sits on this column and row
+                dict lappend jump vias $k $j $net
+                foreach dj {-1 1} { dict set grid [route_node_key $k [expr {$j + $dj}]] $net }
+            }
+        }
+        set last $key
+    }
+}
+
+# Route all signal nets once, in the given order.  Returns {grid jump} or "".
 proc route_once {place grid terms order ports} {
     set n [dict get $place nodes]
+    set jumpers [dict get $place jumpers]
+    set jump [dict create poly {} vias {} wire {}]
     foreach net $order {
         set groups {}
         foreach {tn nodes} $terms {
@@ -148,17 +206,17 @@ proc route_once {place grid terms order ports} {
             if {$inside} continue
             set targets {}
             foreach key $g { dict set targets $key 1 }
-            set path [route_search $grid $tree $targets $net $n]
+            set path [route_search $grid $tree $targets $net $n $jumpers [dict get $jump poly]]
             if {$path eq ""} { return "" }
-            foreach key $path { dict set grid $key $net; if {$key ni $tree} { lappend tree $key } }
-            foreach key $g { if {$key ni $tree} { lappend tree $key } }
+            route_claim grid jump $path $net
+            foreach key [concat $path $g] { if {$key ni $tree} { lappend tree $key } }
         }
         # a port needs a pin on an hd track: x node even, row odd
         if {$net in $ports} {
             set has 0
             foreach key $tree {
-                lassign [split $key ,] k j
-                if {$k % 2 == 0 && $j % 2 == 1} { set has 1 }
+                lassign [split $key ,] k j layer
+                if {$layer eq "" && $k % 2 == 0 && $j % 2 == 1} { set has 1 }
             }
             if {!$has} {
                 set targets {}
@@ -169,11 +227,13 @@ proc route_once {place grid terms order ports} {
                 }
                 set path [route_search $grid $tree $targets $net $n]
                 if {$path eq ""} { return "" }
-                foreach key $path { dict set grid $key $net }
+                route_claim grid jump $path $net
             }
         }
     }
-    return [route_fill_corners $grid $n]
+    set grid [route_fill_corners $grid $n]
+    if {$grid eq ""} { return "" }
+    return [list $grid $jump]
 }
 
 # Nodes of one net touching only at a corner would be 0.06 um apart:
@@ -234,7 +294,8 @@ proc route_cell {cell place {tries 12} {pad_limit 40}} {
             set order [expr {$t == 0 ? $nets : [route_shuffle $nets $t]}]
             set result [route_once $place $grid $terms $order $ports]
             if {$result ne ""} {
-                return [dict create grid $result pads $pads attempts $attempts]
+                lassign $result g jump
+                return [dict create grid $g jump $jump pads $pads attempts $attempts]
             }
         }
     }
