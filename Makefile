@@ -17,6 +17,9 @@ $(BUILD)/gds/%.gds: cells/%.sch $(SRC)
 $(BUILD)/gds/ils_hd.gds: $(CELLS:%=$(BUILD)/gds/%.gds)
 	@checks/library_gds.sh $(BUILD) $(CELLS)
 
+# more targets, one file per area (views, simulation, ...)
+-include mk/*.mk
+
 test: all
 	@bash tests/run.sh $(BUILD) $(CELLS)
 

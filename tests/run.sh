@@ -79,6 +79,14 @@ if bin/ilsynth build tests/cases/nand2.sch --build "$CASES" --manifest tests/cas
 echo "== reports"
 run cells_report tclsh scripts/cells_report.tcl "$BUILD" reports/cells.md $CELLS
 
+# further checks, one file per area (views, simulation, ...), sourced in
+# name order; each uses run/ok/bad and the variables above
+for part in tests/checks/*.sh; do
+  [ -e "$part" ] || continue
+  echo "== $(basename "$part" .sh)"
+  source "$part"
+done
+
 echo "test time: $(( $(date +%s) - start )) s"
 echo "$pass passed, $fail failed"
 [ $fail -eq 0 ]
