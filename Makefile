@@ -2,11 +2,9 @@
 # Cells build in parallel (one ilsynth process per cell).
 MAKEFLAGS += -j$(shell nproc) --no-print-directory
 BUILD  := build
-# Release-1 cells that synthesise today.  ils_hd__maj3_1 and ils_hd__maji3_1
-# have schematics in cells/ but cannot yet be routed on li1 alone (see
-# README, "Status"); `make pending` tries them.
-CELLS  := ils_hd__inv_1 ils_hd__inv_2 ils_hd__buf_1 ils_hd__tw211_1
-PENDING := ils_hd__maj3_1 ils_hd__maji3_1
+# The library: every cell in cells/ that has a declared function.
+CELLS  := ils_hd__inv_1 ils_hd__inv_2 ils_hd__buf_1 ils_hd__maj3_1 \
+          ils_hd__maji3_1 ils_hd__tw211_1
 SRC    := $(wildcard src/*.tcl) cells/cells.tcl bin/ilsynth
 
 all: $(BUILD)/gds/ils_hd.gds
@@ -23,10 +21,7 @@ $(BUILD)/gds/ils_hd.gds: $(CELLS:%=$(BUILD)/gds/%.gds)
 test: all
 	@bash tests/run.sh $(BUILD) $(CELLS)
 
-pending:
-	-@for c in $(PENDING); do bin/ilsynth build cells/$$c.sch --build $(BUILD) --tag "[$$c]"; done
-
 clean:
 	rm -rf $(BUILD)
 
-.PHONY: all test pending clean
+.PHONY: all test clean

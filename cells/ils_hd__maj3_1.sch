@@ -45,8 +45,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 -30 0 1 {name=l5 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 320 30 0 1 {name=l6 sig_type=std_logic lab=VGND}
+C {devices/lab_pin.sym} 320 -30 0 1 {name=l5 sig_type=std_logic lab=Xb}
+C {devices/lab_pin.sym} 320 30 0 1 {name=l6 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l7 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l8 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=M3
@@ -63,9 +63,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 520 -30 0 1 {name=l9 sig_type=std_logic lab=Xb}
-C {devices/lab_pin.sym} 520 30 0 1 {name=l10 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 480 0 0 0 {name=l11 sig_type=std_logic lab=C}
+C {devices/lab_pin.sym} 520 -30 0 1 {name=l9 sig_type=std_logic lab=n2}
+C {devices/lab_pin.sym} 520 30 0 1 {name=l10 sig_type=std_logic lab=VGND}
+C {devices/lab_pin.sym} 480 0 0 0 {name=l11 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 520 0 0 1 {name=l12 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=M4
 L=0.15
@@ -81,9 +81,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 720 -30 0 1 {name=l13 sig_type=std_logic lab=n2}
-C {devices/lab_pin.sym} 720 30 0 1 {name=l14 sig_type=std_logic lab=VGND}
-C {devices/lab_pin.sym} 680 0 0 0 {name=l15 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 720 -30 0 1 {name=l13 sig_type=std_logic lab=Xb}
+C {devices/lab_pin.sym} 720 30 0 1 {name=l14 sig_type=std_logic lab=n2}
+C {devices/lab_pin.sym} 680 0 0 0 {name=l15 sig_type=std_logic lab=C}
 C {devices/lab_pin.sym} 720 0 0 1 {name=l16 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M5
 L=0.15
@@ -99,11 +99,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 -30 0 1 {name=l17 sig_type=std_logic lab=Xb}
-C {devices/lab_pin.sym} 920 30 0 1 {name=l18 sig_type=std_logic lab=n2}
-C {devices/lab_pin.sym} 880 0 0 0 {name=l19 sig_type=std_logic lab=B}
+C {devices/lab_pin.sym} 920 -30 0 1 {name=l17 sig_type=std_logic lab=n3}
+C {devices/lab_pin.sym} 920 30 0 1 {name=l18 sig_type=std_logic lab=VGND}
+C {devices/lab_pin.sym} 880 0 0 0 {name=l19 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l20 sig_type=std_logic lab=VNB}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1100 -200 0 0 {name=M6
+C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=M6
 L=0.15
 W=0.42
 nf=1
@@ -114,13 +114,13 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_hvt
+model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1120 -170 0 1 {name=l21 sig_type=std_logic lab=p1}
-C {devices/lab_pin.sym} 1120 -230 0 1 {name=l22 sig_type=std_logic lab=VPWR}
-C {devices/lab_pin.sym} 1080 -200 0 0 {name=l23 sig_type=std_logic lab=A}
-C {devices/lab_pin.sym} 1120 -200 0 1 {name=l24 sig_type=std_logic lab=VPB}
+C {devices/lab_pin.sym} 1120 -30 0 1 {name=l21 sig_type=std_logic lab=Xb}
+C {devices/lab_pin.sym} 1120 30 0 1 {name=l22 sig_type=std_logic lab=n3}
+C {devices/lab_pin.sym} 1080 0 0 0 {name=l23 sig_type=std_logic lab=C}
+C {devices/lab_pin.sym} 1120 0 0 1 {name=l24 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 100 200 0 0 {name=M7
 L=0.15
 W=0.42
@@ -137,7 +137,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 120 230 0 1 {name=l25 sig_type=std_logic lab=p1}
 C {devices/lab_pin.sym} 120 170 0 1 {name=l26 sig_type=std_logic lab=VPWR}
-C {devices/lab_pin.sym} 80 200 0 0 {name=l27 sig_type=std_logic lab=B}
+C {devices/lab_pin.sym} 80 200 0 0 {name=l27 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 120 200 0 1 {name=l28 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 300 200 0 0 {name=M8
 L=0.15
@@ -155,7 +155,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 320 230 0 1 {name=l29 sig_type=std_logic lab=Xb}
 C {devices/lab_pin.sym} 320 170 0 1 {name=l30 sig_type=std_logic lab=p1}
-C {devices/lab_pin.sym} 280 200 0 0 {name=l31 sig_type=std_logic lab=C}
+C {devices/lab_pin.sym} 280 200 0 0 {name=l31 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 320 200 0 1 {name=l32 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 500 200 0 0 {name=M9
 L=0.15
@@ -173,7 +173,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 520 230 0 1 {name=l33 sig_type=std_logic lab=p2}
 C {devices/lab_pin.sym} 520 170 0 1 {name=l34 sig_type=std_logic lab=VPWR}
-C {devices/lab_pin.sym} 480 200 0 0 {name=l35 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 480 200 0 0 {name=l35 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 520 200 0 1 {name=l36 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 700 200 0 0 {name=M10
 L=0.15
@@ -191,9 +191,45 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 720 230 0 1 {name=l37 sig_type=std_logic lab=Xb}
 C {devices/lab_pin.sym} 720 170 0 1 {name=l38 sig_type=std_logic lab=p2}
-C {devices/lab_pin.sym} 680 200 0 0 {name=l39 sig_type=std_logic lab=B}
+C {devices/lab_pin.sym} 680 200 0 0 {name=l39 sig_type=std_logic lab=C}
 C {devices/lab_pin.sym} 720 200 0 1 {name=l40 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 200 0 0 {name=M11
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 230 0 1 {name=l41 sig_type=std_logic lab=p3}
+C {devices/lab_pin.sym} 920 170 0 1 {name=l42 sig_type=std_logic lab=VPWR}
+C {devices/lab_pin.sym} 880 200 0 0 {name=l43 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 920 200 0 1 {name=l44 sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1100 200 0 0 {name=M12
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1120 230 0 1 {name=l45 sig_type=std_logic lab=Xb}
+C {devices/lab_pin.sym} 1120 170 0 1 {name=l46 sig_type=std_logic lab=p3}
+C {devices/lab_pin.sym} 1080 200 0 0 {name=l47 sig_type=std_logic lab=C}
+C {devices/lab_pin.sym} 1120 200 0 1 {name=l48 sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 100 600 0 0 {name=M13
 L=0.15
 W=1
 nf=1
@@ -207,11 +243,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 230 0 1 {name=l41 sig_type=std_logic lab=X}
-C {devices/lab_pin.sym} 920 170 0 1 {name=l42 sig_type=std_logic lab=VPWR}
-C {devices/lab_pin.sym} 880 200 0 0 {name=l43 sig_type=std_logic lab=Xb}
-C {devices/lab_pin.sym} 920 200 0 1 {name=l44 sig_type=std_logic lab=VPB}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 400 0 0 {name=M12
+C {devices/lab_pin.sym} 120 630 0 1 {name=l49 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 120 570 0 1 {name=l50 sig_type=std_logic lab=VPWR}
+C {devices/lab_pin.sym} 80 600 0 0 {name=l51 sig_type=std_logic lab=Xb}
+C {devices/lab_pin.sym} 120 600 0 1 {name=l52 sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/nfet_01v8.sym} 300 800 0 0 {name=M14
 L=0.15
 W=0.65
 nf=1
@@ -225,7 +261,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1120 370 0 1 {name=l45 sig_type=std_logic lab=X}
-C {devices/lab_pin.sym} 1120 430 0 1 {name=l46 sig_type=std_logic lab=VGND}
-C {devices/lab_pin.sym} 1080 400 0 0 {name=l47 sig_type=std_logic lab=Xb}
-C {devices/lab_pin.sym} 1120 400 0 1 {name=l48 sig_type=std_logic lab=VNB}
+C {devices/lab_pin.sym} 320 770 0 1 {name=l53 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 320 830 0 1 {name=l54 sig_type=std_logic lab=VGND}
+C {devices/lab_pin.sym} 280 800 0 0 {name=l55 sig_type=std_logic lab=Xb}
+C {devices/lab_pin.sym} 320 800 0 1 {name=l56 sig_type=std_logic lab=VNB}

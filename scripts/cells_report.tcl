@@ -38,6 +38,5 @@ foreach c $cells {
     puts $o "| $c | [dict get $s sites] | $area | [dict get $s devices] | [dict get $s breaks] | $drc | $lvs | [dict get $s kit] | $ks | $karea | [expr {$diff > 0 ? "+$diff sites" : ($diff == 0 ? "equal" : "$diff sites")}] |"
 }
 puts $o "\nArea goal (no cell wider than its nearest kit cell): [expr {[llength $wider] ? "missed by [join $wider {, }]" : "met"}]."
-puts $o "\nNot yet in the library: ils_hd__maj3_1 and ils_hd__maji3_1 (schematics in cells/; li1-only routing fails, see README)."
 close $o
 puts "cells report: [llength $cells] cells, [llength $wider] wider than their kit cell"

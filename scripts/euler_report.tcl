@@ -14,7 +14,7 @@ foreach sch [lrange $argv 1 end] {
     set e [euler_order $devs]
     # enumerate without stopping at the lower bound, so the count is every
     # ordering the search had to consider
-    set x [exhaustive_order $devs 12 0]
+    set x [exhaustive_order $devs 16 0]
     puts $f "$name,[llength $devs],[dict get $e breaks],[dict get $x breaks],[dict get $x enumerated],[dict get $x nodes]"
     set ok [expr {[dict get $e breaks] == [dict get $x breaks]}]
     if {!$ok} { incr bad }

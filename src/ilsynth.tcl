@@ -39,7 +39,7 @@ proc place_and_route {cell order max_sites} {
                 set why "needs [dict get $place sites] sites, over the limit of $max_sites"
                 continue
             }
-            if {![catch {route_cell $cell $place 4 10} routed]} {
+            if {![catch {route_cell $cell $place 8} routed]} {
                 return [list $place $routed $variant]
             }
             set why $routed

@@ -48,8 +48,8 @@ proc cell_shapes {cell place routed} {
     }
     # poly contacts; same-net pads on one row of neighbouring gates merge
     set pads [dict get $routed pads]
-    foreach {k j yc net ks} $pads {
-        lappend s [list poly {*}[group_bar $ks $k $yc]]
+    foreach {k nodes yc net ks bar} $pads {
+        lappend s [list poly {*}$bar]
         lappend s [list polycont {*}[pad_licon $k $yc]]
     }
     # poly jumpers: a wire along the column between its contacts

@@ -113,6 +113,19 @@ proc place_cell {cell order {spread {}} {jumpers 0}} {
         set col [lindex $columns $c]
         set g [expr {$hi + 1}]
         set extra [expr {$c < [llength $spread] ? [lindex $spread $c] : 0}]
+        # devices of different widths sharing a slot: the wider diffusion
+        # must keep poly.4 from the narrower device's gate, so the slot
+        # spans three nodes
+        if {$c + 1 < $ncol} {
+            set next [lindex $columns [expr {$c + 1}]]
+            foreach row {p n} {
+                set ea [dict get $col $row]; set eb [dict get $next $row]
+                if {$ea eq "" || $eb eq ""} continue
+                if {abs([dict get $devs [dict get $ea dev] w] - [dict get $devs [dict get $eb dev] w]) > 1e-9} {
+                    set extra [expr {max($extra, 2)}]
+                }
+            }
+        }
         set rlo [expr {$g + 1}]
         set item [dict create llo $lo lhi $hi gate $g col $col]
         if {$c + 1 < $ncol && [boundary_tight $col [lindex $columns [expr {$c + 1}]]]} {
@@ -245,34 +258,65 @@ proc pad_poly {k yc} {
     return [rect [expr {$x - $hx}] [expr {$yc - $hy}] [expr {$x + $hx}] [expr {$yc + $hy}]]
 }
 
-# Candidate pads of the gate at node k: list of {r yc}.
+# Candidate poly contacts at node k: list of {nodes yc}, nodes being the li1
+# pad's grid nodes.  li.5 asks 0.08 of li1 beyond the licon on two opposite
+# sides, which three pad shapes give: three nodes tall (rows r-1..r+1, licon
+# centre within 0.09 of row r), two nodes tall (licon centred between rows r
+# and r+1), or one row three nodes wide (licon on row r, li1 beyond it on
+# the left and right).
 proc pad_rows {place k net} {
     set ok {}
     set slack [expr {$::tech::y_pitch + [tech::r li.1] / 2 - [tech::r li.5] - [tech::r licon.1] / 2}]
-    for {set r 2} {$r <= $::tech::rows - 2} {incr r} {
-        # li1 pad nodes must not touch another net's contact strip
-        set clash 0
-        foreach c [dict get $place contacts] {
-            if {abs([dict get $c k] - $k) > 1 || [dict get $c net] eq $net} continue
-            if {[dict get $c rowlo] <= $r + 2 && [dict get $c rowhi] >= $r - 2} { set clash 1 }
-        }
-        if {$clash || $r - 1 < 2 || $r + 1 > $::tech::rows - 2} continue
-        # try licon centres from the row outwards, on the grid
-        set y0 [tech::row_y $r]
-        foreach dy {0 -0.01 0.01 -0.02 0.02 -0.03 0.03 -0.04 0.04 -0.05 0.05 -0.06 0.06 -0.07 0.07 -0.08 0.08 -0.09 0.09} {
-            if {abs($dy) > $slack + 1e-9} continue
-            set yc [tech::snap [expr {$y0 + $dy}]]
-            set lic [pad_licon $k $yc]
-            set pad [pad_poly $k $yc]
-            set fine 1
-            foreach row {p n} {
-                foreach d [dict get $place diff $row] {
-                    set space [tech::r [expr {$row eq "p" ? "licon.9" : "licon.14"}]]
-                    if {[rect_gap $lic $d] < $space - 1e-9 ||
-                        [rect_gap $pad $d] < [tech::r poly.4] - 1e-9} { set fine 0 }
+    set dys {0 -0.01 0.01 -0.02 0.02 -0.03 0.03 -0.04 0.04 -0.05 0.05 -0.06 0.06 -0.07 0.07 -0.08 0.08 -0.09 0.09}
+    set n [dict get $place nodes]
+    # other nets' contact strips, as grid nodes
+    set strips {}
+    foreach c [dict get $place contacts] {
+        if {[dict get $c net] eq $net} continue
+        for {set j [dict get $c rowlo]} {$j <= [dict get $c rowhi]} {incr j} { dict set strips [dict get $c k],$j 1 }
+    }
+    foreach shape {wide 2 3} {
+        for {set r 2} {$r <= $::tech::rows - 2} {incr r} {
+            switch $shape {
+                3 {
+                    set nodes [list [list $k [expr {$r - 1}]] [list $k $r] [list $k [expr {$r + 1}]]]
+                    set y0 [tech::row_y $r]; set tries $dys
+                }
+                2 {
+                    set nodes [list [list $k $r] [list $k [expr {$r + 1}]]]
+                    set y0 [expr {[tech::row_y $r] + $::tech::y_pitch / 2}]; set tries {0 -0.005 0.005}
+                }
+                wide {
+                    set nodes [list [list [expr {$k - 1}] $r] [list $k $r] [list [expr {$k + 1}] $r]]
+                    set y0 [tech::row_y $r]; set tries {0}
                 }
             }
-            if {$fine} { lappend ok [list $r $yc]; break }
+            set clash 0
+            foreach nd $nodes {
+                lassign $nd kk jj
+                if {$jj < 2 || $jj > $::tech::rows - 2 || $kk < 0 || $kk >= $n} { set clash 1; break }
+                foreach dk {-1 0 1} {
+                    foreach dj {-1 0 1} {
+                        if {[dict exists $strips [expr {$kk + $dk}],[expr {$jj + $dj}]]} { set clash 1 }
+                    }
+                }
+            }
+            if {$clash} continue
+            foreach dy $tries {
+                if {abs($dy) > $slack + 1e-9} continue
+                set yc [tech::snap [expr {$y0 + $dy}]]
+                set lic [pad_licon $k $yc]
+                set pad [pad_poly $k $yc]
+                set fine 1
+                foreach row {p n} {
+                    foreach d [dict get $place diff $row] {
+                        set space [tech::r [expr {$row eq "p" ? "licon.9" : "licon.14"}]]
+                        if {[rect_gap $lic $d] < $space - 1e-9 ||
+                            [rect_gap $pad $d] < [tech::r poly.4] - 1e-9} { set fine 0 }
+                    }
+                }
+                if {$fine} { lappend ok [list $nodes $yc]; break }
+            }
         }
     }
     return $ok

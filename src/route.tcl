@@ -9,31 +9,21 @@
 
 proc route_node_key {k j} { return "$k,$j" }
 
-# Poly contact choices, one per gate group, that keep poly.2 between every
-# group's bar and the other nets' poly; at most $limit of them.
-# An assignment is a flat list: k r yc net ks, one group after another.
-proc pad_assignments {place limit} {
+# Candidate poly contacts of a gate group that keep poly.2 to every other
+# group's gate columns and to jumper columns, and poly.4 to diffusion.
+# Which one a group gets is decided while routing (route_pick_pad).
+proc route_pad_candidates {place grp} {
     set out {}
-    pad_assign_rec $place [dict get $place groups] 0 {} out $limit
-    return $out
-}
-proc pad_assign_rec {place groups i chosen outVar limit} {
-    upvar 1 $outVar out
-    if {[llength $out] >= $limit} return
-    if {$i == [llength $groups]} { lappend out $chosen; return }
-    set grp [lindex $groups $i]
-    set net [dict get $grp net]
-    set ks [dict get $grp ks]
-    set mid [expr {$::tech::rows / 2}]
-    set cands [lsort -command [list apply {{m a b} {expr {abs([lindex $a 1]-$m) - abs([lindex $b 1]-$m)}}} $mid] [dict get $grp cands]]
     set half [expr {[tech::r poly.1a] / 2}]
+    set hx [expr {[tech::r licon.1] / 2 + [tech::r licon.8]}]
     set y1 [expr {$::tech::ndiff_bot - [tech::r poly.8]}]
     set y2 [expr {$::tech::pdiff_top + [tech::r poly.8]}]
-    foreach cand $cands {
-        lassign $cand k j yc
+    set ks [dict get $grp ks]
+    foreach cand [dict get $grp cands] {
+        lassign $cand k nodes yc
         set bar [group_bar $ks $k $yc]
         set ok 1
-        foreach other $groups {
+        foreach other [dict get $place groups] {
             if {$other eq $grp} continue
             foreach kk [dict get $other ks] {
                 set x [tech::node_x $kk]
@@ -45,23 +35,30 @@ proc pad_assign_rec {place groups i chosen outVar limit} {
                 if {[rect_gap $bar $d] < [tech::r poly.4] - 1e-9} { set ok 0 }
             }
         }
-        # jumper columns may carry a contact anywhere along them
         foreach kj [dict get $place jumpers] {
             set x [tech::node_x $kj]
-            set hx [expr {[tech::r licon.1] / 2 + [tech::r licon.8]}]
             if {[rect_gap $bar [rect [expr {$x - $hx}] $y1 [expr {$x + $hx}] $y2]] < [tech::r poly.2] - 1e-9} { set ok 0 }
         }
-        foreach {kk jj yy nn kss} $chosen {
-            if {[rect_gap $bar [group_bar $kss $kk $yy]] < [tech::r poly.2] - 1e-9} { set ok 0 }
-        }
-        if {$ok} {
-            pad_assign_rec $place $groups [expr {$i + 1}] [concat $chosen [list $k $j $yc $net $ks]] out $limit
-        }
+        if {$ok} { lappend out [list $k $nodes $yc $bar] }
     }
+    return $out
+}
+
+# Can this candidate pad be taken now: its li1 nodes free for the net and
+# its poly clear of the pads already chosen?
+proc route_pad_fits {grid n net cand chosen} {
+    lassign $cand k nodes yc bar
+    foreach nd $nodes {
+        if {![route_free $grid {*}$nd $net $n]} { return 0 }
+    }
+    foreach {kk nn yy nt kss bb} $chosen {
+        if {[rect_gap $bar $bb] < [tech::r poly.2] - 1e-9} { return 0 }
+    }
+    return 1
 }
 
 # The grid: dict key "k,j" -> net.  Returns "" if the fixed shapes clash.
-proc route_fixed_grid {place pads} {
+proc route_fixed_grid {place} {
     set grid {}
     set n [dict get $place nodes]
     for {set k 0} {$k < $n} {incr k} {
@@ -75,9 +72,6 @@ proc route_fixed_grid {place pads} {
             lappend nodes [list [dict get $c k] $j]
         }
         lappend terms [dict get $c net] $nodes
-    }
-    foreach {k j yc net ks} $pads {
-        lappend terms $net [list [list $k [expr {$j - 1}]] [list $k $j] [list $k [expr {$j + 1}]]]
     }
     foreach {net nodes} $terms {
         foreach nd $nodes {
@@ -112,13 +106,21 @@ proc route_free {grid k j net n} {
 # nodes "k,j" the search may use poly jumpers: "k,j,p" on a jumper column
 # (a poly wire over no diffusion) that no other net owns, entered and left
 # through a poly contact whose li1 pad is the nodes j-1..j+1.
-proc route_search {grid tree targets net n {jumpers {}} {poly {}}} {
+proc route_search {grid tree targets net n {jumpers {}} {poly {}} {costs {}}} {
+    # Dijkstra on small integer costs with a bucket queue: a step costs 1
+    # plus any penalty `costs` gives its node (key -> extra)
+    set dist {}
     set prev {}
-    set queue {}
-    foreach key $tree { dict set prev $key ""; lappend queue $key }
-    while {[llength $queue]} {
-        set next {}
+    set buckets {}
+    foreach key $tree { dict set dist $key 0; dict set prev $key ""; dict lappend buckets 0 $key }
+    set d 0
+    set maxd 0
+    while {$d <= $maxd} {
+        if {![dict exists $buckets $d]} { incr d; continue }
+        set queue [dict get $buckets $d]
+        dict unset buckets $d
         foreach key $queue {
+            if {[dict get $dist $key] < $d} continue
             if {[dict exists $targets $key]} {
                 set path {}
                 while {$key ne ""} { lappend path $key; set key [dict get $prev $key] }
@@ -143,14 +145,43 @@ proc route_search {grid tree targets net n {jumpers {}} {poly {}}} {
                 }
             }
             foreach key2 $moves {
-                if {[dict exists $prev $key2]} continue
+                set nd [expr {$d + 1 + ([dict exists $costs $key2] ? [dict get $costs $key2] : 0)}]
+                if {[dict exists $dist $key2] && [dict get $dist $key2] <= $nd} continue
+                dict set dist $key2 $nd
                 dict set prev $key2 $key
-                lappend next $key2
+                dict lappend buckets $nd $key2
+                if {$nd > $maxd} { set maxd $nd }
             }
         }
-        set queue $next
+        incr d
     }
     return ""
+}
+
+# Penalties that keep a net's route out of the way of what is still to come:
+# nodes beside a gate column whose group has no poly contact yet (its pad
+# needs them), and, for a net with no gate of its own, the channel middle.
+proc route_costs {place groups chosen net} {
+    set costs {}
+    set done {}
+    foreach {k nodes yc nt ks bar} $chosen { foreach kk $ks { dict set done $kk 1 } }
+    foreach g $groups {
+        if {[dict get $g net] eq $net} continue
+        foreach kg [dict get $g ks] {
+            if {[dict exists $done $kg]} continue
+            foreach k [list [expr {$kg - 1}] $kg [expr {$kg + 1}]] {
+                for {set j 6} {$j <= $::tech::rows - 6} {incr j} { dict incr costs $k,$j 4 }
+            }
+        }
+    }
+    set own 0
+    foreach g $groups { if {[dict get $g net] eq $net} { set own 1 } }
+    if {!$own} {
+        for {set k 0} {$k < [dict get $place nodes]} {incr k} {
+            for {set j 6} {$j <= $::tech::rows - 6} {incr j} { dict incr costs $k,$j 2 }
+        }
+    }
+    return $costs
 }
 
 # A poly contact at (k,j) needs the li1 pad nodes j-1..j+1 (li.5).
@@ -186,30 +217,84 @@ proc route_claim {gridVar jumpVar path net} {
     }
 }
 
-# Route all signal nets once, in the given order.  Returns {grid jump} or "".
-proc route_once {place grid terms order ports} {
+# Route all signal nets once, in the given order.  Gate groups take their
+# poly contact on the way: the search may end on any node of a candidate pad
+# that still fits.  Returns {grid jump pads} or "".
+proc route_once {place grid terms groups order ports} {
     set n [dict get $place nodes]
     set jumpers [dict get $place jumpers]
     set jump [dict create poly {} vias {} wire {}]
+    set chosen {}
     foreach net $order {
-        set groups {}
+        set fixed {}
         foreach {tn nodes} $terms {
             if {$tn ne $net} continue
-            set keys {}
-            foreach nd $nodes { lappend keys [route_node_key {*}$nd] }
-            lappend groups $keys
+            lappend fixed [lmap nd $nodes {route_node_key {*}$nd}]
         }
-        set tree [lindex $groups 0]
-        foreach g [lrange $groups 1 end] {
-            set inside 0
-            foreach key $g { if {$key in $tree} { set inside 1 } }
-            if {$inside} continue
+        set flex {}
+        foreach g $groups { if {[dict get $g net] eq $net} { lappend flex $g } }
+        set tree {}
+        if {[llength $fixed]} {
+            set tree [lindex $fixed 0]
+            set fixed [lrange $fixed 1 end]
+        } elseif {[llength $flex]} {
+            # a net with no diffusion: start from its first group's pad
+            set g [lindex $flex 0]; set flex [lrange $flex 1 end]
+            set pick ""
+            foreach cand [dict get $g pads] {
+                if {[route_pad_fits $grid $n $net $cand $chosen]} { set pick $cand; break }
+            }
+            if {$pick eq ""} { return [route_fail $net $grid] }
+            route_take_pad grid chosen $pick $net $g
+            set tree [lmap nd [lindex $pick 1] {route_node_key {*}$nd}]
+        }
+        while {[llength $fixed] || [llength $flex]} {
+            # terminals the tree already touches join it
+            set rest {}
+            foreach f $fixed {
+                if {[llength [route_common $f $tree]]} { lappend tree {*}$f } else { lappend rest $f }
+            }
+            set fixed $rest
+            if {![llength $fixed] && ![llength $flex]} break
             set targets {}
-            foreach key $g { dict set targets $key 1 }
-            set path [route_search $grid $tree $targets $net $n $jumpers [dict get $jump poly]]
-            if {$path eq ""} { return "" }
+            set i 0
+            foreach f $fixed {
+                foreach key $f { dict set targets $key [list fixed $i] }
+                incr i
+            }
+            set gi 0
+            foreach g $flex {
+                set ci 0
+                foreach cand [dict get $g pads] {
+                    if {[route_pad_fits $grid $n $net $cand $chosen]} {
+                        foreach nd [lindex $cand 1] {
+                            set key [route_node_key {*}$nd]
+                            if {![dict exists $targets $key]} { dict set targets $key [list flex $gi $ci] }
+                        }
+                    }
+                    incr ci
+                }
+                incr gi
+            }
+            if {![dict size $targets]} { return [route_fail $net $grid] }
+            set path [route_search $grid $tree $targets $net $n $jumpers [dict get $jump poly] \
+                [route_costs $place $groups $chosen $net]]
+            if {$path eq ""} { return [route_fail $net $grid] }
+            set hit [dict get $targets [lindex $path 0]]
             route_claim grid jump $path $net
-            foreach key [concat $path $g] { if {$key ni $tree} { lappend tree $key } }
+            foreach key $path { if {$key ni $tree} { lappend tree $key } }
+            if {[lindex $hit 0] eq "fixed"} {
+                set fi [lindex $hit 1]
+                lappend tree {*}[lindex $fixed $fi]
+                set fixed [lreplace $fixed $fi $fi]
+            } else {
+                lassign $hit - gi ci
+                set g [lindex $flex $gi]
+                set cand [lindex [dict get $g pads] $ci]
+                route_take_pad grid chosen $cand $net $g
+                lappend tree {*}[lmap nd [lindex $cand 1] {route_node_key {*}$nd}]
+                set flex [lreplace $flex $gi $gi]
+            }
         }
         # a port needs a pin on an hd track: x node even, row odd
         if {$net in $ports} {
@@ -226,14 +311,35 @@ proc route_once {place grid terms order ports} {
                     }
                 }
                 set path [route_search $grid $tree $targets $net $n]
-                if {$path eq ""} { return "" }
+                if {$path eq ""} { return [route_fail $net $grid] }
                 route_claim grid jump $path $net
             }
         }
     }
     set grid [route_fill_corners $grid $n]
-    if {$grid eq ""} { return "" }
-    return [list $grid $jump]
+    if {$grid eq ""} { return [route_fail $net $grid] }
+    return [list $grid $jump $chosen]
+}
+
+# Failure of one attempt; the grid so far is kept for debugging.
+proc route_fail {net grid} {
+    set ::route_last_failure [list $net $grid]
+    return ""
+}
+
+proc route_common {a b} {
+    set out {}
+    foreach x $a { if {$x in $b} { lappend out $x } }
+    return $out
+}
+
+# Take a pad: its li1 nodes join the net; the pad list keeps k nodes yc net
+# ks bar for layout and for later poly checks.
+proc route_take_pad {gridVar chosenVar cand net grp} {
+    upvar 1 $gridVar grid $chosenVar chosen
+    lassign $cand k nodes yc bar
+    foreach nd $nodes { dict set grid [route_node_key {*}$nd] $net }
+    lappend chosen $k $nodes $yc $net [dict get $grp ks] $bar
 }
 
 # Nodes of one net touching only at a corner would be 0.06 um apart:
@@ -279,24 +385,27 @@ proc route_shuffle {list seed} {
     return $out
 }
 
-proc route_cell {cell place {tries 12} {pad_limit 40}} {
+proc route_cell {cell place {tries 60}} {
     set ports {}
     foreach p [dict get $cell ports] { if {$p ni $::tech::ports_power} { lappend ports $p } }
+    set fixed [route_fixed_grid $place]
+    if {$fixed eq ""} { error "[dict get $cell name]: contact strips clash" }
+    lassign $fixed grid terms
+    set groups {}
+    foreach g [dict get $place groups] {
+        lappend groups [dict replace $g pads [route_pad_candidates $place $g]]
+    }
+    set nets [route_nets $terms]
+    foreach g $groups { if {[dict get $g net] ni $nets} { lappend nets [dict get $g net] } }
+    foreach p $ports { if {$p ni $nets} { lappend nets $p } }
     set attempts 0
-    foreach pads [pad_assignments $place $pad_limit] {
-        set fixed [route_fixed_grid $place $pads]
-        if {$fixed eq ""} continue
-        lassign $fixed grid terms
-        set nets [route_nets $terms]
-        foreach p $ports { if {$p ni $nets} { lappend nets $p } }
-        for {set t 0} {$t < $tries} {incr t} {
-            incr attempts
-            set order [expr {$t == 0 ? $nets : [route_shuffle $nets $t]}]
-            set result [route_once $place $grid $terms $order $ports]
-            if {$result ne ""} {
-                lassign $result g jump
-                return [dict create grid $g jump $jump pads $pads attempts $attempts]
-            }
+    for {set t 0} {$t < $tries} {incr t} {
+        incr attempts
+        set order [expr {$t == 0 ? $nets : [route_shuffle $nets $t]}]
+        set result [route_once $place $grid $terms $groups $order $ports]
+        if {$result ne ""} {
+            lassign $result g jump pads
+            return [dict create grid $g jump $jump pads $pads attempts $attempts]
         }
     }
     error "[dict get $cell name]: cannot be routed on li1 in [dict get $place sites] sites ($attempts attempts)"

@@ -1,0 +1,220 @@
+#!/usr/bin/env tclsh
+# Liberty characteriser: one ngspice session per corner for every cell.
+#
+#   tclsh scripts/liberty/characterise.tcl --corner tt_025C_1v80 --out FILE.lib
+#         ?--netdir DIR? ?--netlist CELL=FILE ...? ?--magdir DIR?
+#         ?--manifest cells/cells.tcl ...? ?--work DIR? ?--name LIBNAME? CELL...
+#
+# Netlist of CELL: --netlist CELL=FILE, else NETDIR/CELL.spice (the
+# extracted R+C netlists of build/rc, or C-only ones).  Area from the
+# FIXED_BBOX of MAGDIR/CELL.mag.  Function, and the kit cell whose index
+# tables (7x7 slew x load) we copy, from the manifest's declare_cell line.
+# On any error: one line "characterise: error: ..." naming cell and arc,
+# exit 1, and no Liberty file.
+set here [file dirname [file normalize [info script]]]
+set root [file dirname [file dirname $here]]
+source [file join $root src function.tcl]
+foreach f {parse func sim write} { source [file join $here $f.tcl] }
+
+# Cell info: fn, ports, netfile, kit indices, area, footprint
+proc char_cell_info {cell netfile magdir} {
+    set fn [cell_function $cell]
+    set ports [sim_subckt_ports $netfile $cell]
+    lassign [sim_kit_indices [dict get $fn kit]] i1 i2
+    set mag [file join $magdir $cell.mag]
+    if {![file readable $mag]} { error "$cell: no layout $mag (for the area)" }
+    set f [open $mag]; set t [read $f]; close $f
+    if {![regexp {string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $t -> x1 y1 x2 y2]} {
+        error "$cell: no FIXED_BBOX in $mag"
+    }
+    # Magic internal units of 5 nm (magscale 1 2)
+    set area [expr {($x2 - $x1) * ($y2 - $y1) * 0.005 * 0.005}]
+    set base [regsub {_[0-9]+$} [regsub {^.*__} $cell {}] {}]
+    set arcs [fn_arcs $fn]
+    if {![llength $arcs]} {
+        error "$cell: the declared output [dict get $fn output] never switches (no input changes it)"
+    }
+    return [dict create name $cell fn $fn ports $ports netfile [file normalize $netfile] \
+        index1 $i1 index2 $i2 area $area footprint ils_$base arcs $arcs \
+        function [fn_liberty $fn]]
+}
+
+# Jobs of a cell: every arc, each sense it has (first sensitising side
+# state), one job per load with one pulse per slew; leak jobs: every input
+# state.
+proc char_jobs {ci idVar} {
+    upvar 1 $idVar id
+    set jobs {}
+    set out [dict get $ci fn output]
+    foreach a [dict get $ci arcs] {
+        foreach dir {pos neg} {
+            set sides [dict get $a $dir]
+            if {![llength $sides]} continue
+            set j 0
+            foreach load [dict get $ci index2] {
+                lappend jobs [dict create id [incr id] cell [dict get $ci name] \
+                    pin [dict get $a pin] out $out dir $dir side [lindex $sides 0] \
+                    slews [dict get $ci index1] load $load j $j]
+                incr j
+            }
+        }
+    }
+    return $jobs
+}
+proc char_leaks {ci idVar} {
+    upvar 1 $idVar id
+    lmap st [fn_states [dict get $ci fn inputs]] {
+        dict create id [incr id] cell [dict get $ci name] state $st
+    }
+}
+
+# Assemble a cell dict for lib_write_text from job results.
+proc char_assemble {ci jobs leaks res} {
+    set name [dict get $ci name]
+    set n1 [llength [dict get $ci index1]]; set n2 [llength [dict get $ci index2]]
+    set arcs {}
+    set capsum [dict create]
+    foreach a [dict get $ci arcs] {
+        set pin [dict get $a pin]
+        set tables [dict create]; set power [dict create]
+        set note {}
+        foreach dir {pos neg} {
+            set sides [dict get $a $dir]
+            if {![llength $sides]} continue
+            set side [lindex $sides 0]
+            set others [expr {[dict size $side] ? [fn_when $side] : "none"}]
+            lappend note "$dir: side inputs $others (of [llength $sides] sensitising)"
+            foreach job $jobs {
+                if {[dict get $job pin] ne $pin || [dict get $job dir] ne $dir} continue
+              set j [dict get $job j]
+              for {set i 0} {$i < $n1} {incr i} {
+                set r [dict get $res [dict get $job id],$i]
+                foreach k {cell_rise cell_fall rise_transition fall_transition} {
+                    set key $k,$i,$j
+                    set v [dict get $r $k]
+                    # non-unate: worst of the two senses
+                    if {[dict exists $tables $key]} { set v [expr {max($v, [dict get $tables $key])}] }
+                    dict set tables $key $v
+                }
+                foreach k {rise_power fall_power} {
+                    set key $k,$i,$j
+                    set v [dict get $r $k]
+                    if {[dict exists $power $key]} { set v [expr {max($v, [dict get $power $key])}] }
+                    dict set power $key $v
+                }
+                foreach k {rise_capacitance fall_capacitance} {
+                    dict lappend capsum $pin,$k [dict get $r $k]
+                }
+              }
+            }
+        }
+        set tb [dict create]; set pw [dict create]
+        foreach k {cell_rise cell_fall rise_transition fall_transition} {
+            dict set tb $k [lmap i [lsearch -all [lrepeat $n1 x] x] {
+                lmap j [lsearch -all [lrepeat $n2 x] x] {dict get $tables $k,$i,$j}}]
+        }
+        foreach k {rise_power fall_power} {
+            dict set pw $k [lmap i [lsearch -all [lrepeat $n1 x] x] {
+                lmap j [lsearch -all [lrepeat $n2 x] x] {dict get $power $k,$i,$j}}]
+        }
+        lappend arcs [dict create pin $pin sense [dict get $a sense] tables $tb power $pw \
+            note "arc $pin->[dict get $ci fn output]; [join $note {; }]"]
+    }
+    set pins [dict create]
+    foreach p [dict get $ci fn inputs] {
+        foreach k {rise_capacitance fall_capacitance} {
+            set v 0.0
+            if {[dict exists $capsum $p,$k]} {
+                set l [dict get $capsum $p,$k]
+                set v [expr {[tcl::mathop::+ {*}$l] / [llength $l]}]
+            }
+            if {$v <= 0} {
+                if {[dict exists $capsum $p,$k]} {
+                    error "$name: pin $p: non-positive $k [sim_g $v] pF"
+                }
+                set v 0.0
+            }
+            dict set pins $p $k $v
+        }
+    }
+    set leak [lmap lk $leaks {list [fn_when [dict get $lk state]] [dict get $res L[dict get $lk id]]}]
+    return [dict merge $ci [dict create arcs $arcs pins $pins leak $leak]]
+}
+
+# Characterise CELLS at CORNER.  nets: dict cell -> netlist file.
+# Returns dict lib (for lib_write_text) and times (cell -> share of seconds).
+proc char_library {corner_name cells nets magdir work libname} {
+    set corner [sim_corner $corner_name]
+    set cis [dict create]
+    foreach c $cells {
+        dict set cis $c [char_cell_info $c [dict get $nets $c] $magdir]
+    }
+    set id 0
+    set jobs {}; set leaks {}
+    foreach c $cells {
+        lappend jobs {*}[char_jobs [dict get $cis $c] id]
+        lappend leaks {*}[char_leaks [dict get $cis $c] id]
+    }
+    set t0 [clock milliseconds]
+    set run [sim_run $corner $cis $jobs $leaks $work $corner_name]
+    set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
+    set res [sim_results $corner $jobs $leaks $run]
+    set out {}
+    foreach c $cells {
+        set cj [lmap j $jobs {if {[dict get $j cell] ne $c} continue; set j}]
+        set cl [lmap j $leaks {if {[dict get $j cell] ne $c} continue; set j}]
+        lappend out [char_assemble [dict get $cis $c] $cj $cl $res]
+    }
+    set lib [dict create name $libname corner $corner cells $out \
+        netlists [lsort -unique [lmap c $cells {file tail [file dirname [dict get $nets $c]]}]]]
+    return [dict create lib $lib seconds $secs jobs [llength $jobs] leaks [llength $leaks]]
+}
+
+if {[file normalize $argv0] eq [file normalize [info script]]} {
+    set corner ""; set outfile ""; set netdir ""; set magdir [file join $root build mag]
+    set manifests {}; set work ""; set libname ""; set nets [dict create]; set cells {}
+    for {set k 0} {$k < [llength $argv]} {incr k} {
+        set a [lindex $argv $k]
+        switch -- $a {
+            --corner   { set corner [lindex $argv [incr k]] }
+            --out      { set outfile [lindex $argv [incr k]] }
+            --netdir   { set netdir [lindex $argv [incr k]] }
+            --netlist  { lassign [split [lindex $argv [incr k]] =] c f; dict set nets $c $f }
+            --magdir   { set magdir [lindex $argv [incr k]] }
+            --manifest { lappend manifests [lindex $argv [incr k]] }
+            --work     { set work [lindex $argv [incr k]] }
+            --name     { set libname [lindex $argv [incr k]] }
+            default    { lappend cells $a }
+        }
+    }
+    if {$corner eq "" || $outfile eq "" || ![llength $cells]} {
+        puts stderr "usage: characterise.tcl --corner C --out FILE ?--netdir D? ?--netlist CELL=F? ?--magdir D? ?--manifest F? ?--work D? ?--name N? CELL..."
+        exit 2
+    }
+    if {![llength $manifests]} { lappend manifests [file join $root cells cells.tcl] }
+    if {$work eq ""} { set work [file join [file dirname $outfile] work] }
+    if {$libname eq ""} { set libname ils_hd__$corner }
+    set t0 [clock milliseconds]
+    if {[catch {
+        foreach m $manifests { source $m }
+        foreach c $cells {
+            if {![dict exists $nets $c]} {
+                if {$netdir eq ""} { error "$c: no netlist (give --netdir or --netlist)" }
+                dict set nets $c [file join $netdir $c.spice]
+            }
+        }
+        set r [char_library $corner $cells $nets $magdir $work $libname]
+        set text [lib_write_text [dict get $r lib]]
+        file mkdir [file dirname $outfile]
+        set tmp $outfile.tmp[pid]
+        set f [open $tmp w]; puts -nonewline $f $text; close $f
+        file rename -force $tmp $outfile
+    } msg]} {
+        puts stderr "characterise: error: $corner: $msg"
+        file delete -force $outfile
+        exit 1
+    }
+    set total [expr {([clock milliseconds] - $t0) / 1000.0}]
+    puts "LIB $corner: ok $outfile ([llength $cells] cells, [dict get $r jobs] transient points,\
+          [dict get $r leaks] leakage states; ngspice [format %.1f [dict get $r seconds]] s, total [format %.1f $total] s)"
+}

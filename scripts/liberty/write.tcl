@@ -1,0 +1,150 @@
+# Liberty text of a characterised library.
+# lib: dict name corner(dict from sim_corner) cells(list of cell dicts)
+# cell dict: name area footprint fn function(liberty string) index1 index2
+#   pins: dict pin -> dict rise_capacitance fall_capacitance
+#   arcs: list of dicts pin sense tables(dict cell_rise ... -> rows)
+#         power(dict rise_power fall_power -> rows) note
+#   leak: list of {when value}
+
+proc w_num {x} {
+    if {$x == 0} { return 0.0 }
+    return [format %.6g $x]
+}
+proc w_list {l} { join [lmap x $l {w_num $x}] ", " }
+
+proc w_table {ind name template i1 i2 rows} {
+    set s "$ind$name (\"$template\") \{\n"
+    append s "$ind    index_1(\"[w_list $i1]\");\n"
+    append s "$ind    index_2(\"[w_list $i2]\");\n"
+    set r [lmap row $rows {string cat "\"" [w_list $row] "\""}]
+    append s "$ind    values([join $r ", \\\n$ind        "]);\n"
+    append s "$ind\}\n"
+    return $s
+}
+
+proc lib_write_text {lib} {
+    set c [dict get $lib corner]
+    set vdd [dict get $c vdd]
+    set s ""
+    append s "/* [dict get $lib name]: ilsynth cells characterised with ngspice\n"
+    append s "   (kit models libs.tech/combined/sky130.lib.spice [dict get $c model],\
+                 [dict get $c temp] C, $vdd V; netlists [dict get $lib netlists]).\n"
+    append s "   Written by scripts/liberty/characterise.tcl; do not edit. */\n"
+    append s "library (\"[dict get $lib name]\") \{\n"
+    foreach {k v} {
+        technology(cmos) {}
+        delay_model "\"table_lookup\""
+        time_unit "\"1ns\""
+        voltage_unit "\"1V\""
+        current_unit "\"1mA\""
+        leakage_power_unit "\"1nW\""
+        pulling_resistance_unit "\"1kohm\""
+        capacitive_load_unit(1,pf) {}
+        default_cell_leakage_power 0.0
+        default_fanout_load 1.0
+        default_inout_pin_cap 0.0
+        default_input_pin_cap 0.0
+        default_output_pin_cap 0.0
+        default_max_transition 1.5
+        in_place_swap_mode "\"match_footprint\""
+        input_threshold_pct_rise 50.0
+        input_threshold_pct_fall 50.0
+        output_threshold_pct_rise 50.0
+        output_threshold_pct_fall 50.0
+        slew_lower_threshold_pct_rise 20.0
+        slew_lower_threshold_pct_fall 20.0
+        slew_upper_threshold_pct_rise 80.0
+        slew_upper_threshold_pct_fall 80.0
+        slew_derate_from_library 1.0
+    } {
+        if {$v eq ""} {
+            regsub {\((.*),(.*)\)} $k {(\1, "\2")} k
+            append s "    $k;\n"
+        } else { append s "    $k : $v;\n" }
+    }
+    append s "    nom_process : 1.0;\n    nom_temperature : [w_num [dict get $c temp]];\n"
+    append s "    nom_voltage : [w_num $vdd];\n"
+    append s "    default_operating_conditions : \"[dict get $c name]\";\n"
+    append s "    operating_conditions (\"[dict get $c name]\") \{\n"
+    append s "        process : 1.0;\n        temperature : [w_num [dict get $c temp]];\n"
+    append s "        voltage : [w_num $vdd];\n        tree_type : \"balanced_tree\";\n    \}\n"
+    foreach {n v} [list VGND 0 VNB 0 VPB $vdd VPWR $vdd] {
+        append s "    voltage_map (\"$n\", [w_num $v]);\n"
+    }
+    set seven "1, 2, 3, 4, 5, 6, 7"
+    append s "    lu_table_template (\"ils_delay_7x7\") \{\n"
+    append s "        variable_1 : input_net_transition;\n"
+    append s "        variable_2 : total_output_net_capacitance;\n"
+    append s "        index_1(\"$seven\");\n        index_2(\"$seven\");\n    \}\n"
+    append s "    power_lut_template (\"ils_power_7x7\") \{\n"
+    append s "        variable_1 : input_transition_time;\n"
+    append s "        variable_2 : total_output_net_capacitance;\n"
+    append s "        index_1(\"$seven\");\n        index_2(\"$seven\");\n    \}\n"
+    foreach cell [dict get $lib cells] { append s [lib_write_cell $cell] }
+    append s "\}\n"
+    return $s
+}
+
+proc lib_write_cell {cell} {
+    set fn [dict get $cell fn]
+    set i1 [dict get $cell index1]; set i2 [dict get $cell index2]
+    set s "\n    cell (\"[dict get $cell name]\") \{\n"
+    append s "        area : [w_num [dict get $cell area]];\n"
+    append s "        cell_footprint : \"[dict get $cell footprint]\";\n"
+    set leak [dict get $cell leak]
+    set sum 0.0
+    foreach l $leak { set sum [expr {$sum + [lindex $l 1]}] }
+    append s "        cell_leakage_power : [w_num [expr {$sum / [llength $leak]}]];\n"
+    foreach l $leak {
+        append s "        leakage_power () \{\n            value : [w_num [lindex $l 1]];\n"
+        append s "            when : \"[lindex $l 0]\";\n        \}\n"
+    }
+    foreach {n type extra} {
+        VGND primary_ground {related_bias_pin : "VNB";}
+        VNB pwell {physical_connection : "device_layer";}
+        VPB nwell {physical_connection : "device_layer";}
+        VPWR primary_power {related_bias_pin : "VPB";}
+    } {
+        append s "        pg_pin (\"$n\") \{\n            pg_type : \"$type\";\n"
+        append s "            voltage_name : \"$n\";\n            $extra\n        \}\n"
+    }
+    foreach p [dict get $fn inputs] {
+        set pc [dict get $cell pins $p]
+        set rc [dict get $pc rise_capacitance]; set fc [dict get $pc fall_capacitance]
+        append s "        pin (\"$p\") \{\n            direction : \"input\";\n"
+        append s "            capacitance : [w_num [expr {($rc + $fc) / 2}]];\n"
+        append s "            rise_capacitance : [w_num $rc];\n"
+        append s "            fall_capacitance : [w_num $fc];\n"
+        append s "            max_transition : 1.5;\n"
+        append s "            related_power_pin : \"VPWR\";\n            related_ground_pin : \"VGND\";\n"
+        append s "        \}\n"
+    }
+    set o [dict get $fn output]
+    append s "        pin (\"$o\") \{\n            direction : \"output\";\n"
+    append s "            function : \"[dict get $cell function]\";\n"
+    append s "            max_capacitance : [w_num [lindex $i2 end]];\n"
+    append s "            max_transition : 1.5;\n"
+    append s "            power_down_function : \"(!VPWR + VGND)\";\n"
+    append s "            related_power_pin : \"VPWR\";\n            related_ground_pin : \"VGND\";\n"
+    foreach a [dict get $cell arcs] {
+        append s "            internal_power () \{\n"
+        append s "                related_pin : \"[dict get $a pin]\";\n"
+        foreach k {rise_power fall_power} {
+            append s [w_table "                " $k ils_power_7x7 $i1 $i2 [dict get $a power $k]]
+        }
+        append s "            \}\n"
+    }
+    foreach a [dict get $cell arcs] {
+        append s "            timing () \{\n"
+        append s "                /* [dict get $a note] */\n"
+        append s "                related_pin : \"[dict get $a pin]\";\n"
+        append s "                timing_sense : \"[dict get $a sense]\";\n"
+        append s "                timing_type : \"combinational\";\n"
+        foreach k {cell_rise rise_transition cell_fall fall_transition} {
+            append s [w_table "                " $k ils_delay_7x7 $i1 $i2 [dict get $a tables $k]]
+        }
+        append s "            \}\n"
+    }
+    append s "        \}\n    \}\n"
+    return $s
+}

@@ -1,0 +1,118 @@
+# Shared procs for scripts/verilog.tcl and scripts/sim/*: the declared cell
+# functions (cells/cells.tcl), truth tables, schematic port order, the kit
+# netlist and the pin map to the nearest kit cell.  Plain tclsh.
+
+set ::ils_root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $::ils_root src function.tcl]
+source [file join $::ils_root scripts sim kitmap.tcl]
+
+proc ils_pdk {} {
+    expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}
+}
+
+# Source a manifest of declare_cell lines (default cells/cells.tcl).
+proc ils_load_manifest {{manifest ""}} {
+    if {$manifest eq ""} { set manifest [file join $::ils_root cells cells.tcl] }
+    source $manifest
+}
+
+proc ils_read {path} { set f [open $path]; set t [read $f]; close $f; return $t }
+
+# Every input state of a function, in binary order (first input = MSB):
+# a list of dicts pin -> 0/1.
+proc ils_states {fn} {
+    set ins [dict get $fn inputs]; set n [llength $ins]
+    set out {}
+    for {set k 0} {$k < (1 << $n)} {incr k} {
+        set s [dict create]
+        for {set i 0} {$i < $n} {incr i} {
+            dict set s [lindex $ins $i] [expr {($k >> ($n - 1 - $i)) & 1}]
+        }
+        lappend out $s
+    }
+    return $out
+}
+# "A=0 B=1"
+proc ils_state_label {s} { join [lmap {p v} $s {string cat $p = $v}] " " }
+
+# Arcs: every single-input change that flips the output.  A list of dicts
+# pin, side (state of the other inputs, dict), out_when_low, out_when_high.
+proc ils_arcs {fn} {
+    set arcs {}
+    foreach s [ils_states $fn] {
+        foreach p [dict get $fn inputs] {
+            if {[dict get $s $p]} continue
+            set s1 [dict replace $s $p 1]
+            set y0 [eval_function $fn $s]; set y1 [eval_function $fn $s1]
+            if {$y0 != $y1} {
+                lappend arcs [dict create pin $p side [dict remove $s $p] \
+                    state0 $s y0 $y0 y1 $y1]
+            }
+        }
+    }
+    return $arcs
+}
+
+# Unateness of OUT in PIN: positive, negative, binate or none.
+proc ils_unate {fn pin} {
+    set up 0; set down 0
+    foreach a [ils_arcs $fn] {
+        if {[dict get $a pin] ne $pin} continue
+        if {[dict get $a y1] > [dict get $a y0]} { set up 1 } else { set down 1 }
+    }
+    return [lindex {none positive negative binate} [expr {$up + 2*$down}]]
+}
+
+# Ports of subckt NAME (or the first subckt if NAME is "") in a SPICE file.
+proc ils_subckt_ports {path {name ""}} {
+    set text [ils_read $path]
+    regsub -all {\n\+} $text { } text
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s+(.*)$} $line -> n rest]} {
+            if {$name ne "" && $n ne $name} continue
+            set ports {}
+            foreach w $rest { if {[string first = $w] < 0} { lappend ports $w } }
+            return $ports
+        }
+    }
+    error "no .subckt $name in $path"
+}
+
+# The text of subckt NAME (.subckt ... .ends) from a SPICE file.
+proc ils_subckt_text {path name} {
+    set text [ils_read $path]
+    if {![regexp -nocase "\n(\\.subckt\\s+$name\\s\[^\n\]*\n.*?\n\\.ends\[^\n\]*)" $text -> body]} {
+        error "no .subckt $name in $path"
+    }
+    return $body
+}
+
+proc ils_power_pins {} { return {VGND VNB VPB VPWR} }
+
+# Check that the schematic ports are the declared inputs, output and power.
+proc ils_check_ports {cell fn ports} {
+    set want [lsort [concat [dict get $fn inputs] [dict get $fn output] [ils_power_pins]]]
+    if {[lsort $ports] ne $want} {
+        error "$cell: schematic ports {$ports} are not the declared {$want}"
+    }
+}
+
+# Kit cell for a cell: {name full_subckt pinmap(our->kit) inverted}
+proc ils_kit {cell fn} {
+    set kit [dict get $fn kit]
+    set map [dict create]
+    foreach p [concat [dict get $fn inputs] [dict get $fn output] [ils_power_pins]] {
+        dict set map $p $p
+    }
+    set inv 0
+    if {[dict exists $::kit_pinmap $cell]} {
+        set e [dict get $::kit_pinmap $cell]
+        set map [dict merge $map [dict get $e pins]]
+        if {[dict exists $e inverted]} { set inv [dict get $e inverted] }
+    }
+    return [list $kit sky130_fd_sc_hd__$kit $map $inv]
+}
+
+proc ils_kit_spice {} {
+    file join [ils_pdk] sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice
+}

@@ -1,0 +1,196 @@
+# Behavioural Verilog of the library, from each cell's declared function
+# (cells/cells.tcl) only; the schematic gives nothing but the port order.
+#
+# Usage: tclsh scripts/verilog.tcl BUILD OUT.v ?options? CELL...
+#   --manifest FILE  declare_cell manifest (default cells/cells.tcl)
+#   --delays FILE    delay table: a Tcl dict  CELL -> PIN -> {rise R fall F}
+#                    (ns, output rise/fall for a path from PIN; issue 4 fills
+#                    it from the tt Liberty).  Without it, every path gets a
+#                    0 placeholder and the file says so.
+#   --tb FILE        also write a self-checking testbench (module
+#                    ils_hd_tb) that drives every input state of every cell
+#                    and compares with the declared function's table.
+# Port order = the .subckt order of BUILD/netlist/CELL.spice (schematic);
+# the power pins VGND VNB VPB VPWR are inout under `ifdef USE_POWER_PINS, as
+# in the kit's verilog.  Specify paths are written (IN => OUT) = (rise, fall)
+# with the unateness in a comment.
+source [file join [file dirname [file normalize [info script]]] sim common.tcl]
+
+proc usage {} {
+    puts stderr "usage: tclsh scripts/verilog.tcl BUILD OUT.v ?--manifest F? ?--delays F? ?--tb F? CELL..."
+    exit 2
+}
+if {[llength $argv] < 3} usage
+set argv [lassign $argv build out]
+set manifest ""; set delays_file ""; set tb ""; set cells {}
+while {[llength $argv]} {
+    set argv [lassign $argv a]
+    switch -- $a {
+        --manifest { set argv [lassign $argv manifest] }
+        --delays   { set argv [lassign $argv delays_file] }
+        --tb       { set argv [lassign $argv tb] }
+        default    { if {[string match -* $a]} usage; lappend cells $a }
+    }
+}
+if {![llength $cells]} usage
+ils_load_manifest $manifest
+set delays [expr {$delays_file eq "" ? {} : [ils_read $delays_file]}]
+
+# Minimal-ish sum of products of the truth table: prime implicants (by
+# repeated merging), essential ones first, then greedy cover.  Returns a
+# Verilog expression over the input names.
+proc sop {fn} {
+    set ins [dict get $fn inputs]; set n [llength $ins]
+    set ones {}
+    set k 0
+    foreach s [ils_states $fn] {
+        if {[eval_function $fn $s]} { lappend ones $k }
+        incr k
+    }
+    if {![llength $ones]} { return "1'b0" }
+    if {[llength $ones] == (1 << $n)} { return "1'b1" }
+    # implicant = string over 0 1 -, MSB = first input
+    set cur [lmap m $ones {
+        set b ""; for {set i [expr {$n-1}]} {$i >= 0} {incr i -1} { append b [expr {($m >> $i) & 1}] }; set b
+    }]
+    set primes {}
+    while {[llength $cur]} {
+        set next {}; set used [dict create]
+        foreach a $cur {
+            foreach b $cur {
+                if {$a >= $b} continue
+                set diff 0; set pos -1
+                for {set i 0} {$i < $n} {incr i} {
+                    set x [string index $a $i]; set y [string index $b $i]
+                    if {$x ne $y} {
+                        if {$x eq "-" || $y eq "-"} { set diff 2; break }
+                        incr diff; set pos $i
+                    }
+                }
+                if {$diff == 1} {
+                    lappend next [string replace $a $pos $pos -]
+                    dict set used $a 1; dict set used $b 1
+                }
+            }
+        }
+        foreach a $cur { if {![dict exists $used $a]} { lappend primes $a } }
+        set cur [lsort -unique $next]
+    }
+    set primes [lsort -unique $primes]
+    proc covers {imp m n} {
+        for {set i 0} {$i < $n} {incr i} {
+            set c [string index $imp $i]
+            if {$c ne "-" && $c != (($m >> ($n-1-$i)) & 1)} { return 0 }
+        }
+        return 1
+    }
+    set chosen {}; set left $ones
+    while {[llength $left]} {
+        set best ""; set bestn 0
+        # essential: a minterm covered by one prime only
+        foreach m $left {
+            set c {}
+            foreach p $primes { if {[covers $p $m $n]} { lappend c $p } }
+            if {[llength $c] == 1} { set best [lindex $c 0]; break }
+        }
+        if {$best eq ""} {
+            foreach p $primes {
+                set k 0
+                foreach m $left { if {[covers $p $m $n]} { incr k } }
+                if {$k > $bestn} { set best $p; set bestn $k }
+            }
+        }
+        lappend chosen $best
+        set rest {}
+        foreach m $left { if {![covers $best $m $n]} { lappend rest $m } }
+        set left $rest
+    }
+    set terms {}
+    foreach p $chosen {
+        set lits {}
+        for {set i 0} {$i < $n} {incr i} {
+            switch -- [string index $p $i] {
+                1 { lappend lits [lindex $ins $i] }
+                0 { lappend lits "![lindex $ins $i]" }
+            }
+        }
+        lappend terms [expr {[llength $chosen] > 1 && [llength $lits] > 1 ? "([join $lits { & }])" : [join $lits { & }]}]
+    }
+    return [join $terms " | "]
+}
+
+set o [open $out w]
+puts $o "// ils_hd: behavioural models of the ilsynth library (sky130A, hd template)."
+puts $o "// Generated by scripts/verilog.tcl from the declared functions in"
+puts $o "// cells/cells.tcl; do not edit.  Port order = schematic (.subckt) order."
+puts $o "// Power pins are ports only with `define USE_POWER_PINS (as in the kit);"
+puts $o "// the models do not check supply levels."
+if {$delays eq ""} {
+    puts $o "// DELAYS: the specify paths carry PLACEHOLDER delays (0); real values"
+    puts $o "// come from the tt Liberty (issue 4, scripts/verilog.tcl --delays)."
+} else {
+    puts $o "// Delays (ns) from [file tail $delays_file]."
+}
+puts $o "\n`ifndef ILS_HD_V\n`define ILS_HD_V\n\n`timescale 1ns / 1ps\n`default_nettype none"
+set tbcells {}
+foreach cell $cells {
+    set fn [cell_function $cell]
+    set ports [ils_subckt_ports [file join $build netlist $cell.spice] $cell]
+    ils_check_ports $cell $fn $ports
+    set outp [dict get $fn output]
+    set sig {}
+    foreach p $ports { if {$p ni [ils_power_pins]} { lappend sig $p } }
+    puts $o "\n// $cell: $outp = [string map {$ {}} [dict get $fn expr]]  (declared, Tcl expr)"
+    puts $o "`celldefine\nmodule $cell ("
+    puts $o "`ifdef USE_POWER_PINS\n    [join $ports {, }]\n`else\n    [join $sig {, }]\n`endif\n);"
+    foreach p $ports {
+        if {$p in [ils_power_pins]} continue
+        puts $o "    [expr {$p eq $outp ? "output" : "input "}] $p;"
+    }
+    puts $o "`ifdef USE_POWER_PINS"
+    foreach p $ports { if {$p in [ils_power_pins]} { puts $o "    inout  $p;" } }
+    puts $o "`endif"
+    puts $o "\n    assign $outp = [sop $fn];\n\n    specify"
+    foreach p [dict get $fn inputs] {
+        set u [ils_unate $fn $p]
+        if {$u eq "none"} continue
+        if {[dict exists $delays $cell $p]} {
+            set d [dict get $delays $cell $p]
+            set val "([dict get $d rise], [dict get $d fall])"
+        } else {
+            set val "(0, 0)"
+        }
+        # no +=> / -=>: yosys read_verilog without -specify rejects them
+        puts $o "        ($p => $outp) = $val;  // $u unate"
+    }
+    puts $o "    endspecify\nendmodule\n`endcelldefine"
+    lappend tbcells $cell $fn $sig
+}
+puts $o "\n`default_nettype wire\n`endif  // ILS_HD_V"
+close $o
+
+if {$tb ne ""} {
+    set t [open $tb w]
+    puts $t "// self-checking truth-table test of [file tail $out] (generated)"
+    puts $t "`timescale 1ns / 1ps\nmodule ils_hd_tb;\n    integer errors = 0, checks = 0;"
+    foreach {cell fn sig} $tbcells {
+        set outp [dict get $fn output]
+        foreach p $sig { puts $t "    [expr {$p eq $outp ? "wire" : "reg "}] ${cell}_$p;" }
+        puts $t "    $cell u_$cell ([join [lmap p $sig {string cat .$p ( ${cell}_$p )}] {, }]);"
+    }
+    puts $t "    initial begin"
+    foreach {cell fn sig} $tbcells {
+        set outp [dict get $fn output]
+        foreach s [ils_states $fn] {
+            set assigns [join [lmap {p v} $s {string cat ${cell}_$p " = 1'b" $v ";"}] " "]
+            set want [eval_function $fn $s]
+            puts $t "        $assigns #1;"
+            puts $t "        checks = checks + 1; if (${cell}_$outp !== 1'b$want) begin errors = errors + 1; \$display(\"FAIL $cell [ils_state_label $s]: $outp=%b want $want\", ${cell}_$outp); end"
+        }
+    }
+    puts $t "        \$display(\"VERILOG truth table: %0d checks, %0d errors\", checks, errors);"
+    puts $t "        if (errors) \$fatal(1, \"truth table mismatch\");"
+    puts $t "        \$finish;\n    end\nendmodule"
+    close $t
+}
+puts "VERILOG [llength $cells] cells -> $out[expr {$delays eq "" ? " (placeholder delays)" : ""}]"

@@ -42,7 +42,7 @@ files.
 3. **order** (`src/order.tcl`): `euler_order` puts the pull-up and pull-down
    along shared Euler trails with one common gate order (Uehara–van
    Cleemput). `exhaustive_order` is an exact branch and bound over every
-   ordering, pairing and orientation, for cells of up to 12 devices.
+   ordering, pairing and orientation, for cells of up to 16 devices.
    `order_variants` lists the other orders with equally few breaks, for the
    router.
 4. **place** (`src/place.tcl`): puts slots and gates on a grid of 0.23 x
@@ -50,10 +50,11 @@ files.
    A break adds space for difftap.3. It also draws the diffusion, transistor
    and contact geometry. Neighbouring columns of the same gate net share a
    poly bar and one poly contact.
-5. **route** (`src/route.tcl`): a maze router on li1 alone. Two nets never
-   own neighbouring nodes, which keeps li.3 by construction. It tries
-   poly-contact positions (keeping poly.2, licon.14 and licon.9) and net
-   orders. If routing fails, `place_and_route` widens column boundaries and
+5. **route** (`src/route.tcl`): a maze router (Dijkstra) on li1. Two nets
+   never own neighbouring nodes, which keeps li.3 by construction. Each gate
+   group takes its poly contact while routing, from candidates that keep
+   poly.2, poly.4, licon.14 and licon.9. The router steers clear of gates
+   whose contact is still to come, and tries several net orders. If routing fails, `place_and_route` widens column boundaries and
    tries the other equal-break orders. If nothing fits, the cell fails with
    "cannot be placed and routed".
 6. **layout** (`src/layout.tcl`): writes a Magic Tcl script with full-width
@@ -84,20 +85,20 @@ schematic.
   cell, next to the nearest kit cell.
 
 ## Status (release 1, issue 2)
-| cell | state |
-|---|---|
-| ils_hd__inv_1, ils_hd__inv_2, ils_hd__buf_1, ils_hd__tw211_1 | built; Magic DRC, KLayout deck and LVS clean; abut cleanly |
-| ils_hd__maj3_1, ils_hd__maji3_1 | schematics and Euler orders done (0 breaks); **they cannot yet be routed on li1 alone** |
+All six release-1 cells build, pass Magic drc(full) between taps, pass the
+KLayout deck in the abutment array, and are LVS-clean against their xschem
+netlists. `reports/cells.md` has the figures.
 
-The mirror majority gate has inputs A and B in two columns each. Their
-connection has to cross the output's pull-up to pull-down connection, and
-one routing layer cannot do that. The same gate columns also stop a poly
-bar from joining them. `make pending` tries the two cells and shows the
-error. The next step is to route poly jumpers between gate columns, or to
-move to a majority topology whose duplicated inputs sit on one side of the
-output.
+The majority cells use the self-dual pairwise form: three series pairs (AB,
+BC, AC) in parallel, in both the pull-down and the pull-up. Their order (for
+example B A A C C B) puts each input's columns either side by side or on one
+side of the output, so li1 and poly bars can route them without a crossing.
+The mirror form (10 devices) has no such order: an input or internal node
+always has to cross the output's pull-up to pull-down connection. The router
+also knows poly jumper columns at the cell edge for such crossings, but it
+does not need them today.
 
-Area: inv_1 matches the kit's width (3 sites). inv_2 (4), buf_1 (5) and
-tw211_1 (9) are wider than inv_2 (3), buf_1 (3) and a21o_1 (6). The causes
-are the one-site contacted pitch and the li1-only routing; `reports/cells.md`
-gives the figures.
+Area: maji3_1 (8 sites) and inv_1 (3) match their kit cells. The others are
+wider: maj3_1 10 vs 8, tw211_1 9 vs a21o_1's 6, buf_1 5 vs 3, inv_2 4 vs 3.
+The causes are the one-site contacted pitch and the extra slot width needed
+where devices of different widths share diffusion.
