@@ -2,7 +2,7 @@
 # only netlist_xschem and run_magic call tools.
 set ::ilsynth_src [file dirname [file normalize [info script]]]
 set ::ilsynth_root [file dirname $::ilsynth_src]
-foreach f {tech function netlist fold order place route layout} {
+foreach f {tech function netlist variant fold order place route layout} {
     source [file join $::ilsynth_src $f.tcl]
 }
 
@@ -49,12 +49,14 @@ proc place_and_route {cell order max_sites} {
 }
 
 # Build one cell from its schematic.  Returns a dict of figures for reports.
+# Options: build DIR, max_sites N, tag TEXT, name NAME (layout name, for a
+# variant), long_l L and long_l_devices SELECTOR (the long-L option).
 # Nothing is left behind if any stage fails.
 proc build_cell {sch args} {
-    set opt [dict merge {build build max_sites 0 tag ""} $args]
+    set opt [dict merge {build build max_sites 0 tag "" name "" long_l "" long_l_devices all} $args]
     set build [dict get $opt build]
-    set name [file rootname [file tail $sch]]
-    set tag [dict get $opt tag]
+    set name [dict get $opt name]
+    if {$name eq ""} { set name [file rootname [file tail $sch]] }
     set outputs [list [file join $build mag $name.mag] [file join $build gds $name.gds] \
                       [file join $build cells $name.dict]]
     foreach f $outputs { file delete -force $f }
@@ -65,13 +67,39 @@ proc build_cell {sch args} {
     return $result
 }
 
+# Options of a declared cell built from another's schematic (a variant):
+# declare_cell NAME ... base BASECELL long_l L ?long_l_devices SEL?
+proc declared_build {name rootdir} {
+    set f [cell_function $name]
+    if {![dict exists $f base]} {
+        return [list [file join $rootdir cells $name.sch] {}]
+    }
+    set opt [dict create name $name]
+    foreach k {long_l long_l_devices} { if {[dict exists $f $k]} { dict set opt $k [dict get $f $k] } }
+    return [list [file join $rootdir cells [dict get $f base].sch] $opt]
+}
+
 proc build_cell_stages {sch name opt} {
     set build [dict get $opt build]
     set tag [dict get $opt tag]
     foreach d {netlist mag gds magic cells} { file mkdir [file join $build $d] }
+    set base [file rootname [file tail $sch]]
     set text [netlist_xschem $sch [file join $build netlist]]
-    set cell [parse_spice $text $name]
+    set cell [parse_spice $text $base]
     set function [cell_function $name]
+    if {$name ne $base} {
+        # a variant: its reference netlist is the schematic's, transformed by
+        # the option and written beside the others
+        set cell [dict replace $cell name $name source $base]
+        if {[dict get $opt long_l] ne ""} {
+            set cell [lengthen_l $cell [dict get $opt long_l] [dict get $opt long_l_devices]]
+        }
+        set f [open [file join $build netlist $name.spice] w]
+        puts -nonewline $f [write_spice $cell]
+        close $f
+    } elseif {[dict get $opt long_l] ne ""} {
+        error "$name: the long-L option needs a variant name (--name)"
+    }
     set cell [check_cell $cell $function]
     progress "$tag$name netlist ok [llength [dict get $cell devices]] devices"
     set cell [fold_devices $cell]

@@ -39,9 +39,14 @@ proc cell_shapes {cell place routed} {
     }
     set gate_y1 [expr {$::tech::ndiff_bot - [tech::r poly.8]}]
     set gate_y2 [expr {$::tech::pdiff_top + [tech::r poly.8]}]
+    # gate columns; where the p and n devices differ in length the column
+    # changes width in the middle of the channel
+    set mid [expr {$::tech::cell_h / 2}]
     foreach g [dict get $place gates] {
-        set x [tech::node_x [dict get $g k]]; set L [dict get $g L]
-        lappend s [list poly {*}[rect [expr {$x - $L / 2}] $gate_y1 [expr {$x + $L / 2}] $gate_y2]]
+        set x [tech::node_x [dict get $g k]]
+        set Ln [dict get $g Ln]; set Lp [dict get $g Lp]
+        lappend s [list poly {*}[rect [expr {$x - $Ln / 2}] $gate_y1 [expr {$x + $Ln / 2}] $mid]]
+        lappend s [list poly {*}[rect [expr {$x - $Lp / 2}] $mid [expr {$x + $Lp / 2}] $gate_y2]]
     }
     foreach f [dict get $place fets] {
         lappend s [list [expr {[dict get $f row] eq "n" ? "scnfet" : "scpfethvt"}] {*}[dict get $f rect]]

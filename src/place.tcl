@@ -84,6 +84,25 @@ proc nets_needing_contact {cell slots gates} {
     return $need
 }
 
+# Gate length of a column: the longest of its devices.
+proc column_length {col devs} {
+    set L [tech::r poly.1a]
+    foreach row {p n} {
+        set e [dict get $col $row]
+        if {$e ne ""} { set L [expr {max($L, [dict get $devs [dict get $e dev] l])}] }
+    }
+    return $L
+}
+
+# Nodes between a slot and a gate of length L: licon.11 from the contact.
+proc gate_offset {L} {
+    for {set d 1} {$d <= 3} {incr d} {
+        set room [expr {$d * $::tech::x_pitch - [tech::r licon.1] / 2 - [tech::r licon.11]}]
+        if {$L / 2 <= $room + 1e-9} { return $d }
+    }
+    error "gate length $L is too long for the template"
+}
+
 # Is the boundary after column c shared diffusion in every row that has a
 # device on either side?  Otherwise it is a break (or a row ends there).
 proc boundary_tight {a b} {
@@ -111,7 +130,9 @@ proc place_cell {cell order {spread {}} {jumpers 0}} {
     set lo 1; set hi 1
     for {set c 0} {$c < $ncol} {incr c} {
         set col [lindex $columns $c]
-        set g [expr {$hi + 1}]
+        # a long gate sits two nodes from its slots (licon.11)
+        set d [gate_offset [column_length $col $devs]]
+        set g [expr {$hi + $d}]
         set extra [expr {$c < [llength $spread] ? [lindex $spread $c] : 0}]
         # devices of different widths sharing a slot: the wider diffusion
         # must keep poly.4 from the narrower device's gate, so the slot
@@ -126,7 +147,7 @@ proc place_cell {cell order {spread {}} {jumpers 0}} {
                 }
             }
         }
-        set rlo [expr {$g + 1}]
+        set rlo [expr {$g + $d}]
         set item [dict create llo $lo lhi $hi gate $g col $col]
         if {$c + 1 < $ncol && [boundary_tight $col [lindex $columns [expr {$c + 1}]]]} {
             set rhi [expr {$rlo + $extra}]
@@ -189,7 +210,14 @@ proc place_cell {cell order {spread {}} {jumpers 0}} {
                 }
             }
         }
-        lappend gates [dict create k [dict get $pc gate] net [dict get $col gate] L $L]
+        set Lcol [column_length $col $devs]
+        set Lrow {}
+        foreach row {p n} {
+            set e [dict get $col $row]
+            dict set Lrow $row [expr {$e eq "" ? $Lcol : [dict get $devs [dict get $e dev] l]}]
+        }
+        lappend gates [dict create k [dict get $pc gate] net [dict get $col gate] L $Lcol \
+            Lp [dict get $Lrow p] Ln [dict get $Lrow n]]
     }
     # 3. slot diffusion bridges and contacts (at the middle of a slot)
     set need [nets_needing_contact $cell $slots $gates]
@@ -219,12 +247,13 @@ proc place_cell {cell order {spread {}} {jumpers 0}} {
     set groups {}
     foreach g [lsort -command {apply {{a b} {expr {[dict get $a k] - [dict get $b k]}}}} $gates] {
         set last [lindex $groups end]
-        if {$last ne "" && [dict get $last net] eq [dict get $g net] &&
-            [dict get $g k] - [lindex [dict get $last ks] end] == 2} {
+        # consecutive gates of one net (no gate between them) share a bar
+        if {$last ne "" && [dict get $last net] eq [dict get $g net]} {
             dict lappend last ks [dict get $g k]
+            dict set last L [expr {max([dict get $last L], [dict get $g L])}]
             lset groups end $last
         } else {
-            lappend groups [dict create net [dict get $g net] ks [list [dict get $g k]]]
+            lappend groups [dict create net [dict get $g net] ks [list [dict get $g k]] L [dict get $g L]]
         }
     }
     set out {}
@@ -324,10 +353,10 @@ proc pad_rows {place k net} {
 
 # Poly of a gate group with its contact at node k, centre yc: the bar that
 # joins its columns and reaches the pad, as one rectangle (no notches).
-proc group_bar {ks k yc} {
+proc group_bar {ks k yc {L 0.15}} {
     set hx [expr {[tech::r licon.1] / 2 + [tech::r licon.8]}]
     set hy [expr {[tech::r licon.1] / 2 + [tech::r licon.8a]}]
-    set half [expr {[tech::r poly.1a] / 2}]
+    set half [expr {$L / 2}]
     set x1 [expr {min([tech::node_x $k] - $hx, [tech::node_x [lindex $ks 0]] - $half)}]
     set x2 [expr {max([tech::node_x $k] + $hx, [tech::node_x [lindex $ks end]] + $half)}]
     return [rect $x1 [expr {$yc - $hy}] $x2 [expr {$yc + $hy}]]

@@ -14,17 +14,17 @@ proc route_node_key {k j} { return "$k,$j" }
 # Which one a group gets is decided while routing (route_pick_pad).
 proc route_pad_candidates {place grp} {
     set out {}
-    set half [expr {[tech::r poly.1a] / 2}]
     set hx [expr {[tech::r licon.1] / 2 + [tech::r licon.8]}]
     set y1 [expr {$::tech::ndiff_bot - [tech::r poly.8]}]
     set y2 [expr {$::tech::pdiff_top + [tech::r poly.8]}]
     set ks [dict get $grp ks]
     foreach cand [dict get $grp cands] {
         lassign $cand k nodes yc
-        set bar [group_bar $ks $k $yc]
+        set bar [group_bar $ks $k $yc [dict get $grp L]]
         set ok 1
         foreach other [dict get $place groups] {
             if {$other eq $grp} continue
+            set half [expr {[dict get $other L] / 2}]
             foreach kk [dict get $other ks] {
                 set x [tech::node_x $kk]
                 if {[rect_gap $bar [rect [expr {$x - $half}] $y1 [expr {$x + $half}] $y2]] < [tech::r poly.2] - 1e-9} { set ok 0 }
@@ -219,106 +219,211 @@ proc route_claim {gridVar jumpVar path net} {
 
 # Route all signal nets once, in the given order.  Gate groups take their
 # poly contact on the way: the search may end on any node of a candidate pad
-# that still fits.  Returns {grid jump pads} or "".
+# that still fits.  After each net the nets still to come must remain
+# connectable; if not, the net is routed again with its last path made dear
+# (a little negotiation instead of blind retries).  Returns {grid jump pads}
+# or "".
 proc route_once {place grid terms groups order ports} {
+    set state [dict create grid $grid jump [dict create poly {} vias {} wire {}] chosen {}]
+    set i 0
+    foreach net $order {
+        incr i
+        set later [lrange $order $i end]
+        set extra {}
+        set accepted ""
+        for {set try 0} {$try < 4} {incr try} {
+            set r [route_net $place $terms $groups $net $ports $state $extra]
+            if {$r eq ""} break
+            lassign $r next used
+            set accepted $next
+            if {[route_feasible $place $terms $groups $later $next]} break
+            foreach key $used { dict incr extra $key 12 }
+        }
+        if {$accepted eq ""} { return [route_fail $net [dict get $state grid]] }
+        set state $accepted
+    }
+    set grid [route_fill_corners [dict get $state grid] [dict get $place nodes]]
+    if {$grid eq ""} { return [route_fail corners [dict get $state grid]] }
+    return [list $grid [dict get $state jump] [dict get $state chosen]]
+}
+
+# Terminals of one net: its contact strips (lists of keys) and gate groups.
+proc route_terminals {terms groups net} {
+    set fixed {}
+    foreach {tn nodes} $terms {
+        if {$tn eq $net} { lappend fixed [lmap nd $nodes {route_node_key {*}$nd}] }
+    }
+    set flex {}
+    foreach g $groups { if {[dict get $g net] eq $net} { lappend flex $g } }
+    return [list $fixed $flex]
+}
+
+# Route one net on the given state.  Returns {state used-keys} or "".
+proc route_net {place terms groups net ports state extra} {
     set n [dict get $place nodes]
     set jumpers [dict get $place jumpers]
-    set jump [dict create poly {} vias {} wire {}]
-    set chosen {}
-    foreach net $order {
-        set fixed {}
-        foreach {tn nodes} $terms {
-            if {$tn ne $net} continue
-            lappend fixed [lmap nd $nodes {route_node_key {*}$nd}]
+    set grid [dict get $state grid]
+    set jump [dict get $state jump]
+    set chosen [dict get $state chosen]
+    lassign [route_terminals $terms $groups $net] fixed flex
+    set used {}
+    set tree {}
+    if {[llength $fixed]} {
+        set tree [lindex $fixed 0]
+        set fixed [lrange $fixed 1 end]
+    } elseif {[llength $flex]} {
+        # a net with no diffusion: start from its first group's pad
+        set g [lindex $flex 0]; set flex [lrange $flex 1 end]
+        set pick ""
+        foreach cand [dict get $g pads] {
+            if {[route_pad_fits $grid $n $net $cand $chosen]} { set pick $cand; break }
         }
-        set flex {}
-        foreach g $groups { if {[dict get $g net] eq $net} { lappend flex $g } }
-        set tree {}
-        if {[llength $fixed]} {
-            set tree [lindex $fixed 0]
-            set fixed [lrange $fixed 1 end]
-        } elseif {[llength $flex]} {
-            # a net with no diffusion: start from its first group's pad
-            set g [lindex $flex 0]; set flex [lrange $flex 1 end]
-            set pick ""
-            foreach cand [dict get $g pads] {
-                if {[route_pad_fits $grid $n $net $cand $chosen]} { set pick $cand; break }
-            }
-            if {$pick eq ""} { return [route_fail $net $grid] }
-            route_take_pad grid chosen $pick $net $g
-            set tree [lmap nd [lindex $pick 1] {route_node_key {*}$nd}]
+        if {$pick eq ""} { return "" }
+        route_take_pad grid chosen $pick $net $g
+        set tree [lmap nd [lindex $pick 1] {route_node_key {*}$nd}]
+    }
+    set costs [route_costs $place $groups $chosen $net]
+    dict for {key c} $extra { dict incr costs $key $c }
+    while {[llength $fixed] || [llength $flex]} {
+        # terminals the tree already touches join it
+        set rest {}
+        foreach f $fixed {
+            if {[llength [route_common $f $tree]]} { lappend tree {*}$f } else { lappend rest $f }
         }
-        while {[llength $fixed] || [llength $flex]} {
-            # terminals the tree already touches join it
-            set rest {}
-            foreach f $fixed {
-                if {[llength [route_common $f $tree]]} { lappend tree {*}$f } else { lappend rest $f }
-            }
-            set fixed $rest
-            if {![llength $fixed] && ![llength $flex]} break
-            set targets {}
-            set i 0
-            foreach f $fixed {
-                foreach key $f { dict set targets $key [list fixed $i] }
-                incr i
-            }
-            set gi 0
-            foreach g $flex {
-                set ci 0
-                foreach cand [dict get $g pads] {
-                    if {[route_pad_fits $grid $n $net $cand $chosen]} {
-                        foreach nd [lindex $cand 1] {
-                            set key [route_node_key {*}$nd]
-                            if {![dict exists $targets $key]} { dict set targets $key [list flex $gi $ci] }
-                        }
-                    }
-                    incr ci
-                }
-                incr gi
-            }
-            if {![dict size $targets]} { return [route_fail $net $grid] }
-            set path [route_search $grid $tree $targets $net $n $jumpers [dict get $jump poly] \
-                [route_costs $place $groups $chosen $net]]
-            if {$path eq ""} { return [route_fail $net $grid] }
-            set hit [dict get $targets [lindex $path 0]]
-            route_claim grid jump $path $net
-            foreach key $path { if {$key ni $tree} { lappend tree $key } }
-            if {[lindex $hit 0] eq "fixed"} {
-                set fi [lindex $hit 1]
-                lappend tree {*}[lindex $fixed $fi]
-                set fixed [lreplace $fixed $fi $fi]
-            } else {
-                lassign $hit - gi ci
-                set g [lindex $flex $gi]
-                set cand [lindex [dict get $g pads] $ci]
-                route_take_pad grid chosen $cand $net $g
-                lappend tree {*}[lmap nd [lindex $cand 1] {route_node_key {*}$nd}]
-                set flex [lreplace $flex $gi $gi]
-            }
-        }
-        # a port needs a pin on an hd track: x node even, row odd
-        if {$net in $ports} {
-            set has 0
-            foreach key $tree {
-                lassign [split $key ,] k j layer
-                if {$layer eq "" && $k % 2 == 0 && $j % 2 == 1} { set has 1 }
-            }
-            if {!$has} {
-                set targets {}
-                for {set k 0} {$k < $n} {incr k 2} {
-                    for {set j 1} {$j < $::tech::rows} {incr j 2} {
-                        if {[route_free $grid $k $j $net $n]} { dict set targets [route_node_key $k $j] 1 }
-                    }
-                }
-                set path [route_search $grid $tree $targets $net $n]
-                if {$path eq ""} { return [route_fail $net $grid] }
-                route_claim grid jump $path $net
-            }
+        set fixed $rest
+        if {![llength $fixed] && ![llength $flex]} break
+        set targets [route_targets $grid $n $net $fixed $flex $chosen]
+        if {![dict size $targets]} { return "" }
+        set path [route_search $grid $tree $targets $net $n $jumpers [dict get $jump poly] $costs]
+        if {$path eq ""} { return "" }
+        set hit [dict get $targets [lindex $path 0]]
+        route_claim grid jump $path $net
+        lappend used {*}$path
+        foreach key $path { if {$key ni $tree} { lappend tree $key } }
+        if {[lindex $hit 0] eq "fixed"} {
+            set fi [lindex $hit 1]
+            lappend tree {*}[lindex $fixed $fi]
+            set fixed [lreplace $fixed $fi $fi]
+        } else {
+            lassign $hit - gi ci
+            set g [lindex $flex $gi]
+            set cand [lindex [dict get $g pads] $ci]
+            route_take_pad grid chosen $cand $net $g
+            lappend tree {*}[lmap nd [lindex $cand 1] {route_node_key {*}$nd}]
+            set flex [lreplace $flex $gi $gi]
         }
     }
-    set grid [route_fill_corners $grid $n]
-    if {$grid eq ""} { return [route_fail $net $grid] }
-    return [list $grid $jump $chosen]
+    # a port needs a pin on an hd track: x node even, row odd
+    if {$net in $ports} {
+        set has 0
+        foreach key $tree {
+            lassign [split $key ,] k j layer
+            if {$layer eq "" && $k % 2 == 0 && $j % 2 == 1} { set has 1 }
+        }
+        if {!$has} {
+            set targets {}
+            for {set k 0} {$k < $n} {incr k 2} {
+                for {set j 1} {$j < $::tech::rows} {incr j 2} {
+                    if {[route_free $grid $k $j $net $n]} { dict set targets [route_node_key $k $j] 1 }
+                }
+            }
+            set path [route_search $grid $tree $targets $net $n {} {} $costs]
+            if {$path eq ""} { return "" }
+            route_claim grid jump $path $net
+            lappend used {*}$path
+        }
+    }
+    return [list [dict create grid $grid jump $jump chosen $chosen] $used]
+}
+
+# Target nodes for the next search: other contact strips of the net and
+# the nodes of every candidate pad of its unconnected groups that fits.
+proc route_targets {grid n net fixed flex chosen} {
+    set targets {}
+    set i 0
+    foreach f $fixed {
+        foreach key $f { dict set targets $key [list fixed $i] }
+        incr i
+    }
+    set gi 0
+    foreach g $flex {
+        set ci 0
+        foreach cand [dict get $g pads] {
+            if {[route_pad_fits $grid $n $net $cand $chosen]} {
+                foreach nd [lindex $cand 1] {
+                    set key [route_node_key {*}$nd]
+                    if {![dict exists $targets $key]} { dict set targets $key [list flex $gi $ci] }
+                }
+            }
+            incr ci
+        }
+        incr gi
+    }
+    return $targets
+}
+
+# Can every net still to come connect its terminals on the current grid,
+# each on its own (ignoring the others still to come)?
+proc route_feasible {place terms groups nets state} {
+    set n [dict get $place nodes]
+    set grid [dict get $state grid]
+    set chosen [dict get $state chosen]
+    foreach net $nets {
+        lassign [route_terminals $terms $groups $net] fixed flex
+        if {![llength $fixed]} {
+            if {[llength $flex] <= 1} continue
+            # start from every fitting pad of the first group
+            set g [lindex $flex 0]; set flex [lrange $flex 1 end]
+            set start {}
+            foreach cand [dict get $g pads] {
+                if {[route_pad_fits $grid $n $net $cand $chosen]} {
+                    foreach nd [lindex $cand 1] { lappend start [route_node_key {*}$nd] }
+                }
+            }
+            if {![llength $start]} { return 0 }
+        } else {
+            set start [lindex $fixed 0]
+            set fixed [lrange $fixed 1 end]
+        }
+        set reach [route_reach $grid $start $net $n]
+        foreach f $fixed {
+            if {![llength [route_common $f $reach]]} { return 0 }
+        }
+        foreach g $flex {
+            set ok 0
+            foreach cand [dict get $g pads] {
+                if {![route_pad_fits $grid $n $net $cand $chosen]} continue
+                foreach nd [lindex $cand 1] {
+                    if {[dict exists $reach [route_node_key {*}$nd]]} { set ok 1; break }
+                }
+                if {$ok} break
+            }
+            if {!$ok} { return 0 }
+        }
+    }
+    return 1
+}
+
+# Every li1 node a net could reach from `start` (dict key -> 1).
+proc route_reach {grid start net n} {
+    set seen {}
+    set queue $start
+    foreach key $start { dict set seen $key 1 }
+    while {[llength $queue]} {
+        set next {}
+        foreach key $queue {
+            lassign [split $key ,] k j
+            foreach {dk dj} {1 0 -1 0 0 1 0 -1} {
+                set k2 [expr {$k + $dk}]; set j2 [expr {$j + $dj}]
+                set key2 [route_node_key $k2 $j2]
+                if {[dict exists $seen $key2] || ![route_free $grid $k2 $j2 $net $n]} continue
+                dict set seen $key2 1
+                lappend next $key2
+            }
+        }
+        set queue $next
+    }
+    return $seen
 }
 
 # Failure of one attempt; the grid so far is kept for debugging.
