@@ -50,5 +50,16 @@ dict for {key net} $grid {
 check "no two nets on neighbouring li1 nodes" {$clash == 0}
 check "every port has a pin on an hd track" {[llength [dict keys [cell_pins $folded $routed]]] == 2}
 fails "width limit" {place_and_route $folded $order 3} {*over the limit of 3*}
+# long-L option: only the selected devices change; the written netlist
+# parses back to the same devices
+set long [lengthen_l $cell 0.5 nfet]
+check "long-L nfet only" {[lmap d [dict get $long devices] {dict get $d l}] eq {0.15 0.5}}
+set long [lengthen_l $cell 0.5 XM1]
+check "long-L by name" {[lmap d [dict get $long devices] {dict get $d l}] eq {0.5 0.15}}
+fails "long-L selector matching nothing" {lengthen_l $cell 0.5 XM9} {*matches no device*}
+fails "long-L below the minimum" {lengthen_l $cell 0.1 all} {*not a length of at least*}
+set back [parse_spice [write_spice [dict replace $long source t_inv]] t_inv]
+check "write_spice round trip" {[lmap d [dict get $back devices] {list [dict get $d l] [dict get $d w] [dict get $d g]}] eq {{0.5 2 A} {0.15 1.3 A}}}
+check "long gate sits two nodes from its slots" {[gate_offset 0.5] == 2 && [gate_offset 0.15] == 1}
 puts "core: $pass passed, $fail failed"
 exit [expr {$fail > 0}]
