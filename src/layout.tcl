@@ -89,14 +89,13 @@ proc cell_shapes {cell place routed} {
     # rails: mcon on every hd track, met1 rail
     set rw [expr {[tech::r rail_w] / 2}]
     foreach y [list 0 $H] {
-        for {set k 0} {$k < [dict get $place nodes]} {incr k 2} {
-            set x [tech::node_x $k]
+        foreach x [tech::track_xs [dict get $place sites]] {
             lappend s [list viali {*}[rect [expr {$x - $c / 2}] [expr {$y - $c / 2}] [expr {$x + $c / 2}] [expr {$y + $c / 2}]]]
         }
         lappend s [list metal1 {*}[rect 0 [expr {$y - $rw}] $W [expr {$y + $rw}]]]
     }
     # a pwell patch under the VGND rail carries the VNB label, as kit cells do
-    set x [tech::node_x 0]
+    set x [lindex [tech::track_xs 1] 0]
     lappend s [list pwell {*}[rect [expr {$x - $c / 2}] [expr {-$c / 2}] [expr {$x + $c / 2}] [expr {$c / 2}]]]
     return $s
 }
@@ -111,7 +110,7 @@ proc cell_pins {cell routed} {
         foreach key [lsort -dictionary [dict keys $grid]] {
             if {[dict get $grid $key] ne $p} continue
             lassign [split $key ,] k j
-            if {$k % 2 == 0 && $j % 2 == 1} { set best [list $k $j]; break }
+            if {[tech::on_track $k $j]} { set best [list $k $j]; break }
         }
         if {$best eq ""} { error "[dict get $cell name]: port $p has no pin on an hd track" }
         dict set pins $p $best
@@ -143,7 +142,8 @@ proc magic_script {cell place routed function magdir gdsdir} {
         if {$p in $::tech::ports_power} {
             # VNB/VPB at the first hd track, VGND/VPWR at the last: one
             # label under each port's box
-            set x [tech::node_x [expr {$p in {VNB VPB} ? 0 : [dict get $place nodes] - 1}]]
+            set xs [tech::track_xs [dict get $place sites]]
+            set x [expr {$p in {VNB VPB} ? [lindex $xs 0] : [lindex $xs end]}]
             switch $p {
                 VGND { set r [rect [expr {$x - $half}] -$half [expr {$x + $half}] $half]; set layer metal1; set use ground }
                 VNB  { set r [rect [expr {$x - $half}] -$half [expr {$x + $half}] $half]; set layer pwell;  set use ground }

@@ -143,7 +143,7 @@ proc place_cell {cell order {spread {}} {jumpers 0}} {
                 set ea [dict get $col $row]; set eb [dict get $next $row]
                 if {$ea eq "" || $eb eq ""} continue
                 if {abs([dict get $devs [dict get $ea dev] w] - [dict get $devs [dict get $eb dev] w]) > 1e-9} {
-                    set extra [expr {max($extra, 2)}]
+                    set extra [expr {max($extra, 1)}]
                 }
             }
         }
@@ -175,7 +175,8 @@ proc place_cell {cell order {spread {}} {jumpers 0}} {
     }
     set sites [expr {int(ceil($need_x / [tech::r site_w] - 1e-9))}]
     set width [tech::snap [expr {$sites * [tech::r site_w]}]]
-    set nodes [expr {2 * $sites - 1}]
+    # usable nodes keep li1 half of li.3 inside the boundary
+    set nodes [expr {2 * $sites}]
 
     # 2. diffusion, transistors, slots (a slot: row, node range, net, width)
     set half_c [expr {[tech::r licon.1] / 2 + [tech::r licon.5a]}]

@@ -61,7 +61,7 @@ proc route_pad_fits {grid n net cand chosen} {
 proc route_fixed_grid {place} {
     set grid {}
     set n [dict get $place nodes]
-    for {set k 0} {$k < $n} {incr k} {
+    for {set k 1} {$k < $n} {incr k} {
         dict set grid [route_node_key $k 0] VGND
         dict set grid [route_node_key $k $::tech::rows] VPWR
     }
@@ -91,7 +91,7 @@ proc route_fixed_grid {place} {
 # May net own node (k,j)?  Inside the grid, and no other net on it or on
 # any of its eight neighbours.
 proc route_free {grid k j net n} {
-    if {$k < 0 || $k >= $n || $j < 0 || $j > $::tech::rows} { return 0 }
+    if {$k < 1 || $k >= $n || $j < 0 || $j > $::tech::rows} { return 0 }
     for {set dk -1} {$dk <= 1} {incr dk} {
         for {set dj -1} {$dj <= 1} {incr dj} {
             set key [route_node_key [expr {$k + $dk}] [expr {$j + $dj}]]
@@ -318,11 +318,11 @@ proc route_net {place terms groups net ports state extra} {
         set has 0
         foreach key $tree {
             lassign [split $key ,] k j layer
-            if {$layer eq "" && $k % 2 == 0 && $j % 2 == 1} { set has 1 }
+            if {$layer eq "" && [tech::on_track $k $j]} { set has 1 }
         }
         if {!$has} {
             set targets {}
-            for {set k 0} {$k < $n} {incr k 2} {
+            for {set k 1} {$k < $n} {incr k 2} {
                 for {set j 1} {$j < $::tech::rows} {incr j 2} {
                     if {[route_free $grid $k $j $net $n]} { dict set targets [route_node_key $k $j] 1 }
                 }

@@ -91,6 +91,19 @@ proc tech::iu {v} {
     return [expr {int(round($v / 0.005))}]
 }
 
-# x of routing node k and y of row j.
-proc tech::node_x {k} { variable x_pitch; return [snap [expr {$x_pitch * ($k + 1)}]] }
+# x of routing node k and y of row j.  Node 1 is the first slot: its
+# diffusion edge (licon.1/2 + licon.5a) lands on half of difftap.3 from the
+# boundary, 0.26 um, so node k sits at 0.03 + 0.23 k.  Odd nodes then cover
+# the hd li1 tracks (0.23 + 0.46 i) within 0.03 um; node 0 is too close to
+# the boundary for li1 and is never used.
+variable tech::x_origin 0.03
+proc tech::node_x {k} { variable x_pitch; variable x_origin; return [snap [expr {$x_origin + $x_pitch * $k}]] }
+# Does li1 node (k, j) cover an hd track point (pins must)?
+proc tech::on_track {k j} { return [expr {$k % 2 == 1 && $j % 2 == 1}] }
+# x of the hd li1 tracks of a cell of the given sites.
+proc tech::track_xs {sites} {
+    set out {}
+    for {set i 0} {$i < $sites} {incr i} { lappend out [snap [expr {0.23 + 0.46 * $i}]] }
+    return $out
+}
 proc tech::row_y  {j} { variable y_pitch; return [snap [expr {$y_pitch * $j}]] }

@@ -98,7 +98,8 @@ always has to cross the output's pull-up to pull-down connection. The router
 also knows poly jumper columns at the cell edge for such crossings, but it
 does not need them today.
 
-Area: maji3_1 (8 sites) and inv_1 (3) match their kit cells. The others are
-wider: maj3_1 10 vs 8, tw211_1 9 vs a21o_1's 6, buf_1 5 vs 3, inv_2 4 vs 3.
-The causes are the one-site contacted pitch and the extra slot width needed
+Area: maji3_1 (8 sites) and inv_1 (3) match their kit cells. buf_1 (4 vs
+3), inv_2 (4 vs 3), maj3_1 (9 vs 8) and tw211_1 (8 vs a21o_1's 6) are wider.
+The causes are the one-site contacted pitch and a one-node slot extension
+where devices of different widths share diffusion (poly.4, poly.7).
 where devices of different widths share diffusion.
