@@ -66,6 +66,22 @@ Every rule number is in `src/tech.tcl`, next to the kit's rule name. Each
 cell's function is declared once, in `cells/cells.tcl`, independently of its
 schematic.
 
+## The long-L option
+No high-Vt nfet exists in sky130A, so ilsynth can lengthen the channel
+instead. `--long-l L` sets L (in um) on the devices that `--long-l-devices`
+selects: `all` (the default), `nfet`, `pfet`, or a list of schematic device
+names, such as the off-stack nfets. The result is a variant with its own
+name (`--name`). A long gate sits two nodes from its contacts instead of one
+(licon.11), so the cell grows. Its LVS reference is the xschem netlist with
+the same option applied; it is never taken from the layout.
+
+The library ships these variants, declared in `cells/cells.tcl`
+(`base ... long_l 0.5`) and named in the kit's style with an `lp` suffix,
+as in `clkinvlp`: `ils_hd__maj3lp_1`, `ils_hd__maji3lp_1` and
+`ils_hd__tw211lp_1`. Each has every device at L = 0.5 um and passes the same
+DRC, abutment and LVS checks. `bin/ilsynth build ils_hd__maj3lp_1` builds
+one of them.
+
 ## Checks (`make test`)
 - Unit tests of the stages, without Magic (`tests/unit/`).
 - Magic drc(full) on each cell placed between two `tapvpwrvgnd_1` cells.
