@@ -33,7 +33,7 @@ module ils_hd__inv_1 (
     assign Y = !A;
 
     specify
-        (A -=> Y) = (0:0:0, 0:0:0);  // negative
+        (A => Y) = (0, 0);  // negative unate
     endspecify
 endmodule
 `endcelldefine
@@ -59,7 +59,7 @@ module ils_hd__inv_2 (
     assign Y = !A;
 
     specify
-        (A -=> Y) = (0:0:0, 0:0:0);  // negative
+        (A => Y) = (0, 0);  // negative unate
     endspecify
 endmodule
 `endcelldefine
@@ -85,7 +85,67 @@ module ils_hd__buf_1 (
     assign X = A;
 
     specify
-        (A +=> X) = (0:0:0, 0:0:0);  // positive
+        (A => X) = (0, 0);  // positive unate
+    endspecify
+endmodule
+`endcelldefine
+
+// ils_hd__maj3_1: X = (A&&B)||(A&&C)||(B&&C)  (declared, Tcl expr)
+`celldefine
+module ils_hd__maj3_1 (
+`ifdef USE_POWER_PINS
+    A, B, C, X, VGND, VNB, VPB, VPWR
+`else
+    A, B, C, X
+`endif
+);
+    input  A;
+    input  B;
+    input  C;
+    output X;
+`ifdef USE_POWER_PINS
+    inout  VGND;
+    inout  VNB;
+    inout  VPB;
+    inout  VPWR;
+`endif
+
+    assign X = (B & C) | (A & C) | (A & B);
+
+    specify
+        (A => X) = (0, 0);  // positive unate
+        (B => X) = (0, 0);  // positive unate
+        (C => X) = (0, 0);  // positive unate
+    endspecify
+endmodule
+`endcelldefine
+
+// ils_hd__maji3_1: Y = !((A&&B)||(A&&C)||(B&&C))  (declared, Tcl expr)
+`celldefine
+module ils_hd__maji3_1 (
+`ifdef USE_POWER_PINS
+    A, B, C, Y, VGND, VNB, VPB, VPWR
+`else
+    A, B, C, Y
+`endif
+);
+    input  A;
+    input  B;
+    input  C;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout  VGND;
+    inout  VNB;
+    inout  VPB;
+    inout  VPWR;
+`endif
+
+    assign Y = (!A & !B) | (!A & !C) | (!B & !C);
+
+    specify
+        (A => Y) = (0, 0);  // negative unate
+        (B => Y) = (0, 0);  // negative unate
+        (C => Y) = (0, 0);  // negative unate
     endspecify
 endmodule
 `endcelldefine
@@ -113,9 +173,99 @@ module ils_hd__tw211_1 (
     assign X = (B & C) | A;
 
     specify
-        (A +=> X) = (0:0:0, 0:0:0);  // positive
-        (B +=> X) = (0:0:0, 0:0:0);  // positive
-        (C +=> X) = (0:0:0, 0:0:0);  // positive
+        (A => X) = (0, 0);  // positive unate
+        (B => X) = (0, 0);  // positive unate
+        (C => X) = (0, 0);  // positive unate
+    endspecify
+endmodule
+`endcelldefine
+
+// ils_hd__maj3lp_1: X = (A&&B)||(A&&C)||(B&&C)  (declared, Tcl expr)
+`celldefine
+module ils_hd__maj3lp_1 (
+`ifdef USE_POWER_PINS
+    A, B, C, X, VGND, VNB, VPB, VPWR
+`else
+    A, B, C, X
+`endif
+);
+    input  A;
+    input  B;
+    input  C;
+    output X;
+`ifdef USE_POWER_PINS
+    inout  VGND;
+    inout  VNB;
+    inout  VPB;
+    inout  VPWR;
+`endif
+
+    assign X = (B & C) | (A & C) | (A & B);
+
+    specify
+        (A => X) = (0, 0);  // positive unate
+        (B => X) = (0, 0);  // positive unate
+        (C => X) = (0, 0);  // positive unate
+    endspecify
+endmodule
+`endcelldefine
+
+// ils_hd__maji3lp_1: Y = !((A&&B)||(A&&C)||(B&&C))  (declared, Tcl expr)
+`celldefine
+module ils_hd__maji3lp_1 (
+`ifdef USE_POWER_PINS
+    A, B, C, Y, VGND, VNB, VPB, VPWR
+`else
+    A, B, C, Y
+`endif
+);
+    input  A;
+    input  B;
+    input  C;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout  VGND;
+    inout  VNB;
+    inout  VPB;
+    inout  VPWR;
+`endif
+
+    assign Y = (!A & !B) | (!A & !C) | (!B & !C);
+
+    specify
+        (A => Y) = (0, 0);  // negative unate
+        (B => Y) = (0, 0);  // negative unate
+        (C => Y) = (0, 0);  // negative unate
+    endspecify
+endmodule
+`endcelldefine
+
+// ils_hd__tw211lp_1: X = 2*A + B + C >= 1.5  (declared, Tcl expr)
+`celldefine
+module ils_hd__tw211lp_1 (
+`ifdef USE_POWER_PINS
+    A, B, C, X, VGND, VNB, VPB, VPWR
+`else
+    A, B, C, X
+`endif
+);
+    input  A;
+    input  B;
+    input  C;
+    output X;
+`ifdef USE_POWER_PINS
+    inout  VGND;
+    inout  VNB;
+    inout  VPB;
+    inout  VPWR;
+`endif
+
+    assign X = (B & C) | A;
+
+    specify
+        (A => X) = (0, 0);  // positive unate
+        (B => X) = (0, 0);  // positive unate
+        (C => X) = (0, 0);  // positive unate
     endspecify
 endmodule
 `endcelldefine

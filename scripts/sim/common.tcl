@@ -80,11 +80,17 @@ proc ils_subckt_ports {path {name ""}} {
 
 # The text of subckt NAME (.subckt ... .ends) from a SPICE file.
 proc ils_subckt_text {path name} {
-    set text [ils_read $path]
-    if {![regexp -nocase "\n(\\.subckt\\s+$name\\s\[^\n\]*\n.*?\n\\.ends\[^\n\]*)" $text -> body]} {
-        error "no .subckt $name in $path"
+    set out {}; set in 0
+    foreach line [split [ils_read $path] \n] {
+        if {!$in && [regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> n] && $n eq $name} {
+            set in 1
+        }
+        if {$in} {
+            lappend out $line
+            if {[regexp -nocase {^\s*\.ends} $line]} { return [join $out \n] }
+        }
     }
-    return $body
+    error "no .subckt $name in $path"
 }
 
 proc ils_power_pins {} { return {VGND VNB VPB VPWR} }
@@ -105,12 +111,20 @@ proc ils_kit {cell fn} {
         dict set map $p $p
     }
     set inv 0
-    if {[dict exists $::kit_pinmap $cell]} {
-        set e [dict get $::kit_pinmap $cell]
+    # a variant (declare_cell ... base CELL) uses its base cell's map
+    set key $cell
+    if {![dict exists $::kit_pinmap $key] && [dict exists $fn base]} { set key [dict get $fn base] }
+    if {[dict exists $::kit_pinmap $key]} {
+        set e [dict get $::kit_pinmap $key]
         set map [dict merge $map [dict get $e pins]]
         if {[dict exists $e inverted]} { set inv [dict get $e inverted] }
     }
-    return [list $kit sky130_fd_sc_hd__$kit $map $inv]
+    set kitsub sky130_fd_sc_hd__$kit
+    set kp [lsort [ils_subckt_ports [ils_kit_spice] $kitsub]]
+    if {[lsort [dict values $map]] ne $kp} {
+        error "$cell: pins map to {[lsort [dict values $map]]}, kit cell $kitsub has {$kp}: add a map to scripts/sim/kitmap.tcl"
+    }
+    return [list $kit $kitsub $map $inv]
 }
 
 proc ils_kit_spice {} {

@@ -1,0 +1,42 @@
+# Views and simulation (issue 3): behavioural Verilog, R+C extraction,
+# ngspice per corner (levels, arcs, delays, leakage), reports, datasheets.
+#   make lib/ils_hd.v   behavioural Verilog from the declared functions
+#   make sim            reports/sim.md and reports/leakage.csv
+#   make datasheets     reports/datasheets/CELL.md (+ PNG if < 60 kB)
+SIM_CORNERS := tt ss
+SIM_SRC := scripts/sim/sim.tcl scripts/sim/common.tcl scripts/sim/kitmap.tcl cells/cells.tcl src/function.tcl
+CELL_GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
+PNG_MAX := 60000
+
+lib/ils_hd.v: $(CELL_GDS) scripts/verilog.tcl scripts/sim/common.tcl scripts/sim/kitmap.tcl cells/cells.tcl src/function.tcl
+	@tclsh scripts/verilog.tcl $(BUILD) $@ $(CELLS)
+
+# the gds rule also writes BUILD/mag/CELL.mag and BUILD/netlist/CELL.spice
+$(BUILD)/rc/%.spice: $(BUILD)/gds/%.gds checks/extract_rc.sh checks/extract_rc.tcl
+	@checks/extract_rc.sh $(BUILD) $*
+
+# one ngspice session per corner for the whole library
+$(BUILD)/sim/%.result: $(CELLS:%=$(BUILD)/rc/%.spice) $(SIM_SRC)
+	@tclsh scripts/sim/sim.tcl $(BUILD) $* $(CELLS) || { rm -f $@; exit 1; }
+
+reports/sim.md reports/leakage.csv &: $(SIM_CORNERS:%=$(BUILD)/sim/%.result) scripts/sim/report.tcl
+	@tclsh scripts/sim/report.tcl sim $(BUILD) reports $(CELLS)
+
+sim: reports/sim.md reports/leakage.csv
+
+# one KLayout start-up renders every cell
+$(BUILD)/datasheets/png.stamp: $(CELL_GDS) scripts/sim/render.py
+	@klayout -zz -r scripts/sim/render.py -rd gds_dir=$(BUILD)/gds \
+	    -rd out_dir=$(BUILD)/datasheets -rd cells="$(CELLS)"
+	@touch $@
+
+datasheets: $(BUILD)/datasheets/png.stamp $(SIM_CORNERS:%=$(BUILD)/sim/%.result) scripts/sim/report.tcl
+	@mkdir -p reports/datasheets
+	@for c in $(CELLS); do \
+	    p=$(BUILD)/datasheets/$$c.png; \
+	    if [ $$(stat -c %s $$p) -lt $(PNG_MAX) ]; then cp $$p reports/datasheets/; \
+	    else rm -f reports/datasheets/$$c.png; echo "$$c.png is over $(PNG_MAX) bytes: not copied"; fi; \
+	done
+	@tclsh scripts/sim/report.tcl datasheets $(BUILD) reports/datasheets $(CELLS)
+
+.PHONY: sim datasheets

@@ -1,0 +1,45 @@
+# Views and simulation (issue 3); sourced by tests/run.sh (run/ok/bad,
+# $BUILD $CELLS $OUT).  Each check's last line carries a number.
+
+# behavioural Verilog: regenerate into $OUT, compare with the committed file
+verilog_regen() {
+  tclsh scripts/verilog.tcl "$BUILD" "$OUT/ils_hd.v" --tb "$OUT/ils_hd_tb.v" $CELLS || return 1
+  if ! cmp -s lib/ils_hd.v "$OUT/ils_hd.v"; then
+    diff lib/ils_hd.v "$OUT/ils_hd.v" | head -20
+    echo "FAIL: lib/ils_hd.v differs from the regenerated one (make lib/ils_hd.v)"; return 1
+  fi
+  echo "lib/ils_hd.v equals the regenerated file: $(grep -c '^module' lib/ils_hd.v) modules"
+}
+# iverilog compiles it, with and without power pins, and the truth-table
+# testbench (declared function, every state) passes
+verilog_iverilog() {
+  local d
+  for d in "" "-DUSE_POWER_PINS"; do
+    iverilog -g2012 -gspecify $d -o "$OUT/ils_hd_tb.vvp" lib/ils_hd.v "$OUT/ils_hd_tb.v" || return 1
+    vvp -n "$OUT/ils_hd_tb.vvp" | tee "$OUT/ils_hd_tb.out" || return 1
+    grep -q ', 0 errors' "$OUT/ils_hd_tb.out" || return 1
+  done
+  grep 'truth table' "$OUT/ils_hd_tb.out"
+}
+verilog_yosys() {
+  local n
+  yosys -p "read_verilog lib/ils_hd.v; read_verilog -overwrite -specify -DUSE_POWER_PINS lib/ils_hd.v; hierarchy; stat" \
+    >"$OUT/ils_hd_yosys.txt" 2>&1 || { tail -5 "$OUT/ils_hd_yosys.txt"; return 1; }
+  if grep -qiE '^(ERROR|Warning)' "$OUT/ils_hd_yosys.txt"; then grep -iE '^(ERROR|Warning)' "$OUT/ils_hd_yosys.txt"; return 1; fi
+  n=$(grep -c '^=== ' "$OUT/ils_hd_yosys.txt")
+  echo "yosys read_verilog: $n modules, no warnings"
+}
+run verilog_regen verilog_regen
+run verilog_iverilog verilog_iverilog
+run verilog_yosys verilog_yosys
+
+# Magic R+C extraction, ports in schematic order
+for c in $CELLS; do
+  run "extract_rc_$c" checks/extract_rc.sh "$BUILD" "$c"
+done
+
+# ngspice, one session per corner: levels, arcs, delays, leakage
+for corner in tt ss; do
+  run "sim_$corner" tclsh scripts/sim/sim.tcl "$BUILD" "$corner" $CELLS
+done
+run sim_report tclsh scripts/sim/report.tcl sim "$BUILD" reports $CELLS

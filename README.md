@@ -76,9 +76,9 @@ name (`--name`). A long gate sits two nodes from its contacts instead of one
 the same option applied; it is never taken from the layout.
 
 The library ships these variants, declared in `cells/cells.tcl`
-(`base ... long_l 0.5`) and named in the kit's style with an `lp` suffix,
+(`base ... long_l 0.4`) and named in the kit's style with an `lp` suffix,
 as in `clkinvlp`: `ils_hd__maj3lp_1`, `ils_hd__maji3lp_1` and
-`ils_hd__tw211lp_1`. Each has every device at L = 0.5 um and passes the same
+`ils_hd__tw211lp_1`. Each has every device at L = 0.4 um (the ss models of pfet_01v8_hvt fail their own parameter check in ngspice at W = 0.42 and L = 0.45 to 0.6) and passes the same
 DRC, abutment and LVS checks. `bin/ilsynth build ils_hd__maj3lp_1` builds
 one of them.
 
