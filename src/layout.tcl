@@ -124,6 +124,7 @@ proc magic_box {r} {
 }
 
 # Magic Tcl that draws the cell and saves it to magdir, GDS to gdsdir.
+# The GDS is written first: `save PATH` renames the cell to the path.
 proc magic_script {cell place routed function magdir gdsdir} {
     set name [dict get $cell name]
     set W [dict get $place width]
@@ -176,7 +177,7 @@ proc magic_script {cell place routed function magdir gdsdir} {
         "property MASKHINTS_PSDM 0 [tech::iu $::tech::psdm_bot] [tech::iu $W] [tech::iu [expr {$H + $e}]]" \
         "property MASKHINTS_HVTP 0 [tech::iu $::tech::nwell_bot] [tech::iu $W] [tech::iu [expr {$H + $e}]]" \
         "property LEFclass CORE" "property LEFsite unithd" "property LEFsymmetry X Y" \
-        "select top cell" "save [file join $magdir $name.mag]" \
-        "gds write [file join $gdsdir $name.gds]" "quit -noprompt"
+        "select top cell" "gds write [file join $gdsdir $name.gds]" \
+        "save [file join $magdir $name.mag]" "quit -noprompt"
     return [join $lines \n]
 }

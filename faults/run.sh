@@ -1,0 +1,141 @@
+#!/bin/bash
+# Fault campaign (issue 6).  Usage: faults/run.sh BUILD FAULT...
+#   FAULT: 1..8 or "all".  Copies cells from BUILD into BUILD/faults/fN/
+#   {good,bad}, damages the bad copy (faults/apply.tcl in Magic, with the
+#   edit computed by faults/geom.tcl from the .mag), and runs the check that
+#   should catch it on both.  A fault passes only if every named check FAILS
+#   on the damaged copy with the expected rule or message AND PASSES on the
+#   undamaged copy (written through the same Magic load/save/GDS path).
+# Prints one "fault N ...: caught" / "FAIL fault N ..." line per fault, the
+# check outputs it matched, and appends a row per check to
+# BUILD/faults/results.tsv (fault, cell, check, damaged said, undamaged said).
+# Exit 0 only if every fault asked for was caught.
+set -u
+[ $# -ge 2 ] || { echo "usage: $0 BUILD FAULT..." >&2; exit 2; }
+ROOT=$(cd "$(dirname "$(realpath "$0")")/.." && pwd)
+cd "$ROOT"
+: "${PDK_ROOT:=/opt/pdk}"; export PDK_ROOT
+BUILD=$(realpath "$1"); shift
+FB=$BUILD/faults; mkdir -p "$FB"
+TSV=$FB/results.tsv; touch "$TSV"
+MAGICRC=$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
+ids=$*; [ "$ids" = all ] && ids="1 2 3 4 5 6 7 8"
+
+# --- helpers ---------------------------------------------------------------
+# copy DIR CELL: fresh copy of CELL's .mag and schematic netlist in DIR
+copy() {
+  rm -rf "$1"; mkdir -p "$1/mag" "$1/netlist" "$1/gds"
+  cp "$BUILD/mag/$2.mag" "$1/mag/" && cp "$BUILD/netlist/$2.spice" "$1/netlist/"
+}
+# apply DIR CELL OPS: Magic applies OPS (faults/apply.tcl) to DIR's copy
+apply() {
+  ( cd "$1" && FAULT_DIR=$1 FAULT_CELL=$2 FAULT_OPS=$3 magic -dnull -noconsole \
+      -rcfile "$MAGICRC" "$ROOT/faults/apply.tcl" </dev/null >"$1/apply.log" 2>&1 )
+  grep -q "^FAULT $2: " "$1/apply.log" || { grep -E '^FAIL' "$1/apply.log"; tail -5 "$1/apply.log"; return 1; }
+}
+# prepare F CELL KIND [ARG]: good and bad copies of CELL in FB/F, the bad
+# one damaged by the geom.tcl edit KIND; sets WHAT
+prepare() {
+  local d=$FB/$1 g
+  rm -rf "$d"; mkdir -p "$d"
+  g=$(tclsh faults/geom.tcl "$3" "$BUILD/mag/$2.mag" "${4:-}") || { echo "$g"; return 1; }
+  WHAT=$(tclsh <(echo 'puts [dict get [read stdin] what]') <<<"$g")
+  OPS=$(tclsh <(echo 'puts [dict get [read stdin] ops]') <<<"$g")
+  copy "$d/good" "$2" && copy "$d/bad" "$2" || return 1
+  apply "$d/good" "$2" "" && apply "$d/bad" "$2" "$OPS"
+}
+# expect NAME CELL CHECK PATTERN -- CMD...: CMD is run on the good copy
+# (placeholder @ = copy dir) and must pass, then on the bad copy and must
+# fail with a line matching PATTERN (grep -E).  Logs in FB/F/{good,bad}.CHECK.log
+F=""; fails=0
+expect() {
+  local name=$1 cell=$2 check=$3 pat=$4; shift 5
+  local d=$FB/$F said_g said_b ok=1
+  # good and bad copies side by side (2 cores in CI)
+  local gcmd=("${@//@/$d/good}") bcmd=("${@//@/$d/bad}") pid rc_good rc_bad
+  "${gcmd[@]}" >"$d/good.$check.log" 2>&1 & pid=$!
+  "${bcmd[@]}" >"$d/bad.$check.log" 2>&1; rc_bad=$?
+  wait $pid; rc_good=$?
+  said_g=$(tail -1 "$d/good.$check.log")
+  said_b=$(grep -E -m3 -- "$pat" "$d/bad.$check.log" | sed 's/^ *//' | tr -s ' ' | awk '{printf "%s%s", (NR>1?"; ":""), $0}')
+  if [ "$rc_good" -ne 0 ]; then ok=0; echo "  $check: undamaged copy FAILS: $(grep -m2 -E 'FAIL|[1-9][0-9]* (errors|items)' "$d/good.$check.log" | paste -sd' ')"; fi
+  if [ "$rc_bad" -eq 0 ]; then ok=0; echo "  $check: damaged copy PASSES: $(tail -1 "$d/bad.$check.log")"
+  elif [ -z "$said_b" ]; then ok=0; echo "  $check: damaged copy fails, but not with /$pat/: $(grep -m3 -E 'FAIL|error' "$d/bad.$check.log" | paste -sd' ')"; fi
+  if [ $ok = 1 ]; then echo "  $check: damaged: $said_b | undamaged: $said_g"; fi
+  mkdir -p "$FB";   printf '%s\t%s\t%s\t%s\t%s\t%s\n' "$name" "$cell" "$check" "$([ $ok = 1 ] && echo caught || echo NOT)" "${said_b:-$(tail -1 "$d/bad.$check.log")}" "$said_g" >>"$TSV"
+  [ $ok = 1 ]
+}
+# check wrappers (each takes the copy dir first)
+# lvs: lvs.sh also prints the report's Mismatch / no matching pin lines
+lvs()   { checks/extract.sh "$1" "$2" || return 1
+          checks/lvs.sh "$1/lvs/$2.ext.spice" "$1/netlist/$2.spice" "$2" "$1/lvs/$2.lvs"; }
+sim()   { checks/extract_rc.sh "$1" "$2" && tclsh scripts/sim/sim.tcl "$1" tt --out "$1/sim" "$2"; }
+kdrc()  { checks/klayout_drc.sh "$1/gds/$2.gds" "$2" "$1/gds/$2.lyrdb"; }
+mdrc()  { checks/drc_tapped.sh "$1" "$2"; }
+
+# --- the faults ------------------------------------------------------------
+f1() {  # li1 spacing cut to 0.16 um: Magic drc(full) and the KLayout deck, li.3
+  local c=ils_hd__inv_1
+  prepare f1 $c li3 32 || return 1; echo "  edit: $WHAT"
+  expect "1 li1 spacing 0.16 um" $c magic_drc '\(li\.3\)' -- mdrc @ $c || return 1
+  expect "1 li1 spacing 0.16 um" $c klayout_drc '^ +[0-9]+ +li\.3$' -- kdrc @ $c
+}
+f2() {  # the only licon of input A removed: LVS
+  local c=ils_hd__inv_1
+  prepare f2 $c contact A || return 1; echo "  edit: $WHAT"
+  expect "2 input contact removed" $c lvs "LVS $c: FAIL|no matching pin|Number of devices" -- lvs @ $c
+}
+f3() {  # weight-2 input A swapped with weight-1 input B: LVS and simulation
+  local c=ils_hd__tw211_1
+  prepare f3 $c swap "A B" || return 1; echo "  edit: $WHAT"
+  expect "3 tw211 A<->B swapped" $c lvs "LVS $c: FAIL|no matching pin|Number of devices" -- lvs @ $c || return 1
+  expect "3 tw211 A<->B swapped" $c sim_tt "FAIL tt: $c .*(output|flip)" -- sim @ $c
+}
+f4() {  # inner series node of maj3 cut: LVS and simulation
+  local c=ils_hd__maj3_1
+  prepare f4 $c cut || return 1; echo "  edit: $WHAT"
+  expect "4 maj3 series node cut" $c lvs "LVS $c: FAIL|no matching pin|Number of devices" -- lvs @ $c || return 1
+  expect "4 maj3 series node cut" $c sim_tt "FAIL tt: $c .*(output|flip|delay)" -- sim @ $c
+}
+f5() {  # one fold finger of inv_2 left unconnected: LVS (device count / W)
+  local c=ils_hd__inv_2
+  prepare f5 $c finger || return 1; echo "  edit: $WHAT"
+  expect "5 inv_2 finger unconnected" $c lvs "LVS $c: FAIL|no matching pin|Number of devices" -- lvs @ $c || return 1
+  # what extraction shows: nfet width between Y and VGND (unconnected finger)
+  echo "  extracted nfets Y-VGND: undamaged $(nwidth "$FB/f5/good/lvs/$c.ext.spice") um, damaged $(nwidth "$FB/f5/bad/lvs/$c.ext.spice") um"
+}
+# total W of nfets whose source/drain are Y and VGND, from an ext.spice
+nwidth() { awk '/nfet/ && (($2=="Y"&&$4=="VGND")||($2=="VGND"&&$4=="Y")) {for(i=1;i<=NF;i++) if($i~/^w=/){sub("w=","",$i); s+=$i}} END{printf "%.2f", s}' "$1"; }
+f6() {  # Euler order broken at a shared net boundary: break count vs exhaustive
+  local c=ils_hd__maj3_1 d=$FB/f6
+  rm -rf "$d"; mkdir -p "$d"
+  ech() { tclsh faults/euler_check.tcl "$BUILD/netlist/$c.spice" $c $([ "$1" = "$d/bad" ] && echo --damage); }
+  expect "6 Euler order break" $c euler_breaks "FAIL euler $c: .* breaks, exhaustive minimum" -- ech @
+}
+f7() {  # a LEF pin moved off its layout shape: LEF vs layout check
+  source faults/views.sh; fault_lef
+}
+f8() {  # a Liberty delay halved: regenerated-equals-committed and re-simulation
+  source faults/views.sh; fault_lib
+}
+
+# --- run -------------------------------------------------------------------
+start=$(date +%s.%N)
+for id in $ids; do
+  t0=$(date +%s.%N); F=f$id
+  sed -i "/^$id /d" "$TSV"; [ -f "$FB/times.tsv" ] && sed -i "/^$id\t/d" "$FB/times.tsv"
+  out=$(f$id 2>&1); rc=$?
+  mkdir -p "$FB/f$id"; echo "$out" >"$FB/f$id/summary.txt"
+  t=$(printf '%.1f' "$(echo "$(date +%s.%N) - $t0" | bc)")
+  printf '%s\t%s\n' "$id" "$t" >>"$FB/times.tsv"
+  checks=$(awk -F'\t' -v id="$id" '$1 ~ "^"id" " {printf "%s%s", (n++?", ":""), $3}' "$TSV")
+  desc=$(awk -F'\t' -v id="$id" '$1 ~ "^"id" " {sub("^"id" ", "", $1); print $2 ": " $1; exit}' "$TSV")
+  if [ $rc -eq 0 ]; then
+    echo "$out"; echo "fault $id ($desc): caught by $checks ($t s)"
+  else
+    echo "FAIL fault $id ($desc): not caught ($t s)"; echo "$out" | grep -E '^  [a-z_]+: (undamaged|damaged copy)|^FAIL' | head -3; echo "$out"
+    fails=$((fails+1))
+  fi
+done
+[ $(echo $ids | wc -w) -gt 1 ] && echo "faults: $(echo $ids | wc -w) run, $fails not caught, $(printf '%.1f' "$(echo "$(date +%s.%N) - $start" | bc)") s"
+[ $fails -eq 0 ]

@@ -1,0 +1,40 @@
+# Faults 7 and 8 (views), sourced by faults/run.sh inside f7/f8: use its
+# helpers expect, copy, $BUILD, $FB, $F.
+
+# 7: a LEF pin moved off its layout shape, caught by checks/views_lef.sh
+# (our LEF against Magic's lef write of the same .mag).  The LEF copied is
+# the committed lib/ils_hd.lef if there is one, else the one scripts/lef.tcl
+# writes from BUILD/mag (the same writer).
+fault_lef() {
+  local c=ils_hd__tw211_1 d=$FB/f7 src
+  rm -rf "$d"; mkdir -p "$d"
+  if [ -s lib/ils_hd.lef ] && grep -q "MACRO $c\$" lib/ils_hd.lef; then src="lib/ils_hd.lef (committed)"; cp lib/ils_hd.lef "$d/good.lef"
+  else src="scripts/lef.tcl from BUILD/mag (no committed lib/ils_hd.lef)"; tclsh scripts/lef.tcl "$d/good.lef" "$BUILD/mag" $c >/dev/null || return 1; fi
+  echo "  LEF: $src"
+  echo "  edit: $(tclsh faults/lef_move.tcl "$d/good.lef" "$d/bad.lef" $c A 0.46)" || return 1
+  lefchk() { checks/views_lef.sh "$BUILD" "$1.lef" $c; }
+  expect "7 LEF pin A moved 0.46 um" $c views_lef "MISMATCH $c/A " -- lefchk @
+}
+
+# 8: a Liberty delay halved (cell_rise of A->Y of inv_1).  Checks: the
+# committed cell equals the regenerated one (scripts/liberty/characterise.tcl
+# run again on the cell's R+C extraction), and every delay agrees with that
+# re-simulation within 5 %.  Committed = lib/ils_hd__tt_025C_1v80.lib if
+# there is one, else a stand-in characterised here from the same netlist.
+fault_lib() {
+  local c=ils_hd__inv_1 d=$FB/f8 lib=lib/ils_hd__tt_025C_1v80.lib src
+  rm -rf "$d"; mkdir -p "$d"
+  copy "$d/src" $c || return 1
+  checks/extract_rc.sh "$d/src" $c >"$d/extract_rc.log" 2>&1 || { tail -3 "$d/extract_rc.log"; return 1; }
+  char() { tclsh scripts/liberty/characterise.tcl --corner tt_025C_1v80 --out "$1" \
+             --netdir "$d/src/rc" --magdir "$d/src/mag" --work "$d/work" $c >"$1.log" 2>&1 || { tail -3 "$1.log"; return 1; }; }
+  char "$d/regen.lib" || return 1
+  if [ -s "$lib" ] && grep -q "cell (\"$c\")" "$lib"; then src="$lib (committed)"; cp "$lib" "$d/good.lib"
+  else src="stand-in characterised here (no committed $lib)"; char "$d/good.lib" || return 1; fi
+  echo "  Liberty: $src; regenerated: characterise.tcl on $c's R+C extraction"
+  echo "  edit: $(tclsh faults/lib_halve.tcl "$d/good.lib" "$d/bad.lib" $c A cell_rise)" || return 1
+  regen() { tclsh faults/lib_check.tcl regen "$1.lib" "$d/regen.lib" $c; }
+  resim() { tclsh faults/lib_check.tcl resim "$1.lib" "$d/regen.lib" $c; }
+  expect "8 Liberty cell_rise halved" $c lib_regen "FAIL LIB regen" -- regen @ || return 1
+  expect "8 Liberty cell_rise halved" $c lib_resim "FAIL LIB resim" -- resim @
+}
