@@ -1,5 +1,5 @@
 #!/bin/bash
-# Usage: checks/array.sh BUILD CELL1 [CELL2 ...]
+# Usage: checks/array.sh BUILD CELL1 [CELL2 ...]   (kit cells may be listed too)
 # Builds top cell ils_hd_array (every cell between taps; every ordered pair
 # abutted in N/X-flip, rows N and Y-mirrored), runs Magic drc(full) on it,
 # writes BUILD/gds/ils_hd_array.gds.  Prints "DRC array: N errors" + rules.
@@ -9,6 +9,8 @@ set -u
 source "$(dirname "$(realpath "$0")")/lib.sh"
 BUILD=$(realpath "$1"); shift
 for c in "$@"; do
+  # kit cells (neighbours in a real row) come from the kit's own libraries
+  case $c in sky130_fd_sc_hd__*) continue ;; esac
   [ -f "$BUILD/mag/$c.mag" ] || { echo "DRC array: FAIL (no $BUILD/mag/$c.mag)"; exit 1; }
   # A GDS_FILE property makes "gds write" copy bytes from that file instead of
   # writing the .mag geometry (and corrupts the GDS if the cell was renamed).

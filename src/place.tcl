@@ -166,12 +166,12 @@ proc place_cell {cell order {spread {}} {jumpers 0}} {
     set need_x [expr {[tech::node_x $last] + [tech::r licon.1] / 2 + [tech::r licon.5a] + [tech::r difftap.3] / 2}]
     # jumper columns: two nodes from the diffusion (poly.4, licon.14 and
     # licon.9 for their contacts), three apart (poly.2 between contacts);
-    # their contacts keep half of poly.2 from the cell edge
+    # their contacts' npc keeps npc.2 from the cell edge
     set jks {}
     for {set i 0} {$i < $jumpers} {incr i} {
         set kj [expr {$last + 2 + 3 * $i}]
         lappend jks $kj
-        set need_x [expr {max($need_x, [tech::node_x $kj] + [tech::r licon.1] / 2 + [tech::r licon.8] + [tech::r poly.2] / 2)}]
+        set need_x [expr {max($need_x, [tech::node_x $kj] + [tech::r licon.1] / 2 + [tech::r npc.enc] + [tech::r npc.2])}]
     }
     set sites [expr {int(ceil($need_x / [tech::r site_w] - 1e-9))}]
     set width [tech::snap [expr {$sites * [tech::r site_w]}]]
@@ -305,6 +305,12 @@ proc pad_rows {place k net} {
         if {[dict get $c net] eq $net} continue
         for {set j [dict get $c rowlo]} {$j <= [dict get $c rowhi]} {incr j} { dict set strips [dict get $c k],$j 1 }
     }
+    # npc (Magic draws it npc.enc around the licon) stays npc.2 inside the
+    # cell edge, so a neighbour's npc, which may run to its edge as kit cells
+    # do, is never closer than npc.2
+    set x [tech::node_x $k]
+    set reach [expr {[tech::r licon.1] / 2 + [tech::r npc.enc] + [tech::r npc.2]}]
+    if {$x - $reach < -1e-9 || $x + $reach > [dict get $place width] + 1e-9} { return {} }
     foreach shape {wide 2 3} {
         for {set r 2} {$r <= $::tech::rows - 2} {incr r} {
             switch $shape {

@@ -42,6 +42,8 @@ namespace eval tech {
         m1.4        0.03
 
         nwell.1     0.84
+        npc.enc     0.10
+        npc.2       0.27
         nsd.enc     0.125
     }
 

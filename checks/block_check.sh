@@ -1,0 +1,204 @@
+#!/bin/bash
+# Usage: checks/block_check.sh BUILD CHECK
+# Sign-off of the routed block flow/ils_adder8 (run checks/block_flow.sh
+# first).  Results in BUILD/block/signoff; each CHECK prints one result line
+# last and exits 0 only when it passes:
+#   netlist    openroad write_verilog -include_pwr_gnd of 6_final.odb
+#   drc        Magic drc(full) of 6_final.gds: "DRC ils_adder8: N errors"
+#   klayout    the kit KLayout deck (feol beol offgrid): "... N items"
+#   lvs        Magic extraction (extract do local) vs the power-aware routed
+#              Verilog, kit cell SPICE + our cells' schematic netlists
+#   sta        OpenSTA, our tt Liberty + the kit's, routed SPEF: worst path
+#   sim        Icarus gate-level simulation of the routed netlist, 2^17 vectors
+#   instances  every ils_hd instance of instances.txt in the routed netlist,
+#              same cell, and no other ils_hd instance
+#   report     reports/block.md from the results above
+#   all        every check above, in order
+# Env: ILS_LIB (tt Liberty, default lib/ils_hd__tt_025C_1v80.lib),
+#      ILS_VERILOG (default lib/ils_hd.v), PDK_ROOT.
+set -u
+[ $# -ge 2 ] || { echo "usage: $0 BUILD CHECK" >&2; exit 2; }
+ROOT=$(cd "$(dirname "$0")/.." && pwd)
+BUILD=$(cd "$1" && pwd) || exit 2
+CHECK=$2
+: "${PDK_ROOT:=/opt/pdk}"; export PDK_ROOT
+: "${ILS_LIB:=$ROOT/lib/ils_hd__tt_025C_1v80.lib}" "${ILS_VERILOG:=$ROOT/lib/ils_hd.v}"
+TOP=ils_adder8
+DESIGN=$ROOT/flow/$TOP
+RES=$BUILD/block/orfs/results/sky130hd/$TOP/base
+S=$BUILD/block/signoff
+KITV=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+MAGICRC=$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
+mkdir -p "$S"
+
+need() { for f in "$@"; do [ -s "$f" ] || { echo "$CHECK: FAIL (no $f)"; exit 1; }; done; }
+# result NAME LINE: keep the result line for the report and print it
+result() { echo "$2" >"$S/result_$1.txt"; echo "$2"; }
+
+check_netlist() {
+  need "$RES/6_final.odb"
+  ILS_ODB=$RES/6_final.odb ILS_OUT=$S/$TOP.pwr.v \
+    openroad -exit -no_splash "$ROOT/checks/block_netlist.tcl" >"$S/netlist.log" 2>&1
+  local rc=$?
+  if [ $rc -ne 0 ] || [ ! -s "$S/$TOP.pwr.v" ]; then echo "netlist: FAIL (openroad rc=$rc)"; tail -5 "$S/netlist.log"; return 1; fi
+  # every cell's power pins must be connected (dont_touch cells skip global_connect)
+  local nc; nc=$(grep -c '_noconnect_' "$S/$TOP.pwr.v")
+  local n; n=$(grep -cE '^ *(sky130_fd_sc_hd|ils_hd)__' "$S/$TOP.pwr.v")
+  [ "$nc" -eq 0 ] || { echo "netlist: FAIL ($nc unconnected pins in $S/$TOP.pwr.v)"; grep -m3 -B3 _noconnect_ "$S/$TOP.pwr.v"; return 1; }
+  result netlist "netlist $TOP: $n instances with power pins, 0 unconnected"
+}
+
+check_drc() {
+  need "$RES/6_final.gds"
+  ( cd "$S" && ILS_GDS=$RES/6_final.gds ILS_TOP=$TOP ILS_MODE=drc \
+      magic -dnull -noconsole -rcfile "$MAGICRC" "$ROOT/checks/block_magic.tcl" </dev/null >"$S/drc.log" 2>&1 )
+  local line; line=$(grep -E "^DRC $TOP: [0-9]+ errors" "$S/drc.log")
+  [ -n "$line" ] || { echo "drc: FAIL (no result line)"; tail -10 "$S/drc.log"; return 1; }
+  grep -E '^  +[0-9]+  ' "$S/drc.log" | head -20
+  result drc "Magic drc(full) $line"
+  [[ $line == *": 0 errors" ]]
+}
+
+check_klayout() {
+  need "$RES/6_final.gds"
+  "$ROOT/checks/klayout_drc.sh" "$RES/6_final.gds" "$TOP" "$S/klayout.lyrdb" >"$S/klayout.log" 2>&1
+  local rc=$?
+  cat "$S/klayout.log"
+  result klayout "$(grep -m1 '^KLayout DRC' "$S/klayout.log") (kit deck sky130A_mr.drc, feol beol offgrid)"
+  return $rc
+}
+
+check_lvs() {
+  need "$RES/6_final.gds"
+  [ -s "$S/$TOP.pwr.v" ] || check_netlist >/dev/null || { echo "lvs: FAIL (no power-aware netlist)"; return 1; }
+  rm -rf "$S/ext"; mkdir -p "$S/ext"
+  ( cd "$S/ext" && ILS_GDS=$RES/6_final.gds ILS_TOP=$TOP ILS_MODE=extract ILS_OUT=$S/ext/$TOP.spice \
+      magic -dnull -noconsole -rcfile "$MAGICRC" "$ROOT/checks/block_magic.tcl" </dev/null >"$S/ext.log" 2>&1 )
+  [ -s "$S/ext/$TOP.spice" ] || { echo "lvs: FAIL (Magic extraction)"; tail -10 "$S/ext.log"; return 1; }
+  local cells="" c
+  for c in $(awk '!/^#/ && NF==2 {print $2}' "$DESIGN/instances.txt" | sort -u); do
+    [ -s "$BUILD/netlist/$c.spice" ] || { echo "lvs: FAIL (no schematic netlist $BUILD/netlist/$c.spice)"; return 1; }
+    cells="$cells $BUILD/netlist/$c.spice"
+  done
+  rm -f "$S/lvs.rpt"
+  ( cd "$S" && ILS_EXT=$S/ext/$TOP.spice ILS_VLOG=$S/$TOP.pwr.v ILS_TOP=$TOP ILS_CELL_SPICE="$cells" \
+      ILS_REPORT=$S/lvs.rpt netgen -batch source "$ROOT/checks/block_lvs.tcl" ) >"$S/lvs.log" 2>&1
+  [ -s "$S/lvs.rpt" ] || { echo "lvs: FAIL (no netgen report)"; tail -10 "$S/lvs.log"; return 1; }
+  local final; final=$(grep '^Final result:' -A1 "$S/lvs.log" | tr '\n' ' ' | sed 's/Final result: *//; s/\. *$//; s/ *$//')
+  local ours; ours=$(grep -cE '^Device classes ils_hd__[a-z0-9_]+ and ils_hd__[a-z0-9_]+ are equivalent' "$S/lvs.rpt")
+  local ncell; ncell=$(echo $cells | wc -w)
+  local pins; pins=$(grep -E '^Cell pin lists' "$S/lvs.rpt" | tail -1)
+  local nets; nets=$(grep -m1 -E '^Circuit 1 contains [0-9]+ devices' "$S/lvs.log" | tail -1)
+  if [[ $final != "Circuits match uniquely"* ]] || grep -q 'Property errors were found' "$S/lvs.rpt"; then
+    echo "lvs: FAIL ($final)"; grep -E 'Mismatch|no matching|Property errors' "$S/lvs.rpt" | head -8; return 1
+  fi
+  [ "$ours" -eq "$ncell" ] || { echo "lvs: FAIL (only $ours of $ncell ils_hd cells compared against their schematics)"; return 1; }
+  echo "$pins"
+  result lvs "LVS $TOP: Circuits match uniquely, 0 property errors; $ours ils_hd cells equivalent to their schematic netlists ($(grep -E '^Circuit 1 contains .* devices' "$S/lvs.log" | tail -1 | sed 's/, *Circuit 2.*//'))"
+}
+
+check_sta() {
+  need "$ILS_LIB" "$RES/6_final.v" "$RES/6_final.sdc" "$RES/6_final.spef"
+  ILS_LIB=$ILS_LIB ILS_VLOG=$RES/6_final.v ILS_SDC=$RES/6_final.sdc ILS_SPEF=$RES/6_final.spef ILS_TOP=$TOP \
+    sta -no_splash -exit "$ROOT/checks/block_sta.tcl" >"$S/sta.log" 2>&1
+  local rc=$?
+  sed -n '/^Startpoint/,/slack/p' "$S/sta.log" | head -60
+  grep -E '^(ils cells|SPEF)' "$S/sta.log"
+  local line; line=$(grep -m1 "^STA $TOP" "$S/sta.log")
+  [ -n "$line" ] || { echo "sta: FAIL (no result)"; grep -iE 'error|warning' "$S/sta.log" | head -5; return 1; }
+  result sta "$line (tt: $(basename "$ILS_LIB") + sky130_fd_sc_hd__tt_025C_1v80.lib, routed SPEF)"
+  return $rc
+}
+
+check_sim() {
+  need "$ILS_VERILOG" "$RES/6_final.v"
+  iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o "$S/sim.vvp" \
+    "$KITV/primitives.v" "$KITV/sky130_fd_sc_hd.v" "$ILS_VERILOG" "$RES/6_final.v" "$DESIGN/tb.v" >"$S/sim.log" 2>&1 \
+    || { echo "sim: FAIL (iverilog)"; head -10 "$S/sim.log"; return 1; }
+  vvp -n "$S/sim.vvp" >>"$S/sim.log" 2>&1
+  grep -E '^FAIL' "$S/sim.log" | head -10
+  local line; line=$(grep -m1 "^SIM $TOP" "$S/sim.log")
+  [ -n "$line" ] || { echo "sim: FAIL (no result)"; tail -5 "$S/sim.log"; return 1; }
+  result sim "$line (routed netlist, lib/ils_hd.v + kit models, 11111111+00000001 included)"
+  [[ $line == *", 0 errors" ]]
+}
+
+check_instances() {
+  need "$RES/6_final.v" "$DESIGN/instances.txt"
+  # routed netlist: "ils_hd__CELL NAME (" -> "NAME CELL"
+  awk '$1 ~ /^ils_hd__/ && $3 ~ /^\(/ {print $2, $1}' "$RES/6_final.v" | sort >"$S/instances.routed"
+  awk '!/^#/ && NF==2 {print $1, $2}' "$DESIGN/instances.txt" | sort >"$S/instances.want"
+  local want; want=$(wc -l <"$S/instances.want")
+  local got; got=$(wc -l <"$S/instances.routed")
+  local cells; cells=$(awk '{print $2}' "$S/instances.want" | sort -u | wc -l)
+  if ! diff "$S/instances.want" "$S/instances.routed" >"$S/instances.diff"; then
+    echo "instances: FAIL (written < > routed)"; cat "$S/instances.diff"; return 1
+  fi
+  result instances "instances $TOP: $got of $want hand-written ils_hd instances in the routed netlist, same cells ($cells cell types), none added"
+}
+
+check_report() {
+  local md=$ROOT/reports/block.md f
+  {
+    echo "# Block: ils_adder8 (ORFS, sky130hd + ils_hd)"
+    echo
+    echo "Written by \`checks/block_check.sh BUILD report\` from the last"
+    echo "\`make block\` (\`checks/block_flow.sh\`, then \`checks/block_check.sh BUILD all\`)."
+    echo "Design: \`flow/ils_adder8/\`: an 8-bit ripple-carry adder with carry-in"
+    echo "whose carry chain is hand-written from ils_hd cells (instances.txt);"
+    echo "sum bits are synthesised from kit cells."
+    echo
+    echo "## Flow (wall time per stage)"
+    echo
+    echo '```'
+    [ -s "$BUILD/block/flow.txt" ] && cat "$BUILD/block/flow.txt"
+    echo '```'
+    echo
+    echo "## Sign-off of 6_final.gds"
+    echo
+    for f in netlist drc klayout lvs sta sim instances; do
+      if [ -s "$S/result_$f.txt" ]; then echo "- **$f**: $(cat "$S/result_$f.txt")"; else echo "- **$f**: not run"; fi
+    done
+    echo
+    echo "## Worst path (OpenSTA, tt)"
+    echo
+    echo '```'
+    [ -s "$S/sta.log" ] && sed -n '/^Startpoint/,/slack/p' "$S/sta.log" | sed -n '1,/slack/p'
+    echo '```'
+    echo
+    cat <<'NOTES'
+## Notes
+
+- Every ils_hd instance is dont_touch in the database from floorplan on
+  (flow/ils_adder8/ils_touch.tcl), except for the PDN stage: global_connect
+  skips dont_touch instances (ODB-0383), which left their VPWR/VGND/VPB/VNB
+  unconnected in the database (`_noconnect_` in write_verilog
+  -include_pwr_gnd, LVS failing on the power nets).
+- ILS_PAD_SITES (default 1) keeps one empty site each side of our cells:
+  their npc patches sit 0.075 um inside the left boundary while the kit
+  cells' npc reaches the boundary, so a kit | ils_hd abutment gives npc.2 in
+  the kit KLayout deck (seen with xnor3_1 | maji3_1 when 0).
+- Stage times are the sum of the steps' own "Elapsed time"; the wall time
+  also holds ORFS's make overhead (each step re-reads its variables).
+
+NOTES
+    echo "## Cells"
+    echo
+    echo '```'
+    [ -s "$BUILD/block/orfs/reports/sky130hd/$TOP/base/synth_stat.txt" ] && \
+      grep -E 'Chip area|cells|__' "$BUILD/block/orfs/reports/sky130hd/$TOP/base/synth_stat.txt" | head -30
+    echo '```'
+  } >"$md"
+  echo "report: $md"
+}
+
+rc=0
+case $CHECK in
+  all) for c in netlist drc klayout lvs sta sim instances; do
+         echo "== $c"; "check_$c" || rc=1
+       done
+       check_report ;;
+  netlist|drc|klayout|lvs|sta|sim|instances|report) "check_$CHECK" || rc=1 ;;
+  *) echo "unknown check $CHECK" >&2; exit 2 ;;
+esac
+exit $rc

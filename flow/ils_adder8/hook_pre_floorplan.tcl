@@ -1,0 +1,3 @@
+# pre_floorplan hook (config.mk): see ils_touch.tcl
+source [file join [file dirname [info script]] ils_touch.tcl]
+ils_dont_touch 1

@@ -1,0 +1,56 @@
+// ils_adder8: 8-bit ripple-carry adder whose carry chain is built by hand
+// from the ils_hd cells (issue 5).  Sum bits are left to synthesis (kit
+// XOR/XNOR cells); ils_hd cells are DONT_USE for synthesis, so every ils_hd
+// instance below is one written here (flow/ils_adder8/instances.txt).
+//
+// Carry chain, c0 = cin; c_{i+1} = MAJ(a_i, b_i, c_i):
+//   bit 0  maj3_1                          -> c1
+//   bit 1  maji3_1                         -> c2_n = !c2
+//   bit 2  maji3_1 on inverted a, b, c_n   -> c3 (MAJ is self-dual:
+//          !MAJ(!a,!b,!c) = MAJ(a,b,c)); a2 via inv_1, b2 via inv_2
+//   bit 3  maj3lp_1                        -> c4
+//   bit 4  maji3lp_1                       -> c5_n
+//   bit 5  maji3_1 on inv_1(a5), inv_1(b5), c5_n -> c6
+//   bit 6  tw211_1: c7 = g6 | (p6 & c6)    (generate / propagate form:
+//          the threshold gate 2*g + p + c >= 1.5 with g = a&b, p = a|b)
+//   bit 7  tw211lp_1: c8 = g7 | (p7 & c7)
+//   cout   buf_1 (output buffer)
+`default_nettype none
+module ils_adder8 (
+    input  wire [7:0] a,
+    input  wire [7:0] b,
+    input  wire       cin,
+    output wire [7:0] s,
+    output wire       cout
+);
+    wire c1, c2_n, c3, c4, c5_n, c6, c7, c8;
+    wire a2_n, b2_n, a5_n, b5_n;
+    wire g6 = a[6] & b[6];
+    wire p6 = a[6] | b[6];
+    wire g7 = a[7] & b[7];
+    wire p7 = a[7] | b[7];
+
+    ils_hd__maj3_1    u_c1  (.A(a[0]), .B(b[0]), .C(cin),  .X(c1));
+    ils_hd__maji3_1   u_c2  (.A(a[1]), .B(b[1]), .C(c1),   .Y(c2_n));
+    ils_hd__inv_1     u_na2 (.A(a[2]), .Y(a2_n));
+    ils_hd__inv_2     u_nb2 (.A(b[2]), .Y(b2_n));
+    ils_hd__maji3_1   u_c3  (.A(a2_n), .B(b2_n), .C(c2_n), .Y(c3));
+    ils_hd__maj3lp_1  u_c4  (.A(a[3]), .B(b[3]), .C(c3),   .X(c4));
+    ils_hd__maji3lp_1 u_c5  (.A(a[4]), .B(b[4]), .C(c4),   .Y(c5_n));
+    ils_hd__inv_1     u_na5 (.A(a[5]), .Y(a5_n));
+    ils_hd__inv_1     u_nb5 (.A(b[5]), .Y(b5_n));
+    ils_hd__maji3_1   u_c6  (.A(a5_n), .B(b5_n), .C(c5_n), .Y(c6));
+    ils_hd__tw211_1   u_c7  (.A(g6),   .B(p6),   .C(c6),   .X(c7));
+    ils_hd__tw211lp_1 u_c8  (.A(g7),   .B(p7),   .C(c7),   .X(c8));
+    ils_hd__buf_1     u_co  (.A(c8),   .X(cout));
+
+    assign s[0] = a[0] ^ b[0] ^ cin;
+    assign s[1] = a[1] ^ b[1] ^ c1;
+    assign s[2] = a[2] ^ b[2] ^ ~c2_n;
+    assign s[3] = a[3] ^ b[3] ^ c3;
+    assign s[4] = a[4] ^ b[4] ^ c4;
+    assign s[5] = a[5] ^ b[5] ^ ~c5_n;
+    assign s[6] = a[6] ^ b[6] ^ c6;
+    assign s[7] = a[7] ^ b[7] ^ c7;
+endmodule
+`default_nettype wire

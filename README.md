@@ -114,8 +114,11 @@ always has to cross the output's pull-up to pull-down connection. The router
 also knows poly jumper columns at the cell edge for such crossings, but it
 does not need them today.
 
-Area: maji3_1 (8 sites) and inv_1 (3) match their kit cells. buf_1 (4 vs
-3), inv_2 (4 vs 3), maj3_1 (9 vs 8) and tw211_1 (8 vs a21o_1's 6) are wider.
-The causes are the one-site contacted pitch and a one-node slot extension
-where devices of different widths share diffusion (poly.4, poly.7).
+Area: maji3_1 (8 sites) and inv_1 (3) match their kit cells. buf_1 (5 vs
+3), inv_2 (5 vs 3), maj3_1 (10 vs 8) and tw211_1 (8 vs a21o_1's 6) are
+wider. There are three causes. The contacted pitch is one site. A slot grows
+by one node where devices of different widths share diffusion (poly.4,
+poly.7). And poly contacts stay far enough from the cell edge that their npc
+keeps npc.2 to a neighbour's npc: kit cells run npc up to their edge, and an
+abutment array that includes kit cells checks this.
 where devices of different widths share diffusion.
