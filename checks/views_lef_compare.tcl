@@ -1,0 +1,46 @@
+# tclsh checks/views_lef_compare.tcl OURS.lef MAGICDIR CELL...
+# Compares our LEF with Magic's `lef write -toplayer` of each cell: SIZE,
+# pin names, pin layers and the bounding box of each pin's shapes on each
+# layer.  Prints one line per mismatch and "LEF vs Magic: N mismatches";
+# exit 1 if N > 0.  Rectangles that differ (same bounding box) are counted
+# apart, as information.
+source [file join [file dirname [file dirname [file normalize [info script]]]] scripts lef.tcl]
+set cells [lassign $argv ours magicdir]
+set ol [lef_read $ours]
+set bad 0; set rectdiff 0; set npins 0
+foreach c $cells {
+    if {![dict exists $ol $c]} { puts "MISMATCH $c: no MACRO in $ours"; incr bad; continue }
+    set f [file join $magicdir $c.lef]
+    if {![file exists $f]} { puts "MISMATCH $c: Magic wrote no LEF"; incr bad; continue }
+    set ml [dict get [lef_read $f] $c]
+    set om [dict get $ol $c]
+    if {[dict get $om size] ne [dict get $ml size]} {
+        puts "MISMATCH $c: SIZE [dict get $om size] vs Magic [dict get $ml size]"; incr bad
+    }
+    set op [lsort [dict keys [dict get $om pins]]]; set mp [lsort [dict keys [dict get $ml pins]]]
+    if {$op ne $mp} { puts "MISMATCH $c: pins {$op} vs Magic {$mp}"; incr bad }
+    foreach p $op {
+        if {$p ni $mp} continue
+        incr npins
+        set a [dict get $om pins $p layers]; set b [dict get $ml pins $p layers]
+        if {[lsort [dict keys $a]] ne [lsort [dict keys $b]]} {
+            puts "MISMATCH $c/$p: layers {[dict keys $a]} vs Magic {[dict keys $b]}"; incr bad; continue
+        }
+        foreach {layer rects} $a {
+            set ba [lef_bbox $rects]; set bb [lef_bbox [dict get $b $layer]]
+            if {$ba ne $bb} {
+                puts "MISMATCH $c/$p $layer: bbox {$ba} vs Magic {$bb}"; incr bad
+            } elseif {[lsort $rects] ne [lsort [dict get $b $layer]]} {
+                incr rectdiff
+                puts "info $c/$p $layer: same bbox, rectangles differ"
+            }
+        }
+        foreach k {dir use} {
+            if {[dict get $om pins $p $k] ne [dict get $ml pins $p $k]} {
+                puts "MISMATCH $c/$p: $k [dict get $om pins $p $k] vs Magic [dict get $ml pins $p $k]"; incr bad
+            }
+        }
+    }
+}
+puts "LEF vs Magic: $bad mismatches ([llength $cells] cells, $npins pins; $rectdiff pins with other rectangles)"
+exit [expr {$bad > 0}]
