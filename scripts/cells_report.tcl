@@ -6,7 +6,7 @@ set cells [lrange $argv 2 end]
 set lef [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef]
 set f [open $lef]; set text [read $f]; close $f
 proc kit_size {text kit} {
-    if {![regexp "MACRO sky130_fd_sc_hd__$kit\\s.*?SIZE (\[0-9.\]+) BY (\[0-9.\]+)" $text -> w h]} {
+    if {![regexp "MACRO sky130_fd_sc_hd__$kit\\s.*?SIZE (\[0-9.\]+) BY (\[0-9.\]+) ;" $text -> w h]} {
         error "kit cell $kit not in the LEF"
     }
     return [list $w $h]

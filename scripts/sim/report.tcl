@@ -181,7 +181,7 @@ foreach cell $cells {
     puts $o "\n## Size\n"
     set area [expr {[dict get $info width] * 2.72}]
     set ksz ""
-    if {[regexp "MACRO $kitsub\\s.*?SIZE (\[0-9.\]+) BY (\[0-9.\]+)" $leftext -> kw kh]} {
+    if {[regexp "MACRO $kitsub\\s.*?SIZE (\[0-9.\]+) BY (\[0-9.\]+) ;" $leftext -> kw kh]} {
         set ksz [format "; kit %s: %d sites, %.3f um2" $kit [expr {round($kw / 0.46)}] [expr {$kw * $kh}]]
     }
     puts $o [format "%d sites (0.46 um), width %.2f um, height 2.72 um, area %.3f um2, %d devices%s.\n" \

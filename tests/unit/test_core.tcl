@@ -37,7 +37,8 @@ fails "no subckt" {parse_spice $spice nosuch} {no .subckt nosuch*}
 # place + route of the folded inverter: width, contacts, li1 spacing
 set order [euler_order [dict get $folded devices]]
 lassign [place_and_route $folded $order 0] place routed
-check "inv_2 fits 4 sites" {[dict get $place sites] == 4}
+# 5 sites: the poly contacts keep npc.2 from the cell edges
+check "inv_2 fits 5 sites" {[dict get $place sites] == 5}
 set grid [dict get $routed grid]
 set clash 0
 dict for {key net} $grid {

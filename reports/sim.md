@@ -14,40 +14,40 @@ values given.
 
 ### tt: 25 C, VDD 1.80 V
 
-ngspice run time 11.2 s; 0 failures.
+ngspice run time 26.0 s; 0 failures.
 
 | cell | arc | other inputs | delay ps |
 |---|---|---|---|
-| ils_hd__inv_1 | A rise -> Y fall | - | 69.2 |
-| ils_hd__inv_1 | A fall -> Y rise | - | 128.6 |
-| ils_hd__inv_2 | A rise -> Y fall | - | 49.8 |
-| ils_hd__inv_2 | A fall -> Y rise | - | 85.2 |
-| ils_hd__buf_1 | A rise -> X rise | - | 161.9 |
-| ils_hd__buf_1 | A fall -> X fall | - | 174.3 |
-| ils_hd__maj3_1 | A rise -> X rise | B=0 C=1 | 238.3 |
-| ils_hd__maj3_1 | A fall -> X fall | B=0 C=1 | 447.6 |
-| ils_hd__maj3_1 | B rise -> X rise | A=0 C=1 | 236.0 |
-| ils_hd__maj3_1 | B fall -> X fall | A=0 C=1 | 449.2 |
-| ils_hd__maj3_1 | A rise -> X rise | B=1 C=0 | 235.9 |
-| ils_hd__maj3_1 | A fall -> X fall | B=1 C=0 | 416.0 |
-| ils_hd__maj3_1 | C rise -> X rise | A=0 B=1 | 234.6 |
-| ils_hd__maj3_1 | C fall -> X fall | A=0 B=1 | 402.5 |
-| ils_hd__maj3_1 | B rise -> X rise | A=1 C=0 | 235.1 |
-| ils_hd__maj3_1 | B fall -> X fall | A=1 C=0 | 367.7 |
-| ils_hd__maj3_1 | C rise -> X rise | A=1 B=0 | 234.4 |
-| ils_hd__maj3_1 | C fall -> X fall | A=1 B=0 | 366.3 |
-| ils_hd__maji3_1 | A rise -> Y fall | B=0 C=1 | 169.0 |
-| ils_hd__maji3_1 | A fall -> Y rise | B=0 C=1 | 673.9 |
-| ils_hd__maji3_1 | B rise -> Y fall | A=0 C=1 | 166.3 |
-| ils_hd__maji3_1 | B fall -> Y rise | A=0 C=1 | 696.9 |
-| ils_hd__maji3_1 | A rise -> Y fall | B=1 C=0 | 174.4 |
-| ils_hd__maji3_1 | A fall -> Y rise | B=1 C=0 | 636.9 |
-| ils_hd__maji3_1 | C rise -> Y fall | A=0 B=1 | 160.9 |
-| ils_hd__maji3_1 | C fall -> Y rise | A=0 B=1 | 633.1 |
-| ils_hd__maji3_1 | B rise -> Y fall | A=1 C=0 | 178.2 |
-| ils_hd__maji3_1 | B fall -> Y rise | A=1 C=0 | 605.4 |
-| ils_hd__maji3_1 | C rise -> Y fall | A=1 B=0 | 167.9 |
-| ils_hd__maji3_1 | C fall -> Y rise | A=1 B=0 | 595.6 |
+| ils_hd__inv_1 | A rise -> Y fall | - | 69.7 |
+| ils_hd__inv_1 | A fall -> Y rise | - | 129.7 |
+| ils_hd__inv_2 | A rise -> Y fall | - | 51.4 |
+| ils_hd__inv_2 | A fall -> Y rise | - | 87.6 |
+| ils_hd__buf_1 | A rise -> X rise | - | 163.0 |
+| ils_hd__buf_1 | A fall -> X fall | - | 176.1 |
+| ils_hd__maj3_1 | A rise -> X rise | B=0 C=1 | 234.1 |
+| ils_hd__maj3_1 | A fall -> X fall | B=0 C=1 | 435.7 |
+| ils_hd__maj3_1 | B rise -> X rise | A=0 C=1 | 231.7 |
+| ils_hd__maj3_1 | B fall -> X fall | A=0 C=1 | 437.0 |
+| ils_hd__maj3_1 | A rise -> X rise | B=1 C=0 | 232.5 |
+| ils_hd__maj3_1 | A fall -> X fall | B=1 C=0 | 403.5 |
+| ils_hd__maj3_1 | C rise -> X rise | A=0 B=1 | 230.8 |
+| ils_hd__maj3_1 | C fall -> X fall | A=0 B=1 | 389.6 |
+| ils_hd__maj3_1 | B rise -> X rise | A=1 C=0 | 230.9 |
+| ils_hd__maj3_1 | B fall -> X fall | A=1 C=0 | 356.0 |
+| ils_hd__maj3_1 | C rise -> X rise | A=1 B=0 | 229.6 |
+| ils_hd__maj3_1 | C fall -> X fall | A=1 B=0 | 354.8 |
+| ils_hd__maji3_1 | A rise -> Y fall | B=0 C=1 | 168.7 |
+| ils_hd__maji3_1 | A fall -> Y rise | B=0 C=1 | 673.1 |
+| ils_hd__maji3_1 | B rise -> Y fall | A=0 C=1 | 166.2 |
+| ils_hd__maji3_1 | B fall -> Y rise | A=0 C=1 | 696.2 |
+| ils_hd__maji3_1 | A rise -> Y fall | B=1 C=0 | 174.2 |
+| ils_hd__maji3_1 | A fall -> Y rise | B=1 C=0 | 636.1 |
+| ils_hd__maji3_1 | C rise -> Y fall | A=0 B=1 | 160.6 |
+| ils_hd__maji3_1 | C fall -> Y rise | A=0 B=1 | 632.4 |
+| ils_hd__maji3_1 | B rise -> Y fall | A=1 C=0 | 178.1 |
+| ils_hd__maji3_1 | B fall -> Y rise | A=1 C=0 | 604.8 |
+| ils_hd__maji3_1 | C rise -> Y fall | A=1 B=0 | 167.7 |
+| ils_hd__maji3_1 | C fall -> Y rise | A=1 B=0 | 594.8 |
 | ils_hd__tw211_1 | A rise -> X rise | B=0 C=0 | 166.0 |
 | ils_hd__tw211_1 | A fall -> X fall | B=0 C=0 | 232.7 |
 | ils_hd__tw211_1 | A rise -> X rise | B=0 C=1 | 166.5 |
@@ -58,43 +58,77 @@ ngspice run time 11.2 s; 0 failures.
 | ils_hd__tw211_1 | A fall -> X fall | B=1 C=0 | 343.2 |
 | ils_hd__tw211_1 | C rise -> X rise | A=0 B=1 | 213.7 |
 | ils_hd__tw211_1 | C fall -> X fall | A=0 B=1 | 374.0 |
+| ils_hd__maj3lp_1 | A rise -> X rise | B=0 C=1 | 675.8 |
+| ils_hd__maj3lp_1 | A fall -> X fall | B=0 C=1 | 1474.3 |
+| ils_hd__maj3lp_1 | B rise -> X rise | A=0 C=1 | 695.1 |
+| ils_hd__maj3lp_1 | B fall -> X fall | A=0 C=1 | 1551.8 |
+| ils_hd__maj3lp_1 | A rise -> X rise | B=1 C=0 | 650.3 |
+| ils_hd__maj3lp_1 | A fall -> X fall | B=1 C=0 | 1296.0 |
+| ils_hd__maj3lp_1 | C rise -> X rise | A=0 B=1 | 687.2 |
+| ils_hd__maj3lp_1 | C fall -> X fall | A=0 B=1 | 1339.1 |
+| ils_hd__maj3lp_1 | B rise -> X rise | A=1 C=0 | 646.9 |
+| ils_hd__maj3lp_1 | B fall -> X fall | A=1 C=0 | 1094.5 |
+| ils_hd__maj3lp_1 | C rise -> X rise | A=1 B=0 | 661.9 |
+| ils_hd__maj3lp_1 | C fall -> X fall | A=1 B=0 | 1151.4 |
+| ils_hd__maji3lp_1 | A rise -> Y fall | B=0 C=1 | 337.0 |
+| ils_hd__maji3lp_1 | A fall -> Y rise | B=0 C=1 | 1856.0 |
+| ils_hd__maji3lp_1 | B rise -> Y fall | A=0 C=1 | 315.8 |
+| ils_hd__maji3lp_1 | B fall -> Y rise | A=0 C=1 | 1944.0 |
+| ils_hd__maji3lp_1 | A rise -> Y fall | B=1 C=0 | 353.1 |
+| ils_hd__maji3lp_1 | A fall -> Y rise | B=1 C=0 | 1682.8 |
+| ils_hd__maji3lp_1 | C rise -> Y fall | A=0 B=1 | 306.1 |
+| ils_hd__maji3lp_1 | C fall -> Y rise | A=0 B=1 | 1721.1 |
+| ils_hd__maji3lp_1 | B rise -> Y fall | A=1 C=0 | 351.6 |
+| ils_hd__maji3lp_1 | B fall -> Y rise | A=1 C=0 | 1489.6 |
+| ils_hd__maji3lp_1 | C rise -> Y fall | A=1 B=0 | 324.9 |
+| ils_hd__maji3lp_1 | C fall -> Y rise | A=1 B=0 | 1541.5 |
+| ils_hd__tw211lp_1 | A rise -> X rise | B=0 C=0 | 433.0 |
+| ils_hd__tw211lp_1 | A fall -> X fall | B=0 C=0 | 705.1 |
+| ils_hd__tw211lp_1 | A rise -> X rise | B=0 C=1 | 433.6 |
+| ils_hd__tw211lp_1 | A fall -> X fall | B=0 C=1 | 885.8 |
+| ils_hd__tw211lp_1 | B rise -> X rise | A=0 C=1 | 569.3 |
+| ils_hd__tw211lp_1 | B fall -> X fall | A=0 C=1 | 984.5 |
+| ils_hd__tw211lp_1 | A rise -> X rise | B=1 C=0 | 465.3 |
+| ils_hd__tw211lp_1 | A fall -> X fall | B=1 C=0 | 1130.3 |
+| ils_hd__tw211lp_1 | C rise -> X rise | A=0 B=1 | 592.6 |
+| ils_hd__tw211lp_1 | C fall -> X fall | A=0 B=1 | 1197.8 |
 
 ### ss: 100 C, VDD 1.60 V
 
-ngspice run time 11.6 s; 0 failures.
+ngspice run time 23.2 s; 0 failures.
 
 | cell | arc | other inputs | delay ps |
 |---|---|---|---|
-| ils_hd__inv_1 | A rise -> Y fall | - | 94.7 |
-| ils_hd__inv_1 | A fall -> Y rise | - | 168.6 |
-| ils_hd__inv_2 | A rise -> Y fall | - | 65.6 |
-| ils_hd__inv_2 | A fall -> Y rise | - | 108.7 |
-| ils_hd__buf_1 | A rise -> X rise | - | 227.4 |
-| ils_hd__buf_1 | A fall -> X fall | - | 264.7 |
-| ils_hd__maj3_1 | A rise -> X rise | B=0 C=1 | 370.2 |
-| ils_hd__maj3_1 | A fall -> X fall | B=0 C=1 | 743.6 |
-| ils_hd__maj3_1 | B rise -> X rise | A=0 C=1 | 367.0 |
-| ils_hd__maj3_1 | B fall -> X fall | A=0 C=1 | 749.7 |
-| ils_hd__maj3_1 | A rise -> X rise | B=1 C=0 | 364.9 |
-| ils_hd__maj3_1 | A fall -> X fall | B=1 C=0 | 691.3 |
-| ils_hd__maj3_1 | C rise -> X rise | A=0 B=1 | 362.1 |
-| ils_hd__maj3_1 | C fall -> X fall | A=0 B=1 | 671.7 |
-| ils_hd__maj3_1 | B rise -> X rise | A=1 C=0 | 361.6 |
-| ils_hd__maj3_1 | B fall -> X fall | A=1 C=0 | 613.3 |
-| ils_hd__maj3_1 | C rise -> X rise | A=1 B=0 | 359.5 |
-| ils_hd__maj3_1 | C fall -> X fall | A=1 B=0 | 613.8 |
-| ils_hd__maji3_1 | A rise -> Y fall | B=0 C=1 | 288.0 |
-| ils_hd__maji3_1 | A fall -> Y rise | B=0 C=1 | 1112.3 |
-| ils_hd__maji3_1 | B rise -> Y fall | A=0 C=1 | 282.1 |
-| ils_hd__maji3_1 | B fall -> Y rise | A=0 C=1 | 1152.8 |
-| ils_hd__maji3_1 | A rise -> Y fall | B=1 C=0 | 298.9 |
-| ils_hd__maji3_1 | A fall -> Y rise | B=1 C=0 | 1050.0 |
-| ils_hd__maji3_1 | C rise -> Y fall | A=0 B=1 | 270.8 |
-| ils_hd__maji3_1 | C fall -> Y rise | A=0 B=1 | 1043.2 |
-| ils_hd__maji3_1 | B rise -> Y fall | A=1 C=0 | 303.8 |
-| ils_hd__maji3_1 | B fall -> Y rise | A=1 C=0 | 997.8 |
-| ils_hd__maji3_1 | C rise -> Y fall | A=1 B=0 | 283.0 |
-| ils_hd__maji3_1 | C fall -> Y rise | A=1 B=0 | 980.4 |
+| ils_hd__inv_1 | A rise -> Y fall | - | 95.4 |
+| ils_hd__inv_1 | A fall -> Y rise | - | 170.1 |
+| ils_hd__inv_2 | A rise -> Y fall | - | 68.1 |
+| ils_hd__inv_2 | A fall -> Y rise | - | 112.6 |
+| ils_hd__buf_1 | A rise -> X rise | - | 228.8 |
+| ils_hd__buf_1 | A fall -> X fall | - | 267.5 |
+| ils_hd__maj3_1 | A rise -> X rise | B=0 C=1 | 362.8 |
+| ils_hd__maj3_1 | A fall -> X fall | B=0 C=1 | 722.4 |
+| ils_hd__maj3_1 | B rise -> X rise | A=0 C=1 | 359.1 |
+| ils_hd__maj3_1 | B fall -> X fall | A=0 C=1 | 728.2 |
+| ils_hd__maj3_1 | A rise -> X rise | B=1 C=0 | 358.9 |
+| ils_hd__maj3_1 | A fall -> X fall | B=1 C=0 | 669.7 |
+| ils_hd__maj3_1 | C rise -> X rise | A=0 B=1 | 354.9 |
+| ils_hd__maj3_1 | C fall -> X fall | A=0 B=1 | 649.5 |
+| ils_hd__maj3_1 | B rise -> X rise | A=1 C=0 | 354.2 |
+| ils_hd__maj3_1 | B fall -> X fall | A=1 C=0 | 592.8 |
+| ils_hd__maj3_1 | C rise -> X rise | A=1 B=0 | 351.4 |
+| ils_hd__maj3_1 | C fall -> X fall | A=1 B=0 | 593.4 |
+| ils_hd__maji3_1 | A rise -> Y fall | B=0 C=1 | 287.6 |
+| ils_hd__maji3_1 | A fall -> Y rise | B=0 C=1 | 1111.0 |
+| ils_hd__maji3_1 | B rise -> Y fall | A=0 C=1 | 281.8 |
+| ils_hd__maji3_1 | B fall -> Y rise | A=0 C=1 | 1151.8 |
+| ils_hd__maji3_1 | A rise -> Y fall | B=1 C=0 | 298.6 |
+| ils_hd__maji3_1 | A fall -> Y rise | B=1 C=0 | 1048.7 |
+| ils_hd__maji3_1 | C rise -> Y fall | A=0 B=1 | 270.4 |
+| ils_hd__maji3_1 | C fall -> Y rise | A=0 B=1 | 1041.9 |
+| ils_hd__maji3_1 | B rise -> Y fall | A=1 C=0 | 303.5 |
+| ils_hd__maji3_1 | B fall -> Y rise | A=1 C=0 | 996.6 |
+| ils_hd__maji3_1 | C rise -> Y fall | A=1 B=0 | 282.7 |
+| ils_hd__maji3_1 | C fall -> Y rise | A=1 B=0 | 979.0 |
 | ils_hd__tw211_1 | A rise -> X rise | B=0 C=0 | 234.2 |
 | ils_hd__tw211_1 | A fall -> X fall | B=0 C=0 | 373.1 |
 | ils_hd__tw211_1 | A rise -> X rise | B=0 C=1 | 234.6 |
@@ -105,6 +139,40 @@ ngspice run time 11.6 s; 0 failures.
 | ils_hd__tw211_1 | A fall -> X fall | B=1 C=0 | 559.4 |
 | ils_hd__tw211_1 | C rise -> X rise | A=0 B=1 | 322.9 |
 | ils_hd__tw211_1 | C fall -> X fall | A=0 B=1 | 606.3 |
+| ils_hd__maj3lp_1 | A rise -> X rise | B=0 C=1 | 1178.3 |
+| ils_hd__maj3lp_1 | A fall -> X fall | B=0 C=1 | 874.1 |
+| ils_hd__maj3lp_1 | B rise -> X rise | A=0 C=1 | 1259.5 |
+| ils_hd__maj3lp_1 | B fall -> X fall | A=0 C=1 | 863.2 |
+| ils_hd__maj3lp_1 | A rise -> X rise | B=1 C=0 | 1089.4 |
+| ils_hd__maj3lp_1 | A fall -> X fall | B=1 C=0 | 865.1 |
+| ils_hd__maj3lp_1 | C rise -> X rise | A=0 B=1 | 1246.5 |
+| ils_hd__maj3lp_1 | C fall -> X fall | A=0 B=1 | 827.6 |
+| ils_hd__maj3lp_1 | B rise -> X rise | A=1 C=0 | 1081.5 |
+| ils_hd__maj3lp_1 | B fall -> X fall | A=1 C=0 | 823.2 |
+| ils_hd__maj3lp_1 | C rise -> X rise | A=1 B=0 | 1147.7 |
+| ils_hd__maj3lp_1 | C fall -> X fall | A=1 B=0 | 811.4 |
+| ils_hd__maji3lp_1 | A rise -> Y fall | B=0 C=1 | 582.4 |
+| ils_hd__maji3lp_1 | A fall -> Y rise | B=0 C=1 | 750.6 |
+| ils_hd__maji3lp_1 | B rise -> Y fall | A=0 C=1 | 539.2 |
+| ils_hd__maji3lp_1 | B fall -> Y rise | A=0 C=1 | 731.5 |
+| ils_hd__maji3lp_1 | A rise -> Y fall | B=1 C=0 | 615.0 |
+| ils_hd__maji3lp_1 | A fall -> Y rise | B=1 C=0 | 754.7 |
+| ils_hd__maji3lp_1 | C rise -> Y fall | A=0 B=1 | 521.5 |
+| ils_hd__maji3lp_1 | C fall -> Y rise | A=0 B=1 | 692.9 |
+| ils_hd__maji3lp_1 | B rise -> Y fall | A=1 C=0 | 609.2 |
+| ils_hd__maji3lp_1 | B fall -> Y rise | A=1 C=0 | 726.9 |
+| ils_hd__maji3lp_1 | C rise -> Y fall | A=1 B=0 | 557.2 |
+| ils_hd__maji3lp_1 | C fall -> Y rise | A=1 B=0 | 699.6 |
+| ils_hd__tw211lp_1 | A rise -> X rise | B=0 C=0 | 691.9 |
+| ils_hd__tw211lp_1 | A fall -> X fall | B=0 C=0 | 516.7 |
+| ils_hd__tw211lp_1 | A rise -> X rise | B=0 C=1 | 682.4 |
+| ils_hd__tw211lp_1 | A fall -> X fall | B=0 C=1 | 649.3 |
+| ils_hd__tw211lp_1 | B rise -> X rise | A=0 C=1 | 923.3 |
+| ils_hd__tw211lp_1 | B fall -> X fall | A=0 C=1 | 701.1 |
+| ils_hd__tw211lp_1 | A rise -> X rise | B=1 C=0 | 740.4 |
+| ils_hd__tw211lp_1 | A fall -> X fall | B=1 C=0 | 781.5 |
+| ils_hd__tw211lp_1 | C rise -> X rise | A=0 B=1 | 964.5 |
+| ils_hd__tw211lp_1 | C fall -> X fall | A=0 B=1 | 826.5 |
 
 ## Standby leakage, mean over input states
 
@@ -122,16 +190,22 @@ themselves, and ours (R+C) for what the layout leaks.
 | cell | corner | ours (R+C) pA | VPB share | ours (no junctions) pA | kit cell | kit pA | ours/kit | goal <= 0.5 |
 |---|---|---|---|---|---|---|---|---|
 | ils_hd__inv_1 | tt | 0.811 | 93% | 0.820 | inv_1 | 0.820 | 0.99 | missed |
-| ils_hd__inv_2 | tt | 1.621 | 93% | 1.640 | inv_2 | 1.640 | 0.99 | missed |
+| ils_hd__inv_2 | tt | 1.624 | 92% | 1.642 | inv_2 | 1.640 | 0.99 | missed |
 | ils_hd__buf_1 | tt | 1.954 | 96% | 1.973 | buf_1 | 1.550 | 1.26 | missed |
-| ils_hd__maj3_1 | tt | 3.403 | 97% | 3.464 | maj3_1 | 3.463 | 0.98 | missed |
+| ils_hd__maj3_1 | tt | 3.402 | 97% | 3.462 | maj3_1 | 3.463 | 0.98 | missed |
 | ils_hd__maji3_1 | tt | 2.591 | 99% | 2.641 | maj3_1 | 3.463 | 0.75 | missed |
 | ils_hd__tw211_1 | tt | 1.803 | 95% | 1.832 | a21o_1 | 1.506 | 1.20 | missed |
+| ils_hd__maj3lp_1 | tt | 1.306 | 86% | 1.362 | maj3_1 | 3.463 | 0.38 | met |
+| ils_hd__maji3lp_1 | tt | 1.186 | 88% | 1.233 | maj3_1 | 3.463 | 0.34 | met |
+| ils_hd__tw211lp_1 | tt | 0.672 | 78% | 0.701 | a21o_1 | 1.506 | 0.45 | met |
 | ils_hd__inv_1 | ss | 3.297 | 30% | 1.769 | inv_1 | 1.769 | 1.86 | missed |
-| ils_hd__inv_2 | ss | 4.372 | 14% | 3.538 | inv_2 | 3.538 | 1.24 | missed |
+| ils_hd__inv_2 | ss | 5.640 | 20% | 3.539 | inv_2 | 3.538 | 1.59 | missed |
 | ils_hd__buf_1 | ss | 4.719 | 39% | 2.159 | buf_1 | 1.734 | 2.72 | missed |
-| ils_hd__maj3_1 | ss | 6.537 | 44% | 2.649 | maj3_1 | 2.648 | 2.47 | missed |
+| ils_hd__maj3_1 | ss | 6.536 | 44% | 2.647 | maj3_1 | 2.648 | 2.47 | missed |
 | ils_hd__maji3_1 | ss | 3.238 | 58% | 0.877 | maj3_1 | 2.648 | 1.22 | missed |
 | ils_hd__tw211_1 | ss | 5.380 | 36% | 2.463 | a21o_1 | 4.192 | 1.28 | missed |
+| ils_hd__maj3lp_1 | ss | 1741224.702 | 0% | 1741218.629 | maj3_1 | 2.648 | 657622.73 | missed |
+| ils_hd__maji3lp_1 | ss | 1745659.362 | 0% | 1745654.504 | maj3_1 | 2.648 | 659297.61 | missed |
+| ils_hd__tw211lp_1 | ss | 1880443.492 | 0% | 1880439.377 | a21o_1 | 4.192 | 448616.47 | missed |
 
-Leakage goal: missed by ils_hd__inv_1 tt (0.99), ils_hd__inv_2 tt (0.99), ils_hd__buf_1 tt (1.26), ils_hd__maj3_1 tt (0.98), ils_hd__maji3_1 tt (0.75), ils_hd__tw211_1 tt (1.20), ils_hd__inv_1 ss (1.86), ils_hd__inv_2 ss (1.24), ils_hd__buf_1 ss (2.72), ils_hd__maj3_1 ss (2.47), ils_hd__maji3_1 ss (1.22), ils_hd__tw211_1 ss (1.28).
+Leakage goal: missed by ils_hd__inv_1 tt (0.99), ils_hd__inv_2 tt (0.99), ils_hd__buf_1 tt (1.26), ils_hd__maj3_1 tt (0.98), ils_hd__maji3_1 tt (0.75), ils_hd__tw211_1 tt (1.20), ils_hd__inv_1 ss (1.86), ils_hd__inv_2 ss (1.59), ils_hd__buf_1 ss (2.72), ils_hd__maj3_1 ss (2.47), ils_hd__maji3_1 ss (1.22), ils_hd__tw211_1 ss (1.28), ils_hd__maj3lp_1 ss (657622.73), ils_hd__maji3lp_1 ss (659297.61), ils_hd__tw211lp_1 ss (448616.47).

@@ -25,7 +25,7 @@ the build and the simulation results. Nearest kit cell: sky130_fd_sc_hd__buf_1.
 
 ## Size
 
-4 sites (0.46 um), width 1.84 um, height 2.72 um, area 5.005 um2, 4 devices; kit buf_1: 3 sites, 2.760 um2.
+5 sites (0.46 um), width 2.30 um, height 2.72 um, area 6.256 um2, 4 devices; kit buf_1: 3 sites, 3.754 um2.
 
 ![ils_hd__buf_1 layout](ils_hd__buf_1.png)
 
@@ -52,5 +52,5 @@ Liberty tables (issue 4).
 
 | arc | other inputs | tt: 25 C, VDD 1.80 V ps | ss: 100 C, VDD 1.60 V ps |
 |---|---|---|---|
-| A rise -> X rise | - | 161.9 | 227.4 |
-| A fall -> X fall | - | 174.3 | 264.7 |
+| A rise -> X rise | - | 163.0 | 228.8 |
+| A fall -> X fall | - | 176.1 | 267.5 |

@@ -25,7 +25,7 @@ the build and the simulation results. Nearest kit cell: sky130_fd_sc_hd__inv_1.
 
 ## Size
 
-3 sites (0.46 um), width 1.38 um, height 2.72 um, area 3.754 um2, 2 devices; kit inv_1: 3 sites, 2.760 um2.
+3 sites (0.46 um), width 1.38 um, height 2.72 um, area 3.754 um2, 2 devices; kit inv_1: 3 sites, 3.754 um2.
 
 ![ils_hd__inv_1 layout](ils_hd__inv_1.png)
 
@@ -52,5 +52,5 @@ Liberty tables (issue 4).
 
 | arc | other inputs | tt: 25 C, VDD 1.80 V ps | ss: 100 C, VDD 1.60 V ps |
 |---|---|---|---|
-| A rise -> Y fall | - | 69.2 | 94.7 |
-| A fall -> Y rise | - | 128.6 | 168.6 |
+| A rise -> Y fall | - | 69.7 | 95.4 |
+| A fall -> Y rise | - | 129.7 | 170.1 |

@@ -25,7 +25,7 @@ the build and the simulation results. Nearest kit cell: sky130_fd_sc_hd__inv_2.
 
 ## Size
 
-4 sites (0.46 um), width 1.84 um, height 2.72 um, area 5.005 um2, 4 devices; kit inv_2: 3 sites, 2.760 um2.
+5 sites (0.46 um), width 2.30 um, height 2.72 um, area 6.256 um2, 4 devices; kit inv_2: 3 sites, 3.754 um2.
 
 ![ils_hd__inv_2 layout](ils_hd__inv_2.png)
 
@@ -38,12 +38,12 @@ the kit's SPICE netlist at the same input state (pins as above), gmin 1e-15.
 
 | state | corner | ours pA | VPB share | kit pA | ours/kit |
 |---|---|---|---|---|---|
-| A=0 | tt | 0.231 | 0% | 0.250 | 0.92 |
-| A=1 | tt | 3.011 | 100% | 3.031 | 0.99 |
-| **mean** | tt | **1.621** | | **1.640** | **0.99** |
-| A=0 | ss | 6.652 | 0% | 5.657 | 1.18 |
-| A=1 | ss | 2.093 | 58% | 1.419 | 1.48 |
-| **mean** | ss | **4.372** | | **3.538** | **1.24** |
+| A=0 | tt | 0.235 | 0% | 0.250 | 0.94 |
+| A=1 | tt | 3.013 | 100% | 3.031 | 0.99 |
+| **mean** | tt | **1.624** | | **1.640** | **0.99** |
+| A=0 | ss | 8.157 | 0% | 5.657 | 1.44 |
+| A=1 | ss | 3.123 | 72% | 1.419 | 2.20 |
+| **mean** | ss | **5.640** | | **3.538** | **1.59** |
 
 ## Delays
 
@@ -52,5 +52,5 @@ Liberty tables (issue 4).
 
 | arc | other inputs | tt: 25 C, VDD 1.80 V ps | ss: 100 C, VDD 1.60 V ps |
 |---|---|---|---|
-| A rise -> Y fall | - | 49.8 | 65.6 |
-| A fall -> Y rise | - | 85.2 | 108.7 |
+| A rise -> Y fall | - | 51.4 | 68.1 |
+| A fall -> Y rise | - | 87.6 | 112.6 |

@@ -33,7 +33,7 @@ the build and the simulation results. Nearest kit cell: sky130_fd_sc_hd__maj3_1.
 
 ## Size
 
-9 sites (0.46 um), width 4.14 um, height 2.72 um, area 11.261 um2, 14 devices; kit maj3_1: 8 sites, 7.360 um2.
+10 sites (0.46 um), width 4.60 um, height 2.72 um, area 12.512 um2, 14 devices; kit maj3_1: 8 sites, 10.010 um2.
 
 ![ils_hd__maj3_1 layout](ils_hd__maj3_1.png)
 
@@ -46,24 +46,24 @@ the kit's SPICE netlist at the same input state (pins as above), gmin 1e-15.
 
 | state | corner | ours pA | VPB share | kit pA | ours/kit |
 |---|---|---|---|---|---|
-| A=0 B=0 C=0 | tt | 1.521 | 99% | 1.587 | 0.96 |
-| A=0 B=0 C=1 | tt | 1.567 | 96% | 1.638 | 0.96 |
-| A=0 B=1 C=0 | tt | 1.573 | 95% | 1.653 | 0.95 |
-| A=0 B=1 C=1 | tt | 6.875 | 98% | 6.913 | 0.99 |
-| A=1 B=0 C=0 | tt | 1.576 | 95% | 1.623 | 0.97 |
-| A=1 B=0 C=1 | tt | 4.707 | 97% | 2.612 | 1.80 |
+| A=0 B=0 C=0 | tt | 1.520 | 99% | 1.587 | 0.96 |
+| A=0 B=0 C=1 | tt | 1.566 | 96% | 1.638 | 0.96 |
+| A=0 B=1 C=0 | tt | 1.571 | 96% | 1.653 | 0.95 |
+| A=0 B=1 C=1 | tt | 6.872 | 98% | 6.913 | 0.99 |
+| A=1 B=0 C=0 | tt | 1.574 | 95% | 1.623 | 0.97 |
+| A=1 B=0 C=1 | tt | 4.706 | 97% | 2.612 | 1.80 |
 | A=1 B=1 C=0 | tt | 2.539 | 95% | 4.762 | 0.53 |
-| A=1 B=1 C=1 | tt | 6.870 | 98% | 6.912 | 0.99 |
-| **mean** | tt | **3.403** | | **3.463** | **0.98** |
-| A=0 B=0 C=0 | ss | 4.482 | 44% | 0.812 | 5.52 |
+| A=1 B=1 C=1 | tt | 6.869 | 98% | 6.912 | 0.99 |
+| **mean** | tt | **3.402** | | **3.463** | **0.98** |
+| A=0 B=0 C=0 | ss | 4.481 | 44% | 0.812 | 5.52 |
 | A=0 B=0 C=1 | ss | 6.059 | 33% | 0.958 | 6.32 |
-| A=0 B=1 C=0 | ss | 5.284 | 38% | 0.960 | 5.50 |
-| A=0 B=1 C=1 | ss | 7.920 | 46% | 4.809 | 1.65 |
+| A=0 B=1 C=0 | ss | 5.283 | 38% | 0.960 | 5.50 |
+| A=0 B=1 C=1 | ss | 7.919 | 46% | 4.809 | 1.65 |
 | A=1 B=0 C=0 | ss | 4.507 | 44% | 0.957 | 4.71 |
-| A=1 B=0 C=1 | ss | 8.020 | 46% | 3.701 | 2.17 |
-| A=1 B=1 C=0 | ss | 8.118 | 47% | 4.255 | 1.91 |
-| A=1 B=1 C=1 | ss | 7.906 | 47% | 4.730 | 1.67 |
-| **mean** | ss | **6.537** | | **2.648** | **2.47** |
+| A=1 B=0 C=1 | ss | 8.019 | 46% | 3.701 | 2.17 |
+| A=1 B=1 C=0 | ss | 8.117 | 47% | 4.255 | 1.91 |
+| A=1 B=1 C=1 | ss | 7.905 | 47% | 4.730 | 1.67 |
+| **mean** | ss | **6.536** | | **2.648** | **2.47** |
 
 ## Delays
 
@@ -72,15 +72,15 @@ Liberty tables (issue 4).
 
 | arc | other inputs | tt: 25 C, VDD 1.80 V ps | ss: 100 C, VDD 1.60 V ps |
 |---|---|---|---|
-| A rise -> X rise | B=0 C=1 | 238.3 | 370.2 |
-| A fall -> X fall | B=0 C=1 | 447.6 | 743.6 |
-| B rise -> X rise | A=0 C=1 | 236.0 | 367.0 |
-| B fall -> X fall | A=0 C=1 | 449.2 | 749.7 |
-| A rise -> X rise | B=1 C=0 | 235.9 | 364.9 |
-| A fall -> X fall | B=1 C=0 | 416.0 | 691.3 |
-| C rise -> X rise | A=0 B=1 | 234.6 | 362.1 |
-| C fall -> X fall | A=0 B=1 | 402.5 | 671.7 |
-| B rise -> X rise | A=1 C=0 | 235.1 | 361.6 |
-| B fall -> X fall | A=1 C=0 | 367.7 | 613.3 |
-| C rise -> X rise | A=1 B=0 | 234.4 | 359.5 |
-| C fall -> X fall | A=1 B=0 | 366.3 | 613.8 |
+| A rise -> X rise | B=0 C=1 | 234.1 | 362.8 |
+| A fall -> X fall | B=0 C=1 | 435.7 | 722.4 |
+| B rise -> X rise | A=0 C=1 | 231.7 | 359.1 |
+| B fall -> X fall | A=0 C=1 | 437.0 | 728.2 |
+| A rise -> X rise | B=1 C=0 | 232.5 | 358.9 |
+| A fall -> X fall | B=1 C=0 | 403.5 | 669.7 |
+| C rise -> X rise | A=0 B=1 | 230.8 | 354.9 |
+| C fall -> X fall | A=0 B=1 | 389.6 | 649.5 |
+| B rise -> X rise | A=1 C=0 | 230.9 | 354.2 |
+| B fall -> X fall | A=1 C=0 | 356.0 | 592.8 |
+| C rise -> X rise | A=1 B=0 | 229.6 | 351.4 |
+| C fall -> X fall | A=1 B=0 | 354.8 | 593.4 |

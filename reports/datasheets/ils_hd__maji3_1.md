@@ -33,7 +33,7 @@ the build and the simulation results. Nearest kit cell: sky130_fd_sc_hd__maj3_1.
 
 ## Size
 
-8 sites (0.46 um), width 3.68 um, height 2.72 um, area 10.010 um2, 12 devices; kit maj3_1: 8 sites, 7.360 um2.
+8 sites (0.46 um), width 3.68 um, height 2.72 um, area 10.010 um2, 12 devices; kit maj3_1: 8 sites, 10.010 um2.
 
 ![ils_hd__maji3_1 layout](ils_hd__maji3_1.png)
 
@@ -72,15 +72,15 @@ Liberty tables (issue 4).
 
 | arc | other inputs | tt: 25 C, VDD 1.80 V ps | ss: 100 C, VDD 1.60 V ps |
 |---|---|---|---|
-| A rise -> Y fall | B=0 C=1 | 169.0 | 288.0 |
-| A fall -> Y rise | B=0 C=1 | 673.9 | 1112.3 |
-| B rise -> Y fall | A=0 C=1 | 166.3 | 282.1 |
-| B fall -> Y rise | A=0 C=1 | 696.9 | 1152.8 |
-| A rise -> Y fall | B=1 C=0 | 174.4 | 298.9 |
-| A fall -> Y rise | B=1 C=0 | 636.9 | 1050.0 |
-| C rise -> Y fall | A=0 B=1 | 160.9 | 270.8 |
-| C fall -> Y rise | A=0 B=1 | 633.1 | 1043.2 |
-| B rise -> Y fall | A=1 C=0 | 178.2 | 303.8 |
-| B fall -> Y rise | A=1 C=0 | 605.4 | 997.8 |
-| C rise -> Y fall | A=1 B=0 | 167.9 | 283.0 |
-| C fall -> Y rise | A=1 B=0 | 595.6 | 980.4 |
+| A rise -> Y fall | B=0 C=1 | 168.7 | 287.6 |
+| A fall -> Y rise | B=0 C=1 | 673.1 | 1111.0 |
+| B rise -> Y fall | A=0 C=1 | 166.2 | 281.8 |
+| B fall -> Y rise | A=0 C=1 | 696.2 | 1151.8 |
+| A rise -> Y fall | B=1 C=0 | 174.2 | 298.6 |
+| A fall -> Y rise | B=1 C=0 | 636.1 | 1048.7 |
+| C rise -> Y fall | A=0 B=1 | 160.6 | 270.4 |
+| C fall -> Y rise | A=0 B=1 | 632.4 | 1041.9 |
+| B rise -> Y fall | A=1 C=0 | 178.1 | 303.5 |
+| B fall -> Y rise | A=1 C=0 | 604.8 | 996.6 |
+| C rise -> Y fall | A=1 B=0 | 167.7 | 282.7 |
+| C fall -> Y rise | A=1 B=0 | 594.8 | 979.0 |

@@ -33,7 +33,7 @@ the build and the simulation results. Nearest kit cell: sky130_fd_sc_hd__a21o_1.
 
 ## Size
 
-8 sites (0.46 um), width 3.68 um, height 2.72 um, area 10.010 um2, 8 devices; kit a21o_1: 6 sites, 5.520 um2.
+8 sites (0.46 um), width 3.68 um, height 2.72 um, area 10.010 um2, 8 devices; kit a21o_1: 6 sites, 7.507 um2.
 
 ![ils_hd__tw211_1 layout](ils_hd__tw211_1.png)
 
