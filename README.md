@@ -11,7 +11,7 @@ and then checks that layout.
     make test     # builds it, then runs every check; ends with "N passed, N failed"
 
 `.ci/run` does a clean `make test`. On 2 cores (`taskset -c 0,1 bash .ci/run`)
-it takes **19 s** (measured 2026-12-16).
+it takes **about 5.5 minutes** (320 s, measured 2026-12-16). That covers the build, the DRC, LVS and abutment checks, simulation at two corners, LEF, originality and the fault campaign.
 
 To build one cell:
 
@@ -99,6 +99,16 @@ one of them.
   partial cell. A good NAND2 goes through the same harness as a control.
 - `reports/cells.md`: sites, area, devices, breaks, DRC and LVS for each
   cell, next to the nearest kit cell.
+- Verilog model, RC extraction and ngspice at tt and ss (`tests/checks/30_sim.sh`),
+  producing `reports/sim.md`, `reports/leakage.csv` and `reports/datasheets/`.
+- LEF (`lib/ils_hd.lef`): it must equal the regenerated file, agree with
+  Magic's `lef write`, and read in OpenROAD without a warning.
+- Originality: every cell is XORed against the same-width kit cells
+  (`reports/originality.md`).
+- Fault campaign (`make faults`, `reports/faults.md`).
+
+Not yet in CI: the Liberty views and the routed block (`make block`,
+flow/ils_adder8). The block needs the tt Liberty.
 
 ## Status (release 1, issue 2)
 All six release-1 cells build, pass Magic drc(full) between taps, pass the
