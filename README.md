@@ -76,9 +76,9 @@ name (`--name`). A long gate sits two nodes from its contacts instead of one
 the same option applied; it is never taken from the layout.
 
 The library ships these variants, declared in `cells/cells.tcl`
-(`base ... long_l 0.4`) and named in the kit's style with an `lp` suffix,
+(`base ... long_l 0.35`) and named in the kit's style with an `lp` suffix,
 as in `clkinvlp`: `ils_hd__maj3lp_1`, `ils_hd__maji3lp_1` and
-`ils_hd__tw211lp_1`. Each has every device at L = 0.4 um (the ss models of pfet_01v8_hvt fail their own parameter check in ngspice at W = 0.42 and L = 0.45 to 0.6) and passes the same
+`ils_hd__tw211lp_1`. Each has every device at L = 0.35 um. For pfet_01v8_hvt at W = 0.42, the ss model bins are unusable at L = 0.4 (8 uA off current) and at 0.45 to 0.6 (ngspice model check fails). Each passes the same
 DRC, abutment and LVS checks. `bin/ilsynth build ils_hd__maj3lp_1` builds
 one of them.
 
@@ -100,7 +100,8 @@ one of them.
 - `reports/cells.md`: sites, area, devices, breaks, DRC and LVS for each
   cell, next to the nearest kit cell.
 - Verilog model, RC extraction and ngspice at tt and ss (`tests/checks/30_sim.sh`),
-  producing `reports/sim.md`, `reports/leakage.csv` and `reports/datasheets/`.
+  producing `reports/sim.md`, `reports/leakage.csv`, `reports/datasheets/` and
+  `reports/longl.md` (each lp variant next to its base cell).
 - LEF (`lib/ils_hd.lef`): it must equal the regenerated file, agree with
   Magic's `lef write`, and read in OpenROAD without a warning.
 - Originality: every cell is XORed against the same-width kit cells
