@@ -537,7 +537,7 @@ MACRO ils_hd__maj3lp_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.672000 ;
+    ANTENNAGATEAREA 0.588000 ;
     PORT
       LAYER li1 ;
         RECT 1.325 1.275 3.795 1.445 ;
@@ -547,7 +547,7 @@ MACRO ils_hd__maj3lp_1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.672000 ;
+    ANTENNAGATEAREA 0.588000 ;
     PORT
       LAYER li1 ;
         RECT 2.245 0.935 3.335 1.105 ;
@@ -558,7 +558,7 @@ MACRO ils_hd__maj3lp_1
   PIN C
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.672000 ;
+    ANTENNAGATEAREA 0.588000 ;
     PORT
       LAYER li1 ;
         RECT 3.165 1.615 4.255 1.785 ;
@@ -602,7 +602,7 @@ MACRO ils_hd__maj3lp_1
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.635250 ;
+    ANTENNADIFFAREA 0.676500 ;
     PORT
       LAYER li1 ;
         RECT 0.175 0.255 0.345 2.465 ;
@@ -642,7 +642,7 @@ MACRO ils_hd__maji3lp_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.672000 ;
+    ANTENNAGATEAREA 0.588000 ;
     PORT
       LAYER li1 ;
         RECT 2.935 1.785 4.715 1.955 ;
@@ -654,7 +654,7 @@ MACRO ils_hd__maji3lp_1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.672000 ;
+    ANTENNAGATEAREA 0.588000 ;
     PORT
       LAYER li1 ;
         RECT 0.865 1.275 2.645 1.445 ;
@@ -665,7 +665,7 @@ MACRO ils_hd__maji3lp_1
   PIN C
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.672000 ;
+    ANTENNAGATEAREA 0.588000 ;
     PORT
       LAYER li1 ;
         RECT 2.935 1.105 3.105 1.275 ;
@@ -709,7 +709,7 @@ MACRO ils_hd__maji3lp_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.760200 ;
+    ANTENNADIFFAREA 0.823200 ;
     PORT
       LAYER li1 ;
         RECT 0.175 2.295 0.345 2.465 ;
@@ -753,7 +753,7 @@ MACRO ils_hd__tw211lp_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.336000 ;
+    ANTENNAGATEAREA 0.294000 ;
     PORT
       LAYER li1 ;
         RECT 3.855 1.105 4.485 1.275 ;
@@ -762,7 +762,7 @@ MACRO ils_hd__tw211lp_1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.336000 ;
+    ANTENNAGATEAREA 0.294000 ;
     PORT
       LAYER li1 ;
         RECT 2.935 1.105 3.565 1.275 ;
@@ -771,7 +771,7 @@ MACRO ils_hd__tw211lp_1
   PIN C
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.336000 ;
+    ANTENNAGATEAREA 0.294000 ;
     PORT
       LAYER li1 ;
         RECT 1.325 1.105 1.955 1.275 ;
@@ -814,7 +814,7 @@ MACRO ils_hd__tw211lp_1
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.635250 ;
+    ANTENNADIFFAREA 0.676500 ;
     PORT
       LAYER li1 ;
         RECT 0.175 0.255 0.345 2.465 ;

@@ -17,8 +17,8 @@ cells that have poly (fill and tap cells are compared but not listed).
 | ils_hd__maj3_1 | 10 | 20 | ha_1 | R0 | 1.174 | 2.511 | 5.066 | 0.000 | 8.750 |
 | ils_hd__maji3_1 | 8 | 42 | and4b_1 | MY | 0.986 | 1.874 | 3.999 | 0.000 | 6.859 |
 | ils_hd__tw211_1 | 8 | 42 | a2bb2o_1 | R0 | 1.217 | 2.175 | 3.836 | 0.000 | 7.227 |
-| ils_hd__maj3lp_1 | 16 | 17 | dfxtp_1 | MY | 1.554 | 7.518 | 8.366 | 1.271 | 18.709 |
-| ils_hd__maji3lp_1 | 14 | 12 | dlrtn_2 | R180 | 2.993 | 7.444 | 6.919 | 0.706 | 18.063 |
-| ils_hd__tw211lp_1 | 12 | 21 | ha_2 | MY | 2.554 | 5.227 | 5.390 | 0.000 | 13.171 |
+| ils_hd__maj3lp_1 | 16 | 17 | dlrtn_4 | MY | 2.598 | 6.776 | 8.384 | 0.708 | 18.466 |
+| ils_hd__maji3lp_1 | 14 | 12 | dlclkp_1 | MX | 3.177 | 7.283 | 6.917 | 0.802 | 18.179 |
+| ils_hd__tw211lp_1 | 12 | 21 | ha_2 | MY | 2.554 | 5.411 | 5.390 | 0.000 | 13.355 |
 
 Equal pairs: 0. Pairs compared: 208. Control (kit inv_1 mirrored in Y found equal to itself): ok.

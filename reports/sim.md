@@ -14,7 +14,7 @@ values given.
 
 ### tt: 25 C, VDD 1.80 V
 
-ngspice run time 26.0 s; 0 failures.
+ngspice run time 44.1 s; 0 failures.
 
 | cell | arc | other inputs | delay ps |
 |---|---|---|---|
@@ -58,44 +58,44 @@ ngspice run time 26.0 s; 0 failures.
 | ils_hd__tw211_1 | A fall -> X fall | B=1 C=0 | 343.2 |
 | ils_hd__tw211_1 | C rise -> X rise | A=0 B=1 | 213.7 |
 | ils_hd__tw211_1 | C fall -> X fall | A=0 B=1 | 374.0 |
-| ils_hd__maj3lp_1 | A rise -> X rise | B=0 C=1 | 675.8 |
-| ils_hd__maj3lp_1 | A fall -> X fall | B=0 C=1 | 1474.3 |
-| ils_hd__maj3lp_1 | B rise -> X rise | A=0 C=1 | 695.1 |
-| ils_hd__maj3lp_1 | B fall -> X fall | A=0 C=1 | 1551.8 |
-| ils_hd__maj3lp_1 | A rise -> X rise | B=1 C=0 | 650.3 |
-| ils_hd__maj3lp_1 | A fall -> X fall | B=1 C=0 | 1296.0 |
-| ils_hd__maj3lp_1 | C rise -> X rise | A=0 B=1 | 687.2 |
-| ils_hd__maj3lp_1 | C fall -> X fall | A=0 B=1 | 1339.1 |
-| ils_hd__maj3lp_1 | B rise -> X rise | A=1 C=0 | 646.9 |
-| ils_hd__maj3lp_1 | B fall -> X fall | A=1 C=0 | 1094.5 |
-| ils_hd__maj3lp_1 | C rise -> X rise | A=1 B=0 | 661.9 |
-| ils_hd__maj3lp_1 | C fall -> X fall | A=1 B=0 | 1151.4 |
-| ils_hd__maji3lp_1 | A rise -> Y fall | B=0 C=1 | 337.0 |
-| ils_hd__maji3lp_1 | A fall -> Y rise | B=0 C=1 | 1856.0 |
-| ils_hd__maji3lp_1 | B rise -> Y fall | A=0 C=1 | 315.8 |
-| ils_hd__maji3lp_1 | B fall -> Y rise | A=0 C=1 | 1944.0 |
-| ils_hd__maji3lp_1 | A rise -> Y fall | B=1 C=0 | 353.1 |
-| ils_hd__maji3lp_1 | A fall -> Y rise | B=1 C=0 | 1682.8 |
-| ils_hd__maji3lp_1 | C rise -> Y fall | A=0 B=1 | 306.1 |
-| ils_hd__maji3lp_1 | C fall -> Y rise | A=0 B=1 | 1721.1 |
-| ils_hd__maji3lp_1 | B rise -> Y fall | A=1 C=0 | 351.6 |
-| ils_hd__maji3lp_1 | B fall -> Y rise | A=1 C=0 | 1489.6 |
-| ils_hd__maji3lp_1 | C rise -> Y fall | A=1 B=0 | 324.9 |
-| ils_hd__maji3lp_1 | C fall -> Y rise | A=1 B=0 | 1541.5 |
-| ils_hd__tw211lp_1 | A rise -> X rise | B=0 C=0 | 433.0 |
-| ils_hd__tw211lp_1 | A fall -> X fall | B=0 C=0 | 705.1 |
-| ils_hd__tw211lp_1 | A rise -> X rise | B=0 C=1 | 433.6 |
-| ils_hd__tw211lp_1 | A fall -> X fall | B=0 C=1 | 885.8 |
-| ils_hd__tw211lp_1 | B rise -> X rise | A=0 C=1 | 569.3 |
-| ils_hd__tw211lp_1 | B fall -> X fall | A=0 C=1 | 984.5 |
-| ils_hd__tw211lp_1 | A rise -> X rise | B=1 C=0 | 465.3 |
-| ils_hd__tw211lp_1 | A fall -> X fall | B=1 C=0 | 1130.3 |
-| ils_hd__tw211lp_1 | C rise -> X rise | A=0 B=1 | 592.6 |
-| ils_hd__tw211lp_1 | C fall -> X fall | A=0 B=1 | 1197.8 |
+| ils_hd__maj3lp_1 | A rise -> X rise | B=0 C=1 | 583.1 |
+| ils_hd__maj3lp_1 | A fall -> X fall | B=0 C=1 | 1228.6 |
+| ils_hd__maj3lp_1 | B rise -> X rise | A=0 C=1 | 598.5 |
+| ils_hd__maj3lp_1 | B fall -> X fall | A=0 C=1 | 1281.5 |
+| ils_hd__maj3lp_1 | A rise -> X rise | B=1 C=0 | 561.5 |
+| ils_hd__maj3lp_1 | A fall -> X fall | B=1 C=0 | 1085.6 |
+| ils_hd__maj3lp_1 | C rise -> X rise | A=0 B=1 | 590.6 |
+| ils_hd__maj3lp_1 | C fall -> X fall | A=0 B=1 | 1104.1 |
+| ils_hd__maj3lp_1 | B rise -> X rise | A=1 C=0 | 558.0 |
+| ils_hd__maj3lp_1 | B fall -> X fall | A=1 C=0 | 917.5 |
+| ils_hd__maj3lp_1 | C rise -> X rise | A=1 B=0 | 569.2 |
+| ils_hd__maj3lp_1 | C fall -> X fall | A=1 B=0 | 953.2 |
+| ils_hd__maji3lp_1 | A rise -> Y fall | B=0 C=1 | 299.5 |
+| ils_hd__maji3lp_1 | A fall -> Y rise | B=0 C=1 | 1594.7 |
+| ils_hd__maji3lp_1 | B rise -> Y fall | A=0 C=1 | 280.8 |
+| ils_hd__maji3lp_1 | B fall -> Y rise | A=0 C=1 | 1658.0 |
+| ils_hd__maji3lp_1 | A rise -> Y fall | B=1 C=0 | 312.6 |
+| ils_hd__maji3lp_1 | A fall -> Y rise | B=1 C=0 | 1455.8 |
+| ils_hd__maji3lp_1 | C rise -> Y fall | A=0 B=1 | 271.7 |
+| ils_hd__maji3lp_1 | C fall -> Y rise | A=0 B=1 | 1471.5 |
+| ils_hd__maji3lp_1 | B rise -> Y fall | A=1 C=0 | 310.8 |
+| ils_hd__maji3lp_1 | B fall -> Y rise | A=1 C=0 | 1294.5 |
+| ils_hd__maji3lp_1 | C rise -> Y fall | A=1 B=0 | 287.5 |
+| ils_hd__maji3lp_1 | C fall -> Y rise | A=1 B=0 | 1326.8 |
+| ils_hd__tw211lp_1 | A rise -> X rise | B=0 C=0 | 377.1 |
+| ils_hd__tw211lp_1 | A fall -> X fall | B=0 C=0 | 586.5 |
+| ils_hd__tw211lp_1 | A rise -> X rise | B=0 C=1 | 377.7 |
+| ils_hd__tw211lp_1 | A fall -> X fall | B=0 C=1 | 732.5 |
+| ils_hd__tw211lp_1 | B rise -> X rise | A=0 C=1 | 490.8 |
+| ils_hd__tw211lp_1 | B fall -> X fall | A=0 C=1 | 817.8 |
+| ils_hd__tw211lp_1 | A rise -> X rise | B=1 C=0 | 404.5 |
+| ils_hd__tw211lp_1 | A fall -> X fall | B=1 C=0 | 934.6 |
+| ils_hd__tw211lp_1 | C rise -> X rise | A=0 B=1 | 510.7 |
+| ils_hd__tw211lp_1 | C fall -> X fall | A=0 B=1 | 996.4 |
 
 ### ss: 100 C, VDD 1.60 V
 
-ngspice run time 23.2 s; 0 failures.
+ngspice run time 22.8 s; 0 failures.
 
 | cell | arc | other inputs | delay ps |
 |---|---|---|---|
@@ -139,40 +139,40 @@ ngspice run time 23.2 s; 0 failures.
 | ils_hd__tw211_1 | A fall -> X fall | B=1 C=0 | 559.4 |
 | ils_hd__tw211_1 | C rise -> X rise | A=0 B=1 | 322.9 |
 | ils_hd__tw211_1 | C fall -> X fall | A=0 B=1 | 606.3 |
-| ils_hd__maj3lp_1 | A rise -> X rise | B=0 C=1 | 1178.3 |
-| ils_hd__maj3lp_1 | A fall -> X fall | B=0 C=1 | 874.1 |
-| ils_hd__maj3lp_1 | B rise -> X rise | A=0 C=1 | 1259.5 |
-| ils_hd__maj3lp_1 | B fall -> X fall | A=0 C=1 | 863.2 |
-| ils_hd__maj3lp_1 | A rise -> X rise | B=1 C=0 | 1089.4 |
-| ils_hd__maj3lp_1 | A fall -> X fall | B=1 C=0 | 865.1 |
-| ils_hd__maj3lp_1 | C rise -> X rise | A=0 B=1 | 1246.5 |
-| ils_hd__maj3lp_1 | C fall -> X fall | A=0 B=1 | 827.6 |
-| ils_hd__maj3lp_1 | B rise -> X rise | A=1 C=0 | 1081.5 |
-| ils_hd__maj3lp_1 | B fall -> X fall | A=1 C=0 | 823.2 |
-| ils_hd__maj3lp_1 | C rise -> X rise | A=1 B=0 | 1147.7 |
-| ils_hd__maj3lp_1 | C fall -> X fall | A=1 B=0 | 811.4 |
-| ils_hd__maji3lp_1 | A rise -> Y fall | B=0 C=1 | 582.4 |
-| ils_hd__maji3lp_1 | A fall -> Y rise | B=0 C=1 | 750.6 |
-| ils_hd__maji3lp_1 | B rise -> Y fall | A=0 C=1 | 539.2 |
-| ils_hd__maji3lp_1 | B fall -> Y rise | A=0 C=1 | 731.5 |
-| ils_hd__maji3lp_1 | A rise -> Y fall | B=1 C=0 | 615.0 |
-| ils_hd__maji3lp_1 | A fall -> Y rise | B=1 C=0 | 754.7 |
-| ils_hd__maji3lp_1 | C rise -> Y fall | A=0 B=1 | 521.5 |
-| ils_hd__maji3lp_1 | C fall -> Y rise | A=0 B=1 | 692.9 |
-| ils_hd__maji3lp_1 | B rise -> Y fall | A=1 C=0 | 609.2 |
-| ils_hd__maji3lp_1 | B fall -> Y rise | A=1 C=0 | 726.9 |
-| ils_hd__maji3lp_1 | C rise -> Y fall | A=1 B=0 | 557.2 |
-| ils_hd__maji3lp_1 | C fall -> Y rise | A=1 B=0 | 699.6 |
-| ils_hd__tw211lp_1 | A rise -> X rise | B=0 C=0 | 691.9 |
-| ils_hd__tw211lp_1 | A fall -> X fall | B=0 C=0 | 516.7 |
-| ils_hd__tw211lp_1 | A rise -> X rise | B=0 C=1 | 682.4 |
-| ils_hd__tw211lp_1 | A fall -> X fall | B=0 C=1 | 649.3 |
-| ils_hd__tw211lp_1 | B rise -> X rise | A=0 C=1 | 923.3 |
-| ils_hd__tw211lp_1 | B fall -> X fall | A=0 C=1 | 701.1 |
-| ils_hd__tw211lp_1 | A rise -> X rise | B=1 C=0 | 740.4 |
-| ils_hd__tw211lp_1 | A fall -> X fall | B=1 C=0 | 781.5 |
-| ils_hd__tw211lp_1 | C rise -> X rise | A=0 B=1 | 964.5 |
-| ils_hd__tw211lp_1 | C fall -> X fall | A=0 B=1 | 826.5 |
+| ils_hd__maj3lp_1 | A rise -> X rise | B=0 C=1 | 938.6 |
+| ils_hd__maj3lp_1 | A fall -> X fall | B=0 C=1 | 1827.2 |
+| ils_hd__maj3lp_1 | B rise -> X rise | A=0 C=1 | 958.2 |
+| ils_hd__maj3lp_1 | B fall -> X fall | A=0 C=1 | 1892.2 |
+| ils_hd__maj3lp_1 | A rise -> X rise | B=1 C=0 | 902.5 |
+| ils_hd__maj3lp_1 | A fall -> X fall | B=1 C=0 | 1622.1 |
+| ils_hd__maj3lp_1 | C rise -> X rise | A=0 B=1 | 943.3 |
+| ils_hd__maj3lp_1 | C fall -> X fall | A=0 B=1 | 1643.0 |
+| ils_hd__maj3lp_1 | B rise -> X rise | A=1 C=0 | 893.6 |
+| ils_hd__maj3lp_1 | B fall -> X fall | A=1 C=0 | 1383.5 |
+| ils_hd__maj3lp_1 | C rise -> X rise | A=1 B=0 | 908.5 |
+| ils_hd__maj3lp_1 | C fall -> X fall | A=1 B=0 | 1431.4 |
+| ils_hd__maji3lp_1 | A rise -> Y fall | B=0 C=1 | 508.7 |
+| ils_hd__maji3lp_1 | A fall -> Y rise | B=0 C=1 | 2283.3 |
+| ils_hd__maji3lp_1 | B rise -> Y fall | A=0 C=1 | 473.3 |
+| ils_hd__maji3lp_1 | B fall -> Y rise | A=0 C=1 | 2357.3 |
+| ils_hd__maji3lp_1 | A rise -> Y fall | B=1 C=0 | 533.6 |
+| ils_hd__maji3lp_1 | A fall -> Y rise | B=1 C=0 | 2080.7 |
+| ils_hd__maji3lp_1 | C rise -> Y fall | A=0 B=1 | 455.4 |
+| ils_hd__maji3lp_1 | C fall -> Y rise | A=0 B=1 | 2090.8 |
+| ils_hd__maji3lp_1 | B rise -> Y fall | A=1 C=0 | 527.1 |
+| ils_hd__maji3lp_1 | B fall -> Y rise | A=1 C=0 | 1843.7 |
+| ils_hd__maji3lp_1 | C rise -> Y fall | A=1 B=0 | 483.7 |
+| ils_hd__maji3lp_1 | C fall -> Y rise | A=1 B=0 | 1882.5 |
+| ils_hd__tw211lp_1 | A rise -> X rise | B=0 C=0 | 564.2 |
+| ils_hd__tw211lp_1 | A fall -> X fall | B=0 C=0 | 855.6 |
+| ils_hd__tw211lp_1 | A rise -> X rise | B=0 C=1 | 564.7 |
+| ils_hd__tw211lp_1 | A fall -> X fall | B=0 C=1 | 1090.0 |
+| ils_hd__tw211lp_1 | B rise -> X rise | A=0 C=1 | 770.1 |
+| ils_hd__tw211lp_1 | B fall -> X fall | A=0 C=1 | 1210.3 |
+| ils_hd__tw211lp_1 | A rise -> X rise | B=1 C=0 | 612.4 |
+| ils_hd__tw211lp_1 | A fall -> X fall | B=1 C=0 | 1374.2 |
+| ils_hd__tw211lp_1 | C rise -> X rise | A=0 B=1 | 805.8 |
+| ils_hd__tw211lp_1 | C fall -> X fall | A=0 B=1 | 1464.4 |
 
 ## Standby leakage, mean over input states
 
@@ -195,17 +195,17 @@ themselves, and ours (R+C) for what the layout leaks.
 | ils_hd__maj3_1 | tt | 3.402 | 97% | 3.462 | maj3_1 | 3.463 | 0.98 | missed |
 | ils_hd__maji3_1 | tt | 2.591 | 99% | 2.641 | maj3_1 | 3.463 | 0.75 | missed |
 | ils_hd__tw211_1 | tt | 1.803 | 95% | 1.832 | a21o_1 | 1.506 | 1.20 | missed |
-| ils_hd__maj3lp_1 | tt | 1.306 | 86% | 1.362 | maj3_1 | 3.463 | 0.38 | met |
-| ils_hd__maji3lp_1 | tt | 1.186 | 88% | 1.233 | maj3_1 | 3.463 | 0.34 | met |
-| ils_hd__tw211lp_1 | tt | 0.672 | 78% | 0.701 | a21o_1 | 1.506 | 0.45 | met |
+| ils_hd__maj3lp_1 | tt | 1.551 | 86% | 1.608 | maj3_1 | 3.463 | 0.45 | met |
+| ils_hd__maji3lp_1 | tt | 1.447 | 89% | 1.495 | maj3_1 | 3.463 | 0.42 | met |
+| ils_hd__tw211lp_1 | tt | 0.787 | 77% | 0.816 | a21o_1 | 1.506 | 0.52 | missed |
 | ils_hd__inv_1 | ss | 3.297 | 30% | 1.769 | inv_1 | 1.769 | 1.86 | missed |
 | ils_hd__inv_2 | ss | 5.640 | 20% | 3.539 | inv_2 | 3.538 | 1.59 | missed |
 | ils_hd__buf_1 | ss | 4.719 | 39% | 2.159 | buf_1 | 1.734 | 2.72 | missed |
 | ils_hd__maj3_1 | ss | 6.536 | 44% | 2.647 | maj3_1 | 2.648 | 2.47 | missed |
 | ils_hd__maji3_1 | ss | 3.238 | 58% | 0.877 | maj3_1 | 2.648 | 1.22 | missed |
 | ils_hd__tw211_1 | ss | 5.380 | 36% | 2.463 | a21o_1 | 4.192 | 1.28 | missed |
-| ils_hd__maj3lp_1 | ss | 1741224.702 | 0% | 1741218.629 | maj3_1 | 2.648 | 657622.73 | missed |
-| ils_hd__maji3lp_1 | ss | 1745659.362 | 0% | 1745654.504 | maj3_1 | 2.648 | 659297.61 | missed |
-| ils_hd__tw211lp_1 | ss | 1880443.492 | 0% | 1880439.377 | a21o_1 | 4.192 | 448616.47 | missed |
+| ils_hd__maj3lp_1 | ss | 12.527 | 26% | 6.556 | maj3_1 | 2.648 | 4.73 | missed |
+| ils_hd__maji3lp_1 | ss | 8.993 | 25% | 4.908 | maj3_1 | 2.648 | 3.40 | missed |
+| ils_hd__tw211lp_1 | ss | 9.191 | 23% | 5.193 | a21o_1 | 4.192 | 2.19 | missed |
 
-Leakage goal: missed by ils_hd__inv_1 tt (0.99), ils_hd__inv_2 tt (0.99), ils_hd__buf_1 tt (1.26), ils_hd__maj3_1 tt (0.98), ils_hd__maji3_1 tt (0.75), ils_hd__tw211_1 tt (1.20), ils_hd__inv_1 ss (1.86), ils_hd__inv_2 ss (1.59), ils_hd__buf_1 ss (2.72), ils_hd__maj3_1 ss (2.47), ils_hd__maji3_1 ss (1.22), ils_hd__tw211_1 ss (1.28), ils_hd__maj3lp_1 ss (657622.73), ils_hd__maji3lp_1 ss (659297.61), ils_hd__tw211lp_1 ss (448616.47).
+Leakage goal: missed by ils_hd__inv_1 tt (0.99), ils_hd__inv_2 tt (0.99), ils_hd__buf_1 tt (1.26), ils_hd__maj3_1 tt (0.98), ils_hd__maji3_1 tt (0.75), ils_hd__tw211_1 tt (1.20), ils_hd__tw211lp_1 tt (0.52), ils_hd__inv_1 ss (1.86), ils_hd__inv_2 ss (1.59), ils_hd__buf_1 ss (2.72), ils_hd__maj3_1 ss (2.47), ils_hd__maji3_1 ss (1.22), ils_hd__tw211_1 ss (1.28), ils_hd__maj3lp_1 ss (4.73), ils_hd__maji3lp_1 ss (3.40), ils_hd__tw211lp_1 ss (2.19).

@@ -1,0 +1,115 @@
+# Block: ils_adder8 (ORFS, sky130hd + ils_hd)
+
+Written by `checks/block_check.sh BUILD report` from the last
+`make block` (`checks/block_flow.sh`, then `checks/block_check.sh BUILD all`).
+Design: `flow/ils_adder8/`: an 8-bit ripple-carry adder with carry-in
+whose carry chain is hand-written from ils_hd cells (instances.txt);
+sum bits are synthesised from kit cells.
+
+## Flow (wall time per stage)
+
+```
+[block] ORFS sky130hd ils_adder8, WORK_HOME=/tmp/ilsblk/build/block/orfs, NUM_CORES=2
+        LEF /tmp/ilsblk/ils_hd.lef
+        LIB /tmp/ilsblk/ils_hd_crude.lib
+  synth        2.8 s   1_1_yosys_canonicalize 1_2_yosys 1_synth 
+  floorplan    3.9 s   2_1_floorplan 2_2_floorplan_macro 2_3_floorplan_tapcell 2_4_floorplan_pdn 
+  place        4.8 s   3_1_place_gp_skip_io 3_2_place_iop 3_3_place_gp 3_4_place_resized 3_5_place_dp 
+  cts          4.8 s   4_1_cts 
+  route        9.0 s   5_1_grt 5_2_route 5_3_fillcell 
+  finish       6.4 s   6_1_fill 6_1_merge 6_report 
+  ils: dont_touch 0 on 13 ils_hd instances: u_c1 u_c2 u_c3 u_c4 u_c5 u_c6 u_c7 u_c8 u_co u_na2 u_na5 u_nb2 u_nb5
+  ils: dont_touch 1 on 13 ils_hd instances: u_c1 u_c2 u_c3 u_c4 u_c5 u_c6 u_c7 u_c8 u_co u_na2 u_na5 u_nb2 u_nb5
+block flow: 56 s wall to 6_final.gds (NUM_CORES=2)
+```
+
+## Sign-off of 6_final.gds
+
+- **netlist**: netlist ils_adder8: 545 instances with power pins, 0 unconnected
+- **drc**: Magic drc(full) DRC ils_adder8: 0 errors
+- **klayout**: KLayout DRC ils_adder8: 0 items (kit deck sky130A_mr.drc, feol beol offgrid)
+- **lvs**: LVS ils_adder8: Circuits match uniquely, 0 property errors; 9 ils_hd cells equivalent to their schematic netlists (Circuit 1 contains 25 devices)
+- **sta**: STA ils_adder8: worst path cin -> cout arrival 3.847 ns, slack 4.153 ns (tt: ils_hd_crude.lib + sky130_fd_sc_hd__tt_025C_1v80.lib, routed SPEF)
+- **sim**: SIM ils_adder8: 131078 vectors, 0 errors (routed netlist, lib/ils_hd.v + kit models, 11111111+00000001 included)
+- **instances**: instances ils_adder8: 13 of 13 hand-written ils_hd instances in the routed netlist, same cells (9 cell types), none added
+
+## Worst path (OpenSTA, tt)
+
+```
+Startpoint: cin (input port clocked by vclk)
+Endpoint: cout (output port clocked by vclk)
+Path Group: vclk
+Path Type: max
+
+Fanout      Cap     Slew    Delay     Time   Description
+---------------------------------------------------------------------------------
+                   0.000    0.000    0.000   clock vclk (rise edge)
+                            0.000    0.000   clock network delay (ideal)
+                            2.000    2.000 ^ input external delay
+     2    0.011    0.000    0.000    2.000 ^ cin (in)
+                   0.000    0.000    2.000 ^ u_c1/C (ils_hd__maj3_1)
+     2    0.010    0.164    0.233    2.233 ^ u_c1/X (ils_hd__maj3_1)
+                   0.164    0.000    2.233 ^ u_c2/C (ils_hd__maji3_1)
+     2    0.007    0.098    0.158    2.392 v u_c2/Y (ils_hd__maji3_1)
+                   0.098    0.000    2.392 v u_c3/C (ils_hd__maji3_1)
+     2    0.013    0.193    0.262    2.654 ^ u_c3/Y (ils_hd__maji3_1)
+                   0.193    0.001    2.655 ^ u_c4/C (ils_hd__maj3lp_1)
+     2    0.011    0.166    0.235    2.889 ^ u_c4/X (ils_hd__maj3lp_1)
+                   0.166    0.000    2.890 ^ u_c5/C (ils_hd__maji3lp_1)
+     2    0.011    0.126    0.186    3.076 v u_c5/Y (ils_hd__maji3lp_1)
+                   0.126    0.001    3.076 v u_c6/C (ils_hd__maji3_1)
+     2    0.008    0.131    0.199    3.275 ^ u_c6/Y (ils_hd__maji3_1)
+                   0.131    0.000    3.276 ^ u_c7/C (ils_hd__tw211_1)
+     2    0.011    0.178    0.247    3.522 ^ u_c7/X (ils_hd__tw211_1)
+                   0.178    0.001    3.523 ^ u_c8/C (ils_hd__tw211lp_1)
+     1    0.004    0.084    0.147    3.670 ^ u_c8/X (ils_hd__tw211lp_1)
+                   0.084    0.000    3.670 ^ u_co/A (ils_hd__buf_1)
+     1    0.006    0.110    0.176    3.847 ^ u_co/X (ils_hd__buf_1)
+                   0.110    0.000    3.847 ^ cout (out)
+                                     3.847   data arrival time
+
+                   0.000   10.000   10.000   clock vclk (rise edge)
+                            0.000   10.000   clock network delay (ideal)
+                            0.000   10.000   clock reconvergence pessimism
+                           -2.000    8.000   output external delay
+                                     8.000   data required time
+---------------------------------------------------------------------------------
+                                     8.000   data required time
+                                    -3.847   data arrival time
+---------------------------------------------------------------------------------
+                                     4.153   slack (MET)
+```
+
+## Notes
+
+- Every ils_hd instance is dont_touch in the database from floorplan on
+  (flow/ils_adder8/ils_touch.tcl), except for the PDN stage: global_connect
+  skips dont_touch instances (ODB-0383), which left their VPWR/VGND/VPB/VNB
+  unconnected in the database (`_noconnect_` in write_verilog
+  -include_pwr_gnd, LVS failing on the power nets).
+- ILS_PAD_SITES (default 1) keeps one empty site each side of our cells:
+  their npc patches sit 0.075 um inside the left boundary while the kit
+  cells' npc reaches the boundary, so a kit | ils_hd abutment gives npc.2 in
+  the kit KLayout deck (seen with xnor3_1 | maji3_1 when 0).
+- Stage times are the sum of the steps' own "Elapsed time"; the wall time
+  also holds ORFS's make overhead (each step re-reads its variables).
+
+## Cells
+
+```
+       25  340.326 cells
+        1    5.005   ils_hd__buf_1
+        3   11.261   ils_hd__inv_1
+        1    5.005   ils_hd__inv_2
+        1   11.261   ils_hd__maj3_1
+        1   20.019   ils_hd__maj3lp_1
+        3   30.029   ils_hd__maji3_1
+        1   17.517   ils_hd__maji3lp_1
+        1    10.01   ils_hd__tw211_1
+        1   15.014   ils_hd__tw211lp_1
+        2   15.014   sky130_fd_sc_hd__and2_2
+        2   12.512   sky130_fd_sc_hd__or2_1
+        2   45.043   sky130_fd_sc_hd__xnor3_1
+        6  142.637   sky130_fd_sc_hd__xor3_1
+   Chip area for module '\ils_adder8': 340.326400
+```
