@@ -11,7 +11,7 @@ and then checks that layout.
     make test     # builds it, then runs every check; ends with "N passed, N failed"
 
 `.ci/run` does a clean `make test`. On 2 cores (`taskset -c 0,1 bash .ci/run`)
-it takes **about 5.5 minutes** (320 s, measured 2026-12-16). That covers the build, the DRC, LVS and abutment checks, simulation at two corners, LEF, originality and the fault campaign.
+it takes **3 to 5.5 minutes** (187 s and 320 s in two runs on 2026-12-16). That covers the build, the DRC, LVS and abutment checks, simulation at two corners, LEF, originality and the fault campaign.
 
 To build one cell:
 
