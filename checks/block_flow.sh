@@ -25,7 +25,10 @@ echo "        LEF $ILS_LEF"; echo "        LIB $ILS_LIB"
 # one make run (each make start re-reads ORFS's variables: ~4 s), then the
 # wall time of every step from its log, summed per stage
 t0=$(date +%s.%N)
-TMPDIR=/tmp make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$ROOT/flow/ils_adder8/config.mk" \
+# ORFS runs as its own make, not as a sub-make of ours: the parent's
+# MAKEFLAGS (-j, jobserver, --no-print-directory) break its generated rules
+# ("No rule to make target 2_1_floorplan.sdc")
+TMPDIR=/tmp env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL -u MAKEOVERRIDES make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$ROOT/flow/ils_adder8/config.mk" \
   WORK_HOME="$WORK" ILS_ROOT="$ROOT" ILS_LEF="$ILS_LEF" ILS_LIB="$ILS_LIB" \
   ILS_GDS="$BUILD/gds/ils_hd.gds" NUM_CORES="$NUM_CORES" finish >>"$LOG" 2>&1
 rc=$?

@@ -3,13 +3,12 @@
 
 # 7: a LEF pin moved off its layout shape, caught by checks/views_lef.sh
 # (our LEF against Magic's lef write of the same .mag).  The LEF copied is
-# the committed lib/ils_hd.lef if there is one, else the one scripts/lef.tcl
-# writes from BUILD/mag (the same writer).
+# the committed lib/ils_hd.lef.
 fault_lef() {
   local c=ils_hd__tw211_1 d=$FB/f7 src
   rm -rf "$d"; mkdir -p "$d"
-  if [ -s lib/ils_hd.lef ] && grep -q "MACRO $c\$" lib/ils_hd.lef; then src="lib/ils_hd.lef (committed)"; cp lib/ils_hd.lef "$d/good.lef"
-  else src="scripts/lef.tcl from BUILD/mag (no committed lib/ils_hd.lef)"; tclsh scripts/lef.tcl "$d/good.lef" "$BUILD/mag" $c >/dev/null || return 1; fi
+  grep -q "MACRO $c\$" lib/ils_hd.lef || { echo "  no MACRO $c in lib/ils_hd.lef"; return 1; }
+  src="lib/ils_hd.lef (committed)"; cp lib/ils_hd.lef "$d/good.lef"
   echo "  LEF: $src"
   echo "  edit: $(tclsh faults/lef_move.tcl "$d/good.lef" "$d/bad.lef" $c A 0.46)" || return 1
   lefchk() { checks/views_lef.sh "$BUILD" "$1.lef" $c; }
@@ -19,8 +18,7 @@ fault_lef() {
 # 8: a Liberty delay halved (cell_rise of A->Y of inv_1).  Checks: the
 # committed cell equals the regenerated one (scripts/liberty/characterise.tcl
 # run again on the cell's R+C extraction), and every delay agrees with that
-# re-simulation within 5 %.  Committed = lib/ils_hd__tt_025C_1v80.lib if
-# there is one, else a stand-in characterised here from the same netlist.
+# re-simulation within 5 %.  Committed = lib/ils_hd__tt_025C_1v80.lib.
 fault_lib() {
   local c=ils_hd__inv_1 d=$FB/f8 lib=lib/ils_hd__tt_025C_1v80.lib src
   rm -rf "$d"; mkdir -p "$d"
@@ -29,8 +27,8 @@ fault_lib() {
   char() { tclsh scripts/liberty/characterise.tcl --corner tt_025C_1v80 --out "$1" \
              --netdir "$d/src/rc" --magdir "$d/src/mag" --work "$d/work" $c >"$1.log" 2>&1 || { tail -3 "$1.log"; return 1; }; }
   char "$d/regen.lib" || return 1
-  if [ -s "$lib" ] && grep -q "cell (\"$c\")" "$lib"; then src="$lib (committed)"; cp "$lib" "$d/good.lib"
-  else src="stand-in characterised here (no committed $lib)"; char "$d/good.lib" || return 1; fi
+  grep -q "cell (\"$c\")" "$lib" || { echo "  no cell $c in $lib"; return 1; }
+  src="$lib (committed)"; cp "$lib" "$d/good.lib"
   echo "  Liberty: $src; regenerated: characterise.tcl on $c's R+C extraction"
   echo "  edit: $(tclsh faults/lib_halve.tcl "$d/good.lib" "$d/bad.lib" $c A cell_rise)" || return 1
   regen() { tclsh faults/lib_check.tcl regen "$1.lib" "$d/regen.lib" $c; }

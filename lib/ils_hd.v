@@ -3,8 +3,8 @@
 // cells/cells.tcl; do not edit.  Port order = schematic (.subckt) order.
 // Power pins are ports only with `define USE_POWER_PINS (as in the kit);
 // the models do not check supply levels.
-// DELAYS: the specify paths carry PLACEHOLDER delays (0); real values
-// come from the tt Liberty (issue 4, scripts/verilog.tcl --delays).
+// Delays (ns) from ils_hd__tt_025C_1v80.lib: cell_rise/cell_fall at
+// 0.05 ns input slew and 5 fF load, the worst over each arc's cases.
 
 `ifndef ILS_HD_V
 `define ILS_HD_V
@@ -33,7 +33,7 @@ module ils_hd__inv_1 (
     assign Y = !A;
 
     specify
-        (A => Y) = (0, 0);  // negative unate
+        (A => Y) = (0.0846, 0.0479);  // negative unate
     endspecify
 endmodule
 `endcelldefine
@@ -59,7 +59,7 @@ module ils_hd__inv_2 (
     assign Y = !A;
 
     specify
-        (A => Y) = (0, 0);  // negative unate
+        (A => Y) = (0.0626, 0.0377);  // negative unate
     endspecify
 endmodule
 `endcelldefine
@@ -85,7 +85,7 @@ module ils_hd__buf_1 (
     assign X = A;
 
     specify
-        (A => X) = (0, 0);  // positive unate
+        (A => X) = (0.1155, 0.1486);  // positive unate
     endspecify
 endmodule
 `endcelldefine
@@ -113,9 +113,9 @@ module ils_hd__maj3_1 (
     assign X = (B & C) | (A & C) | (A & B);
 
     specify
-        (A => X) = (0, 0);  // positive unate
-        (B => X) = (0, 0);  // positive unate
-        (C => X) = (0, 0);  // positive unate
+        (A => X) = (0.1807, 0.3947);  // positive unate
+        (B => X) = (0.1756, 0.3965);  // positive unate
+        (C => X) = (0.1758, 0.3469);  // positive unate
     endspecify
 endmodule
 `endcelldefine
@@ -143,9 +143,9 @@ module ils_hd__maji3_1 (
     assign Y = (!A & !B) | (!A & !C) | (!B & !C);
 
     specify
-        (A => Y) = (0, 0);  // negative unate
-        (B => Y) = (0, 0);  // negative unate
-        (C => Y) = (0, 0);  // negative unate
+        (A => Y) = (0.4776, 0.1175);  // negative unate
+        (B => Y) = (0.4982, 0.1129);  // negative unate
+        (C => Y) = (0.4341, 0.1085);  // negative unate
     endspecify
 endmodule
 `endcelldefine
@@ -173,9 +173,9 @@ module ils_hd__tw211_1 (
     assign X = (B & C) | A;
 
     specify
-        (A => X) = (0, 0);  // positive unate
-        (B => X) = (0, 0);  // positive unate
-        (C => X) = (0, 0);  // positive unate
+        (A => X) = (0.1192, 0.2012);  // positive unate
+        (B => X) = (0.1574, 0.2792);  // positive unate
+        (C => X) = (0.1634, 0.3377);  // positive unate
     endspecify
 endmodule
 `endcelldefine
@@ -203,9 +203,9 @@ module ils_hd__maj3lp_1 (
     assign X = (B & C) | (A & C) | (A & B);
 
     specify
-        (A => X) = (0, 0);  // positive unate
-        (B => X) = (0, 0);  // positive unate
-        (C => X) = (0, 0);  // positive unate
+        (A => X) = (0.4659, 1.1404);  // positive unate
+        (B => X) = (0.4717, 1.1928);  // positive unate
+        (C => X) = (0.4657, 1.0229);  // positive unate
     endspecify
 endmodule
 `endcelldefine
@@ -233,9 +233,9 @@ module ils_hd__maji3lp_1 (
     assign Y = (!A & !B) | (!A & !C) | (!B & !C);
 
     specify
-        (A => Y) = (0, 0);  // negative unate
-        (B => Y) = (0, 0);  // negative unate
-        (C => Y) = (0, 0);  // negative unate
+        (A => Y) = (1.2173, 0.2205);  // negative unate
+        (B => Y) = (1.2736, 0.1977);  // negative unate
+        (C => Y) = (1.0877, 0.1896);  // negative unate
     endspecify
 endmodule
 `endcelldefine
@@ -263,9 +263,9 @@ module ils_hd__tw211lp_1 (
     assign X = (B & C) | A;
 
     specify
-        (A => X) = (0, 0);  // positive unate
-        (B => X) = (0, 0);  // positive unate
-        (C => X) = (0, 0);  // positive unate
+        (A => X) = (0.2760, 0.5291);  // positive unate
+        (B => X) = (0.3861, 0.7552);  // positive unate
+        (C => X) = (0.4032, 0.9267);  // positive unate
     endspecify
 endmodule
 `endcelldefine

@@ -8,8 +8,9 @@ SIM_SRC := scripts/sim/sim.tcl scripts/sim/common.tcl scripts/sim/kitmap.tcl cel
 CELL_GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 PNG_MAX := 60000
 
-lib/ils_hd.v: $(CELL_GDS) scripts/verilog.tcl scripts/sim/common.tcl scripts/sim/kitmap.tcl cells/cells.tcl src/function.tcl
-	@tclsh scripts/verilog.tcl $(BUILD) $@ $(CELLS)
+#   (specify delays from the committed tt Liberty, `make views`)
+lib/ils_hd.v: $(CELL_GDS) scripts/verilog.tcl scripts/sim/common.tcl scripts/sim/kitmap.tcl cells/cells.tcl src/function.tcl scripts/liberty/parse.tcl lib/ils_hd__tt_025C_1v80.lib
+	@tclsh scripts/verilog.tcl $(BUILD) $@ --liberty lib/ils_hd__tt_025C_1v80.lib $(CELLS)
 
 # the gds rule also writes BUILD/mag/CELL.mag and BUILD/netlist/CELL.spice
 $(BUILD)/rc/%.spice: $(BUILD)/gds/%.gds checks/extract_rc.sh checks/extract_rc.tcl

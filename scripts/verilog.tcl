@@ -3,10 +3,11 @@
 #
 # Usage: tclsh scripts/verilog.tcl BUILD OUT.v ?options? CELL...
 #   --manifest FILE  declare_cell manifest (default cells/cells.tcl)
-#   --delays FILE    delay table: a Tcl dict  CELL -> PIN -> {rise R fall F}
-#                    (ns, output rise/fall for a path from PIN; issue 4 fills
-#                    it from the tt Liberty).  Without it, every path gets a
-#                    0 placeholder and the file says so.
+#   --liberty FILE   the tt Liberty: each path gets the output rise/fall
+#                    delay (ns) of its arc at an input slew of 0.05 ns and a
+#                    load of 5 fF (the worst over the arc's `when` cases).
+#                    Without it, every path gets a 0 placeholder and the
+#                    file says so.
 #   --tb FILE        also write a self-checking testbench (module
 #                    ils_hd_tb) that drives every input state of every cell
 #                    and compares with the declared function's table.
@@ -15,9 +16,10 @@
 # in the kit's verilog.  Specify paths are written (IN => OUT) = (rise, fall)
 # with the unateness in a comment.
 source [file join [file dirname [file normalize [info script]]] sim common.tcl]
+source [file join [file dirname [file normalize [info script]]] liberty parse.tcl]
 
 proc usage {} {
-    puts stderr "usage: tclsh scripts/verilog.tcl BUILD OUT.v ?--manifest F? ?--delays F? ?--tb F? CELL..."
+    puts stderr "usage: tclsh scripts/verilog.tcl BUILD OUT.v ?--manifest F? ?--liberty F? ?--tb F? CELL..."
     exit 2
 }
 if {[llength $argv] < 3} usage
@@ -27,96 +29,32 @@ while {[llength $argv]} {
     set argv [lassign $argv a]
     switch -- $a {
         --manifest { set argv [lassign $argv manifest] }
-        --delays   { set argv [lassign $argv delays_file] }
+        --liberty  { set argv [lassign $argv delays_file] }
         --tb       { set argv [lassign $argv tb] }
         default    { if {[string match -* $a]} usage; lappend cells $a }
     }
 }
 if {![llength $cells]} usage
 ils_load_manifest $manifest
-set delays [expr {$delays_file eq "" ? {} : [ils_read $delays_file]}]
+# delays: CELL -> PIN -> {rise R fall F}
+set delays [dict create]
+if {$delays_file ne ""} {
+    foreach row [lib_delay_table $delays_file 0.05 0.005] {
+        lassign $row c arc r f
+        lassign [split $arc >] pin
+        dict set delays $c [string trimright $pin -] [dict create rise $r fall $f]
+    }
+}
 
-# Minimal-ish sum of products of the truth table: prime implicants (by
-# repeated merging), essential ones first, then greedy cover.  Returns a
-# Verilog expression over the input names.
+# Verilog expression of the function's sum of products (src/function.tcl).
 proc sop {fn} {
-    set ins [dict get $fn inputs]; set n [llength $ins]
-    set ones {}
-    set k 0
-    foreach s [ils_states $fn] {
-        if {[eval_function $fn $s]} { lappend ones $k }
-        incr k
-    }
-    if {![llength $ones]} { return "1'b0" }
-    if {[llength $ones] == (1 << $n)} { return "1'b1" }
-    # implicant = string over 0 1 -, MSB = first input
-    set cur [lmap m $ones {
-        set b ""; for {set i [expr {$n-1}]} {$i >= 0} {incr i -1} { append b [expr {($m >> $i) & 1}] }; set b
-    }]
-    set primes {}
-    while {[llength $cur]} {
-        set next {}; set used [dict create]
-        foreach a $cur {
-            foreach b $cur {
-                if {$a >= $b} continue
-                set diff 0; set pos -1
-                for {set i 0} {$i < $n} {incr i} {
-                    set x [string index $a $i]; set y [string index $b $i]
-                    if {$x ne $y} {
-                        if {$x eq "-" || $y eq "-"} { set diff 2; break }
-                        incr diff; set pos $i
-                    }
-                }
-                if {$diff == 1} {
-                    lappend next [string replace $a $pos $pos -]
-                    dict set used $a 1; dict set used $b 1
-                }
-            }
-        }
-        foreach a $cur { if {![dict exists $used $a]} { lappend primes $a } }
-        set cur [lsort -unique $next]
-    }
-    set primes [lsort -unique $primes]
-    proc covers {imp m n} {
-        for {set i 0} {$i < $n} {incr i} {
-            set c [string index $imp $i]
-            if {$c ne "-" && $c != (($m >> ($n-1-$i)) & 1)} { return 0 }
-        }
-        return 1
-    }
-    set chosen {}; set left $ones
-    while {[llength $left]} {
-        set best ""; set bestn 0
-        # essential: a minterm covered by one prime only
-        foreach m $left {
-            set c {}
-            foreach p $primes { if {[covers $p $m $n]} { lappend c $p } }
-            if {[llength $c] == 1} { set best [lindex $c 0]; break }
-        }
-        if {$best eq ""} {
-            foreach p $primes {
-                set k 0
-                foreach m $left { if {[covers $p $m $n]} { incr k } }
-                if {$k > $bestn} { set best $p; set bestn $k }
-            }
-        }
-        lappend chosen $best
-        set rest {}
-        foreach m $left { if {![covers $best $m $n]} { lappend rest $m } }
-        set left $rest
-    }
-    set terms {}
-    foreach p $chosen {
-        set lits {}
-        for {set i 0} {$i < $n} {incr i} {
-            switch -- [string index $p $i] {
-                1 { lappend lits [lindex $ins $i] }
-                0 { lappend lits "![lindex $ins $i]" }
-            }
-        }
-        lappend terms [expr {[llength $chosen] > 1 && [llength $lits] > 1 ? "([join $lits { & }])" : [join $lits { & }]}]
-    }
-    return [join $terms " | "]
+    set terms [function_sum_of_products $fn]
+    if {![llength $terms]} { return "1'b0" }
+    if {$terms eq {{}}} { return "1'b1" }
+    set many [expr {[llength $terms] > 1}]
+    return [join [lmap lits $terms {
+        expr {$many && [llength $lits] > 1 ? "([join $lits { & }])" : [join $lits { & }]}
+    }] " | "]
 }
 
 set o [open $out w]
@@ -127,9 +65,10 @@ puts $o "// Power pins are ports only with `define USE_POWER_PINS (as in the kit
 puts $o "// the models do not check supply levels."
 if {$delays eq ""} {
     puts $o "// DELAYS: the specify paths carry PLACEHOLDER delays (0); real values"
-    puts $o "// come from the tt Liberty (issue 4, scripts/verilog.tcl --delays)."
+    puts $o "// come from the tt Liberty (scripts/verilog.tcl --liberty)."
 } else {
-    puts $o "// Delays (ns) from [file tail $delays_file]."
+    puts $o "// Delays (ns) from [file tail $delays_file]: cell_rise/cell_fall at"
+    puts $o "// 0.05 ns input slew and 5 fF load, the worst over each arc's cases."
 }
 puts $o "\n`ifndef ILS_HD_V\n`define ILS_HD_V\n\n`timescale 1ns / 1ps\n`default_nettype none"
 set tbcells {}
@@ -157,6 +96,9 @@ foreach cell $cells {
         if {[dict exists $delays $cell $p]} {
             set d [dict get $delays $cell $p]
             set val "([dict get $d rise], [dict get $d fall])"
+        } elseif {$delays_file ne ""} {
+            puts stderr "verilog: $cell arc $p->$outp has no timing in $delays_file"
+            exit 1
         } else {
             set val "(0, 0)"
         }
@@ -184,7 +126,8 @@ if {$tb ne ""} {
         foreach s [ils_states $fn] {
             set assigns [join [lmap {p v} $s {string cat ${cell}_$p " = 1'b" $v ";"}] " "]
             set want [eval_function $fn $s]
-            puts $t "        $assigns #1;"
+            # 10 ns a state: longer than any specify delay (lp cells ~1.3 ns)
+            puts $t "        $assigns #10;"
             puts $t "        checks = checks + 1; if (${cell}_$outp !== 1'b$want) begin errors = errors + 1; \$display(\"FAIL $cell [ils_state_label $s]: $outp=%b want $want\", ${cell}_$outp); end"
         }
     }

@@ -28,3 +28,98 @@ proc eval_function {function state} {
     set lambda [list [dict get $function inputs] [list expr [dict get $function expr]]]
     return [expr {[apply $lambda {*}$vals] ? 1 : 0}]
 }
+
+# Every input state of a function, as dicts pin -> 0/1; the first input is
+# the most significant bit (A=0 B=0 ... first).
+proc function_states {function} {
+    set ins [dict get $function inputs]; set n [llength $ins]
+    set out {}
+    for {set m 0} {$m < (1 << $n)} {incr m} {
+        set s [dict create]
+        for {set i 0} {$i < $n} {incr i} {
+            dict set s [lindex $ins $i] [expr {($m >> ($n - 1 - $i)) & 1}]
+        }
+        lappend out $s
+    }
+    return $out
+}
+
+# Does implicant IMP (a string over 0 1 -, first input first) cover minterm M?
+proc implicant_covers {imp m n} {
+    for {set i 0} {$i < $n} {incr i} {
+        set c [string index $imp $i]
+        if {$c ne "-" && $c != (($m >> ($n - 1 - $i)) & 1)} { return 0 }
+    }
+    return 1
+}
+
+# A small sum of products of the function's truth table, for views that
+# need a Boolean form (Verilog assign, Liberty function) of a threshold
+# expression: prime implicants by Quine-McCluskey merging, essential ones
+# first, then the prime covering most minterms left.  Returns a list of
+# terms, each a list of literals "A" or "!A"; {} is constant 0 and {{}}
+# constant 1.
+proc function_sum_of_products {function} {
+    set ins [dict get $function inputs]; set n [llength $ins]
+    set ones {}; set m 0
+    foreach s [function_states $function] {
+        if {[eval_function $function $s]} { lappend ones $m }
+        incr m
+    }
+    if {![llength $ones]} { return {} }
+    if {[llength $ones] == (1 << $n)} { return {{}} }
+    set cur [lmap m $ones {
+        set b ""; for {set i [expr {$n - 1}]} {$i >= 0} {incr i -1} { append b [expr {($m >> $i) & 1}] }; set b
+    }]
+    set primes {}
+    while {[llength $cur]} {
+        set next {}; set used [dict create]
+        foreach a $cur {
+            foreach b $cur {
+                if {$a >= $b} continue
+                set diff 0; set pos -1
+                for {set i 0} {$i < $n} {incr i} {
+                    set x [string index $a $i]; set y [string index $b $i]
+                    if {$x ne $y} {
+                        if {$x eq "-" || $y eq "-"} { set diff 2; break }
+                        incr diff; set pos $i
+                    }
+                }
+                if {$diff == 1} {
+                    lappend next [string replace $a $pos $pos -]
+                    dict set used $a 1; dict set used $b 1
+                }
+            }
+        }
+        foreach a $cur { if {![dict exists $used $a]} { lappend primes $a } }
+        set cur [lsort -unique $next]
+    }
+    set primes [lsort -unique $primes]
+    set chosen {}; set left $ones
+    while {[llength $left]} {
+        set best ""; set bestn -1
+        foreach m $left {
+            set c [lmap p $primes {if {[implicant_covers $p $m $n]} {set p} else continue}]
+            if {[llength $c] == 1} { set best [lindex $c 0]; break }
+        }
+        if {$best eq ""} {
+            foreach p $primes {
+                set k 0
+                foreach m $left { incr k [implicant_covers $p $m $n] }
+                if {$k > $bestn} { set best $p; set bestn $k }
+            }
+        }
+        lappend chosen $best
+        set left [lmap m $left {if {[implicant_covers $best $m $n]} continue; set m}]
+    }
+    return [lmap p $chosen {
+        set lits {}
+        for {set i 0} {$i < $n} {incr i} {
+            switch -- [string index $p $i] {
+                1 { lappend lits [lindex $ins $i] }
+                0 { lappend lits "![lindex $ins $i]" }
+            }
+        }
+        set lits
+    }]
+}

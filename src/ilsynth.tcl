@@ -84,8 +84,15 @@ proc build_cell_stages {sch name opt} {
     set tag [dict get $opt tag]
     foreach d {netlist mag gds magic cells} { file mkdir [file join $build $d] }
     set base [file rootname [file tail $sch]]
-    set text [netlist_xschem $sch [file join $build netlist]]
+    # each build netlists into its own folder: a variant and its base read
+    # the same schematic and may run at once under make -j
+    set text [netlist_xschem $sch [file join $build netlist xschem_$name]]
     set cell [parse_spice $text $base]
+    if {$name eq $base} {
+        set tmp [file join $build netlist $name.spice.[pid]]
+        set f [open $tmp w]; puts -nonewline $f $text; close $f
+        file rename -force $tmp [file join $build netlist $name.spice]
+    }
     set function [cell_function $name]
     if {$name ne $base} {
         # a variant: its reference netlist is the schematic's, transformed by

@@ -176,7 +176,7 @@ proc magic_script {cell place routed function magdir gdsdir} {
         "property MASKHINTS_NSDM 0 [tech::iu -$e] [tech::iu $W] [tech::iu $::tech::nsdm_top]" \
         "property MASKHINTS_PSDM 0 [tech::iu $::tech::psdm_bot] [tech::iu $W] [tech::iu [expr {$H + $e}]]" \
         "property MASKHINTS_HVTP 0 [tech::iu $::tech::nwell_bot] [tech::iu $W] [tech::iu [expr {$H + $e}]]" \
-        "property LEFclass CORE" "property LEFsite unithd" "property LEFsymmetry X Y" \
+        "property LEFclass CORE" "property LEFsite unithd" "property LEFsymmetry {X Y}" \
         "select top cell" "gds write [file join $gdsdir $name.gds]" \
         "save [file join $magdir $name.mag]" "quit -noprompt"
     return [join $lines \n]

@@ -10,10 +10,18 @@ proc netlist_xschem {sch outdir} {
     set out [file join $outdir $name.spice]
     file delete -force $out
     set rc [file join $::env(PDK_ROOT) sky130A libs.tech xschem xschemrc]
+    # xschem creates ~/.xschem on its first run; several first runs at once
+    # (make -j on a fresh machine) race there and some write no netlist, so
+    # each run gets its own HOME
+    set home [file join $outdir home]
+    file mkdir $home
+    set oldhome [expr {[info exists ::env(HOME)] ? $::env(HOME) : ""}]
+    set ::env(HOME) [file normalize $home]
     if {[catch {exec xschem -n -s -q -x --rcfile $rc -o $outdir \
             --tcl "set lvs_netlist 1; set top_subckt 1" $sch 2>@1} msg]} {
         # xschem prints warnings on stderr; only a missing netlist is fatal
     }
+    if {$oldhome eq ""} { unset ::env(HOME) } else { set ::env(HOME) $oldhome }
     if {![file exists $out]} { error "xschem produced no netlist for $sch" }
     set f [open $out]; set text [read $f]; close $f
     return $text

@@ -30,9 +30,9 @@ export DONT_USE_CELLS = ils_hd__inv_1 ils_hd__inv_2 ils_hd__buf_1 \
 export PRE_FLOORPLAN_TCL = $(ILS_DIR)/hook_pre_floorplan.tcl
 export PRE_PDN_TCL       = $(ILS_DIR)/hook_pre_pdn.tcl
 export POST_PDN_TCL      = $(ILS_DIR)/hook_post_pdn.tcl
-# one empty site each side of our cells: works around npc.2 between an ils_hd
-# cell's left edge and a kit cell (see hook_pad.tcl); 0 turns it off
-export ILS_PAD_SITES ?= 1
+# ILS_PAD_SITES empty sites each side of our cells (0: none). It worked around
+# an npc.2 fault at the cells' left edge, since fixed in the generator
+export ILS_PAD_SITES ?= 0
 export PRE_GLOBAL_PLACE_TCL            = $(ILS_DIR)/hook_pad.tcl
 export PRE_DETAIL_PLACE_TCL            = $(ILS_DIR)/hook_pad.tcl
 export PRE_CTS_TCL                     = $(ILS_DIR)/hook_pad.tcl

@@ -9,8 +9,10 @@
 //   bit 2  maji3_1 on inverted a, b, c_n   -> c3 (MAJ is self-dual:
 //          !MAJ(!a,!b,!c) = MAJ(a,b,c)); a2 via inv_1, b2 via inv_2
 //   bit 3  maj3lp_1                        -> c4
-//   bit 4  maji3lp_1                       -> c5_n
-//   bit 5  maji3_1 on inv_1(a5), inv_1(b5), c5_n -> c6
+//   bit 4  maji3lp_1                       -> c5_n, whose only load is
+//          inv_1 -> c5 (the lp cell's weak pull-up keeps max_transition
+//          only up to a few fF: its Liberty max_capacitance)
+//   bit 5  maj3_1                          -> c6
 //   bit 6  tw211_1: c7 = g6 | (p6 & c6)    (generate / propagate form:
 //          the threshold gate 2*g + p + c >= 1.5 with g = a&b, p = a|b)
 //   bit 7  tw211lp_1: c8 = g7 | (p7 & c7)
@@ -24,7 +26,7 @@ module ils_adder8 (
     output wire       cout
 );
     wire c1, c2_n, c3, c4, c5_n, c6, c7, c8;
-    wire a2_n, b2_n, a5_n, b5_n;
+    wire c5, a2_n, b2_n;
     wire g6 = a[6] & b[6];
     wire p6 = a[6] | b[6];
     wire g7 = a[7] & b[7];
@@ -37,9 +39,8 @@ module ils_adder8 (
     ils_hd__maji3_1   u_c3  (.A(a2_n), .B(b2_n), .C(c2_n), .Y(c3));
     ils_hd__maj3lp_1  u_c4  (.A(a[3]), .B(b[3]), .C(c3),   .X(c4));
     ils_hd__maji3lp_1 u_c5  (.A(a[4]), .B(b[4]), .C(c4),   .Y(c5_n));
-    ils_hd__inv_1     u_na5 (.A(a[5]), .Y(a5_n));
-    ils_hd__inv_1     u_nb5 (.A(b[5]), .Y(b5_n));
-    ils_hd__maji3_1   u_c6  (.A(a5_n), .B(b5_n), .C(c5_n), .Y(c6));
+    ils_hd__inv_1     u_nc5 (.A(c5_n), .Y(c5));
+    ils_hd__maj3_1    u_c6  (.A(a[5]), .B(b[5]), .C(c5),   .X(c6));
     ils_hd__tw211_1   u_c7  (.A(g6),   .B(p6),   .C(c6),   .X(c7));
     ils_hd__tw211lp_1 u_c8  (.A(g7),   .B(p7),   .C(c7),   .X(c8));
     ils_hd__buf_1     u_co  (.A(c8),   .X(cout));
@@ -49,7 +50,7 @@ module ils_adder8 (
     assign s[2] = a[2] ^ b[2] ^ ~c2_n;
     assign s[3] = a[3] ^ b[3] ^ c3;
     assign s[4] = a[4] ^ b[4] ^ c4;
-    assign s[5] = a[5] ^ b[5] ^ ~c5_n;
+    assign s[5] = a[5] ^ b[5] ^ c5;
     assign s[6] = a[6] ^ b[6] ^ c6;
     assign s[7] = a[7] ^ b[7] ^ c7;
 endmodule

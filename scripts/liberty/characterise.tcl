@@ -2,15 +2,21 @@
 # Liberty characteriser: one ngspice session per corner for every cell.
 #
 #   tclsh scripts/liberty/characterise.tcl --corner tt_025C_1v80 --out FILE.lib
-#         ?--netdir DIR? ?--netlist CELL=FILE ...? ?--magdir DIR?
-#         ?--manifest cells/cells.tcl ...? ?--work DIR? ?--name LIBNAME? CELL...
+#         ?--netdir DIR? ?--netlist CELL=FILE ...? ?--magdir DIR? ?--area CELL=UM2?
+#         ?--manifest cells/cells.tcl ...? ?--work DIR? ?--name LIBNAME?
+#         ?--skip-invalid-models? CELL...
 #
+# Corner: tt|ss|ff|sf|fs _ temperature (n40 = -40) C _ voltage (1v80).
 # Netlist of CELL: --netlist CELL=FILE, else NETDIR/CELL.spice (the
 # extracted R+C netlists of build/rc, or C-only ones).  Area from the
-# FIXED_BBOX of MAGDIR/CELL.mag.  Function, and the kit cell whose index
-# tables (7x7 slew x load) we copy, from the manifest's declare_cell line.
-# On any error: one line "characterise: error: ..." naming cell and arc,
-# exit 1, and no Liberty file.
+# FIXED_BBOX of MAGDIR/CELL.mag (or --area).  Function, and the kit cell
+# whose index tables (7x7 slew x load) we copy, from the manifest's
+# declare_cell line.  Prints "TIME corner cell seconds" per cell and a
+# "LIB corner: ok ..." line.  On any error: one line on stderr
+# "characterise: error: CORNER: ..." naming the cell and arc, exit 1, and
+# no Liberty file.  --skip-invalid-models: a cell whose devices the kit's
+# models reject at this corner (BSIM4 parameter check) is left out with a
+# WARNING line and a note in the Liberty header, instead of an error.
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
 source [file join $root src function.tcl]
@@ -21,14 +27,18 @@ proc char_cell_info {cell netfile magdir} {
     set fn [cell_function $cell]
     set ports [sim_subckt_ports $netfile $cell]
     lassign [sim_kit_indices [dict get $fn kit]] i1 i2
-    set mag [file join $magdir $cell.mag]
-    if {![file readable $mag]} { error "$cell: no layout $mag (for the area)" }
-    set f [open $mag]; set t [read $f]; close $f
-    if {![regexp {string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $t -> x1 y1 x2 y2]} {
-        error "$cell: no FIXED_BBOX in $mag"
+    if {[info exists ::char_area($cell)]} {
+        set area $::char_area($cell)
+    } else {
+        set mag [file join $magdir $cell.mag]
+        if {![file readable $mag]} { error "$cell: no layout $mag (for the area)" }
+        set f [open $mag]; set t [read $f]; close $f
+        if {![regexp {string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $t -> x1 y1 x2 y2]} {
+            error "$cell: no FIXED_BBOX in $mag"
+        }
+        # Magic internal units of 5 nm (magscale 1 2)
+        set area [expr {($x2 - $x1) * ($y2 - $y1) * 0.005 * 0.005}]
     }
-    # Magic internal units of 5 nm (magscale 1 2)
-    set area [expr {($x2 - $x1) * ($y2 - $y1) * 0.005 * 0.005}]
     set base [regsub {_[0-9]+$} [regsub {^.*__} $cell {}] {}]
     set arcs [fn_arcs $fn]
     if {![llength $arcs]} {
@@ -54,7 +64,7 @@ proc char_jobs {ci idVar} {
             foreach load [dict get $ci index2] {
                 lappend jobs [dict create id [incr id] cell [dict get $ci name] \
                     pin [dict get $a pin] out $out dir $dir side [lindex $sides 0] \
-                    slews [dict get $ci index1] load $load j $j]
+                    slews [dict get $ci index1] load $load j $j window [dict get $ci window]]
                 incr j
             }
         }
@@ -82,12 +92,12 @@ proc char_assemble {ci jobs leaks res} {
             set sides [dict get $a $dir]
             if {![llength $sides]} continue
             set side [lindex $sides 0]
-            set others [expr {[dict size $side] ? [fn_when $side] : "none"}]
-            lappend note "$dir: side inputs $others (of [llength $sides] sensitising)"
+            set others [expr {[dict size $side] ? [join [lmap {p v} $side {string cat $p = $v}] " "] : "none"}]
+            lappend note "[expr {$dir eq "pos" ? "non-inverting" : "inverting"}], side inputs $others (first of [llength $sides] sensitising states)"
             foreach job $jobs {
                 if {[dict get $job pin] ne $pin || [dict get $job dir] ne $dir} continue
-              set j [dict get $job j]
-              for {set i 0} {$i < $n1} {incr i} {
+                set j [dict get $job j]
+                for {set i 0} {$i < $n1} {incr i} {
                 set r [dict get $res [dict get $job id],$i]
                 foreach k {cell_rise cell_fall rise_transition fall_transition} {
                     set key $k,$i,$j
@@ -105,7 +115,7 @@ proc char_assemble {ci jobs leaks res} {
                 foreach k {rise_capacitance fall_capacitance} {
                     dict lappend capsum $pin,$k [dict get $r $k]
                 }
-              }
+                }
             }
         }
         set tb [dict create]; set pw [dict create]
@@ -143,36 +153,80 @@ proc char_assemble {ci jobs leaks res} {
 
 # Characterise CELLS at CORNER.  nets: dict cell -> netlist file.
 # Returns dict lib (for lib_write_text) and times (cell -> share of seconds).
-proc char_library {corner_name cells nets magdir work libname} {
+proc char_library {corner_name cells nets magdir work libname {skip_invalid 0}} {
+    set dropped [dict create]
     set corner [sim_corner $corner_name]
     set cis [dict create]
     foreach c $cells {
-        dict set cis $c [char_cell_info $c [dict get $nets $c] $magdir]
+        dict set nets $c [sim_canonical [dict get $nets $c] [file join $work $corner_name.net]]
+        set ci [char_cell_info $c [dict get $nets $c] $magdir]
+        # time per edge: the corner's, longer for long channels (drive ~ 1/L)
+        dict set ci window [expr {[dict get $corner window] * [sim_lmax [dict get $nets $c]] / 0.15}]
+        dict set cis $c $ci
     }
     set id 0
     set jobs {}; set leaks {}
     foreach c $cells {
-        lappend jobs {*}[char_jobs [dict get $cis $c] id]
         lappend leaks {*}[char_leaks [dict get $cis $c] id]
     }
+    # Transients: a job (cell, arc, load) whose output has not switched or
+    # settled within its window is run again (next session) with 3x the
+    # window, twice at most: the kit index's largest loads are far beyond
+    # the drive of an unbuffered weak cell.
+    set res [dict create]
+    set times [dict create]
+    set pjobs {}
+    foreach c $cells { lappend pjobs {*}[char_jobs [dict get $cis $c] id] }
     set t0 [clock milliseconds]
-    set run [sim_run $corner $cis $jobs $leaks $work $corner_name]
+    for {set attempt 0} {[llength $pjobs]} {incr attempt} {
+        set pcells [lsort -unique [lmap j $pjobs {dict get $j cell}]]
+        set pcis [dict filter $cis script {c ci} {expr {$c in $pcells}}]
+        set name [expr {$attempt ? "$corner_name.retry$attempt" : $corner_name}]
+        set pleaks [expr {$attempt ? {} : $leaks}]
+        set run [sim_run $corner $pcis $pjobs $pleaks $work $name]
+        # cells whose devices the kit's models reject at this corner
+        dict for {c why} [dict get $run invalid] {
+            if {!$skip_invalid} { error "cell $c: $why" }
+            dict set dropped $c $why
+            set cells [lsearch -all -inline -not -exact $cells $c]
+        }
+        set pjobs [lmap j $pjobs {if {[dict exists $dropped [dict get $j cell]]} continue; set j}]
+        set pleaks [lmap j $pleaks {if {[dict exists $dropped [dict get $j cell]]} continue; set j}]
+        set leaks [lmap j $leaks {if {[dict exists $dropped [dict get $j cell]]} continue; set j}]
+        lassign [sim_results $corner $pjobs $pleaks $run] r problems
+        set res [dict merge $res $r]
+        dict for {g t} [dict get $run times] {
+            set c [lindex [split $g .] 0]
+            dict set times $c [expr {([dict exists $times $c] ? [dict get $times $c] : 0) + $t}]
+        }
+        set retry {}
+        foreach j $pjobs {
+            set jid [dict get $j id]
+            if {![dict exists $problems $jid]} { lappend jobs $j; continue }
+            if {$attempt >= 2} { error [dict get $problems $jid] }
+            dict set j id [incr id]
+            dict set j window [expr {[dict get $j window] * 3}]
+            lappend retry $j
+        }
+        set pjobs $retry
+    }
     set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
-    set res [sim_results $corner $jobs $leaks $run]
     set out {}
     foreach c $cells {
         set cj [lmap j $jobs {if {[dict get $j cell] ne $c} continue; set j}]
         set cl [lmap j $leaks {if {[dict get $j cell] ne $c} continue; set j}]
         lappend out [char_assemble [dict get $cis $c] $cj $cl $res]
     }
-    set lib [dict create name $libname corner $corner cells $out \
+    if {![llength $cells]} { error "no cell could be characterised" }
+    set lib [dict create name $libname corner $corner cells $out dropped $dropped \
         netlists [lsort -unique [lmap c $cells {file tail [file dirname [dict get $nets $c]]}]]]
-    return [dict create lib $lib seconds $secs jobs [llength $jobs] leaks [llength $leaks]]
+    return [dict create lib $lib seconds $secs jobs [llength $jobs] leaks [llength $leaks] times $times dropped $dropped]
 }
 
 if {[file normalize $argv0] eq [file normalize [info script]]} {
     set corner ""; set outfile ""; set netdir ""; set magdir [file join $root build mag]
     set manifests {}; set work ""; set libname ""; set nets [dict create]; set cells {}
+    set skip_invalid 0
     for {set k 0} {$k < [llength $argv]} {incr k} {
         set a [lindex $argv $k]
         switch -- $a {
@@ -184,11 +238,13 @@ if {[file normalize $argv0] eq [file normalize [info script]]} {
             --manifest { lappend manifests [lindex $argv [incr k]] }
             --work     { set work [lindex $argv [incr k]] }
             --name     { set libname [lindex $argv [incr k]] }
+            --skip-invalid-models { set skip_invalid 1 }
+            --area     { lassign [split [lindex $argv [incr k]] =] c a; set ::char_area($c) $a }
             default    { lappend cells $a }
         }
     }
     if {$corner eq "" || $outfile eq "" || ![llength $cells]} {
-        puts stderr "usage: characterise.tcl --corner C --out FILE ?--netdir D? ?--netlist CELL=F? ?--magdir D? ?--manifest F? ?--work D? ?--name N? CELL..."
+        puts stderr "usage: characterise.tcl --corner C --out FILE ?--netdir D? ?--netlist CELL=F? ?--magdir D? ?--manifest F? ?--work D? ?--name N? ?--area CELL=UM2? ?--skip-invalid-models? CELL..."
         exit 2
     }
     if {![llength $manifests]} { lappend manifests [file join $root cells cells.tcl] }
@@ -203,7 +259,7 @@ if {[file normalize $argv0] eq [file normalize [info script]]} {
                 dict set nets $c [file join $netdir $c.spice]
             }
         }
-        set r [char_library $corner $cells $nets $magdir $work $libname]
+        set r [char_library $corner $cells $nets $magdir $work $libname $skip_invalid]
         set text [lib_write_text [dict get $r lib]]
         file mkdir [file dirname $outfile]
         set tmp $outfile.tmp[pid]
@@ -215,6 +271,8 @@ if {[file normalize $argv0] eq [file normalize [info script]]} {
         exit 1
     }
     set total [expr {([clock milliseconds] - $t0) / 1000.0}]
-    puts "LIB $corner: ok $outfile ([llength $cells] cells, [dict get $r jobs] transient points,\
+    dict for {c t} [dict get $r times] { puts [format "TIME %s %s %.1f s" $corner $c $t] }
+    dict for {c why} [dict get $r dropped] { puts "WARNING $corner: $c is not in the Liberty: $why" }
+    puts "LIB $corner: ok $outfile ([llength [dict get $r lib cells]] cells, [dict get $r jobs] transient points,\
           [dict get $r leaks] leakage states; ngspice [format %.1f [dict get $r seconds]] s, total [format %.1f $total] s)"
 }

@@ -5,20 +5,7 @@
 
 # Every input state, as a list of dicts pin -> 0/1; the first input is the
 # most significant bit (A=0,B=0 ... first).
-proc fn_states {inputs} {
-    set n [llength $inputs]
-    set out {}
-    for {set m 0} {$m < (1 << $n)} {incr m} {
-        set s [dict create]
-        set k 0
-        foreach p $inputs {
-            dict set s $p [expr {($m >> ($n - 1 - $k)) & 1}]
-            incr k
-        }
-        lappend out $s
-    }
-    return $out
-}
+proc fn_states {inputs} { function_states [dict create inputs $inputs] }
 
 # Liberty `when` string of a state: "A&!B&C"
 proc fn_when {state} {
@@ -67,81 +54,12 @@ proc fn_eval_liberty {str state} {
     return [expr {[apply $lambda {*}[dict values $state]] ? 1 : 0}]
 }
 
-# Minimal sum of products (Quine-McCluskey, greedy cover) -> Liberty string.
+# Liberty string of the function's sum of products (src/function.tcl).
 proc fn_sop {fn} {
-    set inputs [dict get $fn inputs]
-    set n [llength $inputs]
-    set minterms {}
-    set m 0
-    foreach y [fn_truth $fn] {
-        if {$y} { lappend minterms $m }
-        incr m
-    }
-    if {![llength $minterms]} { return 0 }
-    if {[llength $minterms] == (1 << $n)} { return 1 }
-    # implicants as strings over 0 1 -
-    set cur [lmap m $minterms {
-        set s ""
-        for {set k [expr {$n - 1}]} {$k >= 0} {incr k -1} { append s [expr {($m >> $k) & 1}] }
-        set s
-    }]
-    set primes {}
-    while {[llength $cur]} {
-        set next {}; set used [dict create]
-        foreach a $cur {
-            foreach b $cur {
-                if {$a >= $b} continue
-                set diff 0; set pos -1
-                for {set k 0} {$k < $n} {incr k} {
-                    if {[string index $a $k] ne [string index $b $k]} { incr diff; set pos $k }
-                }
-                if {$diff == 1 && "-" ni [list [string index $a $pos] [string index $b $pos]]} {
-                    lappend next [string replace $a $pos $pos -]
-                    dict set used $a 1; dict set used $b 1
-                }
-            }
-        }
-        foreach a $cur { if {![dict exists $used $a]} { lappend primes $a } }
-        set cur [lsort -unique $next]
-    }
-    set primes [lsort -unique $primes]
-    # cover: essential primes, then the prime covering most remaining
-    set covers {{p m n} {
-        for {set k 0} {$k < $n} {incr k} {
-            set c [string index $p $k]
-            set b [expr {($m >> ($n - 1 - $k)) & 1}]
-            if {$c ne "-" && $c != $b} { return 0 }
-        }
-        return 1
-    }}
-    set left $minterms; set chosen {}
-    while {[llength $left]} {
-        set best ""; set bestn -1
-        foreach m $left {
-            set cov [lmap p $primes {if {[apply $covers $p $m $n]} {set p} else continue}]
-            if {[llength $cov] == 1} { set best [lindex $cov 0]; set bestn 99; break }
-        }
-        if {$best eq ""} {
-            foreach p $primes {
-                set k 0
-                foreach m $left { incr k [apply $covers $p $m $n] }
-                if {$k > $bestn} { set best $p; set bestn $k }
-            }
-        }
-        lappend chosen $best
-        set left [lmap m $left {if {[apply $covers $best $m $n]} continue; set m}]
-    }
-    set terms {}
-    foreach p $chosen {
-        set lits {}
-        for {set k 0} {$k < $n} {incr k} {
-            switch -- [string index $p $k] {
-                1 { lappend lits [lindex $inputs $k] }
-                0 { lappend lits "![lindex $inputs $k]" }
-            }
-        }
-        lappend terms "([join $lits &])"
-    }
+    set terms [function_sum_of_products $fn]
+    if {![llength $terms]} { return 0 }
+    if {$terms eq {{}}} { return 1 }
+    set terms [lmap lits $terms { string cat ( [join $lits &] ) }]
     return [join [lsort -command {apply {{a b} {
         expr {[string length $a] != [string length $b] ?
               [string length $a] - [string length $b] : [string compare $a $b]}}}} $terms] " | "]

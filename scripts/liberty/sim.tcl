@@ -1,22 +1,40 @@
-# ngspice decks for characterisation: every (cell, arc, slew, load) point
-# of a corner is one instance of one transient in ONE ngspice session
-# (model loading dominates a session; the instances share the time steps).
-# Each instance sees the input rise at T1 and fall at T2 = T1 + window, so
-# one transient gives rise and fall of the output; its own supply source
-# gives the switching energy and the input source the pin charge.  Input
-# states for leakage are further instances measured by one `op` first
-# (gmin 1e-15, see shared notes: the default gmin swamps pA leakage).
-# Errors name the cell and arc and no partial result is returned.
+# ngspice characterisation: ONE ngspice session per corner for the whole
+# library.  The session loads one small circuit after another (`source`):
+# first each cell's input states for leakage (`op`, gmin 1e-15), then one
+# circuit per transient job (cell, arc, sense, load), runs its transient
+# and writes its waveforms (binary raw, read here in Tcl).
+#   Why many small circuits and not one big one: every instance of a
+# circuit pays for every time step of the circuit, so a slow cell next to a
+# fast one made both pay for both (9 cells in one circuit: 285 s; per
+# cell: 54 s; per job: 42 s), and ngspice's subckt expansion grows faster
+# than linearly with the instance count (54 leakage states in one circuit:
+# 5.2 s to expand).  Loading a circuit is cheap because the circuits
+# include a copy of the kit's FET models cut down to the devices used
+# (sim_models_file: 0.03 s instead of 4.7 s for the whole
+# libs.tech/combined/sky130.lib.spice; same text, bit-identical results).
+#   A job's instance sees one rising and falling input pulse per slew, in
+# sequence (pulse k: rise at ta, fall at tb, next at tc): one transient
+# gives all 7 slews and both output edges.  Its own supply source gives
+# the switching energy, its input source the pin charge.  Errors name the
+# cell and arc and no partial result is returned.
 
 set ::sim_kitlib [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib \
     sky130_fd_sc_hd__tt_025C_1v80.lib]
-set ::sim_models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+set ::sim_combined [file join $::env(PDK_ROOT) sky130A libs.tech combined]
 # slew thresholds and delay thresholds as the kit's Liberty (20/80, 50)
 set ::sim_lo 0.2
 set ::sim_hi 0.8
 set ::sim_t1 0.1e-9
-# transient step: also the largest time step (ngspice tmax = min(tstep, tstop/50))
+# Transient step, also the largest time step (ngspice: tmax = min(tstep,
+# tstop/50)), and options.  Measured against a 1 ps, trtol=1, reltol=1e-4
+# reference (inv_1, inv_2, buf_1, tw211_1, tt): defaults with tstep 0.5n
+# are fast but up to 8x off on fast output edges under slow inputs (the
+# edge falls between two wide steps); chgtol=1e-16 with trtol=1 brings the
+# mean delay/transition error to 0.19 % (max 5 %, on a -9 ps delay) for
+# 1.7x the time; KLU saves 30 %.  ILS_TSTEP / ILS_OPTIONS override them
+# (for such studies only: the committed Liberty uses the defaults).
 set ::sim_tstep [expr {[info exists ::env(ILS_TSTEP)] ? $::env(ILS_TSTEP) : "0.5n"}]
+set ::sim_options [expr {[info exists ::env(ILS_OPTIONS)] ? $::env(ILS_OPTIONS) : "klu trtol=1 chgtol=1e-16"}]
 
 # Corner name tt_025C_1v80 -> dict model temp vdd window (s per edge)
 proc sim_corner {name} {
@@ -57,12 +75,70 @@ proc sim_subckt_ports {file cell} {
     error "$cell: no .subckt $cell in $file"
 }
 
+# Longest channel (um) in a netlist file: drive current goes as 1/L, so
+# the characterisation window scales with it.
+proc sim_lmax {file} {
+    set f [open $file]; set text [read $f]; close $f
+    set lmax 0.15
+    foreach {- l} [regexp -all -inline -nocase {\sl\s*=\s*([0-9.eE+-]+)} $text] {
+        if {[string is double -strict $l] && $l > $lmax && $l < 100} { set lmax $l }
+    }
+    return $lmax
+}
+
+# Canonical copy of a netlist file in DIR (returned): Magic writes the
+# same extraction with its elements in another order (and so other names)
+# from run to run, and ngspice's results depend on the order in their last
+# digits; sorted (R and C nodes in order too) and renamed, the same circuit
+# gives the same Liberty, bit for bit.
+proc sim_canonical {file dir} {
+    set f [open $file]; set text [read $f]; close $f
+    regsub -all {\n\+} $text { } text
+    set out {}; set block {}; set in 0
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        if {[regexp -nocase {^\.subckt\s} $line]} { lappend out $line; set in 1; set block {}; continue }
+        if {[regexp -nocase {^\.ends} $line]} {
+            set keys {}
+            foreach e $block {
+                set kind [string toupper [string index $e 0]]
+                set rest [lrange $e 1 end]
+                if {$kind in {R C} && [llength $rest] >= 3 && [string compare [lindex $rest 0] [lindex $rest 1]] > 0} {
+                    set rest [lreplace $rest 0 1 [lindex $rest 1] [lindex $rest 0]]
+                }
+                lappend keys [list $kind $rest]
+            }
+            set n [dict create]
+            foreach k [lsort -index 1 [lsort -index 0 $keys]] {
+                lassign $k kind rest
+                dict incr n $kind
+                lappend out "$kind[dict get $n $kind] [join $rest { }]"
+            }
+            lappend out $line; set in 0; continue
+        }
+        if {$in && ![string match .* $line]} { lappend block $line } else { lappend out $line }
+    }
+    file mkdir $dir
+    set path [file join $dir [file tail $file]]
+    set f [open $path w]; puts $f "* canonical copy of $file"; puts $f [join $out \n]; close $f
+    return [file normalize $path]
+}
+
 # The .subckt CELL ... .ends text of a (library) netlist file
 proc sim_subckt_text {file cell} {
-    set f [open $file]; set text [read $f]; close $f
-    set re "(?ni)^\\s*\\.subckt\\s+[string map {. \\.} $cell]\\s.*?^\\s*\\.ends"
-    if {![regexp $re $text sub]} { error "$cell: no .subckt in $file" }
-    return $sub
+    set f [open $file]; set lines [split [read $f] \n]; close $f
+    set out ""; set in 0
+    foreach line $lines {
+        if {!$in && [regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name] && [string equal -nocase $name $cell]} {
+            set in 1
+        }
+        if {$in} {
+            append out $line\n
+            if {[regexp -nocase {^\s*\.ends} $line]} { return $out }
+        }
+    }
+    error "$cell: no .subckt in $file"
 }
 
 # Nodes for one instance: port -> node.  inputs: dict pin -> node
@@ -89,43 +165,98 @@ proc sim_nodes {ci inputs out vpwr vpb} {
 
 proc sim_g {x} { format %.6g $x }
 
-# Pulse windows of a job: one pulse per slew, in sequence.  Pulse k: input
-# rises at ta, falls at tb, next pulse at tc; ramp = slew/(hi-lo).
-# Returns list of {ramp ta tb tc}.
-proc sim_pulses {corner job} {
+# Model file for CORNER: the .lib section's parameters and global models of
+# libs.tech/combined, and the .subckt of each device in DEVICES copied from
+# continuous/models_fet.spice (an error if a device is not there).
+proc sim_models_file {corner devices dir} {
+    # ILS_FULL_MODELS=1: the whole .lib instead (to check the cut gives the same numbers)
+    if {[info exists ::env(ILS_FULL_MODELS)]} { return [list [file join $::sim_combined sky130.lib.spice] [dict get $corner model]] }
+    set model [dict get $corner model]
+    set lib [file join $::sim_combined sky130.lib.spice]
+    set f [open $lib]; set lines [split [read $f] \n]; close $f
+    set a [lsearch -exact $lines ".lib $model"]
+    set b [lsearch -exact $lines ".endl $model"]
+    if {$a < 0 || $b < $a} { error "no .lib $model in $lib" }
+    if {![info exists ::sim_fetlines]} {
+        set f [open [file join $::sim_combined continuous models_fet.spice]]
+        set ::sim_fetlines [split [read $f] \n]; close $f
+    }
+    set out "* kit FET models ($lib, .lib $model), cut to: $devices\n"
+    foreach line [lrange $lines $a $b] {
+        if {[regexp {^\.param } $line]} { append out $line\n }
+        if {[regexp {^\.include (continuous/(parameters_\S+|models_global\.spice))} $line -> inc]} {
+            append out ".include [file join $::sim_combined $inc]\n"
+        }
+    }
+    foreach dev $devices {
+        set in 0; set found 0
+        foreach line $::sim_fetlines {
+            if {!$in && [regexp -nocase "^\\.subckt\\s+$dev\\s" $line]} { set in 1; set found 1 }
+            if {$in} {
+                append out $line\n
+                if {[regexp -nocase {^\.ends} $line]} { set in 0 }
+            }
+        }
+        if {!$found} {
+            error "device $dev is not a FET of the kit's models (continuous/models_fet.spice)"
+        }
+    }
+    file mkdir $dir
+    set path [file join $dir models_$model.spice]
+    set f [open $path w]; puts -nonewline $f $out; close $f
+    return [list $path ""]
+}
+
+# Devices (kit subckt names) used by netlist files
+proc sim_devices {files} {
+    set devs {}
+    foreach file $files {
+        set f [open $file]; set t [read $f]; close $f
+        foreach d [regexp -all -inline -nocase {sky130_fd_pr__[a-z0-9_]+} $t] {
+            set d [string tolower $d]
+            if {$d ni $devs} { lappend devs $d }
+        }
+    }
+    return [lsort $devs]
+}
+
+# Pulses of a job: one per slew, in sequence (window: the job's).
+# Returns list of {ramp ta tb tc}; ramp = slew / (hi - lo) (full swing).
+proc sim_pulses {job} {
     set t $::sim_t1
     set out {}
     foreach slew [dict get $job slews] {
         set ramp [expr {$slew * 1e-9 / ($::sim_hi - $::sim_lo)}]
-        set w [expr {$ramp + [dict get $corner window]}]
+        set w [expr {$ramp + [dict get $job window]}]
         lappend out [list $ramp $t [expr {$t + $w}] [expr {$t + 2 * $w}]]
         set t [expr {$t + 2 * $w}]
     }
     return $out
 }
 
-# Deck text.  cis: dict cell -> cell info (name fn ports netfile);
-# jobs: list of dicts id cell pin out dir(pos|neg) side slews(ns) load(pF);
-# leaks: list of dicts id cell state.  RAW: file the transient is written to.
-proc sim_deck {corner cis jobs leaks raw} {
-    set vdd [dict get $corner vdd]
-    set d "* ilsynth characterisation [dict get $corner name]\n"
-    append d ".lib $::sim_models [dict get $corner model]\n"
-    foreach f [lsort -unique [lmap {c ci} $cis {dict get $ci netfile}]] {
-        append d ".include $f\n"
-    }
+proc sim_header {corner models title} {
+    lassign $models path section
+    set d "* $title\n"
+    if {$section eq ""} { append d ".include $path\n" } else { append d ".lib $path $section\n" }
     append d ".temp [dict get $corner temp]\n"
-    if {[info exists ::env(ILS_OPTIONS)]} { append d ".option $::env(ILS_OPTIONS)\n" }
-    append d "VDD vdd 0 $vdd\n"
+    append d ".option $::sim_options\n"
+    append d "VDD vdd 0 [dict get $corner vdd]\n"
+    return $d
+}
+
+# Circuit of transient jobs (of one cell); returns {text save tstop}
+proc sim_cell_circuit {corner models ci jobs} {
+    set vdd [dict get $corner vdd]
+    set d [sim_header $corner $models "[dict get $ci name] transient, [dict get $corner name]"]
+    append d ".include [dict get $ci netfile]\n"
     set tstop 0
     set save {}
     foreach job $jobs {
         set id [dict get $job id]
-        set ci [dict get $cis [dict get $job cell]]
         set in [dict create [dict get $job pin] i$id]
         dict for {p v} [dict get $job side] { dict set in $p [expr {$v ? "vdd" : "0"}] }
         set pwl [list 0 0]
-        foreach pulse [sim_pulses $corner $job] {
+        foreach pulse [sim_pulses $job] {
             lassign $pulse ramp ta tb tc
             lappend pwl [sim_g $ta] 0 [sim_g [expr {$ta + $ramp}]] $vdd \
                         [sim_g $tb] $vdd [sim_g [expr {$tb + $ramp}]] 0
@@ -137,6 +268,16 @@ proc sim_deck {corner cis jobs leaks raw} {
         append d "Cl$id o$id 0 [sim_g [expr {[dict get $job load] * 1e-12}]]\n"
         lappend save v(o$id) i(vp$id) i(vi$id)
     }
+    append d ".end\n"
+    return [list $d $save $tstop]
+}
+
+# Circuit of every leakage state (each with its own VPWR and VPB sources)
+proc sim_leak_circuit {corner models cis leaks} {
+    set d [sim_header $corner $models "leakage states, [dict get $corner name]"]
+    foreach f [lsort -unique [lmap lk $leaks {dict get $cis [dict get $lk cell] netfile}]] {
+        append d ".include $f\n"
+    }
     foreach lk $leaks {
         set id [dict get $lk id]
         set ci [dict get $cis [dict get $lk cell]]
@@ -145,24 +286,55 @@ proc sim_deck {corner cis jobs leaks raw} {
         append d "XL$id [sim_nodes $ci $in ol$id lp$id lb$id] [dict get $ci name]\n"
         append d "VLP$id vdd lp$id 0\nVLB$id vdd lb$id 0\n"
     }
-    append d ".control\nset noaskquit\n"
-    if {[llength $leaks]} {
-        append d "option gmin=1e-15\nop\n"
-        foreach lk $leaks {
-            set id [dict get $lk id]
-            append d "print vlp$id#branch vlb$id#branch\n"
-        }
-        append d "option gmin=1e-12\n"
-    }
-    if {[llength $jobs]} {
-        append d "save $save\n"
-        append d "tran $::sim_tstep [sim_g $tstop]\n"
-        append d "set filetype=binary\n"
-        append d "write $raw $save\n"
-        append d "echo ILS_TRAN_WRITTEN\n"
-    }
-    append d "quit\n.endc\n.end\n"
+    append d ".end\n"
     return $d
+}
+
+# Circuit of a job: one per job (cell, pin, sense, load)
+proc sim_group {job} { return "[dict get $job cell].[dict get $job pin].[dict get $job dir].[dict get $job id]" }
+
+# Write the session: model file, circuits, and the control deck.  Returns
+# dict deck raws(group -> raw file) dir.  Leakage runs first: a model the
+# kit rejects (BSIM4 parameter check) stops the session before any
+# transient.
+proc sim_session {corner cis jobs leaks work name} {
+    set dir [file normalize [file join $work $name]]
+    file delete -force $dir
+    file mkdir $dir
+    set nets [lsort -unique [lmap {c ci} $cis {dict get $ci netfile}]]
+    set models [sim_models_file $corner [sim_devices $nets] $dir]
+    set ctl "* ilsynth characterisation session [dict get $corner name]\n.control\nset noaskquit\nset num_threads=1\nset filetype=binary\n"
+    # small circuits: ngspice's subckt expansion grows faster than linearly
+    # (54 leakage states in one circuit: 5.2 s; per cell: 0.3 s in all)
+    set lcells [lsort -unique [lmap lk $leaks {dict get $lk cell}]]
+    foreach c $lcells {
+        set cl [lmap lk $leaks {if {[dict get $lk cell] ne $c} continue; set lk}]
+        set f [open $dir/$c.leak.cir w]; puts -nonewline $f [sim_leak_circuit $corner $models $cis $cl]; close $f
+        append ctl "source $dir/$c.leak.cir\noption gmin=1e-15\nop\n"
+        foreach lk $cl {
+            set id [dict get $lk id]
+            append ctl "print vlp$id#branch vlb$id#branch\n"
+        }
+        append ctl "echo ILS_DONE $c.leak\nrusage everything\nremcirc\n"
+    }
+    # `option` outlives the circuit: back to the default for the transients
+    append ctl "option gmin=1e-12\n"
+    set raws [dict create]
+    set groups [dict create]
+    foreach j $jobs { dict lappend groups [sim_group $j] $j }
+    dict for {g gj} $groups {
+        set ci [dict get $cis [dict get [lindex $gj 0] cell]]
+        lassign [sim_cell_circuit $corner $models $ci $gj] text save tstop
+        set f [open $dir/$g.cir w]; puts -nonewline $f $text; close $f
+        set raw $dir/$g.raw
+        dict set raws $g $raw
+        append ctl "source $dir/$g.cir\nsave $save\ntran $::sim_tstep [sim_g $tstop]\n"
+        append ctl "write $raw $save\necho ILS_DONE $g\nrusage everything\ndestroy all\nremcirc\n"
+    }
+    append ctl "quit\n.endc\n.end\n"
+    set deck $dir/session.spice
+    set f [open $deck w]; puts -nonewline $f $ctl; close $f
+    return [dict create deck $deck raws $raws dir $dir]
 }
 
 # Cell and arc that an ngspice message refers to (instance names x<id>).
@@ -175,7 +347,7 @@ proc sim_blame {msg jobs leaks} {
                 if {[dict exists $j pin]} {
                     return "cell [dict get $j cell] arc [dict get $j pin]->[dict get $j out]"
                 }
-                return "cell [dict get $j cell] leakage state [fn_when [dict get $j state]]"
+                return "cell [dict get $j cell] (leakage state [fn_when [dict get $j state]])"
             }
         }
     }
@@ -209,37 +381,111 @@ proc sim_read_raw {path} {
     return $cols
 }
 
-# Run ngspice on the deck (written to WORK/NAME.spice); returns dict
-# vals (op values) cols (transient columns).  A failed run is an error
-# naming the cell and arc (from the first error line that names an
-# instance) or, if none does, every cell in the deck.
+# Run the session; returns dict vals (op values) cols (cell -> transient
+# columns).  A failed run is an error naming the cell and arc: from the
+# first error line (or the line before it) that names an instance, else
+# the circuit that had not finished.
 proc sim_run {corner cis jobs leaks work name} {
-    file mkdir $work
-    set deck [file join $work $name.spice]
-    set log [file join $work $name.log]
-    set raw [file normalize [file join $work $name.raw]]
-    file delete -force $raw
-    set f [open $deck w]; puts -nonewline $f [sim_deck $corner $cis $jobs $leaks $raw]; close $f
-    set rc [catch {exec ngspice -b $deck >& $log} err]
+    set s [sim_session $corner $cis $jobs $leaks $work $name]
+    set log [file join [dict get $s dir] session.log]
+    set rc [catch {exec ngspice -b [dict get $s deck] >& $log} err]
     set f [open $log]; set out [read $f]; close $f
+    set lines [split $out \n]
     set vals [dict create]
-    foreach line [split $out \n] {
+    foreach line $lines {
         if {[regexp {^([a-z][a-z0-9#]*)\s+=\s+([-+0-9.eE]+)} $line -> k v]} { dict set vals $k $v }
     }
-    set errs [regexp -all -inline -line {^.*(?:[Ee]rror|[Ff]atal|aborted|singular|[Tt]imestep too small|[Uu]nable).*$} $out]
-    set ok [expr {!$rc && (![llength $jobs] || ([string first ILS_TRAN_WRITTEN $out] >= 0 && [file exists $raw]))
-                  && (![llength $leaks] || [dict size $vals] >= 2 * [llength $leaks])}]
-    if {!$ok} {
-        set who ""
-        foreach e $errs { set who [sim_blame $e $jobs $leaks]; if {$who ne ""} break }
-        if {$who eq ""} {
-            set who "cells [lsort -unique [lmap j [concat $jobs $leaks] {dict get $j cell}]] (no arc named)"
+    # ngspice goes on after a circuit fails: find the circuits whose
+    # results are missing (leakage values, waveforms)
+    set failed {}
+    foreach lk $leaks {
+        set id [dict get $lk id]
+        if {![dict exists $vals vlp$id#branch] || ![dict exists $vals vlb$id#branch]} {
+            lappend failed [dict get $lk cell].leak
         }
-        set first [lindex [concat $errs [list [string trim [lindex [split [string trim $out] \n] end]]]] 0]
-        error "$who: ngspice failed ([string trim $first]); log $log"
     }
-    set cols [expr {[llength $jobs] ? [sim_read_raw $raw] : {}}]
-    return [dict create vals $vals cols $cols]
+    set cols [dict create]
+    set groups [dict create]
+    foreach j $jobs { dict lappend groups [sim_group $j] $j }
+    dict for {g raw} [dict get $s raws] {
+        if {![file exists $raw] || [catch {sim_read_raw $raw} c]} { lappend failed $g; continue }
+        foreach j [dict get $groups $g] {
+            if {![dict exists $c v(o[dict get $j id])]} { lappend failed $g; break }
+        }
+        dict set cols $g $c
+    }
+    set failed [lsort -unique $failed]
+    # devices the kit's models reject (BSIM4 parameter check): cell -> why
+    set invalid [dict create]
+    set inst ""
+    foreach line $lines {
+        if {[regexp {Checking parameters for BSIM \S+ model (\S+):(\S+)} $line -> inst model]} continue
+        if {$inst ne "" && [regexp {^Fatal: (.*)$} $line -> why]} {
+            set path [split $inst .]
+            set who [sim_blame [lindex $path 0] $jobs $leaks]
+            if {[regexp {^cell (\S+)} $who -> cell] && ![dict exists $invalid $cell]} {
+                set dev [string toupper [lindex $path end]]
+                set desc $dev
+                set f [open [dict get $cis $cell netfile]]; set nt [read $f]; close $f
+                foreach nl [split $nt \n] {
+                    if {[string equal -nocase [lindex $nl 0] $dev]} {
+                        set desc "$dev [lsearch -inline -glob -nocase $nl sky130_fd_pr__*]\
+                                  [lsearch -inline -glob -nocase $nl w=*] [lsearch -inline -glob -nocase $nl l=*]"
+                    }
+                }
+                dict set invalid $cell "the kit's [dict get $corner model] models reject device $desc\
+                    ($model: $why)"
+            }
+        }
+        if {![regexp {^(Fatal|Warning)} $line]} { set inst "" }
+    }
+    if {$rc || [llength $failed]} {
+        foreach g $failed {
+            lassign [split $g .] c pin dir
+            if {[dict exists $invalid $c]} continue
+            # a failure not explained by a rejected model: name cell and arc
+            set first ""; set who ""
+            set k 0
+            foreach line $lines {
+                if {[regexp {[Ee]rror|[Ff]atal|aborted|singular|[Tt]imestep too small|[Uu]nable} $line]} {
+                    if {$first eq ""} { set first [string trim $line] }
+                    foreach l [lrange $lines [expr {max(0, $k - 3)}] $k] {
+                        set who [sim_blame $l $jobs $leaks]
+                        if {$who ne "" && [string match "cell $c *" $who]} break
+                        set who ""
+                    }
+                    if {$who ne ""} break
+                }
+                incr k
+            }
+            # name the cell and every arc of it that failed
+            set arcs {}; set leak 0
+            foreach g2 $failed {
+                lassign [split $g2 .] c2 pin2
+                if {$c2 ne $c} continue
+                if {$pin2 eq "leak"} { set leak 1 } elseif {"$pin2->[dict get $cis $c fn output]" ni $arcs} {
+                    lappend arcs "$pin2->[dict get $cis $c fn output]"
+                }
+            }
+            set who "cell $c"
+            if {[llength $arcs]} { append who " arc [join $arcs {, }]" }
+            if {$leak} { append who [expr {[llength $arcs] ? " and its leakage states" : " leakage states"}] }
+            if {$first eq ""} { set first [string trim [lindex [split [string trim $out] \n] end]] }
+            error "$who: ngspice failed ($first); log $log"
+        }
+        if {$rc && ![dict size $invalid]} { error "cells [dict keys $cis]: ngspice exited with an error; log $log" }
+    }
+    # seconds per circuit, from the elapsed time printed after each one
+    set times [dict create]
+    set prev 0.0; set cur ""
+    foreach line $lines {
+        if {[regexp {^ILS_DONE (\S+)} $line -> cur]} continue
+        if {$cur ne "" && [regexp {^Total elapsed time \(seconds\) = ([0-9.]+)} $line -> t]} {
+            dict set times $cur [expr {$t - $prev}]
+            set prev $t; set cur ""
+        }
+    }
+    return [dict create vals $vals cols $cols times $times invalid $invalid]
 }
 
 # Time of the first crossing of LEVEL in direction UP (1) or down (0) of
@@ -255,7 +501,32 @@ proc sim_cross {time v t0 t1 level up} {
         set x [lindex $v $p]
         if {$up ? ($prev < $level && $x >= $level) : ($prev > $level && $x <= $level)} {
             set ta [lindex $time [expr {$p - 1}]]
-            return [expr {$ta + ($level - $prev) / ($x - $prev) * ($t - $ta)}]
+            set lin [expr {$ta + ($level - $prev) / ($x - $prev) * ($t - $ta)}]
+            # inverse cubic through the 4 samples around the crossing, when
+            # they are monotonic: the solver's samples are sparse on fast
+            # edges and linear interpolation biased the 20-80 % times
+            if {$p >= 2 && $p + 1 < $n} {
+                set ts [lrange $time [expr {$p - 2}] [expr {$p + 1}]]
+                set vs [lrange $v [expr {$p - 2}] [expr {$p + 1}]]
+                set mono 1
+                for {set k 1} {$k < 4} {incr k} {
+                    set dv [expr {[lindex $vs $k] - [lindex $vs [expr {$k - 1}]]}]
+                    if {$up ? $dv <= 0 : $dv >= 0} { set mono 0 }
+                }
+                if {$mono} {
+                    set tc 0.0
+                    for {set i 0} {$i < 4} {incr i} {
+                        set li 1.0
+                        for {set j 0} {$j < 4} {incr j} {
+                            if {$i == $j} continue
+                            set li [expr {$li * ($level - [lindex $vs $j]) / ([lindex $vs $i] - [lindex $vs $j])}]
+                        }
+                        set tc [expr {$tc + $li * [lindex $ts $i]}]
+                    }
+                    if {$tc >= $ta && $tc <= $t} { return $tc }
+                }
+            }
+            return $lin
         }
         set prev $x
     }
@@ -285,7 +556,11 @@ proc sim_integ {time v t0 t1} {
     return [expr {$s + 0.5 * ($x + $vp) * ($t1 - $tp)}]
 }
 
-# Results: dict "id,k" (k = slew index) -> dict cell_rise/cell_fall,
+# An output must end each edge's window within this fraction of VDD of
+# its rail (else the next pulse starts off the rail)
+set ::sim_settle 0.01
+
+# Results: {res problems}; problems: dict job id -> message; res: dict "id,k" (k = slew index) -> dict cell_rise/cell_fall,
 # rise/fall_transition (ns), rise/fall_power (pJ: supply energy minus
 # 1/2 C V^2, the kit's convention), rise/fall_capacitance (pF, input
 # charge / V); "L<id>" -> leakage power (nW).  A missing or unsettled edge
@@ -293,17 +568,19 @@ proc sim_integ {time v t0 t1} {
 proc sim_results {corner jobs leaks run} {
     set vdd [dict get $corner vdd]
     set vals [dict get $run vals]
-    set cols [dict get $run cols]
     set res [dict create]
-    if {[llength $jobs]} { set time [dict get $cols time] }
+    set problems [dict create]
     foreach job $jobs {
+      if {[catch {
         set id [dict get $job id]
+        set cols [dict get $run cols [sim_group $job]]
+        set time [dict get $cols time]
         set where "cell [dict get $job cell] arc [dict get $job pin]->[dict get $job out]"
         set vo [dict get $cols v(o$id)]
         set ip [dict get $cols i(vp$id)]
         set ii [dict get $cols i(vi$id)]
         set k 0
-        foreach pulse [sim_pulses $corner $job] slew [dict get $job slews] {
+        foreach pulse [sim_pulses $job] slew [dict get $job slews] {
             lassign $pulse ramp ta tb tc
             set at "slew $slew ns, load [dict get $job load] pF"
             set r [dict create]
@@ -318,7 +595,7 @@ proc sim_results {corner jobs leaks run} {
                     }
                 }
                 set s [sim_at $time $vo $te]
-                if {abs($s - ($up ? $vdd : 0)) > 0.05 * $vdd} {
+                if {abs($s - ($up ? $vdd : 0)) > $::sim_settle * $vdd} {
                     error "$where: output does not settle ($edge after input $ie ends at [sim_g $s] V; $at)"
                 }
                 set e [expr {$vdd * [sim_integ $time $ip $tw $te] * 1e12
@@ -332,6 +609,10 @@ proc sim_results {corner jobs leaks run} {
             dict set res $id,$k $r
             incr k
         }
+      } msg]} {
+        # the caller may retry the job with more time
+        dict set problems $id $msg
+      }
     }
     foreach lk $leaks {
         set id [dict get $lk id]
@@ -342,5 +623,5 @@ proc sim_results {corner jobs leaks run} {
         }
         dict set res L$id [expr {$vdd * ([dict get $vals vlp$id#branch] + [dict get $vals vlb$id#branch]) * 1e9}]
     }
-    return $res
+    return [list $res $problems]
 }

@@ -22,6 +22,39 @@ proc w_table {ind name template i1 i2 rows} {
     return $s
 }
 
+# The transition limit of every pin (ns), as in the kit's hd libraries.
+set ::lib_max_transition 1.5
+
+# max_capacitance of an output: the largest load (linear between the
+# index_2 points, at most the last one) at which no transition table of any
+# arc, at any input slew of index_1, exceeds the transition limit.  A
+# router or resizer that keeps to it keeps max_transition too.  A cell
+# that is over the limit at the smallest load has no usable output: error.
+proc max_load_for_transition {cell} {
+    set i2 [dict get $cell index2]
+    set lim $::lib_max_transition
+    set best [lindex $i2 end]
+    foreach a [dict get $cell arcs] {
+        foreach k {rise_transition fall_transition} {
+            foreach row [dict get $a tables $k] {
+                if {[lindex $row 0] > $lim} {
+                    error "cell [dict get $cell name] arc [dict get $a pin]: $k [lindex $row 0] ns at the smallest load is over max_transition $lim ns"
+                }
+                for {set j 1} {$j < [llength $row]} {incr j} {
+                    set v0 [lindex $row [expr {$j - 1}]]; set v1 [lindex $row $j]
+                    if {$v1 > $lim} {
+                        set c0 [lindex $i2 [expr {$j - 1}]]; set c1 [lindex $i2 $j]
+                        set c [expr {$c0 + ($c1 - $c0) * ($lim - $v0) / ($v1 - $v0)}]
+                        set best [expr {min($best, $c)}]
+                        break
+                    }
+                }
+            }
+        }
+    }
+    return $best
+}
+
 proc lib_write_text {lib} {
     set c [dict get $lib corner]
     set vdd [dict get $c vdd]
@@ -29,6 +62,11 @@ proc lib_write_text {lib} {
     append s "/* [dict get $lib name]: ilsynth cells characterised with ngspice\n"
     append s "   (kit models libs.tech/combined/sky130.lib.spice [dict get $c model],\
                  [dict get $c temp] C, $vdd V; netlists [dict get $lib netlists]).\n"
+    if {[dict exists $lib dropped]} {
+        dict for {cell why} [dict get $lib dropped] {
+            append s "   NOT CHARACTERISED at this corner: $cell: $why\n"
+        }
+    }
     append s "   Written by scripts/liberty/characterise.tcl; do not edit. */\n"
     append s "library (\"[dict get $lib name]\") \{\n"
     foreach {k v} {
@@ -45,7 +83,7 @@ proc lib_write_text {lib} {
         default_inout_pin_cap 0.0
         default_input_pin_cap 0.0
         default_output_pin_cap 0.0
-        default_max_transition 1.5
+        default_max_transition $::lib_max_transition
         in_place_swap_mode "\"match_footprint\""
         input_threshold_pct_rise 50.0
         input_threshold_pct_fall 50.0
@@ -60,7 +98,7 @@ proc lib_write_text {lib} {
         if {$v eq ""} {
             regsub {\((.*),(.*)\)} $k {(\1, "\2")} k
             append s "    $k;\n"
-        } else { append s "    $k : $v;\n" }
+        } else { append s "    $k : [subst -nocommands -nobackslashes $v];\n" }
     }
     append s "    nom_process : 1.0;\n    nom_temperature : [w_num [dict get $c temp]];\n"
     append s "    nom_voltage : [w_num $vdd];\n"
@@ -115,15 +153,15 @@ proc lib_write_cell {cell} {
         append s "            capacitance : [w_num [expr {($rc + $fc) / 2}]];\n"
         append s "            rise_capacitance : [w_num $rc];\n"
         append s "            fall_capacitance : [w_num $fc];\n"
-        append s "            max_transition : 1.5;\n"
+        append s "            max_transition : [w_num $::lib_max_transition];\n"
         append s "            related_power_pin : \"VPWR\";\n            related_ground_pin : \"VGND\";\n"
         append s "        \}\n"
     }
     set o [dict get $fn output]
     append s "        pin (\"$o\") \{\n            direction : \"output\";\n"
     append s "            function : \"[dict get $cell function]\";\n"
-    append s "            max_capacitance : [w_num [lindex $i2 end]];\n"
-    append s "            max_transition : 1.5;\n"
+    append s "            max_capacitance : [w_num [max_load_for_transition $cell]];\n"
+    append s "            max_transition : [w_num $::lib_max_transition];\n"
     append s "            power_down_function : \"(!VPWR + VGND)\";\n"
     append s "            related_power_pin : \"VPWR\";\n            related_ground_pin : \"VGND\";\n"
     foreach a [dict get $cell arcs] {

@@ -20,18 +20,7 @@ proc ils_read {path} { set f [open $path]; set t [read $f]; close $f; return $t 
 
 # Every input state of a function, in binary order (first input = MSB):
 # a list of dicts pin -> 0/1.
-proc ils_states {fn} {
-    set ins [dict get $fn inputs]; set n [llength $ins]
-    set out {}
-    for {set k 0} {$k < (1 << $n)} {incr k} {
-        set s [dict create]
-        for {set i 0} {$i < $n} {incr i} {
-            dict set s [lindex $ins $i] [expr {($k >> ($n - 1 - $i)) & 1}]
-        }
-        lappend out $s
-    }
-    return $out
-}
+proc ils_states {fn} { function_states $fn }
 # "A=0 B=1"
 proc ils_state_label {s} { join [lmap {p v} $s {string cat $p = $v}] " " }
 

@@ -3,7 +3,7 @@
 
 # behavioural Verilog: regenerate into $OUT, compare with the committed file
 verilog_regen() {
-  tclsh scripts/verilog.tcl "$BUILD" "$OUT/ils_hd.v" --tb "$OUT/ils_hd_tb.v" $CELLS || return 1
+  tclsh scripts/verilog.tcl "$BUILD" "$OUT/ils_hd.v" --liberty lib/ils_hd__tt_025C_1v80.lib --tb "$OUT/ils_hd_tb.v" $CELLS || return 1
   if ! cmp -s lib/ils_hd.v "$OUT/ils_hd.v"; then
     diff lib/ils_hd.v "$OUT/ils_hd.v" | head -20
     echo "FAIL: lib/ils_hd.v differs from the regenerated one (make lib/ils_hd.v)"; return 1

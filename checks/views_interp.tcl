@@ -1,0 +1,59 @@
+# tclsh checks/views_interp.tcl LIB NETDIR MAGDIR WORK CELL...
+# One arc per cell re-simulated at a slew and a load between grid points
+# (geometric means of index points 3,4 and 4,5) with the characteriser's
+# own decks; cell_rise, cell_fall, rise/fall_transition must agree with the
+# bilinear interpolation of LIB's tables within 10 %.  The corner is LIB's
+# (library name ils_hd__<corner>).  Prints one line per cell and
+# "INTERP: N arcs, worst X %"; exit 1 if any is over 10 %.
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts liberty characterise.tcl]
+source [file join $root cells cells.tcl]
+set cells [lassign $argv libfile netdir magdir work]
+set limit 10.0
+set lib [lib_parse_file $libfile]
+set libname [lindex [lib_groups $lib library] 0 2 0]
+regsub {^.*__} $libname {} corner_name
+set corner [sim_corner $corner_name]
+set lcells [lib_cells $lib]
+set cis [dict create]; set jobs {}; set id 0; set expect [dict create]
+foreach c $cells {
+    if {![dict exists $lcells $c]} { puts "$c: not in $libfile (skipped)"; continue }
+    set net [file join $netdir $c.spice]
+    set ci [char_cell_info $c $net $magdir]
+    dict set ci window [expr {[dict get $corner window] * [sim_lmax $net] / 0.15 * 3}]
+    dict set cis $c $ci
+    set arc [lindex [dict get $ci arcs] 0]
+    set dir [expr {[llength [dict get $arc pos]] ? "pos" : "neg"}]
+    set i1 [dict get $ci index1]; set i2 [dict get $ci index2]
+    set slew [expr {sqrt([lindex $i1 2] * [lindex $i1 3])}]
+    set load [expr {sqrt([lindex $i2 3] * [lindex $i2 4])}]
+    set job [dict create id [incr id] cell $c pin [dict get $arc pin] out [dict get $ci fn output] \
+        dir $dir side [lindex [dict get $arc $dir] 0] slews [list $slew] load $load j 0 window [dict get $ci window]]
+    lappend jobs $job
+    foreach a [lib_cell_arcs [dict get $lcells $c]] {
+        if {[dict get $a related] eq [dict get $arc pin]} { dict set expect $c $a }
+    }
+}
+if {[catch {
+    set run [sim_run $corner $cis $jobs {} $work interp]
+    lassign [sim_results $corner $jobs {} $run] res problems
+    if {[dict size $problems]} { error [lindex [dict values $problems] 0] }
+} msg]} { puts "INTERP: FAIL: $msg"; exit 1 }
+set worst 0; set bad 0
+foreach job $jobs {
+    set c [dict get $job cell]
+    set r [dict get $res [dict get $job id],0]
+    set a [dict get $expect $c]
+    set line [format "%-20s %s->%s slew %.4f ns load %.5f pF:" $c [dict get $job pin] [dict get $job out] [lindex [dict get $job slews] 0] [dict get $job load]]
+    foreach k {cell_rise cell_fall rise_transition fall_transition} {
+        set sim [dict get $r $k]
+        set tab [lib_lookup [dict get $a tables $k] [lindex [dict get $job slews] 0] [dict get $job load]]
+        set e [expr {100.0 * abs($tab - $sim) / max(abs($sim), 0.005)}]
+        set worst [expr {max($worst, $e)}]
+        if {$e > $limit} { incr bad }
+        append line [format " %s %.4f/%.4f (%.1f%%)" $k $sim $tab $e]
+    }
+    puts $line
+}
+puts [format "INTERP %s: %d arcs (simulated/table), worst %.1f %% (limit %.0f %%)" $corner_name [llength $jobs] $worst $limit]
+exit [expr {$bad > 0}]

@@ -1,0 +1,71 @@
+# Views (issue 4): LEF and Liberty.  Sourced by tests/run.sh (run/ok/bad,
+# $BUILD $CELLS $OUT).  Regenerates every view into $BUILD/views (make
+# views-build: LEF, then the three corners in parallel, one ngspice session
+# each), then checks them and that the committed lib/ files equal them.
+VIEWS=$BUILD/views
+VIEWS_CORNERS="tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95"
+
+views_build() {
+  local t0; t0=$(date +%s)
+  make --no-print-directory BUILD="$BUILD" CELLS="$CELLS" views-build || return 1
+  grep -h '^TIME' "$VIEWS"/*_*C_*.log | sort -k3,3 -k2,2
+  echo "views built in $(( $(date +%s) - t0 )) s"
+}
+run views_build views_build
+
+# LEF: against Magic's own `lef write -toplayer`, and read by OpenROAD
+run views_lef_magic checks/views_lef.sh "$BUILD" "$VIEWS/ils_hd.lef" $CELLS
+run views_lef_openroad checks/views_openroad.sh "$VIEWS/ils_hd.lef" $CELLS
+
+# committed views equal the regenerated ones (a date line may differ)
+run views_same_lef checks/views_same.sh lib/ils_hd.lef "$VIEWS/ils_hd.lef"
+for c in $VIEWS_CORNERS; do
+  run "views_same_$c" checks/views_same.sh "lib/ils_hd__$c.lib" "$VIEWS/ils_hd__$c.lib"
+done
+
+# every corner: Yosys reads it; OpenSTA (and OpenROAD with the LEF) time a
+# path through every cell
+views_yosys() {
+  yosys -p "read_liberty -lib $1" > "$OUT/views_yosys.tmp" 2>&1; local rc=$?
+  cat "$OUT/views_yosys.tmp"
+  if [ $rc -ne 0 ] || grep -qiE '^(ERROR|Warning)' "$OUT/views_yosys.tmp"; then echo "FAIL: yosys read_liberty -lib $1"; return 1; fi
+  echo "yosys read_liberty -lib $(basename "$1"): $(grep -c '^\s*cell (' "$1") cells, no error"
+}
+for c in $VIEWS_CORNERS; do
+  run "views_yosys_$c" views_yosys "$VIEWS/ils_hd__$c.lib"
+  run "views_sta_$c" checks/views_sta.sh "$VIEWS/ils_hd__$c.lib" "$VIEWS/ils_hd.lef"
+done
+
+# one arc per cell re-simulated between grid points vs the tt tables
+NETDIR=$BUILD/rc; [ -e checks/extract_rc.sh ] || NETDIR=$VIEWS/net
+run views_interp tclsh checks/views_interp.tcl "$VIEWS/ils_hd__tt_025C_1v80.lib" "$NETDIR" "$BUILD/mag" "$VIEWS/work" $CELLS
+
+# the characteriser on the kit's own inv_1 and maj3_1 vs the kit's Liberty
+run views_validation tclsh scripts/liberty/validate.tcl "$VIEWS/kit" reports/characterisation.md \
+  $(for c in $VIEWS_CORNERS; do echo "$VIEWS/$c.log"; done)
+
+# malformed input: a one-line error naming the cell (and arc), exit 1, no Liberty
+views_case() {  # NAME PATTERN CELL
+  local name=$1 pattern=$2 cell=$3 lib=$VIEWS/cases/$1.lib
+  rm -f "$lib"; mkdir -p "$VIEWS/cases"
+  tclsh scripts/liberty/characterise.tcl --corner tt_025C_1v80 --netdir tests/cases \
+    --manifest tests/cases/views_cases.tcl --area "$cell=1.8768" --work "$VIEWS/cases/work" \
+    --out "$lib" "$cell" >"$OUT/views_case_$name.out" 2>"$OUT/views_case_$name.err"
+  local rc=$? lines; lines=$(wc -l <"$OUT/views_case_$name.err")
+  if [ $rc -ne 0 ] && [ "$lines" -eq 1 ] && grep -q -- "$pattern" "$OUT/views_case_$name.err" && [ ! -e "$lib" ]; then
+    ok "views case $name: $(cat "$OUT/views_case_$name.err")"
+  else
+    bad "views case $name: rc=$rc, $lines stderr lines, want '$pattern', lib $( [ -e "$lib" ] && echo written || echo absent): $(head -3 "$OUT/views_case_$name.err")"
+  fi
+}
+views_case no_function   "views_nofunc: no declared function" views_nofunc
+views_case never_switches "cell views_stuck arc A->Y: output never switches" views_stuck
+views_case ngspice_fails "cell views_ngfail arc A->Y.*ngspice failed" views_ngfail
+# the same harness accepts a good cell (so the cases above fail for their reason)
+if tclsh scripts/liberty/characterise.tcl --corner tt_025C_1v80 --netdir tests/cases \
+     --manifest tests/cases/views_cases.tcl --area views_good=1.8768 --work "$VIEWS/cases/work" \
+     --out "$VIEWS/cases/good.lib" views_good >"$OUT/views_case_good.log" 2>&1 && [ -s "$VIEWS/cases/good.lib" ]; then
+  ok "views case good XOR2 (non-unate arcs): $(tail -1 "$OUT/views_case_good.log")"
+else
+  bad "views case good XOR2"; tail -5 "$OUT/views_case_good.log"
+fi

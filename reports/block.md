@@ -9,34 +9,34 @@ sum bits are synthesised from kit cells.
 ## Flow (wall time per stage)
 
 ```
-[block] ORFS sky130hd ils_adder8, WORK_HOME=/tmp/ilsblk/build/block/orfs, NUM_CORES=2
-        LEF /tmp/ilsblk/ils_hd.lef
-        LIB /tmp/ilsblk/ils_hd_crude.lib
-  synth        2.8 s   1_1_yosys_canonicalize 1_2_yosys 1_synth 
-  floorplan    3.9 s   2_1_floorplan 2_2_floorplan_macro 2_3_floorplan_tapcell 2_4_floorplan_pdn 
-  place        4.8 s   3_1_place_gp_skip_io 3_2_place_iop 3_3_place_gp 3_4_place_resized 3_5_place_dp 
-  cts          4.8 s   4_1_cts 
-  route        9.0 s   5_1_grt 5_2_route 5_3_fillcell 
-  finish       6.4 s   6_1_fill 6_1_merge 6_report 
-  ils: dont_touch 0 on 13 ils_hd instances: u_c1 u_c2 u_c3 u_c4 u_c5 u_c6 u_c7 u_c8 u_co u_na2 u_na5 u_nb2 u_nb5
-  ils: dont_touch 1 on 13 ils_hd instances: u_c1 u_c2 u_c3 u_c4 u_c5 u_c6 u_c7 u_c8 u_co u_na2 u_na5 u_nb2 u_nb5
-block flow: 56 s wall to 6_final.gds (NUM_CORES=2)
+[block] ORFS sky130hd ils_adder8, WORK_HOME=/tmp/bt/block/orfs, NUM_CORES=8
+        LEF /work/main/lib/ils_hd.lef
+        LIB /work/main/lib/ils_hd__tt_025C_1v80.lib
+  synth        1.7 s   1_1_yosys_canonicalize 1_2_yosys 1_synth 
+  floorplan    2.3 s   2_1_floorplan 2_2_floorplan_macro 2_3_floorplan_tapcell 2_4_floorplan_pdn 
+  place       22.9 s   3_1_place_gp_skip_io 3_2_place_iop 3_3_place_gp 3_4_place_resized 3_5_place_dp 
+  cts          2.7 s   4_1_cts 
+  route        3.2 s   5_1_grt 5_2_route 5_3_fillcell 
+  finish       3.5 s   6_1_fill 6_1_merge 6_report 
+  ils: dont_touch 0 on 12 ils_hd instances: u_c1 u_c2 u_c3 u_c4 u_c5 u_c6 u_c7 u_c8 u_co u_na2 u_nb2 u_nc5
+  ils: dont_touch 1 on 12 ils_hd instances: u_c1 u_c2 u_c3 u_c4 u_c5 u_c6 u_c7 u_c8 u_co u_na2 u_nb2 u_nc5
+block flow: 50 s wall to 6_final.gds (NUM_CORES=8)
 ```
 
 ## Sign-off of 6_final.gds
 
-- **netlist**: netlist ils_adder8: 545 instances with power pins, 0 unconnected
+- **netlist**: netlist ils_adder8: 541 instances with power pins, 0 unconnected
 - **drc**: Magic drc(full) DRC ils_adder8: 0 errors
 - **klayout**: KLayout DRC ils_adder8: 0 items (kit deck sky130A_mr.drc, feol beol offgrid)
-- **lvs**: LVS ils_adder8: Circuits match uniquely, 0 property errors; 9 ils_hd cells equivalent to their schematic netlists (Circuit 1 contains 25 devices)
-- **sta**: STA ils_adder8: worst path cin -> cout arrival 3.847 ns, slack 4.153 ns (tt: ils_hd_crude.lib + sky130_fd_sc_hd__tt_025C_1v80.lib, routed SPEF)
+- **lvs**: LVS ils_adder8: Circuits match uniquely, 0 property errors; 9 ils_hd cells equivalent to their schematic netlists (Circuit 1 contains 27 devices)
+- **sta**: STA ils_adder8: worst path b[0] -> cout arrival 7.606 ns, slack 0.394 ns (tt: ils_hd__tt_025C_1v80.lib + sky130_fd_sc_hd__tt_025C_1v80.lib, routed SPEF)
 - **sim**: SIM ils_adder8: 131078 vectors, 0 errors (routed netlist, lib/ils_hd.v + kit models, 11111111+00000001 included)
-- **instances**: instances ils_adder8: 13 of 13 hand-written ils_hd instances in the routed netlist, same cells (9 cell types), none added
+- **instances**: instances ils_adder8: 12 of 12 hand-written ils_hd instances in the routed netlist, same cells (9 cell types), none added
 
 ## Worst path (OpenSTA, tt)
 
 ```
-Startpoint: cin (input port clocked by vclk)
+Startpoint: b[0] (input port clocked by vclk)
 Endpoint: cout (output port clocked by vclk)
 Path Group: vclk
 Path Type: max
@@ -45,28 +45,30 @@ Fanout      Cap     Slew    Delay     Time   Description
 ---------------------------------------------------------------------------------
                    0.000    0.000    0.000   clock vclk (rise edge)
                             0.000    0.000   clock network delay (ideal)
-                            2.000    2.000 ^ input external delay
-     2    0.011    0.000    0.000    2.000 ^ cin (in)
-                   0.000    0.000    2.000 ^ u_c1/C (ils_hd__maj3_1)
-     2    0.010    0.164    0.233    2.233 ^ u_c1/X (ils_hd__maj3_1)
-                   0.164    0.000    2.233 ^ u_c2/C (ils_hd__maji3_1)
-     2    0.007    0.098    0.158    2.392 v u_c2/Y (ils_hd__maji3_1)
-                   0.098    0.000    2.392 v u_c3/C (ils_hd__maji3_1)
-     2    0.013    0.193    0.262    2.654 ^ u_c3/Y (ils_hd__maji3_1)
-                   0.193    0.001    2.655 ^ u_c4/C (ils_hd__maj3lp_1)
-     2    0.011    0.166    0.235    2.889 ^ u_c4/X (ils_hd__maj3lp_1)
-                   0.166    0.000    2.890 ^ u_c5/C (ils_hd__maji3lp_1)
-     2    0.011    0.126    0.186    3.076 v u_c5/Y (ils_hd__maji3lp_1)
-                   0.126    0.001    3.076 v u_c6/C (ils_hd__maji3_1)
-     2    0.008    0.131    0.199    3.275 ^ u_c6/Y (ils_hd__maji3_1)
-                   0.131    0.000    3.276 ^ u_c7/C (ils_hd__tw211_1)
-     2    0.011    0.178    0.247    3.522 ^ u_c7/X (ils_hd__tw211_1)
-                   0.178    0.001    3.523 ^ u_c8/C (ils_hd__tw211lp_1)
-     1    0.004    0.084    0.147    3.670 ^ u_c8/X (ils_hd__tw211lp_1)
-                   0.084    0.000    3.670 ^ u_co/A (ils_hd__buf_1)
-     1    0.006    0.110    0.176    3.847 ^ u_co/X (ils_hd__buf_1)
-                   0.110    0.000    3.847 ^ cout (out)
-                                     3.847   data arrival time
+                            2.000    2.000 v input external delay
+     2    0.008    0.000    0.000    2.000 v b[0] (in)
+                   0.000    0.000    2.000 v u_c1/B (ils_hd__maj3_1)
+     2    0.010    0.112    0.422    2.422 v u_c1/X (ils_hd__maj3_1)
+                   0.112    0.000    2.422 v u_c2/C (ils_hd__maji3_1)
+     2    0.008    0.670    0.572    2.995 ^ u_c2/Y (ils_hd__maji3_1)
+                   0.670    0.000    2.995 ^ u_c3/C (ils_hd__maji3_1)
+     2    0.013    0.308    0.373    3.368 v u_c3/Y (ils_hd__maji3_1)
+                   0.308    0.000    3.369 v u_c4/C (ils_hd__maj3lp_1)
+     2    0.012    0.240    1.206    4.575 v u_c4/X (ils_hd__maj3lp_1)
+                   0.240    0.001    4.575 v u_c5/C (ils_hd__maji3lp_1)
+     1    0.003    1.020    0.974    5.549 ^ u_c5/Y (ils_hd__maji3lp_1)
+                   1.020    0.000    5.549 ^ u_nc5/A (ils_hd__inv_1)
+     2    0.010    0.211    0.193    5.742 v u_nc5/Y (ils_hd__inv_1)
+                   0.211    0.000    5.742 v u_c6/C (ils_hd__maj3_1)
+     2    0.007    0.091    0.422    6.164 v u_c6/X (ils_hd__maj3_1)
+                   0.091    0.000    6.164 v u_c7/C (ils_hd__tw211_1)
+     2    0.007    0.082    0.369    6.533 v u_c7/X (ils_hd__tw211_1)
+                   0.082    0.000    6.533 v u_c8/C (ils_hd__tw211lp_1)
+     1    0.002    0.118    0.882    7.415 v u_c8/X (ils_hd__tw211lp_1)
+                   0.118    0.000    7.415 v u_co/A (ils_hd__buf_1)
+     1    0.007    0.056    0.191    7.606 v u_co/X (ils_hd__buf_1)
+                   0.056    0.000    7.606 v cout (out)
+                                     7.606   data arrival time
 
                    0.000   10.000   10.000   clock vclk (rise edge)
                             0.000   10.000   clock network delay (ideal)
@@ -75,9 +77,9 @@ Fanout      Cap     Slew    Delay     Time   Description
                                      8.000   data required time
 ---------------------------------------------------------------------------------
                                      8.000   data required time
-                                    -3.847   data arrival time
+                                    -7.606   data arrival time
 ---------------------------------------------------------------------------------
-                                     4.153   slack (MET)
+                                     0.394   slack (MET)
 ```
 
 ## Notes
@@ -97,19 +99,19 @@ Fanout      Cap     Slew    Delay     Time   Description
 ## Cells
 
 ```
-       25  340.326 cells
-        1    5.005   ils_hd__buf_1
-        3   11.261   ils_hd__inv_1
-        1    5.005   ils_hd__inv_2
-        1   11.261   ils_hd__maj3_1
+       24   344.08 cells
+        1    6.256   ils_hd__buf_1
+        2    7.507   ils_hd__inv_1
+        1    6.256   ils_hd__inv_2
+        2   25.024   ils_hd__maj3_1
         1   20.019   ils_hd__maj3lp_1
-        3   30.029   ils_hd__maji3_1
+        2   20.019   ils_hd__maji3_1
         1   17.517   ils_hd__maji3lp_1
         1    10.01   ils_hd__tw211_1
         1   15.014   ils_hd__tw211lp_1
         2   15.014   sky130_fd_sc_hd__and2_2
         2   12.512   sky130_fd_sc_hd__or2_1
-        2   45.043   sky130_fd_sc_hd__xnor3_1
-        6  142.637   sky130_fd_sc_hd__xor3_1
-   Chip area for module '\ils_adder8': 340.326400
+        1   22.522   sky130_fd_sc_hd__xnor3_1
+        7   166.41   sky130_fd_sc_hd__xor3_1
+   Chip area for module '\ils_adder8': 344.080000
 ```
