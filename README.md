@@ -11,7 +11,7 @@ and then checks that layout.
     make test     # builds it, then runs every check; ends with "N passed, N failed"
 
 `.ci/run` does a clean `make test`. On 2 cores (`taskset -c 0,1 bash .ci/run`)
-it takes **3 to 5.5 minutes** (187 s and 320 s in two runs on 2026-12-16). That covers the build, the DRC, LVS and abutment checks, simulation at two corners, LEF, originality and the fault campaign.
+it takes **about 4 minutes** (225 s on 2026-12-16, 86 checks). That covers the build, the DRC, LVS and abutment checks, simulation at two corners, LEF and Liberty at three corners, the routed block and its sign-off, originality and the fault campaign.
 
 To build one cell:
 
@@ -24,6 +24,11 @@ To build one cell:
 | Magic | 8.3.629 | painting, drc(full), extraction, GDS |
 | netgen | 1.5.321 | LVS, with the kit's `sky130A_setup.tcl` |
 | KLayout | 0.30.8 | the kit's `sky130A_mr.drc` deck with feol, beol and offgrid |
+| ngspice | 45 | post-extraction simulation, leakage, Liberty sweeps |
+| OpenROAD / ORFS | 26Q2 | LEF read check, the routed block (`make block`) |
+| OpenSTA (`sta`) | 3.1.0 | Liberty timing checks, block sign-off |
+| Yosys | 0.69 | reads the Verilog models and the Liberty files |
+| Icarus Verilog | 13.0 | truth-table and block gate-level simulation |
 | tclsh | 8.6 | ilsynth itself |
 
 The kit is `$PDK_ROOT/sky130A` (default `/opt/pdk`).
@@ -82,6 +87,24 @@ as in `clkinvlp`: `ils_hd__maj3lp_1`, `ils_hd__maji3lp_1` and
 DRC, abutment and LVS checks. `bin/ilsynth build ils_hd__maj3lp_1` builds
 one of them.
 
+## Views (`lib/`, `make views`, `make lib/ils_hd.v`)
+- `lib/ils_hd.lef`: one MACRO per cell, written from the layouts
+  (`scripts/lef.tcl`).
+- `lib/ils_hd__tt_025C_1v80.lib`, `ils_hd__ss_100C_1v60.lib`,
+  `ils_hd__ff_n40C_1v95.lib`: NLDM 7x7 tables (the kit's indices for the
+  nearest kit cell), pin capacitance, internal power, leakage per state,
+  characterised by `scripts/liberty/characterise.tcl` from the R+C
+  extracted netlists, one ngspice session per corner. An output's
+  `max_capacitance` is the load at which its slowest transition reaches
+  `max_transition` (1.5 ns), so a router or resizer that keeps to it keeps
+  both. The lp cells are weak: `ils_hd__maji3lp_1` reaches 1.5 ns at about
+  8 fF, so in the block it drives one inverter.
+- `lib/ils_hd.v`: behavioural models from the declared functions, with
+  specify delays from the tt Liberty (0.05 ns slew, 5 fF load).
+
+`make views` regenerates LEF and Liberty from `build/`; `make test` fails if
+the committed files differ from the regenerated ones.
+
 ## Checks (`make test`)
 - Unit tests of the stages, without Magic (`tests/unit/`).
 - Magic drc(full) on each cell placed between two `tapvpwrvgnd_1` cells.
@@ -106,10 +129,21 @@ one of them.
   Magic's `lef write`, and read in OpenROAD without a warning.
 - Originality: every cell is XORed against the same-width kit cells
   (`reports/originality.md`).
-- Fault campaign (`make faults`, `reports/faults.md`).
+- Fault campaign (`make faults`, `reports/faults.md`): eight damaged copies,
+  each caught by its named check.
 
-Not yet in CI: the Liberty views and the routed block (`make block`,
-flow/ils_adder8). The block needs the tt Liberty.
+- Liberty (`tests/checks/40_views.sh`): the three corners are regenerated
+  (one ngspice session per corner, corners in parallel) and must equal the
+  committed `lib/*.lib`; Yosys and OpenSTA read each one, and OpenSTA times
+  a path through every cell; one arc per cell re-simulated between grid
+  points must agree with the table within 10 %; the kit's own inv_1 and
+  maj3_1 go through the same characteriser (`reports/characterisation.md`);
+  three malformed inputs must fail with a one-line error and no Liberty.
+- The routed block (`tests/checks/50_block.sh`, also `make block`): ORFS
+  sky130hd runs flow/ils_adder8 to 6_final.gds; Magic drc(full), the kit
+  KLayout deck, netgen LVS against the cells' xschem netlists, OpenSTA with
+  the routed SPEF, Icarus over every input vector, and the hand-written
+  ils_hd instances in the routed netlist (`reports/block.md`).
 
 ## Status (release 1, issue 2)
 All six release-1 cells build, pass Magic drc(full) between taps, pass the

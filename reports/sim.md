@@ -14,7 +14,7 @@ values given.
 
 ### tt: 25 C, VDD 1.80 V
 
-ngspice run time 24.6 s; 0 failures.
+ngspice run time 15.7 s; 0 failures.
 
 | cell | arc | other inputs | delay ps |
 |---|---|---|---|
@@ -95,7 +95,7 @@ ngspice run time 24.6 s; 0 failures.
 
 ### ss: 100 C, VDD 1.60 V
 
-ngspice run time 24.8 s; 0 failures.
+ngspice run time 14.7 s; 0 failures.
 
 | cell | arc | other inputs | delay ps |
 |---|---|---|---|
@@ -114,7 +114,7 @@ ngspice run time 24.8 s; 0 failures.
 | ils_hd__maj3_1 | C rise -> X rise | A=0 B=1 | 354.9 |
 | ils_hd__maj3_1 | C fall -> X fall | A=0 B=1 | 649.5 |
 | ils_hd__maj3_1 | B rise -> X rise | A=1 C=0 | 354.2 |
-| ils_hd__maj3_1 | B fall -> X fall | A=1 C=0 | 592.7 |
+| ils_hd__maj3_1 | B fall -> X fall | A=1 C=0 | 592.8 |
 | ils_hd__maj3_1 | C rise -> X rise | A=1 B=0 | 351.4 |
 | ils_hd__maj3_1 | C fall -> X fall | A=1 B=0 | 593.4 |
 | ils_hd__maji3_1 | A rise -> Y fall | B=0 C=1 | 287.6 |
@@ -150,19 +150,19 @@ ngspice run time 24.8 s; 0 failures.
 | ils_hd__maj3lp_1 | B rise -> X rise | A=1 C=0 | 893.6 |
 | ils_hd__maj3lp_1 | B fall -> X fall | A=1 C=0 | 1383.5 |
 | ils_hd__maj3lp_1 | C rise -> X rise | A=1 B=0 | 908.5 |
-| ils_hd__maj3lp_1 | C fall -> X fall | A=1 B=0 | 1431.3 |
+| ils_hd__maj3lp_1 | C fall -> X fall | A=1 B=0 | 1431.4 |
 | ils_hd__maji3lp_1 | A rise -> Y fall | B=0 C=1 | 508.7 |
 | ils_hd__maji3lp_1 | A fall -> Y rise | B=0 C=1 | 2283.3 |
 | ils_hd__maji3lp_1 | B rise -> Y fall | A=0 C=1 | 473.3 |
-| ils_hd__maji3lp_1 | B fall -> Y rise | A=0 C=1 | 2357.2 |
+| ils_hd__maji3lp_1 | B fall -> Y rise | A=0 C=1 | 2357.3 |
 | ils_hd__maji3lp_1 | A rise -> Y fall | B=1 C=0 | 533.6 |
 | ils_hd__maji3lp_1 | A fall -> Y rise | B=1 C=0 | 2080.7 |
 | ils_hd__maji3lp_1 | C rise -> Y fall | A=0 B=1 | 455.4 |
-| ils_hd__maji3lp_1 | C fall -> Y rise | A=0 B=1 | 2090.7 |
+| ils_hd__maji3lp_1 | C fall -> Y rise | A=0 B=1 | 2090.8 |
 | ils_hd__maji3lp_1 | B rise -> Y fall | A=1 C=0 | 527.1 |
 | ils_hd__maji3lp_1 | B fall -> Y rise | A=1 C=0 | 1843.7 |
 | ils_hd__maji3lp_1 | C rise -> Y fall | A=1 B=0 | 483.7 |
-| ils_hd__maji3lp_1 | C fall -> Y rise | A=1 B=0 | 1882.4 |
+| ils_hd__maji3lp_1 | C fall -> Y rise | A=1 B=0 | 1882.5 |
 | ils_hd__tw211lp_1 | A rise -> X rise | B=0 C=0 | 564.2 |
 | ils_hd__tw211lp_1 | A fall -> X fall | B=0 C=0 | 855.6 |
 | ils_hd__tw211lp_1 | A rise -> X rise | B=0 C=1 | 564.7 |
