@@ -36,6 +36,10 @@ for c in $VIEWS_CORNERS; do
   run "views_sta_$c" checks/views_sta.sh "$VIEWS/ils_hd__$c.lib" "$VIEWS/ils_hd.lef"
 done
 
+# the Liberty function strings and the Verilog models agree with the
+# declared functions on every input state
+run views_functions tclsh checks/views_functions.tcl lib/ils_hd.v $(for c in $VIEWS_CORNERS; do echo "$VIEWS/ils_hd__$c.lib"; done)
+
 # one arc per cell re-simulated between grid points vs the tt tables
 NETDIR=$BUILD/rc; [ -e checks/extract_rc.sh ] || NETDIR=$VIEWS/net
 run views_interp tclsh checks/views_interp.tcl "$VIEWS/ils_hd__tt_025C_1v80.lib" "$NETDIR" "$BUILD/mag" "$VIEWS/work" $CELLS
