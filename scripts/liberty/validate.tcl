@@ -183,10 +183,16 @@ if {[file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $corners]} {
         append md "## Characterisation time per cell and corner\n\n"
         append md "ngspice seconds per cell (its transients and leakage states), one ngspice session per\
-            corner, the corners in parallel.\n\n"
-        append md "| cell | [join $corners { | }] |\n|---|[string repeat ---| [llength $corners]]\n"
+            corner, the corners in parallel.  Time grows with the arcs (input pins, each with a rise\
+            and a fall sweep over the 7x7 grid) and, per arc, with the size of the extracted\
+            netlist (devices, R and C): the last column is the first corner's seconds per arc.\n\n"
+        source [file join $root cells cells.tcl]
+        append md "| cell | arcs | [join $corners { | }] | s per arc |\n|---|---|[string repeat ---| [llength $corners]]---|\n"
         dict for {c per} $times {
-            append md "| $c | [join [lmap co $corners {expr {[dict exists $per $co] ? [dict get $per $co] : "-"}}] { | }] |\n"
+            set narcs [llength [fn_arcs [cell_function $c]]]
+            set first [lindex $corners 0]
+            set per_arc [expr {[dict exists $per $first] ? [format %.2f [expr {[dict get $per $first] / $narcs}]] : "-"}]
+            append md "| $c | $narcs | [join [lmap co $corners {expr {[dict exists $per $co] ? [dict get $per $co] : "-"}}] { | }] | $per_arc |\n"
         }
         append md "\n"
         if {[info exists totals]} { dict for {co l} $totals { append md "- $co: $l\n" } }
