@@ -17,14 +17,13 @@ $(VIEWS_DIR)/ils_hd.lef: $(VIEWS_CELLGDS) scripts/lef.tcl
 	@tclsh scripts/lef.tcl $@ $(BUILD)/mag $(CELLS)
 
 # A corner's log keeps the time per cell (TIME lines) for the report.
-# Cells whose devices the kit's models reject at a corner are left out of
-# that corner's Liberty, with the reason in its header and a WARNING line.
+# A cell whose devices the kit's models reject at a corner is an error.
 $(VIEWS_DIR)/ils_hd__%.lib: $(VIEWS_NETS) $(VIEWS_CELLGDS) $(VIEWS_LIBSRC)
 	@mkdir -p $(VIEWS_DIR)
 	@tclsh scripts/liberty/characterise.tcl --corner $* --netdir $(VIEWS_NETDIR) \
 	    --magdir $(BUILD)/mag --work $(VIEWS_DIR)/work --out $@ \
 	    $(CELLS) > $(VIEWS_DIR)/$*.log 2>&1; rc=$$?; \
-	  grep -E '^(LIB|WARNING|characterise)' $(VIEWS_DIR)/$*.log; exit $$rc
+	  grep -E '^(LIB|characterise)' $(VIEWS_DIR)/$*.log; exit $$rc
 
 # C-only fallback netlists (no checks/extract_rc.sh)
 $(VIEWS_DIR)/net/%.spice: $(BUILD)/gds/%.gds checks/views_extract.sh checks/views_extract.tcl

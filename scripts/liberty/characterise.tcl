@@ -4,7 +4,7 @@
 #   tclsh scripts/liberty/characterise.tcl --corner tt_025C_1v80 --out FILE.lib
 #         ?--netdir DIR? ?--netlist CELL=FILE ...? ?--magdir DIR? ?--area CELL=UM2?
 #         ?--manifest cells/cells.tcl ...? ?--work DIR? ?--name LIBNAME?
-#         ?--skip-invalid-models? CELL...
+#         CELL...
 #
 # Corner: tt|ss|ff|sf|fs _ temperature (n40 = -40) C _ voltage (1v80).
 # Netlist of CELL: --netlist CELL=FILE, else NETDIR/CELL.spice (the
@@ -14,9 +14,8 @@
 # declare_cell line.  Prints "TIME corner cell seconds" per cell and a
 # "LIB corner: ok ..." line.  On any error: one line on stderr
 # "characterise: error: CORNER: ..." naming the cell and arc, exit 1, and
-# no Liberty file.  --skip-invalid-models: a cell whose devices the kit's
-# models reject at this corner (BSIM4 parameter check) is left out with a
-# WARNING line and a note in the Liberty header, instead of an error.
+# no Liberty file; a cell whose devices the kit's models reject at this
+# corner (BSIM4 parameter check) is such an error, never left out.
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
 source [file join $root src function.tcl]
@@ -153,8 +152,7 @@ proc char_assemble {ci jobs leaks res} {
 
 # Characterise CELLS at CORNER.  nets: dict cell -> netlist file.
 # Returns dict lib (for lib_write_text) and times (cell -> share of seconds).
-proc char_library {corner_name cells nets magdir work libname {skip_invalid 0}} {
-    set dropped [dict create]
+proc char_library {corner_name cells nets magdir work libname} {
     set corner [sim_corner $corner_name]
     set cis [dict create]
     foreach c $cells {
@@ -184,15 +182,8 @@ proc char_library {corner_name cells nets magdir work libname {skip_invalid 0}} 
         set name [expr {$attempt ? "$corner_name.retry$attempt" : $corner_name}]
         set pleaks [expr {$attempt ? {} : $leaks}]
         set run [sim_run $corner $pcis $pjobs $pleaks $work $name]
-        # cells whose devices the kit's models reject at this corner
-        dict for {c why} [dict get $run invalid] {
-            if {!$skip_invalid} { error "cell $c: $why" }
-            dict set dropped $c $why
-            set cells [lsearch -all -inline -not -exact $cells $c]
-        }
-        set pjobs [lmap j $pjobs {if {[dict exists $dropped [dict get $j cell]]} continue; set j}]
-        set pleaks [lmap j $pleaks {if {[dict exists $dropped [dict get $j cell]]} continue; set j}]
-        set leaks [lmap j $leaks {if {[dict exists $dropped [dict get $j cell]]} continue; set j}]
+        # a cell whose devices the kit's models reject at this corner
+        dict for {c why} [dict get $run invalid] { error "cell $c: $why" }
         lassign [sim_results $corner $pjobs $pleaks $run] r problems
         set res [dict merge $res $r]
         dict for {g t} [dict get $run times] {
@@ -218,15 +209,14 @@ proc char_library {corner_name cells nets magdir work libname {skip_invalid 0}} 
         lappend out [char_assemble [dict get $cis $c] $cj $cl $res]
     }
     if {![llength $cells]} { error "no cell could be characterised" }
-    set lib [dict create name $libname corner $corner cells $out dropped $dropped \
+    set lib [dict create name $libname corner $corner cells $out \
         netlists [lsort -unique [lmap c $cells {file tail [file dirname [dict get $nets $c]]}]]]
-    return [dict create lib $lib seconds $secs jobs [llength $jobs] leaks [llength $leaks] times $times dropped $dropped]
+    return [dict create lib $lib seconds $secs jobs [llength $jobs] leaks [llength $leaks] times $times]
 }
 
 if {[file normalize $argv0] eq [file normalize [info script]]} {
     set corner ""; set outfile ""; set netdir ""; set magdir [file join $root build mag]
     set manifests {}; set work ""; set libname ""; set nets [dict create]; set cells {}
-    set skip_invalid 0
     for {set k 0} {$k < [llength $argv]} {incr k} {
         set a [lindex $argv $k]
         switch -- $a {
@@ -238,13 +228,12 @@ if {[file normalize $argv0] eq [file normalize [info script]]} {
             --manifest { lappend manifests [lindex $argv [incr k]] }
             --work     { set work [lindex $argv [incr k]] }
             --name     { set libname [lindex $argv [incr k]] }
-            --skip-invalid-models { set skip_invalid 1 }
             --area     { lassign [split [lindex $argv [incr k]] =] c a; set ::char_area($c) $a }
             default    { lappend cells $a }
         }
     }
     if {$corner eq "" || $outfile eq "" || ![llength $cells]} {
-        puts stderr "usage: characterise.tcl --corner C --out FILE ?--netdir D? ?--netlist CELL=F? ?--magdir D? ?--manifest F? ?--work D? ?--name N? ?--area CELL=UM2? ?--skip-invalid-models? CELL..."
+        puts stderr "usage: characterise.tcl --corner C --out FILE ?--netdir D? ?--netlist CELL=F? ?--magdir D? ?--manifest F? ?--work D? ?--name N? ?--area CELL=UM2?  CELL..."
         exit 2
     }
     if {![llength $manifests]} { lappend manifests [file join $root cells cells.tcl] }
@@ -259,7 +248,7 @@ if {[file normalize $argv0] eq [file normalize [info script]]} {
                 dict set nets $c [file join $netdir $c.spice]
             }
         }
-        set r [char_library $corner $cells $nets $magdir $work $libname $skip_invalid]
+        set r [char_library $corner $cells $nets $magdir $work $libname]
         set text [lib_write_text [dict get $r lib]]
         file mkdir [file dirname $outfile]
         set tmp $outfile.tmp[pid]
@@ -272,7 +261,6 @@ if {[file normalize $argv0] eq [file normalize [info script]]} {
     }
     set total [expr {([clock milliseconds] - $t0) / 1000.0}]
     dict for {c t} [dict get $r times] { puts [format "TIME %s %s %.1f s" $corner $c $t] }
-    dict for {c why} [dict get $r dropped] { puts "WARNING $corner: $c is not in the Liberty: $why" }
     puts "LIB $corner: ok $outfile ([llength [dict get $r lib cells]] cells, [dict get $r jobs] transient points,\
           [dict get $r leaks] leakage states; ngspice [format %.1f [dict get $r seconds]] s, total [format %.1f $total] s)"
 }

@@ -178,7 +178,6 @@ if {[file normalize $argv0] eq [file normalize [info script]]} {
             if {$co ni $corners} { lappend corners $co }
         }
         foreach {- co l} [regexp -all -inline -line {^LIB (\S+): ok (.*)$} $t] { dict set totals $co $l }
-        foreach {- co l} [regexp -all -inline -line {^WARNING (\S+): (.*)$} $t] { lappend warns "$co: $l" }
     }
     if {[llength $corners]} {
         append md "## Characterisation time per cell and corner\n\n"
@@ -196,10 +195,6 @@ if {[file normalize $argv0] eq [file normalize [info script]]} {
         }
         append md "\n"
         if {[info exists totals]} { dict for {co l} $totals { append md "- $co: $l\n" } }
-        if {[info exists warns]} {
-            append md "\nNot characterised:\n\n"
-            foreach w $warns { append md "- $w\n" }
-        }
     }
     file mkdir [file dirname $report]
     set f [open $report w]; puts -nonewline $f $md; close $f

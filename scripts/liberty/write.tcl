@@ -62,11 +62,6 @@ proc lib_write_text {lib} {
     append s "/* [dict get $lib name]: ilsynth cells characterised with ngspice\n"
     append s "   (kit models libs.tech/combined/sky130.lib.spice [dict get $c model],\
                  [dict get $c temp] C, $vdd V; netlists [dict get $lib netlists]).\n"
-    if {[dict exists $lib dropped]} {
-        dict for {cell why} [dict get $lib dropped] {
-            append s "   NOT CHARACTERISED at this corner: $cell: $why\n"
-        }
-    }
     append s "   Written by scripts/liberty/characterise.tcl; do not edit. */\n"
     append s "library (\"[dict get $lib name]\") \{\n"
     foreach {k v} {
