@@ -22,6 +22,7 @@ run() {
 echo "== unit tests (no tools)"
 run unit_order tclsh tests/unit/test_order.tcl
 run unit_core  tclsh tests/unit/test_core.tcl
+run unit_views tclsh tests/unit/test_views.tcl
 
 echo "== per cell: Magic drc(full) between taps, extraction, netgen LVS"
 total=$(echo $CELLS | wc -w); i=0

@@ -1,0 +1,58 @@
+# Unit tests of the view writers' plain-data procs, without any tool:
+# the sum of products shared by the Verilog and Liberty writers, and the
+# Liberty max_capacitance that keeps max_transition.
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $root src function.tcl]
+source [file join $root scripts liberty func.tcl]
+source [file join $root scripts liberty write.tcl]
+set pass 0; set fail 0
+proc check {name cond} {
+    if {[uplevel 1 [list expr $cond]]} { incr ::pass } else { incr ::fail; puts "FAIL: $name" }
+}
+proc fails {name script pattern} {
+    if {[catch {uplevel 1 $script} msg] && [string match $pattern $msg]} { incr ::pass } else {
+        incr ::fail; puts "FAIL: $name (got: $msg)"
+    }
+}
+# sum of products: every state agrees with the declared expression
+foreach {name expr want} {
+    tw211 {2*$A + $B + $C >= 1.5}          {A {B C}}
+    maj   {($A&&$B)||($A&&$C)||($B&&$C)}   {{A B} {A C} {B C}}
+    xor   {$A != $B}                        {{!A B} {A !B}}
+    one   {$A || !$A}                       {{}}
+    zero  {$A && !$A}                       {}
+} {
+    declare_cell t_$name X $expr none
+    set fn [cell_function t_$name]
+    set sop [function_sum_of_products $fn]
+    check "sop $name terms" {[lsort $sop] eq [lsort $want]}
+    set bad 0
+    foreach s [function_states $fn] {
+        set v [expr {[llength $sop] == 0 ? 0 : $sop eq {{}} ? 1 : [fn_eval_liberty [fn_sop $fn] $s]}]
+        if {$v != [eval_function $fn $s]} { incr bad }
+    }
+    check "sop $name equals the function on every state" {$bad == 0}
+}
+check "states: first input is the MSB" {[lindex [function_states [cell_function t_maj]] 1] eq {A 0 B 0 C 1}}
+
+# max_capacitance: linear between loads where the worst transition reaches
+# the limit (1.5 ns), over every arc, slew row and edge
+set i2 {0.001 0.01 0.1}
+set arc1 [dict create pin A tables [dict create \
+    rise_transition {{0.1 0.5 2.5} {0.2 0.6 2.9}} fall_transition {{0.1 0.2 0.4} {0.1 0.2 0.4}}]]
+set cell [dict create name t index2 $i2 arcs [list $arc1]]
+# row 1: 0.6 at 0.01, 2.9 at 0.1 -> 0.01 + 0.09 * 0.9 / 2.3
+check "max_capacitance where the slowest row crosses 1.5 ns" \
+    {abs([max_load_for_transition $cell] - (0.01 + 0.09 * 0.9 / 2.3)) < 1e-12}
+set fast [dict create pin A tables [dict create \
+    rise_transition {{0.1 0.2 0.3}} fall_transition {{0.1 0.2 0.3}}]]
+check "max_capacitance is the last load when never over" \
+    {[max_load_for_transition [dict create name t index2 $i2 arcs [list $fast]]] == 0.1}
+set slow [dict create pin B tables [dict create \
+    rise_transition {{1.6 2.0 3.0}} fall_transition {{0.1 0.2 0.3}}]]
+fails "a cell over max_transition at the smallest load" \
+    {max_load_for_transition [dict create name t_slow index2 $i2 arcs [list $slow]]} \
+    "cell t_slow arc B: rise_transition 1.6 ns at the smallest load is over max_transition 1.5 ns"
+
+puts "views: $pass passed, $fail failed"
+exit [expr {$fail > 0}]

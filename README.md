@@ -165,5 +165,21 @@ wider. There are three causes. The contacted pitch is one site. A slot grows
 by one node where devices of different widths share diffusion (poly.4,
 poly.7). And poly contacts stay far enough from the cell edge that their npc
 keeps npc.2 to a neighbour's npc: kit cells run npc up to their edge, and an
-abutment array that includes kit cells checks this.
-where devices of different widths share diffusion.
+abutment array that includes kit cells checks this. A fourth is the li1
+grid: nodes sit 0.23 um apart in x and two nets never own neighbouring
+nodes, so li1 of different nets is 0.46 um apart in x where li.3 would allow
+0.34. inv_2 at 4 sites shows it: its poly contact has one legal height
+between the 0.65 um nfet and the 1.0 um pfet (licon.14, licon.9), and no
+order lets the output pass that pad at two nodes' distance.
+
+## Status (issues 3 to 6)
+- Post-extraction simulation at tt and ss, leakage datasheets, the long-L
+  lp variants: `reports/sim.md`, `reports/leakage.csv`, `reports/longl.md`,
+  `reports/datasheets/`.
+- Views: LEF, Liberty at three corners, Verilog with Liberty delays
+  (`lib/`), validated against the kit's own cells
+  (`reports/characterisation.md`).
+- A routed block, flow/ils_adder8, with every ils_hd cell, signed off from
+  the merged GDS (`reports/block.md`); the originality XOR
+  (`reports/originality.md`).
+- The fault campaign (`reports/faults.md`).
