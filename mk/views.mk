@@ -2,12 +2,15 @@
 #   make views        lib/ils_hd.lef and lib/ils_hd__<corner>.lib (3 corners),
 #                     copied from BUILD/views after regenerating them there
 #   make views-build  BUILD/views/ils_hd.lef and BUILD/views/ils_hd__<corner>.lib
-# Liberty: one ngspice session per corner for every cell, corners in
-# parallel (make -j); netlists: BUILD/rc (R+C, checks/extract_rc.sh) when
-# that script exists, else C-only Magic extraction into BUILD/views/net.
+# Liberty: one ngspice session per corner for every cell (CHAR_SESSIONS=N:
+# N sessions at once, the cells dealt over them), corners in parallel
+# (make -j); netlists: BUILD/rc (R+C, checks/extract_rc.sh, the
+# rule in mk/sim.mk).
 VIEWS_CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
+# ngspice sessions per corner, the cells dealt over them and run at once
+CHAR_SESSIONS ?= 1
 VIEWS_DIR     := $(BUILD)/views
-VIEWS_NETDIR  := $(if $(wildcard checks/extract_rc.sh),$(BUILD)/rc,$(VIEWS_DIR)/net)
+VIEWS_NETDIR  := $(BUILD)/rc
 VIEWS_NETS    := $(CELLS:%=$(VIEWS_NETDIR)/%.spice)
 VIEWS_CELLGDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 VIEWS_LIBSRC  := $(wildcard scripts/liberty/*.tcl) cells/cells.tcl src/function.tcl
@@ -21,19 +24,9 @@ $(VIEWS_DIR)/ils_hd.lef: $(VIEWS_CELLGDS) scripts/lef.tcl
 $(VIEWS_DIR)/ils_hd__%.lib: $(VIEWS_NETS) $(VIEWS_CELLGDS) $(VIEWS_LIBSRC)
 	@mkdir -p $(VIEWS_DIR)
 	@tclsh scripts/liberty/characterise.tcl --corner $* --netdir $(VIEWS_NETDIR) \
-	    --magdir $(BUILD)/mag --work $(VIEWS_DIR)/work --out $@ \
+	    --magdir $(BUILD)/mag --work $(VIEWS_DIR)/work --out $@ --sessions $(CHAR_SESSIONS) \
 	    $(CELLS) > $(VIEWS_DIR)/$*.log 2>&1; rc=$$?; \
 	  grep -E '^(LIB|characterise)' $(VIEWS_DIR)/$*.log; exit $$rc
-
-# C-only fallback netlists (no checks/extract_rc.sh)
-$(VIEWS_DIR)/net/%.spice: $(BUILD)/gds/%.gds checks/views_extract.sh checks/views_extract.tcl
-	@checks/views_extract.sh $(BUILD) $* $(VIEWS_DIR)/net
-
-# R+C netlists, when no other mk file makes them
-ifeq ($(wildcard mk/sim.mk),)
-$(BUILD)/rc/%.spice: $(BUILD)/gds/%.gds checks/extract_rc.sh checks/extract_rc.tcl
-	@checks/extract_rc.sh $(BUILD) $*
-endif
 
 lib/ils_hd.lef: $(VIEWS_DIR)/ils_hd.lef
 	@cp $< $@ && echo "views: $@"

@@ -1,14 +1,16 @@
 #!/usr/bin/env tclsh
-# Liberty characteriser: one ngspice session per corner for every cell.
+# Liberty characteriser: one ngspice session per corner for every cell, or
+# with --sessions N the cells dealt over N sessions that run at once (the
+# Liberty is the same either way; `make views CHAR_SESSIONS=N`).
 #
 #   tclsh scripts/liberty/characterise.tcl --corner tt_025C_1v80 --out FILE.lib
 #         ?--netdir DIR? ?--netlist CELL=FILE ...? ?--magdir DIR? ?--area CELL=UM2?
 #         ?--manifest cells/cells.tcl ...? ?--work DIR? ?--name LIBNAME?
-#         CELL...
+#         ?--sessions N? CELL...
 #
 # Corner: tt|ss|ff|sf|fs _ temperature (n40 = -40) C _ voltage (1v80).
 # Netlist of CELL: --netlist CELL=FILE, else NETDIR/CELL.spice (the
-# extracted R+C netlists of build/rc, or C-only ones).  Area from the
+# extracted R+C netlists of build/rc).  Area from the
 # FIXED_BBOX of MAGDIR/CELL.mag (or --area).  Function, and the kit cell
 # whose index tables (7x7 slew x load) we copy, from the manifest's
 # declare_cell line.  Prints "TIME corner cell seconds" per cell and a
@@ -152,7 +154,7 @@ proc char_assemble {ci jobs leaks res} {
 
 # Characterise CELLS at CORNER.  nets: dict cell -> netlist file.
 # Returns dict lib (for lib_write_text) and times (cell -> share of seconds).
-proc char_library {corner_name cells nets magdir work libname} {
+proc char_library {corner_name cells nets magdir work libname {sessions 1}} {
     set corner [sim_corner $corner_name]
     set cis [dict create]
     foreach c $cells {
@@ -181,7 +183,7 @@ proc char_library {corner_name cells nets magdir work libname} {
         set pcis [dict filter $cis script {c ci} {expr {$c in $pcells}}]
         set name [expr {$attempt ? "$corner_name.retry$attempt" : $corner_name}]
         set pleaks [expr {$attempt ? {} : $leaks}]
-        set run [sim_run $corner $pcis $pjobs $pleaks $work $name]
+        set run [sim_run $corner $pcis $pjobs $pleaks $work $name $sessions]
         # a cell whose devices the kit's models reject at this corner
         dict for {c why} [dict get $run invalid] { error "cell $c: $why" }
         lassign [sim_results $corner $pjobs $pleaks $run] r problems
@@ -217,6 +219,7 @@ proc char_library {corner_name cells nets magdir work libname} {
 if {[file normalize $argv0] eq [file normalize [info script]]} {
     set corner ""; set outfile ""; set netdir ""; set magdir [file join $root build mag]
     set manifests {}; set work ""; set libname ""; set nets [dict create]; set cells {}
+    set sessions 1
     for {set k 0} {$k < [llength $argv]} {incr k} {
         set a [lindex $argv $k]
         switch -- $a {
@@ -228,12 +231,13 @@ if {[file normalize $argv0] eq [file normalize [info script]]} {
             --manifest { lappend manifests [lindex $argv [incr k]] }
             --work     { set work [lindex $argv [incr k]] }
             --name     { set libname [lindex $argv [incr k]] }
+            --sessions { set sessions [lindex $argv [incr k]] }
             --area     { lassign [split [lindex $argv [incr k]] =] c a; set ::char_area($c) $a }
             default    { lappend cells $a }
         }
     }
     if {$corner eq "" || $outfile eq "" || ![llength $cells]} {
-        puts stderr "usage: characterise.tcl --corner C --out FILE ?--netdir D? ?--netlist CELL=F? ?--magdir D? ?--manifest F? ?--work D? ?--name N? ?--area CELL=UM2?  CELL..."
+        puts stderr "usage: characterise.tcl --corner C --out FILE ?--netdir D? ?--netlist CELL=F? ?--magdir D? ?--manifest F? ?--work D? ?--name N? ?--area CELL=UM2? ?--sessions N? CELL..."
         exit 2
     }
     if {![llength $manifests]} { lappend manifests [file join $root cells cells.tcl] }
@@ -248,7 +252,7 @@ if {[file normalize $argv0] eq [file normalize [info script]]} {
                 dict set nets $c [file join $netdir $c.spice]
             }
         }
-        set r [char_library $corner $cells $nets $magdir $work $libname]
+        set r [char_library $corner $cells $nets $magdir $work $libname $sessions]
         set text [lib_write_text [dict get $r lib]]
         file mkdir [file dirname $outfile]
         set tmp $outfile.tmp[pid]

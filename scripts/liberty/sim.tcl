@@ -385,10 +385,54 @@ proc sim_read_raw {path} {
 # columns).  A failed run is an error naming the cell and arc: from the
 # first error line (or the line before it) that names an instance, else
 # the circuit that had not finished.
-proc sim_run {corner cis jobs leaks work name} {
-    set s [sim_session $corner $cis $jobs $leaks $work $name]
+# Run CIS (cell -> info) with their JOBS and LEAKS in SESSIONS ngspice
+# sessions at once, the cells dealt round-robin (1: one session for all, as
+# a corner's characterisation does by default).  Returns the merged
+# results: vals, cols, times (circuit -> s), invalid (cell -> why).
+proc sim_run {corner cis jobs leaks work name {sessions 1}} {
+    set cells [dict keys $cis]
+    set sessions [expr {max(1, min($sessions, [llength $cells]))}]
+    set runs {}
+    for {set i 0} {$i < $sessions} {incr i} {
+        set mine {}
+        for {set k $i} {$k < [llength $cells]} {incr k $sessions} { lappend mine [lindex $cells $k] }
+        set sname [expr {$sessions == 1 ? $name : "$name.s$i"}]
+        set scis [dict filter $cis script {c ci} {expr {$c in $mine}}]
+        set sjobs [lmap j $jobs {if {[dict get $j cell] ni $mine} continue; set j}]
+        set sleaks [lmap j $leaks {if {[dict get $j cell] ni $mine} continue; set j}]
+        lappend runs [list [sim_session $corner $scis $sjobs $sleaks $work $sname] $scis $sjobs $sleaks]
+    }
+    # the sessions run side by side; each leaves its log and exit code
+    set sh ""
+    foreach r $runs {
+        set dir [dict get [lindex $r 0] dir]
+        append sh "(ngspice -b '$dir/session.spice' > '$dir/session.log' 2>&1; echo \$? > '$dir/session.rc') &\n"
+    }
+    append sh "wait\n"
+    # a session's outcome is in its rc file and log, read below
+    catch {exec sh -c $sh}
+    set out [dict create vals {} cols {} times {} invalid {}]
+    foreach r $runs {
+        lassign $r s scis sjobs sleaks
+        set one [sim_collect $corner $scis $sjobs $sleaks $s]
+        foreach k {vals cols times invalid} {
+            dict set out $k [dict merge [dict get $out $k] [dict get $one $k]]
+        }
+    }
+    return $out
+}
+
+# Results of one finished session S (from sim_session): parses its log
+# and waveforms; a failure not explained by a rejected model is an error
+# naming the cell and arc.
+proc sim_collect {corner cis jobs leaks s} {
     set log [file join [dict get $s dir] session.log]
-    set rc [catch {exec ngspice -b [dict get $s deck] >& $log} err]
+    set rcfile [file join [dict get $s dir] session.rc]
+    set rc 1
+    if {[file exists $rcfile]} {
+        set f [open $rcfile]; set rc [string trim [read $f]]; close $f
+    }
+    if {![file exists $log]} { error "cells [dict keys $cis]: ngspice left no log in [dict get $s dir]" }
     set f [open $log]; set out [read $f]; close $f
     set lines [split $out \n]
     set vals [dict create]

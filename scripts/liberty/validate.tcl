@@ -4,8 +4,8 @@
 # exactly the same code as our cells, and compare every table entry with
 # the kit's Liberty.  Two netlists of each kit cell: the kit's SPICE
 # (schematic, no parasitics) and an R+C extraction of the kit's layout
-# (libs.ref/.../mag) by the same flow as our cells (checks/extract_rc.sh,
-# or C-only checks/views_extract.sh), in a scratch copy under /tmp.
+# (libs.ref/.../mag) by the same flow as our cells (checks/extract_rc.sh),
+# in a scratch copy under /tmp.
 #
 #   tclsh scripts/liberty/validate.tcl WORK REPORT.md ?CORNER_LOG ...?
 #
@@ -70,13 +70,8 @@ if {[file normalize $argv0] eq [file normalize [info script]]} {
         foreach c $cells {
             file copy -force [file join $kitdir mag $c.mag] $tmp/mag/
             file copy -force [dict get $nets sch $c] $tmp/netlist/
-            if {[file exists [file join $root checks extract_rc.sh]]} {
-                exec [file join $root checks extract_rc.sh] $tmp $c
-                set x $tmp/rc/$c.spice; set how "R+C, checks/extract_rc.sh"
-            } else {
-                exec [file join $root checks views_extract.sh] $tmp $c $tmp/net
-                set x $tmp/net/$c.spice; set how "C only, checks/views_extract.sh"
-            }
+            exec [file join $root checks extract_rc.sh] $tmp $c
+            set x $tmp/rc/$c.spice; set how "R+C, checks/extract_rc.sh"
             set f [file join $work kit $c.ext.spice]
             file copy -force $x $f
             dict set nets ext $c $f

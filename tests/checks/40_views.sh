@@ -40,9 +40,22 @@ done
 # declared functions on every input state
 run views_functions tclsh checks/views_functions.tcl lib/ils_hd.v $(for c in $VIEWS_CORNERS; do echo "$VIEWS/ils_hd__$c.lib"; done)
 
+# cells dealt over two ngspice sessions at once give the same tables as the
+# committed single-session Liberty
+views_sessions() {
+  local cells="ils_hd__inv_1 ils_hd__inv_2 ils_hd__tw211_1" d=$VIEWS/sessions c
+  rm -rf "$d"
+  tclsh scripts/liberty/characterise.tcl --corner tt_025C_1v80 --netdir "$BUILD/rc" --magdir "$BUILD/mag" \
+    --work "$d/work" --out "$d/tt.lib" --sessions 2 $cells || return 1
+  for c in $cells; do
+    tclsh faults/lib_check.tcl regen lib/ils_hd__tt_025C_1v80.lib "$d/tt.lib" $c || return 1
+  done
+  echo "SESSIONS: 3 cells over 2 ngspice sessions equal lib/ils_hd__tt_025C_1v80.lib"
+}
+run views_sessions views_sessions
+
 # one arc per cell re-simulated between grid points vs the tt tables
-NETDIR=$BUILD/rc; [ -e checks/extract_rc.sh ] || NETDIR=$VIEWS/net
-run views_interp tclsh checks/views_interp.tcl "$VIEWS/ils_hd__tt_025C_1v80.lib" "$NETDIR" "$BUILD/mag" "$VIEWS/work" $CELLS
+run views_interp tclsh checks/views_interp.tcl "$VIEWS/ils_hd__tt_025C_1v80.lib" "$BUILD/rc" "$BUILD/mag" "$VIEWS/work" $CELLS
 
 # the characteriser on the kit's own inv_1 and maj3_1 vs the kit's Liberty
 run views_validation tclsh scripts/liberty/validate.tcl "$VIEWS/kit" reports/characterisation.md \

@@ -1,14 +1,6 @@
 # Unit tests of the core stages on plain data, without Magic.
 source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] src ilsynth.tcl]
-set pass 0; set fail 0
-proc check {name cond} {
-    if {[uplevel 1 [list expr $cond]]} { incr ::pass } else { incr ::fail; puts "FAIL: $name" }
-}
-proc fails {name script pattern} {
-    if {[catch {uplevel 1 $script} msg] && [string match $pattern $msg]} { incr ::pass } else {
-        incr ::fail; puts "FAIL: $name (got: $msg)"
-    }
-}
+source [file join [file dirname [file normalize [info script]]] harness.tcl]
 set spice {
 .subckt t_inv A Y VGND VNB VPB VPWR
 XM1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=2 nf=1 m=1
@@ -62,5 +54,4 @@ fails "long-L below the minimum" {lengthen_l $cell 0.1 all} {*not a length of at
 set back [parse_spice [write_spice [dict replace $long source t_inv]] t_inv]
 check "write_spice round trip" {[lmap d [dict get $back devices] {list [dict get $d l] [dict get $d w] [dict get $d g]}] eq {{0.5 2 A} {0.15 1.3 A}}}
 check "long gate sits two nodes from its slots" {[gate_offset 0.5] == 2 && [gate_offset 0.15] == 1}
-puts "core: $pass passed, $fail failed"
-exit [expr {$fail > 0}]
+unit_done core

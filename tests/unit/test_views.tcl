@@ -5,15 +5,7 @@ set root [file dirname [file dirname [file dirname [file normalize [info script]
 source [file join $root src function.tcl]
 source [file join $root scripts liberty func.tcl]
 source [file join $root scripts liberty write.tcl]
-set pass 0; set fail 0
-proc check {name cond} {
-    if {[uplevel 1 [list expr $cond]]} { incr ::pass } else { incr ::fail; puts "FAIL: $name" }
-}
-proc fails {name script pattern} {
-    if {[catch {uplevel 1 $script} msg] && [string match $pattern $msg]} { incr ::pass } else {
-        incr ::fail; puts "FAIL: $name (got: $msg)"
-    }
-}
+source [file join [file dirname [file normalize [info script]]] harness.tcl]
 # sum of products: every state agrees with the declared expression
 foreach {name expr want} {
     tw211 {2*$A + $B + $C >= 1.5}          {A {B C}}
@@ -54,5 +46,4 @@ fails "a cell over max_transition at the smallest load" \
     {max_load_for_transition [dict create name t_slow index2 $i2 arcs [list $slow]]} \
     "cell t_slow arc B: rise_transition 1.6 ns at the smallest load is over max_transition 1.5 ns"
 
-puts "views: $pass passed, $fail failed"
-exit [expr {$fail > 0}]
+unit_done views

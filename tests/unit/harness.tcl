@@ -1,0 +1,16 @@
+# Assertions for the unit tests: check NAME COND, fails NAME SCRIPT PATTERN
+# (the script must raise an error matching PATTERN).  Counts in ::pass and
+# ::fail; unit_done LABEL prints "LABEL: N passed, M failed" and exits.
+set pass 0; set fail 0
+proc check {name cond} {
+    if {[uplevel 1 [list expr $cond]]} { incr ::pass } else { incr ::fail; puts "FAIL: $name" }
+}
+proc fails {name script pattern} {
+    if {[catch {uplevel 1 $script} msg] && [string match $pattern $msg]} { incr ::pass } else {
+        incr ::fail; puts "FAIL: $name (got: $msg)"
+    }
+}
+proc unit_done {label} {
+    puts "$label: $::pass passed, $::fail failed"
+    exit [expr {$::fail > 0}]
+}
