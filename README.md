@@ -103,7 +103,11 @@ one of them.
   specify delays from the tt Liberty (0.05 ns slew, 5 fF load).
 
 `make views` regenerates LEF and Liberty from `build/`; `make test` fails if
-the committed files differ from the regenerated ones.
+the committed files differ from the regenerated ones. The three corners run
+in parallel, one ngspice session each; `make views CHAR_SESSIONS=4` deals
+each corner's cells over four sessions run at once (the same tables, 38 s
+down to 16 s for tt on this machine). `reports/characterisation.md` gives
+the time per cell, corner and arc.
 
 ## Checks (`make test`)
 - Unit tests of the stages, without Magic (`tests/unit/`).

@@ -12,7 +12,7 @@ rule or message and PASSES on the undamaged copy.
 | 1 li1 spacing 0.16 um | ils_hd__inv_1 | klayout_drc | caught | 1 li.3 | KLayout DRC ils_hd__inv_1: 0 items |
 | 2 input contact removed | ils_hd__inv_1 | lvs | caught | LVS ils_hd__inv_1: FAIL (Top level cell failed pin matching); A \|(no matching pin)  | LVS ils_hd__inv_1: match uniquely, 0 property errors |
 | 3 tw211 A<->B swapped | ils_hd__tw211_1 | lvs | caught | LVS ils_hd__tw211_1: FAIL (Top level cell failed pin matching) | LVS ils_hd__tw211_1: match uniquely, 0 property errors |
-| 3 tw211 A<->B swapped | ils_hd__tw211_1 | sim_tt | caught | FAIL tt: ils_hd__tw211_1 A=0 B=1 C=0 (rc): output 1.800 V, want 0 (<= 0.18 V); FAIL tt: ils_hd__tw211_1 A=0 B=1 C=0 (noj): output 1.800 V, want 0 (<= 0.18 V); FAIL tt: ils_hd__tw211_1 A=1 B=0 C=0 (rc): output 0.000 V, want 1 (>= 1.62 V) | SIM tt (25 C, 1.80 V): 1 cells, 24/24 levels ok, 5/5 arcs ok, 0 ngspice messages, 0 failures, ngspice 16.5 s |
+| 3 tw211 A<->B swapped | ils_hd__tw211_1 | sim_tt | caught | FAIL tt: ils_hd__tw211_1 A=0 B=1 C=0 (rc): output 1.800 V, want 0 (<= 0.18 V); FAIL tt: ils_hd__tw211_1 A=0 B=1 C=0 (noj): output 1.800 V, want 0 (<= 0.18 V); FAIL tt: ils_hd__tw211_1 A=1 B=0 C=0 (rc): output 0.000 V, want 1 (>= 1.62 V) | SIM tt (25 C, 1.80 V): 1 cells, 24/24 levels ok, 5/5 arcs ok, 0 ngspice messages, 0 failures, ngspice 16.7 s |
 | 4 maj3 series node cut | ils_hd__maj3_1 | lvs | caught | LVS ils_hd__maj3_1: FAIL (Netlists do not match) | LVS ils_hd__maj3_1: match uniquely, 0 property errors |
 | 4 maj3 series node cut | ils_hd__maj3_1 | sim_tt | caught | FAIL tt: ils_hd__maj3_1 B (A=0 C=1): output does not flip (X = -0.0 V after the input rises, -0.0 V after it falls; want 1 then 0); FAIL tt: ils_hd__maj3_1 B (A=0 C=1): no delay measured ( / ); FAIL tt: ils_hd__maj3_1 C (A=0 B=1): output does not flip (X = -0.0 V after the input rises, 0.0 V after it falls; want 1 then 0) | SIM tt (25 C, 1.80 V): 1 cells, 24/24 levels ok, 6/6 arcs ok, 0 ngspice messages, 0 failures, ngspice 18.8 s |
 | 5 inv_2 finger unconnected | ils_hd__inv_2 | lvs | caught | LVS ils_hd__inv_2: FAIL (Netlists do not match); Number of devices: 3 **Mismatch** \|Number of devices: 2 **Mismatch**  | LVS ils_hd__inv_2: match uniquely, 0 property errors |
@@ -21,8 +21,8 @@ rule or message and PASSES on the undamaged copy.
 | 8 Liberty cell_rise halved | ils_hd__inv_1 | lib_regen | caught | FAIL LIB regen ils_hd__inv_1: committed differs from regenerated (7 lines) | LIB regen ils_hd__inv_1: committed equals regenerated |
 | 8 Liberty cell_rise halved | ils_hd__inv_1 | lib_resim | caught | FAIL LIB resim ils_hd__inv_1 A->Y cell_rise: committed 1.0883 ns, re-simulated 2.1765 ns (-50 %) | LIB resim ils_hd__inv_1: 98 delays within 5 % of the re-simulation |
 
-Campaign time: 45.6 s on 2 cores (2026-12-16); per fault (s):
-f1 4.6, f2 1.0, f3 17.9, f4 20.1, f5 0.9, f6 0.0, f7 0.3, f8 0.8.
+Campaign time: 46.4 s on 2 cores (2026-12-16); per fault (s):
+f1 4.4, f2 1.1, f3 18.2, f4 20.2, f5 1.1, f6 0.0, f7 0.4, f8 1.0.
 
 ## Edits and sources
 - f1 edit: li1 edge of VGND moved 0.130 um towards Y: spacing 0.290 -> 0.160 um at x=0.475 y=0.255..0.595
