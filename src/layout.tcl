@@ -86,6 +86,11 @@ proc cell_shapes {cell place routed} {
         }
     }
     lappend s {*}[li_shapes [dict get $routed grid] $W]
+    # pin pads: li1 centred on the hd track beside the pin's node
+    dict for {p kj} [cell_pins $cell $routed] {
+        lappend s [list locali {*}[pin_rect {*}$kj]]
+    }
+
     # rails: mcon on every hd track, met1 rail
     set rw [expr {[tech::r rail_w] / 2}]
     foreach y [list 0 $H] {
@@ -100,7 +105,14 @@ proc cell_shapes {cell place routed} {
     return $s
 }
 
-# Pin of each signal port: an li1 node of the net on an hd track.
+# The li1 pad of a pin at node (k, j): 0.17 um square on the hd track.
+proc pin_rect {k j} {
+    set h [expr {[tech::r li.1] / 2}]
+    set x [tech::pin_track $k $j]; set y [tech::row_y $j]
+    return [rect [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]]
+}
+
+# Pin of each signal port: an li1 node of the net near an hd track.
 proc cell_pins {cell routed} {
     set pins {}
     set grid [dict get $routed grid]
@@ -110,12 +122,22 @@ proc cell_pins {cell routed} {
         foreach key [lsort -dictionary [dict keys $grid]] {
             if {[dict get $grid $key] ne $p} continue
             lassign [split $key ,] k j
-            if {[tech::on_track $k $j]} { set best [list $k $j]; break }
+            if {[tech::pin_track $k $j] ne ""} { set best [list $k $j]; break }
         }
         if {$best eq ""} { error "[dict get $cell name]: port $p has no pin on an hd track" }
         dict set pins $p $best
     }
     return $pins
+}
+
+# npc of the poly contacts near an edge, run to the edge (pad_edge_npc).
+proc edge_npc_rects {place routed} {
+    set out {}
+    foreach {k nodes yc net ks bar} [dict get $routed pads] {
+        set r [pad_edge_npc [dict get $place width] $k $yc]
+        if {$r ne ""} { lappend out $r }
+    }
+    return $out
 }
 
 proc magic_box {r} {
@@ -153,9 +175,7 @@ proc magic_script {cell place routed function magdir gdsdir} {
             }
             set class bidirectional
         } else {
-            lassign [dict get $pins $p] k j
-            set x [tech::node_x $k]; set y [tech::row_y $j]
-            set r [rect [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
+            set r [pin_rect {*}[dict get $pins $p]]
             set layer locali; set use signal
             set class [expr {$p eq [dict get $function output] ? "output" : "input"}]
         }
@@ -171,6 +191,11 @@ proc magic_script {cell place routed function magdir gdsdir} {
         lappend lines "select clear"
     }
     set e $::tech::impl_ext
+    # one property holds every rectangle (a second would replace the first)
+    set npc [edge_npc_rects $place $routed]
+    if {[llength $npc]} {
+        lappend lines "property MASKHINTS_NPC [join [lmap v [concat {*}$npc] {tech::iu $v}]]"
+    }
     lappend lines \
         "property FIXED_BBOX 0 0 [tech::iu $W] [tech::iu $H]" \
         "property MASKHINTS_NSDM 0 [tech::iu -$e] [tech::iu $W] [tech::iu $::tech::nsdm_top]" \

@@ -3,10 +3,11 @@
 # diffusion rectangles, contacts with their li1 strips, and the rows where
 # each gate may take its poly contact.
 #
-# Node grid: x node k at 0.23*(k+1) um, y row j at 0.17*j um.  Slots (source/
-# drain contacts) and gates alternate on consecutive nodes, which gives the
-# contacted poly pitch of one site (0.46 um).  A diffusion break puts the
-# next slot three nodes on (difftap.3 between the two diffusions).
+# Node grid: x node k at 0.045 + 0.215 k um, y row j at 0.17 j um.  Slots
+# (source/drain contacts) and gates alternate on consecutive nodes, which
+# gives the contacted poly pitch of 0.43 um (tech::x_pitch).  A diffusion
+# break puts the next slot three nodes on (difftap.3 between the two
+# diffusions).
 
 proc rect {x1 y1 x2 y2} {
     return [list [tech::snap $x1] [tech::snap $y1] [tech::snap $x2] [tech::snap $y2]]
@@ -176,7 +177,8 @@ proc place_cell {cell order {spread {}} {jumpers 0}} {
     set sites [expr {int(ceil($need_x / [tech::r site_w] - 1e-9))}]
     set width [tech::snap [expr {$sites * [tech::r site_w]}]]
     # usable nodes keep li1 half of li.3 inside the boundary
-    set nodes [expr {2 * $sites}]
+    set nodes 1
+    while {[tech::node_x $nodes] + [tech::r li.1] / 2 + [tech::r li.3] / 2 <= $width + 1e-9} { incr nodes }
 
     # 2. diffusion, transistors, slots (a slot: row, node range, net, width)
     set half_c [expr {[tech::r licon.1] / 2 + [tech::r licon.5a]}]
@@ -306,11 +308,12 @@ proc pad_rows {place k net} {
         for {set j [dict get $c rowlo]} {$j <= [dict get $c rowhi]} {incr j} { dict set strips [dict get $c k],$j 1 }
     }
     # npc (Magic draws it npc.enc around the licon) stays npc.2 inside the
-    # cell edge, so a neighbour's npc, which may run to its edge as kit cells
-    # do, is never closer than npc.2
+    # cell edge, or runs to the edge in the kit's edge band (pad_edge_npc);
+    # poly keeps half of poly.2 from the edge
     set x [tech::node_x $k]
-    set reach [expr {[tech::r licon.1] / 2 + [tech::r npc.enc] + [tech::r npc.2]}]
-    if {$x - $reach < -1e-9 || $x + $reach > [dict get $place width] + 1e-9} { return {} }
+    set W [dict get $place width]
+    set hx [expr {[tech::r licon.1] / 2 + [tech::r licon.8]}]
+    if {$x - $hx < [tech::r poly.2] / 2 - 1e-9 || $x + $hx > $W - [tech::r poly.2] / 2 + 1e-9} { return {} }
     foreach shape {wide 2 3} {
         for {set r 2} {$r <= $::tech::rows - 2} {incr r} {
             switch $shape {
@@ -351,11 +354,47 @@ proc pad_rows {place k net} {
                             [rect_gap $pad $d] < [tech::r poly.4] - 1e-9} { set fine 0 }
                     }
                 }
+                if {$fine && ![pad_edge_ok $place $k $yc]} { set fine 0 }
                 if {$fine} { lappend ok [list $nodes $yc]; break }
             }
         }
     }
     return $ok
+}
+
+# npc of a poly contact at node k, centre yc, that must run to a cell edge
+# (it would come closer than npc.2 to it): the rectangle from the edge to the
+# far side of the contact's own npc, or "" when the contact keeps npc.2.
+proc pad_edge_npc {width k yc} {
+    set x [tech::node_x $k]
+    set e [expr {[tech::r licon.1] / 2 + [tech::r npc.enc]}]
+    set x1 [expr {$x - $e}]; set x2 [expr {$x + $e}]
+    set near 0
+    if {$x1 < [tech::r npc.2] - 1e-9} { set x1 0; set near 1 }
+    if {$x2 > $width - [tech::r npc.2] + 1e-9} { set x2 $width; set near 1 }
+    if {!$near} { return "" }
+    lassign $::tech::edge_npc_band lo hi
+    return [rect $x1 [expr {min($lo, $yc - $e)}] $x2 [expr {max($hi, $yc + $e)}]]
+}
+
+# May a poly contact at node k, centre yc, take its place: one that keeps
+# npc.2 from the edges always may; one whose npc runs to an edge only with
+# its npc exactly the kit's edge band (licon centred in it) and licon.4
+# from every diffusion contact.
+proc pad_edge_ok {place k yc} {
+    set band [pad_edge_npc [dict get $place width] $k $yc]
+    if {$band eq ""} { return 1 }
+    lassign $::tech::edge_npc_band lo hi
+    if {abs($yc - ($lo + $hi) / 2) > 1e-9} { return 0 }
+    set h [expr {[tech::r licon.1] / 2}]
+    foreach c [dict get $place contacts] {
+        set x [tech::node_x [dict get $c k]]
+        foreach y [dict get $c cuts] {
+            set cut [rect [expr {$x - $h}] $y [expr {$x + $h}] [expr {$y + [tech::r licon.1]}]]
+            if {[rect_gap $band $cut] < [tech::r licon.4] - 1e-9} { return 0 }
+        }
+    }
+    return 1
 }
 
 # Poly of a gate group with its contact at node k, centre yc: the bar that

@@ -1,7 +1,7 @@
 # Stage 5: route every signal on li1, on the node grid of place.tcl.
 #
 # A node is a 0.17 um li1 square at (x node k, row j).  Two nets never own
-# 8-neighbouring nodes: at a 0.23 x 0.17 pitch that keeps li.3 (0.17) between
+# 8-neighbouring nodes: at a 0.215 x 0.17 pitch that keeps li.3 (0.17) between
 # them; nodes of one net that touch are drawn merged.  Poly contacts (one per
 # gate column) sit at rows chosen among place's pad_rows so that neighbouring
 # pads keep poly.2; the router tries pad assignments and net orders until all
@@ -313,17 +313,18 @@ proc route_net {place terms groups net ports state extra} {
             set flex [lreplace $flex $gi $gi]
         }
     }
-    # a port needs a pin on an hd track: x node even, row odd
+    # a port needs a pin: a node on an odd row near an hd track
     if {$net in $ports} {
         set has 0
         foreach key $tree {
             lassign [split $key ,] k j layer
-            if {$layer eq "" && [tech::on_track $k $j]} { set has 1 }
+            if {$layer eq "" && [tech::pin_track $k $j] ne ""} { set has 1 }
         }
         if {!$has} {
             set targets {}
-            for {set k 1} {$k < $n} {incr k 2} {
+            for {set k 1} {$k < $n} {incr k} {
                 for {set j 1} {$j < $::tech::rows} {incr j 2} {
+                    if {[tech::pin_track $k $j] eq ""} continue
                     if {[route_free $grid $k $j $net $n]} { dict set targets [route_node_key $k $j] 1 }
                 }
             }

@@ -17,6 +17,7 @@ namespace eval tech {
 
         licon.1     0.17
         licon.2     0.17
+        licon.4     0.09
         licon.5a    0.04
         licon.5c    0.06
         licon.8     0.05
@@ -49,7 +50,10 @@ namespace eval tech {
 
     # Derived template geometry (hd conventions: li1 tracks x 0.23+0.46i,
     # y 0.17+0.34j; rails centred on y=0 and y=2.72).
-    variable x_pitch 0.23       ;# routing/placement node pitch: half a site
+    # x node pitch: a slot contact and its gate, half the contacted poly
+    # pitch: licon.1/2 + licon.11 + poly.1a/2 = 0.085 + 0.055 + 0.075.
+    # Two nodes apart (0.43) still keep li.1 + li.3 between li1 of two nets.
+    variable x_pitch 0.215
     variable y_pitch 0.17       ;# half an li1 track
     variable rows 16            ;# y node rows 0..16 span the cell height
     variable cell_h 2.72        ;# hd row height
@@ -70,6 +74,17 @@ namespace eval tech {
     # channel between them to poly contacts and li1 crossings
     variable strip_max_row {n 4 p 5}
     # The only devices a cell may use.
+    # Poly contacts near a cell edge: their npc runs to the edge, as the kit
+    # cells' npc does, in the y band in which the kit runs npc to its edges
+    # (0.975..1.345, licon.1/2 + npc.enc around a licon centred at 1.16;
+    # every kit edge band of a single-height cell contains it).  A
+    # neighbour's edge npc, kit or ours, then joins it over its full
+    # height: no npc.1 neck and no npc.2 gap at the shared edge.
+    variable edge_npc_band {0.975 1.345}
+    # A pin: li1 on an odd row at a node within pin_reach of an hd track
+    # gets a 0.17 um li1 pad centred on the track.  Two nodes from another
+    # net (2 x_pitch) the pad still keeps li.3: 0.43 - li.1 - li.3 = 0.09.
+    variable pin_reach 0.09
     variable models {
         sky130_fd_pr__nfet_01v8     nfet
         sky130_fd_pr__pfet_01v8_hvt pfet
@@ -95,13 +110,19 @@ proc tech::iu {v} {
 
 # x of routing node k and y of row j.  Node 1 is the first slot: its
 # diffusion edge (licon.1/2 + licon.5a) lands on half of difftap.3 from the
-# boundary, 0.26 um, so node k sits at 0.03 + 0.23 k.  Odd nodes then cover
-# the hd li1 tracks (0.23 + 0.46 i) within 0.03 um; node 0 is too close to
-# the boundary for li1 and is never used.
-variable tech::x_origin 0.03
+# boundary, 0.26 um, so node k sits at 0.045 + 0.215 k.  Node 0 is too close
+# to the boundary for li1 and is never used.
+variable tech::x_origin 0.045
 proc tech::node_x {k} { variable x_pitch; variable x_origin; return [snap [expr {$x_origin + $x_pitch * $k}]] }
-# Does li1 node (k, j) cover an hd track point (pins must)?
-proc tech::on_track {k j} { return [expr {$k % 2 == 1 && $j % 2 == 1}] }
+# The hd track a pin at li1 node (k, j) would use: its x, or "" when the
+# row is off the track rows or no track lies within pin_reach.
+proc tech::pin_track {k j} {
+    variable pin_reach
+    if {$j % 2 != 1} { return "" }
+    set x [node_x $k]
+    set t [snap [expr {0.23 + 0.46 * round(($x - 0.23) / 0.46)}]]
+    return [expr {abs($t - $x) <= $pin_reach + 1e-9 ? $t : ""}]
+}
 # x of the hd li1 tracks of a cell of the given sites.
 proc tech::track_xs {sites} {
     set out {}

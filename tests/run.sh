@@ -45,8 +45,9 @@ done
 
 echo "== abutment array (with kit neighbours): Magic drc(full) and the kit KLayout deck (feol beol offgrid)"
 # two kit cells join the array, so our cells are also checked against kit
-# neighbours (npc, implants and wells at a shared edge)
-KIT_NEIGHBOURS="sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__xnor3_1"
+# neighbours (npc, implants and wells at a shared edge); o2bb2a_1 and conb_1
+# run their npc to the edge in other y bands than inv_1
+KIT_NEIGHBOURS="sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__xnor3_1 sky130_fd_sc_hd__o2bb2a_1 sky130_fd_sc_hd__conb_1"
 run array_magic_drc checks/array.sh "$BUILD" $CELLS $KIT_NEIGHBOURS
 run array_klayout_drc checks/klayout_drc.sh "$BUILD/gds/ils_hd_array.gds" ils_hd_array
 run library_gds test -s "$BUILD/gds/ils_hd.gds"

@@ -29,8 +29,8 @@ fails "no subckt" {parse_spice $spice nosuch} {no .subckt nosuch*}
 # place + route of the folded inverter: width, contacts, li1 spacing
 set order [euler_order [dict get $folded devices]]
 lassign [place_and_route $folded $order 0] place routed
-# 5 sites: the poly contacts keep npc.2 from the cell edges
-check "inv_2 fits 5 sites" {[dict get $place sites] == 5}
+# 3 sites, as the kit inv_2: 0.43 contacted pitch, the poly contact beside the edge
+check "inv_2 fits 3 sites" {[dict get $place sites] == 3}
 set grid [dict get $routed grid]
 set clash 0
 dict for {key net} $grid {
@@ -42,7 +42,7 @@ dict for {key net} $grid {
 }
 check "no two nets on neighbouring li1 nodes" {$clash == 0}
 check "every port has a pin on an hd track" {[llength [dict keys [cell_pins $folded $routed]]] == 2}
-fails "width limit" {place_and_route $folded $order 3} {*over the limit of 3*}
+fails "width limit" {place_and_route $folded $order 2} {*over the limit of 2*}
 # long-L option: only the selected devices change; the written netlist
 # parses back to the same devices
 set long [lengthen_l $cell 0.5 nfet]
