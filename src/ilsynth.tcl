@@ -40,6 +40,7 @@ proc place_and_route {cell order max_sites} {
                 continue
             }
             if {![catch {route_cell $cell $place 8} routed]} {
+                tech::set_nodes [dict get $place xs]
                 return [list $place $routed $variant]
             }
             set why $routed

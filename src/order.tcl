@@ -812,13 +812,56 @@ proc order_variants {devices order {max 24} {max_columns 7}} {
         set built [order_build_columns $perm $devmap]
         # each row may also be read with every device turned round
         foreach flip {{} p n {p n}} {
-            set cols [order_flip_rows $built $flip]
-            set b [count_breaks $cols]
-            if {$b > [dict get $order breaks] || [dict exists $seen $cols]} continue
-            dict set seen $cols 1
-            lappend out [dict create columns $cols breaks $b method [dict get $order method]]
-            if {[llength $out] >= $max} { return $out }
+            foreach cols [order_flip_lone [order_flip_rows $built $flip]] {
+                set b [count_breaks $cols]
+                if {$b > [dict get $order breaks] || [dict exists $seen $cols]} continue
+                dict set seen $cols 1
+                lappend out [dict create columns $cols breaks $b method [dict get $order method]]
+                if {[llength $out] >= $max} { return $out }
+            }
         }
+    }
+    return $out
+}
+
+# A device alone in its diffusion (no slot shared on either side) may be
+# turned round on its own: the columns with every subset of those turned
+# (at most 16 subsets), the unchanged columns first.
+proc order_flip_lone {columns} {
+    set lone {}
+    set n [llength $columns]
+    for {set c 0} {$c < $n} {incr c} {
+        foreach row {p n} {
+            set e [dict get [lindex $columns $c] $row]
+            if {$e eq ""} continue
+            set shared 0
+            if {$c > 0} {
+                set l [dict get [lindex $columns [expr {$c - 1}]] $row]
+                if {$l ne "" && [dict get $l right] eq [dict get $e left]} { set shared 1 }
+            }
+            if {$c + 1 < $n} {
+                set r [dict get [lindex $columns [expr {$c + 1}]] $row]
+                if {$r ne "" && [dict get $r left] eq [dict get $e right]} { set shared 1 }
+            }
+            if {!$shared} { lappend lone [list $c $row] }
+        }
+    }
+    set lone [lrange $lone 0 3]
+    set out {}
+    for {set mask 0} {$mask < (1 << [llength $lone])} {incr mask} {
+        set cols $columns
+        set i 0
+        foreach cr $lone {
+            if {$mask & (1 << $i)} {
+                lassign $cr c row
+                set col [lindex $cols $c]
+                set e [dict get $col $row]
+                dict set col $row [dict create dev [dict get $e dev] left [dict get $e right] right [dict get $e left]]
+                lset cols $c $col
+            }
+            incr i
+        }
+        lappend out $cols
     }
     return $out
 }

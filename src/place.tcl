@@ -129,25 +129,14 @@ proc place_cell {cell order {spread {}} {jumpers 0}} {
     # 1. node positions.  Each column: left slot range, gate, right slot range.
     set cols {}
     set lo 1; set hi 1
+    # x steps that differ from x_pitch: node -> step from the node before
+    set steps {}
     for {set c 0} {$c < $ncol} {incr c} {
         set col [lindex $columns $c]
         # a long gate sits two nodes from its slots (licon.11)
         set d [gate_offset [column_length $col $devs]]
         set g [expr {$hi + $d}]
         set extra [expr {$c < [llength $spread] ? [lindex $spread $c] : 0}]
-        # devices of different widths sharing a slot: the wider diffusion
-        # must keep poly.4 from the narrower device's gate, so the slot
-        # spans three nodes
-        if {$c + 1 < $ncol} {
-            set next [lindex $columns [expr {$c + 1}]]
-            foreach row {p n} {
-                set ea [dict get $col $row]; set eb [dict get $next $row]
-                if {$ea eq "" || $eb eq ""} continue
-                if {abs([dict get $devs [dict get $ea dev] w] - [dict get $devs [dict get $eb dev] w]) > 1e-9} {
-                    set extra [expr {max($extra, 1)}]
-                }
-            }
-        }
         set rlo [expr {$g + $d}]
         set item [dict create llo $lo lhi $hi gate $g col $col]
         if {$c + 1 < $ncol && [boundary_tight $col [lindex $columns [expr {$c + 1}]]]} {
@@ -157,12 +146,19 @@ proc place_cell {cell order {spread {}} {jumpers 0}} {
             # a break: difftap.3 between the two diffusions needs 3 nodes
             set rhi $rlo
             set lo [expr {$rlo + 3 + $extra}]; set hi $lo
+            foreach st $::tech::break_steps i {1 2 3} { dict set steps [expr {$rlo + $i}] $st }
         }
         dict set item rlo $rlo
         dict set item rhi $rhi
         lappend cols $item
     }
     set last [dict get [lindex $cols end] rhi]
+    set xs [list [tech::snap $::tech::x_origin]]
+    for {set k 1} {$k <= $last} {incr k} {
+        set st [expr {[dict exists $steps $k] ? [dict get $steps $k] : $::tech::x_pitch}]
+        lappend xs [tech::snap [expr {[lindex $xs end] + $st}]]
+    }
+    tech::set_nodes $xs
     # boundary: diffusion edge plus half of difftap.3 from the cell edge
     set need_x [expr {[tech::node_x $last] + [tech::r licon.1] / 2 + [tech::r licon.5a] + [tech::r difftap.3] / 2}]
     # jumper columns: two nodes from the diffusion (poly.4, licon.14 and
@@ -197,8 +193,25 @@ proc place_cell {cell order {spread {}} {jumpers 0}} {
             set w [dict get $d w]
             set L [dict get $d l]
             lassign [diff_span $row $w] y1 y2
-            dict lappend diff $row [rect [expr {[tech::node_x [dict get $pc lhi]] - $half_c}] $y1 \
-                                         [expr {[tech::node_x [dict get $pc rlo]] + $half_c}] $y2]
+            set x1 [expr {[tech::node_x [dict get $pc lhi]] - $half_c}]
+            set x2 [expr {[tech::node_x [dict get $pc rlo]] + $half_c}]
+            # beside a narrower device sharing the slot, the wider diffusion
+            # steps back to poly.4 from that device's gate (its poly runs
+            # on past its own diffusion); the contacts sit in the common width
+            set ci [lsearch -exact $cols $pc]
+            foreach side {l r} nb [list [expr {$ci - 1}] [expr {$ci + 1}]] {
+                if {$nb < 0 || $nb >= $ncol} continue
+                set npc_ [lindex $cols $nb]
+                set shared [expr {$side eq "l" ? [dict get $npc_ rlo] == [dict get $pc llo] : [dict get $npc_ llo] == [dict get $pc rlo]}]
+                set en [dict get [dict get $npc_ col] $row]
+                if {!$shared || $en eq ""} continue
+                set nd [dict get $devs [dict get $en dev]]
+                if {[dict get $nd w] >= $w - 1e-9} continue
+                set xn [tech::node_x [dict get $npc_ gate]]
+                set reach [expr {[dict get $nd l] / 2 + [tech::r poly.4]}]
+                if {$side eq "l"} { set x1 [expr {max($x1, $xn + $reach)}] } else { set x2 [expr {min($x2, $xn - $reach)}] }
+            }
+            dict lappend diff $row [rect $x1 $y1 $x2 $y2]
             lappend fets [dict create row $row dev [dict get $e dev] net [dict get $col gate] \
                 rect [rect [expr {$xg - $L / 2}] $y1 [expr {$xg + $L / 2}] $y2]]
             foreach side {l r} net [list [dict get $e left] [dict get $e right]] {
@@ -243,7 +256,7 @@ proc place_cell {cell order {spread {}} {jumpers 0}} {
         lappend contacts [dict create row $row k $k net $net cuts $cuts rowlo $rlo rowhi $rhi]
     }
 
-    set place [dict create name $name sites $sites width $width nodes $nodes \
+    set place [dict create name $name sites $sites width $width nodes $nodes xs $xs \
         diff $diff fets $fets gates $gates contacts $contacts spread $spread jumpers $jks]
     # 4. gate groups: neighbouring columns of one gate net share a poly bar
     # and one poly contact, which may sit on a gate or on a slot beside it

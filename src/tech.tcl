@@ -81,10 +81,8 @@ namespace eval tech {
     # neighbour's edge npc, kit or ours, then joins it over its full
     # height: no npc.1 neck and no npc.2 gap at the shared edge.
     variable edge_npc_band {0.975 1.345}
-    # A pin: li1 on an odd row at a node within pin_reach of an hd track
-    # gets a 0.17 um li1 pad centred on the track.  Two nodes from another
-    # net (2 x_pitch) the pad still keeps li.3: 0.43 - li.1 - li.3 = 0.09.
-    variable pin_reach 0.09
+    # A pin: li1 on an odd row at a node near an hd track gets a 0.17 um
+    # li1 pad centred on the track (tech::pin_track says how near).
     variable models {
         sky130_fd_pr__nfet_01v8     nfet
         sky130_fd_pr__pfet_01v8_hvt pfet
@@ -113,15 +111,32 @@ proc tech::iu {v} {
 # boundary, 0.26 um, so node k sits at 0.045 + 0.215 k.  Node 0 is too close
 # to the boundary for li1 and is never used.
 variable tech::x_origin 0.045
-proc tech::node_x {k} { variable x_pitch; variable x_origin; return [snap [expr {$x_origin + $x_pitch * $k}]] }
+# Across a diffusion break the next slot is three nodes on, but only
+# 2 (licon.1/2 + licon.5a) + difftap.3 = 0.52 um away: three steps of at
+# least (li.1 + li.3) / 2, so nodes two apart still keep li.3.
+variable tech::break_steps {0.175 0.175 0.17}
+# x of every node of the cell being placed, routed or drawn (set_nodes);
+# past its end, and with none set, nodes follow x_pitch.
+variable tech::node_xs {}
+proc tech::set_nodes {xs} { variable node_xs; set node_xs $xs }
+proc tech::node_x {k} {
+    variable x_pitch; variable x_origin; variable node_xs
+    set n [llength $node_xs]
+    if {$k >= 0 && $k < $n} { return [lindex $node_xs $k] }
+    if {$n == 0 || $k < 0} { return [snap [expr {$x_origin + $x_pitch * $k}]] }
+    return [snap [expr {[lindex $node_xs end] + $x_pitch * ($k - $n + 1)}]]
+}
 # The hd track a pin at li1 node (k, j) would use: its x, or "" when the
 # row is off the track rows or no track lies within pin_reach.
 proc tech::pin_track {k j} {
-    variable pin_reach
     if {$j % 2 != 1} { return "" }
     set x [node_x $k]
     set t [snap [expr {0.23 + 0.46 * round(($x - 0.23) / 0.46)}]]
-    return [expr {abs($t - $x) <= $pin_reach + 1e-9 ? $t : ""}]
+    # the pad may reach toward the track as far as li.3 from li1 of
+    # another net two nodes on (pin_reach where nodes are x_pitch apart)
+    set room [expr {$t > $x ? [node_x [expr {$k + 2}]] - $x : $x - [node_x [expr {$k - 2}]]}]
+    set reach [expr {$room - [r li.1] - [r li.3]}]
+    return [expr {abs($t - $x) <= $reach + 1e-9 ? $t : ""}]
 }
 # x of the hd li1 tracks of a cell of the given sites.
 proc tech::track_xs {sites} {
