@@ -31,7 +31,14 @@ $(BUILD)/datasheets/png.stamp: $(CELL_GDS) scripts/sim/render.py
 	    -rd out_dir=$(BUILD)/datasheets -rd cells="$(CELLS)"
 	@touch $@
 
-datasheets: $(BUILD)/datasheets/png.stamp $(SIM_CORNERS:%=$(BUILD)/sim/%.result) scripts/sim/report.tcl
+# timing, energy and pin capacitance from the committed lib/ils_hd__CORNER.lib
+# and the kit's Liberty (only the kit cells needed are parsed). Not listed as
+# prerequisites on purpose: even as order-only ones make would re-characterise
+# them after a build (`make views` does that); report.tcl reads them as
+# committed and stops if one is missing. The lp variant trade comes from
+# reports/leakage.csv.
+datasheets: $(BUILD)/datasheets/png.stamp $(SIM_CORNERS:%=$(BUILD)/sim/%.result) scripts/sim/report.tcl \
+	    scripts/liberty/parse.tcl reports/leakage.csv
 	@mkdir -p reports/datasheets
 	@for c in $(CELLS); do \
 	    p=$(BUILD)/datasheets/$$c.png; \

@@ -23,6 +23,7 @@ echo "== unit tests (no tools)"
 run unit_order tclsh tests/unit/test_order.tcl
 run unit_core  tclsh tests/unit/test_core.tcl
 run unit_views tclsh tests/unit/test_views.tcl
+run unit_liberty_figures tclsh tests/unit/test_liberty_figures.tcl
 
 echo "== per cell: Magic drc(full) between taps, extraction, netgen LVS"
 total=$(echo $CELLS | wc -w); i=0

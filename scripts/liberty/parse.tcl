@@ -205,6 +205,73 @@ proc lib_delay_table {path {slew 0.05} {load 0.005}} {
     return $out
 }
 
+# Cell bodies of the named cells only, from a Liberty file of any size
+# (the kit's are 13 MB): each cell's text is cut out and parsed alone.
+# -> dict cell -> body
+proc lib_read_cells {path cells} {
+    set f [open $path]; set text [read $f]; close $f
+    set out [dict create]
+    foreach c $cells {
+        dict set out $c [lib_body [lindex [lib_parse_text [lib_cell_text $text $c]] 0]]
+    }
+    return $out
+}
+
+# Figures of one cell body at one operating point, bilinear in the tables
+# (linear outside them): SLEW input transition (ns), LOAD output load (pF).
+# -> dict
+#   caps  : dict input pin -> capacitance (pF)
+#   arcs  : list of dicts related pin sense when cell_rise cell_fall
+#           rise_transition fall_transition (ns) rise_energy fall_energy
+#           (internal_power of the output pin for that related pin, in the
+#           library's energy unit, pJ for 1V x 1mA x 1ns; "" if none)
+# An internal_power group with a 'when' serves the arc with the same 'when',
+# otherwise the one without; several for one arc give their mean.
+proc lib_cell_figures {body {slew 0.05} {load 0.005}} {
+    set caps [dict create]
+    set energy [dict create]
+    foreach p [lib_groups $body pin] {
+        set pname [lindex $p 2 0]
+        set pb [lib_body $p]
+        if {[lib_attr $pb direction] eq "input"} {
+            dict set caps $pname [lib_attr $pb capacitance]
+            continue
+        }
+        foreach g [lib_groups $pb internal_power] {
+            set gb [lib_body $g]
+            set rel [lib_attr $gb related_pin]
+            if {$rel eq ""} continue
+            set key [list $pname $rel [lib_attr $gb when]]
+            foreach k {rise_power fall_power} {
+                set t [lib_group $gb $k]
+                if {$t ne ""} { dict lappend energy [concat $key $k] [lib_lookup [lib_table $t] $slew $load] }
+            }
+        }
+    }
+    set arcs {}
+    foreach a [lib_cell_arcs $body] {
+        set r [dict create pin [dict get $a pin] related [dict get $a related] \
+            sense [dict get $a sense] when [dict get $a when]]
+        foreach k {cell_rise cell_fall rise_transition fall_transition} {
+            dict set r $k [expr {[dict exists $a tables $k] ? [lib_lookup [dict get $a tables $k] $slew $load] : ""}]
+        }
+        foreach {k e} {rise_power rise_energy fall_power fall_energy} {
+            set v ""
+            foreach w [list [dict get $a when] ""] {
+                set key [list [dict get $a pin] [dict get $a related] $w $k]
+                if {[dict exists $energy $key]} {
+                    set l [dict get $energy $key]
+                    set v [expr {[tcl::mathop::+ {*}$l] / double([llength $l])}]
+                    break
+                }
+            }
+            dict set r $e $v
+        }
+        lappend arcs $r
+    }
+    return [dict create caps $caps arcs $arcs]
+}
+
 # tclsh scripts/liberty/parse.tcl LIB ?SLEW LOAD?  prints the delay table
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] < 1} {

@@ -5,9 +5,13 @@
 #          DIR/leakage.csv (cell,state,corner,leakage_A,vpb_share,kit_cell,kit_leakage_A)
 #   tclsh scripts/sim/report.tcl datasheets BUILD DIR CELL...
 #       -> DIR/CELL.md for every cell (function, pins, sites and area,
-#          leakage per state next to the kit cell, delays, layout picture
+#          leakage per state next to the kit cell, ngspice delays, timing,
+#          energy and pin capacitance from the Liberty of three corners next
+#          to the kit cell's, the long-L variant trade, layout picture
 #          DIR/CELL.png if present)
-# Reads BUILD/sim/{tt,ss}.result, BUILD/cells/CELL.dict, BUILD/netlist.
+# Reads BUILD/sim/{tt,ss}.result, BUILD/cells/CELL.dict, BUILD/netlist;
+# datasheets also lib/ils_hd__CORNER.lib, the kit's Liberty of the same
+# corners (only the kit cells needed are parsed) and reports/leakage.csv.
 # Leakage = current out of the supplies (VPWR + VPB) of the extracted R+C
 # cell; vpb_share = VPB's part of it.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
@@ -153,6 +157,77 @@ if {$mode eq "sim"} {
 }
 
 # datasheets
+source [file join $::ils_root scripts liberty parse.tcl]
+# Liberty figures at one operating point, bilinear in the 7x7 tables (the
+# point the Verilog model's specify delays use too)
+set op_slew 0.05; set op_load 0.005
+set lib_corners {tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95}
+set kitlibdir [file join [ils_pdk] sky130A libs.ref sky130_fd_sc_hd lib]
+set kitcells [lsort -unique [lmap c $cells {string cat sky130_fd_sc_hd__ [dict get [cell_function $c] kit]}]]
+# variants: cell -> the cells it trades with (its base, or its lp variants)
+set others [dict create]
+dict for {name f} $::declared {
+    if {[dict exists $f base]} {
+        dict lappend others $name [dict get $f base]
+        dict lappend others [dict get $f base] $name
+    }
+}
+set wanted [lsort -unique [concat $cells [dict keys $others]]]
+set t0 [clock milliseconds]
+foreach lc $lib_corners {
+    set f [file join $::ils_root lib ils_hd__$lc.lib]
+    set kf [file join $kitlibdir sky130_fd_sc_hd__$lc.lib]
+    foreach x [list $f $kf] {
+        if {![file exists $x]} { puts stderr "no $x: no datasheets"; exit 1 }
+    }
+    dict for {c b} [lib_read_cells $f $wanted] {
+        dict set LIB $lc $c [lib_cell_figures $b $op_slew $op_load]
+    }
+    dict for {c b} [lib_read_cells $kf $kitcells] {
+        dict set LIB $lc $c [lib_cell_figures $b $op_slew $op_load]
+    }
+}
+set lib_ms [expr {[clock milliseconds] - $t0}]
+# mean leakage per cell and corner from reports/leakage.csv
+set leakcsv [file join $::ils_root reports leakage.csv]
+if {![file exists $leakcsv]} { puts stderr "no $leakcsv: run make sim first"; exit 1 }
+set lsum [dict create]; set lcnt [dict create]
+foreach line [lrange [split [ils_read $leakcsv] \n] 1 end] {
+    if {$line eq ""} continue
+    lassign [split $line ,] c - corner l
+    dict incr lcnt $c,$corner
+    dict set lsum $c,$corner [expr {([dict exists $lsum $c,$corner] ? [dict get $lsum $c,$corner] : 0) + $l}]
+}
+proc lib_corner_line {lc} {
+    regexp {^([a-z]+)_(n?)([0-9]+)C_([0-9])v([0-9]+)$} $lc -> p n t v1 v2
+    format "%s: %s%d C, VDD %s.%s V" $p [expr {$n eq "n" ? "-" : ""}] [scan $t %d] $v1 $v2
+}
+proc fig {x scale fmt} { if {$x eq ""} { return - }; format $fmt [expr {$x * $scale}] }
+# the figures of the arc RELATED -> PIN (and WHEN) in a figures dict, or ""
+proc lib_arc {figs related pin {when ""}} {
+    foreach a [dict get $figs arcs] {
+        if {[dict get $a related] eq $related && [dict get $a pin] eq $pin && [dict get $a when] eq $when} { return $a }
+    }
+    return ""
+}
+# mean of cell_rise and cell_fall over the arcs, ns
+proc lib_mean_delay {figs} {
+    set s 0.0; set n 0
+    foreach a [dict get $figs arcs] {
+        foreach k {cell_rise cell_fall} {
+            if {[dict get $a $k] ne ""} { set s [expr {$s + [dict get $a $k]}]; incr n }
+        }
+    }
+    expr {$n ? $s / $n : ""}
+}
+proc ngspice_mean_delay {corner cell} {
+    set ds {}
+    foreach a [arcs $corner $cell] {
+        foreach k {d1 d2} { if {[dict get $a $k] ne ""} { lappend ds [dict get $a $k] } }
+    }
+    expr {[llength $ds] ? [tcl::mathop::+ {*}$ds] / [llength $ds] : ""}
+}
+
 set lef [file join [ils_pdk] sky130A libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef]
 set leftext [ils_read $lef]
 foreach cell $cells {
@@ -203,15 +278,98 @@ foreach cell $cells {
         puts $o [format "| **mean** | %s | **%s** | | **%s** | **%.2f** |" $c [pa [mean [leak $c $cell rc]]] \
             [pa [mean [leak $c $cell kit]]] [expr {[mean [leak $c $cell rc]] / [mean [leak $c $cell kit]]}]]
     }
-    puts $o "\n## Delays\n"
-    puts $o "ngspice, extracted R+C, 10 fF load, 100 ps input ramp, 50%-50%. Placeholder for"
-    puts $o "Liberty tables (issue 4).\n"
+    puts $o "\n## Delays (ngspice)\n"
+    puts $o "ngspice, extracted R+C, 10 fF load, 100 ps input ramp, 50%-50%, the other inputs"
+    puts $o "held at the values given (reports/sim.md).\n"
     puts $o "| arc | other inputs | [join [lmap c $corners {corner_line $c}] { ps | }] ps |"
     puts $o "|---|---|[string repeat ---| [llength $corners]]"
     set tt [arc_rows tt $cell]; set ss [arc_rows ss $cell]
     foreach a $tt b $ss {
         puts $o "| [lindex $a 0] | [lindex $a 1] | [lindex $a 2] | [lindex $b 2] |"
     }
+
+    set out [dict get $fn output]
+    puts $o "\n## Timing and energy from the Liberty\n"
+    puts $o "Each entry is **ours / kit**: ours from the committed lib/ils_hd__CORNER.lib, the kit's"
+    puts $o "($kitsub) from its own Liberty,"
+    puts $o "\`\$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__CORNER.lib\`, the kit arc"
+    puts $o "through the pin map above[expr {$inv ? " (the kit cell computes the complement of ours, so its arcs\nhave the opposite sense: cell_rise is the output rising in both)" : ""}]."
+    puts $o "Read at one operating point, [format %.2f $op_slew] ns input transition and [format %g [expr {$op_load * 1e3}]] fF load, by"
+    puts $o "bilinear interpolation in the 7x7 tables (neither is a grid point). Delay 50%-50%,"
+    puts $o "transition 20%-80% (both libraries). Energy: the output pin's internal_power for"
+    puts $o "that input (rise_power when the output rises, fall_power when it falls), in fJ per"
+    puts $o "transition; it leaves out the load's own C*V^2 and can be negative where the table's"
+    puts $o "charge bookkeeping gives some back.\n"
+    foreach lc $lib_corners {
+        set ours [dict get $LIB $lc $cell]; set theirs [dict get $LIB $lc $kitsub]
+        puts $o "### [lib_corner_line $lc]\n"
+        puts $o "| arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |"
+        puts $o "|---|---|---|---|---|---|---|---|---|"
+        foreach a [dict get $ours arcs] {
+            set w [dict get $a when]
+            set kr [dict get $map [dict get $a related]]; set kp [dict get $map [dict get $a pin]]
+            set k [lib_arc $theirs $kr $kp $w]
+            set arc "[dict get $a related] -> [dict get $a pin][expr {$w eq "" ? "" : " when $w"}]"
+            set sense [string map {_unate ""} [dict get $a sense]]
+            if {$k ne ""} {
+                set ks [string map {_unate ""} [dict get $k sense]]
+                if {$ks ne $sense} { append sense " / $ks" }
+            }
+            set row "| $arc | [expr {$k eq "" ? "none" : "$kr -> $kp"}] | $sense"
+            foreach {key scale fmt} {cell_rise 1e3 %.1f cell_fall 1e3 %.1f rise_transition 1e3 %.1f \
+                    fall_transition 1e3 %.1f rise_energy 1e3 %.2f fall_energy 1e3 %.2f} {
+                set kv [expr {$k eq "" ? "" : [dict get $k $key]}]
+                append row " | [fig [dict get $a $key] $scale $fmt] / [fig $kv $scale $fmt]"
+            }
+            puts $o "$row |"
+        }
+        puts $o ""
+    }
+    puts $o "### Input pin capacitance, fF (ours / kit)\n"
+    puts $o "| pin | kit pin | [join [lmap lc $lib_corners {lindex [split $lc _] 0}] { | }] |"
+    puts $o "|---|---|[string repeat ---| [llength $lib_corners]]"
+    foreach p [dict get $fn inputs] {
+        set row "| $p | [dict get $map $p]"
+        foreach lc $lib_corners {
+            set oc [dict get $LIB $lc $cell caps]; set kc [dict get $LIB $lc $kitsub caps]
+            set a [expr {[dict exists $oc $p] ? [dict get $oc $p] : ""}]
+            set b [expr {[dict exists $kc [dict get $map $p]] ? [dict get $kc [dict get $map $p]] : ""}]
+            append row " | [fig $a 1e3 %.2f] / [fig $b 1e3 %.2f]"
+        }
+        puts $o "$row |"
+    }
+
+    if {[dict exists $others $cell]} {
+        puts $o "\n## Variant\n"
+        if {[dict exists $fn base]} {
+            puts $o "This is the long-L variant of [dict get $fn base]: the same schematic and function"
+            puts $o "with every device at L = [dict get $fn long_l] um."
+        } else {
+            set vs [dict get $others $cell]
+            puts $o "[join $vs {, }] [expr {[llength $vs] > 1 ? "are long-L variants" : "is the long-L variant"}] of this cell: the same schematic and"
+            puts $o "function with every device at L = [dict get [cell_function [lindex $vs 0]] long_l] um."
+        }
+        puts $o "The table shows the trade: area and delay against standby leakage at tt and ss"
+        puts $o "(the long channel need not leak less at every corner)."
+        puts $o "Leakage: mean over input states (reports/leakage.csv); delay: mean of cell_rise and"
+        puts $o "cell_fall over the arcs of the tt Liberty at the operating point above, and the"
+        puts $o "mean of the ngspice 10 fF delays. reports/longl.md compares every pair.\n"
+        puts $o "| cell | sites | area um2 | leak tt pA | leak ss pA | tt delay ps (Liberty) | tt delay ps (ngspice 10 fF) |"
+        puts $o "|---|---|---|---|---|---|---|"
+        foreach c [concat [list $cell] [dict get $others $cell]] {
+            set df [file join $build cells $c.dict]
+            if {![file exists $df]} { puts stderr "no $df: build $c first"; exit 1 }
+            set d [ils_read $df]
+            set row [format "| %s | %d | %.3f" [expr {$c eq $cell ? "**$c** (this)" : $c}] [dict get $d sites] [expr {[dict get $d width] * 2.72}]]
+            foreach cr {tt ss} {
+                if {![dict exists $lcnt $c,$cr]} { puts stderr "no leakage for $c at $cr in $leakcsv"; exit 1 }
+                append row " | [pa [expr {[dict get $lsum $c,$cr] / [dict get $lcnt $c,$cr]}]]"
+            }
+            append row " | [fig [lib_mean_delay [dict get $LIB tt_025C_1v80 $c]] 1e3 %.1f]"
+            append row " | [fig [ngspice_mean_delay tt $c] 1e12 %.1f] |"
+            puts $o $row
+        }
+    }
     close $o
 }
-puts "DATASHEETS [llength $cells] cells -> $dir"
+puts "DATASHEETS [llength $cells] cells -> $dir (Liberty read in $lib_ms ms)"

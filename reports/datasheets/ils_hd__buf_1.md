@@ -45,12 +45,49 @@ the kit's SPICE netlist at the same input state (pins as above), gmin 1e-15.
 | A=1 | ss | 5.911 | 28% | 1.734 | 3.41 |
 | **mean** | ss | **4.719** | | **1.734** | **2.72** |
 
-## Delays
+## Delays (ngspice)
 
-ngspice, extracted R+C, 10 fF load, 100 ps input ramp, 50%-50%. Placeholder for
-Liberty tables (issue 4).
+ngspice, extracted R+C, 10 fF load, 100 ps input ramp, 50%-50%, the other inputs
+held at the values given (reports/sim.md).
 
 | arc | other inputs | tt: 25 C, VDD 1.80 V ps | ss: 100 C, VDD 1.60 V ps |
 |---|---|---|---|
 | A rise -> X rise | - | 163.0 | 228.8 |
 | A fall -> X fall | - | 176.1 | 267.5 |
+
+## Timing and energy from the Liberty
+
+Each entry is **ours / kit**: ours from the committed lib/ils_hd__CORNER.lib, the kit's
+(sky130_fd_sc_hd__buf_1) from its own Liberty,
+`$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__CORNER.lib`, the kit arc
+through the pin map above.
+Read at one operating point, 0.05 ns input transition and 5 fF load, by
+bilinear interpolation in the 7x7 tables (neither is a grid point). Delay 50%-50%,
+transition 20%-80% (both libraries). Energy: the output pin's internal_power for
+that input (rise_power when the output rises, fall_power when it falls), in fJ per
+transition; it leaves out the load's own C*V^2 and can be negative where the table's
+charge bookkeeping gives some back.
+
+### tt: 25 C, VDD 1.80 V
+
+| arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
+|---|---|---|---|---|---|---|---|---|
+| A -> X | A -> X | positive | 115.5 / 100.0 | 148.6 / 100.2 | 82.6 / 70.6 | 47.1 / 39.1 | 15.11 / 12.51 | 1.98 / 3.63 |
+
+### ss: 100 C, VDD 1.60 V
+
+| arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
+|---|---|---|---|---|---|---|---|---|
+| A -> X | A -> X | positive | 165.0 / 170.7 | 228.2 / 171.1 | 111.7 / 114.6 | 71.0 / 74.9 | 12.32 / 10.41 | 1.65 / 3.40 |
+
+### ff: -40 C, VDD 1.95 V
+
+| arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
+|---|---|---|---|---|---|---|---|---|
+| A -> X | A -> X | positive | 93.6 / 68.6 | 109.9 / 71.7 | 73.4 / 52.2 | 35.1 / 27.1 | 17.15 / 14.10 | 2.21 / 3.70 |
+
+### Input pin capacitance, fF (ours / kit)
+
+| pin | kit pin | tt | ss | ff |
+|---|---|---|---|---|
+| A | A | 1.64 / 2.10 | 1.59 / 2.06 | 1.68 / 2.16 |

@@ -45,12 +45,49 @@ the kit's SPICE netlist at the same input state (pins as above), gmin 1e-15.
 | A=1 | ss | 2.432 | 82% | 0.710 | 3.43 |
 | **mean** | ss | **3.297** | | **1.769** | **1.86** |
 
-## Delays
+## Delays (ngspice)
 
-ngspice, extracted R+C, 10 fF load, 100 ps input ramp, 50%-50%. Placeholder for
-Liberty tables (issue 4).
+ngspice, extracted R+C, 10 fF load, 100 ps input ramp, 50%-50%, the other inputs
+held at the values given (reports/sim.md).
 
 | arc | other inputs | tt: 25 C, VDD 1.80 V ps | ss: 100 C, VDD 1.60 V ps |
 |---|---|---|---|
 | A rise -> Y fall | - | 69.7 | 95.4 |
 | A fall -> Y rise | - | 129.7 | 170.1 |
+
+## Timing and energy from the Liberty
+
+Each entry is **ours / kit**: ours from the committed lib/ils_hd__CORNER.lib, the kit's
+(sky130_fd_sc_hd__inv_1) from its own Liberty,
+`$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__CORNER.lib`, the kit arc
+through the pin map above.
+Read at one operating point, 0.05 ns input transition and 5 fF load, by
+bilinear interpolation in the 7x7 tables (neither is a grid point). Delay 50%-50%,
+transition 20%-80% (both libraries). Energy: the output pin's internal_power for
+that input (rise_power when the output rises, fall_power when it falls), in fJ per
+transition; it leaves out the load's own C*V^2 and can be negative where the table's
+charge bookkeeping gives some back.
+
+### tt: 25 C, VDD 1.80 V
+
+| arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
+|---|---|---|---|---|---|---|---|---|
+| A -> Y | A -> Y | negative | 84.6 / 63.4 | 47.9 / 44.8 | 77.8 / 51.8 | 35.0 / 30.6 | 16.72 / 14.92 | -9.61 / -9.35 |
+
+### ss: 100 C, VDD 1.60 V
+
+| arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
+|---|---|---|---|---|---|---|---|---|
+| A -> Y | A -> Y | negative | 110.1 / 87.7 | 64.5 / 72.5 | 105.9 / 78.7 | 49.6 / 55.0 | 13.54 / 12.39 | -7.51 / -7.15 |
+
+### ff: -40 C, VDD 1.95 V
+
+| arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
+|---|---|---|---|---|---|---|---|---|
+| A -> Y | A -> Y | negative | 75.2 / 51.1 | 36.4 / 30.1 | 70.4 / 40.5 | 29.0 / 25.7 | 19.12 / 16.95 | -11.34 / -10.89 |
+
+### Input pin capacitance, fF (ours / kit)
+
+| pin | kit pin | tt | ss | ff |
+|---|---|---|---|---|
+| A | A | 2.54 / 2.30 | 2.49 / 2.24 | 2.58 / 2.30 |

@@ -45,12 +45,49 @@ the kit's SPICE netlist at the same input state (pins as above), gmin 1e-15.
 | A=1 | ss | 3.123 | 72% | 1.419 | 2.20 |
 | **mean** | ss | **5.640** | | **3.538** | **1.59** |
 
-## Delays
+## Delays (ngspice)
 
-ngspice, extracted R+C, 10 fF load, 100 ps input ramp, 50%-50%. Placeholder for
-Liberty tables (issue 4).
+ngspice, extracted R+C, 10 fF load, 100 ps input ramp, 50%-50%, the other inputs
+held at the values given (reports/sim.md).
 
 | arc | other inputs | tt: 25 C, VDD 1.80 V ps | ss: 100 C, VDD 1.60 V ps |
 |---|---|---|---|
 | A rise -> Y fall | - | 51.4 | 68.1 |
 | A fall -> Y rise | - | 87.6 | 112.6 |
+
+## Timing and energy from the Liberty
+
+Each entry is **ours / kit**: ours from the committed lib/ils_hd__CORNER.lib, the kit's
+(sky130_fd_sc_hd__inv_2) from its own Liberty,
+`$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__CORNER.lib`, the kit arc
+through the pin map above.
+Read at one operating point, 0.05 ns input transition and 5 fF load, by
+bilinear interpolation in the 7x7 tables (neither is a grid point). Delay 50%-50%,
+transition 20%-80% (both libraries). Energy: the output pin's internal_power for
+that input (rise_power when the output rises, fall_power when it falls), in fJ per
+transition; it leaves out the load's own C*V^2 and can be negative where the table's
+charge bookkeeping gives some back.
+
+### tt: 25 C, VDD 1.80 V
+
+| arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
+|---|---|---|---|---|---|---|---|---|
+| A -> Y | A -> Y | negative | 62.6 / 49.9 | 37.7 / 32.7 | 46.9 / 32.3 | 24.6 / 20.2 | 23.62 / 20.17 | -11.63 / -12.32 |
+
+### ss: 100 C, VDD 1.60 V
+
+| arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
+|---|---|---|---|---|---|---|---|---|
+| A -> Y | A -> Y | negative | 80.0 / 69.0 | 50.2 / 52.6 | 63.9 / 49.5 | 31.7 / 29.7 | 19.41 / 16.82 | -8.98 / -9.55 |
+
+### ff: -40 C, VDD 1.95 V
+
+| arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
+|---|---|---|---|---|---|---|---|---|
+| A -> Y | A -> Y | negative | 55.2 / 40.9 | 28.0 / 20.1 | 42.9 / 27.0 | 21.6 / 18.2 | 26.70 / 22.78 | -13.79 / -14.19 |
+
+### Input pin capacitance, fF (ours / kit)
+
+| pin | kit pin | tt | ss | ff |
+|---|---|---|---|---|
+| A | A | 5.04 / 4.46 | 4.94 / 4.46 | 5.12 / 4.47 |

@@ -65,10 +65,10 @@ the kit's SPICE netlist at the same input state (pins as above), gmin 1e-15.
 | A=1 B=1 C=1 | ss | 3.743 | 100% | 4.730 | 0.79 |
 | **mean** | ss | **3.238** | | **2.648** | **1.22** |
 
-## Delays
+## Delays (ngspice)
 
-ngspice, extracted R+C, 10 fF load, 100 ps input ramp, 50%-50%. Placeholder for
-Liberty tables (issue 4).
+ngspice, extracted R+C, 10 fF load, 100 ps input ramp, 50%-50%, the other inputs
+held at the values given (reports/sim.md).
 
 | arc | other inputs | tt: 25 C, VDD 1.80 V ps | ss: 100 C, VDD 1.60 V ps |
 |---|---|---|---|
@@ -84,3 +84,64 @@ Liberty tables (issue 4).
 | B fall -> Y rise | A=1 C=0 | 604.8 | 996.6 |
 | C rise -> Y fall | A=1 B=0 | 167.7 | 282.7 |
 | C fall -> Y rise | A=1 B=0 | 594.8 | 979.0 |
+
+## Timing and energy from the Liberty
+
+Each entry is **ours / kit**: ours from the committed lib/ils_hd__CORNER.lib, the kit's
+(sky130_fd_sc_hd__maj3_1) from its own Liberty,
+`$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__CORNER.lib`, the kit arc
+through the pin map above (the kit cell computes the complement of ours, so its arcs
+have the opposite sense: cell_rise is the output rising in both).
+Read at one operating point, 0.05 ns input transition and 5 fF load, by
+bilinear interpolation in the 7x7 tables (neither is a grid point). Delay 50%-50%,
+transition 20%-80% (both libraries). Energy: the output pin's internal_power for
+that input (rise_power when the output rises, fall_power when it falls), in fJ per
+transition; it leaves out the load's own C*V^2 and can be negative where the table's
+charge bookkeeping gives some back.
+
+### tt: 25 C, VDD 1.80 V
+
+| arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
+|---|---|---|---|---|---|---|---|---|
+| A -> Y | A -> X | negative / positive | 477.6 / 163.8 | 117.5 / 358.6 | 531.9 / 70.4 | 126.2 / 74.1 | 28.53 / 19.68 | -9.06 / 7.29 |
+| B -> Y | B -> X | negative / positive | 498.2 / 158.9 | 112.9 / 341.7 | 531.5 / 71.3 | 128.0 / 79.4 | 28.51 / 19.75 | -8.91 / 4.07 |
+| C -> Y | C -> X | negative / positive | 434.1 / 169.5 | 108.5 / 363.8 | 528.1 / 70.4 | 127.7 / 74.2 | 25.95 / 20.68 | -8.04 / 6.76 |
+
+### ss: 100 C, VDD 1.60 V
+
+| arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
+|---|---|---|---|---|---|---|---|---|
+| A -> Y | A -> X | negative / positive | 788.3 / 308.7 | 200.0 / 768.8 | 859.4 / 119.7 | 222.7 / 165.9 | 22.73 / 15.98 | -7.01 / 4.93 |
+| B -> Y | B -> X | negative / positive | 825.8 / 293.2 | 190.9 / 767.8 | 859.1 / 127.5 | 225.8 / 161.2 | 22.77 / 15.42 | -6.90 / 3.86 |
+| C -> Y | C -> X | negative / positive | 717.1 / 315.4 | 180.4 / 790.0 | 852.6 / 119.7 | 225.4 / 146.6 | 20.75 / 16.75 | -6.30 / 5.73 |
+
+### ff: -40 C, VDD 1.95 V
+
+| arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
+|---|---|---|---|---|---|---|---|---|
+| A -> Y | A -> X | negative / positive | 339.6 / 106.4 | 80.9 / 210.9 | 386.2 / 50.7 | 84.3 / 55.0 | 33.07 / 21.60 | -10.82 / 6.28 |
+| B -> Y | B -> X | negative / positive | 353.1 / 103.7 | 78.3 / 182.3 | 386.6 / 52.1 | 85.3 / 53.9 | 32.90 / 21.15 | -10.62 / 1.77 |
+| C -> Y | C -> X | negative / positive | 309.7 / 105.0 | 76.4 / 186.6 | 384.3 / 52.1 | 84.9 / 54.1 | 29.96 / 20.58 | -9.51 / 2.58 |
+
+### Input pin capacitance, fF (ours / kit)
+
+| pin | kit pin | tt | ss | ff |
+|---|---|---|---|---|
+| A | A | 3.34 / 2.75 | 3.25 / 2.63 | 3.41 / 2.88 |
+| B | B | 4.56 / 2.54 | 4.47 / 2.45 | 4.64 / 2.71 |
+| C | C | 3.56 / 3.05 | 3.46 / 2.96 | 3.63 / 3.19 |
+
+## Variant
+
+ils_hd__maji3lp_1 is the long-L variant of this cell: the same schematic and
+function with every device at L = 0.35 um.
+The table shows the trade: area and delay against standby leakage at tt and ss
+(the long channel need not leak less at every corner).
+Leakage: mean over input states (reports/leakage.csv); delay: mean of cell_rise and
+cell_fall over the arcs of the tt Liberty at the operating point above, and the
+mean of the ngspice 10 fF delays. reports/longl.md compares every pair.
+
+| cell | sites | area um2 | leak tt pA | leak ss pA | tt delay ps (Liberty) | tt delay ps (ngspice 10 fF) |
+|---|---|---|---|---|---|---|
+| **ils_hd__maji3_1** (this) | 8 | 10.010 | 2.591 | 3.238 | 291.5 | 404.4 |
+| ils_hd__maji3lp_1 | 14 | 17.517 | 1.447 | 8.993 | 697.7 | 880.4 |

@@ -65,10 +65,10 @@ the kit's SPICE netlist at the same input state (pins as above), gmin 1e-15.
 | A=1 B=1 C=1 | ss | 5.909 | 30% | 3.278 | 1.80 |
 | **mean** | ss | **5.380** | | **4.192** | **1.28** |
 
-## Delays
+## Delays (ngspice)
 
-ngspice, extracted R+C, 10 fF load, 100 ps input ramp, 50%-50%. Placeholder for
-Liberty tables (issue 4).
+ngspice, extracted R+C, 10 fF load, 100 ps input ramp, 50%-50%, the other inputs
+held at the values given (reports/sim.md).
 
 | arc | other inputs | tt: 25 C, VDD 1.80 V ps | ss: 100 C, VDD 1.60 V ps |
 |---|---|---|---|
@@ -82,3 +82,63 @@ Liberty tables (issue 4).
 | A fall -> X fall | B=1 C=0 | 343.2 | 559.4 |
 | C rise -> X rise | A=0 B=1 | 213.7 | 322.9 |
 | C fall -> X fall | A=0 B=1 | 374.0 | 606.3 |
+
+## Timing and energy from the Liberty
+
+Each entry is **ours / kit**: ours from the committed lib/ils_hd__CORNER.lib, the kit's
+(sky130_fd_sc_hd__a21o_1) from its own Liberty,
+`$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__CORNER.lib`, the kit arc
+through the pin map above.
+Read at one operating point, 0.05 ns input transition and 5 fF load, by
+bilinear interpolation in the 7x7 tables (neither is a grid point). Delay 50%-50%,
+transition 20%-80% (both libraries). Energy: the output pin's internal_power for
+that input (rise_power when the output rises, fall_power when it falls), in fJ per
+transition; it leaves out the load's own C*V^2 and can be negative where the table's
+charge bookkeeping gives some back.
+
+### tt: 25 C, VDD 1.80 V
+
+| arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
+|---|---|---|---|---|---|---|---|---|
+| A -> X | B1 -> X | positive | 119.2 / 90.6 | 201.2 / 160.7 | 81.2 / 54.0 | 57.5 / 43.8 | 15.41 / 15.75 | 3.23 / 6.09 |
+| B -> X | A1 -> X | positive | 157.4 / 114.0 | 279.2 / 162.7 | 87.1 / 56.5 | 67.0 / 42.1 | 15.00 / 20.37 | 6.25 / 4.23 |
+| C -> X | A2 -> X | positive | 163.4 / 118.5 | 337.7 / 184.1 | 87.2 / 56.5 | 73.0 / 43.8 | 14.94 / 20.73 | 8.66 / 7.29 |
+
+### ss: 100 C, VDD 1.60 V
+
+| arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
+|---|---|---|---|---|---|---|---|---|
+| A -> X | B1 -> X | positive | 171.4 / 151.1 | 326.7 / 290.0 | 110.4 / 87.0 | 88.8 / 80.6 | 12.49 / 13.19 | 2.62 / 4.76 |
+| B -> X | A1 -> X | positive | 242.1 / 215.8 | 462.4 / 295.6 | 120.9 / 93.8 | 104.0 / 78.5 | 12.20 / 16.88 | 4.94 / 4.14 |
+| C -> X | A2 -> X | positive | 255.5 / 225.6 | 554.2 / 325.8 | 120.9 / 93.9 | 110.6 / 80.9 | 12.16 / 17.14 | 6.90 / 6.37 |
+
+### ff: -40 C, VDD 1.95 V
+
+| arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
+|---|---|---|---|---|---|---|---|---|
+| A -> X | B1 -> X | positive | 96.5 / 59.5 | 142.6 / 81.5 | 72.0 / 40.2 | 42.2 / 26.2 | 17.57 / 17.48 | 3.72 / 3.87 |
+| B -> X | A1 -> X | positive | 120.9 / 75.9 | 194.1 / 109.5 | 75.8 / 41.5 | 49.0 / 29.2 | 17.04 / 22.91 | 7.29 / 4.13 |
+| C -> X | A2 -> X | positive | 123.3 / 79.3 | 235.1 / 124.6 | 76.0 / 41.5 | 55.2 / 31.6 | 16.95 / 23.26 | 10.01 / 7.91 |
+
+### Input pin capacitance, fF (ours / kit)
+
+| pin | kit pin | tt | ss | ff |
+|---|---|---|---|---|
+| A | B1 | 1.77 / 2.42 | 1.73 / 2.43 | 1.81 / 2.50 |
+| B | A1 | 1.82 / 2.39 | 1.77 / 2.40 | 1.85 / 2.41 |
+| C | A2 | 1.61 / 2.33 | 1.56 / 2.34 | 1.65 / 2.34 |
+
+## Variant
+
+ils_hd__tw211lp_1 is the long-L variant of this cell: the same schematic and
+function with every device at L = 0.35 um.
+The table shows the trade: area and delay against standby leakage at tt and ss
+(the long channel need not leak less at every corner).
+Leakage: mean over input states (reports/leakage.csv); delay: mean of cell_rise and
+cell_fall over the arcs of the tt Liberty at the operating point above, and the
+mean of the ngspice 10 fF delays. reports/longl.md compares every pair.
+
+| cell | sites | area um2 | leak tt pA | leak ss pA | tt delay ps (Liberty) | tt delay ps (ngspice 10 fF) |
+|---|---|---|---|---|---|---|
+| **ils_hd__tw211_1** (this) | 8 | 10.010 | 1.803 | 5.380 | 209.6 | 247.0 |
+| ils_hd__tw211lp_1 | 12 | 15.014 | 0.787 | 9.191 | 546.0 | 622.9 |

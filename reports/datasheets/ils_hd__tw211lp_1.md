@@ -65,10 +65,10 @@ the kit's SPICE netlist at the same input state (pins as above), gmin 1e-15.
 | A=1 B=1 C=1 | ss | 6.817 | 26% | 3.278 | 2.08 |
 | **mean** | ss | **9.191** | | **4.192** | **2.19** |
 
-## Delays
+## Delays (ngspice)
 
-ngspice, extracted R+C, 10 fF load, 100 ps input ramp, 50%-50%. Placeholder for
-Liberty tables (issue 4).
+ngspice, extracted R+C, 10 fF load, 100 ps input ramp, 50%-50%, the other inputs
+held at the values given (reports/sim.md).
 
 | arc | other inputs | tt: 25 C, VDD 1.80 V ps | ss: 100 C, VDD 1.60 V ps |
 |---|---|---|---|
@@ -82,3 +82,63 @@ Liberty tables (issue 4).
 | A fall -> X fall | B=1 C=0 | 934.6 | 1374.2 |
 | C rise -> X rise | A=0 B=1 | 510.7 | 805.8 |
 | C fall -> X fall | A=0 B=1 | 996.4 | 1464.4 |
+
+## Timing and energy from the Liberty
+
+Each entry is **ours / kit**: ours from the committed lib/ils_hd__CORNER.lib, the kit's
+(sky130_fd_sc_hd__a21o_1) from its own Liberty,
+`$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__CORNER.lib`, the kit arc
+through the pin map above.
+Read at one operating point, 0.05 ns input transition and 5 fF load, by
+bilinear interpolation in the 7x7 tables (neither is a grid point). Delay 50%-50%,
+transition 20%-80% (both libraries). Energy: the output pin's internal_power for
+that input (rise_power when the output rises, fall_power when it falls), in fJ per
+transition; it leaves out the load's own C*V^2 and can be negative where the table's
+charge bookkeeping gives some back.
+
+### tt: 25 C, VDD 1.80 V
+
+| arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
+|---|---|---|---|---|---|---|---|---|
+| A -> X | B1 -> X | positive | 276.0 / 90.6 | 529.1 / 160.7 | 169.1 / 54.0 | 109.8 / 43.8 | 18.24 / 15.75 | 9.82 / 6.09 |
+| B -> X | A1 -> X | positive | 386.1 / 114.0 | 755.2 / 162.7 | 183.2 / 56.5 | 131.3 / 42.1 | 17.54 / 20.37 | 13.96 / 4.23 |
+| C -> X | A2 -> X | positive | 403.2 / 118.5 | 926.7 / 184.1 | 182.9 / 56.5 | 150.8 / 43.8 | 17.46 / 20.73 | 17.99 / 7.29 |
+
+### ss: 100 C, VDD 1.60 V
+
+| arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
+|---|---|---|---|---|---|---|---|---|
+| A -> X | B1 -> X | positive | 417.8 / 151.1 | 769.3 / 290.0 | 250.1 / 87.0 | 171.6 / 80.6 | 14.71 / 13.19 | 7.93 / 4.76 |
+| B -> X | A1 -> X | positive | 616.1 / 215.8 | 1117.0 / 295.6 | 276.0 / 93.8 | 204.8 / 78.5 | 14.22 / 16.88 | 11.30 / 4.14 |
+| C -> X | A2 -> X | positive | 647.4 / 225.6 | 1365.2 / 325.8 | 275.7 / 93.9 | 225.2 / 80.9 | 14.17 / 17.14 | 14.65 / 6.37 |
+
+### ff: -40 C, VDD 1.95 V
+
+| arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
+|---|---|---|---|---|---|---|---|---|
+| A -> X | B1 -> X | positive | 198.9 / 59.5 | 366.6 / 81.5 | 123.5 / 40.2 | 75.6 / 26.2 | 20.90 / 17.48 | 11.25 / 3.87 |
+| B -> X | A1 -> X | positive | 266.4 / 75.9 | 520.0 / 109.5 | 132.3 / 41.5 | 90.1 / 29.2 | 20.00 / 22.91 | 16.01 / 4.13 |
+| C -> X | A2 -> X | positive | 275.5 / 79.3 | 639.4 / 124.6 | 132.2 / 41.5 | 106.4 / 31.6 | 19.90 / 23.26 | 20.54 / 7.91 |
+
+### Input pin capacitance, fF (ours / kit)
+
+| pin | kit pin | tt | ss | ff |
+|---|---|---|---|---|
+| A | B1 | 2.78 / 2.42 | 2.73 / 2.43 | 2.82 / 2.50 |
+| B | A1 | 2.80 / 2.39 | 2.75 / 2.40 | 2.84 / 2.41 |
+| C | A2 | 2.71 / 2.33 | 2.67 / 2.34 | 2.75 / 2.34 |
+
+## Variant
+
+This is the long-L variant of ils_hd__tw211_1: the same schematic and function
+with every device at L = 0.35 um.
+The table shows the trade: area and delay against standby leakage at tt and ss
+(the long channel need not leak less at every corner).
+Leakage: mean over input states (reports/leakage.csv); delay: mean of cell_rise and
+cell_fall over the arcs of the tt Liberty at the operating point above, and the
+mean of the ngspice 10 fF delays. reports/longl.md compares every pair.
+
+| cell | sites | area um2 | leak tt pA | leak ss pA | tt delay ps (Liberty) | tt delay ps (ngspice 10 fF) |
+|---|---|---|---|---|---|---|
+| **ils_hd__tw211lp_1** (this) | 12 | 15.014 | 0.787 | 9.191 | 546.0 | 622.9 |
+| ils_hd__tw211_1 | 8 | 10.010 | 1.803 | 5.380 | 209.6 | 247.0 |
