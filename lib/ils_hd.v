@@ -33,7 +33,7 @@ module ils_hd__inv_1 (
     assign Y = !A;
 
     specify
-        (A => Y) = (0.0846, 0.0479);  // negative unate
+        (A => Y) = (0.0835, 0.0474);  // negative unate
     endspecify
 endmodule
 `endcelldefine
@@ -59,7 +59,7 @@ module ils_hd__inv_2 (
     assign Y = !A;
 
     specify
-        (A => Y) = (0.0626, 0.0377);  // negative unate
+        (A => Y) = (0.0599, 0.0359);  // negative unate
     endspecify
 endmodule
 `endcelldefine
@@ -85,7 +85,7 @@ module ils_hd__buf_1 (
     assign X = A;
 
     specify
-        (A => X) = (0.1155, 0.1486);  // positive unate
+        (A => X) = (0.1149, 0.1478);  // positive unate
     endspecify
 endmodule
 `endcelldefine
@@ -113,9 +113,9 @@ module ils_hd__maj3_1 (
     assign X = (B & C) | (A & C) | (A & B);
 
     specify
-        (A => X) = (0.1807, 0.3947);  // positive unate
-        (B => X) = (0.1756, 0.3965);  // positive unate
-        (C => X) = (0.1758, 0.3469);  // positive unate
+        (A => X) = (0.1846, 0.4113);  // positive unate
+        (B => X) = (0.1813, 0.4139);  // positive unate
+        (C => X) = (0.1790, 0.3481);  // positive unate
     endspecify
 endmodule
 `endcelldefine
@@ -143,9 +143,9 @@ module ils_hd__maji3_1 (
     assign Y = (!A & !B) | (!A & !C) | (!B & !C);
 
     specify
-        (A => Y) = (0.4776, 0.1175);  // negative unate
-        (B => Y) = (0.4982, 0.1129);  // negative unate
-        (C => Y) = (0.4341, 0.1085);  // negative unate
+        (A => Y) = (0.4581, 0.1105);  // negative unate
+        (B => Y) = (0.4711, 0.1058);  // negative unate
+        (C => Y) = (0.3931, 0.1014);  // negative unate
     endspecify
 endmodule
 `endcelldefine
@@ -173,9 +173,9 @@ module ils_hd__tw211_1 (
     assign X = (B & C) | A;
 
     specify
-        (A => X) = (0.1192, 0.2012);  // positive unate
-        (B => X) = (0.1574, 0.2792);  // positive unate
-        (C => X) = (0.1634, 0.3377);  // positive unate
+        (A => X) = (0.1145, 0.1992);  // positive unate
+        (B => X) = (0.1480, 0.2711);  // positive unate
+        (C => X) = (0.1517, 0.3161);  // positive unate
     endspecify
 endmodule
 `endcelldefine
@@ -203,9 +203,9 @@ module ils_hd__maj3lp_1 (
     assign X = (B & C) | (A & C) | (A & B);
 
     specify
-        (A => X) = (0.4659, 1.1404);  // positive unate
-        (B => X) = (0.4717, 1.1928);  // positive unate
-        (C => X) = (0.4657, 1.0229);  // positive unate
+        (A => X) = (0.4663, 1.1382);  // positive unate
+        (B => X) = (0.4634, 1.1901);  // positive unate
+        (C => X) = (0.4618, 1.0184);  // positive unate
     endspecify
 endmodule
 `endcelldefine
@@ -233,9 +233,9 @@ module ils_hd__maji3lp_1 (
     assign Y = (!A & !B) | (!A & !C) | (!B & !C);
 
     specify
-        (A => Y) = (1.2173, 0.2205);  // negative unate
-        (B => Y) = (1.2736, 0.1977);  // negative unate
-        (C => Y) = (1.0877, 0.1896);  // negative unate
+        (A => Y) = (1.1966, 0.2166);  // negative unate
+        (B => Y) = (1.2550, 0.1952);  // negative unate
+        (C => Y) = (1.0744, 0.1878);  // negative unate
     endspecify
 endmodule
 `endcelldefine
@@ -263,9 +263,9 @@ module ils_hd__tw211lp_1 (
     assign X = (B & C) | A;
 
     specify
-        (A => X) = (0.2760, 0.5291);  // positive unate
-        (B => X) = (0.3861, 0.7552);  // positive unate
-        (C => X) = (0.4032, 0.9267);  // positive unate
+        (A => X) = (0.2639, 0.5102);  // positive unate
+        (B => X) = (0.3634, 0.7213);  // positive unate
+        (C => X) = (0.3766, 0.8669);  // positive unate
     endspecify
 endmodule
 `endcelldefine

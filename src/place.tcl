@@ -152,6 +152,29 @@ proc place_cell {cell order {spread {}} {jumpers 0}} {
         dict set item rhi $rhi
         lappend cols $item
     }
+    # devices of different widths sharing a slot: the wider diffusion steps
+    # back to poly.4 from the narrower device's gate and must still overhang
+    # its own gate by poly.7, which may need the two gates further apart
+    for {set c 0} {$c + 1 < $ncol} {incr c} {
+        set a [lindex $cols $c]; set b [lindex $cols [expr {$c + 1}]]
+        if {[dict get $a rlo] != [dict get $b llo]} continue
+        set ga [dict get $a gate]; set gb [dict get $b gate]
+        foreach row {p n} {
+            set ea [dict get [dict get $a col] $row]; set eb [dict get [dict get $b col] $row]
+            if {$ea eq "" || $eb eq ""} continue
+            set da [dict get $devs [dict get $ea dev]]; set db [dict get $devs [dict get $eb dev]]
+            if {abs([dict get $da w] - [dict get $db w]) < 1e-9} continue
+            set need [expr {([dict get $da l] + [dict get $db l]) / 2 + [tech::r poly.4] + [tech::r poly.7]}]
+            set have 0
+            for {set k [expr {$ga + 1}]} {$k <= $gb} {incr k} {
+                set have [expr {$have + ([dict exists $steps $k] ? [dict get $steps $k] : $::tech::x_pitch)}]
+            }
+            if {$have < $need - 1e-9} {
+                set st [expr {[dict exists $steps $gb] ? [dict get $steps $gb] : $::tech::x_pitch}]
+                dict set steps $gb [tech::snap [expr {$st + $need - $have}]]
+            }
+        }
+    }
     set last [dict get [lindex $cols end] rhi]
     set xs [list [tech::snap $::tech::x_origin]]
     for {set k 1} {$k <= $last} {incr k} {

@@ -231,13 +231,27 @@ proc route_once {place grid terms groups order ports} {
         set later [lrange $order $i end]
         set extra {}
         set accepted ""
-        for {set try 0} {$try < 4} {incr try} {
-            set r [route_net $place $terms $groups $net $ports $state $extra]
-            if {$r eq ""} break
-            lassign $r next used
-            set accepted $next
-            if {[route_feasible $place $terms $groups $later $next]} break
-            foreach key $used { dict incr extra $key 12 }
+        lassign [route_terminals $terms $groups $net] fixed flex
+        if {![llength $fixed] && [llength $flex] == 1} {
+            # a lone gate group: try its pads in turn until the nets still
+            # to come can connect (each pad is one cheap attempt)
+            set npads [llength [dict get [lindex $flex 0] pads]]
+            for {set pick 0} {$pick < $npads} {incr pick} {
+                set r [route_net $place $terms $groups $net $ports $state $extra $pick]
+                if {$r eq ""} continue
+                set next [lindex $r 0]
+                if {$accepted eq ""} { set accepted $next }
+                if {[route_feasible $place $terms $groups $later $next $ports]} { set accepted $next; break }
+            }
+        } else {
+            for {set try 0} {$try < 4} {incr try} {
+                set r [route_net $place $terms $groups $net $ports $state $extra]
+                if {$r eq ""} break
+                lassign $r next used
+                set accepted $next
+                if {[route_feasible $place $terms $groups $later $next $ports]} break
+                foreach key $used { dict incr extra $key 12 }
+            }
         }
         if {$accepted eq ""} { return [route_fail $net [dict get $state grid]] }
         set state $accepted
@@ -259,7 +273,7 @@ proc route_terminals {terms groups net} {
 }
 
 # Route one net on the given state.  Returns {state used-keys} or "".
-proc route_net {place terms groups net ports state extra} {
+proc route_net {place terms groups net ports state extra {pick_index 0}} {
     set n [dict get $place nodes]
     set jumpers [dict get $place jumpers]
     set grid [dict get $state grid]
@@ -274,13 +288,16 @@ proc route_net {place terms groups net ports state extra} {
     } elseif {[llength $flex]} {
         # a net with no diffusion: start from its first group's pad
         set g [lindex $flex 0]; set flex [lrange $flex 1 end]
-        set pick ""
+        # the pick_index-th pad that fits
+        set fits {}
         foreach cand [dict get $g pads] {
-            if {[route_pad_fits $grid $n $net $cand $chosen]} { set pick $cand; break }
+            if {[route_pad_fits $grid $n $net $cand $chosen]} { lappend fits $cand }
         }
+        set pick [lindex $fits $pick_index]
         if {$pick eq ""} { return "" }
         route_take_pad grid chosen $pick $net $g
         set tree [lmap nd [lindex $pick 1] {route_node_key {*}$nd}]
+        lappend used {*}$tree
     }
     set costs [route_costs $place $groups $chosen $net]
     dict for {key c} $extra { dict incr costs $key $c }
@@ -309,7 +326,9 @@ proc route_net {place terms groups net ports state extra} {
             set g [lindex $flex $gi]
             set cand [lindex [dict get $g pads] $ci]
             route_take_pad grid chosen $cand $net $g
-            lappend tree {*}[lmap nd [lindex $cand 1] {route_node_key {*}$nd}]
+            set padkeys [lmap nd [lindex $cand 1] {route_node_key {*}$nd}]
+            lappend tree {*}$padkeys
+            lappend used {*}$padkeys
             set flex [lreplace $flex $gi $gi]
         }
     }
@@ -365,14 +384,14 @@ proc route_targets {grid n net fixed flex chosen} {
 
 # Can every net still to come connect its terminals on the current grid,
 # each on its own (ignoring the others still to come)?
-proc route_feasible {place terms groups nets state} {
+proc route_feasible {place terms groups nets state {ports {}}} {
     set n [dict get $place nodes]
     set grid [dict get $state grid]
     set chosen [dict get $state chosen]
     foreach net $nets {
         lassign [route_terminals $terms $groups $net] fixed flex
         if {![llength $fixed]} {
-            if {[llength $flex] <= 1} continue
+            if {![llength $flex]} continue
             # start from every fitting pad of the first group
             set g [lindex $flex 0]; set flex [lrange $flex 1 end]
             set start {}
@@ -398,6 +417,15 @@ proc route_feasible {place terms groups nets state} {
                     if {[dict exists $reach [route_node_key {*}$nd]]} { set ok 1; break }
                 }
                 if {$ok} break
+            }
+            if {!$ok} { return 0 }
+        }
+        # a port must also reach a pin node
+        if {$net in $ports} {
+            set ok 0
+            foreach key [dict keys $reach] {
+                lassign [split $key ,] k j
+                if {[tech::pin_track $k $j] ne ""} { set ok 1; break }
             }
             if {!$ok} { return 0 }
         }

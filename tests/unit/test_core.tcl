@@ -43,6 +43,47 @@ dict for {key net} $grid {
 check "no two nets on neighbouring li1 nodes" {$clash == 0}
 check "every port has a pin on an hd track" {[llength [dict keys [cell_pins $folded $routed]]] == 2}
 fails "width limit" {place_and_route $folded $order 2} {*over the limit of 2*}
+# a buffer: a narrow first stage sharing its power slot with a wider second
+# stage.  The wider diffusion steps back beside the narrow gate: it keeps
+# poly.4 from that gate's poly where it reaches past the narrow device, and
+# still overhangs its own gate by poly.7.
+set bspice {
+.subckt t_buf A X VGND VNB VPB VPWR
+XM1 Ab A VPWR VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 m=1
+XM2 Ab A VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XM3 X Ab VPWR VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=1 nf=1 m=1
+XM4 X Ab VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 m=1
+.ends
+}
+declare_cell t_buf X {$A} buf_1
+set bcell [fold_devices [check_cell [parse_spice $bspice t_buf] [cell_function t_buf]]]
+set bplace [place_cell $bcell [euler_order [dict get $bcell devices]]]
+set worst_overhang 9; set worst_poly4 9
+foreach f [dict get $bplace fets] {
+    lassign [dict get $f rect] fx1 fy1 fx2 fy2
+    foreach d [dict get $bplace diff [dict get $f row]] {
+        lassign $d dx1 dy1 dx2 dy2
+        # diffusion over the device's full width, beside its gate
+        if {$dy1 <= $fy1 + 1e-9 && $dy2 >= $fy2 - 1e-9 && $dx1 <= $fx1 + 1e-9 && $dx2 >= $fx2 - 1e-9} {
+            set worst_overhang [expr {min($worst_overhang, $fx1 - $dx1, $dx2 - $fx2)}]
+        }
+        # diffusion reaching past the device in y, beside its gate poly
+        if {$dy2 > $fy2 + 1e-9 || $dy1 < $fy1 - 1e-9} {
+            if {$dx2 <= $fx1 + 1e-9 || $dx1 >= $fx2 - 1e-9} {
+                set worst_poly4 [expr {min($worst_poly4, max($fx1 - $dx2, $dx1 - $fx2))}]
+            }
+        }
+    }
+}
+check "mixed widths: diffusion overhangs each gate by poly.7 ($worst_overhang)" {$worst_overhang >= [tech::r poly.7] - 1e-9}
+check "mixed widths: wider diffusion keeps poly.4 from the narrow gate ($worst_poly4)" {$worst_poly4 >= [tech::r poly.4] - 1e-9 && $worst_poly4 < 1}
+# a break costs 0.52 um between slot centres (difftap.3), not three full steps
+set bxs [dict get $bplace xs]
+check "node steps keep li.3 two nodes apart" {[apply {{xs} {
+    for {set k 2} {$k < [llength $xs]} {incr k} {
+        if {[lindex $xs $k] - [lindex $xs [expr {$k - 2}]] < [tech::r li.1] + [tech::r li.3] - 1e-9} { return 0 }
+    }
+    return 1 }} $bxs]}
 # long-L option: only the selected devices change; the written netlist
 # parses back to the same devices
 set long [lengthen_l $cell 0.5 nfet]

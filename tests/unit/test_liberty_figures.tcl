@@ -1,14 +1,14 @@
 # Unit tests of the Liberty figure reader behind the datasheets
 # (lib_read_cells, lib_cell_figures in scripts/liberty/parse.tcl), no tool:
-# one of our cells (ils_hd__maj3_1, committed tt Liberty) and one kit cell
+# one of our cells (ils_hd__maj3_1, a tt Liberty of it kept as a test case,
+# tests/cases/liberty_maj3_1_tt.lib) and one kit cell
 # (sky130_fd_sc_hd__a21o_1, the kit's tt Liberty), against entries read by
 # hand from the files. Each is checked at a grid point (the exact table
 # entry: row 3 = slew 0.0531329 ns, column 4 = the 4th load) and at the
 # datasheet's point, 0.05 ns / 5 fF, bilinear between rows 2-3, columns 3-4
 # (expected values worked out by hand from those four entries).
-# The figures of ils_hd__maj3_1 are those of lib/ils_hd__tt_025C_1v80.lib as
-# committed: re-characterising the cell changes them, and then this test
-# must be updated with the new entries.
+# The case file is a fixed copy of an earlier characterisation of
+# ils_hd__maj3_1, so re-characterising the library leaves this test alone.
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root scripts liberty parse.tcl]
 source [file join [file dirname [file normalize [info script]]] harness.tcl]
@@ -23,7 +23,7 @@ set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
 
 # --- ours: ils_hd__maj3_1, arcs A->X and B->X
 set t0 [clock milliseconds]
-set body [dict get [lib_read_cells [file join $root lib ils_hd__tt_025C_1v80.lib] ils_hd__maj3_1] ils_hd__maj3_1]
+set body [dict get [lib_read_cells [file join $root tests cases liberty_maj3_1_tt.lib] ils_hd__maj3_1] ils_hd__maj3_1]
 set g [lib_cell_figures $body 0.0531329 0.00882184]
 check "ours: three arcs" {[llength [dict get $g arcs]] == 3}
 set a [arc_of $g A X]

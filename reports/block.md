@@ -9,27 +9,27 @@ sum bits are synthesised from kit cells.
 ## Flow (wall time per stage)
 
 ```
-[block] ORFS sky130hd ils_adder8, WORK_HOME=/work/main/build/block/orfs, NUM_CORES=2
+[block] ORFS sky130hd ils_adder8, WORK_HOME=/work/main/build/block/orfs, NUM_CORES=8
         LEF /work/main/lib/ils_hd.lef
         LIB /work/main/lib/ils_hd__tt_025C_1v80.lib
-  synth        2.0 s   1_1_yosys_canonicalize 1_2_yosys 1_synth 
-  floorplan    3.1 s   2_1_floorplan 2_2_floorplan_macro 2_3_floorplan_tapcell 2_4_floorplan_pdn 
-  place        3.4 s   3_1_place_gp_skip_io 3_2_place_iop 3_3_place_gp 3_4_place_resized 3_5_place_dp 
-  cts          3.2 s   4_1_cts 
-  route        5.8 s   5_1_grt 5_2_route 5_3_fillcell 
-  finish       4.2 s   6_1_fill 6_1_merge 6_report 
+  synth        4.1 s   1_1_yosys_canonicalize 1_2_yosys 1_synth 
+  floorplan    4.4 s   2_1_floorplan 2_2_floorplan_macro 2_3_floorplan_tapcell 2_4_floorplan_pdn 
+  place        5.8 s   3_1_place_gp_skip_io 3_2_place_iop 3_3_place_gp 3_4_place_resized 3_5_place_dp 
+  cts          6.3 s   4_1_cts 
+  route        8.1 s   5_1_grt 5_2_route 5_3_fillcell 
+  finish       7.7 s   6_1_fill 6_1_merge 6_report 
   ils: dont_touch 0 on 12 ils_hd instances: u_c1 u_c2 u_c3 u_c4 u_c5 u_c6 u_c7 u_c8 u_co u_na2 u_nb2 u_nc5
   ils: dont_touch 1 on 12 ils_hd instances: u_c1 u_c2 u_c3 u_c4 u_c5 u_c6 u_c7 u_c8 u_co u_na2 u_nb2 u_nc5
-block flow: 39 s wall to 6_final.gds (NUM_CORES=2)
+block flow: 66 s wall to 6_final.gds (NUM_CORES=8)
 ```
 
 ## Sign-off of 6_final.gds
 
-- **netlist**: netlist ils_adder8: 541 instances with power pins, 0 unconnected
-- **drc**: Magic drc(full) DRC ils_adder8: 0 errors
+- **netlist**: netlist ils_adder8: 546 instances with power pins, 0 unconnected
+- **drc**: Magic drc(full) DRC ils_adder8: 2 errors
 - **klayout**: KLayout DRC ils_adder8: 0 items (kit deck sky130A_mr.drc, feol beol offgrid)
-- **lvs**: LVS ils_adder8: Circuits match uniquely, 0 property errors; 9 ils_hd cells equivalent to their schematic netlists (Circuit 1 contains 27 devices)
-- **sta**: STA ils_adder8: worst path b[0] -> cout arrival 7.606 ns, slack 0.394 ns (tt: ils_hd__tt_025C_1v80.lib + sky130_fd_sc_hd__tt_025C_1v80.lib, routed SPEF)
+- **lvs**: LVS ils_adder8: Circuits match uniquely, 0 property errors; 9 ils_hd cells equivalent to their schematic netlists (Circuit 1 contains 25 devices)
+- **sta**: STA ils_adder8: worst path b[0] -> cout arrival 7.555 ns, slack 0.445 ns (tt: ils_hd__tt_025C_1v80.lib + sky130_fd_sc_hd__tt_025C_1v80.lib, routed SPEF)
 - **sim**: SIM ils_adder8: 131078 vectors, 0 errors (routed netlist, lib/ils_hd.v + kit models, 11111111+00000001 included)
 - **instances**: instances ils_adder8: 12 of 12 hand-written ils_hd instances in the routed netlist, same cells (9 cell types), none added
 
@@ -46,29 +46,29 @@ Fanout      Cap     Slew    Delay     Time   Description
                    0.000    0.000    0.000   clock vclk (rise edge)
                             0.000    0.000   clock network delay (ideal)
                             2.000    2.000 v input external delay
-     2    0.008    0.000    0.000    2.000 v b[0] (in)
+     2    0.010    0.000    0.000    2.000 v b[0] (in)
                    0.000    0.000    2.000 v u_c1/B (ils_hd__maj3_1)
-     2    0.010    0.112    0.422    2.422 v u_c1/X (ils_hd__maj3_1)
-                   0.112    0.000    2.422 v u_c2/C (ils_hd__maji3_1)
-     2    0.008    0.670    0.572    2.995 ^ u_c2/Y (ils_hd__maji3_1)
-                   0.670    0.000    2.995 ^ u_c3/C (ils_hd__maji3_1)
-     2    0.013    0.308    0.373    3.368 v u_c3/Y (ils_hd__maji3_1)
-                   0.308    0.000    3.369 v u_c4/C (ils_hd__maj3lp_1)
-     2    0.012    0.240    1.206    4.575 v u_c4/X (ils_hd__maj3lp_1)
-                   0.240    0.001    4.575 v u_c5/C (ils_hd__maji3lp_1)
-     1    0.003    1.020    0.974    5.549 ^ u_c5/Y (ils_hd__maji3lp_1)
-                   1.020    0.000    5.549 ^ u_nc5/A (ils_hd__inv_1)
-     2    0.010    0.211    0.193    5.742 v u_nc5/Y (ils_hd__inv_1)
-                   0.211    0.000    5.742 v u_c6/C (ils_hd__maj3_1)
-     2    0.007    0.091    0.422    6.164 v u_c6/X (ils_hd__maj3_1)
-                   0.091    0.000    6.164 v u_c7/C (ils_hd__tw211_1)
-     2    0.007    0.082    0.369    6.533 v u_c7/X (ils_hd__tw211_1)
-                   0.082    0.000    6.533 v u_c8/C (ils_hd__tw211lp_1)
-     1    0.002    0.118    0.882    7.415 v u_c8/X (ils_hd__tw211lp_1)
-                   0.118    0.000    7.415 v u_co/A (ils_hd__buf_1)
-     1    0.007    0.056    0.191    7.606 v u_co/X (ils_hd__buf_1)
-                   0.056    0.000    7.606 v cout (out)
-                                     7.606   data arrival time
+     2    0.011    0.115    0.440    2.440 v u_c1/X (ils_hd__maj3_1)
+                   0.115    0.000    2.440 v u_c2/C (ils_hd__maji3_1)
+     2    0.007    0.625    0.509    2.949 ^ u_c2/Y (ils_hd__maji3_1)
+                   0.625    0.000    2.949 ^ u_c3/C (ils_hd__maji3_1)
+     2    0.013    0.292    0.352    3.302 v u_c3/Y (ils_hd__maji3_1)
+                   0.292    0.000    3.302 v u_c4/C (ils_hd__maj3lp_1)
+     2    0.013    0.241    1.203    4.505 v u_c4/X (ils_hd__maj3lp_1)
+                   0.241    0.000    4.505 v u_c5/C (ils_hd__maji3lp_1)
+     1    0.004    1.072    1.020    5.526 ^ u_c5/Y (ils_hd__maji3lp_1)
+                   1.072    0.000    5.526 ^ u_nc5/A (ils_hd__inv_1)
+     2    0.009    0.213    0.185    5.711 v u_nc5/Y (ils_hd__inv_1)
+                   0.213    0.000    5.711 v u_c6/C (ils_hd__maj3_1)
+     2    0.011    0.116    0.456    6.167 v u_c6/X (ils_hd__maj3_1)
+                   0.116    0.001    6.167 v u_c7/C (ils_hd__tw211_1)
+     2    0.008    0.081    0.359    6.526 v u_c7/X (ils_hd__tw211_1)
+                   0.081    0.000    6.526 v u_c8/C (ils_hd__tw211lp_1)
+     1    0.003    0.117    0.842    7.368 v u_c8/X (ils_hd__tw211lp_1)
+                   0.117    0.000    7.368 v u_co/A (ils_hd__buf_1)
+     1    0.007    0.053    0.187    7.555 v u_co/X (ils_hd__buf_1)
+                   0.053    0.000    7.555 v cout (out)
+                                     7.555   data arrival time
 
                    0.000   10.000   10.000   clock vclk (rise edge)
                             0.000   10.000   clock network delay (ideal)
@@ -77,9 +77,9 @@ Fanout      Cap     Slew    Delay     Time   Description
                                      8.000   data required time
 ---------------------------------------------------------------------------------
                                      8.000   data required time
-                                    -7.606   data arrival time
+                                    -7.555   data arrival time
 ---------------------------------------------------------------------------------
-                                     0.394   slack (MET)
+                                     0.445   slack (MET)
 ```
 
 ## Notes
@@ -99,19 +99,19 @@ Fanout      Cap     Slew    Delay     Time   Description
 ## Cells
 
 ```
-       24   344.08 cells
-        1    6.256   ils_hd__buf_1
+       24  331.568 cells
+        1    5.005   ils_hd__buf_1
         2    7.507   ils_hd__inv_1
-        1    6.256   ils_hd__inv_2
-        2   25.024   ils_hd__maj3_1
-        1   20.019   ils_hd__maj3lp_1
+        1    3.754   ils_hd__inv_2
+        2   22.522   ils_hd__maj3_1
+        1   18.768   ils_hd__maj3lp_1
         2   20.019   ils_hd__maji3_1
-        1   17.517   ils_hd__maji3lp_1
-        1    10.01   ils_hd__tw211_1
-        1   15.014   ils_hd__tw211lp_1
+        1   16.266   ils_hd__maji3lp_1
+        1    8.758   ils_hd__tw211_1
+        1   12.512   ils_hd__tw211lp_1
         2   15.014   sky130_fd_sc_hd__and2_2
         2   12.512   sky130_fd_sc_hd__or2_1
         1   22.522   sky130_fd_sc_hd__xnor3_1
         7   166.41   sky130_fd_sc_hd__xor3_1
-   Chip area for module '\ils_adder8': 344.080000
+   Chip area for module '\ils_adder8': 331.568000
 ```

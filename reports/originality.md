@@ -11,14 +11,14 @@ cells that have poly (fill and tap cells are compared but not listed).
 
 | cell | sites | kit cells of that width | closest kit cell | orient | XOR diff um2 | XOR poly um2 | XOR li1 um2 | XOR met1 um2 | XOR total um2 |
 |---|---:|---:|---|---|---:|---:|---:|---:|---:|
-| ils_hd__inv_1 | 3 | 12 | clkinv_1 | MY | 0.619 | 0.452 | 1.310 | 0.000 | 2.380 |
-| ils_hd__inv_2 | 5 | 21 | nand2b_1 | R0 | 0.479 | 0.925 | 2.646 | 0.000 | 4.049 |
-| ils_hd__buf_1 | 5 | 21 | nand2b_1 | R0 | 1.069 | 0.994 | 2.817 | 0.000 | 4.879 |
-| ils_hd__maj3_1 | 10 | 20 | ha_1 | R0 | 1.174 | 2.511 | 5.066 | 0.000 | 8.750 |
-| ils_hd__maji3_1 | 8 | 42 | and4b_1 | MY | 0.986 | 1.874 | 3.999 | 0.000 | 6.859 |
-| ils_hd__tw211_1 | 8 | 42 | a2bb2o_1 | R0 | 1.217 | 2.175 | 3.836 | 0.000 | 7.227 |
-| ils_hd__maj3lp_1 | 16 | 17 | dlrtn_4 | MY | 2.598 | 6.776 | 8.384 | 0.708 | 18.466 |
-| ils_hd__maji3lp_1 | 14 | 12 | dlclkp_1 | MX | 3.177 | 7.283 | 6.917 | 0.802 | 18.179 |
-| ils_hd__tw211lp_1 | 12 | 21 | ha_2 | MY | 2.554 | 5.411 | 5.390 | 0.000 | 13.355 |
+| ils_hd__inv_1 | 3 | 12 | inv_2 | R0 | 0.710 | 0.496 | 1.264 | 0.000 | 2.469 |
+| ils_hd__inv_2 | 3 | 12 | inv_2 | R0 | 0.033 | 0.052 | 0.941 | 0.000 | 1.026 |
+| ils_hd__buf_1 | 4 | 15 | o21ai_1 | MY | 0.581 | 0.819 | 1.840 | 0.000 | 3.240 |
+| ils_hd__maj3_1 | 9 | 35 | nor2_4 | R0 | 2.576 | 1.892 | 3.950 | 0.000 | 8.417 |
+| ils_hd__maji3_1 | 8 | 42 | dlygate4sd3_1 | R0 | 0.900 | 3.025 | 3.844 | 0.000 | 7.769 |
+| ils_hd__tw211_1 | 7 | 46 | and4_1 | MY | 0.841 | 1.343 | 3.215 | 0.000 | 5.399 |
+| ils_hd__maj3lp_1 | 15 | 9 | dlxtn_4 | MY | 2.424 | 7.422 | 7.238 | 0.706 | 17.790 |
+| ils_hd__maji3lp_1 | 13 | 21 | dlxtn_2 | R180 | 2.530 | 6.106 | 6.199 | 0.712 | 15.547 |
+| ils_hd__tw211lp_1 | 10 | 20 | and4bb_1 | MY | 1.545 | 4.909 | 4.941 | 0.000 | 11.394 |
 
-Equal pairs: 0. Pairs compared: 208. Control (kit inv_1 mirrored in Y found equal to itself): ok.
+Equal pairs: 0. Pairs compared: 212. Control (kit inv_1 mirrored in Y found equal to itself): ok.

@@ -14,165 +14,165 @@ values given.
 
 ### tt: 25 C, VDD 1.80 V
 
-ngspice run time 19.9 s; 0 failures.
+ngspice run time 56.7 s; 0 failures.
 
 | cell | arc | other inputs | delay ps |
 |---|---|---|---|
-| ils_hd__inv_1 | A rise -> Y fall | - | 69.7 |
-| ils_hd__inv_1 | A fall -> Y rise | - | 129.7 |
-| ils_hd__inv_2 | A rise -> Y fall | - | 51.4 |
-| ils_hd__inv_2 | A fall -> Y rise | - | 87.6 |
-| ils_hd__buf_1 | A rise -> X rise | - | 163.0 |
-| ils_hd__buf_1 | A fall -> X fall | - | 176.1 |
-| ils_hd__maj3_1 | A rise -> X rise | B=0 C=1 | 234.1 |
-| ils_hd__maj3_1 | A fall -> X fall | B=0 C=1 | 435.7 |
-| ils_hd__maj3_1 | B rise -> X rise | A=0 C=1 | 231.7 |
-| ils_hd__maj3_1 | B fall -> X fall | A=0 C=1 | 437.0 |
-| ils_hd__maj3_1 | A rise -> X rise | B=1 C=0 | 232.5 |
-| ils_hd__maj3_1 | A fall -> X fall | B=1 C=0 | 403.5 |
-| ils_hd__maj3_1 | C rise -> X rise | A=0 B=1 | 230.8 |
-| ils_hd__maj3_1 | C fall -> X fall | A=0 B=1 | 389.6 |
-| ils_hd__maj3_1 | B rise -> X rise | A=1 C=0 | 230.9 |
-| ils_hd__maj3_1 | B fall -> X fall | A=1 C=0 | 356.0 |
-| ils_hd__maj3_1 | C rise -> X rise | A=1 B=0 | 229.6 |
-| ils_hd__maj3_1 | C fall -> X fall | A=1 B=0 | 354.8 |
-| ils_hd__maji3_1 | A rise -> Y fall | B=0 C=1 | 168.7 |
-| ils_hd__maji3_1 | A fall -> Y rise | B=0 C=1 | 673.1 |
-| ils_hd__maji3_1 | B rise -> Y fall | A=0 C=1 | 166.2 |
-| ils_hd__maji3_1 | B fall -> Y rise | A=0 C=1 | 696.2 |
-| ils_hd__maji3_1 | A rise -> Y fall | B=1 C=0 | 174.2 |
-| ils_hd__maji3_1 | A fall -> Y rise | B=1 C=0 | 636.1 |
-| ils_hd__maji3_1 | C rise -> Y fall | A=0 B=1 | 160.6 |
-| ils_hd__maji3_1 | C fall -> Y rise | A=0 B=1 | 632.4 |
-| ils_hd__maji3_1 | B rise -> Y fall | A=1 C=0 | 178.1 |
-| ils_hd__maji3_1 | B fall -> Y rise | A=1 C=0 | 604.8 |
-| ils_hd__maji3_1 | C rise -> Y fall | A=1 B=0 | 167.7 |
-| ils_hd__maji3_1 | C fall -> Y rise | A=1 B=0 | 594.8 |
-| ils_hd__tw211_1 | A rise -> X rise | B=0 C=0 | 166.0 |
-| ils_hd__tw211_1 | A fall -> X fall | B=0 C=0 | 232.7 |
-| ils_hd__tw211_1 | A rise -> X rise | B=0 C=1 | 166.5 |
-| ils_hd__tw211_1 | A fall -> X fall | B=0 C=1 | 279.4 |
-| ils_hd__tw211_1 | B rise -> X rise | A=0 C=1 | 205.5 |
-| ils_hd__tw211_1 | B fall -> X fall | A=0 C=1 | 313.8 |
-| ils_hd__tw211_1 | A rise -> X rise | B=1 C=0 | 174.9 |
-| ils_hd__tw211_1 | A fall -> X fall | B=1 C=0 | 343.2 |
-| ils_hd__tw211_1 | C rise -> X rise | A=0 B=1 | 213.7 |
-| ils_hd__tw211_1 | C fall -> X fall | A=0 B=1 | 374.0 |
-| ils_hd__maj3lp_1 | A rise -> X rise | B=0 C=1 | 583.1 |
-| ils_hd__maj3lp_1 | A fall -> X fall | B=0 C=1 | 1228.6 |
-| ils_hd__maj3lp_1 | B rise -> X rise | A=0 C=1 | 598.5 |
-| ils_hd__maj3lp_1 | B fall -> X fall | A=0 C=1 | 1281.5 |
-| ils_hd__maj3lp_1 | A rise -> X rise | B=1 C=0 | 561.5 |
-| ils_hd__maj3lp_1 | A fall -> X fall | B=1 C=0 | 1085.6 |
-| ils_hd__maj3lp_1 | C rise -> X rise | A=0 B=1 | 590.6 |
-| ils_hd__maj3lp_1 | C fall -> X fall | A=0 B=1 | 1104.1 |
-| ils_hd__maj3lp_1 | B rise -> X rise | A=1 C=0 | 558.0 |
-| ils_hd__maj3lp_1 | B fall -> X fall | A=1 C=0 | 917.5 |
-| ils_hd__maj3lp_1 | C rise -> X rise | A=1 B=0 | 569.2 |
-| ils_hd__maj3lp_1 | C fall -> X fall | A=1 B=0 | 953.2 |
-| ils_hd__maji3lp_1 | A rise -> Y fall | B=0 C=1 | 299.5 |
-| ils_hd__maji3lp_1 | A fall -> Y rise | B=0 C=1 | 1594.7 |
-| ils_hd__maji3lp_1 | B rise -> Y fall | A=0 C=1 | 280.8 |
-| ils_hd__maji3lp_1 | B fall -> Y rise | A=0 C=1 | 1658.0 |
-| ils_hd__maji3lp_1 | A rise -> Y fall | B=1 C=0 | 312.6 |
-| ils_hd__maji3lp_1 | A fall -> Y rise | B=1 C=0 | 1455.8 |
-| ils_hd__maji3lp_1 | C rise -> Y fall | A=0 B=1 | 271.7 |
-| ils_hd__maji3lp_1 | C fall -> Y rise | A=0 B=1 | 1471.5 |
-| ils_hd__maji3lp_1 | B rise -> Y fall | A=1 C=0 | 310.8 |
-| ils_hd__maji3lp_1 | B fall -> Y rise | A=1 C=0 | 1294.5 |
-| ils_hd__maji3lp_1 | C rise -> Y fall | A=1 B=0 | 287.5 |
-| ils_hd__maji3lp_1 | C fall -> Y rise | A=1 B=0 | 1326.8 |
-| ils_hd__tw211lp_1 | A rise -> X rise | B=0 C=0 | 377.1 |
-| ils_hd__tw211lp_1 | A fall -> X fall | B=0 C=0 | 586.5 |
-| ils_hd__tw211lp_1 | A rise -> X rise | B=0 C=1 | 377.7 |
-| ils_hd__tw211lp_1 | A fall -> X fall | B=0 C=1 | 732.5 |
-| ils_hd__tw211lp_1 | B rise -> X rise | A=0 C=1 | 490.8 |
-| ils_hd__tw211lp_1 | B fall -> X fall | A=0 C=1 | 817.8 |
-| ils_hd__tw211lp_1 | A rise -> X rise | B=1 C=0 | 404.5 |
-| ils_hd__tw211lp_1 | A fall -> X fall | B=1 C=0 | 934.6 |
-| ils_hd__tw211lp_1 | C rise -> X rise | A=0 B=1 | 510.7 |
-| ils_hd__tw211lp_1 | C fall -> X fall | A=0 B=1 | 996.4 |
+| ils_hd__inv_1 | A rise -> Y fall | - | 69.2 |
+| ils_hd__inv_1 | A fall -> Y rise | - | 128.5 |
+| ils_hd__inv_2 | A rise -> Y fall | - | 49.7 |
+| ils_hd__inv_2 | A fall -> Y rise | - | 85.0 |
+| ils_hd__buf_1 | A rise -> X rise | - | 162.3 |
+| ils_hd__buf_1 | A fall -> X fall | - | 175.2 |
+| ils_hd__maj3_1 | A rise -> X rise | B=0 C=1 | 237.9 |
+| ils_hd__maj3_1 | A fall -> X fall | B=0 C=1 | 452.3 |
+| ils_hd__maj3_1 | B rise -> X rise | A=0 C=1 | 237.1 |
+| ils_hd__maj3_1 | B fall -> X fall | A=0 C=1 | 454.6 |
+| ils_hd__maj3_1 | A rise -> X rise | B=1 C=0 | 234.3 |
+| ils_hd__maj3_1 | A fall -> X fall | B=1 C=0 | 412.6 |
+| ils_hd__maj3_1 | C rise -> X rise | A=0 B=1 | 233.1 |
+| ils_hd__maj3_1 | C fall -> X fall | A=0 B=1 | 391.2 |
+| ils_hd__maj3_1 | B rise -> X rise | A=1 C=0 | 233.9 |
+| ils_hd__maj3_1 | B fall -> X fall | A=1 C=0 | 370.4 |
+| ils_hd__maj3_1 | C rise -> X rise | A=1 B=0 | 231.1 |
+| ils_hd__maj3_1 | C fall -> X fall | A=1 B=0 | 363.7 |
+| ils_hd__maji3_1 | A rise -> Y fall | B=0 C=1 | 161.4 |
+| ils_hd__maji3_1 | A fall -> Y rise | B=0 C=1 | 653.6 |
+| ils_hd__maji3_1 | B rise -> Y fall | A=0 C=1 | 159.8 |
+| ils_hd__maji3_1 | B fall -> Y rise | A=0 C=1 | 668.9 |
+| ils_hd__maji3_1 | A rise -> Y fall | B=1 C=0 | 170.0 |
+| ils_hd__maji3_1 | A fall -> Y rise | B=1 C=0 | 608.1 |
+| ils_hd__maji3_1 | C rise -> Y fall | A=0 B=1 | 154.1 |
+| ils_hd__maji3_1 | C fall -> Y rise | A=0 B=1 | 592.1 |
+| ils_hd__maji3_1 | B rise -> Y fall | A=1 C=0 | 171.4 |
+| ils_hd__maji3_1 | B fall -> Y rise | A=1 C=0 | 576.8 |
+| ils_hd__maji3_1 | C rise -> Y fall | A=1 B=0 | 157.2 |
+| ils_hd__maji3_1 | C fall -> Y rise | A=1 B=0 | 565.3 |
+| ils_hd__tw211_1 | A rise -> X rise | B=0 C=0 | 159.0 |
+| ils_hd__tw211_1 | A fall -> X fall | B=0 C=0 | 230.8 |
+| ils_hd__tw211_1 | A rise -> X rise | B=0 C=1 | 159.1 |
+| ils_hd__tw211_1 | A fall -> X fall | B=0 C=1 | 273.2 |
+| ils_hd__tw211_1 | B rise -> X rise | A=0 C=1 | 193.9 |
+| ils_hd__tw211_1 | B fall -> X fall | A=0 C=1 | 305.4 |
+| ils_hd__tw211_1 | A rise -> X rise | B=1 C=0 | 165.4 |
+| ils_hd__tw211_1 | A fall -> X fall | B=1 C=0 | 323.2 |
+| ils_hd__tw211_1 | C rise -> X rise | A=0 B=1 | 198.5 |
+| ils_hd__tw211_1 | C fall -> X fall | A=0 B=1 | 351.9 |
+| ils_hd__maj3lp_1 | A rise -> X rise | B=0 C=1 | 582.6 |
+| ils_hd__maj3lp_1 | A fall -> X fall | B=0 C=1 | 1226.1 |
+| ils_hd__maj3lp_1 | B rise -> X rise | A=0 C=1 | 586.6 |
+| ils_hd__maj3lp_1 | B fall -> X fall | A=0 C=1 | 1278.6 |
+| ils_hd__maj3lp_1 | A rise -> X rise | B=1 C=0 | 565.2 |
+| ils_hd__maj3lp_1 | A fall -> X fall | B=1 C=0 | 1081.8 |
+| ils_hd__maj3lp_1 | C rise -> X rise | A=0 B=1 | 583.5 |
+| ils_hd__maj3lp_1 | C fall -> X fall | A=0 B=1 | 1099.5 |
+| ils_hd__maj3lp_1 | B rise -> X rise | A=1 C=0 | 559.9 |
+| ils_hd__maj3lp_1 | B fall -> X fall | A=1 C=0 | 911.2 |
+| ils_hd__maj3lp_1 | C rise -> X rise | A=1 B=0 | 571.0 |
+| ils_hd__maj3lp_1 | C fall -> X fall | A=1 B=0 | 946.3 |
+| ils_hd__maji3lp_1 | A rise -> Y fall | B=0 C=1 | 295.5 |
+| ils_hd__maji3lp_1 | A fall -> Y rise | B=0 C=1 | 1573.7 |
+| ils_hd__maji3lp_1 | B rise -> Y fall | A=0 C=1 | 277.8 |
+| ils_hd__maji3lp_1 | B fall -> Y rise | A=0 C=1 | 1638.9 |
+| ils_hd__maji3lp_1 | A rise -> Y fall | B=1 C=0 | 308.5 |
+| ils_hd__maji3lp_1 | A fall -> Y rise | B=1 C=0 | 1437.0 |
+| ils_hd__maji3lp_1 | C rise -> Y fall | A=0 B=1 | 269.5 |
+| ils_hd__maji3lp_1 | C fall -> Y rise | A=0 B=1 | 1457.5 |
+| ils_hd__maji3lp_1 | B rise -> Y fall | A=1 C=0 | 307.5 |
+| ils_hd__maji3lp_1 | B fall -> Y rise | A=1 C=0 | 1281.6 |
+| ils_hd__maji3lp_1 | C rise -> Y fall | A=1 B=0 | 285.1 |
+| ils_hd__maji3lp_1 | C fall -> Y rise | A=1 B=0 | 1315.4 |
+| ils_hd__tw211lp_1 | A rise -> X rise | B=0 C=0 | 361.2 |
+| ils_hd__tw211lp_1 | A fall -> X fall | B=0 C=0 | 566.1 |
+| ils_hd__tw211lp_1 | A rise -> X rise | B=0 C=1 | 361.4 |
+| ils_hd__tw211lp_1 | A fall -> X fall | B=0 C=1 | 699.0 |
+| ils_hd__tw211lp_1 | B rise -> X rise | A=0 C=1 | 464.4 |
+| ils_hd__tw211lp_1 | B fall -> X fall | A=0 C=1 | 781.4 |
+| ils_hd__tw211lp_1 | A rise -> X rise | B=1 C=0 | 382.9 |
+| ils_hd__tw211lp_1 | A fall -> X fall | B=1 C=0 | 872.9 |
+| ils_hd__tw211lp_1 | C rise -> X rise | A=0 B=1 | 479.8 |
+| ils_hd__tw211lp_1 | C fall -> X fall | A=0 B=1 | 932.9 |
 
 ### ss: 100 C, VDD 1.60 V
 
-ngspice run time 21.3 s; 0 failures.
+ngspice run time 58.6 s; 0 failures.
 
 | cell | arc | other inputs | delay ps |
 |---|---|---|---|
-| ils_hd__inv_1 | A rise -> Y fall | - | 95.4 |
-| ils_hd__inv_1 | A fall -> Y rise | - | 170.1 |
-| ils_hd__inv_2 | A rise -> Y fall | - | 68.1 |
-| ils_hd__inv_2 | A fall -> Y rise | - | 112.6 |
-| ils_hd__buf_1 | A rise -> X rise | - | 228.8 |
-| ils_hd__buf_1 | A fall -> X fall | - | 267.5 |
-| ils_hd__maj3_1 | A rise -> X rise | B=0 C=1 | 362.8 |
-| ils_hd__maj3_1 | A fall -> X fall | B=0 C=1 | 722.4 |
-| ils_hd__maj3_1 | B rise -> X rise | A=0 C=1 | 359.1 |
-| ils_hd__maj3_1 | B fall -> X fall | A=0 C=1 | 728.2 |
-| ils_hd__maj3_1 | A rise -> X rise | B=1 C=0 | 358.9 |
-| ils_hd__maj3_1 | A fall -> X fall | B=1 C=0 | 669.7 |
-| ils_hd__maj3_1 | C rise -> X rise | A=0 B=1 | 354.9 |
-| ils_hd__maj3_1 | C fall -> X fall | A=0 B=1 | 649.5 |
-| ils_hd__maj3_1 | B rise -> X rise | A=1 C=0 | 354.2 |
-| ils_hd__maj3_1 | B fall -> X fall | A=1 C=0 | 592.8 |
-| ils_hd__maj3_1 | C rise -> X rise | A=1 B=0 | 351.4 |
-| ils_hd__maj3_1 | C fall -> X fall | A=1 B=0 | 593.4 |
-| ils_hd__maji3_1 | A rise -> Y fall | B=0 C=1 | 287.6 |
-| ils_hd__maji3_1 | A fall -> Y rise | B=0 C=1 | 1111.0 |
-| ils_hd__maji3_1 | B rise -> Y fall | A=0 C=1 | 281.8 |
-| ils_hd__maji3_1 | B fall -> Y rise | A=0 C=1 | 1151.8 |
-| ils_hd__maji3_1 | A rise -> Y fall | B=1 C=0 | 298.6 |
-| ils_hd__maji3_1 | A fall -> Y rise | B=1 C=0 | 1048.7 |
-| ils_hd__maji3_1 | C rise -> Y fall | A=0 B=1 | 270.4 |
-| ils_hd__maji3_1 | C fall -> Y rise | A=0 B=1 | 1041.9 |
-| ils_hd__maji3_1 | B rise -> Y fall | A=1 C=0 | 303.5 |
-| ils_hd__maji3_1 | B fall -> Y rise | A=1 C=0 | 996.6 |
-| ils_hd__maji3_1 | C rise -> Y fall | A=1 B=0 | 282.7 |
-| ils_hd__maji3_1 | C fall -> Y rise | A=1 B=0 | 979.0 |
-| ils_hd__tw211_1 | A rise -> X rise | B=0 C=0 | 234.2 |
-| ils_hd__tw211_1 | A fall -> X fall | B=0 C=0 | 373.1 |
-| ils_hd__tw211_1 | A rise -> X rise | B=0 C=1 | 234.6 |
-| ils_hd__tw211_1 | A fall -> X fall | B=0 C=1 | 458.6 |
-| ils_hd__tw211_1 | B rise -> X rise | A=0 C=1 | 307.4 |
-| ils_hd__tw211_1 | B fall -> X fall | A=0 C=1 | 512.4 |
-| ils_hd__tw211_1 | A rise -> X rise | B=1 C=0 | 248.9 |
-| ils_hd__tw211_1 | A fall -> X fall | B=1 C=0 | 559.4 |
-| ils_hd__tw211_1 | C rise -> X rise | A=0 B=1 | 322.9 |
-| ils_hd__tw211_1 | C fall -> X fall | A=0 B=1 | 606.3 |
-| ils_hd__maj3lp_1 | A rise -> X rise | B=0 C=1 | 938.6 |
-| ils_hd__maj3lp_1 | A fall -> X fall | B=0 C=1 | 1827.2 |
-| ils_hd__maj3lp_1 | B rise -> X rise | A=0 C=1 | 958.2 |
-| ils_hd__maj3lp_1 | B fall -> X fall | A=0 C=1 | 1892.2 |
-| ils_hd__maj3lp_1 | A rise -> X rise | B=1 C=0 | 902.5 |
-| ils_hd__maj3lp_1 | A fall -> X fall | B=1 C=0 | 1622.1 |
-| ils_hd__maj3lp_1 | C rise -> X rise | A=0 B=1 | 943.3 |
-| ils_hd__maj3lp_1 | C fall -> X fall | A=0 B=1 | 1643.0 |
-| ils_hd__maj3lp_1 | B rise -> X rise | A=1 C=0 | 893.6 |
-| ils_hd__maj3lp_1 | B fall -> X fall | A=1 C=0 | 1383.5 |
-| ils_hd__maj3lp_1 | C rise -> X rise | A=1 B=0 | 908.5 |
-| ils_hd__maj3lp_1 | C fall -> X fall | A=1 B=0 | 1431.4 |
-| ils_hd__maji3lp_1 | A rise -> Y fall | B=0 C=1 | 508.7 |
-| ils_hd__maji3lp_1 | A fall -> Y rise | B=0 C=1 | 2283.3 |
-| ils_hd__maji3lp_1 | B rise -> Y fall | A=0 C=1 | 473.3 |
-| ils_hd__maji3lp_1 | B fall -> Y rise | A=0 C=1 | 2357.3 |
-| ils_hd__maji3lp_1 | A rise -> Y fall | B=1 C=0 | 533.6 |
-| ils_hd__maji3lp_1 | A fall -> Y rise | B=1 C=0 | 2080.7 |
-| ils_hd__maji3lp_1 | C rise -> Y fall | A=0 B=1 | 455.4 |
-| ils_hd__maji3lp_1 | C fall -> Y rise | A=0 B=1 | 2090.8 |
-| ils_hd__maji3lp_1 | B rise -> Y fall | A=1 C=0 | 527.1 |
-| ils_hd__maji3lp_1 | B fall -> Y rise | A=1 C=0 | 1843.7 |
-| ils_hd__maji3lp_1 | C rise -> Y fall | A=1 B=0 | 483.7 |
-| ils_hd__maji3lp_1 | C fall -> Y rise | A=1 B=0 | 1882.5 |
-| ils_hd__tw211lp_1 | A rise -> X rise | B=0 C=0 | 564.2 |
-| ils_hd__tw211lp_1 | A fall -> X fall | B=0 C=0 | 855.6 |
-| ils_hd__tw211lp_1 | A rise -> X rise | B=0 C=1 | 564.7 |
-| ils_hd__tw211lp_1 | A fall -> X fall | B=0 C=1 | 1090.0 |
-| ils_hd__tw211lp_1 | B rise -> X rise | A=0 C=1 | 770.1 |
-| ils_hd__tw211lp_1 | B fall -> X fall | A=0 C=1 | 1210.3 |
-| ils_hd__tw211lp_1 | A rise -> X rise | B=1 C=0 | 612.4 |
-| ils_hd__tw211lp_1 | A fall -> X fall | B=1 C=0 | 1374.2 |
-| ils_hd__tw211lp_1 | C rise -> X rise | A=0 B=1 | 805.8 |
-| ils_hd__tw211lp_1 | C fall -> X fall | A=0 B=1 | 1464.4 |
+| ils_hd__inv_1 | A rise -> Y fall | - | 94.7 |
+| ils_hd__inv_1 | A fall -> Y rise | - | 168.3 |
+| ils_hd__inv_2 | A rise -> Y fall | - | 65.5 |
+| ils_hd__inv_2 | A fall -> Y rise | - | 108.4 |
+| ils_hd__buf_1 | A rise -> X rise | - | 227.8 |
+| ils_hd__buf_1 | A fall -> X fall | - | 266.0 |
+| ils_hd__maj3_1 | A rise -> X rise | B=0 C=1 | 370.9 |
+| ils_hd__maj3_1 | A fall -> X fall | B=0 C=1 | 753.2 |
+| ils_hd__maj3_1 | B rise -> X rise | A=0 C=1 | 368.7 |
+| ils_hd__maj3_1 | B fall -> X fall | A=0 C=1 | 760.7 |
+| ils_hd__maj3_1 | A rise -> X rise | B=1 C=0 | 363.4 |
+| ils_hd__maj3_1 | A fall -> X fall | B=1 C=0 | 685.7 |
+| ils_hd__maj3_1 | C rise -> X rise | A=0 B=1 | 359.3 |
+| ils_hd__maj3_1 | C fall -> X fall | A=0 B=1 | 652.5 |
+| ils_hd__maj3_1 | B rise -> X rise | A=1 C=0 | 360.5 |
+| ils_hd__maj3_1 | B fall -> X fall | A=1 C=0 | 617.2 |
+| ils_hd__maj3_1 | C rise -> X rise | A=1 B=0 | 354.5 |
+| ils_hd__maj3_1 | C fall -> X fall | A=1 B=0 | 608.6 |
+| ils_hd__maji3_1 | A rise -> Y fall | B=0 C=1 | 275.5 |
+| ils_hd__maji3_1 | A fall -> Y rise | B=0 C=1 | 1080.6 |
+| ils_hd__maji3_1 | B rise -> Y fall | A=0 C=1 | 270.5 |
+| ils_hd__maji3_1 | B fall -> Y rise | A=0 C=1 | 1107.9 |
+| ils_hd__maji3_1 | A rise -> Y fall | B=1 C=0 | 290.7 |
+| ils_hd__maji3_1 | A fall -> Y rise | B=1 C=0 | 1002.0 |
+| ils_hd__maji3_1 | C rise -> Y fall | A=0 B=1 | 257.6 |
+| ils_hd__maji3_1 | C fall -> Y rise | A=0 B=1 | 973.2 |
+| ils_hd__maji3_1 | B rise -> Y fall | A=1 C=0 | 291.2 |
+| ils_hd__maji3_1 | B fall -> Y rise | A=1 C=0 | 947.7 |
+| ils_hd__maji3_1 | C rise -> Y fall | A=1 B=0 | 264.1 |
+| ils_hd__maji3_1 | C fall -> Y rise | A=1 B=0 | 927.2 |
+| ils_hd__tw211_1 | A rise -> X rise | B=0 C=0 | 225.1 |
+| ils_hd__tw211_1 | A fall -> X fall | B=0 C=0 | 368.0 |
+| ils_hd__tw211_1 | A rise -> X rise | B=0 C=1 | 225.3 |
+| ils_hd__tw211_1 | A fall -> X fall | B=0 C=1 | 447.2 |
+| ils_hd__tw211_1 | B rise -> X rise | A=0 C=1 | 291.6 |
+| ils_hd__tw211_1 | B fall -> X fall | A=0 C=1 | 497.9 |
+| ils_hd__tw211_1 | A rise -> X rise | B=1 C=0 | 235.4 |
+| ils_hd__tw211_1 | A fall -> X fall | B=1 C=0 | 524.3 |
+| ils_hd__tw211_1 | C rise -> X rise | A=0 B=1 | 301.8 |
+| ils_hd__tw211_1 | C fall -> X fall | A=0 B=1 | 568.2 |
+| ils_hd__maj3lp_1 | A rise -> X rise | B=0 C=1 | 935.1 |
+| ils_hd__maj3lp_1 | A fall -> X fall | B=0 C=1 | 1818.0 |
+| ils_hd__maj3lp_1 | B rise -> X rise | A=0 C=1 | 942.6 |
+| ils_hd__maj3lp_1 | B fall -> X fall | A=0 C=1 | 1885.1 |
+| ils_hd__maj3lp_1 | A rise -> X rise | B=1 C=0 | 904.0 |
+| ils_hd__maj3lp_1 | A fall -> X fall | B=1 C=0 | 1613.4 |
+| ils_hd__maj3lp_1 | C rise -> X rise | A=0 B=1 | 934.6 |
+| ils_hd__maj3lp_1 | C fall -> X fall | A=0 B=1 | 1636.7 |
+| ils_hd__maj3lp_1 | B rise -> X rise | A=1 C=0 | 893.2 |
+| ils_hd__maj3lp_1 | B fall -> X fall | A=1 C=0 | 1375.1 |
+| ils_hd__maj3lp_1 | C rise -> X rise | A=1 B=0 | 909.2 |
+| ils_hd__maj3lp_1 | C fall -> X fall | A=1 B=0 | 1423.1 |
+| ils_hd__maji3lp_1 | A rise -> Y fall | B=0 C=1 | 501.5 |
+| ils_hd__maji3lp_1 | A fall -> Y rise | B=0 C=1 | 2251.1 |
+| ils_hd__maji3lp_1 | B rise -> Y fall | A=0 C=1 | 468.2 |
+| ils_hd__maji3lp_1 | B fall -> Y rise | A=0 C=1 | 2328.4 |
+| ils_hd__maji3lp_1 | A rise -> Y fall | B=1 C=0 | 526.4 |
+| ils_hd__maji3lp_1 | A fall -> Y rise | B=1 C=0 | 2052.4 |
+| ils_hd__maji3lp_1 | C rise -> Y fall | A=0 B=1 | 451.7 |
+| ils_hd__maji3lp_1 | C fall -> Y rise | A=0 B=1 | 2069.9 |
+| ils_hd__maji3lp_1 | B rise -> Y fall | A=1 C=0 | 521.2 |
+| ils_hd__maji3lp_1 | B fall -> Y rise | A=1 C=0 | 1824.8 |
+| ils_hd__maji3lp_1 | C rise -> Y fall | A=1 B=0 | 479.5 |
+| ils_hd__maji3lp_1 | C fall -> Y rise | A=1 B=0 | 1865.9 |
+| ils_hd__tw211lp_1 | A rise -> X rise | B=0 C=0 | 542.7 |
+| ils_hd__tw211lp_1 | A fall -> X fall | B=0 C=0 | 822.9 |
+| ils_hd__tw211lp_1 | A rise -> X rise | B=0 C=1 | 542.9 |
+| ils_hd__tw211lp_1 | A fall -> X fall | B=0 C=1 | 1039.0 |
+| ils_hd__tw211lp_1 | B rise -> X rise | A=0 C=1 | 733.2 |
+| ils_hd__tw211lp_1 | B fall -> X fall | A=0 C=1 | 1156.7 |
+| ils_hd__tw211lp_1 | A rise -> X rise | B=1 C=0 | 581.1 |
+| ils_hd__tw211lp_1 | A fall -> X fall | B=1 C=0 | 1280.5 |
+| ils_hd__tw211lp_1 | C rise -> X rise | A=0 B=1 | 760.5 |
+| ils_hd__tw211lp_1 | C fall -> X fall | A=0 B=1 | 1367.3 |
 
 ## Standby leakage, mean over input states
 
@@ -190,22 +190,22 @@ themselves, and ours (R+C) for what the layout leaks.
 | cell | corner | ours (R+C) pA | VPB share | ours (no junctions) pA | kit cell | kit pA | ours/kit | goal <= 0.5 |
 |---|---|---|---|---|---|---|---|---|
 | ils_hd__inv_1 | tt | 0.811 | 93% | 0.820 | inv_1 | 0.820 | 0.99 | missed |
-| ils_hd__inv_2 | tt | 1.624 | 92% | 1.642 | inv_2 | 1.640 | 0.99 | missed |
+| ils_hd__inv_2 | tt | 1.621 | 93% | 1.640 | inv_2 | 1.640 | 0.99 | missed |
 | ils_hd__buf_1 | tt | 1.954 | 96% | 1.973 | buf_1 | 1.550 | 1.26 | missed |
-| ils_hd__maj3_1 | tt | 3.402 | 97% | 3.462 | maj3_1 | 3.463 | 0.98 | missed |
-| ils_hd__maji3_1 | tt | 2.591 | 99% | 2.641 | maj3_1 | 3.463 | 0.75 | missed |
-| ils_hd__tw211_1 | tt | 1.803 | 95% | 1.832 | a21o_1 | 1.506 | 1.20 | missed |
+| ils_hd__maj3_1 | tt | 3.405 | 97% | 3.464 | maj3_1 | 3.463 | 0.98 | missed |
+| ils_hd__maji3_1 | tt | 2.592 | 99% | 2.642 | maj3_1 | 3.463 | 0.75 | missed |
+| ils_hd__tw211_1 | tt | 1.800 | 95% | 1.829 | a21o_1 | 1.506 | 1.20 | missed |
 | ils_hd__maj3lp_1 | tt | 1.551 | 86% | 1.608 | maj3_1 | 3.463 | 0.45 | met |
-| ils_hd__maji3lp_1 | tt | 1.447 | 89% | 1.495 | maj3_1 | 3.463 | 0.42 | met |
+| ils_hd__maji3lp_1 | tt | 1.446 | 89% | 1.494 | maj3_1 | 3.463 | 0.42 | met |
 | ils_hd__tw211lp_1 | tt | 0.787 | 77% | 0.816 | a21o_1 | 1.506 | 0.52 | missed |
-| ils_hd__inv_1 | ss | 3.297 | 30% | 1.769 | inv_1 | 1.769 | 1.86 | missed |
-| ils_hd__inv_2 | ss | 5.640 | 20% | 3.539 | inv_2 | 3.538 | 1.59 | missed |
-| ils_hd__buf_1 | ss | 4.719 | 39% | 2.159 | buf_1 | 1.734 | 2.72 | missed |
-| ils_hd__maj3_1 | ss | 6.536 | 44% | 2.647 | maj3_1 | 2.648 | 2.47 | missed |
-| ils_hd__maji3_1 | ss | 3.238 | 58% | 0.877 | maj3_1 | 2.648 | 1.22 | missed |
-| ils_hd__tw211_1 | ss | 5.380 | 36% | 2.463 | a21o_1 | 4.192 | 1.28 | missed |
-| ils_hd__maj3lp_1 | ss | 12.527 | 26% | 6.556 | maj3_1 | 2.648 | 4.73 | missed |
-| ils_hd__maji3lp_1 | ss | 8.993 | 25% | 4.908 | maj3_1 | 2.648 | 3.40 | missed |
-| ils_hd__tw211lp_1 | ss | 9.191 | 23% | 5.193 | a21o_1 | 4.192 | 2.19 | missed |
+| ils_hd__inv_1 | ss | 3.255 | 30% | 1.769 | inv_1 | 1.769 | 1.84 | missed |
+| ils_hd__inv_2 | ss | 4.290 | 13% | 3.538 | inv_2 | 3.538 | 1.21 | missed |
+| ils_hd__buf_1 | ss | 4.642 | 39% | 2.159 | buf_1 | 1.734 | 2.68 | missed |
+| ils_hd__maj3_1 | ss | 6.593 | 44% | 2.648 | maj3_1 | 2.648 | 2.49 | missed |
+| ils_hd__maji3_1 | ss | 3.336 | 57% | 0.878 | maj3_1 | 2.648 | 1.26 | missed |
+| ils_hd__tw211_1 | ss | 5.113 | 37% | 2.463 | a21o_1 | 4.192 | 1.22 | missed |
+| ils_hd__maj3lp_1 | ss | 12.092 | 25% | 6.556 | maj3_1 | 2.648 | 4.57 | missed |
+| ils_hd__maji3lp_1 | ss | 8.635 | 24% | 4.904 | maj3_1 | 2.648 | 3.26 | missed |
+| ils_hd__tw211lp_1 | ss | 8.776 | 23% | 5.192 | a21o_1 | 4.192 | 2.09 | missed |
 
-Leakage goal: missed by ils_hd__inv_1 tt (0.99), ils_hd__inv_2 tt (0.99), ils_hd__buf_1 tt (1.26), ils_hd__maj3_1 tt (0.98), ils_hd__maji3_1 tt (0.75), ils_hd__tw211_1 tt (1.20), ils_hd__tw211lp_1 tt (0.52), ils_hd__inv_1 ss (1.86), ils_hd__inv_2 ss (1.59), ils_hd__buf_1 ss (2.72), ils_hd__maj3_1 ss (2.47), ils_hd__maji3_1 ss (1.22), ils_hd__tw211_1 ss (1.28), ils_hd__maj3lp_1 ss (4.73), ils_hd__maji3lp_1 ss (3.40), ils_hd__tw211lp_1 ss (2.19).
+Leakage goal: missed by ils_hd__inv_1 tt (0.99), ils_hd__inv_2 tt (0.99), ils_hd__buf_1 tt (1.26), ils_hd__maj3_1 tt (0.98), ils_hd__maji3_1 tt (0.75), ils_hd__tw211_1 tt (1.20), ils_hd__tw211lp_1 tt (0.52), ils_hd__inv_1 ss (1.84), ils_hd__inv_2 ss (1.21), ils_hd__buf_1 ss (2.68), ils_hd__maj3_1 ss (2.49), ils_hd__maji3_1 ss (1.26), ils_hd__tw211_1 ss (1.22), ils_hd__maj3lp_1 ss (4.57), ils_hd__maji3lp_1 ss (3.26), ils_hd__tw211lp_1 ss (2.09).

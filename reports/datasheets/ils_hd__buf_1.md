@@ -25,7 +25,7 @@ the build and the simulation results. Nearest kit cell: sky130_fd_sc_hd__buf_1.
 
 ## Size
 
-5 sites (0.46 um), width 2.30 um, height 2.72 um, area 6.256 um2, 4 devices; kit buf_1: 3 sites, 3.754 um2.
+4 sites (0.46 um), width 1.84 um, height 2.72 um, area 5.005 um2, 4 devices; kit buf_1: 3 sites, 3.754 um2.
 
 ![ils_hd__buf_1 layout](ils_hd__buf_1.png)
 
@@ -41,9 +41,9 @@ the kit's SPICE netlist at the same input state (pins as above), gmin 1e-15.
 | A=0 | tt | 1.539 | 98% | 1.550 | 0.99 |
 | A=1 | tt | 2.369 | 95% | 1.550 | 1.53 |
 | **mean** | tt | **1.954** | | **1.550** | **1.26** |
-| A=0 | ss | 3.526 | 56% | 1.734 | 2.03 |
-| A=1 | ss | 5.911 | 28% | 1.734 | 3.41 |
-| **mean** | ss | **4.719** | | **1.734** | **2.72** |
+| A=0 | ss | 3.454 | 57% | 1.734 | 1.99 |
+| A=1 | ss | 5.829 | 28% | 1.734 | 3.36 |
+| **mean** | ss | **4.642** | | **1.734** | **2.68** |
 
 ## Delays (ngspice)
 
@@ -52,8 +52,8 @@ held at the values given (reports/sim.md).
 
 | arc | other inputs | tt: 25 C, VDD 1.80 V ps | ss: 100 C, VDD 1.60 V ps |
 |---|---|---|---|
-| A rise -> X rise | - | 163.0 | 228.8 |
-| A fall -> X fall | - | 176.1 | 267.5 |
+| A rise -> X rise | - | 162.3 | 227.8 |
+| A fall -> X fall | - | 175.2 | 266.0 |
 
 ## Timing and energy from the Liberty
 
@@ -72,22 +72,22 @@ charge bookkeeping gives some back.
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | A -> X | positive | 115.5 / 100.0 | 148.6 / 100.2 | 82.6 / 70.6 | 47.1 / 39.1 | 15.11 / 12.51 | 1.98 / 3.63 |
+| A -> X | A -> X | positive | 114.9 / 100.0 | 147.8 / 100.2 | 82.1 / 70.6 | 46.9 / 39.1 | 15.05 / 12.51 | 1.93 / 3.63 |
 
 ### ss: 100 C, VDD 1.60 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | A -> X | positive | 165.0 / 170.7 | 228.2 / 171.1 | 111.7 / 114.6 | 71.0 / 74.9 | 12.32 / 10.41 | 1.65 / 3.40 |
+| A -> X | A -> X | positive | 164.1 / 170.7 | 226.8 / 171.1 | 111.1 / 114.6 | 70.6 / 74.9 | 12.27 / 10.41 | 1.61 / 3.40 |
 
 ### ff: -40 C, VDD 1.95 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | A -> X | positive | 93.6 / 68.6 | 109.9 / 71.7 | 73.4 / 52.2 | 35.1 / 27.1 | 17.15 / 14.10 | 2.21 / 3.70 |
+| A -> X | A -> X | positive | 93.2 / 68.6 | 109.3 / 71.7 | 73.1 / 52.2 | 34.8 / 27.1 | 17.10 / 14.10 | 2.15 / 3.70 |
 
 ### Input pin capacitance, fF (ours / kit)
 
 | pin | kit pin | tt | ss | ff |
 |---|---|---|---|---|
-| A | A | 1.64 / 2.10 | 1.59 / 2.06 | 1.68 / 2.16 |
+| A | A | 1.64 / 2.10 | 1.60 / 2.06 | 1.68 / 2.16 |

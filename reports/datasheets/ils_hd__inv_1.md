@@ -41,9 +41,9 @@ the kit's SPICE netlist at the same input state (pins as above), gmin 1e-15.
 | A=0 | tt | 0.116 | 0% | 0.125 | 0.93 |
 | A=1 | tt | 1.506 | 100% | 1.515 | 0.99 |
 | **mean** | tt | **0.811** | | **0.820** | **0.99** |
-| A=0 | ss | 4.162 | 0% | 2.829 | 1.47 |
-| A=1 | ss | 2.432 | 82% | 0.710 | 3.43 |
-| **mean** | ss | **3.297** | | **1.769** | **1.86** |
+| A=0 | ss | 4.113 | 0% | 2.829 | 1.45 |
+| A=1 | ss | 2.398 | 82% | 0.710 | 3.38 |
+| **mean** | ss | **3.255** | | **1.769** | **1.84** |
 
 ## Delays (ngspice)
 
@@ -52,8 +52,8 @@ held at the values given (reports/sim.md).
 
 | arc | other inputs | tt: 25 C, VDD 1.80 V ps | ss: 100 C, VDD 1.60 V ps |
 |---|---|---|---|
-| A rise -> Y fall | - | 69.7 | 95.4 |
-| A fall -> Y rise | - | 129.7 | 170.1 |
+| A rise -> Y fall | - | 69.2 | 94.7 |
+| A fall -> Y rise | - | 128.5 | 168.3 |
 
 ## Timing and energy from the Liberty
 
@@ -72,22 +72,22 @@ charge bookkeeping gives some back.
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> Y | A -> Y | negative | 84.6 / 63.4 | 47.9 / 44.8 | 77.8 / 51.8 | 35.0 / 30.6 | 16.72 / 14.92 | -9.61 / -9.35 |
+| A -> Y | A -> Y | negative | 83.5 / 63.4 | 47.4 / 44.8 | 76.4 / 51.8 | 34.5 / 30.6 | 16.36 / 14.92 | -9.67 / -9.35 |
 
 ### ss: 100 C, VDD 1.60 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> Y | A -> Y | negative | 110.1 / 87.7 | 64.5 / 72.5 | 105.9 / 78.7 | 49.6 / 55.0 | 13.54 / 12.39 | -7.51 / -7.15 |
+| A -> Y | A -> Y | negative | 108.5 / 87.7 | 63.7 / 72.5 | 103.9 / 78.7 | 48.8 / 55.0 | 13.25 / 12.39 | -7.55 / -7.15 |
 
 ### ff: -40 C, VDD 1.95 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> Y | A -> Y | negative | 75.2 / 51.1 | 36.4 / 30.1 | 70.4 / 40.5 | 29.0 / 25.7 | 19.12 / 16.95 | -11.34 / -10.89 |
+| A -> Y | A -> Y | negative | 74.2 / 51.1 | 36.0 / 30.1 | 69.1 / 40.5 | 28.7 / 25.7 | 18.72 / 16.95 | -11.41 / -10.89 |
 
 ### Input pin capacitance, fF (ours / kit)
 
 | pin | kit pin | tt | ss | ff |
 |---|---|---|---|---|
-| A | A | 2.54 / 2.30 | 2.49 / 2.24 | 2.58 / 2.30 |
+| A | A | 2.56 / 2.30 | 2.50 / 2.24 | 2.59 / 2.30 |

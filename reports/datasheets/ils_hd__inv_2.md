@@ -25,7 +25,7 @@ the build and the simulation results. Nearest kit cell: sky130_fd_sc_hd__inv_2.
 
 ## Size
 
-5 sites (0.46 um), width 2.30 um, height 2.72 um, area 6.256 um2, 4 devices; kit inv_2: 3 sites, 3.754 um2.
+3 sites (0.46 um), width 1.38 um, height 2.72 um, area 3.754 um2, 4 devices; kit inv_2: 3 sites, 3.754 um2.
 
 ![ils_hd__inv_2 layout](ils_hd__inv_2.png)
 
@@ -38,12 +38,12 @@ the kit's SPICE netlist at the same input state (pins as above), gmin 1e-15.
 
 | state | corner | ours pA | VPB share | kit pA | ours/kit |
 |---|---|---|---|---|---|
-| A=0 | tt | 0.235 | 0% | 0.250 | 0.94 |
-| A=1 | tt | 3.013 | 100% | 3.031 | 0.99 |
-| **mean** | tt | **1.624** | | **1.640** | **0.99** |
-| A=0 | ss | 8.157 | 0% | 5.657 | 1.44 |
-| A=1 | ss | 3.123 | 72% | 1.419 | 2.20 |
-| **mean** | ss | **5.640** | | **3.538** | **1.59** |
+| A=0 | tt | 0.230 | 0% | 0.250 | 0.92 |
+| A=1 | tt | 3.011 | 100% | 3.031 | 0.99 |
+| **mean** | tt | **1.621** | | **1.640** | **0.99** |
+| A=0 | ss | 6.553 | 0% | 5.657 | 1.16 |
+| A=1 | ss | 2.026 | 56% | 1.419 | 1.43 |
+| **mean** | ss | **4.290** | | **3.538** | **1.21** |
 
 ## Delays (ngspice)
 
@@ -52,8 +52,8 @@ held at the values given (reports/sim.md).
 
 | arc | other inputs | tt: 25 C, VDD 1.80 V ps | ss: 100 C, VDD 1.60 V ps |
 |---|---|---|---|
-| A rise -> Y fall | - | 51.4 | 68.1 |
-| A fall -> Y rise | - | 87.6 | 112.6 |
+| A rise -> Y fall | - | 49.7 | 65.5 |
+| A fall -> Y rise | - | 85.0 | 108.4 |
 
 ## Timing and energy from the Liberty
 
@@ -72,22 +72,22 @@ charge bookkeeping gives some back.
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> Y | A -> Y | negative | 62.6 / 49.9 | 37.7 / 32.7 | 46.9 / 32.3 | 24.6 / 20.2 | 23.62 / 20.17 | -11.63 / -12.32 |
+| A -> Y | A -> Y | negative | 59.9 / 49.9 | 35.9 / 32.7 | 43.6 / 32.3 | 23.1 / 20.2 | 21.38 / 20.17 | -11.70 / -12.32 |
 
 ### ss: 100 C, VDD 1.60 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> Y | A -> Y | negative | 80.0 / 69.0 | 50.2 / 52.6 | 63.9 / 49.5 | 31.7 / 29.7 | 19.41 / 16.82 | -8.98 / -9.55 |
+| A -> Y | A -> Y | negative | 75.6 / 69.0 | 47.8 / 52.6 | 58.2 / 49.5 | 28.8 / 29.7 | 17.33 / 16.82 | -9.03 / -9.55 |
 
 ### ff: -40 C, VDD 1.95 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> Y | A -> Y | negative | 55.2 / 40.9 | 28.0 / 20.1 | 42.9 / 27.0 | 21.6 / 18.2 | 26.70 / 22.78 | -13.79 / -14.19 |
+| A -> Y | A -> Y | negative | 53.2 / 40.9 | 26.5 / 20.1 | 40.7 / 27.0 | 20.4 / 18.2 | 24.50 / 22.78 | -13.81 / -14.19 |
 
 ### Input pin capacitance, fF (ours / kit)
 
 | pin | kit pin | tt | ss | ff |
 |---|---|---|---|---|
-| A | A | 5.04 / 4.46 | 4.94 / 4.46 | 5.12 / 4.47 |
+| A | A | 4.96 / 4.46 | 4.86 / 4.46 | 5.04 / 4.47 |

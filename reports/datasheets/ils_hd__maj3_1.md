@@ -33,7 +33,7 @@ the build and the simulation results. Nearest kit cell: sky130_fd_sc_hd__maj3_1.
 
 ## Size
 
-10 sites (0.46 um), width 4.60 um, height 2.72 um, area 12.512 um2, 14 devices; kit maj3_1: 8 sites, 10.010 um2.
+9 sites (0.46 um), width 4.14 um, height 2.72 um, area 11.261 um2, 14 devices; kit maj3_1: 8 sites, 10.010 um2.
 
 ![ils_hd__maj3_1 layout](ils_hd__maj3_1.png)
 
@@ -46,41 +46,101 @@ the kit's SPICE netlist at the same input state (pins as above), gmin 1e-15.
 
 | state | corner | ours pA | VPB share | kit pA | ours/kit |
 |---|---|---|---|---|---|
-| A=0 B=0 C=0 | tt | 1.520 | 99% | 1.587 | 0.96 |
-| A=0 B=0 C=1 | tt | 1.566 | 96% | 1.638 | 0.96 |
-| A=0 B=1 C=0 | tt | 1.571 | 96% | 1.653 | 0.95 |
-| A=0 B=1 C=1 | tt | 6.872 | 98% | 6.913 | 0.99 |
-| A=1 B=0 C=0 | tt | 1.574 | 95% | 1.623 | 0.97 |
-| A=1 B=0 C=1 | tt | 4.706 | 97% | 2.612 | 1.80 |
-| A=1 B=1 C=0 | tt | 2.539 | 95% | 4.762 | 0.53 |
-| A=1 B=1 C=1 | tt | 6.869 | 98% | 6.912 | 0.99 |
-| **mean** | tt | **3.402** | | **3.463** | **0.98** |
-| A=0 B=0 C=0 | ss | 4.481 | 44% | 0.812 | 5.52 |
-| A=0 B=0 C=1 | ss | 6.059 | 33% | 0.958 | 6.32 |
-| A=0 B=1 C=0 | ss | 5.283 | 38% | 0.960 | 5.50 |
-| A=0 B=1 C=1 | ss | 7.919 | 46% | 4.809 | 1.65 |
-| A=1 B=0 C=0 | ss | 4.507 | 44% | 0.957 | 4.71 |
-| A=1 B=0 C=1 | ss | 8.019 | 46% | 3.701 | 2.17 |
-| A=1 B=1 C=0 | ss | 8.117 | 47% | 4.255 | 1.91 |
-| A=1 B=1 C=1 | ss | 7.905 | 47% | 4.730 | 1.67 |
-| **mean** | ss | **6.536** | | **2.648** | **2.47** |
+| A=0 B=0 C=0 | tt | 1.521 | 99% | 1.587 | 0.96 |
+| A=0 B=0 C=1 | tt | 1.569 | 96% | 1.638 | 0.96 |
+| A=0 B=1 C=0 | tt | 1.573 | 95% | 1.653 | 0.95 |
+| A=0 B=1 C=1 | tt | 6.875 | 98% | 6.913 | 0.99 |
+| A=1 B=0 C=0 | tt | 1.578 | 95% | 1.623 | 0.97 |
+| A=1 B=0 C=1 | tt | 4.709 | 97% | 2.612 | 1.80 |
+| A=1 B=1 C=0 | tt | 2.541 | 95% | 4.762 | 0.53 |
+| A=1 B=1 C=1 | tt | 6.870 | 98% | 6.912 | 0.99 |
+| **mean** | tt | **3.405** | | **3.463** | **0.98** |
+| A=0 B=0 C=0 | ss | 4.337 | 45% | 0.812 | 5.34 |
+| A=0 B=0 C=1 | ss | 6.863 | 29% | 0.958 | 7.16 |
+| A=0 B=1 C=0 | ss | 5.056 | 39% | 0.960 | 5.27 |
+| A=0 B=1 C=1 | ss | 7.775 | 45% | 4.809 | 1.62 |
+| A=1 B=0 C=0 | ss | 4.364 | 45% | 0.957 | 4.56 |
+| A=1 B=0 C=1 | ss | 7.803 | 46% | 3.701 | 2.11 |
+| A=1 B=1 C=0 | ss | 8.789 | 52% | 4.255 | 2.07 |
+| A=1 B=1 C=1 | ss | 7.758 | 47% | 4.730 | 1.64 |
+| **mean** | ss | **6.593** | | **2.648** | **2.49** |
 
-## Delays
+## Delays (ngspice)
 
-ngspice, extracted R+C, 10 fF load, 100 ps input ramp, 50%-50%. Placeholder for
-Liberty tables (issue 4).
+ngspice, extracted R+C, 10 fF load, 100 ps input ramp, 50%-50%, the other inputs
+held at the values given (reports/sim.md).
 
 | arc | other inputs | tt: 25 C, VDD 1.80 V ps | ss: 100 C, VDD 1.60 V ps |
 |---|---|---|---|
-| A rise -> X rise | B=0 C=1 | 234.1 | 362.8 |
-| A fall -> X fall | B=0 C=1 | 435.7 | 722.4 |
-| B rise -> X rise | A=0 C=1 | 231.7 | 359.1 |
-| B fall -> X fall | A=0 C=1 | 437.0 | 728.2 |
-| A rise -> X rise | B=1 C=0 | 232.5 | 358.9 |
-| A fall -> X fall | B=1 C=0 | 403.5 | 669.7 |
-| C rise -> X rise | A=0 B=1 | 230.8 | 354.9 |
-| C fall -> X fall | A=0 B=1 | 389.6 | 649.5 |
-| B rise -> X rise | A=1 C=0 | 230.9 | 354.2 |
-| B fall -> X fall | A=1 C=0 | 356.0 | 592.8 |
-| C rise -> X rise | A=1 B=0 | 229.6 | 351.4 |
-| C fall -> X fall | A=1 B=0 | 354.8 | 593.4 |
+| A rise -> X rise | B=0 C=1 | 237.9 | 370.9 |
+| A fall -> X fall | B=0 C=1 | 452.3 | 753.2 |
+| B rise -> X rise | A=0 C=1 | 237.1 | 368.7 |
+| B fall -> X fall | A=0 C=1 | 454.6 | 760.7 |
+| A rise -> X rise | B=1 C=0 | 234.3 | 363.4 |
+| A fall -> X fall | B=1 C=0 | 412.6 | 685.7 |
+| C rise -> X rise | A=0 B=1 | 233.1 | 359.3 |
+| C fall -> X fall | A=0 B=1 | 391.2 | 652.5 |
+| B rise -> X rise | A=1 C=0 | 233.9 | 360.5 |
+| B fall -> X fall | A=1 C=0 | 370.4 | 617.2 |
+| C rise -> X rise | A=1 B=0 | 231.1 | 354.5 |
+| C fall -> X fall | A=1 B=0 | 363.7 | 608.6 |
+
+## Timing and energy from the Liberty
+
+Each entry is **ours / kit**: ours from the committed lib/ils_hd__CORNER.lib, the kit's
+(sky130_fd_sc_hd__maj3_1) from its own Liberty,
+`$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__CORNER.lib`, the kit arc
+through the pin map above.
+Read at one operating point, 0.05 ns input transition and 5 fF load, by
+bilinear interpolation in the 7x7 tables (neither is a grid point). Delay 50%-50%,
+transition 20%-80% (both libraries). Energy: the output pin's internal_power for
+that input (rise_power when the output rises, fall_power when it falls), in fJ per
+transition; it leaves out the load's own C*V^2 and can be negative where the table's
+charge bookkeeping gives some back.
+
+### tt: 25 C, VDD 1.80 V
+
+| arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
+|---|---|---|---|---|---|---|---|---|
+| A -> X | A -> X | positive | 184.6 / 163.8 | 411.3 / 358.6 | 91.9 / 70.4 | 85.6 / 74.1 | 14.27 / 19.68 | 14.53 / 7.29 |
+| B -> X | B -> X | positive | 181.3 / 158.9 | 413.9 / 341.7 | 94.3 / 71.3 | 85.6 / 79.4 | 14.26 / 19.75 | 13.72 / 4.07 |
+| C -> X | C -> X | positive | 179.0 / 169.5 | 348.1 / 363.8 | 94.1 / 70.4 | 86.5 / 74.2 | 15.12 / 20.68 | 11.18 / 6.76 |
+
+### ss: 100 C, VDD 1.60 V
+
+| arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
+|---|---|---|---|---|---|---|---|---|
+| A -> X | A -> X | positive | 296.6 / 308.7 | 692.1 / 768.8 | 132.2 / 119.7 | 130.2 / 165.9 | 11.64 / 15.98 | 11.54 / 4.93 |
+| B -> X | B -> X | positive | 290.0 / 293.2 | 699.7 / 767.8 | 135.4 / 127.5 | 130.4 / 161.2 | 11.69 / 15.42 | 10.91 / 3.86 |
+| C -> X | C -> X | positive | 282.5 / 315.4 | 588.3 / 790.0 | 135.1 / 119.7 | 134.4 / 146.6 | 12.29 / 16.75 | 8.95 / 5.73 |
+
+### ff: -40 C, VDD 1.95 V
+
+| arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
+|---|---|---|---|---|---|---|---|---|
+| A -> X | A -> X | positive | 136.1 / 106.4 | 279.6 / 210.9 | 78.3 / 50.7 | 64.2 / 55.0 | 16.18 / 21.60 | 16.89 / 6.28 |
+| B -> X | B -> X | positive | 133.5 / 103.7 | 280.8 / 182.3 | 80.0 / 52.1 | 64.2 / 53.9 | 16.07 / 21.15 | 15.79 / 1.77 |
+| C -> X | C -> X | positive | 133.6 / 105.0 | 237.7 / 186.6 | 79.7 / 52.1 | 63.4 / 54.1 | 17.17 / 20.58 | 12.95 / 2.58 |
+
+### Input pin capacitance, fF (ours / kit)
+
+| pin | kit pin | tt | ss | ff |
+|---|---|---|---|---|
+| A | A | 3.18 / 2.75 | 3.08 / 2.63 | 3.25 / 2.88 |
+| B | B | 3.91 / 2.54 | 3.81 / 2.45 | 3.99 / 2.71 |
+| C | C | 3.27 / 3.05 | 3.17 / 2.96 | 3.34 / 3.19 |
+
+## Variant
+
+ils_hd__maj3lp_1 is the long-L variant of this cell: the same schematic and
+function with every device at L = 0.35 um.
+The table shows the trade: area and delay against standby leakage at tt and ss
+(the long channel need not leak less at every corner).
+Leakage: mean over input states (reports/leakage.csv); delay: mean of cell_rise and
+cell_fall over the arcs of the tt Liberty at the operating point above, and the
+mean of the ngspice 10 fF delays. reports/longl.md compares every pair.
+
+| cell | sites | area um2 | leak tt pA | leak ss pA | tt delay ps (Liberty) | tt delay ps (ngspice 10 fF) |
+|---|---|---|---|---|---|---|
+| **ils_hd__maj3_1** (this) | 9 | 11.261 | 3.405 | 6.593 | 286.4 | 321.0 |
+| ils_hd__maj3lp_1 | 15 | 18.768 | 1.551 | 12.092 | 789.7 | 832.7 |

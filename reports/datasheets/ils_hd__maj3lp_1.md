@@ -33,7 +33,7 @@ the build and the simulation results. Nearest kit cell: sky130_fd_sc_hd__maj3_1.
 
 ## Size
 
-16 sites (0.46 um), width 7.36 um, height 2.72 um, area 20.019 um2, 14 devices; kit maj3_1: 8 sites, 10.010 um2.
+15 sites (0.46 um), width 6.90 um, height 2.72 um, area 18.768 um2, 14 devices; kit maj3_1: 8 sites, 10.010 um2.
 
 ![ils_hd__maj3lp_1 layout](ils_hd__maj3lp_1.png)
 
@@ -50,37 +50,97 @@ the kit's SPICE netlist at the same input state (pins as above), gmin 1e-15.
 | A=0 B=0 C=1 | tt | 0.457 | 21% | 1.638 | 0.28 |
 | A=0 B=1 C=0 | tt | 0.473 | 21% | 1.653 | 0.29 |
 | A=0 B=1 C=1 | tt | 3.521 | 97% | 6.913 | 0.51 |
-| A=1 B=0 C=0 | tt | 0.489 | 20% | 1.623 | 0.30 |
+| A=1 B=0 C=0 | tt | 0.490 | 20% | 1.623 | 0.30 |
 | A=1 B=0 C=1 | tt | 2.400 | 95% | 2.612 | 0.92 |
-| A=1 B=1 C=0 | tt | 1.279 | 91% | 4.762 | 0.27 |
+| A=1 B=1 C=0 | tt | 1.278 | 91% | 4.762 | 0.27 |
 | A=1 B=1 C=1 | tt | 3.521 | 97% | 6.912 | 0.51 |
 | **mean** | tt | **1.551** | | **3.463** | **0.45** |
-| A=0 B=0 C=0 | ss | 11.318 | 18% | 0.812 | 13.94 |
-| A=0 B=0 C=1 | ss | 17.865 | 12% | 0.958 | 18.64 |
-| A=0 B=1 C=0 | ss | 16.805 | 12% | 0.960 | 17.51 |
-| A=0 B=1 C=1 | ss | 8.955 | 41% | 4.809 | 1.86 |
-| A=1 B=0 C=0 | ss | 15.746 | 13% | 0.957 | 16.45 |
-| A=1 B=0 C=1 | ss | 9.855 | 47% | 3.701 | 2.66 |
-| A=1 B=1 C=0 | ss | 10.754 | 52% | 4.255 | 2.53 |
-| A=1 B=1 C=1 | ss | 8.917 | 44% | 4.730 | 1.89 |
-| **mean** | ss | **12.527** | | **2.648** | **4.73** |
+| A=0 B=0 C=0 | ss | 10.907 | 18% | 0.812 | 13.43 |
+| A=0 B=0 C=1 | ss | 17.221 | 12% | 0.958 | 17.97 |
+| A=0 B=1 C=0 | ss | 16.316 | 12% | 0.960 | 17.00 |
+| A=0 B=1 C=1 | ss | 8.656 | 40% | 4.809 | 1.80 |
+| A=1 B=0 C=0 | ss | 15.409 | 13% | 0.957 | 16.10 |
+| A=1 B=0 C=1 | ss | 9.422 | 46% | 3.701 | 2.55 |
+| A=1 B=1 C=0 | ss | 10.189 | 50% | 4.255 | 2.39 |
+| A=1 B=1 C=1 | ss | 8.613 | 43% | 4.730 | 1.82 |
+| **mean** | ss | **12.092** | | **2.648** | **4.57** |
 
-## Delays
+## Delays (ngspice)
 
-ngspice, extracted R+C, 10 fF load, 100 ps input ramp, 50%-50%. Placeholder for
-Liberty tables (issue 4).
+ngspice, extracted R+C, 10 fF load, 100 ps input ramp, 50%-50%, the other inputs
+held at the values given (reports/sim.md).
 
 | arc | other inputs | tt: 25 C, VDD 1.80 V ps | ss: 100 C, VDD 1.60 V ps |
 |---|---|---|---|
-| A rise -> X rise | B=0 C=1 | 583.1 | 938.6 |
-| A fall -> X fall | B=0 C=1 | 1228.6 | 1827.2 |
-| B rise -> X rise | A=0 C=1 | 598.5 | 958.2 |
-| B fall -> X fall | A=0 C=1 | 1281.5 | 1892.2 |
-| A rise -> X rise | B=1 C=0 | 561.5 | 902.5 |
-| A fall -> X fall | B=1 C=0 | 1085.6 | 1622.1 |
-| C rise -> X rise | A=0 B=1 | 590.6 | 943.3 |
-| C fall -> X fall | A=0 B=1 | 1104.1 | 1643.0 |
-| B rise -> X rise | A=1 C=0 | 558.0 | 893.6 |
-| B fall -> X fall | A=1 C=0 | 917.5 | 1383.5 |
-| C rise -> X rise | A=1 B=0 | 569.2 | 908.5 |
-| C fall -> X fall | A=1 B=0 | 953.2 | 1431.4 |
+| A rise -> X rise | B=0 C=1 | 582.6 | 935.1 |
+| A fall -> X fall | B=0 C=1 | 1226.1 | 1818.0 |
+| B rise -> X rise | A=0 C=1 | 586.6 | 942.6 |
+| B fall -> X fall | A=0 C=1 | 1278.6 | 1885.1 |
+| A rise -> X rise | B=1 C=0 | 565.2 | 904.0 |
+| A fall -> X fall | B=1 C=0 | 1081.8 | 1613.4 |
+| C rise -> X rise | A=0 B=1 | 583.5 | 934.6 |
+| C fall -> X fall | A=0 B=1 | 1099.5 | 1636.7 |
+| B rise -> X rise | A=1 C=0 | 559.9 | 893.2 |
+| B fall -> X fall | A=1 C=0 | 911.2 | 1375.1 |
+| C rise -> X rise | A=1 B=0 | 571.0 | 909.2 |
+| C fall -> X fall | A=1 B=0 | 946.3 | 1423.1 |
+
+## Timing and energy from the Liberty
+
+Each entry is **ours / kit**: ours from the committed lib/ils_hd__CORNER.lib, the kit's
+(sky130_fd_sc_hd__maj3_1) from its own Liberty,
+`$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__CORNER.lib`, the kit arc
+through the pin map above.
+Read at one operating point, 0.05 ns input transition and 5 fF load, by
+bilinear interpolation in the 7x7 tables (neither is a grid point). Delay 50%-50%,
+transition 20%-80% (both libraries). Energy: the output pin's internal_power for
+that input (rise_power when the output rises, fall_power when it falls), in fJ per
+transition; it leaves out the load's own C*V^2 and can be negative where the table's
+charge bookkeeping gives some back.
+
+### tt: 25 C, VDD 1.80 V
+
+| arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
+|---|---|---|---|---|---|---|---|---|
+| A -> X | A -> X | positive | 466.3 / 163.8 | 1138.2 / 358.6 | 192.7 / 70.4 | 184.0 / 74.1 | 15.76 / 19.68 | 27.06 / 7.29 |
+| B -> X | B -> X | positive | 463.4 / 158.9 | 1190.1 / 341.7 | 200.4 / 71.3 | 183.8 / 79.4 | 15.91 / 19.75 | 26.57 / 4.07 |
+| C -> X | C -> X | positive | 461.8 / 169.5 | 1018.4 / 363.8 | 200.3 / 70.4 | 171.4 / 74.2 | 17.35 / 20.68 | 22.95 / 6.76 |
+
+### ss: 100 C, VDD 1.60 V
+
+| arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
+|---|---|---|---|---|---|---|---|---|
+| A -> X | A -> X | positive | 761.8 / 308.7 | 1694.1 / 768.8 | 295.4 / 119.7 | 270.8 / 165.9 | 12.91 / 15.98 | 21.99 / 4.93 |
+| B -> X | B -> X | positive | 756.4 / 293.2 | 1757.0 / 767.8 | 308.3 / 127.5 | 271.1 / 161.2 | 13.03 / 15.42 | 21.46 / 3.86 |
+| C -> X | C -> X | positive | 750.4 / 315.4 | 1517.3 / 790.0 | 308.0 / 119.7 | 263.6 / 146.6 | 14.09 / 16.75 | 18.59 / 5.73 |
+
+### ff: -40 C, VDD 1.95 V
+
+| arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
+|---|---|---|---|---|---|---|---|---|
+| A -> X | A -> X | positive | 313.6 / 106.4 | 775.4 / 210.9 | 137.3 / 50.7 | 128.5 / 55.0 | 17.89 / 21.60 | 31.16 / 6.28 |
+| B -> X | B -> X | positive | 311.4 / 103.7 | 809.0 / 182.3 | 142.1 / 52.1 | 128.4 / 53.9 | 18.02 / 21.15 | 30.56 / 1.77 |
+| C -> X | C -> X | positive | 312.6 / 105.0 | 692.1 / 186.6 | 142.5 / 52.1 | 118.5 / 54.1 | 19.82 / 20.58 | 26.27 / 2.58 |
+
+### Input pin capacitance, fF (ours / kit)
+
+| pin | kit pin | tt | ss | ff |
+|---|---|---|---|---|
+| A | A | 5.36 / 2.75 | 5.27 / 2.63 | 5.44 / 2.88 |
+| B | B | 6.31 / 2.54 | 6.21 / 2.45 | 6.39 / 2.71 |
+| C | C | 5.50 / 3.05 | 5.40 / 2.96 | 5.59 / 3.19 |
+
+## Variant
+
+This is the long-L variant of ils_hd__maj3_1: the same schematic and function
+with every device at L = 0.35 um.
+The table shows the trade: area and delay against standby leakage at tt and ss
+(the long channel need not leak less at every corner).
+Leakage: mean over input states (reports/leakage.csv); delay: mean of cell_rise and
+cell_fall over the arcs of the tt Liberty at the operating point above, and the
+mean of the ngspice 10 fF delays. reports/longl.md compares every pair.
+
+| cell | sites | area um2 | leak tt pA | leak ss pA | tt delay ps (Liberty) | tt delay ps (ngspice 10 fF) |
+|---|---|---|---|---|---|---|
+| **ils_hd__maj3lp_1** (this) | 15 | 18.768 | 1.551 | 12.092 | 789.7 | 832.7 |
+| ils_hd__maj3_1 | 9 | 11.261 | 3.405 | 6.593 | 286.4 | 321.0 |

@@ -33,7 +33,7 @@ the build and the simulation results. Nearest kit cell: sky130_fd_sc_hd__maj3_1.
 
 ## Size
 
-14 sites (0.46 um), width 6.44 um, height 2.72 um, area 17.517 um2, 12 devices; kit maj3_1: 8 sites, 10.010 um2.
+13 sites (0.46 um), width 5.98 um, height 2.72 um, area 16.266 um2, 12 devices; kit maj3_1: 8 sites, 10.010 um2.
 
 ![ils_hd__maji3lp_1 layout](ils_hd__maji3lp_1.png)
 
@@ -46,41 +46,102 @@ the kit's SPICE netlist at the same input state (pins as above), gmin 1e-15.
 
 | state | corner | ours pA | VPB share | kit pA | ours/kit |
 |---|---|---|---|---|---|
-| A=0 B=0 C=0 | tt | 0.169 | 0% | 1.587 | 0.11 |
-| A=0 B=0 C=1 | tt | 0.359 | 0% | 1.638 | 0.22 |
-| A=0 B=1 C=0 | tt | 0.377 | 0% | 1.653 | 0.23 |
+| A=0 B=0 C=0 | tt | 0.167 | 0% | 1.587 | 0.11 |
+| A=0 B=0 C=1 | tt | 0.355 | 0% | 1.638 | 0.22 |
+| A=0 B=1 C=0 | tt | 0.373 | 0% | 1.653 | 0.23 |
 | A=0 B=1 C=1 | tt | 3.411 | 100% | 6.913 | 0.49 |
-| A=1 B=0 C=0 | tt | 0.393 | 0% | 1.623 | 0.24 |
+| A=1 B=0 C=0 | tt | 0.391 | 0% | 1.623 | 0.24 |
 | A=1 B=0 C=1 | tt | 2.290 | 100% | 2.612 | 0.88 |
 | A=1 B=1 C=0 | tt | 1.168 | 100% | 4.762 | 0.25 |
 | A=1 B=1 C=1 | tt | 3.411 | 100% | 6.912 | 0.49 |
-| **mean** | tt | **1.447** | | **3.463** | **0.42** |
-| A=0 B=0 C=0 | ss | 9.258 | 0% | 0.812 | 11.40 |
-| A=0 B=0 C=1 | ss | 15.806 | 0% | 0.958 | 16.49 |
-| A=0 B=1 C=0 | ss | 14.746 | 0% | 0.960 | 15.36 |
-| A=0 B=1 C=1 | ss | 3.947 | 92% | 4.809 | 0.82 |
-| A=1 B=0 C=0 | ss | 13.687 | 0% | 0.957 | 14.30 |
-| A=1 B=0 C=1 | ss | 4.847 | 95% | 3.701 | 1.31 |
-| A=1 B=1 C=0 | ss | 5.747 | 98% | 4.255 | 1.35 |
-| A=1 B=1 C=1 | ss | 3.908 | 100% | 4.730 | 0.83 |
-| **mean** | ss | **8.993** | | **2.648** | **3.40** |
+| **mean** | tt | **1.446** | | **3.463** | **0.42** |
+| A=0 B=0 C=0 | ss | 8.910 | 0% | 0.812 | 10.97 |
+| A=0 B=0 C=1 | ss | 15.223 | 0% | 0.958 | 15.88 |
+| A=0 B=1 C=0 | ss | 14.317 | 0% | 0.960 | 14.92 |
+| A=0 B=1 C=1 | ss | 3.740 | 92% | 4.809 | 0.78 |
+| A=1 B=0 C=0 | ss | 13.415 | 0% | 0.957 | 14.02 |
+| A=1 B=0 C=1 | ss | 4.508 | 95% | 3.701 | 1.22 |
+| A=1 B=1 C=0 | ss | 5.273 | 97% | 4.255 | 1.24 |
+| A=1 B=1 C=1 | ss | 3.696 | 100% | 4.730 | 0.78 |
+| **mean** | ss | **8.635** | | **2.648** | **3.26** |
 
-## Delays
+## Delays (ngspice)
 
-ngspice, extracted R+C, 10 fF load, 100 ps input ramp, 50%-50%. Placeholder for
-Liberty tables (issue 4).
+ngspice, extracted R+C, 10 fF load, 100 ps input ramp, 50%-50%, the other inputs
+held at the values given (reports/sim.md).
 
 | arc | other inputs | tt: 25 C, VDD 1.80 V ps | ss: 100 C, VDD 1.60 V ps |
 |---|---|---|---|
-| A rise -> Y fall | B=0 C=1 | 299.5 | 508.7 |
-| A fall -> Y rise | B=0 C=1 | 1594.7 | 2283.3 |
-| B rise -> Y fall | A=0 C=1 | 280.8 | 473.3 |
-| B fall -> Y rise | A=0 C=1 | 1658.0 | 2357.3 |
-| A rise -> Y fall | B=1 C=0 | 312.6 | 533.6 |
-| A fall -> Y rise | B=1 C=0 | 1455.8 | 2080.7 |
-| C rise -> Y fall | A=0 B=1 | 271.7 | 455.4 |
-| C fall -> Y rise | A=0 B=1 | 1471.5 | 2090.8 |
-| B rise -> Y fall | A=1 C=0 | 310.8 | 527.1 |
-| B fall -> Y rise | A=1 C=0 | 1294.5 | 1843.7 |
-| C rise -> Y fall | A=1 B=0 | 287.5 | 483.7 |
-| C fall -> Y rise | A=1 B=0 | 1326.8 | 1882.5 |
+| A rise -> Y fall | B=0 C=1 | 295.5 | 501.5 |
+| A fall -> Y rise | B=0 C=1 | 1573.7 | 2251.1 |
+| B rise -> Y fall | A=0 C=1 | 277.8 | 468.2 |
+| B fall -> Y rise | A=0 C=1 | 1638.9 | 2328.4 |
+| A rise -> Y fall | B=1 C=0 | 308.5 | 526.4 |
+| A fall -> Y rise | B=1 C=0 | 1437.0 | 2052.4 |
+| C rise -> Y fall | A=0 B=1 | 269.5 | 451.7 |
+| C fall -> Y rise | A=0 B=1 | 1457.5 | 2069.9 |
+| B rise -> Y fall | A=1 C=0 | 307.5 | 521.2 |
+| B fall -> Y rise | A=1 C=0 | 1281.6 | 1824.8 |
+| C rise -> Y fall | A=1 B=0 | 285.1 | 479.5 |
+| C fall -> Y rise | A=1 B=0 | 1315.4 | 1865.9 |
+
+## Timing and energy from the Liberty
+
+Each entry is **ours / kit**: ours from the committed lib/ils_hd__CORNER.lib, the kit's
+(sky130_fd_sc_hd__maj3_1) from its own Liberty,
+`$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__CORNER.lib`, the kit arc
+through the pin map above (the kit cell computes the complement of ours, so its arcs
+have the opposite sense: cell_rise is the output rising in both).
+Read at one operating point, 0.05 ns input transition and 5 fF load, by
+bilinear interpolation in the 7x7 tables (neither is a grid point). Delay 50%-50%,
+transition 20%-80% (both libraries). Energy: the output pin's internal_power for
+that input (rise_power when the output rises, fall_power when it falls), in fJ per
+transition; it leaves out the load's own C*V^2 and can be negative where the table's
+charge bookkeeping gives some back.
+
+### tt: 25 C, VDD 1.80 V
+
+| arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
+|---|---|---|---|---|---|---|---|---|
+| A -> Y | A -> X | negative / positive | 1196.6 / 163.8 | 216.6 / 358.6 | 1191.4 / 70.4 | 246.7 / 74.1 | 39.94 / 19.68 | -10.60 / 7.29 |
+| B -> Y | B -> X | negative / positive | 1255.0 / 158.9 | 195.2 / 341.7 | 1193.1 / 71.3 | 256.5 / 79.4 | 39.20 / 19.75 | -9.99 / 4.07 |
+| C -> Y | C -> X | negative / positive | 1074.4 / 169.5 | 187.8 / 363.8 | 1150.3 / 70.4 | 255.3 / 74.2 | 35.27 / 20.68 | -8.50 / 6.76 |
+
+### ss: 100 C, VDD 1.60 V
+
+| arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
+|---|---|---|---|---|---|---|---|---|
+| A -> Y | A -> X | negative / positive | 1718.8 / 308.7 | 367.8 / 768.8 | 1786.0 / 119.7 | 432.7 / 165.9 | 32.39 / 15.98 | -8.17 / 4.93 |
+| B -> Y | B -> X | negative / positive | 1786.0 / 293.2 | 328.5 / 767.8 | 1787.5 / 127.5 | 448.7 / 161.2 | 31.63 / 15.42 | -7.75 / 3.86 |
+| C -> Y | C -> X | negative / positive | 1535.1 / 315.4 | 313.7 / 790.0 | 1734.2 / 119.7 | 447.3 / 146.6 | 28.48 / 16.75 | -6.67 / 5.73 |
+
+### ff: -40 C, VDD 1.95 V
+
+| arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
+|---|---|---|---|---|---|---|---|---|
+| A -> Y | A -> X | negative / positive | 827.3 / 106.4 | 141.1 / 210.9 | 830.7 / 50.7 | 154.9 / 55.0 | 45.92 / 21.60 | -12.64 / 6.28 |
+| B -> Y | B -> X | negative / positive | 868.5 / 103.7 | 128.9 / 182.3 | 831.5 / 52.1 | 160.9 / 53.9 | 45.13 / 21.15 | -11.86 / 1.77 |
+| C -> Y | C -> X | negative / positive | 744.2 / 105.0 | 125.9 / 186.6 | 802.1 / 52.1 | 160.0 / 54.1 | 40.50 / 20.58 | -10.03 / 2.58 |
+
+### Input pin capacitance, fF (ours / kit)
+
+| pin | kit pin | tt | ss | ff |
+|---|---|---|---|---|
+| A | A | 6.89 / 2.75 | 6.80 / 2.63 | 6.97 / 2.88 |
+| B | B | 6.51 / 2.54 | 6.43 / 2.45 | 6.60 / 2.71 |
+| C | C | 5.82 / 3.05 | 5.72 / 2.96 | 5.90 / 3.19 |
+
+## Variant
+
+This is the long-L variant of ils_hd__maji3_1: the same schematic and function
+with every device at L = 0.35 um.
+The table shows the trade: area and delay against standby leakage at tt and ss
+(the long channel need not leak less at every corner).
+Leakage: mean over input states (reports/leakage.csv); delay: mean of cell_rise and
+cell_fall over the arcs of the tt Liberty at the operating point above, and the
+mean of the ngspice 10 fF delays. reports/longl.md compares every pair.
+
+| cell | sites | area um2 | leak tt pA | leak ss pA | tt delay ps (Liberty) | tt delay ps (ngspice 10 fF) |
+|---|---|---|---|---|---|---|
+| **ils_hd__maji3lp_1** (this) | 13 | 16.266 | 1.446 | 8.635 | 687.6 | 870.7 |
+| ils_hd__maji3_1 | 8 | 10.010 | 2.592 | 3.336 | 273.3 | 386.6 |
