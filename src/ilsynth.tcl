@@ -39,7 +39,10 @@ proc place_and_route {cell order max_sites} {
                 set why "needs [dict get $place sites] sites, over the limit of $max_sites"
                 continue
             }
-            if {![catch {route_cell $cell $place 8} routed]} {
+            # negotiation (slower) only where it can save width: the
+            # placements with no boundary widened and no jumper
+            set negotiate [expr {$jumpers == 0 && ![llength $spread]}]
+            if {![catch {route_cell $cell $place 8 $negotiate} routed]} {
                 tech::set_nodes [dict get $place xs]
                 return [list $place $routed $variant]
             }
@@ -117,7 +120,7 @@ proc build_cell_stages {sch name opt} {
     progress "$tag$name order ok [dict get $order breaks] breaks"
     lassign [place_and_route $cell $order [dict get $opt max_sites]] place routed order
     progress "$tag$name place ok [dict get $place sites] sites, spread {[dict get $place spread]}"
-    progress "$tag$name route ok [dict get $routed attempts] attempts"
+    progress "$tag$name route ok [dict get $routed attempts] attempts[expr {[dict exists $routed negotiated] ? ", the last negotiated" : ""}]"
     set script [magic_script $cell $place $routed $function \
         [file normalize [file join $build mag]] [file normalize [file join $build gds]]]
     set sf [file join $build magic $name.tcl]

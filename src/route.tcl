@@ -519,7 +519,7 @@ proc route_shuffle {list seed} {
     return $out
 }
 
-proc route_cell {cell place {tries 60}} {
+proc route_cell {cell place {tries 60} {negotiate 1}} {
     tech::set_nodes [dict get $place xs]
     set ports {}
     foreach p [dict get $cell ports] { if {$p ni $::tech::ports_power} { lappend ports $p } }
@@ -543,5 +543,217 @@ proc route_cell {cell place {tries 60}} {
             return [dict create grid $g jump $jump pads $pads attempts $attempts]
         }
     }
+    # then negotiation, on li1 alone (no poly jumpers)
+    if {$negotiate} {
+        incr attempts
+        set result [route_negotiate $place $grid $terms $groups $nets $ports]
+        if {$result ne ""} {
+            lassign $result g jump pads
+            return [dict create grid $g jump $jump pads $pads attempts $attempts negotiated 1]
+        }
+    }
     error "[dict get $cell name]: cannot be routed on li1 in [dict get $place sites] sites ($attempts attempts)"
+}
+
+# Negotiated routing (PathFinder style), for cells the greedy router above
+# cannot finish: every net is routed on its own each round, paying for
+# nodes near other nets' nodes (present congestion, growing each round)
+# and for nodes that were congested before (history), until no two nets
+# are 8-neighbours.  Fixed shapes (rails, contact strips) stay hard
+# obstacles; gate groups pick a pad on the way, as in route_net; a port
+# also reaches a pin node.  Returns {grid jump pads} or "".
+proc route_negotiate {place grid terms groups nets ports {rounds 40}} {
+    set n [dict get $place nodes]
+    set hist {}
+    set routes {}    ;# net -> list of node keys
+    set pads {}      ;# net -> chosen pad list (k nodes yc net ks bar ...)
+    set pres 2
+    for {set round 0} {$round < $rounds} {incr round} {
+        foreach net $nets {
+            dict unset routes $net
+            dict unset pads $net
+            set r [route_negotiate_net $place $grid $terms $groups $net $ports $routes $pads $hist $pres]
+            if {$r eq ""} {
+                # no pad fits beside the others' pads: make the pads in the
+                # way of this net's candidates dear, as dear as congestion
+                lassign [route_terminals $terms $groups $net] - flex
+                dict for {other pl} $pads {
+                    foreach {k nodes yc nt ks bar} $pl {
+                        set clash 0
+                        foreach g $flex {
+                            foreach cand [dict get $g pads] {
+                                if {[rect_gap [lindex $cand 3] $bar] < [tech::r poly.2] - 1e-9} { set clash 1 }
+                            }
+                        }
+                        if {!$clash} continue
+                        foreach nd $nodes { dict incr hist [route_node_key {*}$nd] [expr {9 * $pres}] }
+                    }
+                }
+                continue
+            }
+            lassign $r keys pl
+            dict set routes $net $keys
+            dict set pads $net $pl
+        }
+        # conflicts: a node of one net beside a node of another
+        set owner {}
+        dict for {net keys} $routes { foreach key $keys { dict lappend owner $key $net } }
+        set bad {}
+        dict for {net keys} $routes {
+            foreach key $keys {
+                lassign [split $key ,] k j
+                foreach dk {-1 0 1} {
+                    foreach dj {-1 0 1} {
+                        set k2 [route_node_key [expr {$k + $dk}] [expr {$j + $dj}]]
+                        if {![dict exists $owner $k2]} continue
+                        foreach o [dict get $owner $k2] {
+                            if {$o ne $net} { dict set bad $key 1 }
+                        }
+                    }
+                }
+            }
+        }
+        if {![dict size $bad] && [dict size $routes] == [llength $nets]} {
+            set g $grid
+            set chosen {}
+            dict for {net keys} $routes { foreach key $keys { dict set g $key $net } }
+            dict for {net pl} $pads { lappend chosen {*}$pl }
+            set g [route_fill_corners $g $n]
+            if {$g ne ""} {
+                return [list $g [dict create poly {} vias {} wire {}] $chosen]
+            }
+        }
+        dict for {key -} $bad { dict incr hist $key 3 }
+        incr pres 2
+    }
+    set g $grid
+    dict for {net keys} $routes { foreach key $keys { dict set g $key $net } }
+    return [route_fail "negotiation ([dict size $routes] of [llength $nets] nets routed)" $g]
+}
+
+# One net of a negotiation round.  Returns {keys pads} or "".
+proc route_negotiate_net {place grid terms groups net ports routes pads hist pres} {
+    set n [dict get $place nodes]
+    # what this net pays for a node: others' nodes in its neighbourhood
+    set costs $hist
+    dict for {other keys} $routes {
+        if {$other eq $net} continue
+        foreach key $keys {
+            lassign [split $key ,] k j
+            foreach dk {-1 0 1} {
+                foreach dj {-1 0 1} { dict incr costs [expr {$k + $dk}],[expr {$j + $dj}] $pres }
+            }
+        }
+    }
+    # pads already taken by other nets (poly.2 between pads)
+    set taken {}
+    dict for {other pl} $pads { if {$other ne $net} { lappend taken {*}$pl } }
+    lassign [route_terminals $terms $groups $net] fixed flex
+    set chosen {}
+    set tree {}
+    set usable [lambda_pads $grid $n $net $taken]
+    if {[llength $fixed]} {
+        set tree [lindex $fixed 0]
+        set fixed [lrange $fixed 1 end]
+    } elseif {[llength $flex]} {
+        # start from the cheapest usable pad of the first group
+        set g [lindex $flex 0]; set flex [lrange $flex 1 end]
+        set best ""; set pick ""
+        foreach cand [dict get $g pads] {
+            if {![{*}$usable $cand]} continue
+            set c 0
+            foreach nd [lindex $cand 1] {
+                set key [route_node_key {*}$nd]
+                if {[dict exists $costs $key]} { incr c [dict get $costs $key] }
+            }
+            if {$best eq "" || $c < $best} { set best $c; set pick $cand }
+        }
+        if {$pick eq ""} { return "" }
+        lassign $pick k nodes yc bar
+        lappend chosen $k $nodes $yc $net [dict get $g ks] $bar
+        lappend taken $k $nodes $yc $net [dict get $g ks] $bar
+        set tree [lmap nd $nodes {route_node_key {*}$nd}]
+    } else {
+        return [list {} {}]
+    }
+    while {1} {
+        set rest {}
+        foreach f $fixed {
+            if {[llength [route_common $f $tree]]} { lappend tree {*}$f } else { lappend rest $f }
+        }
+        set fixed $rest
+        if {![llength $fixed] && ![llength $flex]} break
+        set targets {}
+        set i 0
+        foreach f $fixed { foreach key $f { dict set targets $key [list fixed $i] }; incr i }
+        set usable [lambda_pads $grid $n $net $taken]
+        set gi 0
+        foreach g $flex {
+            set ci 0
+            foreach cand [dict get $g pads] {
+                if {[{*}$usable $cand]} {
+                    foreach nd [lindex $cand 1] {
+                        set key [route_node_key {*}$nd]
+                        if {![dict exists $targets $key]} { dict set targets $key [list flex $gi $ci] }
+                    }
+                }
+                incr ci
+            }
+            incr gi
+        }
+        if {![dict size $targets]} { return "" }
+        set path [route_search $grid $tree $targets $net $n {} {} $costs]
+        if {$path eq ""} { return "" }
+        set hit [dict get $targets [lindex $path 0]]
+        foreach key $path { if {$key ni $tree} { lappend tree $key } }
+        if {[lindex $hit 0] eq "fixed"} {
+            set fi [lindex $hit 1]
+            lappend tree {*}[lindex $fixed $fi]
+            set fixed [lreplace $fixed $fi $fi]
+        } else {
+            lassign $hit - gi ci
+            set g [lindex $flex $gi]
+            lassign [lindex [dict get $g pads] $ci] k nodes yc bar
+            lappend chosen $k $nodes $yc $net [dict get $g ks] $bar
+            lappend taken $k $nodes $yc $net [dict get $g ks] $bar
+            foreach nd $nodes {
+                set key [route_node_key {*}$nd]
+                if {$key ni $tree} { lappend tree $key }
+            }
+            set flex [lreplace $flex $gi $gi]
+        }
+    }
+    if {$net in $ports} {
+        set has 0
+        foreach key $tree {
+            lassign [split $key ,] k j
+            if {[tech::pin_track $k $j] ne ""} { set has 1; break }
+        }
+        if {!$has} {
+            set targets {}
+            for {set k 1} {$k < $n} {incr k} {
+                for {set j 1} {$j < $::tech::rows} {incr j 2} {
+                    if {[tech::pin_track $k $j] eq ""} continue
+                    if {[route_free $grid $k $j $net $n]} { dict set targets [route_node_key $k $j] 1 }
+                }
+            }
+            set path [route_search $grid $tree $targets $net $n {} {} $costs]
+            if {$path eq ""} { return "" }
+            foreach key $path { if {$key ni $tree} { lappend tree $key } }
+        }
+    }
+    return [list $tree $chosen]
+}
+
+# A test for pad candidates: nodes free of fixed shapes, poly clear of the
+# pads in `taken` (as route_pad_fits, against fixed shapes only).
+proc lambda_pads {grid n net taken} {
+    return [list apply {{grid n net taken cand} {
+        lassign $cand k nodes yc bar
+        foreach nd $nodes { if {![route_free $grid {*}$nd $net $n]} { return 0 } }
+        foreach {kk nn yy nt kss bb} $taken {
+            if {[rect_gap $bar $bb] < [tech::r poly.2] - 1e-9} { return 0 }
+        }
+        return 1
+    }} $grid $n $net $taken]
 }

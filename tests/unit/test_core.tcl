@@ -84,6 +84,27 @@ check "node steps keep li.3 two nodes apart" {[apply {{xs} {
         if {[lindex $xs $k] - [lindex $xs [expr {$k - 2}]] < [tech::r li.1] + [tech::r li.3] - 1e-9} { return 0 }
     }
     return 1 }} $bxs]}
+# negotiated routing: tw211 (netlist of cells/ils_hd__tw211_1.sch, kept as a
+# case) fits its kit cell's 6 sites only when the greedy router gives way
+# to negotiation; the result keeps every net off the others' neighbours
+source [file join $::ilsynth_root cells cells.tcl]
+set f [open [file join $::ilsynth_root tests cases tw211_netlist.spice]]; set tspice [read $f]; close $f
+set tcell [fold_devices [check_cell [parse_spice $tspice ils_hd__tw211_1] [cell_function ils_hd__tw211_1]]]
+lassign [place_and_route $tcell [euler_order [dict get $tcell devices]] 6] tplace trouted
+check "tw211 fits 6 sites" {[dict get $tplace sites] == 6}
+check "tw211 was negotiated" {[dict exists $trouted negotiated]}
+fails "tw211 without negotiation in 6 sites" {route_cell $tcell $tplace 8 0} {*cannot be routed*}
+set clash 0
+set tgrid [dict get $trouted grid]
+dict for {key net} $tgrid {
+    lassign [split $key ,] k j
+    foreach {dk dj} {1 0 0 1 1 1 1 -1} {
+        set k2 [expr {$k+$dk}],[expr {$j+$dj}]
+        if {[dict exists $tgrid $k2] && [dict get $tgrid $k2] ne $net} { incr clash }
+    }
+}
+check "tw211: no two nets on neighbouring li1 nodes" {$clash == 0}
+check "tw211: every port has a pin" {[llength [dict keys [cell_pins $tcell $trouted]]] == 4}
 # long-L option: only the selected devices change; the written netlist
 # parses back to the same devices
 set long [lengthen_l $cell 0.5 nfet]
