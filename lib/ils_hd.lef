@@ -240,7 +240,8 @@ MACRO ils_hd__maj3_1
     ANTENNAGATEAREA 0.252000 ;
     PORT
       LAYER li1 ;
-        RECT 0.605 1.445 1.205 1.615 ;
+        RECT 2.540 1.275 2.710 1.445 ;
+        RECT 2.540 1.105 3.140 1.275 ;
     END
   END A
   PIN B
@@ -249,9 +250,10 @@ MACRO ils_hd__maj3_1
     ANTENNAGATEAREA 0.252000 ;
     PORT
       LAYER li1 ;
-        RECT 0.175 1.275 0.345 1.445 ;
-        RECT 0.145 1.105 3.140 1.275 ;
-        RECT 0.175 0.935 0.345 1.105 ;
+        RECT 2.110 1.615 3.355 1.785 ;
+        RECT 1.035 1.445 2.280 1.615 ;
+        RECT 3.185 1.445 3.570 1.615 ;
+        RECT 3.400 1.275 3.570 1.445 ;
     END
   END B
   PIN C
@@ -260,7 +262,7 @@ MACRO ils_hd__maj3_1
     ANTENNAGATEAREA 0.252000 ;
     PORT
       LAYER li1 ;
-        RECT 1.465 1.445 2.065 1.615 ;
+        RECT 1.680 1.105 2.280 1.275 ;
     END
   END C
   PIN VGND
@@ -303,32 +305,30 @@ MACRO ils_hd__maj3_1
     ANTENNADIFFAREA 0.437250 ;
     PORT
       LAYER li1 ;
-        RECT 3.615 1.955 3.785 2.465 ;
-        RECT 3.615 1.785 4.000 1.955 ;
-        RECT 3.830 0.595 4.000 1.785 ;
-        RECT 3.615 0.425 4.000 0.595 ;
-        RECT 3.615 0.255 3.785 0.425 ;
+        RECT 0.175 0.595 0.345 2.465 ;
+        RECT 0.145 0.425 0.345 0.595 ;
+        RECT 0.175 0.255 0.345 0.425 ;
     END
   END X
   OBS
       LAYER li1 ;
         RECT 0.000 2.635 4.140 2.805 ;
-        RECT 1.035 2.125 1.205 2.635 ;
-        RECT 3.185 2.125 3.355 2.635 ;
-        RECT 0.175 2.295 0.345 2.465 ;
-        RECT 1.895 1.955 2.065 2.465 ;
-        RECT 0.175 2.125 0.775 2.295 ;
-        RECT 0.605 1.955 0.775 2.125 ;
-        RECT 0.605 1.785 3.355 1.955 ;
-        RECT 3.185 1.615 3.355 1.785 ;
-        RECT 3.185 1.445 3.570 1.615 ;
-        RECT 3.400 0.935 3.570 1.445 ;
-        RECT 0.605 0.765 3.570 0.935 ;
-        RECT 0.175 0.595 0.775 0.765 ;
+        RECT 0.820 2.125 0.990 2.635 ;
+        RECT 2.755 2.125 2.925 2.635 ;
+        RECT 1.895 2.295 2.065 2.465 ;
+        RECT 3.615 1.955 3.785 2.465 ;
+        RECT 1.250 2.125 2.065 2.295 ;
+        RECT 1.250 1.955 1.420 2.125 ;
+        RECT 0.605 1.785 1.420 1.955 ;
+        RECT 3.615 1.785 4.000 1.955 ;
+        RECT 0.605 1.105 0.775 1.785 ;
+        RECT 3.830 0.935 4.000 1.785 ;
+        RECT 0.605 0.935 0.990 1.105 ;
+        RECT 0.820 0.765 4.000 0.935 ;
         RECT 1.895 0.255 2.065 0.765 ;
-        RECT 0.175 0.255 0.345 0.595 ;
-        RECT 1.035 0.085 1.205 0.595 ;
-        RECT 3.185 0.085 3.355 0.595 ;
+        RECT 3.615 0.255 3.785 0.765 ;
+        RECT 0.820 0.085 0.990 0.595 ;
+        RECT 2.755 0.085 2.925 0.595 ;
         RECT 0.000 -0.085 4.140 0.085 ;
   END
 END ils_hd__maj3_1
@@ -436,7 +436,7 @@ MACRO ils_hd__tw211_1
   CLASS CORE ;
   FOREIGN ils_hd__tw211_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 3.220 BY 2.720 ;
+  SIZE 2.760 BY 2.720 ;
   SYMMETRY X Y ;
   SITE unithd ;
   PIN A
@@ -445,8 +445,7 @@ MACRO ils_hd__tw211_1
     ANTENNAGATEAREA 0.126000 ;
     PORT
       LAYER li1 ;
-        RECT 1.525 1.445 1.725 1.615 ;
-        RECT 1.340 1.275 1.940 1.445 ;
+        RECT 1.035 1.105 1.810 1.275 ;
     END
   END A
   PIN B
@@ -455,8 +454,7 @@ MACRO ils_hd__tw211_1
     ANTENNAGATEAREA 0.126000 ;
     PORT
       LAYER li1 ;
-        RECT 2.200 1.275 2.370 1.445 ;
-        RECT 2.200 1.105 2.615 1.275 ;
+        RECT 0.605 1.445 1.205 1.615 ;
     END
   END B
   PIN C
@@ -465,9 +463,9 @@ MACRO ils_hd__tw211_1
     ANTENNAGATEAREA 0.126000 ;
     PORT
       LAYER li1 ;
-        RECT 2.845 1.275 3.015 1.445 ;
-        RECT 2.845 1.105 3.075 1.275 ;
-        RECT 2.845 0.935 3.015 1.105 ;
+        RECT 0.175 1.275 0.345 1.445 ;
+        RECT 0.145 1.105 0.345 1.275 ;
+        RECT 0.175 0.935 0.345 1.105 ;
     END
   END C
   PIN VGND
@@ -476,7 +474,7 @@ MACRO ils_hd__tw211_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 3.220 0.240 ;
+        RECT 0.000 -0.240 2.760 0.240 ;
     END
   END VGND
   PIN VNB
@@ -492,7 +490,7 @@ MACRO ils_hd__tw211_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 3.410 2.910 ;
+        RECT -0.190 1.305 2.950 2.910 ;
     END
   END VPB
   PIN VPWR
@@ -501,7 +499,7 @@ MACRO ils_hd__tw211_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 3.220 2.960 ;
+        RECT 0.000 2.480 2.760 2.960 ;
     END
   END VPWR
   PIN X
@@ -510,31 +508,29 @@ MACRO ils_hd__tw211_1
     ANTENNADIFFAREA 0.437250 ;
     PORT
       LAYER li1 ;
-        RECT 0.175 0.595 0.345 2.465 ;
-        RECT 0.145 0.425 0.345 0.595 ;
-        RECT 0.175 0.255 0.345 0.425 ;
+        RECT 2.415 0.595 2.585 2.465 ;
+        RECT 2.415 0.425 2.615 0.595 ;
+        RECT 2.415 0.255 2.585 0.425 ;
     END
   END X
   OBS
       LAYER li1 ;
-        RECT 0.000 2.635 3.220 2.805 ;
-        RECT 0.605 1.785 0.775 2.635 ;
-        RECT 2.415 2.125 2.585 2.635 ;
-        RECT 1.555 2.295 1.725 2.465 ;
-        RECT 1.985 1.955 2.155 2.465 ;
-        RECT 2.845 1.955 3.015 2.465 ;
-        RECT 0.955 2.125 1.725 2.295 ;
-        RECT 0.955 1.615 1.125 2.125 ;
-        RECT 1.985 1.785 3.015 1.955 ;
-        RECT 0.605 1.445 1.125 1.615 ;
-        RECT 0.605 1.105 0.775 1.445 ;
-        RECT 0.605 0.935 1.510 1.105 ;
-        RECT 1.340 0.765 2.155 0.935 ;
-        RECT 1.985 0.255 2.155 0.765 ;
-        RECT 0.605 0.085 0.775 0.595 ;
-        RECT 1.555 0.085 1.725 0.595 ;
-        RECT 2.845 0.085 3.015 0.595 ;
-        RECT 0.000 -0.085 3.220 0.085 ;
+        RECT 0.000 2.635 2.760 2.805 ;
+        RECT 0.605 2.125 0.775 2.635 ;
+        RECT 1.985 1.785 2.155 2.635 ;
+        RECT 0.175 1.955 0.345 2.465 ;
+        RECT 1.035 1.955 1.205 2.465 ;
+        RECT 1.465 1.785 1.635 2.465 ;
+        RECT 0.175 1.785 1.205 1.955 ;
+        RECT 1.465 1.615 1.810 1.785 ;
+        RECT 1.640 1.445 2.155 1.615 ;
+        RECT 1.985 0.935 2.155 1.445 ;
+        RECT 1.035 0.765 2.155 0.935 ;
+        RECT 1.035 0.255 1.205 0.765 ;
+        RECT 0.175 0.085 0.345 0.595 ;
+        RECT 1.465 0.085 1.635 0.595 ;
+        RECT 1.985 0.085 2.155 0.595 ;
+        RECT 0.000 -0.085 2.760 0.085 ;
   END
 END ils_hd__tw211_1
 MACRO ils_hd__maj3lp_1
@@ -550,7 +546,8 @@ MACRO ils_hd__maj3lp_1
     ANTENNAGATEAREA 0.588000 ;
     PORT
       LAYER li1 ;
-        RECT 3.615 1.445 4.215 1.615 ;
+        RECT 3.185 1.445 4.215 1.615 ;
+        RECT 1.465 1.275 3.355 1.445 ;
     END
   END A
   PIN B
@@ -559,9 +556,9 @@ MACRO ils_hd__maj3lp_1
     ANTENNAGATEAREA 0.588000 ;
     PORT
       LAYER li1 ;
-        RECT 1.250 1.275 1.420 1.445 ;
-        RECT 1.250 1.105 5.935 1.275 ;
-        RECT 1.250 0.935 1.420 1.105 ;
+        RECT 2.540 1.785 4.860 1.955 ;
+        RECT 2.110 1.615 2.710 1.785 ;
+        RECT 4.690 1.445 4.860 1.785 ;
     END
   END B
   PIN C
@@ -570,7 +567,9 @@ MACRO ils_hd__maj3lp_1
     ANTENNAGATEAREA 0.588000 ;
     PORT
       LAYER li1 ;
-        RECT 1.895 1.445 2.495 1.615 ;
+        RECT 3.615 1.105 5.935 1.275 ;
+        RECT 3.185 0.935 3.785 1.105 ;
+        RECT 3.185 0.765 3.355 0.935 ;
     END
   END C
   PIN VGND
@@ -624,19 +623,20 @@ MACRO ils_hd__maj3lp_1
         RECT 1.035 2.125 1.205 2.635 ;
         RECT 4.475 2.125 4.645 2.635 ;
         RECT 2.755 2.295 2.925 2.465 ;
-        RECT 6.195 1.955 6.365 2.465 ;
-        RECT 1.465 2.125 4.215 2.295 ;
+        RECT 6.195 0.935 6.365 2.465 ;
+        RECT 1.465 2.125 2.925 2.295 ;
         RECT 1.465 1.955 1.635 2.125 ;
-        RECT 4.045 1.955 4.215 2.125 ;
-        RECT 0.605 1.785 1.635 1.955 ;
-        RECT 4.045 1.785 6.365 1.955 ;
-        RECT 0.605 0.935 0.775 1.785 ;
-        RECT 6.195 0.935 6.365 1.785 ;
-        RECT 2.755 0.765 6.365 0.935 ;
-        RECT 2.755 0.255 2.925 0.765 ;
+        RECT 0.820 1.785 1.635 1.955 ;
+        RECT 0.820 1.105 0.990 1.785 ;
+        RECT 0.820 0.935 2.925 1.105 ;
+        RECT 2.755 0.595 2.925 0.935 ;
+        RECT 4.045 0.765 6.365 0.935 ;
+        RECT 4.045 0.595 4.215 0.765 ;
         RECT 6.195 0.255 6.365 0.765 ;
         RECT 1.035 0.085 1.205 0.595 ;
+        RECT 2.755 0.425 4.215 0.595 ;
         RECT 4.475 0.085 4.645 0.595 ;
+        RECT 2.755 0.255 2.925 0.425 ;
         RECT 0.000 -0.085 6.900 0.085 ;
   END
 END ils_hd__maj3lp_1

@@ -113,9 +113,9 @@ module ils_hd__maj3_1 (
     assign X = (B & C) | (A & C) | (A & B);
 
     specify
-        (A => X) = (0.1846, 0.4113);  // positive unate
-        (B => X) = (0.1813, 0.4139);  // positive unate
-        (C => X) = (0.1790, 0.3481);  // positive unate
+        (A => X) = (0.1789, 0.3898);  // positive unate
+        (B => X) = (0.1740, 0.3921);  // positive unate
+        (C => X) = (0.1743, 0.3437);  // positive unate
     endspecify
 endmodule
 `endcelldefine
@@ -173,9 +173,9 @@ module ils_hd__tw211_1 (
     assign X = (B & C) | A;
 
     specify
-        (A => X) = (0.1145, 0.1992);  // positive unate
-        (B => X) = (0.1480, 0.2711);  // positive unate
-        (C => X) = (0.1517, 0.3161);  // positive unate
+        (A => X) = (0.1145, 0.1997);  // positive unate
+        (B => X) = (0.1485, 0.2724);  // positive unate
+        (C => X) = (0.1515, 0.3176);  // positive unate
     endspecify
 endmodule
 `endcelldefine
@@ -203,9 +203,9 @@ module ils_hd__maj3lp_1 (
     assign X = (B & C) | (A & C) | (A & B);
 
     specify
-        (A => X) = (0.4663, 1.1382);  // positive unate
-        (B => X) = (0.4634, 1.1901);  // positive unate
-        (C => X) = (0.4618, 1.0184);  // positive unate
+        (A => X) = (0.4568, 1.1131);  // positive unate
+        (B => X) = (0.4620, 1.1659);  // positive unate
+        (C => X) = (0.4569, 1.0051);  // positive unate
     endspecify
 endmodule
 `endcelldefine

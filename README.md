@@ -50,18 +50,30 @@ files.
    ordering, pairing and orientation, for cells of up to 16 devices.
    `order_variants` lists the other orders with equally few breaks, for the
    router.
-4. **place** (`src/place.tcl`): puts slots and gates on a grid of 0.23 x
-   0.17 um nodes, which gives a contacted gate pitch of one site (0.46 um).
-   A break adds space for difftap.3. It also draws the diffusion, transistor
-   and contact geometry. Neighbouring columns of the same gate net share a
-   poly bar and one poly contact.
+4. **place** (`src/place.tcl`): puts slots and gates on alternate x nodes
+   0.215 um apart (licon.1/2 + licon.11 + poly.1a/2), which gives a contacted
+   gate pitch of 0.43 um, and on y rows 0.17 um apart. A diffusion break is
+   three nodes but only 0.52 um (difftap.3), in steps of at least 0.17 um so
+   that nodes two apart keep li.3. Where devices of different widths share a
+   slot, the wider diffusion steps back to poly.4 from the narrower gate, and
+   the two gates move apart just enough for poly.7. It also draws the
+   diffusion, transistor and contact geometry. Neighbouring columns of the
+   same gate net share a poly bar and one poly contact. A poly contact near a
+   cell edge runs its npc to the edge in the band where the kit cells run
+   theirs (y 0.975 to 1.345), so it joins any neighbour's npc there.
 5. **route** (`src/route.tcl`): a maze router (Dijkstra) on li1. Two nets
    never own neighbouring nodes, which keeps li.3 by construction. Each gate
    group takes its poly contact while routing, from candidates that keep
    poly.2, poly.4, licon.14 and licon.9. The router steers clear of gates
-   whose contact is still to come, and tries several net orders. If routing fails, `place_and_route` widens column boundaries and
-   tries the other equal-break orders. If nothing fits, the cell fails with
-   "cannot be placed and routed".
+   whose contact is still to come, tries an input's pads in turn until the
+   nets still to come (and their pins) can connect, and tries several net
+   orders. For the narrowest placements it then negotiates (PathFinder
+   style): every net is rerouted each round, paying for nodes near other
+   nets and for nodes that were congested before, until no two nets touch.
+   A pin is an li1 pad centred on the hd track beside a node of its net
+   (`tech::pin_track`). If routing fails, `place_and_route` widens column
+   boundaries and tries the other equal-break orders. If nothing fits, the
+   cell fails with "cannot be placed and routed".
 6. **layout** (`src/layout.tcl`): writes a Magic Tcl script with full-width
    implants via MASKHINTS, `FIXED_BBOX`, and ports. Magic runs it, which
    saves `build/mag/<cell>.mag` and `build/gds/<cell>.gds`.
@@ -163,18 +175,20 @@ always has to cross the output's pull-up to pull-down connection. The router
 also knows poly jumper columns at the cell edge for such crossings, but it
 does not need them today.
 
-Area: maji3_1 (8 sites) and inv_1 (3) match their kit cells. buf_1 (5 vs
-3), inv_2 (5 vs 3), maj3_1 (10 vs 8) and tw211_1 (8 vs a21o_1's 6) are
-wider. There are three causes. The contacted pitch is one site. A slot grows
-by one node where devices of different widths share diffusion (poly.4,
-poly.7). And poly contacts stay far enough from the cell edge that their npc
-keeps npc.2 to a neighbour's npc: kit cells run npc up to their edge, and an
-abutment array that includes kit cells checks this. A fourth is the li1
-grid: nodes sit 0.23 um apart in x and two nets never own neighbouring
-nodes, so li1 of different nets is 0.46 um apart in x where li.3 would allow
-0.34. inv_2 at 4 sites shows it: its poly contact has one legal height
-between the 0.65 um nfet and the 1.0 um pfet (licon.14, licon.9), and no
-order lets the output pass that pad at two nodes' distance.
+Area: inv_1 (3 sites), inv_2 (3), maji3_1 (8) and tw211_1 (6, as a21o_1)
+match their kit cells. buf_1 (4 vs 3) and maj3_1 (9 vs 8) are one site
+wider:
+- buf_1's first stage is narrower than its second (0.42 um against 0.65 and
+  1.0 um), so the shared power slot needs the poly.4 step and the poly.7
+  spread (0.045 um), which tips it over 3 sites; the kit's buf_1 gives both
+  stages the same widths.
+- maj3_1 places in 8 sites, but neither router finds an li1-only route
+  there: the output inverter's pad, the inputs' pins on hd tracks and the
+  internal node that joins both ends of the diffusion leave no room. The
+  kit's maj3_1 routes two of its inputs in poly through the channel; the
+  router here knows poly only as jumper columns beside the diffusion.
+The lp variants are wider than maj3_1 by design (long gates sit two nodes
+from their contacts).
 
 ## Status (issues 3 to 6)
 - Post-extraction simulation at tt and ss, leakage datasheets, the long-L

@@ -12,24 +12,24 @@ sum bits are synthesised from kit cells.
 [block] ORFS sky130hd ils_adder8, WORK_HOME=/work/main/build/block/orfs, NUM_CORES=8
         LEF /work/main/lib/ils_hd.lef
         LIB /work/main/lib/ils_hd__tt_025C_1v80.lib
-  synth        4.1 s   1_1_yosys_canonicalize 1_2_yosys 1_synth 
-  floorplan    4.4 s   2_1_floorplan 2_2_floorplan_macro 2_3_floorplan_tapcell 2_4_floorplan_pdn 
-  place        5.8 s   3_1_place_gp_skip_io 3_2_place_iop 3_3_place_gp 3_4_place_resized 3_5_place_dp 
-  cts          6.3 s   4_1_cts 
-  route        8.1 s   5_1_grt 5_2_route 5_3_fillcell 
-  finish       7.7 s   6_1_fill 6_1_merge 6_report 
+  synth        4.8 s   1_1_yosys_canonicalize 1_2_yosys 1_synth 
+  floorplan    4.9 s   2_1_floorplan 2_2_floorplan_macro 2_3_floorplan_tapcell 2_4_floorplan_pdn 
+  place       43.5 s   3_1_place_gp_skip_io 3_2_place_iop 3_3_place_gp 3_4_place_resized 3_5_place_dp 
+  cts          7.1 s   4_1_cts 
+  route       14.5 s   5_1_grt 5_2_route 5_3_fillcell 
+  finish       8.8 s   6_1_fill 6_1_merge 6_report 
   ils: dont_touch 0 on 12 ils_hd instances: u_c1 u_c2 u_c3 u_c4 u_c5 u_c6 u_c7 u_c8 u_co u_na2 u_nb2 u_nc5
   ils: dont_touch 1 on 12 ils_hd instances: u_c1 u_c2 u_c3 u_c4 u_c5 u_c6 u_c7 u_c8 u_co u_na2 u_nb2 u_nc5
-block flow: 66 s wall to 6_final.gds (NUM_CORES=8)
+block flow: 121 s wall to 6_final.gds (NUM_CORES=8)
 ```
 
 ## Sign-off of 6_final.gds
 
-- **netlist**: netlist ils_adder8: 546 instances with power pins, 0 unconnected
-- **drc**: Magic drc(full) DRC ils_adder8: 2 errors
+- **netlist**: netlist ils_adder8: 549 instances with power pins, 0 unconnected
+- **drc**: Magic drc(full) DRC ils_adder8: 0 errors
 - **klayout**: KLayout DRC ils_adder8: 0 items (kit deck sky130A_mr.drc, feol beol offgrid)
-- **lvs**: LVS ils_adder8: Circuits match uniquely, 0 property errors; 9 ils_hd cells equivalent to their schematic netlists (Circuit 1 contains 25 devices)
-- **sta**: STA ils_adder8: worst path b[0] -> cout arrival 7.555 ns, slack 0.445 ns (tt: ils_hd__tt_025C_1v80.lib + sky130_fd_sc_hd__tt_025C_1v80.lib, routed SPEF)
+- **lvs**: LVS ils_adder8: Circuits match uniquely, 0 property errors; 9 ils_hd cells equivalent to their schematic netlists (Circuit 1 contains 26 devices)
+- **sta**: STA ils_adder8: worst path b[0] -> cout arrival 7.426 ns, slack 0.574 ns (tt: ils_hd__tt_025C_1v80.lib + sky130_fd_sc_hd__tt_025C_1v80.lib, routed SPEF)
 - **sim**: SIM ils_adder8: 131078 vectors, 0 errors (routed netlist, lib/ils_hd.v + kit models, 11111111+00000001 included)
 - **instances**: instances ils_adder8: 12 of 12 hand-written ils_hd instances in the routed netlist, same cells (9 cell types), none added
 
@@ -46,29 +46,29 @@ Fanout      Cap     Slew    Delay     Time   Description
                    0.000    0.000    0.000   clock vclk (rise edge)
                             0.000    0.000   clock network delay (ideal)
                             2.000    2.000 v input external delay
-     2    0.010    0.000    0.000    2.000 v b[0] (in)
+     2    0.008    0.000    0.000    2.000 v b[0] (in)
                    0.000    0.000    2.000 v u_c1/B (ils_hd__maj3_1)
-     2    0.011    0.115    0.440    2.440 v u_c1/X (ils_hd__maj3_1)
-                   0.115    0.000    2.440 v u_c2/C (ils_hd__maji3_1)
-     2    0.007    0.625    0.509    2.949 ^ u_c2/Y (ils_hd__maji3_1)
-                   0.625    0.000    2.949 ^ u_c3/C (ils_hd__maji3_1)
-     2    0.013    0.292    0.352    3.302 v u_c3/Y (ils_hd__maji3_1)
-                   0.292    0.000    3.302 v u_c4/C (ils_hd__maj3lp_1)
-     2    0.013    0.241    1.203    4.505 v u_c4/X (ils_hd__maj3lp_1)
-                   0.241    0.000    4.505 v u_c5/C (ils_hd__maji3lp_1)
-     1    0.004    1.072    1.020    5.526 ^ u_c5/Y (ils_hd__maji3lp_1)
-                   1.072    0.000    5.526 ^ u_nc5/A (ils_hd__inv_1)
-     2    0.009    0.213    0.185    5.711 v u_nc5/Y (ils_hd__inv_1)
-                   0.213    0.000    5.711 v u_c6/C (ils_hd__maj3_1)
-     2    0.011    0.116    0.456    6.167 v u_c6/X (ils_hd__maj3_1)
-                   0.116    0.001    6.167 v u_c7/C (ils_hd__tw211_1)
-     2    0.008    0.081    0.359    6.526 v u_c7/X (ils_hd__tw211_1)
-                   0.081    0.000    6.526 v u_c8/C (ils_hd__tw211lp_1)
-     1    0.003    0.117    0.842    7.368 v u_c8/X (ils_hd__tw211lp_1)
-                   0.117    0.000    7.368 v u_co/A (ils_hd__buf_1)
-     1    0.007    0.053    0.187    7.555 v u_co/X (ils_hd__buf_1)
-                   0.053    0.000    7.555 v cout (out)
-                                     7.555   data arrival time
+     2    0.011    0.114    0.421    2.421 v u_c1/X (ils_hd__maj3_1)
+                   0.114    0.000    2.422 v u_c2/C (ils_hd__maji3_1)
+     2    0.007    0.608    0.511    2.933 ^ u_c2/Y (ils_hd__maji3_1)
+                   0.608    0.000    2.933 ^ u_c3/C (ils_hd__maji3_1)
+     2    0.013    0.291    0.350    3.283 v u_c3/Y (ils_hd__maji3_1)
+                   0.291    0.000    3.283 v u_c4/C (ils_hd__maj3lp_1)
+     2    0.012    0.229    1.171    4.454 v u_c4/X (ils_hd__maj3lp_1)
+                   0.229    0.001    4.455 v u_c5/C (ils_hd__maji3lp_1)
+     1    0.003    1.022    0.975    5.430 ^ u_c5/Y (ils_hd__maji3lp_1)
+                   1.022    0.000    5.430 ^ u_nc5/A (ils_hd__inv_1)
+     2    0.009    0.207    0.184    5.614 v u_nc5/Y (ils_hd__inv_1)
+                   0.207    0.000    5.614 v u_c6/C (ils_hd__maj3_1)
+     2    0.006    0.089    0.415    6.029 v u_c6/X (ils_hd__maj3_1)
+                   0.089    0.000    6.029 v u_c7/C (ils_hd__tw211_1)
+     2    0.012    0.100    0.373    6.403 v u_c7/X (ils_hd__tw211_1)
+                   0.100    0.001    6.403 v u_c8/C (ils_hd__tw211lp_1)
+     1    0.002    0.112    0.837    7.241 v u_c8/X (ils_hd__tw211lp_1)
+                   0.112    0.000    7.241 v u_co/A (ils_hd__buf_1)
+     1    0.007    0.054    0.185    7.425 v u_co/X (ils_hd__buf_1)
+                   0.054    0.000    7.426 v cout (out)
+                                     7.426   data arrival time
 
                    0.000   10.000   10.000   clock vclk (rise edge)
                             0.000   10.000   clock network delay (ideal)
@@ -77,9 +77,9 @@ Fanout      Cap     Slew    Delay     Time   Description
                                      8.000   data required time
 ---------------------------------------------------------------------------------
                                      8.000   data required time
-                                    -7.555   data arrival time
+                                    -7.426   data arrival time
 ---------------------------------------------------------------------------------
-                                     0.445   slack (MET)
+                                     0.574   slack (MET)
 ```
 
 ## Notes
@@ -99,7 +99,7 @@ Fanout      Cap     Slew    Delay     Time   Description
 ## Cells
 
 ```
-       24  331.568 cells
+       24  330.317 cells
         1    5.005   ils_hd__buf_1
         2    7.507   ils_hd__inv_1
         1    3.754   ils_hd__inv_2
@@ -107,11 +107,11 @@ Fanout      Cap     Slew    Delay     Time   Description
         1   18.768   ils_hd__maj3lp_1
         2   20.019   ils_hd__maji3_1
         1   16.266   ils_hd__maji3lp_1
-        1    8.758   ils_hd__tw211_1
+        1    7.507   ils_hd__tw211_1
         1   12.512   ils_hd__tw211lp_1
         2   15.014   sky130_fd_sc_hd__and2_2
         2   12.512   sky130_fd_sc_hd__or2_1
         1   22.522   sky130_fd_sc_hd__xnor3_1
         7   166.41   sky130_fd_sc_hd__xor3_1
-   Chip area for module '\ils_adder8': 331.568000
+   Chip area for module '\ils_adder8': 330.316800
 ```

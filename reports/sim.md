@@ -14,7 +14,7 @@ values given.
 
 ### tt: 25 C, VDD 1.80 V
 
-ngspice run time 56.7 s; 0 failures.
+ngspice run time 70.8 s; 0 failures.
 
 | cell | arc | other inputs | delay ps |
 |---|---|---|---|
@@ -24,18 +24,18 @@ ngspice run time 56.7 s; 0 failures.
 | ils_hd__inv_2 | A fall -> Y rise | - | 85.0 |
 | ils_hd__buf_1 | A rise -> X rise | - | 162.3 |
 | ils_hd__buf_1 | A fall -> X fall | - | 175.2 |
-| ils_hd__maj3_1 | A rise -> X rise | B=0 C=1 | 237.9 |
-| ils_hd__maj3_1 | A fall -> X fall | B=0 C=1 | 452.3 |
-| ils_hd__maj3_1 | B rise -> X rise | A=0 C=1 | 237.1 |
-| ils_hd__maj3_1 | B fall -> X fall | A=0 C=1 | 454.6 |
-| ils_hd__maj3_1 | A rise -> X rise | B=1 C=0 | 234.3 |
-| ils_hd__maj3_1 | A fall -> X fall | B=1 C=0 | 412.6 |
-| ils_hd__maj3_1 | C rise -> X rise | A=0 B=1 | 233.1 |
-| ils_hd__maj3_1 | C fall -> X fall | A=0 B=1 | 391.2 |
-| ils_hd__maj3_1 | B rise -> X rise | A=1 C=0 | 233.9 |
-| ils_hd__maj3_1 | B fall -> X fall | A=1 C=0 | 370.4 |
-| ils_hd__maj3_1 | C rise -> X rise | A=1 B=0 | 231.1 |
-| ils_hd__maj3_1 | C fall -> X fall | A=1 B=0 | 363.7 |
+| ils_hd__maj3_1 | A rise -> X rise | B=0 C=1 | 231.9 |
+| ils_hd__maj3_1 | A fall -> X fall | B=0 C=1 | 430.4 |
+| ils_hd__maj3_1 | B rise -> X rise | A=0 C=1 | 229.7 |
+| ils_hd__maj3_1 | B fall -> X fall | A=0 C=1 | 432.1 |
+| ils_hd__maj3_1 | A rise -> X rise | B=1 C=0 | 230.4 |
+| ils_hd__maj3_1 | A fall -> X fall | B=1 C=0 | 399.0 |
+| ils_hd__maj3_1 | C rise -> X rise | A=0 B=1 | 229.0 |
+| ils_hd__maj3_1 | C fall -> X fall | A=0 B=1 | 386.0 |
+| ils_hd__maj3_1 | B rise -> X rise | A=1 C=0 | 229.2 |
+| ils_hd__maj3_1 | B fall -> X fall | A=1 C=0 | 352.5 |
+| ils_hd__maj3_1 | C rise -> X rise | A=1 B=0 | 228.1 |
+| ils_hd__maj3_1 | C fall -> X fall | A=1 B=0 | 351.6 |
 | ils_hd__maji3_1 | A rise -> Y fall | B=0 C=1 | 161.4 |
 | ils_hd__maji3_1 | A fall -> Y rise | B=0 C=1 | 653.6 |
 | ils_hd__maji3_1 | B rise -> Y fall | A=0 C=1 | 159.8 |
@@ -49,27 +49,27 @@ ngspice run time 56.7 s; 0 failures.
 | ils_hd__maji3_1 | C rise -> Y fall | A=1 B=0 | 157.2 |
 | ils_hd__maji3_1 | C fall -> Y rise | A=1 B=0 | 565.3 |
 | ils_hd__tw211_1 | A rise -> X rise | B=0 C=0 | 159.0 |
-| ils_hd__tw211_1 | A fall -> X fall | B=0 C=0 | 230.8 |
+| ils_hd__tw211_1 | A fall -> X fall | B=0 C=0 | 231.4 |
 | ils_hd__tw211_1 | A rise -> X rise | B=0 C=1 | 159.1 |
-| ils_hd__tw211_1 | A fall -> X fall | B=0 C=1 | 273.2 |
-| ils_hd__tw211_1 | B rise -> X rise | A=0 C=1 | 193.9 |
-| ils_hd__tw211_1 | B fall -> X fall | A=0 C=1 | 305.4 |
-| ils_hd__tw211_1 | A rise -> X rise | B=1 C=0 | 165.4 |
-| ils_hd__tw211_1 | A fall -> X fall | B=1 C=0 | 323.2 |
-| ils_hd__tw211_1 | C rise -> X rise | A=0 B=1 | 198.5 |
-| ils_hd__tw211_1 | C fall -> X fall | A=0 B=1 | 351.9 |
-| ils_hd__maj3lp_1 | A rise -> X rise | B=0 C=1 | 582.6 |
-| ils_hd__maj3lp_1 | A fall -> X fall | B=0 C=1 | 1226.1 |
-| ils_hd__maj3lp_1 | B rise -> X rise | A=0 C=1 | 586.6 |
-| ils_hd__maj3lp_1 | B fall -> X fall | A=0 C=1 | 1278.6 |
-| ils_hd__maj3lp_1 | A rise -> X rise | B=1 C=0 | 565.2 |
-| ils_hd__maj3lp_1 | A fall -> X fall | B=1 C=0 | 1081.8 |
-| ils_hd__maj3lp_1 | C rise -> X rise | A=0 B=1 | 583.5 |
-| ils_hd__maj3lp_1 | C fall -> X fall | A=0 B=1 | 1099.5 |
-| ils_hd__maj3lp_1 | B rise -> X rise | A=1 C=0 | 559.9 |
-| ils_hd__maj3lp_1 | B fall -> X fall | A=1 C=0 | 911.2 |
-| ils_hd__maj3lp_1 | C rise -> X rise | A=1 B=0 | 571.0 |
-| ils_hd__maj3lp_1 | C fall -> X fall | A=1 B=0 | 946.3 |
+| ils_hd__tw211_1 | A fall -> X fall | B=0 C=1 | 273.9 |
+| ils_hd__tw211_1 | B rise -> X rise | A=0 C=1 | 194.3 |
+| ils_hd__tw211_1 | B fall -> X fall | A=0 C=1 | 306.6 |
+| ils_hd__tw211_1 | A rise -> X rise | B=1 C=0 | 165.3 |
+| ils_hd__tw211_1 | A fall -> X fall | B=1 C=0 | 324.0 |
+| ils_hd__tw211_1 | C rise -> X rise | A=0 B=1 | 198.2 |
+| ils_hd__tw211_1 | C fall -> X fall | A=0 B=1 | 353.3 |
+| ils_hd__maj3lp_1 | A rise -> X rise | B=0 C=1 | 572.7 |
+| ils_hd__maj3lp_1 | A fall -> X fall | B=0 C=1 | 1199.6 |
+| ils_hd__maj3lp_1 | B rise -> X rise | A=0 C=1 | 586.9 |
+| ils_hd__maj3lp_1 | B fall -> X fall | A=0 C=1 | 1252.7 |
+| ils_hd__maj3lp_1 | A rise -> X rise | B=1 C=0 | 549.9 |
+| ils_hd__maj3lp_1 | A fall -> X fall | B=1 C=0 | 1062.2 |
+| ils_hd__maj3lp_1 | C rise -> X rise | A=0 B=1 | 580.1 |
+| ils_hd__maj3lp_1 | C fall -> X fall | A=0 B=1 | 1084.7 |
+| ils_hd__maj3lp_1 | B rise -> X rise | A=1 C=0 | 547.4 |
+| ils_hd__maj3lp_1 | B fall -> X fall | A=1 C=0 | 899.3 |
+| ils_hd__maj3lp_1 | C rise -> X rise | A=1 B=0 | 560.7 |
+| ils_hd__maj3lp_1 | C fall -> X fall | A=1 B=0 | 935.2 |
 | ils_hd__maji3lp_1 | A rise -> Y fall | B=0 C=1 | 295.5 |
 | ils_hd__maji3lp_1 | A fall -> Y rise | B=0 C=1 | 1573.7 |
 | ils_hd__maji3lp_1 | B rise -> Y fall | A=0 C=1 | 277.8 |
@@ -95,7 +95,7 @@ ngspice run time 56.7 s; 0 failures.
 
 ### ss: 100 C, VDD 1.60 V
 
-ngspice run time 58.6 s; 0 failures.
+ngspice run time 72.1 s; 0 failures.
 
 | cell | arc | other inputs | delay ps |
 |---|---|---|---|
@@ -105,23 +105,23 @@ ngspice run time 58.6 s; 0 failures.
 | ils_hd__inv_2 | A fall -> Y rise | - | 108.4 |
 | ils_hd__buf_1 | A rise -> X rise | - | 227.8 |
 | ils_hd__buf_1 | A fall -> X fall | - | 266.0 |
-| ils_hd__maj3_1 | A rise -> X rise | B=0 C=1 | 370.9 |
-| ils_hd__maj3_1 | A fall -> X fall | B=0 C=1 | 753.2 |
-| ils_hd__maj3_1 | B rise -> X rise | A=0 C=1 | 368.7 |
-| ils_hd__maj3_1 | B fall -> X fall | A=0 C=1 | 760.7 |
-| ils_hd__maj3_1 | A rise -> X rise | B=1 C=0 | 363.4 |
-| ils_hd__maj3_1 | A fall -> X fall | B=1 C=0 | 685.7 |
-| ils_hd__maj3_1 | C rise -> X rise | A=0 B=1 | 359.3 |
-| ils_hd__maj3_1 | C fall -> X fall | A=0 B=1 | 652.5 |
-| ils_hd__maj3_1 | B rise -> X rise | A=1 C=0 | 360.5 |
-| ils_hd__maj3_1 | B fall -> X fall | A=1 C=0 | 617.2 |
-| ils_hd__maj3_1 | C rise -> X rise | A=1 B=0 | 354.5 |
-| ils_hd__maj3_1 | C fall -> X fall | A=1 B=0 | 608.6 |
+| ils_hd__maj3_1 | A rise -> X rise | B=0 C=1 | 359.0 |
+| ils_hd__maj3_1 | A fall -> X fall | B=0 C=1 | 712.6 |
+| ils_hd__maj3_1 | B rise -> X rise | A=0 C=1 | 355.7 |
+| ils_hd__maj3_1 | B fall -> X fall | A=0 C=1 | 719.2 |
+| ils_hd__maj3_1 | A rise -> X rise | B=1 C=0 | 355.2 |
+| ils_hd__maj3_1 | A fall -> X fall | B=1 C=0 | 661.3 |
+| ils_hd__maj3_1 | C rise -> X rise | A=0 B=1 | 351.8 |
+| ils_hd__maj3_1 | C fall -> X fall | A=0 B=1 | 642.9 |
+| ils_hd__maj3_1 | B rise -> X rise | A=1 C=0 | 351.1 |
+| ils_hd__maj3_1 | B fall -> X fall | A=1 C=0 | 586.4 |
+| ils_hd__maj3_1 | C rise -> X rise | A=1 B=0 | 348.6 |
+| ils_hd__maj3_1 | C fall -> X fall | A=1 B=0 | 587.6 |
 | ils_hd__maji3_1 | A rise -> Y fall | B=0 C=1 | 275.5 |
 | ils_hd__maji3_1 | A fall -> Y rise | B=0 C=1 | 1080.6 |
 | ils_hd__maji3_1 | B rise -> Y fall | A=0 C=1 | 270.5 |
 | ils_hd__maji3_1 | B fall -> Y rise | A=0 C=1 | 1107.9 |
-| ils_hd__maji3_1 | A rise -> Y fall | B=1 C=0 | 290.7 |
+| ils_hd__maji3_1 | A rise -> Y fall | B=1 C=0 | 290.8 |
 | ils_hd__maji3_1 | A fall -> Y rise | B=1 C=0 | 1002.0 |
 | ils_hd__maji3_1 | C rise -> Y fall | A=0 B=1 | 257.6 |
 | ils_hd__maji3_1 | C fall -> Y rise | A=0 B=1 | 973.2 |
@@ -129,28 +129,28 @@ ngspice run time 58.6 s; 0 failures.
 | ils_hd__maji3_1 | B fall -> Y rise | A=1 C=0 | 947.7 |
 | ils_hd__maji3_1 | C rise -> Y fall | A=1 B=0 | 264.1 |
 | ils_hd__maji3_1 | C fall -> Y rise | A=1 B=0 | 927.2 |
-| ils_hd__tw211_1 | A rise -> X rise | B=0 C=0 | 225.1 |
-| ils_hd__tw211_1 | A fall -> X fall | B=0 C=0 | 368.0 |
+| ils_hd__tw211_1 | A rise -> X rise | B=0 C=0 | 225.2 |
+| ils_hd__tw211_1 | A fall -> X fall | B=0 C=0 | 369.0 |
 | ils_hd__tw211_1 | A rise -> X rise | B=0 C=1 | 225.3 |
-| ils_hd__tw211_1 | A fall -> X fall | B=0 C=1 | 447.2 |
-| ils_hd__tw211_1 | B rise -> X rise | A=0 C=1 | 291.6 |
-| ils_hd__tw211_1 | B fall -> X fall | A=0 C=1 | 497.9 |
+| ils_hd__tw211_1 | A fall -> X fall | B=0 C=1 | 448.4 |
+| ils_hd__tw211_1 | B rise -> X rise | A=0 C=1 | 292.3 |
+| ils_hd__tw211_1 | B fall -> X fall | A=0 C=1 | 499.9 |
 | ils_hd__tw211_1 | A rise -> X rise | B=1 C=0 | 235.4 |
-| ils_hd__tw211_1 | A fall -> X fall | B=1 C=0 | 524.3 |
-| ils_hd__tw211_1 | C rise -> X rise | A=0 B=1 | 301.8 |
-| ils_hd__tw211_1 | C fall -> X fall | A=0 B=1 | 568.2 |
-| ils_hd__maj3lp_1 | A rise -> X rise | B=0 C=1 | 935.1 |
-| ils_hd__maj3lp_1 | A fall -> X fall | B=0 C=1 | 1818.0 |
-| ils_hd__maj3lp_1 | B rise -> X rise | A=0 C=1 | 942.6 |
-| ils_hd__maj3lp_1 | B fall -> X fall | A=0 C=1 | 1885.1 |
-| ils_hd__maj3lp_1 | A rise -> X rise | B=1 C=0 | 904.0 |
-| ils_hd__maj3lp_1 | A fall -> X fall | B=1 C=0 | 1613.4 |
-| ils_hd__maj3lp_1 | C rise -> X rise | A=0 B=1 | 934.6 |
-| ils_hd__maj3lp_1 | C fall -> X fall | A=0 B=1 | 1636.7 |
-| ils_hd__maj3lp_1 | B rise -> X rise | A=1 C=0 | 893.2 |
-| ils_hd__maj3lp_1 | B fall -> X fall | A=1 C=0 | 1375.1 |
-| ils_hd__maj3lp_1 | C rise -> X rise | A=1 B=0 | 909.2 |
-| ils_hd__maj3lp_1 | C fall -> X fall | A=1 B=0 | 1423.1 |
+| ils_hd__tw211_1 | A fall -> X fall | B=1 C=0 | 525.7 |
+| ils_hd__tw211_1 | C rise -> X rise | A=0 B=1 | 301.4 |
+| ils_hd__tw211_1 | C fall -> X fall | A=0 B=1 | 570.4 |
+| ils_hd__maj3lp_1 | A rise -> X rise | B=0 C=1 | 920.8 |
+| ils_hd__maj3lp_1 | A fall -> X fall | B=0 C=1 | 1782.4 |
+| ils_hd__maj3lp_1 | B rise -> X rise | A=0 C=1 | 939.7 |
+| ils_hd__maj3lp_1 | B fall -> X fall | A=0 C=1 | 1849.1 |
+| ils_hd__maj3lp_1 | A rise -> X rise | B=1 C=0 | 883.6 |
+| ils_hd__maj3lp_1 | A fall -> X fall | B=1 C=0 | 1585.4 |
+| ils_hd__maj3lp_1 | C rise -> X rise | A=0 B=1 | 926.7 |
+| ils_hd__maj3lp_1 | C fall -> X fall | A=0 B=1 | 1612.8 |
+| ils_hd__maj3lp_1 | B rise -> X rise | A=1 C=0 | 876.4 |
+| ils_hd__maj3lp_1 | B fall -> X fall | A=1 C=0 | 1355.2 |
+| ils_hd__maj3lp_1 | C rise -> X rise | A=1 B=0 | 894.2 |
+| ils_hd__maj3lp_1 | C fall -> X fall | A=1 B=0 | 1404.0 |
 | ils_hd__maji3lp_1 | A rise -> Y fall | B=0 C=1 | 501.5 |
 | ils_hd__maji3lp_1 | A fall -> Y rise | B=0 C=1 | 2251.1 |
 | ils_hd__maji3lp_1 | B rise -> Y fall | A=0 C=1 | 468.2 |
@@ -192,20 +192,20 @@ themselves, and ours (R+C) for what the layout leaks.
 | ils_hd__inv_1 | tt | 0.811 | 93% | 0.820 | inv_1 | 0.820 | 0.99 | missed |
 | ils_hd__inv_2 | tt | 1.621 | 93% | 1.640 | inv_2 | 1.640 | 0.99 | missed |
 | ils_hd__buf_1 | tt | 1.954 | 96% | 1.973 | buf_1 | 1.550 | 1.26 | missed |
-| ils_hd__maj3_1 | tt | 3.405 | 97% | 3.464 | maj3_1 | 3.463 | 0.98 | missed |
+| ils_hd__maj3_1 | tt | 3.403 | 97% | 3.462 | maj3_1 | 3.463 | 0.98 | missed |
 | ils_hd__maji3_1 | tt | 2.592 | 99% | 2.642 | maj3_1 | 3.463 | 0.75 | missed |
-| ils_hd__tw211_1 | tt | 1.800 | 95% | 1.829 | a21o_1 | 1.506 | 1.20 | missed |
+| ils_hd__tw211_1 | tt | 1.802 | 95% | 1.831 | a21o_1 | 1.506 | 1.20 | missed |
 | ils_hd__maj3lp_1 | tt | 1.551 | 86% | 1.608 | maj3_1 | 3.463 | 0.45 | met |
 | ils_hd__maji3lp_1 | tt | 1.446 | 89% | 1.494 | maj3_1 | 3.463 | 0.42 | met |
 | ils_hd__tw211lp_1 | tt | 0.787 | 77% | 0.816 | a21o_1 | 1.506 | 0.52 | missed |
 | ils_hd__inv_1 | ss | 3.255 | 30% | 1.769 | inv_1 | 1.769 | 1.84 | missed |
 | ils_hd__inv_2 | ss | 4.290 | 13% | 3.538 | inv_2 | 3.538 | 1.21 | missed |
 | ils_hd__buf_1 | ss | 4.642 | 39% | 2.159 | buf_1 | 1.734 | 2.68 | missed |
-| ils_hd__maj3_1 | ss | 6.593 | 44% | 2.648 | maj3_1 | 2.648 | 2.49 | missed |
+| ils_hd__maj3_1 | ss | 6.332 | 44% | 2.648 | maj3_1 | 2.648 | 2.39 | missed |
 | ils_hd__maji3_1 | ss | 3.336 | 57% | 0.878 | maj3_1 | 2.648 | 1.26 | missed |
-| ils_hd__tw211_1 | ss | 5.113 | 37% | 2.463 | a21o_1 | 4.192 | 1.22 | missed |
+| ils_hd__tw211_1 | ss | 5.114 | 37% | 2.463 | a21o_1 | 4.192 | 1.22 | missed |
 | ils_hd__maj3lp_1 | ss | 12.092 | 25% | 6.556 | maj3_1 | 2.648 | 4.57 | missed |
 | ils_hd__maji3lp_1 | ss | 8.635 | 24% | 4.904 | maj3_1 | 2.648 | 3.26 | missed |
 | ils_hd__tw211lp_1 | ss | 8.776 | 23% | 5.192 | a21o_1 | 4.192 | 2.09 | missed |
 
-Leakage goal: missed by ils_hd__inv_1 tt (0.99), ils_hd__inv_2 tt (0.99), ils_hd__buf_1 tt (1.26), ils_hd__maj3_1 tt (0.98), ils_hd__maji3_1 tt (0.75), ils_hd__tw211_1 tt (1.20), ils_hd__tw211lp_1 tt (0.52), ils_hd__inv_1 ss (1.84), ils_hd__inv_2 ss (1.21), ils_hd__buf_1 ss (2.68), ils_hd__maj3_1 ss (2.49), ils_hd__maji3_1 ss (1.26), ils_hd__tw211_1 ss (1.22), ils_hd__maj3lp_1 ss (4.57), ils_hd__maji3lp_1 ss (3.26), ils_hd__tw211lp_1 ss (2.09).
+Leakage goal: missed by ils_hd__inv_1 tt (0.99), ils_hd__inv_2 tt (0.99), ils_hd__buf_1 tt (1.26), ils_hd__maj3_1 tt (0.98), ils_hd__maji3_1 tt (0.75), ils_hd__tw211_1 tt (1.20), ils_hd__tw211lp_1 tt (0.52), ils_hd__inv_1 ss (1.84), ils_hd__inv_2 ss (1.21), ils_hd__buf_1 ss (2.68), ils_hd__maj3_1 ss (2.39), ils_hd__maji3_1 ss (1.26), ils_hd__tw211_1 ss (1.22), ils_hd__maj3lp_1 ss (4.57), ils_hd__maji3lp_1 ss (3.26), ils_hd__tw211lp_1 ss (2.09).

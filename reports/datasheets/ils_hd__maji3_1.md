@@ -56,7 +56,7 @@ the kit's SPICE netlist at the same input state (pins as above), gmin 1e-15.
 | A=1 B=1 C=1 | tt | 6.754 | 100% | 6.912 | 0.98 |
 | **mean** | tt | **2.592** | | **3.463** | **0.75** |
 | A=0 B=0 C=0 | ss | 1.937 | 0% | 0.812 | 2.39 |
-| A=0 B=0 C=1 | ss | 4.462 | 0% | 0.958 | 4.66 |
+| A=0 B=0 C=1 | ss | 4.462 | 0% | 0.959 | 4.66 |
 | A=0 B=1 C=0 | ss | 2.656 | 0% | 0.960 | 2.77 |
 | A=0 B=1 C=1 | ss | 3.661 | 96% | 4.809 | 0.76 |
 | A=1 B=0 C=0 | ss | 1.966 | 0% | 0.957 | 2.05 |
@@ -76,7 +76,7 @@ held at the values given (reports/sim.md).
 | A fall -> Y rise | B=0 C=1 | 653.6 | 1080.6 |
 | B rise -> Y fall | A=0 C=1 | 159.8 | 270.5 |
 | B fall -> Y rise | A=0 C=1 | 668.9 | 1107.9 |
-| A rise -> Y fall | B=1 C=0 | 170.0 | 290.7 |
+| A rise -> Y fall | B=1 C=0 | 170.0 | 290.8 |
 | A fall -> Y rise | B=1 C=0 | 608.1 | 1002.0 |
 | C rise -> Y fall | A=0 B=1 | 154.1 | 257.6 |
 | C fall -> Y rise | A=0 B=1 | 592.1 | 973.2 |
