@@ -303,11 +303,7 @@ proc route_net {place terms groups net ports state extra {pick_index 0}} {
     dict for {key c} $extra { dict incr costs $key $c }
     while {[llength $fixed] || [llength $flex]} {
         # terminals the tree already touches join it
-        set rest {}
-        foreach f $fixed {
-            if {[llength [route_common $f $tree]]} { lappend tree {*}$f } else { lappend rest $f }
-        }
-        set fixed $rest
+        lassign [route_absorb $fixed $tree] fixed tree
         if {![llength $fixed] && ![llength $flex]} break
         set targets [route_targets $grid $n $net $fixed $flex $chosen]
         if {![dict size $targets]} { return "" }
@@ -317,43 +313,68 @@ proc route_net {place terms groups net ports state extra {pick_index 0}} {
         route_claim grid jump $path $net
         lappend used {*}$path
         foreach key $path { if {$key ni $tree} { lappend tree $key } }
-        if {[lindex $hit 0] eq "fixed"} {
-            set fi [lindex $hit 1]
-            lappend tree {*}[lindex $fixed $fi]
-            set fixed [lreplace $fixed $fi $fi]
-        } else {
-            lassign $hit - gi ci
-            set g [lindex $flex $gi]
-            set cand [lindex [dict get $g pads] $ci]
+        lassign [route_reached $hit $fixed $flex $tree] fixed flex tree g cand
+        if {$cand ne ""} {
             route_take_pad grid chosen $cand $net $g
-            set padkeys [lmap nd [lindex $cand 1] {route_node_key {*}$nd}]
-            lappend tree {*}$padkeys
-            lappend used {*}$padkeys
-            set flex [lreplace $flex $gi $gi]
+            lappend used {*}[lmap nd [lindex $cand 1] {route_node_key {*}$nd}]
         }
     }
     # a port needs a pin: a node on an odd row near an hd track
     if {$net in $ports} {
-        set has 0
-        foreach key $tree {
-            lassign [split $key ,] k j layer
-            if {$layer eq "" && [tech::pin_track $k $j] ne ""} { set has 1 }
-        }
-        if {!$has} {
-            set targets {}
-            for {set k 1} {$k < $n} {incr k} {
-                for {set j 1} {$j < $::tech::rows} {incr j 2} {
-                    if {[tech::pin_track $k $j] eq ""} continue
-                    if {[route_free $grid $k $j $net $n]} { dict set targets [route_node_key $k $j] 1 }
-                }
-            }
-            set path [route_search $grid $tree $targets $net $n {} {} $costs]
-            if {$path eq ""} { return "" }
+        set path [route_pin_path $grid $tree $net $n $costs]
+        if {$path eq "none"} { return "" }
+        if {[llength $path]} {
             route_claim grid jump $path $net
             lappend used {*}$path
         }
     }
     return [list [dict create grid $grid jump $jump chosen $chosen] $used]
+}
+
+# The path that gives a port's tree a pin node: {} when the tree has one,
+# "none" when no free pin node can be reached.
+proc route_pin_path {grid tree net n costs} {
+    foreach key $tree {
+        lassign [split $key ,] k j layer
+        if {$layer eq "" && [tech::pin_track $k $j] ne ""} { return {} }
+    }
+    set targets {}
+    for {set k 1} {$k < $n} {incr k} {
+        for {set j 1} {$j < $::tech::rows} {incr j 2} {
+            if {[tech::pin_track $k $j] eq ""} continue
+            if {[route_free $grid $k $j $net $n]} { dict set targets [route_node_key $k $j] 1 }
+        }
+    }
+    set path [route_search $grid $tree $targets $net $n {} {} $costs]
+    return [expr {$path eq "" ? "none" : $path}]
+}
+
+# After a search reached terminal `hit`: the fixed strip joins the tree, or
+# the group leaves the list of groups to reach.  Returns {fixed flex tree
+# group cand} (group and cand empty for a strip); the caller takes the pad.
+proc route_reached {hit fixed flex tree} {
+    if {[lindex $hit 0] eq "fixed"} {
+        set fi [lindex $hit 1]
+        lappend tree {*}[lindex $fixed $fi]
+        return [list [lreplace $fixed $fi $fi] $flex $tree {} {}]
+    }
+    lassign $hit - gi ci
+    set g [lindex $flex $gi]
+    set cand [lindex [dict get $g pads] $ci]
+    foreach nd [lindex $cand 1] {
+        set key [route_node_key {*}$nd]
+        if {$key ni $tree} { lappend tree $key }
+    }
+    return [list $fixed [lreplace $flex $gi $gi] $tree $g $cand]
+}
+
+# Terminal strips the tree already touches join it: {fixed tree}.
+proc route_absorb {fixed tree} {
+    set rest {}
+    foreach f $fixed {
+        if {[llength [route_common $f $tree]]} { lappend tree {*}$f } else { lappend rest $f }
+    }
+    return [list $rest $tree]
 }
 
 # Target nodes for the next search: other contact strips of the net and
@@ -651,7 +672,6 @@ proc route_negotiate_net {place grid terms groups net ports routes pads hist pre
     lassign [route_terminals $terms $groups $net] fixed flex
     set chosen {}
     set tree {}
-    set usable [lambda_pads $grid $n $net $taken]
     if {[llength $fixed]} {
         set tree [lindex $fixed 0]
         set fixed [lrange $fixed 1 end]
@@ -660,7 +680,7 @@ proc route_negotiate_net {place grid terms groups net ports routes pads hist pre
         set g [lindex $flex 0]; set flex [lrange $flex 1 end]
         set best ""; set pick ""
         foreach cand [dict get $g pads] {
-            if {![{*}$usable $cand]} continue
+            if {![route_pad_fits $grid $n $net $cand $taken]} continue
             set c 0
             foreach nd [lindex $cand 1] {
                 set key [route_node_key {*}$nd]
@@ -677,83 +697,27 @@ proc route_negotiate_net {place grid terms groups net ports routes pads hist pre
         return [list {} {}]
     }
     while {1} {
-        set rest {}
-        foreach f $fixed {
-            if {[llength [route_common $f $tree]]} { lappend tree {*}$f } else { lappend rest $f }
-        }
-        set fixed $rest
+        lassign [route_absorb $fixed $tree] fixed tree
         if {![llength $fixed] && ![llength $flex]} break
-        set targets {}
-        set i 0
-        foreach f $fixed { foreach key $f { dict set targets $key [list fixed $i] }; incr i }
-        set usable [lambda_pads $grid $n $net $taken]
-        set gi 0
-        foreach g $flex {
-            set ci 0
-            foreach cand [dict get $g pads] {
-                if {[{*}$usable $cand]} {
-                    foreach nd [lindex $cand 1] {
-                        set key [route_node_key {*}$nd]
-                        if {![dict exists $targets $key]} { dict set targets $key [list flex $gi $ci] }
-                    }
-                }
-                incr ci
-            }
-            incr gi
-        }
+        # the grid holds only fixed shapes: pads must clear them and, in
+        # poly, the pads taken so far
+        set targets [route_targets $grid $n $net $fixed $flex $taken]
         if {![dict size $targets]} { return "" }
         set path [route_search $grid $tree $targets $net $n {} {} $costs]
         if {$path eq ""} { return "" }
         set hit [dict get $targets [lindex $path 0]]
         foreach key $path { if {$key ni $tree} { lappend tree $key } }
-        if {[lindex $hit 0] eq "fixed"} {
-            set fi [lindex $hit 1]
-            lappend tree {*}[lindex $fixed $fi]
-            set fixed [lreplace $fixed $fi $fi]
-        } else {
-            lassign $hit - gi ci
-            set g [lindex $flex $gi]
-            lassign [lindex [dict get $g pads] $ci] k nodes yc bar
+        lassign [route_reached $hit $fixed $flex $tree] fixed flex tree g cand
+        if {$cand ne ""} {
+            lassign $cand k nodes yc bar
             lappend chosen $k $nodes $yc $net [dict get $g ks] $bar
             lappend taken $k $nodes $yc $net [dict get $g ks] $bar
-            foreach nd $nodes {
-                set key [route_node_key {*}$nd]
-                if {$key ni $tree} { lappend tree $key }
-            }
-            set flex [lreplace $flex $gi $gi]
         }
     }
     if {$net in $ports} {
-        set has 0
-        foreach key $tree {
-            lassign [split $key ,] k j
-            if {[tech::pin_track $k $j] ne ""} { set has 1; break }
-        }
-        if {!$has} {
-            set targets {}
-            for {set k 1} {$k < $n} {incr k} {
-                for {set j 1} {$j < $::tech::rows} {incr j 2} {
-                    if {[tech::pin_track $k $j] eq ""} continue
-                    if {[route_free $grid $k $j $net $n]} { dict set targets [route_node_key $k $j] 1 }
-                }
-            }
-            set path [route_search $grid $tree $targets $net $n {} {} $costs]
-            if {$path eq ""} { return "" }
-            foreach key $path { if {$key ni $tree} { lappend tree $key } }
-        }
+        set path [route_pin_path $grid $tree $net $n $costs]
+        if {$path eq "none"} { return "" }
+        foreach key $path { if {$key ni $tree} { lappend tree $key } }
     }
     return [list $tree $chosen]
-}
-
-# A test for pad candidates: nodes free of fixed shapes, poly clear of the
-# pads in `taken` (as route_pad_fits, against fixed shapes only).
-proc lambda_pads {grid n net taken} {
-    return [list apply {{grid n net taken cand} {
-        lassign $cand k nodes yc bar
-        foreach nd $nodes { if {![route_free $grid {*}$nd $net $n]} { return 0 } }
-        foreach {kk nn yy nt kss bb} $taken {
-            if {[rect_gap $bar $bb] < [tech::r poly.2] - 1e-9} { return 0 }
-        }
-        return 1
-    }} $grid $n $net $taken]
 }

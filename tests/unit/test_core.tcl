@@ -31,16 +31,19 @@ set order [euler_order [dict get $folded devices]]
 lassign [place_and_route $folded $order 0] place routed
 # 3 sites, as the kit inv_2: 0.43 contacted pitch, the poly contact beside the edge
 check "inv_2 fits 3 sites" {[dict get $place sites] == 3}
-set grid [dict get $routed grid]
-set clash 0
-dict for {key net} $grid {
-    lassign [split $key ,] k j
-    foreach {dk dj} {1 0 0 1 1 1 1 -1} {
-        set k2 [expr {$k+$dk}],[expr {$j+$dj}]
-        if {[dict exists $grid $k2] && [dict get $grid $k2] ne $net} { incr clash }
+# pairs of 8-neighbouring li1 nodes owned by two nets
+proc grid_clashes {grid} {
+    set clash 0
+    dict for {key net} $grid {
+        lassign [split $key ,] k j
+        foreach {dk dj} {1 0 0 1 1 1 1 -1} {
+            set k2 [expr {$k+$dk}],[expr {$j+$dj}]
+            if {[dict exists $grid $k2] && [dict get $grid $k2] ne $net} { incr clash }
+        }
     }
+    return $clash
 }
-check "no two nets on neighbouring li1 nodes" {$clash == 0}
+check "no two nets on neighbouring li1 nodes" {[grid_clashes [dict get $routed grid]] == 0}
 check "every port has a pin on an hd track" {[llength [dict keys [cell_pins $folded $routed]]] == 2}
 fails "width limit" {place_and_route $folded $order 2} {*over the limit of 2*}
 # a buffer: a narrow first stage sharing its power slot with a wider second
@@ -94,16 +97,7 @@ lassign [place_and_route $tcell [euler_order [dict get $tcell devices]] 6] tplac
 check "tw211 fits 6 sites" {[dict get $tplace sites] == 6}
 check "tw211 was negotiated" {[dict exists $trouted negotiated]}
 fails "tw211 without negotiation in 6 sites" {route_cell $tcell $tplace 8 0} {*cannot be routed*}
-set clash 0
-set tgrid [dict get $trouted grid]
-dict for {key net} $tgrid {
-    lassign [split $key ,] k j
-    foreach {dk dj} {1 0 0 1 1 1 1 -1} {
-        set k2 [expr {$k+$dk}],[expr {$j+$dj}]
-        if {[dict exists $tgrid $k2] && [dict get $tgrid $k2] ne $net} { incr clash }
-    }
-}
-check "tw211: no two nets on neighbouring li1 nodes" {$clash == 0}
+check "tw211: no two nets on neighbouring li1 nodes" {[grid_clashes [dict get $trouted grid]] == 0}
 check "tw211: every port has a pin" {[llength [dict keys [cell_pins $tcell $trouted]]] == 4}
 # long-L option: only the selected devices change; the written netlist
 # parses back to the same devices
