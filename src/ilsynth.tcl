@@ -32,9 +32,15 @@ proc place_and_route {cell order max_sites} {
     }
     if {$nb > 0} { lappend spreads [lrepeat $nb 2] }
     set why "no placement"
-    foreach {jumpers spread} [concat [join [lmap sp $spreads {list 0 $sp}]] [join [lmap sp $spreads {list 1 $sp}]]] {
+    # the narrowest placement is also tried shifted right just enough for
+    # an li1 node between the first slot and the cell edge
+    set tries [list 0 {} 0 0 {} edge]
+    foreach sp [lrange $spreads 1 end] { lappend tries 0 $sp 0 }
+    foreach sp $spreads { lappend tries 1 $sp 0 }
+    foreach {jumpers spread shift} $tries {
         foreach variant $variants {
-            set place [place_cell $cell $variant $spread $jumpers]
+            set place [place_cell $cell $variant $spread $jumpers $shift]
+            if {$shift eq "edge" && [dict get $place shift] == 0} continue
             if {$max_sites > 0 && [dict get $place sites] > $max_sites} {
                 set why "needs [dict get $place sites] sites, over the limit of $max_sites"
                 continue

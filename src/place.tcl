@@ -119,7 +119,7 @@ proc boundary_tight {a b} {
 # between columns, extra nodes that widen it (room for routes between poly
 # contacts).  JUMPERS adds that many poly jumper columns after the last slot:
 # poly wires over no diffusion, which let one net cross li1 routes.
-proc place_cell {cell order {spread {}} {jumpers 0}} {
+proc place_cell {cell order {spread {}} {jumpers 0} {shift 0}} {
     set name [dict get $cell name]
     set columns [dict get $order columns]
     set devs {}
@@ -176,11 +176,20 @@ proc place_cell {cell order {spread {}} {jumpers 0}} {
         }
     }
     set last [dict get [lindex $cols end] rhi]
+    # SHIFT moves every node right, which may make room for an li1 node
+    # between the first slot and the cell edge (tech::kmin)
+    # ("edge": just enough for that node)
+    set edge [tech::edge_node_x]
     set xs [list [tech::snap $::tech::x_origin]]
     for {set k 1} {$k <= $last} {incr k} {
         set st [expr {[dict exists $steps $k] ? [dict get $steps $k] : $::tech::x_pitch}]
         lappend xs [tech::snap [expr {[lindex $xs end] + $st}]]
     }
+    if {$shift eq "edge"} {
+        set shift [expr {max(0, $edge + [tech::r li.1] + [tech::r li.3] - [lindex $xs 2])}]
+    }
+    set xs [lmap x $xs {tech::snap [expr {$x + $shift}]}]
+    if {[lindex $xs 2] - $edge >= [tech::r li.1] + [tech::r li.3] - 1e-9} { lset xs 0 $edge }
     tech::set_nodes $xs
     # boundary: diffusion edge plus half of difftap.3 from the cell edge
     set need_x [expr {[tech::node_x $last] + [tech::r licon.1] / 2 + [tech::r licon.5a] + [tech::r difftap.3] / 2}]
@@ -198,6 +207,15 @@ proc place_cell {cell order {spread {}} {jumpers 0}} {
     # usable nodes keep li1 half of li.3 inside the boundary
     set nodes 1
     while {[tech::node_x $nodes] + [tech::r li.1] / 2 + [tech::r li.3] / 2 <= $width + 1e-9} { incr nodes }
+    # the nodes past the last slot, and one more at the edge where it keeps
+    # li.3 to the node two before it
+    while {[llength $xs] < $nodes} { lappend xs [tech::node_x [llength $xs]] }
+    set xe [tech::snap [expr {$width - $edge}]]
+    if {$xe > [lindex $xs end] + 1e-9 && $xe - [lindex $xs end-1] >= [tech::r li.1] + [tech::r li.3] - 1e-9} {
+        lappend xs $xe
+        incr nodes
+    }
+    tech::set_nodes $xs
 
     # 2. diffusion, transistors, slots (a slot: row, node range, net, width)
     set half_c [expr {[tech::r licon.1] / 2 + [tech::r licon.5a]}]
@@ -279,7 +297,7 @@ proc place_cell {cell order {spread {}} {jumpers 0}} {
         lappend contacts [dict create row $row k $k net $net cuts $cuts rowlo $rlo rowhi $rhi]
     }
 
-    set place [dict create name $name sites $sites width $width nodes $nodes xs $xs \
+    set place [dict create name $name sites $sites width $width nodes $nodes xs $xs shift $shift \
         diff $diff fets $fets gates $gates contacts $contacts spread $spread jumpers $jks]
     # 4. gate groups: neighbouring columns of one gate net share a poly bar
     # and one poly contact, which may sit on a gate or on a slot beside it

@@ -61,7 +61,7 @@ proc route_pad_fits {grid n net cand chosen} {
 proc route_fixed_grid {place} {
     set grid {}
     set n [dict get $place nodes]
-    for {set k 1} {$k < $n} {incr k} {
+    for {set k $::tech::kmin} {$k < $n} {incr k} {
         dict set grid [route_node_key $k 0] VGND
         dict set grid [route_node_key $k $::tech::rows] VPWR
     }
@@ -91,7 +91,7 @@ proc route_fixed_grid {place} {
 # May net own node (k,j)?  Inside the grid, and no other net on it or on
 # any of its eight neighbours.
 proc route_free {grid k j net n} {
-    if {$k < 1 || $k >= $n || $j < 0 || $j > $::tech::rows} { return 0 }
+    if {$k < $::tech::kmin || $k >= $n || $j < 0 || $j > $::tech::rows} { return 0 }
     for {set dk -1} {$dk <= 1} {incr dk} {
         for {set dj -1} {$dj <= 1} {incr dj} {
             set key [route_node_key [expr {$k + $dk}] [expr {$j + $dj}]]
@@ -339,7 +339,7 @@ proc route_pin_path {grid tree net n costs} {
         if {$layer eq "" && [tech::pin_track $k $j] ne ""} { return {} }
     }
     set targets {}
-    for {set k 1} {$k < $n} {incr k} {
+    for {set k $::tech::kmin} {$k < $n} {incr k} {
         for {set j 1} {$j < $::tech::rows} {incr j 2} {
             if {[tech::pin_track $k $j] eq ""} continue
             if {[route_free $grid $k $j $net $n]} { dict set targets [route_node_key $k $j] 1 }
@@ -588,9 +588,10 @@ proc route_negotiate {place grid terms groups nets ports {rounds 40}} {
     set hist {}
     set routes {}    ;# net -> list of node keys
     set pads {}      ;# net -> chosen pad list (k nodes yc net ks bar ...)
-    set pres 2
+    set pres 1
     for {set round 0} {$round < $rounds} {incr round} {
-        foreach net $nets {
+        # a different net order each round breaks ties that repeat
+        foreach net [expr {$round == 0 ? $nets : [route_shuffle $nets $round]}] {
             dict unset routes $net
             dict unset pads $net
             set r [route_negotiate_net $place $grid $terms $groups $net $ports $routes $pads $hist $pres]
@@ -644,8 +645,8 @@ proc route_negotiate {place grid terms groups nets ports {rounds 40}} {
                 return [list $g [dict create poly {} vias {} wire {}] $chosen]
             }
         }
-        dict for {key -} $bad { dict incr hist $key 3 }
-        incr pres 2
+        dict for {key -} $bad { dict incr hist $key 1 }
+        set pres [expr {min(200, $pres * 3 / 2 + 1)}]
     }
     set g $grid
     dict for {net keys} $routes { foreach key $keys { dict set g $key $net } }
@@ -656,15 +657,22 @@ proc route_negotiate {place grid terms groups nets ports {rounds 40}} {
 proc route_negotiate_net {place grid terms groups net ports routes pads hist pres} {
     set n [dict get $place nodes]
     # what this net pays for a node: others' nodes in its neighbourhood
-    set costs $hist
+    # PathFinder's cost: (base + history) x (1 + present congestion)
+    set occ {}
     dict for {other keys} $routes {
         if {$other eq $net} continue
         foreach key $keys {
             lassign [split $key ,] k j
             foreach dk {-1 0 1} {
-                foreach dj {-1 0 1} { dict incr costs [expr {$k + $dk}],[expr {$j + $dj}] $pres }
+                foreach dj {-1 0 1} { dict incr occ [expr {$k + $dk}],[expr {$j + $dj}] }
             }
         }
+    }
+    set costs {}
+    foreach key [lsort -unique [concat [dict keys $occ] [dict keys $hist]]] {
+        set h [expr {[dict exists $hist $key] ? [dict get $hist $key] : 0}]
+        set o [expr {[dict exists $occ $key] ? [dict get $occ $key] : 0}]
+        dict set costs $key [expr {(1 + $h) * (1 + $pres * $o) - 1}]
     }
     # pads already taken by other nets (poly.2 between pads)
     set taken {}

@@ -118,7 +118,16 @@ variable tech::break_steps {0.175 0.175 0.17}
 # x of every node of the cell being placed, routed or drawn (set_nodes);
 # past its end, and with none set, nodes follow x_pitch.
 variable tech::node_xs {}
-proc tech::set_nodes {xs} { variable node_xs; set node_xs $xs }
+# The first usable node: 0 when node 0 sits li.3/2 + li.1/2 inside the
+# cell edge with node 2 still li.1 + li.3 away (an edge node), else 1.
+variable tech::kmin 1
+proc tech::set_nodes {xs} {
+    variable node_xs; variable kmin
+    set node_xs $xs
+    set kmin [expr {[llength $xs] > 2 && [lindex $xs 0] >= [edge_node_x] - 1e-9 &&
+                    [lindex $xs 2] - [lindex $xs 0] >= [r li.1] + [r li.3] - 1e-9 ? 0 : 1}]
+}
+proc tech::edge_node_x {} { return [snap [expr {[r li.1] / 2 + [r li.3] / 2}]] }
 proc tech::node_x {k} {
     variable x_pitch; variable x_origin; variable node_xs
     set n [llength $node_xs]
@@ -133,8 +142,12 @@ proc tech::pin_track {k j} {
     set x [node_x $k]
     set t [snap [expr {0.23 + 0.46 * round(($x - 0.23) / 0.46)}]]
     # the pad may reach toward the track as far as li.3 from li1 of
-    # another net two nodes on (pin_reach where nodes are x_pitch apart)
-    set room [expr {$t > $x ? [node_x [expr {$k + 2}]] - $x : $x - [node_x [expr {$k - 2}]]}]
+    # another net two nodes on; with no node there, only the cell edge
+    # bounds it, and a track lies li.1/2 + li.3/2 inside every edge
+    variable kmin; variable node_xs
+    set k2 [expr {$t > $x ? $k + 2 : $k - 2}]
+    if {$k2 < $kmin || ([llength $node_xs] && $k2 >= [llength $node_xs])} { return $t }
+    set room [expr {abs([node_x $k2] - $x)}]
     set reach [expr {$room - [r li.1] - [r li.3]}]
     return [expr {abs($t - $x) <= $reach + 1e-9 ? $t : ""}]
 }

@@ -97,6 +97,18 @@ lassign [place_and_route $tcell [euler_order [dict get $tcell devices]] 6] tplac
 check "tw211 fits 6 sites" {[dict get $tplace sites] == 6}
 check "tw211 was negotiated" {[dict exists $trouted negotiated]}
 fails "tw211 without negotiation in 6 sites" {route_cell $tcell $tplace 8 0} {*cannot be routed*}
+set txs [dict get $tplace xs]
+check "tw211: nodes two apart keep li.3, the last keeps li.3/2 from the edge" {[apply {{xs w} {
+    for {set k 2} {$k < [llength $xs]} {incr k} {
+        if {[lindex $xs $k] - [lindex $xs [expr {$k - 2}]] < 0.34 - 1e-9} { return 0 }
+    }
+    return [expr {[lindex $xs end] <= $w - 0.17 + 1e-9}] }} $txs [dict get $tplace width]]}
+# an li1 node between the first slot and the edge only where node 2 keeps li.3
+tech::set_nodes {0.17 0.295 0.51 0.725}
+check "edge node usable" {$::tech::kmin == 0}
+tech::set_nodes {0.17 0.26 0.475 0.69}
+check "edge node too close to node 2" {$::tech::kmin == 1}
+tech::set_nodes $txs
 check "tw211: no two nets on neighbouring li1 nodes" {[grid_clashes [dict get $trouted grid]] == 0}
 check "tw211: every port has a pin" {[llength [dict keys [cell_pins $tcell $trouted]]] == 4}
 # long-L option: only the selected devices change; the written netlist
