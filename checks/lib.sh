@@ -3,10 +3,20 @@
 CHECKS=$(dirname "$(realpath "${BASH_SOURCE[0]}")")
 MAGICRC=$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
 
+# Magic orders extracted coupling capacitors (and sums some of them) in an
+# order that follows heap addresses, so two extractions of one cell can
+# differ and so would the Liberty made from them; with address
+# randomisation off (setarch -R) every run gives the same netlist.
+if setarch "$(uname -m)" -R true 2>/dev/null; then
+  NORANDOM=(setarch "$(uname -m)" -R)
+else
+  NORANDOM=(); echo "warning: setarch -R unavailable: Magic extraction may vary between runs" >&2
+fi
+
 # ils_magic SCRIPT.tcl LOG : run Magic in batch (env vars pass the arguments)
 # from a scratch cwd; sets MAGIC_RC.
 ils_magic() {
-  ( cd "$(dirname "$2")" && magic -dnull -noconsole -rcfile "$MAGICRC" "$1" \
+  ( cd "$(dirname "$2")" && "${NORANDOM[@]}" magic -dnull -noconsole -rcfile "$MAGICRC" "$1" \
       </dev/null >"$2" 2>&1 )
   MAGIC_RC=$?
 }

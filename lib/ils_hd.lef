@@ -162,8 +162,7 @@ MACRO ils_hd__buf_1
     ANTENNAGATEAREA 0.126000 ;
     PORT
       LAYER li1 ;
-        RECT 0.145 1.445 0.345 1.615 ;
-        RECT 0.175 1.275 0.775 1.445 ;
+        RECT 0.900 1.105 1.500 1.275 ;
     END
   END A
   PIN VGND
@@ -206,24 +205,25 @@ MACRO ils_hd__buf_1
     ANTENNADIFFAREA 0.437250 ;
     PORT
       LAYER li1 ;
-        RECT 1.465 0.595 1.635 2.465 ;
-        RECT 1.465 0.425 1.695 0.595 ;
-        RECT 1.465 0.255 1.635 0.425 ;
+        RECT 0.210 1.955 0.380 2.465 ;
+        RECT 0.085 1.785 0.380 1.955 ;
+        RECT 0.085 0.595 0.255 1.785 ;
+        RECT 0.085 0.425 0.380 0.595 ;
+        RECT 0.210 0.255 0.380 0.425 ;
     END
   END X
   OBS
       LAYER li1 ;
         RECT 0.000 2.635 1.840 2.805 ;
-        RECT 0.820 2.125 0.990 2.635 ;
-        RECT 0.175 2.295 0.345 2.465 ;
-        RECT 0.175 2.125 0.560 2.295 ;
-        RECT 0.390 1.955 0.560 2.125 ;
-        RECT 0.390 1.785 1.205 1.955 ;
-        RECT 1.035 1.105 1.205 1.785 ;
-        RECT 0.820 0.935 1.205 1.105 ;
-        RECT 0.175 0.765 0.990 0.935 ;
-        RECT 0.175 0.255 0.345 0.765 ;
-        RECT 0.820 0.085 0.990 0.595 ;
+        RECT 0.640 2.125 0.810 2.635 ;
+        RECT 1.115 1.955 1.285 2.465 ;
+        RECT 0.640 1.785 1.285 1.955 ;
+        RECT 0.640 1.615 0.810 1.785 ;
+        RECT 0.425 1.445 0.810 1.615 ;
+        RECT 0.425 0.935 0.595 1.445 ;
+        RECT 0.425 0.765 1.285 0.935 ;
+        RECT 1.115 0.255 1.285 0.765 ;
+        RECT 0.640 0.085 0.810 0.595 ;
         RECT 0.000 -0.085 1.840 0.085 ;
   END
 END ils_hd__buf_1
@@ -336,7 +336,7 @@ MACRO ils_hd__maji3_1
   CLASS CORE ;
   FOREIGN ils_hd__maji3_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 3.680 BY 2.720 ;
+  SIZE 3.220 BY 2.720 ;
   SYMMETRY X Y ;
   SITE unithd ;
   PIN A
@@ -345,7 +345,7 @@ MACRO ils_hd__maji3_1
     ANTENNAGATEAREA 0.252000 ;
     PORT
       LAYER li1 ;
-        RECT 1.895 1.445 2.495 1.615 ;
+        RECT 0.820 1.445 1.420 1.615 ;
     END
   END A
   PIN B
@@ -354,10 +354,8 @@ MACRO ils_hd__maji3_1
     ANTENNAGATEAREA 0.252000 ;
     PORT
       LAYER li1 ;
-        RECT 0.175 1.275 0.345 1.445 ;
-        RECT 2.970 1.275 3.140 1.445 ;
-        RECT 0.145 1.105 3.140 1.275 ;
-        RECT 0.175 0.935 0.345 1.105 ;
+        RECT 2.540 1.275 2.710 1.445 ;
+        RECT 0.145 1.105 2.710 1.275 ;
     END
   END B
   PIN C
@@ -366,7 +364,7 @@ MACRO ils_hd__maji3_1
     ANTENNAGATEAREA 0.252000 ;
     PORT
       LAYER li1 ;
-        RECT 0.820 1.445 1.420 1.615 ;
+        RECT 1.680 1.445 2.280 1.615 ;
     END
   END C
   PIN VGND
@@ -375,7 +373,7 @@ MACRO ils_hd__maji3_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 3.680 0.240 ;
+        RECT 0.000 -0.240 3.220 0.240 ;
     END
   END VGND
   PIN VNB
@@ -391,7 +389,7 @@ MACRO ils_hd__maji3_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 3.870 2.910 ;
+        RECT -0.190 1.305 3.410 2.910 ;
     END
   END VPB
   PIN VPWR
@@ -400,7 +398,7 @@ MACRO ils_hd__maji3_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 3.680 2.960 ;
+        RECT 0.000 2.480 3.220 2.960 ;
     END
   END VPWR
   PIN Y
@@ -409,27 +407,27 @@ MACRO ils_hd__maji3_1
     ANTENNADIFFAREA 0.457800 ;
     PORT
       LAYER li1 ;
-        RECT 1.465 2.295 1.635 2.465 ;
-        RECT 3.185 1.955 3.355 2.465 ;
-        RECT 1.465 2.125 2.065 2.295 ;
-        RECT 1.895 1.955 2.065 2.125 ;
-        RECT 1.895 1.785 3.570 1.955 ;
-        RECT 3.400 0.935 3.570 1.785 ;
-        RECT 1.465 0.765 3.570 0.935 ;
-        RECT 1.465 0.595 1.635 0.765 ;
-        RECT 3.185 0.255 3.355 0.765 ;
-        RECT 1.465 0.425 1.695 0.595 ;
-        RECT 1.465 0.255 1.635 0.425 ;
+        RECT 0.175 2.295 0.345 2.465 ;
+        RECT 1.895 1.955 2.065 2.465 ;
+        RECT 0.175 2.125 0.775 2.295 ;
+        RECT 0.605 1.955 0.775 2.125 ;
+        RECT 0.605 1.785 3.135 1.955 ;
+        RECT 2.965 0.935 3.135 1.785 ;
+        RECT 0.175 0.765 3.135 0.935 ;
+        RECT 0.175 0.595 0.345 0.765 ;
+        RECT 1.895 0.255 2.065 0.765 ;
+        RECT 0.145 0.425 0.345 0.595 ;
+        RECT 0.175 0.255 0.345 0.425 ;
     END
   END Y
   OBS
       LAYER li1 ;
-        RECT 0.000 2.635 3.680 2.805 ;
-        RECT 0.175 2.125 0.345 2.635 ;
-        RECT 2.325 2.125 2.495 2.635 ;
-        RECT 0.175 0.085 0.345 0.595 ;
-        RECT 2.325 0.085 2.495 0.595 ;
-        RECT 0.000 -0.085 3.680 0.085 ;
+        RECT 0.000 2.635 3.220 2.805 ;
+        RECT 1.035 2.125 1.205 2.635 ;
+        RECT 2.755 2.125 2.925 2.635 ;
+        RECT 1.035 0.085 1.205 0.595 ;
+        RECT 2.755 0.085 2.925 0.595 ;
+        RECT 0.000 -0.085 3.220 0.085 ;
   END
 END ils_hd__maji3_1
 MACRO ils_hd__tw211_1
@@ -445,7 +443,7 @@ MACRO ils_hd__tw211_1
     ANTENNAGATEAREA 0.126000 ;
     PORT
       LAYER li1 ;
-        RECT 1.035 1.105 1.810 1.275 ;
+        RECT 0.955 1.105 1.725 1.275 ;
     END
   END A
   PIN B
@@ -454,7 +452,7 @@ MACRO ils_hd__tw211_1
     ANTENNAGATEAREA 0.126000 ;
     PORT
       LAYER li1 ;
-        RECT 0.605 1.445 1.205 1.615 ;
+        RECT 1.525 1.445 2.155 1.615 ;
     END
   END B
   PIN C
@@ -463,9 +461,9 @@ MACRO ils_hd__tw211_1
     ANTENNAGATEAREA 0.126000 ;
     PORT
       LAYER li1 ;
-        RECT 0.175 1.275 0.345 1.445 ;
-        RECT 0.145 1.105 0.345 1.275 ;
-        RECT 0.175 0.935 0.345 1.105 ;
+        RECT 2.415 1.275 2.585 1.445 ;
+        RECT 2.415 1.105 2.615 1.275 ;
+        RECT 2.415 0.935 2.585 1.105 ;
     END
   END C
   PIN VGND
@@ -508,28 +506,27 @@ MACRO ils_hd__tw211_1
     ANTENNADIFFAREA 0.437250 ;
     PORT
       LAYER li1 ;
-        RECT 2.415 0.595 2.585 2.465 ;
-        RECT 2.415 0.425 2.615 0.595 ;
-        RECT 2.415 0.255 2.585 0.425 ;
+        RECT 0.175 0.595 0.345 2.465 ;
+        RECT 0.145 0.425 0.345 0.595 ;
+        RECT 0.175 0.255 0.345 0.425 ;
     END
   END X
   OBS
       LAYER li1 ;
         RECT 0.000 2.635 2.760 2.805 ;
-        RECT 0.605 2.125 0.775 2.635 ;
-        RECT 1.985 1.785 2.155 2.635 ;
-        RECT 0.175 1.955 0.345 2.465 ;
-        RECT 1.035 1.955 1.205 2.465 ;
-        RECT 1.465 1.785 1.635 2.465 ;
-        RECT 0.175 1.785 1.205 1.955 ;
-        RECT 1.465 1.615 1.810 1.785 ;
-        RECT 1.640 1.445 2.155 1.615 ;
-        RECT 1.985 0.935 2.155 1.445 ;
-        RECT 1.035 0.765 2.155 0.935 ;
-        RECT 1.035 0.255 1.205 0.765 ;
-        RECT 0.175 0.085 0.345 0.595 ;
-        RECT 1.465 0.085 1.635 0.595 ;
-        RECT 1.985 0.085 2.155 0.595 ;
+        RECT 0.605 1.785 0.775 2.635 ;
+        RECT 1.985 2.125 2.155 2.635 ;
+        RECT 1.125 1.615 1.295 2.465 ;
+        RECT 1.555 1.955 1.725 2.465 ;
+        RECT 2.415 1.955 2.585 2.465 ;
+        RECT 1.555 1.785 2.585 1.955 ;
+        RECT 0.605 1.445 1.295 1.615 ;
+        RECT 0.605 0.935 0.775 1.445 ;
+        RECT 0.605 0.765 1.725 0.935 ;
+        RECT 1.555 0.255 1.725 0.765 ;
+        RECT 0.605 0.085 0.775 0.595 ;
+        RECT 1.125 0.085 1.295 0.595 ;
+        RECT 2.415 0.085 2.585 0.595 ;
         RECT 0.000 -0.085 2.760 0.085 ;
   END
 END ils_hd__tw211_1
@@ -546,8 +543,7 @@ MACRO ils_hd__maj3lp_1
     ANTENNAGATEAREA 0.588000 ;
     PORT
       LAYER li1 ;
-        RECT 3.185 1.445 4.215 1.615 ;
-        RECT 1.465 1.275 3.355 1.445 ;
+        RECT 3.615 1.105 4.215 1.275 ;
     END
   END A
   PIN B
@@ -556,9 +552,8 @@ MACRO ils_hd__maj3lp_1
     ANTENNAGATEAREA 0.588000 ;
     PORT
       LAYER li1 ;
-        RECT 2.540 1.785 4.860 1.955 ;
-        RECT 2.110 1.615 2.710 1.785 ;
-        RECT 4.690 1.445 4.860 1.785 ;
+        RECT 1.465 1.445 1.695 1.615 ;
+        RECT 1.465 1.275 3.355 1.445 ;
     END
   END B
   PIN C
@@ -567,9 +562,8 @@ MACRO ils_hd__maj3lp_1
     ANTENNAGATEAREA 0.588000 ;
     PORT
       LAYER li1 ;
-        RECT 3.615 1.105 5.935 1.275 ;
-        RECT 3.185 0.935 3.785 1.105 ;
-        RECT 3.185 0.765 3.355 0.935 ;
+        RECT 5.120 1.785 5.375 1.955 ;
+        RECT 2.110 1.615 5.935 1.785 ;
     END
   END C
   PIN VGND
@@ -629,14 +623,11 @@ MACRO ils_hd__maj3lp_1
         RECT 0.820 1.785 1.635 1.955 ;
         RECT 0.820 1.105 0.990 1.785 ;
         RECT 0.820 0.935 2.925 1.105 ;
-        RECT 2.755 0.595 2.925 0.935 ;
-        RECT 4.045 0.765 6.365 0.935 ;
-        RECT 4.045 0.595 4.215 0.765 ;
+        RECT 2.755 0.765 6.365 0.935 ;
+        RECT 2.755 0.255 2.925 0.765 ;
         RECT 6.195 0.255 6.365 0.765 ;
         RECT 1.035 0.085 1.205 0.595 ;
-        RECT 2.755 0.425 4.215 0.595 ;
         RECT 4.475 0.085 4.645 0.595 ;
-        RECT 2.755 0.255 2.925 0.425 ;
         RECT 0.000 -0.085 6.900 0.085 ;
   END
 END ils_hd__maj3lp_1

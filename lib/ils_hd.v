@@ -85,7 +85,7 @@ module ils_hd__buf_1 (
     assign X = A;
 
     specify
-        (A => X) = (0.1149, 0.1478);  // positive unate
+        (A => X) = (0.1137, 0.1461);  // positive unate
     endspecify
 endmodule
 `endcelldefine
@@ -143,9 +143,9 @@ module ils_hd__maji3_1 (
     assign Y = (!A & !B) | (!A & !C) | (!B & !C);
 
     specify
-        (A => Y) = (0.4581, 0.1105);  // negative unate
-        (B => Y) = (0.4711, 0.1058);  // negative unate
-        (C => Y) = (0.3931, 0.1014);  // negative unate
+        (A => Y) = (0.4706, 0.1159);  // negative unate
+        (B => Y) = (0.4907, 0.1114);  // negative unate
+        (C => Y) = (0.4285, 0.1074);  // negative unate
     endspecify
 endmodule
 `endcelldefine
@@ -173,9 +173,9 @@ module ils_hd__tw211_1 (
     assign X = (B & C) | A;
 
     specify
-        (A => X) = (0.1145, 0.1997);  // positive unate
-        (B => X) = (0.1485, 0.2724);  // positive unate
-        (C => X) = (0.1515, 0.3176);  // positive unate
+        (A => X) = (0.1146, 0.2000);  // positive unate
+        (B => X) = (0.1486, 0.2725);  // positive unate
+        (C => X) = (0.1521, 0.3176);  // positive unate
     endspecify
 endmodule
 `endcelldefine
@@ -203,9 +203,9 @@ module ils_hd__maj3lp_1 (
     assign X = (B & C) | (A & C) | (A & B);
 
     specify
-        (A => X) = (0.4568, 1.1131);  // positive unate
-        (B => X) = (0.4620, 1.1659);  // positive unate
-        (C => X) = (0.4569, 1.0051);  // positive unate
+        (A => X) = (0.4572, 1.1100);  // positive unate
+        (B => X) = (0.4511, 1.1601);  // positive unate
+        (C => X) = (0.4494, 0.9955);  // positive unate
     endspecify
 endmodule
 `endcelldefine

@@ -71,7 +71,10 @@ files.
    style): every net is rerouted each round, paying for nodes near other
    nets and for nodes that were congested before, until no two nets touch.
    A pin is an li1 pad centred on the hd track beside a node of its net
-   (`tech::pin_track`). If routing fails, `place_and_route` widens column
+   (`tech::pin_track`). An extra li1 node can sit between the first slot and
+   the cell edge (the placement is shifted right just enough, 0.035 um) and
+   another at the far edge, so an output at the edge can run past the gate
+   contact next to it. If routing fails, `place_and_route` widens column
    boundaries and tries the other equal-break orders. If nothing fits, the
    cell fails with "cannot be placed and routed".
 6. **layout** (`src/layout.tcl`): writes a Magic Tcl script with full-width
@@ -139,8 +142,11 @@ the time per cell, corner and arc.
 - `reports/cells.md`: sites, area, devices, breaks, DRC and LVS for each
   cell, next to the nearest kit cell.
 - Verilog model, RC extraction and ngspice at tt and ss (`tests/checks/30_sim.sh`),
-  producing `reports/sim.md`, `reports/leakage.csv`, `reports/datasheets/` and
-  `reports/longl.md` (each lp variant next to its base cell).
+  producing `reports/sim.md`, `reports/leakage.csv` and `reports/longl.md`
+  (each lp variant next to its base cell). `make datasheets` writes
+  `reports/datasheets/` from those results and the committed Liberty: leakage
+  per state, ngspice delays, Liberty timing, energy and pin capacitance at
+  three corners next to the kit cell's, and the lp trade.
 - LEF (`lib/ils_hd.lef`): it must equal the regenerated file, agree with
   Magic's `lef write`, and read in OpenROAD without a warning.
 - Originality: every cell is XORed against the same-width kit cells
@@ -175,16 +181,17 @@ always has to cross the output's pull-up to pull-down connection. The router
 also knows poly jumper columns at the cell edge for such crossings, but it
 does not need them today.
 
-Area: inv_1 (3 sites), inv_2 (3), maji3_1 (8) and tw211_1 (6, as a21o_1)
-match their kit cells. buf_1 (4 vs 3) and maj3_1 (9 vs 8) are one site
-wider:
+Area: inv_1 (3 sites), inv_2 (3) and tw211_1 (6, as a21o_1) match their
+kit cells; maji3_1 (7) is one site narrower than maj3_1 (8). buf_1 (4 vs 3)
+and maj3_1 (9 vs 8) are one site wider:
 - buf_1's first stage is narrower than its second (0.42 um against 0.65 and
   1.0 um), so the shared power slot needs the poly.4 step and the poly.7
   spread (0.045 um), which tips it over 3 sites; the kit's buf_1 gives both
   stages the same widths.
 - maj3_1 places in 8 sites, but neither router finds an li1-only route
   there: the output inverter's pad, the inputs' pins on hd tracks and the
-  internal node that joins both ends of the diffusion leave no room. The
+  internal node that joins both ends of the diffusion leave no room, and
+  negotiation does not converge. The
   kit's maj3_1 routes two of its inputs in poly through the channel; the
   router here knows poly only as jumper columns beside the diffusion.
 The lp variants are wider than maj3_1 by design (long gates sit two nodes

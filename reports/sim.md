@@ -14,7 +14,7 @@ values given.
 
 ### tt: 25 C, VDD 1.80 V
 
-ngspice run time 70.8 s; 0 failures.
+ngspice run time 55.3 s; 0 failures.
 
 | cell | arc | other inputs | delay ps |
 |---|---|---|---|
@@ -22,8 +22,8 @@ ngspice run time 70.8 s; 0 failures.
 | ils_hd__inv_1 | A fall -> Y rise | - | 128.5 |
 | ils_hd__inv_2 | A rise -> Y fall | - | 49.7 |
 | ils_hd__inv_2 | A fall -> Y rise | - | 85.0 |
-| ils_hd__buf_1 | A rise -> X rise | - | 162.3 |
-| ils_hd__buf_1 | A fall -> X fall | - | 175.2 |
+| ils_hd__buf_1 | A rise -> X rise | - | 160.1 |
+| ils_hd__buf_1 | A fall -> X fall | - | 173.1 |
 | ils_hd__maj3_1 | A rise -> X rise | B=0 C=1 | 231.9 |
 | ils_hd__maj3_1 | A fall -> X fall | B=0 C=1 | 430.4 |
 | ils_hd__maj3_1 | B rise -> X rise | A=0 C=1 | 229.7 |
@@ -36,40 +36,40 @@ ngspice run time 70.8 s; 0 failures.
 | ils_hd__maj3_1 | B fall -> X fall | A=1 C=0 | 352.5 |
 | ils_hd__maj3_1 | C rise -> X rise | A=1 B=0 | 228.1 |
 | ils_hd__maj3_1 | C fall -> X fall | A=1 B=0 | 351.6 |
-| ils_hd__maji3_1 | A rise -> Y fall | B=0 C=1 | 161.4 |
-| ils_hd__maji3_1 | A fall -> Y rise | B=0 C=1 | 653.6 |
-| ils_hd__maji3_1 | B rise -> Y fall | A=0 C=1 | 159.8 |
-| ils_hd__maji3_1 | B fall -> Y rise | A=0 C=1 | 668.9 |
-| ils_hd__maji3_1 | A rise -> Y fall | B=1 C=0 | 170.0 |
-| ils_hd__maji3_1 | A fall -> Y rise | B=1 C=0 | 608.1 |
-| ils_hd__maji3_1 | C rise -> Y fall | A=0 B=1 | 154.1 |
-| ils_hd__maji3_1 | C fall -> Y rise | A=0 B=1 | 592.1 |
-| ils_hd__maji3_1 | B rise -> Y fall | A=1 C=0 | 171.4 |
-| ils_hd__maji3_1 | B fall -> Y rise | A=1 C=0 | 576.8 |
-| ils_hd__maji3_1 | C rise -> Y fall | A=1 B=0 | 157.2 |
-| ils_hd__maji3_1 | C fall -> Y rise | A=1 B=0 | 565.3 |
-| ils_hd__tw211_1 | A rise -> X rise | B=0 C=0 | 159.0 |
-| ils_hd__tw211_1 | A fall -> X fall | B=0 C=0 | 231.4 |
-| ils_hd__tw211_1 | A rise -> X rise | B=0 C=1 | 159.1 |
-| ils_hd__tw211_1 | A fall -> X fall | B=0 C=1 | 273.9 |
-| ils_hd__tw211_1 | B rise -> X rise | A=0 C=1 | 194.3 |
-| ils_hd__tw211_1 | B fall -> X fall | A=0 C=1 | 306.6 |
-| ils_hd__tw211_1 | A rise -> X rise | B=1 C=0 | 165.3 |
-| ils_hd__tw211_1 | A fall -> X fall | B=1 C=0 | 324.0 |
-| ils_hd__tw211_1 | C rise -> X rise | A=0 B=1 | 198.2 |
-| ils_hd__tw211_1 | C fall -> X fall | A=0 B=1 | 353.3 |
-| ils_hd__maj3lp_1 | A rise -> X rise | B=0 C=1 | 572.7 |
-| ils_hd__maj3lp_1 | A fall -> X fall | B=0 C=1 | 1199.6 |
-| ils_hd__maj3lp_1 | B rise -> X rise | A=0 C=1 | 586.9 |
-| ils_hd__maj3lp_1 | B fall -> X fall | A=0 C=1 | 1252.7 |
-| ils_hd__maj3lp_1 | A rise -> X rise | B=1 C=0 | 549.9 |
-| ils_hd__maj3lp_1 | A fall -> X fall | B=1 C=0 | 1062.2 |
-| ils_hd__maj3lp_1 | C rise -> X rise | A=0 B=1 | 580.1 |
-| ils_hd__maj3lp_1 | C fall -> X fall | A=0 B=1 | 1084.7 |
-| ils_hd__maj3lp_1 | B rise -> X rise | A=1 C=0 | 547.4 |
-| ils_hd__maj3lp_1 | B fall -> X fall | A=1 C=0 | 899.3 |
-| ils_hd__maj3lp_1 | C rise -> X rise | A=1 B=0 | 560.7 |
-| ils_hd__maj3lp_1 | C fall -> X fall | A=1 B=0 | 935.2 |
+| ils_hd__maji3_1 | A rise -> Y fall | B=0 C=1 | 166.9 |
+| ils_hd__maji3_1 | A fall -> Y rise | B=0 C=1 | 665.9 |
+| ils_hd__maji3_1 | B rise -> Y fall | A=0 C=1 | 164.5 |
+| ils_hd__maji3_1 | B fall -> Y rise | A=0 C=1 | 688.6 |
+| ils_hd__maji3_1 | A rise -> Y fall | B=1 C=0 | 172.3 |
+| ils_hd__maji3_1 | A fall -> Y rise | B=1 C=0 | 629.5 |
+| ils_hd__maji3_1 | C rise -> Y fall | A=0 B=1 | 159.5 |
+| ils_hd__maji3_1 | C fall -> Y rise | A=0 B=1 | 626.8 |
+| ils_hd__maji3_1 | B rise -> Y fall | A=1 C=0 | 176.3 |
+| ils_hd__maji3_1 | B fall -> Y rise | A=1 C=0 | 598.8 |
+| ils_hd__maji3_1 | C rise -> Y fall | A=1 B=0 | 166.3 |
+| ils_hd__maji3_1 | C fall -> Y rise | A=1 B=0 | 590.0 |
+| ils_hd__tw211_1 | A rise -> X rise | B=0 C=0 | 159.1 |
+| ils_hd__tw211_1 | A fall -> X fall | B=0 C=0 | 231.5 |
+| ils_hd__tw211_1 | A rise -> X rise | B=0 C=1 | 159.2 |
+| ils_hd__tw211_1 | A fall -> X fall | B=0 C=1 | 274.1 |
+| ils_hd__tw211_1 | B rise -> X rise | A=0 C=1 | 194.5 |
+| ils_hd__tw211_1 | B fall -> X fall | A=0 C=1 | 306.8 |
+| ils_hd__tw211_1 | A rise -> X rise | B=1 C=0 | 165.5 |
+| ils_hd__tw211_1 | A fall -> X fall | B=1 C=0 | 324.1 |
+| ils_hd__tw211_1 | C rise -> X rise | A=0 B=1 | 198.8 |
+| ils_hd__tw211_1 | C fall -> X fall | A=0 B=1 | 353.5 |
+| ils_hd__maj3lp_1 | A rise -> X rise | B=0 C=1 | 573.4 |
+| ils_hd__maj3lp_1 | A fall -> X fall | B=0 C=1 | 1195.9 |
+| ils_hd__maj3lp_1 | B rise -> X rise | A=0 C=1 | 573.6 |
+| ils_hd__maj3lp_1 | B fall -> X fall | A=0 C=1 | 1246.3 |
+| ils_hd__maj3lp_1 | A rise -> X rise | B=1 C=0 | 552.0 |
+| ils_hd__maj3lp_1 | A fall -> X fall | B=1 C=0 | 1054.9 |
+| ils_hd__maj3lp_1 | C rise -> X rise | A=0 B=1 | 570.3 |
+| ils_hd__maj3lp_1 | C fall -> X fall | A=0 B=1 | 1073.8 |
+| ils_hd__maj3lp_1 | B rise -> X rise | A=1 C=0 | 547.9 |
+| ils_hd__maj3lp_1 | B fall -> X fall | A=1 C=0 | 883.2 |
+| ils_hd__maj3lp_1 | C rise -> X rise | A=1 B=0 | 559.8 |
+| ils_hd__maj3lp_1 | C fall -> X fall | A=1 B=0 | 919.7 |
 | ils_hd__maji3lp_1 | A rise -> Y fall | B=0 C=1 | 295.5 |
 | ils_hd__maji3lp_1 | A fall -> Y rise | B=0 C=1 | 1573.7 |
 | ils_hd__maji3lp_1 | B rise -> Y fall | A=0 C=1 | 277.8 |
@@ -95,7 +95,7 @@ ngspice run time 70.8 s; 0 failures.
 
 ### ss: 100 C, VDD 1.60 V
 
-ngspice run time 72.1 s; 0 failures.
+ngspice run time 59.7 s; 0 failures.
 
 | cell | arc | other inputs | delay ps |
 |---|---|---|---|
@@ -103,8 +103,8 @@ ngspice run time 72.1 s; 0 failures.
 | ils_hd__inv_1 | A fall -> Y rise | - | 168.3 |
 | ils_hd__inv_2 | A rise -> Y fall | - | 65.5 |
 | ils_hd__inv_2 | A fall -> Y rise | - | 108.4 |
-| ils_hd__buf_1 | A rise -> X rise | - | 227.8 |
-| ils_hd__buf_1 | A fall -> X fall | - | 266.0 |
+| ils_hd__buf_1 | A rise -> X rise | - | 225.3 |
+| ils_hd__buf_1 | A fall -> X fall | - | 263.2 |
 | ils_hd__maj3_1 | A rise -> X rise | B=0 C=1 | 359.0 |
 | ils_hd__maj3_1 | A fall -> X fall | B=0 C=1 | 712.6 |
 | ils_hd__maj3_1 | B rise -> X rise | A=0 C=1 | 355.7 |
@@ -117,40 +117,40 @@ ngspice run time 72.1 s; 0 failures.
 | ils_hd__maj3_1 | B fall -> X fall | A=1 C=0 | 586.4 |
 | ils_hd__maj3_1 | C rise -> X rise | A=1 B=0 | 348.6 |
 | ils_hd__maj3_1 | C fall -> X fall | A=1 B=0 | 587.6 |
-| ils_hd__maji3_1 | A rise -> Y fall | B=0 C=1 | 275.5 |
-| ils_hd__maji3_1 | A fall -> Y rise | B=0 C=1 | 1080.6 |
-| ils_hd__maji3_1 | B rise -> Y fall | A=0 C=1 | 270.5 |
-| ils_hd__maji3_1 | B fall -> Y rise | A=0 C=1 | 1107.9 |
-| ils_hd__maji3_1 | A rise -> Y fall | B=1 C=0 | 290.8 |
-| ils_hd__maji3_1 | A fall -> Y rise | B=1 C=0 | 1002.0 |
-| ils_hd__maji3_1 | C rise -> Y fall | A=0 B=1 | 257.6 |
-| ils_hd__maji3_1 | C fall -> Y rise | A=0 B=1 | 973.2 |
-| ils_hd__maji3_1 | B rise -> Y fall | A=1 C=0 | 291.2 |
-| ils_hd__maji3_1 | B fall -> Y rise | A=1 C=0 | 947.7 |
-| ils_hd__maji3_1 | C rise -> Y fall | A=1 B=0 | 264.1 |
-| ils_hd__maji3_1 | C fall -> Y rise | A=1 B=0 | 927.2 |
-| ils_hd__tw211_1 | A rise -> X rise | B=0 C=0 | 225.2 |
-| ils_hd__tw211_1 | A fall -> X fall | B=0 C=0 | 369.0 |
-| ils_hd__tw211_1 | A rise -> X rise | B=0 C=1 | 225.3 |
-| ils_hd__tw211_1 | A fall -> X fall | B=0 C=1 | 448.4 |
-| ils_hd__tw211_1 | B rise -> X rise | A=0 C=1 | 292.3 |
-| ils_hd__tw211_1 | B fall -> X fall | A=0 C=1 | 499.9 |
-| ils_hd__tw211_1 | A rise -> X rise | B=1 C=0 | 235.4 |
-| ils_hd__tw211_1 | A fall -> X fall | B=1 C=0 | 525.7 |
-| ils_hd__tw211_1 | C rise -> X rise | A=0 B=1 | 301.4 |
-| ils_hd__tw211_1 | C fall -> X fall | A=0 B=1 | 570.4 |
-| ils_hd__maj3lp_1 | A rise -> X rise | B=0 C=1 | 920.8 |
-| ils_hd__maj3lp_1 | A fall -> X fall | B=0 C=1 | 1782.4 |
-| ils_hd__maj3lp_1 | B rise -> X rise | A=0 C=1 | 939.7 |
-| ils_hd__maj3lp_1 | B fall -> X fall | A=0 C=1 | 1849.1 |
-| ils_hd__maj3lp_1 | A rise -> X rise | B=1 C=0 | 883.6 |
-| ils_hd__maj3lp_1 | A fall -> X fall | B=1 C=0 | 1585.4 |
-| ils_hd__maj3lp_1 | C rise -> X rise | A=0 B=1 | 926.7 |
-| ils_hd__maj3lp_1 | C fall -> X fall | A=0 B=1 | 1612.8 |
-| ils_hd__maj3lp_1 | B rise -> X rise | A=1 C=0 | 876.4 |
-| ils_hd__maj3lp_1 | B fall -> X fall | A=1 C=0 | 1355.2 |
-| ils_hd__maj3lp_1 | C rise -> X rise | A=1 B=0 | 894.2 |
-| ils_hd__maj3lp_1 | C fall -> X fall | A=1 B=0 | 1404.0 |
+| ils_hd__maji3_1 | A rise -> Y fall | B=0 C=1 | 284.5 |
+| ils_hd__maji3_1 | A fall -> Y rise | B=0 C=1 | 1098.5 |
+| ils_hd__maji3_1 | B rise -> Y fall | A=0 C=1 | 279.0 |
+| ils_hd__maji3_1 | B fall -> Y rise | A=0 C=1 | 1138.7 |
+| ils_hd__maji3_1 | A rise -> Y fall | B=1 C=0 | 295.4 |
+| ils_hd__maji3_1 | A fall -> Y rise | B=1 C=0 | 1037.4 |
+| ils_hd__maji3_1 | C rise -> Y fall | A=0 B=1 | 268.4 |
+| ils_hd__maji3_1 | C fall -> Y rise | A=0 B=1 | 1032.5 |
+| ils_hd__maji3_1 | B rise -> Y fall | A=1 C=0 | 300.4 |
+| ils_hd__maji3_1 | B fall -> Y rise | A=1 C=0 | 986.7 |
+| ils_hd__maji3_1 | C rise -> Y fall | A=1 B=0 | 280.4 |
+| ils_hd__maji3_1 | C fall -> Y rise | A=1 B=0 | 971.0 |
+| ils_hd__tw211_1 | A rise -> X rise | B=0 C=0 | 225.3 |
+| ils_hd__tw211_1 | A fall -> X fall | B=0 C=0 | 369.2 |
+| ils_hd__tw211_1 | A rise -> X rise | B=0 C=1 | 225.5 |
+| ils_hd__tw211_1 | A fall -> X fall | B=0 C=1 | 448.7 |
+| ils_hd__tw211_1 | B rise -> X rise | A=0 C=1 | 292.5 |
+| ils_hd__tw211_1 | B fall -> X fall | A=0 C=1 | 500.4 |
+| ils_hd__tw211_1 | A rise -> X rise | B=1 C=0 | 235.6 |
+| ils_hd__tw211_1 | A fall -> X fall | B=1 C=0 | 525.8 |
+| ils_hd__tw211_1 | C rise -> X rise | A=0 B=1 | 302.4 |
+| ils_hd__tw211_1 | C fall -> X fall | A=0 B=1 | 570.7 |
+| ils_hd__maj3lp_1 | A rise -> X rise | B=0 C=1 | 919.5 |
+| ils_hd__maj3lp_1 | A fall -> X fall | B=0 C=1 | 1773.0 |
+| ils_hd__maj3lp_1 | B rise -> X rise | A=0 C=1 | 922.9 |
+| ils_hd__maj3lp_1 | B fall -> X fall | A=0 C=1 | 1838.7 |
+| ils_hd__maj3lp_1 | A rise -> X rise | B=1 C=0 | 883.2 |
+| ils_hd__maj3lp_1 | A fall -> X fall | B=1 C=0 | 1572.6 |
+| ils_hd__maj3lp_1 | C rise -> X rise | A=0 B=1 | 914.6 |
+| ils_hd__maj3lp_1 | C fall -> X fall | A=0 B=1 | 1596.9 |
+| ils_hd__maj3lp_1 | B rise -> X rise | A=1 C=0 | 874.1 |
+| ils_hd__maj3lp_1 | B fall -> X fall | A=1 C=0 | 1333.3 |
+| ils_hd__maj3lp_1 | C rise -> X rise | A=1 B=0 | 891.1 |
+| ils_hd__maj3lp_1 | C fall -> X fall | A=1 B=0 | 1381.9 |
 | ils_hd__maji3lp_1 | A rise -> Y fall | B=0 C=1 | 501.5 |
 | ils_hd__maji3lp_1 | A fall -> Y rise | B=0 C=1 | 2251.1 |
 | ils_hd__maji3lp_1 | B rise -> Y fall | A=0 C=1 | 468.2 |
@@ -193,8 +193,8 @@ themselves, and ours (R+C) for what the layout leaks.
 | ils_hd__inv_2 | tt | 1.621 | 93% | 1.640 | inv_2 | 1.640 | 0.99 | missed |
 | ils_hd__buf_1 | tt | 1.954 | 96% | 1.973 | buf_1 | 1.550 | 1.26 | missed |
 | ils_hd__maj3_1 | tt | 3.403 | 97% | 3.462 | maj3_1 | 3.463 | 0.98 | missed |
-| ils_hd__maji3_1 | tt | 2.592 | 99% | 2.642 | maj3_1 | 3.463 | 0.75 | missed |
-| ils_hd__tw211_1 | tt | 1.802 | 95% | 1.831 | a21o_1 | 1.506 | 1.20 | missed |
+| ils_hd__maji3_1 | tt | 2.589 | 99% | 2.640 | maj3_1 | 3.463 | 0.75 | missed |
+| ils_hd__tw211_1 | tt | 1.801 | 95% | 1.830 | a21o_1 | 1.506 | 1.20 | missed |
 | ils_hd__maj3lp_1 | tt | 1.551 | 86% | 1.608 | maj3_1 | 3.463 | 0.45 | met |
 | ils_hd__maji3lp_1 | tt | 1.446 | 89% | 1.494 | maj3_1 | 3.463 | 0.42 | met |
 | ils_hd__tw211lp_1 | tt | 0.787 | 77% | 0.816 | a21o_1 | 1.506 | 0.52 | missed |
@@ -202,10 +202,10 @@ themselves, and ours (R+C) for what the layout leaks.
 | ils_hd__inv_2 | ss | 4.290 | 13% | 3.538 | inv_2 | 3.538 | 1.21 | missed |
 | ils_hd__buf_1 | ss | 4.642 | 39% | 2.159 | buf_1 | 1.734 | 2.68 | missed |
 | ils_hd__maj3_1 | ss | 6.332 | 44% | 2.648 | maj3_1 | 2.648 | 2.39 | missed |
-| ils_hd__maji3_1 | ss | 3.336 | 57% | 0.878 | maj3_1 | 2.648 | 1.26 | missed |
-| ils_hd__tw211_1 | ss | 5.114 | 37% | 2.463 | a21o_1 | 4.192 | 1.22 | missed |
+| ils_hd__maji3_1 | ss | 3.074 | 58% | 0.876 | maj3_1 | 2.648 | 1.16 | missed |
+| ils_hd__tw211_1 | ss | 5.113 | 37% | 2.463 | a21o_1 | 4.192 | 1.22 | missed |
 | ils_hd__maj3lp_1 | ss | 12.092 | 25% | 6.556 | maj3_1 | 2.648 | 4.57 | missed |
 | ils_hd__maji3lp_1 | ss | 8.635 | 24% | 4.904 | maj3_1 | 2.648 | 3.26 | missed |
 | ils_hd__tw211lp_1 | ss | 8.776 | 23% | 5.192 | a21o_1 | 4.192 | 2.09 | missed |
 
-Leakage goal: missed by ils_hd__inv_1 tt (0.99), ils_hd__inv_2 tt (0.99), ils_hd__buf_1 tt (1.26), ils_hd__maj3_1 tt (0.98), ils_hd__maji3_1 tt (0.75), ils_hd__tw211_1 tt (1.20), ils_hd__tw211lp_1 tt (0.52), ils_hd__inv_1 ss (1.84), ils_hd__inv_2 ss (1.21), ils_hd__buf_1 ss (2.68), ils_hd__maj3_1 ss (2.39), ils_hd__maji3_1 ss (1.26), ils_hd__tw211_1 ss (1.22), ils_hd__maj3lp_1 ss (4.57), ils_hd__maji3lp_1 ss (3.26), ils_hd__tw211lp_1 ss (2.09).
+Leakage goal: missed by ils_hd__inv_1 tt (0.99), ils_hd__inv_2 tt (0.99), ils_hd__buf_1 tt (1.26), ils_hd__maj3_1 tt (0.98), ils_hd__maji3_1 tt (0.75), ils_hd__tw211_1 tt (1.20), ils_hd__tw211lp_1 tt (0.52), ils_hd__inv_1 ss (1.84), ils_hd__inv_2 ss (1.21), ils_hd__buf_1 ss (2.68), ils_hd__maj3_1 ss (2.39), ils_hd__maji3_1 ss (1.16), ils_hd__tw211_1 ss (1.22), ils_hd__maj3lp_1 ss (4.57), ils_hd__maji3lp_1 ss (3.26), ils_hd__tw211lp_1 ss (2.09).

@@ -52,8 +52,8 @@ held at the values given (reports/sim.md).
 
 | arc | other inputs | tt: 25 C, VDD 1.80 V ps | ss: 100 C, VDD 1.60 V ps |
 |---|---|---|---|
-| A rise -> X rise | - | 162.3 | 227.8 |
-| A fall -> X fall | - | 175.2 | 266.0 |
+| A rise -> X rise | - | 160.1 | 225.3 |
+| A fall -> X fall | - | 173.1 | 263.2 |
 
 ## Timing and energy from the Liberty
 
@@ -72,22 +72,22 @@ charge bookkeeping gives some back.
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | A -> X | positive | 114.9 / 100.0 | 147.8 / 100.2 | 82.1 / 70.6 | 46.9 / 39.1 | 15.05 / 12.51 | 1.93 / 3.63 |
+| A -> X | A -> X | positive | 113.7 / 100.0 | 146.1 / 100.2 | 81.4 / 70.6 | 45.9 / 39.1 | 15.18 / 12.51 | 1.91 / 3.63 |
 
 ### ss: 100 C, VDD 1.60 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | A -> X | positive | 164.1 / 170.7 | 226.8 / 171.1 | 111.1 / 114.6 | 70.6 / 74.9 | 12.27 / 10.41 | 1.61 / 3.40 |
+| A -> X | A -> X | positive | 162.7 / 170.7 | 224.5 / 171.1 | 110.2 / 114.6 | 69.7 / 74.9 | 12.38 / 10.41 | 1.60 / 3.40 |
 
 ### ff: -40 C, VDD 1.95 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | A -> X | positive | 93.2 / 68.6 | 109.3 / 71.7 | 73.1 / 52.2 | 34.8 / 27.1 | 17.10 / 14.10 | 2.15 / 3.70 |
+| A -> X | A -> X | positive | 92.2 / 68.6 | 108.0 / 71.7 | 72.4 / 52.2 | 33.9 / 27.1 | 17.24 / 14.10 | 2.13 / 3.70 |
 
 ### Input pin capacitance, fF (ours / kit)
 
 | pin | kit pin | tt | ss | ff |
 |---|---|---|---|---|
-| A | A | 1.64 / 2.10 | 1.60 / 2.06 | 1.68 / 2.16 |
+| A | A | 1.69 / 2.10 | 1.64 / 2.06 | 1.72 / 2.16 |

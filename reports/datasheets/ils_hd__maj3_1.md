@@ -56,7 +56,7 @@ the kit's SPICE netlist at the same input state (pins as above), gmin 1e-15.
 | A=1 B=1 C=1 | tt | 6.870 | 98% | 6.912 | 0.99 |
 | **mean** | tt | **3.403** | | **3.463** | **0.98** |
 | A=0 B=0 C=0 | ss | 4.327 | 45% | 0.812 | 5.33 |
-| A=0 B=0 C=1 | ss | 5.754 | 34% | 0.959 | 6.00 |
+| A=0 B=0 C=1 | ss | 5.754 | 34% | 0.958 | 6.00 |
 | A=0 B=1 C=0 | ss | 5.055 | 39% | 0.960 | 5.27 |
 | A=0 B=1 C=1 | ss | 7.770 | 45% | 4.809 | 1.62 |
 | A=1 B=0 C=0 | ss | 4.356 | 45% | 0.957 | 4.55 |
@@ -143,4 +143,4 @@ mean of the ngspice 10 fF delays. reports/longl.md compares every pair.
 | cell | sites | area um2 | leak tt pA | leak ss pA | tt delay ps (Liberty) | tt delay ps (ngspice 10 fF) |
 |---|---|---|---|---|---|---|
 | **ils_hd__maj3_1** (this) | 9 | 11.261 | 3.403 | 6.332 | 275.5 | 310.8 |
-| ils_hd__maj3lp_1 | 15 | 18.768 | 1.551 | 12.092 | 776.6 | 819.3 |
+| ils_hd__maj3lp_1 | 15 | 18.768 | 1.551 | 12.092 | 770.6 | 812.6 |

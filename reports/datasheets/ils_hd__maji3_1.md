@@ -33,7 +33,7 @@ the build and the simulation results. Nearest kit cell: sky130_fd_sc_hd__maj3_1.
 
 ## Size
 
-8 sites (0.46 um), width 3.68 um, height 2.72 um, area 10.010 um2, 12 devices; kit maj3_1: 8 sites, 10.010 um2.
+7 sites (0.46 um), width 3.22 um, height 2.72 um, area 8.758 um2, 12 devices; kit maj3_1: 8 sites, 10.010 um2.
 
 ![ils_hd__maji3_1 layout](ils_hd__maji3_1.png)
 
@@ -46,24 +46,24 @@ the kit's SPICE netlist at the same input state (pins as above), gmin 1e-15.
 
 | state | corner | ours pA | VPB share | kit pA | ours/kit |
 |---|---|---|---|---|---|
-| A=0 B=0 C=0 | tt | 0.014 | 1% | 1.587 | 0.01 |
-| A=0 B=0 C=1 | tt | 0.062 | 0% | 1.638 | 0.04 |
-| A=0 B=1 C=0 | tt | 0.066 | 0% | 1.653 | 0.04 |
-| A=0 B=1 C=1 | tt | 6.758 | 100% | 6.913 | 0.98 |
-| A=1 B=0 C=0 | tt | 0.069 | 0% | 1.623 | 0.04 |
-| A=1 B=0 C=1 | tt | 4.591 | 100% | 2.612 | 1.76 |
-| A=1 B=1 C=0 | tt | 2.425 | 100% | 4.762 | 0.51 |
-| A=1 B=1 C=1 | tt | 6.754 | 100% | 6.912 | 0.98 |
-| **mean** | tt | **2.592** | | **3.463** | **0.75** |
-| A=0 B=0 C=0 | ss | 1.937 | 0% | 0.812 | 2.39 |
-| A=0 B=0 C=1 | ss | 4.462 | 0% | 0.959 | 4.66 |
-| A=0 B=1 C=0 | ss | 2.656 | 0% | 0.960 | 2.77 |
-| A=0 B=1 C=1 | ss | 3.661 | 96% | 4.809 | 0.76 |
-| A=1 B=0 C=0 | ss | 1.966 | 0% | 0.957 | 2.05 |
+| A=0 B=0 C=0 | tt | 0.011 | 1% | 1.587 | 0.01 |
+| A=0 B=0 C=1 | tt | 0.061 | 0% | 1.638 | 0.04 |
+| A=0 B=1 C=0 | tt | 0.064 | 0% | 1.653 | 0.04 |
+| A=0 B=1 C=1 | tt | 6.756 | 100% | 6.913 | 0.98 |
+| A=1 B=0 C=0 | tt | 0.064 | 0% | 1.623 | 0.04 |
+| A=1 B=0 C=1 | tt | 4.590 | 100% | 2.612 | 1.76 |
+| A=1 B=1 C=0 | tt | 2.420 | 100% | 4.762 | 0.51 |
+| A=1 B=1 C=1 | tt | 6.749 | 100% | 6.912 | 0.98 |
+| **mean** | tt | **2.589** | | **3.463** | **0.75** |
+| A=0 B=0 C=0 | ss | 1.926 | 0% | 0.812 | 2.37 |
+| A=0 B=0 C=1 | ss | 3.354 | 0% | 0.958 | 3.50 |
+| A=0 B=1 C=0 | ss | 2.654 | 0% | 0.960 | 2.76 |
+| A=0 B=1 C=1 | ss | 3.656 | 96% | 4.809 | 0.76 |
+| A=1 B=0 C=0 | ss | 1.958 | 0% | 0.957 | 2.05 |
 | A=1 B=0 C=1 | ss | 3.689 | 97% | 3.701 | 1.00 |
-| A=1 B=1 C=0 | ss | 4.674 | 97% | 4.255 | 1.10 |
-| A=1 B=1 C=1 | ss | 3.644 | 100% | 4.730 | 0.77 |
-| **mean** | ss | **3.336** | | **2.648** | **1.26** |
+| A=1 B=1 C=0 | ss | 3.721 | 97% | 4.255 | 0.87 |
+| A=1 B=1 C=1 | ss | 3.638 | 100% | 4.730 | 0.77 |
+| **mean** | ss | **3.074** | | **2.648** | **1.16** |
 
 ## Delays (ngspice)
 
@@ -72,18 +72,18 @@ held at the values given (reports/sim.md).
 
 | arc | other inputs | tt: 25 C, VDD 1.80 V ps | ss: 100 C, VDD 1.60 V ps |
 |---|---|---|---|
-| A rise -> Y fall | B=0 C=1 | 161.4 | 275.5 |
-| A fall -> Y rise | B=0 C=1 | 653.6 | 1080.6 |
-| B rise -> Y fall | A=0 C=1 | 159.8 | 270.5 |
-| B fall -> Y rise | A=0 C=1 | 668.9 | 1107.9 |
-| A rise -> Y fall | B=1 C=0 | 170.0 | 290.8 |
-| A fall -> Y rise | B=1 C=0 | 608.1 | 1002.0 |
-| C rise -> Y fall | A=0 B=1 | 154.1 | 257.6 |
-| C fall -> Y rise | A=0 B=1 | 592.1 | 973.2 |
-| B rise -> Y fall | A=1 C=0 | 171.4 | 291.2 |
-| B fall -> Y rise | A=1 C=0 | 576.8 | 947.7 |
-| C rise -> Y fall | A=1 B=0 | 157.2 | 264.1 |
-| C fall -> Y rise | A=1 B=0 | 565.3 | 927.2 |
+| A rise -> Y fall | B=0 C=1 | 166.9 | 284.5 |
+| A fall -> Y rise | B=0 C=1 | 665.9 | 1098.5 |
+| B rise -> Y fall | A=0 C=1 | 164.5 | 279.0 |
+| B fall -> Y rise | A=0 C=1 | 688.6 | 1138.7 |
+| A rise -> Y fall | B=1 C=0 | 172.3 | 295.4 |
+| A fall -> Y rise | B=1 C=0 | 629.5 | 1037.4 |
+| C rise -> Y fall | A=0 B=1 | 159.5 | 268.4 |
+| C fall -> Y rise | A=0 B=1 | 626.8 | 1032.5 |
+| B rise -> Y fall | A=1 C=0 | 176.3 | 300.4 |
+| B fall -> Y rise | A=1 C=0 | 598.8 | 986.7 |
+| C rise -> Y fall | A=1 B=0 | 166.3 | 280.4 |
+| C fall -> Y rise | A=1 B=0 | 590.0 | 971.0 |
 
 ## Timing and energy from the Liberty
 
@@ -103,33 +103,33 @@ charge bookkeeping gives some back.
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> Y | A -> X | negative / positive | 458.1 / 163.8 | 110.5 / 358.6 | 499.9 / 70.4 | 119.2 / 74.1 | 26.90 / 19.68 | -9.27 / 7.29 |
-| B -> Y | B -> X | negative / positive | 471.1 / 158.9 | 105.8 / 341.7 | 499.8 / 71.3 | 119.5 / 79.4 | 26.57 / 19.75 | -9.11 / 4.07 |
-| C -> Y | C -> X | negative / positive | 393.1 / 169.5 | 101.4 / 363.8 | 495.1 / 70.4 | 119.3 / 74.2 | 23.59 / 20.68 | -8.26 / 6.76 |
+| A -> Y | A -> X | negative / positive | 470.6 / 163.8 | 115.9 / 358.6 | 523.6 / 70.4 | 124.1 / 74.1 | 28.04 / 19.68 | -9.10 / 7.29 |
+| B -> Y | B -> X | negative / positive | 490.7 / 158.9 | 111.4 / 341.7 | 523.5 / 71.3 | 125.9 / 79.4 | 28.01 / 19.75 | -8.94 / 4.07 |
+| C -> Y | C -> X | negative / positive | 428.5 / 169.5 | 107.4 / 363.8 | 520.0 / 70.4 | 125.6 / 74.2 | 25.52 / 20.68 | -8.07 / 6.76 |
 
 ### ss: 100 C, VDD 1.60 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> Y | A -> X | negative / positive | 757.5 / 308.7 | 187.8 / 768.8 | 808.6 / 119.7 | 211.2 / 165.9 | 21.47 / 15.98 | -7.16 / 4.93 |
-| B -> Y | B -> X | negative / positive | 781.8 / 293.2 | 178.7 / 767.8 | 808.7 / 127.5 | 210.5 / 161.2 | 21.25 / 15.42 | -7.06 / 3.86 |
-| C -> Y | C -> X | negative / positive | 647.2 / 315.4 | 167.4 / 790.0 | 798.2 / 119.7 | 210.2 / 146.6 | 18.85 / 16.75 | -6.47 / 5.73 |
+| A -> Y | A -> X | negative / positive | 776.0 / 308.7 | 197.1 / 768.8 | 845.3 / 119.7 | 219.0 / 165.9 | 22.32 / 15.98 | -7.04 / 4.93 |
+| B -> Y | B -> X | negative / positive | 812.9 / 293.2 | 188.3 / 767.8 | 845.3 / 127.5 | 222.1 / 161.2 | 22.35 / 15.42 | -6.93 / 3.86 |
+| C -> Y | C -> X | negative / positive | 707.9 / 315.4 | 178.6 / 790.0 | 839.2 / 119.7 | 221.7 / 146.6 | 20.40 / 16.75 | -6.32 / 5.73 |
 
 ### ff: -40 C, VDD 1.95 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> Y | A -> X | negative / positive | 324.6 / 106.4 | 76.1 / 210.9 | 362.2 / 50.7 | 79.3 / 55.0 | 31.10 / 21.60 | -11.04 / 6.28 |
-| B -> Y | B -> X | negative / positive | 333.2 / 103.7 | 73.3 / 182.3 | 362.3 / 52.1 | 79.9 / 53.9 | 30.60 / 21.15 | -10.86 / 1.77 |
-| C -> Y | C -> X | negative / positive | 281.4 / 105.0 | 71.8 / 186.6 | 360.6 / 52.1 | 79.8 / 54.1 | 27.26 / 20.58 | -9.77 / 2.58 |
+| A -> Y | A -> X | negative / positive | 334.8 / 106.4 | 79.9 / 210.9 | 380.4 / 50.7 | 82.9 / 55.0 | 32.52 / 21.60 | -10.86 / 6.28 |
+| B -> Y | B -> X | negative / positive | 348.2 / 103.7 | 77.3 / 182.3 | 380.5 / 52.1 | 83.9 / 53.9 | 32.36 / 21.15 | -10.66 / 1.77 |
+| C -> Y | C -> X | negative / positive | 306.1 / 105.0 | 75.6 / 186.6 | 378.5 / 52.1 | 83.6 / 54.1 | 29.49 / 20.58 | -9.54 / 2.58 |
 
 ### Input pin capacitance, fF (ours / kit)
 
 | pin | kit pin | tt | ss | ff |
 |---|---|---|---|---|
-| A | A | 3.41 / 2.75 | 3.32 / 2.63 | 3.48 / 2.88 |
-| B | B | 4.38 / 2.54 | 4.28 / 2.45 | 4.45 / 2.71 |
-| C | C | 3.41 / 3.05 | 3.31 / 2.96 | 3.49 / 3.19 |
+| A | A | 3.34 / 2.75 | 3.26 / 2.63 | 3.42 / 2.88 |
+| B | B | 4.53 / 2.54 | 4.44 / 2.45 | 4.61 / 2.71 |
+| C | C | 3.56 / 3.05 | 3.47 / 2.96 | 3.64 / 3.19 |
 
 ## Variant
 
@@ -143,5 +143,5 @@ mean of the ngspice 10 fF delays. reports/longl.md compares every pair.
 
 | cell | sites | area um2 | leak tt pA | leak ss pA | tt delay ps (Liberty) | tt delay ps (ngspice 10 fF) |
 |---|---|---|---|---|---|---|
-| **ils_hd__maji3_1** (this) | 8 | 10.010 | 2.592 | 3.336 | 273.3 | 386.6 |
-| ils_hd__maji3lp_1 | 13 | 16.266 | 1.446 | 8.635 | 687.6 | 870.7 |
+| **ils_hd__maji3_1** (this) | 7 | 8.758 | 2.589 | 3.074 | 287.4 | 400.4 |
+| ils_hd__maji3lp_1 | 13 | 16.266 | 1.446 | 8.635 | 687.6 | 870.6 |

@@ -56,7 +56,7 @@ the kit's SPICE netlist at the same input state (pins as above), gmin 1e-15.
 | A=1 B=1 C=1 | tt | 3.411 | 100% | 6.912 | 0.49 |
 | **mean** | tt | **1.446** | | **3.463** | **0.42** |
 | A=0 B=0 C=0 | ss | 8.910 | 0% | 0.812 | 10.97 |
-| A=0 B=0 C=1 | ss | 15.223 | 0% | 0.959 | 15.88 |
+| A=0 B=0 C=1 | ss | 15.223 | 0% | 0.958 | 15.88 |
 | A=0 B=1 C=0 | ss | 14.317 | 0% | 0.960 | 14.92 |
 | A=0 B=1 C=1 | ss | 3.740 | 92% | 4.809 | 0.78 |
 | A=1 B=0 C=0 | ss | 13.415 | 0% | 0.957 | 14.02 |
@@ -143,5 +143,5 @@ mean of the ngspice 10 fF delays. reports/longl.md compares every pair.
 
 | cell | sites | area um2 | leak tt pA | leak ss pA | tt delay ps (Liberty) | tt delay ps (ngspice 10 fF) |
 |---|---|---|---|---|---|---|
-| **ils_hd__maji3lp_1** (this) | 13 | 16.266 | 1.446 | 8.635 | 687.6 | 870.7 |
-| ils_hd__maji3_1 | 8 | 10.010 | 2.592 | 3.336 | 273.3 | 386.6 |
+| **ils_hd__maji3lp_1** (this) | 13 | 16.266 | 1.446 | 8.635 | 687.6 | 870.6 |
+| ils_hd__maji3_1 | 7 | 8.758 | 2.589 | 3.074 | 287.4 | 400.4 |

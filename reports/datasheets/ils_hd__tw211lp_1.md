@@ -141,4 +141,4 @@ mean of the ngspice 10 fF delays. reports/longl.md compares every pair.
 | cell | sites | area um2 | leak tt pA | leak ss pA | tt delay ps (Liberty) | tt delay ps (ngspice 10 fF) |
 |---|---|---|---|---|---|---|
 | **ils_hd__tw211lp_1** (this) | 10 | 12.512 | 0.787 | 8.776 | 517.0 | 590.2 |
-| ils_hd__tw211_1 | 6 | 7.507 | 1.802 | 5.114 | 200.7 | 236.5 |
+| ils_hd__tw211_1 | 6 | 7.507 | 1.801 | 5.113 | 200.9 | 236.7 |
