@@ -261,6 +261,16 @@ proc route_once {place grid terms groups order ports} {
     return [list $grid [dict get $state jump] [dict get $state chosen]]
 }
 
+# Where a net's route starts: {tree fixed group flex}: its first contact
+# strip as the tree and the other strips, or, with no strip, its first gate
+# group (whose pad starts the tree) and the other groups.
+proc route_start {terms groups net} {
+    lassign [route_terminals $terms $groups $net] fixed flex
+    if {[llength $fixed]} { return [list [lindex $fixed 0] [lrange $fixed 1 end] "" $flex] }
+    if {[llength $flex]} { return [list {} {} [lindex $flex 0] [lrange $flex 1 end]] }
+    return [list {} {} "" {}]
+}
+
 # Terminals of one net: its contact strips (lists of keys) and gate groups.
 proc route_terminals {terms groups net} {
     set fixed {}
@@ -279,15 +289,10 @@ proc route_net {place terms groups net ports state extra {pick_index 0}} {
     set grid [dict get $state grid]
     set jump [dict get $state jump]
     set chosen [dict get $state chosen]
-    lassign [route_terminals $terms $groups $net] fixed flex
+    lassign [route_start $terms $groups $net] tree fixed g flex
     set used {}
-    set tree {}
-    if {[llength $fixed]} {
-        set tree [lindex $fixed 0]
-        set fixed [lrange $fixed 1 end]
-    } elseif {[llength $flex]} {
+    if {$g ne ""} {
         # a net with no diffusion: start from its first group's pad
-        set g [lindex $flex 0]; set flex [lrange $flex 1 end]
         # the pick_index-th pad that fits
         set fits {}
         foreach cand [dict get $g pads] {
@@ -677,15 +682,10 @@ proc route_negotiate_net {place grid terms groups net ports routes pads hist pre
     # pads already taken by other nets (poly.2 between pads)
     set taken {}
     dict for {other pl} $pads { if {$other ne $net} { lappend taken {*}$pl } }
-    lassign [route_terminals $terms $groups $net] fixed flex
+    lassign [route_start $terms $groups $net] tree fixed g flex
     set chosen {}
-    set tree {}
-    if {[llength $fixed]} {
-        set tree [lindex $fixed 0]
-        set fixed [lrange $fixed 1 end]
-    } elseif {[llength $flex]} {
+    if {$g ne ""} {
         # start from the cheapest usable pad of the first group
-        set g [lindex $flex 0]; set flex [lrange $flex 1 end]
         set best ""; set pick ""
         foreach cand [dict get $g pads] {
             if {![route_pad_fits $grid $n $net $cand $taken]} continue
@@ -701,7 +701,7 @@ proc route_negotiate_net {place grid terms groups net ports routes pads hist pre
         lappend chosen $k $nodes $yc $net [dict get $g ks] $bar
         lappend taken $k $nodes $yc $net [dict get $g ks] $bar
         set tree [lmap nd $nodes {route_node_key {*}$nd}]
-    } else {
+    } elseif {![llength $tree]} {
         return [list {} {}]
     }
     while {1} {
