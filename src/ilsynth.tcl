@@ -49,7 +49,6 @@ proc place_and_route {cell order max_sites} {
             # placements with no boundary widened and no jumper
             set negotiate [expr {$jumpers == 0 && ![llength $spread]}]
             if {![catch {route_cell $cell $place 8 $negotiate} routed]} {
-                tech::set_nodes [dict get $place xs]
                 return [list $place $routed $variant]
             }
             set why $routed

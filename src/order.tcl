@@ -855,8 +855,7 @@ proc order_flip_lone {columns} {
             if {$mask & (1 << $i)} {
                 lassign $cr c row
                 set col [lindex $cols $c]
-                set e [dict get $col $row]
-                dict set col $row [dict create dev [dict get $e dev] left [dict get $e right] right [dict get $e left]]
+                dict set col $row [order_turn [dict get $col $row]]
                 lset cols $c $col
             }
             incr i
@@ -866,14 +865,17 @@ proc order_flip_lone {columns} {
     return $out
 }
 
+# An entry with its device turned round (left and right nets swapped).
+proc order_turn {e} {
+    return [dict create dev [dict get $e dev] left [dict get $e right] right [dict get $e left]]
+}
+
 proc order_flip_rows {columns rows} {
     set out {}
     foreach col $columns {
         foreach row $rows {
             set e [dict get $col $row]
-            if {$e ne ""} {
-                dict set col $row [dict create dev [dict get $e dev] left [dict get $e right] right [dict get $e left]]
-            }
+            if {$e ne ""} { dict set col $row [order_turn $e] }
         }
         lappend out $col
     }

@@ -223,7 +223,9 @@ proc place_cell {cell order {spread {}} {jumpers 0} {shift 0}} {
     set fets {}
     set gates {}
     set slots {}
+    set ci -1
     foreach pc $cols {
+        incr ci
         set col [dict get $pc col]
         set xg [tech::node_x [dict get $pc gate]]
         set L [tech::r poly.1a]
@@ -239,7 +241,6 @@ proc place_cell {cell order {spread {}} {jumpers 0} {shift 0}} {
             # beside a narrower device sharing the slot, the wider diffusion
             # steps back to poly.4 from that device's gate (its poly runs
             # on past its own diffusion); the contacts sit in the common width
-            set ci [lsearch -exact $cols $pc]
             foreach side {l r} nb [list [expr {$ci - 1}] [expr {$ci + 1}]] {
                 if {$nb < 0 || $nb >= $ncol} continue
                 set npc_ [lindex $cols $nb]

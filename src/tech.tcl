@@ -136,7 +136,7 @@ proc tech::node_x {k} {
     return [snap [expr {[lindex $node_xs end] + $x_pitch * ($k - $n + 1)}]]
 }
 # The hd track a pin at li1 node (k, j) would use: its x, or "" when the
-# row is off the track rows or no track lies within pin_reach.
+# row is off the track rows or no track is near enough.
 proc tech::pin_track {k j} {
     if {$j % 2 != 1} { return "" }
     set x [node_x $k]
