@@ -162,7 +162,7 @@ MACRO ils_hd__buf_1
     ANTENNAGATEAREA 0.126000 ;
     PORT
       LAYER li1 ;
-        RECT 0.900 1.105 1.500 1.275 ;
+        RECT 0.905 1.105 1.505 1.275 ;
     END
   END A
   PIN VGND
@@ -216,13 +216,13 @@ MACRO ils_hd__buf_1
       LAYER li1 ;
         RECT 0.000 2.635 1.840 2.805 ;
         RECT 0.640 2.125 0.810 2.635 ;
-        RECT 1.115 1.955 1.285 2.465 ;
-        RECT 0.640 1.785 1.285 1.955 ;
+        RECT 1.120 1.955 1.290 2.465 ;
+        RECT 0.640 1.785 1.290 1.955 ;
         RECT 0.640 1.615 0.810 1.785 ;
         RECT 0.425 1.445 0.810 1.615 ;
         RECT 0.425 0.935 0.595 1.445 ;
-        RECT 0.425 0.765 1.285 0.935 ;
-        RECT 1.115 0.255 1.285 0.765 ;
+        RECT 0.425 0.765 1.290 0.935 ;
+        RECT 1.120 0.255 1.290 0.765 ;
         RECT 0.640 0.085 0.810 0.595 ;
         RECT 0.000 -0.085 1.840 0.085 ;
   END
@@ -231,7 +231,7 @@ MACRO ils_hd__maj3_1
   CLASS CORE ;
   FOREIGN ils_hd__maj3_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 4.140 BY 2.720 ;
+  SIZE 3.680 BY 2.720 ;
   SYMMETRY X Y ;
   SITE unithd ;
   PIN A
@@ -240,8 +240,7 @@ MACRO ils_hd__maj3_1
     ANTENNAGATEAREA 0.252000 ;
     PORT
       LAYER li1 ;
-        RECT 2.540 1.275 2.710 1.445 ;
-        RECT 2.540 1.105 3.140 1.275 ;
+        RECT 1.065 1.445 1.670 1.615 ;
     END
   END A
   PIN B
@@ -250,10 +249,11 @@ MACRO ils_hd__maj3_1
     ANTENNAGATEAREA 0.252000 ;
     PORT
       LAYER li1 ;
-        RECT 2.110 1.615 3.355 1.785 ;
-        RECT 1.035 1.445 2.280 1.615 ;
-        RECT 3.185 1.445 3.570 1.615 ;
-        RECT 3.400 1.275 3.570 1.445 ;
+        RECT 0.425 1.445 0.595 1.615 ;
+        RECT 0.425 1.275 0.810 1.445 ;
+        RECT 2.575 1.275 2.745 1.445 ;
+        RECT 0.605 1.105 2.745 1.275 ;
+        RECT 2.575 0.935 2.745 1.105 ;
     END
   END B
   PIN C
@@ -262,7 +262,8 @@ MACRO ils_hd__maj3_1
     ANTENNAGATEAREA 0.252000 ;
     PORT
       LAYER li1 ;
-        RECT 1.680 1.105 2.280 1.275 ;
+        RECT 1.930 1.615 2.100 1.785 ;
+        RECT 1.930 1.445 2.155 1.615 ;
     END
   END C
   PIN VGND
@@ -271,7 +272,7 @@ MACRO ils_hd__maj3_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 4.140 0.240 ;
+        RECT 0.000 -0.240 3.680 0.240 ;
     END
   END VGND
   PIN VNB
@@ -287,7 +288,7 @@ MACRO ils_hd__maj3_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 4.330 2.910 ;
+        RECT -0.190 1.305 3.870 2.910 ;
     END
   END VPB
   PIN VPWR
@@ -296,7 +297,7 @@ MACRO ils_hd__maj3_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 4.140 2.960 ;
+        RECT 0.000 2.480 3.680 2.960 ;
     END
   END VPWR
   PIN X
@@ -305,31 +306,35 @@ MACRO ils_hd__maj3_1
     ANTENNADIFFAREA 0.437250 ;
     PORT
       LAYER li1 ;
-        RECT 0.175 0.595 0.345 2.465 ;
-        RECT 0.145 0.425 0.345 0.595 ;
-        RECT 0.175 0.255 0.345 0.425 ;
+        RECT 3.270 2.295 3.440 2.465 ;
+        RECT 3.270 2.125 3.595 2.295 ;
+        RECT 3.425 0.765 3.595 2.125 ;
+        RECT 3.270 0.595 3.595 0.765 ;
+        RECT 3.270 0.425 3.535 0.595 ;
+        RECT 3.270 0.255 3.440 0.425 ;
     END
   END X
   OBS
       LAYER li1 ;
-        RECT 0.000 2.635 4.140 2.805 ;
-        RECT 0.820 2.125 0.990 2.635 ;
-        RECT 2.755 2.125 2.925 2.635 ;
-        RECT 1.895 2.295 2.065 2.465 ;
-        RECT 3.615 1.955 3.785 2.465 ;
-        RECT 1.250 2.125 2.065 2.295 ;
-        RECT 1.250 1.955 1.420 2.125 ;
-        RECT 0.605 1.785 1.420 1.955 ;
-        RECT 3.615 1.785 4.000 1.955 ;
-        RECT 0.605 1.105 0.775 1.785 ;
-        RECT 3.830 0.935 4.000 1.785 ;
-        RECT 0.605 0.935 0.990 1.105 ;
-        RECT 0.820 0.765 4.000 0.935 ;
-        RECT 1.895 0.255 2.065 0.765 ;
-        RECT 3.615 0.255 3.785 0.765 ;
-        RECT 0.820 0.085 0.990 0.595 ;
-        RECT 2.755 0.085 2.925 0.595 ;
-        RECT 0.000 -0.085 4.140 0.085 ;
+        RECT 0.000 2.635 3.680 2.805 ;
+        RECT 1.070 2.125 1.240 2.635 ;
+        RECT 2.790 2.125 2.960 2.635 ;
+        RECT 0.210 2.295 0.380 2.465 ;
+        RECT 1.930 2.125 2.100 2.465 ;
+        RECT 0.085 2.125 0.380 2.295 ;
+        RECT 0.085 1.955 0.255 2.125 ;
+        RECT 1.500 1.955 2.530 2.125 ;
+        RECT 0.085 1.785 1.670 1.955 ;
+        RECT 2.360 1.785 2.530 1.955 ;
+        RECT 0.085 0.935 0.255 1.785 ;
+        RECT 2.360 1.615 3.225 1.785 ;
+        RECT 3.055 0.935 3.225 1.615 ;
+        RECT 0.085 0.765 2.100 0.935 ;
+        RECT 0.210 0.255 0.380 0.765 ;
+        RECT 1.930 0.255 2.100 0.765 ;
+        RECT 1.070 0.085 1.240 0.595 ;
+        RECT 2.790 0.085 2.960 0.595 ;
+        RECT 0.000 -0.085 3.680 0.085 ;
   END
 END ils_hd__maj3_1
 MACRO ils_hd__maji3_1

@@ -113,9 +113,9 @@ module ils_hd__maj3_1 (
     assign X = (B & C) | (A & C) | (A & B);
 
     specify
-        (A => X) = (0.1789, 0.3898);  // positive unate
-        (B => X) = (0.1740, 0.3921);  // positive unate
-        (C => X) = (0.1743, 0.3437);  // positive unate
+        (A => X) = (0.1820, 0.3949);  // positive unate
+        (B => X) = (0.1772, 0.3969);  // positive unate
+        (C => X) = (0.1773, 0.3492);  // positive unate
     endspecify
 endmodule
 `endcelldefine

@@ -36,8 +36,10 @@ proc mirror_row {row j} {
 }
 
 # Contact cuts of a slot of width w: returns {licon_y_list strip_lo strip_hi}
-# in rows, computed for the n row and mirrored for the p row.
-proc slot_contact {row w power} {
+# in rows, computed for the n row and mirrored for the p row.  SHORT keeps
+# every strip one row further from the channel (fewer cuts in a wide
+# diffusion), which frees channel rows for routes beside the strip.
+proc slot_contact {row w power {short 0}} {
     set lo [expr {$::tech::ndiff_bot + [tech::r licon.5c]}]
     set hi [expr {$::tech::ndiff_bot + $w - [tech::r licon.5c]}]
     # a signal strip starts at row 2: row 1 touches the rail (li.3)
@@ -47,7 +49,7 @@ proc slot_contact {row w power} {
     set c [tech::r licon.1]
     # cuts stop where the strip would leave the diffusion's own rows and
     # enter the channel kept free for poly contacts and crossing routes
-    set cap [dict get $::tech::strip_max_row $row]
+    set cap [expr {[dict get $::tech::strip_max_row $row] - ($short ? 1 : 0)}]
     set cuts {}
     for {set y $lo} {$y + $c <= $hi + 1e-9} {set y [expr {$y + $c + [tech::r licon.2]}]} {
         if {[strip_top_row [expr {$y + $c}]] > $cap} break
@@ -119,7 +121,9 @@ proc boundary_tight {a b} {
 # between columns, extra nodes that widen it (room for routes between poly
 # contacts).  JUMPERS adds that many poly jumper columns after the last slot:
 # poly wires over no diffusion, which let one net cross li1 routes.
-proc place_cell {cell order {spread {}} {jumpers 0} {shift 0}} {
+# SHIFT moves every node right (a number, or "edge", see below); SHORT
+# gives every contact strip one row fewer (slot_contact).
+proc place_cell {cell order {spread {}} {jumpers 0} {shift 0} {short 0}} {
     set name [dict get $cell name]
     set columns [dict get $order columns]
     set devs {}
@@ -165,6 +169,9 @@ proc place_cell {cell order {spread {}} {jumpers 0} {shift 0}} {
             set da [dict get $devs [dict get $ea dev]]; set db [dict get $devs [dict get $eb dev]]
             if {abs([dict get $da w] - [dict get $db w]) < 1e-9} continue
             set need [expr {([dict get $da l] + [dict get $db l]) / 2 + [tech::r poly.4] + [tech::r poly.7]}]
+            # the wider diffusion leaves room for poly contacts at one
+            # height only: the two gates' pads side by side keep poly.2
+            set need [expr {max($need, [tech::r licon.1] + 2 * [tech::r licon.8] + [tech::r poly.2])}]
             set have 0
             for {set k [expr {$ga + 1}]} {$k <= $gb} {incr k} {
                 set have [expr {$have + ([dict exists $steps $k] ? [dict get $steps $k] : $::tech::x_pitch)}]
@@ -279,6 +286,7 @@ proc place_cell {cell order {spread {}} {jumpers 0} {shift 0}} {
     }
     # 3. slot diffusion bridges and contacts (at the middle of a slot)
     set need [nets_needing_contact $cell $slots $gates]
+    set shortened 0
     set contacts {}
     dict for {key s} $slots {
         set row [dict get $s row]
@@ -293,12 +301,13 @@ proc place_cell {cell order {spread {}} {jumpers 0} {shift 0}} {
             set want [expr {$row eq "p" ? "VPWR" : "VGND"}]
             if {$net ne $want} { error "$name: $net in the $row row (static CMOS only)" }
         } elseif {$net ni $need} continue
-        lassign [slot_contact $row [dict get $s w] $power] cuts rlo rhi
+        lassign [slot_contact $row [dict get $s w] $power $short] cuts rlo rhi
+        if {$short && $cuts ne [lindex [slot_contact $row [dict get $s w] $power] 0]} { set shortened 1 }
         set k [expr {([dict get $s lo] + [dict get $s hi]) / 2}]
         lappend contacts [dict create row $row k $k net $net cuts $cuts rowlo $rlo rowhi $rhi]
     }
 
-    set place [dict create name $name sites $sites width $width nodes $nodes xs $xs shift $shift \
+    set place [dict create name $name sites $sites width $width nodes $nodes xs $xs shift $shift shortened $shortened \
         diff $diff fets $fets gates $gates contacts $contacts spread $spread jumpers $jks]
     # 4. gate groups: neighbouring columns of one gate net share a poly bar
     # and one poly contact, which may sit on a gate or on a slot beside it

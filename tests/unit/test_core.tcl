@@ -80,6 +80,15 @@ foreach f [dict get $bplace fets] {
 }
 check "mixed widths: diffusion overhangs each gate by poly.7 ($worst_overhang)" {$worst_overhang >= [tech::r poly.7] - 1e-9}
 check "mixed widths: wider diffusion keeps poly.4 from the narrow gate ($worst_poly4)" {$worst_poly4 >= [tech::r poly.4] - 1e-9 && $worst_poly4 < 1}
+# ... and the two gates sit far enough apart for their poly contacts side
+# by side (poly.2): beside the wide diffusion the channel has room for
+# poly contacts at one height only
+set bgates [lsort -real [lmap g [dict get $bplace gates] {tech::node_x [dict get $g k]}]]
+check "mixed widths: gates keep room for two pads side by side" {[lindex $bgates 1] - [lindex $bgates 0] >= [tech::r licon.1] + 2 * [tech::r licon.8] + [tech::r poly.2] - 1e-9}
+# short strips: one row fewer, fewer cuts in a wide diffusion
+lassign [slot_contact p 1.0 0] cuts0 lo0 hi0
+lassign [slot_contact p 1.0 0 1] cuts1 lo1 hi1
+check "short strip stays further from the channel" {$lo1 > $lo0 && $hi1 == $hi0 && [llength $cuts1] < [llength $cuts0]}
 # a break costs 0.52 um between slot centres (difftap.3), not three full steps
 set bxs [dict get $bplace xs]
 check "node steps keep li.3 two nodes apart" {[apply {{xs} {
@@ -111,6 +120,22 @@ check "edge node too close to node 2" {$::tech::kmin == 1}
 tech::set_nodes $txs
 check "tw211: no two nets on neighbouring li1 nodes" {[grid_clashes [dict get $trouted grid]] == 0}
 check "tw211: every port has a pin" {[llength [dict keys [cell_pins $tcell $trouted]]] == 4}
+# maj3 (netlist of cells/ils_hd__maj3_1.sch, kept as a case) fits its kit
+# cell's 8 sites only with short contact strips: the output inverter's
+# wide pfet strip otherwise blocks the channel row beside it
+set f [open [file join $::ilsynth_root tests cases maj3_netlist.spice]]; set mspice [read $f]; close $f
+set mcell [fold_devices [check_cell [parse_spice $mspice ils_hd__maj3_1] [cell_function ils_hd__maj3_1]]]
+set mvar ""
+foreach v [order_variants [dict get $mcell devices] [euler_order [dict get $mcell devices]] 240] {
+    if {[lmap c [dict get $v columns] {dict get $c gate}] eq "B A A C C B Xb"} { set mvar $v }
+}
+check "maj3: the variant B A A C C B Xb is among the orderings" {$mvar ne ""}
+set mplace [place_cell $mcell $mvar {} 0 edge 1]
+check "maj3: 8 sites with short strips" {[dict get $mplace sites] == 8 && [dict get $mplace shortened]}
+set mrouted [route_cell $mcell $mplace 8 1]
+check "maj3: no two nets on neighbouring li1 nodes" {[grid_clashes [dict get $mrouted grid]] == 0}
+check "maj3: every port has a pin" {[llength [dict keys [cell_pins $mcell $mrouted]]] == 4}
+fails "maj3 in 8 sites without short strips" {route_cell $mcell [place_cell $mcell $mvar {} 0 edge 0] 8 1} {*cannot be routed*}
 # long-L option: only the selected devices change; the written netlist
 # parses back to the same devices
 set long [lengthen_l $cell 0.5 nfet]

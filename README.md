@@ -74,7 +74,12 @@ files.
    (`tech::pin_track`). An extra li1 node can sit between the first slot and
    the cell edge (the placement is shifted right just enough, 0.035 um) and
    another at the far edge, so an output at the edge can run past the gate
-   contact next to it. If routing fails, `place_and_route` widens column
+   contact next to it. Contact strips can also be one row shorter (fewer
+   cuts in a wide diffusion), which frees a channel row beside them.
+   Where devices of different widths share a slot, the two gates sit far
+   enough apart for their poly contacts side by side (poly.2), as the wide
+   diffusion leaves room for contacts at one height only. The narrowest
+   placements, with and without these, are routed narrowest first. If routing fails, `place_and_route` widens column
    boundaries and tries the other equal-break orders. If nothing fits, the
    cell fails with "cannot be placed and routed".
 6. **layout** (`src/layout.tcl`): writes a Magic Tcl script with full-width
@@ -181,19 +186,21 @@ always has to cross the output's pull-up to pull-down connection. The router
 also knows poly jumper columns at the cell edge for such crossings, but it
 does not need them today.
 
-Area: inv_1 (3 sites), inv_2 (3) and tw211_1 (6, as a21o_1) match their
-kit cells; maji3_1 (7) is one site narrower than maj3_1 (8). buf_1 (4 vs 3)
-and maj3_1 (9 vs 8) are one site wider:
-- buf_1's first stage is narrower than its second (0.42 um against 0.65 and
-  1.0 um), so the shared power slot needs the poly.4 step and the poly.7
-  spread (0.045 um), which tips it over 3 sites; the kit's buf_1 gives both
-  stages the same widths.
-- maj3_1 places in 8 sites, but neither router finds an li1-only route
-  there: the output inverter's pad, the inputs' pins on hd tracks and the
-  internal node that joins both ends of the diffusion leave no room, and
-  negotiation does not converge. The
-  kit's maj3_1 routes two of its inputs in poly through the channel; the
-  router here knows poly only as jumper columns beside the diffusion.
+Area: inv_1 (3 sites), inv_2 (3), tw211_1 (6, as a21o_1) and maj3_1 (8)
+match their kit cells; maji3_1 (7) is one site narrower than maj3_1 (8).
+maj3_1 fits 8 sites with the order B A A C C B Xb, the shift for an edge
+node, and short contact strips: the output inverter's wide pfet strip would
+otherwise reach the channel row the output's loop needs beside it
+(`tests/unit/test_core.tcl` checks both). buf_1 is one site wider (4 vs 3):
+- In 3 sites the input's pad must sit at the left edge, between the first
+  stage's output contacts, and that output must go round it through the
+  power column, as in the kit's buf_1. On the router's node grid
+  (0.215 x 0.17 um, contact strips drawn as whole rows) the detour below the
+  pad needs about 0.04 um more than the channel gives, and the second
+  stage's pad and the output beside it need about 0.035 um more than the
+  cell's right part has. Equal stage widths (the kit's 0.79/0.52) do not
+  change this. The kit closes both gaps with li1 off any grid; ilsynth
+  would need a router on exact shapes.
 The lp variants are wider than maj3_1 by design (long gates sit two nodes
 from their contacts).
 

@@ -9,25 +9,25 @@ sum bits are synthesised from kit cells.
 ## Flow (wall time per stage)
 
 ```
-[block] ORFS sky130hd ils_adder8, WORK_HOME=/work/main/build/block/orfs, NUM_CORES=6
+[block] ORFS sky130hd ils_adder8, WORK_HOME=/work/main/build/block/orfs, NUM_CORES=8
         LEF /work/main/lib/ils_hd.lef
         LIB /work/main/lib/ils_hd__tt_025C_1v80.lib
-  synth        3.7 s   1_1_yosys_canonicalize 1_2_yosys 1_synth 
+  synth        3.1 s   1_1_yosys_canonicalize 1_2_yosys 1_synth 
   floorplan    3.9 s   2_1_floorplan 2_2_floorplan_macro 2_3_floorplan_tapcell 2_4_floorplan_pdn 
-  place        4.8 s   3_1_place_gp_skip_io 3_2_place_iop 3_3_place_gp 3_4_place_resized 3_5_place_dp 
-  cts          4.8 s   4_1_cts 
-  route        6.7 s   5_1_grt 5_2_route 5_3_fillcell 
-  finish       7.0 s   6_1_fill 6_1_merge 6_report 
+  place        6.9 s   3_1_place_gp_skip_io 3_2_place_iop 3_3_place_gp 3_4_place_resized 3_5_place_dp 
+  cts          5.6 s   4_1_cts 
+  route        7.6 s   5_1_grt 5_2_route 5_3_fillcell 
+  finish       7.5 s   6_1_fill 6_1_merge 6_report 
   ils: dont_touch 0 on 12 ils_hd instances: u_c1 u_c2 u_c3 u_c4 u_c5 u_c6 u_c7 u_c8 u_co u_na2 u_nb2 u_nc5
   ils: dont_touch 1 on 12 ils_hd instances: u_c1 u_c2 u_c3 u_c4 u_c5 u_c6 u_c7 u_c8 u_co u_na2 u_nb2 u_nc5
-block flow: 56 s wall to 6_final.gds (NUM_CORES=6)
+block flow: 62 s wall to 6_final.gds (NUM_CORES=8)
 ```
 
 ## Sign-off of 6_final.gds
 
 - **netlist**: netlist ils_adder8: 539 instances with power pins, 0 unconnected
-- **drc**: Magic drc(full) DRC ils_adder8: 0 errors
-- **klayout**: KLayout DRC ils_adder8: 0 items (kit deck sky130A_mr.drc, feol beol offgrid)
+- **drc**: Magic drc(full) DRC ils_adder8: 9 errors
+- **klayout**: KLayout DRC ils_adder8: 5 items (kit deck sky130A_mr.drc, feol beol offgrid)
 - **lvs**: LVS ils_adder8: Circuits match uniquely, 0 property errors; 9 ils_hd cells equivalent to their schematic netlists (Circuit 1 contains 25 devices)
 - **sta**: STA ils_adder8: worst path b[0] -> cout arrival 7.495 ns, slack 0.505 ns (tt: ils_hd__tt_025C_1v80.lib + sky130_fd_sc_hd__tt_025C_1v80.lib, routed SPEF)
 - **sim**: SIM ils_adder8: 131078 vectors, 0 errors (routed netlist, lib/ils_hd.v + kit models, 11111111+00000001 included)

@@ -6,7 +6,7 @@ the arcs of reports/sim.md (10 fF load); area from the build.
 
 | cell | L um | sites | area um2 | leak tt pA | leak ss pA | delay tt mean/worst ps | delay ss mean/worst ps |
 |---|---|---|---|---|---|---|---|
-| ils_hd__maj3_1 | 0.15 | 9 | 11.261 | 3.403 | 6.332 | 311 / 432 | 503 / 719 |
+| ils_hd__maj3_1 | 0.15 | 8 | 10.010 | 3.403 | 6.332 | 314 / 437 | 509 / 728 |
 | ils_hd__maj3lp_1 | 0.35 | 15 | 18.768 | 1.551 | 12.092 | 813 / 1246 | 1242 / 1839 |
 | ils_hd__maji3_1 | 0.15 | 7 | 8.758 | 2.589 | 3.074 | 400 / 689 | 664 / 1139 |
 | ils_hd__maji3lp_1 | 0.35 | 13 | 16.266 | 1.446 | 8.635 | 871 / 1639 | 1278 / 2328 |

@@ -14,7 +14,7 @@ values given.
 
 ### tt: 25 C, VDD 1.80 V
 
-ngspice run time 41.5 s; 0 failures.
+ngspice run time 46.1 s; 0 failures.
 
 | cell | arc | other inputs | delay ps |
 |---|---|---|---|
@@ -24,18 +24,18 @@ ngspice run time 41.5 s; 0 failures.
 | ils_hd__inv_2 | A fall -> Y rise | - | 85.0 |
 | ils_hd__buf_1 | A rise -> X rise | - | 160.1 |
 | ils_hd__buf_1 | A fall -> X fall | - | 173.1 |
-| ils_hd__maj3_1 | A rise -> X rise | B=0 C=1 | 231.9 |
-| ils_hd__maj3_1 | A fall -> X fall | B=0 C=1 | 430.4 |
-| ils_hd__maj3_1 | B rise -> X rise | A=0 C=1 | 229.7 |
-| ils_hd__maj3_1 | B fall -> X fall | A=0 C=1 | 432.1 |
-| ils_hd__maj3_1 | A rise -> X rise | B=1 C=0 | 230.4 |
-| ils_hd__maj3_1 | A fall -> X fall | B=1 C=0 | 399.0 |
-| ils_hd__maj3_1 | C rise -> X rise | A=0 B=1 | 229.0 |
-| ils_hd__maj3_1 | C fall -> X fall | A=0 B=1 | 386.0 |
-| ils_hd__maj3_1 | B rise -> X rise | A=1 C=0 | 229.2 |
-| ils_hd__maj3_1 | B fall -> X fall | A=1 C=0 | 352.5 |
-| ils_hd__maj3_1 | C rise -> X rise | A=1 B=0 | 228.1 |
-| ils_hd__maj3_1 | C fall -> X fall | A=1 B=0 | 351.6 |
+| ils_hd__maj3_1 | A rise -> X rise | B=0 C=1 | 234.8 |
+| ils_hd__maj3_1 | A fall -> X fall | B=0 C=1 | 435.2 |
+| ils_hd__maj3_1 | B rise -> X rise | A=0 C=1 | 232.6 |
+| ils_hd__maj3_1 | B fall -> X fall | A=0 C=1 | 436.9 |
+| ils_hd__maj3_1 | A rise -> X rise | B=1 C=0 | 231.8 |
+| ils_hd__maj3_1 | A fall -> X fall | B=1 C=0 | 404.1 |
+| ils_hd__maj3_1 | C rise -> X rise | A=0 B=1 | 231.6 |
+| ils_hd__maj3_1 | C fall -> X fall | A=0 B=1 | 391.3 |
+| ils_hd__maj3_1 | B rise -> X rise | A=1 C=0 | 231.2 |
+| ils_hd__maj3_1 | B fall -> X fall | A=1 C=0 | 356.9 |
+| ils_hd__maj3_1 | C rise -> X rise | A=1 B=0 | 231.4 |
+| ils_hd__maj3_1 | C fall -> X fall | A=1 B=0 | 355.6 |
 | ils_hd__maji3_1 | A rise -> Y fall | B=0 C=1 | 166.9 |
 | ils_hd__maji3_1 | A fall -> Y rise | B=0 C=1 | 665.9 |
 | ils_hd__maji3_1 | B rise -> Y fall | A=0 C=1 | 164.5 |
@@ -95,7 +95,7 @@ ngspice run time 41.5 s; 0 failures.
 
 ### ss: 100 C, VDD 1.60 V
 
-ngspice run time 40.7 s; 0 failures.
+ngspice run time 46.7 s; 0 failures.
 
 | cell | arc | other inputs | delay ps |
 |---|---|---|---|
@@ -105,18 +105,18 @@ ngspice run time 40.7 s; 0 failures.
 | ils_hd__inv_2 | A fall -> Y rise | - | 108.4 |
 | ils_hd__buf_1 | A rise -> X rise | - | 225.3 |
 | ils_hd__buf_1 | A fall -> X fall | - | 263.2 |
-| ils_hd__maj3_1 | A rise -> X rise | B=0 C=1 | 359.0 |
-| ils_hd__maj3_1 | A fall -> X fall | B=0 C=1 | 712.6 |
-| ils_hd__maj3_1 | B rise -> X rise | A=0 C=1 | 355.7 |
-| ils_hd__maj3_1 | B fall -> X fall | A=0 C=1 | 719.2 |
-| ils_hd__maj3_1 | A rise -> X rise | B=1 C=0 | 355.2 |
-| ils_hd__maj3_1 | A fall -> X fall | B=1 C=0 | 661.3 |
-| ils_hd__maj3_1 | C rise -> X rise | A=0 B=1 | 351.8 |
-| ils_hd__maj3_1 | C fall -> X fall | A=0 B=1 | 642.9 |
-| ils_hd__maj3_1 | B rise -> X rise | A=1 C=0 | 351.1 |
-| ils_hd__maj3_1 | B fall -> X fall | A=1 C=0 | 586.4 |
-| ils_hd__maj3_1 | C rise -> X rise | A=1 B=0 | 348.6 |
-| ils_hd__maj3_1 | C fall -> X fall | A=1 B=0 | 587.6 |
+| ils_hd__maj3_1 | A rise -> X rise | B=0 C=1 | 363.0 |
+| ils_hd__maj3_1 | A fall -> X fall | B=0 C=1 | 722.1 |
+| ils_hd__maj3_1 | B rise -> X rise | A=0 C=1 | 360.1 |
+| ils_hd__maj3_1 | B fall -> X fall | A=0 C=1 | 728.4 |
+| ils_hd__maj3_1 | A rise -> X rise | B=1 C=0 | 357.1 |
+| ils_hd__maj3_1 | A fall -> X fall | B=1 C=0 | 671.1 |
+| ils_hd__maj3_1 | C rise -> X rise | A=0 B=1 | 355.9 |
+| ils_hd__maj3_1 | C fall -> X fall | A=0 B=1 | 652.9 |
+| ils_hd__maj3_1 | B rise -> X rise | A=1 C=0 | 354.2 |
+| ils_hd__maj3_1 | B fall -> X fall | A=1 C=0 | 595.0 |
+| ils_hd__maj3_1 | C rise -> X rise | A=1 B=0 | 353.3 |
+| ils_hd__maj3_1 | C fall -> X fall | A=1 B=0 | 595.9 |
 | ils_hd__maji3_1 | A rise -> Y fall | B=0 C=1 | 284.5 |
 | ils_hd__maji3_1 | A fall -> Y rise | B=0 C=1 | 1098.5 |
 | ils_hd__maji3_1 | B rise -> Y fall | A=0 C=1 | 279.0 |
@@ -201,7 +201,7 @@ themselves, and ours (R+C) for what the layout leaks.
 | ils_hd__inv_1 | ss | 3.255 | 30% | 1.769 | inv_1 | 1.769 | 1.84 | missed |
 | ils_hd__inv_2 | ss | 4.290 | 13% | 3.538 | inv_2 | 3.538 | 1.21 | missed |
 | ils_hd__buf_1 | ss | 4.642 | 39% | 2.159 | buf_1 | 1.734 | 2.68 | missed |
-| ils_hd__maj3_1 | ss | 6.332 | 44% | 2.648 | maj3_1 | 2.648 | 2.39 | missed |
+| ils_hd__maj3_1 | ss | 6.332 | 44% | 2.649 | maj3_1 | 2.648 | 2.39 | missed |
 | ils_hd__maji3_1 | ss | 3.074 | 58% | 0.876 | maj3_1 | 2.648 | 1.16 | missed |
 | ils_hd__tw211_1 | ss | 5.113 | 37% | 2.463 | a21o_1 | 4.192 | 1.22 | missed |
 | ils_hd__maj3lp_1 | ss | 12.092 | 25% | 6.556 | maj3_1 | 2.648 | 4.57 | missed |

@@ -72,22 +72,22 @@ charge bookkeeping gives some back.
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | A -> X | positive | 113.7 / 100.0 | 146.1 / 100.2 | 81.4 / 70.6 | 45.9 / 39.1 | 15.18 / 12.51 | 1.91 / 3.63 |
+| A -> X | A -> X | positive | 113.7 / 100.0 | 146.1 / 100.2 | 81.2 / 70.6 | 46.0 / 39.1 | 15.18 / 12.51 | 1.91 / 3.63 |
 
 ### ss: 100 C, VDD 1.60 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | A -> X | positive | 162.7 / 170.7 | 224.5 / 171.1 | 110.2 / 114.6 | 69.7 / 74.9 | 12.38 / 10.41 | 1.60 / 3.40 |
+| A -> X | A -> X | positive | 162.7 / 170.7 | 224.5 / 171.1 | 110.1 / 114.6 | 69.7 / 74.9 | 12.37 / 10.41 | 1.59 / 3.40 |
 
 ### ff: -40 C, VDD 1.95 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | A -> X | positive | 92.2 / 68.6 | 108.0 / 71.7 | 72.4 / 52.2 | 33.9 / 27.1 | 17.24 / 14.10 | 2.13 / 3.70 |
+| A -> X | A -> X | positive | 92.2 / 68.6 | 108.0 / 71.7 | 72.3 / 52.2 | 34.0 / 27.1 | 17.24 / 14.10 | 2.13 / 3.70 |
 
 ### Input pin capacitance, fF (ours / kit)
 
 | pin | kit pin | tt | ss | ff |
 |---|---|---|---|---|
-| A | A | 1.69 / 2.10 | 1.64 / 2.06 | 1.72 / 2.16 |
+| A | A | 1.68 / 2.10 | 1.64 / 2.06 | 1.72 / 2.16 |
