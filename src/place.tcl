@@ -117,6 +117,24 @@ proc boundary_tight {a b} {
     return 1
 }
 
+# Slots shared by devices of different widths: a dict "c,row" -> {a b},
+# the devices (dicts) left and right of the boundary after column c.
+proc mixed_slots {cols devs} {
+    set out {}
+    for {set c 0} {$c + 1 < [llength $cols]} {incr c} {
+        set a [lindex $cols $c]; set b [lindex $cols [expr {$c + 1}]]
+        if {[dict get $a rlo] != [dict get $b llo]} continue
+        foreach row {p n} {
+            set ea [dict get [dict get $a col] $row]; set eb [dict get [dict get $b col] $row]
+            if {$ea eq "" || $eb eq ""} continue
+            set da [dict get $devs [dict get $ea dev]]; set db [dict get $devs [dict get $eb dev]]
+            if {abs([dict get $da w] - [dict get $db w]) < 1e-9} continue
+            dict set out $c,$row [list $da $db]
+        }
+    }
+    return $out
+}
+
 # place_cell CELL ORDER ?SPREAD? ?JUMPERS?: SPREAD lists, per boundary
 # between columns, extra nodes that widen it (room for routes between poly
 # contacts).  JUMPERS adds that many poly jumper columns after the last slot:
@@ -159,27 +177,22 @@ proc place_cell {cell order {spread {}} {jumpers 0} {shift 0} {short 0}} {
     # devices of different widths sharing a slot: the wider diffusion steps
     # back to poly.4 from the narrower device's gate and must still overhang
     # its own gate by poly.7, which may need the two gates further apart
-    for {set c 0} {$c + 1 < $ncol} {incr c} {
-        set a [lindex $cols $c]; set b [lindex $cols [expr {$c + 1}]]
-        if {[dict get $a rlo] != [dict get $b llo]} continue
-        set ga [dict get $a gate]; set gb [dict get $b gate]
-        foreach row {p n} {
-            set ea [dict get [dict get $a col] $row]; set eb [dict get [dict get $b col] $row]
-            if {$ea eq "" || $eb eq ""} continue
-            set da [dict get $devs [dict get $ea dev]]; set db [dict get $devs [dict get $eb dev]]
-            if {abs([dict get $da w] - [dict get $db w]) < 1e-9} continue
-            set need [expr {([dict get $da l] + [dict get $db l]) / 2 + [tech::r poly.4] + [tech::r poly.7]}]
-            # the wider diffusion leaves room for poly contacts at one
-            # height only: the two gates' pads side by side keep poly.2
-            set need [expr {max($need, [tech::r licon.1] + 2 * [tech::r licon.8] + [tech::r poly.2])}]
-            set have 0
-            for {set k [expr {$ga + 1}]} {$k <= $gb} {incr k} {
-                set have [expr {$have + ([dict exists $steps $k] ? [dict get $steps $k] : $::tech::x_pitch)}]
-            }
-            if {$have < $need - 1e-9} {
-                set st [expr {[dict exists $steps $gb] ? [dict get $steps $gb] : $::tech::x_pitch}]
-                dict set steps $gb [tech::snap [expr {$st + $need - $have}]]
-            }
+    set mixed [mixed_slots $cols $devs]
+    dict for {key pair} $mixed {
+        lassign [split $key ,] c row
+        lassign $pair da db
+        set ga [dict get [lindex $cols $c] gate]; set gb [dict get [lindex $cols [expr {$c + 1}]] gate]
+        set need [expr {([dict get $da l] + [dict get $db l]) / 2 + [tech::r poly.4] + [tech::r poly.7]}]
+        # the wider diffusion leaves room for poly contacts at one
+        # height only: the two gates' pads side by side keep poly.2
+        set need [expr {max($need, [tech::r licon.1] + 2 * [tech::r licon.8] + [tech::r poly.2])}]
+        set have 0
+        for {set k [expr {$ga + 1}]} {$k <= $gb} {incr k} {
+            set have [expr {$have + ([dict exists $steps $k] ? [dict get $steps $k] : $::tech::x_pitch)}]
+        }
+        if {$have < $need - 1e-9} {
+            set st [expr {[dict exists $steps $gb] ? [dict get $steps $gb] : $::tech::x_pitch}]
+            dict set steps $gb [tech::snap [expr {$st + $need - $have}]]
         }
     }
     set last [dict get [lindex $cols end] rhi]
@@ -249,14 +262,11 @@ proc place_cell {cell order {spread {}} {jumpers 0} {shift 0} {short 0}} {
             # steps back to poly.4 from that device's gate (its poly runs
             # on past its own diffusion); the contacts sit in the common width
             foreach side {l r} nb [list [expr {$ci - 1}] [expr {$ci + 1}]] {
-                if {$nb < 0 || $nb >= $ncol} continue
-                set npc_ [lindex $cols $nb]
-                set shared [expr {$side eq "l" ? [dict get $npc_ rlo] == [dict get $pc llo] : [dict get $npc_ llo] == [dict get $pc rlo]}]
-                set en [dict get [dict get $npc_ col] $row]
-                if {!$shared || $en eq ""} continue
-                set nd [dict get $devs [dict get $en dev]]
+                set key [expr {$side eq "l" ? $ci - 1 : $ci}],$row
+                if {![dict exists $mixed $key]} continue
+                set nd [lindex [dict get $mixed $key] [expr {$side eq "l" ? 0 : 1}]]
                 if {[dict get $nd w] >= $w - 1e-9} continue
-                set xn [tech::node_x [dict get $npc_ gate]]
+                set xn [tech::node_x [dict get [lindex $cols $nb] gate]]
                 set reach [expr {[dict get $nd l] / 2 + [tech::r poly.4]}]
                 if {$side eq "l"} { set x1 [expr {max($x1, $xn + $reach)}] } else { set x2 [expr {min($x2, $xn - $reach)}] }
             }
