@@ -32,32 +32,32 @@ proc place_and_route {cell order max_sites} {
     }
     if {$nb > 0} { lappend spreads [lrepeat $nb 2] }
     set why "no placement"
-    # the narrowest placement is also tried shifted right just enough for
-    # an li1 node between the first slot and the cell edge, and both with
-    # contact strips one row shorter (more channel rows for routes)
-    set tries [list 0 {} 0 0 0 {} edge 0 0 {} 0 1 0 {} edge 1]
-    foreach sp [lrange $spreads 1 end] { lappend tries 0 $sp 0 0 }
-    foreach sp $spreads { lappend tries 1 $sp 0 0 }
-    # the first four tries (the narrowest placements) are routed from the
-    # narrowest up; the rest in turn
-    set cands {}
-    set i 0
-    foreach {jumpers spread shift short} $tries {
-        incr i
-        foreach variant $variants {
-            set place [place_cell $cell $variant $spread $jumpers $shift $short]
-            if {$shift eq "edge" && [dict get $place shift] == 0} continue
-            if {$short && ![dict get $place shortened]} continue
-            if {$max_sites > 0 && [dict get $place sites] > $max_sites} {
-                set why "needs [dict get $place sites] sites, over the limit of $max_sites"
-                continue
+    # Tiers of tries {jumpers spread shift short}.  The first holds the
+    # narrowest placements: as they are, shifted right just enough for an
+    # li1 node between the first slot and the cell edge, and both with
+    # contact strips one row shorter (more channel rows for routes); its
+    # placements are routed from the narrowest up.  Then one try per tier.
+    set tiers [list {{0 {} 0 0} {0 {} edge 0} {0 {} 0 1} {0 {} edge 1}}]
+    foreach sp [lrange $spreads 1 end] { lappend tiers [list [list 0 $sp 0 0]] }
+    foreach sp $spreads { lappend tiers [list [list 1 $sp 0 0]] }
+    foreach tier $tiers {
+        set cands {}
+        foreach try $tier {
+            lassign $try jumpers spread shift short
+            foreach variant $variants {
+                set place [place_cell $cell $variant $spread $jumpers $shift $short]
+                if {$shift eq "edge" && [dict get $place shift] == 0} continue
+                if {$short && ![dict get $place shortened]} continue
+                if {$max_sites > 0 && [dict get $place sites] > $max_sites} {
+                    set why "needs [dict get $place sites] sites, over the limit of $max_sites"
+                    continue
+                }
+                # negotiation (slower) only where it can save width: the
+                # placements with no boundary widened and no jumper
+                set negotiate [expr {$jumpers == 0 && ![llength $spread]}]
+                lappend cands [list [dict get $place sites] $place $variant $negotiate]
             }
-            # negotiation (slower) only where it can save width: the
-            # placements with no boundary widened and no jumper
-            set negotiate [expr {$jumpers == 0 && ![llength $spread]}]
-            lappend cands [list [dict get $place sites] $place $variant $negotiate]
         }
-        if {$i < 4} continue
         foreach c [lsort -integer -index 0 $cands] {
             lassign $c sites place variant negotiate
             if {![catch {route_cell $cell $place 8 $negotiate} routed]} {
@@ -65,7 +65,6 @@ proc place_and_route {cell order max_sites} {
             }
             set why $routed
         }
-        set cands {}
     }
     error "[dict get $cell name]: cannot be placed and routed: $why"
 }
