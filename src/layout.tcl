@@ -26,6 +26,7 @@ proc li_shapes {grid width} {
 
 proc cell_shapes {cell place routed} {
     tech::set_nodes [dict get $place xs]
+    tech::set_rows [dict get $place ys]
     set W [dict get $place width]
     set H $::tech::cell_h
     set s {}
@@ -38,16 +39,10 @@ proc cell_shapes {cell place routed} {
             lappend s [list [expr {$row eq "n" ? "ndiff" : "pdiff"}] {*}$r]
         }
     }
-    set gate_y1 [expr {$::tech::ndiff_bot - [tech::r poly.8]}]
-    set gate_y2 [expr {$::tech::pdiff_top + [tech::r poly.8]}]
-    # gate columns; where the p and n devices differ in length the column
-    # changes width in the middle of the channel
-    set mid [expr {$::tech::cell_h / 2}]
+    # gate columns (gate_poly_rects: where the p and n devices differ in
+    # length the column changes width mid-channel; a jog steps sideways)
     foreach g [dict get $place gates] {
-        set x [tech::node_x [dict get $g k]]
-        set Ln [dict get $g Ln]; set Lp [dict get $g Lp]
-        lappend s [list poly {*}[rect [expr {$x - $Ln / 2}] $gate_y1 [expr {$x + $Ln / 2}] $mid]]
-        lappend s [list poly {*}[rect [expr {$x - $Lp / 2}] $mid [expr {$x + $Lp / 2}] $gate_y2]]
+        foreach r [dict get $g poly] { lappend s [list poly {*}$r] }
     }
     foreach f [dict get $place fets] {
         lappend s [list [expr {[dict get $f row] eq "n" ? "scnfet" : "scpfethvt"}] {*}[dict get $f rect]]
@@ -81,6 +76,7 @@ proc cell_shapes {cell place routed} {
     set c [tech::r licon.1]
     foreach ct [dict get $place contacts] {
         set x [tech::node_x [dict get $ct k]]
+        if {[dict get $ct flat]} { lappend s [list locali {*}[flat_rect $x [dict get $ct cuts]]] }
         foreach y [dict get $ct cuts] {
             lappend s [list [expr {[dict get $ct row] eq "n" ? "ndiffc" : "pdiffc"}] \
                 {*}[rect [expr {$x - $c / 2}] $y [expr {$x + $c / 2}] [expr {$y + $c}]]]
@@ -106,24 +102,26 @@ proc cell_shapes {cell place routed} {
     return $s
 }
 
-# The li1 pad of a pin at node (k, j): 0.17 um square on the hd track.
-proc pin_rect {k j} {
+# The li1 pad of a pin at {x y} (pin_spot): 0.17 um square on the hd track.
+proc pin_rect {x y} {
     set h [expr {[tech::r li.1] / 2}]
-    set x [tech::pin_track $k $j]; set y [tech::row_y $j]
     return [rect [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]]
 }
 
-# Pin of each signal port: an li1 node of the net near an hd track.
+# Pin of each signal port: {x y} of a pad on an hd track at an li1 node
+# of the net (pin_spot).
 proc cell_pins {cell routed} {
     set pins {}
     set grid [dict get $routed grid]
     foreach p [dict get $cell ports] {
         if {$p in $::tech::ports_power} continue
+        set own {}
+        dict for {key net} $grid { if {$net eq $p} { dict set own $key 1 } }
         set best ""
-        foreach key [lsort -dictionary [dict keys $grid]] {
-            if {[dict get $grid $key] ne $p} continue
+        foreach key [lsort -dictionary [dict keys $own]] {
             lassign [split $key ,] k j
-            if {[tech::pin_track $k $j] ne ""} { set best [list $k $j]; break }
+            set best [pin_spot $own $k $j]
+            if {$best ne ""} break
         }
         if {$best eq ""} { error "[dict get $cell name]: port $p has no pin on an hd track" }
         dict set pins $p $best
@@ -150,6 +148,7 @@ proc magic_box {r} {
 # The GDS is written first: `save PATH` renames the cell to the path.
 proc magic_script {cell place routed function magdir gdsdir} {
     tech::set_nodes [dict get $place xs]
+    tech::set_rows [dict get $place ys]
     set name [dict get $cell name]
     set W [dict get $place width]
     set H $::tech::cell_h

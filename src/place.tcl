@@ -31,15 +31,22 @@ proc diff_span {row w} {
     return [list [tech::snap [expr {$::tech::pdiff_top - $w}]] $::tech::pdiff_top]
 }
 
+# The p row's mirror of row j (same distance from the top rail).
 proc mirror_row {row j} {
-    return [expr {$row eq "n" ? $j : $::tech::rows - $j}]
+    if {$row eq "n"} { return $j }
+    set m [tech::row_at [expr {$::tech::cell_h - [tech::row_y $j]}]]
+    if {$m eq ""} { error "row [tech::row_y $j] has no mirror row" }
+    return $m
 }
 
-# Contact cuts of a slot of width w: returns {licon_y_list strip_lo strip_hi}
-# in rows, computed for the n row and mirrored for the p row.  SHORT keeps
-# every strip one row further from the channel (fewer cuts in a wide
-# diffusion), which frees channel rows for routes beside the strip.
-proc slot_contact {row w power {short 0}} {
+# Contact cuts of a slot of width w: returns {licon_y_list strip_lo strip_hi
+# flat} in rows, computed for the n row and mirrored for the p row.  SHORT
+# keeps every strip one row further from the channel (fewer cuts in a wide
+# diffusion), which frees channel rows for routes beside the strip.  FLAT
+# (power strips): li1 encloses the cuts by li.5 left and right instead of
+# above and below, so the strip's rows stop at the last cut (layout draws
+# the enclosure, flat_rect); the caller checks the neighbours keep li.3.
+proc slot_contact {row w power {short 0} {flat 0}} {
     set lo [expr {$::tech::ndiff_bot + [tech::r licon.5c]}]
     set hi [expr {$::tech::ndiff_bot + $w - [tech::r licon.5c]}]
     # a signal strip starts at row 2: row 1 touches the rail (li.3)
@@ -56,7 +63,15 @@ proc slot_contact {row w power {short 0}} {
         lappend cuts [tech::snap $y]
     }
     if {![llength $cuts]} { error "slot of width $w has no room for a contact" }
-    set hirow [strip_top_row [expr {[lindex $cuts end] + $c}]]
+    set flat [expr {$flat && $power}]
+    if {$flat} {
+        # the last row whose li1 stays within the last cut
+        set top [expr {[lindex $cuts end] + $c}]
+        set hirow 0
+        while {[tech::row_y [expr {$hirow + 1}]] + [tech::r li.1] / 2 <= $top + 1e-9} { incr hirow }
+    } else {
+        set hirow [strip_top_row [expr {[lindex $cuts end] + $c}]]
+    }
     set rows [list $base $hirow]
     if {$row eq "p"} {
         set m {}
@@ -64,13 +79,23 @@ proc slot_contact {row w power {short 0}} {
         set cuts $m
         set rows [list [mirror_row p $hirow] [mirror_row p $base]]
     }
-    return [list $cuts {*}$rows]
+    return [list $cuts {*}$rows $flat]
 }
 
-# Top row of an li1 strip enclosing a cut whose top is at y (li.5).
+# li1 of a flat strip's cuts at x: li.5 beyond them left and right.
+proc flat_rect {x cuts} {
+    set e [expr {[tech::r licon.1] / 2 + [tech::r li.5]}]
+    set ys [lsort -real $cuts]
+    return [rect [expr {$x - $e}] [lindex $ys 0] [expr {$x + $e}] [expr {[lindex $ys end] + [tech::r licon.1]}]]
+}
+
+# Top row of an li1 strip enclosing a cut whose top is at y (li.5): the
+# first row whose li1 reaches that high.
 proc strip_top_row {y} {
     set top [expr {$y + [tech::r li.5]}]
-    return [expr {int(ceil(($top - [tech::r li.1] / 2.0) / $::tech::y_pitch - 1e-9))}]
+    set j 0
+    while {[tech::row_y $j] < $top - [tech::r li.1] / 2.0 - 1e-9} { incr j }
+    return $j
 }
 
 # Which signal nets need a contact at a slot: nets seen at more than one
@@ -140,9 +165,13 @@ proc mixed_slots {cols devs} {
 # contacts).  JUMPERS adds that many poly jumper columns after the last slot:
 # poly wires over no diffusion, which let one net cross li1 routes.
 # SHIFT moves every node right (a number, or "edge", see below); SHORT
-# gives every contact strip one row fewer (slot_contact).
-proc place_cell {cell order {spread {}} {jumpers 0} {shift 0} {short 0}} {
+# gives every contact strip one row fewer (slot_contact).  FINE places
+# for exact room rather than the even grid: rows where the template needs
+# them (fine_rows), flat power strips, and a right edge node made by
+# moving the last gate's poly contact toward its left slot (edge_squeeze).
+proc place_cell {cell order {spread {}} {jumpers 0} {shift 0} {short 0} {fine 0}} {
     set name [dict get $cell name]
+    tech::set_rows [expr {$fine ? [fine_rows] : [tech::grid_rows]}]
     set columns [dict get $order columns]
     set devs {}
     foreach d [dict get $cell devices] { dict set devs [dict get $d name] $d }
@@ -211,6 +240,9 @@ proc place_cell {cell order {spread {}} {jumpers 0} {shift 0} {short 0}} {
     set xs [lmap x $xs {tech::snap [expr {$x + $shift}]}]
     if {[lindex $xs 2] - $edge >= [tech::r li.1] + [tech::r li.3] - 1e-9} { lset xs 0 $edge }
     tech::set_nodes $xs
+    # gate x, fixed here: a gate's node may later move (edge_squeeze)
+    set gx {}
+    foreach pc $cols { dict set gx [dict get $pc gate] [tech::node_x [dict get $pc gate]] }
     # boundary: diffusion edge plus half of difftap.3 from the cell edge
     set need_x [expr {[tech::node_x $last] + [tech::r licon.1] / 2 + [tech::r licon.5a] + [tech::r difftap.3] / 2}]
     # jumper columns: two nodes from the diffusion (poly.4, licon.14 and
@@ -231,6 +263,8 @@ proc place_cell {cell order {spread {}} {jumpers 0} {shift 0} {short 0}} {
     # li.3 to the node two before it
     while {[llength $xs] < $nodes} { lappend xs [tech::node_x [llength $xs]] }
     set xe [tech::snap [expr {$width - $edge}]]
+    set jog {}
+    if {$fine && ![llength $jks]} { lassign [edge_squeeze $xs $xe $cols $devs $gx] xs jog }
     if {$xe > [lindex $xs end] + 1e-9 && $xe - [lindex $xs end-1] >= [tech::r li.1] + [tech::r li.3] - 1e-9} {
         lappend xs $xe
         incr nodes
@@ -247,7 +281,7 @@ proc place_cell {cell order {spread {}} {jumpers 0} {shift 0} {short 0}} {
     foreach pc $cols {
         incr ci
         set col [dict get $pc col]
-        set xg [tech::node_x [dict get $pc gate]]
+        set xg [dict get $gx [dict get $pc gate]]
         set L [tech::r poly.1a]
         foreach row {p n} {
             set e [dict get $col $row]
@@ -266,7 +300,7 @@ proc place_cell {cell order {spread {}} {jumpers 0} {shift 0} {short 0}} {
                 if {![dict exists $mixed $key]} continue
                 set nd [lindex [dict get $mixed $key] [expr {$side eq "l" ? 0 : 1}]]
                 if {[dict get $nd w] >= $w - 1e-9} continue
-                set xn [tech::node_x [dict get [lindex $cols $nb] gate]]
+                set xn [dict get $gx [dict get [lindex $cols $nb] gate]]
                 set reach [expr {[dict get $nd l] / 2 + [tech::r poly.4]}]
                 if {$side eq "l"} { set x1 [expr {max($x1, $xn + $reach)}] } else { set x2 [expr {min($x2, $xn - $reach)}] }
             }
@@ -291,8 +325,10 @@ proc place_cell {cell order {spread {}} {jumpers 0} {shift 0} {short 0}} {
             set e [dict get $col $row]
             dict set Lrow $row [expr {$e eq "" ? $Lcol : [dict get $devs [dict get $e dev] l]}]
         }
-        lappend gates [dict create k [dict get $pc gate] net [dict get $col gate] L $Lcol \
-            Lp [dict get $Lrow p] Ln [dict get $Lrow n]]
+        set k [dict get $pc gate]
+        lappend gates [dict create k $k net [dict get $col gate] L $Lcol \
+            Lp [dict get $Lrow p] Ln [dict get $Lrow n] x [dict get $gx $k] \
+            jog [expr {[dict exists $jog $k] ? [dict get $jog $k] : 0}]]
     }
     # 3. slot diffusion bridges and contacts (at the middle of a slot)
     set need [nets_needing_contact $cell $slots $gates]
@@ -311,14 +347,17 @@ proc place_cell {cell order {spread {}} {jumpers 0} {shift 0} {short 0}} {
             set want [expr {$row eq "p" ? "VPWR" : "VGND"}]
             if {$net ne $want} { error "$name: $net in the $row row (static CMOS only)" }
         } elseif {$net ni $need} continue
-        lassign [slot_contact $row [dict get $s w] $power $short] cuts rlo rhi
-        if {$short && $cuts ne [lindex [slot_contact $row [dict get $s w] $power] 0]} { set shortened 1 }
         set k [expr {([dict get $s lo] + [dict get $s hi]) / 2}]
-        lappend contacts [dict create row $row k $k net $net cuts $cuts rowlo $rlo rowhi $rhi]
+        lassign [slot_contact $row [dict get $s w] $power $short [expr {$fine && $power && [flat_fits $k $row [dict get $s w] $short $width]}]] cuts rlo rhi flat
+        if {$short && $cuts ne [lindex [slot_contact $row [dict get $s w] $power] 0]} { set shortened 1 }
+        lappend contacts [dict create row $row k $k net $net cuts $cuts rowlo $rlo rowhi $rhi flat $flat]
     }
 
     set place [dict create name $name sites $sites width $width nodes $nodes xs $xs shift $shift shortened $shortened \
-        diff $diff fets $fets gates $gates contacts $contacts spread $spread jumpers $jks]
+        diff $diff fets $fets gates $gates contacts $contacts spread $spread jumpers $jks \
+        ys $::tech::row_ys fine $fine]
+    # gate poly as drawn (jogs included), for the poly.2 checks of pads
+    dict set place gates [lmap g $gates {dict replace $g poly [gate_poly_rects $place $g]}]
     # 4. gate groups: neighbouring columns of one gate net share a poly bar
     # and one poly contact, which may sit on a gate or on a slot beside it
     set groups {}
@@ -349,6 +388,167 @@ proc place_cell {cell order {spread {}} {jumpers 0} {shift 0} {short 0}} {
     return $place
 }
 
+# Rows for a fine placement: the even rows at both rails as far as contact
+# strips reach (strip_max_row), then the first channel row on each side
+# li.3 clear of a flat power strip's first cut (its li1 ends at the cut),
+# one more row, the two rows of a poly contact centred in the kit's edge
+# npc band, and rows every y_pitch between them where room allows.
+proc fine_rows {} {
+    set p $::tech::y_pitch
+    set h [tech::r li.1]
+    set H $::tech::cell_h
+    set n [dict get $::tech::strip_max_row n]
+    set ys {}
+    for {set j 0} {$j <= $n - 1} {incr j} { lappend ys [tech::snap [expr {$p * $j}]] }
+    # the first cut of a power strip ends licon.5c + licon.1 above the diffusion
+    set cut_top [expr {$::tech::ndiff_bot + [tech::r licon.5c] + [tech::r licon.1]}]
+    set y [expr {max([lindex $ys end] + $p, $cut_top + [tech::r li.3] + $h / 2)}]
+    lappend ys [tech::snap $y] [tech::snap [expr {$y + $p}]]
+    set lower $ys
+    set upper [lmap y $lower {tech::snap [expr {$H - $y}]}]
+    lassign $::tech::edge_npc_band blo bhi
+    set yc [expr {($blo + $bhi) / 2}]
+    set mid [list [tech::snap [expr {$yc - $p / 2}]] [tech::snap [expr {$yc + $p / 2}]]]
+    set fixed [lsort -real -unique [concat $lower $mid $upper]]
+    # fill gaps of two pitches or more, keeping a pitch to the next row
+    set out [lindex $fixed 0]
+    foreach y [lrange $fixed 1 end] {
+        set last [lindex $out end]
+        while {$y - $last >= 2 * $p - 1e-9} {
+            set last [tech::snap [expr {$last + $p}]]
+            lappend out $last
+        }
+        lappend out $y
+    }
+    for {set i 1} {$i < [llength $out]} {incr i} {
+        if {[lindex $out $i] - [lindex $out [expr {$i - 1}]] < $p - 1e-9} {
+            error "fine rows: [lindex $out [expr {$i - 1}]] and [lindex $out $i] closer than y_pitch"
+        }
+    }
+    return $out
+}
+
+# May the power strip at node k be flat (slot_contact)?  Its li1 enclosure
+# reaches li.5 beyond the cut sideways and ends at the cut: nodes two away
+# and the row two beyond the strip must keep li.3 from it, and the cell
+# edge half of li.3.
+proc flat_fits {k row w short width} {
+    lassign [slot_contact $row $w 1 $short 1] cuts rlo rhi
+    set x [tech::node_x $k]
+    lassign [flat_rect $x $cuts] x1 y1 x2 y2
+    set h [expr {[tech::r li.1] / 2}]
+    set sp [tech::r li.3]
+    if {$x1 < $sp / 2 - 1e-9 || $x2 > $width - $sp / 2 + 1e-9} { return 0 }
+    foreach k2 [list [expr {$k - 2}] [expr {$k + 2}]] {
+        if {$k2 < $::tech::kmin || $k2 >= [llength $::tech::node_xs]} continue
+        set x2n [tech::node_x $k2]
+        if {[rect_gap [list $x1 $y1 $x2 $y2] [list [expr {$x2n - $h}] 0 [expr {$x2n + $h}] $::tech::cell_h]] < $sp - 1e-9} { return 0 }
+    }
+    if {$row eq "n"} {
+        set j2 [expr {$rhi + 2}]
+        return [expr {[tech::row_y $j2] - $h - $y2 >= $sp - 1e-9}]
+    }
+    set j2 [expr {$rlo - 2}]
+    return [expr {$y1 - [tech::row_y $j2] - $h >= $sp - 1e-9}]
+}
+
+# Fine placements: when the cell's right edge has no room for an li1 node
+# (it would come closer than li.1 + li.3 to the last gate's node), move
+# the last gate's node left, toward its slot, as far as li.1 + li.3 from
+# the edge node allows (its poly contact goes with it and still covers
+# the gate).  If that contact's poly then comes closer than poly.2 to the
+# gate before, that gate's poly bends away in the channel (a jog, at most
+# max_jog).  Returns {xs jogs}: jogs maps gate node -> x shift.
+proc edge_squeeze {xs xe cols devs gx} {
+    set sp [expr {[tech::r li.1] + [tech::r li.3]}]
+    set kg [dict get [lindex $cols end] gate]
+    if {$kg != [llength $xs] - 2 || $xe <= [lindex $xs end] + 1e-9 || $xe - [lindex $xs $kg] >= $sp - 1e-9} {
+        return [list $xs {}]
+    }
+    set x [expr {floor(($xe - $sp) / [tech::r grid] + 1e-9) * [tech::r grid]}]
+    set x [tech::snap $x]
+    set L [column_length [dict get [lindex $cols end] col] $devs]
+    set hx [expr {[tech::r licon.1] / 2 + [tech::r licon.8]}]
+    # the contact must still cover the gate, and keep neighbouring nodes
+    # (li.1 + li.3)/2 and two nodes away li.1 + li.3
+    if {$x + $hx < [dict get $gx $kg] + $L / 2 - 1e-9} { return [list $xs {}] }
+    if {$x - [lindex $xs [expr {$kg - 1}]] < $sp / 2 - 1e-9} { return [list $xs {}] }
+    if {$kg >= 2 && $x - [lindex $xs [expr {$kg - 2}]] < $sp - 1e-9} { return [list $xs {}] }
+    lset xs $kg $x
+    set jogs {}
+    if {[llength $cols] >= 2} {
+        set prev [lindex $cols end-1]
+        set kp [dict get $prev gate]
+        set Lp [column_length [dict get $prev col] $devs]
+        set gap [expr {$x - $hx - ([dict get $gx $kp] + $Lp / 2)}]
+        set need [tech::snap [expr {[tech::r poly.2] - $gap}]]
+        if {$need > 1e-9} {
+            if {$need > $::tech::max_jog + 1e-9} { return [list [lreplace $xs $kg $kg [dict get $gx $kg]] {}] }
+            dict set jogs $kp [expr {-$need}]
+        }
+    }
+    return [list $xs $jogs]
+}
+
+# Poly of a gate as drawn: a column from endcap to endcap (changing width
+# mid-channel where p and n lengths differ), or, with a jog, a column that
+# steps sideways by the jog between its two diffusions: the step pieces
+# span both positions, start poly.4 clear of any diffusion, and are tall
+# enough to keep poly.1a across the step.
+proc gate_poly_rects {place g} {
+    set x [dict get $g x]
+    set Ln [dict get $g Ln]; set Lp [dict get $g Lp]
+    set y1 [expr {$::tech::ndiff_bot - [tech::r poly.8]}]
+    set y2 [expr {$::tech::pdiff_top + [tech::r poly.8]}]
+    set dx [dict get $g jog]
+    if {$dx == 0} {
+        set mid [expr {$::tech::cell_h / 2}]
+        return [list [rect [expr {$x - $Ln / 2}] $y1 [expr {$x + $Ln / 2}] $mid] \
+                     [rect [expr {$x - $Lp / 2}] $mid [expr {$x + $Lp / 2}] $y2]]
+    }
+    set L [expr {max($Ln, $Lp)}]
+    set a1 [expr {$x - $L / 2 + min(0, $dx)}]; set a2 [expr {$x + $L / 2 + max(0, $dx)}]
+    # diffusion tops and bottoms under the step pieces' x span
+    set ya [expr {$::tech::ndiff_bot}]; set yb $::tech::pdiff_top
+    foreach d [dict get $place diff n] {
+        lassign $d dx1 dy1 dx2 dy2
+        if {$dx2 > $a1 - [tech::r poly.4] && $dx1 < $a2 + [tech::r poly.4]} { set ya [expr {max($ya, $dy2)}] }
+    }
+    foreach d [dict get $place diff p] {
+        lassign $d dx1 dy1 dx2 dy2
+        if {$dx2 > $a1 - [tech::r poly.4] && $dx1 < $a2 + [tech::r poly.4]} { set yb [expr {min($yb, $dy1)}] }
+    }
+    set ya [expr {$ya + [tech::r poly.4]}]; set yb [expr {$yb - [tech::r poly.4]}]
+    set t [jog_step $L $dx]
+    return [list [rect [expr {$x - $L / 2}] $y1 [expr {$x + $L / 2}] [expr {$ya + $t}]] \
+                 [rect $a1 $ya $a2 [expr {$ya + $t}]] \
+                 [rect [expr {$x - $L / 2 + $dx}] [expr {$ya + $t}] [expr {$x + $L / 2 + $dx}] [expr {$yb - $t}]] \
+                 [rect $a1 [expr {$yb - $t}] $a2 $yb] \
+                 [rect [expr {$x - $L / 2}] [expr {$yb - $t}] [expr {$x + $L / 2}] $y2]]
+}
+
+# Height of a jog's step piece: across the step, from one inner corner to
+# the other, poly keeps poly.1a.
+proc jog_step {L dx} {
+    set o [expr {$L - abs($dx)}]
+    set w [tech::r poly.1a]
+    set t [expr {$o >= $w ? 0 : sqrt($w * $w - $o * $o)}]
+    return [expr {ceil($t / [tech::r grid] - 1e-9) * [tech::r grid]}]
+}
+
+# The channel band of a jogged gate (between its step pieces) and the x
+# span of its poly there: {x1 x2 ylo yhi}; for a straight gate the band
+# is the whole column.
+proc gate_channel {g} {
+    set poly [dict get $g poly]
+    if {[llength $poly] == 5} {
+        lassign [lindex $poly 2] x1 ylo x2 yhi
+        return [list $x1 $x2 $ylo $yhi]
+    }
+    set x [dict get $g x]; set L [dict get $g L]
+    return [list [expr {$x - $L / 2}] [expr {$x + $L / 2}] -1e9 1e9]
+}
+
 # Poly contact at gate node k with its licon centred at yc: the li1 pad is
 # the three nodes of rows r-1..r+1, which enclose the licon by li.5 when yc
 # is within 0.09 of row r.  Poly pad: licon.8 on the sides, licon.8a above
@@ -372,7 +572,8 @@ proc pad_poly {k yc} {
 # the left and right).
 proc pad_rows {place k net} {
     set ok {}
-    set slack [expr {$::tech::y_pitch + [tech::r li.1] / 2 - [tech::r li.5] - [tech::r licon.1] / 2}]
+    # li1 of a pad encloses its licon by li.5 above and below (shapes 3, 2)
+    set enc [expr {[tech::r licon.1] / 2 + [tech::r li.5] - [tech::r li.1] / 2}]
     set dys {0 -0.01 0.01 -0.02 0.02 -0.03 0.03 -0.04 0.04 -0.05 0.05 -0.06 0.06 -0.07 0.07 -0.08 0.08 -0.09 0.09}
     set n [dict get $place nodes]
     # other nets' contact strips, as grid nodes
@@ -394,14 +595,17 @@ proc pad_rows {place k net} {
                 3 {
                     set nodes [list [list $k [expr {$r - 1}]] [list $k $r] [list $k [expr {$r + 1}]]]
                     set y0 [tech::row_y $r]; set tries $dys
+                    set ylo [tech::row_y [expr {$r - 1}]]; set yhi [tech::row_y [expr {$r + 1}]]
                 }
                 2 {
                     set nodes [list [list $k $r] [list $k [expr {$r + 1}]]]
-                    set y0 [expr {[tech::row_y $r] + $::tech::y_pitch / 2}]; set tries {0 -0.005 0.005}
+                    set ylo [tech::row_y $r]; set yhi [tech::row_y [expr {$r + 1}]]
+                    set y0 [expr {($ylo + $yhi) / 2}]; set tries {0 -0.005 0.005}
                 }
                 wide {
                     set nodes [list [list [expr {$k - 1}] $r] [list $k $r] [list [expr {$k + 1}] $r]]
                     set y0 [tech::row_y $r]; set tries {0}
+                    set ylo -1e9; set yhi 1e9
                 }
             }
             set clash 0
@@ -416,8 +620,8 @@ proc pad_rows {place k net} {
             }
             if {$clash} continue
             foreach dy $tries {
-                if {abs($dy) > $slack + 1e-9} continue
                 set yc [tech::snap [expr {$y0 + $dy}]]
+                if {$yc - $enc < $ylo - 1e-9 || $yc + $enc > $yhi + 1e-9} continue
                 set lic [pad_licon $k $yc]
                 set pad [pad_poly $k $yc]
                 set fine 1
@@ -429,6 +633,14 @@ proc pad_rows {place k net} {
                     }
                 }
                 if {$fine && ![pad_edge_ok $place $k $yc]} { set fine 0 }
+                # poly.2 to other nets' gates (corners measured as drawn)
+                foreach g [dict get $place gates] {
+                    if {!$fine} break
+                    if {[dict get $g net] eq $net} continue
+                    foreach pr [dict get $g poly] {
+                        if {[rect_dist $pad $pr] < [tech::r poly.2] - 1e-9} { set fine 0 }
+                    }
+                }
                 if {$fine} { lappend ok [list $nodes $yc]; break }
             }
         }
@@ -472,14 +684,40 @@ proc pad_edge_ok {place k yc} {
 }
 
 # Poly of a gate group with its contact at node k, centre yc: the bar that
-# joins its columns and reaches the pad, as one rectangle (no notches).
-proc group_bar {ks k yc {L 0.15}} {
+# joins its columns and reaches the pad, as one rectangle (no notches); ""
+# when the pad lies outside a jogged gate's channel band.
+proc group_bar {place grp k yc} {
     set hx [expr {[tech::r licon.1] / 2 + [tech::r licon.8]}]
     set hy [expr {[tech::r licon.1] / 2 + [tech::r licon.8a]}]
-    set half [expr {$L / 2}]
-    set x1 [expr {min([tech::node_x $k] - $hx, [tech::node_x [lindex $ks 0]] - $half)}]
-    set x2 [expr {max([tech::node_x $k] + $hx, [tech::node_x [lindex $ks end]] + $half)}]
+    set half [expr {[dict get $grp L] / 2}]
+    set x1 [expr {[tech::node_x $k] - $hx}]; set x2 [expr {[tech::node_x $k] + $hx}]
+    foreach kk [dict get $grp ks] {
+        set g [place_gate $place $kk]
+        if {[dict get $g jog] == 0} {
+            set gx1 [expr {[dict get $g x] - $half}]; set gx2 [expr {[dict get $g x] + $half}]
+        } else {
+            lassign [gate_channel $g] gx1 gx2 ylo yhi
+            if {$yc - $hy < $ylo - 1e-9 || $yc + $hy > $yhi + 1e-9} { return "" }
+        }
+        set x1 [expr {min($x1, $gx1)}]; set x2 [expr {max($x2, $gx2)}]
+    }
     return [rect $x1 [expr {$yc - $hy}] $x2 [expr {$yc + $hy}]]
+}
+
+# The gate at node k.
+proc place_gate {place k} {
+    foreach g [dict get $place gates] { if {[dict get $g k] == $k} { return $g } }
+    error "no gate at node $k"
+}
+
+# Euclidean distance between two rectangles (0 when they touch): spacing
+# rules measured at corners, as Magic and the kit's deck measure them.
+proc rect_dist {a b} {
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    set dx [expr {max($bx1 - $ax2, $ax1 - $bx2, 0)}]
+    set dy [expr {max($by1 - $ay2, $ay1 - $by2, 0)}]
+    return [expr {hypot($dx, $dy)}]
 }
 
 # Two poly pads may sit on neighbouring gates only if they can be merged

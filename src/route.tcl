@@ -17,17 +17,24 @@ proc route_pad_candidates {place grp} {
     set hx [expr {[tech::r licon.1] / 2 + [tech::r licon.8]}]
     set y1 [expr {$::tech::ndiff_bot - [tech::r poly.8]}]
     set y2 [expr {$::tech::pdiff_top + [tech::r poly.8]}]
-    set ks [dict get $grp ks]
     foreach cand [dict get $grp cands] {
         lassign $cand k nodes yc
-        set bar [group_bar $ks $k $yc [dict get $grp L]]
+        set bar [group_bar $place $grp $k $yc]
+        if {$bar eq ""} continue
         set ok 1
         foreach other [dict get $place groups] {
             if {$other eq $grp} continue
             set half [expr {[dict get $other L] / 2}]
             foreach kk [dict get $other ks] {
-                set x [tech::node_x $kk]
-                if {[rect_gap $bar [rect [expr {$x - $half}] $y1 [expr {$x + $half}] $y2]] < [tech::r poly.2] - 1e-9} { set ok 0 }
+                set g [place_gate $place $kk]
+                if {[dict get $g jog] == 0} {
+                    set x [dict get $g x]
+                    if {[rect_gap $bar [rect [expr {$x - $half}] $y1 [expr {$x + $half}] $y2]] < [tech::r poly.2] - 1e-9} { set ok 0 }
+                } else {
+                    foreach r [dict get $g poly] {
+                        if {[rect_dist $bar $r] < [tech::r poly.2] - 1e-9} { set ok 0 }
+                    }
+                }
             }
         }
         foreach row {p n} {
@@ -131,7 +138,7 @@ proc route_search {grid tree targets net n {jumpers {}} {poly {}} {costs {}}} {
             if {$layer eq "p"} {
                 foreach dj {1 -1} {
                     set j2 [expr {$j + $dj}]
-                    if {$j2 >= 3 && $j2 <= $::tech::rows - 3} { lappend moves "$k,$j2,p" }
+                    if {[tech::inner_row $j2 3]} { lappend moves "$k,$j2,p" }
                 }
                 if {[route_via_free $grid $k $j $net $n]} { lappend moves "$k,$j" }
             } else {
@@ -140,7 +147,7 @@ proc route_search {grid tree targets net n {jumpers {}} {poly {}} {costs {}}} {
                     if {[route_free $grid $k2 $j2 $net $n]} { lappend moves [route_node_key $k2 $j2] }
                 }
                 if {$k in $jumpers && (![dict exists $poly $k] || [dict get $poly $k] eq $net)
-                    && $j >= 3 && $j <= $::tech::rows - 3 && [route_via_free $grid $k $j $net $n]} {
+                    && [tech::inner_row $j 3] && [route_via_free $grid $k $j $net $n]} {
                     lappend moves "$k,$j,p"
                 }
             }
@@ -170,7 +177,7 @@ proc route_costs {place groups chosen net} {
         foreach kg [dict get $g ks] {
             if {[dict exists $done $kg]} continue
             foreach k [list [expr {$kg - 1}] $kg [expr {$kg + 1}]] {
-                for {set j 6} {$j <= $::tech::rows - 6} {incr j} { dict incr costs $k,$j 4 }
+                foreach j [tech::inner_rows 6] { dict incr costs $k,$j 4 }
             }
         }
     }
@@ -178,7 +185,7 @@ proc route_costs {place groups chosen net} {
     foreach g $groups { if {[dict get $g net] eq $net} { set own 1 } }
     if {!$own} {
         for {set k 0} {$k < [dict get $place nodes]} {incr k} {
-            for {set j 6} {$j <= $::tech::rows - 6} {incr j} { dict incr costs $k,$j 2 }
+            foreach j [tech::inner_rows 6] { dict incr costs $k,$j 2 }
         }
     }
     return $costs
@@ -339,9 +346,11 @@ proc route_net {place terms groups net ports state extra {pick_index 0}} {
 # The path that gives a port's tree a pin node: {} when the tree has one,
 # "none" when no free pin node can be reached.
 proc route_pin_path {grid tree net n costs} {
+    set own {}
+    foreach key $tree { dict set own $key 1 }
     foreach key $tree {
         lassign [split $key ,] k j layer
-        if {$layer eq "" && [tech::pin_track $k $j] ne ""} { return {} }
+        if {$layer eq "" && [pin_spot $own $k $j] ne ""} { return {} }
     }
     set targets {}
     for {set k $::tech::kmin} {$k < $n} {incr k} {
@@ -451,7 +460,7 @@ proc route_feasible {place terms groups nets state {ports {}}} {
             set ok 0
             foreach key [dict keys $reach] {
                 lassign [split $key ,] k j
-                if {[tech::pin_track $k $j] ne ""} { set ok 1; break }
+                if {[pin_spot $reach $k $j] ne ""} { set ok 1; break }
             }
             if {!$ok} { return 0 }
         }
@@ -547,6 +556,7 @@ proc route_shuffle {list seed} {
 
 proc route_cell {cell place {tries 60} {negotiate 1}} {
     tech::set_nodes [dict get $place xs]
+    tech::set_rows [dict get $place ys]
     set ports {}
     foreach p [dict get $cell ports] { if {$p ni $::tech::ports_power} { lappend ports $p } }
     set fixed [route_fixed_grid $place]
@@ -728,4 +738,18 @@ proc route_negotiate_net {place grid terms groups net ports routes pads hist pre
         foreach key $path { if {$key ni $tree} { lappend tree $key } }
     }
     return [list $tree $chosen]
+}
+
+# Where a pin at li1 node (k, j) sits: {x y} of its 0.17 um pad on an hd
+# track, or "".  On a track row the pad is at the node's row; between two
+# rows of the net's li1 (`own`: dict key -> anything) that a track passes
+# between, it is on that track, inside their merged li1.
+proc pin_spot {own k j} {
+    set x [tech::pin_track $k $j]
+    if {$x ne ""} { return [list $x [tech::row_y $j]] }
+    set t [tech::track_between $j]
+    if {$t eq "" || ![dict exists $own [route_node_key $k [expr {$j + 1}]]]} { return "" }
+    set x [tech::pin_x $k]
+    if {$x eq ""} { return "" }
+    return [list $x $t]
 }

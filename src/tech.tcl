@@ -70,6 +70,9 @@ namespace eval tech {
     # contacts in the channel (licon.14 from both diffusions).
     variable max_w {nfet 0.65 pfet 1.00}
     variable min_w 0.42
+    # A gate's poly may bend sideways in the channel by this much at most
+    # (edge_squeeze), a third of poly.1a: the two positions still overlap.
+    variable max_jog 0.05
     # contact strips stay below/above these rows (p mirrored), leaving the
     # channel between them to poly contacts and li1 crossings
     variable strip_max_row {n 4 p 5}
@@ -138,7 +141,11 @@ proc tech::node_x {k} {
 # The hd track a pin at li1 node (k, j) would use: its x, or "" when the
 # row is off the track rows or no track is near enough.
 proc tech::pin_track {k j} {
-    if {$j % 2 != 1} { return "" }
+    if {![track_row $j]} { return "" }
+    return [pin_x $k]
+}
+# The hd track x a pin at node k may reach, or "".
+proc tech::pin_x {k} {
     set x [node_x $k]
     set t [snap [expr {0.23 + 0.46 * round(($x - 0.23) / 0.46)}]]
     # the pad may reach toward the track as far as li.3 from li1 of
@@ -151,10 +158,65 @@ proc tech::pin_track {k j} {
     set reach [expr {$room - [r li.1] - [r li.3]}]
     return [expr {abs($t - $x) <= $reach + 1e-9 ? $t : ""}]
 }
+# A track y strictly between rows j and j+1 (fine rows), or "".
+proc tech::track_between {j} {
+    set a [row_y $j]; set b [row_y [expr {$j + 1}]]
+    set i [expr {int(ceil(($a - 0.17) / 0.34 - 1e-9))}]
+    set t [snap [expr {0.17 + 0.34 * $i}]]
+    return [expr {$t > $a + 1e-9 && $t < $b - 1e-9 ? $t : ""}]
+}
 # x of the hd li1 tracks of a cell of the given sites.
 proc tech::track_xs {sites} {
     set out {}
     for {set i 0} {$i < $sites} {incr i} { lappend out [snap [expr {0.23 + 0.46 * $i}]] }
     return $out
 }
-proc tech::row_y  {j} { variable y_pitch; return [snap [expr {$y_pitch * $j}]] }
+# y of every row of the cell being placed, routed or drawn (set_rows);
+# with none set, rows follow y_pitch.  Any list works if neighbouring rows
+# are at least (li.1 + li.3) / 2 apart: then rows two apart keep li.3,
+# which is all the router assumes.  tech::rows is the last row's index.
+variable tech::row_ys {}
+proc tech::set_rows {ys} {
+    variable row_ys; variable rows
+    set row_ys $ys
+    set rows [expr {[llength $ys] ? [llength $ys] - 1 : 16}]
+}
+proc tech::row_y {j} {
+    variable y_pitch; variable row_ys
+    if {[llength $row_ys] && $j >= 0 && $j < [llength $row_ys]} { return [lindex $row_ys $j] }
+    return [snap [expr {$y_pitch * $j}]]
+}
+# The default rows: every y_pitch from rail to rail.
+proc tech::grid_rows {} {
+    variable y_pitch; variable cell_h
+    set ys {}
+    for {set j 0} {$j * $y_pitch <= $cell_h + 1e-9} {incr j} { lappend ys [snap [expr {$y_pitch * $j}]] }
+    return $ys
+}
+# Index of the row at y ("" if none).
+proc tech::row_at {y} {
+    for {set j 0} {$j <= $::tech::rows} {incr j} {
+        if {abs([row_y $j] - $y) < 1e-6} { return $j }
+    }
+    return ""
+}
+# Is row j on an hd li1 track (y = 0.17 + 0.34 i)?
+proc tech::track_row {j} {
+    set y [row_y $j]
+    set i [expr {round(($y - 0.17) / 0.34)}]
+    return [expr {$i >= 0 && abs($y - (0.17 + 0.34 * $i)) < 1e-6}]
+}
+
+# Rows at least m grid rows (m y_pitch) from both rails: inner_row says if
+# row j is one, inner_rows lists them.
+proc tech::inner_row {j m} {
+    variable y_pitch; variable cell_h
+    if {$j < 0 || $j > $::tech::rows} { return 0 }
+    set y [row_y $j]
+    return [expr {$y >= $m * $y_pitch - 1e-9 && $y <= $cell_h - $m * $y_pitch + 1e-9}]
+}
+proc tech::inner_rows {m} {
+    set out {}
+    for {set j 0} {$j <= $::tech::rows} {incr j} { if {[inner_row $j $m]} { lappend out $j } }
+    return $out
+}
