@@ -32,20 +32,21 @@ proc place_and_route {cell order max_sites} {
     }
     if {$nb > 0} { lappend spreads [lrepeat $nb 2] }
     set why "no placement"
-    # Tiers of tries {jumpers spread shift short}.  The first holds the
-    # narrowest placements: as they are, shifted right just enough for an
-    # li1 node between the first slot and the cell edge, and both with
-    # contact strips one row shorter (more channel rows for routes); its
-    # placements are routed from the narrowest up.  Then one try per tier.
-    set tiers [list {{0 {} 0 0} {0 {} edge 0} {0 {} 0 1} {0 {} edge 1}}]
-    foreach sp [lrange $spreads 1 end] { lappend tiers [list [list 0 $sp 0 0]] }
-    foreach sp $spreads { lappend tiers [list [list 1 $sp 0 0]] }
+    # Tiers of tries {jumpers spread shift short fine}.  The first holds
+    # the narrowest placements: as they are, shifted right just enough for
+    # an li1 node between the first slot and the cell edge, both with
+    # contact strips one row shorter (more channel rows for routes), and
+    # fine placements (place_cell); its placements are routed from the
+    # narrowest up, in this order where equally wide.  Then one try per tier.
+    set tiers [list {{0 {} 0 0 0} {0 {} edge 0 0} {0 {} 0 1 0} {0 {} edge 1 0} {0 {} 0 0 1} {0 {} 0 1 1}}]
+    foreach sp [lrange $spreads 1 end] { lappend tiers [list [list 0 $sp 0 0 0]] }
+    foreach sp $spreads { lappend tiers [list [list 1 $sp 0 0 0]] }
     foreach tier $tiers {
         set cands {}
         foreach try $tier {
-            lassign $try jumpers spread shift short
+            lassign $try jumpers spread shift short fine
             foreach variant $variants {
-                set place [place_cell $cell $variant $spread $jumpers $shift $short]
+                set place [place_cell $cell $variant $spread $jumpers $shift $short $fine]
                 if {$shift eq "edge" && [dict get $place shift] == 0} continue
                 if {$short && ![dict get $place shortened]} continue
                 if {$max_sites > 0 && [dict get $place sites] > $max_sites} {
