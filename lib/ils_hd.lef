@@ -153,16 +153,18 @@ MACRO ils_hd__buf_1
   CLASS CORE ;
   FOREIGN ils_hd__buf_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 1.840 BY 2.720 ;
+  SIZE 1.380 BY 2.720 ;
   SYMMETRY X Y ;
   SITE unithd ;
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.126000 ;
+    ANTENNAGATEAREA 0.196500 ;
     PORT
       LAYER li1 ;
-        RECT 0.905 1.105 1.505 1.275 ;
+        RECT 0.175 1.275 0.345 1.330 ;
+        RECT 0.145 1.105 0.345 1.275 ;
+        RECT 0.175 0.990 0.345 1.105 ;
     END
   END A
   PIN VGND
@@ -171,7 +173,7 @@ MACRO ils_hd__buf_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 1.840 0.240 ;
+        RECT 0.000 -0.240 1.380 0.240 ;
     END
   END VGND
   PIN VNB
@@ -187,7 +189,7 @@ MACRO ils_hd__buf_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 2.030 2.910 ;
+        RECT -0.190 1.305 1.570 2.910 ;
     END
   END VPB
   PIN VPWR
@@ -196,35 +198,38 @@ MACRO ils_hd__buf_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 1.840 2.960 ;
+        RECT 0.000 2.480 1.380 2.960 ;
     END
   END VPWR
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.437250 ;
+    ANTENNADIFFAREA 0.347150 ;
     PORT
       LAYER li1 ;
-        RECT 0.210 1.955 0.380 2.465 ;
-        RECT 0.085 1.785 0.380 1.955 ;
-        RECT 0.085 0.595 0.255 1.785 ;
-        RECT 0.085 0.425 0.380 0.595 ;
-        RECT 0.210 0.255 0.380 0.425 ;
+        RECT 1.035 1.915 1.205 2.465 ;
+        RECT 1.035 1.745 1.295 1.915 ;
+        RECT 1.125 0.595 1.295 1.745 ;
+        RECT 1.035 0.425 1.295 0.595 ;
+        RECT 1.035 0.255 1.205 0.425 ;
     END
   END X
   OBS
       LAYER li1 ;
-        RECT 0.000 2.635 1.840 2.805 ;
-        RECT 0.640 2.125 0.810 2.635 ;
-        RECT 1.120 1.955 1.290 2.465 ;
-        RECT 0.640 1.785 1.290 1.955 ;
-        RECT 0.640 1.615 0.810 1.785 ;
-        RECT 0.425 1.445 0.810 1.615 ;
-        RECT 0.425 0.935 0.595 1.445 ;
-        RECT 0.425 0.765 1.290 0.935 ;
-        RECT 1.120 0.255 1.290 0.765 ;
-        RECT 0.640 0.085 0.810 0.595 ;
-        RECT 0.000 -0.085 1.840 0.085 ;
+        RECT 0.000 2.635 1.380 2.805 ;
+        RECT 0.605 2.425 0.775 2.635 ;
+        RECT 0.175 1.670 0.345 2.465 ;
+        RECT 0.525 1.915 0.855 2.425 ;
+        RECT 0.175 1.500 0.775 1.670 ;
+        RECT 0.605 1.330 0.955 1.500 ;
+        RECT 0.785 1.160 0.955 1.330 ;
+        RECT 0.605 0.990 0.955 1.160 ;
+        RECT 0.605 0.805 0.775 0.990 ;
+        RECT 0.175 0.635 0.775 0.805 ;
+        RECT 0.175 0.255 0.345 0.635 ;
+        RECT 0.525 0.295 0.855 0.465 ;
+        RECT 0.605 0.085 0.775 0.295 ;
+        RECT 0.000 -0.085 1.380 0.085 ;
   END
 END ils_hd__buf_1
 MACRO ils_hd__maj3_1

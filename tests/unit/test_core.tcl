@@ -136,6 +136,57 @@ set mrouted [route_cell $mcell $mplace 8 1]
 check "maj3: no two nets on neighbouring li1 nodes" {[grid_clashes [dict get $mrouted grid]] == 0}
 check "maj3: every port has a pin" {[llength [dict keys [cell_pins $mcell $mrouted]]] == 4}
 fails "maj3 in 8 sites without short strips" {route_cell $mcell [place_cell $mcell $mvar {} 0 edge 0] 8 1} {*cannot be routed*}
+# buf_1 (netlist of cells/ils_hd__buf_1.sch, kept as a case) fits its kit
+# cell's 3 sites only as a fine placement: rows where the template needs
+# them, flat power strips, the output's poly contact moved toward the power
+# slot so the output X passes at the right edge, and the input's gate
+# bending away from that contact in the channel
+set f [open [file join $::ilsynth_root tests cases buf_netlist.spice]]; set uspice [read $f]; close $f
+set ucell [fold_devices [check_cell [parse_spice $uspice ils_hd__buf_1] [cell_function ils_hd__buf_1]]]
+set uvar [lindex [order_variants [dict get $ucell devices] [euler_order [dict get $ucell devices]] 240] 0]
+set uplace [place_cell $ucell $uvar {} 0 0 0 1]
+check "buf: fine placement in 3 sites" {[dict get $uplace sites] == 3}
+set uys [dict get $uplace ys]
+check "fine rows: neighbours at least y_pitch apart" {[apply {{ys} {
+    for {set j 1} {$j < [llength $ys]} {incr j} {
+        if {[lindex $ys $j] - [lindex $ys [expr {$j - 1}]] < $::tech::y_pitch - 1e-9} { return 0 }
+    }
+    return 1 }} $uys]}
+check "fine rows: two rows around the kit's edge npc band centre" {1.075 in $uys && 1.245 in $uys}
+check "buf: flat power strips" {[llength [lsearch -all -exact [lmap c [dict get $uplace contacts] {expr {[dict get $c net] in {VPWR VGND} && [dict get $c flat]}}] 1]] == 2}
+set ujogs [lmap g [dict get $uplace gates] {dict get $g jog}]
+check "buf: the input gate jogs left, the output gate stays straight ($ujogs)" {[lindex $ujogs 0] < 0 && [lindex $ujogs 0] >= -$::tech::max_jog && [lindex $ujogs 1] == 0}
+set jg [lindex [dict get $uplace gates] 0]
+set step [lindex [dict get $jg poly] 1]
+check "jog: poly.1a across the step ([jog_step 0.15 [dict get $jg jog]])" {
+    hypot(0.15 - abs([dict get $jg jog]), [lindex $step 3] - [lindex $step 1]) >= [tech::r poly.1a] - 1e-9}
+set urouted [route_cell $ucell $uplace 8 1]
+# li1 of two nets: node squares keep li.3 in real coordinates
+proc real_clashes {grid} {
+    set keys [dict keys $grid]
+    set n 0
+    foreach a $keys {
+        lassign [split $a ,] ka ja
+        foreach b $keys {
+            if {[dict get $grid $a] eq [dict get $grid $b]} continue
+            lassign [split $b ,] kb jb
+            set d [expr {max(abs([tech::node_x $ka] - [tech::node_x $kb]), abs([tech::row_y $ja] - [tech::row_y $jb]))}]
+            if {$d < [tech::r li.1] + [tech::r li.3] - 1e-9} { incr n }
+        }
+    }
+    return $n
+}
+check "buf: no two nets' li1 closer than li.3" {[real_clashes [dict get $urouted grid]] == 0}
+check "buf: both ports have a pin" {[llength [dict keys [cell_pins $ucell $urouted]]] == 2}
+set worst 9
+foreach {k nodes yc net ks bar} [dict get $urouted pads] {
+    foreach g [dict get $uplace gates] {
+        if {[dict get $g net] eq $net} continue
+        foreach r [dict get $g poly] { set worst [expr {min($worst, [rect_dist [pad_poly $k $yc] $r], [rect_dist $bar $r])}] }
+    }
+}
+check "buf: poly contacts keep poly.2 from the other gate as drawn ($worst)" {$worst >= [tech::r poly.2] - 1e-9}
+fails "buf in 3 sites without a fine placement" {route_cell $ucell [place_cell $ucell $uvar {} 0 0 0 0] 8 1} {*cannot be routed*}
 # long-L option: only the selected devices change; the written netlist
 # parses back to the same devices
 set long [lengthen_l $cell 0.5 nfet]
