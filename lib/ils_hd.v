@@ -85,7 +85,7 @@ module ils_hd__buf_1 (
     assign X = A;
 
     specify
-        (A => X) = (0.1137, 0.1461);  // positive unate
+        (A => X) = (0.1155, 0.1105);  // positive unate
     endspecify
 endmodule
 `endcelldefine

@@ -78,8 +78,22 @@ files.
    cuts in a wide diffusion), which frees a channel row beside them.
    Where devices of different widths share a slot, the two gates sit far
    enough apart for their poly contacts side by side (poly.2), as the wide
-   diffusion leaves room for contacts at one height only. The narrowest
-   placements, with and without these, are routed narrowest first. If routing fails, `place_and_route` widens column
+   diffusion leaves room for contacts at one height only.
+   A **fine** placement (`place_cell ... fine`) places for exact room
+   instead of the even grid. Its rows are a per-cell list (`fine_rows`):
+   even rows at the rails as far as contact strips reach, the first channel
+   row li.3 clear of a power strip's first cut, and two rows around the
+   centre of the kit's edge npc band, so an edge poly contact's li1 is just
+   its licon plus li.5. The router only needs rows (and x nodes) at least
+   0.17 um apart. Power strips are flat: li1 encloses the cut left and
+   right and stops at it. Where the right edge has no room for an li1 node,
+   the last gate's contact node moves toward its power slot
+   (`edge_squeeze`), and if that contact's poly comes within poly.2 of the
+   gate before, that gate's poly bends away in the channel by at most
+   0.05 um (a jog, `gate_poly_rects`, with step pieces tall enough for
+   poly.1a and checked at corners as Magic and KLayout measure them).
+   The narrowest placements, with and without all of these, are routed
+   narrowest first. If routing fails, `place_and_route` widens column
    boundaries and tries the other equal-break orders. If nothing fits, the
    cell fails with "cannot be placed and routed".
 6. **layout** (`src/layout.tcl`): writes a Magic Tcl script with full-width
@@ -186,21 +200,19 @@ always has to cross the output's pull-up to pull-down connection. The router
 also knows poly jumper columns at the cell edge for such crossings, but it
 does not need them today.
 
-Area: inv_1 (3 sites), inv_2 (3), tw211_1 (6, as a21o_1) and maj3_1 (8)
-match their kit cells; maji3_1 (7) is one site narrower than maj3_1 (8).
-maj3_1 fits 8 sites with the order B A A C C B Xb, the shift for an edge
-node, and short contact strips: the output inverter's wide pfet strip would
-otherwise reach the channel row the output's loop needs beside it
-(`tests/unit/test_core.tcl` checks both). buf_1 is one site wider (4 vs 3):
-- In 3 sites the input's pad must sit at the left edge, between the first
-  stage's output contacts, and that output must go round it through the
-  power column, as in the kit's buf_1. On the router's node grid
-  (0.215 x 0.17 um, contact strips drawn as whole rows) the detour below the
-  pad needs about 0.04 um more than the channel gives, and the second
-  stage's pad and the output beside it need about 0.035 um more than the
-  cell's right part has. Equal stage widths (the kit's 0.79/0.52) do not
-  change this. The kit closes both gaps with li1 off any grid; ilsynth
-  would need a router on exact shapes.
+Area: inv_1 (3 sites), inv_2 (3), buf_1 (3), tw211_1 (6, as a21o_1) and
+maj3_1 (8) match their kit cells; maji3_1 (7) is one site narrower than
+maj3_1 (8). maj3_1 fits 8 sites with the order B A A C C B Xb, the shift for
+an edge node, and short contact strips: the output inverter's wide pfet
+strip would otherwise reach the channel row the output's loop needs beside
+it. buf_1 fits 3 sites only as a fine placement: the input's contact sits at
+the left edge in the npc band, the first stage's output goes round it
+through the power column between flat power strips, its contact moves left
+so that X passes at the right edge, and the input's gate jogs 0.025 um
+left. Its two stages have equal widths (n 0.52, p 0.79, as the kit's
+buf_1): with different widths the shared power slot would need the gates
+0.475 um apart instead of 0.43. `tests/unit/test_core.tcl` checks each of
+these cells fails without the option that makes it fit.
 The lp variants are wider than maj3_1 by design (long gates sit two nodes
 from their contacts).
 

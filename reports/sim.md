@@ -14,7 +14,7 @@ values given.
 
 ### tt: 25 C, VDD 1.80 V
 
-ngspice run time 42.3 s; 0 failures.
+ngspice run time 44.0 s; 0 failures.
 
 | cell | arc | other inputs | delay ps |
 |---|---|---|---|
@@ -22,8 +22,8 @@ ngspice run time 42.3 s; 0 failures.
 | ils_hd__inv_1 | A fall -> Y rise | - | 128.5 |
 | ils_hd__inv_2 | A rise -> Y fall | - | 49.7 |
 | ils_hd__inv_2 | A fall -> Y rise | - | 85.0 |
-| ils_hd__buf_1 | A rise -> X rise | - | 160.1 |
-| ils_hd__buf_1 | A fall -> X fall | - | 173.1 |
+| ils_hd__buf_1 | A rise -> X rise | - | 169.1 |
+| ils_hd__buf_1 | A fall -> X fall | - | 139.3 |
 | ils_hd__maj3_1 | A rise -> X rise | B=0 C=1 | 234.8 |
 | ils_hd__maj3_1 | A fall -> X fall | B=0 C=1 | 435.2 |
 | ils_hd__maj3_1 | B rise -> X rise | A=0 C=1 | 232.6 |
@@ -95,7 +95,7 @@ ngspice run time 42.3 s; 0 failures.
 
 ### ss: 100 C, VDD 1.60 V
 
-ngspice run time 41.8 s; 0 failures.
+ngspice run time 44.0 s; 0 failures.
 
 | cell | arc | other inputs | delay ps |
 |---|---|---|---|
@@ -103,8 +103,8 @@ ngspice run time 41.8 s; 0 failures.
 | ils_hd__inv_1 | A fall -> Y rise | - | 168.3 |
 | ils_hd__inv_2 | A rise -> Y fall | - | 65.5 |
 | ils_hd__inv_2 | A fall -> Y rise | - | 108.4 |
-| ils_hd__buf_1 | A rise -> X rise | - | 225.3 |
-| ils_hd__buf_1 | A fall -> X fall | - | 263.2 |
+| ils_hd__buf_1 | A rise -> X rise | - | 237.0 |
+| ils_hd__buf_1 | A fall -> X fall | - | 197.2 |
 | ils_hd__maj3_1 | A rise -> X rise | B=0 C=1 | 363.0 |
 | ils_hd__maj3_1 | A fall -> X fall | B=0 C=1 | 722.1 |
 | ils_hd__maj3_1 | B rise -> X rise | A=0 C=1 | 360.1 |
@@ -191,7 +191,7 @@ themselves, and ours (R+C) for what the layout leaks.
 |---|---|---|---|---|---|---|---|---|
 | ils_hd__inv_1 | tt | 0.811 | 93% | 0.820 | inv_1 | 0.820 | 0.99 | missed |
 | ils_hd__inv_2 | tt | 1.621 | 93% | 1.640 | inv_2 | 1.640 | 0.99 | missed |
-| ils_hd__buf_1 | tt | 1.954 | 96% | 1.973 | buf_1 | 1.550 | 1.26 | missed |
+| ils_hd__buf_1 | tt | 1.532 | 95% | 1.550 | buf_1 | 1.550 | 0.99 | missed |
 | ils_hd__maj3_1 | tt | 3.403 | 97% | 3.462 | maj3_1 | 3.463 | 0.98 | missed |
 | ils_hd__maji3_1 | tt | 2.589 | 99% | 2.640 | maj3_1 | 3.463 | 0.75 | missed |
 | ils_hd__tw211_1 | tt | 1.801 | 95% | 1.830 | a21o_1 | 1.506 | 1.20 | missed |
@@ -200,7 +200,7 @@ themselves, and ours (R+C) for what the layout leaks.
 | ils_hd__tw211lp_1 | tt | 0.787 | 77% | 0.816 | a21o_1 | 1.506 | 0.52 | missed |
 | ils_hd__inv_1 | ss | 3.255 | 30% | 1.769 | inv_1 | 1.769 | 1.84 | missed |
 | ils_hd__inv_2 | ss | 4.290 | 13% | 3.538 | inv_2 | 3.538 | 1.21 | missed |
-| ils_hd__buf_1 | ss | 4.642 | 39% | 2.159 | buf_1 | 1.734 | 2.68 | missed |
+| ils_hd__buf_1 | ss | 4.283 | 41% | 1.734 | buf_1 | 1.734 | 2.47 | missed |
 | ils_hd__maj3_1 | ss | 6.332 | 44% | 2.649 | maj3_1 | 2.648 | 2.39 | missed |
 | ils_hd__maji3_1 | ss | 3.074 | 58% | 0.876 | maj3_1 | 2.648 | 1.16 | missed |
 | ils_hd__tw211_1 | ss | 5.113 | 37% | 2.463 | a21o_1 | 4.192 | 1.22 | missed |
@@ -208,4 +208,4 @@ themselves, and ours (R+C) for what the layout leaks.
 | ils_hd__maji3lp_1 | ss | 8.635 | 24% | 4.904 | maj3_1 | 2.648 | 3.26 | missed |
 | ils_hd__tw211lp_1 | ss | 8.776 | 23% | 5.192 | a21o_1 | 4.192 | 2.09 | missed |
 
-Leakage goal: missed by ils_hd__inv_1 tt (0.99), ils_hd__inv_2 tt (0.99), ils_hd__buf_1 tt (1.26), ils_hd__maj3_1 tt (0.98), ils_hd__maji3_1 tt (0.75), ils_hd__tw211_1 tt (1.20), ils_hd__tw211lp_1 tt (0.52), ils_hd__inv_1 ss (1.84), ils_hd__inv_2 ss (1.21), ils_hd__buf_1 ss (2.68), ils_hd__maj3_1 ss (2.39), ils_hd__maji3_1 ss (1.16), ils_hd__tw211_1 ss (1.22), ils_hd__maj3lp_1 ss (4.57), ils_hd__maji3lp_1 ss (3.26), ils_hd__tw211lp_1 ss (2.09).
+Leakage goal: missed by ils_hd__inv_1 tt (0.99), ils_hd__inv_2 tt (0.99), ils_hd__buf_1 tt (0.99), ils_hd__maj3_1 tt (0.98), ils_hd__maji3_1 tt (0.75), ils_hd__tw211_1 tt (1.20), ils_hd__tw211lp_1 tt (0.52), ils_hd__inv_1 ss (1.84), ils_hd__inv_2 ss (1.21), ils_hd__buf_1 ss (2.47), ils_hd__maj3_1 ss (2.39), ils_hd__maji3_1 ss (1.16), ils_hd__tw211_1 ss (1.22), ils_hd__maj3lp_1 ss (4.57), ils_hd__maji3lp_1 ss (3.26), ils_hd__tw211lp_1 ss (2.09).

@@ -25,7 +25,7 @@ the build and the simulation results. Nearest kit cell: sky130_fd_sc_hd__buf_1.
 
 ## Size
 
-4 sites (0.46 um), width 1.84 um, height 2.72 um, area 5.005 um2, 4 devices; kit buf_1: 3 sites, 3.754 um2.
+3 sites (0.46 um), width 1.38 um, height 2.72 um, area 3.754 um2, 4 devices; kit buf_1: 3 sites, 3.754 um2.
 
 ![ils_hd__buf_1 layout](ils_hd__buf_1.png)
 
@@ -38,12 +38,12 @@ the kit's SPICE netlist at the same input state (pins as above), gmin 1e-15.
 
 | state | corner | ours pA | VPB share | kit pA | ours/kit |
 |---|---|---|---|---|---|
-| A=0 | tt | 1.539 | 98% | 1.550 | 0.99 |
-| A=1 | tt | 2.369 | 95% | 1.550 | 1.53 |
-| **mean** | tt | **1.954** | | **1.550** | **1.26** |
-| A=0 | ss | 3.454 | 57% | 1.734 | 1.99 |
-| A=1 | ss | 5.829 | 28% | 1.734 | 3.36 |
-| **mean** | ss | **4.642** | | **1.734** | **2.68** |
+| A=0 | tt | 1.532 | 95% | 1.550 | 0.99 |
+| A=1 | tt | 1.532 | 95% | 1.550 | 0.99 |
+| **mean** | tt | **1.532** | | **1.550** | **0.99** |
+| A=0 | ss | 4.283 | 41% | 1.734 | 2.47 |
+| A=1 | ss | 4.283 | 41% | 1.734 | 2.47 |
+| **mean** | ss | **4.283** | | **1.734** | **2.47** |
 
 ## Delays (ngspice)
 
@@ -52,8 +52,8 @@ held at the values given (reports/sim.md).
 
 | arc | other inputs | tt: 25 C, VDD 1.80 V ps | ss: 100 C, VDD 1.60 V ps |
 |---|---|---|---|
-| A rise -> X rise | - | 160.1 | 225.3 |
-| A fall -> X fall | - | 173.1 | 263.2 |
+| A rise -> X rise | - | 169.1 | 237.0 |
+| A fall -> X fall | - | 139.3 | 197.2 |
 
 ## Timing and energy from the Liberty
 
@@ -72,22 +72,22 @@ charge bookkeeping gives some back.
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | A -> X | positive | 113.7 / 100.0 | 146.1 / 100.2 | 81.2 / 70.6 | 46.0 / 39.1 | 15.18 / 12.51 | 1.91 / 3.63 |
+| A -> X | A -> X | positive | 115.5 / 100.0 | 110.5 / 100.2 | 91.2 / 70.6 | 44.2 / 39.1 | 13.12 / 12.51 | 3.07 / 3.63 |
 
 ### ss: 100 C, VDD 1.60 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | A -> X | positive | 162.7 / 170.7 | 224.5 / 171.1 | 110.1 / 114.6 | 69.7 / 74.9 | 12.37 / 10.41 | 1.59 / 3.40 |
+| A -> X | A -> X | positive | 163.3 / 170.7 | 156.6 / 171.1 | 126.6 / 114.6 | 66.8 / 74.9 | 10.70 / 10.41 | 2.63 / 3.40 |
 
 ### ff: -40 C, VDD 1.95 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | A -> X | positive | 92.2 / 68.6 | 108.0 / 71.7 | 72.3 / 52.2 | 34.0 / 27.1 | 17.24 / 14.10 | 2.13 / 3.70 |
+| A -> X | A -> X | positive | 90.1 / 68.6 | 85.8 / 71.7 | 75.7 / 52.2 | 33.0 / 27.1 | 14.96 / 14.10 | 3.32 / 3.70 |
 
 ### Input pin capacitance, fF (ours / kit)
 
 | pin | kit pin | tt | ss | ff |
 |---|---|---|---|---|
-| A | A | 1.68 / 2.10 | 1.64 / 2.06 | 1.72 / 2.16 |
+| A | A | 2.11 / 2.10 | 2.06 / 2.06 | 2.15 / 2.16 |
