@@ -84,8 +84,9 @@ files.
    even rows at the rails as far as contact strips reach, the first channel
    row li.3 clear of a power strip's first cut, and two rows around the
    centre of the kit's edge npc band, so an edge poly contact's li1 is just
-   its licon plus li.5. The router only needs rows (and x nodes) at least
-   0.17 um apart. Power strips are flat: li1 encloses the cut left and
+   its licon plus li.5; a pin may then sit on a track that passes between
+   two rows of its net (`pin_spot`). The router only needs rows (and x
+   nodes) at least 0.17 um apart. Power strips are flat: li1 encloses the cut left and
    right and stops at it. Where the right edge has no room for an li1 node,
    the last gate's contact node moves toward its power slot
    (`edge_squeeze`), and if that contact's poly comes within poly.2 of the

@@ -12,24 +12,24 @@ sum bits are synthesised from kit cells.
 [block] ORFS sky130hd ils_adder8, WORK_HOME=/work/main/build/block/orfs, NUM_CORES=8
         LEF /work/main/lib/ils_hd.lef
         LIB /work/main/lib/ils_hd__tt_025C_1v80.lib
-  synth        3.5 s   1_1_yosys_canonicalize 1_2_yosys 1_synth 
-  floorplan    4.6 s   2_1_floorplan 2_2_floorplan_macro 2_3_floorplan_tapcell 2_4_floorplan_pdn 
-  place       14.9 s   3_1_place_gp_skip_io 3_2_place_iop 3_3_place_gp 3_4_place_resized 3_5_place_dp 
-  cts          6.2 s   4_1_cts 
-  route        8.2 s   5_1_grt 5_2_route 5_3_fillcell 
-  finish       7.4 s   6_1_fill 6_1_merge 6_report 
+  synth        3.8 s   1_1_yosys_canonicalize 1_2_yosys 1_synth 
+  floorplan    4.2 s   2_1_floorplan 2_2_floorplan_macro 2_3_floorplan_tapcell 2_4_floorplan_pdn 
+  place        4.8 s   3_1_place_gp_skip_io 3_2_place_iop 3_3_place_gp 3_4_place_resized 3_5_place_dp 
+  cts          5.8 s   4_1_cts 
+  route        6.7 s   5_1_grt 5_2_route 5_3_fillcell 
+  finish       7.9 s   6_1_fill 6_1_merge 6_report 
   ils: dont_touch 0 on 12 ils_hd instances: u_c1 u_c2 u_c3 u_c4 u_c5 u_c6 u_c7 u_c8 u_co u_na2 u_nb2 u_nc5
   ils: dont_touch 1 on 12 ils_hd instances: u_c1 u_c2 u_c3 u_c4 u_c5 u_c6 u_c7 u_c8 u_co u_na2 u_nb2 u_nc5
-block flow: 72 s wall to 6_final.gds (NUM_CORES=8)
+block flow: 58 s wall to 6_final.gds (NUM_CORES=8)
 ```
 
 ## Sign-off of 6_final.gds
 
-- **netlist**: netlist ils_adder8: 546 instances with power pins, 0 unconnected
+- **netlist**: netlist ils_adder8: 544 instances with power pins, 0 unconnected
 - **drc**: Magic drc(full) DRC ils_adder8: 0 errors
 - **klayout**: KLayout DRC ils_adder8: 0 items (kit deck sky130A_mr.drc, feol beol offgrid)
-- **lvs**: LVS ils_adder8: Circuits match uniquely, 0 property errors; 9 ils_hd cells equivalent to their schematic netlists (Circuit 1 contains 30 devices)
-- **sta**: STA ils_adder8: worst path b[0] -> cout arrival 7.530 ns, slack 0.470 ns (tt: ils_hd__tt_025C_1v80.lib + sky130_fd_sc_hd__tt_025C_1v80.lib, routed SPEF)
+- **lvs**: LVS ils_adder8: Circuits match uniquely, 0 property errors; 9 ils_hd cells equivalent to their schematic netlists (Circuit 1 contains 27 devices)
+- **sta**: STA ils_adder8: worst path b[0] -> cout arrival 7.592 ns, slack 0.408 ns (tt: ils_hd__tt_025C_1v80.lib + sky130_fd_sc_hd__tt_025C_1v80.lib, routed SPEF)
 - **sim**: SIM ils_adder8: 131078 vectors, 0 errors (routed netlist, lib/ils_hd.v + kit models, 11111111+00000001 included)
 - **instances**: instances ils_adder8: 12 of 12 hand-written ils_hd instances in the routed netlist, same cells (9 cell types), none added
 
@@ -48,27 +48,27 @@ Fanout      Cap     Slew    Delay     Time   Description
                             2.000    2.000 v input external delay
      2    0.009    0.000    0.000    2.000 v b[0] (in)
                    0.000    0.000    2.000 v u_c1/B (ils_hd__maj3_1)
-     2    0.010    0.108    0.418    2.418 v u_c1/X (ils_hd__maj3_1)
-                   0.108    0.000    2.418 v u_c2/C (ils_hd__maji3_1)
-     2    0.008    0.649    0.556    2.975 ^ u_c2/Y (ils_hd__maji3_1)
-                   0.649    0.000    2.975 ^ u_c3/C (ils_hd__maji3_1)
-     2    0.013    0.299    0.362    3.337 v u_c3/Y (ils_hd__maji3_1)
-                   0.299    0.001    3.338 v u_c4/C (ils_hd__maj3lp_1)
-     2    0.009    0.209    1.133    4.470 v u_c4/X (ils_hd__maj3lp_1)
-                   0.209    0.000    4.471 v u_c5/C (ils_hd__maji3lp_1)
-     1    0.005    1.236    1.145    5.615 ^ u_c5/Y (ils_hd__maji3lp_1)
-                   1.236    0.000    5.616 ^ u_nc5/A (ils_hd__inv_1)
-     2    0.006    0.204    0.140    5.755 v u_nc5/Y (ils_hd__inv_1)
-                   0.204    0.000    5.755 v u_c6/C (ils_hd__maj3_1)
-     2    0.006    0.085    0.411    6.167 v u_c6/X (ils_hd__maj3_1)
-                   0.085    0.000    6.167 v u_c7/C (ils_hd__tw211_1)
-     2    0.007    0.081    0.347    6.514 v u_c7/X (ils_hd__tw211_1)
-                   0.081    0.000    6.514 v u_c8/C (ils_hd__tw211lp_1)
-     1    0.002    0.113    0.835    7.349 v u_c8/X (ils_hd__tw211lp_1)
-                   0.113    0.000    7.349 v u_co/A (ils_hd__buf_1)
-     1    0.006    0.049    0.180    7.530 v u_co/X (ils_hd__buf_1)
-                   0.049    0.000    7.530 v cout (out)
-                                     7.530   data arrival time
+     2    0.010    0.109    0.419    2.419 v u_c1/X (ils_hd__maj3_1)
+                   0.109    0.000    2.420 v u_c2/C (ils_hd__maji3_1)
+     2    0.007    0.626    0.524    2.943 ^ u_c2/Y (ils_hd__maji3_1)
+                   0.626    0.000    2.943 ^ u_c3/C (ils_hd__maji3_1)
+     2    0.011    0.275    0.330    3.273 v u_c3/Y (ils_hd__maji3_1)
+                   0.275    0.000    3.274 v u_c4/C (ils_hd__maj3lp_1)
+     2    0.012    0.229    1.157    4.430 v u_c4/X (ils_hd__maj3lp_1)
+                   0.229    0.001    4.431 v u_c5/C (ils_hd__maji3lp_1)
+     1    0.006    1.265    1.195    5.627 ^ u_c5/Y (ils_hd__maji3lp_1)
+                   1.265    0.000    5.627 ^ u_nc5/A (ils_hd__inv_1)
+     2    0.010    0.243    0.202    5.829 v u_nc5/Y (ils_hd__inv_1)
+                   0.243    0.000    5.829 v u_c6/C (ils_hd__maj3_1)
+     2    0.006    0.088    0.432    6.261 v u_c6/X (ils_hd__maj3_1)
+                   0.088    0.000    6.261 v u_c7/C (ils_hd__tw211_1)
+     2    0.007    0.080    0.347    6.608 v u_c7/X (ils_hd__tw211_1)
+                   0.080    0.000    6.608 v u_c8/C (ils_hd__tw211lp_1)
+     1    0.002    0.113    0.833    7.441 v u_c8/X (ils_hd__tw211lp_1)
+                   0.113    0.000    7.441 v u_co/A (ils_hd__buf_1)
+     1    0.007    0.057    0.151    7.592 v u_co/X (ils_hd__buf_1)
+                   0.057    0.000    7.592 v cout (out)
+                                     7.592   data arrival time
 
                    0.000   10.000   10.000   clock vclk (rise edge)
                             0.000   10.000   clock network delay (ideal)
@@ -77,9 +77,9 @@ Fanout      Cap     Slew    Delay     Time   Description
                                      8.000   data required time
 ---------------------------------------------------------------------------------
                                      8.000   data required time
-                                    -7.530   data arrival time
+                                    -7.592   data arrival time
 ---------------------------------------------------------------------------------
-                                     0.470   slack (MET)
+                                     0.408   slack (MET)
 ```
 
 ## Notes
@@ -99,8 +99,8 @@ Fanout      Cap     Slew    Delay     Time   Description
 ## Cells
 
 ```
-       24  325.312 cells
-        1    5.005   ils_hd__buf_1
+       24  324.061 cells
+        1    3.754   ils_hd__buf_1
         2    7.507   ils_hd__inv_1
         1    3.754   ils_hd__inv_2
         2   20.019   ils_hd__maj3_1
@@ -113,5 +113,5 @@ Fanout      Cap     Slew    Delay     Time   Description
         2   12.512   sky130_fd_sc_hd__or2_1
         1   22.522   sky130_fd_sc_hd__xnor3_1
         7   166.41   sky130_fd_sc_hd__xor3_1
-   Chip area for module '\ils_adder8': 325.312000
+   Chip area for module '\ils_adder8': 324.060800
 ```

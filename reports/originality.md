@@ -13,7 +13,7 @@ cells that have poly (fill and tap cells are compared but not listed).
 |---|---:|---:|---|---|---:|---:|---:|---:|---:|
 | ils_hd__inv_1 | 3 | 12 | inv_2 | R0 | 0.710 | 0.496 | 1.264 | 0.000 | 2.469 |
 | ils_hd__inv_2 | 3 | 12 | inv_2 | R0 | 0.033 | 0.052 | 0.941 | 0.000 | 1.026 |
-| ils_hd__buf_1 | 4 | 15 | clkinv_2 | MY | 0.871 | 0.892 | 1.578 | 0.000 | 3.341 |
+| ils_hd__buf_1 | 3 | 12 | clkbuf_1 | MY | 0.000 | 0.059 | 0.388 | 0.000 | 0.447 |
 | ils_hd__maj3_1 | 8 | 42 | and4b_1 | R0 | 0.308 | 2.421 | 3.466 | 0.000 | 6.195 |
 | ils_hd__maji3_1 | 7 | 46 | lpflow_isobufsrc_2 | MX | 2.138 | 1.219 | 2.793 | 0.000 | 6.150 |
 | ils_hd__tw211_1 | 6 | 26 | a21o_1 | R0 | 1.440 | 0.234 | 2.267 | 0.000 | 3.941 |
@@ -21,4 +21,4 @@ cells that have poly (fill and tap cells are compared but not listed).
 | ils_hd__maji3lp_1 | 13 | 21 | dlxtn_2 | R180 | 2.530 | 6.106 | 6.199 | 0.712 | 15.547 |
 | ils_hd__tw211lp_1 | 10 | 20 | and4bb_1 | MY | 1.545 | 4.909 | 4.941 | 0.000 | 11.394 |
 
-Equal pairs: 0. Pairs compared: 203. Control (kit inv_1 mirrored in Y found equal to itself): ok.
+Equal pairs: 0. Pairs compared: 200. Control (kit inv_1 mirrored in Y found equal to itself): ok.
