@@ -25,8 +25,7 @@ proc li_shapes {grid width} {
 }
 
 proc cell_shapes {cell place routed} {
-    tech::set_nodes [dict get $place xs]
-    tech::set_rows [dict get $place ys]
+    tech::use_place $place
     set W [dict get $place width]
     set H $::tech::cell_h
     set s {}
@@ -147,8 +146,7 @@ proc magic_box {r} {
 # Magic Tcl that draws the cell and saves it to magdir, GDS to gdsdir.
 # The GDS is written first: `save PATH` renames the cell to the path.
 proc magic_script {cell place routed function magdir gdsdir} {
-    tech::set_nodes [dict get $place xs]
-    tech::set_rows [dict get $place ys]
+    tech::use_place $place
     set name [dict get $cell name]
     set W [dict get $place width]
     set H $::tech::cell_h

@@ -555,8 +555,7 @@ proc route_shuffle {list seed} {
 }
 
 proc route_cell {cell place {tries 60} {negotiate 1}} {
-    tech::set_nodes [dict get $place xs]
-    tech::set_rows [dict get $place ys]
+    tech::use_place $place
     set ports {}
     foreach p [dict get $cell ports] { if {$p ni $::tech::ports_power} { lappend ports $p } }
     set fixed [route_fixed_grid $place]

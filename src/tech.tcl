@@ -220,3 +220,10 @@ proc tech::inner_rows {m} {
     for {set j 0} {$j <= $::tech::rows} {incr j} { if {[inner_row $j $m]} { lappend out $j } }
     return $out
 }
+
+# The nodes and rows of a placed cell (place_cell's xs and ys), for the
+# stages after placement.
+proc tech::use_place {place} {
+    set_nodes [dict get $place xs]
+    set_rows [dict get $place ys]
+}
