@@ -16,11 +16,15 @@ proc rect {x1 y1 x2 y2} {
 # Largest of the x and y gaps between two rectangles (0 when they overlap);
 # requiring it to be at least a spacing implies the Euclidean spacing too.
 proc rect_gap {a b} {
+    lassign [rect_gaps $a $b] dx dy
+    return [expr {max($dx, $dy)}]
+}
+
+# The x and y gaps between two rectangles: {dx dy}, each 0 where they overlap.
+proc rect_gaps {a b} {
     lassign $a ax1 ay1 ax2 ay2
     lassign $b bx1 by1 bx2 by2
-    set dx [expr {max($bx1 - $ax2, $ax1 - $bx2, 0)}]
-    set dy [expr {max($by1 - $ay2, $ay1 - $by2, 0)}]
-    return [expr {max($dx, $dy)}]
+    return [list [expr {max($bx1 - $ax2, $ax1 - $bx2, 0)}] [expr {max($by1 - $ay2, $ay1 - $by2, 0)}]]
 }
 
 # y extent of a device of width w in a row (p row mirrored about mid-height).
@@ -713,10 +717,7 @@ proc place_gate {place k} {
 # Euclidean distance between two rectangles (0 when they touch): spacing
 # rules measured at corners, as Magic and the kit's deck measure them.
 proc rect_dist {a b} {
-    lassign $a ax1 ay1 ax2 ay2
-    lassign $b bx1 by1 bx2 by2
-    set dx [expr {max($bx1 - $ax2, $ax1 - $bx2, 0)}]
-    set dy [expr {max($by1 - $ay2, $ay1 - $by2, 0)}]
+    lassign [rect_gaps $a $b] dx dy
     return [expr {hypot($dx, $dy)}]
 }
 
