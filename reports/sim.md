@@ -14,7 +14,7 @@ values given.
 
 ### tt: 25 C, VDD 1.80 V
 
-ngspice run time 40.2 s; 0 failures.
+ngspice run time 77.2 s; 0 failures.
 
 | cell | arc | other inputs | delay ps |
 |---|---|---|---|
@@ -95,7 +95,7 @@ ngspice run time 40.2 s; 0 failures.
 
 ### ss: 100 C, VDD 1.60 V
 
-ngspice run time 32.1 s; 0 failures.
+ngspice run time 66.9 s; 0 failures.
 
 | cell | arc | other inputs | delay ps |
 |---|---|---|---|
