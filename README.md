@@ -11,7 +11,7 @@ and then checks that layout.
     make test     # builds it, then runs every check; ends with "N passed, N failed"
 
 `.ci/run` does a clean `make test`. On 2 cores (`taskset -c 0,1 bash .ci/run`)
-it takes **about 10 to 12 minutes** (677 s on a clean clone on 2026-12-16 with buf_1 in 3 sites, earlier 614 s and 664 s; 90 checks). That covers the build, the DRC, LVS and abutment checks, simulation at two corners, LEF and Liberty at three corners, the routed block and its sign-off, originality and the fault campaign.
+it takes **about 10 to 18 minutes** (645 s and 1037 s on clean clones on 2026-12-16 with buf_1 in 3 sites, earlier 614 s and 664 s; 90 checks). That covers the build, the DRC, LVS and abutment checks, simulation at two corners, LEF and Liberty at three corners, the routed block and its sign-off, originality and the fault campaign.
 
 To build one cell:
 
