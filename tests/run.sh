@@ -24,6 +24,7 @@ run unit_order tclsh tests/unit/test_order.tcl
 run unit_core  tclsh tests/unit/test_core.tcl
 run unit_views tclsh tests/unit/test_views.tcl
 run unit_liberty_figures tclsh tests/unit/test_liberty_figures.tcl
+run unit_unmet tclsh tests/unit/test_unmet.tcl
 
 echo "== per cell: Magic drc(full) between taps, extraction, netgen LVS"
 total=$(echo $CELLS | wc -w); i=0

@@ -50,6 +50,10 @@ if {[file normalize $argv0] eq [file normalize [info script]]} {
     set logs [lassign $argv work report]
     set kitdir [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd]
     set corner tt_025C_1v80
+    # the delay errors, machine-readable, for the list of figures not yet
+    # met (scripts/unmet.tcl); removed first so a failed run leaves none
+    set tsv [file join $work characterisation.tsv]
+    file delete -force $tsv
     if {[catch {
         source [file join $here kit_cells.tcl]
         set cells [lsearch -all -inline -glob [dict keys $::declared] sky130_fd_sc_hd__*]
@@ -193,6 +197,12 @@ if {[file normalize $argv0] eq [file normalize [info script]]} {
     }
     file mkdir [file dirname $report]
     set f [open $report w]; puts -nonewline $f $md; close $f
+    set f [open $tsv w]
+    puts $f "netlist\tcells\tdelay_mean_abs_pct\tdelay_max_abs_pct"
+    dict for {v fig} $summary {
+        puts $f [join [list $v [join [lmap c $cells {regsub {^sky130_fd_sc_hd__} $c {}}] ,] {*}[lmap x $fig {format %.4f $x}]] \t]
+    }
+    close $f
     lassign [dict get $summary ext] emean emax
     lassign [dict get $summary sch] smean smax
     puts [format "VALIDATION: kit inv_1, maj3_1 at %s vs the kit Liberty: delay mean |error| %.1f %% extracted (max %.1f %%), %.1f %% schematic (max %.1f %%); limit %.0f %% on extracted; report %s" \

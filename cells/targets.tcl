@@ -1,0 +1,187 @@
+# The targets of the ilsynth library: every figure the library is meant to
+# reach, declared once, each with where it comes from.  scripts/unmet.tcl
+# measures each one from the files `make test` writes and lists the ones not
+# met in reports/unmet.md; .ci/run prints that list, and `make release`
+# refuses while it holds a row.  A missed figure stays in the list: never
+# change a bound here, the bench or a tolerance to make a row go away.
+#
+#   target NAME {
+#       figure  what is measured, in words
+#       measure {kind KIND ...}   how scripts/unmet.tcl measures it (below)
+#       cmp le  bound B  unit U   met when measured <= B (cmp ge: >= B)
+#                                 (bounds {CELL B ...}: one bound per cell)
+#       source  the issue (or reason) the target comes from
+#       report  the report that holds the detail
+#   }
+#
+# Measure kinds (cells: "standard" = cells of cells/cells.tcl built from
+# their own schematic, "lp" = the long-L variants, declared with `base`):
+#   leakage      corner C, cells S, reference COLUMN: mean over input states
+#                of leakage_A (ours, R+C) over the mean of COLUMN, per cell,
+#                from reports/leakage.csv
+#   width_vs_kit cells S: our width over the nearest kit cell's (kit LEF)
+#   area_vs_kit  cells S: our area over the nearest kit cell's (kit LEF)
+#   sites        our sites, for the cells named in bounds
+#   char_error   netlist ext|sch, stat mean|max: the characteriser's delay
+#                error (cell_rise, cell_fall) on the kit's own cells against
+#                the kit Liberty (BUILD/views/kit/characterisation.tsv,
+#                written by scripts/liberty/validate.tcl)
+#   bench        cell NAME|every, column COL: reports/bench.tsv (make bench)
+#   ci_time      cores N: the wall time of .ci/run (a clean make test), on
+#                N cores; checked by .ci/run itself, which knows its time
+#   unmeasured   subject S, why W: a figure no check measures yet; always
+#                a row ("not measured") until a measure replaces it
+
+# --- standby leakage (the user's first criterion) -------------------------
+# Against the kit's SPICE netlist (kit_leakage_A), as reports/sim.md has
+# measured it since issue 3.
+target leak_tt_standard {
+    figure  "standby leakage at tt 25 C, mean over input states, ours (R+C) / nearest kit cell (kit SPICE netlist)"
+    measure {kind leakage corner tt cells standard reference kit_leakage_A}
+    cmp le bound 0.5 unit x
+    source  "issue 13 (standard cells at most 0.5x the nearest kit cell at tt and ss); issue 17 goal 4"
+    report  reports/sim.md
+}
+target leak_ss_standard {
+    figure  "standby leakage at ss 100 C, mean over input states, ours (R+C) / nearest kit cell (kit SPICE netlist)"
+    measure {kind leakage corner ss cells standard reference kit_leakage_A}
+    cmp le bound 0.5 unit x
+    source  "issue 13 (standard cells at most 0.5x the nearest kit cell at tt and ss)"
+    report  reports/sim.md
+}
+target leak_tt_lp {
+    figure  "standby leakage at tt 25 C, mean over input states, ours (R+C) / nearest kit cell (kit SPICE netlist)"
+    measure {kind leakage corner tt cells lp reference kit_leakage_A}
+    cmp le bound 0.25 unit x
+    source  "issue 13 (lp variants at most 0.25x at tt and ss); issue 17 goal 4"
+    report  reports/longl.md
+}
+target leak_ss_lp {
+    figure  "standby leakage at ss 100 C, mean over input states, ours (R+C) / nearest kit cell (kit SPICE netlist)"
+    measure {kind leakage corner ss cells lp reference kit_leakage_A}
+    cmp le bound 0.25 unit x
+    source  "issue 13 (lp variants at most 0.25x at tt and ss)"
+    report  reports/longl.md
+}
+# Like for like (issue 17): against the kit cell's own layout extracted as
+# ours are, the column kit_extracted_leakage_A of reports/leakage.csv.
+# Until the leakage bench writes that column these are "not measured".
+target leakx_tt_standard {
+    figure  "standby leakage at tt, ours / nearest kit cell extracted from its layout like ours"
+    measure {kind leakage corner tt cells standard reference kit_extracted_leakage_A}
+    cmp le bound 0.5 unit x
+    source  "issue 17 goal 4 (standard cells at most 0.5x the kit-extracted cell at tt)"
+    report  reports/sim.md
+}
+target leakx_ss_standard {
+    figure  "standby leakage at ss, ours / nearest kit cell extracted from its layout like ours"
+    measure {kind leakage corner ss cells standard reference kit_extracted_leakage_A}
+    cmp le bound 1.0 unit x
+    source  "issue 17 goal 4 (standard cells at most 1.0x the kit-extracted cell at ss)"
+    report  reports/sim.md
+}
+target leakx_tt_lp {
+    figure  "standby leakage at tt, ours / nearest kit cell extracted from its layout like ours"
+    measure {kind leakage corner tt cells lp reference kit_extracted_leakage_A}
+    cmp le bound 0.25 unit x
+    source  "issue 17 goal 4 (lp variants at most 0.25x the kit-extracted cell at tt)"
+    report  reports/longl.md
+}
+target leakx_ss_lp {
+    figure  "standby leakage at ss, ours / nearest kit cell extracted from its layout like ours"
+    measure {kind leakage corner ss cells lp reference kit_extracted_leakage_A}
+    cmp le bound 1.0 unit x
+    source  "issue 17 goal 4 (lp variants at most 1.0x the kit-extracted cell at ss)"
+    report  reports/longl.md
+}
+target vmin_lp {
+    figure  "DC lowest supply (tt 25 C, 25 mV steps, every state within 10 % of the rails), lp variant minus its kit cell, both extracted"
+    measure {kind unmeasured subject "every lp variant" why "no check measures the DC lowest supply yet"}
+    cmp le bound 25 unit " mV"
+    source  "issue 17 goal 4 (lp variants no higher than the kit cell's plus 25 mV)"
+    report  reports/sim.md
+}
+
+# --- area ------------------------------------------------------------------
+target width_standard {
+    figure  "cell width / nearest kit cell's width (kit LEF)"
+    measure {kind width_vs_kit cells standard}
+    cmp le bound 1.0 unit x
+    source  "issue 13 (area no wider than the nearest kit cell); issues 15 and 17"
+    report  reports/cells.md
+}
+target area_lp {
+    figure  "lp variant area / nearest kit cell's area (kit LEF)"
+    measure {kind area_vs_kit cells lp}
+    cmp le bound 1.5 unit x
+    source  "issue 17 goal 4 (lp variants: area at most 1.5x)"
+    report  reports/cells.md
+}
+target sites_release1 {
+    figure  "sites of each release-1 cell, no wider than when issue 12 was filed"
+    measure {kind sites}
+    cmp le bounds {
+        ils_hd__inv_1 3 ils_hd__inv_2 3 ils_hd__buf_1 3 ils_hd__maj3_1 8
+        ils_hd__maji3_1 7 ils_hd__tw211_1 6
+        ils_hd__maj3lp_1 15 ils_hd__maji3lp_1 13 ils_hd__tw211lp_1 10
+    } unit " sites"
+    source  "issue 12 (no regression: every release-1 cell keeps its width, lp variants no wider than today)"
+    report  reports/cells.md
+}
+
+# --- characterisation accuracy --------------------------------------------
+target char_mean {
+    figure  "characteriser on the kit's own cells (layout extracted as ours) vs the kit Liberty: delay mean |error|"
+    measure {kind char_error netlist ext stat mean}
+    cmp le bound 5 unit " %"
+    source  "issue 16 (mean at most 5 %)"
+    report  reports/characterisation.md
+}
+target char_worst {
+    figure  "characteriser on the kit's own cells (layout extracted as ours) vs the kit Liberty: delay worst |error|"
+    measure {kind char_error netlist ext stat max}
+    cmp le bound 20 unit " %"
+    source  "issue 16 (worst at most 20 %)"
+    report  reports/characterisation.md
+}
+
+# --- synthesis time (make bench, one core) --------------------------------
+target synth_maj3_1 {
+    figure  "synthesis of ils_hd__maj3_1, one core, wall time"
+    measure {kind bench cell ils_hd__maj3_1 column total_s}
+    cmp le bound 15 unit " s"
+    source  "issue 12 (maj3_1 at most 15 s, one core)"
+    report  reports/bench.md
+}
+target synth_cell {
+    figure  "synthesis of each library cell, one core, wall time"
+    measure {kind bench cell every column total_s}
+    cmp le bound 60 unit " s"
+    source  "issue 12 (every release-2 cell at most 60 s, one core)"
+    report  reports/bench.md
+}
+target synth_library {
+    figure  "the whole make of the library on 2 cores, wall time"
+    measure {kind bench cell make_library_2cores column total_s}
+    cmp le bound 300 unit " s"
+    source  "issue 12 (the whole make of the library at most 5 minutes on 2 cores)"
+    report  reports/bench.md
+}
+
+# --- CI --------------------------------------------------------------------
+target ci_time {
+    figure  "wall time of .ci/run (clean make test) on 2 cores"
+    measure {kind ci_time cores 2}
+    cmp le bound 3600 unit " s"
+    source  "issues 12, 14, 16 and 19 (CI within 60 minutes on 2 cores)"
+    report  "the CI log (.ci/run); README"
+}
+
+# Targets of open issues for cells and designs that do not exist yet are
+# declared here when the cell or design (and the check measuring it) lands:
+# issue 14 (th2of4/th3of4/maj5 area at most 0.7x the smallest kit network,
+# fa_1 at most 20 sites, ha_1 10, ties 3), issue 15 (x2/x4 drives: delay at
+# the kit's middle load within 1.1x), issue 16 (0.6 V STA within 15 % of
+# ngspice on the adder block), issue 19 (adders correct at 0.175 V, leakage
+# at most half the kit RCA's, lookahead faster at every supply).  New cells
+# of cells/cells.tcl fall under the per-cell targets above at once.

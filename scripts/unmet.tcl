@@ -1,0 +1,428 @@
+#!/usr/bin/env tclsh
+# The list of figures not yet met (issue 13): every target of
+# cells/targets.tcl measured from the files `make test` writes; the ones not
+# met are rows of reports/unmet.md (and BUILD/unmet/rows.tsv, which .ci/run
+# prints).  Usage:
+#
+#   tclsh scripts/unmet.tcl write [options]
+#       measures every target (but ci_time) and writes --out and --rows.
+#       Options (defaults for the library in brackets):
+#         --targets F   [cells/targets.tcl]     --manifest F [cells/cells.tcl]
+#         --build DIR   [build]                 --reports DIR [reports]
+#         --kit-lef F   [$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef]
+#         --char F      [BUILD/views/kit/characterisation.tsv]
+#         --bench F     [REPORTS/bench.tsv]
+#         --since EPOCH  figures written by make test's checks (leakage,
+#                        characterisation) older than this are not measured
+#         --out F       [REPORTS/unmet.md]      --rows F [BUILD/unmet/rows.tsv]
+#   tclsh scripts/unmet.tcl print --rows F [--targets F] [--ci-seconds S --cores N]
+#       prints the list (plus the ci_time row when S misses the target) for
+#       the CI log: "figures not yet met: N ..." then one line a row.
+#   tclsh scripts/unmet.tcl release-check LOG RC
+#       the release decision on a CI log and its exit code: exit 0 and
+#       "release: ok" only when make test passed and the list is empty;
+#       otherwise "release refused: ..." with the list, exit 1.
+#
+# Rows: target, cell or design, bound, measured, report, source.  A figure
+# that cannot be measured (file or column absent, stale, "-") is a row
+# whose measured value starts with "not measured": it is never met.
+
+namespace eval unmet {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable keys {figure measure cmp bound bounds unit source report}
+}
+
+proc unmet::read_file {f} { set h [open $f]; set t [read $h]; close $h; return $t }
+
+# targets.tcl -> ordered dict NAME -> target dict (checked: a malformed
+# target is an error naming it)
+proc unmet::load_targets {file} {
+    variable keys
+    set i [interp create -safe]
+    set ::unmet::loaded [dict create]
+    interp alias $i target {} unmet::declare_target
+    set rc [catch {$i eval [read_file $file]} msg]
+    interp delete $i
+    if {$rc} { error "$file: $msg" }
+    if {![dict size $::unmet::loaded]} { error "$file: no target declared" }
+    return $::unmet::loaded
+}
+proc unmet::declare_target {name body} {
+    variable keys
+    if {[catch {dict size $body}]} { error "target $name: body is not a list of keys and values" }
+    if {[dict exists $::unmet::loaded $name]} { error "target $name declared twice" }
+    foreach k [dict keys $body] { if {$k ni $keys} { error "target $name: unknown key $k" } }
+    foreach k {figure measure cmp source report} {
+        if {![dict exists $body $k]} { error "target $name: no $k" }
+    }
+    if {[dict get $body cmp] ni {le ge}} { error "target $name: cmp must be le or ge" }
+    if {[dict exists $body bound] == [dict exists $body bounds]} { error "target $name: give bound or bounds" }
+    foreach b [expr {[dict exists $body bound] ? [list [dict get $body bound]] : [dict values [dict get $body bounds]]}] {
+        if {![string is double -strict $b]} { error "target $name: bound $b is not a number" }
+    }
+    set m [dict get $body measure]
+    if {![dict exists $m kind]} { error "target $name: measure has no kind" }
+    set need [dict create leakage {corner cells reference} width_vs_kit {cells} area_vs_kit {cells} \
+        sites {} char_error {netlist stat} bench {cell column} ci_time {cores} unmeasured {subject why}]
+    set kind [dict get $m kind]
+    if {![dict exists $need $kind]} { error "target $name: unknown measure kind $kind" }
+    foreach k [dict get $need $kind] { if {![dict exists $m $k]} { error "target $name: measure $kind needs $k" } }
+    if {$kind eq "sites" && ![dict exists $body bounds]} { error "target $name: sites needs bounds" }
+    if {[dict exists $m cells] && [dict get $m cells] ni {standard lp}} { error "target $name: cells must be standard or lp" }
+    if {![dict exists $body unit]} { dict set body unit "" }
+    dict set ::unmet::loaded $name $body
+    return
+}
+
+# the manifest's cells -> dict NAME -> function dict (with kit, base ...)
+proc unmet::load_manifest {file} {
+    variable root
+    set i [interp create]
+    $i eval [list source [file join $root src function.tcl]]
+    $i eval [list set ::declared [dict create]]
+    $i eval [list source $file]
+    set d [$i eval {set ::declared}]
+    interp delete $i
+    return $d
+}
+proc unmet::cells_of {manifest which} {
+    set out {}
+    dict for {c f} $manifest {
+        set lp [dict exists $f base]
+        if {($which eq "lp") == $lp} { lappend out $c }
+    }
+    return $out
+}
+
+# is file F written by this make test (mtime >= since)? -> "" or why not
+proc unmet::stale {f since} {
+    if {![file exists $f]} { return "not measured ($f absent)" }
+    if {$since ne "" && [file mtime $f] < $since} { return "not measured ($f not written by this make test)" }
+    return ""
+}
+
+proc unmet::kit_size {leftext kit} {
+    if {![regexp "MACRO sky130_fd_sc_hd__$kit\\s.*?SIZE (\[0-9.\]+) BY (\[0-9.\]+) ;" $leftext -> w h]} {
+        error "kit cell $kit not in the kit LEF"
+    }
+    return [list $w $h]
+}
+
+# One measurement: {subject value text}; value "" = not measured (text says why)
+proc unmet::measure {name t ctx} {
+    set m [dict get $t measure]
+    set since [dict get $ctx since]
+    set manifest [dict get $ctx manifest]
+    set out {}
+    switch [dict get $m kind] {
+        leakage {
+            set csv [dict get $ctx leakage]
+            set cells [cells_of $manifest [dict get $m cells]]
+            set why [stale $csv $since]
+            set ref [dict get $m reference]
+            if {$why eq ""} {
+                set lines [split [string trim [read_file $csv]] \n]
+                set head [split [lindex $lines 0] ,]
+                foreach col {cell corner leakage_A} {
+                    if {$col ni $head} { error "$csv: no column $col" }
+                }
+                if {$ref ni $head} { set why "not measured ($csv has no column $ref)" }
+            }
+            if {$why ne ""} {
+                return [list [list "every [dict get $m cells] cell" "" $why]]
+            }
+            set ic [lsearch $head cell]; set io [lsearch $head corner]
+            set il [lsearch $head leakage_A]; set ir [lsearch $head $ref]
+            set sum [dict create]
+            foreach line [lrange $lines 1 end] {
+                set f [split $line ,]
+                if {[lindex $f $io] ne [dict get $m corner]} continue
+                set c [lindex $f $ic]
+                foreach {k i} [list ours $il ref $ir] {
+                    set v [lindex $f $i]
+                    if {![string is double -strict $v]} { error "$csv: $c $k value '$v' is not a number" }
+                    dict set sum $c $k [expr {[dict exists $sum $c $k] ? [dict get $sum $c $k] + $v : $v}]
+                }
+                dict set sum $c n [expr {[dict exists $sum $c n] ? [dict get $sum $c n] + 1 : 1}]
+            }
+            foreach c $cells {
+                if {![dict exists $sum $c]} {
+                    lappend out [list $c "" "not measured (no [dict get $m corner] rows in $csv)"]; continue
+                }
+                set o [expr {[dict get $sum $c ours] / [dict get $sum $c n]}]
+                set k [expr {[dict get $sum $c ref] / [dict get $sum $c n]}]
+                if {$k <= 0} { error "$csv: $c reference leakage $k is not positive" }
+                set r [expr {$o / $k}]
+                lappend out [list $c $r [format "%.3fx (%.3f pA vs %.3f pA, %d states)" $r [expr {$o*1e12}] [expr {$k*1e12}] [dict get $sum $c n]]]
+            }
+        }
+        width_vs_kit - area_vs_kit - sites {
+            if {[dict get $m kind] eq "sites"} {
+                set cells [dict keys [dict get $t bounds]]
+            } else {
+                set cells [cells_of $manifest [dict get $m cells]]
+                set lef [dict get $ctx kit_lef]
+                if {![file readable $lef]} { error "kit LEF $lef not readable" }
+                set leftext [read_file $lef]
+            }
+            foreach c $cells {
+                set df [file join [dict get $ctx build] cells $c.dict]
+                # written by the build (make), before make test's checks
+                # start: current whenever make is
+                set why [stale $df ""]
+                if {$why ne ""} { lappend out [list $c "" $why]; continue }
+                set s [read_file $df]
+                foreach k {sites width} {
+                    if {![dict exists $s $k]} { error "$df: no $k" }
+                }
+                set sites [dict get $s sites]; set w [dict get $s width]
+                if {[dict get $m kind] eq "sites"} {
+                    lappend out [list $c $sites "$sites sites"]; continue
+                }
+                lassign [kit_size $leftext [dict get $manifest $c kit]] kw kh
+                set ks [expr {round($kw / 0.46)}]
+                if {[dict get $m kind] eq "width_vs_kit"} {
+                    set r [expr {$w / $kw}]
+                    lappend out [list $c $r [format "%.3fx (%d sites vs kit %s %d sites)" $r $sites [dict get $manifest $c kit] $ks]]
+                } else {
+                    # the cell height is the hd row, 2.72 um
+                    set r [expr {$w * 2.72 / ($kw * $kh)}]
+                    lappend out [list $c $r [format "%.3fx (%.3f um2 vs kit %s %.3f um2)" $r [expr {$w*2.72}] [dict get $manifest $c kit] [expr {$kw*$kh}]]]
+                }
+            }
+        }
+        char_error {
+            set f [dict get $ctx char]
+            set why [stale $f $since]
+            set subj "kit cells through our characteriser ([dict get $m netlist])"
+            if {$why ne ""} { return [list [list $subj "" $why]] }
+            set lines [split [string trim [read_file $f]] \n]
+            set head [split [lindex $lines 0] \t]
+            set col [dict get {mean delay_mean_abs_pct max delay_max_abs_pct} [dict get $m stat]]
+            foreach k [list netlist cells $col] { if {$k ni $head} { error "$f: no column $k" } }
+            foreach line [lrange $lines 1 end] {
+                set r [split $line \t]
+                if {[lindex $r [lsearch $head netlist]] ne [dict get $m netlist]} continue
+                set v [lindex $r [lsearch $head $col]]
+                if {![string is double -strict $v]} { error "$f: $col '$v' is not a number" }
+                set cells [lindex $r [lsearch $head cells]]
+                return [list [list "kit $cells ([dict get $m netlist])" $v [format "%.1f %%" $v]]]
+            }
+            return [list [list $subj "" "not measured (no [dict get $m netlist] row in $f)"]]
+        }
+        bench {
+            set f [dict get $ctx bench]
+            set cell [dict get $m cell]
+            set cells [expr {$cell eq "every" ? [dict keys $manifest] : [list $cell]}]
+            if {![file exists $f]} {
+                return [list [list [expr {$cell eq "every" ? "every library cell" : $cell}] "" "not measured ($f absent: make bench)"]]
+            }
+            set lines [split [string trim [read_file $f]] \n]
+            set head [split [lindex $lines 0] \t]
+            foreach k [list cell [dict get $m column]] { if {$k ni $head} { error "$f: no column $k" } }
+            set vals [dict create]
+            foreach line [lrange $lines 1 end] {
+                set r [split $line \t]
+                dict set vals [lindex $r [lsearch $head cell]] [lindex $r [lsearch $head [dict get $m column]]]
+            }
+            foreach c $cells {
+                set v ""
+                foreach n [list $c [regsub {^ils_hd__} $c {}]] { if {[dict exists $vals $n]} { set v [dict get $vals $n]; break } }
+                if {$v eq ""} { lappend out [list $c "" "not measured (no row in $f)"]; continue }
+                if {![string is double -strict $v]} { lappend out [list $c "" "not measured ($f gives '$v')"]; continue }
+                lappend out [list $c $v [format "%.1f s" $v]]
+            }
+        }
+        unmeasured {
+            return [list [list [dict get $m subject] "" "not measured ([dict get $m why])"]]
+        }
+        ci_time {
+            if {![dict exists $ctx ci_seconds]} { return {} }
+            set s [dict get $ctx ci_seconds]; set n [dict get $ctx cores]
+            if {$n > [dict get $m cores]} {
+                return [list [list ".ci/run" "" "not measured on [dict get $m cores] cores ($s s on $n cores)"]]
+            }
+            return [list [list ".ci/run" $s "$s s on $n cores"]]
+        }
+    }
+    return $out
+}
+
+proc unmet::bound_text {t subject} {
+    set b [expr {[dict exists $t bounds] ? [dict get $t bounds $subject] : [dict get $t bound]}]
+    return "[dict get {le <= ge >=} [dict get $t cmp]] $b[dict get $t unit]"
+}
+proc unmet::is_met {t subject value} {
+    if {$value eq ""} { return 0 }
+    set b [expr {[dict exists $t bounds] ? [dict get $t bounds $subject] : [dict get $t bound]}]
+    return [expr {[dict get $t cmp] eq "le" ? $value <= $b : $value >= $b}]
+}
+
+# every target measured -> {rows summary}; rows: lists of target subject
+# bound measured report source; summary: target -> {checked met}
+proc unmet::evaluate {targets ctx} {
+    set rows {}; set summary [dict create]
+    dict for {name t} $targets {
+        set checked 0; set met 0
+        foreach r [measure $name $t $ctx] {
+            lassign $r subject value text
+            incr checked
+            if {[is_met $t $subject $value]} { incr met; continue }
+            lappend rows [list $name $subject [bound_text $t $subject] $text [dict get $t report] [dict get $t source]]
+        }
+        dict set summary $name [list $checked $met]
+    }
+    return [list $rows $summary]
+}
+
+proc unmet::md_cell {s} { string map {| \\|} $s }
+proc unmet::render_md {targets rows summary tfile} {
+    set n [llength $rows]
+    set md "# Figures not yet met\n\n"
+    append md "Written by `make test` (`scripts/unmet.tcl`, `tests/checks/90_unmet.sh`) from the\
+        figures it measured, against the targets declared in `$tfile`; never edited by hand.\
+        One row per figure not met; a figure that could not be measured is not met.\
+        `.ci/run` prints this list before its last line, adding the CI time when it misses\
+        its target, and `make release` refuses while the list holds a row.\n\n"
+    append md "**$n figure[expr {$n == 1 ? "" : "s"}] not yet met.**\n\n"
+    if {$n} {
+        append md "| target | cell or design | target value | measured | detail | source |\n|---|---|---|---|---|---|\n"
+        foreach r $rows {
+            append md "| [join [lmap x $r {md_cell $x}] { | }] |\n"
+        }
+        append md "\n"
+    }
+    append md "## Every target\n\n| target | figure | target value | checked | met |\n|---|---|---|---|---|\n"
+    dict for {name t} $targets {
+        set b [expr {[dict exists $t bounds] ? "[dict get {le <= ge >=} [dict get $t cmp]] per cell[dict get $t unit]" : [bound_text $t ""]}]
+        if {[dict get $t measure kind] eq "ci_time"} {
+            append md "| $name | [md_cell [dict get $t figure]] | $b | by .ci/run | - |\n"
+            continue
+        }
+        lassign [dict get $summary $name] checked met
+        append md "| $name | [md_cell [dict get $t figure]] | $b | $checked | $met |\n"
+    }
+    return $md
+}
+
+proc unmet::opts {argv defaults} {
+    set o $defaults
+    foreach {k v} $argv {
+        if {![string match --* $k] || ![dict exists $defaults [string range $k 2 end]]} { error "unknown option $k" }
+        dict set o [string range $k 2 end] $v
+    }
+    return $o
+}
+
+# the lines .ci/run prints: a count line, then one line a row
+proc unmet::print_lines {rows} {
+    set out [list "figures not yet met: [llength $rows] (reports/unmet.md; targets in cells/targets.tcl)"]
+    foreach r $rows {
+        lassign $r name subject bound text report source
+        lappend out "  $name $subject: $text; target $bound; $report"
+    }
+    return $out
+}
+
+# the release decision on a CI log (the output of .ci/run) and its exit code
+# -> {ok reasons list_lines}
+proc unmet::release_decision {log rc} {
+    set lines [split [string trimright $log \n] \n]
+    set reasons {}
+    if {$rc != 0} { lappend reasons "make test exited $rc" }
+    set last [lindex $lines end]
+    if {![regexp {^([0-9]+) passed, ([0-9]+) failed$} $last -> p f]} {
+        lappend reasons "the log does not end with \"N passed, N failed\""
+    } elseif {$f != 0 || $p == 0} {
+        lappend reasons "make test: $p passed, $f failed"
+    }
+    set i [lsearch -regexp $lines {^figures not yet met: }]
+    set list {}
+    if {$i < 0} {
+        lappend reasons "the log holds no list of figures not yet met"
+    } else {
+        set list [list [lindex $lines $i]]
+        foreach l [lrange $lines $i+1 end] { if {[string match "  *" $l]} { lappend list $l } else break }
+        if {![regexp {^figures not yet met: 0 } [lindex $lines $i]]} {
+            lappend reasons [regsub { \(.*} [lindex $lines $i] {}]
+        }
+    }
+    return [list [expr {![llength $reasons]}] $reasons $list]
+}
+
+proc unmet::read_rows {f} {
+    set rows {}
+    foreach line [split [string trimright [read_file $f] \n] \n] {
+        if {$line eq ""} continue
+        lappend rows [split $line \t]
+    }
+    return $rows
+}
+
+proc unmet::main {argv} {
+    variable root
+    set argv [lassign $argv cmd]
+    switch -- $cmd {
+        write {
+            set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+            set o [opts $argv [dict create targets [file join $root cells targets.tcl] \
+                manifest [file join $root cells cells.tcl] build build reports reports \
+                kit-lef [file join $pdk sky130A libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef] \
+                char "" bench "" since "" out "" rows ""]]
+            foreach {k d} [list char [file join [dict get $o build] views kit characterisation.tsv] \
+                    bench [file join [dict get $o reports] bench.tsv] \
+                    out [file join [dict get $o reports] unmet.md] \
+                    rows [file join [dict get $o build] unmet rows.tsv]] {
+                if {[dict get $o $k] eq ""} { dict set o $k $d }
+            }
+            set targets [load_targets [dict get $o targets]]
+            set ctx [dict create since [dict get $o since] manifest [load_manifest [dict get $o manifest]] \
+                build [dict get $o build] leakage [file join [dict get $o reports] leakage.csv] \
+                kit_lef [dict get $o kit-lef] char [dict get $o char] bench [dict get $o bench]]
+            lassign [evaluate $targets $ctx] rows summary
+            set tfile [dict get $o targets]
+            if {[string first $root/ [file normalize $tfile]] == 0} { set tfile [string range [file normalize $tfile] [string length $root/] end] }
+            set md [render_md $targets $rows $summary $tfile]
+            file mkdir [file dirname [dict get $o out]] [file dirname [dict get $o rows]]
+            set f [open [dict get $o out] w]; puts -nonewline $f $md; close $f
+            set f [open [dict get $o rows] w]
+            foreach r $rows { puts $f [join $r \t] }
+            close $f
+            set checked 0; dict for {- s} $summary { incr checked [lindex $s 0] }
+            puts "unmet: [llength $rows] figures not yet met of $checked measured, [dict size $targets] targets -> [dict get $o out]"
+        }
+        print {
+            set o [opts $argv [dict create rows "" targets [file join $root cells targets.tcl] ci-seconds "" cores ""]]
+            if {![file exists [dict get $o rows]]} {
+                puts "figures not yet met: not computed ([dict get $o rows] absent: make test did not reach tests/checks/90_unmet.sh)"
+                return 1
+            }
+            set rows [read_rows [dict get $o rows]]
+            if {[dict get $o ci-seconds] ne ""} {
+                set targets [dict filter [load_targets [dict get $o targets]] script {n t} {expr {[dict get $t measure kind] eq "ci_time"}}]
+                set cores [expr {[dict get $o cores] ne "" ? [dict get $o cores] : 1}]
+                lassign [evaluate $targets [dict create since "" manifest {} ci_seconds [dict get $o ci-seconds] cores $cores]] extra
+                lappend rows {*}$extra
+            }
+            puts [join [print_lines $rows] \n]
+        }
+        release-check {
+            lassign $argv log rc
+            lassign [release_decision [read_file $log] $rc] ok reasons list
+            if {$ok} { puts "release: ok (make test passed, no figure not yet met)"; return 0 }
+            puts "release refused: [join $reasons {; }]"
+            if {[llength $list]} { puts [join $list \n] }
+            return 1
+        }
+        default { error "usage: unmet.tcl write|print|release-check ..." }
+    }
+    return 0
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {unmet::main $argv} rc]} {
+        puts stderr "unmet: error: $rc"
+        exit 2
+    }
+    exit $rc
+}

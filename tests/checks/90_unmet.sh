@@ -1,0 +1,21 @@
+# The list of figures not yet met (issue 13), sourced by tests/run.sh last
+# (run/ok/bad, $BUILD $OUT $start).  Measures every target of
+# cells/targets.tcl from the figures this make test wrote (leakage and
+# characterisation older than the test's start are "not measured") and
+# writes reports/unmet.md and $BUILD/unmet/rows.tsv, which .ci/run prints.
+# The check passes when the list is written and consistent; rows in it are
+# reported (here, by .ci/run and by make release), not a test failure.
+unmet_list() {
+  local n m
+  tclsh scripts/unmet.tcl write --build "$BUILD" --since "$start" || return 1
+  n=$(grep -c . "$BUILD/unmet/rows.tsv")
+  m=$(sed -n 's/^\*\*\([0-9]*\) figures\? not yet met\.\*\*$/\1/p' reports/unmet.md)
+  if [ "$n" != "$m" ]; then echo "FAIL: $BUILD/unmet/rows.tsv has $n rows, reports/unmet.md says '$m'"; return 1; fi
+  # the row table: from its header to the first blank line
+  if [ "$(awk '/^\| target \| cell or design \|/{t=1; next} t && /^$/{t=0} t && /^\| [a-z]/' reports/unmet.md | wc -l)" != "$n" ]; then
+    echo "FAIL: reports/unmet.md does not hold the $n rows"; return 1
+  fi
+  tclsh scripts/unmet.tcl print --rows "$BUILD/unmet/rows.tsv" || return 1
+  echo "unmet: $n figures not yet met -> reports/unmet.md"
+}
+run unmet_list unmet_list

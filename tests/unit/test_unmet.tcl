@@ -1,0 +1,173 @@
+# Unit tests of the list of figures not yet met and the release decision
+# (scripts/unmet.tcl, scripts/release.sh), no tool but tclsh, bash and make.
+# The case, tests/cases/unmet/: a two-cell library (manifest.tcl), figures
+# as make test writes them (measured/), and its targets twice: all met
+# (targets_met.tcl) and with one made unreachable (targets_unreachable.tcl,
+# leak_tt_standard 0.1x against a measured 0.375x).  The unreachable case
+# must show that row and make the release refuse with it; the met case must
+# show no row and let the release through.  Then every way a figure can be
+# missing, stale or not measured, the CI time, the release decision on
+# failed runs, malformed targets, and the library's own cells/targets.tcl.
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $root scripts unmet.tcl]
+source [file join [file dirname [file normalize [info script]]] harness.tcl]
+set case [file join $root tests cases unmet]
+set m [file join $case measured]
+set tmp [exec mktemp -d /tmp/ils_unmet_test.XXXXXX]
+
+# unmet.tcl write on the case -> {exit output md rows}
+proc write_case {targets args} {
+    global root case m tmp
+    set out [file join $tmp unmet.md]; set rows [file join $tmp rows.tsv]
+    file delete -force $out $rows
+    set rc [catch {exec tclsh [file join $root scripts unmet.tcl] write --targets [file join $case $targets] \
+        --manifest [file join $case manifest.tcl] --build $m --reports $m --kit-lef [file join $m kit.lef] \
+        --char [file join $m views characterisation.tsv] --out $out --rows $rows {*}$args} msg]
+    set md [expr {[file exists $out] ? [unmet::read_file $out] : ""}]
+    set r [expr {[file exists $rows] ? [unmet::read_rows $rows] : {}}]
+    return [list $rc $msg $md $r]
+}
+# the CI log .ci/run would print: the list, then the closing line
+proc ci_log {name extra last} {
+    global root tmp
+    set list [exec tclsh [file join $root scripts unmet.tcl] print --rows [file join $tmp rows.tsv] {*}$extra]
+    set f [file join $tmp $name.log]
+    set h [open $f w]; puts $h "ok   something\nci time: 100 s on 2 cores\n$list\n$last"; close $h
+    return $f
+}
+# scripts/release.sh --check-log LOG RC VERSION -> {exit output}
+proc release_check {log rc {version 1.0}} {
+    global root
+    set st [catch {exec bash [file join $root scripts release.sh] --check-log $log $rc $version 2>@1} out]
+    return [list [expr {$st ? 1 : 0}] $out]
+}
+proc row_of {rows target} { lsearch -all -inline -index 0 $rows $target }
+
+# --- the two targets files are the same case, one bound apart
+set a [split [unmet::read_file [file join $case targets_met.tcl]] \n]
+set b [split [unmet::read_file [file join $case targets_unreachable.tcl]] \n]
+set differ {}
+foreach x $a y $b { if {$x ne $y && ![string match "#*" $x]} { lappend differ [list $x $y] } }
+check "case: one line apart" {[llength $a] == [llength $b] && [llength $differ] == 1}
+check "case: the line is leak_tt_standard's bound" {[string trim [lindex $differ 0 1]] eq "cmp le bound 0.1 unit x"}
+
+# --- met: no row, the release goes through
+lassign [write_case targets_met.tcl] rc msg md rows
+check "met: write exits 0" {$rc == 0}
+check "met: says 0 of 13 measured" {[string match "unmet: 0 figures not yet met of 13 measured, 12 targets*" $msg]}
+check "met: no row" {[llength $rows] == 0}
+check "met: md says 0" {[string first "**0 figures not yet met.**" $md] >= 0}
+check "met: md has no row table" {[string first "| target | cell or design |" $md] < 0}
+check "met: every target checked and met" {[regexp {\| leak_tt_standard \| [^\n]* \| 1 \| 1 \|} $md] &&
+    [regexp {\| synth_cell \| [^\n]* \| 2 \| 2 \|} $md] && [regexp {\| sites_kept \| [^\n]* \| 2 \| 2 \|} $md]}
+set log [ci_log met {--ci-seconds 100 --cores 2} "14 passed, 0 failed"]
+check "met: CI prints 0" {[regexp {\nfigures not yet met: 0 \(} [unmet::read_file $log]]}
+lassign [release_check $log 0] st out
+check "met: release would tag" {$st == 0 && [string match "*would tag v1.0*" $out]}
+
+# --- unreachable: the row appears, the release refuses with it
+lassign [write_case targets_unreachable.tcl] rc msg md rows
+check "unreachable: write exits 0" {$rc == 0}
+check "unreachable: one row" {[llength $rows] == 1}
+lassign [lindex $rows 0] t subj bound meas rep src
+check "unreachable: the row is leak_tt_standard unm_inv" {$t eq "leak_tt_standard" && $subj eq "unm_inv"}
+check "unreachable: target and measured value" {$bound eq "<= 0.1x" && [string match "0.375x (1.500 pA vs 4.000 pA, 2 states)" $meas]}
+check "unreachable: detail and source" {$rep eq "reports/sim.md" && $src eq "case: issue 13"}
+check "unreachable: md says 1 and holds the row" {[string first "**1 figure not yet met.**" $md] >= 0 &&
+    [string first "| leak_tt_standard | unm_inv | <= 0.1x | 0.375x" $md] >= 0}
+set log [ci_log unreachable {--ci-seconds 100 --cores 2} "14 passed, 0 failed"]
+set text [unmet::read_file $log]
+check "unreachable: CI prints 1 and the row" {[regexp {\nfigures not yet met: 1 \(} $text] &&
+    [string first "  leak_tt_standard unm_inv: 0.375x" $text] >= 0}
+check "unreachable: closing line stays last" {[lindex [split [string trim $text] \n] end] eq "14 passed, 0 failed"}
+lassign [release_check $log 0] st out
+check "unreachable: release refuses" {$st == 1 && [string match "release refused: figures not yet met: 1*" $out]}
+check "unreachable: refusal lists the row" {[string first "leak_tt_standard unm_inv: 0.375x" $out] >= 0}
+check "unreachable: no tag" {[string first "would tag" $out] < 0}
+
+# --- figures missing, stale or not measured are rows, never met
+lassign [write_case targets_met.tcl --bench [file join $tmp no_bench.tsv]] rc msg md rows
+check "no bench: three synthesis rows" {[llength $rows] == 3 &&
+    [llength [lsearch -all -glob -index 3 $rows "not measured (*no_bench.tsv absent: make bench)"]] == 3}
+set bf [file join $tmp bench.tsv]
+set h [open $bf w]; puts -nonewline $h [string map {"\t2.5\n" "\t-\n"} [unmet::read_file [file join $m bench.tsv]]]; close $h
+lassign [write_case targets_met.tcl --bench $bf] rc msg md rows
+check "bench '-': unm_inv not measured in two targets" {[llength $rows] == 2 &&
+    [lsort [lsearch -all -inline -index 0 -subindices $rows *]] eq {synth_cell synth_inv} &&
+    [string match "not measured (*gives '-')" [lindex $rows 0 3]]}
+set h [open $bf w]; puts -nonewline $h [string map {"\t120\n" "\t301\n"} [unmet::read_file [file join $m bench.tsv]]]; close $h
+lassign [write_case targets_met.tcl --bench $bf] rc msg md rows
+check "library make 301 s > 300 s: a row" {[llength $rows] == 1 && [lindex $rows 0 0] eq "synth_library" && [lindex $rows 0 3] eq "301.0 s"}
+lassign [write_case targets_met.tcl --since [expr {[clock seconds] + 3600}]] rc msg md rows
+check "stale: leakage and characterisation not measured" {
+    [llength [row_of $rows leak_tt_standard]] == 1 && [llength [row_of $rows leakx_ss_standard]] == 1 &&
+    [llength [row_of $rows char_mean]] == 1 && [llength [row_of $rows char_worst]] == 1 && [llength $rows] == 5 &&
+    [llength [lsearch -all -glob -index 3 $rows "not measured (*not written by this make test)"]] == [llength $rows] &&
+    [llength [row_of $rows synth_cell]] == 0}
+set nf [file join $tmp leakage.csv]
+set h [open $nf w]; puts -nonewline $h [regsub -all -line {,[^,]*$} [unmet::read_file [file join $m leakage.csv]] {}]; close $h
+file copy -force [file join $m bench.tsv] [file join $tmp bench.tsv]
+lassign [write_case targets_met.tcl --reports $tmp --bench [file join $tmp bench.tsv]] rc msg md rows
+check "no kit-extracted column: one not-measured row" {[llength $rows] == 1 && [lindex $rows 0 0] eq "leakx_ss_standard" &&
+    [string match "not measured (*no column kit_extracted_leakage_A)" [lindex $rows 0 3]]}
+
+# --- the CI time (.ci/run): over the bound, or not on 2 cores, is a row
+lassign [write_case targets_met.tcl] rc msg md rows
+foreach {secs cores want} {100 2 0 3600 2 0 3601 2 1 100 8 1 100 1 0} {
+    set text [unmet::read_file [ci_log ci [list --targets [file join $case targets_met.tcl] --ci-seconds $secs --cores $cores] "1 passed, 0 failed"]]
+    check "ci $secs s on $cores cores: $want row" {[regexp "\nfigures not yet met: $want \\(" $text]}
+}
+set text [unmet::read_file [ci_log ci [list --targets [file join $case targets_met.tcl] --ci-seconds 100 --cores 8] "1 passed, 0 failed"]]
+check "ci on 8 cores: the row says why" {[string first "ci_time .ci/run: not measured on 2 cores (100 s on 8 cores)" $text] >= 0}
+set st [catch {exec tclsh [file join $root scripts unmet.tcl] print --rows [file join $tmp none.tsv]} out]
+check "print without rows: not computed, exit 1" {$st == 1 && [string match "figures not yet met: not computed*" $out]}
+
+# --- the release decision on failed or incomplete runs
+lassign [write_case targets_met.tcl] rc msg md rows
+set log [ci_log met {} "13 passed, 1 failed"]
+lassign [release_check $log 1] st out
+check "failed check: refused" {$st == 1 && [string match "*make test exited 1*13 passed, 1 failed*" $out]}
+lassign [release_check [ci_log met {} "14 passed, 0 failed"] 2] st out
+check "non-zero exit alone: refused" {$st == 1 && [string match "*make test exited 2*" $out]}
+set f [file join $tmp nolist.log]; set h [open $f w]; puts $h "ci time: 1 s\n14 passed, 0 failed"; close $h
+lassign [release_check $f 0] st out
+check "no list in the log: refused" {$st == 1 && [string match "*no list of figures not yet met*" $out]}
+set h [open $f w]; puts $h "figures not yet met: not computed (x)\n14 passed, 0 failed"; close $h
+lassign [release_check $f 0] st out
+check "list not computed: refused" {$st == 1 && [string match "*not computed*" $out]}
+set h [open $f w]; puts $h "figures not yet met: 0 (reports/unmet.md)\n14 passed, 0 failed\ntrailing"; close $h
+lassign [release_check $f 0] st out
+check "closing line not last: refused" {$st == 1 && [string match "*does not end with*" $out]}
+lassign [release_check [ci_log met {} "14 passed, 0 failed"] 0 1.0.x] st out
+check "bad version: refused" {$st == 1 && [string match "*VERSION must be x.y*" $out]}
+set st [catch {exec make -s -C $root release VERSION=not-a-version 2>@1} out]
+check "make release VERSION=not-a-version refuses" {$st == 1 && [string match "*release refused: VERSION must be x.y*" $out]}
+
+# --- malformed targets fail loud, naming the target
+proc bad_targets {name text pattern} {
+    set f [file join $::tmp bad.tcl]; set h [open $f w]; puts $h $text; close $h
+    fails $name {unmet::load_targets $f} $pattern
+}
+set ok {figure f measure {kind unmeasured subject s why w} cmp le bound 1 source s report r}
+bad_targets "unknown kind" "target t {[dict replace $ok measure {kind guess}]}" "*target t: unknown measure kind guess"
+bad_targets "no source" "target t {[dict remove $ok source]}" "*target t: no source"
+bad_targets "bound not a number" "target t {[dict replace $ok bound x]}" "*target t: bound x is not a number"
+bad_targets "twice" "target t {$ok}\ntarget t {$ok}" "*target t declared twice"
+bad_targets "unknown key" "target t {[dict replace $ok tolerance 2]}" "*target t: unknown key tolerance"
+bad_targets "no targets" "# nothing" "*no target declared"
+bad_targets "measure key missing" "target t {[dict replace $ok measure {kind leakage corner tt cells lp}]}" "*measure leakage needs reference"
+set f [file join $tmp um.tcl]; set h [open $f w]; puts $h "target t {$ok}"; close $h
+lassign [unmet::evaluate [unmet::load_targets $f] {since "" manifest {}}] r s
+check "unmeasured: always a row" {[llength $r] == 1 && [lindex $r 0 3] eq "not measured (w)"}
+
+# --- the library's own targets
+set lib [unmet::load_targets [file join $root cells targets.tcl]]
+set kinds [lsort -unique [lmap t [dict values $lib] {dict get $t measure kind}]]
+check "library targets: every measure kind used" {$kinds eq [lsort {leakage width_vs_kit area_vs_kit sites char_error bench ci_time unmeasured}]}
+check "library targets: each names its issue" {[llength [lmap t [dict values $lib] {if {[regexp {issue[s]? [0-9]} [dict get $t source]]} {set t} else continue}]] == [dict size $lib]}
+check "library targets: leakage at tt and ss, standard and lp" {[dict exists $lib leak_tt_standard] && [dict exists $lib leak_ss_standard] &&
+    [dict exists $lib leak_tt_lp] && [dict exists $lib leak_ss_lp]}
+check "library targets: ci_time is 60 minutes on 2 cores" {[dict get $lib ci_time bound] == 3600 && [dict get $lib ci_time measure cores] == 2}
+
+file delete -force $tmp
+unit_done "unit unmet"

@@ -9,6 +9,7 @@ and then checks that layout.
 
     make          # builds the library: every cell, in parallel, into build/
     make test     # builds it, then runs every check; ends with "N passed, N failed"
+    make release VERSION=x.y   # tags vx.y only if make test passes and reports/unmet.md has no row
 
 `.ci/run` does a clean `make test`. On 2 cores (`taskset -c 0,1 bash .ci/run`)
 it takes **about 10 to 18 minutes** (645 s and 1037 s on clean clones on 2026-12-16 with buf_1 in 3 sites, earlier 614 s and 664 s; 90 checks). That covers the build, the DRC, LVS and abutment checks, simulation at two corners, LEF and Liberty at three corners, the routed block and its sign-off, originality and the fault campaign.
@@ -186,6 +187,38 @@ the time per cell, corner and arc.
   KLayout deck, netgen LVS against the cells' xschem netlists, OpenSTA with
   the routed SPEF, Icarus over every input vector, and the hand-written
   ils_hd instances in the routed netlist (`reports/block.md`).
+
+## Figures not yet met and releases
+Every figure the library is meant to reach is declared once, with the issue
+it comes from, in `cells/targets.tcl`: standby leakage against the nearest
+kit cell (standard cells at most 0.5x, lp variants at most 0.25x, at tt and
+at ss; and, once the bench measures the kit cell extracted like ours,
+issue 17's like-for-like goals), area (no wider than the kit cell; lp
+variants at most 1.5x its area; no release-1 cell wider than today), the
+characteriser's delay error on the kit's own cells (mean at most 5 %, worst
+at most 20 %), synthesis time from `make bench` (maj3_1 at most 15 s and
+every cell at most 60 s on one core, the whole library at most 5 minutes on
+2 cores) and CI time (60 minutes on 2 cores).
+
+`make test` measures each one from the figures it has just written
+(`scripts/unmet.tcl`, check `unmet_list`) and writes `reports/unmet.md`: one
+row per figure not met, with the target, the measured value, the cell or
+design and the report with the detail. A figure that is not measured (no
+`reports/bench.tsv` yet, a column the bench does not write yet, a figure
+older than the test run) is a row too, never a pass. `.ci/run` prints the
+list just before its closing `N passed, N failed` line, adding a row for its
+own time when it is over 60 minutes or was not taken on 2 cores. A missed
+figure stays in the list: it is never made to pass by changing a target,
+the bench or a tolerance.
+
+`make release VERSION=x.y` tags HEAD as `vx.y` only when the tree is clean,
+the committed `reports/unmet.md` holds no row, and a clean `make test`
+(`.ci/run`, on cores 0 and 1) passes with an empty list; otherwise it
+refuses with the reasons and the list, and exits 1. No release tag exists
+yet: the list is not empty. `tests/unit/test_unmet.tcl` runs the list and
+the release decision on a two-cell case (`tests/cases/unmet/`) whose
+targets are met, and again with one target made unreachable: the row
+appears and the release refuses with it.
 
 ## Status (release 1, issue 2)
 All six release-1 cells build, pass Magic drc(full) between taps, pass the
