@@ -175,19 +175,22 @@ proc unmet::measure {name t ctx} {
                 foreach k {sites width} {
                     if {![dict exists $s $k]} { error "$df: no $k" }
                 }
-                set sites [dict get $s sites]; set w [dict get $s width]
+                # widths in whole nm (the grid is 5 nm): 1.3800000000000001
+                # um, as the build writes it, is 1380 nm, as the kit's 1.380
+                set sites [dict get $s sites]; set w [expr {round([dict get $s width] * 1000)}]
                 if {[dict get $m kind] eq "sites"} {
                     lappend out [list $c $sites "$sites sites"]; continue
                 }
                 lassign [kit_size $leftext [dict get $manifest $c kit]] kw kh
-                set ks [expr {round($kw / 0.46)}]
+                set kw [expr {round($kw * 1000)}]; set kh [expr {round($kh * 1000)}]
+                set ks [expr {round($kw / 460.0)}]
                 if {[dict get $m kind] eq "width_vs_kit"} {
-                    set r [expr {$w / $kw}]
+                    set r [expr {double($w) / $kw}]
                     lappend out [list $c $r [format "%.3fx (%d sites vs kit %s %d sites)" $r $sites [dict get $manifest $c kit] $ks]]
                 } else {
                     # the cell height is the hd row, 2.72 um
-                    set r [expr {$w * 2.72 / ($kw * $kh)}]
-                    lappend out [list $c $r [format "%.3fx (%.3f um2 vs kit %s %.3f um2)" $r [expr {$w*2.72}] [dict get $manifest $c kit] [expr {$kw*$kh}]]]
+                    set r [expr {$w * 2720.0 / ($kw * $kh)}]
+                    lappend out [list $c $r [format "%.3fx (%.3f um2 vs kit %s %.3f um2)" $r [expr {$w*2.72e-3}] [dict get $manifest $c kit] [expr {$kw*$kh*1e-6}]]]
                 }
             }
         }
