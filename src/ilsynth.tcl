@@ -15,13 +15,22 @@ proc run_magic {script_file logfile} {
     }
 }
 
-# Place and route.  Orders with the fewest breaks can differ in whether li1
-# alone can connect them (a net split to both sides of an output that
-# crosses the cell cannot be joined on one layer), so every such order is
-# tried; boundaries between columns are widened when routing needs room:
-# first none, then each single one, then every boundary; and only then with
-# a poly jumper column for a net that must cross another.
-proc place_and_route {cell order max_sites} {
+# Place and route, the most promising placement first, within a budget.
+# Orders with the fewest breaks can differ in whether li1 alone can connect
+# them (a net split to both sides of an output that crosses the cell cannot
+# be joined on one layer), so every such order is a candidate, each with
+# the placement tries below.  Every candidate is laid out cheaply first
+# (place_geometry: its width needs only the node positions); they are
+# routed narrowest first, and among equally wide ones in order of
+# place_score, so the search meets the likely placement early instead of
+# routing every other one before it.  Only a routed candidate gets its poly
+# contact candidates (place_pads, the costly part of a placement).
+# BUDGET (seconds, 0: none) bounds the whole search: past it the cell fails
+# with the narrowest width tried.  The result never depends on the clock:
+# the order of tries is fixed, the budget can only end the search.
+proc place_and_route {cell order max_sites {budget 0}} {
+    set name [dict get $cell name]
+    set deadline [budget_deadline $budget]
     set variants [order_variants [dict get $cell devices] $order 240]
     set nb [expr {[llength [dict get $order columns]] - 1}]
     set spreads [list {}]
@@ -31,43 +40,92 @@ proc place_and_route {cell order max_sites} {
         }
     }
     if {$nb > 0} { lappend spreads [lrepeat $nb 2] }
+    # Tries {jumpers spread shift short fine}, in order of preference among
+    # equally wide placements: the most room for routes first (an li1 node
+    # at the left edge, contact strips one row shorter), fine placements
+    # (place_cell) after the even grid, widened boundaries and poly jumper
+    # columns last.
+    set tries {{0 {} edge 1 0} {0 {} edge 0 0} {0 {} 0 1 0} {0 {} 0 0 0} {0 {} 0 1 1} {0 {} 0 0 1}}
+    foreach sp [lrange $spreads 1 end] { lappend tries [list 0 $sp 0 0 0] }
+    foreach sp $spreads { lappend tries [list 1 $sp 0 0 0] }
     set why "no placement"
-    # Tiers of tries {jumpers spread shift short fine}.  The first holds
-    # the narrowest placements: as they are, shifted right just enough for
-    # an li1 node between the first slot and the cell edge, both with
-    # contact strips one row shorter (more channel rows for routes), and
-    # fine placements (place_cell); its placements are routed from the
-    # narrowest up, in this order where equally wide.  Then one try per tier.
-    set tiers [list {{0 {} 0 0 0} {0 {} edge 0 0} {0 {} 0 1 0} {0 {} edge 1 0} {0 {} 0 0 1} {0 {} 0 1 1}}]
-    foreach sp [lrange $spreads 1 end] { lappend tiers [list [list 0 $sp 0 0 0]] }
-    foreach sp $spreads { lappend tiers [list [list 1 $sp 0 0 0]] }
-    foreach tier $tiers {
-        set cands {}
-        foreach try $tier {
+    set cands {}
+    set i 0
+    foreach variant $variants {
+        set score [place_score $variant]
+        set t 0
+        foreach try $tries {
+            incr t
             lassign $try jumpers spread shift short fine
-            foreach variant $variants {
-                set place [place_cell $cell $variant $spread $jumpers $shift $short $fine]
-                if {$shift eq "edge" && [dict get $place shift] == 0} continue
-                if {$short && ![dict get $place shortened]} continue
-                if {$max_sites > 0 && [dict get $place sites] > $max_sites} {
-                    set why "needs [dict get $place sites] sites, over the limit of $max_sites"
-                    continue
-                }
-                # negotiation (slower) only where it can save width: the
-                # placements with no boundary widened and no jumper
-                set negotiate [expr {$jumpers == 0 && ![llength $spread]}]
-                lappend cands [list [dict get $place sites] $place $variant $negotiate]
+            set place [place_geometry $cell $variant $spread $jumpers $shift $short $fine]
+            if {$shift eq "edge" && [dict get $place shift] == 0} continue
+            if {$short && ![dict get $place shortened]} continue
+            if {$max_sites > 0 && [dict get $place sites] > $max_sites} {
+                set why "needs [dict get $place sites] sites, over the limit of $max_sites"
+                continue
             }
+            # negotiation (slower) only where it can save width: the
+            # placements with no boundary widened and no jumper
+            set negotiate [expr {$jumpers == 0 && ![llength $spread]}]
+            lappend cands [list [dict get $place sites] $jumpers [llength $spread] $score $t [incr i] $place $variant $negotiate]
         }
-        foreach c [lsort -integer -index 0 $cands] {
-            lassign $c sites place variant negotiate
-            if {![catch {route_cell $cell $place 8 $negotiate} routed]} {
-                return [list $place $routed $variant]
+        budget_check $deadline "$name: place: over the budget of $budget s while laying out [llength $cands] placements"
+    }
+    set cands [lsort -integer -index 5 $cands]
+    foreach k {4 3 2 1 0} { set cands [lsort -integer -index $k $cands] }
+    set tried 0
+    foreach c $cands {
+        lassign $c sites - - - - - place variant negotiate
+        if {[catch {route_cell $cell [place_pads $place] 8 $negotiate $deadline} routed opts]} {
+            if {[dict get $opts -errorcode] eq {ILSYNTH BUDGET}} {
+                error "$name: route: over the budget of $budget s, no placement routed ($tried of [llength $cands] tried, narrowest [lindex $cands 0 0] sites)"
             }
             set why $routed
+            incr tried
+            continue
         }
+        return [list [place_pads $place] $routed $variant]
     }
-    error "[dict get $cell name]: cannot be placed and routed: $why"
+    error "$name: cannot be placed and routed: $why"
+}
+
+# A routability estimate of an order (lower is better): its gate groups
+# (each needs a poly contact and a route to it), then the length of every
+# net's span in columns (what must cross the channel).
+proc place_score {order} {
+    set groups 0; set last ""
+    set first {}; set end {}
+    set c 0
+    foreach col [dict get $order columns] {
+        set g [dict get $col gate]
+        if {$g ne $last} { incr groups }
+        set last $g
+        set nets [list $g]
+        foreach row {p n} {
+            set e [dict get $col $row]
+            if {$e ne ""} { lappend nets [dict get $e left] [dict get $e right] }
+        }
+        foreach net $nets {
+            if {$net in {VPWR VGND}} continue
+            if {![dict exists $first $net]} { dict set first $net $c }
+            dict set end $net $c
+        }
+        incr c
+    }
+    set span 0
+    dict for {net c0} $first { incr span [expr {[dict get $end $net] - $c0}] }
+    return [expr {$groups * 1000 + $span}]
+}
+
+# The budget: a deadline in clock milliseconds (0: none), and the check
+# that ends a search past it with an error of its own code.
+proc budget_deadline {seconds} {
+    return [expr {$seconds > 0 ? [clock milliseconds] + int($seconds * 1000) : 0}]
+}
+proc budget_check {deadline msg} {
+    if {$deadline > 0 && [clock milliseconds] > $deadline} {
+        return -code error -errorcode {ILSYNTH BUDGET} $msg
+    }
 }
 
 # Build one cell from its schematic.  Returns a dict of figures for reports.

@@ -810,6 +810,9 @@ proc order_variants {devices order {max 24} {max_columns 7}} {
     set seen [dict create [dict get $order columns] 1]
     foreach perm [order_permutations $seq] {
         set built [order_build_columns $perm $devmap]
+        # the rows are oriented for the fewest breaks: no flip of this
+        # sequence has fewer, so a sequence over the bound has no variant
+        if {[count_breaks $built] > [dict get $order breaks]} continue
         # each row may also be read with every device turned round
         foreach flip {{} p n {p n}} {
             foreach cols [order_flip_lone [order_flip_rows $built $flip]] {

@@ -174,6 +174,11 @@ proc mixed_slots {cols devs} {
 # them (fine_rows), flat power strips, and a right edge node made by
 # moving the last gate's poly contact toward its left slot (edge_squeeze).
 proc place_cell {cell order {spread {}} {jumpers 0} {shift 0} {short 0} {fine 0}} {
+    return [place_pads [place_geometry $cell $order $spread $jumpers $shift $short $fine]]
+}
+
+# A placement without its poly contact candidates (place_pads adds them).
+proc place_geometry {cell order {spread {}} {jumpers 0} {shift 0} {short 0} {fine 0}} {
     set name [dict get $cell name]
     tech::set_rows [expr {$fine ? [fine_rows] : [tech::grid_rows]}]
     set columns [dict get $order columns]
@@ -376,8 +381,18 @@ proc place_cell {cell order {spread {}} {jumpers 0} {shift 0} {short 0} {fine 0}
             lappend groups [dict create net [dict get $g net] ks [list [dict get $g k]] L [dict get $g L]]
         }
     }
+    dict set place groups $groups
+    return $place
+}
+
+# The poly contact candidates of every gate group (pad_rows), the costly
+# part of a placement: place_and_route adds them only to the placements it
+# routes.
+proc place_pads {place} {
+    tech::use_place $place
+    set nodes [dict get $place nodes]
     set out {}
-    foreach grp $groups {
+    foreach grp [dict get $place groups] {
         set ks [dict get $grp ks]
         set cands {}
         for {set k [expr {[lindex $ks 0] - 1}]} {$k <= [lindex $ks end] + 1} {incr k} {
@@ -578,6 +593,8 @@ proc pad_rows {place k net} {
     set ok {}
     # li1 of a pad encloses its licon by li.5 above and below (shapes 3, 2)
     set enc [expr {[tech::r licon.1] / 2 + [tech::r li.5] - [tech::r li.1] / 2}]
+    set sp_p [tech::r licon.9]; set sp_n [tech::r licon.14]
+    set sp_poly4 [tech::r poly.4]; set sp_poly2 [tech::r poly.2]
     set dys {0 -0.01 0.01 -0.02 0.02 -0.03 0.03 -0.04 0.04 -0.05 0.05 -0.06 0.06 -0.07 0.07 -0.08 0.08 -0.09 0.09}
     set n [dict get $place nodes]
     # other nets' contact strips, as grid nodes
@@ -593,6 +610,19 @@ proc pad_rows {place k net} {
     set W [dict get $place width]
     set hx [expr {[tech::r licon.1] / 2 + [tech::r licon.8]}]
     if {$x - $hx < [tech::r poly.2] / 2 - 1e-9 || $x + $hx > $W - [tech::r poly.2] / 2 + 1e-9} { return {} }
+    # only shapes near the pad can come within a spacing rule of it
+    # (licon.9, the widest, plus the pad's half width is under near_x)
+    set near_diff {p {} n {}}
+    foreach row {p n} {
+        foreach d [dict get $place diff $row] {
+            if {[rect_near_x $d $x]} { dict lappend near_diff $row $d }
+        }
+    }
+    set near_poly {}
+    foreach g [dict get $place gates] {
+        if {[dict get $g net] eq $net} continue
+        foreach pr [dict get $g poly] { if {[rect_near_x $pr $x]} { lappend near_poly $pr } }
+    }
     foreach shape {wide 2 3} {
         for {set r 2} {$r <= $::tech::rows - 2} {incr r} {
             switch $shape {
@@ -629,21 +659,17 @@ proc pad_rows {place k net} {
                 set lic [pad_licon $k $yc]
                 set pad [pad_poly $k $yc]
                 set fine 1
-                foreach row {p n} {
-                    foreach d [dict get $place diff $row] {
-                        set space [tech::r [expr {$row eq "p" ? "licon.9" : "licon.14"}]]
+                foreach row {p n} space [list $sp_p $sp_n] {
+                    foreach d [dict get $near_diff $row] {
                         if {[rect_gap $lic $d] < $space - 1e-9 ||
-                            [rect_gap $pad $d] < [tech::r poly.4] - 1e-9} { set fine 0 }
+                            [rect_gap $pad $d] < $sp_poly4 - 1e-9} { set fine 0; break }
                     }
                 }
                 if {$fine && ![pad_edge_ok $place $k $yc]} { set fine 0 }
                 # poly.2 to other nets' gates (corners measured as drawn)
-                foreach g [dict get $place gates] {
+                foreach pr $near_poly {
                     if {!$fine} break
-                    if {[dict get $g net] eq $net} continue
-                    foreach pr [dict get $g poly] {
-                        if {[rect_dist $pad $pr] < [tech::r poly.2] - 1e-9} { set fine 0 }
-                    }
+                    if {[rect_dist $pad $pr] < $sp_poly2 - 1e-9} { set fine 0 }
                 }
                 if {$fine} { lappend ok [list $nodes $yc]; break }
             }
@@ -712,6 +738,14 @@ proc group_bar {place grp k yc} {
 proc place_gate {place k} {
     foreach g [dict get $place gates] { if {[dict get $g k] == $k} { return $g } }
     error "no gate at node $k"
+}
+
+# Does rectangle r reach within near_x of x?  Beyond that no spacing rule
+# between a contact at x and r can apply (the widest, licon.9, plus a poly
+# pad's half width is well under it).
+variable tech::near_x 0.6
+proc rect_near_x {r x} {
+    return [expr {[lindex $r 2] > $x - $::tech::near_x && [lindex $r 0] < $x + $::tech::near_x}]
 }
 
 # Euclidean distance between two rectangles (0 when they touch): spacing

@@ -554,7 +554,7 @@ proc route_shuffle {list seed} {
     return $out
 }
 
-proc route_cell {cell place {tries 60} {negotiate 1}} {
+proc route_cell {cell place {tries 60} {negotiate 1} {deadline 0}} {
     tech::use_place $place
     set ports {}
     foreach p [dict get $cell ports] { if {$p ni $::tech::ports_power} { lappend ports $p } }
@@ -571,6 +571,7 @@ proc route_cell {cell place {tries 60} {negotiate 1}} {
     set attempts 0
     for {set t 0} {$t < $tries} {incr t} {
         incr attempts
+        budget_check $deadline "route: over the budget"
         set order [expr {$t == 0 ? $nets : [route_shuffle $nets $t]}]
         set result [route_once $place $grid $terms $groups $order $ports]
         if {$result ne ""} {
@@ -581,7 +582,7 @@ proc route_cell {cell place {tries 60} {negotiate 1}} {
     # then negotiation, on li1 alone (no poly jumpers)
     if {$negotiate} {
         incr attempts
-        set result [route_negotiate $place $grid $terms $groups $nets $ports]
+        set result [route_negotiate $place $grid $terms $groups $nets $ports 40 $deadline]
         if {$result ne ""} {
             lassign $result g jump pads
             return [dict create grid $g jump $jump pads $pads attempts $attempts negotiated 1]
@@ -597,13 +598,14 @@ proc route_cell {cell place {tries 60} {negotiate 1}} {
 # are 8-neighbours.  Fixed shapes (rails, contact strips) stay hard
 # obstacles; gate groups pick a pad on the way, as in route_net; a port
 # also reaches a pin node.  Returns {grid jump pads} or "".
-proc route_negotiate {place grid terms groups nets ports {rounds 40}} {
+proc route_negotiate {place grid terms groups nets ports {rounds 40} {deadline 0}} {
     set n [dict get $place nodes]
     set hist {}
     set routes {}    ;# net -> list of node keys
     set pads {}      ;# net -> chosen pad list (k nodes yc net ks bar ...)
     set pres 1
     for {set round 0} {$round < $rounds} {incr round} {
+        budget_check $deadline "route: over the budget"
         # a different net order each round breaks ties that repeat
         foreach net [expr {$round == 0 ? $nets : [route_shuffle $nets $round]}] {
             dict unset routes $net

@@ -97,15 +97,20 @@ check "node steps keep li.3 two nodes apart" {[apply {{xs} {
     }
     return 1 }} $bxs]}
 # negotiated routing: tw211 (netlist of cells/ils_hd__tw211_1.sch, kept as a
-# case) fits its kit cell's 6 sites only when the greedy router gives way
-# to negotiation; the result keeps every net off the others' neighbours
+# case) fits its kit cell's 6 sites; its Euler order with the edge node and
+# short strips routes only when the greedy router gives way to negotiation,
+# and the result keeps every net off the others' neighbours
 source [file join $::ilsynth_root cells cells.tcl]
 set f [open [file join $::ilsynth_root tests cases tw211_netlist.spice]]; set tspice [read $f]; close $f
 set tcell [fold_devices [check_cell [parse_spice $tspice ils_hd__tw211_1] [cell_function ils_hd__tw211_1]]]
 lassign [place_and_route $tcell [euler_order [dict get $tcell devices]] 6] tplace trouted
 check "tw211 fits 6 sites" {[dict get $tplace sites] == 6}
-check "tw211 was negotiated" {[dict exists $trouted negotiated]}
-fails "tw211 without negotiation in 6 sites" {route_cell $tcell $tplace 8 0} {*cannot be routed*}
+set teuler [place_cell $tcell [euler_order [dict get $tcell devices]] {} 0 edge 1]
+fails "tw211 Euler order, edge node, short strips: greedy alone fails" {route_cell $tcell $teuler 8 0} {*cannot be routed*}
+set tneg [route_cell $tcell $teuler 8 1]
+check "tw211 Euler order, edge node, short strips: negotiated" {[dict exists $tneg negotiated]}
+check "tw211 negotiated: no two nets on neighbouring li1 nodes" {[grid_clashes [dict get $tneg grid]] == 0}
+tech::use_place $tplace
 set txs [dict get $tplace xs]
 check "tw211: nodes two apart keep li.3, the last keeps li.3/2 from the edge" {[apply {{xs w} {
     for {set k 2} {$k < [llength $xs]} {incr k} {
