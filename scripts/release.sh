@@ -33,7 +33,8 @@ dirty=$(git status --porcelain)
 # the committed list must be empty too: a release carries its own reports
 grep -q '^\*\*0 figures not yet met\.\*\*$' reports/unmet.md ||
   { echo "release refused: the committed reports/unmet.md holds figures not yet met:"
-    grep -E '^\*\*[0-9]+ figure|^\| [a-z]' reports/unmet.md | sed -n '1,200p'; exit 1; }
+    grep -E '^\*\*[0-9]+ figure' reports/unmet.md
+    awk '/^\| target \| cell or design \|/{t=1} t && /^$/{exit} t' reports/unmet.md; exit 1; }
 head=$(git rev-parse HEAD)
 log=$(mktemp /tmp/ilsynth_release.XXXXXX)
 echo "release $version: running .ci/run (clean make test) at $head, log $log"
