@@ -14,7 +14,7 @@ lassign $argv netlist name flag
 set f [open $netlist]; set text [read $f]; close $f
 set cell [fold_devices [check_cell [parse_spice $text $name] [cell_function $name]]]
 set devs [dict get $cell devices]
-set order [euler_order $devs]
+set order [cell_order $devs]
 set min [dict get [exhaustive_order $devs 16 1] breaks]
 set what "ilsynth's Euler order"
 if {$flag eq "--damage"} {

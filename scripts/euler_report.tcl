@@ -11,7 +11,7 @@ foreach sch [lrange $argv 1 end] {
     set name [file rootname [file tail $sch]]
     set cell [fold_devices [check_cell [parse_spice [netlist_xschem $sch /tmp/ils_euler_[pid]] $name] [cell_function $name]]]
     set devs [dict get $cell devices]
-    set e [euler_order $devs]
+    set e [cell_order $devs]
     # enumerate without stopping at the lower bound, so the count is every
     # ordering the search had to consider
     set x [exhaustive_order $devs 16 0]

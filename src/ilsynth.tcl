@@ -2,9 +2,12 @@
 # only netlist_xschem and run_magic call tools.
 set ::ilsynth_src [file dirname [file normalize [info script]]]
 set ::ilsynth_root [file dirname $::ilsynth_src]
-foreach f {tech function netlist variant fold order place route layout} {
+foreach f {tech function netlist variant fold stages order place route layout} {
     source [file join $::ilsynth_src $f.tcl]
 }
+
+# Seconds a cell's placement and routing may take before it fails (--budget).
+set ::default_budget 300
 
 proc progress {msg} { puts $msg; flush stdout }
 
@@ -49,6 +52,7 @@ proc place_and_route {cell order max_sites {budget 0}} {
     foreach sp [lrange $spreads 1 end] { lappend tries [list 0 $sp 0 0 0] }
     foreach sp $spreads { lappend tries [list 1 $sp 0 0 0] }
     set why "no placement"
+    set t0 [clock microseconds]
     set cands {}
     set i 0
     foreach variant $variants {
@@ -74,9 +78,17 @@ proc place_and_route {cell order max_sites {budget 0}} {
     set cands [lsort -integer -index 5 $cands]
     foreach k {4 3 2 1 0} { set cands [lsort -integer -index $k $cands] }
     set tried 0
+    set t_place [expr {[clock microseconds] - $t0}]
+    set t_route 0
     foreach c $cands {
         lassign $c sites - - - - - place variant negotiate
-        if {[catch {route_cell $cell [place_pads $place] 8 $negotiate $deadline} routed opts]} {
+        set t0 [clock microseconds]
+        set place [place_pads $place]
+        set t1 [clock microseconds]
+        set rc [catch {route_cell $cell $place 8 $negotiate $deadline} routed opts]
+        set t_place [expr {$t_place + $t1 - $t0}]
+        set t_route [expr {$t_route + [clock microseconds] - $t1}]
+        if {$rc} {
             if {[dict get $opts -errorcode] eq {ILSYNTH BUDGET}} {
                 error "$name: route: over the budget of $budget s, no placement routed ($tried of [llength $cands] tried, narrowest [lindex $cands 0 0] sites)"
             }
@@ -84,7 +96,7 @@ proc place_and_route {cell order max_sites {budget 0}} {
             incr tried
             continue
         }
-        return [list [place_pads $place] $routed $variant]
+        return [list $place $routed $variant [dict create place [expr {$t_place / 1e6}] route [expr {$t_route / 1e6}]]]
     }
     error "$name: cannot be placed and routed: $why"
 }
@@ -133,7 +145,11 @@ proc budget_check {deadline msg} {
 # variant), long_l L and long_l_devices SELECTOR (the long-L option).
 # Nothing is left behind if any stage fails.
 proc build_cell {sch args} {
-    set opt [dict merge {build build max_sites 0 tag "" name "" long_l "" long_l_devices all} $args]
+    set opt [dict merge [list build build max_sites 0 budget $::default_budget tag "" name "" long_l "" long_l_devices all] $args]
+    set budget [dict get $opt budget]
+    if {![string is double -strict $budget] || $budget <= 0} {
+        error "the budget must be a positive number of seconds, not \"$budget\""
+    }
     set build [dict get $opt build]
     set name [dict get $opt name]
     if {$name eq ""} { set name [file rootname [file tail $sch]] }
@@ -166,6 +182,7 @@ proc build_cell_stages {sch name opt} {
     set base [file rootname [file tail $sch]]
     # each build netlists into its own folder: a variant and its base read
     # the same schematic and may run at once under make -j
+    set t0 [clock microseconds]
     set text [netlist_xschem $sch [file join $build netlist xschem_$name]]
     set cell [parse_spice $text $base]
     if {$name eq $base} {
@@ -189,12 +206,15 @@ proc build_cell_stages {sch name opt} {
     }
     set cell [check_cell $cell $function]
     progress "$tag$name netlist ok [llength [dict get $cell devices]] devices"
+    set t1 [clock microseconds]
     set cell [fold_devices $cell]
     progress "$tag$name fold ok [llength [dict get $cell devices]] devices after folding"
-    set order [euler_order [dict get $cell devices]]
+    set order [cell_order [dict get $cell devices]]
     validate_order [dict get $cell devices] $order
     progress "$tag$name order ok [dict get $order breaks] breaks"
-    lassign [place_and_route $cell $order [dict get $opt max_sites]] place routed order
+    set t2 [clock microseconds]
+    lassign [place_and_route $cell $order [dict get $opt max_sites] [dict get $opt budget]] place routed order times
+    set t3 [clock microseconds]
     progress "$tag$name place ok [dict get $place sites] sites, spread {[dict get $place spread]}"
     progress "$tag$name route ok [dict get $routed attempts] attempts[expr {[dict exists $routed negotiated] ? ", the last negotiated" : ""}]"
     set script [magic_script $cell $place $routed $function \
@@ -207,10 +227,16 @@ proc build_cell_stages {sch name opt} {
             error "$name: magic wrote no $ext (see [file join $build magic $name.log])"
         }
     }
+    gds_fixed_dates [file join $build gds $name.gds]
     progress "$tag$name layout ok [file join $build gds $name.gds]"
+    set t4 [clock microseconds]
+    # seconds per stage, for the benchmark (make bench)
+    set secs [dict create netlist [expr {($t1 - $t0) / 1e6}] order [expr {($t2 - $t1) / 1e6}] \
+        place [dict get $times place] route [dict get $times route] layout [expr {($t4 - $t3) / 1e6}]]
     set stats [dict create cell $name sites [dict get $place sites] \
         width [dict get $place width] devices [llength [dict get $cell devices]] \
-        breaks [dict get $order breaks] kit [dict get $function kit]]
+        stages [llength [cell_stages [dict get $cell devices]]] \
+        breaks [dict get $order breaks] kit [dict get $function kit] seconds $secs]
     set f [open [file join $build cells $name.dict] w]; puts $f $stats; close $f
     return $stats
 }

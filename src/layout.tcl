@@ -205,3 +205,26 @@ proc magic_script {cell place routed function magdir gdsdir} {
         "save [file join $magdir $name.mag]" "quit -noprompt"
     return [join $lines \n]
 }
+
+# Magic stamps the GDS library and structure records (BGNLIB, BGNSTR) with
+# the time it writes them, so two builds of one cell would differ in those
+# bytes only.  Every date field is set to Magic's own creation date of a
+# new cell (1970-01-01 00:00:00): the same schematic gives the same GDS.
+proc gds_fixed_dates {path} {
+    set f [open $path rb]; set data [read $f]; close $f
+    set date [binary format S12 {70 1 1 0 0 0 70 1 1 0 0 0}]
+    set i 0
+    set n [string length $data]
+    while {$i + 4 <= $n} {
+        binary scan $data @${i}SuSu len type
+        if {$len < 4} break
+        if {$type == 0x0102 || $type == 0x0502} {
+            if {$len != 28} { error "$path: a date record of $len bytes" }
+            set data [string replace $data [expr {$i + 4}] [expr {$i + 27}] $date]
+        }
+        incr i $len
+    }
+    set tmp $path.[pid]
+    set f [open $tmp wb]; puts -nonewline $f $data; close $f
+    file rename -force $tmp $path
+}

@@ -1,0 +1,158 @@
+# CMOS stages of a cell: the channel-connected components of its devices.
+# Two devices are in one stage when a source or drain net other than a
+# rail joins them; a stage drives its output nets through its own pull-up
+# and pull-down networks, and stages meet only at gates and rails.  A
+# multi-stage cell (a buffer, the full adder) is a sequence of stages.
+
+# Stages of a device list: a list of lists of device names, in the order
+# of each stage's first device in the list.
+proc cell_stages {devices} {
+    set parent {}
+    foreach d $devices { dict set parent [dict get $d name] [dict get $d name] }
+    # the first device seen on each non-rail diffusion net
+    set on {}
+    foreach d $devices {
+        foreach t {d s} {
+            set net [dict get $d $t]
+            if {$net in {VPWR VGND}} continue
+            if {[dict exists $on $net]} {
+                set a [stages_root $parent [dict get $on $net]]
+                set b [stages_root $parent [dict get $d name]]
+                if {$a ne $b} { dict set parent $b $a }
+            } else {
+                dict set on $net [dict get $d name]
+            }
+        }
+    }
+    set index {}
+    set out {}
+    foreach d $devices {
+        set r [stages_root $parent [dict get $d name]]
+        if {![dict exists $index $r]} {
+            dict set index $r [llength $out]
+            lappend out {}
+        }
+        set i [dict get $index $r]
+        lset out $i [concat [lindex $out $i] [list [dict get $d name]]]
+    }
+    return $out
+}
+
+proc stages_root {parent x} {
+    while {[dict get $parent $x] ne $x} { set x [dict get $parent $x] }
+    return $x
+}
+
+# Order of a cell's columns, stage by stage.  One stage: the Euler order of
+# its networks.  Several: each stage ordered on its own (euler_order), the
+# stages in signal order (a stage before those whose gates its outputs
+# drive, so internal nets stay short), and each stage turned round where
+# that lets it share the slot at the join with the one before (a rail slot
+# shared by both rows costs no break).  The search grows with the stages,
+# not with the whole cell.
+proc stage_order {devices} {
+    set stages [cell_stages $devices]
+    if {[llength $stages] < 2} { return [euler_order $devices] }
+    set orders [lmap s [stage_sequence $devices $stages] {
+        euler_order [lmap d $devices {expr {[dict get $d name] in $s ? $d : [continue]}}]
+    }]
+    set columns [stage_join {} $orders]
+    return [dict create columns $columns breaks [count_breaks $columns] method stages]
+}
+
+# The stages (lists of device names) in signal order: a stage comes after
+# every stage that drives one of its gates; ties keep schematic order.
+proc stage_sequence {devices stages} {
+    set drives {}; set gates {}
+    set i 0
+    foreach s $stages {
+        foreach d $devices {
+            if {[dict get $d name] ni $s} continue
+            foreach t {d s} {
+                set net [dict get $d $t]
+                if {$net ni {VPWR VGND}} { dict set drives $net $i }
+            }
+            dict lappend gates $i [dict get $d g]
+        }
+        incr i
+    }
+    set after {}
+    for {set i 0} {$i < [llength $stages]} {incr i} {
+        dict set after $i {}
+        foreach g [lsort -unique [dict get $gates $i]] {
+            if {[dict exists $drives $g] && [dict get $drives $g] != $i} {
+                dict lappend after $i [dict get $drives $g]
+            }
+        }
+    }
+    set done {}; set out {}
+    while {[llength $out] < [llength $stages]} {
+        set next ""
+        for {set i 0} {$i < [llength $stages]} {incr i} {
+            if {[dict exists $done $i]} continue
+            set ready 1
+            foreach j [dict get $after $i] { if {![dict exists $done $j]} { set ready 0 } }
+            if {$ready} { set next $i; break }
+        }
+        # a loop through gates (a latch) has no signal order: take the
+        # first stage left
+        if {$next eq ""} {
+            for {set i 0} {[dict exists $done $i]} {incr i} {}
+            set next $i
+        }
+        dict set done $next 1
+        lappend out [lindex $stages $next]
+    }
+    return $out
+}
+
+# An order read from the other end: columns reversed, devices turned round.
+proc stage_turned {order} {
+    set cols {}
+    foreach col [lreverse [dict get $order columns]] {
+        foreach row {p n} {
+            if {[dict get $col $row] ne ""} { dict set col $row [order_turn [dict get $col $row]] }
+        }
+        lappend cols $col
+    }
+    return [dict replace $order columns $cols]
+}
+
+# Columns followed by the orders' columns, each order as it stands or
+# turned round: the orientations with the fewest breaks at the joins (a
+# Viterbi pass over the stages; a join's cost is the breaks the two
+# neighbours add when put side by side); on a tie, as they stand.
+proc stage_join {columns orders} {
+    # a state per form of the last stage: {cost columns-so-far}
+    set states [list [list 0 $columns]]
+    foreach o $orders {
+        # each stage as it stands and turned round, each with any device
+        # alone in its diffusion turned on its own (an inverter's p and n
+        # rows may face either way)
+        set forms {}
+        foreach base [list [dict get $o columns] [dict get [stage_turned $o] columns]] {
+            foreach f [order_flip_lone $base] { if {$f ni $forms} { lappend forms $f } }
+        }
+        set next {}
+        foreach form $forms {
+            set best ""
+            foreach st $states {
+                lassign $st cost cols
+                set join 0
+                if {[llength $cols]} {
+                    set join [expr {[count_breaks [concat [lrange $cols end end] $form]] - [count_breaks $form]}]
+                }
+                set c [expr {$cost + $join}]
+                if {$best eq "" || $c < [lindex $best 0]} { set best [list $c [concat $cols $form]] }
+            }
+            lappend next $best
+        }
+        set states $next
+    }
+    set best [lindex $states 0]
+    foreach st [lrange $states 1 end] { if {[lindex $st 0] < [lindex $best 0]} { set best $st } }
+    return [lindex $best 1]
+}
+
+# The order ilsynth places: the stage order (one stage: its Euler order).
+proc cell_order {devices} { return [stage_order $devices] }
