@@ -2,11 +2,12 @@
 # Cells build in parallel (one ilsynth process per cell).
 MAKEFLAGS += -j$(shell nproc) --no-print-directory
 BUILD  := build
-# The library: every cell declared in cells/cells.tcl.  The lp cells are
-# long-L variants built from their base cell's schematic.
-CELLS  := ils_hd__inv_1 ils_hd__inv_2 ils_hd__buf_1 ils_hd__maj3_1 \
-          ils_hd__maji3_1 ils_hd__tw211_1 \
-          ils_hd__maj3lp_1 ils_hd__maji3lp_1 ils_hd__tw211lp_1
+# The library: every cell declared in cells/cells.tcl, read from it.  The
+# lp cells are long-L variants built from their base cell's schematic.
+CELLS  := $(shell tclsh scripts/cells_list.tcl)
+ifeq ($(strip $(CELLS)),)
+$(error no cells: scripts/cells_list.tcl could not read cells/cells.tcl)
+endif
 SRC    := $(wildcard src/*.tcl) cells/cells.tcl bin/ilsynth
 
 all: $(BUILD)/gds/ils_hd.gds

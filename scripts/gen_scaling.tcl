@@ -8,6 +8,8 @@
 #                        output inverter: every k-subset of the inputs in
 #                        series pulls Xb down, every (n-k+1)-subset pulls it
 #                        up (maj3 is 2 of 3: 14 devices; 3 of 5: 62)
+#   a full adder         fa_maj        the paper's, from majority stages
+#                        (42 devices, 6 stages, outputs COUT and SUM)
 set outdir [lindex $argv 0]
 if {$outdir eq ""} { puts stderr "usage: tclsh scripts/gen_scaling.tcl OUTDIR"; exit 2 }
 file mkdir $outdir
@@ -19,7 +21,9 @@ proc sch_text {inputs output devices} {
     foreach p $inputs {
         append t "C {devices/ipin.sym} 0 $y 0 0 {name=p[incr i] lab=$p}\n"; incr y 30
     }
-    append t "C {devices/opin.sym} 200 $y 0 0 {name=p[incr i] lab=$output}\n"; incr y 30
+    foreach p $output {
+        append t "C {devices/opin.sym} 200 $y 0 0 {name=p[incr i] lab=$p}\n"; incr y 30
+    }
     foreach p {VGND VNB VPB VPWR} {
         append t "C {devices/iopin.sym} 400 $y 0 0 {name=p[incr i] lab=$p}\n"; incr y 30
     }
@@ -103,6 +107,24 @@ foreach {k m} {2 3 2 4 3 4 2 5 3 5} {
     lappend devs [list M[incr n] pfet X Xb VPWR 1] [list M[incr n] nfet X Xb VGND 0.65]
     lappend cases atleast_${k}of$m $ins X "[join [lmap a $ins {string cat {$} $a}] +] >= $k" $devs maj3_1
 }
+
+# a full adder as the paper builds it (section 6, Fig. 9(a)): the carry is
+# the majority of A, B, CIN, the sum the majority of its inverse, CIN and
+# the majority of A, B and that inverse; in CMOS each majority is an
+# inverting majority stage and an inverter: six stages, two outputs
+proc maji {a b c out devVar nVar tag} {
+    upvar 1 $devVar devs $nVar n
+    chains nfet $out VGND [subsets [list $a $b $c] 2] 0.42 n$tag devs n
+    chains pfet $out VPWR [subsets [list $a $b $c] 2] 0.42 p$tag devs n
+}
+set devs {}; set n 0
+maji A B CIN Cb devs n c
+lappend devs [list M[incr n] pfet COUT Cb VPWR 1] [list M[incr n] nfet COUT Cb VGND 0.65]
+maji A B Cb mb devs n m
+lappend devs [list M[incr n] pfet m mb VPWR 0.42] [list M[incr n] nfet m mb VGND 0.42]
+maji Cb CIN m Sb devs n s
+lappend devs [list M[incr n] pfet SUM Sb VPWR 1] [list M[incr n] nfet SUM Sb VGND 0.65]
+lappend cases fa_maj {A B CIN} {COUT SUM} [list {$A + $B + $CIN >= 2} {($A + $B + $CIN) % 2 == 1}] $devs fa_1
 
 set man [open [file join $outdir scaling.tcl] w]
 puts $man "# Declared functions of the generated scaling series (scripts/gen_scaling.tcl)."

@@ -6,15 +6,30 @@ set ::declared [dict create]
 
 # declare_cell NAME OUTPUT EXPR KITCELL ?key value ...?
 # EXPR is a Tcl expression over input pins written $A, $B ...
+# A cell of several outputs (a full adder) names them all and gives one
+# expression each: declare_cell NAME {COUT SUM} {EXPR1 EXPR2} KITCELL.  Its
+# `outputs` maps each output to its expression; `output` and `expr` are
+# the first's.
 proc declare_cell {name output expr kit args} {
+    set exprs [expr {[llength $output] > 1 ? $expr : [list $expr]}]
+    if {[llength $exprs] != [llength $output]} {
+        error "declare_cell $name: [llength $output] outputs but [llength $exprs] expressions"
+    }
     set inputs {}
-    foreach {- v} [regexp -all -inline {\$([A-Za-z_][A-Za-z0-9_]*)} $expr] {
-        if {$v ni $inputs} { lappend inputs $v }
+    foreach e $exprs {
+        foreach {- v} [regexp -all -inline {\$([A-Za-z_][A-Za-z0-9_]*)} $e] {
+            if {$v ni $inputs} { lappend inputs $v }
+        }
     }
     if {![llength $inputs]} { error "declare_cell $name: function has no inputs" }
-    dict set ::declared $name [dict merge [dict create name $name output $output \
-        inputs [lsort $inputs] expr $expr kit $kit] $args]
+    set outputs {}
+    foreach o $output e $exprs { dict set outputs $o $e }
+    dict set ::declared $name [dict merge [dict create name $name output [lindex $output 0] \
+        inputs [lsort $inputs] expr [lindex $exprs 0] kit $kit outputs $outputs] $args]
 }
+
+# Every output pin of a declared function.
+proc function_outputs {function} { return [dict keys [dict get $function outputs]] }
 
 proc cell_function {name} {
     if {![dict exists $::declared $name]} { error "$name: no declared function" }

@@ -35,6 +35,8 @@ proc place_and_route {cell order max_sites {budget 0}} {
     set name [dict get $cell name]
     set deadline [budget_deadline $budget]
     set variants [order_variants [dict get $cell devices] $order 240]
+    set flow [flow_order [dict get $cell devices]]
+    if {$flow ne "" && $flow ni $variants} { lappend variants $flow }
     set nb [expr {[llength [dict get $order columns]] - 1}]
     set spreads [list {}]
     if {$nb > 1} {
@@ -77,10 +79,19 @@ proc place_and_route {cell order max_sites {budget 0}} {
     }
     set cands [lsort -integer -index 5 $cands]
     foreach k {4 3 2 1 0} { set cands [lsort -integer -index $k $cands] }
+    # at most per_width candidates of one width are routed before wider
+    # ones are; the rest of each width wait for a second pass
+    set per_width 8
+    set first {}; set later {}; set count {}
+    foreach c $cands {
+        set w [lindex $c 0]
+        dict incr count $w
+        if {[dict get $count $w] <= $per_width} { lappend first $c } else { lappend later $c }
+    }
     set tried 0
     set t_place [expr {[clock microseconds] - $t0}]
     set t_route 0
-    foreach c $cands {
+    foreach c [concat $first $later] {
         lassign $c sites - - - - - place variant negotiate
         set t0 [clock microseconds]
         set place [place_pads $place]

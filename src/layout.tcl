@@ -176,7 +176,7 @@ proc magic_script {cell place routed function magdir gdsdir} {
         } else {
             set r [pin_rect {*}[dict get $pins $p]]
             set layer locali; set use signal
-            set class [expr {$p eq [dict get $function output] ? "output" : "input"}]
+            set class [expr {$p in [function_outputs $function] ? "output" : "input"}]
         }
         lappend lines [magic_box $r] "label $p FreeSans 0.1um 0 0 0 c $layer" \
             "port make $i" "port class $class" "port use $use"

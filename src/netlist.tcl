@@ -152,7 +152,7 @@ proc check_cell {cell function} {
         if {![dict exists $use $p]} { error "$name: port $p is unconnected" }
     }
     # ports against the declared function
-    set declared [concat [dict get $function inputs] [dict get $function output]]
+    set declared [concat [dict get $function inputs] [function_outputs $function]]
     foreach p $ports {
         if {$p in $::tech::ports_power} continue
         if {$p ni $declared} {

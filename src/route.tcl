@@ -99,11 +99,10 @@ proc route_fixed_grid {place} {
 # any of its eight neighbours.
 proc route_free {grid k j net n} {
     if {$k < $::tech::kmin || $k >= $n || $j < 0 || $j > $::tech::rows} { return 0 }
-    for {set dk -1} {$dk <= 1} {incr dk} {
-        for {set dj -1} {$dj <= 1} {incr dj} {
-            set key [route_node_key [expr {$k + $dk}] [expr {$j + $dj}]]
-            if {[dict exists $grid $key] && [dict get $grid $key] ne $net} { return 0 }
-        }
+    set k0 [expr {$k - 1}]; set k2 [expr {$k + 1}]
+    set j0 [expr {$j - 1}]; set j2 [expr {$j + 1}]
+    foreach key [list $k0,$j0 $k0,$j $k0,$j2 $k,$j0 $k,$j $k,$j2 $k2,$j0 $k2,$j $k2,$j2] {
+        if {[dict exists $grid $key] && [dict get $grid $key] ne $net} { return 0 }
     }
     return 1
 }
@@ -113,7 +112,14 @@ proc route_free {grid k j net n} {
 # nodes "k,j" the search may use poly jumpers: "k,j,p" on a jumper column
 # (a poly wire over no diffusion) that no other net owns, entered and left
 # through a poly contact whose li1 pad is the nodes j-1..j+1.
-proc route_search {grid tree targets net n {jumpers {}} {poly {}} {costs {}}} {
+proc route_search {grid tree targets net n {jumpers {}} {poly {}} {costs {}} {freeVar ""} {cong ""}} {
+    # CONG: {occ hist pres} of a negotiation, whose cost a node adds
+    # (route_cong_cost), worked out as the search meets it
+    if {$cong ne ""} { lassign $cong occ hist pres }
+    # FREEVAR: a caller's memo of route_free for this net on this grid
+    # (negotiation keeps the grid fixed for all its rounds)
+    if {$freeVar ne ""} { upvar 1 $freeVar free }
+    if {![info exists free]} { set free {} }
     # Dijkstra on small integer costs with a bucket queue: a step costs 1
     # plus any penalty `costs` gives its node (key -> extra)
     set dist {}
@@ -144,7 +150,11 @@ proc route_search {grid tree targets net n {jumpers {}} {poly {}} {costs {}}} {
             } else {
                 foreach {dk dj} {1 0 -1 0 0 1 0 -1} {
                     set k2 [expr {$k + $dk}]; set j2 [expr {$j + $dj}]
-                    if {[route_free $grid $k2 $j2 $net $n]} { lappend moves [route_node_key $k2 $j2] }
+                    # the grid is fixed during a search: each node's
+                    # freedom is worked out once
+                    set key2 $k2,$j2
+                    if {![dict exists $free $key2]} { dict set free $key2 [route_free $grid $k2 $j2 $net $n] }
+                    if {[dict get $free $key2]} { lappend moves $key2 }
                 }
                 if {$k in $jumpers && (![dict exists $poly $k] || [dict get $poly $k] eq $net)
                     && [tech::inner_row $j 3] && [route_via_free $grid $k $j $net $n]} {
@@ -153,6 +163,11 @@ proc route_search {grid tree targets net n {jumpers {}} {poly {}} {costs {}}} {
             }
             foreach key2 $moves {
                 set nd [expr {$d + 1 + ([dict exists $costs $key2] ? [dict get $costs $key2] : 0)}]
+                if {$cong ne ""} {
+                    set h [expr {[dict exists $hist $key2] ? [dict get $hist $key2] : 0}]
+                    set o [expr {[dict exists $occ $key2] ? [dict get $occ $key2] : 0}]
+                    incr nd [expr {(1 + $h) * (1 + $pres * $o) - 1}]
+                }
                 if {[dict exists $dist $key2] && [dict get $dist $key2] <= $nd} continue
                 dict set dist $key2 $nd
                 dict set prev $key2 $key
@@ -345,7 +360,7 @@ proc route_net {place terms groups net ports state extra {pick_index 0}} {
 
 # The path that gives a port's tree a pin node: {} when the tree has one,
 # "none" when no free pin node can be reached.
-proc route_pin_path {grid tree net n costs} {
+proc route_pin_path {grid tree net n costs {cong ""}} {
     set own {}
     foreach key $tree { dict set own $key 1 }
     foreach key $tree {
@@ -359,7 +374,7 @@ proc route_pin_path {grid tree net n costs} {
             if {[route_free $grid $k $j $net $n]} { dict set targets [route_node_key $k $j] 1 }
         }
     }
-    set path [route_search $grid $tree $targets $net $n {} {} $costs]
+    set path [route_search $grid $tree $targets $net $n {} {} $costs "" $cong]
     return [expr {$path eq "" ? "none" : $path}]
 }
 
@@ -471,6 +486,7 @@ proc route_feasible {place terms groups nets state {ports {}}} {
 # Every li1 node a net could reach from `start` (dict key -> 1).
 proc route_reach {grid start net n} {
     set seen {}
+    set blocked {}
     set queue $start
     foreach key $start { dict set seen $key 1 }
     while {[llength $queue]} {
@@ -479,8 +495,9 @@ proc route_reach {grid start net n} {
             lassign [split $key ,] k j
             foreach {dk dj} {1 0 -1 0 0 1 0 -1} {
                 set k2 [expr {$k + $dk}]; set j2 [expr {$j + $dj}]
-                set key2 [route_node_key $k2 $j2]
-                if {[dict exists $seen $key2] || ![route_free $grid $k2 $j2 $net $n]} continue
+                set key2 $k2,$j2
+                if {[dict exists $seen $key2] || [dict exists $blocked $key2]} continue
+                if {![route_free $grid $k2 $j2 $net $n]} { dict set blocked $key2 1; continue }
                 dict set seen $key2 1
                 lappend next $key2
             }
@@ -598,19 +615,24 @@ proc route_cell {cell place {tries 60} {negotiate 1} {deadline 0}} {
 # are 8-neighbours.  Fixed shapes (rails, contact strips) stay hard
 # obstacles; gate groups pick a pad on the way, as in route_net; a port
 # also reaches a pin node.  Returns {grid jump pads} or "".
-proc route_negotiate {place grid terms groups nets ports {rounds 40} {deadline 0}} {
+proc route_negotiate {place grid terms groups nets ports {rounds 40} {deadline 0} {patience 16}} {
     set n [dict get $place nodes]
     set hist {}
     set routes {}    ;# net -> list of node keys
     set pads {}      ;# net -> chosen pad list (k nodes yc net ks bar ...)
     set pres 1
+    # route_free of each net on the fixed grid, worked out once for all rounds
+    array set memo {}
+    # how many routed nodes lie in each node's neighbourhood (all nets)
+    set occ {}
     for {set round 0} {$round < $rounds} {incr round} {
         budget_check $deadline "route: over the budget"
         # a different net order each round breaks ties that repeat
         foreach net [expr {$round == 0 ? $nets : [route_shuffle $nets $round]}] {
+            if {[dict exists $routes $net]} { set occ [route_occupy $occ [dict get $routes $net] -1] }
             dict unset routes $net
             dict unset pads $net
-            set r [route_negotiate_net $place $grid $terms $groups $net $ports $routes $pads $hist $pres]
+            set r [route_negotiate_net $place $grid $terms $groups $net $ports $occ $pads $hist $pres memo]
             if {$r eq ""} {
                 # no pad fits beside the others' pads: make the pads in the
                 # way of this net's candidates dear, as dear as congestion
@@ -632,6 +654,7 @@ proc route_negotiate {place grid terms groups nets ports {rounds 40} {deadline 0
             lassign $r keys pl
             dict set routes $net $keys
             dict set pads $net $pl
+            set occ [route_occupy $occ $keys 1]
         }
         # conflicts: a node of one net beside a node of another
         set owner {}
@@ -663,6 +686,12 @@ proc route_negotiate {place grid terms groups nets ports {rounds 40} {deadline 0
         }
         dict for {key -} $bad { dict incr hist $key 1 }
         set pres [expr {min(200, $pres * 3 / 2 + 1)}]
+        # give up once the conflicts (and nets left unrouted) have not
+        # fallen for `patience` rounds: a placement that will not route
+        # costs a few rounds, not all of them
+        set left [expr {[dict size $bad] + 10 * ([llength $nets] - [dict size $routes])}]
+        if {$round == 0 || $left < $fewest} { set fewest $left; set since $round }
+        if {$round - $since >= $patience} break
     }
     set g $grid
     dict for {net keys} $routes { foreach key $keys { dict set g $key $net } }
@@ -670,26 +699,12 @@ proc route_negotiate {place grid terms groups nets ports {rounds 40} {deadline 0
 }
 
 # One net of a negotiation round.  Returns {keys pads} or "".
-proc route_negotiate_net {place grid terms groups net ports routes pads hist pres} {
+proc route_negotiate_net {place grid terms groups net ports occ pads hist pres memoVar} {
+    upvar 1 $memoVar memo
     set n [dict get $place nodes]
-    # what this net pays for a node: others' nodes in its neighbourhood
-    # PathFinder's cost: (base + history) x (1 + present congestion)
-    set occ {}
-    dict for {other keys} $routes {
-        if {$other eq $net} continue
-        foreach key $keys {
-            lassign [split $key ,] k j
-            foreach dk {-1 0 1} {
-                foreach dj {-1 0 1} { dict incr occ [expr {$k + $dk}],[expr {$j + $dj}] }
-            }
-        }
-    }
-    set costs {}
-    foreach key [lsort -unique [concat [dict keys $occ] [dict keys $hist]]] {
-        set h [expr {[dict exists $hist $key] ? [dict get $hist $key] : 0}]
-        set o [expr {[dict exists $occ $key] ? [dict get $occ $key] : 0}]
-        dict set costs $key [expr {(1 + $h) * (1 + $pres * $o) - 1}]
-    }
+    # what this net pays for a node (route_cong_cost): others' nodes in its
+    # neighbourhood (occ) and past congestion (hist)
+    set cong [list $occ $hist $pres]
     # pads already taken by other nets (poly.2 between pads)
     set taken {}
     dict for {other pl} $pads { if {$other ne $net} { lappend taken {*}$pl } }
@@ -701,10 +716,7 @@ proc route_negotiate_net {place grid terms groups net ports routes pads hist pre
         foreach cand [dict get $g pads] {
             if {![route_pad_fits $grid $n $net $cand $taken]} continue
             set c 0
-            foreach nd [lindex $cand 1] {
-                set key [route_node_key {*}$nd]
-                if {[dict exists $costs $key]} { incr c [dict get $costs $key] }
-            }
+            foreach nd [lindex $cand 1] { incr c [route_cong_cost $cong [route_node_key {*}$nd]] }
             if {$best eq "" || $c < $best} { set best $c; set pick $cand }
         }
         if {$pick eq ""} { return "" }
@@ -722,7 +734,7 @@ proc route_negotiate_net {place grid terms groups net ports routes pads hist pre
         # poly, the pads taken so far
         set targets [route_targets $grid $n $net $fixed $flex $taken]
         if {![dict size $targets]} { return "" }
-        set path [route_search $grid $tree $targets $net $n {} {} $costs]
+        set path [route_search $grid $tree $targets $net $n {} {} {} memo($net) $cong]
         if {$path eq ""} { return "" }
         set hit [dict get $targets [lindex $path 0]]
         foreach key $path { if {$key ni $tree} { lappend tree $key } }
@@ -734,7 +746,7 @@ proc route_negotiate_net {place grid terms groups net ports routes pads hist pre
         }
     }
     if {$net in $ports} {
-        set path [route_pin_path $grid $tree $net $n $costs]
+        set path [route_pin_path $grid $tree $net $n {} $cong]
         if {$path eq "none"} { return "" }
         foreach key $path { if {$key ni $tree} { lappend tree $key } }
     }
@@ -753,4 +765,25 @@ proc pin_spot {own k j} {
     set x [tech::pin_x $k]
     if {$x eq ""} { return "" }
     return [list $x $t]
+}
+
+# A route's nodes added to (d 1) or taken from (d -1) the neighbourhood
+# counts of a negotiation: every node within one step of each of them.
+proc route_occupy {occ keys d} {
+    foreach key $keys {
+        lassign [split $key ,] k j
+        foreach dk {-1 0 1} {
+            foreach dj {-1 0 1} { dict incr occ [expr {$k + $dk}],[expr {$j + $dj}] $d }
+        }
+    }
+    return $occ
+}
+
+# PathFinder's cost of a node beyond its base step: (1 + history) x
+# (1 + present congestion x its weight) - 1.
+proc route_cong_cost {cong key} {
+    lassign $cong occ hist pres
+    set h [expr {[dict exists $hist $key] ? [dict get $hist $key] : 0}]
+    set o [expr {[dict exists $occ $key] ? [dict get $occ $key] : 0}]
+    return [expr {(1 + $h) * (1 + $pres * $o) - 1}]
 }

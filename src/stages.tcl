@@ -154,5 +154,50 @@ proc stage_join {columns orders} {
     return [lindex $best 1]
 }
 
-# The order ilsynth places: the stage order (one stage: its Euler order).
+# The order ilsynth places first: the stage order (one stage: its Euler
+# order).
 proc cell_order {devices} { return [stage_order $devices] }
+
+# A multi-stage cell's order in signal flow: the stages in signal order,
+# each turned so that its inputs from the stages before it sit on its left
+# and its outputs on its right.  It may have more breaks than stage_order
+# (a stage's output slot faces the next stage's rail slot), but every
+# internal net runs forward over at most a break, where a shared rail slot
+# can leave two gates wanting their contacts in one column.  "" for a
+# single stage.
+proc flow_order {devices} {
+    set stages [cell_stages $devices]
+    if {[llength $stages] < 2} { return "" }
+    set seq [stage_sequence $devices $stages]
+    set driven {}
+    set columns {}
+    foreach s $seq {
+        set sdevs [lmap d $devices {expr {[dict get $d name] in $s ? $d : [continue]}}]
+        set o [euler_order $sdevs]
+        set outs {}
+        foreach d $sdevs { foreach t {d s} { if {[dict get $d $t] ni {VPWR VGND}} { dict set outs [dict get $d $t] 1 } } }
+        set best ""
+        foreach base [list [dict get $o columns] [dict get [stage_turned $o] columns]] {
+            foreach f [order_flip_lone $base] {
+                # inputs from earlier stages left, own outputs right
+                set score 0; set c 0
+                foreach col $f {
+                    if {[dict exists $driven [dict get $col gate]]} { incr score $c }
+                    foreach row {p n} {
+                        set e [dict get $col $row]
+                        if {$e ne "" && [dict exists $outs [dict get $e right]]} { incr score -$c }
+                        if {$e ne "" && [dict exists $outs [dict get $e left]]} { incr score [expr {1 - $c}] }
+                    }
+                    incr c
+                }
+                set join [expr {[llength $columns] ? [count_breaks [concat [lrange $columns end end] $f]] - [count_breaks $f] : 0}]
+                if {$best eq "" || $score < [lindex $best 0] || ($score == [lindex $best 0] && $join < [lindex $best 1])} {
+                    set best [list $score $join $f]
+                }
+            }
+        }
+        lappend columns {*}[lindex $best 2]
+        set driven [dict merge $driven $outs]
+    }
+    return [dict create columns $columns breaks [count_breaks $columns] method flow]
+}

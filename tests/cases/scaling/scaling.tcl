@@ -48,3 +48,4 @@ declare_cell atleast_2of4 X {$A+$B+$C+$D >= 2} maj3_1
 declare_cell atleast_3of4 X {$A+$B+$C+$D >= 3} maj3_1
 declare_cell atleast_2of5 X {$A+$B+$C+$D+$E >= 2} maj3_1
 declare_cell atleast_3of5 X {$A+$B+$C+$D+$E >= 3} maj3_1
+declare_cell fa_maj {COUT SUM} {{$A + $B + $CIN >= 2} {($A + $B + $CIN) % 2 == 1}} fa_1

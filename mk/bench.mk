@@ -1,0 +1,10 @@
+# Benchmark (issue 12): synthesis time per cell and stage, the scaling
+# series and the library make on 2 cores, into reports/bench.md and
+# reports/bench.tsv (scripts/bench.sh).  Not part of make test: speed is
+# measured here, never by a timed test.
+#   make bench                    (BENCH_BUDGET: seconds per scaling cell)
+BENCH_BUDGET ?= 120
+bench:
+	@env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL scripts/bench.sh $(BUILD) $(BENCH_BUDGET)
+
+.PHONY: bench

@@ -1,0 +1,108 @@
+# reports/bench.md and reports/bench.tsv from a bench run (scripts/bench.sh).
+# Usage: tclsh scripts/bench_report.tcl BENCHDIR OUT.md OUT.tsv BUDGET CELL...
+lassign $argv dir md tsv budget
+set cells [lrange $argv 4 end]
+set stages {netlist order place route layout}
+
+proc read_file {f} { set h [open $f]; set t [read $h]; close $h; return $t }
+# A build's record (its dict) or {} and the last line of its log.
+proc record {dir name} {
+    set f [file join $dir cells $name.dict]
+    if {[file exists $f]} { return [list [string trim [read_file $f]] ""] }
+    set why "no log"
+    set lf [file join $dir log $name.log]
+    if {[file exists $lf]} {
+        foreach line [split [read_file $lf] \n] {
+            if {[string match "ilsynth: error:*" $line]} { set why [string range $line 16 end] }
+        }
+    }
+    return [list {} $why]
+}
+proc total {rec} {
+    set t 0
+    dict for {k v} [dict get $rec seconds] { set t [expr {$t + $v}] }
+    return $t
+}
+proc pnr {rec} {
+    set s [dict get $rec seconds]
+    return [expr {[dict get $s order] + [dict get $s place] + [dict get $s route]}]
+}
+# Least-squares slope of ln(y) on ln(x): the growth exponent.
+proc exponent {pts} {
+    set n [llength $pts]
+    if {$n < 3} { return "" }
+    set sx 0; set sy 0; set sxx 0; set sxy 0
+    foreach p $pts {
+        lassign $p x y
+        set lx [expr {log($x)}]; set ly [expr {log(max($y, 1e-3))}]
+        set sx [expr {$sx + $lx}]; set sy [expr {$sy + $ly}]
+        set sxx [expr {$sxx + $lx * $lx}]; set sxy [expr {$sxy + $lx * $ly}]
+    }
+    set d [expr {$n * $sxx - $sx * $sx}]
+    if {abs($d) < 1e-12} { return "" }
+    return [expr {($n * $sxy - $sx * $sy) / $d}]
+}
+
+set o [open $md w]
+set t [open $tsv w]
+puts $t [join {cell devices stages sites netlist_s order_s place_s route_s layout_s total_s} \t]
+puts $o "# Synthesis time (make bench)\n"
+puts $o "Written by \`make bench\` (scripts/bench.sh) on [exec hostname], [clock format [clock seconds] -format %Y-%m-%d -gmt 1], [exec nproc] cores. Times are wall seconds of one single-threaded ilsynth process; targets and misses are in reports/unmet.md.\n"
+puts $o "## Library cells (one at a time, on one core)\n"
+puts $o "| cell | devices | stages | sites | netlist s | order s | place s | route s | layout s | total s |"
+puts $o "|---|---|---|---|---|---|---|---|---|---|"
+foreach c $cells {
+    lassign [record [file join $dir lib] $c] rec why
+    if {$rec eq ""} {
+        puts $o "| $c | | | | | | | | | FAILED: $why |"
+        puts $t [join [list $c - - - - - - - - -] \t]
+        continue
+    }
+    set s [dict get $rec seconds]
+    set row [list $c [dict get $rec devices] [dict get $rec stages] [dict get $rec sites]]
+    foreach st $stages { lappend row [format %.2f [dict get $s $st]] }
+    lappend row [format %.2f [total $rec]]
+    puts $o "| [join $row { | }] |"
+    puts $t [join $row \t]
+}
+lassign [split [string trim [read_file [file join $dir make2.time]]]] mrc msec
+puts $t [join [list make_library_2cores - - - - - - - - [expr {$mrc == 0 ? [format %.1f $msec] : "-"}]] \t]
+puts $o "\nThe whole library \`make\` on 2 cores (taskset -c 0,1, from clean): [format %.1f $msec] s[expr {$mrc == 0 ? "" : ", FAILED (exit $mrc)"}].\n"
+
+puts $o "## Scaling series (tests/cases/scaling, budget $budget s a cell)\n"
+puts $o "Generated cells (scripts/gen_scaling.tcl): inverter chains (one stage per inverter), NAND-n and NOR-n (one stage), at-least-k-of-n networks with an output inverter. Built one per core, as many at once as cores. P&R is order + place + route; total adds netlist (xschem) and layout (Magic).\n"
+puts $o "| cell | devices | stages | sites | P&R s | total s | result |"
+puts $o "|---|---|---|---|---|---|---|"
+set fams {}
+set failed {}
+set names {}
+foreach f [glob -directory tests/cases/scaling *.sch] { lappend names [file rootname [file tail $f]] }
+proc family {n} { return [regsub {_[0-9]+$|_[0-9]+of[0-9]+$} $n ""] }
+proc size_key {n} { regexp {([0-9]+)(?:of([0-9]+))?$} $n -> a b; return [expr {$b eq "" ? $a : $b * 10 + $a}] }
+foreach n [lsort -command {apply {{a b} {
+    set c [string compare [family $a] [family $b]]
+    if {$c} { return $c }
+    return [expr {[size_key $a] - [size_key $b]}] }}} $names] {
+    lassign [record [file join $dir scaling] $n] rec why
+    if {$rec eq ""} {
+        puts $o "| $n | | | | | | not placed: $why |"
+        lappend failed $n
+        continue
+    }
+    set d [dict get $rec devices]
+    puts $o "| $n | $d | [dict get $rec stages] | [dict get $rec sites] | [format %.2f [pnr $rec]] | [format %.2f [total $rec]] | routed |"
+    dict lappend fams [family $n] [list $d [pnr $rec]]
+    dict lappend fams all [list $d [pnr $rec]]
+}
+puts $o "\n## Growth: P&R seconds ~ devices^b (least squares on the routed cells)\n"
+puts $o "| family | routed cells | devices | b |"
+puts $o "|---|---|---|---|"
+dict for {fam pts} $fams {
+    set b [exponent $pts]
+    set ds [lsort -integer [lmap p $pts {lindex $p 0}]]
+    puts $o "| $fam | [llength $pts] | [lindex $ds 0]-[lindex $ds end] | [expr {$b eq "" ? "-" : [format %.2f $b]}] |"
+}
+puts $o "\nNot placed and routed within the budget or at all: [expr {[llength $failed] ? "[llength $failed] of [llength $names] ([join $failed {, }])" : "none"}]."
+close $o
+close $t
+puts "bench: $md, $tsv ([llength $failed] of [llength $names] scaling cells not routed)"
