@@ -168,6 +168,14 @@ target synth_library {
     report  reports/bench.md
 }
 
+target synth_scaling {
+    figure  "each cell of the scaling series (tests/cases/scaling, 2 to 62 devices) placed and routed within the bench budget, one core"
+    measure {kind bench cell every column total_s file bench_scaling.tsv}
+    cmp le bound 120 unit " s"
+    source  "issue 12 (a generator that scales to 20- to 50-device and multi-stage cells; the bench's budget per cell)"
+    report  reports/bench.md
+}
+
 # --- CI --------------------------------------------------------------------
 target ci_time {
     figure  "wall time of .ci/run (clean make test) on 2 cores"

@@ -75,6 +75,8 @@ puts $o "| cell | devices | stages | sites | P&R s | total s | result |"
 puts $o "|---|---|---|---|---|---|---|"
 set fams {}
 set failed {}
+set ts [open [file join [file dirname $tsv] bench_scaling.tsv] w]
+puts $ts [join {cell devices stages sites netlist_s order_s place_s route_s layout_s total_s} \t]
 set names {}
 foreach f [glob -directory tests/cases/scaling *.sch] { lappend names [file rootname [file tail $f]] }
 proc family {n} { return [regsub {_[0-9]+$|_[0-9]+of[0-9]+$} $n ""] }
@@ -86,9 +88,13 @@ foreach n [lsort -command {apply {{a b} {
     lassign [record [file join $dir scaling] $n] rec why
     if {$rec eq ""} {
         puts $o "| $n | | | | | | not placed: $why |"
+        puts $ts [join [list $n - - - - - - - - not-routed] \t]
         lappend failed $n
         continue
     }
+    set row [list $n [dict get $rec devices] [dict get $rec stages] [dict get $rec sites]]
+    foreach st $stages { lappend row [format %.2f [dict get $rec seconds $st]] }
+    puts $ts [join [concat $row [format %.2f [total $rec]]] \t]
     set d [dict get $rec devices]
     puts $o "| $n | $d | [dict get $rec stages] | [dict get $rec sites] | [format %.2f [pnr $rec]] | [format %.2f [total $rec]] | routed |"
     dict lappend fams [family $n] [list $d [pnr $rec]]
@@ -105,4 +111,5 @@ dict for {fam pts} $fams {
 puts $o "\nNot placed and routed within the budget or at all: [expr {[llength $failed] ? "[llength $failed] of [llength $names] ([join $failed {, }])" : "none"}]."
 close $o
 close $t
+close $ts
 puts "bench: $md, $tsv ([llength $failed] of [llength $names] scaling cells not routed)"

@@ -214,9 +214,14 @@ proc unmet::measure {name t ctx} {
             return [list [list $subj "" "not measured (no [dict get $m netlist] row in $f)"]]
         }
         bench {
-            set f [dict get $ctx bench]
+            # file: another table of make bench beside bench.tsv (the
+            # scaling series), whose every row is a subject
+            set f [expr {[dict exists $m file] ? [file join [file dirname [dict get $ctx bench]] [dict get $m file]] : [dict get $ctx bench]}]
             set cell [dict get $m cell]
             set cells [expr {$cell eq "every" ? [dict keys $manifest] : [list $cell]}]
+            if {[dict exists $m file] && $cell eq "every" && [file exists $f]} {
+                set cells [lmap line [lrange [split [string trim [read_file $f]] \n] 1 end] {lindex [split $line \t] 0}]
+            }
             if {![file exists $f]} {
                 return [list [list [expr {$cell eq "every" ? "every library cell" : $cell}] "" "not measured ($f absent: make bench)"]]
             }

@@ -75,7 +75,7 @@ proc place_and_route {cell order max_sites {budget 0}} {
             set negotiate [expr {$jumpers == 0 && ![llength $spread]}]
             lappend cands [list [dict get $place sites] $jumpers [llength $spread] $score $t [incr i] $place $variant $negotiate]
         }
-        budget_check $deadline "$name: place: over the budget of $budget s while laying out [llength $cands] placements"
+        budget_check $deadline "$name: place: over the budget of $budget s while laying out [llength $cands] placements (narrowest [expr {[llength $cands] ? [lindex [lsort -integer -index 0 $cands] 0 0] : "-"}] sites)"
     }
     set cands [lsort -integer -index 5 $cands]
     foreach k {4 3 2 1 0} { set cands [lsort -integer -index $k $cands] }

@@ -2,24 +2,58 @@
 # {layer x1 y1 x2 y2} in um, Magic layer names), then into a Magic Tcl
 # script that paints, labels and saves the cell and writes its GDS.
 
+# li1 of the routed grid: {net rect} for each node and for each join of
+# two neighbouring nodes of one net, and the li1 rails.
 proc li_shapes {grid width} {
     set out {}
     set h [expr {[tech::r li.1] / 2}]
     dict for {key net} $grid {
         lassign [split $key ,] k j
         set x [tech::node_x $k]; set y [tech::row_y $j]
-        lappend out [list locali {*}[rect [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]]]
+        lappend out [list $net [rect [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]]]
         # merge with the same net's right and upper neighbours
         foreach {dk dj} {1 0 0 1} {
             set key2 [route_node_key [expr {$k + $dk}] [expr {$j + $dj}]]
             if {![dict exists $grid $key2] || [dict get $grid $key2] ne $net} continue
             set x2 [tech::node_x [expr {$k + $dk}]]; set y2 [tech::row_y [expr {$j + $dj}]]
-            lappend out [list locali {*}[rect [expr {$x - $h}] [expr {$y - $h}] [expr {$x2 + $h}] [expr {$y2 + $h}]]]
+            lappend out [list $net [rect [expr {$x - $h}] [expr {$y - $h}] [expr {$x2 + $h}] [expr {$y2 + $h}]]]
         }
     }
     # li1 rails run the whole width so abutting cells join
-    foreach y [list 0 $::tech::cell_h] {
-        lappend out [list locali {*}[rect 0 [expr {$y - $h}] $width [expr {$y + $h}]]]
+    foreach y [list 0 $::tech::cell_h] net {VGND VPWR} {
+        lappend out [list $net [rect 0 [expr {$y - $h}] $width [expr {$y + $h}]]]
+    }
+    return $out
+}
+
+# Bridges over gaps narrower than li.3 between li1 shapes of one net
+# ({net rect} each) that face each other: li.3 holds within a net too (a
+# notch), and the fine rows or a flat strip's enclosure can leave such a
+# gap beside a node.  A bridge spans only the two shapes' common extent
+# across the gap, and nothing of another net can lie in a gap narrower
+# than li.3 between two shapes it must keep li.3 from.
+proc li_bridges {linet} {
+    set sp [tech::r li.3]
+    set out {}
+    set n [llength $linet]
+    for {set a 0} {$a < $n} {incr a} {
+        lassign [lindex $linet $a] na ra
+        lassign $ra ax1 ay1 ax2 ay2
+        for {set b [expr {$a + 1}]} {$b < $n} {incr b} {
+            lassign [lindex $linet $b] nb rb
+            if {$na ne $nb} continue
+            lassign $rb bx1 by1 bx2 by2
+            set ox1 [expr {max($ax1, $bx1)}]; set ox2 [expr {min($ax2, $bx2)}]
+            set oy1 [expr {max($ay1, $by1)}]; set oy2 [expr {min($ay2, $by2)}]
+            if {$ox2 > $ox1 + 1e-9} {
+                # facing above and below: the gap in y
+                set g1 [expr {min($ay2, $by2)}]; set g2 [expr {max($ay1, $by1)}]
+                if {$g2 > $g1 + 1e-9 && $g2 - $g1 < $sp - 1e-9} { lappend out [list $na [rect $ox1 $g1 $ox2 $g2]] }
+            } elseif {$oy2 > $oy1 + 1e-9} {
+                set g1 [expr {min($ax2, $bx2)}]; set g2 [expr {max($ax1, $bx1)}]
+                if {$g2 > $g1 + 1e-9 && $g2 - $g1 < $sp - 1e-9} { lappend out [list $na [rect $g1 $oy1 $g2 $oy2]] }
+            }
+        }
     }
     return $out
 }
@@ -73,19 +107,21 @@ proc cell_shapes {cell place routed} {
     }
     # diffusion contacts
     set c [tech::r licon.1]
+    set linet {}
     foreach ct [dict get $place contacts] {
         set x [tech::node_x [dict get $ct k]]
-        if {[dict get $ct flat]} { lappend s [list locali {*}[flat_rect $x [dict get $ct cuts]]] }
+        if {[dict get $ct flat]} { lappend linet [list [dict get $ct net] [flat_rect $x [dict get $ct cuts]]] }
         foreach y [dict get $ct cuts] {
             lappend s [list [expr {[dict get $ct row] eq "n" ? "ndiffc" : "pdiffc"}] \
                 {*}[rect [expr {$x - $c / 2}] $y [expr {$x + $c / 2}] [expr {$y + $c}]]]
         }
     }
-    lappend s {*}[li_shapes [dict get $routed grid] $W]
+    lappend linet {*}[li_shapes [dict get $routed grid] $W]
     # pin pads: li1 centred on the hd track beside the pin's node
     dict for {p kj} [cell_pins $cell $routed] {
-        lappend s [list locali {*}[pin_rect {*}$kj]]
+        lappend linet [list $p [pin_rect {*}$kj]]
     }
+    foreach nr [concat $linet [li_bridges $linet]] { lappend s [list locali {*}[lindex $nr 1]] }
 
     # rails: mcon on every hd track, met1 rail
     set rw [expr {[tech::r rail_w] / 2}]

@@ -25,6 +25,7 @@ run unit_core  tclsh tests/unit/test_core.tcl
 run unit_views tclsh tests/unit/test_views.tcl
 run unit_liberty_figures tclsh tests/unit/test_liberty_figures.tcl
 run unit_unmet tclsh tests/unit/test_unmet.tcl
+run unit_stages tclsh tests/unit/test_stages.tcl
 
 echo "== per cell: Magic drc(full) between taps, extraction, netgen LVS"
 total=$(echo $CELLS | wc -w); i=0
@@ -79,6 +80,10 @@ expect_error resistor    "res_generic_po" tests/cases/bad_res.sch
 expect_error floating    "net nfloat is floating" tests/cases/bad_float.sch
 expect_error port_not_in_function "port B is missing from the declared function" tests/cases/bad_port.sch
 expect_error cannot_fit  "over the limit of 6" tests/cases/too_wide.sch --max-sites 6
+# the budget: a 62-device cell cannot be placed and routed in 1 s; the
+# error names the stage and the narrowest width tried
+expect_error over_budget "^ilsynth: error: atleast_3of5: \(place\|route\): over the budget of 1 s.*narrowest [0-9]* sites" tests/cases/scaling/atleast_3of5.sch --budget 1
+expect_error bad_budget "budget must be a positive number" tests/cases/nand2.sch --budget soon
 # the same harness accepts a good cell (so the cases above fail for their reason)
 if bin/ilsynth build tests/cases/nand2.sch --build "$CASES" --manifest tests/cases/cases.tcl >"$OUT/case_nand2.log" 2>&1 &&
    [ -s "$CASES/gds/nand2.gds" ]; then ok "case good nand2: builds"; else bad "case good nand2"; cat "$OUT/case_nand2.log"; fi

@@ -6,3 +6,5 @@ declare_cell bad_float Y {!$A}                inv_1
 declare_cell bad_port  Y {!$A}                inv_1
 declare_cell too_wide  Y {!($A&&$B&&$C&&$D&&$E&&$F&&$G&&$H)} nand4_1
 declare_cell nand2     Y {!($A&&$B)}          nand2_1
+# the generated scaling series (the budget case builds one of them)
+source [file join [file dirname [info script]] scaling scaling.tcl]
