@@ -14,9 +14,9 @@ MACRO ils_hd__inv_1
     ANTENNAGATEAREA 0.247500 ;
     PORT
       LAYER li1 ;
-        RECT 0.175 1.275 0.345 1.445 ;
-        RECT 0.145 1.105 0.345 1.275 ;
-        RECT 0.175 0.935 0.345 1.105 ;
+        RECT 0.210 1.275 0.380 1.445 ;
+        RECT 0.145 1.105 0.380 1.275 ;
+        RECT 0.210 0.935 0.380 1.105 ;
     END
   END A
   PIN VGND
@@ -59,18 +59,20 @@ MACRO ils_hd__inv_1
     ANTENNADIFFAREA 0.437250 ;
     PORT
       LAYER li1 ;
-        RECT 0.605 1.955 0.775 2.465 ;
-        RECT 0.605 1.785 0.990 1.955 ;
-        RECT 0.820 0.935 0.990 1.785 ;
-        RECT 0.605 0.765 0.990 0.935 ;
-        RECT 0.605 0.255 0.775 0.765 ;
+        RECT 0.640 2.295 0.810 2.465 ;
+        RECT 0.640 2.125 1.025 2.295 ;
+        RECT 0.855 0.935 1.025 2.125 ;
+        RECT 0.640 0.765 1.025 0.935 ;
+        RECT 0.640 0.595 0.810 0.765 ;
+        RECT 0.605 0.425 0.810 0.595 ;
+        RECT 0.640 0.255 0.810 0.425 ;
     END
   END Y
   OBS
       LAYER li1 ;
         RECT 0.000 2.635 1.380 2.805 ;
-        RECT 0.175 1.785 0.345 2.635 ;
-        RECT 0.175 0.085 0.345 0.595 ;
+        RECT 0.210 2.125 0.380 2.635 ;
+        RECT 0.210 0.085 0.380 0.595 ;
         RECT 0.000 -0.085 1.380 0.085 ;
   END
 END ils_hd__inv_1
@@ -87,9 +89,7 @@ MACRO ils_hd__inv_2
     ANTENNAGATEAREA 0.495000 ;
     PORT
       LAYER li1 ;
-        RECT 0.175 1.275 0.345 1.445 ;
-        RECT 0.145 1.105 0.345 1.275 ;
-        RECT 0.175 0.935 0.345 1.105 ;
+        RECT 0.605 0.935 0.775 1.445 ;
     END
   END A
   PIN VGND
@@ -129,23 +129,23 @@ MACRO ils_hd__inv_2
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.462000 ;
+    ANTENNADIFFAREA 0.874500 ;
     PORT
       LAYER li1 ;
-        RECT 0.605 1.615 0.775 2.465 ;
-        RECT 0.605 1.445 0.990 1.615 ;
-        RECT 0.820 0.935 0.990 1.445 ;
-        RECT 0.605 0.765 0.990 0.935 ;
-        RECT 0.605 0.255 0.775 0.765 ;
+        RECT 0.175 1.955 0.345 2.465 ;
+        RECT 1.035 1.955 1.205 2.465 ;
+        RECT 0.175 1.785 1.205 1.955 ;
+        RECT 0.175 0.595 0.345 1.785 ;
+        RECT 1.035 0.255 1.205 1.785 ;
+        RECT 0.145 0.425 0.345 0.595 ;
+        RECT 0.175 0.255 0.345 0.425 ;
     END
   END Y
   OBS
       LAYER li1 ;
         RECT 0.000 2.635 1.380 2.805 ;
-        RECT 0.175 1.785 0.345 2.635 ;
-        RECT 1.035 1.785 1.205 2.635 ;
-        RECT 0.175 0.085 0.345 0.595 ;
-        RECT 1.035 0.085 1.205 0.595 ;
+        RECT 0.605 2.125 0.775 2.635 ;
+        RECT 0.605 0.085 0.775 0.595 ;
         RECT 0.000 -0.085 1.380 0.085 ;
   END
 END ils_hd__inv_2
@@ -207,10 +207,11 @@ MACRO ils_hd__buf_1
     ANTENNADIFFAREA 0.347150 ;
     PORT
       LAYER li1 ;
-        RECT 1.035 1.915 1.205 2.465 ;
-        RECT 1.035 1.745 1.295 1.915 ;
-        RECT 1.125 0.595 1.295 1.745 ;
-        RECT 1.035 0.425 1.295 0.595 ;
+        RECT 1.035 2.295 1.205 2.465 ;
+        RECT 1.035 2.125 1.295 2.295 ;
+        RECT 1.125 0.805 1.295 2.125 ;
+        RECT 1.035 0.635 1.295 0.805 ;
+        RECT 1.035 0.425 1.235 0.635 ;
         RECT 1.035 0.255 1.205 0.425 ;
     END
   END X
@@ -218,11 +219,11 @@ MACRO ils_hd__buf_1
       LAYER li1 ;
         RECT 0.000 2.635 1.380 2.805 ;
         RECT 0.605 2.425 0.775 2.635 ;
-        RECT 0.175 1.670 0.345 2.465 ;
-        RECT 0.525 1.915 0.855 2.425 ;
-        RECT 0.175 1.500 0.775 1.670 ;
-        RECT 0.605 1.330 0.955 1.500 ;
-        RECT 0.785 1.160 0.955 1.330 ;
+        RECT 0.175 2.085 0.345 2.465 ;
+        RECT 0.525 2.255 0.855 2.425 ;
+        RECT 0.175 1.915 0.775 2.085 ;
+        RECT 0.605 1.745 0.955 1.915 ;
+        RECT 0.785 1.160 0.955 1.745 ;
         RECT 0.605 0.990 0.955 1.160 ;
         RECT 0.605 0.805 0.775 0.990 ;
         RECT 0.175 0.635 0.775 0.805 ;
@@ -355,7 +356,7 @@ MACRO ils_hd__maji3_1
     ANTENNAGATEAREA 0.252000 ;
     PORT
       LAYER li1 ;
-        RECT 0.820 1.445 1.420 1.615 ;
+        RECT 0.855 1.445 1.455 1.615 ;
     END
   END A
   PIN B
@@ -364,8 +365,8 @@ MACRO ils_hd__maji3_1
     ANTENNAGATEAREA 0.252000 ;
     PORT
       LAYER li1 ;
-        RECT 2.540 1.275 2.710 1.445 ;
-        RECT 0.145 1.105 2.710 1.275 ;
+        RECT 0.425 1.275 0.595 1.445 ;
+        RECT 0.425 1.105 2.960 1.275 ;
     END
   END B
   PIN C
@@ -374,7 +375,7 @@ MACRO ils_hd__maji3_1
     ANTENNAGATEAREA 0.252000 ;
     PORT
       LAYER li1 ;
-        RECT 1.680 1.445 2.280 1.615 ;
+        RECT 1.715 1.445 2.315 1.615 ;
     END
   END C
   PIN VGND
@@ -417,26 +418,26 @@ MACRO ils_hd__maji3_1
     ANTENNADIFFAREA 0.457800 ;
     PORT
       LAYER li1 ;
-        RECT 0.175 2.295 0.345 2.465 ;
-        RECT 1.895 1.955 2.065 2.465 ;
-        RECT 0.175 2.125 0.775 2.295 ;
-        RECT 0.605 1.955 0.775 2.125 ;
-        RECT 0.605 1.785 3.135 1.955 ;
-        RECT 2.965 0.935 3.135 1.785 ;
-        RECT 0.175 0.765 3.135 0.935 ;
-        RECT 0.175 0.595 0.345 0.765 ;
-        RECT 1.895 0.255 2.065 0.765 ;
-        RECT 0.145 0.425 0.345 0.595 ;
-        RECT 0.175 0.255 0.345 0.425 ;
+        RECT 0.210 2.295 0.380 2.465 ;
+        RECT 1.930 1.955 2.100 2.465 ;
+        RECT 0.085 2.125 0.810 2.295 ;
+        RECT 0.085 0.935 0.255 2.125 ;
+        RECT 0.640 1.955 0.810 2.125 ;
+        RECT 0.640 1.785 2.100 1.955 ;
+        RECT 0.085 0.765 2.100 0.935 ;
+        RECT 0.210 0.595 0.380 0.765 ;
+        RECT 1.930 0.255 2.100 0.765 ;
+        RECT 0.145 0.425 0.380 0.595 ;
+        RECT 0.210 0.255 0.380 0.425 ;
     END
   END Y
   OBS
       LAYER li1 ;
         RECT 0.000 2.635 3.220 2.805 ;
-        RECT 1.035 2.125 1.205 2.635 ;
-        RECT 2.755 2.125 2.925 2.635 ;
-        RECT 1.035 0.085 1.205 0.595 ;
-        RECT 2.755 0.085 2.925 0.595 ;
+        RECT 1.070 2.125 1.240 2.635 ;
+        RECT 2.790 2.125 2.960 2.635 ;
+        RECT 1.070 0.085 1.240 0.595 ;
+        RECT 2.790 0.085 2.960 0.595 ;
         RECT 0.000 -0.085 3.220 0.085 ;
   END
 END ils_hd__maji3_1
@@ -453,7 +454,7 @@ MACRO ils_hd__tw211_1
     ANTENNAGATEAREA 0.126000 ;
     PORT
       LAYER li1 ;
-        RECT 0.955 1.105 1.725 1.275 ;
+        RECT 1.035 1.445 1.810 1.615 ;
     END
   END A
   PIN B
@@ -462,7 +463,7 @@ MACRO ils_hd__tw211_1
     ANTENNAGATEAREA 0.126000 ;
     PORT
       LAYER li1 ;
-        RECT 1.525 1.445 2.155 1.615 ;
+        RECT 0.605 1.105 1.205 1.275 ;
     END
   END B
   PIN C
@@ -471,9 +472,9 @@ MACRO ils_hd__tw211_1
     ANTENNAGATEAREA 0.126000 ;
     PORT
       LAYER li1 ;
-        RECT 2.415 1.275 2.585 1.445 ;
-        RECT 2.415 1.105 2.615 1.275 ;
-        RECT 2.415 0.935 2.585 1.105 ;
+        RECT 0.175 1.275 0.345 1.445 ;
+        RECT 0.145 1.105 0.345 1.275 ;
+        RECT 0.175 0.935 0.345 1.105 ;
     END
   END C
   PIN VGND
@@ -516,27 +517,27 @@ MACRO ils_hd__tw211_1
     ANTENNADIFFAREA 0.437250 ;
     PORT
       LAYER li1 ;
-        RECT 0.175 0.595 0.345 2.465 ;
-        RECT 0.145 0.425 0.345 0.595 ;
-        RECT 0.175 0.255 0.345 0.425 ;
+        RECT 2.415 0.595 2.585 2.465 ;
+        RECT 2.415 0.425 2.615 0.595 ;
+        RECT 2.415 0.255 2.585 0.425 ;
     END
   END X
   OBS
       LAYER li1 ;
         RECT 0.000 2.635 2.760 2.805 ;
-        RECT 0.605 1.785 0.775 2.635 ;
+        RECT 0.605 2.125 0.775 2.635 ;
         RECT 1.985 2.125 2.155 2.635 ;
-        RECT 1.125 1.615 1.295 2.465 ;
-        RECT 1.555 1.955 1.725 2.465 ;
-        RECT 2.415 1.955 2.585 2.465 ;
-        RECT 1.555 1.785 2.585 1.955 ;
-        RECT 0.605 1.445 1.295 1.615 ;
-        RECT 0.605 0.935 0.775 1.445 ;
-        RECT 0.605 0.765 1.725 0.935 ;
-        RECT 1.555 0.255 1.725 0.765 ;
-        RECT 0.605 0.085 0.775 0.595 ;
-        RECT 1.125 0.085 1.295 0.595 ;
-        RECT 2.415 0.085 2.585 0.595 ;
+        RECT 0.175 1.955 0.345 2.465 ;
+        RECT 1.035 1.955 1.205 2.465 ;
+        RECT 1.465 1.955 1.635 2.465 ;
+        RECT 0.175 1.785 1.205 1.955 ;
+        RECT 1.465 1.785 2.155 1.955 ;
+        RECT 1.985 0.935 2.155 1.785 ;
+        RECT 1.035 0.765 2.155 0.935 ;
+        RECT 1.035 0.255 1.205 0.765 ;
+        RECT 0.175 0.085 0.345 0.595 ;
+        RECT 1.465 0.085 1.635 0.595 ;
+        RECT 1.985 0.085 2.155 0.595 ;
         RECT 0.000 -0.085 2.760 0.085 ;
   END
 END ils_hd__tw211_1
@@ -553,7 +554,8 @@ MACRO ils_hd__maj3lp_1
     ANTENNAGATEAREA 0.588000 ;
     PORT
       LAYER li1 ;
-        RECT 3.615 1.105 4.215 1.275 ;
+        RECT 1.930 1.785 2.155 1.955 ;
+        RECT 1.715 1.615 2.315 1.785 ;
     END
   END A
   PIN B
@@ -562,8 +564,11 @@ MACRO ils_hd__maj3lp_1
     ANTENNAGATEAREA 0.588000 ;
     PORT
       LAYER li1 ;
-        RECT 1.465 1.445 1.695 1.615 ;
-        RECT 1.465 1.275 3.355 1.445 ;
+        RECT 3.220 1.615 4.250 1.785 ;
+        RECT 3.220 1.445 3.390 1.615 ;
+        RECT 4.080 1.445 5.110 1.615 ;
+        RECT 0.640 1.275 3.390 1.445 ;
+        RECT 0.605 1.105 0.810 1.275 ;
     END
   END B
   PIN C
@@ -572,8 +577,7 @@ MACRO ils_hd__maj3lp_1
     ANTENNAGATEAREA 0.588000 ;
     PORT
       LAYER li1 ;
-        RECT 5.120 1.785 5.375 1.955 ;
-        RECT 2.110 1.615 5.935 1.785 ;
+        RECT 3.650 1.105 4.250 1.275 ;
     END
   END C
   PIN VGND
@@ -616,28 +620,28 @@ MACRO ils_hd__maj3lp_1
     ANTENNADIFFAREA 0.627000 ;
     PORT
       LAYER li1 ;
-        RECT 0.175 0.595 0.345 2.465 ;
-        RECT 0.145 0.425 0.345 0.595 ;
-        RECT 0.175 0.255 0.345 0.425 ;
+        RECT 6.230 2.295 6.400 2.465 ;
+        RECT 6.230 2.125 6.755 2.295 ;
+        RECT 6.230 0.255 6.400 2.125 ;
     END
   END X
   OBS
       LAYER li1 ;
         RECT 0.000 2.635 6.900 2.805 ;
-        RECT 1.035 2.125 1.205 2.635 ;
-        RECT 4.475 2.125 4.645 2.635 ;
-        RECT 2.755 2.295 2.925 2.465 ;
-        RECT 6.195 0.935 6.365 2.465 ;
-        RECT 1.465 2.125 2.925 2.295 ;
-        RECT 1.465 1.955 1.635 2.125 ;
-        RECT 0.820 1.785 1.635 1.955 ;
-        RECT 0.820 1.105 0.990 1.785 ;
-        RECT 0.820 0.935 2.925 1.105 ;
-        RECT 2.755 0.765 6.365 0.935 ;
-        RECT 2.755 0.255 2.925 0.765 ;
-        RECT 6.195 0.255 6.365 0.765 ;
-        RECT 1.035 0.085 1.205 0.595 ;
-        RECT 4.475 0.085 4.645 0.595 ;
+        RECT 1.930 2.125 2.100 2.635 ;
+        RECT 5.370 2.125 5.540 2.635 ;
+        RECT 0.210 0.935 0.380 2.465 ;
+        RECT 3.650 2.125 3.820 2.465 ;
+        RECT 3.650 1.955 4.680 2.125 ;
+        RECT 4.510 1.785 5.540 1.955 ;
+        RECT 5.370 1.445 5.540 1.785 ;
+        RECT 5.370 1.275 5.755 1.445 ;
+        RECT 5.585 0.935 5.755 1.275 ;
+        RECT 0.210 0.765 5.755 0.935 ;
+        RECT 0.210 0.255 0.380 0.765 ;
+        RECT 3.650 0.255 3.820 0.765 ;
+        RECT 1.930 0.085 2.100 0.595 ;
+        RECT 5.370 0.085 5.540 0.595 ;
         RECT 0.000 -0.085 6.900 0.085 ;
   END
 END ils_hd__maj3lp_1
@@ -654,10 +658,7 @@ MACRO ils_hd__maji3lp_1
     ANTENNAGATEAREA 0.588000 ;
     PORT
       LAYER li1 ;
-        RECT 2.755 1.785 4.430 1.955 ;
-        RECT 1.035 1.615 2.925 1.785 ;
-        RECT 4.260 1.615 4.430 1.785 ;
-        RECT 4.260 1.445 5.075 1.615 ;
+        RECT 1.065 1.105 1.670 1.275 ;
     END
   END A
   PIN B
@@ -666,9 +667,12 @@ MACRO ils_hd__maji3lp_1
     ANTENNAGATEAREA 0.588000 ;
     PORT
       LAYER li1 ;
-        RECT 0.820 1.275 2.495 1.445 ;
-        RECT 0.820 0.935 0.990 1.275 ;
-        RECT 0.820 0.765 1.235 0.935 ;
+        RECT 3.220 1.785 4.680 1.955 ;
+        RECT 3.220 1.615 3.390 1.785 ;
+        RECT 4.510 1.615 5.110 1.785 ;
+        RECT 0.640 1.445 3.390 1.615 ;
+        RECT 0.640 1.275 0.810 1.445 ;
+        RECT 0.605 1.105 0.810 1.275 ;
     END
   END B
   PIN C
@@ -677,8 +681,7 @@ MACRO ils_hd__maji3lp_1
     ANTENNAGATEAREA 0.588000 ;
     PORT
       LAYER li1 ;
-        RECT 2.905 1.105 3.140 1.275 ;
-        RECT 2.755 0.935 3.355 1.105 ;
+        RECT 2.360 1.105 3.390 1.275 ;
     END
   END C
   PIN VGND
@@ -721,34 +724,26 @@ MACRO ils_hd__maji3lp_1
     ANTENNADIFFAREA 0.747600 ;
     PORT
       LAYER li1 ;
-        RECT 0.175 2.295 0.345 2.465 ;
-        RECT 3.615 2.295 4.860 2.465 ;
-        RECT 0.175 2.125 0.560 2.295 ;
-        RECT 3.615 2.125 3.785 2.295 ;
-        RECT 4.690 1.955 4.860 2.295 ;
-        RECT 0.390 0.765 0.560 2.125 ;
-        RECT 4.690 1.785 5.505 1.955 ;
-        RECT 5.335 0.935 5.505 1.785 ;
-        RECT 1.465 0.935 2.495 1.105 ;
-        RECT 1.465 0.595 1.635 0.935 ;
-        RECT 2.325 0.765 2.495 0.935 ;
-        RECT 4.905 0.765 5.505 0.935 ;
-        RECT 0.175 0.595 0.560 0.765 ;
-        RECT 2.325 0.595 3.570 0.765 ;
-        RECT 4.905 0.595 5.075 0.765 ;
-        RECT 0.145 0.425 1.635 0.595 ;
-        RECT 3.400 0.425 5.075 0.595 ;
-        RECT 0.175 0.255 0.345 0.425 ;
-        RECT 3.615 0.255 3.785 0.425 ;
+        RECT 0.210 1.955 0.380 2.465 ;
+        RECT 3.650 2.295 3.820 2.465 ;
+        RECT 2.790 2.125 3.820 2.295 ;
+        RECT 2.790 1.955 2.960 2.125 ;
+        RECT 0.210 1.785 2.960 1.955 ;
+        RECT 0.210 0.935 0.380 1.785 ;
+        RECT 0.210 0.765 3.820 0.935 ;
+        RECT 0.210 0.595 0.380 0.765 ;
+        RECT 3.650 0.255 3.820 0.765 ;
+        RECT 0.145 0.425 0.380 0.595 ;
+        RECT 0.210 0.255 0.380 0.425 ;
     END
   END Y
   OBS
       LAYER li1 ;
         RECT 0.000 2.635 5.980 2.805 ;
-        RECT 1.895 2.125 2.065 2.635 ;
-        RECT 5.335 2.125 5.505 2.635 ;
-        RECT 1.895 0.085 2.065 0.595 ;
-        RECT 5.335 0.085 5.505 0.595 ;
+        RECT 1.930 2.125 2.100 2.635 ;
+        RECT 5.370 2.125 5.540 2.635 ;
+        RECT 1.930 0.085 2.100 0.595 ;
+        RECT 5.370 0.085 5.540 0.595 ;
         RECT 0.000 -0.085 5.980 0.085 ;
   END
 END ils_hd__maji3lp_1
@@ -765,7 +760,7 @@ MACRO ils_hd__tw211lp_1
     ANTENNAGATEAREA 0.294000 ;
     PORT
       LAYER li1 ;
-        RECT 1.985 1.105 2.155 1.445 ;
+        RECT 1.930 1.105 2.530 1.275 ;
     END
   END A
   PIN B
@@ -774,7 +769,8 @@ MACRO ils_hd__tw211lp_1
     ANTENNAGATEAREA 0.294000 ;
     PORT
       LAYER li1 ;
-        RECT 2.415 1.105 3.015 1.275 ;
+        RECT 1.065 1.105 1.240 1.275 ;
+        RECT 1.070 0.935 1.670 1.105 ;
     END
   END B
   PIN C
@@ -783,8 +779,8 @@ MACRO ils_hd__tw211lp_1
     ANTENNAGATEAREA 0.294000 ;
     PORT
       LAYER li1 ;
-        RECT 3.275 1.105 3.535 1.275 ;
-        RECT 3.275 0.935 3.875 1.105 ;
+        RECT 0.145 1.105 0.380 1.275 ;
+        RECT 0.210 0.935 0.810 1.105 ;
     END
   END C
   PIN VGND
@@ -827,32 +823,30 @@ MACRO ils_hd__tw211lp_1
     ANTENNADIFFAREA 0.627000 ;
     PORT
       LAYER li1 ;
-        RECT 0.175 0.595 0.345 2.465 ;
-        RECT 0.145 0.425 0.345 0.595 ;
-        RECT 0.175 0.255 0.345 0.425 ;
+        RECT 4.170 0.595 4.340 2.465 ;
+        RECT 4.170 0.425 4.455 0.595 ;
+        RECT 4.170 0.255 4.340 0.425 ;
     END
   END X
   OBS
       LAYER li1 ;
         RECT 0.000 2.635 4.600 2.805 ;
-        RECT 1.035 1.785 1.205 2.635 ;
-        RECT 3.275 2.125 3.445 2.635 ;
-        RECT 1.555 2.295 1.725 2.465 ;
-        RECT 2.415 2.295 2.585 2.465 ;
-        RECT 4.135 1.955 4.305 2.465 ;
-        RECT 1.385 2.125 1.725 2.295 ;
-        RECT 2.415 2.125 3.015 2.295 ;
-        RECT 1.385 1.615 1.555 2.125 ;
-        RECT 2.845 1.955 3.015 2.125 ;
-        RECT 2.845 1.785 4.305 1.955 ;
-        RECT 0.820 1.445 1.725 1.615 ;
-        RECT 0.820 0.935 0.990 1.445 ;
-        RECT 1.555 0.935 1.725 1.445 ;
-        RECT 1.555 0.765 2.585 0.935 ;
-        RECT 2.415 0.255 2.585 0.765 ;
-        RECT 1.035 0.085 1.205 0.595 ;
-        RECT 1.555 0.085 1.725 0.595 ;
-        RECT 4.135 0.085 4.305 0.595 ;
+        RECT 1.070 2.125 1.240 2.635 ;
+        RECT 3.310 2.125 3.480 2.635 ;
+        RECT 0.210 2.295 0.380 2.465 ;
+        RECT 1.930 1.955 2.100 2.465 ;
+        RECT 2.790 0.935 2.960 2.465 ;
+        RECT 0.210 2.125 0.810 2.295 ;
+        RECT 0.640 1.955 0.810 2.125 ;
+        RECT 0.640 1.785 2.100 1.955 ;
+        RECT 3.525 0.935 3.695 1.445 ;
+        RECT 2.360 0.765 3.695 0.935 ;
+        RECT 2.360 0.595 2.530 0.765 ;
+        RECT 0.210 0.085 0.380 0.595 ;
+        RECT 1.930 0.425 2.530 0.595 ;
+        RECT 2.790 0.085 2.960 0.595 ;
+        RECT 3.310 0.085 3.480 0.595 ;
+        RECT 1.930 0.255 2.100 0.425 ;
         RECT 0.000 -0.085 4.600 0.085 ;
   END
 END ils_hd__tw211lp_1

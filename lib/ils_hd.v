@@ -33,7 +33,7 @@ module ils_hd__inv_1 (
     assign Y = !A;
 
     specify
-        (A => Y) = (0.0835, 0.0474);  // negative unate
+        (A => Y) = (0.0902, 0.0474);  // negative unate
     endspecify
 endmodule
 `endcelldefine
@@ -59,7 +59,7 @@ module ils_hd__inv_2 (
     assign Y = !A;
 
     specify
-        (A => Y) = (0.0599, 0.0359);  // negative unate
+        (A => Y) = (0.0709, 0.0394);  // negative unate
     endspecify
 endmodule
 `endcelldefine
@@ -85,7 +85,7 @@ module ils_hd__buf_1 (
     assign X = A;
 
     specify
-        (A => X) = (0.1155, 0.1105);  // positive unate
+        (A => X) = (0.1192, 0.1127);  // positive unate
     endspecify
 endmodule
 `endcelldefine
@@ -143,9 +143,9 @@ module ils_hd__maji3_1 (
     assign Y = (!A & !B) | (!A & !C) | (!B & !C);
 
     specify
-        (A => Y) = (0.4706, 0.1159);  // negative unate
-        (B => Y) = (0.4907, 0.1114);  // negative unate
-        (C => Y) = (0.4285, 0.1074);  // negative unate
+        (A => Y) = (0.4506, 0.1113);  // negative unate
+        (B => Y) = (0.4633, 0.1048);  // negative unate
+        (C => Y) = (0.4060, 0.1020);  // negative unate
     endspecify
 endmodule
 `endcelldefine
@@ -173,9 +173,9 @@ module ils_hd__tw211_1 (
     assign X = (B & C) | A;
 
     specify
-        (A => X) = (0.1146, 0.2000);  // positive unate
-        (B => X) = (0.1486, 0.2725);  // positive unate
-        (C => X) = (0.1521, 0.3176);  // positive unate
+        (A => X) = (0.1207, 0.1987);  // positive unate
+        (B => X) = (0.1541, 0.2705);  // positive unate
+        (C => X) = (0.1572, 0.3157);  // positive unate
     endspecify
 endmodule
 `endcelldefine
@@ -203,9 +203,9 @@ module ils_hd__maj3lp_1 (
     assign X = (B & C) | (A & C) | (A & B);
 
     specify
-        (A => X) = (0.4572, 1.1100);  // positive unate
-        (B => X) = (0.4511, 1.1601);  // positive unate
-        (C => X) = (0.4494, 0.9955);  // positive unate
+        (A => X) = (0.4559, 1.1132);  // positive unate
+        (B => X) = (0.4558, 1.1625);  // positive unate
+        (C => X) = (0.4512, 0.9974);  // positive unate
     endspecify
 endmodule
 `endcelldefine
@@ -233,9 +233,9 @@ module ils_hd__maji3lp_1 (
     assign Y = (!A & !B) | (!A & !C) | (!B & !C);
 
     specify
-        (A => Y) = (1.1966, 0.2166);  // negative unate
-        (B => Y) = (1.2550, 0.1952);  // negative unate
-        (C => Y) = (1.0744, 0.1878);  // negative unate
+        (A => Y) = (1.1505, 0.2071);  // negative unate
+        (B => Y) = (1.2398, 0.1939);  // negative unate
+        (C => Y) = (1.0409, 0.1812);  // negative unate
     endspecify
 endmodule
 `endcelldefine
@@ -263,9 +263,9 @@ module ils_hd__tw211lp_1 (
     assign X = (B & C) | A;
 
     specify
-        (A => X) = (0.2639, 0.5102);  // positive unate
-        (B => X) = (0.3634, 0.7213);  // positive unate
-        (C => X) = (0.3766, 0.8669);  // positive unate
+        (A => X) = (0.2711, 0.5088);  // positive unate
+        (B => X) = (0.3699, 0.7191);  // positive unate
+        (C => X) = (0.3819, 0.8654);  // positive unate
     endspecify
 endmodule
 `endcelldefine

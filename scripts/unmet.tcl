@@ -223,7 +223,8 @@ proc unmet::measure {name t ctx} {
                 set cells [lmap line [lrange [split [string trim [read_file $f]] \n] 1 end] {lindex [split $line \t] 0}]
             }
             if {![file exists $f]} {
-                return [list [list [expr {$cell eq "every" ? "every library cell" : $cell}] "" "not measured ($f absent: make bench)"]]
+                set subj [expr {$cell ne "every" ? $cell : ([dict exists $m file] ? "every cell of [dict get $m file]" : "every library cell")}]
+                return [list [list $subj "" "not measured ($f absent: make bench)"]]
             }
             set lines [split [string trim [read_file $f]] \n]
             set head [split [lindex $lines 0] \t]

@@ -16,7 +16,17 @@ it takes **about 10 to 18 minutes** (645 s and 1037 s on clean clones on 2026-12
 
 To build one cell:
 
-    bin/ilsynth build cells/ils_hd__inv_1.sch [--build DIR] [--manifest FILE] [--max-sites N]
+    bin/ilsynth build cells/ils_hd__inv_1.sch [--build DIR] [--manifest FILE] [--max-sites N] [--budget SECONDS]
+
+`--budget` (default 300 s) bounds placement and routing: past it the cell
+fails with one line naming the stage (place or route) and the narrowest
+width tried, and leaves no partial cell. The budget can only end a search:
+the order of tries is fixed, so the same schematic always gives the same
+layout, and the same GDS bytes (Magic's date stamps are set to a fixed
+date, `gds_fixed_dates`; `tests/checks/20_determinism.sh` builds maj3_1
+twice and compares).
+
+    make bench    # synthesis time per cell and stage, the scaling series: reports/bench.md
 
 ## Tools (all already on a `chip` machine; nothing is installed)
 | tool | version found | used for |
@@ -45,12 +55,26 @@ files.
    don't match the cell's declared function.
 2. **fold** (`src/fold.tcl`): splits any device wider than the template
    allows (nfet 0.65 um, pfet 1.00 um) into equal fingers.
-3. **order** (`src/order.tcl`): `euler_order` puts the pull-up and pull-down
-   along shared Euler trails with one common gate order (Uehara–van
-   Cleemput). `exhaustive_order` is an exact branch and bound over every
-   ordering, pairing and orientation, for cells of up to 16 devices.
-   `order_variants` lists the other orders with equally few breaks, for the
-   router.
+3. **order** (`src/order.tcl`, `src/stages.tcl`): a cell is a sequence of
+   CMOS stages (`cell_stages`: the channel-connected components, devices
+   joined by a source or drain net other than a rail). Each stage gets its
+   own Euler order: `euler_order` puts its pull-up and pull-down along
+   shared Euler trails with one common gate order (Uehara–van Cleemput).
+   `stage_order` puts the stages in signal order (a stage after those
+   driving its gates, so internal nets stay short) and turns each one
+   round, or turns a device alone in its diffusion, so that neighbours
+   share a rail slot: a Viterbi pass over the joins, which finds the
+   fewest breaks for the chosen sequence. Its cost grows with the stages,
+   not with the cell: a 30-inverter chain orders in 11 ms, where the
+   whole-cell Euler search took 3 s. `flow_order` is a second order for a
+   multi-stage cell: each stage with its inputs on its left and outputs on
+   its right, more breaks but no rail slot wanted by two gates' contacts.
+   `exhaustive_order` is an exact branch and bound over every ordering,
+   pairing and orientation, for cells of up to 16 devices (the Euler
+   report checks ilsynth's order against it). `order_variants` lists the
+   other orders with equally few breaks (permutations of up to 7 columns,
+   skipping any sequence whose best-oriented rows already have too many
+   breaks).
 4. **place** (`src/place.tcl`): puts slots and gates on alternate x nodes
    0.215 um apart (licon.1/2 + licon.11 + poly.1a/2), which gives a contacted
    gate pitch of 0.43 um, and on y rows 0.17 um apart. A diffusion break is
@@ -94,10 +118,27 @@ files.
    gate before, that gate's poly bends away in the channel by at most
    0.05 um (a jog, `gate_poly_rects`, with step pieces tall enough for
    poly.1a and checked at corners as Magic and KLayout measure them).
-   The narrowest placements, with and without all of these, are routed
-   narrowest first. If routing fails, `place_and_route` widens column
-   boundaries and tries the other equal-break orders. If nothing fits, the
-   cell fails with "cannot be placed and routed".
+   **The search** (`place_and_route` in `src/ilsynth.tcl`): every
+   candidate (each order, with each try: edge node, short strips, fine,
+   widened boundaries, jumper columns) is first laid out without its poly
+   contact candidates (`place_geometry`; the width needs only the node
+   positions), which is cheap. Candidates are routed narrowest first and,
+   among equally wide ones, by `place_score` (fewer gate groups, each
+   needing a contact and a route, then shorter net spans), then with the
+   most room for routes first. Only a candidate about to be routed gets its
+   contact candidates (`place_pads`, the costly part, which checks only
+   shapes near each pad). At most 8 candidates of one width are routed
+   before wider ones; the rest of each width wait for a second pass. The
+   router's inner loop is cheap: a node's freedom is worked out once per
+   search (and once for all rounds of a negotiation, whose fixed shapes do
+   not change); the negotiation keeps its congestion counts up to date as
+   nets are ripped up and rerouted instead of recounting them, and gives
+   up after 16 rounds without fewer conflicts. maj3_1 went from 258 s to
+   about 2 s; `make bench` (`reports/bench.md`) has every cell's time per
+   stage and a scaling series of generated cells (inverter chains, NAND-n,
+   NOR-n, at-least-k-of-n networks, the paper's full adder) with the
+   fitted growth exponent. If nothing fits, the cell fails with "cannot be
+   placed and routed".
 6. **layout** (`src/layout.tcl`): writes a Magic Tcl script with full-width
    implants via MASKHINTS, `FIXED_BBOX`, and ports. Magic runs it, which
    saves `build/mag/<cell>.mag` and `build/gds/<cell>.gds`.
@@ -105,7 +146,11 @@ files.
 
 Every rule number is in `src/tech.tcl`, next to the kit's rule name. Each
 cell's function is declared once, in `cells/cells.tcl`, independently of its
-schematic.
+schematic; the Makefile reads its cell list from there
+(`scripts/cells_list.tcl`). A cell of several outputs names them all with one
+expression each (`declare_cell NAME {COUT SUM} {EXPR1 EXPR2} fa_1`), and
+the schematic check, placement and layout take every output; the views of
+such cells are issue 16's.
 
 ## The long-L option
 No high-Vt nfet exists in sky130A, so ilsynth can lengthen the channel

@@ -8,28 +8,28 @@ rule or message and PASSES on the undamaged copy.
 
 | fault | cell | check | result | damaged copy: the check said | undamaged copy |
 |---|---|---|---|---|---|
-| 1 li1 spacing 0.16 um | ils_hd__inv_1 | magic_drc | caught | 11 Local interconnect spacing < 34 (li.3) | DRC ils_hd__inv_1 tapped: 0 errors |
+| 1 li1 spacing 0.16 um | ils_hd__inv_1 | magic_drc | caught | 6 Local interconnect spacing < 34 (li.3) | DRC ils_hd__inv_1 tapped: 0 errors |
 | 1 li1 spacing 0.16 um | ils_hd__inv_1 | klayout_drc | caught | 1 li.3 | KLayout DRC ils_hd__inv_1: 0 items |
 | 2 input contact removed | ils_hd__inv_1 | lvs | caught | LVS ils_hd__inv_1: FAIL (Top level cell failed pin matching); A \|(no matching pin)  | LVS ils_hd__inv_1: match uniquely, 0 property errors |
 | 3 tw211 A<->B swapped | ils_hd__tw211_1 | lvs | caught | LVS ils_hd__tw211_1: FAIL (Top level cell failed pin matching) | LVS ils_hd__tw211_1: match uniquely, 0 property errors |
-| 3 tw211 A<->B swapped | ils_hd__tw211_1 | sim_tt | caught | FAIL tt: ils_hd__tw211_1 A=0 B=1 C=0 (rc): output 1.800 V, want 0 (<= 0.18 V); FAIL tt: ils_hd__tw211_1 A=0 B=1 C=0 (noj): output 1.800 V, want 0 (<= 0.18 V); FAIL tt: ils_hd__tw211_1 A=1 B=0 C=0 (rc): output 0.000 V, want 1 (>= 1.62 V) | SIM tt (25 C, 1.80 V): 1 cells, 24/24 levels ok, 5/5 arcs ok, 0 ngspice messages, 0 failures, ngspice 9.8 s |
+| 3 tw211 A<->B swapped | ils_hd__tw211_1 | sim_tt | caught | FAIL tt: ils_hd__tw211_1 A=0 B=1 C=0 (rc): output 1.800 V, want 0 (<= 0.18 V); FAIL tt: ils_hd__tw211_1 A=0 B=1 C=0 (noj): output 1.800 V, want 0 (<= 0.18 V); FAIL tt: ils_hd__tw211_1 A=1 B=0 C=0 (rc): output 0.000 V, want 1 (>= 1.62 V) | SIM tt (25 C, 1.80 V): 1 cells, 24/24 levels ok, 5/5 arcs ok, 0 ngspice messages, 0 failures, ngspice 6.8 s |
 | 4 maj3 series node cut | ils_hd__maj3_1 | lvs | caught | LVS ils_hd__maj3_1: FAIL (Netlists do not match) | LVS ils_hd__maj3_1: match uniquely, 0 property errors |
-| 4 maj3 series node cut | ils_hd__maj3_1 | sim_tt | caught | FAIL tt: ils_hd__maj3_1 A=1 B=1 C=0 (noj): output 0.000 V, want 1 (>= 1.62 V); FAIL tt: ils_hd__maj3_1 A (B=1 C=0): output does not flip (X = 0.0 V after the input rises, 0.0 V after it falls; want 1 then 0); FAIL tt: ils_hd__maj3_1 A (B=1 C=0): no delay measured ( / ) | SIM tt (25 C, 1.80 V): 1 cells, 24/24 levels ok, 6/6 arcs ok, 0 ngspice messages, 0 failures, ngspice 11.4 s |
+| 4 maj3 series node cut | ils_hd__maj3_1 | sim_tt | caught | FAIL tt: ils_hd__maj3_1 A=1 B=1 C=0 (noj): output 0.000 V, want 1 (>= 1.62 V); FAIL tt: ils_hd__maj3_1 A (B=1 C=0): output does not flip (X = 0.0 V after the input rises, 0.0 V after it falls; want 1 then 0); FAIL tt: ils_hd__maj3_1 A (B=1 C=0): no delay measured ( / ) | SIM tt (25 C, 1.80 V): 1 cells, 24/24 levels ok, 6/6 arcs ok, 0 ngspice messages, 0 failures, ngspice 8.3 s |
 | 5 inv_2 finger unconnected | ils_hd__inv_2 | lvs | caught | LVS ils_hd__inv_2: FAIL (Netlists do not match); Number of devices: 3 **Mismatch** \|Number of devices: 2 **Mismatch**  | LVS ils_hd__inv_2: match uniquely, 0 property errors |
-| 6 Euler order break | ils_hd__maj3_1 | euler_breaks | caught | FAIL euler ils_hd__maj3_1: Euler order with XM1 (n row, column 1) turned round at net VGND: 2 breaks, exhaustive minimum 0 | euler ils_hd__maj3_1: ilsynth's Euler order: 0 breaks, exhaustive minimum 0 ok |
-| 7 LEF pin A moved 0.46 um | ils_hd__tw211_1 | views_lef | caught | MISMATCH ils_hd__tw211_1/A li1: bbox {1.415 1.105 2.185 1.275} vs Magic {0.955 1.105 1.725 1.275} | LEF vs Magic: 0 mismatches (1 cells, 8 pins; 0 pins with other rectangles) |
+| 6 Euler order break | ils_hd__maj3_1 | euler_breaks | caught | FAIL euler ils_hd__maj3_1: Euler order with XM5 (n row, column 1) turned round at net n3: 2 breaks, exhaustive minimum 0 | euler ils_hd__maj3_1: ilsynth's Euler order: 0 breaks, exhaustive minimum 0 ok |
+| 7 LEF pin A moved 0.46 um | ils_hd__tw211_1 | views_lef | caught | MISMATCH ils_hd__tw211_1/A li1: bbox {1.495 1.445 2.270 1.615} vs Magic {1.035 1.445 1.810 1.615} | LEF vs Magic: 0 mismatches (1 cells, 8 pins; 0 pins with other rectangles) |
 | 8 Liberty cell_rise halved | ils_hd__inv_1 | lib_regen | caught | FAIL LIB regen ils_hd__inv_1: committed differs from regenerated (7 lines) | LIB regen ils_hd__inv_1: committed equals regenerated |
-| 8 Liberty cell_rise halved | ils_hd__inv_1 | lib_resim | caught | FAIL LIB resim ils_hd__inv_1 A->Y cell_rise: committed 1.0866 ns, re-simulated 2.1732 ns (-50 %) | LIB resim ils_hd__inv_1: 98 delays within 5 % of the re-simulation |
+| 8 Liberty cell_rise halved | ils_hd__inv_1 | lib_resim | caught | FAIL LIB resim ils_hd__inv_1 A->Y cell_rise: committed 1.1690 ns, re-simulated 2.3381 ns (-50 %) | LIB resim ils_hd__inv_1: 98 delays within 5 % of the re-simulation |
 
-Campaign time: 46.3 s on 8 cores (2026-12-16); per fault (s):
-f1 10.1, f2 2.7, f3 13.6, f4 14.5, f5 2.3, f6 0.1, f7 0.9, f8 2.1.
+Campaign time: 31.3 s on 8 cores (2026-12-16); per fault (s):
+f1 6.6, f2 1.6, f3 8.9, f4 10.6, f5 1.7, f6 0.0, f7 0.6, f8 1.3.
 
 ## Edits and sources
-- f1 edit: li1 edge of VGND moved 0.100 um towards Y: spacing 0.260 -> 0.160 um at x=0.445 y=0.255..0.595
-- f2 edit: the only poly contact (licon) of input A removed at (0.175,1.075) (0.345,1.245); poly and li1 left in place
+- f1 edit: li1 edge of VGND moved 0.065 um towards Y: spacing 0.225 -> 0.160 um at x=0.445 y=0.425..0.595
+- f2 edit: the only poly contact (licon) of input A removed at (0.210,1.075) (0.380,1.245); poly and li1 left in place
 - f3 edit: port labels A and B exchanged
 - f4 edit: inner series node cut: n-diffusion erased (0.670,0.235) (0.780,0.655) between the gates at x=0.510 and x=0.940 um
-- f5 edit: n-diffusion contact of the last nfet finger removed at (1.035,0.295) (1.205,0.465); diffusion and li1 left
+- f5 edit: n-diffusion contact of the last nfet finger removed at (1.035,0.335) (1.205,0.505); diffusion and li1 left
 - f5 extracted nfets Y-VGND: undamaged 1.30 um, damaged 0.65 um
 - f7 LEF: lib/ils_hd.lef (committed)
 - f7 edit: LEF fault: ils_hd__tw211_1/A: 1 rects moved by 0.46 um

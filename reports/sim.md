@@ -14,16 +14,16 @@ values given.
 
 ### tt: 25 C, VDD 1.80 V
 
-ngspice run time 77.2 s; 0 failures.
+ngspice run time 32.4 s; 0 failures.
 
 | cell | arc | other inputs | delay ps |
 |---|---|---|---|
-| ils_hd__inv_1 | A rise -> Y fall | - | 69.2 |
-| ils_hd__inv_1 | A fall -> Y rise | - | 128.5 |
-| ils_hd__inv_2 | A rise -> Y fall | - | 49.7 |
-| ils_hd__inv_2 | A fall -> Y rise | - | 85.0 |
-| ils_hd__buf_1 | A rise -> X rise | - | 169.1 |
-| ils_hd__buf_1 | A fall -> X fall | - | 139.3 |
+| ils_hd__inv_1 | A rise -> Y fall | - | 69.3 |
+| ils_hd__inv_1 | A fall -> Y rise | - | 139.8 |
+| ils_hd__inv_2 | A rise -> Y fall | - | 53.2 |
+| ils_hd__inv_2 | A fall -> Y rise | - | 99.4 |
+| ils_hd__buf_1 | A rise -> X rise | - | 175.4 |
+| ils_hd__buf_1 | A fall -> X fall | - | 141.7 |
 | ils_hd__maj3_1 | A rise -> X rise | B=0 C=1 | 234.8 |
 | ils_hd__maj3_1 | A fall -> X fall | B=0 C=1 | 435.2 |
 | ils_hd__maj3_1 | B rise -> X rise | A=0 C=1 | 232.6 |
@@ -36,75 +36,75 @@ ngspice run time 77.2 s; 0 failures.
 | ils_hd__maj3_1 | B fall -> X fall | A=1 C=0 | 356.9 |
 | ils_hd__maj3_1 | C rise -> X rise | A=1 B=0 | 231.4 |
 | ils_hd__maj3_1 | C fall -> X fall | A=1 B=0 | 355.6 |
-| ils_hd__maji3_1 | A rise -> Y fall | B=0 C=1 | 166.9 |
-| ils_hd__maji3_1 | A fall -> Y rise | B=0 C=1 | 665.9 |
-| ils_hd__maji3_1 | B rise -> Y fall | A=0 C=1 | 164.5 |
-| ils_hd__maji3_1 | B fall -> Y rise | A=0 C=1 | 688.6 |
-| ils_hd__maji3_1 | A rise -> Y fall | B=1 C=0 | 172.3 |
-| ils_hd__maji3_1 | A fall -> Y rise | B=1 C=0 | 629.5 |
-| ils_hd__maji3_1 | C rise -> Y fall | A=0 B=1 | 159.5 |
-| ils_hd__maji3_1 | C fall -> Y rise | A=0 B=1 | 626.8 |
-| ils_hd__maji3_1 | B rise -> Y fall | A=1 C=0 | 176.3 |
-| ils_hd__maji3_1 | B fall -> Y rise | A=1 C=0 | 598.8 |
-| ils_hd__maji3_1 | C rise -> Y fall | A=1 B=0 | 166.3 |
-| ils_hd__maji3_1 | C fall -> Y rise | A=1 B=0 | 590.0 |
-| ils_hd__tw211_1 | A rise -> X rise | B=0 C=0 | 159.1 |
-| ils_hd__tw211_1 | A fall -> X fall | B=0 C=0 | 231.5 |
-| ils_hd__tw211_1 | A rise -> X rise | B=0 C=1 | 159.2 |
-| ils_hd__tw211_1 | A fall -> X fall | B=0 C=1 | 274.1 |
-| ils_hd__tw211_1 | B rise -> X rise | A=0 C=1 | 194.5 |
-| ils_hd__tw211_1 | B fall -> X fall | A=0 C=1 | 306.8 |
-| ils_hd__tw211_1 | A rise -> X rise | B=1 C=0 | 165.5 |
-| ils_hd__tw211_1 | A fall -> X fall | B=1 C=0 | 324.1 |
-| ils_hd__tw211_1 | C rise -> X rise | A=0 B=1 | 198.8 |
-| ils_hd__tw211_1 | C fall -> X fall | A=0 B=1 | 353.5 |
-| ils_hd__maj3lp_1 | A rise -> X rise | B=0 C=1 | 573.4 |
-| ils_hd__maj3lp_1 | A fall -> X fall | B=0 C=1 | 1195.9 |
-| ils_hd__maj3lp_1 | B rise -> X rise | A=0 C=1 | 573.6 |
-| ils_hd__maj3lp_1 | B fall -> X fall | A=0 C=1 | 1246.3 |
-| ils_hd__maj3lp_1 | A rise -> X rise | B=1 C=0 | 552.0 |
-| ils_hd__maj3lp_1 | A fall -> X fall | B=1 C=0 | 1054.9 |
-| ils_hd__maj3lp_1 | C rise -> X rise | A=0 B=1 | 570.3 |
-| ils_hd__maj3lp_1 | C fall -> X fall | A=0 B=1 | 1073.8 |
-| ils_hd__maj3lp_1 | B rise -> X rise | A=1 C=0 | 547.9 |
-| ils_hd__maj3lp_1 | B fall -> X fall | A=1 C=0 | 883.2 |
-| ils_hd__maj3lp_1 | C rise -> X rise | A=1 B=0 | 559.8 |
-| ils_hd__maj3lp_1 | C fall -> X fall | A=1 B=0 | 919.7 |
-| ils_hd__maji3lp_1 | A rise -> Y fall | B=0 C=1 | 295.5 |
-| ils_hd__maji3lp_1 | A fall -> Y rise | B=0 C=1 | 1573.7 |
-| ils_hd__maji3lp_1 | B rise -> Y fall | A=0 C=1 | 277.8 |
-| ils_hd__maji3lp_1 | B fall -> Y rise | A=0 C=1 | 1638.9 |
-| ils_hd__maji3lp_1 | A rise -> Y fall | B=1 C=0 | 308.5 |
-| ils_hd__maji3lp_1 | A fall -> Y rise | B=1 C=0 | 1437.0 |
-| ils_hd__maji3lp_1 | C rise -> Y fall | A=0 B=1 | 269.5 |
-| ils_hd__maji3lp_1 | C fall -> Y rise | A=0 B=1 | 1457.5 |
-| ils_hd__maji3lp_1 | B rise -> Y fall | A=1 C=0 | 307.5 |
-| ils_hd__maji3lp_1 | B fall -> Y rise | A=1 C=0 | 1281.6 |
-| ils_hd__maji3lp_1 | C rise -> Y fall | A=1 B=0 | 285.1 |
-| ils_hd__maji3lp_1 | C fall -> Y rise | A=1 B=0 | 1315.4 |
-| ils_hd__tw211lp_1 | A rise -> X rise | B=0 C=0 | 361.2 |
-| ils_hd__tw211lp_1 | A fall -> X fall | B=0 C=0 | 566.1 |
-| ils_hd__tw211lp_1 | A rise -> X rise | B=0 C=1 | 361.4 |
-| ils_hd__tw211lp_1 | A fall -> X fall | B=0 C=1 | 699.0 |
-| ils_hd__tw211lp_1 | B rise -> X rise | A=0 C=1 | 464.4 |
-| ils_hd__tw211lp_1 | B fall -> X fall | A=0 C=1 | 781.4 |
-| ils_hd__tw211lp_1 | A rise -> X rise | B=1 C=0 | 382.9 |
-| ils_hd__tw211lp_1 | A fall -> X fall | B=1 C=0 | 872.9 |
-| ils_hd__tw211lp_1 | C rise -> X rise | A=0 B=1 | 479.8 |
-| ils_hd__tw211lp_1 | C fall -> X fall | A=0 B=1 | 932.9 |
+| ils_hd__maji3_1 | A rise -> Y fall | B=0 C=1 | 162.2 |
+| ils_hd__maji3_1 | A fall -> Y rise | B=0 C=1 | 645.8 |
+| ils_hd__maji3_1 | B rise -> Y fall | A=0 C=1 | 157.7 |
+| ils_hd__maji3_1 | B fall -> Y rise | A=0 C=1 | 660.8 |
+| ils_hd__maji3_1 | A rise -> Y fall | B=1 C=0 | 167.9 |
+| ils_hd__maji3_1 | A fall -> Y rise | B=1 C=0 | 610.2 |
+| ils_hd__maji3_1 | C rise -> Y fall | A=0 B=1 | 154.3 |
+| ils_hd__maji3_1 | C fall -> Y rise | A=0 B=1 | 604.3 |
+| ils_hd__maji3_1 | B rise -> Y fall | A=1 C=0 | 169.8 |
+| ils_hd__maji3_1 | B fall -> Y rise | A=1 C=0 | 572.1 |
+| ils_hd__maji3_1 | C rise -> Y fall | A=1 B=0 | 160.8 |
+| ils_hd__maji3_1 | C fall -> Y rise | A=1 B=0 | 567.4 |
+| ils_hd__tw211_1 | A rise -> X rise | B=0 C=0 | 170.1 |
+| ils_hd__tw211_1 | A fall -> X fall | B=0 C=0 | 230.1 |
+| ils_hd__tw211_1 | A rise -> X rise | B=0 C=1 | 170.2 |
+| ils_hd__tw211_1 | A fall -> X fall | B=0 C=1 | 272.3 |
+| ils_hd__tw211_1 | B rise -> X rise | A=0 C=1 | 204.5 |
+| ils_hd__tw211_1 | B fall -> X fall | A=0 C=1 | 304.7 |
+| ils_hd__tw211_1 | A rise -> X rise | B=1 C=0 | 176.2 |
+| ils_hd__tw211_1 | A fall -> X fall | B=1 C=0 | 322.4 |
+| ils_hd__tw211_1 | C rise -> X rise | A=0 B=1 | 208.6 |
+| ils_hd__tw211_1 | C fall -> X fall | A=0 B=1 | 351.4 |
+| ils_hd__maj3lp_1 | A rise -> X rise | B=0 C=1 | 571.0 |
+| ils_hd__maj3lp_1 | A fall -> X fall | B=0 C=1 | 1198.3 |
+| ils_hd__maj3lp_1 | B rise -> X rise | A=0 C=1 | 578.0 |
+| ils_hd__maj3lp_1 | B fall -> X fall | A=0 C=1 | 1248.3 |
+| ils_hd__maj3lp_1 | A rise -> X rise | B=1 C=0 | 553.7 |
+| ils_hd__maj3lp_1 | A fall -> X fall | B=1 C=0 | 1057.1 |
+| ils_hd__maj3lp_1 | C rise -> X rise | A=0 B=1 | 571.9 |
+| ils_hd__maj3lp_1 | C fall -> X fall | A=0 B=1 | 1075.2 |
+| ils_hd__maj3lp_1 | B rise -> X rise | A=1 C=0 | 551.0 |
+| ils_hd__maj3lp_1 | B fall -> X fall | A=1 C=0 | 885.6 |
+| ils_hd__maj3lp_1 | C rise -> X rise | A=1 B=0 | 559.4 |
+| ils_hd__maj3lp_1 | C fall -> X fall | A=1 B=0 | 919.3 |
+| ils_hd__maji3lp_1 | A rise -> Y fall | B=0 C=1 | 286.0 |
+| ils_hd__maji3lp_1 | A fall -> Y rise | B=0 C=1 | 1527.3 |
+| ils_hd__maji3lp_1 | B rise -> Y fall | A=0 C=1 | 276.7 |
+| ils_hd__maji3lp_1 | B fall -> Y rise | A=0 C=1 | 1624.7 |
+| ils_hd__maji3lp_1 | A rise -> Y fall | B=1 C=0 | 299.6 |
+| ils_hd__maji3lp_1 | A fall -> Y rise | B=1 C=0 | 1390.0 |
+| ils_hd__maji3lp_1 | C rise -> Y fall | A=0 B=1 | 263.0 |
+| ils_hd__maji3lp_1 | C fall -> Y rise | A=0 B=1 | 1424.6 |
+| ils_hd__maji3lp_1 | B rise -> Y fall | A=1 C=0 | 304.8 |
+| ils_hd__maji3lp_1 | B fall -> Y rise | A=1 C=0 | 1267.6 |
+| ils_hd__maji3lp_1 | C rise -> Y fall | A=1 B=0 | 279.5 |
+| ils_hd__maji3lp_1 | C fall -> Y rise | A=1 B=0 | 1282.6 |
+| ils_hd__tw211lp_1 | A rise -> X rise | B=0 C=0 | 373.8 |
+| ils_hd__tw211lp_1 | A fall -> X fall | B=0 C=0 | 564.3 |
+| ils_hd__tw211lp_1 | A rise -> X rise | B=0 C=1 | 374.1 |
+| ils_hd__tw211lp_1 | A fall -> X fall | B=0 C=1 | 696.5 |
+| ils_hd__tw211lp_1 | B rise -> X rise | A=0 C=1 | 475.9 |
+| ils_hd__tw211lp_1 | B fall -> X fall | A=0 C=1 | 778.9 |
+| ils_hd__tw211lp_1 | A rise -> X rise | B=1 C=0 | 395.2 |
+| ils_hd__tw211lp_1 | A fall -> X fall | B=1 C=0 | 871.0 |
+| ils_hd__tw211lp_1 | C rise -> X rise | A=0 B=1 | 489.8 |
+| ils_hd__tw211lp_1 | C fall -> X fall | A=0 B=1 | 931.1 |
 
 ### ss: 100 C, VDD 1.60 V
 
-ngspice run time 66.9 s; 0 failures.
+ngspice run time 33.6 s; 0 failures.
 
 | cell | arc | other inputs | delay ps |
 |---|---|---|---|
 | ils_hd__inv_1 | A rise -> Y fall | - | 94.7 |
-| ils_hd__inv_1 | A fall -> Y rise | - | 168.3 |
-| ils_hd__inv_2 | A rise -> Y fall | - | 65.5 |
-| ils_hd__inv_2 | A fall -> Y rise | - | 108.4 |
-| ils_hd__buf_1 | A rise -> X rise | - | 237.0 |
-| ils_hd__buf_1 | A fall -> X fall | - | 197.2 |
+| ils_hd__inv_1 | A fall -> Y rise | - | 181.7 |
+| ils_hd__inv_2 | A rise -> Y fall | - | 70.4 |
+| ils_hd__inv_2 | A fall -> Y rise | - | 127.1 |
+| ils_hd__buf_1 | A rise -> X rise | - | 244.3 |
+| ils_hd__buf_1 | A fall -> X fall | - | 200.2 |
 | ils_hd__maj3_1 | A rise -> X rise | B=0 C=1 | 363.0 |
 | ils_hd__maj3_1 | A fall -> X fall | B=0 C=1 | 722.1 |
 | ils_hd__maj3_1 | B rise -> X rise | A=0 C=1 | 360.1 |
@@ -117,62 +117,62 @@ ngspice run time 66.9 s; 0 failures.
 | ils_hd__maj3_1 | B fall -> X fall | A=1 C=0 | 595.0 |
 | ils_hd__maj3_1 | C rise -> X rise | A=1 B=0 | 353.3 |
 | ils_hd__maj3_1 | C fall -> X fall | A=1 B=0 | 595.9 |
-| ils_hd__maji3_1 | A rise -> Y fall | B=0 C=1 | 284.5 |
-| ils_hd__maji3_1 | A fall -> Y rise | B=0 C=1 | 1098.5 |
-| ils_hd__maji3_1 | B rise -> Y fall | A=0 C=1 | 279.0 |
-| ils_hd__maji3_1 | B fall -> Y rise | A=0 C=1 | 1138.7 |
-| ils_hd__maji3_1 | A rise -> Y fall | B=1 C=0 | 295.4 |
-| ils_hd__maji3_1 | A fall -> Y rise | B=1 C=0 | 1037.4 |
-| ils_hd__maji3_1 | C rise -> Y fall | A=0 B=1 | 268.4 |
-| ils_hd__maji3_1 | C fall -> Y rise | A=0 B=1 | 1032.5 |
-| ils_hd__maji3_1 | B rise -> Y fall | A=1 C=0 | 300.4 |
-| ils_hd__maji3_1 | B fall -> Y rise | A=1 C=0 | 986.7 |
-| ils_hd__maji3_1 | C rise -> Y fall | A=1 B=0 | 280.4 |
-| ils_hd__maji3_1 | C fall -> Y rise | A=1 B=0 | 971.0 |
-| ils_hd__tw211_1 | A rise -> X rise | B=0 C=0 | 225.3 |
-| ils_hd__tw211_1 | A fall -> X fall | B=0 C=0 | 369.2 |
-| ils_hd__tw211_1 | A rise -> X rise | B=0 C=1 | 225.5 |
-| ils_hd__tw211_1 | A fall -> X fall | B=0 C=1 | 448.7 |
-| ils_hd__tw211_1 | B rise -> X rise | A=0 C=1 | 292.5 |
-| ils_hd__tw211_1 | B fall -> X fall | A=0 C=1 | 500.4 |
-| ils_hd__tw211_1 | A rise -> X rise | B=1 C=0 | 235.6 |
-| ils_hd__tw211_1 | A fall -> X fall | B=1 C=0 | 525.8 |
-| ils_hd__tw211_1 | C rise -> X rise | A=0 B=1 | 302.4 |
-| ils_hd__tw211_1 | C fall -> X fall | A=0 B=1 | 570.7 |
-| ils_hd__maj3lp_1 | A rise -> X rise | B=0 C=1 | 919.5 |
-| ils_hd__maj3lp_1 | A fall -> X fall | B=0 C=1 | 1773.0 |
-| ils_hd__maj3lp_1 | B rise -> X rise | A=0 C=1 | 922.9 |
-| ils_hd__maj3lp_1 | B fall -> X fall | A=0 C=1 | 1838.7 |
-| ils_hd__maj3lp_1 | A rise -> X rise | B=1 C=0 | 883.2 |
-| ils_hd__maj3lp_1 | A fall -> X fall | B=1 C=0 | 1572.6 |
-| ils_hd__maj3lp_1 | C rise -> X rise | A=0 B=1 | 914.6 |
-| ils_hd__maj3lp_1 | C fall -> X fall | A=0 B=1 | 1596.9 |
-| ils_hd__maj3lp_1 | B rise -> X rise | A=1 C=0 | 874.1 |
-| ils_hd__maj3lp_1 | B fall -> X fall | A=1 C=0 | 1333.3 |
-| ils_hd__maj3lp_1 | C rise -> X rise | A=1 B=0 | 891.1 |
-| ils_hd__maj3lp_1 | C fall -> X fall | A=1 B=0 | 1381.9 |
-| ils_hd__maji3lp_1 | A rise -> Y fall | B=0 C=1 | 501.5 |
-| ils_hd__maji3lp_1 | A fall -> Y rise | B=0 C=1 | 2251.1 |
-| ils_hd__maji3lp_1 | B rise -> Y fall | A=0 C=1 | 468.2 |
-| ils_hd__maji3lp_1 | B fall -> Y rise | A=0 C=1 | 2328.4 |
-| ils_hd__maji3lp_1 | A rise -> Y fall | B=1 C=0 | 526.4 |
-| ils_hd__maji3lp_1 | A fall -> Y rise | B=1 C=0 | 2052.4 |
-| ils_hd__maji3lp_1 | C rise -> Y fall | A=0 B=1 | 451.7 |
-| ils_hd__maji3lp_1 | C fall -> Y rise | A=0 B=1 | 2069.9 |
-| ils_hd__maji3lp_1 | B rise -> Y fall | A=1 C=0 | 521.2 |
-| ils_hd__maji3lp_1 | B fall -> Y rise | A=1 C=0 | 1824.8 |
-| ils_hd__maji3lp_1 | C rise -> Y fall | A=1 B=0 | 479.5 |
-| ils_hd__maji3lp_1 | C fall -> Y rise | A=1 B=0 | 1865.9 |
-| ils_hd__tw211lp_1 | A rise -> X rise | B=0 C=0 | 542.7 |
-| ils_hd__tw211lp_1 | A fall -> X fall | B=0 C=0 | 822.9 |
-| ils_hd__tw211lp_1 | A rise -> X rise | B=0 C=1 | 542.9 |
-| ils_hd__tw211lp_1 | A fall -> X fall | B=0 C=1 | 1039.0 |
-| ils_hd__tw211lp_1 | B rise -> X rise | A=0 C=1 | 733.2 |
-| ils_hd__tw211lp_1 | B fall -> X fall | A=0 C=1 | 1156.7 |
-| ils_hd__tw211lp_1 | A rise -> X rise | B=1 C=0 | 581.1 |
-| ils_hd__tw211lp_1 | A fall -> X fall | B=1 C=0 | 1280.5 |
-| ils_hd__tw211lp_1 | C rise -> X rise | A=0 B=1 | 760.5 |
-| ils_hd__tw211lp_1 | C fall -> X fall | A=0 B=1 | 1367.3 |
+| ils_hd__maji3_1 | A rise -> Y fall | B=0 C=1 | 276.4 |
+| ils_hd__maji3_1 | A fall -> Y rise | B=0 C=1 | 1066.2 |
+| ils_hd__maji3_1 | B rise -> Y fall | A=0 C=1 | 267.4 |
+| ils_hd__maji3_1 | B fall -> Y rise | A=0 C=1 | 1092.8 |
+| ils_hd__maji3_1 | A rise -> Y fall | B=1 C=0 | 287.4 |
+| ils_hd__maji3_1 | A fall -> Y rise | B=1 C=0 | 1005.9 |
+| ils_hd__maji3_1 | C rise -> Y fall | A=0 B=1 | 258.8 |
+| ils_hd__maji3_1 | C fall -> Y rise | A=0 B=1 | 995.4 |
+| ils_hd__maji3_1 | B rise -> Y fall | A=1 C=0 | 288.8 |
+| ils_hd__maji3_1 | B fall -> Y rise | A=1 C=0 | 941.9 |
+| ils_hd__maji3_1 | C rise -> Y fall | A=1 B=0 | 270.8 |
+| ils_hd__maji3_1 | C fall -> Y rise | A=1 B=0 | 933.8 |
+| ils_hd__tw211_1 | A rise -> X rise | B=0 C=0 | 237.6 |
+| ils_hd__tw211_1 | A fall -> X fall | B=0 C=0 | 366.8 |
+| ils_hd__tw211_1 | A rise -> X rise | B=0 C=1 | 237.7 |
+| ils_hd__tw211_1 | A fall -> X fall | B=0 C=1 | 445.6 |
+| ils_hd__tw211_1 | B rise -> X rise | A=0 C=1 | 303.3 |
+| ils_hd__tw211_1 | B fall -> X fall | A=0 C=1 | 496.7 |
+| ils_hd__tw211_1 | A rise -> X rise | B=1 C=0 | 247.7 |
+| ils_hd__tw211_1 | A fall -> X fall | B=1 C=0 | 522.9 |
+| ils_hd__tw211_1 | C rise -> X rise | A=0 B=1 | 312.6 |
+| ils_hd__tw211_1 | C fall -> X fall | A=0 B=1 | 567.2 |
+| ils_hd__maj3lp_1 | A rise -> X rise | B=0 C=1 | 917.3 |
+| ils_hd__maj3lp_1 | A fall -> X fall | B=0 C=1 | 1777.5 |
+| ils_hd__maj3lp_1 | B rise -> X rise | A=0 C=1 | 929.3 |
+| ils_hd__maj3lp_1 | B fall -> X fall | A=0 C=1 | 1841.4 |
+| ils_hd__maj3lp_1 | A rise -> X rise | B=1 C=0 | 884.9 |
+| ils_hd__maj3lp_1 | A fall -> X fall | B=1 C=0 | 1576.5 |
+| ils_hd__maj3lp_1 | C rise -> X rise | A=0 B=1 | 917.4 |
+| ils_hd__maj3lp_1 | C fall -> X fall | A=0 B=1 | 1599.7 |
+| ils_hd__maj3lp_1 | B rise -> X rise | A=1 C=0 | 877.8 |
+| ils_hd__maj3lp_1 | B fall -> X fall | A=1 C=0 | 1337.5 |
+| ils_hd__maj3lp_1 | C rise -> X rise | A=1 B=0 | 891.5 |
+| ils_hd__maj3lp_1 | C fall -> X fall | A=1 B=0 | 1384.5 |
+| ils_hd__maji3lp_1 | A rise -> Y fall | B=0 C=1 | 484.7 |
+| ils_hd__maji3lp_1 | A fall -> Y rise | B=0 C=1 | 2183.9 |
+| ils_hd__maji3lp_1 | B rise -> Y fall | A=0 C=1 | 465.8 |
+| ils_hd__maji3lp_1 | B fall -> Y rise | A=0 C=1 | 2308.6 |
+| ils_hd__maji3lp_1 | A rise -> Y fall | B=1 C=0 | 510.5 |
+| ils_hd__maji3lp_1 | A fall -> Y rise | B=1 C=0 | 1984.3 |
+| ils_hd__maji3lp_1 | C rise -> Y fall | A=0 B=1 | 440.6 |
+| ils_hd__maji3lp_1 | C fall -> Y rise | A=0 B=1 | 2023.2 |
+| ils_hd__maji3lp_1 | B rise -> Y fall | A=1 C=0 | 516.9 |
+| ils_hd__maji3lp_1 | B fall -> Y rise | A=1 C=0 | 1805.8 |
+| ils_hd__maji3lp_1 | C rise -> Y fall | A=1 B=0 | 469.9 |
+| ils_hd__maji3lp_1 | C fall -> Y rise | A=1 B=0 | 1819.7 |
+| ils_hd__tw211lp_1 | A rise -> X rise | B=0 C=0 | 556.2 |
+| ils_hd__tw211lp_1 | A fall -> X fall | B=0 C=0 | 820.5 |
+| ils_hd__tw211lp_1 | A rise -> X rise | B=0 C=1 | 556.4 |
+| ils_hd__tw211lp_1 | A fall -> X fall | B=0 C=1 | 1035.6 |
+| ils_hd__tw211lp_1 | B rise -> X rise | A=0 C=1 | 745.1 |
+| ils_hd__tw211lp_1 | B fall -> X fall | A=0 C=1 | 1153.3 |
+| ils_hd__tw211lp_1 | A rise -> X rise | B=1 C=0 | 594.1 |
+| ils_hd__tw211lp_1 | A fall -> X fall | B=1 C=0 | 1277.7 |
+| ils_hd__tw211lp_1 | C rise -> X rise | A=0 B=1 | 770.3 |
+| ils_hd__tw211lp_1 | C fall -> X fall | A=0 B=1 | 1364.9 |
 
 ## Standby leakage, mean over input states
 
@@ -190,22 +190,22 @@ themselves, and ours (R+C) for what the layout leaks.
 | cell | corner | ours (R+C) pA | VPB share | ours (no junctions) pA | kit cell | kit pA | ours/kit | goal <= 0.5 |
 |---|---|---|---|---|---|---|---|---|
 | ils_hd__inv_1 | tt | 0.811 | 93% | 0.820 | inv_1 | 0.820 | 0.99 | missed |
-| ils_hd__inv_2 | tt | 1.621 | 93% | 1.640 | inv_2 | 1.640 | 0.99 | missed |
+| ils_hd__inv_2 | tt | 1.622 | 93% | 1.640 | inv_2 | 1.640 | 0.99 | missed |
 | ils_hd__buf_1 | tt | 1.532 | 95% | 1.550 | buf_1 | 1.550 | 0.99 | missed |
 | ils_hd__maj3_1 | tt | 3.403 | 97% | 3.462 | maj3_1 | 3.463 | 0.98 | missed |
-| ils_hd__maji3_1 | tt | 2.589 | 99% | 2.640 | maj3_1 | 3.463 | 0.75 | missed |
+| ils_hd__maji3_1 | tt | 2.590 | 99% | 2.641 | maj3_1 | 3.463 | 0.75 | missed |
 | ils_hd__tw211_1 | tt | 1.801 | 95% | 1.830 | a21o_1 | 1.506 | 1.20 | missed |
 | ils_hd__maj3lp_1 | tt | 1.551 | 86% | 1.608 | maj3_1 | 3.463 | 0.45 | met |
-| ils_hd__maji3lp_1 | tt | 1.446 | 89% | 1.494 | maj3_1 | 3.463 | 0.42 | met |
-| ils_hd__tw211lp_1 | tt | 0.787 | 77% | 0.816 | a21o_1 | 1.506 | 0.52 | missed |
+| ils_hd__maji3lp_1 | tt | 1.448 | 89% | 1.495 | maj3_1 | 3.463 | 0.42 | met |
+| ils_hd__tw211lp_1 | tt | 0.787 | 77% | 0.815 | a21o_1 | 1.506 | 0.52 | missed |
 | ils_hd__inv_1 | ss | 3.255 | 30% | 1.769 | inv_1 | 1.769 | 1.84 | missed |
-| ils_hd__inv_2 | ss | 4.290 | 13% | 3.538 | inv_2 | 3.538 | 1.21 | missed |
+| ils_hd__inv_2 | ss | 6.511 | 30% | 3.538 | inv_2 | 3.538 | 1.84 | missed |
 | ils_hd__buf_1 | ss | 4.283 | 41% | 1.734 | buf_1 | 1.734 | 2.47 | missed |
 | ils_hd__maj3_1 | ss | 6.332 | 44% | 2.649 | maj3_1 | 2.648 | 2.39 | missed |
-| ils_hd__maji3_1 | ss | 3.074 | 58% | 0.876 | maj3_1 | 2.648 | 1.16 | missed |
-| ils_hd__tw211_1 | ss | 5.113 | 37% | 2.463 | a21o_1 | 4.192 | 1.22 | missed |
+| ils_hd__maji3_1 | ss | 3.071 | 58% | 0.875 | maj3_1 | 2.648 | 1.16 | missed |
+| ils_hd__tw211_1 | ss | 5.112 | 37% | 2.462 | a21o_1 | 4.192 | 1.22 | missed |
 | ils_hd__maj3lp_1 | ss | 12.092 | 25% | 6.556 | maj3_1 | 2.648 | 4.57 | missed |
-| ils_hd__maji3lp_1 | ss | 8.635 | 24% | 4.904 | maj3_1 | 2.648 | 3.26 | missed |
-| ils_hd__tw211lp_1 | ss | 8.776 | 23% | 5.192 | a21o_1 | 4.192 | 2.09 | missed |
+| ils_hd__maji3lp_1 | ss | 8.640 | 24% | 4.909 | maj3_1 | 2.648 | 3.26 | missed |
+| ils_hd__tw211lp_1 | ss | 8.777 | 23% | 5.192 | a21o_1 | 4.192 | 2.09 | missed |
 
-Leakage goal: missed by ils_hd__inv_1 tt (0.99), ils_hd__inv_2 tt (0.99), ils_hd__buf_1 tt (0.99), ils_hd__maj3_1 tt (0.98), ils_hd__maji3_1 tt (0.75), ils_hd__tw211_1 tt (1.20), ils_hd__tw211lp_1 tt (0.52), ils_hd__inv_1 ss (1.84), ils_hd__inv_2 ss (1.21), ils_hd__buf_1 ss (2.47), ils_hd__maj3_1 ss (2.39), ils_hd__maji3_1 ss (1.16), ils_hd__tw211_1 ss (1.22), ils_hd__maj3lp_1 ss (4.57), ils_hd__maji3lp_1 ss (3.26), ils_hd__tw211lp_1 ss (2.09).
+Leakage goal: missed by ils_hd__inv_1 tt (0.99), ils_hd__inv_2 tt (0.99), ils_hd__buf_1 tt (0.99), ils_hd__maj3_1 tt (0.98), ils_hd__maji3_1 tt (0.75), ils_hd__tw211_1 tt (1.20), ils_hd__tw211lp_1 tt (0.52), ils_hd__inv_1 ss (1.84), ils_hd__inv_2 ss (1.84), ils_hd__buf_1 ss (2.47), ils_hd__maj3_1 ss (2.39), ils_hd__maji3_1 ss (1.16), ils_hd__tw211_1 ss (1.22), ils_hd__maj3lp_1 ss (4.57), ils_hd__maji3lp_1 ss (3.26), ils_hd__tw211lp_1 ss (2.09).

@@ -2,28 +2,28 @@
 
 Written by `make test` (`scripts/unmet.tcl`, `tests/checks/90_unmet.sh`) from the figures it measured, against the targets declared in `cells/targets.tcl`; never edited by hand. One row per figure not met; a figure that could not be measured is not met. `.ci/run` prints this list before its last line, adding the CI time when it misses its target, and `make release` refuses while the list holds a row.
 
-**31 figures not yet met.**
+**32 figures not yet met.**
 
 | target | cell or design | target value | measured | detail | source |
 |---|---|---|---|---|---|
 | leak_tt_standard | ils_hd__inv_1 | <= 0.5x | 0.989x (0.811 pA vs 0.820 pA, 2 states) | reports/sim.md | issue 13 (standard cells at most 0.5x the nearest kit cell at tt and ss); issue 17 goal 4 |
-| leak_tt_standard | ils_hd__inv_2 | <= 0.5x | 0.988x (1.621 pA vs 1.640 pA, 2 states) | reports/sim.md | issue 13 (standard cells at most 0.5x the nearest kit cell at tt and ss); issue 17 goal 4 |
+| leak_tt_standard | ils_hd__inv_2 | <= 0.5x | 0.989x (1.622 pA vs 1.640 pA, 2 states) | reports/sim.md | issue 13 (standard cells at most 0.5x the nearest kit cell at tt and ss); issue 17 goal 4 |
 | leak_tt_standard | ils_hd__buf_1 | <= 0.5x | 0.988x (1.532 pA vs 1.550 pA, 2 states) | reports/sim.md | issue 13 (standard cells at most 0.5x the nearest kit cell at tt and ss); issue 17 goal 4 |
 | leak_tt_standard | ils_hd__maj3_1 | <= 0.5x | 0.983x (3.403 pA vs 3.463 pA, 8 states) | reports/sim.md | issue 13 (standard cells at most 0.5x the nearest kit cell at tt and ss); issue 17 goal 4 |
-| leak_tt_standard | ils_hd__maji3_1 | <= 0.5x | 0.748x (2.589 pA vs 3.463 pA, 8 states) | reports/sim.md | issue 13 (standard cells at most 0.5x the nearest kit cell at tt and ss); issue 17 goal 4 |
+| leak_tt_standard | ils_hd__maji3_1 | <= 0.5x | 0.748x (2.590 pA vs 3.463 pA, 8 states) | reports/sim.md | issue 13 (standard cells at most 0.5x the nearest kit cell at tt and ss); issue 17 goal 4 |
 | leak_tt_standard | ils_hd__tw211_1 | <= 0.5x | 1.196x (1.801 pA vs 1.506 pA, 8 states) | reports/sim.md | issue 13 (standard cells at most 0.5x the nearest kit cell at tt and ss); issue 17 goal 4 |
 | leak_ss_standard | ils_hd__inv_1 | <= 0.5x | 1.840x (3.255 pA vs 1.769 pA, 2 states) | reports/sim.md | issue 13 (standard cells at most 0.5x the nearest kit cell at tt and ss) |
-| leak_ss_standard | ils_hd__inv_2 | <= 0.5x | 1.212x (4.290 pA vs 3.538 pA, 2 states) | reports/sim.md | issue 13 (standard cells at most 0.5x the nearest kit cell at tt and ss) |
+| leak_ss_standard | ils_hd__inv_2 | <= 0.5x | 1.840x (6.511 pA vs 3.538 pA, 2 states) | reports/sim.md | issue 13 (standard cells at most 0.5x the nearest kit cell at tt and ss) |
 | leak_ss_standard | ils_hd__buf_1 | <= 0.5x | 2.471x (4.284 pA vs 1.734 pA, 2 states) | reports/sim.md | issue 13 (standard cells at most 0.5x the nearest kit cell at tt and ss) |
 | leak_ss_standard | ils_hd__maj3_1 | <= 0.5x | 2.392x (6.332 pA vs 2.648 pA, 8 states) | reports/sim.md | issue 13 (standard cells at most 0.5x the nearest kit cell at tt and ss) |
-| leak_ss_standard | ils_hd__maji3_1 | <= 0.5x | 1.161x (3.074 pA vs 2.648 pA, 8 states) | reports/sim.md | issue 13 (standard cells at most 0.5x the nearest kit cell at tt and ss) |
-| leak_ss_standard | ils_hd__tw211_1 | <= 0.5x | 1.220x (5.113 pA vs 4.192 pA, 8 states) | reports/sim.md | issue 13 (standard cells at most 0.5x the nearest kit cell at tt and ss) |
+| leak_ss_standard | ils_hd__maji3_1 | <= 0.5x | 1.160x (3.071 pA vs 2.648 pA, 8 states) | reports/sim.md | issue 13 (standard cells at most 0.5x the nearest kit cell at tt and ss) |
+| leak_ss_standard | ils_hd__tw211_1 | <= 0.5x | 1.220x (5.112 pA vs 4.192 pA, 8 states) | reports/sim.md | issue 13 (standard cells at most 0.5x the nearest kit cell at tt and ss) |
 | leak_tt_lp | ils_hd__maj3lp_1 | <= 0.25x | 0.448x (1.551 pA vs 3.463 pA, 8 states) | reports/longl.md | issue 13 (lp variants at most 0.25x at tt and ss); issue 17 goal 4 |
-| leak_tt_lp | ils_hd__maji3lp_1 | <= 0.25x | 0.418x (1.446 pA vs 3.463 pA, 8 states) | reports/longl.md | issue 13 (lp variants at most 0.25x at tt and ss); issue 17 goal 4 |
+| leak_tt_lp | ils_hd__maji3lp_1 | <= 0.25x | 0.418x (1.448 pA vs 3.463 pA, 8 states) | reports/longl.md | issue 13 (lp variants at most 0.25x at tt and ss); issue 17 goal 4 |
 | leak_tt_lp | ils_hd__tw211lp_1 | <= 0.25x | 0.523x (0.787 pA vs 1.506 pA, 8 states) | reports/longl.md | issue 13 (lp variants at most 0.25x at tt and ss); issue 17 goal 4 |
 | leak_ss_lp | ils_hd__maj3lp_1 | <= 0.25x | 4.567x (12.092 pA vs 2.648 pA, 8 states) | reports/longl.md | issue 13 (lp variants at most 0.25x at tt and ss) |
-| leak_ss_lp | ils_hd__maji3lp_1 | <= 0.25x | 3.261x (8.635 pA vs 2.648 pA, 8 states) | reports/longl.md | issue 13 (lp variants at most 0.25x at tt and ss) |
-| leak_ss_lp | ils_hd__tw211lp_1 | <= 0.25x | 2.094x (8.776 pA vs 4.192 pA, 8 states) | reports/longl.md | issue 13 (lp variants at most 0.25x at tt and ss) |
+| leak_ss_lp | ils_hd__maji3lp_1 | <= 0.25x | 3.263x (8.640 pA vs 2.648 pA, 8 states) | reports/longl.md | issue 13 (lp variants at most 0.25x at tt and ss) |
+| leak_ss_lp | ils_hd__tw211lp_1 | <= 0.25x | 2.094x (8.777 pA vs 4.192 pA, 8 states) | reports/longl.md | issue 13 (lp variants at most 0.25x at tt and ss) |
 | leakx_tt_standard | every standard cell | <= 0.5x | not measured (reports/leakage.csv has no column kit_extracted_leakage_A) | reports/sim.md | issue 17 goal 4 (standard cells at most 0.5x the kit-extracted cell at tt) |
 | leakx_ss_standard | every standard cell | <= 1.0x | not measured (reports/leakage.csv has no column kit_extracted_leakage_A) | reports/sim.md | issue 17 goal 4 (standard cells at most 1.0x the kit-extracted cell at ss) |
 | leakx_tt_lp | every lp cell | <= 0.25x | not measured (reports/leakage.csv has no column kit_extracted_leakage_A) | reports/longl.md | issue 17 goal 4 (lp variants at most 0.25x the kit-extracted cell at tt) |
@@ -37,6 +37,7 @@ Written by `make test` (`scripts/unmet.tcl`, `tests/checks/90_unmet.sh`) from th
 | synth_maj3_1 | ils_hd__maj3_1 | <= 15 s | not measured (reports/bench.tsv absent: make bench) | reports/bench.md | issue 12 (maj3_1 at most 15 s, one core) |
 | synth_cell | every library cell | <= 60 s | not measured (reports/bench.tsv absent: make bench) | reports/bench.md | issue 12 (every release-2 cell at most 60 s, one core) |
 | synth_library | make_library_2cores | <= 300 s | not measured (reports/bench.tsv absent: make bench) | reports/bench.md | issue 12 (the whole make of the library at most 5 minutes on 2 cores) |
+| synth_scaling | every library cell | <= 120 s | not measured (reports/bench_scaling.tsv absent: make bench) | reports/bench.md | issue 12 (a generator that scales to 20- to 50-device and multi-stage cells; the bench's budget per cell) |
 
 ## Every target
 
@@ -59,4 +60,5 @@ Written by `make test` (`scripts/unmet.tcl`, `tests/checks/90_unmet.sh`) from th
 | synth_maj3_1 | synthesis of ils_hd__maj3_1, one core, wall time | <= 15 s | 1 | 0 |
 | synth_cell | synthesis of each library cell, one core, wall time | <= 60 s | 1 | 0 |
 | synth_library | the whole make of the library on 2 cores, wall time | <= 300 s | 1 | 0 |
+| synth_scaling | each cell of the scaling series (tests/cases/scaling, 2 to 62 devices) placed and routed within the bench budget, one core | <= 120 s | 1 | 0 |
 | ci_time | wall time of .ci/run (clean make test) on 2 cores | <= 3600 s | by .ci/run | - |

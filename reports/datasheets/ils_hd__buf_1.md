@@ -52,8 +52,8 @@ held at the values given (reports/sim.md).
 
 | arc | other inputs | tt: 25 C, VDD 1.80 V ps | ss: 100 C, VDD 1.60 V ps |
 |---|---|---|---|
-| A rise -> X rise | - | 169.1 | 237.0 |
-| A fall -> X fall | - | 139.3 | 197.2 |
+| A rise -> X rise | - | 175.4 | 244.3 |
+| A fall -> X fall | - | 141.7 | 200.2 |
 
 ## Timing and energy from the Liberty
 
@@ -72,22 +72,22 @@ charge bookkeeping gives some back.
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | A -> X | positive | 115.5 / 100.0 | 110.5 / 100.2 | 91.2 / 70.6 | 44.2 / 39.1 | 13.12 / 12.51 | 3.07 / 3.63 |
+| A -> X | A -> X | positive | 119.2 / 100.0 | 112.7 / 100.2 | 96.6 / 70.6 | 45.0 / 39.1 | 13.16 / 12.51 | 2.86 / 3.63 |
 
 ### ss: 100 C, VDD 1.60 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | A -> X | positive | 163.3 / 170.7 | 156.6 / 171.1 | 126.6 / 114.6 | 66.8 / 74.9 | 10.70 / 10.41 | 2.63 / 3.40 |
+| A -> X | A -> X | positive | 167.5 / 170.7 | 159.3 / 171.1 | 132.2 / 114.6 | 67.6 / 74.9 | 10.73 / 10.41 | 2.48 / 3.40 |
 
 ### ff: -40 C, VDD 1.95 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | A -> X | positive | 90.1 / 68.6 | 85.8 / 71.7 | 75.7 / 52.2 | 33.0 / 27.1 | 14.96 / 14.10 | 3.32 / 3.70 |
+| A -> X | A -> X | positive | 93.1 / 68.6 | 87.5 / 71.7 | 80.6 / 52.2 | 33.6 / 27.1 | 15.02 / 14.10 | 3.07 / 3.70 |
 
 ### Input pin capacitance, fF (ours / kit)
 
 | pin | kit pin | tt | ss | ff |
 |---|---|---|---|---|
-| A | A | 2.11 / 2.10 | 2.06 / 2.06 | 2.15 / 2.16 |
+| A | A | 2.09 / 2.10 | 2.05 / 2.06 | 2.13 / 2.16 |

@@ -52,8 +52,8 @@ held at the values given (reports/sim.md).
 
 | arc | other inputs | tt: 25 C, VDD 1.80 V ps | ss: 100 C, VDD 1.60 V ps |
 |---|---|---|---|
-| A rise -> Y fall | - | 69.2 | 94.7 |
-| A fall -> Y rise | - | 128.5 | 168.3 |
+| A rise -> Y fall | - | 69.3 | 94.7 |
+| A fall -> Y rise | - | 139.8 | 181.7 |
 
 ## Timing and energy from the Liberty
 
@@ -72,22 +72,22 @@ charge bookkeeping gives some back.
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> Y | A -> Y | negative | 83.5 / 63.4 | 47.4 / 44.8 | 76.4 / 51.8 | 34.5 / 30.6 | 16.36 / 14.92 | -9.67 / -9.35 |
+| A -> Y | A -> Y | negative | 90.2 / 63.4 | 47.4 / 44.8 | 86.2 / 51.8 | 34.5 / 30.6 | 16.35 / 14.92 | -9.66 / -9.35 |
 
 ### ss: 100 C, VDD 1.60 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> Y | A -> Y | negative | 108.5 / 87.7 | 63.7 / 72.5 | 103.9 / 78.7 | 48.8 / 55.0 | 13.25 / 12.39 | -7.55 / -7.15 |
+| A -> Y | A -> Y | negative | 116.5 / 87.7 | 63.7 / 72.5 | 114.6 / 78.7 | 48.7 / 55.0 | 13.24 / 12.39 | -7.55 / -7.15 |
 
 ### ff: -40 C, VDD 1.95 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> Y | A -> Y | negative | 74.2 / 51.1 | 36.0 / 30.1 | 69.1 / 40.5 | 28.7 / 25.7 | 18.72 / 16.95 | -11.41 / -10.89 |
+| A -> Y | A -> Y | negative | 79.8 / 51.1 | 36.0 / 30.1 | 77.2 / 40.5 | 28.6 / 25.7 | 18.71 / 16.95 | -11.39 / -10.89 |
 
 ### Input pin capacitance, fF (ours / kit)
 
 | pin | kit pin | tt | ss | ff |
 |---|---|---|---|---|
-| A | A | 2.56 / 2.30 | 2.50 / 2.24 | 2.59 / 2.30 |
+| A | A | 2.55 / 2.30 | 2.50 / 2.24 | 2.58 / 2.30 |

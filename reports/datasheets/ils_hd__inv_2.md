@@ -38,12 +38,12 @@ the kit's SPICE netlist at the same input state (pins as above), gmin 1e-15.
 
 | state | corner | ours pA | VPB share | kit pA | ours/kit |
 |---|---|---|---|---|---|
-| A=0 | tt | 0.230 | 0% | 0.250 | 0.92 |
-| A=1 | tt | 3.011 | 100% | 3.031 | 0.99 |
-| **mean** | tt | **1.621** | | **1.640** | **0.99** |
-| A=0 | ss | 6.553 | 0% | 5.657 | 1.16 |
-| A=1 | ss | 2.026 | 56% | 1.419 | 1.43 |
-| **mean** | ss | **4.290** | | **3.538** | **1.21** |
+| A=0 | tt | 0.231 | 0% | 0.250 | 0.93 |
+| A=1 | tt | 3.012 | 100% | 3.031 | 0.99 |
+| **mean** | tt | **1.622** | | **1.640** | **0.99** |
+| A=0 | ss | 8.225 | 0% | 5.657 | 1.45 |
+| A=1 | ss | 4.796 | 82% | 1.419 | 3.38 |
+| **mean** | ss | **6.511** | | **3.538** | **1.84** |
 
 ## Delays (ngspice)
 
@@ -52,8 +52,8 @@ held at the values given (reports/sim.md).
 
 | arc | other inputs | tt: 25 C, VDD 1.80 V ps | ss: 100 C, VDD 1.60 V ps |
 |---|---|---|---|
-| A rise -> Y fall | - | 49.7 | 65.5 |
-| A fall -> Y rise | - | 85.0 | 108.4 |
+| A rise -> Y fall | - | 53.2 | 70.4 |
+| A fall -> Y rise | - | 99.4 | 127.1 |
 
 ## Timing and energy from the Liberty
 
@@ -72,22 +72,22 @@ charge bookkeeping gives some back.
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> Y | A -> Y | negative | 59.9 / 49.9 | 35.9 / 32.7 | 43.6 / 32.3 | 23.1 / 20.2 | 21.38 / 20.17 | -11.70 / -12.32 |
+| A -> Y | A -> Y | negative | 70.9 / 49.9 | 39.4 / 32.7 | 57.1 / 32.3 | 25.2 / 20.2 | 24.41 / 20.17 | -11.33 / -12.32 |
 
 ### ss: 100 C, VDD 1.60 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> Y | A -> Y | negative | 75.6 / 69.0 | 47.8 / 52.6 | 58.2 / 49.5 | 28.8 / 29.7 | 17.33 / 16.82 | -9.03 / -9.55 |
+| A -> Y | A -> Y | negative | 90.1 / 69.0 | 52.0 / 52.6 | 76.2 / 49.5 | 32.9 / 29.7 | 19.95 / 16.82 | -8.77 / -9.55 |
 
 ### ff: -40 C, VDD 1.95 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> Y | A -> Y | negative | 53.2 / 40.9 | 26.5 / 20.1 | 40.7 / 27.0 | 20.4 / 18.2 | 24.50 / 22.78 | -13.81 / -14.19 |
+| A -> Y | A -> Y | negative | 62.1 / 40.9 | 29.6 / 20.1 | 51.3 / 27.0 | 22.2 / 18.2 | 27.72 / 22.78 | -13.40 / -14.19 |
 
 ### Input pin capacitance, fF (ours / kit)
 
 | pin | kit pin | tt | ss | ff |
 |---|---|---|---|---|
-| A | A | 4.96 / 4.46 | 4.86 / 4.46 | 5.04 / 4.47 |
+| A | A | 5.02 / 4.46 | 4.92 / 4.46 | 5.09 / 4.47 |

@@ -143,4 +143,4 @@ mean of the ngspice 10 fF delays. reports/longl.md compares every pair.
 | cell | sites | area um2 | leak tt pA | leak ss pA | tt delay ps (Liberty) | tt delay ps (ngspice 10 fF) |
 |---|---|---|---|---|---|---|
 | **ils_hd__maj3_1** (this) | 8 | 10.010 | 3.403 | 6.332 | 279.6 | 314.4 |
-| ils_hd__maj3lp_1 | 15 | 18.768 | 1.551 | 12.092 | 770.6 | 812.6 |
+| ils_hd__maj3lp_1 | 15 | 18.768 | 1.551 | 12.092 | 772.7 | 814.1 |
