@@ -70,7 +70,7 @@ puts $t [join [list make_library_2cores - - - - - - - - [expr {$mrc == 0 ? [form
 puts $o "\nThe whole library \`make\` on 2 cores (taskset -c 0,1, from clean): [format %.1f $msec] s[expr {$mrc == 0 ? "" : ", FAILED (exit $mrc)"}].\n"
 
 puts $o "## Scaling series (tests/cases/scaling, budget $budget s a cell)\n"
-puts $o "Generated cells (scripts/gen_scaling.tcl): inverter chains (one stage per inverter), NAND-n and NOR-n (one stage), at-least-k-of-n networks with an output inverter. Built one per core, as many at once as cores. P&R is order + place + route; total adds netlist (xschem) and layout (Magic).\n"
+puts $o "Generated cells (scripts/gen_scaling.tcl): inverter chains (one stage per inverter), NAND-n and NOR-n (one stage), at-least-k-of-n networks with an output inverter, the paper's full adder from majority stages (two outputs). Built one per core, as many at once as cores. P&R is order + place + route; total adds netlist (xschem) and layout (Magic).\n"
 puts $o "| cell | devices | stages | sites | P&R s | total s | result |"
 puts $o "|---|---|---|---|---|---|---|"
 set fams {}
