@@ -45,14 +45,20 @@ proc place_and_route {cell order max_sites {budget 0}} {
         }
     }
     if {$nb > 0} { lappend spreads [lrepeat $nb 2] }
-    # Tries {jumpers spread shift short fine}, in order of preference among
-    # equally wide placements: the most room for routes first (an li1 node
-    # at the left edge, contact strips one row shorter), fine placements
-    # (place_cell) after the even grid, widened boundaries and poly jumper
-    # columns last.
-    set tries {{0 {} edge 1 0} {0 {} edge 0 0} {0 {} 0 1 0} {0 {} 0 0 0} {0 {} 0 1 1} {0 {} 0 0 1}}
-    foreach sp [lrange $spreads 1 end] { lappend tries [list 0 $sp 0 0 0] }
-    foreach sp $spreads { lappend tries [list 1 $sp 0 0 0] }
+    # Tries {jumpers spread shift short fine met1}, in order of preference
+    # among equally wide placements: the most room for routes first (an li1
+    # node at the left edge, contact strips one row shorter), fine
+    # placements (place_cell) after the even grid, widened boundaries and
+    # poly jumper columns last.  Each try again with met1 straps (the
+    # router may run a net on met1, as the kit's fa_1 runs its inputs),
+    # routed only after every li1-only candidate of that width: the
+    # release-1 cells need none, and met1 inside a cell blocks the block's
+    # router above it.
+    set li1 {{0 {} edge 1 0} {0 {} edge 0 0} {0 {} 0 1 0} {0 {} 0 0 0} {0 {} 0 1 1} {0 {} 0 0 1}}
+    foreach sp [lrange $spreads 1 end] { lappend li1 [list 0 $sp 0 0 0] }
+    foreach sp $spreads { lappend li1 [list 1 $sp 0 0 0] }
+    set tries {}
+    foreach m {0 1} { foreach try $li1 { lappend tries [concat $try $m] } }
     set why "no placement"
     set t0 [clock microseconds]
     set cands {}
@@ -62,8 +68,9 @@ proc place_and_route {cell order max_sites {budget 0}} {
         set t 0
         foreach try $tries {
             incr t
-            lassign $try jumpers spread shift short fine
+            lassign $try jumpers spread shift short fine met1
             set place [place_geometry $cell $variant $spread $jumpers $shift $short $fine]
+            dict set place met1 $met1
             if {$shift eq "edge" && [dict get $place shift] == 0} continue
             if {$short && ![dict get $place shortened]} continue
             if {$max_sites > 0 && [dict get $place sites] > $max_sites} {
@@ -73,18 +80,19 @@ proc place_and_route {cell order max_sites {budget 0}} {
             # negotiation (slower) only where it can save width: the
             # placements with no boundary widened and no jumper
             set negotiate [expr {$jumpers == 0 && ![llength $spread]}]
-            lappend cands [list [dict get $place sites] $jumpers [llength $spread] $score $t [incr i] $place $variant $negotiate]
+            lappend cands [list [dict get $place sites] $met1 $jumpers [llength $spread] $score $t [incr i] $place $variant $negotiate]
         }
         budget_check $deadline "$name: place: over the budget of $budget s while laying out [llength $cands] placements (narrowest [expr {[llength $cands] ? [lindex [lsort -integer -index 0 $cands] 0 0] : "-"}] sites)"
     }
-    set cands [lsort -integer -index 5 $cands]
-    foreach k {4 3 2 1 0} { set cands [lsort -integer -index $k $cands] }
+    set cands [lsort -integer -index 6 $cands]
+    foreach k {5 4 3 2 1 0} { set cands [lsort -integer -index $k $cands] }
     # at most per_width candidates of one width are routed before wider
     # ones are; the rest of each width wait for a second pass
     set per_width 8
     set first {}; set later {}; set count {}
     foreach c $cands {
-        set w [lindex $c 0]
+        # li1-only and met1 candidates of a width are counted apart
+        set w [lrange $c 0 1]
         dict incr count $w
         if {[dict get $count $w] <= $per_width} { lappend first $c } else { lappend later $c }
     }
@@ -92,7 +100,7 @@ proc place_and_route {cell order max_sites {budget 0}} {
     set t_place [expr {[clock microseconds] - $t0}]
     set t_route 0
     foreach c [concat $first $later] {
-        lassign $c sites - - - - - place variant negotiate
+        lassign $c sites - - - - - - place variant negotiate
         set t0 [clock microseconds]
         set place [place_pads $place]
         set t1 [clock microseconds]

@@ -26,14 +26,14 @@ proc li_shapes {grid width} {
     return $out
 }
 
-# Bridges over gaps narrower than li.3 between li1 shapes of one net
-# ({net rect} each) that face each other: li.3 holds within a net too (a
-# notch), and the fine rows or a flat strip's enclosure can leave such a
-# gap beside a node.  A bridge spans only the two shapes' common extent
+# Bridges over gaps narrower than the spacing SP between shapes of one net
+# on one layer ({net rect} each) that face each other: spacing holds within
+# a net too (a notch).  On li1 (li.3) the fine rows or a flat strip's
+# enclosure can leave such a gap beside a node; on met1 (m1.2) two mcon
+# pads of one net on neighbouring tracks.  A bridge spans only the two shapes' common extent
 # across the gap, and nothing of another net can lie in a gap narrower
 # than li.3 between two shapes it must keep li.3 from.
-proc li_bridges {linet} {
-    set sp [tech::r li.3]
+proc layer_bridges {linet sp} {
     set out {}
     set n [llength $linet]
     for {set a 0} {$a < $n} {incr a} {
@@ -105,6 +105,32 @@ proc cell_shapes {cell place routed} {
         lappend s [list poly {*}[pad_poly $k [tech::row_y $j]]]
         lappend s [list polycont {*}[pad_licon $k [tech::row_y $j]]]
     }
+    # met1 straps: a wire (m1.1) between neighbouring nodes of one net on a
+    # row, and at each end an mcon with its met1 pad (m1.4 around it, m1.5
+    # along the row)
+    if {[dict exists $jump m1]} {
+        set m1 [dict get $jump m1]
+        set hw [expr {[tech::r m1.1] / 2}]
+        set hc [expr {[tech::r ct.1] / 2}]
+        set m1net {}
+        dict for {kj net} $m1 {
+            lassign [split $kj ,] k j
+            set k2 [expr {$k + 1}]
+            if {![dict exists $m1 $k2,$j] || [dict get $m1 $k2,$j] ne $net} continue
+            set y [tech::row_y $j]
+            lappend m1net [list $net [rect [tech::node_x $k] [expr {$y - $hw}] [tech::node_x $k2] [expr {$y + $hw}]]]
+        }
+        dict for {kj net} [dict get $jump m1vias] {
+            lassign [split $kj ,] k j
+            set x [tech::node_x $k]; set y [tech::row_y $j]
+            lappend s [list viali {*}[rect [expr {$x - $hc}] [expr {$y - $hc}] [expr {$x + $hc}] [expr {$y + $hc}]]]
+            set ex [expr {$hc + [tech::r m1.5]}]; set ey [expr {$hc + [tech::r m1.4]}]
+            lappend m1net [list $net [rect [expr {$x - $ex}] [expr {$y - $ey}] [expr {$x + $ex}] [expr {$y + $ey}]]]
+        }
+        # one net's pads on neighbouring tracks are joined (m1.2 holds
+        # within a net too)
+        foreach nr [concat $m1net [layer_bridges $m1net [tech::r m1.2]]] { lappend s [list metal1 {*}[lindex $nr 1]] }
+    }
     # diffusion contacts
     set c [tech::r licon.1]
     set linet {}
@@ -121,7 +147,7 @@ proc cell_shapes {cell place routed} {
     dict for {p kj} [cell_pins $cell $routed] {
         lappend linet [list $p [pin_rect {*}$kj]]
     }
-    foreach nr [concat $linet [li_bridges $linet]] { lappend s [list locali {*}[lindex $nr 1]] }
+    foreach nr [concat $linet [layer_bridges $linet [tech::r li.3]]] { lappend s [list locali {*}[lindex $nr 1]] }
 
     # rails: mcon on every hd track, met1 rail
     set rw [expr {[tech::r rail_w] / 2}]

@@ -112,7 +112,10 @@ proc route_free {grid k j net n} {
 # nodes "k,j" the search may use poly jumpers: "k,j,p" on a jumper column
 # (a poly wire over no diffusion) that no other net owns, entered and left
 # through a poly contact whose li1 pad is the nodes j-1..j+1.
-proc route_search {grid tree targets net n {jumpers {}} {poly {}} {costs {}} {freeVar ""} {cong ""}} {
+proc route_search {grid tree targets net n {jumpers {}} {poly {}} {costs {}} {freeVar ""} {cong ""} {m1 ""}} {
+    # M1: met1 straps allowed (route_m1_state): nodes "k,j,m" on the met1
+    # rows, moving along the row, entered and left through an mcon
+    if {$m1 ne ""} { set m1rows [dict get $m1 rows] }
     # CONG: {occ hist pres} of a negotiation, whose cost a node adds
     # (route_cong_cost), worked out as the search meets it
     if {$cong ne ""} { lassign $cong occ hist pres }
@@ -147,7 +150,7 @@ proc route_search {grid tree targets net n {jumpers {}} {poly {}} {costs {}} {fr
                     if {[tech::inner_row $j2 3]} { lappend moves "$k,$j2,p" }
                 }
                 if {[route_via_free $grid $k $j $net $n]} { lappend moves "$k,$j" }
-            } else {
+            } elseif {$layer eq ""} {
                 foreach {dk dj} {1 0 -1 0 0 1 0 -1} {
                     set k2 [expr {$k + $dk}]; set j2 [expr {$j + $dj}]
                     # the grid is fixed during a search: each node's
@@ -160,9 +163,39 @@ proc route_search {grid tree targets net n {jumpers {}} {poly {}} {costs {}} {fr
                     && [tech::inner_row $j 3] && [route_via_free $grid $k $j $net $n]} {
                     lappend moves "$k,$j,p"
                 }
+                if {$m1 ne "" && $layer eq "" && $j in $m1rows && [route_m1_free $m1 $k $j $net $n]
+                    && [route_mcon_free $m1 $k $j "" $net]} {
+                    lappend moves "$k,$j,m"
+                }
+            }
+            if {$layer eq "m" && $m1 ne ""} {
+                foreach dk {1 -1} {
+                    set k2 [expr {$k + $dk}]
+                    if {[route_m1_free $m1 $k2 $j $net $n]} { lappend moves "$k2,$j,m" }
+                }
+                # down through an mcon: ct.2 from every mcon, including the
+                # one this strap was entered by
+                set up ""
+                for {set b $key} {$b ne "" && [string match *,m $b]} {set b [dict get $prev $b]} { set up $b }
+                set upk [expr {$up ne "" && [dict get $prev $up] ne "" ? [lindex [split $up ,] 0] : ""}]
+                if {[route_free $grid $k $j $net $n] && [route_mcon_free $m1 $k $j $upk $net]} { lappend moves "$k,$j" }
             }
             foreach key2 $moves {
                 set nd [expr {$d + 1 + ([dict exists $costs $key2] ? [dict get $costs $key2] : 0)}]
+                # an mcon costs as much as a few steps: met1 where li1 is
+                # blocked or long, not everywhere
+                if {[string match *,m $key2] != ($layer eq "m")} {
+                    incr nd $::tech::mcon_cost
+                    if {$cong ne ""} {
+                        set vk $k,$j,v
+                        set h [expr {[dict exists $hist $vk] ? [dict get $hist $vk] : 0}]
+                        set o [expr {[dict exists $occ $vk] ? [dict get $occ $vk] : 0}]
+                        incr nd [expr {(1 + $h) * (1 + $pres * $o) - 1}]
+                    }
+                }
+                # with met1 at hand li1 runs mostly up and down (each layer
+                # its preferred direction): a step along an li1 row costs two
+                if {$m1 ne "" && $layer eq "" && ![string match *,m $key2] && [lindex [split $key2 ,] 1] == $j} { incr nd }
                 if {$cong ne ""} {
                     set h [expr {[dict exists $hist $key2] ? [dict get $hist $key2] : 0}]
                     set o [expr {[dict exists $occ $key2] ? [dict get $occ $key2] : 0}]
@@ -224,15 +257,20 @@ proc route_claim {gridVar jumpVar path net} {
         if {$layer eq "p"} {
             dict set jump poly $k $net
             dict lappend jump wire $k $j $net
+        } elseif {$layer eq "m"} {
+            dict set jump m1 $k,$j $net
         } else {
             dict set grid [route_node_key $k $j] $net
         }
         if {$last ne ""} {
             lassign [split $last ,] - - llayer
-            if {$llayer ne $layer} {
+            if {$llayer ne $layer && "p" in [list $llayer $layer]} {
                 # a layer change: the contact sits on this column and row
                 dict lappend jump vias $k $j $net
                 foreach dj {-1 1} { dict set grid [route_node_key $k [expr {$j + $dj}]] $net }
+            } elseif {$llayer ne $layer} {
+                # li1 to met1: an mcon on the li1 node
+                dict set jump m1vias $k,$j $net
             }
         }
         set last $key
@@ -246,7 +284,7 @@ proc route_claim {gridVar jumpVar path net} {
 # (a little negotiation instead of blind retries).  Returns {grid jump pads}
 # or "".
 proc route_once {place grid terms groups order ports} {
-    set state [dict create grid $grid jump [dict create poly {} vias {} wire {}] chosen {}]
+    set state [dict create grid $grid jump [dict create poly {} vias {} wire {} m1 {} m1vias {}] chosen {}]
     set i 0
     foreach net $order {
         incr i
@@ -275,7 +313,7 @@ proc route_once {place grid terms groups order ports} {
                 foreach key $used { dict incr extra $key 12 }
             }
         }
-        if {$accepted eq ""} { return [route_fail $net [dict get $state grid]] }
+        if {$accepted eq ""} { return [route_fail $net [dict get $state grid] [dict get $state jump]] }
         set state $accepted
     }
     set grid [route_fill_corners [dict get $state grid] [dict get $place nodes]]
@@ -334,7 +372,7 @@ proc route_net {place terms groups net ports state extra {pick_index 0}} {
         if {![llength $fixed] && ![llength $flex]} break
         set targets [route_targets $grid $n $net $fixed $flex $chosen]
         if {![dict size $targets]} { return "" }
-        set path [route_search $grid $tree $targets $net $n $jumpers [dict get $jump poly] $costs]
+        set path [route_search $grid $tree $targets $net $n $jumpers [dict get $jump poly] $costs "" "" [route_m1_state $place $jump]]
         if {$path eq ""} { return "" }
         set hit [dict get $targets [lindex $path 0]]
         route_claim grid jump $path $net
@@ -455,7 +493,7 @@ proc route_feasible {place terms groups nets state {ports {}}} {
             set start [lindex $fixed 0]
             set fixed [lrange $fixed 1 end]
         }
-        set reach [route_reach $grid $start $net $n]
+        set reach [route_reach $grid $start $net $n [route_m1_state $place [dict get $state jump]]]
         foreach f $fixed {
             if {![llength [route_common $f $reach]]} { return 0 }
         }
@@ -474,8 +512,8 @@ proc route_feasible {place terms groups nets state {ports {}}} {
         if {$net in $ports} {
             set ok 0
             foreach key [dict keys $reach] {
-                lassign [split $key ,] k j
-                if {[pin_spot $reach $k $j] ne ""} { set ok 1; break }
+                lassign [split $key ,] k j layer
+                if {$layer eq "" && [pin_spot $reach $k $j] ne ""} { set ok 1; break }
             }
             if {!$ok} { return 0 }
         }
@@ -484,15 +522,30 @@ proc route_feasible {place terms groups nets state {ports {}}} {
 }
 
 # Every li1 node a net could reach from `start` (dict key -> 1).
-proc route_reach {grid start net n} {
+proc route_reach {grid start net n {m1 ""}} {
     set seen {}
     set blocked {}
     set queue $start
     foreach key $start { dict set seen $key 1 }
+    if {$m1 ne ""} { set m1rows [dict get $m1 rows] }
     while {[llength $queue]} {
         set next {}
         foreach key $queue {
-            lassign [split $key ,] k j
+            lassign [split $key ,] k j layer
+            if {$layer eq "m"} {
+                if {$m1 eq ""} continue
+                # along the met1 row, and down (mcon spacing left to the search)
+                foreach key2 [list [expr {$k + 1}],$j,m [expr {$k - 1}],$j,m $k,$j] {
+                    if {[dict exists $seen $key2] || [dict exists $blocked $key2]} continue
+                    lassign [split $key2 ,] k2 j2 l2
+                    if {$l2 eq "m" ? ![route_m1_free $m1 $k2 $j2 $net $n] : ![route_free $grid $k2 $j2 $net $n]} {
+                        dict set blocked $key2 1; continue
+                    }
+                    dict set seen $key2 1
+                    lappend next $key2
+                }
+                continue
+            }
             foreach {dk dj} {1 0 -1 0 0 1 0 -1} {
                 set k2 [expr {$k + $dk}]; set j2 [expr {$j + $dj}]
                 set key2 $k2,$j2
@@ -501,6 +554,10 @@ proc route_reach {grid start net n} {
                 dict set seen $key2 1
                 lappend next $key2
             }
+            if {$m1 ne "" && $j in $m1rows && ![dict exists $seen $k,$j,m] && [route_m1_free $m1 $k $j $net $n]} {
+                dict set seen $k,$j,m 1
+                lappend next $k,$j,m
+            }
         }
         set queue $next
     }
@@ -508,8 +565,8 @@ proc route_reach {grid start net n} {
 }
 
 # Failure of one attempt; the grid so far is kept for debugging.
-proc route_fail {net grid} {
-    set ::route_last_failure [list $net $grid]
+proc route_fail {net grid {jump {}}} {
+    set ::route_last_failure [list $net $grid $jump]
     return ""
 }
 
@@ -530,7 +587,8 @@ proc route_take_pad {gridVar chosenVar cand net grp} {
 
 # Nodes of one net touching only at a corner would be 0.06 um apart:
 # fill a corner node so the shapes merge, or give up on this attempt.
-proc route_fill_corners {grid n} {
+proc route_fill_corners {grid n {stuckVar ""}} {
+    if {$stuckVar ne ""} { upvar 1 $stuckVar stuck }
     dict for {key net} $grid {
         lassign [split $key ,] k j
         foreach {dk dj} {1 1 1 -1} {
@@ -544,7 +602,7 @@ proc route_fill_corners {grid n} {
                 dict set grid $a $net
             } elseif {[route_free $grid $k $j2 $net $n]} {
                 dict set grid $b $net
-            } else { return "" }
+            } else { set stuck [list $key $key2]; return "" }
         }
     }
     return $grid
@@ -625,14 +683,22 @@ proc route_negotiate {place grid terms groups nets ports {rounds 40} {deadline 0
     array set memo {}
     # how many routed nodes lie in each node's neighbourhood (all nets)
     set occ {}
+    # met1 straps: no hard rule against other nets' met1 here, only their
+    # cost (route_occupy counts met1 and mcon neighbourhoods too)
+    set m1 [route_m1_state $place [dict create m1 {} m1vias {}]]
+    set vias {}      ;# net -> mcons "k,j"
+    set m1next [expr {$m1 eq "" ? {} : [dict get $m1 next]}]
     for {set round 0} {$round < $rounds} {incr round} {
         budget_check $deadline "route: over the budget"
         # a different net order each round breaks ties that repeat
         foreach net [expr {$round == 0 ? $nets : [route_shuffle $nets $round]}] {
-            if {[dict exists $routes $net]} { set occ [route_occupy $occ [dict get $routes $net] -1] }
+            if {[dict exists $routes $net]} {
+                set occ [route_occupy $occ [dict get $routes $net] -1 [dict get $vias $net] $m1next]
+            }
             dict unset routes $net
             dict unset pads $net
-            set r [route_negotiate_net $place $grid $terms $groups $net $ports $occ $pads $hist $pres memo]
+            dict unset vias $net
+            set r [route_negotiate_net $place $grid $terms $groups $net $ports $occ $pads $hist $pres memo $m1]
             if {$r eq ""} {
                 # no pad fits beside the others' pads: make the pads in the
                 # way of this net's candidates dear, as dear as congestion
@@ -651,10 +717,11 @@ proc route_negotiate {place grid terms groups nets ports {rounds 40} {deadline 0
                 }
                 continue
             }
-            lassign $r keys pl
+            lassign $r keys pl vl
             dict set routes $net $keys
             dict set pads $net $pl
-            set occ [route_occupy $occ $keys 1]
+            dict set vias $net $vl
+            set occ [route_occupy $occ $keys 1 $vl $m1next]
         }
         # conflicts: a node of one net beside a node of another
         set owner {}
@@ -662,7 +729,16 @@ proc route_negotiate {place grid terms groups nets ports {rounds 40} {deadline 0
         set bad {}
         dict for {net keys} $routes {
             foreach key $keys {
-                lassign [split $key ,] k j
+                lassign [split $key ,] k j layer
+                if {$layer eq "m"} {
+                    # met1 of another net on the row within m1_clear
+                    for {set k2 [expr {$k - 2}]} {$k2 <= $k + 2} {incr k2} {
+                        if {![dict exists $owner $k2,$j,m]} continue
+                        if {abs([tech::node_x $k2] - [tech::node_x $k]) >= $::tech::m1_clear - 1e-9} continue
+                        foreach o [dict get $owner $k2,$j,m] { if {$o ne $net} { dict set bad $key 1 } }
+                    }
+                    continue
+                }
                 foreach dk {-1 0 1} {
                     foreach dj {-1 0 1} {
                         set k2 [route_node_key [expr {$k + $dk}] [expr {$j + $dj}]]
@@ -674,15 +750,56 @@ proc route_negotiate {place grid terms groups nets ports {rounds 40} {deadline 0
                 }
             }
         }
+        # poly contacts of two nets within poly.2
+        set plist {}
+        dict for {net pl} $pads { foreach {k nodes yc nt ks bar} $pl { lappend plist [list $net $nodes $bar] } }
+        foreach pa $plist {
+            lassign $pa na nodesa bara
+            foreach pb $plist {
+                lassign $pb nb nodesb barb
+                if {$na eq $nb || [rect_gap $bara $barb] >= [tech::r poly.2] - 1e-9} continue
+                foreach nd $nodesa { dict set bad [route_node_key {*}$nd] 1 }
+            }
+        }
+        # mcons too close to another (any net): ct.2 on a row, the pads'
+        # stagger on neighbouring tracks
+        set allv {}
+        dict for {net vl} $vias { foreach v $vl { lappend allv [list $v $net] } }
+        set sp [expr {[tech::r ct.1] + [tech::r ct.2]}]
+        foreach av $allv {
+            lassign $av a na
+            lassign [split $a ,] ka ja
+            foreach bv $allv {
+                lassign $bv b nb
+                if {$a eq $b} continue
+                lassign [split $b ,] kb jb
+                set dx [expr {abs([tech::node_x $kb] - [tech::node_x $ka])}]
+                set near [expr {$jb != $ja && [dict exists $m1next $ja] && $jb in [dict get $m1next $ja]}]
+                if {($jb == $ja && $dx < $sp - 1e-9) ||
+                    ($near && $dx < ($na ne $nb ? $::tech::m1_stagger : $::tech::mcon_diag) - 1e-9)} {
+                    dict set bad $a,v 1
+                }
+            }
+        }
         if {![dict size $bad] && [dict size $routes] == [llength $nets]} {
             set g $grid
             set chosen {}
-            dict for {net keys} $routes { foreach key $keys { dict set g $key $net } }
-            dict for {net pl} $pads { lappend chosen {*}$pl }
-            set g [route_fill_corners $g $n]
-            if {$g ne ""} {
-                return [list $g [dict create poly {} vias {} wire {}] $chosen]
+            set jm1 {}; set jvias {}
+            dict for {net keys} $routes {
+                foreach key $keys {
+                    if {[string match *,m $key]} { dict set jm1 [join [lrange [split $key ,] 0 1] ,] $net } else { dict set g $key $net }
+                }
             }
+            dict for {net vl} $vias { foreach v $vl { dict set jvias $v $net } }
+            dict for {net pl} $pads { lappend chosen {*}$pl }
+            set stuck {}
+            set g [route_fill_corners $g $n stuck]
+            if {$g ne ""} {
+                return [list $g [dict create poly {} vias {} wire {} m1 $jm1 m1vias $jvias] $chosen]
+            }
+            # two nodes of one net touching only at a corner that cannot
+            # be filled: congestion like any other
+            foreach key $stuck { dict set bad $key 1 }
         }
         dict for {key -} $bad { dict incr hist $key 1 }
         set pres [expr {min(200, $pres * 3 / 2 + 1)}]
@@ -694,21 +811,25 @@ proc route_negotiate {place grid terms groups nets ports {rounds 40} {deadline 0
         if {$round - $since >= $patience} break
     }
     set g $grid
-    dict for {net keys} $routes { foreach key $keys { dict set g $key $net } }
+    dict for {net keys} $routes { foreach key $keys { if {![string match *,m $key]} { dict set g $key $net } } }
     return [route_fail "negotiation ([dict size $routes] of [llength $nets] nets routed)" $g]
 }
 
 # One net of a negotiation round.  Returns {keys pads} or "".
-proc route_negotiate_net {place grid terms groups net ports occ pads hist pres memoVar} {
+proc route_negotiate_net {place grid terms groups net ports occ pads hist pres memoVar {m1 ""}} {
     upvar 1 $memoVar memo
     set n [dict get $place nodes]
+    set vias {}
     # what this net pays for a node (route_cong_cost): others' nodes in its
     # neighbourhood (occ) and past congestion (hist)
     set cong [list $occ $hist $pres]
-    # pads already taken by other nets (poly.2 between pads)
+    # pads already taken by other nets: a pad within poly.2 of one is
+    # congestion too, paid on its nodes (clash), not forbidden
+    set others {}
+    dict for {other pl} $pads { if {$other ne $net} { lappend others {*}$pl } }
     set taken {}
-    dict for {other pl} $pads { if {$other ne $net} { lappend taken {*}$pl } }
     lassign [route_start $terms $groups $net] tree fixed g flex
+    set clash [route_pad_clash_costs [concat [expr {$g eq "" ? {} : [list $g]}] $flex] $others [expr {4 * $pres}]]
     set chosen {}
     if {$g ne ""} {
         # start from the cheapest usable pad of the first group
@@ -716,7 +837,11 @@ proc route_negotiate_net {place grid terms groups net ports occ pads hist pres m
         foreach cand [dict get $g pads] {
             if {![route_pad_fits $grid $n $net $cand $taken]} continue
             set c 0
-            foreach nd [lindex $cand 1] { incr c [route_cong_cost $cong [route_node_key {*}$nd]] }
+            foreach nd [lindex $cand 1] {
+                set key [route_node_key {*}$nd]
+                incr c [route_cong_cost $cong $key]
+                if {[dict exists $clash $key]} { incr c [dict get $clash $key] }
+            }
             if {$best eq "" || $c < $best} { set best $c; set pick $cand }
         }
         if {$pick eq ""} { return "" }
@@ -734,10 +859,11 @@ proc route_negotiate_net {place grid terms groups net ports occ pads hist pres m
         # poly, the pads taken so far
         set targets [route_targets $grid $n $net $fixed $flex $taken]
         if {![dict size $targets]} { return "" }
-        set path [route_search $grid $tree $targets $net $n {} {} {} memo($net) $cong]
+        set path [route_search $grid $tree $targets $net $n {} {} $clash memo($net) $cong $m1]
         if {$path eq ""} { return "" }
         set hit [dict get $targets [lindex $path 0]]
         foreach key $path { if {$key ni $tree} { lappend tree $key } }
+        lappend vias {*}[route_path_vias $path]
         lassign [route_reached $hit $fixed $flex $tree] fixed flex tree g cand
         if {$cand ne ""} {
             lassign $cand k nodes yc bar
@@ -750,7 +876,20 @@ proc route_negotiate_net {place grid terms groups net ports occ pads hist pres m
         if {$path eq "none"} { return "" }
         foreach key $path { if {$key ni $tree} { lappend tree $key } }
     }
-    return [list $tree $chosen]
+    return [list $tree $chosen $vias]
+}
+
+# The mcons of a path: "k,j" where it changes between li1 and met1.
+proc route_path_vias {path} {
+    set out {}
+    set last ""
+    foreach key $path {
+        if {$last ne "" && [string match *,m $key] != [string match *,m $last]} {
+            lappend out [join [lrange [split $key ,] 0 1] ,]
+        }
+        set last $key
+    }
+    return $out
 }
 
 # Where a pin at li1 node (k, j) sits: {x y} of its 0.17 um pad on an hd
@@ -769,11 +908,25 @@ proc pin_spot {own k j} {
 
 # A route's nodes added to (d 1) or taken from (d -1) the neighbourhood
 # counts of a negotiation: every node within one step of each of them.
-proc route_occupy {occ keys d} {
+proc route_occupy {occ keys d {vias {}} {m1next {}}} {
     foreach key $keys {
-        lassign [split $key ,] k j
+        lassign [split $key ,] k j layer
+        if {$layer eq "m"} {
+            # met1: the row within two nodes
+            for {set dk -2} {$dk <= 2} {incr dk} { dict incr occ [expr {$k + $dk}],$j,m $d }
+            continue
+        }
         foreach dk {-1 0 1} {
             foreach dj {-1 0 1} { dict incr occ [expr {$k + $dk}],[expr {$j + $dj}] $d }
+        }
+    }
+    # mcons: within two nodes on the row and on the neighbouring tracks
+    foreach v $vias {
+        lassign [split $v ,] k j
+        set rows [list $j]
+        if {[dict exists $m1next $j]} { lappend rows {*}[dict get $m1next $j] }
+        foreach jj $rows {
+            for {set dk -2} {$dk <= 2} {incr dk} { dict incr occ [expr {$k + $dk}],$jj,v $d }
         }
     }
     return $occ
@@ -786,4 +939,83 @@ proc route_cong_cost {cong key} {
     set h [expr {[dict exists $hist $key] ? [dict get $hist $key] : 0}]
     set o [expr {[dict exists $occ $key] ? [dict get $occ $key] : 0}]
     return [expr {(1 + $h) * (1 + $pres * $o) - 1}]
+}
+
+# met1 straps (a placement with met1 set): the rows of the met1 tracks a
+# cell uses, and the met1 nodes and mcons taken so far; "" without met1.
+proc route_m1_state {place jump} {
+    if {![dict exists $place met1] || ![dict get $place met1]} { return "" }
+    set rows {}
+    foreach y $::tech::m1_tracks {
+        set j [tech::row_at $y]
+        if {$j ne ""} { lappend rows $j }
+    }
+    # each track's neighbouring tracks (0.34 apart), whose mcon pads it
+    # must stagger from
+    set next {}
+    foreach j $rows {
+        dict set next $j {}
+        foreach j2 $rows {
+            if {$j2 != $j && abs([tech::row_y $j2] - [tech::row_y $j]) < 0.34 + 1e-6} { dict lappend next $j $j2 }
+        }
+    }
+    # mcon pads keep half of m1.2 inside the cell edges (a neighbour's met1
+    # keeps the other half)
+    set e [expr {[tech::r ct.1] / 2 + [tech::r m1.5] + [tech::r m1.2] / 2}]
+    return [dict create rows $rows next $next own [dict get $jump m1] vias [dict get $jump m1vias] \
+        xlo $e xhi [expr {[dict get $place width] - $e}]]
+}
+
+# May net own met1 node (k,j)?  No other net's met1 within m1_clear in x
+# on the row (its mcon pad and this one's keep m1.2).
+proc route_m1_free {m1 k j net n} {
+    if {$k < $::tech::kmin || $k >= $n} { return 0 }
+    set own [dict get $m1 own]
+    set x [tech::node_x $k]
+    if {$x < [dict get $m1 xlo] - 1e-9 || $x > [dict get $m1 xhi] + 1e-9} { return 0 }
+    for {set k2 [expr {$k - 2}]} {$k2 <= $k + 2} {incr k2} {
+        if {![dict exists $own $k2,$j] || [dict get $own $k2,$j] eq $net} continue
+        if {abs([tech::node_x $k2] - $x) < $::tech::m1_clear - 1e-9} { return 0 }
+    }
+    return 1
+}
+
+# May net put an mcon at (k,j)?  ct.2 from every mcon on the row, and
+# from the one at node upk (the mcon this strap was entered by, not yet
+# claimed); m1_stagger from other nets' mcons on the neighbouring tracks
+# (their met1 pads), mcon_diag from its own there (ct.2 at the corners;
+# its own met1 pads there are joined, layer_bridges).
+proc route_mcon_free {m1 k j upk net} {
+    set vias [dict get $m1 vias]
+    set x [tech::node_x $k]
+    set sp [expr {[tech::r ct.1] + [tech::r ct.2]}]
+    for {set k2 [expr {$k - 2}]} {$k2 <= $k + 2} {incr k2} {
+        set dx [expr {abs([tech::node_x $k2] - $x)}]
+        if {$k2 != $k && ([dict exists $vias $k2,$j] || $k2 eq $upk) && $dx < $sp - 1e-9} { return 0 }
+        foreach j2 [dict get $m1 next $j] {
+            if {![dict exists $vias $k2,$j2]} continue
+            set need [expr {[dict get $vias $k2,$j2] ne $net ? $::tech::m1_stagger : $::tech::mcon_diag}]
+            if {$dx < $need - 1e-9} { return 0 }
+        }
+    }
+    return 1
+}
+
+# Extra cost on the li1 nodes of a net's candidate pads that come within
+# poly.2 of pads other nets hold (a pads list k nodes yc net ks bar ...):
+# negotiation moves pads apart by cost instead of forbidding them.
+proc route_pad_clash_costs {groups others cost} {
+    set out {}
+    foreach g $groups {
+        foreach cand [dict get $g pads] {
+            set bar [lindex $cand 3]
+            set hit 0
+            foreach {k nodes yc nt ks obar} $others {
+                if {[rect_gap $bar $obar] < [tech::r poly.2] - 1e-9} { set hit 1; break }
+            }
+            if {!$hit} continue
+            foreach nd [lindex $cand 1] { dict set out [route_node_key {*}$nd] $cost }
+        }
+    }
+    return $out
 }

@@ -40,7 +40,11 @@ namespace eval tech {
 
         ct.1        0.17
         ct.2        0.19
+        m1.1        0.14
+        m1.2        0.14
         m1.4        0.03
+        m1.5        0.06
+        m1.6        0.083
 
         nwell.1     0.84
         npc.enc     0.10
@@ -91,6 +95,20 @@ namespace eval tech {
         sky130_fd_pr__pfet_01v8_hvt pfet
     }
     variable ports_power {VPWR VGND VPB VNB}
+    # met1 straps inside a cell (a placement try, as the kit's fa_1 runs
+    # inputs on met1): the hd met1 tracks (y 0.17 + 0.34 i) between the
+    # rails; the outer ones keep m1.2 from the rails (0.155).  An mcon pad
+    # is ct.1 + 2 m1.5 = 0.29 wide and ct.1 + 2 m1.4 = 0.23 tall: met1 of
+    # two nets keeps 0.29 + m1.2 between node centres on a row, and pads on
+    # neighbouring tracks (0.11 apart in y) keep m1.2 at their corners when
+    # their centres are m1_stagger apart in x (0.29 + 0.09).
+    variable m1_tracks {0.51 0.85 1.19 1.53 1.87 2.21}
+    variable m1_clear 0.43
+    variable m1_stagger 0.38
+    # mcons on neighbouring tracks are 0.34 - ct.1 = 0.17 apart in y: ct.2
+    # at their corners needs their centres ct.1 + 0.085 apart in x
+    variable mcon_diag 0.26
+    variable mcon_cost 2
 }
 
 proc tech::r {name} {

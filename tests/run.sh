@@ -26,6 +26,7 @@ run unit_views tclsh tests/unit/test_views.tcl
 run unit_liberty_figures tclsh tests/unit/test_liberty_figures.tcl
 run unit_unmet tclsh tests/unit/test_unmet.tcl
 run unit_stages tclsh tests/unit/test_stages.tcl
+run unit_met1 tclsh tests/unit/test_met1.tcl
 
 echo "== per cell: Magic drc(full) between taps, extraction, netgen LVS"
 total=$(echo $CELLS | wc -w); i=0

@@ -97,19 +97,27 @@ check "node steps keep li.3 two nodes apart" {[apply {{xs} {
     }
     return 1 }} $bxs]}
 # negotiated routing: tw211 (netlist of cells/ils_hd__tw211_1.sch, kept as a
-# case) fits its kit cell's 6 sites; its Euler order with the edge node and
-# short strips routes only when the greedy router gives way to negotiation,
-# and the result keeps every net off the others' neighbours
+# case) fits its kit cell's 6 sites; some 6-site placements route only when
+# the greedy router gives way to negotiation, and the result keeps every
+# net off the others' neighbours
 source [file join $::ilsynth_root cells cells.tcl]
 set f [open [file join $::ilsynth_root tests cases tw211_netlist.spice]]; set tspice [read $f]; close $f
 set tcell [fold_devices [check_cell [parse_spice $tspice ils_hd__tw211_1] [cell_function ils_hd__tw211_1]]]
 lassign [place_and_route $tcell [euler_order [dict get $tcell devices]] 6] tplace trouted
 check "tw211 fits 6 sites" {[dict get $tplace sites] == 6}
-set teuler [place_cell $tcell [euler_order [dict get $tcell devices]] {} 0 edge 1]
-fails "tw211 Euler order, edge node, short strips: greedy alone fails" {route_cell $tcell $teuler 8 0} {*cannot be routed*}
-set tneg [route_cell $tcell $teuler 8 1]
-check "tw211 Euler order, edge node, short strips: negotiated" {[dict exists $tneg negotiated]}
-check "tw211 negotiated: no two nets on neighbouring li1 nodes" {[grid_clashes [dict get $tneg grid]] == 0}
+# a 6-site placement of one of its orders that the greedy router alone
+# cannot route, and negotiation can
+set tneg ""
+foreach v [order_variants [dict get $tcell devices] [cell_order [dict get $tcell devices]] 240] {
+    foreach short {0 1} {
+        set tp [place_cell $tcell $v {} 0 0 $short]
+        if {[dict get $tp sites] != 6 || ![catch {route_cell $tcell $tp 8 0}]} continue
+        if {![catch {route_cell $tcell $tp 8 1} r]} { set tneg $r; break }
+    }
+    if {$tneg ne ""} break
+}
+check "tw211: a 6-site placement routed only by negotiation" {$tneg ne "" && [dict exists $tneg negotiated]}
+check "tw211 negotiated: no two nets on neighbouring li1 nodes" {$tneg ne "" && [grid_clashes [dict get $tneg grid]] == 0}
 tech::use_place $tplace
 set txs [dict get $tplace xs]
 check "tw211: nodes two apart keep li.3, the last keeps li.3/2 from the edge" {[apply {{xs w} {

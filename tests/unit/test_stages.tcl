@@ -65,9 +65,9 @@ check "maj3: the best-scored order is B A A C C B Xb (or its mirror)" {[lmap c [
 # li1 notches: two shapes of one net 0.04 apart get a bridge over their
 # common extent (the buf_1 fine placement with short strips had four li.3
 # errors in Magic without it); other nets and wide gaps get none
-set br [li_bridges [list {X {1.065 0.425 1.235 0.595}} {X {1.035 0.635 1.295 0.805}}]]
+set br [layer_bridges [list {X {1.065 0.425 1.235 0.595}} {X {1.035 0.635 1.295 0.805}}] 0.17]
 check "li.3 notch bridged" {[llength $br] == 1 && [lindex $br 0 1] eq [rect 1.065 0.595 1.235 0.635]}
-check "no bridge between nets" {[li_bridges [list {X {1.065 0.425 1.235 0.595}} {Y {1.035 0.635 1.295 0.805}}]] eq {}}
-check "no bridge over li.3" {[li_bridges [list {X {0 0 0.17 0.17}} {X {0 0.34 0.17 0.51}}]] eq {}}
-check "side by side bridged" {[lindex [li_bridges [list {X {0 0 0.17 0.17}} {X {0.2 0.05 0.37 0.3}}]] 0 1] eq [rect 0.17 0.05 0.2 0.17]}
+check "no bridge between nets" {[layer_bridges [list {X {1.065 0.425 1.235 0.595}} {Y {1.035 0.635 1.295 0.805}}] 0.17] eq {}}
+check "no bridge over li.3" {[layer_bridges [list {X {0 0 0.17 0.17}} {X {0 0.34 0.17 0.51}}] 0.17] eq {}}
+check "side by side bridged" {[lindex [layer_bridges [list {X {0 0 0.17 0.17}} {X {0.2 0.05 0.37 0.3}}] 0.17] 0 1] eq [rect 0.17 0.05 0.2 0.17]}
 unit_done stages
