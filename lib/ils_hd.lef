@@ -327,14 +327,13 @@ MACRO ils_hd__maj3_1
         RECT 2.790 2.125 2.960 2.635 ;
         RECT 0.210 2.295 0.380 2.465 ;
         RECT 1.930 2.125 2.100 2.465 ;
-        RECT 0.085 2.125 0.380 2.295 ;
-        RECT 0.085 1.955 0.255 2.125 ;
+        RECT 0.085 2.125 0.810 2.295 ;
+        RECT 0.085 0.935 0.255 2.125 ;
+        RECT 0.640 1.955 0.810 2.125 ;
         RECT 1.500 1.955 2.530 2.125 ;
-        RECT 0.085 1.785 1.670 1.955 ;
-        RECT 2.360 1.785 2.530 1.955 ;
-        RECT 0.085 0.935 0.255 1.785 ;
-        RECT 2.360 1.615 3.225 1.785 ;
-        RECT 3.055 0.935 3.225 1.615 ;
+        RECT 0.640 1.785 1.670 1.955 ;
+        RECT 2.360 1.785 3.225 1.955 ;
+        RECT 3.055 0.935 3.225 1.785 ;
         RECT 0.085 0.765 2.100 0.935 ;
         RECT 0.210 0.255 0.380 0.765 ;
         RECT 1.930 0.255 2.100 0.765 ;
@@ -567,8 +566,8 @@ MACRO ils_hd__maj3lp_1
         RECT 3.220 1.615 4.250 1.785 ;
         RECT 3.220 1.445 3.390 1.615 ;
         RECT 4.080 1.445 5.110 1.615 ;
-        RECT 0.640 1.275 3.390 1.445 ;
-        RECT 0.605 1.105 0.810 1.275 ;
+        RECT 0.425 1.275 3.390 1.445 ;
+        RECT 0.425 1.105 0.595 1.275 ;
     END
   END B
   PIN C
@@ -577,7 +576,8 @@ MACRO ils_hd__maj3lp_1
     ANTENNAGATEAREA 0.588000 ;
     PORT
       LAYER li1 ;
-        RECT 3.650 1.105 4.250 1.275 ;
+        RECT 3.650 1.275 3.820 1.445 ;
+        RECT 3.650 1.105 4.035 1.275 ;
     END
   END C
   PIN VGND
@@ -630,14 +630,16 @@ MACRO ils_hd__maj3lp_1
         RECT 0.000 2.635 6.900 2.805 ;
         RECT 1.930 2.125 2.100 2.635 ;
         RECT 5.370 2.125 5.540 2.635 ;
-        RECT 0.210 0.935 0.380 2.465 ;
+        RECT 0.210 2.295 0.380 2.465 ;
         RECT 3.650 2.125 3.820 2.465 ;
+        RECT 0.085 2.125 0.380 2.295 ;
+        RECT 0.085 0.935 0.255 2.125 ;
         RECT 3.650 1.955 4.680 2.125 ;
         RECT 4.510 1.785 5.540 1.955 ;
         RECT 5.370 1.445 5.540 1.785 ;
         RECT 5.370 1.275 5.755 1.445 ;
         RECT 5.585 0.935 5.755 1.275 ;
-        RECT 0.210 0.765 5.755 0.935 ;
+        RECT 0.085 0.765 5.755 0.935 ;
         RECT 0.210 0.255 0.380 0.765 ;
         RECT 3.650 0.255 3.820 0.765 ;
         RECT 1.930 0.085 2.100 0.595 ;
@@ -667,12 +669,12 @@ MACRO ils_hd__maji3lp_1
     ANTENNAGATEAREA 0.588000 ;
     PORT
       LAYER li1 ;
-        RECT 3.220 1.785 4.680 1.955 ;
+        RECT 0.640 1.955 1.670 2.125 ;
+        RECT 0.425 1.785 0.810 1.955 ;
+        RECT 1.500 1.785 3.390 1.955 ;
+        RECT 0.425 1.105 0.595 1.785 ;
         RECT 3.220 1.615 3.390 1.785 ;
-        RECT 4.510 1.615 5.110 1.785 ;
-        RECT 0.640 1.445 3.390 1.615 ;
-        RECT 0.640 1.275 0.810 1.445 ;
-        RECT 0.605 1.105 0.810 1.275 ;
+        RECT 3.220 1.445 5.110 1.615 ;
     END
   END B
   PIN C
@@ -681,7 +683,7 @@ MACRO ils_hd__maji3lp_1
     ANTENNAGATEAREA 0.588000 ;
     PORT
       LAYER li1 ;
-        RECT 2.360 1.105 3.390 1.275 ;
+        RECT 2.790 1.105 3.605 1.275 ;
     END
   END C
   PIN VGND
@@ -724,13 +726,15 @@ MACRO ils_hd__maji3lp_1
     ANTENNADIFFAREA 0.747600 ;
     PORT
       LAYER li1 ;
-        RECT 0.210 1.955 0.380 2.465 ;
+        RECT 0.210 2.295 0.380 2.465 ;
         RECT 3.650 2.295 3.820 2.465 ;
-        RECT 2.790 2.125 3.820 2.295 ;
-        RECT 2.790 1.955 2.960 2.125 ;
-        RECT 0.210 1.785 2.960 1.955 ;
-        RECT 0.210 0.935 0.380 1.785 ;
-        RECT 0.210 0.765 3.820 0.935 ;
+        RECT 0.085 2.125 0.380 2.295 ;
+        RECT 3.650 2.125 4.465 2.295 ;
+        RECT 0.085 0.935 0.255 2.125 ;
+        RECT 4.295 1.955 4.680 2.125 ;
+        RECT 4.510 1.785 5.540 1.955 ;
+        RECT 5.370 0.935 5.540 1.785 ;
+        RECT 0.085 0.765 5.540 0.935 ;
         RECT 0.210 0.595 0.380 0.765 ;
         RECT 3.650 0.255 3.820 0.765 ;
         RECT 0.145 0.425 0.380 0.595 ;

@@ -113,9 +113,9 @@ module ils_hd__maj3_1 (
     assign X = (B & C) | (A & C) | (A & B);
 
     specify
-        (A => X) = (0.1820, 0.3949);  // positive unate
-        (B => X) = (0.1772, 0.3969);  // positive unate
-        (C => X) = (0.1773, 0.3492);  // positive unate
+        (A => X) = (0.1823, 0.3953);  // positive unate
+        (B => X) = (0.1776, 0.3976);  // positive unate
+        (C => X) = (0.1776, 0.3498);  // positive unate
     endspecify
 endmodule
 `endcelldefine
@@ -203,9 +203,9 @@ module ils_hd__maj3lp_1 (
     assign X = (B & C) | (A & C) | (A & B);
 
     specify
-        (A => X) = (0.4559, 1.1132);  // positive unate
-        (B => X) = (0.4558, 1.1625);  // positive unate
-        (C => X) = (0.4512, 0.9974);  // positive unate
+        (A => X) = (0.4563, 1.1146);  // positive unate
+        (B => X) = (0.4554, 1.1655);  // positive unate
+        (C => X) = (0.4515, 0.9986);  // positive unate
     endspecify
 endmodule
 `endcelldefine
@@ -233,9 +233,9 @@ module ils_hd__maji3lp_1 (
     assign Y = (!A & !B) | (!A & !C) | (!B & !C);
 
     specify
-        (A => Y) = (1.1505, 0.2071);  // negative unate
-        (B => Y) = (1.2398, 0.1939);  // negative unate
-        (C => Y) = (1.0409, 0.1812);  // negative unate
+        (A => Y) = (1.1478, 0.2066);  // negative unate
+        (B => Y) = (1.2420, 0.1943);  // negative unate
+        (C => Y) = (1.0477, 0.1824);  // negative unate
     endspecify
 endmodule
 `endcelldefine

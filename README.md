@@ -12,7 +12,7 @@ and then checks that layout.
     make release VERSION=x.y   # tags vx.y only if make test passes and reports/unmet.md has no row
 
 `.ci/run` does a clean `make test`. On 2 cores (`taskset -c 0,1 bash .ci/run`)
-it takes **about 10 to 18 minutes** (645 s and 1037 s on clean clones on 2026-12-16 with buf_1 in 3 sites, earlier 614 s and 664 s; 90 checks). That covers the build, the DRC, LVS and abutment checks, simulation at two corners, LEF and Liberty at three corners, the routed block and its sign-off, originality and the fault campaign.
+it takes **about 8 to 18 minutes** (434 s on a clean clone on 2026-12-16 after the placement rework, 96 checks; earlier 645 s and 1037 s with 90 checks). That covers the build, the DRC, LVS and abutment checks, simulation at two corners, LEF and Liberty at three corners, the routed block and its sign-off, originality and the fault campaign.
 
 To build one cell:
 
@@ -139,6 +139,22 @@ files.
    NOR-n, at-least-k-of-n networks, the paper's full adder) with the
    fitted growth exponent. If nothing fits, the cell fails with "cannot be
    placed and routed".
+   **met1 straps.** Cells with many inputs cannot run every net on one
+   layer: the kit's own fa_1 runs its inputs on met1. Each candidate is
+   therefore tried a second time with met1 allowed, after every li1-only
+   candidate of its width (the release-1 cells need none, and met1 in a
+   cell is an obstruction to the block's router). A net may then climb
+   through an mcon onto a met1 node on one of the hd met1 tracks between
+   the rails (y 0.51 to 2.21), run along it and come down through another
+   mcon. The rules are kept by construction (`route_m1_free`,
+   `route_mcon_free`, numbers in `src/tech.tcl`): ct.2 between mcons on a
+   row, mcon pads (0.29 x 0.23, m1.4 and m1.5) of two nets on neighbouring
+   tracks staggered by 0.38 and of one net by 0.26 (ct.2 at the corners,
+   their met1 joined), two nets' met1 on a row 0.43 apart, and pads half
+   of m1.2 inside the cell edges. With met1 at hand an li1 step along a
+   row costs twice a step up or down, so each layer keeps to its direction.
+   The negotiation counts met1, mcon and poly contact clashes as
+   congestion, like li1's, instead of forbidding them.
 6. **layout** (`src/layout.tcl`): writes a Magic Tcl script with full-width
    implants via MASKHINTS, `FIXED_BBOX`, and ports. Magic runs it, which
    saves `build/mag/<cell>.mag` and `build/gds/<cell>.gds`.
@@ -306,3 +322,25 @@ from their contacts).
   the merged GDS (`reports/block.md`); the originality XOR
   (`reports/originality.md`).
 - The fault campaign (`reports/faults.md`).
+
+## Status (issue 12: a generator that scales)
+- Placement and routing were reworked as described under "How it works"
+  (stages, the stage and flow orders, cheap candidates routed by width and
+  score, the bisection over widths, the cheaper router, met1 straps). The
+  release-1 cells keep their widths (inv_1 3, inv_2 3, buf_1 3, maj3_1 8,
+  maji3_1 7, tw211_1 6 sites; lp variants 15, 13, 10) and pass every check.
+- `make bench` (`reports/bench.md`, `reports/bench.tsv`,
+  `reports/bench_scaling.tsv`): every library cell takes 0.6 to 5 s on one
+  core (maj3_1 about 2 s, was 258 s); the whole library `make` takes about
+  12 s on 2 cores. The scaling series (2 to 62 devices) gives the fitted
+  growth exponent of P&R time against devices.
+- What is not reached yet (each row is in `reports/unmet.md`): the largest
+  scaling cells. Single-stage at-least-k-of-n networks of 26 devices and the
+  paper's full adder (42 devices, 6 stages, COUT and SUM) route only with met1
+  straps, wide (atleast_2of4 in 27 sites, fa_maj in 42, the kit's fa_1 is 16)
+  and in minutes, not within the bench's 120 s; the 62-device 3-of-5
+  network does not route. A failing candidate of such a cell costs several
+  seconds (eight greedy orders and a negotiation on a grid of 1,500 nodes),
+  and the narrow ones all fail: what is missing is a router whose cost per
+  candidate stays small for 40-device cells (a channel or track
+  assignment per stage), and routing the stages of a cell apart.

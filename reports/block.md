@@ -12,20 +12,20 @@ sum bits are synthesised from kit cells.
 [block] ORFS sky130hd ils_adder8, WORK_HOME=/work/main/build/block/orfs, NUM_CORES=8
         LEF /work/main/lib/ils_hd.lef
         LIB /work/main/lib/ils_hd__tt_025C_1v80.lib
-  synth        2.9 s   1_1_yosys_canonicalize 1_2_yosys 1_synth 
-  floorplan    3.5 s   2_1_floorplan 2_2_floorplan_macro 2_3_floorplan_tapcell 2_4_floorplan_pdn 
-  place        5.9 s   3_1_place_gp_skip_io 3_2_place_iop 3_3_place_gp 3_4_place_resized 3_5_place_dp 
-  cts          4.2 s   4_1_cts 
-  route        6.4 s   5_1_grt 5_2_route 5_3_fillcell 
-  finish       6.3 s   6_1_fill 6_1_merge 6_report 
+  synth        3.6 s   1_1_yosys_canonicalize 1_2_yosys 1_synth 
+  floorplan    4.1 s   2_1_floorplan 2_2_floorplan_macro 2_3_floorplan_tapcell 2_4_floorplan_pdn 
+  place        5.2 s   3_1_place_gp_skip_io 3_2_place_iop 3_3_place_gp 3_4_place_resized 3_5_place_dp 
+  cts          5.3 s   4_1_cts 
+  route        8.0 s   5_1_grt 5_2_route 5_3_fillcell 
+  finish       6.9 s   6_1_fill 6_1_merge 6_report 
   ils: dont_touch 0 on 12 ils_hd instances: u_c1 u_c2 u_c3 u_c4 u_c5 u_c6 u_c7 u_c8 u_co u_na2 u_nb2 u_nc5
   ils: dont_touch 1 on 12 ils_hd instances: u_c1 u_c2 u_c3 u_c4 u_c5 u_c6 u_c7 u_c8 u_co u_na2 u_nb2 u_nc5
-block flow: 51 s wall to 6_final.gds (NUM_CORES=8)
+block flow: 58 s wall to 6_final.gds (NUM_CORES=8)
 ```
 
 ## Sign-off of 6_final.gds
 
-- **netlist**: netlist ils_adder8: 539 instances with power pins, 0 unconnected
+- **netlist**: netlist ils_adder8: 543 instances with power pins, 0 unconnected
 - **drc**: Magic drc(full) DRC ils_adder8: 0 errors
 - **klayout**: KLayout DRC ils_adder8: 0 items (kit deck sky130A_mr.drc, feol beol offgrid)
 - **lvs**: LVS ils_adder8: Circuits match uniquely, 0 property errors; 9 ils_hd cells equivalent to their schematic netlists (Circuit 1 contains 24 devices)
@@ -48,26 +48,26 @@ Fanout      Cap     Slew    Delay     Time   Description
                             2.000    2.000 v input external delay
      2    0.010    0.000    0.000    2.000 v b[0] (in)
                    0.000    0.000    2.000 v u_c1/B (ils_hd__maj3_1)
-     2    0.010    0.109    0.420    2.420 v u_c1/X (ils_hd__maj3_1)
-                   0.109    0.000    2.420 v u_c2/C (ils_hd__maji3_1)
-     2    0.009    0.682    0.565    2.985 ^ u_c2/Y (ils_hd__maji3_1)
-                   0.682    0.000    2.985 ^ u_c3/C (ils_hd__maji3_1)
-     2    0.012    0.290    0.347    3.332 v u_c3/Y (ils_hd__maji3_1)
-                   0.290    0.000    3.332 v u_c4/C (ils_hd__maj3lp_1)
-     2    0.012    0.234    1.167    4.499 v u_c4/X (ils_hd__maj3lp_1)
-                   0.234    0.000    4.499 v u_c5/C (ils_hd__maji3lp_1)
-     1    0.003    0.940    0.909    5.408 ^ u_c5/Y (ils_hd__maji3lp_1)
-                   0.940    0.000    5.408 ^ u_nc5/A (ils_hd__inv_1)
-     2    0.014    0.225    0.227    5.636 v u_nc5/Y (ils_hd__inv_1)
-                   0.225    0.001    5.636 v u_c6/C (ils_hd__maj3_1)
-     2    0.006    0.088    0.425    6.061 v u_c6/X (ils_hd__maj3_1)
-                   0.088    0.000    6.061 v u_c7/C (ils_hd__tw211_1)
-     2    0.008    0.082    0.348    6.409 v u_c7/X (ils_hd__tw211_1)
-                   0.082    0.000    6.409 v u_c8/C (ils_hd__tw211lp_1)
-     1    0.003    0.119    0.843    7.252 v u_c8/X (ils_hd__tw211lp_1)
-                   0.119    0.000    7.252 v u_co/A (ils_hd__buf_1)
-     1    0.007    0.054    0.153    7.405 v u_co/X (ils_hd__buf_1)
-                   0.054    0.000    7.405 v cout (out)
+     2    0.011    0.112    0.423    2.423 v u_c1/X (ils_hd__maj3_1)
+                   0.112    0.000    2.424 v u_c2/C (ils_hd__maji3_1)
+     2    0.008    0.649    0.541    2.964 ^ u_c2/Y (ils_hd__maji3_1)
+                   0.649    0.000    2.965 ^ u_c3/C (ils_hd__maji3_1)
+     2    0.012    0.286    0.344    3.309 v u_c3/Y (ils_hd__maji3_1)
+                   0.286    0.000    3.309 v u_c4/C (ils_hd__maj3lp_1)
+     2    0.013    0.238    1.171    4.481 v u_c4/X (ils_hd__maj3lp_1)
+                   0.238    0.000    4.481 v u_c5/C (ils_hd__maji3lp_1)
+     1    0.003    0.953    0.922    5.403 ^ u_c5/Y (ils_hd__maji3lp_1)
+                   0.953    0.000    5.403 ^ u_nc5/A (ils_hd__inv_1)
+     2    0.014    0.225    0.226    5.629 v u_nc5/Y (ils_hd__inv_1)
+                   0.225    0.001    5.629 v u_c6/C (ils_hd__maj3_1)
+     2    0.006    0.088    0.425    6.055 v u_c6/X (ils_hd__maj3_1)
+                   0.088    0.000    6.055 v u_c7/C (ils_hd__tw211_1)
+     2    0.008    0.085    0.352    6.407 v u_c7/X (ils_hd__tw211_1)
+                   0.085    0.000    6.407 v u_c8/C (ils_hd__tw211lp_1)
+     1    0.003    0.119    0.843    7.250 v u_c8/X (ils_hd__tw211lp_1)
+                   0.119    0.000    7.250 v u_co/A (ils_hd__buf_1)
+     1    0.007    0.057    0.155    7.405 v u_co/X (ils_hd__buf_1)
+                   0.057    0.000    7.405 v cout (out)
                                      7.405   data arrival time
 
                    0.000   10.000   10.000   clock vclk (rise edge)

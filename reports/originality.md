@@ -14,11 +14,11 @@ cells that have poly (fill and tap cells are compared but not listed).
 | ils_hd__inv_1 | 3 | 12 | inv_1 | R0 | 0.544 | 0.761 | 1.047 | 0.000 | 2.353 |
 | ils_hd__inv_2 | 3 | 12 | inv_2 | R0 | 0.033 | 0.143 | 1.040 | 0.000 | 1.215 |
 | ils_hd__buf_1 | 3 | 12 | clkbuf_1 | MY | 0.000 | 0.059 | 0.666 | 0.000 | 0.726 |
-| ils_hd__maj3_1 | 8 | 42 | and4b_1 | R0 | 0.308 | 2.421 | 3.466 | 0.000 | 6.195 |
+| ils_hd__maj3_1 | 8 | 42 | and4b_1 | R0 | 0.308 | 2.421 | 3.453 | 0.000 | 6.182 |
 | ils_hd__maji3_1 | 7 | 46 | clkinv_4 | MX | 2.041 | 0.725 | 3.000 | 0.000 | 5.766 |
 | ils_hd__tw211_1 | 6 | 26 | and2b_1 | R0 | 0.354 | 1.192 | 2.588 | 0.000 | 4.135 |
-| ils_hd__maj3lp_1 | 15 | 9 | dlclkp_2 | R0 | 2.983 | 7.231 | 7.471 | 0.801 | 18.487 |
-| ils_hd__maji3lp_1 | 13 | 21 | clkinv_8 | R0 | 3.871 | 5.968 | 5.916 | 0.000 | 15.755 |
+| ils_hd__maj3lp_1 | 15 | 9 | dlclkp_2 | R0 | 2.983 | 7.291 | 7.604 | 0.801 | 18.679 |
+| ils_hd__maji3lp_1 | 13 | 21 | clkinv_8 | R0 | 3.871 | 5.920 | 5.963 | 0.000 | 15.755 |
 | ils_hd__tw211lp_1 | 10 | 20 | and4bb_2 | MY | 1.279 | 4.939 | 5.130 | 0.000 | 11.348 |
 
 Equal pairs: 0. Pairs compared: 200. Control (kit inv_1 mirrored in Y found equal to itself): ok.

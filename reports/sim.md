@@ -14,7 +14,7 @@ values given.
 
 ### tt: 25 C, VDD 1.80 V
 
-ngspice run time 32.4 s; 0 failures.
+ngspice run time 37.8 s; 0 failures.
 
 | cell | arc | other inputs | delay ps |
 |---|---|---|---|
@@ -24,18 +24,18 @@ ngspice run time 32.4 s; 0 failures.
 | ils_hd__inv_2 | A fall -> Y rise | - | 99.4 |
 | ils_hd__buf_1 | A rise -> X rise | - | 175.4 |
 | ils_hd__buf_1 | A fall -> X fall | - | 141.7 |
-| ils_hd__maj3_1 | A rise -> X rise | B=0 C=1 | 234.8 |
-| ils_hd__maj3_1 | A fall -> X fall | B=0 C=1 | 435.2 |
-| ils_hd__maj3_1 | B rise -> X rise | A=0 C=1 | 232.6 |
-| ils_hd__maj3_1 | B fall -> X fall | A=0 C=1 | 436.9 |
-| ils_hd__maj3_1 | A rise -> X rise | B=1 C=0 | 231.8 |
-| ils_hd__maj3_1 | A fall -> X fall | B=1 C=0 | 404.1 |
-| ils_hd__maj3_1 | C rise -> X rise | A=0 B=1 | 231.6 |
-| ils_hd__maj3_1 | C fall -> X fall | A=0 B=1 | 391.3 |
-| ils_hd__maj3_1 | B rise -> X rise | A=1 C=0 | 231.2 |
-| ils_hd__maj3_1 | B fall -> X fall | A=1 C=0 | 356.9 |
-| ils_hd__maj3_1 | C rise -> X rise | A=1 B=0 | 231.4 |
-| ils_hd__maj3_1 | C fall -> X fall | A=1 B=0 | 355.6 |
+| ils_hd__maj3_1 | A rise -> X rise | B=0 C=1 | 235.1 |
+| ils_hd__maj3_1 | A fall -> X fall | B=0 C=1 | 435.8 |
+| ils_hd__maj3_1 | B rise -> X rise | A=0 C=1 | 232.9 |
+| ils_hd__maj3_1 | B fall -> X fall | A=0 C=1 | 437.6 |
+| ils_hd__maj3_1 | A rise -> X rise | B=1 C=0 | 232.2 |
+| ils_hd__maj3_1 | A fall -> X fall | B=1 C=0 | 404.8 |
+| ils_hd__maj3_1 | C rise -> X rise | A=0 B=1 | 232.0 |
+| ils_hd__maj3_1 | C fall -> X fall | A=0 B=1 | 392.0 |
+| ils_hd__maj3_1 | B rise -> X rise | A=1 C=0 | 231.5 |
+| ils_hd__maj3_1 | B fall -> X fall | A=1 C=0 | 357.7 |
+| ils_hd__maj3_1 | C rise -> X rise | A=1 B=0 | 231.8 |
+| ils_hd__maj3_1 | C fall -> X fall | A=1 B=0 | 356.3 |
 | ils_hd__maji3_1 | A rise -> Y fall | B=0 C=1 | 162.2 |
 | ils_hd__maji3_1 | A fall -> Y rise | B=0 C=1 | 645.8 |
 | ils_hd__maji3_1 | B rise -> Y fall | A=0 C=1 | 157.7 |
@@ -58,30 +58,30 @@ ngspice run time 32.4 s; 0 failures.
 | ils_hd__tw211_1 | A fall -> X fall | B=1 C=0 | 322.4 |
 | ils_hd__tw211_1 | C rise -> X rise | A=0 B=1 | 208.6 |
 | ils_hd__tw211_1 | C fall -> X fall | A=0 B=1 | 351.4 |
-| ils_hd__maj3lp_1 | A rise -> X rise | B=0 C=1 | 571.0 |
-| ils_hd__maj3lp_1 | A fall -> X fall | B=0 C=1 | 1198.3 |
-| ils_hd__maj3lp_1 | B rise -> X rise | A=0 C=1 | 578.0 |
-| ils_hd__maj3lp_1 | B fall -> X fall | A=0 C=1 | 1248.3 |
-| ils_hd__maj3lp_1 | A rise -> X rise | B=1 C=0 | 553.7 |
-| ils_hd__maj3lp_1 | A fall -> X fall | B=1 C=0 | 1057.1 |
-| ils_hd__maj3lp_1 | C rise -> X rise | A=0 B=1 | 571.9 |
-| ils_hd__maj3lp_1 | C fall -> X fall | A=0 B=1 | 1075.2 |
-| ils_hd__maj3lp_1 | B rise -> X rise | A=1 C=0 | 551.0 |
-| ils_hd__maj3lp_1 | B fall -> X fall | A=1 C=0 | 885.6 |
-| ils_hd__maj3lp_1 | C rise -> X rise | A=1 B=0 | 559.4 |
-| ils_hd__maj3lp_1 | C fall -> X fall | A=1 B=0 | 919.3 |
-| ils_hd__maji3lp_1 | A rise -> Y fall | B=0 C=1 | 286.0 |
-| ils_hd__maji3lp_1 | A fall -> Y rise | B=0 C=1 | 1527.3 |
-| ils_hd__maji3lp_1 | B rise -> Y fall | A=0 C=1 | 276.7 |
-| ils_hd__maji3lp_1 | B fall -> Y rise | A=0 C=1 | 1624.7 |
-| ils_hd__maji3lp_1 | A rise -> Y fall | B=1 C=0 | 299.6 |
-| ils_hd__maji3lp_1 | A fall -> Y rise | B=1 C=0 | 1390.0 |
-| ils_hd__maji3lp_1 | C rise -> Y fall | A=0 B=1 | 263.0 |
-| ils_hd__maji3lp_1 | C fall -> Y rise | A=0 B=1 | 1424.6 |
-| ils_hd__maji3lp_1 | B rise -> Y fall | A=1 C=0 | 304.8 |
-| ils_hd__maji3lp_1 | B fall -> Y rise | A=1 C=0 | 1267.6 |
-| ils_hd__maji3lp_1 | C rise -> Y fall | A=1 B=0 | 279.5 |
-| ils_hd__maji3lp_1 | C fall -> Y rise | A=1 B=0 | 1282.6 |
+| ils_hd__maj3lp_1 | A rise -> X rise | B=0 C=1 | 571.4 |
+| ils_hd__maj3lp_1 | A fall -> X fall | B=0 C=1 | 1199.9 |
+| ils_hd__maj3lp_1 | B rise -> X rise | A=0 C=1 | 577.8 |
+| ils_hd__maj3lp_1 | B fall -> X fall | A=0 C=1 | 1251.2 |
+| ils_hd__maj3lp_1 | A rise -> X rise | B=1 C=0 | 554.3 |
+| ils_hd__maj3lp_1 | A fall -> X fall | B=1 C=0 | 1058.3 |
+| ils_hd__maj3lp_1 | C rise -> X rise | A=0 B=1 | 572.4 |
+| ils_hd__maj3lp_1 | C fall -> X fall | A=0 B=1 | 1076.4 |
+| ils_hd__maj3lp_1 | B rise -> X rise | A=1 C=0 | 552.1 |
+| ils_hd__maj3lp_1 | B fall -> X fall | A=1 C=0 | 886.2 |
+| ils_hd__maj3lp_1 | C rise -> X rise | A=1 B=0 | 559.7 |
+| ils_hd__maj3lp_1 | C fall -> X fall | A=1 B=0 | 920.9 |
+| ils_hd__maji3lp_1 | A rise -> Y fall | B=0 C=1 | 285.5 |
+| ils_hd__maji3lp_1 | A fall -> Y rise | B=0 C=1 | 1524.6 |
+| ils_hd__maji3lp_1 | B rise -> Y fall | A=0 C=1 | 277.0 |
+| ils_hd__maji3lp_1 | B fall -> Y rise | A=0 C=1 | 1626.8 |
+| ils_hd__maji3lp_1 | A rise -> Y fall | B=1 C=0 | 298.9 |
+| ils_hd__maji3lp_1 | A fall -> Y rise | B=1 C=0 | 1387.7 |
+| ils_hd__maji3lp_1 | C rise -> Y fall | A=0 B=1 | 264.2 |
+| ils_hd__maji3lp_1 | C fall -> Y rise | A=0 B=1 | 1431.4 |
+| ils_hd__maji3lp_1 | B rise -> Y fall | A=1 C=0 | 305.1 |
+| ils_hd__maji3lp_1 | B fall -> Y rise | A=1 C=0 | 1269.8 |
+| ils_hd__maji3lp_1 | C rise -> Y fall | A=1 B=0 | 280.6 |
+| ils_hd__maji3lp_1 | C fall -> Y rise | A=1 B=0 | 1289.2 |
 | ils_hd__tw211lp_1 | A rise -> X rise | B=0 C=0 | 373.8 |
 | ils_hd__tw211lp_1 | A fall -> X fall | B=0 C=0 | 564.3 |
 | ils_hd__tw211lp_1 | A rise -> X rise | B=0 C=1 | 374.1 |
@@ -95,7 +95,7 @@ ngspice run time 32.4 s; 0 failures.
 
 ### ss: 100 C, VDD 1.60 V
 
-ngspice run time 33.6 s; 0 failures.
+ngspice run time 36.7 s; 0 failures.
 
 | cell | arc | other inputs | delay ps |
 |---|---|---|---|
@@ -105,18 +105,18 @@ ngspice run time 33.6 s; 0 failures.
 | ils_hd__inv_2 | A fall -> Y rise | - | 127.1 |
 | ils_hd__buf_1 | A rise -> X rise | - | 244.3 |
 | ils_hd__buf_1 | A fall -> X fall | - | 200.2 |
-| ils_hd__maj3_1 | A rise -> X rise | B=0 C=1 | 363.0 |
-| ils_hd__maj3_1 | A fall -> X fall | B=0 C=1 | 722.1 |
-| ils_hd__maj3_1 | B rise -> X rise | A=0 C=1 | 360.1 |
-| ils_hd__maj3_1 | B fall -> X fall | A=0 C=1 | 728.4 |
-| ils_hd__maj3_1 | A rise -> X rise | B=1 C=0 | 357.1 |
-| ils_hd__maj3_1 | A fall -> X fall | B=1 C=0 | 671.1 |
-| ils_hd__maj3_1 | C rise -> X rise | A=0 B=1 | 355.9 |
-| ils_hd__maj3_1 | C fall -> X fall | A=0 B=1 | 652.9 |
-| ils_hd__maj3_1 | B rise -> X rise | A=1 C=0 | 354.2 |
-| ils_hd__maj3_1 | B fall -> X fall | A=1 C=0 | 595.0 |
-| ils_hd__maj3_1 | C rise -> X rise | A=1 B=0 | 353.3 |
-| ils_hd__maj3_1 | C fall -> X fall | A=1 B=0 | 595.9 |
+| ils_hd__maj3_1 | A rise -> X rise | B=0 C=1 | 363.5 |
+| ils_hd__maj3_1 | A fall -> X fall | B=0 C=1 | 723.2 |
+| ils_hd__maj3_1 | B rise -> X rise | A=0 C=1 | 360.7 |
+| ils_hd__maj3_1 | B fall -> X fall | A=0 C=1 | 729.6 |
+| ils_hd__maj3_1 | A rise -> X rise | B=1 C=0 | 357.7 |
+| ils_hd__maj3_1 | A fall -> X fall | B=1 C=0 | 672.3 |
+| ils_hd__maj3_1 | C rise -> X rise | A=0 B=1 | 356.4 |
+| ils_hd__maj3_1 | C fall -> X fall | A=0 B=1 | 654.1 |
+| ils_hd__maj3_1 | B rise -> X rise | A=1 C=0 | 354.8 |
+| ils_hd__maj3_1 | B fall -> X fall | A=1 C=0 | 596.4 |
+| ils_hd__maj3_1 | C rise -> X rise | A=1 B=0 | 353.9 |
+| ils_hd__maj3_1 | C fall -> X fall | A=1 B=0 | 597.1 |
 | ils_hd__maji3_1 | A rise -> Y fall | B=0 C=1 | 276.4 |
 | ils_hd__maji3_1 | A fall -> Y rise | B=0 C=1 | 1066.2 |
 | ils_hd__maji3_1 | B rise -> Y fall | A=0 C=1 | 267.4 |
@@ -139,30 +139,30 @@ ngspice run time 33.6 s; 0 failures.
 | ils_hd__tw211_1 | A fall -> X fall | B=1 C=0 | 522.9 |
 | ils_hd__tw211_1 | C rise -> X rise | A=0 B=1 | 312.6 |
 | ils_hd__tw211_1 | C fall -> X fall | A=0 B=1 | 567.2 |
-| ils_hd__maj3lp_1 | A rise -> X rise | B=0 C=1 | 917.3 |
-| ils_hd__maj3lp_1 | A fall -> X fall | B=0 C=1 | 1777.5 |
-| ils_hd__maj3lp_1 | B rise -> X rise | A=0 C=1 | 929.3 |
-| ils_hd__maj3lp_1 | B fall -> X fall | A=0 C=1 | 1841.4 |
-| ils_hd__maj3lp_1 | A rise -> X rise | B=1 C=0 | 884.9 |
-| ils_hd__maj3lp_1 | A fall -> X fall | B=1 C=0 | 1576.5 |
-| ils_hd__maj3lp_1 | C rise -> X rise | A=0 B=1 | 917.4 |
-| ils_hd__maj3lp_1 | C fall -> X fall | A=0 B=1 | 1599.7 |
-| ils_hd__maj3lp_1 | B rise -> X rise | A=1 C=0 | 877.8 |
-| ils_hd__maj3lp_1 | B fall -> X fall | A=1 C=0 | 1337.5 |
-| ils_hd__maj3lp_1 | C rise -> X rise | A=1 B=0 | 891.5 |
-| ils_hd__maj3lp_1 | C fall -> X fall | A=1 B=0 | 1384.5 |
-| ils_hd__maji3lp_1 | A rise -> Y fall | B=0 C=1 | 484.7 |
-| ils_hd__maji3lp_1 | A fall -> Y rise | B=0 C=1 | 2183.9 |
-| ils_hd__maji3lp_1 | B rise -> Y fall | A=0 C=1 | 465.8 |
-| ils_hd__maji3lp_1 | B fall -> Y rise | A=0 C=1 | 2308.6 |
-| ils_hd__maji3lp_1 | A rise -> Y fall | B=1 C=0 | 510.5 |
-| ils_hd__maji3lp_1 | A fall -> Y rise | B=1 C=0 | 1984.3 |
-| ils_hd__maji3lp_1 | C rise -> Y fall | A=0 B=1 | 440.6 |
-| ils_hd__maji3lp_1 | C fall -> Y rise | A=0 B=1 | 2023.2 |
-| ils_hd__maji3lp_1 | B rise -> Y fall | A=1 C=0 | 516.9 |
-| ils_hd__maji3lp_1 | B fall -> Y rise | A=1 C=0 | 1805.8 |
-| ils_hd__maji3lp_1 | C rise -> Y fall | A=1 B=0 | 469.9 |
-| ils_hd__maji3lp_1 | C fall -> Y rise | A=1 B=0 | 1819.7 |
+| ils_hd__maj3lp_1 | A rise -> X rise | B=0 C=1 | 918.1 |
+| ils_hd__maj3lp_1 | A fall -> X fall | B=0 C=1 | 1779.8 |
+| ils_hd__maj3lp_1 | B rise -> X rise | A=0 C=1 | 929.2 |
+| ils_hd__maj3lp_1 | B fall -> X fall | A=0 C=1 | 1844.7 |
+| ils_hd__maj3lp_1 | A rise -> X rise | B=1 C=0 | 885.9 |
+| ils_hd__maj3lp_1 | A fall -> X fall | B=1 C=0 | 1578.5 |
+| ils_hd__maj3lp_1 | C rise -> X rise | A=0 B=1 | 918.2 |
+| ils_hd__maj3lp_1 | C fall -> X fall | A=0 B=1 | 1601.5 |
+| ils_hd__maj3lp_1 | B rise -> X rise | A=1 C=0 | 879.3 |
+| ils_hd__maj3lp_1 | B fall -> X fall | A=1 C=0 | 1338.8 |
+| ils_hd__maj3lp_1 | C rise -> X rise | A=1 B=0 | 892.2 |
+| ils_hd__maj3lp_1 | C fall -> X fall | A=1 B=0 | 1386.7 |
+| ils_hd__maji3lp_1 | A rise -> Y fall | B=0 C=1 | 483.7 |
+| ils_hd__maji3lp_1 | A fall -> Y rise | B=0 C=1 | 2180.1 |
+| ils_hd__maji3lp_1 | B rise -> Y fall | A=0 C=1 | 466.4 |
+| ils_hd__maji3lp_1 | B fall -> Y rise | A=0 C=1 | 2311.6 |
+| ils_hd__maji3lp_1 | A rise -> Y fall | B=1 C=0 | 509.4 |
+| ils_hd__maji3lp_1 | A fall -> Y rise | B=1 C=0 | 1981.2 |
+| ils_hd__maji3lp_1 | C rise -> Y fall | A=0 B=1 | 442.7 |
+| ils_hd__maji3lp_1 | C fall -> Y rise | A=0 B=1 | 2033.1 |
+| ils_hd__maji3lp_1 | B rise -> Y fall | A=1 C=0 | 517.4 |
+| ils_hd__maji3lp_1 | B fall -> Y rise | A=1 C=0 | 1809.1 |
+| ils_hd__maji3lp_1 | C rise -> Y fall | A=1 B=0 | 471.8 |
+| ils_hd__maji3lp_1 | C fall -> Y rise | A=1 B=0 | 1829.1 |
 | ils_hd__tw211lp_1 | A rise -> X rise | B=0 C=0 | 556.2 |
 | ils_hd__tw211lp_1 | A fall -> X fall | B=0 C=0 | 820.5 |
 | ils_hd__tw211lp_1 | A rise -> X rise | B=0 C=1 | 556.4 |
@@ -194,7 +194,7 @@ themselves, and ours (R+C) for what the layout leaks.
 | ils_hd__buf_1 | tt | 1.532 | 95% | 1.550 | buf_1 | 1.550 | 0.99 | missed |
 | ils_hd__maj3_1 | tt | 3.403 | 97% | 3.462 | maj3_1 | 3.463 | 0.98 | missed |
 | ils_hd__maji3_1 | tt | 2.590 | 99% | 2.641 | maj3_1 | 3.463 | 0.75 | missed |
-| ils_hd__tw211_1 | tt | 1.801 | 95% | 1.830 | a21o_1 | 1.506 | 1.20 | missed |
+| ils_hd__tw211_1 | tt | 1.800 | 95% | 1.830 | a21o_1 | 1.506 | 1.20 | missed |
 | ils_hd__maj3lp_1 | tt | 1.551 | 86% | 1.608 | maj3_1 | 3.463 | 0.45 | met |
 | ils_hd__maji3lp_1 | tt | 1.448 | 89% | 1.495 | maj3_1 | 3.463 | 0.42 | met |
 | ils_hd__tw211lp_1 | tt | 0.787 | 77% | 0.815 | a21o_1 | 1.506 | 0.52 | missed |

@@ -2,7 +2,7 @@
 
 Written by `make test` (`scripts/unmet.tcl`, `tests/checks/90_unmet.sh`) from the figures it measured, against the targets declared in `cells/targets.tcl`; never edited by hand. One row per figure not met; a figure that could not be measured is not met. `.ci/run` prints this list before its last line, adding the CI time when it misses its target, and `make release` refuses while the list holds a row.
 
-**32 figures not yet met.**
+**38 figures not yet met.**
 
 | target | cell or design | target value | measured | detail | source |
 |---|---|---|---|---|---|
@@ -34,10 +34,16 @@ Written by `make test` (`scripts/unmet.tcl`, `tests/checks/90_unmet.sh`) from th
 | area_lp | ils_hd__tw211lp_1 | <= 1.5x | 1.667x (12.512 um2 vs kit a21o_1 7.507 um2) | reports/cells.md | issue 17 goal 4 (lp variants: area at most 1.5x) |
 | char_mean | kit inv_1,maj3_1 (ext) | <= 5 % | 10.5 % | reports/characterisation.md | issue 16 (mean at most 5 %) |
 | char_worst | kit inv_1,maj3_1 (ext) | <= 20 % | 119.2 % | reports/characterisation.md | issue 16 (worst at most 20 %) |
-| synth_maj3_1 | ils_hd__maj3_1 | <= 15 s | not measured (reports/bench.tsv absent: make bench) | reports/bench.md | issue 12 (maj3_1 at most 15 s, one core) |
-| synth_cell | every library cell | <= 60 s | not measured (reports/bench.tsv absent: make bench) | reports/bench.md | issue 12 (every release-2 cell at most 60 s, one core) |
-| synth_library | make_library_2cores | <= 300 s | not measured (reports/bench.tsv absent: make bench) | reports/bench.md | issue 12 (the whole make of the library at most 5 minutes on 2 cores) |
-| synth_scaling | every library cell | <= 120 s | not measured (reports/bench_scaling.tsv absent: make bench) | reports/bench.md | issue 12 (a generator that scales to 20- to 50-device and multi-stage cells; the bench's budget per cell) |
+| synth_scaling | atleast_2of4 | <= 120 s | not measured (reports/bench_scaling.tsv gives 'not-routed') | reports/bench.md | issue 12 (a generator that scales to 20- to 50-device and multi-stage cells; the bench's budget per cell) |
+| synth_scaling | atleast_3of4 | <= 120 s | not measured (reports/bench_scaling.tsv gives 'not-routed') | reports/bench.md | issue 12 (a generator that scales to 20- to 50-device and multi-stage cells; the bench's budget per cell) |
+| synth_scaling | atleast_2of5 | <= 120 s | not measured (reports/bench_scaling.tsv gives 'not-routed') | reports/bench.md | issue 12 (a generator that scales to 20- to 50-device and multi-stage cells; the bench's budget per cell) |
+| synth_scaling | atleast_3of5 | <= 120 s | not measured (reports/bench_scaling.tsv gives 'not-routed') | reports/bench.md | issue 12 (a generator that scales to 20- to 50-device and multi-stage cells; the bench's budget per cell) |
+| synth_scaling | fa_maj | <= 120 s | not measured (reports/bench_scaling.tsv gives 'not-routed') | reports/bench.md | issue 12 (a generator that scales to 20- to 50-device and multi-stage cells; the bench's budget per cell) |
+| synth_scaling | inv_chain_24 | <= 120 s | not measured (reports/bench_scaling.tsv gives 'not-routed') | reports/bench.md | issue 12 (a generator that scales to 20- to 50-device and multi-stage cells; the bench's budget per cell) |
+| synth_scaling | inv_chain_26 | <= 120 s | not measured (reports/bench_scaling.tsv gives 'not-routed') | reports/bench.md | issue 12 (a generator that scales to 20- to 50-device and multi-stage cells; the bench's budget per cell) |
+| synth_scaling | inv_chain_28 | <= 120 s | 127.0 s | reports/bench.md | issue 12 (a generator that scales to 20- to 50-device and multi-stage cells; the bench's budget per cell) |
+| synth_scaling | inv_chain_30 | <= 120 s | not measured (reports/bench_scaling.tsv gives 'not-routed') | reports/bench.md | issue 12 (a generator that scales to 20- to 50-device and multi-stage cells; the bench's budget per cell) |
+| synth_scaling | nor_8 | <= 120 s | not measured (reports/bench_scaling.tsv gives 'not-routed') | reports/bench.md | issue 12 (a generator that scales to 20- to 50-device and multi-stage cells; the bench's budget per cell) |
 
 ## Every target
 
@@ -57,8 +63,8 @@ Written by `make test` (`scripts/unmet.tcl`, `tests/checks/90_unmet.sh`) from th
 | sites_release1 | sites of each release-1 cell, no wider than when issue 12 was filed | <= per cell sites | 9 | 9 |
 | char_mean | characteriser on the kit's own cells (layout extracted as ours) vs the kit Liberty: delay mean \|error\| | <= 5 % | 1 | 0 |
 | char_worst | characteriser on the kit's own cells (layout extracted as ours) vs the kit Liberty: delay worst \|error\| | <= 20 % | 1 | 0 |
-| synth_maj3_1 | synthesis of ils_hd__maj3_1, one core, wall time | <= 15 s | 1 | 0 |
-| synth_cell | synthesis of each library cell, one core, wall time | <= 60 s | 1 | 0 |
-| synth_library | the whole make of the library on 2 cores, wall time | <= 300 s | 1 | 0 |
-| synth_scaling | each cell of the scaling series (tests/cases/scaling, 2 to 62 devices) placed and routed within the bench budget, one core | <= 120 s | 1 | 0 |
+| synth_maj3_1 | synthesis of ils_hd__maj3_1, one core, wall time | <= 15 s | 1 | 1 |
+| synth_cell | synthesis of each library cell, one core, wall time | <= 60 s | 9 | 9 |
+| synth_library | the whole make of the library on 2 cores, wall time | <= 300 s | 1 | 1 |
+| synth_scaling | each cell of the scaling series (tests/cases/scaling, 2 to 62 devices) placed and routed within the bench budget, one core | <= 120 s | 50 | 40 |
 | ci_time | wall time of .ci/run (clean make test) on 2 cores | <= 3600 s | by .ci/run | - |

@@ -144,4 +144,4 @@ mean of the ngspice 10 fF delays. reports/longl.md compares every pair.
 | cell | sites | area um2 | leak tt pA | leak ss pA | tt delay ps (Liberty) | tt delay ps (ngspice 10 fF) |
 |---|---|---|---|---|---|---|
 | **ils_hd__maji3_1** (this) | 7 | 8.758 | 2.590 | 3.071 | 273.0 | 386.1 |
-| ils_hd__maji3lp_1 | 13 | 16.266 | 1.448 | 8.640 | 668.9 | 852.2 |
+| ils_hd__maji3lp_1 | 13 | 16.266 | 1.448 | 8.640 | 670.1 | 853.4 |

@@ -55,7 +55,7 @@ the kit's SPICE netlist at the same input state (pins as above), gmin 1e-15.
 | A=1 B=1 C=0 | tt | 1.168 | 100% | 4.762 | 0.25 |
 | A=1 B=1 C=1 | tt | 3.411 | 100% | 6.912 | 0.49 |
 | **mean** | tt | **1.448** | | **3.463** | **0.42** |
-| A=0 B=0 C=0 | ss | 8.914 | 0% | 0.812 | 10.98 |
+| A=0 B=0 C=0 | ss | 8.917 | 0% | 0.812 | 10.98 |
 | A=0 B=0 C=1 | ss | 15.231 | 0% | 0.958 | 15.89 |
 | A=0 B=1 C=0 | ss | 14.321 | 0% | 0.960 | 14.92 |
 | A=0 B=1 C=1 | ss | 3.743 | 92% | 4.809 | 0.78 |
@@ -72,18 +72,18 @@ held at the values given (reports/sim.md).
 
 | arc | other inputs | tt: 25 C, VDD 1.80 V ps | ss: 100 C, VDD 1.60 V ps |
 |---|---|---|---|
-| A rise -> Y fall | B=0 C=1 | 286.0 | 484.7 |
-| A fall -> Y rise | B=0 C=1 | 1527.3 | 2183.9 |
-| B rise -> Y fall | A=0 C=1 | 276.7 | 465.8 |
-| B fall -> Y rise | A=0 C=1 | 1624.7 | 2308.6 |
-| A rise -> Y fall | B=1 C=0 | 299.6 | 510.5 |
-| A fall -> Y rise | B=1 C=0 | 1390.0 | 1984.3 |
-| C rise -> Y fall | A=0 B=1 | 263.0 | 440.6 |
-| C fall -> Y rise | A=0 B=1 | 1424.6 | 2023.2 |
-| B rise -> Y fall | A=1 C=0 | 304.8 | 516.9 |
-| B fall -> Y rise | A=1 C=0 | 1267.6 | 1805.8 |
-| C rise -> Y fall | A=1 B=0 | 279.5 | 469.9 |
-| C fall -> Y rise | A=1 B=0 | 1282.6 | 1819.7 |
+| A rise -> Y fall | B=0 C=1 | 285.5 | 483.7 |
+| A fall -> Y rise | B=0 C=1 | 1524.6 | 2180.1 |
+| B rise -> Y fall | A=0 C=1 | 277.0 | 466.4 |
+| B fall -> Y rise | A=0 C=1 | 1626.8 | 2311.6 |
+| A rise -> Y fall | B=1 C=0 | 298.9 | 509.4 |
+| A fall -> Y rise | B=1 C=0 | 1387.7 | 1981.2 |
+| C rise -> Y fall | A=0 B=1 | 264.2 | 442.7 |
+| C fall -> Y rise | A=0 B=1 | 1431.4 | 2033.1 |
+| B rise -> Y fall | A=1 C=0 | 305.1 | 517.4 |
+| B fall -> Y rise | A=1 C=0 | 1269.8 | 1809.1 |
+| C rise -> Y fall | A=1 B=0 | 280.6 | 471.8 |
+| C fall -> Y rise | A=1 B=0 | 1289.2 | 1829.1 |
 
 ## Timing and energy from the Liberty
 
@@ -103,33 +103,33 @@ charge bookkeeping gives some back.
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> Y | A -> X | negative / positive | 1150.5 / 163.8 | 207.1 / 358.6 | 1150.6 / 70.4 | 238.2 / 74.1 | 37.92 / 19.68 | -10.27 / 7.29 |
-| B -> Y | B -> X | negative / positive | 1239.8 / 158.9 | 193.9 / 341.7 | 1151.4 / 71.3 | 249.4 / 79.4 | 38.41 / 19.75 | -10.20 / 4.07 |
-| C -> Y | C -> X | negative / positive | 1040.9 / 169.5 | 181.2 / 363.8 | 1107.8 / 70.4 | 247.9 / 74.2 | 33.92 / 20.68 | -8.54 / 6.76 |
+| A -> Y | A -> X | negative / positive | 1147.8 / 163.8 | 206.6 / 358.6 | 1155.8 / 70.4 | 238.8 / 74.1 | 38.12 / 19.68 | -10.44 / 7.29 |
+| B -> Y | B -> X | negative / positive | 1242.0 / 158.9 | 194.3 / 341.7 | 1157.0 / 71.3 | 250.1 / 79.4 | 39.02 / 19.75 | -10.68 / 4.07 |
+| C -> Y | C -> X | negative / positive | 1047.7 / 169.5 | 182.4 / 363.8 | 1113.4 / 70.4 | 248.6 / 74.2 | 34.32 / 20.68 | -8.73 / 6.76 |
 
 ### ss: 100 C, VDD 1.60 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> Y | A -> X | negative / positive | 1651.6 / 308.7 | 350.8 / 768.8 | 1724.6 / 119.7 | 417.7 / 165.9 | 30.77 / 15.98 | -7.92 / 4.93 |
-| B -> Y | B -> X | negative / positive | 1764.7 / 293.2 | 325.7 / 767.8 | 1726.6 / 127.5 | 435.5 / 161.2 | 31.03 / 15.42 | -7.91 / 3.86 |
-| C -> Y | C -> X | negative / positive | 1488.1 / 315.4 | 302.3 / 790.0 | 1671.5 / 119.7 | 434.0 / 146.6 | 27.42 / 16.75 | -6.70 / 5.73 |
+| A -> Y | A -> X | negative / positive | 1648.1 / 308.7 | 349.8 / 768.8 | 1732.2 / 119.7 | 419.1 / 165.9 | 30.93 / 15.98 | -8.06 / 4.93 |
+| B -> Y | B -> X | negative / positive | 1768.1 / 293.2 | 326.3 / 767.8 | 1734.3 / 127.5 | 437.0 / 161.2 | 31.51 / 15.42 | -8.30 / 3.86 |
+| C -> Y | C -> X | negative / positive | 1497.7 / 315.4 | 304.4 / 790.0 | 1679.8 / 119.7 | 435.5 / 146.6 | 27.74 / 16.75 | -6.84 / 5.73 |
 
 ### ff: -40 C, VDD 1.95 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> Y | A -> X | negative / positive | 796.5 / 106.4 | 135.4 / 210.9 | 801.5 / 50.7 | 149.6 / 55.0 | 43.59 / 21.60 | -12.24 / 6.28 |
-| B -> Y | B -> X | negative / positive | 856.2 / 103.7 | 128.3 / 182.3 | 802.5 / 52.1 | 156.6 / 53.9 | 44.17 / 21.15 | -12.13 / 1.77 |
-| C -> Y | C -> X | negative / positive | 720.5 / 105.0 | 121.9 / 186.6 | 771.9 / 52.1 | 155.3 / 54.1 | 38.91 / 20.58 | -10.08 / 2.58 |
+| A -> Y | A -> X | negative / positive | 794.8 / 106.4 | 135.0 / 210.9 | 805.3 / 50.7 | 149.9 / 55.0 | 43.84 / 21.60 | -12.44 / 6.28 |
+| B -> Y | B -> X | negative / positive | 858.0 / 103.7 | 128.5 / 182.3 | 806.2 / 52.1 | 156.9 / 53.9 | 44.89 / 21.15 | -12.69 / 1.77 |
+| C -> Y | C -> X | negative / positive | 725.4 / 105.0 | 122.6 / 186.6 | 776.2 / 52.1 | 155.7 / 54.1 | 39.38 / 20.58 | -10.30 / 2.58 |
 
 ### Input pin capacitance, fF (ours / kit)
 
 | pin | kit pin | tt | ss | ff |
 |---|---|---|---|---|
-| A | A | 5.77 / 2.75 | 5.69 / 2.63 | 5.85 / 2.88 |
-| B | B | 7.31 / 2.54 | 7.23 / 2.45 | 7.40 / 2.71 |
-| C | C | 6.01 / 3.05 | 5.91 / 2.96 | 6.09 / 3.19 |
+| A | A | 5.60 / 2.75 | 5.52 / 2.63 | 5.68 / 2.88 |
+| B | B | 7.37 / 2.54 | 7.29 / 2.45 | 7.46 / 2.71 |
+| C | C | 5.95 / 3.05 | 5.85 / 2.96 | 6.03 / 3.19 |
 
 ## Variant
 
@@ -143,5 +143,5 @@ mean of the ngspice 10 fF delays. reports/longl.md compares every pair.
 
 | cell | sites | area um2 | leak tt pA | leak ss pA | tt delay ps (Liberty) | tt delay ps (ngspice 10 fF) |
 |---|---|---|---|---|---|---|
-| **ils_hd__maji3lp_1** (this) | 13 | 16.266 | 1.448 | 8.640 | 668.9 | 852.2 |
+| **ils_hd__maji3lp_1** (this) | 13 | 16.266 | 1.448 | 8.640 | 670.1 | 853.4 |
 | ils_hd__maji3_1 | 7 | 8.758 | 2.590 | 3.071 | 273.0 | 386.1 |
