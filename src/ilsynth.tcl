@@ -86,38 +86,74 @@ proc place_and_route {cell order max_sites {budget 0}} {
     }
     set cands [lsort -integer -index 6 $cands]
     foreach k {5 4 3 2 1 0} { set cands [lsort -integer -index $k $cands] }
-    # at most per_width candidates of one width are routed before wider
-    # ones are; the rest of each width wait for a second pass
-    set per_width 8
-    set first {}; set later {}; set count {}
-    foreach c $cands {
-        # li1-only and met1 candidates of a width are counted apart
-        set w [lrange $c 0 1]
-        dict incr count $w
-        if {[dict get $count $w] <= $per_width} { lappend first $c } else { lappend later $c }
+    # The narrowest width first, up to per_width candidates of it (li1 and
+    # met1 counted apart).  If none routes, the widest width, then a
+    # bisection between the two, up to per_probe candidates at each width
+    # probed: a few widths routed instead of every one in turn (routes
+    # rarely fail where a narrower placement of the cell routed).  Last,
+    # every candidate not yet tried, in order.
+    set per_width 8; set per_probe 2
+    if {![llength $cands]} { error "$name: cannot be placed and routed: $why" }
+    set bywidth {}
+    foreach c $cands { dict lappend bywidth [lindex $c 0] $c }
+    set widths [lsort -integer [dict keys $bywidth]]
+    set ctx [dict create tried {} why $why t_place [expr {[clock microseconds] - $t0}] t_route 0 \
+        name $name budget $budget total [llength $cands] narrowest [lindex $widths 0]]
+    set r [pnr_try [pnr_class [dict get $bywidth [lindex $widths 0]] $per_width] $cell $deadline ctx]
+    if {$r eq "" && [llength $widths] > 1} {
+        set lo 0; set hi [expr {[llength $widths] - 1}]
+        set best [pnr_try [pnr_class [dict get $bywidth [lindex $widths $hi]] $per_probe] $cell $deadline ctx]
+        if {$best ne ""} {
+            while {$hi - $lo > 1} {
+                set mid [expr {($lo + $hi) / 2}]
+                set m [pnr_try [pnr_class [dict get $bywidth [lindex $widths $mid]] $per_probe] $cell $deadline ctx]
+                if {$m ne ""} { set best $m; set hi $mid } else { set lo $mid }
+            }
+        }
+        set r $best
     }
-    set tried 0
-    set t_place [expr {[clock microseconds] - $t0}]
-    set t_route 0
-    foreach c [concat $first $later] {
-        lassign $c sites - - - - - - place variant negotiate
+    if {$r eq ""} {
+        set r [pnr_try [lmap c $cands {expr {[dict exists [dict get $ctx tried] [lindex $c 6]] ? [continue] : $c}}] $cell $deadline ctx]
+    }
+    if {$r ne ""} {
+        lassign $r place routed variant
+        return [list $place $routed $variant [dict create place [expr {[dict get $ctx t_place] / 1e6}] route [expr {[dict get $ctx t_route] / 1e6}]]]
+    }
+    error "$name: cannot be placed and routed: [dict get $ctx why]"
+}
+
+# The first cap li1-only and the first cap met1 candidates of a list.
+proc pnr_class {cands cap} {
+    set out {}; set n {0 0 1 0}
+    foreach c $cands {
+        set m [lindex $c 1]
+        if {[dict get $n $m] < $cap} { lappend out $c; dict incr n $m }
+    }
+    return $out
+}
+
+# Route candidates in turn; the first that routes gives {place routed
+# variant}, none "".  CTXVAR: the search's record (candidates tried, the
+# last reason, seconds placing and routing), updated here.
+proc pnr_try {cands cell deadline ctxVar} {
+    upvar 1 $ctxVar ctx
+    foreach c $cands {
+        lassign $c sites - - - - - i place variant negotiate
+        if {[dict exists [dict get $ctx tried] $i]} continue
+        dict set ctx tried $i 1
         set t0 [clock microseconds]
         set place [place_pads $place]
         set t1 [clock microseconds]
         set rc [catch {route_cell $cell $place 8 $negotiate $deadline} routed opts]
-        set t_place [expr {$t_place + $t1 - $t0}]
-        set t_route [expr {$t_route + [clock microseconds] - $t1}]
-        if {$rc} {
-            if {[dict get $opts -errorcode] eq {ILSYNTH BUDGET}} {
-                error "$name: route: over the budget of $budget s, no placement routed ($tried of [llength $cands] tried, narrowest [lindex $cands 0 0] sites)"
-            }
-            set why $routed
-            incr tried
-            continue
+        dict set ctx t_place [expr {[dict get $ctx t_place] + $t1 - $t0}]
+        dict set ctx t_route [expr {[dict get $ctx t_route] + [clock microseconds] - $t1}]
+        if {!$rc} { return [list $place $routed $variant] }
+        if {[dict get $opts -errorcode] eq {ILSYNTH BUDGET}} {
+            error "[dict get $ctx name]: route: over the budget of [dict get $ctx budget] s, no placement routed ([expr {[dict size [dict get $ctx tried]] - 1}] of [dict get $ctx total] tried, narrowest [dict get $ctx narrowest] sites)"
         }
-        return [list $place $routed $variant [dict create place [expr {$t_place / 1e6}] route [expr {$t_route / 1e6}]]]
+        dict set ctx why $routed
     }
-    error "$name: cannot be placed and routed: $why"
+    return ""
 }
 
 # A routability estimate of an order (lower is better): its gate groups

@@ -84,7 +84,7 @@ expect_error cannot_fit  "over the limit of 6" tests/cases/too_wide.sch --max-si
 # the budget: a 62-device cell cannot be placed and routed in 1 s; the
 # error names the stage and the narrowest width tried
 expect_error over_budget "^ilsynth: error: atleast_3of5: \(place\|route\): over the budget of 1 s.*narrowest [0-9]* sites" tests/cases/scaling/atleast_3of5.sch --budget 1
-expect_error bad_budget "budget must be a positive number" tests/cases/nand2.sch --budget soon
+expect_error bad_budget "budget must be a positive number" tests/cases/too_wide.sch --budget soon
 # the same harness accepts a good cell (so the cases above fail for their reason)
 if bin/ilsynth build tests/cases/nand2.sch --build "$CASES" --manifest tests/cases/cases.tcl >"$OUT/case_nand2.log" 2>&1 &&
    [ -s "$CASES/gds/nand2.gds" ]; then ok "case good nand2: builds"; else bad "case good nand2"; cat "$OUT/case_nand2.log"; fi
