@@ -765,7 +765,6 @@ proc route_negotiate {place grid terms groups nets ports {rounds 40} {deadline 0
         # stagger on neighbouring tracks
         set allv {}
         dict for {net vl} $vias { foreach v $vl { lappend allv [list $v $net] } }
-        set sp [expr {[tech::r ct.1] + [tech::r ct.2]}]
         foreach av $allv {
             lassign $av a na
             lassign [split $a ,] ka ja
@@ -773,12 +772,7 @@ proc route_negotiate {place grid terms groups nets ports {rounds 40} {deadline 0
                 lassign $bv b nb
                 if {$a eq $b} continue
                 lassign [split $b ,] kb jb
-                set dx [expr {abs([tech::node_x $kb] - [tech::node_x $ka])}]
-                set near [expr {$jb != $ja && [dict exists $m1next $ja] && $jb in [dict get $m1next $ja]}]
-                if {($jb == $ja && $dx < $sp - 1e-9) ||
-                    ($near && $dx < ($na ne $nb ? $::tech::m1_stagger : $::tech::mcon_diag) - 1e-9)} {
-                    dict set bad $a,v 1
-                }
+                if {![route_mcons_apart $ka $ja $na $kb $jb $nb $m1next]} { dict set bad $a,v 1 }
             }
         }
         if {![dict size $bad] && [dict size $routes] == [llength $nets]} {
@@ -987,18 +981,25 @@ proc route_m1_free {m1 k j net n} {
 # its own met1 pads there are joined, layer_bridges).
 proc route_mcon_free {m1 k j upk net} {
     set vias [dict get $m1 vias]
-    set x [tech::node_x $k]
-    set sp [expr {[tech::r ct.1] + [tech::r ct.2]}]
+    set next [dict get $m1 next]
     for {set k2 [expr {$k - 2}]} {$k2 <= $k + 2} {incr k2} {
-        set dx [expr {abs([tech::node_x $k2] - $x)}]
-        if {$k2 != $k && ([dict exists $vias $k2,$j] || $k2 eq $upk) && $dx < $sp - 1e-9} { return 0 }
-        foreach j2 [dict get $m1 next $j] {
-            if {![dict exists $vias $k2,$j2]} continue
-            set need [expr {[dict get $vias $k2,$j2] ne $net ? $::tech::m1_stagger : $::tech::mcon_diag}]
-            if {$dx < $need - 1e-9} { return 0 }
+        if {$k2 eq $upk && ![route_mcons_apart $k $j $net $k2 $j $net $next]} { return 0 }
+        foreach j2 [concat $j [dict get $next $j]] {
+            if {($k2 == $k && $j2 == $j) || ![dict exists $vias $k2,$j2]} continue
+            if {![route_mcons_apart $k $j $net $k2 $j2 [dict get $vias $k2,$j2] $next]} { return 0 }
         }
     }
     return 1
+}
+
+# May mcons of nets na and nb sit at (ka,ja) and (kb,jb)?  On one row
+# ct.1 + ct.2 apart; on neighbouring tracks (next: row -> its neighbours)
+# m1_stagger apart for two nets, mcon_diag for one.
+proc route_mcons_apart {ka ja na kb jb nb next} {
+    set dx [expr {abs([tech::node_x $kb] - [tech::node_x $ka])}]
+    if {$ja == $jb} { return [expr {$dx >= [tech::r ct.1] + [tech::r ct.2] - 1e-9}] }
+    if {![dict exists $next $ja] || $jb ni [dict get $next $ja]} { return 1 }
+    return [expr {$dx >= ($na ne $nb ? $::tech::m1_stagger : $::tech::mcon_diag) - 1e-9}]
 }
 
 # Extra cost on the li1 nodes of a net's candidate pads that come within
