@@ -86,8 +86,8 @@ proc place_and_route {cell order max_sites {budget 0}} {
     }
     set cands [lsort -integer -index 6 $cands]
     foreach k {5 4 3 2 1 0} { set cands [lsort -integer -index $k $cands] }
-    # The narrowest width first, up to per_width candidates of it (li1 and
-    # met1 counted apart).  If none routes, the widest width, then a
+    # The narrowest width first, up to per_width li1-only candidates of it
+    # and per_probe with met1 (a met1 candidate that fails costs the most).  If none routes, the widest width, then a
     # bisection between the two, up to per_probe candidates at each width
     # probed: a few widths routed instead of every one in turn (routes
     # rarely fail where a narrower placement of the cell routed).  Last,
@@ -99,7 +99,7 @@ proc place_and_route {cell order max_sites {budget 0}} {
     set widths [lsort -integer [dict keys $bywidth]]
     set ctx [dict create tried {} why $why t_place [expr {[clock microseconds] - $t0}] t_route 0 \
         name $name budget $budget total [llength $cands] narrowest [lindex $widths 0]]
-    set r [pnr_try [pnr_class [dict get $bywidth [lindex $widths 0]] $per_width] $cell $deadline ctx]
+    set r [pnr_try [pnr_class [dict get $bywidth [lindex $widths 0]] $per_width $per_probe] $cell $deadline ctx]
     if {$r eq "" && [llength $widths] > 1} {
         set lo 0; set hi [expr {[llength $widths] - 1}]
         set best [pnr_try [pnr_class [dict get $bywidth [lindex $widths $hi]] $per_probe] $cell $deadline ctx]
@@ -122,12 +122,14 @@ proc place_and_route {cell order max_sites {budget 0}} {
     error "$name: cannot be placed and routed: [dict get $ctx why]"
 }
 
-# The first cap li1-only and the first cap met1 candidates of a list.
-proc pnr_class {cands cap} {
+# The first cap li1-only and the first cap_m1 (default cap) met1
+# candidates of a list.
+proc pnr_class {cands cap {cap_m1 ""}} {
+    if {$cap_m1 eq ""} { set cap_m1 $cap }
     set out {}; set n {0 0 1 0}
     foreach c $cands {
         set m [lindex $c 1]
-        if {[dict get $n $m] < $cap} { lappend out $c; dict incr n $m }
+        if {[dict get $n $m] < ($m ? $cap_m1 : $cap)} { lappend out $c; dict incr n $m }
     }
     return $out
 }
