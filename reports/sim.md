@@ -14,7 +14,7 @@ values given.
 
 ### tt: 25 C, VDD 1.80 V
 
-ngspice run time 37.8 s; 0 failures.
+ngspice run time 32.5 s; 0 failures.
 
 | cell | arc | other inputs | delay ps |
 |---|---|---|---|
@@ -95,7 +95,7 @@ ngspice run time 37.8 s; 0 failures.
 
 ### ss: 100 C, VDD 1.60 V
 
-ngspice run time 36.7 s; 0 failures.
+ngspice run time 33.1 s; 0 failures.
 
 | cell | arc | other inputs | delay ps |
 |---|---|---|---|
