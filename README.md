@@ -327,20 +327,28 @@ from their contacts).
 - Placement and routing were reworked as described under "How it works"
   (stages, the stage and flow orders, cheap candidates routed by width and
   score, the bisection over widths, the cheaper router, met1 straps). The
+  search after the narrowest width: the widest width, then a bisection
+  between the two with two candidates a probe (a few widths routed rather
+  than every one in turn). The
   release-1 cells keep their widths (inv_1 3, inv_2 3, buf_1 3, maj3_1 8,
   maji3_1 7, tw211_1 6 sites; lp variants 15, 13, 10) and pass every check.
 - `make bench` (`reports/bench.md`, `reports/bench.tsv`,
-  `reports/bench_scaling.tsv`): every library cell takes 0.6 to 5 s on one
-  core (maj3_1 about 2 s, was 258 s); the whole library `make` takes about
-  12 s on 2 cores. The scaling series (2 to 62 devices) gives the fitted
-  growth exponent of P&R time against devices.
-- What is not reached yet (each row is in `reports/unmet.md`): the largest
-  scaling cells. Single-stage at-least-k-of-n networks of 26 devices and the
-  paper's full adder (42 devices, 6 stages, COUT and SUM) route only with met1
-  straps, wide (atleast_2of4 in 27 sites, fa_maj in 42, the kit's fa_1 is 16)
-  and in minutes, not within the bench's 120 s; the 62-device 3-of-5
-  network does not route. A failing candidate of such a cell costs several
-  seconds (eight greedy orders and a negotiation on a grid of 1,500 nodes),
-  and the narrow ones all fail: what is missing is a router whose cost per
-  candidate stays small for 40-device cells (a channel or track
-  assignment per stage), and routing the stages of a cell apart.
+  `reports/bench_scaling.tsv`): every library cell takes 0.6 to 6 s on one
+  core (maj3_1 about 2.5 s, was 258 s); the whole library `make` takes
+  about 12 s on 2 cores. Of the scaling series (2 to 62 devices) 41 of 50
+  cells route within 120 s; P&R time grows as devices^1.56 over them
+  (inverter chains 1.29, NAND-n and NOR-n about 3.1).
+- What is not reached yet (each row is in `reports/unmet.md`): 9 of the
+  50 scaling cells do not route within the bench's 120 s. Single-stage
+  at-least-k-of-n networks of 26 devices route only with met1 straps, wide
+  and slowly (atleast_3of4 in 18 sites in 110 s; atleast_2of4 in 27 sites
+  in about 110 to 160 s, over the budget); the paper's full adder (fa_maj:
+  42 devices, 6 stages, COUT and SUM) routes with met1 only at its widest
+  candidate, 42 sites, in about 220 s (the kit's fa_1 is 16); the
+  40-device 2-of-5 and the 62-device 3-of-5 networks and the inverter
+  chains from 22 stages do not route within the budget. A failing candidate
+  of such a cell costs several seconds (eight greedy net orders and a
+  negotiation on a grid of 1,500 nodes) and the narrow ones all fail: what
+  is missing is a router whose cost per candidate stays small for
+  40-device cells (channel or track assignment per stage, routing the
+  stages of a cell apart).
