@@ -64,8 +64,11 @@ set sp [lrange $sch 1 end]; set ep [lrange $ext 1 end]
 if {[lsort $sp] ne [lsort $ep]} {
     puts "FAIL: EXT $cell: ports {$ep} differ from the schematic's {$sp}"; exit 1
 }
+source [file join [file dirname [info script]] rc_canon.tcl]
+set text [canonical_rc $text]
+file delete $raw
 if {$sp eq $ep} {
-    file rename -force $raw $target
+    set f [open $target w]; puts -nonewline $f $text; close $f
     set how "port order = schematic"
 } else {
     regsub -nocase -line "^(\\s*\\.subckt\\s+)$cell\\M" $text "\\1${cell}__rc" text
@@ -76,7 +79,6 @@ if {$sp eq $ep} {
     puts $f "Xrc $ep ${cell}__rc"
     puts $f ".ends"
     close $f
-    file delete $raw
     set how "ports reordered by a wrapper (Magic: $ep)"
 }
 puts "EXT $cell: ok $target ($ndev devices, $nres R, $ncap C; $how)"

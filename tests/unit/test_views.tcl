@@ -46,4 +46,10 @@ fails "a cell over max_transition at the smallest load" \
     {max_load_for_transition [dict create name t_slow index2 $i2 arcs [list $slow]]} \
     "cell t_slow arc B: rise_transition 1.6 ns at the smallest load is over max_transition 1.5 ns"
 
+# R+C netlists in one canonical order whatever order Magic wrote them in
+source [file join $root checks rc_canon.tcl]
+set rc1 ".subckt x A Y\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\nC0 A Y 0.1f\nC1 Y VGND 0.2f\nR0 A A.n0 12.5\nR1 Y Y.n1 3.0\n.ends"
+set rc2 ".subckt x A Y\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\nC0 Y VGND 0.2f\nC1 A Y 0.1f\nR0 Y Y.n1 3.0\nR1 A A.n0 12.5\n.ends"
+check "canonical R+C: two orders give one text" {[canonical_rc $rc1] eq [canonical_rc $rc2]}
+check "canonical R+C: elements kept, devices untouched" {[llength [split [canonical_rc $rc2] \n]] == 7 && [string match "*X0 Y A VGND*" [canonical_rc $rc2]] && [string match "*C1 Y VGND 0.2f*" [canonical_rc $rc2]]}
 unit_done views
