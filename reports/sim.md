@@ -95,7 +95,7 @@ ngspice run time 32.5 s; 0 failures.
 
 ### ss: 100 C, VDD 1.60 V
 
-ngspice run time 33.1 s; 0 failures.
+ngspice run time 35.6 s; 0 failures.
 
 | cell | arc | other inputs | delay ps |
 |---|---|---|---|
@@ -194,7 +194,7 @@ themselves, and ours (R+C) for what the layout leaks.
 | ils_hd__buf_1 | tt | 1.532 | 95% | 1.550 | buf_1 | 1.550 | 0.99 | missed |
 | ils_hd__maj3_1 | tt | 3.403 | 97% | 3.462 | maj3_1 | 3.463 | 0.98 | missed |
 | ils_hd__maji3_1 | tt | 2.590 | 99% | 2.641 | maj3_1 | 3.463 | 0.75 | missed |
-| ils_hd__tw211_1 | tt | 1.800 | 95% | 1.830 | a21o_1 | 1.506 | 1.20 | missed |
+| ils_hd__tw211_1 | tt | 1.801 | 95% | 1.830 | a21o_1 | 1.506 | 1.20 | missed |
 | ils_hd__maj3lp_1 | tt | 1.551 | 86% | 1.608 | maj3_1 | 3.463 | 0.45 | met |
 | ils_hd__maji3lp_1 | tt | 1.448 | 89% | 1.495 | maj3_1 | 3.463 | 0.42 | met |
 | ils_hd__tw211lp_1 | tt | 0.787 | 77% | 0.815 | a21o_1 | 1.506 | 0.52 | missed |

@@ -2,7 +2,7 @@
 
 Written by `make test` (`scripts/unmet.tcl`, `tests/checks/90_unmet.sh`) from the figures it measured, against the targets declared in `cells/targets.tcl`; never edited by hand. One row per figure not met; a figure that could not be measured is not met. `.ci/run` prints this list before its last line, adding the CI time when it misses its target, and `make release` refuses while the list holds a row.
 
-**38 figures not yet met.**
+**37 figures not yet met.**
 
 | target | cell or design | target value | measured | detail | source |
 |---|---|---|---|---|---|
@@ -35,15 +35,14 @@ Written by `make test` (`scripts/unmet.tcl`, `tests/checks/90_unmet.sh`) from th
 | char_mean | kit inv_1,maj3_1 (ext) | <= 5 % | 10.5 % | reports/characterisation.md | issue 16 (mean at most 5 %) |
 | char_worst | kit inv_1,maj3_1 (ext) | <= 20 % | 119.2 % | reports/characterisation.md | issue 16 (worst at most 20 %) |
 | synth_scaling | atleast_2of4 | <= 120 s | not measured (reports/bench_scaling.tsv gives 'not-routed') | reports/bench.md | issue 12 (a generator that scales to 20- to 50-device and multi-stage cells; the bench's budget per cell) |
-| synth_scaling | atleast_3of4 | <= 120 s | not measured (reports/bench_scaling.tsv gives 'not-routed') | reports/bench.md | issue 12 (a generator that scales to 20- to 50-device and multi-stage cells; the bench's budget per cell) |
 | synth_scaling | atleast_2of5 | <= 120 s | not measured (reports/bench_scaling.tsv gives 'not-routed') | reports/bench.md | issue 12 (a generator that scales to 20- to 50-device and multi-stage cells; the bench's budget per cell) |
 | synth_scaling | atleast_3of5 | <= 120 s | not measured (reports/bench_scaling.tsv gives 'not-routed') | reports/bench.md | issue 12 (a generator that scales to 20- to 50-device and multi-stage cells; the bench's budget per cell) |
 | synth_scaling | fa_maj | <= 120 s | not measured (reports/bench_scaling.tsv gives 'not-routed') | reports/bench.md | issue 12 (a generator that scales to 20- to 50-device and multi-stage cells; the bench's budget per cell) |
+| synth_scaling | inv_chain_22 | <= 120 s | not measured (reports/bench_scaling.tsv gives 'not-routed') | reports/bench.md | issue 12 (a generator that scales to 20- to 50-device and multi-stage cells; the bench's budget per cell) |
 | synth_scaling | inv_chain_24 | <= 120 s | not measured (reports/bench_scaling.tsv gives 'not-routed') | reports/bench.md | issue 12 (a generator that scales to 20- to 50-device and multi-stage cells; the bench's budget per cell) |
 | synth_scaling | inv_chain_26 | <= 120 s | not measured (reports/bench_scaling.tsv gives 'not-routed') | reports/bench.md | issue 12 (a generator that scales to 20- to 50-device and multi-stage cells; the bench's budget per cell) |
-| synth_scaling | inv_chain_28 | <= 120 s | 127.0 s | reports/bench.md | issue 12 (a generator that scales to 20- to 50-device and multi-stage cells; the bench's budget per cell) |
+| synth_scaling | inv_chain_28 | <= 120 s | not measured (reports/bench_scaling.tsv gives 'not-routed') | reports/bench.md | issue 12 (a generator that scales to 20- to 50-device and multi-stage cells; the bench's budget per cell) |
 | synth_scaling | inv_chain_30 | <= 120 s | not measured (reports/bench_scaling.tsv gives 'not-routed') | reports/bench.md | issue 12 (a generator that scales to 20- to 50-device and multi-stage cells; the bench's budget per cell) |
-| synth_scaling | nor_8 | <= 120 s | not measured (reports/bench_scaling.tsv gives 'not-routed') | reports/bench.md | issue 12 (a generator that scales to 20- to 50-device and multi-stage cells; the bench's budget per cell) |
 
 ## Every target
 
@@ -66,5 +65,5 @@ Written by `make test` (`scripts/unmet.tcl`, `tests/checks/90_unmet.sh`) from th
 | synth_maj3_1 | synthesis of ils_hd__maj3_1, one core, wall time | <= 15 s | 1 | 1 |
 | synth_cell | synthesis of each library cell, one core, wall time | <= 60 s | 9 | 9 |
 | synth_library | the whole make of the library on 2 cores, wall time | <= 300 s | 1 | 1 |
-| synth_scaling | each cell of the scaling series (tests/cases/scaling, 2 to 62 devices) placed and routed within the bench budget, one core | <= 120 s | 50 | 40 |
+| synth_scaling | each cell of the scaling series (tests/cases/scaling, 2 to 62 devices) placed and routed within the bench budget, one core | <= 120 s | 50 | 41 |
 | ci_time | wall time of .ci/run (clean make test) on 2 cores | <= 3600 s | by .ci/run | - |
