@@ -54,11 +54,9 @@ proc place_and_route {cell order max_sites {budget 0}} {
     # routed only after every li1-only candidate of that width: the
     # release-1 cells need none, and met1 inside a cell blocks the block's
     # router above it.
-    set li1 {{0 {} edge 1 0} {0 {} edge 0 0} {0 {} 0 1 0} {0 {} 0 0 0} {0 {} 0 1 1} {0 {} 0 0 1}}
-    foreach sp [lrange $spreads 1 end] { lappend li1 [list 0 $sp 0 0 0] }
-    foreach sp $spreads { lappend li1 [list 1 $sp 0 0 0] }
-    set tries {}
-    foreach m {0 1} { foreach try $li1 { lappend tries [concat $try $m] } }
+    set tries {{0 {} edge 1 0} {0 {} edge 0 0} {0 {} 0 1 0} {0 {} 0 0 0} {0 {} 0 1 1} {0 {} 0 0 1}}
+    foreach sp [lrange $spreads 1 end] { lappend tries [list 0 $sp 0 0 0] }
+    foreach sp $spreads { lappend tries [list 1 $sp 0 0 0] }
     set why "no placement"
     set t0 [clock microseconds]
     set cands {}
@@ -68,9 +66,8 @@ proc place_and_route {cell order max_sites {budget 0}} {
         set t 0
         foreach try $tries {
             incr t
-            lassign $try jumpers spread shift short fine met1
+            lassign $try jumpers spread shift short fine
             set place [place_geometry $cell $variant $spread $jumpers $shift $short $fine]
-            dict set place met1 $met1
             if {$shift eq "edge" && [dict get $place shift] == 0} continue
             if {$short && ![dict get $place shortened]} continue
             if {$max_sites > 0 && [dict get $place sites] > $max_sites} {
@@ -80,7 +77,11 @@ proc place_and_route {cell order max_sites {budget 0}} {
             # negotiation (slower) only where it can save width: the
             # placements with no boundary widened and no jumper
             set negotiate [expr {$jumpers == 0 && ![llength $spread]}]
-            lappend cands [list [dict get $place sites] $met1 $jumpers [llength $spread] $score $t [incr i] $place $variant $negotiate]
+            # one layout, two candidates: li1 only, and with met1 straps
+            foreach met1 {0 1} {
+                lappend cands [list [dict get $place sites] $met1 $jumpers [llength $spread] $score $t [incr i] \
+                    [dict replace $place met1 $met1] $variant $negotiate]
+            }
         }
         budget_check $deadline "$name: place: over the budget of $budget s while laying out [llength $cands] placements (narrowest [expr {[llength $cands] ? [lindex [lsort -integer -index 0 $cands] 0 0] : "-"}] sites)"
     }
