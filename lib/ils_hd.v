@@ -113,9 +113,9 @@ module ils_hd__maj3_1 (
     assign X = (B & C) | (A & C) | (A & B);
 
     specify
-        (A => X) = (0.1823, 0.3953);  // positive unate
-        (B => X) = (0.1776, 0.3976);  // positive unate
-        (C => X) = (0.1776, 0.3498);  // positive unate
+        (A => X) = (0.1823, 0.3954);  // positive unate
+        (B => X) = (0.1776, 0.3977);  // positive unate
+        (C => X) = (0.1776, 0.3499);  // positive unate
     endspecify
 endmodule
 `endcelldefine
@@ -144,8 +144,8 @@ module ils_hd__maji3_1 (
 
     specify
         (A => Y) = (0.4506, 0.1113);  // negative unate
-        (B => Y) = (0.4633, 0.1048);  // negative unate
-        (C => Y) = (0.4060, 0.1020);  // negative unate
+        (B => Y) = (0.4633, 0.1047);  // negative unate
+        (C => Y) = (0.4059, 0.1020);  // negative unate
     endspecify
 endmodule
 `endcelldefine
@@ -174,7 +174,7 @@ module ils_hd__tw211_1 (
 
     specify
         (A => X) = (0.1207, 0.1987);  // positive unate
-        (B => X) = (0.1541, 0.2705);  // positive unate
+        (B => X) = (0.1541, 0.2706);  // positive unate
         (C => X) = (0.1572, 0.3157);  // positive unate
     endspecify
 endmodule
@@ -203,9 +203,9 @@ module ils_hd__maj3lp_1 (
     assign X = (B & C) | (A & C) | (A & B);
 
     specify
-        (A => X) = (0.4563, 1.1146);  // positive unate
-        (B => X) = (0.4554, 1.1655);  // positive unate
-        (C => X) = (0.4515, 0.9986);  // positive unate
+        (A => X) = (0.4563, 1.1148);  // positive unate
+        (B => X) = (0.4555, 1.1656);  // positive unate
+        (C => X) = (0.4516, 0.9984);  // positive unate
     endspecify
 endmodule
 `endcelldefine
@@ -233,9 +233,9 @@ module ils_hd__maji3lp_1 (
     assign Y = (!A & !B) | (!A & !C) | (!B & !C);
 
     specify
-        (A => Y) = (1.1478, 0.2066);  // negative unate
-        (B => Y) = (1.2420, 0.1943);  // negative unate
-        (C => Y) = (1.0477, 0.1824);  // negative unate
+        (A => Y) = (1.1479, 0.2066);  // negative unate
+        (B => Y) = (1.2419, 0.1942);  // negative unate
+        (C => Y) = (1.0476, 0.1824);  // negative unate
     endspecify
 endmodule
 `endcelldefine
@@ -263,8 +263,8 @@ module ils_hd__tw211lp_1 (
     assign X = (B & C) | A;
 
     specify
-        (A => X) = (0.2711, 0.5088);  // positive unate
-        (B => X) = (0.3699, 0.7191);  // positive unate
+        (A => X) = (0.2712, 0.5089);  // positive unate
+        (B => X) = (0.3699, 0.7192);  // positive unate
         (C => X) = (0.3819, 0.8654);  // positive unate
     endspecify
 endmodule

@@ -13,7 +13,7 @@ lib/ils_hd.v: $(CELL_GDS) scripts/verilog.tcl scripts/sim/common.tcl scripts/sim
 	@tclsh scripts/verilog.tcl $(BUILD) $@ --liberty lib/ils_hd__tt_025C_1v80.lib $(CELLS)
 
 # the gds rule also writes BUILD/mag/CELL.mag and BUILD/netlist/CELL.spice
-$(BUILD)/rc/%.spice: $(BUILD)/gds/%.gds checks/extract_rc.sh checks/extract_rc.tcl
+$(BUILD)/rc/%.spice: $(BUILD)/gds/%.gds checks/extract_rc.sh checks/extract_rc.tcl checks/rc_canon.tcl
 	@checks/extract_rc.sh $(BUILD) $*
 
 # one ngspice session per corner for the whole library

@@ -51,5 +51,6 @@ source [file join $root checks rc_canon.tcl]
 set rc1 ".subckt x A Y\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\nC0 A Y 0.1f\nC1 Y VGND 0.2f\nR0 A A.n0 12.5\nR1 Y Y.n1 3.0\n.ends"
 set rc2 ".subckt x A Y\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\nC0 Y VGND 0.2f\nC1 A Y 0.1f\nR0 Y Y.n1 3.0\nR1 A A.n0 12.5\n.ends"
 check "canonical R+C: two orders give one text" {[canonical_rc $rc1] eq [canonical_rc $rc2]}
-check "canonical R+C: elements kept, devices untouched" {[llength [split [canonical_rc $rc2] \n]] == 7 && [string match "*X0 Y A VGND*" [canonical_rc $rc2]] && [string match "*C1 Y VGND 0.2f*" [canonical_rc $rc2]]}
+check "canonical R+C: elements kept, devices untouched" {[llength [split [canonical_rc $rc2] \n]] == 7 && [string match "*X0 Y A VGND*" [canonical_rc $rc2]] && [string match "*C1 Y VGND 0.200f*" [canonical_rc $rc2]]}
+check "canonical R+C: capacitance to 1 aF" {[canonical_rc "C0 a b 0.14003f"] eq [canonical_rc "C5 a b 0.14004f"] && [canonical_rc "C0 a b 0.14003f"] eq "C0 a b 0.140f"}
 unit_done views

@@ -12,15 +12,15 @@ sum bits are synthesised from kit cells.
 [block] ORFS sky130hd ils_adder8, WORK_HOME=/work/main/build/block/orfs, NUM_CORES=8
         LEF /work/main/lib/ils_hd.lef
         LIB /work/main/lib/ils_hd__tt_025C_1v80.lib
-  synth        2.8 s   1_1_yosys_canonicalize 1_2_yosys 1_synth 
-  floorplan    3.2 s   2_1_floorplan 2_2_floorplan_macro 2_3_floorplan_tapcell 2_4_floorplan_pdn 
-  place        4.6 s   3_1_place_gp_skip_io 3_2_place_iop 3_3_place_gp 3_4_place_resized 3_5_place_dp 
-  cts          3.5 s   4_1_cts 
-  route        7.8 s   5_1_grt 5_2_route 5_3_fillcell 
-  finish       6.1 s   6_1_fill 6_1_merge 6_report 
+  synth        3.7 s   1_1_yosys_canonicalize 1_2_yosys 1_synth 
+  floorplan    4.4 s   2_1_floorplan 2_2_floorplan_macro 2_3_floorplan_tapcell 2_4_floorplan_pdn 
+  place        5.6 s   3_1_place_gp_skip_io 3_2_place_iop 3_3_place_gp 3_4_place_resized 3_5_place_dp 
+  cts          5.9 s   4_1_cts 
+  route        8.8 s   5_1_grt 5_2_route 5_3_fillcell 
+  finish       7.4 s   6_1_fill 6_1_merge 6_report 
   ils: dont_touch 0 on 12 ils_hd instances: u_c1 u_c2 u_c3 u_c4 u_c5 u_c6 u_c7 u_c8 u_co u_na2 u_nb2 u_nc5
   ils: dont_touch 1 on 12 ils_hd instances: u_c1 u_c2 u_c3 u_c4 u_c5 u_c6 u_c7 u_c8 u_co u_na2 u_nb2 u_nc5
-block flow: 51 s wall to 6_final.gds (NUM_CORES=8)
+block flow: 63 s wall to 6_final.gds (NUM_CORES=8)
 ```
 
 ## Sign-off of 6_final.gds
@@ -50,20 +50,20 @@ Fanout      Cap     Slew    Delay     Time   Description
                    0.000    0.000    2.000 v u_c1/B (ils_hd__maj3_1)
      2    0.011    0.112    0.423    2.423 v u_c1/X (ils_hd__maj3_1)
                    0.112    0.000    2.424 v u_c2/C (ils_hd__maji3_1)
-     2    0.008    0.649    0.541    2.964 ^ u_c2/Y (ils_hd__maji3_1)
-                   0.649    0.000    2.965 ^ u_c3/C (ils_hd__maji3_1)
+     2    0.008    0.648    0.541    2.964 ^ u_c2/Y (ils_hd__maji3_1)
+                   0.648    0.000    2.964 ^ u_c3/C (ils_hd__maji3_1)
      2    0.012    0.286    0.344    3.309 v u_c3/Y (ils_hd__maji3_1)
                    0.286    0.000    3.309 v u_c4/C (ils_hd__maj3lp_1)
-     2    0.013    0.238    1.171    4.481 v u_c4/X (ils_hd__maj3lp_1)
+     2    0.013    0.238    1.171    4.480 v u_c4/X (ils_hd__maj3lp_1)
                    0.238    0.000    4.481 v u_c5/C (ils_hd__maji3lp_1)
      1    0.003    0.953    0.922    5.403 ^ u_c5/Y (ils_hd__maji3lp_1)
                    0.953    0.000    5.403 ^ u_nc5/A (ils_hd__inv_1)
-     2    0.014    0.225    0.226    5.629 v u_nc5/Y (ils_hd__inv_1)
+     2    0.014    0.225    0.225    5.628 v u_nc5/Y (ils_hd__inv_1)
                    0.225    0.001    5.629 v u_c6/C (ils_hd__maj3_1)
-     2    0.006    0.088    0.425    6.055 v u_c6/X (ils_hd__maj3_1)
+     2    0.006    0.088    0.426    6.054 v u_c6/X (ils_hd__maj3_1)
                    0.088    0.000    6.055 v u_c7/C (ils_hd__tw211_1)
-     2    0.008    0.085    0.352    6.407 v u_c7/X (ils_hd__tw211_1)
-                   0.085    0.000    6.407 v u_c8/C (ils_hd__tw211lp_1)
+     2    0.008    0.085    0.352    6.406 v u_c7/X (ils_hd__tw211_1)
+                   0.085    0.000    6.406 v u_c8/C (ils_hd__tw211lp_1)
      1    0.003    0.119    0.843    7.250 v u_c8/X (ils_hd__tw211lp_1)
                    0.119    0.000    7.250 v u_co/A (ils_hd__buf_1)
      1    0.007    0.057    0.155    7.405 v u_co/X (ils_hd__buf_1)

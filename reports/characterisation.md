@@ -6,30 +6,30 @@ Written by `scripts/liberty/validate.tcl` (run by `tests/checks/40_views.sh`).
 
 The kit's `inv_1` and `maj3_1` characterised at tt_025C_1v80 by `scripts/liberty/characterise.tcl` exactly as our cells (same decks, models `libs.tech/combined` cut to the FETs used, thresholds 20/50/80 %, the kit's 7x7 index), from two netlists: **extracted** = our extraction flow (R+C, checks/extract_rc.sh) on the kit's layout (`libs.ref/sky130_fd_sc_hd/mag`), as our cells are; **schematic** = the kit's SPICE (`libs.ref/sky130_fd_sc_hd/spice`, no parasitics).  Each table entry is compared with `sky130_fd_sc_hd__tt_025C_1v80.lib`: error = (ours - kit) / max(|kit|, 5 ps); mean |error|, max |error| and mean signed error (bias) over the 49 entries.
 
-### Extracted kit layout (7.1 s)
+### Extracted kit layout (8.1 s)
 
 | cell | arc | table | mean abs % | max abs % | bias % | worst entry |
 |---|---|---|---|---|---|---|
 | inv_1 | A->Y | cell_rise | 36.1 | 70.8 | +36.1 | slew 1.5, load 0.0005: 0.3132 vs 0.1833 ns |
-| inv_1 | A->Y | cell_fall | 8.5 | 119.2 | -2.4 | slew 1.5, load 0.0005: -0.0061 vs 0.0317 ns |
-| inv_1 | A->Y | rise_transition | 33.9 | 73.2 | +33.9 | slew 0.01, load 0.0005: 0.0252 vs 0.0145 ns |
-| inv_1 | A->Y | fall_transition | 8.7 | 32.2 | +8.7 | slew 0.01, load 0.0005: 0.0103 vs 0.0078 ns |
+| inv_1 | A->Y | cell_fall | 8.5 | 118.8 | -2.4 | slew 1.5, load 0.0005: -0.0060 vs 0.0317 ns |
+| inv_1 | A->Y | rise_transition | 34.0 | 73.2 | +34.0 | slew 0.01, load 0.0005: 0.0252 vs 0.0145 ns |
+| inv_1 | A->Y | fall_transition | 8.7 | 32.3 | +8.7 | slew 0.01, load 0.0005: 0.0103 vs 0.0078 ns |
 | maj3_1 | A->X | cell_rise | 8.6 | 18.4 | +8.6 | slew 0.01, load 0.15565: 1.3778 vs 1.1641 ns |
-| maj3_1 | A->X | cell_fall | 3.2 | 7.0 | +0.2 | slew 0.0230506, load 0.15565: 0.9681 vs 0.9051 ns |
-| maj3_1 | A->X | rise_transition | 20.0 | 22.3 | +20.0 | slew 0.122474, load 0.0005: 0.0370 vs 0.0302 ns |
-| maj3_1 | A->X | fall_transition | 13.5 | 18.1 | +13.5 | slew 0.282311, load 0.00882184: 0.1090 vs 0.0924 ns |
-| maj3_1 | B->X | cell_rise | 9.8 | 18.3 | +9.8 | slew 0.0230506, load 0.15565: 1.3757 vs 1.1628 ns |
-| maj3_1 | B->X | cell_fall | 1.8 | 5.5 | +1.7 | slew 0.122474, load 0.15565: 0.9920 vs 0.9406 ns |
-| maj3_1 | B->X | rise_transition | 24.5 | 32.2 | +24.5 | slew 0.01, load 0.0005: 0.0415 vs 0.0314 ns |
-| maj3_1 | B->X | fall_transition | 7.9 | 10.7 | +7.9 | slew 0.122474, load 0.0005: 0.0534 vs 0.0483 ns |
+| maj3_1 | A->X | cell_fall | 3.1 | 7.0 | +0.2 | slew 0.0230506, load 0.15565: 0.9681 vs 0.9051 ns |
+| maj3_1 | A->X | rise_transition | 20.1 | 22.3 | +20.1 | slew 0.122474, load 0.0005: 0.0370 vs 0.0302 ns |
+| maj3_1 | A->X | fall_transition | 13.5 | 18.1 | +13.5 | slew 0.0230506, load 0.00882184: 0.1093 vs 0.0925 ns |
+| maj3_1 | B->X | cell_rise | 9.8 | 18.3 | +9.8 | slew 0.0230506, load 0.15565: 1.3756 vs 1.1628 ns |
+| maj3_1 | B->X | cell_fall | 1.8 | 5.5 | +1.7 | slew 0.122474, load 0.15565: 0.9922 vs 0.9406 ns |
+| maj3_1 | B->X | rise_transition | 24.5 | 32.3 | +24.5 | slew 0.01, load 0.0005: 0.0415 vs 0.0314 ns |
+| maj3_1 | B->X | fall_transition | 7.9 | 10.4 | +7.9 | slew 0.122474, load 0.0005: 0.0533 vs 0.0483 ns |
 | maj3_1 | C->X | cell_rise | 8.8 | 17.9 | +1.0 | slew 1.5, load 0.0005: 0.2778 vs 0.3383 ns |
-| maj3_1 | C->X | cell_fall | 7.4 | 8.4 | +7.4 | slew 0.122474, load 0.15565: 1.0222 vs 0.9428 ns |
-| maj3_1 | C->X | rise_transition | 25.6 | 37.5 | +25.6 | slew 0.01, load 0.0005: 0.0415 vs 0.0302 ns |
-| maj3_1 | C->X | fall_transition | 10.6 | 15.8 | +10.6 | slew 0.122474, load 0.0005: 0.0548 vs 0.0474 ns |
+| maj3_1 | C->X | cell_fall | 7.4 | 8.4 | +7.4 | slew 0.122474, load 0.15565: 1.0221 vs 0.9428 ns |
+| maj3_1 | C->X | rise_transition | 25.7 | 37.5 | +25.7 | slew 0.01, load 0.0005: 0.0415 vs 0.0302 ns |
+| maj3_1 | C->X | fall_transition | 10.7 | 15.9 | +10.7 | slew 0.01, load 0.0005: 0.0552 vs 0.0476 ns |
 
-Delay (cell_rise, cell_fall): mean |error| 10.5 %, max 119.2 %. Input capacitance, ours vs kit: inv_1 A 0.00260 vs 0.00230 pF (+13 %); maj3_1 A 0.00328 vs 0.00275 pF (+20 %); maj3_1 B 0.00318 vs 0.00254 pF (+25 %); maj3_1 C 0.00398 vs 0.00305 pF (+30 %). Internal energy (rise_power + fall_power over the grid), ours vs kit: inv_1 A +25 %; maj3_1 A +1 %; maj3_1 B +7 %; maj3_1 C -3 %. Cell leakage (mean over the input states), ours vs kit: inv_1 0.00146 vs 0.00533 nW; maj3_1 0.00612 vs 0.00209 nW (ours agrees with the shared notes' bench, 0.82 pA for inv_1 = 0.0015 nW).
+Delay (cell_rise, cell_fall): mean |error| 10.5 %, max 118.8 %. Input capacitance, ours vs kit: inv_1 A 0.00261 vs 0.00230 pF (+13 %); maj3_1 A 0.00328 vs 0.00275 pF (+20 %); maj3_1 B 0.00318 vs 0.00254 pF (+25 %); maj3_1 C 0.00398 vs 0.00305 pF (+30 %). Internal energy (rise_power + fall_power over the grid), ours vs kit: inv_1 A +25 %; maj3_1 A +1 %; maj3_1 B +7 %; maj3_1 C -3 %. Cell leakage (mean over the input states), ours vs kit: inv_1 0.00146 vs 0.00533 nW; maj3_1 0.00612 vs 0.00209 nW (ours agrees with the shared notes' bench, 0.82 pA for inv_1 = 0.0015 nW).
 
-### Kit schematic netlist (5.3 s)
+### Kit schematic netlist (6.2 s)
 
 | cell | arc | table | mean abs % | max abs % | bias % | worst entry |
 |---|---|---|---|---|---|---|
@@ -60,16 +60,16 @@ ngspice seconds per cell (its transients and leakage states), one ngspice sessio
 
 | cell | arcs | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 | s per arc |
 |---|---|---|---|---|---|
-| ils_hd__buf_1 | 1 | 1.1 | 1.2 | 1.2 | 1.1 |
-| ils_hd__inv_1 | 1 | 0.7 | 0.8 | 0.8 | 0.7 |
-| ils_hd__inv_2 | 1 | 1.0 | 1.1 | 1.0 | 1.0 |
-| ils_hd__maj3_1 | 3 | 8.7 | 9.2 | 8.7 | 2.9 |
-| ils_hd__maj3lp_1 | 3 | 9.9 | 10.6 | 9.6 | 3.3 |
-| ils_hd__maji3_1 | 3 | 8.8 | 8.5 | 9.0 | 2.93 |
-| ils_hd__maji3lp_1 | 3 | 8.4 | 9.2 | 8.3 | 2.8 |
-| ils_hd__tw211_1 | 3 | 5.7 | 5.8 | 5.6 | 1.9 |
-| ils_hd__tw211lp_1 | 3 | 5.4 | 5.4 | 5.4 | 1.8 |
+| ils_hd__buf_1 | 1 | 1.1 | 1.1 | 1.1 | 1.1 |
+| ils_hd__inv_1 | 1 | 0.7 | 0.7 | 0.7 | 0.7 |
+| ils_hd__inv_2 | 1 | 1.0 | 1.0 | 1.1 | 1.0 |
+| ils_hd__maj3_1 | 3 | 8.4 | 8.9 | 8.5 | 2.8 |
+| ils_hd__maj3lp_1 | 3 | 10.2 | 11.4 | 10.1 | 3.4 |
+| ils_hd__maji3_1 | 3 | 8.7 | 8.1 | 8.8 | 2.9 |
+| ils_hd__maji3lp_1 | 3 | 9.2 | 10.5 | 9.0 | 3.07 |
+| ils_hd__tw211_1 | 3 | 5.4 | 5.7 | 5.4 | 1.8 |
+| ils_hd__tw211lp_1 | 3 | 6.2 | 6.6 | 6.1 | 2.07 |
 
-- tt_025C_1v80: build/views/ils_hd__tt_025C_1v80.lib (9 cells, 147 transient points, 54 leakage states; ngspice 50.8 s, total 51.1 s)
-- ss_100C_1v60: build/views/ils_hd__ss_100C_1v60.lib (9 cells, 147 transient points, 54 leakage states; ngspice 53.1 s, total 53.4 s)
-- ff_n40C_1v95: build/views/ils_hd__ff_n40C_1v95.lib (9 cells, 147 transient points, 54 leakage states; ngspice 50.6 s, total 50.9 s)
+- tt_025C_1v80: build/views/ils_hd__tt_025C_1v80.lib (9 cells, 147 transient points, 54 leakage states; ngspice 52.3 s, total 52.6 s)
+- ss_100C_1v60: build/views/ils_hd__ss_100C_1v60.lib (9 cells, 147 transient points, 54 leakage states; ngspice 55.4 s, total 55.7 s)
+- ff_n40C_1v95: build/views/ils_hd__ff_n40C_1v95.lib (9 cells, 147 transient points, 54 leakage states; ngspice 52.2 s, total 52.5 s)

@@ -14,88 +14,88 @@ values given.
 
 ### tt: 25 C, VDD 1.80 V
 
-ngspice run time 32.5 s; 0 failures.
+ngspice run time 34.6 s; 0 failures.
 
 | cell | arc | other inputs | delay ps |
 |---|---|---|---|
-| ils_hd__inv_1 | A rise -> Y fall | - | 69.3 |
+| ils_hd__inv_1 | A rise -> Y fall | - | 69.2 |
 | ils_hd__inv_1 | A fall -> Y rise | - | 139.8 |
 | ils_hd__inv_2 | A rise -> Y fall | - | 53.2 |
 | ils_hd__inv_2 | A fall -> Y rise | - | 99.4 |
 | ils_hd__buf_1 | A rise -> X rise | - | 175.4 |
 | ils_hd__buf_1 | A fall -> X fall | - | 141.7 |
-| ils_hd__maj3_1 | A rise -> X rise | B=0 C=1 | 235.1 |
-| ils_hd__maj3_1 | A fall -> X fall | B=0 C=1 | 435.8 |
+| ils_hd__maj3_1 | A rise -> X rise | B=0 C=1 | 235.2 |
+| ils_hd__maj3_1 | A fall -> X fall | B=0 C=1 | 435.9 |
 | ils_hd__maj3_1 | B rise -> X rise | A=0 C=1 | 232.9 |
 | ils_hd__maj3_1 | B fall -> X fall | A=0 C=1 | 437.6 |
 | ils_hd__maj3_1 | A rise -> X rise | B=1 C=0 | 232.2 |
 | ils_hd__maj3_1 | A fall -> X fall | B=1 C=0 | 404.8 |
 | ils_hd__maj3_1 | C rise -> X rise | A=0 B=1 | 232.0 |
-| ils_hd__maj3_1 | C fall -> X fall | A=0 B=1 | 392.0 |
-| ils_hd__maj3_1 | B rise -> X rise | A=1 C=0 | 231.5 |
+| ils_hd__maj3_1 | C fall -> X fall | A=0 B=1 | 392.1 |
+| ils_hd__maj3_1 | B rise -> X rise | A=1 C=0 | 231.6 |
 | ils_hd__maj3_1 | B fall -> X fall | A=1 C=0 | 357.7 |
 | ils_hd__maj3_1 | C rise -> X rise | A=1 B=0 | 231.8 |
-| ils_hd__maj3_1 | C fall -> X fall | A=1 B=0 | 356.3 |
+| ils_hd__maj3_1 | C fall -> X fall | A=1 B=0 | 356.4 |
 | ils_hd__maji3_1 | A rise -> Y fall | B=0 C=1 | 162.2 |
-| ils_hd__maji3_1 | A fall -> Y rise | B=0 C=1 | 645.8 |
-| ils_hd__maji3_1 | B rise -> Y fall | A=0 C=1 | 157.7 |
+| ils_hd__maji3_1 | A fall -> Y rise | B=0 C=1 | 645.7 |
+| ils_hd__maji3_1 | B rise -> Y fall | A=0 C=1 | 157.6 |
 | ils_hd__maji3_1 | B fall -> Y rise | A=0 C=1 | 660.8 |
 | ils_hd__maji3_1 | A rise -> Y fall | B=1 C=0 | 167.9 |
 | ils_hd__maji3_1 | A fall -> Y rise | B=1 C=0 | 610.2 |
 | ils_hd__maji3_1 | C rise -> Y fall | A=0 B=1 | 154.3 |
-| ils_hd__maji3_1 | C fall -> Y rise | A=0 B=1 | 604.3 |
+| ils_hd__maji3_1 | C fall -> Y rise | A=0 B=1 | 604.2 |
 | ils_hd__maji3_1 | B rise -> Y fall | A=1 C=0 | 169.8 |
 | ils_hd__maji3_1 | B fall -> Y rise | A=1 C=0 | 572.1 |
 | ils_hd__maji3_1 | C rise -> Y fall | A=1 B=0 | 160.8 |
-| ils_hd__maji3_1 | C fall -> Y rise | A=1 B=0 | 567.4 |
+| ils_hd__maji3_1 | C fall -> Y rise | A=1 B=0 | 567.3 |
 | ils_hd__tw211_1 | A rise -> X rise | B=0 C=0 | 170.1 |
 | ils_hd__tw211_1 | A fall -> X fall | B=0 C=0 | 230.1 |
-| ils_hd__tw211_1 | A rise -> X rise | B=0 C=1 | 170.2 |
-| ils_hd__tw211_1 | A fall -> X fall | B=0 C=1 | 272.3 |
-| ils_hd__tw211_1 | B rise -> X rise | A=0 C=1 | 204.5 |
-| ils_hd__tw211_1 | B fall -> X fall | A=0 C=1 | 304.7 |
+| ils_hd__tw211_1 | A rise -> X rise | B=0 C=1 | 170.3 |
+| ils_hd__tw211_1 | A fall -> X fall | B=0 C=1 | 272.4 |
+| ils_hd__tw211_1 | B rise -> X rise | A=0 C=1 | 204.6 |
+| ils_hd__tw211_1 | B fall -> X fall | A=0 C=1 | 304.8 |
 | ils_hd__tw211_1 | A rise -> X rise | B=1 C=0 | 176.2 |
 | ils_hd__tw211_1 | A fall -> X fall | B=1 C=0 | 322.4 |
 | ils_hd__tw211_1 | C rise -> X rise | A=0 B=1 | 208.6 |
 | ils_hd__tw211_1 | C fall -> X fall | A=0 B=1 | 351.4 |
 | ils_hd__maj3lp_1 | A rise -> X rise | B=0 C=1 | 571.4 |
-| ils_hd__maj3lp_1 | A fall -> X fall | B=0 C=1 | 1199.9 |
+| ils_hd__maj3lp_1 | A fall -> X fall | B=0 C=1 | 1200.0 |
 | ils_hd__maj3lp_1 | B rise -> X rise | A=0 C=1 | 577.8 |
-| ils_hd__maj3lp_1 | B fall -> X fall | A=0 C=1 | 1251.2 |
-| ils_hd__maj3lp_1 | A rise -> X rise | B=1 C=0 | 554.3 |
-| ils_hd__maj3lp_1 | A fall -> X fall | B=1 C=0 | 1058.3 |
-| ils_hd__maj3lp_1 | C rise -> X rise | A=0 B=1 | 572.4 |
-| ils_hd__maj3lp_1 | C fall -> X fall | A=0 B=1 | 1076.4 |
-| ils_hd__maj3lp_1 | B rise -> X rise | A=1 C=0 | 552.1 |
+| ils_hd__maj3lp_1 | B fall -> X fall | A=0 C=1 | 1251.3 |
+| ils_hd__maj3lp_1 | A rise -> X rise | B=1 C=0 | 554.4 |
+| ils_hd__maj3lp_1 | A fall -> X fall | B=1 C=0 | 1058.4 |
+| ils_hd__maj3lp_1 | C rise -> X rise | A=0 B=1 | 572.5 |
+| ils_hd__maj3lp_1 | C fall -> X fall | A=0 B=1 | 1076.5 |
+| ils_hd__maj3lp_1 | B rise -> X rise | A=1 C=0 | 552.2 |
 | ils_hd__maj3lp_1 | B fall -> X fall | A=1 C=0 | 886.2 |
 | ils_hd__maj3lp_1 | C rise -> X rise | A=1 B=0 | 559.7 |
-| ils_hd__maj3lp_1 | C fall -> X fall | A=1 B=0 | 920.9 |
+| ils_hd__maj3lp_1 | C fall -> X fall | A=1 B=0 | 921.0 |
 | ils_hd__maji3lp_1 | A rise -> Y fall | B=0 C=1 | 285.5 |
-| ils_hd__maji3lp_1 | A fall -> Y rise | B=0 C=1 | 1524.6 |
+| ils_hd__maji3lp_1 | A fall -> Y rise | B=0 C=1 | 1524.5 |
 | ils_hd__maji3lp_1 | B rise -> Y fall | A=0 C=1 | 277.0 |
-| ils_hd__maji3lp_1 | B fall -> Y rise | A=0 C=1 | 1626.8 |
+| ils_hd__maji3lp_1 | B fall -> Y rise | A=0 C=1 | 1626.7 |
 | ils_hd__maji3lp_1 | A rise -> Y fall | B=1 C=0 | 298.9 |
-| ils_hd__maji3lp_1 | A fall -> Y rise | B=1 C=0 | 1387.7 |
+| ils_hd__maji3lp_1 | A fall -> Y rise | B=1 C=0 | 1387.6 |
 | ils_hd__maji3lp_1 | C rise -> Y fall | A=0 B=1 | 264.2 |
-| ils_hd__maji3lp_1 | C fall -> Y rise | A=0 B=1 | 1431.4 |
+| ils_hd__maji3lp_1 | C fall -> Y rise | A=0 B=1 | 1431.3 |
 | ils_hd__maji3lp_1 | B rise -> Y fall | A=1 C=0 | 305.1 |
-| ils_hd__maji3lp_1 | B fall -> Y rise | A=1 C=0 | 1269.8 |
+| ils_hd__maji3lp_1 | B fall -> Y rise | A=1 C=0 | 1269.7 |
 | ils_hd__maji3lp_1 | C rise -> Y fall | A=1 B=0 | 280.6 |
-| ils_hd__maji3lp_1 | C fall -> Y rise | A=1 B=0 | 1289.2 |
+| ils_hd__maji3lp_1 | C fall -> Y rise | A=1 B=0 | 1289.1 |
 | ils_hd__tw211lp_1 | A rise -> X rise | B=0 C=0 | 373.8 |
 | ils_hd__tw211lp_1 | A fall -> X fall | B=0 C=0 | 564.3 |
-| ils_hd__tw211lp_1 | A rise -> X rise | B=0 C=1 | 374.1 |
+| ils_hd__tw211lp_1 | A rise -> X rise | B=0 C=1 | 374.0 |
 | ils_hd__tw211lp_1 | A fall -> X fall | B=0 C=1 | 696.5 |
 | ils_hd__tw211lp_1 | B rise -> X rise | A=0 C=1 | 475.9 |
-| ils_hd__tw211lp_1 | B fall -> X fall | A=0 C=1 | 778.9 |
+| ils_hd__tw211lp_1 | B fall -> X fall | A=0 C=1 | 779.0 |
 | ils_hd__tw211lp_1 | A rise -> X rise | B=1 C=0 | 395.2 |
 | ils_hd__tw211lp_1 | A fall -> X fall | B=1 C=0 | 871.0 |
 | ils_hd__tw211lp_1 | C rise -> X rise | A=0 B=1 | 489.8 |
-| ils_hd__tw211lp_1 | C fall -> X fall | A=0 B=1 | 931.1 |
+| ils_hd__tw211lp_1 | C fall -> X fall | A=0 B=1 | 931.2 |
 
 ### ss: 100 C, VDD 1.60 V
 
-ngspice run time 35.6 s; 0 failures.
+ngspice run time 33.6 s; 0 failures.
 
 | cell | arc | other inputs | delay ps |
 |---|---|---|---|
@@ -105,74 +105,74 @@ ngspice run time 35.6 s; 0 failures.
 | ils_hd__inv_2 | A fall -> Y rise | - | 127.1 |
 | ils_hd__buf_1 | A rise -> X rise | - | 244.3 |
 | ils_hd__buf_1 | A fall -> X fall | - | 200.2 |
-| ils_hd__maj3_1 | A rise -> X rise | B=0 C=1 | 363.5 |
-| ils_hd__maj3_1 | A fall -> X fall | B=0 C=1 | 723.2 |
+| ils_hd__maj3_1 | A rise -> X rise | B=0 C=1 | 363.6 |
+| ils_hd__maj3_1 | A fall -> X fall | B=0 C=1 | 723.3 |
 | ils_hd__maj3_1 | B rise -> X rise | A=0 C=1 | 360.7 |
-| ils_hd__maj3_1 | B fall -> X fall | A=0 C=1 | 729.6 |
+| ils_hd__maj3_1 | B fall -> X fall | A=0 C=1 | 729.7 |
 | ils_hd__maj3_1 | A rise -> X rise | B=1 C=0 | 357.7 |
-| ils_hd__maj3_1 | A fall -> X fall | B=1 C=0 | 672.3 |
-| ils_hd__maj3_1 | C rise -> X rise | A=0 B=1 | 356.4 |
-| ils_hd__maj3_1 | C fall -> X fall | A=0 B=1 | 654.1 |
+| ils_hd__maj3_1 | A fall -> X fall | B=1 C=0 | 672.4 |
+| ils_hd__maj3_1 | C rise -> X rise | A=0 B=1 | 356.5 |
+| ils_hd__maj3_1 | C fall -> X fall | A=0 B=1 | 654.2 |
 | ils_hd__maj3_1 | B rise -> X rise | A=1 C=0 | 354.8 |
-| ils_hd__maj3_1 | B fall -> X fall | A=1 C=0 | 596.4 |
+| ils_hd__maj3_1 | B fall -> X fall | A=1 C=0 | 596.5 |
 | ils_hd__maj3_1 | C rise -> X rise | A=1 B=0 | 353.9 |
-| ils_hd__maj3_1 | C fall -> X fall | A=1 B=0 | 597.1 |
-| ils_hd__maji3_1 | A rise -> Y fall | B=0 C=1 | 276.4 |
-| ils_hd__maji3_1 | A fall -> Y rise | B=0 C=1 | 1066.2 |
+| ils_hd__maj3_1 | C fall -> X fall | A=1 B=0 | 597.2 |
+| ils_hd__maji3_1 | A rise -> Y fall | B=0 C=1 | 276.3 |
+| ils_hd__maji3_1 | A fall -> Y rise | B=0 C=1 | 1066.1 |
 | ils_hd__maji3_1 | B rise -> Y fall | A=0 C=1 | 267.4 |
 | ils_hd__maji3_1 | B fall -> Y rise | A=0 C=1 | 1092.8 |
 | ils_hd__maji3_1 | A rise -> Y fall | B=1 C=0 | 287.4 |
-| ils_hd__maji3_1 | A fall -> Y rise | B=1 C=0 | 1005.9 |
-| ils_hd__maji3_1 | C rise -> Y fall | A=0 B=1 | 258.8 |
-| ils_hd__maji3_1 | C fall -> Y rise | A=0 B=1 | 995.4 |
-| ils_hd__maji3_1 | B rise -> Y fall | A=1 C=0 | 288.8 |
-| ils_hd__maji3_1 | B fall -> Y rise | A=1 C=0 | 941.9 |
+| ils_hd__maji3_1 | A fall -> Y rise | B=1 C=0 | 1005.8 |
+| ils_hd__maji3_1 | C rise -> Y fall | A=0 B=1 | 258.7 |
+| ils_hd__maji3_1 | C fall -> Y rise | A=0 B=1 | 995.3 |
+| ils_hd__maji3_1 | B rise -> Y fall | A=1 C=0 | 288.7 |
+| ils_hd__maji3_1 | B fall -> Y rise | A=1 C=0 | 941.8 |
 | ils_hd__maji3_1 | C rise -> Y fall | A=1 B=0 | 270.8 |
-| ils_hd__maji3_1 | C fall -> Y rise | A=1 B=0 | 933.8 |
+| ils_hd__maji3_1 | C fall -> Y rise | A=1 B=0 | 933.7 |
 | ils_hd__tw211_1 | A rise -> X rise | B=0 C=0 | 237.6 |
 | ils_hd__tw211_1 | A fall -> X fall | B=0 C=0 | 366.8 |
 | ils_hd__tw211_1 | A rise -> X rise | B=0 C=1 | 237.7 |
-| ils_hd__tw211_1 | A fall -> X fall | B=0 C=1 | 445.6 |
-| ils_hd__tw211_1 | B rise -> X rise | A=0 C=1 | 303.3 |
+| ils_hd__tw211_1 | A fall -> X fall | B=0 C=1 | 445.7 |
+| ils_hd__tw211_1 | B rise -> X rise | A=0 C=1 | 303.4 |
 | ils_hd__tw211_1 | B fall -> X fall | A=0 C=1 | 496.7 |
 | ils_hd__tw211_1 | A rise -> X rise | B=1 C=0 | 247.7 |
-| ils_hd__tw211_1 | A fall -> X fall | B=1 C=0 | 522.9 |
+| ils_hd__tw211_1 | A fall -> X fall | B=1 C=0 | 523.0 |
 | ils_hd__tw211_1 | C rise -> X rise | A=0 B=1 | 312.6 |
 | ils_hd__tw211_1 | C fall -> X fall | A=0 B=1 | 567.2 |
 | ils_hd__maj3lp_1 | A rise -> X rise | B=0 C=1 | 918.1 |
-| ils_hd__maj3lp_1 | A fall -> X fall | B=0 C=1 | 1779.8 |
-| ils_hd__maj3lp_1 | B rise -> X rise | A=0 C=1 | 929.2 |
-| ils_hd__maj3lp_1 | B fall -> X fall | A=0 C=1 | 1844.7 |
-| ils_hd__maj3lp_1 | A rise -> X rise | B=1 C=0 | 885.9 |
-| ils_hd__maj3lp_1 | A fall -> X fall | B=1 C=0 | 1578.5 |
-| ils_hd__maj3lp_1 | C rise -> X rise | A=0 B=1 | 918.2 |
-| ils_hd__maj3lp_1 | C fall -> X fall | A=0 B=1 | 1601.5 |
-| ils_hd__maj3lp_1 | B rise -> X rise | A=1 C=0 | 879.3 |
-| ils_hd__maj3lp_1 | B fall -> X fall | A=1 C=0 | 1338.8 |
+| ils_hd__maj3lp_1 | A fall -> X fall | B=0 C=1 | 1779.9 |
+| ils_hd__maj3lp_1 | B rise -> X rise | A=0 C=1 | 929.3 |
+| ils_hd__maj3lp_1 | B fall -> X fall | A=0 C=1 | 1844.8 |
+| ils_hd__maj3lp_1 | A rise -> X rise | B=1 C=0 | 886.0 |
+| ils_hd__maj3lp_1 | A fall -> X fall | B=1 C=0 | 1578.6 |
+| ils_hd__maj3lp_1 | C rise -> X rise | A=0 B=1 | 918.3 |
+| ils_hd__maj3lp_1 | C fall -> X fall | A=0 B=1 | 1601.6 |
+| ils_hd__maj3lp_1 | B rise -> X rise | A=1 C=0 | 879.4 |
+| ils_hd__maj3lp_1 | B fall -> X fall | A=1 C=0 | 1338.9 |
 | ils_hd__maj3lp_1 | C rise -> X rise | A=1 B=0 | 892.2 |
-| ils_hd__maj3lp_1 | C fall -> X fall | A=1 B=0 | 1386.7 |
+| ils_hd__maj3lp_1 | C fall -> X fall | A=1 B=0 | 1386.8 |
 | ils_hd__maji3lp_1 | A rise -> Y fall | B=0 C=1 | 483.7 |
-| ils_hd__maji3lp_1 | A fall -> Y rise | B=0 C=1 | 2180.1 |
+| ils_hd__maji3lp_1 | A fall -> Y rise | B=0 C=1 | 2180.0 |
 | ils_hd__maji3lp_1 | B rise -> Y fall | A=0 C=1 | 466.4 |
-| ils_hd__maji3lp_1 | B fall -> Y rise | A=0 C=1 | 2311.6 |
+| ils_hd__maji3lp_1 | B fall -> Y rise | A=0 C=1 | 2311.5 |
 | ils_hd__maji3lp_1 | A rise -> Y fall | B=1 C=0 | 509.4 |
-| ils_hd__maji3lp_1 | A fall -> Y rise | B=1 C=0 | 1981.2 |
+| ils_hd__maji3lp_1 | A fall -> Y rise | B=1 C=0 | 1981.0 |
 | ils_hd__maji3lp_1 | C rise -> Y fall | A=0 B=1 | 442.7 |
-| ils_hd__maji3lp_1 | C fall -> Y rise | A=0 B=1 | 2033.1 |
+| ils_hd__maji3lp_1 | C fall -> Y rise | A=0 B=1 | 2033.0 |
 | ils_hd__maji3lp_1 | B rise -> Y fall | A=1 C=0 | 517.4 |
-| ils_hd__maji3lp_1 | B fall -> Y rise | A=1 C=0 | 1809.1 |
+| ils_hd__maji3lp_1 | B fall -> Y rise | A=1 C=0 | 1808.9 |
 | ils_hd__maji3lp_1 | C rise -> Y fall | A=1 B=0 | 471.8 |
-| ils_hd__maji3lp_1 | C fall -> Y rise | A=1 B=0 | 1829.1 |
+| ils_hd__maji3lp_1 | C fall -> Y rise | A=1 B=0 | 1829.0 |
 | ils_hd__tw211lp_1 | A rise -> X rise | B=0 C=0 | 556.2 |
-| ils_hd__tw211lp_1 | A fall -> X fall | B=0 C=0 | 820.5 |
+| ils_hd__tw211lp_1 | A fall -> X fall | B=0 C=0 | 820.6 |
 | ils_hd__tw211lp_1 | A rise -> X rise | B=0 C=1 | 556.4 |
-| ils_hd__tw211lp_1 | A fall -> X fall | B=0 C=1 | 1035.6 |
+| ils_hd__tw211lp_1 | A fall -> X fall | B=0 C=1 | 1035.7 |
 | ils_hd__tw211lp_1 | B rise -> X rise | A=0 C=1 | 745.1 |
-| ils_hd__tw211lp_1 | B fall -> X fall | A=0 C=1 | 1153.3 |
+| ils_hd__tw211lp_1 | B fall -> X fall | A=0 C=1 | 1153.4 |
 | ils_hd__tw211lp_1 | A rise -> X rise | B=1 C=0 | 594.1 |
-| ils_hd__tw211lp_1 | A fall -> X fall | B=1 C=0 | 1277.7 |
+| ils_hd__tw211lp_1 | A fall -> X fall | B=1 C=0 | 1277.8 |
 | ils_hd__tw211lp_1 | C rise -> X rise | A=0 B=1 | 770.3 |
-| ils_hd__tw211lp_1 | C fall -> X fall | A=0 B=1 | 1364.9 |
+| ils_hd__tw211lp_1 | C fall -> X fall | A=0 B=1 | 1365.0 |
 
 ## Standby leakage, mean over input states
 

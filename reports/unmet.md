@@ -33,7 +33,7 @@ Written by `make test` (`scripts/unmet.tcl`, `tests/checks/90_unmet.sh`) from th
 | area_lp | ils_hd__maji3lp_1 | <= 1.5x | 1.625x (16.266 um2 vs kit maj3_1 10.010 um2) | reports/cells.md | issue 17 goal 4 (lp variants: area at most 1.5x) |
 | area_lp | ils_hd__tw211lp_1 | <= 1.5x | 1.667x (12.512 um2 vs kit a21o_1 7.507 um2) | reports/cells.md | issue 17 goal 4 (lp variants: area at most 1.5x) |
 | char_mean | kit inv_1,maj3_1 (ext) | <= 5 % | 10.5 % | reports/characterisation.md | issue 16 (mean at most 5 %) |
-| char_worst | kit inv_1,maj3_1 (ext) | <= 20 % | 119.2 % | reports/characterisation.md | issue 16 (worst at most 20 %) |
+| char_worst | kit inv_1,maj3_1 (ext) | <= 20 % | 118.8 % | reports/characterisation.md | issue 16 (worst at most 20 %) |
 | synth_scaling | atleast_2of4 | <= 120 s | not measured (reports/bench_scaling.tsv gives 'not-routed') | reports/bench.md | issue 12 (a generator that scales to 20- to 50-device and multi-stage cells; the bench's budget per cell) |
 | synth_scaling | atleast_2of5 | <= 120 s | not measured (reports/bench_scaling.tsv gives 'not-routed') | reports/bench.md | issue 12 (a generator that scales to 20- to 50-device and multi-stage cells; the bench's budget per cell) |
 | synth_scaling | atleast_3of5 | <= 120 s | not measured (reports/bench_scaling.tsv gives 'not-routed') | reports/bench.md | issue 12 (a generator that scales to 20- to 50-device and multi-stage cells; the bench's budget per cell) |

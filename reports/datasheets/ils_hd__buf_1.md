@@ -78,16 +78,16 @@ charge bookkeeping gives some back.
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | A -> X | positive | 167.5 / 170.7 | 159.3 / 171.1 | 132.2 / 114.6 | 67.6 / 74.9 | 10.73 / 10.41 | 2.48 / 3.40 |
+| A -> X | A -> X | positive | 167.5 / 170.7 | 159.4 / 171.1 | 132.2 / 114.6 | 67.6 / 74.9 | 10.73 / 10.41 | 2.48 / 3.40 |
 
 ### ff: -40 C, VDD 1.95 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | A -> X | positive | 93.1 / 68.6 | 87.5 / 71.7 | 80.6 / 52.2 | 33.6 / 27.1 | 15.02 / 14.10 | 3.07 / 3.70 |
+| A -> X | A -> X | positive | 93.2 / 68.6 | 87.5 / 71.7 | 80.6 / 52.2 | 33.6 / 27.1 | 15.02 / 14.10 | 3.06 / 3.70 |
 
 ### Input pin capacitance, fF (ours / kit)
 
 | pin | kit pin | tt | ss | ff |
 |---|---|---|---|---|
-| A | A | 2.09 / 2.10 | 2.05 / 2.06 | 2.13 / 2.16 |
+| A | A | 2.09 / 2.10 | 2.04 / 2.06 | 2.13 / 2.16 |

@@ -52,7 +52,7 @@ held at the values given (reports/sim.md).
 
 | arc | other inputs | tt: 25 C, VDD 1.80 V ps | ss: 100 C, VDD 1.60 V ps |
 |---|---|---|---|
-| A rise -> Y fall | - | 69.3 | 94.7 |
+| A rise -> Y fall | - | 69.2 | 94.7 |
 | A fall -> Y rise | - | 139.8 | 181.7 |
 
 ## Timing and energy from the Liberty
@@ -72,13 +72,13 @@ charge bookkeeping gives some back.
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> Y | A -> Y | negative | 90.2 / 63.4 | 47.4 / 44.8 | 86.2 / 51.8 | 34.5 / 30.6 | 16.35 / 14.92 | -9.66 / -9.35 |
+| A -> Y | A -> Y | negative | 90.2 / 63.4 | 47.4 / 44.8 | 86.0 / 51.8 | 34.5 / 30.6 | 16.35 / 14.92 | -9.66 / -9.35 |
 
 ### ss: 100 C, VDD 1.60 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> Y | A -> Y | negative | 116.5 / 87.7 | 63.7 / 72.5 | 114.6 / 78.7 | 48.7 / 55.0 | 13.24 / 12.39 | -7.55 / -7.15 |
+| A -> Y | A -> Y | negative | 116.5 / 87.7 | 63.7 / 72.5 | 114.5 / 78.7 | 48.8 / 55.0 | 13.24 / 12.39 | -7.55 / -7.15 |
 
 ### ff: -40 C, VDD 1.95 V
 

@@ -72,22 +72,22 @@ charge bookkeeping gives some back.
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> Y | A -> Y | negative | 70.9 / 49.9 | 39.4 / 32.7 | 57.1 / 32.3 | 25.2 / 20.2 | 24.41 / 20.17 | -11.33 / -12.32 |
+| A -> Y | A -> Y | negative | 70.9 / 49.9 | 39.4 / 32.7 | 57.2 / 32.3 | 25.3 / 20.2 | 24.41 / 20.17 | -11.33 / -12.32 |
 
 ### ss: 100 C, VDD 1.60 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> Y | A -> Y | negative | 90.1 / 69.0 | 52.0 / 52.6 | 76.2 / 49.5 | 32.9 / 29.7 | 19.95 / 16.82 | -8.77 / -9.55 |
+| A -> Y | A -> Y | negative | 90.1 / 69.0 | 52.1 / 52.6 | 76.0 / 49.5 | 32.9 / 29.7 | 19.95 / 16.82 | -8.78 / -9.55 |
 
 ### ff: -40 C, VDD 1.95 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> Y | A -> Y | negative | 62.1 / 40.9 | 29.6 / 20.1 | 51.3 / 27.0 | 22.2 / 18.2 | 27.72 / 22.78 | -13.40 / -14.19 |
+| A -> Y | A -> Y | negative | 62.1 / 40.9 | 29.6 / 20.1 | 51.2 / 27.0 | 22.2 / 18.2 | 27.73 / 22.78 | -13.39 / -14.19 |
 
 ### Input pin capacitance, fF (ours / kit)
 
 | pin | kit pin | tt | ss | ff |
 |---|---|---|---|---|
-| A | A | 5.02 / 4.46 | 4.92 / 4.46 | 5.09 / 4.47 |
+| A | A | 5.02 / 4.46 | 4.92 / 4.46 | 5.10 / 4.47 |

@@ -72,18 +72,18 @@ held at the values given (reports/sim.md).
 
 | arc | other inputs | tt: 25 C, VDD 1.80 V ps | ss: 100 C, VDD 1.60 V ps |
 |---|---|---|---|
-| A rise -> X rise | B=0 C=1 | 235.1 | 363.5 |
-| A fall -> X fall | B=0 C=1 | 435.8 | 723.2 |
+| A rise -> X rise | B=0 C=1 | 235.2 | 363.6 |
+| A fall -> X fall | B=0 C=1 | 435.9 | 723.3 |
 | B rise -> X rise | A=0 C=1 | 232.9 | 360.7 |
-| B fall -> X fall | A=0 C=1 | 437.6 | 729.6 |
+| B fall -> X fall | A=0 C=1 | 437.6 | 729.7 |
 | A rise -> X rise | B=1 C=0 | 232.2 | 357.7 |
-| A fall -> X fall | B=1 C=0 | 404.8 | 672.3 |
-| C rise -> X rise | A=0 B=1 | 232.0 | 356.4 |
-| C fall -> X fall | A=0 B=1 | 392.0 | 654.1 |
-| B rise -> X rise | A=1 C=0 | 231.5 | 354.8 |
-| B fall -> X fall | A=1 C=0 | 357.7 | 596.4 |
+| A fall -> X fall | B=1 C=0 | 404.8 | 672.4 |
+| C rise -> X rise | A=0 B=1 | 232.0 | 356.5 |
+| C fall -> X fall | A=0 B=1 | 392.1 | 654.2 |
+| B rise -> X rise | A=1 C=0 | 231.6 | 354.8 |
+| B fall -> X fall | A=1 C=0 | 357.7 | 596.5 |
 | C rise -> X rise | A=1 B=0 | 231.8 | 353.9 |
-| C fall -> X fall | A=1 B=0 | 356.3 | 597.1 |
+| C fall -> X fall | A=1 B=0 | 356.4 | 597.2 |
 
 ## Timing and energy from the Liberty
 
@@ -102,33 +102,33 @@ charge bookkeeping gives some back.
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | A -> X | positive | 182.3 / 163.8 | 395.3 / 358.6 | 92.9 / 70.4 | 83.2 / 74.1 | 14.21 / 19.68 | 13.53 / 7.29 |
-| B -> X | B -> X | positive | 177.6 / 158.9 | 397.6 / 341.7 | 95.5 / 71.3 | 83.2 / 79.4 | 14.19 / 19.75 | 12.72 / 4.07 |
-| C -> X | C -> X | positive | 177.6 / 169.5 | 349.8 / 363.8 | 95.4 / 70.4 | 85.0 / 74.2 | 15.05 / 20.68 | 10.77 / 6.76 |
+| A -> X | A -> X | positive | 182.3 / 163.8 | 395.4 / 358.6 | 92.9 / 70.4 | 83.2 / 74.1 | 14.22 / 19.68 | 13.54 / 7.29 |
+| B -> X | B -> X | positive | 177.6 / 158.9 | 397.7 / 341.7 | 95.4 / 71.3 | 83.3 / 79.4 | 14.19 / 19.75 | 12.71 / 4.07 |
+| C -> X | C -> X | positive | 177.6 / 169.5 | 349.9 / 363.8 | 95.3 / 70.4 | 85.0 / 74.2 | 15.05 / 20.68 | 10.78 / 6.76 |
 
 ### ss: 100 C, VDD 1.60 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | A -> X | positive | 290.6 / 308.7 | 663.0 / 768.8 | 130.9 / 119.7 | 127.2 / 165.9 | 11.61 / 15.98 | 10.70 / 4.93 |
-| B -> X | B -> X | positive | 282.5 / 293.2 | 669.9 / 767.8 | 135.6 / 127.5 | 127.3 / 161.2 | 11.64 / 15.42 | 10.12 / 3.86 |
-| C -> X | C -> X | positive | 279.5 / 315.4 | 591.7 / 790.0 | 135.6 / 119.7 | 131.9 / 146.6 | 12.24 / 16.75 | 8.63 / 5.73 |
+| A -> X | A -> X | positive | 290.7 / 308.7 | 663.2 / 768.8 | 130.9 / 119.7 | 127.2 / 165.9 | 11.61 / 15.98 | 10.70 / 4.93 |
+| B -> X | B -> X | positive | 282.6 / 293.2 | 670.0 / 767.8 | 135.7 / 127.5 | 127.3 / 161.2 | 11.64 / 15.42 | 10.11 / 3.86 |
+| C -> X | C -> X | positive | 279.5 / 315.4 | 591.7 / 790.0 | 135.5 / 119.7 | 131.9 / 146.6 | 12.24 / 16.75 | 8.64 / 5.73 |
 
 ### ff: -40 C, VDD 1.95 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | A -> X | positive | 135.5 / 106.4 | 270.0 / 210.9 | 79.7 / 50.7 | 62.4 / 55.0 | 16.13 / 21.60 | 15.78 / 6.28 |
-| B -> X | B -> X | positive | 131.7 / 103.7 | 270.8 / 182.3 | 81.3 / 52.1 | 62.4 / 53.9 | 16.00 / 21.15 | 14.71 / 1.77 |
-| C -> X | C -> X | positive | 133.0 / 105.0 | 238.6 / 186.6 | 81.2 / 52.1 | 62.3 / 54.1 | 17.09 / 20.58 | 12.42 / 2.58 |
+| A -> X | A -> X | positive | 135.5 / 106.4 | 270.1 / 210.9 | 79.7 / 50.7 | 62.4 / 55.0 | 16.13 / 21.60 | 15.79 / 6.28 |
+| B -> X | B -> X | positive | 131.7 / 103.7 | 270.9 / 182.3 | 81.3 / 52.1 | 62.4 / 53.9 | 16.00 / 21.15 | 14.72 / 1.77 |
+| C -> X | C -> X | positive | 133.0 / 105.0 | 238.7 / 186.6 | 81.2 / 52.1 | 62.4 / 54.1 | 17.09 / 20.58 | 12.43 / 2.58 |
 
 ### Input pin capacitance, fF (ours / kit)
 
 | pin | kit pin | tt | ss | ff |
 |---|---|---|---|---|
 | A | A | 3.19 / 2.75 | 3.10 / 2.63 | 3.27 / 2.88 |
-| B | B | 3.84 / 2.54 | 3.75 / 2.45 | 3.92 / 2.71 |
-| C | C | 3.26 / 3.05 | 3.17 / 2.96 | 3.34 / 3.19 |
+| B | B | 3.84 / 2.54 | 3.74 / 2.45 | 3.92 / 2.71 |
+| C | C | 3.26 / 3.05 | 3.16 / 2.96 | 3.34 / 3.19 |
 
 ## Variant
 
@@ -142,5 +142,5 @@ mean of the ngspice 10 fF delays. reports/longl.md compares every pair.
 
 | cell | sites | area um2 | leak tt pA | leak ss pA | tt delay ps (Liberty) | tt delay ps (ngspice 10 fF) |
 |---|---|---|---|---|---|---|
-| **ils_hd__maj3_1** (this) | 8 | 10.010 | 3.403 | 6.332 | 280.0 | 315.0 |
+| **ils_hd__maj3_1** (this) | 8 | 10.010 | 3.403 | 6.332 | 280.1 | 315.0 |
 | ils_hd__maj3lp_1 | 15 | 18.768 | 1.551 | 12.092 | 773.7 | 815.1 |

@@ -72,18 +72,18 @@ held at the values given (reports/sim.md).
 
 | arc | other inputs | tt: 25 C, VDD 1.80 V ps | ss: 100 C, VDD 1.60 V ps |
 |---|---|---|---|
-| A rise -> Y fall | B=0 C=1 | 162.2 | 276.4 |
-| A fall -> Y rise | B=0 C=1 | 645.8 | 1066.2 |
-| B rise -> Y fall | A=0 C=1 | 157.7 | 267.4 |
+| A rise -> Y fall | B=0 C=1 | 162.2 | 276.3 |
+| A fall -> Y rise | B=0 C=1 | 645.7 | 1066.1 |
+| B rise -> Y fall | A=0 C=1 | 157.6 | 267.4 |
 | B fall -> Y rise | A=0 C=1 | 660.8 | 1092.8 |
 | A rise -> Y fall | B=1 C=0 | 167.9 | 287.4 |
-| A fall -> Y rise | B=1 C=0 | 610.2 | 1005.9 |
-| C rise -> Y fall | A=0 B=1 | 154.3 | 258.8 |
-| C fall -> Y rise | A=0 B=1 | 604.3 | 995.4 |
-| B rise -> Y fall | A=1 C=0 | 169.8 | 288.8 |
-| B fall -> Y rise | A=1 C=0 | 572.1 | 941.9 |
+| A fall -> Y rise | B=1 C=0 | 610.2 | 1005.8 |
+| C rise -> Y fall | A=0 B=1 | 154.3 | 258.7 |
+| C fall -> Y rise | A=0 B=1 | 604.2 | 995.3 |
+| B rise -> Y fall | A=1 C=0 | 169.8 | 288.7 |
+| B fall -> Y rise | A=1 C=0 | 572.1 | 941.8 |
 | C rise -> Y fall | A=1 B=0 | 160.8 | 270.8 |
-| C fall -> Y rise | A=1 B=0 | 567.4 | 933.8 |
+| C fall -> Y rise | A=1 B=0 | 567.3 | 933.7 |
 
 ## Timing and energy from the Liberty
 
@@ -103,25 +103,25 @@ charge bookkeeping gives some back.
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> Y | A -> X | negative / positive | 450.6 / 163.8 | 111.3 / 358.6 | 495.6 / 70.4 | 118.0 / 74.1 | 26.56 / 19.68 | -9.23 / 7.29 |
-| B -> Y | B -> X | negative / positive | 463.3 / 158.9 | 104.8 / 341.7 | 495.3 / 71.3 | 119.7 / 79.4 | 26.24 / 19.75 | -9.12 / 4.07 |
-| C -> Y | C -> X | negative / positive | 406.0 / 169.5 | 102.0 / 363.8 | 493.1 / 70.4 | 119.3 / 74.2 | 23.91 / 20.68 | -8.23 / 6.76 |
+| A -> Y | A -> X | negative / positive | 450.6 / 163.8 | 111.3 / 358.6 | 495.6 / 70.4 | 118.0 / 74.1 | 26.55 / 19.68 | -9.24 / 7.29 |
+| B -> Y | B -> X | negative / positive | 463.3 / 158.9 | 104.7 / 341.7 | 495.2 / 71.3 | 119.7 / 79.4 | 26.24 / 19.75 | -9.12 / 4.07 |
+| C -> Y | C -> X | negative / positive | 405.9 / 169.5 | 102.0 / 363.8 | 493.0 / 70.4 | 119.3 / 74.2 | 23.90 / 20.68 | -8.23 / 6.76 |
 
 ### ss: 100 C, VDD 1.60 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> Y | A -> X | negative / positive | 743.7 / 308.7 | 189.0 / 768.8 | 801.4 / 119.7 | 208.1 / 165.9 | 21.15 / 15.98 | -7.14 / 4.93 |
-| B -> Y | B -> X | negative / positive | 767.3 / 293.2 | 176.7 / 767.8 | 801.5 / 127.5 | 211.1 / 161.2 | 20.95 / 15.42 | -7.07 / 3.86 |
-| C -> Y | C -> X | negative / positive | 670.4 / 315.4 | 169.0 / 790.0 | 795.8 / 119.7 | 210.7 / 146.6 | 19.13 / 16.75 | -6.45 / 5.73 |
+| A -> Y | A -> X | negative / positive | 743.6 / 308.7 | 188.9 / 768.8 | 801.0 / 119.7 | 208.1 / 165.9 | 21.15 / 15.98 | -7.14 / 4.93 |
+| B -> Y | B -> X | negative / positive | 767.1 / 293.2 | 176.6 / 767.8 | 801.1 / 127.5 | 211.1 / 161.2 | 20.94 / 15.42 | -7.07 / 3.86 |
+| C -> Y | C -> X | negative / positive | 670.4 / 315.4 | 169.0 / 790.0 | 795.8 / 119.7 | 210.7 / 146.6 | 19.12 / 16.75 | -6.44 / 5.73 |
 
 ### ff: -40 C, VDD 1.95 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> Y | A -> X | negative / positive | 320.1 / 106.4 | 76.8 / 210.9 | 359.2 / 50.7 | 79.0 / 55.0 | 30.78 / 21.60 | -11.02 / 6.28 |
-| B -> Y | B -> X | negative / positive | 328.3 / 103.7 | 72.9 / 182.3 | 359.2 / 52.1 | 80.0 / 53.9 | 30.30 / 21.15 | -10.85 / 1.77 |
-| C -> Y | C -> X | negative / positive | 289.7 / 105.0 | 72.0 / 186.6 | 358.7 / 52.1 | 79.6 / 54.1 | 27.60 / 20.58 | -9.73 / 2.58 |
+| A -> Y | A -> X | negative / positive | 320.1 / 106.4 | 76.8 / 210.9 | 359.5 / 50.7 | 78.9 / 55.0 | 30.78 / 21.60 | -11.02 / 6.28 |
+| B -> Y | B -> X | negative / positive | 328.3 / 103.7 | 72.9 / 182.3 | 359.2 / 52.1 | 80.0 / 53.9 | 30.29 / 21.15 | -10.86 / 1.77 |
+| C -> Y | C -> X | negative / positive | 289.6 / 105.0 | 72.0 / 186.6 | 358.8 / 52.1 | 79.6 / 54.1 | 27.59 / 20.58 | -9.73 / 2.58 |
 
 ### Input pin capacitance, fF (ours / kit)
 

@@ -73,17 +73,17 @@ held at the values given (reports/sim.md).
 | arc | other inputs | tt: 25 C, VDD 1.80 V ps | ss: 100 C, VDD 1.60 V ps |
 |---|---|---|---|
 | A rise -> Y fall | B=0 C=1 | 285.5 | 483.7 |
-| A fall -> Y rise | B=0 C=1 | 1524.6 | 2180.1 |
+| A fall -> Y rise | B=0 C=1 | 1524.5 | 2180.0 |
 | B rise -> Y fall | A=0 C=1 | 277.0 | 466.4 |
-| B fall -> Y rise | A=0 C=1 | 1626.8 | 2311.6 |
+| B fall -> Y rise | A=0 C=1 | 1626.7 | 2311.5 |
 | A rise -> Y fall | B=1 C=0 | 298.9 | 509.4 |
-| A fall -> Y rise | B=1 C=0 | 1387.7 | 1981.2 |
+| A fall -> Y rise | B=1 C=0 | 1387.6 | 1981.0 |
 | C rise -> Y fall | A=0 B=1 | 264.2 | 442.7 |
-| C fall -> Y rise | A=0 B=1 | 1431.4 | 2033.1 |
+| C fall -> Y rise | A=0 B=1 | 1431.3 | 2033.0 |
 | B rise -> Y fall | A=1 C=0 | 305.1 | 517.4 |
-| B fall -> Y rise | A=1 C=0 | 1269.8 | 1809.1 |
+| B fall -> Y rise | A=1 C=0 | 1269.7 | 1808.9 |
 | C rise -> Y fall | A=1 B=0 | 280.6 | 471.8 |
-| C fall -> Y rise | A=1 B=0 | 1289.2 | 1829.1 |
+| C fall -> Y rise | A=1 B=0 | 1289.1 | 1829.0 |
 
 ## Timing and energy from the Liberty
 
@@ -103,32 +103,32 @@ charge bookkeeping gives some back.
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> Y | A -> X | negative / positive | 1147.8 / 163.8 | 206.6 / 358.6 | 1155.8 / 70.4 | 238.8 / 74.1 | 38.12 / 19.68 | -10.44 / 7.29 |
-| B -> Y | B -> X | negative / positive | 1242.0 / 158.9 | 194.3 / 341.7 | 1157.0 / 71.3 | 250.1 / 79.4 | 39.02 / 19.75 | -10.68 / 4.07 |
-| C -> Y | C -> X | negative / positive | 1047.7 / 169.5 | 182.4 / 363.8 | 1113.4 / 70.4 | 248.6 / 74.2 | 34.32 / 20.68 | -8.73 / 6.76 |
+| A -> Y | A -> X | negative / positive | 1147.9 / 163.8 | 206.6 / 358.6 | 1155.8 / 70.4 | 238.8 / 74.1 | 38.12 / 19.68 | -10.44 / 7.29 |
+| B -> Y | B -> X | negative / positive | 1241.9 / 158.9 | 194.2 / 341.7 | 1156.7 / 71.3 | 250.0 / 79.4 | 39.02 / 19.75 | -10.68 / 4.07 |
+| C -> Y | C -> X | negative / positive | 1047.6 / 169.5 | 182.4 / 363.8 | 1113.3 / 70.4 | 248.6 / 74.2 | 34.32 / 20.68 | -8.73 / 6.76 |
 
 ### ss: 100 C, VDD 1.60 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> Y | A -> X | negative / positive | 1648.1 / 308.7 | 349.8 / 768.8 | 1732.2 / 119.7 | 419.1 / 165.9 | 30.93 / 15.98 | -8.06 / 4.93 |
-| B -> Y | B -> X | negative / positive | 1768.1 / 293.2 | 326.3 / 767.8 | 1734.3 / 127.5 | 437.0 / 161.2 | 31.51 / 15.42 | -8.30 / 3.86 |
-| C -> Y | C -> X | negative / positive | 1497.7 / 315.4 | 304.4 / 790.0 | 1679.8 / 119.7 | 435.5 / 146.6 | 27.74 / 16.75 | -6.84 / 5.73 |
+| A -> Y | A -> X | negative / positive | 1647.9 / 308.7 | 349.8 / 768.8 | 1732.1 / 119.7 | 419.1 / 165.9 | 30.93 / 15.98 | -8.06 / 4.93 |
+| B -> Y | B -> X | negative / positive | 1767.8 / 293.2 | 326.4 / 767.8 | 1733.9 / 127.5 | 436.9 / 161.2 | 31.51 / 15.42 | -8.30 / 3.86 |
+| C -> Y | C -> X | negative / positive | 1497.5 / 315.4 | 304.4 / 790.0 | 1679.7 / 119.7 | 435.4 / 146.6 | 27.74 / 16.75 | -6.84 / 5.73 |
 
 ### ff: -40 C, VDD 1.95 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> Y | A -> X | negative / positive | 794.8 / 106.4 | 135.0 / 210.9 | 805.3 / 50.7 | 149.9 / 55.0 | 43.84 / 21.60 | -12.44 / 6.28 |
-| B -> Y | B -> X | negative / positive | 858.0 / 103.7 | 128.5 / 182.3 | 806.2 / 52.1 | 156.9 / 53.9 | 44.89 / 21.15 | -12.69 / 1.77 |
-| C -> Y | C -> X | negative / positive | 725.4 / 105.0 | 122.6 / 186.6 | 776.2 / 52.1 | 155.7 / 54.1 | 39.38 / 20.58 | -10.30 / 2.58 |
+| A -> Y | A -> X | negative / positive | 794.9 / 106.4 | 135.0 / 210.9 | 805.5 / 50.7 | 149.9 / 55.0 | 43.84 / 21.60 | -12.45 / 6.28 |
+| B -> Y | B -> X | negative / positive | 858.0 / 103.7 | 128.4 / 182.3 | 806.2 / 52.1 | 156.9 / 53.9 | 44.89 / 21.15 | -12.69 / 1.77 |
+| C -> Y | C -> X | negative / positive | 725.3 / 105.0 | 122.6 / 186.6 | 776.1 / 52.1 | 155.7 / 54.1 | 39.38 / 20.58 | -10.30 / 2.58 |
 
 ### Input pin capacitance, fF (ours / kit)
 
 | pin | kit pin | tt | ss | ff |
 |---|---|---|---|---|
 | A | A | 5.60 / 2.75 | 5.52 / 2.63 | 5.68 / 2.88 |
-| B | B | 7.37 / 2.54 | 7.29 / 2.45 | 7.46 / 2.71 |
+| B | B | 7.38 / 2.54 | 7.29 / 2.45 | 7.46 / 2.71 |
 | C | C | 5.95 / 3.05 | 5.85 / 2.96 | 6.03 / 3.19 |
 
 ## Variant
