@@ -21,7 +21,12 @@ proc declare_cell {name output expr kit args} {
             if {$v ni $inputs} { lappend inputs $v }
         }
     }
-    if {![llength $inputs]} { error "declare_cell $name: function has no inputs" }
+    # a tie cell's function is a constant (1 or 0) and has no inputs
+    if {![llength $inputs]} {
+        foreach e $exprs {
+            if {$e ni {0 1}} { error "declare_cell $name: function has no inputs and is not a constant 0 or 1" }
+        }
+    }
     set outputs {}
     foreach o $output e $exprs { dict set outputs $o $e }
     dict set ::declared $name [dict merge [dict create name $name output [lindex $output 0] \

@@ -24,6 +24,28 @@ proc cell_stages {devices} {
             }
         }
     }
+    # a component of one device type (a tie cell's lone nfet) joins a
+    # component of the other type that shares a gate net with it: the two
+    # are one stage whose networks share a gate column (the pfet driving
+    # HI and the diode nfet holding its gate low)
+    set types {}; set gates {}
+    foreach d $devices {
+        set r [stages_root $parent [dict get $d name]]
+        dict set types $r [dict get $d type] 1
+        dict set gates $r [dict get $d g] 1
+    }
+    dict for {a ta} $types {
+        if {[dict size $ta] != 1} continue
+        dict for {b tb} $types {
+            if {$b eq $a || [dict size $tb] != 1 || [dict keys $ta] eq [dict keys $tb]} continue
+            if {[stages_root $parent $a] eq [stages_root $parent $b]} continue
+            set shared 0
+            foreach g [dict keys [dict get $gates $a]] {
+                if {$g ni {VPWR VGND} && [dict exists $gates $b $g]} { set shared 1 }
+            }
+            if {$shared} { dict set parent [stages_root $parent $b] [stages_root $parent $a] }
+        }
+    }
     set index {}
     set out {}
     foreach d $devices {
