@@ -1,4 +1,4 @@
-# ilsynth release-1 library: each cell's function, declared once.
+# ilsynth library: each cell's function, declared once.
 # declare_cell NAME OUTPUT FUNCTION NEAREST_KIT_CELL
 declare_cell ils_hd__inv_1   Y {!$A}                          inv_1
 declare_cell ils_hd__inv_2   Y {!$A}                          inv_2
@@ -14,3 +14,15 @@ declare_cell ils_hd__tw211_1 X {2*$A + $B + $C >= 1.5}        a21o_1
 declare_cell ils_hd__maj3lp_1  X {($A&&$B)||($A&&$C)||($B&&$C)} maj3_1 base ils_hd__maj3_1  long_l 0.35
 declare_cell ils_hd__maji3lp_1 Y {!(($A&&$B)||($A&&$C)||($B&&$C))} maj3_1 base ils_hd__maji3_1 long_l 0.35
 declare_cell ils_hd__tw211lp_1 X {2*$A + $B + $C >= 1.5}        a21o_1 base ils_hd__tw211_1 long_l 0.35
+# release 2 (issue 14): at-least-k-of-N gates after the threshold-logic
+# paper (../shared/refs/000_*.txt, section 2: X = 1 when the number of
+# inputs at 1 exceeds k; k = 1.5 is at least 2 of 4, k = 2.5 at least 3 of
+# 4, and k = N/2 with N odd is the majority).  No kit cell has these
+# functions: the nearest kit reference is the smallest kit network
+# (reports/kitnet.md); maj3_1 is named for pin and drive conventions.
+declare_cell ils_hd__th2of4_1 X {$A + $B + $C + $D >= 2}      maj3_1
+declare_cell ils_hd__th3of4_1 X {$A + $B + $C + $D >= 3}      maj3_1
+declare_cell ils_hd__maj5_1   X {$A + $B + $C + $D + $E >= 3} maj3_1
+declare_cell ils_hd__th2of4lp_1 X {$A + $B + $C + $D >= 2}      maj3_1 base ils_hd__th2of4_1 long_l 0.35
+declare_cell ils_hd__th3of4lp_1 X {$A + $B + $C + $D >= 3}      maj3_1 base ils_hd__th3of4_1 long_l 0.35
+declare_cell ils_hd__maj5lp_1   X {$A + $B + $C + $D + $E >= 3} maj3_1 base ils_hd__maj5_1   long_l 0.35
