@@ -26,3 +26,15 @@ declare_cell ils_hd__maj5_1   X {$A + $B + $C + $D + $E >= 3} maj3_1
 declare_cell ils_hd__th2of4lp_1 X {$A + $B + $C + $D >= 2}      maj3_1 base ils_hd__th2of4_1 long_l 0.35
 declare_cell ils_hd__th3of4lp_1 X {$A + $B + $C + $D >= 3}      maj3_1 base ils_hd__th3of4_1 long_l 0.35
 declare_cell ils_hd__maj5lp_1   X {$A + $B + $C + $D + $E >= 3} maj3_1 base ils_hd__maj5_1   long_l 0.35
+# release-2 drives (issue 15): the output stage two and four times the
+# _1 cell's (p 2.0/4.0 um, n 1.3/2.6 um, folded into 1.0/0.65 um fingers,
+# as the kit's x2/x4 cells); maji3_2 drives through two inverters after its
+# majority network (an inverting network cannot be widened without
+# doubling every device)
+declare_cell ils_hd__inv_4   Y {!$A}                             inv_4
+declare_cell ils_hd__buf_2   X {$A}                              buf_2
+declare_cell ils_hd__buf_4   X {$A}                              buf_4
+declare_cell ils_hd__maj3_2  X {($A&&$B)||($A&&$C)||($B&&$C)}    maj3_2
+declare_cell ils_hd__maj3_4  X {($A&&$B)||($A&&$C)||($B&&$C)}    maj3_4
+declare_cell ils_hd__maji3_2 Y {!(($A&&$B)||($A&&$C)||($B&&$C))} maj3_2
+declare_cell ils_hd__tw211_2 X {2*$A + $B + $C >= 1.5}           a21o_2

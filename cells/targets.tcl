@@ -129,6 +129,38 @@ target sites_release1 {
     report  reports/cells.md
 }
 
+target sites_release2 {
+    figure  "sites of the release-2 adders and tie cells"
+    measure {kind sites}
+    cmp le bounds {
+        ils_hd__fa_1 20 ils_hd__ha_1 10 ils_hd__tiehi_1 3 ils_hd__tielo_1 3
+    } unit " sites"
+    source  "issue 14 (fa_1 at most 20 sites, ha_1 at most 10, ties at most 3)"
+    report  reports/cells.md
+}
+
+# --- drive strength (issue 15) --------------------------------------------
+# The x2/x4 cells (and inv_2) against their kit cell's Liberty at tt, at the
+# middle point of the kit cell's tables.
+target drive_delay {
+    figure  "delay at the kit cell's middle slew and load, ours / kit cell's (tt Liberty), worst arc and edge"
+    measure {kind drive_vs_kit stat delay drives {
+        ils_hd__inv_2 ils_hd__inv_4 ils_hd__buf_2 ils_hd__buf_4 ils_hd__maj3_2
+        ils_hd__maj3_4 ils_hd__maji3_2 ils_hd__tw211_2 ils_hd__fa_2}}
+    cmp le bound 1.1 unit x
+    source  "issue 15 (delay at the kit's middle load within 1.1x of the kit's)"
+    report  lib/ils_hd__tt_025C_1v80.lib
+}
+target drive_transition {
+    figure  "output transition at the kit cell's middle slew and load, |ours / kit cell's - 1| (tt Liberty), worst arc and edge"
+    measure {kind drive_vs_kit stat transition drives {
+        ils_hd__inv_2 ils_hd__inv_4 ils_hd__buf_2 ils_hd__buf_4 ils_hd__maj3_2
+        ils_hd__maj3_4 ils_hd__maji3_2 ils_hd__tw211_2 ils_hd__fa_2}}
+    cmp le bound 10 unit " %"
+    source  "issue 15 (rise and fall transitions at the kit cell's middle load within 10 % of the kit cell's)"
+    report  lib/ils_hd__tt_025C_1v80.lib
+}
+
 # --- characterisation accuracy --------------------------------------------
 target char_mean {
     figure  "characteriser on the kit's own cells (layout extracted as ours) vs the kit Liberty: delay mean |error|"
@@ -187,9 +219,8 @@ target ci_time {
 
 # Targets of open issues for cells and designs that do not exist yet are
 # declared here when the cell or design (and the check measuring it) lands:
-# issue 14 (th2of4/th3of4/maj5 area at most 0.7x the smallest kit network,
-# fa_1 at most 20 sites, ha_1 10, ties 3), issue 15 (x2/x4 drives: delay at
-# the kit's middle load within 1.1x), issue 16 (0.6 V STA within 15 % of
+# issue 14 (th2of4/th3of4/maj5 area at most 0.7x the smallest kit network),
+# issue 16 (0.6 V STA within 15 % of
 # ngspice on the adder block), issue 19 (adders correct at 0.175 V, leakage
 # at most half the kit RCA's, lookahead faster at every supply).  New cells
 # of cells/cells.tcl fall under the per-cell targets above at once.

@@ -1,7 +1,8 @@
 #!/bin/bash
-# Usage: checks/block_check.sh BUILD CHECK
-# Sign-off of the routed block flow/ils_adder8 (run checks/block_flow.sh
-# first).  Results in BUILD/block/signoff; each CHECK prints one result line
+# Usage: checks/block_check.sh BUILD CHECK [DESIGN]
+# Sign-off of the routed block flow/DESIGN (default ils_adder8; run
+# checks/block_flow.sh BUILD DESIGN first).  Results in
+# BUILD/block/DESIGN/signoff; each CHECK prints one result line
 # last and exits 0 only when it passes:
 #   netlist    openroad write_verilog -include_pwr_gnd of 6_final.odb
 #   drc        Magic drc(full) of 6_final.gds: "DRC ils_adder8: N errors"
@@ -12,21 +13,24 @@
 #   sim        Icarus gate-level simulation of the routed netlist, 2^17 vectors
 #   instances  every ils_hd instance of instances.txt in the routed netlist,
 #              same cell, and no other ils_hd instance
-#   report     reports/block.md from the results above
+#   report     reports/block_DESIGN.md from the results above and the
+#              design's own description (flow/DESIGN/about.md)
 #   all        every check above, in order
 # Env: ILS_LIB (tt Liberty, default lib/ils_hd__tt_025C_1v80.lib),
 #      ILS_VERILOG (default lib/ils_hd.v), PDK_ROOT.
 set -u
-[ $# -ge 2 ] || { echo "usage: $0 BUILD CHECK" >&2; exit 2; }
+[ $# -ge 2 ] || { echo "usage: $0 BUILD CHECK [DESIGN]" >&2; exit 2; }
 ROOT=$(cd "$(dirname "$0")/.." && pwd)
 BUILD=$(cd "$1" && pwd) || exit 2
 CHECK=$2
 : "${PDK_ROOT:=/opt/pdk}"; export PDK_ROOT
 : "${ILS_LIB:=$ROOT/lib/ils_hd__tt_025C_1v80.lib}" "${ILS_VERILOG:=$ROOT/lib/ils_hd.v}"
-TOP=ils_adder8
+TOP=${3:-ils_adder8}
 DESIGN=$ROOT/flow/$TOP
-RES=$BUILD/block/orfs/results/sky130hd/$TOP/base
-S=$BUILD/block/signoff
+[ -d "$DESIGN" ] || { echo "$CHECK: FAIL (no flow/$TOP)"; exit 1; }
+BLK=$BUILD/block/$TOP
+RES=$BLK/orfs/results/sky130hd/$TOP/base
+S=$BLK/signoff
 KITV=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 MAGICRC=$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
 mkdir -p "$S"
@@ -119,7 +123,7 @@ check_sim() {
   grep -E '^FAIL' "$S/sim.log" | head -10
   local line; line=$(grep -m1 "^SIM $TOP" "$S/sim.log")
   [ -n "$line" ] || { echo "sim: FAIL (no result)"; tail -5 "$S/sim.log"; return 1; }
-  result sim "$line (routed netlist, lib/ils_hd.v + kit models, 11111111+00000001 included)"
+  result sim "$line (routed netlist, lib/ils_hd.v + kit models; vectors: flow/$TOP/tb.v)"
   [[ $line == *", 0 errors" ]]
 }
 
@@ -138,20 +142,20 @@ check_instances() {
 }
 
 check_report() {
-  local md=$ROOT/reports/block.md f
+  local md=$ROOT/reports/block_$TOP.md f
+  need "$DESIGN/about.md"
   {
-    echo "# Block: ils_adder8 (ORFS, sky130hd + ils_hd)"
+    echo "# Block: $TOP (ORFS, sky130hd + ils_hd)"
     echo
-    echo "Written by \`checks/block_check.sh BUILD report\` from the last"
-    echo "\`make block\` (\`checks/block_flow.sh\`, then \`checks/block_check.sh BUILD all\`)."
-    echo "Design: \`flow/ils_adder8/\`: an 8-bit ripple-carry adder with carry-in"
-    echo "whose carry chain is hand-written from ils_hd cells (instances.txt);"
-    echo "sum bits are synthesised from kit cells."
+    echo "Written by \`checks/block_check.sh BUILD report $TOP\` from the last"
+    echo "\`make block\` (\`checks/block_flow.sh\`, then \`checks/block_check.sh BUILD all $TOP\`)."
+    echo
+    cat "$DESIGN/about.md"
     echo
     echo "## Flow (wall time per stage)"
     echo
     echo '```'
-    [ -s "$BUILD/block/flow.txt" ] && cat "$BUILD/block/flow.txt"
+    [ -s "$BLK/flow.txt" ] && cat "$BLK/flow.txt"
     echo '```'
     echo
     echo "## Sign-off of 6_final.gds"
@@ -166,27 +170,11 @@ check_report() {
     [ -s "$S/sta.log" ] && sed -n '/^Startpoint/,/slack/p' "$S/sta.log" | sed -n '1,/slack/p'
     echo '```'
     echo
-    cat <<'NOTES'
-## Notes
-
-- Every ils_hd instance is dont_touch in the database from floorplan on
-  (flow/ils_adder8/ils_touch.tcl), except for the PDN stage: global_connect
-  skips dont_touch instances (ODB-0383), which left their VPWR/VGND/VPB/VNB
-  unconnected in the database (`_noconnect_` in write_verilog
-  -include_pwr_gnd, LVS failing on the power nets).
-- ILS_PAD_SITES (default 1) keeps one empty site each side of our cells:
-  their npc patches sit 0.075 um inside the left boundary while the kit
-  cells' npc reaches the boundary, so a kit | ils_hd abutment gives npc.2 in
-  the kit KLayout deck (seen with xnor3_1 | maji3_1 when 0).
-- Stage times are the sum of the steps' own "Elapsed time"; the wall time
-  also holds ORFS's make overhead (each step re-reads its variables).
-
-NOTES
     echo "## Cells"
     echo
     echo '```'
-    [ -s "$BUILD/block/orfs/reports/sky130hd/$TOP/base/synth_stat.txt" ] && \
-      grep -E 'Chip area|cells|__' "$BUILD/block/orfs/reports/sky130hd/$TOP/base/synth_stat.txt" | head -30
+    [ -s "$BLK/orfs/reports/sky130hd/$TOP/base/synth_stat.txt" ] && \
+      grep -E 'Chip area|cells|__' "$BLK/orfs/reports/sky130hd/$TOP/base/synth_stat.txt" | head -30
     echo '```'
   } >"$md"
   echo "report: $md"

@@ -1,26 +1,30 @@
 #!/bin/bash
-# Usage: checks/block_flow.sh BUILD
-# Runs the ORFS design flow/ils_adder8 (sky130hd + ils_hd) from a clean
-# WORK_HOME=BUILD/block/orfs to 6_final.gds (make finish) and prints the
+# Usage: checks/block_flow.sh BUILD [DESIGN]
+# Runs the ORFS design flow/DESIGN (default ils_adder8; sky130hd + ils_hd)
+# from a clean WORK_HOME=BUILD/block/DESIGN/orfs to 6_final.gds (make
+# finish) and prints the
 # wall time of each stage (sum of its steps' "Elapsed time") and in all.  Nothing is written in the repository.
 # Env: ILS_LEF, ILS_LIB (library views; default lib/ils_hd.lef and
 #      lib/ils_hd__tt_025C_1v80.lib), NUM_CORES (default nproc), FLOW_HOME.
 set -u
-[ $# -ge 1 ] || { echo "usage: $0 BUILD" >&2; exit 2; }
+[ $# -ge 1 ] || { echo "usage: $0 BUILD [DESIGN]" >&2; exit 2; }
 ROOT=$(cd "$(dirname "$0")/.." && pwd)
 BUILD=$(mkdir -p "$1" && cd "$1" && pwd)
 : "${FLOW_HOME:=/opt/orfs/flow}" "${PDK_ROOT:=/opt/pdk}"
 : "${ILS_LEF:=$ROOT/lib/ils_hd.lef}" "${ILS_LIB:=$ROOT/lib/ils_hd__tt_025C_1v80.lib}"
 : "${NUM_CORES:=$(nproc)}"
-WORK=$BUILD/block/orfs
+DESIGN=${2:-ils_adder8}
+[ -s "$ROOT/flow/$DESIGN/config.mk" ] || { echo "block flow: FAIL (no flow/$DESIGN/config.mk)"; exit 1; }
+BLK=$BUILD/block/$DESIGN
+WORK=$BLK/orfs
 for f in "$ILS_LEF" "$ILS_LIB" "$BUILD/gds/ils_hd.gds"; do
   [ -s "$f" ] || { echo "block flow: FAIL (no $f)"; exit 1; }
 done
 rm -rf "$WORK"; mkdir -p "$WORK"
-# this script's output is also kept for reports/block.md
-exec > >(tee "$BUILD/block/flow.txt") 2>&1
+# this script's output is also kept for reports/block_DESIGN.md
+exec > >(tee "$BLK/flow.txt") 2>&1
 LOG=$WORK/flow.log; : >"$LOG"
-echo "[block] ORFS sky130hd ils_adder8, WORK_HOME=$WORK, NUM_CORES=$NUM_CORES"
+echo "[block] ORFS sky130hd $DESIGN, WORK_HOME=$WORK, NUM_CORES=$NUM_CORES"
 echo "        LEF $ILS_LEF"; echo "        LIB $ILS_LIB"
 # one make run (each make start re-reads ORFS's variables: ~4 s), then the
 # wall time of every step from its log, summed per stage
@@ -28,12 +32,12 @@ t0=$(date +%s.%N)
 # ORFS runs as its own make, not as a sub-make of ours: the parent's
 # MAKEFLAGS (-j, jobserver, --no-print-directory) break its generated rules
 # ("No rule to make target 2_1_floorplan.sdc")
-TMPDIR=/tmp env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL -u MAKEOVERRIDES make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$ROOT/flow/ils_adder8/config.mk" \
+TMPDIR=/tmp env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL -u MAKEOVERRIDES make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$ROOT/flow/$DESIGN/config.mk" \
   WORK_HOME="$WORK" ILS_ROOT="$ROOT" ILS_LEF="$ILS_LEF" ILS_LIB="$ILS_LIB" \
   ILS_GDS="$BUILD/gds/ils_hd.gds" NUM_CORES="$NUM_CORES" finish >>"$LOG" 2>&1
 rc=$?
 wall=$(awk "BEGIN{print $(date +%s.%N) - $t0}")
-LOGS=$WORK/logs/sky130hd/ils_adder8/base
+LOGS=$WORK/logs/sky130hd/$DESIGN/base
 i=0
 for stage in synth floorplan place cts route finish; do
   i=$((i+1))
@@ -47,7 +51,7 @@ done
 if [ $rc -ne 0 ]; then
   echo "block flow: FAIL (make rc=$rc, log $LOG)"; grep -E 'ERROR|Error' "$LOG" | tail -5; exit 1
 fi
-RES=$WORK/results/sky130hd/ils_adder8/base
+RES=$WORK/results/sky130hd/$DESIGN/base
 [ -s "$RES/6_final.gds" ] || { echo "block flow: FAIL (no 6_final.gds)"; exit 1; }
 grep -h 'ils: dont_touch' "$LOG" | sort -u | sed 's/^/  /'
 if grep -q 'ODB-0383' "$LOG"; then echo "block flow: FAIL (global_connect skipped dont_touch cells: ODB-0383)"; exit 1; fi

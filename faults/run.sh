@@ -1,6 +1,6 @@
 #!/bin/bash
 # Fault campaign (issue 6).  Usage: faults/run.sh BUILD FAULT...
-#   FAULT: 1..8 or "all".  Copies cells from BUILD into BUILD/faults/fN/
+#   FAULT: 1..10 or "all".  Copies cells from BUILD into BUILD/faults/fN/
 #   {good,bad}, damages the bad copy (faults/apply.tcl in Magic, with the
 #   edit computed by faults/geom.tcl from the .mag), and runs the check that
 #   should catch it on both.  A fault passes only if every named check FAILS
@@ -19,7 +19,7 @@ BUILD=$(realpath "$1"); shift
 FB=$BUILD/faults; mkdir -p "$FB"
 TSV=$FB/results.tsv; touch "$TSV"
 MAGICRC=$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
-ids=$*; [ "$ids" = all ] && ids="1 2 3 4 5 6 7 8"
+ids=$*; [ "$ids" = all ] && ids="1 2 3 4 5 6 7 8 9 10"
 
 # --- helpers ---------------------------------------------------------------
 # copy DIR CELL: fresh copy of CELL's .mag and schematic netlist in DIR
@@ -97,10 +97,22 @@ f4() {  # inner series node of maj3 cut: LVS and simulation
   expect "4 maj3 series node cut" $c lvs "LVS $c: FAIL|no matching pin|Number of devices" -- lvs @ $c || return 1
   expect "4 maj3 series node cut" $c sim_tt "FAIL tt: $c .*(output|flip|delay)" -- sim @ $c
 }
-f5() {  # one fold finger of inv_2 left unconnected: LVS (device count / W)
-  local c=ils_hd__inv_2
+f9() {  # inner series node of maj5 cut (issue 14): LVS and simulation
+  local c=ils_hd__maj5_1
+  prepare f9 $c cut || return 1; echo "  edit: $WHAT"
+  expect "9 maj5 series node cut" $c lvs "LVS $c: FAIL|no matching pin|Number of devices" -- lvs @ $c || return 1
+  expect "9 maj5 series node cut" $c sim_tt "FAIL tt: $c .*(output|flip|delay)" -- sim @ $c
+}
+f10() {  # inner series node of th3of4 cut (issue 14): LVS and simulation
+  local c=ils_hd__th3of4_1
+  prepare f10 $c cut || return 1; echo "  edit: $WHAT"
+  expect "10 th3of4 series node cut" $c lvs "LVS $c: FAIL|no matching pin|Number of devices" -- lvs @ $c || return 1
+  expect "10 th3of4 series node cut" $c sim_tt "FAIL tt: $c .*(output|flip|delay)" -- sim @ $c
+}
+f5() {  # one fold finger of inv_4 left unconnected: LVS (device count / W)
+  local c=ils_hd__inv_4
   prepare f5 $c finger || return 1; echo "  edit: $WHAT"
-  expect "5 inv_2 finger unconnected" $c lvs "LVS $c: FAIL|no matching pin|Number of devices" -- lvs @ $c || return 1
+  expect "5 inv_4 finger unconnected" $c lvs "LVS $c: FAIL|no matching pin|Number of devices" -- lvs @ $c || return 1
   # what extraction shows: nfet width between Y and VGND (unconnected finger)
   echo "  extracted nfets Y-VGND: undamaged $(nwidth "$FB/f5/good/lvs/$c.ext.spice") um, damaged $(nwidth "$FB/f5/bad/lvs/$c.ext.spice") um"
 }

@@ -1,16 +1,21 @@
-# Block flow and sign-off (issue 5): an 8-bit adder in ORFS (sky130hd) with
-# the ils_hd cells hand-instantiated in its carry chain (flow/ils_adder8).
-#   make block         ORFS synth..finish into build/block/orfs (stage times),
-#                      then the sign-off of 6_final.gds into build/block/signoff
-#                      and reports/block.md
+# Blocks (issues 5, 14, 15): ORFS designs under flow/ (sky130hd + ils_hd
+# cells hand-instantiated), each flow/DESIGN/config.mk a design.
+#   make block         for every design: ORFS synth..finish into
+#                      build/block/DESIGN/orfs (stage times), then the
+#                      sign-off of 6_final.gds into build/block/DESIGN/signoff
+#                      and reports/block_DESIGN.md
+#   make block-DESIGN  one design
 #   make originality   XOR of our cells against same-width kit cells,
 #                      reports/originality.md
 # Views: lib/ils_hd.lef, lib/ils_hd__tt_025C_1v80.lib, lib/ils_hd.v (override
 # with ILS_LEF=..., ILS_LIB=..., ILS_VERILOG=... on the command line).
+BLOCKS := $(patsubst flow/%/config.mk,%,$(wildcard flow/*/config.mk))
 
-block: $(BUILD)/gds/ils_hd.gds $(CELLS:%=$(BUILD)/gds/%.gds)
-	@checks/block_flow.sh $(BUILD)
-	@checks/block_check.sh $(BUILD) all
+block: $(BLOCKS:%=block-%)
+
+block-%: $(BUILD)/gds/ils_hd.gds $(CELLS:%=$(BUILD)/gds/%.gds)
+	@checks/block_flow.sh $(BUILD) $*
+	@checks/block_check.sh $(BUILD) all $*
 
 originality: $(CELLS:%=$(BUILD)/gds/%.gds)
 	@checks/originality.sh $(BUILD) $(CELLS)

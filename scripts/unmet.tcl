@@ -10,6 +10,7 @@
 #         --targets F   [cells/targets.tcl]     --manifest F [cells/cells.tcl]
 #         --build DIR   [build]                 --reports DIR [reports]
 #         --kit-lef F   [$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef]
+#         --kit-lib F   [.../sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib]
 #         --char F      [BUILD/views/kit/characterisation.tsv]
 #         --bench F     [REPORTS/bench.tsv]
 #         --since EPOCH  figures written by make test's checks (leakage,
@@ -27,6 +28,7 @@
 # that cannot be measured (file or column absent, stale, "-") is a row
 # whose measured value starts with "not measured": it is never met.
 
+source [file join [file dirname [file normalize [info script]]] liberty parse.tcl]
 namespace eval unmet {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable keys {figure measure cmp bound bounds unit source report}
@@ -63,7 +65,8 @@ proc unmet::declare_target {name body} {
     set m [dict get $body measure]
     if {![dict exists $m kind]} { error "target $name: measure has no kind" }
     set need [dict create leakage {corner cells reference} width_vs_kit {cells} area_vs_kit {cells} \
-        sites {} char_error {netlist stat} bench {cell column} ci_time {cores} unmeasured {subject why}]
+        sites {} char_error {netlist stat} bench {cell column} ci_time {cores} unmeasured {subject why} \
+        drive_vs_kit {drives stat}]
     set kind [dict get $m kind]
     if {![dict exists $need $kind]} { error "target $name: unknown measure kind $kind" }
     foreach k [dict get $need $kind] { if {![dict exists $m $k]} { error "target $name: measure $kind needs $k" } }
@@ -242,6 +245,63 @@ proc unmet::measure {name t ctx} {
                 lappend out [list $c $v [format "%.1f s" $v]]
             }
         }
+        drive_vs_kit {
+            # our tt Liberty, as this make test regenerated it, against the
+            # kit cell's, at the middle of the kit cell's tables (ours use
+            # the same indices): stat delay, the worst ours/kit of cell_rise
+            # and cell_fall over the arcs; stat transition, the worst
+            # |ours/kit - 1| of rise_ and fall_transition
+            set lib [file join [dict get $ctx build] views ils_hd__tt_025C_1v80.lib]
+            set why [stale $lib $since]
+            set kitlib [dict get $ctx kit_lib]
+            if {$why eq "" && ![file readable $kitlib]} { error "kit Liberty $kitlib not readable" }
+            set keys [expr {[dict get $m stat] eq "delay" ? {cell_rise cell_fall} : {rise_transition fall_transition}}]
+            if {$why eq ""} {
+                set mapi [interp create]
+                $mapi eval [list source [file join $::unmet::root scripts sim kitmap.tcl]]
+                set pinmap [$mapi eval {set ::kit_pinmap}]
+                interp delete $mapi
+                set ltext [read_file $lib]
+            }
+            foreach c [dict get $m drives] {
+                if {$why ne ""} { lappend out [list $c "" $why]; continue }
+                if {![dict exists $manifest $c] || [string first "cell (\"$c\")" $ltext] < 0} {
+                    lappend out [list $c "" "not measured ($c is not in the library)"]; continue
+                }
+                set kit sky130_fd_sc_hd__[dict get $manifest $c kit]
+                set ours [lib_body [lindex [lib_parse_text [lib_cell_text $ltext $c]] 0]]
+                set theirs [dict get [lib_read_cells $kitlib [list $kit]] $kit]
+                set map [expr {[dict exists $pinmap $c pins] ? [dict get $pinmap $c pins] : {}}]
+                set worst ""; set wtext ""
+                foreach a [lib_cell_arcs $ours] {
+                    set kp [dict get $a pin]; set kr [dict get $a related]
+                    if {[dict exists $map $kp]} { set kp [dict get $map $kp] }
+                    if {[dict exists $map $kr]} { set kr [dict get $map $kr] }
+                    set ka ""
+                    foreach b [lib_cell_arcs $theirs] {
+                        if {[dict get $b pin] eq $kp && [dict get $b related] eq $kr} { set ka $b; break }
+                    }
+                    if {$ka eq ""} { error "$kit has no arc $kr->$kp for $c" }
+                    foreach k $keys {
+                        set kt [dict get $ka tables $k]
+                        set x1 [lindex [dict get $kt index_1] [expr {[llength [dict get $kt index_1]] / 2}]]
+                        set x2 [lindex [dict get $kt index_2] [expr {[llength [dict get $kt index_2]] / 2}]]
+                        set vo [lib_lookup [dict get $a tables $k] $x1 $x2]
+                        set vk [lib_lookup $kt $x1 $x2]
+                        set r [expr {$vo / $vk}]
+                        set v [expr {[dict get $m stat] eq "delay" ? $r : abs($r - 1)}]
+                        if {$worst eq "" || $v > $worst} {
+                            set worst $v
+                            set wtext [format "%s %s->%s %s %.4f vs kit %s %.4f ns (%.3f ns, %.4f pF)" \
+                                [expr {[dict get $m stat] eq "delay" ? [format %.3fx $r] : [format "%+.1f %%" [expr {100 * ($r - 1)}]]}] \
+                                [dict get $a related] [dict get $a pin] $k $vo [dict get $manifest $c kit] $vk $x1 $x2]
+                        }
+                    }
+                }
+                if {$worst eq ""} { lappend out [list $c "" "not measured ($c has no timing arc)"]; continue }
+                lappend out [list $c [expr {[dict get $m stat] eq "delay" ? $worst : 100 * $worst}] $wtext]
+            }
+        }
         unmeasured {
             return [list [list [dict get $m subject] "" "not measured ([dict get $m why])"]]
         }
@@ -377,6 +437,7 @@ proc unmet::main {argv} {
             set o [opts $argv [dict create targets [file join $root cells targets.tcl] \
                 manifest [file join $root cells cells.tcl] build build reports reports \
                 kit-lef [file join $pdk sky130A libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef] \
+                kit-lib [file join $pdk sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib] \
                 char "" bench "" since "" out "" rows ""]]
             foreach {k d} [list char [file join [dict get $o build] views kit characterisation.tsv] \
                     bench [file join [dict get $o reports] bench.tsv] \
@@ -387,7 +448,8 @@ proc unmet::main {argv} {
             set targets [load_targets [dict get $o targets]]
             set ctx [dict create since [dict get $o since] manifest [load_manifest [dict get $o manifest]] \
                 build [dict get $o build] leakage [file join [dict get $o reports] leakage.csv] \
-                kit_lef [dict get $o kit-lef] char [dict get $o char] bench [dict get $o bench]]
+                kit_lef [dict get $o kit-lef] char [dict get $o char] bench [dict get $o bench] \
+                kit_lib [dict get $o kit-lib]]
             lassign [evaluate $targets $ctx] rows summary
             set tfile [dict get $o targets]
             if {[string first $root/ [file normalize $tfile]] == 0} { set tfile [string range [file normalize $tfile] [string length $root/] end] }

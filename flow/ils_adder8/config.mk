@@ -27,17 +27,17 @@ export DONT_USE_CELLS = ils_hd__inv_1 ils_hd__inv_2 ils_hd__buf_1 \
     ils_hd__maj3lp_1 ils_hd__maji3lp_1 ils_hd__tw211lp_1
 # ... nor touch them: dont_touch in the database from floorplan on, but
 # cleared for the PDN stage, whose global_connect skips dont_touch cells
-export PRE_FLOORPLAN_TCL = $(ILS_DIR)/hook_pre_floorplan.tcl
-export PRE_PDN_TCL       = $(ILS_DIR)/hook_pre_pdn.tcl
-export POST_PDN_TCL      = $(ILS_DIR)/hook_post_pdn.tcl
+export PRE_FLOORPLAN_TCL = $(ILS_ROOT)/flow/common/hook_pre_floorplan.tcl
+export PRE_PDN_TCL       = $(ILS_ROOT)/flow/common/hook_pre_pdn.tcl
+export POST_PDN_TCL      = $(ILS_ROOT)/flow/common/hook_post_pdn.tcl
 # ILS_PAD_SITES empty sites each side of our cells (0: none). It worked around
 # an npc.2 fault at the cells' left edge, since fixed in the generator
 export ILS_PAD_SITES ?= 0
-export PRE_GLOBAL_PLACE_TCL            = $(ILS_DIR)/hook_pad.tcl
-export PRE_DETAIL_PLACE_TCL            = $(ILS_DIR)/hook_pad.tcl
-export PRE_CTS_TCL                     = $(ILS_DIR)/hook_pad.tcl
-export PRE_REPAIR_TIMING_POST_PLACE_TCL = $(ILS_DIR)/hook_pad.tcl
-export PRE_GLOBAL_ROUTE_TCL            = $(ILS_DIR)/hook_pad.tcl
+export PRE_GLOBAL_PLACE_TCL            = $(ILS_ROOT)/flow/common/hook_pad.tcl
+export PRE_DETAIL_PLACE_TCL            = $(ILS_ROOT)/flow/common/hook_pad.tcl
+export PRE_CTS_TCL                     = $(ILS_ROOT)/flow/common/hook_pad.tcl
+export PRE_REPAIR_TIMING_POST_PLACE_TCL = $(ILS_ROOT)/flow/common/hook_pad.tcl
+export PRE_GLOBAL_ROUTE_TCL            = $(ILS_ROOT)/flow/common/hook_pad.tcl
 
 # the kit's adder map would make full adders of the sum logic
 export ADDER_MAP_FILE :=

@@ -7,4 +7,6 @@
 set ::kit_pinmap {
     ils_hd__tw211_1 {pins {A B1 B A1 C A2 X X}}
     ils_hd__maji3_1 {pins {Y X} inverted 1}
+    ils_hd__tw211_2 {pins {A B1 B A1 C A2 X X}}
+    ils_hd__maji3_2 {pins {Y X} inverted 1}
 }

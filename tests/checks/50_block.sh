@@ -1,13 +1,10 @@
-# Block (issue 5), sourced by tests/run.sh: the ORFS flow of flow/ils_adder8
-# (sky130hd + ils_hd cells in the carry chain) and the sign-off of its merged
-# 6_final.gds.
+# Blocks (issues 5, 14, 15), sourced by tests/run.sh: for every ORFS design
+# under flow/ (sky130hd + hand-instantiated ils_hd cells), the flow to
+# 6_final.gds and the sign-off of its merged GDS.
 # Each check's last line is its result (a count or a time).
-run block_flow        checks/block_flow.sh "$BUILD"
-run block_netlist     checks/block_check.sh "$BUILD" netlist
-run block_magic_drc   checks/block_check.sh "$BUILD" drc
-run block_klayout_drc checks/block_check.sh "$BUILD" klayout
-run block_lvs         checks/block_check.sh "$BUILD" lvs
-run block_sta         checks/block_check.sh "$BUILD" sta
-run block_sim         checks/block_check.sh "$BUILD" sim
-run block_instances   checks/block_check.sh "$BUILD" instances
-run block_report      checks/block_check.sh "$BUILD" report
+for design in $(ls flow/*/config.mk | sed 's|flow/\(.*\)/config.mk|\1|'); do
+  run "block_flow_$design"        checks/block_flow.sh "$BUILD" "$design"
+  for chk in netlist drc klayout lvs sta sim instances report; do
+    run "block_${chk}_$design" checks/block_check.sh "$BUILD" "$chk" "$design"
+  done
+done

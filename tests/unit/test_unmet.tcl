@@ -111,6 +111,41 @@ lassign [write_case targets_met.tcl --reports $tmp --bench [file join $tmp bench
 check "no kit-extracted column: one not-measured row" {[llength $rows] == 1 && [lindex $rows 0 0] eq "leakx_ss_standard" &&
     [string match "not measured (*no column kit_extracted_leakage_A)" [lindex $rows 0 3]]}
 
+# --- drive strength (issue 15): our tt Liberty against the kit cell's at
+# the middle of the kit's tables (measured/views/ils_hd__tt_025C_1v80.lib
+# and measured/kit_tt.lib: cell_rise 0.105 vs 0.100 ns, rise_transition
+# 0.126 vs 0.120, fall_transition 0.095 vs 0.100 at the middle point)
+proc drive_targets {dbound tbound} {
+    set f [file join $::tmp drive.tcl]; set h [open $f w]
+    foreach {n stat b u} [list drive_delay delay $dbound x drive_transition transition $tbound " %"] {
+        puts $h [list target $n [list figure "$stat vs kit" measure [list kind drive_vs_kit stat $stat drives {unm_inv unm_none}] \
+            cmp le bound $b unit $u source "case: issue 15" report lib/ils_hd__tt_025C_1v80.lib]]
+    }
+    close $h
+    return $f
+}
+proc drive_case {dbound tbound args} {
+    global root case m tmp
+    set rows [file join $tmp rows.tsv]
+    exec tclsh [file join $root scripts unmet.tcl] write --targets [drive_targets $dbound $tbound] \
+        --manifest [file join $case manifest.tcl] --build $m --reports $m --kit-lib [file join $m kit_tt.lib] \
+        --out [file join $tmp unmet.md] --rows $rows {*}$args
+    return [unmet::read_rows $rows]
+}
+set rows [drive_case 1.1 10]
+check "drive met: only the cell not in the library is a row, in both" {[llength $rows] == 2 &&
+    [lsort -unique [lmap r $rows {lindex $r 1}]] eq "unm_none" &&
+    [llength [lsearch -all -glob -index 3 $rows "not measured (unm_none is not in the library)"]] == 2}
+set rows [drive_case 1.04 4]
+set d [row_of $rows drive_delay]; set t [row_of $rows drive_transition]
+check "drive delay 1.05x over 1.04x: a row naming the arc" {[llength $d] == 2 &&
+    [string match "1.050x A->Y cell_rise 0.1050 vs kit inv_1 0.1000 ns (0.100 ns, 0.0100 pF)" [lindex [lsearch -inline -index 1 $d unm_inv] 3]]}
+check "drive transition 5 % over 4 %: a row, the worst edge" {[llength $t] == 2 &&
+    [string match "+5.0 % A->Y rise_transition*" [lindex [lsearch -inline -index 1 $t unm_inv] 3]]}
+set rows [drive_case 1.1 10 --since [expr {[clock seconds] + 3600}]]
+check "drive stale Liberty: not measured" {[llength $rows] == 4 &&
+    [llength [lsearch -all -glob -index 3 $rows "not measured (*not written by this make test)"]] == 4}
+
 # --- the CI time (.ci/run): over the bound, or not on 2 cores, is a row
 lassign [write_case targets_met.tcl] rc msg md rows
 foreach {secs cores want} {100 2 0 3600 2 0 3601 2 1 100 8 1 100 1 0} {
@@ -163,7 +198,7 @@ check "unmeasured: always a row" {[llength $r] == 1 && [lindex $r 0 3] eq "not m
 # --- the library's own targets
 set lib [unmet::load_targets [file join $root cells targets.tcl]]
 set kinds [lsort -unique [lmap t [dict values $lib] {dict get $t measure kind}]]
-check "library targets: every measure kind used" {$kinds eq [lsort {leakage width_vs_kit area_vs_kit sites char_error bench ci_time unmeasured}]}
+check "library targets: every measure kind used" {$kinds eq [lsort {leakage width_vs_kit area_vs_kit sites char_error bench ci_time unmeasured drive_vs_kit}]}
 check "library targets: each names its issue" {[llength [lmap t [dict values $lib] {if {[regexp {issue[s]? [0-9]} [dict get $t source]]} {set t} else continue}]] == [dict size $lib]}
 check "library targets: leakage at tt and ss, standard and lp" {[dict exists $lib leak_tt_standard] && [dict exists $lib leak_ss_standard] &&
     [dict exists $lib leak_tt_lp] && [dict exists $lib leak_ss_lp]}

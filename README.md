@@ -247,7 +247,7 @@ the time per cell, corner and arc.
   sky130hd runs flow/ils_adder8 to 6_final.gds; Magic drc(full), the kit
   KLayout deck, netgen LVS against the cells' xschem netlists, OpenSTA with
   the routed SPEF, Icarus over every input vector, and the hand-written
-  ils_hd instances in the routed netlist (`reports/block.md`).
+  ils_hd instances in the routed netlist (`reports/block_ils_adder8.md`).
 
 ## Figures not yet met and releases
 Every figure the library is meant to reach is declared once, with the issue
@@ -319,7 +319,7 @@ from their contacts).
   (`lib/`), validated against the kit's own cells
   (`reports/characterisation.md`).
 - A routed block, flow/ils_adder8, with every ils_hd cell, signed off from
-  the merged GDS (`reports/block.md`); the originality XOR
+  the merged GDS (`reports/block_ils_adder8.md`); the originality XOR
   (`reports/originality.md`).
 - The fault campaign (`reports/faults.md`).
 
