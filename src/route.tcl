@@ -895,7 +895,7 @@ proc pin_spot {own k j} {
     if {$x ne ""} { return [list $x [tech::row_y $j]] }
     set t [tech::track_between $j]
     if {$t eq "" || ![dict exists $own [route_node_key $k [expr {$j + 1}]]]} { return "" }
-    set x [tech::pin_x $k]
+    set x [tech::pin_x $k $t]
     if {$x eq ""} { return "" }
     return [list $x $t]
 }

@@ -160,10 +160,11 @@ proc tech::node_x {k} {
 # row is off the track rows or no track is near enough.
 proc tech::pin_track {k j} {
     if {![track_row $j]} { return "" }
-    return [pin_x $k]
+    return [pin_x $k [row_y $j]]
 }
-# The hd track x a pin at node k may reach, or "".
-proc tech::pin_x {k} {
+# The hd track x a pin at node k, its pad centred at height y, may reach,
+# or "".
+proc tech::pin_x {k y} {
     set x [node_x $k]
     set t [snap [expr {0.23 + 0.46 * round(($x - 0.23) / 0.46)}]]
     # the pad may reach toward the track as far as li.3 from li1 of
@@ -171,10 +172,21 @@ proc tech::pin_x {k} {
     # bounds it, and a track lies li.1/2 + li.3/2 inside every edge
     variable kmin; variable node_xs
     set k2 [expr {$t > $x ? $k + 2 : $k - 2}]
-    if {$k2 < $kmin || ([llength $node_xs] && $k2 >= [llength $node_xs])} { return $t }
-    set room [expr {abs([node_x $k2] - $x)}]
-    set reach [expr {$room - [r li.1] - [r li.3]}]
-    return [expr {abs($t - $x) <= $reach + 1e-9 ? $t : ""}]
+    if {!($k2 < $kmin || ([llength $node_xs] && $k2 >= [llength $node_xs]))} {
+        set room [expr {abs([node_x $k2] - $x)}]
+        set reach [expr {$room - [r li.1] - [r li.3]}]
+        if {abs($t - $x) > $reach + 1e-9} { return "" }
+    }
+    # and li.3 (Euclidean at corners, as Magic and the kit deck measure)
+    # from every flat power strip, whose li1 is wider than a node's
+    variable flat_li
+    set h [expr {[r li.1] / 2}]
+    set pad [list [expr {$t - $h}] [expr {$y - $h}] [expr {$t + $h}] [expr {$y + $h}]]
+    foreach f $flat_li {
+        lassign [::rect_gaps $pad $f] dx dy
+        if {hypot($dx, $dy) < [r li.3] - 1e-9} { return "" }
+    }
+    return $t
 }
 # A track y strictly between rows j and j+1 (fine rows), or "".
 proc tech::track_between {j} {
@@ -244,4 +256,13 @@ proc tech::inner_rows {m} {
 proc tech::use_place {place} {
     set_nodes [dict get $place xs]
     set_rows [dict get $place ys]
+    # flat power strips reach li.5 beyond their cut sideways, further than
+    # li1 at a node: pin pads (pin_x) keep li.3 from their real li1
+    variable flat_li {}
+    if {[dict exists $place contacts]} {
+        foreach ct [dict get $place contacts] {
+            if {[dict get $ct flat]} { lappend flat_li [::flat_rect [node_x [dict get $ct k]] [dict get $ct cuts]] }
+        }
+    }
 }
+variable tech::flat_li {}

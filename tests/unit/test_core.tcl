@@ -211,4 +211,14 @@ fails "long-L below the minimum" {lengthen_l $cell 0.1 all} {*not a length of at
 set back [parse_spice [write_spice [dict replace $long source t_inv]] t_inv]
 check "write_spice round trip" {[lmap d [dict get $back devices] {list [dict get $d l] [dict get $d w] [dict get $d g]}] eq {{0.5 2 A} {0.15 1.3 A}}}
 check "long gate sits two nodes from its slots" {[gate_offset 0.5] == 2 && [gate_offset 0.15] == 1}
+# a pin pad keeps li.3 from a flat power strip, whose li1 reaches li.5
+# beyond its cut (maj3_2 had its X pad, on the track at 3.45, 0.09 um from
+# the VGND strip of the output stage at 3.79): nodes 0.215 um apart
+set xs {}; for {set i 0} {$i < 12} {incr i} { lappend xs [tech::snap [expr {2.5 + 0.215 * $i}]] }
+set ys {}; for {set j 0} {$j <= 16} {incr j} { lappend ys [tech::snap [expr {0.17 * $j}]] }
+tech::use_place [dict create xs $xs ys $ys contacts {}]
+check "pin pad: node 3.36 reaches the track at 3.45" {[tech::pin_x 4 0.51] == 3.45}
+tech::use_place [dict create xs $xs ys $ys contacts [list [dict create row n k 6 net VGND cuts {0.295} rowlo 1 rowhi 2 flat 1]]]
+check "pin pad: not beside a flat strip two nodes on" {[tech::pin_x 4 0.51] eq ""}
+check "pin pad: beside the strip's end, li.3 above it, it may" {[tech::pin_x 4 0.85] == 3.45}
 unit_done core
