@@ -164,7 +164,7 @@ proc route_search {grid tree targets net n {jumpers {}} {poly {}} {costs {}} {fr
                     lappend moves "$k,$j,p"
                 }
                 if {$m1 ne "" && $layer eq "" && $j in $m1rows && [route_m1_free $m1 $k $j $net $n]
-                    && [route_mcon_free $m1 $k $j "" $net]} {
+                    && [route_mcon_free $m1 $k $j "" $net] && [route_mcons_off_path $m1 $prev $key $k $j $net]} {
                     lappend moves "$k,$j,m"
                 }
             }
@@ -173,12 +173,10 @@ proc route_search {grid tree targets net n {jumpers {}} {poly {}} {costs {}} {fr
                     set k2 [expr {$k + $dk}]
                     if {[route_m1_free $m1 $k2 $j $net $n]} { lappend moves "$k2,$j,m" }
                 }
-                # down through an mcon: ct.2 from every mcon, including the
-                # one this strap was entered by
-                set up ""
-                for {set b $key} {$b ne "" && [string match *,m $b]} {set b [dict get $prev $b]} { set up $b }
-                set upk [expr {$up ne "" && [dict get $prev $up] ne "" ? [lindex [split $up ,] 0] : ""}]
-                if {[route_free $grid $k $j $net $n] && [route_mcon_free $m1 $k $j $upk $net]} { lappend moves "$k,$j" }
+                # down through an mcon: ct.2 from every mcon, including
+                # those of this path (the one this strap was entered by)
+                if {[route_free $grid $k $j $net $n] && [route_mcon_free $m1 $k $j "" $net]
+                    && [route_mcons_off_path $m1 $prev $key $k $j $net]} { lappend moves "$k,$j" }
             }
             foreach key2 $moves {
                 set nd [expr {$d + 1 + ([dict exists $costs $key2] ? [dict get $costs $key2] : 0)}]
@@ -995,6 +993,19 @@ proc route_mcon_free {m1 k j upk net} {
 # May mcons of nets na and nb sit at (ka,ja) and (kb,jb)?  On one row
 # ct.1 + ct.2 apart; on neighbouring tracks (next: row -> its neighbours)
 # m1_stagger apart for two nets, mcon_diag for one.
+# May an mcon at (k, j) join the path that ends at KEY?  ct.2 (and the
+# pads' stagger) from the mcons the path already climbed or left through:
+# they are not in the grid's vias until the path is claimed.
+proc route_mcons_off_path {m1 prev key k j net} {
+    set next [dict get $m1 next]
+    for {set b $key} {$b ne ""} {set b $p} {
+        set p [dict get $prev $b]
+        if {$p eq "" || [string match *,m $b] == [string match *,m $p]} continue
+        lassign [split $b ,] kb jb
+        if {![route_mcons_apart $k $j $net $kb $jb $net $next]} { return 0 }
+    }
+    return 1
+}
 proc route_mcons_apart {ka ja na kb jb nb next} {
     set dx [expr {abs([tech::node_x $kb] - [tech::node_x $ka])}]
     if {$ja == $jb} { return [expr {$dx >= [tech::r ct.1] + [tech::r ct.2] - 1e-9}] }

@@ -88,4 +88,15 @@ check "mcon: ct.2 on a row" {![route_mcon_free $st 6 5 "" X] && [route_mcon_free
 check "mcon: another net's pad on the next track staggered" {![route_mcon_free $st 6 7 "" Y] && [route_mcon_free $st 7 7 "" Y]}
 check "mcon: own net on the next track, ct.2 at the corners" {![route_mcon_free $st 5 7 "" X] && [route_mcon_free $st 6 7 "" X]}
 check "mcon: the strap's own entry" {![route_mcon_free $st 2 3 1 X] && [route_mcon_free $st 3 3 1 X]}
+# a path's own mcons, not yet in the vias (maj5_1 had a net leave met1 at
+# x 9.935 on one track and climb onto the next track at the same x: 0.17
+# apart, mcon.2 in Magic drc(full)): the path li1 4,3 -> met1 4,3 -> 5,3
+# -> li1 5,3 -> 5,4 -> 5,5 may not climb again at 5,5 (next track, same x)
+set prev [dict create 4,3 "" 4,3,m 4,3 5,3,m 4,3,m 5,3 5,3,m 5,4 5,3 5,5 5,4]
+set st0 [dict replace $st vias {}]
+check "mcon: not above the path's own mcon on the next track" {![route_mcons_off_path $st0 $prev 5,5 5 5 X]}
+check "mcon: staggered from it, it may" {[route_mcons_off_path $st0 [dict replace $prev 6,5 5,5] 6,5 6 5 X]}
+set prev2 [dict create 4,3 "" 4,3,m 4,3 5,3,m 4,3,m 6,3,m 5,3,m]
+check "mcon: down from a strap, ct.2 from its own entry" {![route_mcons_off_path $st0 $prev2 5,3,m 5 3 X] &&
+    [route_mcons_off_path $st0 $prev2 6,3,m 6 3 X]}
 unit_done met1
