@@ -170,10 +170,14 @@ proc pin_rect {x y} {
 }
 
 # Pin of each signal port: {x y} of a pad on an hd track at an li1 node
-# of the net (pin_spot).
+# of the net (pin_spot).  In a cell with met1 straps the block's router
+# reaches an li1 pin through an mcon and a met1 pad on the pin: the pin
+# must sit where that pad fits beside the cell's met1 (pin_met1_access).
 proc cell_pins {cell routed} {
     set pins {}
     set grid [dict get $routed grid]
+    set m1 [expr {[dict exists $routed jump m1] ? [dict get $routed jump m1] : {}}]
+    set m1vias [expr {[dict exists $routed jump m1vias] ? [dict get $routed jump m1vias] : {}}]
     foreach p [dict get $cell ports] {
         if {$p in $::tech::ports_power} continue
         set own {}
@@ -182,12 +186,36 @@ proc cell_pins {cell routed} {
         foreach key [lsort -dictionary [dict keys $own]] {
             lassign [split $key ,] k j
             set best [pin_spot $own $k $j]
+            if {$best ne "" && [dict size $m1] && ![pin_met1_access {*}$best $p $m1 $m1vias]} { set best "" }
             if {$best ne ""} break
         }
-        if {$best eq ""} { error "[dict get $cell name]: port $p has no pin on an hd track" }
+        if {$best eq ""} {
+            error "[dict get $cell name]: port $p has no pin on an hd track[expr {[dict size $m1] ? " that the block's met1 can reach" : ""}]"
+        }
         dict set pins $p $best
     }
     return $pins
+}
+
+# Can the block's router reach a pin pad at {x y} of NET from met1?  Its
+# mcon pad (0.29 x 0.23, m1.4/m1.5) sits on a met1 track, m1_clear from
+# other nets' met1 on the track, and staggered (m1_stagger) from other
+# nets' mcon pads on the neighbouring tracks; met1 wires there (0.14 wide)
+# keep m1.2 from it at 0.34 track pitch.
+proc pin_met1_access {x y net m1 m1vias} {
+    if {[lsearch -real $::tech::m1_tracks $y] < 0} { return 0 }
+    dict for {kj n2} $m1 {
+        if {$n2 eq $net} continue
+        lassign [split $kj ,] k j
+        if {abs([tech::row_y $j] - $y) < 1e-6 && abs([tech::node_x $k] - $x) < $::tech::m1_clear - 1e-9} { return 0 }
+    }
+    dict for {kj n2} $m1vias {
+        if {$n2 eq $net} continue
+        lassign [split $kj ,] k j
+        set dy [expr {abs([tech::row_y $j] - $y)}]
+        if {$dy > 1e-6 && $dy < 0.34 + 1e-6 && abs([tech::node_x $k] - $x) < $::tech::m1_stagger - 1e-9} { return 0 }
+    }
+    return 1
 }
 
 # npc of the poly contacts near an edge, run to the edge (pad_edge_npc).

@@ -649,7 +649,10 @@ proc route_cell {cell place {tries 60} {negotiate 1} {deadline 0}} {
         set result [route_once $place $grid $terms $groups $order $ports]
         if {$result ne ""} {
             lassign $result g jump pads
-            return [dict create grid $g jump $jump pads $pads attempts $attempts]
+            set r [dict create grid $g jump $jump pads $pads attempts $attempts]
+            # with met1 straps, every pin must stay reachable from the
+            # block's met1 (cell_pins): otherwise another net order
+            if {![catch {cell_pins $cell $r}]} { return $r }
         }
     }
     # then negotiation, on li1 alone (no poly jumpers)
@@ -658,7 +661,9 @@ proc route_cell {cell place {tries 60} {negotiate 1} {deadline 0}} {
         set result [route_negotiate $place $grid $terms $groups $nets $ports 40 $deadline]
         if {$result ne ""} {
             lassign $result g jump pads
-            return [dict create grid $g jump $jump pads $pads attempts $attempts negotiated 1]
+            set r [dict create grid $g jump $jump pads $pads attempts $attempts negotiated 1]
+            if {[catch {cell_pins $cell $r} msg]} { error $msg }
+            return $r
         }
     }
     error "[dict get $cell name]: cannot be routed on li1 in [dict get $place sites] sites ($attempts attempts)"
