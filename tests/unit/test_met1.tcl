@@ -99,4 +99,16 @@ check "mcon: staggered from it, it may" {[route_mcons_off_path $st0 [dict replac
 set prev2 [dict create 4,3 "" 4,3,m 4,3 5,3,m 4,3,m 6,3,m 5,3,m]
 check "mcon: down from a strap, ct.2 from its own entry" {![route_mcons_off_path $st0 $prev2 5,3,m 5 3 X] &&
     [route_mcons_off_path $st0 $prev2 6,3,m 6 3 X]}
+# a pin of a cell with met1 straps stays reachable from the block's met1
+# (th3of4_1's B was walled in by two other nets' straps: DRT-0073): its
+# mcon pad on a met1 track, m1_clear from other nets' met1 on the track,
+# m1_stagger from their mcon pads on the next tracks
+set j1 [tech::row_at 0.51]; set j2 [tech::row_at 0.85]
+set x5 [tech::node_x 5]
+check "pin access: alone on the track" {[pin_met1_access $x5 0.51 B [dict create 9,$j1 A] {}]}
+check "pin access: another net's met1 0.215 along the track" {![pin_met1_access $x5 0.51 B [dict create 6,$j1 A] {}]}
+check "pin access: its own met1 there" {[pin_met1_access $x5 0.51 B [dict create 6,$j1 B] {}]}
+check "pin access: another net's pad on the next track, not staggered" {![pin_met1_access $x5 0.51 B [dict create 6,$j2 A] [dict create 6,$j2 A]]}
+check "pin access: staggered far enough" {[pin_met1_access $x5 0.51 B [dict create 7,$j2 A] [dict create 7,$j2 A]]}
+check "pin access: off the met1 tracks (the rail's row)" {![pin_met1_access $x5 0.17 B {} {}]}
 unit_done met1
