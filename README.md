@@ -243,11 +243,17 @@ the time per cell, corner and arc.
   points must agree with the table within 10 %; the kit's own inv_1 and
   maj3_1 go through the same characteriser (`reports/characterisation.md`);
   three malformed inputs must fail with a one-line error and no Liberty.
-- The routed block (`tests/checks/50_block.sh`, also `make block`): ORFS
-  sky130hd runs flow/ils_adder8 to 6_final.gds; Magic drc(full), the kit
-  KLayout deck, netgen LVS against the cells' xschem netlists, OpenSTA with
-  the routed SPEF, Icarus over every input vector, and the hand-written
-  ils_hd instances in the routed netlist (`reports/block_ils_adder8.md`).
+- The routed blocks (`tests/checks/50_block.sh`, also `make block`, or
+  `make block-DESIGN`): every ORFS design `flow/DESIGN/config.mk` runs
+  sky130hd to 6_final.gds; Magic drc(full), the kit KLayout deck, netgen
+  LVS against the cells' xschem netlists, OpenSTA with the routed SPEF,
+  Icarus over every input vector of the design's `tb.v`, and the
+  hand-written ils_hd instances (`instances.txt`) in the routed netlist
+  (`reports/block_DESIGN.md`, whose description is `flow/DESIGN/about.md`).
+  `flow/ils_adder8`: an 8-bit adder whose carry chain is ils_hd cells;
+  `flow/ils_vote`: voting over five sensor flags with the release-2
+  threshold cells and the x2/x4 drives, beside synthesised kit logic.
+  Both share the dont_touch and padding hooks of `flow/common`.
 
 ## Figures not yet met and releases
 Every figure the library is meant to reach is declared once, with the issue
