@@ -31,6 +31,14 @@
 #                N cores; checked by .ci/run itself, which knows its time
 #   unmeasured   subject S, why W: a figure no check measures yet; always
 #                a row ("not measured") until a measure replaces it
+#   area_vs_kitnet    cells S: for each cell with no kit counterpart (the
+#                cells of reports/kitnet.tsv, scripts/kitnet.tcl), our width
+#                over its kit network's (the kit cells' widths summed); both
+#                are one row high, so this is the area ratio
+#   leakage_vs_kitnet corner C, cells S: for the same cells, the mean over
+#                input states of leakage_A (ours, R+C, reports/leakage.csv)
+#                over the kit network's mean (kit SPICE netlist, the network
+#                simulated as a whole, reports/kitnet.tsv)
 
 # --- standby leakage (the user's first criterion) -------------------------
 # Against the kit's SPICE netlist (kit_leakage_A), as reports/sim.md has
@@ -129,6 +137,53 @@ target sites_release1 {
     report  reports/cells.md
 }
 
+# --- cells with no kit counterpart (issue 14) -------------------------------
+# The nearest kit reference of th2of4, th3of4 and maj5 (and their lp
+# variants) is the smallest network of kit cells with the same function:
+# reports/kitnet.md (scripts/kitnet.tcl, tests/checks/70_kitnet.sh).
+target kitnet_area_standard {
+    figure  "cell area / the smallest kit-cell network of the same function (sum of kit LEF widths)"
+    measure {kind area_vs_kitnet cells standard}
+    cmp le bound 0.7 unit x
+    source  "issue 14 (cells with no kit counterpart: area at most 0.7x the smallest kit-cell network)"
+    report  reports/kitnet.md
+}
+target kitnet_area_lp {
+    figure  "lp variant area / the smallest kit-cell network of the same function"
+    measure {kind area_vs_kitnet cells lp}
+    cmp le bound 1.5 unit x
+    source  "issue 17 goal 4 (lp variants: area at most 1.5x the nearest kit reference), which for these cells is issue 14's kit network"
+    report  reports/kitnet.md
+}
+target kitnet_leak_tt_standard {
+    figure  "standby leakage at tt 25 C, mean over input states, ours (R+C) / the kit network (kit SPICE netlist, simulated as a whole)"
+    measure {kind leakage_vs_kitnet corner tt cells standard}
+    cmp le bound 0.5 unit x
+    source  "issue 14 (leakage against the same reference) with issue 13's bound (standard cells at most 0.5x at tt and ss)"
+    report  reports/kitnet.md
+}
+target kitnet_leak_ss_standard {
+    figure  "standby leakage at ss 100 C, mean over input states, ours (R+C) / the kit network (kit SPICE netlist, simulated as a whole)"
+    measure {kind leakage_vs_kitnet corner ss cells standard}
+    cmp le bound 0.5 unit x
+    source  "issue 14 (leakage against the same reference) with issue 13's bound (standard cells at most 0.5x at tt and ss)"
+    report  reports/kitnet.md
+}
+target kitnet_leak_tt_lp {
+    figure  "standby leakage at tt 25 C, mean over input states, lp variant (R+C) / the kit network"
+    measure {kind leakage_vs_kitnet corner tt cells lp}
+    cmp le bound 0.25 unit x
+    source  "issue 14 (leakage against the same reference) with issues 13 and 17's bound (lp variants at most 0.25x at tt)"
+    report  reports/kitnet.md
+}
+target kitnet_leak_ss_lp {
+    figure  "standby leakage at ss 100 C, mean over input states, lp variant (R+C) / the kit network"
+    measure {kind leakage_vs_kitnet corner ss cells lp}
+    cmp le bound 0.25 unit x
+    source  "issue 14 (leakage against the same reference) with issue 13's bound (lp variants at most 0.25x at tt and ss)"
+    report  reports/kitnet.md
+}
+
 # --- characterisation accuracy --------------------------------------------
 target char_mean {
     figure  "characteriser on the kit's own cells (layout extracted as ours) vs the kit Liberty: delay mean |error|"
@@ -187,8 +242,8 @@ target ci_time {
 
 # Targets of open issues for cells and designs that do not exist yet are
 # declared here when the cell or design (and the check measuring it) lands:
-# issue 14 (th2of4/th3of4/maj5 area at most 0.7x the smallest kit network,
-# fa_1 at most 20 sites, ha_1 10, ties 3), issue 15 (x2/x4 drives: delay at
+# issue 14 (fa_1 at most 20 sites, ha_1 10, ties 3; the threshold cells'
+# targets against their kit networks are above), issue 15 (x2/x4 drives: delay at
 # the kit's middle load within 1.1x), issue 16 (0.6 V STA within 15 % of
 # ngspice on the adder block), issue 19 (adders correct at 0.175 V, leakage
 # at most half the kit RCA's, lookahead faster at every supply).  New cells

@@ -12,8 +12,10 @@
 #         --kit-lef F   [$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef]
 #         --char F      [BUILD/views/kit/characterisation.tsv]
 #         --bench F     [REPORTS/bench.tsv]
+#         --kitnet F    [REPORTS/kitnet.tsv]  (scripts/kitnet.tcl)
 #         --since EPOCH  figures written by make test's checks (leakage,
-#                        characterisation) older than this are not measured
+#                        characterisation, kit networks) older than this are
+#                        not measured
 #         --out F       [REPORTS/unmet.md]      --rows F [BUILD/unmet/rows.tsv]
 #   tclsh scripts/unmet.tcl print --rows F [--targets F] [--ci-seconds S --cores N]
 #       prints the list (plus the ci_time row when S misses the target) for
@@ -63,7 +65,8 @@ proc unmet::declare_target {name body} {
     set m [dict get $body measure]
     if {![dict exists $m kind]} { error "target $name: measure has no kind" }
     set need [dict create leakage {corner cells reference} width_vs_kit {cells} area_vs_kit {cells} \
-        sites {} char_error {netlist stat} bench {cell column} ci_time {cores} unmeasured {subject why}]
+        sites {} char_error {netlist stat} bench {cell column} ci_time {cores} unmeasured {subject why} \
+        area_vs_kitnet {cells} leakage_vs_kitnet {corner cells}]
     set kind [dict get $m kind]
     if {![dict exists $need $kind]} { error "target $name: unknown measure kind $kind" }
     foreach k [dict get $need $kind] { if {![dict exists $m $k]} { error "target $name: measure $kind needs $k" } }
@@ -100,6 +103,46 @@ proc unmet::stale {f since} {
     if {$since ne "" && [file mtime $f] < $since} { return "not measured ($f not written by this make test)" }
     return ""
 }
+
+# reports/kitnet.tsv (scripts/kitnet.tcl) -> dict CELL -> {sites N cells
+# "kit cells" leak {CORNER {A ...}}}: the kit network of each cell with no
+# kit counterpart, its leakage per input state
+proc unmet::kitnet_rows {f} {
+    set lines [split [string trim [read_file $f]] \n]
+    set head [split [lindex $lines 0] \t]
+    foreach k {cell kit_cells sites corner state leakage_A} {
+        if {$k ni $head} { error "$f: no column $k" }
+    }
+    set rows [dict create]
+    foreach line [lrange $lines 1 end] {
+        set r [split $line \t]
+        foreach k {cell kit_cells sites corner leakage_A} { set $k [lindex $r [lsearch $head $k]] }
+        foreach {k v} [list sites $sites leakage_A $leakage_A] {
+            if {![string is double -strict $v]} { error "$f: $cell $k '$v' is not a number" }
+        }
+        dict set rows $cell sites $sites
+        dict set rows $cell cells $kit_cells
+        set l [expr {[dict exists $rows $cell leak_$corner] ? [dict get $rows $cell leak_$corner] : {}}]
+        dict set rows $cell leak_$corner [lappend l $leakage_A]
+    }
+    return $rows
+}
+# our leakage per state from reports/leakage.csv -> dict CELL,CORNER -> {A ...}
+proc unmet::our_leakage {csv} {
+    set lines [split [string trim [read_file $csv]] \n]
+    set head [split [lindex $lines 0] ,]
+    foreach col {cell corner leakage_A} { if {$col ni $head} { error "$csv: no column $col" } }
+    set ic [lsearch $head cell]; set io [lsearch $head corner]; set il [lsearch $head leakage_A]
+    set out [dict create]
+    foreach line [lrange $lines 1 end] {
+        set f [split $line ,]
+        set v [lindex $f $il]
+        if {![string is double -strict $v]} { error "$csv: [lindex $f $ic] leakage_A '$v' is not a number" }
+        dict lappend out [lindex $f $ic],[lindex $f $io] $v
+    }
+    return $out
+}
+proc unmet::mean {l} { expr {[tcl::mathop::+ {*}$l] / double([llength $l])} }
 
 proc unmet::kit_size {leftext kit} {
     if {![regexp "MACRO sky130_fd_sc_hd__$kit\\s.*?SIZE (\[0-9.\]+) BY (\[0-9.\]+) ;" $leftext -> w h]} {
@@ -192,6 +235,52 @@ proc unmet::measure {name t ctx} {
                     set r [expr {$w * 2720.0 / ($kw * $kh)}]
                     lappend out [list $c $r [format "%.3fx (%.3f um2 vs kit %s %.3f um2)" $r [expr {$w*2.72e-3}] [dict get $manifest $c kit] [expr {$kw*$kh*1e-6}]]]
                 }
+            }
+        }
+        area_vs_kitnet - leakage_vs_kitnet {
+            # the cells with no kit counterpart: those of reports/kitnet.tsv
+            set f [dict get $ctx kitnet]
+            set class [dict get $m cells]
+            set why [stale $f $since]
+            if {$why ne ""} { return [list [list "every $class cell without a kit counterpart" "" $why]] }
+            set kn [kitnet_rows $f]
+            set cells [lmap c [cells_of $manifest $class] {if {[dict exists $kn $c]} {set c} else continue}]
+            if {[dict get $m kind] eq "leakage_vs_kitnet"} {
+                set corner [dict get $m corner]
+                set csv [dict get $ctx leakage]
+                set why [stale $csv $since]
+                if {$why ne ""} { return [list [list "every $class cell without a kit counterpart" "" $why]] }
+                set ours [our_leakage $csv]
+            }
+            foreach c $cells {
+                set ks [dict get $kn $c sites]
+                set kcells [dict get $kn $c cells]
+                if {[dict get $m kind] eq "area_vs_kitnet"} {
+                    set df [file join [dict get $ctx build] cells $c.dict]
+                    set why [stale $df ""]
+                    if {$why ne ""} { lappend out [list $c "" $why]; continue }
+                    set s [read_file $df]
+                    foreach k {sites width} { if {![dict exists $s $k]} { error "$df: no $k" } }
+                    # both are one hd row high: the area ratio is the width ratio
+                    set w [expr {round([dict get $s width] * 1000)}]
+                    set r [expr {$w / ($ks * 460.0)}]
+                    lappend out [list $c $r [format "%.3fx (%d sites vs kit network %d sites: %s)" $r [dict get $s sites] $ks $kcells]]
+                    continue
+                }
+                if {![dict exists $kn $c leak_$corner]} {
+                    lappend out [list $c "" "not measured (no $corner rows for $c in $f)"]; continue
+                }
+                if {![dict exists $ours $c,$corner]} {
+                    lappend out [list $c "" "not measured (no $corner rows for $c in $csv)"]; continue
+                }
+                set o [dict get $ours $c,$corner]; set k [dict get $kn $c leak_$corner]
+                if {[llength $o] != [llength $k]} {
+                    lappend out [list $c "" "not measured ([llength $o] $corner states in $csv, [llength $k] in $f)"]; continue
+                }
+                set km [mean $k]
+                if {$km <= 0} { error "$f: $c network leakage $km is not positive" }
+                set r [expr {[mean $o] / $km}]
+                lappend out [list $c $r [format "%.3fx (%.3f pA vs kit network %.3f pA: %s, %d states)" $r [expr {[mean $o]*1e12}] [expr {$km*1e12}] $kcells [llength $o]]]
             }
         }
         char_error {
@@ -377,9 +466,10 @@ proc unmet::main {argv} {
             set o [opts $argv [dict create targets [file join $root cells targets.tcl] \
                 manifest [file join $root cells cells.tcl] build build reports reports \
                 kit-lef [file join $pdk sky130A libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef] \
-                char "" bench "" since "" out "" rows ""]]
+                char "" bench "" kitnet "" since "" out "" rows ""]]
             foreach {k d} [list char [file join [dict get $o build] views kit characterisation.tsv] \
                     bench [file join [dict get $o reports] bench.tsv] \
+                    kitnet [file join [dict get $o reports] kitnet.tsv] \
                     out [file join [dict get $o reports] unmet.md] \
                     rows [file join [dict get $o build] unmet rows.tsv]] {
                 if {[dict get $o $k] eq ""} { dict set o $k $d }
@@ -387,7 +477,8 @@ proc unmet::main {argv} {
             set targets [load_targets [dict get $o targets]]
             set ctx [dict create since [dict get $o since] manifest [load_manifest [dict get $o manifest]] \
                 build [dict get $o build] leakage [file join [dict get $o reports] leakage.csv] \
-                kit_lef [dict get $o kit-lef] char [dict get $o char] bench [dict get $o bench]]
+                kit_lef [dict get $o kit-lef] char [dict get $o char] bench [dict get $o bench] \
+                kitnet [dict get $o kitnet]]
             lassign [evaluate $targets $ctx] rows summary
             set tfile [dict get $o targets]
             if {[string first $root/ [file normalize $tfile]] == 0} { set tfile [string range [file normalize $tfile] [string length $root/] end] }

@@ -8,6 +8,10 @@
 # show no row and let the release through.  Then every way a figure can be
 # missing, stale or not measured, the CI time, the release decision on
 # failed runs, malformed targets, and the library's own cells/targets.tcl.
+# Then the targets against the kit network of a cell with no kit
+# counterpart (issue 14, targets_kitnet.tcl and measured/kitnet.tsv): met,
+# one made unreachable, and the network's figures absent, stale or
+# unmatched.
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root scripts unmet.tcl]
 source [file join [file dirname [file normalize [info script]]] harness.tcl]
@@ -160,13 +164,69 @@ set f [file join $tmp um.tcl]; set h [open $f w]; puts $h "target t {$ok}"; clos
 lassign [unmet::evaluate [unmet::load_targets $f] {since "" manifest {}}] r s
 check "unmeasured: always a row" {[llength $r] == 1 && [lindex $r 0 3] eq "not measured (w)"}
 
+# --- against the kit network (cells with no kit counterpart, issue 14)
+lassign [write_case targets_kitnet.tcl] rc msg md rows
+check "kitnet met: write exits 0" {$rc == 0}
+check "kitnet met: 0 of 6 measured" {[string match "unmet: 0 figures not yet met of 6 measured, 6 targets*" $msg]}
+check "kitnet met: no row" {[llength $rows] == 0}
+check "kitnet met: each target checked and met" {[regexp {\| kitnet_area_standard \| [^\n]* \| 1 \| 1 \|} $md] &&
+    [regexp {\| kitnet_leak_ss_lp \| [^\n]* \| 1 \| 1 \|} $md]}
+# the same targets, the area bound made unreachable (0.7 -> 0.5 against 0.6x)
+set kt [file join $tmp targets_kitnet_unreachable.tcl]
+set text [unmet::read_file [file join $case targets_kitnet.tcl]]
+set h [open $kt w]; puts -nonewline $h [string map {"cmp le bound 0.7 unit x" "cmp le bound 0.5 unit x"} $text]; close $h
+set st [catch {exec tclsh [file join $root scripts unmet.tcl] write --targets $kt \
+    --manifest [file join $case manifest.tcl] --build $m --reports $m --kit-lef [file join $m kit.lef] \
+    --char [file join $m views characterisation.tsv] --out [file join $tmp unmet.md] --rows [file join $tmp rows.tsv]} msg]
+set rows [unmet::read_rows [file join $tmp rows.tsv]]
+check "kitnet unreachable: one row, the area of unm_inv" {$st == 0 && [llength $rows] == 1 &&
+    [lindex $rows 0 0] eq "kitnet_area_standard" && [lindex $rows 0 1] eq "unm_inv" && [lindex $rows 0 2] eq "<= 0.5x"}
+check "kitnet unreachable: measured against the network" {[lindex $rows 0 3] eq "0.600x (3 sites vs kit network 5 sites: nand2_1 nor2_1)"}
+set log [ci_log kitnet {--ci-seconds 100 --cores 2} "14 passed, 0 failed"]
+lassign [release_check $log 0] st out
+check "kitnet unreachable: release refuses with the row" {$st == 1 && [string first "kitnet_area_standard unm_inv: 0.600x" $out] >= 0}
+# no kit network table, or one older than the run: every target a row
+lassign [write_case targets_kitnet.tcl --kitnet [file join $tmp no_kitnet.tsv]] rc msg md rows
+check "no kitnet.tsv: six not-measured rows" {$rc == 0 && [llength $rows] == 6 &&
+    [llength [lsearch -all -glob -index 3 $rows "not measured (*no_kitnet.tsv absent)"]] == 6 &&
+    [lindex $rows 0 1] eq "every standard cell without a kit counterpart"}
+lassign [write_case targets_kitnet.tcl --since [expr {[clock seconds] + 3600}]] rc msg md rows
+check "stale kitnet.tsv: six not-measured rows" {[llength $rows] == 6 &&
+    [llength [lsearch -all -glob -index 3 $rows "not measured (*not written by this make test)"]] == 6}
+# our leakage bench without unm_inv: its two leakage targets not measured
+set kd [file join $tmp kitnet_case]; file delete -force $kd; file mkdir $kd
+file copy [file join $m kitnet.tsv] [file join $m bench.tsv] $kd
+set h [open [file join $kd leakage.csv] w]
+puts -nonewline $h [join [lsearch -all -inline -not [split [unmet::read_file [file join $m leakage.csv]] \n] {unm_inv,*}] \n]; close $h
+lassign [write_case targets_kitnet.tcl --reports $kd] rc msg md rows
+check "no leakage rows for unm_inv: two not-measured rows" {[llength $rows] == 2 &&
+    [lsort [lsearch -all -inline -index 0 -subindices $rows *]] eq {kitnet_leak_ss_standard kitnet_leak_tt_standard} &&
+    [string match "not measured (no tt rows for unm_inv in *leakage.csv)" [lindex [row_of $rows kitnet_leak_tt_standard] 0 3]]}
+# the network measured on another set of states than ours: not measured
+set h [open [file join $kd kitnet.tsv] a]
+puts $h "unm_inv\tkitnet_unm_inv\tnand2_1 nor2_1\t2\t5\t0.1000\tmap_a\ttt\tA=2\t0\t4.0000e-12\t0.900"; close $h
+file copy -force [file join $m leakage.csv] $kd
+lassign [write_case targets_kitnet.tcl --reports $kd] rc msg md rows
+check "states differ: not measured" {[llength $rows] == 1 && [lindex $rows 0 0] eq "kitnet_leak_tt_standard" &&
+    [string match "not measured (2 tt states in *, 3 in *)" [lindex $rows 0 3]]}
+# a malformed table fails loud
+set h [open [file join $kd kitnet.tsv] w]
+puts -nonewline $h [string map {5.0000e-12 x} [unmet::read_file [file join $m kitnet.tsv]]]; close $h
+lassign [write_case targets_kitnet.tcl --reports $kd] rc msg md rows
+check "malformed kitnet.tsv: error naming the value" {$rc != 0 && [string match "*unm_inv leakage_A 'x' is not a number*" $msg]}
+
 # --- the library's own targets
 set lib [unmet::load_targets [file join $root cells targets.tcl]]
 set kinds [lsort -unique [lmap t [dict values $lib] {dict get $t measure kind}]]
-check "library targets: every measure kind used" {$kinds eq [lsort {leakage width_vs_kit area_vs_kit sites char_error bench ci_time unmeasured}]}
+check "library targets: every measure kind used" {$kinds eq [lsort {leakage width_vs_kit area_vs_kit sites char_error bench ci_time unmeasured area_vs_kitnet leakage_vs_kitnet}]}
 check "library targets: each names its issue" {[llength [lmap t [dict values $lib] {if {[regexp {issue[s]? [0-9]} [dict get $t source]]} {set t} else continue}]] == [dict size $lib]}
 check "library targets: leakage at tt and ss, standard and lp" {[dict exists $lib leak_tt_standard] && [dict exists $lib leak_ss_standard] &&
     [dict exists $lib leak_tt_lp] && [dict exists $lib leak_ss_lp]}
+check "library targets: issue 14's area against the kit network, 0.7x" {[dict get $lib kitnet_area_standard bound] == 0.7 &&
+    [dict get $lib kitnet_area_standard measure] eq {kind area_vs_kitnet cells standard}}
+check "library targets: leakage against the kit network at tt and ss, standard and lp" {
+    [dict get $lib kitnet_leak_tt_standard bound] == 0.5 && [dict get $lib kitnet_leak_ss_standard bound] == 0.5 &&
+    [dict get $lib kitnet_leak_tt_lp bound] == 0.25 && [dict get $lib kitnet_leak_ss_lp bound] == 0.25}
 check "library targets: ci_time is 60 minutes on 2 cores" {[dict get $lib ci_time bound] == 3600 && [dict get $lib ci_time measure cores] == 2}
 
 file delete -force $tmp

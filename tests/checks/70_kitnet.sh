@@ -1,0 +1,28 @@
+# The nearest kit reference of the cells with no kit counterpart (issue 14),
+# sourced by tests/run.sh (run/ok/bad, $BUILD $OUT).  One Yosys run (every
+# area-oriented ABC script of scripts/kitnet.tcl on a copy of the design),
+# one ngspice session per corner and one OpenSTA session for every network;
+# writes reports/kitnet.md and reports/kitnet.tsv, which scripts/unmet.tcl
+# reads (targets kitnet_* of cells/targets.tcl).  Fails on a network whose
+# output is not the declared function in some state at tt or ss, on any
+# tool error, and on a table that does not hold every cell, corner and state.
+kitnet_report() {
+  local cells rows want c n
+  tclsh scripts/kitnet.tcl "$BUILD" || return 1
+  # every cell the report names has a row per corner and input state
+  cells=$(sed -n 's/^KITNET [0-9]* networks for [0-9]* cells (\(.*\)):.*/\1/p' "$OUT/kitnet.log" | tr -d ,)
+  [ -n "$cells" ] || { echo "FAIL: scripts/kitnet.tcl names no cell"; return 1; }
+  for c in $cells; do
+    n=$(tclsh <<TCL
+source scripts/sim/common.tcl
+ils_load_manifest
+puts [llength [function_states [cell_function $c]]]
+TCL
+)
+    rows=$(awk -F'\t' -v c="$c" '$1 == c' reports/kitnet.tsv | wc -l)
+    want=$((2 * n))
+    if [ "$rows" -ne "$want" ]; then echo "FAIL: reports/kitnet.tsv has $rows rows for $c, want $want (2 corners x $n states)"; return 1; fi
+  done
+  tail -1 "$OUT/kitnet.log"
+}
+run kitnet kitnet_report

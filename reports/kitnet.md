@@ -1,0 +1,109 @@
+# The nearest kit reference of the cells with no kit counterpart
+
+Written by `make test` (`scripts/kitnet.tcl`, `tests/checks/70_kitnet.sh`); never edited by hand. Issue 14: a cell whose declared function no kit cell has is compared with the smallest network of `sky130_fd_sc_hd` cells with that function. Each network is built from the declared function (`cells/cells.tcl`): a sum of products (`function_sum_of_products`) in Verilog, mapped by Yosys and ABC to the kit tt Liberty without the cells of ORFS sky130hd's `DONT_USE_CELLS` (36 cells, read from `$FLOW_HOME/platforms/sky130hd/config.mk`). Five area-oriented ABC scripts are tried and the network of fewest sites kept (then fewest cells, then the first script):
+
+- `map_a`: `strash; dch -f; map -a; topo`
+- `amap`: `strash; dch -f; amap; topo`
+- `nf_a`: `strash; &get -n; &dch -f; &nf -a -R 1000; &put`
+- `deep_amap`: `strash; &get -n; &deepsyn -I 1 -J 50 -S 1; &put; dch -f; amap; topo`
+- `deep_nf_a`: `strash; &get -n; &deepsyn -I 1 -J 50 -S 1; &dch -f; &nf -a -R 1000; &put`
+
+Area: the kit cells' LEF widths summed, in sites of 0.46 um. Leakage: ngspice on the network as a whole, each kit cell from the kit's SPICE netlist, at tt (25 C, 1.80 V) and ss (100 C, 1.60 V), `.lib combined/sky130.lib.spice`, gmin 1e-15, its own VPWR VPB VGND VNB sources, one session per corner: the current out of VPWR and VPB, mean over every input state. In every state at both corners the network's output is at the level of the declared function (a wrong mapping fails the check). Delay: OpenSTA with the kit tt Liberty, worst input-to-output arrival at 0.05 ns input transition and 5 fF load (the datasheets' point). lp variants share their base cell's network. Ours beside it: sites from the build, leakage (R+C extracted) from `reports/leakage.csv` where the leakage bench has the cell (`-` where not). Targets (area at most 0.7x the network; leakage 0.5x at tt, lp 0.25x): `cells/targets.tcl`, rows not met in `reports/unmet.md`. Per state: `reports/kitnet.tsv`.
+
+| cell | kit network | kit cells | sites | ours (sites) | leakage tt (pA) | ours tt (pA) | leakage ss (pA) | ours ss (pA) | delay tt (ns) | worst path | ABC script |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ils_hd__th2of4_1 | kitnet_th2of4_1 | a211oi_1, a211oi_1, nor2_1 | 15 | 19 | 2.18 | - | 7.65 | - | 0.300 | B -> X | map_a |
+| ils_hd__th3of4_1 | kitnet_th3of4_1 | nand2_1, o211ai_1, o211ai_1 | 15 | 19 | 3.80 | - | 5.08 | - | 0.247 | B -> X | map_a |
+| ils_hd__maj5_1 | kitnet_maj5_1 | a22o_1, maj3_1, o22a_1 | 22 | - | 7.59 | - | 11.22 | - | 0.569 | C -> X | deep_nf_a |
+| ils_hd__th2of4lp_1 | kitnet_th2of4_1 | a211oi_1, a211oi_1, nor2_1 | 15 | 20 | 2.18 | - | 7.65 | - | 0.300 | B -> X | map_a |
+| ils_hd__th3of4lp_1 | kitnet_th3of4_1 | nand2_1, o211ai_1, o211ai_1 | 15 | 20 | 3.80 | - | 5.08 | - | 0.247 | B -> X | map_a |
+| ils_hd__maj5lp_1 | kitnet_maj5_1 | a22o_1, maj3_1, o22a_1 | 22 | - | 7.59 | - | 11.22 | - | 0.569 | C -> X | deep_nf_a |
+
+## Every ABC script (sites / cells)
+
+| network | map_a | amap | nf_a | deep_amap | deep_nf_a |
+|---|---|---|---|---|---|
+| kitnet_th2of4_1 | 15 / 3 | 16 / 4 | 15 / 3 | 16 / 4 | 15 / 3 |
+| kitnet_th3of4_1 | 15 / 3 | 15 / 3 | 15 / 3 | 16 / 4 | 15 / 3 |
+| kitnet_maj5_1 | 39 / 9 | 44 / 10 | 38 / 6 | 22 / 5 | 22 / 3 |
+
+## Leakage per input state (pA)
+
+### kitnet_th2of4_1 (a211oi_1, a211oi_1, nor2_1)
+
+| state | X | tt | ss |
+|---|---|---|---|
+| A=0 B=0 C=0 D=0 | 0 | 2.083 | 12.490 |
+| A=0 B=0 C=0 D=1 | 0 | 3.405 | 9.905 |
+| A=0 B=0 C=1 D=0 | 0 | 1.985 | 8.958 |
+| A=0 B=0 C=1 D=1 | 1 | 1.919 | 6.853 |
+| A=0 B=1 C=0 D=0 | 0 | 1.990 | 9.618 |
+| A=0 B=1 C=0 D=1 | 1 | 3.280 | 7.076 |
+| A=0 B=1 C=1 D=0 | 1 | 1.864 | 6.790 |
+| A=0 B=1 C=1 D=1 | 1 | 3.279 | 6.498 |
+| A=1 B=0 C=0 D=0 | 0 | 0.569 | 8.672 |
+| A=1 B=0 C=0 D=1 | 1 | 1.864 | 6.790 |
+| A=1 B=0 C=1 D=0 | 1 | 0.448 | 6.503 |
+| A=1 B=0 C=1 D=1 | 1 | 1.863 | 6.265 |
+| A=1 B=1 C=0 D=0 | 1 | 1.919 | 6.853 |
+| A=1 B=1 C=0 D=1 | 1 | 3.279 | 6.498 |
+| A=1 B=1 C=1 D=0 | 1 | 1.863 | 6.265 |
+| A=1 B=1 C=1 D=1 | 1 | 3.279 | 6.374 |
+
+### kitnet_th3of4_1 (nand2_1, o211ai_1, o211ai_1)
+
+| state | X | tt | ss |
+|---|---|---|---|
+| A=0 B=0 C=0 D=0 | 0 | 3.097 | 1.982 |
+| A=0 B=0 C=0 D=1 | 0 | 3.130 | 2.472 |
+| A=0 B=0 C=1 D=0 | 0 | 3.118 | 2.504 |
+| A=0 B=0 C=1 D=1 | 0 | 3.276 | 6.416 |
+| A=0 B=1 C=0 D=0 | 0 | 3.118 | 2.504 |
+| A=0 B=1 C=0 D=1 | 0 | 3.296 | 5.903 |
+| A=0 B=1 C=1 D=0 | 0 | 3.280 | 7.076 |
+| A=0 B=1 C=1 D=1 | 1 | 3.380 | 7.499 |
+| A=1 B=0 C=0 D=0 | 0 | 3.130 | 2.472 |
+| A=1 B=0 C=0 D=1 | 0 | 3.271 | 5.756 |
+| A=1 B=0 C=1 D=0 | 0 | 3.296 | 5.903 |
+| A=1 B=0 C=1 D=1 | 1 | 4.787 | 6.465 |
+| A=1 B=1 C=0 D=0 | 0 | 3.276 | 6.416 |
+| A=1 B=1 C=0 D=1 | 1 | 4.791 | 7.126 |
+| A=1 B=1 C=1 D=0 | 1 | 3.376 | 6.839 |
+| A=1 B=1 C=1 D=1 | 1 | 9.125 | 4.004 |
+
+### kitnet_maj5_1 (a22o_1, maj3_1, o22a_1)
+
+| state | X | tt | ss |
+|---|---|---|---|
+| A=0 B=0 C=0 D=0 E=0 | 0 | 4.757 | 3.809 |
+| A=0 B=0 C=0 D=0 E=1 | 0 | 5.016 | 9.693 |
+| A=0 B=0 C=0 D=1 E=0 | 0 | 4.793 | 3.954 |
+| A=0 B=0 C=0 D=1 E=1 | 0 | 5.052 | 9.838 |
+| A=0 B=0 C=1 D=0 E=0 | 0 | 5.024 | 10.449 |
+| A=0 B=0 C=1 D=0 E=1 | 0 | 5.139 | 10.625 |
+| A=0 B=0 C=1 D=1 E=0 | 0 | 5.060 | 10.595 |
+| A=0 B=0 C=1 D=1 E=1 | 1 | 6.111 | 13.369 |
+| A=0 B=1 C=0 D=0 E=0 | 0 | 5.012 | 9.032 |
+| A=0 B=1 C=0 D=0 E=1 | 0 | 6.567 | 10.252 |
+| A=0 B=1 C=0 D=1 E=0 | 0 | 5.048 | 9.178 |
+| A=0 B=1 C=0 D=1 E=1 | 1 | 9.675 | 13.548 |
+| A=0 B=1 C=1 D=0 E=0 | 0 | 3.719 | 9.678 |
+| A=0 B=1 C=1 D=0 E=1 | 1 | 11.808 | 12.693 |
+| A=0 B=1 C=1 D=1 E=0 | 1 | 4.691 | 12.422 |
+| A=0 B=1 C=1 D=1 E=1 | 1 | 11.806 | 12.614 |
+| A=1 B=0 C=0 D=0 E=0 | 0 | 5.029 | 11.110 |
+| A=1 B=0 C=0 D=0 E=1 | 0 | 6.560 | 11.571 |
+| A=1 B=0 C=0 D=1 E=0 | 0 | 5.065 | 11.255 |
+| A=1 B=0 C=0 D=1 E=1 | 1 | 7.533 | 14.315 |
+| A=1 B=0 C=1 D=0 E=0 | 0 | 3.744 | 10.999 |
+| A=1 B=0 C=1 D=0 E=1 | 1 | 11.916 | 12.657 |
+| A=1 B=0 C=1 D=1 E=0 | 1 | 6.852 | 14.295 |
+| A=1 B=0 C=1 D=1 E=1 | 1 | 11.914 | 12.579 |
+| A=1 B=1 C=0 D=0 E=0 | 0 | 5.140 | 10.624 |
+| A=1 B=1 C=0 D=0 E=1 | 1 | 13.224 | 12.979 |
+| A=1 B=1 C=0 D=1 E=0 | 1 | 6.112 | 13.368 |
+| A=1 B=1 C=0 D=1 E=1 | 1 | 13.223 | 12.901 |
+| A=1 B=1 C=1 D=0 E=0 | 1 | 10.500 | 12.370 |
+| A=1 B=1 C=1 D=0 E=1 | 1 | 13.221 | 12.007 |
+| A=1 B=1 C=1 D=1 E=0 | 1 | 10.498 | 12.292 |
+| A=1 B=1 C=1 D=1 E=1 | 1 | 13.220 | 11.929 |
