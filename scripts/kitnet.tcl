@@ -3,10 +3,14 @@
 # the smallest network of sky130_fd_sc_hd cells with the same function,
 # built from the declared function (cells/cells.tcl), never by hand.
 #
-# Usage: tclsh scripts/kitnet.tcl BUILD ?--manifest F? ?--reports DIR? ?--cells "C ..."?
-#   Writes BUILD/kitnet/ (Verilog, Yosys script and log, netlists, ngspice
-#   decks and logs, STA script and log) and REPORTS/kitnet.md and
-#   REPORTS/kitnet.tsv (REPORTS defaults to reports/).
+# Usage: tclsh scripts/kitnet.tcl BUILD ?--manifest F? ?--reports DIR? ?--out DIR?
+#                                        ?--cells "C ..."? ?--swap "C1 C2"?
+#   Writes OUT (default BUILD/kitnet: Verilog, Yosys script and log,
+#   netlists, ngspice decks and logs, STA script and log) and
+#   REPORTS/kitnet.md and REPORTS/kitnet.tsv (REPORTS defaults to reports/).
+#   --swap (a damaged run, for the check that a wrong network fails): C1
+#   gets C2's network and C2 gets C1's (same ports); the level check must
+#   then fail.
 #
 # Which cells: every cell whose declared function is not its nearest kit
 # cell's (the kit Liberty's function, pins mapped by scripts/sim/kitmap.tcl,
@@ -59,27 +63,34 @@ set load_pf 0.005
 set site_um 0.46
 
 proc usage {} {
-    puts stderr "usage: tclsh scripts/kitnet.tcl BUILD ?--manifest F? ?--reports DIR? ?--cells \"CELL ...\"?"
+    puts stderr "usage: tclsh scripts/kitnet.tcl BUILD ?--manifest F? ?--reports DIR? ?--out DIR? ?--cells \"CELL ...\"? ?--swap \"C1 C2\"?"
     exit 2
 }
 proc fail {msg} { puts "FAIL kitnet: $msg"; exit 1 }
+proc rel {path} {
+    set p [file normalize $path]
+    expr {[string first $::root/ $p] == 0 ? [string range $p [string length $::root/] end] : $p}
+}
 proc write_text {path text} { set f [open $path w]; puts -nonewline $f $text; close $f }
 
 if {[llength $argv] < 1} usage
 set argv [lassign $argv build]
-set manifest ""; set reports [file join $root reports]; set only {}
+set manifest ""; set reports [file join $root reports]; set only {}; set out ""; set swap {}
 foreach {k v} $argv {
     switch -- $k {
         --manifest { set manifest $v }
         --reports  { set reports $v }
+        --out      { set out $v }
         --cells    { set only $v }
+        --swap     { set swap $v }
         default    { usage }
     }
 }
 if {[llength $argv] % 2} usage
 if {[catch {ils_load_manifest $manifest} msg]} { fail "manifest: $msg" }
 set build [file normalize $build]
-set out [file join $build kitnet]
+if {$out eq ""} { set out [file join $build kitnet] }
+set out [file normalize $out]
 file delete -force $out
 file mkdir $out $reports
 set pdk [ils_pdk]
@@ -274,6 +285,16 @@ foreach cell $cells {
         }
     }
     dict set net $cell $best
+}
+
+if {[llength $swap]} {
+    lassign $swap c1 c2
+    if {[llength $swap] != 2 || $c1 ni $cells || $c2 ni $cells} { fail "--swap needs two of: [join $cells {, }]" }
+    if {[dict get $net $c1 ports] ne [dict get $net $c2 ports]} { fail "--swap: $c1 and $c2 have other ports" }
+    set n1 [dict get $net $c1]
+    dict set net $c1 [dict get $net $c2]
+    dict set net $c2 $n1
+    puts "kitnet: damaged run: $c1 and $c2 swap their networks"
 }
 
 # the chosen networks as Verilog (for OpenSTA and the reader), one file each
@@ -533,4 +554,4 @@ foreach cell $cells {
         [expr {[mean_leak $cell tt]*1e12}] [expr {[mean_leak $cell ss]*1e12}] [dict size [dict get $leak $cell tt]] \
         [dict get $n delay] [dict get $n path]]
 }
-puts "KITNET [llength $cells] networks for [llength $all] cells ([join $all {, }]): every state at the declared level at tt and ss -> [file join $reports kitnet.md], [file join $reports kitnet.tsv]"
+puts "KITNET [llength $cells] networks for [llength $all] cells ([join $all {, }]): every state at the declared level at tt and ss -> [rel [file join $reports kitnet.md]], [rel [file join $reports kitnet.tsv]]"

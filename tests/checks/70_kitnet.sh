@@ -26,3 +26,15 @@ TCL
   tail -1 "$OUT/kitnet.log"
 }
 run kitnet kitnet_report
+# the same run with two networks swapped (th2of4's and th3of4's, same
+# ports) must fail the level check: a wrong mapping cannot pass
+kitnet_wrong_network() {
+  local log=$OUT/kitnet_swapped.out
+  if tclsh scripts/kitnet.tcl "$BUILD" --out "$BUILD/kitnet_swapped" --reports "$BUILD/kitnet_swapped/reports" \
+      --cells "ils_hd__th2of4_1 ils_hd__th3of4_1" --swap "ils_hd__th2of4_1 ils_hd__th3of4_1" >"$log" 2>&1; then
+    echo "FAIL: th2of4's and th3of4's kit networks swapped, and scripts/kitnet.tcl passed"; cat "$log"; return 1
+  fi
+  if ! grep -q 'wrong mapping$' "$log"; then echo "FAIL: the swapped run failed for another reason:"; cat "$log"; return 1; fi
+  echo "swapped networks caught: $(grep -c 'wrong mapping' "$log") failure ($(grep -m1 -o 'tt ils_hd__[^:]*' "$log"))"
+}
+run kitnet_wrong_network kitnet_wrong_network
