@@ -223,6 +223,8 @@ the time per cell, corner and arc.
   partial cell. A good NAND2 goes through the same harness as a control.
 - `reports/cells.md`: sites, area, devices, breaks, DRC and LVS for each
   cell, next to the nearest kit cell.
+- `reports/kitnet.md`: the kit-cell network of each cell with no kit
+  counterpart, with its sites, leakage per state and delay (below).
 - Verilog model, RC extraction and ngspice at tt and ss (`tests/checks/30_sim.sh`),
   producing `reports/sim.md`, `reports/leakage.csv` and `reports/longl.md`
   (each lp variant next to its base cell). `make datasheets` writes
@@ -248,6 +250,32 @@ the time per cell, corner and arc.
   KLayout deck, netgen LVS against the cells' xschem netlists, OpenSTA with
   the routed SPEF, Icarus over every input vector, and the hand-written
   ils_hd instances in the routed netlist (`reports/block.md`).
+
+## Kit networks: the reference of a cell no kit cell matches (issue 14)
+th2of4_1, th3of4_1 and maj5_1 (and their lp variants) have no kit
+counterpart. Their reference is the smallest network of `sky130_fd_sc_hd`
+cells with the same function, made by `scripts/kitnet.tcl`
+(`tests/checks/70_kitnet.sh`, `reports/kitnet.md`, `reports/kitnet.tsv`).
+It picks the cells itself: every cell whose declared function differs from
+its nearest kit cell's Liberty function (pins mapped as in
+`scripts/sim/kitmap.tcl`). It never takes a network drawn by hand. Each
+declared function becomes a Verilog sum of products
+(`function_sum_of_products`). One Yosys run maps it to the kit tt Liberty,
+leaving out ORFS sky130hd's `DONT_USE_CELLS`, which it reads from
+`$FLOW_HOME/platforms/sky130hd/config.mk`. It tries five area-oriented ABC
+scripts (`map -a`, `amap`, `&nf -a`, and `&deepsyn` with fixed iterations
+and seed before `amap` or `&nf -a`) and keeps the network with the fewest
+sites, whose widths come from the kit LEF. ngspice simulates each network
+as a whole from the kit's SPICE netlist at tt and ss, with the same
+conventions as `scripts/sim/sim.tcl`, in one session per corner, giving its
+leakage in every input state. In every state the network's output must
+match the declared function, or the check fails. The check also runs once
+more with two networks swapped and must see that fail. OpenSTA with the kit
+Liberty gives the worst delay at 0.05 ns slew and 5 fF.
+Today's networks: th2of4 `a211oi_1 x2 + nor2_1` and th3of4
+`o211ai_1 x2 + nand2_1`, 15 sites each; maj5 `maj3_1(D, a22o_1, o22a_1)`,
+22 sites. The targets (area at most 0.7x the network, and leakage against
+it) are `kitnet_*` in `cells/targets.tcl`.
 
 ## Figures not yet met and releases
 Every figure the library is meant to reach is declared once, with the issue
