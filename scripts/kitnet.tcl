@@ -347,17 +347,21 @@ foreach {corner cs} $corners {
         dict set ids $cell $id
         set fn [cell_function $cell]
         foreach p [dict get $fn inputs] { lappend d "v${id}_[string tolower $p] [node $id $p] 0 0" }
-        foreach p [ils_power_pins] {
-            lappend d "v${id}_[string tolower $p] [node $id $p] 0 [expr {$p in {VPWR VPB} ? $vdd : 0}]"
-        }
+        # a tie to 1 (none today) has its own source, outside the leakage
+        lappend d "v${id}_tie1 [node $id tie1] 0 $vdd"
+        # each kit cell has its own VPWR VPB VGND VNB sources: the network's
+        # leakage is their sum, and each cell's share is known
         foreach i [dict get $net $cell insts] {
             lassign $i name type conns
+            foreach p [ils_power_pins] {
+                lappend d "v${id}_${name}_[string tolower $p] [node $id ${name}_$p] 0 [expr {$p in {VPWR VPB} ? $vdd : 0}]"
+            }
             set nodes {}
             foreach p [dict get $subports $type] {
-                if {$p in [ils_power_pins]} { lappend nodes [node $id $p]
+                if {$p in [ils_power_pins]} { lappend nodes [node $id ${name}_$p]
                 } elseif {[dict exists $conns $p]} {
                     set x [dict get $conns $p]
-                    lappend nodes [expr {$x eq "CONST0" ? [node $id VGND] : ($x eq "CONST1" ? [node $id VPWR] : [node $id $x])}]
+                    lappend nodes [expr {$x eq "CONST0" ? 0 : ($x eq "CONST1" ? [node $id tie1] : [node $id $x])}]
                 } else { fail "$cell: $type pin $p is not connected" }
             }
             lappend d "x${id}_$name [join $nodes] $type"
@@ -377,10 +381,15 @@ foreach {corner cs} $corners {
             if {$s >= [llength [function_states $fn]]} continue
             set id [dict get $ids $cell]
             set key "${id}s$s"
-            foreach q {vpwr vpb vgnd vnb} { lappend ctl "let ${key}_i$q = i(v${id}_$q)" }
+            set names [lmap i [dict get $net $cell insts] {lindex $i 0}]
+            foreach q {vpwr vpb} {
+                lappend ctl "let ${key}_i$q = [join [lmap nm $names {string cat "i(v${id}_${nm}_$q)"}] { + }]"
+            }
+            foreach nm $names { lappend ctl "let ${key}_$nm = i(v${id}_${nm}_vpwr) + i(v${id}_${nm}_vpb)" }
+            set is [lmap nm $names {string cat "\$&" $key "_" $nm}]
             set ys [lmap o [function_outputs $fn] {string cat "\$&" $key "_y_" [string tolower $o]}]
             foreach o [function_outputs $fn] { lappend ctl "let ${key}_y_[string tolower $o] = v([node $id $o])" }
-            lappend ctl "echo STATIC $key \$&${key}_ivpwr \$&${key}_ivpb \$&${key}_ivgnd \$&${key}_ivnb [join $ys]"
+            lappend ctl "echo STATIC $key \$&${key}_ivpwr \$&${key}_ivpb [join $is] [join $ys]"
         }
     }
     lappend d ".control" "set noaskquit" {*}$ctl "echo BENCH DONE" ".endc" ".end"
@@ -411,7 +420,11 @@ foreach {corner cs} $corners {
             if {![dict exists $got $key]} { fail "$corner $cell [ils_state_label $st]: no operating point" }
             set vals [dict get $got $key]
             foreach x $vals { if {![string is double -strict $x]} { fail "$corner $cell [ils_state_label $st]: ngspice gave '$x'" } }
-            set ys [lassign $vals ipwr ipb ignd inb]
+            set ys [lassign $vals ipwr ipb]
+            set ninst [llength [dict get $net $cell insts]]
+            set per [lmap x [lrange $ys 0 $ninst-1] {expr {-$x}}]
+            set ys [lrange $ys $ninst end]
+            if {[llength $ys] != [llength [function_outputs $fn]]} { fail "$corner $cell [ils_state_label $st]: ngspice gave [llength $vals] values" }
             set outs {}
             foreach o [function_outputs $fn] y $ys {
                 set want [eval_function [output_function $fn $o] $st]
@@ -421,7 +434,7 @@ foreach {corner cs} $corners {
                 lappend outs $want
             }
             set total [expr {-($ipwr + $ipb)}]
-            dict set leak $cell $corner $s [list [ils_state_label $st] [join $outs ""] $total [expr {$total > 0 ? -$ipb / $total : 0}]]
+            dict set leak $cell $corner $s [list [ils_state_label $st] [join $outs ""] $total [expr {$total > 0 ? -$ipb / $total : 0}] $per]
             incr s
         }
     }
@@ -539,6 +552,20 @@ append md "\n## Leakage per input state (pA)\n"
 foreach cell $cells {
     set fn [cell_function $cell]
     append md "\n### [modname $cell] ([join [dict get [dict get $net $cell] cells] {, }])\n\n"
+    append md "Mean per kit cell (the states it sees in the network): "
+    set k 0
+    set parts {}
+    foreach i [dict get [dict get $net $cell] insts] {
+        set m {}
+        foreach corner {tt ss} {
+            set sum 0.0; set ns 0
+            dict for {s r} [dict get $leak $cell $corner] { set sum [expr {$sum + [lindex $r 4 $k]}]; incr ns }
+            lappend m [format %.2f [expr {$sum / $ns * 1e12}]]
+        }
+        lappend parts "[lindex $i 0] [regsub {^sky130_fd_sc_hd__} [lindex $i 1] {}] [join $m { / }] pA"
+        incr k
+    }
+    append md "[join $parts {; }] (tt / ss).\n\n"
     append md "| state | [join [function_outputs $fn] {, }] | tt | ss |\n|---|---|---|---|\n"
     dict for {s r} [dict get $leak $cell tt] {
         set rs [dict get $leak $cell ss $s]
