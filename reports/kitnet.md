@@ -8,7 +8,7 @@ Written by `make test` (`scripts/kitnet.tcl`, `tests/checks/70_kitnet.sh`); neve
 - `deep_amap`: `strash; &get -n; &deepsyn -I 1 -J 50 -S 1; &put; dch -f; amap; topo`
 - `deep_nf_a`: `strash; &get -n; &deepsyn -I 1 -J 50 -S 1; &dch -f; &nf -a -R 1000; &put`
 
-Area: the kit cells' LEF widths summed, in sites of 0.46 um. Leakage: ngspice on the network as a whole, each kit cell from the kit's SPICE netlist, at tt (25 C, 1.80 V) and ss (100 C, 1.60 V), `.lib combined/sky130.lib.spice`, gmin 1e-15, its own VPWR VPB VGND VNB sources, one session per corner: the current out of VPWR and VPB, mean over every input state. In every state at both corners the network's output is at the level of the declared function (a wrong mapping fails the check). Delay: OpenSTA with the kit tt Liberty, worst input-to-output arrival at 0.05 ns input transition and 5 fF load (the datasheets' point). lp variants share their base cell's network. Ours beside it: sites from the build, leakage (R+C extracted) from `reports/leakage.csv` where the leakage bench has the cell (`-` where not). Targets (area at most 0.7x the network; leakage 0.5x at tt, lp 0.25x): `cells/targets.tcl`, rows not met in `reports/unmet.md`. Per state: `reports/kitnet.tsv`.
+Area: the kit cells' LEF widths summed, in sites of 0.46 um. Leakage: ngspice on the network as a whole, each kit cell from the kit's SPICE netlist, at tt (25 C, 1.80 V) and ss (100 C, 1.60 V), `.lib combined/sky130.lib.spice`, gmin 1e-15, each kit cell on its own VPWR VPB VGND VNB sources, one session per corner: the current out of VPWR and VPB, mean over every input state. The kit netlist has no junction areas, so at ss (where junctions are about half of an extracted cell's leakage, issue 17) a ratio of ours (R+C extracted) to the network reads high, as `leak_ss_*` against the kit cell does. In every state at both corners the network's output is at the level of the declared function (a wrong mapping fails the check). Delay: OpenSTA with the kit tt Liberty, worst input-to-output arrival at 0.05 ns input transition and 5 fF load (the datasheets' point). lp variants share their base cell's network. Ours beside it: sites from the build, leakage (R+C extracted) from `reports/leakage.csv` where the leakage bench has the cell (`-` where not). Targets (area at most 0.7x the network, lp 1.5x; leakage 0.5x, lp 0.25x): `kitnet_*` in `cells/targets.tcl`, rows not met in `reports/unmet.md`. Per state: `reports/kitnet.tsv`.
 
 | cell | kit network | kit cells | sites | ours (sites) | leakage tt (pA) | ours tt (pA) | leakage ss (pA) | ours ss (pA) | delay tt (ns) | worst path | ABC script |
 |---|---|---|---|---|---|---|---|---|---|---|---|
