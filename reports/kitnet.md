@@ -14,10 +14,10 @@ Area: the kit cells' LEF widths summed, in sites of 0.46 um. Leakage: ngspice on
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | ils_hd__th2of4_1 | kitnet_th2of4_1 | a211oi_1, a211oi_1, nor2_1 | 15 | 19 | 2.18 | - | 7.65 | - | 0.300 | B -> X | map_a |
 | ils_hd__th3of4_1 | kitnet_th3of4_1 | nand2_1, o211ai_1, o211ai_1 | 15 | 19 | 3.80 | - | 5.08 | - | 0.247 | B -> X | map_a |
-| ils_hd__maj5_1 | kitnet_maj5_1 | a22o_1, maj3_1, o22a_1 | 22 | - | 7.59 | - | 11.22 | - | 0.569 | C -> X | deep_nf_a |
+| ils_hd__maj5_1 | kitnet_maj5_1 | a22o_1, maj3_1, o22a_1 | 22 | 31 | 7.59 | - | 11.22 | - | 0.569 | C -> X | deep_nf_a |
 | ils_hd__th2of4lp_1 | kitnet_th2of4_1 | a211oi_1, a211oi_1, nor2_1 | 15 | 20 | 2.18 | - | 7.65 | - | 0.300 | B -> X | map_a |
 | ils_hd__th3of4lp_1 | kitnet_th3of4_1 | nand2_1, o211ai_1, o211ai_1 | 15 | 20 | 3.80 | - | 5.08 | - | 0.247 | B -> X | map_a |
-| ils_hd__maj5lp_1 | kitnet_maj5_1 | a22o_1, maj3_1, o22a_1 | 22 | - | 7.59 | - | 11.22 | - | 0.569 | C -> X | deep_nf_a |
+| ils_hd__maj5lp_1 | kitnet_maj5_1 | a22o_1, maj3_1, o22a_1 | 22 | 32 | 7.59 | - | 11.22 | - | 0.569 | C -> X | deep_nf_a |
 
 ## Every ABC script (sites / cells)
 
