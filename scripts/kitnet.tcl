@@ -41,6 +41,7 @@
 # figures.
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts sim common.tcl]
+source [file join $root scripts kitnet_lib.tcl]
 package require json
 
 # Area-oriented ABC scripts, tried in this order.  map -a and amap are
@@ -104,77 +105,10 @@ foreach f [list $lib_tt $kit_lef [ils_kit_spice] $platform_mk] {
 }
 set libtext [ils_read $lib_tt]
 
-# --- the kit Liberty's function of a kit cell's output pins --------------
-# -> dict PIN -> Tcl expression over $PIN (inputs); "" if the cell is absent
-proc kit_functions {kitsub} {
-    global libtext
-    set i [string first "cell (\"$kitsub\")" $libtext]
-    if {$i < 0} { return "" }
-    set j [string first "\n    cell (" $libtext [expr {$i + 10}]]
-    if {$j < 0} { set j [string length $libtext] }
-    set body [string range $libtext $i $j]
-    set fns [dict create]
-    # one chunk per pin group (the pin's nested groups hold no function)
-    set starts [regexp -all -indices -inline {\n\s*pin \("[A-Za-z0-9_]+"\)} $body]
-    lappend starts [list [string length $body] 0]
-    foreach a [lrange $starts 0 end-1] b [lrange $starts 1 end] {
-        set chunk [string range $body [lindex $a 0] [lindex $b 0]]
-        if {![regexp {pin \("([A-Za-z0-9_]+)"\)} $chunk -> pin]} continue
-        if {![regexp {\n\s*function : "([^"]*)"} $chunk -> f]} continue
-        set e [string map {& && * && | || + ||} $f]
-        regsub -all {([A-Za-z_][A-Za-z0-9_]*)} $e {$\1} e
-        dict set fns $pin $e
-    }
-    return $fns
-}
-# our pin -> the kit cell's pin
-proc kp {map p} { expr {[dict exists $map $p] ? [dict get $map $p] : $p} }
-# does CELL's declared function equal its nearest kit cell's? -> 1/0
-proc has_kit_counterpart {cell fn} {
-    set kit [dict get $fn kit]
-    set kitsub sky130_fd_sc_hd__$kit
-    set kfns [kit_functions $kitsub]
-    if {$kfns eq ""} { fail "$cell: nearest kit cell $kitsub is not in the kit Liberty" }
-    set map [dict create]; set inv 0
-    set key [expr {[dict exists $::kit_pinmap $cell] || ![dict exists $fn base] ? $cell : [dict get $fn base]}]
-    if {[dict exists $::kit_pinmap $key]} {
-        set map [dict get $::kit_pinmap $key pins]
-        if {[dict exists $::kit_pinmap $key inverted]} { set inv [dict get $::kit_pinmap $key inverted] }
-    }
-    set kins {}
-    foreach e [dict values $kfns] {
-        foreach {- v} [regexp -all -inline {\$([A-Za-z_][A-Za-z0-9_]*)} $e] { if {$v ni $kins} { lappend kins $v } }
-    }
-    set ours [lmap p [dict get $fn inputs] {kp $map $p}]
-    if {[lsort $ours] ne [lsort $kins]} { return 0 }
-    dict for {o e} [dict get $fn outputs] {
-        set ko [kp $map $o]
-        if {![dict exists $kfns $ko]} { return 0 }
-        foreach s [function_states $fn] {
-            set ks [dict create]
-            dict for {p v} $s { dict set ks [kp $map $p] $v }
-            set y [eval_function [output_function $fn $o] $s]
-            set k [expr {[apply [list ks [list dict with ks [list expr [dict get $kfns $ko]]]] $ks] ? 1 : 0}]
-            if {$y != ($k ^ $inv)} { return 0 }
-        }
-    }
-    return 1
-}
-# the function dict of one output (function_sum_of_products reads `expr`)
-proc output_function {fn o} { dict replace $fn output $o expr [dict get $fn outputs $o] }
-
 # --- which cells, and their networks ------------------------------------
-set cells {}
-dict for {cell fn} $::declared {
-    if {[dict exists $fn base]} continue
-    if {![has_kit_counterpart $cell $fn]} { lappend cells $cell }
-}
-# lp variants take their base's network
-set all {}
-dict for {cell fn} $::declared {
-    set b [expr {[dict exists $fn base] ? [dict get $fn base] : $cell}]
-    if {$b in $cells} { lappend all $cell; dict set netof $cell $b }
-}
+# (lp variants take their base's network)
+if {[catch {kitnet_cells $libtext $::kit_pinmap $::declared} r]} { fail $r }
+lassign $r cells all netof
 if {[llength $only]} {
     foreach c $only {
         if {$c ni $all} { fail "$c is not a cell without a kit counterpart (those are: [join $all {, }])" }
@@ -184,43 +118,18 @@ if {[llength $only]} {
 }
 if {![llength $cells]} { fail "no cell without a kit counterpart in the manifest" }
 
-# module name of a network: the base cell's name without the library prefix
-proc modname {cell} { return "kitnet_[regsub {^ils_hd__} $cell {}]" }
+proc modname {cell} { kitnet_modname $cell }
+proc output_function {fn o} { kitnet_output_function $fn $o }
 
 # --- 1. Verilog of each function ------------------------------------------
 set v "// The functions of the cells with no kit counterpart, as sums of\n"
 append v "// products of their declared functions (cells/cells.tcl); written by\n// scripts/kitnet.tcl for Yosys and ABC.\n"
-foreach cell $cells {
-    set fn [cell_function $cell]
-    set outs [function_outputs $fn]
-    set ports [concat [lmap p [dict get $fn inputs] {string cat "input " $p}] [lmap o $outs {string cat "output " $o}]]
-    append v "module [modname $cell]([join $ports {, }]);\n"
-    foreach o $outs {
-        set sop [function_sum_of_products [output_function $fn $o]]
-        if {$sop eq {}} { set rhs "1'b0"
-        } elseif {$sop eq {{}}} { set rhs "1'b1"
-        } else { set rhs [join [lmap t $sop {string cat "(" [join $t " & "] ")"}] " | "] }
-        append v "  assign $o = $rhs;\n"
-    }
-    append v "endmodule\n"
-}
+foreach cell $cells { append v [kitnet_function_verilog [modname $cell] [cell_function $cell]] }
 write_text [file join $out kitnet.v] $v
 
 # --- 2. Yosys and ABC ---------------------------------------------------------
-# DONT_USE_CELLS of the ORFS sky130hd platform: every assignment, with its
-# continuation lines
-set dont_use {}
-set mk [split [ils_read $platform_mk] \n]
-for {set i 0} {$i < [llength $mk]} {incr i} {
-    set line [lindex $mk $i]
-    if {![regexp {^\s*(export\s+)?DONT_USE_CELLS\s*[\+\?:]?=(.*)$} $line -> - rest]} continue
-    while {1} {
-        foreach w [string map {\\ " "} $rest] { if {[string match sky130_fd_sc_hd__* $w]} { lappend dont_use $w } }
-        if {![regexp {\\\s*$} $rest]} break
-        incr i; set rest [lindex $mk $i]
-    }
-}
-if {![llength $dont_use]} { fail "no DONT_USE_CELLS in $platform_mk" }
+# DONT_USE_CELLS of the ORFS sky130hd platform
+if {[catch {kitnet_dont_use [ils_read $platform_mk]} dont_use]} { fail "$platform_mk: $dont_use" }
 set du [join [lmap c $dont_use {string cat "-dont_use " $c}]]
 set ys "# written by scripts/kitnet.tcl\nread_verilog [file join $out kitnet.v]\nhierarchy -check\nproc\nopt -full\ntechmap\nopt -full\ndesign -save rtl\n"
 foreach {name script} $kitnet_scripts {
