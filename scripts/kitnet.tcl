@@ -19,14 +19,16 @@
 # list (each named cell must be one of them).
 #
 # The network, per distinct function:
-#  1. Verilog: one module per function, `assign OUT = SOP;` from
-#     function_sum_of_products (src/function.tcl).
+#  1. Verilog: two modules per function, `assign OUT = SOP;` from
+#     function_sum_of_products (src/function.tcl), its terms in that order
+#     and reversed (`kitnet_forms`).
 #  2. One Yosys run: proc, opt, techmap, then each ABC script of
 #     `kitnet_scripts` (area-oriented, below) on a copy of the design, mapped
 #     to the kit tt Liberty without the cells of ORFS sky130hd's
 #     DONT_USE_CELLS (read from $FLOW_HOME/platforms/sky130hd/config.mk);
 #     each result written as JSON.  Per function the network of fewest
-#     sites wins (then fewest cells, then the first script).
+#     sites over both forms and every script wins (then fewest cells, then
+#     the first form and script).
 #  3. Area: the kit cells' widths (kit LEF) summed, in sites of 0.46 um.
 #  4. Leakage and levels: ngspice, one session per corner (tt 25 C 1.80 V,
 #     ss 100 C 1.60 V; .lib combined/sky130.lib.spice CORNER; gmin 1e-15),
@@ -55,6 +57,11 @@ set kitnet_scripts {
     deep_amap {strash; &get -n; &deepsyn -I 1 -J 50 -S 1; &put; dch -f; amap; topo}
     deep_nf_a {strash; &get -n; &deepsyn -I 1 -J 50 -S 1; &dch -f; &nf -a -R 1000; &put}
 }
+# The Verilog forms of each function: its sum of products with the terms in
+# function_sum_of_products' order and reversed (ABC's restructuring starts
+# from the AIG they give, and for maj5 the reversed order maps 1 site
+# smaller); every script runs on both.
+set kitnet_forms {sop forward sop_rev reverse}
 set corners {
     tt {temp 25  vdd 1.80}
     ss {temp 100 vdd 1.60}
@@ -124,7 +131,11 @@ proc output_function {fn o} { kitnet_output_function $fn $o }
 # --- 1. Verilog of each function ------------------------------------------
 set v "// The functions of the cells with no kit counterpart, as sums of\n"
 append v "// products of their declared functions (cells/cells.tcl); written by\n// scripts/kitnet.tcl for Yosys and ABC.\n"
-foreach cell $cells { append v [kitnet_function_verilog [modname $cell] [cell_function $cell]] }
+foreach cell $cells {
+    foreach {form order} $kitnet_forms {
+        append v [kitnet_function_verilog [modname $cell]__$form [cell_function $cell] $order]
+    }
+}
 write_text [file join $out kitnet.v] $v
 
 # --- 2. Yosys and ABC ---------------------------------------------------------
@@ -184,13 +195,15 @@ proc read_network {jsonfile mod} {
 set tries [dict create]
 foreach cell $cells {
     set best ""
-    foreach {name script} $kitnet_scripts {
-        set n [read_network [file join $out $name.json] [modname $cell]]
-        if {![llength [dict get $n insts]]} { fail "$cell: script $name gives a network without cells" }
-        dict set tries $cell $name [list [dict get $n sites] [llength [dict get $n insts]]]
-        if {$best eq "" || [dict get $n sites] < [dict get $best sites] ||
-            ([dict get $n sites] == [dict get $best sites] && [llength [dict get $n insts]] < [llength [dict get $best insts]])} {
-            set best [dict replace $n script $name]
+    foreach {form order} $kitnet_forms {
+        foreach {name script} $kitnet_scripts {
+            set n [read_network [file join $out $name.json] [modname $cell]__$form]
+            if {![llength [dict get $n insts]]} { fail "$cell: script $name gives a network without cells" }
+            dict set tries $cell $form $name [list [dict get $n sites] [llength [dict get $n insts]]]
+            if {$best eq "" || [dict get $n sites] < [dict get $best sites] ||
+                ([dict get $n sites] == [dict get $best sites] && [llength [dict get $n insts]] < [llength [dict get $best insts]])} {
+                set best [dict replace $n script $name form $form]
+            }
         }
     }
     dict set net $cell $best
@@ -216,7 +229,7 @@ foreach cell $cells {
             if {![dict exists [dict get $n ports] $x] && $x ni $wires} { lappend wires $x }
         }
     }
-    set t "// [modname $cell]: the kit network of $cell (ABC script [dict get $n script]), scripts/kitnet.tcl\n"
+    set t "// [modname $cell]: the kit network of $cell ([dict get $n form], ABC script [dict get $n script]), scripts/kitnet.tcl\n"
     append t "module [modname $cell]([join [dict keys [dict get $n ports]] {, }]);\n"
     dict for {p dir} [dict get $n ports] { append t "  $dir $p;\n" }
     foreach x $wires { if {$x ni {CONST0 CONST1}} { append t "  wire $x;\n" } }
@@ -408,7 +421,7 @@ proc our_mean {cell corner} {
     return [expr {[tcl::mathop::+ {*}$v] / [llength $v]}]
 }
 
-set tsv [list [join {cell network kit_cells n_cells sites delay_ns abc_script corner state out leakage_A vpb_share} \t]]
+set tsv [list [join {cell network kit_cells n_cells sites delay_ns verilog_form abc_script corner state out leakage_A vpb_share} \t]]
 foreach cell $all {
     set b [dict get $netof $cell]
     set n [dict get $net $b]
@@ -416,7 +429,7 @@ foreach cell $all {
         dict for {s r} [dict get $leak $b $corner] {
             lassign $r lbl o total share
             lappend tsv [join [list $cell [modname $b] [join [dict get $n cells] " "] [llength [dict get $n insts]] \
-                [dict get $n sites] [format %.4f [dict get $n delay]] [dict get $n script] $corner $lbl $o \
+                [dict get $n sites] [format %.4f [dict get $n delay]] [dict get $n form] [dict get $n script] $corner $lbl $o \
                 [format %.4e $total] [format %.3f $share]] \t]
         }
     }
@@ -427,10 +440,12 @@ set md "# The nearest kit reference of the cells with no kit counterpart\n\n"
 append md "Written by `make test` (`scripts/kitnet.tcl`, `tests/checks/70_kitnet.sh`); never edited by hand.\
     Issue 14: a cell whose declared function no kit cell has is compared with the smallest network of\
     `sky130_fd_sc_hd` cells with that function. Each network is built from the declared function\
-    (`cells/cells.tcl`): a sum of products (`function_sum_of_products`) in Verilog, mapped by Yosys and ABC to\
-    the kit tt Liberty without the cells of ORFS sky130hd's `DONT_USE_CELLS`\
+    (`cells/cells.tcl`): a sum of products (`function_sum_of_products`) in Verilog, written twice (`sop`: its\
+    terms in order, `sop_rev`: reversed, since ABC's result depends on the structure it starts from), mapped by\
+    one Yosys run with ABC to the kit tt Liberty without the cells of ORFS sky130hd's `DONT_USE_CELLS`\
     ([llength $dont_use] cells, read from `\$FLOW_HOME/platforms/sky130hd/config.mk`). Five area-oriented ABC\
-    scripts are tried and the network of fewest sites kept (then fewest cells, then the first script):\n\n"
+    scripts run on each form and the network of fewest sites is kept (then fewest cells, then the first form\
+    and script). It is the smallest network this search finds, not a proven minimum:\n\n"
 foreach {name script} $kitnet_scripts { append md "- `$name`: `$script`\n" }
 append md "\nArea: the kit cells' LEF widths summed, in sites of 0.46 um. Leakage: ngspice on the network as a\
     whole, each kit cell from the kit's SPICE netlist, at tt (25 C, 1.80 V) and ss (100 C, 1.60 V),\
@@ -444,7 +459,7 @@ append md "\nArea: the kit cells' LEF widths summed, in sites of 0.46 um. Leakag
     from the build, leakage (R+C extracted) from `reports/leakage.csv` where the leakage bench has the\
     cell (`-` where not). Targets (area at most 0.7x the network, lp 1.5x; leakage 0.5x, lp 0.25x): `kitnet_*` in `cells/targets.tcl`,\
     rows not met in `reports/unmet.md`. Per state: `reports/kitnet.tsv`.\n\n"
-append md "| cell | kit network | kit cells | sites | ours (sites) | leakage tt (pA) | ours tt (pA) | leakage ss (pA) | ours ss (pA) | delay tt (ns) | worst path | ABC script |\n"
+append md "| cell | kit network | kit cells | sites | ours (sites) | leakage tt (pA) | ours tt (pA) | leakage ss (pA) | ours ss (pA) | delay tt (ns) | worst path | form, ABC script |\n"
 append md "|---|---|---|---|---|---|---|---|---|---|---|---|\n"
 foreach cell $all {
     set b [dict get $netof $cell]; set n [dict get $net $b]
@@ -453,11 +468,13 @@ foreach cell $all {
     append md "| $cell | [modname $b] | [join [dict get $n cells] {, }] | [dict get $n sites] | [expr {$os eq "" ? "-" : $os}] |\
         [format %.2f [expr {[mean_leak $b tt]*1e12}]] | [expr {$ot eq "" ? "-" : [format %.2f [expr {$ot*1e12}]]}] |\
         [format %.2f [expr {[mean_leak $b ss]*1e12}]] | [expr {$oss eq "" ? "-" : [format %.2f [expr {$oss*1e12}]]}] |\
-        [format %.3f [dict get $n delay]] | [dict get $n path] | [dict get $n script] |\n"
+        [format %.3f [dict get $n delay]] | [dict get $n path] | [dict get $n form], [dict get $n script] |\n"
 }
-append md "\n## Every ABC script (sites / cells)\n\n| network | [join [dict keys $kitnet_scripts] { | }] |\n|---[string repeat |--- [dict size $kitnet_scripts]]|\n"
+append md "\n## Every form and ABC script (sites / cells)\n\n| network | form | [join [dict keys $kitnet_scripts] { | }] |\n|---|---[string repeat |--- [dict size $kitnet_scripts]]|\n"
 foreach cell $cells {
-    append md "| [modname $cell] | [join [lmap {k x} [dict get $tries $cell] {string cat [lindex $x 0] " / " [lindex $x 1]}] { | }] |\n"
+    dict for {form t} [dict get $tries $cell] {
+        append md "| [modname $cell] | $form | [join [lmap {k x} $t {string cat [lindex $x 0] " / " [lindex $x 1]}] { | }] |\n"
+    }
 }
 append md "\n## Leakage per input state (pA)\n"
 foreach cell $cells {
@@ -488,7 +505,7 @@ write_text [file join $reports kitnet.md] $md
 foreach cell $cells {
     set n [dict get $net $cell]
     puts [format "KITNET %s: %s (%d cells, %d sites, ABC %s), leakage tt %.2f pA ss %.2f pA (mean of %d states, levels ok), delay %.3f ns (%s)" \
-        $cell [join [dict get $n cells] " "] [llength [dict get $n insts]] [dict get $n sites] [dict get $n script] \
+        $cell [join [dict get $n cells] " "] [llength [dict get $n insts]] [dict get $n sites] "[dict get $n form] [dict get $n script]" \
         [expr {[mean_leak $cell tt]*1e12}] [expr {[mean_leak $cell ss]*1e12}] [dict size [dict get $leak $cell tt]] \
         [dict get $n delay] [dict get $n path]]
 }

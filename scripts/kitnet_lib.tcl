@@ -90,13 +90,17 @@ proc kitnet_cells {libtext pinmap declared} {
 proc kitnet_modname {cell} { return "kitnet_[regsub {^ils_hd__} $cell {}]" }
 
 # One Verilog module of function FN (each output an assign of its sum of
-# products, function_sum_of_products) named MODULE -> text
-proc kitnet_function_verilog {module fn} {
+# products, function_sum_of_products) named MODULE -> text.  ORDER forward
+# writes the terms in function_sum_of_products' order, reverse backwards
+# (the same function; ABC's result depends on the structure it starts from).
+proc kitnet_function_verilog {module fn {order forward}} {
+    if {$order ni {forward reverse}} { error "term order must be forward or reverse, not $order" }
     set outs [function_outputs $fn]
     set ports [concat [lmap p [dict get $fn inputs] {string cat "input " $p}] [lmap o $outs {string cat "output " $o}]]
     set v "module $module\([join $ports {, }]);\n"
     foreach o $outs {
         set sop [function_sum_of_products [kitnet_output_function $fn $o]]
+        if {$order eq "reverse"} { set sop [lreverse $sop] }
         if {$sop eq {}} { set rhs "1'b0"
         } elseif {$sop eq {{}}} { set rhs "1'b1"
         } else { set rhs [join [lmap t $sop {string cat "(" [join $t " & "] ")"}] " | "] }

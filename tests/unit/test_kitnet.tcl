@@ -51,9 +51,9 @@ check "with the lp variant of th2of4 (not maj3lp's)" {$all eq {kn_th2of4 kn_mino
 check "the lp variant shares its base's network" {[dict get $netof kn_th2of4lp] eq "kn_th2of4" && [dict get $netof kn_th2of4] eq "kn_th2of4"}
 
 # --- the Verilog of a function: its sum of products, every state right
-proc verilog_ok {cell} {
+proc verilog_ok {cell {order forward}} {
     set fn [cell_function $cell]
-    set v [kitnet_function_verilog m $fn]
+    set v [kitnet_function_verilog m $fn $order]
     set ins [dict get $fn inputs]
     if {![string match "module m(input *);\n*endmodule\n" $v]} { return 0 }
     foreach o [function_outputs $fn] {
@@ -69,6 +69,14 @@ proc verilog_ok {cell} {
 }
 check "th2of4: ports and sum of products right in all 16 states" {[verilog_ok kn_th2of4]}
 check "minority: right in all 8 states" {[verilog_ok kn_minority]}
+check "th2of4 and minority, terms reversed: right in every state" {[verilog_ok kn_th2of4 reverse] && [verilog_ok kn_minority reverse]}
+proc terms {cell order} {
+    regexp {assign X = ([^;]*);} [kitnet_function_verilog m [cell_function $cell] $order] -> rhs
+    split [string map {" | " |} $rhs] |
+}
+check "reverse: the same terms, the other way round" {[terms kn_th2of4 reverse] eq [lreverse [terms kn_th2of4 forward]] &&
+    [terms kn_th2of4 reverse] ne [terms kn_th2of4 forward]}
+fails "an unknown term order: error" {kitnet_function_verilog m [cell_function kn_th2of4] sideways} "term order must be forward or reverse, not sideways"
 check "th2of4: six terms of two" {[regexp {assign X = (\([A-D] & [A-D]\)( \| )?){6};} [kitnet_function_verilog m [cell_function kn_th2of4]]]}
 check "a tie: a constant" {[string first "assign HI = 1'b1;" [kitnet_function_verilog m [cell_function kn_tiehi]]] >= 0}
 check "module names without the library prefix" {[kitnet_modname ils_hd__maj5_1] eq "kitnet_maj5_1"}

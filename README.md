@@ -260,12 +260,14 @@ It picks the cells itself: every cell whose declared function differs from
 its nearest kit cell's Liberty function (pins mapped as in
 `scripts/sim/kitmap.tcl`). It never takes a network drawn by hand. Each
 declared function becomes a Verilog sum of products
-(`function_sum_of_products`). One Yosys run maps it to the kit tt Liberty,
-leaving out ORFS sky130hd's `DONT_USE_CELLS`, which it reads from
+(`function_sum_of_products`), written twice: once with its terms in order
+and once reversed. One Yosys run maps both to the kit tt Liberty, leaving
+out ORFS sky130hd's `DONT_USE_CELLS`, which it reads from
 `$FLOW_HOME/platforms/sky130hd/config.mk`. It tries five area-oriented ABC
-scripts (`map -a`, `amap`, `&nf -a`, and `&deepsyn` with fixed iterations
-and seed before `amap` or `&nf -a`) and keeps the network with the fewest
-sites, whose widths come from the kit LEF. ngspice simulates each network
+scripts on each (`map -a`, `amap`, `&nf -a`, and `&deepsyn` with fixed
+iterations and seed before `amap` or `&nf -a`) and keeps the network with
+the fewest sites, whose widths come from the kit LEF. That is the smallest
+network this search finds, not a proven minimum. ngspice simulates each network
 as a whole from the kit's SPICE netlist at tt and ss, with the same
 conventions as `scripts/sim/sim.tcl`, in one session per corner, giving its
 leakage in every input state. In every state the network's output must
@@ -273,8 +275,8 @@ match the declared function, or the check fails. The check also runs once
 more with two networks swapped and must see that fail. OpenSTA with the kit
 Liberty gives the worst delay at 0.05 ns slew and 5 fF.
 Today's networks: th2of4 `a211oi_1 x2 + nor2_1` and th3of4
-`o211ai_1 x2 + nand2_1`, 15 sites each; maj5 `maj3_1(D, a22o_1, o22a_1)`,
-22 sites. The targets (area at most 0.7x the network, and leakage against
+`o211ai_1 x2 + nand2_1`, 15 sites each; maj5 `a222oi_1 + nor2_1 x2 +
+o22a_1`, 21 sites. The targets (area at most 0.7x the network, and leakage against
 it) are `kitnet_*` in `cells/targets.tcl`.
 
 ## Figures not yet met and releases

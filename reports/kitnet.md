@@ -1,6 +1,6 @@
 # The nearest kit reference of the cells with no kit counterpart
 
-Written by `make test` (`scripts/kitnet.tcl`, `tests/checks/70_kitnet.sh`); never edited by hand. Issue 14: a cell whose declared function no kit cell has is compared with the smallest network of `sky130_fd_sc_hd` cells with that function. Each network is built from the declared function (`cells/cells.tcl`): a sum of products (`function_sum_of_products`) in Verilog, mapped by Yosys and ABC to the kit tt Liberty without the cells of ORFS sky130hd's `DONT_USE_CELLS` (36 cells, read from `$FLOW_HOME/platforms/sky130hd/config.mk`). Five area-oriented ABC scripts are tried and the network of fewest sites kept (then fewest cells, then the first script):
+Written by `make test` (`scripts/kitnet.tcl`, `tests/checks/70_kitnet.sh`); never edited by hand. Issue 14: a cell whose declared function no kit cell has is compared with the smallest network of `sky130_fd_sc_hd` cells with that function. Each network is built from the declared function (`cells/cells.tcl`): a sum of products (`function_sum_of_products`) in Verilog, written twice (`sop`: its terms in order, `sop_rev`: reversed, since ABC's result depends on the structure it starts from), mapped by one Yosys run with ABC to the kit tt Liberty without the cells of ORFS sky130hd's `DONT_USE_CELLS` (36 cells, read from `$FLOW_HOME/platforms/sky130hd/config.mk`). Five area-oriented ABC scripts run on each form and the network of fewest sites is kept (then fewest cells, then the first form and script). It is the smallest network this search finds, not a proven minimum:
 
 - `map_a`: `strash; dch -f; map -a; topo`
 - `amap`: `strash; dch -f; amap; topo`
@@ -10,22 +10,25 @@ Written by `make test` (`scripts/kitnet.tcl`, `tests/checks/70_kitnet.sh`); neve
 
 Area: the kit cells' LEF widths summed, in sites of 0.46 um. Leakage: ngspice on the network as a whole, each kit cell from the kit's SPICE netlist, at tt (25 C, 1.80 V) and ss (100 C, 1.60 V), `.lib combined/sky130.lib.spice`, gmin 1e-15, each kit cell on its own VPWR VPB VGND VNB sources, one session per corner: the current out of VPWR and VPB, mean over every input state. The kit netlist has no junction areas, so at ss (where junctions are about half of an extracted cell's leakage, issue 17) a ratio of ours (R+C extracted) to the network reads high, as `leak_ss_*` against the kit cell does. In every state at both corners the network's output is at the level of the declared function (a wrong mapping fails the check). Delay: OpenSTA with the kit tt Liberty, worst input-to-output arrival at 0.05 ns input transition and 5 fF load (the datasheets' point). lp variants share their base cell's network. Ours beside it: sites from the build, leakage (R+C extracted) from `reports/leakage.csv` where the leakage bench has the cell (`-` where not). Targets (area at most 0.7x the network, lp 1.5x; leakage 0.5x, lp 0.25x): `kitnet_*` in `cells/targets.tcl`, rows not met in `reports/unmet.md`. Per state: `reports/kitnet.tsv`.
 
-| cell | kit network | kit cells | sites | ours (sites) | leakage tt (pA) | ours tt (pA) | leakage ss (pA) | ours ss (pA) | delay tt (ns) | worst path | ABC script |
+| cell | kit network | kit cells | sites | ours (sites) | leakage tt (pA) | ours tt (pA) | leakage ss (pA) | ours ss (pA) | delay tt (ns) | worst path | form, ABC script |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ils_hd__th2of4_1 | kitnet_th2of4_1 | a211oi_1, a211oi_1, nor2_1 | 15 | 19 | 2.18 | - | 7.65 | - | 0.300 | B -> X | map_a |
-| ils_hd__th3of4_1 | kitnet_th3of4_1 | nand2_1, o211ai_1, o211ai_1 | 15 | 19 | 3.80 | - | 5.08 | - | 0.247 | B -> X | map_a |
-| ils_hd__maj5_1 | kitnet_maj5_1 | a22o_1, maj3_1, o22a_1 | 22 | 31 | 7.59 | - | 11.22 | - | 0.569 | C -> X | deep_nf_a |
-| ils_hd__th2of4lp_1 | kitnet_th2of4_1 | a211oi_1, a211oi_1, nor2_1 | 15 | 20 | 2.18 | - | 7.65 | - | 0.300 | B -> X | map_a |
-| ils_hd__th3of4lp_1 | kitnet_th3of4_1 | nand2_1, o211ai_1, o211ai_1 | 15 | 20 | 3.80 | - | 5.08 | - | 0.247 | B -> X | map_a |
-| ils_hd__maj5lp_1 | kitnet_maj5_1 | a22o_1, maj3_1, o22a_1 | 22 | 32 | 7.59 | - | 11.22 | - | 0.569 | C -> X | deep_nf_a |
+| ils_hd__th2of4_1 | kitnet_th2of4_1 | a211oi_1, a211oi_1, nor2_1 | 15 | 19 | 2.18 | - | 7.65 | - | 0.300 | B -> X | sop, map_a |
+| ils_hd__th3of4_1 | kitnet_th3of4_1 | nand2_1, o211ai_1, o211ai_1 | 15 | 19 | 3.80 | - | 5.08 | - | 0.247 | B -> X | sop, map_a |
+| ils_hd__maj5_1 | kitnet_maj5_1 | a222oi_1, nor2_1, nor2_1, o22a_1 | 21 | 31 | 5.09 | - | 11.87 | - | 0.529 | E -> X | sop_rev, deep_amap |
+| ils_hd__th2of4lp_1 | kitnet_th2of4_1 | a211oi_1, a211oi_1, nor2_1 | 15 | 20 | 2.18 | - | 7.65 | - | 0.300 | B -> X | sop, map_a |
+| ils_hd__th3of4lp_1 | kitnet_th3of4_1 | nand2_1, o211ai_1, o211ai_1 | 15 | 20 | 3.80 | - | 5.08 | - | 0.247 | B -> X | sop, map_a |
+| ils_hd__maj5lp_1 | kitnet_maj5_1 | a222oi_1, nor2_1, nor2_1, o22a_1 | 21 | 32 | 5.09 | - | 11.87 | - | 0.529 | E -> X | sop_rev, deep_amap |
 
-## Every ABC script (sites / cells)
+## Every form and ABC script (sites / cells)
 
-| network | map_a | amap | nf_a | deep_amap | deep_nf_a |
-|---|---|---|---|---|---|
-| kitnet_th2of4_1 | 15 / 3 | 16 / 4 | 15 / 3 | 16 / 4 | 15 / 3 |
-| kitnet_th3of4_1 | 15 / 3 | 15 / 3 | 15 / 3 | 16 / 4 | 15 / 3 |
-| kitnet_maj5_1 | 39 / 9 | 44 / 10 | 38 / 6 | 22 / 5 | 22 / 3 |
+| network | form | map_a | amap | nf_a | deep_amap | deep_nf_a |
+|---|---|---|---|---|---|---|
+| kitnet_th2of4_1 | sop | 15 / 3 | 16 / 4 | 15 / 3 | 16 / 4 | 15 / 3 |
+| kitnet_th2of4_1 | sop_rev | 15 / 3 | 16 / 4 | 15 / 3 | 16 / 4 | 15 / 3 |
+| kitnet_th3of4_1 | sop | 15 / 3 | 15 / 3 | 15 / 3 | 16 / 4 | 15 / 3 |
+| kitnet_th3of4_1 | sop_rev | 15 / 3 | 16 / 4 | 15 / 3 | 16 / 4 | 15 / 3 |
+| kitnet_maj5_1 | sop | 39 / 9 | 44 / 10 | 38 / 6 | 22 / 5 | 22 / 3 |
+| kitnet_maj5_1 | sop_rev | 29 / 8 | 28 / 7 | 28 / 7 | 21 / 4 | 21 / 5 |
 
 ## Leakage per input state (pA)
 
@@ -46,10 +49,10 @@ Mean per kit cell (the states it sees in the network): u0 a211oi_1 0.86 / 1.80 p
 | A=1 B=0 C=0 D=0 | 0 | 0.569 | 8.671 |
 | A=1 B=0 C=0 D=1 | 1 | 1.865 | 6.790 |
 | A=1 B=0 C=1 D=0 | 1 | 0.449 | 6.503 |
-| A=1 B=0 C=1 D=1 | 1 | 1.863 | 6.265 |
+| A=1 B=0 C=1 D=1 | 1 | 1.864 | 6.265 |
 | A=1 B=1 C=0 D=0 | 1 | 1.919 | 6.853 |
 | A=1 B=1 C=0 D=1 | 1 | 3.279 | 6.497 |
-| A=1 B=1 C=1 D=0 | 1 | 1.863 | 6.265 |
+| A=1 B=1 C=1 D=0 | 1 | 1.864 | 6.265 |
 | A=1 B=1 C=1 D=1 | 1 | 3.279 | 6.374 |
 
 ### kitnet_th3of4_1 (nand2_1, o211ai_1, o211ai_1)
@@ -60,10 +63,10 @@ Mean per kit cell (the states it sees in the network): u0 o211ai_1 0.84 / 1.73 p
 |---|---|---|---|
 | A=0 B=0 C=0 D=0 | 0 | 3.098 | 1.981 |
 | A=0 B=0 C=0 D=1 | 0 | 3.130 | 2.472 |
-| A=0 B=0 C=1 D=0 | 0 | 3.119 | 2.503 |
+| A=0 B=0 C=1 D=0 | 0 | 3.119 | 2.504 |
 | A=0 B=0 C=1 D=1 | 0 | 3.276 | 6.416 |
-| A=0 B=1 C=0 D=0 | 0 | 3.119 | 2.503 |
-| A=0 B=1 C=0 D=1 | 0 | 3.297 | 5.902 |
+| A=0 B=1 C=0 D=0 | 0 | 3.119 | 2.504 |
+| A=0 B=1 C=0 D=1 | 0 | 3.297 | 5.903 |
 | A=0 B=1 C=1 D=0 | 0 | 3.281 | 7.076 |
 | A=0 B=1 C=1 D=1 | 1 | 3.380 | 7.499 |
 | A=1 B=0 C=0 D=0 | 0 | 3.130 | 2.472 |
@@ -75,41 +78,41 @@ Mean per kit cell (the states it sees in the network): u0 o211ai_1 0.84 / 1.73 p
 | A=1 B=1 C=1 D=0 | 1 | 3.376 | 6.839 |
 | A=1 B=1 C=1 D=1 | 1 | 9.125 | 4.004 |
 
-### kitnet_maj5_1 (a22o_1, maj3_1, o22a_1)
+### kitnet_maj5_1 (a222oi_1, nor2_1, nor2_1, o22a_1)
 
-Mean per kit cell (the states it sees in the network): u0 a22o_1 2.00 / 4.16 pA; u1 o22a_1 2.00 / 4.38 pA; u2 maj3_1 3.59 / 2.68 pA (tt / ss).
+Mean per kit cell (the states it sees in the network): u0 o22a_1 2.00 / 4.38 pA; u1 nor2_1 0.93 / 1.64 pA; u2 a222oi_1 1.36 / 2.74 pA; u3 nor2_1 0.79 / 3.11 pA (tt / ss).
 
 | state | X | tt | ss |
 |---|---|---|---|
-| A=0 B=0 C=0 D=0 E=0 | 0 | 4.756 | 3.811 |
-| A=0 B=0 C=0 D=0 E=1 | 0 | 5.015 | 9.695 |
-| A=0 B=0 C=0 D=1 E=0 | 0 | 4.792 | 3.956 |
-| A=0 B=0 C=0 D=1 E=1 | 0 | 5.051 | 9.840 |
-| A=0 B=0 C=1 D=0 E=0 | 0 | 5.023 | 10.451 |
-| A=0 B=0 C=1 D=0 E=1 | 0 | 5.139 | 10.626 |
-| A=0 B=0 C=1 D=1 E=0 | 0 | 5.059 | 10.596 |
-| A=0 B=0 C=1 D=1 E=1 | 1 | 6.113 | 13.369 |
-| A=0 B=1 C=0 D=0 E=0 | 0 | 5.011 | 9.034 |
-| A=0 B=1 C=0 D=0 E=1 | 0 | 6.565 | 10.254 |
-| A=0 B=1 C=0 D=1 E=0 | 0 | 5.047 | 9.179 |
-| A=0 B=1 C=0 D=1 E=1 | 1 | 9.675 | 13.549 |
-| A=0 B=1 C=1 D=0 E=0 | 0 | 3.718 | 9.679 |
-| A=0 B=1 C=1 D=0 E=1 | 1 | 11.808 | 12.693 |
-| A=0 B=1 C=1 D=1 E=0 | 1 | 4.692 | 12.422 |
-| A=0 B=1 C=1 D=1 E=1 | 1 | 11.807 | 12.614 |
-| A=1 B=0 C=0 D=0 E=0 | 0 | 5.027 | 11.112 |
-| A=1 B=0 C=0 D=0 E=1 | 0 | 6.559 | 11.573 |
-| A=1 B=0 C=0 D=1 E=0 | 0 | 5.064 | 11.257 |
-| A=1 B=0 C=0 D=1 E=1 | 1 | 7.533 | 14.316 |
-| A=1 B=0 C=1 D=0 E=0 | 0 | 3.742 | 11.001 |
-| A=1 B=0 C=1 D=0 E=1 | 1 | 11.915 | 12.658 |
-| A=1 B=0 C=1 D=1 E=0 | 1 | 6.852 | 14.296 |
-| A=1 B=0 C=1 D=1 E=1 | 1 | 11.914 | 12.579 |
-| A=1 B=1 C=0 D=0 E=0 | 0 | 5.139 | 10.626 |
-| A=1 B=1 C=0 D=0 E=1 | 1 | 13.224 | 12.980 |
-| A=1 B=1 C=0 D=1 E=0 | 1 | 6.113 | 13.369 |
-| A=1 B=1 C=0 D=1 E=1 | 1 | 13.223 | 12.901 |
-| A=1 B=1 C=1 D=0 E=0 | 1 | 10.499 | 12.371 |
-| A=1 B=1 C=1 D=0 E=1 | 1 | 13.221 | 12.008 |
-| A=1 B=1 C=1 D=1 E=0 | 1 | 10.499 | 12.292 |
-| A=1 B=1 C=1 D=1 E=1 | 1 | 13.220 | 11.929 |
+| A=0 B=0 C=0 D=0 E=0 | 0 | 3.451 | 8.725 |
+| A=0 B=0 C=0 D=0 E=1 | 0 | 3.716 | 15.370 |
+| A=0 B=0 C=0 D=1 E=0 | 0 | 3.719 | 16.038 |
+| A=0 B=0 C=0 D=1 E=1 | 0 | 2.314 | 13.293 |
+| A=0 B=0 C=1 D=0 E=0 | 0 | 3.707 | 14.621 |
+| A=0 B=0 C=1 D=0 E=1 | 0 | 5.131 | 13.233 |
+| A=0 B=0 C=1 D=1 E=0 | 0 | 6.551 | 14.188 |
+| A=0 B=0 C=1 D=1 E=1 | 1 | 6.642 | 11.387 |
+| A=0 B=1 C=0 D=0 E=0 | 0 | 3.704 | 13.953 |
+| A=0 B=1 C=0 D=0 E=1 | 0 | 3.711 | 12.277 |
+| A=0 B=1 C=0 D=1 E=0 | 0 | 5.131 | 13.233 |
+| A=0 B=1 C=0 D=1 E=1 | 1 | 5.226 | 11.101 |
+| A=0 B=1 C=1 D=0 E=0 | 0 | 2.319 | 11.997 |
+| A=0 B=1 C=1 D=0 E=1 | 1 | 5.318 | 11.145 |
+| A=0 B=1 C=1 D=1 E=0 | 1 | 6.734 | 11.431 |
+| A=0 B=1 C=1 D=1 E=1 | 1 | 6.641 | 10.563 |
+| A=1 B=0 C=0 D=0 E=0 | 0 | 3.385 | 5.592 |
+| A=1 B=0 C=0 D=0 E=1 | 0 | 3.650 | 12.237 |
+| A=1 B=0 C=0 D=1 E=0 | 0 | 3.653 | 12.906 |
+| A=1 B=0 C=0 D=1 E=1 | 1 | 3.837 | 13.544 |
+| A=1 B=0 C=1 D=0 E=0 | 0 | 3.641 | 11.489 |
+| A=1 B=0 C=1 D=0 E=1 | 1 | 6.535 | 11.423 |
+| A=1 B=0 C=1 D=1 E=0 | 1 | 7.951 | 11.709 |
+| A=1 B=0 C=1 D=1 E=1 | 1 | 7.948 | 10.737 |
+| A=1 B=1 C=0 D=0 E=0 | 0 | 3.637 | 10.820 |
+| A=1 B=1 C=0 D=0 E=1 | 1 | 5.119 | 11.136 |
+| A=1 B=1 C=0 D=1 E=0 | 1 | 6.535 | 11.423 |
+| A=1 B=1 C=0 D=1 E=1 | 1 | 6.532 | 10.451 |
+| A=1 B=1 C=1 D=0 E=0 | 1 | 3.855 | 12.256 |
+| A=1 B=1 C=1 D=0 E=1 | 1 | 6.533 | 10.469 |
+| A=1 B=1 C=1 D=1 E=0 | 1 | 7.949 | 10.755 |
+| A=1 B=1 C=1 D=1 E=1 | 1 | 7.947 | 10.331 |
