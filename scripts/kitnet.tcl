@@ -32,8 +32,9 @@
 #  3. Area: the kit cells' widths (kit LEF) summed, in sites of 0.46 um.
 #  4. Leakage and levels: ngspice, one session per corner (tt 25 C 1.80 V,
 #     ss 100 C 1.60 V; .lib combined/sky130.lib.spice CORNER; gmin 1e-15),
-#     every network as a whole from the kit's SPICE netlist, each with its
-#     own VPWR VPB VGND VNB sources; one .op per input state.  Every
+#     every network as a whole from the kit's SPICE netlist, each kit cell
+#     on its own VPWR VPB VGND VNB sources (the network's leakage is their
+#     sum, each cell's share is reported); one .op per input state.  Every
 #     network's output must be at the declared level (within 10 % of the
 #     rail) in every state at both corners, or the run fails: a wrong
 #     mapping fails loud.  Leakage = current out of VPWR and VPB.
