@@ -29,6 +29,9 @@
 #   bench        cell NAME|every, column COL: reports/bench.tsv (make bench)
 #   ci_time      cores N: the wall time of .ci/run (a clean make test), on
 #                N cores; checked by .ci/run itself, which knows its time
+#   vmin         cells S: our DC lowest supply minus the nearest kit cell's
+#                (both extracted, tt, 25 mV steps), per cell, from
+#                BUILD/sim/vmin.result (scripts/sim/vmin.tcl)
 #   unmeasured   subject S, why W: a figure no check measures yet; always
 #                a row ("not measured") until a measure replaces it
 
@@ -64,8 +67,8 @@ target leak_ss_lp {
     report  reports/longl.md
 }
 # Like for like (issue 17): against the kit cell's own layout extracted as
-# ours are, the column kit_extracted_leakage_A of reports/leakage.csv.
-# Until the leakage bench writes that column these are "not measured".
+# ours are (checks/extract_kit_rc.sh), the column kit_extracted_leakage_A of
+# reports/leakage.csv (scripts/sim/sim.tcl, scripts/sim/report.tcl).
 target leakx_tt_standard {
     figure  "standby leakage at tt, ours / nearest kit cell extracted from its layout like ours"
     measure {kind leakage corner tt cells standard reference kit_extracted_leakage_A}
@@ -96,7 +99,7 @@ target leakx_ss_lp {
 }
 target vmin_lp {
     figure  "DC lowest supply (tt 25 C, 25 mV steps, every state within 10 % of the rails), lp variant minus its kit cell, both extracted"
-    measure {kind unmeasured subject "every lp variant" why "no check measures the DC lowest supply yet"}
+    measure {kind vmin cells lp}
     cmp le bound 25 unit " mV"
     source  "issue 17 goal 4 (lp variants no higher than the kit cell's plus 25 mV)"
     report  reports/sim.md

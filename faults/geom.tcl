@@ -10,6 +10,9 @@
 #            n-diffusion strip between two series gates is erased
 #   finger   the n-diffusion contact of the last fold finger (end of row)
 #   swap     labels ARG (default "A B") exchanged
+#   gate_l   the first pfet's gate (scpmoshvt) shortened to L = ARG um
+#            (default 0.30): the gate's right edge moves left, pdiff in
+#            its place, so only that device's L changes
 # Exit 1 with "FAIL: ..." when the layout has no such place.
 set um 0.005   ;# one internal unit
 proc fail {msg} { puts "FAIL: $msg"; exit 1 }
@@ -224,6 +227,24 @@ switch -- $kind {
         label_of $labels $a; label_of $labels $b
         puts [dict create ops [list [list relabel $a $b] [list relabel $b $a]] \
             what "port labels $a and $b exchanged"]
+    }
+    gate_l {
+        set want [expr {$arg eq "" ? 0.30 : $arg}]
+        set gates [lsearch -all -inline -index 0 $rects scpmoshvt]
+        if {![llength $gates]} { fail "no pfet gate (scpmoshvt)" }
+        lassign [lindex [lsort -integer -index 1 $gates] 0] - gx1 - gx2 -
+        # every rect of that gate column (a gate may be stored in pieces)
+        set col [lsearch -all -inline -regexp $gates "^scpmoshvt $gx1 -?\\d+ $gx2 "]
+        set l [expr {$gx2 - $gx1}]
+        set new [expr {round($want / $um)}]
+        if {$new <= 0 || $new >= $l} { fail "pfet gate at x=[um $gx1] has L [um $l] um: cannot shorten it to $want um" }
+        set ops {}
+        foreach r $col {
+            lassign $r - x1 y1 x2 y2
+            lappend ops [list erase scpmoshvt [expr {$x1 + $new}] $y1 $x2 $y2] [list paint pdiff [expr {$x1 + $new}] $y1 $x2 $y2]
+        }
+        puts [dict create ops $ops \
+            what "pfet gate at x=[um $gx1]..[um $gx2] um ([llength $col] rects): L [um $l] -> [um $new] um, its right edge moved left, pdiff in its place"]
     }
     default { fail "unknown fault kind $kind" }
 }

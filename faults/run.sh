@@ -1,6 +1,6 @@
 #!/bin/bash
 # Fault campaign (issue 6).  Usage: faults/run.sh BUILD FAULT...
-#   FAULT: 1..8 or "all".  Copies cells from BUILD into BUILD/faults/fN/
+#   FAULT: 1..9 or "all".  Copies cells from BUILD into BUILD/faults/fN/
 #   {good,bad}, damages the bad copy (faults/apply.tcl in Magic, with the
 #   edit computed by faults/geom.tcl from the .mag), and runs the check that
 #   should catch it on both.  A fault passes only if every named check FAILS
@@ -19,7 +19,7 @@ BUILD=$(realpath "$1"); shift
 FB=$BUILD/faults; mkdir -p "$FB"
 TSV=$FB/results.tsv; touch "$TSV"
 MAGICRC=$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
-ids=$*; [ "$ids" = all ] && ids="1 2 3 4 5 6 7 8"
+ids=$*; [ "$ids" = all ] && ids="1 2 3 4 5 6 7 8 9"
 
 # --- helpers ---------------------------------------------------------------
 # copy DIR CELL: fresh copy of CELL's .mag and schematic netlist in DIR
@@ -69,7 +69,8 @@ expect() {
 # lvs: lvs.sh also prints the report's Mismatch / no matching pin lines
 lvs()   { checks/extract.sh "$1" "$2" || return 1
           checks/lvs.sh "$1/lvs/$2.ext.spice" "$1/netlist/$2.spice" "$2" "$1/lvs/$2.lvs"; }
-sim()   { checks/extract_rc.sh "$1" "$2" && tclsh scripts/sim/sim.tcl "$1" tt --out "$1/sim" "$2"; }
+# (the kit cells extracted like ours come from the build: mk/sim.mk's kit-rc)
+sim()   { checks/extract_rc.sh "$1" "$2" && tclsh scripts/sim/sim.tcl "$1" tt --out "$1/sim" --kit-rc "$BUILD/kit/rc" "$2"; }
 kdrc()  { checks/klayout_drc.sh "$1/gds/$2.gds" "$2" "$1/gds/$2.lyrdb"; }
 mdrc()  { checks/drc_tapped.sh "$1" "$2"; }
 
@@ -117,6 +118,11 @@ f7() {  # a LEF pin moved off its layout shape: LEF vs layout check
 }
 f8() {  # a Liberty delay halved: regenerated-equals-committed and re-simulation
   source faults/views.sh; fault_lib
+}
+f9() {  # one pfet of an lp variant built with the wrong L: LVS property error
+  local c=ils_hd__tw211lp_1
+  prepare f9 $c gate_l 0.30 || return 1; echo "  edit: $WHAT"
+  expect "9 lp pfet L 0.35 -> 0.30 um" $c lvs "LVS $c: FAIL \(property errors|^ *l circuit1: " -- lvs @ $c
 }
 
 # --- run -------------------------------------------------------------------

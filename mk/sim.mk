@@ -1,11 +1,17 @@
 # Views and simulation (issue 3): behavioural Verilog, R+C extraction,
 # ngspice per corner (levels, arcs, delays, leakage), reports, datasheets.
 #   make lib/ils_hd.v   behavioural Verilog from the declared functions
-#   make sim            reports/sim.md and reports/leakage.csv
+#   make sim            reports/sim.md and reports/leakage.csv (with the
+#                       nearest kit cells extracted from their own layouts
+#                       like ours, BUILD/kit/rc, and the DC lowest supply)
 #   make datasheets     reports/datasheets/CELL.md (+ PNG if < 60 kB)
 SIM_CORNERS := tt ss
 SIM_SRC := scripts/sim/sim.tcl scripts/sim/common.tcl scripts/sim/kitmap.tcl cells/cells.tcl src/function.tcl
 CELL_GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
+# the nearest kit cells, and the kit's inv_1 (the bench's soundness check)
+KIT_CELLS := $(sort $(shell tclsh scripts/cells_list.tcl kit) sky130_fd_sc_hd__inv_1)
+KIT_RC := $(KIT_CELLS:%=$(BUILD)/kit/rc/%.spice)
+CELL_RC := $(CELLS:%=$(BUILD)/rc/%.spice)
 PNG_MAX := 60000
 
 #   (specify delays from the committed tt Liberty, `make views`)
@@ -16,14 +22,25 @@ lib/ils_hd.v: $(CELL_GDS) scripts/verilog.tcl scripts/sim/common.tcl scripts/sim
 $(BUILD)/rc/%.spice: $(BUILD)/gds/%.gds checks/extract_rc.sh checks/extract_rc.tcl checks/rc_canon.tcl
 	@checks/extract_rc.sh $(BUILD) $*
 
+# a kit cell's own layout extracted exactly as ours (BUILD/kit, never committed)
+$(BUILD)/kit/rc/%.spice: checks/extract_kit_rc.sh checks/extract_rc.sh checks/extract_rc.tcl checks/rc_canon.tcl
+	@checks/extract_kit_rc.sh $(BUILD) $*
+
 # one ngspice session per corner for the whole library
-$(BUILD)/sim/%.result: $(CELLS:%=$(BUILD)/rc/%.spice) $(SIM_SRC)
+$(BUILD)/sim/%.result: $(CELL_RC) $(KIT_RC) $(SIM_SRC)
 	@tclsh scripts/sim/sim.tcl $(BUILD) $* $(CELLS) || { rm -f $@; exit 1; }
 
-reports/sim.md reports/leakage.csv &: $(SIM_CORNERS:%=$(BUILD)/sim/%.result) scripts/sim/report.tcl
+# the DC lowest supply, ours and the kit cells, one session (an explicit
+# rule: it wins over the corner pattern above)
+$(BUILD)/sim/vmin.result: $(CELL_RC) $(KIT_RC) scripts/sim/vmin.tcl scripts/sim/common.tcl scripts/sim/kitmap.tcl cells/cells.tcl src/function.tcl
+	@tclsh scripts/sim/vmin.tcl $(BUILD) $(CELLS) || { rm -f $@; exit 1; }
+
+reports/sim.md reports/leakage.csv &: $(SIM_CORNERS:%=$(BUILD)/sim/%.result) $(BUILD)/sim/vmin.result scripts/sim/report.tcl
+	@tclsh scripts/sim/kit_agree.tcl $(BUILD)/sim/tt.result
 	@tclsh scripts/sim/report.tcl sim $(BUILD) reports $(CELLS)
 
 sim: reports/sim.md reports/leakage.csv
+kit-rc: $(KIT_RC)
 
 # one KLayout start-up renders every cell
 $(BUILD)/datasheets/png.stamp: $(CELL_GDS) scripts/sim/render.py
@@ -37,7 +54,7 @@ $(BUILD)/datasheets/png.stamp: $(CELL_GDS) scripts/sim/render.py
 # them after a build (`make views` does that); report.tcl reads them as
 # committed and stops if one is missing. The lp variant trade comes from
 # reports/leakage.csv.
-datasheets: $(BUILD)/datasheets/png.stamp $(SIM_CORNERS:%=$(BUILD)/sim/%.result) scripts/sim/report.tcl \
+datasheets: $(BUILD)/datasheets/png.stamp $(SIM_CORNERS:%=$(BUILD)/sim/%.result) $(BUILD)/sim/vmin.result scripts/sim/report.tcl \
 	    scripts/liberty/parse.tcl reports/leakage.csv
 	@mkdir -p reports/datasheets
 	@for c in $(CELLS); do \
@@ -47,4 +64,4 @@ datasheets: $(BUILD)/datasheets/png.stamp $(SIM_CORNERS:%=$(BUILD)/sim/%.result)
 	done
 	@tclsh scripts/sim/report.tcl datasheets $(BUILD) reports/datasheets $(CELLS)
 
-.PHONY: sim datasheets
+.PHONY: sim datasheets kit-rc

@@ -1,6 +1,12 @@
 # The library's cells, in manifest order (cells/cells.tcl), one line:
 # the Makefile reads its list from here rather than repeating it.
+# "tclsh scripts/cells_list.tcl kit": their nearest kit cells instead
+# (sky130_fd_sc_hd__NAME, each once), for the benches that extract them.
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root src function.tcl]
 source [file join $root cells cells.tcl]
-puts [dict keys $::declared]
+if {[lindex $argv 0] eq "kit"} {
+    puts [lsort -unique [lmap {c f} $::declared {string cat sky130_fd_sc_hd__ [dict get $f kit]}]]
+} else {
+    puts [dict keys $::declared]
+}

@@ -18,8 +18,8 @@ foreach line [lrange [split [read_file reports/leakage.csv] \n] 1 end] {
 set corner ""; set delays {}
 foreach line [split [read_file reports/sim.md] \n] {
     if {[regexp {^### (tt|ss):} $line -> c]} { set corner $c; continue }
-    if {[regexp {^## Standby} $line]} { set corner "" }
-    if {$corner ne "" && [regexp {^\| (ils_hd__\S+) \| [^|]+\| [^|]+\| ([0-9.]+) \|$} $line -> cell d]} {
+    if {[regexp {^##} $line]} { set corner "" }
+    if {$corner ne "" && [regexp {^\| (ils_hd__\S+) \| [^|]+\| [^|]+\| ([0-9.]+) \|} $line -> cell d]} {
         dict lappend delays $cell,$corner $d
     }
 }

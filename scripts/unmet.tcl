@@ -12,8 +12,10 @@
 #         --kit-lef F   [$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef]
 #         --char F      [BUILD/views/kit/characterisation.tsv]
 #         --bench F     [REPORTS/bench.tsv]
+#         --vmin F      [BUILD/sim/vmin.result]
 #         --since EPOCH  figures written by make test's checks (leakage,
-#                        characterisation) older than this are not measured
+#                        characterisation, lowest supply) older than this
+#                        are not measured
 #         --out F       [REPORTS/unmet.md]      --rows F [BUILD/unmet/rows.tsv]
 #   tclsh scripts/unmet.tcl print --rows F [--targets F] [--ci-seconds S --cores N]
 #       prints the list (plus the ci_time row when S misses the target) for
@@ -63,7 +65,8 @@ proc unmet::declare_target {name body} {
     set m [dict get $body measure]
     if {![dict exists $m kind]} { error "target $name: measure has no kind" }
     set need [dict create leakage {corner cells reference} width_vs_kit {cells} area_vs_kit {cells} \
-        sites {} char_error {netlist stat} bench {cell column} ci_time {cores} unmeasured {subject why}]
+        sites {} char_error {netlist stat} bench {cell column} ci_time {cores} unmeasured {subject why} \
+        vmin {cells}]
     set kind [dict get $m kind]
     if {![dict exists $need $kind]} { error "target $name: unknown measure kind $kind" }
     foreach k [dict get $need $kind] { if {![dict exists $m $k]} { error "target $name: measure $kind needs $k" } }
@@ -242,6 +245,34 @@ proc unmet::measure {name t ctx} {
                 lappend out [list $c $v [format "%.1f s" $v]]
             }
         }
+        vmin {
+            # BUILD/sim/vmin.result (scripts/sim/vmin.tcl): a Tcl dict,
+            # subject NAME {kind ours|kit vmin_mv MV kit KITCELL ...}
+            set f [dict get $ctx vmin]
+            set cells [cells_of $manifest [dict get $m cells]]
+            set why [stale $f $since]
+            if {$why eq ""} {
+                set r [read_file $f]
+                if {[catch {dict size $r}] || ![dict exists $r subject] || ![dict exists $r fails]} {
+                    error "$f: not a lowest-supply result (no subject or fails)"
+                }
+                if {[llength [dict get $r fails]]} { set why "not measured ($f holds [llength [dict get $r fails]] failures)" }
+            }
+            if {$why ne ""} { return [list [list "every [dict get $m cells] cell" "" $why]] }
+            foreach c $cells {
+                if {![dict exists $r subject $c vmin_mv] || ![dict exists $r subject $c kit]} {
+                    lappend out [list $c "" "not measured (no lowest supply of $c in $f)"]; continue
+                }
+                set k [dict get $r subject $c kit]
+                if {![dict exists $r subject $k vmin_mv]} {
+                    lappend out [list $c "" "not measured (no lowest supply of its kit cell $k in $f)"]; continue
+                }
+                set vo [dict get $r subject $c vmin_mv]; set vk [dict get $r subject $k vmin_mv]
+                foreach v [list $vo $vk] { if {![string is integer -strict $v]} { error "$f: lowest supply '$v' is not a whole number of mV" } }
+                set dv [expr {$vo - $vk}]
+                lappend out [list $c $dv [format "%+d mV (%d mV vs kit %s %d mV)" $dv $vo [regsub {^sky130_fd_sc_hd__} $k {}] $vk]]
+            }
+        }
         unmeasured {
             return [list [list [dict get $m subject] "" "not measured ([dict get $m why])"]]
         }
@@ -377,8 +408,9 @@ proc unmet::main {argv} {
             set o [opts $argv [dict create targets [file join $root cells targets.tcl] \
                 manifest [file join $root cells cells.tcl] build build reports reports \
                 kit-lef [file join $pdk sky130A libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef] \
-                char "" bench "" since "" out "" rows ""]]
+                char "" bench "" vmin "" since "" out "" rows ""]]
             foreach {k d} [list char [file join [dict get $o build] views kit characterisation.tsv] \
+                    vmin [file join [dict get $o build] sim vmin.result] \
                     bench [file join [dict get $o reports] bench.tsv] \
                     out [file join [dict get $o reports] unmet.md] \
                     rows [file join [dict get $o build] unmet rows.tsv]] {
@@ -387,7 +419,7 @@ proc unmet::main {argv} {
             set targets [load_targets [dict get $o targets]]
             set ctx [dict create since [dict get $o since] manifest [load_manifest [dict get $o manifest]] \
                 build [dict get $o build] leakage [file join [dict get $o reports] leakage.csv] \
-                kit_lef [dict get $o kit-lef] char [dict get $o char] bench [dict get $o bench]]
+                kit_lef [dict get $o kit-lef] char [dict get $o char] bench [dict get $o bench] vmin [dict get $o vmin]]
             lassign [evaluate $targets $ctx] rows summary
             set tfile [dict get $o targets]
             if {[string first $root/ [file normalize $tfile]] == 0} { set tfile [string range [file normalize $tfile] [string length $root/] end] }

@@ -1,19 +1,25 @@
 # Reports from the per-corner results of scripts/sim/sim.tcl.
 #
 #   tclsh scripts/sim/report.tcl sim BUILD DIR CELL...
-#       -> DIR/sim.md (delays per corner, leakage means vs kit) and
-#          DIR/leakage.csv (cell,state,corner,leakage_A,vpb_share,kit_cell,kit_leakage_A)
+#       -> DIR/sim.md (delays per corner next to the kit cell's, both
+#          extracted; leakage means vs the kit cell extracted and from its
+#          netlist; the kit's inv_1 both ways; the DC lowest supply) and
+#          DIR/leakage.csv (cell,state,corner,leakage_A,vpb_share,kit_cell,
+#          kit_leakage_A,kit_extracted_leakage_A)
 #   tclsh scripts/sim/report.tcl datasheets BUILD DIR CELL...
 #       -> DIR/CELL.md for every cell (function, pins, sites and area,
 #          leakage per state next to the kit cell, ngspice delays, timing,
 #          energy and pin capacitance from the Liberty of three corners next
-#          to the kit cell's, the long-L variant trade, layout picture
-#          DIR/CELL.png if present)
-# Reads BUILD/sim/{tt,ss}.result, BUILD/cells/CELL.dict, BUILD/netlist;
+#          to the kit cell's, the DC lowest supply, the long-L variant
+#          trade, layout picture DIR/CELL.png if present)
+# Reads BUILD/sim/{tt,ss,vmin}.result, BUILD/cells/CELL.dict, BUILD/netlist;
 # datasheets also lib/ils_hd__CORNER.lib, the kit's Liberty of the same
 # corners (only the kit cells needed are parsed) and reports/leakage.csv.
 # Leakage = current out of the supplies (VPWR + VPB) of the extracted R+C
-# cell; vpb_share = VPB's part of it.
+# cell; vpb_share = VPB's part of it; kit_extracted_leakage_A: the nearest
+# kit cell's own layout extracted like ours (checks/extract_kit_rc.sh), the
+# like-for-like reference; kit_leakage_A: the kit's SPICE netlist, which has
+# no junction areas.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 lassign $argv mode build dir
 set cells [lrange $argv 3 end]
@@ -33,6 +39,13 @@ foreach c $corners {
             puts "FAIL: $cell was not simulated in corner $c ($f)"; exit 1
         }
     }
+}
+set f [file join $build sim vmin.result]
+if {![file exists $f]} { puts stderr "no $f: run scripts/sim/vmin.tcl first"; exit 1 }
+set VMIN [ils_read $f]
+if {[llength [dict get $VMIN fails]]} { puts "FAIL: the lowest-supply bench has failures ($f): no report"; exit 1 }
+foreach cell $cells {
+    if {![dict exists $VMIN subject $cell]} { puts "FAIL: $cell has no lowest supply in $f"; exit 1 }
 }
 file mkdir $dir
 
@@ -66,6 +79,19 @@ proc arcs {corner cell} {
     }
     return $out
 }
+# the kit cell's arc (extracted, scripts/sim/sim.tcl kitarc) matching one of ours
+proc kit_arc {corner a} {
+    global R
+    dict for {id k} [dict get $R $corner kitarc] {
+        if {[dict get $k cell] eq [dict get $a kitsub] && [dict get $k key] eq [dict get $a kitkey]} { return $k }
+    }
+    error "no kit arc [dict get $a kitkey] of [dict get $a kitsub] at $corner"
+}
+proc ratio {a b} {
+    if {$a eq "" || $b eq "" || $b == 0} { return - }
+    format %.2f [expr {$a / $b}]
+}
+# rows {arc side ours_ps kit_ps ratio} (the kit arc: the same input edge)
 proc arc_rows {corner cell} {
     set rows {}
     foreach a [arcs $corner $cell] {
@@ -74,10 +100,32 @@ proc arc_rows {corner cell} {
         if {$side eq ""} { set side "-" }
         set e1 [expr {[dict get $a y1] ? "rise" : "fall"}]
         set e2 [expr {[dict get $a y1] ? "fall" : "rise"}]
-        lappend rows [list "$p rise -> $o $e1" $side [ps [dict get $a d1]]]
-        lappend rows [list "$p fall -> $o $e2" $side [ps [dict get $a d2]]]
+        set k [kit_arc $corner $a]
+        lappend rows [list "$p rise -> $o $e1" $side [ps [dict get $a d1]] [ps [dict get $k d1]] [ratio [dict get $a d1] [dict get $k d1]]]
+        lappend rows [list "$p fall -> $o $e2" $side [ps [dict get $a d2]] [ps [dict get $k d2]] [ratio [dict get $a d2] [dict get $k d2]]]
     }
     return $rows
+}
+# mean delay over a cell's arcs, ours and its kit cell's (extracted)
+proc mean_delays {corner cell} {
+    set o {}; set k {}
+    foreach a [arcs $corner $cell] {
+        set ka [kit_arc $corner $a]
+        foreach q {d1 d2} { lappend o [dict get $a $q]; lappend k [dict get $ka $q] }
+    }
+    list [expr {[tcl::mathop::+ {*}$o] / [llength $o]}] [expr {[tcl::mathop::+ {*}$k] / [llength $k]}]
+}
+# lp variants (declared with base) have their own goals (issue 17)
+proc is_lp {cell} { dict exists [cell_function $cell] base }
+proc leak_goal {cell corner} {
+    if {$corner eq "ss"} { return 1.0 }
+    expr {[is_lp $cell] ? 0.25 : 0.5}
+}
+proc vmin_row {cell} {
+    global VMIN
+    set r [dict get $VMIN subject $cell]
+    set k [dict get $VMIN subject [dict get $r kit]]
+    list [dict get $r vmin_mv] [dict get $r kit] [dict get $k vmin_mv] [dict get $r fails_below] [dict get $k fails_below]
 }
 proc corner_line {c} {
     global R
@@ -87,14 +135,15 @@ proc corner_line {c} {
 
 if {$mode eq "sim"} {
     set csv [open [file join $dir leakage.csv] w]
-    puts $csv "cell,state,corner,leakage_A,vpb_share,kit_cell,kit_leakage_A"
+    puts $csv "cell,state,corner,leakage_A,vpb_share,kit_cell,kit_leakage_A,kit_extracted_leakage_A"
     foreach cell $cells {
         set kit [dict get [cell_function $cell] kit]
         foreach c $corners {
-            foreach r [leak $c $cell rc] k [leak $c $cell kit] {
+            foreach r [leak $c $cell rc] k [leak $c $cell kit] x [leak $c $cell kitx] {
                 lassign $r st tot vpb
-                puts $csv [format "%s,%s,%s,%.4e,%.3f,sky130_fd_sc_hd__%s,%.4e" $cell \
-                    [ils_state_label $st] $c $tot [expr {$vpb / $tot}] $kit [lindex $k 1]]
+                if {[lindex $x 0] ne $st || [lindex $k 0] ne $st} { puts "FAIL: $cell $c: kit states out of step"; exit 1 }
+                puts $csv [format "%s,%s,%s,%.4e,%.3f,sky130_fd_sc_hd__%s,%.4e,%.4e" $cell \
+                    [ils_state_label $st] $c $tot [expr {$vpb / $tot}] $kit [lindex $k 1] [lindex $x 1]]
             }
         }
     }
@@ -110,47 +159,93 @@ if {$mode eq "sim"} {
     puts $o "flip the output flips it; no ngspice convergence message. Delay: input 50% to"
     puts $o "output 50%, input ramp 0-100% in 100 ps, 10 fF load, the other inputs held at the"
     puts $o "values given.\n"
+    puts $o "The reference is the nearest kit cell's own layout"
+    puts $o "(\`libs.ref/sky130_fd_sc_hd/mag\`) extracted exactly as ours are"
+    puts $o "(checks/extract_kit_rc.sh runs checks/extract_rc.sh on it, into build/): the same"
+    puts $o "arcs (through the pin map of scripts/sim/kitmap.tcl, the same input edge) in the same"
+    puts $o "session, so delay and leakage compare extracted against extracted.\n"
     puts $o "## Delays\n"
     foreach c $corners {
         set r [dict get $R $c]
         puts $o "### [corner_line $c]\n"
         puts $o [format "ngspice run time %.1f s; %d failures.\n" [dict get $r seconds] [llength [dict get $r fails]]]
-        puts $o "| cell | arc | other inputs | delay ps |\n|---|---|---|---|"
+        puts $o "| cell | arc | other inputs | delay ps | kit extracted ps | ours/kit |\n|---|---|---|---|---|---|"
         foreach cell $cells {
             foreach row [arc_rows $c $cell] {
-                lassign $row arc side d
-                puts $o "| $cell | $arc | $side | $d |"
+                lassign $row arc side d kd kr
+                puts $o "| $cell | $arc | $side | $d | $kd | $kr |"
             }
         }
         puts $o ""
     }
+    puts $o "### Mean delay over the arcs, ours and the kit cell's, both extracted\n"
+    puts $o "| cell | kit cell | tt ours ps | tt kit ps | tt ours/kit | ss ours ps | ss kit ps | ss ours/kit |"
+    puts $o "|---|---|---|---|---|---|---|---|"
+    foreach cell $cells {
+        set row "| $cell | [dict get [cell_function $cell] kit]"
+        foreach c $corners {
+            lassign [mean_delays $c $cell] mo mk
+            append row " | [ps $mo] | [ps $mk] | [ratio $mo $mk]"
+        }
+        puts $o "$row |"
+    }
+    puts $o ""
     puts $o "## Standby leakage, mean over input states\n"
     puts $o "Current out of the supplies (VPWR + VPB), each supply on its own source,"
     puts $o ".option gmin=1e-15, .temp set. \"ours (R+C)\": the extracted cell, with junction"
-    puts $o "areas (ad/as/pd/ps); \"ours (no junctions)\": the same netlist without them, like"
-    puts $o "the kit's SPICE netlist, which has none (the like-for-like figure); \"kit\": the"
-    puts $o "nearest sky130_fd_sc_hd cell from the kit's SPICE netlist at the same input state"
-    puts $o "(pins mapped by scripts/sim/kitmap.tcl); ours/kit uses ours (R+C)."
-    puts $o "Goal: ours at most half of the kit's. Per state: reports/leakage.csv."
-    puts $o "At ss (100 C) junction leakage is a large part of ours (R+C), which the kit's"
-    puts $o "netlist cannot show: compare \"ours (no junctions)\" with \"kit\" for the cells"
-    puts $o "themselves, and ours (R+C) for what the layout leaks.\n"
-    puts $o "| cell | corner | ours (R+C) pA | VPB share | ours (no junctions) pA | kit cell | kit pA | ours/kit | goal <= 0.5 |"
-    puts $o "|---|---|---|---|---|---|---|---|---|"
+    puts $o "areas (ad/as/pd/ps); \"kit extracted\": the nearest sky130_fd_sc_hd cell's own"
+    puts $o "layout extracted the same way, at the same input state (pins mapped by"
+    puts $o "scripts/sim/kitmap.tcl): the like-for-like reference, and \"ours/kit x\" is ours"
+    puts $o "(R+C) over it. Goals (issue 17, cells/targets.tcl): standard cells at most 0.5x at"
+    puts $o "tt and 1.0x at ss, lp variants at most 0.25x at tt and 1.0x at ss."
+    puts $o "\"kit netlist\": the same kit cell from the kit's SPICE netlist, which has no"
+    puts $o "junction areas, and \"ours (no junctions)\": ours without them, its like; at ss"
+    puts $o "(100 C) junction leakage is a large part of an extracted cell's, so ours/kit"
+    puts $o "netlist reads high there. Per state: reports/leakage.csv.\n"
+    puts $o "| cell | corner | ours (R+C) pA | VPB share | kit cell | kit extracted pA | ours/kit x | goal | ours (no junctions) pA | kit netlist pA | ours/kit netlist |"
+    puts $o "|---|---|---|---|---|---|---|---|---|---|---|"
     set short {}
     foreach c $corners {
         foreach cell $cells {
             set rc [leak $c $cell rc]
             set m [mean $rc]; set mk [mean [leak $c $cell kit]]; set ms [mean [leak $c $cell noj]]
+            set mx [mean [leak $c $cell kitx]]
             set vpb 0.0; foreach r $rc { set vpb [expr {$vpb + [lindex $r 2]}] }
-            set ratio [expr {$m / $mk}]
-            set met [expr {$ratio <= 0.5 ? "met" : "missed"}]
-            if {$ratio > 0.5} { lappend short "$cell $c ([format %.2f $ratio])" }
-            puts $o [format "| %s | %s | %s | %s%% | %s | %s | %s | %.2f | %s |" $cell $c [pa $m] \
-                [pct [expr {$vpb / ($m * [llength $rc])}]] [pa $ms] [dict get [cell_function $cell] kit] [pa $mk] $ratio $met]
+            set rx [expr {$m / $mx}]
+            set goal [leak_goal $cell $c]
+            set met [expr {$rx <= $goal ? "met" : "missed"}]
+            if {$rx > $goal} { lappend short "$cell $c ([format %.2f $rx] > $goal)" }
+            puts $o [format "| %s | %s | %s | %s%% | %s | %s | %.2f | <= %s %s | %s | %s | %.2f |" $cell $c [pa $m] \
+                [pct [expr {$vpb / ($m * [llength $rc])}]] [dict get [cell_function $cell] kit] [pa $mx] $rx $goal $met \
+                [pa $ms] [pa $mk] [expr {$m / $mk}]]
         }
     }
-    puts $o "\nLeakage goal: [expr {[llength $short] ? "missed by [join $short {, }]" : "met by every cell"}]."
+    puts $o "\nLeakage goal against the kit cell extracted: [expr {[llength $short] ? "missed by [join $short {, }]" : "met by every cell"}]."
+    puts $o "\n### The kit's inv_1, extracted and from its netlist\n"
+    puts $o "The bench's soundness check (scripts/sim/kit_agree.tcl, in make test): the kit's"
+    puts $o "inv_1 extracted from its layout and from its SPICE netlist must agree at tt within"
+    puts $o "5 % (mean over states). At ss they differ by the junction leakage the netlist lacks.\n"
+    puts $o "| corner | state | extracted pA | netlist pA | extracted/netlist |\n|---|---|---|---|---|"
+    foreach c $corners {
+        set x [leak $c sanity kitx]; set k [leak $c sanity kit]
+        foreach a $x b $k {
+            puts $o [format "| %s | %s | %s | %s | %.3f |" $c [ils_state_label [lindex $a 0]] [pa [lindex $a 1]] [pa [lindex $b 1]] [expr {[lindex $a 1] / [lindex $b 1]}]]
+        }
+        puts $o [format "| %s | **mean** | **%s** | **%s** | **%.3f** |" $c [pa [mean $x]] [pa [mean $k]] [expr {[mean $x] / [mean $k]}]]
+    }
+    puts $o "\n## DC lowest supply\n"
+    puts $o "scripts/sim/vmin.tcl: tt, 25 C, every supply and every input at 1 on one node"
+    puts $o "swept from 1.80 V down in 25 mV steps (one ngspice session, one DC sweep per"
+    puts $o "input state, [format %.1f [dict get $VMIN seconds]] s). The lowest supply is the lowest"
+    puts $o "step from which every higher one gives every input state's output within 10 % of"
+    puts $o "the rail it should be at; ours and the nearest kit cell both extracted. Goal for"
+    puts $o "the lp variants (issue 17): no higher than the kit cell's plus 25 mV.\n"
+    puts $o "| cell | ours mV | kit cell | kit mV | ours - kit mV | first failing state 25 mV lower (ours) |"
+    puts $o "|---|---|---|---|---|---|"
+    foreach cell $cells {
+        lassign [vmin_row $cell] vo kit vk why
+        puts $o [format "| %s | %d | %s | %d | %+d | %s |" $cell $vo [regsub {^sky130_fd_sc_hd__} $kit {}] $vk [expr {$vo - $vk}] [expr {$why eq "" ? "-" : $why}]]
+    }
     close $o
     puts "REPORT [llength $cells] cells -> [file join $dir sim.md], [file join $dir leakage.csv]"
     exit 0
@@ -266,26 +361,42 @@ foreach cell $cells {
         puts $o "Layout rendered by KLayout (scripts/sim/render.py) with the kit's layer properties.\n"
     }
     puts $o "## Standby leakage per input state\n"
-    puts $o "Current out of the supplies (VPWR + VPB) of the extracted R+C cell, kit cell from"
-    puts $o "the kit's SPICE netlist at the same input state (pins as above), gmin 1e-15.\n"
-    puts $o "| state | corner | ours pA | VPB share | kit pA | ours/kit |\n|---|---|---|---|---|---|"
+    puts $o "Current out of the supplies (VPWR + VPB) of the extracted R+C cell, gmin 1e-15,"
+    puts $o "next to the kit cell at the same input state (pins as above): **kit extracted**, its"
+    puts $o "own layout extracted exactly as ours (the like-for-like reference), and kit"
+    puts $o "netlist, the kit's SPICE netlist, which has no junction areas (so it reads low at"
+    puts $o "ss, 100 C, where junction leakage is a large part). Goal against the kit extracted"
+    puts $o "(issue 17): [expr {[is_lp $cell] ? "at most 0.25x at tt" : "at most 0.5x at tt"}] and 1.0x at ss.\n"
+    puts $o "| state | corner | ours pA | VPB share | kit extracted pA | ours/kit extracted | kit netlist pA | ours/kit netlist |"
+    puts $o "|---|---|---|---|---|---|---|---|"
     foreach c $corners {
-        foreach r [leak $c $cell rc] k [leak $c $cell kit] {
+        foreach r [leak $c $cell rc] k [leak $c $cell kit] x [leak $c $cell kitx] {
             lassign $r st tot vpb
-            puts $o [format "| %s | %s | %s | %s%% | %s | %.2f |" [ils_state_label $st] $c [pa $tot] \
-                [pct [expr {$vpb / $tot}]] [pa [lindex $k 1]] [expr {$tot / [lindex $k 1]}]]
+            puts $o [format "| %s | %s | %s | %s%% | %s | %.2f | %s | %.2f |" [ils_state_label $st] $c [pa $tot] \
+                [pct [expr {$vpb / $tot}]] [pa [lindex $x 1]] [expr {$tot / [lindex $x 1]}] [pa [lindex $k 1]] [expr {$tot / [lindex $k 1]}]]
         }
-        puts $o [format "| **mean** | %s | **%s** | | **%s** | **%.2f** |" $c [pa [mean [leak $c $cell rc]]] \
-            [pa [mean [leak $c $cell kit]]] [expr {[mean [leak $c $cell rc]] / [mean [leak $c $cell kit]]}]]
+        set m [mean [leak $c $cell rc]]; set mx [mean [leak $c $cell kitx]]; set mk [mean [leak $c $cell kit]]
+        puts $o [format "| **mean** | %s | **%s** | | **%s** | **%.2f** | **%s** | **%.2f** |" $c [pa $m] [pa $mx] [expr {$m / $mx}] [pa $mk] [expr {$m / $mk}]]
     }
+    puts $o "\n## DC lowest supply\n"
+    lassign [vmin_row $cell] vo kit vk why kwhy
+    puts $o "tt, 25 C, every supply and input at 1 on one node, 25 mV steps, every input state's"
+    puts $o "output within 10 % of its rail (scripts/sim/vmin.tcl; ours and the kit cell both"
+    puts $o "extracted).\n"
+    puts $o "| | lowest supply mV | 25 mV lower, the first state that fails |\n|---|---|---|"
+    puts $o "| ours | $vo | [expr {$why eq "" ? "-" : $why}] |"
+    puts $o "| $kit (extracted) | $vk | [expr {$kwhy eq "" ? "-" : $kwhy}] |"
+    puts $o [format "\nOurs minus the kit cell's: %+d mV%s." [expr {$vo - $vk}] \
+        [expr {[is_lp $cell] ? " (goal for an lp variant: at most +25 mV)" : ""}]]
     puts $o "\n## Delays (ngspice)\n"
     puts $o "ngspice, extracted R+C, 10 fF load, 100 ps input ramp, 50%-50%, the other inputs"
-    puts $o "held at the values given (reports/sim.md).\n"
-    puts $o "| arc | other inputs | [join [lmap c $corners {corner_line $c}] { ps | }] ps |"
-    puts $o "|---|---|[string repeat ---| [llength $corners]]"
+    puts $o "held at the values given (reports/sim.md); kit: $kitsub extracted from its own"
+    puts $o "layout like ours, the same arc through the pin map, same input edge.\n"
+    puts $o "| arc | other inputs | [join [lmap c $corners {string cat "[corner_line $c]: ours ps | kit extracted ps | ours/kit"}] { | }] |"
+    puts $o "|---|---|[string repeat ---| [expr {3 * [llength $corners]}]]"
     set tt [arc_rows tt $cell]; set ss [arc_rows ss $cell]
     foreach a $tt b $ss {
-        puts $o "| [lindex $a 0] | [lindex $a 1] | [lindex $a 2] | [lindex $b 2] |"
+        puts $o "| [lindex $a 0] | [lindex $a 1] | [join [lrange $a 2 4] { | }] | [join [lrange $b 2 4] { | }] |"
     }
 
     set out [dict get $fn output]

@@ -1,25 +1,31 @@
 # One ngspice session per corner for the whole library.
 #
-# Usage: tclsh scripts/sim/sim.tcl BUILD CORNER ?--manifest F? ?--out DIR? CELL...
+# Usage: tclsh scripts/sim/sim.tcl BUILD CORNER ?--manifest F? ?--out DIR? ?--kit-rc DIR? CELL...
 #   CORNER: tt (25 C, 1.80 V) or ss (100 C, 1.60 V); models from
 #   $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice.
-#   Needs BUILD/rc/CELL.spice (checks/extract_rc.sh) and
-#   BUILD/netlist/CELL.spice.  Writes DIR/CORNER.spice (the deck),
+#   Needs BUILD/rc/CELL.spice (checks/extract_rc.sh),
+#   BUILD/netlist/CELL.spice and, for each nearest kit cell and the kit's
+#   inv_1, its layout extracted like ours, --kit-rc DIR/KITCELL.spice
+#   (checks/extract_kit_rc.sh; DIR defaults to BUILD/kit/rc).  Writes DIR/CORNER.spice (the deck),
 #   DIR/CORNER.log (ngspice) and DIR/CORNER.result (a Tcl dict read by
 #   scripts/sim/report.tcl); DIR defaults to BUILD/sim.
 #
 # The deck:
 #  - static part, per cell: the extracted R+C cell (levels, leakage), the
 #    same netlist without junction areas ad/as/pd/ps (leakage, like the kit
-#    netlist, which has none) and the nearest kit cell from the kit's SPICE
+#    netlist, which has none), the nearest kit cell from the kit's SPICE
 #    netlist (leakage; pins mapped by scripts/sim/kitmap.tcl; its level must
-#    give the mapped function, which checks the map), each with its own
-#    VPWR VPB VGND VNB sources; one .op per input state (sources changed by
-#    `alter`), with .option gmin=1e-15 abstol=1e-15 and .temp set;
+#    give the mapped function, which checks the map) and the same kit cell
+#    extracted from its own layout like ours (kitx: the like-for-like
+#    reference), each with its own VPWR VPB VGND VNB sources; one .op per
+#    input state (sources changed by `alter`), with .option gmin=1e-15
+#    abstol=1e-15 and .temp set; and the kit's inv_1 from its netlist and
+#    extracted side by side (cell "sanity", read by scripts/sim/kit_agree.tcl);
 #  - transient part: for every arc (a single-input change that flips the
 #    output, the other inputs held), the extracted cell with a 10 fF load,
 #    input 0 -> VDD at 0.5 ns and back at 5.5 ns (100 ps ramps); delays
-#    50%-50%; output level read 5 ns after each edge.
+#    50%-50%; output level read 5 ns after each edge.  The same for every
+#    arc of each nearest kit cell, extracted (kitarc), with the same load.
 # Fails (exit 1, "FAIL" lines) on: an output level not within 10% of the
 # rail it should be at, an arc whose output does not flip, a missing delay,
 # any ngspice convergence message or error (stdout and stderr), or a BSIM4
@@ -31,18 +37,19 @@ set corners {
     ss {temp 100 vdd 1.60}
 }
 proc usage {} {
-    puts stderr "usage: tclsh scripts/sim/sim.tcl BUILD CORNER ?--manifest F? ?--out DIR? CELL..."
+    puts stderr "usage: tclsh scripts/sim/sim.tcl BUILD CORNER ?--manifest F? ?--out DIR? ?--kit-rc DIR? CELL..."
     exit 2
 }
 if {[llength $argv] < 3} usage
 set argv [lassign $argv build corner]
 if {![dict exists $corners $corner]} { puts stderr "unknown corner $corner"; exit 2 }
-set manifest ""; set out [file join $build sim]; set cells {}
+set manifest ""; set out [file join $build sim]; set kitrc [file join $build kit rc]; set cells {}
 while {[llength $argv]} {
     set argv [lassign $argv a]
     switch -- $a {
         --manifest { set argv [lassign $argv manifest] }
         --out      { set argv [lassign $argv out] }
+        --kit-rc   { set argv [lassign $argv kitrc] }
         default    { if {[string match -* $a]} usage; lappend cells $a }
     }
 }
@@ -50,6 +57,7 @@ if {![llength $cells]} usage
 ils_load_manifest $manifest
 set build [file normalize $build]
 set out [file normalize $out]
+set kitrc [file normalize $kitrc]
 file mkdir $out
 set temp [dict get $corners $corner temp]
 set vdd  [dict get $corners $corner vdd]
@@ -66,8 +74,34 @@ lappend d ".lib $pdk/sky130A/libs.tech/combined/sky130.lib.spice $corner"
 lappend d ".option gmin=1e-15 abstol=1e-15 noinit"
 lappend d ".temp $temp"
 
-# subckts: extracted R+C, the same without junction areas (CELL__noj), kit cells
+# a kit cell extracted from its layout (checks/extract_kit_rc.sh), its
+# subckts renamed KIT__x (the kit netlist's KIT is in the deck too)
+proc kitx_text {kitsub} {
+    global kitrc
+    set f [file join $kitrc $kitsub.spice]
+    if {![file exists $f]} { puts "FAIL $kitsub: no $f (checks/extract_kit_rc.sh)"; exit 1 }
+    if {[ils_subckt_ports $f $kitsub] ne [ils_subckt_ports [ils_kit_spice] $kitsub]} {
+        puts "FAIL $kitsub: extracted ports {[ils_subckt_ports $f $kitsub]} differ from the kit netlist's"; exit 1
+    }
+    set t [ils_read $f]
+    regsub -all -nocase -line {^(\s*\.subckt\s+)(\S+)} $t {\1\2__x} t
+    regsub -all -line {^(Xrc\s.*\s)(\S+__rc)\s*$} $t {\1\2__x} t
+    return $t
+}
+proc kit_include {kitsub} {
+    global kits d kitports
+    if {$kitsub in $kits} return
+    lappend kits $kitsub
+    lappend d "* kit cell, from [ils_kit_spice]" [ils_subckt_text [ils_kit_spice] $kitsub]
+    lappend d "* kit cell extracted from its layout like ours" [kitx_text $kitsub]
+    dict set kitports $kitsub [ils_subckt_ports [ils_kit_spice] $kitsub]
+}
+
+# subckts: extracted R+C, the same without junction areas (CELL__noj), kit
+# cells from the kit netlist (KIT) and extracted (KIT__x)
 set kits {}
+set sanity sky130_fd_sc_hd__inv_1
+kit_include $sanity
 foreach cell $cells {
     set fn [cell_function $cell]
     set rc [file join $build rc $cell.spice]
@@ -93,11 +127,7 @@ foreach cell $cells {
     lappend d "* $cell extracted, without junction areas" $t
     lassign [ils_kit $cell $fn] kit kitsub map inv
     dict set info $cell kit [list $kit $kitsub $map $inv]
-    if {$kitsub ni $kits} {
-        lappend kits $kitsub
-        lappend d "* kit cell, from [ils_kit_spice]" [ils_subckt_text [ils_kit_spice] $kitsub]
-        dict set kitports $kitsub [ils_subckt_ports [ils_kit_spice] $kitsub]
-    }
+    kit_include $kitsub
 }
 
 # Static part: per cell three instances (extracted R+C, the same without
@@ -106,6 +136,20 @@ foreach cell $cells {
 # `alter`, one .op per state (state k of every cell at once), which keeps
 # the circuit small for the transient that follows.
 proc node {id pin} { string tolower "${id}_$pin" }
+# an arc in the kit cell's pin names: {pin P side {KP V ...}} (side sorted)
+proc kit_side {a map} {
+    set side {}
+    foreach p [lsort [dict keys [dict get $a side]]] { lappend side [dict get $map $p] [dict get $a side $p] }
+    set kv {}
+    foreach {k v} $side { lappend kv [list $k $v] }
+    set side [concat {*}[lsort -index 0 $kv]]
+    dict create pin [dict get $map [dict get $a pin]] side $side
+}
+# the key that finds an arc of ours among the kit cell's arcs
+proc kit_arc_key {a map} {
+    set k [kit_side $a $map]
+    return "[dict get $k pin] [ils_state_label [dict get $k side]]"
+}
 set plan {}
 set ctl {}
 set n 0
@@ -118,15 +162,16 @@ foreach cell $cells {
     set c "c[incr n]"
     dict set info $cell id $c
     foreach p [dict get $fn inputs] { lappend d "v${c}_[string tolower $p] [node $c $p] 0 0" }
-    foreach {kind sub} [list rc $cell noj ${cell}__noj kit $kitsub] {
+    foreach {kind sub} [list rc $cell noj ${cell}__noj kit $kitsub kitx ${kitsub}__x] {
         set id "${c}$kind"
         set nodes {}
-        set kports [expr {$kind eq "kit" ? [dict get $kitports $kitsub] : $ports}]
+        set iskit [expr {$kind in {kit kitx}}]
+        set kports [expr {$iskit ? [dict get $kitports $kitsub] : $ports}]
         # kit pin -> our pin
         set back {}
         dict for {ours k} $map { dict set back $k $ours }
         foreach kp $kports {
-            set p [expr {$kind eq "kit" ? [dict get $back $kp] : $kp}]
+            set p [expr {$iskit ? [dict get $back $kp] : $kp}]
             if {$p in [ils_power_pins]} {
                 lappend nodes [node $id $p]
                 set v [expr {$p in {VPWR VPB} ? $vdd : 0}]
@@ -138,9 +183,23 @@ foreach cell $cells {
             }
         }
         lappend d "x$id [join $nodes] $sub"
-        dict set instcell x$id [list $cell [expr {$kind eq "kit" ? $kitsub : $cell}] $kind]
+        dict set instcell x$id [list $cell [expr {$iskit ? $kitsub : $cell}] $kind]
     }
     set nstates [expr {max($nstates, [llength [ils_states $fn]])}]
+}
+# the kit's inv_1 from its netlist and extracted, one input: the check that
+# extraction and bench agree with the netlist where they should (tt)
+lappend d "vsan_a san_a 0 0"
+foreach kind {kit kitx} {
+    set nodes {}
+    foreach kp [dict get $kitports $sanity] {
+        if {$kp in [ils_power_pins]} {
+            lappend nodes [node san$kind $kp]
+            lappend d "vsan${kind}_[string tolower $kp] [node san$kind $kp] 0 [expr {$kp in {VPWR VPB} ? $vdd : 0}]"
+        } elseif {$kp eq "A"} { lappend nodes san_a } else { lappend nodes [node san$kind $kp] }
+    }
+    lappend d "xsan$kind [join $nodes] [expr {$kind eq "kit" ? $sanity : "${sanity}__x"}]"
+    dict set instcell xsan$kind [list sanity $sanity $kind]
 }
 for {set k 0} {$k < $nstates} {incr k} {
     foreach cell $cells {
@@ -150,7 +209,18 @@ for {set k 0} {$k < $nstates} {incr k} {
         set c [dict get $info $cell id]
         foreach {p v} $s { lappend ctl "alter v${c}_[string tolower $p] dc = [expr {$v ? $vdd : 0}]" }
     }
+    if {$k < 2} { lappend ctl "alter vsan_a dc = [expr {$k ? $vdd : 0}]" }
     lappend ctl "op"
+    if {$k < 2} {
+        foreach kind {kit kitx} {
+            set key "san${kind}s$k"
+            foreach q {vpwr vpb vgnd vnb} { lappend ctl "let ${key}_i$q = i(vsan${kind}_$q)" }
+            lappend ctl "let ${key}_y = v([node san$kind Y])"
+            lappend ctl "echo STATIC $key \$&${key}_y \$&${key}_ivpwr \$&${key}_ivpb \$&${key}_ivgnd \$&${key}_ivnb"
+            dict set plan static $key [dict create cell sanity kind $kind state [list A $k] want [expr {!$k}] \
+                sub [expr {$kind eq "kit" ? $sanity : "${sanity}__x"}]]
+        }
+    }
     foreach cell $cells {
         set fn [cell_function $cell]
         set states [ils_states $fn]
@@ -159,15 +229,15 @@ for {set k 0} {$k < $nstates} {incr k} {
         set y [eval_function $fn $s]
         set c [dict get $info $cell id]
         lassign [dict get $info $cell kit] kit kitsub map inv
-        foreach kind {rc noj kit} {
+        foreach kind {rc noj kit kitx} {
             set id "${c}$kind"
             set key "${id}s$k"
-            set want [expr {$kind eq "kit" ? $y ^ $inv : $y}]
+            set want [expr {$kind in {kit kitx} ? $y ^ $inv : $y}]
             foreach q {vpwr vpb vgnd vnb} { lappend ctl "let ${key}_i$q = i(v${id}_$q)" }
             lappend ctl "let ${key}_y = v([node $id [dict get $fn output]])"
             lappend ctl "echo STATIC $key \$&${key}_y \$&${key}_ivpwr \$&${key}_ivpb \$&${key}_ivgnd \$&${key}_ivnb"
             dict set plan static $key [dict create cell $cell kind $kind state $s want $want \
-                sub [expr {$kind eq "kit" ? $kitsub : $cell}]]
+                sub [expr {$kind eq "kit" ? $kitsub : ($kind eq "kitx" ? "${kitsub}__x" : $cell)}]]
         }
     }
 }
@@ -207,7 +277,48 @@ foreach cell $cells {
         # one line per value: a failed measurement leaves its vector
         # undefined, and echo would drop the whole line
         foreach q {d1 d2 v1 v2} { lappend meas "echo ARC $id $q \$&${id}_$q" }
-        dict set plan arc $id [dict merge $a [dict create cell $cell out $outp]]
+        lassign [dict get $info $cell kit] kit kitsub map inv
+        dict set plan arc $id [dict merge $a [dict create cell $cell out $outp kitsub $kitsub \
+            kitkey [kit_arc_key $a $map]]]
+    }
+}
+# every arc of each nearest kit cell, extracted like ours, same load: the
+# delay reference (arcs from the first cell of the library that maps to it)
+set kitdone {}
+foreach cell $cells {
+    lassign [dict get $info $cell kit] kit kitsub map inv
+    if {$kitsub in $kitdone} continue
+    lappend kitdone $kitsub
+    set fn [cell_function $cell]
+    set outp [dict get $fn output]
+    set back {}
+    dict for {ours k} $map { dict set back $k $ours }
+    foreach a [ils_arcs $fn] {
+        set id "k[incr n]"
+        set pin [dict get $a pin]
+        set nodes {}
+        foreach kp [dict get $kitports $kitsub] {
+            set p [dict get $back $kp]
+            if {$p in {VPWR VPB}} { lappend nodes tdd
+            } elseif {$p in {VGND VNB}} { lappend nodes 0
+            } elseif {$p eq $pin || $p eq $outp} { lappend nodes [node $id $p]
+            } else { lappend nodes [expr {[dict get $a side $p] ? "tdd" : "0"}] }
+        }
+        lappend d "v${id}_in [node $id $pin] 0 $pw"
+        lappend d "x$id [join $nodes] ${kitsub}__x"
+        dict set instcell x$id [list $cell $kitsub kitx]
+        lappend d "c${id} [node $id $outp] 0 $cload"
+        set in [node $id $pin]; set o [node $id $outp]
+        set y0 [expr {[dict get $a y0] ^ $inv}]; set y1 [expr {[dict get $a y1] ^ $inv}]
+        set e1 [expr {$y1 ? "rise" : "fall"}]; set e2 [expr {$y1 ? "fall" : "rise"}]
+        lappend meas "meas tran ${id}_d1 trig v($in) val=$half rise=1 targ v($o) val=$half $e1=1"
+        lappend meas "meas tran ${id}_d2 trig v($in) val=$half fall=1 targ v($o) val=$half $e2=1"
+        lappend meas "meas tran ${id}_v1 find v($o) at=[expr {$t2 - 0.1}]n"
+        lappend meas "meas tran ${id}_v2 find v($o) at=[expr {$tstop - 0.1}]n"
+        foreach q {d1 d2 v1 v2} { lappend meas "echo ARC $id $q \$&${id}_$q" }
+        set key [kit_arc_key $a $map]
+        dict set plan kitarc $id [dict create cell $kitsub pin [dict get $map $pin] key $key \
+            side [dict get [kit_side $a $map] side] out [dict get $map $outp] y0 $y0 y1 $y1]
     }
 }
 # max step 20 ps: delays within 1 ps of a 1 ps max step (measured), at half the time of 10 ps
@@ -285,6 +396,31 @@ dict for {id a} [dict get $plan arc] {
     if {[llength $fails] == $nf} { incr narcok }
     dict set res arc $id [dict merge $a [dict create d1 $d1 d2 $d2 v1 $v1 v2 $v2]]
 }
+set nkarc 0; set nkarcok 0
+dict for {id a} [expr {[dict exists $plan kitarc] ? [dict get $plan kitarc] : {}}] {
+    incr nkarc
+    set nf [llength $fails]
+    set lbl "[dict get $a cell] (kitx) [dict get $a pin] ([ils_state_label [dict get $a side]])"
+    foreach q {d1 d2 v1 v2} {
+        set $q [expr {[dict exists $arcval $id $q] ? [dict get $arcval $id $q] : ""}]
+    }
+    if {![level_ok $v1 [dict get $a y1]] || ![level_ok $v2 [dict get $a y0]]} {
+        lappend fails "$lbl: output does not flip ([dict get $a out] = [expr {$v1 eq "" ? "?" : [format %.3f $v1]}] V, [expr {$v2 eq "" ? "?" : [format %.3f $v2]}] V; want [dict get $a y1] then [dict get $a y0])"
+    }
+    if {$d1 eq "" || $d2 eq "" || $d1 <= 0 || $d2 <= 0} {
+        lappend fails "$lbl: no delay measured ($d1 / $d2)"
+    }
+    if {[llength $fails] == $nf} { incr nkarcok }
+    dict set res kitarc $id [dict merge $a [dict create d1 $d1 d2 $d2 v1 $v1 v2 $v2]]
+}
+# every arc of ours has its kit arc
+dict for {id a} [dict get $plan arc] {
+    set found 0
+    dict for {kid k} [dict get $plan kitarc] {
+        if {[dict get $k cell] eq [dict get $a kitsub] && [dict get $k key] eq [dict get $a kitkey]} { set found 1; break }
+    }
+    if {!$found} { lappend fails "[dict get $a cell] [dict get $a pin]: no arc [dict get $a kitkey] of [dict get $a kitsub] (kit map?)" }
+}
 set bad {timestep too small|singular matrix|no convergence|convergence problem|gmin stepping failed|source stepping failed|failed to converge|Error|fatal|aborted}
 set nwarn 0
 # BSIM4 parameter-check failures name the instance: report the cell and
@@ -296,7 +432,7 @@ foreach {- inst} [regexp -all -inline {device instance m\.(\S+)} $errtext] {
     set seen($top.$dev) 1
     lassign [dict get $instcell $top] cell sub kind
     set size ""
-    set src [expr {$kind eq "kit" ? [ils_kit_spice] : [file join $build rc $cell.spice]}]
+    set src [expr {$kind eq "kit" ? [ils_kit_spice] : ($kind eq "kitx" ? [file join $kitrc $sub.spice] : [file join $build rc $cell.spice])}]
     foreach line [split [ils_subckt_text $src $sub] \n] {
         if {[string equal -nocase [lindex $line 0] $dev]} {
             set size [lsearch -all -inline -regexp $line {^(sky130|[wl]=)}]
@@ -315,6 +451,6 @@ dict set res fails $fails
 set f [open [file join $out $corner.result] w]; puts $f $res; close $f
 foreach m [lrange $fails 0 11] { puts "FAIL $corner: $m" }
 if {[llength $fails] > 12} { puts "FAIL $corner: ... and [expr {[llength $fails] - 12}] more (all in [file join $out $corner.result])" }
-puts [format "SIM %s (%d C, %.2f V): %d cells, %d/%d levels ok, %d/%d arcs ok, %d ngspice messages, %d failures, ngspice %.1f s" \
-    $corner $temp $vdd [llength $cells] $nlevok $nlev $narcok $narc $nwarn [llength $fails] $secs]
+puts [format "SIM %s (%d C, %.2f V): %d cells, %d/%d levels ok, %d/%d arcs ok, %d/%d kit-extracted arcs ok, %d ngspice messages, %d failures, ngspice %.1f s" \
+    $corner $temp $vdd [llength $cells] $nlevok $nlev $narcok $narc $nkarcok $nkarc $nwarn [llength $fails] $secs]
 exit [expr {[llength $fails] > 0}]

@@ -38,8 +38,22 @@ for c in $CELLS; do
   run "extract_rc_$c" checks/extract_rc.sh "$BUILD" "$c"
 done
 
-# ngspice, one session per corner: levels, arcs, delays, leakage
+# the nearest kit cells (and the kit's inv_1) extracted from their own
+# layouts exactly as ours, into $BUILD/kit: the like-for-like reference
+# (issue 17)
+kit_t0=$(date +%s)
+for k in $(printf '%s\n' $(tclsh scripts/cells_list.tcl kit) sky130_fd_sc_hd__inv_1 | sort -u); do
+  run "extract_kit_rc_$k" checks/extract_kit_rc.sh "$BUILD" "$k"
+done
+echo "kit extraction: $(( $(date +%s) - kit_t0 )) s"
+
+# ngspice, one session per corner: levels, arcs, delays, leakage (ours and
+# the kit cells, extracted and from the kit netlist)
 for corner in tt ss; do
   run "sim_$corner" tclsh scripts/sim/sim.tcl "$BUILD" "$corner" $CELLS
 done
+# the kit's inv_1 extracted and from its netlist agree at tt within 5 %
+run sim_kit_inv1_agree tclsh scripts/sim/kit_agree.tcl "$BUILD/sim/tt.result" 5
+# the DC lowest supply, ours and the kit cells extracted, one session
+run sim_vmin tclsh scripts/sim/vmin.tcl "$BUILD" $CELLS
 run sim_report tclsh scripts/sim/report.tcl sim "$BUILD" reports $CELLS

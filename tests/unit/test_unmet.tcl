@@ -54,12 +54,13 @@ check "case: the line is leak_tt_standard's bound" {[string trim [lindex $differ
 # --- met: no row, the release goes through
 lassign [write_case targets_met.tcl] rc msg md rows
 check "met: write exits 0" {$rc == 0}
-check "met: says 0 of 13 measured" {[string match "unmet: 0 figures not yet met of 13 measured, 12 targets*" $msg]}
+check "met: says 0 of 14 measured" {[string match "unmet: 0 figures not yet met of 14 measured, 13 targets*" $msg]}
 check "met: no row" {[llength $rows] == 0}
 check "met: md says 0" {[string first "**0 figures not yet met.**" $md] >= 0}
 check "met: md has no row table" {[string first "| target | cell or design |" $md] < 0}
 check "met: every target checked and met" {[regexp {\| leak_tt_standard \| [^\n]* \| 1 \| 1 \|} $md] &&
-    [regexp {\| synth_cell \| [^\n]* \| 2 \| 2 \|} $md] && [regexp {\| sites_kept \| [^\n]* \| 2 \| 2 \|} $md]}
+    [regexp {\| synth_cell \| [^\n]* \| 2 \| 2 \|} $md] && [regexp {\| sites_kept \| [^\n]* \| 2 \| 2 \|} $md] &&
+    [regexp {\| vmin_lp \| [^\n]* \| 1 \| 1 \|} $md]}
 set log [ci_log met {--ci-seconds 100 --cores 2} "14 passed, 0 failed"]
 check "met: CI prints 0" {[regexp {\nfigures not yet met: 0 \(} [unmet::read_file $log]]}
 lassign [release_check $log 0] st out
@@ -99,9 +100,10 @@ set h [open $bf w]; puts -nonewline $h [string map {"\t120\n" "\t301\n"} [unmet:
 lassign [write_case targets_met.tcl --bench $bf] rc msg md rows
 check "library make 301 s > 300 s: a row" {[llength $rows] == 1 && [lindex $rows 0 0] eq "synth_library" && [lindex $rows 0 3] eq "301.0 s"}
 lassign [write_case targets_met.tcl --since [expr {[clock seconds] + 3600}]] rc msg md rows
-check "stale: leakage and characterisation not measured" {
+check "stale: leakage, characterisation and lowest supply not measured" {
     [llength [row_of $rows leak_tt_standard]] == 1 && [llength [row_of $rows leakx_ss_standard]] == 1 &&
-    [llength [row_of $rows char_mean]] == 1 && [llength [row_of $rows char_worst]] == 1 && [llength $rows] == 5 &&
+    [llength [row_of $rows char_mean]] == 1 && [llength [row_of $rows char_worst]] == 1 &&
+    [llength [row_of $rows vmin_lp]] == 1 && [llength $rows] == 6 &&
     [llength [lsearch -all -glob -index 3 $rows "not measured (*not written by this make test)"]] == [llength $rows] &&
     [llength [row_of $rows synth_cell]] == 0}
 set nf [file join $tmp leakage.csv]
@@ -110,6 +112,30 @@ file copy -force [file join $m bench.tsv] [file join $tmp bench.tsv]
 lassign [write_case targets_met.tcl --reports $tmp --bench [file join $tmp bench.tsv]] rc msg md rows
 check "no kit-extracted column: one not-measured row" {[llength $rows] == 1 && [lindex $rows 0 0] eq "leakx_ss_standard" &&
     [string match "not measured (*no column kit_extracted_leakage_A)" [lindex $rows 0 3]]}
+
+# --- the DC lowest supply (vmin, issue 17): ours minus the kit cell's, from
+# BUILD/sim/vmin.result; +25 mV meets the 25 mV bound, +50 is a row; a
+# result absent, with failures, or without the cell or its kit cell is
+# "not measured", never met
+proc vmin_case {name text args} {
+    global tmp
+    if {[llength $args]} { set text [dict merge $text $args] }
+    set f [file join $tmp $name.result]; set h [open $f w]; puts -nonewline $h $text; close $h
+    return $f
+}
+set vtext [unmet::read_file [file join $m sim vmin.result]]
+lassign [write_case targets_met.tcl --vmin [vmin_case v50 [string map {"vmin_mv 175" "vmin_mv 200"} $vtext]]] rc msg md rows
+check "vmin +50 mV > 25 mV: a row" {[llength $rows] == 1 && [lindex $rows 0 0] eq "vmin_lp" && [lindex $rows 0 1] eq "unm_invlp" &&
+    [lindex $rows 0 2] eq "<= 25 mV" && [lindex $rows 0 3] eq "+50 mV (200 mV vs kit inv_1 150 mV)"}
+lassign [write_case targets_met.tcl --vmin [file join $tmp no_vmin.result]] rc msg md rows
+check "vmin result absent: not measured" {[llength $rows] == 1 && [lindex $rows 0 0] eq "vmin_lp" &&
+    [string match "not measured (*no_vmin.result absent)" [lindex $rows 0 3]]}
+lassign [write_case targets_met.tcl --vmin [vmin_case vfail [string map {"fails {}" "fails {{ngspice: no convergence}}"} $vtext]]] rc msg md rows
+check "vmin result with a failure: not measured" {[llength $rows] == 1 && [string match "not measured (*holds 1 failures)" [lindex $rows 0 3]]}
+lassign [write_case targets_met.tcl --vmin [vmin_case vnokit [dict remove $vtext subject] subject [dict remove [dict get $vtext subject] sky130_fd_sc_hd__inv_1]]] rc msg md rows
+check "vmin without the kit cell: not measured" {[llength $rows] == 1 && [string match "not measured (no lowest supply of its kit cell sky130_fd_sc_hd__inv_1 *" [lindex $rows 0 3]]}
+lassign [write_case targets_met.tcl --vmin [vmin_case vbad "not a result"]] rc msg md rows
+check "vmin result malformed: write fails loud" {$rc == 1 && [string match "*not a lowest-supply result*" $msg]}
 
 # --- the CI time (.ci/run): over the bound, or not on 2 cores, is a row
 lassign [write_case targets_met.tcl] rc msg md rows
@@ -163,7 +189,8 @@ check "unmeasured: always a row" {[llength $r] == 1 && [lindex $r 0 3] eq "not m
 # --- the library's own targets
 set lib [unmet::load_targets [file join $root cells targets.tcl]]
 set kinds [lsort -unique [lmap t [dict values $lib] {dict get $t measure kind}]]
-check "library targets: every measure kind used" {$kinds eq [lsort {leakage width_vs_kit area_vs_kit sites char_error bench ci_time unmeasured}]}
+check "library targets: every measure kind used" {$kinds eq [lsort {leakage width_vs_kit area_vs_kit sites char_error bench ci_time vmin}]}
+check "library targets: vmin_lp measured, bound 25 mV" {[dict get $lib vmin_lp measure] eq {kind vmin cells lp} && [dict get $lib vmin_lp bound] == 25}
 check "library targets: each names its issue" {[llength [lmap t [dict values $lib] {if {[regexp {issue[s]? [0-9]} [dict get $t source]]} {set t} else continue}]] == [dict size $lib]}
 check "library targets: leakage at tt and ss, standard and lp" {[dict exists $lib leak_tt_standard] && [dict exists $lib leak_ss_standard] &&
     [dict exists $lib leak_tt_lp] && [dict exists $lib leak_ss_lp]}

@@ -22,6 +22,13 @@ target leakx_ss_standard {
     source  "case: issue 17"
     report  reports/sim.md
 }
+target vmin_lp {
+    figure  "DC lowest supply, lp variant minus its kit cell"
+    measure {kind vmin cells lp}
+    cmp le bound 25 unit " mV"
+    source  "case: issue 17"
+    report  reports/sim.md
+}
 target width_standard {
     figure  "width / kit width"
     measure {kind width_vs_kit cells standard}
