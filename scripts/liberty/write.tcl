@@ -118,12 +118,29 @@ proc lib_write_text {lib} {
     return $s
 }
 
+# The swap family of a cell (issue 17): its footprint, ils_ and the name
+# without library prefix and drive (ils_maj3 for ils_hd__maj3_1).  A long-L
+# variant (declared with base) has its own family, its base cell's plus
+# "lp" (ils_maj3lp), so a resizer swaps an lp cell only among the drives of
+# its own family, never for its faster, leakier twin.  The family is also
+# written as user_function_class: OpenROAD's resizer swaps any cells of the
+# same function and user_function_class unless MATCH_CELL_FOOTPRINT is set
+# (ORFS's default is 0), so the footprint alone would not keep them apart.
+proc lib_family {name} { string cat ils_ [regsub {_[0-9]+$} [regsub {^.*__} $name {}] {}] }
+proc lib_footprint {cell} {
+    set fn [dict get $cell fn]
+    if {![dict exists $fn base]} { return [dict get $cell footprint] }
+    return "[lib_family [dict get $fn base]]lp"
+}
+
 proc lib_write_cell {cell} {
     set fn [dict get $cell fn]
     set i1 [dict get $cell index1]; set i2 [dict get $cell index2]
     set s "\n    cell (\"[dict get $cell name]\") \{\n"
     append s "        area : [w_num [dict get $cell area]];\n"
-    append s "        cell_footprint : \"[dict get $cell footprint]\";\n"
+    set fp [lib_footprint $cell]
+    append s "        cell_footprint : \"$fp\";\n"
+    append s "        user_function_class : \"$fp\";\n"
     set leak [dict get $cell leak]
     set sum 0.0
     foreach l $leak { set sum [expr {$sum + [lindex $l 1]}] }

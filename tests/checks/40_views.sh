@@ -36,6 +36,10 @@ for c in $VIEWS_CORNERS; do
   run "views_sta_$c" checks/views_sta.sh "$VIEWS/ils_hd__$c.lib" "$VIEWS/ils_hd.lef"
 done
 
+# the resizer's swap classes (issue 17): an lp cell swaps only among its own
+# family's drives, never for its standard twin (user_function_class)
+run views_equiv checks/views_equiv.sh "$VIEWS/ils_hd.lef" "$VIEWS/ils_hd__tt_025C_1v80.lib" $CELLS
+
 # the Liberty function strings and the Verilog models agree with the
 # declared functions on every input state
 run views_functions tclsh checks/views_functions.tcl lib/ils_hd.v $(for c in $VIEWS_CORNERS; do echo "$VIEWS/ils_hd__$c.lib"; done)

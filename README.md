@@ -196,6 +196,35 @@ one of them.
   `max_transition` (1.5 ns), so a router or resizer that keeps to it keeps
   both. The lp cells are weak: `ils_hd__maji3lp_1` reaches 1.5 ns at about
   8 fF, so in the block it drives one inverter.
+  **Swap families.** Each cell's `cell_footprint` is its family, `ils_` and
+  the name without prefix and drive (`ils_maj3` for `ils_hd__maj3_1`); an lp
+  variant has its own, its base's plus `lp` (`ils_maj3lp`), so drives of an
+  lp cell swap among themselves only (`scripts/liberty/write.tcl`). The
+  same family is written as `user_function_class`: OpenROAD's resizer
+  (ORFS `repair_design`, `repair_timing`) swaps any two cells of one
+  function and one `user_function_class`, and looks at footprints only with
+  `MATCH_CELL_FOOTPRINT=1` (ORFS's default is 0). Without the class a new
+  user's ORFS run (issue 17) had it take maj3lp_1, maji3lp_1 and tw211lp_1
+  for their standard twins after global route, and the block silently lost
+  its low-leakage cells.
+  `checks/views_equiv.sh` (in `make test`) reads the Liberty in OpenROAD and
+  checks with `report_equiv_cells` that no lp cell shares a class with a
+  cell of another family (and, as a control, that without the class lines
+  each lp cell does share one with its twin).
+  **Trading leakage for speed** is the user's choice, never the flow's by
+  default: to let the resizer replace an lp cell by its faster, leakier twin
+  where timing needs it, give the flow a copy of the Liberty in which the lp
+  cells carry their twin's class,
+
+      sed 's/user_function_class : "\(ils_[a-z0-9]*\)lp"/user_function_class : "\1"/' \
+          lib/ils_hd__tt_025C_1v80.lib > build/ils_hd_trade__tt_025C_1v80.lib
+
+  as `ADDITIONAL_LIBS` (with `MATCH_CELL_FOOTPRINT` left at 0, the cells
+  neither in `DONT_USE_CELLS` nor dont_touch); `repair_timing` may then swap
+  an lp cell for its twin on a failing path, and `RECOVER_POWER` may swap
+  back where slack allows. To keep one instance low-leakage whatever the
+  Liberty says, set dont_touch on it (as flow/ils_adder8 does for every
+  ils_hd instance).
 - `lib/ils_hd.v`: behavioural models from the declared functions, with
   specify delays from the tt Liberty (0.05 ns slew, 5 fF load).
 
@@ -225,16 +254,36 @@ the time per cell, corner and arc.
   cell, next to the nearest kit cell.
 - Verilog model, RC extraction and ngspice at tt and ss (`tests/checks/30_sim.sh`),
   producing `reports/sim.md`, `reports/leakage.csv` and `reports/longl.md`
-  (each lp variant next to its base cell). `make datasheets` writes
+  (each lp variant next to its base cell). The reference is like for like
+  (issue 17): each nearest kit cell's own layout
+  (`libs.ref/sky130_fd_sc_hd/mag`) is extracted exactly as ours
+  (`checks/extract_kit_rc.sh` runs `checks/extract_rc.sh` on a copy in
+  `build/kit`, never committed) and simulated in the same session, per
+  input state (column `kit_extracted_leakage_A` of `reports/leakage.csv`;
+  the kit netlist's figure stays as `kit_leakage_A`) and for every arc at
+  10 fF. The kit netlist has no junction areas: at tt it agrees with the
+  extracted kit cell within about 1 %, at ss 100 C it reads 45-59 % low, so
+  every ss ratio against it is inflated. `scripts/sim/kit_agree.tcl` checks
+  that the kit's inv_1 extracted and from its netlist agree at tt within
+  5 % (today -1.1 %). `scripts/sim/vmin.tcl` gives each cell's DC lowest
+  supply beside its kit cell's, both extracted: tt, 25 C, one DC sweep per
+  input state from 1.80 V down in 25 mV steps, the lowest step from which
+  every higher one keeps every state's output within 10 % of its rail (one
+  ngspice session for the library). `make datasheets` writes
   `reports/datasheets/` from those results and the committed Liberty: leakage
-  per state, ngspice delays, Liberty timing, energy and pin capacitance at
-  three corners next to the kit cell's, and the lp trade.
+  per state next to the kit cell extracted and from its netlist, the lowest
+  supply, ngspice delays next to the kit cell's (both extracted), Liberty
+  timing, energy and pin capacitance at three corners next to the kit
+  cell's, and the lp trade.
 - LEF (`lib/ils_hd.lef`): it must equal the regenerated file, agree with
   Magic's `lef write`, and read in OpenROAD without a warning.
 - Originality: every cell is XORed against the same-width kit cells
   (`reports/originality.md`).
-- Fault campaign (`make faults`, `reports/faults.md`): eight damaged copies,
-  each caught by its named check.
+- Fault campaign (`make faults`, `reports/faults.md`): nine damaged copies,
+  each caught by its named check; the ninth is an lp variant with one
+  pfet's L shortened in its layout (0.35 to 0.30 um), which LVS must catch
+  as a property error, so an lp cell can never be built with the wrong L
+  unnoticed.
 
 - Liberty (`tests/checks/40_views.sh`): the three corners are regenerated
   (one ngspice session per corner, corners in parallel) and must equal the
@@ -253,8 +302,10 @@ the time per cell, corner and arc.
 Every figure the library is meant to reach is declared once, with the issue
 it comes from, in `cells/targets.tcl`: standby leakage against the nearest
 kit cell (standard cells at most 0.5x, lp variants at most 0.25x, at tt and
-at ss; and, once the bench measures the kit cell extracted like ours,
-issue 17's like-for-like goals), area (no wider than the kit cell; lp
+at ss, against the kit netlist; and issue 17's like-for-like goals
+against the kit cell extracted like ours: standard cells at most 0.5x at
+tt and 1.0x at ss, lp variants at most 0.25x and 1.0x, and an lp
+variant's DC lowest supply at most 25 mV above its kit cell's), area (no wider than the kit cell; lp
 variants at most 1.5x its area; no release-1 cell wider than today), the
 characteriser's delay error on the kit's own cells (mean at most 5 %, worst
 at most 20 %), synthesis time from `make bench` (maj3_1 at most 15 s and
