@@ -10,202 +10,259 @@ flip the output flips it; no ngspice convergence message. Delay: input 50% to
 output 50%, input ramp 0-100% in 100 ps, 10 fF load, the other inputs held at the
 values given.
 
+The reference is the nearest kit cell's own layout
+(`libs.ref/sky130_fd_sc_hd/mag`) extracted exactly as ours are
+(checks/extract_kit_rc.sh runs checks/extract_rc.sh on it, into build/): the same
+arcs (through the pin map of scripts/sim/kitmap.tcl, the same input edge) in the same
+session, so delay and leakage compare extracted against extracted.
+
 ## Delays
 
 ### tt: 25 C, VDD 1.80 V
 
-ngspice run time 34.6 s; 0 failures.
+ngspice run time 132.6 s; 0 failures.
 
-| cell | arc | other inputs | delay ps |
-|---|---|---|---|
-| ils_hd__inv_1 | A rise -> Y fall | - | 69.2 |
-| ils_hd__inv_1 | A fall -> Y rise | - | 139.8 |
-| ils_hd__inv_2 | A rise -> Y fall | - | 53.2 |
-| ils_hd__inv_2 | A fall -> Y rise | - | 99.4 |
-| ils_hd__buf_1 | A rise -> X rise | - | 175.4 |
-| ils_hd__buf_1 | A fall -> X fall | - | 141.7 |
-| ils_hd__maj3_1 | A rise -> X rise | B=0 C=1 | 235.2 |
-| ils_hd__maj3_1 | A fall -> X fall | B=0 C=1 | 435.9 |
-| ils_hd__maj3_1 | B rise -> X rise | A=0 C=1 | 232.9 |
-| ils_hd__maj3_1 | B fall -> X fall | A=0 C=1 | 437.6 |
-| ils_hd__maj3_1 | A rise -> X rise | B=1 C=0 | 232.2 |
-| ils_hd__maj3_1 | A fall -> X fall | B=1 C=0 | 404.8 |
-| ils_hd__maj3_1 | C rise -> X rise | A=0 B=1 | 232.0 |
-| ils_hd__maj3_1 | C fall -> X fall | A=0 B=1 | 392.1 |
-| ils_hd__maj3_1 | B rise -> X rise | A=1 C=0 | 231.6 |
-| ils_hd__maj3_1 | B fall -> X fall | A=1 C=0 | 357.7 |
-| ils_hd__maj3_1 | C rise -> X rise | A=1 B=0 | 231.8 |
-| ils_hd__maj3_1 | C fall -> X fall | A=1 B=0 | 356.4 |
-| ils_hd__maji3_1 | A rise -> Y fall | B=0 C=1 | 162.2 |
-| ils_hd__maji3_1 | A fall -> Y rise | B=0 C=1 | 645.7 |
-| ils_hd__maji3_1 | B rise -> Y fall | A=0 C=1 | 157.6 |
-| ils_hd__maji3_1 | B fall -> Y rise | A=0 C=1 | 660.8 |
-| ils_hd__maji3_1 | A rise -> Y fall | B=1 C=0 | 167.9 |
-| ils_hd__maji3_1 | A fall -> Y rise | B=1 C=0 | 610.2 |
-| ils_hd__maji3_1 | C rise -> Y fall | A=0 B=1 | 154.3 |
-| ils_hd__maji3_1 | C fall -> Y rise | A=0 B=1 | 604.2 |
-| ils_hd__maji3_1 | B rise -> Y fall | A=1 C=0 | 169.8 |
-| ils_hd__maji3_1 | B fall -> Y rise | A=1 C=0 | 572.1 |
-| ils_hd__maji3_1 | C rise -> Y fall | A=1 B=0 | 160.8 |
-| ils_hd__maji3_1 | C fall -> Y rise | A=1 B=0 | 567.3 |
-| ils_hd__tw211_1 | A rise -> X rise | B=0 C=0 | 170.1 |
-| ils_hd__tw211_1 | A fall -> X fall | B=0 C=0 | 230.1 |
-| ils_hd__tw211_1 | A rise -> X rise | B=0 C=1 | 170.3 |
-| ils_hd__tw211_1 | A fall -> X fall | B=0 C=1 | 272.4 |
-| ils_hd__tw211_1 | B rise -> X rise | A=0 C=1 | 204.6 |
-| ils_hd__tw211_1 | B fall -> X fall | A=0 C=1 | 304.8 |
-| ils_hd__tw211_1 | A rise -> X rise | B=1 C=0 | 176.2 |
-| ils_hd__tw211_1 | A fall -> X fall | B=1 C=0 | 322.4 |
-| ils_hd__tw211_1 | C rise -> X rise | A=0 B=1 | 208.6 |
-| ils_hd__tw211_1 | C fall -> X fall | A=0 B=1 | 351.4 |
-| ils_hd__maj3lp_1 | A rise -> X rise | B=0 C=1 | 571.4 |
-| ils_hd__maj3lp_1 | A fall -> X fall | B=0 C=1 | 1200.0 |
-| ils_hd__maj3lp_1 | B rise -> X rise | A=0 C=1 | 577.8 |
-| ils_hd__maj3lp_1 | B fall -> X fall | A=0 C=1 | 1251.3 |
-| ils_hd__maj3lp_1 | A rise -> X rise | B=1 C=0 | 554.4 |
-| ils_hd__maj3lp_1 | A fall -> X fall | B=1 C=0 | 1058.4 |
-| ils_hd__maj3lp_1 | C rise -> X rise | A=0 B=1 | 572.5 |
-| ils_hd__maj3lp_1 | C fall -> X fall | A=0 B=1 | 1076.5 |
-| ils_hd__maj3lp_1 | B rise -> X rise | A=1 C=0 | 552.2 |
-| ils_hd__maj3lp_1 | B fall -> X fall | A=1 C=0 | 886.2 |
-| ils_hd__maj3lp_1 | C rise -> X rise | A=1 B=0 | 559.7 |
-| ils_hd__maj3lp_1 | C fall -> X fall | A=1 B=0 | 921.0 |
-| ils_hd__maji3lp_1 | A rise -> Y fall | B=0 C=1 | 285.5 |
-| ils_hd__maji3lp_1 | A fall -> Y rise | B=0 C=1 | 1524.5 |
-| ils_hd__maji3lp_1 | B rise -> Y fall | A=0 C=1 | 277.0 |
-| ils_hd__maji3lp_1 | B fall -> Y rise | A=0 C=1 | 1626.7 |
-| ils_hd__maji3lp_1 | A rise -> Y fall | B=1 C=0 | 298.9 |
-| ils_hd__maji3lp_1 | A fall -> Y rise | B=1 C=0 | 1387.6 |
-| ils_hd__maji3lp_1 | C rise -> Y fall | A=0 B=1 | 264.2 |
-| ils_hd__maji3lp_1 | C fall -> Y rise | A=0 B=1 | 1431.3 |
-| ils_hd__maji3lp_1 | B rise -> Y fall | A=1 C=0 | 305.1 |
-| ils_hd__maji3lp_1 | B fall -> Y rise | A=1 C=0 | 1269.7 |
-| ils_hd__maji3lp_1 | C rise -> Y fall | A=1 B=0 | 280.6 |
-| ils_hd__maji3lp_1 | C fall -> Y rise | A=1 B=0 | 1289.1 |
-| ils_hd__tw211lp_1 | A rise -> X rise | B=0 C=0 | 373.8 |
-| ils_hd__tw211lp_1 | A fall -> X fall | B=0 C=0 | 564.3 |
-| ils_hd__tw211lp_1 | A rise -> X rise | B=0 C=1 | 374.0 |
-| ils_hd__tw211lp_1 | A fall -> X fall | B=0 C=1 | 696.5 |
-| ils_hd__tw211lp_1 | B rise -> X rise | A=0 C=1 | 475.9 |
-| ils_hd__tw211lp_1 | B fall -> X fall | A=0 C=1 | 779.0 |
-| ils_hd__tw211lp_1 | A rise -> X rise | B=1 C=0 | 395.2 |
-| ils_hd__tw211lp_1 | A fall -> X fall | B=1 C=0 | 871.0 |
-| ils_hd__tw211lp_1 | C rise -> X rise | A=0 B=1 | 489.8 |
-| ils_hd__tw211lp_1 | C fall -> X fall | A=0 B=1 | 931.2 |
+| cell | arc | other inputs | delay ps | kit extracted ps | ours/kit |
+|---|---|---|---|---|---|
+| ils_hd__inv_1 | A rise -> Y fall | - | 69.2 | 67.6 | 1.02 |
+| ils_hd__inv_1 | A fall -> Y rise | - | 139.8 | 127.1 | 1.10 |
+| ils_hd__inv_2 | A rise -> Y fall | - | 53.2 | 48.8 | 1.09 |
+| ils_hd__inv_2 | A fall -> Y rise | - | 99.4 | 84.1 | 1.18 |
+| ils_hd__buf_1 | A rise -> X rise | - | 175.4 | 169.4 | 1.04 |
+| ils_hd__buf_1 | A fall -> X fall | - | 141.7 | 139.9 | 1.01 |
+| ils_hd__maj3_1 | A rise -> X rise | B=0 C=1 | 235.2 | 222.0 | 1.06 |
+| ils_hd__maj3_1 | A fall -> X fall | B=0 C=1 | 435.9 | 395.7 | 1.10 |
+| ils_hd__maj3_1 | B rise -> X rise | A=0 C=1 | 232.9 | 222.0 | 1.05 |
+| ils_hd__maj3_1 | B fall -> X fall | A=0 C=1 | 437.6 | 385.4 | 1.14 |
+| ils_hd__maj3_1 | A rise -> X rise | B=1 C=0 | 232.2 | 223.8 | 1.04 |
+| ils_hd__maj3_1 | A fall -> X fall | B=1 C=0 | 404.8 | 425.5 | 0.95 |
+| ils_hd__maj3_1 | C rise -> X rise | A=0 B=1 | 232.0 | 222.4 | 1.04 |
+| ils_hd__maj3_1 | C fall -> X fall | A=0 B=1 | 392.1 | 430.0 | 0.91 |
+| ils_hd__maj3_1 | B rise -> X rise | A=1 C=0 | 231.6 | 221.4 | 1.05 |
+| ils_hd__maj3_1 | B fall -> X fall | A=1 C=0 | 357.7 | 349.3 | 1.02 |
+| ils_hd__maj3_1 | C rise -> X rise | A=1 B=0 | 231.8 | 223.7 | 1.04 |
+| ils_hd__maj3_1 | C fall -> X fall | A=1 B=0 | 356.4 | 349.7 | 1.02 |
+| ils_hd__maji3_1 | A rise -> Y fall | B=0 C=1 | 162.2 | 222.0 | 0.73 |
+| ils_hd__maji3_1 | A fall -> Y rise | B=0 C=1 | 645.7 | 395.7 | 1.63 |
+| ils_hd__maji3_1 | B rise -> Y fall | A=0 C=1 | 157.6 | 222.0 | 0.71 |
+| ils_hd__maji3_1 | B fall -> Y rise | A=0 C=1 | 660.8 | 385.4 | 1.71 |
+| ils_hd__maji3_1 | A rise -> Y fall | B=1 C=0 | 167.9 | 223.8 | 0.75 |
+| ils_hd__maji3_1 | A fall -> Y rise | B=1 C=0 | 610.2 | 425.5 | 1.43 |
+| ils_hd__maji3_1 | C rise -> Y fall | A=0 B=1 | 154.3 | 222.4 | 0.69 |
+| ils_hd__maji3_1 | C fall -> Y rise | A=0 B=1 | 604.2 | 430.0 | 1.41 |
+| ils_hd__maji3_1 | B rise -> Y fall | A=1 C=0 | 169.8 | 221.4 | 0.77 |
+| ils_hd__maji3_1 | B fall -> Y rise | A=1 C=0 | 572.1 | 349.3 | 1.64 |
+| ils_hd__maji3_1 | C rise -> Y fall | A=1 B=0 | 160.8 | 223.7 | 0.72 |
+| ils_hd__maji3_1 | C fall -> Y rise | A=1 B=0 | 567.3 | 349.7 | 1.62 |
+| ils_hd__tw211_1 | A rise -> X rise | B=0 C=0 | 170.1 | 151.0 | 1.13 |
+| ils_hd__tw211_1 | A fall -> X fall | B=0 C=0 | 230.1 | 158.3 | 1.45 |
+| ils_hd__tw211_1 | A rise -> X rise | B=0 C=1 | 170.3 | 151.2 | 1.13 |
+| ils_hd__tw211_1 | A fall -> X fall | B=0 C=1 | 272.4 | 180.5 | 1.51 |
+| ils_hd__tw211_1 | B rise -> X rise | A=0 C=1 | 204.6 | 186.3 | 1.10 |
+| ils_hd__tw211_1 | B fall -> X fall | A=0 C=1 | 304.8 | 208.6 | 1.46 |
+| ils_hd__tw211_1 | A rise -> X rise | B=1 C=0 | 176.2 | 156.8 | 1.12 |
+| ils_hd__tw211_1 | A fall -> X fall | B=1 C=0 | 322.4 | 213.2 | 1.51 |
+| ils_hd__tw211_1 | C rise -> X rise | A=0 B=1 | 208.6 | 191.2 | 1.09 |
+| ils_hd__tw211_1 | C fall -> X fall | A=0 B=1 | 351.4 | 239.9 | 1.46 |
+| ils_hd__maj3lp_1 | A rise -> X rise | B=0 C=1 | 571.4 | 222.0 | 2.57 |
+| ils_hd__maj3lp_1 | A fall -> X fall | B=0 C=1 | 1200.0 | 395.7 | 3.03 |
+| ils_hd__maj3lp_1 | B rise -> X rise | A=0 C=1 | 577.8 | 222.0 | 2.60 |
+| ils_hd__maj3lp_1 | B fall -> X fall | A=0 C=1 | 1251.3 | 385.4 | 3.25 |
+| ils_hd__maj3lp_1 | A rise -> X rise | B=1 C=0 | 554.4 | 223.8 | 2.48 |
+| ils_hd__maj3lp_1 | A fall -> X fall | B=1 C=0 | 1058.4 | 425.5 | 2.49 |
+| ils_hd__maj3lp_1 | C rise -> X rise | A=0 B=1 | 572.5 | 222.4 | 2.57 |
+| ils_hd__maj3lp_1 | C fall -> X fall | A=0 B=1 | 1076.5 | 430.0 | 2.50 |
+| ils_hd__maj3lp_1 | B rise -> X rise | A=1 C=0 | 552.2 | 221.4 | 2.49 |
+| ils_hd__maj3lp_1 | B fall -> X fall | A=1 C=0 | 886.2 | 349.3 | 2.54 |
+| ils_hd__maj3lp_1 | C rise -> X rise | A=1 B=0 | 559.7 | 223.7 | 2.50 |
+| ils_hd__maj3lp_1 | C fall -> X fall | A=1 B=0 | 921.0 | 349.7 | 2.63 |
+| ils_hd__maji3lp_1 | A rise -> Y fall | B=0 C=1 | 285.5 | 222.0 | 1.29 |
+| ils_hd__maji3lp_1 | A fall -> Y rise | B=0 C=1 | 1524.5 | 395.7 | 3.85 |
+| ils_hd__maji3lp_1 | B rise -> Y fall | A=0 C=1 | 277.0 | 222.0 | 1.25 |
+| ils_hd__maji3lp_1 | B fall -> Y rise | A=0 C=1 | 1626.7 | 385.4 | 4.22 |
+| ils_hd__maji3lp_1 | A rise -> Y fall | B=1 C=0 | 298.9 | 223.8 | 1.34 |
+| ils_hd__maji3lp_1 | A fall -> Y rise | B=1 C=0 | 1387.6 | 425.5 | 3.26 |
+| ils_hd__maji3lp_1 | C rise -> Y fall | A=0 B=1 | 264.2 | 222.4 | 1.19 |
+| ils_hd__maji3lp_1 | C fall -> Y rise | A=0 B=1 | 1431.3 | 430.0 | 3.33 |
+| ils_hd__maji3lp_1 | B rise -> Y fall | A=1 C=0 | 305.1 | 221.4 | 1.38 |
+| ils_hd__maji3lp_1 | B fall -> Y rise | A=1 C=0 | 1269.7 | 349.3 | 3.63 |
+| ils_hd__maji3lp_1 | C rise -> Y fall | A=1 B=0 | 280.6 | 223.7 | 1.25 |
+| ils_hd__maji3lp_1 | C fall -> Y rise | A=1 B=0 | 1289.1 | 349.7 | 3.69 |
+| ils_hd__tw211lp_1 | A rise -> X rise | B=0 C=0 | 373.8 | 151.0 | 2.48 |
+| ils_hd__tw211lp_1 | A fall -> X fall | B=0 C=0 | 564.3 | 158.3 | 3.57 |
+| ils_hd__tw211lp_1 | A rise -> X rise | B=0 C=1 | 374.0 | 151.2 | 2.47 |
+| ils_hd__tw211lp_1 | A fall -> X fall | B=0 C=1 | 696.5 | 180.5 | 3.86 |
+| ils_hd__tw211lp_1 | B rise -> X rise | A=0 C=1 | 475.9 | 186.3 | 2.55 |
+| ils_hd__tw211lp_1 | B fall -> X fall | A=0 C=1 | 779.0 | 208.6 | 3.73 |
+| ils_hd__tw211lp_1 | A rise -> X rise | B=1 C=0 | 395.2 | 156.8 | 2.52 |
+| ils_hd__tw211lp_1 | A fall -> X fall | B=1 C=0 | 871.0 | 213.2 | 4.08 |
+| ils_hd__tw211lp_1 | C rise -> X rise | A=0 B=1 | 489.8 | 191.2 | 2.56 |
+| ils_hd__tw211lp_1 | C fall -> X fall | A=0 B=1 | 931.2 | 239.9 | 3.88 |
 
 ### ss: 100 C, VDD 1.60 V
 
-ngspice run time 33.6 s; 0 failures.
+ngspice run time 139.2 s; 0 failures.
 
-| cell | arc | other inputs | delay ps |
-|---|---|---|---|
-| ils_hd__inv_1 | A rise -> Y fall | - | 94.7 |
-| ils_hd__inv_1 | A fall -> Y rise | - | 181.7 |
-| ils_hd__inv_2 | A rise -> Y fall | - | 70.4 |
-| ils_hd__inv_2 | A fall -> Y rise | - | 127.1 |
-| ils_hd__buf_1 | A rise -> X rise | - | 244.3 |
-| ils_hd__buf_1 | A fall -> X fall | - | 200.2 |
-| ils_hd__maj3_1 | A rise -> X rise | B=0 C=1 | 363.6 |
-| ils_hd__maj3_1 | A fall -> X fall | B=0 C=1 | 723.3 |
-| ils_hd__maj3_1 | B rise -> X rise | A=0 C=1 | 360.7 |
-| ils_hd__maj3_1 | B fall -> X fall | A=0 C=1 | 729.7 |
-| ils_hd__maj3_1 | A rise -> X rise | B=1 C=0 | 357.7 |
-| ils_hd__maj3_1 | A fall -> X fall | B=1 C=0 | 672.4 |
-| ils_hd__maj3_1 | C rise -> X rise | A=0 B=1 | 356.5 |
-| ils_hd__maj3_1 | C fall -> X fall | A=0 B=1 | 654.2 |
-| ils_hd__maj3_1 | B rise -> X rise | A=1 C=0 | 354.8 |
-| ils_hd__maj3_1 | B fall -> X fall | A=1 C=0 | 596.5 |
-| ils_hd__maj3_1 | C rise -> X rise | A=1 B=0 | 353.9 |
-| ils_hd__maj3_1 | C fall -> X fall | A=1 B=0 | 597.2 |
-| ils_hd__maji3_1 | A rise -> Y fall | B=0 C=1 | 276.3 |
-| ils_hd__maji3_1 | A fall -> Y rise | B=0 C=1 | 1066.1 |
-| ils_hd__maji3_1 | B rise -> Y fall | A=0 C=1 | 267.4 |
-| ils_hd__maji3_1 | B fall -> Y rise | A=0 C=1 | 1092.8 |
-| ils_hd__maji3_1 | A rise -> Y fall | B=1 C=0 | 287.4 |
-| ils_hd__maji3_1 | A fall -> Y rise | B=1 C=0 | 1005.8 |
-| ils_hd__maji3_1 | C rise -> Y fall | A=0 B=1 | 258.7 |
-| ils_hd__maji3_1 | C fall -> Y rise | A=0 B=1 | 995.3 |
-| ils_hd__maji3_1 | B rise -> Y fall | A=1 C=0 | 288.7 |
-| ils_hd__maji3_1 | B fall -> Y rise | A=1 C=0 | 941.8 |
-| ils_hd__maji3_1 | C rise -> Y fall | A=1 B=0 | 270.8 |
-| ils_hd__maji3_1 | C fall -> Y rise | A=1 B=0 | 933.7 |
-| ils_hd__tw211_1 | A rise -> X rise | B=0 C=0 | 237.6 |
-| ils_hd__tw211_1 | A fall -> X fall | B=0 C=0 | 366.8 |
-| ils_hd__tw211_1 | A rise -> X rise | B=0 C=1 | 237.7 |
-| ils_hd__tw211_1 | A fall -> X fall | B=0 C=1 | 445.7 |
-| ils_hd__tw211_1 | B rise -> X rise | A=0 C=1 | 303.4 |
-| ils_hd__tw211_1 | B fall -> X fall | A=0 C=1 | 496.7 |
-| ils_hd__tw211_1 | A rise -> X rise | B=1 C=0 | 247.7 |
-| ils_hd__tw211_1 | A fall -> X fall | B=1 C=0 | 523.0 |
-| ils_hd__tw211_1 | C rise -> X rise | A=0 B=1 | 312.6 |
-| ils_hd__tw211_1 | C fall -> X fall | A=0 B=1 | 567.2 |
-| ils_hd__maj3lp_1 | A rise -> X rise | B=0 C=1 | 918.1 |
-| ils_hd__maj3lp_1 | A fall -> X fall | B=0 C=1 | 1779.9 |
-| ils_hd__maj3lp_1 | B rise -> X rise | A=0 C=1 | 929.3 |
-| ils_hd__maj3lp_1 | B fall -> X fall | A=0 C=1 | 1844.8 |
-| ils_hd__maj3lp_1 | A rise -> X rise | B=1 C=0 | 886.0 |
-| ils_hd__maj3lp_1 | A fall -> X fall | B=1 C=0 | 1578.6 |
-| ils_hd__maj3lp_1 | C rise -> X rise | A=0 B=1 | 918.3 |
-| ils_hd__maj3lp_1 | C fall -> X fall | A=0 B=1 | 1601.6 |
-| ils_hd__maj3lp_1 | B rise -> X rise | A=1 C=0 | 879.4 |
-| ils_hd__maj3lp_1 | B fall -> X fall | A=1 C=0 | 1338.9 |
-| ils_hd__maj3lp_1 | C rise -> X rise | A=1 B=0 | 892.2 |
-| ils_hd__maj3lp_1 | C fall -> X fall | A=1 B=0 | 1386.8 |
-| ils_hd__maji3lp_1 | A rise -> Y fall | B=0 C=1 | 483.7 |
-| ils_hd__maji3lp_1 | A fall -> Y rise | B=0 C=1 | 2180.0 |
-| ils_hd__maji3lp_1 | B rise -> Y fall | A=0 C=1 | 466.4 |
-| ils_hd__maji3lp_1 | B fall -> Y rise | A=0 C=1 | 2311.5 |
-| ils_hd__maji3lp_1 | A rise -> Y fall | B=1 C=0 | 509.4 |
-| ils_hd__maji3lp_1 | A fall -> Y rise | B=1 C=0 | 1981.0 |
-| ils_hd__maji3lp_1 | C rise -> Y fall | A=0 B=1 | 442.7 |
-| ils_hd__maji3lp_1 | C fall -> Y rise | A=0 B=1 | 2033.0 |
-| ils_hd__maji3lp_1 | B rise -> Y fall | A=1 C=0 | 517.4 |
-| ils_hd__maji3lp_1 | B fall -> Y rise | A=1 C=0 | 1808.9 |
-| ils_hd__maji3lp_1 | C rise -> Y fall | A=1 B=0 | 471.8 |
-| ils_hd__maji3lp_1 | C fall -> Y rise | A=1 B=0 | 1829.0 |
-| ils_hd__tw211lp_1 | A rise -> X rise | B=0 C=0 | 556.2 |
-| ils_hd__tw211lp_1 | A fall -> X fall | B=0 C=0 | 820.6 |
-| ils_hd__tw211lp_1 | A rise -> X rise | B=0 C=1 | 556.4 |
-| ils_hd__tw211lp_1 | A fall -> X fall | B=0 C=1 | 1035.7 |
-| ils_hd__tw211lp_1 | B rise -> X rise | A=0 C=1 | 745.1 |
-| ils_hd__tw211lp_1 | B fall -> X fall | A=0 C=1 | 1153.4 |
-| ils_hd__tw211lp_1 | A rise -> X rise | B=1 C=0 | 594.1 |
-| ils_hd__tw211lp_1 | A fall -> X fall | B=1 C=0 | 1277.8 |
-| ils_hd__tw211lp_1 | C rise -> X rise | A=0 B=1 | 770.3 |
-| ils_hd__tw211lp_1 | C fall -> X fall | A=0 B=1 | 1365.0 |
+| cell | arc | other inputs | delay ps | kit extracted ps | ours/kit |
+|---|---|---|---|---|---|
+| ils_hd__inv_1 | A rise -> Y fall | - | 94.7 | 93.0 | 1.02 |
+| ils_hd__inv_1 | A fall -> Y rise | - | 181.7 | 167.1 | 1.09 |
+| ils_hd__inv_2 | A rise -> Y fall | - | 70.4 | 64.6 | 1.09 |
+| ils_hd__inv_2 | A fall -> Y rise | - | 127.1 | 107.6 | 1.18 |
+| ils_hd__buf_1 | A rise -> X rise | - | 244.3 | 237.6 | 1.03 |
+| ils_hd__buf_1 | A fall -> X fall | - | 200.2 | 198.1 | 1.01 |
+| ils_hd__maj3_1 | A rise -> X rise | B=0 C=1 | 363.6 | 344.8 | 1.05 |
+| ils_hd__maj3_1 | A fall -> X fall | B=0 C=1 | 723.3 | 655.9 | 1.10 |
+| ils_hd__maj3_1 | B rise -> X rise | A=0 C=1 | 360.7 | 344.2 | 1.05 |
+| ils_hd__maj3_1 | B fall -> X fall | A=0 C=1 | 729.7 | 642.1 | 1.14 |
+| ils_hd__maj3_1 | A rise -> X rise | B=1 C=0 | 357.8 | 349.0 | 1.02 |
+| ils_hd__maj3_1 | A fall -> X fall | B=1 C=0 | 672.4 | 703.9 | 0.96 |
+| ils_hd__maj3_1 | C rise -> X rise | A=0 B=1 | 356.5 | 347.6 | 1.03 |
+| ils_hd__maj3_1 | C fall -> X fall | A=0 B=1 | 654.2 | 713.8 | 0.92 |
+| ils_hd__maj3_1 | B rise -> X rise | A=1 C=0 | 354.8 | 341.3 | 1.04 |
+| ils_hd__maj3_1 | B fall -> X fall | A=1 C=0 | 596.5 | 585.5 | 1.02 |
+| ils_hd__maj3_1 | C rise -> X rise | A=1 B=0 | 353.9 | 344.2 | 1.03 |
+| ils_hd__maj3_1 | C fall -> X fall | A=1 B=0 | 597.2 | 583.0 | 1.02 |
+| ils_hd__maji3_1 | A rise -> Y fall | B=0 C=1 | 276.4 | 344.8 | 0.80 |
+| ils_hd__maji3_1 | A fall -> Y rise | B=0 C=1 | 1066.1 | 655.9 | 1.63 |
+| ils_hd__maji3_1 | B rise -> Y fall | A=0 C=1 | 267.4 | 344.2 | 0.78 |
+| ils_hd__maji3_1 | B fall -> Y rise | A=0 C=1 | 1092.8 | 642.1 | 1.70 |
+| ils_hd__maji3_1 | A rise -> Y fall | B=1 C=0 | 287.4 | 349.0 | 0.82 |
+| ils_hd__maji3_1 | A fall -> Y rise | B=1 C=0 | 1005.8 | 703.9 | 1.43 |
+| ils_hd__maji3_1 | C rise -> Y fall | A=0 B=1 | 258.7 | 347.6 | 0.74 |
+| ils_hd__maji3_1 | C fall -> Y rise | A=0 B=1 | 995.3 | 713.8 | 1.39 |
+| ils_hd__maji3_1 | B rise -> Y fall | A=1 C=0 | 288.7 | 341.3 | 0.85 |
+| ils_hd__maji3_1 | B fall -> Y rise | A=1 C=0 | 941.8 | 585.5 | 1.61 |
+| ils_hd__maji3_1 | C rise -> Y fall | A=1 B=0 | 270.8 | 344.2 | 0.79 |
+| ils_hd__maji3_1 | C fall -> Y rise | A=1 B=0 | 933.7 | 583.0 | 1.60 |
+| ils_hd__tw211_1 | A rise -> X rise | B=0 C=0 | 237.6 | 208.4 | 1.14 |
+| ils_hd__tw211_1 | A fall -> X fall | B=0 C=0 | 366.8 | 226.9 | 1.62 |
+| ils_hd__tw211_1 | A rise -> X rise | B=0 C=1 | 237.7 | 208.6 | 1.14 |
+| ils_hd__tw211_1 | A fall -> X fall | B=0 C=1 | 445.7 | 264.0 | 1.69 |
+| ils_hd__tw211_1 | B rise -> X rise | A=0 C=1 | 303.4 | 270.0 | 1.12 |
+| ils_hd__tw211_1 | B fall -> X fall | A=0 C=1 | 496.7 | 304.3 | 1.63 |
+| ils_hd__tw211_1 | A rise -> X rise | B=1 C=0 | 247.7 | 218.1 | 1.14 |
+| ils_hd__tw211_1 | A fall -> X fall | B=1 C=0 | 523.0 | 309.5 | 1.69 |
+| ils_hd__tw211_1 | C rise -> X rise | A=0 B=1 | 312.6 | 279.6 | 1.12 |
+| ils_hd__tw211_1 | C fall -> X fall | A=0 B=1 | 567.2 | 346.6 | 1.64 |
+| ils_hd__maj3lp_1 | A rise -> X rise | B=0 C=1 | 918.1 | 344.8 | 2.66 |
+| ils_hd__maj3lp_1 | A fall -> X fall | B=0 C=1 | 1779.9 | 655.9 | 2.71 |
+| ils_hd__maj3lp_1 | B rise -> X rise | A=0 C=1 | 929.3 | 344.2 | 2.70 |
+| ils_hd__maj3lp_1 | B fall -> X fall | A=0 C=1 | 1844.8 | 642.1 | 2.87 |
+| ils_hd__maj3lp_1 | A rise -> X rise | B=1 C=0 | 886.0 | 349.0 | 2.54 |
+| ils_hd__maj3lp_1 | A fall -> X fall | B=1 C=0 | 1578.6 | 703.9 | 2.24 |
+| ils_hd__maj3lp_1 | C rise -> X rise | A=0 B=1 | 918.3 | 347.6 | 2.64 |
+| ils_hd__maj3lp_1 | C fall -> X fall | A=0 B=1 | 1601.6 | 713.8 | 2.24 |
+| ils_hd__maj3lp_1 | B rise -> X rise | A=1 C=0 | 879.4 | 341.3 | 2.58 |
+| ils_hd__maj3lp_1 | B fall -> X fall | A=1 C=0 | 1338.9 | 585.5 | 2.29 |
+| ils_hd__maj3lp_1 | C rise -> X rise | A=1 B=0 | 892.2 | 344.2 | 2.59 |
+| ils_hd__maj3lp_1 | C fall -> X fall | A=1 B=0 | 1386.8 | 583.0 | 2.38 |
+| ils_hd__maji3lp_1 | A rise -> Y fall | B=0 C=1 | 483.7 | 344.8 | 1.40 |
+| ils_hd__maji3lp_1 | A fall -> Y rise | B=0 C=1 | 2180.0 | 655.9 | 3.32 |
+| ils_hd__maji3lp_1 | B rise -> Y fall | A=0 C=1 | 466.4 | 344.2 | 1.36 |
+| ils_hd__maji3lp_1 | B fall -> Y rise | A=0 C=1 | 2311.5 | 642.1 | 3.60 |
+| ils_hd__maji3lp_1 | A rise -> Y fall | B=1 C=0 | 509.4 | 349.0 | 1.46 |
+| ils_hd__maji3lp_1 | A fall -> Y rise | B=1 C=0 | 1981.0 | 703.9 | 2.81 |
+| ils_hd__maji3lp_1 | C rise -> Y fall | A=0 B=1 | 442.7 | 347.6 | 1.27 |
+| ils_hd__maji3lp_1 | C fall -> Y rise | A=0 B=1 | 2033.0 | 713.8 | 2.85 |
+| ils_hd__maji3lp_1 | B rise -> Y fall | A=1 C=0 | 517.4 | 341.3 | 1.52 |
+| ils_hd__maji3lp_1 | B fall -> Y rise | A=1 C=0 | 1808.9 | 585.5 | 3.09 |
+| ils_hd__maji3lp_1 | C rise -> Y fall | A=1 B=0 | 471.8 | 344.2 | 1.37 |
+| ils_hd__maji3lp_1 | C fall -> Y rise | A=1 B=0 | 1829.0 | 583.0 | 3.14 |
+| ils_hd__tw211lp_1 | A rise -> X rise | B=0 C=0 | 556.2 | 208.4 | 2.67 |
+| ils_hd__tw211lp_1 | A fall -> X fall | B=0 C=0 | 820.6 | 226.9 | 3.62 |
+| ils_hd__tw211lp_1 | A rise -> X rise | B=0 C=1 | 556.4 | 208.6 | 2.67 |
+| ils_hd__tw211lp_1 | A fall -> X fall | B=0 C=1 | 1035.7 | 264.0 | 3.92 |
+| ils_hd__tw211lp_1 | B rise -> X rise | A=0 C=1 | 745.1 | 270.0 | 2.76 |
+| ils_hd__tw211lp_1 | B fall -> X fall | A=0 C=1 | 1153.4 | 304.3 | 3.79 |
+| ils_hd__tw211lp_1 | A rise -> X rise | B=1 C=0 | 594.1 | 218.1 | 2.72 |
+| ils_hd__tw211lp_1 | A fall -> X fall | B=1 C=0 | 1277.8 | 309.5 | 4.13 |
+| ils_hd__tw211lp_1 | C rise -> X rise | A=0 B=1 | 770.3 | 279.6 | 2.75 |
+| ils_hd__tw211lp_1 | C fall -> X fall | A=0 B=1 | 1365.0 | 346.6 | 3.94 |
+
+### Mean delay over the arcs, ours and the kit cell's, both extracted
+
+| cell | kit cell | tt ours ps | tt kit ps | tt ours/kit | ss ours ps | ss kit ps | ss ours/kit |
+|---|---|---|---|---|---|---|---|
+| ils_hd__inv_1 | inv_1 | 104.5 | 97.4 | 1.07 | 138.2 | 130.0 | 1.06 |
+| ils_hd__inv_2 | inv_2 | 76.3 | 66.5 | 1.15 | 98.8 | 86.1 | 1.15 |
+| ils_hd__buf_1 | buf_1 | 158.6 | 154.7 | 1.03 | 222.2 | 217.9 | 1.02 |
+| ils_hd__maj3_1 | maj3_1 | 315.0 | 305.9 | 1.03 | 510.0 | 496.3 | 1.03 |
+| ils_hd__maji3_1 | maj3_1 | 386.1 | 305.9 | 1.26 | 640.4 | 496.3 | 1.29 |
+| ils_hd__tw211_1 | a21o_1 | 241.1 | 183.7 | 1.31 | 373.8 | 263.6 | 1.42 |
+| ils_hd__maj3lp_1 | maj3_1 | 815.1 | 305.9 | 2.66 | 1246.1 | 496.3 | 2.51 |
+| ils_hd__maji3lp_1 | maj3_1 | 853.4 | 305.9 | 2.79 | 1252.9 | 496.3 | 2.52 |
+| ils_hd__tw211lp_1 | a21o_1 | 595.1 | 183.7 | 3.24 | 887.5 | 263.6 | 3.37 |
 
 ## Standby leakage, mean over input states
 
 Current out of the supplies (VPWR + VPB), each supply on its own source,
 .option gmin=1e-15, .temp set. "ours (R+C)": the extracted cell, with junction
-areas (ad/as/pd/ps); "ours (no junctions)": the same netlist without them, like
-the kit's SPICE netlist, which has none (the like-for-like figure); "kit": the
-nearest sky130_fd_sc_hd cell from the kit's SPICE netlist at the same input state
-(pins mapped by scripts/sim/kitmap.tcl); ours/kit uses ours (R+C).
-Goal: ours at most half of the kit's. Per state: reports/leakage.csv.
-At ss (100 C) junction leakage is a large part of ours (R+C), which the kit's
-netlist cannot show: compare "ours (no junctions)" with "kit" for the cells
-themselves, and ours (R+C) for what the layout leaks.
+areas (ad/as/pd/ps); "kit extracted": the nearest sky130_fd_sc_hd cell's own
+layout extracted the same way, at the same input state (pins mapped by
+scripts/sim/kitmap.tcl): the like-for-like reference, and "ours/kit x" is ours
+(R+C) over it. Goals (issue 17, cells/targets.tcl): standard cells at most 0.5x at
+tt and 1.0x at ss, lp variants at most 0.25x at tt and 1.0x at ss.
+"kit netlist": the same kit cell from the kit's SPICE netlist, which has no
+junction areas, and "ours (no junctions)": ours without them, its like; at ss
+(100 C) junction leakage is a large part of an extracted cell's, so ours/kit
+netlist reads high there. Per state: reports/leakage.csv.
 
-| cell | corner | ours (R+C) pA | VPB share | ours (no junctions) pA | kit cell | kit pA | ours/kit | goal <= 0.5 |
-|---|---|---|---|---|---|---|---|---|
-| ils_hd__inv_1 | tt | 0.811 | 93% | 0.820 | inv_1 | 0.820 | 0.99 | missed |
-| ils_hd__inv_2 | tt | 1.622 | 93% | 1.640 | inv_2 | 1.640 | 0.99 | missed |
-| ils_hd__buf_1 | tt | 1.532 | 95% | 1.550 | buf_1 | 1.550 | 0.99 | missed |
-| ils_hd__maj3_1 | tt | 3.403 | 97% | 3.462 | maj3_1 | 3.463 | 0.98 | missed |
-| ils_hd__maji3_1 | tt | 2.590 | 99% | 2.641 | maj3_1 | 3.463 | 0.75 | missed |
-| ils_hd__tw211_1 | tt | 1.801 | 95% | 1.830 | a21o_1 | 1.506 | 1.20 | missed |
-| ils_hd__maj3lp_1 | tt | 1.551 | 86% | 1.608 | maj3_1 | 3.463 | 0.45 | met |
-| ils_hd__maji3lp_1 | tt | 1.448 | 89% | 1.495 | maj3_1 | 3.463 | 0.42 | met |
-| ils_hd__tw211lp_1 | tt | 0.787 | 77% | 0.815 | a21o_1 | 1.506 | 0.52 | missed |
-| ils_hd__inv_1 | ss | 3.255 | 30% | 1.769 | inv_1 | 1.769 | 1.84 | missed |
-| ils_hd__inv_2 | ss | 6.511 | 30% | 3.538 | inv_2 | 3.538 | 1.84 | missed |
-| ils_hd__buf_1 | ss | 4.283 | 41% | 1.734 | buf_1 | 1.734 | 2.47 | missed |
-| ils_hd__maj3_1 | ss | 6.332 | 44% | 2.649 | maj3_1 | 2.648 | 2.39 | missed |
-| ils_hd__maji3_1 | ss | 3.071 | 58% | 0.875 | maj3_1 | 2.648 | 1.16 | missed |
-| ils_hd__tw211_1 | ss | 5.112 | 37% | 2.462 | a21o_1 | 4.192 | 1.22 | missed |
-| ils_hd__maj3lp_1 | ss | 12.092 | 25% | 6.556 | maj3_1 | 2.648 | 4.57 | missed |
-| ils_hd__maji3lp_1 | ss | 8.640 | 24% | 4.909 | maj3_1 | 2.648 | 3.26 | missed |
-| ils_hd__tw211lp_1 | ss | 8.777 | 23% | 5.192 | a21o_1 | 4.192 | 2.09 | missed |
+| cell | corner | ours (R+C) pA | VPB share | kit cell | kit extracted pA | ours/kit x | goal | ours (no junctions) pA | kit netlist pA | ours/kit netlist |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ils_hd__inv_1 | tt | 0.811 | 93% | inv_1 | 0.811 | 1.00 | <= 0.5 missed | 0.820 | 0.820 | 0.99 |
+| ils_hd__inv_2 | tt | 1.622 | 93% | inv_2 | 1.621 | 1.00 | <= 0.5 missed | 1.640 | 1.640 | 0.99 |
+| ils_hd__buf_1 | tt | 1.532 | 95% | buf_1 | 1.532 | 1.00 | <= 0.5 missed | 1.550 | 1.550 | 0.99 |
+| ils_hd__maj3_1 | tt | 3.403 | 97% | maj3_1 | 3.402 | 1.00 | <= 0.5 missed | 3.462 | 3.463 | 0.98 |
+| ils_hd__maji3_1 | tt | 2.590 | 99% | maj3_1 | 3.402 | 0.76 | <= 0.5 missed | 2.641 | 3.463 | 0.75 |
+| ils_hd__tw211_1 | tt | 1.801 | 95% | a21o_1 | 1.476 | 1.22 | <= 0.5 missed | 1.830 | 1.506 | 1.20 |
+| ils_hd__maj3lp_1 | tt | 1.551 | 86% | maj3_1 | 3.402 | 0.46 | <= 0.25 missed | 1.608 | 3.463 | 0.45 |
+| ils_hd__maji3lp_1 | tt | 1.448 | 89% | maj3_1 | 3.402 | 0.43 | <= 0.25 missed | 1.495 | 3.463 | 0.42 |
+| ils_hd__tw211lp_1 | tt | 0.787 | 77% | a21o_1 | 1.476 | 0.53 | <= 0.25 missed | 0.815 | 1.506 | 0.52 |
+| ils_hd__inv_1 | ss | 3.255 | 30% | inv_1 | 3.242 | 1.00 | <= 1.0 missed | 1.769 | 1.769 | 1.84 |
+| ils_hd__inv_2 | ss | 6.511 | 30% | inv_2 | 4.262 | 1.53 | <= 1.0 missed | 3.538 | 3.538 | 1.84 |
+| ils_hd__buf_1 | ss | 4.283 | 41% | buf_1 | 4.258 | 1.01 | <= 1.0 missed | 1.734 | 1.734 | 2.47 |
+| ils_hd__maj3_1 | ss | 6.332 | 44% | maj3_1 | 6.442 | 0.98 | <= 1.0 met | 2.649 | 2.648 | 2.39 |
+| ils_hd__maji3_1 | ss | 3.071 | 58% | maj3_1 | 6.442 | 0.48 | <= 1.0 met | 0.875 | 2.648 | 1.16 |
+| ils_hd__tw211_1 | ss | 5.112 | 37% | a21o_1 | 7.467 | 0.68 | <= 1.0 met | 2.462 | 4.192 | 1.22 |
+| ils_hd__maj3lp_1 | ss | 12.092 | 25% | maj3_1 | 6.442 | 1.88 | <= 1.0 missed | 6.556 | 2.648 | 4.57 |
+| ils_hd__maji3lp_1 | ss | 8.640 | 24% | maj3_1 | 6.442 | 1.34 | <= 1.0 missed | 4.909 | 2.648 | 3.26 |
+| ils_hd__tw211lp_1 | ss | 8.777 | 23% | a21o_1 | 7.467 | 1.18 | <= 1.0 missed | 5.192 | 4.192 | 2.09 |
 
-Leakage goal: missed by ils_hd__inv_1 tt (0.99), ils_hd__inv_2 tt (0.99), ils_hd__buf_1 tt (0.99), ils_hd__maj3_1 tt (0.98), ils_hd__maji3_1 tt (0.75), ils_hd__tw211_1 tt (1.20), ils_hd__tw211lp_1 tt (0.52), ils_hd__inv_1 ss (1.84), ils_hd__inv_2 ss (1.84), ils_hd__buf_1 ss (2.47), ils_hd__maj3_1 ss (2.39), ils_hd__maji3_1 ss (1.16), ils_hd__tw211_1 ss (1.22), ils_hd__maj3lp_1 ss (4.57), ils_hd__maji3lp_1 ss (3.26), ils_hd__tw211lp_1 ss (2.09).
+Leakage goal against the kit cell extracted: missed by ils_hd__inv_1 tt (1.00 > 0.5), ils_hd__inv_2 tt (1.00 > 0.5), ils_hd__buf_1 tt (1.00 > 0.5), ils_hd__maj3_1 tt (1.00 > 0.5), ils_hd__maji3_1 tt (0.76 > 0.5), ils_hd__tw211_1 tt (1.22 > 0.5), ils_hd__maj3lp_1 tt (0.46 > 0.25), ils_hd__maji3lp_1 tt (0.43 > 0.25), ils_hd__tw211lp_1 tt (0.53 > 0.25), ils_hd__inv_1 ss (1.00 > 1.0), ils_hd__inv_2 ss (1.53 > 1.0), ils_hd__buf_1 ss (1.01 > 1.0), ils_hd__maj3lp_1 ss (1.88 > 1.0), ils_hd__maji3lp_1 ss (1.34 > 1.0), ils_hd__tw211lp_1 ss (1.18 > 1.0).
+
+### The kit's inv_1, extracted and from its netlist
+
+The bench's soundness check (scripts/sim/kit_agree.tcl, in make test): the kit's
+inv_1 extracted from its layout and from its SPICE netlist must agree at tt within
+5 % (mean over states). At ss they differ by the junction leakage the netlist lacks.
+
+| corner | state | extracted pA | netlist pA | extracted/netlist |
+|---|---|---|---|---|
+| tt | A=0 | 0.116 | 0.125 | 0.924 |
+| tt | A=1 | 1.506 | 1.515 | 0.994 |
+| tt | **mean** | **0.811** | **0.820** | **0.989** |
+| ss | A=0 | 4.096 | 2.829 | 1.448 |
+| ss | A=1 | 2.387 | 0.710 | 3.364 |
+| ss | **mean** | **3.242** | **1.769** | **1.832** |
+
+## DC lowest supply
+
+scripts/sim/vmin.tcl: tt, 25 C, every supply and every input at 1 on one node
+swept from 1.80 V down in 25 mV steps (one ngspice session, one DC sweep per
+input state, 30.1 s). The lowest supply is the lowest
+step from which every higher one gives every input state's output within 10 % of
+the rail it should be at; ours and the nearest kit cell both extracted. Goal for
+the lp variants (issue 17): no higher than the kit cell's plus 25 mV.
+
+| cell | ours mV | kit cell | kit mV | ours - kit mV | first failing state 25 mV lower (ours) |
+|---|---|---|---|---|---|
+| ils_hd__inv_1 | 150 | inv_1 | 150 | +0 | A=0 gives 0.107 V |
+| ils_hd__inv_2 | 150 | inv_2 | 150 | +0 | A=0 gives 0.107 V |
+| ils_hd__buf_1 | 125 | buf_1 | 125 | +0 | A=1 gives 0.086 V |
+| ils_hd__maj3_1 | 150 | maj3_1 | 150 | +0 | A=0 B=1 C=1 gives 0.105 V |
+| ils_hd__maji3_1 | 150 | maj3_1 | 150 | +0 | A=0 B=0 C=1 gives 0.104 V |
+| ils_hd__tw211_1 | 150 | a21o_1 | 150 | +0 | A=0 B=1 C=1 gives 0.105 V |
+| ils_hd__maj3lp_1 | 350 | maj3_1 | 150 | +200 | A=0 B=1 C=1 gives 0.042 V |
+| ils_hd__maji3lp_1 | 375 | maj3_1 | 150 | +225 | A=0 B=0 C=1 gives 0.076 V |
+| ils_hd__tw211lp_1 | 350 | a21o_1 | 150 | +200 | A=0 B=1 C=1 gives 0.042 V |

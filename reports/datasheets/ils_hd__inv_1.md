@@ -33,27 +33,45 @@ Layout rendered by KLayout (scripts/sim/render.py) with the kit's layer properti
 
 ## Standby leakage per input state
 
-Current out of the supplies (VPWR + VPB) of the extracted R+C cell, kit cell from
-the kit's SPICE netlist at the same input state (pins as above), gmin 1e-15.
+Current out of the supplies (VPWR + VPB) of the extracted R+C cell, gmin 1e-15,
+next to the kit cell at the same input state (pins as above): **kit extracted**, its
+own layout extracted exactly as ours (the like-for-like reference), and kit
+netlist, the kit's SPICE netlist, which has no junction areas (so it reads low at
+ss, 100 C, where junction leakage is a large part). Goal against the kit extracted
+(issue 17): at most 0.5x at tt and 1.0x at ss.
 
-| state | corner | ours pA | VPB share | kit pA | ours/kit |
-|---|---|---|---|---|---|
-| A=0 | tt | 0.116 | 0% | 0.125 | 0.93 |
-| A=1 | tt | 1.506 | 100% | 1.515 | 0.99 |
-| **mean** | tt | **0.811** | | **0.820** | **0.99** |
-| A=0 | ss | 4.113 | 0% | 2.829 | 1.45 |
-| A=1 | ss | 2.398 | 82% | 0.710 | 3.38 |
-| **mean** | ss | **3.255** | | **1.769** | **1.84** |
+| state | corner | ours pA | VPB share | kit extracted pA | ours/kit extracted | kit netlist pA | ours/kit netlist |
+|---|---|---|---|---|---|---|---|
+| A=0 | tt | 0.116 | 0% | 0.116 | 1.00 | 0.125 | 0.93 |
+| A=1 | tt | 1.506 | 100% | 1.506 | 1.00 | 1.515 | 0.99 |
+| **mean** | tt | **0.811** | | **0.811** | **1.00** | **0.820** | **0.99** |
+| A=0 | ss | 4.113 | 0% | 4.096 | 1.00 | 2.829 | 1.45 |
+| A=1 | ss | 2.398 | 82% | 2.387 | 1.00 | 0.710 | 3.38 |
+| **mean** | ss | **3.255** | | **3.242** | **1.00** | **1.769** | **1.84** |
+
+## DC lowest supply
+
+tt, 25 C, every supply and input at 1 on one node, 25 mV steps, every input state's
+output within 10 % of its rail (scripts/sim/vmin.tcl; ours and the kit cell both
+extracted).
+
+| | lowest supply mV | 25 mV lower, the first state that fails |
+|---|---|---|
+| ours | 150 | A=0 gives 0.107 V |
+| sky130_fd_sc_hd__inv_1 (extracted) | 150 | A=0 gives 0.107 V |
+
+Ours minus the kit cell's: +0 mV.
 
 ## Delays (ngspice)
 
 ngspice, extracted R+C, 10 fF load, 100 ps input ramp, 50%-50%, the other inputs
-held at the values given (reports/sim.md).
+held at the values given (reports/sim.md); kit: sky130_fd_sc_hd__inv_1 extracted from its own
+layout like ours, the same arc through the pin map, same input edge.
 
-| arc | other inputs | tt: 25 C, VDD 1.80 V ps | ss: 100 C, VDD 1.60 V ps |
-|---|---|---|---|
-| A rise -> Y fall | - | 69.2 | 94.7 |
-| A fall -> Y rise | - | 139.8 | 181.7 |
+| arc | other inputs | tt: 25 C, VDD 1.80 V: ours ps | kit extracted ps | ours/kit | ss: 100 C, VDD 1.60 V: ours ps | kit extracted ps | ours/kit |
+|---|---|---|---|---|---|---|---|
+| A rise -> Y fall | - | 69.2 | 67.6 | 1.02 | 94.7 | 93.0 | 1.02 |
+| A fall -> Y rise | - | 139.8 | 127.1 | 1.10 | 181.7 | 167.1 | 1.09 |
 
 ## Timing and energy from the Liberty
 

@@ -33,27 +33,45 @@ Layout rendered by KLayout (scripts/sim/render.py) with the kit's layer properti
 
 ## Standby leakage per input state
 
-Current out of the supplies (VPWR + VPB) of the extracted R+C cell, kit cell from
-the kit's SPICE netlist at the same input state (pins as above), gmin 1e-15.
+Current out of the supplies (VPWR + VPB) of the extracted R+C cell, gmin 1e-15,
+next to the kit cell at the same input state (pins as above): **kit extracted**, its
+own layout extracted exactly as ours (the like-for-like reference), and kit
+netlist, the kit's SPICE netlist, which has no junction areas (so it reads low at
+ss, 100 C, where junction leakage is a large part). Goal against the kit extracted
+(issue 17): at most 0.5x at tt and 1.0x at ss.
 
-| state | corner | ours pA | VPB share | kit pA | ours/kit |
-|---|---|---|---|---|---|
-| A=0 | tt | 0.231 | 0% | 0.250 | 0.93 |
-| A=1 | tt | 3.012 | 100% | 3.031 | 0.99 |
-| **mean** | tt | **1.622** | | **1.640** | **0.99** |
-| A=0 | ss | 8.225 | 0% | 5.657 | 1.45 |
-| A=1 | ss | 4.796 | 82% | 1.419 | 3.38 |
-| **mean** | ss | **6.511** | | **3.538** | **1.84** |
+| state | corner | ours pA | VPB share | kit extracted pA | ours/kit extracted | kit netlist pA | ours/kit netlist |
+|---|---|---|---|---|---|---|---|
+| A=0 | tt | 0.231 | 0% | 0.231 | 1.00 | 0.250 | 0.93 |
+| A=1 | tt | 3.012 | 100% | 3.011 | 1.00 | 3.031 | 0.99 |
+| **mean** | tt | **1.622** | | **1.621** | **1.00** | **1.640** | **0.99** |
+| A=0 | ss | 8.225 | 0% | 6.521 | 1.26 | 5.657 | 1.45 |
+| A=1 | ss | 4.796 | 82% | 2.004 | 2.39 | 1.419 | 3.38 |
+| **mean** | ss | **6.511** | | **4.262** | **1.53** | **3.538** | **1.84** |
+
+## DC lowest supply
+
+tt, 25 C, every supply and input at 1 on one node, 25 mV steps, every input state's
+output within 10 % of its rail (scripts/sim/vmin.tcl; ours and the kit cell both
+extracted).
+
+| | lowest supply mV | 25 mV lower, the first state that fails |
+|---|---|---|
+| ours | 150 | A=0 gives 0.107 V |
+| sky130_fd_sc_hd__inv_2 (extracted) | 150 | A=0 gives 0.108 V |
+
+Ours minus the kit cell's: +0 mV.
 
 ## Delays (ngspice)
 
 ngspice, extracted R+C, 10 fF load, 100 ps input ramp, 50%-50%, the other inputs
-held at the values given (reports/sim.md).
+held at the values given (reports/sim.md); kit: sky130_fd_sc_hd__inv_2 extracted from its own
+layout like ours, the same arc through the pin map, same input edge.
 
-| arc | other inputs | tt: 25 C, VDD 1.80 V ps | ss: 100 C, VDD 1.60 V ps |
-|---|---|---|---|
-| A rise -> Y fall | - | 53.2 | 70.4 |
-| A fall -> Y rise | - | 99.4 | 127.1 |
+| arc | other inputs | tt: 25 C, VDD 1.80 V: ours ps | kit extracted ps | ours/kit | ss: 100 C, VDD 1.60 V: ours ps | kit extracted ps | ours/kit |
+|---|---|---|---|---|---|---|---|
+| A rise -> Y fall | - | 53.2 | 48.8 | 1.09 | 70.4 | 64.6 | 1.09 |
+| A fall -> Y rise | - | 99.4 | 84.1 | 1.18 | 127.1 | 107.6 | 1.18 |
 
 ## Timing and energy from the Liberty
 

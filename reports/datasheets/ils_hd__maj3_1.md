@@ -41,49 +41,67 @@ Layout rendered by KLayout (scripts/sim/render.py) with the kit's layer properti
 
 ## Standby leakage per input state
 
-Current out of the supplies (VPWR + VPB) of the extracted R+C cell, kit cell from
-the kit's SPICE netlist at the same input state (pins as above), gmin 1e-15.
+Current out of the supplies (VPWR + VPB) of the extracted R+C cell, gmin 1e-15,
+next to the kit cell at the same input state (pins as above): **kit extracted**, its
+own layout extracted exactly as ours (the like-for-like reference), and kit
+netlist, the kit's SPICE netlist, which has no junction areas (so it reads low at
+ss, 100 C, where junction leakage is a large part). Goal against the kit extracted
+(issue 17): at most 0.5x at tt and 1.0x at ss.
 
-| state | corner | ours pA | VPB share | kit pA | ours/kit |
-|---|---|---|---|---|---|
-| A=0 B=0 C=0 | tt | 1.520 | 99% | 1.587 | 0.96 |
-| A=0 B=0 C=1 | tt | 1.567 | 96% | 1.638 | 0.96 |
-| A=0 B=1 C=0 | tt | 1.571 | 96% | 1.653 | 0.95 |
-| A=0 B=1 C=1 | tt | 6.873 | 98% | 6.913 | 0.99 |
-| A=1 B=0 C=0 | tt | 1.576 | 95% | 1.623 | 0.97 |
-| A=1 B=0 C=1 | tt | 4.707 | 97% | 2.612 | 1.80 |
-| A=1 B=1 C=0 | tt | 2.541 | 95% | 4.762 | 0.53 |
-| A=1 B=1 C=1 | tt | 6.872 | 98% | 6.912 | 0.99 |
-| **mean** | tt | **3.403** | | **3.463** | **0.98** |
-| A=0 B=0 C=0 | ss | 4.328 | 45% | 0.812 | 5.33 |
-| A=0 B=0 C=1 | ss | 5.754 | 34% | 0.958 | 6.00 |
-| A=0 B=1 C=0 | ss | 5.055 | 39% | 0.960 | 5.27 |
-| A=0 B=1 C=1 | ss | 7.770 | 45% | 4.809 | 1.62 |
-| A=1 B=0 C=0 | ss | 4.357 | 45% | 0.957 | 4.55 |
-| A=1 B=0 C=1 | ss | 7.803 | 46% | 3.701 | 2.11 |
-| A=1 B=1 C=0 | ss | 7.837 | 46% | 4.255 | 1.84 |
-| A=1 B=1 C=1 | ss | 7.754 | 47% | 4.730 | 1.64 |
-| **mean** | ss | **6.332** | | **2.648** | **2.39** |
+| state | corner | ours pA | VPB share | kit extracted pA | ours/kit extracted | kit netlist pA | ours/kit netlist |
+|---|---|---|---|---|---|---|---|
+| A=0 B=0 C=0 | tt | 1.520 | 99% | 1.520 | 1.00 | 1.587 | 0.96 |
+| A=0 B=0 C=1 | tt | 1.567 | 96% | 1.571 | 1.00 | 1.638 | 0.96 |
+| A=0 B=1 C=0 | tt | 1.571 | 96% | 1.567 | 1.00 | 1.653 | 0.95 |
+| A=0 B=1 C=1 | tt | 6.873 | 98% | 6.872 | 1.00 | 6.913 | 0.99 |
+| A=1 B=0 C=0 | tt | 1.576 | 95% | 1.575 | 1.00 | 1.623 | 0.97 |
+| A=1 B=0 C=1 | tt | 4.707 | 97% | 2.539 | 1.85 | 2.612 | 1.80 |
+| A=1 B=1 C=0 | tt | 2.541 | 95% | 4.706 | 0.54 | 4.762 | 0.53 |
+| A=1 B=1 C=1 | tt | 6.872 | 98% | 6.869 | 1.00 | 6.912 | 0.99 |
+| **mean** | tt | **3.403** | | **3.402** | **1.00** | **3.463** | **0.98** |
+| A=0 B=0 C=0 | ss | 4.328 | 45% | 4.502 | 0.96 | 0.812 | 5.33 |
+| A=0 B=0 C=1 | ss | 5.754 | 34% | 5.057 | 1.14 | 0.958 | 6.00 |
+| A=0 B=1 C=0 | ss | 5.055 | 39% | 5.575 | 0.91 | 0.960 | 5.27 |
+| A=0 B=1 C=1 | ss | 7.770 | 45% | 8.061 | 0.96 | 4.809 | 1.62 |
+| A=1 B=0 C=0 | ss | 4.357 | 45% | 4.538 | 0.96 | 0.957 | 4.55 |
+| A=1 B=0 C=1 | ss | 7.803 | 46% | 7.818 | 1.00 | 3.701 | 2.11 |
+| A=1 B=1 C=0 | ss | 7.837 | 46% | 7.940 | 0.99 | 4.255 | 1.84 |
+| A=1 B=1 C=1 | ss | 7.754 | 47% | 8.041 | 0.96 | 4.730 | 1.64 |
+| **mean** | ss | **6.332** | | **6.442** | **0.98** | **2.648** | **2.39** |
+
+## DC lowest supply
+
+tt, 25 C, every supply and input at 1 on one node, 25 mV steps, every input state's
+output within 10 % of its rail (scripts/sim/vmin.tcl; ours and the kit cell both
+extracted).
+
+| | lowest supply mV | 25 mV lower, the first state that fails |
+|---|---|---|
+| ours | 150 | A=0 B=1 C=1 gives 0.105 V |
+| sky130_fd_sc_hd__maj3_1 (extracted) | 150 | A=0 B=1 C=1 gives 0.105 V |
+
+Ours minus the kit cell's: +0 mV.
 
 ## Delays (ngspice)
 
 ngspice, extracted R+C, 10 fF load, 100 ps input ramp, 50%-50%, the other inputs
-held at the values given (reports/sim.md).
+held at the values given (reports/sim.md); kit: sky130_fd_sc_hd__maj3_1 extracted from its own
+layout like ours, the same arc through the pin map, same input edge.
 
-| arc | other inputs | tt: 25 C, VDD 1.80 V ps | ss: 100 C, VDD 1.60 V ps |
-|---|---|---|---|
-| A rise -> X rise | B=0 C=1 | 235.2 | 363.6 |
-| A fall -> X fall | B=0 C=1 | 435.9 | 723.3 |
-| B rise -> X rise | A=0 C=1 | 232.9 | 360.7 |
-| B fall -> X fall | A=0 C=1 | 437.6 | 729.7 |
-| A rise -> X rise | B=1 C=0 | 232.2 | 357.7 |
-| A fall -> X fall | B=1 C=0 | 404.8 | 672.4 |
-| C rise -> X rise | A=0 B=1 | 232.0 | 356.5 |
-| C fall -> X fall | A=0 B=1 | 392.1 | 654.2 |
-| B rise -> X rise | A=1 C=0 | 231.6 | 354.8 |
-| B fall -> X fall | A=1 C=0 | 357.7 | 596.5 |
-| C rise -> X rise | A=1 B=0 | 231.8 | 353.9 |
-| C fall -> X fall | A=1 B=0 | 356.4 | 597.2 |
+| arc | other inputs | tt: 25 C, VDD 1.80 V: ours ps | kit extracted ps | ours/kit | ss: 100 C, VDD 1.60 V: ours ps | kit extracted ps | ours/kit |
+|---|---|---|---|---|---|---|---|
+| A rise -> X rise | B=0 C=1 | 235.2 | 222.0 | 1.06 | 363.6 | 344.8 | 1.05 |
+| A fall -> X fall | B=0 C=1 | 435.9 | 395.7 | 1.10 | 723.3 | 655.9 | 1.10 |
+| B rise -> X rise | A=0 C=1 | 232.9 | 222.0 | 1.05 | 360.7 | 344.2 | 1.05 |
+| B fall -> X fall | A=0 C=1 | 437.6 | 385.4 | 1.14 | 729.7 | 642.1 | 1.14 |
+| A rise -> X rise | B=1 C=0 | 232.2 | 223.8 | 1.04 | 357.8 | 349.0 | 1.02 |
+| A fall -> X fall | B=1 C=0 | 404.8 | 425.5 | 0.95 | 672.4 | 703.9 | 0.96 |
+| C rise -> X rise | A=0 B=1 | 232.0 | 222.4 | 1.04 | 356.5 | 347.6 | 1.03 |
+| C fall -> X fall | A=0 B=1 | 392.1 | 430.0 | 0.91 | 654.2 | 713.8 | 0.92 |
+| B rise -> X rise | A=1 C=0 | 231.6 | 221.4 | 1.05 | 354.8 | 341.3 | 1.04 |
+| B fall -> X fall | A=1 C=0 | 357.7 | 349.3 | 1.02 | 596.5 | 585.5 | 1.02 |
+| C rise -> X rise | A=1 B=0 | 231.8 | 223.7 | 1.04 | 353.9 | 344.2 | 1.03 |
+| C fall -> X fall | A=1 B=0 | 356.4 | 349.7 | 1.02 | 597.2 | 583.0 | 1.02 |
 
 ## Timing and energy from the Liberty
 

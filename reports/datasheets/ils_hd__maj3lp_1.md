@@ -41,49 +41,67 @@ Layout rendered by KLayout (scripts/sim/render.py) with the kit's layer properti
 
 ## Standby leakage per input state
 
-Current out of the supplies (VPWR + VPB) of the extracted R+C cell, kit cell from
-the kit's SPICE netlist at the same input state (pins as above), gmin 1e-15.
+Current out of the supplies (VPWR + VPB) of the extracted R+C cell, gmin 1e-15,
+next to the kit cell at the same input state (pins as above): **kit extracted**, its
+own layout extracted exactly as ours (the like-for-like reference), and kit
+netlist, the kit's SPICE netlist, which has no junction areas (so it reads low at
+ss, 100 C, where junction leakage is a large part). Goal against the kit extracted
+(issue 17): at most 0.25x at tt and 1.0x at ss.
 
-| state | corner | ours pA | VPB share | kit pA | ours/kit |
-|---|---|---|---|---|---|
-| A=0 B=0 C=0 | tt | 0.267 | 36% | 1.587 | 0.17 |
-| A=0 B=0 C=1 | tt | 0.457 | 21% | 1.638 | 0.28 |
-| A=0 B=1 C=0 | tt | 0.474 | 21% | 1.653 | 0.29 |
-| A=0 B=1 C=1 | tt | 3.522 | 97% | 6.913 | 0.51 |
-| A=1 B=0 C=0 | tt | 0.490 | 20% | 1.623 | 0.30 |
-| A=1 B=0 C=1 | tt | 2.401 | 95% | 2.612 | 0.92 |
-| A=1 B=1 C=0 | tt | 1.279 | 91% | 4.762 | 0.27 |
-| A=1 B=1 C=1 | tt | 3.522 | 97% | 6.912 | 0.51 |
-| **mean** | tt | **1.551** | | **3.463** | **0.45** |
-| A=0 B=0 C=0 | ss | 10.907 | 18% | 0.812 | 13.43 |
-| A=0 B=0 C=1 | ss | 17.222 | 12% | 0.958 | 17.97 |
-| A=0 B=1 C=0 | ss | 16.315 | 12% | 0.960 | 17.00 |
-| A=0 B=1 C=1 | ss | 8.655 | 40% | 4.809 | 1.80 |
-| A=1 B=0 C=0 | ss | 15.409 | 13% | 0.957 | 16.10 |
-| A=1 B=0 C=1 | ss | 9.422 | 46% | 3.701 | 2.55 |
-| A=1 B=1 C=0 | ss | 10.189 | 50% | 4.255 | 2.39 |
-| A=1 B=1 C=1 | ss | 8.613 | 43% | 4.730 | 1.82 |
-| **mean** | ss | **12.092** | | **2.648** | **4.57** |
+| state | corner | ours pA | VPB share | kit extracted pA | ours/kit extracted | kit netlist pA | ours/kit netlist |
+|---|---|---|---|---|---|---|---|
+| A=0 B=0 C=0 | tt | 0.267 | 36% | 1.520 | 0.18 | 1.587 | 0.17 |
+| A=0 B=0 C=1 | tt | 0.457 | 21% | 1.571 | 0.29 | 1.638 | 0.28 |
+| A=0 B=1 C=0 | tt | 0.474 | 21% | 1.567 | 0.30 | 1.653 | 0.29 |
+| A=0 B=1 C=1 | tt | 3.522 | 97% | 6.872 | 0.51 | 6.913 | 0.51 |
+| A=1 B=0 C=0 | tt | 0.490 | 20% | 1.575 | 0.31 | 1.623 | 0.30 |
+| A=1 B=0 C=1 | tt | 2.401 | 95% | 2.539 | 0.95 | 2.612 | 0.92 |
+| A=1 B=1 C=0 | tt | 1.279 | 91% | 4.706 | 0.27 | 4.762 | 0.27 |
+| A=1 B=1 C=1 | tt | 3.522 | 97% | 6.869 | 0.51 | 6.912 | 0.51 |
+| **mean** | tt | **1.551** | | **3.402** | **0.46** | **3.463** | **0.45** |
+| A=0 B=0 C=0 | ss | 10.907 | 18% | 4.502 | 2.42 | 0.812 | 13.43 |
+| A=0 B=0 C=1 | ss | 17.222 | 12% | 5.057 | 3.41 | 0.958 | 17.97 |
+| A=0 B=1 C=0 | ss | 16.315 | 12% | 5.575 | 2.93 | 0.960 | 17.00 |
+| A=0 B=1 C=1 | ss | 8.655 | 40% | 8.061 | 1.07 | 4.809 | 1.80 |
+| A=1 B=0 C=0 | ss | 15.409 | 13% | 4.538 | 3.40 | 0.957 | 16.10 |
+| A=1 B=0 C=1 | ss | 9.422 | 46% | 7.818 | 1.21 | 3.701 | 2.55 |
+| A=1 B=1 C=0 | ss | 10.189 | 50% | 7.940 | 1.28 | 4.255 | 2.39 |
+| A=1 B=1 C=1 | ss | 8.613 | 43% | 8.041 | 1.07 | 4.730 | 1.82 |
+| **mean** | ss | **12.092** | | **6.442** | **1.88** | **2.648** | **4.57** |
+
+## DC lowest supply
+
+tt, 25 C, every supply and input at 1 on one node, 25 mV steps, every input state's
+output within 10 % of its rail (scripts/sim/vmin.tcl; ours and the kit cell both
+extracted).
+
+| | lowest supply mV | 25 mV lower, the first state that fails |
+|---|---|---|
+| ours | 350 | A=0 B=1 C=1 gives 0.042 V |
+| sky130_fd_sc_hd__maj3_1 (extracted) | 150 | A=0 B=1 C=1 gives 0.105 V |
+
+Ours minus the kit cell's: +200 mV (goal for an lp variant: at most +25 mV).
 
 ## Delays (ngspice)
 
 ngspice, extracted R+C, 10 fF load, 100 ps input ramp, 50%-50%, the other inputs
-held at the values given (reports/sim.md).
+held at the values given (reports/sim.md); kit: sky130_fd_sc_hd__maj3_1 extracted from its own
+layout like ours, the same arc through the pin map, same input edge.
 
-| arc | other inputs | tt: 25 C, VDD 1.80 V ps | ss: 100 C, VDD 1.60 V ps |
-|---|---|---|---|
-| A rise -> X rise | B=0 C=1 | 571.4 | 918.1 |
-| A fall -> X fall | B=0 C=1 | 1200.0 | 1779.9 |
-| B rise -> X rise | A=0 C=1 | 577.8 | 929.3 |
-| B fall -> X fall | A=0 C=1 | 1251.3 | 1844.8 |
-| A rise -> X rise | B=1 C=0 | 554.4 | 886.0 |
-| A fall -> X fall | B=1 C=0 | 1058.4 | 1578.6 |
-| C rise -> X rise | A=0 B=1 | 572.5 | 918.3 |
-| C fall -> X fall | A=0 B=1 | 1076.5 | 1601.6 |
-| B rise -> X rise | A=1 C=0 | 552.2 | 879.4 |
-| B fall -> X fall | A=1 C=0 | 886.2 | 1338.9 |
-| C rise -> X rise | A=1 B=0 | 559.7 | 892.2 |
-| C fall -> X fall | A=1 B=0 | 921.0 | 1386.8 |
+| arc | other inputs | tt: 25 C, VDD 1.80 V: ours ps | kit extracted ps | ours/kit | ss: 100 C, VDD 1.60 V: ours ps | kit extracted ps | ours/kit |
+|---|---|---|---|---|---|---|---|
+| A rise -> X rise | B=0 C=1 | 571.4 | 222.0 | 2.57 | 918.1 | 344.8 | 2.66 |
+| A fall -> X fall | B=0 C=1 | 1200.0 | 395.7 | 3.03 | 1779.9 | 655.9 | 2.71 |
+| B rise -> X rise | A=0 C=1 | 577.8 | 222.0 | 2.60 | 929.3 | 344.2 | 2.70 |
+| B fall -> X fall | A=0 C=1 | 1251.3 | 385.4 | 3.25 | 1844.8 | 642.1 | 2.87 |
+| A rise -> X rise | B=1 C=0 | 554.4 | 223.8 | 2.48 | 886.0 | 349.0 | 2.54 |
+| A fall -> X fall | B=1 C=0 | 1058.4 | 425.5 | 2.49 | 1578.6 | 703.9 | 2.24 |
+| C rise -> X rise | A=0 B=1 | 572.5 | 222.4 | 2.57 | 918.3 | 347.6 | 2.64 |
+| C fall -> X fall | A=0 B=1 | 1076.5 | 430.0 | 2.50 | 1601.6 | 713.8 | 2.24 |
+| B rise -> X rise | A=1 C=0 | 552.2 | 221.4 | 2.49 | 879.4 | 341.3 | 2.58 |
+| B fall -> X fall | A=1 C=0 | 886.2 | 349.3 | 2.54 | 1338.9 | 585.5 | 2.29 |
+| C rise -> X rise | A=1 B=0 | 559.7 | 223.7 | 2.50 | 892.2 | 344.2 | 2.59 |
+| C fall -> X fall | A=1 B=0 | 921.0 | 349.7 | 2.63 | 1386.8 | 583.0 | 2.38 |
 
 ## Timing and energy from the Liberty
 

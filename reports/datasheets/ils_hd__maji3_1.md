@@ -41,49 +41,67 @@ Layout rendered by KLayout (scripts/sim/render.py) with the kit's layer properti
 
 ## Standby leakage per input state
 
-Current out of the supplies (VPWR + VPB) of the extracted R+C cell, kit cell from
-the kit's SPICE netlist at the same input state (pins as above), gmin 1e-15.
+Current out of the supplies (VPWR + VPB) of the extracted R+C cell, gmin 1e-15,
+next to the kit cell at the same input state (pins as above): **kit extracted**, its
+own layout extracted exactly as ours (the like-for-like reference), and kit
+netlist, the kit's SPICE netlist, which has no junction areas (so it reads low at
+ss, 100 C, where junction leakage is a large part). Goal against the kit extracted
+(issue 17): at most 0.5x at tt and 1.0x at ss.
 
-| state | corner | ours pA | VPB share | kit pA | ours/kit |
-|---|---|---|---|---|---|
-| A=0 B=0 C=0 | tt | 0.011 | 1% | 1.587 | 0.01 |
-| A=0 B=0 C=1 | tt | 0.057 | 0% | 1.638 | 0.03 |
-| A=0 B=1 C=0 | tt | 0.061 | 0% | 1.653 | 0.04 |
-| A=0 B=1 C=1 | tt | 6.756 | 100% | 6.913 | 0.98 |
-| A=1 B=0 C=0 | tt | 0.068 | 0% | 1.623 | 0.04 |
-| A=1 B=0 C=1 | tt | 4.590 | 100% | 2.612 | 1.76 |
-| A=1 B=1 C=0 | tt | 2.424 | 100% | 4.762 | 0.51 |
-| A=1 B=1 C=1 | tt | 6.753 | 100% | 6.912 | 0.98 |
-| **mean** | tt | **2.590** | | **3.463** | **0.75** |
-| A=0 B=0 C=0 | ss | 1.922 | 0% | 0.812 | 2.37 |
-| A=0 B=0 C=1 | ss | 3.354 | 0% | 0.958 | 3.50 |
-| A=0 B=1 C=0 | ss | 2.654 | 0% | 0.960 | 2.76 |
-| A=0 B=1 C=1 | ss | 3.649 | 96% | 4.809 | 0.76 |
-| A=1 B=0 C=0 | ss | 1.954 | 0% | 0.957 | 2.04 |
-| A=1 B=0 C=1 | ss | 3.685 | 97% | 3.701 | 1.00 |
-| A=1 B=1 C=0 | ss | 3.718 | 97% | 4.255 | 0.87 |
-| A=1 B=1 C=1 | ss | 3.635 | 100% | 4.730 | 0.77 |
-| **mean** | ss | **3.071** | | **2.648** | **1.16** |
+| state | corner | ours pA | VPB share | kit extracted pA | ours/kit extracted | kit netlist pA | ours/kit netlist |
+|---|---|---|---|---|---|---|---|
+| A=0 B=0 C=0 | tt | 0.011 | 1% | 1.520 | 0.01 | 1.587 | 0.01 |
+| A=0 B=0 C=1 | tt | 0.057 | 0% | 1.571 | 0.04 | 1.638 | 0.03 |
+| A=0 B=1 C=0 | tt | 0.061 | 0% | 1.567 | 0.04 | 1.653 | 0.04 |
+| A=0 B=1 C=1 | tt | 6.756 | 100% | 6.872 | 0.98 | 6.913 | 0.98 |
+| A=1 B=0 C=0 | tt | 0.068 | 0% | 1.575 | 0.04 | 1.623 | 0.04 |
+| A=1 B=0 C=1 | tt | 4.590 | 100% | 2.539 | 1.81 | 2.612 | 1.76 |
+| A=1 B=1 C=0 | tt | 2.424 | 100% | 4.706 | 0.52 | 4.762 | 0.51 |
+| A=1 B=1 C=1 | tt | 6.753 | 100% | 6.869 | 0.98 | 6.912 | 0.98 |
+| **mean** | tt | **2.590** | | **3.402** | **0.76** | **3.463** | **0.75** |
+| A=0 B=0 C=0 | ss | 1.922 | 0% | 4.502 | 0.43 | 0.812 | 2.37 |
+| A=0 B=0 C=1 | ss | 3.354 | 0% | 5.057 | 0.66 | 0.958 | 3.50 |
+| A=0 B=1 C=0 | ss | 2.654 | 0% | 5.575 | 0.48 | 0.960 | 2.76 |
+| A=0 B=1 C=1 | ss | 3.649 | 96% | 8.061 | 0.45 | 4.809 | 0.76 |
+| A=1 B=0 C=0 | ss | 1.954 | 0% | 4.538 | 0.43 | 0.957 | 2.04 |
+| A=1 B=0 C=1 | ss | 3.685 | 97% | 7.818 | 0.47 | 3.701 | 1.00 |
+| A=1 B=1 C=0 | ss | 3.718 | 97% | 7.940 | 0.47 | 4.255 | 0.87 |
+| A=1 B=1 C=1 | ss | 3.635 | 100% | 8.041 | 0.45 | 4.730 | 0.77 |
+| **mean** | ss | **3.071** | | **6.442** | **0.48** | **2.648** | **1.16** |
+
+## DC lowest supply
+
+tt, 25 C, every supply and input at 1 on one node, 25 mV steps, every input state's
+output within 10 % of its rail (scripts/sim/vmin.tcl; ours and the kit cell both
+extracted).
+
+| | lowest supply mV | 25 mV lower, the first state that fails |
+|---|---|---|
+| ours | 150 | A=0 B=0 C=1 gives 0.104 V |
+| sky130_fd_sc_hd__maj3_1 (extracted) | 150 | A=0 B=1 C=1 gives 0.105 V |
+
+Ours minus the kit cell's: +0 mV.
 
 ## Delays (ngspice)
 
 ngspice, extracted R+C, 10 fF load, 100 ps input ramp, 50%-50%, the other inputs
-held at the values given (reports/sim.md).
+held at the values given (reports/sim.md); kit: sky130_fd_sc_hd__maj3_1 extracted from its own
+layout like ours, the same arc through the pin map, same input edge.
 
-| arc | other inputs | tt: 25 C, VDD 1.80 V ps | ss: 100 C, VDD 1.60 V ps |
-|---|---|---|---|
-| A rise -> Y fall | B=0 C=1 | 162.2 | 276.3 |
-| A fall -> Y rise | B=0 C=1 | 645.7 | 1066.1 |
-| B rise -> Y fall | A=0 C=1 | 157.6 | 267.4 |
-| B fall -> Y rise | A=0 C=1 | 660.8 | 1092.8 |
-| A rise -> Y fall | B=1 C=0 | 167.9 | 287.4 |
-| A fall -> Y rise | B=1 C=0 | 610.2 | 1005.8 |
-| C rise -> Y fall | A=0 B=1 | 154.3 | 258.7 |
-| C fall -> Y rise | A=0 B=1 | 604.2 | 995.3 |
-| B rise -> Y fall | A=1 C=0 | 169.8 | 288.7 |
-| B fall -> Y rise | A=1 C=0 | 572.1 | 941.8 |
-| C rise -> Y fall | A=1 B=0 | 160.8 | 270.8 |
-| C fall -> Y rise | A=1 B=0 | 567.3 | 933.7 |
+| arc | other inputs | tt: 25 C, VDD 1.80 V: ours ps | kit extracted ps | ours/kit | ss: 100 C, VDD 1.60 V: ours ps | kit extracted ps | ours/kit |
+|---|---|---|---|---|---|---|---|
+| A rise -> Y fall | B=0 C=1 | 162.2 | 222.0 | 0.73 | 276.4 | 344.8 | 0.80 |
+| A fall -> Y rise | B=0 C=1 | 645.7 | 395.7 | 1.63 | 1066.1 | 655.9 | 1.63 |
+| B rise -> Y fall | A=0 C=1 | 157.6 | 222.0 | 0.71 | 267.4 | 344.2 | 0.78 |
+| B fall -> Y rise | A=0 C=1 | 660.8 | 385.4 | 1.71 | 1092.8 | 642.1 | 1.70 |
+| A rise -> Y fall | B=1 C=0 | 167.9 | 223.8 | 0.75 | 287.4 | 349.0 | 0.82 |
+| A fall -> Y rise | B=1 C=0 | 610.2 | 425.5 | 1.43 | 1005.8 | 703.9 | 1.43 |
+| C rise -> Y fall | A=0 B=1 | 154.3 | 222.4 | 0.69 | 258.7 | 347.6 | 0.74 |
+| C fall -> Y rise | A=0 B=1 | 604.2 | 430.0 | 1.41 | 995.3 | 713.8 | 1.39 |
+| B rise -> Y fall | A=1 C=0 | 169.8 | 221.4 | 0.77 | 288.7 | 341.3 | 0.85 |
+| B fall -> Y rise | A=1 C=0 | 572.1 | 349.3 | 1.64 | 941.8 | 585.5 | 1.61 |
+| C rise -> Y fall | A=1 B=0 | 160.8 | 223.7 | 0.72 | 270.8 | 344.2 | 0.79 |
+| C fall -> Y rise | A=1 B=0 | 567.3 | 349.7 | 1.62 | 933.7 | 583.0 | 1.60 |
 
 ## Timing and energy from the Liberty
 

@@ -41,49 +41,67 @@ Layout rendered by KLayout (scripts/sim/render.py) with the kit's layer properti
 
 ## Standby leakage per input state
 
-Current out of the supplies (VPWR + VPB) of the extracted R+C cell, kit cell from
-the kit's SPICE netlist at the same input state (pins as above), gmin 1e-15.
+Current out of the supplies (VPWR + VPB) of the extracted R+C cell, gmin 1e-15,
+next to the kit cell at the same input state (pins as above): **kit extracted**, its
+own layout extracted exactly as ours (the like-for-like reference), and kit
+netlist, the kit's SPICE netlist, which has no junction areas (so it reads low at
+ss, 100 C, where junction leakage is a large part). Goal against the kit extracted
+(issue 17): at most 0.25x at tt and 1.0x at ss.
 
-| state | corner | ours pA | VPB share | kit pA | ours/kit |
-|---|---|---|---|---|---|
-| A=0 B=0 C=0 | tt | 0.167 | 0% | 1.587 | 0.11 |
-| A=0 B=0 C=1 | tt | 0.362 | 0% | 1.638 | 0.22 |
-| A=0 B=1 C=0 | tt | 0.380 | 0% | 1.653 | 0.23 |
-| A=0 B=1 C=1 | tt | 3.411 | 100% | 6.913 | 0.49 |
-| A=1 B=0 C=0 | tt | 0.394 | 0% | 1.623 | 0.24 |
-| A=1 B=0 C=1 | tt | 2.290 | 100% | 2.612 | 0.88 |
-| A=1 B=1 C=0 | tt | 1.168 | 100% | 4.762 | 0.25 |
-| A=1 B=1 C=1 | tt | 3.411 | 100% | 6.912 | 0.49 |
-| **mean** | tt | **1.448** | | **3.463** | **0.42** |
-| A=0 B=0 C=0 | ss | 8.917 | 0% | 0.812 | 10.98 |
-| A=0 B=0 C=1 | ss | 15.231 | 0% | 0.958 | 15.89 |
-| A=0 B=1 C=0 | ss | 14.321 | 0% | 0.960 | 14.92 |
-| A=0 B=1 C=1 | ss | 3.743 | 92% | 4.809 | 0.78 |
-| A=1 B=0 C=0 | ss | 13.419 | 0% | 0.957 | 14.02 |
-| A=1 B=0 C=1 | ss | 4.512 | 95% | 3.701 | 1.22 |
-| A=1 B=1 C=0 | ss | 5.276 | 97% | 4.255 | 1.24 |
-| A=1 B=1 C=1 | ss | 3.703 | 100% | 4.730 | 0.78 |
-| **mean** | ss | **8.640** | | **2.648** | **3.26** |
+| state | corner | ours pA | VPB share | kit extracted pA | ours/kit extracted | kit netlist pA | ours/kit netlist |
+|---|---|---|---|---|---|---|---|
+| A=0 B=0 C=0 | tt | 0.167 | 0% | 1.520 | 0.11 | 1.587 | 0.11 |
+| A=0 B=0 C=1 | tt | 0.362 | 0% | 1.571 | 0.23 | 1.638 | 0.22 |
+| A=0 B=1 C=0 | tt | 0.380 | 0% | 1.567 | 0.24 | 1.653 | 0.23 |
+| A=0 B=1 C=1 | tt | 3.411 | 100% | 6.872 | 0.50 | 6.913 | 0.49 |
+| A=1 B=0 C=0 | tt | 0.394 | 0% | 1.575 | 0.25 | 1.623 | 0.24 |
+| A=1 B=0 C=1 | tt | 2.290 | 100% | 2.539 | 0.90 | 2.612 | 0.88 |
+| A=1 B=1 C=0 | tt | 1.168 | 100% | 4.706 | 0.25 | 4.762 | 0.25 |
+| A=1 B=1 C=1 | tt | 3.411 | 100% | 6.869 | 0.50 | 6.912 | 0.49 |
+| **mean** | tt | **1.448** | | **3.402** | **0.43** | **3.463** | **0.42** |
+| A=0 B=0 C=0 | ss | 8.917 | 0% | 4.502 | 1.98 | 0.812 | 10.98 |
+| A=0 B=0 C=1 | ss | 15.231 | 0% | 5.057 | 3.01 | 0.958 | 15.89 |
+| A=0 B=1 C=0 | ss | 14.321 | 0% | 5.575 | 2.57 | 0.960 | 14.92 |
+| A=0 B=1 C=1 | ss | 3.743 | 92% | 8.061 | 0.46 | 4.809 | 0.78 |
+| A=1 B=0 C=0 | ss | 13.419 | 0% | 4.538 | 2.96 | 0.957 | 14.02 |
+| A=1 B=0 C=1 | ss | 4.512 | 95% | 7.818 | 0.58 | 3.701 | 1.22 |
+| A=1 B=1 C=0 | ss | 5.276 | 97% | 7.940 | 0.66 | 4.255 | 1.24 |
+| A=1 B=1 C=1 | ss | 3.703 | 100% | 8.041 | 0.46 | 4.730 | 0.78 |
+| **mean** | ss | **8.640** | | **6.442** | **1.34** | **2.648** | **3.26** |
+
+## DC lowest supply
+
+tt, 25 C, every supply and input at 1 on one node, 25 mV steps, every input state's
+output within 10 % of its rail (scripts/sim/vmin.tcl; ours and the kit cell both
+extracted).
+
+| | lowest supply mV | 25 mV lower, the first state that fails |
+|---|---|---|
+| ours | 375 | A=0 B=0 C=1 gives 0.076 V |
+| sky130_fd_sc_hd__maj3_1 (extracted) | 150 | A=0 B=1 C=1 gives 0.105 V |
+
+Ours minus the kit cell's: +225 mV (goal for an lp variant: at most +25 mV).
 
 ## Delays (ngspice)
 
 ngspice, extracted R+C, 10 fF load, 100 ps input ramp, 50%-50%, the other inputs
-held at the values given (reports/sim.md).
+held at the values given (reports/sim.md); kit: sky130_fd_sc_hd__maj3_1 extracted from its own
+layout like ours, the same arc through the pin map, same input edge.
 
-| arc | other inputs | tt: 25 C, VDD 1.80 V ps | ss: 100 C, VDD 1.60 V ps |
-|---|---|---|---|
-| A rise -> Y fall | B=0 C=1 | 285.5 | 483.7 |
-| A fall -> Y rise | B=0 C=1 | 1524.5 | 2180.0 |
-| B rise -> Y fall | A=0 C=1 | 277.0 | 466.4 |
-| B fall -> Y rise | A=0 C=1 | 1626.7 | 2311.5 |
-| A rise -> Y fall | B=1 C=0 | 298.9 | 509.4 |
-| A fall -> Y rise | B=1 C=0 | 1387.6 | 1981.0 |
-| C rise -> Y fall | A=0 B=1 | 264.2 | 442.7 |
-| C fall -> Y rise | A=0 B=1 | 1431.3 | 2033.0 |
-| B rise -> Y fall | A=1 C=0 | 305.1 | 517.4 |
-| B fall -> Y rise | A=1 C=0 | 1269.7 | 1808.9 |
-| C rise -> Y fall | A=1 B=0 | 280.6 | 471.8 |
-| C fall -> Y rise | A=1 B=0 | 1289.1 | 1829.0 |
+| arc | other inputs | tt: 25 C, VDD 1.80 V: ours ps | kit extracted ps | ours/kit | ss: 100 C, VDD 1.60 V: ours ps | kit extracted ps | ours/kit |
+|---|---|---|---|---|---|---|---|
+| A rise -> Y fall | B=0 C=1 | 285.5 | 222.0 | 1.29 | 483.7 | 344.8 | 1.40 |
+| A fall -> Y rise | B=0 C=1 | 1524.5 | 395.7 | 3.85 | 2180.0 | 655.9 | 3.32 |
+| B rise -> Y fall | A=0 C=1 | 277.0 | 222.0 | 1.25 | 466.4 | 344.2 | 1.36 |
+| B fall -> Y rise | A=0 C=1 | 1626.7 | 385.4 | 4.22 | 2311.5 | 642.1 | 3.60 |
+| A rise -> Y fall | B=1 C=0 | 298.9 | 223.8 | 1.34 | 509.4 | 349.0 | 1.46 |
+| A fall -> Y rise | B=1 C=0 | 1387.6 | 425.5 | 3.26 | 1981.0 | 703.9 | 2.81 |
+| C rise -> Y fall | A=0 B=1 | 264.2 | 222.4 | 1.19 | 442.7 | 347.6 | 1.27 |
+| C fall -> Y rise | A=0 B=1 | 1431.3 | 430.0 | 3.33 | 2033.0 | 713.8 | 2.85 |
+| B rise -> Y fall | A=1 C=0 | 305.1 | 221.4 | 1.38 | 517.4 | 341.3 | 1.52 |
+| B fall -> Y rise | A=1 C=0 | 1269.7 | 349.3 | 3.63 | 1808.9 | 585.5 | 3.09 |
+| C rise -> Y fall | A=1 B=0 | 280.6 | 223.7 | 1.25 | 471.8 | 344.2 | 1.37 |
+| C fall -> Y rise | A=1 B=0 | 1289.1 | 349.7 | 3.69 | 1829.0 | 583.0 | 3.14 |
 
 ## Timing and energy from the Liberty
 

@@ -41,47 +41,65 @@ Layout rendered by KLayout (scripts/sim/render.py) with the kit's layer properti
 
 ## Standby leakage per input state
 
-Current out of the supplies (VPWR + VPB) of the extracted R+C cell, kit cell from
-the kit's SPICE netlist at the same input state (pins as above), gmin 1e-15.
+Current out of the supplies (VPWR + VPB) of the extracted R+C cell, gmin 1e-15,
+next to the kit cell at the same input state (pins as above): **kit extracted**, its
+own layout extracted exactly as ours (the like-for-like reference), and kit
+netlist, the kit's SPICE netlist, which has no junction areas (so it reads low at
+ss, 100 C, where junction leakage is a large part). Goal against the kit extracted
+(issue 17): at most 0.5x at tt and 1.0x at ss.
 
-| state | corner | ours pA | VPB share | kit pA | ours/kit |
-|---|---|---|---|---|---|
-| A=0 B=0 C=0 | tt | 1.541 | 97% | 1.675 | 0.92 |
-| A=0 B=0 C=1 | tt | 1.567 | 96% | 1.765 | 0.89 |
-| A=0 B=1 C=0 | tt | 1.564 | 96% | 1.761 | 0.89 |
-| A=0 B=1 C=1 | tt | 0.261 | 55% | 0.284 | 0.92 |
-| A=1 B=0 C=0 | tt | 2.368 | 95% | 1.640 | 1.44 |
-| A=1 B=0 C=1 | tt | 2.368 | 95% | 1.640 | 1.44 |
-| A=1 B=1 C=0 | tt | 2.368 | 95% | 1.640 | 1.44 |
-| A=1 B=1 C=1 | tt | 2.367 | 95% | 1.640 | 1.44 |
-| **mean** | tt | **1.801** | | **1.506** | **1.20** |
-| A=0 B=0 C=0 | ss | 3.298 | 59% | 3.933 | 0.84 |
-| A=0 B=0 C=1 | ss | 3.312 | 59% | 6.367 | 0.52 |
-| A=0 B=1 C=0 | ss | 4.010 | 49% | 5.706 | 0.70 |
-| A=0 B=1 C=1 | ss | 6.973 | 39% | 3.636 | 1.92 |
-| A=1 B=0 C=0 | ss | 5.826 | 28% | 3.538 | 1.65 |
-| A=1 B=0 C=1 | ss | 5.826 | 28% | 3.538 | 1.65 |
-| A=1 B=1 C=0 | ss | 5.826 | 28% | 3.538 | 1.65 |
-| A=1 B=1 C=1 | ss | 5.824 | 29% | 3.278 | 1.78 |
-| **mean** | ss | **5.112** | | **4.192** | **1.22** |
+| state | corner | ours pA | VPB share | kit extracted pA | ours/kit extracted | kit netlist pA | ours/kit netlist |
+|---|---|---|---|---|---|---|---|
+| A=0 B=0 C=0 | tt | 1.541 | 97% | 1.633 | 0.94 | 1.675 | 0.92 |
+| A=0 B=0 C=1 | tt | 1.567 | 96% | 1.736 | 0.90 | 1.765 | 0.89 |
+| A=0 B=1 C=0 | tt | 1.564 | 96% | 1.713 | 0.91 | 1.761 | 0.89 |
+| A=0 B=1 C=1 | tt | 0.261 | 55% | 0.242 | 1.08 | 0.284 | 0.92 |
+| A=1 B=0 C=0 | tt | 2.368 | 95% | 1.622 | 1.46 | 1.640 | 1.44 |
+| A=1 B=0 C=1 | tt | 2.368 | 95% | 1.622 | 1.46 | 1.640 | 1.44 |
+| A=1 B=1 C=0 | tt | 2.368 | 95% | 1.622 | 1.46 | 1.640 | 1.44 |
+| A=1 B=1 C=1 | tt | 2.367 | 95% | 1.619 | 1.46 | 1.640 | 1.44 |
+| **mean** | tt | **1.801** | | **1.476** | **1.22** | **1.506** | **1.20** |
+| A=0 B=0 C=0 | ss | 3.298 | 59% | 6.979 | 0.47 | 3.933 | 0.84 |
+| A=0 B=0 C=1 | ss | 3.312 | 59% | 8.925 | 0.37 | 6.367 | 0.52 |
+| A=0 B=1 C=0 | ss | 4.010 | 49% | 9.136 | 0.44 | 5.706 | 0.70 |
+| A=0 B=1 C=1 | ss | 6.973 | 39% | 8.837 | 0.79 | 3.636 | 1.92 |
+| A=1 B=0 C=0 | ss | 5.826 | 28% | 6.484 | 0.90 | 3.538 | 1.65 |
+| A=1 B=0 C=1 | ss | 5.826 | 28% | 6.484 | 0.90 | 3.538 | 1.65 |
+| A=1 B=1 C=0 | ss | 5.826 | 28% | 6.484 | 0.90 | 3.538 | 1.65 |
+| A=1 B=1 C=1 | ss | 5.824 | 29% | 6.409 | 0.91 | 3.278 | 1.78 |
+| **mean** | ss | **5.112** | | **7.467** | **0.68** | **4.192** | **1.22** |
+
+## DC lowest supply
+
+tt, 25 C, every supply and input at 1 on one node, 25 mV steps, every input state's
+output within 10 % of its rail (scripts/sim/vmin.tcl; ours and the kit cell both
+extracted).
+
+| | lowest supply mV | 25 mV lower, the first state that fails |
+|---|---|---|
+| ours | 150 | A=0 B=1 C=1 gives 0.105 V |
+| sky130_fd_sc_hd__a21o_1 (extracted) | 150 | A=0 B=0 C=1 gives 0.020 V |
+
+Ours minus the kit cell's: +0 mV.
 
 ## Delays (ngspice)
 
 ngspice, extracted R+C, 10 fF load, 100 ps input ramp, 50%-50%, the other inputs
-held at the values given (reports/sim.md).
+held at the values given (reports/sim.md); kit: sky130_fd_sc_hd__a21o_1 extracted from its own
+layout like ours, the same arc through the pin map, same input edge.
 
-| arc | other inputs | tt: 25 C, VDD 1.80 V ps | ss: 100 C, VDD 1.60 V ps |
-|---|---|---|---|
-| A rise -> X rise | B=0 C=0 | 170.1 | 237.6 |
-| A fall -> X fall | B=0 C=0 | 230.1 | 366.8 |
-| A rise -> X rise | B=0 C=1 | 170.3 | 237.7 |
-| A fall -> X fall | B=0 C=1 | 272.4 | 445.7 |
-| B rise -> X rise | A=0 C=1 | 204.6 | 303.4 |
-| B fall -> X fall | A=0 C=1 | 304.8 | 496.7 |
-| A rise -> X rise | B=1 C=0 | 176.2 | 247.7 |
-| A fall -> X fall | B=1 C=0 | 322.4 | 523.0 |
-| C rise -> X rise | A=0 B=1 | 208.6 | 312.6 |
-| C fall -> X fall | A=0 B=1 | 351.4 | 567.2 |
+| arc | other inputs | tt: 25 C, VDD 1.80 V: ours ps | kit extracted ps | ours/kit | ss: 100 C, VDD 1.60 V: ours ps | kit extracted ps | ours/kit |
+|---|---|---|---|---|---|---|---|
+| A rise -> X rise | B=0 C=0 | 170.1 | 151.0 | 1.13 | 237.6 | 208.4 | 1.14 |
+| A fall -> X fall | B=0 C=0 | 230.1 | 158.3 | 1.45 | 366.8 | 226.9 | 1.62 |
+| A rise -> X rise | B=0 C=1 | 170.3 | 151.2 | 1.13 | 237.7 | 208.6 | 1.14 |
+| A fall -> X fall | B=0 C=1 | 272.4 | 180.5 | 1.51 | 445.7 | 264.0 | 1.69 |
+| B rise -> X rise | A=0 C=1 | 204.6 | 186.3 | 1.10 | 303.4 | 270.0 | 1.12 |
+| B fall -> X fall | A=0 C=1 | 304.8 | 208.6 | 1.46 | 496.7 | 304.3 | 1.63 |
+| A rise -> X rise | B=1 C=0 | 176.2 | 156.8 | 1.12 | 247.7 | 218.1 | 1.14 |
+| A fall -> X fall | B=1 C=0 | 322.4 | 213.2 | 1.51 | 523.0 | 309.5 | 1.69 |
+| C rise -> X rise | A=0 B=1 | 208.6 | 191.2 | 1.09 | 312.6 | 279.6 | 1.12 |
+| C fall -> X fall | A=0 B=1 | 351.4 | 239.9 | 1.46 | 567.2 | 346.6 | 1.64 |
 
 ## Timing and energy from the Liberty
 

@@ -41,47 +41,65 @@ Layout rendered by KLayout (scripts/sim/render.py) with the kit's layer properti
 
 ## Standby leakage per input state
 
-Current out of the supplies (VPWR + VPB) of the extracted R+C cell, kit cell from
-the kit's SPICE netlist at the same input state (pins as above), gmin 1e-15.
+Current out of the supplies (VPWR + VPB) of the extracted R+C cell, gmin 1e-15,
+next to the kit cell at the same input state (pins as above): **kit extracted**, its
+own layout extracted exactly as ours (the like-for-like reference), and kit
+netlist, the kit's SPICE netlist, which has no junction areas (so it reads low at
+ss, 100 C, where junction leakage is a large part). Goal against the kit extracted
+(issue 17): at most 0.25x at tt and 1.0x at ss.
 
-| state | corner | ours pA | VPB share | kit pA | ours/kit |
-|---|---|---|---|---|---|
-| A=0 B=0 C=0 | tt | 0.322 | 30% | 1.675 | 0.19 |
-| A=0 B=0 C=1 | tt | 0.433 | 22% | 1.765 | 0.25 |
-| A=0 B=1 C=0 | tt | 0.416 | 23% | 1.761 | 0.24 |
-| A=0 B=1 C=1 | tt | 0.135 | 18% | 0.284 | 0.47 |
-| A=1 B=0 C=0 | tt | 1.247 | 91% | 1.640 | 0.76 |
-| A=1 B=0 C=1 | tt | 1.247 | 91% | 1.640 | 0.76 |
-| A=1 B=1 C=0 | tt | 1.247 | 91% | 1.640 | 0.76 |
-| A=1 B=1 C=1 | tt | 1.247 | 91% | 1.640 | 0.76 |
-| **mean** | tt | **0.787** | | **1.506** | **0.52** |
-| A=0 B=0 C=0 | ss | 9.788 | 20% | 3.933 | 2.49 |
-| A=0 B=0 C=1 | ss | 12.039 | 17% | 6.367 | 1.89 |
-| A=0 B=1 C=0 | ss | 12.946 | 15% | 5.706 | 2.27 |
-| A=0 B=1 C=1 | ss | 8.802 | 43% | 3.636 | 2.42 |
-| A=1 B=0 C=0 | ss | 6.663 | 24% | 3.538 | 1.88 |
-| A=1 B=0 C=1 | ss | 6.663 | 24% | 3.538 | 1.88 |
-| A=1 B=1 C=0 | ss | 6.663 | 24% | 3.538 | 1.88 |
-| A=1 B=1 C=1 | ss | 6.651 | 26% | 3.278 | 2.03 |
-| **mean** | ss | **8.777** | | **4.192** | **2.09** |
+| state | corner | ours pA | VPB share | kit extracted pA | ours/kit extracted | kit netlist pA | ours/kit netlist |
+|---|---|---|---|---|---|---|---|
+| A=0 B=0 C=0 | tt | 0.322 | 30% | 1.633 | 0.20 | 1.675 | 0.19 |
+| A=0 B=0 C=1 | tt | 0.433 | 22% | 1.736 | 0.25 | 1.765 | 0.25 |
+| A=0 B=1 C=0 | tt | 0.416 | 23% | 1.713 | 0.24 | 1.761 | 0.24 |
+| A=0 B=1 C=1 | tt | 0.135 | 18% | 0.242 | 0.56 | 0.284 | 0.47 |
+| A=1 B=0 C=0 | tt | 1.247 | 91% | 1.622 | 0.77 | 1.640 | 0.76 |
+| A=1 B=0 C=1 | tt | 1.247 | 91% | 1.622 | 0.77 | 1.640 | 0.76 |
+| A=1 B=1 C=0 | tt | 1.247 | 91% | 1.622 | 0.77 | 1.640 | 0.76 |
+| A=1 B=1 C=1 | tt | 1.247 | 91% | 1.620 | 0.77 | 1.640 | 0.76 |
+| **mean** | tt | **0.787** | | **1.476** | **0.53** | **1.506** | **0.52** |
+| A=0 B=0 C=0 | ss | 9.788 | 20% | 6.979 | 1.40 | 3.933 | 2.49 |
+| A=0 B=0 C=1 | ss | 12.039 | 17% | 8.925 | 1.35 | 6.367 | 1.89 |
+| A=0 B=1 C=0 | ss | 12.946 | 15% | 9.136 | 1.42 | 5.706 | 2.27 |
+| A=0 B=1 C=1 | ss | 8.802 | 43% | 8.837 | 1.00 | 3.636 | 2.42 |
+| A=1 B=0 C=0 | ss | 6.663 | 24% | 6.484 | 1.03 | 3.538 | 1.88 |
+| A=1 B=0 C=1 | ss | 6.663 | 24% | 6.484 | 1.03 | 3.538 | 1.88 |
+| A=1 B=1 C=0 | ss | 6.663 | 24% | 6.484 | 1.03 | 3.538 | 1.88 |
+| A=1 B=1 C=1 | ss | 6.651 | 26% | 6.409 | 1.04 | 3.278 | 2.03 |
+| **mean** | ss | **8.777** | | **7.467** | **1.18** | **4.192** | **2.09** |
+
+## DC lowest supply
+
+tt, 25 C, every supply and input at 1 on one node, 25 mV steps, every input state's
+output within 10 % of its rail (scripts/sim/vmin.tcl; ours and the kit cell both
+extracted).
+
+| | lowest supply mV | 25 mV lower, the first state that fails |
+|---|---|---|
+| ours | 350 | A=0 B=1 C=1 gives 0.042 V |
+| sky130_fd_sc_hd__a21o_1 (extracted) | 150 | A=0 B=0 C=1 gives 0.020 V |
+
+Ours minus the kit cell's: +200 mV (goal for an lp variant: at most +25 mV).
 
 ## Delays (ngspice)
 
 ngspice, extracted R+C, 10 fF load, 100 ps input ramp, 50%-50%, the other inputs
-held at the values given (reports/sim.md).
+held at the values given (reports/sim.md); kit: sky130_fd_sc_hd__a21o_1 extracted from its own
+layout like ours, the same arc through the pin map, same input edge.
 
-| arc | other inputs | tt: 25 C, VDD 1.80 V ps | ss: 100 C, VDD 1.60 V ps |
-|---|---|---|---|
-| A rise -> X rise | B=0 C=0 | 373.8 | 556.2 |
-| A fall -> X fall | B=0 C=0 | 564.3 | 820.6 |
-| A rise -> X rise | B=0 C=1 | 374.0 | 556.4 |
-| A fall -> X fall | B=0 C=1 | 696.5 | 1035.7 |
-| B rise -> X rise | A=0 C=1 | 475.9 | 745.1 |
-| B fall -> X fall | A=0 C=1 | 779.0 | 1153.4 |
-| A rise -> X rise | B=1 C=0 | 395.2 | 594.1 |
-| A fall -> X fall | B=1 C=0 | 871.0 | 1277.8 |
-| C rise -> X rise | A=0 B=1 | 489.8 | 770.3 |
-| C fall -> X fall | A=0 B=1 | 931.2 | 1365.0 |
+| arc | other inputs | tt: 25 C, VDD 1.80 V: ours ps | kit extracted ps | ours/kit | ss: 100 C, VDD 1.60 V: ours ps | kit extracted ps | ours/kit |
+|---|---|---|---|---|---|---|---|
+| A rise -> X rise | B=0 C=0 | 373.8 | 151.0 | 2.48 | 556.2 | 208.4 | 2.67 |
+| A fall -> X fall | B=0 C=0 | 564.3 | 158.3 | 3.57 | 820.6 | 226.9 | 3.62 |
+| A rise -> X rise | B=0 C=1 | 374.0 | 151.2 | 2.47 | 556.4 | 208.6 | 2.67 |
+| A fall -> X fall | B=0 C=1 | 696.5 | 180.5 | 3.86 | 1035.7 | 264.0 | 3.92 |
+| B rise -> X rise | A=0 C=1 | 475.9 | 186.3 | 2.55 | 745.1 | 270.0 | 2.76 |
+| B fall -> X fall | A=0 C=1 | 779.0 | 208.6 | 3.73 | 1153.4 | 304.3 | 3.79 |
+| A rise -> X rise | B=1 C=0 | 395.2 | 156.8 | 2.52 | 594.1 | 218.1 | 2.72 |
+| A fall -> X fall | B=1 C=0 | 871.0 | 213.2 | 4.08 | 1277.8 | 309.5 | 4.13 |
+| C rise -> X rise | A=0 B=1 | 489.8 | 191.2 | 2.56 | 770.3 | 279.6 | 2.75 |
+| C fall -> X fall | A=0 B=1 | 931.2 | 239.9 | 3.88 | 1365.0 | 346.6 | 3.94 |
 
 ## Timing and energy from the Liberty
 
