@@ -15,7 +15,12 @@ proc lengthen_l {cell L selector} {
     foreach dev [dict get $cell devices] {
         set pick [switch -- $selector {
             all  { expr 1 }
-            nfet - pfet { expr {[dict get $dev type] eq $selector} }
+            nfet - pfet {
+                # the build lengthens the schematic's devices before
+                # check_cell types them: the type comes from the model
+                set m [dict get $dev model]
+                expr {[dict exists $::tech::models $m] && [dict get $::tech::models $m] eq $selector}
+            }
             default { expr {[dict get $dev name] in $selector} }
         }]
         if {$pick} { dict set dev l $L; incr hit }

@@ -210,5 +210,10 @@ fails "long-L selector matching nothing" {lengthen_l $cell 0.5 XM9} {*matches no
 fails "long-L below the minimum" {lengthen_l $cell 0.1 all} {*not a length of at least*}
 set back [parse_spice [write_spice [dict replace $long source t_inv]] t_inv]
 check "write_spice round trip" {[lmap d [dict get $back devices] {list [dict get $d l] [dict get $d w] [dict get $d g]}] eq {{0.5 2 A} {0.15 1.3 A}}}
+# the build applies the option to the parsed schematic, before check_cell
+# types the devices: nfet and pfet selectors work on it too
+check "long-L pfet on parsed devices" {![dict exists [lindex [dict get $back devices] 0] type] &&
+    [lmap d [dict get [lengthen_l $back 0.3 pfet] devices] {dict get $d l}] eq {0.3 0.15}}
+check "long-L nfet on parsed devices" {[lmap d [dict get [lengthen_l $back 0.3 nfet] devices] {dict get $d l}] eq {0.5 0.3}}
 check "long gate sits two nodes from its slots" {[gate_offset 0.5] == 2 && [gate_offset 0.15] == 1}
 unit_done core
