@@ -184,9 +184,12 @@ if {![llength $fails]} {
     }
 }
 set res [dict create temp $temp vnom $vnom step_mv 25 seconds $secs]
+# every subject is judged even when one fails at VDD (a study may hold such
+# variants); the run fails all the same
+set sweep_ok [expr {![llength $fails]}]
 foreach s $subjects {
     set name [dict get $s name]
-    if {[llength $fails]} break
+    if {!$sweep_ok} break
     if {![dict get $pass $name 1800]} {
         lappend fails "$name ([dict get $s kind]): fails at $vnom V ([dict get $worst $name 1800])"; continue
     }
@@ -206,12 +209,12 @@ dict set res fails $fails
 set f [open [file join $out vmin.result] w]; puts $f $res; close $f
 foreach m [lrange $fails 0 11] { puts "FAIL vmin: $m" }
 set summary {}
-if {![llength $fails]} {
-    foreach cell $cells {
-        set r [dict get $res subject $cell]
-        set k [dict get $res subject [dict get $r kit]]
-        lappend summary [format "%s %d/%d" [regsub {^ils_hd__} $cell {}] [dict get $r vmin_mv] [dict get $k vmin_mv]]
-    }
+foreach cell $cells {
+    if {![dict exists $res subject $cell]} continue
+    set r [dict get $res subject $cell]
+    if {![dict exists $res subject [dict get $r kit]]} continue
+    set k [dict get $res subject [dict get $r kit]]
+    lappend summary [format "%s %d/%d" [regsub {^ils_hd__} $cell {}] [dict get $r vmin_mv] [dict get $k vmin_mv]]
 }
 puts [format "VMIN tt (25 C, 25 mV steps, %d supplies): %d cells, %d kit cells, lowest supply mV ours/kit: %s; %d ngspice messages, %d failures, ngspice %.1f s" \
     [llength $grid] [llength $cells] [llength $kits] [join $summary {, }] $nwarn [llength $fails] $secs]

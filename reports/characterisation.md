@@ -60,16 +60,16 @@ ngspice seconds per cell (its transients and leakage states), one ngspice sessio
 
 | cell | arcs | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 | s per arc |
 |---|---|---|---|---|---|
-| ils_hd__buf_1 | 1 | 1.1 | 1.1 | 1.1 | 1.1 |
-| ils_hd__inv_1 | 1 | 0.7 | 0.7 | 0.7 | 0.7 |
-| ils_hd__inv_2 | 1 | 1.0 | 1.0 | 1.1 | 1.0 |
-| ils_hd__maj3_1 | 3 | 8.4 | 8.9 | 8.5 | 2.8 |
-| ils_hd__maj3lp_1 | 3 | 10.2 | 11.4 | 10.1 | 3.4 |
-| ils_hd__maji3_1 | 3 | 8.7 | 8.1 | 8.8 | 2.9 |
-| ils_hd__maji3lp_1 | 3 | 9.2 | 10.5 | 9.0 | 3.07 |
-| ils_hd__tw211_1 | 3 | 5.4 | 5.7 | 5.4 | 1.8 |
-| ils_hd__tw211lp_1 | 3 | 6.2 | 6.6 | 6.1 | 2.07 |
+| ils_hd__buf_1 | 1 | 2.8 | 2.6 | 3.3 | 2.8 |
+| ils_hd__inv_1 | 1 | 1.8 | 2.1 | 2.4 | 1.8 |
+| ils_hd__inv_2 | 1 | 3.0 | 2.2 | 2.9 | 3.0 |
+| ils_hd__maj3_1 | 3 | 23.4 | 23.4 | 22.6 | 7.8 |
+| ils_hd__maj3lp_1 | 3 | 12.9 | 14.6 | 12.9 | 4.3 |
+| ils_hd__maji3_1 | 3 | 11.8 | 10.9 | 13.0 | 3.93 |
+| ils_hd__maji3lp_1 | 3 | 10.8 | 12.9 | 10.6 | 3.6 |
+| ils_hd__tw211_1 | 3 | 6.7 | 7.7 | 8.1 | 2.23 |
+| ils_hd__tw211lp_1 | 3 | 6.6 | 7.1 | 6.0 | 2.2 |
 
-- tt_025C_1v80: build/views/ils_hd__tt_025C_1v80.lib (9 cells, 147 transient points, 54 leakage states; ngspice 52.3 s, total 52.6 s)
-- ss_100C_1v60: build/views/ils_hd__ss_100C_1v60.lib (9 cells, 147 transient points, 54 leakage states; ngspice 55.4 s, total 55.7 s)
-- ff_n40C_1v95: build/views/ils_hd__ff_n40C_1v95.lib (9 cells, 147 transient points, 54 leakage states; ngspice 52.2 s, total 52.5 s)
+- tt_025C_1v80: build/views/ils_hd__tt_025C_1v80.lib (9 cells, 147 transient points, 54 leakage states; ngspice 81.4 s, total 82.1 s)
+- ss_100C_1v60: build/views/ils_hd__ss_100C_1v60.lib (9 cells, 147 transient points, 54 leakage states; ngspice 85.2 s, total 85.9 s)
+- ff_n40C_1v95: build/views/ils_hd__ff_n40C_1v95.lib (9 cells, 147 transient points, 54 leakage states; ngspice 83.3 s, total 83.9 s)
