@@ -65,3 +65,10 @@ datasheets: $(BUILD)/datasheets/png.stamp $(SIM_CORNERS:%=$(BUILD)/sim/%.result)
 	@tclsh scripts/sim/report.tcl datasheets $(BUILD) reports/datasheets $(CELLS)
 
 .PHONY: sim datasheets kit-rc
+
+# the leakage study (issue 17 part 3): not part of make test, about ten
+# minutes on 8 cores; reports/leakage_study.md and its plots
+study: $(CELL_GDS) $(KIT_RC)
+	@scripts/study/run.sh $(BUILD)
+
+.PHONY: study

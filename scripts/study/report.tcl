@@ -1,0 +1,285 @@
+# The leakage study's report (issue 17 part 3), from scripts/study/run.sh's
+# results.  Usage: tclsh scripts/study/report.tcl BUILD REPORTS
+#   Reads BUILD/study/device/{tt,ss}.tsv and BUILD/study/cells (variants.tsv,
+#   cells/*.dict, sim/*/CORNER.result, vmin/vmin.result, ss_rejected.txt).
+#   Writes REPORTS/leakage_study.md, REPORTS/leakage_study_device.svg
+#   (device off current against L, tt and ss) and
+#   REPORTS/leakage_study_cells.svg (each family's mean cell leakage against
+#   L per device subset, tt and ss).  Exit 1 if a result is missing.
+set here [file dirname [file normalize [info script]]]
+source [file join [file dirname $here] sim common.tcl]
+source [file join $here svg.tcl]
+lassign $argv build reports
+if {$reports eq ""} { puts stderr "usage: tclsh scripts/study/report.tcl BUILD REPORTS"; exit 2 }
+set S [file join $build study]; set C [file join $S cells]
+proc tsv {f} {
+    if {![file exists $f]} { puts "FAIL: no $f (scripts/study/run.sh)"; exit 1 }
+    set rows {}
+    set lines [split [string trim [ils_read $f]] \n]
+    set head [split [lindex $lines 0] \t]
+    foreach l [lrange $lines 1 end] {
+        set r {}
+        foreach k $head v [split $l \t] { dict set r $k $v }
+        lappend rows $r
+    }
+    return $rows
+}
+ils_load_manifest [file join $C manifest.tcl]
+set edges {0.18 0.25 0.5}
+set colors {#1f77b4 #d62728 #2ca02c #9467bd #ff7f0e #8c564b #e377c2 #17becf}
+
+# --- device level -----------------------------------------------------------
+set dev [dict create]
+set rejected [dict create]
+set absurd [dict create]
+foreach corner {tt ss} {
+    foreach r [tsv [file join $S device $corner.tsv]] {
+        set key "[dict get $r type] W=[format %g [dict get $r w_um]]"
+        if {[dict get $r leak_A] eq "rejected"} { dict lappend rejected $corner "$key L=[dict get $r l_um]"; continue }
+        # an off current over 1 nA is no leakage but a model failure (pfet
+        # W=0.42 at ss, L 0.40 to 0.42: microamps): listed, kept off the curve
+        if {[dict get $r leak_A] > 1e-9} {
+            dict lappend absurd $corner "$key L=[dict get $r l_um]: [format %.3g [expr {[dict get $r leak_A] * 1e6}]] uA"
+            continue
+        }
+        set pts [expr {[dict exists $dev $corner $key] ? [dict get $dev $corner $key] : {}}]
+        dict set dev $corner $key [concat $pts [list [dict get $r l_um] [dict get $r leak_A]]]
+    }
+}
+# the shape of a curve: monotone, or where it turns
+proc verdict {pts} {
+    set ls {}; set vs {}
+    foreach {l v} $pts { lappend ls $l; lappend vs $v }
+    set min [tcl::mathfunc::min {*}$vs]; set imin [lsearch -exact $vs $min]
+    set lmin [lindex $ls $imin]
+    set ups 0; set downs 0
+    for {set i 1} {$i < [llength $vs]} {incr i} {
+        if {[lindex $vs $i] > [lindex $vs [expr {$i - 1}]] * 1.02} { incr ups } elseif {[lindex $vs $i] < [lindex $vs [expr {$i - 1}]] * 0.98} { incr downs }
+    }
+    set gain [expr {[lindex $vs 0] / $min}]
+    set edge [expr {[lsearch -exact {0.18 0.25 0.50 0.5} $lmin] >= 0 ? " (a bin edge)" : ""}]
+    if {$ups == 0} {
+        return [format "falls all the way: %.1fx lower at L = %s than at 0.15" $gain $lmin]
+    } elseif {$imin == [llength $vs] - 1} {
+        return [format "lowest at L = %s, %.1fx lower than at 0.15, but rises in %d of %d steps on the way" $lmin $gain $ups [expr {[llength $vs] - 1}]]
+    }
+    return [format "lowest at L = %s%s, %.1fx lower than at 0.15, then rises again to %.1fx of it at %s" $lmin $edge $gain \
+        [expr {[lindex $vs end] / $min}] [lindex $ls end]]
+}
+set panels {}
+foreach corner {tt ss} {
+    set series {}; set k 0
+    dict for {key pts} [dict get $dev $corner] {
+        lappend series [dict create name $key color [lindex $colors $k] dash [expr {[string match nfet* $key] ? "5 3" : ""}] points $pts]
+        incr k
+    }
+    lappend panels [dict create title [dict get {tt "tt, 25 C, 1.80 V" ss "ss, 100 C, 1.60 V"} $corner] \
+        xlabel "L (um)" ylabel "off current (A), no junctions" series $series]
+}
+svg_plot [file join $reports leakage_study_device.svg] \
+    "One off device against L (sky130_fd_pr__nfet_01v8 dashed, pfet_01v8_hvt solid)" $panels $edges
+
+# --- cell level -------------------------------------------------------------
+set variants [tsv [file join $C variants.tsv]]
+set R [dict create]
+foreach f [glob -nocomplain [file join $C sim * *.result]] {
+    set r [ils_read $f]
+    dict set R [dict get $r corner] [file tail [file dirname $f]] $r
+}
+set ssrej [expr {[file exists [file join $C ss_rejected.txt]] ? [split [string trim [ils_read [file join $C ss_rejected.txt]]] \n] : {}}]
+set V [expr {[file exists [file join $C vmin vmin.result]] ? [ils_read [file join $C vmin vmin.result]] : {}}]
+if {$V eq ""} { puts "FAIL: no [file join $C vmin vmin.result]"; exit 1 }
+set lef [ils_read [file join [ils_pdk] sky130A libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef]]
+proc kit_area {kit} {
+    regexp "MACRO sky130_fd_sc_hd__$kit\\s.*?SIZE (\[0-9.\]+) BY (\[0-9.\]+) ;" $::lef -> w h
+    expr {$w * $h}
+}
+# the figures of one cell at one corner: {leak kitleak delay kitdelay fails} or ""
+proc figures {corner cell} {
+    global R
+    if {![dict exists $R $corner]} { return "" }
+    dict for {sess r} [dict get $R $corner] {
+        set o {}; set k {}; set hit 0
+        dict for {id s} [dict get $r static] {
+            if {[dict get $s cell] ne $cell} continue
+            set hit 1
+            if {[dict get $s kind] eq "rc"} { lappend o [dict get $s total] }
+            if {[dict get $s kind] eq "kitx"} { lappend k [dict get $s total] }
+        }
+        if {!$hit} continue
+        set d {}; set kd {}
+        dict for {id a} [dict get $r arc] {
+            if {[dict get $a cell] ne $cell} continue
+            foreach q {d1 d2} { if {[dict get $a $q] ne ""} { lappend d [dict get $a $q] } }
+            dict for {kid ka} [dict get $r kitarc] {
+                if {[dict get $ka cell] eq [dict get $a kitsub] && [dict get $ka key] eq [dict get $a kitkey]} {
+                    foreach q {d1 d2} { if {[dict get $ka $q] ne ""} { lappend kd [dict get $ka $q] } }
+                }
+            }
+        }
+        set mine [lsearch -all -inline -glob [dict get $r fails] "$cell *"]
+        set mean [list apply {{l} { expr {[llength $l] ? [tcl::mathop::+ {*}$l] / [llength $l] : ""} }}]
+        return [list [{*}$mean $o] [{*}$mean $k] [{*}$mean $d] [{*}$mean $kd] $mine]
+    }
+    return ""
+}
+proc vmin_of {cell} {
+    global V
+    if {![dict exists $V subject $cell vmin_mv]} { return [list "" ""] }
+    set k [dict get $V subject $cell kit]
+    list [dict get $V subject $cell vmin_mv] [expr {[dict exists $V subject $k vmin_mv] ? [dict get $V subject $k vmin_mv] : ""}]
+}
+proc fmt {x f} { if {$x eq ""} { return - }; format $f $x }
+
+set rows {}
+foreach fam [lsort -unique [lmap v $variants {dict get $v family}]] {
+    lappend rows [dict create name $fam family $fam subset "(base)" l 0.15]
+    foreach v $variants {
+        if {[dict get $v family] eq $fam} { lappend rows [dict create name [dict get $v name] family $fam subset [dict get $v subset] l [dict get $v l_um]] }
+    }
+}
+set table {}
+foreach row $rows {
+    set c [dict get $row name]
+    set df [file join $C cells $c.dict]
+    set fn [cell_function $c]
+    set kit [dict get $fn kit]
+    set e [dict merge $row [dict create kit $kit built [file exists $df]]]
+    if {[file exists $df]} {
+        set d [ils_read $df]
+        dict set e sites [dict get $d sites]
+        dict set e area_ratio [expr {[dict get $d width] * 2.72 / [kit_area $kit]}]
+    }
+    foreach corner {tt ss} {
+        set f [figures $corner $c]
+        if {$f eq ""} { dict set e $corner ""; continue }
+        lassign $f o k d kd fails
+        dict set e $corner [dict create leak $o ratio [expr {$o ne "" && $k ne "" ? $o / $k : ""}] \
+            delay $d dratio [expr {$d ne "" && $kd ne "" ? $d / $kd : ""}] fails $fails]
+    }
+    lassign [vmin_of $c] vo vk
+    dict set e vmin $vo; dict set e vmin_kit $vk
+    # the lp goals of issue 17
+    set goals 0; set n 0
+    foreach {ok} [list \
+        [expr {[dict get $e tt] ne "" && [dict get $e tt ratio] ne "" && [dict get $e tt ratio] <= 0.25}] \
+        [expr {[dict get $e ss] ne "" && [dict get $e ss ratio] ne "" && [dict get $e ss ratio] <= 1.0}] \
+        [expr {$vo ne "" && $vk ne "" && $vo - $vk <= 25}] \
+        [expr {[dict exists $e area_ratio] && [dict get $e area_ratio] <= 1.5}]] { incr n; incr goals $ok }
+    dict set e goals $goals
+    lappend table $e
+}
+
+# plot: per family, mean leakage / kit extracted against L per subset
+set panels {}
+foreach corner {tt ss} {
+    foreach fam [lsort -unique [lmap e $table {dict get $e family}]] {
+        set series {}; set k 0
+        foreach sub [lsort -unique [lmap e $table {expr {[dict get $e family] eq $fam && [dict get $e subset] ne "(base)" ? [dict get $e subset] : [continue]}}]] {
+            set pts {}
+            foreach e $table {
+                if {[dict get $e family] ne $fam} continue
+                if {[dict get $e subset] ne $sub && !([dict get $e subset] eq "(base)")} continue
+                set x [dict get $e $corner]
+                lappend pts [dict get $e l] [expr {$x eq "" ? "" : [dict get $x ratio]}]
+            }
+            set srt {}
+            foreach {l v} $pts { lappend srt [list $l $v] }
+            set pts [concat {*}[lsort -real -index 0 $srt]]
+            lappend series [dict create name $sub color [lindex $colors $k] points $pts]
+            incr k
+        }
+        lappend panels [dict create title "[regsub {^ils_hd__} $fam {}], $corner" xlabel "L of the subset (um)" \
+            ylabel "mean leakage / kit cell extracted" series $series]
+    }
+}
+# two rows of three: tt then ss
+svg_plot [file join $reports leakage_study_cells_tt.svg] "Cell leakage against L, tt 25 C (ours / kit cell extracted)" [lrange $panels 0 2] $edges
+svg_plot [file join $reports leakage_study_cells_ss.svg] "Cell leakage against L, ss 100 C (ours / kit cell extracted)" [lrange $panels 3 5] $edges
+
+# --- the report -------------------------------------------------------------
+set o [open [file join $reports leakage_study.md] w]
+puts $o "# Leakage study: the long-L option (issue 17)\n"
+puts $o "Generated by \`make study\` (scripts/study/run.sh, scripts/study/report.tcl); not part of"
+puts $o "\`make test\`. Models \`libs.tech/combined/sky130.lib.spice\`, gmin 1e-15, tt 25 C 1.80 V"
+puts $o "and ss 100 C 1.60 V. The models are binned in L at 0.15, 0.18, 0.25 and 0.5 um"
+puts $o "(and in W at 0.42, 0.55, 1.0 um): each bin has its own parameters.\n"
+puts $o "## One device against L\n"
+puts $o "scripts/study/device_leak.tcl: one off sky130_fd_pr__nfet_01v8 (D at VDD, G S B at 0)"
+puts $o "and one off pfet_01v8_hvt (S B G at VDD, D at 0; current out of S and B), no junction"
+puts $o "areas, L from 0.15 to 0.50 um in 0.01 steps, at the widths the cells use.\n"
+puts $o "!\[off current against L\](leakage_study_device.svg)\n"
+puts $o "| device | corner | 0.15 | 0.18 | 0.20 | 0.25 | 0.30 | 0.35 | 0.40 | 0.50 | pA; the shape of the curve |"
+puts $o "|---|---|---|---|---|---|---|---|---|---|---|"
+foreach corner {tt ss} {
+    dict for {key pts} [dict get $dev $corner] {
+        set row "| $key | $corner"
+        foreach l {0.15 0.18 0.20 0.25 0.30 0.35 0.40 0.50} {
+            set v "-"
+            foreach {x y} $pts { if {abs($x - $l) < 1e-6} { set v [format %.3g [expr {$y * 1e12}]] } }
+            if {$v eq "-" && [dict exists $rejected $corner] && [lsearch -glob [dict get $rejected $corner] "$key L=[format %.2f $l]"] >= 0} { set v "rejected" }
+            if {$v eq "-" && [dict exists $absurd $corner] && [lsearch -glob [dict get $absurd $corner] "$key L=[format %.2f $l]:*"] >= 0} { set v "(uA)" }
+            append row " | $v"
+        }
+        puts $o "$row | [verdict $pts] |"
+    }
+}
+foreach corner {tt ss} {
+    if {[dict exists $absurd $corner]} {
+        puts $o "\nAt $corner the models give microamps, not leakage, for: [join [dict get $absurd $corner] {, }] (left off the curve and the shape)."
+    }
+    if {[dict exists $rejected $corner]} {
+        puts $o "\nAt $corner the models reject (BSIM4 parameter check, fatal): [join [dict get $rejected $corner] {, }]."
+    }
+}
+puts $o "\n## Cells against L and device subset\n"
+puts $o "scripts/study/variants.tcl: each cell that has an lp variant, with the long-L option on"
+puts $o "a device subset (all, nfet, pfet, and the pfets of one stage of a two-stage cell) at"
+puts $o "L = 0.18, 0.25, 0.35 and 0.5 um, each built by ilsynth, extracted and simulated with the"
+puts $o "library's own benches (scripts/sim/sim.tcl, scripts/sim/vmin.tcl) against the nearest"
+puts $o "kit cell extracted like ours. Widths are the schematic's (a width study needs"
+puts $o "schematic changes, not an option: not done). Leakage: mean over input states, ours"
+puts $o "over the kit cell's; delay: mean over the arcs at 10 fF, ours over the kit cell's;"
+puts $o "lowest supply: tt, 25 mV steps. Goals of an lp variant (issue 17): tt <= 0.25x, ss <="
+puts $o "1.0x, lowest supply <= kit + 25 mV, area <= 1.5x; \"goals\" counts those met.\n"
+puts $o "!\[cell leakage against L, tt\](leakage_study_cells_tt.svg)\n"
+puts $o "!\[cell leakage against L, ss\](leakage_study_cells_ss.svg)\n"
+foreach fam [lsort -unique [lmap e $table {dict get $e family}]] {
+    puts $o "### [regsub {^ils_hd__} $fam {}] (kit [dict get [cell_function $fam] kit])\n"
+    puts $o "| subset | L um | sites | area / kit | tt leak pA | tt / kit | ss leak pA | ss / kit | tt delay / kit | lowest supply mV (kit) | goals | notes |"
+    puts $o "|---|---|---|---|---|---|---|---|---|---|---|---|"
+    foreach e $table {
+        if {[dict get $e family] ne $fam} continue
+        set notes {}
+        if {![dict get $e built]} { lappend notes "not built ([dict get $e name]: see build/study/cells/log)" }
+        if {[dict get $e name] in $::ssrej} { lappend notes "not simulated at ss: the models reject a size" }
+        foreach corner {tt ss} {
+            set x [dict get $e $corner]
+            if {$x ne "" && [llength [dict get $x fails]]} { lappend notes "$corner: [lindex [dict get $x fails] 0]" }
+        }
+        set tt [dict get $e tt]; set ss [dict get $e ss]
+        puts $o [format "| %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %d/4 | %s |" \
+            [dict get $e subset] [dict get $e l] [expr {[dict exists $e sites] ? [dict get $e sites] : "-"}] \
+            [expr {[dict exists $e area_ratio] ? [format %.2f [dict get $e area_ratio]] : "-"}] \
+            [expr {$tt eq "" ? "-" : [fmt [expr {[dict get $tt leak] * 1e12}] %.3f]}] [expr {$tt eq "" ? "-" : [fmt [dict get $tt ratio] %.2f]}] \
+            [expr {$ss eq "" ? "-" : [fmt [expr {[dict get $ss leak] * 1e12}] %.3f]}] [expr {$ss eq "" ? "-" : [fmt [dict get $ss ratio] %.2f]}] \
+            [expr {$tt eq "" ? "-" : [fmt [dict get $tt dratio] %.2f]}] \
+            "[fmt [dict get $e vmin] %s] ([fmt [dict get $e vmin_kit] %s])" [dict get $e goals] [join $notes {; }]]
+    }
+    # the best point: most goals, then lowest tt, then lowest ss ratio
+    set cand {}
+    foreach e $table {
+        if {[dict get $e family] ne $fam || [dict get $e subset] eq "(base)"} continue
+        set t [expr {[dict get $e tt] eq "" || [dict get $e tt ratio] eq "" ? 1e9 : [dict get $e tt ratio]}]
+        set s [expr {[dict get $e ss] eq "" || [dict get $e ss ratio] eq "" ? 1e9 : [dict get $e ss ratio]}]
+        lappend cand [list [expr {-[dict get $e goals]}] [expr {max($t / 0.25, $s)}] $e]
+    }
+    set best [lindex [lsort -index 0 -integer [lsort -index 1 -real $cand]] 0 2]
+    puts $o [format "\nBest point: %s at L = %s (%d of 4 goals; tt %s, ss %s of the kit cell, lowest supply %s mV vs %s)." \
+        [dict get $best subset] [dict get $best l] [dict get $best goals] \
+        [expr {[dict get $best tt] eq "" ? "-" : [fmt [dict get $best tt ratio] %.2fx]}] \
+        [expr {[dict get $best ss] eq "" ? "-" : [fmt [dict get $best ss ratio] %.2fx]}] [fmt [dict get $best vmin] %s] [fmt [dict get $best vmin_kit] %s]]
+    puts $o ""
+}
+close $o
+puts "STUDY report: [llength $table] cells, [dict size [dict get $dev tt]] device curves -> [file join $reports leakage_study.md]"

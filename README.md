@@ -403,3 +403,58 @@ from their contacts).
   is missing is a router whose cost per candidate stays small for
   40-device cells (channel or track assignment per stage, routing the
   stages of a cell apart).
+
+## Status (issue 17: standby leakage like for like)
+- **Like-for-like reference.** The simulation bench extracts each nearest
+  kit cell's own layout exactly as ours (`checks/extract_kit_rc.sh`, into
+  `build/kit`) and runs it beside ours in the same session, per input state
+  and per arc: `reports/leakage.csv` has `kit_extracted_leakage_A` next to
+  `kit_leakage_A`, `reports/sim.md` and every datasheet show ours beside
+  it, and the `leakx_*` targets are measured. Ours / kit extracted, mean
+  over states, tt / ss: inv_1 1.00 / 1.00, inv_2 1.00 / 1.53, buf_1
+  1.00 / 1.01, maj3_1 1.00 / 0.98, maji3_1 0.76 / 0.48, tw211_1 1.22 / 0.68,
+  maj3lp_1 0.46 / 1.88, maji3lp_1 0.43 / 1.34, tw211lp_1 0.53 / 1.18. The
+  delay at 10 fF, extracted against extracted (mean over arcs, tt): 1.03 to
+  1.31 for the standard cells, 2.7 to 3.2 for the lp variants. The kit's
+  inv_1 extracted and from its netlist agree at tt within -1.1 % (the check
+  allows 5 %); at ss the extracted one leaks 1.83x the netlist's (junctions).
+- **Lowest supply** (`scripts/sim/vmin.tcl`, target `vmin_lp`, measure
+  kind `vmin`): every standard cell equals its kit cell (buf_1 125 mV, the
+  others 150 mV); the lp variants need 350, 375 and 350 mV (kit 150).
+- **Tests**: the kit inv_1 agreement check (`sim_kit_inv1_agree`), fault 9
+  (an lp pfet's L shortened in the layout: LVS property error
+  `l circuit1: 0.3 circuit2: 0.35`), unit cases for the `vmin` measure,
+  `checks/views_equiv.sh` for the swap families.
+- **Cost in `make test`**: kit extraction 4 s; each corner's session gains
+  the kit cells extracted (static and 14 arcs), about +20 % of ngspice CPU
+  (one maj3_1 alone, tt: 22 s to 27 s user on a loaded machine); the
+  lowest-supply session 15 to 30 s; the equivalence check 1 s; fault 9
+  3 to 4 s. The whole `make test` took 1070 s on 8 cores at a load of 15.
+- **The leakage study** (`make study`, `reports/leakage_study.md`, not in
+  `make test`: about 25 minutes on a loaded 8-core machine). One off device
+  against L from 0.15 to 0.5 um, and 52 long-L variants of maj3_1, maji3_1
+  and tw211_1 (all devices, nfets, pfets, or the pfets of one stage, at L
+  0.18, 0.25, 0.35, 0.5), each built, extracted and run through the same
+  benches. **Most of the long-L gain is a property of the model bins, not a
+  smooth trend** (the models are binned at L = 0.18, 0.25, 0.5 um): a pfet
+  of W = 1 leaks 46x less at L = 0.25 than at 0.15 at tt, but more again
+  beyond 0.25 (9x of that minimum at 0.5); an nfet of W = 0.42 at ss leaks
+  7.7x less at exactly L = 0.18 and 40 to 400x more from 0.2 on. Only the
+  narrow pfet (W = 0.42) falls smoothly with L at tt (3.6x at 0.5), and at
+  ss the same device gives microamps at L = 0.39 to 0.42 and is rejected by
+  the models (BSIM4 check) from 0.43. A user should treat any long-L
+  leakage figure of these models as a model-bin result. Every longer L
+  raises the lowest supply (maj3_1: 175 mV at 0.18, 275 at 0.25, 350 at
+  0.35, 400 at 0.5, all devices) and the delay. No variant meets all four
+  lp goals: the tt goal (0.25x) is reached only with every pfet (or every
+  device) at L = 0.5 (maji3: 0.21x), where the ss models fail and the
+  lowest supply is 325 to 425 mV; the best by goals met are the short ones
+  (L = 0.18: maji3 all devices tt 0.60x, ss 0.77x, 150 mV; tw211 stage-1
+  pfets tt 1.06x, ss 0.81x, 150 mV at 9 sites), whose ss gain lives in the
+  0.18 bin edge.
+- **Not done**: the lp variants are not rebuilt from the study (cells/ is
+  another area, and the only points that beat today's on ss and the lowest
+  supply give up the tt gain and rest on the 0.18 bin edge; a decision for
+  the cells), no lp variants for the release-2 threshold cells, and no
+  width sweep (widths are the schematic's). The lp targets stay in
+  `reports/unmet.md`.
