@@ -439,16 +439,17 @@ from their contacts).
   smooth trend** (the models are binned at L = 0.18, 0.25, 0.5 um): a pfet
   of W = 1 leaks 46x less at L = 0.25 than at 0.15 at tt, but more again
   beyond 0.25 (9x of that minimum at 0.5); an nfet of W = 0.42 at ss leaks
-  7.7x less at exactly L = 0.18 and 40 to 400x more from 0.2 on. Only the
+  7.7x less at exactly L = 0.18 than at 0.15, and 34 to 430x that minimum
+  from L = 0.2 on. Only the
   narrow pfet (W = 0.42) falls smoothly with L at tt (3.6x at 0.5), and at
   ss the same device gives microamps at L = 0.39 to 0.42 and is rejected by
   the models (BSIM4 check) from 0.43. A user should treat any long-L
   leakage figure of these models as a model-bin result. Every longer L
   raises the lowest supply (maj3_1: 175 mV at 0.18, 275 at 0.25, 350 at
   0.35, 400 at 0.5, all devices) and the delay. No variant meets all four
-  lp goals: the tt goal (0.25x) is reached only with every pfet (or every
-  device) at L = 0.5 (maji3: 0.21x), where the ss models fail and the
-  lowest supply is 325 to 425 mV; the best by goals met are the short ones
+  lp goals: the tt goal (0.25x) is reached only by maji3 with every pfet
+  (0.21x) or every device (0.24x) at L = 0.5, where the ss models fail and
+  the lowest supply is 325 to 425 mV; the best by goals met are the short ones
   (L = 0.18: maji3 all devices tt 0.60x, ss 0.77x, 150 mV; tw211 stage-1
   pfets tt 1.06x, ss 0.81x, 150 mV at 9 sites), whose ss gain lives in the
   0.18 bin edge.
