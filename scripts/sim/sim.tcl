@@ -130,9 +130,9 @@ foreach cell $cells {
     kit_include $kitsub
 }
 
-# Static part: per cell three instances (extracted R+C, the same without
-# junction areas, kit cell), each with its own VPWR VPB VGND VNB sources;
-# the three share one source per input.  The input states are applied with
+# Static part: per cell four instances (extracted R+C, the same without
+# junction areas, kit cell from its netlist, kit cell extracted), each with
+# its own VPWR VPB VGND VNB sources; the four share one source per input.  The input states are applied with
 # `alter`, one .op per state (state k of every cell at once), which keeps
 # the circuit small for the transient that follows.
 proc node {id pin} { string tolower "${id}_$pin" }
