@@ -425,11 +425,14 @@ from their contacts).
   (an lp pfet's L shortened in the layout: LVS property error
   `l circuit1: 0.3 circuit2: 0.35`), unit cases for the `vmin` measure,
   `checks/views_equiv.sh` for the swap families.
-- **Cost in `make test`**: kit extraction 4 s; each corner's session gains
-  the kit cells extracted (static and 14 arcs), about +20 % of ngspice CPU
-  (one maj3_1 alone, tt: 22 s to 27 s user on a loaded machine); the
-  lowest-supply session 15 to 30 s; the equivalence check 1 s; fault 9
-  3 to 4 s. The whole `make test` took 1070 s on 8 cores at a load of 15.
+- **Cost in `make test`**: kit extraction 3 to 4 s; each corner's session
+  gains the kit cells extracted (5 static cells and 14 arcs): the tt
+  session took 24.7 s before and 39.7 s after, back to back on 8 cores at a
+  load of 4; the lowest-supply session 6 to 7 s (one DC sweep per state;
+  one instance per cell and state in a single sweep took 36 s, ngspice's
+  set-up per instance dominating); the equivalence check under 1 s; fault 9
+  1.6 s (the campaign 38 s, was 37.7 s). The whole `make test`: 548 s on 8
+  cores, 107 checks.
 - **The leakage study** (`make study`, `reports/leakage_study.md`, not in
   `make test`: about 25 minutes on a loaded 8-core machine). One off device
   against L from 0.15 to 0.5 um, and 52 long-L variants of maj3_1, maji3_1
