@@ -429,8 +429,8 @@ from their contacts).
   gains the kit cells extracted (5 static cells and 14 arcs): the tt
   session took 24.7 s before and 39.7 s after, back to back on 8 cores at a
   load of 4; the lowest-supply session 6 to 7 s (one DC sweep per state;
-  one instance per cell and state in a single sweep took 36 s, ngspice's
-  set-up per instance dominating); the equivalence check under 1 s; fault 9
+  one instance per cell and state in a single sweep took twice as long,
+  ngspice's set-up per instance dominating); the equivalence check under 1 s; fault 9
   1.6 s (the campaign 38 s, was 37.7 s). The whole `make test`: 548 s on 8
   cores, 107 checks.
 - **The leakage study** (`make study`, `reports/leakage_study.md`, not in
