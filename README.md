@@ -431,8 +431,10 @@ from their contacts).
   load of 4; the lowest-supply session 6 to 7 s (one DC sweep per state;
   one instance per cell and state in a single sweep took twice as long,
   ngspice's set-up per instance dominating); the equivalence check under 1 s; fault 9
-  1.6 s (the campaign 38 s, was 37.7 s). The whole `make test`: 548 s on 8
-  cores, 107 checks.
+  1.6 s (the campaign 38 s, was 37.7 s). The whole `make test` (107 checks, the
+  library already built): 548 s on 8 cores; 518 s on cores 0 and 1
+  (`taskset -c 0,1`), with the tt and ss sessions 51.7 and 56.7 s, the
+  lowest supply 8.0 s, the kit extraction 3 s and the fault campaign 74 s.
 - **The leakage study** (`make study`, `reports/leakage_study.md`, not in
   `make test`: about 25 minutes on a loaded 8-core machine). One off device
   against L from 0.15 to 0.5 um, and 52 long-L variants of maj3_1, maji3_1

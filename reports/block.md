@@ -9,18 +9,18 @@ sum bits are synthesised from kit cells.
 ## Flow (wall time per stage)
 
 ```
-[block] ORFS sky130hd ils_adder8, WORK_HOME=/work/wt/leak/build/block/orfs, NUM_CORES=8
+[block] ORFS sky130hd ils_adder8, WORK_HOME=/work/wt/leak/build/block/orfs, NUM_CORES=2
         LEF /work/wt/leak/lib/ils_hd.lef
         LIB /work/wt/leak/lib/ils_hd__tt_025C_1v80.lib
-  synth        3.0 s   1_1_yosys_canonicalize 1_2_yosys 1_synth 
-  floorplan    3.8 s   2_1_floorplan 2_2_floorplan_macro 2_3_floorplan_tapcell 2_4_floorplan_pdn 
-  place      105.5 s   3_1_place_gp_skip_io 3_2_place_iop 3_3_place_gp 3_4_place_resized 3_5_place_dp 
-  cts          3.6 s   4_1_cts 
-  route        9.8 s   5_1_grt 5_2_route 5_3_fillcell 
-  finish       5.1 s   6_1_fill 6_1_merge 6_report 
+  synth        2.8 s   1_1_yosys_canonicalize 1_2_yosys 1_synth 
+  floorplan    4.0 s   2_1_floorplan 2_2_floorplan_macro 2_3_floorplan_tapcell 2_4_floorplan_pdn 
+  place        5.1 s   3_1_place_gp_skip_io 3_2_place_iop 3_3_place_gp 3_4_place_resized 3_5_place_dp 
+  cts          5.4 s   4_1_cts 
+  route       11.6 s   5_1_grt 5_2_route 5_3_fillcell 
+  finish       6.8 s   6_1_fill 6_1_merge 6_report 
   ils: dont_touch 0 on 12 ils_hd instances: u_c1 u_c2 u_c3 u_c4 u_c5 u_c6 u_c7 u_c8 u_co u_na2 u_nb2 u_nc5
   ils: dont_touch 1 on 12 ils_hd instances: u_c1 u_c2 u_c3 u_c4 u_c5 u_c6 u_c7 u_c8 u_co u_na2 u_nb2 u_nc5
-block flow: 155 s wall to 6_final.gds (NUM_CORES=8)
+block flow: 61 s wall to 6_final.gds (NUM_CORES=2)
 ```
 
 ## Sign-off of 6_final.gds

@@ -6,7 +6,7 @@ Written by `scripts/liberty/validate.tcl` (run by `tests/checks/40_views.sh`).
 
 The kit's `inv_1` and `maj3_1` characterised at tt_025C_1v80 by `scripts/liberty/characterise.tcl` exactly as our cells (same decks, models `libs.tech/combined` cut to the FETs used, thresholds 20/50/80 %, the kit's 7x7 index), from two netlists: **extracted** = our extraction flow (R+C, checks/extract_rc.sh) on the kit's layout (`libs.ref/sky130_fd_sc_hd/mag`), as our cells are; **schematic** = the kit's SPICE (`libs.ref/sky130_fd_sc_hd/spice`, no parasitics).  Each table entry is compared with `sky130_fd_sc_hd__tt_025C_1v80.lib`: error = (ours - kit) / max(|kit|, 5 ps); mean |error|, max |error| and mean signed error (bias) over the 49 entries.
 
-### Extracted kit layout (8.8 s)
+### Extracted kit layout (8.6 s)
 
 | cell | arc | table | mean abs % | max abs % | bias % | worst entry |
 |---|---|---|---|---|---|---|
@@ -29,7 +29,7 @@ The kit's `inv_1` and `maj3_1` characterised at tt_025C_1v80 by `scripts/liberty
 
 Delay (cell_rise, cell_fall): mean |error| 10.5 %, max 118.8 %. Input capacitance, ours vs kit: inv_1 A 0.00261 vs 0.00230 pF (+13 %); maj3_1 A 0.00328 vs 0.00275 pF (+20 %); maj3_1 B 0.00318 vs 0.00254 pF (+25 %); maj3_1 C 0.00398 vs 0.00305 pF (+30 %). Internal energy (rise_power + fall_power over the grid), ours vs kit: inv_1 A +25 %; maj3_1 A +1 %; maj3_1 B +7 %; maj3_1 C -3 %. Cell leakage (mean over the input states), ours vs kit: inv_1 0.00146 vs 0.00533 nW; maj3_1 0.00612 vs 0.00209 nW (ours agrees with the shared notes' bench, 0.82 pA for inv_1 = 0.0015 nW).
 
-### Kit schematic netlist (6.5 s)
+### Kit schematic netlist (6.6 s)
 
 | cell | arc | table | mean abs % | max abs % | bias % | worst entry |
 |---|---|---|---|---|---|---|
@@ -60,16 +60,16 @@ ngspice seconds per cell (its transients and leakage states), one ngspice sessio
 
 | cell | arcs | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 | s per arc |
 |---|---|---|---|---|---|
-| ils_hd__buf_1 | 1 | 1.1 | 1.3 | 1.1 | 1.1 |
-| ils_hd__inv_1 | 1 | 1.0 | 0.8 | 0.6 | 1.0 |
-| ils_hd__inv_2 | 1 | 1.1 | 1.1 | 1.0 | 1.1 |
-| ils_hd__maj3_1 | 3 | 10.0 | 10.8 | 9.5 | 3.33 |
-| ils_hd__maj3lp_1 | 3 | 8.1 | 10.5 | 8.8 | 2.7 |
-| ils_hd__maji3_1 | 3 | 9.5 | 8.3 | 9.8 | 3.17 |
-| ils_hd__maji3lp_1 | 3 | 9.8 | 11.0 | 7.7 | 3.27 |
-| ils_hd__tw211_1 | 3 | 5.2 | 5.6 | 5.3 | 1.73 |
-| ils_hd__tw211lp_1 | 3 | 7.3 | 6.5 | 5.2 | 2.43 |
+| ils_hd__buf_1 | 1 | 0.9 | 0.9 | 0.9 | 0.9 |
+| ils_hd__inv_1 | 1 | 0.6 | 0.6 | 0.6 | 0.6 |
+| ils_hd__inv_2 | 1 | 0.8 | 0.8 | 0.9 | 0.8 |
+| ils_hd__maj3_1 | 3 | 7.2 | 7.3 | 6.6 | 2.4 |
+| ils_hd__maj3lp_1 | 3 | 8.0 | 9.1 | 7.6 | 2.67 |
+| ils_hd__maji3_1 | 3 | 7.1 | 6.9 | 6.9 | 2.37 |
+| ils_hd__maji3lp_1 | 3 | 7.9 | 8.9 | 7.4 | 2.63 |
+| ils_hd__tw211_1 | 3 | 4.3 | 4.8 | 3.7 | 1.43 |
+| ils_hd__tw211lp_1 | 3 | 4.7 | 5.6 | 5.4 | 1.57 |
 
-- tt_025C_1v80: build/views/ils_hd__tt_025C_1v80.lib (9 cells, 147 transient points, 54 leakage states; ngspice 54.5 s, total 55.0 s)
-- ss_100C_1v60: build/views/ils_hd__ss_100C_1v60.lib (9 cells, 147 transient points, 54 leakage states; ngspice 57.3 s, total 57.6 s)
-- ff_n40C_1v95: build/views/ils_hd__ff_n40C_1v95.lib (9 cells, 147 transient points, 54 leakage states; ngspice 50.9 s, total 51.4 s)
+- tt_025C_1v80: build/views/ils_hd__tt_025C_1v80.lib (9 cells, 147 transient points, 54 leakage states; ngspice 42.7 s, total 43.0 s)
+- ss_100C_1v60: build/views/ils_hd__ss_100C_1v60.lib (9 cells, 147 transient points, 54 leakage states; ngspice 46.2 s, total 46.4 s)
+- ff_n40C_1v95: build/views/ils_hd__ff_n40C_1v95.lib (9 cells, 147 transient points, 54 leakage states; ngspice 41.4 s, total 41.6 s)
