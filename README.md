@@ -196,6 +196,35 @@ one of them.
   `max_transition` (1.5 ns), so a router or resizer that keeps to it keeps
   both. The lp cells are weak: `ils_hd__maji3lp_1` reaches 1.5 ns at about
   8 fF, so in the block it drives one inverter.
+  **Swap families.** Each cell's `cell_footprint` is its family, `ils_` and
+  the name without prefix and drive (`ils_maj3` for `ils_hd__maj3_1`); an lp
+  variant has its own, its base's plus `lp` (`ils_maj3lp`), so drives of an
+  lp cell swap among themselves only (`scripts/liberty/write.tcl`). The
+  same family is written as `user_function_class`: OpenROAD's resizer
+  (ORFS `repair_design`, `repair_timing`) swaps any two cells of one
+  function and one `user_function_class`, and looks at footprints only with
+  `MATCH_CELL_FOOTPRINT=1` (ORFS's default is 0). Without the class a new
+  user's ORFS run (issue 17) had it take maj3lp_1, maji3lp_1 and tw211lp_1
+  for their standard twins after global route, and the block silently lost
+  its low-leakage cells.
+  `checks/views_equiv.sh` (in `make test`) reads the Liberty in OpenROAD and
+  checks with `report_equiv_cells` that no lp cell shares a class with a
+  cell of another family (and, as a control, that without the class lines
+  each lp cell does share one with its twin).
+  **Trading leakage for speed** is the user's choice, never the flow's by
+  default: to let the resizer replace an lp cell by its faster, leakier twin
+  where timing needs it, give the flow a copy of the Liberty in which the lp
+  cells carry their twin's class,
+
+      sed 's/user_function_class : "\(ils_[a-z0-9]*\)lp"/user_function_class : "\1"/' \
+          lib/ils_hd__tt_025C_1v80.lib > build/ils_hd_trade__tt_025C_1v80.lib
+
+  as `ADDITIONAL_LIBS` (with `MATCH_CELL_FOOTPRINT` left at 0, the cells
+  neither in `DONT_USE_CELLS` nor dont_touch); `repair_timing` may then swap
+  an lp cell for its twin on a failing path, and `RECOVER_POWER` may swap
+  back where slack allows. To keep one instance low-leakage whatever the
+  Liberty says, set dont_touch on it (as flow/ils_adder8 does for every
+  ils_hd instance).
 - `lib/ils_hd.v`: behavioural models from the declared functions, with
   specify delays from the tt Liberty (0.05 ns slew, 5 fF load).
 
@@ -227,16 +256,36 @@ the time per cell, corner and arc.
   counterpart, with its sites, leakage per state and delay (below).
 - Verilog model, RC extraction and ngspice at tt and ss (`tests/checks/30_sim.sh`),
   producing `reports/sim.md`, `reports/leakage.csv` and `reports/longl.md`
-  (each lp variant next to its base cell). `make datasheets` writes
+  (each lp variant next to its base cell). The reference is like for like
+  (issue 17): each nearest kit cell's own layout
+  (`libs.ref/sky130_fd_sc_hd/mag`) is extracted exactly as ours
+  (`checks/extract_kit_rc.sh` runs `checks/extract_rc.sh` on a copy in
+  `build/kit`, never committed) and simulated in the same session, per
+  input state (column `kit_extracted_leakage_A` of `reports/leakage.csv`;
+  the kit netlist's figure stays as `kit_leakage_A`) and for every arc at
+  10 fF. The kit netlist has no junction areas: at tt it agrees with the
+  extracted kit cell within about 1 %, at ss 100 C it reads 45-59 % low, so
+  every ss ratio against it is inflated. `scripts/sim/kit_agree.tcl` checks
+  that the kit's inv_1 extracted and from its netlist agree at tt within
+  5 % (today -1.1 %). `scripts/sim/vmin.tcl` gives each cell's DC lowest
+  supply beside its kit cell's, both extracted: tt, 25 C, one DC sweep per
+  input state from 1.80 V down in 25 mV steps, the lowest step from which
+  every higher one keeps every state's output within 10 % of its rail (one
+  ngspice session for the library). `make datasheets` writes
   `reports/datasheets/` from those results and the committed Liberty: leakage
-  per state, ngspice delays, Liberty timing, energy and pin capacitance at
-  three corners next to the kit cell's, and the lp trade.
+  per state next to the kit cell extracted and from its netlist, the lowest
+  supply, ngspice delays next to the kit cell's (both extracted), Liberty
+  timing, energy and pin capacitance at three corners next to the kit
+  cell's, and the lp trade.
 - LEF (`lib/ils_hd.lef`): it must equal the regenerated file, agree with
   Magic's `lef write`, and read in OpenROAD without a warning.
 - Originality: every cell is XORed against the same-width kit cells
   (`reports/originality.md`).
-- Fault campaign (`make faults`, `reports/faults.md`): eight damaged copies,
-  each caught by its named check.
+- Fault campaign (`make faults`, `reports/faults.md`): nine damaged copies,
+  each caught by its named check; the ninth is an lp variant with one
+  pfet's L shortened in its layout (0.35 to 0.30 um), which LVS must catch
+  as a property error, so an lp cell can never be built with the wrong L
+  unnoticed.
 
 - Liberty (`tests/checks/40_views.sh`): the three corners are regenerated
   (one ngspice session per corner, corners in parallel) and must equal the
@@ -289,8 +338,10 @@ it) are `kitnet_*` in `cells/targets.tcl`.
 Every figure the library is meant to reach is declared once, with the issue
 it comes from, in `cells/targets.tcl`: standby leakage against the nearest
 kit cell (standard cells at most 0.5x, lp variants at most 0.25x, at tt and
-at ss; and, once the bench measures the kit cell extracted like ours,
-issue 17's like-for-like goals), area (no wider than the kit cell; lp
+at ss, against the kit netlist; and issue 17's like-for-like goals
+against the kit cell extracted like ours: standard cells at most 0.5x at
+tt and 1.0x at ss, lp variants at most 0.25x and 1.0x, and an lp
+variant's DC lowest supply at most 25 mV above its kit cell's), area (no wider than the kit cell; lp
 variants at most 1.5x its area; no release-1 cell wider than today), the
 characteriser's delay error on the kit's own cells (mean at most 5 %, worst
 at most 20 %), synthesis time from `make bench` (maj3_1 at most 15 s and
@@ -388,3 +439,64 @@ from their contacts).
   is missing is a router whose cost per candidate stays small for
   40-device cells (channel or track assignment per stage, routing the
   stages of a cell apart).
+
+## Status (issue 17: standby leakage like for like)
+- **Like-for-like reference.** The simulation bench extracts each nearest
+  kit cell's own layout exactly as ours (`checks/extract_kit_rc.sh`, into
+  `build/kit`) and runs it beside ours in the same session, per input state
+  and per arc: `reports/leakage.csv` has `kit_extracted_leakage_A` next to
+  `kit_leakage_A`, `reports/sim.md` and every datasheet show ours beside
+  it, and the `leakx_*` targets are measured. Ours / kit extracted, mean
+  over states, tt / ss: inv_1 1.00 / 1.00, inv_2 1.00 / 1.53, buf_1
+  1.00 / 1.01, maj3_1 1.00 / 0.98, maji3_1 0.76 / 0.48, tw211_1 1.22 / 0.68,
+  maj3lp_1 0.46 / 1.88, maji3lp_1 0.43 / 1.34, tw211lp_1 0.53 / 1.18. The
+  delay at 10 fF, extracted against extracted (mean over arcs, tt): 1.03 to
+  1.31 for the standard cells, 2.7 to 3.2 for the lp variants. The kit's
+  inv_1 extracted and from its netlist agree at tt within -1.1 % (the check
+  allows 5 %); at ss the extracted one leaks 1.83x the netlist's (junctions).
+- **Lowest supply** (`scripts/sim/vmin.tcl`, target `vmin_lp`, measure
+  kind `vmin`): every standard cell equals its kit cell (buf_1 125 mV, the
+  others 150 mV); the lp variants need 350, 375 and 350 mV (kit 150).
+- **Tests**: the kit inv_1 agreement check (`sim_kit_inv1_agree`), fault 9
+  (an lp pfet's L shortened in the layout: LVS property error
+  `l circuit1: 0.3 circuit2: 0.35`), unit cases for the `vmin` measure,
+  `checks/views_equiv.sh` for the swap families.
+- **Cost in `make test`**: kit extraction 3 to 4 s; each corner's session
+  gains the kit cells extracted (5 static cells and 14 arcs): the tt
+  session took 24.7 s before and 39.7 s after, back to back on 8 cores at a
+  load of 4; the lowest-supply session 6 to 7 s (one DC sweep per state;
+  one instance per cell and state in a single sweep took twice as long,
+  ngspice's set-up per instance dominating); the equivalence check under 1 s; fault 9
+  1.6 s (the campaign 38 s, was 37.7 s). The whole `make test` (107 checks, the
+  library already built): 548 s on 8 cores; 518 s on cores 0 and 1
+  (`taskset -c 0,1`), with the tt and ss sessions 51.7 and 56.7 s, the
+  lowest supply 8.0 s, the kit extraction 3 s and the fault campaign 74 s.
+- **The leakage study** (`make study`, `reports/leakage_study.md`, not in
+  `make test`: about 25 minutes on a loaded 8-core machine). One off device
+  against L from 0.15 to 0.5 um, and 52 long-L variants of maj3_1, maji3_1
+  and tw211_1 (all devices, nfets, pfets, or the pfets of one stage, at L
+  0.18, 0.25, 0.35, 0.5), each built, extracted and run through the same
+  benches. **Most of the long-L gain is a property of the model bins, not a
+  smooth trend** (the models are binned at L = 0.18, 0.25, 0.5 um): a pfet
+  of W = 1 leaks 46x less at L = 0.25 than at 0.15 at tt, but more again
+  beyond 0.25 (9x of that minimum at 0.5); an nfet of W = 0.42 at ss leaks
+  7.7x less at exactly L = 0.18 than at 0.15, and 34 to 430x that minimum
+  from L = 0.2 on. Only the
+  narrow pfet (W = 0.42) falls smoothly with L at tt (3.6x at 0.5), and at
+  ss the same device gives microamps at L = 0.39 to 0.42 and is rejected by
+  the models (BSIM4 check) from 0.43. A user should treat any long-L
+  leakage figure of these models as a model-bin result. Every longer L
+  raises the lowest supply (maj3_1: 175 mV at 0.18, 275 at 0.25, 350 at
+  0.35, 400 at 0.5, all devices) and the delay. No variant meets all four
+  lp goals: the tt goal (0.25x) is reached only by maji3 with every pfet
+  (0.21x) or every device (0.24x) at L = 0.5, where the ss models fail and
+  the lowest supply is 325 to 425 mV; the best by goals met are the short ones
+  (L = 0.18: maji3 all devices tt 0.60x, ss 0.77x, 150 mV; tw211 stage-1
+  pfets tt 1.06x, ss 0.81x, 150 mV at 9 sites), whose ss gain lives in the
+  0.18 bin edge.
+- **Not done**: the lp variants are not rebuilt from the study (cells/ is
+  another area, and the only points that beat today's on ss and the lowest
+  supply give up the tt gain and rest on the 0.18 bin edge; a decision for
+  the cells), no lp variants for the release-2 threshold cells, and no
+  width sweep (widths are the schematic's). The lp targets stay in
+  `reports/unmet.md`.
