@@ -14,3 +14,10 @@ declare_cell ils_hd__tw211_1 X {2*$A + $B + $C >= 1.5}        a21o_1
 declare_cell ils_hd__maj3lp_1  X {($A&&$B)||($A&&$C)||($B&&$C)} maj3_1 base ils_hd__maj3_1  long_l 0.35
 declare_cell ils_hd__maji3lp_1 Y {!(($A&&$B)||($A&&$C)||($B&&$C))} maj3_1 base ils_hd__maji3_1 long_l 0.35
 declare_cell ils_hd__tw211lp_1 X {2*$A + $B + $C >= 1.5}        a21o_1 base ils_hd__tw211_1 long_l 0.35
+# release 2 (issue 14): a half adder (NAND2 -> Cb, inverter -> COUT; OAI21
+# (A+B)·Cb -> Sb, inverter -> SUM: SUM = [A + B - 2·COUT >= 1], a threshold
+# gate of weights 1, 1, -2) and the tie cells (the output driven through a
+# pfet or nfet whose gate a diode-connected device holds off its rail)
+declare_cell ils_hd__ha_1 {COUT SUM} {{$A && $B} {($A + $B) % 2 == 1}} ha_1
+declare_cell ils_hd__tiehi_1 HI 1 conb_1
+declare_cell ils_hd__tielo_1 LO 0 conb_1

@@ -1,7 +1,9 @@
 # Usage: tclsh checks/views_functions.tcl VERILOG LIB...
 # Every cell's Liberty `function` and its Verilog model (`assign OUT = ...`)
 # give the same output for every input state, and both agree with the
-# function declared in cells/cells.tcl.  Prints one line per file and
+# function declared in cells/cells.tcl: every output of a multi-output cell
+# (each output pin needs its own function and assign, and no other output
+# may have one); a tie cell's constant on its one state.  Prints one line per file and
 # "FUNCTIONS: N cells x M files, S states, 0 mismatches"; exit 1 on any
 # mismatch or a cell missing from a file.
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -14,12 +16,14 @@ if {[llength $argv] < 2} { puts stderr "usage: views_functions.tcl VERILOG LIB..
 set argv [lassign $argv vfile]
 set f [open $vfile]; set vtext [read $f]; close $f
 
-# Verilog model expressions: module NAME ... assign OUT = EXPR;
+# Verilog model expressions: module NAME ... assign OUT = EXPR; (cell ->
+# out -> expression)
 set vexpr [dict create]
 # (one chunk per module: Tcl's regexp makes .*? greedy after a greedy atom)
 foreach body [lrange [split [string map {endmodule \x01} $vtext] \x01] 0 end-1] {
-    if {[regexp {module\s+(\w+)} $body - cell] && [regexp {assign\s+(\w+)\s*=\s*([^;]+);} $body - out e]} {
-        dict set vexpr $cell [list $out [string map {"1'b0" 0 "1'b1" 1} $e]]
+    if {![regexp {module\s+(\w+)} $body - cell]} continue
+    foreach {- out e} [regexp -all -inline {assign\s+(\w+)\s*=\s*([^;]+);} $body] {
+        dict set vexpr $cell $out [string map {"1'b0" 0 "1'b1" 1} $e]
     }
 }
 
@@ -27,13 +31,18 @@ set bad 0; set states 0; set ncells 0
 dict for {cell fn} $::declared {
     incr ncells
     if {![dict exists $vexpr $cell]} { puts "MISMATCH $cell: no model in $vfile"; incr bad; continue }
-    lassign [dict get $vexpr $cell] out e
-    if {$out ne [dict get $fn output]} { puts "MISMATCH $cell: Verilog drives $out"; incr bad }
-    foreach s [function_states $fn] {
-        incr states
-        set want [eval_function $fn $s]
-        if {[fn_eval_liberty $e $s] != $want} {
-            puts "MISMATCH $cell [fn_when $s]: Verilog gives [fn_eval_liberty $e $s], declared $want"; incr bad
+    if {[lsort [dict keys [dict get $vexpr $cell]]] ne [lsort [function_outputs $fn]]} {
+        puts "MISMATCH $cell: Verilog drives {[dict keys [dict get $vexpr $cell]]}, declared {[function_outputs $fn]}"; incr bad; continue
+    }
+    foreach out [function_outputs $fn] {
+        set e [dict get $vexpr $cell $out]
+        set fo [function_output $fn $out]
+        foreach s [function_states $fn] {
+            incr states
+            set want [eval_function $fo $s]
+            if {[fn_eval_liberty $e $s] != $want} {
+                puts "MISMATCH $cell $out [fn_when $s]: Verilog gives [fn_eval_liberty $e $s], declared $want"; incr bad
+            }
         }
     }
 }
@@ -42,16 +51,22 @@ foreach lib $argv {
     set n 0
     dict for {cell fn} $::declared {
         if {![dict exists $cells $cell]} { puts "MISMATCH $cell: not in $lib"; incr bad; continue }
-        set str ""
+        set strs [dict create]
         foreach p [lib_groups [dict get $cells $cell] pin] {
             set fs [lib_attr [lib_body $p] function]
-            if {$fs ne ""} { set str $fs; set pin [lindex $p 2 0] }
+            if {$fs ne ""} { dict set strs [lindex $p 2 0] $fs }
         }
-        if {$str eq "" || $pin ne [dict get $fn output]} { puts "MISMATCH $cell: no function on [dict get $fn output] in $lib"; incr bad; continue }
-        foreach s [function_states $fn] {
-            incr states
-            if {[fn_eval_liberty $str $s] != [eval_function $fn $s]} {
-                puts "MISMATCH $cell [fn_when $s]: [file tail $lib] gives [fn_eval_liberty $str $s]"; incr bad
+        if {[lsort [dict keys $strs]] ne [lsort [function_outputs $fn]]} {
+            puts "MISMATCH $cell: functions on {[dict keys $strs]} in $lib, declared outputs {[function_outputs $fn]}"; incr bad; continue
+        }
+        foreach out [function_outputs $fn] {
+            set str [dict get $strs $out]
+            set fo [function_output $fn $out]
+            foreach s [function_states $fn] {
+                incr states
+                if {[fn_eval_liberty $str $s] != [eval_function $fo $s]} {
+                    puts "MISMATCH $cell $out [fn_when $s]: [file tail $lib] gives [fn_eval_liberty $str $s]"; incr bad
+                }
             }
         }
         incr n

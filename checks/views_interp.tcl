@@ -20,6 +20,8 @@ foreach c $cells {
     if {![dict exists $lcells $c]} { puts "$c: not in $libfile (skipped)"; continue }
     set net [file join $netdir $c.spice]
     set ci [char_cell_info $c $net $magdir]
+    # a tie cell has no arc (its Liberty has none either)
+    if {![llength [dict get $ci arcs]]} { puts "$c: no arc (a tie cell)"; continue }
     dict set ci window [expr {[dict get $corner window] * [sim_lmax $net] / 0.15 * 3}]
     dict set cis $c $ci
     set arc [lindex [dict get $ci arcs] 0]
@@ -27,11 +29,11 @@ foreach c $cells {
     set i1 [dict get $ci index1]; set i2 [dict get $ci index2]
     set slew [expr {sqrt([lindex $i1 2] * [lindex $i1 3])}]
     set load [expr {sqrt([lindex $i2 3] * [lindex $i2 4])}]
-    set job [dict create id [incr id] cell $c pin [dict get $arc pin] out [dict get $ci fn output] \
+    set job [dict create id [incr id] cell $c pin [dict get $arc pin] out [dict get $arc out] \
         dir $dir side [lindex [dict get $arc $dir] 0] slews [list $slew] load $load j 0 window [dict get $ci window]]
     lappend jobs $job
     foreach a [lib_cell_arcs [dict get $lcells $c]] {
-        if {[dict get $a related] eq [dict get $arc pin]} { dict set expect $c $a }
+        if {[dict get $a related] eq [dict get $arc pin] && [dict get $a pin] eq [dict get $arc out]} { dict set expect $c $a }
     }
 }
 if {[catch {

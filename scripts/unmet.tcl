@@ -151,7 +151,12 @@ proc unmet::measure {name t ctx} {
                 }
                 set o [expr {[dict get $sum $c ours] / [dict get $sum $c n]}]
                 set k [expr {[dict get $sum $c ref] / [dict get $sum $c n]}]
-                if {$k <= 0} { error "$csv: $c reference leakage $k is not positive" }
+                # a kit cell whose netlist leaks nothing (conb_1: two poly
+                # resistors) gives no ratio: a row, never a pass
+                if {$k <= 0} {
+                    lappend out [list $c "" [format "not measured (the reference leaks %.3g pA in its netlist: no ratio; ours %.3g pA)" [expr {$k*1e12}] [expr {$o*1e12}]]]
+                    continue
+                }
                 set r [expr {$o / $k}]
                 lappend out [list $c $r [format "%.3fx (%.3f pA vs %.3f pA, %d states)" $r [expr {$o*1e12}] [expr {$k*1e12}] [dict get $sum $c n]]]
             }

@@ -11,6 +11,8 @@
 #   --tb FILE        also write a self-checking testbench (module
 #                    ils_hd_tb) that drives every input state of every cell
 #                    and compares with the declared function's table.
+# A multi-output cell gets one assign and its specify paths per output; a
+# tie cell (a constant, no inputs) an assign of 1'b1 or 1'b0 and no specify.
 # Port order = the .subckt order of BUILD/netlist/CELL.spice (schematic);
 # the power pins VGND VNB VPB VPWR are inout under `ifdef USE_POWER_PINS, as
 # in the kit's verilog.  Specify paths are written (IN => OUT) = (rise, fall)
@@ -36,13 +38,13 @@ while {[llength $argv]} {
 }
 if {![llength $cells]} usage
 ils_load_manifest $manifest
-# delays: CELL -> PIN -> {rise R fall F}
+# delays: CELL -> PIN -> OUT -> {rise R fall F}
 set delays [dict create]
 if {$delays_file ne ""} {
     foreach row [lib_delay_table $delays_file 0.05 0.005] {
         lassign $row c arc r f
-        lassign [split $arc >] pin
-        dict set delays $c [string trimright $pin -] [dict create rise $r fall $f]
+        if {![regexp {^(\S+)->(\S+)$} $arc -> pin opin]} { error "$delays_file: arc $arc of $c" }
+        dict set delays $c $pin $opin [dict create rise $r fall $f]
     }
 }
 
@@ -76,36 +78,44 @@ foreach cell $cells {
     set fn [cell_function $cell]
     set ports [ils_subckt_ports [file join $build netlist $cell.spice] $cell]
     ils_check_ports $cell $fn $ports
-    set outp [dict get $fn output]
+    set outs [function_outputs $fn]
     set sig {}
     foreach p $ports { if {$p ni [ils_power_pins]} { lappend sig $p } }
-    puts $o "\n// $cell: $outp = [string map {$ {}} [dict get $fn expr]]  (declared, Tcl expr)"
+    puts $o "\n// $cell: [join [lmap x $outs {string cat $x " = " [string map {$ {}} [dict get $fn outputs $x]]}] {; }]  (declared, Tcl expr)"
     puts $o "`celldefine\nmodule $cell ("
     puts $o "`ifdef USE_POWER_PINS\n    [join $ports {, }]\n`else\n    [join $sig {, }]\n`endif\n);"
     foreach p $ports {
         if {$p in [ils_power_pins]} continue
-        puts $o "    [expr {$p eq $outp ? "output" : "input "}] $p;"
+        puts $o "    [expr {$p in $outs ? "output" : "input "}] $p;"
     }
     puts $o "`ifdef USE_POWER_PINS"
     foreach p $ports { if {$p in [ils_power_pins]} { puts $o "    inout  $p;" } }
     puts $o "`endif"
-    puts $o "\n    assign $outp = [sop $fn];\n\n    specify"
-    foreach p [dict get $fn inputs] {
-        set u [ils_unate $fn $p]
-        if {$u eq "none"} continue
-        if {[dict exists $delays $cell $p]} {
-            set d [dict get $delays $cell $p]
-            set val "([dict get $d rise], [dict get $d fall])"
-        } elseif {$delays_file ne ""} {
-            puts stderr "verilog: $cell arc $p->$outp has no timing in $delays_file"
-            exit 1
-        } else {
-            set val "(0, 0)"
+    puts $o ""
+    foreach outp $outs { puts $o "    assign $outp = [sop [function_output $fn $outp]];" }
+    # a tie cell has no path to time
+    if {[llength [dict get $fn inputs]]} {
+        puts $o "\n    specify"
+        foreach outp $outs {
+            foreach p [dict get $fn inputs] {
+                set u [ils_unate $fn $p $outp]
+                if {$u eq "none"} continue
+                if {[dict exists $delays $cell $p $outp]} {
+                    set d [dict get $delays $cell $p $outp]
+                    set val "([dict get $d rise], [dict get $d fall])"
+                } elseif {$delays_file ne ""} {
+                    puts stderr "verilog: $cell arc $p->$outp has no timing in $delays_file"
+                    exit 1
+                } else {
+                    set val "(0, 0)"
+                }
+                # no +=> / -=>: yosys read_verilog without -specify rejects them
+                puts $o "        ($p => $outp) = $val;  // [expr {$u eq "binate" ? "non-unate" : "$u unate"}]"
+            }
         }
-        # no +=> / -=>: yosys read_verilog without -specify rejects them
-        puts $o "        ($p => $outp) = $val;  // $u unate"
+        puts $o "    endspecify"
     }
-    puts $o "    endspecify\nendmodule\n`endcelldefine"
+    puts $o "endmodule\n`endcelldefine"
     lappend tbcells $cell $fn $sig
 }
 puts $o "\n`default_nettype wire\n`endif  // ILS_HD_V"
@@ -116,19 +126,20 @@ if {$tb ne ""} {
     puts $t "// self-checking truth-table test of [file tail $out] (generated)"
     puts $t "`timescale 1ns / 1ps\nmodule ils_hd_tb;\n    integer errors = 0, checks = 0;"
     foreach {cell fn sig} $tbcells {
-        set outp [dict get $fn output]
-        foreach p $sig { puts $t "    [expr {$p eq $outp ? "wire" : "reg "}] ${cell}_$p;" }
+        set outs [function_outputs $fn]
+        foreach p $sig { puts $t "    [expr {$p in $outs ? "wire" : "reg "}] ${cell}_$p;" }
         puts $t "    $cell u_$cell ([join [lmap p $sig {string cat .$p ( ${cell}_$p )}] {, }]);"
     }
     puts $t "    initial begin"
     foreach {cell fn sig} $tbcells {
-        set outp [dict get $fn output]
         foreach s [ils_states $fn] {
             set assigns [join [lmap {p v} $s {string cat ${cell}_$p " = 1'b" $v ";"}] " "]
-            set want [eval_function $fn $s]
             # 10 ns a state: longer than any specify delay (lp cells ~1.3 ns)
-            puts $t "        $assigns #10;"
-            puts $t "        checks = checks + 1; if (${cell}_$outp !== 1'b$want) begin errors = errors + 1; \$display(\"FAIL $cell [ils_state_label $s]: $outp=%b want $want\", ${cell}_$outp); end"
+            puts $t "        [string trimleft "$assigns #10;"]"
+            foreach outp [function_outputs $fn] {
+                set want [eval_function [function_output $fn $outp] $s]
+                puts $t "        checks = checks + 1; if (${cell}_$outp !== 1'b$want) begin errors = errors + 1; \$display(\"FAIL $cell [ils_state_label $s]: $outp=%b want $want\", ${cell}_$outp); end"
+            }
         }
     }
     puts $t "        \$display(\"VERILOG truth table: %0d checks, %0d errors\", checks, errors);"

@@ -36,6 +36,16 @@ proc declare_cell {name output expr kit args} {
 # Every output pin of a declared function.
 proc function_outputs {function} { return [dict keys [dict get $function outputs]] }
 
+# The function of one output OUT of a (multi-output) function: the same
+# inputs, `output` OUT and `expr` its expression, so that eval_function,
+# function_sum_of_products and the views treat it as a one-output cell.
+proc function_output {function out} {
+    if {![dict exists $function outputs $out]} {
+        error "[dict get $function name]: $out is not an output of the declared function"
+    }
+    dict replace $function output $out expr [dict get $function outputs $out]
+}
+
 proc cell_function {name} {
     if {![dict exists $::declared $name]} { error "$name: no declared function" }
     return [dict get $::declared $name]

@@ -23,11 +23,16 @@ set root [file dirname [file dirname $here]]
 source [file join $root src function.tcl]
 foreach f {parse func sim write} { source [file join $here $f.tcl] }
 
-# Cell info: fn, ports, netfile, kit indices, area, footprint
+# Cell info: fn, ports, netfile, kit indices, area, footprint, arcs (each
+# with its output `out`: a multi-output cell has arcs to every output),
+# functions (output -> Liberty function string).  A tie cell (no inputs,
+# a constant output) has no arcs and no index tables.
 proc char_cell_info {cell netfile magdir} {
     set fn [cell_function $cell]
     set ports [sim_subckt_ports $netfile $cell]
-    lassign [sim_kit_indices [dict get $fn kit]] i1 i2
+    set tie [expr {![llength [dict get $fn inputs]]}]
+    set i1 {}; set i2 {}
+    if {!$tie} { lassign [sim_kit_indices [dict get $fn kit]] i1 i2 }
     if {[info exists ::char_area($cell)]} {
         set area $::char_area($cell)
     } else {
@@ -41,13 +46,20 @@ proc char_cell_info {cell netfile magdir} {
         set area [expr {($x2 - $x1) * ($y2 - $y1) * 0.005 * 0.005}]
     }
     set base [regsub {_[0-9]+$} [regsub {^.*__} $cell {}] {}]
-    set arcs [fn_arcs $fn]
-    if {![llength $arcs]} {
-        error "$cell: the declared output [dict get $fn output] never switches (no input changes it)"
+    set arcs {}; set functions [dict create]
+    foreach out [function_outputs $fn] {
+        set fo [function_output $fn $out]
+        dict set functions $out [fn_liberty $fo]
+        if {$tie} continue
+        set oarcs [fn_arcs $fo]
+        if {![llength $oarcs]} {
+            error "$cell: the declared output $out never switches (no input changes it)"
+        }
+        foreach a $oarcs { lappend arcs [dict merge $a [dict create out $out]] }
     }
     return [dict create name $cell fn $fn ports $ports netfile [file normalize $netfile] \
         index1 $i1 index2 $i2 area $area footprint ils_$base arcs $arcs \
-        function [fn_liberty $fn]]
+        functions $functions]
 }
 
 # Jobs of a cell: every arc, each sense it has (first sensitising side
@@ -56,8 +68,8 @@ proc char_cell_info {cell netfile magdir} {
 proc char_jobs {ci idVar} {
     upvar 1 $idVar id
     set jobs {}
-    set out [dict get $ci fn output]
     foreach a [dict get $ci arcs] {
+        set out [dict get $a out]
         foreach dir {pos neg} {
             set sides [dict get $a $dir]
             if {![llength $sides]} continue
@@ -96,7 +108,7 @@ proc char_assemble {ci jobs leaks res} {
             set others [expr {[dict size $side] ? [join [lmap {p v} $side {string cat $p = $v}] " "] : "none"}]
             lappend note "[expr {$dir eq "pos" ? "non-inverting" : "inverting"}], side inputs $others (first of [llength $sides] sensitising states)"
             foreach job $jobs {
-                if {[dict get $job pin] ne $pin || [dict get $job dir] ne $dir} continue
+                if {[dict get $job pin] ne $pin || [dict get $job out] ne [dict get $a out] || [dict get $job dir] ne $dir} continue
                 set j [dict get $job j]
                 for {set i 0} {$i < $n1} {incr i} {
                 set r [dict get $res [dict get $job id],$i]
@@ -128,8 +140,8 @@ proc char_assemble {ci jobs leaks res} {
             dict set pw $k [lmap i [lsearch -all [lrepeat $n1 x] x] {
                 lmap j [lsearch -all [lrepeat $n2 x] x] {dict get $power $k,$i,$j}}]
         }
-        lappend arcs [dict create pin $pin sense [dict get $a sense] tables $tb power $pw \
-            note "arc $pin->[dict get $ci fn output]; [join $note {; }]"]
+        lappend arcs [dict create pin $pin out [dict get $a out] sense [dict get $a sense] tables $tb power $pw \
+            note "arc $pin->[dict get $a out]; [join $note {; }]"]
     }
     set pins [dict create]
     foreach p [dict get $ci fn inputs] {
@@ -178,8 +190,11 @@ proc char_library {corner_name cells nets magdir work libname {sessions 1}} {
     set pjobs {}
     foreach c $cells { lappend pjobs {*}[char_jobs [dict get $cis $c] id] }
     set t0 [clock milliseconds]
-    for {set attempt 0} {[llength $pjobs]} {incr attempt} {
-        set pcells [lsort -unique [lmap j $pjobs {dict get $j cell}]]
+    for {set attempt 0} {$attempt == 0 || [llength $pjobs]} {incr attempt} {
+        # the first session also holds the leakage states (a tie cell has
+        # nothing else)
+        set pcells [lsort -unique [concat [lmap j $pjobs {dict get $j cell}] \
+            [expr {$attempt ? {} : [lmap lk $leaks {dict get $lk cell}]}]]]
         set pcis [dict filter $cis script {c ci} {expr {$c in $pcells}}]
         set name [expr {$attempt ? "$corner_name.retry$attempt" : $corner_name}]
         set pleaks [expr {$attempt ? {} : $leaks}]

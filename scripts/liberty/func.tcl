@@ -71,6 +71,8 @@ proc fn_sop {fn} {
 # way it is checked against eval_function on every state.
 proc fn_liberty {fn} {
     set e [dict get $fn expr]
+    # a tie cell's constant, written as the kit's conb_1 has it
+    if {$e in {0 1}} { return $e }
     set s [string map {&& & || | $ "" " " "" "\t" ""} $e]
     if {[regexp {^[A-Za-z0-9_()!&|]+$} $s] && ![regexp {&&|\|\|} $s]} {
         if {[regexp {^!?\w+$} $s]} { set s "($s)" }

@@ -141,13 +141,18 @@ proc sim_subckt_text {file cell} {
     error "$cell: no .subckt in $file"
 }
 
-# Nodes for one instance: port -> node.  inputs: dict pin -> node
-proc sim_nodes {ci inputs out vpwr vpb} {
+# Nodes for one instance: port -> node.  inputs: dict pin -> node.  The
+# output OUTPIN (default the first) on node OUT; any other output of a
+# multi-output cell on its own unloaded node OUT_<pin>.
+proc sim_nodes {ci inputs out vpwr vpb {outpin ""}} {
     set fn [dict get $ci fn]
+    set outs [function_outputs $fn]
+    if {$outpin eq ""} { set outpin [lindex $outs 0] }
     set nodes {}
     foreach p [dict get $ci ports] {
         if {[dict exists $inputs $p]} { lappend nodes [dict get $inputs $p]
-        } elseif {$p eq [dict get $fn output]} { lappend nodes $out
+        } elseif {$p eq $outpin} { lappend nodes $out
+        } elseif {$p in $outs} { lappend nodes ${out}_[string tolower $p]
         } elseif {$p eq "VPWR"} { lappend nodes $vpwr
         } elseif {$p eq "VPB"} { lappend nodes $vpb
         } elseif {$p in {VGND VNB}} { lappend nodes 0
@@ -155,7 +160,7 @@ proc sim_nodes {ci inputs out vpwr vpb} {
             error "[dict get $ci name]: netlist port $p is neither a pin of the declared function nor a supply"
         }
     }
-    foreach p [concat [dict get $fn inputs] [list [dict get $fn output]] {VPWR VGND VPB VNB}] {
+    foreach p [concat [dict get $fn inputs] $outs {VPWR VGND VPB VNB}] {
         if {$p ni [dict get $ci ports]} {
             error "[dict get $ci name]: pin $p is missing from the netlist ports {[dict get $ci ports]}"
         }
@@ -262,7 +267,7 @@ proc sim_cell_circuit {corner models ci jobs} {
                         [sim_g $tb] $vdd [sim_g [expr {$tb + $ramp}]] 0
             set tstop [expr {max($tstop, $tc)}]
         }
-        append d "X$id [sim_nodes $ci $in o$id p$id vdd] [dict get $ci name]\n"
+        append d "X$id [sim_nodes $ci $in o$id p$id vdd [dict get $job out]] [dict get $ci name]\n"
         append d "Vp$id vdd p$id 0\n"
         append d "Vi$id i$id 0 PWL($pwl)\n"
         append d "Cl$id o$id 0 [sim_g [expr {[dict get $job load] * 1e-12}]]\n"
@@ -505,10 +510,13 @@ proc sim_collect {corner cis jobs leaks s} {
             # name the cell and every arc of it that failed
             set arcs {}; set leak 0
             foreach g2 $failed {
-                lassign [split $g2 .] c2 pin2
+                lassign [split $g2 .] c2 pin2 - id2
                 if {$c2 ne $c} continue
-                if {$pin2 eq "leak"} { set leak 1 } elseif {"$pin2->[dict get $cis $c fn output]" ni $arcs} {
-                    lappend arcs "$pin2->[dict get $cis $c fn output]"
+                if {$pin2 eq "leak"} { set leak 1; continue }
+                foreach j $jobs {
+                    if {[dict get $j id] == $id2 && "$pin2->[dict get $j out]" ni $arcs} {
+                        lappend arcs "$pin2->[dict get $j out]"
+                    }
                 }
             }
             set who "cell $c"

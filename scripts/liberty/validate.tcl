@@ -187,9 +187,13 @@ if {[file normalize $argv0] eq [file normalize [info script]]} {
         source [file join $root cells cells.tcl]
         append md "| cell | arcs | [join $corners { | }] | s per arc |\n|---|---|[string repeat ---| [llength $corners]]---|\n"
         dict for {c per} $times {
-            set narcs [llength [fn_arcs [cell_function $c]]]
+            set fn [cell_function $c]
+            set narcs 0
+            if {[llength [dict get $fn inputs]]} {
+                foreach o [function_outputs $fn] { incr narcs [llength [fn_arcs [function_output $fn $o]]] }
+            }
             set first [lindex $corners 0]
-            set per_arc [expr {[dict exists $per $first] ? [format %.2f [expr {[dict get $per $first] / $narcs}]] : "-"}]
+            set per_arc [expr {[dict exists $per $first] && $narcs ? [format %.2f [expr {[dict get $per $first] / $narcs}]] : "-"}]
             append md "| $c | $narcs | [join [lmap co $corners {expr {[dict exists $per $co] ? [dict get $per $co] : "-"}}] { | }] | $per_arc |\n"
         }
         append md "\n"

@@ -1,8 +1,8 @@
 # Liberty text of a characterised library.
 # lib: dict name corner(dict from sim_corner) cells(list of cell dicts)
-# cell dict: name area footprint fn function(liberty string) index1 index2
+# cell dict: name area footprint fn functions(output -> liberty string) index1 index2
 #   pins: dict pin -> dict rise_capacitance fall_capacitance
-#   arcs: list of dicts pin sense tables(dict cell_rise ... -> rows)
+#   arcs: list of dicts pin out sense tables(dict cell_rise ... -> rows)
 #         power(dict rise_power fall_power -> rows) note
 #   leak: list of {when value}
 
@@ -30,11 +30,12 @@ set ::lib_max_transition 1.5
 # arc, at any input slew of index_1, exceeds the transition limit.  A
 # router or resizer that keeps to it keeps max_transition too.  A cell
 # that is over the limit at the smallest load has no usable output: error.
-proc max_load_for_transition {cell} {
+proc max_load_for_transition {cell {out ""}} {
     set i2 [dict get $cell index2]
     set lim $::lib_max_transition
     set best [lindex $i2 end]
     foreach a [dict get $cell arcs] {
+        if {$out ne "" && [dict get $a out] ne $out} continue
         foreach k {rise_transition fall_transition} {
             foreach row [dict get $a tables $k] {
                 if {[lindex $row 0] > $lim} {
@@ -130,7 +131,9 @@ proc lib_write_cell {cell} {
     append s "        cell_leakage_power : [w_num [expr {$sum / [llength $leak]}]];\n"
     foreach l $leak {
         append s "        leakage_power () \{\n            value : [w_num [lindex $l 1]];\n"
-        append s "            when : \"[lindex $l 0]\";\n        \}\n"
+        # a tie cell's one state has no input to name
+        if {[lindex $l 0] ne ""} { append s "            when : \"[lindex $l 0]\";\n" }
+        append s "        \}\n"
     }
     foreach {n type extra} {
         VGND primary_ground {related_bias_pin : "VNB";}
@@ -152,14 +155,19 @@ proc lib_write_cell {cell} {
         append s "            related_power_pin : \"VPWR\";\n            related_ground_pin : \"VGND\";\n"
         append s "        \}\n"
     }
-    set o [dict get $fn output]
+    # every output: its function, and the arcs (internal power, timing) to it
+    foreach o [function_outputs $fn] {
+    set oarcs [lmap a [dict get $cell arcs] {if {[dict get $a out] ne $o} continue; set a}]
     append s "        pin (\"$o\") \{\n            direction : \"output\";\n"
-    append s "            function : \"[dict get $cell function]\";\n"
-    append s "            max_capacitance : [w_num [max_load_for_transition $cell]];\n"
+    append s "            function : \"[dict get $cell functions $o]\";\n"
+    # a tie cell has no arc, hence no transition table to bound its load
+    if {[llength $oarcs]} {
+        append s "            max_capacitance : [w_num [max_load_for_transition $cell $o]];\n"
+    }
     append s "            max_transition : [w_num $::lib_max_transition];\n"
     append s "            power_down_function : \"(!VPWR + VGND)\";\n"
     append s "            related_power_pin : \"VPWR\";\n            related_ground_pin : \"VGND\";\n"
-    foreach a [dict get $cell arcs] {
+    foreach a $oarcs {
         append s "            internal_power () \{\n"
         append s "                related_pin : \"[dict get $a pin]\";\n"
         foreach k {rise_power fall_power} {
@@ -167,7 +175,7 @@ proc lib_write_cell {cell} {
         }
         append s "            \}\n"
     }
-    foreach a [dict get $cell arcs] {
+    foreach a $oarcs {
         append s "            timing () \{\n"
         append s "                /* [dict get $a note] */\n"
         append s "                related_pin : \"[dict get $a pin]\";\n"
@@ -178,6 +186,8 @@ proc lib_write_cell {cell} {
         }
         append s "            \}\n"
     }
-    append s "        \}\n    \}\n"
+    append s "        \}\n"
+    }
+    append s "    \}\n"
     return $s
 }

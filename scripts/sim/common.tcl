@@ -24,29 +24,36 @@ proc ils_states {fn} { function_states $fn }
 # "A=0 B=1"
 proc ils_state_label {s} { join [lmap {p v} $s {string cat $p = $v}] " " }
 
-# Arcs: every single-input change that flips the output.  A list of dicts
-# pin, side (state of the other inputs, dict), out_when_low, out_when_high.
+# Arcs: every single-input change that flips an output, for every output
+# (a multi-output cell has arcs to each).  A list of dicts pin, out, side
+# (state of the other inputs, dict), state0, y0 and y1 (the output before
+# and after the input rises).
 proc ils_arcs {fn} {
     set arcs {}
-    foreach s [ils_states $fn] {
-        foreach p [dict get $fn inputs] {
-            if {[dict get $s $p]} continue
-            set s1 [dict replace $s $p 1]
-            set y0 [eval_function $fn $s]; set y1 [eval_function $fn $s1]
-            if {$y0 != $y1} {
-                lappend arcs [dict create pin $p side [dict remove $s $p] \
-                    state0 $s y0 $y0 y1 $y1]
+    foreach out [function_outputs $fn] {
+        set fo [function_output $fn $out]
+        foreach s [ils_states $fn] {
+            foreach p [dict get $fn inputs] {
+                if {[dict get $s $p]} continue
+                set s1 [dict replace $s $p 1]
+                set y0 [eval_function $fo $s]; set y1 [eval_function $fo $s1]
+                if {$y0 != $y1} {
+                    lappend arcs [dict create pin $p out $out side [dict remove $s $p] \
+                        state0 $s y0 $y0 y1 $y1]
+                }
             }
         }
     }
     return $arcs
 }
 
-# Unateness of OUT in PIN: positive, negative, binate or none.
-proc ils_unate {fn pin} {
+# Unateness of output OUT (default the first) in PIN: positive, negative,
+# binate or none.
+proc ils_unate {fn pin {out ""}} {
+    if {$out eq ""} { set out [dict get $fn output] }
     set up 0; set down 0
     foreach a [ils_arcs $fn] {
-        if {[dict get $a pin] ne $pin} continue
+        if {[dict get $a pin] ne $pin || [dict get $a out] ne $out} continue
         if {[dict get $a y1] > [dict get $a y0]} { set up 1 } else { set down 1 }
     }
     return [lindex {none positive negative binate} [expr {$up + 2*$down}]]
@@ -84,22 +91,24 @@ proc ils_subckt_text {path name} {
 
 proc ils_power_pins {} { return {VGND VNB VPB VPWR} }
 
-# Check that the schematic ports are the declared inputs, output and power.
+# Check that the schematic ports are the declared inputs, outputs and power.
 proc ils_check_ports {cell fn ports} {
-    set want [lsort [concat [dict get $fn inputs] [dict get $fn output] [ils_power_pins]]]
+    set want [lsort [concat [dict get $fn inputs] [function_outputs $fn] [ils_power_pins]]]
     if {[lsort $ports] ne $want} {
         error "$cell: schematic ports {$ports} are not the declared {$want}"
     }
 }
 
-# Kit cell for a cell: {name full_subckt pinmap(our->kit) inverted}
+# Kit cell for a cell: {name full_subckt pinmap(our->kit) inverted unused}
+# (unused: kit output pins with no pin of ours, e.g. conb_1's LO for a
+# tiehi cell; left unconnected in a bench)
 proc ils_kit {cell fn} {
     set kit [dict get $fn kit]
     set map [dict create]
-    foreach p [concat [dict get $fn inputs] [dict get $fn output] [ils_power_pins]] {
+    foreach p [concat [dict get $fn inputs] [function_outputs $fn] [ils_power_pins]] {
         dict set map $p $p
     }
-    set inv 0
+    set inv 0; set unused {}
     # a variant (declare_cell ... base CELL) uses its base cell's map
     set key $cell
     if {![dict exists $::kit_pinmap $key] && [dict exists $fn base]} { set key [dict get $fn base] }
@@ -107,13 +116,14 @@ proc ils_kit {cell fn} {
         set e [dict get $::kit_pinmap $key]
         set map [dict merge $map [dict get $e pins]]
         if {[dict exists $e inverted]} { set inv [dict get $e inverted] }
+        if {[dict exists $e unused]} { set unused [dict get $e unused] }
     }
     set kitsub sky130_fd_sc_hd__$kit
     set kp [lsort [ils_subckt_ports [ils_kit_spice] $kitsub]]
-    if {[lsort [dict values $map]] ne $kp} {
-        error "$cell: pins map to {[lsort [dict values $map]]}, kit cell $kitsub has {$kp}: add a map to scripts/sim/kitmap.tcl"
+    if {[lsort [concat [dict values $map] $unused]] ne $kp} {
+        error "$cell: pins map to {[lsort [concat [dict values $map] $unused]]}, kit cell $kitsub has {$kp}: add a map to scripts/sim/kitmap.tcl"
     }
-    return [list $kit $kitsub $map $inv]
+    return [list $kit $kitsub $map $inv $unused]
 }
 
 proc ils_kit_spice {} {

@@ -15,9 +15,15 @@
 #    netlist (leakage; pins mapped by scripts/sim/kitmap.tcl; its level must
 #    give the mapped function, which checks the map), each with its own
 #    VPWR VPB VGND VNB sources; one .op per input state (sources changed by
-#    `alter`), with .option gmin=1e-15 abstol=1e-15 and .temp set;
-#  - transient part: for every arc (a single-input change that flips the
-#    output, the other inputs held), the extracted cell with a 10 fF load,
+#    `alter`), with .option gmin=1e-15 abstol=1e-15 and .temp set; every
+#    output of a multi-output cell is read in every state;
+#  - a tie cell (no inputs, a constant output) has one state: its DC test is
+#    the output level of that state at the corner's supply, and again at the
+#    low supply VLOW (0.60 V, issue 16's low-voltage corners) on a fourth
+#    instance, within 10 % of the rail in both;
+#  - transient part: for every arc (a single-input change that flips an
+#    output, the other inputs held; a multi-output cell has arcs to each
+#    output), the extracted cell with a 10 fF load on every output,
 #    input 0 -> VDD at 0.5 ns and back at 5.5 ns (100 ps ramps); delays
 #    50%-50%; output level read 5 ns after each edge.
 # Fails (exit 1, "FAIL" lines) on: an output level not within 10% of the
@@ -54,6 +60,8 @@ file mkdir $out
 set temp [dict get $corners $corner temp]
 set vdd  [dict get $corners $corner vdd]
 set half [expr {$vdd / 2.0}]
+# the tie cells' DC test at low supply
+set vlow 0.60
 set cload 10f
 # pulse timing (ns): rise at t1, fall at t2, ramps tr; levels read at
 # t2-0.1 and tstop-0.1
@@ -91,8 +99,8 @@ foreach cell $cells {
     # the port-order wrapper of checks/extract_rc.tcl, if any
     regsub -all -line {^(Xrc\s.*\s)(\S+__rc)\s*$} $t {\1\2__noj} t
     lappend d "* $cell extracted, without junction areas" $t
-    lassign [ils_kit $cell $fn] kit kitsub map inv
-    dict set info $cell kit [list $kit $kitsub $map $inv]
+    lassign [ils_kit $cell $fn] kit kitsub map inv unused
+    dict set info $cell kit [list $kit $kitsub $map $inv $unused]
     if {$kitsub ni $kits} {
         lappend kits $kitsub
         lappend d "* kit cell, from [ils_kit_spice]" [ils_subckt_text [ils_kit_spice] $kitsub]
@@ -101,7 +109,8 @@ foreach cell $cells {
 }
 
 # Static part: per cell three instances (extracted R+C, the same without
-# junction areas, kit cell), each with its own VPWR VPB VGND VNB sources;
+# junction areas, kit cell), each with its own VPWR VPB VGND VNB sources
+# (a tie cell a fourth, "lv": the extracted cell at VLOW);
 # the three share one source per input.  The input states are applied with
 # `alter`, one .op per state (state k of every cell at once), which keeps
 # the circuit small for the transient that follows.
@@ -114,11 +123,14 @@ lappend d "\n* static: levels and leakage, one op per input state"
 foreach cell $cells {
     set fn [cell_function $cell]
     set ports [dict get $info $cell ports]
-    lassign [dict get $info $cell kit] kit kitsub map inv
+    lassign [dict get $info $cell kit] kit kitsub map inv unused
     set c "c[incr n]"
     dict set info $cell id $c
     foreach p [dict get $fn inputs] { lappend d "v${c}_[string tolower $p] [node $c $p] 0 0" }
-    foreach {kind sub} [list rc $cell noj ${cell}__noj kit $kitsub] {
+    set kinds [list rc $cell noj ${cell}__noj kit $kitsub]
+    if {![llength [dict get $fn inputs]]} { lappend kinds lv $cell }
+    dict set info $cell kinds [dict keys $kinds]
+    foreach {kind sub} $kinds {
         set id "${c}$kind"
         set nodes {}
         set kports [expr {$kind eq "kit" ? [dict get $kitports $kitsub] : $ports}]
@@ -126,10 +138,11 @@ foreach cell $cells {
         set back {}
         dict for {ours k} $map { dict set back $k $ours }
         foreach kp $kports {
+            if {$kind eq "kit" && $kp in $unused} { lappend nodes [node $id $kp]; continue }
             set p [expr {$kind eq "kit" ? [dict get $back $kp] : $kp}]
             if {$p in [ils_power_pins]} {
                 lappend nodes [node $id $p]
-                set v [expr {$p in {VPWR VPB} ? $vdd : 0}]
+                set v [expr {$p in {VPWR VPB} ? ($kind eq "lv" ? $vlow : $vdd) : 0}]
                 lappend d "v${id}_[string tolower $p] [node $id $p] 0 $v"
             } elseif {$p in [dict get $fn inputs]} {
                 lappend nodes [node $c $p]
@@ -156,46 +169,53 @@ for {set k 0} {$k < $nstates} {incr k} {
         set states [ils_states $fn]
         if {$k >= [llength $states]} continue
         set s [lindex $states $k]
-        set y [eval_function $fn $s]
+        set outs [function_outputs $fn]
+        set ys [lmap o $outs {eval_function [function_output $fn $o] $s}]
         set c [dict get $info $cell id]
         lassign [dict get $info $cell kit] kit kitsub map inv
-        foreach kind {rc noj kit} {
+        foreach kind [dict get $info $cell kinds] {
             set id "${c}$kind"
             set key "${id}s$k"
-            set want [expr {$kind eq "kit" ? $y ^ $inv : $y}]
+            set want [lmap y $ys {expr {$kind eq "kit" ? $y ^ $inv : $y}}]
             foreach q {vpwr vpb vgnd vnb} { lappend ctl "let ${key}_i$q = i(v${id}_$q)" }
-            lappend ctl "let ${key}_y = v([node $id [dict get $fn output]])"
-            lappend ctl "echo STATIC $key \$&${key}_y \$&${key}_ivpwr \$&${key}_ivpb \$&${key}_ivgnd \$&${key}_ivnb"
-            dict set plan static $key [dict create cell $cell kind $kind state $s want $want \
-                sub [expr {$kind eq "kit" ? $kitsub : $cell}]]
+            set ylist {}
+            foreach o $outs {
+                set y "${key}_y[string tolower $o]"
+                lappend ctl "let $y = v([node $id $o])"
+                lappend ylist "\$&$y"
+            }
+            lappend ctl "echo STATIC $key [join $ylist] \$&${key}_ivpwr \$&${key}_ivpb \$&${key}_ivgnd \$&${key}_ivnb"
+            dict set plan static $key [dict create cell $cell kind $kind state $s outs $outs want $want \
+                vdd [expr {$kind eq "lv" ? $vlow : $vdd}] sub [expr {$kind eq "kit" ? $kitsub : $cell}]]
         }
     }
 }
 
-lappend d "\n* transient: every arc, ${cload} load"
+lappend d "\n* transient: every arc, ${cload} load on every output"
 lappend d "vtdd tdd 0 $vdd"
 set pw "pwl(0 0 ${t1}n 0 [expr {$t1+$tr}]n $vdd ${t2}n $vdd [expr {$t2+$tr}]n 0)"
 set tin1 [expr {$t1 + $tr/2}]; set tin2 [expr {$t2 + $tr/2}]
 set meas {}
 foreach cell $cells {
     set fn [cell_function $cell]
-    set outp [dict get $fn output]
+    set outs [function_outputs $fn]
     set ports [dict get $info $cell ports]
     foreach a [ils_arcs $fn] {
         set id "t[incr n]"
         set pin [dict get $a pin]
+        set outp [dict get $a out]
         set nodes {}
         foreach p $ports {
             if {$p in {VPWR VPB}} { lappend nodes tdd
             } elseif {$p in {VGND VNB}} { lappend nodes 0
             } elseif {$p eq $pin} { lappend nodes [node $id $p]
-            } elseif {$p eq $outp} { lappend nodes [node $id $p]
+            } elseif {$p in $outs} { lappend nodes [node $id $p]
             } else { lappend nodes [expr {[dict get $a side $p] ? "tdd" : "0"}] }
         }
         lappend d "v${id}_in [node $id $pin] 0 $pw"
         lappend d "x$id [join $nodes] $cell"
         dict set instcell x$id [list $cell $cell rc]
-        lappend d "c${id} [node $id $outp] 0 $cload"
+        foreach o $outs { lappend d "c${id}_[string tolower $o] [node $id $o] 0 $cload" }
         set in [node $id $pin]; set o [node $id $outp]
         set y1 [dict get $a y1]
         # edge 1: input rises, output goes to y1; edge 2: back to y0
@@ -207,7 +227,7 @@ foreach cell $cells {
         # one line per value: a failed measurement leaves its vector
         # undefined, and echo would drop the whole line
         foreach q {d1 d2 v1 v2} { lappend meas "echo ARC $id $q \$&${id}_$q" }
-        dict set plan arc $id [dict merge $a [dict create cell $cell out $outp]]
+        dict set plan arc $id [dict merge $a [dict create cell $cell]]
     }
 }
 # max step 20 ps: delays within 1 ps of a 1 ps max step (measured), at half the time of 10 ps
@@ -242,29 +262,36 @@ foreach line [split $text \n] {
     }
 }
 set lo [expr {0.1 * $vdd}]; set hi [expr {0.9 * $vdd}]
-proc level_ok {v want} {
-    global lo hi
+# within 10 % of the rail WANT gives (supply V, default the corner's)
+proc level_ok {v want {v_dd ""}} {
+    if {$v_dd eq ""} { set v_dd $::vdd }
     if {$v eq ""} { return 0 }
-    expr {$want ? $v >= $hi : $v <= $lo}
+    expr {$want ? $v >= 0.9 * $v_dd : $v <= 0.1 * $v_dd}
 }
 set nlev 0; set nlevok 0
 dict for {id p} [dict get $plan static] {
     incr nlev
     set cell [dict get $p cell]; set kind [dict get $p kind]
     set lbl "$cell [ils_state_label [dict get $p state]]"
-    if {![dict exists $got $id] || [llength [dict get $got $id]] != 5 || "" in [dict get $got $id]} {
+    set nout [llength [dict get $p outs]]
+    if {![dict exists $got $id] || [llength [dict get $got $id]] != $nout + 4 || "" in [dict get $got $id]} {
         lappend fails "$lbl ($kind): no operating point result"; continue
     }
-    lassign [dict get $got $id] y ipwr ipb ignd inb
-    if {![level_ok $y [dict get $p want]]} {
-        lappend fails [format "%s (%s): output %.3f V, want %s" $lbl $kind $y \
-            [expr {[dict get $p want] ? "1 (>= [format %.2f $hi] V)" : "0 (<= [format %.2f $lo] V)"}]]
-    } else {
-        incr nlevok
+    set ys [lrange [dict get $got $id] 0 end-4]
+    lassign [lrange [dict get $got $id] end-3 end] ipwr ipb ignd inb
+    set v_dd [dict get $p vdd]
+    set ok 1
+    foreach y $ys want [dict get $p want] o [dict get $p outs] {
+        if {![level_ok $y $want $v_dd]} {
+            lappend fails [format "%s (%s, %.2f V): output %s %.3f V, want %s" $lbl $kind $v_dd $o $y \
+                [expr {$want ? "1 (>= [format %.2f [expr {0.9 * $v_dd}]] V)" : "0 (<= [format %.2f [expr {0.1 * $v_dd}]] V)"}]]
+            set ok 0
+        }
     }
+    incr nlevok $ok
     # current out of the supplies: ngspice's i(V) is into the + terminal
     set total [expr {-($ipwr + $ipb)}]
-    dict set res static $id [dict merge $p [dict create y $y total $total \
+    dict set res static $id [dict merge $p [dict create y [lindex $ys 0] ys $ys total $total \
         vpb [expr {-$ipb}] vpwr [expr {-$ipwr}] ignd $ignd inb $inb]]
 }
 set narc 0; set narcok 0
@@ -272,7 +299,7 @@ dict for {id a} [dict get $plan arc] {
     incr narc
     set nf [llength $fails]
     set cell [dict get $a cell]
-    set lbl "$cell [dict get $a pin] ([ils_state_label [dict get $a side]])"
+    set lbl "$cell [dict get $a pin]->[dict get $a out] ([ils_state_label [dict get $a side]])"
     foreach q {d1 d2 v1 v2} {
         set $q [expr {[dict exists $arcval $id $q] ? [dict get $arcval $id $q] : ""}]
     }
