@@ -6,7 +6,9 @@
 # One MACRO per cell: CLASS CORE, FOREIGN, ORIGIN 0 0, SIZE from the
 # FIXED_BBOX, SYMMETRY X Y, SITE unithd.  A pin is the geometry connected
 # to its port label: signal pins the li1 shapes (locali and the contacts
-# that carry li1) connected to the label through li1, poly or diffusion;
+# that carry li1) connected to the label through li1, poly or diffusion, or
+# the met1 shapes where the net has a met1 strap (its top layer, as Magic's
+# `lef write -toplayer` and the kit's fa_1);
 # VPWR/VGND the met1 rails (SHAPE ABUTMENT); VPB/VNB the nwell/pwell
 # shapes under their labels.  ANTENNAGATEAREA is the gate area (transistor
 # tiles) and ANTENNADIFFAREA the diffusion area connected to the pin.
@@ -180,8 +182,19 @@ proc lef_macro {magfile} {
         }
         if {![llength $cs]} { error "$cell: port $name has no [dict get $l layer] under its label" }
         set class [dict get $l class]
-        # the pin's LEF layer: li1 for signals, the label's plane otherwise
-        set layer [expr {$class eq "signal" ? "li" : $lplane}]
+        # the pin's LEF layer: the label's plane for power; for a signal its
+        # top layer, as Magic's `lef write -toplayer` and the kit's LEF
+        # (fa_1's A and B): met1 where the net climbs onto a met1 strap
+        # (its li1 then goes to OBS), li1 otherwise
+        set layer $lplane
+        if {$class eq "signal"} {
+            set layer li
+            set k 0
+            foreach tile $tiles {
+                if {[lindex $comp $k] in $cs && "m1" in $::lef_planes([lindex $tile 0])} { set layer m1; break }
+                incr k
+            }
+        }
         set shapes {}; set gate 0; set diff 0
         set k 0
         foreach tile $tiles {
