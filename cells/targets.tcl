@@ -129,6 +129,16 @@ target sites_release1 {
     report  reports/cells.md
 }
 
+target sites_release2 {
+    figure  "sites of each release-2 cell"
+    measure {kind sites}
+    cmp le bounds {
+        ils_hd__ha_1 10 ils_hd__tiehi_1 3 ils_hd__tielo_1 3
+    } unit " sites"
+    source  "issue 14 (ha_1 at most 10 sites, ties at most 3)"
+    report  reports/cells.md
+}
+
 # --- characterisation accuracy --------------------------------------------
 target char_mean {
     figure  "characteriser on the kit's own cells (layout extracted as ours) vs the kit Liberty: delay mean |error|"
@@ -188,7 +198,7 @@ target ci_time {
 # Targets of open issues for cells and designs that do not exist yet are
 # declared here when the cell or design (and the check measuring it) lands:
 # issue 14 (th2of4/th3of4/maj5 area at most 0.7x the smallest kit network,
-# fa_1 at most 20 sites, ha_1 10, ties 3), issue 15 (x2/x4 drives: delay at
+# fa_1 at most 20 sites; ha_1's 10 and the ties' 3 are sites_release2), issue 15 (x2/x4 drives: delay at
 # the kit's middle load within 1.1x), issue 16 (0.6 V STA within 15 % of
 # ngspice on the adder block), issue 19 (adders correct at 0.175 V, leakage
 # at most half the kit RCA's, lookahead faster at every supply).  New cells

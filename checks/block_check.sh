@@ -8,6 +8,8 @@
 #   klayout    the kit KLayout deck (feol beol offgrid): "... N items"
 #   lvs        Magic extraction (extract do local) vs the power-aware routed
 #              Verilog, kit cell SPICE + our cells' schematic netlists
+#   lvs_cdl    the same extraction vs the same Verilog with our cells from
+#              lib/ils_hd.cdl (the CDL view) instead of the build's netlists
 #   sta        OpenSTA, our tt Liberty + the kit's, routed SPEF: worst path
 #   sim        Icarus gate-level simulation of the routed netlist, 2^17 vectors
 #   instances  every ils_hd instance of instances.txt in the routed netlist,
@@ -68,33 +70,54 @@ check_klayout() {
   return $rc
 }
 
-check_lvs() {
+# lvs_run NAME "CELL SPICE FILES" WHAT: netgen LVS of the extracted block
+# (extracted once, by the first call) against the routed Verilog with the
+# kit's cell SPICE and FILES for our cells; report NAME.rpt, log NAME.log
+lvs_run() {
+  local name=$1 files=$2 what=$3
   need "$RES/6_final.gds"
-  [ -s "$S/$TOP.pwr.v" ] || check_netlist >/dev/null || { echo "lvs: FAIL (no power-aware netlist)"; return 1; }
-  rm -rf "$S/ext"; mkdir -p "$S/ext"
-  ( cd "$S/ext" && ILS_GDS=$RES/6_final.gds ILS_TOP=$TOP ILS_MODE=extract ILS_OUT=$S/ext/$TOP.spice \
-      magic -dnull -noconsole -rcfile "$MAGICRC" "$ROOT/checks/block_magic.tcl" </dev/null >"$S/ext.log" 2>&1 )
-  [ -s "$S/ext/$TOP.spice" ] || { echo "lvs: FAIL (Magic extraction)"; tail -10 "$S/ext.log"; return 1; }
+  [ -s "$S/$TOP.pwr.v" ] || check_netlist >/dev/null || { echo "$name: FAIL (no power-aware netlist)"; return 1; }
+  if [ ! -s "$S/ext/$TOP.spice" ] || [ "$S/ext/$TOP.spice" -ot "$RES/6_final.gds" ]; then
+    rm -rf "$S/ext"; mkdir -p "$S/ext"
+    ( cd "$S/ext" && ILS_GDS=$RES/6_final.gds ILS_TOP=$TOP ILS_MODE=extract ILS_OUT=$S/ext/$TOP.spice \
+        magic -dnull -noconsole -rcfile "$MAGICRC" "$ROOT/checks/block_magic.tcl" </dev/null >"$S/ext.log" 2>&1 )
+  fi
+  [ -s "$S/ext/$TOP.spice" ] || { echo "$name: FAIL (Magic extraction)"; tail -10 "$S/ext.log"; return 1; }
+  local ncell; ncell=$(awk '!/^#/ && NF==2 {print $2}' "$DESIGN/instances.txt" | sort -u | wc -l)
+  rm -f "$S/$name.rpt"
+  ( cd "$S" && ILS_EXT=$S/ext/$TOP.spice ILS_VLOG=$S/$TOP.pwr.v ILS_TOP=$TOP ILS_CELL_SPICE="$files" \
+      ILS_REPORT=$S/$name.rpt netgen -batch source "$ROOT/checks/block_lvs.tcl" ) >"$S/$name.log" 2>&1
+  [ -s "$S/$name.rpt" ] || { echo "$name: FAIL (no netgen report)"; tail -10 "$S/$name.log"; return 1; }
+  local final; final=$(grep '^Final result:' -A1 "$S/$name.log" | tr '\n' ' ' | sed 's/Final result: *//; s/\. *$//; s/ *$//')
+  local ours; ours=$(grep -cE '^Device classes ils_hd__[a-z0-9_]+ and ils_hd__[a-z0-9_]+ are equivalent' "$S/$name.rpt")
+  local pins; pins=$(grep -E '^Cell pin lists' "$S/$name.rpt" | tail -1)
+  if [[ $final != "Circuits match uniquely"* ]] || grep -q 'Property errors were found' "$S/$name.rpt"; then
+    echo "$name: FAIL ($final)"; grep -E 'Mismatch|no matching|Property errors' "$S/$name.rpt" | head -8; return 1
+  fi
+  [ "$ours" -eq "$ncell" ] || { echo "$name: FAIL (only $ours of $ncell ils_hd cells compared against $what)"; return 1; }
+  echo "$pins"
+  result $name "LVS $TOP: Circuits match uniquely, 0 property errors; $ours ils_hd cells equivalent to $what ($(grep -E '^Circuit 1 contains .* devices' "$S/$name.log" | tail -1 | sed 's/, *Circuit 2.*//'))"
+}
+
+check_lvs() {
   local cells="" c
   for c in $(awk '!/^#/ && NF==2 {print $2}' "$DESIGN/instances.txt" | sort -u); do
     [ -s "$BUILD/netlist/$c.spice" ] || { echo "lvs: FAIL (no schematic netlist $BUILD/netlist/$c.spice)"; return 1; }
     cells="$cells $BUILD/netlist/$c.spice"
   done
-  rm -f "$S/lvs.rpt"
-  ( cd "$S" && ILS_EXT=$S/ext/$TOP.spice ILS_VLOG=$S/$TOP.pwr.v ILS_TOP=$TOP ILS_CELL_SPICE="$cells" \
-      ILS_REPORT=$S/lvs.rpt netgen -batch source "$ROOT/checks/block_lvs.tcl" ) >"$S/lvs.log" 2>&1
-  [ -s "$S/lvs.rpt" ] || { echo "lvs: FAIL (no netgen report)"; tail -10 "$S/lvs.log"; return 1; }
-  local final; final=$(grep '^Final result:' -A1 "$S/lvs.log" | tr '\n' ' ' | sed 's/Final result: *//; s/\. *$//; s/ *$//')
-  local ours; ours=$(grep -cE '^Device classes ils_hd__[a-z0-9_]+ and ils_hd__[a-z0-9_]+ are equivalent' "$S/lvs.rpt")
-  local ncell; ncell=$(echo $cells | wc -w)
-  local pins; pins=$(grep -E '^Cell pin lists' "$S/lvs.rpt" | tail -1)
-  local nets; nets=$(grep -m1 -E '^Circuit 1 contains [0-9]+ devices' "$S/lvs.log" | tail -1)
-  if [[ $final != "Circuits match uniquely"* ]] || grep -q 'Property errors were found' "$S/lvs.rpt"; then
-    echo "lvs: FAIL ($final)"; grep -E 'Mismatch|no matching|Property errors' "$S/lvs.rpt" | head -8; return 1
-  fi
-  [ "$ours" -eq "$ncell" ] || { echo "lvs: FAIL (only $ours of $ncell ils_hd cells compared against their schematics)"; return 1; }
-  echo "$pins"
-  result lvs "LVS $TOP: Circuits match uniquely, 0 property errors; $ours ils_hd cells equivalent to their schematic netlists ($(grep -E '^Circuit 1 contains .* devices' "$S/lvs.log" | tail -1 | sed 's/, *Circuit 2.*//'))"
+  lvs_run lvs "$cells" "their schematic netlists"
+}
+
+# The CDL view: netgen reads the kit's devices as the subcircuits Magic
+# extracts (sky130_fd_pr__nfet_01v8 ...), while the CDL writes them as the
+# kit's CDL does, M devices named by model (nfet_01v8 ...): each CDL
+# transistor is read as that subcircuit, nothing else changes
+check_lvs_cdl() {
+  local cdl=${ILS_CDL:-$ROOT/lib/ils_hd.cdl}
+  need "$cdl"
+  awk 'toupper(substr($1,1,1)) == "M" { $1 = "X" substr($1, 2); $6 = "sky130_fd_pr__" $6 } { print }' \
+    "$cdl" >"$S/ils_hd_cdl.spice"
+  lvs_run lvs_cdl "$S/ils_hd_cdl.spice" "lib/ils_hd.cdl"
 }
 
 check_sta() {
@@ -145,7 +168,9 @@ check_report() {
     echo "Written by \`checks/block_check.sh BUILD report\` from the last"
     echo "\`make block\` (\`checks/block_flow.sh\`, then \`checks/block_check.sh BUILD all\`)."
     echo "Design: \`flow/ils_adder8/\`: an 8-bit ripple-carry adder with carry-in"
-    echo "whose carry chain is hand-written from ils_hd cells (instances.txt);"
+    echo "whose carry chain is hand-written from ils_hd cells (instances.txt): bit 0 from a"
+    echo "half adder (ha_1: generate and XOR propagate) and tw211_1, g6 and p6 from two"
+    echo "maj3_1 with their third input tied by tielo_1 and tiehi_1 (AND and OR);"
     echo "sum bits are synthesised from kit cells."
     echo
     echo "## Flow (wall time per stage)"
@@ -156,7 +181,7 @@ check_report() {
     echo
     echo "## Sign-off of 6_final.gds"
     echo
-    for f in netlist drc klayout lvs sta sim instances; do
+    for f in netlist drc klayout lvs lvs_cdl sta sim instances; do
       if [ -s "$S/result_$f.txt" ]; then echo "- **$f**: $(cat "$S/result_$f.txt")"; else echo "- **$f**: not run"; fi
     done
     echo
@@ -194,11 +219,11 @@ NOTES
 
 rc=0
 case $CHECK in
-  all) for c in netlist drc klayout lvs sta sim instances; do
+  all) for c in netlist drc klayout lvs lvs_cdl sta sim instances; do
          echo "== $c"; "check_$c" || rc=1
        done
        check_report ;;
-  netlist|drc|klayout|lvs|sta|sim|instances|report) "check_$CHECK" || rc=1 ;;
+  netlist|drc|klayout|lvs|lvs_cdl|sta|sim|instances|report) "check_$CHECK" || rc=1 ;;
   *) echo "unknown check $CHECK" >&2; exit 2 ;;
 esac
 exit $rc

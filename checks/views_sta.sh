@@ -2,7 +2,8 @@
 # Usage: checks/views_sta.sh LIB LEF
 # OpenSTA (sta -no_splash) reads LIB and a netlist with every cell of it
 # (checks/views_netlist.tcl), and reports a path through each cell's
-# output; then OpenROAD reads the kit tech LEF, LEF, LIB and the same
+# output (each output of a multi-output cell; none for a tie cell, which
+# has no input); then OpenROAD reads the kit tech LEF, LEF, LIB and the same
 # netlist, links it and reports the same paths (LEF and Liberty agree on
 # cells and pins).  Fails on any warning or error and on any cell without a
 # reported path.  Prints "STA LIB: N cells, N paths".
@@ -39,9 +40,9 @@ for tool in sta or; do
   [ "$w" -eq 0 ] || { echo "FAIL: $tool: $w warnings/errors:"; grep -iE '^(\[)?(warning|error)' "$log" | head -5; bad=1; }
   # each PATH marker must be followed by a report naming the instance and a data arrival time
   got=$(awk '/^PATH /{if (cur!="" && ok) n++; cur=$2; ok=0; next} cur!="" && index($0, cur"/") && /\^|v/ {seen=1} /data arrival time/ && cur!="" {ok=1} END{if (cur!="" && ok) n++; print n+0}' "$log")
-  echo "$tool: $got of $n cells with a reported path"
+  echo "$tool: $got of $n cell outputs with a reported path"
   [ "$got" -eq "$n" ] || bad=1
 done
 grep -m3 -A14 '^PATH ' "$WORK/sta.log" | head -20
 [ $rc -eq 0 ] && [ $orc -eq 0 ] && [ $bad -eq 0 ] || { echo "STA $(basename "$LIB"): FAIL (sta rc=$rc, openroad rc=$orc)"; exit 1; }
-echo "STA $(basename "$LIB"): $n cells, a path through each (OpenSTA; OpenROAD with the LEF)"
+echo "STA $(basename "$LIB"): $(grep -c '^ *cell (' "$LIB") cells, $n outputs with inputs, a path through each (OpenSTA; OpenROAD with the LEF)"

@@ -854,4 +854,272 @@ MACRO ils_hd__tw211lp_1
         RECT 0.000 -0.085 4.600 0.085 ;
   END
 END ils_hd__tw211lp_1
+MACRO ils_hd__ha_1
+  CLASS CORE ;
+  FOREIGN ils_hd__ha_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 5.060 BY 2.720 ;
+  SYMMETRY X Y ;
+  SITE unithd ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.252000 ;
+    PORT
+      LAYER met1 ;
+        RECT 0.365 1.260 0.655 1.305 ;
+        RECT 1.360 1.260 1.650 1.305 ;
+        RECT 0.365 1.120 1.650 1.260 ;
+        RECT 0.365 1.075 0.655 1.120 ;
+        RECT 1.360 1.075 1.650 1.120 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.252000 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.605 1.445 1.240 1.615 ;
+    END
+  END B
+  PIN COUT
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.437250 ;
+    PORT
+      LAYER li1 ;
+        RECT 3.360 0.595 3.530 2.465 ;
+        RECT 3.360 0.425 3.535 0.595 ;
+        RECT 3.360 0.255 3.530 0.425 ;
+    END
+  END COUT
+  PIN SUM
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.437250 ;
+    PORT
+      LAYER met1 ;
+        RECT 3.820 0.920 4.110 0.965 ;
+        RECT 4.680 0.920 4.970 0.965 ;
+        RECT 3.820 0.780 4.970 0.920 ;
+        RECT 3.820 0.735 4.110 0.780 ;
+        RECT 4.680 0.735 4.970 0.780 ;
+    END
+  END SUM
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 5.060 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.145 -0.085 0.315 0.085 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.305 5.250 2.910 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.480 5.060 2.960 ;
+    END
+  END VPWR
+  OBS
+      LAYER li1 ;
+        RECT 0.000 2.635 5.060 2.805 ;
+        RECT 0.210 2.125 0.380 2.635 ;
+        RECT 1.070 2.125 1.240 2.635 ;
+        RECT 1.590 2.125 1.760 2.635 ;
+        RECT 2.880 2.125 3.050 2.635 ;
+        RECT 4.310 2.125 4.480 2.635 ;
+        RECT 0.640 1.955 0.810 2.465 ;
+        RECT 2.450 2.295 2.620 2.465 ;
+        RECT 3.880 0.765 4.050 2.465 ;
+        RECT 2.235 2.125 2.620 2.295 ;
+        RECT 4.740 1.955 4.910 2.295 ;
+        RECT 0.085 1.785 0.810 1.955 ;
+        RECT 1.420 1.785 2.405 1.955 ;
+        RECT 2.665 0.935 2.835 1.955 ;
+        RECT 4.310 1.785 4.910 1.955 ;
+        RECT 0.085 0.595 0.255 1.785 ;
+        RECT 1.420 1.105 1.590 1.785 ;
+        RECT 2.235 1.445 2.405 1.785 ;
+        RECT 4.310 0.935 4.480 1.785 ;
+        RECT 1.805 1.105 1.975 1.615 ;
+        RECT 0.425 0.765 0.595 1.275 ;
+        RECT 1.805 0.935 2.190 1.105 ;
+        RECT 2.020 0.255 2.190 0.935 ;
+        RECT 4.740 0.595 4.910 0.935 ;
+        RECT 0.085 0.425 0.380 0.595 ;
+        RECT 1.070 0.085 1.240 0.595 ;
+        RECT 1.590 0.255 1.760 0.595 ;
+        RECT 2.450 0.255 2.620 0.595 ;
+        RECT 2.880 0.085 3.050 0.595 ;
+        RECT 3.880 0.085 4.050 0.595 ;
+        RECT 4.285 0.425 4.910 0.595 ;
+        RECT 0.210 0.255 0.380 0.425 ;
+        RECT 4.310 0.255 4.480 0.425 ;
+        RECT 0.000 -0.085 5.060 0.085 ;
+      LAYER met1 ;
+        RECT 2.175 2.280 2.465 2.325 ;
+        RECT 4.680 2.280 4.970 2.325 ;
+        RECT 2.175 2.140 4.970 2.280 ;
+        RECT 2.175 2.095 2.465 2.140 ;
+        RECT 4.680 2.095 4.970 2.140 ;
+        RECT 0.580 1.940 0.870 1.985 ;
+        RECT 2.605 1.940 2.895 1.985 ;
+        RECT 0.580 1.800 2.895 1.940 ;
+        RECT 0.580 1.755 0.870 1.800 ;
+        RECT 2.605 1.755 2.895 1.800 ;
+        RECT 1.745 1.600 2.035 1.645 ;
+        RECT 4.250 1.600 4.540 1.645 ;
+        RECT 1.745 1.460 4.540 1.600 ;
+        RECT 1.745 1.415 2.035 1.460 ;
+        RECT 4.250 1.415 4.540 1.460 ;
+        RECT 1.530 0.580 1.820 0.625 ;
+        RECT 2.390 0.580 2.680 0.625 ;
+        RECT 1.530 0.440 2.680 0.580 ;
+        RECT 1.530 0.395 1.820 0.440 ;
+        RECT 2.390 0.395 2.680 0.440 ;
+  END
+END ils_hd__ha_1
+MACRO ils_hd__tiehi_1
+  CLASS CORE ;
+  FOREIGN ils_hd__tiehi_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 1.380 BY 2.720 ;
+  SYMMETRY X Y ;
+  SITE unithd ;
+  PIN HI
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.111300 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.210 2.295 0.380 2.465 ;
+        RECT 0.145 2.125 0.380 2.295 ;
+    END
+  END HI
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 1.380 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.145 -0.085 0.315 0.085 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.305 1.570 2.910 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.480 1.380 2.960 ;
+    END
+  END VPWR
+  OBS
+      LAYER li1 ;
+        RECT 0.000 2.635 1.380 2.805 ;
+        RECT 0.640 2.125 0.810 2.635 ;
+        RECT 0.640 0.255 0.810 1.105 ;
+        RECT 0.210 0.085 0.380 0.595 ;
+        RECT 0.000 -0.085 1.380 0.085 ;
+  END
+END ils_hd__tiehi_1
+MACRO ils_hd__tielo_1
+  CLASS CORE ;
+  FOREIGN ils_hd__tielo_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 1.380 BY 2.720 ;
+  SYMMETRY X Y ;
+  SITE unithd ;
+  PIN LO
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.111300 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.605 0.425 0.810 0.595 ;
+        RECT 0.640 0.255 0.810 0.425 ;
+    END
+  END LO
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 1.380 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.145 -0.085 0.315 0.085 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.305 1.570 2.910 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.480 1.380 2.960 ;
+    END
+  END VPWR
+  OBS
+      LAYER li1 ;
+        RECT 0.000 2.635 1.380 2.805 ;
+        RECT 0.640 2.125 0.810 2.635 ;
+        RECT 0.210 1.955 0.380 2.465 ;
+        RECT 0.210 1.785 0.595 1.955 ;
+        RECT 0.425 1.445 0.595 1.785 ;
+        RECT 0.210 0.085 0.380 0.595 ;
+        RECT 0.000 -0.085 1.380 0.085 ;
+  END
+END ils_hd__tielo_1
 END LIBRARY

@@ -270,5 +270,79 @@ module ils_hd__tw211lp_1 (
 endmodule
 `endcelldefine
 
+// ils_hd__ha_1: COUT = A && B; SUM = (A + B) % 2 == 1  (declared, Tcl expr)
+`celldefine
+module ils_hd__ha_1 (
+`ifdef USE_POWER_PINS
+    A, B, COUT, SUM, VGND, VNB, VPB, VPWR
+`else
+    A, B, COUT, SUM
+`endif
+);
+    input  A;
+    input  B;
+    output COUT;
+    output SUM;
+`ifdef USE_POWER_PINS
+    inout  VGND;
+    inout  VNB;
+    inout  VPB;
+    inout  VPWR;
+`endif
+
+    assign COUT = A & B;
+    assign SUM = (!A & B) | (A & !B);
+
+    specify
+        (A => COUT) = (0.1697, 0.1982);  // positive unate
+        (B => COUT) = (0.1732, 0.2153);  // positive unate
+        (A => SUM) = (0.3390, 0.3111);  // non-unate
+        (B => SUM) = (0.3496, 0.3154);  // non-unate
+    endspecify
+endmodule
+`endcelldefine
+
+// ils_hd__tiehi_1: HI = 1  (declared, Tcl expr)
+`celldefine
+module ils_hd__tiehi_1 (
+`ifdef USE_POWER_PINS
+    HI, VGND, VNB, VPB, VPWR
+`else
+    HI
+`endif
+);
+    output HI;
+`ifdef USE_POWER_PINS
+    inout  VGND;
+    inout  VNB;
+    inout  VPB;
+    inout  VPWR;
+`endif
+
+    assign HI = 1'b1;
+endmodule
+`endcelldefine
+
+// ils_hd__tielo_1: LO = 0  (declared, Tcl expr)
+`celldefine
+module ils_hd__tielo_1 (
+`ifdef USE_POWER_PINS
+    LO, VGND, VNB, VPB, VPWR
+`else
+    LO
+`endif
+);
+    output LO;
+`ifdef USE_POWER_PINS
+    inout  VGND;
+    inout  VNB;
+    inout  VPB;
+    inout  VPWR;
+`endif
+
+    assign LO = 1'b0;
+endmodule
+`endcelldefine
+
 `default_nettype wire
 `endif  // ILS_HD_V

@@ -1,6 +1,7 @@
-# Views (issue 4): LEF and NLDM Liberty of the library.
-#   make views        lib/ils_hd.lef and lib/ils_hd__<corner>.lib (3 corners),
-#                     copied from BUILD/views after regenerating them there
+# Views (issue 4): LEF and NLDM Liberty of the library; CDL (issue 16).
+#   make views        lib/ils_hd.lef, lib/ils_hd__<corner>.lib (3 corners) and
+#                     lib/ils_hd.cdl, copied from BUILD/views after
+#                     regenerating them there
 #   make views-build  BUILD/views/ils_hd.lef and BUILD/views/ils_hd__<corner>.lib
 # Liberty: one ngspice session per corner for every cell (CHAR_SESSIONS=N:
 # N sessions at once, the cells dealt over them), corners in parallel
@@ -14,10 +15,16 @@ VIEWS_NETDIR  := $(BUILD)/rc
 VIEWS_NETS    := $(CELLS:%=$(VIEWS_NETDIR)/%.spice)
 VIEWS_CELLGDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 VIEWS_LIBSRC  := $(wildcard scripts/liberty/*.tcl) cells/cells.tcl src/function.tcl
-VIEWS_BUILT   := $(VIEWS_DIR)/ils_hd.lef $(VIEWS_CORNERS:%=$(VIEWS_DIR)/ils_hd__%.lib)
+VIEWS_BUILT   := $(VIEWS_DIR)/ils_hd.lef $(VIEWS_CORNERS:%=$(VIEWS_DIR)/ils_hd__%.lib) $(VIEWS_DIR)/ils_hd.cdl
 
 $(VIEWS_DIR)/ils_hd.lef: $(VIEWS_CELLGDS) scripts/lef.tcl
 	@tclsh scripts/lef.tcl $@ $(BUILD)/mag $(CELLS)
+
+# the cells' schematic netlists (BUILD/netlist, written with the GDS) in the
+# kit's CDL conventions
+$(VIEWS_DIR)/ils_hd.cdl: $(VIEWS_CELLGDS) scripts/cdl.tcl scripts/sim/common.tcl cells/cells.tcl src/function.tcl
+	@mkdir -p $(VIEWS_DIR)
+	@tclsh scripts/cdl.tcl $(BUILD) $@ $(CELLS)
 
 # A corner's log keeps the time per cell (TIME lines) for the report.
 # A cell whose devices the kit's models reject at a corner is an error.
@@ -30,10 +37,12 @@ $(VIEWS_DIR)/ils_hd__%.lib: $(VIEWS_NETS) $(VIEWS_CELLGDS) $(VIEWS_LIBSRC)
 
 lib/ils_hd.lef: $(VIEWS_DIR)/ils_hd.lef
 	@cp $< $@ && echo "views: $@"
+lib/ils_hd.cdl: $(VIEWS_DIR)/ils_hd.cdl
+	@cp $< $@ && echo "views: $@"
 lib/ils_hd__%.lib: $(VIEWS_DIR)/ils_hd__%.lib
 	@cp $< $@ && echo "views: $@"
 
 views-build: $(VIEWS_BUILT)
-views: lib/ils_hd.lef $(VIEWS_CORNERS:%=lib/ils_hd__%.lib)
+views: lib/ils_hd.lef $(VIEWS_CORNERS:%=lib/ils_hd__%.lib) lib/ils_hd.cdl
 
 .PHONY: views views-build

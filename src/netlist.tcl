@@ -126,6 +126,33 @@ proc check_cell {cell function} {
         lappend typed [dict replace $dev type $type]
     }
     if {![llength $typed]} { error "$name: no transistors" }
+    # a tie cell (a constant function, no inputs) drives its output through
+    # a device from the rail it ties to, never by a wire: a wire to the rail
+    # merges the two nets in xschem's netlist (the rail then reaches no device)
+    if {![llength [dict get $function inputs]]} {
+        foreach out [function_outputs $function] {
+            set v [dict get $function outputs $out]
+            lassign [expr {$v ? {VPWR pfet} : {VGND nfet}}] rail type
+            set reached 0; set through 0
+            foreach dev $typed {
+                if {$rail in [list [dict get $dev d] [dict get $dev s]]} { set reached 1 }
+                if {[dict get $dev type] eq $type && [lsort [list [dict get $dev d] [dict get $dev s]]] eq [lsort [list $out $rail]] &&
+                    [dict get $dev g] ni $::tech::ports_power} { set through 1 }
+            }
+            if {!$reached} {
+                error "$name: tie output $out is wired to the rail $rail (the netlist merges them: $rail reaches no device); drive it through a $type from $rail"
+            }
+            if {!$through} {
+                error "$name: tie output $out is not driven through a $type from $rail (gate off the rails)"
+            }
+        }
+    }
+    # a device with source and drain on one net does nothing but leak
+    foreach dev $typed {
+        if {[dict get $dev d] eq [dict get $dev s]} {
+            error "$name: [dict get $dev name] has drain and source both on net [dict get $dev d] (shorted)"
+        }
+    }
     # every signal net must touch a gate and a diffusion, or be a port
     set use {}
     foreach dev $typed {
@@ -153,6 +180,11 @@ proc check_cell {cell function} {
     }
     # ports against the declared function
     set declared [concat [dict get $function inputs] [function_outputs $function]]
+    set outs [function_outputs $function]
+    set drawn [lmap o $outs {if {$o ni $ports} continue; set o}]
+    if {[llength $outs] > 1 && [llength $drawn] < [llength $outs]} {
+        error "$name: the declared function has [llength $outs] outputs {$outs}, the schematic draws [llength $drawn] ([expr {[llength $drawn] ? [join $drawn {, }] : "none"}])"
+    }
     foreach p $ports {
         if {$p in $::tech::ports_power} continue
         if {$p ni $declared} {

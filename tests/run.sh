@@ -81,6 +81,11 @@ expect_error resistor    "res_generic_po" tests/cases/bad_res.sch
 expect_error floating    "net nfloat is floating" tests/cases/bad_float.sch
 expect_error port_not_in_function "port B is missing from the declared function" tests/cases/bad_port.sch
 expect_error cannot_fit  "over the limit of 6" tests/cases/too_wide.sch --max-sites 6
+# release 2: two declared outputs but one drawn; a multi-stage cell with an
+# undriven internal node; a tie cell whose output is wired to its rail
+expect_error one_of_two_outputs "declared function has 2 outputs {COUT SUM}, the schematic draws 1 (COUT)" tests/cases/bad_one_output.sch
+expect_error undriven_internal "net Cb drives only gates (undriven)" tests/cases/bad_undriven.sch
+expect_error tie_wired_to_rail "tie output HI is wired to the rail VPWR" tests/cases/bad_tie_rail.sch
 # the budget: a 62-device cell cannot be placed and routed in 1 s; the
 # error names the stage and the narrowest width tried
 expect_error over_budget "^ilsynth: error: atleast_3of5: \(place\|route\): over the budget of 1 s.*narrowest [0-9]* sites" tests/cases/scaling/atleast_3of5.sch --budget 1

@@ -24,7 +24,8 @@ export ADDITIONAL_GDS  = $(ILS_GDS)
 # is written by hand (instances.txt)
 export DONT_USE_CELLS = ils_hd__inv_1 ils_hd__inv_2 ils_hd__buf_1 \
     ils_hd__maj3_1 ils_hd__maji3_1 ils_hd__tw211_1 \
-    ils_hd__maj3lp_1 ils_hd__maji3lp_1 ils_hd__tw211lp_1
+    ils_hd__maj3lp_1 ils_hd__maji3lp_1 ils_hd__tw211lp_1 \
+    ils_hd__ha_1 ils_hd__tiehi_1 ils_hd__tielo_1
 # ... nor touch them: dont_touch in the database from floorplan on, but
 # cleared for the PDN stage, whose global_connect skips dont_touch cells
 export PRE_FLOORPLAN_TCL = $(ILS_DIR)/hook_pre_floorplan.tcl

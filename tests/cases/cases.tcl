@@ -8,3 +8,10 @@ declare_cell too_wide  Y {!($A&&$B&&$C&&$D&&$E&&$F&&$G&&$H)} nand4_1
 declare_cell nand2     Y {!($A&&$B)}          nand2_1
 # the generated scaling series (the budget case builds one of them)
 source [file join [file dirname [info script]] scaling scaling.tcl]
+# release-2 bad input: a half adder declared with two outputs but drawn with
+# COUT only; a half adder whose NAND2 output is drawn as Cbx, so the later
+# stages' gates on Cb are driven by nothing; a tiehi whose output is wired
+# to VPWR (a second HI label on the pfet's VPWR terminal)
+declare_cell bad_one_output {COUT SUM} {{$A && $B} {($A + $B) % 2 == 1}} ha_1
+declare_cell bad_undriven   {COUT SUM} {{$A && $B} {($A + $B) % 2 == 1}} ha_1
+declare_cell bad_tie_rail   HI 1 conb_1

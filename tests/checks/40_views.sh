@@ -19,6 +19,7 @@ run views_lef_openroad checks/views_openroad.sh "$VIEWS/ils_hd.lef" $CELLS
 
 # committed views equal the regenerated ones (a date line may differ)
 run views_same_lef checks/views_same.sh lib/ils_hd.lef "$VIEWS/ils_hd.lef"
+run views_same_cdl checks/views_same.sh lib/ils_hd.cdl "$VIEWS/ils_hd.cdl"
 for c in $VIEWS_CORNERS; do
   run "views_same_$c" checks/views_same.sh "lib/ils_hd__$c.lib" "$VIEWS/ils_hd__$c.lib"
 done

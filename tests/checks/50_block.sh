@@ -7,6 +7,7 @@ run block_netlist     checks/block_check.sh "$BUILD" netlist
 run block_magic_drc   checks/block_check.sh "$BUILD" drc
 run block_klayout_drc checks/block_check.sh "$BUILD" klayout
 run block_lvs         checks/block_check.sh "$BUILD" lvs
+run block_lvs_cdl     checks/block_check.sh "$BUILD" lvs_cdl
 run block_sta         checks/block_check.sh "$BUILD" sta
 run block_sim         checks/block_check.sh "$BUILD" sim
 run block_instances   checks/block_check.sh "$BUILD" instances
