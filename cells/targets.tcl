@@ -139,6 +139,15 @@ target sites_release2 {
     report  reports/cells.md
 }
 
+# --- usable in a block -----------------------------------------------------
+target pin_access {
+    figure  "signal pins without an access point for the block router (OpenROAD pin_access on the cell alone, met1-met5)"
+    measure {kind pin_access}
+    cmp le bound 0 unit " pins"
+    source  "issues 14 and 16 (every release-2 cell in the routed block; ORFS's global route stops at the first pin without access, DRT-0073)"
+    report  "the make test log (views_pin_access); README"
+}
+
 # --- characterisation accuracy --------------------------------------------
 target char_mean {
     figure  "characteriser on the kit's own cells (layout extracted as ours) vs the kit Liberty: delay mean |error|"

@@ -17,6 +17,10 @@ for f in "$ILS_LEF" "$ILS_LIB" "$BUILD/gds/ils_hd.gds"; do
   [ -s "$f" ] || { echo "block flow: FAIL (no $f)"; exit 1; }
 done
 rm -rf "$WORK"; mkdir -p "$WORK"
+# the CDL the design's config.mk gives ORFS (CDL_FILE): the kit's with ours
+# appended
+ILS_CDL=$BUILD/block/sky130hd_ils_hd.cdl
+cat "$FLOW_HOME/platforms/sky130hd/cdl/sky130hd.cdl" "$ROOT/lib/ils_hd.cdl" >"$ILS_CDL" || { echo "block flow: FAIL (CDL)"; exit 1; }
 # this script's output is also kept for reports/block.md
 exec > >(tee "$BUILD/block/flow.txt") 2>&1
 LOG=$WORK/flow.log; : >"$LOG"
@@ -30,7 +34,7 @@ t0=$(date +%s.%N)
 # ("No rule to make target 2_1_floorplan.sdc")
 TMPDIR=/tmp env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL -u MAKEOVERRIDES make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$ROOT/flow/ils_adder8/config.mk" \
   WORK_HOME="$WORK" ILS_ROOT="$ROOT" ILS_LEF="$ILS_LEF" ILS_LIB="$ILS_LIB" \
-  ILS_GDS="$BUILD/gds/ils_hd.gds" NUM_CORES="$NUM_CORES" finish >>"$LOG" 2>&1
+  ILS_GDS="$BUILD/gds/ils_hd.gds" ILS_CDL="$ILS_CDL" NUM_CORES="$NUM_CORES" finish >>"$LOG" 2>&1
 rc=$?
 wall=$(awk "BEGIN{print $(date +%s.%N) - $t0}")
 LOGS=$WORK/logs/sky130hd/ils_adder8/base

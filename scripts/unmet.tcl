@@ -63,7 +63,8 @@ proc unmet::declare_target {name body} {
     set m [dict get $body measure]
     if {![dict exists $m kind]} { error "target $name: measure has no kind" }
     set need [dict create leakage {corner cells reference} width_vs_kit {cells} area_vs_kit {cells} \
-        sites {} char_error {netlist stat} bench {cell column} ci_time {cores} unmeasured {subject why}]
+        sites {} char_error {netlist stat} bench {cell column} ci_time {cores} unmeasured {subject why} \
+        pin_access {}]
     set kind [dict get $m kind]
     if {![dict exists $need $kind]} { error "target $name: unknown measure kind $kind" }
     foreach k [dict get $need $kind] { if {![dict exists $m $k]} { error "target $name: measure $kind needs $k" } }
@@ -249,6 +250,29 @@ proc unmet::measure {name t ctx} {
         }
         unmeasured {
             return [list [list [dict get $m subject] "" "not measured ([dict get $m why])"]]
+        }
+        pin_access {
+            # BUILD/views/pin_access.tsv (checks/views_pin_access.sh): per
+            # cell the signal pins OpenROAD's pin_access found no access for
+            set f [file join [dict get $ctx build] views pin_access.tsv]
+            set why [stale $f $since]
+            set vals [dict create]
+            if {$why eq ""} {
+                set lines [split [string trim [read_file $f]] \n]
+                set head [split [lindex $lines 0] \t]
+                foreach k {cell pins_without_access detail} { if {$k ni $head} { error "$f: no column $k" } }
+                foreach line [lrange $lines 1 end] {
+                    set r [split $line \t]
+                    dict set vals [lindex $r 0] [lrange $r 1 2]
+                }
+            }
+            foreach c [dict keys $manifest] {
+                if {$why ne ""} { lappend out [list $c "" $why]; continue }
+                if {![dict exists $vals $c]} { lappend out [list $c "" "not measured (no row in $f)"]; continue }
+                lassign [dict get $vals $c] v d
+                if {![string is integer -strict $v]} { error "$f: $c pins_without_access '$v' is not a number" }
+                lappend out [list $c $v [expr {$v ? "$v pin without access ($d)" : "every signal pin $d"}]]
+            }
         }
         ci_time {
             if {![dict exists $ctx ci_seconds]} { return {} }

@@ -19,6 +19,11 @@ export SDC_FILE      = $(ILS_DIR)/constraint.sdc
 export ADDITIONAL_LEFS = $(ILS_LEF)
 export ADDITIONAL_LIBS = $(ILS_LIB)
 export ADDITIONAL_GDS  = $(ILS_GDS)
+# LVS: ORFS reads one CDL: the kit's with lib/ils_hd.cdl appended, written
+# by checks/block_flow.sh (the platform's config.mk is read after this one
+# and would overwrite a plain setting)
+ILS_CDL  ?= $(ILS_ROOT)/build/block/sky130hd_ils_hd.cdl
+override export CDL_FILE = $(ILS_CDL)
 
 # never let synthesis or the resizer pick our cells: every ils_hd instance
 # is written by hand (instances.txt)

@@ -16,6 +16,9 @@ run views_build views_build
 # LEF: against Magic's own `lef write -toplayer`, and read by OpenROAD
 run views_lef_magic checks/views_lef.sh "$BUILD" "$VIEWS/ils_hd.lef" $CELLS
 run views_lef_openroad checks/views_openroad.sh "$VIEWS/ils_hd.lef" $CELLS
+# the block router's pin access on each cell alone (a cell without it is a
+# row of reports/unmet.md, target pin_access; the kit controls must pass)
+run views_pin_access checks/views_pin_access.sh "$VIEWS/ils_hd.lef" "$VIEWS/pin_access.tsv" $CELLS
 
 # committed views equal the regenerated ones (a date line may differ)
 run views_same_lef checks/views_same.sh lib/ils_hd.lef "$VIEWS/ils_hd.lef"

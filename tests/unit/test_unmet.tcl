@@ -163,11 +163,34 @@ check "unmeasured: always a row" {[llength $r] == 1 && [lindex $r 0 3] eq "not m
 # --- the library's own targets
 set lib [unmet::load_targets [file join $root cells targets.tcl]]
 set kinds [lsort -unique [lmap t [dict values $lib] {dict get $t measure kind}]]
-check "library targets: every measure kind used" {$kinds eq [lsort {leakage width_vs_kit area_vs_kit sites char_error bench ci_time unmeasured}]}
+check "library targets: every measure kind used" {$kinds eq [lsort {leakage width_vs_kit area_vs_kit sites char_error bench ci_time unmeasured pin_access}]}
 check "library targets: each names its issue" {[llength [lmap t [dict values $lib] {if {[regexp {issue[s]? [0-9]} [dict get $t source]]} {set t} else continue}]] == [dict size $lib]}
 check "library targets: leakage at tt and ss, standard and lp" {[dict exists $lib leak_tt_standard] && [dict exists $lib leak_ss_standard] &&
     [dict exists $lib leak_tt_lp] && [dict exists $lib leak_ss_lp]}
 check "library targets: ci_time is 60 minutes on 2 cores" {[dict get $lib ci_time bound] == 3600 && [dict get $lib ci_time measure cores] == 2}
 
 file delete -force $tmp
+# --- pin access (checks/views_pin_access.sh's table): a pin without access
+# is a row, a cell missing from the table is "not measured"
+set pb [file join $tmp pa_build]
+file mkdir [file join $pb views]
+set h [open [file join $pb views pin_access.tsv] w]
+puts $h "cell\tpins_without_access\tdetail\nc_ok\t0\t(2 signal pins)\nc_bad\t1\tNo access point for u0/B"
+close $h
+set f [file join $tmp pa.tcl]; set h [open $f w]
+puts $h {target pa { figure "p" measure {kind pin_access} cmp le bound 0 unit " pins" source "s" report "r" }}
+close $h
+lassign [unmet::evaluate [unmet::load_targets $f] [dict create since "" build $pb manifest {c_ok {} c_bad {} c_none {}}]] r s
+check "pin access: the bad cell and the unmeasured one are rows" {[llength $r] == 2 &&
+    [lindex $r 0 1] eq "c_bad" && [string match "1 pin without access (No access point for u0/B)" [lindex $r 0 3]] &&
+    [lindex $r 1 1] eq "c_none" && [string match "not measured (no row in *)" [lindex $r 1 3]]}
+# --- a kit cell leaking nothing in its netlist (conb_1): no ratio, a row
+set lc [file join $tmp zero.csv]; set h [open $lc w]
+puts $h "cell,state,corner,leakage_A,vpb_share,kit_cell,kit_leakage_A\nt_hi,,tt,1e-18,,sky130_fd_sc_hd__conb_1,0.0000e+00"
+close $h
+set f [file join $tmp lz.tcl]; set h [open $f w]
+puts $h {target lz { figure "l" measure {kind leakage corner tt cells standard reference kit_leakage_A} cmp le bound 0.5 unit x source "s" report "r" }}
+close $h
+lassign [unmet::evaluate [unmet::load_targets $f] [dict create since "" leakage $lc manifest {t_hi {kit conb_1}}]] r s
+check "zero kit reference: a not-measured row, no error" {[llength $r] == 1 && [string match "not measured (the reference leaks 0 pA*" [lindex $r 0 3]]}
 unit_done "unit unmet"

@@ -53,4 +53,27 @@ set rc2 ".subckt x A Y\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\nC
 check "canonical R+C: two orders give one text" {[canonical_rc $rc1] eq [canonical_rc $rc2]}
 check "canonical R+C: elements kept, devices untouched" {[llength [split [canonical_rc $rc2] \n]] == 7 && [string match "*X0 Y A VGND*" [canonical_rc $rc2]] && [string match "*C1 Y VGND 0.200f*" [canonical_rc $rc2]]}
 check "canonical R+C: capacitance to 1 aF" {[canonical_rc "C0 a b 0.14003f"] eq [canonical_rc "C5 a b 0.14004f"] && [canonical_rc "C0 a b 0.14003f"] eq "C0 a b 0.140f"}
+# multi-output and tie cells (issue 16): arcs to every output with their
+# sense, a Liberty function per output, constants as the kit's conb_1 writes
+# them, max_capacitance over one output's arcs only
+declare_cell t_ha {COUT SUM} {{$A && $B} {($A + $B) % 2 == 1}} ha_1
+declare_cell t_hi HI 1 conb_1
+set ha [cell_function t_ha]
+check "ha: one output's function" {[dict get [function_output $ha SUM] expr] eq {($A + $B) % 2 == 1} && [dict get [function_output $ha SUM] output] eq "SUM"}
+fails "ha: no such output" {function_output $ha X} "t_ha: X is not an output of the declared function"
+set senses {}
+foreach o {COUT SUM} { foreach a [fn_arcs [function_output $ha $o]] { lappend senses $o.[dict get $a pin].[dict get $a sense] } }
+check "ha: arcs to both outputs, SUM non-unate" {$senses eq {COUT.A.positive_unate COUT.B.positive_unate SUM.A.non_unate SUM.B.non_unate}}
+check "ha: Liberty functions" {[fn_liberty [function_output $ha COUT]] eq "A&B" && [fn_liberty [function_output $ha SUM]] eq "(!A&B) | (A&!B)"}
+check "tie: Liberty function is the constant" {[fn_liberty [cell_function t_hi]] eq "1"}
+check "tie: no arcs, one (empty) state" {[fn_arcs [cell_function t_hi]] eq {} && [function_states [cell_function t_hi]] eq {{}}}
+set a1 [dict create pin A out COUT tables [dict create rise_transition {{0.1 0.5 2.5}} fall_transition {{0.1 0.2 0.4}}]]
+set a2 [dict create pin A out SUM tables [dict create rise_transition {{0.1 0.2 0.3}} fall_transition {{0.1 0.2 0.3}}]]
+set c2 [dict create name t_ha index2 $i2 arcs [list $a1 $a2]]
+check "max_capacitance per output" {[max_load_for_transition $c2 SUM] == 0.1 && [max_load_for_transition $c2 COUT] < 0.1}
+source [file join $root scripts sim kitmap.tcl]
+source [file join $root scripts sim common.tcl]
+set arcs [ils_arcs $ha]
+check "bench arcs: 6 over both outputs" {[llength $arcs] == 6 && [llength [lsearch -all -index 3 $arcs SUM]] == 4}
+check "bench unateness per output" {[ils_unate $ha A COUT] eq "positive" && [ils_unate $ha A SUM] eq "binate"}
 unit_done views

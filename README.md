@@ -198,8 +198,25 @@ one of them.
   8 fF, so in the block it drives one inverter.
 - `lib/ils_hd.v`: behavioural models from the declared functions, with
   specify delays from the tt Liberty (0.05 ns slew, 5 fF load).
+- `lib/ils_hd.cdl`: every cell's schematic netlist (the xschem netlist the
+  cell is built and LVS-checked against; an lp variant's with its long L)
+  in one file, in the conventions of the kit's `sky130_fd_sc_hd.cdl`:
+  `.SUBCKT`/`.ENDS NAME`, `*.PININFO` (inputs and supplies `I`, outputs
+  `O`), transistors as `M` devices named by the kit's models (`nfet_01v8`,
+  `pfet_01v8_hvt`) with `m w l mult` in um (`scripts/cdl.tcl`).
 
-`make views` regenerates LEF and Liberty from `build/`; `make test` fails if
+Multi-output cells (ha_1) get every input-to-output arc in the Liberty,
+each with its `timing_sense` (`non_unate` where an input moves the output
+both ways, as A and B do SUM; the table is the worse of the two senses),
+a `function` per output, internal power per arc and leakage per input
+state; the Verilog model has an `assign` and specify paths per output.
+Tie cells get `function : "1"` (or `"0"`), no arcs (so no
+`max_capacitance`: no transition table bounds it), one leakage state and
+no specify block. The LEF gives a signal pin on met1 where its net climbs
+onto a met1 strap (ha_1's A and SUM), as Magic's `lef write -toplayer` and
+the kit's own fa_1 do; the li1 under it goes to OBS.
+
+`make views` regenerates LEF, Liberty and CDL from `build/`; `make test` fails if
 the committed files differ from the regenerated ones. The three corners run
 in parallel, one ngspice session each; `make views CHAR_SESSIONS=4` deals
 each corner's cells over four sessions run at once (the same tables, 38 s
@@ -218,9 +235,13 @@ the time per cell, corner and arc.
 - `reports/euler.csv`: the breaks ilsynth finds against the exhaustive
   minimum, for every schematic in `cells/`.
 - Bad input (`tests/cases/`): a missing schematic, an lvt nfet, a resistor,
-  a floating net, a port missing from the declared function, and a cell over
-  a width limit. Each must give a one-line error, a non-zero exit and no
-  partial cell. A good NAND2 goes through the same harness as a control.
+  a floating net, a port missing from the declared function, a cell over
+  a width limit, a half adder declared with two outputs but drawn with one,
+  a half adder whose internal node Cb is driven by nothing (its NAND2 drawn
+  onto another net), and a tie cell whose output is wired to its rail (the
+  netlist then merges them: `check_cell` finds the rail reaching no device).
+  Each must give a one-line error, a non-zero exit and no partial cell. A
+  good NAND2 goes through the same harness as a control.
 - `reports/cells.md`: sites, area, devices, breaks, DRC and LVS for each
   cell, next to the nearest kit cell.
 - Verilog model, RC extraction and ngspice at tt and ss (`tests/checks/30_sim.sh`),
@@ -245,9 +266,39 @@ the time per cell, corner and arc.
   three malformed inputs must fail with a one-line error and no Liberty.
 - The routed block (`tests/checks/50_block.sh`, also `make block`): ORFS
   sky130hd runs flow/ils_adder8 to 6_final.gds; Magic drc(full), the kit
-  KLayout deck, netgen LVS against the cells' xschem netlists, OpenSTA with
-  the routed SPEF, Icarus over every input vector, and the hand-written
-  ils_hd instances in the routed netlist (`reports/block.md`).
+  KLayout deck, netgen LVS against the cells' xschem netlists and again
+  against `lib/ils_hd.cdl` (netgen reads the kit's transistors as the
+  subcircuits Magic extracts, so each CDL `M` device is read as its
+  `sky130_fd_pr__` subcircuit), OpenSTA with the routed SPEF, Icarus over
+  every input vector, and the hand-written ils_hd instances in the routed
+  netlist (`reports/block.md`). The block holds every cell of the library
+  but ha_1: g6 and p6 are two maj3_1 with their third input tied by
+  tielo_1 and tiehi_1 (MAJ(a, b, 0) = a&b, MAJ(a, b, 1) = a|b). ha_1 (bit 0
+  as a half adder into tw211_1) stops ORFS's global route with DRT-0073,
+  "No access point for u_h0/B": its li1 pin B lies between two met1 straps
+  the generator ran on the hd tracks either side (A's at y 1.19 and an
+  internal net's at 1.87), whose mcon pads leave no place for a via's met1
+  pad (0.23 tall, m1.2 from both) on the router's grid. The fix belongs to
+  the generator (keep the met1 track over an li1 pin, or room beside its
+  neighbours' pads); until then ha_1 passes every cell check but is not
+  usable in a routed block.
+
+## Using ils_hd in an ORFS sky130hd design
+The lines flow/ils_adder8/config.mk uses (`ILS_HD` is this repository,
+after `make` and with the committed `lib/`):
+
+    export ADDITIONAL_LEFS = $(ILS_HD)/lib/ils_hd.lef
+    export ADDITIONAL_LIBS = $(ILS_HD)/lib/ils_hd__tt_025C_1v80.lib
+    export ADDITIONAL_GDS  = $(ILS_HD)/build/gds/ils_hd.gds
+    # LVS: ORFS reads one CDL; the kit's with ours appended (the platform's
+    # config.mk is read after yours, hence override)
+    override export CDL_FILE = $(ILS_HD)/build/block/sky130hd_ils_hd.cdl
+
+where `build/block/sky130hd_ils_hd.cdl` is
+`cat $(PLATFORM_DIR)/cdl/sky130hd.cdl lib/ils_hd.cdl` (checks/block_flow.sh
+writes it before the flow). Add `DONT_USE_CELLS` for the ils_hd cells you
+instantiate by hand if synthesis must not pick them, and give them their
+own `cell_footprint` (the Liberty does: `ils_ha`, `ils_tiehi`, ...).
 
 ## Figures not yet met and releases
 Every figure the library is meant to reach is declared once, with the issue

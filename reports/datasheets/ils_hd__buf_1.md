@@ -5,7 +5,8 @@ the build and the simulation results. Nearest kit cell: sky130_fd_sc_hd__buf_1.
 
 ## Function
 
-`X = A` (declared in cells/cells.tcl)
+`X = A`
+(declared in cells/cells.tcl)
 
 | A | X |
 |---|---|

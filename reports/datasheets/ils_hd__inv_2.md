@@ -5,7 +5,8 @@ the build and the simulation results. Nearest kit cell: sky130_fd_sc_hd__inv_2.
 
 ## Function
 
-`Y = !A` (declared in cells/cells.tcl)
+`Y = !A`
+(declared in cells/cells.tcl)
 
 | A | Y |
 |---|---|

@@ -5,7 +5,8 @@ the build and the simulation results. Nearest kit cell: sky130_fd_sc_hd__maj3_1.
 
 ## Function
 
-`X = (A&&B)||(A&&C)||(B&&C)` (declared in cells/cells.tcl)
+`X = (A&&B)||(A&&C)||(B&&C)`
+(declared in cells/cells.tcl)
 
 | A | B | C | X |
 |---|---|---|---|

@@ -5,7 +5,8 @@ the build and the simulation results. Nearest kit cell: sky130_fd_sc_hd__a21o_1.
 
 ## Function
 
-`X = 2*A + B + C >= 1.5` (declared in cells/cells.tcl)
+`X = 2*A + B + C >= 1.5`
+(declared in cells/cells.tcl)
 
 | A | B | C | X |
 |---|---|---|---|
