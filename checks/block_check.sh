@@ -8,8 +8,10 @@
 #   klayout    the kit KLayout deck (feol beol offgrid): "... N items"
 #   lvs        Magic extraction (extract do local) vs the power-aware routed
 #              Verilog, kit cell SPICE + our cells' schematic netlists
-#   lvs_cdl    the same extraction vs the same Verilog with our cells from
-#              lib/ils_hd.cdl (the CDL view) instead of the build's netlists
+#   lvs_cdl    the same extraction vs the same Verilog with the CDL the
+#              design gives ORFS (CDL_FILE: the kit's CDL with lib/ils_hd.cdl
+#              appended, BUILD/block/sky130hd_ils_hd.cdl) as the only
+#              reference, kit cells and ours
 #   sta        OpenSTA, our tt Liberty + the kit's, routed SPEF: worst path
 #   sim        Icarus gate-level simulation of the routed netlist, 2^17 vectors
 #   instances  every ils_hd instance of instances.txt in the routed netlist,
@@ -85,7 +87,7 @@ lvs_run() {
   [ -s "$S/ext/$TOP.spice" ] || { echo "$name: FAIL (Magic extraction)"; tail -10 "$S/ext.log"; return 1; }
   local ncell; ncell=$(awk '!/^#/ && NF==2 {print $2}' "$DESIGN/instances.txt" | sort -u | wc -l)
   rm -f "$S/$name.rpt"
-  ( cd "$S" && ILS_EXT=$S/ext/$TOP.spice ILS_VLOG=$S/$TOP.pwr.v ILS_TOP=$TOP ILS_CELL_SPICE="$files" \
+  ( cd "$S" && ILS_EXT=$S/ext/$TOP.spice ILS_VLOG=$S/$TOP.pwr.v ILS_TOP=$TOP ILS_CELL_SPICE="$files" ILS_REF_ONLY=${ILS_REF_ONLY:-0} \
       ILS_REPORT=$S/$name.rpt netgen -batch source "$ROOT/checks/block_lvs.tcl" ) >"$S/$name.log" 2>&1
   [ -s "$S/$name.rpt" ] || { echo "$name: FAIL (no netgen report)"; tail -10 "$S/$name.log"; return 1; }
   local final; final=$(grep '^Final result:' -A1 "$S/$name.log" | tr '\n' ' ' | sed 's/Final result: *//; s/\. *$//; s/ *$//')
@@ -113,11 +115,15 @@ check_lvs() {
 # kit's CDL does, M devices named by model (nfet_01v8 ...): each CDL
 # transistor is read as that subcircuit, nothing else changes
 check_lvs_cdl() {
-  local cdl=${ILS_CDL:-$ROOT/lib/ils_hd.cdl}
+  local cdl=$BUILD/block/sky130hd_ils_hd.cdl
   need "$cdl"
+  # it must hold the committed lib/ils_hd.cdl as written
+  if ! tail -n "$(wc -l <"$ROOT/lib/ils_hd.cdl")" "$cdl" | cmp -s - "$ROOT/lib/ils_hd.cdl"; then
+    echo "lvs_cdl: FAIL ($cdl does not end with lib/ils_hd.cdl: make block again)"; return 1
+  fi
   awk 'toupper(substr($1,1,1)) == "M" { $1 = "X" substr($1, 2); $6 = "sky130_fd_pr__" $6 } { print }' \
-    "$cdl" >"$S/ils_hd_cdl.spice"
-  lvs_run lvs_cdl "$S/ils_hd_cdl.spice" "lib/ils_hd.cdl"
+    "$cdl" >"$S/sky130hd_ils_hd_cdl.spice"
+  ILS_REF_ONLY=1 lvs_run lvs_cdl "$S/sky130hd_ils_hd_cdl.spice" "lib/ils_hd.cdl (in the kit's CDL + ours, the design's CDL_FILE)"
 }
 
 check_sta() {

@@ -251,7 +251,12 @@ the time per cell, corner and arc.
   per state, ngspice delays, Liberty timing, energy and pin capacitance at
   three corners next to the kit cell's, and the lp trade.
 - LEF (`lib/ils_hd.lef`): it must equal the regenerated file, agree with
-  Magic's `lef write`, and read in OpenROAD without a warning.
+  Magic's `lef write`, and read in OpenROAD without a warning. OpenROAD's
+  `pin_access` (what ORFS's global route runs first) on each cell alone
+  finds an access point on every signal pin, the kit's fa_1 and inv_1 as
+  controls (`checks/views_pin_access.sh`); a cell without one is a row of
+  `reports/unmet.md` (target `pin_access`): ha_1's B today.
+- CDL (`lib/ils_hd.cdl`): it must equal the regenerated file.
 - Originality: every cell is XORed against the same-width kit cells
   (`reports/originality.md`).
 - Fault campaign (`make faults`, `reports/faults.md`): eight damaged copies,
@@ -267,9 +272,11 @@ the time per cell, corner and arc.
 - The routed block (`tests/checks/50_block.sh`, also `make block`): ORFS
   sky130hd runs flow/ils_adder8 to 6_final.gds; Magic drc(full), the kit
   KLayout deck, netgen LVS against the cells' xschem netlists and again
-  against `lib/ils_hd.cdl` (netgen reads the kit's transistors as the
-  subcircuits Magic extracts, so each CDL `M` device is read as its
-  `sky130_fd_pr__` subcircuit), OpenSTA with the routed SPEF, Icarus over
+  against the CDL the design gives ORFS (`CDL_FILE`: the kit's CDL with
+  `lib/ils_hd.cdl` appended) as the only reference, kit cells and ours
+  (netgen reads the kit's transistors as the subcircuits Magic extracts, so
+  each CDL `M` device is read as its `sky130_fd_pr__` subcircuit; a CDL
+  with one gate moved fails it), OpenSTA with the routed SPEF, Icarus over
   every input vector, and the hand-written ils_hd instances in the routed
   netlist (`reports/block.md`). The block holds every cell of the library
   but ha_1: g6 and p6 are two maj3_1 with their third input tied by
