@@ -177,8 +177,19 @@ proc stage_join {columns orders} {
 }
 
 # The order ilsynth places first: the stage order (one stage: its Euler
-# order).
-proc cell_order {devices} { return [stage_order $devices] }
+# order), unless the exhaustive search (cells of up to 16 devices, cheap
+# there) finds fewer breaks: stages in signal order are not always the best
+# sequence (ha_1: the COUT inverter before the NAND2 driving it, 1 break
+# instead of 3; with 3 the narrowest routing ran met1 straps either side of
+# pin B and left the block router no access point to it).
+proc cell_order {devices} {
+    set o [stage_order $devices]
+    if {[llength $devices] <= 16 && [dict get $o breaks] > 0} {
+        set x [exhaustive_order $devices 16]
+        if {[dict get $x breaks] < [dict get $o breaks]} { return $x }
+    }
+    return $o
+}
 
 # A multi-stage cell's order in signal flow: the stages in signal order,
 # each turned so that its inputs from the stages before it sit on its left
