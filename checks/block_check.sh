@@ -174,9 +174,9 @@ check_report() {
     echo "Written by \`checks/block_check.sh BUILD report\` from the last"
     echo "\`make block\` (\`checks/block_flow.sh\`, then \`checks/block_check.sh BUILD all\`)."
     echo "Design: \`flow/ils_adder8/\`: an 8-bit ripple-carry adder with carry-in"
-    echo "whose carry chain is hand-written from ils_hd cells (instances.txt); g6 and p6"
-    echo "come from two maj3_1 with their third input tied by tielo_1 and tiehi_1 (AND"
-    echo "and OR); ils_hd__ha_1 is not in it yet (its pin B has no access point, DRT-0073);"
+    echo "whose carry chain is hand-written from ils_hd cells (instances.txt): bit 0 from a"
+    echo "half adder (ha_1: generate and XOR propagate) and tw211_1, g6 and p6 from two"
+    echo "maj3_1 with their third input tied by tielo_1 and tiehi_1 (AND and OR);"
     echo "sum bits are synthesised from kit cells."
     echo
     echo "## Flow (wall time per stage)"

@@ -858,7 +858,7 @@ MACRO ils_hd__ha_1
   CLASS CORE ;
   FOREIGN ils_hd__ha_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 5.060 BY 2.720 ;
+  SIZE 5.520 BY 2.720 ;
   SYMMETRY X Y ;
   SITE unithd ;
   PIN A
@@ -867,11 +867,11 @@ MACRO ils_hd__ha_1
     ANTENNAGATEAREA 0.252000 ;
     PORT
       LAYER met1 ;
-        RECT 0.365 1.260 0.655 1.305 ;
-        RECT 1.360 1.260 1.650 1.305 ;
-        RECT 0.365 1.120 1.650 1.260 ;
-        RECT 0.365 1.075 0.655 1.120 ;
-        RECT 1.360 1.075 1.650 1.120 ;
+        RECT 1.010 1.600 1.300 1.645 ;
+        RECT 3.945 1.600 4.235 1.645 ;
+        RECT 1.010 1.460 4.235 1.600 ;
+        RECT 1.010 1.415 1.300 1.460 ;
+        RECT 3.945 1.415 4.235 1.460 ;
     END
   END A
   PIN B
@@ -879,8 +879,12 @@ MACRO ils_hd__ha_1
     USE SIGNAL ;
     ANTENNAGATEAREA 0.252000 ;
     PORT
-      LAYER li1 ;
-        RECT 0.605 1.445 1.240 1.615 ;
+      LAYER met1 ;
+        RECT 0.150 1.260 0.440 1.305 ;
+        RECT 2.910 1.260 3.200 1.305 ;
+        RECT 0.150 1.120 3.200 1.260 ;
+        RECT 0.150 1.075 0.440 1.120 ;
+        RECT 2.910 1.075 3.200 1.120 ;
     END
   END B
   PIN COUT
@@ -889,9 +893,9 @@ MACRO ils_hd__ha_1
     ANTENNADIFFAREA 0.437250 ;
     PORT
       LAYER li1 ;
-        RECT 3.360 0.595 3.530 2.465 ;
-        RECT 3.360 0.425 3.535 0.595 ;
-        RECT 3.360 0.255 3.530 0.425 ;
+        RECT 2.020 0.595 2.190 2.465 ;
+        RECT 1.985 0.425 2.190 0.595 ;
+        RECT 2.020 0.255 2.190 0.425 ;
     END
   END COUT
   PIN SUM
@@ -899,12 +903,10 @@ MACRO ils_hd__ha_1
     USE SIGNAL ;
     ANTENNADIFFAREA 0.437250 ;
     PORT
-      LAYER met1 ;
-        RECT 3.820 0.920 4.110 0.965 ;
-        RECT 4.680 0.920 4.970 0.965 ;
-        RECT 3.820 0.780 4.970 0.920 ;
-        RECT 3.820 0.735 4.110 0.780 ;
-        RECT 4.680 0.735 4.970 0.780 ;
+      LAYER li1 ;
+        RECT 4.780 0.595 4.950 2.465 ;
+        RECT 4.745 0.425 4.950 0.595 ;
+        RECT 4.780 0.255 4.950 0.425 ;
     END
   END SUM
   PIN VGND
@@ -913,7 +915,7 @@ MACRO ils_hd__ha_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 5.060 0.240 ;
+        RECT 0.000 -0.240 5.520 0.240 ;
     END
   END VGND
   PIN VNB
@@ -929,7 +931,7 @@ MACRO ils_hd__ha_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 5.250 2.910 ;
+        RECT -0.190 1.305 5.710 2.910 ;
     END
   END VPB
   PIN VPWR
@@ -938,66 +940,54 @@ MACRO ils_hd__ha_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 5.060 2.960 ;
+        RECT 0.000 2.480 5.520 2.960 ;
     END
   END VPWR
   OBS
       LAYER li1 ;
-        RECT 0.000 2.635 5.060 2.805 ;
+        RECT 0.000 2.635 5.520 2.805 ;
         RECT 0.210 2.125 0.380 2.635 ;
         RECT 1.070 2.125 1.240 2.635 ;
         RECT 1.590 2.125 1.760 2.635 ;
-        RECT 2.880 2.125 3.050 2.635 ;
-        RECT 4.310 2.125 4.480 2.635 ;
-        RECT 0.640 1.955 0.810 2.465 ;
-        RECT 2.450 2.295 2.620 2.465 ;
-        RECT 3.880 0.765 4.050 2.465 ;
-        RECT 2.235 2.125 2.620 2.295 ;
-        RECT 4.740 1.955 4.910 2.295 ;
-        RECT 0.085 1.785 0.810 1.955 ;
-        RECT 1.420 1.785 2.405 1.955 ;
-        RECT 2.665 0.935 2.835 1.955 ;
-        RECT 4.310 1.785 4.910 1.955 ;
-        RECT 0.085 0.595 0.255 1.785 ;
-        RECT 1.420 1.105 1.590 1.785 ;
-        RECT 2.235 1.445 2.405 1.785 ;
-        RECT 4.310 0.935 4.480 1.785 ;
-        RECT 1.805 1.105 1.975 1.615 ;
-        RECT 0.425 0.765 0.595 1.275 ;
-        RECT 1.805 0.935 2.190 1.105 ;
-        RECT 2.020 0.255 2.190 0.935 ;
-        RECT 4.740 0.595 4.910 0.935 ;
-        RECT 0.085 0.425 0.380 0.595 ;
-        RECT 1.070 0.085 1.240 0.595 ;
-        RECT 1.590 0.255 1.760 0.595 ;
-        RECT 2.450 0.255 2.620 0.595 ;
-        RECT 2.880 0.085 3.050 0.595 ;
-        RECT 3.880 0.085 4.050 0.595 ;
-        RECT 4.285 0.425 4.910 0.595 ;
-        RECT 0.210 0.255 0.380 0.425 ;
-        RECT 4.310 0.255 4.480 0.425 ;
-        RECT 0.000 -0.085 5.060 0.085 ;
+        RECT 2.970 2.125 3.140 2.635 ;
+        RECT 4.350 2.125 4.520 2.635 ;
+        RECT 0.640 0.595 0.810 2.465 ;
+        RECT 2.540 2.125 2.710 2.465 ;
+        RECT 3.830 1.955 4.000 2.465 ;
+        RECT 3.830 1.785 4.520 1.955 ;
+        RECT 4.350 0.935 4.520 1.785 ;
+        RECT 1.065 1.445 1.240 1.615 ;
+        RECT 3.615 1.445 4.175 1.615 ;
+        RECT 0.210 1.275 0.380 1.445 ;
+        RECT 1.070 1.275 1.240 1.445 ;
+        RECT 1.590 1.105 1.760 1.445 ;
+        RECT 0.145 1.105 0.380 1.275 ;
+        RECT 2.970 1.105 3.570 1.275 ;
+        RECT 0.210 0.935 0.380 1.105 ;
+        RECT 1.070 0.935 1.760 1.105 ;
+        RECT 1.070 0.595 1.240 0.935 ;
+        RECT 3.400 0.765 4.520 0.935 ;
+        RECT 3.400 0.255 3.570 0.765 ;
+        RECT 0.210 0.085 0.380 0.595 ;
+        RECT 0.640 0.425 1.240 0.595 ;
+        RECT 1.590 0.085 1.760 0.595 ;
+        RECT 2.540 0.085 2.710 0.595 ;
+        RECT 2.970 0.255 3.140 0.595 ;
+        RECT 3.830 0.255 4.000 0.595 ;
+        RECT 4.350 0.085 4.520 0.595 ;
+        RECT 1.070 0.255 1.240 0.425 ;
+        RECT 0.000 -0.085 5.520 0.085 ;
       LAYER met1 ;
-        RECT 2.175 2.280 2.465 2.325 ;
-        RECT 4.680 2.280 4.970 2.325 ;
-        RECT 2.175 2.140 4.970 2.280 ;
-        RECT 2.175 2.095 2.465 2.140 ;
-        RECT 4.680 2.095 4.970 2.140 ;
-        RECT 0.580 1.940 0.870 1.985 ;
-        RECT 2.605 1.940 2.895 1.985 ;
-        RECT 0.580 1.800 2.895 1.940 ;
-        RECT 0.580 1.755 0.870 1.800 ;
-        RECT 2.605 1.755 2.895 1.800 ;
-        RECT 1.745 1.600 2.035 1.645 ;
-        RECT 4.250 1.600 4.540 1.645 ;
-        RECT 1.745 1.460 4.540 1.600 ;
-        RECT 1.745 1.415 2.035 1.460 ;
-        RECT 4.250 1.415 4.540 1.460 ;
-        RECT 1.530 0.580 1.820 0.625 ;
-        RECT 2.390 0.580 2.680 0.625 ;
-        RECT 1.530 0.440 2.680 0.580 ;
-        RECT 1.530 0.395 1.820 0.440 ;
-        RECT 2.390 0.395 2.680 0.440 ;
+        RECT 2.480 2.280 2.770 2.325 ;
+        RECT 3.770 2.280 4.060 2.325 ;
+        RECT 2.480 2.140 4.060 2.280 ;
+        RECT 2.480 2.095 2.770 2.140 ;
+        RECT 3.770 2.095 4.060 2.140 ;
+        RECT 2.910 0.580 3.200 0.625 ;
+        RECT 3.770 0.580 4.060 0.625 ;
+        RECT 2.910 0.440 4.060 0.580 ;
+        RECT 2.910 0.395 3.200 0.440 ;
+        RECT 3.770 0.395 4.060 0.440 ;
   END
 END ils_hd__ha_1
 MACRO ils_hd__tiehi_1

@@ -294,10 +294,10 @@ module ils_hd__ha_1 (
     assign SUM = (!A & B) | (A & !B);
 
     specify
-        (A => COUT) = (0.1697, 0.1982);  // positive unate
-        (B => COUT) = (0.1732, 0.2153);  // positive unate
-        (A => SUM) = (0.3390, 0.3111);  // non-unate
-        (B => SUM) = (0.3496, 0.3154);  // non-unate
+        (A => COUT) = (0.1641, 0.1901);  // positive unate
+        (B => COUT) = (0.1673, 0.2073);  // positive unate
+        (A => SUM) = (0.3164, 0.2904);  // non-unate
+        (B => SUM) = (0.3324, 0.2949);  // non-unate
     endspecify
 endmodule
 `endcelldefine

@@ -4,11 +4,9 @@
 // instance below is one written here (flow/ils_adder8/instances.txt).
 //
 // Carry chain, c0 = cin; c_{i+1} = MAJ(a_i, b_i, c_i):
-//   bit 0  maj3_1                          -> c1
-//          (ils_hd__ha_1 is not in the block yet: its li1 pin B has no
-//          access point for the router, DRT-0073, the met1 straps of A and
-//          of an internal net on the tracks either side leave no room for
-//          a via's met1 pad: a generator fix, see README)
+//   bit 0  ha_1 on a0, b0: g0 = a0 & b0 (COUT), p0 = a0 ^ b0 (SUM);
+//          tw211_1: c1 = g0 | (p0 & cin) (with an XOR propagate too),
+//          s0 = p0 ^ cin
 //   bit 1  maji3_1                         -> c2_n = !c2
 //   bit 2  maji3_1 on inverted a, b, c_n   -> c3 (MAJ is self-dual:
 //          !MAJ(!a,!b,!c) = MAJ(a,b,c)); a2 via inv_1, b2 via inv_2
@@ -33,11 +31,12 @@ module ils_adder8 (
 );
     wire c1, c2_n, c3, c4, c5_n, c6, c7, c8;
     wire c5, a2_n, b2_n;
-    wire g6, p6, tie_hi, tie_lo;
+    wire g0, p0, g6, p6, tie_hi, tie_lo;
     wire g7 = a[7] & b[7];
     wire p7 = a[7] | b[7];
 
-    ils_hd__maj3_1    u_c1  (.A(a[0]), .B(b[0]), .C(cin),  .X(c1));
+    ils_hd__ha_1      u_h0  (.A(a[0]), .B(b[0]), .COUT(g0), .SUM(p0));
+    ils_hd__tw211_1   u_c1  (.A(g0),   .B(p0),   .C(cin),  .X(c1));
     ils_hd__maji3_1   u_c2  (.A(a[1]), .B(b[1]), .C(c1),   .Y(c2_n));
     ils_hd__inv_1     u_na2 (.A(a[2]), .Y(a2_n));
     ils_hd__inv_2     u_nb2 (.A(b[2]), .Y(b2_n));
@@ -54,7 +53,7 @@ module ils_adder8 (
     ils_hd__tw211lp_1 u_c8  (.A(g7),   .B(p7),   .C(c7),   .X(c8));
     ils_hd__buf_1     u_co  (.A(c8),   .X(cout));
 
-    assign s[0] = a[0] ^ b[0] ^ cin;
+    assign s[0] = p0 ^ cin;
     assign s[1] = a[1] ^ b[1] ^ c1;
     assign s[2] = a[2] ^ b[2] ^ ~c2_n;
     assign s[3] = a[3] ^ b[3] ^ c3;

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # Validation of the characteriser: characterise the kit's own cells
-# (scripts/liberty/kit_cells.tcl: inv_1, maj3_1) at tt_025C_1v80 with
+# (scripts/liberty/kit_cells.tcl: inv_1, maj3_1, fa_1) at tt_025C_1v80 with
 # exactly the same code as our cells, and compare every table entry with
 # the kit's Liberty.  Two netlists of each kit cell: the kit's SPICE
 # (schematic, no parasitics) and an R+C extraction of the kit's layout
@@ -20,23 +20,44 @@ source [file join $here characterise.tcl]
 set limit_mean 25.0
 set floor 0.005   ;# ns: relative errors of delays near 0 are taken against 5 ps
 
+# The kit's tables of the arc RELATED -> PIN: where the kit gives a
+# non-unate arc as two timing groups (fa_1's SUM: one positive_unate, one
+# negative_unate), their entry-by-entry maximum, as our characteriser
+# writes a non-unate arc (the worse of the two senses).
+proc val_kit_tables {kit related pin} {
+    set groups [lmap x [lib_cell_arcs $kit] {
+        if {[dict get $x related] ne $related || [dict get $x pin] ne $pin} continue; set x}]
+    if {![llength $groups]} { error "kit has no arc $related->$pin" }
+    set out [dict create]
+    foreach k {cell_rise cell_fall rise_transition fall_transition} {
+        set t [dict get [lindex $groups 0] tables $k]
+        foreach g [lrange $groups 1 end] {
+            set v [lmap ra [dict get $t values] rb [dict get $g tables $k values] {
+                lmap va $ra vb $rb {expr {max($va, $vb)}}}]
+            dict set t values $v
+        }
+        dict set out $k $t
+    }
+    return [list $out [llength $groups]]
+}
+
 proc val_compare {ours kit floor} {
     # -> dict table -> {mean_abs max_abs mean_signed n worst}
     set out [dict create]
     foreach a [lib_cell_arcs $ours] {
-        set kb {}
-        foreach x [lib_cell_arcs $kit] {
-            if {[dict get $x related] eq [dict get $a related] && [dict get $x pin] eq [dict get $a pin]} { set kb $x }
-        }
-        if {$kb eq ""} { error "kit has no arc [dict get $a related]->[dict get $a pin]" }
+        lassign [val_kit_tables $kit [dict get $a related] [dict get $a pin]] ktables
         foreach k {cell_rise cell_fall rise_transition fall_transition} {
-            set ta [dict get $a tables $k]; set tb [dict get $kb tables $k]
+            set ta [dict get $a tables $k]; set tb [dict get $ktables $k]
             set s 0; set ss 0; set m 0; set n 0; set worst ""
             foreach ra [dict get $ta values] rb [dict get $tb values] i1 [dict get $ta index_1] {
                 foreach va $ra vb $rb i2 [dict get $ta index_2] {
                     set e [expr {100.0 * ($va - $vb) / max(abs($vb), $floor)}]
                     set s [expr {$s + abs($e)}]; set ss [expr {$ss + $e}]; incr n
                     if {abs($e) > $m} { set m [expr {abs($e)}]; set worst "slew $i1, load $i2: [format %.4f $va] vs [format %.4f $vb] ns" }
+                    # delay entries over the 20 % goal, for the outlier list
+                    if {$k in {cell_rise cell_fall} && abs($e) > 20} {
+                        lappend ::val_outliers [list [dict get $a related]->[dict get $a pin] $k $i1 $i2 $va $vb $e]
+                    }
                 }
             }
             dict set out "[dict get $a related]->[dict get $a pin] $k" [list [expr {$s/$n}] $m [expr {$ss/$n}] $n $worst]
@@ -98,7 +119,8 @@ if {[file normalize $argv0] eq [file normalize [info script]]} {
     set md "# Characterisation\n\n"
     append md "Written by `scripts/liberty/validate.tcl` (run by `tests/checks/40_views.sh`).\n\n"
     append md "## Validation against the kit\n\n"
-    append md "The kit's `inv_1` and `maj3_1` characterised at $corner by\
+    set short [lmap c $cells {regsub {^sky130_fd_sc_hd__} $c {}}]
+    append md "The kit's [join [lmap c $short {string cat "`" $c "`"}] {, }] characterised at $corner by\
         `scripts/liberty/characterise.tcl` exactly as our cells (same decks, models\
         `libs.tech/combined` cut to the FETs used, thresholds 20/50/80 %, the kit's 7x7 index),\
         from two netlists: **extracted** = our extraction flow ($how) on the kit's layout\
@@ -112,10 +134,14 @@ if {[file normalize $argv0] eq [file normalize [info script]]} {
         append md "### $title ([format %.1f [dict get $res $v secs]] s)\n\n"
         append md "| cell | arc | table | mean abs % | max abs % | bias % | worst entry |\n|---|---|---|---|---|---|---|\n"
         set dsum 0; set dn 0; set dmax 0; set caps {}; set leaks {}; set pows {}
+        set outl {}
         set ours [dict get $res $v cells]
         foreach c $cells {
             set kb [lib_body [lindex [lib_parse_text [lib_cell_text $kittext $c]] 0]]
-            dict for {key val} [val_compare [dict get $ours $c] $kb $floor] {
+            set ::val_outliers {}
+            set cmp [val_compare [dict get $ours $c] $kb $floor]
+            foreach o $::val_outliers { lappend outl [linsert $o 0 [regsub {^sky130_fd_sc_hd__} $c {}]] }
+            dict for {key val} $cmp {
                 lassign $key arc table
                 lassign $val mean max bias n worst
                 append md [format "| %s | %s | %s | %.1f | %.1f | %+.1f | %s |\n" [regsub {^sky130_fd_sc_hd__} $c {}] $arc $table $mean $max $bias $worst]
@@ -131,9 +157,10 @@ if {[file normalize $argv0] eq [file normalize [info script]]} {
                 set kc [lib_attr [lib_body [lib_group $kb pin $pn]] capacitance]
                 lappend caps [format "%s %s %.5f vs %.5f pF (%+.0f %%)" [regsub {^sky130_fd_sc_hd__} $c {}] $pn $oc $kc [expr {100.0*($oc-$kc)/$kc}]]
             }
-            # internal energy of a rise-fall pair, summed over the grid
-            set opin [lindex [lmap p [lib_groups [dict get $ours $c] pin] {
-                if {[lib_attr [lib_body $p] direction] eq "output"} {set p} else continue}] 0]
+            # internal energy of a rise-fall pair, summed over the grid,
+            # for every output
+            foreach opin [lmap p [lib_groups [dict get $ours $c] pin] {
+                if {[lib_attr [lib_body $p] direction] eq "output"} {set p} else continue}] {
             set kpin [lib_group $kb pin [lindex $opin 2 0]]
             foreach oi [lib_groups [lib_body $opin] internal_power] {
                 set rp [lib_attr [lib_body $oi] related_pin]
@@ -144,8 +171,9 @@ if {[file normalize $argv0] eq [file normalize [info script]]} {
                         foreach row [dict get [lib_table [lib_group [lib_body $oi] $k]] values] { foreach x $row { set so [expr {$so + $x}] } }
                         foreach row [dict get [lib_table [lib_group [lib_body $ki] $k]] values] { foreach x $row { set sk [expr {$sk + $x}] } }
                     }
-                    lappend pows [format "%s %s %+.0f %%" [regsub {^sky130_fd_sc_hd__} $c {}] $rp [expr {100.0*($so-$sk)/abs($sk)}]]
+                    lappend pows [format "%s %s->%s %+.0f %%" [regsub {^sky130_fd_sc_hd__} $c {}] $rp [lindex $opin 2 0] [expr {100.0*($so-$sk)/abs($sk)}]]
                 }
+            }
             }
             set ol [lib_attr [dict get $ours $c] cell_leakage_power]
             set kl [lib_attr $kb cell_leakage_power]
@@ -158,7 +186,50 @@ if {[file normalize $argv0] eq [file normalize [info script]]} {
             Internal energy (rise_power + fall_power over the grid), ours vs kit: [join $pows {; }].\
             Cell leakage (mean over the input states), ours vs kit: [join $leaks {; }]\
             (ours agrees with the shared notes' bench, 0.82 pA for inv_1 = 0.0015 nW).\n\n"
+        # where the delay entries over 20 % sit: the kit's delay against the
+        # input's full ramp (slew / 0.6) tells a delay that is mostly the
+        # switching threshold's place on a slow ramp from a real one
+        set nnear 0
+        foreach o $outl {
+            lassign $o c arc k i1 i2 va vb e
+            if {abs($vb) < 0.1 * $i1 / 0.6} { incr nnear }
+        }
+        append md "Delay entries over 20 %: [llength $outl] of $dn"
+        if {[llength $outl]} {
+            set per [dict create]
+            foreach o $outl { dict incr per "[lindex $o 0] [lindex $o 2]" }
+            append md " (by cell and table: [join [lmap {k n} $per {string cat $k " " $n}] {, }];\
+                $nnear where the kit's delay is under a tenth of the input's full ramp, slew/0.6); the five worst:"
+            set i 0
+            foreach o [lsort -real -decreasing -index 7 [lmap o $outl {lreplace $o 7 7 [expr {abs([lindex $o 7])}]}]] {
+                if {[incr i] > 5} break
+                lassign $o c arc k i1 i2 va vb e
+                append md [format " %s %s %s at slew %g ns, load %g pF: %.4f vs %.4f ns (|error| %.0f %%);" $c $arc $k $i1 $i2 $va $vb $e]
+            }
+            set md [string trimright $md ";"]
+        }
+        append md ".\n\n"
     }
+    append md "**Where the worst points come from.** (1) The table corner of the slowest input\
+        and the smallest load: there the delay is mostly where the inverter's switching\
+        threshold sits on a 2.5 ns input ramp (1.5 ns 20-80 %), so inv_1's cell_fall of\
+        -6 ps (ours) against 32 ps (kit) is a 38 ps shift, 1.5 % of the ramp, or a\
+        switching threshold 27 mV lower than the kit's; against the 5 ps floor it counts as\
+        119 %. cell_rise at the same point moves the other way (+130 ps), as a weaker\
+        pull-up does. (2) A weaker pull-up everywhere: the rise tables of every kit cell\
+        come out slower than the kit's (inv_1 cell_rise +36 % and rise_transition +34 % on\
+        the extracted layout, +17 % on the schematic; fa_1 rise_transition +26 to +28 %),\
+        the fall tables within a few %. The thresholds are the kit's (20/50/80 %,\
+        slew_derate 1) and the characteriser's own error against a 1 ps reference is\
+        0.2 % (README). Our input is a linear ramp with the kit's 20-80 % slew; a\
+        characteriser that shapes its input (a driver's output) would move the slowest-slew\
+        points, but not the rise bias at the fastest slew (inv_1 cell_rise +45 % at 10 ps),\
+        which no input shape explains. What differs is the pfet_01v8_hvt\
+        drive of the models (see below) and, on the extracted netlists, the R of the\
+        extraction (inv_1's rise bias doubles from the schematic to the extracted\
+        netlist). Neither is ours to change without making our Liberty disagree with our\
+        own simulation of the same layout; these outliers are why the accuracy targets\
+        (mean 5 %, worst 20 %) stay rows of reports/unmet.md.\n\n"
     append md "Where the two disagree with the kit, neither the netlist nor the parasitics explain\
         it alone: the kit's Liberty was made with other tools and, very likely, other model\
         files than `libs.tech/combined` (its provenance is not documented; measured once, the\
@@ -209,7 +280,7 @@ if {[file normalize $argv0] eq [file normalize [info script]]} {
     close $f
     lassign [dict get $summary ext] emean emax
     lassign [dict get $summary sch] smean smax
-    puts [format "VALIDATION: kit inv_1, maj3_1 at %s vs the kit Liberty: delay mean |error| %.1f %% extracted (max %.1f %%), %.1f %% schematic (max %.1f %%); limit %.0f %% on extracted; report %s" \
+    puts [format "VALIDATION: kit [join $short {, }] at %s vs the kit Liberty: delay mean |error| %.1f %% extracted (max %.1f %%), %.1f %% schematic (max %.1f %%); limit %.0f %% on extracted; report %s" \
         $corner $emean $emax $smean $smax $limit_mean $report]
     exit [expr {$emean > $limit_mean}]
 }

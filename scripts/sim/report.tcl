@@ -250,12 +250,22 @@ proc lib_corner_line {lc} {
     format "%s: %s%d C, VDD %s.%s V" $p [expr {$n eq "n" ? "-" : ""}] [scan $t %d] $v1 $v2
 }
 proc fig {x scale fmt} { if {$x eq ""} { return - }; format $fmt [expr {$x * $scale}] }
-# the figures of the arc RELATED -> PIN (and WHEN) in a figures dict, or ""
+# the figures of the arc RELATED -> PIN (and WHEN) in a figures dict, or "";
+# an arc given as several timing groups (the kit's non-unate SUM of ha_1:
+# a positive_unate and a negative_unate group) gives the worse of each
+# figure, as our Liberty writes a non-unate arc, and sense non_unate
 proc lib_arc {figs related pin {when ""}} {
+    set out ""
     foreach a [dict get $figs arcs] {
-        if {[dict get $a related] eq $related && [dict get $a pin] eq $pin && [dict get $a when] eq $when} { return $a }
+        if {[dict get $a related] ne $related || [dict get $a pin] ne $pin || [dict get $a when] ne $when} continue
+        if {$out eq ""} { set out $a; continue }
+        foreach k {cell_rise cell_fall rise_transition fall_transition rise_energy fall_energy} {
+            set x [dict get $out $k]; set y [dict get $a $k]
+            if {$x eq ""} { dict set out $k $y } elseif {$y ne ""} { dict set out $k [expr {max($x, $y)}] }
+        }
+        if {[dict get $out sense] ne [dict get $a sense]} { dict set out sense non_unate }
     }
-    return ""
+    return $out
 }
 # mean of cell_rise and cell_fall over the arcs, ns
 proc lib_mean_delay {figs} {

@@ -71,7 +71,10 @@ files.
    its right, more breaks but no rail slot wanted by two gates' contacts.
    `exhaustive_order` is an exact branch and bound over every ordering,
    pairing and orientation, for cells of up to 16 devices (the Euler
-   report checks ilsynth's order against it). `order_variants` lists the
+   report checks ilsynth's order against it); `cell_order` takes it
+   instead of the stage order where it has fewer breaks (ha_1: the COUT
+   inverter ahead of the NAND2 that drives it, 1 break instead of 3).
+   `order_variants` lists the
    other orders with equally few breaks (permutations of up to 7 columns,
    skipping any sequence whose best-oriented rows already have too many
    breaks).
@@ -255,7 +258,11 @@ the time per cell, corner and arc.
   `pin_access` (what ORFS's global route runs first) on each cell alone
   finds an access point on every signal pin, the kit's fa_1 and inv_1 as
   controls (`checks/views_pin_access.sh`); a cell without one is a row of
-  `reports/unmet.md` (target `pin_access`): ha_1's B today.
+  `reports/unmet.md` (target `pin_access`). ha_1's first layout (11 sites,
+  3 breaks) had none for B: the router had run met1 straps on the hd
+  tracks either side of its li1 pad (A's and an internal net's), whose mcon
+  pads left no room for a via's met1 pad, and ORFS's global route stopped
+  with DRT-0073.
 - CDL (`lib/ils_hd.cdl`): it must equal the regenerated file.
 - Originality: every cell is XORed against the same-width kit cells
   (`reports/originality.md`).
@@ -266,8 +273,11 @@ the time per cell, corner and arc.
   (one ngspice session per corner, corners in parallel) and must equal the
   committed `lib/*.lib`; Yosys and OpenSTA read each one, and OpenSTA times
   a path through every cell; one arc per cell re-simulated between grid
-  points must agree with the table within 10 %; the kit's own inv_1 and
-  maj3_1 go through the same characteriser (`reports/characterisation.md`);
+  points must agree with the table within 10 %; the kit's own inv_1,
+  maj3_1 and fa_1 (two outputs; the kit's two timing groups of a
+  non-unate arc compared as their worse, as ours is written) go through
+  the same characteriser (`reports/characterisation.md`, which also says
+  where the points over 20 % sit and why);
   three malformed inputs must fail with a one-line error and no Liberty.
 - The routed block (`tests/checks/50_block.sh`, also `make block`): ORFS
   sky130hd runs flow/ils_adder8 to 6_final.gds; Magic drc(full), the kit
@@ -278,17 +288,11 @@ the time per cell, corner and arc.
   each CDL `M` device is read as its `sky130_fd_pr__` subcircuit; a CDL
   with one gate moved fails it), OpenSTA with the routed SPEF, Icarus over
   every input vector, and the hand-written ils_hd instances in the routed
-  netlist (`reports/block.md`). The block holds every cell of the library
-  but ha_1: g6 and p6 are two maj3_1 with their third input tied by
-  tielo_1 and tiehi_1 (MAJ(a, b, 0) = a&b, MAJ(a, b, 1) = a|b). ha_1 (bit 0
-  as a half adder into tw211_1) stops ORFS's global route with DRT-0073,
-  "No access point for u_h0/B": its li1 pin B lies between two met1 straps
-  the generator ran on the hd tracks either side (A's at y 1.19 and an
-  internal net's at 1.87), whose mcon pads leave no place for a via's met1
-  pad (0.23 tall, m1.2 from both) on the router's grid. The fix belongs to
-  the generator (keep the met1 track over an li1 pin, or room beside its
-  neighbours' pads); until then ha_1 passes every cell check but is not
-  usable in a routed block.
+  netlist (`reports/block.md`). The block holds every cell of the library:
+  bit 0 is a half adder (ha_1: generate A&B and propagate A^B) into
+  tw211_1 (c1 = g | p&cin), and g6, p6 are two maj3_1 with their third
+  input tied by tielo_1 and tiehi_1 (MAJ(a, b, 0) = a&b, MAJ(a, b, 1) =
+  a|b).
 
 ## Using ils_hd in an ORFS sky130hd design
 The lines flow/ils_adder8/config.mk uses (`ILS_HD` is this repository,
@@ -410,3 +414,36 @@ from their contacts).
   is missing is a router whose cost per candidate stays small for
   40-device cells (channel or track assignment per stage, routing the
   stages of a cell apart).
+
+## Status (release-2 views: issue 16's multi-output and tie support, issue 14's ha_1 and ties)
+- `ils_hd__ha_1` (A B -> COUT SUM, 14 devices): a NAND2 (A, B -> Cb) and an
+  inverter (Cb -> COUT); an OAI21 ((A + B)·Cb -> Sb) and an inverter
+  (Sb -> SUM), i.e. SUM = [A + B - 2·COUT >= 1], a threshold gate of
+  weights 1, 1, -2 on A, B and the carry. 12 sites (kit ha_1: 10), 1
+  diffusion break (the exhaustive minimum), li1 and met1 straps, every pin
+  reachable by the block router. Leakage at tt about 4.8 pA (kit ha_1's
+  netlist 4.9 pA), at ss about 9 pA (kit 4.0 pA: junction leakage of the
+  extracted layout, which the kit's netlist has none of). tt Liberty at
+  0.05 ns and 5 fF: A->COUT 164/190 ps (rise/fall), A->SUM 316/290 ps
+  (non-unate, the worse of both senses; the kit's 286/301 ps),
+  `reports/datasheets/ils_hd__ha_1.md`.
+- `ils_hd__tiehi_1`, `ils_hd__tielo_1` (2 devices, 3 sites like the kit's
+  conb_1): a diode-connected device holds the gate net of the output device
+  off (tiehi: an nfet holds N low, a pfet with gate N drives HI; tielo the
+  mirror), so the output is never wired to a rail. DC test at tt and ss and
+  at 0.60 V: the output sits on its rail (within 10 %, measured 0 mV off).
+  No path between the rails: leakage below the bench's 1 fA abstol (the
+  kit's conb_1 is two poly resistors, 0 A in its netlist: no ratio, a
+  "not measured" row in `reports/unmet.md`).
+- Every stage after layout takes them: the simulation bench (both outputs
+  in every state, 6 arcs of ha_1, the ties' DC test), the Liberty at three
+  corners, the Verilog with specify (Icarus truth table, Yosys), LEF, CDL,
+  datasheets, the function checks, the kit map (conb_1's unused pin), the
+  block (ha_1 at bit 0, both ties on two maj3_1 used as AND and OR), and
+  three bad-input cases.
+- Not reached (rows of `reports/unmet.md`): ha_1 is 12 sites, over issue
+  14's 10 and the kit's 10 (an 11-site layout with 3 breaks existed but
+  blocked pin B); its ss leakage is 2.3x the kit netlist's; the ties have
+  no leakage ratio; the characteriser's accuracy on the kit's cells (now
+  inv_1, maj3_1 and fa_1) stays over issue 16's 5 % mean and 20 % worst,
+  with the worst points explained in `reports/characterisation.md`.

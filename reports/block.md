@@ -14,15 +14,15 @@ sum bits are synthesised from kit cells.
 [block] ORFS sky130hd ils_adder8, WORK_HOME=/work/wt/views/build/block/orfs, NUM_CORES=8
         LEF /work/wt/views/lib/ils_hd.lef
         LIB /work/wt/views/lib/ils_hd__tt_025C_1v80.lib
-  synth        2.9 s   1_1_yosys_canonicalize 1_2_yosys 1_synth 
-  floorplan    4.1 s   2_1_floorplan 2_2_floorplan_macro 2_3_floorplan_tapcell 2_4_floorplan_pdn 
-  place      202.8 s   3_1_place_gp_skip_io 3_2_place_iop 3_3_place_gp 3_4_place_resized 3_5_place_dp 
-  cts          7.9 s   4_1_cts 
-  route       19.5 s   5_1_grt 5_2_route 5_3_fillcell 
-  finish      10.6 s   6_1_fill 6_1_merge 6_report 
+  synth        6.7 s   1_1_yosys_canonicalize 1_2_yosys 1_synth 
+  floorplan    9.8 s   2_1_floorplan 2_2_floorplan_macro 2_3_floorplan_tapcell 2_4_floorplan_pdn 
+  place      385.9 s   3_1_place_gp_skip_io 3_2_place_iop 3_3_place_gp 3_4_place_resized 3_5_place_dp 
+  cts          9.8 s   4_1_cts 
+  route       20.5 s   5_1_grt 5_2_route 5_3_fillcell 
+  finish      11.2 s   6_1_fill 6_1_merge 6_report 
   ils: dont_touch 0 on 16 ils_hd instances: u_c1 u_c2 u_c3 u_c4 u_c5 u_c6 u_c7 u_c8 u_co u_g6 u_hi u_lo u_na2 u_nb2 u_nc5 u_p6
   ils: dont_touch 1 on 16 ils_hd instances: u_c1 u_c2 u_c3 u_c4 u_c5 u_c6 u_c7 u_c8 u_co u_g6 u_hi u_lo u_na2 u_nb2 u_nc5 u_p6
-block flow: 292 s wall to 6_final.gds (NUM_CORES=8)
+block flow: 515 s wall to 6_final.gds (NUM_CORES=8)
 ```
 
 ## Sign-off of 6_final.gds

@@ -6,7 +6,7 @@ Written by `scripts/liberty/validate.tcl` (run by `tests/checks/40_views.sh`).
 
 The kit's `inv_1` and `maj3_1` characterised at tt_025C_1v80 by `scripts/liberty/characterise.tcl` exactly as our cells (same decks, models `libs.tech/combined` cut to the FETs used, thresholds 20/50/80 %, the kit's 7x7 index), from two netlists: **extracted** = our extraction flow (R+C, checks/extract_rc.sh) on the kit's layout (`libs.ref/sky130_fd_sc_hd/mag`), as our cells are; **schematic** = the kit's SPICE (`libs.ref/sky130_fd_sc_hd/spice`, no parasitics).  Each table entry is compared with `sky130_fd_sc_hd__tt_025C_1v80.lib`: error = (ours - kit) / max(|kit|, 5 ps); mean |error|, max |error| and mean signed error (bias) over the 49 entries.
 
-### Extracted kit layout (8.1 s)
+### Extracted kit layout (17.5 s)
 
 | cell | arc | table | mean abs % | max abs % | bias % | worst entry |
 |---|---|---|---|---|---|---|
@@ -29,7 +29,7 @@ The kit's `inv_1` and `maj3_1` characterised at tt_025C_1v80 by `scripts/liberty
 
 Delay (cell_rise, cell_fall): mean |error| 10.5 %, max 118.8 %. Input capacitance, ours vs kit: inv_1 A 0.00261 vs 0.00230 pF (+13 %); maj3_1 A 0.00328 vs 0.00275 pF (+20 %); maj3_1 B 0.00318 vs 0.00254 pF (+25 %); maj3_1 C 0.00398 vs 0.00305 pF (+30 %). Internal energy (rise_power + fall_power over the grid), ours vs kit: inv_1 A +25 %; maj3_1 A +1 %; maj3_1 B +7 %; maj3_1 C -3 %. Cell leakage (mean over the input states), ours vs kit: inv_1 0.00146 vs 0.00533 nW; maj3_1 0.00612 vs 0.00209 nW (ours agrees with the shared notes' bench, 0.82 pA for inv_1 = 0.0015 nW).
 
-### Kit schematic netlist (6.2 s)
+### Kit schematic netlist (14.9 s)
 
 | cell | arc | table | mean abs % | max abs % | bias % | worst entry |
 |---|---|---|---|---|---|---|
@@ -60,16 +60,19 @@ ngspice seconds per cell (its transients and leakage states), one ngspice sessio
 
 | cell | arcs | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 | s per arc |
 |---|---|---|---|---|---|
-| ils_hd__buf_1 | 1 | 1.1 | 1.1 | 1.1 | 1.1 |
-| ils_hd__inv_1 | 1 | 0.7 | 0.7 | 0.7 | 0.7 |
-| ils_hd__inv_2 | 1 | 1.0 | 1.0 | 1.1 | 1.0 |
-| ils_hd__maj3_1 | 3 | 8.4 | 8.9 | 8.5 | 2.8 |
-| ils_hd__maj3lp_1 | 3 | 10.2 | 11.4 | 10.1 | 3.4 |
-| ils_hd__maji3_1 | 3 | 8.7 | 8.1 | 8.8 | 2.9 |
-| ils_hd__maji3lp_1 | 3 | 9.2 | 10.5 | 9.0 | 3.07 |
-| ils_hd__tw211_1 | 3 | 5.4 | 5.7 | 5.4 | 1.8 |
-| ils_hd__tw211lp_1 | 3 | 6.2 | 6.6 | 6.1 | 2.07 |
+| ils_hd__buf_1 | 1 | 2.7 | 2.6 | 3.2 | 2.7 |
+| ils_hd__ha_1 | 4 | 54.4 | 52.8 | 52.4 | 13.6 |
+| ils_hd__inv_1 | 1 | 1.3 | 2.0 | 1.8 | 1.3 |
+| ils_hd__inv_2 | 1 | 1.6 | 2.5 | 2.8 | 1.6 |
+| ils_hd__maj3_1 | 3 | 18.2 | 20.4 | 19.1 | 6.07 |
+| ils_hd__maj3lp_1 | 3 | 19.6 | 23.8 | 20.1 | 6.53 |
+| ils_hd__maji3_1 | 3 | 18.6 | 17.7 | 20.0 | 6.2 |
+| ils_hd__maji3lp_1 | 3 | 20.0 | 26.5 | 18.5 | 6.67 |
+| ils_hd__tiehi_1 | 0 | 0.1 | 0.1 | 0.1 | - |
+| ils_hd__tielo_1 | 0 | 0.1 | 0.1 | 0.1 | - |
+| ils_hd__tw211_1 | 3 | 10.8 | 11.5 | 11.3 | 3.6 |
+| ils_hd__tw211lp_1 | 3 | 13.6 | 18.4 | 16.7 | 4.53 |
 
-- tt_025C_1v80: build/views/ils_hd__tt_025C_1v80.lib (9 cells, 147 transient points, 54 leakage states; ngspice 52.3 s, total 52.6 s)
-- ss_100C_1v60: build/views/ils_hd__ss_100C_1v60.lib (9 cells, 147 transient points, 54 leakage states; ngspice 55.4 s, total 55.7 s)
-- ff_n40C_1v95: build/views/ils_hd__ff_n40C_1v95.lib (9 cells, 147 transient points, 54 leakage states; ngspice 52.2 s, total 52.5 s)
+- tt_025C_1v80: build/views/ils_hd__tt_025C_1v80.lib (12 cells, 189 transient points, 60 leakage states; ngspice 166.5 s, total 167.5 s)
+- ss_100C_1v60: build/views/ils_hd__ss_100C_1v60.lib (12 cells, 189 transient points, 60 leakage states; ngspice 181.7 s, total 182.3 s)
+- ff_n40C_1v95: build/views/ils_hd__ff_n40C_1v95.lib (12 cells, 189 transient points, 60 leakage states; ngspice 172.3 s, total 173.3 s)

@@ -14,7 +14,7 @@ no ngspice convergence message. Delay: input 50% to output 50%, input ramp 0-100
 
 ### tt: 25 C, VDD 1.80 V
 
-ngspice run time 209.5 s; 0 failures.
+ngspice run time 32.6 s; 0 failures.
 
 | cell | arc | other inputs | delay ps |
 |---|---|---|---|
@@ -92,22 +92,22 @@ ngspice run time 209.5 s; 0 failures.
 | ils_hd__tw211lp_1 | A fall -> X fall | B=1 C=0 | 871.0 |
 | ils_hd__tw211lp_1 | C rise -> X rise | A=0 B=1 | 489.8 |
 | ils_hd__tw211lp_1 | C fall -> X fall | A=0 B=1 | 931.2 |
-| ils_hd__ha_1 | A rise -> COUT rise | B=1 | 221.0 |
-| ils_hd__ha_1 | A fall -> COUT fall | B=1 | 230.1 |
-| ils_hd__ha_1 | B rise -> COUT rise | A=1 | 225.6 |
-| ils_hd__ha_1 | B fall -> COUT fall | A=1 | 247.9 |
-| ils_hd__ha_1 | A rise -> SUM rise | B=0 | 214.4 |
-| ils_hd__ha_1 | A fall -> SUM fall | B=0 | 329.6 |
-| ils_hd__ha_1 | B rise -> SUM rise | A=0 | 225.8 |
-| ils_hd__ha_1 | B fall -> SUM fall | A=0 | 347.2 |
-| ils_hd__ha_1 | A rise -> SUM fall | B=1 | 351.5 |
-| ils_hd__ha_1 | A fall -> SUM rise | B=1 | 390.1 |
-| ils_hd__ha_1 | B rise -> SUM fall | A=1 | 356.6 |
-| ils_hd__ha_1 | B fall -> SUM rise | A=1 | 400.8 |
+| ils_hd__ha_1 | A rise -> COUT rise | B=1 | 214.9 |
+| ils_hd__ha_1 | A fall -> COUT fall | B=1 | 221.3 |
+| ils_hd__ha_1 | B rise -> COUT rise | A=1 | 219.1 |
+| ils_hd__ha_1 | B fall -> COUT fall | A=1 | 239.3 |
+| ils_hd__ha_1 | A rise -> SUM rise | B=0 | 208.4 |
+| ils_hd__ha_1 | A fall -> SUM fall | B=0 | 311.1 |
+| ils_hd__ha_1 | B rise -> SUM rise | A=0 | 211.1 |
+| ils_hd__ha_1 | B fall -> SUM fall | A=0 | 327.8 |
+| ils_hd__ha_1 | A rise -> SUM fall | B=1 | 316.0 |
+| ils_hd__ha_1 | A fall -> SUM rise | B=1 | 360.3 |
+| ils_hd__ha_1 | B rise -> SUM fall | A=1 | 320.8 |
+| ils_hd__ha_1 | B fall -> SUM rise | A=1 | 377.1 |
 
 ### ss: 100 C, VDD 1.60 V
 
-ngspice run time 220.2 s; 0 failures.
+ngspice run time 32.9 s; 0 failures.
 
 | cell | arc | other inputs | delay ps |
 |---|---|---|---|
@@ -121,7 +121,7 @@ ngspice run time 220.2 s; 0 failures.
 | ils_hd__maj3_1 | A fall -> X fall | B=0 C=1 | 723.3 |
 | ils_hd__maj3_1 | B rise -> X rise | A=0 C=1 | 360.7 |
 | ils_hd__maj3_1 | B fall -> X fall | A=0 C=1 | 729.7 |
-| ils_hd__maj3_1 | A rise -> X rise | B=1 C=0 | 357.7 |
+| ils_hd__maj3_1 | A rise -> X rise | B=1 C=0 | 357.8 |
 | ils_hd__maj3_1 | A fall -> X fall | B=1 C=0 | 672.4 |
 | ils_hd__maj3_1 | C rise -> X rise | A=0 B=1 | 356.5 |
 | ils_hd__maj3_1 | C fall -> X fall | A=0 B=1 | 654.2 |
@@ -129,7 +129,7 @@ ngspice run time 220.2 s; 0 failures.
 | ils_hd__maj3_1 | B fall -> X fall | A=1 C=0 | 596.5 |
 | ils_hd__maj3_1 | C rise -> X rise | A=1 B=0 | 353.9 |
 | ils_hd__maj3_1 | C fall -> X fall | A=1 B=0 | 597.2 |
-| ils_hd__maji3_1 | A rise -> Y fall | B=0 C=1 | 276.3 |
+| ils_hd__maji3_1 | A rise -> Y fall | B=0 C=1 | 276.4 |
 | ils_hd__maji3_1 | A fall -> Y rise | B=0 C=1 | 1066.1 |
 | ils_hd__maji3_1 | B rise -> Y fall | A=0 C=1 | 267.4 |
 | ils_hd__maji3_1 | B fall -> Y rise | A=0 C=1 | 1092.8 |
@@ -185,18 +185,18 @@ ngspice run time 220.2 s; 0 failures.
 | ils_hd__tw211lp_1 | A fall -> X fall | B=1 C=0 | 1277.8 |
 | ils_hd__tw211lp_1 | C rise -> X rise | A=0 B=1 | 770.3 |
 | ils_hd__tw211lp_1 | C fall -> X fall | A=0 B=1 | 1365.0 |
-| ils_hd__ha_1 | A rise -> COUT rise | B=1 | 330.6 |
-| ils_hd__ha_1 | A fall -> COUT fall | B=1 | 353.1 |
-| ils_hd__ha_1 | B rise -> COUT rise | A=1 | 340.3 |
-| ils_hd__ha_1 | B fall -> COUT fall | A=1 | 380.0 |
-| ils_hd__ha_1 | A rise -> SUM rise | B=0 | 320.0 |
-| ils_hd__ha_1 | A fall -> SUM fall | B=0 | 544.6 |
-| ils_hd__ha_1 | B rise -> SUM rise | A=0 | 336.6 |
-| ils_hd__ha_1 | B fall -> SUM fall | A=0 | 571.9 |
-| ils_hd__ha_1 | A rise -> SUM fall | B=1 | 567.1 |
-| ils_hd__ha_1 | A fall -> SUM rise | B=1 | 605.1 |
-| ils_hd__ha_1 | B rise -> SUM fall | A=1 | 577.8 |
-| ils_hd__ha_1 | B fall -> SUM rise | A=1 | 622.8 |
+| ils_hd__ha_1 | A rise -> COUT rise | B=1 | 321.4 |
+| ils_hd__ha_1 | A fall -> COUT fall | B=1 | 339.1 |
+| ils_hd__ha_1 | B rise -> COUT rise | A=1 | 330.9 |
+| ils_hd__ha_1 | B fall -> COUT fall | A=1 | 366.0 |
+| ils_hd__ha_1 | A rise -> SUM rise | B=0 | 309.6 |
+| ils_hd__ha_1 | A fall -> SUM fall | B=0 | 514.5 |
+| ils_hd__ha_1 | B rise -> SUM rise | A=0 | 316.2 |
+| ils_hd__ha_1 | B fall -> SUM fall | A=0 | 541.0 |
+| ils_hd__ha_1 | A rise -> SUM fall | B=1 | 514.6 |
+| ils_hd__ha_1 | A fall -> SUM rise | B=1 | 562.2 |
+| ils_hd__ha_1 | B rise -> SUM fall | A=1 | 525.0 |
+| ils_hd__ha_1 | B fall -> SUM rise | A=1 | 587.4 |
 
 ## Tie cells: DC test
 
@@ -238,11 +238,11 @@ two poly resistors in its netlist and leaks nothing there: no ratio ("-").
 | ils_hd__buf_1 | tt | 1.532 | 95% | 1.550 | buf_1 | 1.550 | 0.99 | missed |
 | ils_hd__maj3_1 | tt | 3.403 | 97% | 3.462 | maj3_1 | 3.463 | 0.98 | missed |
 | ils_hd__maji3_1 | tt | 2.590 | 99% | 2.641 | maj3_1 | 3.463 | 0.75 | missed |
-| ils_hd__tw211_1 | tt | 1.801 | 95% | 1.830 | a21o_1 | 1.506 | 1.20 | missed |
+| ils_hd__tw211_1 | tt | 1.800 | 95% | 1.830 | a21o_1 | 1.506 | 1.20 | missed |
 | ils_hd__maj3lp_1 | tt | 1.551 | 86% | 1.608 | maj3_1 | 3.463 | 0.45 | met |
 | ils_hd__maji3lp_1 | tt | 1.448 | 89% | 1.495 | maj3_1 | 3.463 | 0.42 | met |
 | ils_hd__tw211lp_1 | tt | 0.787 | 77% | 0.815 | a21o_1 | 1.506 | 0.52 | missed |
-| ils_hd__ha_1 | tt | 4.844 | 97% | 4.914 | ha_1 | 4.908 | 0.99 | missed |
+| ils_hd__ha_1 | tt | 4.839 | 97% | 4.906 | ha_1 | 4.908 | 0.99 | missed |
 | ils_hd__tiehi_1 | tt | 0.000 | - | 0.000 | conb_1 | 0.000 | - | no ratio |
 | ils_hd__tielo_1 | tt | 0.000 | - | 0.000 | conb_1 | 0.000 | - | no ratio |
 | ils_hd__inv_1 | ss | 3.255 | 30% | 1.769 | inv_1 | 1.769 | 1.84 | missed |
@@ -254,8 +254,8 @@ two poly resistors in its netlist and leaks nothing there: no ratio ("-").
 | ils_hd__maj3lp_1 | ss | 12.092 | 25% | 6.556 | maj3_1 | 2.648 | 4.57 | missed |
 | ils_hd__maji3lp_1 | ss | 8.640 | 24% | 4.909 | maj3_1 | 2.648 | 3.26 | missed |
 | ils_hd__tw211lp_1 | ss | 8.777 | 23% | 5.192 | a21o_1 | 4.192 | 2.09 | missed |
-| ils_hd__ha_1 | ss | 9.365 | 41% | 4.029 | ha_1 | 4.016 | 2.33 | missed |
+| ils_hd__ha_1 | ss | 10.101 | 45% | 4.022 | ha_1 | 4.016 | 2.52 | missed |
 | ils_hd__tiehi_1 | ss | 0.000 | - | 0.000 | conb_1 | 0.000 | - | no ratio |
 | ils_hd__tielo_1 | ss | 0.000 | - | 0.000 | conb_1 | 0.000 | - | no ratio |
 
-Leakage goal: missed by ils_hd__inv_1 tt (0.99), ils_hd__inv_2 tt (0.99), ils_hd__buf_1 tt (0.99), ils_hd__maj3_1 tt (0.98), ils_hd__maji3_1 tt (0.75), ils_hd__tw211_1 tt (1.20), ils_hd__tw211lp_1 tt (0.52), ils_hd__ha_1 tt (0.99), ils_hd__inv_1 ss (1.84), ils_hd__inv_2 ss (1.84), ils_hd__buf_1 ss (2.47), ils_hd__maj3_1 ss (2.39), ils_hd__maji3_1 ss (1.16), ils_hd__tw211_1 ss (1.22), ils_hd__maj3lp_1 ss (4.57), ils_hd__maji3lp_1 ss (3.26), ils_hd__tw211lp_1 ss (2.09), ils_hd__ha_1 ss (2.33); no kit figure to compare for ils_hd__tiehi_1 tt, ils_hd__tielo_1 tt, ils_hd__tiehi_1 ss, ils_hd__tielo_1 ss.
+Leakage goal: missed by ils_hd__inv_1 tt (0.99), ils_hd__inv_2 tt (0.99), ils_hd__buf_1 tt (0.99), ils_hd__maj3_1 tt (0.98), ils_hd__maji3_1 tt (0.75), ils_hd__tw211_1 tt (1.20), ils_hd__tw211lp_1 tt (0.52), ils_hd__ha_1 tt (0.99), ils_hd__inv_1 ss (1.84), ils_hd__inv_2 ss (1.84), ils_hd__buf_1 ss (2.47), ils_hd__maj3_1 ss (2.39), ils_hd__maji3_1 ss (1.16), ils_hd__tw211_1 ss (1.22), ils_hd__maj3lp_1 ss (4.57), ils_hd__maji3lp_1 ss (3.26), ils_hd__tw211lp_1 ss (2.09), ils_hd__ha_1 ss (2.52); no kit figure to compare for ils_hd__tiehi_1 tt, ils_hd__tielo_1 tt, ils_hd__tiehi_1 ss, ils_hd__tielo_1 ss.

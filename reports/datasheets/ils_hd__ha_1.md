@@ -31,7 +31,7 @@ the build and the simulation results. Nearest kit cell: sky130_fd_sc_hd__ha_1.
 
 ## Size
 
-11 sites (0.46 um), width 5.06 um, height 2.72 um, area 13.763 um2, 14 devices; kit ha_1: 10 sites, 12.512 um2.
+12 sites (0.46 um), width 5.52 um, height 2.72 um, area 15.014 um2, 14 devices; kit ha_1: 10 sites, 12.512 um2.
 
 ![ils_hd__ha_1 layout](ils_hd__ha_1.png)
 
@@ -44,16 +44,16 @@ the kit's SPICE netlist at the same input state (pins as above), gmin 1e-15.
 
 | state | corner | ours pA | VPB share | kit pA | ours/kit |
 |---|---|---|---|---|---|
-| A=0 B=0 | tt | 3.078 | 98% | 3.144 | 0.98 |
-| A=0 B=1 | tt | 3.989 | 96% | 6.223 | 0.64 |
-| A=1 B=0 | tt | 6.152 | 98% | 4.057 | 1.52 |
-| A=1 B=1 | tt | 6.156 | 98% | 6.208 | 0.99 |
-| **mean** | tt | **4.844** | | **4.908** | **0.99** |
-| A=0 B=0 | ss | 6.756 | 58% | 1.644 | 4.11 |
-| A=0 B=1 | ss | 9.550 | 40% | 4.992 | 1.91 |
-| A=1 B=0 | ss | 10.214 | 37% | 4.437 | 2.30 |
-| A=1 B=1 | ss | 10.939 | 34% | 4.991 | 2.19 |
-| **mean** | ss | **9.365** | | **4.016** | **2.33** |
+| A=0 B=0 | tt | 3.071 | 98% | 3.144 | 0.98 |
+| A=0 B=1 | tt | 3.986 | 96% | 6.223 | 0.64 |
+| A=1 B=0 | tt | 6.145 | 98% | 4.057 | 1.51 |
+| A=1 B=1 | tt | 6.152 | 98% | 6.208 | 0.99 |
+| **mean** | tt | **4.839** | | **4.908** | **0.99** |
+| A=0 B=0 | ss | 6.748 | 58% | 1.644 | 4.11 |
+| A=0 B=1 | ss | 11.027 | 48% | 4.992 | 2.21 |
+| A=1 B=0 | ss | 11.694 | 45% | 4.437 | 2.64 |
+| A=1 B=1 | ss | 10.935 | 34% | 4.991 | 2.19 |
+| **mean** | ss | **10.101** | | **4.016** | **2.52** |
 
 ## Delays (ngspice)
 
@@ -62,18 +62,18 @@ held at the values given (reports/sim.md).
 
 | arc | other inputs | tt: 25 C, VDD 1.80 V ps | ss: 100 C, VDD 1.60 V ps |
 |---|---|---|---|
-| A rise -> COUT rise | B=1 | 221.0 | 330.6 |
-| A fall -> COUT fall | B=1 | 230.1 | 353.1 |
-| B rise -> COUT rise | A=1 | 225.6 | 340.3 |
-| B fall -> COUT fall | A=1 | 247.9 | 380.0 |
-| A rise -> SUM rise | B=0 | 214.4 | 320.0 |
-| A fall -> SUM fall | B=0 | 329.6 | 544.6 |
-| B rise -> SUM rise | A=0 | 225.8 | 336.6 |
-| B fall -> SUM fall | A=0 | 347.2 | 571.9 |
-| A rise -> SUM fall | B=1 | 351.5 | 567.1 |
-| A fall -> SUM rise | B=1 | 390.1 | 605.1 |
-| B rise -> SUM fall | A=1 | 356.6 | 577.8 |
-| B fall -> SUM rise | A=1 | 400.8 | 622.8 |
+| A rise -> COUT rise | B=1 | 214.9 | 321.4 |
+| A fall -> COUT fall | B=1 | 221.3 | 339.1 |
+| B rise -> COUT rise | A=1 | 219.1 | 330.9 |
+| B fall -> COUT fall | A=1 | 239.3 | 366.0 |
+| A rise -> SUM rise | B=0 | 208.4 | 309.6 |
+| A fall -> SUM fall | B=0 | 311.1 | 514.5 |
+| B rise -> SUM rise | A=0 | 211.1 | 316.2 |
+| B fall -> SUM fall | A=0 | 327.8 | 541.0 |
+| A rise -> SUM fall | B=1 | 316.0 | 514.6 |
+| A fall -> SUM rise | B=1 | 360.3 | 562.2 |
+| B rise -> SUM fall | A=1 | 320.8 | 525.0 |
+| B fall -> SUM rise | A=1 | 377.1 | 587.4 |
 
 ## Timing and energy from the Liberty
 
@@ -92,32 +92,32 @@ charge bookkeeping gives some back.
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> COUT | A -> COUT | positive | 169.7 / 151.6 | 198.2 / 203.7 | 96.7 / 68.5 | 58.3 / 53.2 | 33.23 / 3.58 | 18.30 / 11.11 |
-| B -> COUT | B -> COUT | positive | 173.2 / 147.1 | 215.3 / 187.3 | 96.7 / 68.5 | 59.6 / 50.8 | 32.44 / 3.77 | 19.83 / 10.98 |
-| A -> SUM | A -> SUM | non / positive | 339.0 / 137.8 | 311.1 / 300.7 | 100.2 / 59.9 | 77.9 / 63.9 | 34.37 / 7.04 | 16.94 / 7.06 |
-| B -> SUM | B -> SUM | non / positive | 349.6 / 127.6 | 315.4 / 282.1 | 99.4 / 58.5 | 77.7 / 64.0 | 35.92 / 6.98 | 16.17 / 7.24 |
+| A -> COUT | A -> COUT | positive | 164.1 / 151.6 | 190.1 / 203.7 | 93.7 / 68.5 | 55.8 / 53.2 | 31.94 / 3.58 | 15.82 / 11.11 |
+| B -> COUT | B -> COUT | positive | 167.3 / 147.1 | 207.3 / 187.3 | 93.6 / 68.5 | 57.3 / 50.8 | 31.22 / 3.77 | 17.26 / 10.98 |
+| A -> SUM | A -> SUM | non | 316.4 / 286.3 | 290.4 / 300.7 | 92.7 / 59.9 | 72.7 / 63.9 | 31.93 / 7.04 | 15.67 / 7.06 |
+| B -> SUM | B -> SUM | non | 332.4 / 282.5 | 294.9 / 282.1 | 92.9 / 61.2 | 72.6 / 64.0 | 33.42 / 6.98 | 14.96 / 7.24 |
 
 ### ss: 100 C, VDD 1.60 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> COUT | A -> COUT | positive | 261.9 / 284.2 | 307.4 / 412.5 | 131.1 / 114.1 | 87.1 / 102.6 | 26.44 / 0.95 | 14.57 / 8.54 |
-| B -> COUT | B -> COUT | positive | 270.1 / 273.1 | 333.4 / 383.2 | 131.3 / 114.0 | 88.6 / 100.3 | 25.91 / 1.04 | 15.71 / 8.45 |
-| A -> SUM | A -> SUM | non / positive | 539.2 / 254.1 | 509.1 / 652.3 | 137.7 / 101.5 | 120.7 / 130.2 | 27.25 / 3.02 | 13.61 / 6.16 |
-| B -> SUM | B -> SUM | non / positive | 556.5 / 236.1 | 520.9 / 620.3 | 136.2 / 99.0 | 120.7 / 129.6 | 28.43 / 2.96 | 13.09 / 6.26 |
+| A -> COUT | A -> COUT | positive | 253.2 / 284.2 | 294.4 / 412.5 | 128.7 / 114.1 | 84.0 / 102.6 | 25.49 / 0.95 | 12.64 / 8.54 |
+| B -> COUT | B -> COUT | positive | 261.2 / 273.1 | 320.4 / 383.2 | 128.7 / 114.0 | 85.6 / 100.3 | 25.02 / 1.04 | 13.71 / 8.45 |
+| A -> SUM | A -> SUM | non | 505.1 / 565.9 | 477.9 / 652.3 | 127.6 / 102.1 | 113.3 / 130.2 | 25.35 / 3.02 | 12.67 / 6.16 |
+| B -> SUM | B -> SUM | non | 529.1 / 559.4 | 489.5 / 620.3 | 127.6 / 104.2 | 113.2 / 129.6 | 26.48 / 2.96 | 12.21 / 6.26 |
 
 ### ff: -40 C, VDD 1.95 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> COUT | A -> COUT | positive | 130.1 / 100.5 | 145.0 / 135.2 | 84.8 / 49.5 | 43.8 / 39.1 | 38.58 / 2.74 | 21.25 / 12.52 |
-| B -> COUT | B -> COUT | positive | 131.6 / 97.2 | 157.6 / 123.8 | 84.8 / 49.4 | 45.2 / 36.5 | 37.54 / 2.98 | 23.10 / 12.39 |
-| A -> SUM | A -> SUM | non / positive | 252.9 / 91.5 | 218.0 / 185.5 | 87.2 / 42.9 | 57.0 / 44.9 | 40.15 / 6.45 | 19.39 / 8.04 |
-| B -> SUM | B -> SUM | non / positive | 260.5 / 84.7 | 219.7 / 173.0 | 86.5 / 41.9 | 57.0 / 45.1 | 42.02 / 6.43 | 18.35 / 8.30 |
+| A -> COUT | A -> COUT | positive | 125.8 / 100.5 | 139.3 / 135.2 | 81.5 / 49.5 | 41.9 / 39.1 | 36.92 / 2.74 | 18.32 / 12.52 |
+| B -> COUT | B -> COUT | positive | 127.0 / 97.2 | 152.0 / 123.8 | 81.5 / 49.4 | 43.4 / 36.5 | 35.99 / 2.98 | 20.09 / 12.39 |
+| A -> SUM | A -> SUM | non | 235.6 / 189.6 | 202.3 / 185.5 | 80.3 / 43.0 | 53.0 / 44.9 | 37.26 / 6.45 | 17.79 / 8.04 |
+| B -> SUM | B -> SUM | non | 247.4 / 186.8 | 204.0 / 173.0 | 80.6 / 43.8 | 53.1 / 45.1 | 39.08 / 6.43 | 16.84 / 8.30 |
 
 ### Input pin capacitance, fF (ours / kit)
 
 | pin | kit pin | tt | ss | ff |
 |---|---|---|---|---|
-| A | A | 3.47 / 3.03 | 3.43 / 2.90 | 3.51 / 3.17 |
-| B | B | 3.20 / 2.84 | 3.13 / 2.74 | 3.26 / 2.95 |
+| A | A | 3.87 / 3.03 | 3.82 / 2.90 | 3.91 / 3.17 |
+| B | B | 4.06 / 2.84 | 3.99 / 2.74 | 4.12 / 2.95 |

@@ -60,7 +60,7 @@ the kit's SPICE netlist at the same input state (pins as above), gmin 1e-15.
 | A=0 B=0 C=1 | ss | 5.754 | 34% | 0.958 | 6.00 |
 | A=0 B=1 C=0 | ss | 5.055 | 39% | 0.960 | 5.27 |
 | A=0 B=1 C=1 | ss | 7.770 | 45% | 4.809 | 1.62 |
-| A=1 B=0 C=0 | ss | 4.357 | 45% | 0.957 | 4.55 |
+| A=1 B=0 C=0 | ss | 4.356 | 45% | 0.957 | 4.55 |
 | A=1 B=0 C=1 | ss | 7.803 | 46% | 3.701 | 2.11 |
 | A=1 B=1 C=0 | ss | 7.837 | 46% | 4.255 | 1.84 |
 | A=1 B=1 C=1 | ss | 7.754 | 47% | 4.730 | 1.64 |
@@ -77,7 +77,7 @@ held at the values given (reports/sim.md).
 | A fall -> X fall | B=0 C=1 | 435.9 | 723.3 |
 | B rise -> X rise | A=0 C=1 | 232.9 | 360.7 |
 | B fall -> X fall | A=0 C=1 | 437.6 | 729.7 |
-| A rise -> X rise | B=1 C=0 | 232.2 | 357.7 |
+| A rise -> X rise | B=1 C=0 | 232.2 | 357.8 |
 | A fall -> X fall | B=1 C=0 | 404.8 | 672.4 |
 | C rise -> X rise | A=0 B=1 | 232.0 | 356.5 |
 | C fall -> X fall | A=0 B=1 | 392.1 | 654.2 |

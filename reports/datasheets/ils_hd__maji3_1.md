@@ -73,7 +73,7 @@ held at the values given (reports/sim.md).
 
 | arc | other inputs | tt: 25 C, VDD 1.80 V ps | ss: 100 C, VDD 1.60 V ps |
 |---|---|---|---|
-| A rise -> Y fall | B=0 C=1 | 162.2 | 276.3 |
+| A rise -> Y fall | B=0 C=1 | 162.2 | 276.4 |
 | A fall -> Y rise | B=0 C=1 | 645.7 | 1066.1 |
 | B rise -> Y fall | A=0 C=1 | 157.6 | 267.4 |
 | B fall -> Y rise | A=0 C=1 | 660.8 | 1092.8 |
