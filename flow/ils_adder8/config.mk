@@ -36,6 +36,9 @@ export DONT_USE_CELLS = ils_hd__inv_1 ils_hd__inv_2 ils_hd__buf_1 \
 export PRE_FLOORPLAN_TCL = $(ILS_DIR)/hook_pre_floorplan.tcl
 export PRE_PDN_TCL       = $(ILS_DIR)/hook_pre_pdn.tcl
 export POST_PDN_TCL      = $(ILS_DIR)/hook_post_pdn.tcl
+# repair_design may buffer the weak lp output c5_n in front of u_nc5 (only)
+export PRE_RESIZE_TCL    = $(ILS_DIR)/hook_pre_resize.tcl
+export POST_RESIZE_TCL   = $(ILS_DIR)/hook_post_resize.tcl
 # ILS_PAD_SITES empty sites each side of our cells (0: none). It worked around
 # an npc.2 fault at the cells' left edge, since fixed in the generator
 export ILS_PAD_SITES ?= 0

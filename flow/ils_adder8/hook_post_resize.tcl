@@ -1,0 +1,4 @@
+# post_resize hook (config.mk): every ils_hd instance dont_touch again (see
+# hook_pre_resize.tcl and ils_touch.tcl)
+source [file join [file dirname [info script]] ils_touch.tcl]
+ils_dont_touch 1

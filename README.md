@@ -292,7 +292,13 @@ the time per cell, corner and arc.
   bit 0 is a half adder (ha_1: generate A&B and propagate A^B) into
   tw211_1 (c1 = g | p&cin), and g6, p6 are two maj3_1 with their third
   input tied by tielo_1 and tiehi_1 (MAJ(a, b, 0) = a&b, MAJ(a, b, 1) =
-  a|b).
+  a|b). Every ils_hd instance is dont_touch but one, for repair_design
+  only: u_nc5, the inverter that takes the lp cell u_c5's weak output
+  (c5_n). With ha_1 in bit 0, global placement put the two 37 um apart
+  (c5_n's slew 1.53 ns over the 1.5 ns limit) and the dont_touch load pin
+  forbade the buffer that repairs it (RSZ-3006); the resizer now inserts
+  one kit buffer there (`hook_pre_resize.tcl`, `hook_post_resize.tcl`),
+  and the instances check still finds every hand-written cell unchanged.
 
 ## Using ils_hd in an ORFS sky130hd design
 The lines flow/ils_adder8/config.mk uses (`ILS_HD` is this repository,

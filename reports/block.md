@@ -3,9 +3,9 @@
 Written by `checks/block_check.sh BUILD report` from the last
 `make block` (`checks/block_flow.sh`, then `checks/block_check.sh BUILD all`).
 Design: `flow/ils_adder8/`: an 8-bit ripple-carry adder with carry-in
-whose carry chain is hand-written from ils_hd cells (instances.txt); g6 and p6
-come from two maj3_1 with their third input tied by tielo_1 and tiehi_1 (AND
-and OR); ils_hd__ha_1 is not in it yet (its pin B has no access point, DRT-0073);
+whose carry chain is hand-written from ils_hd cells (instances.txt): bit 0 from a
+half adder (ha_1: generate and XOR propagate) and tw211_1, g6 and p6 from two
+maj3_1 with their third input tied by tielo_1 and tiehi_1 (AND and OR);
 sum bits are synthesised from kit cells.
 
 ## Flow (wall time per stage)
@@ -14,27 +14,28 @@ sum bits are synthesised from kit cells.
 [block] ORFS sky130hd ils_adder8, WORK_HOME=/work/wt/views/build/block/orfs, NUM_CORES=8
         LEF /work/wt/views/lib/ils_hd.lef
         LIB /work/wt/views/lib/ils_hd__tt_025C_1v80.lib
-  synth        6.7 s   1_1_yosys_canonicalize 1_2_yosys 1_synth 
-  floorplan    9.8 s   2_1_floorplan 2_2_floorplan_macro 2_3_floorplan_tapcell 2_4_floorplan_pdn 
-  place      385.9 s   3_1_place_gp_skip_io 3_2_place_iop 3_3_place_gp 3_4_place_resized 3_5_place_dp 
-  cts          9.8 s   4_1_cts 
-  route       20.5 s   5_1_grt 5_2_route 5_3_fillcell 
-  finish      11.2 s   6_1_fill 6_1_merge 6_report 
-  ils: dont_touch 0 on 16 ils_hd instances: u_c1 u_c2 u_c3 u_c4 u_c5 u_c6 u_c7 u_c8 u_co u_g6 u_hi u_lo u_na2 u_nb2 u_nc5 u_p6
-  ils: dont_touch 1 on 16 ils_hd instances: u_c1 u_c2 u_c3 u_c4 u_c5 u_c6 u_c7 u_c8 u_co u_g6 u_hi u_lo u_na2 u_nb2 u_nc5 u_p6
-block flow: 515 s wall to 6_final.gds (NUM_CORES=8)
+  synth        2.4 s   1_1_yosys_canonicalize 1_2_yosys 1_synth 
+  floorplan    3.0 s   2_1_floorplan 2_2_floorplan_macro 2_3_floorplan_tapcell 2_4_floorplan_pdn 
+  place       15.7 s   3_1_place_gp_skip_io 3_2_place_iop 3_3_place_gp 3_4_place_resized 3_5_place_dp 
+  cts          4.3 s   4_1_cts 
+  route        8.7 s   5_1_grt 5_2_route 5_3_fillcell 
+  finish       6.4 s   6_1_fill 6_1_merge 6_report 
+  ils: dont_touch 0 on 17 ils_hd instances: u_c1 u_c2 u_c3 u_c4 u_c5 u_c6 u_c7 u_c8 u_co u_g6 u_h0 u_hi u_lo u_na2 u_nb2 u_nc5 u_p6
+  ils: dont_touch 0 on u_nc5 for repair_design
+  ils: dont_touch 1 on 17 ils_hd instances: u_c1 u_c2 u_c3 u_c4 u_c5 u_c6 u_c7 u_c8 u_co u_g6 u_h0 u_hi u_lo u_na2 u_nb2 u_nc5 u_p6
+block flow: 64 s wall to 6_final.gds (NUM_CORES=8)
 ```
 
 ## Sign-off of 6_final.gds
 
-- **netlist**: netlist ils_adder8: 553 instances with power pins, 0 unconnected
+- **netlist**: netlist ils_adder8: 540 instances with power pins, 0 unconnected
 - **drc**: Magic drc(full) DRC ils_adder8: 0 errors
 - **klayout**: KLayout DRC ils_adder8: 0 items (kit deck sky130A_mr.drc, feol beol offgrid)
-- **lvs**: LVS ils_adder8: Circuits match uniquely, 0 property errors; 11 ils_hd cells equivalent to their schematic netlists (Circuit 1 contains 27 devices)
-- **lvs_cdl**: LVS ils_adder8: Circuits match uniquely, 0 property errors; 11 ils_hd cells equivalent to lib/ils_hd.cdl (in the kit's CDL + ours, the design's CDL_FILE) (Circuit 1 contains 27 devices)
-- **sta**: STA ils_adder8: worst path b[0] -> cout arrival 7.400 ns, slack 0.600 ns (tt: ils_hd__tt_025C_1v80.lib + sky130_fd_sc_hd__tt_025C_1v80.lib, routed SPEF)
+- **lvs**: LVS ils_adder8: Circuits match uniquely, 0 property errors; 12 ils_hd cells equivalent to their schematic netlists (Circuit 1 contains 31 devices)
+- **lvs_cdl**: LVS ils_adder8: Circuits match uniquely, 0 property errors; 12 ils_hd cells equivalent to lib/ils_hd.cdl (in the kit's CDL + ours, the design's CDL_FILE) (Circuit 1 contains 31 devices)
+- **sta**: STA ils_adder8: worst path b[0] -> cout arrival 7.468 ns, slack 0.532 ns (tt: ils_hd__tt_025C_1v80.lib + sky130_fd_sc_hd__tt_025C_1v80.lib, routed SPEF)
 - **sim**: SIM ils_adder8: 131078 vectors, 0 errors (routed netlist, lib/ils_hd.v + kit models, 11111111+00000001 included)
-- **instances**: instances ils_adder8: 16 of 16 hand-written ils_hd instances in the routed netlist, same cells (11 cell types), none added
+- **instances**: instances ils_adder8: 17 of 17 hand-written ils_hd instances in the routed netlist, same cells (12 cell types), none added
 
 ## Worst path (OpenSTA, tt)
 
@@ -48,30 +49,34 @@ Fanout      Cap     Slew    Delay     Time   Description
 ---------------------------------------------------------------------------------
                    0.000    0.000    0.000   clock vclk (rise edge)
                             0.000    0.000   clock network delay (ideal)
-                            2.000    2.000 v input external delay
-     2    0.009    0.000    0.000    2.000 v b[0] (in)
-                   0.000    0.000    2.000 v u_c1/B (ils_hd__maj3_1)
-     2    0.010    0.108    0.418    2.419 v u_c1/X (ils_hd__maj3_1)
-                   0.108    0.000    2.419 v u_c2/C (ils_hd__maji3_1)
-     2    0.008    0.620    0.534    2.953 ^ u_c2/Y (ils_hd__maji3_1)
-                   0.620    0.000    2.953 ^ u_c3/C (ils_hd__maji3_1)
-     2    0.012    0.280    0.337    3.290 v u_c3/Y (ils_hd__maji3_1)
-                   0.280    0.000    3.291 v u_c4/C (ils_hd__maj3lp_1)
-     2    0.013    0.238    1.169    4.460 v u_c4/X (ils_hd__maj3lp_1)
-                   0.238    0.000    4.460 v u_c5/C (ils_hd__maji3lp_1)
-     1    0.003    0.971    0.937    5.397 ^ u_c5/Y (ils_hd__maji3lp_1)
-                   0.971    0.000    5.397 ^ u_nc5/A (ils_hd__inv_1)
-     2    0.011    0.210    0.199    5.596 v u_nc5/Y (ils_hd__inv_1)
-                   0.210    0.000    5.596 v u_c6/C (ils_hd__maj3_1)
-     2    0.009    0.106    0.445    6.041 v u_c6/X (ils_hd__maj3_1)
-                   0.106    0.000    6.041 v u_c7/C (ils_hd__tw211_1)
-     2    0.008    0.083    0.356    6.398 v u_c7/X (ils_hd__tw211_1)
-                   0.083    0.000    6.398 v u_c8/C (ils_hd__tw211lp_1)
-     1    0.003    0.121    0.847    7.245 v u_c8/X (ils_hd__tw211lp_1)
-                   0.121    0.000    7.245 v u_co/A (ils_hd__buf_1)
-     1    0.007    0.055    0.155    7.400 v u_co/X (ils_hd__buf_1)
-                   0.055    0.000    7.400 v cout (out)
-                                     7.400   data arrival time
+                            2.000    2.000 ^ input external delay
+     1    0.006    0.000    0.000    2.000 ^ b[0] (in)
+                   0.000    0.000    2.000 ^ u_h0/B (ils_hd__ha_1)
+     2    0.009    0.089    0.300    2.300 v u_h0/SUM (ils_hd__ha_1)
+                   0.089    0.000    2.300 v u_c1/B (ils_hd__tw211_1)
+     2    0.010    0.091    0.314    2.614 v u_c1/X (ils_hd__tw211_1)
+                   0.091    0.000    2.614 v u_c2/C (ils_hd__maji3_1)
+     2    0.008    0.625    0.532    3.147 ^ u_c2/Y (ils_hd__maji3_1)
+                   0.625    0.000    3.147 ^ u_c3/C (ils_hd__maji3_1)
+     2    0.009    0.258    0.306    3.453 v u_c3/Y (ils_hd__maji3_1)
+                   0.258    0.000    3.453 v u_c4/C (ils_hd__maj3lp_1)
+     2    0.011    0.221    1.137    4.590 v u_c4/X (ils_hd__maj3lp_1)
+                   0.221    0.000    4.590 v u_c5/C (ils_hd__maji3lp_1)
+     1    0.002    0.868    0.846    5.437 ^ u_c5/Y (ils_hd__maji3lp_1)
+                   0.868    0.000    5.437 ^ wire1/A (sky130_fd_sc_hd__dlymetal6s2s_1)
+     1    0.006    0.093    0.223    5.660 ^ wire1/X (sky130_fd_sc_hd__dlymetal6s2s_1)
+                   0.093    0.000    5.660 ^ u_nc5/A (ils_hd__inv_1)
+     2    0.011    0.064    0.084    5.744 v u_nc5/Y (ils_hd__inv_1)
+                   0.064    0.000    5.744 v u_c6/C (ils_hd__maj3_1)
+     2    0.008    0.102    0.383    6.126 v u_c6/X (ils_hd__maj3_1)
+                   0.102    0.000    6.127 v u_c7/C (ils_hd__tw211_1)
+     2    0.008    0.082    0.353    6.480 v u_c7/X (ils_hd__tw211_1)
+                   0.082    0.000    6.480 v u_c8/C (ils_hd__tw211lp_1)
+     1    0.003    0.117    0.837    7.317 v u_c8/X (ils_hd__tw211lp_1)
+                   0.117    0.000    7.317 v u_co/A (ils_hd__buf_1)
+     1    0.006    0.052    0.150    7.468 v u_co/X (ils_hd__buf_1)
+                   0.052    0.000    7.468 v cout (out)
+                                     7.468   data arrival time
 
                    0.000   10.000   10.000   clock vclk (rise edge)
                             0.000   10.000   clock network delay (ideal)
@@ -80,9 +85,9 @@ Fanout      Cap     Slew    Delay     Time   Description
                                      8.000   data required time
 ---------------------------------------------------------------------------------
                                      8.000   data required time
-                                    -7.400   data arrival time
+                                    -7.468   data arrival time
 ---------------------------------------------------------------------------------
-                                     0.600   slack (MET)
+                                     0.532   slack (MET)
 ```
 
 ## Notes
@@ -102,21 +107,23 @@ Fanout      Cap     Slew    Delay     Time   Description
 ## Cells
 
 ```
-       26  337.824 cells
+       27  335.322 cells
         1    3.754   ils_hd__buf_1
+        1   15.014   ils_hd__ha_1
         2    7.507   ils_hd__inv_1
         1    3.754   ils_hd__inv_2
-        4   40.038   ils_hd__maj3_1
+        3   30.029   ils_hd__maj3_1
         1   18.768   ils_hd__maj3lp_1
         2   17.517   ils_hd__maji3_1
         1   16.266   ils_hd__maji3lp_1
         1    3.754   ils_hd__tiehi_1
         1    3.754   ils_hd__tielo_1
-        1    7.507   ils_hd__tw211_1
+        2   15.014   ils_hd__tw211_1
         1   12.512   ils_hd__tw211lp_1
         1    7.507   sky130_fd_sc_hd__and2_2
         1    6.256   sky130_fd_sc_hd__or2_1
         1   22.522   sky130_fd_sc_hd__xnor3_1
-        7   166.41   sky130_fd_sc_hd__xor3_1
-   Chip area for module '\ils_adder8': 337.824000
+        1    8.758   sky130_fd_sc_hd__xor2_1
+        6  142.637   sky130_fd_sc_hd__xor3_1
+   Chip area for module '\ils_adder8': 335.321600
 ```

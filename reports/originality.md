@@ -20,8 +20,8 @@ cells that have poly (fill and tap cells are compared but not listed).
 | ils_hd__maj3lp_1 | 15 | 9 | dlclkp_2 | R0 | 2.983 | 7.291 | 7.604 | 0.801 | 18.679 |
 | ils_hd__maji3lp_1 | 13 | 21 | clkinv_8 | R0 | 3.871 | 5.920 | 5.963 | 0.000 | 15.755 |
 | ils_hd__tw211lp_1 | 10 | 20 | and4bb_2 | MY | 1.279 | 4.939 | 5.130 | 0.000 | 11.348 |
-| ils_hd__ha_1 | 11 | 12 | lpflow_inputisolatch_1 | MY | 2.341 | 2.467 | 4.388 | 1.922 | 11.117 |
+| ils_hd__ha_1 | 12 | 21 | dlxtp_1 | R180 | 2.908 | 2.327 | 4.781 | 2.034 | 12.048 |
 | ils_hd__tiehi_1 | 3 | 12 | clkinv_1 | MY | 0.670 | 0.542 | 1.554 | 0.000 | 2.766 |
 | ils_hd__tielo_1 | 3 | 12 | clkinv_1 | R180 | 0.670 | 0.522 | 1.552 | 0.000 | 2.743 |
 
-Equal pairs: 0. Pairs compared: 236. Control (kit inv_1 mirrored in Y found equal to itself): ok.
+Equal pairs: 0. Pairs compared: 245. Control (kit inv_1 mirrored in Y found equal to itself): ok.

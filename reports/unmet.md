@@ -2,7 +2,7 @@
 
 Written by `make test` (`scripts/unmet.tcl`, `tests/checks/90_unmet.sh`) from the figures it measured, against the targets declared in `cells/targets.tcl`; never edited by hand. One row per figure not met; a figure that could not be measured is not met. `.ci/run` prints this list before its last line, adding the CI time when it misses its target, and `make release` refuses while the list holds a row.
 
-**49 figures not yet met.**
+**48 figures not yet met.**
 
 | target | cell or design | target value | measured | detail | source |
 |---|---|---|---|---|---|
@@ -12,18 +12,18 @@ Written by `make test` (`scripts/unmet.tcl`, `tests/checks/90_unmet.sh`) from th
 | leak_tt_standard | ils_hd__maj3_1 | <= 0.5x | 0.983x (3.403 pA vs 3.463 pA, 8 states) | reports/sim.md | issue 13 (standard cells at most 0.5x the nearest kit cell at tt and ss); issue 17 goal 4 |
 | leak_tt_standard | ils_hd__maji3_1 | <= 0.5x | 0.748x (2.590 pA vs 3.463 pA, 8 states) | reports/sim.md | issue 13 (standard cells at most 0.5x the nearest kit cell at tt and ss); issue 17 goal 4 |
 | leak_tt_standard | ils_hd__tw211_1 | <= 0.5x | 1.196x (1.801 pA vs 1.506 pA, 8 states) | reports/sim.md | issue 13 (standard cells at most 0.5x the nearest kit cell at tt and ss); issue 17 goal 4 |
-| leak_tt_standard | ils_hd__ha_1 | <= 0.5x | 0.987x (4.844 pA vs 4.908 pA, 4 states) | reports/sim.md | issue 13 (standard cells at most 0.5x the nearest kit cell at tt and ss); issue 17 goal 4 |
-| leak_tt_standard | ils_hd__tiehi_1 | <= 0.5x | not measured (the reference leaks 0 pA in its netlist: no ratio; ours 8.67e-07 pA) | reports/sim.md | issue 13 (standard cells at most 0.5x the nearest kit cell at tt and ss); issue 17 goal 4 |
-| leak_tt_standard | ils_hd__tielo_1 | <= 0.5x | not measured (the reference leaks 0 pA in its netlist: no ratio; ours -4.34e-07 pA) | reports/sim.md | issue 13 (standard cells at most 0.5x the nearest kit cell at tt and ss); issue 17 goal 4 |
+| leak_tt_standard | ils_hd__ha_1 | <= 0.5x | 0.986x (4.839 pA vs 4.908 pA, 4 states) | reports/sim.md | issue 13 (standard cells at most 0.5x the nearest kit cell at tt and ss); issue 17 goal 4 |
+| leak_tt_standard | ils_hd__tiehi_1 | <= 0.5x | not measured (the reference leaks 0 pA in its netlist: no ratio; ours 1.3e-06 pA) | reports/sim.md | issue 13 (standard cells at most 0.5x the nearest kit cell at tt and ss); issue 17 goal 4 |
+| leak_tt_standard | ils_hd__tielo_1 | <= 0.5x | not measured (the reference leaks 0 pA in its netlist: no ratio; ours 6.51e-06 pA) | reports/sim.md | issue 13 (standard cells at most 0.5x the nearest kit cell at tt and ss); issue 17 goal 4 |
 | leak_ss_standard | ils_hd__inv_1 | <= 0.5x | 1.840x (3.255 pA vs 1.769 pA, 2 states) | reports/sim.md | issue 13 (standard cells at most 0.5x the nearest kit cell at tt and ss) |
 | leak_ss_standard | ils_hd__inv_2 | <= 0.5x | 1.840x (6.511 pA vs 3.538 pA, 2 states) | reports/sim.md | issue 13 (standard cells at most 0.5x the nearest kit cell at tt and ss) |
 | leak_ss_standard | ils_hd__buf_1 | <= 0.5x | 2.471x (4.284 pA vs 1.734 pA, 2 states) | reports/sim.md | issue 13 (standard cells at most 0.5x the nearest kit cell at tt and ss) |
 | leak_ss_standard | ils_hd__maj3_1 | <= 0.5x | 2.392x (6.332 pA vs 2.648 pA, 8 states) | reports/sim.md | issue 13 (standard cells at most 0.5x the nearest kit cell at tt and ss) |
 | leak_ss_standard | ils_hd__maji3_1 | <= 0.5x | 1.160x (3.071 pA vs 2.648 pA, 8 states) | reports/sim.md | issue 13 (standard cells at most 0.5x the nearest kit cell at tt and ss) |
 | leak_ss_standard | ils_hd__tw211_1 | <= 0.5x | 1.220x (5.112 pA vs 4.192 pA, 8 states) | reports/sim.md | issue 13 (standard cells at most 0.5x the nearest kit cell at tt and ss) |
-| leak_ss_standard | ils_hd__ha_1 | <= 0.5x | 2.332x (9.365 pA vs 4.016 pA, 4 states) | reports/sim.md | issue 13 (standard cells at most 0.5x the nearest kit cell at tt and ss) |
-| leak_ss_standard | ils_hd__tiehi_1 | <= 0.5x | not measured (the reference leaks 0 pA in its netlist: no ratio; ours 2.69e-05 pA) | reports/sim.md | issue 13 (standard cells at most 0.5x the nearest kit cell at tt and ss) |
-| leak_ss_standard | ils_hd__tielo_1 | <= 0.5x | not measured (the reference leaks 0 pA in its netlist: no ratio; ours 2.99e-05 pA) | reports/sim.md | issue 13 (standard cells at most 0.5x the nearest kit cell at tt and ss) |
+| leak_ss_standard | ils_hd__ha_1 | <= 0.5x | 2.515x (10.101 pA vs 4.016 pA, 4 states) | reports/sim.md | issue 13 (standard cells at most 0.5x the nearest kit cell at tt and ss) |
+| leak_ss_standard | ils_hd__tiehi_1 | <= 0.5x | not measured (the reference leaks 0 pA in its netlist: no ratio; ours 2.65e-05 pA) | reports/sim.md | issue 13 (standard cells at most 0.5x the nearest kit cell at tt and ss) |
+| leak_ss_standard | ils_hd__tielo_1 | <= 0.5x | not measured (the reference leaks 0 pA in its netlist: no ratio; ours 2.65e-05 pA) | reports/sim.md | issue 13 (standard cells at most 0.5x the nearest kit cell at tt and ss) |
 | leak_tt_lp | ils_hd__maj3lp_1 | <= 0.25x | 0.448x (1.551 pA vs 3.463 pA, 8 states) | reports/longl.md | issue 13 (lp variants at most 0.25x at tt and ss); issue 17 goal 4 |
 | leak_tt_lp | ils_hd__maji3lp_1 | <= 0.25x | 0.418x (1.448 pA vs 3.463 pA, 8 states) | reports/longl.md | issue 13 (lp variants at most 0.25x at tt and ss); issue 17 goal 4 |
 | leak_tt_lp | ils_hd__tw211lp_1 | <= 0.25x | 0.523x (0.787 pA vs 1.506 pA, 8 states) | reports/longl.md | issue 13 (lp variants at most 0.25x at tt and ss); issue 17 goal 4 |
@@ -35,14 +35,13 @@ Written by `make test` (`scripts/unmet.tcl`, `tests/checks/90_unmet.sh`) from th
 | leakx_tt_lp | every lp cell | <= 0.25x | not measured (reports/leakage.csv has no column kit_extracted_leakage_A) | reports/longl.md | issue 17 goal 4 (lp variants at most 0.25x the kit-extracted cell at tt) |
 | leakx_ss_lp | every lp cell | <= 1.0x | not measured (reports/leakage.csv has no column kit_extracted_leakage_A) | reports/longl.md | issue 17 goal 4 (lp variants at most 1.0x the kit-extracted cell at ss) |
 | vmin_lp | every lp variant | <= 25 mV | not measured (no check measures the DC lowest supply yet) | reports/sim.md | issue 17 goal 4 (lp variants no higher than the kit cell's plus 25 mV) |
-| width_standard | ils_hd__ha_1 | <= 1.0x | 1.100x (11 sites vs kit ha_1 10 sites) | reports/cells.md | issue 13 (area no wider than the nearest kit cell); issues 15 and 17 |
+| width_standard | ils_hd__ha_1 | <= 1.0x | 1.200x (12 sites vs kit ha_1 10 sites) | reports/cells.md | issue 13 (area no wider than the nearest kit cell); issues 15 and 17 |
 | area_lp | ils_hd__maj3lp_1 | <= 1.5x | 1.875x (18.768 um2 vs kit maj3_1 10.010 um2) | reports/cells.md | issue 17 goal 4 (lp variants: area at most 1.5x) |
 | area_lp | ils_hd__maji3lp_1 | <= 1.5x | 1.625x (16.266 um2 vs kit maj3_1 10.010 um2) | reports/cells.md | issue 17 goal 4 (lp variants: area at most 1.5x) |
 | area_lp | ils_hd__tw211lp_1 | <= 1.5x | 1.667x (12.512 um2 vs kit a21o_1 7.507 um2) | reports/cells.md | issue 17 goal 4 (lp variants: area at most 1.5x) |
-| sites_release2 | ils_hd__ha_1 | <= 10 sites | 11 sites | reports/cells.md | issue 14 (ha_1 at most 10 sites, ties at most 3) |
-| pin_access | ils_hd__ha_1 | <= 0 pins | 1 pin without access (No access point for u0/B) | the make test log (views_pin_access); README | issues 14 and 16 (every release-2 cell in the routed block; ORFS's global route stops at the first pin without access, DRT-0073) |
-| char_mean | kit inv_1,maj3_1 (ext) | <= 5 % | 10.5 % | reports/characterisation.md | issue 16 (mean at most 5 %) |
-| char_worst | kit inv_1,maj3_1 (ext) | <= 20 % | 118.8 % | reports/characterisation.md | issue 16 (worst at most 20 %) |
+| sites_release2 | ils_hd__ha_1 | <= 10 sites | 12 sites | reports/cells.md | issue 14 (ha_1 at most 10 sites, ties at most 3) |
+| char_mean | kit inv_1,maj3_1,fa_1 (ext) | <= 5 % | 9.9 % | reports/characterisation.md | issue 16 (mean at most 5 %) |
+| char_worst | kit inv_1,maj3_1,fa_1 (ext) | <= 20 % | 118.8 % | reports/characterisation.md | issue 16 (worst at most 20 %) |
 | synth_cell | ils_hd__ha_1 | <= 60 s | not measured (no row in reports/bench.tsv) | reports/bench.md | issue 12 (every release-2 cell at most 60 s, one core) |
 | synth_cell | ils_hd__tiehi_1 | <= 60 s | not measured (no row in reports/bench.tsv) | reports/bench.md | issue 12 (every release-2 cell at most 60 s, one core) |
 | synth_cell | ils_hd__tielo_1 | <= 60 s | not measured (no row in reports/bench.tsv) | reports/bench.md | issue 12 (every release-2 cell at most 60 s, one core) |
@@ -73,7 +72,7 @@ Written by `make test` (`scripts/unmet.tcl`, `tests/checks/90_unmet.sh`) from th
 | area_lp | lp variant area / nearest kit cell's area (kit LEF) | <= 1.5x | 3 | 0 |
 | sites_release1 | sites of each release-1 cell, no wider than when issue 12 was filed | <= per cell sites | 9 | 9 |
 | sites_release2 | sites of each release-2 cell | <= per cell sites | 3 | 2 |
-| pin_access | signal pins without an access point for the block router (OpenROAD pin_access on the cell alone, met1-met5) | <= 0 pins | 12 | 11 |
+| pin_access | signal pins without an access point for the block router (OpenROAD pin_access on the cell alone, met1-met5) | <= 0 pins | 12 | 12 |
 | char_mean | characteriser on the kit's own cells (layout extracted as ours) vs the kit Liberty: delay mean \|error\| | <= 5 % | 1 | 0 |
 | char_worst | characteriser on the kit's own cells (layout extracted as ours) vs the kit Liberty: delay worst \|error\| | <= 20 % | 1 | 0 |
 | synth_maj3_1 | synthesis of ils_hd__maj3_1, one core, wall time | <= 15 s | 1 | 1 |
