@@ -854,4 +854,262 @@ MACRO ils_hd__tw211lp_1
         RECT 0.000 -0.085 4.600 0.085 ;
   END
 END ils_hd__tw211lp_1
+MACRO ils_hd__ha_1
+  CLASS CORE ;
+  FOREIGN ils_hd__ha_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 5.520 BY 2.720 ;
+  SYMMETRY X Y ;
+  SITE unithd ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.252000 ;
+    PORT
+      LAYER met1 ;
+        RECT 1.010 1.600 1.300 1.645 ;
+        RECT 3.945 1.600 4.235 1.645 ;
+        RECT 1.010 1.460 4.235 1.600 ;
+        RECT 1.010 1.415 1.300 1.460 ;
+        RECT 3.945 1.415 4.235 1.460 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.252000 ;
+    PORT
+      LAYER met1 ;
+        RECT 0.150 1.260 0.440 1.305 ;
+        RECT 2.910 1.260 3.200 1.305 ;
+        RECT 0.150 1.120 3.200 1.260 ;
+        RECT 0.150 1.075 0.440 1.120 ;
+        RECT 2.910 1.075 3.200 1.120 ;
+    END
+  END B
+  PIN COUT
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.437250 ;
+    PORT
+      LAYER li1 ;
+        RECT 2.020 0.595 2.190 2.465 ;
+        RECT 1.985 0.425 2.190 0.595 ;
+        RECT 2.020 0.255 2.190 0.425 ;
+    END
+  END COUT
+  PIN SUM
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.437250 ;
+    PORT
+      LAYER li1 ;
+        RECT 4.780 0.595 4.950 2.465 ;
+        RECT 4.745 0.425 4.950 0.595 ;
+        RECT 4.780 0.255 4.950 0.425 ;
+    END
+  END SUM
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 5.520 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.145 -0.085 0.315 0.085 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.305 5.710 2.910 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.480 5.520 2.960 ;
+    END
+  END VPWR
+  OBS
+      LAYER li1 ;
+        RECT 0.000 2.635 5.520 2.805 ;
+        RECT 0.210 2.125 0.380 2.635 ;
+        RECT 1.070 2.125 1.240 2.635 ;
+        RECT 1.590 2.125 1.760 2.635 ;
+        RECT 2.970 2.125 3.140 2.635 ;
+        RECT 4.350 2.125 4.520 2.635 ;
+        RECT 0.640 0.595 0.810 2.465 ;
+        RECT 2.540 2.125 2.710 2.465 ;
+        RECT 3.830 1.955 4.000 2.465 ;
+        RECT 3.830 1.785 4.520 1.955 ;
+        RECT 4.350 0.935 4.520 1.785 ;
+        RECT 1.065 1.445 1.240 1.615 ;
+        RECT 3.615 1.445 4.175 1.615 ;
+        RECT 0.210 1.275 0.380 1.445 ;
+        RECT 1.070 1.275 1.240 1.445 ;
+        RECT 1.590 1.105 1.760 1.445 ;
+        RECT 0.145 1.105 0.380 1.275 ;
+        RECT 2.970 1.105 3.570 1.275 ;
+        RECT 0.210 0.935 0.380 1.105 ;
+        RECT 1.070 0.935 1.760 1.105 ;
+        RECT 1.070 0.595 1.240 0.935 ;
+        RECT 3.400 0.765 4.520 0.935 ;
+        RECT 3.400 0.255 3.570 0.765 ;
+        RECT 0.210 0.085 0.380 0.595 ;
+        RECT 0.640 0.425 1.240 0.595 ;
+        RECT 1.590 0.085 1.760 0.595 ;
+        RECT 2.540 0.085 2.710 0.595 ;
+        RECT 2.970 0.255 3.140 0.595 ;
+        RECT 3.830 0.255 4.000 0.595 ;
+        RECT 4.350 0.085 4.520 0.595 ;
+        RECT 1.070 0.255 1.240 0.425 ;
+        RECT 0.000 -0.085 5.520 0.085 ;
+      LAYER met1 ;
+        RECT 2.480 2.280 2.770 2.325 ;
+        RECT 3.770 2.280 4.060 2.325 ;
+        RECT 2.480 2.140 4.060 2.280 ;
+        RECT 2.480 2.095 2.770 2.140 ;
+        RECT 3.770 2.095 4.060 2.140 ;
+        RECT 2.910 0.580 3.200 0.625 ;
+        RECT 3.770 0.580 4.060 0.625 ;
+        RECT 2.910 0.440 4.060 0.580 ;
+        RECT 2.910 0.395 3.200 0.440 ;
+        RECT 3.770 0.395 4.060 0.440 ;
+  END
+END ils_hd__ha_1
+MACRO ils_hd__tiehi_1
+  CLASS CORE ;
+  FOREIGN ils_hd__tiehi_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 1.380 BY 2.720 ;
+  SYMMETRY X Y ;
+  SITE unithd ;
+  PIN HI
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.111300 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.210 2.295 0.380 2.465 ;
+        RECT 0.145 2.125 0.380 2.295 ;
+    END
+  END HI
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 1.380 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.145 -0.085 0.315 0.085 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.305 1.570 2.910 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.480 1.380 2.960 ;
+    END
+  END VPWR
+  OBS
+      LAYER li1 ;
+        RECT 0.000 2.635 1.380 2.805 ;
+        RECT 0.640 2.125 0.810 2.635 ;
+        RECT 0.640 0.255 0.810 1.105 ;
+        RECT 0.210 0.085 0.380 0.595 ;
+        RECT 0.000 -0.085 1.380 0.085 ;
+  END
+END ils_hd__tiehi_1
+MACRO ils_hd__tielo_1
+  CLASS CORE ;
+  FOREIGN ils_hd__tielo_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 1.380 BY 2.720 ;
+  SYMMETRY X Y ;
+  SITE unithd ;
+  PIN LO
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.111300 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.605 0.425 0.810 0.595 ;
+        RECT 0.640 0.255 0.810 0.425 ;
+    END
+  END LO
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 1.380 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.145 -0.085 0.315 0.085 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.305 1.570 2.910 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.480 1.380 2.960 ;
+    END
+  END VPWR
+  OBS
+      LAYER li1 ;
+        RECT 0.000 2.635 1.380 2.805 ;
+        RECT 0.640 2.125 0.810 2.635 ;
+        RECT 0.210 1.955 0.380 2.465 ;
+        RECT 0.210 1.785 0.595 1.955 ;
+        RECT 0.425 1.445 0.595 1.785 ;
+        RECT 0.210 0.085 0.380 0.595 ;
+        RECT 0.000 -0.085 1.380 0.085 ;
+  END
+END ils_hd__tielo_1
 END LIBRARY

@@ -69,7 +69,8 @@ proc unmet::declare_target {name body} {
     if {![dict exists $m kind]} { error "target $name: measure has no kind" }
     set need [dict create leakage {corner cells reference} width_vs_kit {cells} area_vs_kit {cells} \
         sites {} char_error {netlist stat} bench {cell column} ci_time {cores} unmeasured {subject why} \
-        drive_vs_kit {drives stat} area_vs_kitnet {cells} leakage_vs_kitnet {corner cells} vmin {cells}]
+        drive_vs_kit {drives stat} area_vs_kitnet {cells} leakage_vs_kitnet {corner cells} vmin {cells} \
+        pin_access {}]
     set kind [dict get $m kind]
     if {![dict exists $need $kind]} { error "target $name: unknown measure kind $kind" }
     foreach k [dict get $need $kind] { if {![dict exists $m $k]} { error "target $name: measure $kind needs $k" } }
@@ -90,6 +91,20 @@ proc unmet::load_manifest {file} {
     set d [$i eval {set ::declared}]
     interp delete $i
     return $d
+}
+# The cells of reports/kitnet.tsv: no kit cell has their function, so the
+# targets against the nearest kit cell (leakage, width_vs_kit, area_vs_kit)
+# do not apply to them; the kitnet_* targets measure them against their kit
+# network.  {} when the table is absent (then every cell is measured
+# against its named kit cell, never fewer).
+proc unmet::network_cells {ctx} {
+    if {![dict exists $ctx kitnet] || ![file exists [dict get $ctx kitnet]]} { return {} }
+    set out {}
+    foreach line [lrange [split [string trim [read_file [dict get $ctx kitnet]]] \n] 1 end] {
+        set c [lindex [split $line \t] 0]
+        if {$c ni $out} { lappend out $c }
+    }
+    return $out
 }
 proc unmet::cells_of {manifest which} {
     set out {}
@@ -163,7 +178,8 @@ proc unmet::measure {name t ctx} {
     switch [dict get $m kind] {
         leakage {
             set csv [dict get $ctx leakage]
-            set cells [cells_of $manifest [dict get $m cells]]
+            set nets [network_cells $ctx]
+            set cells [lmap c [cells_of $manifest [dict get $m cells]] {expr {$c in $nets ? [continue] : $c}}]
             set why [stale $csv $since]
             set ref [dict get $m reference]
             if {$why eq ""} {
@@ -184,6 +200,7 @@ proc unmet::measure {name t ctx} {
                 set f [split $line ,]
                 if {[lindex $f $io] ne [dict get $m corner]} continue
                 set c [lindex $f $ic]
+                if {$c in $nets} continue
                 foreach {k i} [list ours $il ref $ir] {
                     set v [lindex $f $i]
                     if {![string is double -strict $v]} { error "$csv: $c $k value '$v' is not a number" }
@@ -197,7 +214,12 @@ proc unmet::measure {name t ctx} {
                 }
                 set o [expr {[dict get $sum $c ours] / [dict get $sum $c n]}]
                 set k [expr {[dict get $sum $c ref] / [dict get $sum $c n]}]
-                if {$k <= 0} { error "$csv: $c reference leakage $k is not positive" }
+                # a kit cell whose netlist leaks nothing (conb_1: two poly
+                # resistors) gives no ratio: a row, never a pass
+                if {$k <= 0} {
+                    lappend out [list $c "" [format "not measured (the reference leaks %.3g pA in its netlist: no ratio; ours %.3g pA)" [expr {$k*1e12}] [expr {$o*1e12}]]]
+                    continue
+                }
                 set r [expr {$o / $k}]
                 lappend out [list $c $r [format "%.3fx (%.3f pA vs %.3f pA, %d states)" $r [expr {$o*1e12}] [expr {$k*1e12}] [dict get $sum $c n]]]
             }
@@ -206,7 +228,8 @@ proc unmet::measure {name t ctx} {
             if {[dict get $m kind] eq "sites"} {
                 set cells [dict keys [dict get $t bounds]]
             } else {
-                set cells [cells_of $manifest [dict get $m cells]]
+                set nets [network_cells $ctx]
+                set cells [lmap c [cells_of $manifest [dict get $m cells]] {expr {$c in $nets ? [continue] : $c}}]
                 set lef [dict get $ctx kit_lef]
                 if {![file readable $lef]} { error "kit LEF $lef not readable" }
                 set leftext [read_file $lef]
@@ -406,7 +429,10 @@ proc unmet::measure {name t ctx} {
             }
             if {$why ne ""} { return [list [list "every [dict get $m cells] cell" "" $why]] }
             foreach c $cells {
-                if {![dict exists $r subject $c vmin_mv] || ![dict exists $r subject $c kit]} {
+                if {[dict exists $r subject $c vmin_mv] && ![dict exists $r subject $c kit]} {
+                    lappend out [list $c "" "not measured (no kit cell has its function; its kit network's lowest supply is not measured)"]; continue
+                }
+                if {![dict exists $r subject $c vmin_mv]} {
                     lappend out [list $c "" "not measured (no lowest supply of $c in $f)"]; continue
                 }
                 set k [dict get $r subject $c kit]
@@ -421,6 +447,29 @@ proc unmet::measure {name t ctx} {
         }
         unmeasured {
             return [list [list [dict get $m subject] "" "not measured ([dict get $m why])"]]
+        }
+        pin_access {
+            # BUILD/views/pin_access.tsv (checks/views_pin_access.sh): per
+            # cell the signal pins OpenROAD's pin_access found no access for
+            set f [file join [dict get $ctx build] views pin_access.tsv]
+            set why [stale $f $since]
+            set vals [dict create]
+            if {$why eq ""} {
+                set lines [split [string trim [read_file $f]] \n]
+                set head [split [lindex $lines 0] \t]
+                foreach k {cell pins_without_access detail} { if {$k ni $head} { error "$f: no column $k" } }
+                foreach line [lrange $lines 1 end] {
+                    set r [split $line \t]
+                    dict set vals [lindex $r 0] [lrange $r 1 2]
+                }
+            }
+            foreach c [dict keys $manifest] {
+                if {$why ne ""} { lappend out [list $c "" $why]; continue }
+                if {![dict exists $vals $c]} { lappend out [list $c "" "not measured (no row in $f)"]; continue }
+                lassign [dict get $vals $c] v d
+                if {![string is integer -strict $v]} { error "$f: $c pins_without_access '$v' is not a number" }
+                lappend out [list $c $v [expr {$v ? "$v pin without access ($d)" : "every signal pin $d"}]]
+            }
         }
         ci_time {
             if {![dict exists $ctx ci_seconds]} { return {} }

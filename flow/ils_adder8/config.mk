@@ -19,17 +19,26 @@ export SDC_FILE      = $(ILS_DIR)/constraint.sdc
 export ADDITIONAL_LEFS = $(ILS_LEF)
 export ADDITIONAL_LIBS = $(ILS_LIB)
 export ADDITIONAL_GDS  = $(ILS_GDS)
+# LVS: ORFS reads one CDL: the kit's with lib/ils_hd.cdl appended, written
+# by checks/block_flow.sh (the platform's config.mk is read after this one
+# and would overwrite a plain setting)
+ILS_CDL  ?= $(ILS_ROOT)/build/block/sky130hd_ils_hd.cdl
+override export CDL_FILE = $(ILS_CDL)
 
 # never let synthesis or the resizer pick our cells: every ils_hd instance
 # is written by hand (instances.txt)
 export DONT_USE_CELLS = ils_hd__inv_1 ils_hd__inv_2 ils_hd__buf_1 \
     ils_hd__maj3_1 ils_hd__maji3_1 ils_hd__tw211_1 \
-    ils_hd__maj3lp_1 ils_hd__maji3lp_1 ils_hd__tw211lp_1
+    ils_hd__maj3lp_1 ils_hd__maji3lp_1 ils_hd__tw211lp_1 \
+    ils_hd__ha_1 ils_hd__tiehi_1 ils_hd__tielo_1
 # ... nor touch them: dont_touch in the database from floorplan on, but
 # cleared for the PDN stage, whose global_connect skips dont_touch cells
 export PRE_FLOORPLAN_TCL = $(ILS_ROOT)/flow/common/hook_pre_floorplan.tcl
 export PRE_PDN_TCL       = $(ILS_ROOT)/flow/common/hook_pre_pdn.tcl
 export POST_PDN_TCL      = $(ILS_ROOT)/flow/common/hook_post_pdn.tcl
+# repair_design may buffer the weak lp output c5_n in front of u_nc5 (only)
+export PRE_RESIZE_TCL    = $(ILS_DIR)/hook_pre_resize.tcl
+export POST_RESIZE_TCL   = $(ILS_DIR)/hook_post_resize.tcl
 # ILS_PAD_SITES empty sites each side of our cells (0: none). It worked around
 # an npc.2 fault at the cells' left edge, since fixed in the generator
 export ILS_PAD_SITES ?= 0

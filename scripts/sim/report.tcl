@@ -49,10 +49,31 @@ foreach cell $cells {
 }
 file mkdir $dir
 
-proc pa {a} { format %.3f [expr {$a * 1e12}] }
+# pA; a current below the last digit shows as 0.000, never -0.000
+proc pa {a} { if {$a eq ""} { return - }; set s [format %.3f [expr {$a * 1e12}]]; if {$s eq "-0.000"} { return 0.000 }; return $s }
 # a share in percent; a tiny negative current (the supply absorbing) shows as 0%
 proc pct {x} { set s [format %.0f [expr {100.0 * $x}]]; expr {$s eq "-0" ? "0" : $s} }
 proc ps {t} { expr {$t eq "" ? "-" : [format %.1f [expr {$t * 1e12}]]} }
+# the VPB share of a leakage current, "-" when the current is below the
+# bench's abstol (1 fA): a tie cell has no leaking path and no share
+proc share {vpb tot} { if {abs($tot) < 1e-15} { return - }; return "[pct [expr {$vpb / $tot}]]%" }
+# ours over the kit's, "-" when the kit cell leaks nothing in its netlist
+# (conb_1 is two poly resistors)
+# DC output levels of a tie cell: list of {corner kind vdd {out level ...}}
+proc tie_levels {cell} {
+    global R corners
+    set rows {}
+    foreach c $corners {
+        dict for {id s} [dict get $R $c static] {
+            if {[dict get $s cell] ne $cell || [dict get $s kind] ni {rc lv}} continue
+            lappend rows [list $c [dict get $s kind] [dict get $s vdd] \
+                [join [lmap o [dict get $s outs] y [dict get $s ys] {format "%s = %.4f V" $o [expr {abs($y) < 5e-5 ? 0.0 : $y}]}] ", "] \
+                [dict get $s want]]
+        }
+    }
+    return $rows
+}
+proc is_tie {cell} { expr {![llength [dict get [cell_function $cell] inputs]]} }
 
 # leak $corner $cell $kind -> list of {state total vpb}, in state order
 proc leak {corner cell kind} {
@@ -66,6 +87,7 @@ proc leak {corner cell kind} {
     return $rows
 }
 proc mean {rows} {
+    if {![llength $rows]} { return "" }
     set t 0.0
     foreach r $rows { set t [expr {$t + [lindex $r 1]}] }
     expr {$t / [llength $rows]}
@@ -82,14 +104,24 @@ proc arcs {corner cell} {
 # the kit cell's arc (extracted, scripts/sim/sim.tcl kitarc) matching one of ours
 proc kit_arc {corner a} {
     global R
+    # a cell whose function no kit cell has: no kit arc, "-" figures
+    if {[dict get $a kitsub] eq ""} { return [dict create d1 "" d2 ""] }
     dict for {id k} [dict get $R $corner kitarc] {
         if {[dict get $k cell] eq [dict get $a kitsub] && [dict get $k key] eq [dict get $a kitkey]} { return $k }
     }
     error "no kit arc [dict get $a kitkey] of [dict get $a kitsub] at $corner"
 }
+# ours over the kit's, "-" with no kit figure (a cell whose function no kit
+# cell has) or a kit cell that leaks nothing in its netlist (conb_1 is two
+# poly resistors)
 proc ratio {a b} {
-    if {$a eq "" || $b eq "" || $b == 0} { return - }
+    if {$a eq "" || $b eq "" || $b <= 0} { return - }
     format %.2f [expr {$a / $b}]
+}
+# the nearest kit cell's name, "-" for a cell whose function none has
+proc kit_name {cell} {
+    lassign [ils_kit $cell [cell_function $cell]] kit kitsub
+    expr {$kitsub eq "" ? "-" : $kit}
 }
 # rows {arc side ours_ps kit_ps ratio} (the kit arc: the same input edge)
 proc arc_rows {corner cell} {
@@ -113,7 +145,8 @@ proc mean_delays {corner cell} {
         set ka [kit_arc $corner $a]
         foreach q {d1 d2} { lappend o [dict get $a $q]; lappend k [dict get $ka $q] }
     }
-    list [expr {[tcl::mathop::+ {*}$o] / [llength $o]}] [expr {[tcl::mathop::+ {*}$k] / [llength $k]}]
+    if {![llength $o]} { return [list "" ""] }
+    list [expr {[tcl::mathop::+ {*}$o] / [llength $o]}] [expr {"" in $k ? "" : [tcl::mathop::+ {*}$k] / [llength $k]}]
 }
 # lp variants (declared with base) have their own goals (issue 17)
 proc is_lp {cell} { dict exists [cell_function $cell] base }
@@ -124,6 +157,7 @@ proc leak_goal {cell corner} {
 proc vmin_row {cell} {
     global VMIN
     set r [dict get $VMIN subject $cell]
+    if {![dict exists $r kit]} { return [list [dict get $r vmin_mv] - "" [dict get $r fails_below] ""] }
     set k [dict get $VMIN subject [dict get $r kit]]
     list [dict get $r vmin_mv] [dict get $r kit] [dict get $k vmin_mv] [dict get $r fails_below] [dict get $k fails_below]
 }
@@ -141,9 +175,13 @@ if {$mode eq "sim"} {
         foreach c $corners {
             foreach r [leak $c $cell rc] k [leak $c $cell kit] x [leak $c $cell kitx] {
                 lassign $r st tot vpb
-                if {[lindex $x 0] ne $st || [lindex $k 0] ne $st} { puts "FAIL: $cell $c: kit states out of step"; exit 1 }
-                puts $csv [format "%s,%s,%s,%.4e,%.3f,sky130_fd_sc_hd__%s,%.4e,%.4e" $cell \
-                    [ils_state_label $st] $c $tot [expr {$vpb / $tot}] $kit [lindex $k 1] [lindex $x 1]]
+                if {$k ne "" && ([lindex $x 0] ne $st || [lindex $k 0] ne $st)} { puts "FAIL: $cell $c: kit states out of step"; exit 1 }
+                set sh ""
+                if {abs($tot) >= 1e-15} { set sh [format %.3f [expr {$vpb / $tot}]] }
+                # a cell whose function no kit cell has: "-" (its reference
+                # is the kit network, reports/kitnet.tsv)
+                set kcols [expr {$k eq "" ? "-,-,-" : [format "sky130_fd_sc_hd__%s,%.4e,%.4e" $kit [lindex $k 1] [lindex $x 1]]}]
+                puts $csv [format "%s,%s,%s,%.4e,%s,%s" $cell [ils_state_label $st] $c $tot $sh $kcols]
             }
         }
     }
@@ -154,11 +192,11 @@ if {$mode eq "sim"} {
     puts $o "Generated by \`make sim\` / \`make test\` (scripts/sim/sim.tcl, scripts/sim/report.tcl)."
     puts $o "Models: \`libs.tech/combined/sky130.lib.spice\` (tt, ss). Cells: Magic R+C extraction"
     puts $o "(checks/extract_rc.sh). One ngspice session per corner for the whole library.\n"
-    puts $o "Checks: the DC output level of every input state is within 10% of the rail the"
-    puts $o "declared function (cells/cells.tcl) gives; every single-input change that should"
-    puts $o "flip the output flips it; no ngspice convergence message. Delay: input 50% to"
-    puts $o "output 50%, input ramp 0-100% in 100 ps, 10 fF load, the other inputs held at the"
-    puts $o "values given.\n"
+    puts $o "Checks: the DC output level of every input state, on every output, is within 10%"
+    puts $o "of the rail the declared function (cells/cells.tcl) gives; every single-input change"
+    puts $o "that should flip an output flips it (a multi-output cell has arcs to each output);"
+    puts $o "no ngspice convergence message. Delay: input 50% to output 50%, input ramp 0-100% in"
+    puts $o "100 ps, 10 fF load on every output, the other inputs held at the values given.\n"
     puts $o "The reference is the nearest kit cell's own layout"
     puts $o "(\`libs.ref/sky130_fd_sc_hd/mag\`) extracted exactly as ours are"
     puts $o "(checks/extract_kit_rc.sh runs checks/extract_rc.sh on it, into build/): the same"
@@ -190,6 +228,22 @@ if {$mode eq "sim"} {
         puts $o "$row |"
     }
     puts $o ""
+    set ties [lmap c $cells {if {![is_tie $c]} continue; set c}]
+    if {[llength $ties]} {
+        puts $o "## Tie cells: DC test\n"
+        puts $o "A tie cell has no input and one state. Its output level, extracted R+C cell with"
+        puts $o "no load but the bench's gmin, at each corner's supply and again at a low supply of"
+        puts $o "0.60 V at the corner's temperature; the check: within 10% of the rail.\n"
+        puts $o "| cell | corner | VDD V | output | want |\n|---|---|---|---|---|"
+        foreach cell $ties {
+            foreach r [tie_levels $cell] {
+                lassign $r c kind v lv want
+                puts $o [format "| %s | %s | %.2f | %s | %s (within %.3f V of the rail) |" $cell $c $v $lv \
+                    [join $want ", "] [expr {0.1 * $v}]]
+            }
+        }
+        puts $o ""
+    }
     puts $o "## Standby leakage, mean over input states\n"
     puts $o "Current out of the supplies (VPWR + VPB), each supply on its own source,"
     puts $o ".option gmin=1e-15, .temp set. \"ours (R+C)\": the extracted cell, with junction"
@@ -201,26 +255,35 @@ if {$mode eq "sim"} {
     puts $o "\"kit netlist\": the same kit cell from the kit's SPICE netlist, which has no"
     puts $o "junction areas, and \"ours (no junctions)\": ours without them, its like; at ss"
     puts $o "(100 C) junction leakage is a large part of an extracted cell's, so ours/kit"
-    puts $o "netlist reads high there. Per state: reports/leakage.csv.\n"
+    puts $o "netlist reads high there. Per state: reports/leakage.csv."
+    puts $o "The tie cells have no path between the rails (every device sits with no"
+    puts $o "drain-source voltage) and leak below the bench's 1 fA abstol; the kit's conb_1 is"
+    puts $o "two poly resistors in its netlist and leaks nothing there: no ratio (\"-\")."
+    puts $o "A cell whose function no kit cell has (the threshold cells) has no kit figure"
+    puts $o "here: its reference is the smallest kit network, reports/kitnet.md.\n"
     puts $o "| cell | corner | ours (R+C) pA | VPB share | kit cell | kit extracted pA | ours/kit x | goal | ours (no junctions) pA | kit netlist pA | ours/kit netlist |"
     puts $o "|---|---|---|---|---|---|---|---|---|---|---|"
-    set short {}
+    set short {}; set noref {}
     foreach c $corners {
         foreach cell $cells {
             set rc [leak $c $cell rc]
             set m [mean $rc]; set mk [mean [leak $c $cell kit]]; set ms [mean [leak $c $cell noj]]
             set mx [mean [leak $c $cell kitx]]
             set vpb 0.0; foreach r $rc { set vpb [expr {$vpb + [lindex $r 2]}] }
-            set rx [expr {$m / $mx}]
+            set rx [ratio $m $mx]
             set goal [leak_goal $cell $c]
-            set met [expr {$rx <= $goal ? "met" : "missed"}]
-            if {$rx > $goal} { lappend short "$cell $c ([format %.2f $rx] > $goal)" }
-            puts $o [format "| %s | %s | %s | %s%% | %s | %s | %.2f | <= %s %s | %s | %s | %.2f |" $cell $c [pa $m] \
-                [pct [expr {$vpb / ($m * [llength $rc])}]] [dict get [cell_function $cell] kit] [pa $mx] $rx $goal $met \
-                [pa $ms] [pa $mk] [expr {$m / $mk}]]
+            if {$rx eq "-"} {
+                set met "no kit figure"; lappend noref "$cell $c"
+            } else {
+                set met [expr {$rx <= $goal ? "met" : "missed"}]
+                if {$rx > $goal} { lappend short "$cell $c ($rx > $goal)" }
+            }
+            puts $o [format "| %s | %s | %s | %s | %s | %s | %s | <= %s %s | %s | %s | %s |" $cell $c [pa $m] \
+                [share $vpb [expr {$m * [llength $rc]}]] [kit_name $cell] [pa $mx] $rx $goal $met \
+                [pa $ms] [pa $mk] [ratio $m $mk]]
         }
     }
-    puts $o "\nLeakage goal against the kit cell extracted: [expr {[llength $short] ? "missed by [join $short {, }]" : "met by every cell"}]."
+    puts $o "\nLeakage goal against the kit cell extracted: [expr {[llength $short] ? "missed by [join $short {, }]" : "met by every cell with a kit figure"}][expr {[llength $noref] ? "; no kit figure for [join $noref {, }]" : ""}]."
     puts $o "\n### The kit's inv_1, extracted and from its netlist\n"
     puts $o "The bench's soundness check (scripts/sim/kit_agree.tcl, in make test): the kit's"
     puts $o "inv_1 extracted from its layout and from its SPICE netlist must agree at tt within"
@@ -244,7 +307,8 @@ if {$mode eq "sim"} {
     puts $o "|---|---|---|---|---|---|"
     foreach cell $cells {
         lassign [vmin_row $cell] vo kit vk why
-        puts $o [format "| %s | %d | %s | %d | %+d | %s |" $cell $vo [regsub {^sky130_fd_sc_hd__} $kit {}] $vk [expr {$vo - $vk}] [expr {$why eq "" ? "-" : $why}]]
+        puts $o [format "| %s | %d | %s | %s | %s | %s |" $cell $vo [regsub {^sky130_fd_sc_hd__} $kit {}] [expr {$vk eq "" ? "-" : $vk}] \
+            [expr {$vk eq "" ? "-" : [format %+d [expr {$vo - $vk}]]}] [expr {$why eq "" ? "-" : $why}]]
     }
     close $o
     puts "REPORT [llength $cells] cells -> [file join $dir sim.md], [file join $dir leakage.csv]"
@@ -258,7 +322,7 @@ source [file join $::ils_root scripts liberty parse.tcl]
 set op_slew 0.05; set op_load 0.005
 set lib_corners {tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95}
 set kitlibdir [file join [ils_pdk] sky130A libs.ref sky130_fd_sc_hd lib]
-set kitcells [lsort -unique [lmap c $cells {string cat sky130_fd_sc_hd__ [dict get [cell_function $c] kit]}]]
+set kitcells [lsort -unique [lmap c $cells {lassign [ils_kit $c [cell_function $c]] - ks; if {$ks eq ""} continue; set ks}]]
 # variants: cell -> the cells it trades with (its base, or its lp variants)
 set others [dict create]
 dict for {name f} $::declared {
@@ -298,12 +362,22 @@ proc lib_corner_line {lc} {
     format "%s: %s%d C, VDD %s.%s V" $p [expr {$n eq "n" ? "-" : ""}] [scan $t %d] $v1 $v2
 }
 proc fig {x scale fmt} { if {$x eq ""} { return - }; format $fmt [expr {$x * $scale}] }
-# the figures of the arc RELATED -> PIN (and WHEN) in a figures dict, or ""
+# the figures of the arc RELATED -> PIN (and WHEN) in a figures dict, or "";
+# an arc given as several timing groups (the kit's non-unate SUM of ha_1:
+# a positive_unate and a negative_unate group) gives the worse of each
+# figure, as our Liberty writes a non-unate arc, and sense non_unate
 proc lib_arc {figs related pin {when ""}} {
+    set out ""
     foreach a [dict get $figs arcs] {
-        if {[dict get $a related] eq $related && [dict get $a pin] eq $pin && [dict get $a when] eq $when} { return $a }
+        if {[dict get $a related] ne $related || [dict get $a pin] ne $pin || [dict get $a when] ne $when} continue
+        if {$out eq ""} { set out $a; continue }
+        foreach k {cell_rise cell_fall rise_transition fall_transition rise_energy fall_energy} {
+            set x [dict get $out $k]; set y [dict get $a $k]
+            if {$x eq ""} { dict set out $k $y } elseif {$y ne ""} { dict set out $k [expr {max($x, $y)}] }
+        }
+        if {[dict get $out sense] ne [dict get $a sense]} { dict set out sense non_unate }
     }
-    return ""
+    return $out
 }
 # mean of cell_rise and cell_fall over the arcs, ns
 proc lib_mean_delay {figs} {
@@ -334,28 +408,51 @@ foreach cell $cells {
     set o [open [file join $dir $cell.md] w]
     puts $o "# $cell\n"
     puts $o "Generated by \`make datasheets\` (scripts/sim/report.tcl) from the declared function,"
-    puts $o "the build and the simulation results. Nearest kit cell: sky130_fd_sc_hd__$kit.\n"
+    if {$kitsub ne ""} {
+        puts $o "the build and the simulation results. Nearest kit cell: sky130_fd_sc_hd__$kit.\n"
+    } else {
+        # no kit cell has the function: every kit column is "-"
+        foreach p [concat [dict get $fn inputs] [function_outputs $fn] [ils_power_pins]] { dict set map $p - }
+        puts $o "the build and the simulation results. No kit cell has this function: its nearest"
+        puts $o "kit reference is the smallest network of kit cells with it, reports/kitnet.md (area,"
+        puts $o "leakage per state, delay); kit columns below are \"-\".\n"
+    }
     puts $o "## Function\n"
-    puts $o "\`[dict get $fn output] = [string map {$ {}} [dict get $fn expr]]\` (declared in cells/cells.tcl)\n"
-    puts $o "| [join [dict get $fn inputs] { | }] | [dict get $fn output] |"
-    puts $o "|[string repeat ---| [expr {[llength [dict get $fn inputs]] + 1}]]"
+    set outs [function_outputs $fn]
+    foreach out $outs {
+        puts $o "\`$out = [string map {$ {}} [dict get $fn outputs $out]]\`"
+    }
+    puts $o "(declared in cells/cells.tcl)\n"
+    puts $o "| [join [concat [dict get $fn inputs] $outs] { | }] |"
+    puts $o "|[string repeat ---| [expr {[llength [dict get $fn inputs]] + [llength $outs]}]]"
     foreach s [ils_states $fn] {
-        puts $o "| [join [dict values $s] { | }] | [eval_function $fn $s] |"
+        puts $o "| [join [concat [dict values $s] [lmap out $outs {eval_function [function_output $fn $out] $s}]] { | }] |"
     }
     puts $o "\n## Pins (schematic order)\n"
     puts $o "| pin | direction | kit pin |\n|---|---|---|"
     foreach p $ports {
-        set dirn [expr {$p eq [dict get $fn output] ? "output" : ($p in [ils_power_pins] ? "power (inout)" : "input")}]
+        set dirn [expr {$p in $outs ? "output" : ($p in [ils_power_pins] ? "power (inout)" : "input")}]
         puts $o "| $p | $dirn | [dict get $map $p] |"
     }
     puts $o "\n## Size\n"
     set area [expr {[dict get $info width] * 2.72}]
     set ksz ""
-    if {[regexp "MACRO $kitsub\\s.*?SIZE (\[0-9.\]+) BY (\[0-9.\]+) ;" $leftext -> kw kh]} {
+    if {$kitsub ne "" && [regexp "MACRO $kitsub\\s.*?SIZE (\[0-9.\]+) BY (\[0-9.\]+) ;" $leftext -> kw kh]} {
         set ksz [format "; kit %s: %d sites, %.3f um2" $kit [expr {round($kw / 0.46)}] [expr {$kw * $kh}]]
     }
     puts $o [format "%d sites (0.46 um), width %.2f um, height 2.72 um, area %.3f um2, %d devices%s.\n" \
         [dict get $info sites] [dict get $info width] $area [dict get $info devices] $ksz]
+    if {[is_tie $cell]} {
+        puts $o "## DC test\n"
+        puts $o "The output level (no load, extracted R+C) at each corner's supply and at 0.60 V at"
+        puts $o "the corner's temperature (reports/sim.md); the check: within 10% of the rail.\n"
+        puts $o "| corner | VDD V | output | want |\n|---|---|---|---|"
+        foreach r [tie_levels $cell] {
+            lassign $r c kind v lv want
+            puts $o "| $c | [format %.2f $v] | $lv | [join $want {, }] |"
+        }
+        puts $o ""
+    }
     if {[file exists [file join $dir $cell.png]]} {
         puts $o "!\[$cell layout\]($cell.png)\n"
         puts $o "Layout rendered by KLayout (scripts/sim/render.py) with the kit's layer properties.\n"
@@ -372,11 +469,11 @@ foreach cell $cells {
     foreach c $corners {
         foreach r [leak $c $cell rc] k [leak $c $cell kit] x [leak $c $cell kitx] {
             lassign $r st tot vpb
-            puts $o [format "| %s | %s | %s | %s%% | %s | %.2f | %s | %.2f |" [ils_state_label $st] $c [pa $tot] \
-                [pct [expr {$vpb / $tot}]] [pa [lindex $x 1]] [expr {$tot / [lindex $x 1]}] [pa [lindex $k 1]] [expr {$tot / [lindex $k 1]}]]
+            puts $o [format "| %s | %s | %s | %s | %s | %s | %s | %s |" [expr {$st eq "" ? "(none)" : [ils_state_label $st]}] $c [pa $tot] \
+                [share $vpb $tot] [pa [lindex $x 1]] [ratio $tot [lindex $x 1]] [pa [lindex $k 1]] [ratio $tot [lindex $k 1]]]
         }
         set m [mean [leak $c $cell rc]]; set mx [mean [leak $c $cell kitx]]; set mk [mean [leak $c $cell kit]]
-        puts $o [format "| **mean** | %s | **%s** | | **%s** | **%.2f** | **%s** | **%.2f** |" $c [pa $m] [pa $mx] [expr {$m / $mx}] [pa $mk] [expr {$m / $mk}]]
+        puts $o [format "| **mean** | %s | **%s** | | **%s** | **%s** | **%s** | **%s** |" $c [pa $m] [pa $mx] [ratio $m $mx] [pa $mk] [ratio $m $mk]]
     }
     puts $o "\n## DC lowest supply\n"
     lassign [vmin_row $cell] vo kit vk why kwhy
@@ -385,13 +482,16 @@ foreach cell $cells {
     puts $o "extracted).\n"
     puts $o "| | lowest supply mV | 25 mV lower, the first state that fails |\n|---|---|---|"
     puts $o "| ours | $vo | [expr {$why eq "" ? "-" : $why}] |"
-    puts $o "| $kit (extracted) | $vk | [expr {$kwhy eq "" ? "-" : $kwhy}] |"
-    puts $o [format "\nOurs minus the kit cell's: %+d mV%s." [expr {$vo - $vk}] \
-        [expr {[is_lp $cell] ? " (goal for an lp variant: at most +25 mV)" : ""}]]
+    if {$vk ne ""} {
+        puts $o "| $kit (extracted) | $vk | [expr {$kwhy eq "" ? "-" : $kwhy}] |"
+        puts $o [format "\nOurs minus the kit cell's: %+d mV%s." [expr {$vo - $vk}] \
+            [expr {[is_lp $cell] ? " (goal for an lp variant: at most +25 mV)" : ""}]]
+    }
     puts $o "\n## Delays (ngspice)\n"
     puts $o "ngspice, extracted R+C, 10 fF load, 100 ps input ramp, 50%-50%, the other inputs"
-    puts $o "held at the values given (reports/sim.md); kit: $kitsub extracted from its own"
-    puts $o "layout like ours, the same arc through the pin map, same input edge.\n"
+    puts $o "held at the values given (reports/sim.md)[expr {$kitsub eq "" ? "." : "; kit: $kitsub extracted from its own"}]"
+    if {$kitsub ne ""} { puts $o "layout like ours, the same arc through the pin map, same input edge." }
+    puts $o ""
     puts $o "| arc | other inputs | [join [lmap c $corners {string cat "[corner_line $c]: ours ps | kit extracted ps | ours/kit"}] { | }] |"
     puts $o "|---|---|[string repeat ---| [expr {3 * [llength $corners]}]]"
     set tt [arc_rows tt $cell]; set ss [arc_rows ss $cell]
@@ -399,7 +499,11 @@ foreach cell $cells {
         puts $o "| [lindex $a 0] | [lindex $a 1] | [join [lrange $a 2 4] { | }] | [join [lrange $b 2 4] { | }] |"
     }
 
-    set out [dict get $fn output]
+    if {[is_tie $cell]} {
+        puts $o "(none: a tie cell has no input, hence no arc)"
+        close $o
+        continue
+    }
     puts $o "\n## Timing and energy from the Liberty\n"
     puts $o "Each entry is **ours / kit**: ours from the committed lib/ils_hd__CORNER.lib, the kit's"
     puts $o "($kitsub) from its own Liberty,"
@@ -412,7 +516,7 @@ foreach cell $cells {
     puts $o "transition; it leaves out the load's own C*V^2 and can be negative where the table's"
     puts $o "charge bookkeeping gives some back.\n"
     foreach lc $lib_corners {
-        set ours [dict get $LIB $lc $cell]; set theirs [dict get $LIB $lc $kitsub]
+        set ours [dict get $LIB $lc $cell]; set theirs [expr {$kitsub eq "" ? {caps {} arcs {}} : [dict get $LIB $lc $kitsub]}]
         puts $o "### [lib_corner_line $lc]\n"
         puts $o "| arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |"
         puts $o "|---|---|---|---|---|---|---|---|---|"
@@ -442,7 +546,7 @@ foreach cell $cells {
     foreach p [dict get $fn inputs] {
         set row "| $p | [dict get $map $p]"
         foreach lc $lib_corners {
-            set oc [dict get $LIB $lc $cell caps]; set kc [dict get $LIB $lc $kitsub caps]
+            set oc [dict get $LIB $lc $cell caps]; set kc [expr {$kitsub eq "" ? {} : [dict get $LIB $lc $kitsub caps]}]
             set a [expr {[dict exists $oc $p] ? [dict get $oc $p] : ""}]
             set b [expr {[dict exists $kc [dict get $map $p]] ? [dict get $kc [dict get $map $p]] : ""}]
             append row " | [fig $a 1e3 %.2f] / [fig $b 1e3 %.2f]"

@@ -66,11 +66,12 @@ foreach cell $cells {
     ils_check_ports $cell $fn $ports
     if {[ils_subckt_ports $rc $cell] ne $ports} { puts "FAIL $cell: extracted ports differ from the schematic's"; exit 1 }
     lappend d ".include $rc"
-    lassign [ils_kit $cell $fn] kit kitsub map inv
+    lassign [ils_kit $cell $fn] kit kitsub map inv unused
     set idmap [dict create]
     foreach p $ports { dict set idmap $p $p }
-    lappend subjects [dict create name $cell kind ours sub $cell ports $ports map $idmap inv 0 fn $fn]
-    if {$kitsub ni $kits} {
+    lappend subjects [dict create name $cell kind ours sub $cell ports $ports map $idmap inv 0 unused {} fn $fn]
+    # a cell whose function no kit cell has: no kit subject (kitnet)
+    if {$kitsub ne "" && $kitsub ni $kits} {
         lappend kits $kitsub
         set f [file join $kitrc $kitsub.spice]
         if {![file exists $f]} { puts "FAIL $kitsub: no $f (checks/extract_kit_rc.sh)"; exit 1 }
@@ -78,11 +79,13 @@ foreach cell $cells {
         if {$kports ne [ils_subckt_ports [ils_kit_spice] $kitsub]} { puts "FAIL $kitsub: extracted ports differ from the kit netlist's"; exit 1 }
         lappend d ".include $f"
         # our pin -> kit pin; the instance nodes are named by our pins
-        lappend subjects [dict create name $kitsub kind kit sub $kitsub ports $kports map $map inv $inv fn $fn]
+        lappend subjects [dict create name $kitsub kind kit sub $kitsub ports $kports map $map inv $inv unused $unused fn $fn]
     }
 }
 
-# one instance per subject; v(<id>_y) is read after each state's sweep
+# one instance per subject; v(<id>_y_<output>) of every output is read
+# after each state's sweep (a kit pin with no pin of ours, conb_1's LO
+# beside a tiehi, floats)
 set plan {}
 set n 0
 set vecs {}
@@ -92,19 +95,21 @@ foreach s $subjects {
     set fn [dict get $s fn]
     set back {}
     dict for {o k} [dict get $s map] { dict set back $k $o }
-    set outp [dict get $fn output]
+    set outs [function_outputs $fn]
     set id "v[incr n]"
     set nodes {}
     foreach kp [dict get $s ports] {
+        if {$kp in [dict get $s unused]} { lappend nodes [string tolower ${id}_u_$kp]; continue }
         set p [dict get $back $kp]
         if {$p in {VPWR VPB}} { lappend nodes sup
         } elseif {$p in {VGND VNB}} { lappend nodes 0
-        } elseif {$p eq $outp} { lappend nodes ${id}_y
+        } elseif {$p in $outs} { lappend nodes [string tolower ${id}_y_$p]
         } else { lappend nodes [string tolower ${id}_$p]; lappend d "e[string tolower ${id}_$p] [string tolower ${id}_$p] 0 sup 0 0" }
     }
     lappend d "x$id [join $nodes] [dict get $s sub]"
-    lappend vecs "v(${id}_y)"
-    lappend withid [dict replace $s id $id]
+    set vidx {}
+    foreach o $outs { dict set vidx $o [llength $vecs]; lappend vecs "v([string tolower ${id}_y_$o])" }
+    lappend withid [dict replace $s id $id vidx $vidx]
     set nstates [expr {max($nstates, [llength [ils_states $fn]])}]
 }
 set subjects $withid
@@ -115,8 +120,10 @@ for {set k 0} {$k < $nstates} {incr k} {
         set st [lindex $states [expr {$k % [llength $states]}]]
         foreach {p v} $st { lappend ctl "alter e[string tolower [dict get $s id]_$p] gain = $v" }
         if {$k < [llength $states]} {
-            lappend plan [list $k [dict get $s id] [dict get $s name] [dict get $s kind] $st \
-                [expr {[eval_function [dict get $s fn] $st] ^ [dict get $s inv]}]]
+            dict for {o i} [dict get $s vidx] {
+                lappend plan [list $k [dict get $s id] [dict get $s name] [dict get $s kind] $st \
+                    [expr {[eval_function [function_output [dict get $s fn] $o] $st] ^ [dict get $s inv]}] $i $o]
+            }
         }
     }
     set data [file join $out vmin_$k.data]
@@ -168,8 +175,7 @@ set pass [dict create]
 set worst [dict create]
 if {![llength $fails]} {
     foreach p $plan {
-        lassign $p k id name kind st want
-        set i [expr {[string range $id 1 end] - 1}]
+        lassign $p k id name kind st want i o
         foreach mv $grid {
             set v [lindex [dict get $rows $k $mv] $i]
             set vdd [expr {$mv / 1000.0}]
@@ -178,7 +184,7 @@ if {![llength $fails]} {
             if {!$ok} {
                 dict set pass $name $mv 0
                 # the first state that fails at that supply, for the report
-                if {![dict exists $worst $name $mv]} { dict set worst $name $mv "[ils_state_label $st] gives [format %.3f $v] V" }
+                if {![dict exists $worst $name $mv]} { dict set worst $name $mv "[ils_state_label $st] gives $o [format %.3f $v] V" }
             }
         }
     }
@@ -202,7 +208,7 @@ foreach s $subjects {
         fails_below $why]
     if {[dict get $s kind] eq "ours"} {
         lassign [ils_kit $name [dict get $s fn]] - kitsub
-        dict set res subject $name kit $kitsub
+        if {$kitsub ne ""} { dict set res subject $name kit $kitsub }
     }
 }
 dict set res fails $fails
@@ -212,6 +218,7 @@ set summary {}
 foreach cell $cells {
     if {![dict exists $res subject $cell]} continue
     set r [dict get $res subject $cell]
+    if {![dict exists $r kit]} { lappend summary [format "%s %d/-" [regsub {^ils_hd__} $cell {}] [dict get $r vmin_mv]]; continue }
     if {![dict exists $res subject [dict get $r kit]]} continue
     set k [dict get $res subject [dict get $r kit]]
     lappend summary [format "%s %d/%d" [regsub {^ils_hd__} $cell {}] [dict get $r vmin_mv] [dict get $k vmin_mv]]

@@ -4,7 +4,7 @@
 # Each check's last line is its result (a count or a time).
 for design in $(ls flow/*/config.mk | sed 's|flow/\(.*\)/config.mk|\1|'); do
   run "block_flow_$design"        checks/block_flow.sh "$BUILD" "$design"
-  for chk in netlist drc klayout lvs sta sim instances report; do
+  for chk in netlist drc klayout lvs lvs_cdl sta sim instances report; do
     run "block_${chk}_$design" checks/block_check.sh "$BUILD" "$chk" "$design"
   done
 done

@@ -225,7 +225,11 @@ lassign [unmet::evaluate [unmet::load_targets $f] {since "" manifest {}}] r s
 check "unmeasured: always a row" {[llength $r] == 1 && [lindex $r 0 3] eq "not measured (w)"}
 
 # --- against the kit network (cells with no kit counterpart, issue 14)
-lassign [write_case targets_kitnet.tcl] rc msg md rows
+# the case's kit networks are measured/kitnet_case.tsv (not the default
+# REPORTS/kitnet.tsv: with it, unm_inv would leave the cases above, whose
+# targets are against its kit cell)
+set kn [file join $m kitnet_case.tsv]
+lassign [write_case targets_kitnet.tcl --kitnet $kn] rc msg md rows
 check "kitnet met: write exits 0" {$rc == 0}
 check "kitnet met: 0 of 6 measured" {[string match "unmet: 0 figures not yet met of 6 measured, 6 targets*" $msg]}
 check "kitnet met: no row" {[llength $rows] == 0}
@@ -237,7 +241,7 @@ set text [unmet::read_file [file join $case targets_kitnet.tcl]]
 set h [open $kt w]; puts -nonewline $h [string map {"cmp le bound 0.7 unit x" "cmp le bound 0.5 unit x"} $text]; close $h
 set st [catch {exec tclsh [file join $root scripts unmet.tcl] write --targets $kt \
     --manifest [file join $case manifest.tcl] --build $m --reports $m --kit-lef [file join $m kit.lef] \
-    --char [file join $m views characterisation.tsv] --out [file join $tmp unmet.md] --rows [file join $tmp rows.tsv]} msg]
+    --char [file join $m views characterisation.tsv] --kitnet $kn --out [file join $tmp unmet.md] --rows [file join $tmp rows.tsv]} msg]
 set rows [unmet::read_rows [file join $tmp rows.tsv]]
 check "kitnet unreachable: one row, the area of unm_inv" {$st == 0 && [llength $rows] == 1 &&
     [lindex $rows 0 0] eq "kitnet_area_standard" && [lindex $rows 0 1] eq "unm_inv" && [lindex $rows 0 2] eq "<= 0.5x"}
@@ -245,17 +249,22 @@ check "kitnet unreachable: measured against the network" {[lindex $rows 0 3] eq 
 set log [ci_log kitnet {--ci-seconds 100 --cores 2} "14 passed, 0 failed"]
 lassign [release_check $log 0] st out
 check "kitnet unreachable: release refuses with the row" {$st == 1 && [string first "kitnet_area_standard unm_inv: 0.600x" $out] >= 0}
+# a cell with a kit network is not measured against a kit cell (it has no
+# kit cell of its function): the targets against the kit cell leave it out
+lassign [write_case targets_unreachable.tcl --kitnet $kn] rc msg md rows
+check "kit network: no leak_tt_standard row for unm_inv, not checked" {[llength [row_of $rows leak_tt_standard]] == 0 &&
+    [regexp {\| leak_tt_standard \| [^\n]* \| 0 \| 0 \|} $md] && [regexp {\| width_standard \| [^\n]* \| 0 \| 0 \|} $md]}
 # no kit network table, or one older than the run: every target a row
 lassign [write_case targets_kitnet.tcl --kitnet [file join $tmp no_kitnet.tsv]] rc msg md rows
 check "no kitnet.tsv: six not-measured rows" {$rc == 0 && [llength $rows] == 6 &&
     [llength [lsearch -all -glob -index 3 $rows "not measured (*no_kitnet.tsv absent)"]] == 6 &&
     [lindex $rows 0 1] eq "every standard cell without a kit counterpart"}
-lassign [write_case targets_kitnet.tcl --since [expr {[clock seconds] + 3600}]] rc msg md rows
+lassign [write_case targets_kitnet.tcl --kitnet $kn --since [expr {[clock seconds] + 3600}]] rc msg md rows
 check "stale kitnet.tsv: six not-measured rows" {[llength $rows] == 6 &&
     [llength [lsearch -all -glob -index 3 $rows "not measured (*not written by this make test)"]] == 6}
 # our leakage bench without unm_inv: its two leakage targets not measured
 set kd [file join $tmp kitnet_case]; file delete -force $kd; file mkdir $kd
-file copy [file join $m kitnet.tsv] [file join $m bench.tsv] $kd
+file copy $kn [file join $kd kitnet.tsv]; file copy [file join $m bench.tsv] $kd
 set h [open [file join $kd leakage.csv] w]
 puts -nonewline $h [join [lsearch -all -inline -not [split [unmet::read_file [file join $m leakage.csv]] \n] {unm_inv,*}] \n]; close $h
 lassign [write_case targets_kitnet.tcl --reports $kd] rc msg md rows
@@ -271,14 +280,14 @@ check "states differ: not measured" {[llength $rows] == 1 && [lindex $rows 0 0] 
     [string match "not measured (2 tt states in *, 3 in *)" [lindex $rows 0 3]]}
 # a malformed table fails loud
 set h [open [file join $kd kitnet.tsv] w]
-puts -nonewline $h [string map {5.0000e-12 x} [unmet::read_file [file join $m kitnet.tsv]]]; close $h
+puts -nonewline $h [string map {5.0000e-12 x} [unmet::read_file $kn]]; close $h
 lassign [write_case targets_kitnet.tcl --reports $kd] rc msg md rows
 check "malformed kitnet.tsv: error naming the value" {$rc != 0 && [string match "*unm_inv leakage_A 'x' is not a number*" $msg]}
 
 # --- the library's own targets
 set lib [unmet::load_targets [file join $root cells targets.tcl]]
 set kinds [lsort -unique [lmap t [dict values $lib] {dict get $t measure kind}]]
-check "library targets: every measure kind used" {$kinds eq [lsort {leakage width_vs_kit area_vs_kit sites char_error bench ci_time drive_vs_kit area_vs_kitnet leakage_vs_kitnet vmin}]}
+check "library targets: every measure kind used" {$kinds eq [lsort {leakage width_vs_kit area_vs_kit sites char_error bench ci_time drive_vs_kit area_vs_kitnet leakage_vs_kitnet vmin pin_access}]}
 check "library targets: vmin_lp measured, bound 25 mV" {[dict get $lib vmin_lp measure] eq {kind vmin cells lp} && [dict get $lib vmin_lp bound] == 25}
 check "library targets: each names its issue" {[llength [lmap t [dict values $lib] {if {[regexp {issue[s]? [0-9]} [dict get $t source]]} {set t} else continue}]] == [dict size $lib]}
 check "library targets: leakage at tt and ss, standard and lp" {[dict exists $lib leak_tt_standard] && [dict exists $lib leak_ss_standard] &&
@@ -291,4 +300,27 @@ check "library targets: leakage against the kit network at tt and ss, standard a
 check "library targets: ci_time is 60 minutes on 2 cores" {[dict get $lib ci_time bound] == 3600 && [dict get $lib ci_time measure cores] == 2}
 
 file delete -force $tmp
+# --- pin access (checks/views_pin_access.sh's table): a pin without access
+# is a row, a cell missing from the table is "not measured"
+set pb [file join $tmp pa_build]
+file mkdir [file join $pb views]
+set h [open [file join $pb views pin_access.tsv] w]
+puts $h "cell\tpins_without_access\tdetail\nc_ok\t0\t(2 signal pins)\nc_bad\t1\tNo access point for u0/B"
+close $h
+set f [file join $tmp pa.tcl]; set h [open $f w]
+puts $h {target pa { figure "p" measure {kind pin_access} cmp le bound 0 unit " pins" source "s" report "r" }}
+close $h
+lassign [unmet::evaluate [unmet::load_targets $f] [dict create since "" build $pb manifest {c_ok {} c_bad {} c_none {}}]] r s
+check "pin access: the bad cell and the unmeasured one are rows" {[llength $r] == 2 &&
+    [lindex $r 0 1] eq "c_bad" && [string match "1 pin without access (No access point for u0/B)" [lindex $r 0 3]] &&
+    [lindex $r 1 1] eq "c_none" && [string match "not measured (no row in *)" [lindex $r 1 3]]}
+# --- a kit cell leaking nothing in its netlist (conb_1): no ratio, a row
+set lc [file join $tmp zero.csv]; set h [open $lc w]
+puts $h "cell,state,corner,leakage_A,vpb_share,kit_cell,kit_leakage_A\nt_hi,,tt,1e-18,,sky130_fd_sc_hd__conb_1,0.0000e+00"
+close $h
+set f [file join $tmp lz.tcl]; set h [open $f w]
+puts $h {target lz { figure "l" measure {kind leakage corner tt cells standard reference kit_leakage_A} cmp le bound 0.5 unit x source "s" report "r" }}
+close $h
+lassign [unmet::evaluate [unmet::load_targets $f] [dict create since "" leakage $lc manifest {t_hi {kit conb_1}}]] r s
+check "zero kit reference: a not-measured row, no error" {[llength $r] == 1 && [string match "not measured (the reference leaks 0 pA*" [lindex $r 0 3]]}
 unit_done "unit unmet"

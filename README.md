@@ -71,7 +71,10 @@ files.
    its right, more breaks but no rail slot wanted by two gates' contacts.
    `exhaustive_order` is an exact branch and bound over every ordering,
    pairing and orientation, for cells of up to 16 devices (the Euler
-   report checks ilsynth's order against it). `order_variants` lists the
+   report checks ilsynth's order against it); `cell_order` takes it
+   instead of the stage order where it has fewer breaks (ha_1: the COUT
+   inverter ahead of the NAND2 that drives it, 1 break instead of 3).
+   `order_variants` lists the
    other orders with equally few breaks (permutations of up to 7 columns,
    skipping any sequence whose best-oriented rows already have too many
    breaks).
@@ -227,8 +230,25 @@ one of them.
   ils_hd instance).
 - `lib/ils_hd.v`: behavioural models from the declared functions, with
   specify delays from the tt Liberty (0.05 ns slew, 5 fF load).
+- `lib/ils_hd.cdl`: every cell's schematic netlist (the xschem netlist the
+  cell is built and LVS-checked against; an lp variant's with its long L)
+  in one file, in the conventions of the kit's `sky130_fd_sc_hd.cdl`:
+  `.SUBCKT`/`.ENDS NAME`, `*.PININFO` (inputs and supplies `I`, outputs
+  `O`), transistors as `M` devices named by the kit's models (`nfet_01v8`,
+  `pfet_01v8_hvt`) with `m w l mult` in um (`scripts/cdl.tcl`).
 
-`make views` regenerates LEF and Liberty from `build/`; `make test` fails if
+Multi-output cells (ha_1) get every input-to-output arc in the Liberty,
+each with its `timing_sense` (`non_unate` where an input moves the output
+both ways, as A and B do SUM; the table is the worse of the two senses),
+a `function` per output, internal power per arc and leakage per input
+state; the Verilog model has an `assign` and specify paths per output.
+Tie cells get `function : "1"` (or `"0"`), no arcs (so no
+`max_capacitance`: no transition table bounds it), one leakage state and
+no specify block. The LEF gives a signal pin on met1 where its net climbs
+onto a met1 strap (ha_1's A and SUM), as Magic's `lef write -toplayer` and
+the kit's own fa_1 do; the li1 under it goes to OBS.
+
+`make views` regenerates LEF, Liberty and CDL from `build/`; `make test` fails if
 the committed files differ from the regenerated ones. The three corners run
 in parallel, one ngspice session each; `make views CHAR_SESSIONS=4` deals
 each corner's cells over four sessions run at once (the same tables, 38 s
@@ -247,9 +267,13 @@ the time per cell, corner and arc.
 - `reports/euler.csv`: the breaks ilsynth finds against the exhaustive
   minimum, for every schematic in `cells/`.
 - Bad input (`tests/cases/`): a missing schematic, an lvt nfet, a resistor,
-  a floating net, a port missing from the declared function, and a cell over
-  a width limit. Each must give a one-line error, a non-zero exit and no
-  partial cell. A good NAND2 goes through the same harness as a control.
+  a floating net, a port missing from the declared function, a cell over
+  a width limit, a half adder declared with two outputs but drawn with one,
+  a half adder whose internal node Cb is driven by nothing (its NAND2 drawn
+  onto another net), and a tie cell whose output is wired to its rail (the
+  netlist then merges them: `check_cell` finds the rail reaching no device).
+  Each must give a one-line error, a non-zero exit and no partial cell. A
+  good NAND2 goes through the same harness as a control.
 - `reports/cells.md`: sites, area, devices, breaks, DRC and LVS for each
   cell, next to the nearest kit cell.
 - `reports/kitnet.md`: the kit-cell network of each cell with no kit
@@ -278,7 +302,16 @@ the time per cell, corner and arc.
   timing, energy and pin capacitance at three corners next to the kit
   cell's, and the lp trade.
 - LEF (`lib/ils_hd.lef`): it must equal the regenerated file, agree with
-  Magic's `lef write`, and read in OpenROAD without a warning.
+  Magic's `lef write`, and read in OpenROAD without a warning. OpenROAD's
+  `pin_access` (what ORFS's global route runs first) on each cell alone
+  finds an access point on every signal pin, the kit's fa_1 and inv_1 as
+  controls (`checks/views_pin_access.sh`); a cell without one is a row of
+  `reports/unmet.md` (target `pin_access`). ha_1's first layout (11 sites,
+  3 breaks) had none for B: the router had run met1 straps on the hd
+  tracks either side of its li1 pad (A's and an internal net's), whose mcon
+  pads left no room for a via's met1 pad, and ORFS's global route stopped
+  with DRT-0073.
+- CDL (`lib/ils_hd.cdl`): it must equal the regenerated file.
 - Originality: every cell is XORed against the same-width kit cells
   (`reports/originality.md`).
 - Fault campaign (`make faults`, `reports/faults.md`): nine damaged copies,
@@ -291,17 +324,35 @@ the time per cell, corner and arc.
   (one ngspice session per corner, corners in parallel) and must equal the
   committed `lib/*.lib`; Yosys and OpenSTA read each one, and OpenSTA times
   a path through every cell; one arc per cell re-simulated between grid
-  points must agree with the table within 10 %; the kit's own inv_1 and
-  maj3_1 go through the same characteriser (`reports/characterisation.md`);
+  points must agree with the table within 10 %; the kit's own inv_1,
+  maj3_1 and fa_1 (two outputs; the kit's two timing groups of a
+  non-unate arc compared as their worse, as ours is written) go through
+  the same characteriser (`reports/characterisation.md`, which also says
+  where the points over 20 % sit and why);
   three malformed inputs must fail with a one-line error and no Liberty.
 - The routed blocks (`tests/checks/50_block.sh`, also `make block`, or
   `make block-DESIGN`): every ORFS design `flow/DESIGN/config.mk` runs
   sky130hd to 6_final.gds; Magic drc(full), the kit KLayout deck, netgen
-  LVS against the cells' xschem netlists, OpenSTA with the routed SPEF,
+  LVS against the cells' xschem netlists and again against the CDL the
+  design gives ORFS (`CDL_FILE`: the kit's CDL with `lib/ils_hd.cdl`
+  appended) as the only reference, kit cells and ours (netgen reads the
+  kit's transistors as the subcircuits Magic extracts, so each CDL `M`
+  device is read as its `sky130_fd_pr__` subcircuit; a CDL with one gate
+  moved fails it), OpenSTA with the routed SPEF,
   Icarus over every input vector of the design's `tb.v`, and the
   hand-written ils_hd instances (`instances.txt`) in the routed netlist
   (`reports/block_DESIGN.md`, whose description is `flow/DESIGN/about.md`).
-  `flow/ils_adder8`: an 8-bit adder whose carry chain is ils_hd cells;
+  `flow/ils_adder8`: an 8-bit adder whose carry chain is ils_hd cells:
+  bit 0 is a half adder (ha_1: generate A&B and propagate A^B) into
+  tw211_1 (c1 = g | p&cin), and g6, p6 are two maj3_1 with their third
+  input tied by tielo_1 and tiehi_1 (MAJ(a, b, 0) = a&b, MAJ(a, b, 1) =
+  a|b). Every ils_hd instance is dont_touch but one, for repair_design
+  only: u_nc5, the inverter that takes the lp cell u_c5's weak output
+  (c5_n). With ha_1 in bit 0, global placement put the two 37 um apart
+  (c5_n's slew 1.53 ns over the 1.5 ns limit) and the dont_touch load pin
+  forbade the buffer that repairs it (RSZ-3006); the resizer now inserts
+  one kit buffer there (`hook_pre_resize.tcl`, `hook_post_resize.tcl`),
+  and the instances check still finds every hand-written cell unchanged;
   `flow/ils_vote`: voting over five sensor flags with the release-2
   threshold cells and the x2/x4 drives, beside synthesised kit logic.
   Both share the dont_touch and padding hooks of `flow/common`.
@@ -333,6 +384,23 @@ Today's networks: th2of4 `a211oi_1 x2 + nor2_1` and th3of4
 `o211ai_1 x2 + nand2_1`, 15 sites each; maj5 `a222oi_1 + nor2_1 x2 +
 o22a_1`, 21 sites. The targets (area at most 0.7x the network, and leakage against
 it) are `kitnet_*` in `cells/targets.tcl`.
+
+## Using ils_hd in an ORFS sky130hd design
+The lines flow/ils_adder8/config.mk uses (`ILS_HD` is this repository,
+after `make` and with the committed `lib/`):
+
+    export ADDITIONAL_LEFS = $(ILS_HD)/lib/ils_hd.lef
+    export ADDITIONAL_LIBS = $(ILS_HD)/lib/ils_hd__tt_025C_1v80.lib
+    export ADDITIONAL_GDS  = $(ILS_HD)/build/gds/ils_hd.gds
+    # LVS: ORFS reads one CDL; the kit's with ours appended (the platform's
+    # config.mk is read after yours, hence override)
+    override export CDL_FILE = $(ILS_HD)/build/block/sky130hd_ils_hd.cdl
+
+where `build/block/sky130hd_ils_hd.cdl` is
+`cat $(PLATFORM_DIR)/cdl/sky130hd.cdl lib/ils_hd.cdl` (checks/block_flow.sh
+writes it before the flow). Add `DONT_USE_CELLS` for the ils_hd cells you
+instantiate by hand if synthesis must not pick them, and give them their
+own `cell_footprint` (the Liberty does: `ils_ha`, `ils_tiehi`, ...).
 
 ## Figures not yet met and releases
 Every figure the library is meant to reach is declared once, with the issue
@@ -500,3 +568,36 @@ from their contacts).
   the cells), no lp variants for the release-2 threshold cells, and no
   width sweep (widths are the schematic's). The lp targets stay in
   `reports/unmet.md`.
+
+## Status (release-2 views: issue 16's multi-output and tie support, issue 14's ha_1 and ties)
+- `ils_hd__ha_1` (A B -> COUT SUM, 14 devices): a NAND2 (A, B -> Cb) and an
+  inverter (Cb -> COUT); an OAI21 ((A + B)·Cb -> Sb) and an inverter
+  (Sb -> SUM), i.e. SUM = [A + B - 2·COUT >= 1], a threshold gate of
+  weights 1, 1, -2 on A, B and the carry. 12 sites (kit ha_1: 10), 1
+  diffusion break (the exhaustive minimum), li1 and met1 straps, every pin
+  reachable by the block router. Leakage at tt about 4.8 pA (kit ha_1's
+  netlist 4.9 pA), at ss about 9 pA (kit 4.0 pA: junction leakage of the
+  extracted layout, which the kit's netlist has none of). tt Liberty at
+  0.05 ns and 5 fF: A->COUT 164/190 ps (rise/fall), A->SUM 316/290 ps
+  (non-unate, the worse of both senses; the kit's 286/301 ps),
+  `reports/datasheets/ils_hd__ha_1.md`.
+- `ils_hd__tiehi_1`, `ils_hd__tielo_1` (2 devices, 3 sites like the kit's
+  conb_1): a diode-connected device holds the gate net of the output device
+  off (tiehi: an nfet holds N low, a pfet with gate N drives HI; tielo the
+  mirror), so the output is never wired to a rail. DC test at tt and ss and
+  at 0.60 V: the output sits on its rail (within 10 %, measured 0 mV off).
+  No path between the rails: leakage below the bench's 1 fA abstol (the
+  kit's conb_1 is two poly resistors, 0 A in its netlist: no ratio, a
+  "not measured" row in `reports/unmet.md`).
+- Every stage after layout takes them: the simulation bench (both outputs
+  in every state, 6 arcs of ha_1, the ties' DC test), the Liberty at three
+  corners, the Verilog with specify (Icarus truth table, Yosys), LEF, CDL,
+  datasheets, the function checks, the kit map (conb_1's unused pin), the
+  block (ha_1 at bit 0, both ties on two maj3_1 used as AND and OR), and
+  three bad-input cases.
+- Not reached (rows of `reports/unmet.md`): ha_1 is 12 sites, over issue
+  14's 10 and the kit's 10 (an 11-site layout with 3 breaks existed but
+  blocked pin B); its ss leakage is 2.3x the kit netlist's; the ties have
+  no leakage ratio; the characteriser's accuracy on the kit's cells (now
+  inv_1, maj3_1 and fa_1) stays over issue 16's 5 % mean and 20 % worst,
+  with the worst points explained in `reports/characterisation.md`.

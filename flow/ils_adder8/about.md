@@ -1,6 +1,8 @@
 Design: `flow/ils_adder8/`: an 8-bit ripple-carry adder with carry-in
-whose carry chain is hand-written from ils_hd cells (instances.txt);
-sum bits are synthesised from kit cells.  The testbench (`tb.v`) applies
+whose carry chain is hand-written from ils_hd cells (instances.txt): bit 0
+from a half adder (ha_1: generate and XOR propagate) and tw211_1, g6 and p6
+from two maj3_1 with their third input tied by tielo_1 and tiehi_1 (AND
+and OR); sum bits are synthesised from kit cells.  The testbench (`tb.v`) applies
 every a, b and cin (2^17 vectors), 11111111 + 00000001 first.
 
 Notes:
