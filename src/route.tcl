@@ -132,7 +132,13 @@ proc route_search {grid tree targets net n {jumpers {}} {poly {}} {costs {}} {fr
     set d 0
     set maxd 0
     while {$d <= $maxd} {
-        if {![dict exists $buckets $d]} { incr d; continue }
+        if {![dict exists $buckets $d]} {
+            # negotiation costs run into thousands: jump to the next
+            # filled bucket instead of stepping through the empty ones
+            if {![dict size $buckets]} break
+            set d [tcl::mathfunc::min {*}[dict keys $buckets]]
+            continue
+        }
         set queue [dict get $buckets $d]
         dict unset buckets $d
         foreach key $queue {
