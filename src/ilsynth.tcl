@@ -80,7 +80,7 @@ proc place_and_route {cell order max_sites {budget 0}} {
             # one layout, two candidates: li1 only, and with met1 straps
             foreach met1 {0 1} {
                 lappend cands [list [dict get $place sites] $met1 $jumpers [llength $spread] $score $t [incr i] \
-                    [dict replace $place met1 $met1] $variant $negotiate]
+                    [dict replace $place met1 $met1] $variant $negotiate $try]
             }
         }
         budget_check $deadline "$name: place: over the budget of $budget s while laying out [llength $cands] placements (narrowest [expr {[llength $cands] ? [lindex [lsort -integer -index 0 $cands] 0 0] : "-"}] sites)"
@@ -98,9 +98,36 @@ proc place_and_route {cell order max_sites {budget 0}} {
     set bywidth {}
     foreach c $cands { dict lappend bywidth [lindex $c 0] $c }
     set widths [lsort -integer [dict keys $bywidth]]
-    set ctx [dict create tried {} why $why t_place [expr {[clock microseconds] - $t0}] t_route 0 \
-        name $name budget $budget total [llength $cands] narrowest [lindex $widths 0]]
-    set r [pnr_try [pnr_class [dict get $bywidth [lindex $widths 0]] $per_width $per_probe] $cell $deadline ctx]
+    set ctx [dict create tried {} stuck {} why $why t_place [expr {[clock microseconds] - $t0}] t_route 0 \
+        name $name budget $budget total [llength $cands] narrowest [lindex $widths 0] next $i]
+    # at the narrowest width only the first per_probe li1-only candidates
+    # negotiate (the costly part of a failure); the others route greedily
+    set first {}; set n1 0
+    foreach c [pnr_class [dict get $bywidth [lindex $widths 0]] $per_width $per_probe] {
+        if {![lindex $c 1] && [incr n1] > $per_probe} { lset c 9 0 }
+        lappend first $c
+    }
+    set r [pnr_try $first $cell $deadline ctx]
+    if {$r eq ""} {
+        # rip-up and widen the narrowest placement that came closest
+        set r [pnr_widen [pnr_seed $first $ctx] $cell $max_sites $deadline ctx]
+        if {$r ne ""} {
+            # a narrower one among the other unwidened placements (other
+            # orders and tries), by bisection over their widths
+            set wide [dict get [lindex $r 0] sites]
+            set plain {}
+            foreach c $cands {
+                if {[lindex $c 0] < $wide && [lindex $c 9]} { dict lappend plain [lindex $c 0] $c }
+            }
+            set pw [lsort -integer [dict keys $plain]]
+            set lo -1; set hi [llength $pw]
+            while {$hi - $lo > 1} {
+                set mid [expr {($lo + $hi) / 2}]
+                set m [pnr_try [pnr_class [dict get $plain [lindex $pw $mid]] $per_probe] $cell $deadline ctx]
+                if {$m ne ""} { set r $m; set hi $mid } else { set lo $mid }
+            }
+        }
+    }
     if {$r eq "" && [llength $widths] > 1} {
         set lo 0; set hi [expr {[llength $widths] - 1}]
         set best [pnr_try [pnr_class [dict get $bywidth [lindex $widths $hi]] $per_probe] $cell $deadline ctx]
@@ -135,6 +162,62 @@ proc pnr_class {cands cap {cap_m1 ""}} {
     return $out
 }
 
+# The seed of rip-up and widen: of the candidates CANDS that were
+# negotiated and failed, the one whose best round came closest (fewest
+# conflict nodes, a net left unrouted counting as ten), "" if none.
+proc pnr_seed {cands ctx} {
+    set seed ""
+    foreach c $cands {
+        set i [lindex $c 6]
+        if {![dict exists $ctx stuck $i] || [lindex $c 2] || [lindex $c 3]} continue
+        set st [dict get $ctx stuck $i]
+        set left [expr {[llength [dict get $st conflicts]] + 10 * [llength [dict get $st unrouted]]}]
+        if {$seed eq "" || $left < $fewest} { set seed $c; set fewest $left }
+    }
+    return $seed
+}
+
+# Rip-up and widen: where the failed negotiation of a placement got stuck
+# (its best round's conflict nodes and unrouted nets), the column
+# boundaries beside them are widened (boundary_load); the boundaries
+# carrying at least a third of the largest load widen by widen_step nodes
+# (at most widen_max each), and the placement is routed again; repeated,
+# widening where conflicts remain, until it routes or no boundary can
+# widen.  Only where routes need room: not every boundary.  Returns {place
+# routed variant} or "".
+set ::widen_step 1
+set ::widen_max 4
+proc pnr_widen {seed cell max_sites deadline ctxVar} {
+    upvar 1 $ctxVar ctx
+    if {$seed eq ""} { return "" }
+    lassign $seed - met1 - - score t i place variant - try
+    lassign $try - - shift short fine
+    set stuck [dict get $ctx stuck $i]
+    set nb [expr {[llength [dict get $place gate_ks]] - 1}]
+    if {$nb < 1} { return "" }
+    set spread [lrepeat $nb 0]
+    while {1} {
+        set load [boundary_load $place $stuck]
+        set top [tcl::mathfunc::max 0 {*}$load]
+        set grown 0
+        for {set b 0} {$b < $nb} {incr b} {
+            set l [lindex $load $b]
+            if {$l > 0 && 3 * $l >= $top && [lindex $spread $b] < $::widen_max} {
+                lset spread $b [expr {min($::widen_max, [lindex $spread $b] + $::widen_step)}]
+                set grown 1
+            }
+        }
+        if {!$grown} { return "" }
+        set place [dict replace [place_geometry $cell $variant $spread 0 $shift $short $fine] met1 $met1]
+        if {$max_sites > 0 && [dict get $place sites] > $max_sites} { return "" }
+        set i [dict incr ctx next]
+        set r [pnr_try [list [list [dict get $place sites] $met1 0 $nb $score $t $i $place $variant 1 $try]] $cell $deadline ctx]
+        if {$r ne ""} { return $r }
+        if {![dict exists $ctx stuck $i]} { return "" }
+        set stuck [dict get $ctx stuck $i]
+    }
+}
+
 # Route candidates in turn; the first that routes gives {place routed
 # variant}, none "".  CTXVAR: the search's record (candidates tried, the
 # last reason, seconds placing and routing), updated here.
@@ -151,7 +234,11 @@ proc pnr_try {cands cell deadline ctxVar} {
         dict set ctx t_place [expr {[dict get $ctx t_place] + $t1 - $t0}]
         dict set ctx t_route [expr {[dict get $ctx t_route] + [clock microseconds] - $t1}]
         if {!$rc} { return [list $place $routed $variant] }
-        if {[dict get $opts -errorcode] eq {ILSYNTH BUDGET}} {
+        set code [dict get $opts -errorcode]
+        if {[lrange $code 0 1] eq {ILSYNTH UNROUTED} && [lindex $code 2] ne ""} {
+            dict set ctx stuck $i [lindex $code 2]
+        }
+        if {$code eq {ILSYNTH BUDGET}} {
             error "[dict get $ctx name]: route: over the budget of [dict get $ctx budget] s, no placement routed ([expr {[dict size [dict get $ctx tried]] - 1}] of [dict get $ctx total] tried, narrowest [dict get $ctx narrowest] sites)"
         }
         dict set ctx why $routed

@@ -364,7 +364,7 @@ proc place_geometry {cell order {spread {}} {jumpers 0} {shift 0} {short 0} {fin
 
     set place [dict create name $name sites $sites width $width nodes $nodes xs $xs shift $shift shortened $shortened \
         diff $diff fets $fets gates $gates contacts $contacts spread $spread jumpers $jks \
-        ys $::tech::row_ys fine $fine]
+        ys $::tech::row_ys fine $fine gate_ks [lmap pc $cols {dict get $pc gate}]]
     # gate poly as drawn (jogs included), for the poly.2 checks of pads
     dict set place gates [lmap g $gates {dict replace $g poly [gate_poly_rects $place $g]}]
     # 4. gate groups: neighbouring columns of one gate net share a poly bar
@@ -763,4 +763,43 @@ proc pads_compatible {k1 y1 net1 k2 y2 net2} {
     # the other pad against this gate's plain poly column is always clear at
     # one site; only pad-to-pad needs checking
     return [expr {[rect_gap $a $b] >= [tech::r poly.2] - 1e-9}]
+}
+
+# How much the routing of a placement got stuck beside each column
+# boundary (boundary b lies between the gates of columns b and b+1): a list
+# of weights, one per boundary.  STUCK is route_negotiate's {conflicts KEYS
+# unrouted NETS}: a conflict node ("k,j", on met1 "k,j,m", an mcon "k,j,v")
+# counts for the boundaries whose gates enclose its x node k (both of them
+# on a gate); a net left without a route counts unrouted_weight for the
+# boundaries beside each of its terminals.
+proc boundary_load {place stuck} {
+    set gks [dict get $place gate_ks]
+    set nb [expr {[llength $gks] - 1}]
+    if {$nb < 1} { return {} }
+    set load [lrepeat $nb 0]
+    set ks [lmap key [dict get $stuck conflicts] {lindex [split $key ,] 0}]
+    foreach net [dict get $stuck unrouted] {
+        set tks {}
+        foreach c [dict get $place contacts] { if {[dict get $c net] eq $net} { lappend tks [dict get $c k] } }
+        foreach g [dict get $place groups] { if {[dict get $g net] eq $net} { lappend tks {*}[dict get $g ks] } }
+        foreach k $tks { lappend ks {*}[lrepeat $::unrouted_weight $k] }
+    }
+    foreach k $ks {
+        foreach b [boundaries_at $gks $k] { lset load $b [expr {[lindex $load $b] + 1}] }
+    }
+    return $load
+}
+set ::unrouted_weight 4
+
+# The boundaries beside x node k: between the gates that enclose it, both
+# on a gate, the first or last one past the outer gates.
+proc boundaries_at {gks k} {
+    set nb [expr {[llength $gks] - 1}]
+    if {$k <= [lindex $gks 0]} { return [expr {$nb > 0 ? 0 : {}}] }
+    if {$k >= [lindex $gks end]} { return [expr {$nb > 0 ? $nb - 1 : {}}] }
+    set out {}
+    for {set b 0} {$b < $nb} {incr b} {
+        if {$k >= [lindex $gks $b] && $k <= [lindex $gks [expr {$b + 1}]]} { lappend out $b }
+    }
+    return $out
 }

@@ -59,9 +59,19 @@ proc route_pad_fits {grid n net cand chosen} {
         if {![route_free $grid {*}$nd $net $n]} { return 0 }
     }
     foreach {kk nn yy nt kss bb} $chosen {
-        if {[rect_gap $bar $bb] < [tech::r poly.2] - 1e-9} { return 0 }
+        if {[bars_clash $bar $bb]} { return 0 }
     }
     return 1
+}
+
+# Do two poly contact bars come within poly.2?  Memoised: the router asks
+# about the same pairs of candidate pads many times.
+proc bars_clash {a b} {
+    set key "$a|$b"
+    if {![info exists ::bars_clash_memo($key)]} {
+        set ::bars_clash_memo($key) [expr {[rect_gap $a $b] < [tech::r poly.2] - 1e-9}]
+    }
+    return $::bars_clash_memo($key)
 }
 
 # The grid: dict key "k,j" -> net.  Returns "" if the fixed shapes clash.
@@ -169,22 +179,29 @@ proc route_search {grid tree targets net n {jumpers {}} {poly {}} {costs {}} {fr
                     && [tech::inner_row $j 3] && [route_via_free $grid $k $j $net $n]} {
                     lappend moves "$k,$j,p"
                 }
-                if {$m1 ne "" && $layer eq "" && $j in $m1rows && [route_m1_free $m1 $k $j $net $n]
-                    && [route_mcon_free $m1 $k $j "" $net]} {
-                    lappend moves "$k,$j,m"
+                if {$m1 ne "" && $j in $m1rows} {
+                    # up through an mcon (met1 and mcon freedom memoised
+                    # like li1's: the met1 state too is fixed during a search)
+                    if {![dict exists $free $k,$j,m]} { dict set free $k,$j,m [route_m1_free $m1 $k $j $net $n] }
+                    if {![dict exists $free $k,$j,u]} { dict set free $k,$j,u [route_mcon_free $m1 $k $j "" $net] }
+                    if {[dict get $free $k,$j,m] && [dict get $free $k,$j,u]} { lappend moves "$k,$j,m" }
                 }
             }
             if {$layer eq "m" && $m1 ne ""} {
                 foreach dk {1 -1} {
                     set k2 [expr {$k + $dk}]
-                    if {[route_m1_free $m1 $k2 $j $net $n]} { lappend moves "$k2,$j,m" }
+                    if {![dict exists $free $k2,$j,m]} { dict set free $k2,$j,m [route_m1_free $m1 $k2 $j $net $n] }
+                    if {[dict get $free $k2,$j,m]} { lappend moves "$k2,$j,m" }
                 }
                 # down through an mcon: ct.2 from every mcon, including the
                 # one this strap was entered by
                 set up ""
                 for {set b $key} {$b ne "" && [string match *,m $b]} {set b [dict get $prev $b]} { set up $b }
                 set upk [expr {$up ne "" && [dict get $prev $up] ne "" ? [lindex [split $up ,] 0] : ""}]
-                if {[route_free $grid $k $j $net $n] && [route_mcon_free $m1 $k $j $upk $net]} { lappend moves "$k,$j" }
+                if {![dict exists $free $k,$j]} { dict set free $k,$j [route_free $grid $k $j $net $n] }
+                if {![dict exists $free $k,$j,u]} { dict set free $k,$j,u [route_mcon_free $m1 $k $j "" $net] }
+                if {[dict get $free $k,$j] && [dict get $free $k,$j,u]
+                    && ($upk eq "" || abs($upk - $k) > 2 || [route_mcons_apart $k $j $net $upk $j $net {}])} { lappend moves "$k,$j" }
             }
             foreach key2 $moves {
                 set nd [expr {$d + 1 + ([dict exists $costs $key2] ? [dict get $costs $key2] : 0)}]
@@ -661,15 +678,19 @@ proc route_cell {cell place {tries 60} {negotiate 1} {deadline 0}} {
         }
     }
     # then negotiation, on li1 alone (no poly jumpers)
+    set stuck ""
     if {$negotiate} {
         incr attempts
-        set result [route_negotiate $place $grid $terms $groups $nets $ports 40 $deadline]
+        set result [route_negotiate $place $grid $terms $groups $nets $ports 40 $deadline 16 stuck]
         if {$result ne ""} {
             lassign $result g jump pads
             return [dict create grid $g jump $jump pads $pads attempts $attempts negotiated 1]
         }
     }
-    error "[dict get $cell name]: cannot be routed on li1 in [dict get $place sites] sites ($attempts attempts)"
+    # the error code carries where the negotiation got stuck (rip-up and
+    # widen, place_and_route)
+    return -code error -errorcode [list ILSYNTH UNROUTED $stuck] \
+        "[dict get $cell name]: cannot be routed on li1 in [dict get $place sites] sites ($attempts attempts)"
 }
 
 # Negotiated routing (PathFinder style), for cells the greedy router above
@@ -679,7 +700,12 @@ proc route_cell {cell place {tries 60} {negotiate 1} {deadline 0}} {
 # are 8-neighbours.  Fixed shapes (rails, contact strips) stay hard
 # obstacles; gate groups pick a pad on the way, as in route_net; a port
 # also reaches a pin node.  Returns {grid jump pads} or "".
-proc route_negotiate {place grid terms groups nets ports {rounds 40} {deadline 0} {patience 16}} {
+proc route_negotiate {place grid terms groups nets ports {rounds 40} {deadline 0} {patience 16} {stuckVar ""}} {
+    # STUCKVAR: on failure, where its best round got stuck: {conflicts
+    # KEYS unrouted NETS}, the nodes of two nets too close and the nets
+    # with no route at all (what rip-up and widen widens beside)
+    if {$stuckVar ne ""} { upvar 1 $stuckVar stuck }
+    set stuck [dict create conflicts {} unrouted {}]
     set n [dict get $place nodes]
     set hist {}
     set routes {}    ;# net -> list of node keys
@@ -714,7 +740,7 @@ proc route_negotiate {place grid terms groups nets ports {rounds 40} {deadline 0
                         set clash 0
                         foreach g $flex {
                             foreach cand [dict get $g pads] {
-                                if {[rect_gap [lindex $cand 3] $bar] < [tech::r poly.2] - 1e-9} { set clash 1 }
+                                if {[bars_clash [lindex $cand 3] $bar]} { set clash 1 }
                             }
                         }
                         if {!$clash} continue
@@ -763,7 +789,7 @@ proc route_negotiate {place grid terms groups nets ports {rounds 40} {deadline 0
             lassign $pa na nodesa bara
             foreach pb $plist {
                 lassign $pb nb nodesb barb
-                if {$na eq $nb || [rect_gap $bara $barb] >= [tech::r poly.2] - 1e-9} continue
+                if {$na eq $nb || ![bars_clash $bara $barb]} continue
                 foreach nd $nodesa { dict set bad [route_node_key {*}$nd] 1 }
             }
         }
@@ -807,7 +833,11 @@ proc route_negotiate {place grid terms groups nets ports {rounds 40} {deadline 0
         # fallen for `patience` rounds: a placement that will not route
         # costs a few rounds, not all of them
         set left [expr {[dict size $bad] + 10 * ([llength $nets] - [dict size $routes])}]
-        if {$round == 0 || $left < $fewest} { set fewest $left; set since $round }
+        if {$round == 0 || $left < $fewest} {
+            set fewest $left; set since $round
+            set stuck [dict create conflicts [lsort [dict keys $bad]] \
+                unrouted [lmap net $nets {expr {[dict exists $routes $net] ? [continue] : $net}}]]
+        }
         if {$round - $since >= $patience} break
     }
     set g $grid
@@ -1018,7 +1048,7 @@ proc route_pad_clash_costs {groups others cost} {
             set bar [lindex $cand 3]
             set hit 0
             foreach {k nodes yc nt ks obar} $others {
-                if {[rect_gap $bar $obar] < [tech::r poly.2] - 1e-9} { set hit 1; break }
+                if {[bars_clash $bar $obar]} { set hit 1; break }
             }
             if {!$hit} continue
             foreach nd [lindex $cand 1] { dict set out [route_node_key {*}$nd] $cost }

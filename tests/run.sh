@@ -27,6 +27,7 @@ run unit_liberty_figures tclsh tests/unit/test_liberty_figures.tcl
 run unit_unmet tclsh tests/unit/test_unmet.tcl
 run unit_stages tclsh tests/unit/test_stages.tcl
 run unit_met1 tclsh tests/unit/test_met1.tcl
+run unit_widen tclsh tests/unit/test_widen.tcl
 
 echo "== per cell: Magic drc(full) between taps, extraction, netgen LVS"
 total=$(echo $CELLS | wc -w); i=0
