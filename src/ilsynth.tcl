@@ -94,6 +94,9 @@ proc place_and_route {cell order max_sites {budget 0}} {
     # rarely fail where a narrower placement of the cell routed).  Last,
     # every candidate not yet tried, in order.
     set per_width 8; set per_probe 2
+    # conflict nodes past which a width's other tries of a class are
+    # skipped (pnr_try), where rip-up and widen follows
+    set far 12
     if {![llength $cands]} { error "$name: cannot be placed and routed: $why" }
     set bywidth {}
     foreach c $cands { dict lappend bywidth [lindex $c 0] $c }
@@ -107,23 +110,26 @@ proc place_and_route {cell order max_sites {budget 0}} {
         if {![lindex $c 1] && [incr n1] > $per_probe} { lset c 9 0 }
         lappend first $c
     }
-    set r [pnr_try $first $cell $deadline ctx]
+    set r [pnr_try $first $cell $deadline ctx $far]
     if {$r eq ""} {
         # rip-up and widen the narrowest placement that came closest
         set r [pnr_widen [pnr_seed $first $ctx] $cell $max_sites $deadline ctx]
         if {$r ne ""} {
             # a narrower one among the other unwidened placements (other
-            # orders and tries), by bisection over their widths
+            # orders and tries) wider than the narrowest width (whose
+            # candidates were tried or skipped above), by bisection
             set wide [dict get [lindex $r 0] sites]
             set plain {}
             foreach c $cands {
-                if {[lindex $c 0] < $wide && [lindex $c 9]} { dict lappend plain [lindex $c 0] $c }
+                if {[lindex $c 0] < $wide && [lindex $c 0] > [lindex $widths 0] && [lindex $c 9]} {
+                    dict lappend plain [lindex $c 0] $c
+                }
             }
             set pw [lsort -integer [dict keys $plain]]
             set lo -1; set hi [llength $pw]
             while {$hi - $lo > 1} {
                 set mid [expr {($lo + $hi) / 2}]
-                set m [pnr_try [pnr_class [dict get $plain [lindex $pw $mid]] $per_probe] $cell $deadline ctx]
+                set m [pnr_try [pnr_class [dict get $plain [lindex $pw $mid]] $per_probe] $cell $deadline ctx $far]
                 if {$m ne ""} { set r $m; set hi $mid } else { set lo $mid }
             }
         }
@@ -170,23 +176,29 @@ proc pnr_seed {cands ctx} {
     foreach c $cands {
         set i [lindex $c 6]
         if {![dict exists $ctx stuck $i] || [lindex $c 2] || [lindex $c 3]} continue
-        set st [dict get $ctx stuck $i]
-        set left [expr {[llength [dict get $st conflicts]] + 10 * [llength [dict get $st unrouted]]}]
+        set left [pnr_stuck_size [dict get $ctx stuck $i]]
         if {$seed eq "" || $left < $fewest} { set seed $c; set fewest $left }
     }
     return $seed
 }
 
+# How far a failed negotiation was from routing: its conflict nodes, a net
+# left unrouted counting as ten.
+proc pnr_stuck_size {stuck} {
+    return [expr {[llength [dict get $stuck conflicts]] + 10 * [llength [dict get $stuck unrouted]]}]
+}
+
 # Rip-up and widen: where the failed negotiation of a placement got stuck
 # (its best round's conflict nodes and unrouted nets), the column
 # boundaries beside them are widened (boundary_load); the boundaries
-# carrying at least a third of the largest load widen by widen_step nodes
+# carrying at least widen_share of the largest load widen by widen_step nodes
 # (at most widen_max each), and the placement is routed again; repeated,
 # widening where conflicts remain, until it routes or no boundary can
 # widen.  Only where routes need room: not every boundary.  Returns {place
 # routed variant} or "".
 set ::widen_step 1
 set ::widen_max 4
+set ::widen_share 0.5
 proc pnr_widen {seed cell max_sites deadline ctxVar} {
     upvar 1 $ctxVar ctx
     if {$seed eq ""} { return "" }
@@ -202,7 +214,7 @@ proc pnr_widen {seed cell max_sites deadline ctxVar} {
         set grown 0
         for {set b 0} {$b < $nb} {incr b} {
             set l [lindex $load $b]
-            if {$l > 0 && 3 * $l >= $top && [lindex $spread $b] < $::widen_max} {
+            if {$l > 0 && $l >= $::widen_share * $top && [lindex $spread $b] < $::widen_max} {
                 lset spread $b [expr {min($::widen_max, [lindex $spread $b] + $::widen_step)}]
                 set grown 1
             }
@@ -221,11 +233,12 @@ proc pnr_widen {seed cell max_sites deadline ctxVar} {
 # Route candidates in turn; the first that routes gives {place routed
 # variant}, none "".  CTXVAR: the search's record (candidates tried, the
 # last reason, seconds placing and routing), updated here.
-proc pnr_try {cands cell deadline ctxVar} {
+proc pnr_try {cands cell deadline ctxVar {far ""}} {
     upvar 1 $ctxVar ctx
+    set gone {}
     foreach c $cands {
-        lassign $c sites - - - - - i place variant negotiate
-        if {[dict exists [dict get $ctx tried] $i]} continue
+        lassign $c sites met1 - - - - i place variant negotiate
+        if {[dict exists [dict get $ctx tried] $i] || [dict exists $gone $met1]} continue
         dict set ctx tried $i 1
         set t0 [clock microseconds]
         set place [place_pads $place]
@@ -237,6 +250,11 @@ proc pnr_try {cands cell deadline ctxVar} {
         set code [dict get $opts -errorcode]
         if {[lrange $code 0 1] eq {ILSYNTH UNROUTED} && [lindex $code 2] ne ""} {
             dict set ctx stuck $i [lindex $code 2]
+            # FAR: a negotiation left further than this from routing (the
+            # size of where it got stuck, pnr_stuck_size) ends the tries of
+            # its class (li1 only, or met1) in this list: the other tries
+            # of a width differ by a node or a row, not by that much room
+            if {$far ne "" && [pnr_stuck_size [lindex $code 2]] > $far} { dict set gone $met1 1 }
         }
         if {$code eq {ILSYNTH BUDGET}} {
             error "[dict get $ctx name]: route: over the budget of [dict get $ctx budget] s, no placement routed ([expr {[dict size [dict get $ctx tried]] - 1}] of [dict get $ctx total] tried, narrowest [dict get $ctx narrowest] sites)"

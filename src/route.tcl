@@ -137,8 +137,9 @@ proc route_search {grid tree targets net n {jumpers {}} {poly {}} {costs {}} {fr
     # plus any penalty `costs` gives its node (key -> extra)
     set dist {}
     set prev {}
+    set pv {}
     set buckets {}
-    foreach key $tree { dict set dist $key 0; dict set prev $key ""; dict lappend buckets 0 $key }
+    foreach key $tree { dict set dist $key 0; dict set prev $key ""; dict set pv $key {}; dict lappend buckets 0 $key }
     set d 0
     set maxd 0
     while {$d <= $maxd} {
@@ -184,7 +185,8 @@ proc route_search {grid tree targets net n {jumpers {}} {poly {}} {costs {}} {fr
                     # like li1's: the met1 state too is fixed during a search)
                     if {![dict exists $free $k,$j,m]} { dict set free $k,$j,m [route_m1_free $m1 $k $j $net $n] }
                     if {![dict exists $free $k,$j,u]} { dict set free $k,$j,u [route_mcon_free $m1 $k $j "" $net] }
-                    if {[dict get $free $k,$j,m] && [dict get $free $k,$j,u]} { lappend moves "$k,$j,m" }
+                    if {[dict get $free $k,$j,m] && [dict get $free $k,$j,u]
+                        && [route_own_mcons_ok $m1 $k $j $net [dict get $pv $key]]} { lappend moves "$k,$j,m" }
                 }
             }
             if {$layer eq "m" && $m1 ne ""} {
@@ -193,15 +195,12 @@ proc route_search {grid tree targets net n {jumpers {}} {poly {}} {costs {}} {fr
                     if {![dict exists $free $k2,$j,m]} { dict set free $k2,$j,m [route_m1_free $m1 $k2 $j $net $n] }
                     if {[dict get $free $k2,$j,m]} { lappend moves "$k2,$j,m" }
                 }
-                # down through an mcon: ct.2 from every mcon, including the
-                # one this strap was entered by
-                set up ""
-                for {set b $key} {$b ne "" && [string match *,m $b]} {set b [dict get $prev $b]} { set up $b }
-                set upk [expr {$up ne "" && [dict get $prev $up] ne "" ? [lindex [split $up ,] 0] : ""}]
+                # down through an mcon: ct.2 from every mcon, including
+                # those of this path (the one this strap was entered by)
                 if {![dict exists $free $k,$j]} { dict set free $k,$j [route_free $grid $k $j $net $n] }
                 if {![dict exists $free $k,$j,u]} { dict set free $k,$j,u [route_mcon_free $m1 $k $j "" $net] }
                 if {[dict get $free $k,$j] && [dict get $free $k,$j,u]
-                    && ($upk eq "" || abs($upk - $k) > 2 || [route_mcons_apart $k $j $net $upk $j $net {}])} { lappend moves "$k,$j" }
+                    && [route_own_mcons_ok $m1 $k $j $net [dict get $pv $key]]} { lappend moves "$k,$j" }
             }
             foreach key2 $moves {
                 set nd [expr {$d + 1 + ([dict exists $costs $key2] ? [dict get $costs $key2] : 0)}]
@@ -227,6 +226,13 @@ proc route_search {grid tree targets net n {jumpers {}} {poly {}} {costs {}} {fr
                 if {[dict exists $dist $key2] && [dict get $dist $key2] <= $nd} continue
                 dict set dist $key2 $nd
                 dict set prev $key2 $key
+                if {$m1 ne ""} {
+                    # the mcons on the path to each node, which a later
+                    # mcon of the path must keep its spacing to
+                    set v [dict get $pv $key]
+                    if {[string match *,m $key2] != ($layer eq "m")} { lappend v $k,$j }
+                    dict set pv $key2 $v
+                }
                 dict lappend buckets $nd $key2
                 if {$nd > $maxd} { set maxd $nd }
             }
@@ -889,7 +895,10 @@ proc route_negotiate_net {place grid terms groups net ports occ pads hist pres m
         # poly, the pads taken so far
         set targets [route_targets $grid $n $net $fixed $flex $taken]
         if {![dict size $targets]} { return "" }
-        set path [route_search $grid $tree $targets $net $n {} {} $clash memo($net) $cong $m1]
+        # the net's own mcons so far keep their spacing to the next ones
+        # (others' mcons are congestion; its own would never be seen)
+        set m1n [expr {$m1 eq "" ? "" : [dict replace $m1 ownv $vias]}]
+        set path [route_search $grid $tree $targets $net $n {} {} $clash memo($net) $cong $m1n]
         if {$path eq ""} { return "" }
         set hit [dict get $targets [lindex $path 0]]
         foreach key $path { if {$key ni $tree} { lappend tree $key } }
@@ -1024,6 +1033,20 @@ proc route_mcon_free {m1 k j upk net} {
             if {($k2 == $k && $j2 == $j) || ![dict exists $vias $k2,$j2]} continue
             if {![route_mcons_apart $k $j $net $k2 $j2 [dict get $vias $k2,$j2] $next]} { return 0 }
         }
+    }
+    return 1
+}
+
+# May a net put an mcon at (k,j), given the mcons on the path so far
+# (PATHV) and, negotiating, its own of earlier branches (m1 key ownv; the
+# greedy router has those in its met1 state)?  ct.2 on a row, mcon_diag on
+# neighbouring tracks.  The same mcon again is no new one.
+proc route_own_mcons_ok {m1 k j net pathv} {
+    if {[dict exists $m1 ownv]} { lappend pathv {*}[dict get $m1 ownv] }
+    foreach v $pathv {
+        lassign [split $v ,] kv jv
+        if {$kv == $k && $jv == $j} continue
+        if {![route_mcons_apart $k $j $net $kv $jv $net [dict get $m1 next]]} { return 0 }
     }
     return 1
 }
