@@ -116,12 +116,14 @@ proc place_and_route {cell order max_sites {budget 0}} {
         set r [pnr_widen [pnr_seed $first $ctx] $cell $max_sites $deadline ctx]
         if {$r ne ""} {
             # a narrower one among the other unwidened placements (other
-            # orders and tries) wider than the narrowest width (whose
-            # candidates were tried or skipped above), by bisection
+            # orders and tries) of the widened one's class (li1 only, or
+            # met1) wider than the narrowest width (whose candidates were
+            # tried or skipped above), by bisection
             set wide [dict get [lindex $r 0] sites]
+            set m1 [dict get [lindex $r 0] met1]
             set plain {}
             foreach c $cands {
-                if {[lindex $c 0] < $wide && [lindex $c 0] > [lindex $widths 0] && [lindex $c 9]} {
+                if {[lindex $c 0] < $wide && [lindex $c 0] > [lindex $widths 0] && [lindex $c 9] && [lindex $c 1] == $m1} {
                     dict lappend plain [lindex $c 0] $c
                 }
             }
@@ -191,14 +193,14 @@ proc pnr_stuck_size {stuck} {
 # Rip-up and widen: where the failed negotiation of a placement got stuck
 # (its best round's conflict nodes and unrouted nets), the column
 # boundaries beside them are widened (boundary_load); the boundaries
-# carrying at least widen_share of the largest load widen by widen_step nodes
+# carrying at least 1/widen_div of the largest load widen by widen_step nodes
 # (at most widen_max each), and the placement is routed again; repeated,
 # widening where conflicts remain, until it routes or no boundary can
 # widen.  Only where routes need room: not every boundary.  Returns {place
 # routed variant} or "".
 set ::widen_step 1
 set ::widen_max 4
-set ::widen_share 0.5
+set ::widen_div 3
 proc pnr_widen {seed cell max_sites deadline ctxVar} {
     upvar 1 $ctxVar ctx
     if {$seed eq ""} { return "" }
@@ -214,7 +216,7 @@ proc pnr_widen {seed cell max_sites deadline ctxVar} {
         set grown 0
         for {set b 0} {$b < $nb} {incr b} {
             set l [lindex $load $b]
-            if {$l > 0 && $l >= $::widen_share * $top && [lindex $spread $b] < $::widen_max} {
+            if {$l > 0 && $::widen_div * $l >= $top && [lindex $spread $b] < $::widen_max} {
                 lset spread $b [expr {min($::widen_max, [lindex $spread $b] + $::widen_step)}]
                 set grown 1
             }

@@ -125,7 +125,10 @@ proc route_free {grid k j net n} {
 proc route_search {grid tree targets net n {jumpers {}} {poly {}} {costs {}} {freeVar ""} {cong ""} {m1 ""}} {
     # M1: met1 straps allowed (route_m1_state): nodes "k,j,m" on the met1
     # rows, moving along the row, entered and left through an mcon
-    if {$m1 ne ""} { set m1rows [dict get $m1 rows] }
+    if {$m1 ne ""} {
+        set m1rows [dict get $m1 rows]
+        set ownv [expr {[dict exists $m1 ownv] ? [dict get $m1 ownv] : {}}]
+    }
     # CONG: {occ hist pres} of a negotiation, whose cost a node adds
     # (route_cong_cost), worked out as the search meets it
     if {$cong ne ""} { lassign $cong occ hist pres }
@@ -186,7 +189,8 @@ proc route_search {grid tree targets net n {jumpers {}} {poly {}} {costs {}} {fr
                     if {![dict exists $free $k,$j,m]} { dict set free $k,$j,m [route_m1_free $m1 $k $j $net $n] }
                     if {![dict exists $free $k,$j,u]} { dict set free $k,$j,u [route_mcon_free $m1 $k $j "" $net] }
                     if {[dict get $free $k,$j,m] && [dict get $free $k,$j,u]
-                        && [route_own_mcons_ok $m1 $k $j $net [dict get $pv $key]]} { lappend moves "$k,$j,m" }
+                        && (![llength $ownv] && ![llength [dict get $pv $key]]
+                            || [route_own_mcons_ok $m1 $k $j $net [dict get $pv $key]])} { lappend moves "$k,$j,m" }
                 }
             }
             if {$layer eq "m" && $m1 ne ""} {
@@ -200,7 +204,8 @@ proc route_search {grid tree targets net n {jumpers {}} {poly {}} {costs {}} {fr
                 if {![dict exists $free $k,$j]} { dict set free $k,$j [route_free $grid $k $j $net $n] }
                 if {![dict exists $free $k,$j,u]} { dict set free $k,$j,u [route_mcon_free $m1 $k $j "" $net] }
                 if {[dict get $free $k,$j] && [dict get $free $k,$j,u]
-                    && [route_own_mcons_ok $m1 $k $j $net [dict get $pv $key]]} { lappend moves "$k,$j" }
+                    && (![llength $ownv] && ![llength [dict get $pv $key]]
+                        || [route_own_mcons_ok $m1 $k $j $net [dict get $pv $key]])} { lappend moves "$k,$j" }
             }
             foreach key2 $moves {
                 set nd [expr {$d + 1 + ([dict exists $costs $key2] ? [dict get $costs $key2] : 0)}]
@@ -556,7 +561,10 @@ proc route_reach {grid start net n {m1 ""}} {
     set blocked {}
     set queue $start
     foreach key $start { dict set seen $key 1 }
-    if {$m1 ne ""} { set m1rows [dict get $m1 rows] }
+    if {$m1 ne ""} {
+        set m1rows [dict get $m1 rows]
+        set ownv [expr {[dict exists $m1 ownv] ? [dict get $m1 ownv] : {}}]
+    }
     while {[llength $queue]} {
         set next {}
         foreach key $queue {
