@@ -259,7 +259,13 @@ proc pnr_try {cands cell deadline ctxVar {far ""}} {
             if {$far ne "" && [pnr_stuck_size [lindex $code 2]] > $far} { dict set gone $met1 1 }
         }
         if {$code eq {ILSYNTH BUDGET}} {
-            error "[dict get $ctx name]: route: over the budget of [dict get $ctx budget] s, no placement routed ([expr {[dict size [dict get $ctx tried]] - 1}] of [dict get $ctx total] tried, narrowest [dict get $ctx narrowest] sites)"
+            # tried before this one: of the candidates, and widened ones
+            set n 0; set w 0
+            foreach k [dict keys [dict get $ctx tried]] {
+                if {$k == $i} continue
+                if {$k <= [dict get $ctx total]} { incr n } else { incr w }
+            }
+            error "[dict get $ctx name]: route: over the budget of [dict get $ctx budget] s, no placement routed ($n of [dict get $ctx total] tried[expr {$w ? ", $w widened" : ""}], narrowest [dict get $ctx narrowest] sites)"
         }
         dict set ctx why $routed
     }

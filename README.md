@@ -128,7 +128,31 @@ files.
    most room for routes first. Only a candidate about to be routed gets its
    contact candidates (`place_pads`, the costly part, which checks only
    shapes near each pad). At most 8 candidates of one width are routed
-   before wider ones; the rest of each width wait for a second pass. The
+   before wider ones; the rest of each width wait for a second pass. At
+   the narrowest width only the first two li1-only candidates negotiate
+   (the others route greedily), and a negotiation that ends more than 12
+   conflict nodes from routing ends the tries of its class (li1 only, or
+   met1) at that width: the other tries differ by a node or a row, not by
+   that much room.
+   **Rip-up and widen.** When the narrowest width does not route, the
+   search widens the placement only where routes need room. A failed
+   negotiation reports where its best round got stuck (`route_cell`'s
+   error code `ILSYNTH UNROUTED {conflicts KEYS unrouted NETS}`): the
+   nodes of two nets too close (li1, met1, mcons) and the nets left
+   without a route. `boundary_load` maps each conflict node's x to the
+   column boundaries beside it (between the gates around it; on a gate,
+   both) and each unrouted net to the boundaries beside its terminals.
+   `pnr_widen` takes the narrowest candidate that came closest
+   (`pnr_seed`: fewest conflicts), widens every boundary carrying at least
+   a third of the largest load by one node (the placement's `spread`: a
+   shared slot grows by a node, a break moves on by one; at most 4 nodes a
+   boundary), and routes again, widening where conflicts remain, until it
+   routes or no boundary can widen. The decisions depend only on the
+   failures, never on the clock. If it routes, the unwidened candidates of
+   the same class strictly between the narrowest and the widened width
+   are probed by bisection (another order may fit narrower); if not, the
+   older search follows (the widest width, a bisection, every candidate).
+   The
    router's inner loop is cheap: a node's freedom is worked out once per
    search (and once for all rounds of a negotiation, whose fixed shapes do
    not change); the negotiation keeps its congestion counts up to date as
@@ -154,7 +178,9 @@ files.
    of m1.2 inside the cell edges. With met1 at hand an li1 step along a
    row costs twice a step up or down, so each layer keeps to its direction.
    The negotiation counts met1, mcon and poly contact clashes as
-   congestion, like li1's, instead of forbidding them.
+   congestion, like li1's, instead of forbidding them; a net's own mcons
+   (on the path being searched and on its earlier branches) keep ct.2 and
+   `mcon_diag` by construction, as the net would otherwise never see them.
 6. **layout** (`src/layout.tcl`): writes a Magic Tcl script with full-width
    implants via MASKHINTS, `FIXED_BBOX`, and ports. Magic runs it, which
    saves `build/mag/<cell>.mag` and `build/gds/<cell>.gds`.
