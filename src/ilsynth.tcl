@@ -201,6 +201,9 @@ proc pnr_stuck_size {stuck} {
 set ::widen_step 1
 set ::widen_max 4
 set ::widen_div 3
+# a widened placement's negotiation gives up after this many rounds without
+# fewer conflicts (16 elsewhere): widening again costs less than more rounds
+set ::widen_patience 8
 proc pnr_widen {seed cell max_sites deadline ctxVar} {
     upvar 1 $ctxVar ctx
     if {$seed eq ""} { return "" }
@@ -225,7 +228,7 @@ proc pnr_widen {seed cell max_sites deadline ctxVar} {
         set place [dict replace [place_geometry $cell $variant $spread 0 $shift $short $fine] met1 $met1]
         if {$max_sites > 0 && [dict get $place sites] > $max_sites} { return "" }
         set i [dict incr ctx next]
-        set r [pnr_try [list [list [dict get $place sites] $met1 0 $nb $score $t $i $place $variant 1 $try]] $cell $deadline ctx]
+        set r [pnr_try [list [list [dict get $place sites] $met1 0 $nb $score $t $i $place $variant 1 $try $::widen_patience]] $cell $deadline ctx]
         if {$r ne ""} { return $r }
         if {![dict exists $ctx stuck $i]} { return "" }
         set stuck [dict get $ctx stuck $i]
@@ -233,19 +236,22 @@ proc pnr_widen {seed cell max_sites deadline ctxVar} {
 }
 
 # Route candidates in turn; the first that routes gives {place routed
-# variant}, none "".  CTXVAR: the search's record (candidates tried, the
-# last reason, seconds placing and routing), updated here.
+# variant}, none "".  A candidate: {sites met1 jumpers spreads score try#
+# id place order negotiate try ?patience?}.  CTXVAR: the search's record
+# (candidates tried, where their negotiations got stuck, the last reason,
+# seconds placing and routing), updated here.
 proc pnr_try {cands cell deadline ctxVar {far ""}} {
     upvar 1 $ctxVar ctx
     set gone {}
     foreach c $cands {
-        lassign $c sites met1 - - - - i place variant negotiate
+        lassign $c sites met1 - - - - i place variant negotiate - patience
+        if {$patience eq ""} { set patience 16 }
         if {[dict exists [dict get $ctx tried] $i] || [dict exists $gone $met1]} continue
         dict set ctx tried $i 1
         set t0 [clock microseconds]
         set place [place_pads $place]
         set t1 [clock microseconds]
-        set rc [catch {route_cell $cell $place 8 $negotiate $deadline} routed opts]
+        set rc [catch {route_cell $cell $place 8 $negotiate $deadline $patience} routed opts]
         dict set ctx t_place [expr {[dict get $ctx t_place] + $t1 - $t0}]
         dict set ctx t_route [expr {[dict get $ctx t_route] + [clock microseconds] - $t1}]
         if {!$rc} { return [list $place $routed $variant] }

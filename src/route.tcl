@@ -666,7 +666,7 @@ proc route_shuffle {list seed} {
     return $out
 }
 
-proc route_cell {cell place {tries 60} {negotiate 1} {deadline 0}} {
+proc route_cell {cell place {tries 60} {negotiate 1} {deadline 0} {patience 16}} {
     tech::use_place $place
     set ports {}
     foreach p [dict get $cell ports] { if {$p ni $::tech::ports_power} { lappend ports $p } }
@@ -695,7 +695,7 @@ proc route_cell {cell place {tries 60} {negotiate 1} {deadline 0}} {
     set stuck ""
     if {$negotiate} {
         incr attempts
-        set result [route_negotiate $place $grid $terms $groups $nets $ports 40 $deadline 16 stuck]
+        set result [route_negotiate $place $grid $terms $groups $nets $ports 40 $deadline $patience stuck]
         if {$result ne ""} {
             lassign $result g jump pads
             return [dict create grid $g jump $jump pads $pads attempts $attempts negotiated 1]
