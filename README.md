@@ -358,6 +358,34 @@ from their contacts).
   than every one in turn). The
   release-1 cells keep their widths (inv_1 3, inv_2 3, buf_1 3, maj3_1 8,
   maji3_1 7, tw211_1 6 sites; lp variants 15, 13, 10) and pass every check.
+- Rip-up and widen (see "The search"): the release-2 cells
+  (/work/wt/newcells) no longer route only with every boundary widened.
+  Built one at a time on a quiet machine (CPU seconds of the whole
+  build), before and after; every layout is clean in Magic drc(full)
+  between taps and the kit KLayout deck, and netgen LVS matches uniquely:
+
+  | cell | devices | narrowest | before | after |
+  |---|---|---|---|---|
+  | th3of4_1 | 18 | 11 | 19 sites, 41 s | 15 sites, 4 s |
+  | th2of4_1 | 18 | 11 | 19 sites, 43 s | 15 sites, 6 s |
+  | maj5_1 | 32 | 17 | 31 sites, 90 s | 23 sites, 25 s |
+  | fa_1 | 40 | 23 | 40 sites, 86 s | 32 sites, 37 s |
+  | ha_1 | 14 | 10 | 11 sites, 38 s | 11 sites, 13 s |
+
+  Part of the speed is the router: its bucket queue stepped through every
+  empty cost bucket (negotiation costs run into thousands; late rounds
+  were five times slower than early ones), and met1/mcon freedom and the
+  poly.2 test between pads are now memoised (same routes, byte-identical
+  release-1 GDS). A path could come down and go up again at one x on
+  neighbouring met1 tracks (mcons 0.17 apart, under ct.2 at the corners);
+  the negotiation then repeated that clash every round and never routed:
+  a path's own mcons and a net's earlier branches' now keep ct.2 and
+  `mcon_diag`. The met1 model itself is exact to the rules, not stricter:
+  m1_clear 0.43 = a 0.29 mcon pad (ct.1 + 2 m1.5) + m1.2, m1_stagger 0.38
+  and mcon_diag 0.26 are the corner distances of m1.2 and ct.2 over the
+  0.11 and 0.17 gaps between neighbouring tracks' pads and cuts; the
+  narrowest candidates fail for lack of room (their best rounds end 19 to
+  62 conflict nodes short), which is what widening gives.
 - `make bench` (`reports/bench.md`, `reports/bench.tsv`,
   `reports/bench_scaling.tsv`): every library cell takes 0.6 to 6 s on one
   core (maj3_1 about 2.5 s, was 258 s); the whole library `make` takes
