@@ -88,11 +88,14 @@ proc place_and_route {cell order max_sites {budget 0}} {
     set cands [lsort -integer -index 6 $cands]
     foreach k {5 4 3 2 1 0} { set cands [lsort -integer -index $k $cands] }
     # The narrowest width first, up to per_width li1-only candidates of it
-    # and per_probe with met1 (a met1 candidate that fails costs the most).  If none routes, the widest width, then a
-    # bisection between the two, up to per_probe candidates at each width
-    # probed: a few widths routed instead of every one in turn (routes
-    # rarely fail where a narrower placement of the cell routed).  Last,
-    # every candidate not yet tried, in order.
+    # and per_probe with met1 (a met1 candidate that fails costs the
+    # most).  If none routes, rip-up and widen from the one that came
+    # closest (pnr_widen), then the unwidened candidates narrower than
+    # what it routed, by bisection.  If that fails too, the widest width,
+    # then a bisection between the two, up to per_probe candidates at each
+    # width probed: a few widths routed instead of every one in turn
+    # (routes rarely fail where a narrower placement of the cell routed).
+    # Last, every candidate not yet tried, in order.
     set per_width 8; set per_probe 2
     # conflict nodes past which a width's other tries of a class are
     # skipped (pnr_try), where rip-up and widen follows
