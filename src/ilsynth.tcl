@@ -106,13 +106,7 @@ proc place_and_route {cell order max_sites {budget 0}} {
     set widths [lsort -integer [dict keys $bywidth]]
     set ctx [dict create tried {} stuck {} why $why t_place [expr {[clock microseconds] - $t0}] t_route 0 \
         name $name budget $budget total [llength $cands] narrowest [lindex $widths 0] next $i]
-    # at the narrowest width only the first per_probe li1-only candidates
-    # negotiate (the costly part of a failure); the others route greedily
-    set first {}; set n1 0
-    foreach c [pnr_class [dict get $bywidth [lindex $widths 0]] $per_width $per_probe] {
-        if {![lindex $c 1] && [incr n1] > $per_probe} { lset c 9 0 }
-        lappend first $c
-    }
+    set first [pnr_class [dict get $bywidth [lindex $widths 0]] $per_width $per_probe]
     set r [pnr_try $first $cell $deadline ctx $far]
     if {$r eq ""} {
         # rip-up and widen the narrowest placement that came closest
@@ -249,7 +243,8 @@ proc pnr_try {cands cell deadline ctxVar {far ""}} {
     foreach c $cands {
         lassign $c sites met1 - - - - i place variant negotiate - patience
         if {$patience eq ""} { set patience 16 }
-        if {[dict exists [dict get $ctx tried] $i] || [dict exists $gone $met1]} continue
+        set class $met1,[dict get $place fine]
+        if {[dict exists [dict get $ctx tried] $i] || [dict exists $gone $class]} continue
         dict set ctx tried $i 1
         set t0 [clock microseconds]
         set place [place_pads $place]
@@ -263,9 +258,10 @@ proc pnr_try {cands cell deadline ctxVar {far ""}} {
             dict set ctx stuck $i [lindex $code 2]
             # FAR: a negotiation left further than this from routing (the
             # size of where it got stuck, pnr_stuck_size) ends the tries of
-            # its class (li1 only, or met1) in this list: the other tries
-            # of a width differ by a node or a row, not by that much room
-            if {$far ne "" && [pnr_stuck_size [lindex $code 2]] > $far} { dict set gone $met1 1 }
+            # its class in this list (li1 only or met1, on the even grid or
+            # fine): the others differ from it by an edge node or a strip
+            # row, not by that much room
+            if {$far ne "" && [pnr_stuck_size [lindex $code 2]] > $far} { dict set gone $class 1 }
         }
         if {$code eq {ILSYNTH BUDGET}} {
             # tried before this one: of the candidates, and widened ones

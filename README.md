@@ -128,11 +128,10 @@ files.
    most room for routes first. Only a candidate about to be routed gets its
    contact candidates (`place_pads`, the costly part, which checks only
    shapes near each pad). At most 8 candidates of one width are routed
-   before wider ones; the rest of each width wait for a second pass. At
-   the narrowest width only the first two li1-only candidates negotiate
-   (the others route greedily), and a negotiation that ends more than 12
-   conflict nodes from routing ends the tries of its class (li1 only, or
-   met1) at that width: the other tries differ by a node or a row, not by
+   before wider ones; the rest of each width wait for a second pass. A
+   negotiation that ends more than 12 conflict nodes from routing ends the
+   tries of its class at that width (li1 only or met1, on the even grid or
+   fine): the others differ from it by an edge node or a strip row, not by
    that much room.
    **Rip-up and widen.** When the narrowest width does not route, the
    search widens the placement only where routes need room. A failed
