@@ -352,7 +352,8 @@ from their contacts).
 - Placement and routing were reworked as described under "How it works"
   (stages, the stage and flow orders, cheap candidates routed by width and
   score, the bisection over widths, the cheaper router, met1 straps). The
-  search after the narrowest width: the widest width, then a bisection
+  search after the narrowest width: rip-up and widen from the candidate
+  that came closest; if that fails, the widest width, then a bisection
   between the two with two candidates a probe (a few widths routed rather
   than every one in turn). The
   release-1 cells keep their widths (inv_1 3, inv_2 3, buf_1 3, maj3_1 8,
@@ -386,22 +387,27 @@ from their contacts).
   narrowest candidates fail for lack of room (their best rounds end 19 to
   62 conflict nodes short), which is what widening gives.
 - `make bench` (`reports/bench.md`, `reports/bench.tsv`,
-  `reports/bench_scaling.tsv`): every library cell takes 0.6 to 6 s on one
-  core (maj3_1 about 2.5 s, was 258 s); the whole library `make` takes
-  about 12 s on 2 cores. Of the scaling series (2 to 62 devices) 41 of 50
-  cells route within 120 s; P&R time grows as devices^1.56 over them
-  (inverter chains 1.29, NAND-n and NOR-n about 3.1).
-- What is not reached yet (each row is in `reports/unmet.md`): 9 of the
-  50 scaling cells do not route within the bench's 120 s. Single-stage
-  at-least-k-of-n networks of 26 devices route only with met1 straps, wide
-  and slowly (atleast_3of4 in 18 sites in 110 s; atleast_2of4 in 27 sites
-  in about 110 to 160 s, over the budget); the paper's full adder (fa_maj:
-  42 devices, 6 stages, COUT and SUM) routes with met1 only at its widest
-  candidate, 42 sites, in about 220 s (the kit's fa_1 is 16); the
-  40-device 2-of-5 and the 62-device 3-of-5 networks and the inverter
-  chains from 22 stages do not route within the budget. A failing candidate
-  of such a cell costs several seconds (eight greedy net orders and a
-  negotiation on a grid of 1,500 nodes) and the narrow ones all fail: what
-  is missing is a router whose cost per candidate stays small for
-  40-device cells (channel or track assignment per stage, routing the
-  stages of a cell apart).
+  `reports/bench_scaling.tsv`): every library cell takes 0.6 to 4.4 s on
+  one core (maj3_1 about 2 s, was 258 s before issue 12). Of the scaling
+  series (2 to 62 devices) 49 of 50 cells route within 120 s (41 before
+  rip-up and widen): every inverter chain up to 30 stages (inv_chain_20 in
+  31 sites, was 42; the even chains from 22 stages did not route), NAND-n
+  and NOR-n in 3 to 12 sites (NAND-8 12 sites in 5 s, was 16 in 16 s), the
+  26-device at-least-2-of-4 and 3-of-4 networks in 17 and 18 sites in
+  about 36 s, the 62-device 3-of-5 in 37 sites, the paper's full adder
+  (fa_maj, 42 devices, 6 stages) in 30 sites in 66 s. P&R time grows as
+  devices^1.46 over the routed cells (inverter chains 1.07). Spot checks
+  of widened scaling cells (nand_8, atleast_2of4, fa_maj, inv_chain_20)
+  are clean in Magic drc(full) between taps, the KLayout deck and LVS.
+- What is not reached yet (each row is in `reports/unmet.md`): the
+  40-device at-least-2-of-5 network does not route within the bench's
+  120 s. The widened cells are still wide against the kit: fa_1 32 sites
+  (the kit's is 16; issue 14 asks 20, but the narrowest placement of the
+  current order is already 23 sites, 4 diffusion breaks), ha_1 11 (its
+  10-site placements end 6 conflict nodes short with met1). Widening is by
+  whole boundaries, one node at a time, where the best failed round had
+  conflicts; a failing negotiation still costs several seconds on a
+  30-site cell, so each widening step does too. What would narrow these
+  further: an order with fewer breaks for multi-output cells, met1 also
+  running vertically, or a router that moves a conflict instead of
+  widening beside it.
