@@ -80,7 +80,7 @@ proc place_and_route {cell order max_sites {budget 0}} {
             # one layout, two candidates: li1 only, and with met1 straps
             foreach met1 {0 1} {
                 lappend cands [list [dict get $place sites] $met1 $jumpers [llength $spread] $score $t [incr i] \
-                    [dict replace $place met1 $met1] $variant $negotiate]
+                    [dict replace $place met1 $met1] $variant $negotiate $try]
             }
         }
         budget_check $deadline "$name: place: over the budget of $budget s while laying out [llength $cands] placements (narrowest [expr {[llength $cands] ? [lindex [lsort -integer -index 0 $cands] 0 0] : "-"}] sites)"
@@ -88,19 +88,51 @@ proc place_and_route {cell order max_sites {budget 0}} {
     set cands [lsort -integer -index 6 $cands]
     foreach k {5 4 3 2 1 0} { set cands [lsort -integer -index $k $cands] }
     # The narrowest width first, up to per_width li1-only candidates of it
-    # and per_probe with met1 (a met1 candidate that fails costs the most).  If none routes, the widest width, then a
-    # bisection between the two, up to per_probe candidates at each width
-    # probed: a few widths routed instead of every one in turn (routes
-    # rarely fail where a narrower placement of the cell routed).  Last,
-    # every candidate not yet tried, in order.
+    # and per_probe with met1 (a met1 candidate that fails costs the
+    # most).  If none routes, rip-up and widen from the one that came
+    # closest (pnr_widen), then the unwidened candidates narrower than
+    # what it routed, by bisection.  If that fails too, the widest width,
+    # then a bisection between the two, up to per_probe candidates at each
+    # width probed: a few widths routed instead of every one in turn
+    # (routes rarely fail where a narrower placement of the cell routed).
+    # Last, every candidate not yet tried, in order.
     set per_width 8; set per_probe 2
+    # conflict nodes past which a width's other tries of a class are
+    # skipped (pnr_try), where rip-up and widen follows
+    set far 12
     if {![llength $cands]} { error "$name: cannot be placed and routed: $why" }
     set bywidth {}
     foreach c $cands { dict lappend bywidth [lindex $c 0] $c }
     set widths [lsort -integer [dict keys $bywidth]]
-    set ctx [dict create tried {} why $why t_place [expr {[clock microseconds] - $t0}] t_route 0 \
-        name $name budget $budget total [llength $cands] narrowest [lindex $widths 0]]
-    set r [pnr_try [pnr_class [dict get $bywidth [lindex $widths 0]] $per_width $per_probe] $cell $deadline ctx]
+    set ctx [dict create tried {} stuck {} why $why t_place [expr {[clock microseconds] - $t0}] t_route 0 \
+        name $name budget $budget total [llength $cands] narrowest [lindex $widths 0] next $i]
+    set first [pnr_class [dict get $bywidth [lindex $widths 0]] $per_width $per_probe]
+    set r [pnr_try $first $cell $deadline ctx $far]
+    if {$r eq ""} {
+        # rip-up and widen the narrowest placement that came closest
+        set r [pnr_widen [pnr_seed $first $ctx] $cell $max_sites $deadline ctx]
+        if {$r ne ""} {
+            # a narrower one among the other unwidened placements (other
+            # orders and tries) of the widened one's class (li1 only, or
+            # met1) wider than the narrowest width (whose candidates were
+            # tried or skipped above), by bisection
+            set wide [dict get [lindex $r 0] sites]
+            set m1 [dict get [lindex $r 0] met1]
+            set plain {}
+            foreach c $cands {
+                if {[lindex $c 0] < $wide && [lindex $c 0] > [lindex $widths 0] && [lindex $c 9] && [lindex $c 1] == $m1} {
+                    dict lappend plain [lindex $c 0] $c
+                }
+            }
+            set pw [lsort -integer [dict keys $plain]]
+            set lo -1; set hi [llength $pw]
+            while {$hi - $lo > 1} {
+                set mid [expr {($lo + $hi) / 2}]
+                set m [pnr_try [pnr_class [dict get $plain [lindex $pw $mid]] $per_probe] $cell $deadline ctx $far]
+                if {$m ne ""} { set r $m; set hi $mid } else { set lo $mid }
+            }
+        }
+    }
     if {$r eq "" && [llength $widths] > 1} {
         set lo 0; set hi [expr {[llength $widths] - 1}]
         set best [pnr_try [pnr_class [dict get $bywidth [lindex $widths $hi]] $per_probe] $cell $deadline ctx]
@@ -135,24 +167,110 @@ proc pnr_class {cands cap {cap_m1 ""}} {
     return $out
 }
 
-# Route candidates in turn; the first that routes gives {place routed
-# variant}, none "".  CTXVAR: the search's record (candidates tried, the
-# last reason, seconds placing and routing), updated here.
-proc pnr_try {cands cell deadline ctxVar} {
-    upvar 1 $ctxVar ctx
+# The seed of rip-up and widen: of the candidates CANDS that were
+# negotiated and failed, the one whose best round came closest (fewest
+# conflict nodes, a net left unrouted counting as ten), "" if none.
+proc pnr_seed {cands ctx} {
+    set seed ""
     foreach c $cands {
-        lassign $c sites - - - - - i place variant negotiate
-        if {[dict exists [dict get $ctx tried] $i]} continue
+        set i [lindex $c 6]
+        if {![dict exists $ctx stuck $i] || [lindex $c 2] || [lindex $c 3]} continue
+        set left [pnr_stuck_size [dict get $ctx stuck $i]]
+        if {$seed eq "" || $left < $fewest} { set seed $c; set fewest $left }
+    }
+    return $seed
+}
+
+# How far a failed negotiation was from routing: its conflict nodes, a net
+# left unrouted counting as ten.
+proc pnr_stuck_size {stuck} {
+    return [expr {[llength [dict get $stuck conflicts]] + 10 * [llength [dict get $stuck unrouted]]}]
+}
+
+# Rip-up and widen: where the failed negotiation of a placement got stuck
+# (its best round's conflict nodes and unrouted nets), the column
+# boundaries beside them are widened (boundary_load); the boundaries
+# carrying at least 1/widen_div of the largest load widen by widen_step nodes
+# (at most widen_max each), and the placement is routed again; repeated,
+# widening where conflicts remain, until it routes or no boundary can
+# widen.  Only where routes need room: not every boundary.  Returns {place
+# routed variant} or "".
+set ::widen_step 1
+set ::widen_max 4
+set ::widen_div 3
+# a widened placement's negotiation gives up after this many rounds without
+# fewer conflicts (16 elsewhere): widening again costs less than more rounds
+set ::widen_patience 8
+proc pnr_widen {seed cell max_sites deadline ctxVar} {
+    upvar 1 $ctxVar ctx
+    if {$seed eq ""} { return "" }
+    lassign $seed - met1 - - score t i place variant - try
+    lassign $try - - shift short fine
+    set stuck [dict get $ctx stuck $i]
+    set nb [expr {[llength [dict get $place gate_ks]] - 1}]
+    if {$nb < 1} { return "" }
+    set spread [lrepeat $nb 0]
+    while {1} {
+        set load [boundary_load $place $stuck]
+        set top [tcl::mathfunc::max 0 {*}$load]
+        set grown 0
+        for {set b 0} {$b < $nb} {incr b} {
+            set l [lindex $load $b]
+            if {$l > 0 && $::widen_div * $l >= $top && [lindex $spread $b] < $::widen_max} {
+                lset spread $b [expr {min($::widen_max, [lindex $spread $b] + $::widen_step)}]
+                set grown 1
+            }
+        }
+        if {!$grown} { return "" }
+        set place [dict replace [place_geometry $cell $variant $spread 0 $shift $short $fine] met1 $met1]
+        if {$max_sites > 0 && [dict get $place sites] > $max_sites} { return "" }
+        set i [dict incr ctx next]
+        set r [pnr_try [list [list [dict get $place sites] $met1 0 $nb $score $t $i $place $variant 1 $try $::widen_patience]] $cell $deadline ctx]
+        if {$r ne ""} { return $r }
+        if {![dict exists $ctx stuck $i]} { return "" }
+        set stuck [dict get $ctx stuck $i]
+    }
+}
+
+# Route candidates in turn; the first that routes gives {place routed
+# variant}, none "".  A candidate: {sites met1 jumpers spreads score try#
+# id place order negotiate try ?patience?}.  CTXVAR: the search's record
+# (candidates tried, where their negotiations got stuck, the last reason,
+# seconds placing and routing), updated here.
+proc pnr_try {cands cell deadline ctxVar {far ""}} {
+    upvar 1 $ctxVar ctx
+    set gone {}
+    foreach c $cands {
+        lassign $c sites met1 - - - - i place variant negotiate - patience
+        if {$patience eq ""} { set patience 16 }
+        set class $met1,[dict get $place fine]
+        if {[dict exists [dict get $ctx tried] $i] || [dict exists $gone $class]} continue
         dict set ctx tried $i 1
         set t0 [clock microseconds]
         set place [place_pads $place]
         set t1 [clock microseconds]
-        set rc [catch {route_cell $cell $place 8 $negotiate $deadline} routed opts]
+        set rc [catch {route_cell $cell $place 8 $negotiate $deadline $patience} routed opts]
         dict set ctx t_place [expr {[dict get $ctx t_place] + $t1 - $t0}]
         dict set ctx t_route [expr {[dict get $ctx t_route] + [clock microseconds] - $t1}]
         if {!$rc} { return [list $place $routed $variant] }
-        if {[dict get $opts -errorcode] eq {ILSYNTH BUDGET}} {
-            error "[dict get $ctx name]: route: over the budget of [dict get $ctx budget] s, no placement routed ([expr {[dict size [dict get $ctx tried]] - 1}] of [dict get $ctx total] tried, narrowest [dict get $ctx narrowest] sites)"
+        set code [dict get $opts -errorcode]
+        if {[lrange $code 0 1] eq {ILSYNTH UNROUTED} && [lindex $code 2] ne ""} {
+            dict set ctx stuck $i [lindex $code 2]
+            # FAR: a negotiation left further than this from routing (the
+            # size of where it got stuck, pnr_stuck_size) ends the tries of
+            # its class in this list (li1 only or met1, on the even grid or
+            # fine): the others differ from it by an edge node or a strip
+            # row, not by that much room
+            if {$far ne "" && [pnr_stuck_size [lindex $code 2]] > $far} { dict set gone $class 1 }
+        }
+        if {$code eq {ILSYNTH BUDGET}} {
+            # tried before this one: of the candidates, and widened ones
+            set n 0; set w 0
+            foreach k [dict keys [dict get $ctx tried]] {
+                if {$k == $i} continue
+                if {$k <= [dict get $ctx total]} { incr n } else { incr w }
+            }
+            error "[dict get $ctx name]: route: over the budget of [dict get $ctx budget] s, no placement routed ($n of [dict get $ctx total] tried[expr {$w ? ", $w widened" : ""}], narrowest [dict get $ctx narrowest] sites)"
         }
         dict set ctx why $routed
     }

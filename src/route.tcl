@@ -59,9 +59,19 @@ proc route_pad_fits {grid n net cand chosen} {
         if {![route_free $grid {*}$nd $net $n]} { return 0 }
     }
     foreach {kk nn yy nt kss bb} $chosen {
-        if {[rect_gap $bar $bb] < [tech::r poly.2] - 1e-9} { return 0 }
+        if {[bars_clash $bar $bb]} { return 0 }
     }
     return 1
+}
+
+# Do two poly contact bars come within poly.2?  Memoised: the router asks
+# about the same pairs of candidate pads many times.
+proc bars_clash {a b} {
+    set key "$a|$b"
+    if {![info exists ::bars_clash_memo($key)]} {
+        set ::bars_clash_memo($key) [expr {[rect_gap $a $b] < [tech::r poly.2] - 1e-9}]
+    }
+    return $::bars_clash_memo($key)
 }
 
 # The grid: dict key "k,j" -> net.  Returns "" if the fixed shapes clash.
@@ -115,7 +125,10 @@ proc route_free {grid k j net n} {
 proc route_search {grid tree targets net n {jumpers {}} {poly {}} {costs {}} {freeVar ""} {cong ""} {m1 ""}} {
     # M1: met1 straps allowed (route_m1_state): nodes "k,j,m" on the met1
     # rows, moving along the row, entered and left through an mcon
-    if {$m1 ne ""} { set m1rows [dict get $m1 rows] }
+    if {$m1 ne ""} {
+        set m1rows [dict get $m1 rows]
+        set ownv [expr {[dict exists $m1 ownv] ? [dict get $m1 ownv] : {}}]
+    }
     # CONG: {occ hist pres} of a negotiation, whose cost a node adds
     # (route_cong_cost), worked out as the search meets it
     if {$cong ne ""} { lassign $cong occ hist pres }
@@ -127,12 +140,19 @@ proc route_search {grid tree targets net n {jumpers {}} {poly {}} {costs {}} {fr
     # plus any penalty `costs` gives its node (key -> extra)
     set dist {}
     set prev {}
+    set pv {}
     set buckets {}
-    foreach key $tree { dict set dist $key 0; dict set prev $key ""; dict lappend buckets 0 $key }
+    foreach key $tree { dict set dist $key 0; dict set prev $key ""; dict set pv $key {}; dict lappend buckets 0 $key }
     set d 0
     set maxd 0
     while {$d <= $maxd} {
-        if {![dict exists $buckets $d]} { incr d; continue }
+        if {![dict exists $buckets $d]} {
+            # negotiation costs run into thousands: jump to the next
+            # filled bucket instead of stepping through the empty ones
+            if {![dict size $buckets]} break
+            set d [tcl::mathfunc::min {*}[dict keys $buckets]]
+            continue
+        }
         set queue [dict get $buckets $d]
         dict unset buckets $d
         foreach key $queue {
@@ -163,20 +183,29 @@ proc route_search {grid tree targets net n {jumpers {}} {poly {}} {costs {}} {fr
                     && [tech::inner_row $j 3] && [route_via_free $grid $k $j $net $n]} {
                     lappend moves "$k,$j,p"
                 }
-                if {$m1 ne "" && $layer eq "" && $j in $m1rows && [route_m1_free $m1 $k $j $net $n]
-                    && [route_mcon_free $m1 $k $j "" $net] && [route_mcons_off_path $m1 $prev $key $k $j $net]} {
-                    lappend moves "$k,$j,m"
+                if {$m1 ne "" && $j in $m1rows} {
+                    # up through an mcon (met1 and mcon freedom memoised
+                    # like li1's: the met1 state too is fixed during a search)
+                    if {![dict exists $free $k,$j,m]} { dict set free $k,$j,m [route_m1_free $m1 $k $j $net $n] }
+                    if {![dict exists $free $k,$j,u]} { dict set free $k,$j,u [route_mcon_free $m1 $k $j "" $net] }
+                    if {[dict get $free $k,$j,m] && [dict get $free $k,$j,u]
+                        && (![llength $ownv] && ![llength [dict get $pv $key]]
+                            || [route_own_mcons_ok $m1 $k $j $net [dict get $pv $key]])} { lappend moves "$k,$j,m" }
                 }
             }
             if {$layer eq "m" && $m1 ne ""} {
                 foreach dk {1 -1} {
                     set k2 [expr {$k + $dk}]
-                    if {[route_m1_free $m1 $k2 $j $net $n]} { lappend moves "$k2,$j,m" }
+                    if {![dict exists $free $k2,$j,m]} { dict set free $k2,$j,m [route_m1_free $m1 $k2 $j $net $n] }
+                    if {[dict get $free $k2,$j,m]} { lappend moves "$k2,$j,m" }
                 }
                 # down through an mcon: ct.2 from every mcon, including
                 # those of this path (the one this strap was entered by)
-                if {[route_free $grid $k $j $net $n] && [route_mcon_free $m1 $k $j "" $net]
-                    && [route_mcons_off_path $m1 $prev $key $k $j $net]} { lappend moves "$k,$j" }
+                if {![dict exists $free $k,$j]} { dict set free $k,$j [route_free $grid $k $j $net $n] }
+                if {![dict exists $free $k,$j,u]} { dict set free $k,$j,u [route_mcon_free $m1 $k $j "" $net] }
+                if {[dict get $free $k,$j] && [dict get $free $k,$j,u]
+                    && (![llength $ownv] && ![llength [dict get $pv $key]]
+                        || [route_own_mcons_ok $m1 $k $j $net [dict get $pv $key]])} { lappend moves "$k,$j" }
             }
             foreach key2 $moves {
                 set nd [expr {$d + 1 + ([dict exists $costs $key2] ? [dict get $costs $key2] : 0)}]
@@ -202,6 +231,13 @@ proc route_search {grid tree targets net n {jumpers {}} {poly {}} {costs {}} {fr
                 if {[dict exists $dist $key2] && [dict get $dist $key2] <= $nd} continue
                 dict set dist $key2 $nd
                 dict set prev $key2 $key
+                if {$m1 ne ""} {
+                    # the mcons on the path to each node, which a later
+                    # mcon of the path must keep its spacing to
+                    set v [dict get $pv $key]
+                    if {[string match *,m $key2] != ($layer eq "m")} { lappend v $k,$j }
+                    dict set pv $key2 $v
+                }
                 dict lappend buckets $nd $key2
                 if {$nd > $maxd} { set maxd $nd }
             }
@@ -525,7 +561,10 @@ proc route_reach {grid start net n {m1 ""}} {
     set blocked {}
     set queue $start
     foreach key $start { dict set seen $key 1 }
-    if {$m1 ne ""} { set m1rows [dict get $m1 rows] }
+    if {$m1 ne ""} {
+        set m1rows [dict get $m1 rows]
+        set ownv [expr {[dict exists $m1 ownv] ? [dict get $m1 ownv] : {}}]
+    }
     while {[llength $queue]} {
         set next {}
         foreach key $queue {
@@ -627,7 +666,7 @@ proc route_shuffle {list seed} {
     return $out
 }
 
-proc route_cell {cell place {tries 60} {negotiate 1} {deadline 0}} {
+proc route_cell {cell place {tries 60} {negotiate 1} {deadline 0} {patience 16}} {
     tech::use_place $place
     set ports {}
     foreach p [dict get $cell ports] { if {$p ni $::tech::ports_power} { lappend ports $p } }
@@ -656,9 +695,10 @@ proc route_cell {cell place {tries 60} {negotiate 1} {deadline 0}} {
         }
     }
     # then negotiation, on li1 alone (no poly jumpers)
+    set stuck ""
     if {$negotiate} {
         incr attempts
-        set result [route_negotiate $place $grid $terms $groups $nets $ports 40 $deadline]
+        set result [route_negotiate $place $grid $terms $groups $nets $ports 40 $deadline $patience stuck]
         if {$result ne ""} {
             lassign $result g jump pads
             set r [dict create grid $g jump $jump pads $pads attempts $attempts negotiated 1]
@@ -666,7 +706,10 @@ proc route_cell {cell place {tries 60} {negotiate 1} {deadline 0}} {
             return $r
         }
     }
-    error "[dict get $cell name]: cannot be routed on li1 in [dict get $place sites] sites ($attempts attempts)"
+    # the error code carries where the negotiation got stuck (rip-up and
+    # widen, place_and_route)
+    return -code error -errorcode [list ILSYNTH UNROUTED $stuck] \
+        "[dict get $cell name]: cannot be routed on li1 in [dict get $place sites] sites ($attempts attempts)"
 }
 
 # Negotiated routing (PathFinder style), for cells the greedy router above
@@ -676,7 +719,12 @@ proc route_cell {cell place {tries 60} {negotiate 1} {deadline 0}} {
 # are 8-neighbours.  Fixed shapes (rails, contact strips) stay hard
 # obstacles; gate groups pick a pad on the way, as in route_net; a port
 # also reaches a pin node.  Returns {grid jump pads} or "".
-proc route_negotiate {place grid terms groups nets ports {rounds 40} {deadline 0} {patience 16}} {
+proc route_negotiate {place grid terms groups nets ports {rounds 40} {deadline 0} {patience 16} {stuckVar ""}} {
+    # STUCKVAR: on failure, where its best round got stuck: {conflicts
+    # KEYS unrouted NETS}, the nodes of two nets too close and the nets
+    # with no route at all (what rip-up and widen widens beside)
+    if {$stuckVar ne ""} { upvar 1 $stuckVar stuck }
+    set stuck [dict create conflicts {} unrouted {}]
     set n [dict get $place nodes]
     set hist {}
     set routes {}    ;# net -> list of node keys
@@ -711,7 +759,7 @@ proc route_negotiate {place grid terms groups nets ports {rounds 40} {deadline 0
                         set clash 0
                         foreach g $flex {
                             foreach cand [dict get $g pads] {
-                                if {[rect_gap [lindex $cand 3] $bar] < [tech::r poly.2] - 1e-9} { set clash 1 }
+                                if {[bars_clash [lindex $cand 3] $bar]} { set clash 1 }
                             }
                         }
                         if {!$clash} continue
@@ -760,7 +808,7 @@ proc route_negotiate {place grid terms groups nets ports {rounds 40} {deadline 0
             lassign $pa na nodesa bara
             foreach pb $plist {
                 lassign $pb nb nodesb barb
-                if {$na eq $nb || [rect_gap $bara $barb] >= [tech::r poly.2] - 1e-9} continue
+                if {$na eq $nb || ![bars_clash $bara $barb]} continue
                 foreach nd $nodesa { dict set bad [route_node_key {*}$nd] 1 }
             }
         }
@@ -804,7 +852,11 @@ proc route_negotiate {place grid terms groups nets ports {rounds 40} {deadline 0
         # fallen for `patience` rounds: a placement that will not route
         # costs a few rounds, not all of them
         set left [expr {[dict size $bad] + 10 * ([llength $nets] - [dict size $routes])}]
-        if {$round == 0 || $left < $fewest} { set fewest $left; set since $round }
+        if {$round == 0 || $left < $fewest} {
+            set fewest $left; set since $round
+            set stuck [dict create conflicts [lsort [dict keys $bad]] \
+                unrouted [lmap net $nets {expr {[dict exists $routes $net] ? [continue] : $net}}]]
+        }
         if {$round - $since >= $patience} break
     }
     set g $grid
@@ -856,7 +908,10 @@ proc route_negotiate_net {place grid terms groups net ports occ pads hist pres m
         # poly, the pads taken so far
         set targets [route_targets $grid $n $net $fixed $flex $taken]
         if {![dict size $targets]} { return "" }
-        set path [route_search $grid $tree $targets $net $n {} {} $clash memo($net) $cong $m1]
+        # the net's own mcons so far keep their spacing to the next ones
+        # (others' mcons are congestion; its own would never be seen)
+        set m1n [expr {$m1 eq "" ? "" : [dict replace $m1 ownv $vias]}]
+        set path [route_search $grid $tree $targets $net $n {} {} $clash memo($net) $cong $m1n]
         if {$path eq ""} { return "" }
         set hit [dict get $targets [lindex $path 0]]
         foreach key $path { if {$key ni $tree} { lappend tree $key } }
@@ -995,22 +1050,23 @@ proc route_mcon_free {m1 k j upk net} {
     return 1
 }
 
-# May mcons of nets na and nb sit at (ka,ja) and (kb,jb)?  On one row
-# ct.1 + ct.2 apart; on neighbouring tracks (next: row -> its neighbours)
-# m1_stagger apart for two nets, mcon_diag for one.
-# May an mcon at (k, j) join the path that ends at KEY?  ct.2 (and the
-# pads' stagger) from the mcons the path already climbed or left through:
-# they are not in the grid's vias until the path is claimed.
-proc route_mcons_off_path {m1 prev key k j net} {
-    set next [dict get $m1 next]
-    for {set b $key} {$b ne ""} {set b $p} {
-        set p [dict get $prev $b]
-        if {$p eq "" || [string match *,m $b] == [string match *,m $p]} continue
-        lassign [split $b ,] kb jb
-        if {![route_mcons_apart $k $j $net $kb $jb $net $next]} { return 0 }
+# May a net put an mcon at (k,j), given the mcons on the path so far
+# (PATHV) and, negotiating, its own of earlier branches (m1 key ownv; the
+# greedy router has those in its met1 state)?  ct.2 on a row, mcon_diag on
+# neighbouring tracks.  The same mcon again is no new one.
+proc route_own_mcons_ok {m1 k j net pathv} {
+    if {[dict exists $m1 ownv]} { lappend pathv {*}[dict get $m1 ownv] }
+    foreach v $pathv {
+        lassign [split $v ,] kv jv
+        if {$kv == $k && $jv == $j} continue
+        if {![route_mcons_apart $k $j $net $kv $jv $net [dict get $m1 next]]} { return 0 }
     }
     return 1
 }
+
+# May mcons of nets na and nb sit at (ka,ja) and (kb,jb)?  On one row
+# ct.1 + ct.2 apart; on neighbouring tracks (next: row -> its neighbours)
+# m1_stagger apart for two nets, mcon_diag for one.
 proc route_mcons_apart {ka ja na kb jb nb next} {
     set dx [expr {abs([tech::node_x $kb] - [tech::node_x $ka])}]
     if {$ja == $jb} { return [expr {$dx >= [tech::r ct.1] + [tech::r ct.2] - 1e-9}] }
@@ -1028,7 +1084,7 @@ proc route_pad_clash_costs {groups others cost} {
             set bar [lindex $cand 3]
             set hit 0
             foreach {k nodes yc nt ks obar} $others {
-                if {[rect_gap $bar $obar] < [tech::r poly.2] - 1e-9} { set hit 1; break }
+                if {[bars_clash $bar $obar]} { set hit 1; break }
             }
             if {!$hit} continue
             foreach nd [lindex $cand 1] { dict set out [route_node_key {*}$nd] $cost }

@@ -90,15 +90,13 @@ check "mcon: own net on the next track, ct.2 at the corners" {![route_mcon_free 
 check "mcon: the strap's own entry" {![route_mcon_free $st 2 3 1 X] && [route_mcon_free $st 3 3 1 X]}
 # a path's own mcons, not yet in the vias (maj5_1 had a net leave met1 at
 # x 9.935 on one track and climb onto the next track at the same x: 0.17
-# apart, mcon.2 in Magic drc(full)): the path li1 4,3 -> met1 4,3 -> 5,3
-# -> li1 5,3 -> 5,4 -> 5,5 may not climb again at 5,5 (next track, same x)
-set prev [dict create 4,3 "" 4,3,m 4,3 5,3,m 4,3,m 5,3 5,3,m 5,4 5,3 5,5 5,4]
+# apart, mcon.2 in Magic drc(full)): route_own_mcons_ok against the path's
+# mcons (PATHV)
 set st0 [dict replace $st vias {}]
-check "mcon: not above the path's own mcon on the next track" {![route_mcons_off_path $st0 $prev 5,5 5 5 X]}
-check "mcon: staggered from it, it may" {[route_mcons_off_path $st0 [dict replace $prev 6,5 5,5] 6,5 6 5 X]}
-set prev2 [dict create 4,3 "" 4,3,m 4,3 5,3,m 4,3,m 6,3,m 5,3,m]
-check "mcon: down from a strap, ct.2 from its own entry" {![route_mcons_off_path $st0 $prev2 5,3,m 5 3 X] &&
-    [route_mcons_off_path $st0 $prev2 6,3,m 6 3 X]}
+check "mcon: not above the path's own mcon on the next track" {![route_own_mcons_ok $st0 5 5 X {5,3}]}
+check "mcon: staggered from it, it may" {[route_own_mcons_ok $st0 6 5 X {5,3}]}
+check "mcon: down from a strap, ct.2 from its own entry" {![route_own_mcons_ok $st0 5 3 X {4,3}] &&
+    [route_own_mcons_ok $st0 6 3 X {4,3}]}
 # a pin of a cell with met1 straps stays reachable from the block's met1
 # (th3of4_1's B was walled in by two other nets' straps: DRT-0073): its
 # mcon pad on a met1 track, m1_clear from other nets' met1 on the track,

@@ -131,7 +131,30 @@ files.
    most room for routes first. Only a candidate about to be routed gets its
    contact candidates (`place_pads`, the costly part, which checks only
    shapes near each pad). At most 8 candidates of one width are routed
-   before wider ones; the rest of each width wait for a second pass. The
+   before wider ones; the rest of each width wait for a second pass. A
+   negotiation that ends more than 12 conflict nodes from routing ends the
+   tries of its class at that width (li1 only or met1, on the even grid or
+   fine): the others differ from it by an edge node or a strip row, not by
+   that much room.
+   **Rip-up and widen.** When the narrowest width does not route, the
+   search widens the placement only where routes need room. A failed
+   negotiation reports where its best round got stuck (`route_cell`'s
+   error code `ILSYNTH UNROUTED {conflicts KEYS unrouted NETS}`): the
+   nodes of two nets too close (li1, met1, mcons) and the nets left
+   without a route. `boundary_load` maps each conflict node's x to the
+   column boundaries beside it (between the gates around it; on a gate,
+   both) and each unrouted net to the boundaries beside its terminals.
+   `pnr_widen` takes the narrowest candidate that came closest
+   (`pnr_seed`: fewest conflicts), widens every boundary carrying at least
+   a third of the largest load by one node (the placement's `spread`: a
+   shared slot grows by a node, a break moves on by one; at most 4 nodes a
+   boundary), and routes again, widening where conflicts remain, until it
+   routes or no boundary can widen. The decisions depend only on the
+   failures, never on the clock. If it routes, the unwidened candidates of
+   the same class strictly between the narrowest and the widened width
+   are probed by bisection (another order may fit narrower); if not, the
+   older search follows (the widest width, a bisection, every candidate).
+   The
    router's inner loop is cheap: a node's freedom is worked out once per
    search (and once for all rounds of a negotiation, whose fixed shapes do
    not change); the negotiation keeps its congestion counts up to date as
@@ -157,7 +180,9 @@ files.
    of m1.2 inside the cell edges. With met1 at hand an li1 step along a
    row costs twice a step up or down, so each layer keeps to its direction.
    The negotiation counts met1, mcon and poly contact clashes as
-   congestion, like li1's, instead of forbidding them.
+   congestion, like li1's, instead of forbidding them; a net's own mcons
+   (on the path being searched and on its earlier branches) keep ct.2 and
+   `mcon_diag` by construction, as the net would otherwise never see them.
 6. **layout** (`src/layout.tcl`): writes a Magic Tcl script with full-width
    implants via MASKHINTS, `FIXED_BBOX`, and ports. Magic runs it, which
    saves `build/mag/<cell>.mag` and `build/gds/<cell>.gds`.
@@ -482,31 +507,65 @@ from their contacts).
 - Placement and routing were reworked as described under "How it works"
   (stages, the stage and flow orders, cheap candidates routed by width and
   score, the bisection over widths, the cheaper router, met1 straps). The
-  search after the narrowest width: the widest width, then a bisection
+  search after the narrowest width: rip-up and widen from the candidate
+  that came closest; if that fails, the widest width, then a bisection
   between the two with two candidates a probe (a few widths routed rather
   than every one in turn). The
   release-1 cells keep their widths (inv_1 3, inv_2 3, buf_1 3, maj3_1 8,
   maji3_1 7, tw211_1 6 sites; lp variants 15, 13, 10) and pass every check.
+- Rip-up and widen (see "The search"): the release-2 cells
+  (/work/wt/newcells) no longer route only with every boundary widened.
+  Built one at a time on a quiet machine (CPU seconds of the whole
+  build), before and after; every layout is clean in Magic drc(full)
+  between taps and the kit KLayout deck, and netgen LVS matches uniquely:
+
+  | cell | devices | narrowest | before | after |
+  |---|---|---|---|---|
+  | th3of4_1 | 18 | 11 | 19 sites, 41 s | 15 sites, 4 s |
+  | th2of4_1 | 18 | 11 | 19 sites, 43 s | 15 sites, 6 s |
+  | maj5_1 | 32 | 17 | 31 sites, 90 s | 23 sites, 25 s |
+  | fa_1 | 40 | 23 | 40 sites, 86 s | 32 sites, 37 s |
+  | ha_1 | 14 | 10 | 11 sites, 38 s | 11 sites, 13 s |
+
+  Part of the speed is the router: its bucket queue stepped through every
+  empty cost bucket (negotiation costs run into thousands; late rounds
+  were five times slower than early ones), and met1/mcon freedom and the
+  poly.2 test between pads are now memoised (same routes, byte-identical
+  release-1 GDS). A path could come down and go up again at one x on
+  neighbouring met1 tracks (mcons 0.17 apart, under ct.2 at the corners);
+  the negotiation then repeated that clash every round and never routed:
+  a path's own mcons and a net's earlier branches' now keep ct.2 and
+  `mcon_diag`. The met1 model itself is exact to the rules, not stricter:
+  m1_clear 0.43 = a 0.29 mcon pad (ct.1 + 2 m1.5) + m1.2, m1_stagger 0.38
+  and mcon_diag 0.26 are the corner distances of m1.2 and ct.2 over the
+  0.11 and 0.17 gaps between neighbouring tracks' pads and cuts; the
+  narrowest candidates fail for lack of room (their best rounds end 19 to
+  62 conflict nodes short), which is what widening gives.
 - `make bench` (`reports/bench.md`, `reports/bench.tsv`,
-  `reports/bench_scaling.tsv`): every library cell takes 0.6 to 6 s on one
-  core (maj3_1 about 2.5 s, was 258 s); the whole library `make` takes
-  about 12 s on 2 cores. Of the scaling series (2 to 62 devices) 41 of 50
-  cells route within 120 s; P&R time grows as devices^1.56 over them
-  (inverter chains 1.29, NAND-n and NOR-n about 3.1).
-- What is not reached yet (each row is in `reports/unmet.md`): 9 of the
-  50 scaling cells do not route within the bench's 120 s. Single-stage
-  at-least-k-of-n networks of 26 devices route only with met1 straps, wide
-  and slowly (atleast_3of4 in 18 sites in 110 s; atleast_2of4 in 27 sites
-  in about 110 to 160 s, over the budget); the paper's full adder (fa_maj:
-  42 devices, 6 stages, COUT and SUM) routes with met1 only at its widest
-  candidate, 42 sites, in about 220 s (the kit's fa_1 is 16); the
-  40-device 2-of-5 and the 62-device 3-of-5 networks and the inverter
-  chains from 22 stages do not route within the budget. A failing candidate
-  of such a cell costs several seconds (eight greedy net orders and a
-  negotiation on a grid of 1,500 nodes) and the narrow ones all fail: what
-  is missing is a router whose cost per candidate stays small for
-  40-device cells (channel or track assignment per stage, routing the
-  stages of a cell apart).
+  `reports/bench_scaling.tsv`): every library cell takes 0.6 to 4.4 s on
+  one core (maj3_1 about 2 s, was 258 s before issue 12). Of the scaling
+  series (2 to 62 devices) 49 of 50 cells route within 120 s (41 before
+  rip-up and widen): every inverter chain up to 30 stages (inv_chain_20 in
+  31 sites, was 42; the even chains from 22 stages did not route), NAND-n
+  and NOR-n in 3 to 12 sites (NAND-8 12 sites in 5 s, was 16 in 16 s), the
+  26-device at-least-2-of-4 and 3-of-4 networks in 17 and 18 sites in
+  about 36 s, the 62-device 3-of-5 in 37 sites, the paper's full adder
+  (fa_maj, 42 devices, 6 stages) in 30 sites in 66 s. P&R time grows as
+  devices^1.46 over the routed cells (inverter chains 1.07). Spot checks
+  of widened scaling cells (nand_8, atleast_2of4, fa_maj, inv_chain_20)
+  are clean in Magic drc(full) between taps, the KLayout deck and LVS.
+- What is not reached yet (each row is in `reports/unmet.md`): the
+  40-device at-least-2-of-5 network does not route within the bench's
+  120 s. The widened cells are still wide against the kit: fa_1 32 sites
+  (the kit's is 16; issue 14 asks 20, but the narrowest placement of the
+  current order is already 23 sites, 4 diffusion breaks), ha_1 11 (its
+  10-site placements end 6 conflict nodes short with met1). Widening is by
+  whole boundaries, one node at a time, where the best failed round had
+  conflicts; a failing negotiation still costs several seconds on a
+  30-site cell, so each widening step does too. What would narrow these
+  further: an order with fewer breaks for multi-output cells, met1 also
+  running vertically, or a router that moves a conflict instead of
+  widening beside it.
 
 ## Status (issue 17: standby leakage like for like)
 - **Like-for-like reference.** The simulation bench extracts each nearest
