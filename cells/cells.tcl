@@ -18,6 +18,11 @@ declare_cell ils_hd__tw211lp_1 X {2*$A + $B + $C >= 1.5}        a21o_1 base ils_
 # (A+B)·Cb -> Sb, inverter -> SUM: SUM = [A + B - 2·COUT >= 1], a threshold
 # gate of weights 1, 1, -2) and the tie cells (the output driven through a
 # pfet or nfet whose gate a diode-connected device holds off its rail)
+# the full adder as the paper builds it (section 6, Fig. 9(a)): three
+# majority gates and two inverters, five stages: Cb = MAJI(A, B, CIN),
+# COUT = !Cb, Mb = MAJI(A, B, Cb), Cn = !CIN, SUM = MAJI(COUT, Cn, Mb)
+# (MAJ is self-dual: SUM = MAJ(Cb, CIN, MAJ(A, B, Cb)), odd parity)
+declare_cell ils_hd__fa_1 {COUT SUM} {{$A + $B + $CIN >= 2} {($A + $B + $CIN) % 2 == 1}} fa_1
 declare_cell ils_hd__ha_1 {COUT SUM} {{$A && $B} {($A + $B) % 2 == 1}} ha_1
 declare_cell ils_hd__tiehi_1 HI 1 conb_1
 declare_cell ils_hd__tielo_1 LO 0 conb_1

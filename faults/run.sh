@@ -1,6 +1,6 @@
 #!/bin/bash
 # Fault campaign (issue 6).  Usage: faults/run.sh BUILD FAULT...
-#   FAULT: 1..11 or "all".  Copies cells from BUILD into BUILD/faults/fN/
+#   FAULT: 1..12 or "all".  Copies cells from BUILD into BUILD/faults/fN/
 #   {good,bad}, damages the bad copy (faults/apply.tcl in Magic, with the
 #   edit computed by faults/geom.tcl from the .mag), and runs the check that
 #   should catch it on both.  A fault passes only if every named check FAILS
@@ -19,7 +19,7 @@ BUILD=$(realpath "$1"); shift
 FB=$BUILD/faults; mkdir -p "$FB"
 TSV=$FB/results.tsv; touch "$TSV"
 MAGICRC=$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
-ids=$*; [ "$ids" = all ] && ids="1 2 3 4 5 6 7 8 9 10 11"
+ids=$*; [ "$ids" = all ] && ids="1 2 3 4 5 6 7 8 9 10 11 12"
 
 # --- helpers ---------------------------------------------------------------
 # copy DIR CELL: fresh copy of CELL's .mag and schematic netlist in DIR
@@ -109,6 +109,12 @@ f11() {  # inner series node of th3of4 cut (issue 14): LVS and simulation
   prepare f11 $c cut || return 1; echo "  edit: $WHAT"
   expect "11 th3of4 series node cut" $c lvs "LVS $c: FAIL|no matching pin|Number of devices" -- lvs @ $c || return 1
   expect "11 th3of4 series node cut" $c sim_tt "FAIL tt: $c .*(output|flip|delay)" -- sim @ $c
+}
+f12() {  # SUM and COUT of fa_1 swapped in the layout (issue 14): LVS and simulation
+  local c=ils_hd__fa_1
+  prepare f12 $c swap "COUT SUM" || return 1; echo "  edit: $WHAT"
+  expect "12 fa_1 SUM<->COUT swapped" $c lvs "LVS $c: FAIL|no matching pin|Number of devices" -- lvs @ $c || return 1
+  expect "12 fa_1 SUM<->COUT swapped" $c sim_tt "FAIL tt: $c .*(output|flip)" -- sim @ $c
 }
 f5() {  # one fold finger of inv_4 left unconnected: LVS (device count / W)
   local c=ils_hd__inv_4

@@ -12,12 +12,13 @@
 //   m2, m4   majority of v[2:0], v[4:2] maj3_2, maj3_4
 //   mi2_n    not majority of v[3:1]    maji3_2
 //   tw2      2 v[4] + v[0] + v[1] >= 1.5  tw211_2
+//   fa_co, fa_s  v[0] + v[1] + v[2]     fa_1 (the paper's full adder)
 //   par      parity of v (kit cells)
 `default_nettype none
 module ils_vote (
     input  wire [4:0] v,
     output wire       vote, vote_lp, any2_n, all3, any2lp_n, all3lp_n,
-    output wire       m2, m4, mi2_n, tw2, par
+    output wire       m2, m4, mi2_n, tw2, fa_co, fa_s, par
 );
     wire n_vote, n_votelp, n_any2, n_any2lp, n_all3lp;
     ils_hd__maj5_1     u_maj5   (.A(v[0]), .B(v[1]), .C(v[2]), .D(v[3]), .E(v[4]), .X(n_vote));
@@ -35,6 +36,7 @@ module ils_vote (
     ils_hd__maj3_4     u_m4     (.A(v[2]), .B(v[3]), .C(v[4]), .X(m4));
     ils_hd__maji3_2    u_mi2    (.A(v[1]), .B(v[2]), .C(v[3]), .Y(mi2_n));
     ils_hd__tw211_2    u_tw2    (.A(v[4]), .B(v[0]), .C(v[1]), .X(tw2));
+    ils_hd__fa_1       u_fa     (.A(v[0]), .B(v[1]), .CIN(v[2]), .COUT(fa_co), .SUM(fa_s));
     assign par = ^v;
 endmodule
 `default_nettype wire
