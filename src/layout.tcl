@@ -174,7 +174,17 @@ proc pin_rect {x y} {
 # reaches an li1 pin through an mcon and a met1 pad on the pin: the pin
 # must sit where that pad fits beside the cell's met1 (pin_met1_access).
 proc cell_pins {cell routed} {
-    set pins {}
+    lassign [cell_pin_spots $cell $routed] pins missing
+    if {[llength $missing]} {
+        set m1 [expr {[dict exists $routed jump m1] && [dict size [dict get $routed jump m1]]}]
+        error "[dict get $cell name]: port [lindex $missing 0] has no pin on an hd track[expr {$m1 ? " that the block's met1 can reach" : ""}]"
+    }
+    return $pins
+}
+# {pins missing}: the pin of each signal port that has one, and the ports
+# that have none (cell_pins)
+proc cell_pin_spots {cell routed} {
+    set pins {}; set missing {}
     set grid [dict get $routed grid]
     set m1 [expr {[dict exists $routed jump m1] ? [dict get $routed jump m1] : {}}]
     set m1vias [expr {[dict exists $routed jump m1vias] ? [dict get $routed jump m1vias] : {}}]
@@ -189,12 +199,9 @@ proc cell_pins {cell routed} {
             if {$best ne "" && [dict size $m1] && ![pin_met1_access {*}$best $p $m1 $m1vias]} { set best "" }
             if {$best ne ""} break
         }
-        if {$best eq ""} {
-            error "[dict get $cell name]: port $p has no pin on an hd track[expr {[dict size $m1] ? " that the block's met1 can reach" : ""}]"
-        }
-        dict set pins $p $best
+        if {$best eq ""} { lappend missing $p } else { dict set pins $p $best }
     }
-    return $pins
+    return [list $pins $missing]
 }
 
 # Can the block's router reach a pin pad at {x y} of NET from met1?  Its

@@ -702,8 +702,20 @@ proc route_cell {cell place {tries 60} {negotiate 1} {deadline 0} {patience 16}}
         if {$result ne ""} {
             lassign $result g jump pads
             set r [dict create grid $g jump $jump pads $pads attempts $attempts negotiated 1]
-            if {[catch {cell_pins $cell $r} msg]} { error $msg }
-            return $r
+            set missing [lindex [cell_pin_spots $cell $r] 1]
+            if {![llength $missing]} { return $r }
+            # a pin walled in by other nets' met1: room is wanted beside its
+            # net, as beside a conflict (rip-up and widen)
+            set keys {}
+            foreach p $missing {
+                set own {}
+                dict for {key net} $g { if {$net eq $p} { dict set own $key 1 } }
+                # the nodes where its pin could sit but for the met1
+                dict for {key -} $own {
+                    if {[pin_spot $own {*}[split $key ,]] ne ""} { lappend keys $key }
+                }
+            }
+            set stuck [dict create conflicts [lsort $keys] unrouted {}]
         }
     }
     # the error code carries where the negotiation got stuck (rip-up and
