@@ -428,8 +428,9 @@ from their contacts).
   weights 1, 1, -2 on A, B and the carry. 12 sites (kit ha_1: 10), 1
   diffusion break (the exhaustive minimum), li1 and met1 straps, every pin
   reachable by the block router. Leakage at tt about 4.8 pA (kit ha_1's
-  netlist 4.9 pA), at ss about 9 pA (kit 4.0 pA: junction leakage of the
-  extracted layout, which the kit's netlist has none of). tt Liberty at
+  netlist 4.9 pA), at ss 10.1 pA (kit 4.0 pA: junction leakage of the
+  extracted layout, which the kit's netlist has none of; 4.0 pA without
+  junction areas). ngspice, 10 fF: COUT 215-239 ps, SUM 208-377 ps at tt. tt Liberty at
   0.05 ns and 5 fF: A->COUT 164/190 ps (rise/fall), A->SUM 316/290 ps
   (non-unate, the worse of both senses; the kit's 286/301 ps),
   `reports/datasheets/ils_hd__ha_1.md`.
@@ -449,7 +450,12 @@ from their contacts).
   three bad-input cases.
 - Not reached (rows of `reports/unmet.md`): ha_1 is 12 sites, over issue
   14's 10 and the kit's 10 (an 11-site layout with 3 breaks existed but
-  blocked pin B); its ss leakage is 2.3x the kit netlist's; the ties have
+  blocked pin B); its ss leakage is 2.5x the kit netlist's; the ties have
   no leakage ratio; the characteriser's accuracy on the kit's cells (now
-  inv_1, maj3_1 and fa_1) stays over issue 16's 5 % mean and 20 % worst,
-  with the worst points explained in `reports/characterisation.md`.
+  inv_1, maj3_1 and fa_1) stays over issue 16's 5 % mean and 20 % worst
+  (9.9 % and 119 % on the extracted layouts), with the worst points
+  explained in `reports/characterisation.md`; `make bench` has not yet
+  timed the three new cells (synth_cell rows "not measured").
+- `make test`: 113 passed, 0 failed, 587 s on 8 shared cores (2026-12-16;
+  1348 s when the machine was loaded by other sessions); the routed block
+  runs in 64 to 515 s of it.

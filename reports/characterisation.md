@@ -6,7 +6,7 @@ Written by `scripts/liberty/validate.tcl` (run by `tests/checks/40_views.sh`).
 
 The kit's `inv_1`, `maj3_1`, `fa_1` characterised at tt_025C_1v80 by `scripts/liberty/characterise.tcl` exactly as our cells (same decks, models `libs.tech/combined` cut to the FETs used, thresholds 20/50/80 %, the kit's 7x7 index), from two netlists: **extracted** = our extraction flow (R+C, checks/extract_rc.sh) on the kit's layout (`libs.ref/sky130_fd_sc_hd/mag`), as our cells are; **schematic** = the kit's SPICE (`libs.ref/sky130_fd_sc_hd/spice`, no parasitics).  Each table entry is compared with `sky130_fd_sc_hd__tt_025C_1v80.lib`: error = (ours - kit) / max(|kit|, 5 ps); mean |error|, max |error| and mean signed error (bias) over the 49 entries.
 
-### Extracted kit layout (56.6 s)
+### Extracted kit layout (54.8 s)
 
 | cell | arc | table | mean abs % | max abs % | bias % | worst entry |
 |---|---|---|---|---|---|---|
@@ -55,7 +55,7 @@ Delay (cell_rise, cell_fall): mean |error| 9.9 %, max 118.8 %. Input capacitance
 
 Delay entries over 20 %: 108 of 980 (by cell and table: inv_1 cell_rise 49, inv_1 cell_fall 3, fa_1 cell_rise 56; 5 where the kit's delay is under a tenth of the input's full ramp, slew/0.6); the five worst: inv_1 A->Y cell_fall at slew 1.5 ns, load 0.0005 pF: -0.0060 vs 0.0317 ns (|error| 119 %); inv_1 A->Y cell_rise at slew 1.5 ns, load 0.0005 pF: 0.3132 vs 0.1833 ns (|error| 71 %); inv_1 A->Y cell_rise at slew 1.5 ns, load 0.00133517 pF: 0.3503 vs 0.2166 ns (|error| 62 %); inv_1 A->Y cell_fall at slew 1.5 ns, load 0.00133517 pF: 0.0232 vs 0.0591 ns (|error| 61 %); inv_1 A->Y cell_rise at slew 0.650743 ns, load 0.0005 pF: 0.1875 vs 0.1184 ns (|error| 58 %).
 
-### Kit schematic netlist (35.8 s)
+### Kit schematic netlist (38.4 s)
 
 | cell | arc | table | mean abs % | max abs % | bias % | worst entry |
 |---|---|---|---|---|---|---|
@@ -114,19 +114,19 @@ ngspice seconds per cell (its transients and leakage states), one ngspice sessio
 
 | cell | arcs | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 | s per arc |
 |---|---|---|---|---|---|
-| ils_hd__buf_1 | 1 | 1.3 | 1.3 | 1.3 | 1.3 |
-| ils_hd__ha_1 | 4 | 19.9 | 23.1 | 22.2 | 4.97 |
-| ils_hd__inv_1 | 1 | 0.7 | 0.8 | 0.9 | 0.7 |
-| ils_hd__inv_2 | 1 | 1.3 | 0.9 | 1.2 | 1.3 |
-| ils_hd__maj3_1 | 3 | 8.3 | 9.7 | 9.6 | 2.77 |
-| ils_hd__maj3lp_1 | 3 | 11.0 | 11.5 | 10.1 | 3.67 |
-| ils_hd__maji3_1 | 3 | 8.6 | 8.0 | 9.5 | 2.87 |
-| ils_hd__maji3lp_1 | 3 | 8.1 | 10.7 | 9.7 | 2.7 |
-| ils_hd__tiehi_1 | 0 | 0.1 | 0.2 | 0.1 | - |
+| ils_hd__buf_1 | 1 | 0.7 | 0.8 | 0.8 | 0.7 |
+| ils_hd__ha_1 | 4 | 16.0 | 16.0 | 14.8 | 4.0 |
+| ils_hd__inv_1 | 1 | 0.6 | 0.5 | 0.5 | 0.6 |
+| ils_hd__inv_2 | 1 | 0.6 | 0.8 | 0.7 | 0.6 |
+| ils_hd__maj3_1 | 3 | 6.0 | 6.2 | 6.1 | 2.0 |
+| ils_hd__maj3lp_1 | 3 | 5.7 | 6.5 | 5.7 | 1.9 |
+| ils_hd__maji3_1 | 3 | 6.2 | 5.5 | 6.1 | 2.07 |
+| ils_hd__maji3lp_1 | 3 | 6.2 | 7.4 | 5.7 | 2.07 |
+| ils_hd__tiehi_1 | 0 | 0.1 | 0.1 | 0.1 | - |
 | ils_hd__tielo_1 | 0 | 0.0 | 0.1 | 0.1 | - |
-| ils_hd__tw211_1 | 3 | 5.1 | 5.9 | 5.3 | 1.7 |
-| ils_hd__tw211lp_1 | 3 | 5.9 | 6.7 | 5.6 | 1.97 |
+| ils_hd__tw211_1 | 3 | 3.6 | 3.5 | 3.6 | 1.2 |
+| ils_hd__tw211lp_1 | 3 | 4.7 | 5.5 | 4.6 | 1.57 |
 
-- tt_025C_1v80: build/views/ils_hd__tt_025C_1v80.lib (12 cells, 189 transient points, 60 leakage states; ngspice 73.1 s, total 73.8 s)
-- ss_100C_1v60: build/views/ils_hd__ss_100C_1v60.lib (12 cells, 189 transient points, 60 leakage states; ngspice 81.0 s, total 81.4 s)
-- ff_n40C_1v95: build/views/ils_hd__ff_n40C_1v95.lib (12 cells, 189 transient points, 60 leakage states; ngspice 77.9 s, total 78.5 s)
+- tt_025C_1v80: build/views/ils_hd__tt_025C_1v80.lib (12 cells, 189 transient points, 60 leakage states; ngspice 51.6 s, total 51.8 s)
+- ss_100C_1v60: build/views/ils_hd__ss_100C_1v60.lib (12 cells, 189 transient points, 60 leakage states; ngspice 54.3 s, total 54.6 s)
+- ff_n40C_1v95: build/views/ils_hd__ff_n40C_1v95.lib (12 cells, 189 transient points, 60 leakage states; ngspice 50.1 s, total 50.4 s)

@@ -14,15 +14,15 @@ rule or message and PASSES on the undamaged copy.
 | 3 tw211 A<->B swapped | ils_hd__tw211_1 | lvs | caught | LVS ils_hd__tw211_1: FAIL (Top level cell failed pin matching) | LVS ils_hd__tw211_1: match uniquely, 0 property errors |
 | 3 tw211 A<->B swapped | ils_hd__tw211_1 | sim_tt | caught | FAIL tt: ils_hd__tw211_1 A=0 B=1 C=0 (rc, 1.80 V): output X 1.800 V, want 0 (<= 0.18 V); FAIL tt: ils_hd__tw211_1 A=0 B=1 C=0 (noj, 1.80 V): output X 1.800 V, want 0 (<= 0.18 V); FAIL tt: ils_hd__tw211_1 A=1 B=0 C=0 (rc, 1.80 V): output X 0.000 V, want 1 (>= 1.62 V) | SIM tt (25 C, 1.80 V): 1 cells, 24/24 levels ok, 5/5 arcs ok, 0 ngspice messages, 0 failures, ngspice 6.7 s |
 | 4 maj3 series node cut | ils_hd__maj3_1 | lvs | caught | LVS ils_hd__maj3_1: FAIL (Netlists do not match) | LVS ils_hd__maj3_1: match uniquely, 0 property errors |
-| 4 maj3 series node cut | ils_hd__maj3_1 | sim_tt | caught | FAIL tt: ils_hd__maj3_1 A=1 B=1 C=0 (noj, 1.80 V): output X 0.000 V, want 1 (>= 1.62 V); FAIL tt: ils_hd__maj3_1 A->X (B=1 C=0): output does not flip (X = 0.0 V after the input rises, 0.0 V after it falls; want 1 then 0); FAIL tt: ils_hd__maj3_1 A->X (B=1 C=0): no delay measured ( / ) | SIM tt (25 C, 1.80 V): 1 cells, 24/24 levels ok, 6/6 arcs ok, 0 ngspice messages, 0 failures, ngspice 8.2 s |
+| 4 maj3 series node cut | ils_hd__maj3_1 | sim_tt | caught | FAIL tt: ils_hd__maj3_1 A=1 B=1 C=0 (noj, 1.80 V): output X 0.000 V, want 1 (>= 1.62 V); FAIL tt: ils_hd__maj3_1 A->X (B=1 C=0): output does not flip (X = 0.0 V after the input rises, 0.0 V after it falls; want 1 then 0); FAIL tt: ils_hd__maj3_1 A->X (B=1 C=0): no delay measured ( / ) | SIM tt (25 C, 1.80 V): 1 cells, 24/24 levels ok, 6/6 arcs ok, 0 ngspice messages, 0 failures, ngspice 8.7 s |
 | 5 inv_2 finger unconnected | ils_hd__inv_2 | lvs | caught | LVS ils_hd__inv_2: FAIL (Netlists do not match); Number of devices: 3 **Mismatch** \|Number of devices: 2 **Mismatch**  | LVS ils_hd__inv_2: match uniquely, 0 property errors |
 | 6 Euler order break | ils_hd__maj3_1 | euler_breaks | caught | FAIL euler ils_hd__maj3_1: Euler order with XM5 (n row, column 1) turned round at net n3: 2 breaks, exhaustive minimum 0 | euler ils_hd__maj3_1: ilsynth's Euler order: 0 breaks, exhaustive minimum 0 ok |
 | 7 LEF pin A moved 0.46 um | ils_hd__tw211_1 | views_lef | caught | MISMATCH ils_hd__tw211_1/A li1: bbox {1.495 1.445 2.270 1.615} vs Magic {1.035 1.445 1.810 1.615} | LEF vs Magic: 0 mismatches (1 cells, 8 pins; 0 pins with other rectangles) |
 | 8 Liberty cell_rise halved | ils_hd__inv_1 | lib_regen | caught | FAIL LIB regen ils_hd__inv_1: committed differs from regenerated (7 lines) | LIB regen ils_hd__inv_1: committed equals regenerated |
 | 8 Liberty cell_rise halved | ils_hd__inv_1 | lib_resim | caught | FAIL LIB resim ils_hd__inv_1 A->Y cell_rise: committed 1.1691 ns, re-simulated 2.3383 ns (-50 %) | LIB resim ils_hd__inv_1: 98 delays within 5 % of the re-simulation |
 
-Campaign time: 32.1 s on 8 cores (2026-12-16); per fault (s):
-f1 6.8, f2 1.8, f3 9.1, f4 10.6, f5 1.6, f6 0.1, f7 0.6, f8 1.5.
+Campaign time: 31.1 s on 8 cores (2026-12-16); per fault (s):
+f1 5.9, f2 1.3, f3 8.7, f4 11.3, f5 1.7, f6 0.1, f7 0.6, f8 1.5.
 
 ## Edits and sources
 - f1 edit: li1 edge of VGND moved 0.065 um towards Y: spacing 0.225 -> 0.160 um at x=0.445 y=0.425..0.595

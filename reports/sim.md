@@ -14,7 +14,7 @@ no ngspice convergence message. Delay: input 50% to output 50%, input ramp 0-100
 
 ### tt: 25 C, VDD 1.80 V
 
-ngspice run time 40.0 s; 0 failures.
+ngspice run time 50.1 s; 0 failures.
 
 | cell | arc | other inputs | delay ps |
 |---|---|---|---|
@@ -107,7 +107,7 @@ ngspice run time 40.0 s; 0 failures.
 
 ### ss: 100 C, VDD 1.60 V
 
-ngspice run time 51.1 s; 0 failures.
+ngspice run time 49.8 s; 0 failures.
 
 | cell | arc | other inputs | delay ps |
 |---|---|---|---|
