@@ -2,7 +2,7 @@
 
 Written by `make test` (`scripts/unmet.tcl`, `tests/checks/90_unmet.sh`) from the figures it measured, against the targets declared in `cells/targets.tcl`; never edited by hand. One row per figure not met; a figure that could not be measured is not met. `.ci/run` prints this list before its last line, adding the CI time when it misses its target, and `make release` refuses while the list holds a row.
 
-**37 figures not yet met.**
+**29 figures not yet met.**
 
 | target | cell or design | target value | measured | detail | source |
 |---|---|---|---|---|---|
@@ -34,15 +34,7 @@ Written by `make test` (`scripts/unmet.tcl`, `tests/checks/90_unmet.sh`) from th
 | area_lp | ils_hd__tw211lp_1 | <= 1.5x | 1.667x (12.512 um2 vs kit a21o_1 7.507 um2) | reports/cells.md | issue 17 goal 4 (lp variants: area at most 1.5x) |
 | char_mean | kit inv_1,maj3_1 (ext) | <= 5 % | 10.5 % | reports/characterisation.md | issue 16 (mean at most 5 %) |
 | char_worst | kit inv_1,maj3_1 (ext) | <= 20 % | 118.8 % | reports/characterisation.md | issue 16 (worst at most 20 %) |
-| synth_scaling | atleast_2of4 | <= 120 s | not measured (reports/bench_scaling.tsv gives 'not-routed') | reports/bench.md | issue 12 (a generator that scales to 20- to 50-device and multi-stage cells; the bench's budget per cell) |
 | synth_scaling | atleast_2of5 | <= 120 s | not measured (reports/bench_scaling.tsv gives 'not-routed') | reports/bench.md | issue 12 (a generator that scales to 20- to 50-device and multi-stage cells; the bench's budget per cell) |
-| synth_scaling | atleast_3of5 | <= 120 s | not measured (reports/bench_scaling.tsv gives 'not-routed') | reports/bench.md | issue 12 (a generator that scales to 20- to 50-device and multi-stage cells; the bench's budget per cell) |
-| synth_scaling | fa_maj | <= 120 s | not measured (reports/bench_scaling.tsv gives 'not-routed') | reports/bench.md | issue 12 (a generator that scales to 20- to 50-device and multi-stage cells; the bench's budget per cell) |
-| synth_scaling | inv_chain_22 | <= 120 s | not measured (reports/bench_scaling.tsv gives 'not-routed') | reports/bench.md | issue 12 (a generator that scales to 20- to 50-device and multi-stage cells; the bench's budget per cell) |
-| synth_scaling | inv_chain_24 | <= 120 s | not measured (reports/bench_scaling.tsv gives 'not-routed') | reports/bench.md | issue 12 (a generator that scales to 20- to 50-device and multi-stage cells; the bench's budget per cell) |
-| synth_scaling | inv_chain_26 | <= 120 s | not measured (reports/bench_scaling.tsv gives 'not-routed') | reports/bench.md | issue 12 (a generator that scales to 20- to 50-device and multi-stage cells; the bench's budget per cell) |
-| synth_scaling | inv_chain_28 | <= 120 s | not measured (reports/bench_scaling.tsv gives 'not-routed') | reports/bench.md | issue 12 (a generator that scales to 20- to 50-device and multi-stage cells; the bench's budget per cell) |
-| synth_scaling | inv_chain_30 | <= 120 s | not measured (reports/bench_scaling.tsv gives 'not-routed') | reports/bench.md | issue 12 (a generator that scales to 20- to 50-device and multi-stage cells; the bench's budget per cell) |
 
 ## Every target
 
@@ -65,5 +57,5 @@ Written by `make test` (`scripts/unmet.tcl`, `tests/checks/90_unmet.sh`) from th
 | synth_maj3_1 | synthesis of ils_hd__maj3_1, one core, wall time | <= 15 s | 1 | 1 |
 | synth_cell | synthesis of each library cell, one core, wall time | <= 60 s | 9 | 9 |
 | synth_library | the whole make of the library on 2 cores, wall time | <= 300 s | 1 | 1 |
-| synth_scaling | each cell of the scaling series (tests/cases/scaling, 2 to 62 devices) placed and routed within the bench budget, one core | <= 120 s | 50 | 41 |
+| synth_scaling | each cell of the scaling series (tests/cases/scaling, 2 to 62 devices) placed and routed within the bench budget, one core | <= 120 s | 50 | 49 |
 | ci_time | wall time of .ci/run (clean make test) on 2 cores | <= 3600 s | by .ci/run | - |
