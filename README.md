@@ -360,17 +360,18 @@ from their contacts).
   maji3_1 7, tw211_1 6 sites; lp variants 15, 13, 10) and pass every check.
 - Rip-up and widen (see "The search"): the release-2 cells
   (/work/wt/newcells) no longer route only with every boundary widened.
-  Built one at a time on a quiet machine (CPU seconds of the whole
-  build), before and after; every layout is clean in Magic drc(full)
-  between taps and the kit KLayout deck, and netgen LVS matches uniquely:
+  Built one at a time (CPU seconds of the whole build, on a shared
+  machine at a load of 4 to 6), before and after; every layout is clean
+  in Magic drc(full) between taps and the kit KLayout deck, and netgen
+  LVS matches uniquely:
 
   | cell | devices | narrowest | before | after |
   |---|---|---|---|---|
-  | th3of4_1 | 18 | 11 | 19 sites, 41 s | 15 sites, 4 s |
-  | th2of4_1 | 18 | 11 | 19 sites, 43 s | 15 sites, 6 s |
-  | maj5_1 | 32 | 17 | 31 sites, 90 s | 23 sites, 25 s |
-  | fa_1 | 40 | 23 | 40 sites, 86 s | 32 sites, 37 s |
-  | ha_1 | 14 | 10 | 11 sites, 38 s | 11 sites, 13 s |
+  | th3of4_1 | 18 | 11 | 19 sites, 41 s | 15 sites, 6 s |
+  | th2of4_1 | 18 | 11 | 19 sites, 43 s | 15 sites, 8 s |
+  | maj5_1 | 32 | 17 | 31 sites, 90 s | 23 sites, 36 s |
+  | fa_1 | 40 | 23 | 40 sites, 86 s | 32 sites, 53 s |
+  | ha_1 | 14 | 10 | 11 sites, 38 s | 11 sites, 15 s |
 
   Part of the speed is the router: its bucket queue stepped through every
   empty cost bucket (negotiation costs run into thousands; late rounds
