@@ -167,9 +167,9 @@ proc route_search {grid tree targets net n {jumpers {}} {poly {}} {costs {}} {fr
             if {$layer eq "p"} {
                 foreach dj {1 -1} {
                     set j2 [expr {$j + $dj}]
-                    if {[tech::inner_row $j2 3]} { lappend moves "$k,$j2,p" }
+                    if {[tech::inner_row $j2 3]} { lappend moves "$k,$j2,p" 0 0 }
                 }
-                if {[route_via_free $grid $k $j $net $n]} { lappend moves "$k,$j" }
+                if {[route_via_free $grid $k $j $net $n]} { lappend moves "$k,$j" 0 0 }
             } elseif {$layer eq ""} {
                 foreach {dk dj} {1 0 -1 0 0 1 0 -1} {
                     set k2 [expr {$k + $dk}]; set j2 [expr {$j + $dj}]
@@ -177,11 +177,11 @@ proc route_search {grid tree targets net n {jumpers {}} {poly {}} {costs {}} {fr
                     # freedom is worked out once
                     set key2 $k2,$j2
                     if {![dict exists $free $key2]} { dict set free $key2 [route_free $grid $k2 $j2 $net $n] }
-                    if {[dict get $free $key2]} { lappend moves $key2 }
+                    if {[dict get $free $key2]} { lappend moves $key2 0 [expr {$dj == 0}] }
                 }
                 if {$k in $jumpers && (![dict exists $poly $k] || [dict get $poly $k] eq $net)
                     && [tech::inner_row $j 3] && [route_via_free $grid $k $j $net $n]} {
-                    lappend moves "$k,$j,p"
+                    lappend moves "$k,$j,p" 0 1
                 }
                 if {$m1 ne "" && $j in $m1rows} {
                     # up through an mcon (met1 and mcon freedom memoised
@@ -190,14 +190,14 @@ proc route_search {grid tree targets net n {jumpers {}} {poly {}} {costs {}} {fr
                     if {![dict exists $free $k,$j,u]} { dict set free $k,$j,u [route_mcon_free $m1 $k $j "" $net] }
                     if {[dict get $free $k,$j,m] && [dict get $free $k,$j,u]
                         && (![llength $ownv] && ![llength [dict get $pv $key]]
-                            || [route_own_mcons_ok $m1 $k $j $net [dict get $pv $key]])} { lappend moves "$k,$j,m" }
+                            || [route_own_mcons_ok $m1 $k $j $net [dict get $pv $key]])} { lappend moves "$k,$j,m" 1 0 }
                 }
             }
             if {$layer eq "m" && $m1 ne ""} {
                 foreach dk {1 -1} {
                     set k2 [expr {$k + $dk}]
                     if {![dict exists $free $k2,$j,m]} { dict set free $k2,$j,m [route_m1_free $m1 $k2 $j $net $n] }
-                    if {[dict get $free $k2,$j,m]} { lappend moves "$k2,$j,m" }
+                    if {[dict get $free $k2,$j,m]} { lappend moves "$k2,$j,m" 0 0 }
                 }
                 # down through an mcon: ct.2 from every mcon, including
                 # those of this path (the one this strap was entered by)
@@ -205,13 +205,15 @@ proc route_search {grid tree targets net n {jumpers {}} {poly {}} {costs {}} {fr
                 if {![dict exists $free $k,$j,u]} { dict set free $k,$j,u [route_mcon_free $m1 $k $j "" $net] }
                 if {[dict get $free $k,$j] && [dict get $free $k,$j,u]
                     && (![llength $ownv] && ![llength [dict get $pv $key]]
-                        || [route_own_mcons_ok $m1 $k $j $net [dict get $pv $key]])} { lappend moves "$k,$j" }
+                        || [route_own_mcons_ok $m1 $k $j $net [dict get $pv $key]])} { lappend moves "$k,$j" 1 0 }
             }
-            foreach key2 $moves {
+            # each move: its node, whether it changes between li1 and met1
+            # (an mcon), whether it steps along an li1 row
+            foreach {key2 via rowstep} $moves {
                 set nd [expr {$d + 1 + ([dict exists $costs $key2] ? [dict get $costs $key2] : 0)}]
                 # an mcon costs as much as a few steps: met1 where li1 is
                 # blocked or long, not everywhere
-                if {[string match *,m $key2] != ($layer eq "m")} {
+                if {$via} {
                     incr nd $::tech::mcon_cost
                     if {$cong ne ""} {
                         set vk $k,$j,v
@@ -222,7 +224,7 @@ proc route_search {grid tree targets net n {jumpers {}} {poly {}} {costs {}} {fr
                 }
                 # with met1 at hand li1 runs mostly up and down (each layer
                 # its preferred direction): a step along an li1 row costs two
-                if {$m1 ne "" && $layer eq "" && ![string match *,m $key2] && [lindex [split $key2 ,] 1] == $j} { incr nd }
+                if {$rowstep && $m1 ne ""} { incr nd }
                 if {$cong ne ""} {
                     set h [expr {[dict exists $hist $key2] ? [dict get $hist $key2] : 0}]
                     set o [expr {[dict exists $occ $key2] ? [dict get $occ $key2] : 0}]
@@ -235,7 +237,7 @@ proc route_search {grid tree targets net n {jumpers {}} {poly {}} {costs {}} {fr
                     # the mcons on the path to each node, which a later
                     # mcon of the path must keep its spacing to
                     set v [dict get $pv $key]
-                    if {[string match *,m $key2] != ($layer eq "m")} { lappend v $k,$j }
+                    if {$via} { lappend v $k,$j }
                     dict set pv $key2 $v
                 }
                 dict lappend buckets $nd $key2
