@@ -367,11 +367,11 @@ from their contacts).
 
   | cell | devices | narrowest | before | after |
   |---|---|---|---|---|
-  | th3of4_1 | 18 | 11 | 19 sites, 41 s | 15 sites, 6 s |
+  | th3of4_1 | 18 | 11 | 19 sites, 41 s | 15 sites, 5 s |
   | th2of4_1 | 18 | 11 | 19 sites, 43 s | 15 sites, 8 s |
-  | maj5_1 | 32 | 17 | 31 sites, 90 s | 23 sites, 36 s |
-  | fa_1 | 40 | 23 | 40 sites, 86 s | 32 sites, 53 s |
-  | ha_1 | 14 | 10 | 11 sites, 38 s | 11 sites, 15 s |
+  | maj5_1 | 32 | 17 | 31 sites, 90 s | 23 sites, 30 s |
+  | fa_1 | 40 | 23 | 40 sites, 86 s | 32 sites, 48 s |
+  | ha_1 | 14 | 10 | 11 sites, 38 s | 11 sites, 15 to 21 s |
 
   Part of the speed is the router: its bucket queue stepped through every
   empty cost bucket (negotiation costs run into thousands; late rounds
