@@ -339,6 +339,45 @@ proc build_cell {sch args} {
     return $result
 }
 
+# Magic draws the placed and routed cell: build/mag/NAME.mag and
+# build/gds/NAME.gds (with fixed dates).
+proc cell_layout {cell place routed function build name tag} {
+    progress "$tag$name place ok [dict get $place sites] sites, spread {[dict get $place spread]}"
+    progress "$tag$name route ok [dict get $routed attempts] attempts[expr {[dict exists $routed negotiated] ? ", the last negotiated" : ""}]"
+    set script [magic_script $cell $place $routed $function \
+        [file normalize [file join $build mag]] [file normalize [file join $build gds]]]
+    set sf [file join $build magic $name.tcl]
+    set f [open $sf w]; puts $f $script; close $f
+    run_magic $sf [file join $build magic $name.log]
+    foreach ext {mag gds} {
+        if {![file exists [file join $build $ext $name.$ext]]} {
+            error "$name: magic wrote no $ext (see [file join $build magic $name.log])"
+        }
+    }
+    gds_fixed_dates [file join $build gds $name.gds]
+    progress "$tag$name layout ok [file join $build gds $name.gds]"
+}
+
+# OpenROAD's pin access of the cell alone (checks/views_pin_access.tcl on
+# its LEF from scripts/lef.tcl): "" when every signal pin has an access
+# point, else the pin DRT-0073 names.  A tool run at the edge, in
+# build/pinaccess/NAME.
+proc cell_pin_access {build name} {
+    set d [file normalize [file join $build pinaccess $name]]
+    file delete -force $d; file mkdir $d
+    exec tclsh [file join $::ilsynth_root scripts lef.tcl] [file join $d $name.lef] \
+        [file normalize [file join $build mag]] $name >& [file join $d lef.log]
+    set here [pwd]; cd $d
+    set rc [catch {exec env ILS_LEF=[file join $d $name.lef] ILS_CELL=$name \
+        openroad -no_init -no_splash -exit [file join $::ilsynth_root checks views_pin_access.tcl] >& [file join $d pa.log]}]
+    cd $here
+    set log [read_text [file join $d pa.log]]
+    if {[regexp "PINACCESS $name ok" $log]} { return "" }
+    if {[regexp {DRT-0073\] (No access point for \S+)} $log -> what]} { return $what }
+    error "$name: pin access not measured (OpenROAD, see [file join $d pa.log])"
+}
+proc read_text {f} { set h [open $f]; set t [read $h]; close $h; return $t }
+
 # Options of a declared cell built from another's schematic (a variant):
 # declare_cell NAME ... base BASECELL long_l L ?long_l_devices SEL?
 proc declared_build {name rootdir} {
@@ -389,22 +428,39 @@ proc build_cell_stages {sch name opt} {
     validate_order [dict get $cell devices] $order
     progress "$tag$name order ok [dict get $order breaks] breaks"
     set t2 [clock microseconds]
-    lassign [place_and_route $cell $order [dict get $opt max_sites] [dict get $opt budget]] place routed order times
+    lassign [place_and_route $cell $order [dict get $opt max_sites] [dict get $opt budget]] place routed variant times
     set t3 [clock microseconds]
-    progress "$tag$name place ok [dict get $place sites] sites, spread {[dict get $place spread]}"
-    progress "$tag$name route ok [dict get $routed attempts] attempts[expr {[dict exists $routed negotiated] ? ", the last negotiated" : ""}]"
-    set script [magic_script $cell $place $routed $function \
-        [file normalize [file join $build mag]] [file normalize [file join $build gds]]]
-    set sf [file join $build magic $name.tcl]
-    set f [open $sf w]; puts $f $script; close $f
-    run_magic $sf [file join $build magic $name.log]
-    foreach ext {mag gds} {
-        if {![file exists [file join $build $ext $name.$ext]]} {
-            error "$name: magic wrote no $ext (see [file join $build magic $name.log])"
+    cell_layout $cell $place $routed $function $build $name $tag
+    # A cell with met1 straps: can the block's router reach every pin
+    # (OpenROAD's pin_access, as ORFS's global route runs it)?  If not,
+    # place and route again keeping each pin's mcon pad clear of the
+    # cell's met1 (cell_pin_spots, strict_pins: a stricter model than the
+    # router needs, so only where the real check fails), and check again;
+    # a pin still without access is a figure not met (target pin_access).
+    if {[dict size [dict get $routed jump m1]] && [set blocked [cell_pin_access $build $name]] ne ""} {
+        progress "$tag$name pin access: $blocked; placed and routed again, pins clear of met1"
+        set strict [dict replace $cell strict_pins 1]
+        if {[catch {place_and_route $strict $order [dict get $opt max_sites] [dict get $opt budget]} r]} {
+            # no strict layout within the budget: the first one stands,
+            # its pin without access a figure not met
+            progress "$tag$name pin access: $blocked (no layout with pins clear of met1: $r)"
+        } else {
+            set first [list $cell $place $routed $variant]
+            lassign $r place routed variant times2
+            foreach k {place route} { dict set times $k [expr {[dict get $times $k] + [dict get $times2 $k]}] }
+            cell_layout $strict $place $routed $function $build $name $tag
+            set b2 [cell_pin_access $build $name]
+            if {$b2 eq ""} {
+                set cell $strict
+                progress "$tag$name pin access ok"
+            } else {
+                # neither reaches every pin: the narrower, first layout stands
+                lassign $first cell place routed variant
+                cell_layout $cell $place $routed $function $build $name $tag
+                progress "$tag$name pin access: $blocked (with pins clear of met1 too: $b2), the first layout kept"
+            }
         }
     }
-    gds_fixed_dates [file join $build gds $name.gds]
-    progress "$tag$name layout ok [file join $build gds $name.gds]"
     set t4 [clock microseconds]
     # seconds per stage, for the benchmark (make bench)
     set secs [dict create netlist [expr {($t1 - $t0) / 1e6}] order [expr {($t2 - $t1) / 1e6}] \
@@ -412,7 +468,7 @@ proc build_cell_stages {sch name opt} {
     set stats [dict create cell $name sites [dict get $place sites] \
         width [dict get $place width] devices [llength [dict get $cell devices]] \
         stages [llength [cell_stages [dict get $cell devices]]] \
-        breaks [dict get $order breaks] kit [dict get $function kit] seconds $secs]
+        breaks [dict get $variant breaks] kit [dict get $function kit] seconds $secs]
     set f [open [file join $build cells $name.dict] w]; puts $f $stats; close $f
     return $stats
 }

@@ -171,8 +171,10 @@ proc pin_rect {x y} {
 
 # Pin of each signal port: {x y} of a pad on an hd track at an li1 node
 # of the net (pin_spot).  In a cell with met1 straps the block's router
-# reaches an li1 pin through an mcon and a met1 pad on the pin: the pin
-# must sit where that pad fits beside the cell's met1 (pin_met1_access).
+# reaches an li1 pin through an mcon and a met1 pad on the pin: with
+# strict_pins (the build's second search, where OpenROAD found a pin
+# without access) the pin must sit where that pad fits beside the cell's
+# met1 (pin_met1_access).
 proc cell_pins {cell routed} {
     lassign [cell_pin_spots $cell $routed] pins missing
     if {[llength $missing]} {
@@ -196,7 +198,8 @@ proc cell_pin_spots {cell routed} {
         foreach key [lsort -dictionary [dict keys $own]] {
             lassign [split $key ,] k j
             set best [pin_spot $own $k $j]
-            if {$best ne "" && [dict size $m1] && ![pin_met1_access {*}$best $p $m1 $m1vias]} { set best "" }
+            if {$best ne "" && [dict exists $cell strict_pins] && [dict get $cell strict_pins] && [dict size $m1]
+                && ![pin_met1_access {*}$best $p $m1 $m1vias]} { set best "" }
             if {$best ne ""} break
         }
         if {$best eq ""} { lappend missing $p } else { dict set pins $p $best }

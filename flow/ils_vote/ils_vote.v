@@ -2,32 +2,30 @@
 // domain would wake a tile (issues 14, 15).  Every ils_hd instance is
 // written here (instances.txt); the parity bit is synthesised from kit
 // cells, so kit and ils_hd cells share rows.
-//   vote     at least 3 of v[4:0]      maj5_1     -> buf_4 (x4 drive)
-//   vote_lp  the same, low leakage     maj5lp_1   -> buf_2
-//   any2_n   not (at least 2 of v[3:0]) th2of4_1  -> inv_4
-//   all3     at least 3 of v[3:0]      th3of4_1
+//   any2_n   not (at least 2 of v[3:0]) th2of4_1  -> inv_4 (x4 drive)
+//   all3     at least 3 of v[3:0]      th3of4_1   -> buf_4
 //   any2lp_n not (2 of v[4:1])         th2of4lp_1 -> inv_1 (an lp output
 //   all3lp_n not (3 of v[4:1])         th3of4lp_1 -> inv_1  drives one
 //            inverter: its Liberty max_capacitance is a few fF)
 //   m2, m4   majority of v[2:0], v[4:2] maj3_2, maj3_4
 //   mi2_n    not majority of v[3:1]    maji3_2
 //   tw2      2 v[4] + v[0] + v[1] >= 1.5  tw211_2
-//   fa_co, fa_s  v[0] + v[1] + v[2]     fa_1 (the paper's full adder)
+//   fa_co, fa_s  v[0] + v[1] + v[2]     fa_1 (the paper's full adder),
+//            its carry -> buf_2
+// (maj5_1 and maj5lp_1 are not here: a pin of each has no access point
+// for the router, DRT-0073; reports/unmet.md, target pin_access)
 //   par      parity of v (kit cells)
 `default_nettype none
 module ils_vote (
     input  wire [4:0] v,
-    output wire       vote, vote_lp, any2_n, all3, any2lp_n, all3lp_n,
+    output wire       any2_n, all3, any2lp_n, all3lp_n,
     output wire       m2, m4, mi2_n, tw2, fa_co, fa_s, par
 );
-    wire n_vote, n_votelp, n_any2, n_any2lp, n_all3lp;
-    ils_hd__maj5_1     u_maj5   (.A(v[0]), .B(v[1]), .C(v[2]), .D(v[3]), .E(v[4]), .X(n_vote));
-    ils_hd__buf_4      u_bvote  (.A(n_vote), .X(vote));
-    ils_hd__maj5lp_1   u_maj5lp (.A(v[0]), .B(v[1]), .C(v[2]), .D(v[3]), .E(v[4]), .X(n_votelp));
-    ils_hd__buf_2      u_bvlp   (.A(n_votelp), .X(vote_lp));
+    wire n_all3, n_any2, n_any2lp, n_all3lp, n_faco;
     ils_hd__th2of4_1   u_th2    (.A(v[0]), .B(v[1]), .C(v[2]), .D(v[3]), .X(n_any2));
     ils_hd__inv_4      u_iany2  (.A(n_any2), .Y(any2_n));
-    ils_hd__th3of4_1   u_th3    (.A(v[0]), .B(v[1]), .C(v[2]), .D(v[3]), .X(all3));
+    ils_hd__th3of4_1   u_th3    (.A(v[0]), .B(v[1]), .C(v[2]), .D(v[3]), .X(n_all3));
+    ils_hd__buf_4      u_ball3  (.A(n_all3), .X(all3));
     ils_hd__th2of4lp_1 u_th2lp  (.A(v[1]), .B(v[2]), .C(v[3]), .D(v[4]), .X(n_any2lp));
     ils_hd__inv_1      u_i2lp   (.A(n_any2lp), .Y(any2lp_n));
     ils_hd__th3of4lp_1 u_th3lp  (.A(v[1]), .B(v[2]), .C(v[3]), .D(v[4]), .X(n_all3lp));
@@ -36,7 +34,8 @@ module ils_vote (
     ils_hd__maj3_4     u_m4     (.A(v[2]), .B(v[3]), .C(v[4]), .X(m4));
     ils_hd__maji3_2    u_mi2    (.A(v[1]), .B(v[2]), .C(v[3]), .Y(mi2_n));
     ils_hd__tw211_2    u_tw2    (.A(v[4]), .B(v[0]), .C(v[1]), .X(tw2));
-    ils_hd__fa_1       u_fa     (.A(v[0]), .B(v[1]), .CIN(v[2]), .COUT(fa_co), .SUM(fa_s));
+    ils_hd__fa_1       u_fa     (.A(v[0]), .B(v[1]), .CIN(v[2]), .COUT(n_faco), .SUM(fa_s));
+    ils_hd__buf_2      u_bfaco  (.A(n_faco), .X(fa_co));
     assign par = ^v;
 endmodule
 `default_nettype wire
