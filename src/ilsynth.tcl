@@ -440,7 +440,13 @@ proc build_cell_stages {sch name opt} {
     if {[dict size [dict get $routed jump m1]] && [set blocked [cell_pin_access $build $name]] ne ""} {
         progress "$tag$name pin access: $blocked; placed and routed again, pins clear of met1"
         set strict [dict replace $cell strict_pins 1]
-        if {[catch {place_and_route $strict $order [dict get $opt max_sites] [dict get $opt budget]} r]} {
+        # the budget bounds the cell's placement and routing as a whole:
+        # the second search gets what the first left
+        set left [expr {[dict get $opt budget] - ([clock microseconds] - $t2) / 1e6}]
+        if {$left <= 0} {
+            set r "no time left in the budget of [dict get $opt budget] s"
+            progress "$tag$name pin access: $blocked (no layout with pins clear of met1: $r)"
+        } elseif {[catch {place_and_route $strict $order [dict get $opt max_sites] $left} r]} {
             # no strict layout within the budget: the first one stands,
             # its pin without access a figure not met
             progress "$tag$name pin access: $blocked (no layout with pins clear of met1: $r)"
