@@ -166,8 +166,24 @@ set plan {}
 set ctl {}
 set n 0
 set nstates 0
+# the deck's header and subcircuits: every deck of this corner starts so
+set dhead $d
+# The static part: one deck per number of input states (cells of 2, 8, 16,
+# 32 states apart), each cell's instances solved in one op per state of
+# its deck: an op solves every instance of the deck, so a 32-state cell
+# does not make every other cell's instances be solved 32 times.
+set groups [dict create]
+foreach cell $cells { dict lappend groups [llength [ils_states [cell_function $cell]]] $cell }
+set sdecks {}
+set sandone 0
+foreach ngroup [lsort -integer [dict keys $groups]] {
+set gcells [dict get $groups $ngroup]
+set d $dhead; set ctl {}; set nstates 0
+# the kit's inv_1 (two states) joins the first deck of two states or more
+set sangroup [expr {!$sandone && $ngroup >= 2}]
+if {$sangroup} { set sandone 1 }
 lappend d "\n* static: levels and leakage, one op per input state"
-foreach cell $cells {
+foreach cell $gcells {
     set fn [cell_function $cell]
     set ports [dict get $info $cell ports]
     lassign [dict get $info $cell kit] kit kitsub map inv unused
@@ -206,6 +222,7 @@ foreach cell $cells {
 }
 # the kit's inv_1 from its netlist and extracted, one input: the check that
 # extraction and bench agree with the netlist where they should (tt)
+if {$sangroup} {
 lappend d "vsan_a san_a 0 0"
 foreach kind {kit kitx} {
     set nodes {}
@@ -218,17 +235,18 @@ foreach kind {kit kitx} {
     lappend d "xsan$kind [join $nodes] [expr {$kind eq "kit" ? $sanity : "${sanity}__x"}]"
     dict set instcell xsan$kind [list sanity $sanity $kind]
 }
+}
 for {set k 0} {$k < $nstates} {incr k} {
-    foreach cell $cells {
+    foreach cell $gcells {
         set fn [cell_function $cell]
         set states [ils_states $fn]
         set s [lindex $states [expr {$k % [llength $states]}]]
         set c [dict get $info $cell id]
         foreach {p v} $s { lappend ctl "alter v${c}_[string tolower $p] dc = [expr {$v ? $vdd : 0}]" }
     }
-    if {$k < 2} { lappend ctl "alter vsan_a dc = [expr {$k ? $vdd : 0}]" }
+    if {$sangroup && $k < 2} { lappend ctl "alter vsan_a dc = [expr {$k ? $vdd : 0}]" }
     lappend ctl "op"
-    if {$k < 2} {
+    if {$sangroup && $k < 2} {
         foreach kind {kit kitx} {
             set key "san${kind}s$k"
             foreach q {vpwr vpb vgnd vnb} { lappend ctl "let ${key}_i$q = i(vsan${kind}_$q)" }
@@ -238,7 +256,7 @@ for {set k 0} {$k < $nstates} {incr k} {
                 want [list [expr {!$k}]] vdd $vdd sub [expr {$kind eq "kit" ? $sanity : "${sanity}__x"}]]
         }
     }
-    foreach cell $cells {
+    foreach cell $gcells {
         set fn [cell_function $cell]
         set states [ils_states $fn]
         if {$k >= [llength $states]} continue
@@ -265,12 +283,28 @@ for {set k 0} {$k < $nstates} {incr k} {
         }
     }
 }
+lappend d "\n.control" "set noaskquit" {*}$ctl "echo BENCH DONE" ".endc" ".end"
+lappend sdecks [join $d \n]
+}
 
-lappend d "\n* transient: every arc, ${cload} load on every output"
-lappend d "vtdd tdd 0 $vdd"
+# The transient arcs go into decks of their own, at most arcs_per_deck
+# each, run one after another in this corner's process: a transient of
+# every arc of the library at once grows faster than its size (5 GB and
+# over ten minutes for the release-2 library; a deck of 40 arcs takes
+# seconds).  tline/tmeas add to the current deck, tarc closes an arc.
+set arcs_per_deck 40
+set chunks {}; set clines {}; set cmeas {}; set carcs 0
+proc tline {line} { lappend ::clines $line }
+proc tmeas {line} { lappend ::cmeas $line }
+proc tarc {} {
+    if {[incr ::carcs] >= $::arcs_per_deck} { tflush }
+}
+proc tflush {} {
+    if {$::carcs} { lappend ::chunks [list $::clines $::cmeas] }
+    set ::clines {}; set ::cmeas {}; set ::carcs 0
+}
 set pw "pwl(0 0 ${t1}n 0 [expr {$t1+$tr}]n $vdd ${t2}n $vdd [expr {$t2+$tr}]n 0)"
 set tin1 [expr {$t1 + $tr/2}]; set tin2 [expr {$t2 + $tr/2}]
-set meas {}
 foreach cell $cells {
     set fn [cell_function $cell]
     set outs [function_outputs $fn]
@@ -287,21 +321,22 @@ foreach cell $cells {
             } elseif {$p in $outs} { lappend nodes [node $id $p]
             } else { lappend nodes [expr {[dict get $a side $p] ? "tdd" : "0"}] }
         }
-        lappend d "v${id}_in [node $id $pin] 0 $pw"
-        lappend d "x$id [join $nodes] $cell"
+        tline "v${id}_in [node $id $pin] 0 $pw"
+        tline "x$id [join $nodes] $cell"
         dict set instcell x$id [list $cell $cell rc]
-        foreach o $outs { lappend d "c${id}_[string tolower $o] [node $id $o] 0 $cload" }
+        foreach o $outs { tline "c${id}_[string tolower $o] [node $id $o] 0 $cload" }
         set in [node $id $pin]; set o [node $id $outp]
         set y1 [dict get $a y1]
         # edge 1: input rises, output goes to y1; edge 2: back to y0
         set e1 [expr {$y1 ? "rise" : "fall"}]; set e2 [expr {$y1 ? "fall" : "rise"}]
-        lappend meas "meas tran ${id}_d1 trig v($in) val=$half rise=1 targ v($o) val=$half $e1=1"
-        lappend meas "meas tran ${id}_d2 trig v($in) val=$half fall=1 targ v($o) val=$half $e2=1"
-        lappend meas "meas tran ${id}_v1 find v($o) at=[expr {$t2 - 0.1}]n"
-        lappend meas "meas tran ${id}_v2 find v($o) at=[expr {$tstop - 0.1}]n"
+        tmeas "meas tran ${id}_d1 trig v($in) val=$half rise=1 targ v($o) val=$half $e1=1"
+        tmeas "meas tran ${id}_d2 trig v($in) val=$half fall=1 targ v($o) val=$half $e2=1"
+        tmeas "meas tran ${id}_v1 find v($o) at=[expr {$t2 - 0.1}]n"
+        tmeas "meas tran ${id}_v2 find v($o) at=[expr {$tstop - 0.1}]n"
         # one line per value: a failed measurement leaves its vector
         # undefined, and echo would drop the whole line
-        foreach q {d1 d2 v1 v2} { lappend meas "echo ARC $id $q \$&${id}_$q" }
+        foreach q {d1 d2 v1 v2} { tmeas "echo ARC $id $q \$&${id}_$q" }
+        tarc
         lassign [dict get $info $cell kit] kit kitsub map inv
         dict set plan arc $id [dict merge $a [dict create cell $cell kitsub $kitsub \
             kitkey [expr {$kitsub eq "" ? "" : [kit_arc_key $a $map]}]]]
@@ -331,41 +366,54 @@ foreach cell $cells {
             } elseif {$p eq $pin || $p in $outs} { lappend nodes [node $id $p]
             } else { lappend nodes [expr {[dict get $a side $p] ? "tdd" : "0"}] }
         }
-        lappend d "v${id}_in [node $id $pin] 0 $pw"
-        lappend d "x$id [join $nodes] ${kitsub}__x"
+        tline "v${id}_in [node $id $pin] 0 $pw"
+        tline "x$id [join $nodes] ${kitsub}__x"
         dict set instcell x$id [list $cell $kitsub kitx]
-        foreach o $outs { lappend d "c${id}_[string tolower $o] [node $id $o] 0 $cload" }
+        foreach o $outs { tline "c${id}_[string tolower $o] [node $id $o] 0 $cload" }
         set in [node $id $pin]; set o [node $id $outp]
         set y0 [expr {[dict get $a y0] ^ $inv}]; set y1 [expr {[dict get $a y1] ^ $inv}]
         set e1 [expr {$y1 ? "rise" : "fall"}]; set e2 [expr {$y1 ? "fall" : "rise"}]
-        lappend meas "meas tran ${id}_d1 trig v($in) val=$half rise=1 targ v($o) val=$half $e1=1"
-        lappend meas "meas tran ${id}_d2 trig v($in) val=$half fall=1 targ v($o) val=$half $e2=1"
-        lappend meas "meas tran ${id}_v1 find v($o) at=[expr {$t2 - 0.1}]n"
-        lappend meas "meas tran ${id}_v2 find v($o) at=[expr {$tstop - 0.1}]n"
-        foreach q {d1 d2 v1 v2} { lappend meas "echo ARC $id $q \$&${id}_$q" }
+        tmeas "meas tran ${id}_d1 trig v($in) val=$half rise=1 targ v($o) val=$half $e1=1"
+        tmeas "meas tran ${id}_d2 trig v($in) val=$half fall=1 targ v($o) val=$half $e2=1"
+        tmeas "meas tran ${id}_v1 find v($o) at=[expr {$t2 - 0.1}]n"
+        tmeas "meas tran ${id}_v2 find v($o) at=[expr {$tstop - 0.1}]n"
+        foreach q {d1 d2 v1 v2} { tmeas "echo ARC $id $q \$&${id}_$q" }
+        tarc
         set key [kit_arc_key $a $map]
         dict set plan kitarc $id [dict create cell $kitsub pin [dict get $map $pin] key $key \
             side [dict get [kit_side $a $map] side] out [dict get $map $outp] y0 $y0 y1 $y1]
     }
 }
-# max step 20 ps: delays within 1 ps of a 1 ps max step (measured), at half the time of 10 ps
-lappend ctl "tran 10p ${tstop}n 0 20p"
-set ctl [concat $ctl $meas]
-lappend d "\n.control" "set noaskquit" {*}$ctl "echo BENCH DONE" ".endc" ".end"
-set deck [file join $out $corner.spice]
-set f [open $deck w]; puts $f [join $d \n]; close $f
+tflush
+# the static decks, then one deck per chunk of arcs
+set decks $sdecks
+foreach ch $chunks {
+    lassign $ch lines ms
+    # max step 20 ps: delays within 1 ps of a 1 ps max step (measured), at half the time of 10 ps
+    lappend decks [join [concat $dhead [list "\n* transient: arcs, ${cload} load on every output" "vtdd tdd 0 $vdd"] $lines \
+        [list "\n.control" "set noaskquit" "tran 10p ${tstop}n 0 20p"] $ms [list "echo BENCH DONE" ".endc" ".end"]] \n]
+}
 
-# run ngspice
+# run ngspice on each deck in turn; their outputs are read as one
 set log [file join $out $corner.log]
 set t0 [clock milliseconds]
-# stderr apart: ngspice's model warnings would split stdout's lines
+set text ""; set errtext ""; set rc 0
 # cwd = DIR: ngspice writes bsim4v5.out (model parameter checks) there
 set here [pwd]; cd $out
-set rc [catch {exec ngspice -b $deck > $log 2> $log.err}]
+set k 0
+foreach deck_text $decks {
+    set deck [file join $out $corner.$k.spice]
+    set f [open $deck w]; puts $f $deck_text; close $f
+    # stderr apart: ngspice's model warnings would split stdout's lines
+    if {[catch {exec ngspice -b $deck > $log.$k 2> $log.$k.err}]} { set rc 1 }
+    append text [ils_read $log.$k] \n
+    append errtext [ils_read $log.$k.err] \n
+    incr k
+}
 cd $here
+set f [open $log w]; puts -nonewline $f $text; close $f
+set f [open $log.err w]; puts -nonewline $f $errtext; close $f
 set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
-set text [expr {[file exists $log] ? [ils_read $log] : ""}]
-set errtext [expr {[file exists $log.err] ? [ils_read $log.err] : ""}]
 
 # parse
 set fails {}
@@ -481,7 +529,8 @@ foreach line [split "$text\n$errtext" \n] {
         if {$nwarn <= 5} { lappend fails "ngspice: [string trim $line]" }
     }
 }
-if {![regexp -line {^BENCH DONE} $text]} { lappend fails "ngspice did not finish (rc $rc), see $log" }
+set ndone [llength [regexp -all -line -inline {^BENCH DONE} $text]]
+if {$ndone != [llength $decks]} { lappend fails "ngspice finished $ndone of [llength $decks] decks (rc $rc), see $log" }
 dict set res fails $fails
 set f [open [file join $out $corner.result] w]; puts $f $res; close $f
 foreach m [lrange $fails 0 11] { puts "FAIL $corner: $m" }

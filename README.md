@@ -568,6 +568,76 @@ from their contacts).
   running vertically, or a router that moves a conflict instead of
   widening beside it.
 
+## Status (release 2: issues 14 and 15, the cells)
+The library holds 25 cells: release 1's nine, and
+
+| cell | function | devices | sites | kit reference |
+|---|---|---|---|---|
+| th2of4_1 / th2of4lp_1 | at least 2 of A B C D | 18 | 15 / 20 | kit network 15 sites (a211oi_1 x2, nor2_1) |
+| th3of4_1 / th3of4lp_1 | at least 3 of A B C D | 18 | 17 / 20 | kit network 15 sites (o211ai_1 x2, nand2_1) |
+| maj5_1 | at least 3 of A..E | 32 | 23 | kit network 21 sites (a222oi_1, nor2_1 x2, o22a_1) |
+| fa_1 | COUT, SUM of A B CIN | 40 | 32 | fa_1, 16 sites |
+| ha_1 | COUT, SUM of A B | 14 | 10 | ha_1, 10 sites |
+| tiehi_1, tielo_1 | constant 1, 0 | 2 | 3, 3 | conb_1, 3 sites |
+| inv_4, buf_2, buf_4 | | 8, 6, 10 | 5, 5, 6 | inv_4 5, buf_2 4, buf_4 6 |
+| maj3_2, maj3_4, maji3_2 | | 16, 20, 18 | 10, 12, 12 | maj3_2 9, maj3_4 11, maj3_2 9 |
+| tw211_2 | | 10 | 8 | a21o_2 7 |
+
+- **Networks.** The threshold cells are one complex CMOS stage and an
+  output inverter, from compact series-parallel networks rather than one
+  series chain per subset: at least 3 of 4 pulls down through
+  AB(C+D) + CD(A+B) and up through (A+B)(C+D) + AB + CD (2 of 4 is the
+  dual: the two networks swap rows), 8 devices each; the 5-input majority
+  is self-dual, AB(C+D+E) + (A+B)(C(D+E)+DE) + CDE in both rows, 15 devices
+  each. Every stage's diffusion breaks are the proved minimum
+  (`reports/euler.csv`: exhaustive up to 16 devices, else the odd-degree
+  lower bound reached). fa_1 is the paper's full adder (section 6,
+  Fig. 9(a)): three inverting majority stages and two inverters, five
+  stages, SUM = MAJ(Cb, CIN, MAJ(A, B, Cb)) through the self-duality of
+  MAJ. The drives widen the output stage (p 2.0/4.0 um, n 1.3/2.6 um,
+  folded into 1.0/0.65 um fingers); maji3_2 drives through two inverters
+  after its majority network.
+- **Pin access.** A cell with met1 straps is checked in the build with
+  OpenROAD's pin_access (the check ORFS's global route runs first); where
+  a pin has no access point (DRT-0073), the cell is placed and routed again
+  with each pin's mcon pad kept clear of the cell's own met1 (strict pins:
+  on a met1 track, `m1_clear` from other nets' met1 on it, `m1_stagger`
+  from their mcon pads on the next tracks), and checked again; if neither
+  layout reaches every pin the narrower first one stands and the pin is a
+  row of `reports/unmet.md` (target `pin_access`). th3of4_1 and
+  th3of4lp_1 need the second search (17 and 20 sites), so does maj3_2;
+  maj5_1 keeps a pin without access either way, so it is not in a block
+  yet; its lp variant, maj5lp_1, is left out of the library for now (a pin
+  without access, and no layout with pins clear of met1 within the
+  budget).
+- **Blocks.** `flow/ils_vote` holds th2of4_1, th3of4_1, both lp variants,
+  fa_1 and every drive; `flow/ils_adder8` holds ha_1 and both ties.
+- **Faults** (`reports/faults.md`): an inner series node cut in maj5_1
+  (fault 10) and in th3of4_1 (11), SUM and COUT swapped in fa_1's layout
+  (12), the unconnected fold finger on inv_4 (5): each caught by LVS and,
+  where named, simulation.
+- **The simulation bench at this size.** One transient of every arc of the
+  library took over ten minutes and 5 GB a corner; `scripts/sim/sim.tcl`
+  now runs, in one process per corner, a static deck per number of input
+  states (an op solves every instance of its deck, so a 32-state cell no
+  longer makes every other cell's instances be solved 32 times) and the
+  arcs in decks of 40; `tests/checks/30_sim.sh` runs the two corners at
+  once. tt: 429 s on one core for 195 arcs of ours and 58 of the kit's.
+- **Drive strength** (targets `drive_delay`, `drive_transition`): our tt
+  Liberty against the kit cell's at the middle of its tables (our tables
+  use the kit cell's indices). The characteriser itself reads slower rises
+  than the kit's Liberty on the kit's own cells (`reports/characterisation.md`),
+  so these rows also carry that bias.
+- **Not reached** (rows of `reports/unmet.md`): the threshold cells' area
+  against their kit networks (0.7x asked; 1.0x to 1.13x), fa_1's 32 sites
+  (20 asked; the narrowest placement of this five-stage order is already
+  23 sites), maj5lp_1 missing, maj3_2/maj3_4/maji3_2/tw211_2 one to three sites over their kit
+  cells and buf_2 one over, maj5's pin access, the drive delay and
+  transition figures, leakage, and the fa_2 drive (not built: its SUM
+  comes straight from a majority stage, so a x2 SUM needs a stage more).
+  The resizer swapping one family within its footprint in a block (issue
+  15) is not shown yet: both blocks keep every ils_hd instance dont_touch.
+
 ## Status (issue 17: standby leakage like for like)
 - **Like-for-like reference.** The simulation bench extracts each nearest
   kit cell's own layout exactly as ours (`checks/extract_kit_rc.sh`, into
@@ -633,7 +703,7 @@ from their contacts).
 - `ils_hd__ha_1` (A B -> COUT SUM, 14 devices): a NAND2 (A, B -> Cb) and an
   inverter (Cb -> COUT); an OAI21 ((A + B)·Cb -> Sb) and an inverter
   (Sb -> SUM), i.e. SUM = [A + B - 2·COUT >= 1], a threshold gate of
-  weights 1, 1, -2 on A, B and the carry. 12 sites (kit ha_1: 10), 1
+  weights 1, 1, -2 on A, B and the carry. 10 sites (kit ha_1: 10), 1
   diffusion break (the exhaustive minimum), li1 and met1 straps, every pin
   reachable by the block router. Leakage at tt about 4.8 pA (kit ha_1's
   netlist 4.9 pA), at ss 10.1 pA (kit 4.0 pA: junction leakage of the
@@ -656,9 +726,7 @@ from their contacts).
   datasheets, the function checks, the kit map (conb_1's unused pin), the
   block (ha_1 at bit 0, both ties on two maj3_1 used as AND and OR), and
   three bad-input cases.
-- Not reached (rows of `reports/unmet.md`): ha_1 is 12 sites, over issue
-  14's 10 and the kit's 10 (an 11-site layout with 3 breaks existed but
-  blocked pin B); its ss leakage is 2.5x the kit netlist's; the ties have
+- Not reached (rows of `reports/unmet.md`): its ss leakage is 2.5x the kit netlist's; the ties have
   no leakage ratio; the characteriser's accuracy on the kit's cells (now
   inv_1, maj3_1 and fa_1) stays over issue 16's 5 % mean and 20 % worst
   (9.9 % and 119 % on the extracted layouts), with the worst points
