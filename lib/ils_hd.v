@@ -270,6 +270,41 @@ module ils_hd__tw211lp_1 (
 endmodule
 `endcelldefine
 
+// ils_hd__fa_1: COUT = A + B + CIN >= 2; SUM = (A + B + CIN) % 2 == 1  (declared, Tcl expr)
+`celldefine
+module ils_hd__fa_1 (
+`ifdef USE_POWER_PINS
+    A, B, CIN, COUT, SUM, VGND, VNB, VPB, VPWR
+`else
+    A, B, CIN, COUT, SUM
+`endif
+);
+    input  A;
+    input  B;
+    input  CIN;
+    output COUT;
+    output SUM;
+`ifdef USE_POWER_PINS
+    inout  VGND;
+    inout  VNB;
+    inout  VPB;
+    inout  VPWR;
+`endif
+
+    assign COUT = (B & CIN) | (A & CIN) | (A & B);
+    assign SUM = (!A & !B & CIN) | (!A & B & !CIN) | (A & !B & !CIN) | (A & B & CIN);
+
+    specify
+        (A => COUT) = (0.3016, 0.5650);  // positive unate
+        (B => COUT) = (0.3039, 0.5631);  // positive unate
+        (CIN => COUT) = (0.3029, 0.6165);  // positive unate
+        (A => SUM) = (0.9372, 0.5483);  // non-unate
+        (B => SUM) = (0.9353, 0.5530);  // non-unate
+        (CIN => SUM) = (1.1426, 0.7422);  // non-unate
+    endspecify
+endmodule
+`endcelldefine
+
 // ils_hd__ha_1: COUT = A && B; SUM = (A + B) % 2 == 1  (declared, Tcl expr)
 `celldefine
 module ils_hd__ha_1 (
@@ -294,10 +329,10 @@ module ils_hd__ha_1 (
     assign SUM = (!A & B) | (A & !B);
 
     specify
-        (A => COUT) = (0.1641, 0.1901);  // positive unate
-        (B => COUT) = (0.1673, 0.2073);  // positive unate
-        (A => SUM) = (0.3164, 0.2904);  // non-unate
-        (B => SUM) = (0.3324, 0.2949);  // non-unate
+        (A => COUT) = (0.1803, 0.2162);  // positive unate
+        (B => COUT) = (0.1838, 0.2334);  // positive unate
+        (A => SUM) = (0.3551, 0.3231);  // non-unate
+        (B => SUM) = (0.3658, 0.3267);  // non-unate
     endspecify
 endmodule
 `endcelldefine
@@ -341,6 +376,366 @@ module ils_hd__tielo_1 (
 `endif
 
     assign LO = 1'b0;
+endmodule
+`endcelldefine
+
+// ils_hd__th2of4_1: X = A + B + C + D >= 2  (declared, Tcl expr)
+`celldefine
+module ils_hd__th2of4_1 (
+`ifdef USE_POWER_PINS
+    A, B, C, D, X, VGND, VNB, VPB, VPWR
+`else
+    A, B, C, D, X
+`endif
+);
+    input  A;
+    input  B;
+    input  C;
+    input  D;
+    output X;
+`ifdef USE_POWER_PINS
+    inout  VGND;
+    inout  VNB;
+    inout  VPB;
+    inout  VPWR;
+`endif
+
+    assign X = (C & D) | (B & D) | (B & C) | (A & D) | (A & C) | (A & B);
+
+    specify
+        (A => X) = (0.1958, 0.4925);  // positive unate
+        (B => X) = (0.1941, 0.5053);  // positive unate
+        (C => X) = (0.1997, 0.5126);  // positive unate
+        (D => X) = (0.1995, 0.6150);  // positive unate
+    endspecify
+endmodule
+`endcelldefine
+
+// ils_hd__th3of4_1: X = A + B + C + D >= 3  (declared, Tcl expr)
+`celldefine
+module ils_hd__th3of4_1 (
+`ifdef USE_POWER_PINS
+    A, B, C, D, X, VGND, VNB, VPB, VPWR
+`else
+    A, B, C, D, X
+`endif
+);
+    input  A;
+    input  B;
+    input  C;
+    input  D;
+    output X;
+`ifdef USE_POWER_PINS
+    inout  VGND;
+    inout  VNB;
+    inout  VPB;
+    inout  VPWR;
+`endif
+
+    assign X = (B & C & D) | (A & C & D) | (A & B & D) | (A & B & C);
+
+    specify
+        (A => X) = (0.2812, 0.5104);  // positive unate
+        (B => X) = (0.2984, 0.5124);  // positive unate
+        (C => X) = (0.2668, 0.3710);  // positive unate
+        (D => X) = (0.2719, 0.4408);  // positive unate
+    endspecify
+endmodule
+`endcelldefine
+
+// ils_hd__maj5_1: X = A + B + C + D + E >= 3  (declared, Tcl expr)
+`celldefine
+module ils_hd__maj5_1 (
+`ifdef USE_POWER_PINS
+    A, B, C, D, E, X, VGND, VNB, VPB, VPWR
+`else
+    A, B, C, D, E, X
+`endif
+);
+    input  A;
+    input  B;
+    input  C;
+    input  D;
+    input  E;
+    output X;
+`ifdef USE_POWER_PINS
+    inout  VGND;
+    inout  VNB;
+    inout  VPB;
+    inout  VPWR;
+`endif
+
+    assign X = (C & D & E) | (B & D & E) | (B & C & E) | (B & C & D) | (A & D & E) | (A & C & E) | (A & C & D) | (A & B & E) | (A & B & D) | (A & B & C);
+
+    specify
+        (A => X) = (0.2878, 0.5320);  // positive unate
+        (B => X) = (0.3005, 0.5513);  // positive unate
+        (C => X) = (0.3108, 0.5459);  // positive unate
+        (D => X) = (0.3163, 0.6874);  // positive unate
+        (E => X) = (0.3147, 0.7477);  // positive unate
+    endspecify
+endmodule
+`endcelldefine
+
+// ils_hd__th2of4lp_1: X = A + B + C + D >= 2  (declared, Tcl expr)
+`celldefine
+module ils_hd__th2of4lp_1 (
+`ifdef USE_POWER_PINS
+    A, B, C, D, X, VGND, VNB, VPB, VPWR
+`else
+    A, B, C, D, X
+`endif
+);
+    input  A;
+    input  B;
+    input  C;
+    input  D;
+    output X;
+`ifdef USE_POWER_PINS
+    inout  VGND;
+    inout  VNB;
+    inout  VPB;
+    inout  VPWR;
+`endif
+
+    assign X = (C & D) | (B & D) | (B & C) | (A & D) | (A & C) | (A & B);
+
+    specify
+        (A => X) = (0.4564, 1.2895);  // positive unate
+        (B => X) = (0.4437, 1.2649);  // positive unate
+        (C => X) = (0.4578, 1.2778);  // positive unate
+        (D => X) = (0.4574, 1.5482);  // positive unate
+    endspecify
+endmodule
+`endcelldefine
+
+// ils_hd__th3of4lp_1: X = A + B + C + D >= 3  (declared, Tcl expr)
+`celldefine
+module ils_hd__th3of4lp_1 (
+`ifdef USE_POWER_PINS
+    A, B, C, D, X, VGND, VNB, VPB, VPWR
+`else
+    A, B, C, D, X
+`endif
+);
+    input  A;
+    input  B;
+    input  C;
+    input  D;
+    output X;
+`ifdef USE_POWER_PINS
+    inout  VGND;
+    inout  VNB;
+    inout  VPB;
+    inout  VPWR;
+`endif
+
+    assign X = (B & C & D) | (A & C & D) | (A & B & D) | (A & B & C);
+
+    specify
+        (A => X) = (0.6685, 1.2972);  // positive unate
+        (B => X) = (0.6706, 1.2376);  // positive unate
+        (C => X) = (0.6024, 0.8764);  // positive unate
+        (D => X) = (0.6141, 1.0644);  // positive unate
+    endspecify
+endmodule
+`endcelldefine
+
+// ils_hd__inv_4: Y = !A  (declared, Tcl expr)
+`celldefine
+module ils_hd__inv_4 (
+`ifdef USE_POWER_PINS
+    A, Y, VGND, VNB, VPB, VPWR
+`else
+    A, Y
+`endif
+);
+    input  A;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout  VGND;
+    inout  VNB;
+    inout  VPB;
+    inout  VPWR;
+`endif
+
+    assign Y = !A;
+
+    specify
+        (A => Y) = (0.0553, 0.0326);  // negative unate
+    endspecify
+endmodule
+`endcelldefine
+
+// ils_hd__buf_2: X = A  (declared, Tcl expr)
+`celldefine
+module ils_hd__buf_2 (
+`ifdef USE_POWER_PINS
+    A, X, VGND, VNB, VPB, VPWR
+`else
+    A, X
+`endif
+);
+    input  A;
+    output X;
+`ifdef USE_POWER_PINS
+    inout  VGND;
+    inout  VNB;
+    inout  VPB;
+    inout  VPWR;
+`endif
+
+    assign X = A;
+
+    specify
+        (A => X) = (0.0976, 0.1195);  // positive unate
+    endspecify
+endmodule
+`endcelldefine
+
+// ils_hd__buf_4: X = A  (declared, Tcl expr)
+`celldefine
+module ils_hd__buf_4 (
+`ifdef USE_POWER_PINS
+    A, X, VGND, VNB, VPB, VPWR
+`else
+    A, X
+`endif
+);
+    input  A;
+    output X;
+`ifdef USE_POWER_PINS
+    inout  VGND;
+    inout  VNB;
+    inout  VPB;
+    inout  VPWR;
+`endif
+
+    assign X = A;
+
+    specify
+        (A => X) = (0.1077, 0.1538);  // positive unate
+    endspecify
+endmodule
+`endcelldefine
+
+// ils_hd__maj3_2: X = (A&&B)||(A&&C)||(B&&C)  (declared, Tcl expr)
+`celldefine
+module ils_hd__maj3_2 (
+`ifdef USE_POWER_PINS
+    A, B, C, X, VGND, VNB, VPB, VPWR
+`else
+    A, B, C, X
+`endif
+);
+    input  A;
+    input  B;
+    input  C;
+    output X;
+`ifdef USE_POWER_PINS
+    inout  VGND;
+    inout  VNB;
+    inout  VPB;
+    inout  VPWR;
+`endif
+
+    assign X = (B & C) | (A & C) | (A & B);
+
+    specify
+        (A => X) = (0.1826, 0.3847);  // positive unate
+        (B => X) = (0.1868, 0.3827);  // positive unate
+        (C => X) = (0.1864, 0.4300);  // positive unate
+    endspecify
+endmodule
+`endcelldefine
+
+// ils_hd__maj3_4: X = (A&&B)||(A&&C)||(B&&C)  (declared, Tcl expr)
+`celldefine
+module ils_hd__maj3_4 (
+`ifdef USE_POWER_PINS
+    A, B, C, X, VGND, VNB, VPB, VPWR
+`else
+    A, B, C, X
+`endif
+);
+    input  A;
+    input  B;
+    input  C;
+    output X;
+`ifdef USE_POWER_PINS
+    inout  VGND;
+    inout  VNB;
+    inout  VPB;
+    inout  VPWR;
+`endif
+
+    assign X = (B & C) | (A & C) | (A & B);
+
+    specify
+        (A => X) = (0.2117, 0.5261);  // positive unate
+        (B => X) = (0.2169, 0.5216);  // positive unate
+        (C => X) = (0.2160, 0.5683);  // positive unate
+    endspecify
+endmodule
+`endcelldefine
+
+// ils_hd__maji3_2: Y = !((A&&B)||(A&&C)||(B&&C))  (declared, Tcl expr)
+`celldefine
+module ils_hd__maji3_2 (
+`ifdef USE_POWER_PINS
+    A, B, C, Y, VGND, VNB, VPB, VPWR
+`else
+    A, B, C, Y
+`endif
+);
+    input  A;
+    input  B;
+    input  C;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout  VGND;
+    inout  VNB;
+    inout  VPB;
+    inout  VPWR;
+`endif
+
+    assign Y = (!A & !B) | (!A & !C) | (!B & !C);
+
+    specify
+        (A => Y) = (0.3484, 0.2630);  // negative unate
+        (B => Y) = (0.3501, 0.2650);  // negative unate
+        (C => Y) = (0.3950, 0.2640);  // negative unate
+    endspecify
+endmodule
+`endcelldefine
+
+// ils_hd__tw211_2: X = 2*A + B + C >= 1.5  (declared, Tcl expr)
+`celldefine
+module ils_hd__tw211_2 (
+`ifdef USE_POWER_PINS
+    A, B, C, X, VGND, VNB, VPB, VPWR
+`else
+    A, B, C, X
+`endif
+);
+    input  A;
+    input  B;
+    input  C;
+    output X;
+`ifdef USE_POWER_PINS
+    inout  VGND;
+    inout  VNB;
+    inout  VPB;
+    inout  VPWR;
+`endif
+
+    assign X = (B & C) | A;
+
+    specify
+        (A => X) = (0.1275, 0.3099);  // positive unate
+        (B => X) = (0.1541, 0.3336);  // positive unate
+        (C => X) = (0.1583, 0.3844);  // positive unate
+    endspecify
 endmodule
 `endcelldefine
 
