@@ -10,193 +10,717 @@ that should flip an output flips it (a multi-output cell has arcs to each output
 no ngspice convergence message. Delay: input 50% to output 50%, input ramp 0-100% in
 100 ps, 10 fF load on every output, the other inputs held at the values given.
 
+The reference is the nearest kit cell's own layout
+(`libs.ref/sky130_fd_sc_hd/mag`) extracted exactly as ours are
+(checks/extract_kit_rc.sh runs checks/extract_rc.sh on it, into build/): the same
+arcs (through the pin map of scripts/sim/kitmap.tcl, the same input edge) in the same
+session, so delay and leakage compare extracted against extracted.
+
 ## Delays
 
 ### tt: 25 C, VDD 1.80 V
 
-ngspice run time 50.1 s; 0 failures.
+ngspice run time 338.1 s; 0 failures.
 
-| cell | arc | other inputs | delay ps |
-|---|---|---|---|
-| ils_hd__inv_1 | A rise -> Y fall | - | 69.2 |
-| ils_hd__inv_1 | A fall -> Y rise | - | 139.8 |
-| ils_hd__inv_2 | A rise -> Y fall | - | 53.2 |
-| ils_hd__inv_2 | A fall -> Y rise | - | 99.4 |
-| ils_hd__buf_1 | A rise -> X rise | - | 175.4 |
-| ils_hd__buf_1 | A fall -> X fall | - | 141.7 |
-| ils_hd__maj3_1 | A rise -> X rise | B=0 C=1 | 235.2 |
-| ils_hd__maj3_1 | A fall -> X fall | B=0 C=1 | 435.9 |
-| ils_hd__maj3_1 | B rise -> X rise | A=0 C=1 | 232.9 |
-| ils_hd__maj3_1 | B fall -> X fall | A=0 C=1 | 437.6 |
-| ils_hd__maj3_1 | A rise -> X rise | B=1 C=0 | 232.2 |
-| ils_hd__maj3_1 | A fall -> X fall | B=1 C=0 | 404.8 |
-| ils_hd__maj3_1 | C rise -> X rise | A=0 B=1 | 232.0 |
-| ils_hd__maj3_1 | C fall -> X fall | A=0 B=1 | 392.1 |
-| ils_hd__maj3_1 | B rise -> X rise | A=1 C=0 | 231.6 |
-| ils_hd__maj3_1 | B fall -> X fall | A=1 C=0 | 357.7 |
-| ils_hd__maj3_1 | C rise -> X rise | A=1 B=0 | 231.8 |
-| ils_hd__maj3_1 | C fall -> X fall | A=1 B=0 | 356.4 |
-| ils_hd__maji3_1 | A rise -> Y fall | B=0 C=1 | 162.2 |
-| ils_hd__maji3_1 | A fall -> Y rise | B=0 C=1 | 645.7 |
-| ils_hd__maji3_1 | B rise -> Y fall | A=0 C=1 | 157.6 |
-| ils_hd__maji3_1 | B fall -> Y rise | A=0 C=1 | 660.8 |
-| ils_hd__maji3_1 | A rise -> Y fall | B=1 C=0 | 167.9 |
-| ils_hd__maji3_1 | A fall -> Y rise | B=1 C=0 | 610.2 |
-| ils_hd__maji3_1 | C rise -> Y fall | A=0 B=1 | 154.3 |
-| ils_hd__maji3_1 | C fall -> Y rise | A=0 B=1 | 604.2 |
-| ils_hd__maji3_1 | B rise -> Y fall | A=1 C=0 | 169.8 |
-| ils_hd__maji3_1 | B fall -> Y rise | A=1 C=0 | 572.1 |
-| ils_hd__maji3_1 | C rise -> Y fall | A=1 B=0 | 160.8 |
-| ils_hd__maji3_1 | C fall -> Y rise | A=1 B=0 | 567.3 |
-| ils_hd__tw211_1 | A rise -> X rise | B=0 C=0 | 170.1 |
-| ils_hd__tw211_1 | A fall -> X fall | B=0 C=0 | 230.1 |
-| ils_hd__tw211_1 | A rise -> X rise | B=0 C=1 | 170.3 |
-| ils_hd__tw211_1 | A fall -> X fall | B=0 C=1 | 272.4 |
-| ils_hd__tw211_1 | B rise -> X rise | A=0 C=1 | 204.6 |
-| ils_hd__tw211_1 | B fall -> X fall | A=0 C=1 | 304.8 |
-| ils_hd__tw211_1 | A rise -> X rise | B=1 C=0 | 176.2 |
-| ils_hd__tw211_1 | A fall -> X fall | B=1 C=0 | 322.4 |
-| ils_hd__tw211_1 | C rise -> X rise | A=0 B=1 | 208.6 |
-| ils_hd__tw211_1 | C fall -> X fall | A=0 B=1 | 351.4 |
-| ils_hd__maj3lp_1 | A rise -> X rise | B=0 C=1 | 571.4 |
-| ils_hd__maj3lp_1 | A fall -> X fall | B=0 C=1 | 1200.0 |
-| ils_hd__maj3lp_1 | B rise -> X rise | A=0 C=1 | 577.8 |
-| ils_hd__maj3lp_1 | B fall -> X fall | A=0 C=1 | 1251.3 |
-| ils_hd__maj3lp_1 | A rise -> X rise | B=1 C=0 | 554.4 |
-| ils_hd__maj3lp_1 | A fall -> X fall | B=1 C=0 | 1058.4 |
-| ils_hd__maj3lp_1 | C rise -> X rise | A=0 B=1 | 572.5 |
-| ils_hd__maj3lp_1 | C fall -> X fall | A=0 B=1 | 1076.5 |
-| ils_hd__maj3lp_1 | B rise -> X rise | A=1 C=0 | 552.2 |
-| ils_hd__maj3lp_1 | B fall -> X fall | A=1 C=0 | 886.2 |
-| ils_hd__maj3lp_1 | C rise -> X rise | A=1 B=0 | 559.7 |
-| ils_hd__maj3lp_1 | C fall -> X fall | A=1 B=0 | 921.0 |
-| ils_hd__maji3lp_1 | A rise -> Y fall | B=0 C=1 | 285.5 |
-| ils_hd__maji3lp_1 | A fall -> Y rise | B=0 C=1 | 1524.5 |
-| ils_hd__maji3lp_1 | B rise -> Y fall | A=0 C=1 | 277.0 |
-| ils_hd__maji3lp_1 | B fall -> Y rise | A=0 C=1 | 1626.7 |
-| ils_hd__maji3lp_1 | A rise -> Y fall | B=1 C=0 | 298.9 |
-| ils_hd__maji3lp_1 | A fall -> Y rise | B=1 C=0 | 1387.6 |
-| ils_hd__maji3lp_1 | C rise -> Y fall | A=0 B=1 | 264.2 |
-| ils_hd__maji3lp_1 | C fall -> Y rise | A=0 B=1 | 1431.3 |
-| ils_hd__maji3lp_1 | B rise -> Y fall | A=1 C=0 | 305.1 |
-| ils_hd__maji3lp_1 | B fall -> Y rise | A=1 C=0 | 1269.7 |
-| ils_hd__maji3lp_1 | C rise -> Y fall | A=1 B=0 | 280.6 |
-| ils_hd__maji3lp_1 | C fall -> Y rise | A=1 B=0 | 1289.1 |
-| ils_hd__tw211lp_1 | A rise -> X rise | B=0 C=0 | 373.8 |
-| ils_hd__tw211lp_1 | A fall -> X fall | B=0 C=0 | 564.3 |
-| ils_hd__tw211lp_1 | A rise -> X rise | B=0 C=1 | 374.0 |
-| ils_hd__tw211lp_1 | A fall -> X fall | B=0 C=1 | 696.5 |
-| ils_hd__tw211lp_1 | B rise -> X rise | A=0 C=1 | 475.9 |
-| ils_hd__tw211lp_1 | B fall -> X fall | A=0 C=1 | 779.0 |
-| ils_hd__tw211lp_1 | A rise -> X rise | B=1 C=0 | 395.2 |
-| ils_hd__tw211lp_1 | A fall -> X fall | B=1 C=0 | 871.0 |
-| ils_hd__tw211lp_1 | C rise -> X rise | A=0 B=1 | 489.8 |
-| ils_hd__tw211lp_1 | C fall -> X fall | A=0 B=1 | 931.2 |
-| ils_hd__ha_1 | A rise -> COUT rise | B=1 | 214.9 |
-| ils_hd__ha_1 | A fall -> COUT fall | B=1 | 221.3 |
-| ils_hd__ha_1 | B rise -> COUT rise | A=1 | 219.1 |
-| ils_hd__ha_1 | B fall -> COUT fall | A=1 | 239.3 |
-| ils_hd__ha_1 | A rise -> SUM rise | B=0 | 208.4 |
-| ils_hd__ha_1 | A fall -> SUM fall | B=0 | 311.1 |
-| ils_hd__ha_1 | B rise -> SUM rise | A=0 | 211.1 |
-| ils_hd__ha_1 | B fall -> SUM fall | A=0 | 327.8 |
-| ils_hd__ha_1 | A rise -> SUM fall | B=1 | 316.0 |
-| ils_hd__ha_1 | A fall -> SUM rise | B=1 | 360.3 |
-| ils_hd__ha_1 | B rise -> SUM fall | A=1 | 320.8 |
-| ils_hd__ha_1 | B fall -> SUM rise | A=1 | 377.1 |
+| cell | arc | other inputs | delay ps | kit extracted ps | ours/kit |
+|---|---|---|---|---|---|
+| ils_hd__inv_1 | A rise -> Y fall | - | 69.2 | 67.6 | 1.02 |
+| ils_hd__inv_1 | A fall -> Y rise | - | 139.8 | 127.1 | 1.10 |
+| ils_hd__inv_2 | A rise -> Y fall | - | 53.2 | 48.8 | 1.09 |
+| ils_hd__inv_2 | A fall -> Y rise | - | 99.4 | 84.1 | 1.18 |
+| ils_hd__buf_1 | A rise -> X rise | - | 175.4 | 169.4 | 1.04 |
+| ils_hd__buf_1 | A fall -> X fall | - | 141.7 | 139.9 | 1.01 |
+| ils_hd__maj3_1 | A rise -> X rise | B=0 C=1 | 235.2 | 222.0 | 1.06 |
+| ils_hd__maj3_1 | A fall -> X fall | B=0 C=1 | 435.9 | 395.7 | 1.10 |
+| ils_hd__maj3_1 | B rise -> X rise | A=0 C=1 | 232.9 | 222.0 | 1.05 |
+| ils_hd__maj3_1 | B fall -> X fall | A=0 C=1 | 437.6 | 385.4 | 1.14 |
+| ils_hd__maj3_1 | A rise -> X rise | B=1 C=0 | 232.2 | 223.8 | 1.04 |
+| ils_hd__maj3_1 | A fall -> X fall | B=1 C=0 | 404.8 | 425.5 | 0.95 |
+| ils_hd__maj3_1 | C rise -> X rise | A=0 B=1 | 232.0 | 222.4 | 1.04 |
+| ils_hd__maj3_1 | C fall -> X fall | A=0 B=1 | 392.1 | 430.0 | 0.91 |
+| ils_hd__maj3_1 | B rise -> X rise | A=1 C=0 | 231.6 | 221.4 | 1.05 |
+| ils_hd__maj3_1 | B fall -> X fall | A=1 C=0 | 357.7 | 349.3 | 1.02 |
+| ils_hd__maj3_1 | C rise -> X rise | A=1 B=0 | 231.8 | 223.7 | 1.04 |
+| ils_hd__maj3_1 | C fall -> X fall | A=1 B=0 | 356.4 | 349.7 | 1.02 |
+| ils_hd__maji3_1 | A rise -> Y fall | B=0 C=1 | 162.2 | 222.0 | 0.73 |
+| ils_hd__maji3_1 | A fall -> Y rise | B=0 C=1 | 645.7 | 395.7 | 1.63 |
+| ils_hd__maji3_1 | B rise -> Y fall | A=0 C=1 | 157.6 | 222.0 | 0.71 |
+| ils_hd__maji3_1 | B fall -> Y rise | A=0 C=1 | 660.8 | 385.4 | 1.71 |
+| ils_hd__maji3_1 | A rise -> Y fall | B=1 C=0 | 167.9 | 223.8 | 0.75 |
+| ils_hd__maji3_1 | A fall -> Y rise | B=1 C=0 | 610.2 | 425.5 | 1.43 |
+| ils_hd__maji3_1 | C rise -> Y fall | A=0 B=1 | 154.3 | 222.4 | 0.69 |
+| ils_hd__maji3_1 | C fall -> Y rise | A=0 B=1 | 604.2 | 430.0 | 1.41 |
+| ils_hd__maji3_1 | B rise -> Y fall | A=1 C=0 | 169.8 | 221.4 | 0.77 |
+| ils_hd__maji3_1 | B fall -> Y rise | A=1 C=0 | 572.1 | 349.3 | 1.64 |
+| ils_hd__maji3_1 | C rise -> Y fall | A=1 B=0 | 160.8 | 223.7 | 0.72 |
+| ils_hd__maji3_1 | C fall -> Y rise | A=1 B=0 | 567.3 | 349.7 | 1.62 |
+| ils_hd__tw211_1 | A rise -> X rise | B=0 C=0 | 170.1 | 151.0 | 1.13 |
+| ils_hd__tw211_1 | A fall -> X fall | B=0 C=0 | 230.1 | 158.3 | 1.45 |
+| ils_hd__tw211_1 | A rise -> X rise | B=0 C=1 | 170.3 | 151.2 | 1.13 |
+| ils_hd__tw211_1 | A fall -> X fall | B=0 C=1 | 272.4 | 180.5 | 1.51 |
+| ils_hd__tw211_1 | B rise -> X rise | A=0 C=1 | 204.6 | 186.3 | 1.10 |
+| ils_hd__tw211_1 | B fall -> X fall | A=0 C=1 | 304.8 | 208.6 | 1.46 |
+| ils_hd__tw211_1 | A rise -> X rise | B=1 C=0 | 176.2 | 156.8 | 1.12 |
+| ils_hd__tw211_1 | A fall -> X fall | B=1 C=0 | 322.4 | 213.2 | 1.51 |
+| ils_hd__tw211_1 | C rise -> X rise | A=0 B=1 | 208.6 | 191.2 | 1.09 |
+| ils_hd__tw211_1 | C fall -> X fall | A=0 B=1 | 351.4 | 239.9 | 1.46 |
+| ils_hd__maj3lp_1 | A rise -> X rise | B=0 C=1 | 571.4 | 222.0 | 2.57 |
+| ils_hd__maj3lp_1 | A fall -> X fall | B=0 C=1 | 1200.0 | 395.7 | 3.03 |
+| ils_hd__maj3lp_1 | B rise -> X rise | A=0 C=1 | 577.8 | 222.0 | 2.60 |
+| ils_hd__maj3lp_1 | B fall -> X fall | A=0 C=1 | 1251.3 | 385.4 | 3.25 |
+| ils_hd__maj3lp_1 | A rise -> X rise | B=1 C=0 | 554.4 | 223.8 | 2.48 |
+| ils_hd__maj3lp_1 | A fall -> X fall | B=1 C=0 | 1058.4 | 425.5 | 2.49 |
+| ils_hd__maj3lp_1 | C rise -> X rise | A=0 B=1 | 572.5 | 222.4 | 2.57 |
+| ils_hd__maj3lp_1 | C fall -> X fall | A=0 B=1 | 1076.5 | 430.0 | 2.50 |
+| ils_hd__maj3lp_1 | B rise -> X rise | A=1 C=0 | 552.2 | 221.4 | 2.49 |
+| ils_hd__maj3lp_1 | B fall -> X fall | A=1 C=0 | 886.2 | 349.3 | 2.54 |
+| ils_hd__maj3lp_1 | C rise -> X rise | A=1 B=0 | 559.8 | 223.7 | 2.50 |
+| ils_hd__maj3lp_1 | C fall -> X fall | A=1 B=0 | 921.0 | 349.7 | 2.63 |
+| ils_hd__maji3lp_1 | A rise -> Y fall | B=0 C=1 | 285.5 | 222.0 | 1.29 |
+| ils_hd__maji3lp_1 | A fall -> Y rise | B=0 C=1 | 1524.5 | 395.7 | 3.85 |
+| ils_hd__maji3lp_1 | B rise -> Y fall | A=0 C=1 | 277.0 | 222.0 | 1.25 |
+| ils_hd__maji3lp_1 | B fall -> Y rise | A=0 C=1 | 1626.7 | 385.4 | 4.22 |
+| ils_hd__maji3lp_1 | A rise -> Y fall | B=1 C=0 | 298.9 | 223.8 | 1.34 |
+| ils_hd__maji3lp_1 | A fall -> Y rise | B=1 C=0 | 1387.6 | 425.5 | 3.26 |
+| ils_hd__maji3lp_1 | C rise -> Y fall | A=0 B=1 | 264.2 | 222.4 | 1.19 |
+| ils_hd__maji3lp_1 | C fall -> Y rise | A=0 B=1 | 1431.3 | 430.0 | 3.33 |
+| ils_hd__maji3lp_1 | B rise -> Y fall | A=1 C=0 | 305.1 | 221.4 | 1.38 |
+| ils_hd__maji3lp_1 | B fall -> Y rise | A=1 C=0 | 1269.7 | 349.3 | 3.63 |
+| ils_hd__maji3lp_1 | C rise -> Y fall | A=1 B=0 | 280.6 | 223.7 | 1.25 |
+| ils_hd__maji3lp_1 | C fall -> Y rise | A=1 B=0 | 1289.1 | 349.7 | 3.69 |
+| ils_hd__tw211lp_1 | A rise -> X rise | B=0 C=0 | 373.8 | 151.0 | 2.48 |
+| ils_hd__tw211lp_1 | A fall -> X fall | B=0 C=0 | 564.3 | 158.3 | 3.57 |
+| ils_hd__tw211lp_1 | A rise -> X rise | B=0 C=1 | 374.0 | 151.2 | 2.47 |
+| ils_hd__tw211lp_1 | A fall -> X fall | B=0 C=1 | 696.5 | 180.5 | 3.86 |
+| ils_hd__tw211lp_1 | B rise -> X rise | A=0 C=1 | 475.9 | 186.3 | 2.55 |
+| ils_hd__tw211lp_1 | B fall -> X fall | A=0 C=1 | 779.0 | 208.6 | 3.73 |
+| ils_hd__tw211lp_1 | A rise -> X rise | B=1 C=0 | 395.2 | 156.8 | 2.52 |
+| ils_hd__tw211lp_1 | A fall -> X fall | B=1 C=0 | 871.0 | 213.2 | 4.08 |
+| ils_hd__tw211lp_1 | C rise -> X rise | A=0 B=1 | 489.8 | 191.2 | 2.56 |
+| ils_hd__tw211lp_1 | C fall -> X fall | A=0 B=1 | 931.2 | 239.9 | 3.88 |
+| ils_hd__fa_1 | A rise -> COUT rise | B=0 CIN=1 | 355.4 | 246.2 | 1.44 |
+| ils_hd__fa_1 | A fall -> COUT fall | B=0 CIN=1 | 611.7 | 477.5 | 1.28 |
+| ils_hd__fa_1 | B rise -> COUT rise | A=0 CIN=1 | 353.8 | 252.6 | 1.40 |
+| ils_hd__fa_1 | B fall -> COUT fall | A=0 CIN=1 | 610.0 | 480.5 | 1.27 |
+| ils_hd__fa_1 | A rise -> COUT rise | B=1 CIN=0 | 357.0 | 242.3 | 1.47 |
+| ils_hd__fa_1 | A fall -> COUT fall | B=1 CIN=0 | 645.1 | 465.8 | 1.38 |
+| ils_hd__fa_1 | CIN rise -> COUT rise | A=0 B=1 | 354.4 | 245.4 | 1.44 |
+| ils_hd__fa_1 | CIN fall -> COUT fall | A=0 B=1 | 662.5 | 441.5 | 1.50 |
+| ils_hd__fa_1 | B rise -> COUT rise | A=1 CIN=0 | 358.0 | 242.4 | 1.48 |
+| ils_hd__fa_1 | B fall -> COUT fall | A=1 CIN=0 | 697.3 | 434.5 | 1.60 |
+| ils_hd__fa_1 | CIN rise -> COUT rise | A=1 B=0 | 360.1 | 236.7 | 1.52 |
+| ils_hd__fa_1 | CIN fall -> COUT fall | A=1 B=0 | 697.2 | 421.4 | 1.65 |
+| ils_hd__fa_1 | A rise -> SUM rise | B=0 CIN=0 | 780.6 | 222.9 | 3.50 |
+| ils_hd__fa_1 | A fall -> SUM fall | B=0 CIN=0 | 612.7 | 547.9 | 1.12 |
+| ils_hd__fa_1 | B rise -> SUM rise | A=0 CIN=0 | 782.6 | 222.1 | 3.52 |
+| ils_hd__fa_1 | B fall -> SUM fall | A=0 CIN=0 | 618.0 | 529.8 | 1.17 |
+| ils_hd__fa_1 | CIN rise -> SUM rise | A=0 B=0 | 640.5 | 226.8 | 2.82 |
+| ils_hd__fa_1 | CIN fall -> SUM fall | A=0 B=0 | 322.3 | 525.5 | 0.61 |
+| ils_hd__fa_1 | A rise -> SUM fall | B=0 CIN=1 | 614.3 | 460.1 | 1.34 |
+| ils_hd__fa_1 | A fall -> SUM rise | B=0 CIN=1 | 1261.7 | 627.6 | 2.01 |
+| ils_hd__fa_1 | B rise -> SUM fall | A=0 CIN=1 | 614.4 | 488.7 | 1.26 |
+| ils_hd__fa_1 | B fall -> SUM rise | A=0 CIN=1 | 1260.1 | 629.3 | 2.00 |
+| ils_hd__fa_1 | A rise -> SUM fall | B=1 CIN=0 | 597.0 | 429.6 | 1.39 |
+| ils_hd__fa_1 | A fall -> SUM rise | B=1 CIN=0 | 1342.5 | 615.7 | 2.18 |
+| ils_hd__fa_1 | CIN rise -> SUM fall | A=0 B=1 | 823.7 | 481.4 | 1.71 |
+| ils_hd__fa_1 | CIN fall -> SUM rise | A=0 B=1 | 1373.5 | 588.9 | 2.33 |
+| ils_hd__fa_1 | A rise -> SUM rise | B=1 CIN=1 | 817.0 | 255.2 | 3.20 |
+| ils_hd__fa_1 | A fall -> SUM fall | B=1 CIN=1 | 640.7 | 403.2 | 1.59 |
+| ils_hd__fa_1 | B rise -> SUM fall | A=1 CIN=0 | 597.8 | 429.0 | 1.39 |
+| ils_hd__fa_1 | B fall -> SUM rise | A=1 CIN=0 | 1394.2 | 586.7 | 2.38 |
+| ils_hd__fa_1 | CIN rise -> SUM fall | A=1 B=0 | 853.0 | 448.5 | 1.90 |
+| ils_hd__fa_1 | CIN fall -> SUM rise | A=1 B=0 | 1408.7 | 566.8 | 2.49 |
+| ils_hd__fa_1 | B rise -> SUM rise | A=1 CIN=1 | 821.9 | 249.0 | 3.30 |
+| ils_hd__fa_1 | B fall -> SUM fall | A=1 CIN=1 | 692.9 | 381.1 | 1.82 |
+| ils_hd__fa_1 | CIN rise -> SUM rise | A=1 B=1 | 729.3 | 245.2 | 2.97 |
+| ils_hd__fa_1 | CIN fall -> SUM fall | A=1 B=1 | 291.2 | 339.5 | 0.86 |
+| ils_hd__ha_1 | A rise -> COUT rise | B=1 | 232.3 | 214.2 | 1.08 |
+| ils_hd__ha_1 | A fall -> COUT fall | B=1 | 250.0 | 238.9 | 1.05 |
+| ils_hd__ha_1 | B rise -> COUT rise | A=1 | 236.8 | 210.0 | 1.13 |
+| ils_hd__ha_1 | B fall -> COUT fall | A=1 | 268.1 | 220.9 | 1.21 |
+| ils_hd__ha_1 | A rise -> SUM rise | B=0 | 205.2 | 201.6 | 1.02 |
+| ils_hd__ha_1 | A fall -> SUM fall | B=0 | 325.7 | 343.6 | 0.95 |
+| ils_hd__ha_1 | B rise -> SUM rise | A=0 | 217.9 | 190.6 | 1.14 |
+| ils_hd__ha_1 | B fall -> SUM fall | A=0 | 343.1 | 325.7 | 1.05 |
+| ils_hd__ha_1 | A rise -> SUM fall | B=1 | 364.4 | 258.4 | 1.41 |
+| ils_hd__ha_1 | A fall -> SUM rise | B=1 | 403.5 | 346.4 | 1.16 |
+| ils_hd__ha_1 | B rise -> SUM fall | A=1 | 369.1 | 253.8 | 1.45 |
+| ils_hd__ha_1 | B fall -> SUM rise | A=1 | 414.5 | 338.5 | 1.22 |
+| ils_hd__th2of4_1 | A rise -> X rise | B=0 C=0 D=1 | 252.8 | - | - |
+| ils_hd__th2of4_1 | A fall -> X fall | B=0 C=0 D=1 | 545.6 | - | - |
+| ils_hd__th2of4_1 | B rise -> X rise | A=0 C=0 D=1 | 246.5 | - | - |
+| ils_hd__th2of4_1 | B fall -> X fall | A=0 C=0 D=1 | 559.1 | - | - |
+| ils_hd__th2of4_1 | C rise -> X rise | A=0 B=0 D=1 | 252.7 | - | - |
+| ils_hd__th2of4_1 | C fall -> X fall | A=0 B=0 D=1 | 565.3 | - | - |
+| ils_hd__th2of4_1 | A rise -> X rise | B=0 C=1 D=0 | 248.4 | - | - |
+| ils_hd__th2of4_1 | A fall -> X fall | B=0 C=1 D=0 | 621.1 | - | - |
+| ils_hd__th2of4_1 | B rise -> X rise | A=0 C=1 D=0 | 257.5 | - | - |
+| ils_hd__th2of4_1 | B fall -> X fall | A=0 C=1 D=0 | 636.7 | - | - |
+| ils_hd__th2of4_1 | D rise -> X rise | A=0 B=0 C=1 | 253.9 | - | - |
+| ils_hd__th2of4_1 | D fall -> X fall | A=0 B=0 C=1 | 666.2 | - | - |
+| ils_hd__th2of4_1 | A rise -> X rise | B=1 C=0 D=0 | 288.6 | - | - |
+| ils_hd__th2of4_1 | A fall -> X fall | B=1 C=0 D=0 | 765.8 | - | - |
+| ils_hd__th2of4_1 | C rise -> X rise | A=0 B=1 D=0 | 271.6 | - | - |
+| ils_hd__th2of4_1 | C fall -> X fall | A=0 B=1 D=0 | 698.7 | - | - |
+| ils_hd__th2of4_1 | D rise -> X rise | A=0 B=1 C=0 | 265.9 | - | - |
+| ils_hd__th2of4_1 | D fall -> X fall | A=0 B=1 C=0 | 709.0 | - | - |
+| ils_hd__th2of4_1 | B rise -> X rise | A=1 C=0 D=0 | 289.9 | - | - |
+| ils_hd__th2of4_1 | B fall -> X fall | A=1 C=0 D=0 | 853.7 | - | - |
+| ils_hd__th2of4_1 | C rise -> X rise | A=1 B=0 D=0 | 267.6 | - | - |
+| ils_hd__th2of4_1 | C fall -> X fall | A=1 B=0 D=0 | 760.3 | - | - |
+| ils_hd__th2of4_1 | D rise -> X rise | A=1 B=0 C=0 | 276.5 | - | - |
+| ils_hd__th2of4_1 | D fall -> X fall | A=1 B=0 C=0 | 769.6 | - | - |
+| ils_hd__th3of4_1 | A rise -> X rise | B=0 C=1 D=1 | 352.8 | - | - |
+| ils_hd__th3of4_1 | A fall -> X fall | B=0 C=1 D=1 | 563.6 | - | - |
+| ils_hd__th3of4_1 | B rise -> X rise | A=0 C=1 D=1 | 363.7 | - | - |
+| ils_hd__th3of4_1 | B fall -> X fall | A=0 C=1 D=1 | 565.7 | - | - |
+| ils_hd__th3of4_1 | A rise -> X rise | B=1 C=0 D=1 | 289.9 | - | - |
+| ils_hd__th3of4_1 | A fall -> X fall | B=1 C=0 D=1 | 366.7 | - | - |
+| ils_hd__th3of4_1 | C rise -> X rise | A=0 B=1 D=1 | 323.2 | - | - |
+| ils_hd__th3of4_1 | C fall -> X fall | A=0 B=1 D=1 | 420.2 | - | - |
+| ils_hd__th3of4_1 | A rise -> X rise | B=1 C=1 D=0 | 296.4 | - | - |
+| ils_hd__th3of4_1 | A fall -> X fall | B=1 C=1 D=0 | 417.2 | - | - |
+| ils_hd__th3of4_1 | D rise -> X rise | A=0 B=1 C=1 | 330.9 | - | - |
+| ils_hd__th3of4_1 | D fall -> X fall | A=0 B=1 C=1 | 489.2 | - | - |
+| ils_hd__th3of4_1 | B rise -> X rise | A=1 C=0 D=1 | 301.9 | - | - |
+| ils_hd__th3of4_1 | B fall -> X fall | A=1 C=0 D=1 | 451.8 | - | - |
+| ils_hd__th3of4_1 | C rise -> X rise | A=1 B=0 D=1 | 325.3 | - | - |
+| ils_hd__th3of4_1 | C fall -> X fall | A=1 B=0 D=1 | 479.9 | - | - |
+| ils_hd__th3of4_1 | B rise -> X rise | A=1 C=1 D=0 | 308.4 | - | - |
+| ils_hd__th3of4_1 | B fall -> X fall | A=1 C=1 D=0 | 477.6 | - | - |
+| ils_hd__th3of4_1 | D rise -> X rise | A=1 B=0 C=1 | 332.7 | - | - |
+| ils_hd__th3of4_1 | D fall -> X fall | A=1 B=0 C=1 | 522.1 | - | - |
+| ils_hd__th3of4_1 | C rise -> X rise | A=1 B=1 D=0 | 317.3 | - | - |
+| ils_hd__th3of4_1 | C fall -> X fall | A=1 B=1 D=0 | 533.7 | - | - |
+| ils_hd__th3of4_1 | D rise -> X rise | A=1 B=1 C=0 | 318.2 | - | - |
+| ils_hd__th3of4_1 | D fall -> X fall | A=1 B=1 C=0 | 530.7 | - | - |
+| ils_hd__maj5_1 | A rise -> X rise | B=0 C=0 D=1 E=1 | 352.6 | - | - |
+| ils_hd__maj5_1 | A fall -> X fall | B=0 C=0 D=1 E=1 | 594.3 | - | - |
+| ils_hd__maj5_1 | B rise -> X rise | A=0 C=0 D=1 E=1 | 359.1 | - | - |
+| ils_hd__maj5_1 | B fall -> X fall | A=0 C=0 D=1 E=1 | 613.5 | - | - |
+| ils_hd__maj5_1 | C rise -> X rise | A=0 B=0 D=1 E=1 | 368.2 | - | - |
+| ils_hd__maj5_1 | C fall -> X fall | A=0 B=0 D=1 E=1 | 602.3 | - | - |
+| ils_hd__maj5_1 | A rise -> X rise | B=0 C=1 D=0 E=1 | 357.3 | - | - |
+| ils_hd__maj5_1 | A fall -> X fall | B=0 C=1 D=0 E=1 | 675.2 | - | - |
+| ils_hd__maj5_1 | B rise -> X rise | A=0 C=1 D=0 E=1 | 365.0 | - | - |
+| ils_hd__maj5_1 | B fall -> X fall | A=0 C=1 D=0 E=1 | 694.2 | - | - |
+| ils_hd__maj5_1 | D rise -> X rise | A=0 B=0 C=1 E=1 | 376.1 | - | - |
+| ils_hd__maj5_1 | D fall -> X fall | A=0 B=0 C=1 E=1 | 745.5 | - | - |
+| ils_hd__maj5_1 | A rise -> X rise | B=0 C=1 D=1 E=0 | 353.0 | - | - |
+| ils_hd__maj5_1 | A fall -> X fall | B=0 C=1 D=1 E=0 | 738.8 | - | - |
+| ils_hd__maj5_1 | B rise -> X rise | A=0 C=1 D=1 E=0 | 360.8 | - | - |
+| ils_hd__maj5_1 | B fall -> X fall | A=0 C=1 D=1 E=0 | 757.2 | - | - |
+| ils_hd__maj5_1 | E rise -> X rise | A=0 B=0 C=1 D=1 | 376.7 | - | - |
+| ils_hd__maj5_1 | E fall -> X fall | A=0 B=0 C=1 D=1 | 809.2 | - | - |
+| ils_hd__maj5_1 | A rise -> X rise | B=1 C=0 D=0 E=1 | 371.7 | - | - |
+| ils_hd__maj5_1 | A fall -> X fall | B=1 C=0 D=0 E=1 | 724.0 | - | - |
+| ils_hd__maj5_1 | C rise -> X rise | A=0 B=1 D=0 E=1 | 399.1 | - | - |
+| ils_hd__maj5_1 | C fall -> X fall | A=0 B=1 D=0 E=1 | 812.8 | - | - |
+| ils_hd__maj5_1 | D rise -> X rise | A=0 B=1 C=0 E=1 | 405.8 | - | - |
+| ils_hd__maj5_1 | D fall -> X fall | A=0 B=1 C=0 E=1 | 862.0 | - | - |
+| ils_hd__maj5_1 | A rise -> X rise | B=1 C=0 D=1 E=0 | 371.8 | - | - |
+| ils_hd__maj5_1 | A fall -> X fall | B=1 C=0 D=1 E=0 | 813.8 | - | - |
+| ils_hd__maj5_1 | C rise -> X rise | A=0 B=1 D=1 E=0 | 387.4 | - | - |
+| ils_hd__maj5_1 | C fall -> X fall | A=0 B=1 D=1 E=0 | 924.9 | - | - |
+| ils_hd__maj5_1 | E rise -> X rise | A=0 B=1 C=0 D=1 | 396.9 | - | - |
+| ils_hd__maj5_1 | E fall -> X fall | A=0 B=1 C=0 D=1 | 950.0 | - | - |
+| ils_hd__maj5_1 | A rise -> X rise | B=1 C=1 D=0 E=0 | 374.3 | - | - |
+| ils_hd__maj5_1 | A fall -> X fall | B=1 C=1 D=0 E=0 | 912.9 | - | - |
+| ils_hd__maj5_1 | D rise -> X rise | A=0 B=1 C=1 E=0 | 411.6 | - | - |
+| ils_hd__maj5_1 | D fall -> X fall | A=0 B=1 C=1 E=0 | 1082.3 | - | - |
+| ils_hd__maj5_1 | E rise -> X rise | A=0 B=1 C=1 D=0 | 414.4 | - | - |
+| ils_hd__maj5_1 | E fall -> X fall | A=0 B=1 C=1 D=0 | 1025.1 | - | - |
+| ils_hd__maj5_1 | B rise -> X rise | A=1 C=0 D=0 E=1 | 383.1 | - | - |
+| ils_hd__maj5_1 | B fall -> X fall | A=1 C=0 D=0 E=1 | 824.8 | - | - |
+| ils_hd__maj5_1 | C rise -> X rise | A=1 B=0 D=0 E=1 | 400.9 | - | - |
+| ils_hd__maj5_1 | C fall -> X fall | A=1 B=0 D=0 E=1 | 879.1 | - | - |
+| ils_hd__maj5_1 | D rise -> X rise | A=1 B=0 C=0 E=1 | 408.7 | - | - |
+| ils_hd__maj5_1 | D fall -> X fall | A=1 B=0 C=0 E=1 | 926.7 | - | - |
+| ils_hd__maj5_1 | B rise -> X rise | A=1 C=0 D=1 E=0 | 383.2 | - | - |
+| ils_hd__maj5_1 | B fall -> X fall | A=1 C=0 D=1 E=0 | 918.1 | - | - |
+| ils_hd__maj5_1 | C rise -> X rise | A=1 B=0 D=1 E=0 | 388.6 | - | - |
+| ils_hd__maj5_1 | C fall -> X fall | A=1 B=0 D=1 E=0 | 993.6 | - | - |
+| ils_hd__maj5_1 | E rise -> X rise | A=1 B=0 C=0 D=1 | 399.7 | - | - |
+| ils_hd__maj5_1 | E fall -> X fall | A=1 B=0 C=0 D=1 | 1017.7 | - | - |
+| ils_hd__maj5_1 | B rise -> X rise | A=1 C=1 D=0 E=0 | 385.4 | - | - |
+| ils_hd__maj5_1 | B fall -> X fall | A=1 C=1 D=0 E=0 | 1013.2 | - | - |
+| ils_hd__maj5_1 | D rise -> X rise | A=1 B=0 C=1 E=0 | 413.0 | - | - |
+| ils_hd__maj5_1 | D fall -> X fall | A=1 B=0 C=1 E=0 | 1148.4 | - | - |
+| ils_hd__maj5_1 | E rise -> X rise | A=1 B=0 C=1 D=0 | 416.4 | - | - |
+| ils_hd__maj5_1 | E fall -> X fall | A=1 B=0 C=1 D=0 | 1090.2 | - | - |
+| ils_hd__maj5_1 | C rise -> X rise | A=1 B=1 D=0 E=0 | 380.9 | - | - |
+| ils_hd__maj5_1 | C fall -> X fall | A=1 B=1 D=0 E=0 | 1075.2 | - | - |
+| ils_hd__maj5_1 | D rise -> X rise | A=1 B=1 C=0 E=0 | 402.2 | - | - |
+| ils_hd__maj5_1 | D fall -> X fall | A=1 B=1 C=0 E=0 | 1083.5 | - | - |
+| ils_hd__maj5_1 | E rise -> X rise | A=1 B=1 C=0 D=0 | 406.5 | - | - |
+| ils_hd__maj5_1 | E fall -> X fall | A=1 B=1 C=0 D=0 | 1063.1 | - | - |
+| ils_hd__th2of4lp_1 | A rise -> X rise | B=0 C=0 D=1 | 575.0 | - | - |
+| ils_hd__th2of4lp_1 | A fall -> X fall | B=0 C=0 D=1 | 1383.5 | - | - |
+| ils_hd__th2of4lp_1 | B rise -> X rise | A=0 C=0 D=1 | 553.4 | - | - |
+| ils_hd__th2of4lp_1 | B fall -> X fall | A=0 C=0 D=1 | 1359.1 | - | - |
+| ils_hd__th2of4lp_1 | C rise -> X rise | A=0 B=0 D=1 | 569.1 | - | - |
+| ils_hd__th2of4lp_1 | C fall -> X fall | A=0 B=0 D=1 | 1358.9 | - | - |
+| ils_hd__th2of4lp_1 | A rise -> X rise | B=0 C=1 D=0 | 580.5 | - | - |
+| ils_hd__th2of4lp_1 | A fall -> X fall | B=0 C=1 D=0 | 1640.3 | - | - |
+| ils_hd__th2of4lp_1 | B rise -> X rise | A=0 C=1 D=0 | 583.2 | - | - |
+| ils_hd__th2of4lp_1 | B fall -> X fall | A=0 C=1 D=0 | 1613.7 | - | - |
+| ils_hd__th2of4lp_1 | D rise -> X rise | A=0 B=0 C=1 | 570.3 | - | - |
+| ils_hd__th2of4lp_1 | D fall -> X fall | A=0 B=0 C=1 | 1641.3 | - | - |
+| ils_hd__th2of4lp_1 | A rise -> X rise | B=1 C=0 D=0 | 667.4 | - | - |
+| ils_hd__th2of4lp_1 | A fall -> X fall | B=1 C=0 D=0 | 1947.0 | - | - |
+| ils_hd__th2of4lp_1 | C rise -> X rise | A=0 B=1 D=0 | 608.2 | - | - |
+| ils_hd__th2of4lp_1 | C fall -> X fall | A=0 B=1 D=0 | 1763.9 | - | - |
+| ils_hd__th2of4lp_1 | D rise -> X rise | A=0 B=1 C=0 | 587.4 | - | - |
+| ils_hd__th2of4lp_1 | D fall -> X fall | A=0 B=1 C=0 | 1719.3 | - | - |
+| ils_hd__th2of4lp_1 | B rise -> X rise | A=1 C=0 D=0 | 669.8 | - | - |
+| ils_hd__th2of4lp_1 | B fall -> X fall | A=1 C=0 D=0 | 2212.6 | - | - |
+| ils_hd__th2of4lp_1 | C rise -> X rise | A=1 B=0 D=0 | 613.7 | - | - |
+| ils_hd__th2of4lp_1 | C fall -> X fall | A=1 B=0 D=0 | 1991.9 | - | - |
+| ils_hd__th2of4lp_1 | D rise -> X rise | A=1 B=0 C=0 | 616.3 | - | - |
+| ils_hd__th2of4lp_1 | D fall -> X fall | A=1 B=0 C=0 | 1941.4 | - | - |
+| ils_hd__th3of4lp_1 | A rise -> X rise | B=0 C=1 D=1 | 810.5 | - | - |
+| ils_hd__th3of4lp_1 | A fall -> X fall | B=0 C=1 D=1 | 1392.8 | - | - |
+| ils_hd__th3of4lp_1 | B rise -> X rise | A=0 C=1 D=1 | 800.4 | - | - |
+| ils_hd__th3of4lp_1 | B fall -> X fall | A=0 C=1 D=1 | 1331.4 | - | - |
+| ils_hd__th3of4lp_1 | A rise -> X rise | B=1 C=0 D=1 | 665.2 | - | - |
+| ils_hd__th3of4lp_1 | A fall -> X fall | B=1 C=0 D=1 | 872.7 | - | - |
+| ils_hd__th3of4lp_1 | C rise -> X rise | A=0 B=1 D=1 | 721.0 | - | - |
+| ils_hd__th3of4lp_1 | C fall -> X fall | A=0 B=1 D=1 | 952.7 | - | - |
+| ils_hd__th3of4lp_1 | A rise -> X rise | B=1 C=1 D=0 | 702.0 | - | - |
+| ils_hd__th3of4lp_1 | A fall -> X fall | B=1 C=1 D=0 | 1038.2 | - | - |
+| ils_hd__th3of4lp_1 | D rise -> X rise | A=0 B=1 C=1 | 735.3 | - | - |
+| ils_hd__th3of4lp_1 | D fall -> X fall | A=0 B=1 C=1 | 1147.2 | - | - |
+| ils_hd__th3of4lp_1 | B rise -> X rise | A=1 C=0 D=1 | 679.7 | - | - |
+| ils_hd__th3of4lp_1 | B fall -> X fall | A=1 C=0 D=1 | 1067.9 | - | - |
+| ils_hd__th3of4lp_1 | C rise -> X rise | A=1 B=0 D=1 | 742.3 | - | - |
+| ils_hd__th3of4lp_1 | C fall -> X fall | A=1 B=0 D=1 | 1118.0 | - | - |
+| ils_hd__th3of4lp_1 | B rise -> X rise | A=1 C=1 D=0 | 717.1 | - | - |
+| ils_hd__th3of4lp_1 | B fall -> X fall | A=1 C=1 D=0 | 1189.3 | - | - |
+| ils_hd__th3of4lp_1 | D rise -> X rise | A=1 B=0 C=1 | 756.5 | - | - |
+| ils_hd__th3of4lp_1 | D fall -> X fall | A=1 B=0 C=1 | 1265.8 | - | - |
+| ils_hd__th3of4lp_1 | C rise -> X rise | A=1 B=1 D=0 | 742.8 | - | - |
+| ils_hd__th3of4lp_1 | C fall -> X fall | A=1 B=1 D=0 | 1396.2 | - | - |
+| ils_hd__th3of4lp_1 | D rise -> X rise | A=1 B=1 C=0 | 716.1 | - | - |
+| ils_hd__th3of4lp_1 | D fall -> X fall | A=1 B=1 C=0 | 1334.2 | - | - |
+| ils_hd__inv_4 | A rise -> Y fall | - | 42.1 | 40.0 | 1.05 |
+| ils_hd__inv_4 | A fall -> Y rise | - | 71.9 | 66.7 | 1.08 |
+| ils_hd__buf_2 | A rise -> X rise | - | 124.6 | 131.6 | 0.95 |
+| ils_hd__buf_2 | A fall -> X fall | - | 137.1 | 156.5 | 0.88 |
+| ils_hd__buf_4 | A rise -> X rise | - | 125.8 | 121.3 | 1.04 |
+| ils_hd__buf_4 | A fall -> X fall | - | 167.9 | 161.7 | 1.04 |
+| ils_hd__maj3_2 | A rise -> X rise | B=0 C=1 | 216.8 | 219.4 | 0.99 |
+| ils_hd__maj3_2 | A fall -> X fall | B=0 C=1 | 417.8 | 341.9 | 1.22 |
+| ils_hd__maj3_2 | B rise -> X rise | A=0 C=1 | 217.8 | 212.0 | 1.03 |
+| ils_hd__maj3_2 | B fall -> X fall | A=0 C=1 | 416.2 | 326.7 | 1.27 |
+| ils_hd__maj3_2 | A rise -> X rise | B=1 C=0 | 217.3 | 216.1 | 1.01 |
+| ils_hd__maj3_2 | A fall -> X fall | B=1 C=0 | 453.9 | 360.9 | 1.26 |
+| ils_hd__maj3_2 | C rise -> X rise | A=0 B=1 | 218.7 | 210.7 | 1.04 |
+| ils_hd__maj3_2 | C fall -> X fall | A=0 B=1 | 463.1 | 357.5 | 1.30 |
+| ils_hd__maj3_2 | B rise -> X rise | A=1 C=0 | 217.5 | 216.1 | 1.01 |
+| ils_hd__maj3_2 | B fall -> X fall | A=1 C=0 | 501.6 | 301.2 | 1.67 |
+| ils_hd__maj3_2 | C rise -> X rise | A=1 B=0 | 219.7 | 221.7 | 0.99 |
+| ils_hd__maj3_2 | C fall -> X fall | A=1 B=0 | 498.4 | 305.0 | 1.63 |
+| ils_hd__maj3_4 | A rise -> X rise | B=0 C=1 | 236.4 | 204.1 | 1.16 |
+| ils_hd__maj3_4 | A fall -> X fall | B=0 C=1 | 551.3 | 350.1 | 1.57 |
+| ils_hd__maj3_4 | B rise -> X rise | A=0 C=1 | 238.6 | 194.4 | 1.23 |
+| ils_hd__maj3_4 | B fall -> X fall | A=0 C=1 | 547.2 | 334.4 | 1.64 |
+| ils_hd__maj3_4 | A rise -> X rise | B=1 C=0 | 235.4 | 200.4 | 1.17 |
+| ils_hd__maj3_4 | A fall -> X fall | B=1 C=0 | 588.0 | 371.2 | 1.58 |
+| ils_hd__maj3_4 | C rise -> X rise | A=0 B=1 | 239.1 | 194.4 | 1.23 |
+| ils_hd__maj3_4 | C fall -> X fall | A=0 B=1 | 594.0 | 366.3 | 1.62 |
+| ils_hd__maj3_4 | B rise -> X rise | A=1 C=0 | 235.3 | 199.3 | 1.18 |
+| ils_hd__maj3_4 | B fall -> X fall | A=1 C=0 | 635.5 | 300.9 | 2.11 |
+| ils_hd__maj3_4 | C rise -> X rise | A=1 B=0 | 239.1 | 205.0 | 1.17 |
+| ils_hd__maj3_4 | C fall -> X fall | A=1 B=0 | 629.9 | 305.6 | 2.06 |
+| ils_hd__maji3_2 | A rise -> Y fall | B=0 C=1 | 286.2 | 219.4 | 1.30 |
+| ils_hd__maji3_2 | A fall -> Y rise | B=0 C=1 | 375.9 | 341.9 | 1.10 |
+| ils_hd__maji3_2 | B rise -> Y fall | A=0 C=1 | 286.1 | 212.0 | 1.35 |
+| ils_hd__maji3_2 | B fall -> Y rise | A=0 C=1 | 377.9 | 326.7 | 1.16 |
+| ils_hd__maji3_2 | A rise -> Y fall | B=1 C=0 | 288.8 | 216.1 | 1.34 |
+| ils_hd__maji3_2 | A fall -> Y rise | B=1 C=0 | 408.4 | 360.9 | 1.13 |
+| ils_hd__maji3_2 | C rise -> Y fall | A=0 B=1 | 286.3 | 210.7 | 1.36 |
+| ils_hd__maji3_2 | C fall -> Y rise | A=0 B=1 | 422.9 | 357.5 | 1.18 |
+| ils_hd__maji3_2 | B rise -> Y fall | A=1 C=0 | 289.3 | 216.1 | 1.34 |
+| ils_hd__maji3_2 | B fall -> Y rise | A=1 C=0 | 454.2 | 301.2 | 1.51 |
+| ils_hd__maji3_2 | C rise -> Y fall | A=1 B=0 | 289.1 | 221.7 | 1.30 |
+| ils_hd__maji3_2 | C fall -> Y rise | A=1 B=0 | 453.5 | 305.0 | 1.49 |
+| ils_hd__tw211_2 | A rise -> X rise | B=0 C=0 | 155.7 | 123.8 | 1.26 |
+| ils_hd__tw211_2 | A fall -> X fall | B=0 C=0 | 336.2 | 174.5 | 1.93 |
+| ils_hd__tw211_2 | A rise -> X rise | B=0 C=1 | 152.5 | 124.0 | 1.23 |
+| ils_hd__tw211_2 | A fall -> X fall | B=0 C=1 | 393.0 | 204.6 | 1.92 |
+| ils_hd__tw211_2 | B rise -> X rise | A=0 C=1 | 184.3 | 165.6 | 1.11 |
+| ils_hd__tw211_2 | B fall -> X fall | A=0 C=1 | 362.5 | 234.0 | 1.55 |
+| ils_hd__tw211_2 | A rise -> X rise | B=1 C=0 | 158.8 | 129.9 | 1.22 |
+| ils_hd__tw211_2 | A fall -> X fall | B=1 C=0 | 450.0 | 240.0 | 1.87 |
+| ils_hd__tw211_2 | C rise -> X rise | A=0 B=1 | 189.9 | 171.5 | 1.11 |
+| ils_hd__tw211_2 | C fall -> X fall | A=0 B=1 | 414.9 | 266.9 | 1.55 |
 
 ### ss: 100 C, VDD 1.60 V
 
-ngspice run time 49.8 s; 0 failures.
+ngspice run time 335.2 s; 0 failures.
 
-| cell | arc | other inputs | delay ps |
-|---|---|---|---|
-| ils_hd__inv_1 | A rise -> Y fall | - | 94.7 |
-| ils_hd__inv_1 | A fall -> Y rise | - | 181.7 |
-| ils_hd__inv_2 | A rise -> Y fall | - | 70.4 |
-| ils_hd__inv_2 | A fall -> Y rise | - | 127.1 |
-| ils_hd__buf_1 | A rise -> X rise | - | 244.3 |
-| ils_hd__buf_1 | A fall -> X fall | - | 200.2 |
-| ils_hd__maj3_1 | A rise -> X rise | B=0 C=1 | 363.6 |
-| ils_hd__maj3_1 | A fall -> X fall | B=0 C=1 | 723.3 |
-| ils_hd__maj3_1 | B rise -> X rise | A=0 C=1 | 360.7 |
-| ils_hd__maj3_1 | B fall -> X fall | A=0 C=1 | 729.7 |
-| ils_hd__maj3_1 | A rise -> X rise | B=1 C=0 | 357.8 |
-| ils_hd__maj3_1 | A fall -> X fall | B=1 C=0 | 672.4 |
-| ils_hd__maj3_1 | C rise -> X rise | A=0 B=1 | 356.5 |
-| ils_hd__maj3_1 | C fall -> X fall | A=0 B=1 | 654.2 |
-| ils_hd__maj3_1 | B rise -> X rise | A=1 C=0 | 354.8 |
-| ils_hd__maj3_1 | B fall -> X fall | A=1 C=0 | 596.5 |
-| ils_hd__maj3_1 | C rise -> X rise | A=1 B=0 | 353.9 |
-| ils_hd__maj3_1 | C fall -> X fall | A=1 B=0 | 597.2 |
-| ils_hd__maji3_1 | A rise -> Y fall | B=0 C=1 | 276.4 |
-| ils_hd__maji3_1 | A fall -> Y rise | B=0 C=1 | 1066.1 |
-| ils_hd__maji3_1 | B rise -> Y fall | A=0 C=1 | 267.4 |
-| ils_hd__maji3_1 | B fall -> Y rise | A=0 C=1 | 1092.8 |
-| ils_hd__maji3_1 | A rise -> Y fall | B=1 C=0 | 287.4 |
-| ils_hd__maji3_1 | A fall -> Y rise | B=1 C=0 | 1005.8 |
-| ils_hd__maji3_1 | C rise -> Y fall | A=0 B=1 | 258.7 |
-| ils_hd__maji3_1 | C fall -> Y rise | A=0 B=1 | 995.3 |
-| ils_hd__maji3_1 | B rise -> Y fall | A=1 C=0 | 288.7 |
-| ils_hd__maji3_1 | B fall -> Y rise | A=1 C=0 | 941.8 |
-| ils_hd__maji3_1 | C rise -> Y fall | A=1 B=0 | 270.8 |
-| ils_hd__maji3_1 | C fall -> Y rise | A=1 B=0 | 933.7 |
-| ils_hd__tw211_1 | A rise -> X rise | B=0 C=0 | 237.6 |
-| ils_hd__tw211_1 | A fall -> X fall | B=0 C=0 | 366.8 |
-| ils_hd__tw211_1 | A rise -> X rise | B=0 C=1 | 237.7 |
-| ils_hd__tw211_1 | A fall -> X fall | B=0 C=1 | 445.7 |
-| ils_hd__tw211_1 | B rise -> X rise | A=0 C=1 | 303.4 |
-| ils_hd__tw211_1 | B fall -> X fall | A=0 C=1 | 496.7 |
-| ils_hd__tw211_1 | A rise -> X rise | B=1 C=0 | 247.7 |
-| ils_hd__tw211_1 | A fall -> X fall | B=1 C=0 | 523.0 |
-| ils_hd__tw211_1 | C rise -> X rise | A=0 B=1 | 312.6 |
-| ils_hd__tw211_1 | C fall -> X fall | A=0 B=1 | 567.2 |
-| ils_hd__maj3lp_1 | A rise -> X rise | B=0 C=1 | 918.1 |
-| ils_hd__maj3lp_1 | A fall -> X fall | B=0 C=1 | 1779.9 |
-| ils_hd__maj3lp_1 | B rise -> X rise | A=0 C=1 | 929.3 |
-| ils_hd__maj3lp_1 | B fall -> X fall | A=0 C=1 | 1844.8 |
-| ils_hd__maj3lp_1 | A rise -> X rise | B=1 C=0 | 886.0 |
-| ils_hd__maj3lp_1 | A fall -> X fall | B=1 C=0 | 1578.6 |
-| ils_hd__maj3lp_1 | C rise -> X rise | A=0 B=1 | 918.3 |
-| ils_hd__maj3lp_1 | C fall -> X fall | A=0 B=1 | 1601.6 |
-| ils_hd__maj3lp_1 | B rise -> X rise | A=1 C=0 | 879.4 |
-| ils_hd__maj3lp_1 | B fall -> X fall | A=1 C=0 | 1338.9 |
-| ils_hd__maj3lp_1 | C rise -> X rise | A=1 B=0 | 892.2 |
-| ils_hd__maj3lp_1 | C fall -> X fall | A=1 B=0 | 1386.8 |
-| ils_hd__maji3lp_1 | A rise -> Y fall | B=0 C=1 | 483.7 |
-| ils_hd__maji3lp_1 | A fall -> Y rise | B=0 C=1 | 2180.0 |
-| ils_hd__maji3lp_1 | B rise -> Y fall | A=0 C=1 | 466.4 |
-| ils_hd__maji3lp_1 | B fall -> Y rise | A=0 C=1 | 2311.5 |
-| ils_hd__maji3lp_1 | A rise -> Y fall | B=1 C=0 | 509.4 |
-| ils_hd__maji3lp_1 | A fall -> Y rise | B=1 C=0 | 1981.0 |
-| ils_hd__maji3lp_1 | C rise -> Y fall | A=0 B=1 | 442.7 |
-| ils_hd__maji3lp_1 | C fall -> Y rise | A=0 B=1 | 2033.0 |
-| ils_hd__maji3lp_1 | B rise -> Y fall | A=1 C=0 | 517.4 |
-| ils_hd__maji3lp_1 | B fall -> Y rise | A=1 C=0 | 1808.9 |
-| ils_hd__maji3lp_1 | C rise -> Y fall | A=1 B=0 | 471.8 |
-| ils_hd__maji3lp_1 | C fall -> Y rise | A=1 B=0 | 1829.0 |
-| ils_hd__tw211lp_1 | A rise -> X rise | B=0 C=0 | 556.2 |
-| ils_hd__tw211lp_1 | A fall -> X fall | B=0 C=0 | 820.6 |
-| ils_hd__tw211lp_1 | A rise -> X rise | B=0 C=1 | 556.4 |
-| ils_hd__tw211lp_1 | A fall -> X fall | B=0 C=1 | 1035.7 |
-| ils_hd__tw211lp_1 | B rise -> X rise | A=0 C=1 | 745.1 |
-| ils_hd__tw211lp_1 | B fall -> X fall | A=0 C=1 | 1153.4 |
-| ils_hd__tw211lp_1 | A rise -> X rise | B=1 C=0 | 594.1 |
-| ils_hd__tw211lp_1 | A fall -> X fall | B=1 C=0 | 1277.8 |
-| ils_hd__tw211lp_1 | C rise -> X rise | A=0 B=1 | 770.3 |
-| ils_hd__tw211lp_1 | C fall -> X fall | A=0 B=1 | 1365.0 |
-| ils_hd__ha_1 | A rise -> COUT rise | B=1 | 321.4 |
-| ils_hd__ha_1 | A fall -> COUT fall | B=1 | 339.1 |
-| ils_hd__ha_1 | B rise -> COUT rise | A=1 | 330.9 |
-| ils_hd__ha_1 | B fall -> COUT fall | A=1 | 366.0 |
-| ils_hd__ha_1 | A rise -> SUM rise | B=0 | 309.6 |
-| ils_hd__ha_1 | A fall -> SUM fall | B=0 | 514.5 |
-| ils_hd__ha_1 | B rise -> SUM rise | A=0 | 316.2 |
-| ils_hd__ha_1 | B fall -> SUM fall | A=0 | 541.0 |
-| ils_hd__ha_1 | A rise -> SUM fall | B=1 | 514.6 |
-| ils_hd__ha_1 | A fall -> SUM rise | B=1 | 562.2 |
-| ils_hd__ha_1 | B rise -> SUM fall | A=1 | 525.0 |
-| ils_hd__ha_1 | B fall -> SUM rise | A=1 | 587.4 |
+| cell | arc | other inputs | delay ps | kit extracted ps | ours/kit |
+|---|---|---|---|---|---|
+| ils_hd__inv_1 | A rise -> Y fall | - | 94.7 | 93.0 | 1.02 |
+| ils_hd__inv_1 | A fall -> Y rise | - | 181.7 | 167.1 | 1.09 |
+| ils_hd__inv_2 | A rise -> Y fall | - | 70.4 | 64.6 | 1.09 |
+| ils_hd__inv_2 | A fall -> Y rise | - | 127.1 | 107.6 | 1.18 |
+| ils_hd__buf_1 | A rise -> X rise | - | 244.3 | 237.6 | 1.03 |
+| ils_hd__buf_1 | A fall -> X fall | - | 200.2 | 198.1 | 1.01 |
+| ils_hd__maj3_1 | A rise -> X rise | B=0 C=1 | 363.6 | 344.8 | 1.05 |
+| ils_hd__maj3_1 | A fall -> X fall | B=0 C=1 | 723.3 | 655.9 | 1.10 |
+| ils_hd__maj3_1 | B rise -> X rise | A=0 C=1 | 360.7 | 344.2 | 1.05 |
+| ils_hd__maj3_1 | B fall -> X fall | A=0 C=1 | 729.7 | 642.1 | 1.14 |
+| ils_hd__maj3_1 | A rise -> X rise | B=1 C=0 | 357.7 | 349.0 | 1.02 |
+| ils_hd__maj3_1 | A fall -> X fall | B=1 C=0 | 672.4 | 703.9 | 0.96 |
+| ils_hd__maj3_1 | C rise -> X rise | A=0 B=1 | 356.5 | 347.6 | 1.03 |
+| ils_hd__maj3_1 | C fall -> X fall | A=0 B=1 | 654.2 | 713.8 | 0.92 |
+| ils_hd__maj3_1 | B rise -> X rise | A=1 C=0 | 354.8 | 341.3 | 1.04 |
+| ils_hd__maj3_1 | B fall -> X fall | A=1 C=0 | 596.5 | 585.5 | 1.02 |
+| ils_hd__maj3_1 | C rise -> X rise | A=1 B=0 | 353.9 | 344.2 | 1.03 |
+| ils_hd__maj3_1 | C fall -> X fall | A=1 B=0 | 597.2 | 583.0 | 1.02 |
+| ils_hd__maji3_1 | A rise -> Y fall | B=0 C=1 | 276.3 | 344.8 | 0.80 |
+| ils_hd__maji3_1 | A fall -> Y rise | B=0 C=1 | 1066.1 | 655.9 | 1.63 |
+| ils_hd__maji3_1 | B rise -> Y fall | A=0 C=1 | 267.4 | 344.2 | 0.78 |
+| ils_hd__maji3_1 | B fall -> Y rise | A=0 C=1 | 1092.8 | 642.1 | 1.70 |
+| ils_hd__maji3_1 | A rise -> Y fall | B=1 C=0 | 287.4 | 349.0 | 0.82 |
+| ils_hd__maji3_1 | A fall -> Y rise | B=1 C=0 | 1005.8 | 703.9 | 1.43 |
+| ils_hd__maji3_1 | C rise -> Y fall | A=0 B=1 | 258.7 | 347.6 | 0.74 |
+| ils_hd__maji3_1 | C fall -> Y rise | A=0 B=1 | 995.3 | 713.8 | 1.39 |
+| ils_hd__maji3_1 | B rise -> Y fall | A=1 C=0 | 288.7 | 341.3 | 0.85 |
+| ils_hd__maji3_1 | B fall -> Y rise | A=1 C=0 | 941.8 | 585.5 | 1.61 |
+| ils_hd__maji3_1 | C rise -> Y fall | A=1 B=0 | 270.8 | 344.2 | 0.79 |
+| ils_hd__maji3_1 | C fall -> Y rise | A=1 B=0 | 933.7 | 583.0 | 1.60 |
+| ils_hd__tw211_1 | A rise -> X rise | B=0 C=0 | 237.6 | 208.4 | 1.14 |
+| ils_hd__tw211_1 | A fall -> X fall | B=0 C=0 | 366.8 | 226.9 | 1.62 |
+| ils_hd__tw211_1 | A rise -> X rise | B=0 C=1 | 237.7 | 208.6 | 1.14 |
+| ils_hd__tw211_1 | A fall -> X fall | B=0 C=1 | 445.7 | 264.0 | 1.69 |
+| ils_hd__tw211_1 | B rise -> X rise | A=0 C=1 | 303.4 | 270.0 | 1.12 |
+| ils_hd__tw211_1 | B fall -> X fall | A=0 C=1 | 496.7 | 304.3 | 1.63 |
+| ils_hd__tw211_1 | A rise -> X rise | B=1 C=0 | 247.7 | 218.1 | 1.14 |
+| ils_hd__tw211_1 | A fall -> X fall | B=1 C=0 | 523.0 | 309.5 | 1.69 |
+| ils_hd__tw211_1 | C rise -> X rise | A=0 B=1 | 312.6 | 279.6 | 1.12 |
+| ils_hd__tw211_1 | C fall -> X fall | A=0 B=1 | 567.2 | 346.6 | 1.64 |
+| ils_hd__maj3lp_1 | A rise -> X rise | B=0 C=1 | 918.1 | 344.8 | 2.66 |
+| ils_hd__maj3lp_1 | A fall -> X fall | B=0 C=1 | 1779.9 | 655.9 | 2.71 |
+| ils_hd__maj3lp_1 | B rise -> X rise | A=0 C=1 | 929.3 | 344.2 | 2.70 |
+| ils_hd__maj3lp_1 | B fall -> X fall | A=0 C=1 | 1844.8 | 642.1 | 2.87 |
+| ils_hd__maj3lp_1 | A rise -> X rise | B=1 C=0 | 886.0 | 349.0 | 2.54 |
+| ils_hd__maj3lp_1 | A fall -> X fall | B=1 C=0 | 1578.6 | 703.9 | 2.24 |
+| ils_hd__maj3lp_1 | C rise -> X rise | A=0 B=1 | 918.3 | 347.6 | 2.64 |
+| ils_hd__maj3lp_1 | C fall -> X fall | A=0 B=1 | 1601.6 | 713.8 | 2.24 |
+| ils_hd__maj3lp_1 | B rise -> X rise | A=1 C=0 | 879.4 | 341.3 | 2.58 |
+| ils_hd__maj3lp_1 | B fall -> X fall | A=1 C=0 | 1338.9 | 585.5 | 2.29 |
+| ils_hd__maj3lp_1 | C rise -> X rise | A=1 B=0 | 892.2 | 344.2 | 2.59 |
+| ils_hd__maj3lp_1 | C fall -> X fall | A=1 B=0 | 1386.8 | 583.0 | 2.38 |
+| ils_hd__maji3lp_1 | A rise -> Y fall | B=0 C=1 | 483.7 | 344.8 | 1.40 |
+| ils_hd__maji3lp_1 | A fall -> Y rise | B=0 C=1 | 2180.0 | 655.9 | 3.32 |
+| ils_hd__maji3lp_1 | B rise -> Y fall | A=0 C=1 | 466.4 | 344.2 | 1.36 |
+| ils_hd__maji3lp_1 | B fall -> Y rise | A=0 C=1 | 2311.5 | 642.1 | 3.60 |
+| ils_hd__maji3lp_1 | A rise -> Y fall | B=1 C=0 | 509.4 | 349.0 | 1.46 |
+| ils_hd__maji3lp_1 | A fall -> Y rise | B=1 C=0 | 1981.0 | 703.9 | 2.81 |
+| ils_hd__maji3lp_1 | C rise -> Y fall | A=0 B=1 | 442.7 | 347.6 | 1.27 |
+| ils_hd__maji3lp_1 | C fall -> Y rise | A=0 B=1 | 2033.0 | 713.8 | 2.85 |
+| ils_hd__maji3lp_1 | B rise -> Y fall | A=1 C=0 | 517.4 | 341.3 | 1.52 |
+| ils_hd__maji3lp_1 | B fall -> Y rise | A=1 C=0 | 1808.9 | 585.5 | 3.09 |
+| ils_hd__maji3lp_1 | C rise -> Y fall | A=1 B=0 | 471.8 | 344.2 | 1.37 |
+| ils_hd__maji3lp_1 | C fall -> Y rise | A=1 B=0 | 1829.0 | 583.0 | 3.14 |
+| ils_hd__tw211lp_1 | A rise -> X rise | B=0 C=0 | 556.2 | 208.4 | 2.67 |
+| ils_hd__tw211lp_1 | A fall -> X fall | B=0 C=0 | 820.6 | 226.9 | 3.62 |
+| ils_hd__tw211lp_1 | A rise -> X rise | B=0 C=1 | 556.4 | 208.6 | 2.67 |
+| ils_hd__tw211lp_1 | A fall -> X fall | B=0 C=1 | 1035.7 | 264.0 | 3.92 |
+| ils_hd__tw211lp_1 | B rise -> X rise | A=0 C=1 | 745.1 | 270.0 | 2.76 |
+| ils_hd__tw211lp_1 | B fall -> X fall | A=0 C=1 | 1153.4 | 304.3 | 3.79 |
+| ils_hd__tw211lp_1 | A rise -> X rise | B=1 C=0 | 594.1 | 218.1 | 2.72 |
+| ils_hd__tw211lp_1 | A fall -> X fall | B=1 C=0 | 1277.8 | 309.5 | 4.13 |
+| ils_hd__tw211lp_1 | C rise -> X rise | A=0 B=1 | 770.3 | 279.6 | 2.75 |
+| ils_hd__tw211lp_1 | C fall -> X fall | A=0 B=1 | 1365.0 | 346.6 | 3.94 |
+| ils_hd__fa_1 | A rise -> COUT rise | B=0 CIN=1 | 550.1 | 382.6 | 1.44 |
+| ils_hd__fa_1 | A fall -> COUT fall | B=0 CIN=1 | 1019.5 | 791.1 | 1.29 |
+| ils_hd__fa_1 | B rise -> COUT rise | A=0 CIN=1 | 551.8 | 388.9 | 1.42 |
+| ils_hd__fa_1 | B fall -> COUT fall | A=0 CIN=1 | 1016.0 | 798.9 | 1.27 |
+| ils_hd__fa_1 | A rise -> COUT rise | B=1 CIN=0 | 554.0 | 378.7 | 1.46 |
+| ils_hd__fa_1 | A fall -> COUT fall | B=1 CIN=0 | 1076.1 | 769.3 | 1.40 |
+| ils_hd__fa_1 | CIN rise -> COUT rise | A=0 B=1 | 557.0 | 376.3 | 1.48 |
+| ils_hd__fa_1 | CIN fall -> COUT fall | A=0 B=1 | 1104.6 | 731.8 | 1.51 |
+| ils_hd__fa_1 | B rise -> COUT rise | A=1 CIN=0 | 558.3 | 376.2 | 1.48 |
+| ils_hd__fa_1 | B fall -> COUT fall | A=1 CIN=0 | 1166.4 | 711.5 | 1.64 |
+| ils_hd__fa_1 | CIN rise -> COUT rise | A=1 B=0 | 564.3 | 364.7 | 1.55 |
+| ils_hd__fa_1 | CIN fall -> COUT fall | A=1 B=0 | 1163.9 | 693.9 | 1.68 |
+| ils_hd__fa_1 | A rise -> SUM rise | B=0 CIN=0 | 1317.8 | 341.6 | 3.86 |
+| ils_hd__fa_1 | A fall -> SUM fall | B=0 CIN=0 | 1081.9 | 927.1 | 1.17 |
+| ils_hd__fa_1 | B rise -> SUM rise | A=0 CIN=0 | 1322.4 | 338.6 | 3.91 |
+| ils_hd__fa_1 | B fall -> SUM fall | A=0 CIN=0 | 1088.8 | 900.8 | 1.21 |
+| ils_hd__fa_1 | CIN rise -> SUM rise | A=0 B=0 | 1057.6 | 348.1 | 3.04 |
+| ils_hd__fa_1 | CIN fall -> SUM fall | A=0 B=0 | 532.8 | 899.6 | 0.59 |
+| ils_hd__fa_1 | A rise -> SUM fall | B=0 CIN=1 | 993.2 | 775.4 | 1.28 |
+| ils_hd__fa_1 | A fall -> SUM rise | B=0 CIN=1 | 2106.2 | 1040.6 | 2.02 |
+| ils_hd__fa_1 | B rise -> SUM fall | A=0 CIN=1 | 997.0 | 821.6 | 1.21 |
+| ils_hd__fa_1 | B fall -> SUM rise | A=0 CIN=1 | 2102.8 | 1046.3 | 2.01 |
+| ils_hd__fa_1 | A rise -> SUM fall | B=1 CIN=0 | 961.5 | 727.7 | 1.32 |
+| ils_hd__fa_1 | A fall -> SUM rise | B=1 CIN=0 | 2243.3 | 1018.3 | 2.20 |
+| ils_hd__fa_1 | CIN rise -> SUM fall | A=0 B=1 | 1460.1 | 808.8 | 1.81 |
+| ils_hd__fa_1 | CIN fall -> SUM rise | A=0 B=1 | 2322.2 | 977.0 | 2.38 |
+| ils_hd__fa_1 | A rise -> SUM rise | B=1 CIN=1 | 1383.2 | 410.6 | 3.37 |
+| ils_hd__fa_1 | A fall -> SUM fall | B=1 CIN=1 | 1123.7 | 660.9 | 1.70 |
+| ils_hd__fa_1 | B rise -> SUM fall | A=1 CIN=0 | 965.6 | 724.0 | 1.33 |
+| ils_hd__fa_1 | B fall -> SUM rise | A=1 CIN=0 | 2332.4 | 969.8 | 2.41 |
+| ils_hd__fa_1 | CIN rise -> SUM fall | A=1 B=0 | 1509.9 | 753.8 | 2.00 |
+| ils_hd__fa_1 | CIN fall -> SUM rise | A=1 B=0 | 2379.1 | 941.5 | 2.53 |
+| ils_hd__fa_1 | B rise -> SUM rise | A=1 CIN=1 | 1393.8 | 398.2 | 3.50 |
+| ils_hd__fa_1 | B fall -> SUM fall | A=1 CIN=1 | 1213.3 | 620.8 | 1.95 |
+| ils_hd__fa_1 | CIN rise -> SUM rise | A=1 B=1 | 1209.7 | 389.0 | 3.11 |
+| ils_hd__fa_1 | CIN fall -> SUM fall | A=1 B=1 | 484.7 | 552.5 | 0.88 |
+| ils_hd__ha_1 | A rise -> COUT rise | B=1 | 351.7 | 329.3 | 1.07 |
+| ils_hd__ha_1 | A fall -> COUT fall | B=1 | 386.3 | 368.2 | 1.05 |
+| ils_hd__ha_1 | B rise -> COUT rise | A=1 | 361.6 | 319.4 | 1.13 |
+| ils_hd__ha_1 | B fall -> COUT fall | A=1 | 413.3 | 341.2 | 1.21 |
+| ils_hd__ha_1 | A rise -> SUM rise | B=0 | 308.6 | 305.9 | 1.01 |
+| ils_hd__ha_1 | A fall -> SUM fall | B=0 | 538.9 | 561.7 | 0.96 |
+| ils_hd__ha_1 | B rise -> SUM rise | A=0 | 326.8 | 289.8 | 1.13 |
+| ils_hd__ha_1 | B fall -> SUM fall | A=0 | 565.9 | 533.3 | 1.06 |
+| ils_hd__ha_1 | A rise -> SUM fall | B=1 | 590.3 | 428.0 | 1.38 |
+| ils_hd__ha_1 | A fall -> SUM rise | B=1 | 631.9 | 541.6 | 1.17 |
+| ils_hd__ha_1 | B rise -> SUM fall | A=1 | 600.8 | 417.8 | 1.44 |
+| ils_hd__ha_1 | B fall -> SUM rise | A=1 | 649.1 | 527.9 | 1.23 |
+| ils_hd__th2of4_1 | A rise -> X rise | B=0 C=0 D=1 | 385.4 | - | - |
+| ils_hd__th2of4_1 | A fall -> X fall | B=0 C=0 D=1 | 949.1 | - | - |
+| ils_hd__th2of4_1 | B rise -> X rise | A=0 C=0 D=1 | 380.7 | - | - |
+| ils_hd__th2of4_1 | B fall -> X fall | A=0 C=0 D=1 | 968.2 | - | - |
+| ils_hd__th2of4_1 | C rise -> X rise | A=0 B=0 D=1 | 391.0 | - | - |
+| ils_hd__th2of4_1 | C fall -> X fall | A=0 B=0 D=1 | 968.2 | - | - |
+| ils_hd__th2of4_1 | A rise -> X rise | B=0 C=1 D=0 | 382.4 | - | - |
+| ils_hd__th2of4_1 | A fall -> X fall | B=0 C=1 D=0 | 1071.7 | - | - |
+| ils_hd__th2of4_1 | B rise -> X rise | A=0 C=1 D=0 | 395.7 | - | - |
+| ils_hd__th2of4_1 | B fall -> X fall | A=0 C=1 D=0 | 1091.7 | - | - |
+| ils_hd__th2of4_1 | D rise -> X rise | A=0 B=0 C=1 | 395.4 | - | - |
+| ils_hd__th2of4_1 | D fall -> X fall | A=0 B=0 C=1 | 1134.0 | - | - |
+| ils_hd__th2of4_1 | A rise -> X rise | B=1 C=0 D=0 | 451.9 | - | - |
+| ils_hd__th2of4_1 | A fall -> X fall | B=1 C=0 D=0 | 1303.1 | - | - |
+| ils_hd__th2of4_1 | C rise -> X rise | A=0 B=1 D=0 | 419.4 | - | - |
+| ils_hd__th2of4_1 | C fall -> X fall | A=0 B=1 D=0 | 1201.5 | - | - |
+| ils_hd__th2of4_1 | D rise -> X rise | A=0 B=1 C=0 | 415.1 | - | - |
+| ils_hd__th2of4_1 | D fall -> X fall | A=0 B=1 C=0 | 1214.8 | - | - |
+| ils_hd__th2of4_1 | B rise -> X rise | A=1 C=0 D=0 | 457.0 | - | - |
+| ils_hd__th2of4_1 | B fall -> X fall | A=1 C=0 D=0 | 1454.0 | - | - |
+| ils_hd__th2of4_1 | C rise -> X rise | A=1 B=0 D=0 | 416.5 | - | - |
+| ils_hd__th2of4_1 | C fall -> X fall | A=1 B=0 D=0 | 1306.0 | - | - |
+| ils_hd__th2of4_1 | D rise -> X rise | A=1 B=0 C=0 | 429.7 | - | - |
+| ils_hd__th2of4_1 | D fall -> X fall | A=1 B=0 C=0 | 1317.8 | - | - |
+| ils_hd__th3of4_1 | A rise -> X rise | B=0 C=1 D=1 | 569.0 | - | - |
+| ils_hd__th3of4_1 | A fall -> X fall | B=0 C=1 D=1 | 938.8 | - | - |
+| ils_hd__th3of4_1 | B rise -> X rise | A=0 C=1 D=1 | 590.7 | - | - |
+| ils_hd__th3of4_1 | B fall -> X fall | A=0 C=1 D=1 | 941.1 | - | - |
+| ils_hd__th3of4_1 | A rise -> X rise | B=1 C=0 D=1 | 464.9 | - | - |
+| ils_hd__th3of4_1 | A fall -> X fall | B=1 C=0 D=1 | 615.8 | - | - |
+| ils_hd__th3of4_1 | C rise -> X rise | A=0 B=1 D=1 | 520.4 | - | - |
+| ils_hd__th3of4_1 | C fall -> X fall | A=0 B=1 D=1 | 700.1 | - | - |
+| ils_hd__th3of4_1 | A rise -> X rise | B=1 C=1 D=0 | 473.8 | - | - |
+| ils_hd__th3of4_1 | A fall -> X fall | B=1 C=1 D=0 | 694.2 | - | - |
+| ils_hd__th3of4_1 | D rise -> X rise | A=0 B=1 C=1 | 536.4 | - | - |
+| ils_hd__th3of4_1 | D fall -> X fall | A=0 B=1 C=1 | 810.2 | - | - |
+| ils_hd__th3of4_1 | B rise -> X rise | A=1 C=0 D=1 | 489.5 | - | - |
+| ils_hd__th3of4_1 | B fall -> X fall | A=1 C=0 D=1 | 756.0 | - | - |
+| ils_hd__th3of4_1 | C rise -> X rise | A=1 B=0 D=1 | 525.2 | - | - |
+| ils_hd__th3of4_1 | C fall -> X fall | A=1 B=0 D=1 | 795.9 | - | - |
+| ils_hd__th3of4_1 | B rise -> X rise | A=1 C=1 D=0 | 498.2 | - | - |
+| ils_hd__th3of4_1 | B fall -> X fall | A=1 C=1 D=0 | 804.0 | - | - |
+| ils_hd__th3of4_1 | D rise -> X rise | A=1 B=0 C=1 | 540.8 | - | - |
+| ils_hd__th3of4_1 | D fall -> X fall | A=1 B=0 C=1 | 873.2 | - | - |
+| ils_hd__th3of4_1 | C rise -> X rise | A=1 B=1 D=0 | 510.2 | - | - |
+| ils_hd__th3of4_1 | C fall -> X fall | A=1 B=1 D=0 | 893.7 | - | - |
+| ils_hd__th3of4_1 | D rise -> X rise | A=1 B=1 C=0 | 516.6 | - | - |
+| ils_hd__th3of4_1 | D fall -> X fall | A=1 B=1 C=0 | 887.0 | - | - |
+| ils_hd__maj5_1 | A rise -> X rise | B=0 C=0 D=1 E=1 | 574.3 | - | - |
+| ils_hd__maj5_1 | A fall -> X fall | B=0 C=0 D=1 E=1 | 1038.4 | - | - |
+| ils_hd__maj5_1 | B rise -> X rise | A=0 C=0 D=1 E=1 | 590.4 | - | - |
+| ils_hd__maj5_1 | B fall -> X fall | A=0 C=0 D=1 E=1 | 1067.6 | - | - |
+| ils_hd__maj5_1 | C rise -> X rise | A=0 B=0 D=1 E=1 | 608.8 | - | - |
+| ils_hd__maj5_1 | C fall -> X fall | A=0 B=0 D=1 E=1 | 1036.1 | - | - |
+| ils_hd__maj5_1 | A rise -> X rise | B=0 C=1 D=0 E=1 | 575.4 | - | - |
+| ils_hd__maj5_1 | A fall -> X fall | B=0 C=1 D=0 E=1 | 1169.0 | - | - |
+| ils_hd__maj5_1 | B rise -> X rise | A=0 C=1 D=0 E=1 | 593.4 | - | - |
+| ils_hd__maj5_1 | B fall -> X fall | A=0 C=1 D=0 E=1 | 1197.5 | - | - |
+| ils_hd__maj5_1 | D rise -> X rise | A=0 B=0 C=1 E=1 | 626.0 | - | - |
+| ils_hd__maj5_1 | D fall -> X fall | A=0 B=0 C=1 E=1 | 1268.6 | - | - |
+| ils_hd__maj5_1 | A rise -> X rise | B=0 C=1 D=1 E=0 | 569.3 | - | - |
+| ils_hd__maj5_1 | A fall -> X fall | B=0 C=1 D=1 E=0 | 1276.1 | - | - |
+| ils_hd__maj5_1 | B rise -> X rise | A=0 C=1 D=1 E=0 | 588.0 | - | - |
+| ils_hd__maj5_1 | B fall -> X fall | A=0 C=1 D=1 E=0 | 1303.9 | - | - |
+| ils_hd__maj5_1 | E rise -> X rise | A=0 B=0 C=1 D=1 | 629.0 | - | - |
+| ils_hd__maj5_1 | E fall -> X fall | A=0 B=0 C=1 D=1 | 1378.8 | - | - |
+| ils_hd__maj5_1 | A rise -> X rise | B=1 C=0 D=0 E=1 | 604.6 | - | - |
+| ils_hd__maj5_1 | A fall -> X fall | B=1 C=0 D=0 E=1 | 1250.3 | - | - |
+| ils_hd__maj5_1 | C rise -> X rise | A=0 B=1 D=0 E=1 | 650.7 | - | - |
+| ils_hd__maj5_1 | C fall -> X fall | A=0 B=1 D=0 E=1 | 1390.7 | - | - |
+| ils_hd__maj5_1 | D rise -> X rise | A=0 B=1 C=0 E=1 | 672.5 | - | - |
+| ils_hd__maj5_1 | D fall -> X fall | A=0 B=1 C=0 E=1 | 1463.2 | - | - |
+| ils_hd__maj5_1 | A rise -> X rise | B=1 C=0 D=1 E=0 | 602.8 | - | - |
+| ils_hd__maj5_1 | A fall -> X fall | B=1 C=0 D=1 E=0 | 1389.3 | - | - |
+| ils_hd__maj5_1 | C rise -> X rise | A=0 B=1 D=1 E=0 | 631.6 | - | - |
+| ils_hd__maj5_1 | C fall -> X fall | A=0 B=1 D=1 E=0 | 1563.3 | - | - |
+| ils_hd__maj5_1 | E rise -> X rise | A=0 B=1 C=0 D=1 | 660.1 | - | - |
+| ils_hd__maj5_1 | E fall -> X fall | A=0 B=1 C=0 D=1 | 1601.8 | - | - |
+| ils_hd__maj5_1 | A rise -> X rise | B=1 C=1 D=0 E=0 | 608.8 | - | - |
+| ils_hd__maj5_1 | A fall -> X fall | B=1 C=1 D=0 E=0 | 1565.3 | - | - |
+| ils_hd__maj5_1 | D rise -> X rise | A=0 B=1 C=1 E=0 | 676.3 | - | - |
+| ils_hd__maj5_1 | D fall -> X fall | A=0 B=1 C=1 E=0 | 1842.5 | - | - |
+| ils_hd__maj5_1 | E rise -> X rise | A=0 B=1 C=1 D=0 | 680.1 | - | - |
+| ils_hd__maj5_1 | E fall -> X fall | A=0 B=1 C=1 D=0 | 1746.3 | - | - |
+| ils_hd__maj5_1 | B rise -> X rise | A=1 C=0 D=0 E=1 | 627.8 | - | - |
+| ils_hd__maj5_1 | B fall -> X fall | A=1 C=0 D=0 E=1 | 1428.6 | - | - |
+| ils_hd__maj5_1 | C rise -> X rise | A=1 B=0 D=0 E=1 | 653.4 | - | - |
+| ils_hd__maj5_1 | C fall -> X fall | A=1 B=0 D=0 E=1 | 1506.8 | - | - |
+| ils_hd__maj5_1 | D rise -> X rise | A=1 B=0 C=0 E=1 | 677.0 | - | - |
+| ils_hd__maj5_1 | D fall -> X fall | A=1 B=0 C=0 E=1 | 1578.0 | - | - |
+| ils_hd__maj5_1 | B rise -> X rise | A=1 C=0 D=1 E=0 | 626.0 | - | - |
+| ils_hd__maj5_1 | B fall -> X fall | A=1 C=0 D=1 E=0 | 1572.4 | - | - |
+| ils_hd__maj5_1 | C rise -> X rise | A=1 B=0 D=1 E=0 | 633.2 | - | - |
+| ils_hd__maj5_1 | C fall -> X fall | A=1 B=0 D=1 E=0 | 1683.2 | - | - |
+| ils_hd__maj5_1 | E rise -> X rise | A=1 B=0 C=0 D=1 | 664.7 | - | - |
+| ils_hd__maj5_1 | E fall -> X fall | A=1 B=0 C=0 D=1 | 1720.7 | - | - |
+| ils_hd__maj5_1 | B rise -> X rise | A=1 C=1 D=0 E=0 | 632.0 | - | - |
+| ils_hd__maj5_1 | B fall -> X fall | A=1 C=1 D=0 E=0 | 1743.9 | - | - |
+| ils_hd__maj5_1 | D rise -> X rise | A=1 B=0 C=1 E=0 | 678.1 | - | - |
+| ils_hd__maj5_1 | D fall -> X fall | A=1 B=0 C=1 E=0 | 1959.5 | - | - |
+| ils_hd__maj5_1 | E rise -> X rise | A=1 B=0 C=1 D=0 | 683.0 | - | - |
+| ils_hd__maj5_1 | E fall -> X fall | A=1 B=0 C=1 D=0 | 1862.3 | - | - |
+| ils_hd__maj5_1 | C rise -> X rise | A=1 B=1 D=0 E=0 | 619.4 | - | - |
+| ils_hd__maj5_1 | C fall -> X fall | A=1 B=1 D=0 E=0 | 1845.0 | - | - |
+| ils_hd__maj5_1 | D rise -> X rise | A=1 B=1 C=0 E=0 | 655.6 | - | - |
+| ils_hd__maj5_1 | D fall -> X fall | A=1 B=1 C=0 E=0 | 1860.4 | - | - |
+| ils_hd__maj5_1 | E rise -> X rise | A=1 B=1 C=0 D=0 | 665.8 | - | - |
+| ils_hd__maj5_1 | E fall -> X fall | A=1 B=1 C=0 D=0 | 1824.9 | - | - |
+| ils_hd__th2of4lp_1 | A rise -> X rise | B=0 C=0 D=1 | 910.0 | - | - |
+| ils_hd__th2of4lp_1 | A fall -> X fall | B=0 C=0 D=1 | 2134.0 | - | - |
+| ils_hd__th2of4lp_1 | B rise -> X rise | A=0 C=0 D=1 | 883.2 | - | - |
+| ils_hd__th2of4lp_1 | B fall -> X fall | A=0 C=0 D=1 | 2107.3 | - | - |
+| ils_hd__th2of4lp_1 | C rise -> X rise | A=0 B=0 D=1 | 909.8 | - | - |
+| ils_hd__th2of4lp_1 | C fall -> X fall | A=0 B=0 D=1 | 2108.6 | - | - |
+| ils_hd__th2of4lp_1 | A rise -> X rise | B=0 C=1 D=0 | 927.7 | - | - |
+| ils_hd__th2of4lp_1 | A fall -> X fall | B=0 C=1 D=0 | 2503.8 | - | - |
+| ils_hd__th2of4lp_1 | B rise -> X rise | A=0 C=1 D=0 | 927.6 | - | - |
+| ils_hd__th2of4lp_1 | B fall -> X fall | A=0 C=1 D=0 | 2472.7 | - | - |
+| ils_hd__th2of4lp_1 | D rise -> X rise | A=0 B=0 C=1 | 915.3 | - | - |
+| ils_hd__th2of4lp_1 | D fall -> X fall | A=0 B=0 C=1 | 2519.2 | - | - |
+| ils_hd__th2of4lp_1 | A rise -> X rise | B=1 C=0 D=0 | 1082.2 | - | - |
+| ils_hd__th2of4lp_1 | A fall -> X fall | B=1 C=0 D=0 | 2987.6 | - | - |
+| ils_hd__th2of4lp_1 | C rise -> X rise | A=0 B=1 D=0 | 967.1 | - | - |
+| ils_hd__th2of4lp_1 | C fall -> X fall | A=0 B=1 D=0 | 2706.0 | - | - |
+| ils_hd__th2of4lp_1 | D rise -> X rise | A=0 B=1 C=0 | 941.2 | - | - |
+| ils_hd__th2of4lp_1 | D fall -> X fall | A=0 B=1 C=0 | 2656.5 | - | - |
+| ils_hd__th2of4lp_1 | B rise -> X rise | A=1 C=0 D=0 | 1089.3 | - | - |
+| ils_hd__th2of4lp_1 | B fall -> X fall | A=1 C=0 D=0 | 3384.4 | - | - |
+| ils_hd__th2of4lp_1 | C rise -> X rise | A=1 B=0 D=0 | 984.6 | - | - |
+| ils_hd__th2of4lp_1 | C fall -> X fall | A=1 B=0 D=0 | 3047.4 | - | - |
+| ils_hd__th2of4lp_1 | D rise -> X rise | A=1 B=0 C=0 | 984.4 | - | - |
+| ils_hd__th2of4lp_1 | D fall -> X fall | A=1 B=0 C=0 | 2992.6 | - | - |
+| ils_hd__th3of4lp_1 | A rise -> X rise | B=0 C=1 D=1 | 1329.6 | - | - |
+| ils_hd__th3of4lp_1 | A fall -> X fall | B=0 C=1 D=1 | 2050.5 | - | - |
+| ils_hd__th3of4lp_1 | B rise -> X rise | A=0 C=1 D=1 | 1316.6 | - | - |
+| ils_hd__th3of4lp_1 | B fall -> X fall | A=0 C=1 D=1 | 1975.9 | - | - |
+| ils_hd__th3of4lp_1 | A rise -> X rise | B=1 C=0 D=1 | 1082.9 | - | - |
+| ils_hd__th3of4lp_1 | A fall -> X fall | B=1 C=0 D=1 | 1311.2 | - | - |
+| ils_hd__th3of4lp_1 | C rise -> X rise | A=0 B=1 D=1 | 1178.3 | - | - |
+| ils_hd__th3of4lp_1 | C fall -> X fall | A=0 B=1 D=1 | 1428.2 | - | - |
+| ils_hd__th3of4lp_1 | A rise -> X rise | B=1 C=1 D=0 | 1137.0 | - | - |
+| ils_hd__th3of4lp_1 | A fall -> X fall | B=1 C=1 D=0 | 1536.7 | - | - |
+| ils_hd__th3of4lp_1 | D rise -> X rise | A=0 B=1 C=1 | 1207.9 | - | - |
+| ils_hd__th3of4lp_1 | D fall -> X fall | A=0 B=1 C=1 | 1694.8 | - | - |
+| ils_hd__th3of4lp_1 | B rise -> X rise | A=1 C=0 D=1 | 1112.8 | - | - |
+| ils_hd__th3of4lp_1 | B fall -> X fall | A=1 C=0 D=1 | 1578.3 | - | - |
+| ils_hd__th3of4lp_1 | C rise -> X rise | A=1 B=0 D=1 | 1216.0 | - | - |
+| ils_hd__th3of4lp_1 | C fall -> X fall | A=1 B=0 D=1 | 1653.5 | - | - |
+| ils_hd__th3of4lp_1 | B rise -> X rise | A=1 C=1 D=0 | 1167.4 | - | - |
+| ils_hd__th3of4lp_1 | B fall -> X fall | A=1 C=1 D=0 | 1758.9 | - | - |
+| ils_hd__th3of4lp_1 | D rise -> X rise | A=1 B=0 C=1 | 1245.4 | - | - |
+| ils_hd__th3of4lp_1 | D fall -> X fall | A=1 B=0 C=1 | 1872.9 | - | - |
+| ils_hd__th3of4lp_1 | C rise -> X rise | A=1 B=1 D=0 | 1204.1 | - | - |
+| ils_hd__th3of4lp_1 | C fall -> X fall | A=1 B=1 D=0 | 2041.9 | - | - |
+| ils_hd__th3of4lp_1 | D rise -> X rise | A=1 B=1 C=0 | 1173.6 | - | - |
+| ils_hd__th3of4lp_1 | D fall -> X fall | A=1 B=1 C=0 | 1966.6 | - | - |
+| ils_hd__inv_4 | A rise -> Y fall | - | 54.9 | 53.0 | 1.04 |
+| ils_hd__inv_4 | A fall -> Y rise | - | 89.3 | 83.6 | 1.07 |
+| ils_hd__buf_2 | A rise -> X rise | - | 171.6 | 192.0 | 0.89 |
+| ils_hd__buf_2 | A fall -> X fall | - | 188.0 | 223.6 | 0.84 |
+| ils_hd__buf_4 | A rise -> X rise | - | 174.9 | 170.2 | 1.03 |
+| ils_hd__buf_4 | A fall -> X fall | - | 230.9 | 223.3 | 1.03 |
+| ils_hd__maj3_2 | A rise -> X rise | B=0 C=1 | 342.9 | 358.8 | 0.96 |
+| ils_hd__maj3_2 | A fall -> X fall | B=0 C=1 | 703.3 | 519.8 | 1.35 |
+| ils_hd__maj3_2 | B rise -> X rise | A=0 C=1 | 346.4 | 342.2 | 1.01 |
+| ils_hd__maj3_2 | B fall -> X fall | A=0 C=1 | 698.5 | 497.4 | 1.40 |
+| ils_hd__maj3_2 | A rise -> X rise | B=1 C=0 | 343.9 | 352.8 | 0.97 |
+| ils_hd__maj3_2 | A fall -> X fall | B=1 C=0 | 762.9 | 544.7 | 1.40 |
+| ils_hd__maj3_2 | C rise -> X rise | A=0 B=1 | 350.1 | 342.2 | 1.02 |
+| ils_hd__maj3_2 | C fall -> X fall | A=0 B=1 | 776.1 | 541.0 | 1.43 |
+| ils_hd__maj3_2 | B rise -> X rise | A=1 C=0 | 346.9 | 349.7 | 0.99 |
+| ils_hd__maj3_2 | B fall -> X fall | A=1 C=0 | 843.1 | 464.1 | 1.82 |
+| ils_hd__maj3_2 | C rise -> X rise | A=1 B=0 | 351.7 | 360.8 | 0.97 |
+| ils_hd__maj3_2 | C fall -> X fall | A=1 B=0 | 834.5 | 469.2 | 1.78 |
+| ils_hd__maj3_4 | A rise -> X rise | B=0 C=1 | 385.2 | 317.1 | 1.21 |
+| ils_hd__maj3_4 | A fall -> X fall | B=0 C=1 | 933.3 | 518.1 | 1.80 |
+| ils_hd__maj3_4 | B rise -> X rise | A=0 C=1 | 391.3 | 300.4 | 1.30 |
+| ils_hd__maj3_4 | B fall -> X fall | A=0 C=1 | 924.9 | 496.4 | 1.86 |
+| ils_hd__maj3_4 | A rise -> X rise | B=1 C=0 | 383.1 | 311.6 | 1.23 |
+| ils_hd__maj3_4 | A fall -> X fall | B=1 C=0 | 995.0 | 547.3 | 1.82 |
+| ils_hd__maj3_4 | C rise -> X rise | A=0 B=1 | 394.5 | 301.8 | 1.31 |
+| ils_hd__maj3_4 | C fall -> X fall | A=0 B=1 | 1004.5 | 542.3 | 1.85 |
+| ils_hd__maj3_4 | B rise -> X rise | A=1 C=0 | 385.6 | 307.5 | 1.25 |
+| ils_hd__maj3_4 | B fall -> X fall | A=1 C=0 | 1076.5 | 451.2 | 2.39 |
+| ils_hd__maj3_4 | C rise -> X rise | A=1 B=0 | 393.4 | 317.5 | 1.24 |
+| ils_hd__maj3_4 | C fall -> X fall | A=1 B=0 | 1065.6 | 456.9 | 2.33 |
+| ils_hd__maji3_2 | A rise -> Y fall | B=0 C=1 | 469.5 | 358.8 | 1.31 |
+| ils_hd__maji3_2 | A fall -> Y rise | B=0 C=1 | 629.5 | 519.8 | 1.21 |
+| ils_hd__maji3_2 | B rise -> Y fall | A=0 C=1 | 469.4 | 342.2 | 1.37 |
+| ils_hd__maji3_2 | B fall -> Y rise | A=0 C=1 | 630.4 | 497.4 | 1.27 |
+| ils_hd__maji3_2 | A rise -> Y fall | B=1 C=0 | 475.7 | 352.8 | 1.35 |
+| ils_hd__maji3_2 | A fall -> Y rise | B=1 C=0 | 680.0 | 544.7 | 1.25 |
+| ils_hd__maji3_2 | C rise -> Y fall | A=0 B=1 | 472.3 | 342.2 | 1.38 |
+| ils_hd__maji3_2 | C fall -> Y rise | A=0 B=1 | 701.8 | 541.0 | 1.30 |
+| ils_hd__maji3_2 | B rise -> Y fall | A=1 C=0 | 479.3 | 349.7 | 1.37 |
+| ils_hd__maji3_2 | B fall -> Y rise | A=1 C=0 | 754.0 | 464.1 | 1.62 |
+| ils_hd__maji3_2 | C rise -> Y fall | A=1 B=0 | 478.9 | 360.8 | 1.33 |
+| ils_hd__maji3_2 | C fall -> Y rise | A=1 B=0 | 748.7 | 469.2 | 1.60 |
+| ils_hd__tw211_2 | A rise -> X rise | B=0 C=0 | 227.9 | 171.9 | 1.33 |
+| ils_hd__tw211_2 | A fall -> X fall | B=0 C=0 | 552.6 | 250.4 | 2.21 |
+| ils_hd__tw211_2 | A rise -> X rise | B=0 C=1 | 222.7 | 172.0 | 1.29 |
+| ils_hd__tw211_2 | A fall -> X fall | B=0 C=1 | 655.7 | 299.6 | 2.19 |
+| ils_hd__tw211_2 | B rise -> X rise | A=0 C=1 | 288.0 | 245.6 | 1.17 |
+| ils_hd__tw211_2 | B fall -> X fall | A=0 C=1 | 608.0 | 340.9 | 1.78 |
+| ils_hd__tw211_2 | A rise -> X rise | B=1 C=0 | 233.7 | 181.8 | 1.29 |
+| ils_hd__tw211_2 | A fall -> X fall | B=1 C=0 | 745.0 | 348.4 | 2.14 |
+| ils_hd__tw211_2 | C rise -> X rise | A=0 B=1 | 299.5 | 256.5 | 1.17 |
+| ils_hd__tw211_2 | C fall -> X fall | A=0 B=1 | 689.5 | 385.8 | 1.79 |
+
+### Mean delay over the arcs, ours and the kit cell's, both extracted
+
+| cell | kit cell | tt ours ps | tt kit ps | tt ours/kit | ss ours ps | ss kit ps | ss ours/kit |
+|---|---|---|---|---|---|---|---|
+| ils_hd__inv_1 | inv_1 | 104.5 | 97.4 | 1.07 | 138.2 | 130.0 | 1.06 |
+| ils_hd__inv_2 | inv_2 | 76.3 | 66.5 | 1.15 | 98.8 | 86.1 | 1.15 |
+| ils_hd__buf_1 | buf_1 | 158.6 | 154.7 | 1.03 | 222.2 | 217.9 | 1.02 |
+| ils_hd__maj3_1 | maj3_1 | 315.0 | 305.9 | 1.03 | 510.0 | 496.3 | 1.03 |
+| ils_hd__maji3_1 | maj3_1 | 386.1 | 305.9 | 1.26 | 640.4 | 496.3 | 1.29 |
+| ils_hd__tw211_1 | a21o_1 | 241.1 | 183.7 | 1.31 | 373.8 | 263.6 | 1.42 |
+| ils_hd__maj3lp_1 | maj3_1 | 815.1 | 305.9 | 2.66 | 1246.2 | 496.3 | 2.51 |
+| ils_hd__maji3lp_1 | maj3_1 | 853.4 | 305.9 | 2.79 | 1252.9 | 496.3 | 2.52 |
+| ils_hd__tw211lp_1 | a21o_1 | 595.1 | 183.7 | 3.24 | 887.5 | 263.6 | 3.37 |
+| ils_hd__fa_1 | fa_1 | 720.9 | 408.0 | 1.77 | 1207.4 | 671.0 | 1.80 |
+| ils_hd__ha_1 | ha_1 | 302.5 | 261.9 | 1.16 | 477.1 | 413.7 | 1.15 |
+| ils_hd__tiehi_1 | conb_1 | - | - | - | - | - | - |
+| ils_hd__tielo_1 | conb_1 | - | - | - | - | - | - |
+| ils_hd__th2of4_1 | maj3_1 | 471.8 | - | - | 787.5 | - | - |
+| ils_hd__th3of4_1 | maj3_1 | 403.3 | - | - | 664.4 | - | - |
+| ils_hd__maj5_1 | maj3_1 | 632.4 | - | - | 1068.2 | - | - |
+| ils_hd__th2of4lp_1 | maj3_1 | 1157.0 | - | - | 1797.6 | - | - |
+| ils_hd__th3of4lp_1 | maj3_1 | 954.0 | - | - | 1468.4 | - | - |
+| ils_hd__inv_4 | inv_4 | 57.0 | 53.3 | 1.07 | 72.1 | 68.3 | 1.06 |
+| ils_hd__buf_2 | buf_2 | 130.9 | 144.1 | 0.91 | 179.8 | 207.8 | 0.87 |
+| ils_hd__buf_4 | buf_4 | 146.8 | 141.5 | 1.04 | 202.9 | 196.8 | 1.03 |
+| ils_hd__maj3_2 | maj3_2 | 338.2 | 274.1 | 1.23 | 558.4 | 428.6 | 1.30 |
+| ils_hd__maj3_4 | maj3_4 | 414.1 | 268.8 | 1.54 | 694.4 | 405.7 | 1.71 |
+| ils_hd__maji3_2 | maj3_2 | 351.5 | 274.1 | 1.28 | 582.5 | 428.6 | 1.36 |
+| ils_hd__tw211_2 | a21o_2 | 279.8 | 183.5 | 1.52 | 452.3 | 265.3 | 1.70 |
 
 ## Tie cells: DC test
 
@@ -219,43 +743,124 @@ no load but the bench's gmin, at each corner's supply and again at a low supply 
 
 Current out of the supplies (VPWR + VPB), each supply on its own source,
 .option gmin=1e-15, .temp set. "ours (R+C)": the extracted cell, with junction
-areas (ad/as/pd/ps); "ours (no junctions)": the same netlist without them, like
-the kit's SPICE netlist, which has none (the like-for-like figure); "kit": the
-nearest sky130_fd_sc_hd cell from the kit's SPICE netlist at the same input state
-(pins mapped by scripts/sim/kitmap.tcl); ours/kit uses ours (R+C).
-Goal: ours at most half of the kit's. Per state: reports/leakage.csv.
-At ss (100 C) junction leakage is a large part of ours (R+C), which the kit's
-netlist cannot show: compare "ours (no junctions)" with "kit" for the cells
-themselves, and ours (R+C) for what the layout leaks.
+areas (ad/as/pd/ps); "kit extracted": the nearest sky130_fd_sc_hd cell's own
+layout extracted the same way, at the same input state (pins mapped by
+scripts/sim/kitmap.tcl): the like-for-like reference, and "ours/kit x" is ours
+(R+C) over it. Goals (issue 17, cells/targets.tcl): standard cells at most 0.5x at
+tt and 1.0x at ss, lp variants at most 0.25x at tt and 1.0x at ss.
+"kit netlist": the same kit cell from the kit's SPICE netlist, which has no
+junction areas, and "ours (no junctions)": ours without them, its like; at ss
+(100 C) junction leakage is a large part of an extracted cell's, so ours/kit
+netlist reads high there. Per state: reports/leakage.csv.
 The tie cells have no path between the rails (every device sits with no
 drain-source voltage) and leak below the bench's 1 fA abstol; the kit's conb_1 is
 two poly resistors in its netlist and leaks nothing there: no ratio ("-").
+A cell whose function no kit cell has (the threshold cells) has no kit figure
+here: its reference is the smallest kit network, reports/kitnet.md.
 
-| cell | corner | ours (R+C) pA | VPB share | ours (no junctions) pA | kit cell | kit pA | ours/kit | goal <= 0.5 |
-|---|---|---|---|---|---|---|---|---|
-| ils_hd__inv_1 | tt | 0.811 | 93% | 0.820 | inv_1 | 0.820 | 0.99 | missed |
-| ils_hd__inv_2 | tt | 1.622 | 93% | 1.640 | inv_2 | 1.640 | 0.99 | missed |
-| ils_hd__buf_1 | tt | 1.532 | 95% | 1.550 | buf_1 | 1.550 | 0.99 | missed |
-| ils_hd__maj3_1 | tt | 3.403 | 97% | 3.462 | maj3_1 | 3.463 | 0.98 | missed |
-| ils_hd__maji3_1 | tt | 2.590 | 99% | 2.641 | maj3_1 | 3.463 | 0.75 | missed |
-| ils_hd__tw211_1 | tt | 1.800 | 95% | 1.830 | a21o_1 | 1.506 | 1.20 | missed |
-| ils_hd__maj3lp_1 | tt | 1.551 | 86% | 1.608 | maj3_1 | 3.463 | 0.45 | met |
-| ils_hd__maji3lp_1 | tt | 1.448 | 89% | 1.495 | maj3_1 | 3.463 | 0.42 | met |
-| ils_hd__tw211lp_1 | tt | 0.787 | 77% | 0.815 | a21o_1 | 1.506 | 0.52 | missed |
-| ils_hd__ha_1 | tt | 4.839 | 97% | 4.906 | ha_1 | 4.908 | 0.99 | missed |
-| ils_hd__tiehi_1 | tt | 0.000 | - | 0.000 | conb_1 | 0.000 | - | no ratio |
-| ils_hd__tielo_1 | tt | 0.000 | - | 0.000 | conb_1 | 0.000 | - | no ratio |
-| ils_hd__inv_1 | ss | 3.255 | 30% | 1.769 | inv_1 | 1.769 | 1.84 | missed |
-| ils_hd__inv_2 | ss | 6.511 | 30% | 3.538 | inv_2 | 3.538 | 1.84 | missed |
-| ils_hd__buf_1 | ss | 4.283 | 41% | 1.734 | buf_1 | 1.734 | 2.47 | missed |
-| ils_hd__maj3_1 | ss | 6.332 | 44% | 2.649 | maj3_1 | 2.648 | 2.39 | missed |
-| ils_hd__maji3_1 | ss | 3.071 | 58% | 0.875 | maj3_1 | 2.648 | 1.16 | missed |
-| ils_hd__tw211_1 | ss | 5.112 | 37% | 2.462 | a21o_1 | 4.192 | 1.22 | missed |
-| ils_hd__maj3lp_1 | ss | 12.092 | 25% | 6.556 | maj3_1 | 2.648 | 4.57 | missed |
-| ils_hd__maji3lp_1 | ss | 8.640 | 24% | 4.909 | maj3_1 | 2.648 | 3.26 | missed |
-| ils_hd__tw211lp_1 | ss | 8.777 | 23% | 5.192 | a21o_1 | 4.192 | 2.09 | missed |
-| ils_hd__ha_1 | ss | 10.101 | 45% | 4.022 | ha_1 | 4.016 | 2.52 | missed |
-| ils_hd__tiehi_1 | ss | 0.000 | - | 0.000 | conb_1 | 0.000 | - | no ratio |
-| ils_hd__tielo_1 | ss | 0.000 | - | 0.000 | conb_1 | 0.000 | - | no ratio |
+| cell | corner | ours (R+C) pA | VPB share | kit cell | kit extracted pA | ours/kit x | goal | ours (no junctions) pA | kit netlist pA | ours/kit netlist |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ils_hd__inv_1 | tt | 0.811 | 93% | inv_1 | 0.811 | 1.00 | <= 0.5 missed | 0.820 | 0.820 | 0.99 |
+| ils_hd__inv_2 | tt | 1.622 | 93% | inv_2 | 1.621 | 1.00 | <= 0.5 missed | 1.640 | 1.640 | 0.99 |
+| ils_hd__buf_1 | tt | 1.532 | 95% | buf_1 | 1.532 | 1.00 | <= 0.5 missed | 1.550 | 1.550 | 0.99 |
+| ils_hd__maj3_1 | tt | 3.403 | 97% | maj3_1 | 3.402 | 1.00 | <= 0.5 missed | 3.462 | 3.463 | 0.98 |
+| ils_hd__maji3_1 | tt | 2.590 | 99% | maj3_1 | 3.402 | 0.76 | <= 0.5 missed | 2.641 | 3.463 | 0.75 |
+| ils_hd__tw211_1 | tt | 1.800 | 95% | a21o_1 | 1.476 | 1.22 | <= 0.5 missed | 1.830 | 1.506 | 1.20 |
+| ils_hd__maj3lp_1 | tt | 1.551 | 86% | maj3_1 | 3.402 | 0.46 | <= 0.25 missed | 1.608 | 3.463 | 0.45 |
+| ils_hd__maji3lp_1 | tt | 1.448 | 89% | maj3_1 | 3.402 | 0.43 | <= 0.25 missed | 1.495 | 3.463 | 0.42 |
+| ils_hd__tw211lp_1 | tt | 0.787 | 77% | a21o_1 | 1.476 | 0.53 | <= 0.25 missed | 0.815 | 1.506 | 0.52 |
+| ils_hd__fa_1 | tt | 9.452 | 98% | fa_1 | 4.838 | 1.95 | <= 0.5 missed | 9.619 | 4.947 | 1.91 |
+| ils_hd__ha_1 | tt | 4.840 | 97% | ha_1 | 4.839 | 1.00 | <= 0.5 missed | 4.908 | 4.908 | 0.99 |
+| ils_hd__tiehi_1 | tt | 0.000 | - | conb_1 | 0.000 | -0.65 | <= 0.5 met | 0.000 | 0.000 | - |
+| ils_hd__tielo_1 | tt | 0.000 | - | conb_1 | 0.000 | -0.04 | <= 0.5 met | 0.000 | 0.000 | - |
+| ils_hd__th2of4_1 | tt | 2.594 | 96% | - | - | - | <= 0.5 no kit figure | 2.654 | - | - |
+| ils_hd__th3of4_1 | tt | 3.383 | 98% | - | - | - | <= 0.5 no kit figure | 3.445 | - | - |
+| ils_hd__maj5_1 | tt | 4.006 | 98% | - | - | - | <= 0.5 no kit figure | 4.106 | - | - |
+| ils_hd__th2of4lp_1 | tt | 1.251 | 83% | - | - | - | <= 0.25 no kit figure | 1.309 | - | - |
+| ils_hd__th3of4lp_1 | tt | 1.411 | 86% | - | - | - | <= 0.25 no kit figure | 1.468 | - | - |
+| ils_hd__inv_4 | tt | 3.242 | 93% | inv_4 | 3.222 | 1.01 | <= 0.5 missed | 3.279 | 3.281 | 0.99 |
+| ils_hd__buf_2 | tt | 2.433 | 93% | buf_2 | 2.351 | 1.03 | <= 0.5 missed | 2.461 | 2.384 | 1.02 |
+| ils_hd__buf_4 | tt | 4.057 | 93% | buf_4 | 4.065 | 1.00 | <= 0.5 missed | 4.102 | 4.101 | 0.99 |
+| ils_hd__maj3_2 | tt | 4.220 | 96% | maj3_2 | 3.290 | 1.28 | <= 0.5 missed | 4.291 | 3.360 | 1.26 |
+| ils_hd__maj3_4 | tt | 5.831 | 95% | maj3_4 | 5.037 | 1.16 | <= 0.5 missed | 5.919 | 5.140 | 1.13 |
+| ils_hd__maji3_2 | tt | 5.351 | 97% | maj3_2 | 3.290 | 1.63 | <= 0.5 missed | 5.431 | 3.360 | 1.59 |
+| ils_hd__tw211_2 | tt | 3.032 | 94% | a21o_2 | 2.107 | 1.44 | <= 0.5 missed | 3.083 | 2.152 | 1.41 |
+| ils_hd__inv_1 | ss | 3.255 | 30% | inv_1 | 3.242 | 1.00 | <= 1.0 met | 1.769 | 1.769 | 1.84 |
+| ils_hd__inv_2 | ss | 6.511 | 30% | inv_2 | 4.262 | 1.53 | <= 1.0 missed | 3.538 | 3.538 | 1.84 |
+| ils_hd__buf_1 | ss | 4.283 | 41% | buf_1 | 4.258 | 1.01 | <= 1.0 missed | 1.734 | 1.734 | 2.47 |
+| ils_hd__maj3_1 | ss | 6.332 | 44% | maj3_1 | 6.442 | 0.98 | <= 1.0 met | 2.649 | 2.648 | 2.39 |
+| ils_hd__maji3_1 | ss | 3.071 | 58% | maj3_1 | 6.442 | 0.48 | <= 1.0 met | 0.875 | 2.648 | 1.16 |
+| ils_hd__tw211_1 | ss | 5.112 | 37% | a21o_1 | 7.467 | 0.68 | <= 1.0 met | 2.462 | 4.192 | 1.22 |
+| ils_hd__maj3lp_1 | ss | 12.092 | 25% | maj3_1 | 6.442 | 1.88 | <= 1.0 missed | 6.556 | 2.648 | 4.57 |
+| ils_hd__maji3lp_1 | ss | 8.640 | 24% | maj3_1 | 6.442 | 1.34 | <= 1.0 missed | 4.909 | 2.648 | 3.26 |
+| ils_hd__tw211lp_1 | ss | 8.777 | 23% | a21o_1 | 7.467 | 1.18 | <= 1.0 missed | 5.192 | 4.192 | 2.09 |
+| ils_hd__fa_1 | ss | 16.932 | 50% | fa_1 | 10.466 | 1.62 | <= 1.0 missed | 4.762 | 4.764 | 3.55 |
+| ils_hd__ha_1 | ss | 9.359 | 41% | ha_1 | 9.433 | 0.99 | <= 1.0 met | 4.022 | 4.016 | 2.33 |
+| ils_hd__tiehi_1 | ss | 0.000 | - | conb_1 | 0.000 | 2.06 | <= 1.0 missed | 0.000 | 0.000 | - |
+| ils_hd__tielo_1 | ss | 0.000 | - | conb_1 | 0.000 | 0.20 | <= 1.0 met | 0.000 | 0.000 | - |
+| ils_hd__th2of4_1 | ss | 7.158 | 39% | - | - | - | <= 1.0 no kit figure | 2.899 | - | - |
+| ils_hd__th3of4_1 | ss | 7.397 | 47% | - | - | - | <= 1.0 no kit figure | 2.170 | - | - |
+| ils_hd__maj5_1 | ss | 9.598 | 45% | - | - | - | <= 1.0 no kit figure | 2.885 | - | - |
+| ils_hd__th2of4lp_1 | ss | 11.550 | 23% | - | - | - | <= 1.0 no kit figure | 6.634 | - | - |
+| ils_hd__th3of4lp_1 | ss | 11.149 | 26% | - | - | - | <= 1.0 no kit figure | 5.973 | - | - |
+| ils_hd__inv_4 | ss | 9.419 | 12% | inv_4 | 8.503 | 1.11 | <= 1.0 missed | 7.080 | 7.076 | 1.33 |
+| ils_hd__buf_2 | ss | 8.138 | 22% | buf_2 | 5.794 | 1.40 | <= 1.0 missed | 5.308 | 3.966 | 2.05 |
+| ils_hd__buf_4 | ss | 11.836 | 18% | buf_4 | 11.771 | 1.01 | <= 1.0 missed | 8.847 | 8.845 | 1.34 |
+| ils_hd__maj3_2 | ss | 8.209 | 29% | maj3_2 | 7.366 | 1.11 | <= 1.0 missed | 4.425 | 4.419 | 1.86 |
+| ils_hd__maj3_4 | ss | 12.490 | 23% | maj3_4 | 14.648 | 0.85 | <= 1.0 met | 7.953 | 9.960 | 1.25 |
+| ils_hd__maji3_2 | ss | 9.588 | 33% | maj3_2 | 7.366 | 1.30 | <= 1.0 missed | 4.806 | 4.419 | 2.17 |
+| ils_hd__tw211_2 | ss | 8.184 | 31% | a21o_2 | 9.200 | 0.89 | <= 1.0 met | 4.670 | 6.226 | 1.31 |
 
-Leakage goal: missed by ils_hd__inv_1 tt (0.99), ils_hd__inv_2 tt (0.99), ils_hd__buf_1 tt (0.99), ils_hd__maj3_1 tt (0.98), ils_hd__maji3_1 tt (0.75), ils_hd__tw211_1 tt (1.20), ils_hd__tw211lp_1 tt (0.52), ils_hd__ha_1 tt (0.99), ils_hd__inv_1 ss (1.84), ils_hd__inv_2 ss (1.84), ils_hd__buf_1 ss (2.47), ils_hd__maj3_1 ss (2.39), ils_hd__maji3_1 ss (1.16), ils_hd__tw211_1 ss (1.22), ils_hd__maj3lp_1 ss (4.57), ils_hd__maji3lp_1 ss (3.26), ils_hd__tw211lp_1 ss (2.09), ils_hd__ha_1 ss (2.52); no kit figure to compare for ils_hd__tiehi_1 tt, ils_hd__tielo_1 tt, ils_hd__tiehi_1 ss, ils_hd__tielo_1 ss.
+Leakage goal against the kit cell extracted: missed by ils_hd__inv_1 tt (1.00 > 0.5), ils_hd__inv_2 tt (1.00 > 0.5), ils_hd__buf_1 tt (1.00 > 0.5), ils_hd__maj3_1 tt (1.00 > 0.5), ils_hd__maji3_1 tt (0.76 > 0.5), ils_hd__tw211_1 tt (1.22 > 0.5), ils_hd__maj3lp_1 tt (0.46 > 0.25), ils_hd__maji3lp_1 tt (0.43 > 0.25), ils_hd__tw211lp_1 tt (0.53 > 0.25), ils_hd__fa_1 tt (1.95 > 0.5), ils_hd__ha_1 tt (1.00 > 0.5), ils_hd__inv_4 tt (1.01 > 0.5), ils_hd__buf_2 tt (1.03 > 0.5), ils_hd__buf_4 tt (1.00 > 0.5), ils_hd__maj3_2 tt (1.28 > 0.5), ils_hd__maj3_4 tt (1.16 > 0.5), ils_hd__maji3_2 tt (1.63 > 0.5), ils_hd__tw211_2 tt (1.44 > 0.5), ils_hd__inv_2 ss (1.53 > 1.0), ils_hd__buf_1 ss (1.01 > 1.0), ils_hd__maj3lp_1 ss (1.88 > 1.0), ils_hd__maji3lp_1 ss (1.34 > 1.0), ils_hd__tw211lp_1 ss (1.18 > 1.0), ils_hd__fa_1 ss (1.62 > 1.0), ils_hd__tiehi_1 ss (2.06 > 1.0), ils_hd__inv_4 ss (1.11 > 1.0), ils_hd__buf_2 ss (1.40 > 1.0), ils_hd__buf_4 ss (1.01 > 1.0), ils_hd__maj3_2 ss (1.11 > 1.0), ils_hd__maji3_2 ss (1.30 > 1.0); no kit figure for ils_hd__th2of4_1 tt, ils_hd__th3of4_1 tt, ils_hd__maj5_1 tt, ils_hd__th2of4lp_1 tt, ils_hd__th3of4lp_1 tt, ils_hd__th2of4_1 ss, ils_hd__th3of4_1 ss, ils_hd__maj5_1 ss, ils_hd__th2of4lp_1 ss, ils_hd__th3of4lp_1 ss.
+
+### The kit's inv_1, extracted and from its netlist
+
+The bench's soundness check (scripts/sim/kit_agree.tcl, in make test): the kit's
+inv_1 extracted from its layout and from its SPICE netlist must agree at tt within
+5 % (mean over states). At ss they differ by the junction leakage the netlist lacks.
+
+| corner | state | extracted pA | netlist pA | extracted/netlist |
+|---|---|---|---|---|
+| tt | A=0 | 0.116 | 0.125 | 0.925 |
+| tt | A=1 | 1.506 | 1.515 | 0.994 |
+| tt | **mean** | **0.811** | **0.820** | **0.989** |
+| ss | A=0 | 4.096 | 2.828 | 1.448 |
+| ss | A=1 | 2.387 | 0.709 | 3.364 |
+| ss | **mean** | **3.242** | **1.769** | **1.832** |
+
+## DC lowest supply
+
+scripts/sim/vmin.tcl: tt, 25 C, every supply and every input at 1 on one node
+swept from 1.80 V down in 25 mV steps (one ngspice session, one DC sweep per
+input state, 124.0 s). The lowest supply is the lowest
+step from which every higher one gives every input state's output within 10 % of
+the rail it should be at; ours and the nearest kit cell both extracted. Goal for
+the lp variants (issue 17): no higher than the kit cell's plus 25 mV.
+
+| cell | ours mV | kit cell | kit mV | ours - kit mV | first failing state 25 mV lower (ours) |
+|---|---|---|---|---|---|
+| ils_hd__inv_1 | 150 | inv_1 | 150 | 0 | A=0 gives Y 0.107 V |
+| ils_hd__inv_2 | 150 | inv_2 | 150 | 0 | A=0 gives Y 0.107 V |
+| ils_hd__buf_1 | 125 | buf_1 | 125 | 0 | A=1 gives X 0.086 V |
+| ils_hd__maj3_1 | 150 | maj3_1 | 150 | 0 | A=0 B=1 C=1 gives X 0.105 V |
+| ils_hd__maji3_1 | 150 | maj3_1 | 150 | 0 | A=0 B=0 C=1 gives Y 0.104 V |
+| ils_hd__tw211_1 | 150 | a21o_1 | 150 | 0 | A=0 B=1 C=1 gives X 0.105 V |
+| ils_hd__maj3lp_1 | 350 | maj3_1 | 150 | 200 | A=0 B=1 C=1 gives X 0.042 V |
+| ils_hd__maji3lp_1 | 375 | maj3_1 | 150 | 225 | A=0 B=0 C=1 gives Y 0.076 V |
+| ils_hd__tw211lp_1 | 350 | a21o_1 | 150 | 200 | A=0 B=1 C=1 gives X 0.042 V |
+| ils_hd__fa_1 | 150 | fa_1 | 150 | 0 | A=0 B=0 CIN=1 gives SUM 0.108 V |
+| ils_hd__ha_1 | 150 | ha_1 | 150 | 0 | A=0 B=1 gives SUM 0.105 V |
+| ils_hd__tiehi_1 | 25 | conb_1 | 25 | 0 | - |
+| ils_hd__tielo_1 | 25 | conb_1 | 25 | 0 | - |
+| ils_hd__th2of4_1 | 150 | - | - | - | A=0 B=0 C=1 D=1 gives X 0.104 V |
+| ils_hd__th3of4_1 | 150 | - | - | - | A=0 B=1 C=1 D=1 gives X 0.096 V |
+| ils_hd__maj5_1 | 150 | - | - | - | A=0 B=0 C=1 D=1 E=1 gives X 0.096 V |
+| ils_hd__th2of4lp_1 | 350 | - | - | - | A=0 B=0 C=1 D=1 gives X 0.042 V |
+| ils_hd__th3of4lp_1 | 350 | - | - | - | A=0 B=1 C=1 D=1 gives X 0.042 V |
+| ils_hd__inv_4 | 150 | inv_4 | 150 | 0 | A=0 gives Y 0.107 V |
+| ils_hd__buf_2 | 150 | buf_2 | 150 | 0 | A=1 gives X 0.107 V |
+| ils_hd__buf_4 | 150 | buf_4 | 150 | 0 | A=1 gives X 0.107 V |
+| ils_hd__maj3_2 | 150 | maj3_2 | 150 | 0 | A=0 B=1 C=1 gives X 0.103 V |
+| ils_hd__maj3_4 | 150 | maj3_4 | 150 | 0 | A=0 B=1 C=1 gives X 0.104 V |
+| ils_hd__maji3_2 | 150 | maj3_2 | 150 | 0 | A=0 B=0 C=0 gives Y 0.106 V |
+| ils_hd__tw211_2 | 150 | a21o_2 | 150 | 0 | A=0 B=1 C=1 gives X 0.106 V |

@@ -58,8 +58,8 @@ extracted).
 
 | | lowest supply mV | 25 mV lower, the first state that fails |
 |---|---|---|
-| ours | 125 | A=1 gives 0.086 V |
-| sky130_fd_sc_hd__buf_1 (extracted) | 125 | A=1 gives 0.086 V |
+| ours | 125 | A=1 gives X 0.086 V |
+| sky130_fd_sc_hd__buf_1 (extracted) | 125 | A=1 gives X 0.086 V |
 
 Ours minus the kit cell's: +0 mV.
 

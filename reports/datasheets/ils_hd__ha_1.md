@@ -31,7 +31,7 @@ the build and the simulation results. Nearest kit cell: sky130_fd_sc_hd__ha_1.
 
 ## Size
 
-12 sites (0.46 um), width 5.52 um, height 2.72 um, area 15.014 um2, 14 devices; kit ha_1: 10 sites, 12.512 um2.
+10 sites (0.46 um), width 4.60 um, height 2.72 um, area 12.512 um2, 14 devices; kit ha_1: 10 sites, 12.512 um2.
 
 ![ils_hd__ha_1 layout](ils_hd__ha_1.png)
 
@@ -39,41 +39,59 @@ Layout rendered by KLayout (scripts/sim/render.py) with the kit's layer properti
 
 ## Standby leakage per input state
 
-Current out of the supplies (VPWR + VPB) of the extracted R+C cell, kit cell from
-the kit's SPICE netlist at the same input state (pins as above), gmin 1e-15.
+Current out of the supplies (VPWR + VPB) of the extracted R+C cell, gmin 1e-15,
+next to the kit cell at the same input state (pins as above): **kit extracted**, its
+own layout extracted exactly as ours (the like-for-like reference), and kit
+netlist, the kit's SPICE netlist, which has no junction areas (so it reads low at
+ss, 100 C, where junction leakage is a large part). Goal against the kit extracted
+(issue 17): at most 0.5x at tt and 1.0x at ss.
 
-| state | corner | ours pA | VPB share | kit pA | ours/kit |
-|---|---|---|---|---|---|
-| A=0 B=0 | tt | 3.071 | 98% | 3.144 | 0.98 |
-| A=0 B=1 | tt | 3.986 | 96% | 6.223 | 0.64 |
-| A=1 B=0 | tt | 6.145 | 98% | 4.057 | 1.51 |
-| A=1 B=1 | tt | 6.152 | 98% | 6.208 | 0.99 |
-| **mean** | tt | **4.839** | | **4.908** | **0.99** |
-| A=0 B=0 | ss | 6.748 | 58% | 1.644 | 4.11 |
-| A=0 B=1 | ss | 11.027 | 48% | 4.992 | 2.21 |
-| A=1 B=0 | ss | 11.694 | 45% | 4.437 | 2.64 |
-| A=1 B=1 | ss | 10.935 | 34% | 4.991 | 2.19 |
-| **mean** | ss | **10.101** | | **4.016** | **2.52** |
+| state | corner | ours pA | VPB share | kit extracted pA | ours/kit extracted | kit netlist pA | ours/kit netlist |
+|---|---|---|---|---|---|---|---|
+| A=0 B=0 | tt | 3.074 | 98% | 3.060 | 1.00 | 3.145 | 0.98 |
+| A=0 B=1 | tt | 3.986 | 96% | 6.145 | 0.65 | 6.223 | 0.64 |
+| A=1 B=0 | tt | 6.148 | 98% | 3.993 | 1.54 | 4.057 | 1.52 |
+| A=1 B=1 | tt | 6.152 | 98% | 6.159 | 1.00 | 6.208 | 0.99 |
+| **mean** | tt | **4.840** | | **4.839** | **1.00** | **4.908** | **0.99** |
+| A=0 B=0 | ss | 6.748 | 58% | 8.524 | 0.79 | 1.644 | 4.11 |
+| A=0 B=1 | ss | 9.543 | 40% | 9.974 | 0.96 | 4.993 | 1.91 |
+| A=1 B=0 | ss | 10.210 | 37% | 9.743 | 1.05 | 4.437 | 2.30 |
+| A=1 B=1 | ss | 10.933 | 34% | 9.493 | 1.15 | 4.991 | 2.19 |
+| **mean** | ss | **9.359** | | **9.433** | **0.99** | **4.016** | **2.33** |
+
+## DC lowest supply
+
+tt, 25 C, every supply and input at 1 on one node, 25 mV steps, every input state's
+output within 10 % of its rail (scripts/sim/vmin.tcl; ours and the kit cell both
+extracted).
+
+| | lowest supply mV | 25 mV lower, the first state that fails |
+|---|---|---|
+| ours | 150 | A=0 B=1 gives SUM 0.105 V |
+| sky130_fd_sc_hd__ha_1 (extracted) | 150 | A=0 B=1 gives SUM 0.105 V |
+
+Ours minus the kit cell's: +0 mV.
 
 ## Delays (ngspice)
 
 ngspice, extracted R+C, 10 fF load, 100 ps input ramp, 50%-50%, the other inputs
-held at the values given (reports/sim.md).
+held at the values given (reports/sim.md); kit: sky130_fd_sc_hd__ha_1 extracted from its own
+layout like ours, the same arc through the pin map, same input edge.
 
-| arc | other inputs | tt: 25 C, VDD 1.80 V ps | ss: 100 C, VDD 1.60 V ps |
-|---|---|---|---|
-| A rise -> COUT rise | B=1 | 214.9 | 321.4 |
-| A fall -> COUT fall | B=1 | 221.3 | 339.1 |
-| B rise -> COUT rise | A=1 | 219.1 | 330.9 |
-| B fall -> COUT fall | A=1 | 239.3 | 366.0 |
-| A rise -> SUM rise | B=0 | 208.4 | 309.6 |
-| A fall -> SUM fall | B=0 | 311.1 | 514.5 |
-| B rise -> SUM rise | A=0 | 211.1 | 316.2 |
-| B fall -> SUM fall | A=0 | 327.8 | 541.0 |
-| A rise -> SUM fall | B=1 | 316.0 | 514.6 |
-| A fall -> SUM rise | B=1 | 360.3 | 562.2 |
-| B rise -> SUM fall | A=1 | 320.8 | 525.0 |
-| B fall -> SUM rise | A=1 | 377.1 | 587.4 |
+| arc | other inputs | tt: 25 C, VDD 1.80 V: ours ps | kit extracted ps | ours/kit | ss: 100 C, VDD 1.60 V: ours ps | kit extracted ps | ours/kit |
+|---|---|---|---|---|---|---|---|
+| A rise -> COUT rise | B=1 | 232.3 | 214.2 | 1.08 | 351.7 | 329.3 | 1.07 |
+| A fall -> COUT fall | B=1 | 250.0 | 238.9 | 1.05 | 386.3 | 368.2 | 1.05 |
+| B rise -> COUT rise | A=1 | 236.8 | 210.0 | 1.13 | 361.6 | 319.4 | 1.13 |
+| B fall -> COUT fall | A=1 | 268.1 | 220.9 | 1.21 | 413.3 | 341.2 | 1.21 |
+| A rise -> SUM rise | B=0 | 205.2 | 201.6 | 1.02 | 308.6 | 305.9 | 1.01 |
+| A fall -> SUM fall | B=0 | 325.7 | 343.6 | 0.95 | 538.9 | 561.7 | 0.96 |
+| B rise -> SUM rise | A=0 | 217.9 | 190.6 | 1.14 | 326.8 | 289.8 | 1.13 |
+| B fall -> SUM fall | A=0 | 343.1 | 325.7 | 1.05 | 565.9 | 533.3 | 1.06 |
+| A rise -> SUM fall | B=1 | 364.4 | 258.4 | 1.41 | 590.3 | 428.0 | 1.38 |
+| A fall -> SUM rise | B=1 | 403.5 | 346.4 | 1.16 | 631.9 | 541.6 | 1.17 |
+| B rise -> SUM fall | A=1 | 369.1 | 253.8 | 1.45 | 600.8 | 417.8 | 1.44 |
+| B fall -> SUM rise | A=1 | 414.5 | 338.5 | 1.22 | 649.1 | 527.9 | 1.23 |
 
 ## Timing and energy from the Liberty
 
@@ -92,32 +110,32 @@ charge bookkeeping gives some back.
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> COUT | A -> COUT | positive | 164.1 / 151.6 | 190.1 / 203.7 | 93.7 / 68.5 | 55.8 / 53.2 | 31.94 / 3.58 | 15.82 / 11.11 |
-| B -> COUT | B -> COUT | positive | 167.3 / 147.1 | 207.3 / 187.3 | 93.6 / 68.5 | 57.3 / 50.8 | 31.22 / 3.77 | 17.26 / 10.98 |
-| A -> SUM | A -> SUM | non | 316.4 / 286.3 | 290.4 / 300.7 | 92.7 / 59.9 | 72.7 / 63.9 | 31.93 / 7.04 | 15.67 / 7.06 |
-| B -> SUM | B -> SUM | non | 332.4 / 282.5 | 294.9 / 282.1 | 92.9 / 61.2 | 72.6 / 64.0 | 33.42 / 6.98 | 14.96 / 7.24 |
+| A -> COUT | A -> COUT | positive | 180.3 / 151.6 | 216.2 / 203.7 | 96.6 / 68.5 | 61.8 / 53.2 | 33.28 / 3.58 | 19.16 / 11.11 |
+| B -> COUT | B -> COUT | positive | 183.8 / 147.1 | 233.4 / 187.3 | 96.6 / 68.5 | 63.3 / 50.8 | 32.19 / 3.77 | 20.79 / 10.98 |
+| A -> SUM | A -> SUM | non | 355.1 / 286.3 | 323.1 / 300.7 | 91.4 / 59.9 | 73.7 / 63.9 | 35.31 / 7.04 | 17.04 / 7.06 |
+| B -> SUM | B -> SUM | non | 365.8 / 282.5 | 326.7 / 282.1 | 90.7 / 61.2 | 73.8 / 64.0 | 36.99 / 6.98 | 15.96 / 7.24 |
 
 ### ss: 100 C, VDD 1.60 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> COUT | A -> COUT | positive | 253.2 / 284.2 | 294.4 / 412.5 | 128.7 / 114.1 | 84.0 / 102.6 | 25.49 / 0.95 | 12.64 / 8.54 |
-| B -> COUT | B -> COUT | positive | 261.2 / 273.1 | 320.4 / 383.2 | 128.7 / 114.0 | 85.6 / 100.3 | 25.02 / 1.04 | 13.71 / 8.45 |
-| A -> SUM | A -> SUM | non | 505.1 / 565.9 | 477.9 / 652.3 | 127.6 / 102.1 | 113.3 / 130.2 | 25.35 / 3.02 | 12.67 / 6.16 |
-| B -> SUM | B -> SUM | non | 529.1 / 559.4 | 489.5 / 620.3 | 127.6 / 104.2 | 113.2 / 129.6 | 26.48 / 2.96 | 12.21 / 6.26 |
+| A -> COUT | A -> COUT | positive | 281.6 / 284.2 | 337.7 / 412.5 | 132.5 / 114.1 | 92.7 / 102.6 | 26.48 / 0.95 | 15.24 / 8.54 |
+| B -> COUT | B -> COUT | positive | 290.2 / 273.1 | 363.7 / 383.2 | 132.5 / 114.0 | 94.4 / 100.3 | 25.72 / 1.04 | 16.48 / 8.45 |
+| A -> SUM | A -> SUM | non | 569.0 / 565.9 | 531.5 / 652.3 | 126.6 / 102.1 | 114.9 / 130.2 | 27.98 / 3.02 | 13.68 / 6.16 |
+| B -> SUM | B -> SUM | non | 585.6 / 559.4 | 540.4 / 620.3 | 125.4 / 104.2 | 115.4 / 129.6 | 29.26 / 2.96 | 12.93 / 6.26 |
 
 ### ff: -40 C, VDD 1.95 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> COUT | A -> COUT | positive | 125.8 / 100.5 | 139.3 / 135.2 | 81.5 / 49.5 | 41.9 / 39.1 | 36.92 / 2.74 | 18.32 / 12.52 |
-| B -> COUT | B -> COUT | positive | 127.0 / 97.2 | 152.0 / 123.8 | 81.5 / 49.4 | 43.4 / 36.5 | 35.99 / 2.98 | 20.09 / 12.39 |
-| A -> SUM | A -> SUM | non | 235.6 / 189.6 | 202.3 / 185.5 | 80.3 / 43.0 | 53.0 / 44.9 | 37.26 / 6.45 | 17.79 / 8.04 |
-| B -> SUM | B -> SUM | non | 247.4 / 186.8 | 204.0 / 173.0 | 80.6 / 43.8 | 53.1 / 45.1 | 39.08 / 6.43 | 16.84 / 8.30 |
+| A -> COUT | A -> COUT | positive | 136.4 / 100.5 | 157.4 / 135.2 | 84.3 / 49.5 | 46.5 / 39.1 | 38.63 / 2.74 | 22.28 / 12.52 |
+| B -> COUT | B -> COUT | positive | 138.0 / 97.2 | 170.0 / 123.8 | 84.3 / 49.4 | 48.1 / 36.5 | 37.26 / 2.98 | 24.25 / 12.39 |
+| A -> SUM | A -> SUM | non | 263.0 / 189.6 | 225.6 / 185.5 | 79.5 / 43.0 | 54.0 / 44.9 | 41.28 / 6.45 | 19.52 / 8.04 |
+| B -> SUM | B -> SUM | non | 271.0 / 186.8 | 227.2 / 173.0 | 79.1 / 43.8 | 53.8 / 45.1 | 43.31 / 6.43 | 18.14 / 8.30 |
 
 ### Input pin capacitance, fF (ours / kit)
 
 | pin | kit pin | tt | ss | ff |
 |---|---|---|---|---|
-| A | A | 3.87 / 3.03 | 3.82 / 2.90 | 3.91 / 3.17 |
-| B | B | 4.06 / 2.84 | 3.99 / 2.74 | 4.12 / 2.95 |
+| A | A | 3.44 / 3.03 | 3.40 / 2.90 | 3.49 / 3.17 |
+| B | B | 3.59 / 2.84 | 3.52 / 2.74 | 3.65 / 2.95 |

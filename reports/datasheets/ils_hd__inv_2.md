@@ -58,8 +58,8 @@ extracted).
 
 | | lowest supply mV | 25 mV lower, the first state that fails |
 |---|---|---|
-| ours | 150 | A=0 gives 0.107 V |
-| sky130_fd_sc_hd__inv_2 (extracted) | 150 | A=0 gives 0.108 V |
+| ours | 150 | A=0 gives Y 0.107 V |
+| sky130_fd_sc_hd__inv_2 (extracted) | 150 | A=0 gives Y 0.108 V |
 
 Ours minus the kit cell's: +0 mV.
 

@@ -5,7 +5,8 @@ the build and the simulation results. Nearest kit cell: sky130_fd_sc_hd__maj3_1.
 
 ## Function
 
-`X = (A&&B)||(A&&C)||(B&&C)` (declared in cells/cells.tcl)
+`X = (A&&B)||(A&&C)||(B&&C)`
+(declared in cells/cells.tcl)
 
 | A | B | C | X |
 |---|---|---|---|
@@ -63,7 +64,7 @@ ss, 100 C, where junction leakage is a large part). Goal against the kit extract
 | A=0 B=0 C=1 | ss | 5.754 | 34% | 5.057 | 1.14 | 0.958 | 6.00 |
 | A=0 B=1 C=0 | ss | 5.055 | 39% | 5.575 | 0.91 | 0.960 | 5.27 |
 | A=0 B=1 C=1 | ss | 7.770 | 45% | 8.061 | 0.96 | 4.809 | 1.62 |
-| A=1 B=0 C=0 | ss | 4.357 | 45% | 4.538 | 0.96 | 0.957 | 4.55 |
+| A=1 B=0 C=0 | ss | 4.356 | 45% | 4.538 | 0.96 | 0.957 | 4.55 |
 | A=1 B=0 C=1 | ss | 7.803 | 46% | 7.818 | 1.00 | 3.701 | 2.11 |
 | A=1 B=1 C=0 | ss | 7.837 | 46% | 7.940 | 0.99 | 4.255 | 1.84 |
 | A=1 B=1 C=1 | ss | 7.754 | 47% | 8.041 | 0.96 | 4.730 | 1.64 |
@@ -77,8 +78,8 @@ extracted).
 
 | | lowest supply mV | 25 mV lower, the first state that fails |
 |---|---|---|
-| ours | 150 | A=0 B=1 C=1 gives 0.105 V |
-| sky130_fd_sc_hd__maj3_1 (extracted) | 150 | A=0 B=1 C=1 gives 0.105 V |
+| ours | 150 | A=0 B=1 C=1 gives X 0.105 V |
+| sky130_fd_sc_hd__maj3_1 (extracted) | 150 | A=0 B=1 C=1 gives X 0.105 V |
 
 Ours minus the kit cell's: +0 mV.
 
@@ -94,7 +95,7 @@ layout like ours, the same arc through the pin map, same input edge.
 | A fall -> X fall | B=0 C=1 | 435.9 | 395.7 | 1.10 | 723.3 | 655.9 | 1.10 |
 | B rise -> X rise | A=0 C=1 | 232.9 | 222.0 | 1.05 | 360.7 | 344.2 | 1.05 |
 | B fall -> X fall | A=0 C=1 | 437.6 | 385.4 | 1.14 | 729.7 | 642.1 | 1.14 |
-| A rise -> X rise | B=1 C=0 | 232.2 | 223.8 | 1.04 | 357.8 | 349.0 | 1.02 |
+| A rise -> X rise | B=1 C=0 | 232.2 | 223.8 | 1.04 | 357.7 | 349.0 | 1.02 |
 | A fall -> X fall | B=1 C=0 | 404.8 | 425.5 | 0.95 | 672.4 | 703.9 | 0.96 |
 | C rise -> X rise | A=0 B=1 | 232.0 | 222.4 | 1.04 | 356.5 | 347.6 | 1.03 |
 | C fall -> X fall | A=0 B=1 | 392.1 | 430.0 | 0.91 | 654.2 | 713.8 | 0.92 |

@@ -64,7 +64,7 @@ ss, 100 C, where junction leakage is a large part). Goal against the kit extract
 | A=0 B=0 C=1 | ss | 17.222 | 12% | 5.057 | 3.41 | 0.958 | 17.97 |
 | A=0 B=1 C=0 | ss | 16.315 | 12% | 5.575 | 2.93 | 0.960 | 17.00 |
 | A=0 B=1 C=1 | ss | 8.655 | 40% | 8.061 | 1.07 | 4.809 | 1.80 |
-| A=1 B=0 C=0 | ss | 15.409 | 13% | 4.538 | 3.40 | 0.957 | 16.10 |
+| A=1 B=0 C=0 | ss | 15.410 | 13% | 4.538 | 3.40 | 0.957 | 16.10 |
 | A=1 B=0 C=1 | ss | 9.422 | 46% | 7.818 | 1.21 | 3.701 | 2.55 |
 | A=1 B=1 C=0 | ss | 10.189 | 50% | 7.940 | 1.28 | 4.255 | 2.39 |
 | A=1 B=1 C=1 | ss | 8.613 | 43% | 8.041 | 1.07 | 4.730 | 1.82 |
@@ -78,8 +78,8 @@ extracted).
 
 | | lowest supply mV | 25 mV lower, the first state that fails |
 |---|---|---|
-| ours | 350 | A=0 B=1 C=1 gives 0.042 V |
-| sky130_fd_sc_hd__maj3_1 (extracted) | 150 | A=0 B=1 C=1 gives 0.105 V |
+| ours | 350 | A=0 B=1 C=1 gives X 0.042 V |
+| sky130_fd_sc_hd__maj3_1 (extracted) | 150 | A=0 B=1 C=1 gives X 0.105 V |
 
 Ours minus the kit cell's: +200 mV (goal for an lp variant: at most +25 mV).
 
@@ -101,7 +101,7 @@ layout like ours, the same arc through the pin map, same input edge.
 | C fall -> X fall | A=0 B=1 | 1076.5 | 430.0 | 2.50 | 1601.6 | 713.8 | 2.24 |
 | B rise -> X rise | A=1 C=0 | 552.2 | 221.4 | 2.49 | 879.4 | 341.3 | 2.58 |
 | B fall -> X fall | A=1 C=0 | 886.2 | 349.3 | 2.54 | 1338.9 | 585.5 | 2.29 |
-| C rise -> X rise | A=1 B=0 | 559.7 | 223.7 | 2.50 | 892.2 | 344.2 | 2.59 |
+| C rise -> X rise | A=1 B=0 | 559.8 | 223.7 | 2.50 | 892.2 | 344.2 | 2.59 |
 | C fall -> X fall | A=1 B=0 | 921.0 | 349.7 | 2.63 | 1386.8 | 583.0 | 2.38 |
 
 ## Timing and energy from the Liberty

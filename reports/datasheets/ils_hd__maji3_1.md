@@ -5,7 +5,8 @@ the build and the simulation results. Nearest kit cell: sky130_fd_sc_hd__maj3_1.
 
 ## Function
 
-`Y = !((A&&B)||(A&&C)||(B&&C))` (declared in cells/cells.tcl)
+`Y = !((A&&B)||(A&&C)||(B&&C))`
+(declared in cells/cells.tcl)
 
 | A | B | C | Y |
 |---|---|---|---|
@@ -77,8 +78,8 @@ extracted).
 
 | | lowest supply mV | 25 mV lower, the first state that fails |
 |---|---|---|
-| ours | 150 | A=0 B=0 C=1 gives 0.104 V |
-| sky130_fd_sc_hd__maj3_1 (extracted) | 150 | A=0 B=1 C=1 gives 0.105 V |
+| ours | 150 | A=0 B=0 C=1 gives Y 0.104 V |
+| sky130_fd_sc_hd__maj3_1 (extracted) | 150 | A=0 B=1 C=1 gives X 0.105 V |
 
 Ours minus the kit cell's: +0 mV.
 
@@ -90,7 +91,7 @@ layout like ours, the same arc through the pin map, same input edge.
 
 | arc | other inputs | tt: 25 C, VDD 1.80 V: ours ps | kit extracted ps | ours/kit | ss: 100 C, VDD 1.60 V: ours ps | kit extracted ps | ours/kit |
 |---|---|---|---|---|---|---|---|
-| A rise -> Y fall | B=0 C=1 | 162.2 | 222.0 | 0.73 | 276.4 | 344.8 | 0.80 |
+| A rise -> Y fall | B=0 C=1 | 162.2 | 222.0 | 0.73 | 276.3 | 344.8 | 0.80 |
 | A fall -> Y rise | B=0 C=1 | 645.7 | 395.7 | 1.63 | 1066.1 | 655.9 | 1.63 |
 | B rise -> Y fall | A=0 C=1 | 157.6 | 222.0 | 0.71 | 267.4 | 344.2 | 0.78 |
 | B fall -> Y rise | A=0 C=1 | 660.8 | 385.4 | 1.71 | 1092.8 | 642.1 | 1.70 |

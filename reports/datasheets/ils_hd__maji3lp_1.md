@@ -78,8 +78,8 @@ extracted).
 
 | | lowest supply mV | 25 mV lower, the first state that fails |
 |---|---|---|
-| ours | 375 | A=0 B=0 C=1 gives 0.076 V |
-| sky130_fd_sc_hd__maj3_1 (extracted) | 150 | A=0 B=1 C=1 gives 0.105 V |
+| ours | 375 | A=0 B=0 C=1 gives Y 0.076 V |
+| sky130_fd_sc_hd__maj3_1 (extracted) | 150 | A=0 B=1 C=1 gives X 0.105 V |
 
 Ours minus the kit cell's: +225 mV (goal for an lp variant: at most +25 mV).
 

@@ -44,21 +44,39 @@ Layout rendered by KLayout (scripts/sim/render.py) with the kit's layer properti
 
 ## Standby leakage per input state
 
-Current out of the supplies (VPWR + VPB) of the extracted R+C cell, kit cell from
-the kit's SPICE netlist at the same input state (pins as above), gmin 1e-15.
+Current out of the supplies (VPWR + VPB) of the extracted R+C cell, gmin 1e-15,
+next to the kit cell at the same input state (pins as above): **kit extracted**, its
+own layout extracted exactly as ours (the like-for-like reference), and kit
+netlist, the kit's SPICE netlist, which has no junction areas (so it reads low at
+ss, 100 C, where junction leakage is a large part). Goal against the kit extracted
+(issue 17): at most 0.5x at tt and 1.0x at ss.
 
-| state | corner | ours pA | VPB share | kit pA | ours/kit |
-|---|---|---|---|---|---|
-| (none) | tt | 0.000 | - | 0.000 | - |
-| **mean** | tt | **0.000** | | **0.000** | **-** |
-| (none) | ss | 0.000 | - | 0.000 | - |
-| **mean** | ss | **0.000** | | **0.000** | **-** |
+| state | corner | ours pA | VPB share | kit extracted pA | ours/kit extracted | kit netlist pA | ours/kit netlist |
+|---|---|---|---|---|---|---|---|
+| (none) | tt | 0.000 | - | 0.000 | -0.04 | 0.000 | - |
+| **mean** | tt | **0.000** | | **0.000** | **-0.04** | **0.000** | **-** |
+| (none) | ss | 0.000 | - | 0.000 | 0.20 | 0.000 | - |
+| **mean** | ss | **0.000** | | **0.000** | **0.20** | **0.000** | **-** |
+
+## DC lowest supply
+
+tt, 25 C, every supply and input at 1 on one node, 25 mV steps, every input state's
+output within 10 % of its rail (scripts/sim/vmin.tcl; ours and the kit cell both
+extracted).
+
+| | lowest supply mV | 25 mV lower, the first state that fails |
+|---|---|---|
+| ours | 25 | - |
+| sky130_fd_sc_hd__conb_1 (extracted) | 25 | - |
+
+Ours minus the kit cell's: +0 mV.
 
 ## Delays (ngspice)
 
 ngspice, extracted R+C, 10 fF load, 100 ps input ramp, 50%-50%, the other inputs
-held at the values given (reports/sim.md).
+held at the values given (reports/sim.md); kit: sky130_fd_sc_hd__conb_1 extracted from its own
+layout like ours, the same arc through the pin map, same input edge.
 
-| arc | other inputs | tt: 25 C, VDD 1.80 V ps | ss: 100 C, VDD 1.60 V ps |
-|---|---|---|---|
+| arc | other inputs | tt: 25 C, VDD 1.80 V: ours ps | kit extracted ps | ours/kit | ss: 100 C, VDD 1.60 V: ours ps | kit extracted ps | ours/kit |
+|---|---|---|---|---|---|---|---|
 (none: a tie cell has no input, hence no arc)

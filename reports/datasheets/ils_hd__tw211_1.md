@@ -5,7 +5,8 @@ the build and the simulation results. Nearest kit cell: sky130_fd_sc_hd__a21o_1.
 
 ## Function
 
-`X = 2*A + B + C >= 1.5` (declared in cells/cells.tcl)
+`X = 2*A + B + C >= 1.5`
+(declared in cells/cells.tcl)
 
 | A | B | C | X |
 |---|---|---|---|
@@ -58,7 +59,7 @@ ss, 100 C, where junction leakage is a large part). Goal against the kit extract
 | A=1 B=0 C=1 | tt | 2.368 | 95% | 1.622 | 1.46 | 1.640 | 1.44 |
 | A=1 B=1 C=0 | tt | 2.368 | 95% | 1.622 | 1.46 | 1.640 | 1.44 |
 | A=1 B=1 C=1 | tt | 2.367 | 95% | 1.619 | 1.46 | 1.640 | 1.44 |
-| **mean** | tt | **1.801** | | **1.476** | **1.22** | **1.506** | **1.20** |
+| **mean** | tt | **1.800** | | **1.476** | **1.22** | **1.506** | **1.20** |
 | A=0 B=0 C=0 | ss | 3.298 | 59% | 6.979 | 0.47 | 3.933 | 0.84 |
 | A=0 B=0 C=1 | ss | 3.312 | 59% | 8.925 | 0.37 | 6.367 | 0.52 |
 | A=0 B=1 C=0 | ss | 4.010 | 49% | 9.136 | 0.44 | 5.706 | 0.70 |
@@ -77,8 +78,8 @@ extracted).
 
 | | lowest supply mV | 25 mV lower, the first state that fails |
 |---|---|---|
-| ours | 150 | A=0 B=1 C=1 gives 0.105 V |
-| sky130_fd_sc_hd__a21o_1 (extracted) | 150 | A=0 B=0 C=1 gives 0.020 V |
+| ours | 150 | A=0 B=1 C=1 gives X 0.105 V |
+| sky130_fd_sc_hd__a21o_1 (extracted) | 150 | A=0 B=0 C=1 gives X 0.020 V |
 
 Ours minus the kit cell's: +0 mV.
 

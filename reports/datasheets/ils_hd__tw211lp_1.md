@@ -58,7 +58,7 @@ ss, 100 C, where junction leakage is a large part). Goal against the kit extract
 | A=1 B=0 C=0 | tt | 1.247 | 91% | 1.622 | 0.77 | 1.640 | 0.76 |
 | A=1 B=0 C=1 | tt | 1.247 | 91% | 1.622 | 0.77 | 1.640 | 0.76 |
 | A=1 B=1 C=0 | tt | 1.247 | 91% | 1.622 | 0.77 | 1.640 | 0.76 |
-| A=1 B=1 C=1 | tt | 1.247 | 91% | 1.620 | 0.77 | 1.640 | 0.76 |
+| A=1 B=1 C=1 | tt | 1.247 | 91% | 1.619 | 0.77 | 1.640 | 0.76 |
 | **mean** | tt | **0.787** | | **1.476** | **0.53** | **1.506** | **0.52** |
 | A=0 B=0 C=0 | ss | 9.788 | 20% | 6.979 | 1.40 | 3.933 | 2.49 |
 | A=0 B=0 C=1 | ss | 12.039 | 17% | 8.925 | 1.35 | 6.367 | 1.89 |
@@ -78,8 +78,8 @@ extracted).
 
 | | lowest supply mV | 25 mV lower, the first state that fails |
 |---|---|---|
-| ours | 350 | A=0 B=1 C=1 gives 0.042 V |
-| sky130_fd_sc_hd__a21o_1 (extracted) | 150 | A=0 B=0 C=1 gives 0.020 V |
+| ours | 350 | A=0 B=1 C=1 gives X 0.042 V |
+| sky130_fd_sc_hd__a21o_1 (extracted) | 150 | A=0 B=0 C=1 gives X 0.020 V |
 
 Ours minus the kit cell's: +200 mV (goal for an lp variant: at most +25 mV).
 
