@@ -17,8 +17,24 @@ for c in "$@"; do
   grep -q '^string GDS_FILE' "$BUILD/mag/$c.mag" && echo "[array] WARNING: $c has GDS_FILE: GDS is not from its .mag"
 done
 WORK=$(mktemp -d /tmp/ils_array.XXXXXX); trap 'rm -rf "$WORK"' EXIT
-rm -f "$BUILD/gds/ils_hd_array.gds"
-ILS_BUILD=$BUILD ILS_CELLS="$*" ils_magic "$CHECKS/array.tcl" "$WORK/log"
-ils_show "$WORK/log" "DRC array" || exit 1
-[ -s "$BUILD/gds/ils_hd_array.gds" ] || { echo "DRC array: FAIL (no GDS written)"; exit 1; }
-[ $MAGIC_RC -eq 0 ] || exit 1
+# ILS_ARRAY_PARTS=N (default 1): the ordered pairs dealt over N Magic runs
+# at once (the array grows as the square of the cells), written to
+# BUILD/gds/ils_hd_array_pK.gds; one part: BUILD/gds/ils_hd_array.gds
+PARTS=${ILS_ARRAY_PARTS:-1}
+rm -f "$BUILD"/gds/ils_hd_array.gds "$BUILD"/gds/ils_hd_array_p*.gds
+rc=0
+for ((k = 0; k < PARTS; k++)); do
+  if [ "$PARTS" -eq 1 ]; then g=$BUILD/gds/ils_hd_array.gds; else g=$BUILD/gds/ils_hd_array_p$k.gds; fi
+  mkdir -p "$WORK/$k"
+  ( ILS_BUILD=$BUILD ILS_CELLS="$*" ILS_PART=$k ILS_PARTS=$PARTS ILS_ARRAY_GDS=$g \
+      ils_magic "$CHECKS/array.tcl" "$WORK/$k/log"; echo $MAGIC_RC >"$WORK/$k/rc" ) &
+done
+wait
+for ((k = 0; k < PARTS; k++)); do
+  if [ "$PARTS" -eq 1 ]; then g=$BUILD/gds/ils_hd_array.gds; else g=$BUILD/gds/ils_hd_array_p$k.gds; fi
+  MAGIC_RC=$(cat "$WORK/$k/rc")
+  ils_show "$WORK/$k/log" "DRC array part $k" || rc=1
+  [ -s "$g" ] || { echo "DRC array: FAIL (no $g written)"; rc=1; }
+  [ "$MAGIC_RC" -eq 0 ] || rc=1
+done
+exit $rc

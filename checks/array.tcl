@@ -6,6 +6,10 @@
 #   pair 0:    tap c tap        for every cell c, in N and X-flip
 #   pair 1..:  tap a b tap      for one ordered pair (a,b) (a==b included),
 #              in all 4 combos of N / X-flip for a and b
+# ILS_PART k of ILS_PARTS (default 0 of 1): only the ordered pairs whose
+# index is k modulo ILS_PARTS, the single cells with part 0, so that parts
+# run at once cover the array between them; written to ILS_ARRAY_GDS
+# (default BUILD/gds/ils_hd_array.gds).
 # Exit 1 on DRC errors, 2 on setup failure.
 source [file join [file dirname [info script]] common.tcl]
 ils_setup
@@ -31,13 +35,20 @@ proc pair_rows {segs y} {
     }
 }
 
-puts "\[array\] [llength $cells] cells: placing ..."
-set segs {}
-foreach c $cells {lappend segs [list [list $c ""]] [list [list $c h]]}
+set part [expr {[info exists env(ILS_PART)] ? $env(ILS_PART) : 0}]
+set parts [expr {[info exists env(ILS_PARTS)] ? $env(ILS_PARTS) : 1}]
+set gds [expr {[info exists env(ILS_ARRAY_GDS)] ? $env(ILS_ARRAY_GDS) : "$env(ILS_BUILD)/gds/ils_hd_array.gds"}]
+puts "\[array\] [llength $cells] cells, part $part of $parts: placing ..."
 set y 0
-pair_rows $segs $y
+if {$part == 0} {
+    set segs {}
+    foreach c $cells {lappend segs [list [list $c ""]] [list [list $c h]]}
+    pair_rows $segs $y
+}
+set i -1
 foreach a $cells {
     foreach b $cells {
+        if {[incr i] % $parts != $part} continue
         set segs {}
         foreach oa {"" h} {foreach ob {"" h} {lappend segs [list [list $a $oa] [list $b $ob]]}}
         incr y [expr {2 * $ils_rowh}]
@@ -46,7 +57,7 @@ foreach a $cells {
 }
 puts "\[array\] [expr {$y / $ils_rowh + 2}] rows; DRC ..."
 set n [ils_drc array]
-file mkdir $env(ILS_BUILD)/gds
-gds write $env(ILS_BUILD)/gds/ils_hd_array.gds
-puts "\[array\] wrote $env(ILS_BUILD)/gds/ils_hd_array.gds"
+file mkdir [file dirname $gds]
+gds write $gds
+puts "\[array\] wrote $gds"
 exit [expr {$n > 0}]

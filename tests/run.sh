@@ -54,8 +54,12 @@ echo "== abutment array (with kit neighbours): Magic drc(full) and the kit KLayo
 # neighbours (npc, implants and wells at a shared edge); o2bb2a_1 and conb_1
 # run their npc to the edge in other y bands than inv_1
 KIT_NEIGHBOURS="sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__xnor3_1 sky130_fd_sc_hd__o2bb2a_1 sky130_fd_sc_hd__conb_1"
-run array_magic_drc checks/array.sh "$BUILD" $CELLS $KIT_NEIGHBOURS
-run array_klayout_drc checks/klayout_drc.sh "$BUILD/gds/ils_hd_array.gds" ils_hd_array
+# the ordered pairs dealt over two Magic runs at once, each part checked by
+# the KLayout deck
+run array_magic_drc env ILS_ARRAY_PARTS=2 checks/array.sh "$BUILD" $CELLS $KIT_NEIGHBOURS
+for part in 0 1; do
+  run "array_klayout_drc_p$part" checks/klayout_drc.sh "$BUILD/gds/ils_hd_array_p$part.gds" ils_hd_array
+done
 run library_gds test -s "$BUILD/gds/ils_hd.gds"
 
 echo "== diffusion breaks: ilsynth against the exhaustive minimum"
