@@ -411,7 +411,9 @@ proc sim_run {corner cis jobs leaks work name {sessions 1}} {
     set sh ""
     foreach r $runs {
         set dir [dict get [lindex $r 0] dir]
-        append sh "(ngspice -b '$dir/session.spice' > '$dir/session.log' 2>&1; echo \$? > '$dir/session.rc') &\n"
+        # stderr apart: ngspice's model warnings interleaved with stdout
+        # split its printed values ("lb68#branch" for "vlb68#branch")
+        append sh "(ngspice -b '$dir/session.spice' > '$dir/session.log' 2> '$dir/session.err'; echo \$? > '$dir/session.rc') &\n"
     }
     append sh "wait\n"
     # a session's outcome is in its rc file and log, read below
@@ -440,6 +442,14 @@ proc sim_collect {corner cis jobs leaks s} {
     if {![file exists $log]} { error "cells [dict keys $cis]: ngspice left no log in [dict get $s dir]" }
     set f [open $log]; set out [read $f]; close $f
     set lines [split $out \n]
+    # the values from stdout; errors and model checks from both streams
+    set errfile [file join [dict get $s dir] session.err]
+    set alllines $lines
+    if {[file exists $errfile]} {
+        set f [open $errfile]; set errout [read $f]; close $f
+        set alllines [concat $lines [split $errout \n]]
+        append out \n $errout
+    }
     set vals [dict create]
     foreach line $lines {
         if {[regexp {^([a-z][a-z0-9#]*)\s+=\s+([-+0-9.eE]+)} $line -> k v]} { dict set vals $k $v }
@@ -467,7 +477,7 @@ proc sim_collect {corner cis jobs leaks s} {
     # devices the kit's models reject (BSIM4 parameter check): cell -> why
     set invalid [dict create]
     set inst ""
-    foreach line $lines {
+    foreach line $alllines {
         if {[regexp {Checking parameters for BSIM \S+ model (\S+):(\S+)} $line -> inst model]} continue
         if {$inst ne "" && [regexp {^Fatal: (.*)$} $line -> why]} {
             set path [split $inst .]
@@ -495,10 +505,10 @@ proc sim_collect {corner cis jobs leaks s} {
             # a failure not explained by a rejected model: name cell and arc
             set first ""; set who ""
             set k 0
-            foreach line $lines {
+            foreach line $alllines {
                 if {[regexp {[Ee]rror|[Ff]atal|aborted|singular|[Tt]imestep too small|[Uu]nable} $line]} {
                     if {$first eq ""} { set first [string trim $line] }
-                    foreach l [lrange $lines [expr {max(0, $k - 3)}] $k] {
+                    foreach l [lrange $alllines [expr {max(0, $k - 3)}] $k] {
                         set who [sim_blame $l $jobs $leaks]
                         if {$who ne "" && [string match "cell $c *" $who]} break
                         set who ""
