@@ -12,7 +12,16 @@ and then checks that layout.
     make release VERSION=x.y   # tags vx.y only if make test passes and reports/unmet.md has no row
 
 `.ci/run` does a clean `make test`. On 2 cores (`taskset -c 0,1 bash .ci/run`)
-it takes **about 8 to 18 minutes** (434 s on a clean clone on 2026-12-16 after the placement rework, 96 checks; earlier 645 s and 1037 s with 90 checks). That covers the build, the DRC, LVS and abutment checks, simulation at two corners, LEF and Liberty at three corners, the routed block and its sign-off, originality and the fault campaign.
+it takes **about 45 to 50 minutes** for the 25-cell library (measured in
+parts on 2026-12-16: a clean run on cores 0 and 1 reached the simulation
+after 18.5 minutes and, in an earlier run with the array in one Magic run,
+the blocks after 34 minutes; the session ended before a full run on the
+final commit finished, so the figure is the sum of the measured parts plus
+the blocks, 5 to 8 minutes, and the fault campaign, about 3). That covers the build, the DRC, LVS and abutment checks, simulation at two corners, LEF and Liberty at three corners, the two routed blocks and their sign-off, the kit networks, originality and the fault campaign. The
+largest parts on 2 cores: the build (about 6 minutes, maj5_1 and fa_1
+the longest cells), the Liberty at three corners (about 10), the
+simulation of both corners (8), the abutment array (4, in two Magic runs)
+and the blocks.
 
 To build one cell:
 
