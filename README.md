@@ -12,16 +12,17 @@ and then checks that layout.
     make release VERSION=x.y   # tags vx.y only if make test passes and reports/unmet.md has no row
 
 `.ci/run` does a clean `make test`. On 2 cores (`taskset -c 0,1 bash .ci/run`)
-it takes **about 45 to 50 minutes** for the 25-cell library (measured in
-parts on 2026-12-16: a clean run on cores 0 and 1 reached the simulation
-after 18.5 minutes and, in an earlier run with the array in one Magic run,
-the blocks after 34 minutes; the session ended before a full run on the
-final commit finished, so the figure is the sum of the measured parts plus
-the blocks, 5 to 8 minutes, and the fault campaign, about 3). That covers the build, the DRC, LVS and abutment checks, simulation at two corners, LEF and Liberty at three corners, the two routed blocks and their sign-off, the kit networks, originality and the fault campaign. The
-largest parts on 2 cores: the build (about 6 minutes, maj5_1 and fa_1
+it takes **about 50 to 58 minutes** for the 25-cell library, close to
+CI's 60 (measured in parts on 2026-12-16: a clean run on cores 0 and 1
+reached the simulation after 18.5 minutes, the two corners' simulation took
+8 to 13 minutes, the Liberty about 10; the session ended before a full run
+on the final commit finished; the blocks take 5 to 8 minutes and the fault
+campaign about 3). The next session should cut it (see reports/unmet.md's
+ci_time and the notes on issue 12). That covers the build, the DRC, LVS and abutment checks, simulation at two corners, LEF and Liberty at three corners, the two routed blocks and their sign-off, the kit networks, originality and the fault campaign. The
+largest parts on 2 cores: the build (about 7 minutes, maj5_1 and fa_1
 the longest cells), the Liberty at three corners (about 10), the
-simulation of both corners (8), the abutment array (4, in two Magic runs)
-and the blocks.
+simulation of both corners (8 to 13), the abutment array (4, in two Magic
+runs) and the blocks.
 
 To build one cell:
 
