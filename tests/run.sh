@@ -31,17 +31,27 @@ run unit_met1 tclsh tests/unit/test_met1.tcl
 run unit_widen tclsh tests/unit/test_widen.tcl
 
 echo "== per cell: Magic drc(full) between taps, extraction, netgen LVS"
+# every cell's three tool runs, cells dealt over the cores (each run has its
+# own work folder and writes only its cell's files); reported in order after
+cell_drc_lvs() {
+  local c=$1
+  checks/drc_tapped.sh "$BUILD" "$c" >"$OUT/drc_$c.log" 2>&1; echo $? >"$OUT/drc_$c.rc"
+  { checks/extract.sh "$BUILD" "$c" &&
+    checks/lvs.sh "$BUILD/lvs/$c.ext.spice" "$BUILD/netlist/$c.spice" "$c" "$BUILD/lvs/$c.lvs"; } >"$OUT/lvs_$c.log" 2>&1
+  echo $? >"$OUT/lvs_$c.rc"
+}
+export -f cell_drc_lvs; export BUILD OUT
+printf '%s\n' $CELLS | xargs -P "$(nproc)" -I{} bash -c 'cell_drc_lvs "$1"' _ {}
 total=$(echo $CELLS | wc -w); i=0
 for c in $CELLS; do
   i=$((i+1))
-  if checks/drc_tapped.sh "$BUILD" "$c" >"$OUT/drc_$c.log" 2>&1; then
+  if [ "$(cat "$OUT/drc_$c.rc" 2>/dev/null)" = 0 ]; then
     ok "[$i/$total] $c drc $(grep -m1 '^DRC' "$OUT/drc_$c.log")"; printf '%s\tdrc\t0 errors\n' "$c" >>"$RESULTS"
   else
     bad "[$i/$total] $c drc $(grep -m1 '^DRC' "$OUT/drc_$c.log")"; cat "$OUT/drc_$c.log"
     printf '%s\tdrc\tFAIL\n' "$c" >>"$RESULTS"
   fi
-  if checks/extract.sh "$BUILD" "$c" >"$OUT/lvs_$c.log" 2>&1 &&
-     checks/lvs.sh "$BUILD/lvs/$c.ext.spice" "$BUILD/netlist/$c.spice" "$c" "$BUILD/lvs/$c.lvs" >>"$OUT/lvs_$c.log" 2>&1; then
+  if [ "$(cat "$OUT/lvs_$c.rc" 2>/dev/null)" = 0 ]; then
     ok "[$i/$total] $c lvs $(grep -m1 '^LVS' "$OUT/lvs_$c.log")"; printf '%s\tlvs\tmatch uniquely\n' "$c" >>"$RESULTS"
   else
     bad "[$i/$total] $c lvs $(grep -m1 -E '^LVS|FAIL' "$OUT/lvs_$c.log")"; tail -20 "$OUT/lvs_$c.log"

@@ -143,3 +143,24 @@ proc ils_kit_counterpart {cell fn} {
 proc ils_kit_spice {} {
     file join [ils_pdk] sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice
 }
+
+# the options the benches share after their positional arguments:
+# ?--manifest F? ?--out DIR? ?--kit-rc DIR? CELL...; returns {manifest out
+# kitrc cells} with OUT and KITRC normalised and OUT made; a wrong option or
+# no cell calls the bench's own usage
+proc ils_bench_args {build argv} {
+    set manifest ""; set out [file join $build sim]; set kitrc [file join $build kit rc]; set cells {}
+    while {[llength $argv]} {
+        set argv [lassign $argv a]
+        switch -- $a {
+            --manifest { set argv [lassign $argv manifest] }
+            --out      { set argv [lassign $argv out] }
+            --kit-rc   { set argv [lassign $argv kitrc] }
+            default    { if {[string match -* $a]} usage; lappend cells $a }
+        }
+    }
+    if {![llength $cells]} usage
+    set out [file normalize $out]
+    file mkdir $out
+    list $manifest $out [file normalize $kitrc] $cells
+}

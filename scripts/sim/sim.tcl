@@ -51,22 +51,9 @@ proc usage {} {
 if {[llength $argv] < 3} usage
 set argv [lassign $argv build corner]
 if {![dict exists $corners $corner]} { puts stderr "unknown corner $corner"; exit 2 }
-set manifest ""; set out [file join $build sim]; set kitrc [file join $build kit rc]; set cells {}
-while {[llength $argv]} {
-    set argv [lassign $argv a]
-    switch -- $a {
-        --manifest { set argv [lassign $argv manifest] }
-        --out      { set argv [lassign $argv out] }
-        --kit-rc   { set argv [lassign $argv kitrc] }
-        default    { if {[string match -* $a]} usage; lappend cells $a }
-    }
-}
-if {![llength $cells]} usage
+lassign [ils_bench_args $build $argv] manifest out kitrc cells
 ils_load_manifest $manifest
 set build [file normalize $build]
-set out [file normalize $out]
-set kitrc [file normalize $kitrc]
-file mkdir $out
 set temp [dict get $corners $corner temp]
 set vdd  [dict get $corners $corner vdd]
 set half [expr {$vdd / 2.0}]
@@ -304,6 +291,25 @@ proc tflush {} {
     set ::clines {}; set ::cmeas {}; set ::carcs 0
 }
 set pw "pwl(0 0 ${t1}n 0 [expr {$t1+$tr}]n $vdd ${t2}n $vdd [expr {$t2+$tr}]n 0)"
+# one arc on the bench, ours or a kit cell's: the input's pulse, the
+# instance line INST, a load on every output, and four measures: both
+# delays (edge 1: the input rises, the output goes to Y1; edge 2: back) and
+# the output after each edge
+proc bench_arc {id inst outs pin outp y1} {
+    tline "v${id}_in [node $id $pin] 0 $::pw"
+    tline $inst
+    foreach o $outs { tline "c${id}_[string tolower $o] [node $id $o] 0 $::cload" }
+    set in [node $id $pin]; set o [node $id $outp]
+    set e1 [expr {$y1 ? "rise" : "fall"}]; set e2 [expr {$y1 ? "fall" : "rise"}]
+    tmeas "meas tran ${id}_d1 trig v($in) val=$::half rise=1 targ v($o) val=$::half $e1=1"
+    tmeas "meas tran ${id}_d2 trig v($in) val=$::half fall=1 targ v($o) val=$::half $e2=1"
+    tmeas "meas tran ${id}_v1 find v($o) at=[expr {$::t2 - 0.1}]n"
+    tmeas "meas tran ${id}_v2 find v($o) at=[expr {$::tstop - 0.1}]n"
+    # one line per value: a failed measurement leaves its vector
+    # undefined, and echo would drop the whole line
+    foreach q {d1 d2 v1 v2} { tmeas "echo ARC $id $q \$&${id}_$q" }
+    tarc
+}
 set tin1 [expr {$t1 + $tr/2}]; set tin2 [expr {$t2 + $tr/2}]
 foreach cell $cells {
     set fn [cell_function $cell]
@@ -321,22 +327,8 @@ foreach cell $cells {
             } elseif {$p in $outs} { lappend nodes [node $id $p]
             } else { lappend nodes [expr {[dict get $a side $p] ? "tdd" : "0"}] }
         }
-        tline "v${id}_in [node $id $pin] 0 $pw"
-        tline "x$id [join $nodes] $cell"
+        bench_arc $id "x$id [join $nodes] $cell" $outs $pin $outp [dict get $a y1]
         dict set instcell x$id [list $cell $cell rc]
-        foreach o $outs { tline "c${id}_[string tolower $o] [node $id $o] 0 $cload" }
-        set in [node $id $pin]; set o [node $id $outp]
-        set y1 [dict get $a y1]
-        # edge 1: input rises, output goes to y1; edge 2: back to y0
-        set e1 [expr {$y1 ? "rise" : "fall"}]; set e2 [expr {$y1 ? "fall" : "rise"}]
-        tmeas "meas tran ${id}_d1 trig v($in) val=$half rise=1 targ v($o) val=$half $e1=1"
-        tmeas "meas tran ${id}_d2 trig v($in) val=$half fall=1 targ v($o) val=$half $e2=1"
-        tmeas "meas tran ${id}_v1 find v($o) at=[expr {$t2 - 0.1}]n"
-        tmeas "meas tran ${id}_v2 find v($o) at=[expr {$tstop - 0.1}]n"
-        # one line per value: a failed measurement leaves its vector
-        # undefined, and echo would drop the whole line
-        foreach q {d1 d2 v1 v2} { tmeas "echo ARC $id $q \$&${id}_$q" }
-        tarc
         lassign [dict get $info $cell kit] kit kitsub map inv
         dict set plan arc $id [dict merge $a [dict create cell $cell kitsub $kitsub \
             kitkey [expr {$kitsub eq "" ? "" : [kit_arc_key $a $map]}]]]
@@ -366,19 +358,9 @@ foreach cell $cells {
             } elseif {$p eq $pin || $p in $outs} { lappend nodes [node $id $p]
             } else { lappend nodes [expr {[dict get $a side $p] ? "tdd" : "0"}] }
         }
-        tline "v${id}_in [node $id $pin] 0 $pw"
-        tline "x$id [join $nodes] ${kitsub}__x"
-        dict set instcell x$id [list $cell $kitsub kitx]
-        foreach o $outs { tline "c${id}_[string tolower $o] [node $id $o] 0 $cload" }
-        set in [node $id $pin]; set o [node $id $outp]
         set y0 [expr {[dict get $a y0] ^ $inv}]; set y1 [expr {[dict get $a y1] ^ $inv}]
-        set e1 [expr {$y1 ? "rise" : "fall"}]; set e2 [expr {$y1 ? "fall" : "rise"}]
-        tmeas "meas tran ${id}_d1 trig v($in) val=$half rise=1 targ v($o) val=$half $e1=1"
-        tmeas "meas tran ${id}_d2 trig v($in) val=$half fall=1 targ v($o) val=$half $e2=1"
-        tmeas "meas tran ${id}_v1 find v($o) at=[expr {$t2 - 0.1}]n"
-        tmeas "meas tran ${id}_v2 find v($o) at=[expr {$tstop - 0.1}]n"
-        foreach q {d1 d2 v1 v2} { tmeas "echo ARC $id $q \$&${id}_$q" }
-        tarc
+        bench_arc $id "x$id [join $nodes] ${kitsub}__x" $outs $pin $outp $y1
+        dict set instcell x$id [list $cell $kitsub kitx]
         set key [kit_arc_key $a $map]
         dict set plan kitarc $id [dict create cell $kitsub pin [dict get $map $pin] key $key \
             side [dict get [kit_side $a $map] side] out [dict get $map $outp] y0 $y0 y1 $y1]
@@ -460,12 +442,11 @@ dict for {id p} [dict get $plan static] {
     dict set res static $id [dict merge $p [dict create y [lindex $ys 0] ys $ys total $total \
         vpb [expr {-$ipb}] vpwr [expr {-$ipwr}] ignd $ignd inb $inb]]
 }
-set narc 0; set narcok 0
-dict for {id a} [dict get $plan arc] {
-    incr narc
-    set nf [llength $fails]
-    set cell [dict get $a cell]
-    set lbl "$cell [dict get $a pin]->[dict get $a out] ([ils_state_label [dict get $a side]])"
+# an arc's measured values (bench_arc's four) merged into its plan A; a
+# failure is added to the list FAILSVAR names when the output does not flip
+# or a delay is missing
+proc arc_outcome {id a lbl arcval failsvar} {
+    upvar 1 $failsvar fails
     foreach q {d1 d2 v1 v2} {
         set $q [expr {[dict exists $arcval $id $q] ? [dict get $arcval $id $q] : ""}]
     }
@@ -475,25 +456,24 @@ dict for {id a} [dict get $plan arc] {
     if {$d1 eq "" || $d2 eq "" || $d1 <= 0 || $d2 <= 0} {
         lappend fails "$lbl: no delay measured ($d1 / $d2)"
     }
+    dict merge $a [dict create d1 $d1 d2 $d2 v1 $v1 v2 $v2]
+}
+set narc 0; set narcok 0
+dict for {id a} [dict get $plan arc] {
+    incr narc
+    set nf [llength $fails]
+    set cell [dict get $a cell]
+    set lbl "$cell [dict get $a pin]->[dict get $a out] ([ils_state_label [dict get $a side]])"
+    dict set res arc $id [arc_outcome $id $a $lbl $arcval fails]
     if {[llength $fails] == $nf} { incr narcok }
-    dict set res arc $id [dict merge $a [dict create d1 $d1 d2 $d2 v1 $v1 v2 $v2]]
 }
 set nkarc 0; set nkarcok 0
 dict for {id a} [expr {[dict exists $plan kitarc] ? [dict get $plan kitarc] : {}}] {
     incr nkarc
     set nf [llength $fails]
     set lbl "[dict get $a cell] (kitx) [dict get $a pin] ([ils_state_label [dict get $a side]])"
-    foreach q {d1 d2 v1 v2} {
-        set $q [expr {[dict exists $arcval $id $q] ? [dict get $arcval $id $q] : ""}]
-    }
-    if {![level_ok $v1 [dict get $a y1]] || ![level_ok $v2 [dict get $a y0]]} {
-        lappend fails "$lbl: output does not flip ([dict get $a out] = [expr {$v1 eq "" ? "?" : [format %.3f $v1]}] V, [expr {$v2 eq "" ? "?" : [format %.3f $v2]}] V; want [dict get $a y1] then [dict get $a y0])"
-    }
-    if {$d1 eq "" || $d2 eq "" || $d1 <= 0 || $d2 <= 0} {
-        lappend fails "$lbl: no delay measured ($d1 / $d2)"
-    }
+    dict set res kitarc $id [arc_outcome $id $a $lbl $arcval fails]
     if {[llength $fails] == $nf} { incr nkarcok }
-    dict set res kitarc $id [dict merge $a [dict create d1 $d1 d2 $d2 v1 $v1 v2 $v2]]
 }
 # every arc of ours has its kit arc
 dict for {id a} [dict get $plan arc] {

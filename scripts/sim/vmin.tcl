@@ -27,20 +27,9 @@ proc usage {} {
 }
 if {[llength $argv] < 2} usage
 set argv [lassign $argv build]
-set manifest ""; set out [file join $build sim]; set kitrc [file join $build kit rc]; set cells {}
-while {[llength $argv]} {
-    set argv [lassign $argv a]
-    switch -- $a {
-        --manifest { set argv [lassign $argv manifest] }
-        --out      { set argv [lassign $argv out] }
-        --kit-rc   { set argv [lassign $argv kitrc] }
-        default    { if {[string match -* $a]} usage; lappend cells $a }
-    }
-}
-if {![llength $cells]} usage
+lassign [ils_bench_args $build $argv] manifest out kitrc cells
 ils_load_manifest $manifest
-set build [file normalize $build]; set out [file normalize $out]; set kitrc [file normalize $kitrc]
-file mkdir $out
+set build [file normalize $build]
 set temp 25; set vnom 1.80; set step 0.025
 # grid in mV, so that every point is exact: 1800, 1775, ..., 25
 set grid {}
