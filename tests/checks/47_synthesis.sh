@@ -1,0 +1,17 @@
+# Synthesis with ils_hd (issue 16), sourced by tests/run.sh (run/ok/bad,
+# $BUILD $OUT).  scripts/synthesis.tcl maps tests/cases/synthesis/*.v with
+# Yosys and ABC to the kit alone and to the kit plus ils_hd at every corner
+# of lib/, and writes reports/synthesis.md.  It fails on any tool error, on
+# a mapping that differs from its RTL in any input state (Icarus, every
+# state), on a Liberty area that is not ABC's, and when its control (a copy
+# of a mapping with one of our cells' outputs inverted) is not caught.
+# Its tool-free procs (corner pairing, Liberty and netlist parsing, the
+# testbench and the damaged copy) are checked first.
+synthesis_procs() {
+  tclsh <<'TCL'
+source scripts/synthesis_lib.tcl
+puts "synthesis procs: [synth_selftest] cases pass"
+TCL
+}
+run synthesis_procs synthesis_procs
+run synthesis tclsh scripts/synthesis.tcl --out "$BUILD/synthesis"
