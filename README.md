@@ -745,3 +745,23 @@ The library holds 25 cells: release 1's nine, and
 - `make test`: 113 passed, 0 failed, 587 s on 8 shared cores (2026-12-16;
   1348 s when the machine was loaded by other sessions); the routed block
   runs in 64 to 515 s of it.
+
+## Synthesis with ils_hd (issue 16)
+`make synthesis` (`scripts/synthesis.tcl`, in `make test` as
+`tests/checks/47_synthesis.sh`) maps six small threshold-logic designs
+(`tests/cases/synthesis/*.v`: a 5-input voter, a weighted 3-of-5 vote, a
+2-of-4 detector, a 4-input thermometer, a 4-bit adder, a 4-bit TMR voter)
+with Yosys (`synth -flatten`, `abc -liberty`) twice: to the kit's hd
+Liberty alone and to the kit plus ils_hd, with four ABC scripts (Yosys's
+default `&nf`, `map`, `map -a`, `&deepsyn` then `&nf -a`), both without
+ORFS sky130hd's `DONT_USE_CELLS`; nothing steers ABC towards our cells.
+Its corners are the `lib/ils_hd__*.lib` files present, each paired with
+the kit Liberty of the same name or, where the kit has none, the one of
+the nearest supply: the kit has nothing below 1.28 V, so a 0.60 V corner
+is mapped beside `ss_n40C_1v28`. Every mapped netlist is simulated by
+Icarus against its RTL in every input state (kit models and
+`lib/ils_hd.v`), and a copy with one of our cells' outputs inverted must
+fail. `reports/synthesis.md` has the cells ABC picks, area, Liberty
+leakage and ABC's delay against kit-only, per design, script and corner,
+and why ABC picks or leaves each cell (area ties, multi-output cells,
+which mappers match a whole threshold function).
