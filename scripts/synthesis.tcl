@@ -342,6 +342,15 @@ set kit_tt [file join $kitlibdir sky130_fd_sc_hd__tt_025C_1v80.lib]
 set kit_tt_text [ils_read $kit_tt]
 set kit_tt_cells [lib_cells $kit_tt]
 set ilscorner0 [lindex $corners 0]
+# the kit networks of the cells no kit cell matches (issue 14): cell -> {sites cells}
+set kitnet [dict create]
+set ktsv [file join $root reports kitnet.tsv]
+if {[file readable $ktsv]} {
+    foreach line [lrange [split [ils_read $ktsv] \n] 1 end] {
+        set f [split $line \t]
+        if {[llength $f] > 4} { dict set kitnet [lindex $f 0] [list [lindex $f 4] [join [lindex $f 2] " + "]] }
+    }
+}
 set ils0 [lib_cells $ilslib($ilscorner0)]
 
 set r "# Synthesis with ils_hd beside the kit (issue 16)\n\n"
@@ -432,7 +441,8 @@ foreach c $corners {
 # the cells of ours: how often picked, against the kit cell of the same function
 append r "\n## ils_hd cells: how often ABC picked each\n\n"
 append r "Instances over every design and script (ils mappings only). Nearest kit cell: the manifest's (`cells/cells.tcl`); "
-append r "same function: its tt Liberty function equals ours (pins mapped as `scripts/sim/kitmap.tcl`). "
+append r "same function: its tt Liberty function equals ours (pins mapped as `scripts/sim/kitmap.tcl`); where none does, "
+append r "the smallest kit network of the function (`reports/kitnet.tsv`, issue 14). "
 append r "Areas and leakage from `ils_hd__$ilscorner0.lib` and `sky130_fd_sc_hd__tt_025C_1v80.lib`.\n\n"
 append r "| cell | outputs | sites | leakage pW | nearest kit cell | same function | kit sites | kit leakage pW | [join [lmap c $corners {string cat "picked at $c"}] { | }] |\n"
 append r "|---|---|---|---|---|---|---|---|[string repeat ---| [llength $corners]]\n"
@@ -443,7 +453,14 @@ foreach cell [lsort [dict keys $ils0]] {
     set same [expr {[kitnet_has_counterpart $kit_tt_text $::kit_pinmap $cell $fn] ? "yes" : "no"}]
     set kd [dict get $kit_tt_cells $kit]
     append r "| `$cell` | [dict get $ils0 $cell outputs] | [sites [dict get $ils0 $cell area]] | [fmt [expr {[dict get $ils0 $cell leakage] * 1000}] 2] "
-    append r "| [dict get $fn kit] | $same | [sites [dict get $kd area]] | [fmt [expr {[dict get $kd leakage] * 1000}] 2] | "
+    if {$same eq "yes"} {
+        append r "| [dict get $fn kit] | yes | [sites [dict get $kd area]] | [fmt [expr {[dict get $kd leakage] * 1000}] 2] | "
+    } else {
+        # no kit cell of its function: its kit network (reports/kitnet.tsv)
+        set base [expr {[dict exists $fn base] ? [dict get $fn base] : $cell}]
+        set net [expr {[dict exists $kitnet $base] ? [dict get $kitnet $base] : ""}]
+        append r "| [expr {$net eq "" ? "-" : "network [lindex $net 1]"}] | no | [expr {$net eq "" ? "-" : [lindex $net 0]}] | - | "
+    }
     append r [join [lmap c $corners {expr {[dict exists $picks "$c $cell"] ? [dict get $picks "$c $cell"] : 0}}] " | "]
     append r " |\n"
 }

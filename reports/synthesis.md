@@ -21,9 +21,9 @@ Every `lib/ils_hd__*.lib` is a corner. Each is paired with the kit Liberty of th
 
 | ils_hd Liberty | kit Liberty | pairing | Yosys run (s) |
 |---|---|---|---|
-| `ils_hd__tt_025C_1v80.lib` | `sky130_fd_sc_hd__tt_025C_1v80.lib` | same corner | 12.0 |
-| `ils_hd__ff_n40C_1v95.lib` | `sky130_fd_sc_hd__ff_n40C_1v95.lib` | same corner | 12.0 |
-| `ils_hd__ss_100C_1v60.lib` | `sky130_fd_sc_hd__ss_100C_1v60.lib` | same corner | 6.8 |
+| `ils_hd__tt_025C_1v80.lib` | `sky130_fd_sc_hd__tt_025C_1v80.lib` | same corner | 17.0 |
+| `ils_hd__ff_n40C_1v95.lib` | `sky130_fd_sc_hd__ff_n40C_1v95.lib` | same corner | 17.0 |
+| `ils_hd__ss_100C_1v60.lib` | `sky130_fd_sc_hd__ss_100C_1v60.lib` | same corner | 8.4 |
 
 ## ABC scripts
 
@@ -154,7 +154,7 @@ Kit-only cells, per design and script: `add4` nf: maj3_1 x4, xnor2_1 x8; map: a2
 
 ## ils_hd cells: how often ABC picked each
 
-Instances over every design and script (ils mappings only). Nearest kit cell: the manifest's (`cells/cells.tcl`); same function: its tt Liberty function equals ours (pins mapped as `scripts/sim/kitmap.tcl`). Areas and leakage from `ils_hd__tt_025C_1v80.lib` and `sky130_fd_sc_hd__tt_025C_1v80.lib`.
+Instances over every design and script (ils mappings only). Nearest kit cell: the manifest's (`cells/cells.tcl`); same function: its tt Liberty function equals ours (pins mapped as `scripts/sim/kitmap.tcl`); where none does, the smallest kit network of the function (`reports/kitnet.tsv`, issue 14). Areas and leakage from `ils_hd__tt_025C_1v80.lib` and `sky130_fd_sc_hd__tt_025C_1v80.lib`.
 
 | cell | outputs | sites | leakage pW | nearest kit cell | same function | kit sites | kit leakage pW | picked at tt_025C_1v80 | picked at ff_n40C_1v95 | picked at ss_100C_1v60 |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -170,14 +170,14 @@ Instances over every design and script (ils mappings only). Nearest kit cell: th
 | `ils_hd__maj3_2` | 1 | 10 | 7.59 | maj3_2 | yes | 9 | 3.18 | 0 | 0 | 0 |
 | `ils_hd__maj3_4` | 1 | 12 | 10.48 | maj3_4 | yes | 11 | 3.77 | 0 | 0 | 0 |
 | `ils_hd__maj3lp_1` | 1 | 15 | 2.79 | maj3_1 | yes | 8 | 2.09 | 0 | 0 | 0 |
-| `ils_hd__maj5_1` | 1 | 23 | 7.19 | maj3_1 | no | 8 | 2.09 | 2 | 2 | 3 |
+| `ils_hd__maj5_1` | 1 | 23 | 7.19 | network a222oi_1 + nor2_1 + nor2_1 + o22a_1 | no | 21 | - | 2 | 2 | 3 |
 | `ils_hd__maji3_1` | 1 | 7 | 4.66 | maj3_1 | yes | 8 | 2.09 | 5 | 5 | 5 |
 | `ils_hd__maji3_2` | 1 | 12 | 9.61 | maj3_2 | yes | 9 | 3.18 | 0 | 0 | 0 |
 | `ils_hd__maji3lp_1` | 1 | 13 | 2.60 | maj3_1 | yes | 8 | 2.09 | 0 | 0 | 0 |
-| `ils_hd__th2of4_1` | 1 | 15 | 4.66 | maj3_1 | no | 8 | 2.09 | 3 | 3 | 3 |
-| `ils_hd__th2of4lp_1` | 1 | 20 | 2.23 | maj3_1 | no | 8 | 2.09 | 0 | 0 | 0 |
-| `ils_hd__th3of4_1` | 1 | 17 | 6.08 | maj3_1 | no | 8 | 2.09 | 1 | 1 | 1 |
-| `ils_hd__th3of4lp_1` | 1 | 20 | 2.49 | maj3_1 | no | 8 | 2.09 | 0 | 0 | 0 |
+| `ils_hd__th2of4_1` | 1 | 15 | 4.66 | network a211oi_1 + a211oi_1 + nor2_1 | no | 15 | - | 3 | 3 | 3 |
+| `ils_hd__th2of4lp_1` | 1 | 20 | 2.23 | network a211oi_1 + a211oi_1 + nor2_1 | no | 15 | - | 0 | 0 | 0 |
+| `ils_hd__th3of4_1` | 1 | 17 | 6.08 | network nand2_1 + o211ai_1 + o211ai_1 | no | 15 | - | 1 | 1 | 1 |
+| `ils_hd__th3of4lp_1` | 1 | 20 | 2.49 | network nand2_1 + o211ai_1 + o211ai_1 | no | 15 | - | 0 | 0 | 0 |
 | `ils_hd__tiehi_1` | 1 | 3 | 0.00 | conb_1 | yes | 3 | 3.24 | 0 | 0 | 0 |
 | `ils_hd__tielo_1` | 1 | 3 | 0.00 | conb_1 | yes | 3 | 3.24 | 0 | 0 | 0 |
 | `ils_hd__tw211_1` | 1 | 6 | 3.24 | a21o_1 | yes | 6 | 5.90 | 0 | 0 | 0 |
@@ -186,7 +186,7 @@ Instances over every design and script (ils mappings only). Nearest kit cell: th
 
 ## Equivalence
 
-One Icarus run (0.5 s): per design a testbench (`build/synthesis/sim/tb_*.v`) drives every input state into the RTL and every mapping (kit cells: the kit's functional models, `-DFUNCTIONAL -DUNIT_DELAY=#1`; ours: `lib/ils_hd.v`) and counts the states where an output differs, x included. 144 of 144 mappings equal their RTL in all 112896 input states simulated. The control, a copy with one of our cells wrong: add4__tt_025C_1v80__ils__nf with its first ils_hd__maji3_1's Y inverted: 512 of 512 input states differ (must be > 0).
+One Icarus run (0.4 s): per design a testbench (`build/synthesis/sim/tb_*.v`) drives every input state into the RTL and every mapping (kit cells: the kit's functional models, `-DFUNCTIONAL -DUNIT_DELAY=#1`; ours: `lib/ils_hd.v`) and counts the states where an output differs, x included. 144 of 144 mappings equal their RTL in all 112896 input states simulated. The control, a copy with one of our cells wrong: add4__tt_025C_1v80__ils__nf with its first ils_hd__maji3_1's Y inverted: 512 of 512 input states differ (must be > 0).
 
 ## Why ABC picks what it picks
 
@@ -200,4 +200,4 @@ One Icarus run (0.5 s): per design a testbench (`build/synthesis/sim/tb_*.v`) dr
 
 ## Time
 
-3 Yosys runs, 2 at once: tt_025C_1v80 12.0 s, ff_n40C_1v95 12.0 s, ss_100C_1v60 6.8 s; Icarus 0.5 s; the whole script 24.2 s.
+3 Yosys runs, 2 at once: tt_025C_1v80 17.0 s, ff_n40C_1v95 17.0 s, ss_100C_1v60 8.4 s; Icarus 0.4 s; the whole script 32.1 s.
