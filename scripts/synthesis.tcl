@@ -181,25 +181,39 @@ foreach c $corners {
 }
 # ABC hangs where TMPDIR is long (shared/notes/toolchain.md)
 set ::env(TMPDIR) /tmp
+# a queue: JOBS Yosys runs at once, the next corner started as one ends
 set pending $corners
+set running 0
 set yosys_s [dict create]
-while {[llength $pending]} {
-    set batch [lrange $pending 0 [expr {$jobs - 1}]]
-    set pending [lrange $pending $jobs end]
-    set pipes {}
-    foreach c $batch {
-        set t0($c) [clock milliseconds]
-        lappend pipes $c [open "|yosys -q -l [file join $out $c yosys.log] -s [file join $out $c synth.ys] 2>@1" r]
-    }
-    foreach {c p} $pipes {
-        set text [read $p]
-        if {[catch {close $p} msg]} {
-            fail "yosys at $c: [lindex [split [string trim "$text\n$msg"] \n] end] (see [rel [file join $out $c yosys.log]])"
-        }
-        dict set yosys_s $c [expr {([clock milliseconds] - $t0($c)) / 1000.0}]
-    }
+set yosys_fail ""
+proc yosys_start {} {
+    global pending running out t0
+    set c [lindex $pending 0]
+    set pending [lrange $pending 1 end]
+    set t0($c) [clock milliseconds]
+    set p [open "|yosys -q -l [file join $out $c yosys.log] -s [file join $out $c synth.ys] 2>@1" r]
+    fconfigure $p -blocking 0
+    fileevent $p readable [list yosys_output $c $p]
+    incr running
 }
+proc yosys_output {c p} {
+    global running yosys_s yosys_fail t0 out
+    append ::yosys_text($c) [read $p]
+    if {![eof $p]} return
+    fconfigure $p -blocking 1
+    if {[catch {close $p} msg] && $yosys_fail eq ""} {
+        set yosys_fail "yosys at $c: [lindex [split [string trim "$::yosys_text($c)\n$msg"] \n] end] (see [rel [file join $out $c yosys.log]])"
+    }
+    dict set yosys_s $c [expr {([clock milliseconds] - $t0($c)) / 1000.0}]
+    incr running -1
+}
+while {[llength $pending] || $running} {
+    while {[llength $pending] && $running < $jobs} { yosys_start }
+    vwait running
+}
+if {$yosys_fail ne ""} { fail $yosys_fail }
 
+set t_parse [clock milliseconds]
 # --- 2. cells, area, leakage, delay per mapping ------------------------
 # Liberty cells per file, leakage in nW
 proc lib_cells {path} {
@@ -225,7 +239,11 @@ foreach c $corners {
         foreach {ls -} $libsets {
             foreach {s - -} $abc_scripts {
                 set v [variant $d $c $ls $s]
-                if {![regexp "SYNTH_BEGIN $v\n(.*?)SYNTH_END $v\n" $log -> seg]} { fail "$v: no mapping in the Yosys log" }
+                # (string first: a regexp over the whole log took 40 ms a mapping)
+                set a [string first "SYNTH_BEGIN $v\n" $log]
+                set b [expr {$a < 0 ? -1 : [string first "SYNTH_END $v\n" $log $a]}]
+                if {$b < 0} { fail "$v: no mapping in the Yosys log" }
+                set seg [string range $log $a $b]
                 if {![regexp {Area =\s*([0-9.]+).*?Delay =\s*([0-9.]+) ps} $seg -> abc_area delay]} { fail "$v: no stime line from ABC" }
                 if {$ls eq "ils" && $multi_warning eq "" && [regexp {Warning: (Detected [0-9]+ multi-output cells[^\n]*)} $seg -> w]} { set multi_warning $w }
                 set net [ils_read [file join $out $c $v.v]]
@@ -251,6 +269,7 @@ foreach c $corners {
     }
 }
 
+set parse_s [expr {([clock milliseconds] - $t_parse) / 1000.0}]
 # --- 3. equivalence: every mapping against its RTL, every input state -----
 set simdir [file join $out sim]
 file mkdir $simdir
@@ -591,7 +610,8 @@ append r "says more about the two Liberty files than about the cells. reports/le
 append r "- **Nothing forced, nothing forbidden.** No ils_hd cell is dont_use, none is instantiated by hand; ABC's choice is its own.\n"
 
 set total_s [expr {([clock milliseconds] - $t_start) / 1000.0}]
-append r "\n## Time\n\n[llength $corners] Yosys runs, [expr {$jobs}] at once: [join [lmap c $corners {string cat $c " " [fmt [dict get $yosys_s $c] 1] " s"}] {, }]; "
+append r "\n## Time\n\n[llength $corners] Yosys runs, at most $jobs at once: [join [lmap c $corners {string cat $c " " [fmt [dict get $yosys_s $c] 1] " s"}] {, }]; "
+append r "the Yosys runs [fmt [expr {($t_parse - $t_start) / 1000.0}] 1] s from the start; Liberty and log reading [fmt $parse_s 1] s; "
 append r "Icarus [fmt $sim_s 1] s; the whole script [fmt $total_s 1] s.\n"
 write_text $report $r
 

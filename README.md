@@ -764,4 +764,5 @@ Icarus against its RTL in every input state (kit models and
 fail. `reports/synthesis.md` has the cells ABC picks, area, Liberty
 leakage and ABC's delay against kit-only, per design, script and corner,
 and why ABC picks or leaves each cell (area ties, multi-output cells,
-which mappers match a whole threshold function).
+which mappers match a whole threshold function). On cores 0 and 1 it
+takes 13 to 15 s with today's three corners, about 20 s with five.

@@ -21,9 +21,9 @@ Every `lib/ils_hd__*.lib` is a corner. Each is paired with the kit Liberty of th
 
 | ils_hd Liberty | kit Liberty | pairing | Yosys run (s) |
 |---|---|---|---|
-| `ils_hd__tt_025C_1v80.lib` | `sky130_fd_sc_hd__tt_025C_1v80.lib` | same corner | 17.0 |
-| `ils_hd__ff_n40C_1v95.lib` | `sky130_fd_sc_hd__ff_n40C_1v95.lib` | same corner | 17.0 |
-| `ils_hd__ss_100C_1v60.lib` | `sky130_fd_sc_hd__ss_100C_1v60.lib` | same corner | 8.4 |
+| `ils_hd__tt_025C_1v80.lib` | `sky130_fd_sc_hd__tt_025C_1v80.lib` | same corner | 6.6 |
+| `ils_hd__ff_n40C_1v95.lib` | `sky130_fd_sc_hd__ff_n40C_1v95.lib` | same corner | 6.4 |
+| `ils_hd__ss_100C_1v60.lib` | `sky130_fd_sc_hd__ss_100C_1v60.lib` | same corner | 6.2 |
 
 ## ABC scripts
 
@@ -200,4 +200,4 @@ One Icarus run (0.4 s): per design a testbench (`build/synthesis/sim/tb_*.v`) dr
 
 ## Time
 
-3 Yosys runs, 2 at once: tt_025C_1v80 17.0 s, ff_n40C_1v95 17.0 s, ss_100C_1v60 8.4 s; Icarus 0.4 s; the whole script 32.1 s.
+3 Yosys runs, at most 2 at once: tt_025C_1v80 6.6 s, ff_n40C_1v95 6.4 s, ss_100C_1v60 6.2 s; the Yosys runs 12.7 s from the start; Liberty and log reading 1.0 s; Icarus 0.4 s; the whole script 14.8 s.
