@@ -262,7 +262,7 @@ foreach {corner cs} $corners {
     set temp [dict get $cs temp]; set vdd [dict get $cs vdd]
     set d [list "* kit networks of the cells with no kit counterpart, corner $corner: $temp C, VDD $vdd V (scripts/kitnet.tcl)"]
     lappend d ".lib $pdk/sky130A/libs.tech/combined/sky130.lib.spice $corner"
-    lappend d ".option gmin=1e-15 abstol=1e-15 noinit" ".temp $temp"
+    lappend d ".option [ils_spice_options]" ".temp $temp"
     dict for {type t} $subtext { lappend d "* from [ils_kit_spice]" $t }
     set k 0
     foreach cell $cells {

@@ -18,6 +18,23 @@ run() {
   if "$@" >"$OUT/$name.log" 2>&1; then ok "$name: $(tail -1 "$OUT/$name.log")"
   else bad "$name: $(grep -m3 -E 'FAIL|error|[1-9][0-9]* (errors|items)' "$OUT/$name.log" | tr '\n' ' ')"; tail -20 "$OUT/$name.log"; fi
 }
+# run_bg NAME CMD...: as run, started in the background; run_wait waits for
+# every one started and reports them in the order they were started
+BG_RUNS=()
+run_bg() {
+  local name=$1; shift
+  ( "$@" >"$OUT/$name.log" 2>&1; echo $? >"$OUT/$name.rc" ) &
+  BG_RUNS+=("$name")
+}
+run_wait() {
+  wait
+  local name
+  for name in "${BG_RUNS[@]}"; do
+    if [ "$(cat "$OUT/$name.rc" 2>/dev/null)" = 0 ]; then ok "$name: $(tail -1 "$OUT/$name.log")"
+    else bad "$name: $(grep -m3 -E 'FAIL|error|[1-9][0-9]* (errors|items)' "$OUT/$name.log" | tr '\n' ' ')"; tail -20 "$OUT/$name.log"; fi
+  done
+  BG_RUNS=()
+}
 
 echo "== unit tests (no tools)"
 run unit_order tclsh tests/unit/test_order.tcl
@@ -68,8 +85,10 @@ KIT_NEIGHBOURS="sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__xnor3_1 sky130_fd_sc_hd_
 # the KLayout deck
 run array_magic_drc env ILS_ARRAY_PARTS=2 checks/array.sh "$BUILD" $CELLS $KIT_NEIGHBOURS
 for part in 0 1; do
-  run "array_klayout_drc_p$part" checks/klayout_drc.sh "$BUILD/gds/ils_hd_array_p$part.gds" ils_hd_array
+  run_bg "array_klayout_drc_p$part" checks/klayout_drc.sh "$BUILD/gds/ils_hd_array_p$part.gds" ils_hd_array \
+    "$BUILD/gds/ils_hd_array_p${part}_klayout.lyrdb"
 done
+run_wait
 run library_gds test -s "$BUILD/gds/ils_hd.gds"
 
 echo "== diffusion breaks: ilsynth against the exhaustive minimum"

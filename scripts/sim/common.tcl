@@ -6,6 +6,10 @@ set ::ils_root [file dirname [file dirname [file dirname [file normalize [info s
 source [file join $::ils_root src function.tcl]
 source [file join $::ils_root scripts sim kitmap.tcl]
 
+# the ngspice options every bench of ours uses: gmin and abstol at leakage
+# scale
+proc ils_spice_options {} { return "gmin=1e-15 abstol=1e-15 noinit" }
+
 proc ils_pdk {} {
     expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}
 }

@@ -48,19 +48,16 @@ done
 echo "kit extraction: $(( $(date +%s) - kit_t0 )) s"
 
 # ngspice, one session per corner: levels, arcs, delays, leakage (ours and
-# the kit cells, extracted and from the kit netlist); the two corners run
-# at once (one process each), then each is a check
+# the kit cells, extracted and from the kit netlist), and the DC lowest
+# supply (ours and the kit cells extracted, one session): three processes at
+# once, each a check
 sim_t0=$(date +%s)
 for corner in tt ss; do
-  ( tclsh scripts/sim/sim.tcl "$BUILD" "$corner" $CELLS >"$OUT/sim_$corner.run" 2>&1; echo $? >"$OUT/sim_$corner.rc" ) &
+  run_bg "sim_$corner" tclsh scripts/sim/sim.tcl "$BUILD" "$corner" $CELLS
 done
-wait
-for corner in tt ss; do
-  run "sim_$corner" bash -c 'cat "$1"; exit "$(cat "$2")"' - "$OUT/sim_$corner.run" "$OUT/sim_$corner.rc"
-done
-echo "simulation, tt and ss at once: $(( $(date +%s) - sim_t0 )) s"
+run_bg sim_vmin tclsh scripts/sim/vmin.tcl "$BUILD" $CELLS
+run_wait
+echo "simulation, tt, ss and the lowest supply at once: $(( $(date +%s) - sim_t0 )) s"
 # the kit's inv_1 extracted and from its netlist agree at tt within 5 %
 run sim_kit_inv1_agree tclsh scripts/sim/kit_agree.tcl "$BUILD/sim/tt.result" 5
-# the DC lowest supply, ours and the kit cells extracted, one session
-run sim_vmin tclsh scripts/sim/vmin.tcl "$BUILD" $CELLS
 run sim_report tclsh scripts/sim/report.tcl sim "$BUILD" reports $CELLS
