@@ -52,3 +52,13 @@ declare_cell ils_hd__maj3_2  X {($A&&$B)||($A&&$C)||($B&&$C)}    maj3_2
 declare_cell ils_hd__maj3_4  X {($A&&$B)||($A&&$C)||($B&&$C)}    maj3_4
 declare_cell ils_hd__maji3_2 Y {!(($A&&$B)||($A&&$C)||($B&&$C))} maj3_2
 declare_cell ils_hd__tw211_2 X {2*$A + $B + $C >= 1.5}           a21o_2
+# issue 19: the carry-lookahead adder's weighted threshold gates
+# (flow/ils_adders/about.md).  tw22111: the carry out of two bits,
+# 2*a1 + 2*b1 + a0 + b0 + c >= 4, i.e. MAJ(A, B, MAJ(C, D, E)); self-dual
+# (weights sum to 7), so both networks have one topology, 9 devices each.
+# tw2111: the threshold full adder's sum with both carries known,
+# [a + b + c - 2*cout >= 1] = [2*!cout + a + b + c >= 3], i.e.
+# A(B + C + D) + BCD; self-dual, 7 devices a network.  No kit cell has
+# either function: the reference is the kit network (reports/kitnet.md).
+declare_cell ils_hd__tw22111_1 X {2*$A + 2*$B + $C + $D + $E >= 4} maj3_1
+declare_cell ils_hd__tw2111_1  X {2*$A + $B + $C + $D >= 3}       maj3_1

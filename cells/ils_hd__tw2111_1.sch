@@ -1,0 +1,304 @@
+v {xschem version=3.4.7 file_version=1.2
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/ipin.sym} 0 -600 0 0 {name=p1 lab=A}
+C {devices/ipin.sym} 0 -570 0 0 {name=p2 lab=B}
+C {devices/ipin.sym} 0 -540 0 0 {name=p3 lab=C}
+C {devices/ipin.sym} 0 -510 0 0 {name=p4 lab=D}
+C {devices/opin.sym} 200 -480 0 0 {name=p5 lab=X}
+C {devices/iopin.sym} 400 -450 0 0 {name=p6 lab=VGND}
+C {devices/iopin.sym} 400 -420 0 0 {name=p7 lab=VNB}
+C {devices/iopin.sym} 400 -390 0 0 {name=p8 lab=VPB}
+C {devices/iopin.sym} 400 -360 0 0 {name=p9 lab=VPWR}
+C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=M1
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 -30 0 1 {name=l1 sig_type=std_logic lab=Xb}
+C {devices/lab_pin.sym} 120 30 0 1 {name=l2 sig_type=std_logic lab=na}
+C {devices/lab_pin.sym} 80 0 0 0 {name=l3 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 120 0 0 1 {name=l4 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 -30 0 1 {name=l5 sig_type=std_logic lab=na}
+C {devices/lab_pin.sym} 320 30 0 1 {name=l6 sig_type=std_logic lab=VGND}
+C {devices/lab_pin.sym} 280 0 0 0 {name=l7 sig_type=std_logic lab=B}
+C {devices/lab_pin.sym} 320 0 0 1 {name=l8 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=M3
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 520 -30 0 1 {name=l9 sig_type=std_logic lab=na}
+C {devices/lab_pin.sym} 520 30 0 1 {name=l10 sig_type=std_logic lab=VGND}
+C {devices/lab_pin.sym} 480 0 0 0 {name=l11 sig_type=std_logic lab=C}
+C {devices/lab_pin.sym} 520 0 0 1 {name=l12 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=M4
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 720 -30 0 1 {name=l13 sig_type=std_logic lab=na}
+C {devices/lab_pin.sym} 720 30 0 1 {name=l14 sig_type=std_logic lab=VGND}
+C {devices/lab_pin.sym} 680 0 0 0 {name=l15 sig_type=std_logic lab=D}
+C {devices/lab_pin.sym} 720 0 0 1 {name=l16 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M5
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 -30 0 1 {name=l17 sig_type=std_logic lab=Xb}
+C {devices/lab_pin.sym} 920 30 0 1 {name=l18 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 880 0 0 0 {name=l19 sig_type=std_logic lab=B}
+C {devices/lab_pin.sym} 920 0 0 1 {name=l20 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=M6
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1120 -30 0 1 {name=l21 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 1120 30 0 1 {name=l22 sig_type=std_logic lab=nc}
+C {devices/lab_pin.sym} 1080 0 0 0 {name=l23 sig_type=std_logic lab=C}
+C {devices/lab_pin.sym} 1120 0 0 1 {name=l24 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=M7
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1320 -30 0 1 {name=l25 sig_type=std_logic lab=nc}
+C {devices/lab_pin.sym} 1320 30 0 1 {name=l26 sig_type=std_logic lab=VGND}
+C {devices/lab_pin.sym} 1280 0 0 0 {name=l27 sig_type=std_logic lab=D}
+C {devices/lab_pin.sym} 1320 0 0 1 {name=l28 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1500 200 0 0 {name=M8
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1520 170 0 1 {name=l29 sig_type=std_logic lab=pa}
+C {devices/lab_pin.sym} 1520 230 0 1 {name=l30 sig_type=std_logic lab=Xb}
+C {devices/lab_pin.sym} 1480 200 0 0 {name=l31 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 1520 200 0 1 {name=l32 sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1700 200 0 0 {name=M9
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1720 170 0 1 {name=l33 sig_type=std_logic lab=VPWR}
+C {devices/lab_pin.sym} 1720 230 0 1 {name=l34 sig_type=std_logic lab=pa}
+C {devices/lab_pin.sym} 1680 200 0 0 {name=l35 sig_type=std_logic lab=B}
+C {devices/lab_pin.sym} 1720 200 0 1 {name=l36 sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1900 200 0 0 {name=M10
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1920 170 0 1 {name=l37 sig_type=std_logic lab=VPWR}
+C {devices/lab_pin.sym} 1920 230 0 1 {name=l38 sig_type=std_logic lab=pa}
+C {devices/lab_pin.sym} 1880 200 0 0 {name=l39 sig_type=std_logic lab=C}
+C {devices/lab_pin.sym} 1920 200 0 1 {name=l40 sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2100 200 0 0 {name=M11
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2120 170 0 1 {name=l41 sig_type=std_logic lab=VPWR}
+C {devices/lab_pin.sym} 2120 230 0 1 {name=l42 sig_type=std_logic lab=pa}
+C {devices/lab_pin.sym} 2080 200 0 0 {name=l43 sig_type=std_logic lab=D}
+C {devices/lab_pin.sym} 2120 200 0 1 {name=l44 sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2300 200 0 0 {name=M12
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2320 170 0 1 {name=l45 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 2320 230 0 1 {name=l46 sig_type=std_logic lab=Xb}
+C {devices/lab_pin.sym} 2280 200 0 0 {name=l47 sig_type=std_logic lab=B}
+C {devices/lab_pin.sym} 2320 200 0 1 {name=l48 sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2500 200 0 0 {name=M13
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2520 170 0 1 {name=l49 sig_type=std_logic lab=pc}
+C {devices/lab_pin.sym} 2520 230 0 1 {name=l50 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 2480 200 0 0 {name=l51 sig_type=std_logic lab=C}
+C {devices/lab_pin.sym} 2520 200 0 1 {name=l52 sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2700 200 0 0 {name=M14
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2720 170 0 1 {name=l53 sig_type=std_logic lab=VPWR}
+C {devices/lab_pin.sym} 2720 230 0 1 {name=l54 sig_type=std_logic lab=pc}
+C {devices/lab_pin.sym} 2680 200 0 0 {name=l55 sig_type=std_logic lab=D}
+C {devices/lab_pin.sym} 2720 200 0 1 {name=l56 sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2900 200 0 0 {name=M15
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2920 170 0 1 {name=l57 sig_type=std_logic lab=VPWR}
+C {devices/lab_pin.sym} 2920 230 0 1 {name=l58 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 2880 200 0 0 {name=l59 sig_type=std_logic lab=Xb}
+C {devices/lab_pin.sym} 2920 200 0 1 {name=l60 sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 0 0 0 {name=M16
+L=0.15
+W=0.65
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3120 -30 0 1 {name=l61 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 3120 30 0 1 {name=l62 sig_type=std_logic lab=VGND}
+C {devices/lab_pin.sym} 3080 0 0 0 {name=l63 sig_type=std_logic lab=Xb}
+C {devices/lab_pin.sym} 3120 0 0 1 {name=l64 sig_type=std_logic lab=VNB}

@@ -66,7 +66,7 @@ Groups j = 0..3 are bits (2j, 2j+1); carry-in 0:
 | P_j (j=1..3) | tw22111(a_{2j+1}, b_{2j+1}, a_{2j}, b_{2j}, 1) | tw22111_1 `u_cla_p{j}` | 1 |
 | c2 | G_0 | (net of `u_cla_g0`) | 1 |
 | c3 | maj(a2, b2, c2) | maj3_1 `u_cla_c3` | 2 |
-| c4 | G_1 | P_1 & G_0 = [2 G_1 + P_1 + G_0 >= 2] | tw211_1 `u_cla_c4` | 2 |
+| c4 | G_1 or (P_1 and c2) = [2 G_1 + P_1 + c2 >= 2] | tw211_1 `u_cla_c4` | 2 |
 | c5 | tw22111(a4, b4, G_1, P_1, G_0) | tw22111_1 `u_cla_c5` | 2 |
 | c6 | tw22111(G_2, P_2, G_1, P_1, G_0) | tw22111_1 `u_cla_c6` | 2 |
 | c7 | maj(a6, b6, c6) | maj3_1 `u_cla_c7` | 3 |
