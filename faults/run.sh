@@ -1,6 +1,6 @@
 #!/bin/bash
 # Fault campaign (issue 6).  Usage: faults/run.sh BUILD FAULT...
-#   FAULT: 1..12 or "all".  Copies cells from BUILD into BUILD/faults/fN/
+#   FAULT: 1..13 or "all".  Copies cells from BUILD into BUILD/faults/fN/
 #   {good,bad}, damages the bad copy (faults/apply.tcl in Magic, with the
 #   edit computed by faults/geom.tcl from the .mag), and runs the check that
 #   should catch it on both.  A fault passes only if every named check FAILS
@@ -19,7 +19,7 @@ BUILD=$(realpath "$1"); shift
 FB=$BUILD/faults; mkdir -p "$FB"
 TSV=$FB/results.tsv; touch "$TSV"
 MAGICRC=$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
-ids=$*; [ "$ids" = all ] && ids="1 2 3 4 5 6 7 8 9 10 11 12"
+ids=$*; [ "$ids" = all ] && ids="1 2 3 4 5 6 7 8 9 10 11 12 13"
 
 # --- helpers ---------------------------------------------------------------
 # copy DIR CELL: fresh copy of CELL's .mag and schematic netlist in DIR
@@ -143,6 +143,24 @@ f9() {  # one pfet of an lp variant built with the wrong L: LVS property error
   expect "9 lp pfet L 0.35 -> 0.30 um" $c lvs "LVS $c: FAIL \(property errors|^ *l circuit1: " -- lvs @ $c
 }
 
+f13() {  # a lookahead carry gate's weight-2 input swapped with a weight-1 input in the routed netlist (issue 19): gate-level simulation, longest carry
+  local top=ils_adders d=$FB/f13 kitv=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+  local v=$BUILD/block/$top/orfs/results/sky130hd/$top/base/6_final.v
+  [ -s "$v" ] || { echo "FAIL: no routed netlist $v (make block-$top first)"; return 1; }
+  rm -rf "$d"; mkdir -p "$d/good" "$d/bad"
+  cp "$v" "$d/good/$top.v"
+  # u_cla_c6 = [2 G_2 + 2 P_2 + G_1 + P_1 + c2 >= 4] (flow/ils_adders/about.md):
+  # B (P_2, weight 2) and C (G_1, weight 1) exchanged
+  WHAT=$(tclsh faults/netlist_swap.tcl "$v" "$d/bad/$top.v" u_cla_c6 B C) || { echo "$WHAT"; return 1; }
+  echo "  edit: routed $top netlist, $WHAT"
+  # the block's gate-level simulation (checks/block_check.sh sim: the same
+  # models), the named vectors only (+named_only), the longest carry first
+  gsim() { iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o "$1/sim.vvp" "$kitv/primitives.v" "$kitv/sky130_fd_sc_hd.v" \
+             lib/ils_hd.v "$1/$top.v" flow/$top/tb.v || return 1
+           vvp -n "$1/sim.vvp" +named_only >"$1/sim.log" 2>&1
+           grep -E "^(FAIL|SIM)" "$1/sim.log"; grep -q "^SIM $top: .*, 0 errors\$" "$1/sim.log"; }
+  expect "13 cla gate weight-2<->weight-1 input" ils_adders/u_cla_c6 gate_sim "^FAIL cla 11111111 \+ 00000001" -- gsim @
+}
 # --- run -------------------------------------------------------------------
 start=$(date +%s.%N)
 for id in $ids; do

@@ -739,5 +739,71 @@ module ils_hd__tw211_2 (
 endmodule
 `endcelldefine
 
+// ils_hd__tw22111_1: X = 2*A + 2*B + C + D + E >= 4  (declared, Tcl expr)
+`celldefine
+module ils_hd__tw22111_1 (
+`ifdef USE_POWER_PINS
+    A, B, C, D, E, X, VGND, VNB, VPB, VPWR
+`else
+    A, B, C, D, E, X
+`endif
+);
+    input  A;
+    input  B;
+    input  C;
+    input  D;
+    input  E;
+    output X;
+`ifdef USE_POWER_PINS
+    inout  VGND;
+    inout  VNB;
+    inout  VPB;
+    inout  VPWR;
+`endif
+
+    assign X = (B & D & E) | (B & C & E) | (B & C & D) | (A & D & E) | (A & C & E) | (A & C & D) | (A & B);
+
+    specify
+        (A => X) = (0.2513, 0.3496);  // positive unate
+        (B => X) = (0.2371, 0.3150);  // positive unate
+        (C => X) = (0.2543, 0.6329);  // positive unate
+        (D => X) = (0.2576, 0.6453);  // positive unate
+        (E => X) = (0.2540, 0.7067);  // positive unate
+    endspecify
+endmodule
+`endcelldefine
+
+// ils_hd__tw2111_1: X = 2*A + B + C + D >= 3  (declared, Tcl expr)
+`celldefine
+module ils_hd__tw2111_1 (
+`ifdef USE_POWER_PINS
+    A, B, C, D, X, VGND, VNB, VPB, VPWR
+`else
+    A, B, C, D, X
+`endif
+);
+    input  A;
+    input  B;
+    input  C;
+    input  D;
+    output X;
+`ifdef USE_POWER_PINS
+    inout  VGND;
+    inout  VNB;
+    inout  VPB;
+    inout  VPWR;
+`endif
+
+    assign X = (B & C & D) | (A & D) | (A & C) | (A & B);
+
+    specify
+        (A => X) = (0.1718, 0.2298);  // positive unate
+        (B => X) = (0.2081, 0.3028);  // positive unate
+        (C => X) = (0.2124, 0.3702);  // positive unate
+        (D => X) = (0.2153, 0.4028);  // positive unate
+    endspecify
+endmodule
+`endcelldefine
+
 `default_nettype wire
 `endif  // ILS_HD_V
