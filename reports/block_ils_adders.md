@@ -1,0 +1,189 @@
+# Block: ils_adders (ORFS, sky130hd + ils_hd)
+
+Written by `checks/block_check.sh BUILD report ils_adders` from the last
+`make block` (`checks/block_flow.sh`, then `checks/block_check.sh BUILD all ils_adders`).
+
+Design: `flow/ils_adders/`: the paper's two 8-bit adders (section 6,
+Fig. 9(b)-(d); issue 19), side by side in one block, each written by hand
+from ils_hd cells only (no synthesised logic, `instances.txt`), each with
+its own ports, its own tie cells and its own instance prefix, so that a
+bench can drive, load and supply each adder apart from the other.
+
+## Interface (agreed with the transistor-level bench, scripts/adders/)
+
+    module ils_adders (
+        input  wire [7:0] a_rca, b_rca,   // ripple-carry adder
+        output wire [7:0] s_rca,
+        output wire       cout_rca,
+        input  wire [7:0] a_cla, b_cla,   // carry-lookahead adder
+        output wire [7:0] s_cla,
+        output wire       cout_cla
+    );
+
+- No carry-in port: both adders add with carry-in 0 (the paper's vectors).
+  The ripple-carry adder's bit-0 CIN is tied low by its own tielo_1.
+- Every instance of the ripple-carry adder is named `u_rca_*`, every
+  instance of the lookahead adder `u_cla_*`; no cell is shared between
+  them (each has its own ties).  Nets inside each adder are named
+  `rca_*` and `cla_*` (carries `rca_c1`..`rca_c7`, `cla_c1`..`cla_c8`).
+  A bench that gives each prefix its own VPWR/VPB (and VGND/VNB) measures
+  each adder's supply current alone; everything else in the block is
+  ORFS's tap, fill and decap cells (kit cells, named `TAP_*`, `FILLER_*`,
+  `PHY_*` by the flow), and any buffer the resizer adds is listed in the
+  block report (none expected: every ils_hd instance is dont_touch).
+- Bits: index 0 is the least significant (X0, Y0 of the paper are
+  a_*[0], b_*[0]); S7 is s_*[7], the carry out cout_*.
+
+## The ripple-carry adder (Fig. 9(c))
+
+Eight ils_hd__fa_1 in a chain, `u_rca_fa0` .. `u_rca_fa7`:
+`rca_c{i+1}, s_rca[i] = FA(a_rca[i], b_rca[i], rca_c{i})`, `rca_c0` from
+`u_rca_lo` (tielo_1), `cout_rca = rca_c8`.
+
+## The carry-lookahead adder
+
+Its carries come from weighted threshold gates.  The carry out of a group
+of bits is a threshold function of the bits themselves: out of bits 0..k-1
+with carry-in c, `cout = [sum_i 2^i (a_i + b_i) + c >= 2^k]`.  For two
+bits that is the weighted gate `ils_hd__tw22111_1`,
+`X = [2A + 2B + C + D + E >= 4]`, i.e. `2 a1 + 2 b1 + a0 + b0 + c >= 4`.
+With its carry input tied the same gate gives a 2-bit group's generate
+G (E = 0: the group carries by itself) and its carry-if-carry-in P
+(E = 1: the group carries when a carry comes in).  A group then acts on
+the carries above it like one bit position with a = G and b = P (G + P is
+2 for generate, 1 for propagate, 0 for kill), so the same gate combines
+groups: the carry out of group j with the carry c into group j-1 is
+`[2 G_j + 2 P_j + G_{j-1} + P_{j-1} + c >= 4]`, and the carry into the
+bit above a group is `[2 a + 2 b + G + P + c >= 4]`.
+
+Sum bits use the threshold full adder's sum, with both carries around the
+bit known: `S_i = [a_i + b_i + c_i - 2 c_{i+1} >= 1]
+= [2 !c_{i+1} + a_i + b_i + c_i >= 3]`, the weighted gate
+`ils_hd__tw2111_1`, `X = [2A + B + C + D >= 3]` with A = !c_{i+1}
+(an ils_hd__inv_1).
+
+Groups j = 0..3 are bits (2j, 2j+1); carry-in 0:
+
+| net | equation | cell | gate level |
+|---|---|---|---|
+| c1, s[0] | a0 & b0, a0 ^ b0 | ha_1 `u_cla_h0` | 1 (s0: 2) |
+| G_j (j=0..3) | tw22111(a_{2j+1}, b_{2j+1}, a_{2j}, b_{2j}, 0) | tw22111_1 `u_cla_g{j}` | 1 |
+| P_j (j=1..3) | tw22111(a_{2j+1}, b_{2j+1}, a_{2j}, b_{2j}, 1) | tw22111_1 `u_cla_p{j}` | 1 |
+| c2 | G_0 | (net of `u_cla_g0`) | 1 |
+| c3 | maj(a2, b2, c2) | maj3_1 `u_cla_c3` | 2 |
+| c4 | G_1 or (P_1 and c2) = [2 G_1 + P_1 + c2 >= 2] | tw211_1 `u_cla_c4` | 2 |
+| c5 | tw22111(a4, b4, G_1, P_1, G_0) | tw22111_1 `u_cla_c5` | 2 |
+| c6 | tw22111(G_2, P_2, G_1, P_1, G_0) | tw22111_1 `u_cla_c6` | 2 |
+| c7 | maj(a6, b6, c6) | maj3_1 `u_cla_c7` | 3 |
+| c8 = cout | tw22111(G_3, P_3, G_2, P_2, c4) | tw22111_1 `u_cla_c8` | 3 |
+| s[i] (i=1..7) | tw2111(!c_{i+1}, a_i, b_i, c_i) | inv_1 `u_cla_n{i+1}`, tw2111_1 `u_cla_s{i}` | s7: 4 |
+
+(G_0's fourth and fifth inputs: with carry-in 0 the carry into bit 0 is a
+tied 0.)  The equations are checked over all 65536 input pairs before the
+cells exist (the gate-level simulation of the routed block checks them
+again, `tb.v`).
+
+## Threshold-gate levels from X0, Y0 to S7
+
+Counted as the paper counts gates (section 6: "the number of threshold
+gates from the least significant inputs X0, Y0 to the most significant
+output S7": 9 for its ripple-carry adder, 5 for its lookahead adder);
+inverters are not counted.
+
+- Ripple-carry, ours: **10**.  Each fa_1 carries through one majority gate
+  (Cb = MAJI(A, B, CIN), then an inverter), bits 0..6: 7 gates to the carry
+  into bit 7; bit 7's SUM is three majority gates after its CIN
+  (Cb, Mb = MAJI(A, B, Cb), SUM = MAJI(COUT, !CIN, Mb)): 7 + 3 = 10.  The
+  paper's 9 implies a sum two gate levels after the carry-in; our fa_1
+  (cells/cells.tcl) takes its sum through Mb.
+- Carry-lookahead, ours: **4** (G_3, P_3, G_1, P_1, G_0 at 1; c4 and c6
+  at 2; c8 and c7 at 3; S7 at 4), against the paper's 5.
+
+## Flow (wall time per stage)
+
+```
+[block] ORFS sky130hd ils_adders, WORK_HOME=/work/wt/adders/build/block/ils_adders/orfs, NUM_CORES=2
+        LEF /work/wt/adders/lib/ils_hd.lef
+        LIB /work/wt/adders/lib/ils_hd__tt_025C_1v80.lib
+  synth        4.2 s   1_1_yosys_canonicalize 1_2_yosys 1_synth 
+  floorplan    5.0 s   2_1_floorplan 2_2_floorplan_macro 2_3_floorplan_tapcell 2_4_floorplan_pdn 
+  place       34.0 s   3_1_place_gp_skip_io 3_2_place_iop 3_3_place_gp 3_4_place_resized 3_5_place_dp 
+  cts          5.9 s   4_1_cts 
+  route       57.3 s   5_1_grt 5_2_route 5_3_fillcell 
+  finish       9.2 s   6_1_fill 6_1_merge 6_report 
+  ils: dont_touch 0 on 39 ils_hd instances: u_cla_c3 u_cla_c4 u_cla_c5 u_cla_c6 u_cla_c7 u_cla_c8 u_cla_g0 u_cla_g1 u_cla_g2 u_cla_g3 u_cla_h0 u_cla_hi u_cla_lo u_cla_n2 u_cla_n3 u_cla_n4 u_cla_n5 u_cla_n6 u_cla_n7 u_cla_n8 u_cla_p1 u_cla_p2 u_cla_p3 u_cla_s1 u_cla_s2 u_cla_s3 u_cla_s4 u_cla_s5 u_cla_s6 u_cla_s7 u_rca_fa0 u_rca_fa1 u_rca_fa2 u_rca_fa3 u_rca_fa4 u_rca_fa5 u_rca_fa6 u_rca_fa7 u_rca_lo
+  ils: dont_touch 1 on 39 ils_hd instances: u_cla_c3 u_cla_c4 u_cla_c5 u_cla_c6 u_cla_c7 u_cla_c8 u_cla_g0 u_cla_g1 u_cla_g2 u_cla_g3 u_cla_h0 u_cla_hi u_cla_lo u_cla_n2 u_cla_n3 u_cla_n4 u_cla_n5 u_cla_n6 u_cla_n7 u_cla_n8 u_cla_p1 u_cla_p2 u_cla_p3 u_cla_s1 u_cla_s2 u_cla_s3 u_cla_s4 u_cla_s5 u_cla_s6 u_cla_s7 u_rca_fa0 u_rca_fa1 u_rca_fa2 u_rca_fa3 u_rca_fa4 u_rca_fa5 u_rca_fa6 u_rca_fa7 u_rca_lo
+block flow: 156 s wall to 6_final.gds (NUM_CORES=2)
+```
+
+## Sign-off of 6_final.gds
+
+- **netlist**: netlist ils_adders: 530 instances with power pins, 0 unconnected
+- **drc**: Magic drc(full) DRC ils_adders: 0 errors
+- **klayout**: KLayout DRC ils_adders: 0 items (kit deck sky130A_mr.drc, feol beol offgrid)
+- **lvs**: LVS ils_adders: Circuits match uniquely, 0 property errors; 9 ils_hd cells equivalent to their schematic netlists (Circuit 1 contains 39 devices)
+- **lvs_cdl**: LVS ils_adders: Circuits match uniquely, 0 property errors; 9 ils_hd cells equivalent to lib/ils_hd.cdl (in the kit's CDL + ours, the design's CDL_FILE) (Circuit 1 contains 39 devices)
+- **sta**: STA ils_adders: worst path a_rca[0] -> s_rca[7] arrival 8.485 ns, slack 1.115 ns (tt: ils_hd__tt_025C_1v80.lib + sky130_fd_sc_hd__tt_025C_1v80.lib, routed SPEF)
+- **sim**: SIM ils_adders: 65543 vectors (rca 0 errors, cla 0), 0 errors (routed netlist, lib/ils_hd.v + kit models; vectors: flow/ils_adders/tb.v)
+- **instances**: instances ils_adders: 39 of 39 hand-written ils_hd instances in the routed netlist, same cells (9 cell types), none added
+
+## Worst path (OpenSTA, tt)
+
+```
+Startpoint: a_rca[0] (input port clocked by vclk)
+Endpoint: s_rca[7] (output port clocked by vclk)
+Path Group: vclk
+Path Type: max
+
+Fanout      Cap     Slew    Delay     Time   Description
+---------------------------------------------------------------------------------
+                   0.000    0.000    0.000   clock vclk (rise edge)
+                            0.000    0.000   clock network delay (ideal)
+                            2.400    2.400 v input external delay
+     1    0.011    0.000    0.000    2.400 v a_rca[0] (in)
+                   0.000    0.000    2.400 v u_rca_fa0/A (ils_hd__fa_1)
+     1    0.009    0.187    0.587    2.987 v u_rca_fa0/COUT (ils_hd__fa_1)
+                   0.187    0.000    2.987 v u_rca_fa1/CIN (ils_hd__fa_1)
+     1    0.010    0.190    0.710    3.697 v u_rca_fa1/COUT (ils_hd__fa_1)
+                   0.190    0.000    3.697 v u_rca_fa2/CIN (ils_hd__fa_1)
+     1    0.009    0.186    0.706    4.403 v u_rca_fa2/COUT (ils_hd__fa_1)
+                   0.186    0.000    4.403 v u_rca_fa3/CIN (ils_hd__fa_1)
+     1    0.009    0.185    0.703    5.106 v u_rca_fa3/COUT (ils_hd__fa_1)
+                   0.185    0.000    5.107 v u_rca_fa4/CIN (ils_hd__fa_1)
+     1    0.010    0.188    0.707    5.813 v u_rca_fa4/COUT (ils_hd__fa_1)
+                   0.188    0.000    5.813 v u_rca_fa5/CIN (ils_hd__fa_1)
+     1    0.009    0.186    0.704    6.517 v u_rca_fa5/COUT (ils_hd__fa_1)
+                   0.186    0.000    6.517 v u_rca_fa6/CIN (ils_hd__fa_1)
+     1    0.009    0.187    0.705    7.222 v u_rca_fa6/COUT (ils_hd__fa_1)
+                   0.187    0.000    7.222 v u_rca_fa7/CIN (ils_hd__fa_1)
+     1    0.007    0.658    1.263    8.485 ^ u_rca_fa7/SUM (ils_hd__fa_1)
+                   0.658    0.000    8.485 ^ s_rca[7] (out)
+                                     8.485   data arrival time
+
+                   0.000   12.000   12.000   clock vclk (rise edge)
+                            0.000   12.000   clock network delay (ideal)
+                            0.000   12.000   clock reconvergence pessimism
+                           -2.400    9.600   output external delay
+                                     9.600   data required time
+---------------------------------------------------------------------------------
+                                     9.600   data required time
+                                    -8.485   data arrival time
+---------------------------------------------------------------------------------
+                                     1.115   slack (MET)
+```
+
+## Cells
+
+```
+       39   656.88 cells
+        8  320.307   ils_hd__fa_1
+        1   12.512   ils_hd__ha_1
+        7   26.275   ils_hd__inv_1
+        2   20.019   ils_hd__maj3_1
+        1    3.754   ils_hd__tiehi_1
+        2    7.507   ils_hd__tielo_1
+        7   96.342   ils_hd__tw2111_1
+        1    7.507   ils_hd__tw211_1
+       10  162.656   ils_hd__tw22111_1
+   Chip area for module '\ils_adders': 656.880000
+```
