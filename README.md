@@ -745,3 +745,59 @@ The library holds 25 cells: release 1's nine, and
 - `make test`: 113 passed, 0 failed, 587 s on 8 shared cores (2026-12-16;
   1348 s when the machine was loaded by other sessions); the routed block
   runs in 64 to 515 s of it.
+
+## Status (issue 19: the paper's two 8-bit adders, design side)
+- **Two weighted threshold cells** (cells/cells.tcl): `ils_hd__tw22111_1`,
+  X = [2A + 2B + C + D + E >= 4] = MAJ(A, B, MAJ(C, D, E)), the carry out
+  of two bits (2 a1 + 2 b1 + a0 + b0 + c >= 4), 20 devices, 13 sites, 2
+  diffusion breaks (the odd-degree lower bound); `ils_hd__tw2111_1`,
+  X = [2A + B + C + D >= 3] = A(B + C + D) + BCD, the threshold full
+  adder's sum with both carries known (s = [a + b + c - 2 cout >= 1] with
+  A = !cout), 16 devices, 11 sites, 0 breaks.  Both are self-dual (weights
+  summing to an odd number, threshold half of it rounded up), so each
+  network has one topology in both rows.  Every cell gate passes: Magic
+  drc(full) 0 between taps, LVS unique, the abutment array (31 cells, both
+  parts 0 in Magic and the KLayout deck), pin access on every pin,
+  simulation at tt and ss (40 arcs, every level), DC lowest supply 150 mV,
+  Liberty at three corners (interpolation within 2.8 %), LEF, CDL,
+  Verilog, originality (33 pairs, none equal).  Their kit networks
+  (reports/kitnet.md): tw22111 16 sites (a21oi_1, nand2_1, o21ai_0,
+  o22ai_1), tw2111 12 sites (a31oi_1, nor2_1, nor3_1); ours are 0.81x and
+  0.92x their area (0.7x asked), and leak 3.44 / 6.97 pA (tt / ss, mean
+  over states) against 4.27 / 7.07, and 2.54 / 5.81 against 2.50 / 6.75
+  (0.5x asked): rows of reports/unmet.md.
+- **`flow/ils_adders`**: the ripple-carry adder (eight fa_1, Fig. 9(c))
+  and the carry-lookahead adder side by side, every cell hand-written (39
+  instances), each adder with its own ports, ties and instance prefix
+  (`u_rca_*`, `u_cla_*`) for the transistor-level bench (interface,
+  equations and gate levels: `flow/ils_adders/about.md`).  The lookahead:
+  2-bit group generate G and carry-if-carry-in P from tw22111 with its
+  fifth input tied low or high; a group then acts on the carries above it
+  like one bit with a = G, b = P, so the same gate combines groups
+  (c6 = [2 G_2 + 2 P_2 + G_1 + P_1 + c2 >= 4], c8 = [2 G_3 + 2 P_3 + G_2
+  + P_2 + c4 >= 4]) and gives the carry into a bit above a group
+  (c5 = [2 a4 + 2 b4 + G_1 + P_1 + c2 >= 4]); c3, c7 from maj3_1, c4 from
+  tw211_1, bit 0 from ha_1, sums from tw2111.  **Threshold-gate levels
+  from X0, Y0 to S7** (inverters not counted, as the paper counts gates):
+  ripple-carry **10** (7 carries through fa_1's majority gate, then bit
+  7's three: Cb, Mb, SUM; the paper's 9 implies a sum two gates after the
+  carry-in), lookahead **4** (the paper's 5).  Routed and signed off:
+  Magic drc(full) 0, KLayout 0, LVS unique against the schematics and the
+  CDL, STA met at 12 ns (tt Liberty with the routed SPEF: a_rca[0] ->
+  s_rca[7] 6.09 ns, 0.7 ns a bit through fa_1's CIN -> COUT; the
+  lookahead's worst b_cla[0] -> s_cla[7] 2.47 ns), Icarus on all 65536
+  operand pairs (both adders, 0 errors), 39 of 39 instances in the routed
+  netlist (reports/block_ils_adders.md).
+- **Fault 13**: u_cla_c6's weight-2 input B (P_2) swapped with its
+  weight-1 input C (G_1) in a copy of the routed netlist
+  (`faults/netlist_swap.tcl`): the gate-level simulation of the named
+  vectors fails on the longest carry (s_cla 01100000 for 00000000), the
+  undamaged copy passes.
+- **CI time added** (cores 0 and 1 idle, 2026-12-16; each gate for the
+  two cells less the same gate on one small cell alone): build 8.5 s,
+  DRC/LVS/R+C extraction 3.7 s, simulation of both corners 36 s, lowest
+  supply 1.6 s, Liberty at three corners 42 s, kit networks 2.4 s,
+  interpolation and originality 3 s, the abutment array about 28 s (its
+  31-cell run took 165 s in Magic and 63 s in KLayout; 12.5 % of its pairs
+  hold a new cell), the block flow 63 s, its sign-off 9.4 s, fault 13
+  0.2 s: about 200 s in all.
