@@ -28,9 +28,10 @@ bench can drive, load and supply each adder apart from the other.
   `rca_*` and `cla_*` (carries `rca_c1`..`rca_c7`, `cla_c1`..`cla_c8`).
   A bench that gives each prefix its own VPWR/VPB (and VGND/VNB) measures
   each adder's supply current alone; everything else in the block is
-  ORFS's tap, fill and decap cells (kit cells, named `TAP_*`, `FILLER_*`,
-  `PHY_*` by the flow), and any buffer the resizer adds is listed in the
-  block report (none expected: every ils_hd instance is dont_touch).
+  ORFS's tap and fill cells (kit tapvpwrvgnd_1 and fill_1/2/4/8, no logic:
+  every ils_hd instance is dont_touch, the resizer adds no buffer, and the
+  instances check fails if the routed netlist holds any ils_hd instance
+  other than these).
 - Bits: index 0 is the least significant (X0, Y0 of the paper are
   a_*[0], b_*[0]); S7 is s_*[7], the carry out cout_*.
 
