@@ -1,7 +1,8 @@
 #!/bin/bash
 # Usage: checks/array.sh BUILD CELL1 [CELL2 ...]   (kit cells may be listed too)
 # Builds top cell ils_hd_array (every cell between taps; every ordered pair
-# abutted in N/X-flip, rows N and Y-mirrored), runs Magic drc(full) on it,
+# abutted in N/X-flip, each placement once up to mirror images (array.tcl),
+# rows N and Y-mirrored), runs Magic drc(full) on it,
 # writes BUILD/gds/ils_hd_array.gds.  Prints "DRC array: N errors" + rules.
 # Exit 0 clean, 1 on DRC errors or failure.
 set -u

@@ -298,7 +298,11 @@ the time per cell, corner and arc.
 - An abutment array (`checks/array.sh`) with every cell between taps, plus
   every ordered pair in normal and X-flipped orientation, over two rows with
   the second mirrored in Y. It is checked with Magic drc(full) and with the
-  kit's KLayout deck (feol, beol, offgrid).
+  kit's KLayout deck (feol, beol, offgrid). A placement that is the mirror
+  image in X of another ([a flipped][b flipped] is [b][a] mirrored) is
+  placed once: the rules do not change under reflection, and the array
+  holds 2n^2 + n placements of n cells instead of 4n^2 (Magic's time on
+  31 cells: 146 CPU s instead of 386).
 - `reports/euler.csv`: the breaks ilsynth finds against the exhaustive
   minimum, for every schematic in `cells/`.
 - Bad input (`tests/cases/`): a missing schematic, an lvt nfet, a resistor,
