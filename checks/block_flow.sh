@@ -22,9 +22,10 @@ for f in "$ILS_LEF" "$ILS_LIB" "$BUILD/gds/ils_hd.gds"; do
 done
 rm -rf "$WORK"; mkdir -p "$WORK"
 # the CDL the designs' config.mk give ORFS (CDL_FILE): the kit's with ours
-# appended
+# appended (written under another name and renamed: designs run at once)
 ILS_CDL=$BUILD/block/sky130hd_ils_hd.cdl
-cat "$FLOW_HOME/platforms/sky130hd/cdl/sky130hd.cdl" "$ROOT/lib/ils_hd.cdl" >"$ILS_CDL" || { echo "block flow: FAIL (CDL)"; exit 1; }
+cat "$FLOW_HOME/platforms/sky130hd/cdl/sky130hd.cdl" "$ROOT/lib/ils_hd.cdl" >"$ILS_CDL.$$" &&
+  mv -f "$ILS_CDL.$$" "$ILS_CDL" || { echo "block flow: FAIL (CDL)"; exit 1; }
 # this script's output is also kept for reports/block_DESIGN.md
 exec > >(tee "$BLK/flow.txt") 2>&1
 LOG=$WORK/flow.log; : >"$LOG"

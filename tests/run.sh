@@ -23,17 +23,26 @@ run() {
 BG_RUNS=()
 run_bg() {
   local name=$1; shift
-  ( "$@" >"$OUT/$name.log" 2>&1; echo $? >"$OUT/$name.rc" ) &
+  logged "$name" "$@" &
   BG_RUNS+=("$name")
 }
 run_wait() {
   wait
   local name
-  for name in "${BG_RUNS[@]}"; do
-    if [ "$(cat "$OUT/$name.rc" 2>/dev/null)" = 0 ]; then ok "$name: $(tail -1 "$OUT/$name.log")"
-    else bad "$name: $(grep -m3 -E 'FAIL|error|[1-9][0-9]* (errors|items)' "$OUT/$name.log" | tr '\n' ' ')"; tail -20 "$OUT/$name.log"; fi
-  done
+  for name in "${BG_RUNS[@]}"; do report_run "$name"; done
   BG_RUNS=()
+}
+# report_run NAME: a check run apart, from OUT/NAME.log and OUT/NAME.rc (its
+# exit status), reported as run would
+report_run() {
+  local name=$1
+  if [ "$(cat "$OUT/$name.rc" 2>/dev/null)" = 0 ]; then ok "$name: $(tail -1 "$OUT/$name.log")"
+  else bad "$name: $(grep -m3 -E 'FAIL|error|[1-9][0-9]* (errors|items)' "$OUT/$name.log" | tr '\n' ' ')"; tail -20 "$OUT/$name.log"; fi
+}
+# logged NAME CMD...: CMD's output to OUT/NAME.log, its status to OUT/NAME.rc
+logged() {
+  local name=$1; shift
+  "$@" >"$OUT/$name.log" 2>&1; echo $? >"$OUT/$name.rc"
 }
 
 echo "== unit tests (no tools)"

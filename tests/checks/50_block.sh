@@ -2,9 +2,22 @@
 # under flow/ (sky130hd + hand-instantiated ils_hd cells), the flow to
 # 6_final.gds and the sign-off of its merged GDS.
 # Each check's last line is its result (a count or a time).
-for design in $(ls flow/*/config.mk | sed 's|flow/\(.*\)/config.mk|\1|'); do
-  run "block_flow_$design"        checks/block_flow.sh "$BUILD" "$design"
-  for chk in netlist drc klayout lvs lvs_cdl sta sim instances report; do
-    run "block_${chk}_$design" checks/block_check.sh "$BUILD" "$chk" "$design"
+# The designs run at once, each its flow then its checks in order (ORFS's
+# steps are mostly single-threaded on blocks this small); reported in order.
+BLOCK_CHECKS="netlist drc klayout lvs lvs_cdl sta sim instances report"
+block_chain() {
+  local design=$1 chk
+  logged "block_flow_$design" checks/block_flow.sh "$BUILD" "$design"
+  for chk in $BLOCK_CHECKS; do
+    logged "block_${chk}_$design" checks/block_check.sh "$BUILD" "$chk" "$design"
   done
+}
+block_t0=$(date +%s)
+designs=$(ls flow/*/config.mk | sed 's|flow/\(.*\)/config.mk|\1|')
+for design in $designs; do block_chain "$design" & done
+wait
+for design in $designs; do
+  report_run "block_flow_$design"
+  for chk in $BLOCK_CHECKS; do report_run "block_${chk}_$design"; done
 done
+echo "blocks, $(echo $designs | wc -w) designs at once: $(( $(date +%s) - block_t0 )) s"

@@ -1,37 +1,57 @@
 # Block: ils_adder8 (ORFS, sky130hd + ils_hd)
 
-Written by `checks/block_check.sh BUILD report` from the last
-`make block` (`checks/block_flow.sh`, then `checks/block_check.sh BUILD all`).
+Written by `checks/block_check.sh BUILD report ils_adder8` from the last
+`make block` (`checks/block_flow.sh`, then `checks/block_check.sh BUILD all ils_adder8`).
+
 Design: `flow/ils_adder8/`: an 8-bit ripple-carry adder with carry-in
-whose carry chain is hand-written from ils_hd cells (instances.txt);
-sum bits are synthesised from kit cells.
+whose carry chain is hand-written from ils_hd cells (instances.txt): bit 0
+from a half adder (ha_1: generate and XOR propagate) and tw211_1, g6 and p6
+from two maj3_1 with their third input tied by tielo_1 and tiehi_1 (AND
+and OR); sum bits are synthesised from kit cells.  The testbench (`tb.v`) applies
+every a, b and cin (2^17 vectors), 11111111 + 00000001 first.
+
+Notes:
+
+- Every ils_hd instance is dont_touch in the database from floorplan on
+  (flow/common/ils_touch.tcl), except for the PDN stage: global_connect
+  skips dont_touch instances (ODB-0383), which left their VPWR/VGND/VPB/VNB
+  unconnected in the database (`_noconnect_` in write_verilog
+  -include_pwr_gnd, LVS failing on the power nets).
+- ILS_PAD_SITES (config.mk, 0 today) would keep empty sites each side of
+  our cells; it worked around an npc.2 fault at the cells' left edge (npc
+  0.075 um inside the boundary against a kit cell's npc at the boundary),
+  since fixed in the generator, which runs edge npc to the boundary.
+- Stage times are the sum of the steps' own "Elapsed time"; the wall time
+  also holds ORFS's make overhead (each step re-reads its variables).
 
 ## Flow (wall time per stage)
 
 ```
-[block] ORFS sky130hd ils_adder8, WORK_HOME=/work/wt/leak/build/block/orfs, NUM_CORES=2
-        LEF /work/wt/leak/lib/ils_hd.lef
-        LIB /work/wt/leak/lib/ils_hd__tt_025C_1v80.lib
-  synth        2.8 s   1_1_yosys_canonicalize 1_2_yosys 1_synth 
-  floorplan    4.0 s   2_1_floorplan 2_2_floorplan_macro 2_3_floorplan_tapcell 2_4_floorplan_pdn 
-  place        5.1 s   3_1_place_gp_skip_io 3_2_place_iop 3_3_place_gp 3_4_place_resized 3_5_place_dp 
-  cts          5.4 s   4_1_cts 
-  route       11.6 s   5_1_grt 5_2_route 5_3_fillcell 
-  finish       6.8 s   6_1_fill 6_1_merge 6_report 
-  ils: dont_touch 0 on 12 ils_hd instances: u_c1 u_c2 u_c3 u_c4 u_c5 u_c6 u_c7 u_c8 u_co u_na2 u_nb2 u_nc5
-  ils: dont_touch 1 on 12 ils_hd instances: u_c1 u_c2 u_c3 u_c4 u_c5 u_c6 u_c7 u_c8 u_co u_na2 u_nb2 u_nc5
-block flow: 61 s wall to 6_final.gds (NUM_CORES=2)
+[block] ORFS sky130hd ils_adder8, WORK_HOME=/work/main/build/block/ils_adder8/orfs, NUM_CORES=2
+        LEF /work/main/lib/ils_hd.lef
+        LIB /work/main/lib/ils_hd__tt_025C_1v80.lib
+  synth       12.0 s   1_1_yosys_canonicalize 1_2_yosys 1_synth 
+  floorplan   14.2 s   2_1_floorplan 2_2_floorplan_macro 2_3_floorplan_tapcell 2_4_floorplan_pdn 
+  place      111.6 s   3_1_place_gp_skip_io 3_2_place_iop 3_3_place_gp 3_4_place_resized 3_5_place_dp 
+  cts         16.0 s   4_1_cts 
+  route       78.1 s   5_1_grt 5_2_route 5_3_fillcell 
+  finish      33.4 s   6_1_fill 6_1_merge 6_report 
+  ils: dont_touch 0 on 17 ils_hd instances: u_c1 u_c2 u_c3 u_c4 u_c5 u_c6 u_c7 u_c8 u_co u_g6 u_h0 u_hi u_lo u_na2 u_nb2 u_nc5 u_p6
+  ils: dont_touch 0 on u_nc5 for repair_design
+  ils: dont_touch 1 on 17 ils_hd instances: u_c1 u_c2 u_c3 u_c4 u_c5 u_c6 u_c7 u_c8 u_co u_g6 u_h0 u_hi u_lo u_na2 u_nb2 u_nc5 u_p6
+block flow: 366 s wall to 6_final.gds (NUM_CORES=2)
 ```
 
 ## Sign-off of 6_final.gds
 
-- **netlist**: netlist ils_adder8: 543 instances with power pins, 0 unconnected
+- **netlist**: netlist ils_adder8: 538 instances with power pins, 0 unconnected
 - **drc**: Magic drc(full) DRC ils_adder8: 0 errors
 - **klayout**: KLayout DRC ils_adder8: 0 items (kit deck sky130A_mr.drc, feol beol offgrid)
-- **lvs**: LVS ils_adder8: Circuits match uniquely, 0 property errors; 9 ils_hd cells equivalent to their schematic netlists (Circuit 1 contains 24 devices)
-- **sta**: STA ils_adder8: worst path b[0] -> cout arrival 7.405 ns, slack 0.595 ns (tt: ils_hd__tt_025C_1v80.lib + sky130_fd_sc_hd__tt_025C_1v80.lib, routed SPEF)
-- **sim**: SIM ils_adder8: 131078 vectors, 0 errors (routed netlist, lib/ils_hd.v + kit models, 11111111+00000001 included)
-- **instances**: instances ils_adder8: 12 of 12 hand-written ils_hd instances in the routed netlist, same cells (9 cell types), none added
+- **lvs**: LVS ils_adder8: Circuits match uniquely, 0 property errors; 12 ils_hd cells equivalent to their schematic netlists (Circuit 1 contains 30 devices)
+- **lvs_cdl**: LVS ils_adder8: Circuits match uniquely, 0 property errors; 12 ils_hd cells equivalent to lib/ils_hd.cdl (in the kit's CDL + ours, the design's CDL_FILE) (Circuit 1 contains 30 devices)
+- **sta**: STA ils_adder8: worst path b[0] -> cout arrival 7.552 ns, slack 0.448 ns (tt: ils_hd__tt_025C_1v80.lib + sky130_fd_sc_hd__tt_025C_1v80.lib, routed SPEF)
+- **sim**: SIM ils_adder8: 131078 vectors, 0 errors (routed netlist, lib/ils_hd.v + kit models; vectors: flow/ils_adder8/tb.v)
+- **instances**: instances ils_adder8: 17 of 17 hand-written ils_hd instances in the routed netlist, same cells (12 cell types), none added
 
 ## Worst path (OpenSTA, tt)
 
@@ -45,30 +65,34 @@ Fanout      Cap     Slew    Delay     Time   Description
 ---------------------------------------------------------------------------------
                    0.000    0.000    0.000   clock vclk (rise edge)
                             0.000    0.000   clock network delay (ideal)
-                            2.000    2.000 v input external delay
-     2    0.010    0.000    0.000    2.000 v b[0] (in)
-                   0.000    0.000    2.000 v u_c1/B (ils_hd__maj3_1)
-     2    0.011    0.112    0.423    2.423 v u_c1/X (ils_hd__maj3_1)
-                   0.112    0.000    2.424 v u_c2/C (ils_hd__maji3_1)
-     2    0.008    0.648    0.541    2.964 ^ u_c2/Y (ils_hd__maji3_1)
-                   0.648    0.000    2.964 ^ u_c3/C (ils_hd__maji3_1)
-     2    0.012    0.286    0.344    3.309 v u_c3/Y (ils_hd__maji3_1)
-                   0.286    0.000    3.309 v u_c4/C (ils_hd__maj3lp_1)
-     2    0.013    0.238    1.171    4.480 v u_c4/X (ils_hd__maj3lp_1)
-                   0.238    0.000    4.481 v u_c5/C (ils_hd__maji3lp_1)
-     1    0.003    0.953    0.922    5.403 ^ u_c5/Y (ils_hd__maji3lp_1)
-                   0.953    0.000    5.403 ^ u_nc5/A (ils_hd__inv_1)
-     2    0.014    0.225    0.225    5.628 v u_nc5/Y (ils_hd__inv_1)
-                   0.225    0.001    5.629 v u_c6/C (ils_hd__maj3_1)
-     2    0.006    0.088    0.426    6.054 v u_c6/X (ils_hd__maj3_1)
-                   0.088    0.000    6.055 v u_c7/C (ils_hd__tw211_1)
-     2    0.008    0.085    0.352    6.406 v u_c7/X (ils_hd__tw211_1)
-                   0.085    0.000    6.406 v u_c8/C (ils_hd__tw211lp_1)
-     1    0.003    0.119    0.843    7.250 v u_c8/X (ils_hd__tw211lp_1)
-                   0.119    0.000    7.250 v u_co/A (ils_hd__buf_1)
-     1    0.007    0.057    0.155    7.405 v u_co/X (ils_hd__buf_1)
-                   0.057    0.000    7.405 v cout (out)
-                                     7.405   data arrival time
+                            2.000    2.000 ^ input external delay
+     1    0.005    0.000    0.000    2.000 ^ b[0] (in)
+                   0.000    0.000    2.000 ^ u_h0/B (ils_hd__ha_1)
+     2    0.008    0.087    0.329    2.329 v u_h0/SUM (ils_hd__ha_1)
+                   0.087    0.000    2.329 v u_c1/B (ils_hd__tw211_1)
+     2    0.011    0.097    0.320    2.649 v u_c1/X (ils_hd__tw211_1)
+                   0.097    0.000    2.649 v u_c2/C (ils_hd__maji3_1)
+     2    0.007    0.624    0.519    3.169 ^ u_c2/Y (ils_hd__maji3_1)
+                   0.624    0.000    3.169 ^ u_c3/C (ils_hd__maji3_1)
+     2    0.012    0.278    0.334    3.503 v u_c3/Y (ils_hd__maji3_1)
+                   0.278    0.000    3.503 v u_c4/C (ils_hd__maj3lp_1)
+     2    0.013    0.236    1.166    4.669 v u_c4/X (ils_hd__maj3lp_1)
+                   0.236    0.000    4.669 v u_c5/C (ils_hd__maji3lp_1)
+     1    0.002    0.865    0.848    5.518 ^ u_c5/Y (ils_hd__maji3lp_1)
+                   0.865    0.000    5.518 ^ wire1/A (sky130_fd_sc_hd__dlymetal6s2s_1)
+     1    0.005    0.090    0.221    5.738 ^ wire1/X (sky130_fd_sc_hd__dlymetal6s2s_1)
+                   0.090    0.000    5.739 ^ u_nc5/A (ils_hd__inv_1)
+     2    0.011    0.067    0.085    5.824 v u_nc5/Y (ils_hd__inv_1)
+                   0.067    0.000    5.824 v u_c6/C (ils_hd__maj3_1)
+     2    0.008    0.101    0.380    6.204 v u_c6/X (ils_hd__maj3_1)
+                   0.101    0.000    6.205 v u_c7/C (ils_hd__tw211_1)
+     2    0.009    0.088    0.362    6.566 v u_c7/X (ils_hd__tw211_1)
+                   0.088    0.000    6.567 v u_c8/C (ils_hd__tw211lp_1)
+     1    0.002    0.114    0.835    7.401 v u_c8/X (ils_hd__tw211lp_1)
+                   0.114    0.000    7.402 v u_co/A (ils_hd__buf_1)
+     1    0.007    0.054    0.151    7.552 v u_co/X (ils_hd__buf_1)
+                   0.054    0.000    7.552 v cout (out)
+                                     7.552   data arrival time
 
                    0.000   10.000   10.000   clock vclk (rise edge)
                             0.000   10.000   clock network delay (ideal)
@@ -77,41 +101,31 @@ Fanout      Cap     Slew    Delay     Time   Description
                                      8.000   data required time
 ---------------------------------------------------------------------------------
                                      8.000   data required time
-                                    -7.405   data arrival time
+                                    -7.552   data arrival time
 ---------------------------------------------------------------------------------
-                                     0.595   slack (MET)
+                                     0.448   slack (MET)
 ```
-
-## Notes
-
-- Every ils_hd instance is dont_touch in the database from floorplan on
-  (flow/ils_adder8/ils_touch.tcl), except for the PDN stage: global_connect
-  skips dont_touch instances (ODB-0383), which left their VPWR/VGND/VPB/VNB
-  unconnected in the database (`_noconnect_` in write_verilog
-  -include_pwr_gnd, LVS failing on the power nets).
-- ILS_PAD_SITES (default 1) keeps one empty site each side of our cells:
-  their npc patches sit 0.075 um inside the left boundary while the kit
-  cells' npc reaches the boundary, so a kit | ils_hd abutment gives npc.2 in
-  the kit KLayout deck (seen with xnor3_1 | maji3_1 when 0).
-- Stage times are the sum of the steps' own "Elapsed time"; the wall time
-  also holds ORFS's make overhead (each step re-reads its variables).
 
 ## Cells
 
 ```
-       24  324.061 cells
+       27  332.819 cells
         1    3.754   ils_hd__buf_1
+        1   12.512   ils_hd__ha_1
         2    7.507   ils_hd__inv_1
         1    3.754   ils_hd__inv_2
-        2   20.019   ils_hd__maj3_1
+        3   30.029   ils_hd__maj3_1
         1   18.768   ils_hd__maj3lp_1
         2   17.517   ils_hd__maji3_1
         1   16.266   ils_hd__maji3lp_1
-        1    7.507   ils_hd__tw211_1
+        1    3.754   ils_hd__tiehi_1
+        1    3.754   ils_hd__tielo_1
+        2   15.014   ils_hd__tw211_1
         1   12.512   ils_hd__tw211lp_1
-        2   15.014   sky130_fd_sc_hd__and2_2
-        2   12.512   sky130_fd_sc_hd__or2_1
+        1    7.507   sky130_fd_sc_hd__and2_2
+        1    6.256   sky130_fd_sc_hd__or2_1
         1   22.522   sky130_fd_sc_hd__xnor3_1
-        7   166.41   sky130_fd_sc_hd__xor3_1
-   Chip area for module '\ils_adder8': 324.060800
+        1    8.758   sky130_fd_sc_hd__xor2_1
+        6  142.637   sky130_fd_sc_hd__xor3_1
+   Chip area for module '\ils_adder8': 332.819200
 ```
