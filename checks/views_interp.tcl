@@ -18,8 +18,9 @@ set lcells [lib_cells $lib]
 set cis [dict create]; set jobs {}; set id 0; set expect [dict create]
 foreach c $cells {
     if {![dict exists $lcells $c]} { puts "$c: not in $libfile (skipped)"; continue }
-    set net [file join $netdir $c.spice]
-    set ci [char_cell_info $c $net $magdir]
+    # the characteriser's own netlist of the cell (resistors shorted, sim_canonical)
+    set net [sim_canonical [file join $netdir $c.spice] [file join $work interp.net]]
+    set ci [char_cell_info $c $net $magdir $corner]
     # a tie cell has no arc (its Liberty has none either)
     if {![llength [dict get $ci arcs]]} { puts "$c: no arc (a tie cell)"; continue }
     dict set ci window [expr {[dict get $corner window] * [sim_lmax $net] / 0.15 * 3}]

@@ -23,16 +23,18 @@ set root [file dirname [file dirname $here]]
 source [file join $root src function.tcl]
 foreach f {parse func sim write} { source [file join $here $f.tcl] }
 
-# Cell info: fn, ports, netfile, kit indices, area, footprint, arcs (each
+# Cell info (at CORNER, a sim_corner dict): fn, ports, netfile, kit indices (a low-supply corner's own slews), area, footprint, arcs (each
 # with its output `out`: a multi-output cell has arcs to every output),
 # functions (output -> Liberty function string).  A tie cell (no inputs,
 # a constant output) has no arcs and no index tables.
-proc char_cell_info {cell netfile magdir} {
+proc char_cell_info {cell netfile magdir {corner {}}} {
     set fn [cell_function $cell]
     set ports [sim_subckt_ports $netfile $cell]
     set tie [expr {![llength [dict get $fn inputs]]}]
     set i1 {}; set i2 {}
     if {!$tie} { lassign [sim_kit_indices [dict get $fn kit]] i1 i2 }
+    # a low-supply corner has its own slews (the loads stay the kit's)
+    if {!$tie && [dict size $corner] && [dict get $corner slews] ne ""} { set i1 [dict get $corner slews] }
     if {[info exists ::char_area($cell)]} {
         set area $::char_area($cell)
     } else {
@@ -171,7 +173,7 @@ proc char_library {corner_name cells nets magdir work libname {sessions 1}} {
     set cis [dict create]
     foreach c $cells {
         dict set nets $c [sim_canonical [dict get $nets $c] [file join $work $corner_name.net]]
-        set ci [char_cell_info $c [dict get $nets $c] $magdir]
+        set ci [char_cell_info $c [dict get $nets $c] $magdir $corner]
         # time per edge: the corner's, longer for long channels (drive ~ 1/L)
         dict set ci window [expr {[dict get $corner window] * [sim_lmax [dict get $nets $c]] / 0.15}]
         dict set cis $c $ci

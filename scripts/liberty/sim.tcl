@@ -36,14 +36,47 @@ set ::sim_t1 0.1e-9
 set ::sim_tstep [expr {[info exists ::env(ILS_TSTEP)] ? $::env(ILS_TSTEP) : "0.5n"}]
 set ::sim_options [expr {[info exists ::env(ILS_OPTIONS)] ? $::env(ILS_OPTIONS) : "klu trtol=1 chgtol=1e-16"}]
 
-# Corner name tt_025C_1v80 -> dict model temp vdd window (s per edge)
+# Slew index (ns) of each low-supply corner, the kit's having none below
+# 1.28 V: from our inv_1's fastest edge (fall at the smallest load) to its
+# slowest (rise at the largest load) at that corner, 7 points geometric,
+# as the kit's 0.01-1.5 ns index sits on the kit's inv_1 at 1.8 V
+# (scripts/liberty/lv_index.tcl measures them; reports/characterisation.md).
+# Loads stay the kit's: a net's capacitance does not change with the supply.
+set ::sim_lv_slews {
+    tt_025C_0v60 {}
+    ss_n40C_0v60 {}
+}
+
+# Corner name tt_025C_1v80 -> dict name model temp vdd window (s per
+# edge), slews (index_1 in ns, "" = the kit's), tstep (the largest time
+# step), options (.option line), gmin (of the transients).  A low-supply
+# corner (in ::sim_lv_slews) takes the nominal corner's window times its
+# slowest slew over the kit's 1.5 ns, and the time step times its fastest
+# over the kit's 0.01 ns (the step that resolves a fast edge at 1.8 V,
+# resolving the same edge at its own speed); its currents are pA to nA, so
+# abstol and gmin (1 pA, 1 pS by default: 5 % of an ss -40 C pull-up at
+# 0.6 V) go to 1e-15 and the charge tolerance scales with the supply.
 proc sim_corner {name} {
     if {![regexp {^(tt|ss|ff|sf|fs)_(n?)([0-9]+)C_([0-9])v([0-9]+)$} $name -> model neg t vi vf]} {
         error "corner '$name' is not like tt_025C_1v80"
     }
     set temp [expr {$neg eq "n" ? -[scan $t %d] : [scan $t %d]}]
+    set vdd "$vi.$vf"
     set window [dict get {tt 8e-9 ff 6e-9 ss 14e-9 sf 10e-9 fs 10e-9} $model]
-    return [dict create name $name model $model temp $temp vdd "$vi.$vf" window $window]
+    set slews ""; set tstep $::sim_tstep; set options $::sim_options; set gmin 1e-12
+    if {[dict exists $::sim_lv_slews $name]} {
+        set slews [dict get $::sim_lv_slews $name]
+        set window [expr {$window * [lindex $slews end] / 1.5}]
+        set tstep [sim_g [expr {[sim_number $tstep] * [lindex $slews 0] / 0.01}]]
+        if {![info exists ::env(ILS_OPTIONS)]} {
+            set options "klu trtol=1 chgtol=[sim_g [expr {1e-16 * $vdd / 1.8}]] abstol=1e-15"
+        }
+        set gmin 1e-15
+    } elseif {$vdd < 1.2} {
+        error "corner $name: no slew index for a supply of $vdd V (measure one with scripts/liberty/lv_index.tcl into ::sim_lv_slews)"
+    }
+    return [dict create name $name model $model temp $temp vdd $vdd window $window \
+        slews $slews tstep $tstep options $options gmin $gmin]
 }
 
 # index_1 (slew), index_2 (load) and max_capacitance of a kit cell's delay
@@ -86,20 +119,40 @@ proc sim_lmax {file} {
     return $lmax
 }
 
-# Canonical copy of a netlist file in DIR (returned): Magic writes the
-# same extraction with its elements in another order (and so other names)
-# from run to run, and ngspice's results depend on the order in their last
-# digits; sorted (R and C nodes in order too) and renamed, the same circuit
-# gives the same Liberty, bit for bit.
+# The characterisation netlist of a file, written to DIR (returned): the
+# extraction's capacitances and the devices' junction areas, with every
+# resistor shorted (its two nodes made one).  Why: the kit's FET models
+# carry their own source and drain series resistance (rsh = swx_nrds with
+# the default nrs = nrd = 0.14/w: about 125 ohm a side for an nfet of
+# W 0.65, 259 for a pfet_01v8_hvt of W 1), calibrated on contacted
+# devices, and Magic's R+C extraction adds the same diffusion and licon
+# resistance again (licon on pdiff 585 ohm a cut, ndiff 185, plus the
+# diffusion's sheet R): counted twice, it made every rise slow (the kit's
+# own inv_1, maj3_1 and fa_1 through this characteriser: delay mean
+# |error| 9.9 % against the kit Liberty with the R, 5.3 % without; the
+# extraction's R in place of the models' (nrs = nrd = 0): 6.2 %).  The
+# R left out with them is the cell's li1 and poly wiring, a few hundred
+# ohm at most against a drive of several kilohm (reports/characterisation.md).
+#   Canonical: Magic writes the same extraction with its elements in
+# another order (and so other names) from run to run, and ngspice's
+# results depend on the order in their last digits; sorted (R and C nodes
+# in order too) and renamed, the same circuit gives the same Liberty, bit
+# for bit.  A node merged by a resistor takes the name of the port in its
+# group, else the group's first name in sort order.
 proc sim_canonical {file dir} {
     set f [open $file]; set text [read $f]; close $f
     regsub -all {\n\+} $text { } text
-    set out {}; set block {}; set in 0
+    set out {}; set block {}; set in 0; set ports {}
     foreach line [split $text \n] {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "*"} continue
-        if {[regexp -nocase {^\.subckt\s} $line]} { lappend out $line; set in 1; set block {}; continue }
+        if {[regexp -nocase {^\.subckt\s+\S+\s+(.*)$} $line -> rest]} {
+            lappend out $line; set in 1; set block {}
+            set ports [lmap w $rest {if {[string first = $w] >= 0} break; set w}]
+            continue
+        }
         if {[regexp -nocase {^\.ends} $line]} {
+            set block [sim_short_r $block $ports]
             set keys {}
             foreach e $block {
                 set kind [string toupper [string index $e 0]]
@@ -121,8 +174,64 @@ proc sim_canonical {file dir} {
     }
     file mkdir $dir
     set path [file join $dir [file tail $file]]
-    set f [open $path w]; puts $f "* canonical copy of $file"; puts $f [join $out \n]; close $f
+    set f [open $path w]; puts $f "* characterisation netlist of $file: canonical order, resistors shorted (scripts/liberty/sim.tcl)"; puts $f [join $out \n]; close $f
     return [file normalize $path]
+}
+
+# Elements of one subckt (lines) with every resistor shorted: the nodes a
+# resistor joins become one (a port's name, else the first in sort
+# order); a capacitor left between two names of one node goes.  A
+# resistor between two ports stays (a port cannot be renamed).
+proc sim_short_r {block ports} {
+    set rs {}
+    foreach e $block {
+        if {[string toupper [string index $e 0]] eq "R" && [llength $e] >= 4} { lappend rs $e }
+    }
+    if {![llength $rs]} { return $block }
+    # groups of nodes joined by resistors (union-find)
+    set parent [dict create]
+    set root {{parent x} {
+        while {[dict exists $parent $x] && [dict get $parent $x] ne $x} { set x [dict get $parent $x] }
+        return $x
+    }}
+    foreach e $rs {
+        set a [apply $root $parent [lindex $e 1]]; set b [apply $root $parent [lindex $e 2]]
+        if {$a eq $b} continue
+        if {$a in $ports && $b in $ports} continue
+        # the port, else the name first in sort order, names the group
+        if {$b in $ports || ($a ni $ports && [string compare $b $a] < 0)} { lassign [list $b $a] a b }
+        dict set parent $b $a
+    }
+    set out {}
+    foreach e $block {
+        set kind [string toupper [string index $e 0]]
+        switch -- $kind {
+            R {
+                set a [apply $root $parent [lindex $e 1]]; set b [apply $root $parent [lindex $e 2]]
+                if {$a eq $b} continue
+                lappend out [lreplace $e 1 2 $a $b]
+            }
+            C {
+                set a [apply $root $parent [lindex $e 1]]; set b [apply $root $parent [lindex $e 2]]
+                if {$a eq $b} continue
+                lappend out [lreplace $e 1 2 $a $b]
+            }
+            X {
+                # nodes: the words before the subckt name (the last word without =)
+                set last 0
+                for {set k 1} {$k < [llength $e]} {incr k} {
+                    if {[string first = [lindex $e $k]] < 0} { set last $k }
+                }
+                set w $e
+                for {set k 1} {$k < $last} {incr k} {
+                    lset w $k [apply $root $parent [lindex $e $k]]
+                }
+                lappend out $w
+            }
+            default { lappend out $e }
+        }
+    }
+    return $out
 }
 
 # The .subckt CELL ... .ends text of a (library) netlist file
@@ -172,7 +281,14 @@ proc sim_g {x} { format %.6g $x }
 
 # Model file for CORNER: the .lib section's parameters and global models of
 # libs.tech/combined, and the .subckt of each device in DEVICES copied from
-# continuous/models_fet.spice (an error if a device is not there).
+# continuous/models_fet.spice (an error if a device is not there), with
+# only the size bins (.model NAME.k, lmin <= l < lmax, wmin <= w < wmax)
+# that a device of that kind in the netlists falls in.  DEVICES: dict
+# device -> list of {l w} (um; an empty list keeps every bin).  Why the
+# bins: ngspice copies a subckt's .model cards into every instance, so
+# each FET of a cell carried the device's ~48 bins: expanding them took as
+# long as the transient itself (tt, 25 cells: 52 s of expansion and 24 s
+# of loading for 93 s of analysis); ngspice picks the same bin either way.
 proc sim_models_file {corner devices dir} {
     # ILS_FULL_MODELS=1: the whole .lib instead (to check the cut gives the same numbers)
     if {[info exists ::env(ILS_FULL_MODELS)]} { return [list [file join $::sim_combined sky130.lib.spice] [dict get $corner model]] }
@@ -186,25 +302,32 @@ proc sim_models_file {corner devices dir} {
         set f [open [file join $::sim_combined continuous models_fet.spice]]
         set ::sim_fetlines [split [read $f] \n]; close $f
     }
-    set out "* kit FET models ($lib, .lib $model), cut to: $devices\n"
+    set out "* kit FET models ($lib, .lib $model), cut to: [dict keys $devices], the size bins used\n"
     foreach line [lrange $lines $a $b] {
         if {[regexp {^\.param } $line]} { append out $line\n }
         if {[regexp {^\.include (continuous/(parameters_\S+|models_global\.spice))} $line -> inc]} {
             append out ".include [file join $::sim_combined $inc]\n"
         }
     }
-    foreach dev $devices {
-        set in 0; set found 0
+    dict for {dev sizes} $devices {
+        set in 0; set found 0; set card {}; set nbins 0
         foreach line $::sim_fetlines {
             if {!$in && [regexp -nocase "^\\.subckt\\s+$dev\\s" $line]} { set in 1; set found 1 }
-            if {$in} {
-                append out $line\n
-                if {[regexp -nocase {^\.ends} $line]} { set in 0 }
+            if {!$in} continue
+            # a .model card runs to the next line that is not a continuation
+            if {[llength $card]} {
+                if {[string index $line 0] eq "+"} { lappend card $line; continue }
+                if {[sim_bin_used [join $card \n] $sizes]} { append out [join $card \n]\n; incr nbins }
+                set card {}
             }
+            if {[regexp -nocase {^\.model\s} $line]} { set card [list $line]; continue }
+            append out $line\n
+            if {[regexp -nocase {^\.ends} $line]} { set in 0 }
         }
         if {!$found} {
             error "device $dev is not a FET of the kit's models (continuous/models_fet.spice)"
         }
+        if {!$nbins} { error "device $dev: no size bin of the kit's models holds l/w [join $sizes {, }]" }
     }
     file mkdir $dir
     set path [file join $dir models_$model.spice]
@@ -212,17 +335,60 @@ proc sim_models_file {corner devices dir} {
     return [list $path ""]
 }
 
-# Devices (kit subckt names) used by netlist files
+# Does the .model CARD (text) hold one of SIZES ({l w} in um; the kit's
+# models take them with `.option scale=1.0u`)?  A card without bin limits,
+# or no sizes known, keeps it.  Limits taken inclusive at both ends with a
+# margin of 1e-6: a size on a bin boundary keeps both bins, in their order,
+# so ngspice still picks the one it picks from the whole file.
+proc sim_bin_used {card sizes} {
+    if {![llength $sizes]} { return 1 }
+    set lim [dict create]
+    foreach k {lmin lmax wmin wmax} {
+        if {![regexp -nocase "\\m$k\\s*=\\s*(\[-+0-9.eE\]+)" $card -> v]} { return 1 }
+        dict set lim $k $v
+    }
+    foreach lw $sizes {
+        lassign $lw l w
+        set l [expr {$l * 1e-6}]; set w [expr {$w * 1e-6}]
+        if {$l >= [dict get $lim lmin] * (1 - 1e-6) && $l <= [dict get $lim lmax] * (1 + 1e-6) &&
+            $w >= [dict get $lim wmin] * (1 - 1e-6) && $w <= [dict get $lim wmax] * (1 + 1e-6)} { return 1 }
+    }
+    return 0
+}
+
+# A SPICE number (suffixes f p n u m k meg) as a double; "" if not one
+proc sim_number {s} {
+    if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumk])?} $s -> v suf]} { return "" }
+    set mul [dict get {"" 1 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6} [string tolower $suf]]
+    return [expr {$v * $mul}]
+}
+
+# Devices (kit subckt names) used by netlist files: dict device -> list of
+# {l w} in um (the netlists' own numbers, `.option scale=1.0u`); a device
+# whose l or w cannot be read gets an empty list (every bin kept).
 proc sim_devices {files} {
-    set devs {}
+    set devs [dict create]
+    set unknown {}
     foreach file $files {
         set f [open $file]; set t [read $f]; close $f
-        foreach d [regexp -all -inline -nocase {sky130_fd_pr__[a-z0-9_]+} $t] {
+        regsub -all {\n\+} $t { } t
+        foreach line [split $t \n] {
+            if {![regexp -nocase {(sky130_fd_pr__[a-z0-9_]+)} $line -> d]} continue
             set d [string tolower $d]
-            if {$d ni $devs} { lappend devs $d }
+            if {![dict exists $devs $d]} { dict set devs $d {} }
+            set l ""; set w ""
+            regexp -nocase {\sl\s*=\s*(\S+)} $line -> l
+            regexp -nocase {\sw\s*=\s*(\S+)} $line -> w
+            set l [sim_number $l]; set w [sim_number $w]
+            if {$l eq "" || $w eq "" || [regexp -nocase {\snf\s*=} $line]} { lappend unknown $d; continue }
+            set lw [list [format %.6g $l] [format %.6g $w]]
+            if {$lw ni [dict get $devs $d]} { dict lappend devs $d $lw }
         }
     }
-    return [lsort $devs]
+    foreach d [lsort -unique $unknown] { dict set devs $d {} }
+    set out [dict create]
+    foreach d [lsort [dict keys $devs]] { dict set out $d [lsort [dict get $devs $d]] }
+    return $out
 }
 
 # Pulses of a job: one per slew, in sequence (window: the job's).
@@ -244,7 +410,7 @@ proc sim_header {corner models title} {
     set d "* $title\n"
     if {$section eq ""} { append d ".include $path\n" } else { append d ".lib $path $section\n" }
     append d ".temp [dict get $corner temp]\n"
-    append d ".option $::sim_options\n"
+    append d ".option [dict get $corner options]\n"
     append d "VDD vdd 0 [dict get $corner vdd]\n"
     return $d
 }
@@ -322,8 +488,8 @@ proc sim_session {corner cis jobs leaks work name} {
         }
         append ctl "echo ILS_DONE $c.leak\nrusage everything\nremcirc\n"
     }
-    # `option` outlives the circuit: back to the default for the transients
-    append ctl "option gmin=1e-12\n"
+    # `option` outlives the circuit: the corner's for the transients
+    append ctl "option gmin=[dict get $corner gmin]\n"
     set raws [dict create]
     set groups [dict create]
     foreach j $jobs { dict lappend groups [sim_group $j] $j }
@@ -333,7 +499,7 @@ proc sim_session {corner cis jobs leaks work name} {
         set f [open $dir/$g.cir w]; puts -nonewline $f $text; close $f
         set raw $dir/$g.raw
         dict set raws $g $raw
-        append ctl "source $dir/$g.cir\nsave $save\ntran $::sim_tstep [sim_g $tstop]\n"
+        append ctl "source $dir/$g.cir\nsave $save\ntran [dict get $corner tstep] [sim_g $tstop]\n"
         append ctl "write $raw $save\necho ILS_DONE $g\nrusage everything\ndestroy all\nremcirc\n"
     }
     append ctl "quit\n.endc\n.end\n"

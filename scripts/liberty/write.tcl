@@ -22,7 +22,8 @@ proc w_table {ind name template i1 i2 rows} {
     return $s
 }
 
-# The transition limit of every pin (ns), as in the kit's hd libraries.
+# The transition limit of every pin (ns), as in the kit's hd libraries; a
+# low-supply corner's is its slowest slew (lib_write_text sets it).
 set ::lib_max_transition 1.5
 
 # max_capacitance of an output: the largest load (linear between the
@@ -59,6 +60,7 @@ proc max_load_for_transition {cell {out ""}} {
 proc lib_write_text {lib} {
     set c [dict get $lib corner]
     set vdd [dict get $c vdd]
+    set ::lib_max_transition [expr {[dict exists $c slews] && [dict get $c slews] ne "" ? [lindex [dict get $c slews] end] : 1.5}]
     set s ""
     append s "/* [dict get $lib name]: ilsynth cells characterised with ngspice\n"
     append s "   (kit models libs.tech/combined/sky130.lib.spice [dict get $c model],\
