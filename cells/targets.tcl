@@ -290,3 +290,12 @@ target ci_time {
 # ngspice on the adder block), issue 19 (adders correct at 0.175 V, leakage
 # at most half the kit RCA's, lookahead faster at every supply).  New cells
 # of cells/cells.tcl fall under the per-cell targets above at once.
+
+# --- low-supply Liberty (issue 16) -----------------------------------------
+target liberty_lv_corners {
+    figure  "Liberty at tt_025C_0v60 and ss_n40C_0v60 built and checked (Yosys, OpenSTA) by make test"
+    measure {kind unmeasured subject "lib/ils_hd__tt_025C_0v60.lib, lib/ils_hd__ss_n40C_0v60.lib" why "not in make test: at 0.6 V the edges of one job span 3 to 5 decades (ss -40 C: inv_1 fall 116 ns, rise at the largest load 4.1 ms), so the characteriser's one time step per corner takes 2 to 3x a nominal corner's points at tt and about 110x at ss; lp cells do not settle at the largest load at tt (reports/characterisation.md)"}
+    cmp le bound 0
+    source  "issue 16 (two new corners beside tt/ss/ff at nominal supply, in CI)"
+    report  reports/characterisation.md
+}

@@ -33,7 +33,7 @@ module ils_hd__inv_1 (
     assign Y = !A;
 
     specify
-        (A => Y) = (0.0902, 0.0474);  // negative unate
+        (A => Y) = (0.0777, 0.0437);  // negative unate
     endspecify
 endmodule
 `endcelldefine
@@ -59,7 +59,7 @@ module ils_hd__inv_2 (
     assign Y = !A;
 
     specify
-        (A => Y) = (0.0709, 0.0394);  // negative unate
+        (A => Y) = (0.0592, 0.0347);  // negative unate
     endspecify
 endmodule
 `endcelldefine
@@ -85,7 +85,7 @@ module ils_hd__buf_1 (
     assign X = A;
 
     specify
-        (A => X) = (0.1192, 0.1127);  // positive unate
+        (A => X) = (0.1084, 0.1042);  // positive unate
     endspecify
 endmodule
 `endcelldefine
@@ -113,9 +113,9 @@ module ils_hd__maj3_1 (
     assign X = (B & C) | (A & C) | (A & B);
 
     specify
-        (A => X) = (0.1823, 0.3954);  // positive unate
-        (B => X) = (0.1776, 0.3977);  // positive unate
-        (C => X) = (0.1776, 0.3499);  // positive unate
+        (A => X) = (0.1641, 0.3764);  // positive unate
+        (B => X) = (0.1612, 0.3805);  // positive unate
+        (C => X) = (0.1623, 0.3347);  // positive unate
     endspecify
 endmodule
 `endcelldefine
@@ -143,9 +143,9 @@ module ils_hd__maji3_1 (
     assign Y = (!A & !B) | (!A & !C) | (!B & !C);
 
     specify
-        (A => Y) = (0.4506, 0.1113);  // negative unate
-        (B => Y) = (0.4633, 0.1047);  // negative unate
-        (C => Y) = (0.4059, 0.1020);  // negative unate
+        (A => Y) = (0.4322, 0.1047);  // negative unate
+        (B => Y) = (0.4458, 0.0989);  // negative unate
+        (C => Y) = (0.3911, 0.0978);  // negative unate
     endspecify
 endmodule
 `endcelldefine
@@ -173,9 +173,9 @@ module ils_hd__tw211_1 (
     assign X = (B & C) | A;
 
     specify
-        (A => X) = (0.1207, 0.1987);  // positive unate
-        (B => X) = (0.1541, 0.2706);  // positive unate
-        (C => X) = (0.1572, 0.3157);  // positive unate
+        (A => X) = (0.1050, 0.1855);  // positive unate
+        (B => X) = (0.1374, 0.2570);  // positive unate
+        (C => X) = (0.1400, 0.2914);  // positive unate
     endspecify
 endmodule
 `endcelldefine
@@ -203,9 +203,9 @@ module ils_hd__maj3lp_1 (
     assign X = (B & C) | (A & C) | (A & B);
 
     specify
-        (A => X) = (0.4563, 1.1148);  // positive unate
-        (B => X) = (0.4555, 1.1656);  // positive unate
-        (C => X) = (0.4516, 0.9984);  // positive unate
+        (A => X) = (0.4254, 1.0794);  // positive unate
+        (B => X) = (0.4281, 1.1337);  // positive unate
+        (C => X) = (0.4280, 0.9721);  // positive unate
     endspecify
 endmodule
 `endcelldefine
@@ -233,9 +233,9 @@ module ils_hd__maji3lp_1 (
     assign Y = (!A & !B) | (!A & !C) | (!B & !C);
 
     specify
-        (A => Y) = (1.1479, 0.2066);  // negative unate
-        (B => Y) = (1.2419, 0.1942);  // negative unate
-        (C => Y) = (1.0476, 0.1824);  // negative unate
+        (A => Y) = (1.1133, 0.1949);  // negative unate
+        (B => Y) = (1.2096, 0.1837);  // negative unate
+        (C => Y) = (1.0208, 0.1777);  // negative unate
     endspecify
 endmodule
 `endcelldefine
@@ -263,9 +263,9 @@ module ils_hd__tw211lp_1 (
     assign X = (B & C) | A;
 
     specify
-        (A => X) = (0.2712, 0.5089);  // positive unate
-        (B => X) = (0.3699, 0.7192);  // positive unate
-        (C => X) = (0.3819, 0.8654);  // positive unate
+        (A => X) = (0.2467, 0.4871);  // positive unate
+        (B => X) = (0.3435, 0.6967);  // positive unate
+        (C => X) = (0.3542, 0.8191);  // positive unate
     endspecify
 endmodule
 `endcelldefine
@@ -295,12 +295,12 @@ module ils_hd__fa_1 (
     assign SUM = (!A & !B & CIN) | (!A & B & !CIN) | (A & !B & !CIN) | (A & B & CIN);
 
     specify
-        (A => COUT) = (0.3016, 0.5650);  // positive unate
-        (B => COUT) = (0.3039, 0.5631);  // positive unate
-        (CIN => COUT) = (0.3029, 0.6165);  // positive unate
-        (A => SUM) = (0.9372, 0.5483);  // non-unate
-        (B => SUM) = (0.9353, 0.5530);  // non-unate
-        (CIN => SUM) = (1.1426, 0.7422);  // non-unate
+        (A => COUT) = (0.2712, 0.5341);  // positive unate
+        (B => COUT) = (0.2752, 0.5320);  // positive unate
+        (CIN => COUT) = (0.2735, 0.5810);  // positive unate
+        (A => SUM) = (0.8916, 0.5250);  // non-unate
+        (B => SUM) = (0.8896, 0.5284);  // non-unate
+        (CIN => SUM) = (1.0894, 0.7105);  // non-unate
     endspecify
 endmodule
 `endcelldefine
@@ -329,10 +329,10 @@ module ils_hd__ha_1 (
     assign SUM = (!A & B) | (A & !B);
 
     specify
-        (A => COUT) = (0.1803, 0.2162);  // positive unate
-        (B => COUT) = (0.1838, 0.2334);  // positive unate
-        (A => SUM) = (0.3551, 0.3231);  // non-unate
-        (B => SUM) = (0.3658, 0.3267);  // non-unate
+        (A => COUT) = (0.1615, 0.1998);  // positive unate
+        (B => COUT) = (0.1641, 0.2155);  // positive unate
+        (A => SUM) = (0.3208, 0.2966);  // non-unate
+        (B => SUM) = (0.3325, 0.2996);  // non-unate
     endspecify
 endmodule
 `endcelldefine
@@ -403,10 +403,10 @@ module ils_hd__th2of4_1 (
     assign X = (C & D) | (B & D) | (B & C) | (A & D) | (A & C) | (A & B);
 
     specify
-        (A => X) = (0.1958, 0.4925);  // positive unate
-        (B => X) = (0.1941, 0.5053);  // positive unate
-        (C => X) = (0.1997, 0.5126);  // positive unate
-        (D => X) = (0.1995, 0.6150);  // positive unate
+        (A => X) = (0.1703, 0.4712);  // positive unate
+        (B => X) = (0.1752, 0.4850);  // positive unate
+        (C => X) = (0.1797, 0.4908);  // positive unate
+        (D => X) = (0.1789, 0.5740);  // positive unate
     endspecify
 endmodule
 `endcelldefine
@@ -435,10 +435,10 @@ module ils_hd__th3of4_1 (
     assign X = (B & C & D) | (A & C & D) | (A & B & D) | (A & B & C);
 
     specify
-        (A => X) = (0.2812, 0.5104);  // positive unate
-        (B => X) = (0.2984, 0.5124);  // positive unate
-        (C => X) = (0.2668, 0.3710);  // positive unate
-        (D => X) = (0.2719, 0.4408);  // positive unate
+        (A => X) = (0.2496, 0.4845);  // positive unate
+        (B => X) = (0.2611, 0.4853);  // positive unate
+        (C => X) = (0.2356, 0.3527);  // positive unate
+        (D => X) = (0.2382, 0.4068);  // positive unate
     endspecify
 endmodule
 `endcelldefine
@@ -468,11 +468,11 @@ module ils_hd__maj5_1 (
     assign X = (C & D & E) | (B & D & E) | (B & C & E) | (B & C & D) | (A & D & E) | (A & C & E) | (A & C & D) | (A & B & E) | (A & B & D) | (A & B & C);
 
     specify
-        (A => X) = (0.2878, 0.5320);  // positive unate
-        (B => X) = (0.3005, 0.5513);  // positive unate
-        (C => X) = (0.3108, 0.5459);  // positive unate
-        (D => X) = (0.3163, 0.6874);  // positive unate
-        (E => X) = (0.3147, 0.7477);  // positive unate
+        (A => X) = (0.2633, 0.5158);  // positive unate
+        (B => X) = (0.2744, 0.5332);  // positive unate
+        (C => X) = (0.2871, 0.5261);  // positive unate
+        (D => X) = (0.2909, 0.6444);  // positive unate
+        (E => X) = (0.2876, 0.7007);  // positive unate
     endspecify
 endmodule
 `endcelldefine
@@ -501,10 +501,10 @@ module ils_hd__th2of4lp_1 (
     assign X = (C & D) | (B & D) | (B & C) | (A & D) | (A & C) | (A & B);
 
     specify
-        (A => X) = (0.4564, 1.2895);  // positive unate
-        (B => X) = (0.4437, 1.2649);  // positive unate
-        (C => X) = (0.4578, 1.2778);  // positive unate
-        (D => X) = (0.4574, 1.5482);  // positive unate
+        (A => X) = (0.4191, 1.2588);  // positive unate
+        (B => X) = (0.4168, 1.2356);  // positive unate
+        (C => X) = (0.4280, 1.2459);  // positive unate
+        (D => X) = (0.4267, 1.4833);  // positive unate
     endspecify
 endmodule
 `endcelldefine
@@ -533,10 +533,10 @@ module ils_hd__th3of4lp_1 (
     assign X = (B & C & D) | (A & C & D) | (A & B & D) | (A & B & C);
 
     specify
-        (A => X) = (0.6685, 1.2972);  // positive unate
-        (B => X) = (0.6706, 1.2376);  // positive unate
-        (C => X) = (0.6024, 0.8764);  // positive unate
-        (D => X) = (0.6141, 1.0644);  // positive unate
+        (A => X) = (0.6192, 1.2657);  // positive unate
+        (B => X) = (0.6185, 1.2037);  // positive unate
+        (C => X) = (0.5610, 0.8490);  // positive unate
+        (D => X) = (0.5682, 1.0119);  // positive unate
     endspecify
 endmodule
 `endcelldefine
@@ -562,7 +562,7 @@ module ils_hd__inv_4 (
     assign Y = !A;
 
     specify
-        (A => Y) = (0.0553, 0.0326);  // negative unate
+        (A => Y) = (0.0471, 0.0274);  // negative unate
     endspecify
 endmodule
 `endcelldefine
@@ -588,7 +588,7 @@ module ils_hd__buf_2 (
     assign X = A;
 
     specify
-        (A => X) = (0.0976, 0.1195);  // positive unate
+        (A => X) = (0.0859, 0.1069);  // positive unate
     endspecify
 endmodule
 `endcelldefine
@@ -614,7 +614,7 @@ module ils_hd__buf_4 (
     assign X = A;
 
     specify
-        (A => X) = (0.1077, 0.1538);  // positive unate
+        (A => X) = (0.0943, 0.1362);  // positive unate
     endspecify
 endmodule
 `endcelldefine
@@ -642,9 +642,9 @@ module ils_hd__maj3_2 (
     assign X = (B & C) | (A & C) | (A & B);
 
     specify
-        (A => X) = (0.1826, 0.3847);  // positive unate
-        (B => X) = (0.1868, 0.3827);  // positive unate
-        (C => X) = (0.1864, 0.4300);  // positive unate
+        (A => X) = (0.1668, 0.3650);  // positive unate
+        (B => X) = (0.1708, 0.3621);  // positive unate
+        (C => X) = (0.1692, 0.4063);  // positive unate
     endspecify
 endmodule
 `endcelldefine
@@ -672,9 +672,9 @@ module ils_hd__maj3_4 (
     assign X = (B & C) | (A & C) | (A & B);
 
     specify
-        (A => X) = (0.2117, 0.5261);  // positive unate
-        (B => X) = (0.2169, 0.5216);  // positive unate
-        (C => X) = (0.2160, 0.5683);  // positive unate
+        (A => X) = (0.1948, 0.4998);  // positive unate
+        (B => X) = (0.2000, 0.4940);  // positive unate
+        (C => X) = (0.1982, 0.5371);  // positive unate
     endspecify
 endmodule
 `endcelldefine
@@ -702,9 +702,9 @@ module ils_hd__maji3_2 (
     assign Y = (!A & !B) | (!A & !C) | (!B & !C);
 
     specify
-        (A => Y) = (0.3484, 0.2630);  // negative unate
-        (B => Y) = (0.3501, 0.2650);  // negative unate
-        (C => Y) = (0.3950, 0.2640);  // negative unate
+        (A => Y) = (0.3271, 0.2438);  // negative unate
+        (B => Y) = (0.3280, 0.2455);  // negative unate
+        (C => Y) = (0.3704, 0.2441);  // negative unate
     endspecify
 endmodule
 `endcelldefine
@@ -732,9 +732,9 @@ module ils_hd__tw211_2 (
     assign X = (B & C) | A;
 
     specify
-        (A => X) = (0.1275, 0.3099);  // positive unate
-        (B => X) = (0.1541, 0.3336);  // positive unate
-        (C => X) = (0.1583, 0.3844);  // positive unate
+        (A => X) = (0.1146, 0.2917);  // positive unate
+        (B => X) = (0.1400, 0.3188);  // positive unate
+        (C => X) = (0.1435, 0.3553);  // positive unate
     endspecify
 endmodule
 `endcelldefine

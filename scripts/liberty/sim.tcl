@@ -43,8 +43,8 @@ set ::sim_options [expr {[info exists ::env(ILS_OPTIONS)] ? $::env(ILS_OPTIONS) 
 # (scripts/liberty/lv_index.tcl measures them; reports/characterisation.md).
 # Loads stay the kit's: a net's capacitance does not change with the supply.
 set ::sim_lv_slews {
-    tt_025C_0v60 {}
-    ss_n40C_0v60 {}
+    tt_025C_0v60 {6.4 20 64 200 630 2000 6200}
+    ss_n40C_0v60 {120 670 3800 22000 120000 710000 4100000}
 }
 
 # Corner name tt_025C_1v80 -> dict name model temp vdd window (s per

@@ -17,7 +17,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here characterise.tcl]
 
-set limit_mean 25.0
+set limit_mean 7.0   ;# % (was 25 before the resistance fix: 9.9 % then, 5.3 % now)
 set floor 0.005   ;# ns: relative errors of delays near 0 are taken against 5 ps
 
 # The kit's tables of the arc RELATED -> PIN: where the kit gives a
@@ -96,7 +96,7 @@ if {[file normalize $argv0] eq [file normalize [info script]]} {
             file copy -force [file join $kitdir mag $c.mag] $tmp/mag/
             file copy -force [dict get $nets sch $c] $tmp/netlist/
             exec [file join $root checks extract_rc.sh] $tmp $c
-            set x $tmp/rc/$c.spice; set how "R+C, checks/extract_rc.sh"
+            set x $tmp/rc/$c.spice; set how "R+C, checks/extract_rc.sh, its resistors then shorted by the characteriser as for our cells"
             set f [file join $work kit $c.ext.spice]
             file copy -force $x $f
             dict set nets ext $c $f
@@ -135,8 +135,10 @@ if {[file normalize $argv0] eq [file normalize [info script]]} {
         append md "| cell | arc | table | mean abs % | max abs % | bias % | worst entry |\n|---|---|---|---|---|---|---|\n"
         set dsum 0; set dn 0; set dmax 0; set caps {}; set leaks {}; set pows {}
         set outl {}
+        set percell {}
         set ours [dict get $res $v cells]
         foreach c $cells {
+            set csum 0; set cn 0; set cmax 0
             set kb [lib_body [lindex [lib_parse_text [lib_cell_text $kittext $c]] 0]]
             set ::val_outliers {}
             set cmp [val_compare [dict get $ours $c] $kb $floor]
@@ -148,8 +150,11 @@ if {[file normalize $argv0] eq [file normalize [info script]]} {
                 if {$table in {cell_rise cell_fall}} {
                     set dsum [expr {$dsum + $mean * $n}]; incr dn $n
                     set dmax [expr {max($dmax, $max)}]
+                    set csum [expr {$csum + $mean * $n}]; incr cn $n
+                    set cmax [expr {max($cmax, $max)}]
                 }
             }
+            lappend percell [format "%s %.1f %% (max %.1f %%)" [regsub {^sky130_fd_sc_hd__} $c {}] [expr {$csum / $cn}] $cmax]
             foreach p [lib_groups [dict get $ours $c] pin] {
                 set pn [lindex $p 2 0]
                 set oc [lib_attr [lib_body $p] capacitance]
@@ -181,7 +186,8 @@ if {[file normalize $argv0] eq [file normalize [info script]]} {
         }
         set dmean [expr {$dsum / $dn}]
         dict set summary $v [list $dmean $dmax]
-        append md "\nDelay (cell_rise, cell_fall): mean |error| [format %.1f $dmean] %, max [format %.1f $dmax] %.\
+        append md "\nDelay (cell_rise, cell_fall): mean |error| [format %.1f $dmean] %, max [format %.1f $dmax] %;\
+            by cell: [join $percell {, }].\
             Input capacitance, ours vs kit: [join $caps {; }].\
             Internal energy (rise_power + fall_power over the grid), ours vs kit: [join $pows {; }].\
             Cell leakage (mean over the input states), ours vs kit: [join $leaks {; }]\
@@ -210,34 +216,64 @@ if {[file normalize $argv0] eq [file normalize [info script]]} {
         }
         append md ".\n\n"
     }
-    append md "**Where the worst points come from.** (1) The table corner of the slowest input\
-        and the smallest load: there the delay is mostly where the inverter's switching\
-        threshold sits on a 2.5 ns input ramp (1.5 ns 20-80 %), so inv_1's cell_fall of\
-        -6 ps (ours) against 32 ps (kit) is a 38 ps shift, 1.5 % of the ramp, or a\
-        switching threshold 27 mV lower than the kit's; against the 5 ps floor it counts as\
-        119 %. cell_rise at the same point moves the other way (+130 ps), as a weaker\
-        pull-up does. (2) A weaker pull-up everywhere: the rise tables of every kit cell\
-        come out slower than the kit's (inv_1 cell_rise +36 % and rise_transition +34 % on\
-        the extracted layout, +17 % on the schematic; fa_1 rise_transition +26 to +28 %),\
-        the fall tables within a few %. The thresholds are the kit's (20/50/80 %,\
-        slew_derate 1) and the characteriser's own error against a 1 ps reference is\
-        0.2 % (README). Our input is a linear ramp with the kit's 20-80 % slew; a\
-        characteriser that shapes its input (a driver's output) would move the slowest-slew\
-        points, but not the rise bias at the fastest slew (inv_1 cell_rise +45 % at 10 ps),\
-        which no input shape explains. What differs is the pfet_01v8_hvt\
-        drive of the models (see below) and, on the extracted netlists, the R of the\
-        extraction (inv_1's rise bias doubles from the schematic to the extracted\
-        netlist). Neither is ours to change without making our Liberty disagree with our\
-        own simulation of the same layout; these outliers are why the accuracy targets\
-        (mean 5 %, worst 20 %) stay rows of reports/unmet.md.\n\n"
-    append md "Where the two disagree with the kit, neither the netlist nor the parasitics explain\
-        it alone: the kit's Liberty was made with other tools and, very likely, other model\
-        files than `libs.tech/combined` (its provenance is not documented; measured once, the\
-        kit's inv_1 schematic with `libs.tech/ngspice` models instead is off as much:\
-        cell_rise bias +10 %, cell_fall -37 %, against +17 % and -26 % with\
-        `libs.tech/combined`); our own\
-        accuracy (time step, interpolation) is within 1-2 % of a 1 ps reference, and\
-        re-simulation between grid points agrees with the tables (views_interp).\n\n"
+    append md "**Where the worst points came from, and what was fixed.** (1) *Resistance counted\
+        twice (ours, fixed).* The kit's FET models carry their own source and drain series\
+        resistance (`rsh = swx_nrds` times `nrs`/`nrd`, by default 0.14/w squares: about 125 ohm a\
+        side for an nfet of W 0.65, 259 ohm for a pfet_01v8_hvt of W 1), calibrated on contacted\
+        devices; Magic's R+C extraction added the same diffusion and licon resistance again (licon\
+        on pdiff 585 ohm a cut, on ndiff 185 ohm, plus the diffusion's sheet R), so every edge, and\
+        the pfet's rise most, came out slow. The characterisation netlist now has the extraction's\
+        capacitances and junction areas with its resistors shorted (`sim_canonical` in\
+        scripts/liberty/sim.tcl): on the extracted kit cells the delay mean |error| went from\
+        9.9 % to 5.3 % and the transitions' from 18.8 % to 8.0 % (max 119 % -> 133 %, the same\
+        point, below); taking Magic's resistance instead of the models' (nrs = nrd = 0) gave 6.2 %\
+        and 10.9 %. What goes with it is the cells' li1 and poly wiring resistance, a few hundred\
+        ohm at most against a drive of several kilohm. (2) *The kit's inv_1 itself.* Nearly all\
+        entries over 20 % are inv_1's. The kit's inv_1 tables imply a pull-up 15 % stronger than\
+        the identical output pfet (W 1, L 0.15) of the kit's own maj3_1 and fa_1: rise_transition\
+        grows with load by 8.0 ns/pF at the fastest slew for inv_1 against 9.5 ns/pF (maj3_1 X)\
+        and 9.4 ns/pF (fa_1 COUT); the fall slopes agree (4.4, 4.2, 4.2 ns/pF). Ours is 10.5 ns/pF\
+        for all three, the same device giving the same drive. A stronger pull-up also raises the\
+        switching threshold, which is what the slow-slew corner measures: inv_1 cell_fall at slew\
+        1.5 ns and 0.0005 pF is -11 ps (ours) against 32 ps (kit), a 43 ps shift on a 2.5 ns\
+        ramp, 133 % against the 5 ps floor; cell_rise at the same point moves the other way. No\
+        setting of ours makes inv_1 agree without making maj3_1 and fa_1 disagree. (3) *The rest*:\
+        the rise tables of maj3_1 and fa_1 stay about 10 % slow (rise_transition bias +9 to\
+        +14 %), the fall tables within a few %: the pfet_01v8_hvt of `libs.tech/combined` is\
+        weaker than what the kit was characterised with (its provenance is not documented). The\
+        thresholds are the kit's (20/50/80 %, slew_derate 1) and so is the input (the kit's\
+        normalized_driver_waveform is a linear ramp of slew/0.6, as ours). Input capacitance\
+        stays 13 to 38 % over the kit's: Magic's wiring capacitance of a pin (fa_1 A: 4.8 fF, 3.1 fF\
+        of it to the substrate) is about 1.7 times what the kit's pin capacitances leave over the\
+        gates (the schematic netlist's pin capacitance), an extraction matter, not the\
+        characteriser's. The accuracy targets (mean 5 %, worst 20 %) stay rows of\
+        reports/unmet.md until the kit's inv_1 is explained.\n\n"
+    append md "Where the two netlists disagree with the kit, the schematic (no parasitics, no\
+        junction areas) is fast on every multi-stage cell, as it should be; our own accuracy (time\
+        step, interpolation) is within 0.3 % mean (max 4 %, on a 13 ps delay) of a 2 ps,\
+        reltol 1e-4 reference (inv_1, buf_1, maj3_1, ha_1), and re-simulation between grid points\
+        agrees with the tables (views_interp).\n\n"
+    append md "## Low-supply corners (tt_025C_0v60, ss_n40C_0v60)\n\n"
+    append md "The kit's hd Liberty stops at 1.28 V; its model corners (tt, ss, ff, sf, fs of\
+        `libs.tech/combined`) take any temperature, so both corners run on the kit's own tt and\
+        ss models at 25 C and -40 C. **Index.** The kit's slew index (0.01 to 1.5 ns) spans its\
+        inv_1's fastest edge (fall at the smallest load, 7.8 ps) to its slowest (rise at the\
+        largest load, 1.47 ns); `scripts/liberty/lv_index.tcl` measures the same two edges of our\
+        inv_1 at a corner (each input ramp as slow as the edge it drives) and takes the 7-point\
+        geometric series between them (at tt_025C_1v80 it gives 0.0087 to 1.9 ns, next to the\
+        kit's 0.01 to 1.5). Measured: tt_025C_0v60 fall 6.4 ns, rise 6.2 us: slews 6.4 to\
+        6200 ns; ss_n40C_0v60 fall 116 ns, rise 4.1 ms (the pfet_01v8_hvt is in weak inversion\
+        at 0.6 V; cold is the slow corner, by 660x on the rise against tt): slews 120 ns to\
+        4.1 ms. Loads stay the kit's (a net's capacitance does not change with the supply);\
+        max_transition is the top slew. These are in `::sim_lv_slews` (scripts/liberty/sim.tcl),\
+        with the window and time step scaled to them and abstol and gmin at 1e-15 (an ss -40 C\
+        pull-up is 20 pA). **Not in make test yet** (reports/unmet.md, liberty_lv_corners): the\
+        edges of one job span 3 decades at tt and 5 at ss, and one time step per corner (set by\
+        the fastest edge) costs, per arc, 2.1x (maj3_1) to 3.1x (tw211lp_1) a nominal corner's\
+        time points at tt_025C_0v60 and 113x for inv_1 at ss_n40C_0v60 (646 000 points for one\
+        arc, 52 s); whole-library tt_025C_0v60, first pass: 1 335 000 time points against 562 000 at tt_025C_1v80 (2.4x; ngspice 622 s of analysis against 284 s on a loaded machine), then retries of the lp cells whose rise at the largest loads did not settle in 3x the window. inv_1 at ss_n40C_0v60: cell_rise 39 us at\
+        the smallest load and slew, 2.7 ms at the largest load. The next step is a time step per\
+        job (per load) instead of per corner.\n\n"
     # times per cell per corner, from the characterise.tcl outputs
     set times [dict create]; set corners {}
     foreach log $logs {
