@@ -4,58 +4,58 @@ Written by `scripts/liberty/validate.tcl` (run by `tests/checks/40_views.sh`).
 
 ## Validation against the kit
 
-The kit's `inv_1`, `maj3_1`, `fa_1` characterised at tt_025C_1v80 by `scripts/liberty/characterise.tcl` exactly as our cells (same decks, models `libs.tech/combined` cut to the FETs used, thresholds 20/50/80 %, the kit's 7x7 index), from two netlists: **extracted** = our extraction flow (R+C, checks/extract_rc.sh) on the kit's layout (`libs.ref/sky130_fd_sc_hd/mag`), as our cells are; **schematic** = the kit's SPICE (`libs.ref/sky130_fd_sc_hd/spice`, no parasitics).  Each table entry is compared with `sky130_fd_sc_hd__tt_025C_1v80.lib`: error = (ours - kit) / max(|kit|, 5 ps); mean |error|, max |error| and mean signed error (bias) over the 49 entries.
+The kit's `inv_1`, `maj3_1`, `fa_1` characterised at tt_025C_1v80 by `scripts/liberty/characterise.tcl` exactly as our cells (same decks, models `libs.tech/combined` cut to the FETs used, thresholds 20/50/80 %, the kit's 7x7 index), from two netlists: **extracted** = our extraction flow (R+C, checks/extract_rc.sh, its resistors then shorted by the characteriser as for our cells) on the kit's layout (`libs.ref/sky130_fd_sc_hd/mag`), as our cells are; **schematic** = the kit's SPICE (`libs.ref/sky130_fd_sc_hd/spice`, no parasitics).  Each table entry is compared with `sky130_fd_sc_hd__tt_025C_1v80.lib`: error = (ours - kit) / max(|kit|, 5 ps); mean |error|, max |error| and mean signed error (bias) over the 49 entries.
 
-### Extracted kit layout (54.8 s)
+### Extracted kit layout (58.3 s)
 
 | cell | arc | table | mean abs % | max abs % | bias % | worst entry |
 |---|---|---|---|---|---|---|
-| inv_1 | A->Y | cell_rise | 36.1 | 70.8 | +36.1 | slew 1.5, load 0.0005: 0.3132 vs 0.1833 ns |
-| inv_1 | A->Y | cell_fall | 8.5 | 118.8 | -2.4 | slew 1.5, load 0.0005: -0.0060 vs 0.0317 ns |
-| inv_1 | A->Y | rise_transition | 34.0 | 73.2 | +34.0 | slew 0.01, load 0.0005: 0.0252 vs 0.0145 ns |
-| inv_1 | A->Y | fall_transition | 8.7 | 32.3 | +8.7 | slew 0.01, load 0.0005: 0.0103 vs 0.0078 ns |
-| maj3_1 | A->X | cell_rise | 8.6 | 18.4 | +8.6 | slew 0.01, load 0.15565: 1.3778 vs 1.1641 ns |
-| maj3_1 | A->X | cell_fall | 3.1 | 7.0 | +0.2 | slew 0.0230506, load 0.15565: 0.9681 vs 0.9051 ns |
-| maj3_1 | A->X | rise_transition | 20.1 | 22.3 | +20.1 | slew 0.122474, load 0.0005: 0.0370 vs 0.0302 ns |
-| maj3_1 | A->X | fall_transition | 13.5 | 18.1 | +13.5 | slew 0.0230506, load 0.00882184: 0.1093 vs 0.0925 ns |
-| maj3_1 | B->X | cell_rise | 9.8 | 18.3 | +9.8 | slew 0.0230506, load 0.15565: 1.3756 vs 1.1628 ns |
-| maj3_1 | B->X | cell_fall | 1.8 | 5.5 | +1.7 | slew 0.122474, load 0.15565: 0.9922 vs 0.9406 ns |
-| maj3_1 | B->X | rise_transition | 24.5 | 32.3 | +24.5 | slew 0.01, load 0.0005: 0.0415 vs 0.0314 ns |
-| maj3_1 | B->X | fall_transition | 7.9 | 10.4 | +7.9 | slew 0.122474, load 0.0005: 0.0533 vs 0.0483 ns |
-| maj3_1 | C->X | cell_rise | 8.8 | 17.9 | +1.0 | slew 1.5, load 0.0005: 0.2778 vs 0.3383 ns |
-| maj3_1 | C->X | cell_fall | 7.4 | 8.4 | +7.4 | slew 0.122474, load 0.15565: 1.0221 vs 0.9428 ns |
-| maj3_1 | C->X | rise_transition | 25.7 | 37.5 | +25.7 | slew 0.01, load 0.0005: 0.0415 vs 0.0302 ns |
-| maj3_1 | C->X | fall_transition | 10.7 | 15.9 | +10.7 | slew 0.01, load 0.0005: 0.0552 vs 0.0476 ns |
-| fa_1 | A->COUT | cell_rise | 13.3 | 25.4 | +13.3 | slew 0.01, load 0.156565: 1.4735 vs 1.1746 ns |
-| fa_1 | A->COUT | cell_fall | 2.3 | 5.6 | +2.0 | slew 0.122474, load 0.156565: 1.0978 vs 1.0397 ns |
-| fa_1 | A->COUT | rise_transition | 28.3 | 33.3 | +28.3 | slew 0.01, load 0.0005: 0.0385 vs 0.0289 ns |
-| fa_1 | A->COUT | fall_transition | 11.4 | 18.3 | +11.4 | slew 0.01, load 0.0005: 0.0605 vs 0.0512 ns |
-| fa_1 | B->COUT | cell_rise | 14.1 | 26.1 | +14.1 | slew 0.01, load 0.156565: 1.4810 vs 1.1748 ns |
-| fa_1 | B->COUT | cell_fall | 7.6 | 9.1 | +7.6 | slew 0.0230506, load 0.0005: 0.3746 vs 0.3433 ns |
-| fa_1 | B->COUT | rise_transition | 27.3 | 31.4 | +27.3 | slew 0.0531329, load 0.0005: 0.0419 vs 0.0319 ns |
-| fa_1 | B->COUT | fall_transition | 11.3 | 18.2 | +11.3 | slew 0.282311, load 0.0005: 0.0603 vs 0.0510 ns |
-| fa_1 | CIN->COUT | cell_rise | 16.9 | 25.9 | +16.9 | slew 0.01, load 0.156565: 1.4740 vs 1.1706 ns |
-| fa_1 | CIN->COUT | cell_fall | 5.5 | 7.2 | +5.5 | slew 0.0531329, load 0.156565: 1.0366 vs 0.9668 ns |
-| fa_1 | CIN->COUT | rise_transition | 26.1 | 29.6 | +26.1 | slew 0.122474, load 0.0230561: 0.3049 vs 0.2352 ns |
-| fa_1 | CIN->COUT | fall_transition | 10.9 | 17.4 | +10.9 | slew 0.0230506, load 0.0005: 0.0577 vs 0.0492 ns |
-| fa_1 | A->SUM | cell_rise | 10.6 | 20.9 | +10.6 | slew 0.122474, load 0.156565: 1.9064 vs 1.5774 ns |
-| fa_1 | A->SUM | cell_fall | 3.9 | 6.5 | +3.9 | slew 0.122474, load 0.156565: 1.1714 vs 1.0996 ns |
-| fa_1 | A->SUM | rise_transition | 26.0 | 29.8 | +26.0 | slew 0.01, load 0.0230561: 0.3059 vs 0.2357 ns |
-| fa_1 | A->SUM | fall_transition | 13.0 | 21.7 | +13.0 | slew 0.0531329, load 0.0005: 0.0697 vs 0.0573 ns |
-| fa_1 | B->SUM | cell_rise | 15.3 | 23.5 | +15.3 | slew 0.01, load 0.156565: 1.8706 vs 1.5149 ns |
-| fa_1 | B->SUM | cell_fall | 4.6 | 6.7 | +4.6 | slew 0.01, load 0.156565: 1.1180 vs 1.0476 ns |
-| fa_1 | B->SUM | rise_transition | 25.8 | 29.7 | +25.8 | slew 0.01, load 0.0230561: 0.3060 vs 0.2359 ns |
-| fa_1 | B->SUM | fall_transition | 12.4 | 20.4 | +12.4 | slew 0.01, load 0.0005: 0.0696 vs 0.0578 ns |
-| fa_1 | CIN->SUM | cell_rise | 13.4 | 22.7 | +13.4 | slew 0.0531329, load 0.156565: 1.8420 vs 1.5013 ns |
-| fa_1 | CIN->SUM | cell_fall | 7.2 | 8.8 | +7.2 | slew 0.0531329, load 0.0600815: 0.7675 vs 0.7055 ns |
-| fa_1 | CIN->SUM | rise_transition | 26.7 | 29.6 | +26.7 | slew 0.650743, load 0.0230561: 0.3089 vs 0.2383 ns |
-| fa_1 | CIN->SUM | fall_transition | 12.8 | 22.0 | +12.8 | slew 0.282311, load 0.0005: 0.0699 vs 0.0573 ns |
+| inv_1 | A->Y | cell_rise | 30.1 | 68.4 | +30.1 | slew 1.5, load 0.0005: 0.3087 vs 0.1833 ns |
+| inv_1 | A->Y | cell_fall | 8.8 | 133.3 | -8.3 | slew 1.5, load 0.0005: -0.0106 vs 0.0317 ns |
+| inv_1 | A->Y | rise_transition | 26.7 | 60.2 | +26.7 | slew 0.01, load 0.0005: 0.0233 vs 0.0145 ns |
+| inv_1 | A->Y | fall_transition | 4.9 | 19.6 | +2.6 | slew 0.01, load 0.0005: 0.0093 vs 0.0078 ns |
+| maj3_1 | A->X | cell_rise | 3.3 | 8.6 | +1.3 | slew 0.01, load 0.15565: 1.2636 vs 1.1641 ns |
+| maj3_1 | A->X | cell_fall | 4.8 | 8.7 | -4.8 | slew 0.01, load 0.0005: 0.2753 vs 0.3016 ns |
+| maj3_1 | A->X | rise_transition | 9.2 | 11.1 | +9.2 | slew 0.650743, load 0.15565: 1.6584 vs 1.4933 ns |
+| maj3_1 | A->X | fall_transition | 3.9 | 8.3 | +3.0 | slew 0.282311, load 0.00882184: 0.1000 vs 0.0924 ns |
+| maj3_1 | B->X | cell_rise | 3.8 | 9.0 | +3.5 | slew 0.0531329, load 0.15565: 1.2780 vs 1.1724 ns |
+| maj3_1 | B->X | cell_fall | 2.8 | 5.2 | -2.8 | slew 0.01, load 0.0005: 0.2765 vs 0.2916 ns |
+| maj3_1 | B->X | rise_transition | 13.6 | 19.4 | +13.6 | slew 0.01, load 0.0005: 0.0375 vs 0.0314 ns |
+| maj3_1 | B->X | fall_transition | 2.0 | 4.8 | -2.0 | slew 1.5, load 0.00882184: 0.1161 vs 0.1220 ns |
+| maj3_1 | C->X | cell_rise | 8.4 | 21.4 | -5.4 | slew 1.5, load 0.0005: 0.2660 vs 0.3383 ns |
+| maj3_1 | C->X | cell_fall | 2.2 | 4.9 | +2.2 | slew 1.5, load 0.0005: 0.8763 vs 0.8351 ns |
+| maj3_1 | C->X | rise_transition | 14.5 | 24.0 | +14.5 | slew 0.01, load 0.0005: 0.0374 vs 0.0302 ns |
+| maj3_1 | C->X | fall_transition | 2.3 | 5.1 | +0.3 | slew 0.122474, load 0.0005: 0.0498 vs 0.0474 ns |
+| fa_1 | A->COUT | cell_rise | 3.7 | 9.8 | +3.7 | slew 0.01, load 0.156565: 1.2901 vs 1.1746 ns |
+| fa_1 | A->COUT | cell_fall | 2.0 | 5.6 | -2.0 | slew 0.01, load 0.0005: 0.3491 vs 0.3697 ns |
+| fa_1 | A->COUT | rise_transition | 12.3 | 17.8 | +12.3 | slew 0.0531329, load 0.0005: 0.0341 vs 0.0290 ns |
+| fa_1 | A->COUT | fall_transition | 3.8 | 9.5 | +2.6 | slew 0.01, load 0.0005: 0.0560 vs 0.0512 ns |
+| fa_1 | B->COUT | cell_rise | 3.4 | 9.8 | +2.6 | slew 0.01, load 0.156565: 1.2896 vs 1.1748 ns |
+| fa_1 | B->COUT | cell_fall | 3.7 | 5.4 | +3.7 | slew 0.0230506, load 0.0005: 0.3620 vs 0.3433 ns |
+| fa_1 | B->COUT | rise_transition | 10.4 | 13.0 | +10.4 | slew 0.0531329, load 0.0005: 0.0360 vs 0.0319 ns |
+| fa_1 | B->COUT | fall_transition | 3.7 | 10.1 | +2.6 | slew 0.282311, load 0.0005: 0.0561 vs 0.0510 ns |
+| fa_1 | CIN->COUT | cell_rise | 4.6 | 9.7 | +4.6 | slew 0.01, load 0.156565: 1.2838 vs 1.1706 ns |
+| fa_1 | CIN->COUT | cell_fall | 1.1 | 1.9 | +1.1 | slew 0.122474, load 0.0005: 0.3571 vs 0.3505 ns |
+| fa_1 | CIN->COUT | rise_transition | 9.5 | 11.9 | +9.5 | slew 0.01, load 0.0005: 0.0366 vs 0.0328 ns |
+| fa_1 | CIN->COUT | fall_transition | 4.1 | 11.0 | +3.0 | slew 0.122474, load 0.0005: 0.0546 vs 0.0492 ns |
+| fa_1 | A->SUM | cell_rise | 3.4 | 8.1 | +3.4 | slew 0.122474, load 0.156565: 1.7049 vs 1.5774 ns |
+| fa_1 | A->SUM | cell_fall | 0.6 | 1.4 | +0.4 | slew 0.122474, load 0.0230561: 0.6257 vs 0.6171 ns |
+| fa_1 | A->SUM | rise_transition | 9.5 | 11.5 | +9.5 | slew 0.0230506, load 0.0230561: 0.2627 vs 0.2356 ns |
+| fa_1 | A->SUM | fall_transition | 3.6 | 9.4 | +2.1 | slew 0.650743, load 0.0005: 0.0625 vs 0.0571 ns |
+| fa_1 | B->SUM | cell_rise | 8.1 | 10.3 | +8.1 | slew 0.01, load 0.156565: 1.6703 vs 1.5149 ns |
+| fa_1 | B->SUM | cell_fall | 1.6 | 2.6 | +1.6 | slew 0.0531329, load 0.0005: 0.4259 vs 0.4151 ns |
+| fa_1 | B->SUM | rise_transition | 9.4 | 11.6 | +9.4 | slew 0.122474, load 0.0230561: 0.2635 vs 0.2362 ns |
+| fa_1 | B->SUM | fall_transition | 3.4 | 7.9 | +1.7 | slew 0.282311, load 0.0005: 0.0623 vs 0.0578 ns |
+| fa_1 | CIN->SUM | cell_rise | 6.0 | 9.3 | +6.0 | slew 0.0531329, load 0.156565: 1.6410 vs 1.5013 ns |
+| fa_1 | CIN->SUM | cell_fall | 4.1 | 6.2 | +4.1 | slew 0.0531329, load 0.0005: 0.4208 vs 0.3960 ns |
+| fa_1 | CIN->SUM | rise_transition | 10.0 | 11.6 | +10.0 | slew 0.650743, load 0.0230561: 0.2661 vs 0.2383 ns |
+| fa_1 | CIN->SUM | fall_transition | 3.5 | 8.8 | +2.0 | slew 0.0230506, load 0.0005: 0.0625 vs 0.0575 ns |
 
-Delay (cell_rise, cell_fall): mean |error| 9.9 %, max 118.8 %. Input capacitance, ours vs kit: inv_1 A 0.00261 vs 0.00230 pF (+13 %); maj3_1 A 0.00328 vs 0.00275 pF (+20 %); maj3_1 B 0.00318 vs 0.00254 pF (+25 %); maj3_1 C 0.00398 vs 0.00305 pF (+30 %); fa_1 A 0.00863 vs 0.00673 pF (+28 %); fa_1 B 0.00833 vs 0.00603 pF (+38 %); fa_1 CIN 0.00615 vs 0.00452 pF (+36 %). Internal energy (rise_power + fall_power over the grid), ours vs kit: inv_1 A->Y +25 %; maj3_1 A->X +1 %; maj3_1 B->X +7 %; maj3_1 C->X -3 %; fa_1 A->COUT +107 %; fa_1 B->COUT +113 %; fa_1 CIN->COUT +108 %; fa_1 A->SUM +121 %; fa_1 B->SUM +122 %; fa_1 CIN->SUM +110 %. Cell leakage (mean over the input states), ours vs kit: inv_1 0.00146 vs 0.00533 nW; maj3_1 0.00612 vs 0.00209 nW; fa_1 0.00870 vs 0.00730 nW (ours agrees with the shared notes' bench, 0.82 pA for inv_1 = 0.0015 nW).
+Delay (cell_rise, cell_fall): mean |error| 5.3 %, max 133.3 %; by cell: inv_1 19.5 % (max 133.3 %), maj3_1 4.2 % (max 21.4 %), fa_1 3.5 % (max 10.3 %). Input capacitance, ours vs kit: inv_1 A 0.00260 vs 0.00230 pF (+13 %); maj3_1 A 0.00328 vs 0.00275 pF (+20 %); maj3_1 B 0.00318 vs 0.00254 pF (+25 %); maj3_1 C 0.00397 vs 0.00305 pF (+30 %); fa_1 A 0.00863 vs 0.00673 pF (+28 %); fa_1 B 0.00833 vs 0.00603 pF (+38 %); fa_1 CIN 0.00614 vs 0.00452 pF (+36 %). Internal energy (rise_power + fall_power over the grid), ours vs kit: inv_1 A->Y +25 %; maj3_1 A->X +0 %; maj3_1 B->X +8 %; maj3_1 C->X -2 %; fa_1 A->COUT +108 %; fa_1 B->COUT +114 %; fa_1 CIN->COUT +108 %; fa_1 A->SUM +123 %; fa_1 B->SUM +124 %; fa_1 CIN->SUM +110 %. Cell leakage (mean over the input states), ours vs kit: inv_1 0.00146 vs 0.00533 nW; maj3_1 0.00612 vs 0.00209 nW; fa_1 0.00873 vs 0.00730 nW (ours agrees with the shared notes' bench, 0.82 pA for inv_1 = 0.0015 nW).
 
-Delay entries over 20 %: 108 of 980 (by cell and table: inv_1 cell_rise 49, inv_1 cell_fall 3, fa_1 cell_rise 56; 5 where the kit's delay is under a tenth of the input's full ramp, slew/0.6); the five worst: inv_1 A->Y cell_fall at slew 1.5 ns, load 0.0005 pF: -0.0060 vs 0.0317 ns (|error| 119 %); inv_1 A->Y cell_rise at slew 1.5 ns, load 0.0005 pF: 0.3132 vs 0.1833 ns (|error| 71 %); inv_1 A->Y cell_rise at slew 1.5 ns, load 0.00133517 pF: 0.3503 vs 0.2166 ns (|error| 62 %); inv_1 A->Y cell_fall at slew 1.5 ns, load 0.00133517 pF: 0.0232 vs 0.0591 ns (|error| 61 %); inv_1 A->Y cell_rise at slew 0.650743 ns, load 0.0005 pF: 0.1875 vs 0.1184 ns (|error| 58 %).
+Delay entries over 20 %: 52 of 980 (by cell and table: inv_1 cell_rise 46, inv_1 cell_fall 4, maj3_1 cell_rise 2; 6 where the kit's delay is under a tenth of the input's full ramp, slew/0.6); the five worst: inv_1 A->Y cell_fall at slew 1.5 ns, load 0.0005 pF: -0.0106 vs 0.0317 ns (|error| 133 %); inv_1 A->Y cell_fall at slew 1.5 ns, load 0.00133517 pF: 0.0181 vs 0.0591 ns (|error| 69 %); inv_1 A->Y cell_rise at slew 1.5 ns, load 0.0005 pF: 0.3087 vs 0.1833 ns (|error| 68 %); inv_1 A->Y cell_rise at slew 1.5 ns, load 0.00133517 pF: 0.3450 vs 0.2166 ns (|error| 59 %); inv_1 A->Y cell_rise at slew 0.650743 ns, load 0.0005 pF: 0.1839 vs 0.1184 ns (|error| 55 %).
 
-### Kit schematic netlist (38.4 s)
+### Kit schematic netlist (54.1 s)
 
 | cell | arc | table | mean abs % | max abs % | bias % | worst entry |
 |---|---|---|---|---|---|---|
@@ -100,13 +100,17 @@ Delay entries over 20 %: 108 of 980 (by cell and table: inv_1 cell_rise 49, inv_
 | fa_1 | CIN->SUM | rise_transition | 14.8 | 38.9 | -7.4 | slew 0.01, load 0.0005: 0.0197 vs 0.0323 ns |
 | fa_1 | CIN->SUM | fall_transition | 18.3 | 30.9 | -18.3 | slew 0.01, load 0.0005: 0.0400 vs 0.0578 ns |
 
-Delay (cell_rise, cell_fall): mean |error| 20.6 %, max 297.1 %. Input capacitance, ours vs kit: inv_1 A 0.00205 vs 0.00230 pF (-11 %); maj3_1 A 0.00197 vs 0.00275 pF (-28 %); maj3_1 B 0.00215 vs 0.00254 pF (-15 %); maj3_1 C 0.00208 vs 0.00305 pF (-32 %); fa_1 A 0.00385 vs 0.00673 pF (-43 %); fa_1 B 0.00360 vs 0.00603 pF (-40 %); fa_1 CIN 0.00254 vs 0.00452 pF (-44 %). Internal energy (rise_power + fall_power over the grid), ours vs kit: inv_1 A->Y -38 %; maj3_1 A->X -35 %; maj3_1 B->X -31 %; maj3_1 C->X -37 %; fa_1 A->COUT +28 %; fa_1 B->COUT +32 %; fa_1 CIN->COUT +30 %; fa_1 A->SUM +47 %; fa_1 B->SUM +44 %; fa_1 CIN->SUM +31 %. Cell leakage (mean over the input states), ours vs kit: inv_1 0.00148 vs 0.00533 nW; maj3_1 0.00623 vs 0.00209 nW; fa_1 0.00891 vs 0.00730 nW (ours agrees with the shared notes' bench, 0.82 pA for inv_1 = 0.0015 nW).
+Delay (cell_rise, cell_fall): mean |error| 20.6 %, max 297.1 %; by cell: inv_1 22.1 % (max 297.1 %), maj3_1 20.0 % (max 49.6 %), fa_1 20.7 % (max 40.3 %). Input capacitance, ours vs kit: inv_1 A 0.00205 vs 0.00230 pF (-11 %); maj3_1 A 0.00197 vs 0.00275 pF (-28 %); maj3_1 B 0.00215 vs 0.00254 pF (-15 %); maj3_1 C 0.00208 vs 0.00305 pF (-32 %); fa_1 A 0.00385 vs 0.00673 pF (-43 %); fa_1 B 0.00360 vs 0.00603 pF (-40 %); fa_1 CIN 0.00254 vs 0.00452 pF (-44 %). Internal energy (rise_power + fall_power over the grid), ours vs kit: inv_1 A->Y -38 %; maj3_1 A->X -35 %; maj3_1 B->X -31 %; maj3_1 C->X -37 %; fa_1 A->COUT +28 %; fa_1 B->COUT +32 %; fa_1 CIN->COUT +30 %; fa_1 A->SUM +47 %; fa_1 B->SUM +44 %; fa_1 CIN->SUM +31 %. Cell leakage (mean over the input states), ours vs kit: inv_1 0.00148 vs 0.00533 nW; maj3_1 0.00623 vs 0.00209 nW; fa_1 0.00891 vs 0.00730 nW (ours agrees with the shared notes' bench, 0.82 pA for inv_1 = 0.0015 nW).
 
 Delay entries over 20 %: 525 of 980 (by cell and table: inv_1 cell_rise 23, inv_1 cell_fall 16, maj3_1 cell_rise 74, maj3_1 cell_fall 81, fa_1 cell_rise 149, fa_1 cell_fall 182; 10 where the kit's delay is under a tenth of the input's full ramp, slew/0.6); the five worst: inv_1 A->Y cell_fall at slew 1.5 ns, load 0.0005 pF: -0.0626 vs 0.0317 ns (|error| 297 %); inv_1 A->Y cell_fall at slew 1.5 ns, load 0.00133517 pF: -0.0230 vs 0.0591 ns (|error| 139 %); inv_1 A->Y cell_fall at slew 0.650743 ns, load 0.0005 pF: 0.0011 vs 0.0467 ns (|error| 98 %); inv_1 A->Y cell_fall at slew 0.650743 ns, load 0.00133517 pF: 0.0266 vs 0.0653 ns (|error| 59 %); inv_1 A->Y cell_fall at slew 1.5 ns, load 0.00356533 pF: 0.0493 vs 0.1189 ns (|error| 59 %).
 
-**Where the worst points come from.** (1) The table corner of the slowest input and the smallest load: there the delay is mostly where the inverter's switching threshold sits on a 2.5 ns input ramp (1.5 ns 20-80 %), so inv_1's cell_fall of -6 ps (ours) against 32 ps (kit) is a 38 ps shift, 1.5 % of the ramp, or a switching threshold 27 mV lower than the kit's; against the 5 ps floor it counts as 119 %. cell_rise at the same point moves the other way (+130 ps), as a weaker pull-up does. (2) A weaker pull-up everywhere: the rise tables of every kit cell come out slower than the kit's (inv_1 cell_rise +36 % and rise_transition +34 % on the extracted layout, +17 % on the schematic; fa_1 rise_transition +26 to +28 %), the fall tables within a few %. The thresholds are the kit's (20/50/80 %, slew_derate 1) and the characteriser's own error against a 1 ps reference is 0.2 % (README). Our input is a linear ramp with the kit's 20-80 % slew; a characteriser that shapes its input (a driver's output) would move the slowest-slew points, but not the rise bias at the fastest slew (inv_1 cell_rise +45 % at 10 ps), which no input shape explains. What differs is the pfet_01v8_hvt drive of the models (see below) and, on the extracted netlists, the R of the extraction (inv_1's rise bias doubles from the schematic to the extracted netlist). Neither is ours to change without making our Liberty disagree with our own simulation of the same layout; these outliers are why the accuracy targets (mean 5 %, worst 20 %) stay rows of reports/unmet.md.
+**Where the worst points came from, and what was fixed.** (1) *Resistance counted twice (ours, fixed).* The kit's FET models carry their own source and drain series resistance (`rsh = swx_nrds` times `nrs`/`nrd`, by default 0.14/w squares: about 125 ohm a side for an nfet of W 0.65, 259 ohm for a pfet_01v8_hvt of W 1), calibrated on contacted devices; Magic's R+C extraction added the same diffusion and licon resistance again (licon on pdiff 585 ohm a cut, on ndiff 185 ohm, plus the diffusion's sheet R), so every edge, and the pfet's rise most, came out slow. The characterisation netlist now has the extraction's capacitances and junction areas with its resistors shorted (`sim_canonical` in scripts/liberty/sim.tcl): on the extracted kit cells the delay mean |error| went from 9.9 % to 5.3 % and the transitions' from 18.8 % to 8.0 % (max 119 % -> 133 %, the same point, below); taking Magic's resistance instead of the models' (nrs = nrd = 0) gave 6.2 % and 10.9 %. What goes with it is the cells' li1 and poly wiring resistance, a few hundred ohm at most against a drive of several kilohm. (2) *The kit's inv_1 itself.* Nearly all entries over 20 % are inv_1's. The kit's inv_1 tables imply a pull-up 15 % stronger than the identical output pfet (W 1, L 0.15) of the kit's own maj3_1 and fa_1: rise_transition grows with load by 8.0 ns/pF at the fastest slew for inv_1 against 9.5 ns/pF (maj3_1 X) and 9.4 ns/pF (fa_1 COUT); the fall slopes agree (4.4, 4.2, 4.2 ns/pF). Ours is 10.5 ns/pF for all three, the same device giving the same drive. A stronger pull-up also raises the switching threshold, which is what the slow-slew corner measures: inv_1 cell_fall at slew 1.5 ns and 0.0005 pF is -11 ps (ours) against 32 ps (kit), a 43 ps shift on a 2.5 ns ramp, 133 % against the 5 ps floor; cell_rise at the same point moves the other way. No setting of ours makes inv_1 agree without making maj3_1 and fa_1 disagree. (3) *The rest*: the rise tables of maj3_1 and fa_1 stay about 10 % slow (rise_transition bias +9 to +14 %), the fall tables within a few %: the pfet_01v8_hvt of `libs.tech/combined` is weaker than what the kit was characterised with (its provenance is not documented). The thresholds are the kit's (20/50/80 %, slew_derate 1) and so is the input (the kit's normalized_driver_waveform is a linear ramp of slew/0.6, as ours). Input capacitance stays 13 to 38 % over the kit's: Magic's wiring capacitance of a pin (fa_1 A: 4.8 fF, 3.1 fF of it to the substrate) is about 1.7 times what the kit's pin capacitances leave over the gates (the schematic netlist's pin capacitance), an extraction matter, not the characteriser's. The accuracy targets (mean 5 %, worst 20 %) stay rows of reports/unmet.md until the kit's inv_1 is explained.
 
-Where the two disagree with the kit, neither the netlist nor the parasitics explain it alone: the kit's Liberty was made with other tools and, very likely, other model files than `libs.tech/combined` (its provenance is not documented; measured once, the kit's inv_1 schematic with `libs.tech/ngspice` models instead is off as much: cell_rise bias +10 %, cell_fall -37 %, against +17 % and -26 % with `libs.tech/combined`); our own accuracy (time step, interpolation) is within 1-2 % of a 1 ps reference, and re-simulation between grid points agrees with the tables (views_interp).
+Where the two netlists disagree with the kit, the schematic (no parasitics, no junction areas) is fast on every multi-stage cell, as it should be; our own accuracy (time step, interpolation) is within 0.3 % mean (max 4 %, on a 13 ps delay) of a 2 ps, reltol 1e-4 reference (inv_1, buf_1, maj3_1, ha_1), and re-simulation between grid points agrees with the tables (views_interp).
+
+## Low-supply corners (tt_025C_0v60, ss_n40C_0v60)
+
+The kit's hd Liberty stops at 1.28 V; its model corners (tt, ss, ff, sf, fs of `libs.tech/combined`) take any temperature, so both corners run on the kit's own tt and ss models at 25 C and -40 C. **Index.** The kit's slew index (0.01 to 1.5 ns) spans its inv_1's fastest edge (fall at the smallest load, 7.8 ps) to its slowest (rise at the largest load, 1.47 ns); `scripts/liberty/lv_index.tcl` measures the same two edges of our inv_1 at a corner (each input ramp as slow as the edge it drives) and takes the 7-point geometric series between them (at tt_025C_1v80 it gives 0.0087 to 1.9 ns, next to the kit's 0.01 to 1.5). Measured: tt_025C_0v60 fall 6.4 ns, rise 6.2 us: slews 6.4 to 6200 ns; ss_n40C_0v60 fall 116 ns, rise 4.1 ms (the pfet_01v8_hvt is in weak inversion at 0.6 V; cold is the slow corner, by 660x on the rise against tt): slews 120 ns to 4.1 ms. Loads stay the kit's (a net's capacitance does not change with the supply); max_transition is the top slew. These are in `::sim_lv_slews` (scripts/liberty/sim.tcl), with the window and time step scaled to them and abstol and gmin at 1e-15 (an ss -40 C pull-up is 20 pA). **Not in make test yet** (reports/unmet.md, liberty_lv_corners): the edges of one job span 3 decades at tt and 5 at ss, and one time step per corner (set by the fastest edge) costs, per arc, 2.1x (maj3_1) to 3.1x (tw211lp_1) a nominal corner's time points at tt_025C_0v60 and 113x for inv_1 at ss_n40C_0v60 (646 000 points for one arc, 52 s); whole-library tt_025C_0v60, first pass: 1 335 000 time points against 562 000 at tt_025C_1v80 (2.4x; ngspice 622 s of analysis against 284 s on a loaded machine), then retries of the lp cells whose rise at the largest loads did not settle in 3x the window. inv_1 at ss_n40C_0v60: cell_rise 39 us at the smallest load and slew, 2.7 ms at the largest load. The next step is a time step per job (per load) instead of per corner.
 
 ## Characterisation time per cell and corner
 
@@ -114,19 +118,32 @@ ngspice seconds per cell (its transients and leakage states), one ngspice sessio
 
 | cell | arcs | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 | s per arc |
 |---|---|---|---|---|---|
-| ils_hd__buf_1 | 1 | 0.7 | 0.8 | 0.8 | 0.7 |
-| ils_hd__ha_1 | 4 | 16.0 | 16.0 | 14.8 | 4.0 |
-| ils_hd__inv_1 | 1 | 0.6 | 0.5 | 0.5 | 0.6 |
-| ils_hd__inv_2 | 1 | 0.6 | 0.8 | 0.7 | 0.6 |
-| ils_hd__maj3_1 | 3 | 6.0 | 6.2 | 6.1 | 2.0 |
-| ils_hd__maj3lp_1 | 3 | 5.7 | 6.5 | 5.7 | 1.9 |
-| ils_hd__maji3_1 | 3 | 6.2 | 5.5 | 6.1 | 2.07 |
-| ils_hd__maji3lp_1 | 3 | 6.2 | 7.4 | 5.7 | 2.07 |
-| ils_hd__tiehi_1 | 0 | 0.1 | 0.1 | 0.1 | - |
-| ils_hd__tielo_1 | 0 | 0.0 | 0.1 | 0.1 | - |
-| ils_hd__tw211_1 | 3 | 3.6 | 3.5 | 3.6 | 1.2 |
-| ils_hd__tw211lp_1 | 3 | 4.7 | 5.5 | 4.6 | 1.57 |
+| ils_hd__buf_1 | 1 | 0.6 | 1.3 | 1.4 | 0.6 |
+| ils_hd__buf_2 | 1 | 1.7 | 1.5 | 1.5 | 1.7 |
+| ils_hd__buf_4 | 1 | 2.7 | 1.1 | 2.3 | 2.7 |
+| ils_hd__fa_1 | 6 | 111.6 | 123.3 | 107.3 | 18.6 |
+| ils_hd__ha_1 | 4 | 23.2 | 21.5 | 21.2 | 5.8 |
+| ils_hd__inv_1 | 1 | 0.5 | 0.9 | 0.9 | 0.5 |
+| ils_hd__inv_2 | 1 | 0.7 | 1.4 | 1.3 | 0.7 |
+| ils_hd__inv_4 | 1 | 1.8 | 1.7 | 1.9 | 1.8 |
+| ils_hd__maj3_1 | 3 | 8.1 | 11.5 | 9.2 | 2.7 |
+| ils_hd__maj3_2 | 3 | 13.4 | 12.5 | 10.2 | 4.47 |
+| ils_hd__maj3_4 | 3 | 18.1 | 14.8 | 13.3 | 6.03 |
+| ils_hd__maj3lp_1 | 3 | 9.8 | 13.2 | 8.1 | 3.27 |
+| ils_hd__maj5_1 | 5 | 36.8 | 54.1 | 36.8 | 7.36 |
+| ils_hd__maji3_1 | 3 | 9.9 | 8.6 | 8.5 | 3.3 |
+| ils_hd__maji3_2 | 3 | 11.4 | 20.2 | 13.5 | 3.8 |
+| ils_hd__maji3lp_1 | 3 | 10.0 | 12.2 | 6.7 | 3.33 |
+| ils_hd__th2of4_1 | 4 | 16.6 | 17.6 | 17.7 | 4.15 |
+| ils_hd__th2of4lp_1 | 4 | 23.7 | 29.5 | 17.3 | 5.92 |
+| ils_hd__th3of4_1 | 4 | 17.4 | 17.5 | 17.2 | 4.35 |
+| ils_hd__th3of4lp_1 | 4 | 23.6 | 21.5 | 20.3 | 5.9 |
+| ils_hd__tiehi_1 | 0 | 0.0 | 0.1 | 0.1 | - |
+| ils_hd__tielo_1 | 0 | 0.0 | 0.0 | 0.1 | - |
+| ils_hd__tw211_1 | 3 | 5.7 | 4.9 | 4.8 | 1.9 |
+| ils_hd__tw211_2 | 3 | 11.9 | 10.8 | 7.1 | 3.97 |
+| ils_hd__tw211lp_1 | 3 | 6.9 | 8.0 | 5.1 | 2.3 |
 
-- tt_025C_1v80: build/views/ils_hd__tt_025C_1v80.lib (12 cells, 189 transient points, 60 leakage states; ngspice 51.6 s, total 51.8 s)
-- ss_100C_1v60: build/views/ils_hd__ss_100C_1v60.lib (12 cells, 189 transient points, 60 leakage states; ngspice 54.3 s, total 54.6 s)
-- ff_n40C_1v95: build/views/ils_hd__ff_n40C_1v95.lib (12 cells, 189 transient points, 60 leakage states; ngspice 50.1 s, total 50.4 s)
+- tt_025C_1v80: build/views/ils_hd__tt_025C_1v80.lib (25 cells, 504 transient points, 202 leakage states; ngspice 379.4 s, total 380.8 s)
+- ss_100C_1v60: build/views/ils_hd__ss_100C_1v60.lib (25 cells, 504 transient points, 202 leakage states; ngspice 425.0 s, total 425.9 s)
+- ff_n40C_1v95: build/views/ils_hd__ff_n40C_1v95.lib (25 cells, 504 transient points, 202 leakage states; ngspice 345.1 s, total 347.0 s)
