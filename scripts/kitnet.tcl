@@ -76,11 +76,6 @@ proc usage {} {
     exit 2
 }
 proc fail {msg} { puts "FAIL kitnet: $msg"; exit 1 }
-proc rel {path} {
-    set p [file normalize $path]
-    expr {[string first $::root/ $p] == 0 ? [string range $p [string length $::root/] end] : $p}
-}
-proc write_text {path text} { set f [open $path w]; puts -nonewline $f $text; close $f }
 
 if {[llength $argv] < 1} usage
 set argv [lassign $argv build]
@@ -137,7 +132,7 @@ foreach cell $cells {
         append v [kitnet_function_verilog [modname $cell]__$form [cell_function $cell] $order]
     }
 }
-write_text [file join $out kitnet.v] $v
+ils_write [file join $out kitnet.v] $v
 
 # --- 2. Yosys and ABC ---------------------------------------------------------
 # DONT_USE_CELLS of the ORFS sky130hd platform
@@ -145,10 +140,10 @@ if {[catch {kitnet_dont_use [ils_read $platform_mk]} dont_use]} { fail "$platfor
 set du [join [lmap c $dont_use {string cat "-dont_use " $c}]]
 set ys "# written by scripts/kitnet.tcl\nread_verilog [file join $out kitnet.v]\nhierarchy -check\nproc\nopt -full\ntechmap\nopt -full\ndesign -save rtl\n"
 foreach {name script} $kitnet_scripts {
-    write_text [file join $out $name.abc] "$script\n"
+    ils_write [file join $out $name.abc] "$script\n"
     append ys "design -load rtl\nabc -script [file join $out $name.abc] -liberty $lib_tt $du\nopt_clean\nwrite_json [file join $out $name.json]\n"
 }
-write_text [file join $out kitnet.ys] $ys
+ils_write [file join $out kitnet.ys] $ys
 set ::env(TMPDIR) /tmp
 if {[catch {exec yosys -q -l [file join $out yosys.log] -s [file join $out kitnet.ys] 2>@1} msg]} {
     fail "yosys: [lindex [split $msg \n] end] (see [file join $out yosys.log])"
@@ -240,7 +235,7 @@ foreach cell $cells {
         append t "  $type $name ([join $pins {, }]);\n"
     }
     append t "endmodule\n"
-    write_text [file join $out [modname $cell].v] $t
+    ils_write [file join $out [modname $cell].v] $t
 }
 
 # --- 4. ngspice: levels and leakage, one session per corner ---------------------
@@ -317,7 +312,7 @@ foreach {corner cs} $corners {
     }
     lappend d ".control" "set noaskquit" {*}$ctl "echo BENCH DONE" ".endc" ".end"
     set deck [file join $out $corner.spice]
-    write_text $deck [join $d \n]\n
+    ils_write $deck [join $d \n]\n
     set log [file join $out $corner.log]
     set here [pwd]; cd $out
     catch {exec ngspice -b $deck > $log 2> $log.err}
@@ -371,7 +366,7 @@ foreach cell $cells {
     append sta "set_input_transition $slew_ns \[all_inputs\]\nset_load $load_pf \[all_outputs\]\n"
     append sta "puts \"NETWORK [modname $cell]\"\nreport_checks -path_delay max -digits 4\n"
 }
-write_text [file join $out sta.tcl] $sta
+ils_write [file join $out sta.tcl] $sta
 if {[catch {exec sta -no_splash -exit [file join $out sta.tcl] > [file join $out sta.log] 2>@1}]} {
     fail "sta failed, see [file join $out sta.log]"
 }
@@ -435,7 +430,7 @@ foreach cell $all {
         }
     }
 }
-write_text [file join $reports kitnet.tsv] [join $tsv \n]\n
+ils_write [file join $reports kitnet.tsv] [join $tsv \n]\n
 
 set md "# The nearest kit reference of the cells with no kit counterpart\n\n"
 append md "Written by `make test` (`scripts/kitnet.tcl`, `tests/checks/70_kitnet.sh`); never edited by hand.\
@@ -501,7 +496,7 @@ foreach cell $cells {
         append md "| [lindex $r 0] | [lindex $r 1] | [format %.3f [expr {[lindex $r 2]*1e12}]] | [format %.3f [expr {[lindex $rs 2]*1e12}]] |\n"
     }
 }
-write_text [file join $reports kitnet.md] $md
+ils_write [file join $reports kitnet.md] $md
 
 foreach cell $cells {
     set n [dict get $net $cell]
@@ -510,4 +505,4 @@ foreach cell $cells {
         [expr {[mean_leak $cell tt]*1e12}] [expr {[mean_leak $cell ss]*1e12}] [dict size [dict get $leak $cell tt]] \
         [dict get $n delay] [dict get $n path]]
 }
-puts "KITNET [llength $cells] networks for [llength $all] cells ([join $all {, }]): every state at the declared level at tt and ss -> [rel [file join $reports kitnet.md]], [rel [file join $reports kitnet.tsv]]"
+puts "KITNET [llength $cells] networks for [llength $all] cells ([join $all {, }]): every state at the declared level at tt and ss -> [ils_rel [file join $reports kitnet.md]], [ils_rel [file join $reports kitnet.tsv]]"

@@ -68,11 +68,6 @@ proc usage {} {
     exit 2
 }
 proc fail {msg} { puts "FAIL synthesis: $msg"; exit 1 }
-proc rel {path} {
-    set p [file normalize $path]
-    expr {[string first $::root/ $p] == 0 ? [string range $p [string length $::root/] end] : $p}
-}
-proc write_text {path text} { set f [open $path w]; puts -nonewline $f $text; close $f }
 proc fmt {x {d 2}} { format "%.${d}f" $x }
 
 set out [file join $root build synthesis]
@@ -117,10 +112,10 @@ foreach f [glob -nocomplain -directory $kitlibdir sky130_fd_sc_hd__*.lib] {
 set corners {}
 foreach f [lsort [glob -nocomplain -directory $libdir ils_hd__*.lib]] {
     set c [regsub {^ils_hd__(.*)\.lib$} [file tail $f] {\1}]
-    if {[catch {synth_corner_parse $c} msg]} { fail "[rel $f]: $msg" }
+    if {[catch {synth_corner_parse $c} msg]} { fail "[ils_rel $f]: $msg" }
     lappend corners $c
 }
-if {![llength $corners]} { fail "no ils_hd Liberty in [rel $libdir]" }
+if {![llength $corners]} { fail "no ils_hd Liberty in [ils_rel $libdir]" }
 # tt first, then by supply (highest first)
 set corners [lsort -command {apply {{a b} {
     set da [synth_corner_parse $a]; set db [synth_corner_parse $b]
@@ -138,16 +133,16 @@ set designs {}
 foreach f [lsort [glob -nocomplain -directory $designdir *.v]] {
     lappend designs [file rootname [file tail $f]]
 }
-if {![llength $designs]} { fail "no design (*.v) in [rel $designdir]" }
+if {![llength $designs]} { fail "no design (*.v) in [ils_rel $designdir]" }
 
 if {[catch {kitnet_dont_use [ils_read $platform_mk]} dont_use]} { fail "$platform_mk: $dont_use" }
 set du [join [lmap c $dont_use {string cat "-dont_use " $c}]]
 
 # --- 1. Yosys and ABC, one run per corner ------------------------------
 foreach {name - script} $abc_scripts {
-    write_text [file join $out $name.abc] "$script; stime -p\n"
+    ils_write [file join $out $name.abc] "$script; stime -p\n"
 }
-write_text [file join $out drive.constr] "set_driving_cell $driving_cell\nset_load $load_ff\n"
+ils_write [file join $out drive.constr] "set_driving_cell $driving_cell\nset_load $load_ff\n"
 proc variant {design corner libset script} { return "${design}__${corner}__${libset}__$script" }
 foreach c $corners {
     set kitlib($c) [file join $kitlibdir sky130_fd_sc_hd__[lindex [dict get $pair $c] 0].lib]
@@ -171,13 +166,13 @@ foreach c $corners {
     # cell that could build it dont_use, kit and ours; does ABC then take
     # a multi-output cell (fa, ha)?
     if {$c eq [lindex $corners 0]} {
-        write_text [file join $out probe_fa.v] "module probe_fa (input a, b, c, output s, co);\n    assign {co, s} = a + b + c;\nendmodule\n"
+        ils_write [file join $out probe_fa.v] "module probe_fa (input a, b, c, output s, co);\n    assign {co, s} = a + b + c;\nendmodule\n"
         set pdu [join [lmap g $probe_dont_use {string cat "-dont_use " $g}]]
         append ys "design -reset\nread_verilog [file join $out probe_fa.v]\nsynth -flatten -top probe_fa\nlog SYNTH_BEGIN probe_fa\n"
         append ys "abc -liberty $kitlib($c) -liberty $ilslib($c) $du $pdu\n"
         append ys "opt_clean\nwrite_verilog -noattr [file join $out $c probe_fa.v]\nlog SYNTH_END probe_fa\n"
     }
-    write_text [file join $out $c synth.ys] $ys
+    ils_write [file join $out $c synth.ys] $ys
 }
 # ABC hangs where TMPDIR is long (shared/notes/toolchain.md)
 set ::env(TMPDIR) /tmp
@@ -202,7 +197,7 @@ proc yosys_output {c p} {
     if {![eof $p]} return
     fconfigure $p -blocking 1
     if {[catch {close $p} msg] && $yosys_fail eq ""} {
-        set yosys_fail "yosys at $c: [lindex [split [string trim "$::yosys_text($c)\n$msg"] \n] end] (see [rel [file join $out $c yosys.log]])"
+        set yosys_fail "yosys at $c: [lindex [split [string trim "$::yosys_text($c)\n$msg"] \n] end] (see [ils_rel [file join $out $c yosys.log]])"
     }
     dict set yosys_s $c [expr {([clock milliseconds] - $t0($c)) / 1000.0}]
     incr running -1
@@ -284,7 +279,7 @@ foreach c $corners {
                 set o [lindex [function_outputs $fn] 0]
                 set dtext [synth_damage [ils_read [file join $out $c $v.v]] ${v}__damaged $cell \
                     [dict get $fn inputs] [function_outputs $fn] $o]
-                write_text [file join $simdir ${v}__damaged.v] $dtext
+                ils_write [file join $simdir ${v}__damaged.v] $dtext
                 set damaged [dict create variant ${v}__damaged design $d of $v cell $cell out $o]
             }
         }
@@ -309,7 +304,7 @@ foreach d $designs {
     }
     # ports from the first mapping (Yosys keeps the RTL's)
     if {[catch {synth_testbench $d [dict get $results [lindex $vs 0] ports] $vs} tb]} { fail $tb }
-    write_text [file join $simdir tb_$d.v] $tb
+    ils_write [file join $simdir tb_$d.v] $tb
     lappend files [file join $simdir tb_$d.v]
     lappend tops -s tb_$d
 }
@@ -318,7 +313,7 @@ if {[catch {exec iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o [file join $sim
     fail "iverilog: [lindex [split $msg \n] 0]"
 }
 if {[catch {exec vvp -n [file join $simdir sim.vvp] 2>@1} simlog]} { fail "vvp: [lindex [split $simlog \n] 0]" }
-write_text [file join $simdir sim.log] $simlog
+ils_write [file join $simdir sim.log] $simlog
 set sim_s [expr {([clock milliseconds] - $t_sim) / 1000.0}]
 set sim [dict create]
 foreach {- v n e} [regexp -all -line -inline {^SIM (\S+) ([0-9]+) vectors ([0-9]+) errors$} $simlog] {
@@ -374,7 +369,7 @@ set ils0 [lib_cells $ilslib($ilscorner0)]
 
 set r "# Synthesis with ils_hd beside the kit (issue 16)\n\n"
 append r "Written by `scripts/synthesis.tcl` (`make synthesis`; `tests/checks/47_synthesis.sh` in `make test`); do not edit.\n\n"
-append r "Yosys [lindex [split [exec yosys -V] { }] 1] maps each design of `[rel $designdir]` (`synth -flatten`, then `abc -liberty`) "
+append r "Yosys [lindex [split [exec yosys -V] { }] 1] maps each design of `[ils_rel $designdir]` (`synth -flatten`, then `abc -liberty`) "
 append r "twice at every corner: to the kit's `sky130_fd_sc_hd` Liberty alone (**kit**) and to the kit plus `ils_hd` (**ils**), "
 append r "with the same ABC script, both without the [llength $dont_use] cells of ORFS sky130hd's `DONT_USE_CELLS`. "
 append r "Nothing steers ABC towards or away from our cells: no `dont_use`, no techmap, no hand-written instance. "
@@ -613,7 +608,7 @@ set total_s [expr {([clock milliseconds] - $t_start) / 1000.0}]
 append r "\n## Time\n\n[llength $corners] Yosys runs, at most $jobs at once: [join [lmap c $corners {string cat $c " " [fmt [dict get $yosys_s $c] 1] " s"}] {, }]; "
 append r "the Yosys runs [fmt [expr {($t_parse - $t_start) / 1000.0}] 1] s from the start; Liberty and log reading [fmt $parse_s 1] s; "
 append r "Icarus [fmt $sim_s 1] s; the whole script [fmt $total_s 1] s.\n"
-write_text $report $r
+ils_write $report $r
 
 set rmin [fmt [tcl::mathfunc::min {*}$ratios]]; set rmax [fmt [tcl::mathfunc::max {*}$ratios]]
 if {[llength $bad]} { exit 1 }

@@ -21,6 +21,12 @@ proc ils_load_manifest {{manifest ""}} {
 }
 
 proc ils_read {path} { set f [open $path]; set t [read $f]; close $f; return $t }
+proc ils_write {path text} { set f [open $path w]; puts -nonewline $f $text; close $f }
+# PATH relative to the repository when it lies inside it (for reports)
+proc ils_rel {path} {
+    set p [file normalize $path]
+    expr {[string first $::ils_root/ $p] == 0 ? [string range $p [string length $::ils_root/] end] : $p}
+}
 
 # Every input state of a function, in binary order (first input = MSB):
 # a list of dicts pin -> 0/1.
