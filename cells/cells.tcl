@@ -52,3 +52,9 @@ declare_cell ils_hd__maj3_2  X {($A&&$B)||($A&&$C)||($B&&$C)}    maj3_2
 declare_cell ils_hd__maj3_4  X {($A&&$B)||($A&&$C)||($B&&$C)}    maj3_4
 declare_cell ils_hd__maji3_2 Y {!(($A&&$B)||($A&&$C)||($B&&$C))} maj3_2
 declare_cell ils_hd__tw211_2 X {2*$A + $B + $C >= 1.5}           a21o_2
+# fa_2 (issue 15): fa_1's stages with both outputs through an x2 inverter
+# (p 2.0 um, n 1.3 um, folded into 1.0/0.65 um fingers, as the kit's fa_2).
+# fa_1's SUM comes straight from a majority stage; here the last majority
+# stage gives Sb = MAJI(Cb, CIN, M), M = !Mb = MAJ(A, B, Cb) (fa_1's CIN
+# inverter becomes the inverter of Mb), and SUM = !Sb: six stages
+declare_cell ils_hd__fa_2 {COUT SUM} {{$A + $B + $CIN >= 2} {($A + $B + $CIN) % 2 == 1}} fa_2

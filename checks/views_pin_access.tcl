@@ -14,7 +14,8 @@ puts $f "module pin_access_top (); $env(ILS_CELL) u0 (); endmodule"
 close $f
 read_verilog pin_access_top.v
 link_design pin_access_top
-initialize_floorplan -site unithd -die_area {0 0 20.24 10.88} -core_area {2.76 2.72 17.48 8.16}
+# 76 sites of core: room for the widest cell (fa_2, 34 sites) at x 5.06
+initialize_floorplan -site unithd -die_area {0 0 40.48 10.88} -core_area {2.76 2.72 37.72 8.16}
 source $env(FLOW_HOME)/platforms/sky130hd/make_tracks.tcl
 place_inst -name u0 -location {5.06 2.72} -status PLACED
 set block [ord::get_db_block]
