@@ -16,7 +16,8 @@
 #   sta        OpenSTA, our tt Liberty + the kit's, routed SPEF: worst path
 #   sim        Icarus gate-level simulation of the routed netlist, 2^17 vectors
 #   instances  every ils_hd instance of instances.txt in the routed netlist,
-#              same cell, and no other ils_hd instance
+#              same cell (a line marked "sized": another drive of the same
+#              family, as the resizer swapped it), no other ils_hd instance
 #   report     reports/block_DESIGN.md from the results above and the
 #              design's own description (flow/DESIGN/about.md)
 #   all        every check above, in order
@@ -89,7 +90,7 @@ lvs_run() {
         magic -dnull -noconsole -rcfile "$MAGICRC" "$ROOT/checks/block_magic.tcl" </dev/null >"$S/ext.log" 2>&1 )
   fi
   [ -s "$S/ext/$TOP.spice" ] || { echo "$name: FAIL (Magic extraction)"; tail -10 "$S/ext.log"; return 1; }
-  local ncell; ncell=$(awk '!/^#/ && NF==2 {print $2}' "$DESIGN/instances.txt" | sort -u | wc -l)
+  local ncell; ncell=$(routed_ils_cells | wc -l)
   rm -f "$S/$name.rpt"
   ( cd "$S" && ILS_EXT=$S/ext/$TOP.spice ILS_VLOG=$S/$TOP.pwr.v ILS_TOP=$TOP ILS_CELL_SPICE="$files" ILS_REF_ONLY=${ILS_REF_ONLY:-0} \
       ILS_REPORT=$S/$name.rpt netgen -batch source "$ROOT/checks/block_lvs.tcl" ) >"$S/$name.log" 2>&1
@@ -105,9 +106,14 @@ lvs_run() {
   result $name "LVS $TOP: Circuits match uniquely, 0 property errors; $ours ils_hd cells equivalent to $what ($(grep -E '^Circuit 1 contains .* devices' "$S/$name.log" | tail -1 | sed 's/, *Circuit 2.*//'))"
 }
 
+# the ils_hd cells of the routed netlist (a sized instance's final cell,
+# which the instances check holds to its family)
+routed_ils_cells() { awk '$1 ~ /^ils_hd__/ && $3 ~ /^\(/ {print $1}' "$RES/6_final.v" | sort -u; }
+
 check_lvs() {
   local cells="" c
-  for c in $(awk '!/^#/ && NF==2 {print $2}' "$DESIGN/instances.txt" | sort -u); do
+  need "$RES/6_final.v"
+  for c in $(routed_ils_cells); do
     [ -s "$BUILD/netlist/$c.spice" ] || { echo "lvs: FAIL (no schematic netlist $BUILD/netlist/$c.spice)"; return 1; }
     cells="$cells $BUILD/netlist/$c.spice"
   done
@@ -156,18 +162,18 @@ check_sim() {
   [[ $line == *", 0 errors" ]]
 }
 
+# every hand-written instance as written, or, marked "sized" in
+# instances.txt, swapped by the resizer within its own family (the tt
+# Liberty's cell_footprint): checks/block_instances.tcl
 check_instances() {
-  need "$RES/6_final.v" "$DESIGN/instances.txt"
-  # routed netlist: "ils_hd__CELL NAME (" -> "NAME CELL"
-  awk '$1 ~ /^ils_hd__/ && $3 ~ /^\(/ {print $2, $1}' "$RES/6_final.v" | sort >"$S/instances.routed"
-  awk '!/^#/ && NF==2 {print $1, $2}' "$DESIGN/instances.txt" | sort >"$S/instances.want"
-  local want; want=$(wc -l <"$S/instances.want")
-  local got; got=$(wc -l <"$S/instances.routed")
-  local cells; cells=$(awk '{print $2}' "$S/instances.want" | sort -u | wc -l)
-  if ! diff "$S/instances.want" "$S/instances.routed" >"$S/instances.diff"; then
-    echo "instances: FAIL (written < > routed)"; cat "$S/instances.diff"; return 1
-  fi
-  result instances "instances $TOP: $got of $want hand-written ils_hd instances in the routed netlist, same cells ($cells cell types), none added"
+  need "$RES/6_final.v" "$DESIGN/instances.txt" "$ILS_LIB"
+  tclsh "$ROOT/checks/block_instances.tcl" "$DESIGN/instances.txt" "$RES/6_final.v" "$ILS_LIB" "$TOP" >"$S/instances.log" 2>&1
+  local rc=$?
+  grep -vE '^instances' "$S/instances.log"
+  local line; line=$(grep -m1 -E '^instances' "$S/instances.log")
+  [ -n "$line" ] || { echo "instances: FAIL (no result)"; tail -5 "$S/instances.log"; return 1; }
+  [ $rc -eq 0 ] || { echo "$line"; return 1; }
+  result instances "$line"
 }
 
 check_report() {

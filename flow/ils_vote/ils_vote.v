@@ -12,6 +12,9 @@
 //   tw2      2 v[4] + v[0] + v[1] >= 1.5  tw211_2
 //   fa_co, fa_s  v[0] + v[1] + v[2]     fa_1 (the paper's full adder),
 //            its carry -> buf_2
+//   fa2_co, fa2_s  v[2] + v[3] + v[4]   fa_2 (x2 outputs)
+//   wake_n   not (3 of v[3:0]) onto the tile's wake line (80 fF, 1.1 ns):
+//            written as inv_1, sized by the resizer within its family
 // (maj5_1 and maj5lp_1 are not here: a pin of each has no access point
 // for the router, DRT-0073; reports/unmet.md, target pin_access)
 //   par      parity of v (kit cells)
@@ -19,7 +22,8 @@
 module ils_vote (
     input  wire [4:0] v,
     output wire       any2_n, all3, any2lp_n, all3lp_n,
-    output wire       m2, m4, mi2_n, tw2, fa_co, fa_s, par
+    output wire       m2, m4, mi2_n, tw2, fa_co, fa_s, par,
+    output wire       fa2_co, fa2_s, wake_n
 );
     wire n_all3, n_any2, n_any2lp, n_all3lp, n_faco;
     ils_hd__th2of4_1   u_th2    (.A(v[0]), .B(v[1]), .C(v[2]), .D(v[3]), .X(n_any2));
@@ -36,6 +40,9 @@ module ils_vote (
     ils_hd__tw211_2    u_tw2    (.A(v[4]), .B(v[0]), .C(v[1]), .X(tw2));
     ils_hd__fa_1       u_fa     (.A(v[0]), .B(v[1]), .CIN(v[2]), .COUT(n_faco), .SUM(fa_s));
     ils_hd__buf_2      u_bfaco  (.A(n_faco), .X(fa_co));
+    ils_hd__fa_2       u_fa2    (.A(v[2]), .B(v[3]), .CIN(v[4]), .COUT(fa2_co), .SUM(fa2_s));
+    // written as inv_1; the resizer sizes it up within ils_inv (instances.txt)
+    ils_hd__inv_1      u_wake   (.A(n_all3), .Y(wake_n));
     assign par = ^v;
 endmodule
 `default_nettype wire

@@ -1,0 +1,6 @@
+module blk (y);
+ output y;
+ ils_hd__inv_1 u_drv (.A(n), .Y(y));
+ ils_hd__buf_2 u_keep (.A(x), .X(n));
+ sky130_fd_sc_hd__xor2_1 _07_ (.A(p), .B(q), .X(x));
+endmodule
