@@ -739,5 +739,40 @@ module ils_hd__tw211_2 (
 endmodule
 `endcelldefine
 
+// ils_hd__fa_2: COUT = A + B + CIN >= 2; SUM = (A + B + CIN) % 2 == 1  (declared, Tcl expr)
+`celldefine
+module ils_hd__fa_2 (
+`ifdef USE_POWER_PINS
+    A, B, CIN, COUT, SUM, VGND, VNB, VPB, VPWR
+`else
+    A, B, CIN, COUT, SUM
+`endif
+);
+    input  A;
+    input  B;
+    input  CIN;
+    output COUT;
+    output SUM;
+`ifdef USE_POWER_PINS
+    inout  VGND;
+    inout  VNB;
+    inout  VPB;
+    inout  VPWR;
+`endif
+
+    assign COUT = (B & CIN) | (A & CIN) | (A & B);
+    assign SUM = (!A & !B & CIN) | (!A & B & !CIN) | (A & !B & !CIN) | (A & B & CIN);
+
+    specify
+        (A => COUT) = (0.2857, 0.6819);  // positive unate
+        (B => COUT) = (0.2900, 0.6826);  // positive unate
+        (CIN => COUT) = (0.2886, 0.7212);  // positive unate
+        (A => SUM) = (1.0081, 0.8393);  // non-unate
+        (B => SUM) = (1.0098, 0.8778);  // non-unate
+        (CIN => SUM) = (1.3046, 1.0900);  // non-unate
+    endspecify
+endmodule
+`endcelldefine
+
 `default_nettype wire
 `endif  // ILS_HD_V

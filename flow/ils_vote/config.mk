@@ -13,7 +13,7 @@ export SDC_FILE      = $(ILS_DIR)/constraint.sdc
 include $(ILS_ROOT)/flow/common/ils.mk
 
 # the resizer sizes u_wake (instances.txt: "sized") within its own family,
-# in repair_timing after detailed placement (issue 15); the hooks keep the
-# placement padding of flow/common/hook_pad.tcl
-export PRE_REPAIR_TIMING_POST_PLACE_TCL  = $(ILS_DIR)/hook_size_pre.tcl
-export POST_REPAIR_TIMING_POST_PLACE_TCL = $(ILS_DIR)/hook_size_post.tcl
+# in repair_design and repair_timing after global route (issue 15); the
+# pre hook keeps the placement padding of flow/common/hook_pad.tcl
+export PRE_GLOBAL_ROUTE_TCL  = $(ILS_DIR)/hook_size_pre.tcl
+export POST_GLOBAL_ROUTE_TCL = $(ILS_DIR)/hook_size_post.tcl

@@ -15,9 +15,9 @@ wake line: 80 fF off the block (under inv_1's max_capacitance, 110 fF) that
 must settle within 1.1 ns of `v` (`constraint.sdc`).  It is written as
 `ils_hd__inv_1`, which cannot meet that (tt, before wires: th3of4_1 and
 inv_1 1.25 ns; with inv_2 0.96, with inv_4 0.82), and marked `sized` in
-`instances.txt`.  For repair_timing after detailed placement,
-`hook_size_pre.tcl` releases dont_touch on it alone and dont_use on its
-family alone (the ils_hd cells of its `cell_footprint`, `ils_inv`: inv_1,
+`instances.txt`.  For repair_design and repair_timing after global route
+(ORFS `global_route.tcl`), `hook_size_pre.tcl` releases dont_touch on it
+alone and dont_use on its family alone (the ils_hd cells of its `cell_footprint`, `ils_inv`: inv_1,
 inv_2, inv_4; every other ils_hd cell stays dont_use); `hook_size_post.tcl`
 sets dont_touch again.  The instances check then requires `u_wake` in the
 routed netlist as another drive of `ils_inv` (not inv_1 itself, not a kit
