@@ -17,3 +17,7 @@ include $(ILS_ROOT)/flow/common/ils.mk
 # pre hook keeps the placement padding of flow/common/hook_pad.tcl
 export PRE_GLOBAL_ROUTE_TCL  = $(ILS_DIR)/hook_size_pre.tcl
 export POST_GLOBAL_ROUTE_TCL = $(ILS_DIR)/hook_size_post.tcl
+# repair_timing sizes to 0.1 ns of slack, not just to 0: the routed wires
+# then still leave the wake line's path positive (sized to inv_2 at a 0
+# margin, it met by 0.08 ns after route)
+export SETUP_SLACK_MARGIN = 0.1

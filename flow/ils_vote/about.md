@@ -19,6 +19,8 @@ inv_1 1.25 ns; with inv_2 0.96, with inv_4 0.82), and marked `sized` in
 (ORFS `global_route.tcl`), `hook_size_pre.tcl` releases dont_touch on it
 alone and dont_use on its family alone (the ils_hd cells of its `cell_footprint`, `ils_inv`: inv_1,
 inv_2, inv_4; every other ils_hd cell stays dont_use); `hook_size_post.tcl`
-sets dont_touch again.  The instances check then requires `u_wake` in the
+sets dont_touch again.  repair_timing sizes to 0.1 ns of slack
+(`SETUP_SLACK_MARGIN`; at 0 it stopped at inv_2 and the routed path met by
+0.08 ns); it takes `u_wake` to inv_2, then inv_4.  The instances check then requires `u_wake` in the
 routed netlist as another drive of `ils_inv` (not inv_1 itself, not a kit
 cell, not another family) and every other instance as written.
