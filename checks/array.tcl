@@ -6,12 +6,18 @@
 #   pair 0:    tap c tap        for every cell c, in N and X-flip
 #   pair 1..:  tap a b tap      for one ordered pair (a,b) (a==b included),
 #              in all 4 combos of N / X-flip for a and b
+# A pair wider than twice the latch-up distance (tech LU.2, LU.3: 15 um)
+# leaves diffusion in its middle out of reach of the segment's taps; a row
+# reaches it with the taps of the rows above and below (ORFS sky130hd puts
+# taps 14 um apart in a checkerboard).  Such a pair's row, and its Y-mirrored
+# row, are each placed between rows of taps (tap strips) of the same width.
 # ILS_PART k of ILS_PARTS (default 0 of 1): only the ordered pairs whose
 # index is k modulo ILS_PARTS, the single cells with part 0, so that parts
 # run at once cover the array between them; written to ILS_ARRAY_GDS
 # (default BUILD/gds/ils_hd_array.gds).
 # Exit 1 on DRC errors, 2 on setup failure.
 source [file join [file dirname [info script]] common.tcl]
+source [file join [file dirname [info script]] .. src tech.tcl]
 ils_setup
 set cells $env(ILS_CELLS)
 set T [list $ils_tap ""]
@@ -35,6 +41,58 @@ proc pair_rows {segs y} {
     }
 }
 
+# A cell's width (internal units) from its FIXED_BBOX, in the first .mag of
+# Magic's search path (ours ahead of the kit's, as getcell finds them).
+proc cell_width {c} {
+    global cell_w
+    if {[info exists cell_w($c)]} { return $cell_w($c) }
+    foreach d [path search] {
+        set f [file join $d $c.mag]
+        if {![file readable $f]} continue
+        set h [open $f]; set t [read $h]; close $h
+        if {[regexp {string FIXED_BBOX (-?\d+) -?\d+ (-?\d+) -?\d+} $t -> x1 x2]} { return [set cell_w($c) [expr {$x2 - $x1}]] }
+    }
+    puts "FAIL: no FIXED_BBOX of $c on the search path"
+    exit 2
+}
+# latch-up reach in internal units (5 nm)
+set lu_reach [expr {round(min($tech::rule(LU.2), $tech::rule(LU.3)) / 0.005)}]
+# A row of taps as wide as the segments SEGS with their taps
+proc tap_strip {segs} {
+    global T
+    set w 0
+    foreach seg $segs { foreach it [concat [list $T] $seg [list $T]] { incr w [cell_width [lindex $it 0]] } }
+    return [list [lrepeat [expr {$w / [cell_width [lindex $T 0]]}] $T]]
+}
+# Rows of the long pair SEGS from y: taps / taps, pair / taps, taps / pair
+# mirrored, taps / taps (each "lower / upper" a row pair); returns the y of
+# the last row pair
+proc long_pair_rows {segs y} {
+    global ils_rowh
+    set strip [tap_strip $segs]
+    # a row pair whose lower or upper row is the strip: pair_rows places
+    # each given segment between taps, so the strip is one segment without
+    # its own taps
+    foreach {lower upper} [list $strip $strip $segs $strip $strip $segs $strip $strip] {
+        rows_of $lower $upper $y
+        incr y [expr {2 * $ils_rowh}]
+    }
+    return [expr {$y - 2 * $ils_rowh}]
+}
+# One row pair from two row contents (each a segment list placed between
+# taps, or a strip): the lower row N, the upper row Y-mirrored.
+proc rows_of {lower upper y} {
+    global T ymir ils_rowh
+    foreach segs [list $lower $upper] yy [list $y [expr {$y + $ils_rowh}]] mir {0 1} {
+        set x 0
+        foreach seg $segs {
+            set items [expr {[lindex $seg 0] eq $T ? $seg : [concat [list $T] $seg [list $T]]}]
+            if {$mir} { set items [lmap it $items {list [lindex $it 0] $ymir([lindex $it 1])}] }
+            set x [ils_row $items $x $yy]
+        }
+    }
+}
+
 set part [expr {[info exists env(ILS_PART)] ? $env(ILS_PART) : 0}]
 set parts [expr {[info exists env(ILS_PARTS)] ? $env(ILS_PARTS) : 1}]
 set gds [expr {[info exists env(ILS_ARRAY_GDS)] ? $env(ILS_ARRAY_GDS) : "$env(ILS_BUILD)/gds/ils_hd_array.gds"}]
@@ -46,16 +104,22 @@ if {$part == 0} {
     pair_rows $segs $y
 }
 set i -1
+set nlong 0
 foreach a $cells {
     foreach b $cells {
         if {[incr i] % $parts != $part} continue
         set segs {}
         foreach oa {"" h} {foreach ob {"" h} {lappend segs [list [list $a $oa] [list $b $ob]]}}
         incr y [expr {2 * $ils_rowh}]
-        pair_rows $segs $y
+        if {[cell_width $a] + [cell_width $b] > 2 * $lu_reach} {
+            set y [long_pair_rows $segs $y]
+            incr nlong
+        } else {
+            pair_rows $segs $y
+        }
     }
 }
-puts "\[array\] [expr {$y / $ils_rowh + 2}] rows; DRC ..."
+puts "\[array\] [expr {$y / $ils_rowh + 2}] rows ($nlong pairs wider than twice the latch-up reach between tap strips); DRC ..."
 set n [ils_drc array]
 file mkdir [file dirname $gds]
 gds write $gds

@@ -38,6 +38,10 @@ namespace eval tech {
         difftap.8   0.18
         difftap.9   0.34
 
+        LU.2        15.0
+        LU.3        15.0
+        LU_note     {latch-up (Magic drc(full)): n-diffusion within LU.2 of a p-tap, p-diffusion within LU.3 of an n-tap}
+
         ct.1        0.17
         ct.2        0.19
         m1.1        0.14
