@@ -298,7 +298,12 @@ the time per cell, corner and arc.
 - An abutment array (`checks/array.sh`) with every cell between taps, plus
   every ordered pair in normal and X-flipped orientation, over two rows with
   the second mirrored in Y. It is checked with Magic drc(full) and with the
-  kit's KLayout deck (feol, beol, offgrid).
+  kit's KLayout deck (feol, beol, offgrid). A pair wider than twice the
+  latch-up reach (LU.2/LU.3, 15 um: fa_1|fa_2, fa_2|fa_1, fa_2|fa_2) leaves
+  diffusion in its middle out of reach of its end taps; a real row reaches it
+  from the taps of the rows above and below (ORFS sky130hd's checkerboard),
+  so the array places such a pair's row, and its mirrored row, each between
+  rows of taps.
 - `reports/euler.csv`: the breaks ilsynth finds against the exhaustive
   minimum, for every schematic in `cells/`.
 - Bad input (`tests/cases/`): a missing schematic, an lvt nfet, a resistor,
@@ -579,7 +584,7 @@ from their contacts).
   widening beside it.
 
 ## Status (release 2: issues 14 and 15, the cells)
-The library holds 25 cells: release 1's nine, and
+The library holds 26 cells: release 1's nine, and
 
 | cell | function | devices | sites | kit reference |
 |---|---|---|---|---|
@@ -592,6 +597,7 @@ The library holds 25 cells: release 1's nine, and
 | inv_4, buf_2, buf_4 | | 8, 6, 10 | 5, 5, 6 | inv_4 5, buf_2 4, buf_4 6 |
 | maj3_2, maj3_4, maji3_2 | | 16, 20, 18 | 10, 12, 12 | maj3_2 9, maj3_4 11, maj3_2 9 |
 | tw211_2 | | 10 | 8 | a21o_2 7 |
+| fa_2 | COUT, SUM of A B CIN | 46 | 34 | fa_2, 18 sites |
 
 - **Networks.** The threshold cells are one complex CMOS stage and an
   output inverter, from compact series-parallel networks rather than one
@@ -620,8 +626,26 @@ The library holds 25 cells: release 1's nine, and
   yet; its lp variant, maj5lp_1, is left out of the library for now (a pin
   without access, and no layout with pins clear of met1 within the
   budget).
+- **fa_2** (issue 15): fa_1's stages with both outputs through an x2
+  inverter (p 2.0 um, n 1.3 um, folded into 1.0/0.65 um fingers, as the
+  kit's fa_2). fa_1's SUM comes straight from a majority stage, so fa_2 has
+  a stage more: the last majority stage gives Sb = MAJI(Cb, CIN, M) with
+  M = !Mb = MAJ(A, B, Cb) (fa_1's CIN inverter becomes the inverter of Mb)
+  and SUM = !Sb; six stages, 6 breaks (every stage at its exhaustive
+  minimum; the whole cell's odd-degree bound is 2), 34 sites (no 32-site
+  layout within the 300 s budget). It shares fa_1's footprint (`ils_fa`):
+  OpenROAD's report_equiv_cells lists fa_1 and fa_2 as one class.
 - **Blocks.** `flow/ils_vote` holds th2of4_1, th3of4_1, both lp variants,
-  fa_1 and every drive; `flow/ils_adder8` holds ha_1 and both ties.
+  fa_1, fa_2 and every drive; `flow/ils_adder8` holds ha_1 and both ties.
+  **The resizer's swap** (issue 15): ils_vote's `u_wake` is written as
+  inv_1 on an 80 fF wake line that must settle within 1.1 ns, marked
+  `sized` in `instances.txt`; its hooks let global route's repair_design
+  and repair_timing size it within its own footprint family only (dont_use
+  lifted for inv_1/inv_2/inv_4 alone, dont_touch for it alone). The
+  resizer takes it to inv_4 (routed slack 0.233 ns; without the swap
+  -0.218 ns), and the instances check (`checks/block_instances.tcl`)
+  fails unless a `sized` instance comes out as another ils_hd cell of its
+  `cell_footprint`; every other check signs off as before.
 - **Faults** (`reports/faults.md`): an inner series node cut in maj5_1
   (fault 10) and in th3of4_1 (11), SUM and COUT swapped in fa_1's layout
   (12), the unconnected fold finger on inv_4 (5): each caught by LVS and,
@@ -643,10 +667,9 @@ The library holds 25 cells: release 1's nine, and
   (20 asked; the narrowest placement of this five-stage order is already
   23 sites), maj5lp_1 missing, maj3_2/maj3_4/maji3_2/tw211_2 one to three sites over their kit
   cells and buf_2 one over, maj5's pin access, the drive delay and
-  transition figures, leakage, and the fa_2 drive (not built: its SUM
-  comes straight from a majority stage, so a x2 SUM needs a stage more).
-  The resizer swapping one family within its footprint in a block (issue
-  15) is not shown yet: both blocks keep every ils_hd instance dont_touch.
+  transition figures (fa_2: delay up to 5.4x, transitions +97 % against
+  the kit's fa_2 with the same output widths), leakage, and fa_2's 34
+  sites (the kit's 18).
 
 ## Status (issue 17: standby leakage like for like)
 - **Like-for-like reference.** The simulation bench extracts each nearest
