@@ -5,7 +5,14 @@
 # next pair shares VGND with it), as placed rows do.
 #   pair 0:    tap c tap        for every cell c, in N and X-flip
 #   pair 1..:  tap a b tap      for one ordered pair (a,b) (a==b included),
-#              in all 4 combos of N / X-flip for a and b
+#              in every combination of N / X-flip for a and b that is not
+#              the mirror image of one already placed: DRC rules do not
+#              change under reflection, and mirroring a row in X turns
+#              [a o1][b o2] into [b !o2][a !o1]; so a b both flipped is b a
+#              both N (placed with the pair (b,a)), and a N b flipped or a
+#              flipped b N is placed for a <= b only (for b < a it is the
+#              mirror of the same combination of (b,a)); 2n^2 + n
+#              placements of n cells instead of 4n^2
 # A pair wider than twice the latch-up distance (tech LU.2, LU.3: 15 um)
 # leaves diffusion in its middle out of reach of the segment's taps; a row
 # reaches it with the taps of the rows above and below (ORFS sky130hd puts
@@ -105,11 +112,17 @@ if {$part == 0} {
 }
 set i -1
 set nlong 0
+set ia -1
 foreach a $cells {
+    incr ia
+    set ib -1
     foreach b $cells {
+        incr ib
         if {[incr i] % $parts != $part} continue
-        set segs {}
-        foreach oa {"" h} {foreach ob {"" h} {lappend segs [list [list $a $oa] [list $b $ob]]}}
+        set segs [list [list [list $a ""] [list $b ""]]]
+        if {$ia <= $ib} {
+            lappend segs [list [list $a ""] [list $b h]] [list [list $a h] [list $b ""]]
+        }
         incr y [expr {2 * $ils_rowh}]
         if {[cell_width $a] + [cell_width $b] > 2 * $lu_reach} {
             set y [long_pair_rows $segs $y]
