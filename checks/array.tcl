@@ -13,16 +13,17 @@
 #              flipped b N is placed for a <= b only (for b < a it is the
 #              mirror of the same combination of (b,a)); 2n^2 + n
 #              placements of n cells instead of 4n^2
-# A pair wider than twice the latch-up distance (tech LU.2, LU.3: 15 um)
-# leaves diffusion in its middle out of reach of the segment's taps; a row
-# reaches it with the taps of the rows above and below (ORFS sky130hd puts
-# taps 14 um apart in a checkerboard).  Such a pair's row, and its Y-mirrored
-# row, are each placed between rows of taps (tap strips) of the same width.
 # ILS_PART k of ILS_PARTS (default 0 of 1): only the ordered pairs whose
 # index is k modulo ILS_PARTS, the single cells with part 0, so that parts
 # run at once cover the array between them; written to ILS_ARRAY_GDS
 # (default BUILD/gds/ils_hd_array.gds).
 # Exit 1 on DRC errors, 2 on setup failure.
+#
+# A pair wider than twice the latch-up distance (tech LU.2, LU.3: 15 um)
+# leaves diffusion in its middle out of reach of the segment's taps; a row
+# reaches it with the taps of the rows above and below (ORFS sky130hd puts
+# taps 14 um apart in a checkerboard).  Such a pair's row, and its Y-mirrored
+# row, are each placed between rows of taps (tap strips) of the same width.
 source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] .. src tech.tcl]
 ils_setup
@@ -64,6 +65,7 @@ proc cell_width {c} {
 }
 # latch-up reach in internal units (5 nm)
 set lu_reach [expr {round(min($tech::rule(LU.2), $tech::rule(LU.3)) / 0.005)}]
+set nlong 0
 # A row of taps as wide as the segments SEGS with their taps
 proc tap_strip {segs} {
     global T
@@ -111,7 +113,6 @@ if {$part == 0} {
     pair_rows $segs $y
 }
 set i -1
-set nlong 0
 set ia -1
 foreach a $cells {
     incr ia
