@@ -11,3 +11,13 @@ export VERILOG_FILES = $(ILS_DIR)/ils_vote.v
 export SDC_FILE      = $(ILS_DIR)/constraint.sdc
 
 include $(ILS_ROOT)/flow/common/ils.mk
+
+# the resizer sizes u_wake (instances.txt: "sized") within its own family,
+# in repair_design and repair_timing after global route (issue 15); the
+# pre hook keeps the placement padding of flow/common/hook_pad.tcl
+export PRE_GLOBAL_ROUTE_TCL  = $(ILS_DIR)/hook_size_pre.tcl
+export POST_GLOBAL_ROUTE_TCL = $(ILS_DIR)/hook_size_post.tcl
+# repair_timing sizes to 0.1 ns of slack, not just to 0: the routed wires
+# then still leave the wake line's path positive (sized to inv_2 at a 0
+# margin, it met by 0.08 ns after route)
+export SETUP_SLACK_MARGIN = 0.1
