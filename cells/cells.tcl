@@ -37,9 +37,7 @@ declare_cell ils_hd__th3of4_1 X {$A + $B + $C + $D >= 3}      maj3_1
 declare_cell ils_hd__maj5_1   X {$A + $B + $C + $D + $E >= 3} maj3_1
 declare_cell ils_hd__th2of4lp_1 X {$A + $B + $C + $D >= 2}      maj3_1 base ils_hd__th2of4_1 long_l 0.35
 declare_cell ils_hd__th3of4lp_1 X {$A + $B + $C + $D >= 3}      maj3_1 base ils_hd__th3of4_1 long_l 0.35
-# (ils_hd__maj5lp_1, the long-L maj5, is not in the library yet: its
-# layout keeps a pin without an access point for the block's router, and
-# the search with pins clear of met1 does not place it within the budget)
+declare_cell ils_hd__maj5lp_1   X {$A + $B + $C + $D + $E >= 3} maj3_1 base ils_hd__maj5_1   long_l 0.35
 # release-2 drives (issue 15): the output stage two and four times the
 # _1 cell's (p 2.0/4.0 um, n 1.3/2.6 um, folded into 1.0/0.65 um fingers,
 # as the kit's x2/x4 cells); maji3_2 drives through two inverters after its

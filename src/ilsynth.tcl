@@ -201,6 +201,10 @@ set ::widen_div 3
 # a widened placement's negotiation gives up after this many rounds without
 # fewer conflicts (16 elsewhere): widening again costs less than more rounds
 set ::widen_patience 8
+# and gets one greedy try before it (8 elsewhere): the narrower placement
+# it widens needed negotiating, and the greedy tries of a large cell cost
+# more than its negotiation (maj5_1: 48 greedy tries, 35 of its 52 s)
+set ::widen_tries 1
 proc pnr_widen {seed cell max_sites deadline ctxVar} {
     upvar 1 $ctxVar ctx
     if {$seed eq ""} { return "" }
@@ -224,8 +228,8 @@ proc pnr_widen {seed cell max_sites deadline ctxVar} {
         if {!$grown} { return "" }
         set place [dict replace [place_geometry $cell $variant $spread 0 $shift $short $fine] met1 $met1]
         if {$max_sites > 0 && [dict get $place sites] > $max_sites} { return "" }
-        set i [dict incr ctx next]
-        set r [pnr_try [list [list [dict get $place sites] $met1 0 $nb $score $t $i $place $variant 1 $try $::widen_patience]] $cell $deadline ctx]
+        dict incr ctx next; set i [dict get $ctx next]
+        set r [pnr_try [list [list [dict get $place sites] $met1 0 $nb $score $t $i $place $variant 1 $try $::widen_patience $::widen_tries]] $cell $deadline ctx]
         if {$r ne ""} { return $r }
         if {![dict exists $ctx stuck $i]} { return "" }
         set stuck [dict get $ctx stuck $i]
@@ -241,15 +245,16 @@ proc pnr_try {cands cell deadline ctxVar {far ""}} {
     upvar 1 $ctxVar ctx
     set gone {}
     foreach c $cands {
-        lassign $c sites met1 - - - - i place variant negotiate - patience
+        lassign $c sites met1 - - - - i place variant negotiate - patience tries
         if {$patience eq ""} { set patience 16 }
+        if {$tries eq ""} { set tries 8 }
         set class $met1,[dict get $place fine]
         if {[dict exists [dict get $ctx tried] $i] || [dict exists $gone $class]} continue
         dict set ctx tried $i 1
         set t0 [clock microseconds]
         set place [place_pads $place]
         set t1 [clock microseconds]
-        set rc [catch {route_cell $cell $place 8 $negotiate $deadline $patience} routed opts]
+        set rc [catch {route_cell $cell $place $tries $negotiate $deadline $patience} routed opts]
         dict set ctx t_place [expr {[dict get $ctx t_place] + $t1 - $t0}]
         dict set ctx t_route [expr {[dict get $ctx t_route] + [clock microseconds] - $t1}]
         if {!$rc} { return [list $place $routed $variant] }
@@ -432,40 +437,14 @@ proc build_cell_stages {sch name opt} {
     set t3 [clock microseconds]
     cell_layout $cell $place $routed $function $build $name $tag
     # A cell with met1 straps: can the block's router reach every pin
-    # (OpenROAD's pin_access, as ORFS's global route runs it)?  If not,
-    # place and route again keeping each pin's mcon pad clear of the
-    # cell's met1 (cell_pin_spots, strict_pins: a stricter model than the
-    # router needs, so only where the real check fails), and check again;
-    # a pin still without access is a figure not met (target pin_access).
+    # (OpenROAD's pin_access, as ORFS's global route runs it)?  The router
+    # placed every pin where its met1 access fits and kept that room free
+    # (route_pin_path, pin_access_zone), so this measures the model: a pin
+    # still without access is a figure not met (target pin_access).
     if {[dict size [dict get $routed jump m1]] && [set blocked [cell_pin_access $build $name]] ne ""} {
-        progress "$tag$name pin access: $blocked; placed and routed again, pins clear of met1"
-        set strict [dict replace $cell strict_pins 1]
-        # the budget bounds the cell's placement and routing as a whole:
-        # the second search gets what the first left
-        set left [expr {[dict get $opt budget] - ([clock microseconds] - $t2) / 1e6}]
-        if {$left <= 0} {
-            set r "no time left in the budget of [dict get $opt budget] s"
-            progress "$tag$name pin access: $blocked (no layout with pins clear of met1: $r)"
-        } elseif {[catch {place_and_route $strict $order [dict get $opt max_sites] $left} r]} {
-            # no strict layout within the budget: the first one stands,
-            # its pin without access a figure not met
-            progress "$tag$name pin access: $blocked (no layout with pins clear of met1: $r)"
-        } else {
-            set first [list $cell $place $routed $variant]
-            lassign $r place routed variant times2
-            foreach k {place route} { dict set times $k [expr {[dict get $times $k] + [dict get $times2 $k]}] }
-            cell_layout $strict $place $routed $function $build $name $tag
-            set b2 [cell_pin_access $build $name]
-            if {$b2 eq ""} {
-                set cell $strict
-                progress "$tag$name pin access ok"
-            } else {
-                # neither reaches every pin: the narrower, first layout stands
-                lassign $first cell place routed variant
-                cell_layout $cell $place $routed $function $build $name $tag
-                progress "$tag$name pin access: $blocked (with pins clear of met1 too: $b2), the first layout kept"
-            }
-        }
+        progress "$tag$name pin access: $blocked"
+    } elseif {[dict size [dict get $routed jump m1]]} {
+        progress "$tag$name pin access ok"
     }
     set t4 [clock microseconds]
     # seconds per stage, for the benchmark (make bench)

@@ -171,25 +171,29 @@ proc pin_rect {x y} {
 
 # Pin of each signal port: {x y} of a pad on an hd track at an li1 node
 # of the net (pin_spot).  In a cell with met1 straps the block's router
-# reaches an li1 pin through an mcon and a met1 pad on the pin: with
-# strict_pins (the build's second search, where OpenROAD found a pin
-# without access) the pin must sit where that pad fits beside the cell's
-# met1 (pin_met1_access).
+# reaches an li1 pin through an mcon and a met1 pad on it, anywhere on the
+# net's li1 (the LEF pin is all of it): a net without met1 of its own
+# needs an li1 node where that access fits beside the cell's met1
+# (pin_access_node); a net with met1 straps is a met1 pin in the LEF,
+# reached on its straps.
 proc cell_pins {cell routed} {
     lassign [cell_pin_spots $cell $routed] pins missing
     if {[llength $missing]} {
         set m1 [expr {[dict exists $routed jump m1] && [dict size [dict get $routed jump m1]]}]
-        error "[dict get $cell name]: port [lindex $missing 0] has no pin on an hd track[expr {$m1 ? " that the block's met1 can reach" : ""}]"
+        error "[dict get $cell name]: port [lindex $missing 0] has no pin on an hd track[expr {$m1 ? " or none the block's met1 can reach" : ""}]"
     }
     return $pins
 }
 # {pins missing}: the pin of each signal port that has one, and the ports
-# that have none (cell_pins)
+# that have none, or no access point (cell_pins)
 proc cell_pin_spots {cell routed} {
     set pins {}; set missing {}
     set grid [dict get $routed grid]
     set m1 [expr {[dict exists $routed jump m1] ? [dict get $routed jump m1] : {}}]
     set m1vias [expr {[dict exists $routed jump m1vias] ? [dict get $routed jump m1vias] : {}}]
+    set m1nets {}
+    dict for {kj net} $m1 { dict set m1nets $net 1 }
+    set n [llength $::tech::node_xs]
     foreach p [dict get $cell ports] {
         if {$p in $::tech::ports_power} continue
         set own {}
@@ -198,34 +202,108 @@ proc cell_pin_spots {cell routed} {
         foreach key [lsort -dictionary [dict keys $own]] {
             lassign [split $key ,] k j
             set best [pin_spot $own $k $j]
-            if {$best ne "" && [dict exists $cell strict_pins] && [dict get $cell strict_pins] && [dict size $m1]
-                && ![pin_met1_access {*}$best $p $m1 $m1vias]} { set best "" }
             if {$best ne ""} break
         }
+        if {$best ne "" && [dict size $m1] && ![dict exists $m1nets $p]
+            && [pin_access_node [dict keys $own] $p $m1 $m1vias $n] eq ""} { set best "" }
         if {$best eq ""} { lappend missing $p } else { dict set pins $p $best }
     }
     return [list $pins $missing]
 }
 
-# Can the block's router reach a pin pad at {x y} of NET from met1?  Its
-# mcon pad (0.29 x 0.23, m1.4/m1.5) sits on a met1 track, m1_clear from
-# other nets' met1 on the track, and staggered (m1_stagger) from other
-# nets' mcon pads on the neighbouring tracks; met1 wires there (0.14 wide)
-# keep m1.2 from it at 0.34 track pitch.
-proc pin_met1_access {x y net m1 m1vias} {
-    if {[lsearch -real $::tech::m1_tracks $y] < 0} { return 0 }
-    dict for {kj n2} $m1 {
-        if {$n2 eq $net} continue
-        lassign [split $kj ,] k j
-        if {abs([tech::row_y $j] - $y) < 1e-6 && abs([tech::node_x $k] - $x) < $::tech::m1_clear - 1e-9} { return 0 }
+# The first li1 node of NODES (keys "k,j") of NET where the block's met1
+# can reach it beside the met1 M1 and mcons M1VIAS of other nets (dicts
+# "k,j" -> net): {k j via dir}, or "".
+proc pin_access_node {nodes net m1 m1vias n} {
+    foreach key [lsort -dictionary $nodes] {
+        lassign [split $key ,] k j layer
+        if {$layer ne ""} continue
+        foreach {via dir} [pin_access_configs] {
+            set zone [pin_access_zone $k $j $via $dir $n]
+            if {$zone ne "none" && [pin_zone_free $zone $net $m1 $m1vias]} { return [list $k $j $via $dir] }
+        }
     }
-    dict for {kj n2} $m1vias {
-        if {$n2 eq $net} continue
-        lassign [split $kj ,] k j
-        set dy [expr {abs([tech::row_y $j] - $y)}]
-        if {$dy > 1e-6 && $dy < 0.34 + 1e-6 && abs([tech::node_x $k] - $x) < $::tech::m1_stagger - 1e-9} { return 0 }
-    }
+    return ""
+}
+# Do two rectangles come closer than SP (Euclidean)?
+proc gap_below {ax1 ay1 ax2 ay2 bx1 by1 bx2 by2 sp} {
+    set dx [expr {max(0, max($bx1 - $ax2, $ax1 - $bx2))}]
+    set dy [expr {max(0, max($by1 - $ay2, $ay1 - $by2))}]
+    return [expr {hypot($dx, $dy) < $sp - 1e-9}]
+}
+proc pin_access_configs {} {
+    return {PR E PR W PR_R E PR_R W PR N PR S PR_R N PR_R S}
+}
+# Is a pin's access room (pin_access_zone) free of other nets' met1 and
+# mcons?
+proc pin_zone_free {zone net m1 m1vias} {
+    lassign $zone zm zv
+    foreach kj $zm { if {[dict exists $m1 $kj] && [dict get $m1 $kj] ne $net} { return 0 } }
+    foreach kj $zv { if {[dict exists $m1vias $kj] && [dict get $m1vias $kj] ne $net} { return 0 } }
     return 1
+}
+
+# The room an access point at li1 node (k, j) needs (tech::m1_escape,
+# tech::l1m1_pads): its via's met1 pad VIA and its wire out toward DIR
+# (E W N S) must keep m1.2 from other nets' met1 (Euclidean, as Magic and
+# the kit deck measure) and from the rails, the pad inside the cell.
+# Returns {m1 vias}: the met1 nodes "k,j" whose wire (m1.1 wide, halfway
+# to the next nodes) and the mcons whose pad would come closer, or "none"
+# where the rails or the cell edge leave no room.  Memoised per placement
+# (route_cell clears it).  N: the nodes.
+proc pin_access_zone {k j via dir n} {
+    set memo "$k,$j,$via,$dir,$n"
+    if {[info exists ::pin_zone_memo($memo)]} { return $::pin_zone_memo($memo) }
+    set x [tech::node_x $k]; set y [tech::row_y $j]
+    lassign [dict get $::tech::l1m1_pads $via] hx hy
+    set pad [rect [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]]
+    set w [expr {[tech::r m1.1] / 2}]; set e $::tech::m1_escape
+    switch $dir {
+        E { set wire [rect $x [expr {$y - $w}] [expr {$x + $e}] [expr {$y + $w}]] }
+        W { set wire [rect [expr {$x - $e}] [expr {$y - $w}] $x [expr {$y + $w}]] }
+        N { set wire [rect [expr {$x - $w}] $y [expr {$x + $w}] [expr {$y + $e}]] }
+        S { set wire [rect [expr {$x - $w}] [expr {$y - $e}] [expr {$x + $w}] $y] }
+    }
+    set sp [tech::r m1.2]
+    set rw [expr {[tech::r rail_w] / 2}]
+    set H $::tech::cell_h
+    set zone none
+    # the rails, and the pad inside the cell (the block's router takes the
+    # cell alone)
+    if {[lindex $pad 0] >= -1e-9 && [lindex $pad 2] <= $::tech::cell_w + 1e-9 &&
+        min([lindex $pad 1], [lindex $wire 1]) >= $rw + $sp - 1e-9 &&
+        max([lindex $pad 3], [lindex $wire 3]) <= $H - $rw - $sp + 1e-9} {
+        set zm {}; set zv {}
+        set hc [expr {[tech::r ct.1] / 2}]
+        set px [expr {$hc + [tech::r m1.5]}]; set py [expr {$hc + [tech::r m1.4]}]
+        set rects [list $pad $wire]
+        # the shapes' extent grown by m1.2 and the largest other shape
+        set bx1 [expr {min([lindex $pad 0], [lindex $wire 0]) - $sp - 0.25}]
+        set bx2 [expr {max([lindex $pad 2], [lindex $wire 2]) + $sp + 0.25}]
+        set by1 [expr {min([lindex $pad 1], [lindex $wire 1]) - $sp - $py}]
+        set by2 [expr {max([lindex $pad 3], [lindex $wire 3]) + $sp + $py}]
+        set xs $::tech::node_xs
+        foreach {j2 y2} $::tech::m1_rowlist {
+            if {$y2 < $by1 || $y2 > $by2} continue
+            for {set k2 $::tech::kmin} {$k2 < $n} {incr k2} {
+                set x2 [lindex $xs $k2]
+                if {$x2 < $bx1} continue
+                if {$x2 > $bx2} break
+                # a wire through the node reaches halfway to its neighbours
+                set hw [expr {max($x2 - [tech::node_x [expr {$k2 - 1}]], [tech::node_x [expr {$k2 + 1}]] - $x2) / 2}]
+                set inm 0; set inv 0
+                foreach r $rects {
+                    lassign $r ax1 ay1 ax2 ay2
+                    if {!$inm && [gap_below $ax1 $ay1 $ax2 $ay2 [expr {$x2 - $hw}] [expr {$y2 - $w}] [expr {$x2 + $hw}] [expr {$y2 + $w}] $sp]} { set inm 1 }
+                    if {!$inv && [gap_below $ax1 $ay1 $ax2 $ay2 [expr {$x2 - $px}] [expr {$y2 - $py}] [expr {$x2 + $px}] [expr {$y2 + $py}] $sp]} { set inv 1 }
+                }
+                if {$inm} { lappend zm $k2,$j2 }
+                if {$inv} { lappend zv $k2,$j2 }
+            }
+        }
+        set zone [list $zm $zv]
+    }
+    return [set ::pin_zone_memo($memo) $zone]
 }
 
 # npc of the poly contacts near an edge, run to the edge (pad_edge_npc).

@@ -320,7 +320,7 @@ proc route_claim {gridVar jumpVar path net} {
 # (a little negotiation instead of blind retries).  Returns {grid jump pads}
 # or "".
 proc route_once {place grid terms groups order ports} {
-    set state [dict create grid $grid jump [dict create poly {} vias {} wire {} m1 {} m1vias {}] chosen {}]
+    set state [dict create grid $grid jump [dict create poly {} vias {} wire {} m1 {} m1vias {} keep {} keepv {}] chosen {}]
     set i 0
     foreach net $order {
         incr i
@@ -420,36 +420,105 @@ proc route_net {place terms groups net ports state extra {pick_index 0}} {
             lappend used {*}[lmap nd [lindex $cand 1] {route_node_key {*}$nd}]
         }
     }
-    # a port needs a pin: a node on an odd row near an hd track
+    # a port needs a pin: a node on an odd row near an hd track; with met1
+    # straps about, one the block's met1 can reach, whose met1 room the
+    # nets still to come leave free (jump keep and keepv, route_m1_free
+    # and route_mcon_free): every pin keeps its access by construction
     if {$net in $ports} {
-        set path [route_pin_path $grid $tree $net $n $costs]
-        if {$path eq "none"} { return "" }
-        if {[llength $path]} {
+        set pp [route_pin_path $grid $tree $net $n $costs "" [route_m1_state $place $jump]]
+        if {$pp eq "none"} { return "" }
+        lassign $pp paths spot ap
+        foreach path $paths {
             route_claim grid jump $path $net
             lappend used {*}$path
+        }
+        if {$ap ne ""} {
+            lassign [pin_access_zone {*}$ap $n] zm zv
+            foreach kj $zm { dict set jump keep $kj $net }
+            foreach kj $zv { dict set jump keepv $kj $net }
         }
     }
     return [list [dict create grid $grid jump $jump chosen $chosen] $used]
 }
 
-# The path that gives a port's tree a pin node: {} when the tree has one,
-# "none" when no free pin node can be reached.
-proc route_pin_path {grid tree net n costs {cong ""}} {
+# What gives a port's tree a pin: {paths spot ap}.  PATHS: the li1 paths
+# to add (none when the tree has what it needs); SPOT: the pin pad's {x y}
+# (pin_spot); AP: with met1 straps about (M1, a met1 state, or the
+# negotiation's), for a net without met1 of its own, the li1 node where
+# the block's met1 reaches it, {k j via dir} (pin_access_zone), else "".
+# "none" when no pin can be reached.  Routing greedily the access point
+# must be free of the state's other met1 and mcons (pin_zone_free), on the
+# tree or reached by a path; negotiating (CONG), the tree node whose room
+# is least congested (a cost, not a rule).
+proc route_pin_path {grid tree net n costs {cong ""} {m1 ""}} {
     set own {}
-    foreach key $tree { dict set own $key 1 }
+    set hasm1 0
+    foreach key $tree {
+        dict set own $key 1
+        if {[string match *,m $key]} { set hasm1 1 }
+    }
+    set paths {}
+    set spot ""
     foreach key $tree {
         lassign [split $key ,] k j layer
-        if {$layer eq "" && [pin_spot $own $k $j] ne ""} { return {} }
+        if {$layer eq "" && [set spot [pin_spot $own $k $j]] ne ""} break
     }
-    set targets {}
-    for {set k $::tech::kmin} {$k < $n} {incr k} {
-        for {set j 1} {$j < $::tech::rows} {incr j 2} {
-            if {[tech::pin_track $k $j] eq ""} continue
-            if {[route_free $grid $k $j $net $n]} { dict set targets [route_node_key $k $j] 1 }
+    if {$spot eq ""} {
+        set targets {}
+        for {set k $::tech::kmin} {$k < $n} {incr k} {
+            for {set j 1} {$j < $::tech::rows} {incr j 2} {
+                if {[tech::pin_track $k $j] eq ""} continue
+                if {[route_free $grid $k $j $net $n]} { dict set targets [route_node_key $k $j] 1 }
+            }
         }
+        set path [route_search $grid $tree $targets $net $n {} {} $costs "" $cong]
+        if {$path eq ""} { return none }
+        lassign [split [lindex $path 0] ,] k j
+        set spot [list [tech::pin_track $k $j] [tech::row_y $j]]
+        lappend paths $path
+        foreach key $path { dict set own $key 1 }
     }
-    set path [route_search $grid $tree $targets $net $n {} {} $costs "" $cong]
-    return [expr {$path eq "" ? "none" : $path}]
+    if {$m1 eq "" || $hasm1} { return [list $paths $spot ""] }
+    set nodes [dict keys $own]
+    if {$cong eq ""} {
+        set others [dict get $m1 own]; set ov [dict get $m1 vias]
+        set ap [pin_access_node $nodes $net $others $ov $n]
+        if {$ap ne ""} { return [list $paths $spot $ap] }
+        # none on the tree: a path to the nearest li1 node that has one
+        set targets {}; set aps {}
+        for {set k $::tech::kmin} {$k < $n} {incr k} {
+            for {set j 1} {$j < $::tech::rows} {incr j} {
+                set key [route_node_key $k $j]
+                if {[dict exists $own $key] || ![route_free $grid $k $j $net $n]} continue
+                set a [pin_access_node [list $key] $net $others $ov $n]
+                if {$a ne ""} { dict set targets $key 1; dict set aps $key $a }
+            }
+        }
+        if {![dict size $targets]} { return none }
+        set path [route_search $grid [dict keys $own] $targets $net $n {} {} $costs "" $cong]
+        if {$path eq ""} { return none }
+        lappend paths $path
+        return [list $paths $spot [dict get $aps [lindex $path 0]]]
+    }
+    # negotiating: the tree node and access whose room is least congested
+    set best ""
+    foreach key [lsort -dictionary $nodes] {
+        lassign [split $key ,] k j layer
+        if {$layer ne ""} continue
+        foreach {via dir} [pin_access_configs] {
+            set zone [pin_access_zone $k $j $via $dir $n]
+            if {$zone eq "none"} continue
+            lassign $zone zm zv
+            set c 0
+            foreach kj $zm { incr c [route_cong_cost $cong $kj,m] }
+            foreach kj $zv { incr c [route_cong_cost $cong $kj,v] }
+            if {$best eq "" || $c < $bc} { set best [list $k $j $via $dir]; set bc $c }
+            if {$c == 0} break
+        }
+        if {$best ne "" && $bc == 0} break
+    }
+    if {$best eq ""} { return none }
+    return [list $paths $spot $best]
 }
 
 # After a search reached terminal `hit`: the fixed strip joins the tree, or
@@ -752,6 +821,7 @@ proc route_negotiate {place grid terms groups nets ports {rounds 40} {deadline 0
     # cost (route_occupy counts met1 and mcon neighbourhoods too)
     set m1 [route_m1_state $place [dict create m1 {} m1vias {}]]
     set vias {}      ;# net -> mcons "k,j"
+    set zones {}     ;# net -> {met1 mcons} its pin's access keeps free (pin_zone)
     set m1next [expr {$m1 eq "" ? {} : [dict get $m1 next]}]
     for {set round 0} {$round < $rounds} {incr round} {
         budget_check $deadline "route: over the budget"
@@ -760,9 +830,11 @@ proc route_negotiate {place grid terms groups nets ports {rounds 40} {deadline 0
             if {[dict exists $routes $net]} {
                 set occ [route_occupy $occ [dict get $routes $net] -1 [dict get $vias $net] $m1next]
             }
+            if {[dict exists $zones $net]} { set occ [route_occupy_zone $occ [dict get $zones $net] -1] }
             dict unset routes $net
             dict unset pads $net
             dict unset vias $net
+            dict unset zones $net
             set r [route_negotiate_net $place $grid $terms $groups $net $ports $occ $pads $hist $pres memo $m1]
             if {$r eq ""} {
                 # no pad fits beside the others' pads: make the pads in the
@@ -782,11 +854,15 @@ proc route_negotiate {place grid terms groups nets ports {rounds 40} {deadline 0
                 }
                 continue
             }
-            lassign $r keys pl vl
+            lassign $r keys pl vl zone
             dict set routes $net $keys
             dict set pads $net $pl
             dict set vias $net $vl
             set occ [route_occupy $occ $keys 1 $vl $m1next]
+            if {$zone ne ""} {
+                dict set zones $net $zone
+                set occ [route_occupy_zone $occ $zone 1]
+            }
         }
         # conflicts: a node of one net beside a node of another
         set owner {}
@@ -813,6 +889,20 @@ proc route_negotiate {place grid terms groups nets ports {rounds 40} {deadline 0
                         }
                     }
                 }
+            }
+        }
+        # another net's met1 or mcon in the room a pin's access keeps free
+        set vown {}
+        dict for {net vl} $vias { foreach v $vl { dict lappend vown $v $net } }
+        dict for {net zone} $zones {
+            lassign $zone zm zv
+            foreach kj $zm {
+                if {![dict exists $owner $kj,m]} continue
+                foreach o [dict get $owner $kj,m] { if {$o ne $net} { dict set bad $kj,m 1 } }
+            }
+            foreach kj $zv {
+                if {![dict exists $vown $kj]} continue
+                foreach o [dict get $vown $kj] { if {$o ne $net} { dict set bad $kj,v 1 } }
             }
         }
         # poly contacts of two nets within poly.2
@@ -937,12 +1027,25 @@ proc route_negotiate_net {place grid terms groups net ports occ pads hist pres m
             lappend taken $k $nodes $yc $net [dict get $g ks] $bar
         }
     }
+    # a port's pin, and the met1 room its access needs (a cost to others)
+    set zone ""
     if {$net in $ports} {
-        set path [route_pin_path $grid $tree $net $n {} $cong]
-        if {$path eq "none"} { return "" }
-        foreach key $path { if {$key ni $tree} { lappend tree $key } }
+        set pp [route_pin_path $grid $tree $net $n {} $cong $m1]
+        if {$pp eq "none"} { return "" }
+        lassign $pp paths spot ap
+        foreach path $paths { foreach key $path { if {$key ni $tree} { lappend tree $key } } }
+        if {$ap ne ""} { set zone [pin_access_zone {*}$ap $n] }
     }
-    return [list $tree $chosen $vias]
+    return [list $tree $chosen $vias $zone]
+}
+
+# A pin's access room (pin_zone's {met1 mcons}) added to (d 1) or taken
+# from (d -1) a negotiation's counts: other nets pay for using it.
+proc route_occupy_zone {occ zone d} {
+    lassign $zone zm zv
+    foreach kj $zm { dict incr occ $kj,m $d }
+    foreach kj $zv { dict incr occ $kj,v $d }
+    return $occ
 }
 
 # The mcons of a path: "k,j" where it changes between li1 and met1.
@@ -1028,8 +1131,11 @@ proc route_m1_state {place jump} {
     # mcon pads keep half of m1.2 inside the cell edges (a neighbour's met1
     # keeps the other half)
     set e [expr {[tech::r ct.1] / 2 + [tech::r m1.5] + [tech::r m1.2] / 2}]
+    # the met1 room of the pins routed so far (pin_zone), kept from others
+    set keep [expr {[dict exists $jump keep] ? [dict get $jump keep] : {}}]
+    set keepv [expr {[dict exists $jump keepv] ? [dict get $jump keepv] : {}}]
     return [dict create rows $rows next $next own [dict get $jump m1] vias [dict get $jump m1vias] \
-        xlo $e xhi [expr {[dict get $place width] - $e}]]
+        keep $keep keepv $keepv xlo $e xhi [expr {[dict get $place width] - $e}]]
 }
 
 # May net own met1 node (k,j)?  No other net's met1 within m1_clear in x
@@ -1039,6 +1145,7 @@ proc route_m1_free {m1 k j net n} {
     set own [dict get $m1 own]
     set x [tech::node_x $k]
     if {$x < [dict get $m1 xlo] - 1e-9 || $x > [dict get $m1 xhi] + 1e-9} { return 0 }
+    if {[dict exists $m1 keep $k,$j] && [dict get $m1 keep $k,$j] ne $net} { return 0 }
     for {set k2 [expr {$k - 2}]} {$k2 <= $k + 2} {incr k2} {
         if {![dict exists $own $k2,$j] || [dict get $own $k2,$j] eq $net} continue
         if {abs([tech::node_x $k2] - $x) < $::tech::m1_clear - 1e-9} { return 0 }
@@ -1052,6 +1159,7 @@ proc route_m1_free {m1 k j net n} {
 # (their met1 pads), mcon_diag from its own there (ct.2 at the corners;
 # its own met1 pads there are joined, layer_bridges).
 proc route_mcon_free {m1 k j upk net} {
+    if {[dict exists $m1 keepv $k,$j] && [dict get $m1 keepv $k,$j] ne $net} { return 0 }
     set vias [dict get $m1 vias]
     set next [dict get $m1 next]
     for {set k2 [expr {$k - 2}]} {$k2 <= $k + 2} {incr k2} {

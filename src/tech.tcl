@@ -104,6 +104,16 @@ namespace eval tech {
     # their centres are m1_stagger apart in x (0.29 + 0.09).
     variable m1_tracks {0.51 0.85 1.19 1.53 1.87 2.21}
     variable m1_clear 0.43
+    # A pin's access point as OpenROAD's pin access (DRT) takes it on an
+    # li1 pin: an mcon with the met1 pad of the kit's L1M1_PR via (0.29 x
+    # 0.23) or of L1M1_PR_R (0.23 x 0.29), and a met1 wire (m1.1 wide) out
+    # of it, east, west, north or south, m1_escape long from its centre;
+    # both keep m1.2 from other met1.  Measured on sky130hd (checks/
+    # views_pin_access.tcl): other met1 0.62 from the centre on the wire's
+    # side blocks it, 0.63 does not (0.485 + m1.2 = 0.625); across a north
+    # wire, 0.20 blocks and 0.22 does not (0.07 + m1.2 = 0.21).
+    variable m1_escape 0.485
+    variable l1m1_pads {PR {0.145 0.115} PR_R {0.115 0.145}}
     variable m1_stagger 0.38
     # mcons on neighbouring tracks are 0.34 - ct.1 = 0.17 apart in y: ct.2
     # at their corners needs their centres ct.1 + 0.085 apart in x
@@ -256,6 +266,16 @@ proc tech::inner_rows {m} {
 proc tech::use_place {place} {
     set_nodes [dict get $place xs]
     set_rows [dict get $place ys]
+    variable cell_w [expr {[dict exists $place width] ? [dict get $place width] : [node_x [llength [dict get $place xs]]]}]
+    # the rows of the met1 tracks (pin_access_zone), and no access room
+    # worked out for another placement
+    variable m1_rowlist {}
+    variable rows; variable m1_tracks
+    for {set j 0} {$j <= $rows} {incr j} {
+        set y [row_y $j]
+        if {[lsearch -real $m1_tracks $y] >= 0} { lappend m1_rowlist $j $y }
+    }
+    array unset ::pin_zone_memo
     # flat power strips reach li.5 beyond their cut sideways, further than
     # li1 at a node: pin pads (pin_x) keep li.3 from their real li1
     variable flat_li {}

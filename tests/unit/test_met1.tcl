@@ -98,15 +98,29 @@ check "mcon: staggered from it, it may" {[route_own_mcons_ok $st0 6 5 X {5,3}]}
 check "mcon: down from a strap, ct.2 from its own entry" {![route_own_mcons_ok $st0 5 3 X {4,3}] &&
     [route_own_mcons_ok $st0 6 3 X {4,3}]}
 # a pin of a cell with met1 straps stays reachable from the block's met1
-# (th3of4_1's B was walled in by two other nets' straps: DRT-0073): its
-# mcon pad on a met1 track, m1_clear from other nets' met1 on the track,
-# m1_stagger from their mcon pads on the next tracks
-set j1 [tech::row_at 0.51]; set j2 [tech::row_at 0.85]
-set x5 [tech::node_x 5]
-check "pin access: alone on the track" {[pin_met1_access $x5 0.51 B [dict create 9,$j1 A] {}]}
-check "pin access: another net's met1 0.215 along the track" {![pin_met1_access $x5 0.51 B [dict create 6,$j1 A] {}]}
-check "pin access: its own met1 there" {[pin_met1_access $x5 0.51 B [dict create 6,$j1 B] {}]}
-check "pin access: another net's pad on the next track, not staggered" {![pin_met1_access $x5 0.51 B [dict create 6,$j2 A] [dict create 6,$j2 A]]}
-check "pin access: staggered far enough" {[pin_met1_access $x5 0.51 B [dict create 7,$j2 A] [dict create 7,$j2 A]]}
-check "pin access: off the met1 tracks (the rail's row)" {![pin_met1_access $x5 0.17 B {} {}]}
+# (th3of4_1's B was walled in by two other nets' straps, maj5_1's B lay
+# under another net's strap: DRT-0073): OpenROAD puts an mcon with an
+# L1M1 pad on some li1 node of the net and runs a met1 wire m1_escape out
+# of it east, west, north or south; both keep m1.2 from other met1
+set xs {}; for {set k 0} {$k < 30} {incr k} { lappend xs [expr {0.045 + 0.215 * $k}] }
+tech::use_place [dict create xs $xs ys [tech::grid_rows] width 6.44]
+set n 30
+# row 5 is y 0.85 (a met1 track), rows 3 and 7 the tracks below and above
+proc m1_row {net j ks} { set d {}; foreach k $ks { dict set d $k,$j $net }; return $d }
+set full [dict merge [m1_row A 3 [lsearch -all [lrepeat 30 x] x]] [m1_row A 7 [lsearch -all [lrepeat 30 x] x]]]
+check "pin access: alone" {[pin_access_node {10,5} B {} {} $n] ne ""}
+check "pin access: not on the rail's row" {[pin_access_zone 10 1 PR E $n] eq "none"}
+check "pin access: another net's strap over the node" {[pin_access_node {10,5} B [m1_row A 5 {9 10 11}] {} $n] eq ""}
+check "pin access: its own strap there" {[pin_access_node {10,5} B [m1_row B 5 {9 10 11}] {} $n] ne ""}
+check "pin access: walled in on its track 0.645 either side, straps on both next tracks" {
+    [pin_access_node {10,5} B [dict merge $full [m1_row A 5 {6 7 13 14}]] {} $n] eq ""}
+check "pin access: 0.86 on one side, it leaves that way" {
+    [lindex [pin_access_node {10,5} B [dict merge $full [m1_row A 5 {6 7 14 15}]] {} $n] 3] eq "E"}
+check "pin access: with the next tracks free it leaves north or south" {
+    [lindex [pin_access_node {10,5} B [m1_row A 5 {6 7 13 14}] {} $n] 3] in {N S}}
+check "pin access: another net's mcon pad on the next track above it" {
+    [pin_access_node {10,5} B [dict merge $full [m1_row A 5 {6 7 14 15}]] [dict create 10,7 A] $n] eq "" &&
+    [pin_access_zone 10 5 PR E $n] ne "none" && "10,7" in [lindex [pin_access_zone 10 5 PR E $n] 1]}
+check "pin access: another node of the net has room" {
+    [lrange [pin_access_node {10,5 20,5} B [dict merge $full [m1_row A 5 {6 7 13 14}]] {} $n] 0 1] eq {20 5}}
 unit_done met1
