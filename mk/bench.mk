@@ -2,9 +2,11 @@
 # series and the library make on 2 cores, into reports/bench.md and
 # reports/bench.tsv (scripts/bench.sh).  Not part of make test: speed is
 # measured here, never by a timed test.
-#   make bench                    (BENCH_BUDGET: seconds per scaling cell)
+#   make bench                    (BENCH_BUDGET: CPU seconds per scaling cell;
+#                                  BENCH_CPUS: the cores, default "0 1")
 BENCH_BUDGET ?= 120
+BENCH_CPUS ?= 0 1
 bench:
-	@env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL scripts/bench.sh $(BUILD) $(BENCH_BUDGET)
+	@env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL BENCH_CPUS="$(BENCH_CPUS)" scripts/bench.sh $(BUILD) $(BENCH_BUDGET)
 
 .PHONY: bench

@@ -1,38 +1,62 @@
 #!/bin/bash
 # make bench (issue 12): synthesis time, measured, never a timed test.
-#   1. every library cell, one at a time on one core (taskset -c 0): the
-#      seconds of each stage (netlist, order, place, route, layout) from
-#      the cell's build record
-#   2. the scaling series (tests/cases/scaling, scripts/gen_scaling.tcl):
-#      one build per core, as many at once as there are cores (each build
-#      is one single-threaded Tcl process), with --budget SCALING_BUDGET
-#   3. the whole library `make` on 2 cores (taskset -c 0,1), wall time
+#   1. every library cell on one core: the seconds of each stage (netlist,
+#      order, place, route, layout) from the cell's build record
+#   2. the scaling series (tests/cases/scaling, scripts/gen_scaling.tcl),
+#      with --budget SCALING_BUDGET, one build per core
+#   3. the whole library `make` on 2 cores, wall time
 # then reports/bench.md and reports/bench.tsv (scripts/bench_report.tcl).
+# BENCH_CPUS (default "0 1", the cores CI measures on): the cores to use.
+# Each build is one single-threaded Tcl process pinned to one of them
+# (taskset), one build per core at a time: the cells are dealt over the
+# cores in turn, each core building its share one after another; the
+# library make runs on the first two.
 # Usage: scripts/bench.sh BUILD [SCALING_BUDGET]
 set -u
 cd "$(dirname "$0")/.." || exit 1
 export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 BUILD=$1; BUDGET=${2:-120}
+CPUS=(${BENCH_CPUS:-0 1})
+[ ${#CPUS[@]} -ge 2 ] || { echo "bench: BENCH_CPUS needs two cores at least" >&2; exit 2; }
 OUT=$BUILD/bench
 rm -rf "$OUT"; mkdir -p "$OUT/lib/log" "$OUT/scaling/log" "$OUT/make2"
+echo "${CPUS[*]}" >"$OUT/cpus"
 CELLS=$(tclsh scripts/cells_list.tcl) || exit 1
-n=$(echo $CELLS | wc -w); i=0
-for c in $CELLS; do
-  i=$((i+1))
-  if taskset -c 0 bin/ilsynth build "$c" --build "$OUT/lib" >"$OUT/lib/log/$c.log" 2>&1; then
-    echo "[$i/$n] bench $c: $(grep -m1 -o 'place ok [0-9]* sites' "$OUT/lib/log/$c.log")"
-  else
-    echo "[$i/$n] bench $c: FAIL $(tail -1 "$OUT/lib/log/$c.log")"
-  fi
-done
-cores=$(nproc)
-echo "bench: scaling series, $(ls tests/cases/scaling/*.sch | wc -l) cells, $cores at once, budget $BUDGET s"
-ls tests/cases/scaling/*.sch | xargs -P "$cores" -I{} sh -c \
-  'n=$(basename {} .sch); bin/ilsynth build {} --build "$1" --manifest tests/cases/scaling/scaling.tcl --budget "$2" >"$1/log/$n.log" 2>&1; echo "rc $?" >>"$1/log/$n.log"' \
-  - "$OUT/scaling" "$BUDGET"
-echo "bench: the library make on 2 cores"
+# deal WORDS over the cores: core i builds words i, i+N, ... in turn
+# (run_share CORE KIND WORD...)
+run_share() {
+  local core=$1 kind=$2; shift 2
+  for c in "$@"; do
+    case $kind in
+      lib) if taskset -c "$core" bin/ilsynth build "$c" --build "$OUT/lib" >"$OUT/lib/log/$c.log" 2>&1; then
+             echo "bench $c (core $core): $(grep -m1 -o 'place ok [0-9]* sites' "$OUT/lib/log/$c.log")"
+           else echo "bench $c (core $core): FAIL $(tail -1 "$OUT/lib/log/$c.log")"; fi ;;
+      scaling) n=$(basename "$c" .sch)
+           taskset -c "$core" bin/ilsynth build "$c" --build "$OUT/scaling" --manifest tests/cases/scaling/scaling.tcl \
+             --budget "$BUDGET" >"$OUT/scaling/log/$n.log" 2>&1
+           echo "rc $?" >>"$OUT/scaling/log/$n.log"
+           echo "bench $n (core $core): $(grep -m1 -o 'place ok [0-9]* sites' "$OUT/scaling/log/$n.log" || echo not routed)" ;;
+    esac
+  done
+}
+deal() {
+  local kind=$1; shift
+  local words=("$@") i j share
+  for ((i = 0; i < ${#CPUS[@]}; i++)); do
+    share=()
+    for ((j = i; j < ${#words[@]}; j += ${#CPUS[@]})); do share+=("${words[j]}"); done
+    run_share "${CPUS[i]}" "$kind" "${share[@]}" &
+  done
+  wait
+}
+echo "bench: $(echo $CELLS | wc -w) library cells, one build per core on cores ${CPUS[*]}"
+deal lib $CELLS
+SCALING=$(ls tests/cases/scaling/*.sch)
+echo "bench: scaling series, $(echo $SCALING | wc -w) cells, one build per core on cores ${CPUS[*]}, budget $BUDGET s"
+deal scaling $SCALING
+echo "bench: the library make on 2 cores (${CPUS[0]},${CPUS[1]})"
 start=$(date +%s.%N)
-taskset -c 0,1 make --no-print-directory all BUILD="$OUT/make2" >"$OUT/make2.log" 2>&1
+taskset -c "${CPUS[0]},${CPUS[1]}" make --no-print-directory all BUILD="$OUT/make2" >"$OUT/make2.log" 2>&1
 rc=$?
 end=$(date +%s.%N)
 echo "$rc $(echo "$end - $start" | bc)" >"$OUT/make2.time"

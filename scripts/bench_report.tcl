@@ -23,6 +23,11 @@ proc total {rec} {
     dict for {k v} [dict get $rec seconds] { set t [expr {$t + $v}] }
     return $t
 }
+# CPU seconds of the build (the ilsynth process and the tools it ran),
+# "-" in a record from before they were kept
+proc cpu {rec} {
+    return [expr {[dict exists $rec cpu] ? [format %.2f [dict get $rec cpu]] : "-"}]
+}
 proc pnr {rec} {
     set s [dict get $rec seconds]
     return [expr {[dict get $s order] + [dict get $s place] + [dict get $s route]}]
@@ -45,38 +50,40 @@ proc exponent {pts} {
 
 set o [open $md w]
 set t [open $tsv w]
-puts $t [join {cell devices stages sites netlist_s order_s place_s route_s layout_s total_s} \t]
+puts $t [join {cell devices stages sites netlist_s order_s place_s route_s layout_s total_s cpu_s} \t]
 puts $o "# Synthesis time (make bench)\n"
-puts $o "Written by \`make bench\` (scripts/bench.sh) on [exec hostname], [clock format [clock seconds] -format %Y-%m-%d -gmt 1], [exec nproc] cores. Times are wall seconds of one single-threaded ilsynth process; targets and misses are in reports/unmet.md.\n"
-puts $o "## Library cells (one at a time, on one core)\n"
-puts $o "| cell | devices | stages | sites | netlist s | order s | place s | route s | layout s | total s |"
-puts $o "|---|---|---|---|---|---|---|---|---|---|"
+puts $o "Written by \`make bench\` (scripts/bench.sh) on [exec hostname], [clock format [clock seconds] -format %Y-%m-%d -gmt 1], [exec nproc] cores. Times are wall seconds of one single-threaded ilsynth process pinned to one core; cpu s is the CPU time it and the tools it ran took (on a machine shared with other work the two differ; load average at the start: [lindex [exec cat /proc/loadavg] 0]). Targets and misses are in reports/unmet.md.\n"
+puts $o "## Library cells (one build per core at a time)\n"
+puts $o "| cell | devices | stages | sites | netlist s | order s | place s | route s | layout s | total s | cpu s |"
+puts $o "|---|---|---|---|---|---|---|---|---|---|---|"
 foreach c $cells {
     lassign [record [file join $dir lib] $c] rec why
     if {$rec eq ""} {
-        puts $o "| $c | | | | | | | | | FAILED: $why |"
-        puts $t [join [list $c - - - - - - - - -] \t]
+        puts $o "| $c | | | | | | | | | FAILED: $why | |"
+        puts $t [join [list $c - - - - - - - - - -] \t]
         continue
     }
     set s [dict get $rec seconds]
     set row [list $c [dict get $rec devices] [dict get $rec stages] [dict get $rec sites]]
     foreach st $stages { lappend row [format %.2f [dict get $s $st]] }
-    lappend row [format %.2f [total $rec]]
+    lappend row [format %.2f [total $rec]] [cpu $rec]
     puts $o "| [join $row { | }] |"
     puts $t [join $row \t]
 }
 lassign [split [string trim [read_file [file join $dir make2.time]]]] mrc msec
-puts $t [join [list make_library_2cores - - - - - - - - [expr {$mrc == 0 ? [format %.1f $msec] : "-"}]] \t]
-puts $o "\nThe whole library \`make\` on 2 cores (taskset -c 0,1, from clean): [format %.1f $msec] s[expr {$mrc == 0 ? "" : ", FAILED (exit $mrc)"}].\n"
+# the cores the bench ran on (scripts/bench.sh, BENCH_CPUS)
+set cpus [expr {[file exists [file join $dir cpus]] ? [string trim [read_file [file join $dir cpus]]] : "0 1"}]
+puts $t [join [list make_library_2cores - - - - - - - - [expr {$mrc == 0 ? [format %.1f $msec] : "-"}] -] \t]
+puts $o "\nThe whole library \`make\` on 2 cores (taskset -c [join [lrange $cpus 0 1] ,], from clean): [format %.1f $msec] s[expr {$mrc == 0 ? "" : ", FAILED (exit $mrc)"}].\n"
 
-puts $o "## Scaling series (tests/cases/scaling, budget $budget s a cell)\n"
-puts $o "Generated cells (scripts/gen_scaling.tcl): inverter chains (one stage per inverter), NAND-n and NOR-n (one stage), at-least-k-of-n networks with an output inverter, the paper's full adder from majority stages (two outputs). Built one per core, as many at once as cores. P&R is order + place + route; total adds netlist (xschem) and layout (Magic).\n"
-puts $o "| cell | devices | stages | sites | P&R s | total s | result |"
-puts $o "|---|---|---|---|---|---|---|"
+puts $o "## Scaling series (tests/cases/scaling, budget $budget s of CPU time a cell)\n"
+puts $o "Generated cells (scripts/gen_scaling.tcl): inverter chains (one stage per inverter), NAND-n and NOR-n (one stage), at-least-k-of-n networks with an output inverter, the paper's full adder from majority stages (two outputs). Built one per core, one build per core at a time on cores [join $cpus {, }]. P&R is order + place + route; total adds netlist (xschem) and layout (Magic).\n"
+puts $o "| cell | devices | stages | sites | P&R s | total s | cpu s | result |"
+puts $o "|---|---|---|---|---|---|---|---|"
 set fams {}
 set failed {}
 set ts [open [file join [file dirname $tsv] bench_scaling.tsv] w]
-puts $ts [join {cell devices stages sites netlist_s order_s place_s route_s layout_s total_s} \t]
+puts $ts [join {cell devices stages sites netlist_s order_s place_s route_s layout_s total_s cpu_s} \t]
 set names {}
 foreach f [glob -directory tests/cases/scaling *.sch] { lappend names [file rootname [file tail $f]] }
 proc family {n} { return [regsub {_[0-9]+$|_[0-9]+of[0-9]+$} $n ""] }
@@ -87,16 +94,16 @@ foreach n [lsort -command {apply {{a b} {
     return [expr {[size_key $a] - [size_key $b]}] }}} $names] {
     lassign [record [file join $dir scaling] $n] rec why
     if {$rec eq ""} {
-        puts $o "| $n | | | | | | not placed: $why |"
-        puts $ts [join [list $n - - - - - - - - not-routed] \t]
+        puts $o "| $n | | | | | | | not placed: $why |"
+        puts $ts [join [list $n - - - - - - - - not-routed -] \t]
         lappend failed $n
         continue
     }
     set row [list $n [dict get $rec devices] [dict get $rec stages] [dict get $rec sites]]
     foreach st $stages { lappend row [format %.2f [dict get $rec seconds $st]] }
-    puts $ts [join [concat $row [format %.2f [total $rec]]] \t]
+    puts $ts [join [concat $row [format %.2f [total $rec]] [cpu $rec]] \t]
     set d [dict get $rec devices]
-    puts $o "| $n | $d | [dict get $rec stages] | [dict get $rec sites] | [format %.2f [pnr $rec]] | [format %.2f [total $rec]] | routed |"
+    puts $o "| $n | $d | [dict get $rec stages] | [dict get $rec sites] | [format %.2f [pnr $rec]] | [format %.2f [total $rec]] | [cpu $rec] | routed |"
     dict lappend fams [family $n] [list $d [pnr $rec]]
     dict lappend fams all [list $d [pnr $rec]]
 }

@@ -310,15 +310,37 @@ proc place_score {order} {
     return [expr {$groups * 1000 + $span}]
 }
 
-# The budget: a deadline in clock milliseconds (0: none), and the check
-# that ends a search past it with an error of its own code.
+# The budget: a deadline in milliseconds of this process's CPU time (0:
+# none), and the check that ends a search past it with an error of its
+# own code.  CPU time, not the wall clock: on a shared machine the same
+# cell then meets or misses its budget alike whatever else runs.
 proc budget_deadline {seconds} {
-    return [expr {$seconds > 0 ? [clock milliseconds] + int($seconds * 1000) : 0}]
+    return [expr {$seconds > 0 ? [cpu_ms] + int($seconds * 1000) : 0}]
 }
 proc budget_check {deadline msg} {
-    if {$deadline > 0 && [clock milliseconds] > $deadline} {
+    if {$deadline > 0 && [cpu_ms] > $deadline} {
         return -code error -errorcode {ILSYNTH BUDGET} $msg
     }
+}
+# CPU milliseconds of this process (user and system) and, with CHILDREN,
+# of the tools it ran and waited for (Magic, OpenROAD): Linux's
+# /proc/self/stat, in clock ticks (getconf CLK_TCK); the wall clock where
+# there is none.
+proc cpu_ms {{children 0}} {
+    if {![info exists ::cpu_tck]} {
+        set ::cpu_tck 0
+        if {[file readable /proc/self/stat] && ![catch {exec getconf CLK_TCK} t] && [string is integer -strict $t] && $t > 0} {
+            set ::cpu_tck $t
+        }
+    }
+    if {!$::cpu_tck} { return [clock milliseconds] }
+    set f [open /proc/self/stat]; set st [read $f]; close $f
+    # the fields after the command name (which may hold spaces), from the
+    # state on: utime, stime, cutime, cstime are the 12th to 15th
+    set rest [split [string trim [string range $st [expr {[string last ")" $st] + 2}] end]]]
+    set t [expr {[lindex $rest 11] + [lindex $rest 12]}]
+    if {$children} { set t [expr {$t + [lindex $rest 13] + [lindex $rest 14]}] }
+    return [expr {$t * 1000 / $::cpu_tck}]
 }
 
 # Build one cell from its schematic.  Returns a dict of figures for reports.
@@ -403,6 +425,7 @@ proc build_cell_stages {sch name opt} {
     # each build netlists into its own folder: a variant and its base read
     # the same schematic and may run at once under make -j
     set t0 [clock microseconds]
+    set cpu0 [cpu_ms 1]
     set text [netlist_xschem $sch [file join $build netlist xschem_$name]]
     set cell [parse_spice $text $base]
     if {$name eq $base} {
@@ -453,7 +476,8 @@ proc build_cell_stages {sch name opt} {
     set stats [dict create cell $name sites [dict get $place sites] \
         width [dict get $place width] devices [llength [dict get $cell devices]] \
         stages [llength [cell_stages [dict get $cell devices]]] \
-        breaks [dict get $variant breaks] kit [dict get $function kit] seconds $secs]
+        breaks [dict get $variant breaks] kit [dict get $function kit] seconds $secs \
+        cpu [expr {([cpu_ms 1] - $cpu0) / 1000.0}]]
     set f [open [file join $build cells $name.dict] w]; puts $f $stats; close $f
     return $stats
 }

@@ -592,6 +592,7 @@ proc order_trail_dfs {ctxVar mode curP curN trail} {
     }
     if {[llength $ctx(bestTrail)] >= $ctx(target)} return
     if {[incr ctx(steps)] >= $ctx(budget)} return
+    incr ctx(allsteps)
     foreach g $ctx(gates) {
         if {$mode eq "pn"} {
             if {[dict get $ctx(pairs) $g] <= 0} continue
@@ -623,6 +624,7 @@ proc order_trail_dfs {ctxVar mode curP curN trail} {
     }
 }
 
+set ::euler_step_cap 30000
 proc euler_order {devices} {
     set devmap [order_device_map $devices]
     array set ctx {}
@@ -671,7 +673,13 @@ proc euler_order {devices} {
     # no cover can beat the odd-node trail bound, so stop once it is reached
     set floor [order_lower_bound $devmap]
     set best ""
+    # the search steps of every start pair together are bounded
+    # (euler_step_cap): a 40-device stage whose covers never reach the
+    # bound (atleast_2of5) has hundreds of start pairs of up to 20000
+    # steps a trail; the best cover found within the cap stands
+    set ctx(allsteps) 0
     foreach firstStart $startPairs {
+        if {$best ne "" && $ctx(allsteps) >= $::euler_step_cap} break
         array set ctx $initial
         set seq [order_euler_sequence ctx $firstStart]
         if {$seq eq ""} continue
