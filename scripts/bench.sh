@@ -55,10 +55,11 @@ SCALING=$(ls tests/cases/scaling/*.sch)
 echo "bench: scaling series, $(echo $SCALING | wc -w) cells, one build per core on cores ${CPUS[*]}, budget $BUDGET s"
 deal scaling $SCALING
 echo "bench: the library make on 2 cores (${CPUS[0]},${CPUS[1]})"
-start=$(date +%s.%N)
-taskset -c "${CPUS[0]},${CPUS[1]}" make --no-print-directory all BUILD="$OUT/make2" >"$OUT/make2.log" 2>&1
+# wall seconds, and the CPU seconds of make and everything it ran
+/usr/bin/time -f "%e %U %S" -o "$OUT/make2.cpu" taskset -c "${CPUS[0]},${CPUS[1]}" \
+  make --no-print-directory all BUILD="$OUT/make2" >"$OUT/make2.log" 2>&1
 rc=$?
-end=$(date +%s.%N)
-echo "$rc $(echo "$end - $start" | bc)" >"$OUT/make2.time"
-echo "bench: make on 2 cores: rc $rc, $(cut -d' ' -f2 "$OUT/make2.time") s"
+read -r wall usr sys <"$OUT/make2.cpu"
+echo "$rc $wall $(echo "$usr + $sys" | bc)" >"$OUT/make2.time"
+echo "bench: make on 2 cores: rc $rc, $wall s ($(echo "$usr + $sys" | bc) CPU s)"
 tclsh scripts/bench_report.tcl "$OUT" reports/bench.md reports/bench.tsv "$BUDGET" $CELLS

@@ -70,11 +70,11 @@ foreach c $cells {
     puts $o "| [join $row { | }] |"
     puts $t [join $row \t]
 }
-lassign [split [string trim [read_file [file join $dir make2.time]]]] mrc msec
+lassign [split [string trim [read_file [file join $dir make2.time]]]] mrc msec mcpu
 # the cores the bench ran on (scripts/bench.sh, BENCH_CPUS)
 set cpus [expr {[file exists [file join $dir cpus]] ? [string trim [read_file [file join $dir cpus]]] : "0 1"}]
-puts $t [join [list make_library_2cores - - - - - - - - [expr {$mrc == 0 ? [format %.1f $msec] : "-"}] -] \t]
-puts $o "\nThe whole library \`make\` on 2 cores (taskset -c [join [lrange $cpus 0 1] ,], from clean): [format %.1f $msec] s[expr {$mrc == 0 ? "" : ", FAILED (exit $mrc)"}].\n"
+puts $t [join [list make_library_2cores - - - - - - - - [expr {$mrc == 0 ? [format %.1f $msec] : "-"}] [expr {$mcpu eq "" ? "-" : [format %.1f $mcpu]}]] \t]
+puts $o "\nThe whole library \`make\` on 2 cores (taskset -c [join [lrange $cpus 0 1] ,], from clean): [format %.1f $msec] s[expr {$mcpu eq "" ? "" : " wall, [format %.1f $mcpu] s of CPU (make and every tool it ran: on two otherwise idle cores the wall time is at least half of that)"}][expr {$mrc == 0 ? "" : ", FAILED (exit $mrc)"}].\n"
 
 puts $o "## Scaling series (tests/cases/scaling, budget $budget s of CPU time a cell)\n"
 puts $o "Generated cells (scripts/gen_scaling.tcl): inverter chains (one stage per inverter), NAND-n and NOR-n (one stage), at-least-k-of-n networks with an output inverter, the paper's full adder from majority stages (two outputs). Built one per core, one build per core at a time on cores [join $cpus {, }]. P&R is order + place + route; total adds netlist (xschem) and layout (Magic).\n"
