@@ -28,9 +28,11 @@ To build one cell:
 
     bin/ilsynth build cells/ils_hd__inv_1.sch [--build DIR] [--manifest FILE] [--max-sites N] [--budget SECONDS]
 
-`--budget` (default 300 s) bounds placement and routing: past it the cell
-fails with one line naming the stage (place or route) and the narrowest
-width tried, and leaves no partial cell. The budget can only end a search:
+`--budget` (default 300 s) bounds placement and routing, in CPU seconds of
+the ilsynth process (Linux's `/proc/self/stat`; the wall clock where there
+is none), so a cell meets or misses it alike on a loaded machine: past it
+the cell fails with one line naming the stage (place or route) and the
+narrowest width tried, and leaves no partial cell. The budget can only end a search:
 the order of tries is fixed, so the same schematic always gives the same
 layout, and the same GDS bytes (Magic's date stamps are set to a fixed
 date, `gds_fixed_dates`; `tests/checks/20_determinism.sh` builds maj3_1
@@ -70,6 +72,11 @@ files.
    joined by a source or drain net other than a rail). Each stage gets its
    own Euler order: `euler_order` puts its pull-up and pull-down along
    shared Euler trails with one common gate order (Uehara–van Cleemput).
+   It tries every pair of start nets until a cover reaches the odd-degree
+   lower bound, and stops after 30000 search steps over all pairs
+   (`euler_step_cap`, counted, not timed), keeping the best cover found:
+   the 40-device stage of atleast_2of5 never reaches the bound and spent
+   minutes ordering; every library cell needs at most 1547 steps.
    `stage_order` puts the stages in signal order (a stage after those
    driving its gates, so internal nets stay short) and turns each one
    round, or turns a device alone in its diffusion, so that neighbours
@@ -159,7 +166,10 @@ files.
    a third of the largest load by one node (the placement's `spread`: a
    shared slot grows by a node, a break moves on by one; at most 4 nodes a
    boundary), and routes again, widening where conflicts remain, until it
-   routes or no boundary can widen. The decisions depend only on the
+   routes or no boundary can widen. A widened placement gets one greedy
+   try before its negotiation (eight elsewhere): the placement it widens
+   needed negotiating, and on maj5_1 48 greedy tries had taken 35 of 52
+   seconds. The decisions depend only on the
    failures, never on the clock. If it routes, the unwidened candidates of
    the same class strictly between the narrowest and the widened width
    are probed by bisection (another order may fit narrower); if not, the
@@ -193,6 +203,31 @@ files.
    congestion, like li1's, instead of forbidding them; a net's own mcons
    (on the path being searched and on its earlier branches) keep ct.2 and
    `mcon_diag` by construction, as the net would otherwise never see them.
+   **Pin access by construction.** In a cell with met1 straps the block's
+   router reaches an li1 pin as OpenROAD's pin access (DRT) does: an mcon
+   with the met1 pad of the kit's `L1M1_PR` via (0.29 x 0.23) or
+   `L1M1_PR_R` (0.23 x 0.29) anywhere on the net's li1 (the LEF pin is all
+   of it), and a met1 wire out of it, east, west, north or south, 0.485
+   from its centre (`tech::m1_escape`); both keep m1.2 from other met1
+   and the rails. The numbers were measured with OpenROAD's `pin_access`
+   on a one-pin cell (other met1 on the pad's track 0.62 from its centre
+   on both sides: no access point, 0.63: access; a wire across the track
+   above 0.20 from it blocks the way north, 0.22 does not). maj5_1's first
+   layout had B's li1 wholly under another net's strap, and the old second
+   search (each pin's pad on a track, clear of met1 along it) still left A
+   between two straps 0.36 and 0.43 away with no way out. Now the router
+   gives every port whose net has no met1 of its own an access point as it
+   routes the net (`route_pin_path`, `pin_access_zone`: the li1 node, the
+   via and the way out, and the met1 nodes and mcons that would come
+   within m1.2 of them): routing greedily, one free of the met1 laid so
+   far, on the net or reached by a short li1 path, whose room the nets
+   still to come may not use (`route_m1_free`, `route_mcon_free`);
+   negotiating, the node whose room is least congested, its room a cost to
+   the others and another net's met1 or mcon in it a conflict, like any
+   other. A net with met1 straps is a met1 pin in the LEF, reached on its
+   straps. The build still runs OpenROAD's `pin_access` on every cell with
+   met1 (`cell_pin_access`) and reports a pin without access, but no
+   second search follows.
 6. **layout** (`src/layout.tcl`): writes a Magic Tcl script with full-width
    implants via MASKHINTS, `FIXED_BBOX`, and ports. Magic runs it, which
    saves `build/mag/<cell>.mag` and `build/gds/<cell>.gds`.
@@ -579,19 +614,19 @@ from their contacts).
   widening beside it.
 
 ## Status (release 2: issues 14 and 15, the cells)
-The library holds 25 cells: release 1's nine, and
+The library holds 26 cells: release 1's nine, and
 
 | cell | function | devices | sites | kit reference |
 |---|---|---|---|---|
 | th2of4_1 / th2of4lp_1 | at least 2 of A B C D | 18 | 15 / 20 | kit network 15 sites (a211oi_1 x2, nor2_1) |
-| th3of4_1 / th3of4lp_1 | at least 3 of A B C D | 18 | 17 / 20 | kit network 15 sites (o211ai_1 x2, nand2_1) |
-| maj5_1 | at least 3 of A..E | 32 | 23 | kit network 21 sites (a222oi_1, nor2_1 x2, o22a_1) |
+| th3of4_1 / th3of4lp_1 | at least 3 of A B C D | 18 | 14 / 20 | kit network 15 sites (o211ai_1 x2, nand2_1) |
+| maj5_1 / maj5lp_1 | at least 3 of A..E | 32 | 25 / 32 | kit network 21 sites (a222oi_1, nor2_1 x2, o22a_1) |
 | fa_1 | COUT, SUM of A B CIN | 40 | 32 | fa_1, 16 sites |
 | ha_1 | COUT, SUM of A B | 14 | 10 | ha_1, 10 sites |
 | tiehi_1, tielo_1 | constant 1, 0 | 2 | 3, 3 | conb_1, 3 sites |
 | inv_4, buf_2, buf_4 | | 8, 6, 10 | 5, 5, 6 | inv_4 5, buf_2 4, buf_4 6 |
 | maj3_2, maj3_4, maji3_2 | | 16, 20, 18 | 10, 12, 12 | maj3_2 9, maj3_4 11, maj3_2 9 |
-| tw211_2 | | 10 | 8 | a21o_2 7 |
+| tw211_2 | | 10 | 7 | a21o_2 7 |
 
 - **Networks.** The threshold cells are one complex CMOS stage and an
   output inverter, from compact series-parallel networks rather than one
@@ -607,19 +642,23 @@ The library holds 25 cells: release 1's nine, and
   MAJ. The drives widen the output stage (p 2.0/4.0 um, n 1.3/2.6 um,
   folded into 1.0/0.65 um fingers); maji3_2 drives through two inverters
   after its majority network.
-- **Pin access.** A cell with met1 straps is checked in the build with
-  OpenROAD's pin_access (the check ORFS's global route runs first); where
-  a pin has no access point (DRT-0073), the cell is placed and routed again
-  with each pin's mcon pad kept clear of the cell's own met1 (strict pins:
-  on a met1 track, `m1_clear` from other nets' met1 on it, `m1_stagger`
-  from their mcon pads on the next tracks), and checked again; if neither
-  layout reaches every pin the narrower first one stands and the pin is a
-  row of `reports/unmet.md` (target `pin_access`). th3of4_1 and
-  th3of4lp_1 need the second search (17 and 20 sites), so does maj3_2;
-  maj5_1 keeps a pin without access either way, so it is not in a block
-  yet; its lp variant, maj5lp_1, is left out of the library for now (a pin
-  without access, and no layout with pins clear of met1 within the
-  budget).
+- **Pin access.** Every pin of a cell with met1 straps is given an
+  access point for the block's router while it is routed (see "Pin access
+  by construction" under How it works), and the build checks it with
+  OpenROAD's pin_access (the check ORFS's global route runs first); a pin
+  without one would be a row of `reports/unmet.md` (target `pin_access`).
+  Before, a pin without access (DRT-0073) made the build place and route
+  the cell again with each pin's pad on a track clear of met1, and maj5_1
+  kept a pin without access either way (23 sites, B under another net's
+  strap; 29 sites, A between two straps with no way out), so it was in no
+  block and maj5lp_1 not in the library. Now maj5_1 reaches every pin in
+  25 sites and maj5lp_1 in 32 (both in one search, 35 and 20 CPU
+  seconds); th3of4_1 fits 14 sites (was 17 after the second search),
+  tw211_2 7 (was 8), and no cell is wider than before. Layouts changed:
+  buf_2, buf_4, ha_1, maj3_2, maj5_1, th2of4_1, th2of4lp_1, th3of4_1,
+  th3of4lp_1, tw211_2 (same widths but maj5_1, th3of4_1 and tw211_2);
+  every release-1 cell, fa_1, maj3_4, maji3_2, inv_4 and the ties are
+  byte-identical.
 - **Blocks.** `flow/ils_vote` holds th2of4_1, th3of4_1, both lp variants,
   fa_1 and every drive; `flow/ils_adder8` holds ha_1 and both ties.
 - **Faults** (`reports/faults.md`): an inner series node cut in maj5_1
@@ -641,8 +680,9 @@ The library holds 25 cells: release 1's nine, and
 - **Not reached** (rows of `reports/unmet.md`): the threshold cells' area
   against their kit networks (0.7x asked; 1.0x to 1.13x), fa_1's 32 sites
   (20 asked; the narrowest placement of this five-stage order is already
-  23 sites), maj5lp_1 missing, maj3_2/maj3_4/maji3_2/tw211_2 one to three sites over their kit
-  cells and buf_2 one over, maj5's pin access, the drive delay and
+  23 sites), maj3_2/maj3_4/maji3_2 one to three sites over their kit
+  cells and buf_2 one over, maj5_1 and maj5lp_1 in no block yet
+  (flow/ils_vote left them out for their pin access), the drive delay and
   transition figures, leakage, and the fa_2 drive (not built: its SUM
   comes straight from a majority stage, so a x2 SUM needs a stage more).
   The resizer swapping one family within its footprint in a block (issue
