@@ -198,12 +198,13 @@ proc pnr_stuck_size {stuck} {
 set ::widen_step 1
 set ::widen_max 4
 set ::widen_div 3
-# a widened placement's negotiation gives up after this many rounds without
-# fewer conflicts (16 elsewhere): widening again costs less than more rounds
-set ::widen_patience 8
-# and gets one greedy try before it (8 elsewhere): the narrower placement
-# it widens needed negotiating, and the greedy tries of a large cell cost
-# more than its negotiation (maj5_1: 48 greedy tries, 35 of its 52 s)
+# A widened placement gets one greedy try (8 elsewhere): the narrower
+# placement it widens needed negotiating, and a large cell's greedy tries
+# cost more than its negotiation (maj5_1: 48 greedy tries, 35 of its 52
+# s).  Its negotiation gives up after 16 rounds without fewer conflicts,
+# as elsewhere: with 8 (and eight greedy tries) atleast_2of4 took 22
+# sites, with 8 and one try 27, with 16 and one try 18 in 28 CPU s.
+set ::widen_patience 16
 set ::widen_tries 1
 proc pnr_widen {seed cell max_sites deadline ctxVar} {
     upvar 1 $ctxVar ctx
