@@ -201,10 +201,12 @@ set ::widen_div 3
 # A widened placement gets one greedy try (8 elsewhere): the narrower
 # placement it widens needed negotiating, and a large cell's greedy tries
 # cost more than its negotiation (maj5_1: 48 greedy tries, 35 of its 52
-# s).  Its negotiation gives up after 16 rounds without fewer conflicts,
-# as elsewhere: with 8 (and eight greedy tries) atleast_2of4 took 22
-# sites, with 8 and one try 27, with 16 and one try 18 in 28 CPU s.
-set ::widen_patience 16
+# s).  Its negotiation gives up after 8 rounds without fewer conflicts
+# (16 elsewhere): widening again costs less than more rounds.  Either
+# choice moves the widening path, whose steps follow where the failed
+# rounds got stuck: with 16 rounds atleast_2of4 took 18 sites (27 with 8)
+# but fa_1 33 (32 with 8); eight greedy tries gave 22 and 32.
+set ::widen_patience 8
 set ::widen_tries 1
 proc pnr_widen {seed cell max_sites deadline ctxVar} {
     upvar 1 $ctxVar ctx

@@ -169,9 +169,10 @@ files.
    routes or no boundary can widen. A widened placement gets one greedy
    try before its negotiation (eight elsewhere): the placement it widens
    needed negotiating, and on maj5_1 48 greedy tries had taken 35 of 52
-   seconds; its negotiation then gets the full patience (16 rounds
-   without fewer conflicts, was 8): effort in the better model rather than
-   in more tries (atleast_2of4: 18 sites, was 22 with eight tries). The decisions depend only on the
+   seconds. Widening follows where failed rounds got stuck, so such
+   settings move its path: with this one try atleast_2of4 takes 27 sites
+   (22 with eight tries; 18 with one try and a widened negotiation's
+   patience at 16 rounds instead of 8, which made fa_1 33 sites). The decisions depend only on the
    failures, never on the clock. If it routes, the unwidened candidates of
    the same class strictly between the narrowest and the widened width
    are probed by bisection (another order may fit narrower); if not, the
