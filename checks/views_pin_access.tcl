@@ -14,7 +14,12 @@ puts $f "module pin_access_top (); $env(ILS_CELL) u0 (); endmodule"
 close $f
 read_verilog pin_access_top.v
 link_design pin_access_top
-initialize_floorplan -site unithd -die_area {0 0 20.24 10.88} -core_area {2.76 2.72 17.48 8.16}
+# the floorplan as wide as the cell needs (5 sites each side of it in the
+# core; 32 sites fit the first one of 20.24 um)
+set cw [expr {[[[ord::get_db] findMaster $env(ILS_CELL)] getWidth] / double([[ord::get_db_block] getDefUnits])}]
+set sites [expr {max(32, int(ceil($cw / 0.46 - 1e-6)) + 10)}]
+set core_w [expr {$sites * 0.46}]
+initialize_floorplan -site unithd -die_area [list 0 0 [expr {$core_w + 5.52}] 10.88] -core_area [list 2.76 2.72 [expr {2.76 + $core_w}] 8.16]
 source $env(FLOW_HOME)/platforms/sky130hd/make_tracks.tcl
 place_inst -name u0 -location {5.06 2.72} -status PLACED
 set block [ord::get_db_block]
