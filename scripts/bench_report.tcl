@@ -26,7 +26,8 @@ proc total {rec} {
 # CPU seconds of the build (the ilsynth process and the tools it ran),
 # "-" in a record from before they were kept
 proc cpu {rec} {
-    return [expr {[dict exists $rec cpu] ? [format %.2f [dict get $rec cpu]] : "-"}]
+    if {![dict exists $rec cpu]} { return - }
+    return [format %.2f [dict get $rec cpu]]
 }
 proc pnr {rec} {
     set s [dict get $rec seconds]
@@ -52,7 +53,7 @@ set o [open $md w]
 set t [open $tsv w]
 puts $t [join {cell devices stages sites netlist_s order_s place_s route_s layout_s total_s cpu_s} \t]
 puts $o "# Synthesis time (make bench)\n"
-puts $o "Written by \`make bench\` (scripts/bench.sh) on [exec hostname], [clock format [clock seconds] -format %Y-%m-%d -gmt 1], [exec nproc] cores. Times are wall seconds of one single-threaded ilsynth process pinned to one core; cpu s is the CPU time it and the tools it ran took (on a machine shared with other work the two differ; load average at the start: [lindex [exec cat /proc/loadavg] 0]). Targets and misses are in reports/unmet.md.\n"
+puts $o "Written by \`make bench\` (scripts/bench.sh) on [exec hostname], [clock format [clock seconds] -format %Y-%m-%d -gmt 1], [exec nproc] cores. Times are wall seconds of one single-threaded ilsynth process pinned to one core; cpu s is the CPU time it and the tools it ran took (on a machine shared with other work the two differ; load average over the last 15 minutes when this was written: [lindex [exec cat /proc/loadavg] 2]). Targets and misses are in reports/unmet.md.\n"
 puts $o "## Library cells (one build per core at a time)\n"
 puts $o "| cell | devices | stages | sites | netlist s | order s | place s | route s | layout s | total s | cpu s |"
 puts $o "|---|---|---|---|---|---|---|---|---|---|---|"

@@ -1,89 +1,106 @@
 # Synthesis time (make bench)
 
-Written by `make bench` (scripts/bench.sh) on vm, 2026-12-16, 8 cores. Times are wall seconds of one single-threaded ilsynth process; targets and misses are in reports/unmet.md.
+Written by `make bench` (scripts/bench.sh) on vm, 2026-12-17, 8 cores. Times are wall seconds of one single-threaded ilsynth process pinned to one core; cpu s is the CPU time it and the tools it ran took (on a machine shared with other work the two differ; load average over the last 15 minutes when this was written: 13.55). Targets and misses are in reports/unmet.md.
 
-## Library cells (one at a time, on one core)
+## Library cells (one build per core at a time)
 
-| cell | devices | stages | sites | netlist s | order s | place s | route s | layout s | total s |
-|---|---|---|---|---|---|---|---|---|---|
-| ils_hd__inv_1 | 2 | 1 | 3 | 0.06 | 0.00 | 0.03 | 0.01 | 0.56 | 0.65 |
-| ils_hd__inv_2 | 4 | 1 | 3 | 0.06 | 0.00 | 0.11 | 0.02 | 0.54 | 0.74 |
-| ils_hd__buf_1 | 4 | 2 | 3 | 0.06 | 0.00 | 0.23 | 0.58 | 0.53 | 1.40 |
-| ils_hd__maj3_1 | 14 | 2 | 8 | 0.07 | 0.00 | 0.80 | 0.65 | 0.61 | 2.14 |
-| ils_hd__maji3_1 | 12 | 1 | 7 | 0.06 | 0.00 | 0.46 | 0.03 | 0.56 | 1.12 |
-| ils_hd__tw211_1 | 8 | 2 | 6 | 0.05 | 0.00 | 0.42 | 0.12 | 0.56 | 1.16 |
-| ils_hd__maj3lp_1 | 14 | 2 | 15 | 0.06 | 0.00 | 0.72 | 2.35 | 0.70 | 3.84 |
-| ils_hd__maji3lp_1 | 12 | 1 | 13 | 0.05 | 0.00 | 0.41 | 3.30 | 0.62 | 4.38 |
-| ils_hd__tw211lp_1 | 8 | 2 | 10 | 0.05 | 0.00 | 0.34 | 0.07 | 0.52 | 0.98 |
+| cell | devices | stages | sites | netlist s | order s | place s | route s | layout s | total s | cpu s |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ils_hd__inv_1 | 2 | 1 | 3 | 0.13 | 0.00 | 0.07 | 0.03 | 1.31 | 1.54 | 0.48 |
+| ils_hd__inv_2 | 4 | 1 | 3 | 0.10 | 0.00 | 0.25 | 0.13 | 1.19 | 1.66 | 0.53 |
+| ils_hd__buf_1 | 4 | 2 | 3 | 0.10 | 0.00 | 0.58 | 1.34 | 1.17 | 3.19 | 1.05 |
+| ils_hd__maj3_1 | 14 | 2 | 8 | 0.11 | 0.00 | 1.71 | 1.31 | 1.27 | 4.41 | 1.92 |
+| ils_hd__maji3_1 | 12 | 1 | 7 | 0.16 | 0.01 | 1.11 | 0.09 | 1.52 | 2.89 | 0.99 |
+| ils_hd__tw211_1 | 8 | 2 | 6 | 0.10 | 0.00 | 1.26 | 0.54 | 1.82 | 3.72 | 0.88 |
+| ils_hd__maj3lp_1 | 14 | 2 | 15 | 0.14 | 0.01 | 1.94 | 4.12 | 0.90 | 7.10 | 3.29 |
+| ils_hd__maji3lp_1 | 12 | 1 | 13 | 0.18 | 0.02 | 1.47 | 6.92 | 1.36 | 9.95 | 3.45 |
+| ils_hd__tw211lp_1 | 8 | 2 | 10 | 0.06 | 0.00 | 0.76 | 0.16 | 1.57 | 2.55 | 0.95 |
+| ils_hd__fa_1 | 40 | 5 | 32 | 0.23 | 0.04 | 14.57 | 96.97 | 20.19 | 132.00 | 44.84 |
+| ils_hd__ha_1 | 14 | 4 | 10 | 0.12 | 0.03 | 1.41 | 6.43 | 5.59 | 13.58 | 4.97 |
+| ils_hd__tiehi_1 | 2 | 1 | 3 | 0.12 | 0.00 | 0.08 | 0.02 | 1.38 | 1.61 | 0.53 |
+| ils_hd__tielo_1 | 2 | 1 | 3 | 0.09 | 0.00 | 0.10 | 0.03 | 1.57 | 1.80 | 0.61 |
+| ils_hd__th2of4_1 | 18 | 2 | 15 | 0.11 | 0.14 | 2.83 | 15.52 | 6.24 | 24.85 | 8.49 |
+| ils_hd__th3of4_1 | 18 | 2 | 14 | 0.10 | 0.05 | 2.93 | 11.61 | 6.98 | 21.67 | 7.29 |
+| ils_hd__maj5_1 | 32 | 2 | 25 | 0.10 | 0.01 | 4.57 | 31.25 | 6.77 | 42.71 | 27.55 |
+| ils_hd__th2of4lp_1 | 18 | 2 | 20 | 0.24 | 0.20 | 1.68 | 14.60 | 7.36 | 24.08 | 7.97 |
+| ils_hd__th3of4lp_1 | 18 | 2 | 20 | 0.23 | 0.03 | 0.85 | 5.93 | 5.40 | 12.44 | 6.58 |
+| ils_hd__maj5lp_1 | 32 | 2 | 32 | 0.18 | 0.01 | 2.74 | 24.00 | 6.93 | 33.86 | 13.59 |
+| ils_hd__inv_4 | 8 | 1 | 5 | 0.05 | 0.00 | 3.67 | 0.03 | 1.00 | 4.76 | 2.46 |
+| ils_hd__buf_2 | 6 | 2 | 5 | 0.11 | 0.01 | 1.79 | 4.15 | 2.08 | 8.14 | 2.86 |
+| ils_hd__buf_4 | 10 | 2 | 6 | 0.06 | 0.01 | 3.05 | 2.64 | 0.84 | 6.59 | 4.52 |
+| ils_hd__maj3_2 | 16 | 2 | 10 | 0.10 | 0.02 | 5.72 | 19.78 | 4.99 | 30.63 | 10.46 |
+| ils_hd__maj3_4 | 20 | 2 | 12 | 0.06 | 0.01 | 1.06 | 5.87 | 0.52 | 7.51 | 7.37 |
+| ils_hd__maji3_2 | 18 | 3 | 12 | 0.13 | 0.01 | 2.89 | 22.42 | 1.21 | 26.67 | 9.31 |
+| ils_hd__tw211_2 | 10 | 2 | 7 | 0.04 | 0.00 | 0.60 | 2.65 | 1.36 | 4.66 | 4.36 |
 
-The whole library `make` on 2 cores (taskset -c 0,1, from clean): 19.4 s.
+The whole library `make` on 2 cores (taskset -c 6,7, from clean): 149.3 s wall, 214.2 s of CPU (make and every tool it ran: on two otherwise idle cores the wall time is at least half of that).
 
-## Scaling series (tests/cases/scaling, budget 120 s a cell)
+## Scaling series (tests/cases/scaling, budget 120 s of CPU time a cell)
 
-Generated cells (scripts/gen_scaling.tcl): inverter chains (one stage per inverter), NAND-n and NOR-n (one stage), at-least-k-of-n networks with an output inverter, the paper's full adder from majority stages (two outputs). Built one per core, as many at once as cores. P&R is order + place + route; total adds netlist (xschem) and layout (Magic).
+Generated cells (scripts/gen_scaling.tcl): inverter chains (one stage per inverter), NAND-n and NOR-n (one stage), at-least-k-of-n networks with an output inverter, the paper's full adder from majority stages (two outputs). Built one per core, one build per core at a time on cores 6, 7. P&R is order + place + route; total adds netlist (xschem) and layout (Magic).
 
-| cell | devices | stages | sites | P&R s | total s | result |
-|---|---|---|---|---|---|---|
-| atleast_2of3 | 14 | 2 | 8 | 2.31 | 3.10 | routed |
-| atleast_2of4 | 26 | 2 | 17 | 35.28 | 36.31 | routed |
-| atleast_3of4 | 26 | 2 | 18 | 35.68 | 36.60 | routed |
-| atleast_2of5 | | | | | | not placed: atleast_2of5: route: over the budget of 120 s, no placement routed (2 of 196 tried, 2 widened, narrowest 27 sites) |
-| atleast_3of5 | 62 | 2 | 37 | 80.65 | 82.07 | routed |
-| fa_maj | 42 | 6 | 30 | 65.15 | 66.40 | routed |
-| inv_chain_1 | 2 | 1 | 3 | 0.09 | 0.93 | routed |
-| inv_chain_2 | 4 | 2 | 4 | 3.06 | 3.71 | routed |
-| inv_chain_3 | 6 | 3 | 6 | 6.32 | 6.99 | routed |
-| inv_chain_4 | 8 | 4 | 8 | 7.09 | 7.85 | routed |
-| inv_chain_5 | 10 | 5 | 11 | 25.34 | 26.10 | routed |
-| inv_chain_6 | 12 | 6 | 12 | 27.69 | 28.46 | routed |
-| inv_chain_7 | 14 | 7 | 14 | 33.18 | 33.91 | routed |
-| inv_chain_8 | 16 | 8 | 13 | 6.23 | 7.13 | routed |
-| inv_chain_9 | 18 | 9 | 15 | 4.56 | 5.46 | routed |
-| inv_chain_10 | 20 | 10 | 16 | 13.12 | 14.76 | routed |
-| inv_chain_11 | 22 | 11 | 18 | 5.17 | 6.37 | routed |
-| inv_chain_12 | 24 | 12 | 19 | 16.84 | 18.10 | routed |
-| inv_chain_13 | 26 | 13 | 21 | 6.24 | 7.51 | routed |
-| inv_chain_14 | 28 | 14 | 22 | 20.26 | 21.33 | routed |
-| inv_chain_15 | 30 | 15 | 24 | 6.53 | 7.97 | routed |
-| inv_chain_16 | 32 | 16 | 25 | 22.93 | 24.08 | routed |
-| inv_chain_17 | 34 | 17 | 27 | 9.96 | 11.25 | routed |
-| inv_chain_18 | 36 | 18 | 28 | 29.58 | 30.93 | routed |
-| inv_chain_19 | 38 | 19 | 30 | 9.46 | 11.00 | routed |
-| inv_chain_20 | 40 | 20 | 31 | 29.75 | 31.19 | routed |
-| inv_chain_21 | 42 | 21 | 33 | 11.05 | 12.86 | routed |
-| inv_chain_22 | 44 | 22 | 34 | 40.78 | 42.20 | routed |
-| inv_chain_23 | 46 | 23 | 36 | 15.11 | 16.71 | routed |
-| inv_chain_24 | 48 | 24 | 37 | 55.87 | 57.42 | routed |
-| inv_chain_25 | 50 | 25 | 39 | 14.80 | 16.50 | routed |
-| inv_chain_26 | 52 | 26 | 40 | 55.59 | 57.56 | routed |
-| inv_chain_27 | 54 | 27 | 42 | 17.32 | 19.65 | routed |
-| inv_chain_28 | 56 | 28 | 43 | 47.94 | 49.94 | routed |
-| inv_chain_29 | 58 | 29 | 45 | 20.51 | 22.74 | routed |
-| inv_chain_30 | 60 | 30 | 46 | 70.64 | 72.77 | routed |
-| nand_2 | 4 | 1 | 3 | 0.08 | 0.66 | routed |
-| nand_3 | 6 | 1 | 5 | 2.65 | 3.24 | routed |
-| nand_4 | 8 | 1 | 7 | 3.82 | 4.66 | routed |
-| nand_5 | 10 | 1 | 8 | 1.86 | 2.74 | routed |
-| nand_6 | 12 | 1 | 10 | 2.59 | 3.30 | routed |
-| nand_7 | 14 | 1 | 11 | 3.83 | 4.49 | routed |
-| nand_8 | 16 | 1 | 12 | 4.60 | 5.42 | routed |
-| nor_2 | 4 | 1 | 3 | 0.49 | 1.25 | routed |
-| nor_3 | 6 | 1 | 5 | 1.38 | 2.06 | routed |
-| nor_4 | 8 | 1 | 7 | 2.24 | 3.01 | routed |
-| nor_5 | 10 | 1 | 8 | 2.10 | 2.92 | routed |
-| nor_6 | 12 | 1 | 10 | 2.85 | 3.51 | routed |
-| nor_7 | 14 | 1 | 11 | 3.25 | 3.90 | routed |
-| nor_8 | 16 | 1 | 12 | 4.70 | 5.37 | routed |
+| cell | devices | stages | sites | P&R s | total s | cpu s | result |
+|---|---|---|---|---|---|---|---|
+| atleast_2of3 | 14 | 2 | 8 | 3.36 | 5.16 | 2.23 | routed |
+| atleast_2of4 | 26 | 2 | 27 | 235.94 | 246.56 | 98.24 | routed |
+| atleast_3of4 | 26 | 2 | 20 | 93.34 | 106.36 | 41.46 | routed |
+| atleast_2of5 | | | | | | | not placed: atleast_2of5: route: over the budget of 120 s, no placement routed (2 of 196 tried, 8 widened, narrowest 28 sites) |
+| atleast_3of5 | 62 | 2 | 38 | 79.72 | 118.49 | 59.48 | routed |
+| fa_maj | 42 | 6 | 31 | 117.41 | 137.06 | 47.94 | routed |
+| inv_chain_1 | 2 | 1 | 3 | 0.11 | 1.21 | 0.63 | routed |
+| inv_chain_2 | 4 | 2 | 4 | 6.85 | 9.54 | 3.13 | routed |
+| inv_chain_3 | 6 | 3 | 6 | 10.19 | 14.18 | 6.21 | routed |
+| inv_chain_4 | 8 | 4 | 9 | 25.54 | 28.60 | 9.80 | routed |
+| inv_chain_5 | 10 | 5 | 10 | 20.33 | 21.60 | 19.47 | routed |
+| inv_chain_6 | 12 | 6 | 13 | 25.42 | 26.82 | 23.22 | routed |
+| inv_chain_7 | 14 | 7 | 14 | 32.00 | 33.57 | 31.28 | routed |
+| inv_chain_8 | 16 | 8 | 13 | 5.66 | 6.28 | 6.00 | routed |
+| inv_chain_9 | 18 | 9 | 15 | 3.63 | 4.53 | 4.53 | routed |
+| inv_chain_10 | 20 | 10 | 16 | 21.21 | 22.45 | 8.47 | routed |
+| inv_chain_11 | 22 | 11 | 18 | 7.69 | 9.21 | 4.64 | routed |
+| inv_chain_12 | 24 | 12 | 19 | 16.22 | 17.54 | 11.74 | routed |
+| inv_chain_13 | 26 | 13 | 21 | 7.49 | 9.13 | 4.60 | routed |
+| inv_chain_14 | 28 | 14 | 22 | 46.26 | 49.03 | 17.63 | routed |
+| inv_chain_15 | 30 | 15 | 24 | 9.36 | 10.94 | 5.51 | routed |
+| inv_chain_16 | 32 | 16 | 25 | 43.43 | 46.26 | 18.78 | routed |
+| inv_chain_17 | 34 | 17 | 27 | 13.11 | 15.20 | 8.52 | routed |
+| inv_chain_18 | 36 | 18 | 28 | 47.20 | 50.56 | 21.35 | routed |
+| inv_chain_19 | 38 | 19 | 30 | 15.27 | 17.83 | 9.16 | routed |
+| inv_chain_20 | 40 | 20 | 31 | 46.55 | 49.08 | 24.55 | routed |
+| inv_chain_21 | 42 | 21 | 33 | 25.73 | 30.25 | 10.65 | routed |
+| inv_chain_22 | 44 | 22 | 34 | 86.01 | 89.98 | 40.64 | routed |
+| inv_chain_23 | 46 | 23 | 36 | 40.32 | 44.12 | 15.05 | routed |
+| inv_chain_24 | 48 | 24 | 37 | 116.55 | 119.48 | 47.07 | routed |
+| inv_chain_25 | 50 | 25 | 39 | 33.32 | 36.38 | 16.52 | routed |
+| inv_chain_26 | 52 | 26 | 40 | 122.78 | 126.88 | 55.99 | routed |
+| inv_chain_27 | 54 | 27 | 42 | 47.26 | 51.63 | 18.95 | routed |
+| inv_chain_28 | 56 | 28 | 43 | 116.46 | 122.03 | 46.87 | routed |
+| inv_chain_29 | 58 | 29 | 45 | 51.75 | 55.35 | 22.80 | routed |
+| inv_chain_30 | 60 | 30 | 46 | 117.36 | 119.57 | 64.67 | routed |
+| nand_2 | 4 | 1 | 3 | 0.18 | 0.91 | 0.74 | routed |
+| nand_3 | 6 | 1 | 5 | 2.27 | 2.92 | 2.90 | routed |
+| nand_4 | 8 | 1 | 7 | 4.83 | 5.38 | 4.92 | routed |
+| nand_5 | 10 | 1 | 8 | 2.22 | 2.82 | 2.82 | routed |
+| nand_6 | 12 | 1 | 10 | 2.82 | 4.30 | 4.12 | routed |
+| nand_7 | 14 | 1 | 11 | 3.80 | 5.57 | 6.14 | routed |
+| nand_8 | 16 | 1 | 12 | 5.44 | 6.33 | 5.62 | routed |
+| nor_2 | 4 | 1 | 3 | 0.32 | 0.89 | 0.87 | routed |
+| nor_3 | 6 | 1 | 5 | 3.15 | 4.54 | 2.98 | routed |
+| nor_4 | 8 | 1 | 7 | 2.32 | 3.42 | 3.40 | routed |
+| nor_5 | 10 | 1 | 8 | 2.27 | 3.67 | 3.32 | routed |
+| nor_6 | 12 | 1 | 10 | 2.94 | 4.47 | 4.53 | routed |
+| nor_7 | 14 | 1 | 11 | 3.73 | 5.64 | 6.03 | routed |
+| nor_8 | 16 | 1 | 12 | 5.60 | 7.90 | 7.88 | routed |
 
 ## Growth: P&R seconds ~ devices^b (least squares on the routed cells)
 
 | family | routed cells | devices | b |
 |---|---|---|---|
-| atleast | 4 | 14-62 | 2.25 |
-| all | 49 | 2-62 | 1.46 |
+| atleast | 4 | 14-62 | 1.85 |
+| all | 49 | 2-62 | 1.65 |
 | fa_maj | 1 | 42-42 | - |
-| inv_chain | 30 | 2-60 | 1.07 |
-| nand | 7 | 4-16 | 2.23 |
-| nor | 7 | 4-16 | 1.44 |
+| inv_chain | 30 | 2-60 | 1.24 |
+| nand | 7 | 4-16 | 1.91 |
+| nor | 7 | 4-16 | 1.56 |
 
 Not placed and routed within the budget or at all: 1 of 50 (atleast_2of5).
