@@ -788,3 +788,44 @@ The library holds 26 cells: release 1's nine, and
 - `make test`: 113 passed, 0 failed, 587 s on 8 shared cores (2026-12-16;
   1348 s when the machine was loaded by other sessions); the routed block
   runs in 64 to 515 s of it.
+
+## Status (issues 12 and 14, second round: pin access by construction, speed)
+- **Pin access.** Every cell reaches every signal pin from the block's
+  met1 on the first search (OpenROAD `pin_access` on each cell alone:
+  26 of 26, and every one of the 18 scaling cells with met1); the second,
+  strict search is gone. maj5_1 takes 25 sites (its old 23-site layout had
+  B under another net's strap), maj5lp_1 is in the library at 32 sites.
+  How the model works and how its numbers were measured: "Pin access by
+  construction" under How it works. No cell got wider: th3of4_1 14 sites
+  (was 17), tw211_2 7 (was 8), every other as before. Layouts changed
+  (LEF and Liberty to regenerate): buf_2, buf_4, ha_1, maj3_2, maj5_1,
+  th2of4_1, th2of4lp_1, th3of4_1, th3of4lp_1, tw211_2, and the new
+  maj5lp_1; the release-1 cells and fa_1, inv_4, maj3_4, maji3_2, the ties
+  are byte-identical to before. Checked on the whole library: Magic
+  drc(full) between taps 0 errors each, netgen LVS match uniquely each,
+  the abutment array (26 cells, 4 kit neighbours, 902 rows, two parts)
+  0 errors in Magic and 0 items in the KLayout deck, two builds
+  byte-identical.
+- **Speed** (`make bench` on cores 6 and 7 of a machine shared with other
+  work, load average 13 to 19; `reports/bench.md` has wall and CPU seconds
+  of every cell): the library make on 2 cores 149 s wall, 214 CPU s (was
+  about 7 minutes); every cell at most 45 CPU s: fa_1 44.8 (was about 60),
+  maj5_1 27.6 (was about 110 with the strict second search), maj5lp_1
+  13.6. The wall times of fa_1 (132 s) and of four scaling cells (121 to
+  247 s) are over their targets only through the machine's load (a cell
+  is one single-threaded process: on an idle core wall and CPU agree, as
+  maj3_4's 7.5 and 7.4 s show); they stay rows of `reports/unmet.md` until
+  measured on idle cores. What made it faster: no second search, one
+  greedy try on widened placements, and the budget in CPU seconds (the old
+  bench's inv_chain_22 to 30, fa_maj and the at-least networks had failed
+  its 120 s wall-clock budget at 20 to 30 CPU seconds on a loaded machine).
+- **Scaling series**: 49 of 50 route within 120 CPU s, as before, now with
+  their pins reachable: atleast_2of4 27 sites (the old bench's 17 had a
+  pin without access; the strict search gave 20), atleast_3of4 20 (18),
+  atleast_3of5 38 (37), fa_maj 31 (30), inv_chain_4 9 (8), inv_chain_6 13
+  (12), inv_chain_5 10 (11), every other as before. atleast_2of5 orders in
+  seconds now (`euler_step_cap`), but its placement does not route within
+  120 CPU s (2 of 196 candidates and 8 widenings tried).
+- **Not reached**: maj5_1 is two sites wider than its layout without
+  access (25 against 23, the kit network 21); atleast_2of5; the wall-time
+  rows above. maj5_1 and maj5lp_1 are in no block yet (flow/ils_vote).
