@@ -655,7 +655,7 @@ The library holds 26 cells: release 1's nine, and
   kept a pin without access either way (23 sites, B under another net's
   strap; 29 sites, A between two straps with no way out), so it was in no
   block and maj5lp_1 not in the library. Now maj5_1 reaches every pin in
-  25 sites and maj5lp_1 in 32 (both in one search, 35 and 20 CPU
+  25 sites and maj5lp_1 in 32 (both in one search, 27.6 and 13.6 CPU
   seconds); th3of4_1 fits 14 sites (was 17 after the second search),
   tw211_2 7 (was 8), and no cell is wider than before. Layouts changed:
   buf_2, buf_4, ha_1, maj3_2, maj5_1, th2of4_1, th2of4lp_1, th3of4_1,
