@@ -3,10 +3,12 @@
 # reports/bench.tsv (scripts/bench.sh).  Not part of make test: speed is
 # measured here, never by a timed test.
 #   make bench                    (BENCH_BUDGET: CPU seconds per scaling cell;
+#                                  BENCH_PARTS: "lib scaling make" or some;
 #                                  BENCH_CPUS: the cores, default "0 1")
 BENCH_BUDGET ?= 120
 BENCH_CPUS ?= 0 1
+BENCH_PARTS ?= lib scaling make
 bench:
-	@env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL BENCH_CPUS="$(BENCH_CPUS)" scripts/bench.sh $(BUILD) $(BENCH_BUDGET)
+	@env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL BENCH_CPUS="$(BENCH_CPUS)" BENCH_PARTS="$(BENCH_PARTS)" scripts/bench.sh $(BUILD) $(BENCH_BUDGET)
 
 .PHONY: bench

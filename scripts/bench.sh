@@ -11,6 +11,9 @@
 # (taskset), one build per core at a time: the cells are dealt over the
 # cores in turn, each core building its share one after another; the
 # library make runs on the first two.
+# BENCH_PARTS (default "lib scaling make"): the parts to measure; a part
+# left out keeps its results of an earlier run in BUILD/bench (to measure
+# the library again when the machine is quieter, say).
 # Usage: scripts/bench.sh BUILD [SCALING_BUDGET]
 set -u
 cd "$(dirname "$0")/.." || exit 1
@@ -19,7 +22,12 @@ BUILD=$1; BUDGET=${2:-120}
 CPUS=(${BENCH_CPUS:-0 1})
 [ ${#CPUS[@]} -ge 2 ] || { echo "bench: BENCH_CPUS needs two cores at least" >&2; exit 2; }
 OUT=$BUILD/bench
-rm -rf "$OUT"; mkdir -p "$OUT/lib/log" "$OUT/scaling/log" "$OUT/make2"
+PARTS=${BENCH_PARTS:-lib scaling make}
+part() { case " $PARTS " in *" $1 "*) return 0 ;; esac; return 1; }
+part lib && rm -rf "$OUT/lib"
+part scaling && rm -rf "$OUT/scaling"
+part make && rm -rf "$OUT/make2" "$OUT/make2.time" "$OUT/make2.cpu" "$OUT/make2.log"
+mkdir -p "$OUT/lib/log" "$OUT/scaling/log" "$OUT/make2"
 echo "${CPUS[*]}" >"$OUT/cpus"
 CELLS=$(tclsh scripts/cells_list.tcl) || exit 1
 # deal WORDS over the cores: core i builds words i, i+N, ... in turn
@@ -49,11 +57,16 @@ deal() {
   done
   wait
 }
-echo "bench: $(echo $CELLS | wc -w) library cells, one build per core on cores ${CPUS[*]}"
-deal lib $CELLS
-SCALING=$(ls tests/cases/scaling/*.sch)
-echo "bench: scaling series, $(echo $SCALING | wc -w) cells, one build per core on cores ${CPUS[*]}, budget $BUDGET s"
-deal scaling $SCALING
+if part lib; then
+  echo "bench: $(echo $CELLS | wc -w) library cells, one build per core on cores ${CPUS[*]}"
+  deal lib $CELLS
+fi
+if part scaling; then
+  SCALING=$(ls tests/cases/scaling/*.sch)
+  echo "bench: scaling series, $(echo $SCALING | wc -w) cells, one build per core on cores ${CPUS[*]}, budget $BUDGET s"
+  deal scaling $SCALING
+fi
+if part make; then
 echo "bench: the library make on 2 cores (${CPUS[0]},${CPUS[1]})"
 # wall seconds, and the CPU seconds of make and everything it ran
 /usr/bin/time -f "%e %U %S" -o "$OUT/make2.cpu" taskset -c "${CPUS[0]},${CPUS[1]}" \
@@ -62,4 +75,5 @@ rc=$?
 read -r wall usr sys <"$OUT/make2.cpu"
 echo "$rc $wall $(echo "$usr + $sys" | bc)" >"$OUT/make2.time"
 echo "bench: make on 2 cores: rc $rc, $wall s ($(echo "$usr + $sys" | bc) CPU s)"
+fi
 tclsh scripts/bench_report.tcl "$OUT" reports/bench.md reports/bench.tsv "$BUDGET" $CELLS
