@@ -807,18 +807,22 @@ The library holds 26 cells: release 1's nine, and
   0 errors in Magic and 0 items in the KLayout deck, two builds
   byte-identical.
 - **Speed** (`make bench` on cores 6 and 7 of a machine shared with other
-  work, load average 13 to 19; `reports/bench.md` has wall and CPU seconds
-  of every cell): the library make on 2 cores 149 s wall, 214 CPU s (was
-  about 7 minutes); every cell at most 45 CPU s: fa_1 44.8 (was about 60),
-  maj5_1 27.6 (was about 110 with the strict second search), maj5lp_1
-  13.6. The wall times of fa_1 (132 s) and of four scaling cells (121 to
-  247 s) are over their targets only through the machine's load (a cell
-  is one single-threaded process: on an idle core wall and CPU agree, as
-  maj3_4's 7.5 and 7.4 s show); they stay rows of `reports/unmet.md` until
-  measured on idle cores. What made it faster: no second search, one
-  greedy try on widened placements, and the budget in CPU seconds (the old
-  bench's inv_chain_22 to 30, fa_maj and the at-least networks had failed
-  its 120 s wall-clock budget at 20 to 30 CPU seconds on a loaded machine).
+  work, load average 9 to 19; `reports/bench.md` has wall and CPU seconds
+  of every cell; its library and make rows are a second run, at a load of
+  about 12, `BENCH_PARTS="lib make"`): the library make on 2 cores 143 s
+  wall, 208 CPU s (was about 7 minutes); every cell within 52 CPU s:
+  fa_1 51.9 (44.8 in the first run; the old generator 50.0), maj5_1 35.6
+  (27.6; the old one 118.8 with its strict second search), maj5lp_1 14.4.
+  On a quieter moment (load 8) maj5_1 took 32.0 s wall and fa_1 52.5 s.
+  The bench's wall times of fa_1 (71 s) and of four scaling cells (122 to
+  247 s, at 47 to 98 CPU s) are over their targets through the machine's
+  load (a cell is one single-threaded process: on an idle core wall and
+  CPU agree, as tw211_2's 6.50 and 6.51 s show); they stay rows of
+  `reports/unmet.md` until measured on idle cores. What made it faster:
+  no second search, one greedy try on widened placements, and the budget
+  in CPU seconds (the old bench's inv_chain_22 to 30, fa_maj and the
+  at-least networks had failed its 120 s wall-clock budget at 20 to 30
+  CPU seconds on a loaded machine).
 - **Scaling series**: 49 of 50 route within 120 CPU s, as before, now with
   their pins reachable: atleast_2of4 27 sites (the old bench's 17 had a
   pin without access; the strict search gave 20), atleast_3of4 20 (18),

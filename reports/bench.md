@@ -1,39 +1,39 @@
 # Synthesis time (make bench)
 
-Written by `make bench` (scripts/bench.sh) on vm, 2026-12-17, 8 cores. Times are wall seconds of one single-threaded ilsynth process pinned to one core; cpu s is the CPU time it and the tools it ran took (on a machine shared with other work the two differ; load average over the last 15 minutes when this was written: 13.55). Targets and misses are in reports/unmet.md.
+Written by `make bench` (scripts/bench.sh) on vm, 2026-12-17, 8 cores. Times are wall seconds of one single-threaded ilsynth process pinned to one core; cpu s is the CPU time it and the tools it ran took (on a machine shared with other work the two differ; load average over the last 15 minutes when this was written: 12.15). Targets and misses are in reports/unmet.md.
 
 ## Library cells (one build per core at a time)
 
 | cell | devices | stages | sites | netlist s | order s | place s | route s | layout s | total s | cpu s |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ils_hd__inv_1 | 2 | 1 | 3 | 0.13 | 0.00 | 0.07 | 0.03 | 1.31 | 1.54 | 0.48 |
-| ils_hd__inv_2 | 4 | 1 | 3 | 0.10 | 0.00 | 0.25 | 0.13 | 1.19 | 1.66 | 0.53 |
-| ils_hd__buf_1 | 4 | 2 | 3 | 0.10 | 0.00 | 0.58 | 1.34 | 1.17 | 3.19 | 1.05 |
-| ils_hd__maj3_1 | 14 | 2 | 8 | 0.11 | 0.00 | 1.71 | 1.31 | 1.27 | 4.41 | 1.92 |
-| ils_hd__maji3_1 | 12 | 1 | 7 | 0.16 | 0.01 | 1.11 | 0.09 | 1.52 | 2.89 | 0.99 |
-| ils_hd__tw211_1 | 8 | 2 | 6 | 0.10 | 0.00 | 1.26 | 0.54 | 1.82 | 3.72 | 0.88 |
-| ils_hd__maj3lp_1 | 14 | 2 | 15 | 0.14 | 0.01 | 1.94 | 4.12 | 0.90 | 7.10 | 3.29 |
-| ils_hd__maji3lp_1 | 12 | 1 | 13 | 0.18 | 0.02 | 1.47 | 6.92 | 1.36 | 9.95 | 3.45 |
-| ils_hd__tw211lp_1 | 8 | 2 | 10 | 0.06 | 0.00 | 0.76 | 0.16 | 1.57 | 2.55 | 0.95 |
-| ils_hd__fa_1 | 40 | 5 | 32 | 0.23 | 0.04 | 14.57 | 96.97 | 20.19 | 132.00 | 44.84 |
-| ils_hd__ha_1 | 14 | 4 | 10 | 0.12 | 0.03 | 1.41 | 6.43 | 5.59 | 13.58 | 4.97 |
-| ils_hd__tiehi_1 | 2 | 1 | 3 | 0.12 | 0.00 | 0.08 | 0.02 | 1.38 | 1.61 | 0.53 |
-| ils_hd__tielo_1 | 2 | 1 | 3 | 0.09 | 0.00 | 0.10 | 0.03 | 1.57 | 1.80 | 0.61 |
-| ils_hd__th2of4_1 | 18 | 2 | 15 | 0.11 | 0.14 | 2.83 | 15.52 | 6.24 | 24.85 | 8.49 |
-| ils_hd__th3of4_1 | 18 | 2 | 14 | 0.10 | 0.05 | 2.93 | 11.61 | 6.98 | 21.67 | 7.29 |
-| ils_hd__maj5_1 | 32 | 2 | 25 | 0.10 | 0.01 | 4.57 | 31.25 | 6.77 | 42.71 | 27.55 |
-| ils_hd__th2of4lp_1 | 18 | 2 | 20 | 0.24 | 0.20 | 1.68 | 14.60 | 7.36 | 24.08 | 7.97 |
-| ils_hd__th3of4lp_1 | 18 | 2 | 20 | 0.23 | 0.03 | 0.85 | 5.93 | 5.40 | 12.44 | 6.58 |
-| ils_hd__maj5lp_1 | 32 | 2 | 32 | 0.18 | 0.01 | 2.74 | 24.00 | 6.93 | 33.86 | 13.59 |
-| ils_hd__inv_4 | 8 | 1 | 5 | 0.05 | 0.00 | 3.67 | 0.03 | 1.00 | 4.76 | 2.46 |
-| ils_hd__buf_2 | 6 | 2 | 5 | 0.11 | 0.01 | 1.79 | 4.15 | 2.08 | 8.14 | 2.86 |
-| ils_hd__buf_4 | 10 | 2 | 6 | 0.06 | 0.01 | 3.05 | 2.64 | 0.84 | 6.59 | 4.52 |
-| ils_hd__maj3_2 | 16 | 2 | 10 | 0.10 | 0.02 | 5.72 | 19.78 | 4.99 | 30.63 | 10.46 |
-| ils_hd__maj3_4 | 20 | 2 | 12 | 0.06 | 0.01 | 1.06 | 5.87 | 0.52 | 7.51 | 7.37 |
-| ils_hd__maji3_2 | 18 | 3 | 12 | 0.13 | 0.01 | 2.89 | 22.42 | 1.21 | 26.67 | 9.31 |
-| ils_hd__tw211_2 | 10 | 2 | 7 | 0.04 | 0.00 | 0.60 | 2.65 | 1.36 | 4.66 | 4.36 |
+| ils_hd__inv_1 | 2 | 1 | 3 | 0.05 | 0.00 | 0.07 | 0.01 | 0.48 | 0.62 | 0.49 |
+| ils_hd__inv_2 | 4 | 1 | 3 | 0.05 | 0.00 | 0.07 | 0.02 | 0.51 | 0.65 | 0.64 |
+| ils_hd__buf_1 | 4 | 2 | 3 | 0.04 | 0.00 | 0.26 | 0.45 | 0.45 | 1.20 | 1.18 |
+| ils_hd__maj3_1 | 14 | 2 | 8 | 0.07 | 0.01 | 0.70 | 0.54 | 0.78 | 2.10 | 2.27 |
+| ils_hd__maji3_1 | 12 | 1 | 7 | 0.09 | 0.01 | 0.78 | 0.06 | 0.52 | 1.47 | 1.32 |
+| ils_hd__tw211_1 | 8 | 2 | 6 | 0.07 | 0.01 | 0.53 | 0.14 | 0.75 | 1.49 | 1.05 |
+| ils_hd__maj3lp_1 | 14 | 2 | 15 | 0.06 | 0.00 | 0.92 | 4.55 | 1.08 | 6.60 | 4.90 |
+| ils_hd__maji3lp_1 | 12 | 1 | 13 | 0.12 | 0.00 | 0.80 | 4.68 | 0.93 | 6.53 | 4.76 |
+| ils_hd__tw211lp_1 | 8 | 2 | 10 | 0.09 | 0.01 | 0.69 | 0.12 | 1.01 | 1.92 | 1.17 |
+| ils_hd__fa_1 | 40 | 5 | 32 | 0.15 | 0.02 | 8.07 | 51.77 | 11.16 | 71.17 | 51.91 |
+| ils_hd__ha_1 | 14 | 4 | 10 | 0.08 | 0.02 | 1.02 | 4.49 | 4.21 | 9.81 | 6.60 |
+| ils_hd__tiehi_1 | 2 | 1 | 3 | 0.06 | 0.00 | 0.04 | 0.01 | 0.58 | 0.70 | 0.51 |
+| ils_hd__tielo_1 | 2 | 1 | 3 | 0.08 | 0.01 | 0.05 | 0.01 | 0.74 | 0.88 | 0.55 |
+| ils_hd__th2of4_1 | 18 | 2 | 15 | 0.09 | 0.07 | 1.83 | 9.68 | 4.66 | 16.33 | 11.09 |
+| ils_hd__th3of4_1 | 18 | 2 | 14 | 0.14 | 0.04 | 1.60 | 7.42 | 3.68 | 12.88 | 8.88 |
+| ils_hd__maj5_1 | 32 | 2 | 25 | 0.11 | 0.01 | 5.19 | 30.06 | 4.39 | 39.76 | 35.59 |
+| ils_hd__th2of4lp_1 | 18 | 2 | 20 | 0.08 | 0.12 | 0.82 | 7.30 | 3.66 | 11.98 | 8.33 |
+| ils_hd__th3of4lp_1 | 18 | 2 | 20 | 0.07 | 0.02 | 0.68 | 3.74 | 3.65 | 8.16 | 7.97 |
+| ils_hd__maj5lp_1 | 32 | 2 | 32 | 0.14 | 0.01 | 1.56 | 13.29 | 6.33 | 21.34 | 14.39 |
+| ils_hd__inv_4 | 8 | 1 | 5 | 0.07 | 0.01 | 3.13 | 0.02 | 0.58 | 3.81 | 3.52 |
+| ils_hd__buf_2 | 6 | 2 | 5 | 0.06 | 0.00 | 0.88 | 2.28 | 1.17 | 4.40 | 3.12 |
+| ils_hd__buf_4 | 10 | 2 | 6 | 0.06 | 0.01 | 2.61 | 2.84 | 1.21 | 6.72 | 6.70 |
+| ils_hd__maj3_2 | 16 | 2 | 10 | 0.09 | 0.01 | 3.27 | 11.59 | 3.11 | 18.07 | 12.40 |
+| ils_hd__maj3_4 | 20 | 2 | 12 | 0.09 | 0.01 | 1.90 | 9.34 | 0.77 | 12.11 | 11.91 |
+| ils_hd__maji3_2 | 18 | 3 | 12 | 0.09 | 0.01 | 2.22 | 15.16 | 1.00 | 18.48 | 12.65 |
+| ils_hd__tw211_2 | 10 | 2 | 7 | 0.05 | 0.01 | 1.10 | 3.68 | 1.65 | 6.50 | 6.51 |
 
-The whole library `make` on 2 cores (taskset -c 6,7, from clean): 149.3 s wall, 214.2 s of CPU (make and every tool it ran: on two otherwise idle cores the wall time is at least half of that).
+The whole library `make` on 2 cores (taskset -c 6,7, from clean): 143.4 s wall, 208.5 s of CPU (make and every tool it ran: on two otherwise idle cores the wall time is at least half of that).
 
 ## Scaling series (tests/cases/scaling, budget 120 s of CPU time a cell)
 
