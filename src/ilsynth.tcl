@@ -198,9 +198,16 @@ proc pnr_stuck_size {stuck} {
 set ::widen_step 1
 set ::widen_max 4
 set ::widen_div 3
-# a widened placement's negotiation gives up after this many rounds without
-# fewer conflicts (16 elsewhere): widening again costs less than more rounds
+# A widened placement gets one greedy try (8 elsewhere): the narrower
+# placement it widens needed negotiating, and a large cell's greedy tries
+# cost more than its negotiation (maj5_1: 48 greedy tries, 35 of its 52
+# s).  Its negotiation gives up after 8 rounds without fewer conflicts
+# (16 elsewhere): widening again costs less than more rounds.  Either
+# choice moves the widening path, whose steps follow where the failed
+# rounds got stuck: with 16 rounds atleast_2of4 took 18 sites (27 with 8)
+# but fa_1 33 (32 with 8); eight greedy tries gave 22 and 32.
 set ::widen_patience 8
+set ::widen_tries 1
 proc pnr_widen {seed cell max_sites deadline ctxVar} {
     upvar 1 $ctxVar ctx
     if {$seed eq ""} { return "" }
@@ -224,8 +231,8 @@ proc pnr_widen {seed cell max_sites deadline ctxVar} {
         if {!$grown} { return "" }
         set place [dict replace [place_geometry $cell $variant $spread 0 $shift $short $fine] met1 $met1]
         if {$max_sites > 0 && [dict get $place sites] > $max_sites} { return "" }
-        set i [dict incr ctx next]
-        set r [pnr_try [list [list [dict get $place sites] $met1 0 $nb $score $t $i $place $variant 1 $try $::widen_patience]] $cell $deadline ctx]
+        dict incr ctx next; set i [dict get $ctx next]
+        set r [pnr_try [list [list [dict get $place sites] $met1 0 $nb $score $t $i $place $variant 1 $try $::widen_patience $::widen_tries]] $cell $deadline ctx]
         if {$r ne ""} { return $r }
         if {![dict exists $ctx stuck $i]} { return "" }
         set stuck [dict get $ctx stuck $i]
@@ -241,15 +248,16 @@ proc pnr_try {cands cell deadline ctxVar {far ""}} {
     upvar 1 $ctxVar ctx
     set gone {}
     foreach c $cands {
-        lassign $c sites met1 - - - - i place variant negotiate - patience
+        lassign $c sites met1 - - - - i place variant negotiate - patience tries
         if {$patience eq ""} { set patience 16 }
+        if {$tries eq ""} { set tries 8 }
         set class $met1,[dict get $place fine]
         if {[dict exists [dict get $ctx tried] $i] || [dict exists $gone $class]} continue
         dict set ctx tried $i 1
         set t0 [clock microseconds]
         set place [place_pads $place]
         set t1 [clock microseconds]
-        set rc [catch {route_cell $cell $place 8 $negotiate $deadline $patience} routed opts]
+        set rc [catch {route_cell $cell $place $tries $negotiate $deadline $patience} routed opts]
         dict set ctx t_place [expr {[dict get $ctx t_place] + $t1 - $t0}]
         dict set ctx t_route [expr {[dict get $ctx t_route] + [clock microseconds] - $t1}]
         if {!$rc} { return [list $place $routed $variant] }
@@ -305,15 +313,37 @@ proc place_score {order} {
     return [expr {$groups * 1000 + $span}]
 }
 
-# The budget: a deadline in clock milliseconds (0: none), and the check
-# that ends a search past it with an error of its own code.
+# The budget: a deadline in milliseconds of this process's CPU time (0:
+# none), and the check that ends a search past it with an error of its
+# own code.  CPU time, not the wall clock: on a shared machine the same
+# cell then meets or misses its budget alike whatever else runs.
 proc budget_deadline {seconds} {
-    return [expr {$seconds > 0 ? [clock milliseconds] + int($seconds * 1000) : 0}]
+    return [expr {$seconds > 0 ? [cpu_ms] + int($seconds * 1000) : 0}]
 }
 proc budget_check {deadline msg} {
-    if {$deadline > 0 && [clock milliseconds] > $deadline} {
+    if {$deadline > 0 && [cpu_ms] > $deadline} {
         return -code error -errorcode {ILSYNTH BUDGET} $msg
     }
+}
+# CPU milliseconds of this process (user and system) and, with CHILDREN,
+# of the tools it ran and waited for (Magic, OpenROAD): Linux's
+# /proc/self/stat, in clock ticks (getconf CLK_TCK); the wall clock where
+# there is none.
+proc cpu_ms {{children 0}} {
+    if {![info exists ::cpu_tck]} {
+        set ::cpu_tck 0
+        if {[file readable /proc/self/stat] && ![catch {exec getconf CLK_TCK} t] && [string is integer -strict $t] && $t > 0} {
+            set ::cpu_tck $t
+        }
+    }
+    if {!$::cpu_tck} { return [clock milliseconds] }
+    set f [open /proc/self/stat]; set st [read $f]; close $f
+    # the fields after the command name (which may hold spaces), from the
+    # state on: utime, stime, cutime, cstime are the 12th to 15th
+    set rest [split [string trim [string range $st [expr {[string last ")" $st] + 2}] end]]]
+    set t [expr {[lindex $rest 11] + [lindex $rest 12]}]
+    if {$children} { set t [expr {$t + [lindex $rest 13] + [lindex $rest 14]}] }
+    return [expr {$t * 1000 / $::cpu_tck}]
 }
 
 # Build one cell from its schematic.  Returns a dict of figures for reports.
@@ -398,6 +428,7 @@ proc build_cell_stages {sch name opt} {
     # each build netlists into its own folder: a variant and its base read
     # the same schematic and may run at once under make -j
     set t0 [clock microseconds]
+    set cpu0 [cpu_ms 1]
     set text [netlist_xschem $sch [file join $build netlist xschem_$name]]
     set cell [parse_spice $text $base]
     if {$name eq $base} {
@@ -432,40 +463,14 @@ proc build_cell_stages {sch name opt} {
     set t3 [clock microseconds]
     cell_layout $cell $place $routed $function $build $name $tag
     # A cell with met1 straps: can the block's router reach every pin
-    # (OpenROAD's pin_access, as ORFS's global route runs it)?  If not,
-    # place and route again keeping each pin's mcon pad clear of the
-    # cell's met1 (cell_pin_spots, strict_pins: a stricter model than the
-    # router needs, so only where the real check fails), and check again;
-    # a pin still without access is a figure not met (target pin_access).
+    # (OpenROAD's pin_access, as ORFS's global route runs it)?  The router
+    # placed every pin where its met1 access fits and kept that room free
+    # (route_pin_path, pin_access_zone), so this measures the model: a pin
+    # still without access is a figure not met (target pin_access).
     if {[dict size [dict get $routed jump m1]] && [set blocked [cell_pin_access $build $name]] ne ""} {
-        progress "$tag$name pin access: $blocked; placed and routed again, pins clear of met1"
-        set strict [dict replace $cell strict_pins 1]
-        # the budget bounds the cell's placement and routing as a whole:
-        # the second search gets what the first left
-        set left [expr {[dict get $opt budget] - ([clock microseconds] - $t2) / 1e6}]
-        if {$left <= 0} {
-            set r "no time left in the budget of [dict get $opt budget] s"
-            progress "$tag$name pin access: $blocked (no layout with pins clear of met1: $r)"
-        } elseif {[catch {place_and_route $strict $order [dict get $opt max_sites] $left} r]} {
-            # no strict layout within the budget: the first one stands,
-            # its pin without access a figure not met
-            progress "$tag$name pin access: $blocked (no layout with pins clear of met1: $r)"
-        } else {
-            set first [list $cell $place $routed $variant]
-            lassign $r place routed variant times2
-            foreach k {place route} { dict set times $k [expr {[dict get $times $k] + [dict get $times2 $k]}] }
-            cell_layout $strict $place $routed $function $build $name $tag
-            set b2 [cell_pin_access $build $name]
-            if {$b2 eq ""} {
-                set cell $strict
-                progress "$tag$name pin access ok"
-            } else {
-                # neither reaches every pin: the narrower, first layout stands
-                lassign $first cell place routed variant
-                cell_layout $cell $place $routed $function $build $name $tag
-                progress "$tag$name pin access: $blocked (with pins clear of met1 too: $b2), the first layout kept"
-            }
-        }
+        progress "$tag$name pin access: $blocked"
+    } elseif {[dict size [dict get $routed jump m1]]} {
+        progress "$tag$name pin access ok"
     }
     set t4 [clock microseconds]
     # seconds per stage, for the benchmark (make bench)
@@ -474,7 +479,8 @@ proc build_cell_stages {sch name opt} {
     set stats [dict create cell $name sites [dict get $place sites] \
         width [dict get $place width] devices [llength [dict get $cell devices]] \
         stages [llength [cell_stages [dict get $cell devices]]] \
-        breaks [dict get $variant breaks] kit [dict get $function kit] seconds $secs]
+        breaks [dict get $variant breaks] kit [dict get $function kit] seconds $secs \
+        cpu [expr {([cpu_ms 1] - $cpu0) / 1000.0}]]
     set f [open [file join $build cells $name.dict] w]; puts $f $stats; close $f
     return $stats
 }
