@@ -15,17 +15,17 @@
 //   fa2_co, fa2_s  v[2] + v[3] + v[4]   fa_2 (x2 outputs)
 //   wake_n   not (3 of v[3:0]) onto the tile's wake line (80 fF, 1.1 ns):
 //            written as inv_1, sized by the resizer within its family
-// (maj5_1 and maj5lp_1 are not here: a pin of each has no access point
-// for the router, DRT-0073; reports/unmet.md, target pin_access)
+//   maj5     majority of v              maj5_1
+//   maj5lp_n not majority of v          maj5lp_1 -> inv_1 (lp: one load)
 //   par      parity of v (kit cells)
 `default_nettype none
 module ils_vote (
     input  wire [4:0] v,
     output wire       any2_n, all3, any2lp_n, all3lp_n,
     output wire       m2, m4, mi2_n, tw2, fa_co, fa_s, par,
-    output wire       fa2_co, fa2_s, wake_n
+    output wire       fa2_co, fa2_s, wake_n, maj5, maj5lp_n
 );
-    wire n_all3, n_any2, n_any2lp, n_all3lp, n_faco;
+    wire n_all3, n_any2, n_any2lp, n_all3lp, n_faco, n_maj5lp;
     ils_hd__th2of4_1   u_th2    (.A(v[0]), .B(v[1]), .C(v[2]), .D(v[3]), .X(n_any2));
     ils_hd__inv_4      u_iany2  (.A(n_any2), .Y(any2_n));
     ils_hd__th3of4_1   u_th3    (.A(v[0]), .B(v[1]), .C(v[2]), .D(v[3]), .X(n_all3));
@@ -43,6 +43,9 @@ module ils_vote (
     ils_hd__fa_2       u_fa2    (.A(v[2]), .B(v[3]), .CIN(v[4]), .COUT(fa2_co), .SUM(fa2_s));
     // written as inv_1; the resizer sizes it up within ils_inv (instances.txt)
     ils_hd__inv_1      u_wake   (.A(n_all3), .Y(wake_n));
+    ils_hd__maj5_1     u_maj5   (.A(v[0]), .B(v[1]), .C(v[2]), .D(v[3]), .E(v[4]), .X(maj5));
+    ils_hd__maj5lp_1   u_maj5lp (.A(v[0]), .B(v[1]), .C(v[2]), .D(v[3]), .E(v[4]), .X(n_maj5lp));
+    ils_hd__inv_1      u_i5lp   (.A(n_maj5lp), .Y(maj5lp_n));
     assign par = ^v;
 endmodule
 `default_nettype wire
