@@ -329,10 +329,10 @@ module ils_hd__ha_1 (
     assign SUM = (!A & B) | (A & !B);
 
     specify
-        (A => COUT) = (0.1615, 0.1998);  // positive unate
-        (B => COUT) = (0.1641, 0.2155);  // positive unate
-        (A => SUM) = (0.3208, 0.2966);  // non-unate
-        (B => SUM) = (0.3325, 0.2996);  // non-unate
+        (A => COUT) = (0.1582, 0.1948);  // positive unate
+        (B => COUT) = (0.1608, 0.2106);  // positive unate
+        (A => SUM) = (0.3107, 0.2863);  // non-unate
+        (B => SUM) = (0.3225, 0.2895);  // non-unate
     endspecify
 endmodule
 `endcelldefine
@@ -403,10 +403,10 @@ module ils_hd__th2of4_1 (
     assign X = (C & D) | (B & D) | (B & C) | (A & D) | (A & C) | (A & B);
 
     specify
-        (A => X) = (0.1703, 0.4712);  // positive unate
-        (B => X) = (0.1752, 0.4850);  // positive unate
-        (C => X) = (0.1797, 0.4908);  // positive unate
-        (D => X) = (0.1789, 0.5740);  // positive unate
+        (A => X) = (0.1704, 0.4735);  // positive unate
+        (B => X) = (0.1753, 0.4871);  // positive unate
+        (C => X) = (0.1802, 0.4958);  // positive unate
+        (D => X) = (0.1794, 0.5789);  // positive unate
     endspecify
 endmodule
 `endcelldefine
@@ -435,10 +435,10 @@ module ils_hd__th3of4_1 (
     assign X = (B & C & D) | (A & C & D) | (A & B & D) | (A & B & C);
 
     specify
-        (A => X) = (0.2496, 0.4845);  // positive unate
-        (B => X) = (0.2611, 0.4853);  // positive unate
-        (C => X) = (0.2356, 0.3527);  // positive unate
-        (D => X) = (0.2382, 0.4068);  // positive unate
+        (A => X) = (0.2467, 0.4750);  // positive unate
+        (B => X) = (0.2519, 0.4678);  // positive unate
+        (C => X) = (0.2280, 0.3438);  // positive unate
+        (D => X) = (0.2307, 0.3979);  // positive unate
     endspecify
 endmodule
 `endcelldefine
@@ -468,11 +468,11 @@ module ils_hd__maj5_1 (
     assign X = (C & D & E) | (B & D & E) | (B & C & E) | (B & C & D) | (A & D & E) | (A & C & E) | (A & C & D) | (A & B & E) | (A & B & D) | (A & B & C);
 
     specify
-        (A => X) = (0.2633, 0.5158);  // positive unate
-        (B => X) = (0.2744, 0.5332);  // positive unate
-        (C => X) = (0.2871, 0.5261);  // positive unate
-        (D => X) = (0.2909, 0.6444);  // positive unate
-        (E => X) = (0.2876, 0.7007);  // positive unate
+        (A => X) = (0.2695, 0.5297);  // positive unate
+        (B => X) = (0.2806, 0.5464);  // positive unate
+        (C => X) = (0.2928, 0.5349);  // positive unate
+        (D => X) = (0.2980, 0.6651);  // positive unate
+        (E => X) = (0.2947, 0.7208);  // positive unate
     endspecify
 endmodule
 `endcelldefine
@@ -501,10 +501,10 @@ module ils_hd__th2of4lp_1 (
     assign X = (C & D) | (B & D) | (B & C) | (A & D) | (A & C) | (A & B);
 
     specify
-        (A => X) = (0.4191, 1.2588);  // positive unate
-        (B => X) = (0.4168, 1.2356);  // positive unate
-        (C => X) = (0.4280, 1.2459);  // positive unate
-        (D => X) = (0.4267, 1.4833);  // positive unate
+        (A => X) = (0.4188, 1.2569);  // positive unate
+        (B => X) = (0.4164, 1.2339);  // positive unate
+        (C => X) = (0.4276, 1.2440);  // positive unate
+        (D => X) = (0.4263, 1.4816);  // positive unate
     endspecify
 endmodule
 `endcelldefine
@@ -533,10 +533,44 @@ module ils_hd__th3of4lp_1 (
     assign X = (B & C & D) | (A & C & D) | (A & B & D) | (A & B & C);
 
     specify
-        (A => X) = (0.6192, 1.2657);  // positive unate
-        (B => X) = (0.6185, 1.2037);  // positive unate
-        (C => X) = (0.5610, 0.8490);  // positive unate
-        (D => X) = (0.5682, 1.0119);  // positive unate
+        (A => X) = (0.6097, 1.2471);  // positive unate
+        (B => X) = (0.6088, 1.1862);  // positive unate
+        (C => X) = (0.5506, 0.8272);  // positive unate
+        (D => X) = (0.5579, 0.9907);  // positive unate
+    endspecify
+endmodule
+`endcelldefine
+
+// ils_hd__maj5lp_1: X = A + B + C + D + E >= 3  (declared, Tcl expr)
+`celldefine
+module ils_hd__maj5lp_1 (
+`ifdef USE_POWER_PINS
+    A, B, C, D, E, X, VGND, VNB, VPB, VPWR
+`else
+    A, B, C, D, E, X
+`endif
+);
+    input  A;
+    input  B;
+    input  C;
+    input  D;
+    input  E;
+    output X;
+`ifdef USE_POWER_PINS
+    inout  VGND;
+    inout  VNB;
+    inout  VPB;
+    inout  VPWR;
+`endif
+
+    assign X = (C & D & E) | (B & D & E) | (B & C & E) | (B & C & D) | (A & D & E) | (A & C & E) | (A & C & D) | (A & B & E) | (A & B & D) | (A & B & C);
+
+    specify
+        (A => X) = (0.6539, 1.3181);  // positive unate
+        (B => X) = (0.6554, 1.2934);  // positive unate
+        (C => X) = (0.6745, 1.2511);  // positive unate
+        (D => X) = (0.6840, 1.5773);  // positive unate
+        (E => X) = (0.6769, 1.7552);  // positive unate
     endspecify
 endmodule
 `endcelldefine
@@ -588,7 +622,7 @@ module ils_hd__buf_2 (
     assign X = A;
 
     specify
-        (A => X) = (0.0859, 0.1069);  // positive unate
+        (A => X) = (0.0857, 0.1065);  // positive unate
     endspecify
 endmodule
 `endcelldefine
@@ -642,9 +676,9 @@ module ils_hd__maj3_2 (
     assign X = (B & C) | (A & C) | (A & B);
 
     specify
-        (A => X) = (0.1668, 0.3650);  // positive unate
-        (B => X) = (0.1708, 0.3621);  // positive unate
-        (C => X) = (0.1692, 0.4063);  // positive unate
+        (A => X) = (0.1671, 0.3661);  // positive unate
+        (B => X) = (0.1711, 0.3633);  // positive unate
+        (C => X) = (0.1695, 0.4075);  // positive unate
     endspecify
 endmodule
 `endcelldefine
@@ -732,9 +766,9 @@ module ils_hd__tw211_2 (
     assign X = (B & C) | A;
 
     specify
-        (A => X) = (0.1146, 0.2917);  // positive unate
-        (B => X) = (0.1400, 0.3188);  // positive unate
-        (C => X) = (0.1435, 0.3553);  // positive unate
+        (A => X) = (0.1154, 0.2896);  // positive unate
+        (B => X) = (0.1411, 0.3186);  // positive unate
+        (C => X) = (0.1439, 0.3510);  // positive unate
     endspecify
 endmodule
 `endcelldefine
@@ -764,11 +798,11 @@ module ils_hd__tw22111_1 (
     assign X = (B & D & E) | (B & C & E) | (B & C & D) | (A & D & E) | (A & C & E) | (A & C & D) | (A & B);
 
     specify
-        (A => X) = (0.2513, 0.3496);  // positive unate
-        (B => X) = (0.2371, 0.3150);  // positive unate
-        (C => X) = (0.2543, 0.6329);  // positive unate
-        (D => X) = (0.2576, 0.6453);  // positive unate
-        (E => X) = (0.2540, 0.7067);  // positive unate
+        (A => X) = (0.2377, 0.3528);  // positive unate
+        (B => X) = (0.2237, 0.3186);  // positive unate
+        (C => X) = (0.2353, 0.6481);  // positive unate
+        (D => X) = (0.2440, 0.6579);  // positive unate
+        (E => X) = (0.2406, 0.7062);  // positive unate
     endspecify
 endmodule
 `endcelldefine
@@ -797,10 +831,10 @@ module ils_hd__tw2111_1 (
     assign X = (B & C & D) | (A & D) | (A & C) | (A & B);
 
     specify
-        (A => X) = (0.1718, 0.2298);  // positive unate
-        (B => X) = (0.2081, 0.3028);  // positive unate
-        (C => X) = (0.2124, 0.3702);  // positive unate
-        (D => X) = (0.2153, 0.4028);  // positive unate
+        (A => X) = (0.1546, 0.2238);  // positive unate
+        (B => X) = (0.1951, 0.2993);  // positive unate
+        (C => X) = (0.1964, 0.3448);  // positive unate
+        (D => X) = (0.1988, 0.3750);  // positive unate
     endspecify
 endmodule
 `endcelldefine
@@ -830,12 +864,12 @@ module ils_hd__fa_2 (
     assign SUM = (!A & !B & CIN) | (!A & B & !CIN) | (A & !B & !CIN) | (A & B & CIN);
 
     specify
-        (A => COUT) = (0.2857, 0.6819);  // positive unate
-        (B => COUT) = (0.2900, 0.6826);  // positive unate
-        (CIN => COUT) = (0.2886, 0.7212);  // positive unate
-        (A => SUM) = (1.0081, 0.8393);  // non-unate
-        (B => SUM) = (1.0098, 0.8778);  // non-unate
-        (CIN => SUM) = (1.3046, 1.0900);  // non-unate
+        (A => COUT) = (0.2608, 0.6460);  // positive unate
+        (B => COUT) = (0.2681, 0.6462);  // positive unate
+        (CIN => COUT) = (0.2657, 0.6822);  // positive unate
+        (A => SUM) = (0.9572, 0.8125);  // non-unate
+        (B => SUM) = (0.9580, 0.8297);  // non-unate
+        (CIN => SUM) = (1.2268, 1.0428);  // non-unate
     endspecify
 endmodule
 `endcelldefine
