@@ -287,6 +287,41 @@ target ci_time {
 # Targets of open issues for cells and designs that do not exist yet are
 # declared here when the cell or design (and the check measuring it) lands:
 # issue 16 (0.6 V STA within 15 % of
-# ngspice on the adder block), issue 19 (adders correct at 0.175 V, leakage
-# at most half the kit RCA's, lookahead faster at every supply).  New cells
+# ngspice on the adder block); issue 19's are at the end.  New cells
 # of cells/cells.tcl fall under the per-cell targets above at once.
+
+# --- the 8-bit adders (issue 19) ---------------------------------------------
+# Transistor level, the routed block flow/ils_adders extracted (devices and
+# C): scripts/adders/bench.tcl, tests/checks/55_adders.sh; the sweep
+# (make adders-sweep) writes reports/adders_sweep.tsv, whose lowest passing
+# supply make test confirms.  Measure kind `adders` (scripts/unmet.tcl):
+# stat vmin (corner, adders), leak (corner, mv, adders, reference), faster
+# (adder, than).
+target adders_vmin_tt {
+    figure  "lowest supply at tt 25 C at which the adder is correct (every vector within 10 % of the rails, settling time scaled with the supply, 25 mV steps)"
+    measure {kind adders stat vmin corner tt adders {rca cla}}
+    cmp le bound 175 unit " mV"
+    source  "issue 19 (both adders correct at 0.175 V or below)"
+    report  reports/adders.md
+}
+target adders_leak_tt {
+    figure  "adder standby leakage at tt 25 C 1.8 V, mean over the bench's input states, / the kit RCA's (eight kit fa_1, kit SPICE netlist)"
+    measure {kind adders stat leak corner tt mv 1800 adders {rca cla} reference kit}
+    cmp le bound 0.5 unit x
+    source  "issue 19 (standby leakage at most half the kit RCA's)"
+    report  reports/adders.md
+}
+target adders_leak_ss {
+    figure  "adder standby leakage at ss 100 C 1.6 V, mean over the bench's input states, / the kit RCA's (kit SPICE netlist)"
+    measure {kind adders stat leak corner ss mv 1600 adders {rca cla} reference kit}
+    cmp le bound 0.5 unit x
+    source  "issue 19 (standby leakage at most half the kit RCA's)"
+    report  reports/adders.md
+}
+target adders_cla_faster {
+    figure  "longest-carry S7 delay, lookahead / ripple-carry, worst over every supply measured (make test's and the sweep's)"
+    measure {kind adders stat faster adder cla than rca}
+    cmp le bound 1.0 unit x
+    source  "issue 19 (the lookahead faster than the ripple-carry adder at every supply)"
+    report  reports/adders.md
+}

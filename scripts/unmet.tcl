@@ -15,6 +15,8 @@
 #         --bench F     [REPORTS/bench.tsv]
 #         --kitnet F    [REPORTS/kitnet.tsv]  (scripts/kitnet.tcl)
 #         --vmin F      [BUILD/sim/vmin.result]
+#         --adders DIR  [BUILD/adders/sim]  (scripts/adders/bench.tcl results)
+#         --adders-sweep F [REPORTS/adders_sweep.tsv]  (make adders-sweep)
 #         --since EPOCH  figures written by make test's checks (leakage,
 #                        characterisation, kit networks, lowest supply)
 #                        older than this are not measured
@@ -70,11 +72,16 @@ proc unmet::declare_target {name body} {
     set need [dict create leakage {corner cells reference} width_vs_kit {cells} area_vs_kit {cells} \
         sites {} char_error {netlist stat} bench {cell column} ci_time {cores} unmeasured {subject why} \
         drive_vs_kit {drives stat} area_vs_kitnet {cells} leakage_vs_kitnet {corner cells} vmin {cells} \
-        pin_access {}]
+        pin_access {} adders {stat}]
     set kind [dict get $m kind]
     if {![dict exists $need $kind]} { error "target $name: unknown measure kind $kind" }
     foreach k [dict get $need $kind] { if {![dict exists $m $k]} { error "target $name: measure $kind needs $k" } }
     if {$kind eq "sites" && ![dict exists $body bounds]} { error "target $name: sites needs bounds" }
+    if {$kind eq "adders"} {
+        set st [dict create vmin {corner adders} leak {corner mv adders reference} faster {adder than}]
+        if {![dict exists $st [dict get $m stat]]} { error "target $name: adders stat must be vmin, leak or faster" }
+        foreach k [dict get $st [dict get $m stat]] { if {![dict exists $m $k]} { error "target $name: adders [dict get $m stat] needs $k" } }
+    }
     if {[dict exists $m cells] && [dict get $m cells] ni {standard lp}} { error "target $name: cells must be standard or lp" }
     if {![dict exists $body unit]} { dict set body unit "" }
     dict set ::unmet::loaded $name $body
@@ -448,6 +455,9 @@ proc unmet::measure {name t ctx} {
         unmeasured {
             return [list [list [dict get $m subject] "" "not measured ([dict get $m why])"]]
         }
+        adders {
+            return [adders_measure $m $ctx]
+        }
         pin_access {
             # BUILD/views/pin_access.tsv (checks/views_pin_access.sh): per
             # cell the signal pins OpenROAD's pin_access found no access for
@@ -479,6 +489,135 @@ proc unmet::measure {name t ctx} {
             }
             return [list [list ".ci/run" $s "$s s on $n cores"]]
         }
+    }
+    return $out
+}
+
+# The 8-bit adders' bench (issue 19, scripts/adders/bench.tcl): one result
+# file per corner and supply, DIR/CORNER_MV.result (a Tcl dict: adder NAME
+# {pass 0|1 leak_mean A vectors {K {delay {s7 S ...} ...}}} and sequence
+# {{A B role label} ...}).  stat:
+#   vmin   corner C, adders S: the stated lowest supply of each adder (the
+#          lowest passing supply of the committed sweep, --adders-sweep,
+#          from which every higher one passes) confirmed by this make
+#          test's result at that supply (the adder passes there); mV
+#   leak   corner C, mv M, adders S, reference R: standby leakage (mean over
+#          the bench's states) of each adder over R's, at C and M
+#   faster adder A, than B: the longest-carry S7 delay of A over B's, the
+#          worst over every supply and corner this make test ran where both
+#          pass and every supply of the committed sweep (its s7_s column)
+proc unmet::adders_result {ctx corner mv} {
+    set f [file join [dict get $ctx adders] ${corner}_$mv.result]
+    set why [stale $f [dict get $ctx since]]
+    if {$why ne ""} { return [list "" $why] }
+    set r [read_file $f]
+    if {[catch {dict size $r}] || ![dict exists $r adder] || ![dict exists $r sequence]} { error "$f: not an adders bench result" }
+    return [list $r ""]
+}
+proc unmet::adders_sweep {f} {
+    # corner -> adder -> {mv pass ...}, from the committed sweep table
+    set lines [split [string trim [read_file $f]] \n]
+    set head [split [lindex $lines 0] \t]
+    foreach k {corner mv adder pass} { if {$k ni $head} { error "$f: no column $k" } }
+    set t [dict create]
+    foreach line [lrange $lines 1 end] {
+        set r [split $line \t]
+        foreach k {corner mv adder pass} { set $k [lindex $r [lsearch $head $k]] }
+        if {![string is integer -strict $mv] || $pass ni {0 1}} { error "$f: bad row '$line'" }
+        dict set t $corner $adder $mv $pass
+        if {"s7_s" in $head} { dict set t s7 $corner $adder $mv [lindex $r [lsearch $head s7_s]] }
+    }
+    return $t
+}
+proc unmet::adders_s7 {r name} {
+    set k [lsearch -index 2 [dict get $r sequence] longest]
+    if {$k < 1 || ![dict exists $r adder $name vectors $k delay s7]} { return "" }
+    return [dict get $r adder $name vectors $k delay s7]
+}
+proc unmet::adders_measure {m ctx} {
+    set out {}
+    switch [dict get $m stat] {
+        vmin {
+            set corner [dict get $m corner]
+            set f [dict get $ctx adders_sweep]
+            if {![file exists $f]} { return [lmap a [dict get $m adders] {list $a "" "not measured ($f absent: make adders-sweep)"}] }
+            set sw [adders_sweep $f]
+            foreach a [dict get $m adders] {
+                if {![dict exists $sw $corner $a]} { lappend out [list $a "" "not measured (no $corner rows for $a in $f)"]; continue }
+                set low ""
+                foreach mv [lsort -integer -decreasing [dict keys [dict get $sw $corner $a]]] {
+                    if {[dict get $sw $corner $a $mv]} { set low $mv } else break
+                }
+                if {$low eq ""} { lappend out [list $a "" "not measured (fails at the sweep's first supply in $f)"]; continue }
+                lassign [adders_result $ctx $corner $low] r why
+                if {$why ne ""} { lappend out [list $a "" "$why (the stated lowest supply $low mV)"]; continue }
+                if {![dict exists $r adder $a pass]} { lappend out [list $a "" "not measured (no $a in the $corner $low mV result)"]; continue }
+                if {![dict get $r adder $a pass]} {
+                    lappend out [list $a "" "not measured (fails at its stated lowest supply $low mV in this make test: [join [dict get $r adder $a fails] {; }])"]; continue
+                }
+                lappend out [list $a $low "$low mV ($corner, 25 mV steps, every vector within 10 % of the rails; stated in [file tail $f], passing in this make test)"]
+            }
+        }
+        leak {
+            set corner [dict get $m corner]; set mv [dict get $m mv]; set ref [dict get $m reference]
+            lassign [adders_result $ctx $corner $mv] r why
+            foreach a [dict get $m adders] {
+                if {$why ne ""} { lappend out [list $a "" $why]; continue }
+                if {![dict exists $r adder $a leak_mean] || ![dict exists $r adder $ref leak_mean]} {
+                    lappend out [list $a "" "not measured (no leakage of $a or $ref at $corner $mv mV)"]; continue
+                }
+                set lo [dict get $r adder $a leak_mean]; set lk [dict get $r adder $ref leak_mean]
+                if {$lk <= 0} { error "$corner $mv mV: $ref leakage $lk is not positive" }
+                set x [expr {$lo / $lk}]
+                lappend out [list $a $x [format "%.3fx (%.2f pA vs %s %.2f pA, mean of %d states)" $x [expr {$lo*1e12}] $ref [expr {$lk*1e12}] [dict size [dict get $r adder $a leak]]]]
+            }
+        }
+        faster {
+            set a [dict get $m adder]; set b [dict get $m than]
+            set subj "$a vs $b"
+            set files [glob -nocomplain -directory [dict get $ctx adders] {*_[0-9]*.result}]
+            set worst ""; set wtext ""; set n 0; set fails {}
+            foreach f [lsort $files] {
+                if {![regexp {/(tt|ss)_(\d+)\.result$} $f -> corner mv]} continue
+                lassign [adders_result $ctx $corner $mv] r why
+                if {$why ne ""} continue
+                if {![dict exists $r adder $a pass] || ![dict exists $r adder $b pass]} continue
+                if {![dict get $r adder $a pass] || ![dict get $r adder $b pass]} continue
+                set da [adders_s7 $r $a]; set db [adders_s7 $r $b]
+                if {$da eq "" || $db eq "" || $db <= 0} { lappend fails "$corner $mv mV: no S7 delay"; continue }
+                incr n
+                set x [expr {$da / $db}]
+                if {$worst eq "" || $x > $worst} {
+                    set worst $x
+                    set wtext [format "%.3fx at %s %d mV (S7 %.4g s vs %.4g s, longest carry)" $x $corner $mv $da $db]
+                }
+            }
+            if {[llength $fails]} { return [list [list $subj "" "not measured ([join $fails {; }])"]] }
+            if {!$n} { return [list [list $subj "" "not measured (no supply of this make test where both pass)"]] }
+            # the committed sweep, every supply where both pass
+            set f [dict get $ctx adders_sweep]
+            set ns 0
+            if {[file exists $f]} {
+                set sw [adders_sweep $f]
+                foreach corner {tt ss} {
+                    if {![dict exists $sw s7 $corner $a] || ![dict exists $sw s7 $corner $b]} continue
+                    dict for {mv da} [dict get $sw s7 $corner $a] {
+                        if {![dict exists $sw s7 $corner $b $mv]} continue
+                        if {![dict get $sw $corner $a $mv] || ![dict get $sw $corner $b $mv]} continue
+                        set db [dict get $sw s7 $corner $b $mv]
+                        if {![string is double -strict $da] || ![string is double -strict $db] || $db <= 0} continue
+                        incr ns
+                        set x [expr {$da / $db}]
+                        if {$x > $worst} {
+                            set worst $x
+                            set wtext [format "%.3fx at %s %d mV in the sweep (S7 %.4g s vs %.4g s, longest carry)" $x $corner $mv $da $db]
+                        }
+                    }
+                }
+            }
+            return [list [list $subj $worst "worst of $n supplies of this make test and $ns of the sweep: $wtext"]]
+        }
+        default { error "adders measure: unknown stat [dict get $m stat]" }
     }
     return $out
 }
@@ -604,9 +743,11 @@ proc unmet::main {argv} {
                 manifest [file join $root cells cells.tcl] build build reports reports \
                 kit-lef [file join $pdk sky130A libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef] \
                 kit-lib [file join $pdk sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib] \
-                char "" bench "" kitnet "" vmin "" since "" out "" rows ""]]
+                char "" bench "" kitnet "" vmin "" adders "" adders-sweep "" since "" out "" rows ""]]
             foreach {k d} [list char [file join [dict get $o build] views kit characterisation.tsv] \
                     vmin [file join [dict get $o build] sim vmin.result] \
+                    adders [file join [dict get $o build] adders sim] \
+                    adders-sweep [file join [dict get $o reports] adders_sweep.tsv] \
                     bench [file join [dict get $o reports] bench.tsv] \
                     kitnet [file join [dict get $o reports] kitnet.tsv] \
                     out [file join [dict get $o reports] unmet.md] \
@@ -617,7 +758,8 @@ proc unmet::main {argv} {
             set ctx [dict create since [dict get $o since] manifest [load_manifest [dict get $o manifest]] \
                 build [dict get $o build] leakage [file join [dict get $o reports] leakage.csv] \
                 kit_lef [dict get $o kit-lef] char [dict get $o char] bench [dict get $o bench] \
-                kit_lib [dict get $o kit-lib] kitnet [dict get $o kitnet] vmin [dict get $o vmin]]
+                kit_lib [dict get $o kit-lib] kitnet [dict get $o kitnet] vmin [dict get $o vmin] \
+                adders [dict get $o adders] adders_sweep [dict get $o adders-sweep]]
             lassign [evaluate $targets $ctx] rows summary
             set tfile [dict get $o targets]
             if {[string first $root/ [file normalize $tfile]] == 0} { set tfile [string range [file normalize $tfile] [string length $root/] end] }

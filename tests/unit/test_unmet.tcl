@@ -287,7 +287,7 @@ check "malformed kitnet.tsv: error naming the value" {$rc != 0 && [string match 
 # --- the library's own targets
 set lib [unmet::load_targets [file join $root cells targets.tcl]]
 set kinds [lsort -unique [lmap t [dict values $lib] {dict get $t measure kind}]]
-check "library targets: every measure kind used" {$kinds eq [lsort {leakage width_vs_kit area_vs_kit sites char_error bench ci_time drive_vs_kit area_vs_kitnet leakage_vs_kitnet vmin pin_access}]}
+check "library targets: every measure kind used" {$kinds eq [lsort {leakage width_vs_kit area_vs_kit sites char_error bench ci_time drive_vs_kit area_vs_kitnet leakage_vs_kitnet vmin pin_access adders}]}
 check "library targets: vmin_lp measured, bound 25 mV" {[dict get $lib vmin_lp measure] eq {kind vmin cells lp} && [dict get $lib vmin_lp bound] == 25}
 check "library targets: each names its issue" {[llength [lmap t [dict values $lib] {if {[regexp {issue[s]? [0-9]} [dict get $t source]]} {set t} else continue}]] == [dict size $lib]}
 check "library targets: leakage at tt and ss, standard and lp" {[dict exists $lib leak_tt_standard] && [dict exists $lib leak_ss_standard] &&

@@ -1,0 +1,231 @@
+# Reports of the adders' bench (issue 19).
+#
+#   tclsh scripts/adders/report.tcl table SWEEPDIR TSV
+#       the sweep's results (SWEEPDIR/CORNER_MV.result, make adders-sweep)
+#       as one row per corner, supply and adder: reports/adders_sweep.tsv
+#   tclsh scripts/adders/report.tcl stated TSV CORNER ADDER
+#       prints the lowest passing supply (mV) of ADDER at CORNER in TSV: the
+#       lowest of the grid from which every higher supply passes
+#   tclsh scripts/adders/report.tcl md BUILD REPORTS ?--ci-seconds S?
+#       reports/adders.md and reports/adders_waves.png from BUILD/adders/sweep
+#       (and the waveforms there); the plot is an SVG written here and
+#       turned into PNG by ImageMagick's convert (BUILD/adders/report)
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
+
+proc fail {msg} { puts "FAIL adders report: $msg"; exit 1 }
+proc results {dir} {
+    set r [dict create]
+    foreach f [glob -nocomplain -directory $dir {*_[0-9]*.result}] {
+        if {![regexp {/(tt|ss)_(\d+)\.result$} $f -> corner mv]} continue
+        dict set r $corner $mv [ils_read $f]
+    }
+    return $r
+}
+# index of the longest-carry vector, of state k in the states list
+proc longest {res} { lsearch -index 2 [dict get $res sequence] longest }
+proc state_index {res k} { lsearch -exact [dict get $res states] [lrange [lindex [dict get $res sequence] $k] 0 1] }
+# energy of vector k less the standby leakage of its new state over the window
+proc e_less_leak {res name k} {
+    set v [expr {[dict get $res mv] / 1000.0}]
+    set e [dict get $res adder $name vectors $k energy]
+    set l [dict get $res adder $name leak [state_index $res $k]]
+    expr {$e - $v * $l * [dict get $res window]}
+}
+# the worst vector of a result: the largest settle time over the judged ones
+proc worst {res name} {
+    set best ""; set bk ""
+    dict for {k x} [dict get $res adder $name vectors] {
+        if {[lindex [dict get $res sequence] $k 2] in {setup init}} continue
+        if {$best eq "" || [dict get $x settle] > $best} { set best [dict get $x settle]; set bk $k }
+    }
+    return [list $bk $best]
+}
+proc named_mean_energy {res name} {
+    set l {}
+    dict for {k x} [dict get $res adder $name vectors] {
+        if {[lindex [dict get $res sequence] $k 2] in {longest named}} { lappend l [dict get $x energy] }
+    }
+    adders::mean $l
+}
+proc sweep_rows {dir} {
+    set rows [list [join {corner mv adder pass window_s s7_s cout_s settle_longest_s worst_settle_s worst_vector energy_longest_J energy_longest_less_leak_J energy_named_mean_J leak_A vectors composed} \t]]
+    set all [results $dir]
+    foreach corner {tt ss} {
+        if {![dict exists $all $corner]} continue
+        foreach mv [lsort -integer -decreasing [dict keys [dict get $all $corner]]] {
+            set res [dict get $all $corner $mv]
+            set k [longest $res]
+            foreach name $adders::names {
+                if {![dict exists $res adder $name]} continue
+                set a [dict get $res adder $name]
+                set x [dict get $a vectors $k]
+                lassign [worst $res $name] wk ws
+                set s7 [dict get $x delay s7]; set co [dict get $x delay cout]
+                lappend rows [join [list $corner $mv $name [dict get $a pass] [dict get $res window] \
+                    [expr {$s7 eq "" ? "-" : [format %.4g $s7]}] [expr {$co eq "" ? "-" : [format %.4g $co]}] \
+                    [format %.4g [dict get $x settle]] [format %.4g $ws] [lindex [dict get $res sequence] $wk 3] \
+                    [format %.4g [dict get $x energy]] [format %.4g [e_less_leak $res $name $k]] \
+                    [format %.4g [named_mean_energy $res $name]] [format %.4g [dict get $a leak_mean]] \
+                    [dict get $res vectors] [dict get $res composed]] \t]
+            }
+        }
+    }
+    return $rows
+}
+proc read_tsv {f} {
+    set lines [split [string trim [ils_read $f]] \n]
+    set head [split [lindex $lines 0] \t]
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        set d [dict create]
+        foreach k $head v [split $line \t] { dict set d $k $v }
+        lappend rows $d
+    }
+    return $rows
+}
+# lowest passing supply of ADDER at CORNER: the lowest grid point from
+# which every higher one passes; {} if none; also the first failing one
+proc lowest_of {rows corner adder} {
+    set pass [dict create]
+    foreach r $rows {
+        if {[dict get $r corner] eq $corner && [dict get $r adder] eq $adder} { dict set pass [dict get $r mv] [dict get $r pass] }
+    }
+    set low ""; set below ""
+    foreach mv [lsort -integer -decreasing [dict keys $pass]] {
+        if {[dict get $pass $mv]} { set low $mv } else { set below $mv; break }
+    }
+    return [list $low $below]
+}
+proc row_of {rows corner mv adder} {
+    foreach r $rows {
+        if {[dict get $r corner] eq $corner && [dict get $r mv] == $mv && [dict get $r adder] eq $adder} { return $r }
+    }
+    return ""
+}
+
+# --- time and energy formatting -------------------------------------------
+proc ft {s} {
+    if {$s eq "" || $s eq "-"} { return "-" }
+    foreach {f u} {1 s 1e-3 ms 1e-6 us 1e-9 ns 1e-12 ps} { if {abs($s) >= $f} { return [format "%.3g %s" [expr {$s / $f}] $u] } }
+    return [format "%.3g s" $s]
+}
+proc fe {j} { if {$j eq "" || $j eq "-"} { return "-" }; format "%.3g fJ" [expr {$j * 1e15}] }
+proc fa {a} { if {$a eq "" || $a eq "-"} { return "-" }; format "%.3g pA" [expr {$a * 1e12}] }
+
+# --- the plot: S0..S7 of both adders over the longest-carry window --------
+proc svg_waves {file panels} {
+    # panels: list of dicts title, t0, span (s), unit (scale, label), vdd,
+    # rows: list of {label traces}, traces: list of {name points {t v ...}}
+    set pw 420; set ml 60; set mr 20; set th 22; set mt 50; set gap 26
+    set nrows [llength [dict get [lindex $panels 0] rows]]
+    set ntr 0
+    foreach row [dict get [lindex $panels 0] rows] { incr ntr [llength [lindex $row 1]] }
+    set H [expr {$mt + $ntr * $th + $nrows * $gap + 50}]
+    set W [expr {[llength $panels] * ($pw + $ml + $mr)}]
+    set o [list "<svg xmlns=\"http://www.w3.org/2000/svg\" width=\"$W\" height=\"$H\" font-family=\"sans-serif\" font-size=\"11\">" \
+        "<rect width=\"$W\" height=\"$H\" fill=\"white\"/>"]
+    set x0 0
+    foreach p $panels {
+        set L [expr {$x0 + $ml}]
+        lassign [dict get $p unit] us ul
+        lappend o "<text x=\"[expr {$L + $pw / 2}]\" y=\"18\" text-anchor=\"middle\" font-size=\"13\">[dict get $p title]</text>"
+        set y [expr {$mt}]
+        set colors {#1f77b4 #ff7f0e #2ca02c #d62728 #9467bd #8c564b #e377c2 #17becf #333333}
+        foreach row [dict get $p rows] {
+            lassign $row label traces
+            lappend o "<text x=\"$L\" y=\"[expr {$y - 6}]\" font-weight=\"bold\">$label</text>"
+            set i 0
+            foreach tr $traces {
+                lassign $tr name pts
+                set base [expr {$y + ($i + 1) * $th}]
+                lappend o "<line x1=\"$L\" y1=\"$base\" x2=\"[expr {$L + $pw}]\" y2=\"$base\" stroke=\"#eee\"/>"
+                lappend o "<text x=\"[expr {$L - 6}]\" y=\"[expr {$base - 4}]\" text-anchor=\"end\">$name</text>"
+                set xy {}
+                foreach {t v} $pts {
+                    set px [expr {$L + ($t - [dict get $p t0]) / [dict get $p span] * $pw}]
+                    set py [expr {$base - $v / [dict get $p vdd] * ($th - 4)}]
+                    lappend xy [format "%.1f,%.1f" $px $py]
+                }
+                lappend o "<polyline fill=\"none\" stroke=\"[lindex $colors [expr {$i % [llength $colors]}]]\" stroke-width=\"1.4\" points=\"[join $xy { }]\"/>"
+                incr i
+            }
+            set y [expr {$y + [llength $traces] * $th + $gap}]
+        }
+        # time axis
+        set yb [expr {$y - $gap + 6}]
+        lappend o "<line x1=\"$L\" y1=\"$yb\" x2=\"[expr {$L + $pw}]\" y2=\"$yb\" stroke=\"black\"/>"
+        for {set k 0} {$k <= 5} {incr k} {
+            set t [expr {$k * [dict get $p span] / 5.0}]
+            set px [expr {$L + $k * $pw / 5.0}]
+            lappend o [format "<line x1=\"%.1f\" y1=\"%d\" x2=\"%.1f\" y2=\"%d\" stroke=\"black\"/>" $px $yb $px [expr {$yb + 4}]]
+            lappend o [format "<text x=\"%.1f\" y=\"%d\" text-anchor=\"middle\">%.3g</text>" $px [expr {$yb + 16}] [expr {$t / $us}]]
+        }
+        lappend o "<text x=\"[expr {$L + $pw / 2}]\" y=\"[expr {$yb + 32}]\" text-anchor=\"middle\">time after the inputs change ($ul)</text>"
+        incr x0 [expr {$pw + $ml + $mr}]
+    }
+    lappend o "</svg>"
+    set f [open $file w]; puts $f [join $o \n]; close $f
+}
+# the traces of one result's longest-carry window from its waveforms
+proc wave_panel {dir corner mv title names} {
+    set res [ils_read [file join $dir ${corner}_$mv.result]]
+    set data [file join $dir ${corner}_$mv.data]
+    if {![file exists $data]} { fail "no $data (waveforms)" }
+    lassign [adders::read_data $data] cols rows
+    set k [longest $res]
+    set w [dict get $res window]; set r [dict get $res ramp]
+    set t0 [expr {$k * $w}]; set t1 [expr {($k + 1) * $w}]
+    set v [expr {$mv / 1000.0}]
+    # the span: the slowest settle of the plotted adders, rounded up
+    set span 0
+    foreach n $names { set span [expr {max($span, [dict get $res adder $n vectors $k settle])}] }
+    set span [expr {min($w, 1.5 * $span + $r)}]
+    set e [expr {floor(log10($span))}]
+    set span [expr {ceil($span / 10 ** $e) * 10 ** $e}]
+    set unit [expr {$span >= 1e-3 ? {1e-3 ms} : ($span >= 1e-6 ? {1e-6 us} : {1e-9 ns})}]
+    set prows {}
+    # the inputs: b0 rises (11111111 + 00000000 -> + 00000001)
+    lappend prows [list "inputs" [list [list "b0" [list 0 0 $r $v $span $v]] [list "a0..a7" [list 0 $v $span $v]]]]
+    foreach n $names {
+        set traces {}
+        foreach o [concat [lmap i {0 1 2 3 4 5 6 7} {string cat s $i}] cout] {
+            set c [lsearch $cols "v(${n}_$o)"]
+            if {$c < 0} { fail "no v(${n}_$o) in $data" }
+            set pts {}; set last -1
+            foreach row $rows {
+                set t [lindex $row 0]
+                if {$t < $t0 || $t > $t0 + $span} continue
+                # at most ~800 points a trace
+                set px [expr {int(($t - $t0) / $span * 800)}]
+                if {$px == $last} continue
+                set last $px
+                lappend pts [expr {$t - $t0}] [lindex $row $c]
+            }
+            lappend traces [list [string toupper $o] $pts]
+        }
+        lappend prows [list "[dict get {rca "ripple-carry (ours)" cla "carry-lookahead (ours)" kit "kit RCA" kitx "kit RCA extracted"} $n]" $traces]
+    }
+    return [dict create title $title t0 0 span $span unit $unit vdd $v rows $prows]
+}
+
+set argv [lassign $argv cmd]
+switch -- $cmd {
+    table {
+        lassign $argv dir tsv
+        set rows [sweep_rows $dir]
+        if {[llength $rows] < 2} { fail "no results in $dir" }
+        set f [open $tsv w]; puts $f [join $rows \n]; close $f
+        puts "adders sweep table: [expr {[llength $rows] - 1}] rows -> $tsv"
+    }
+    stated {
+        lassign $argv tsv corner adder
+        if {![file exists $tsv]} { fail "no $tsv (make adders-sweep)" }
+        lassign [lowest_of [read_tsv $tsv] $corner $adder] low
+        if {$low eq ""} { fail "no passing supply of $adder at $corner in $tsv" }
+        puts $low
+    }
+    md {
+        source [file join [file dirname [file normalize [info script]]] report_md.tcl]
+    }
+    default { puts stderr "usage: tclsh scripts/adders/report.tcl table|stated|md ..."; exit 2 }
+}

@@ -1,0 +1,109 @@
+# Unit tests of the adders measure of the list of figures not yet met
+# (scripts/unmet.tcl, kind adders; issue 19), no tool but tclsh.  The case,
+# tests/cases/unmet_adders/: the four adders targets (targets.tcl) and bench
+# results as scripts/adders/bench.tcl writes them (measured/adders) with a
+# committed sweep table (measured/adders_sweep.tsv).  All met, then each
+# figure made to miss, be stale, absent or malformed; and the library's own
+# cells/targets.tcl declares the four.
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $root scripts unmet.tcl]
+source [file join [file dirname [file normalize [info script]]] harness.tcl]
+set case [file join $root tests cases unmet_adders]
+set m [file join $case measured]
+set tmp [exec mktemp -d /tmp/ils_unmet_adders.XXXXXX]
+
+# unmet.tcl write on the case -> {exit output rows}
+proc write_case {args} {
+    global root case m tmp
+    set out [file join $tmp unmet.md]; set rows [file join $tmp rows.tsv]
+    file delete -force $out $rows
+    set o [dict create --targets [file join $case targets.tcl] --manifest [file join $root tests cases unmet manifest.tcl] \
+        --build $tmp --reports $tmp --adders [file join $m adders] --adders-sweep [file join $m adders_sweep.tsv] \
+        --out $out --rows $rows]
+    foreach {k v} $args { dict set o $k $v }
+    set rc [catch {exec tclsh [file join $root scripts unmet.tcl] write {*}$o} msg]
+    set r [expr {[file exists $rows] ? [unmet::read_rows $rows] : {}}]
+    return [list $rc $msg $r]
+}
+proc row_of {rows target} { lsearch -all -inline -index 0 $rows $target }
+# a copy of the results with one file's text changed by a string map
+proc variant {name file map} {
+    global m tmp
+    set d [file join $tmp $name]
+    file delete -force $d; file copy [file join $m adders] $d
+    set f [file join $d $file]
+    set h [open $f]; set t [read $h]; close $h
+    set h [open $f w]; puts -nonewline $h [string map $map $t]; close $h
+    return $d
+}
+
+# --- met: every figure measured, no row
+lassign [write_case] rc msg rows
+check "met: write exits 0" {$rc == 0}
+check "met: 7 figures measured, none missed" {[string match "unmet: 0 figures not yet met of 7 measured, 4 targets*" $msg]}
+
+# --- leakage: rca at 0.6x the kit's is a row with both figures
+set d [variant leak tt_1800.result [list "leak \{0 2e-11 1 2e-11\} leak_mean 2e-11" "leak \{0 3e-11 1 3e-11\} leak_mean 3e-11"]]
+lassign [write_case --adders $d] rc msg rows
+check "leak 0.6x: one row" {[llength $rows] == 1 && [lindex $rows 0 0] eq "adders_leak_tt" && [lindex $rows 0 1] eq "rca"}
+check "leak 0.6x: the figures" {[string match "0.600x (30.00 pA vs kit 50.00 pA, mean of 2 states)" [lindex $rows 0 3]]}
+
+# --- lowest supply: stated 200 mV (the sweep fails at 175) is a row
+set sw [file join $tmp sweep200.tsv]
+set h [open [file join $m adders_sweep.tsv]]; set t [read $h]; close $h
+set h [open $sw w]; puts -nonewline $h [string map {"tt\t175\trca\t1" "tt\t175\trca\t0"} $t]; close $h
+set d [variant v200 tt_175.result {"mv 175" "mv 200"}]
+file rename [file join $d tt_175.result] [file join $d tt_200.result]
+lassign [write_case --adders $d --adders-sweep $sw] rc msg rows
+check "vmin 200 mV > 175 mV: a row for rca" {[llength [row_of $rows adders_vmin_tt]] == 2 &&
+    [lindex [row_of $rows adders_vmin_tt] 0 1] eq "rca" && [string match "200 mV (tt*" [lindex [row_of $rows adders_vmin_tt] 0 3]]}
+check "vmin 200 mV: cla's stated 175 mV result absent: not measured" {
+    [llength $rows] == 2 && [string match "not measured (*tt_175.result absent) (the stated lowest supply 175 mV)" [lindex [row_of $rows adders_vmin_tt] 1 3]]}
+# the adder fails at its stated lowest supply in this make test
+set d [variant vfail tt_175.result [list "rca \{pass 1 fails \{\}" "rca \{pass 0 fails \{\{11111111 + 00000001 (longest carry): s7 wrong\}\}"]]
+lassign [write_case --adders $d] rc msg rows
+check "vmin: fails at its stated supply: not measured, says why" {[llength $rows] == 1 &&
+    [string match "not measured (fails at its stated lowest supply 175 mV in this make test: *s7 wrong)" [lindex $rows 0 3]]}
+lassign [write_case --adders-sweep [file join $tmp no_sweep.tsv]] rc msg rows
+check "vmin: no sweep table: two rows, not measured" {[llength $rows] == 2 &&
+    [llength [lsearch -all -glob -index 3 $rows "not measured (*no_sweep.tsv absent: make adders-sweep)"]] == 2}
+
+# --- faster: the lookahead slower at one supply of the sweep is a row
+set sw [file join $tmp sweep_slow.tsv]
+set h [open $sw w]; puts -nonewline $h [regsub {tt\t1000\tcla\t1\t\S+} $t "tt\t1000\tcla\t1\t2e-08"]; close $h
+lassign [write_case --adders-sweep $sw] rc msg rows
+check "faster: cla slower at 1000 mV of the sweep: a row naming it" {[llength $rows] == 1 && [lindex $rows 0 0] eq "adders_cla_faster" &&
+    [string match "worst of 3 supplies of this make test and 4 of the sweep: *x at tt 1000 mV in the sweep*" [lindex $rows 0 3]]}
+set d [variant fslow ss_1600.result {"s7 3e-09" "s7 7e-09"}]
+lassign [write_case --adders $d] rc msg rows
+check "faster: cla slower at ss 1600 mV of this make test: a row" {[llength $rows] == 1 &&
+    [string match "*1.167x at ss 1600 mV (S7*" [lindex $rows 0 3]]}
+
+# --- stale: results older than this make test are not measured
+lassign [write_case --since [expr {[clock seconds] + 3600}]] rc msg rows
+check "stale: every adders figure not measured" {[llength $rows] == 7 &&
+    [llength [lsearch -all -glob -index 3 $rows "not measured*"]] == 7}
+
+# --- malformed: a result that is not a dict, a target without its keys
+set d [variant bad tt_1800.result [list "corner tt" "corner tt \{"]]
+lassign [write_case --adders $d] rc msg rows
+check "malformed result: write fails loud" {$rc != 0 && [string match "*not an adders bench result*" $msg]}
+set bt [file join $tmp bad_targets.tcl]
+set h [open $bt w]; puts $h {target t1 { figure f measure {kind adders stat leak corner tt adders {rca}} cmp le bound 1 source s report r }}; close $h
+lassign [write_case --targets $bt] rc msg rows
+check "target without mv and reference: error names it" {$rc != 0 && [string match "*target t1: adders leak needs mv*" $msg]}
+set h [open $bt w]; puts $h {target t2 { figure f measure {kind adders stat speed} cmp le bound 1 source s report r }}; close $h
+lassign [write_case --targets $bt] rc msg rows
+check "unknown adders stat: error" {$rc != 0 && [string match "*adders stat must be vmin, leak or faster*" $msg]}
+
+# --- the library's targets declare the four, with the issue's bounds
+set lib [unmet::load_targets [file join $root cells targets.tcl]]
+check "library: adders_vmin_tt <= 175 mV for rca and cla" {[dict get $lib adders_vmin_tt bound] == 175 &&
+    [dict get $lib adders_vmin_tt measure adders] eq {rca cla} && [dict get $lib adders_vmin_tt cmp] eq "le"}
+check "library: leakage at most 0.5x the kit RCA's at tt and ss" {[dict get $lib adders_leak_tt bound] == 0.5 &&
+    [dict get $lib adders_leak_ss bound] == 0.5 && [dict get $lib adders_leak_tt measure reference] eq "kit"}
+check "library: lookahead / ripple-carry <= 1" {[dict get $lib adders_cla_faster bound] == 1.0 &&
+    [dict get $lib adders_cla_faster measure adder] eq "cla" && [dict get $lib adders_cla_faster measure than] eq "rca"}
+
+file delete -force $tmp
+unit_done "unit_unmet_adders"
