@@ -45,6 +45,7 @@ if [ -n "$DESIGN" ]; then
   mkdir -p "$A/block"
   ext "$DESIGN" gds "$GDS" "$DESIGN" "$A/block/$DESIGN.spice" || exit 1
   t0=$(date +%s)
-  tclsh "$ROOT/scripts/adders/split.tcl" "$A/block/$DESIGN.spice" "$DESIGN" "$A/block" || exit 1
+  tclsh "$ROOT/scripts/adders/split.tcl" "$A/block/$DESIGN.spice" "$DESIGN" "$A/block" >"$A/block/split.txt" || { cat "$A/block/split.txt"; exit 1; }
+  cat "$A/block/split.txt"
   echo "step: split $DESIGN $(( $(date +%s) - t0 )) s"
 fi

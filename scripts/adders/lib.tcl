@@ -131,8 +131,9 @@ proc adders::pwl {seq which bit v w r} {
         lappend pts [format %.6g $t] [expr {$lvl * $v}] [format %.6g [expr {$t + $r}]] [expr {$n * $v}]
         set lvl $n
     }
-    # ngspice wants at least two points
-    if {[llength $pts] == 2} { lappend pts [format %.6g [expr {[llength $seq] * $w}]] [lindex $pts 1] }
+    # ngspice wants at least two points; the last one past the end of the
+    # run (a breakpoint at the stop time stalls ngspice's step control)
+    if {[llength $pts] == 2} { lappend pts [format %.6g [expr {([llength $seq] + 1) * $w}]] [lindex $pts 1] }
     return $pts
 }
 

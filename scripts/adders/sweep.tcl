@@ -1,68 +1,64 @@
-# The supply sweep of the adders' bench (make adders-sweep): tt from 1.8 V
-# and ss from 1.6 V down in 25 mV steps, each adder until it fails (a
-# supply below the first failure is not run for it: the lowest supply is
-# the lowest of the grid from which every higher one passes).
+# The supply sweep of the adders' bench (make adders-sweep), one corner:
+#   1. the static levels at every 25 mV from the corner's top (tt 1.8 V,
+#      ss 1.6 V) down to 25 mV, every state of the sequence, every adder
+#      (scripts/adders/dcsweep.tcl, one DC sweep a state: seconds);
+#   2. the transient bench (scripts/adders/bench.tcl) at the top with the
+#      full sequence (the worst-vector search), then with the issue's
+#      vectors at 0.6 and 0.3 V and every 25 mV from 0.225 V down to 25 mV
+#      under the lowest supply with right DC levels of any adder
+#      (a transient costs minutes: it runs where the lowest supply is, the
+#      DC levels cover every step of the grid).
+# An adder's lowest supply (scripts/adders/report.tcl) is the lowest grid
+# point L at which the transient ran and passed, with the transient passing
+# at every supply it ran above L and the DC levels right at every 25 mV
+# step from the top down to L.
 #
 # Usage: tclsh scripts/adders/sweep.tcl BUILD CORNER ?--out DIR? ?--chunk N? ?--adders A,...?
-#   Runs scripts/adders/bench.tcl on N supplies at a time (one ngspice
-#   session each, default 4), the full vector sequence at the first supply
-#   (the worst-vector search), the issue's vectors below; OUT defaults to
-#   BUILD/adders/sweep.  Prints each step's time.  Exit 1 if a bench fails
-#   or an adder fails at the first supply.
+#   OUT defaults to BUILD/adders/sweep; N supplies a session (default 3);
+#   --adders: the transient's adders (default rca,cla,kit; the DC part
+#   runs every adder of BUILD/adders/net).  Prints each step's time.
+#   Exit 1 if a bench fails or an adder fails at the top.
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
-proc usage {} { puts stderr "usage: tclsh scripts/adders/sweep.tcl BUILD CORNER ?--out DIR? ?--chunk N? ?--adders A,...?"; exit 2 }
+proc usage { } { puts stderr "usage: tclsh scripts/adders/sweep.tcl BUILD CORNER ?--out DIR? ?--chunk N? ?--adders A,...?"; exit 2 }
 if {[llength $argv] < 2} usage
 set argv [lassign $argv build corner]
 if {![dict exists $adders::corners $corner]} usage
-set out [file join [file normalize $build] adders sweep]; set chunk 4
-set alive {}
-foreach n $adders::names { if {[file exists [file join $build adders net adder_$n.spice]]} { lappend alive $n } }
+set build [file normalize $build]
+set out [file join $build adders sweep]; set chunk 3; set tran_adders {rca cla kit}
 foreach {k v} $argv {
     switch -- $k {
         --out { set out [file normalize $v] }
         --chunk { if {![string is integer -strict $v] || $v < 1} usage; set chunk $v }
-        --adders { set alive [split $v ,] }
+        --adders { set tran_adders [split $v ,] }
         default usage
     }
 }
+set tran_adders [lmap n $tran_adders {expr {[file exists [file join $build adders net adder_$n.spice]] ? $n : [continue]}}]
 set top [expr {round([dict get $adders::corners $corner vnom] * 1000)}]
 set here [file dirname [file normalize [info script]]]
-proc bench {args} {
-    global here build out corner
-    set t0 [clock milliseconds]
-    set rc [catch {exec tclsh [file join $here bench.tcl] $build $corner {*}$args --out $out 2>@1} text]
-    puts $text
-    if {$rc} { puts "FAIL sweep: bench $corner $args"; exit 1 }
-    puts [format "step: sweep %s %s: %.1f s" $corner [join $args] [expr {([clock milliseconds] - $t0) / 1000.0}]]
-}
-proc verdicts {mvs} {
-    global out corner alive
-    set failed {}
-    foreach mv $mvs {
-        set r [ils_read [file join $out ${corner}_$mv.result]]
-        foreach n $alive {
-            if {$n ni $failed && ![dict get $r adder $n pass]} { lappend failed $n; puts "sweep $corner: $n fails at $mv mV: [join [dict get $r adder $n fails] {; }]" }
-        }
-    }
-    return $failed
-}
 file mkdir $out
+proc step {what args} {
+    global here
+    set t0 [clock milliseconds]
+    set rc [catch {exec tclsh {*}$args 2>@1} text]
+    puts $text
+    if {$rc} { puts "FAIL sweep: $what"; exit 1 }
+    puts [format "step: %s: %.1f s" $what [expr {([clock milliseconds] - $t0) / 1000.0}]]
+}
 set t0 [clock seconds]
-bench $top --adders [join $alive ,] --vectors full
-set failed [verdicts $top]
-if {[llength $failed]} { puts "FAIL sweep: [join $failed] fail at $top mV"; exit 1 }
-set mv [expr {$top - 25}]
-while {[llength $alive] && $mv >= 25} {
-    set mvs {}
-    for {set i 0} {$i < $chunk && $mv >= 25} {incr i} { lappend mvs $mv; incr mv -25 }
-    bench {*}$mvs --adders [join $alive ,] --vectors short
-    # an adder that fails at a supply of this chunk leaves the sweep (its
-    # results at lower supplies of the chunk are kept but not counted)
-    set failed {}
-    foreach m $mvs {
-        foreach n [verdicts $m] { if {$n ni $failed} { lappend failed $n } }
-        set alive [lmap n $alive {expr {$n in $failed ? [continue] : $n}}]
-    }
+step "DC levels $corner" [file join $here dcsweep.tcl] $build $corner --out $out
+set dc [ils_read [file join $out dc_$corner.result]]
+set lows [lmap n $tran_adders {dict get $dc lowest $n}]
+if {"" in $lows} { puts "FAIL sweep: an adder has no supply with right DC levels"; exit 1 }
+set dclow [tcl::mathfunc::min {*}$lows]
+
+step "transient $corner $top mV, full sequence" [file join $here bench.tcl] $build $corner $top --adders [join $tran_adders ,] --vectors full --out $out
+set mvs {}
+foreach mv {600 300} { if {$mv < $top} { lappend mvs $mv } }
+for {set mv 225} {$mv >= max(25, $dclow - 25)} {incr mv -25} { lappend mvs $mv }
+while {[llength $mvs]} {
+    set part [lrange $mvs 0 $chunk-1]; set mvs [lrange $mvs $chunk end]
+    step "transient $corner [join $part ,] mV" [file join $here bench.tcl] $build $corner {*}$part --adders [join $tran_adders ,] --vectors short --out $out
 }
 puts "SWEEP $corner: done in [expr {[clock seconds] - $t0}] s"

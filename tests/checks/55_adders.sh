@@ -7,8 +7,10 @@
 #     vectors (11111111 + 00000001, the longest carry, and the others, each
 #     from its own previous state), its delays, energy and leakage;
 #   - tt at each adder's stated lowest supply (the committed sweep,
-#     reports/adders_sweep.tsv, make adders-sweep): it passes there; where
-#     a session is free, the step below too, which must fail.
+#     reports/adders_sweep.tsv, make adders-sweep): the transient passes
+#     there and the static levels are right at every 25 mV step above it
+#     (one DC sweep a state); the step below must fail: by its static
+#     levels when they are wrong there, else by a transient run there.
 # Each check prints its ngspice time; the total is printed last.
 ADDERS_DESIGN=ils_adders
 adders_t0=$(date +%s)
@@ -25,49 +27,44 @@ run adders_extract adders_extract
 # the stated lowest supplies (tt)
 adders_low_rca=$(tclsh scripts/adders/report.tcl stated reports/adders_sweep.tsv tt rca)
 adders_low_cla=$(tclsh scripts/adders/report.tcl stated reports/adders_sweep.tsv tt cla)
-# sessions "CORNER MV... ADDERS", two at once; the step below an adder's
-# lowest supply joins when the two lowest supplies are the same (one
-# session less than the sessions' slots)
 rm -f "$ADDERS_SIM"/*.result
-adders_sessions=("tt 1800 rca,cla,kit" "ss 1600 rca,cla,kit")
-if [ "$adders_low_rca" = "$adders_low_cla" ]; then
-  adders_sessions+=("tt $adders_low_rca rca,cla" "tt $((adders_low_rca - 25)) rca,cla")
-else
-  adders_sessions+=("tt $adders_low_rca rca,cla" "tt $adders_low_cla rca,cla")
-fi
-adders_bench() {
-  local corner=$1 mv=$2 list=$3
-  tclsh scripts/adders/bench.tcl "$BUILD" "$corner" "$mv" --adders "$list" --vectors short >"$OUT/adders_${corner}_$mv.run" 2>&1
-  echo $? >"$OUT/adders_${corner}_$mv.rc"
+# sessions, two at once: "tclsh SCRIPT ARGS" with a name each
+adders_job() {
+  local name=$1; shift
+  tclsh "$@" >"$OUT/adders_$name.run" 2>&1; echo $? >"$OUT/adders_$name.rc"
 }
 adders_sim_t0=$(date +%s)
-for s in "${adders_sessions[@]}"; do
-  if [ "$(jobs -rp | wc -l)" -ge 2 ]; then wait -n; fi
-  adders_bench $s &
-done
-wait
-echo "adders simulation, ${#adders_sessions[@]} sessions two at a time: $(( $(date +%s) - adders_sim_t0 )) s"
-# adders_result CORNER MV pass|fail ADDER...: the session's own output,
-# then the verdict
-adders_result() {
-  local corner=$1 mv=$2; shift 2
-  cat "$OUT/adders_${corner}_$mv.run"
-  [ "$(cat "$OUT/adders_${corner}_$mv.rc")" = 0 ] || { echo "FAIL: bench $corner $mv mV"; return 1; }
-  tclsh scripts/adders/check.tcl "$ADDERS_SIM" "$corner" "$mv" "$@"
-}
-run adders_tt_1800 adders_result tt 1800 pass rca cla kit
-run adders_ss_1600 adders_result ss 1600 pass rca cla kit
+adders_job dc_tt scripts/adders/dcsweep.tcl "$BUILD" tt --adders rca,cla &
+adders_job tt_1800 scripts/adders/bench.tcl "$BUILD" tt 1800 --adders rca,cla,kit --vectors short &
+wait -n
+adders_job ss_1600 scripts/adders/bench.tcl "$BUILD" ss 1600 --adders rca,cla,kit --vectors short &
+wait -n
 if [ "$adders_low_rca" = "$adders_low_cla" ]; then
-  run "adders_tt_lowest_${adders_low_rca}" adders_result tt "$adders_low_rca" pass rca cla
-  run "adders_tt_below_$((adders_low_rca - 25))" adders_result tt "$((adders_low_rca - 25))" fail rca cla
+  adders_job "tt_$adders_low_rca" scripts/adders/bench.tcl "$BUILD" tt "$adders_low_rca" --adders rca,cla --vectors short &
 else
-  run "adders_tt_lowest_rca_$adders_low_rca" adders_result tt "$adders_low_rca" pass rca
-  run "adders_tt_lowest_cla_$adders_low_cla" adders_result tt "$adders_low_cla" pass cla
-  # one adder's lowest supply 25 mV under the other's is the other's step below
-  if [ "$adders_low_cla" = "$((adders_low_rca - 25))" ]; then
-    run "adders_tt_below_rca_$adders_low_cla" tclsh scripts/adders/check.tcl "$ADDERS_SIM" tt "$adders_low_cla" fail rca
-  elif [ "$adders_low_rca" = "$((adders_low_cla - 25))" ]; then
-    run "adders_tt_below_cla_$adders_low_rca" tclsh scripts/adders/check.tcl "$ADDERS_SIM" tt "$adders_low_rca" fail cla
-  fi
+  adders_job "tt_$adders_low_rca" scripts/adders/bench.tcl "$BUILD" tt "$adders_low_rca" --adders rca --vectors short &
+  wait -n
+  adders_job "tt_$adders_low_cla" scripts/adders/bench.tcl "$BUILD" tt "$adders_low_cla" --adders cla --vectors short &
 fi
+wait
+echo "adders simulation, two sessions at a time: $(( $(date +%s) - adders_sim_t0 )) s"
+# adders_result NAME CHECK-ARGS...: the session's own output, then the verdict
+adders_result() {
+  local name=$1; shift
+  cat "$OUT/adders_$name.run"
+  [ "$(cat "$OUT/adders_$name.rc")" = 0 ] || { echo "FAIL: session $name"; return 1; }
+  tclsh scripts/adders/check.tcl "$@"
+}
+run adders_tt_1800 adders_result tt_1800 "$ADDERS_SIM" tt 1800 pass rca cla kit
+run adders_ss_1600 adders_result ss_1600 "$ADDERS_SIM" ss 1600 pass rca cla kit
+for a in rca cla; do
+  low=$(eval echo "\$adders_low_$a")
+  run "adders_tt_lowest_${a}_$low" adders_result "tt_$low" "$ADDERS_SIM" tt "$low" pass $a
+  run "adders_tt_dc_${a}_$low" adders_result dc_tt --dc "$ADDERS_SIM" tt "$low" $a
+  # the step below: wrong static levels there, or a transient run there
+  if ! grep -q "^$a tt: .* at $((low - 25)) mV wrong" "$OUT/adders_tt_dc_${a}_$low.log"; then
+    adders_job "tt_$((low - 25))_$a" scripts/adders/bench.tcl "$BUILD" tt "$((low - 25))" --adders $a --vectors short
+    run "adders_tt_below_${a}_$((low - 25))" adders_result "tt_$((low - 25))_$a" "$ADDERS_SIM" tt "$((low - 25))" fail $a
+  fi
+done
 echo "adders (issue 19): $(( $(date +%s) - adders_t0 )) s"

@@ -1,0 +1,210 @@
+# reports/adders.md and reports/adders_waves.png (sourced by
+# scripts/adders/report.tcl md BUILD REPORTS ?--ci-seconds S?).
+lassign $argv build reports
+set ciseconds ""
+foreach {k v} [lrange $argv 2 end] { if {$k eq "--ci-seconds"} { set ciseconds $v } }
+set build [file normalize $build]
+set sweep [file join $build adders sweep]
+set tsv [file join $reports adders_sweep.tsv]
+if {![file exists $tsv]} { fail "no $tsv (make adders-sweep)" }
+set rows [read_tsv $tsv]
+set all [results $sweep]
+foreach c {tt ss} { if {![dict exists $all $c]} { fail "no $c results in $sweep (make adders-sweep)" } }
+set top [dict create tt 1800 ss 1600]
+foreach c {tt ss} { if {![dict exists $all $c [dict get $top $c]]} { fail "no $c [dict get $top $c] mV result in $sweep" } }
+set names {}
+foreach n $adders::names { if {[dict exists $all tt 1800 adder $n]} { lappend names $n } }
+set label [dict create rca "ripple-carry (ours)" cla "carry-lookahead (ours)" kit "kit RCA (kit SPICE)" kitx "kit RCA (kit layout extracted)"]
+set composed [dict get $all tt 1800 composed]
+
+set md {}
+lappend md "# The 8-bit adders at transistor level (issue 19)" ""
+lappend md "Written by `make adders-sweep` (`scripts/adders/report.tcl md`) from the sweep's results\
+(`BUILD/adders/sweep`, every row in [file tail $tsv]); never edited by hand. `make test`\
+(`tests/checks/55_adders.sh`) runs the issue's vectors at tt 1.8 V, ss 1.6 V and the lowest\
+supplies stated here, and the list of figures not yet met (`reports/unmet.md`) takes the goals from it."
+if {$composed} { lappend md "" "**The ripple-carry adder here is the stand-in composed from eight extracted fa_1, not the routed block.**" }
+lappend md ""
+
+# --- what is simulated ------------------------------------------------------
+lappend md "## What is simulated" ""
+lappend md "| adder | what |" "|---|---|"
+foreach n $names { lappend md "| [dict get $label $n] | [dict get $adders::what $n] |" }
+set blk [file join $build adders block]
+set split ""
+if {[file exists [file join $build adders block split.txt]]} { set split [string trim [ils_read [file join $build adders block split.txt]]] }
+lappend md "" "- Our adders come from the routed block `flow/ils_adders` (its about.md gives the\
+design): the merged `6_final.gds` extracted by Magic (`scripts/adders/extract.tcl`: devices and\
+parasitic C, hierarchical, no R), then split into the two adders by connectivity\
+(`scripts/adders/split.tcl`): each adder is what its own ports reach once the power nets are\
+left out; every VPWR/VPB pin of its instances goes to its own supply, VGND/VNB to ground. A\
+wiring capacitance between the two adders (they are placed side by side and interleave) stays in\
+each with its far end at ground."
+if {$split ne ""} { foreach l [split $split \n] { lappend md "  `$l`" } }
+lappend md "- Each adder has its own supply source (its energy and leakage are that source's); every\
+output (S0..S7, COUT) is loaded by one kit inv_1 (kit SPICE) on a supply of its own, not counted.\
+Inputs are ideal ramps (0.5 % of the window), the same for every adder; carry-in 0."
+lappend md "- ngspice 45, `combined/sky130.lib.spice`, method gear (the trapezoidal method rings in\
+the supply current), gmin 1e-15, abstol 1e-15, the time step capped at [format %.2g [expr {$adders::step_frac * 100}]] % of the window."
+lappend md "- **Settling time (the window)** scales with the supply as a gate's C V / I: T(V) =\
+[ft $adders::t_nom] x (V / 1.8 V) x I(1.8 V) / I(V), I the on-current of the slower of an nfet and\
+an hvt pfet 2-stack (W 0.42, L 0.15, gates at the rail) at the corner. Each state is held one window."
+set wl {}
+foreach mv {1800 1200 800 600 400 300 200 175} {
+    foreach c {tt} { if {[dict exists $all $c $mv]} { lappend wl "[format %.3f [expr {$mv / 1000.0}]] V: [ft [dict get $all $c $mv window]]" } }
+}
+lappend md "  At tt: [join $wl {, }]."
+lappend md "- **Correct**: at the end of every window each sum bit and the carry out is within 10 % of\
+the rail A + B wants. A supply passes for an adder when every state of the sequence does; the\
+lowest supply is the lowest of the 25 mV grid from which every higher supply passes (the sweep\
+stops for an adder at its first failure)."
+lappend md "- **Delay**: from the inputs' 50 % point to the output's last 50 % crossing in the window;\
+**settle**: to the last time any output is outside 10 % of the rail it ends at (the worst vector\
+is the one with the largest settle)."
+lappend md "- **Energy per addition**: VDD times the charge the adder's supply gives over the window of\
+that addition (its inputs changing, the outputs settling, the rest of the window's hold), leakage\
+over the window included. Below about 0.3 V the window's leakage is most of it, so the tables also\
+give it less the standby leakage of the new state times the window (the switching energy alone)."
+lappend md "- **Standby leakage**: the adder's supply current in a DC operating point (`.op`) of each of\
+the sequence's [llength [dict get $all tt 1800 states]] input states, mean over the states (a\
+leakage op whose Newton iteration fails falls back to gmin stepping; its output levels are\
+checked against the state)."
+lappend md "" "The vector sequence (each state from the one before; make test runs states 0 to $adders::short_end, the sweep runs them below the nominal supply, and all at the nominal one):" ""
+lappend md "| state | A + B | role |" "|---|---|---|"
+set k 0
+foreach s $adders::sequence { lassign $s a b role lab; lappend md "| $k | $lab | $role |"; incr k }
+lappend md ""
+
+# --- nominal -----------------------------------------------------------------
+lappend md "## At tt 25 C 1.8 V and ss 100 C 1.6 V" ""
+lappend md "| corner | adder | correct | S7, longest carry | COUT, longest carry | worst vector (settle) | energy, longest carry | energy, mean of the issue's 4 | standby leakage (min..max over states) |"
+lappend md "|---|---|---|---|---|---|---|---|---|"
+foreach c {tt ss} {
+    set res [dict get $all $c [dict get $top $c]]
+    set k [longest $res]
+    foreach n $names {
+        if {![dict exists $res adder $n]} continue
+        set a [dict get $res adder $n]; set x [dict get $a vectors $k]
+        lassign [worst $res $n] wk ws
+        set lk [dict values [dict get $a leak]]
+        lappend md "| $c [format %.1f [expr {[dict get $top $c] / 1000.0}]] V | [dict get $label $n] | [expr {[dict get $a pass] ? "yes" : "**no**: [join [dict get $a fails] {; }]"}] |\
+[ft [dict get $x delay s7]] | [ft [dict get $x delay cout]] | [lindex [dict get $res sequence] $wk 3] ([ft $ws]) | [fe [dict get $x energy]] |\
+[fe [named_mean_energy $res $n]] | [fa [dict get $a leak_mean]] ([fa [tcl::mathfunc::min {*}$lk]]..[fa [tcl::mathfunc::max {*}$lk]]) |"
+    }
+}
+lappend md ""
+
+# --- lowest supply ---------------------------------------------------------
+lappend md "## The lowest supply" ""
+lappend md "| corner | adder | lowest passing supply | below it | window there | S7 there | energy there (less leakage) | standby leakage there |"
+lappend md "|---|---|---|---|---|---|---|---|"
+set lows [dict create]
+foreach c {tt ss} {
+    foreach n $names {
+        lassign [lowest_of $rows $c $n] low below
+        dict set lows $c $n $low
+        if {$low eq ""} { lappend md "| $c | [dict get $label $n] | none | | | | | |"; continue }
+        set res [dict get $all $c $low]
+        set k [longest $res]
+        set why "-"
+        if {$below ne "" && [dict exists $all $c $below adder $n]} {
+            set why "[format %.3f [expr {$below / 1000.0}]] V fails: [join [lrange [dict get $all $c $below adder $n fails] 0 1] {; }]"
+        } elseif {$below eq ""} { set why "not reached: the sweep ends at [lindex [lsort -integer [dict keys [dict get $all $c]]] 0] mV" }
+        lappend md "| $c | [dict get $label $n] | **[format %.3f [expr {$low / 1000.0}]] V** | $why | [ft [dict get $res window]] |\
+[ft [dict get $res adder $n vectors $k delay s7]] | [fe [dict get $res adder $n vectors $k energy]] ([fe [e_less_leak $res $n $k]]) | [fa [dict get $res adder $n leak_mean]] |"
+    }
+}
+lappend md ""
+
+# --- against the kit RCA, the issue's figures --------------------------------
+proc fig {c mv n what} {
+    global all
+    if {![dict exists $all $c $mv adder $n]} { return "-" }
+    set res [dict get $all $c $mv]; set k [longest $res]
+    switch $what {
+        s7 { ft [dict get $res adder $n vectors $k delay s7] }
+        e { fe [dict get $res adder $n vectors $k energy] }
+        leak { fa [dict get $res adder $n leak_mean] }
+    }
+}
+lappend md "## Beside the kit RCA and the issue's figures" ""
+lappend md "The issue gives what a new user measured on the kit RCA (eight kit fa_1 from the kit SPICE,\
+each output loaded by an inv_1). Measured here:" ""
+set hdr "| figure | the issue (kit RCA) |"; set sep "|---|---|"
+foreach n $names { append hdr " [dict get $label $n] |"; append sep "---|" }
+lappend md $hdr $sep
+proc lowtext {c n} { global lows; set l [dict get $lows $c $n]; expr {$l eq "" ? "-" : [format "%.3f V" [expr {$l / 1000.0}]]} }
+foreach {f issue c mv what} {
+    "S7 at 1.8 V, tt" "1.04 ns" tt 1800 s7
+    "S7 at 0.6 V, tt" "2.02 us" tt 600 s7
+    "energy per addition at 1.8 V, tt" "230 fJ" tt 1800 e
+    "standby leakage, tt 1.8 V" "44 pA" tt 1800 leak
+} {
+    set line "| $f | $issue |"
+    foreach n $names { append line " [fig $c $mv $n $what] |" }
+    lappend md $line
+}
+set line "| correct down to, tt | 0.175 V |"; foreach n $names { append line " [lowtext tt $n] |" }; lappend md $line
+set line "| correct down to, ss 100 C | 0.16 V |"; foreach n $names { append line " [lowtext ss $n] |" }; lappend md $line
+lappend md ""
+set notes [file join [file dirname [file normalize [info script]]] report_notes.md]
+if {[file exists $notes]} { lappend md [string trim [ils_read $notes]] "" }
+
+# --- over the supply ---------------------------------------------------------
+lappend md "## Longest-carry S7 delay over the supply (tt)" ""
+set hdr "| supply | window |"; set sep "|---|---|"
+foreach n $names { append hdr " [dict get $label $n] |"; append sep "---|" }
+append hdr " lookahead / ripple |"; append sep "---|"
+lappend md $hdr $sep
+set mvs [lsort -integer -decreasing [dict keys [dict get $all tt]]]
+foreach mv $mvs {
+    if {$mv % 100 && [lsearch [dict values [dict get $lows tt]] $mv] < 0 && $mv > 400} continue
+    set res [dict get $all tt $mv]; set k [longest $res]
+    set line "| [format %.3f [expr {$mv / 1000.0}]] V | [ft [dict get $res window]] |"
+    foreach n $names {
+        if {![dict exists $res adder $n]} { append line " - |"; continue }
+        set a [dict get $res adder $n]
+        append line " [expr {[dict get $a pass] ? [ft [dict get $a vectors $k delay s7]] : "fails"}] |"
+    }
+    if {[dict exists $res adder rca] && [dict exists $res adder cla] && [dict get $res adder rca pass] && [dict get $res adder cla pass]} {
+        append line [format " %.2f |" [expr {[dict get $res adder cla vectors $k delay s7] / [dict get $res adder rca vectors $k delay s7]}]]
+    } else { append line " - |" }
+    lappend md $line
+}
+lappend md "" "Every supply of the sweep, both corners, with energy and leakage: [file tail $tsv]." ""
+
+# --- the paper -------------------------------------------------------------
+lappend md "## The paper's figures (reported only)" ""
+lappend md "The paper (section 6, Fig. 10) simulates the longest carry, 11111111 + 00000001, in its 0.35 um\
+process at a monitor current of 10 nA (about 0.6 V): S7 after 5.1 us for its ripple-carry adder and\
+3.4 us for its lookahead adder, with 9 and 5 threshold gates from X0, Y0 to S7 (ours: 10 and 4,\
+flow/ils_adders/about.md). Beside them, ours at tt 0.6 V:\
+ripple-carry [fig tt 600 rca s7], lookahead [fig tt 600 cla s7]. Different process, device sizes and\
+supply definition: no figure here is judged against the paper's." ""
+
+# --- plot ------------------------------------------------------------------
+set low [dict get $lows tt rca]
+if {[dict get $lows tt cla] ne "" && ($low eq "" || [dict get $lows tt cla] > $low)} { set low [dict get $lows tt cla] }
+set outdir [file join $build adders report]
+file mkdir $outdir
+set panels [list [wave_panel $sweep tt 1800 "tt 1.8 V: 11111111 + 00000001" {rca cla}]]
+if {$low ne "" && [file exists [file join $sweep tt_$low.data]]} {
+    lappend panels [wave_panel $sweep tt $low "tt [format %.3f [expr {$low / 1000.0}]] V (the lowest supply of both): 11111111 + 00000001" {rca cla}]
+}
+svg_waves [file join $outdir adders_waves.svg] $panels
+set png [file join $reports adders_waves.png]
+if {[catch {exec convert -density 96 [file join $outdir adders_waves.svg] $png} err]} { fail "convert: $err" }
+lappend md "## Waveforms" ""
+lappend md "S0..S7 and COUT of both adders on the longest carry, at tt 1.8 V and at the lowest supply at\
+which both pass, as the paper's Fig. 10 (an SVG written by scripts/adders/report.tcl, PNG by\
+ImageMagick; the waveforms stay in BUILD/adders/sweep):" "" "![longest-carry waveforms](adders_waves.png)" ""
+
+# --- times -----------------------------------------------------------------
+lappend md "## Time" ""
+set secs 0.0; set n 0
+dict for {c l} $all { dict for {mv res} $l { set secs [expr {$secs + [dict get $res seconds]}]; incr n } }
+lappend md [format "The sweep: %d supplies at two corners, ngspice analysis %.0f s in all (two sessions at once)." $n $secs]
+set ci [file join [file dirname [file normalize [info script]]] report_ci.md]
+if {[file exists $ci]} { lappend md "" [string trim [ils_read $ci]] }
+set f [open [file join $reports adders.md] w]; puts $f [join $md \n]; close $f
+puts "adders report: [file join $reports adders.md], $png"
