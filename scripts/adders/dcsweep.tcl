@@ -3,10 +3,12 @@
 # supply swept from the corner's top down to 25 mV in 25 mV steps, in one
 # ngspice session (as scripts/sim/vmin.tcl does for the cells).
 #
-# Usage: tclsh scripts/adders/dcsweep.tcl BUILD CORNER ?--net DIR? ?--out DIR? ?--adders A,...? ?--top MV?
+# Usage: tclsh scripts/adders/dcsweep.tcl BUILD CORNER ?--net DIR? ?--out DIR? ?--adders A,...? ?--top MV? ?--vectors short|full?
 #   Writes OUT/dc_CORNER.result (a Tcl dict: top, adder NAME {MV {pass 0|1
 #   wrong {...}}}, lowest NAME MV) and prints one line per adder; OUT
-#   defaults to BUILD/adders/sim, --top to the corner's nominal supply.
+#   defaults to BUILD/adders/sim, --top to the corner's nominal supply;
+#   --vectors short: the states of the sequence's short part (make test),
+#   full (default): every state.
 #
 # Each adder and its output loads (one kit inv_1 an output) sit on one
 # swept supply node; each input is a VCVS from that node whose gain (0 or
@@ -17,12 +19,12 @@
 # rest at chosen supplies.  Fails (exit 1) on ngspice errors or missing data.
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
-proc usage {} { puts stderr "usage: tclsh scripts/adders/dcsweep.tcl BUILD CORNER ?--net DIR? ?--out DIR? ?--adders A,...? ?--top MV?"; exit 2 }
+proc usage {} { puts stderr "usage: tclsh scripts/adders/dcsweep.tcl BUILD CORNER ?--net DIR? ?--out DIR? ?--adders A,...? ?--top MV? ?--vectors short|full?"; exit 2 }
 if {[llength $argv] < 2} usage
 set argv [lassign $argv build corner]
 if {![dict exists $adders::corners $corner]} usage
 set build [file normalize $build]
-set net [file join $build adders net]; set out [file join $build adders sim]; set only {}
+set net [file join $build adders net]; set out [file join $build adders sim]; set only {}; set vectors full
 set top [expr {round([dict get $adders::corners $corner vnom] * 1000)}]
 foreach {k v} $argv {
     switch -- $k {
@@ -30,6 +32,7 @@ foreach {k v} $argv {
         --out { set out [file normalize $v] }
         --adders { set only [split $v ,] }
         --top { if {![string is integer -strict $v] || $v % 25 || $v < 50 || $v > 1800} usage; set top $v }
+        --vectors { if {$v ni {short full}} usage; set vectors $v }
         default usage
     }
 }
@@ -43,7 +46,8 @@ foreach n $adders::names {
 if {![llength $names]} { puts "FAIL dcsweep: no adder in $net"; exit 1 }
 set composed [file exists [file join $net composed]]
 set states {}
-foreach s $adders::sequence { set st [lrange $s 0 1]; if {$st ni $states} { lappend states $st } }
+set seq [expr {$vectors eq "short" ? [lrange $adders::sequence 0 $adders::short_end] : $adders::sequence}]
+foreach s $seq { set st [lrange $s 0 1]; if {$st ni $states} { lappend states $st } }
 
 set pdk [ils_pdk]
 set d [list "* adders DC levels over the supply, $corner $temp C (scripts/adders/dcsweep.tcl)" \
@@ -99,7 +103,7 @@ if {[llength $fails]} { foreach m [lrange $fails 0 5] { puts "FAIL dcsweep: $m" 
 
 set grid {}
 for {set mv $top} {$mv >= 25} {incr mv -25} { lappend grid $mv }
-set res [dict create corner $corner temp $temp top $top composed $composed states $states seconds $secs]
+set res [dict create corner $corner temp $temp top $top composed $composed states $states seconds $secs vectors $vectors]
 set pass [dict create]
 set k 0
 foreach st $states {

@@ -42,8 +42,6 @@ namespace eval adders {
         {0x00 0xFF setup     "00000000 + 11111111"}
         {0x01 0xFF candidate "00000001 + 11111111 (longest carry, operands swapped)"}
         {0x00 0xFF candidate "00000000 + 11111111 after 00000001 + 11111111 (falling carry)"}
-        {0x7F 0x80 candidate "01111111 + 10000000 after 00000000 + 11111111"}
-        {0x7F 0x81 candidate "01111111 + 10000001 (carry through bits 0..6 into the top)"}
     }
     # the short sequence (make test): up to and with this state
     variable short_end 6

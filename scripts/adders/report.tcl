@@ -47,11 +47,17 @@ proc named_mean_energy {res name} {
     }
     adders::mean $l
 }
+# pass: the transient passes at that supply and the static levels are right
+# at every 25 mV step from the top down to it (dc_CORNER.result); tran_pass
+# and dc_lowest_mv apart
 proc sweep_rows {dir} {
-    set rows [list [join {corner mv adder pass window_s s7_s cout_s settle_longest_s worst_settle_s worst_vector energy_longest_J energy_longest_less_leak_J energy_named_mean_J leak_A vectors composed} \t]]
+    set rows [list [join {corner mv adder pass tran_pass dc_lowest_mv window_s s7_s cout_s settle_longest_s worst_settle_s worst_vector energy_longest_J energy_longest_less_leak_J energy_named_mean_J leak_A vectors composed} \t]]
     set all [results $dir]
     foreach corner {tt ss} {
         if {![dict exists $all $corner]} continue
+        set f [file join $dir dc_$corner.result]
+        if {![file exists $f]} { fail "no $f (the static levels of the sweep)" }
+        set dc [ils_read $f]
         foreach mv [lsort -integer -decreasing [dict keys [dict get $all $corner]]] {
             set res [dict get $all $corner $mv]
             set k [longest $res]
@@ -61,7 +67,10 @@ proc sweep_rows {dir} {
                 set x [dict get $a vectors $k]
                 lassign [worst $res $name] wk ws
                 set s7 [dict get $x delay s7]; set co [dict get $x delay cout]
-                lappend rows [join [list $corner $mv $name [dict get $a pass] [dict get $res window] \
+                if {![dict exists $dc lowest $name]} { fail "no static levels of $name in $f" }
+                set dl [dict get $dc lowest $name]
+                set ok [expr {[dict get $a pass] && $dl ne "" && $dl <= $mv}]
+                lappend rows [join [list $corner $mv $name $ok [dict get $a pass] [expr {$dl eq "" ? "-" : $dl}] [dict get $res window] \
                     [expr {$s7 eq "" ? "-" : [format %.4g $s7]}] [expr {$co eq "" ? "-" : [format %.4g $co]}] \
                     [format %.4g [dict get $x settle]] [format %.4g $ws] [lindex [dict get $res sequence] $wk 3] \
                     [format %.4g [dict get $x energy]] [format %.4g [e_less_leak $res $name $k]] \

@@ -116,6 +116,22 @@ foreach c {tt ss} {
 }
 lappend md ""
 
+lappend md "The lowest supply with right static levels (every state of the sequence, one DC sweep a\
+state, every 25 mV step; the transient's window cannot make up for a wrong static level):" ""
+lappend md "| corner | [join [lmap n $adders::names {dict get $label $n}] { | }] |" "|---|[string repeat ---| [llength $adders::names]]"
+foreach c {tt ss} {
+    set dc [ils_read [file join $sweep dc_$c.result]]
+    set line "| $c |"
+    foreach n $adders::names {
+        if {![dict exists $dc lowest $n]} { append line " - |"; continue }
+        set l [dict get $dc lowest $n]
+        set b [expr {$l eq "" ? "" : $l - 25}]
+        append line " [expr {$l eq "" ? "none" : [format "%.3f V" [expr {$l / 1000.0}]]}][expr {$b ne "" && $b >= 25 ? " ([lindex [dict get $dc adder $n $b wrong] 0] at [format %.3f [expr {$b / 1000.0}]] V)" : ""}] |"
+    }
+    lappend md $line
+}
+lappend md ""
+
 # --- against the kit RCA, the issue's figures --------------------------------
 proc fig {c mv n what} {
     global all

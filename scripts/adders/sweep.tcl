@@ -4,10 +4,10 @@
 #      (scripts/adders/dcsweep.tcl, one DC sweep a state: seconds);
 #   2. the transient bench (scripts/adders/bench.tcl) at the top with the
 #      full sequence (the worst-vector search), then with the issue's
-#      vectors at 0.6 and 0.3 V and every 25 mV from 0.225 V down to 25 mV
-#      under the lowest supply with right DC levels of any adder
-#      (a transient costs minutes: it runs where the lowest supply is, the
-#      DC levels cover every step of the grid).
+#      vectors at 0.6 (tt) and 0.3 V and, for each adder, at its lowest supply
+#      with right DC levels and 25 mV either side (a transient costs
+#      minutes: it runs where the lowest supply is, the DC levels cover
+#      every step of the grid).
 # An adder's lowest supply (scripts/adders/report.tcl) is the lowest grid
 # point L at which the transient ran and passed, with the transient passing
 # at every supply it ran above L and the DC levels right at every 25 mV
@@ -46,17 +46,40 @@ proc step {what args} {
     if {$rc} { puts "FAIL sweep: $what"; exit 1 }
     puts [format "step: %s: %.1f s" $what [expr {([clock milliseconds] - $t0) / 1000.0}]]
 }
+# a supply whose result is there with every adder is not run again (a
+# sweep stopped half-way goes on where it was)
+proc done {mv} {
+    global out corner tran_adders
+    set f [file join $out ${corner}_$mv.result]
+    if {![file exists $f]} { return 0 }
+    set r [ils_read $f]
+    foreach n $tran_adders { if {![dict exists $r adder $n]} { return 0 } }
+    return 1
+}
 set t0 [clock seconds]
-step "DC levels $corner" [file join $here dcsweep.tcl] $build $corner --out $out
+if {![file exists [file join $out dc_$corner.result]]} {
+    step "DC levels $corner" [file join $here dcsweep.tcl] $build $corner --out $out
+}
 set dc [ils_read [file join $out dc_$corner.result]]
-set lows [lmap n $tran_adders {dict get $dc lowest $n}]
-if {"" in $lows} { puts "FAIL sweep: an adder has no supply with right DC levels"; exit 1 }
-set dclow [tcl::mathfunc::min {*}$lows]
-
-step "transient $corner $top mV, full sequence" [file join $here bench.tcl] $build $corner $top --adders [join $tran_adders ,] --vectors full --out $out
 set mvs {}
-foreach mv {600 300} { if {$mv < $top} { lappend mvs $mv } }
-for {set mv 225} {$mv >= max(25, $dclow - 25)} {incr mv -25} { lappend mvs $mv }
+# 0.6 V at tt: the issue's and the paper's other supply
+foreach mv [expr {$corner eq "tt" ? {600 300} : {300}}] { if {$mv < $top} { lappend mvs $mv } }
+foreach n $tran_adders {
+    set low [dict get $dc lowest $n]
+    if {$low eq ""} { puts "FAIL sweep: $n has no supply with right DC levels"; exit 1 }
+    foreach mv [list [expr {$low + 25}] $low [expr {$low - 25}]] {
+        if {$mv >= 25 && $mv < $top && $mv ni $mvs} { lappend mvs $mv }
+    }
+}
+set mvs [lsort -integer -decreasing $mvs]
+if {![done $top]} {
+    # the kit layout extracted joins at the top (its leakage and delay like
+    # for like)
+    set top_adders $tran_adders
+    if {[file exists [file join $build adders net adder_kitx.spice]] && "kitx" ni $top_adders} { lappend top_adders kitx }
+    step "transient $corner $top mV, full sequence" [file join $here bench.tcl] $build $corner $top --adders [join $top_adders ,] --vectors full --out $out
+}
+set mvs [lmap mv $mvs {expr {[done $mv] ? [continue] : $mv}}]
 while {[llength $mvs]} {
     set part [lrange $mvs 0 $chunk-1]; set mvs [lrange $mvs $chunk end]
     step "transient $corner [join $part ,] mV" [file join $here bench.tcl] $build $corner {*}$part --adders [join $tran_adders ,] --vectors short --out $out

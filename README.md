@@ -37,6 +37,7 @@ date, `gds_fixed_dates`; `tests/checks/20_determinism.sh` builds maj3_1
 twice and compares).
 
     make bench    # synthesis time per cell and stage, the scaling series: reports/bench.md
+    make adders-sweep  # issue 19's adders at transistor level over the supply: reports/adders.md
 
 ## Tools (all already on a `chip` machine; nothing is installed)
 | tool | version found | used for |
