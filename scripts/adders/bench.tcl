@@ -233,7 +233,9 @@ foreach mv $supplies {
         }
         set data [file join $out ${corner}_$mv.data]
         file delete -force $data
-        lappend ctl [format "tran %.4g %.4g 0 %.4g" $tmax [expr {$nseq * $w}] $tmax] \
+        # the run goes 2 % of a window past the last one (ngspice's step
+        # control stalls at a stop time that ends a hold); judged up to it
+        lappend ctl [format "tran %.4g %.6g 0 %.4g" $tmax [expr {($nseq + 0.02) * $w}] $tmax] \
             "wrdata $data [join $vecs]" "echo TRAN DONE $mv" "rusage time"
         set deck [file join $out bench_${corner}_$mv.spice]
         set f [open $deck w]; puts $f [join [concat $d [list ".control"] $ctl [list "echo BENCH DONE" ".endc" ".end"]] \n]; close $f
@@ -291,7 +293,7 @@ foreach mv $supplies {
     if {![file exists $data]} { puts "FAIL bench: no $data"; exit 1 }
     lassign [adders::read_data $data] cols rows
     if {[llength $cols] != [llength $vecs] + 1} { puts "FAIL bench: $data has [llength $cols] columns, want [expr {[llength $vecs] + 1}]"; exit 1 }
-    if {[llength $rows] < 2 || abs([lindex $rows end 0] - $nseq * $w) > 1e-6 * $nseq * $w} {
+    if {[llength $rows] < 2 || [lindex $rows end 0] < $nseq * $w} {
         puts "FAIL bench: $data ends at [lindex $rows end 0] s, want [expr {$nseq * $w}]"; exit 1
     }
     set res [dict create corner $corner temp $temp mv $mv window $w ramp $r tmax [dict get $used $mv tmax] retries [dict get $used $mv retries] vectors $vectors \

@@ -8,8 +8,9 @@
 #       lowest of the grid from which every higher supply passes
 #   tclsh scripts/adders/report.tcl md BUILD REPORTS ?--ci-seconds S?
 #       reports/adders.md and reports/adders_waves.png from BUILD/adders/sweep
-#       (and the waveforms there); the plot is an SVG written here and
-#       turned into PNG by ImageMagick's convert (BUILD/adders/report)
+#       (and the waveforms there); the plot is drawn here in ImageMagick's
+#       vector format (BUILD/adders/report/adders_waves.mvg) and turned into
+#       PNG by its convert
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
 proc fail {msg} { puts "FAIL adders report: $msg"; exit 1 }
@@ -122,7 +123,9 @@ proc fe {j} { if {$j eq "" || $j eq "-"} { return "-" }; format "%.3g fJ" [expr 
 proc fa {a} { if {$a eq "" || $a eq "-"} { return "-" }; format "%.3g pA" [expr {$a * 1e12}] }
 
 # --- the plot: S0..S7 of both adders over the longest-carry window --------
-proc svg_waves {file panels} {
+# Written as ImageMagick's own vector format (MVG), which convert turns into
+# PNG (its SVG reader leaves strokes out on this machine).
+proc plot_waves {file panels} {
     # panels: list of dicts title, t0, span (s), unit (scale, label), vdd,
     # rows: list of {label traces}, traces: list of {name points {t v ...}}
     set pw 420; set ml 60; set mr 20; set th 22; set mt 50; set gap 26
@@ -131,48 +134,56 @@ proc svg_waves {file panels} {
     foreach row [dict get [lindex $panels 0] rows] { incr ntr [llength [lindex $row 1]] }
     set H [expr {$mt + $ntr * $th + $nrows * $gap + 50}]
     set W [expr {[llength $panels] * ($pw + $ml + $mr)}]
-    set o [list "<svg xmlns=\"http://www.w3.org/2000/svg\" width=\"$W\" height=\"$H\" font-family=\"sans-serif\" font-size=\"11\">" \
-        "<rect width=\"$W\" height=\"$H\" fill=\"white\"/>"]
+    set o [list "viewbox 0 0 $W $H" "fill white" "rectangle 0,0 $W,$H" "font DejaVu-Sans" "font-size 11"]
+    proc txt {x y s {anchor start} {size 11}} {
+        set g [dict get {start West middle Center end East} $anchor]
+        return [list "push graphic-context" "fill black" "stroke none" "font-size $size" "gravity NorthWest" \
+            "text-anchor $anchor" [format "text %.1f,%.1f '%s'" $x $y [string map {' ""} $s]] "pop graphic-context"]
+    }
     set x0 0
     foreach p $panels {
         set L [expr {$x0 + $ml}]
         lassign [dict get $p unit] us ul
-        lappend o "<text x=\"[expr {$L + $pw / 2}]\" y=\"18\" text-anchor=\"middle\" font-size=\"13\">[dict get $p title]</text>"
-        set y [expr {$mt}]
+        lappend o {*}[txt [expr {$L + $pw / 2}] 18 [dict get $p title] middle 13]
+        set y $mt
         set colors {#1f77b4 #ff7f0e #2ca02c #d62728 #9467bd #8c564b #e377c2 #17becf #333333}
         foreach row [dict get $p rows] {
             lassign $row label traces
-            lappend o "<text x=\"$L\" y=\"[expr {$y - 6}]\" font-weight=\"bold\">$label</text>"
+            lappend o {*}[txt $L [expr {$y - 6}] $label]
             set i 0
             foreach tr $traces {
                 lassign $tr name pts
                 set base [expr {$y + ($i + 1) * $th}]
-                lappend o "<line x1=\"$L\" y1=\"$base\" x2=\"[expr {$L + $pw}]\" y2=\"$base\" stroke=\"#eee\"/>"
-                lappend o "<text x=\"[expr {$L - 6}]\" y=\"[expr {$base - 4}]\" text-anchor=\"end\">$name</text>"
+                lappend o "push graphic-context" "stroke #dddddd" "fill none" "line $L,$base [expr {$L + $pw}],$base" "pop graphic-context"
+                lappend o {*}[txt [expr {$L - 6}] [expr {$base - 4}] $name end]
                 set xy {}
                 foreach {t v} $pts {
                     set px [expr {$L + ($t - [dict get $p t0]) / [dict get $p span] * $pw}]
                     set py [expr {$base - $v / [dict get $p vdd] * ($th - 4)}]
                     lappend xy [format "%.1f,%.1f" $px $py]
                 }
-                lappend o "<polyline fill=\"none\" stroke=\"[lindex $colors [expr {$i % [llength $colors]}]]\" stroke-width=\"1.4\" points=\"[join $xy { }]\"/>"
+                if {[llength $xy] >= 2} {
+                    lappend o "push graphic-context" "fill none" "stroke [lindex $colors [expr {$i % [llength $colors]}]]" "stroke-width 1.4" \
+                        "polyline [join $xy { }]" "pop graphic-context"
+                }
                 incr i
             }
             set y [expr {$y + [llength $traces] * $th + $gap}]
         }
-        # time axis
         set yb [expr {$y - $gap + 6}]
-        lappend o "<line x1=\"$L\" y1=\"$yb\" x2=\"[expr {$L + $pw}]\" y2=\"$yb\" stroke=\"black\"/>"
+        lappend o "push graphic-context" "stroke black" "fill none" "line $L,$yb [expr {$L + $pw}],$yb"
+        for {set k 0} {$k <= 5} {incr k} {
+            set px [expr {$L + $k * $pw / 5.0}]
+            lappend o [format "line %.1f,%d %.1f,%d" $px $yb $px [expr {$yb + 4}]]
+        }
+        lappend o "pop graphic-context"
         for {set k 0} {$k <= 5} {incr k} {
             set t [expr {$k * [dict get $p span] / 5.0}]
-            set px [expr {$L + $k * $pw / 5.0}]
-            lappend o [format "<line x1=\"%.1f\" y1=\"%d\" x2=\"%.1f\" y2=\"%d\" stroke=\"black\"/>" $px $yb $px [expr {$yb + 4}]]
-            lappend o [format "<text x=\"%.1f\" y=\"%d\" text-anchor=\"middle\">%.3g</text>" $px [expr {$yb + 16}] [expr {$t / $us}]]
+            lappend o {*}[txt [expr {$L + $k * $pw / 5.0}] [expr {$yb + 16}] [format %.3g [expr {$t / $us}]] middle]
         }
-        lappend o "<text x=\"[expr {$L + $pw / 2}]\" y=\"[expr {$yb + 32}]\" text-anchor=\"middle\">time after the inputs change ($ul)</text>"
+        lappend o {*}[txt [expr {$L + $pw / 2}] [expr {$yb + 32}] "time after the inputs change ($ul)" middle]
         incr x0 [expr {$pw + $ml + $mr}]
     }
-    lappend o "</svg>"
     set f [open $file w]; puts $f [join $o \n]; close $f
 }
 # the traces of one result's longest-carry window from its waveforms

@@ -207,13 +207,13 @@ set panels [list [wave_panel $sweep tt 1800 "tt 1.8 V: 11111111 + 00000001" {rca
 if {$low ne "" && [file exists [file join $sweep tt_$low.data]]} {
     lappend panels [wave_panel $sweep tt $low "tt [format %.3f [expr {$low / 1000.0}]] V (the lowest supply of both): 11111111 + 00000001" {rca cla}]
 }
-svg_waves [file join $outdir adders_waves.svg] $panels
+plot_waves [file join $outdir adders_waves.mvg] $panels
 set png [file join $reports adders_waves.png]
-if {[catch {exec convert -density 96 [file join $outdir adders_waves.svg] $png} err]} { fail "convert: $err" }
+if {[catch {exec convert mvg:[file join $outdir adders_waves.mvg] $png} err]} { fail "convert: $err" }
 lappend md "## Waveforms" ""
 lappend md "S0..S7 and COUT of both adders on the longest carry, at tt 1.8 V and at the lowest supply at\
-which both pass, as the paper's Fig. 10 (an SVG written by scripts/adders/report.tcl, PNG by\
-ImageMagick; the waveforms stay in BUILD/adders/sweep):" "" "![longest-carry waveforms](adders_waves.png)" ""
+which both pass, as the paper's Fig. 10 (drawn by scripts/adders/report.tcl in ImageMagick's vector\
+format, PNG by its convert; the waveforms stay in BUILD/adders/sweep):" "" "![longest-carry waveforms](adders_waves.png)" ""
 
 # --- times -----------------------------------------------------------------
 lappend md "## Time" ""

@@ -1,0 +1,37 @@
+Why the figures differ (written from the measurements above; `scripts/adders/report_notes.md`):
+
+- **Kit RCA, S7 at 1.8 V**: the kit SPICE chain here gives the issue's figure (1.03 ns against
+  1.04 ns): same netlist, same load; the step cap and the ramps account for the rest. The same
+  chain extracted from the kit's own layout (devices and wiring C inside each fa_1) is about 1.7x
+  slower: the kit netlist has no parasitic capacitance at all. Our adders carry their cells' and
+  the block's wiring C, so the like-for-like reference for our delay and energy is the extracted
+  column, not the kit netlist's.
+- **Kit RCA, energy per addition**: 156 fJ here against the issue's 230 fJ. Here only the adder's
+  own supply is counted, over one window; the nine load inverters are on a supply of their own and
+  the inputs are ideal sources. Counting the load inverters' switching (and the drivers of the
+  inputs' gate charge) as well gives more; the issue does not say what its 230 fJ counts.
+- **Kit RCA, standby leakage**: 35.9 pA, the mean over the bench's 8 input states (25.7 to
+  55.1 pA by state) of the adder's supply alone; the issue's 44 pA is within that range, and the
+  nine load inverters (0.82 pA each, reports/sim.md) would add about 7 pA to a measurement that
+  counts them.
+- **Kit RCA, lowest supply**: its static levels are right down to 0.175 V at tt, as the issue
+  found; at ss 100 C this bench steps by 25 mV, so the issue's 0.16 V falls between our 0.175 V
+  and 0.150 V.
+- **Our ripple-carry adder is about 3x slower than the kit's netlist (1.8x its extracted
+  layout)**: in our fa_1 (cells/ils_hd__fa_1.sch) the carry Cb = MAJI(A, B, CIN) pulls up
+  through two minimum hvt pfets in series (W 0.42), and Cb drives six gates (the COUT inverter
+  and the Mb stage); COUT drives four gates of the cell's own SUM stage besides the next bit's
+  six CIN gates. A falling carry waits on those series pfets, so the falling ripple (11111111 +
+  00000000 after 11111111 + 00000001) is the worst vector for both RCAs, about twice the rising
+  one for ours.
+- **Energy**: our fa_1 has 40 transistors against the kit's 28, the block adds its routing, and
+  a carry through a bit switches Cb, COUT, Mb and SUM.
+- **Leakage**: both our adders leak about 1.8x the kit RCA at tt 1.8 V (mean of the states; by
+  state see adders_sweep.tsv's runs), so the goal of half is missed by far: the cells were sized
+  for the threshold functions (40 devices a bit for the RCA, 30 cells for the lookahead), not for
+  fewer off paths. The kit layout extracted like ours leaks about as its netlist at tt, so the
+  gap is not the extraction's.
+- **Our adders at ss 100 C** keep their static levels only down to 0.275 V, where the kit layout
+  extracted keeps them to 0.225 V and the kit netlist to 0.175 V: at 100 C the junction and off
+  currents of our minimum-width series pfets against their on-current set the level; part of the
+  kit netlist's margin is its missing junction leakage.
