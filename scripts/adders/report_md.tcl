@@ -49,15 +49,28 @@ the supply current), gmin 1e-15, abstol 1e-15, the time step capped at [format %
 lappend md "- **Settling time (the window)** scales with the supply as a gate's C V / I: T(V) =\
 [ft $adders::t_nom] x (V / 1.8 V) x I(1.8 V) / I(V), I the on-current of the slower of an nfet and\
 an hvt pfet 2-stack (W 0.42, L 0.15, gates at the rail) at the corner. Each state is held one window."
-set wl {}
-foreach mv {1800 1200 800 600 400 300 200 175} {
-    foreach c {tt} { if {[dict exists $all $c $mv]} { lappend wl "[format %.3f [expr {$mv / 1000.0}]] V: [ft [dict get $all $c $mv window]]" } }
+foreach c {tt ss} {
+    set f [file join $sweep stack_$c.tsv]
+    if {![file exists $f]} continue
+    set cur [dict create]
+    foreach line [lrange [split [string trim [ils_read $f]] \n] 1 end] {
+        lassign [split $line \t] mv in ip
+        dict set cur $mv [expr {min($in, $ip)}]
+    }
+    set wl {}
+    foreach mv {1800 1600 1200 900 600 400 300 250 200 175 150} {
+        if {[dict exists $cur $mv]} { lappend wl "[format %.3f [expr {$mv / 1000.0}]] V [ft [adders::window $cur $mv]]" }
+    }
+    lappend md "  At $c: [join $wl {, }]."
 }
-lappend md "  At tt: [join $wl {, }]."
 lappend md "- **Correct**: at the end of every window each sum bit and the carry out is within 10 % of\
-the rail A + B wants. A supply passes for an adder when every state of the sequence does; the\
-lowest supply is the lowest of the 25 mV grid from which every higher supply passes (the sweep\
-stops for an adder at its first failure)."
+the rail A + B wants; a transient passes for an adder when every state of the sequence does.\
+**The sweep** (`scripts/adders/sweep.tcl`): the static levels at every 25 mV step from the top\
+down (one DC sweep a state, every state of the sequence, every adder: seconds), and the\
+transient (minutes a supply) at the top with every vector, at 0.6 V (tt) and 0.3 V, and at each\
+adder's lowest supply with right static levels and 25 mV either side. **The lowest supply** of\
+an adder is the lowest supply L at which the transient ran and passed, with every transient above\
+it passing and the static levels right at every 25 mV step from the top down to L."
 lappend md "- **Delay**: from the inputs' 50 % point to the output's last 50 % crossing in the window;\
 **settle**: to the last time any output is outside 10 % of the rail it ends at (the worst vector\
 is the one with the largest settle)."
@@ -101,6 +114,10 @@ lappend md "|---|---|---|---|---|---|---|---|"
 set lows [dict create]
 foreach c {tt ss} {
     foreach n $names {
+        # the kit layout extracted runs the transient at the top only: its
+        # lowest supply is its static levels' (next table)
+        if {$n eq "kitx"} continue
+        if {![llength [lmap r $rows {expr {[dict get $r corner] eq $c && [dict get $r adder] eq $n ? 1 : [continue]}}]]} continue
         lassign [lowest_of $rows $c $n] low below
         dict set lows $c $n $low
         if {$low eq ""} { lappend md "| $c | [dict get $label $n] | none | | | | | |"; continue }
@@ -109,7 +126,7 @@ foreach c {tt ss} {
         set why "-"
         if {$below ne "" && [dict exists $all $c $below adder $n]} {
             set why "[format %.3f [expr {$below / 1000.0}]] V fails: [join [lrange [dict get $all $c $below adder $n fails] 0 1] {; }]"
-        } elseif {$below eq ""} { set why "not reached: the sweep ends at [lindex [lsort -integer [dict keys [dict get $all $c]]] 0] mV" }
+        } elseif {$below eq ""} { set why "no transient run below it" }
         lappend md "| $c | [dict get $label $n] | **[format %.3f [expr {$low / 1000.0}]] V** | $why | [ft [dict get $res window]] |\
 [ft [dict get $res adder $n vectors $k delay s7]] | [fe [dict get $res adder $n vectors $k energy]] ([fe [e_less_leak $res $n $k]]) | [fa [dict get $res adder $n leak_mean]] |"
     }
@@ -149,7 +166,16 @@ each output loaded by an inv_1). Measured here:" ""
 set hdr "| figure | the issue (kit RCA) |"; set sep "|---|---|"
 foreach n $names { append hdr " [dict get $label $n] |"; append sep "---|" }
 lappend md $hdr $sep
-proc lowtext {c n} { global lows; set l [dict get $lows $c $n]; expr {$l eq "" ? "-" : [format "%.3f V" [expr {$l / 1000.0}]]} }
+proc lowtext {c n} {
+    global lows sweep
+    if {$n eq "kitx"} {
+        set dc [ils_read [file join $sweep dc_$c.result]]
+        if {![dict exists $dc lowest $n]} { return "-" }
+        return [format "%.3f V (static levels)" [expr {[dict get $dc lowest $n] / 1000.0}]]
+    }
+    if {![dict exists $lows $c $n]} { return "-" }
+    set l [dict get $lows $c $n]; expr {$l eq "" ? "-" : [format "%.3f V" [expr {$l / 1000.0}]]}
+}
 foreach {f issue c mv what} {
     "S7 at 1.8 V, tt" "1.04 ns" tt 1800 s7
     "S7 at 0.6 V, tt" "2.02 us" tt 600 s7
@@ -187,6 +213,20 @@ foreach mv $mvs {
     } else { append line " - |" }
     lappend md $line
 }
+lappend md "" "Standby leakage over the supply (tt, mean of the states; the goal of half the kit RCA's is judged at 1.8 V):" ""
+set hdr "| supply |"; set sep "|---|"
+foreach n $names { if {$n ne "kitx"} { append hdr " [dict get $label $n] |"; append sep "---|" } }
+append hdr " ripple / kit | lookahead / kit |"; append sep "---|---|"
+lappend md $hdr $sep
+foreach mv $mvs {
+    set res [dict get $all tt $mv]
+    set line "| [format %.3f [expr {$mv / 1000.0}]] V |"
+    foreach n $names { if {$n ne "kitx"} { append line " [expr {[dict exists $res adder $n] ? [fa [dict get $res adder $n leak_mean]] : "-"}] |" } }
+    foreach n {rca cla} {
+        append line [expr {[dict exists $res adder $n] && [dict exists $res adder kit] ? [format " %.2fx |" [expr {[dict get $res adder $n leak_mean] / [dict get $res adder kit leak_mean]}]] : " - |"}]
+    }
+    lappend md $line
+}
 lappend md "" "Every supply of the sweep, both corners, with energy and leakage: [file tail $tsv]." ""
 
 # --- the paper -------------------------------------------------------------
@@ -201,6 +241,7 @@ supply definition: no figure here is judged against the paper's." ""
 # --- plot ------------------------------------------------------------------
 set low [dict get $lows tt rca]
 if {[dict get $lows tt cla] ne "" && ($low eq "" || [dict get $lows tt cla] > $low)} { set low [dict get $lows tt cla] }
+if {$low == 1800} { set low "" }
 set outdir [file join $build adders report]
 file mkdir $outdir
 set panels [list [wave_panel $sweep tt 1800 "tt 1.8 V: 11111111 + 00000001" {rca cla}]]
@@ -213,7 +254,7 @@ if {[catch {exec convert mvg:[file join $outdir adders_waves.mvg] $png} err]} { 
 lappend md "## Waveforms" ""
 lappend md "S0..S7 and COUT of both adders on the longest carry, at tt 1.8 V and at the lowest supply at\
 which both pass, as the paper's Fig. 10 (drawn by scripts/adders/report.tcl in ImageMagick's vector\
-format, PNG by its convert; the waveforms stay in BUILD/adders/sweep):" "" "![longest-carry waveforms](adders_waves.png)" ""
+format, PNG by its convert; the waveforms stay in BUILD/adders/sweep):" "" "!\[longest-carry waveforms\](adders_waves.png)" ""
 
 # --- times -----------------------------------------------------------------
 lappend md "## Time" ""

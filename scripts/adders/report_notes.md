@@ -26,11 +26,13 @@ Why the figures differ (written from the measurements above; `scripts/adders/rep
   one for ours.
 - **Energy**: our fa_1 has 40 transistors against the kit's 28, the block adds its routing, and
   a carry through a bit switches Cb, COUT, Mb and SUM.
-- **Leakage**: both our adders leak about 1.8x the kit RCA at tt 1.8 V (mean of the states; by
-  state see adders_sweep.tsv's runs), so the goal of half is missed by far: the cells were sized
-  for the threshold functions (40 devices a bit for the RCA, 30 cells for the lookahead), not for
-  fewer off paths. The kit layout extracted like ours leaks about as its netlist at tt, so the
-  gap is not the extraction's.
+- **Leakage**: at tt 1.8 V both our adders leak about 1.8x the kit RCA (mean of the states),
+  so the goal of half is missed there; at 0.6 V and below the order turns: the ripple-carry adder
+  leaks 0.38x the kit RCA at 0.6 V and 0.25x at 0.2 V, the lookahead 0.62x and 0.39x (the table
+  above). At 1.8 V the off current of our cells' many minimum hvt pfets grows with the drain
+  voltage (GIDL into VPB, toolchain notes) where the kit's fa_1 has fewer such devices; at the
+  supplies the adders are for, their stacks leak less. The kit layout extracted like ours leaks
+  about as its netlist at tt, so the gap at 1.8 V is not the extraction's.
 - **Our adders at ss 100 C** keep their static levels only down to 0.275 V, where the kit layout
   extracted keeps them to 0.225 V and the kit netlist to 0.175 V: at 100 C the junction and off
   currents of our minimum-width series pfets against their on-current set the level; part of the
