@@ -18,6 +18,32 @@ run() {
   if "$@" >"$OUT/$name.log" 2>&1; then ok "$name: $(tail -1 "$OUT/$name.log")"
   else bad "$name: $(grep -m3 -E 'FAIL|error|[1-9][0-9]* (errors|items)' "$OUT/$name.log" | tr '\n' ' ')"; tail -20 "$OUT/$name.log"; fi
 }
+# run_bg NAME CMD...: as run, started in the background; run_wait waits for
+# every one started and reports them in the order they were started
+BG_RUNS=()
+run_bg() {
+  local name=$1; shift
+  logged "$name" "$@" &
+  BG_RUNS+=("$name")
+}
+run_wait() {
+  wait
+  local name
+  for name in "${BG_RUNS[@]}"; do report_run "$name"; done
+  BG_RUNS=()
+}
+# report_run NAME: a check run apart, from OUT/NAME.log and OUT/NAME.rc (its
+# exit status), reported as run would
+report_run() {
+  local name=$1
+  if [ "$(cat "$OUT/$name.rc" 2>/dev/null)" = 0 ]; then ok "$name: $(tail -1 "$OUT/$name.log")"
+  else bad "$name: $(grep -m3 -E 'FAIL|error|[1-9][0-9]* (errors|items)' "$OUT/$name.log" | tr '\n' ' ')"; tail -20 "$OUT/$name.log"; fi
+}
+# logged NAME CMD...: CMD's output to OUT/NAME.log, its status to OUT/NAME.rc
+logged() {
+  local name=$1; shift
+  "$@" >"$OUT/$name.log" 2>&1; echo $? >"$OUT/$name.rc"
+}
 
 echo "== unit tests (no tools)"
 run unit_order tclsh tests/unit/test_order.tcl
@@ -31,17 +57,27 @@ run unit_met1 tclsh tests/unit/test_met1.tcl
 run unit_widen tclsh tests/unit/test_widen.tcl
 
 echo "== per cell: Magic drc(full) between taps, extraction, netgen LVS"
+# every cell's three tool runs, cells dealt over the cores (each run has its
+# own work folder and writes only its cell's files); reported in order after
+cell_drc_lvs() {
+  local c=$1
+  checks/drc_tapped.sh "$BUILD" "$c" >"$OUT/drc_$c.log" 2>&1; echo $? >"$OUT/drc_$c.rc"
+  { checks/extract.sh "$BUILD" "$c" &&
+    checks/lvs.sh "$BUILD/lvs/$c.ext.spice" "$BUILD/netlist/$c.spice" "$c" "$BUILD/lvs/$c.lvs"; } >"$OUT/lvs_$c.log" 2>&1
+  echo $? >"$OUT/lvs_$c.rc"
+}
+export -f cell_drc_lvs; export BUILD OUT
+printf '%s\n' $CELLS | xargs -P "$(nproc)" -I{} bash -c 'cell_drc_lvs "$1"' _ {}
 total=$(echo $CELLS | wc -w); i=0
 for c in $CELLS; do
   i=$((i+1))
-  if checks/drc_tapped.sh "$BUILD" "$c" >"$OUT/drc_$c.log" 2>&1; then
+  if [ "$(cat "$OUT/drc_$c.rc" 2>/dev/null)" = 0 ]; then
     ok "[$i/$total] $c drc $(grep -m1 '^DRC' "$OUT/drc_$c.log")"; printf '%s\tdrc\t0 errors\n' "$c" >>"$RESULTS"
   else
     bad "[$i/$total] $c drc $(grep -m1 '^DRC' "$OUT/drc_$c.log")"; cat "$OUT/drc_$c.log"
     printf '%s\tdrc\tFAIL\n' "$c" >>"$RESULTS"
   fi
-  if checks/extract.sh "$BUILD" "$c" >"$OUT/lvs_$c.log" 2>&1 &&
-     checks/lvs.sh "$BUILD/lvs/$c.ext.spice" "$BUILD/netlist/$c.spice" "$c" "$BUILD/lvs/$c.lvs" >>"$OUT/lvs_$c.log" 2>&1; then
+  if [ "$(cat "$OUT/lvs_$c.rc" 2>/dev/null)" = 0 ]; then
     ok "[$i/$total] $c lvs $(grep -m1 '^LVS' "$OUT/lvs_$c.log")"; printf '%s\tlvs\tmatch uniquely\n' "$c" >>"$RESULTS"
   else
     bad "[$i/$total] $c lvs $(grep -m1 -E '^LVS|FAIL' "$OUT/lvs_$c.log")"; tail -20 "$OUT/lvs_$c.log"
@@ -58,8 +94,10 @@ KIT_NEIGHBOURS="sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__xnor3_1 sky130_fd_sc_hd_
 # the KLayout deck
 run array_magic_drc env ILS_ARRAY_PARTS=2 checks/array.sh "$BUILD" $CELLS $KIT_NEIGHBOURS
 for part in 0 1; do
-  run "array_klayout_drc_p$part" checks/klayout_drc.sh "$BUILD/gds/ils_hd_array_p$part.gds" ils_hd_array
+  run_bg "array_klayout_drc_p$part" checks/klayout_drc.sh "$BUILD/gds/ils_hd_array_p$part.gds" ils_hd_array \
+    "$BUILD/gds/ils_hd_array_p${part}_klayout.lyrdb"
 done
+run_wait
 run library_gds test -s "$BUILD/gds/ils_hd.gds"
 
 echo "== diffusion breaks: ilsynth against the exhaustive minimum"

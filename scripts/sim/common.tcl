@@ -6,6 +6,10 @@ set ::ils_root [file dirname [file dirname [file dirname [file normalize [info s
 source [file join $::ils_root src function.tcl]
 source [file join $::ils_root scripts sim kitmap.tcl]
 
+# the ngspice options every bench of ours uses: gmin and abstol at leakage
+# scale
+proc ils_spice_options {} { return "gmin=1e-15 abstol=1e-15 noinit" }
+
 proc ils_pdk {} {
     expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}
 }
@@ -17,6 +21,12 @@ proc ils_load_manifest {{manifest ""}} {
 }
 
 proc ils_read {path} { set f [open $path]; set t [read $f]; close $f; return $t }
+proc ils_write {path text} { set f [open $path w]; puts -nonewline $f $text; close $f }
+# PATH relative to the repository when it lies inside it (for reports)
+proc ils_rel {path} {
+    set p [file normalize $path]
+    expr {[string first $::ils_root/ $p] == 0 ? [string range $p [string length $::ils_root/] end] : $p}
+}
 
 # Every input state of a function, in binary order (first input = MSB):
 # a list of dicts pin -> 0/1.
@@ -142,4 +152,25 @@ proc ils_kit_counterpart {cell fn} {
 
 proc ils_kit_spice {} {
     file join [ils_pdk] sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice
+}
+
+# the options the benches share after their positional arguments:
+# ?--manifest F? ?--out DIR? ?--kit-rc DIR? CELL...; returns {manifest out
+# kitrc cells} with OUT and KITRC normalised and OUT made; a wrong option or
+# no cell calls the bench's own usage
+proc ils_bench_args {build argv} {
+    set manifest ""; set out [file join $build sim]; set kitrc [file join $build kit rc]; set cells {}
+    while {[llength $argv]} {
+        set argv [lassign $argv a]
+        switch -- $a {
+            --manifest { set argv [lassign $argv manifest] }
+            --out      { set argv [lassign $argv out] }
+            --kit-rc   { set argv [lassign $argv kitrc] }
+            default    { if {[string match -* $a]} usage; lappend cells $a }
+        }
+    }
+    if {![llength $cells]} usage
+    set out [file normalize $out]
+    file mkdir $out
+    list $manifest $out [file normalize $kitrc] $cells
 }
