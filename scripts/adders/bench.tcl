@@ -3,13 +3,14 @@
 # of supplies, in one ngspice session.
 #
 # Usage: tclsh scripts/adders/bench.tcl BUILD CORNER SUPPLY_MV... ?--net DIR? ?--out DIR?
-#            ?--adders NAME,...? ?--vectors short|full? ?--step-frac F?
+#            ?--adders NAME,...? ?--vectors longest|short|full? ?--step-frac F?
 #   CORNER tt (25 C) or ss (100 C); SUPPLY_MV in mV, multiples of 25, or
 #   "sweep" for 1800 down to 25.  Writes OUT/CORNER_MV.result (a Tcl dict per
 #   supply, read by scripts/adders/report.tcl and scripts/unmet.tcl),
 #   OUT/CORNER_MV.data (the waveforms); --adders picks adders of
 #   BUILD/adders/net (default every one there), --vectors short runs the
-#   sequence up to the issue's vectors and its falling-carry case, full
+#   sequence up to the issue's vectors and its falling-carry case, longest
+#   the longest carry alone (from its previous state), full
 #   (default) adds the worst-vector candidates; --step-frac overrides the
 #   step cap (a fraction of the window: the cap study), OUT/stack_CORNER.tsv (the
 #   windows) and the deck and log; OUT defaults to BUILD/adders/sim.
@@ -43,7 +44,7 @@
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
 proc usage {} {
-    puts stderr "usage: tclsh scripts/adders/bench.tcl BUILD CORNER SUPPLY_MV...|sweep ?--net DIR? ?--out DIR?"
+    puts stderr "usage: tclsh scripts/adders/bench.tcl BUILD CORNER SUPPLY_MV...|sweep ?--net DIR? ?--out DIR? ?--adders A,...? ?--vectors longest|short|full? ?--step-frac F?"
     exit 2
 }
 if {[llength $argv] < 3} usage
@@ -58,7 +59,7 @@ while {[llength $argv]} {
         --net { set argv [lassign $argv net]; set net [file normalize $net] }
         --out { set argv [lassign $argv out]; set out [file normalize $out] }
         --adders { set argv [lassign $argv x]; set only [split $x ,] }
-        --vectors { set argv [lassign $argv vectors]; if {$vectors ni {short full}} usage }
+        --vectors { set argv [lassign $argv vectors]; if {$vectors ni {longest short full}} usage }
         --step-frac { set argv [lassign $argv step_frac]; if {![string is double -strict $step_frac] || $step_frac <= 0 || $step_frac > 0.1} usage }
         sweep { for {set mv 1800} {$mv >= 25} {incr mv -25} { lappend supplies $mv } }
         -*    usage
@@ -75,6 +76,7 @@ file mkdir $out
 set temp [dict get $adders::corners $corner temp]
 set seq $adders::sequence
 if {$vectors eq "short"} { set seq [lrange $seq 0 $adders::short_end] }
+if {$vectors eq "longest"} { set seq [lrange $seq 0 [lsearch -index 2 $seq longest]] }
 set bad [adders::check_sequence $seq]
 if {[llength $bad]} { foreach b $bad { puts "FAIL sequence: $b" }; exit 1 }
 

@@ -3,9 +3,10 @@
 # flow/ils_adders).  The routed block's merged GDS extracted with Magic
 # (devices and C), split into its two adders, each on its own supply, with
 # the kit's RCA beside them (scripts/adders/*, reports/adders.md):
-#   - tt 25 C 1.8 V and ss 100 C 1.6 V: every adder correct on the issue's
-#     vectors (11111111 + 00000001, the longest carry, and the others, each
-#     from its own previous state), its delays, energy and leakage;
+#   - tt 25 C 1.8 V: every adder correct on the vectors (11111111 +
+#     00000001, the longest carry, and the others, each from its own
+#     previous state), its delays, energy and leakage; ss 100 C 1.6 V: the
+#     longest carry and the leakage (the sweep runs every vector there);
 #   - tt at each adder's stated lowest supply (the committed sweep,
 #     reports/adders_sweep.tsv, make adders-sweep): the transient passes
 #     there and the static levels are right at every 25 mV step above it
@@ -15,6 +16,10 @@
 ADDERS_DESIGN=ils_adders
 adders_t0=$(date +%s)
 ADDERS_SIM=$BUILD/adders/sim
+# the step cap at 0.4 % of the window, half the sweep's points (CI time):
+# pass/fail, leakage (.op) and the lookahead/ripple ratio do not depend on
+# it; the report's delays and energies come from the sweep (0.2 %)
+ADDERS_STEP=0.004
 run unit_unmet_adders tclsh tests/unit/test_unmet_adders.tcl
 
 adders_extract() {
@@ -34,18 +39,20 @@ adders_job() {
   tclsh "$@" >"$OUT/adders_$name.run" 2>&1; echo $? >"$OUT/adders_$name.rc"
 }
 adders_sim_t0=$(date +%s)
-adders_job dc_tt scripts/adders/dcsweep.tcl "$BUILD" tt --adders rca,cla &
-adders_job tt_1800 scripts/adders/bench.tcl "$BUILD" tt 1800 --adders rca,cla,kit --vectors short &
-wait -n
-adders_job ss_1600 scripts/adders/bench.tcl "$BUILD" ss 1600 --adders rca,cla,kit --vectors short &
-wait -n
+# the two longest sessions first, then the other two as slots free
+adders_job tt_1800 scripts/adders/bench.tcl "$BUILD" tt 1800 --adders rca,cla,kit --vectors short --step-frac "$ADDERS_STEP" &
 if [ "$adders_low_rca" = "$adders_low_cla" ]; then
-  adders_job "tt_$adders_low_rca" scripts/adders/bench.tcl "$BUILD" tt "$adders_low_rca" --adders rca,cla --vectors short &
+  adders_job "tt_$adders_low_rca" scripts/adders/bench.tcl "$BUILD" tt "$adders_low_rca" --adders rca,cla --vectors short --step-frac "$ADDERS_STEP" &
 else
-  adders_job "tt_$adders_low_rca" scripts/adders/bench.tcl "$BUILD" tt "$adders_low_rca" --adders rca --vectors short &
+  adders_job "tt_$adders_low_rca" scripts/adders/bench.tcl "$BUILD" tt "$adders_low_rca" --adders rca --vectors short --step-frac "$ADDERS_STEP" &
   wait -n
-  adders_job "tt_$adders_low_cla" scripts/adders/bench.tcl "$BUILD" tt "$adders_low_cla" --adders cla --vectors short &
+  adders_job "tt_$adders_low_cla" scripts/adders/bench.tcl "$BUILD" tt "$adders_low_cla" --adders cla --vectors short --step-frac "$ADDERS_STEP" &
 fi
+wait -n
+adders_job dc_tt scripts/adders/dcsweep.tcl "$BUILD" tt --adders rca,cla --vectors short &
+wait -n
+# ss 100 C 1.6 V: the longest carry and the leakage (the sweep runs every vector there)
+adders_job ss_1600 scripts/adders/bench.tcl "$BUILD" ss 1600 --adders rca,cla,kit --vectors longest --step-frac "$ADDERS_STEP" &
 wait
 echo "adders simulation, two sessions at a time: $(( $(date +%s) - adders_sim_t0 )) s"
 # adders_result NAME CHECK-ARGS...: the session's own output, then the verdict
@@ -63,7 +70,7 @@ for a in rca cla; do
   run "adders_tt_dc_${a}_$low" adders_result dc_tt --dc "$ADDERS_SIM" tt "$low" $a
   # the step below: wrong static levels there, or a transient run there
   if ! grep -q "^$a tt: .* at $((low - 25)) mV wrong" "$OUT/adders_tt_dc_${a}_$low.log"; then
-    adders_job "tt_$((low - 25))_$a" scripts/adders/bench.tcl "$BUILD" tt "$((low - 25))" --adders $a --vectors short
+    adders_job "tt_$((low - 25))_$a" scripts/adders/bench.tcl "$BUILD" tt "$((low - 25))" --adders $a --vectors short --step-frac "$ADDERS_STEP"
     run "adders_tt_below_${a}_$((low - 25))" adders_result "tt_$((low - 25))_$a" "$ADDERS_SIM" tt "$((low - 25))" fail $a
   fi
 done
