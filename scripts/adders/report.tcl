@@ -201,7 +201,8 @@ proc wave_panel {dir corner mv title names} {
     foreach n $names { set span [expr {max($span, [dict get $res adder $n vectors $k settle])}] }
     set span [expr {min($w, 1.5 * $span + $r)}]
     set e [expr {floor(log10($span))}]
-    set span [expr {ceil($span / 10 ** $e) * 10 ** $e}]
+    # rounded up, but never past the window (the next state starts there)
+    set span [expr {min($w, ceil($span / 10 ** $e) * 10 ** $e)}]
     set unit [expr {$span >= 1e-3 ? {1e-3 ms} : ($span >= 1e-6 ? {1e-6 us} : {1e-9 ns})}]
     set prows {}
     # the inputs: b0 rises (11111111 + 00000000 -> + 00000001)

@@ -124,8 +124,11 @@ foreach c {tt ss} {
         set res [dict get $all $c $low]
         set k [longest $res]
         set why "-"
-        if {$below ne "" && [dict exists $all $c $below adder $n]} {
+        if {$below ne "" && [dict exists $all $c $below adder $n] && ![dict get $all $c $below adder $n pass]} {
             set why "[format %.3f [expr {$below / 1000.0}]] V fails: [join [lrange [dict get $all $c $below adder $n fails] 0 1] {; }]"
+        } elseif {$below ne ""} {
+            set dc [ils_read [file join $sweep dc_$c.result]]
+            set why "[format %.3f [expr {$below / 1000.0}]] V: the transient passes, but a static level is wrong ([lindex [dict get $dc adder $n $below wrong] 0])"
         } elseif {$below eq ""} { set why "no transient run below it" }
         lappend md "| $c | [dict get $label $n] | **[format %.3f [expr {$low / 1000.0}]] V** | $why | [ft [dict get $res window]] |\
 [ft [dict get $res adder $n vectors $k delay s7]] | [fe [dict get $res adder $n vectors $k energy]] ([fe [e_less_leak $res $n $k]]) | [fa [dict get $res adder $n leak_mean]] |"
@@ -232,7 +235,7 @@ lappend md "" "Every supply of the sweep, both corners, with energy and leakage:
 # --- the paper -------------------------------------------------------------
 lappend md "## The paper's figures (reported only)" ""
 lappend md "The paper (section 6, Fig. 10) simulates the longest carry, 11111111 + 00000001, in its 0.35 um\
-process at a monitor current of 10 nA (about 0.6 V): S7 after 5.1 us for its ripple-carry adder and\
+process at a monitor current of 10 nA (about 0.6 V, as the issue reads it): S7 after 5.1 us for its ripple-carry adder and\
 3.4 us for its lookahead adder, with 9 and 5 threshold gates from X0, Y0 to S7 (ours: 10 and 4,\
 flow/ils_adders/about.md). Beside them, ours at tt 0.6 V:\
 ripple-carry [fig tt 600 rca s7], lookahead [fig tt 600 cla s7]. Different process, device sizes and\

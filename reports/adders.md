@@ -62,7 +62,7 @@ The vector sequence (each state from the one before; make test runs states 0 to 
 | tt | carry-lookahead (ours) | **0.150 V** | 0.125 V fails: 11111111 + 00000001 (longest carry): cout wrong; 10101010 + 01010101: s0 s1 s2 s3 s4 s5 s6 s7 wrong | 530 ms | 159 ms | 28.3 fJ (3.97 fJ) | 0.319 pA |
 | tt | kit RCA (kit SPICE) | **0.175 V** | 0.150 V fails: 11111111 + 00000001 (longest carry): s3 s4 s5 s6 s7 cout wrong; 10101010 + 01010101: s0 s1 s2 s3 s4 s5 s6 s7 wrong | 350 ms | 64.4 ms | 57.2 fJ (0.406 fJ) | 0.907 pA |
 | ss | ripple-carry (ours) | **0.275 V** | 0.250 V fails: 11111111 + 00000001 (longest carry): s1 s2 s3 s4 s5 s6 s7 wrong; 10101010 + 01010101: s0 s2 s4 s6 wrong | 3.7 ms | 2.64 ms | 122 fJ (7.36 fJ) | 103 pA |
-| ss | carry-lookahead (ours) | **0.275 V** | 0.250 V fails:  | 3.7 ms | 1.02 ms | 138 fJ (6.9 fJ) | 110 pA |
+| ss | carry-lookahead (ours) | **0.275 V** | 0.250 V: the transient passes, but a static level is wrong (00000001 + 11111111: cout 0.217 V) | 3.7 ms | 1.02 ms | 138 fJ (6.9 fJ) | 110 pA |
 | ss | kit RCA (kit SPICE) | **0.175 V** | 0.150 V fails: 11111111 + 11111111: s1 s2 s3 s4 s5 s6 s7 wrong | 33 ms | 7.49 ms | 45.8 fJ (2.83 fJ) | 6.99 pA |
 
 The lowest supply with right static levels (every state of the sequence, one DC sweep a state, every 25 mV step; the transient's window cannot make up for a wrong static level):
@@ -124,6 +124,9 @@ Why the figures differ (written from the measurements above; `scripts/adders/rep
   extracted keeps them to 0.225 V and the kit netlist to 0.175 V: at 100 C the junction and off
   currents of our minimum-width series pfets against their on-current set the level; part of the
   kit netlist's margin is its missing junction leakage.
+  At ss 100 C 1.6 V our adders leak about 4x the kit netlist's RCA (139 and 168 pA against
+  35 pA), which at 100 C lacks the junction leakage our extraction has (toolchain notes: the kit
+  netlist reads 45-59 % low at ss 100 C against its own layout extracted).
 
 ## Longest-carry S7 delay over the supply (tt)
 
@@ -153,7 +156,7 @@ Every supply of the sweep, both corners, with energy and leakage: adders_sweep.t
 
 ## The paper's figures (reported only)
 
-The paper (section 6, Fig. 10) simulates the longest carry, 11111111 + 00000001, in its 0.35 um process at a monitor current of 10 nA (about 0.6 V): S7 after 5.1 us for its ripple-carry adder and 3.4 us for its lookahead adder, with 9 and 5 threshold gates from X0, Y0 to S7 (ours: 10 and 4, flow/ils_adders/about.md). Beside them, ours at tt 0.6 V: ripple-carry 8.12 us, lookahead 3.53 us. Different process, device sizes and supply definition: no figure here is judged against the paper's.
+The paper (section 6, Fig. 10) simulates the longest carry, 11111111 + 00000001, in its 0.35 um process at a monitor current of 10 nA (about 0.6 V, as the issue reads it): S7 after 5.1 us for its ripple-carry adder and 3.4 us for its lookahead adder, with 9 and 5 threshold gates from X0, Y0 to S7 (ours: 10 and 4, flow/ils_adders/about.md). Beside them, ours at tt 0.6 V: ripple-carry 8.12 us, lookahead 3.53 us. Different process, device sizes and supply definition: no figure here is judged against the paper's.
 
 ## Waveforms
 
@@ -164,3 +167,18 @@ S0..S7 and COUT of both adders on the longest carry, at tt 1.8 V and at the lowe
 ## Time
 
 The sweep: 14 supplies at two corners, ngspice analysis 2724 s in all (two sessions at once).
+
+**The step cap.** The kit RCA's S7 at tt 1.8 V with the time step capped at 0.05 % of the
+window (5 ps): 1.011 ns; at the sweep's 0.2 % (20 ps): 1.027 ns (+1.6 %); at make test's 0.4 %
+(40 ps): 1.051 ns (+4 %); ours move less (ripple-carry 3.156 -> 3.179 ns, lookahead 1.323 ->
+1.328 ns from 0.2 to 0.4 %). Pass or fail, the leakage (.op) and the lookahead/ripple ratio do
+not depend on it.
+
+**make test** (`tests/checks/55_adders.sh`, measured on cores 2 and 3 with
+`taskset -c 2,3`, other jobs on the machine, load average about 12): extraction of the block
+15 s, then four sessions two at a time (tt 1.8 V the issue's vectors, rca + cla + kit; tt 0.150 V
+the issue's vectors, rca + cla; the static levels at tt, every 25 mV; ss 1.6 V the longest carry
+and the leakage) 231 s; **250 s wall, 255 s CPU** in all, 8 checks. The two cores were shared
+(CPU time about equal to wall time: one core's worth), so on two free cores it should take
+about 130 to 190 s: at or over the 3 minutes given to it. The full sweep (make adders-sweep):
+the tt corner 31 minutes, ss 25, two at once, on cores 2-7 shared with other jobs.

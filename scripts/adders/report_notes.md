@@ -37,3 +37,6 @@ Why the figures differ (written from the measurements above; `scripts/adders/rep
   extracted keeps them to 0.225 V and the kit netlist to 0.175 V: at 100 C the junction and off
   currents of our minimum-width series pfets against their on-current set the level; part of the
   kit netlist's margin is its missing junction leakage.
+  At ss 100 C 1.6 V our adders leak about 4x the kit netlist's RCA (139 and 168 pA against
+  35 pA), which at 100 C lacks the junction leakage our extraction has (toolchain notes: the kit
+  netlist reads 45-59 % low at ss 100 C against its own layout extracted).

@@ -1,0 +1,14 @@
+**The step cap.** The kit RCA's S7 at tt 1.8 V with the time step capped at 0.05 % of the
+window (5 ps): 1.011 ns; at the sweep's 0.2 % (20 ps): 1.027 ns (+1.6 %); at make test's 0.4 %
+(40 ps): 1.051 ns (+4 %); ours move less (ripple-carry 3.156 -> 3.179 ns, lookahead 1.323 ->
+1.328 ns from 0.2 to 0.4 %). Pass or fail, the leakage (.op) and the lookahead/ripple ratio do
+not depend on it.
+
+**make test** (`tests/checks/55_adders.sh`, measured on cores 2 and 3 with
+`taskset -c 2,3`, other jobs on the machine, load average about 12): extraction of the block
+15 s, then four sessions two at a time (tt 1.8 V the issue's vectors, rca + cla + kit; tt 0.150 V
+the issue's vectors, rca + cla; the static levels at tt, every 25 mV; ss 1.6 V the longest carry
+and the leakage) 231 s; **250 s wall, 255 s CPU** in all, 8 checks. The two cores were shared
+(CPU time about equal to wall time: one core's worth), so on two free cores it should take
+about 130 to 190 s: at or over the 3 minutes given to it. The full sweep (make adders-sweep):
+the tt corner 31 minutes, ss 25, two at once, on cores 2-7 shared with other jobs.
