@@ -1,0 +1,87 @@
+# The supply sweep of the adders' bench (make adders-sweep), one corner:
+#   1. the static levels at every 25 mV from the corner's top (tt 1.8 V,
+#      ss 1.6 V) down to 25 mV, every state of the sequence, every adder
+#      (scripts/adders/dcsweep.tcl, one DC sweep a state: seconds);
+#   2. the transient bench (scripts/adders/bench.tcl) at the top with the
+#      full sequence (the worst-vector search), then with the issue's
+#      vectors at 0.6 (tt) and 0.3 V and, for each adder, at its lowest supply
+#      with right DC levels and 25 mV either side (a transient costs
+#      minutes: it runs where the lowest supply is, the DC levels cover
+#      every step of the grid).
+# An adder's lowest supply (scripts/adders/report.tcl) is the lowest grid
+# point L at which the transient ran and passed, with the transient passing
+# at every supply it ran above L and the DC levels right at every 25 mV
+# step from the top down to L.
+#
+# Usage: tclsh scripts/adders/sweep.tcl BUILD CORNER ?--out DIR? ?--chunk N? ?--adders A,...?
+#   OUT defaults to BUILD/adders/sweep; N supplies a session (default 3);
+#   --adders: the transient's adders (default rca,cla,kit; the DC part
+#   runs every adder of BUILD/adders/net).  Prints each step's time.
+#   Exit 1 if a bench fails or an adder fails at the top.
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
+
+proc usage { } { puts stderr "usage: tclsh scripts/adders/sweep.tcl BUILD CORNER ?--out DIR? ?--chunk N? ?--adders A,...?"; exit 2 }
+if {[llength $argv] < 2} usage
+set argv [lassign $argv build corner]
+if {![dict exists $adders::corners $corner]} usage
+set build [file normalize $build]
+set out [file join $build adders sweep]; set chunk 3; set tran_adders {rca cla kit}
+foreach {k v} $argv {
+    switch -- $k {
+        --out { set out [file normalize $v] }
+        --chunk { if {![string is integer -strict $v] || $v < 1} usage; set chunk $v }
+        --adders { set tran_adders [split $v ,] }
+        default usage
+    }
+}
+set tran_adders [lmap n $tran_adders {expr {[file exists [file join $build adders net adder_$n.spice]] ? $n : [continue]}}]
+set top [expr {round([dict get $adders::corners $corner vnom] * 1000)}]
+set here [file dirname [file normalize [info script]]]
+file mkdir $out
+proc step {what args} {
+    global here
+    set t0 [clock milliseconds]
+    set rc [catch {exec tclsh {*}$args 2>@1} text]
+    puts $text
+    if {$rc} { puts "FAIL sweep: $what"; exit 1 }
+    puts [format "step: %s: %.1f s" $what [expr {([clock milliseconds] - $t0) / 1000.0}]]
+}
+# a supply whose result is there with every adder is not run again (a
+# sweep stopped half-way goes on where it was)
+proc done {mv} {
+    global out corner tran_adders
+    set f [file join $out ${corner}_$mv.result]
+    if {![file exists $f]} { return 0 }
+    set r [ils_read $f]
+    foreach n $tran_adders { if {![dict exists $r adder $n]} { return 0 } }
+    return 1
+}
+set t0 [clock seconds]
+if {![file exists [file join $out dc_$corner.result]]} {
+    step "DC levels $corner" [file join $here dcsweep.tcl] $build $corner --out $out
+}
+set dc [ils_read [file join $out dc_$corner.result]]
+set mvs {}
+# 0.6 V at tt: the issue's and the paper's other supply
+foreach mv [expr {$corner eq "tt" ? {600 300} : {300}}] { if {$mv < $top} { lappend mvs $mv } }
+foreach n $tran_adders {
+    set low [dict get $dc lowest $n]
+    if {$low eq ""} { puts "FAIL sweep: $n has no supply with right DC levels"; exit 1 }
+    foreach mv [list [expr {$low + 25}] $low [expr {$low - 25}]] {
+        if {$mv >= 25 && $mv < $top && $mv ni $mvs} { lappend mvs $mv }
+    }
+}
+set mvs [lsort -integer -decreasing $mvs]
+if {![done $top]} {
+    # the kit layout extracted joins at the top (its leakage and delay like
+    # for like)
+    set top_adders $tran_adders
+    if {[file exists [file join $build adders net adder_kitx.spice]] && "kitx" ni $top_adders} { lappend top_adders kitx }
+    step "transient $corner $top mV, full sequence" [file join $here bench.tcl] $build $corner $top --adders [join $top_adders ,] --vectors full --out $out
+}
+set mvs [lmap mv $mvs {expr {[done $mv] ? [continue] : $mv}}]
+while {[llength $mvs]} {
+    set part [lrange $mvs 0 $chunk-1]; set mvs [lrange $mvs $chunk end]
+    step "transient $corner [join $part ,] mV" [file join $here bench.tcl] $build $corner {*}$part --adders [join $tran_adders ,] --vectors short --out $out
+}
+puts "SWEEP $corner: done in [expr {[clock seconds] - $t0}] s"

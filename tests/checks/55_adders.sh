@@ -1,0 +1,77 @@
+# The 8-bit adders at transistor level (issue 19), sourced by tests/run.sh
+# (run/ok/bad, $BUILD $OUT) after the blocks (50_block.sh routes
+# flow/ils_adders).  The routed block's merged GDS extracted with Magic
+# (devices and C), split into its two adders, each on its own supply, with
+# the kit's RCA beside them (scripts/adders/*, reports/adders.md):
+#   - tt 25 C 1.8 V: every adder correct on the issue's vectors (11111111 +
+#     00000001, the longest carry, and the others, each from its own
+#     previous state), its delays, energy and leakage; ss 100 C 1.6 V: the
+#     longest carry and the leakage (the sweep runs every vector there);
+#   - tt at each adder's stated lowest supply (the committed sweep,
+#     reports/adders_sweep.tsv, make adders-sweep): the transient passes
+#     there and the static levels are right at every 25 mV step above it
+#     (one DC sweep a state); the step below must fail: by its static
+#     levels when they are wrong there, else by a transient run there.
+# Each check prints its ngspice time; the total is printed last.
+ADDERS_DESIGN=ils_adders
+adders_t0=$(date +%s)
+ADDERS_SIM=$BUILD/adders/sim
+# the step cap at 0.4 % of the window, half the sweep's points (CI time):
+# pass/fail, leakage (.op) and the lookahead/ripple ratio do not depend on
+# it; the report's delays and energies come from the sweep (0.2 %)
+ADDERS_STEP=0.004
+run unit_unmet_adders tclsh tests/unit/test_unmet_adders.tcl
+
+adders_extract() {
+  [ -f "flow/$ADDERS_DESIGN/config.mk" ] || { echo "FAIL: no flow/$ADDERS_DESIGN (the adders block of issue 19)"; return 1; }
+  scripts/adders/extract.sh "$BUILD" "$ADDERS_DESIGN" &&
+    tclsh scripts/adders/netlists.tcl "$BUILD" --block "$BUILD/adders/block"
+}
+run adders_extract adders_extract
+
+# the stated lowest supplies (tt)
+adders_low_rca=$(tclsh scripts/adders/report.tcl stated reports/adders_sweep.tsv tt rca)
+adders_low_cla=$(tclsh scripts/adders/report.tcl stated reports/adders_sweep.tsv tt cla)
+rm -f "$ADDERS_SIM"/*.result
+# sessions, two at once: "tclsh SCRIPT ARGS" with a name each
+adders_job() {
+  local name=$1; shift
+  tclsh "$@" >"$OUT/adders_$name.run" 2>&1; echo $? >"$OUT/adders_$name.rc"
+}
+adders_sim_t0=$(date +%s)
+# the two longest sessions first, then the other two as slots free
+adders_job tt_1800 scripts/adders/bench.tcl "$BUILD" tt 1800 --adders rca,cla,kit --vectors short --step-frac "$ADDERS_STEP" &
+if [ "$adders_low_rca" = "$adders_low_cla" ]; then
+  adders_job "tt_$adders_low_rca" scripts/adders/bench.tcl "$BUILD" tt "$adders_low_rca" --adders rca,cla --vectors short --step-frac "$ADDERS_STEP" &
+else
+  adders_job "tt_$adders_low_rca" scripts/adders/bench.tcl "$BUILD" tt "$adders_low_rca" --adders rca --vectors short --step-frac "$ADDERS_STEP" &
+  wait -n
+  adders_job "tt_$adders_low_cla" scripts/adders/bench.tcl "$BUILD" tt "$adders_low_cla" --adders cla --vectors short --step-frac "$ADDERS_STEP" &
+fi
+wait -n
+adders_job dc_tt scripts/adders/dcsweep.tcl "$BUILD" tt --adders rca,cla --vectors short &
+wait -n
+# ss 100 C 1.6 V: the longest carry and the leakage (the sweep runs every vector there)
+adders_job ss_1600 scripts/adders/bench.tcl "$BUILD" ss 1600 --adders rca,cla,kit --vectors longest --step-frac "$ADDERS_STEP" &
+wait
+echo "adders simulation, two sessions at a time: $(( $(date +%s) - adders_sim_t0 )) s"
+# adders_result NAME CHECK-ARGS...: the session's own output, then the verdict
+adders_result() {
+  local name=$1; shift
+  cat "$OUT/adders_$name.run"
+  [ "$(cat "$OUT/adders_$name.rc")" = 0 ] || { echo "FAIL: session $name"; return 1; }
+  tclsh scripts/adders/check.tcl "$@"
+}
+run adders_tt_1800 adders_result tt_1800 "$ADDERS_SIM" tt 1800 pass rca cla kit
+run adders_ss_1600 adders_result ss_1600 "$ADDERS_SIM" ss 1600 pass rca cla kit
+for a in rca cla; do
+  low=$(eval echo "\$adders_low_$a")
+  run "adders_tt_lowest_${a}_$low" adders_result "tt_$low" "$ADDERS_SIM" tt "$low" pass $a
+  run "adders_tt_dc_${a}_$low" adders_result dc_tt --dc "$ADDERS_SIM" tt "$low" $a
+  # the step below: wrong static levels there, or a transient run there
+  if ! grep -q "^$a tt: .* at $((low - 25)) mV wrong" "$OUT/adders_tt_dc_${a}_$low.log"; then
+    adders_job "tt_$((low - 25))_$a" scripts/adders/bench.tcl "$BUILD" tt "$((low - 25))" --adders $a --vectors short --step-frac "$ADDERS_STEP"
+    run "adders_tt_below_${a}_$((low - 25))" adders_result "tt_$((low - 25))_$a" "$ADDERS_SIM" tt "$((low - 25))" fail $a
+  fi
+done
+echo "adders (issue 19): $(( $(date +%s) - adders_t0 )) s"
