@@ -8,7 +8,8 @@ set -u
 [ $# -ge 2 ] || { echo "usage: $0 GDS TOPCELL [REPORT]" >&2; exit 2; }
 : "${PDK_ROOT:=/opt/pdk}"
 GDS=$(realpath "$1"); TOP=$2
-RPT=${3:-$(dirname "$GDS")/${TOP}_klayout.lyrdb}
+# absolute: the deck puts a relative report path under the GDS's folder
+RPT=$(realpath -m "${3:-$(dirname "$GDS")/${TOP}_klayout.lyrdb}")
 DECK=$PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc
 [ -f "$GDS" ] || { echo "KLayout DRC $TOP: FAIL (no $GDS)"; exit 1; }
 LOG=$(mktemp /tmp/ils_klayout.XXXXXX.log); trap 'rm -f "$LOG"' EXIT

@@ -50,7 +50,9 @@ fails "outputs and expressions must pair" {declare_cell bad {X Y} {{$A}} inv_1} 
 set f [open [file join $root tests cases scaling fa_maj.sch]]; set sch [read $f]; close $f
 check "fa: schematic has ports COUT and SUM" {[string match "*lab=COUT*" $sch] && [string match "*lab=SUM*" $sch]}
 # the budget: a deadline in the past ends a search with its own error code
-set code [catch {budget_check [expr {[clock milliseconds] - 1}] "over"} msg opts]
+# (deadlines are in this process's CPU milliseconds, cpu_ms: spend past 1)
+while {[cpu_ms] <= 1} {}
+set code [catch {budget_check 1 "over"} msg opts]
 check "budget past: error ILSYNTH BUDGET" {$code == 1 && [dict get $opts -errorcode] eq {ILSYNTH BUDGET}}
 check "no budget: no error" {[catch {budget_check 0 "over"}] == 0}
 # place_score: fewer gate groups first (maj3's B A A C C B beats A B C B A C)
