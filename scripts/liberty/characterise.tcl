@@ -79,7 +79,8 @@ proc char_jobs {ci idVar} {
             foreach load [dict get $ci index2] {
                 lappend jobs [dict create id [incr id] cell [dict get $ci name] \
                     pin [dict get $a pin] out $out dir $dir side [lindex $sides 0] \
-                    slews [dict get $ci index1] load $load j $j window [dict get $ci window]]
+                    slews [dict get $ci index1] load $load j $j window [dict get $ci window] \
+                    cmax [lindex [dict get $ci index2] end]]
                 incr j
             }
         }
@@ -166,6 +167,87 @@ proc char_assemble {ci jobs leaks res} {
     return [dict merge $ci [dict create arcs $arcs pins $pins leak $leak]]
 }
 
+set ::char_retries 4
+
+# Point by point (a low-supply corner): the window of each job from a
+# first estimate of its own arc.  For every arc and sense, at the smallest
+# and the largest load and the fastest slew, both edges run with a long
+# window (30x the corner's load-scaled guess, sim_edges; 200 steps or
+# more) and the time the output takes to settle within sim_settle of its
+# rail is measured; a probe that does not settle runs again with 10x, at
+# most 3 times.  A job's window is then 2x the settling time at its load
+# (linear in the load between the two: an edge is an intrinsic time plus
+# one proportional to the load), the larger of its two edges.  Why: at
+# 0.6 V the cells' own delays differ by 100x at one load (an lp cell's
+# long channels in weak inversion are 20x slower than their length says),
+# so no corner-wide rule fits every cell (it left 40 % of the jobs to
+# retries); sized to the arc, every transient costs about the same.
+proc char_probe {corner cis jobs work sessions} {
+    set vdd [dict get $corner vdd]
+    # the arc senses and their smallest and largest load jobs
+    set ends [dict create]
+    foreach j $jobs {
+        set a [list [dict get $j cell] [dict get $j pin] [dict get $j out] [dict get $j dir]]
+        if {![dict exists $ends $a]} { dict set ends $a [list $j $j] }
+        lassign [dict get $ends $a] lo hi
+        if {[dict get $j load] < [dict get $lo load]} { set lo $j }
+        if {[dict get $j load] > [dict get $hi load]} { set hi $j }
+        dict set ends $a [list $lo $hi]
+    }
+    set id [expr {[tcl::mathfunc::max 0 {*}[lmap j $jobs {dict get $j id}]] + 1000000}]
+    set todo {}
+    dict for {a lh} $ends {
+        foreach j $lh {
+            lappend todo [dict merge $j [dict create id [incr id] slews [lrange [dict get $j slews] 0 0] \
+                window [expr {[dict get $j window] * 30}] points 200 arc $a]]
+        }
+    }
+    set settle [dict create]
+    for {set attempt 0} {[llength $todo]} {incr attempt} {
+        set pcis [dict filter $cis script {c ci} {expr {$c in [lmap j $todo {dict get $j cell}]}}]
+        set run [sim_run $corner $pcis $todo {} $work [dict get $corner name].probe$attempt $sessions]
+        dict for {c why} [dict get $run invalid] { error "cell $c: $why" }
+        set again {}
+        foreach j $todo {
+            set ts 0
+            foreach e [sim_edges $corner $j] {
+                set cols [dict get $run cols [dict get $e key]]
+                set up [expr {([dict get $e w] == 1) == ([dict get $j dir] eq "pos")}]
+                set t [sim_settled_at [dict get $cols time] [dict get $cols v(o[dict get $j id])] \
+                    [expr {$up ? $vdd : 0}] [expr {$::sim_settle * $vdd}]]
+                if {$t eq ""} { set ts ""; break }
+                set ts [expr {max($ts, $t - [dict get $e tw])}]
+            }
+            if {$ts ne ""} { dict set settle [dict get $j arc] [dict get $j load] $ts; continue }
+            if {$attempt >= 2} {
+                lassign [dict get $j arc] c pin out
+                lappend stuck "cell $c arc $pin->$out (slew [lindex [dict get $j slews] 0] ns, load [dict get $j load] pF, window [sim_g [dict get $j window]] s)"
+                continue
+            }
+            dict set j window [expr {[dict get $j window] * 10}]
+            dict set j id [incr id]
+            lappend again $j
+        }
+        set todo $again
+    }
+    # every arc that never settles, in one line
+    if {[info exists stuck]} {
+        error "output does not settle to its rail (first estimate): [join [lsort -unique $stuck] {; }]"
+    }
+    # each job's window from its arc's two settling times
+    set out {}
+    foreach j $jobs {
+        set a [list [dict get $j cell] [dict get $j pin] [dict get $j out] [dict get $j dir]]
+        set st [dict get $settle $a]
+        lassign [lsort -real [dict keys $st]] c0 c1
+        set t0 [dict get $st $c0]; set t1 [dict get $st $c1]
+        set c [dict get $j load]
+        set t [expr {$c1 > $c0 ? $t0 + ($t1 - $t0) * ($c - $c0) / ($c1 - $c0) : $t0}]
+        lappend out [dict merge $j [dict create window [expr {2 * $t}] fitted 1]]
+    }
+    return $out
+}
+
 # Characterise CELLS at CORNER.  nets: dict cell -> netlist file.
 # Returns dict lib (for lib_write_text) and times (cell -> share of seconds).
 proc char_library {corner_name cells nets magdir work libname {sessions 1}} {
@@ -185,13 +267,15 @@ proc char_library {corner_name cells nets magdir work libname {sessions 1}} {
     }
     # Transients: a job (cell, arc, load) whose output has not switched or
     # settled within its window is run again (next session) with 3x the
-    # window, twice at most: the kit index's largest loads are far beyond
-    # the drive of an unbuffered weak cell.
+    # window, at most ::char_retries times (3^4 = 81x): the kit index's
+    # largest loads are far beyond the drive of an unbuffered weak cell.
+    # A point still unsettled then is an error naming cell, arc and point.
     set res [dict create]
     set times [dict create]
     set pjobs {}
     foreach c $cells { lappend pjobs {*}[char_jobs [dict get $cis $c] id] }
     set t0 [clock milliseconds]
+    if {[dict get $corner perpoint]} { set pjobs [char_probe $corner $cis $pjobs $work $sessions] }
     for {set attempt 0} {$attempt == 0 || [llength $pjobs]} {incr attempt} {
         # the first session also holds the leakage states (a tie cell has
         # nothing else)
@@ -213,7 +297,9 @@ proc char_library {corner_name cells nets magdir work libname {sessions 1}} {
         foreach j $pjobs {
             set jid [dict get $j id]
             if {![dict exists $problems $jid]} { lappend jobs $j; continue }
-            if {$attempt >= 2} { error [dict get $problems $jid] }
+            if {$attempt >= $::char_retries} {
+                error "[dict get $problems $jid] (window [sim_g [dict get $j window]] s after $attempt retries of 3x)"
+            }
             dict set j id [incr id]
             dict set j window [expr {[dict get $j window] * 3}]
             lappend retry $j

@@ -49,13 +49,19 @@ set ::sim_lv_slews {
 
 # Corner name tt_025C_1v80 -> dict name model temp vdd window (s per
 # edge), slews (index_1 in ns, "" = the kit's), tstep (the largest time
-# step), options (.option line), gmin (of the transients).  A low-supply
-# corner (in ::sim_lv_slews) takes the nominal corner's window times its
-# slowest slew over the kit's 1.5 ns, and the time step times its fastest
-# over the kit's 0.01 ns (the step that resolves a fast edge at 1.8 V,
-# resolving the same edge at its own speed); its currents are pA to nA, so
+# step), options (.option line), gmin (of the transients), perpoint.
+#   A nominal corner (the kit's 0.01-1.5 ns index, two decades) runs a
+# job's 7 slews as one transient of 7 pulses with one window and one time
+# step (sim_pulses).  A low-supply corner (in ::sim_lv_slews) spans 3 to 5
+# decades of edge speed over its index, so no one step fits: perpoint 1,
+# every table point and edge is its own transient (sim_edges) with its own
+# window and step, so each costs about the same number of time points at
+# any supply.  Its window is the nominal corner's per slowest slew (window
+# times its slowest slew over the kit's 1.5 ns: the window at the largest
+# load, scaled per point by sim_edges); its currents are pA to nA, so
 # abstol and gmin (1 pA, 1 pS by default: 5 % of an ss -40 C pull-up at
 # 0.6 V) go to 1e-15 and the charge tolerance scales with the supply.
+# ILS_PERPOINT=1 runs a nominal corner point by point too (for studies).
 proc sim_corner {name} {
     if {![regexp {^(tt|ss|ff|sf|fs)_(n?)([0-9]+)C_([0-9])v([0-9]+)$} $name -> model neg t vi vf]} {
         error "corner '$name' is not like tt_025C_1v80"
@@ -64,10 +70,11 @@ proc sim_corner {name} {
     set vdd "$vi.$vf"
     set window [dict get {tt 8e-9 ff 6e-9 ss 14e-9 sf 10e-9 fs 10e-9} $model]
     set slews ""; set tstep $::sim_tstep; set options $::sim_options; set gmin 1e-12
+    set perpoint [expr {[info exists ::env(ILS_PERPOINT)] && $::env(ILS_PERPOINT)}]
     if {[dict exists $::sim_lv_slews $name]} {
         set slews [dict get $::sim_lv_slews $name]
         set window [expr {$window * [lindex $slews end] / 1.5}]
-        set tstep [sim_g [expr {[sim_number $tstep] * [lindex $slews 0] / 0.01}]]
+        set perpoint 1
         if {![info exists ::env(ILS_OPTIONS)]} {
             set options "klu trtol=1 chgtol=[sim_g [expr {1e-16 * $vdd / 1.8}]] abstol=1e-15"
         }
@@ -76,7 +83,7 @@ proc sim_corner {name} {
         error "corner $name: no slew index for a supply of $vdd V (measure one with scripts/liberty/lv_index.tcl into ::sim_lv_slews)"
     }
     return [dict create name $name model $model temp $temp vdd $vdd window $window \
-        slews $slews tstep $tstep options $options gmin $gmin]
+        slews $slews tstep $tstep options $options gmin $gmin perpoint $perpoint]
 }
 
 # index_1 (slew), index_2 (load) and max_capacitance of a kit cell's delay
@@ -405,6 +412,66 @@ proc sim_pulses {job} {
     return $out
 }
 
+# Time points a point-by-point transient takes at least: ngspice's
+# largest step is tstop/50 (tmax = min(tstep, tstop/50)), as a nominal
+# job's 0.5 ns step is 1/16 to 1/21 of its pulse.
+# (ILS_POINTS overrides it, for accuracy studies only.)
+set ::sim_points [expr {[info exists ::env(ILS_POINTS)] ? $::env(ILS_POINTS) : 50}]
+
+# The measured edges of a job: list of dicts k (slew index), w (1: the
+# input rises, 2: it falls), ramp (s), key (the transient's waveforms:
+# sim_group, or sim_group/k/w point by point), tw (the input ramp starts),
+# te (the edge's window ends), and point by point tstop, tstep and pwl
+# (the input source).
+#   Nominal corners: the edges of sim_pulses, one transient.  Point by
+# point (corner perpoint): each edge its own transient from its own
+# operating point, window W = the job's window (the corner's at the
+# largest load, longer for long channels and for retries) times
+# (load + cmax/50) / (cmax + cmax/50), cmax the cell's largest index load:
+# an edge takes time in proportion to the load plus the cell's own output
+# capacitance (about a fiftieth of the largest load it is indexed for;
+# kit inv_1: 2.3 fF of 0.18 pF).  The window is set by the slow edge (the
+# pull-up at 0.6 V) for both edges, as a multi-stage cell's falling output
+# waits for an inner rise.  The input ramp starts at W/20 and the
+# transient ends at the ramp's end plus W, in sim_points steps or more.
+proc sim_edges {corner job} {
+    set g [sim_group $job]
+    set out {}
+    if {![dict get $corner perpoint]} {
+        set k 0
+        foreach pulse [sim_pulses $job] {
+            lassign $pulse ramp ta tb tc
+            lappend out [dict create k $k w 1 ramp $ramp key $g tw $ta te $tb] \
+                        [dict create k $k w 2 ramp $ramp key $g tw $tb te $tc]
+            incr k
+        }
+        return $out
+    }
+    set vdd [dict get $corner vdd]
+    set load [dict get $job load]
+    set cmax [expr {[dict exists $job cmax] ? [dict get $job cmax] : $load}]
+    if {[dict exists $job fitted]} {
+        # the window fitted to this arc's own edges (char_probe)
+        set W [dict get $job window]
+    } else {
+        set W [expr {[dict get $job window] * ($load + $cmax / 50.0) / ($cmax * 1.02)}]
+    }
+    set points [expr {[dict exists $job points] ? [dict get $job points] : $::sim_points}]
+    set t1 [expr {$W / 20}]
+    set k 0
+    foreach slew [dict get $job slews] {
+        set ramp [expr {$slew * 1e-9 / ($::sim_hi - $::sim_lo)}]
+        set te [expr {$t1 + $ramp + $W}]
+        foreach w {1 2} v0 [list 0 $vdd] v1 [list $vdd 0] {
+            lappend out [dict create k $k w $w ramp $ramp key $g/$k/$w tw $t1 te $te \
+                tstop $te tstep [expr {$te / $points}] \
+                pwl [list 0 $v0 [sim_g $t1] $v0 [sim_g [expr {$t1 + $ramp}]] $v1]]
+        }
+        incr k
+    }
+    return $out
+}
+
 proc sim_header {corner models title} {
     lassign $models path section
     set d "* $title\n"
@@ -426,12 +493,17 @@ proc sim_cell_circuit {corner models ci jobs} {
         set id [dict get $job id]
         set in [dict create [dict get $job pin] i$id]
         dict for {p v} [dict get $job side] { dict set in $p [expr {$v ? "vdd" : "0"}] }
-        set pwl [list 0 0]
-        foreach pulse [sim_pulses $job] {
-            lassign $pulse ramp ta tb tc
-            lappend pwl [sim_g $ta] 0 [sim_g [expr {$ta + $ramp}]] $vdd \
-                        [sim_g $tb] $vdd [sim_g [expr {$tb + $ramp}]] 0
-            set tstop [expr {max($tstop, $tc)}]
+        if {[dict get $corner perpoint]} {
+            # the first edge's input; the session alters it for each edge
+            set pwl [dict get [lindex [sim_edges $corner $job] 0] pwl]
+        } else {
+            set pwl [list 0 0]
+            foreach pulse [sim_pulses $job] {
+                lassign $pulse ramp ta tb tc
+                lappend pwl [sim_g $ta] 0 [sim_g [expr {$ta + $ramp}]] $vdd \
+                            [sim_g $tb] $vdd [sim_g [expr {$tb + $ramp}]] 0
+                set tstop [expr {max($tstop, $tc)}]
+            }
         }
         append d "X$id [sim_nodes $ci $in o$id p$id vdd [dict get $job out]] [dict get $ci name]\n"
         append d "Vp$id vdd p$id 0\n"
@@ -497,6 +569,21 @@ proc sim_session {corner cis jobs leaks work name} {
         set ci [dict get $cis [dict get [lindex $gj 0] cell]]
         lassign [sim_cell_circuit $corner $models $ci $gj] text save tstop
         set f [open $dir/$g.cir w]; puts -nonewline $f $text; close $f
+        if {[dict get $corner perpoint]} {
+            # one circuit, one transient per edge: its input altered
+            append ctl "source $dir/$g.cir\nsave $save\n"
+            foreach j $gj {
+                foreach e [sim_edges $corner $j] {
+                    set raw $dir/[string map {/ .} [dict get $e key]].raw
+                    dict set raws [dict get $e key] $raw
+                    append ctl "alter @vi[dict get $j id]\[pwl\] = \[ [dict get $e pwl] \]\n"
+                    append ctl "tran [sim_g [dict get $e tstep]] [sim_g [dict get $e tstop]]\n"
+                    append ctl "write $raw $save\ndestroy all\n"
+                }
+            }
+            append ctl "echo ILS_DONE $g\nrusage everything\nremcirc\n"
+            continue
+        }
         set raw $dir/$g.raw
         dict set raws $g $raw
         append ctl "source $dir/$g.cir\nsave $save\ntran [dict get $corner tstep] [sim_g $tstop]\n"
@@ -632,12 +719,14 @@ proc sim_collect {corner cis jobs leaks s} {
     set cols [dict create]
     set groups [dict create]
     foreach j $jobs { dict lappend groups [sim_group $j] $j }
-    dict for {g raw} [dict get $s raws] {
+    dict for {key raw} [dict get $s raws] {
+        # key: the group, or group/slew/edge point by point
+        set g [lindex [split $key /] 0]
         if {![file exists $raw] || [catch {sim_read_raw $raw} c]} { lappend failed $g; continue }
         foreach j [dict get $groups $g] {
             if {![dict exists $c v(o[dict get $j id])]} { lappend failed $g; break }
         }
-        dict set cols $g $c
+        dict set cols $key $c
     }
     set failed [lsort -unique $failed]
     # devices the kit's models reject (BSIM4 parameter check): cell -> why
@@ -788,6 +877,17 @@ proc sim_integ {time v t0 t1} {
 # its rail (else the next pulse starts off the rail)
 set ::sim_settle 0.01
 
+# Time after which column V stays within FRAC * VDD of its last value
+# TARGET (the settling time); "" if its last value is not within that of
+# TARGET.
+proc sim_settled_at {time v target band} {
+    if {abs([lindex $v end] - $target) > $band} { return "" }
+    for {set p [expr {[llength $v] - 1}]} {$p > 0} {incr p -1} {
+        if {abs([lindex $v [expr {$p - 1}]] - $target) > $band} { return [lindex $time $p] }
+    }
+    return [lindex $time 0]
+}
+
 # Results: {res problems}; problems: dict job id -> message; res: dict "id,k" (k = slew index) -> dict cell_rise/cell_fall,
 # rise/fall_transition (ns), rise/fall_power (pJ: supply energy minus
 # 1/2 C V^2, the kit's convention), rise/fall_capacitance (pF, input
@@ -801,41 +901,42 @@ proc sim_results {corner jobs leaks run} {
     foreach job $jobs {
       if {[catch {
         set id [dict get $job id]
-        set cols [dict get $run cols [sim_group $job]]
-        set time [dict get $cols time]
         set where "cell [dict get $job cell] arc [dict get $job pin]->[dict get $job out]"
-        set vo [dict get $cols v(o$id)]
-        set ip [dict get $cols i(vp$id)]
-        set ii [dict get $cols i(vi$id)]
-        set k 0
-        foreach pulse [sim_pulses $job] slew [dict get $job slews] {
-            lassign $pulse ramp ta tb tc
-            set at "slew $slew ns, load [dict get $job load] pF"
-            set r [dict create]
-            foreach w {1 2} tw [list $ta $tb] te [list $tb $tc] {
-                set up [expr {($w == 1) == ([dict get $job dir] eq "pos")}]
-                set edge [expr {$up ? "rise" : "fall"}]
-                set ie [expr {$w == 1 ? "rise" : "fall"}]
-                foreach x {l m h} frac [list $::sim_lo 0.5 $::sim_hi] {
-                    set $x [sim_cross $time $vo $tw $te [expr {$frac * $vdd}] $up]
-                    if {[set $x] eq ""} {
-                        error "$where: output never switches ($edge after input $ie; $at)"
-                    }
-                }
-                set s [sim_at $time $vo $te]
-                if {abs($s - ($up ? $vdd : 0)) > $::sim_settle * $vdd} {
-                    error "$where: output does not settle ($edge after input $ie ends at [sim_g $s] V; $at)"
-                }
-                set e [expr {$vdd * [sim_integ $time $ip $tw $te] * 1e12
-                             - 0.5 * [dict get $job load] * $vdd * $vdd}]
-                set q [sim_integ $time $ii $tw $te]
-                dict set r cell_$edge [expr {($m - ($tw + 0.5 * $ramp)) * 1e9}]
-                dict set r ${edge}_transition [expr {abs($h - $l) * 1e9}]
-                dict set r ${edge}_power $e
-                dict set r ${ie}_capacitance [expr {($w == 1 ? -$q : $q) / $vdd * 1e12}]
+        set slews [dict get $job slews]
+        foreach e [sim_edges $corner $job] {
+            dict with e {}
+            set cols [dict get $run cols $key]
+            set time [dict get $cols time]
+            set vo [dict get $cols v(o$id)]
+            set ip [dict get $cols i(vp$id)]
+            set ii [dict get $cols i(vi$id)]
+            set at "slew [lindex $slews $k] ns, load [dict get $job load] pF"
+            set up [expr {($w == 1) == ([dict get $job dir] eq "pos")}]
+            set edge [expr {$up ? "rise" : "fall"}]
+            set ie [expr {$w == 1 ? "rise" : "fall"}]
+            # the edge starts from its rail (the operating point, or the
+            # previous edge settled)
+            set s0 [sim_at $time $vo $tw]
+            if {abs($s0 - ($up ? 0 : $vdd)) > $::sim_settle * $vdd} {
+                error "$where: output does not start at its rail ($edge after input $ie starts at [sim_g $s0] V; $at)"
             }
-            dict set res $id,$k $r
-            incr k
+            foreach x {l m h} frac [list $::sim_lo 0.5 $::sim_hi] {
+                set $x [sim_cross $time $vo $tw $te [expr {$frac * $vdd}] $up]
+                if {[set $x] eq ""} {
+                    error "$where: output never switches ($edge after input $ie; $at)"
+                }
+            }
+            set s [sim_at $time $vo $te]
+            if {abs($s - ($up ? $vdd : 0)) > $::sim_settle * $vdd} {
+                error "$where: output does not settle ($edge after input $ie ends at [sim_g $s] V; $at)"
+            }
+            set en [expr {$vdd * [sim_integ $time $ip $tw $te] * 1e12
+                         - 0.5 * [dict get $job load] * $vdd * $vdd}]
+            set q [sim_integ $time $ii $tw $te]
+            dict set res $id,$k cell_$edge [expr {($m - ($tw + 0.5 * $ramp)) * 1e9}]
+            dict set res $id,$k ${edge}_transition [expr {abs($h - $l) * 1e9}]
+            dict set res $id,$k ${edge}_power $en
+            dict set res $id,$k ${ie}_capacitance [expr {($w == 1 ? -$q : $q) / $vdd * 1e12}]
         }
       } msg]} {
         # the caller may retry the job with more time
