@@ -5,7 +5,10 @@
 # (each output pin needs its own function and assign, and no other output
 # may have one); a tie cell's constant on its one state.  Prints one line per file and
 # "FUNCTIONS: N cells x M files, S states, 0 mismatches"; exit 1 on any
-# mismatch or a cell missing from a file.
+# mismatch or a cell missing from a file, unless the file's header names it
+# as not in that corner (a low-supply corner's cells declared unusable in
+# scripts/liberty/sim.tcl ::sim_unusable, which the characteriser checks
+# on every run); a cell both named so and present is a mismatch.
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root src function.tcl]
 source [file join $root cells cells.tcl]
@@ -48,8 +51,17 @@ dict for {cell fn} $::declared {
 }
 foreach lib $argv {
     set cells [lib_cells [lib_parse_file $lib]]
+    set f [open $lib]; set head [read $f 4000]; close $f
+    set notin {}
+    if {[regexp {Not in this corner[^\n]*\n[^\n]*\n((?:     \S+: [^\n]*\n)+)} $head - block]} {
+        foreach {- c} [regexp -all -inline -line {^     (\S+):} $block] { lappend notin $c }
+    }
     set n 0
     dict for {cell fn} $::declared {
+        if {$cell in $notin} {
+            if {[dict exists $cells $cell]} { puts "MISMATCH $cell: in $lib, whose header says it is not"; incr bad }
+            continue
+        }
         if {![dict exists $cells $cell]} { puts "MISMATCH $cell: not in $lib"; incr bad; continue }
         set strs [dict create]
         foreach p [lib_groups [dict get $cells $cell] pin] {
@@ -71,7 +83,7 @@ foreach lib $argv {
         }
         incr n
     }
-    puts "[file tail $lib]: $n cells, functions as declared"
+    puts "[file tail $lib]: $n cells, functions as declared[expr {[llength $notin] ? "; not in this corner by its header: [join $notin {, }]" : ""}]"
 }
 puts "FUNCTIONS: $ncells cells x [expr {[llength $argv] + 1}] files, $states states, $bad mismatches"
 exit [expr {$bad > 0}]

@@ -764,11 +764,11 @@ module ils_hd__tw22111_1 (
     assign X = (B & D & E) | (B & C & E) | (B & C & D) | (A & D & E) | (A & C & E) | (A & C & D) | (A & B);
 
     specify
-        (A => X) = (0.2513, 0.3496);  // positive unate
-        (B => X) = (0.2371, 0.3150);  // positive unate
-        (C => X) = (0.2543, 0.6329);  // positive unate
-        (D => X) = (0.2576, 0.6453);  // positive unate
-        (E => X) = (0.2540, 0.7067);  // positive unate
+        (A => X) = (0.2267, 0.3321);  // positive unate
+        (B => X) = (0.2125, 0.3002);  // positive unate
+        (C => X) = (0.2222, 0.6003);  // positive unate
+        (D => X) = (0.2309, 0.6118);  // positive unate
+        (E => X) = (0.2264, 0.6511);  // positive unate
     endspecify
 endmodule
 `endcelldefine
@@ -797,10 +797,10 @@ module ils_hd__tw2111_1 (
     assign X = (B & C & D) | (A & D) | (A & C) | (A & B);
 
     specify
-        (A => X) = (0.1718, 0.2298);  // positive unate
-        (B => X) = (0.2081, 0.3028);  // positive unate
-        (C => X) = (0.2124, 0.3702);  // positive unate
-        (D => X) = (0.2153, 0.4028);  // positive unate
+        (A => X) = (0.1519, 0.2174);  // positive unate
+        (B => X) = (0.1915, 0.2886);  // positive unate
+        (C => X) = (0.1944, 0.3429);  // positive unate
+        (D => X) = (0.1966, 0.3728);  // positive unate
     endspecify
 endmodule
 `endcelldefine

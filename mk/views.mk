@@ -1,5 +1,5 @@
 # Views (issue 4): LEF and NLDM Liberty of the library; CDL (issue 16).
-#   make views        lib/ils_hd.lef, lib/ils_hd__<corner>.lib (3 corners) and
+#   make views        lib/ils_hd.lef, lib/ils_hd__<corner>.lib (5 corners) and
 #                     lib/ils_hd.cdl, copied from BUILD/views after
 #                     regenerating them there
 #   make views-build  BUILD/views/ils_hd.lef and BUILD/views/ils_hd__<corner>.lib
@@ -7,7 +7,10 @@
 # N sessions at once, the cells dealt over them), corners in parallel
 # (make -j); netlists: BUILD/rc (R+C, checks/extract_rc.sh, the
 # rule in mk/sim.mk).
-VIEWS_CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
+# the three nominal corners, and two at 0.6 V (issue 16: the always-on
+# domain's supply; their own slew index, every table point its own
+# transient: scripts/liberty/sim.tcl)
+VIEWS_CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95 tt_025C_0v60 ss_n40C_0v60
 # ngspice sessions per corner, the cells dealt over them and run at once
 CHAR_SESSIONS ?= 1
 VIEWS_DIR     := $(BUILD)/views

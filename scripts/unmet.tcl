@@ -70,7 +70,7 @@ proc unmet::declare_target {name body} {
     set need [dict create leakage {corner cells reference} width_vs_kit {cells} area_vs_kit {cells} \
         sites {} char_error {netlist stat} bench {cell column} ci_time {cores} unmeasured {subject why} \
         drive_vs_kit {drives stat} area_vs_kitnet {cells} leakage_vs_kitnet {corner cells} vmin {cells} \
-        pin_access {}]
+        pin_access {} lib_corner_cells {corner}]
     set kind [dict get $m kind]
     if {![dict exists $need $kind]} { error "target $name: unknown measure kind $kind" }
     foreach k [dict get $need $kind] { if {![dict exists $m $k]} { error "target $name: measure $kind needs $k" } }
@@ -469,6 +469,22 @@ proc unmet::measure {name t ctx} {
                 lassign [dict get $vals $c] v d
                 if {![string is integer -strict $v]} { error "$f: $c pins_without_access '$v' is not a number" }
                 lappend out [list $c $v [expr {$v ? "$v pin without access ($d)" : "every signal pin $d"}]]
+            }
+        }
+        lib_corner_cells {
+            # BUILD/views/ils_hd__CORNER.lib (scripts/liberty/characterise.tcl):
+            # per cell 1 if the corner's Liberty leaves it out (its header
+            # names the cells that cannot work there, and why), else 0
+            set co [dict get $m corner]
+            set f [file join [dict get $ctx build] views ils_hd__$co.lib]
+            set why [stale $f $since]
+            set text [expr {$why eq "" ? [read_file $f] : ""}]
+            foreach c [dict keys $manifest] {
+                if {$why ne ""} { lappend out [list $c "" $why]; continue }
+                if {[string first "cell (\"$c\")" $text] >= 0} { lappend out [list $c 0 "in ils_hd__$co.lib"]; continue }
+                set d "not in ils_hd__$co.lib"
+                if {[regexp -line "^     $c: (.*)\$" $text - r]} { append d ": [string range $r 0 120]" }
+                lappend out [list $c 1 $d]
             }
         }
         ci_time {

@@ -169,6 +169,24 @@ proc char_assemble {ci jobs leaks res} {
 
 set ::char_retries 4
 
+# Cells left out of this corner's Liberty: cell -> why (char_unusable)
+set ::char_excluded [dict create]
+# Of FAILED (cell -> list of messages, failing for REASON), the cells
+# declared unusable at CORNER for that reason (::sim_unusable) go into
+# ::char_excluded; the rest are returned (errors for the caller).
+proc char_unusable {corner failed reason} {
+    set decl [expr {[dict exists $::sim_unusable [dict get $corner name]] ? [dict get $::sim_unusable [dict get $corner name]] : {}}]
+    set rest [dict create]
+    dict for {c why} $failed {
+        if {[dict exists $decl $c] && [string match "*$reason*" [dict get $decl $c]]} {
+            dict set ::char_excluded $c "$reason at [dict get $corner name]: [lindex $why 0]"
+        } else {
+            dict set rest $c $why
+        }
+    }
+    return $rest
+}
+
 # Point by point (a low-supply corner): the window of each job from a
 # first estimate of its own arc.  For every arc and sense, at the smallest
 # and the largest load and the fastest slew, both edges run with a long
@@ -221,7 +239,7 @@ proc char_probe {corner cis jobs work sessions} {
             if {$ts ne ""} { dict set settle [dict get $j arc] [dict get $j load] $ts; continue }
             if {$attempt >= 2} {
                 lassign [dict get $j arc] c pin out
-                lappend stuck "cell $c arc $pin->$out (slew [lindex [dict get $j slews] 0] ns, load [dict get $j load] pF, window [sim_g [dict get $j window]] s)"
+                dict lappend stuck $c "arc $pin->$out (slew [lindex [dict get $j slews] 0] ns, load [dict get $j load] pF, window [sim_g [dict get $j window]] s)"
                 continue
             }
             dict set j window [expr {[dict get $j window] * 10}]
@@ -230,13 +248,16 @@ proc char_probe {corner cis jobs work sessions} {
         }
         set todo $again
     }
-    # every arc that never settles, in one line
-    if {[info exists stuck]} {
-        error "output does not settle to its rail (first estimate): [join [lsort -unique $stuck] {; }]"
+    # every arc that never settles, in one line (unless the cell is
+    # declared unusable at this corner for that reason: left out)
+    set stuck [char_unusable $corner [expr {[info exists stuck] ? $stuck : {}}] "does not settle"]
+    dict for {c why} $stuck {
+        error "cell $c: output does not settle to its rail (first estimate): [join [lsort -unique $why] {; }]"
     }
     # each job's window from its arc's two settling times
     set out {}
     foreach j $jobs {
+        if {[dict exists $::char_excluded [dict get $j cell]]} continue
         set a [list [dict get $j cell] [dict get $j pin] [dict get $j out] [dict get $j dir]]
         set st [dict get $settle $a]
         lassign [lsort -real [dict keys $st]] c0 c1
@@ -252,6 +273,7 @@ proc char_probe {corner cis jobs work sessions} {
 # Returns dict lib (for lib_write_text) and times (cell -> share of seconds).
 proc char_library {corner_name cells nets magdir work libname {sessions 1}} {
     set corner [sim_corner $corner_name]
+    set ::char_excluded [dict create]
     set cis [dict create]
     foreach c $cells {
         dict set nets $c [sim_canonical [dict get $nets $c] [file join $work $corner_name.net]]
@@ -309,12 +331,33 @@ proc char_library {corner_name cells nets magdir work libname {sessions 1}} {
     set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
     set out {}
     foreach c $cells {
+        if {[dict exists $::char_excluded $c]} continue
         set cj [lmap j $jobs {if {[dict get $j cell] ne $c} continue; set j}]
         set cl [lmap j $leaks {if {[dict get $j cell] ne $c} continue; set j}]
         lappend out [char_assemble [dict get $cis $c] $cj $cl $res]
     }
-    if {![llength $cells]} { error "no cell could be characterised" }
-    set lib [dict create name $libname corner $corner cells $out \
+    # a cell over the corner's max_transition at its smallest load has no
+    # usable output (write.tcl): left out if declared so, else an error
+    set ::lib_max_transition [expr {[dict get $corner slews] ne "" ? [lindex [dict get $corner slews] end] : 1.5}]
+    set slow [dict create]
+    set kept {}
+    foreach cd $out {
+        if {[catch {foreach o [function_outputs [dict get $cd fn]] { max_load_for_transition $cd $o }} msg]} {
+            dict set slow [dict get $cd name] [list $msg]
+        }
+    }
+    char_unusable $corner $slow "over max_transition"
+    set out [lmap cd $out {if {[dict exists $::char_excluded [dict get $cd name]]} continue; set cd}]
+    # a declaration that no longer holds is an error (the cell works here)
+    if {[dict exists $::sim_unusable $corner_name]} {
+        dict for {c why} [dict get $::sim_unusable $corner_name] {
+            if {$c in $cells && ![dict exists $::char_excluded $c]} {
+                error "cell $c is declared unusable at $corner_name ($why) but characterises there: take it out of ::sim_unusable"
+            }
+        }
+    }
+    if {![llength $out]} { error "no cell could be characterised" }
+    set lib [dict create name $libname corner $corner cells $out excluded $::char_excluded \
         netlists [lsort -unique [lmap c $cells {file tail [file dirname [dict get $nets $c]]}]]]
     return [dict create lib $lib seconds $secs jobs [llength $jobs] leaks [llength $leaks] times $times]
 }
@@ -368,6 +411,7 @@ if {[file normalize $argv0] eq [file normalize [info script]]} {
     }
     set total [expr {([clock milliseconds] - $t0) / 1000.0}]
     dict for {c t} [dict get $r times] { puts [format "TIME %s %s %.1f s" $corner $c $t] }
+    dict for {c why} [dict get $r lib excluded] { puts "EXCLUDED $corner $c: $why" }
     puts "LIB $corner: ok $outfile ([llength [dict get $r lib cells]] cells, [dict get $r jobs] transient points,\
           [dict get $r leaks] leakage states; ngspice [format %.1f [dict get $r seconds]] s, total [format %.1f $total] s)"
 }

@@ -47,6 +47,31 @@ set ::sim_lv_slews {
     ss_n40C_0v60 {120 670 3800 22000 120000 710000 4100000}
 }
 
+# Cells that cannot work at a low-supply corner: corner -> cell -> why
+# (the reason the characteriser finds, "does not settle" or "over
+# max_transition").  Each is still characterised on every run and left
+# out of that corner's Liberty only when it fails for that reason (named
+# in the Liberty's header); one that works there is an error (stale).
+# reports/unmet.md (liberty_lv_cells) lists them.
+set ::sim_unusable {
+    tt_025C_0v60 {
+        ils_hd__maj3lp_1   "over max_transition: 8.6 us at the smallest load"
+        ils_hd__maji3lp_1  "over max_transition: 18 us at the smallest load"
+        ils_hd__th2of4lp_1 "over max_transition: 9.0 us at the smallest load"
+        ils_hd__th3of4lp_1 "over max_transition: 8.4 us at the smallest load"
+        ils_hd__tw211lp_1  "over max_transition: 8.3 us at the smallest load"
+    }
+    ss_n40C_0v60 {
+        ils_hd__fa_1       "does not settle: SUM high at 0.587 V"
+        ils_hd__maji3_1    "does not settle: Y high at 0.580 V"
+        ils_hd__maj3lp_1   "does not settle: X between 0.24 and 0.33 V"
+        ils_hd__maji3lp_1  "does not settle: Y high at 0.22 V"
+        ils_hd__th2of4lp_1 "does not settle: X between 0.09 and 0.33 V"
+        ils_hd__th3of4lp_1 "does not settle: X high at 0.33 V"
+        ils_hd__tw211lp_1  "does not settle: X high at 0.33 V"
+    }
+}
+
 # Corner name tt_025C_1v80 -> dict name model temp vdd window (s per
 # edge), slews (index_1 in ns, "" = the kit's), tstep (the largest time
 # step), options (.option line), gmin (of the transients), perpoint.

@@ -23,7 +23,9 @@ proc w_table {ind name template i1 i2 rows} {
 }
 
 # The transition limit of every pin (ns), as in the kit's hd libraries; a
-# low-supply corner's is its slowest slew (lib_write_text sets it).
+# low-supply corner's is the top of its slew index (lib_write_text sets
+# it): the slowest edge of our inv_1 there (rise at the kit's largest
+# inv_1 load), as the kit's 1.5 ns is about its inv_1's (1.47 ns).
 set ::lib_max_transition 1.5
 
 # max_capacitance of an output: the largest load (linear between the
@@ -65,6 +67,10 @@ proc lib_write_text {lib} {
     append s "/* [dict get $lib name]: ilsynth cells characterised with ngspice\n"
     append s "   (kit models libs.tech/combined/sky130.lib.spice [dict get $c model],\
                  [dict get $c temp] C, $vdd V; netlists [dict get $lib netlists]).\n"
+    if {[dict exists $lib excluded] && [dict size [dict get $lib excluded]]} {
+        append s "   Not in this corner (declared in scripts/liberty/sim.tcl ::sim_unusable,\n   checked on every run):\n"
+        dict for {cn why} [dict get $lib excluded] { append s "     $cn: [string map {*/ * /* *} $why]\n" }
+    }
     append s "   Written by scripts/liberty/characterise.tcl; do not edit. */\n"
     append s "library (\"[dict get $lib name]\") \{\n"
     foreach {k v} {

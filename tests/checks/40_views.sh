@@ -1,9 +1,9 @@
 # Views (issue 4): LEF and Liberty.  Sourced by tests/run.sh (run/ok/bad,
 # $BUILD $CELLS $OUT).  Regenerates every view into $BUILD/views (make
-# views-build: LEF, then the three corners in parallel, one ngspice session
+# views-build: LEF, then the five corners in parallel, one ngspice session
 # each), then checks them and that the committed lib/ files equal them.
 VIEWS=$BUILD/views
-VIEWS_CORNERS="tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95"
+VIEWS_CORNERS="tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95 tt_025C_0v60 ss_n40C_0v60"
 
 views_build() {
   local t0; t0=$(date +%s)
