@@ -70,10 +70,10 @@ run views_validation tclsh scripts/liberty/validate.tcl "$VIEWS/kit" reports/cha
   $(for c in $VIEWS_CORNERS; do echo "$VIEWS/$c.log"; done)
 
 # malformed input: a one-line error naming the cell (and arc), exit 1, no Liberty
-views_case() {  # NAME PATTERN CELL
-  local name=$1 pattern=$2 cell=$3 lib=$VIEWS/cases/$1.lib
+views_case() {  # NAME PATTERN CELL [CORNER]
+  local name=$1 pattern=$2 cell=$3 corner=${4:-tt_025C_1v80} lib=$VIEWS/cases/$1.lib
   rm -f "$lib"; mkdir -p "$VIEWS/cases"
-  tclsh scripts/liberty/characterise.tcl --corner tt_025C_1v80 --netdir tests/cases \
+  tclsh scripts/liberty/characterise.tcl --corner "$corner" --netdir tests/cases \
     --manifest tests/cases/views_cases.tcl --area "$cell=1.8768" --work "$VIEWS/cases/work" \
     --out "$lib" "$cell" >"$OUT/views_case_$name.out" 2>"$OUT/views_case_$name.err"
   local rc=$? lines; lines=$(wc -l <"$OUT/views_case_$name.err")
@@ -86,6 +86,9 @@ views_case() {  # NAME PATTERN CELL
 views_case no_function   "views_nofunc: no declared function" views_nofunc
 views_case never_switches "cell views_stuck arc A->Y: output never switches" views_stuck
 views_case ngspice_fails "cell views_ngfail arc A->Y.*ngspice failed" views_ngfail
+# point by point at 0.6 V: an output that never reaches its rail in the
+# first estimate names the cell, arc and point
+views_case lv_never_settles "cell views_stuck: output does not settle to its rail (first estimate): arc A->Y (slew 6.4 ns, load" views_stuck tt_025C_0v60
 # the same harness accepts a good cell (so the cases above fail for their reason)
 if tclsh scripts/liberty/characterise.tcl --corner tt_025C_1v80 --netdir tests/cases \
      --manifest tests/cases/views_cases.tcl --area views_good=1.8768 --work "$VIEWS/cases/work" \
