@@ -6,7 +6,7 @@ Written by `scripts/liberty/validate.tcl` (run by `tests/checks/40_views.sh`).
 
 The kit's `inv_1`, `maj3_1`, `fa_1` characterised at tt_025C_1v80 by `scripts/liberty/characterise.tcl` exactly as our cells (same decks, models `libs.tech/combined` cut to the FETs used, thresholds 20/50/80 %, the kit's 7x7 index), from two netlists: **extracted** = our extraction flow (R+C, checks/extract_rc.sh, its resistors then shorted by the characteriser as for our cells) on the kit's layout (`libs.ref/sky130_fd_sc_hd/mag`), as our cells are; **schematic** = the kit's SPICE (`libs.ref/sky130_fd_sc_hd/spice`, no parasitics).  Each table entry is compared with `sky130_fd_sc_hd__tt_025C_1v80.lib`: error = (ours - kit) / max(|kit|, 5 ps); mean |error|, max |error| and mean signed error (bias) over the 49 entries.
 
-### Extracted kit layout (58.3 s)
+### Extracted kit layout (26.6 s)
 
 | cell | arc | table | mean abs % | max abs % | bias % | worst entry |
 |---|---|---|---|---|---|---|
@@ -55,7 +55,7 @@ Delay (cell_rise, cell_fall): mean |error| 5.3 %, max 133.3 %; by cell: inv_1 19
 
 Delay entries over 20 %: 52 of 980 (by cell and table: inv_1 cell_rise 46, inv_1 cell_fall 4, maj3_1 cell_rise 2; 6 where the kit's delay is under a tenth of the input's full ramp, slew/0.6); the five worst: inv_1 A->Y cell_fall at slew 1.5 ns, load 0.0005 pF: -0.0106 vs 0.0317 ns (|error| 133 %); inv_1 A->Y cell_fall at slew 1.5 ns, load 0.00133517 pF: 0.0181 vs 0.0591 ns (|error| 69 %); inv_1 A->Y cell_rise at slew 1.5 ns, load 0.0005 pF: 0.3087 vs 0.1833 ns (|error| 68 %); inv_1 A->Y cell_rise at slew 1.5 ns, load 0.00133517 pF: 0.3450 vs 0.2166 ns (|error| 59 %); inv_1 A->Y cell_rise at slew 0.650743 ns, load 0.0005 pF: 0.1839 vs 0.1184 ns (|error| 55 %).
 
-### Kit schematic netlist (54.1 s)
+### Kit schematic netlist (20.6 s)
 
 | cell | arc | table | mean abs % | max abs % | bias % | worst entry |
 |---|---|---|---|---|---|---|
@@ -110,40 +110,48 @@ Where the two netlists disagree with the kit, the schematic (no parasitics, no j
 
 ## Low-supply corners (tt_025C_0v60, ss_n40C_0v60)
 
-The kit's hd Liberty stops at 1.28 V; its model corners (tt, ss, ff, sf, fs of `libs.tech/combined`) take any temperature, so both corners run on the kit's own tt and ss models at 25 C and -40 C. **Index.** The kit's slew index (0.01 to 1.5 ns) spans its inv_1's fastest edge (fall at the smallest load, 7.8 ps) to its slowest (rise at the largest load, 1.47 ns); `scripts/liberty/lv_index.tcl` measures the same two edges of our inv_1 at a corner (each input ramp as slow as the edge it drives) and takes the 7-point geometric series between them (at tt_025C_1v80 it gives 0.0087 to 1.9 ns, next to the kit's 0.01 to 1.5). Measured: tt_025C_0v60 fall 6.4 ns, rise 6.2 us: slews 6.4 to 6200 ns; ss_n40C_0v60 fall 116 ns, rise 4.1 ms (the pfet_01v8_hvt is in weak inversion at 0.6 V; cold is the slow corner, by 660x on the rise against tt): slews 120 ns to 4.1 ms. Loads stay the kit's (a net's capacitance does not change with the supply); max_transition is the top slew. These are in `::sim_lv_slews` (scripts/liberty/sim.tcl), with the window and time step scaled to them and abstol and gmin at 1e-15 (an ss -40 C pull-up is 20 pA). **Not in make test yet** (reports/unmet.md, liberty_lv_corners): the edges of one job span 3 decades at tt and 5 at ss, and one time step per corner (set by the fastest edge) costs, per arc, 2.1x (maj3_1) to 3.1x (tw211lp_1) a nominal corner's time points at tt_025C_0v60 and 113x for inv_1 at ss_n40C_0v60 (646 000 points for one arc, 52 s); whole-library tt_025C_0v60, first pass: 1 335 000 time points against 562 000 at tt_025C_1v80 (2.4x; ngspice 622 s of analysis against 284 s on a loaded machine), then retries of the lp cells whose rise at the largest loads did not settle in 3x the window. inv_1 at ss_n40C_0v60: cell_rise 39 us at the smallest load and slew, 2.7 ms at the largest load. The next step is a time step per job (per load) instead of per corner.
+The kit's hd Liberty stops at 1.28 V; its model corners (tt, ss, ff, sf, fs of `libs.tech/combined`) take any temperature, so both corners run on the kit's own tt and ss models at 25 C and -40 C. Both are built by `make views` and checked by make test like the nominal ones (committed equals regenerated, Yosys, OpenSTA and OpenROAD with a path through every cell, functions). **Index.** The kit's slew index (0.01 to 1.5 ns) spans its inv_1's fastest edge (fall at the smallest load, 7.8 ps) to its slowest (rise at the largest load, 1.47 ns); `scripts/liberty/lv_index.tcl` measures the same two edges of our inv_1 at a corner (each input ramp as slow as the edge it drives) and takes the 7-point geometric series between them (at tt_025C_1v80 it gives 0.0087 to 1.9 ns, next to the kit's 0.01 to 1.5). Measured: tt_025C_0v60 fall 6.4 ns, rise 6.2 us: slews 6.4 to 6200 ns; ss_n40C_0v60 fall 116 ns, rise 4.1 ms (the pfet_01v8_hvt is in weak inversion at 0.6 V; cold is the slow corner, by 660x on the rise against tt): slews 120 ns to 4.1 ms. Loads stay the kit's (a net's capacitance does not change with the supply). **max_transition** is the top of the slew index (6200 ns, 4.1 ms), chosen as the kit's 1.5 ns is: the slowest edge of the library's inv_1, so that every slew a cell may see is in its tables; max_capacitance is then found as at nominal (the load where the slowest transition of any arc at any slew reaches it). abstol and gmin are 1e-15 (an ss -40 C pull-up is 20 pA).
+
+**Time step per table point.** One time step per corner (set by the fastest edge) across 3 (tt) to 5 (ss) decades of edge speed cost 2.1 to 3.1x a nominal corner's time points per arc at tt_025C_0v60 and 113x for inv_1 at ss_n40C_0v60. Now (scripts/liberty/sim.tcl, sim_edges; characterise.tcl, char_probe) every table point and edge of a low-supply corner is its own transient in the same circuit (the input source altered between runs, each from its own operating point), ending 2x the arc's settling time after the input ramp, its largest step 1/50 of its length: about 100 time points each at any supply (tt_025C_0v60: 7 938 transients, 816 000 points, 102 each; ss_n40C_0v60: 95 each; a nominal corner's 7-pulse transient takes 1 053, 75 an edge). The settling time comes from a first estimate per arc: at its smallest and largest load and fastest slew, both edges with a long window (30x a load-scaled guess, 200 steps), the time the output takes to come within 1 % of its rail; linear in the load between them. Why per arc: at 0.6 V the cells' own delays differ by 100x at one load (the lp cells' long channels in weak inversion are 20x slower than their length says), so a corner-wide rule left 40 % of the jobs to retries. Every point is still settle-checked (output within 1 % of its rail at the window's end, and at its start); one that does not settle runs again with 3x its window, up to 4 times, then is an error naming cell, arc and point. The nominal corners keep their rule (one 7-pulse transient per load, 0.5 ns step): their tables are byte-equal to before. **Accuracy** against a reference of 500 steps per transient and reltol 1e-4 (inv_1, buf_1, maj3_1, ha_1, tw211_1; 1 176 delay entries a corner): tt_025C_0v60 delay mean |difference| 0.08 % (max 0.6 %), transitions 0.6 % mean (max 5.5 %, tw211_1 C->X fall_transition, 549 vs 581 ns); ss_n40C_0v60 delay 0.07 % (max 2.9 %), transitions 0.4 % mean.
+
+**Cells that cannot work there** (declared in sim.tcl `::sim_unusable`, still characterised on every run and left out of that corner's Liberty only when they fail for the declared reason, named in the Liberty's header; a declaration that no longer holds is an error; rows liberty_lv_cells_tt and liberty_lv_cells_ss of reports/unmet.md). tt_025C_0v60: the five lp cells (maj3lp_1, maji3lp_1, th2of4lp_1, th3of4lp_1, tw211lp_1) switch, but their rise at the smallest load is 8.3 to 18 us, over max_transition (6.2 us; about 590 us at the largest load against inv_1's 6.2 us). ss_n40C_0v60: the same five and maji3_1 and fa_1 do not bring their output within 1 % of the rail: the lp cells' outputs stay between 0.09 and 0.33 V at DC (not a logic level; why was not studied here: the long-L devices in weak inversion at -40 C), fa_1's SUM stops at 0.587 V and maji3_1's Y at 0.580 V (2 and 3 % short of the rail, logic levels but not settled by the characteriser's 1 % rule, which is not widened).
 
 ## Characterisation time per cell and corner
 
 ngspice seconds per cell (its transients and leakage states), one ngspice session per corner, the corners in parallel.  Time grows with the arcs (input pins, each with a rise and a fall sweep over the 7x7 grid) and, per arc, with the size of the extracted netlist (devices, R and C): the last column is the first corner's seconds per arc.
 
-| cell | arcs | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 | s per arc |
-|---|---|---|---|---|---|
-| ils_hd__buf_1 | 1 | 0.6 | 1.3 | 1.4 | 0.6 |
-| ils_hd__buf_2 | 1 | 1.7 | 1.5 | 1.5 | 1.7 |
-| ils_hd__buf_4 | 1 | 2.7 | 1.1 | 2.3 | 2.7 |
-| ils_hd__fa_1 | 6 | 111.6 | 123.3 | 107.3 | 18.6 |
-| ils_hd__ha_1 | 4 | 23.2 | 21.5 | 21.2 | 5.8 |
-| ils_hd__inv_1 | 1 | 0.5 | 0.9 | 0.9 | 0.5 |
-| ils_hd__inv_2 | 1 | 0.7 | 1.4 | 1.3 | 0.7 |
-| ils_hd__inv_4 | 1 | 1.8 | 1.7 | 1.9 | 1.8 |
-| ils_hd__maj3_1 | 3 | 8.1 | 11.5 | 9.2 | 2.7 |
-| ils_hd__maj3_2 | 3 | 13.4 | 12.5 | 10.2 | 4.47 |
-| ils_hd__maj3_4 | 3 | 18.1 | 14.8 | 13.3 | 6.03 |
-| ils_hd__maj3lp_1 | 3 | 9.8 | 13.2 | 8.1 | 3.27 |
-| ils_hd__maj5_1 | 5 | 36.8 | 54.1 | 36.8 | 7.36 |
-| ils_hd__maji3_1 | 3 | 9.9 | 8.6 | 8.5 | 3.3 |
-| ils_hd__maji3_2 | 3 | 11.4 | 20.2 | 13.5 | 3.8 |
-| ils_hd__maji3lp_1 | 3 | 10.0 | 12.2 | 6.7 | 3.33 |
-| ils_hd__th2of4_1 | 4 | 16.6 | 17.6 | 17.7 | 4.15 |
-| ils_hd__th2of4lp_1 | 4 | 23.7 | 29.5 | 17.3 | 5.92 |
-| ils_hd__th3of4_1 | 4 | 17.4 | 17.5 | 17.2 | 4.35 |
-| ils_hd__th3of4lp_1 | 4 | 23.6 | 21.5 | 20.3 | 5.9 |
-| ils_hd__tiehi_1 | 0 | 0.0 | 0.1 | 0.1 | - |
-| ils_hd__tielo_1 | 0 | 0.0 | 0.0 | 0.1 | - |
-| ils_hd__tw211_1 | 3 | 5.7 | 4.9 | 4.8 | 1.9 |
-| ils_hd__tw211_2 | 3 | 11.9 | 10.8 | 7.1 | 3.97 |
-| ils_hd__tw211lp_1 | 3 | 6.9 | 8.0 | 5.1 | 2.3 |
+| cell | arcs | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 | tt_025C_0v60 | ss_n40C_0v60 | s per arc |
+|---|---|---|---|---|---|---|---|
+| ils_hd__buf_1 | 1 | 1.2 | 0.8 | 0.5 | 0.8 | 0.8 | 1.2 |
+| ils_hd__buf_2 | 1 | 0.6 | 0.8 | 1.3 | 1.5 | 0.7 | 0.6 |
+| ils_hd__buf_4 | 1 | 0.8 | 1.1 | 2.6 | 2.2 | 1.1 | 0.8 |
+| ils_hd__fa_1 | 6 | 86.2 | 90.1 | 61.3 | 94.5 | 0.8 | 14.37 |
+| ils_hd__ha_1 | 4 | 17.3 | 21.2 | 11.5 | 21.0 | 9.3 | 4.33 |
+| ils_hd__inv_1 | 1 | 0.5 | 0.6 | 0.4 | 0.4 | 0.6 | 0.5 |
+| ils_hd__inv_2 | 1 | 1.3 | 1.1 | 0.6 | 0.6 | 0.8 | 1.3 |
+| ils_hd__inv_4 | 1 | 0.6 | 0.7 | 1.5 | 1.6 | 0.7 | 0.6 |
+| ils_hd__maj3_1 | 3 | 8.6 | 12.4 | 5.8 | 5.6 | 4.7 | 2.87 |
+| ils_hd__maj3_2 | 3 | 3.9 | 6.7 | 10.5 | 7.8 | 5.7 | 1.3 |
+| ils_hd__maj3_4 | 3 | 4.9 | 8.3 | 10.4 | 8.4 | 7.0 | 1.63 |
+| ils_hd__maj3lp_1 | 3 | 8.8 | 12.9 | 4.1 | 5.3 | 0.3 | 2.93 |
+| ils_hd__maj5_1 | 5 | 25.8 | 23.7 | 27.5 | 40.4 | 20.8 | 5.16 |
+| ils_hd__maji3_1 | 3 | 6.3 | 10.0 | 6.4 | 4.6 | 0.7 | 2.1 |
+| ils_hd__maji3_2 | 3 | 5.9 | 7.6 | 10.9 | 5.9 | 7.4 | 1.97 |
+| ils_hd__maji3lp_1 | 3 | 7.8 | 7.5 | 4.0 | 3.8 | 0.7 | 2.6 |
+| ils_hd__th2of4_1 | 4 | 19.1 | 11.6 | 9.2 | 14.8 | 9.4 | 4.78 |
+| ils_hd__th2of4lp_1 | 4 | 8.2 | 10.6 | 12.8 | 17.1 | 2.1 | 2.05 |
+| ils_hd__th3of4_1 | 4 | 18.0 | 9.1 | 9.3 | 18.9 | 9.0 | 4.5 |
+| ils_hd__th3of4lp_1 | 4 | 8.0 | 10.6 | 13.2 | 13.6 | 0.7 | 2.0 |
+| ils_hd__tiehi_1 | 0 | 0.1 | 0.0 | 0.0 | 0.0 | 0.0 | - |
+| ils_hd__tielo_1 | 0 | 0.1 | 0.0 | 0.0 | 0.0 | 0.0 | - |
+| ils_hd__tw2111_1 | 4 | 6.8 | 8.0 | 13.4 | 6.8 | 7.0 | 1.7 |
+| ils_hd__tw211_1 | 3 | 4.3 | 6.8 | 3.2 | 3.1 | 3.0 | 1.43 |
+| ils_hd__tw211_2 | 3 | 2.6 | 4.1 | 6.0 | 4.0 | 3.8 | 0.87 |
+| ils_hd__tw211lp_1 | 3 | 2.8 | 4.6 | 2.5 | 3.0 | 0.2 | 0.93 |
+| ils_hd__tw22111_1 | 5 | 10.1 | 17.4 | 21.7 | 15.0 | 13.3 | 2.02 |
 
-- tt_025C_1v80: build/views/ils_hd__tt_025C_1v80.lib (25 cells, 504 transient points, 202 leakage states; ngspice 379.4 s, total 380.8 s)
-- ss_100C_1v60: build/views/ils_hd__ss_100C_1v60.lib (25 cells, 504 transient points, 202 leakage states; ngspice 425.0 s, total 425.9 s)
-- ff_n40C_1v95: build/views/ils_hd__ff_n40C_1v95.lib (25 cells, 504 transient points, 202 leakage states; ngspice 345.1 s, total 347.0 s)
+- tt_025C_1v80: build/views/ils_hd__tt_025C_1v80.lib (27 cells, 567 transient points, 250 leakage states; ngspice 264.0 s, total 265.4 s)
+- ss_100C_1v60: build/views/ils_hd__ss_100C_1v60.lib (27 cells, 567 transient points, 250 leakage states; ngspice 292.7 s, total 294.9 s)
+- ff_n40C_1v95: build/views/ils_hd__ff_n40C_1v95.lib (27 cells, 567 transient points, 250 leakage states; ngspice 260.5 s, total 261.6 s)
+- tt_025C_0v60: build/views/ils_hd__tt_025C_0v60.lib (22 cells, 567 transient points, 250 leakage states; ngspice 324.0 s, total 325.0 s)
+- ss_n40C_0v60: build/views/ils_hd__ss_n40C_0v60.lib (20 cells, 364 transient points, 250 leakage states; ngspice 184.6 s, total 186.4 s)
