@@ -294,7 +294,12 @@ if {[file normalize $argv0] eq [file normalize [info script]]} {
         against a reference of 500 steps per transient and reltol 1e-4 (inv_1, buf_1, maj3_1,\
         ha_1, tw211_1; 1 176 delay entries a corner): tt_025C_0v60 delay mean |difference|\
         0.08 % (max 0.6 %), transitions 0.6 % mean (max 5.5 %, tw211_1 C->X fall_transition,\
-        549 vs 581 ns); ss_n40C_0v60 delay 0.07 % (max 2.9 %), transitions 0.4 % mean.\n\n"
+        549 vs 581 ns); ss_n40C_0v60 delay 0.07 % (max 2.9 %), transitions 0.4 % mean. **Cost** (make\
+        views-build on 2 cores, `taskset -c 2,3`, make -j2 as CI, 2026-12-17, same machine\
+        load): the three nominal corners 291 s, all five 414 s (+123 s); per corner\
+        tt_025C_1v80 138 s, ss_100C_1v60 147 s, ff_n40C_1v95 137 s, tt_025C_0v60 186 s (first\
+        estimate 15 s), ss_n40C_0v60 139 s (first estimate 27 s, three rounds for the cells\
+        that never settle).\n\n"
     append md "**Cells that cannot work there** (declared in sim.tcl `::sim_unusable`, still\
         characterised on every run and left out of that corner's Liberty only when they fail\
         for the declared reason, named in the Liberty's header; a declaration that no longer\

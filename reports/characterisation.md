@@ -6,7 +6,7 @@ Written by `scripts/liberty/validate.tcl` (run by `tests/checks/40_views.sh`).
 
 The kit's `inv_1`, `maj3_1`, `fa_1` characterised at tt_025C_1v80 by `scripts/liberty/characterise.tcl` exactly as our cells (same decks, models `libs.tech/combined` cut to the FETs used, thresholds 20/50/80 %, the kit's 7x7 index), from two netlists: **extracted** = our extraction flow (R+C, checks/extract_rc.sh, its resistors then shorted by the characteriser as for our cells) on the kit's layout (`libs.ref/sky130_fd_sc_hd/mag`), as our cells are; **schematic** = the kit's SPICE (`libs.ref/sky130_fd_sc_hd/spice`, no parasitics).  Each table entry is compared with `sky130_fd_sc_hd__tt_025C_1v80.lib`: error = (ours - kit) / max(|kit|, 5 ps); mean |error|, max |error| and mean signed error (bias) over the 49 entries.
 
-### Extracted kit layout (26.6 s)
+### Extracted kit layout (31.0 s)
 
 | cell | arc | table | mean abs % | max abs % | bias % | worst entry |
 |---|---|---|---|---|---|---|
@@ -55,7 +55,7 @@ Delay (cell_rise, cell_fall): mean |error| 5.3 %, max 133.3 %; by cell: inv_1 19
 
 Delay entries over 20 %: 52 of 980 (by cell and table: inv_1 cell_rise 46, inv_1 cell_fall 4, maj3_1 cell_rise 2; 6 where the kit's delay is under a tenth of the input's full ramp, slew/0.6); the five worst: inv_1 A->Y cell_fall at slew 1.5 ns, load 0.0005 pF: -0.0106 vs 0.0317 ns (|error| 133 %); inv_1 A->Y cell_fall at slew 1.5 ns, load 0.00133517 pF: 0.0181 vs 0.0591 ns (|error| 69 %); inv_1 A->Y cell_rise at slew 1.5 ns, load 0.0005 pF: 0.3087 vs 0.1833 ns (|error| 68 %); inv_1 A->Y cell_rise at slew 1.5 ns, load 0.00133517 pF: 0.3450 vs 0.2166 ns (|error| 59 %); inv_1 A->Y cell_rise at slew 0.650743 ns, load 0.0005 pF: 0.1839 vs 0.1184 ns (|error| 55 %).
 
-### Kit schematic netlist (20.6 s)
+### Kit schematic netlist (26.1 s)
 
 | cell | arc | table | mean abs % | max abs % | bias % | worst entry |
 |---|---|---|---|---|---|---|
@@ -112,7 +112,7 @@ Where the two netlists disagree with the kit, the schematic (no parasitics, no j
 
 The kit's hd Liberty stops at 1.28 V; its model corners (tt, ss, ff, sf, fs of `libs.tech/combined`) take any temperature, so both corners run on the kit's own tt and ss models at 25 C and -40 C. Both are built by `make views` and checked by make test like the nominal ones (committed equals regenerated, Yosys, OpenSTA and OpenROAD with a path through every cell, functions). **Index.** The kit's slew index (0.01 to 1.5 ns) spans its inv_1's fastest edge (fall at the smallest load, 7.8 ps) to its slowest (rise at the largest load, 1.47 ns); `scripts/liberty/lv_index.tcl` measures the same two edges of our inv_1 at a corner (each input ramp as slow as the edge it drives) and takes the 7-point geometric series between them (at tt_025C_1v80 it gives 0.0087 to 1.9 ns, next to the kit's 0.01 to 1.5). Measured: tt_025C_0v60 fall 6.4 ns, rise 6.2 us: slews 6.4 to 6200 ns; ss_n40C_0v60 fall 116 ns, rise 4.1 ms (the pfet_01v8_hvt is in weak inversion at 0.6 V; cold is the slow corner, by 660x on the rise against tt): slews 120 ns to 4.1 ms. Loads stay the kit's (a net's capacitance does not change with the supply). **max_transition** is the top of the slew index (6200 ns, 4.1 ms), chosen as the kit's 1.5 ns is: the slowest edge of the library's inv_1, so that every slew a cell may see is in its tables; max_capacitance is then found as at nominal (the load where the slowest transition of any arc at any slew reaches it). abstol and gmin are 1e-15 (an ss -40 C pull-up is 20 pA).
 
-**Time step per table point.** One time step per corner (set by the fastest edge) across 3 (tt) to 5 (ss) decades of edge speed cost 2.1 to 3.1x a nominal corner's time points per arc at tt_025C_0v60 and 113x for inv_1 at ss_n40C_0v60. Now (scripts/liberty/sim.tcl, sim_edges; characterise.tcl, char_probe) every table point and edge of a low-supply corner is its own transient in the same circuit (the input source altered between runs, each from its own operating point), ending 2x the arc's settling time after the input ramp, its largest step 1/50 of its length: about 100 time points each at any supply (tt_025C_0v60: 7 938 transients, 816 000 points, 102 each; ss_n40C_0v60: 95 each; a nominal corner's 7-pulse transient takes 1 053, 75 an edge). The settling time comes from a first estimate per arc: at its smallest and largest load and fastest slew, both edges with a long window (30x a load-scaled guess, 200 steps), the time the output takes to come within 1 % of its rail; linear in the load between them. Why per arc: at 0.6 V the cells' own delays differ by 100x at one load (the lp cells' long channels in weak inversion are 20x slower than their length says), so a corner-wide rule left 40 % of the jobs to retries. Every point is still settle-checked (output within 1 % of its rail at the window's end, and at its start); one that does not settle runs again with 3x its window, up to 4 times, then is an error naming cell, arc and point. The nominal corners keep their rule (one 7-pulse transient per load, 0.5 ns step): their tables are byte-equal to before. **Accuracy** against a reference of 500 steps per transient and reltol 1e-4 (inv_1, buf_1, maj3_1, ha_1, tw211_1; 1 176 delay entries a corner): tt_025C_0v60 delay mean |difference| 0.08 % (max 0.6 %), transitions 0.6 % mean (max 5.5 %, tw211_1 C->X fall_transition, 549 vs 581 ns); ss_n40C_0v60 delay 0.07 % (max 2.9 %), transitions 0.4 % mean.
+**Time step per table point.** One time step per corner (set by the fastest edge) across 3 (tt) to 5 (ss) decades of edge speed cost 2.1 to 3.1x a nominal corner's time points per arc at tt_025C_0v60 and 113x for inv_1 at ss_n40C_0v60. Now (scripts/liberty/sim.tcl, sim_edges; characterise.tcl, char_probe) every table point and edge of a low-supply corner is its own transient in the same circuit (the input source altered between runs, each from its own operating point), ending 2x the arc's settling time after the input ramp, its largest step 1/50 of its length: about 100 time points each at any supply (tt_025C_0v60: 7 938 transients, 816 000 points, 102 each; ss_n40C_0v60: 95 each; a nominal corner's 7-pulse transient takes 1 053, 75 an edge). The settling time comes from a first estimate per arc: at its smallest and largest load and fastest slew, both edges with a long window (30x a load-scaled guess, 200 steps), the time the output takes to come within 1 % of its rail; linear in the load between them. Why per arc: at 0.6 V the cells' own delays differ by 100x at one load (the lp cells' long channels in weak inversion are 20x slower than their length says), so a corner-wide rule left 40 % of the jobs to retries. Every point is still settle-checked (output within 1 % of its rail at the window's end, and at its start); one that does not settle runs again with 3x its window, up to 4 times, then is an error naming cell, arc and point. The nominal corners keep their rule (one 7-pulse transient per load, 0.5 ns step): their tables are byte-equal to before. **Accuracy** against a reference of 500 steps per transient and reltol 1e-4 (inv_1, buf_1, maj3_1, ha_1, tw211_1; 1 176 delay entries a corner): tt_025C_0v60 delay mean |difference| 0.08 % (max 0.6 %), transitions 0.6 % mean (max 5.5 %, tw211_1 C->X fall_transition, 549 vs 581 ns); ss_n40C_0v60 delay 0.07 % (max 2.9 %), transitions 0.4 % mean. **Cost** (make views-build on 2 cores, `taskset -c 2,3`, make -j2 as CI, 2026-12-17, same machine load): the three nominal corners 291 s, all five 414 s (+123 s); per corner tt_025C_1v80 138 s, ss_100C_1v60 147 s, ff_n40C_1v95 137 s, tt_025C_0v60 186 s (first estimate 15 s), ss_n40C_0v60 139 s (first estimate 27 s, three rounds for the cells that never settle).
 
 **Cells that cannot work there** (declared in sim.tcl `::sim_unusable`, still characterised on every run and left out of that corner's Liberty only when they fail for the declared reason, named in the Liberty's header; a declaration that no longer holds is an error; rows liberty_lv_cells_tt and liberty_lv_cells_ss of reports/unmet.md). tt_025C_0v60: the five lp cells (maj3lp_1, maji3lp_1, th2of4lp_1, th3of4lp_1, tw211lp_1) switch, but their rise at the smallest load is 8.3 to 18 us, over max_transition (6.2 us; about 590 us at the largest load against inv_1's 6.2 us). ss_n40C_0v60: the same five and maji3_1 and fa_1 do not bring their output within 1 % of the rail: the lp cells' outputs stay between 0.09 and 0.33 V at DC (not a logic level; why was not studied here: the long-L devices in weak inversion at -40 C), fa_1's SUM stops at 0.587 V and maji3_1's Y at 0.580 V (2 and 3 % short of the rail, logic levels but not settled by the characteriser's 1 % rule, which is not widened).
 
