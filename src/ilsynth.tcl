@@ -318,10 +318,12 @@ proc budget_check {deadline msg} {
 
 # Build one cell from its schematic.  Returns a dict of figures for reports.
 # Options: build DIR, max_sites N, tag TEXT, name NAME (layout name, for a
-# variant), long_l L and long_l_devices SELECTOR (the long-L option).
+# variant), long_l L and long_l_devices SELECTOR (the long-L option), size
+# SIZES (the size option, resize_devices: per device type or name, L, W, m;
+# applied after the long-L option).
 # Nothing is left behind if any stage fails.
 proc build_cell {sch args} {
-    set opt [dict merge [list build build max_sites 0 budget $::default_budget tag "" name "" long_l "" long_l_devices all] $args]
+    set opt [dict merge [list build build max_sites 0 budget $::default_budget tag "" name "" long_l "" long_l_devices all size ""] $args]
     set budget [dict get $opt budget]
     if {![string is double -strict $budget] || $budget <= 0} {
         error "the budget must be a positive number of seconds, not \"$budget\""
@@ -379,14 +381,14 @@ proc cell_pin_access {build name} {
 proc read_text {f} { set h [open $f]; set t [read $h]; close $h; return $t }
 
 # Options of a declared cell built from another's schematic (a variant):
-# declare_cell NAME ... base BASECELL long_l L ?long_l_devices SEL?
+# declare_cell NAME ... base BASECELL ?long_l L ?long_l_devices SEL?? ?size SIZES?
 proc declared_build {name rootdir} {
     set f [cell_function $name]
     if {![dict exists $f base]} {
         return [list [file join $rootdir cells $name.sch] {}]
     }
     set opt [dict create name $name]
-    foreach k {long_l long_l_devices} { if {[dict exists $f $k]} { dict set opt $k [dict get $f $k] } }
+    foreach k {long_l long_l_devices size} { if {[dict exists $f $k]} { dict set opt $k [dict get $f $k] } }
     return [list [file join $rootdir cells [dict get $f base].sch] $opt]
 }
 
@@ -413,11 +415,14 @@ proc build_cell_stages {sch name opt} {
         if {[dict get $opt long_l] ne ""} {
             set cell [lengthen_l $cell [dict get $opt long_l] [dict get $opt long_l_devices]]
         }
+        if {[dict get $opt size] ne ""} {
+            set cell [resize_devices $cell [dict get $opt size]]
+        }
         set f [open [file join $build netlist $name.spice] w]
         puts -nonewline $f [write_spice $cell]
         close $f
-    } elseif {[dict get $opt long_l] ne ""} {
-        error "$name: the long-L option needs a variant name (--name)"
+    } elseif {[dict get $opt long_l] ne "" || [dict get $opt size] ne ""} {
+        error "$name: the long-L and size options need a variant name (--name)"
     }
     set cell [check_cell $cell $function]
     progress "$tag$name netlist ok [llength [dict get $cell devices]] devices"

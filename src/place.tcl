@@ -126,13 +126,14 @@ proc column_length {col devs} {
     return $L
 }
 
-# Nodes between a slot and a gate of length L: licon.11 from the contact.
-proc gate_offset {L} {
-    for {set d 1} {$d <= 3} {incr d} {
-        set room [expr {$d * $::tech::x_pitch - [tech::r licon.1] / 2 - [tech::r licon.11]}]
-        if {$L / 2 <= $room + 1e-9} { return $d }
-    }
-    error "gate length $L is too long for the template"
+# The distance from a slot's node to the gate of length L beside it: licon.11
+# from the contact to the gate's edge, and at least the node pitch.  A long
+# gate (the lp variants) sits one node from its slots as a short one does,
+# that node just further away (exact room, not a second node: a second node
+# made every long-L cell about twice the width of its base).
+proc gate_step {L} {
+    set need [expr {[tech::r licon.1] / 2 + [tech::r licon.11] + $L / 2}]
+    return [expr {max($::tech::x_pitch, ceil($need / 0.005 - 1e-6) * 0.005)}]
 }
 
 # Is the boundary after column c shared diffusion in every row that has a
@@ -193,11 +194,12 @@ proc place_geometry {cell order {spread {}} {jumpers 0} {shift 0} {short 0} {fin
     set steps {}
     for {set c 0} {$c < $ncol} {incr c} {
         set col [lindex $columns $c]
-        # a long gate sits two nodes from its slots (licon.11)
-        set d [gate_offset [column_length $col $devs]]
-        set g [expr {$hi + $d}]
+        set g [expr {$hi + 1}]
         set extra [expr {$c < [llength $spread] ? [lindex $spread $c] : 0}]
-        set rlo [expr {$g + $d}]
+        set rlo [expr {$g + 1}]
+        # a long gate: its node and its right slot's further away (licon.11)
+        set st [gate_step [column_length $col $devs]]
+        if {$st > $::tech::x_pitch + 1e-9} { dict set steps $g $st; dict set steps $rlo $st }
         set item [dict create llo $lo lhi $hi gate $g col $col]
         if {$c + 1 < $ncol && [boundary_tight $col [lindex $columns [expr {$c + 1}]]]} {
             set rhi [expr {$rlo + $extra}]
@@ -521,7 +523,31 @@ proc gate_poly_rects {place g} {
     set y2 [expr {$::tech::pdiff_top + [tech::r poly.8]}]
     set dx [dict get $g jog]
     if {$dx == 0} {
+        # where the two rows' lengths differ (an lp variant's pfets and
+        # nfets), the narrower poly keeps its width poly.8 past its own
+        # diffusion and the wider one takes the rest of the channel: a step
+        # at the middle came within poly.8 of a W = 1.0 pfet, and a poly
+        # contact's head just below a step left a neck narrower than poly.2
+        # (a head sits licon.14 from the diffusion, so it always covers a
+        # step this close to it)
         set mid [expr {$::tech::cell_h / 2}]
+        set Lw [expr {max($Ln, $Lp)}]
+        if {$Lp > $Ln + 1e-9} {
+            set mid $::tech::ndiff_bot
+            foreach d [dict get $place diff n] {
+                lassign $d dx1 dy1 dx2 dy2
+                if {$dx2 > $x - $Lw / 2 && $dx1 < $x + $Lw / 2} { set mid [expr {max($mid, $dy2)}] }
+            }
+            set mid [expr {$mid + [tech::r poly.8]}]
+        } elseif {$Ln > $Lp + 1e-9} {
+            set mid $::tech::pdiff_top
+            foreach d [dict get $place diff p] {
+                lassign $d dx1 dy1 dx2 dy2
+                if {$dx2 > $x - $Lw / 2 && $dx1 < $x + $Lw / 2} { set mid [expr {min($mid, $dy1)}] }
+            }
+            set mid [expr {$mid - [tech::r poly.8]}]
+        }
+        set mid [tech::snap $mid]
         return [list [rect [expr {$x - $Ln / 2}] $y1 [expr {$x + $Ln / 2}] $mid] \
                      [rect [expr {$x - $Lp / 2}] $mid [expr {$x + $Lp / 2}] $y2]]
     }

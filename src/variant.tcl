@@ -1,33 +1,73 @@
 # Variants of a cell made from its schematic by an ilsynth option, not by
-# editing layout: today the long-L option, which cuts standby leakage where
-# no high-Vt nfet exists.  The variant's reference netlist for LVS is written
-# from the transformed schematic data (write_spice), never from the layout.
+# editing layout: the size option (and its older form, the long-L option),
+# which cuts standby leakage where no high-Vt nfet exists.  The variant's
+# reference netlist for LVS is written from the transformed schematic data
+# (write_spice), never from the layout.
 
-# Lengthen L of the selected devices.  selector: all, nfet, pfet, or a list
-# of schematic device names.
+# The devices a selector picks: all, nfet, pfet, or a list of schematic
+# device names.  The build resizes the schematic's devices before check_cell
+# types them: the type comes from the model.
+proc size_selects {dev selector} {
+    switch -- $selector {
+        all  { return 1 }
+        nfet - pfet {
+            set m [dict get $dev model]
+            return [expr {[dict exists $::tech::models $m] && [dict get $::tech::models $m] eq $selector}]
+        }
+        default { return [expr {[dict get $dev name] in $selector}] }
+    }
+}
+
+# The size option: SIZES is a list of SELECTOR SIZE pairs, applied in order
+# (a later pair overrides an earlier one on the devices both pick), SIZE a
+# dict of l (channel length), w (width) and m (parallel devices), any of
+# them; what a pair leaves out stays the schematic's.  The models are binned
+# in W and L, so the lp variants choose both per device type (issue 17,
+# reports/leakage_study.md), e.g. {pfet {w 1.0 l 0.25} nfet {w 0.42 l 0.18}}.
+proc resize_devices {cell sizes} {
+    set name [dict get $cell name]
+    if {[llength $sizes] % 2} { error "$name: size option '$sizes' is not a list of SELECTOR SIZE pairs" }
+    set devs [dict get $cell devices]
+    foreach {selector size} $sizes {
+        if {[llength $size] % 2 || ![llength $size]} { error "$name: size '$size' for '$selector' is not a dict of l, w, m" }
+        dict for {k v} $size {
+            switch -- $k {
+                l { if {![string is double -strict $v] || $v < [tech::r poly.1a] - 1e-9} {
+                        error "$name: long-L value '$v' is not a length of at least [tech::r poly.1a] um" } }
+                w { if {![string is double -strict $v] || $v < $::tech::min_w - 1e-9} {
+                        error "$name: width '$v' is not a width of at least $::tech::min_w um" } }
+                m { if {![string is integer -strict $v] || $v < 1} {
+                        error "$name: m '$v' is not a count of at least 1" } }
+                default { error "$name: size key '$k' is none of l, w, m" }
+            }
+        }
+        set hit 0
+        set out {}
+        foreach dev $devs {
+            if {[size_selects $dev $selector]} {
+                incr hit
+                dict for {k v} $size {
+                    dict set dev [expr {$k eq "m" ? "mult" : $k}] [expr {$k eq "m" ? $v : [tech::snap $v]}]
+                }
+            }
+            lappend out $dev
+        }
+        if {!$hit} { error "$name: size selector '$selector' matches no device" }
+        set devs $out
+    }
+    return [dict replace $cell devices $devs]
+}
+
+# Lengthen L of the selected devices (the long-L option): the size option
+# with L alone.  selector: all, nfet, pfet, or a list of device names.
 proc lengthen_l {cell L selector} {
     if {![string is double -strict $L] || $L < [tech::r poly.1a]} {
         error "[dict get $cell name]: long-L value '$L' is not a length of at least [tech::r poly.1a] um"
     }
-    set L [tech::snap $L]
-    set out {}
-    set hit 0
-    foreach dev [dict get $cell devices] {
-        set pick [switch -- $selector {
-            all  { expr 1 }
-            nfet - pfet {
-                # the build lengthens the schematic's devices before
-                # check_cell types them: the type comes from the model
-                set m [dict get $dev model]
-                expr {[dict exists $::tech::models $m] && [dict get $::tech::models $m] eq $selector}
-            }
-            default { expr {[dict get $dev name] in $selector} }
-        }]
-        if {$pick} { dict set dev l $L; incr hit }
-        lappend out $dev
+    if {[catch {resize_devices $cell [list $selector [list l $L]]} r]} {
+        error [string map {"size selector" "long-L selector"} $r]
     }
-    if {!$hit} { error "[dict get $cell name]: long-L selector '$selector' matches no device" }
-    return [dict replace $cell devices $out]
+    return $r
 }
 
 # LVS-style SPICE of a cell dict (before folding), as xschem writes it.
@@ -35,7 +75,7 @@ proc write_spice {cell} {
     set lines [list "** written by ilsynth from the schematic of [dict get $cell source]" \
         ".subckt [dict get $cell name] [join [dict get $cell ports]]"]
     foreach dev [dict get $cell devices] {
-        lappend lines [format "%s %s %s %s %s %s L=%s W=%s nf=%d m=%d" [dict get $dev name] \
+        lappend lines [format "%s %s %s %s %s %s L=%g W=%g nf=%d m=%d" [dict get $dev name] \
             [dict get $dev d] [dict get $dev g] [dict get $dev s] [dict get $dev b] \
             [dict get $dev model] [dict get $dev l] [dict get $dev w] [dict get $dev nf] [dict get $dev mult]]
     }

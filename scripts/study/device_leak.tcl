@@ -5,7 +5,10 @@
 # lives in one model bin (the models are binned in L at 0.15, 0.18, 0.25,
 # 0.5 um and in W at 0.42, 0.55, 1.0, 3.0 um).
 #
-# Usage: tclsh scripts/study/device_leak.tcl OUTDIR
+# Usage: tclsh scripts/study/device_leak.tcl OUTDIR ?SIZES? ?LS?
+#   SIZES: {nfet {W ...} pfet {W ...}} (default: the cells' widths below),
+#   LS: the lengths in um (default 0.15 to 0.50 in 0.01 steps); the width
+#   sweep of the lp sizes (scripts/study/lp_sweep.sh) passes its own.
 #   One ngspice session per corner, every (type, W, L) an instance with its
 #   own sources, one .op; models from libs.tech/combined/sky130.lib.spice,
 #   gmin 1e-15 as scripts/sim/sim.tcl.  No junction areas (ad=as=0): the
@@ -17,15 +20,16 @@
 #   out, the corner rerun, and the size listed as "rejected" (in the TSV
 #   too); a corner that does not finish fails (exit 1).
 source [file join [file dirname [file dirname [file normalize [info script]]]] sim common.tcl]
-lassign $argv out
-if {$out eq ""} { puts stderr "usage: tclsh scripts/study/device_leak.tcl OUTDIR"; exit 2 }
+lassign $argv out sizes ls
+if {$out eq ""} { puts stderr "usage: tclsh scripts/study/device_leak.tcl OUTDIR ?SIZES? ?LS?"; exit 2 }
 file mkdir $out
 set out [file normalize $out]
 set corners {tt {25 1.80} ss {100 1.60}}
 # widths: the cells' nfet 0.42/0.52/0.65, pfet 0.42/0.79/1.00
-set sizes {nfet {0.42 0.65} pfet {0.42 0.79 1.0}}
-set ls {}
-for {set l 150} {$l <= 500} {incr l 10} { lappend ls [format %.2f [expr {$l / 1000.0}]] }
+if {$sizes eq ""} { set sizes {nfet {0.42 0.65} pfet {0.42 0.79 1.0}} }
+if {$ls eq ""} {
+    for {set l 150} {$l <= 500} {incr l 10} { lappend ls [format %.2f [expr {$l / 1000.0}]] }
+}
 # the bin edges themselves, either side: 0.18 and 0.25 are in the list
 set fails 0
 foreach {corner tv} $corners {

@@ -215,7 +215,17 @@ check "write_spice round trip" {[lmap d [dict get $back devices] {list [dict get
 check "long-L pfet on parsed devices" {![dict exists [lindex [dict get $back devices] 0] type] &&
     [lmap d [dict get [lengthen_l $back 0.3 pfet] devices] {dict get $d l}] eq {0.3 0.15}}
 check "long-L nfet on parsed devices" {[lmap d [dict get [lengthen_l $back 0.3 nfet] devices] {dict get $d l}] eq {0.5 0.3}}
-check "long gate sits two nodes from its slots" {[gate_offset 0.5] == 2 && [gate_offset 0.15] == 1}
+check "a long gate sits one node from its slots, licon.11 from them" {[gate_step 0.15] == 0.215 && abs([gate_step 0.25] - 0.265) < 1e-9 && abs([gate_step 0.18] - 0.23) < 1e-9}
+# the size option (issue 17's lp variants): per device type, in order, the
+# later pair overriding; w, l and m; what a pair leaves out stays
+set sized [resize_devices $back {all {l 0.18} pfet {w 1.0 l 0.25}}]
+check "size option: pfet W and L, nfet L" {[lmap d [dict get $sized devices] {list [dict get $d l] [dict get $d w]}] eq {{0.25 1.0} {0.18 1.3}}}
+set sized [resize_devices $back {nfet {w 0.42 m 2}}]
+check "size option: nfet W and m" {[lmap d [dict get $sized devices] {list [dict get $d w] [dict get $d mult]}] eq {{2 1} {0.42 2}}}
+fails "size option: a width below the template's" {resize_devices $back {pfet {w 0.3}}} {*not a width of at least*}
+fails "size option: an unknown key" {resize_devices $back {pfet {x 0.3}}} {*none of l, w, m*}
+fails "size option: a selector matching nothing" {resize_devices $back {XM7 {l 0.3}}} {*matches no device*}
+fails "size option: an odd list" {resize_devices $back {pfet}} {*SELECTOR SIZE pairs*}
 # a pin pad keeps li.3 from a flat power strip, whose li1 reaches li.5
 # beyond its cut (maj3_2 had its X pad, on the track at 3.45, 0.09 um from
 # the VGND strip of the output stage at 3.79): nodes 0.215 um apart
