@@ -45,7 +45,7 @@ foreach c $cells {
 }
 puts $o "\nArea goal (no cell wider than its nearest kit cell), for the cells built from their own schematic: [expr {[llength $wider] ? "missed by [join $wider {, }]" : "met"}]."
 if {[llength $wider_lp]} {
-    puts $o "\nThe long-L variants (built from a base cell's schematic with the long-L option) are wider than that kit cell, which has short gates: [join $wider_lp {, }]. Their long gates sit two nodes from their contacts (licon.11)."
+    puts $o "\nThe long-L variants (built from a base cell's schematic with the long-L option) are wider than that kit cell, which has short gates: [join $wider_lp {, }]. Their long gates sit licon.11 from their contacts (src/place.tcl gate_step)."
 }
 close $o
 puts "cells report: [llength $cells] cells, [llength $wider] wider than their kit cell, [llength $wider_lp] long-L variants wider"

@@ -23,19 +23,28 @@ foreach line [split [read_file reports/sim.md] \n] {
         dict lappend delays $cell,$corner $d
     }
 }
+# a variant's sizes as written in the manifest: "pfet W/L, nfet W/L" (um;
+# "-" keeps the schematic's) or "L" for the long-L option on every device
+proc sizes_text {f} {
+    if {[dict exists $f size]} {
+        return [join [lmap {sel sz} [dict get $f size] {
+            format "%s %s/%s" $sel [expr {[dict exists $sz w] ? [dict get $sz w] : "-"}] [expr {[dict exists $sz l] ? [dict get $sz l] : "-"}]}] ", "]
+    }
+    return "all L [dict get $f long_l]"
+}
 set o [open $out w]
 puts $o "# The long-L trade\n"
-puts $o "Each lp variant (long-L option, see README) next to its base cell. Leakage:"
+puts $o "Each lp variant (long-L or size option, see README) next to its base cell. Leakage:"
 puts $o "mean over input states from reports/leakage.csv; delay: mean and worst over"
 puts $o "the arcs of reports/sim.md (10 fF load); area from the build.\n"
-puts $o "| cell | L um | sites | area um2 | leak tt pA | leak ss pA | delay tt mean/worst ps | delay ss mean/worst ps |"
+puts $o "| cell | W/L um | sites | area um2 | leak tt pA | leak ss pA | delay tt mean/worst ps | delay ss mean/worst ps |"
 puts $o "|---|---|---|---|---|---|---|---|"
 set rows 0
 dict for {name f} $::declared {
     if {![dict exists $f base]} continue
     foreach cell [list [dict get $f base] $name] {
         set d [read_file [file join $build cells $cell.dict]]
-        set row "| $cell | [expr {$cell eq $name ? [dict get $f long_l] : 0.15}] | [dict get $d sites] | [format %.3f [expr {[dict get $d width] * 2.72}]]"
+        set row "| $cell | [expr {$cell eq $name ? [sizes_text $f] : "schematic"}] | [dict get $d sites] | [format %.3f [expr {[dict get $d width] * 2.72}]]"
         foreach c {tt ss} {
             if {![dict exists $cnt $cell,$c]} { error "longl: no leakage for $cell at $c" }
             append row " | [format %.3f [expr {[dict get $sum $cell,$c] / [dict get $cnt $cell,$c] * 1e12}]]"

@@ -148,6 +148,19 @@ proc mean_delays {corner cell} {
     if {![llength $o]} { return [list "" ""] }
     list [expr {[tcl::mathop::+ {*}$o] / [llength $o]}] [expr {"" in $k ? "" : [tcl::mathop::+ {*}$k] / [llength $k]}]
 }
+# an lp variant's sizes in words: the size option's per device type (or
+# name), or the long-L option's one L
+proc variant_sizes {fn} {
+    if {[dict exists $fn size]} {
+        return [join [lmap {sel sz} [dict get $fn size] {
+            set t {}
+            if {[dict exists $sz w]} { lappend t "W = [dict get $sz w]" }
+            if {[dict exists $sz l]} { lappend t "L = [dict get $sz l]" }
+            if {[dict exists $sz m]} { lappend t "m = [dict get $sz m]" }
+            format "%s %s um" [expr {$sel in {pfet nfet all} ? "every [expr {$sel eq "all" ? "device" : $sel}] at" : "$sel at"}] [join $t {, }]}] "; "]
+    }
+    return "every device at L = [dict get $fn long_l] um"
+}
 # lp variants (declared with base) have their own goals (issue 17)
 proc is_lp {cell} { dict exists [cell_function $cell] base }
 proc leak_goal {cell corner} {
@@ -557,12 +570,12 @@ foreach cell $cells {
     if {[dict exists $others $cell]} {
         puts $o "\n## Variant\n"
         if {[dict exists $fn base]} {
-            puts $o "This is the long-L variant of [dict get $fn base]: the same schematic and function"
-            puts $o "with every device at L = [dict get $fn long_l] um."
+            puts $o "This is the lp variant of [dict get $fn base]: the same schematic and function"
+            puts $o "with [variant_sizes $fn]."
         } else {
             set vs [dict get $others $cell]
-            puts $o "[join $vs {, }] [expr {[llength $vs] > 1 ? "are long-L variants" : "is the long-L variant"}] of this cell: the same schematic and"
-            puts $o "function with every device at L = [dict get [cell_function [lindex $vs 0]] long_l] um."
+            puts $o "[join $vs {, }] [expr {[llength $vs] > 1 ? "are lp variants" : "is the lp variant"}] of this cell: the same schematic and"
+            puts $o "function with [variant_sizes [cell_function [lindex $vs 0]]]."
         }
         puts $o "The table shows the trade: area and delay against standby leakage at tt and ss"
         puts $o "(the long channel need not leak less at every corner)."

@@ -81,14 +81,21 @@ svg_plot [file join $reports leakage_study_device.svg] \
 
 # --- cell level -------------------------------------------------------------
 set variants [tsv [file join $C variants.tsv]]
-set R [dict create]
-foreach f [glob -nocomplain [file join $C sim * *.result]] {
-    set r [ils_read $f]
-    dict set R [dict get $r corner] [file tail [file dirname $f]] $r
+# the results of one part of the study (a cells.sh directory) into the
+# globals R (sim results by corner and session), V (lowest supply) and
+# ssrej (variants not run at ss)
+proc load_results {dir} {
+    global R V ssrej
+    set R [dict create]
+    foreach f [glob -nocomplain [file join $dir sim * *.result]] {
+        set r [ils_read $f]
+        dict set R [dict get $r corner] [file tail [file dirname $f]] $r
+    }
+    set ssrej [expr {[file exists [file join $dir ss_rejected.txt]] ? [split [string trim [ils_read [file join $dir ss_rejected.txt]]] \n] : {}}]
+    set V [expr {[file exists [file join $dir vmin vmin.result]] ? [ils_read [file join $dir vmin vmin.result]] : {}}]
+    if {$V eq ""} { puts "FAIL: no [file join $dir vmin vmin.result]"; exit 1 }
 }
-set ssrej [expr {[file exists [file join $C ss_rejected.txt]] ? [split [string trim [ils_read [file join $C ss_rejected.txt]]] \n] : {}}]
-set V [expr {[file exists [file join $C vmin vmin.result]] ? [ils_read [file join $C vmin vmin.result]] : {}}]
-if {$V eq ""} { puts "FAIL: no [file join $C vmin vmin.result]"; exit 1 }
+load_results $C
 set lef [ils_read [file join [ils_pdk] sky130A libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef]]
 proc kit_area {kit} {
     regexp "MACRO sky130_fd_sc_hd__$kit\\s.*?SIZE (\[0-9.\]+) BY (\[0-9.\]+) ;" $::lef -> w h
@@ -138,10 +145,12 @@ foreach fam [lsort -unique [lmap v $variants {dict get $v family}]] {
         if {[dict get $v family] eq $fam} { lappend rows [dict create name [dict get $v name] family $fam subset [dict get $v subset] l [dict get $v l_um]] }
     }
 }
-set table {}
-foreach row $rows {
+# the figures of one row (name family ...) built in DIR: sites, area
+# against the kit reference, leakage and delay per corner, lowest supply,
+# and the lp goals met
+proc entry {dir row} {
     set c [dict get $row name]
-    set df [file join $C cells $c.dict]
+    set df [file join $dir cells $c.dict]
     set fn [cell_function $c]
     set kit [dict get $fn kit]
     set e [dict merge $row [dict create kit $kit built [file exists $df]]]
@@ -149,6 +158,13 @@ foreach row $rows {
         set d [ils_read $df]
         dict set e sites [dict get $d sites]
         dict set e area_ratio [expr {[dict get $d width] * 2.72 / [kit_area $kit]}]
+        # a cell no kit cell matches: its reference is the kit network
+        # (reports/kitnet.tsv, issue 14), as target kitnet_area_lp has it
+        set fam [dict get $row family]
+        if {[dict exists $::kitnet_sites $fam]} {
+            dict set e area_ratio [expr {double([dict get $d sites]) / [dict get $::kitnet_sites $fam]}]
+            dict set e area_ref "kit network"
+        }
     }
     foreach corner {tt ss} {
         set f [figures $corner $c]
@@ -160,15 +176,22 @@ foreach row $rows {
     lassign [vmin_of $c] vo vk
     dict set e vmin $vo; dict set e vmin_kit $vk
     # the lp goals of issue 17
-    set goals 0; set n 0
+    set goals 0
     foreach {ok} [list \
         [expr {[dict get $e tt] ne "" && [dict get $e tt ratio] ne "" && [dict get $e tt ratio] <= 0.25}] \
         [expr {[dict get $e ss] ne "" && [dict get $e ss ratio] ne "" && [dict get $e ss ratio] <= 1.0}] \
         [expr {$vo ne "" && $vk ne "" && $vo - $vk <= 25}] \
-        [expr {[dict exists $e area_ratio] && [dict get $e area_ratio] <= 1.5}]] { incr n; incr goals $ok }
+        [expr {[dict exists $e area_ratio] && [dict get $e area_ratio] <= 1.5}]] { incr goals $ok }
     dict set e goals $goals
-    lappend table $e
+    return $e
 }
+# the kit networks' sites of the cells no kit cell matches
+set kitnet_sites [dict create]
+if {[file exists [file join $reports kitnet.tsv]]} {
+    foreach r [tsv [file join $reports kitnet.tsv]] { dict set kitnet_sites [dict get $r cell] [dict get $r sites] }
+}
+set table {}
+foreach row $rows { lappend table [entry $C $row] }
 
 # plot: per family, mean leakage / kit extracted against L per subset
 set panels {}
@@ -281,5 +304,142 @@ foreach fam [lsort -unique [lmap e $table {dict get $e family}]] {
         [expr {[dict get $best ss] eq "" ? "-" : [fmt [dict get $best ss ratio] %.2fx]}] [fmt [dict get $best vmin] %s] [fmt [dict get $best vmin_kit] %s]]
     puts $o ""
 }
+
+# --- the lp sizes: W and L per device type -----------------------------------
+set L [file join $S lp]
+set lpdev [dict create]
+foreach corner {tt ss} {
+    foreach r [tsv [file join $S lp_device $corner.tsv]] {
+        if {[dict get $r leak_A] eq "rejected"} continue
+        dict set lpdev $corner "[dict get $r type] W=[format %g [dict get $r w_um]]" [format %.2f [dict get $r l_um]] [dict get $r leak_A]
+    }
+}
+load_results $L
+set lptable {}
+foreach v [tsv [file join $L variants.tsv]] { dict set lpvar [dict get $v family] 1 }
+foreach fam [dict keys $lpvar] {
+    lappend lptable [entry $L [dict create name $fam family $fam pfet "(base)" nfet "(base)"]]
+    foreach v [tsv [file join $L variants.tsv]] {
+        if {[dict get $v family] eq $fam} { lappend lptable [entry $L [dict create name [dict get $v name] family $fam pfet [dict get $v pfet] nfet [dict get $v nfet] size [dict get $v size]]] }
+    }
+}
+puts $o "## The lp sizes: W and L per device type\n"
+puts $o "The models are binned in W as well as L, and the bins differ more than the trend"
+puts $o "(scripts/study/lp_sweep.sh, scripts/study/lp_variants.tcl). One off device, as above, at"
+puts $o "the widths of the bins, pA (no junction areas):\n"
+set lcols {0.15 0.18 0.20 0.22 0.25 0.28 0.30 0.35}
+puts $o "| device | corner | [join $lcols { | }] |"
+puts $o "|---|---|[string repeat ---| [llength $lcols]]"
+foreach corner {tt ss} {
+    foreach key [lsort -dictionary [dict keys [dict get $lpdev $corner]]] {
+        set row "| $key | $corner"
+        foreach l $lcols {
+            append row " | " [expr {[dict exists $lpdev $corner $key $l] ? [format %.3g [expr {[dict get $lpdev $corner $key $l] * 1e12}]] : "-"}]
+        }
+        puts $o "$row |"
+    }
+}
+puts $o "\nA pfet_01v8_hvt of W = 1.0 at L = 0.25 leaks 46x less than at L = 0.15 at tt and 18x"
+puts $o "less at ss; at W = 0.42 the same L gains 1.2x. An nfet_01v8 of W = 0.42 at L = 0.18"
+puts $o "leaks 2.9x less than at 0.15 at tt and 7.7x less at ss, where every wider nfet leaks"
+puts $o "10x to 100x more at any L. **These gains live in particular model bins (pfet W = 1.0,"
+puts $o "L = 0.25; nfet W = 0.42, L = 0.18), not in a smooth trend of L or W: they are a"
+puts $o "property of the model parameters of those bins, a modelling risk a user must know.**"
+puts $o "Silicon may not follow them.\n"
+puts $o "Each family (the base cell of every declared lp variant) built with the size option"
+puts $o "(\`size {pfet {w W l L} nfet {w W l L}}\`: every device of the type; \"-\" keeps the"
+puts $o "schematic's) and measured like the variants above. Area: against the kit cell, or"
+puts $o "for a cell no kit cell matches against its kit network (reports/kitnet.md);"
+puts $o "leakage and delay against the nearest kit cell extracted (maj3_1 for the threshold"
+puts $o "cells, as the leakage bench has it). A long gate sits one node from its contacts,"
+puts $o "licon.11 away (src/place.tcl gate_step).\n"
+foreach fam [dict keys $lpvar] {
+    set lpcell ""
+    dict for {n f} $::declared { if {[dict exists $f base] && [dict get $f base] eq $fam && ![string match lp__* $n] && ![string match study__* $n]} { set lpcell $n } }
+    puts $o "### [regsub {^ils_hd__} $fam {}] (kit [dict get [cell_function $fam] kit][expr {[dict exists $kitnet_sites $fam] ? ", area against its kit network of [dict get $kitnet_sites $fam] sites" : ""}])\n"
+    puts $o "| pfet | nfet | sites | area / ref | tt leak pA | tt / kit | ss leak pA | ss / kit | tt delay / kit | lowest supply mV (kit) | goals | notes |"
+    puts $o "|---|---|---|---|---|---|---|---|---|---|---|---|"
+    set cand {}
+    foreach e $lptable {
+        if {[dict get $e family] ne $fam} continue
+        set notes {}
+        if {![dict get $e built]} { lappend notes "not built (see build/study/lp/log)" }
+        if {[dict get $e name] in $::ssrej} { lappend notes "not simulated at ss: the models reject a size" }
+        foreach corner {tt ss} {
+            set x [dict get $e $corner]
+            if {$x ne "" && [llength [dict get $x fails]]} { lappend notes "$corner: [lindex [dict get $x fails] 0]" }
+        }
+        set tt [dict get $e tt]; set ss [dict get $e ss]
+        puts $o [format "| %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %d/4 | %s |" \
+            [dict get $e pfet] [dict get $e nfet] [expr {[dict exists $e sites] ? [dict get $e sites] : "-"}] \
+            [expr {[dict exists $e area_ratio] ? [format %.2f [dict get $e area_ratio]] : "-"}] \
+            [expr {$tt eq "" ? "-" : [fmt [expr {[dict get $tt leak] * 1e12}] %.3f]}] [expr {$tt eq "" ? "-" : [fmt [dict get $tt ratio] %.2f]}] \
+            [expr {$ss eq "" ? "-" : [fmt [expr {[dict get $ss leak] * 1e12}] %.3f]}] [expr {$ss eq "" ? "-" : [fmt [dict get $ss ratio] %.2f]}] \
+            [expr {$tt eq "" ? "-" : [fmt [dict get $tt dratio] %.2f]}] \
+            "[fmt [dict get $e vmin] %s] ([fmt [dict get $e vmin_kit] %s])" [dict get $e goals] [join $notes {; }]]
+        if {[dict get $e pfet] eq "(base)"} continue
+        set t [expr {$tt eq "" || [dict get $tt ratio] eq "" ? 1e9 : [dict get $tt ratio]}]
+        set ssr [expr {$ss eq "" || [dict get $ss ratio] eq "" ? 1e9 : [dict get $ss ratio]}]
+        # most goals met, then the larger of the two leakage ratios to
+        # their goals, then the smaller area
+        lappend cand [list [expr {-[dict get $e goals]}] [expr {max($t / 0.25, $ssr)}] [expr {[dict exists $e area_ratio] ? [dict get $e area_ratio] : 1e9}] $e]
+    }
+    set best [lindex [lsort -index 0 -integer [lsort -index 1 -real [lsort -index 2 -real $cand]]] 0 3]
+    set bt [dict get $best tt]; set bs [dict get $best ss]
+    puts $o [format "\nBest point: pfet %s, nfet %s (%d of 4 goals; tt %s, ss %s of the kit cell, lowest supply %s mV vs %s, area %s)." \
+        [dict get $best pfet] [dict get $best nfet] [dict get $best goals] \
+        [expr {$bt eq "" ? "-" : [fmt [dict get $bt ratio] %.2fx]}] [expr {$bs eq "" ? "-" : [fmt [dict get $bs ratio] %.2fx]}] \
+        [fmt [dict get $best vmin] %s] [fmt [dict get $best vmin_kit] %s] \
+        [expr {[dict exists $best area_ratio] ? [format %.2fx [dict get $best area_ratio]] : "-"}]]
+    if {$lpcell ne ""} {
+        set f [cell_function $lpcell]
+        set declared [expr {[dict exists $f size] ? [dict get $f size] : "long_l [dict get $f long_l]"}]
+        puts $o [format "The library's %s is declared with \`size {%s}\`: %s." $lpcell $declared \
+            [expr {$declared eq [dict get $best size] ? "this point" : "**not this point**"}]]
+    }
+    puts $o ""
+}
+
+# --- the standard cells at L = 0.18 (report only) ---------------------------
+set T [file join $S std]
+load_results $T
+puts $o "## The standard cells at L = 0.18 (report only)\n"
+puts $o "Would every device at L = 0.18 (the nfet bin that leaks least at W = 0.42) bring the"
+puts $o "standard cells to their goals, at most 0.5x the kit cell extracted at tt at no more area"
+puts $o "than the kit cell (for a cell no kit cell matches, its kit network), and at most 1.0x"
+puts $o "at ss (scripts/study/std_variants.tcl, the long-L option on all devices; the standard"
+puts $o "cells themselves are not changed). Each cell beside its L = 0.18 variant, both built"
+puts $o "and measured here.\n"
+puts $o "| cell | sites | area / ref | tt / kit | ss / kit | tt delay / kit | lowest supply mV (kit) | meets tt 0.5x, ss 1.0x, area 1.0x |"
+puts $o "|---|---|---|---|---|---|---|---|"
+set nmet 0; set nall 0
+foreach v [tsv [file join $T variants.tsv]] {
+    set b [entry $T [dict create name [dict get $v family] family [dict get $v family]]]
+    set e [entry $T [dict create name [dict get $v name] family [dict get $v family]]]
+    set cells {}
+    foreach x [list $b $e] {
+        set tt [dict get $x tt]; set ss [dict get $x ss]
+        lappend cells [list [expr {[dict exists $x sites] ? [dict get $x sites] : "-"}] \
+            [expr {[dict exists $x area_ratio] ? [format %.2f [dict get $x area_ratio]] : "-"}] \
+            [expr {$tt eq "" ? "-" : [fmt [dict get $tt ratio] %.2f]}] [expr {$ss eq "" ? "-" : [fmt [dict get $ss ratio] %.2f]}] \
+            [expr {$tt eq "" ? "-" : [fmt [dict get $tt dratio] %.2f]}] [fmt [dict get $x vmin] %s]]
+    }
+    set tt [dict get $e tt]; set ss [dict get $e ss]
+    set ok [expr {$tt ne "" && [dict get $tt ratio] ne "" && [dict get $tt ratio] <= 0.5 &&
+        $ss ne "" && [dict get $ss ratio] ne "" && [dict get $ss ratio] <= 1.0 &&
+        [dict exists $e area_ratio] && [dict get $e area_ratio] <= 1.0 + 1e-9}]
+    set why {}
+    if {$tt eq "" || [dict get $tt ratio] eq ""} { lappend why "no tt ratio" } elseif {[dict get $tt ratio] > 0.5} { lappend why "tt" }
+    if {$ss eq "" || [dict get $ss ratio] eq ""} { lappend why "no ss ratio" } elseif {[dict get $ss ratio] > 1.0} { lappend why "ss" }
+    if {![dict exists $e area_ratio]} { lappend why "not built" } elseif {[dict get $e area_ratio] > 1.0 + 1e-9} { lappend why "area" }
+    incr nall; incr nmet $ok
+    set row "| [regsub {^ils_hd__} [dict get $v family] {}]"
+    foreach i {0 1 2 3 4} { append row " | [lindex $cells 0 $i] -> [lindex $cells 1 $i]" }
+    append row " | [lindex $cells 0 5] -> [lindex $cells 1 5] ([fmt [dict get $e vmin_kit] %s])"
+    append row " | [expr {$ok ? "yes" : "no ([join $why {, }])"}] |"
+    puts $o $row
+}
+puts $o "\n$nmet of $nall standard cells would meet all three at L = 0.18 (each column: the cell as"
+puts $o "built -> every device at L = 0.18)."
 close $o
 puts "STUDY report: [llength $table] cells, [dict size [dict get $dev tt]] device curves -> [file join $reports leakage_study.md]"

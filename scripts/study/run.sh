@@ -12,7 +12,11 @@
 #      at most 8 cells, JOBS at once (default nproc).  A variant holding a
 #      size the models reject at ss (step 1 lists them) is not simulated at
 #      ss; it is listed as such.
-#   3. scripts/study/report.tcl -> reports/leakage_study.md and its plots.
+#   3. the lp sizes, W and L per device type: scripts/study/lp_sweep.sh
+#      (BUILD/study/lp_device, BUILD/study/lp)
+#   4. the standard cells at L = 0.18 (report only): scripts/study/std_variants.tcl,
+#      measured by scripts/study/cells.sh (BUILD/study/std)
+#   5. scripts/study/report.tcl -> reports/leakage_study.md and its plots.
 # Prints the time of each step.
 set -u
 [ $# -ge 1 ] || { echo "usage: $0 BUILD [JOBS]" >&2; exit 2; }
@@ -34,37 +38,14 @@ fi
 
 rm -rf "$C"; mkdir -p "$C"
 tclsh scripts/study/variants.tcl "$BUILD/netlist" "$C" || exit 1
-VARIANTS=$(awk -F'\t' 'NR>1 {print $1}' "$C/variants.tsv")
-BASES=$(awk -F'\t' 'NR>1 {print $2}' "$C/variants.tsv" | sort -u)
-ALL="$BASES $VARIANTS"
-# build and extract every cell, JOBS at once (a failure is kept in its log)
-mkdir -p "$C/log"
-printf '%s\n' $ALL | xargs -P "$JOBS" -I{} sh -c \
-  'bin/ilsynth build {} --manifest "$1/manifest.tcl" --build "$1" >"$1/log/{}.build" 2>&1 &&
-   checks/extract_rc.sh "$1" {} >"$1/log/{}.rc" 2>&1 || echo "study: {} failed (build or extraction, $1/log)"' _ "$C"
-step "built and extracted $(ls "$C"/rc/*.spice 2>/dev/null | grep -vc raw) of $(echo $ALL | wc -w) cells"
-OK=$(for c in $ALL; do [ -s "$C/rc/$c.spice" ] && echo "$c"; done)
-
-# the sizes the models reject at ss (device level) -> variants not run at ss
-REJ=$(awk -F'\t' '$4=="rejected" {printf "%s/%g/%g\n", $1, $2, $3}' "$S/device/ss.tsv")
-SSOK=$(for c in $OK; do
-  sizes=$(awk -F'\t' -v c="$c" '$1==c {print $5}' "$C/variants.tsv")
-  bad=0; for z in $sizes; do grep -qx "$z" <<<"$REJ" && bad=1; done
-  [ $bad = 0 ] && echo "$c"
-done)
-printf '%s\n' $OK | grep -vxF -f <(printf '%s\n' $SSOK) >"$C/ss_rejected.txt"
-# sessions of at most 8 cells per corner, JOBS at once
-rm -rf "$C/sim"; mkdir -p "$C/sim"
-jobs=()
-i=0; for c in $OK; do echo "$c" >>"$C/sim/tt_$((i / 8)).list"; i=$((i+1)); done
-i=0; for c in $SSOK; do echo "$c" >>"$C/sim/ss_$((i / 8)).list"; i=$((i+1)); done
-ls "$C"/sim/*.list | xargs -P "$JOBS" -I{} sh -c \
-  'l={}; b=$(basename $l .list); corner=${b%_*};
-   tclsh scripts/sim/sim.tcl "$1" $corner --manifest "$1/manifest.tcl" --out "$1/sim/$b" --kit-rc "$2/kit/rc" $(cat $l) >"$1/sim/$b.out" 2>&1;
-   tail -1 "$1/sim/$b.out"' _ "$C" "$BUILD"
-step "simulated at tt and ss ($(ls "$C"/sim/*.list | wc -l) sessions)"
-tclsh scripts/sim/vmin.tcl "$C" --manifest "$C/manifest.tcl" --out "$C/vmin" --kit-rc "$BUILD/kit/rc" $OK >"$C/vmin.out" 2>&1
-tail -1 "$C/vmin.out" | cut -c1-300
-step "lowest supply"
+scripts/study/cells.sh "$C" "$BUILD" "$JOBS" "$S/device/ss.tsv" || exit 1
+step "long-L variants"
+scripts/study/lp_sweep.sh "$BUILD" "$JOBS" || exit 1
+step "lp sizes"
+T=$S/std
+rm -rf "$T"; mkdir -p "$T"
+tclsh scripts/study/std_variants.tcl "$BUILD/netlist" "$T" 0.18 || exit 1
+scripts/study/cells.sh "$T" "$BUILD" "$JOBS" "$S/device/ss.tsv" || exit 1
+step "standard cells at L = 0.18"
 tclsh scripts/study/report.tcl "$BUILD" reports || exit 1
 step "report"
