@@ -7,13 +7,15 @@ declare_cell ils_hd__maj3_1  X {($A&&$B)||($A&&$C)||($B&&$C)} maj3_1
 declare_cell ils_hd__maji3_1 Y {!(($A&&$B)||($A&&$C)||($B&&$C))} maj3_1
 # threshold gate: weights A=2, B=1, C=1, threshold 1.5
 declare_cell ils_hd__tw211_1 X {2*$A + $B + $C >= 1.5}        a21o_1
-# long-L variants (kit style: the "lp" suffix, as in clkinvlp): the same
-# schematic built with the long-L option, every device at L = 0.35 um (0.4 at
-# W = 0.42 gives an ss pfet_01v8_hvt off current of 8 uA, a broken model
-# bin; 0.45 to 0.6 fail the ss model check in ngspice)
-declare_cell ils_hd__maj3lp_1  X {($A&&$B)||($A&&$C)||($B&&$C)} maj3_1 base ils_hd__maj3_1  long_l 0.35
-declare_cell ils_hd__maji3lp_1 Y {!(($A&&$B)||($A&&$C)||($B&&$C))} maj3_1 base ils_hd__maji3_1 long_l 0.35
-declare_cell ils_hd__tw211lp_1 X {2*$A + $B + $C >= 1.5}        a21o_1 base ils_hd__tw211_1 long_l 0.35
+# lp variants (kit style: the "lp" suffix, as in clkinvlp): the base cell's
+# schematic built with the size option, W and L per device type, at the best
+# point of the leakage study's size sweep (reports/leakage_study.md, "The lp
+# sizes"; issue 17).  The gains live in particular model bins (pfet_01v8_hvt
+# W 0.79 to 1.0 at L 0.22 to 0.25, nfet_01v8 W 0.42 at L 0.18): a modelling
+# risk, see README
+declare_cell ils_hd__maj3lp_1  X {($A&&$B)||($A&&$C)||($B&&$C)} maj3_1 base ils_hd__maj3_1  size {pfet {w 0.79 l 0.25} nfet {w 0.42 l 0.18}}
+declare_cell ils_hd__maji3lp_1 Y {!(($A&&$B)||($A&&$C)||($B&&$C))} maj3_1 base ils_hd__maji3_1 size {pfet {w 1.0 l 0.18} nfet {w 0.42 l 0.18}}
+declare_cell ils_hd__tw211lp_1 X {2*$A + $B + $C >= 1.5}        a21o_1 base ils_hd__tw211_1 size {pfet {w 1.0 l 0.22} nfet {w 0.42 l 0.18}}
 # release 2 (issue 14): a half adder (NAND2 -> Cb, inverter -> COUT; OAI21
 # (A+B)·Cb -> Sb, inverter -> SUM: SUM = [A + B - 2·COUT >= 1], a threshold
 # gate of weights 1, 1, -2) and the tie cells (the output driven through a
@@ -35,8 +37,8 @@ declare_cell ils_hd__tielo_1 LO 0 conb_1
 declare_cell ils_hd__th2of4_1 X {$A + $B + $C + $D >= 2}      maj3_1
 declare_cell ils_hd__th3of4_1 X {$A + $B + $C + $D >= 3}      maj3_1
 declare_cell ils_hd__maj5_1   X {$A + $B + $C + $D + $E >= 3} maj3_1
-declare_cell ils_hd__th2of4lp_1 X {$A + $B + $C + $D >= 2}      maj3_1 base ils_hd__th2of4_1 long_l 0.35
-declare_cell ils_hd__th3of4lp_1 X {$A + $B + $C + $D >= 3}      maj3_1 base ils_hd__th3of4_1 long_l 0.35
+declare_cell ils_hd__th2of4lp_1 X {$A + $B + $C + $D >= 2}      maj3_1 base ils_hd__th2of4_1 size {pfet {w 1.0 l 0.22} nfet {w 0.42 l 0.18}}
+declare_cell ils_hd__th3of4lp_1 X {$A + $B + $C + $D >= 3}      maj3_1 base ils_hd__th3of4_1 size {pfet {w 0.79 l 0.25} nfet {w 0.42 l 0.18}}
 # (ils_hd__maj5lp_1, the long-L maj5, is not in the library yet: its
 # layout keeps a pin without an access point for the block's router, and
 # the search with pins clear of met1 does not place it within the budget)

@@ -139,8 +139,8 @@ f8() {  # a Liberty delay halved: regenerated-equals-committed and re-simulation
 }
 f9() {  # one pfet of an lp variant built with the wrong L: LVS property error
   local c=ils_hd__tw211lp_1
-  prepare f9 $c gate_l 0.30 || return 1; echo "  edit: $WHAT"
-  expect "9 lp pfet L 0.35 -> 0.30 um" $c lvs "LVS $c: FAIL \(property errors|^ *l circuit1: " -- lvs @ $c
+  prepare f9 $c gate_l 0.18 || return 1; echo "  edit: $WHAT"
+  expect "9 lp pfet L 0.22 -> 0.18 um" $c lvs "LVS $c: FAIL \(property errors|^ *l circuit1: " -- lvs @ $c
 }
 
 # --- run -------------------------------------------------------------------
