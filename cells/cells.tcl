@@ -11,7 +11,7 @@ declare_cell ils_hd__tw211_1 X {2*$A + $B + $C >= 1.5}        a21o_1
 # schematic built with the size option, W and L per device type, at the best
 # point of the leakage study's size sweep (reports/leakage_study.md, "The lp
 # sizes"; issue 17).  The gains live in particular model bins (pfet_01v8_hvt
-# W 0.79 to 1.0 at L 0.22 to 0.25, nfet_01v8 W 0.42 at L 0.18): a modelling
+# W 0.79 to 1.0 at L 0.18 to 0.25, nfet_01v8 W 0.42 at L 0.18): a modelling
 # risk, see README
 declare_cell ils_hd__maj3lp_1  X {($A&&$B)||($A&&$C)||($B&&$C)} maj3_1 base ils_hd__maj3_1  size {pfet {w 0.79 l 0.25} nfet {w 0.42 l 0.18}}
 declare_cell ils_hd__maji3lp_1 Y {!(($A&&$B)||($A&&$C)||($B&&$C))} maj3_1 base ils_hd__maji3_1 size {pfet {w 1.0 l 0.18} nfet {w 0.42 l 0.18}}
@@ -37,7 +37,7 @@ declare_cell ils_hd__tielo_1 LO 0 conb_1
 declare_cell ils_hd__th2of4_1 X {$A + $B + $C + $D >= 2}      maj3_1
 declare_cell ils_hd__th3of4_1 X {$A + $B + $C + $D >= 3}      maj3_1
 declare_cell ils_hd__maj5_1   X {$A + $B + $C + $D + $E >= 3} maj3_1
-declare_cell ils_hd__th2of4lp_1 X {$A + $B + $C + $D >= 2}      maj3_1 base ils_hd__th2of4_1 size {pfet {w 1.0 l 0.22} nfet {w 0.42 l 0.18}}
+declare_cell ils_hd__th2of4lp_1 X {$A + $B + $C + $D >= 2}      maj3_1 base ils_hd__th2of4_1 size {pfet {w 1.0 l 0.18} nfet {w 0.42 l 0.18}}
 declare_cell ils_hd__th3of4lp_1 X {$A + $B + $C + $D >= 3}      maj3_1 base ils_hd__th3of4_1 size {pfet {w 0.79 l 0.25} nfet {w 0.42 l 0.18}}
 # (ils_hd__maj5lp_1, the long-L maj5, is not in the library yet: its
 # layout keeps a pin without an access point for the block's router, and
