@@ -58,6 +58,24 @@ for l in "$C"/sim/*.list; do b=$(basename "$l" .list); [ -d "$C/sim/$b" ] || ech
    tclsh scripts/sim/sim.tcl "$1" $corner --manifest "$1/manifest.tcl" --out "$1/sim/$b" --kit-rc "$2/kit/rc" $(cat $l) >"$1/sim/$b.out" 2>&1;
    tail -1 "$1/sim/$b.out"' _ "$C" "$BUILD"
 step "simulated at tt and ss ($(ls "$C"/sim/*.list | wc -l) sessions)"
-tclsh scripts/sim/vmin.tcl "$C" --manifest "$C/manifest.tcl" --out "$C/vmin" --kit-rc "$BUILD/kit/rc" $OK >"$C/vmin.out" 2>&1
-tail -1 "$C/vmin.out" | cut -c1-300
+# the lowest supply, one session per family (DIR/vmin/FAMILY): a session
+# fails as a whole on an ngspice convergence message, so one variant that
+# draws one costs its family's figures, not the study's
+rm -rf "$C/vmin"; mkdir -p "$C/vmin"
+for fam in $BASES; do
+  cells=$(for c in $OK; do { [ "$c" = "$fam" ] || awk -F'\t' -v c="$c" -v f="$fam" '$1==c && $2==f {found=1} END {exit !found}' "$C/variants.tsv"; } && echo "$c"; done)
+  [ -n "$cells" ] || continue
+  echo "$fam"
+done | xargs -r -P "$JOBS" -I{} sh -c \
+  'f={}; cells=$(for c in $2; do { [ "$c" = "$f" ] || awk -F"\t" -v c="$c" -v f="$f" "\$1==c && \$2==f {found=1} END {exit !found}" "$1/variants.tsv"; } && echo "$c"; done);
+   tclsh scripts/sim/vmin.tcl "$1" --manifest "$1/manifest.tcl" --out "$1/vmin/$f" --kit-rc "$3/kit/rc" $cells >"$1/vmin/$f.out" 2>&1;
+   echo "$f: $(tail -1 "$1/vmin/$f.out" | cut -c1-200)"' _ "$C" "$OK" "$BUILD"
+# a family whose session drew a failure: each of its cells in a session of
+# its own (the same bench; the failure is the whole deck's first operating
+# point, which none of them draws alone)
+for fam in $BASES; do
+  [ -f "$C/vmin/$fam/vmin.result" ] && grep -q ' fails {}$' "$C/vmin/$fam/vmin.result" && continue
+  for c in $OK; do { [ "$c" = "$fam" ] || awk -F'\t' -v c="$c" -v f="$fam" '$1==c && $2==f {found=1} END {exit !found}' "$C/variants.tsv"; } && echo "$c"; done
+done | xargs -r -P "$JOBS" -I{} sh -c \
+  'tclsh scripts/sim/vmin.tcl "$1" --manifest "$1/manifest.tcl" --out "$1/vmin/cell_{}" --kit-rc "$2/kit/rc" {} >"$1/vmin/cell_{}.out" 2>&1' _ "$C" "$BUILD"
 step "lowest supply"

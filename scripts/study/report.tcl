@@ -24,7 +24,12 @@ proc tsv {f} {
     }
     return $rows
 }
-ils_load_manifest [file join $C manifest.tcl]
+# every part's manifest (each holds the library, then its variants)
+foreach part [list $C [file join $S lp] [file join $S std]] {
+    if {[file exists [file join $part manifest.tcl]]} { ils_load_manifest [file join $part manifest.tcl] }
+}
+# the library as declared now (a part's copy may be older)
+ils_load_manifest
 set edges {0.18 0.25 0.5}
 set colors {#1f77b4 #d62728 #2ca02c #9467bd #ff7f0e #8c564b #e377c2 #17becf}
 
@@ -80,7 +85,13 @@ svg_plot [file join $reports leakage_study_device.svg] \
     "One off device against L (sky130_fd_pr__nfet_01v8 dashed, pfet_01v8_hvt solid)" $panels $edges
 
 # --- cell level -------------------------------------------------------------
-set variants [tsv [file join $C variants.tsv]]
+# each cell-level part may be missing from a partial run (a part's
+# directory without variants.tsv): its section then says so, and the run
+# is not the whole study (scripts/study/run.sh runs every part)
+proc have_part {dir} { file exists [file join $dir variants.tsv] }
+set parts_missing {}
+if {![have_part $C]} { lappend parts_missing "the long-L variants ($C)" }
+set variants [expr {[have_part $C] ? [tsv [file join $C variants.tsv]] : {}}]
 # the results of one part of the study (a cells.sh directory) into the
 # globals R (sim results by corner and session), V (lowest supply) and
 # ssrej (variants not run at ss)
@@ -92,10 +103,23 @@ proc load_results {dir} {
         dict set R [dict get $r corner] [file tail [file dirname $f]] $r
     }
     set ssrej [expr {[file exists [file join $dir ss_rejected.txt]] ? [split [string trim [ils_read [file join $dir ss_rejected.txt]]] \n] : {}}]
-    set V [expr {[file exists [file join $dir vmin vmin.result]] ? [ils_read [file join $dir vmin vmin.result]] : {}}]
-    if {$V eq ""} { puts "FAIL: no [file join $dir vmin vmin.result]"; exit 1 }
+    # the lowest supply: one session per family (scripts/study/cells.sh);
+    # a session with a failure (an ngspice convergence message) gives no
+    # figure to any of its cells, which the tables say
+    set V [dict create subject {}]
+    set ::vmin_failed {}
+    set files [glob -nocomplain [file join $dir vmin * vmin.result]]
+    if {![llength $files]} { puts "FAIL: no [file join $dir vmin * vmin.result]"; exit 1 }
+    foreach f $files {
+        set r [ils_read $f]
+        if {[llength [dict get $r fails]] || ![dict exists $r subject]} {
+            lappend ::vmin_failed [file tail [file dirname $f]]
+            continue
+        }
+        dict for {c d} [dict get $r subject] { dict set V subject $c $d }
+    }
 }
-load_results $C
+if {[have_part $C]} { load_results $C }
 set lef [ils_read [file join [ils_pdk] sky130A libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef]]
 proc kit_area {kit} {
     regexp "MACRO sky130_fd_sc_hd__$kit\\s.*?SIZE (\[0-9.\]+) BY (\[0-9.\]+) ;" $::lef -> w h
@@ -118,11 +142,23 @@ proc figures {corner cell} {
         dict for {id a} [dict get $r arc] {
             if {[dict get $a cell] ne $cell} continue
             foreach q {d1 d2} { if {[dict get $a $q] ne ""} { lappend d [dict get $a $q] } }
-            dict for {kid ka} [dict get $r kitarc] {
+            dict for {kid ka} [expr {[dict exists $r kitarc] ? [dict get $r kitarc] : {}}] {
                 if {[dict get $ka cell] eq [dict get $a kitsub] && [dict get $ka key] eq [dict get $a kitkey]} {
                     foreach q {d1 d2} { if {[dict get $ka $q] ne ""} { lappend kd [dict get $ka $q] } }
                 }
             }
+        }
+        # a cell the bench pairs with no kit cell (no pin map: the threshold
+        # cells): the manifest's nearest kit cell extracted, as measured
+        # beside another cell at this corner
+        if {![llength $k]} {
+            set want "sky130_fd_sc_hd__[dict get [cell_function $cell] kit]__x"
+            dict for {sess2 r2} [dict get $R $corner] {
+                dict for {id s} [dict get $r2 static] {
+                    if {[dict get $s kind] eq "kitx" && [dict get $s sub] eq $want} { dict set kst [dict get $s state] [dict get $s total] }
+                }
+            }
+            if {[info exists kst]} { set k [dict values $kst] }
         }
         set mine [lsearch -all -inline -glob [dict get $r fails] "$cell *"]
         set mean [list apply {{l} { expr {[llength $l] ? [tcl::mathop::+ {*}$l] / [llength $l] : ""} }}]
@@ -133,7 +169,10 @@ proc figures {corner cell} {
 proc vmin_of {cell} {
     global V
     if {![dict exists $V subject $cell vmin_mv]} { return [list "" ""] }
-    set k [dict get $V subject $cell kit]
+    set k [expr {[dict exists $V subject $cell kit] ? [dict get $V subject $cell kit] : ""}]
+    # a cell no kit cell matches (its session has no kit subject): the
+    # manifest's nearest kit cell, measured in another family's session
+    if {![dict exists $V subject $k vmin_mv]} { set k sky130_fd_sc_hd__[dict get [cell_function $cell] kit] }
     list [dict get $V subject $cell vmin_mv] [expr {[dict exists $V subject $k vmin_mv] ? [dict get $V subject $k vmin_mv] : ""}]
 }
 proc fmt {x f} { if {$x eq ""} { return - }; format $f $x }
@@ -217,8 +256,10 @@ foreach corner {tt ss} {
     }
 }
 # two rows of three: tt then ss
-svg_plot [file join $reports leakage_study_cells_tt.svg] "Cell leakage against L, tt 25 C (ours / kit cell extracted)" [lrange $panels 0 2] $edges
-svg_plot [file join $reports leakage_study_cells_ss.svg] "Cell leakage against L, ss 100 C (ours / kit cell extracted)" [lrange $panels 3 5] $edges
+if {[llength $table]} {
+    svg_plot [file join $reports leakage_study_cells_tt.svg] "Cell leakage against L, tt 25 C (ours / kit cell extracted)" [lrange $panels 0 2] $edges
+    svg_plot [file join $reports leakage_study_cells_ss.svg] "Cell leakage against L, ss 100 C (ours / kit cell extracted)" [lrange $panels 3 5] $edges
+}
 
 # --- the report -------------------------------------------------------------
 set o [open [file join $reports leakage_study.md] w]
@@ -256,17 +297,22 @@ foreach corner {tt ss} {
     }
 }
 puts $o "\n## Cells against L and device subset\n"
-puts $o "scripts/study/variants.tcl: each cell that has an lp variant, with the long-L option on"
-puts $o "a device subset (all, nfet, pfet, and the pfets of one stage of a two-stage cell) at"
-puts $o "L = 0.18, 0.25, 0.35 and 0.5 um, each built by ilsynth, extracted and simulated with the"
-puts $o "library's own benches (scripts/sim/sim.tcl, scripts/sim/vmin.tcl) against the nearest"
-puts $o "kit cell extracted like ours. Widths are the schematic's (a width study needs"
-puts $o "schematic changes, not an option: not done). Leakage: mean over input states, ours"
-puts $o "over the kit cell's; delay: mean over the arcs at 10 fF, ours over the kit cell's;"
-puts $o "lowest supply: tt, 25 mV steps. Goals of an lp variant (issue 17): tt <= 0.25x, ss <="
-puts $o "1.0x, lowest supply <= kit + 25 mV, area <= 1.5x; \"goals\" counts those met.\n"
-puts $o "!\[cell leakage against L, tt\](leakage_study_cells_tt.svg)\n"
-puts $o "!\[cell leakage against L, ss\](leakage_study_cells_ss.svg)\n"
+if {![have_part $C]} {
+    puts $o "**Not measured in this run** (no $C): \`make study\` (scripts/study/run.sh) measures it.\n"
+}
+if {[have_part $C]} {
+    puts $o "scripts/study/variants.tcl: each cell that has an lp variant, with the long-L option on"
+    puts $o "a device subset (all, nfet, pfet, and the pfets of one stage of a two-stage cell) at"
+    puts $o "L = 0.18, 0.25, 0.35 and 0.5 um, each built by ilsynth, extracted and simulated with the"
+    puts $o "library's own benches (scripts/sim/sim.tcl, scripts/sim/vmin.tcl) against the nearest"
+    puts $o "kit cell extracted like ours. Widths are the schematic's (a width study needs"
+    puts $o "schematic changes, not an option: not done). Leakage: mean over input states, ours"
+    puts $o "over the kit cell's; delay: mean over the arcs at 10 fF, ours over the kit cell's;"
+    puts $o "lowest supply: tt, 25 mV steps. Goals of an lp variant (issue 17): tt <= 0.25x, ss <="
+    puts $o "1.0x, lowest supply <= kit + 25 mV, area <= 1.5x; \"goals\" counts those met.\n"
+    puts $o "!\[cell leakage against L, tt\](leakage_study_cells_tt.svg)\n"
+    puts $o "!\[cell leakage against L, ss\](leakage_study_cells_ss.svg)\n"
+}
 foreach fam [lsort -unique [lmap e $table {dict get $e family}]] {
     puts $o "### [regsub {^ils_hd__} $fam {}] (kit [dict get [cell_function $fam] kit])\n"
     puts $o "| subset | L um | sites | area / kit | tt leak pA | tt / kit | ss leak pA | ss / kit | tt delay / kit | lowest supply mV (kit) | goals | notes |"
@@ -331,7 +377,9 @@ set lcols {0.15 0.18 0.20 0.22 0.25 0.28 0.30 0.35}
 puts $o "| device | corner | [join $lcols { | }] |"
 puts $o "|---|---|[string repeat ---| [llength $lcols]]"
 foreach corner {tt ss} {
-    foreach key [lsort -dictionary [dict keys [dict get $lpdev $corner]]] {
+    foreach key [lsort -command {apply {{a b} {
+            regexp {^(\S+) W=(\S+)$} $a - ta wa; regexp {^(\S+) W=(\S+)$} $b - tb wb
+            expr {$ta ne $tb ? [string compare $ta $tb] : ($wa < $wb ? -1 : ($wa > $wb ? 1 : 0))}}}} [dict keys [dict get $lpdev $corner]]] {
         set row "| $key | $corner"
         foreach l $lcols {
             append row " | " [expr {[dict exists $lpdev $corner $key $l] ? [format %.3g [expr {[dict get $lpdev $corner $key $l] * 1e12}]] : "-"}]
@@ -341,8 +389,8 @@ foreach corner {tt ss} {
 }
 puts $o "\nA pfet_01v8_hvt of W = 1.0 at L = 0.25 leaks 46x less than at L = 0.15 at tt and 18x"
 puts $o "less at ss; at W = 0.42 the same L gains 1.2x. An nfet_01v8 of W = 0.42 at L = 0.18"
-puts $o "leaks 2.9x less than at 0.15 at tt and 7.7x less at ss, where every wider nfet leaks"
-puts $o "10x to 100x more at any L. **These gains live in particular model bins (pfet W = 1.0,"
+puts $o "leaks 2.9x less than at 0.15 at tt and 7.7x less at ss, where a wider nfet at that L"
+puts $o "leaks 19x to 220x more at ss. **These gains live in particular model bins (pfet W = 1.0,"
 puts $o "L = 0.25; nfet W = 0.42, L = 0.18), not in a smooth trend of L or W: they are a"
 puts $o "property of the model parameters of those bins, a modelling risk a user must know.**"
 puts $o "Silicon may not follow them.\n"
@@ -365,6 +413,7 @@ foreach fam [dict keys $lpvar] {
         set notes {}
         if {![dict get $e built]} { lappend notes "not built (see build/study/lp/log)" }
         if {[dict get $e name] in $::ssrej} { lappend notes "not simulated at ss: the models reject a size" }
+        if {[dict get $e vmin] eq ""} { lappend notes "lowest supply not measured: its session drew an ngspice convergence message, alone too (build/study/lp/vmin)" } elseif {$fam in $::vmin_failed} { lappend notes "lowest supply from a session of its own (its family's drew a convergence message)" }
         foreach corner {tt ss} {
             set x [dict get $e $corner]
             if {$x ne "" && [llength [dict get $x fails]]} { lappend notes "$corner: [lindex [dict get $x fails] 0]" }
@@ -393,17 +442,25 @@ foreach fam [dict keys $lpvar] {
         [expr {[dict exists $best area_ratio] ? [format %.2fx [dict get $best area_ratio]] : "-"}]]
     if {$lpcell ne ""} {
         set f [cell_function $lpcell]
-        set declared [expr {[dict exists $f size] ? [dict get $f size] : "long_l [dict get $f long_l]"}]
-        puts $o [format "The library's %s is declared with \`size {%s}\`: %s." $lpcell $declared \
-            [expr {$declared eq [dict get $best size] ? "this point" : "**not this point**"}]]
+        set decl [expr {[dict exists $f size] ? [dict get $f size] : "long_l [dict get $f long_l]"}]
+        puts $o [format "The library's %s is declared with \`size {%s}\`: %s." $lpcell $decl \
+            [expr {$decl eq [dict get $best size] ? "this point" : "**not this point**"}]]
     }
     puts $o ""
 }
 
 # --- the standard cells at L = 0.18 (report only) ---------------------------
 set T [file join $S std]
-load_results $T
 puts $o "## The standard cells at L = 0.18 (report only)\n"
+if {![have_part $T]} {
+    puts $o "**Not measured in this run** (no $T): \`make study\` (scripts/study/run.sh) measures it:"
+    puts $o "scripts/study/std_variants.tcl declares every standard cell with every device at L = 0.18,"
+    puts $o "and scripts/study/cells.sh builds and measures them beside the cells as built."
+    close $o
+    puts "STUDY report: part missing: $T -> [file join $reports leakage_study.md]"
+    exit 0
+}
+load_results $T
 puts $o "Would every device at L = 0.18 (the nfet bin that leaks least at W = 0.42) bring the"
 puts $o "standard cells to their goals, at most 0.5x the kit cell extracted at tt at no more area"
 puts $o "than the kit cell (for a cell no kit cell matches, its kit network), and at most 1.0x"

@@ -206,19 +206,41 @@ expression each (`declare_cell NAME {COUT SUM} {EXPR1 EXPR2} fa_1`), and
 the schematic check, placement and layout take every output; the views of
 such cells are issue 16's.
 
-## The long-L option
+## The long-L and size options
 No high-Vt nfet exists in sky130A, so ilsynth can lengthen the channel
 instead. `--long-l L` sets L (in um) on the devices that `--long-l-devices`
 selects: `all` (the default), `nfet`, `pfet`, or a list of schematic device
-names, such as the off-stack nfets. The result is a variant with its own
-name (`--name`). A long gate sits two nodes from its contacts instead of one
-(licon.11), so the cell grows. Its LVS reference is the xschem netlist with
-the same option applied; it is never taken from the layout.
+names, such as the off-stack nfets. `--size SIZES` is the general form:
+SELECTOR SIZE pairs applied in order (a later pair overrides an earlier one),
+SIZE a dict of `l`, `w` and `m`, e.g. `--size "pfet {w 1.0 l 0.25} nfet
+{w 0.42 l 0.18}"` (`resize_devices` in `src/variant.tcl`). The result is a
+variant with its own name (`--name`), built from the same schematic (the
+schematic stays the only source of the topology). A long gate sits one node
+from its contacts, as a short one does, that node just far enough for
+licon.11 (`gate_step` in `src/place.tcl`: 0.23 um at L = 0.18, 0.265 at
+0.25); before, it sat two nodes away and every long-L cell was about twice
+as wide as its base. Where a column's pfet and nfet differ in L, the
+narrower poly keeps its width poly.8 past its own diffusion and the wider
+one takes the rest of the channel. Its LVS reference is the xschem netlist
+with the same option applied; it is never taken from the layout.
 
 The library ships these variants, declared in `cells/cells.tcl`
-(`base ... long_l 0.35`) and named in the kit's style with an `lp` suffix,
-as in `clkinvlp`: `ils_hd__maj3lp_1`, `ils_hd__maji3lp_1` and
-`ils_hd__tw211lp_1`. Each has every device at L = 0.35 um. For pfet_01v8_hvt at W = 0.42, the ss model bins are unusable at L = 0.4 (8 uA off current) and at 0.45 to 0.6 (ngspice model check fails). Each passes the same
+(`base ... size {...}`) and named in the kit's style with an `lp` suffix,
+as in `clkinvlp`: `ils_hd__maj3lp_1`, `ils_hd__maji3lp_1`,
+`ils_hd__tw211lp_1`, `ils_hd__th2of4lp_1` and `ils_hd__th3of4lp_1`. Their
+sizes are the best points of the leakage study's size sweep
+(`reports/leakage_study.md`, "The lp sizes"): every nfet at W = 0.42,
+L = 0.18 and the pfets at W 0.79 to 1.0, L 0.18 to 0.25 (the table under
+"Status (issue 17)").
+**A modelling risk a user must know:** these gains live in particular bins
+of the kit's models, not in a smooth trend of L or W. One off
+pfet_01v8_hvt of W = 1.0 leaks 46x less at L = 0.25 than at 0.15 at tt
+(18x at ss), where at W = 0.42 the same L gains 1.2x; one nfet_01v8 of
+W = 0.42 leaks 2.9x (tt) and 7.7x (ss) less at exactly L = 0.18, where a
+wider nfet at that L leaks 19x to 220x more at ss. Silicon need not follow the bins;
+the standard cells' figures do not rest on them. For pfet_01v8_hvt at
+W = 0.42 the ss model bins are unusable at L = 0.4 (8 uA off current) and
+at 0.45 to 0.6 (ngspice model check fails). Each lp variant passes the same
 DRC, abutment and LVS checks. `bin/ilsynth build ils_hd__maj3lp_1` builds
 one of them.
 
@@ -351,7 +373,7 @@ the time per cell, corner and arc.
   (`reports/originality.md`).
 - Fault campaign (`make faults`, `reports/faults.md`): nine damaged copies,
   each caught by its named check; the ninth is an lp variant with one
-  pfet's L shortened in its layout (0.35 to 0.30 um), which LVS must catch
+  pfet's L shortened in its layout (0.22 to 0.18 um), which LVS must catch
   as a property error, so an lp cell can never be built with the wrong L
   unnoticed.
 
@@ -702,12 +724,45 @@ The library holds 25 cells: release 1's nine, and
   (L = 0.18: maji3 all devices tt 0.60x, ss 0.77x, 150 mV; tw211 stage-1
   pfets tt 1.06x, ss 0.81x, 150 mV at 9 sites), whose ss gain lives in the
   0.18 bin edge.
-- **Not done**: the lp variants are not rebuilt from the study (cells/ is
-  another area, and the only points that beat today's on ss and the lowest
-  supply give up the tt gain and rest on the 0.18 bin edge; a decision for
-  the cells), no lp variants for the release-2 threshold cells, and no
-  width sweep (widths are the schematic's). The lp targets stay in
-  `reports/unmet.md`.
+- **The lp variants rebuilt from the study** (issue 17 part 3, goal 4).
+  The size option (`size {pfet {w W l L} nfet {w W l L}}`, see "The long-L
+  and size options") gives each device type its own W and L, and long gates
+  sit licon.11 from their contacts instead of two nodes away. The size sweep
+  (`scripts/study/lp_sweep.sh`: every family at pfet W 0.79 or 1.0 and L
+  0.15 to 0.28, nfets at the schematic's, W 0.42, or W 0.42 L 0.18; 100
+  variants plus 3 for th3of4, which does not route with W = 1.0 pfets and
+  W = 0.42 nfets) picked, per family, the point meeting most goals, then the
+  lowest of tt/0.25 and ss/1.0, then the smallest area
+  (`reports/leakage_study.md`, "The lp sizes"). Ours / kit cell extracted,
+  mean over states, before (every device L = 0.35) -> after; lowest supply
+  (kit 150 mV); sites:
+
+  | cell | sizes (pfet, nfet W/L um) | tt | ss | lowest supply mV | sites (area / ref) |
+  |---|---|---|---|---|---|
+  | maj3lp_1 | 0.79/0.25, 0.42/0.18 | 0.46 -> 0.10 | 1.88 -> 0.62 | 350 -> 175 | 15 -> 10 (1.25x kit maj3_1) |
+  | maji3lp_1 | 1.0/0.18, 0.42/0.18 | 0.43 -> 0.11 | 1.34 -> 0.44 | 375 -> 150 | 13 -> 8 (1.0x kit maj3_1) |
+  | tw211lp_1 | 1.0/0.22, 0.42/0.18 | 0.53 -> 0.04 | 1.18 -> 0.46 | 350 -> 150 | 10 -> 8 (1.33x kit a21o_1) |
+  | th2of4lp_1 | 1.0/0.18, 0.42/0.18 | 0.37 -> 0.12 | 1.79 -> 0.82 | 350 -> 150 | 20 -> 17 (1.13x its kit network) |
+  | th3of4lp_1 | 0.79/0.25, 0.42/0.18 | 0.41 -> 0.10 | 1.73 -> 0.94 | 350 -> 175 | 20 -> 19 (1.27x its kit network) |
+
+  (th2of4 and th3of4 against kit maj3_1 extracted, as the leakage bench has
+  them.) Every lp goal is met by all five, but area for th2of4lp_1 and
+  th3of4lp_1 against kit maj3_1 (target `area_lp`; against their kit
+  networks, `kitnet_area_lp`, they meet 1.5x). maji3lp_1, tw211lp_1 and
+  th2of4lp_1 are no slower than their bases at 10 fF (the W = 1.0 pfets);
+  maj3lp_1 and th3of4lp_1 are 1.4x slower (`reports/longl.md`). **These
+  gains live in particular model bins** (see above): a modelling risk.
+  th2of4lp_1 at pfet L = 0.22 (the sweep's best by leakage) needed 200 mV,
+  and beside th3of4lp_1 it made the library's lowest-supply session draw a
+  gmin-stepping message, a failure of that bench; at L = 0.18 neither.
+  Every lp cell passes Magic drc(full) between taps, netgen LVS (fault 9 now
+  shortens tw211lp_1's pfet from 0.22 to 0.18 um: caught as a property
+  error), the abutment array and `make sim` at tt and ss; maji3lp_1 and
+  th3of4lp_1 needed the strict-pins search for pin access, as their bases.
+- **Not done**: lp variants of maj5 (maj5lp_1 is not in the library; the
+  size option serves it as declared, `base ils_hd__maj5_1 size {...}`,
+  and the sweep takes every base of a declared lp variant); the study's
+  other parts were not rerun in this session (see the report).
 
 ## Status (release-2 views: issue 16's multi-output and tie support, issue 14's ha_1 and ties)
 - `ils_hd__ha_1` (A B -> COUT SUM, 14 devices): a NAND2 (A, B -> Cb) and an

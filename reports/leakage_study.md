@@ -32,93 +32,210 @@ At ss the models reject (BSIM4 parameter check, fatal): pfet W=0.42 L=0.50, pfet
 
 ## Cells against L and device subset
 
-scripts/study/variants.tcl: each cell that has an lp variant, with the long-L option on
-a device subset (all, nfet, pfet, and the pfets of one stage of a two-stage cell) at
-L = 0.18, 0.25, 0.35 and 0.5 um, each built by ilsynth, extracted and simulated with the
-library's own benches (scripts/sim/sim.tcl, scripts/sim/vmin.tcl) against the nearest
-kit cell extracted like ours. Widths are the schematic's (a width study needs
-schematic changes, not an option: not done). Leakage: mean over input states, ours
-over the kit cell's; delay: mean over the arcs at 10 fF, ours over the kit cell's;
-lowest supply: tt, 25 mV steps. Goals of an lp variant (issue 17): tt <= 0.25x, ss <=
-1.0x, lowest supply <= kit + 25 mV, area <= 1.5x; "goals" counts those met.
+**Not measured in this run** (no build/study/cells): `make study` (scripts/study/run.sh) measures it.
 
-![cell leakage against L, tt](leakage_study_cells_tt.svg)
+## The lp sizes: W and L per device type
 
-![cell leakage against L, ss](leakage_study_cells_ss.svg)
+The models are binned in W as well as L, and the bins differ more than the trend
+(scripts/study/lp_sweep.sh, scripts/study/lp_variants.tcl). One off device, as above, at
+the widths of the bins, pA (no junction areas):
+
+| device | corner | 0.15 | 0.18 | 0.20 | 0.22 | 0.25 | 0.28 | 0.30 | 0.35 |
+|---|---|---|---|---|---|---|---|---|---|
+| nfet W=0.42 | tt | 0.042 | 0.0146 | 0.0324 | 0.0809 | 0.226 | 0.219 | 0.209 | 0.177 |
+| nfet W=0.5 | tt | 0.0705 | 0.069 | 0.129 | 0.19 | 0.257 | 0.224 | 0.2 | 0.15 |
+| nfet W=0.55 | tt | 0.086 | 0.251 | 0.306 | 0.315 | 0.281 | 0.23 | 0.199 | 0.139 |
+| nfet W=0.6 | tt | 0.106 | 0.152 | 0.177 | 0.18 | 0.166 | 0.163 | 0.155 | 0.127 |
+| nfet W=0.65 | tt | 0.125 | 0.0986 | 0.114 | 0.117 | 0.114 | 0.126 | 0.128 | 0.119 |
+| nfet W=0.74 | tt | 0.154 | 0.0534 | 0.0631 | 0.0682 | 0.0723 | 0.0922 | 0.102 | 0.11 |
+| nfet W=0.84 | tt | 0.182 | 0.0331 | 0.0405 | 0.0465 | 0.0537 | 0.0739 | 0.0862 | 0.106 |
+| pfet W=0.42 | tt | 2.26 | 1.81 | 1.81 | 1.81 | 1.81 | 1.57 | 1.43 | 1.15 |
+| pfet W=0.55 | tt | 1.43 | 1.43 | 1.43 | 1.43 | 1.43 | 1.28 | 1.21 | 1.05 |
+| pfet W=0.64 | tt | 1.45 | 1.2 | 0.963 | 0.799 | 0.637 | 0.656 | 0.665 | 0.674 |
+| pfet W=0.7 | tt | 1.46 | 1.06 | 0.751 | 0.565 | 0.399 | 0.442 | 0.466 | 0.515 |
+| pfet W=0.79 | tt | 1.47 | 0.841 | 0.513 | 0.341 | 0.207 | 0.251 | 0.28 | 0.346 |
+| pfet W=0.84 | tt | 1.48 | 0.722 | 0.408 | 0.254 | 0.144 | 0.183 | 0.209 | 0.274 |
+| pfet W=0.9 | tt | 1.49 | 0.579 | 0.299 | 0.173 | 0.0906 | 0.121 | 0.143 | 0.203 |
+| pfet W=1 | tt | 1.52 | 0.341 | 0.146 | 0.0728 | 0.0328 | 0.0491 | 0.0629 | 0.106 |
+| nfet W=0.42 | ss | 0.107 | 0.0138 | 0.469 | 1.7 | 5.91 | 4.49 | 4.54 | 4.37 |
+| nfet W=0.5 | ss | 0.698 | 0.264 | 1.79 | 3.21 | 5.63 | 4.56 | 4.34 | 3.72 |
+| nfet W=0.55 | ss | 1.57 | 1.43 | 3.4 | 4.46 | 5.51 | 4.65 | 4.3 | 3.48 |
+| nfet W=0.6 | ss | 2.88 | 4.86 | 5.52 | 5.62 | 5.22 | 4.65 | 4.23 | 3.32 |
+| nfet W=0.65 | ss | 2.83 | 3.04 | 3.78 | 3.85 | 3.69 | 3.86 | 3.73 | 3.25 |
+| nfet W=0.74 | ss | 2.7 | 1.48 | 2.29 | 2.4 | 2.46 | 3.08 | 3.22 | 3.23 |
+| nfet W=0.84 | ss | 2.55 | 0.769 | 1.56 | 1.72 | 1.9 | 2.65 | 2.94 | 3.3 |
+| pfet W=0.42 | ss | 0.673 | 0.522 | 0.548 | 0.54 | 0.534 | 0.436 | 0.399 | 0.451 |
+| pfet W=0.55 | ss | 0.714 | 0.495 | 0.462 | 0.442 | 0.426 | 0.358 | 0.331 | 0.279 |
+| pfet W=0.64 | ss | 0.75 | 0.434 | 0.342 | 0.293 | 0.248 | 0.239 | 0.231 | 0.216 |
+| pfet W=0.7 | ss | 0.752 | 0.379 | 0.261 | 0.202 | 0.15 | 0.161 | 0.162 | 0.165 |
+| pfet W=0.79 | ss | 0.744 | 0.312 | 0.186 | 0.129 | 0.0843 | 0.0971 | 0.101 | 0.114 |
+| pfet W=0.84 | ss | 0.737 | 0.283 | 0.159 | 0.105 | 0.0661 | 0.0757 | 0.0797 | 0.0931 |
+| pfet W=0.9 | ss | 0.727 | 0.259 | 0.135 | 0.0859 | 0.0524 | 0.0572 | 0.0604 | 0.0732 |
+| pfet W=1 | ss | 0.71 | 0.255 | 0.109 | 0.0669 | 0.0403 | 0.0368 | 0.0382 | 0.0476 |
+
+A pfet_01v8_hvt of W = 1.0 at L = 0.25 leaks 46x less than at L = 0.15 at tt and 18x
+less at ss; at W = 0.42 the same L gains 1.2x. An nfet_01v8 of W = 0.42 at L = 0.18
+leaks 2.9x less than at 0.15 at tt and 7.7x less at ss, where a wider nfet at that L
+leaks 19x to 220x more at ss. **These gains live in particular model bins (pfet W = 1.0,
+L = 0.25; nfet W = 0.42, L = 0.18), not in a smooth trend of L or W: they are a
+property of the model parameters of those bins, a modelling risk a user must know.**
+Silicon may not follow them.
+
+Each family (the base cell of every declared lp variant) built with the size option
+(`size {pfet {w W l L} nfet {w W l L}}`: every device of the type; "-" keeps the
+schematic's) and measured like the variants above. Area: against the kit cell, or
+for a cell no kit cell matches against its kit network (reports/kitnet.md);
+leakage and delay against the nearest kit cell extracted (maj3_1 for the threshold
+cells, as the leakage bench has it). A long gate sits one node from its contacts,
+licon.11 away (src/place.tcl gate_step).
 
 ### maj3_1 (kit maj3_1)
 
-| subset | L um | sites | area / kit | tt leak pA | tt / kit | ss leak pA | ss / kit | tt delay / kit | lowest supply mV (kit) | goals | notes |
+| pfet | nfet | sites | area / ref | tt leak pA | tt / kit | ss leak pA | ss / kit | tt delay / kit | lowest supply mV (kit) | goals | notes |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| (base) | 0.15 | 8 | 1.0 | 3.403 | 1.0 | 6.332 | 0.98 | 1.03 | 150 (150) | 3/4 |  |
-| all | 0.18 | 15 | 1.88 | 2.266 | 0.67 | 8.63 | 1.34 | 1.3 | 175 (150) | 1/4 |  |
-| all | 0.25 | 15 | 1.88 | 2.287 | 0.67 | 14.3 | 2.22 | 1.77 | 275 (150) | 0/4 |  |
-| all | 0.35 | 15 | 1.88 | 1.551 | 0.46 | 12.092 | 1.88 | 2.66 | 350 (150) | 0/4 |  |
-| all | 0.5 | 15 | 1.88 | 0.98 | 0.29 | - | - | 4.29 | 400 (150) | 0/4 | not simulated at ss: the models reject a size |
-| nfet | 0.18 | 15 | 1.88 | 3.372 | 0.99 | 9.122 | 1.42 | 1.21 | 150 (150) | 1/4 |  |
-| nfet | 0.25 | 15 | 1.88 | 3.557 | 1.05 | 15.111 | 2.35 | 1.32 | 225 (150) | 0/4 |  |
-| nfet | 0.35 | 15 | 1.88 | 3.537 | 1.04 | 13.296 | 2.06 | 1.53 | 225 (150) | 0/4 |  |
-| nfet | 0.5 | 15 | 1.88 | 3.459 | 1.02 | 11.133 | 1.73 | 1.95 | 225 (150) | 0/4 |  |
-| pfet | 0.18 | 15 | 1.88 | 2.299 | 0.68 | 8.762 | 1.36 | 1.24 | 175 (150) | 1/4 |  |
-| pfet | 0.25 | 15 | 1.88 | 2.135 | 0.63 | 8.442 | 1.31 | 1.55 | 250 (150) | 0/4 |  |
-| pfet | 0.35 | 15 | 1.88 | 1.42 | 0.42 | 8.049 | 1.25 | 2.09 | 325 (150) | 0/4 |  |
-| pfet | 0.5 | 15 | 1.88 | 0.925 | 0.27 | - | - | 2.95 | 375 (150) | 0/4 | not simulated at ss: the models reject a size |
-| stage1_pfet | 0.18 | 14 | 1.75 | 2.887 | 0.85 | 8.413 | 1.31 | 1.17 | 150 (150) | 1/4 |  |
-| stage1_pfet | 0.25 | 14 | 1.75 | 2.878 | 0.85 | 8.241 | 1.28 | 1.34 | 200 (150) | 0/4 |  |
-| stage1_pfet | 0.35 | 14 | 1.75 | 2.124 | 0.62 | 7.899 | 1.23 | 1.63 | 250 (150) | 0/4 |  |
-| stage1_pfet | 0.5 | 14 | 1.75 | 1.536 | 0.45 | - | - | 2.06 | 300 (150) | 0/4 | not simulated at ss: the models reject a size |
-| stage2_pfet | 0.18 | 9 | 1.12 | 2.817 | 0.83 | 6.681 | 1.04 | 1.08 | 175 (150) | 2/4 |  |
-| stage2_pfet | 0.25 | 9 | 1.12 | 2.662 | 0.78 | 6.534 | 1.01 | 1.21 | 250 (150) | 1/4 |  |
-| stage2_pfet | 0.35 | 9 | 1.12 | 2.699 | 0.79 | 6.482 | 1.01 | 1.39 | 325 (150) | 1/4 |  |
-| stage2_pfet | 0.5 | 9 | 1.12 | 2.793 | 0.82 | 6.422 | 1.0 | 1.64 | 375 (150) | 2/4 |  |
+| (base) | (base) | 8 | 1.0 | 3.403 | 1.0 | 6.332 | 0.98 | 1.03 | 150 (150) | 3/4 |  |
+| - | w 0.42 | 8 | 1.0 | 3.362 | 0.99 | 4.804 | 0.75 | 1.06 | 125 (150) | 3/4 |  |
+| - | w 0.42 l 0.18 | 9 | 1.12 | 3.328 | 0.98 | 4.729 | 0.73 | 1.14 | 100 (150) | 3/4 |  |
+| w 1.0 | - | 8 | 1.0 | 2.557 | 0.75 | 6.688 | 1.04 | 0.85 | 150 (150) | 2/4 |  |
+| w 1.0 | w 0.42 | 9 | 1.12 | 2.513 | 0.74 | 5.302 | 0.82 | 0.88 | 125 (150) | 3/4 |  |
+| w 1.0 | w 0.42 l 0.18 | 9 | 1.12 | 2.481 | 0.73 | 5.092 | 0.79 | 0.95 | 100 (150) | 3/4 |  |
+| w 1.0 l 0.18 | - | 9 | 1.12 | 0.63 | 0.19 | 6.074 | 0.94 | 0.94 | 175 (150) | 4/4 |  |
+| w 1.0 l 0.18 | w 0.42 | 9 | 1.12 | 0.588 | 0.17 | 4.541 | 0.7 | 0.97 | 125 (150) | 4/4 |  |
+| w 1.0 l 0.18 | w 0.42 l 0.18 | 9 | 1.12 | 0.555 | 0.16 | 4.267 | 0.66 | 1.04 | 100 (150) | 4/4 |  |
+| w 1.0 l 0.22 | - | 9 | 1.12 | 0.187 | 0.05 | 5.907 | 0.92 | 1.1 | 225 (150) | 3/4 |  |
+| w 1.0 l 0.22 | w 0.42 | 9 | 1.12 | 0.149 | 0.04 | 4.368 | 0.68 | 1.1 | 200 (150) | 3/4 |  |
+| w 1.0 l 0.22 | w 0.42 l 0.18 | 9 | 1.12 | 0.115 | 0.03 | 4.094 | 0.64 | 1.17 | 150 (150) | 4/4 |  |
+| w 1.0 l 0.25 | - | 10 | 1.25 | 0.124 | 0.04 | 5.973 | 0.93 | 1.21 | 250 (150) | 3/4 |  |
+| w 1.0 l 0.25 | w 0.42 | 10 | 1.25 | 0.082 | 0.02 | 4.427 | 0.69 | 1.22 | 225 (150) | 3/4 |  |
+| w 1.0 l 0.25 | w 0.42 l 0.18 | 10 | 1.25 | 0.048 | 0.01 | 4.152 | 0.64 | 1.3 | 175 (150) | 4/4 |  |
+| w 1.0 l 0.28 | - | 10 | 1.25 | 0.15 | 0.04 | 6.075 | 0.94 | 1.33 | 275 (150) | 3/4 |  |
+| w 1.0 l 0.28 | w 0.42 | 10 | 1.25 | 0.109 | 0.03 | 4.525 | 0.7 | 1.35 | 250 (150) | 3/4 |  |
+| w 1.0 l 0.28 | w 0.42 l 0.18 | 10 | 1.25 | 0.076 | 0.02 | 4.25 | 0.66 | 1.43 | 200 (150) | 3/4 |  |
+| w 0.79 l 0.25 | - | 10 | 1.25 | 0.409 | 0.12 | 5.81 | 0.9 | 1.29 | 250 (150) | 3/4 |  |
+| w 0.79 l 0.25 | w 0.42 | 10 | 1.25 | 0.367 | 0.11 | 4.264 | 0.66 | 1.32 | 225 (150) | 3/4 |  |
+| w 0.79 l 0.25 | w 0.42 l 0.18 | 10 | 1.25 | 0.334 | 0.1 | 3.99 | 0.62 | 1.4 | 175 (150) | 4/4 |  |
 
-Best point: stage2_pfet at L = 0.5 (2 of 4 goals; tt 0.82x, ss 1.00x of the kit cell, lowest supply 375 mV vs 150).
+Best point: pfet w 0.79 l 0.25, nfet w 0.42 l 0.18 (4 of 4 goals; tt 0.10x, ss 0.62x of the kit cell, lowest supply 175 mV vs 150, area 1.25x).
+The library's std__maj3_1__l180 is declared with `size {long_l 0.18}`: **not this point**.
 
 ### maji3_1 (kit maj3_1)
 
-| subset | L um | sites | area / kit | tt leak pA | tt / kit | ss leak pA | ss / kit | tt delay / kit | lowest supply mV (kit) | goals | notes |
+| pfet | nfet | sites | area / ref | tt leak pA | tt / kit | ss leak pA | ss / kit | tt delay / kit | lowest supply mV (kit) | goals | notes |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| (base) | 0.15 | 7 | 0.88 | 2.59 | 0.76 | 3.071 | 0.48 | 1.26 | 150 (150) | 3/4 |  |
-| all | 0.18 | 13 | 1.63 | 2.055 | 0.6 | 4.946 | 0.77 | 1.55 | 150 (150) | 2/4 |  |
-| all | 0.25 | 13 | 1.63 | 2.223 | 0.65 | 10.494 | 1.63 | 1.97 | 325 (150) | 0/4 |  |
-| all | 0.35 | 13 | 1.63 | 1.448 | 0.43 | 8.64 | 1.34 | 2.79 | 375 (150) | 0/4 |  |
-| all | 0.5 | 13 | 1.63 | 0.802 | 0.24 | - | - | 4.14 | 425 (150) | 1/4 | not simulated at ss: the models reject a size |
-| nfet | 0.18 | 13 | 1.63 | 2.575 | 0.76 | 5.195 | 0.81 | 1.46 | 125 (150) | 2/4 |  |
-| nfet | 0.25 | 13 | 1.63 | 2.752 | 0.81 | 10.916 | 1.69 | 1.52 | 250 (150) | 0/4 |  |
-| nfet | 0.35 | 13 | 1.63 | 2.729 | 0.8 | 9.401 | 1.46 | 1.66 | 250 (150) | 0/4 |  |
-| nfet | 0.5 | 13 | 1.63 | 2.672 | 0.79 | 7.947 | 1.23 | 1.89 | 250 (150) | 0/4 |  |
-| pfet | 0.18 | 13 | 1.63 | 2.074 | 0.61 | 5.158 | 0.8 | 1.5 | 175 (150) | 2/4 |  |
-| pfet | 0.25 | 13 | 1.63 | 2.065 | 0.61 | 4.984 | 0.77 | 1.85 | 225 (150) | 1/4 |  |
-| pfet | 0.35 | 13 | 1.63 | 1.312 | 0.39 | 4.646 | 0.72 | 2.45 | 275 (150) | 1/4 |  |
-| pfet | 0.5 | 13 | 1.63 | 0.725 | 0.21 | - | - | 3.36 | 325 (150) | 1/4 | not simulated at ss: the models reject a size |
+| (base) | (base) | 7 | 0.88 | 2.59 | 0.76 | 3.071 | 0.48 | 1.26 | 150 (150) | 3/4 |  |
+| - | w 0.42 | 7 | 0.88 | 2.59 | 0.76 | 3.071 | 0.48 | 1.26 | 150 (150) | 3/4 |  |
+| - | w 0.42 l 0.18 | 8 | 1.0 | 2.572 | 0.76 | 3.031 | 0.47 | 1.32 | 125 (150) | 3/4 |  |
+| w 1.0 | - | 7 | 0.88 | 1.745 | 0.51 | 3.433 | 0.53 | 0.8 | 150 (150) | 3/4 |  |
+| w 1.0 | w 0.42 | 7 | 0.88 | 1.745 | 0.51 | 3.433 | 0.53 | 0.8 | 150 (150) | 3/4 |  |
+| w 1.0 | w 0.42 l 0.18 | 8 | 1.0 | 1.725 | 0.51 | 3.394 | 0.53 | 0.85 | 125 (150) | 3/4 |  |
+| w 1.0 l 0.18 | - | 8 | 1.0 | 0.406 | 0.12 | 3.021 | 0.47 | 0.88 | 175 (150) | 4/4 |  |
+| w 1.0 l 0.18 | w 0.42 | 8 | 1.0 | 0.407 | 0.12 | 3.021 | 0.47 | 0.88 | 175 (150) | 4/4 |  |
+| w 1.0 l 0.18 | w 0.42 l 0.18 | 8 | 1.0 | 0.387 | 0.11 | 2.814 | 0.44 | 0.92 | 150 (150) | 4/4 |  |
+| w 1.0 l 0.22 | - | 8 | 1.0 | 0.099 | 0.03 | 2.92 | 0.45 | 1.02 | 225 (150) | 3/4 |  |
+| w 1.0 l 0.22 | w 0.42 | 8 | 1.0 | 0.099 | 0.03 | 2.92 | 0.45 | 1.02 | 225 (150) | 3/4 |  |
+| w 1.0 l 0.22 | w 0.42 l 0.18 | 8 | 1.0 | 0.08 | 0.02 | 2.711 | 0.42 | 1.06 | 200 (150) | 3/4 |  |
+| w 1.0 l 0.25 | - | 9 | 1.12 | 0.056 | 0.02 | 2.971 | 0.46 | 1.1 | 275 (150) | 3/4 |  |
+| w 1.0 l 0.25 | w 0.42 | 9 | 1.12 | 0.056 | 0.02 | 2.971 | 0.46 | 1.1 | 275 (150) | 3/4 |  |
+| w 1.0 l 0.25 | w 0.42 l 0.18 | 9 | 1.12 | 0.037 | 0.01 | 2.762 | 0.43 | 1.15 | 225 (150) | 3/4 |  |
+| w 1.0 l 0.28 | - | 9 | 1.12 | 0.073 | 0.02 | 3.05 | 0.47 | 1.22 | 300 (150) | 3/4 |  |
+| w 1.0 l 0.28 | w 0.42 | 9 | 1.12 | 0.073 | 0.02 | 3.05 | 0.47 | 1.22 | 300 (150) | 3/4 |  |
+| w 1.0 l 0.28 | w 0.42 l 0.18 | 9 | 1.12 | 0.053 | 0.02 | 2.841 | 0.44 | 1.27 | 250 (150) | 3/4 |  |
+| w 0.79 l 0.25 | - | 9 | 1.12 | 0.252 | 0.07 | 2.901 | 0.45 | 1.27 | 275 (150) | 3/4 |  |
+| w 0.79 l 0.25 | w 0.42 | 9 | 1.12 | 0.252 | 0.07 | 2.901 | 0.45 | 1.27 | 275 (150) | 3/4 |  |
+| w 0.79 l 0.25 | w 0.42 l 0.18 | 9 | 1.12 | 0.233 | 0.07 | 2.693 | 0.42 | 1.32 | 225 (150) | 3/4 |  |
 
-Best point: all at L = 0.18 (2 of 4 goals; tt 0.60x, ss 0.77x of the kit cell, lowest supply 150 mV vs 150).
+Best point: pfet w 1.0 l 0.18, nfet w 0.42 l 0.18 (4 of 4 goals; tt 0.11x, ss 0.44x of the kit cell, lowest supply 150 mV vs 150, area 1.00x).
+The library's std__maji3_1__l180 is declared with `size {long_l 0.18}`: **not this point**.
 
 ### tw211_1 (kit a21o_1)
 
-| subset | L um | sites | area / kit | tt leak pA | tt / kit | ss leak pA | ss / kit | tt delay / kit | lowest supply mV (kit) | goals | notes |
+| pfet | nfet | sites | area / ref | tt leak pA | tt / kit | ss leak pA | ss / kit | tt delay / kit | lowest supply mV (kit) | goals | notes |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| (base) | 0.15 | 6 | 1.0 | 1.801 | 1.22 | 5.112 | 0.68 | 1.31 | 150 (150) | 3/4 |  |
-| all | 0.18 | 10 | 1.67 | 1.097 | 0.74 | 6.469 | 0.87 | 1.57 | 175 (150) | 2/4 |  |
-| all | 0.25 | 10 | 1.67 | 1.118 | 0.76 | 10.405 | 1.39 | 2.15 | 275 (150) | 0/4 |  |
-| all | 0.35 | 10 | 1.67 | 0.787 | 0.53 | 8.777 | 1.18 | 3.24 | 350 (150) | 0/4 |  |
-| all | 0.5 | 10 | 1.67 | 0.527 | 0.36 | - | - | 5.21 | 400 (150) | 0/4 | not simulated at ss: the models reject a size |
-| nfet | 0.18 | 10 | 1.67 | 1.769 | 1.2 | 6.762 | 0.91 | 1.45 | 150 (150) | 2/4 |  |
-| nfet | 0.25 | 10 | 1.67 | 1.911 | 1.29 | 10.887 | 1.46 | 1.57 | 200 (150) | 0/4 |  |
-| nfet | 0.35 | 10 | 1.67 | 1.887 | 1.28 | 9.441 | 1.26 | 1.78 | 225 (150) | 0/4 |  |
-| nfet | 0.5 | 10 | 1.67 | 1.818 | 1.23 | 7.66 | 1.03 | 2.14 | 200 (150) | 0/4 |  |
-| pfet | 0.18 | 10 | 1.67 | 1.13 | 0.77 | 6.473 | 0.87 | 1.51 | 175 (150) | 2/4 |  |
-| pfet | 0.25 | 10 | 1.67 | 1.009 | 0.68 | 6.284 | 0.84 | 1.93 | 250 (150) | 1/4 |  |
-| pfet | 0.35 | 10 | 1.67 | 0.701 | 0.47 | 6.102 | 0.82 | 2.65 | 325 (150) | 1/4 |  |
-| pfet | 0.5 | 10 | 1.67 | 0.51 | 0.35 | - | - | 3.84 | 375 (150) | 0/4 | not simulated at ss: the models reject a size |
-| stage1_pfet | 0.18 | 9 | 1.5 | 1.572 | 1.06 | 6.037 | 0.81 | 1.43 | 150 (150) | 3/4 |  |
-| stage1_pfet | 0.25 | 9 | 1.5 | 1.566 | 1.06 | 5.958 | 0.8 | 1.62 | 175 (150) | 3/4 |  |
-| stage1_pfet | 0.35 | 9 | 1.5 | 1.23 | 0.83 | 5.814 | 0.78 | 1.94 | 225 (150) | 2/4 |  |
-| stage1_pfet | 0.5 | 9 | 1.5 | 0.969 | 0.66 | - | - | 2.42 | 275 (150) | 1/4 | not simulated at ss: the models reject a size |
-| stage2_pfet | 0.18 | 7 | 1.17 | 1.364 | 0.92 | 5.552 | 0.74 | 1.38 | 175 (150) | 3/4 |  |
-| stage2_pfet | 0.25 | 7 | 1.17 | 1.245 | 0.84 | 5.442 | 0.73 | 1.59 | 250 (150) | 2/4 |  |
-| stage2_pfet | 0.35 | 7 | 1.17 | 1.274 | 0.86 | 5.402 | 0.72 | 1.88 | 325 (150) | 2/4 |  |
-| stage2_pfet | 0.5 | 7 | 1.17 | 1.344 | 0.91 | 5.357 | 0.72 | 2.29 | 375 (150) | 2/4 |  |
+| (base) | (base) | 6 | 1.0 | 1.8 | 1.22 | 5.112 | 0.68 | 1.31 | 150 (150) | 3/4 |  |
+| - | w 0.42 | 6 | 1.0 | 1.747 | 1.18 | 3.202 | 0.43 | 1.34 | 125 (150) | 3/4 |  |
+| - | w 0.42 l 0.18 | 7 | 1.17 | 1.715 | 1.16 | 3.125 | 0.42 | 1.42 | 100 (150) | 3/4 |  |
+| w 1.0 | - | 7 | 1.17 | 1.425 | 0.97 | 6.022 | 0.81 | 1.11 | 150 (150) | 3/4 |  |
+| w 1.0 | w 0.42 | 7 | 1.17 | 1.374 | 0.93 | 4.112 | 0.55 | 1.13 | 125 (150) | 3/4 |  |
+| w 1.0 | w 0.42 l 0.18 | 8 | 1.33 | 1.339 | 0.91 | 4.035 | 0.54 | 1.2 | 100 (150) | 3/4 |  |
+| w 1.0 l 0.18 | - | 8 | 1.33 | 0.386 | 0.26 | 5.651 | 0.76 | 1.22 | 175 (150) | 3/4 |  |
+| w 1.0 l 0.18 | w 0.42 | 8 | 1.33 | 0.334 | 0.23 | 3.734 | 0.5 | 1.24 | 125 (150) | 4/4 |  |
+| w 1.0 l 0.18 | w 0.42 l 0.18 | 8 | 1.33 | 0.301 | 0.2 | 3.548 | 0.48 | 1.31 | 100 (150) | 4/4 |  |
+| w 1.0 l 0.22 | - | 8 | 1.33 | 0.15 | 0.1 | 5.549 | 0.74 | 1.44 | 225 (150) | 3/4 |  |
+| w 1.0 l 0.22 | w 0.42 | 8 | 1.33 | 0.099 | 0.07 | 3.622 | 0.49 | 1.47 | 175 (150) | 4/4 |  |
+| w 1.0 l 0.22 | w 0.42 l 0.18 | 8 | 1.33 | 0.064 | 0.04 | 3.437 | 0.46 | 1.54 | 150 (150) | 4/4 |  |
+| w 1.0 l 0.25 | - | 8 | 1.33 | 0.115 | 0.08 | 5.59 | 0.75 | 1.6 | 250 (150) | 3/4 |  |
+| w 1.0 l 0.25 | w 0.42 | 8 | 1.33 | 0.062 | 0.04 | 3.658 | 0.49 | 1.62 | 200 (150) | 3/4 |  |
+| w 1.0 l 0.25 | w 0.42 l 0.18 | 8 | 1.33 | 0.029 | 0.02 | 3.471 | 0.46 | 1.7 | 175 (150) | 4/4 |  |
+| w 1.0 l 0.28 | - | 8 | 1.33 | 0.128 | 0.09 | 5.316 | 0.71 | 1.76 | 275 (150) | 3/4 |  |
+| w 1.0 l 0.28 | w 0.42 | 8 | 1.33 | 0.076 | 0.05 | 3.378 | 0.45 | 1.79 | 225 (150) | 3/4 |  |
+| w 1.0 l 0.28 | w 0.42 l 0.18 | 8 | 1.33 | 0.042 | 0.03 | 3.192 | 0.43 | 1.88 | 200 (150) | 3/4 |  |
+| w 0.79 l 0.25 | - | 7 | 1.17 | 0.269 | 0.18 | 5.029 | 0.67 | 1.66 | 250 (150) | 3/4 |  |
+| w 0.79 l 0.25 | w 0.42 | 7 | 1.17 | 0.217 | 0.15 | 3.097 | 0.41 | 1.68 | 200 (150) | 3/4 |  |
+| w 0.79 l 0.25 | w 0.42 l 0.18 | 7 | 1.17 | 0.182 | 0.12 | 2.91 | 0.39 | 1.76 | 175 (150) | 4/4 |  |
 
-Best point: stage2_pfet at L = 0.18 (3 of 4 goals; tt 0.92x, ss 0.74x of the kit cell, lowest supply 175 mV vs 150).
+Best point: pfet w 1.0 l 0.22, nfet w 0.42 l 0.18 (4 of 4 goals; tt 0.04x, ss 0.46x of the kit cell, lowest supply 150 mV vs 150, area 1.33x).
+The library's std__tw211_1__l180 is declared with `size {long_l 0.18}`: **not this point**.
 
+### th2of4_1 (kit maj3_1, area against its kit network of 15 sites)
+
+| pfet | nfet | sites | area / ref | tt leak pA | tt / kit | ss leak pA | ss / kit | tt delay / kit | lowest supply mV (kit) | goals | notes |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| (base) | (base) | 15 | 1.0 | 2.594 | 0.76 | 7.158 | 1.11 | - | 150 (150) | 2/4 | lowest supply from a session of its own (its family's drew a convergence message) |
+| - | w 0.42 | 14 | 0.93 | 2.538 | 0.75 | 4.83 | 0.75 | - | 150 (150) | 3/4 | lowest supply from a session of its own (its family's drew a convergence message) |
+| - | w 0.42 l 0.18 | 18 | 1.2 | 2.495 | 0.73 | 5.552 | 0.86 | - | 125 (150) | 3/4 | lowest supply from a session of its own (its family's drew a convergence message) |
+| w 1.0 | - | 19 | 1.27 | 1.934 | 0.57 | 8.434 | 1.31 | - | 150 (150) | 2/4 | lowest supply from a session of its own (its family's drew a convergence message) |
+| w 1.0 | w 0.42 | 16 | 1.07 | 1.873 | 0.55 | 5.391 | 0.84 | - | 150 (150) | 3/4 | lowest supply from a session of its own (its family's drew a convergence message) |
+| w 1.0 | w 0.42 l 0.18 | 17 | 1.13 | 1.837 | 0.54 | 5.972 | 0.93 | - | 125 (150) | 3/4 | lowest supply from a session of its own (its family's drew a convergence message) |
+| w 1.0 l 0.18 | - | 17 | 1.13 | 0.509 | 0.15 | 7.027 | 1.09 | - | 175 (150) | 3/4 | lowest supply from a session of its own (its family's drew a convergence message) |
+| w 1.0 l 0.18 | w 0.42 | 17 | 1.13 | 0.453 | 0.13 | 5.525 | 0.86 | - | 175 (150) | 4/4 | lowest supply from a session of its own (its family's drew a convergence message) |
+| w 1.0 l 0.18 | w 0.42 l 0.18 | 17 | 1.13 | 0.414 | 0.12 | 5.255 | 0.82 | - | 150 (150) | 4/4 | lowest supply from a session of its own (its family's drew a convergence message) |
+| w 1.0 l 0.22 | - | 17 | 1.13 | 0.182 | 0.05 | 6.52 | 1.01 | - | 225 (150) | 2/4 | lowest supply from a session of its own (its family's drew a convergence message) |
+| w 1.0 l 0.22 | w 0.42 | 18 | 1.2 | 0.115 | 0.03 | 4.804 | 0.75 | - | 225 (150) | 3/4 | lowest supply from a session of its own (its family's drew a convergence message) |
+| w 1.0 l 0.22 | w 0.42 l 0.18 | 18 | 1.2 | 0.074 | 0.02 | 4.534 | 0.7 | - | 200 (150) | 3/4 | lowest supply from a session of its own (its family's drew a convergence message) |
+| w 1.0 l 0.25 | - | 16 | 1.07 | 0.14 | 0.04 | 6.651 | 1.03 | - | 250 (150) | 2/4 | lowest supply from a session of its own (its family's drew a convergence message) |
+| w 1.0 l 0.25 | w 0.42 | 21 | 1.4 | 0.079 | 0.02 | 5.413 | 0.84 | - | 275 (150) | 3/4 | lowest supply from a session of its own (its family's drew a convergence message) |
+| w 1.0 l 0.25 | w 0.42 l 0.18 | 21 | 1.4 | 0.043 | 0.01 | 5.143 | 0.8 | - | 250 (150) | 3/4 | lowest supply from a session of its own (its family's drew a convergence message) |
+| w 1.0 l 0.28 | - | 19 | 1.27 | 0.146 | 0.04 | 6.966 | 1.08 | - | 275 (150) | 2/4 | lowest supply from a session of its own (its family's drew a convergence message) |
+| w 1.0 l 0.28 | w 0.42 | 18 | 1.2 | 0.098 | 0.03 | 4.906 | 0.76 | - | 275 (150) | 3/4 | lowest supply from a session of its own (its family's drew a convergence message) |
+| w 1.0 l 0.28 | w 0.42 l 0.18 | 18 | 1.2 | 0.062 | 0.02 | 4.634 | 0.72 | - | 250 (150) | 3/4 | lowest supply from a session of its own (its family's drew a convergence message) |
+| w 0.79 l 0.25 | - | 17 | 1.13 | 0.342 | 0.1 | 7.008 | 1.09 | - | 250 (150) | 2/4 | lowest supply from a session of its own (its family's drew a convergence message) |
+| w 0.79 l 0.25 | w 0.42 | 18 | 1.2 | 0.282 | 0.08 | 5.212 | 0.81 | - | 250 (150) | 3/4 | lowest supply from a session of its own (its family's drew a convergence message) |
+| w 0.79 l 0.25 | w 0.42 l 0.18 | 18 | 1.2 | 0.242 | 0.07 | 4.945 | 0.77 | - | 225 (150) | 3/4 | lowest supply from a session of its own (its family's drew a convergence message) |
+
+Best point: pfet w 1.0 l 0.18, nfet w 0.42 l 0.18 (4 of 4 goals; tt 0.12x, ss 0.82x of the kit cell, lowest supply 150 mV vs 150, area 1.13x).
+The library's std__th2of4_1__l180 is declared with `size {long_l 0.18}`: **not this point**.
+
+### th3of4_1 (kit maj3_1, area against its kit network of 15 sites)
+
+| pfet | nfet | sites | area / ref | tt leak pA | tt / kit | ss leak pA | ss / kit | tt delay / kit | lowest supply mV (kit) | goals | notes |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| (base) | (base) | 17 | 1.13 | 3.384 | 0.99 | 7.397 | 1.15 | - | 150 (150) | 2/4 | lowest supply from a session of its own (its family's drew a convergence message) |
+| - | w 0.42 | 15 | 1.0 | 3.361 | 0.99 | 5.679 | 0.88 | - | 125 (150) | 3/4 | lowest supply from a session of its own (its family's drew a convergence message) |
+| - | w 0.42 l 0.18 | 16 | 1.07 | 3.335 | 0.98 | 5.682 | 0.88 | - | 125 (150) | 3/4 | lowest supply from a session of its own (its family's drew a convergence message) |
+| w 1.0 | - | 17 | 1.13 | 2.63 | 0.77 | 7.17 | 1.11 | - | - (-) | 1/4 | lowest supply not measured: its session drew an ngspice convergence message, alone too (build/study/lp/vmin) |
+| w 1.0 | w 0.42 | - | - | - | - | - | - | - | - (-) | 0/4 | not built (see build/study/lp/log); lowest supply not measured: its session drew an ngspice convergence message, alone too (build/study/lp/vmin) |
+| w 1.0 | w 0.42 l 0.18 | - | - | - | - | - | - | - | - (-) | 0/4 | not built (see build/study/lp/log); lowest supply not measured: its session drew an ngspice convergence message, alone too (build/study/lp/vmin) |
+| w 1.0 l 0.18 | - | - | - | - | - | - | - | - | - (-) | 0/4 | not built (see build/study/lp/log); lowest supply not measured: its session drew an ngspice convergence message, alone too (build/study/lp/vmin) |
+| w 1.0 l 0.18 | w 0.42 | - | - | - | - | - | - | - | - (-) | 0/4 | not built (see build/study/lp/log); lowest supply not measured: its session drew an ngspice convergence message, alone too (build/study/lp/vmin) |
+| w 1.0 l 0.18 | w 0.42 l 0.18 | - | - | - | - | - | - | - | - (-) | 0/4 | not built (see build/study/lp/log); lowest supply not measured: its session drew an ngspice convergence message, alone too (build/study/lp/vmin) |
+| w 1.0 l 0.22 | - | 19 | 1.27 | 0.173 | 0.05 | 6.353 | 0.99 | - | - (-) | 3/4 | lowest supply not measured: its session drew an ngspice convergence message, alone too (build/study/lp/vmin) |
+| w 1.0 l 0.22 | w 0.42 | - | - | - | - | - | - | - | - (-) | 0/4 | not built (see build/study/lp/log); lowest supply not measured: its session drew an ngspice convergence message, alone too (build/study/lp/vmin) |
+| w 1.0 l 0.22 | w 0.42 l 0.18 | - | - | - | - | - | - | - | - (-) | 0/4 | not built (see build/study/lp/log); lowest supply not measured: its session drew an ngspice convergence message, alone too (build/study/lp/vmin) |
+| w 1.0 l 0.25 | - | 17 | 1.13 | 0.095 | 0.03 | 5.954 | 0.92 | - | 250 (150) | 3/4 | lowest supply from a session of its own (its family's drew a convergence message) |
+| w 1.0 l 0.25 | w 0.42 | - | - | - | - | - | - | - | - (-) | 0/4 | not built (see build/study/lp/log); lowest supply not measured: its session drew an ngspice convergence message, alone too (build/study/lp/vmin) |
+| w 1.0 l 0.25 | w 0.42 l 0.18 | - | - | - | - | - | - | - | - (-) | 0/4 | not built (see build/study/lp/log); lowest supply not measured: its session drew an ngspice convergence message, alone too (build/study/lp/vmin) |
+| w 1.0 l 0.28 | - | 17 | 1.13 | 0.129 | 0.04 | 6.072 | 0.94 | - | 275 (150) | 3/4 | lowest supply from a session of its own (its family's drew a convergence message) |
+| w 1.0 l 0.28 | w 0.42 | - | - | - | - | - | - | - | - (-) | 0/4 | not built (see build/study/lp/log); lowest supply not measured: its session drew an ngspice convergence message, alone too (build/study/lp/vmin) |
+| w 1.0 l 0.28 | w 0.42 l 0.18 | - | - | - | - | - | - | - | - (-) | 0/4 | not built (see build/study/lp/log); lowest supply not measured: its session drew an ngspice convergence message, alone too (build/study/lp/vmin) |
+| w 0.79 l 0.25 | - | 19 | 1.27 | 0.394 | 0.12 | 7.301 | 1.13 | - | 250 (150) | 2/4 | lowest supply from a session of its own (its family's drew a convergence message) |
+| w 0.79 l 0.25 | w 0.42 | 19 | 1.27 | 0.368 | 0.11 | 6.333 | 0.98 | - | 225 (150) | 3/4 | lowest supply from a session of its own (its family's drew a convergence message) |
+| w 0.79 l 0.25 | w 0.42 l 0.18 | 19 | 1.27 | 0.342 | 0.1 | 6.069 | 0.94 | - | 175 (150) | 4/4 | lowest supply from a session of its own (its family's drew a convergence message) |
+
+Best point: pfet w 0.79 l 0.25, nfet w 0.42 l 0.18 (4 of 4 goals; tt 0.10x, ss 0.94x of the kit cell, lowest supply 175 mV vs 150, area 1.27x).
+The library's std__th3of4_1__l180 is declared with `size {long_l 0.18}`: **not this point**.
+
+## The standard cells at L = 0.18 (report only)
+
+**Not measured in this run** (no build/study/std): `make study` (scripts/study/run.sh) measures it:
+scripts/study/std_variants.tcl declares every standard cell with every device at L = 0.18,
+and scripts/study/cells.sh builds and measures them beside the cells as built.
