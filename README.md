@@ -520,8 +520,8 @@ left. Its two stages have equal widths (n 0.52, p 0.79, as the kit's
 buf_1): with different widths the shared power slot would need the gates
 0.475 um apart instead of 0.43. `tests/unit/test_core.tcl` checks each of
 these cells fails without the option that makes it fit.
-The lp variants are wider than maj3_1 by design (long gates sit two nodes
-from their contacts).
+The lp variants are wider than their bases by design (long gates sit
+licon.11 from their contacts, further than the node pitch).
 
 ## Status (issues 3 to 6)
 - Post-extraction simulation at tt and ss, leakage datasheets, the long-L
