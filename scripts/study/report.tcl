@@ -489,14 +489,20 @@ foreach v [tsv [file join $T variants.tsv]] {
     if {$tt eq "" || [dict get $tt ratio] eq ""} { lappend why "no tt ratio" } elseif {[dict get $tt ratio] > 0.5} { lappend why "tt" }
     if {$ss eq "" || [dict get $ss ratio] eq ""} { lappend why "no ss ratio" } elseif {[dict get $ss ratio] > 1.0} { lappend why "ss" }
     if {![dict exists $e area_ratio]} { lappend why "not built" } elseif {[dict get $e area_ratio] > 1.0 + 1e-9} { lappend why "area" }
+    # a tie cell's kit cell (conb_1) is two poly resistors: no leakage to
+    # compare against (the bench's kit figure is noise around 0)
+    set tie [expr {[dict get [cell_function [dict get $v family]] kit] eq "conb_1"}]
+    if {$tie} { set ok 0; set why [list "no ratio: the kit's conb_1 is two resistors"] }
     incr nall; incr nmet $ok
     set row "| [regsub {^ils_hd__} [dict get $v family] {}]"
-    foreach i {0 1 2 3 4} { append row " | [lindex $cells 0 $i] -> [lindex $cells 1 $i]" }
+    foreach i {0 1 2 3 4} { append row " | [expr {$tie && $i in {2 3} ? "-" : "[lindex $cells 0 $i] -> [lindex $cells 1 $i]"}]" }
     append row " | [lindex $cells 0 5] -> [lindex $cells 1 5] ([fmt [dict get $e vmin_kit] %s])"
     append row " | [expr {$ok ? "yes" : "no ([join $why {, }])"}] |"
     puts $o $row
 }
 puts $o "\n$nmet of $nall standard cells would meet all three at L = 0.18 (each column: the cell as"
-puts $o "built -> every device at L = 0.18)."
+puts $o "built -> every device at L = 0.18). The tt gain is the pfets' (the 0.18 bin, a model-bin"
+puts $o "result like the lp sizes'); the long gates cost a site in most cells; at ss the gain is"
+puts $o "small, the extracted cells' junctions dominating. A cell not built: see build/study/std/log."
 close $o
 puts "STUDY report: [llength $table] cells, [dict size [dict get $dev tt]] device curves -> [file join $reports leakage_study.md]"

@@ -236,6 +236,37 @@ The library's std__th3of4_1__l180 is declared with `size {long_l 0.18}`: **not t
 
 ## The standard cells at L = 0.18 (report only)
 
-**Not measured in this run** (no build/study/std): `make study` (scripts/study/run.sh) measures it:
-scripts/study/std_variants.tcl declares every standard cell with every device at L = 0.18,
-and scripts/study/cells.sh builds and measures them beside the cells as built.
+Would every device at L = 0.18 (the nfet bin that leaks least at W = 0.42) bring the
+standard cells to their goals, at most 0.5x the kit cell extracted at tt at no more area
+than the kit cell (for a cell no kit cell matches, its kit network), and at most 1.0x
+at ss (scripts/study/std_variants.tcl, the long-L option on all devices; the standard
+cells themselves are not changed). Each cell beside its L = 0.18 variant, both built
+and measured here.
+
+| cell | sites | area / ref | tt / kit | ss / kit | tt delay / kit | lowest supply mV (kit) | meets tt 0.5x, ss 1.0x, area 1.0x |
+|---|---|---|---|---|---|---|---|
+| inv_1 | 3 -> 3 | 1.0 -> 1.0 | 1.0 -> 0.26 | 1.0 -> 0.97 | 1.07 -> 1.17 | 150 -> 175 (150) | yes |
+| inv_2 | 3 -> 4 | 1.0 -> 1.33 | 1.0 -> 0.26 | 1.53 -> 1.47 | 1.15 -> 1.25 | 150 -> 175 (150) | no (ss, area) |
+| buf_1 | 3 -> 4 | 1.0 -> 1.33 | 1.0 -> 0.61 | 1.01 -> 0.8 | 1.03 -> 1.17 | 125 -> 175 (125) | no (tt, area) |
+| maj3_1 | 8 -> 9 | 1.0 -> 1.12 | 1.0 -> 0.67 | 0.98 -> 0.92 | 1.03 -> 1.19 | 150 -> 175 (150) | no (tt, area) |
+| maji3_1 | 7 -> 8 | 0.88 -> 1.0 | 0.76 -> 0.6 | 0.48 -> 0.43 | 1.26 -> 1.4 | 150 -> 150 (150) | no (tt) |
+| tw211_1 | 6 -> 7 | 1.0 -> 1.17 | 1.22 -> 0.74 | 0.68 -> 0.66 | 1.31 -> 1.5 | 150 -> 175 (150) | no (tt, area) |
+| fa_1 | 32 -> - | 2.0 -> - | 1.95 -> - | 1.62 -> - | 1.77 -> - | 150 -> - (-) | no (no tt ratio, no ss ratio, not built) |
+| ha_1 | 10 -> 12 | 1.0 -> 1.2 | 1.0 -> 0.57 | 0.99 -> 0.99 | 1.16 -> 1.22 | 150 -> 175 (150) | no (tt, area) |
+| tiehi_1 | 3 -> 3 | 1.0 -> 1.0 | - | - | - -> - | 25 -> 25 (25) | no (no ratio: the kit's conb_1 is two resistors) |
+| tielo_1 | 3 -> 3 | 1.0 -> 1.0 | - | - | - -> - | 25 -> 25 (25) | no (no ratio: the kit's conb_1 is two resistors) |
+| th2of4_1 | 15 -> 17 | 1.0 -> 1.13 | 0.76 -> 0.52 | 1.11 -> 1.16 | - -> - | 150 -> 175 (150) | no (tt, ss, area) |
+| th3of4_1 | 17 -> 18 | 1.13 -> 1.2 | 0.99 -> 0.61 | 1.15 -> 1.05 | - -> - | 150 -> 175 (150) | no (tt, ss, area) |
+| maj5_1 | 23 -> 23 | 1.1 -> 1.1 | 1.18 -> 0.8 | 1.49 -> 1.33 | - -> - | 150 -> 175 (150) | no (tt, ss, area) |
+| inv_4 | 5 -> 6 | 1.0 -> 1.2 | 1.01 -> 0.26 | 1.11 -> 1.05 | 1.07 -> 1.15 | 150 -> 175 (150) | no (ss, area) |
+| buf_2 | 5 -> 6 | 1.25 -> 1.5 | 1.03 -> 0.27 | 1.4 -> 1.34 | 0.91 -> 1.04 | 150 -> 175 (150) | no (ss, area) |
+| buf_4 | 6 -> 7 | 1.0 -> 1.17 | 1.0 -> 0.26 | 1.01 -> 0.95 | 1.04 -> 1.21 | 150 -> 175 (150) | no (area) |
+| maj3_2 | 10 -> 11 | 1.11 -> 1.22 | 1.28 -> 0.75 | 1.11 -> 1.04 | 1.23 -> 1.45 | 150 -> 175 (150) | no (tt, ss, area) |
+| maj3_4 | 12 -> 13 | 1.09 -> 1.18 | 1.16 -> 0.57 | 0.85 -> 0.8 | 1.54 -> 1.84 | 150 -> 175 (150) | no (tt, area) |
+| maji3_2 | 12 -> 13 | 1.33 -> 1.44 | 1.63 -> 1.02 | 1.3 -> 1.21 | 1.28 -> 1.5 | 150 -> 175 (150) | no (tt, ss, area) |
+| tw211_2 | 8 -> 8 | 1.14 -> 1.14 | 1.44 -> 0.83 | 0.89 -> 0.79 | 1.52 -> 1.76 | 150 -> 175 (150) | no (tt, area) |
+
+1 of 20 standard cells would meet all three at L = 0.18 (each column: the cell as
+built -> every device at L = 0.18). The tt gain is the pfets' (the 0.18 bin, a model-bin
+result like the lp sizes'); the long gates cost a site in most cells; at ss the gain is
+small, the extracted cells' junctions dominating. A cell not built: see build/study/std/log.
