@@ -7,13 +7,15 @@ declare_cell ils_hd__maj3_1  X {($A&&$B)||($A&&$C)||($B&&$C)} maj3_1
 declare_cell ils_hd__maji3_1 Y {!(($A&&$B)||($A&&$C)||($B&&$C))} maj3_1
 # threshold gate: weights A=2, B=1, C=1, threshold 1.5
 declare_cell ils_hd__tw211_1 X {2*$A + $B + $C >= 1.5}        a21o_1
-# long-L variants (kit style: the "lp" suffix, as in clkinvlp): the same
-# schematic built with the long-L option, every device at L = 0.35 um (0.4 at
-# W = 0.42 gives an ss pfet_01v8_hvt off current of 8 uA, a broken model
-# bin; 0.45 to 0.6 fail the ss model check in ngspice)
-declare_cell ils_hd__maj3lp_1  X {($A&&$B)||($A&&$C)||($B&&$C)} maj3_1 base ils_hd__maj3_1  long_l 0.35
-declare_cell ils_hd__maji3lp_1 Y {!(($A&&$B)||($A&&$C)||($B&&$C))} maj3_1 base ils_hd__maji3_1 long_l 0.35
-declare_cell ils_hd__tw211lp_1 X {2*$A + $B + $C >= 1.5}        a21o_1 base ils_hd__tw211_1 long_l 0.35
+# lp variants (kit style: the "lp" suffix, as in clkinvlp): the base cell's
+# schematic built with the size option, W and L per device type, at the best
+# point of the leakage study's size sweep (reports/leakage_study.md, "The lp
+# sizes"; issue 17).  The gains live in particular model bins (pfet_01v8_hvt
+# W 0.79 to 1.0 at L 0.18 to 0.25, nfet_01v8 W 0.42 at L 0.18): a modelling
+# risk, see README
+declare_cell ils_hd__maj3lp_1  X {($A&&$B)||($A&&$C)||($B&&$C)} maj3_1 base ils_hd__maj3_1  size {pfet {w 0.79 l 0.25} nfet {w 0.42 l 0.18}}
+declare_cell ils_hd__maji3lp_1 Y {!(($A&&$B)||($A&&$C)||($B&&$C))} maj3_1 base ils_hd__maji3_1 size {pfet {w 1.0 l 0.18} nfet {w 0.42 l 0.18}}
+declare_cell ils_hd__tw211lp_1 X {2*$A + $B + $C >= 1.5}        a21o_1 base ils_hd__tw211_1 size {pfet {w 1.0 l 0.22} nfet {w 0.42 l 0.18}}
 # release 2 (issue 14): a half adder (NAND2 -> Cb, inverter -> COUT; OAI21
 # (A+B)·Cb -> Sb, inverter -> SUM: SUM = [A + B - 2·COUT >= 1], a threshold
 # gate of weights 1, 1, -2) and the tie cells (the output driven through a
@@ -35,9 +37,11 @@ declare_cell ils_hd__tielo_1 LO 0 conb_1
 declare_cell ils_hd__th2of4_1 X {$A + $B + $C + $D >= 2}      maj3_1
 declare_cell ils_hd__th3of4_1 X {$A + $B + $C + $D >= 3}      maj3_1
 declare_cell ils_hd__maj5_1   X {$A + $B + $C + $D + $E >= 3} maj3_1
-declare_cell ils_hd__th2of4lp_1 X {$A + $B + $C + $D >= 2}      maj3_1 base ils_hd__th2of4_1 long_l 0.35
-declare_cell ils_hd__th3of4lp_1 X {$A + $B + $C + $D >= 3}      maj3_1 base ils_hd__th3of4_1 long_l 0.35
-declare_cell ils_hd__maj5lp_1   X {$A + $B + $C + $D + $E >= 3} maj3_1 base ils_hd__maj5_1   long_l 0.35
+declare_cell ils_hd__th2of4lp_1 X {$A + $B + $C + $D >= 2}      maj3_1 base ils_hd__th2of4_1 size {pfet {w 1.0 l 0.18} nfet {w 0.42 l 0.18}}
+declare_cell ils_hd__th3of4lp_1 X {$A + $B + $C + $D >= 3}      maj3_1 base ils_hd__th3of4_1 size {pfet {w 0.79 l 0.25} nfet {w 0.42 l 0.18}}
+# maj5lp_1: not yet swept (make study); the point th2of4lp_1 and
+# maji3lp_1 (one complex stage and an inverter, as maj5) reach best
+declare_cell ils_hd__maj5lp_1   X {$A + $B + $C + $D + $E >= 3} maj3_1 base ils_hd__maj5_1   size {pfet {w 1.0 l 0.18} nfet {w 0.42 l 0.18}}
 # release-2 drives (issue 15): the output stage two and four times the
 # _1 cell's (p 2.0/4.0 um, n 1.3/2.6 um, folded into 1.0/0.65 um fingers,
 # as the kit's x2/x4 cells); maji3_2 drives through two inverters after its
