@@ -97,25 +97,8 @@ set lib "$pdk/sky130A/libs.tech/combined/sky130.lib.spice"
 # A leakage .op whose Newton iteration fails falls back to gmin stepping
 # ("Dynamic gmin stepping failed", then "True gmin stepping completed"):
 # counted and reported; the op's output levels are checked against the
-# state, so a fallback that lands elsewhere is caught.  Anything else fails.
-set bad_re {timestep too small|singular matrix|no convergence|convergence problem|true gmin stepping failed|source stepping failed|failed to converge|Error|fatal|aborted}
-
-# run ngspice on DECK (LOG, LOG.err); returns {seconds text}; FAIL on errors
-proc run_ngspice {deck log} {
-    global bad_re
-    set t0 [clock milliseconds]
-    set here [pwd]; cd [file dirname $deck]
-    set rc [catch {exec ngspice -b $deck > $log 2> $log.err}]
-    cd $here
-    set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
-    set text "[ils_read $log]\n[ils_read $log.err]"
-    set fails {}
-    if {![regexp -line {^BENCH DONE} $text]} { lappend fails "ngspice did not finish (rc $rc), see $log" }
-    foreach line [split $text \n] {
-        if {[regexp -nocase $bad_re $line]} { lappend fails "ngspice: [string trim $line] ($log)" }
-    }
-    return [list $secs $text $fails]
-}
+# state, so a fallback that lands elsewhere is caught.  Anything else
+# fails (adders::run_ngspice).
 proc fail_list {fails} { foreach m [lrange $fails 0 5] { puts "FAIL $m" }; exit 1 }
 
 # --- the windows: stack on-currents of this corner, every 25 mV ----------
@@ -133,7 +116,7 @@ if {![file exists $stackf]} {
         "echo BENCH DONE" ".endc" ".end"]
     set deck [file join $out stack_$corner.spice]
     set f [open $deck w]; puts $f [join $d \n]; close $f
-    lassign [run_ngspice $deck [file join $out stack_$corner.log]] secs - fails
+    lassign [adders::run_ngspice $deck [file join $out stack_$corner.log]] secs - fails
     if {[llength $fails]} { fail_list $fails }
     foreach x {n p} {
         lassign [adders::read_data [file join $out stack_${corner}_$x.data]] nm rows
@@ -241,7 +224,7 @@ foreach mv $supplies {
             "wrdata $data [join $vecs]" "echo TRAN DONE $mv" "rusage time"
         set deck [file join $out bench_${corner}_$mv.spice]
         set f [open $deck w]; puts $f [join [concat $d [list ".control"] $ctl [list "echo BENCH DONE" ".endc" ".end"]] \n]; close $f
-        lassign [run_ngspice $deck [file join $out bench_${corner}_$mv.log]] s1 t1 fails
+        lassign [adders::run_ngspice $deck [file join $out bench_${corner}_$mv.log]] s1 t1 fails
         set secs [expr {$secs + $s1}]
         if {![llength $fails]} break
         if {$try < 2 && [regexp -nocase {timestep too small} [join $fails]]} {

@@ -84,21 +84,7 @@ lappend d ".control" {*}$ctl "echo BENCH DONE" ".endc" ".end"
 set deck [file join $out dc_$corner.spice]
 set f [open $deck w]; puts $f [join $d \n]; close $f
 set log [file join $out dc_$corner.log]
-set t0 [clock milliseconds]
-set here [pwd]; cd $out
-set rc [catch {exec ngspice -b $deck > $log 2> $log.err}]
-cd $here
-set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
-set text "[ils_read $log]\n[ils_read $log.err]"
-set fails {}
-if {![regexp -line {^BENCH DONE} $text]} { lappend fails "ngspice did not finish (rc $rc), see $log" }
-foreach line [split $text \n] {
-    # a first point found by gmin stepping after Newton failed is accepted:
-    # its levels are judged, and every adder must be right at the top
-    if {[regexp -nocase {timestep too small|singular matrix|no convergence|convergence problem|true gmin stepping failed|source stepping failed|failed to converge|Error|fatal|aborted} $line]} {
-        lappend fails "ngspice: [string trim $line] ($log)"
-    }
-}
+lassign [adders::run_ngspice $deck $log] secs text fails
 if {[llength $fails]} { foreach m [lrange $fails 0 5] { puts "FAIL dcsweep: $m" }; exit 1 }
 
 set grid {}

@@ -214,3 +214,23 @@ proc adders::judge {seq rows idx v w r} {
     return $res
 }
 proc adders::mean {l} { expr {[llength $l] ? [tcl::mathop::+ {*}$l] / double([llength $l]) : ""} }
+
+# run ngspice on DECK (LOG, LOG.err, from DECK's folder); returns {seconds
+# text fails}: fails when the deck did not reach "BENCH DONE" or a line
+# says ngspice failed (a first point found by gmin stepping after Newton
+# failed is not a failure: its levels are judged by the caller)
+proc adders::run_ngspice {deck log} {
+    set bad {timestep too small|singular matrix|no convergence|convergence problem|true gmin stepping failed|source stepping failed|failed to converge|Error|fatal|aborted}
+    set t0 [clock milliseconds]
+    set here [pwd]; cd [file dirname $deck]
+    set rc [catch {exec ngspice -b $deck > $log 2> $log.err}]
+    cd $here
+    set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
+    set text "[ils_read $log]\n[ils_read $log.err]"
+    set fails {}
+    if {![regexp -line {^BENCH DONE} $text]} { lappend fails "ngspice did not finish (rc $rc), see $log" }
+    foreach line [split $text \n] {
+        if {[regexp -nocase $bad $line]} { lappend fails "ngspice: [string trim $line] ($log)" }
+    }
+    return [list $secs $text $fails]
+}

@@ -55,20 +55,10 @@ set ::sim_lv_slews {
 # reports/unmet.md (liberty_lv_cells) lists them.
 set ::sim_unusable {
     tt_025C_0v60 {
-        ils_hd__maj3lp_1   "over max_transition: 8.6 us at the smallest load"
-        ils_hd__maji3lp_1  "over max_transition: 18 us at the smallest load"
-        ils_hd__th2of4lp_1 "over max_transition: 9.0 us at the smallest load"
-        ils_hd__th3of4lp_1 "over max_transition: 8.4 us at the smallest load"
-        ils_hd__tw211lp_1  "over max_transition: 8.3 us at the smallest load"
     }
     ss_n40C_0v60 {
         ils_hd__fa_1       "does not settle: SUM high at 0.587 V"
         ils_hd__maji3_1    "does not settle: Y high at 0.580 V"
-        ils_hd__maj3lp_1   "does not settle: X between 0.24 and 0.33 V"
-        ils_hd__maji3lp_1  "does not settle: Y high at 0.22 V"
-        ils_hd__th2of4lp_1 "does not settle: X between 0.09 and 0.33 V"
-        ils_hd__th3of4lp_1 "does not settle: X high at 0.33 V"
-        ils_hd__tw211lp_1  "does not settle: X high at 0.33 V"
     }
 }
 

@@ -345,7 +345,8 @@ onto a met1 strap (ha_1's A and SUM), as Magic's `lef write -toplayer` and
 the kit's own fa_1 do; the li1 under it goes to OBS.
 
 `make views` regenerates LEF, Liberty and CDL from `build/`; `make test` fails if
-the committed files differ from the regenerated ones. The three corners run
+the committed files differ from the regenerated ones. The five corners (tt,
+ss and ff at nominal supply; tt_025C_0v60 and ss_n40C_0v60, issue 16) run
 in parallel, one ngspice session each; `make views CHAR_SESSIONS=4` deals
 each corner's cells over four sessions run at once (the same tables, 38 s
 down to 16 s for tt on this machine). `reports/characterisation.md` gives
@@ -425,7 +426,7 @@ the time per cell, corner and arc.
   as a property error, so an lp cell can never be built with the wrong L
   unnoticed.
 
-- Liberty (`tests/checks/40_views.sh`): the three corners are regenerated
+- Liberty (`tests/checks/40_views.sh`): the five corners are regenerated
   (one ngspice session per corner, corners in parallel) and must equal the
   committed `lib/*.lib`; Yosys and OpenSTA read each one, and OpenSTA times
   a path through every cell; one arc per cell re-simulated between grid
