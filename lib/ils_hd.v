@@ -203,9 +203,9 @@ module ils_hd__maj3lp_1 (
     assign X = (B & C) | (A & C) | (A & B);
 
     specify
-        (A => X) = (0.4254, 1.0794);  // positive unate
-        (B => X) = (0.4281, 1.1337);  // positive unate
-        (C => X) = (0.4280, 0.9721);  // positive unate
+        (A => X) = (0.2699, 0.4382);  // positive unate
+        (B => X) = (0.2605, 0.4327);  // positive unate
+        (C => X) = (0.2666, 0.3814);  // positive unate
     endspecify
 endmodule
 `endcelldefine
@@ -233,9 +233,9 @@ module ils_hd__maji3lp_1 (
     assign Y = (!A & !B) | (!A & !C) | (!B & !C);
 
     specify
-        (A => Y) = (1.1133, 0.1949);  // negative unate
-        (B => Y) = (1.2096, 0.1837);  // negative unate
-        (C => Y) = (1.0208, 0.1777);  // negative unate
+        (A => Y) = (0.2497, 0.1432);  // negative unate
+        (B => Y) = (0.2526, 0.1289);  // negative unate
+        (C => Y) = (0.2165, 0.1322);  // negative unate
     endspecify
 endmodule
 `endcelldefine
@@ -263,9 +263,9 @@ module ils_hd__tw211lp_1 (
     assign X = (B & C) | A;
 
     specify
-        (A => X) = (0.2467, 0.4871);  // positive unate
-        (B => X) = (0.3435, 0.6967);  // positive unate
-        (C => X) = (0.3542, 0.8191);  // positive unate
+        (A => X) = (0.1429, 0.1854);  // positive unate
+        (B => X) = (0.2076, 0.2590);  // positive unate
+        (C => X) = (0.2121, 0.2847);  // positive unate
     endspecify
 endmodule
 `endcelldefine
@@ -329,10 +329,10 @@ module ils_hd__ha_1 (
     assign SUM = (!A & B) | (A & !B);
 
     specify
-        (A => COUT) = (0.1615, 0.1998);  // positive unate
-        (B => COUT) = (0.1641, 0.2155);  // positive unate
-        (A => SUM) = (0.3208, 0.2966);  // non-unate
-        (B => SUM) = (0.3325, 0.2996);  // non-unate
+        (A => COUT) = (0.1582, 0.1948);  // positive unate
+        (B => COUT) = (0.1608, 0.2106);  // positive unate
+        (A => SUM) = (0.3107, 0.2863);  // non-unate
+        (B => SUM) = (0.3225, 0.2895);  // non-unate
     endspecify
 endmodule
 `endcelldefine
@@ -403,10 +403,10 @@ module ils_hd__th2of4_1 (
     assign X = (C & D) | (B & D) | (B & C) | (A & D) | (A & C) | (A & B);
 
     specify
-        (A => X) = (0.1703, 0.4712);  // positive unate
-        (B => X) = (0.1752, 0.4850);  // positive unate
-        (C => X) = (0.1797, 0.4908);  // positive unate
-        (D => X) = (0.1789, 0.5740);  // positive unate
+        (A => X) = (0.1704, 0.4735);  // positive unate
+        (B => X) = (0.1753, 0.4871);  // positive unate
+        (C => X) = (0.1802, 0.4958);  // positive unate
+        (D => X) = (0.1794, 0.5789);  // positive unate
     endspecify
 endmodule
 `endcelldefine
@@ -435,10 +435,10 @@ module ils_hd__th3of4_1 (
     assign X = (B & C & D) | (A & C & D) | (A & B & D) | (A & B & C);
 
     specify
-        (A => X) = (0.2496, 0.4845);  // positive unate
-        (B => X) = (0.2611, 0.4853);  // positive unate
-        (C => X) = (0.2356, 0.3527);  // positive unate
-        (D => X) = (0.2382, 0.4068);  // positive unate
+        (A => X) = (0.2467, 0.4750);  // positive unate
+        (B => X) = (0.2519, 0.4678);  // positive unate
+        (C => X) = (0.2280, 0.3438);  // positive unate
+        (D => X) = (0.2307, 0.3979);  // positive unate
     endspecify
 endmodule
 `endcelldefine
@@ -468,11 +468,11 @@ module ils_hd__maj5_1 (
     assign X = (C & D & E) | (B & D & E) | (B & C & E) | (B & C & D) | (A & D & E) | (A & C & E) | (A & C & D) | (A & B & E) | (A & B & D) | (A & B & C);
 
     specify
-        (A => X) = (0.2633, 0.5158);  // positive unate
-        (B => X) = (0.2744, 0.5332);  // positive unate
-        (C => X) = (0.2871, 0.5261);  // positive unate
-        (D => X) = (0.2909, 0.6444);  // positive unate
-        (E => X) = (0.2876, 0.7007);  // positive unate
+        (A => X) = (0.2695, 0.5297);  // positive unate
+        (B => X) = (0.2806, 0.5464);  // positive unate
+        (C => X) = (0.2928, 0.5349);  // positive unate
+        (D => X) = (0.2980, 0.6651);  // positive unate
+        (E => X) = (0.2947, 0.7208);  // positive unate
     endspecify
 endmodule
 `endcelldefine
@@ -501,10 +501,10 @@ module ils_hd__th2of4lp_1 (
     assign X = (C & D) | (B & D) | (B & C) | (A & D) | (A & C) | (A & B);
 
     specify
-        (A => X) = (0.4191, 1.2588);  // positive unate
-        (B => X) = (0.4168, 1.2356);  // positive unate
-        (C => X) = (0.4280, 1.2459);  // positive unate
-        (D => X) = (0.4267, 1.4833);  // positive unate
+        (A => X) = (0.2228, 0.3361);  // positive unate
+        (B => X) = (0.2421, 0.3688);  // positive unate
+        (C => X) = (0.2551, 0.3695);  // positive unate
+        (D => X) = (0.2469, 0.4191);  // positive unate
     endspecify
 endmodule
 `endcelldefine
@@ -533,10 +533,44 @@ module ils_hd__th3of4lp_1 (
     assign X = (B & C & D) | (A & C & D) | (A & B & D) | (A & B & C);
 
     specify
-        (A => X) = (0.6192, 1.2657);  // positive unate
-        (B => X) = (0.6185, 1.2037);  // positive unate
-        (C => X) = (0.5610, 0.8490);  // positive unate
-        (D => X) = (0.5682, 1.0119);  // positive unate
+        (A => X) = (0.3952, 0.5090);  // positive unate
+        (B => X) = (0.4163, 0.5179);  // positive unate
+        (C => X) = (0.3825, 0.3870);  // positive unate
+        (D => X) = (0.3767, 0.4490);  // positive unate
+    endspecify
+endmodule
+`endcelldefine
+
+// ils_hd__maj5lp_1: X = A + B + C + D + E >= 3  (declared, Tcl expr)
+`celldefine
+module ils_hd__maj5lp_1 (
+`ifdef USE_POWER_PINS
+    A, B, C, D, E, X, VGND, VNB, VPB, VPWR
+`else
+    A, B, C, D, E, X
+`endif
+);
+    input  A;
+    input  B;
+    input  C;
+    input  D;
+    input  E;
+    output X;
+`ifdef USE_POWER_PINS
+    inout  VGND;
+    inout  VNB;
+    inout  VPB;
+    inout  VPWR;
+`endif
+
+    assign X = (C & D & E) | (B & D & E) | (B & C & E) | (B & C & D) | (A & D & E) | (A & C & E) | (A & C & D) | (A & B & E) | (A & B & D) | (A & B & C);
+
+    specify
+        (A => X) = (0.4312, 0.3905);  // positive unate
+        (B => X) = (0.4622, 0.4223);  // positive unate
+        (C => X) = (0.4764, 0.4010);  // positive unate
+        (D => X) = (0.4743, 0.4855);  // positive unate
+        (E => X) = (0.4604, 0.5182);  // positive unate
     endspecify
 endmodule
 `endcelldefine
@@ -588,7 +622,7 @@ module ils_hd__buf_2 (
     assign X = A;
 
     specify
-        (A => X) = (0.0859, 0.1069);  // positive unate
+        (A => X) = (0.0857, 0.1065);  // positive unate
     endspecify
 endmodule
 `endcelldefine
@@ -642,9 +676,9 @@ module ils_hd__maj3_2 (
     assign X = (B & C) | (A & C) | (A & B);
 
     specify
-        (A => X) = (0.1668, 0.3650);  // positive unate
-        (B => X) = (0.1708, 0.3621);  // positive unate
-        (C => X) = (0.1692, 0.4063);  // positive unate
+        (A => X) = (0.1671, 0.3661);  // positive unate
+        (B => X) = (0.1711, 0.3633);  // positive unate
+        (C => X) = (0.1695, 0.4075);  // positive unate
     endspecify
 endmodule
 `endcelldefine
@@ -732,9 +766,9 @@ module ils_hd__tw211_2 (
     assign X = (B & C) | A;
 
     specify
-        (A => X) = (0.1146, 0.2917);  // positive unate
-        (B => X) = (0.1400, 0.3188);  // positive unate
-        (C => X) = (0.1435, 0.3553);  // positive unate
+        (A => X) = (0.1154, 0.2896);  // positive unate
+        (B => X) = (0.1411, 0.3186);  // positive unate
+        (C => X) = (0.1439, 0.3510);  // positive unate
     endspecify
 endmodule
 `endcelldefine
@@ -764,11 +798,11 @@ module ils_hd__tw22111_1 (
     assign X = (B & D & E) | (B & C & E) | (B & C & D) | (A & D & E) | (A & C & E) | (A & C & D) | (A & B);
 
     specify
-        (A => X) = (0.2267, 0.3321);  // positive unate
-        (B => X) = (0.2125, 0.3002);  // positive unate
-        (C => X) = (0.2222, 0.6003);  // positive unate
-        (D => X) = (0.2309, 0.6118);  // positive unate
-        (E => X) = (0.2264, 0.6511);  // positive unate
+        (A => X) = (0.2377, 0.3528);  // positive unate
+        (B => X) = (0.2237, 0.3186);  // positive unate
+        (C => X) = (0.2353, 0.6481);  // positive unate
+        (D => X) = (0.2440, 0.6579);  // positive unate
+        (E => X) = (0.2406, 0.7062);  // positive unate
     endspecify
 endmodule
 `endcelldefine
@@ -797,10 +831,45 @@ module ils_hd__tw2111_1 (
     assign X = (B & C & D) | (A & D) | (A & C) | (A & B);
 
     specify
-        (A => X) = (0.1519, 0.2174);  // positive unate
-        (B => X) = (0.1915, 0.2886);  // positive unate
-        (C => X) = (0.1944, 0.3429);  // positive unate
-        (D => X) = (0.1966, 0.3728);  // positive unate
+        (A => X) = (0.1546, 0.2238);  // positive unate
+        (B => X) = (0.1951, 0.2993);  // positive unate
+        (C => X) = (0.1964, 0.3448);  // positive unate
+        (D => X) = (0.1988, 0.3750);  // positive unate
+    endspecify
+endmodule
+`endcelldefine
+
+// ils_hd__fa_2: COUT = A + B + CIN >= 2; SUM = (A + B + CIN) % 2 == 1  (declared, Tcl expr)
+`celldefine
+module ils_hd__fa_2 (
+`ifdef USE_POWER_PINS
+    A, B, CIN, COUT, SUM, VGND, VNB, VPB, VPWR
+`else
+    A, B, CIN, COUT, SUM
+`endif
+);
+    input  A;
+    input  B;
+    input  CIN;
+    output COUT;
+    output SUM;
+`ifdef USE_POWER_PINS
+    inout  VGND;
+    inout  VNB;
+    inout  VPB;
+    inout  VPWR;
+`endif
+
+    assign COUT = (B & CIN) | (A & CIN) | (A & B);
+    assign SUM = (!A & !B & CIN) | (!A & B & !CIN) | (A & !B & !CIN) | (A & B & CIN);
+
+    specify
+        (A => COUT) = (0.2608, 0.6460);  // positive unate
+        (B => COUT) = (0.2681, 0.6462);  // positive unate
+        (CIN => COUT) = (0.2657, 0.6822);  // positive unate
+        (A => SUM) = (0.9572, 0.8125);  // non-unate
+        (B => SUM) = (0.9580, 0.8297);  // non-unate
+        (CIN => SUM) = (1.2268, 1.0428);  // non-unate
     endspecify
 endmodule
 `endcelldefine

@@ -59,6 +59,11 @@ set ::sim_unusable {
     ss_n40C_0v60 {
         ils_hd__fa_1       "does not settle: SUM high at 0.587 V"
         ils_hd__maji3_1    "does not settle: Y high at 0.580 V"
+        ils_hd__maj3lp_1   "does not settle within 191 s (first estimate)"
+        ils_hd__maji3lp_1  "does not settle within 138 s (first estimate)"
+        ils_hd__tw211lp_1  "does not settle within 168 s (first estimate)"
+        ils_hd__th3of4lp_1 "does not settle within 191 s (first estimate)"
+        ils_hd__maj5lp_1   "over max_transition: fall 4.25 ms at the smallest load"
     }
 }
 
