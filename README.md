@@ -289,8 +289,26 @@ one of them.
 - `lib/ils_hd__tt_025C_1v80.lib`, `ils_hd__ss_100C_1v60.lib`,
   `ils_hd__ff_n40C_1v95.lib`: NLDM 7x7 tables (the kit's indices for the
   nearest kit cell), pin capacitance, internal power, leakage per state,
-  characterised by `scripts/liberty/characterise.tcl` from the R+C
-  extracted netlists, one ngspice session per corner. An output's
+  characterised by `scripts/liberty/characterise.tcl` from the extracted
+  netlists (the extraction's capacitances and junction areas; its
+  resistors shorted, since the kit's FET models carry their own source and
+  drain resistance and Magic's diffusion and licon R counted it twice:
+  `reports/characterisation.md`), one ngspice session per corner.
+- `lib/ils_hd__tt_025C_0v60.lib`, `ils_hd__ss_n40C_0v60.lib` (issue 16):
+  the always-on domain's low supply, which the kit's Liberty (down to
+  1.28 V) does not reach. Slew index from our inv_1's fastest to slowest
+  edge at that corner, 7 points geometric, as the kit's 0.01-1.5 ns sits
+  on its inv_1 at 1.8 V (`scripts/liberty/lv_index.tcl`: 6.4 ns to 6.2 us
+  at tt, 120 ns to 4.1 ms at ss -40 C, the slow corner at 0.6 V);
+  max_transition the top of that index; loads the kit's. Each table point
+  is its own transient with a window from a first estimate of its arc and
+  a step 1/50 of it, and must settle within 1 % of its rail. Cells that
+  cannot work there are declared (`::sim_unusable` in
+  `scripts/liberty/sim.tcl`), characterised on every run, left out of that
+  corner's Liberty only when they fail for the declared reason, and rows of
+  `reports/unmet.md`: at ss_n40C_0v60 fa_1 and maji3_1 (SUM/Y settle 2-3 %
+  short of the rail), maj3lp_1, maji3lp_1, tw211lp_1, th3of4lp_1 (do not
+  settle) and maj5lp_1 (over max_transition). An output's
   `max_capacitance` is the load at which its slowest transition reaches
   `max_transition` (1.5 ns), so a router or resizer that keeps to it keeps
   both. The lp cells are weak: `ils_hd__maji3lp_1` reaches 1.5 ns at about
@@ -405,7 +423,7 @@ the time per cell, corner and arc.
   `reports/datasheets/` from those results and the committed Liberty: leakage
   per state next to the kit cell extracted and from its netlist, the lowest
   supply, ngspice delays next to the kit cell's (both extracted), Liberty
-  timing, energy and pin capacitance at three corners next to the kit
+  timing, energy and pin capacitance at the nominal corners next to the kit
   cell's, and the lp trade.
 - LEF (`lib/ils_hd.lef`): it must equal the regenerated file, agree with
   Magic's `lef write`, and read in OpenROAD without a warning. OpenROAD's
@@ -576,7 +594,7 @@ licon.11 from their contacts, further than the node pitch).
 - Post-extraction simulation at tt and ss, leakage datasheets, the long-L
   lp variants: `reports/sim.md`, `reports/leakage.csv`, `reports/longl.md`,
   `reports/datasheets/`.
-- Views: LEF, Liberty at three corners, Verilog with Liberty delays
+- Views: LEF, Liberty at three corners (five since issue 16), Verilog with Liberty delays
   (`lib/`), validated against the kit's own cells
   (`reports/characterisation.md`).
 - A routed block, flow/ils_adder8, with every ils_hd cell, signed off from
@@ -948,6 +966,33 @@ takes 13 to 15 s with today's three corners, about 20 s with five.
   31-cell run took 165 s in Magic and 63 s in KLayout; 12.5 % of its pairs
   hold a new cell), the block flow 63 s, its sign-off 9.4 s, fault 13
   0.2 s: about 200 s in all.
+
+## Status (issue 19: the adders at transistor level)
+- `scripts/adders/` extracts the routed ils_adders block from its merged
+  GDS with Magic (devices and C, no R), splits it by connectivity into the
+  two adders, each on its own supply (energy and leakage are each adder's
+  own), and simulates them with the kit models beside the kit's reference
+  RCA (eight kit fa_1 from the kit SPICE, and the same extracted from the
+  kit's layout), every output loaded by a kit inv_1 on a supply of its
+  own: gear, the step capped at a fraction of the window, the window
+  scaled with the supply (C V / I: 10 ns at 1.8 V, 0.53 s at 0.15 V),
+  leakage from an operating point per input state. `make test`
+  (`tests/checks/55_adders.sh`) runs the issue's vectors at tt 1.8 V, the
+  longest carry at ss 100 C 1.6 V, and each adder's stated lowest supply
+  (static levels at every 25 mV step above it, the transient there, the
+  step below failing); `make adders-sweep` runs the sweep
+  (`reports/adders_sweep.tsv`), whose transients are at 1.8, 0.6 and
+  0.3 V and around each adder's lowest static supply, not at every step.
+- Figures (`reports/adders.md`, with the Fig. 10-style plot
+  `reports/adders_waves.png`): S7 on the longest carry at tt 1.8 V 3.2 ns
+  (RCA) and 1.3 ns (CLA) against the kit RCA's 1.0 ns (its netlist has no
+  parasitics; extracted from its layout 1.7 ns); 599 and 466 fJ an
+  addition against 156 fJ (266 extracted); leakage 64 and 63 pA against
+  36 pA at 1.8 V (at 0.6 V our RCA leaks 0.38x the kit's); lowest supply
+  0.150 V for both at tt (kit 0.175 V from its netlist), 0.275 V at ss
+  100 C. Met: correct at 0.175 V or below, the lookahead faster at every
+  supply (worst ratio 0.43). Not met: leakage at most half the kit RCA's
+  (rows of `reports/unmet.md`).
 
 ## Status (issues 12 and 14, second round: pin access by construction, speed)
 - **Pin access.** Every cell reaches every signal pin from the block's
