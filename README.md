@@ -12,17 +12,17 @@ and then checks that layout.
     make release VERSION=x.y   # tags vx.y only if make test passes and reports/unmet.md has no row
 
 `.ci/run` does a clean `make test`. On 2 cores (`taskset -c 0,1 bash .ci/run`)
-it takes **about 50 to 58 minutes** for the 25-cell library, close to
-CI's 60 (measured in parts on 2026-12-16: a clean run on cores 0 and 1
-reached the simulation after 18.5 minutes, the two corners' simulation took
-8 to 13 minutes, the Liberty about 10; the session ended before a full run
-on the final commit finished; the blocks take 5 to 8 minutes and the fault
-campaign about 3). The next session should cut it (see reports/unmet.md's
-ci_time and the notes on issue 12). That covers the build, the DRC, LVS and abutment checks, simulation at two corners, LEF and Liberty at three corners, the two routed blocks and their sign-off, the kit networks, originality and the fault campaign. The
-largest parts on 2 cores: the build (about 7 minutes, maj5_1 and fa_1
-the longest cells), the Liberty at three corners (about 10), the
-simulation of both corners (8 to 13), the abutment array (4, in two Magic
-runs) and the blocks.
+it takes **31.5 minutes** (1889 s, 230 checks passed) for the 29-cell
+library, measured on 2026-12-17 on a clean clone of the final commit, cores
+0 and 1 free. That covers the build (113 s), the unit tests, DRC and LVS of
+every cell (18 s, cells dealt over the cores), the abutment array with the
+kit deck (93 s), simulation at tt and ss and the lowest supply at once
+(513 s), LEF and Liberty at five corners with their checks (623 s), the
+synthesis report (21 s), the three routed blocks at once with their
+sign-off (114 s), the adders at transistor level (122 s), the fault
+campaign (184 s), the kit networks and the list of figures not yet met.
+The largest parts are the Liberty (five corners, one ngspice session each,
+on two cores) and the simulation.
 
 To build one cell:
 

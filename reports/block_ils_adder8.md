@@ -27,31 +27,31 @@ Notes:
 ## Flow (wall time per stage)
 
 ```
-[block] ORFS sky130hd ils_adder8, WORK_HOME=/work/main/build/block/ils_adder8/orfs, NUM_CORES=2
-        LEF /work/main/lib/ils_hd.lef
-        LIB /work/main/lib/ils_hd__tt_025C_1v80.lib
-  synth       12.0 s   1_1_yosys_canonicalize 1_2_yosys 1_synth 
-  floorplan   14.2 s   2_1_floorplan 2_2_floorplan_macro 2_3_floorplan_tapcell 2_4_floorplan_pdn 
-  place      111.6 s   3_1_place_gp_skip_io 3_2_place_iop 3_3_place_gp 3_4_place_resized 3_5_place_dp 
-  cts         16.0 s   4_1_cts 
-  route       78.1 s   5_1_grt 5_2_route 5_3_fillcell 
-  finish      33.4 s   6_1_fill 6_1_merge 6_report 
+[block] ORFS sky130hd ils_adder8, WORK_HOME=/tmp/ci2/build/block/ils_adder8/orfs, NUM_CORES=2
+        LEF /tmp/ci2/lib/ils_hd.lef
+        LIB /tmp/ci2/lib/ils_hd__tt_025C_1v80.lib
+  synth        3.8 s   1_1_yosys_canonicalize 1_2_yosys 1_synth 
+  floorplan    4.5 s   2_1_floorplan 2_2_floorplan_macro 2_3_floorplan_tapcell 2_4_floorplan_pdn 
+  place        6.5 s   3_1_place_gp_skip_io 3_2_place_iop 3_3_place_gp 3_4_place_resized 3_5_place_dp 
+  cts          3.2 s   4_1_cts 
+  route       21.4 s   5_1_grt 5_2_route 5_3_fillcell 
+  finish      12.1 s   6_1_fill 6_1_merge 6_report 
   ils: dont_touch 0 on 17 ils_hd instances: u_c1 u_c2 u_c3 u_c4 u_c5 u_c6 u_c7 u_c8 u_co u_g6 u_h0 u_hi u_lo u_na2 u_nb2 u_nc5 u_p6
   ils: dont_touch 0 on u_nc5 for repair_design
   ils: dont_touch 1 on 17 ils_hd instances: u_c1 u_c2 u_c3 u_c4 u_c5 u_c6 u_c7 u_c8 u_co u_g6 u_h0 u_hi u_lo u_na2 u_nb2 u_nc5 u_p6
-block flow: 366 s wall to 6_final.gds (NUM_CORES=2)
+block flow: 90 s wall to 6_final.gds (NUM_CORES=2)
 ```
 
 ## Sign-off of 6_final.gds
 
-- **netlist**: netlist ils_adder8: 538 instances with power pins, 0 unconnected
+- **netlist**: netlist ils_adder8: 543 instances with power pins, 0 unconnected
 - **drc**: Magic drc(full) DRC ils_adder8: 0 errors
 - **klayout**: KLayout DRC ils_adder8: 0 items (kit deck sky130A_mr.drc, feol beol offgrid)
-- **lvs**: LVS ils_adder8: Circuits match uniquely, 0 property errors; 12 ils_hd cells equivalent to their schematic netlists (Circuit 1 contains 30 devices)
-- **lvs_cdl**: LVS ils_adder8: Circuits match uniquely, 0 property errors; 12 ils_hd cells equivalent to lib/ils_hd.cdl (in the kit's CDL + ours, the design's CDL_FILE) (Circuit 1 contains 30 devices)
-- **sta**: STA ils_adder8: worst path b[0] -> cout arrival 7.552 ns, slack 0.448 ns (tt: ils_hd__tt_025C_1v80.lib + sky130_fd_sc_hd__tt_025C_1v80.lib, routed SPEF)
+- **lvs**: LVS ils_adder8: Circuits match uniquely, 0 property errors; 12 ils_hd cells equivalent to their schematic netlists (Circuit 1 contains 27 devices)
+- **lvs_cdl**: LVS ils_adder8: Circuits match uniquely, 0 property errors; 12 ils_hd cells equivalent to lib/ils_hd.cdl (in the kit's CDL + ours, the design's CDL_FILE) (Circuit 1 contains 27 devices)
+- **sta**: STA ils_adder8: worst path b[0] -> cout arrival 5.558 ns, slack 2.442 ns (tt: ils_hd__tt_025C_1v80.lib + sky130_fd_sc_hd__tt_025C_1v80.lib, routed SPEF)
 - **sim**: SIM ils_adder8: 131078 vectors, 0 errors (routed netlist, lib/ils_hd.v + kit models; vectors: flow/ils_adder8/tb.v)
-- **instances**: instances ils_adder8: 17 of 17 hand-written ils_hd instances in the routed netlist, same cells (12 cell types), none added
+- **instances**: instances ils_adder8: 17 of 17 hand-written ils_hd instances in the routed netlist, 17 as written (12 cell types written), none added
 
 ## Worst path (OpenSTA, tt)
 
@@ -66,33 +66,31 @@ Fanout      Cap     Slew    Delay     Time   Description
                    0.000    0.000    0.000   clock vclk (rise edge)
                             0.000    0.000   clock network delay (ideal)
                             2.000    2.000 ^ input external delay
-     1    0.005    0.000    0.000    2.000 ^ b[0] (in)
+     1    0.006    0.000    0.000    2.000 ^ b[0] (in)
                    0.000    0.000    2.000 ^ u_h0/B (ils_hd__ha_1)
-     2    0.008    0.087    0.329    2.329 v u_h0/SUM (ils_hd__ha_1)
-                   0.087    0.000    2.329 v u_c1/B (ils_hd__tw211_1)
-     2    0.011    0.097    0.320    2.649 v u_c1/X (ils_hd__tw211_1)
-                   0.097    0.000    2.649 v u_c2/C (ils_hd__maji3_1)
-     2    0.007    0.624    0.519    3.169 ^ u_c2/Y (ils_hd__maji3_1)
-                   0.624    0.000    3.169 ^ u_c3/C (ils_hd__maji3_1)
-     2    0.012    0.278    0.334    3.503 v u_c3/Y (ils_hd__maji3_1)
-                   0.278    0.000    3.503 v u_c4/C (ils_hd__maj3lp_1)
-     2    0.013    0.236    1.166    4.669 v u_c4/X (ils_hd__maj3lp_1)
-                   0.236    0.000    4.669 v u_c5/C (ils_hd__maji3lp_1)
-     1    0.002    0.865    0.848    5.518 ^ u_c5/Y (ils_hd__maji3lp_1)
-                   0.865    0.000    5.518 ^ wire1/A (sky130_fd_sc_hd__dlymetal6s2s_1)
-     1    0.005    0.090    0.221    5.738 ^ wire1/X (sky130_fd_sc_hd__dlymetal6s2s_1)
-                   0.090    0.000    5.739 ^ u_nc5/A (ils_hd__inv_1)
-     2    0.011    0.067    0.085    5.824 v u_nc5/Y (ils_hd__inv_1)
-                   0.067    0.000    5.824 v u_c6/C (ils_hd__maj3_1)
-     2    0.008    0.101    0.380    6.204 v u_c6/X (ils_hd__maj3_1)
-                   0.101    0.000    6.205 v u_c7/C (ils_hd__tw211_1)
-     2    0.009    0.088    0.362    6.566 v u_c7/X (ils_hd__tw211_1)
-                   0.088    0.000    6.567 v u_c8/C (ils_hd__tw211lp_1)
-     1    0.002    0.114    0.835    7.401 v u_c8/X (ils_hd__tw211lp_1)
-                   0.114    0.000    7.402 v u_co/A (ils_hd__buf_1)
-     1    0.007    0.054    0.151    7.552 v u_co/X (ils_hd__buf_1)
-                   0.054    0.000    7.552 v cout (out)
-                                     7.552   data arrival time
+     2    0.007    0.075    0.287    2.287 v u_h0/SUM (ils_hd__ha_1)
+                   0.075    0.000    2.287 v u_c1/B (ils_hd__tw211_1)
+     2    0.010    0.082    0.294    2.581 v u_c1/X (ils_hd__tw211_1)
+                   0.082    0.000    2.582 v u_c2/C (ils_hd__maji3_1)
+     2    0.009    0.653    0.554    3.135 ^ u_c2/Y (ils_hd__maji3_1)
+                   0.653    0.000    3.136 ^ u_c3/C (ils_hd__maji3_1)
+     2    0.011    0.270    0.326    3.462 v u_c3/Y (ils_hd__maji3_1)
+                   0.270    0.000    3.462 v u_c4/C (ils_hd__maj3lp_1)
+     2    0.012    0.155    0.545    4.008 v u_c4/X (ils_hd__maj3lp_1)
+                   0.155    0.000    4.008 v u_c5/C (ils_hd__maji3lp_1)
+     1    0.008    0.325    0.318    4.326 ^ u_c5/Y (ils_hd__maji3lp_1)
+                   0.325    0.000    4.326 ^ u_nc5/A (ils_hd__inv_1)
+     2    0.010    0.103    0.129    4.455 v u_nc5/Y (ils_hd__inv_1)
+                   0.103    0.000    4.455 v u_c6/C (ils_hd__maj3_1)
+     2    0.009    0.098    0.385    4.840 v u_c6/X (ils_hd__maj3_1)
+                   0.098    0.000    4.840 v u_c7/C (ils_hd__tw211_1)
+     2    0.008    0.074    0.327    5.168 v u_c7/X (ils_hd__tw211_1)
+                   0.074    0.000    5.168 v u_c8/C (ils_hd__tw211lp_1)
+     1    0.003    0.052    0.277    5.445 v u_c8/X (ils_hd__tw211lp_1)
+                   0.052    0.000    5.445 v u_co/A (ils_hd__buf_1)
+     1    0.007    0.047    0.112    5.557 v u_co/X (ils_hd__buf_1)
+                   0.047    0.000    5.558 v cout (out)
+                                     5.558   data arrival time
 
                    0.000   10.000   10.000   clock vclk (rise edge)
                             0.000   10.000   clock network delay (ideal)
@@ -101,31 +99,31 @@ Fanout      Cap     Slew    Delay     Time   Description
                                      8.000   data required time
 ---------------------------------------------------------------------------------
                                      8.000   data required time
-                                    -7.552   data arrival time
+                                    -5.558   data arrival time
 ---------------------------------------------------------------------------------
-                                     0.448   slack (MET)
+                                     2.442   slack (MET)
 ```
 
 ## Cells
 
 ```
-       27  332.819 cells
+       27  317.805 cells
         1    3.754   ils_hd__buf_1
         1   12.512   ils_hd__ha_1
         2    7.507   ils_hd__inv_1
         1    3.754   ils_hd__inv_2
         3   30.029   ils_hd__maj3_1
-        1   18.768   ils_hd__maj3lp_1
+        1   12.512   ils_hd__maj3lp_1
         2   17.517   ils_hd__maji3_1
-        1   16.266   ils_hd__maji3lp_1
+        1    10.01   ils_hd__maji3lp_1
         1    3.754   ils_hd__tiehi_1
         1    3.754   ils_hd__tielo_1
         2   15.014   ils_hd__tw211_1
-        1   12.512   ils_hd__tw211lp_1
+        1    10.01   ils_hd__tw211lp_1
         1    7.507   sky130_fd_sc_hd__and2_2
         1    6.256   sky130_fd_sc_hd__or2_1
         1   22.522   sky130_fd_sc_hd__xnor3_1
         1    8.758   sky130_fd_sc_hd__xor2_1
         6  142.637   sky130_fd_sc_hd__xor3_1
-   Chip area for module '\ils_adder8': 332.819200
+   Chip area for module '\ils_adder8': 317.804800
 ```

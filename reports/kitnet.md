@@ -12,12 +12,14 @@ Area: the kit cells' LEF widths summed, in sites of 0.46 um. Leakage: ngspice on
 
 | cell | kit network | kit cells | sites | ours (sites) | leakage tt (pA) | ours tt (pA) | leakage ss (pA) | ours ss (pA) | delay tt (ns) | worst path | form, ABC script |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ils_hd__th2of4_1 | kitnet_th2of4_1 | a211oi_1, a211oi_1, nor2_1 | 15 | 19 | 2.18 | - | 7.65 | - | 0.300 | B -> X | sop, map_a |
-| ils_hd__th3of4_1 | kitnet_th3of4_1 | nand2_1, o211ai_1, o211ai_1 | 15 | 19 | 3.80 | - | 5.08 | - | 0.247 | B -> X | sop, map_a |
-| ils_hd__maj5_1 | kitnet_maj5_1 | a222oi_1, nor2_1, nor2_1, o22a_1 | 21 | 31 | 5.09 | - | 11.87 | - | 0.529 | E -> X | sop_rev, deep_amap |
-| ils_hd__th2of4lp_1 | kitnet_th2of4_1 | a211oi_1, a211oi_1, nor2_1 | 15 | 20 | 2.18 | - | 7.65 | - | 0.300 | B -> X | sop, map_a |
-| ils_hd__th3of4lp_1 | kitnet_th3of4_1 | nand2_1, o211ai_1, o211ai_1 | 15 | 20 | 3.80 | - | 5.08 | - | 0.247 | B -> X | sop, map_a |
-| ils_hd__maj5lp_1 | kitnet_maj5_1 | a222oi_1, nor2_1, nor2_1, o22a_1 | 21 | 32 | 5.09 | - | 11.87 | - | 0.529 | E -> X | sop_rev, deep_amap |
+| ils_hd__th2of4_1 | kitnet_th2of4_1 | a211oi_1, a211oi_1, nor2_1 | 15 | 15 | 2.18 | 2.59 | 7.65 | 7.43 | 0.300 | B -> X | sop, map_a |
+| ils_hd__th3of4_1 | kitnet_th3of4_1 | nand2_1, o211ai_1, o211ai_1 | 15 | 14 | 3.80 | 3.38 | 5.08 | 5.93 | 0.247 | B -> X | sop, map_a |
+| ils_hd__maj5_1 | kitnet_maj5_1 | a222oi_1, nor2_1, nor2_1, o22a_1 | 21 | 25 | 5.09 | 4.01 | 11.87 | 10.6 | 0.529 | E -> X | sop_rev, deep_amap |
+| ils_hd__th2of4lp_1 | kitnet_th2of4_1 | a211oi_1, a211oi_1, nor2_1 | 15 | 17 | 2.18 | 0.42 | 7.65 | 5.05 | 0.300 | B -> X | sop, map_a |
+| ils_hd__th3of4lp_1 | kitnet_th3of4_1 | nand2_1, o211ai_1, o211ai_1 | 15 | 16 | 3.80 | 0.35 | 5.08 | 5.11 | 0.247 | B -> X | sop, map_a |
+| ils_hd__maj5lp_1 | kitnet_maj5_1 | a222oi_1, nor2_1, nor2_1, o22a_1 | 21 | 27 | 5.09 | 0.64 | 11.87 | 9.01 | 0.529 | E -> X | sop_rev, deep_amap |
+| ils_hd__tw22111_1 | kitnet_tw22111_1 | a21oi_1, nand2_1, o21ai_0, o22ai_1 | 16 | 17 | 4.27 | 3.44 | 7.07 | 8.26 | 0.255 | A -> X | sop, map_a |
+| ils_hd__tw2111_1 | kitnet_tw2111_1 | a31oi_1, nor2_1, nor3_1 | 12 | 9 | 2.50 | 2.55 | 6.75 | 5.04 | 0.246 | B -> X | sop, map_a |
 
 ## Every form and ABC script (sites / cells)
 
@@ -29,6 +31,10 @@ Area: the kit cells' LEF widths summed, in sites of 0.46 um. Leakage: ngspice on
 | kitnet_th3of4_1 | sop_rev | 15 / 3 | 16 / 4 | 15 / 3 | 16 / 4 | 15 / 3 |
 | kitnet_maj5_1 | sop | 39 / 9 | 44 / 10 | 38 / 6 | 22 / 5 | 22 / 3 |
 | kitnet_maj5_1 | sop_rev | 29 / 8 | 28 / 7 | 28 / 7 | 21 / 4 | 21 / 5 |
+| kitnet_tw22111_1 | sop | 16 / 4 | 16 / 4 | 16 / 4 | 16 / 4 | 16 / 4 |
+| kitnet_tw22111_1 | sop_rev | 16 / 4 | 16 / 4 | 16 / 4 | 16 / 4 | 16 / 4 |
+| kitnet_tw2111_1 | sop | 12 / 3 | 13 / 2 | 12 / 3 | 12 / 3 | 12 / 3 |
+| kitnet_tw2111_1 | sop_rev | 13 / 3 | 14 / 2 | 13 / 3 | 14 / 2 | 13 / 3 |
 
 ## Leakage per input state (pA)
 
@@ -51,7 +57,7 @@ Mean per kit cell (the states it sees in the network): u0 a211oi_1 0.86 / 1.80 p
 | A=1 B=0 C=1 D=0 | 1 | 0.449 | 6.503 |
 | A=1 B=0 C=1 D=1 | 1 | 1.864 | 6.265 |
 | A=1 B=1 C=0 D=0 | 1 | 1.919 | 6.853 |
-| A=1 B=1 C=0 D=1 | 1 | 3.279 | 6.497 |
+| A=1 B=1 C=0 D=1 | 1 | 3.280 | 6.497 |
 | A=1 B=1 C=1 D=0 | 1 | 1.864 | 6.265 |
 | A=1 B=1 C=1 D=1 | 1 | 3.279 | 6.374 |
 
@@ -71,7 +77,7 @@ Mean per kit cell (the states it sees in the network): u0 o211ai_1 0.84 / 1.73 p
 | A=0 B=1 C=1 D=1 | 1 | 3.380 | 7.499 |
 | A=1 B=0 C=0 D=0 | 0 | 3.130 | 2.472 |
 | A=1 B=0 C=0 D=1 | 0 | 3.272 | 5.756 |
-| A=1 B=0 C=1 D=0 | 0 | 3.297 | 5.902 |
+| A=1 B=0 C=1 D=0 | 0 | 3.297 | 5.903 |
 | A=1 B=0 C=1 D=1 | 1 | 4.787 | 6.465 |
 | A=1 B=1 C=0 D=0 | 0 | 3.276 | 6.416 |
 | A=1 B=1 C=0 D=1 | 1 | 4.792 | 7.125 |
@@ -92,10 +98,10 @@ Mean per kit cell (the states it sees in the network): u0 o22a_1 2.00 / 4.38 pA;
 | A=0 B=0 C=1 D=0 E=1 | 0 | 5.131 | 13.233 |
 | A=0 B=0 C=1 D=1 E=0 | 0 | 6.551 | 14.188 |
 | A=0 B=0 C=1 D=1 E=1 | 1 | 6.642 | 11.387 |
-| A=0 B=1 C=0 D=0 E=0 | 0 | 3.704 | 13.953 |
+| A=0 B=1 C=0 D=0 E=0 | 0 | 3.703 | 13.953 |
 | A=0 B=1 C=0 D=0 E=1 | 0 | 3.711 | 12.277 |
 | A=0 B=1 C=0 D=1 E=0 | 0 | 5.131 | 13.233 |
-| A=0 B=1 C=0 D=1 E=1 | 1 | 5.226 | 11.101 |
+| A=0 B=1 C=0 D=1 E=1 | 1 | 5.227 | 11.101 |
 | A=0 B=1 C=1 D=0 E=0 | 0 | 2.319 | 11.997 |
 | A=0 B=1 C=1 D=0 E=1 | 1 | 5.318 | 11.145 |
 | A=0 B=1 C=1 D=1 E=0 | 1 | 6.734 | 11.431 |
@@ -116,3 +122,65 @@ Mean per kit cell (the states it sees in the network): u0 o22a_1 2.00 / 4.38 pA;
 | A=1 B=1 C=1 D=0 E=1 | 1 | 6.533 | 10.469 |
 | A=1 B=1 C=1 D=1 E=0 | 1 | 7.949 | 10.755 |
 | A=1 B=1 C=1 D=1 E=1 | 1 | 7.947 | 10.331 |
+
+### kitnet_tw22111_1 (a21oi_1, nand2_1, o21ai_0, o22ai_1)
+
+Mean per kit cell (the states it sees in the network): u0 a21oi_1 0.86 / 2.16 pA; u1 o22ai_1 1.27 / 2.48 pA; u2 nand2_1 0.83 / 1.70 pA; u3 o21ai_0 1.31 / 0.73 pA (tt / ss).
+
+| state | X | tt | ss |
+|---|---|---|---|
+| A=0 B=0 C=0 D=0 E=0 | 0 | 3.153 | 5.620 |
+| A=0 B=0 C=0 D=0 E=1 | 0 | 3.413 | 11.504 |
+| A=0 B=0 C=0 D=1 E=0 | 0 | 4.511 | 3.394 |
+| A=0 B=0 C=0 D=1 E=1 | 0 | 4.680 | 6.844 |
+| A=0 B=0 C=1 D=0 E=0 | 0 | 3.408 | 10.843 |
+| A=0 B=0 C=1 D=0 E=1 | 0 | 3.327 | 7.039 |
+| A=0 B=0 C=1 D=1 E=0 | 0 | 4.680 | 6.844 |
+| A=0 B=0 C=1 D=1 E=1 | 0 | 4.682 | 6.681 |
+| A=0 B=1 C=0 D=0 E=0 | 0 | 3.425 | 12.921 |
+| A=0 B=1 C=0 D=0 E=1 | 0 | 4.958 | 11.046 |
+| A=0 B=1 C=0 D=1 E=0 | 0 | 4.782 | 10.695 |
+| A=0 B=1 C=0 D=1 E=1 | 1 | 4.761 | 5.148 |
+| A=0 B=1 C=1 D=0 E=0 | 0 | 3.537 | 10.099 |
+| A=0 B=1 C=1 D=0 E=1 | 1 | 3.404 | 4.921 |
+| A=0 B=1 C=1 D=1 E=0 | 1 | 3.345 | 4.861 |
+| A=0 B=1 C=1 D=1 E=1 | 1 | 4.760 | 4.563 |
+| A=1 B=0 C=0 D=0 E=0 | 0 | 3.420 | 12.261 |
+| A=1 B=0 C=0 D=0 E=1 | 0 | 3.537 | 10.099 |
+| A=1 B=0 C=0 D=1 E=0 | 0 | 4.778 | 10.035 |
+| A=1 B=0 C=0 D=1 E=1 | 1 | 3.341 | 4.201 |
+| A=1 B=0 C=1 D=0 E=0 | 0 | 2.117 | 9.152 |
+| A=1 B=0 C=1 D=0 E=1 | 1 | 1.984 | 3.974 |
+| A=1 B=0 C=1 D=1 E=0 | 1 | 1.925 | 3.914 |
+| A=1 B=0 C=1 D=1 E=1 | 1 | 3.339 | 3.617 |
+| A=1 B=1 C=0 D=0 E=0 | 1 | 3.482 | 10.406 |
+| A=1 B=1 C=0 D=0 E=1 | 1 | 6.353 | 8.278 |
+| A=1 B=1 C=0 D=1 E=0 | 1 | 4.838 | 7.892 |
+| A=1 B=1 C=0 D=1 E=1 | 1 | 7.603 | 3.267 |
+| A=1 B=1 C=1 D=0 E=0 | 1 | 4.932 | 7.331 |
+| A=1 B=1 C=1 D=0 E=1 | 1 | 6.246 | 3.041 |
+| A=1 B=1 C=1 D=1 E=0 | 1 | 6.187 | 2.981 |
+| A=1 B=1 C=1 D=1 E=1 | 1 | 7.602 | 2.683 |
+
+### kitnet_tw2111_1 (a31oi_1, nor2_1, nor3_1)
+
+Mean per kit cell (the states it sees in the network): u0 nor3_1 0.84 / 1.42 pA; u1 a31oi_1 0.86 / 2.19 pA; u2 nor2_1 0.79 / 3.15 pA (tt / ss).
+
+| state | X | tt | ss |
+|---|---|---|---|
+| A=0 B=0 C=0 D=0 | 0 | 2.047 | 11.924 |
+| A=0 B=0 C=0 D=1 | 0 | 3.190 | 4.642 |
+| A=0 B=0 C=1 D=0 | 0 | 1.785 | 4.370 |
+| A=0 B=0 C=1 D=1 | 0 | 3.280 | 6.752 |
+| A=0 B=1 C=0 D=0 | 0 | 1.803 | 4.376 |
+| A=0 B=1 C=0 D=1 | 0 | 3.276 | 6.101 |
+| A=0 B=1 C=1 D=0 | 0 | 1.880 | 5.821 |
+| A=0 B=1 C=1 D=1 | 1 | 1.978 | 7.188 |
+| A=1 B=0 C=0 D=0 | 0 | 1.990 | 9.618 |
+| A=1 B=0 C=0 D=1 | 1 | 3.281 | 7.076 |
+| A=1 B=0 C=1 D=0 | 1 | 1.865 | 6.790 |
+| A=1 B=0 C=1 D=1 | 1 | 3.280 | 6.752 |
+| A=1 B=1 C=0 D=0 | 1 | 1.872 | 6.802 |
+| A=1 B=1 C=0 D=1 | 1 | 3.280 | 6.761 |
+| A=1 B=1 C=1 D=0 | 1 | 1.864 | 6.534 |
+| A=1 B=1 C=1 D=1 | 1 | 3.279 | 6.493 |

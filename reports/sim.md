@@ -20,7 +20,7 @@ session, so delay and leakage compare extracted against extracted.
 
 ### tt: 25 C, VDD 1.80 V
 
-ngspice run time 338.1 s; 0 failures.
+ngspice run time 214.1 s; 0 failures.
 
 | cell | arc | other inputs | delay ps | kit extracted ps | ours/kit |
 |---|---|---|---|---|---|
@@ -64,40 +64,40 @@ ngspice run time 338.1 s; 0 failures.
 | ils_hd__tw211_1 | A fall -> X fall | B=1 C=0 | 322.4 | 213.2 | 1.51 |
 | ils_hd__tw211_1 | C rise -> X rise | A=0 B=1 | 208.6 | 191.2 | 1.09 |
 | ils_hd__tw211_1 | C fall -> X fall | A=0 B=1 | 351.4 | 239.9 | 1.46 |
-| ils_hd__maj3lp_1 | A rise -> X rise | B=0 C=1 | 571.4 | 222.0 | 2.57 |
-| ils_hd__maj3lp_1 | A fall -> X fall | B=0 C=1 | 1200.0 | 395.7 | 3.03 |
-| ils_hd__maj3lp_1 | B rise -> X rise | A=0 C=1 | 577.8 | 222.0 | 2.60 |
-| ils_hd__maj3lp_1 | B fall -> X fall | A=0 C=1 | 1251.3 | 385.4 | 3.25 |
-| ils_hd__maj3lp_1 | A rise -> X rise | B=1 C=0 | 554.4 | 223.8 | 2.48 |
-| ils_hd__maj3lp_1 | A fall -> X fall | B=1 C=0 | 1058.4 | 425.5 | 2.49 |
-| ils_hd__maj3lp_1 | C rise -> X rise | A=0 B=1 | 572.5 | 222.4 | 2.57 |
-| ils_hd__maj3lp_1 | C fall -> X fall | A=0 B=1 | 1076.5 | 430.0 | 2.50 |
-| ils_hd__maj3lp_1 | B rise -> X rise | A=1 C=0 | 552.2 | 221.4 | 2.49 |
-| ils_hd__maj3lp_1 | B fall -> X fall | A=1 C=0 | 886.2 | 349.3 | 2.54 |
-| ils_hd__maj3lp_1 | C rise -> X rise | A=1 B=0 | 559.8 | 223.7 | 2.50 |
-| ils_hd__maj3lp_1 | C fall -> X fall | A=1 B=0 | 921.0 | 349.7 | 2.63 |
-| ils_hd__maji3lp_1 | A rise -> Y fall | B=0 C=1 | 285.5 | 222.0 | 1.29 |
-| ils_hd__maji3lp_1 | A fall -> Y rise | B=0 C=1 | 1524.5 | 395.7 | 3.85 |
-| ils_hd__maji3lp_1 | B rise -> Y fall | A=0 C=1 | 277.0 | 222.0 | 1.25 |
-| ils_hd__maji3lp_1 | B fall -> Y rise | A=0 C=1 | 1626.7 | 385.4 | 4.22 |
-| ils_hd__maji3lp_1 | A rise -> Y fall | B=1 C=0 | 298.9 | 223.8 | 1.34 |
-| ils_hd__maji3lp_1 | A fall -> Y rise | B=1 C=0 | 1387.6 | 425.5 | 3.26 |
-| ils_hd__maji3lp_1 | C rise -> Y fall | A=0 B=1 | 264.2 | 222.4 | 1.19 |
-| ils_hd__maji3lp_1 | C fall -> Y rise | A=0 B=1 | 1431.3 | 430.0 | 3.33 |
-| ils_hd__maji3lp_1 | B rise -> Y fall | A=1 C=0 | 305.1 | 221.4 | 1.38 |
-| ils_hd__maji3lp_1 | B fall -> Y rise | A=1 C=0 | 1269.7 | 349.3 | 3.63 |
-| ils_hd__maji3lp_1 | C rise -> Y fall | A=1 B=0 | 280.6 | 223.7 | 1.25 |
-| ils_hd__maji3lp_1 | C fall -> Y rise | A=1 B=0 | 1289.1 | 349.7 | 3.69 |
-| ils_hd__tw211lp_1 | A rise -> X rise | B=0 C=0 | 373.8 | 151.0 | 2.48 |
-| ils_hd__tw211lp_1 | A fall -> X fall | B=0 C=0 | 564.3 | 158.3 | 3.57 |
-| ils_hd__tw211lp_1 | A rise -> X rise | B=0 C=1 | 374.0 | 151.2 | 2.47 |
-| ils_hd__tw211lp_1 | A fall -> X fall | B=0 C=1 | 696.5 | 180.5 | 3.86 |
-| ils_hd__tw211lp_1 | B rise -> X rise | A=0 C=1 | 475.9 | 186.3 | 2.55 |
-| ils_hd__tw211lp_1 | B fall -> X fall | A=0 C=1 | 779.0 | 208.6 | 3.73 |
-| ils_hd__tw211lp_1 | A rise -> X rise | B=1 C=0 | 395.2 | 156.8 | 2.52 |
-| ils_hd__tw211lp_1 | A fall -> X fall | B=1 C=0 | 871.0 | 213.2 | 4.08 |
-| ils_hd__tw211lp_1 | C rise -> X rise | A=0 B=1 | 489.8 | 191.2 | 2.56 |
-| ils_hd__tw211lp_1 | C fall -> X fall | A=0 B=1 | 931.2 | 239.9 | 3.88 |
+| ils_hd__maj3lp_1 | A rise -> X rise | B=0 C=1 | 386.4 | 222.0 | 1.74 |
+| ils_hd__maj3lp_1 | A fall -> X fall | B=0 C=1 | 517.9 | 395.7 | 1.31 |
+| ils_hd__maj3lp_1 | B rise -> X rise | A=0 C=1 | 375.8 | 222.0 | 1.69 |
+| ils_hd__maj3lp_1 | B fall -> X fall | A=0 C=1 | 507.3 | 385.4 | 1.32 |
+| ils_hd__maj3lp_1 | A rise -> X rise | B=1 C=0 | 391.2 | 223.8 | 1.75 |
+| ils_hd__maj3lp_1 | A fall -> X fall | B=1 C=0 | 492.4 | 425.5 | 1.16 |
+| ils_hd__maj3lp_1 | C rise -> X rise | A=0 B=1 | 379.0 | 222.4 | 1.70 |
+| ils_hd__maj3lp_1 | C fall -> X fall | A=0 B=1 | 457.5 | 430.0 | 1.06 |
+| ils_hd__maj3lp_1 | B rise -> X rise | A=1 C=0 | 396.7 | 221.4 | 1.79 |
+| ils_hd__maj3lp_1 | B fall -> X fall | A=1 C=0 | 438.0 | 349.3 | 1.25 |
+| ils_hd__maj3lp_1 | C rise -> X rise | A=1 B=0 | 387.8 | 223.7 | 1.73 |
+| ils_hd__maj3lp_1 | C fall -> X fall | A=1 B=0 | 424.7 | 349.7 | 1.21 |
+| ils_hd__maji3lp_1 | A rise -> Y fall | B=0 C=1 | 208.9 | 222.0 | 0.94 |
+| ils_hd__maji3lp_1 | A fall -> Y rise | B=0 C=1 | 370.2 | 395.7 | 0.94 |
+| ils_hd__maji3lp_1 | B rise -> Y fall | A=0 C=1 | 194.7 | 222.0 | 0.88 |
+| ils_hd__maji3lp_1 | B fall -> Y rise | A=0 C=1 | 370.9 | 385.4 | 0.96 |
+| ils_hd__maji3lp_1 | A rise -> Y fall | B=1 C=0 | 227.9 | 223.8 | 1.02 |
+| ils_hd__maji3lp_1 | A fall -> Y rise | B=1 C=0 | 350.9 | 425.5 | 0.82 |
+| ils_hd__maji3lp_1 | C rise -> Y fall | A=0 B=1 | 196.2 | 222.4 | 0.88 |
+| ils_hd__maji3lp_1 | C fall -> Y rise | A=0 B=1 | 330.8 | 430.0 | 0.77 |
+| ils_hd__maji3lp_1 | B rise -> Y fall | A=1 C=0 | 240.1 | 221.4 | 1.08 |
+| ils_hd__maji3lp_1 | B fall -> Y rise | A=1 C=0 | 333.6 | 349.3 | 0.95 |
+| ils_hd__maji3lp_1 | C rise -> Y fall | A=1 B=0 | 216.2 | 223.7 | 0.97 |
+| ils_hd__maji3lp_1 | C fall -> Y rise | A=1 B=0 | 317.7 | 349.7 | 0.91 |
+| ils_hd__tw211lp_1 | A rise -> X rise | B=0 C=0 | 227.8 | 151.0 | 1.51 |
+| ils_hd__tw211lp_1 | A fall -> X fall | B=0 C=0 | 245.2 | 158.3 | 1.55 |
+| ils_hd__tw211lp_1 | A rise -> X rise | B=0 C=1 | 228.1 | 151.2 | 1.51 |
+| ils_hd__tw211lp_1 | A fall -> X fall | B=0 C=1 | 280.0 | 180.5 | 1.55 |
+| ils_hd__tw211lp_1 | B rise -> X rise | A=0 C=1 | 297.4 | 186.3 | 1.60 |
+| ils_hd__tw211lp_1 | B fall -> X fall | A=0 C=1 | 323.6 | 208.6 | 1.55 |
+| ils_hd__tw211lp_1 | A rise -> X rise | B=1 C=0 | 237.7 | 156.8 | 1.52 |
+| ils_hd__tw211lp_1 | A fall -> X fall | B=1 C=0 | 328.6 | 213.2 | 1.54 |
+| ils_hd__tw211lp_1 | C rise -> X rise | A=0 B=1 | 304.1 | 191.2 | 1.59 |
+| ils_hd__tw211lp_1 | C fall -> X fall | A=0 B=1 | 368.8 | 239.9 | 1.54 |
 | ils_hd__fa_1 | A rise -> COUT rise | B=0 CIN=1 | 355.4 | 246.2 | 1.44 |
 | ils_hd__fa_1 | A fall -> COUT fall | B=0 CIN=1 | 611.7 | 477.5 | 1.28 |
 | ils_hd__fa_1 | B rise -> COUT rise | A=0 CIN=1 | 353.8 | 252.6 | 1.40 |
@@ -105,7 +105,7 @@ ngspice run time 338.1 s; 0 failures.
 | ils_hd__fa_1 | A rise -> COUT rise | B=1 CIN=0 | 357.0 | 242.3 | 1.47 |
 | ils_hd__fa_1 | A fall -> COUT fall | B=1 CIN=0 | 645.1 | 465.8 | 1.38 |
 | ils_hd__fa_1 | CIN rise -> COUT rise | A=0 B=1 | 354.4 | 245.4 | 1.44 |
-| ils_hd__fa_1 | CIN fall -> COUT fall | A=0 B=1 | 662.5 | 441.5 | 1.50 |
+| ils_hd__fa_1 | CIN fall -> COUT fall | A=0 B=1 | 662.6 | 441.5 | 1.50 |
 | ils_hd__fa_1 | B rise -> COUT rise | A=1 CIN=0 | 358.0 | 242.4 | 1.48 |
 | ils_hd__fa_1 | B fall -> COUT fall | A=1 CIN=0 | 697.3 | 434.5 | 1.60 |
 | ils_hd__fa_1 | CIN rise -> COUT rise | A=1 B=0 | 360.1 | 236.7 | 1.52 |
@@ -113,213 +113,273 @@ ngspice run time 338.1 s; 0 failures.
 | ils_hd__fa_1 | A rise -> SUM rise | B=0 CIN=0 | 780.6 | 222.9 | 3.50 |
 | ils_hd__fa_1 | A fall -> SUM fall | B=0 CIN=0 | 612.7 | 547.9 | 1.12 |
 | ils_hd__fa_1 | B rise -> SUM rise | A=0 CIN=0 | 782.6 | 222.1 | 3.52 |
-| ils_hd__fa_1 | B fall -> SUM fall | A=0 CIN=0 | 618.0 | 529.8 | 1.17 |
+| ils_hd__fa_1 | B fall -> SUM fall | A=0 CIN=0 | 618.1 | 529.8 | 1.17 |
 | ils_hd__fa_1 | CIN rise -> SUM rise | A=0 B=0 | 640.5 | 226.8 | 2.82 |
 | ils_hd__fa_1 | CIN fall -> SUM fall | A=0 B=0 | 322.3 | 525.5 | 0.61 |
 | ils_hd__fa_1 | A rise -> SUM fall | B=0 CIN=1 | 614.3 | 460.1 | 1.34 |
 | ils_hd__fa_1 | A fall -> SUM rise | B=0 CIN=1 | 1261.7 | 627.6 | 2.01 |
 | ils_hd__fa_1 | B rise -> SUM fall | A=0 CIN=1 | 614.4 | 488.7 | 1.26 |
-| ils_hd__fa_1 | B fall -> SUM rise | A=0 CIN=1 | 1260.1 | 629.3 | 2.00 |
+| ils_hd__fa_1 | B fall -> SUM rise | A=0 CIN=1 | 1260.2 | 629.3 | 2.00 |
 | ils_hd__fa_1 | A rise -> SUM fall | B=1 CIN=0 | 597.0 | 429.6 | 1.39 |
 | ils_hd__fa_1 | A fall -> SUM rise | B=1 CIN=0 | 1342.5 | 615.7 | 2.18 |
 | ils_hd__fa_1 | CIN rise -> SUM fall | A=0 B=1 | 823.7 | 481.4 | 1.71 |
 | ils_hd__fa_1 | CIN fall -> SUM rise | A=0 B=1 | 1373.5 | 588.9 | 2.33 |
 | ils_hd__fa_1 | A rise -> SUM rise | B=1 CIN=1 | 817.0 | 255.2 | 3.20 |
 | ils_hd__fa_1 | A fall -> SUM fall | B=1 CIN=1 | 640.7 | 403.2 | 1.59 |
-| ils_hd__fa_1 | B rise -> SUM fall | A=1 CIN=0 | 597.8 | 429.0 | 1.39 |
+| ils_hd__fa_1 | B rise -> SUM fall | A=1 CIN=0 | 597.8 | 428.9 | 1.39 |
 | ils_hd__fa_1 | B fall -> SUM rise | A=1 CIN=0 | 1394.2 | 586.7 | 2.38 |
 | ils_hd__fa_1 | CIN rise -> SUM fall | A=1 B=0 | 853.0 | 448.5 | 1.90 |
 | ils_hd__fa_1 | CIN fall -> SUM rise | A=1 B=0 | 1408.7 | 566.8 | 2.49 |
-| ils_hd__fa_1 | B rise -> SUM rise | A=1 CIN=1 | 821.9 | 249.0 | 3.30 |
+| ils_hd__fa_1 | B rise -> SUM rise | A=1 CIN=1 | 821.9 | 249.1 | 3.30 |
 | ils_hd__fa_1 | B fall -> SUM fall | A=1 CIN=1 | 692.9 | 381.1 | 1.82 |
-| ils_hd__fa_1 | CIN rise -> SUM rise | A=1 B=1 | 729.3 | 245.2 | 2.97 |
+| ils_hd__fa_1 | CIN rise -> SUM rise | A=1 B=1 | 729.3 | 245.3 | 2.97 |
 | ils_hd__fa_1 | CIN fall -> SUM fall | A=1 B=1 | 291.2 | 339.5 | 0.86 |
-| ils_hd__ha_1 | A rise -> COUT rise | B=1 | 232.3 | 214.2 | 1.08 |
-| ils_hd__ha_1 | A fall -> COUT fall | B=1 | 250.0 | 238.9 | 1.05 |
-| ils_hd__ha_1 | B rise -> COUT rise | A=1 | 236.8 | 210.0 | 1.13 |
-| ils_hd__ha_1 | B fall -> COUT fall | A=1 | 268.1 | 220.9 | 1.21 |
-| ils_hd__ha_1 | A rise -> SUM rise | B=0 | 205.2 | 201.6 | 1.02 |
-| ils_hd__ha_1 | A fall -> SUM fall | B=0 | 325.7 | 343.6 | 0.95 |
-| ils_hd__ha_1 | B rise -> SUM rise | A=0 | 217.9 | 190.6 | 1.14 |
-| ils_hd__ha_1 | B fall -> SUM fall | A=0 | 343.1 | 325.7 | 1.05 |
-| ils_hd__ha_1 | A rise -> SUM fall | B=1 | 364.4 | 258.4 | 1.41 |
-| ils_hd__ha_1 | A fall -> SUM rise | B=1 | 403.5 | 346.4 | 1.16 |
-| ils_hd__ha_1 | B rise -> SUM fall | A=1 | 369.1 | 253.8 | 1.45 |
-| ils_hd__ha_1 | B fall -> SUM rise | A=1 | 414.5 | 338.5 | 1.22 |
-| ils_hd__th2of4_1 | A rise -> X rise | B=0 C=0 D=1 | 252.8 | - | - |
-| ils_hd__th2of4_1 | A fall -> X fall | B=0 C=0 D=1 | 545.6 | - | - |
+| ils_hd__ha_1 | A rise -> COUT rise | B=1 | 228.1 | 214.1 | 1.07 |
+| ils_hd__ha_1 | A fall -> COUT fall | B=1 | 243.4 | 238.9 | 1.02 |
+| ils_hd__ha_1 | B rise -> COUT rise | A=1 | 233.2 | 210.0 | 1.11 |
+| ils_hd__ha_1 | B fall -> COUT fall | A=1 | 261.2 | 220.9 | 1.18 |
+| ils_hd__ha_1 | A rise -> SUM rise | B=0 | 201.1 | 201.6 | 1.00 |
+| ils_hd__ha_1 | A fall -> SUM fall | B=0 | 310.9 | 343.6 | 0.90 |
+| ils_hd__ha_1 | B rise -> SUM rise | A=0 | 212.0 | 190.6 | 1.11 |
+| ils_hd__ha_1 | B fall -> SUM fall | A=0 | 328.3 | 325.7 | 1.01 |
+| ils_hd__ha_1 | A rise -> SUM fall | B=1 | 352.9 | 258.4 | 1.37 |
+| ils_hd__ha_1 | A fall -> SUM rise | B=1 | 391.6 | 346.4 | 1.13 |
+| ils_hd__ha_1 | B rise -> SUM fall | A=1 | 357.9 | 253.8 | 1.41 |
+| ils_hd__ha_1 | B fall -> SUM rise | A=1 | 403.0 | 338.5 | 1.19 |
+| ils_hd__th2of4_1 | A rise -> X rise | B=0 C=0 D=1 | 251.7 | - | - |
+| ils_hd__th2of4_1 | A fall -> X fall | B=0 C=0 D=1 | 549.3 | - | - |
 | ils_hd__th2of4_1 | B rise -> X rise | A=0 C=0 D=1 | 246.5 | - | - |
-| ils_hd__th2of4_1 | B fall -> X fall | A=0 C=0 D=1 | 559.1 | - | - |
-| ils_hd__th2of4_1 | C rise -> X rise | A=0 B=0 D=1 | 252.7 | - | - |
-| ils_hd__th2of4_1 | C fall -> X fall | A=0 B=0 D=1 | 565.3 | - | - |
-| ils_hd__th2of4_1 | A rise -> X rise | B=0 C=1 D=0 | 248.4 | - | - |
-| ils_hd__th2of4_1 | A fall -> X fall | B=0 C=1 D=0 | 621.1 | - | - |
+| ils_hd__th2of4_1 | B fall -> X fall | A=0 C=0 D=1 | 562.6 | - | - |
+| ils_hd__th2of4_1 | C rise -> X rise | A=0 B=0 D=1 | 252.9 | - | - |
+| ils_hd__th2of4_1 | C fall -> X fall | A=0 B=0 D=1 | 572.4 | - | - |
+| ils_hd__th2of4_1 | A rise -> X rise | B=0 C=1 D=0 | 249.0 | - | - |
+| ils_hd__th2of4_1 | A fall -> X fall | B=0 C=1 D=0 | 624.0 | - | - |
 | ils_hd__th2of4_1 | B rise -> X rise | A=0 C=1 D=0 | 257.5 | - | - |
-| ils_hd__th2of4_1 | B fall -> X fall | A=0 C=1 D=0 | 636.7 | - | - |
-| ils_hd__th2of4_1 | D rise -> X rise | A=0 B=0 C=1 | 253.9 | - | - |
-| ils_hd__th2of4_1 | D fall -> X fall | A=0 B=0 C=1 | 666.2 | - | - |
-| ils_hd__th2of4_1 | A rise -> X rise | B=1 C=0 D=0 | 288.6 | - | - |
-| ils_hd__th2of4_1 | A fall -> X fall | B=1 C=0 D=0 | 765.8 | - | - |
-| ils_hd__th2of4_1 | C rise -> X rise | A=0 B=1 D=0 | 271.6 | - | - |
-| ils_hd__th2of4_1 | C fall -> X fall | A=0 B=1 D=0 | 698.7 | - | - |
-| ils_hd__th2of4_1 | D rise -> X rise | A=0 B=1 C=0 | 265.9 | - | - |
-| ils_hd__th2of4_1 | D fall -> X fall | A=0 B=1 C=0 | 709.0 | - | - |
-| ils_hd__th2of4_1 | B rise -> X rise | A=1 C=0 D=0 | 289.9 | - | - |
-| ils_hd__th2of4_1 | B fall -> X fall | A=1 C=0 D=0 | 853.7 | - | - |
-| ils_hd__th2of4_1 | C rise -> X rise | A=1 B=0 D=0 | 267.6 | - | - |
-| ils_hd__th2of4_1 | C fall -> X fall | A=1 B=0 D=0 | 760.3 | - | - |
-| ils_hd__th2of4_1 | D rise -> X rise | A=1 B=0 C=0 | 276.5 | - | - |
-| ils_hd__th2of4_1 | D fall -> X fall | A=1 B=0 C=0 | 769.6 | - | - |
-| ils_hd__th3of4_1 | A rise -> X rise | B=0 C=1 D=1 | 352.8 | - | - |
-| ils_hd__th3of4_1 | A fall -> X fall | B=0 C=1 D=1 | 563.6 | - | - |
-| ils_hd__th3of4_1 | B rise -> X rise | A=0 C=1 D=1 | 363.7 | - | - |
-| ils_hd__th3of4_1 | B fall -> X fall | A=0 C=1 D=1 | 565.7 | - | - |
-| ils_hd__th3of4_1 | A rise -> X rise | B=1 C=0 D=1 | 289.9 | - | - |
-| ils_hd__th3of4_1 | A fall -> X fall | B=1 C=0 D=1 | 366.7 | - | - |
-| ils_hd__th3of4_1 | C rise -> X rise | A=0 B=1 D=1 | 323.2 | - | - |
-| ils_hd__th3of4_1 | C fall -> X fall | A=0 B=1 D=1 | 420.2 | - | - |
-| ils_hd__th3of4_1 | A rise -> X rise | B=1 C=1 D=0 | 296.4 | - | - |
-| ils_hd__th3of4_1 | A fall -> X fall | B=1 C=1 D=0 | 417.2 | - | - |
-| ils_hd__th3of4_1 | D rise -> X rise | A=0 B=1 C=1 | 330.9 | - | - |
-| ils_hd__th3of4_1 | D fall -> X fall | A=0 B=1 C=1 | 489.2 | - | - |
-| ils_hd__th3of4_1 | B rise -> X rise | A=1 C=0 D=1 | 301.9 | - | - |
-| ils_hd__th3of4_1 | B fall -> X fall | A=1 C=0 D=1 | 451.8 | - | - |
-| ils_hd__th3of4_1 | C rise -> X rise | A=1 B=0 D=1 | 325.3 | - | - |
-| ils_hd__th3of4_1 | C fall -> X fall | A=1 B=0 D=1 | 479.9 | - | - |
-| ils_hd__th3of4_1 | B rise -> X rise | A=1 C=1 D=0 | 308.4 | - | - |
-| ils_hd__th3of4_1 | B fall -> X fall | A=1 C=1 D=0 | 477.6 | - | - |
-| ils_hd__th3of4_1 | D rise -> X rise | A=1 B=0 C=1 | 332.7 | - | - |
-| ils_hd__th3of4_1 | D fall -> X fall | A=1 B=0 C=1 | 522.1 | - | - |
-| ils_hd__th3of4_1 | C rise -> X rise | A=1 B=1 D=0 | 317.3 | - | - |
-| ils_hd__th3of4_1 | C fall -> X fall | A=1 B=1 D=0 | 533.7 | - | - |
-| ils_hd__th3of4_1 | D rise -> X rise | A=1 B=1 C=0 | 318.2 | - | - |
-| ils_hd__th3of4_1 | D fall -> X fall | A=1 B=1 C=0 | 530.7 | - | - |
-| ils_hd__maj5_1 | A rise -> X rise | B=0 C=0 D=1 E=1 | 352.6 | - | - |
-| ils_hd__maj5_1 | A fall -> X fall | B=0 C=0 D=1 E=1 | 594.3 | - | - |
-| ils_hd__maj5_1 | B rise -> X rise | A=0 C=0 D=1 E=1 | 359.1 | - | - |
-| ils_hd__maj5_1 | B fall -> X fall | A=0 C=0 D=1 E=1 | 613.5 | - | - |
-| ils_hd__maj5_1 | C rise -> X rise | A=0 B=0 D=1 E=1 | 368.2 | - | - |
-| ils_hd__maj5_1 | C fall -> X fall | A=0 B=0 D=1 E=1 | 602.3 | - | - |
-| ils_hd__maj5_1 | A rise -> X rise | B=0 C=1 D=0 E=1 | 357.3 | - | - |
-| ils_hd__maj5_1 | A fall -> X fall | B=0 C=1 D=0 E=1 | 675.2 | - | - |
-| ils_hd__maj5_1 | B rise -> X rise | A=0 C=1 D=0 E=1 | 365.0 | - | - |
-| ils_hd__maj5_1 | B fall -> X fall | A=0 C=1 D=0 E=1 | 694.2 | - | - |
-| ils_hd__maj5_1 | D rise -> X rise | A=0 B=0 C=1 E=1 | 376.1 | - | - |
-| ils_hd__maj5_1 | D fall -> X fall | A=0 B=0 C=1 E=1 | 745.5 | - | - |
-| ils_hd__maj5_1 | A rise -> X rise | B=0 C=1 D=1 E=0 | 353.0 | - | - |
-| ils_hd__maj5_1 | A fall -> X fall | B=0 C=1 D=1 E=0 | 738.8 | - | - |
-| ils_hd__maj5_1 | B rise -> X rise | A=0 C=1 D=1 E=0 | 360.8 | - | - |
-| ils_hd__maj5_1 | B fall -> X fall | A=0 C=1 D=1 E=0 | 757.2 | - | - |
-| ils_hd__maj5_1 | E rise -> X rise | A=0 B=0 C=1 D=1 | 376.7 | - | - |
-| ils_hd__maj5_1 | E fall -> X fall | A=0 B=0 C=1 D=1 | 809.2 | - | - |
-| ils_hd__maj5_1 | A rise -> X rise | B=1 C=0 D=0 E=1 | 371.7 | - | - |
-| ils_hd__maj5_1 | A fall -> X fall | B=1 C=0 D=0 E=1 | 724.0 | - | - |
-| ils_hd__maj5_1 | C rise -> X rise | A=0 B=1 D=0 E=1 | 399.1 | - | - |
-| ils_hd__maj5_1 | C fall -> X fall | A=0 B=1 D=0 E=1 | 812.8 | - | - |
-| ils_hd__maj5_1 | D rise -> X rise | A=0 B=1 C=0 E=1 | 405.8 | - | - |
-| ils_hd__maj5_1 | D fall -> X fall | A=0 B=1 C=0 E=1 | 862.0 | - | - |
-| ils_hd__maj5_1 | A rise -> X rise | B=1 C=0 D=1 E=0 | 371.8 | - | - |
-| ils_hd__maj5_1 | A fall -> X fall | B=1 C=0 D=1 E=0 | 813.8 | - | - |
-| ils_hd__maj5_1 | C rise -> X rise | A=0 B=1 D=1 E=0 | 387.4 | - | - |
-| ils_hd__maj5_1 | C fall -> X fall | A=0 B=1 D=1 E=0 | 924.9 | - | - |
-| ils_hd__maj5_1 | E rise -> X rise | A=0 B=1 C=0 D=1 | 396.9 | - | - |
-| ils_hd__maj5_1 | E fall -> X fall | A=0 B=1 C=0 D=1 | 950.0 | - | - |
-| ils_hd__maj5_1 | A rise -> X rise | B=1 C=1 D=0 E=0 | 374.3 | - | - |
-| ils_hd__maj5_1 | A fall -> X fall | B=1 C=1 D=0 E=0 | 912.9 | - | - |
-| ils_hd__maj5_1 | D rise -> X rise | A=0 B=1 C=1 E=0 | 411.6 | - | - |
-| ils_hd__maj5_1 | D fall -> X fall | A=0 B=1 C=1 E=0 | 1082.3 | - | - |
-| ils_hd__maj5_1 | E rise -> X rise | A=0 B=1 C=1 D=0 | 414.4 | - | - |
-| ils_hd__maj5_1 | E fall -> X fall | A=0 B=1 C=1 D=0 | 1025.1 | - | - |
-| ils_hd__maj5_1 | B rise -> X rise | A=1 C=0 D=0 E=1 | 383.1 | - | - |
-| ils_hd__maj5_1 | B fall -> X fall | A=1 C=0 D=0 E=1 | 824.8 | - | - |
-| ils_hd__maj5_1 | C rise -> X rise | A=1 B=0 D=0 E=1 | 400.9 | - | - |
-| ils_hd__maj5_1 | C fall -> X fall | A=1 B=0 D=0 E=1 | 879.1 | - | - |
-| ils_hd__maj5_1 | D rise -> X rise | A=1 B=0 C=0 E=1 | 408.7 | - | - |
-| ils_hd__maj5_1 | D fall -> X fall | A=1 B=0 C=0 E=1 | 926.7 | - | - |
-| ils_hd__maj5_1 | B rise -> X rise | A=1 C=0 D=1 E=0 | 383.2 | - | - |
-| ils_hd__maj5_1 | B fall -> X fall | A=1 C=0 D=1 E=0 | 918.1 | - | - |
-| ils_hd__maj5_1 | C rise -> X rise | A=1 B=0 D=1 E=0 | 388.6 | - | - |
-| ils_hd__maj5_1 | C fall -> X fall | A=1 B=0 D=1 E=0 | 993.6 | - | - |
-| ils_hd__maj5_1 | E rise -> X rise | A=1 B=0 C=0 D=1 | 399.7 | - | - |
-| ils_hd__maj5_1 | E fall -> X fall | A=1 B=0 C=0 D=1 | 1017.7 | - | - |
-| ils_hd__maj5_1 | B rise -> X rise | A=1 C=1 D=0 E=0 | 385.4 | - | - |
-| ils_hd__maj5_1 | B fall -> X fall | A=1 C=1 D=0 E=0 | 1013.2 | - | - |
-| ils_hd__maj5_1 | D rise -> X rise | A=1 B=0 C=1 E=0 | 413.0 | - | - |
-| ils_hd__maj5_1 | D fall -> X fall | A=1 B=0 C=1 E=0 | 1148.4 | - | - |
-| ils_hd__maj5_1 | E rise -> X rise | A=1 B=0 C=1 D=0 | 416.4 | - | - |
-| ils_hd__maj5_1 | E fall -> X fall | A=1 B=0 C=1 D=0 | 1090.2 | - | - |
-| ils_hd__maj5_1 | C rise -> X rise | A=1 B=1 D=0 E=0 | 380.9 | - | - |
-| ils_hd__maj5_1 | C fall -> X fall | A=1 B=1 D=0 E=0 | 1075.2 | - | - |
-| ils_hd__maj5_1 | D rise -> X rise | A=1 B=1 C=0 E=0 | 402.2 | - | - |
-| ils_hd__maj5_1 | D fall -> X fall | A=1 B=1 C=0 E=0 | 1083.5 | - | - |
-| ils_hd__maj5_1 | E rise -> X rise | A=1 B=1 C=0 D=0 | 406.5 | - | - |
-| ils_hd__maj5_1 | E fall -> X fall | A=1 B=1 C=0 D=0 | 1063.1 | - | - |
-| ils_hd__th2of4lp_1 | A rise -> X rise | B=0 C=0 D=1 | 575.0 | - | - |
-| ils_hd__th2of4lp_1 | A fall -> X fall | B=0 C=0 D=1 | 1383.5 | - | - |
-| ils_hd__th2of4lp_1 | B rise -> X rise | A=0 C=0 D=1 | 553.4 | - | - |
-| ils_hd__th2of4lp_1 | B fall -> X fall | A=0 C=0 D=1 | 1359.1 | - | - |
-| ils_hd__th2of4lp_1 | C rise -> X rise | A=0 B=0 D=1 | 569.1 | - | - |
-| ils_hd__th2of4lp_1 | C fall -> X fall | A=0 B=0 D=1 | 1358.9 | - | - |
-| ils_hd__th2of4lp_1 | A rise -> X rise | B=0 C=1 D=0 | 580.5 | - | - |
-| ils_hd__th2of4lp_1 | A fall -> X fall | B=0 C=1 D=0 | 1640.3 | - | - |
-| ils_hd__th2of4lp_1 | B rise -> X rise | A=0 C=1 D=0 | 583.2 | - | - |
-| ils_hd__th2of4lp_1 | B fall -> X fall | A=0 C=1 D=0 | 1613.7 | - | - |
-| ils_hd__th2of4lp_1 | D rise -> X rise | A=0 B=0 C=1 | 570.3 | - | - |
-| ils_hd__th2of4lp_1 | D fall -> X fall | A=0 B=0 C=1 | 1641.3 | - | - |
-| ils_hd__th2of4lp_1 | A rise -> X rise | B=1 C=0 D=0 | 667.4 | - | - |
-| ils_hd__th2of4lp_1 | A fall -> X fall | B=1 C=0 D=0 | 1947.0 | - | - |
-| ils_hd__th2of4lp_1 | C rise -> X rise | A=0 B=1 D=0 | 608.2 | - | - |
-| ils_hd__th2of4lp_1 | C fall -> X fall | A=0 B=1 D=0 | 1763.9 | - | - |
-| ils_hd__th2of4lp_1 | D rise -> X rise | A=0 B=1 C=0 | 587.4 | - | - |
-| ils_hd__th2of4lp_1 | D fall -> X fall | A=0 B=1 C=0 | 1719.3 | - | - |
-| ils_hd__th2of4lp_1 | B rise -> X rise | A=1 C=0 D=0 | 669.8 | - | - |
-| ils_hd__th2of4lp_1 | B fall -> X fall | A=1 C=0 D=0 | 2212.6 | - | - |
-| ils_hd__th2of4lp_1 | C rise -> X rise | A=1 B=0 D=0 | 613.7 | - | - |
-| ils_hd__th2of4lp_1 | C fall -> X fall | A=1 B=0 D=0 | 1991.9 | - | - |
-| ils_hd__th2of4lp_1 | D rise -> X rise | A=1 B=0 C=0 | 616.3 | - | - |
-| ils_hd__th2of4lp_1 | D fall -> X fall | A=1 B=0 C=0 | 1941.4 | - | - |
-| ils_hd__th3of4lp_1 | A rise -> X rise | B=0 C=1 D=1 | 810.5 | - | - |
-| ils_hd__th3of4lp_1 | A fall -> X fall | B=0 C=1 D=1 | 1392.8 | - | - |
-| ils_hd__th3of4lp_1 | B rise -> X rise | A=0 C=1 D=1 | 800.4 | - | - |
-| ils_hd__th3of4lp_1 | B fall -> X fall | A=0 C=1 D=1 | 1331.4 | - | - |
-| ils_hd__th3of4lp_1 | A rise -> X rise | B=1 C=0 D=1 | 665.2 | - | - |
-| ils_hd__th3of4lp_1 | A fall -> X fall | B=1 C=0 D=1 | 872.7 | - | - |
-| ils_hd__th3of4lp_1 | C rise -> X rise | A=0 B=1 D=1 | 721.0 | - | - |
-| ils_hd__th3of4lp_1 | C fall -> X fall | A=0 B=1 D=1 | 952.7 | - | - |
-| ils_hd__th3of4lp_1 | A rise -> X rise | B=1 C=1 D=0 | 702.0 | - | - |
-| ils_hd__th3of4lp_1 | A fall -> X fall | B=1 C=1 D=0 | 1038.2 | - | - |
-| ils_hd__th3of4lp_1 | D rise -> X rise | A=0 B=1 C=1 | 735.3 | - | - |
-| ils_hd__th3of4lp_1 | D fall -> X fall | A=0 B=1 C=1 | 1147.2 | - | - |
-| ils_hd__th3of4lp_1 | B rise -> X rise | A=1 C=0 D=1 | 679.7 | - | - |
-| ils_hd__th3of4lp_1 | B fall -> X fall | A=1 C=0 D=1 | 1067.9 | - | - |
-| ils_hd__th3of4lp_1 | C rise -> X rise | A=1 B=0 D=1 | 742.3 | - | - |
-| ils_hd__th3of4lp_1 | C fall -> X fall | A=1 B=0 D=1 | 1118.0 | - | - |
-| ils_hd__th3of4lp_1 | B rise -> X rise | A=1 C=1 D=0 | 717.1 | - | - |
-| ils_hd__th3of4lp_1 | B fall -> X fall | A=1 C=1 D=0 | 1189.3 | - | - |
-| ils_hd__th3of4lp_1 | D rise -> X rise | A=1 B=0 C=1 | 756.5 | - | - |
-| ils_hd__th3of4lp_1 | D fall -> X fall | A=1 B=0 C=1 | 1265.8 | - | - |
-| ils_hd__th3of4lp_1 | C rise -> X rise | A=1 B=1 D=0 | 742.8 | - | - |
-| ils_hd__th3of4lp_1 | C fall -> X fall | A=1 B=1 D=0 | 1396.2 | - | - |
-| ils_hd__th3of4lp_1 | D rise -> X rise | A=1 B=1 C=0 | 716.1 | - | - |
-| ils_hd__th3of4lp_1 | D fall -> X fall | A=1 B=1 C=0 | 1334.2 | - | - |
+| ils_hd__th2of4_1 | B fall -> X fall | A=0 C=1 D=0 | 639.1 | - | - |
+| ils_hd__th2of4_1 | D rise -> X rise | A=0 B=0 C=1 | 253.8 | - | - |
+| ils_hd__th2of4_1 | D fall -> X fall | A=0 B=0 C=1 | 671.6 | - | - |
+| ils_hd__th2of4_1 | A rise -> X rise | B=1 C=0 D=0 | 289.0 | - | - |
+| ils_hd__th2of4_1 | A fall -> X fall | B=1 C=0 D=0 | 775.4 | - | - |
+| ils_hd__th2of4_1 | C rise -> X rise | A=0 B=1 D=0 | 271.8 | - | - |
+| ils_hd__th2of4_1 | C fall -> X fall | A=0 B=1 D=0 | 704.1 | - | - |
+| ils_hd__th2of4_1 | D rise -> X rise | A=0 B=1 C=0 | 266.2 | - | - |
+| ils_hd__th2of4_1 | D fall -> X fall | A=0 B=1 C=0 | 714.5 | - | - |
+| ils_hd__th2of4_1 | B rise -> X rise | A=1 C=0 D=0 | 290.5 | - | - |
+| ils_hd__th2of4_1 | B fall -> X fall | A=1 C=0 D=0 | 861.8 | - | - |
+| ils_hd__th2of4_1 | C rise -> X rise | A=1 B=0 D=0 | 268.6 | - | - |
+| ils_hd__th2of4_1 | C fall -> X fall | A=1 B=0 D=0 | 764.3 | - | - |
+| ils_hd__th2of4_1 | D rise -> X rise | A=1 B=0 C=0 | 276.0 | - | - |
+| ils_hd__th2of4_1 | D fall -> X fall | A=1 B=0 C=0 | 773.6 | - | - |
+| ils_hd__th3of4_1 | A rise -> X rise | B=0 C=1 D=1 | 352.1 | - | - |
+| ils_hd__th3of4_1 | A fall -> X fall | B=0 C=1 D=1 | 550.2 | - | - |
+| ils_hd__th3of4_1 | B rise -> X rise | A=0 C=1 D=1 | 353.8 | - | - |
+| ils_hd__th3of4_1 | B fall -> X fall | A=0 C=1 D=1 | 543.8 | - | - |
+| ils_hd__th3of4_1 | A rise -> X rise | B=1 C=0 D=1 | 285.8 | - | - |
+| ils_hd__th3of4_1 | A fall -> X fall | B=1 C=0 D=1 | 376.8 | - | - |
+| ils_hd__th3of4_1 | C rise -> X rise | A=0 B=1 D=1 | 316.7 | - | - |
+| ils_hd__th3of4_1 | C fall -> X fall | A=0 B=1 D=1 | 411.2 | - | - |
+| ils_hd__th3of4_1 | A rise -> X rise | B=1 C=1 D=0 | 294.1 | - | - |
+| ils_hd__th3of4_1 | A fall -> X fall | B=1 C=1 D=0 | 428.4 | - | - |
+| ils_hd__th3of4_1 | D rise -> X rise | A=0 B=1 C=1 | 324.2 | - | - |
+| ils_hd__th3of4_1 | D fall -> X fall | A=0 B=1 C=1 | 480.9 | - | - |
+| ils_hd__th3of4_1 | B rise -> X rise | A=1 C=0 D=1 | 290.9 | - | - |
+| ils_hd__th3of4_1 | B fall -> X fall | A=1 C=0 D=1 | 435.5 | - | - |
+| ils_hd__th3of4_1 | C rise -> X rise | A=1 B=0 D=1 | 319.1 | - | - |
+| ils_hd__th3of4_1 | C fall -> X fall | A=1 B=0 D=1 | 456.4 | - | - |
+| ils_hd__th3of4_1 | B rise -> X rise | A=1 C=1 D=0 | 299.4 | - | - |
+| ils_hd__th3of4_1 | B fall -> X fall | A=1 C=1 D=0 | 459.9 | - | - |
+| ils_hd__th3of4_1 | D rise -> X rise | A=1 B=0 C=1 | 326.6 | - | - |
+| ils_hd__th3of4_1 | D fall -> X fall | A=1 B=0 C=1 | 497.6 | - | - |
+| ils_hd__th3of4_1 | C rise -> X rise | A=1 B=1 D=0 | 308.7 | - | - |
+| ils_hd__th3of4_1 | C fall -> X fall | A=1 B=1 D=0 | 516.0 | - | - |
+| ils_hd__th3of4_1 | D rise -> X rise | A=1 B=1 C=0 | 306.8 | - | - |
+| ils_hd__th3of4_1 | D fall -> X fall | A=1 B=1 C=0 | 513.2 | - | - |
+| ils_hd__maj5_1 | A rise -> X rise | B=0 C=0 D=1 E=1 | 360.7 | - | - |
+| ils_hd__maj5_1 | A fall -> X fall | B=0 C=0 D=1 E=1 | 610.7 | - | - |
+| ils_hd__maj5_1 | B rise -> X rise | A=0 C=0 D=1 E=1 | 368.3 | - | - |
+| ils_hd__maj5_1 | B fall -> X fall | A=0 C=0 D=1 E=1 | 629.6 | - | - |
+| ils_hd__maj5_1 | C rise -> X rise | A=0 B=0 D=1 E=1 | 375.3 | - | - |
+| ils_hd__maj5_1 | C fall -> X fall | A=0 B=0 D=1 E=1 | 613.7 | - | - |
+| ils_hd__maj5_1 | A rise -> X rise | B=0 C=1 D=0 E=1 | 366.0 | - | - |
+| ils_hd__maj5_1 | A fall -> X fall | B=0 C=1 D=0 E=1 | 699.4 | - | - |
+| ils_hd__maj5_1 | B rise -> X rise | A=0 C=1 D=0 E=1 | 374.7 | - | - |
+| ils_hd__maj5_1 | B fall -> X fall | A=0 C=1 D=0 E=1 | 718.1 | - | - |
+| ils_hd__maj5_1 | D rise -> X rise | A=0 B=0 C=1 E=1 | 385.6 | - | - |
+| ils_hd__maj5_1 | D fall -> X fall | A=0 B=0 C=1 E=1 | 770.2 | - | - |
+| ils_hd__maj5_1 | A rise -> X rise | B=0 C=1 D=1 E=0 | 361.3 | - | - |
+| ils_hd__maj5_1 | A fall -> X fall | B=0 C=1 D=1 E=0 | 762.9 | - | - |
+| ils_hd__maj5_1 | B rise -> X rise | A=0 C=1 D=1 E=0 | 370.2 | - | - |
+| ils_hd__maj5_1 | B fall -> X fall | A=0 C=1 D=1 E=0 | 781.1 | - | - |
+| ils_hd__maj5_1 | E rise -> X rise | A=0 B=0 C=1 D=1 | 385.6 | - | - |
+| ils_hd__maj5_1 | E fall -> X fall | A=0 B=0 C=1 D=1 | 833.7 | - | - |
+| ils_hd__maj5_1 | A rise -> X rise | B=1 C=0 D=0 E=1 | 379.1 | - | - |
+| ils_hd__maj5_1 | A fall -> X fall | B=1 C=0 D=0 E=1 | 740.8 | - | - |
+| ils_hd__maj5_1 | C rise -> X rise | A=0 B=1 D=0 E=1 | 407.4 | - | - |
+| ils_hd__maj5_1 | C fall -> X fall | A=0 B=1 D=0 E=1 | 828.9 | - | - |
+| ils_hd__maj5_1 | D rise -> X rise | A=0 B=1 C=0 E=1 | 416.1 | - | - |
+| ils_hd__maj5_1 | D fall -> X fall | A=0 B=1 C=0 E=1 | 885.2 | - | - |
+| ils_hd__maj5_1 | A rise -> X rise | B=1 C=0 D=1 E=0 | 379.2 | - | - |
+| ils_hd__maj5_1 | A fall -> X fall | B=1 C=0 D=1 E=0 | 830.9 | - | - |
+| ils_hd__maj5_1 | C rise -> X rise | A=0 B=1 D=1 E=0 | 395.1 | - | - |
+| ils_hd__maj5_1 | C fall -> X fall | A=0 B=1 D=1 E=0 | 941.1 | - | - |
+| ils_hd__maj5_1 | E rise -> X rise | A=0 B=1 C=0 D=1 | 407.1 | - | - |
+| ils_hd__maj5_1 | E fall -> X fall | A=0 B=1 C=0 D=1 | 973.1 | - | - |
+| ils_hd__maj5_1 | A rise -> X rise | B=1 C=1 D=0 E=0 | 383.1 | - | - |
+| ils_hd__maj5_1 | A fall -> X fall | B=1 C=1 D=0 E=0 | 936.7 | - | - |
+| ils_hd__maj5_1 | D rise -> X rise | A=0 B=1 C=1 E=0 | 422.2 | - | - |
+| ils_hd__maj5_1 | D fall -> X fall | A=0 B=1 C=1 E=0 | 1112.0 | - | - |
+| ils_hd__maj5_1 | E rise -> X rise | A=0 B=1 C=1 D=0 | 425.3 | - | - |
+| ils_hd__maj5_1 | E fall -> X fall | A=0 B=1 C=1 D=0 | 1054.5 | - | - |
+| ils_hd__maj5_1 | B rise -> X rise | A=1 C=0 D=0 E=1 | 390.5 | - | - |
+| ils_hd__maj5_1 | B fall -> X fall | A=1 C=0 D=0 E=1 | 842.4 | - | - |
+| ils_hd__maj5_1 | C rise -> X rise | A=1 B=0 D=0 E=1 | 408.2 | - | - |
+| ils_hd__maj5_1 | C fall -> X fall | A=1 B=0 D=0 E=1 | 896.2 | - | - |
+| ils_hd__maj5_1 | D rise -> X rise | A=1 B=0 C=0 E=1 | 417.9 | - | - |
+| ils_hd__maj5_1 | D fall -> X fall | A=1 B=0 C=0 E=1 | 951.2 | - | - |
+| ils_hd__maj5_1 | B rise -> X rise | A=1 C=0 D=1 E=0 | 390.7 | - | - |
+| ils_hd__maj5_1 | B fall -> X fall | A=1 C=0 D=1 E=0 | 936.2 | - | - |
+| ils_hd__maj5_1 | C rise -> X rise | A=1 B=0 D=1 E=0 | 395.4 | - | - |
+| ils_hd__maj5_1 | C fall -> X fall | A=1 B=0 D=1 E=0 | 1011.0 | - | - |
+| ils_hd__maj5_1 | E rise -> X rise | A=1 B=0 C=0 D=1 | 408.9 | - | - |
+| ils_hd__maj5_1 | E fall -> X fall | A=1 B=0 C=0 D=1 | 1042.2 | - | - |
+| ils_hd__maj5_1 | B rise -> X rise | A=1 C=1 D=0 E=0 | 394.4 | - | - |
+| ils_hd__maj5_1 | B fall -> X fall | A=1 C=1 D=0 E=0 | 1038.4 | - | - |
+| ils_hd__maj5_1 | D rise -> X rise | A=1 B=0 C=1 E=0 | 422.5 | - | - |
+| ils_hd__maj5_1 | D fall -> X fall | A=1 B=0 C=1 E=0 | 1180.1 | - | - |
+| ils_hd__maj5_1 | E rise -> X rise | A=1 B=0 C=1 D=0 | 426.2 | - | - |
+| ils_hd__maj5_1 | E fall -> X fall | A=1 B=0 C=1 D=0 | 1121.4 | - | - |
+| ils_hd__maj5_1 | C rise -> X rise | A=1 B=1 D=0 E=0 | 389.2 | - | - |
+| ils_hd__maj5_1 | C fall -> X fall | A=1 B=1 D=0 E=0 | 1099.5 | - | - |
+| ils_hd__maj5_1 | D rise -> X rise | A=1 B=1 C=0 E=0 | 411.6 | - | - |
+| ils_hd__maj5_1 | D fall -> X fall | A=1 B=1 C=0 E=0 | 1112.6 | - | - |
+| ils_hd__maj5_1 | E rise -> X rise | A=1 B=1 C=0 D=0 | 415.9 | - | - |
+| ils_hd__maj5_1 | E fall -> X fall | A=1 B=1 C=0 D=0 | 1091.9 | - | - |
+| ils_hd__th2of4lp_1 | A rise -> X rise | B=0 C=0 D=1 | 317.2 | - | - |
+| ils_hd__th2of4lp_1 | A fall -> X fall | B=0 C=0 D=1 | 418.3 | - | - |
+| ils_hd__th2of4lp_1 | B rise -> X rise | A=0 C=0 D=1 | 324.7 | - | - |
+| ils_hd__th2of4lp_1 | B fall -> X fall | A=0 C=0 D=1 | 453.0 | - | - |
+| ils_hd__th2of4lp_1 | C rise -> X rise | A=0 B=0 D=1 | 339.2 | - | - |
+| ils_hd__th2of4lp_1 | C fall -> X fall | A=0 B=0 D=1 | 454.6 | - | - |
+| ils_hd__th2of4lp_1 | A rise -> X rise | B=0 C=1 D=0 | 299.9 | - | - |
+| ils_hd__th2of4lp_1 | A fall -> X fall | B=0 C=1 D=0 | 459.1 | - | - |
+| ils_hd__th2of4lp_1 | B rise -> X rise | A=0 C=1 D=0 | 326.9 | - | - |
+| ils_hd__th2of4lp_1 | B fall -> X fall | A=0 C=1 D=0 | 500.1 | - | - |
+| ils_hd__th2of4lp_1 | D rise -> X rise | A=0 B=0 C=1 | 332.7 | - | - |
+| ils_hd__th2of4lp_1 | D fall -> X fall | A=0 B=0 C=1 | 530.7 | - | - |
+| ils_hd__th2of4lp_1 | A rise -> X rise | B=1 C=0 D=0 | 390.4 | - | - |
+| ils_hd__th2of4lp_1 | A fall -> X fall | B=1 C=0 D=0 | 577.2 | - | - |
+| ils_hd__th2of4lp_1 | C rise -> X rise | A=0 B=1 D=0 | 346.6 | - | - |
+| ils_hd__th2of4lp_1 | C fall -> X fall | A=0 B=1 D=0 | 522.3 | - | - |
+| ils_hd__th2of4lp_1 | D rise -> X rise | A=0 B=1 C=0 | 351.2 | - | - |
+| ils_hd__th2of4lp_1 | D fall -> X fall | A=0 B=1 C=0 | 553.4 | - | - |
+| ils_hd__th2of4lp_1 | B rise -> X rise | A=1 C=0 D=0 | 386.5 | - | - |
+| ils_hd__th2of4lp_1 | B fall -> X fall | A=1 C=0 D=0 | 640.4 | - | - |
+| ils_hd__th2of4lp_1 | C rise -> X rise | A=1 B=0 D=0 | 327.5 | - | - |
+| ils_hd__th2of4lp_1 | C fall -> X fall | A=1 B=0 D=0 | 545.3 | - | - |
+| ils_hd__th2of4lp_1 | D rise -> X rise | A=1 B=0 C=0 | 350.9 | - | - |
+| ils_hd__th2of4lp_1 | D fall -> X fall | A=1 B=0 C=0 | 577.1 | - | - |
+| ils_hd__th3of4lp_1 | A rise -> X rise | B=0 C=1 D=1 | 550.6 | - | - |
+| ils_hd__th3of4lp_1 | A fall -> X fall | B=0 C=1 D=1 | 602.4 | - | - |
+| ils_hd__th3of4lp_1 | B rise -> X rise | A=0 C=1 D=1 | 566.0 | - | - |
+| ils_hd__th3of4lp_1 | B fall -> X fall | A=0 C=1 D=1 | 614.6 | - | - |
+| ils_hd__th3of4lp_1 | A rise -> X rise | B=1 C=0 D=1 | 460.7 | - | - |
+| ils_hd__th3of4lp_1 | A fall -> X fall | B=1 C=0 D=1 | 415.6 | - | - |
+| ils_hd__th3of4lp_1 | C rise -> X rise | A=0 B=1 D=1 | 517.7 | - | - |
+| ils_hd__th3of4lp_1 | C fall -> X fall | A=0 B=1 D=1 | 475.8 | - | - |
+| ils_hd__th3of4lp_1 | A rise -> X rise | B=1 C=1 D=0 | 462.7 | - | - |
+| ils_hd__th3of4lp_1 | A fall -> X fall | B=1 C=1 D=0 | 462.3 | - | - |
+| ils_hd__th3of4lp_1 | D rise -> X rise | A=0 B=1 C=1 | 516.2 | - | - |
+| ils_hd__th3of4lp_1 | D fall -> X fall | A=0 B=1 C=1 | 553.5 | - | - |
+| ils_hd__th3of4lp_1 | B rise -> X rise | A=1 C=0 D=1 | 464.2 | - | - |
+| ils_hd__th3of4lp_1 | B fall -> X fall | A=1 C=0 D=1 | 508.7 | - | - |
+| ils_hd__th3of4lp_1 | C rise -> X rise | A=1 B=0 D=1 | 513.1 | - | - |
+| ils_hd__th3of4lp_1 | C fall -> X fall | A=1 B=0 D=1 | 531.1 | - | - |
+| ils_hd__th3of4lp_1 | B rise -> X rise | A=1 C=1 D=0 | 467.0 | - | - |
+| ils_hd__th3of4lp_1 | B fall -> X fall | A=1 C=1 D=0 | 516.4 | - | - |
+| ils_hd__th3of4lp_1 | D rise -> X rise | A=1 B=0 C=1 | 512.4 | - | - |
+| ils_hd__th3of4lp_1 | D fall -> X fall | A=1 B=0 C=1 | 566.8 | - | - |
+| ils_hd__th3of4lp_1 | C rise -> X rise | A=1 B=1 D=0 | 474.2 | - | - |
+| ils_hd__th3of4lp_1 | C fall -> X fall | A=1 B=1 D=0 | 570.0 | - | - |
+| ils_hd__th3of4lp_1 | D rise -> X rise | A=1 B=1 C=0 | 478.6 | - | - |
+| ils_hd__th3of4lp_1 | D fall -> X fall | A=1 B=1 C=0 | 579.9 | - | - |
+| ils_hd__maj5lp_1 | A rise -> X rise | B=0 C=0 D=1 E=1 | 536.3 | - | - |
+| ils_hd__maj5lp_1 | A fall -> X fall | B=0 C=0 D=1 E=1 | 474.0 | - | - |
+| ils_hd__maj5lp_1 | B rise -> X rise | A=0 C=0 D=1 E=1 | 566.4 | - | - |
+| ils_hd__maj5lp_1 | B fall -> X fall | A=0 C=0 D=1 E=1 | 511.0 | - | - |
+| ils_hd__maj5lp_1 | C rise -> X rise | A=0 B=0 D=1 E=1 | 575.3 | - | - |
+| ils_hd__maj5lp_1 | C fall -> X fall | A=0 B=0 D=1 E=1 | 483.0 | - | - |
+| ils_hd__maj5lp_1 | A rise -> X rise | B=0 C=1 D=0 E=1 | 518.1 | - | - |
+| ils_hd__maj5lp_1 | A fall -> X fall | B=0 C=1 D=0 E=1 | 529.2 | - | - |
+| ils_hd__maj5lp_1 | B rise -> X rise | A=0 C=1 D=0 E=1 | 551.0 | - | - |
+| ils_hd__maj5lp_1 | B fall -> X fall | A=0 C=1 D=0 E=1 | 570.4 | - | - |
+| ils_hd__maj5lp_1 | D rise -> X rise | A=0 B=0 C=1 E=1 | 578.6 | - | - |
+| ils_hd__maj5lp_1 | D fall -> X fall | A=0 B=0 C=1 E=1 | 605.4 | - | - |
+| ils_hd__maj5lp_1 | A rise -> X rise | B=0 C=1 D=1 E=0 | 496.1 | - | - |
+| ils_hd__maj5lp_1 | A fall -> X fall | B=0 C=1 D=1 E=0 | 565.1 | - | - |
+| ils_hd__maj5lp_1 | B rise -> X rise | A=0 C=1 D=1 E=0 | 528.8 | - | - |
+| ils_hd__maj5lp_1 | B fall -> X fall | A=0 C=1 D=1 E=0 | 606.2 | - | - |
+| ils_hd__maj5lp_1 | E rise -> X rise | A=0 B=0 C=1 D=1 | 569.9 | - | - |
+| ils_hd__maj5lp_1 | E fall -> X fall | A=0 B=0 C=1 D=1 | 646.5 | - | - |
+| ils_hd__maj5lp_1 | A rise -> X rise | B=1 C=0 D=0 E=1 | 521.2 | - | - |
+| ils_hd__maj5lp_1 | A fall -> X fall | B=1 C=0 D=0 E=1 | 517.7 | - | - |
+| ils_hd__maj5lp_1 | C rise -> X rise | A=0 B=1 D=0 E=1 | 588.0 | - | - |
+| ils_hd__maj5lp_1 | C fall -> X fall | A=0 B=1 D=0 E=1 | 590.1 | - | - |
+| ils_hd__maj5lp_1 | D rise -> X rise | A=0 B=1 C=0 E=1 | 634.2 | - | - |
+| ils_hd__maj5lp_1 | D fall -> X fall | A=0 B=1 C=0 E=1 | 672.0 | - | - |
+| ils_hd__maj5lp_1 | A rise -> X rise | B=1 C=0 D=1 E=0 | 503.3 | - | - |
+| ils_hd__maj5lp_1 | A fall -> X fall | B=1 C=0 D=1 E=0 | 593.4 | - | - |
+| ils_hd__maj5lp_1 | C rise -> X rise | A=0 B=1 D=1 E=0 | 554.4 | - | - |
+| ils_hd__maj5lp_1 | C fall -> X fall | A=0 B=1 D=1 E=0 | 703.5 | - | - |
+| ils_hd__maj5lp_1 | E rise -> X rise | A=0 B=1 C=0 D=1 | 601.4 | - | - |
+| ils_hd__maj5lp_1 | E fall -> X fall | A=0 B=1 C=0 D=1 | 756.9 | - | - |
+| ils_hd__maj5lp_1 | A rise -> X rise | B=1 C=1 D=0 E=0 | 487.5 | - | - |
+| ils_hd__maj5lp_1 | A fall -> X fall | B=1 C=1 D=0 E=0 | 622.5 | - | - |
+| ils_hd__maj5lp_1 | D rise -> X rise | A=0 B=1 C=1 E=0 | 578.9 | - | - |
+| ils_hd__maj5lp_1 | D fall -> X fall | A=0 B=1 C=1 E=0 | 782.9 | - | - |
+| ils_hd__maj5lp_1 | E rise -> X rise | A=0 B=1 C=1 D=0 | 600.2 | - | - |
+| ils_hd__maj5lp_1 | E fall -> X fall | A=0 B=1 C=1 D=0 | 757.1 | - | - |
+| ils_hd__maj5lp_1 | B rise -> X rise | A=1 C=0 D=0 E=1 | 527.0 | - | - |
+| ils_hd__maj5lp_1 | B fall -> X fall | A=1 C=0 D=0 E=1 | 581.3 | - | - |
+| ils_hd__maj5lp_1 | C rise -> X rise | A=1 B=0 D=0 E=1 | 567.5 | - | - |
+| ils_hd__maj5lp_1 | C fall -> X fall | A=1 B=0 D=0 E=1 | 614.2 | - | - |
+| ils_hd__maj5lp_1 | D rise -> X rise | A=1 B=0 C=0 E=1 | 615.7 | - | - |
+| ils_hd__maj5lp_1 | D fall -> X fall | A=1 B=0 C=0 E=1 | 695.9 | - | - |
+| ils_hd__maj5lp_1 | B rise -> X rise | A=1 C=0 D=1 E=0 | 509.2 | - | - |
+| ils_hd__maj5lp_1 | B fall -> X fall | A=1 C=0 D=1 E=0 | 664.1 | - | - |
+| ils_hd__maj5lp_1 | C rise -> X rise | A=1 B=0 D=1 E=0 | 533.7 | - | - |
+| ils_hd__maj5lp_1 | C fall -> X fall | A=1 B=0 D=1 E=0 | 731.3 | - | - |
+| ils_hd__maj5lp_1 | E rise -> X rise | A=1 B=0 C=0 D=1 | 583.1 | - | - |
+| ils_hd__maj5lp_1 | E fall -> X fall | A=1 B=0 C=0 D=1 | 784.8 | - | - |
+| ils_hd__maj5lp_1 | B rise -> X rise | A=1 C=1 D=0 E=0 | 494.2 | - | - |
+| ils_hd__maj5lp_1 | B fall -> X fall | A=1 C=1 D=0 E=0 | 686.2 | - | - |
+| ils_hd__maj5lp_1 | D rise -> X rise | A=1 B=0 C=1 E=0 | 558.6 | - | - |
+| ils_hd__maj5lp_1 | D fall -> X fall | A=1 B=0 C=1 E=0 | 806.5 | - | - |
+| ils_hd__maj5lp_1 | E rise -> X rise | A=1 B=0 C=1 D=0 | 579.9 | - | - |
+| ils_hd__maj5lp_1 | E fall -> X fall | A=1 B=0 C=1 D=0 | 780.2 | - | - |
+| ils_hd__maj5lp_1 | C rise -> X rise | A=1 B=1 D=0 E=0 | 481.4 | - | - |
+| ils_hd__maj5lp_1 | C fall -> X fall | A=1 B=1 D=0 E=0 | 700.6 | - | - |
+| ils_hd__maj5lp_1 | D rise -> X rise | A=1 B=1 C=0 E=0 | 531.2 | - | - |
+| ils_hd__maj5lp_1 | D fall -> X fall | A=1 B=1 C=0 E=0 | 735.1 | - | - |
+| ils_hd__maj5lp_1 | E rise -> X rise | A=1 B=1 C=0 D=0 | 553.5 | - | - |
+| ils_hd__maj5lp_1 | E fall -> X fall | A=1 B=1 C=0 D=0 | 734.8 | - | - |
 | ils_hd__inv_4 | A rise -> Y fall | - | 42.1 | 40.0 | 1.05 |
 | ils_hd__inv_4 | A fall -> Y rise | - | 71.9 | 66.7 | 1.08 |
-| ils_hd__buf_2 | A rise -> X rise | - | 124.6 | 131.6 | 0.95 |
-| ils_hd__buf_2 | A fall -> X fall | - | 137.1 | 156.5 | 0.88 |
+| ils_hd__buf_2 | A rise -> X rise | - | 124.1 | 131.6 | 0.94 |
+| ils_hd__buf_2 | A fall -> X fall | - | 136.8 | 156.5 | 0.87 |
 | ils_hd__buf_4 | A rise -> X rise | - | 125.8 | 121.3 | 1.04 |
-| ils_hd__buf_4 | A fall -> X fall | - | 167.9 | 161.7 | 1.04 |
-| ils_hd__maj3_2 | A rise -> X rise | B=0 C=1 | 216.8 | 219.4 | 0.99 |
-| ils_hd__maj3_2 | A fall -> X fall | B=0 C=1 | 417.8 | 341.9 | 1.22 |
-| ils_hd__maj3_2 | B rise -> X rise | A=0 C=1 | 217.8 | 212.0 | 1.03 |
-| ils_hd__maj3_2 | B fall -> X fall | A=0 C=1 | 416.2 | 326.7 | 1.27 |
-| ils_hd__maj3_2 | A rise -> X rise | B=1 C=0 | 217.3 | 216.1 | 1.01 |
-| ils_hd__maj3_2 | A fall -> X fall | B=1 C=0 | 453.9 | 360.9 | 1.26 |
-| ils_hd__maj3_2 | C rise -> X rise | A=0 B=1 | 218.7 | 210.7 | 1.04 |
-| ils_hd__maj3_2 | C fall -> X fall | A=0 B=1 | 463.1 | 357.5 | 1.30 |
-| ils_hd__maj3_2 | B rise -> X rise | A=1 C=0 | 217.5 | 216.1 | 1.01 |
-| ils_hd__maj3_2 | B fall -> X fall | A=1 C=0 | 501.6 | 301.2 | 1.67 |
-| ils_hd__maj3_2 | C rise -> X rise | A=1 B=0 | 219.7 | 221.7 | 0.99 |
-| ils_hd__maj3_2 | C fall -> X fall | A=1 B=0 | 498.4 | 305.0 | 1.63 |
+| ils_hd__buf_4 | A fall -> X fall | - | 167.8 | 161.7 | 1.04 |
+| ils_hd__maj3_2 | A rise -> X rise | B=0 C=1 | 217.0 | 219.4 | 0.99 |
+| ils_hd__maj3_2 | A fall -> X fall | B=0 C=1 | 419.2 | 341.9 | 1.23 |
+| ils_hd__maj3_2 | B rise -> X rise | A=0 C=1 | 218.1 | 212.0 | 1.03 |
+| ils_hd__maj3_2 | B fall -> X fall | A=0 C=1 | 417.6 | 326.7 | 1.28 |
+| ils_hd__maj3_2 | A rise -> X rise | B=1 C=0 | 217.6 | 216.1 | 1.01 |
+| ils_hd__maj3_2 | A fall -> X fall | B=1 C=0 | 455.3 | 360.9 | 1.26 |
+| ils_hd__maj3_2 | C rise -> X rise | A=0 B=1 | 219.0 | 210.7 | 1.04 |
+| ils_hd__maj3_2 | C fall -> X fall | A=0 B=1 | 464.4 | 357.5 | 1.30 |
+| ils_hd__maj3_2 | B rise -> X rise | A=1 C=0 | 217.8 | 216.1 | 1.01 |
+| ils_hd__maj3_2 | B fall -> X fall | A=1 C=0 | 503.0 | 301.2 | 1.67 |
+| ils_hd__maj3_2 | C rise -> X rise | A=1 B=0 | 220.0 | 221.7 | 0.99 |
+| ils_hd__maj3_2 | C fall -> X fall | A=1 B=0 | 499.8 | 305.0 | 1.64 |
 | ils_hd__maj3_4 | A rise -> X rise | B=0 C=1 | 236.4 | 204.1 | 1.16 |
 | ils_hd__maj3_4 | A fall -> X fall | B=0 C=1 | 551.3 | 350.1 | 1.57 |
 | ils_hd__maj3_4 | B rise -> X rise | A=0 C=1 | 238.6 | 194.4 | 1.23 |
@@ -344,20 +404,136 @@ ngspice run time 338.1 s; 0 failures.
 | ils_hd__maji3_2 | B fall -> Y rise | A=1 C=0 | 454.2 | 301.2 | 1.51 |
 | ils_hd__maji3_2 | C rise -> Y fall | A=1 B=0 | 289.1 | 221.7 | 1.30 |
 | ils_hd__maji3_2 | C fall -> Y rise | A=1 B=0 | 453.5 | 305.0 | 1.49 |
-| ils_hd__tw211_2 | A rise -> X rise | B=0 C=0 | 155.7 | 123.8 | 1.26 |
-| ils_hd__tw211_2 | A fall -> X fall | B=0 C=0 | 336.2 | 174.5 | 1.93 |
-| ils_hd__tw211_2 | A rise -> X rise | B=0 C=1 | 152.5 | 124.0 | 1.23 |
-| ils_hd__tw211_2 | A fall -> X fall | B=0 C=1 | 393.0 | 204.6 | 1.92 |
-| ils_hd__tw211_2 | B rise -> X rise | A=0 C=1 | 184.3 | 165.6 | 1.11 |
-| ils_hd__tw211_2 | B fall -> X fall | A=0 C=1 | 362.5 | 234.0 | 1.55 |
-| ils_hd__tw211_2 | A rise -> X rise | B=1 C=0 | 158.8 | 129.9 | 1.22 |
-| ils_hd__tw211_2 | A fall -> X fall | B=1 C=0 | 450.0 | 240.0 | 1.87 |
+| ils_hd__tw211_2 | A rise -> X rise | B=0 C=0 | 157.9 | 123.8 | 1.28 |
+| ils_hd__tw211_2 | A fall -> X fall | B=0 C=0 | 336.3 | 174.5 | 1.93 |
+| ils_hd__tw211_2 | A rise -> X rise | B=0 C=1 | 154.7 | 124.0 | 1.25 |
+| ils_hd__tw211_2 | A fall -> X fall | B=0 C=1 | 392.2 | 204.6 | 1.92 |
+| ils_hd__tw211_2 | B rise -> X rise | A=0 C=1 | 185.5 | 165.6 | 1.12 |
+| ils_hd__tw211_2 | B fall -> X fall | A=0 C=1 | 363.9 | 234.0 | 1.56 |
+| ils_hd__tw211_2 | A rise -> X rise | B=1 C=0 | 160.4 | 129.9 | 1.23 |
+| ils_hd__tw211_2 | A fall -> X fall | B=1 C=0 | 444.6 | 240.0 | 1.85 |
 | ils_hd__tw211_2 | C rise -> X rise | A=0 B=1 | 189.9 | 171.5 | 1.11 |
-| ils_hd__tw211_2 | C fall -> X fall | A=0 B=1 | 414.9 | 266.9 | 1.55 |
+| ils_hd__tw211_2 | C fall -> X fall | A=0 B=1 | 411.6 | 266.9 | 1.54 |
+| ils_hd__tw22111_1 | A rise -> X rise | B=0 C=0 D=1 E=1 | 327.5 | - | - |
+| ils_hd__tw22111_1 | A fall -> X fall | B=0 C=0 D=1 E=1 | 420.0 | - | - |
+| ils_hd__tw22111_1 | B rise -> X rise | A=0 C=0 D=1 E=1 | 307.3 | - | - |
+| ils_hd__tw22111_1 | B fall -> X fall | A=0 C=0 D=1 E=1 | 383.4 | - | - |
+| ils_hd__tw22111_1 | A rise -> X rise | B=0 C=1 D=0 E=1 | 328.7 | - | - |
+| ils_hd__tw22111_1 | A fall -> X fall | B=0 C=1 D=0 E=1 | 420.5 | - | - |
+| ils_hd__tw22111_1 | B rise -> X rise | A=0 C=1 D=0 E=1 | 308.3 | - | - |
+| ils_hd__tw22111_1 | B fall -> X fall | A=0 C=1 D=0 E=1 | 383.9 | - | - |
+| ils_hd__tw22111_1 | A rise -> X rise | B=0 C=1 D=1 E=0 | 311.7 | - | - |
+| ils_hd__tw22111_1 | A fall -> X fall | B=0 C=1 D=1 E=0 | 419.9 | - | - |
+| ils_hd__tw22111_1 | B rise -> X rise | A=0 C=1 D=1 E=0 | 292.3 | - | - |
+| ils_hd__tw22111_1 | B fall -> X fall | A=0 C=1 D=1 E=0 | 383.4 | - | - |
+| ils_hd__tw22111_1 | A rise -> X rise | B=0 C=1 D=1 E=1 | 255.1 | - | - |
+| ils_hd__tw22111_1 | A fall -> X fall | B=0 C=1 D=1 E=1 | 417.4 | - | - |
+| ils_hd__tw22111_1 | B rise -> X rise | A=0 C=1 D=1 E=1 | 241.4 | - | - |
+| ils_hd__tw22111_1 | B fall -> X fall | A=0 C=1 D=1 E=1 | 381.7 | - | - |
+| ils_hd__tw22111_1 | A rise -> X rise | B=1 C=0 D=0 E=0 | 258.2 | - | - |
+| ils_hd__tw22111_1 | A fall -> X fall | B=1 C=0 D=0 E=0 | 462.6 | - | - |
+| ils_hd__tw22111_1 | A rise -> X rise | B=1 C=0 D=0 E=1 | 257.6 | - | - |
+| ils_hd__tw22111_1 | A fall -> X fall | B=1 C=0 D=0 E=1 | 646.9 | - | - |
+| ils_hd__tw22111_1 | C rise -> X rise | A=0 B=1 D=0 E=1 | 334.9 | - | - |
+| ils_hd__tw22111_1 | C fall -> X fall | A=0 B=1 D=0 E=1 | 736.8 | - | - |
+| ils_hd__tw22111_1 | D rise -> X rise | A=0 B=1 C=0 E=1 | 337.8 | - | - |
+| ils_hd__tw22111_1 | D fall -> X fall | A=0 B=1 C=0 E=1 | 747.9 | - | - |
+| ils_hd__tw22111_1 | A rise -> X rise | B=1 C=0 D=1 E=0 | 267.5 | - | - |
+| ils_hd__tw22111_1 | A fall -> X fall | B=1 C=0 D=1 E=0 | 745.4 | - | - |
+| ils_hd__tw22111_1 | C rise -> X rise | A=0 B=1 D=1 E=0 | 331.5 | - | - |
+| ils_hd__tw22111_1 | C fall -> X fall | A=0 B=1 D=1 E=0 | 794.0 | - | - |
+| ils_hd__tw22111_1 | E rise -> X rise | A=0 B=1 C=0 D=1 | 337.4 | - | - |
+| ils_hd__tw22111_1 | E fall -> X fall | A=0 B=1 C=0 D=1 | 820.1 | - | - |
+| ils_hd__tw22111_1 | A rise -> X rise | B=1 C=1 D=0 E=0 | 275.8 | - | - |
+| ils_hd__tw22111_1 | A fall -> X fall | B=1 C=1 D=0 E=0 | 780.5 | - | - |
+| ils_hd__tw22111_1 | D rise -> X rise | A=0 B=1 C=1 E=0 | 340.6 | - | - |
+| ils_hd__tw22111_1 | D fall -> X fall | A=0 B=1 C=1 E=0 | 849.6 | - | - |
+| ils_hd__tw22111_1 | E rise -> X rise | A=0 B=1 C=1 D=0 | 348.0 | - | - |
+| ils_hd__tw22111_1 | E fall -> X fall | A=0 B=1 C=1 D=0 | 834.2 | - | - |
+| ils_hd__tw22111_1 | B rise -> X rise | A=1 C=0 D=0 E=0 | 268.7 | - | - |
+| ils_hd__tw22111_1 | B fall -> X fall | A=1 C=0 D=0 E=0 | 485.7 | - | - |
+| ils_hd__tw22111_1 | B rise -> X rise | A=1 C=0 D=0 E=1 | 268.2 | - | - |
+| ils_hd__tw22111_1 | B fall -> X fall | A=1 C=0 D=0 E=1 | 681.8 | - | - |
+| ils_hd__tw22111_1 | C rise -> X rise | A=1 B=0 D=0 E=1 | 366.0 | - | - |
+| ils_hd__tw22111_1 | C fall -> X fall | A=1 B=0 D=0 E=1 | 811.6 | - | - |
+| ils_hd__tw22111_1 | D rise -> X rise | A=1 B=0 C=0 E=1 | 368.4 | - | - |
+| ils_hd__tw22111_1 | D fall -> X fall | A=1 B=0 C=0 E=1 | 822.8 | - | - |
+| ils_hd__tw22111_1 | B rise -> X rise | A=1 C=0 D=1 E=0 | 277.9 | - | - |
+| ils_hd__tw22111_1 | B fall -> X fall | A=1 C=0 D=1 E=0 | 780.1 | - | - |
+| ils_hd__tw22111_1 | C rise -> X rise | A=1 B=0 D=1 E=0 | 361.1 | - | - |
+| ils_hd__tw22111_1 | C fall -> X fall | A=1 B=0 D=1 E=0 | 870.7 | - | - |
+| ils_hd__tw22111_1 | E rise -> X rise | A=1 B=0 C=0 D=1 | 368.0 | - | - |
+| ils_hd__tw22111_1 | E fall -> X fall | A=1 B=0 C=0 D=1 | 896.6 | - | - |
+| ils_hd__tw22111_1 | B rise -> X rise | A=1 C=1 D=0 E=0 | 286.3 | - | - |
+| ils_hd__tw22111_1 | B fall -> X fall | A=1 C=1 D=0 E=0 | 813.9 | - | - |
+| ils_hd__tw22111_1 | D rise -> X rise | A=1 B=0 C=1 E=0 | 370.3 | - | - |
+| ils_hd__tw22111_1 | D fall -> X fall | A=1 B=0 C=1 E=0 | 924.5 | - | - |
+| ils_hd__tw22111_1 | E rise -> X rise | A=1 B=0 C=1 D=0 | 379.0 | - | - |
+| ils_hd__tw22111_1 | E fall -> X fall | A=1 B=0 C=1 D=0 | 908.7 | - | - |
+| ils_hd__tw2111_1 | A rise -> X rise | B=0 C=0 D=1 | 223.0 | - | - |
+| ils_hd__tw2111_1 | A fall -> X fall | B=0 C=0 D=1 | 274.0 | - | - |
+| ils_hd__tw2111_1 | A rise -> X rise | B=0 C=1 D=0 | 216.6 | - | - |
+| ils_hd__tw2111_1 | A fall -> X fall | B=0 C=1 D=0 | 273.1 | - | - |
+| ils_hd__tw2111_1 | A rise -> X rise | B=0 C=1 D=1 | 198.6 | - | - |
+| ils_hd__tw2111_1 | A fall -> X fall | B=0 C=1 D=1 | 326.3 | - | - |
+| ils_hd__tw2111_1 | B rise -> X rise | A=0 C=1 D=1 | 261.2 | - | - |
+| ils_hd__tw2111_1 | B fall -> X fall | A=0 C=1 D=1 | 353.4 | - | - |
+| ils_hd__tw2111_1 | A rise -> X rise | B=1 C=0 D=0 | 213.4 | - | - |
+| ils_hd__tw2111_1 | A fall -> X fall | B=1 C=0 D=0 | 304.6 | - | - |
+| ils_hd__tw2111_1 | A rise -> X rise | B=1 C=0 D=1 | 196.2 | - | - |
+| ils_hd__tw2111_1 | A fall -> X fall | B=1 C=0 D=1 | 369.6 | - | - |
+| ils_hd__tw2111_1 | C rise -> X rise | A=0 B=1 D=1 | 265.5 | - | - |
+| ils_hd__tw2111_1 | C fall -> X fall | A=0 B=1 D=1 | 410.8 | - | - |
+| ils_hd__tw2111_1 | A rise -> X rise | B=1 C=1 D=0 | 203.1 | - | - |
+| ils_hd__tw2111_1 | A fall -> X fall | B=1 C=1 D=0 | 407.5 | - | - |
+| ils_hd__tw2111_1 | D rise -> X rise | A=0 B=1 C=1 | 270.2 | - | - |
+| ils_hd__tw2111_1 | D fall -> X fall | A=0 B=1 C=1 | 444.9 | - | - |
+| ils_hd__tw2111_1 | B rise -> X rise | A=1 C=0 D=0 | 225.1 | - | - |
+| ils_hd__tw2111_1 | B fall -> X fall | A=1 C=0 D=0 | 578.8 | - | - |
+| ils_hd__tw2111_1 | C rise -> X rise | A=1 B=0 D=0 | 231.5 | - | - |
+| ils_hd__tw2111_1 | C fall -> X fall | A=1 B=0 D=0 | 584.9 | - | - |
+| ils_hd__tw2111_1 | D rise -> X rise | A=1 B=0 C=0 | 236.7 | - | - |
+| ils_hd__tw2111_1 | D fall -> X fall | A=1 B=0 C=0 | 600.0 | - | - |
+| ils_hd__fa_2 | A rise -> COUT rise | B=0 CIN=1 | 325.7 | 234.4 | 1.39 |
+| ils_hd__fa_2 | A fall -> COUT fall | B=0 CIN=1 | 729.2 | 397.5 | 1.83 |
+| ils_hd__fa_2 | B rise -> COUT rise | A=0 CIN=1 | 326.8 | 236.8 | 1.38 |
+| ils_hd__fa_2 | B fall -> COUT fall | A=0 CIN=1 | 730.3 | 394.4 | 1.85 |
+| ils_hd__fa_2 | A rise -> COUT rise | B=1 CIN=0 | 324.2 | 232.5 | 1.39 |
+| ils_hd__fa_2 | A fall -> COUT fall | B=1 CIN=0 | 756.9 | 393.2 | 1.92 |
+| ils_hd__fa_2 | CIN rise -> COUT rise | A=0 B=1 | 326.5 | 229.7 | 1.42 |
+| ils_hd__fa_2 | CIN fall -> COUT fall | A=0 B=1 | 767.7 | 369.6 | 2.08 |
+| ils_hd__fa_2 | B rise -> COUT rise | A=1 CIN=0 | 327.3 | 234.3 | 1.40 |
+| ils_hd__fa_2 | B fall -> COUT fall | A=1 CIN=0 | 812.3 | 376.2 | 2.16 |
+| ils_hd__fa_2 | CIN rise -> COUT rise | A=1 B=0 | 330.7 | 225.4 | 1.47 |
+| ils_hd__fa_2 | CIN fall -> COUT fall | A=1 B=0 | 806.7 | 364.2 | 2.22 |
+| ils_hd__fa_2 | A rise -> SUM rise | B=0 CIN=0 | 487.0 | 215.1 | 2.26 |
+| ils_hd__fa_2 | A fall -> SUM fall | B=0 CIN=0 | 883.0 | 482.1 | 1.83 |
+| ils_hd__fa_2 | B rise -> SUM rise | A=0 CIN=0 | 484.1 | 213.2 | 2.27 |
+| ils_hd__fa_2 | B fall -> SUM fall | A=0 CIN=0 | 885.9 | 464.1 | 1.91 |
+| ils_hd__fa_2 | CIN rise -> SUM rise | A=0 B=0 | 231.2 | 212.1 | 1.09 |
+| ils_hd__fa_2 | CIN fall -> SUM fall | A=0 B=0 | 539.7 | 449.0 | 1.20 |
+| ils_hd__fa_2 | A rise -> SUM fall | B=0 CIN=1 | 895.7 | 462.5 | 1.94 |
+| ils_hd__fa_2 | A fall -> SUM rise | B=0 CIN=1 | 1035.0 | 595.9 | 1.74 |
+| ils_hd__fa_2 | B rise -> SUM fall | A=0 CIN=1 | 891.6 | 477.3 | 1.87 |
+| ils_hd__fa_2 | B fall -> SUM rise | A=0 CIN=1 | 1036.8 | 591.9 | 1.75 |
+| ils_hd__fa_2 | A rise -> SUM fall | B=1 CIN=0 | 708.0 | 445.7 | 1.59 |
+| ils_hd__fa_2 | A fall -> SUM rise | B=1 CIN=0 | 1225.3 | 600.1 | 2.04 |
+| ils_hd__fa_2 | CIN rise -> SUM fall | A=0 B=1 | 1139.6 | 470.1 | 2.42 |
+| ils_hd__fa_2 | CIN fall -> SUM rise | A=0 B=1 | 1329.4 | 572.2 | 2.32 |
+| ils_hd__fa_2 | A rise -> SUM rise | B=1 CIN=1 | 487.0 | 260.6 | 1.87 |
+| ils_hd__fa_2 | A fall -> SUM fall | B=1 CIN=1 | 892.4 | 347.5 | 2.57 |
+| ils_hd__fa_2 | B rise -> SUM fall | A=1 CIN=0 | 711.1 | 447.4 | 1.59 |
+| ils_hd__fa_2 | B fall -> SUM rise | A=1 CIN=0 | 1292.6 | 593.2 | 2.18 |
+| ils_hd__fa_2 | CIN rise -> SUM fall | A=1 B=0 | 1177.7 | 452.0 | 2.61 |
+| ils_hd__fa_2 | CIN fall -> SUM rise | A=1 B=0 | 1362.3 | 572.5 | 2.38 |
+| ils_hd__fa_2 | B rise -> SUM rise | A=1 CIN=1 | 489.8 | 253.7 | 1.93 |
+| ils_hd__fa_2 | B fall -> SUM fall | A=1 CIN=1 | 944.6 | 336.8 | 2.80 |
+| ils_hd__fa_2 | CIN rise -> SUM rise | A=1 B=1 | 232.3 | 252.9 | 0.92 |
+| ils_hd__fa_2 | CIN fall -> SUM fall | A=1 B=1 | 451.2 | 308.8 | 1.46 |
 
 ### ss: 100 C, VDD 1.60 V
 
-ngspice run time 335.2 s; 0 failures.
+ngspice run time 214.0 s; 0 failures.
 
 | cell | arc | other inputs | delay ps | kit extracted ps | ours/kit |
 |---|---|---|---|---|---|
@@ -401,40 +577,40 @@ ngspice run time 335.2 s; 0 failures.
 | ils_hd__tw211_1 | A fall -> X fall | B=1 C=0 | 523.0 | 309.5 | 1.69 |
 | ils_hd__tw211_1 | C rise -> X rise | A=0 B=1 | 312.6 | 279.6 | 1.12 |
 | ils_hd__tw211_1 | C fall -> X fall | A=0 B=1 | 567.2 | 346.6 | 1.64 |
-| ils_hd__maj3lp_1 | A rise -> X rise | B=0 C=1 | 918.1 | 344.8 | 2.66 |
-| ils_hd__maj3lp_1 | A fall -> X fall | B=0 C=1 | 1779.9 | 655.9 | 2.71 |
-| ils_hd__maj3lp_1 | B rise -> X rise | A=0 C=1 | 929.3 | 344.2 | 2.70 |
-| ils_hd__maj3lp_1 | B fall -> X fall | A=0 C=1 | 1844.8 | 642.1 | 2.87 |
-| ils_hd__maj3lp_1 | A rise -> X rise | B=1 C=0 | 886.0 | 349.0 | 2.54 |
-| ils_hd__maj3lp_1 | A fall -> X fall | B=1 C=0 | 1578.6 | 703.9 | 2.24 |
-| ils_hd__maj3lp_1 | C rise -> X rise | A=0 B=1 | 918.3 | 347.6 | 2.64 |
-| ils_hd__maj3lp_1 | C fall -> X fall | A=0 B=1 | 1601.6 | 713.8 | 2.24 |
-| ils_hd__maj3lp_1 | B rise -> X rise | A=1 C=0 | 879.4 | 341.3 | 2.58 |
-| ils_hd__maj3lp_1 | B fall -> X fall | A=1 C=0 | 1338.9 | 585.5 | 2.29 |
-| ils_hd__maj3lp_1 | C rise -> X rise | A=1 B=0 | 892.2 | 344.2 | 2.59 |
-| ils_hd__maj3lp_1 | C fall -> X fall | A=1 B=0 | 1386.8 | 583.0 | 2.38 |
-| ils_hd__maji3lp_1 | A rise -> Y fall | B=0 C=1 | 483.7 | 344.8 | 1.40 |
-| ils_hd__maji3lp_1 | A fall -> Y rise | B=0 C=1 | 2180.0 | 655.9 | 3.32 |
-| ils_hd__maji3lp_1 | B rise -> Y fall | A=0 C=1 | 466.4 | 344.2 | 1.36 |
-| ils_hd__maji3lp_1 | B fall -> Y rise | A=0 C=1 | 2311.5 | 642.1 | 3.60 |
-| ils_hd__maji3lp_1 | A rise -> Y fall | B=1 C=0 | 509.4 | 349.0 | 1.46 |
-| ils_hd__maji3lp_1 | A fall -> Y rise | B=1 C=0 | 1981.0 | 703.9 | 2.81 |
-| ils_hd__maji3lp_1 | C rise -> Y fall | A=0 B=1 | 442.7 | 347.6 | 1.27 |
-| ils_hd__maji3lp_1 | C fall -> Y rise | A=0 B=1 | 2033.0 | 713.8 | 2.85 |
-| ils_hd__maji3lp_1 | B rise -> Y fall | A=1 C=0 | 517.4 | 341.3 | 1.52 |
-| ils_hd__maji3lp_1 | B fall -> Y rise | A=1 C=0 | 1808.9 | 585.5 | 3.09 |
-| ils_hd__maji3lp_1 | C rise -> Y fall | A=1 B=0 | 471.8 | 344.2 | 1.37 |
-| ils_hd__maji3lp_1 | C fall -> Y rise | A=1 B=0 | 1829.0 | 583.0 | 3.14 |
-| ils_hd__tw211lp_1 | A rise -> X rise | B=0 C=0 | 556.2 | 208.4 | 2.67 |
-| ils_hd__tw211lp_1 | A fall -> X fall | B=0 C=0 | 820.6 | 226.9 | 3.62 |
-| ils_hd__tw211lp_1 | A rise -> X rise | B=0 C=1 | 556.4 | 208.6 | 2.67 |
-| ils_hd__tw211lp_1 | A fall -> X fall | B=0 C=1 | 1035.7 | 264.0 | 3.92 |
-| ils_hd__tw211lp_1 | B rise -> X rise | A=0 C=1 | 745.1 | 270.0 | 2.76 |
-| ils_hd__tw211lp_1 | B fall -> X fall | A=0 C=1 | 1153.4 | 304.3 | 3.79 |
-| ils_hd__tw211lp_1 | A rise -> X rise | B=1 C=0 | 594.1 | 218.1 | 2.72 |
-| ils_hd__tw211lp_1 | A fall -> X fall | B=1 C=0 | 1277.8 | 309.5 | 4.13 |
-| ils_hd__tw211lp_1 | C rise -> X rise | A=0 B=1 | 770.3 | 279.6 | 2.75 |
-| ils_hd__tw211lp_1 | C fall -> X fall | A=0 B=1 | 1365.0 | 346.6 | 3.94 |
+| ils_hd__maj3lp_1 | A rise -> X rise | B=0 C=1 | 621.1 | 344.8 | 1.80 |
+| ils_hd__maj3lp_1 | A fall -> X fall | B=0 C=1 | 794.8 | 655.9 | 1.21 |
+| ils_hd__maj3lp_1 | B rise -> X rise | A=0 C=1 | 601.9 | 344.2 | 1.75 |
+| ils_hd__maj3lp_1 | B fall -> X fall | A=0 C=1 | 783.7 | 642.1 | 1.22 |
+| ils_hd__maj3lp_1 | A rise -> X rise | B=1 C=0 | 631.1 | 349.0 | 1.81 |
+| ils_hd__maj3lp_1 | A fall -> X fall | B=1 C=0 | 772.3 | 703.9 | 1.10 |
+| ils_hd__maj3lp_1 | C rise -> X rise | A=0 B=1 | 606.1 | 347.6 | 1.74 |
+| ils_hd__maj3lp_1 | C fall -> X fall | A=0 B=1 | 725.5 | 713.8 | 1.02 |
+| ils_hd__maj3lp_1 | B rise -> X rise | A=1 C=0 | 639.5 | 341.3 | 1.87 |
+| ils_hd__maj3lp_1 | B fall -> X fall | A=1 C=0 | 708.2 | 585.5 | 1.21 |
+| ils_hd__maj3lp_1 | C rise -> X rise | A=1 B=0 | 620.6 | 344.2 | 1.80 |
+| ils_hd__maj3lp_1 | C fall -> X fall | A=1 B=0 | 693.0 | 583.0 | 1.19 |
+| ils_hd__maji3lp_1 | A rise -> Y fall | B=0 C=1 | 384.1 | 344.8 | 1.11 |
+| ils_hd__maji3lp_1 | A fall -> Y rise | B=0 C=1 | 544.0 | 655.9 | 0.83 |
+| ils_hd__maji3lp_1 | B rise -> Y fall | A=0 C=1 | 355.7 | 344.2 | 1.03 |
+| ils_hd__maji3lp_1 | B fall -> Y rise | A=0 C=1 | 546.1 | 642.1 | 0.85 |
+| ils_hd__maji3lp_1 | A rise -> Y fall | B=1 C=0 | 422.1 | 349.0 | 1.21 |
+| ils_hd__maji3lp_1 | A fall -> Y rise | B=1 C=0 | 515.6 | 703.9 | 0.73 |
+| ils_hd__maji3lp_1 | C rise -> Y fall | A=0 B=1 | 356.1 | 347.6 | 1.02 |
+| ils_hd__maji3lp_1 | C fall -> Y rise | A=0 B=1 | 484.4 | 713.8 | 0.68 |
+| ils_hd__maji3lp_1 | B rise -> Y fall | A=1 C=0 | 442.9 | 341.3 | 1.30 |
+| ils_hd__maji3lp_1 | B fall -> Y rise | A=1 C=0 | 487.4 | 585.5 | 0.83 |
+| ils_hd__maji3lp_1 | C rise -> Y fall | A=1 B=0 | 395.1 | 344.2 | 1.15 |
+| ils_hd__maji3lp_1 | C fall -> Y rise | A=1 B=0 | 463.1 | 583.0 | 0.79 |
+| ils_hd__tw211lp_1 | A rise -> X rise | B=0 C=0 | 338.5 | 208.4 | 1.62 |
+| ils_hd__tw211lp_1 | A fall -> X fall | B=0 C=0 | 383.4 | 226.9 | 1.69 |
+| ils_hd__tw211lp_1 | A rise -> X rise | B=0 C=1 | 338.9 | 208.6 | 1.62 |
+| ils_hd__tw211lp_1 | A fall -> X fall | B=0 C=1 | 445.3 | 264.0 | 1.69 |
+| ils_hd__tw211lp_1 | B rise -> X rise | A=0 C=1 | 480.9 | 270.0 | 1.78 |
+| ils_hd__tw211lp_1 | B fall -> X fall | A=0 C=1 | 507.1 | 304.3 | 1.67 |
+| ils_hd__tw211lp_1 | A rise -> X rise | B=1 C=0 | 355.9 | 218.1 | 1.63 |
+| ils_hd__tw211lp_1 | A fall -> X fall | B=1 C=0 | 511.1 | 309.5 | 1.65 |
+| ils_hd__tw211lp_1 | C rise -> X rise | A=0 B=1 | 495.0 | 279.6 | 1.77 |
+| ils_hd__tw211lp_1 | C fall -> X fall | A=0 B=1 | 567.3 | 346.6 | 1.64 |
 | ils_hd__fa_1 | A rise -> COUT rise | B=0 CIN=1 | 550.1 | 382.6 | 1.44 |
 | ils_hd__fa_1 | A fall -> COUT fall | B=0 CIN=1 | 1019.5 | 791.1 | 1.29 |
 | ils_hd__fa_1 | B rise -> COUT rise | A=0 CIN=1 | 551.8 | 388.9 | 1.42 |
@@ -456,7 +632,7 @@ ngspice run time 335.2 s; 0 failures.
 | ils_hd__fa_1 | A rise -> SUM fall | B=0 CIN=1 | 993.2 | 775.4 | 1.28 |
 | ils_hd__fa_1 | A fall -> SUM rise | B=0 CIN=1 | 2106.2 | 1040.6 | 2.02 |
 | ils_hd__fa_1 | B rise -> SUM fall | A=0 CIN=1 | 997.0 | 821.6 | 1.21 |
-| ils_hd__fa_1 | B fall -> SUM rise | A=0 CIN=1 | 2102.8 | 1046.3 | 2.01 |
+| ils_hd__fa_1 | B fall -> SUM rise | A=0 CIN=1 | 2102.9 | 1046.3 | 2.01 |
 | ils_hd__fa_1 | A rise -> SUM fall | B=1 CIN=0 | 961.5 | 727.7 | 1.32 |
 | ils_hd__fa_1 | A fall -> SUM rise | B=1 CIN=0 | 2243.3 | 1018.3 | 2.20 |
 | ils_hd__fa_1 | CIN rise -> SUM fall | A=0 B=1 | 1460.1 | 808.8 | 1.81 |
@@ -471,192 +647,252 @@ ngspice run time 335.2 s; 0 failures.
 | ils_hd__fa_1 | B fall -> SUM fall | A=1 CIN=1 | 1213.3 | 620.8 | 1.95 |
 | ils_hd__fa_1 | CIN rise -> SUM rise | A=1 B=1 | 1209.7 | 389.0 | 3.11 |
 | ils_hd__fa_1 | CIN fall -> SUM fall | A=1 B=1 | 484.7 | 552.5 | 0.88 |
-| ils_hd__ha_1 | A rise -> COUT rise | B=1 | 351.7 | 329.3 | 1.07 |
-| ils_hd__ha_1 | A fall -> COUT fall | B=1 | 386.3 | 368.2 | 1.05 |
-| ils_hd__ha_1 | B rise -> COUT rise | A=1 | 361.6 | 319.4 | 1.13 |
-| ils_hd__ha_1 | B fall -> COUT fall | A=1 | 413.3 | 341.2 | 1.21 |
-| ils_hd__ha_1 | A rise -> SUM rise | B=0 | 308.6 | 305.9 | 1.01 |
-| ils_hd__ha_1 | A fall -> SUM fall | B=0 | 538.9 | 561.7 | 0.96 |
-| ils_hd__ha_1 | B rise -> SUM rise | A=0 | 326.8 | 289.8 | 1.13 |
-| ils_hd__ha_1 | B fall -> SUM fall | A=0 | 565.9 | 533.3 | 1.06 |
-| ils_hd__ha_1 | A rise -> SUM fall | B=1 | 590.3 | 428.0 | 1.38 |
-| ils_hd__ha_1 | A fall -> SUM rise | B=1 | 631.9 | 541.6 | 1.17 |
-| ils_hd__ha_1 | B rise -> SUM fall | A=1 | 600.8 | 417.8 | 1.44 |
-| ils_hd__ha_1 | B fall -> SUM rise | A=1 | 649.1 | 527.9 | 1.23 |
-| ils_hd__th2of4_1 | A rise -> X rise | B=0 C=0 D=1 | 385.4 | - | - |
-| ils_hd__th2of4_1 | A fall -> X fall | B=0 C=0 D=1 | 949.1 | - | - |
-| ils_hd__th2of4_1 | B rise -> X rise | A=0 C=0 D=1 | 380.7 | - | - |
-| ils_hd__th2of4_1 | B fall -> X fall | A=0 C=0 D=1 | 968.2 | - | - |
-| ils_hd__th2of4_1 | C rise -> X rise | A=0 B=0 D=1 | 391.0 | - | - |
-| ils_hd__th2of4_1 | C fall -> X fall | A=0 B=0 D=1 | 968.2 | - | - |
-| ils_hd__th2of4_1 | A rise -> X rise | B=0 C=1 D=0 | 382.4 | - | - |
-| ils_hd__th2of4_1 | A fall -> X fall | B=0 C=1 D=0 | 1071.7 | - | - |
-| ils_hd__th2of4_1 | B rise -> X rise | A=0 C=1 D=0 | 395.7 | - | - |
-| ils_hd__th2of4_1 | B fall -> X fall | A=0 C=1 D=0 | 1091.7 | - | - |
-| ils_hd__th2of4_1 | D rise -> X rise | A=0 B=0 C=1 | 395.4 | - | - |
-| ils_hd__th2of4_1 | D fall -> X fall | A=0 B=0 C=1 | 1134.0 | - | - |
-| ils_hd__th2of4_1 | A rise -> X rise | B=1 C=0 D=0 | 451.9 | - | - |
-| ils_hd__th2of4_1 | A fall -> X fall | B=1 C=0 D=0 | 1303.1 | - | - |
-| ils_hd__th2of4_1 | C rise -> X rise | A=0 B=1 D=0 | 419.4 | - | - |
-| ils_hd__th2of4_1 | C fall -> X fall | A=0 B=1 D=0 | 1201.5 | - | - |
-| ils_hd__th2of4_1 | D rise -> X rise | A=0 B=1 C=0 | 415.1 | - | - |
-| ils_hd__th2of4_1 | D fall -> X fall | A=0 B=1 C=0 | 1214.8 | - | - |
-| ils_hd__th2of4_1 | B rise -> X rise | A=1 C=0 D=0 | 457.0 | - | - |
-| ils_hd__th2of4_1 | B fall -> X fall | A=1 C=0 D=0 | 1454.0 | - | - |
-| ils_hd__th2of4_1 | C rise -> X rise | A=1 B=0 D=0 | 416.5 | - | - |
-| ils_hd__th2of4_1 | C fall -> X fall | A=1 B=0 D=0 | 1306.0 | - | - |
-| ils_hd__th2of4_1 | D rise -> X rise | A=1 B=0 C=0 | 429.7 | - | - |
-| ils_hd__th2of4_1 | D fall -> X fall | A=1 B=0 C=0 | 1317.8 | - | - |
-| ils_hd__th3of4_1 | A rise -> X rise | B=0 C=1 D=1 | 569.0 | - | - |
-| ils_hd__th3of4_1 | A fall -> X fall | B=0 C=1 D=1 | 938.8 | - | - |
-| ils_hd__th3of4_1 | B rise -> X rise | A=0 C=1 D=1 | 590.7 | - | - |
-| ils_hd__th3of4_1 | B fall -> X fall | A=0 C=1 D=1 | 941.1 | - | - |
-| ils_hd__th3of4_1 | A rise -> X rise | B=1 C=0 D=1 | 464.9 | - | - |
-| ils_hd__th3of4_1 | A fall -> X fall | B=1 C=0 D=1 | 615.8 | - | - |
-| ils_hd__th3of4_1 | C rise -> X rise | A=0 B=1 D=1 | 520.4 | - | - |
-| ils_hd__th3of4_1 | C fall -> X fall | A=0 B=1 D=1 | 700.1 | - | - |
-| ils_hd__th3of4_1 | A rise -> X rise | B=1 C=1 D=0 | 473.8 | - | - |
-| ils_hd__th3of4_1 | A fall -> X fall | B=1 C=1 D=0 | 694.2 | - | - |
-| ils_hd__th3of4_1 | D rise -> X rise | A=0 B=1 C=1 | 536.4 | - | - |
-| ils_hd__th3of4_1 | D fall -> X fall | A=0 B=1 C=1 | 810.2 | - | - |
-| ils_hd__th3of4_1 | B rise -> X rise | A=1 C=0 D=1 | 489.5 | - | - |
-| ils_hd__th3of4_1 | B fall -> X fall | A=1 C=0 D=1 | 756.0 | - | - |
-| ils_hd__th3of4_1 | C rise -> X rise | A=1 B=0 D=1 | 525.2 | - | - |
-| ils_hd__th3of4_1 | C fall -> X fall | A=1 B=0 D=1 | 795.9 | - | - |
-| ils_hd__th3of4_1 | B rise -> X rise | A=1 C=1 D=0 | 498.2 | - | - |
-| ils_hd__th3of4_1 | B fall -> X fall | A=1 C=1 D=0 | 804.0 | - | - |
-| ils_hd__th3of4_1 | D rise -> X rise | A=1 B=0 C=1 | 540.8 | - | - |
-| ils_hd__th3of4_1 | D fall -> X fall | A=1 B=0 C=1 | 873.2 | - | - |
-| ils_hd__th3of4_1 | C rise -> X rise | A=1 B=1 D=0 | 510.2 | - | - |
-| ils_hd__th3of4_1 | C fall -> X fall | A=1 B=1 D=0 | 893.7 | - | - |
-| ils_hd__th3of4_1 | D rise -> X rise | A=1 B=1 C=0 | 516.6 | - | - |
-| ils_hd__th3of4_1 | D fall -> X fall | A=1 B=1 C=0 | 887.0 | - | - |
-| ils_hd__maj5_1 | A rise -> X rise | B=0 C=0 D=1 E=1 | 574.3 | - | - |
-| ils_hd__maj5_1 | A fall -> X fall | B=0 C=0 D=1 E=1 | 1038.4 | - | - |
-| ils_hd__maj5_1 | B rise -> X rise | A=0 C=0 D=1 E=1 | 590.4 | - | - |
-| ils_hd__maj5_1 | B fall -> X fall | A=0 C=0 D=1 E=1 | 1067.6 | - | - |
-| ils_hd__maj5_1 | C rise -> X rise | A=0 B=0 D=1 E=1 | 608.8 | - | - |
-| ils_hd__maj5_1 | C fall -> X fall | A=0 B=0 D=1 E=1 | 1036.1 | - | - |
-| ils_hd__maj5_1 | A rise -> X rise | B=0 C=1 D=0 E=1 | 575.4 | - | - |
-| ils_hd__maj5_1 | A fall -> X fall | B=0 C=1 D=0 E=1 | 1169.0 | - | - |
-| ils_hd__maj5_1 | B rise -> X rise | A=0 C=1 D=0 E=1 | 593.4 | - | - |
-| ils_hd__maj5_1 | B fall -> X fall | A=0 C=1 D=0 E=1 | 1197.5 | - | - |
-| ils_hd__maj5_1 | D rise -> X rise | A=0 B=0 C=1 E=1 | 626.0 | - | - |
-| ils_hd__maj5_1 | D fall -> X fall | A=0 B=0 C=1 E=1 | 1268.6 | - | - |
-| ils_hd__maj5_1 | A rise -> X rise | B=0 C=1 D=1 E=0 | 569.3 | - | - |
-| ils_hd__maj5_1 | A fall -> X fall | B=0 C=1 D=1 E=0 | 1276.1 | - | - |
-| ils_hd__maj5_1 | B rise -> X rise | A=0 C=1 D=1 E=0 | 588.0 | - | - |
-| ils_hd__maj5_1 | B fall -> X fall | A=0 C=1 D=1 E=0 | 1303.9 | - | - |
-| ils_hd__maj5_1 | E rise -> X rise | A=0 B=0 C=1 D=1 | 629.0 | - | - |
-| ils_hd__maj5_1 | E fall -> X fall | A=0 B=0 C=1 D=1 | 1378.8 | - | - |
-| ils_hd__maj5_1 | A rise -> X rise | B=1 C=0 D=0 E=1 | 604.6 | - | - |
-| ils_hd__maj5_1 | A fall -> X fall | B=1 C=0 D=0 E=1 | 1250.3 | - | - |
-| ils_hd__maj5_1 | C rise -> X rise | A=0 B=1 D=0 E=1 | 650.7 | - | - |
-| ils_hd__maj5_1 | C fall -> X fall | A=0 B=1 D=0 E=1 | 1390.7 | - | - |
-| ils_hd__maj5_1 | D rise -> X rise | A=0 B=1 C=0 E=1 | 672.5 | - | - |
-| ils_hd__maj5_1 | D fall -> X fall | A=0 B=1 C=0 E=1 | 1463.2 | - | - |
-| ils_hd__maj5_1 | A rise -> X rise | B=1 C=0 D=1 E=0 | 602.8 | - | - |
-| ils_hd__maj5_1 | A fall -> X fall | B=1 C=0 D=1 E=0 | 1389.3 | - | - |
-| ils_hd__maj5_1 | C rise -> X rise | A=0 B=1 D=1 E=0 | 631.6 | - | - |
-| ils_hd__maj5_1 | C fall -> X fall | A=0 B=1 D=1 E=0 | 1563.3 | - | - |
-| ils_hd__maj5_1 | E rise -> X rise | A=0 B=1 C=0 D=1 | 660.1 | - | - |
-| ils_hd__maj5_1 | E fall -> X fall | A=0 B=1 C=0 D=1 | 1601.8 | - | - |
-| ils_hd__maj5_1 | A rise -> X rise | B=1 C=1 D=0 E=0 | 608.8 | - | - |
-| ils_hd__maj5_1 | A fall -> X fall | B=1 C=1 D=0 E=0 | 1565.3 | - | - |
-| ils_hd__maj5_1 | D rise -> X rise | A=0 B=1 C=1 E=0 | 676.3 | - | - |
-| ils_hd__maj5_1 | D fall -> X fall | A=0 B=1 C=1 E=0 | 1842.5 | - | - |
-| ils_hd__maj5_1 | E rise -> X rise | A=0 B=1 C=1 D=0 | 680.1 | - | - |
-| ils_hd__maj5_1 | E fall -> X fall | A=0 B=1 C=1 D=0 | 1746.3 | - | - |
-| ils_hd__maj5_1 | B rise -> X rise | A=1 C=0 D=0 E=1 | 627.8 | - | - |
-| ils_hd__maj5_1 | B fall -> X fall | A=1 C=0 D=0 E=1 | 1428.6 | - | - |
-| ils_hd__maj5_1 | C rise -> X rise | A=1 B=0 D=0 E=1 | 653.4 | - | - |
-| ils_hd__maj5_1 | C fall -> X fall | A=1 B=0 D=0 E=1 | 1506.8 | - | - |
-| ils_hd__maj5_1 | D rise -> X rise | A=1 B=0 C=0 E=1 | 677.0 | - | - |
-| ils_hd__maj5_1 | D fall -> X fall | A=1 B=0 C=0 E=1 | 1578.0 | - | - |
-| ils_hd__maj5_1 | B rise -> X rise | A=1 C=0 D=1 E=0 | 626.0 | - | - |
-| ils_hd__maj5_1 | B fall -> X fall | A=1 C=0 D=1 E=0 | 1572.4 | - | - |
-| ils_hd__maj5_1 | C rise -> X rise | A=1 B=0 D=1 E=0 | 633.2 | - | - |
-| ils_hd__maj5_1 | C fall -> X fall | A=1 B=0 D=1 E=0 | 1683.2 | - | - |
-| ils_hd__maj5_1 | E rise -> X rise | A=1 B=0 C=0 D=1 | 664.7 | - | - |
-| ils_hd__maj5_1 | E fall -> X fall | A=1 B=0 C=0 D=1 | 1720.7 | - | - |
-| ils_hd__maj5_1 | B rise -> X rise | A=1 C=1 D=0 E=0 | 632.0 | - | - |
-| ils_hd__maj5_1 | B fall -> X fall | A=1 C=1 D=0 E=0 | 1743.9 | - | - |
-| ils_hd__maj5_1 | D rise -> X rise | A=1 B=0 C=1 E=0 | 678.1 | - | - |
-| ils_hd__maj5_1 | D fall -> X fall | A=1 B=0 C=1 E=0 | 1959.5 | - | - |
-| ils_hd__maj5_1 | E rise -> X rise | A=1 B=0 C=1 D=0 | 683.0 | - | - |
-| ils_hd__maj5_1 | E fall -> X fall | A=1 B=0 C=1 D=0 | 1862.3 | - | - |
-| ils_hd__maj5_1 | C rise -> X rise | A=1 B=1 D=0 E=0 | 619.4 | - | - |
-| ils_hd__maj5_1 | C fall -> X fall | A=1 B=1 D=0 E=0 | 1845.0 | - | - |
-| ils_hd__maj5_1 | D rise -> X rise | A=1 B=1 C=0 E=0 | 655.6 | - | - |
-| ils_hd__maj5_1 | D fall -> X fall | A=1 B=1 C=0 E=0 | 1860.4 | - | - |
-| ils_hd__maj5_1 | E rise -> X rise | A=1 B=1 C=0 D=0 | 665.8 | - | - |
-| ils_hd__maj5_1 | E fall -> X fall | A=1 B=1 C=0 D=0 | 1824.9 | - | - |
-| ils_hd__th2of4lp_1 | A rise -> X rise | B=0 C=0 D=1 | 910.0 | - | - |
-| ils_hd__th2of4lp_1 | A fall -> X fall | B=0 C=0 D=1 | 2134.0 | - | - |
-| ils_hd__th2of4lp_1 | B rise -> X rise | A=0 C=0 D=1 | 883.2 | - | - |
-| ils_hd__th2of4lp_1 | B fall -> X fall | A=0 C=0 D=1 | 2107.3 | - | - |
-| ils_hd__th2of4lp_1 | C rise -> X rise | A=0 B=0 D=1 | 909.8 | - | - |
-| ils_hd__th2of4lp_1 | C fall -> X fall | A=0 B=0 D=1 | 2108.6 | - | - |
-| ils_hd__th2of4lp_1 | A rise -> X rise | B=0 C=1 D=0 | 927.7 | - | - |
-| ils_hd__th2of4lp_1 | A fall -> X fall | B=0 C=1 D=0 | 2503.8 | - | - |
-| ils_hd__th2of4lp_1 | B rise -> X rise | A=0 C=1 D=0 | 927.6 | - | - |
-| ils_hd__th2of4lp_1 | B fall -> X fall | A=0 C=1 D=0 | 2472.7 | - | - |
-| ils_hd__th2of4lp_1 | D rise -> X rise | A=0 B=0 C=1 | 915.3 | - | - |
-| ils_hd__th2of4lp_1 | D fall -> X fall | A=0 B=0 C=1 | 2519.2 | - | - |
-| ils_hd__th2of4lp_1 | A rise -> X rise | B=1 C=0 D=0 | 1082.2 | - | - |
-| ils_hd__th2of4lp_1 | A fall -> X fall | B=1 C=0 D=0 | 2987.6 | - | - |
-| ils_hd__th2of4lp_1 | C rise -> X rise | A=0 B=1 D=0 | 967.1 | - | - |
-| ils_hd__th2of4lp_1 | C fall -> X fall | A=0 B=1 D=0 | 2706.0 | - | - |
-| ils_hd__th2of4lp_1 | D rise -> X rise | A=0 B=1 C=0 | 941.2 | - | - |
-| ils_hd__th2of4lp_1 | D fall -> X fall | A=0 B=1 C=0 | 2656.5 | - | - |
-| ils_hd__th2of4lp_1 | B rise -> X rise | A=1 C=0 D=0 | 1089.3 | - | - |
-| ils_hd__th2of4lp_1 | B fall -> X fall | A=1 C=0 D=0 | 3384.4 | - | - |
-| ils_hd__th2of4lp_1 | C rise -> X rise | A=1 B=0 D=0 | 984.6 | - | - |
-| ils_hd__th2of4lp_1 | C fall -> X fall | A=1 B=0 D=0 | 3047.4 | - | - |
-| ils_hd__th2of4lp_1 | D rise -> X rise | A=1 B=0 C=0 | 984.4 | - | - |
-| ils_hd__th2of4lp_1 | D fall -> X fall | A=1 B=0 C=0 | 2992.6 | - | - |
-| ils_hd__th3of4lp_1 | A rise -> X rise | B=0 C=1 D=1 | 1329.6 | - | - |
-| ils_hd__th3of4lp_1 | A fall -> X fall | B=0 C=1 D=1 | 2050.5 | - | - |
-| ils_hd__th3of4lp_1 | B rise -> X rise | A=0 C=1 D=1 | 1316.6 | - | - |
-| ils_hd__th3of4lp_1 | B fall -> X fall | A=0 C=1 D=1 | 1975.9 | - | - |
-| ils_hd__th3of4lp_1 | A rise -> X rise | B=1 C=0 D=1 | 1082.9 | - | - |
-| ils_hd__th3of4lp_1 | A fall -> X fall | B=1 C=0 D=1 | 1311.2 | - | - |
-| ils_hd__th3of4lp_1 | C rise -> X rise | A=0 B=1 D=1 | 1178.3 | - | - |
-| ils_hd__th3of4lp_1 | C fall -> X fall | A=0 B=1 D=1 | 1428.2 | - | - |
-| ils_hd__th3of4lp_1 | A rise -> X rise | B=1 C=1 D=0 | 1137.0 | - | - |
-| ils_hd__th3of4lp_1 | A fall -> X fall | B=1 C=1 D=0 | 1536.7 | - | - |
-| ils_hd__th3of4lp_1 | D rise -> X rise | A=0 B=1 C=1 | 1207.9 | - | - |
-| ils_hd__th3of4lp_1 | D fall -> X fall | A=0 B=1 C=1 | 1694.8 | - | - |
-| ils_hd__th3of4lp_1 | B rise -> X rise | A=1 C=0 D=1 | 1112.8 | - | - |
-| ils_hd__th3of4lp_1 | B fall -> X fall | A=1 C=0 D=1 | 1578.3 | - | - |
-| ils_hd__th3of4lp_1 | C rise -> X rise | A=1 B=0 D=1 | 1216.0 | - | - |
-| ils_hd__th3of4lp_1 | C fall -> X fall | A=1 B=0 D=1 | 1653.5 | - | - |
-| ils_hd__th3of4lp_1 | B rise -> X rise | A=1 C=1 D=0 | 1167.4 | - | - |
-| ils_hd__th3of4lp_1 | B fall -> X fall | A=1 C=1 D=0 | 1758.9 | - | - |
-| ils_hd__th3of4lp_1 | D rise -> X rise | A=1 B=0 C=1 | 1245.4 | - | - |
-| ils_hd__th3of4lp_1 | D fall -> X fall | A=1 B=0 C=1 | 1872.9 | - | - |
-| ils_hd__th3of4lp_1 | C rise -> X rise | A=1 B=1 D=0 | 1204.1 | - | - |
-| ils_hd__th3of4lp_1 | C fall -> X fall | A=1 B=1 D=0 | 2041.9 | - | - |
-| ils_hd__th3of4lp_1 | D rise -> X rise | A=1 B=1 C=0 | 1173.6 | - | - |
-| ils_hd__th3of4lp_1 | D fall -> X fall | A=1 B=1 C=0 | 1966.6 | - | - |
+| ils_hd__ha_1 | A rise -> COUT rise | B=1 | 344.5 | 329.3 | 1.05 |
+| ils_hd__ha_1 | A fall -> COUT fall | B=1 | 375.4 | 368.2 | 1.02 |
+| ils_hd__ha_1 | B rise -> COUT rise | A=1 | 355.3 | 319.4 | 1.11 |
+| ils_hd__ha_1 | B fall -> COUT fall | A=1 | 402.0 | 341.2 | 1.18 |
+| ils_hd__ha_1 | A rise -> SUM rise | B=0 | 300.8 | 305.9 | 0.98 |
+| ils_hd__ha_1 | A fall -> SUM fall | B=0 | 513.2 | 561.7 | 0.91 |
+| ils_hd__ha_1 | B rise -> SUM rise | A=0 | 316.8 | 289.8 | 1.09 |
+| ils_hd__ha_1 | B fall -> SUM fall | A=0 | 540.4 | 533.3 | 1.01 |
+| ils_hd__ha_1 | A rise -> SUM fall | B=1 | 570.2 | 428.0 | 1.33 |
+| ils_hd__ha_1 | A fall -> SUM rise | B=1 | 610.8 | 541.6 | 1.13 |
+| ils_hd__ha_1 | B rise -> SUM fall | A=1 | 581.3 | 417.8 | 1.39 |
+| ils_hd__ha_1 | B fall -> SUM rise | A=1 | 628.5 | 527.9 | 1.19 |
+| ils_hd__th2of4_1 | A rise -> X rise | B=0 C=0 D=1 | 385.1 | - | - |
+| ils_hd__th2of4_1 | A fall -> X fall | B=0 C=0 D=1 | 958.2 | - | - |
+| ils_hd__th2of4_1 | B rise -> X rise | A=0 C=0 D=1 | 381.7 | - | - |
+| ils_hd__th2of4_1 | B fall -> X fall | A=0 C=0 D=1 | 976.9 | - | - |
+| ils_hd__th2of4_1 | C rise -> X rise | A=0 B=0 D=1 | 392.6 | - | - |
+| ils_hd__th2of4_1 | C fall -> X fall | A=0 B=0 D=1 | 981.8 | - | - |
+| ils_hd__th2of4_1 | A rise -> X rise | B=0 C=1 D=0 | 384.0 | - | - |
+| ils_hd__th2of4_1 | A fall -> X fall | B=0 C=1 D=0 | 1079.7 | - | - |
+| ils_hd__th2of4_1 | B rise -> X rise | A=0 C=1 D=0 | 396.6 | - | - |
+| ils_hd__th2of4_1 | B fall -> X fall | A=0 C=1 D=0 | 1099.1 | - | - |
+| ils_hd__th2of4_1 | D rise -> X rise | A=0 B=0 C=1 | 396.8 | - | - |
+| ils_hd__th2of4_1 | D fall -> X fall | A=0 B=0 C=1 | 1145.5 | - | - |
+| ils_hd__th2of4_1 | A rise -> X rise | B=1 C=0 D=0 | 454.2 | - | - |
+| ils_hd__th2of4_1 | A fall -> X fall | B=1 C=0 D=0 | 1323.3 | - | - |
+| ils_hd__th2of4_1 | C rise -> X rise | A=0 B=1 D=0 | 421.2 | - | - |
+| ils_hd__th2of4_1 | C fall -> X fall | A=0 B=1 D=0 | 1215.5 | - | - |
+| ils_hd__th2of4_1 | D rise -> X rise | A=0 B=1 C=0 | 417.1 | - | - |
+| ils_hd__th2of4_1 | D fall -> X fall | A=0 B=1 C=0 | 1228.8 | - | - |
+| ils_hd__th2of4_1 | B rise -> X rise | A=1 C=0 D=0 | 459.4 | - | - |
+| ils_hd__th2of4_1 | B fall -> X fall | A=1 C=0 D=0 | 1472.3 | - | - |
+| ils_hd__th2of4_1 | C rise -> X rise | A=1 B=0 D=0 | 419.1 | - | - |
+| ils_hd__th2of4_1 | C fall -> X fall | A=1 B=0 D=0 | 1318.3 | - | - |
+| ils_hd__th2of4_1 | D rise -> X rise | A=1 B=0 C=0 | 430.7 | - | - |
+| ils_hd__th2of4_1 | D fall -> X fall | A=1 B=0 C=0 | 1330.0 | - | - |
+| ils_hd__th3of4_1 | A rise -> X rise | B=0 C=1 D=1 | 564.3 | - | - |
+| ils_hd__th3of4_1 | A fall -> X fall | B=0 C=1 D=1 | 912.1 | - | - |
+| ils_hd__th3of4_1 | B rise -> X rise | A=0 C=1 D=1 | 569.6 | - | - |
+| ils_hd__th3of4_1 | B fall -> X fall | A=0 C=1 D=1 | 900.2 | - | - |
+| ils_hd__th3of4_1 | A rise -> X rise | B=1 C=0 D=1 | 457.5 | - | - |
+| ils_hd__th3of4_1 | A fall -> X fall | B=1 C=0 D=1 | 628.3 | - | - |
+| ils_hd__th3of4_1 | C rise -> X rise | A=0 B=1 D=1 | 504.8 | - | - |
+| ils_hd__th3of4_1 | C fall -> X fall | A=0 B=1 D=1 | 681.0 | - | - |
+| ils_hd__th3of4_1 | A rise -> X rise | B=1 C=1 D=0 | 469.0 | - | - |
+| ils_hd__th3of4_1 | A fall -> X fall | B=1 C=1 D=0 | 707.8 | - | - |
+| ils_hd__th3of4_1 | D rise -> X rise | A=0 B=1 C=1 | 520.2 | - | - |
+| ils_hd__th3of4_1 | D fall -> X fall | A=0 B=1 C=1 | 791.4 | - | - |
+| ils_hd__th3of4_1 | B rise -> X rise | A=1 C=0 D=1 | 468.6 | - | - |
+| ils_hd__th3of4_1 | B fall -> X fall | A=1 C=0 D=1 | 720.3 | - | - |
+| ils_hd__th3of4_1 | C rise -> X rise | A=1 B=0 D=1 | 509.0 | - | - |
+| ils_hd__th3of4_1 | C fall -> X fall | A=1 B=0 D=1 | 749.5 | - | - |
+| ils_hd__th3of4_1 | B rise -> X rise | A=1 C=1 D=0 | 480.2 | - | - |
+| ils_hd__th3of4_1 | B fall -> X fall | A=1 C=1 D=0 | 766.3 | - | - |
+| ils_hd__th3of4_1 | D rise -> X rise | A=1 B=0 C=1 | 524.4 | - | - |
+| ils_hd__th3of4_1 | D fall -> X fall | A=1 B=0 C=1 | 825.5 | - | - |
+| ils_hd__th3of4_1 | C rise -> X rise | A=1 B=1 D=0 | 492.6 | - | - |
+| ils_hd__th3of4_1 | C fall -> X fall | A=1 B=1 D=0 | 856.0 | - | - |
+| ils_hd__th3of4_1 | D rise -> X rise | A=1 B=1 C=0 | 495.2 | - | - |
+| ils_hd__th3of4_1 | D fall -> X fall | A=1 B=1 C=0 | 849.7 | - | - |
+| ils_hd__maj5_1 | A rise -> X rise | B=0 C=0 D=1 E=1 | 589.4 | - | - |
+| ils_hd__maj5_1 | A fall -> X fall | B=0 C=0 D=1 E=1 | 1070.0 | - | - |
+| ils_hd__maj5_1 | B rise -> X rise | A=0 C=0 D=1 E=1 | 606.9 | - | - |
+| ils_hd__maj5_1 | B fall -> X fall | A=0 C=0 D=1 E=1 | 1098.6 | - | - |
+| ils_hd__maj5_1 | C rise -> X rise | A=0 B=0 D=1 E=1 | 622.5 | - | - |
+| ils_hd__maj5_1 | C fall -> X fall | A=0 B=0 D=1 E=1 | 1058.8 | - | - |
+| ils_hd__maj5_1 | A rise -> X rise | B=0 C=1 D=0 E=1 | 591.2 | - | - |
+| ils_hd__maj5_1 | A fall -> X fall | B=0 C=1 D=0 E=1 | 1215.5 | - | - |
+| ils_hd__maj5_1 | B rise -> X rise | A=0 C=1 D=0 E=1 | 610.8 | - | - |
+| ils_hd__maj5_1 | B fall -> X fall | A=0 C=1 D=0 E=1 | 1243.4 | - | - |
+| ils_hd__maj5_1 | D rise -> X rise | A=0 B=0 C=1 E=1 | 644.1 | - | - |
+| ils_hd__maj5_1 | D fall -> X fall | A=0 B=0 C=1 E=1 | 1316.3 | - | - |
+| ils_hd__maj5_1 | A rise -> X rise | B=0 C=1 D=1 E=0 | 584.5 | - | - |
+| ils_hd__maj5_1 | A fall -> X fall | B=0 C=1 D=1 E=0 | 1322.3 | - | - |
+| ils_hd__maj5_1 | B rise -> X rise | A=0 C=1 D=1 E=0 | 604.6 | - | - |
+| ils_hd__maj5_1 | B fall -> X fall | A=0 C=1 D=1 E=0 | 1349.7 | - | - |
+| ils_hd__maj5_1 | E rise -> X rise | A=0 B=0 C=1 D=1 | 646.4 | - | - |
+| ils_hd__maj5_1 | E fall -> X fall | A=0 B=0 C=1 D=1 | 1426.0 | - | - |
+| ils_hd__maj5_1 | A rise -> X rise | B=1 C=0 D=0 E=1 | 618.3 | - | - |
+| ils_hd__maj5_1 | A fall -> X fall | B=1 C=0 D=0 E=1 | 1285.5 | - | - |
+| ils_hd__maj5_1 | C rise -> X rise | A=0 B=1 D=0 E=1 | 665.2 | - | - |
+| ils_hd__maj5_1 | C fall -> X fall | A=0 B=1 D=0 E=1 | 1424.3 | - | - |
+| ils_hd__maj5_1 | D rise -> X rise | A=0 B=1 C=0 E=1 | 691.4 | - | - |
+| ils_hd__maj5_1 | D fall -> X fall | A=0 B=1 C=0 E=1 | 1509.2 | - | - |
+| ils_hd__maj5_1 | A rise -> X rise | B=1 C=0 D=1 E=0 | 616.7 | - | - |
+| ils_hd__maj5_1 | A fall -> X fall | B=1 C=0 D=1 E=0 | 1425.2 | - | - |
+| ils_hd__maj5_1 | C rise -> X rise | A=0 B=1 D=1 E=0 | 645.3 | - | - |
+| ils_hd__maj5_1 | C fall -> X fall | A=0 B=1 D=1 E=0 | 1596.8 | - | - |
+| ils_hd__maj5_1 | E rise -> X rise | A=0 B=1 C=0 D=1 | 679.0 | - | - |
+| ils_hd__maj5_1 | E fall -> X fall | A=0 B=1 C=0 D=1 | 1647.2 | - | - |
+| ils_hd__maj5_1 | A rise -> X rise | B=1 C=1 D=0 E=0 | 624.1 | - | - |
+| ils_hd__maj5_1 | A fall -> X fall | B=1 C=1 D=0 E=0 | 1614.6 | - | - |
+| ils_hd__maj5_1 | D rise -> X rise | A=0 B=1 C=1 E=0 | 695.5 | - | - |
+| ils_hd__maj5_1 | D fall -> X fall | A=0 B=1 C=1 E=0 | 1901.8 | - | - |
+| ils_hd__maj5_1 | E rise -> X rise | A=0 B=1 C=1 D=0 | 699.8 | - | - |
+| ils_hd__maj5_1 | E fall -> X fall | A=0 B=1 C=1 D=0 | 1805.1 | - | - |
+| ils_hd__maj5_1 | B rise -> X rise | A=1 C=0 D=0 E=1 | 641.7 | - | - |
+| ils_hd__maj5_1 | B fall -> X fall | A=1 C=0 D=0 E=1 | 1464.9 | - | - |
+| ils_hd__maj5_1 | C rise -> X rise | A=1 B=0 D=0 E=1 | 666.4 | - | - |
+| ils_hd__maj5_1 | C fall -> X fall | A=1 B=0 D=0 E=1 | 1541.9 | - | - |
+| ils_hd__maj5_1 | D rise -> X rise | A=1 B=0 C=0 E=1 | 694.5 | - | - |
+| ils_hd__maj5_1 | D fall -> X fall | A=1 B=0 C=0 E=1 | 1625.8 | - | - |
+| ils_hd__maj5_1 | B rise -> X rise | A=1 C=0 D=1 E=0 | 640.0 | - | - |
+| ils_hd__maj5_1 | B fall -> X fall | A=1 C=0 D=1 E=0 | 1609.4 | - | - |
+| ils_hd__maj5_1 | C rise -> X rise | A=1 B=0 D=1 E=0 | 645.6 | - | - |
+| ils_hd__maj5_1 | C fall -> X fall | A=1 B=0 D=1 E=0 | 1718.4 | - | - |
+| ils_hd__maj5_1 | E rise -> X rise | A=1 B=0 C=0 D=1 | 682.1 | - | - |
+| ils_hd__maj5_1 | E fall -> X fall | A=1 B=0 C=0 D=1 | 1768.1 | - | - |
+| ils_hd__maj5_1 | B rise -> X rise | A=1 C=1 D=0 E=0 | 647.5 | - | - |
+| ils_hd__maj5_1 | B fall -> X fall | A=1 C=1 D=0 E=0 | 1794.8 | - | - |
+| ils_hd__maj5_1 | D rise -> X rise | A=1 B=0 C=1 E=0 | 696.0 | - | - |
+| ils_hd__maj5_1 | D fall -> X fall | A=1 B=0 C=1 E=0 | 2021.1 | - | - |
+| ils_hd__maj5_1 | E rise -> X rise | A=1 B=0 C=1 D=0 | 701.2 | - | - |
+| ils_hd__maj5_1 | E fall -> X fall | A=1 B=0 C=1 D=0 | 1923.3 | - | - |
+| ils_hd__maj5_1 | C rise -> X rise | A=1 B=1 D=0 E=0 | 633.3 | - | - |
+| ils_hd__maj5_1 | C fall -> X fall | A=1 B=1 D=0 E=0 | 1895.5 | - | - |
+| ils_hd__maj5_1 | D rise -> X rise | A=1 B=1 C=0 E=0 | 673.0 | - | - |
+| ils_hd__maj5_1 | D fall -> X fall | A=1 B=1 C=0 E=0 | 1919.8 | - | - |
+| ils_hd__maj5_1 | E rise -> X rise | A=1 B=1 C=0 D=0 | 683.2 | - | - |
+| ils_hd__maj5_1 | E fall -> X fall | A=1 B=1 C=0 D=0 | 1883.8 | - | - |
+| ils_hd__th2of4lp_1 | A rise -> X rise | B=0 C=0 D=1 | 522.2 | - | - |
+| ils_hd__th2of4lp_1 | A fall -> X fall | B=0 C=0 D=1 | 702.4 | - | - |
+| ils_hd__th2of4lp_1 | B rise -> X rise | A=0 C=0 D=1 | 547.9 | - | - |
+| ils_hd__th2of4lp_1 | B fall -> X fall | A=0 C=0 D=1 | 756.4 | - | - |
+| ils_hd__th2of4lp_1 | C rise -> X rise | A=0 B=0 D=1 | 577.1 | - | - |
+| ils_hd__th2of4lp_1 | C fall -> X fall | A=0 B=0 D=1 | 750.8 | - | - |
+| ils_hd__th2of4lp_1 | A rise -> X rise | B=0 C=1 D=0 | 492.2 | - | - |
+| ils_hd__th2of4lp_1 | A fall -> X fall | B=0 C=1 D=0 | 743.8 | - | - |
+| ils_hd__th2of4lp_1 | B rise -> X rise | A=0 C=1 D=0 | 540.3 | - | - |
+| ils_hd__th2of4lp_1 | B fall -> X fall | A=0 C=1 D=0 | 803.9 | - | - |
+| ils_hd__th2of4lp_1 | D rise -> X rise | A=0 B=0 C=1 | 567.6 | - | - |
+| ils_hd__th2of4lp_1 | D fall -> X fall | A=0 B=0 C=1 | 848.2 | - | - |
+| ils_hd__th2of4lp_1 | A rise -> X rise | B=1 C=0 D=0 | 660.5 | - | - |
+| ils_hd__th2of4lp_1 | A fall -> X fall | B=1 C=0 D=0 | 928.2 | - | - |
+| ils_hd__th2of4lp_1 | C rise -> X rise | A=0 B=1 D=0 | 574.8 | - | - |
+| ils_hd__th2of4lp_1 | C fall -> X fall | A=0 B=1 D=0 | 854.8 | - | - |
+| ils_hd__th2of4lp_1 | D rise -> X rise | A=0 B=1 C=0 | 594.6 | - | - |
+| ils_hd__th2of4lp_1 | D fall -> X fall | A=0 B=1 C=0 | 901.4 | - | - |
+| ils_hd__th2of4lp_1 | B rise -> X rise | A=1 C=0 D=0 | 655.7 | - | - |
+| ils_hd__th2of4lp_1 | B fall -> X fall | A=1 C=0 D=0 | 1013.5 | - | - |
+| ils_hd__th2of4lp_1 | C rise -> X rise | A=1 B=0 D=0 | 541.9 | - | - |
+| ils_hd__th2of4lp_1 | C fall -> X fall | A=1 B=0 D=0 | 873.0 | - | - |
+| ils_hd__th2of4lp_1 | D rise -> X rise | A=1 B=0 C=0 | 583.5 | - | - |
+| ils_hd__th2of4lp_1 | D fall -> X fall | A=1 B=0 C=0 | 920.4 | - | - |
+| ils_hd__th3of4lp_1 | A rise -> X rise | B=0 C=1 D=1 | 931.7 | - | - |
+| ils_hd__th3of4lp_1 | A fall -> X fall | B=0 C=1 D=1 | 952.6 | - | - |
+| ils_hd__th3of4lp_1 | B rise -> X rise | A=0 C=1 D=1 | 970.0 | - | - |
+| ils_hd__th3of4lp_1 | B fall -> X fall | A=0 C=1 D=1 | 969.5 | - | - |
+| ils_hd__th3of4lp_1 | A rise -> X rise | B=1 C=0 D=1 | 775.1 | - | - |
+| ils_hd__th3of4lp_1 | A fall -> X fall | B=1 C=0 D=1 | 683.1 | - | - |
+| ils_hd__th3of4lp_1 | C rise -> X rise | A=0 B=1 D=1 | 881.1 | - | - |
+| ils_hd__th3of4lp_1 | C fall -> X fall | A=0 B=1 D=1 | 768.3 | - | - |
+| ils_hd__th3of4lp_1 | A rise -> X rise | B=1 C=1 D=0 | 766.5 | - | - |
+| ils_hd__th3of4lp_1 | A fall -> X fall | B=1 C=1 D=0 | 735.1 | - | - |
+| ils_hd__th3of4lp_1 | D rise -> X rise | A=0 B=1 C=1 | 880.7 | - | - |
+| ils_hd__th3of4lp_1 | D fall -> X fall | A=0 B=1 C=1 | 867.1 | - | - |
+| ils_hd__th3of4lp_1 | B rise -> X rise | A=1 C=0 D=1 | 784.0 | - | - |
+| ils_hd__th3of4lp_1 | B fall -> X fall | A=1 C=0 D=1 | 803.5 | - | - |
+| ils_hd__th3of4lp_1 | C rise -> X rise | A=1 B=0 D=1 | 865.4 | - | - |
+| ils_hd__th3of4lp_1 | C fall -> X fall | A=1 B=0 D=1 | 831.1 | - | - |
+| ils_hd__th3of4lp_1 | B rise -> X rise | A=1 C=1 D=0 | 776.5 | - | - |
+| ils_hd__th3of4lp_1 | B fall -> X fall | A=1 C=1 D=0 | 806.0 | - | - |
+| ils_hd__th3of4lp_1 | D rise -> X rise | A=1 B=0 C=1 | 866.2 | - | - |
+| ils_hd__th3of4lp_1 | D fall -> X fall | A=1 B=0 C=1 | 877.9 | - | - |
+| ils_hd__th3of4lp_1 | C rise -> X rise | A=1 B=1 D=0 | 786.2 | - | - |
+| ils_hd__th3of4lp_1 | C fall -> X fall | A=1 B=1 D=0 | 876.3 | - | - |
+| ils_hd__th3of4lp_1 | D rise -> X rise | A=1 B=1 C=0 | 808.7 | - | - |
+| ils_hd__th3of4lp_1 | D fall -> X fall | A=1 B=1 C=0 | 889.0 | - | - |
+| ils_hd__maj5lp_1 | A rise -> X rise | B=0 C=0 D=1 E=1 | 980.7 | - | - |
+| ils_hd__maj5lp_1 | A fall -> X fall | B=0 C=0 D=1 E=1 | 840.9 | - | - |
+| ils_hd__maj5lp_1 | B rise -> X rise | A=0 C=0 D=1 E=1 | 1046.4 | - | - |
+| ils_hd__maj5lp_1 | B fall -> X fall | A=0 C=0 D=1 E=1 | 897.8 | - | - |
+| ils_hd__maj5lp_1 | C rise -> X rise | A=0 B=0 D=1 E=1 | 1066.4 | - | - |
+| ils_hd__maj5lp_1 | C fall -> X fall | A=0 B=0 D=1 E=1 | 834.1 | - | - |
+| ils_hd__maj5lp_1 | A rise -> X rise | B=0 C=1 D=0 E=1 | 922.2 | - | - |
+| ils_hd__maj5lp_1 | A fall -> X fall | B=0 C=1 D=0 E=1 | 908.6 | - | - |
+| ils_hd__maj5lp_1 | B rise -> X rise | A=0 C=1 D=0 E=1 | 992.3 | - | - |
+| ils_hd__maj5lp_1 | B fall -> X fall | A=0 C=1 D=0 E=1 | 970.0 | - | - |
+| ils_hd__maj5lp_1 | D rise -> X rise | A=0 B=0 C=1 E=1 | 1075.4 | - | - |
+| ils_hd__maj5lp_1 | D fall -> X fall | A=0 B=0 C=1 E=1 | 1012.9 | - | - |
+| ils_hd__maj5lp_1 | A rise -> X rise | B=0 C=1 D=1 E=0 | 879.3 | - | - |
+| ils_hd__maj5lp_1 | A fall -> X fall | B=0 C=1 D=1 E=0 | 960.8 | - | - |
+| ils_hd__maj5lp_1 | B rise -> X rise | A=0 C=1 D=1 E=0 | 949.7 | - | - |
+| ils_hd__maj5lp_1 | B fall -> X fall | A=0 C=1 D=1 E=0 | 1022.2 | - | - |
+| ils_hd__maj5lp_1 | E rise -> X rise | A=0 B=0 C=1 D=1 | 1058.5 | - | - |
+| ils_hd__maj5lp_1 | E fall -> X fall | A=0 B=0 C=1 D=1 | 1079.3 | - | - |
+| ils_hd__maj5lp_1 | A rise -> X rise | B=1 C=0 D=0 E=1 | 925.2 | - | - |
+| ils_hd__maj5lp_1 | A fall -> X fall | B=1 C=0 D=0 E=1 | 874.9 | - | - |
+| ils_hd__maj5lp_1 | C rise -> X rise | A=0 B=1 D=0 E=1 | 1056.1 | - | - |
+| ils_hd__maj5lp_1 | C fall -> X fall | A=0 B=1 D=0 E=1 | 987.3 | - | - |
+| ils_hd__maj5lp_1 | D rise -> X rise | A=0 B=1 C=0 E=1 | 1168.4 | - | - |
+| ils_hd__maj5lp_1 | D fall -> X fall | A=0 B=1 C=0 E=1 | 1108.8 | - | - |
+| ils_hd__maj5lp_1 | A rise -> X rise | B=1 C=0 D=1 E=0 | 882.8 | - | - |
+| ils_hd__maj5lp_1 | A fall -> X fall | B=1 C=0 D=1 E=0 | 975.3 | - | - |
+| ils_hd__maj5lp_1 | C rise -> X rise | A=0 B=1 D=1 E=0 | 994.3 | - | - |
+| ils_hd__maj5lp_1 | C fall -> X fall | A=0 B=1 D=1 E=0 | 1139.3 | - | - |
+| ils_hd__maj5lp_1 | E rise -> X rise | A=0 B=1 C=0 D=1 | 1110.1 | - | - |
+| ils_hd__maj5lp_1 | E fall -> X fall | A=0 B=1 C=0 D=1 | 1224.0 | - | - |
+| ils_hd__maj5lp_1 | A rise -> X rise | B=1 C=1 D=0 E=0 | 844.7 | - | - |
+| ils_hd__maj5lp_1 | A fall -> X fall | B=1 C=1 D=0 E=0 | 1012.2 | - | - |
+| ils_hd__maj5lp_1 | D rise -> X rise | A=0 B=1 C=1 E=0 | 1039.9 | - | - |
+| ils_hd__maj5lp_1 | D fall -> X fall | A=0 B=1 C=1 E=0 | 1261.7 | - | - |
+| ils_hd__maj5lp_1 | E rise -> X rise | A=0 B=1 C=1 D=0 | 1078.7 | - | - |
+| ils_hd__maj5lp_1 | E fall -> X fall | A=0 B=1 C=1 D=0 | 1225.0 | - | - |
+| ils_hd__maj5lp_1 | B rise -> X rise | A=1 C=0 D=0 E=1 | 937.3 | - | - |
+| ils_hd__maj5lp_1 | B fall -> X fall | A=1 C=0 D=0 E=1 | 968.0 | - | - |
+| ils_hd__maj5lp_1 | C rise -> X rise | A=1 B=0 D=0 E=1 | 1010.6 | - | - |
+| ils_hd__maj5lp_1 | C fall -> X fall | A=1 B=0 D=0 E=1 | 1012.5 | - | - |
+| ils_hd__maj5lp_1 | D rise -> X rise | A=1 B=0 C=0 E=1 | 1126.3 | - | - |
+| ils_hd__maj5lp_1 | D fall -> X fall | A=1 B=0 C=0 E=1 | 1134.2 | - | - |
+| ils_hd__maj5lp_1 | B rise -> X rise | A=1 C=0 D=1 E=0 | 894.9 | - | - |
+| ils_hd__maj5lp_1 | B fall -> X fall | A=1 C=0 D=1 E=0 | 1074.5 | - | - |
+| ils_hd__maj5lp_1 | C rise -> X rise | A=1 B=0 D=1 E=0 | 948.4 | - | - |
+| ils_hd__maj5lp_1 | C fall -> X fall | A=1 B=0 D=1 E=0 | 1167.2 | - | - |
+| ils_hd__maj5lp_1 | E rise -> X rise | A=1 B=0 C=0 D=1 | 1068.2 | - | - |
+| ils_hd__maj5lp_1 | E fall -> X fall | A=1 B=0 C=0 D=1 | 1252.2 | - | - |
+| ils_hd__maj5lp_1 | B rise -> X rise | A=1 C=1 D=0 E=0 | 858.5 | - | - |
+| ils_hd__maj5lp_1 | B fall -> X fall | A=1 C=1 D=0 E=0 | 1101.9 | - | - |
+| ils_hd__maj5lp_1 | D rise -> X rise | A=1 B=0 C=1 E=0 | 994.4 | - | - |
+| ils_hd__maj5lp_1 | D fall -> X fall | A=1 B=0 C=1 E=0 | 1283.5 | - | - |
+| ils_hd__maj5lp_1 | E rise -> X rise | A=1 B=0 C=1 D=0 | 1033.5 | - | - |
+| ils_hd__maj5lp_1 | E fall -> X fall | A=1 B=0 C=1 D=0 | 1246.5 | - | - |
+| ils_hd__maj5lp_1 | C rise -> X rise | A=1 B=1 D=0 E=0 | 833.3 | - | - |
+| ils_hd__maj5lp_1 | C fall -> X fall | A=1 B=1 D=0 E=0 | 1124.8 | - | - |
+| ils_hd__maj5lp_1 | D rise -> X rise | A=1 B=1 C=0 E=0 | 930.4 | - | - |
+| ils_hd__maj5lp_1 | D fall -> X fall | A=1 B=1 C=0 E=0 | 1180.3 | - | - |
+| ils_hd__maj5lp_1 | E rise -> X rise | A=1 B=1 C=0 D=0 | 980.4 | - | - |
+| ils_hd__maj5lp_1 | E fall -> X fall | A=1 B=1 C=0 D=0 | 1181.0 | - | - |
 | ils_hd__inv_4 | A rise -> Y fall | - | 54.9 | 53.0 | 1.04 |
 | ils_hd__inv_4 | A fall -> Y rise | - | 89.3 | 83.6 | 1.07 |
-| ils_hd__buf_2 | A rise -> X rise | - | 171.6 | 192.0 | 0.89 |
-| ils_hd__buf_2 | A fall -> X fall | - | 188.0 | 223.6 | 0.84 |
-| ils_hd__buf_4 | A rise -> X rise | - | 174.9 | 170.2 | 1.03 |
+| ils_hd__buf_2 | A rise -> X rise | - | 171.0 | 192.0 | 0.89 |
+| ils_hd__buf_2 | A fall -> X fall | - | 187.5 | 223.6 | 0.84 |
+| ils_hd__buf_4 | A rise -> X rise | - | 174.8 | 170.2 | 1.03 |
 | ils_hd__buf_4 | A fall -> X fall | - | 230.9 | 223.3 | 1.03 |
-| ils_hd__maj3_2 | A rise -> X rise | B=0 C=1 | 342.9 | 358.8 | 0.96 |
-| ils_hd__maj3_2 | A fall -> X fall | B=0 C=1 | 703.3 | 519.8 | 1.35 |
-| ils_hd__maj3_2 | B rise -> X rise | A=0 C=1 | 346.4 | 342.2 | 1.01 |
-| ils_hd__maj3_2 | B fall -> X fall | A=0 C=1 | 698.5 | 497.4 | 1.40 |
-| ils_hd__maj3_2 | A rise -> X rise | B=1 C=0 | 343.9 | 352.8 | 0.97 |
-| ils_hd__maj3_2 | A fall -> X fall | B=1 C=0 | 762.9 | 544.7 | 1.40 |
-| ils_hd__maj3_2 | C rise -> X rise | A=0 B=1 | 350.1 | 342.2 | 1.02 |
-| ils_hd__maj3_2 | C fall -> X fall | A=0 B=1 | 776.1 | 541.0 | 1.43 |
-| ils_hd__maj3_2 | B rise -> X rise | A=1 C=0 | 346.9 | 349.7 | 0.99 |
-| ils_hd__maj3_2 | B fall -> X fall | A=1 C=0 | 843.1 | 464.1 | 1.82 |
-| ils_hd__maj3_2 | C rise -> X rise | A=1 B=0 | 351.7 | 360.8 | 0.97 |
-| ils_hd__maj3_2 | C fall -> X fall | A=1 B=0 | 834.5 | 469.2 | 1.78 |
+| ils_hd__maj3_2 | A rise -> X rise | B=0 C=1 | 343.5 | 358.8 | 0.96 |
+| ils_hd__maj3_2 | A fall -> X fall | B=0 C=1 | 705.7 | 519.8 | 1.36 |
+| ils_hd__maj3_2 | B rise -> X rise | A=0 C=1 | 347.1 | 342.2 | 1.01 |
+| ils_hd__maj3_2 | B fall -> X fall | A=0 C=1 | 700.9 | 497.4 | 1.41 |
+| ils_hd__maj3_2 | A rise -> X rise | B=1 C=0 | 344.5 | 352.8 | 0.98 |
+| ils_hd__maj3_2 | A fall -> X fall | B=1 C=0 | 765.4 | 544.7 | 1.41 |
+| ils_hd__maj3_2 | C rise -> X rise | A=0 B=1 | 350.7 | 342.2 | 1.02 |
+| ils_hd__maj3_2 | C fall -> X fall | A=0 B=1 | 778.5 | 541.0 | 1.44 |
+| ils_hd__maj3_2 | B rise -> X rise | A=1 C=0 | 347.5 | 349.7 | 0.99 |
+| ils_hd__maj3_2 | B fall -> X fall | A=1 C=0 | 845.5 | 464.1 | 1.82 |
+| ils_hd__maj3_2 | C rise -> X rise | A=1 B=0 | 352.4 | 360.8 | 0.98 |
+| ils_hd__maj3_2 | C fall -> X fall | A=1 B=0 | 837.0 | 469.2 | 1.78 |
 | ils_hd__maj3_4 | A rise -> X rise | B=0 C=1 | 385.2 | 317.1 | 1.21 |
 | ils_hd__maj3_4 | A fall -> X fall | B=0 C=1 | 933.3 | 518.1 | 1.80 |
 | ils_hd__maj3_4 | B rise -> X rise | A=0 C=1 | 391.3 | 300.4 | 1.30 |
@@ -670,7 +906,7 @@ ngspice run time 335.2 s; 0 failures.
 | ils_hd__maj3_4 | C rise -> X rise | A=1 B=0 | 393.4 | 317.5 | 1.24 |
 | ils_hd__maj3_4 | C fall -> X fall | A=1 B=0 | 1065.6 | 456.9 | 2.33 |
 | ils_hd__maji3_2 | A rise -> Y fall | B=0 C=1 | 469.5 | 358.8 | 1.31 |
-| ils_hd__maji3_2 | A fall -> Y rise | B=0 C=1 | 629.5 | 519.8 | 1.21 |
+| ils_hd__maji3_2 | A fall -> Y rise | B=0 C=1 | 629.6 | 519.8 | 1.21 |
 | ils_hd__maji3_2 | B rise -> Y fall | A=0 C=1 | 469.4 | 342.2 | 1.37 |
 | ils_hd__maji3_2 | B fall -> Y rise | A=0 C=1 | 630.4 | 497.4 | 1.27 |
 | ils_hd__maji3_2 | A rise -> Y fall | B=1 C=0 | 475.7 | 352.8 | 1.35 |
@@ -681,16 +917,132 @@ ngspice run time 335.2 s; 0 failures.
 | ils_hd__maji3_2 | B fall -> Y rise | A=1 C=0 | 754.0 | 464.1 | 1.62 |
 | ils_hd__maji3_2 | C rise -> Y fall | A=1 B=0 | 478.9 | 360.8 | 1.33 |
 | ils_hd__maji3_2 | C fall -> Y rise | A=1 B=0 | 748.7 | 469.2 | 1.60 |
-| ils_hd__tw211_2 | A rise -> X rise | B=0 C=0 | 227.9 | 171.9 | 1.33 |
-| ils_hd__tw211_2 | A fall -> X fall | B=0 C=0 | 552.6 | 250.4 | 2.21 |
-| ils_hd__tw211_2 | A rise -> X rise | B=0 C=1 | 222.7 | 172.0 | 1.29 |
-| ils_hd__tw211_2 | A fall -> X fall | B=0 C=1 | 655.7 | 299.6 | 2.19 |
-| ils_hd__tw211_2 | B rise -> X rise | A=0 C=1 | 288.0 | 245.6 | 1.17 |
-| ils_hd__tw211_2 | B fall -> X fall | A=0 C=1 | 608.0 | 340.9 | 1.78 |
-| ils_hd__tw211_2 | A rise -> X rise | B=1 C=0 | 233.7 | 181.8 | 1.29 |
-| ils_hd__tw211_2 | A fall -> X fall | B=1 C=0 | 745.0 | 348.4 | 2.14 |
-| ils_hd__tw211_2 | C rise -> X rise | A=0 B=1 | 299.5 | 256.5 | 1.17 |
-| ils_hd__tw211_2 | C fall -> X fall | A=0 B=1 | 689.5 | 385.8 | 1.79 |
+| ils_hd__tw211_2 | A rise -> X rise | B=0 C=0 | 229.5 | 171.9 | 1.34 |
+| ils_hd__tw211_2 | A fall -> X fall | B=0 C=0 | 548.8 | 250.4 | 2.19 |
+| ils_hd__tw211_2 | A rise -> X rise | B=0 C=1 | 224.3 | 172.0 | 1.30 |
+| ils_hd__tw211_2 | A fall -> X fall | B=0 C=1 | 649.8 | 299.6 | 2.17 |
+| ils_hd__tw211_2 | B rise -> X rise | A=0 C=1 | 288.2 | 245.6 | 1.17 |
+| ils_hd__tw211_2 | B fall -> X fall | A=0 C=1 | 606.2 | 340.9 | 1.78 |
+| ils_hd__tw211_2 | A rise -> X rise | B=1 C=0 | 234.0 | 181.8 | 1.29 |
+| ils_hd__tw211_2 | A fall -> X fall | B=1 C=0 | 730.3 | 348.4 | 2.10 |
+| ils_hd__tw211_2 | C rise -> X rise | A=0 B=1 | 297.8 | 256.5 | 1.16 |
+| ils_hd__tw211_2 | C fall -> X fall | A=0 B=1 | 678.5 | 385.8 | 1.76 |
+| ils_hd__tw22111_1 | A rise -> X rise | B=0 C=0 D=1 E=1 | 526.3 | - | - |
+| ils_hd__tw22111_1 | A fall -> X fall | B=0 C=0 D=1 E=1 | 702.0 | - | - |
+| ils_hd__tw22111_1 | B rise -> X rise | A=0 C=0 D=1 E=1 | 493.5 | - | - |
+| ils_hd__tw22111_1 | B fall -> X fall | A=0 C=0 D=1 E=1 | 641.8 | - | - |
+| ils_hd__tw22111_1 | A rise -> X rise | B=0 C=1 D=0 E=1 | 523.8 | - | - |
+| ils_hd__tw22111_1 | A fall -> X fall | B=0 C=1 D=0 E=1 | 703.0 | - | - |
+| ils_hd__tw22111_1 | B rise -> X rise | A=0 C=1 D=0 E=1 | 490.9 | - | - |
+| ils_hd__tw22111_1 | B fall -> X fall | A=0 C=1 D=0 E=1 | 642.7 | - | - |
+| ils_hd__tw22111_1 | A rise -> X rise | B=0 C=1 D=1 E=0 | 497.0 | - | - |
+| ils_hd__tw22111_1 | A fall -> X fall | B=0 C=1 D=1 E=0 | 702.7 | - | - |
+| ils_hd__tw22111_1 | B rise -> X rise | A=0 C=1 D=1 E=0 | 465.6 | - | - |
+| ils_hd__tw22111_1 | B fall -> X fall | A=0 C=1 D=1 E=0 | 642.5 | - | - |
+| ils_hd__tw22111_1 | A rise -> X rise | B=0 C=1 D=1 E=1 | 389.0 | - | - |
+| ils_hd__tw22111_1 | A fall -> X fall | B=0 C=1 D=1 E=1 | 700.8 | - | - |
+| ils_hd__tw22111_1 | B rise -> X rise | A=0 C=1 D=1 E=1 | 367.2 | - | - |
+| ils_hd__tw22111_1 | B fall -> X fall | A=0 C=1 D=1 E=1 | 641.1 | - | - |
+| ils_hd__tw22111_1 | A rise -> X rise | B=1 C=0 D=0 E=0 | 400.5 | - | - |
+| ils_hd__tw22111_1 | A fall -> X fall | B=1 C=0 D=0 E=0 | 772.3 | - | - |
+| ils_hd__tw22111_1 | A rise -> X rise | B=1 C=0 D=0 E=1 | 400.5 | - | - |
+| ils_hd__tw22111_1 | A fall -> X fall | B=1 C=0 D=0 E=1 | 1117.8 | - | - |
+| ils_hd__tw22111_1 | C rise -> X rise | A=0 B=1 D=0 E=1 | 539.4 | - | - |
+| ils_hd__tw22111_1 | C fall -> X fall | A=0 B=1 D=0 E=1 | 1252.8 | - | - |
+| ils_hd__tw22111_1 | D rise -> X rise | A=0 B=1 C=0 E=1 | 549.1 | - | - |
+| ils_hd__tw22111_1 | D fall -> X fall | A=0 B=1 C=0 E=1 | 1265.1 | - | - |
+| ils_hd__tw22111_1 | A rise -> X rise | B=1 C=0 D=1 E=0 | 416.2 | - | - |
+| ils_hd__tw22111_1 | A fall -> X fall | B=1 C=0 D=1 E=0 | 1271.3 | - | - |
+| ils_hd__tw22111_1 | C rise -> X rise | A=0 B=1 D=1 E=0 | 537.7 | - | - |
+| ils_hd__tw22111_1 | C fall -> X fall | A=0 B=1 D=1 E=0 | 1341.1 | - | - |
+| ils_hd__tw22111_1 | E rise -> X rise | A=0 B=1 C=0 D=1 | 549.6 | - | - |
+| ils_hd__tw22111_1 | E fall -> X fall | A=0 B=1 C=0 D=1 | 1376.7 | - | - |
+| ils_hd__tw22111_1 | A rise -> X rise | B=1 C=1 D=0 E=0 | 428.8 | - | - |
+| ils_hd__tw22111_1 | A fall -> X fall | B=1 C=1 D=0 E=0 | 1333.2 | - | - |
+| ils_hd__tw22111_1 | D rise -> X rise | A=0 B=1 C=1 E=0 | 551.6 | - | - |
+| ils_hd__tw22111_1 | D fall -> X fall | A=0 B=1 C=1 E=0 | 1441.6 | - | - |
+| ils_hd__tw22111_1 | E rise -> X rise | A=0 B=1 C=1 D=0 | 561.6 | - | - |
+| ils_hd__tw22111_1 | E fall -> X fall | A=0 B=1 C=1 D=0 | 1411.1 | - | - |
+| ils_hd__tw22111_1 | B rise -> X rise | A=1 C=0 D=0 E=0 | 420.4 | - | - |
+| ils_hd__tw22111_1 | B fall -> X fall | A=1 C=0 D=0 E=0 | 810.5 | - | - |
+| ils_hd__tw22111_1 | B rise -> X rise | A=1 C=0 D=0 E=1 | 420.3 | - | - |
+| ils_hd__tw22111_1 | B fall -> X fall | A=1 C=0 D=0 E=1 | 1176.5 | - | - |
+| ils_hd__tw22111_1 | C rise -> X rise | A=1 B=0 D=0 E=1 | 592.6 | - | - |
+| ils_hd__tw22111_1 | C fall -> X fall | A=1 B=0 D=0 E=1 | 1381.5 | - | - |
+| ils_hd__tw22111_1 | D rise -> X rise | A=1 B=0 C=0 E=1 | 602.0 | - | - |
+| ils_hd__tw22111_1 | D fall -> X fall | A=1 B=0 C=0 E=1 | 1393.6 | - | - |
+| ils_hd__tw22111_1 | B rise -> X rise | A=1 C=0 D=1 E=0 | 436.0 | - | - |
+| ils_hd__tw22111_1 | B fall -> X fall | A=1 C=0 D=1 E=0 | 1330.3 | - | - |
+| ils_hd__tw22111_1 | C rise -> X rise | A=1 B=0 D=1 E=0 | 589.0 | - | - |
+| ils_hd__tw22111_1 | C fall -> X fall | A=1 B=0 D=1 E=0 | 1472.4 | - | - |
+| ils_hd__tw22111_1 | E rise -> X rise | A=1 B=0 C=0 D=1 | 602.4 | - | - |
+| ils_hd__tw22111_1 | E fall -> X fall | A=1 B=0 C=0 D=1 | 1507.9 | - | - |
+| ils_hd__tw22111_1 | B rise -> X rise | A=1 C=1 D=0 E=0 | 448.6 | - | - |
+| ils_hd__tw22111_1 | B fall -> X fall | A=1 C=1 D=0 E=0 | 1391.0 | - | - |
+| ils_hd__tw22111_1 | D rise -> X rise | A=1 B=0 C=1 E=0 | 603.0 | - | - |
+| ils_hd__tw22111_1 | D fall -> X fall | A=1 B=0 C=1 E=0 | 1570.9 | - | - |
+| ils_hd__tw22111_1 | E rise -> X rise | A=1 B=0 C=1 D=0 | 614.8 | - | - |
+| ils_hd__tw22111_1 | E fall -> X fall | A=1 B=0 C=1 D=0 | 1540.4 | - | - |
+| ils_hd__tw2111_1 | A rise -> X rise | B=0 C=0 D=1 | 336.9 | - | - |
+| ils_hd__tw2111_1 | A fall -> X fall | B=0 C=0 D=1 | 442.9 | - | - |
+| ils_hd__tw2111_1 | A rise -> X rise | B=0 C=1 D=0 | 326.6 | - | - |
+| ils_hd__tw2111_1 | A fall -> X fall | B=0 C=1 D=0 | 442.2 | - | - |
+| ils_hd__tw2111_1 | A rise -> X rise | B=0 C=1 D=1 | 291.2 | - | - |
+| ils_hd__tw2111_1 | A fall -> X fall | B=0 C=1 D=1 | 541.3 | - | - |
+| ils_hd__tw2111_1 | B rise -> X rise | A=0 C=1 D=1 | 415.5 | - | - |
+| ils_hd__tw2111_1 | B fall -> X fall | A=0 C=1 D=1 | 579.9 | - | - |
+| ils_hd__tw2111_1 | A rise -> X rise | B=1 C=0 D=0 | 325.2 | - | - |
+| ils_hd__tw2111_1 | A fall -> X fall | B=1 C=0 D=0 | 488.9 | - | - |
+| ils_hd__tw2111_1 | A rise -> X rise | B=1 C=0 D=1 | 290.4 | - | - |
+| ils_hd__tw2111_1 | A fall -> X fall | B=1 C=0 D=1 | 606.9 | - | - |
+| ils_hd__tw2111_1 | C rise -> X rise | A=0 B=1 D=1 | 425.0 | - | - |
+| ils_hd__tw2111_1 | C fall -> X fall | A=0 B=1 D=1 | 669.1 | - | - |
+| ils_hd__tw2111_1 | A rise -> X rise | B=1 C=1 D=0 | 302.4 | - | - |
+| ils_hd__tw2111_1 | A fall -> X fall | B=1 C=1 D=0 | 666.6 | - | - |
+| ils_hd__tw2111_1 | D rise -> X rise | A=0 B=1 C=1 | 434.7 | - | - |
+| ils_hd__tw2111_1 | D fall -> X fall | A=0 B=1 C=1 | 722.6 | - | - |
+| ils_hd__tw2111_1 | B rise -> X rise | A=1 C=0 D=0 | 345.4 | - | - |
+| ils_hd__tw2111_1 | B fall -> X fall | A=1 C=0 D=0 | 985.9 | - | - |
+| ils_hd__tw2111_1 | C rise -> X rise | A=1 B=0 D=0 | 353.4 | - | - |
+| ils_hd__tw2111_1 | C fall -> X fall | A=1 B=0 D=0 | 989.8 | - | - |
+| ils_hd__tw2111_1 | D rise -> X rise | A=1 B=0 C=0 | 362.3 | - | - |
+| ils_hd__tw2111_1 | D fall -> X fall | A=1 B=0 C=0 | 1012.0 | - | - |
+| ils_hd__fa_2 | A rise -> COUT rise | B=0 CIN=1 | 530.6 | 381.4 | 1.39 |
+| ils_hd__fa_2 | A fall -> COUT fall | B=0 CIN=1 | 1232.6 | 600.9 | 2.05 |
+| ils_hd__fa_2 | B rise -> COUT rise | A=0 CIN=1 | 537.5 | 378.8 | 1.42 |
+| ils_hd__fa_2 | B fall -> COUT fall | A=0 CIN=1 | 1234.5 | 596.8 | 2.07 |
+| ils_hd__fa_2 | A rise -> COUT rise | B=1 CIN=0 | 528.1 | 380.7 | 1.39 |
+| ils_hd__fa_2 | A fall -> COUT fall | B=1 CIN=0 | 1281.8 | 593.6 | 2.16 |
+| ils_hd__fa_2 | CIN rise -> COUT rise | A=0 B=1 | 538.7 | 366.3 | 1.47 |
+| ils_hd__fa_2 | CIN fall -> COUT fall | A=0 B=1 | 1302.1 | 559.2 | 2.33 |
+| ils_hd__fa_2 | B rise -> COUT rise | A=1 CIN=0 | 536.1 | 381.4 | 1.41 |
+| ils_hd__fa_2 | B fall -> COUT fall | A=1 CIN=0 | 1383.6 | 564.4 | 2.45 |
+| ils_hd__fa_2 | CIN rise -> COUT rise | A=1 B=0 | 543.2 | 364.1 | 1.49 |
+| ils_hd__fa_2 | CIN fall -> COUT fall | A=1 B=0 | 1372.2 | 548.9 | 2.50 |
+| ils_hd__fa_2 | A rise -> SUM rise | B=0 CIN=0 | 819.0 | 348.7 | 2.35 |
+| ils_hd__fa_2 | A fall -> SUM fall | B=0 CIN=0 | 1541.9 | 741.3 | 2.08 |
+| ils_hd__fa_2 | B rise -> SUM rise | A=0 CIN=0 | 814.5 | 341.7 | 2.38 |
+| ils_hd__fa_2 | B fall -> SUM fall | A=0 CIN=0 | 1544.3 | 716.2 | 2.16 |
+| ils_hd__fa_2 | CIN rise -> SUM rise | A=0 B=0 | 372.2 | 338.8 | 1.10 |
+| ils_hd__fa_2 | CIN fall -> SUM fall | A=0 B=0 | 919.3 | 695.0 | 1.32 |
+| ils_hd__fa_2 | A rise -> SUM fall | B=0 CIN=1 | 1377.7 | 740.8 | 1.86 |
+| ils_hd__fa_2 | A fall -> SUM rise | B=0 CIN=1 | 1781.1 | 929.2 | 1.92 |
+| ils_hd__fa_2 | B rise -> SUM fall | A=0 CIN=1 | 1363.8 | 758.9 | 1.80 |
+| ils_hd__fa_2 | B fall -> SUM rise | A=0 CIN=1 | 1784.1 | 923.2 | 1.93 |
+| ils_hd__fa_2 | A rise -> SUM fall | B=1 CIN=0 | 1228.5 | 721.0 | 1.70 |
+| ils_hd__fa_2 | A fall -> SUM rise | B=1 CIN=0 | 2047.7 | 936.5 | 2.19 |
+| ils_hd__fa_2 | CIN rise -> SUM fall | A=0 B=1 | 2008.5 | 746.2 | 2.69 |
+| ils_hd__fa_2 | CIN fall -> SUM rise | A=0 B=1 | 2295.9 | 895.0 | 2.57 |
+| ils_hd__fa_2 | A rise -> SUM rise | B=1 CIN=1 | 819.1 | 443.4 | 1.85 |
+| ils_hd__fa_2 | A fall -> SUM fall | B=1 CIN=1 | 1552.2 | 521.5 | 2.98 |
+| ils_hd__fa_2 | B rise -> SUM fall | A=1 CIN=0 | 1236.6 | 721.4 | 1.71 |
+| ils_hd__fa_2 | B fall -> SUM rise | A=1 CIN=0 | 2182.9 | 929.4 | 2.35 |
+| ils_hd__fa_2 | CIN rise -> SUM fall | A=1 B=0 | 2070.0 | 721.3 | 2.87 |
+| ils_hd__fa_2 | CIN fall -> SUM rise | A=1 B=0 | 2351.1 | 899.6 | 2.61 |
+| ils_hd__fa_2 | B rise -> SUM rise | A=1 CIN=1 | 826.6 | 430.0 | 1.92 |
+| ils_hd__fa_2 | B fall -> SUM fall | A=1 CIN=1 | 1640.4 | 502.7 | 3.26 |
+| ils_hd__fa_2 | CIN rise -> SUM rise | A=1 B=1 | 373.3 | 426.5 | 0.88 |
+| ils_hd__fa_2 | CIN fall -> SUM fall | A=1 B=1 | 764.3 | 462.1 | 1.65 |
 
 ### Mean delay over the arcs, ours and the kit cell's, both extracted
 
@@ -702,25 +1054,29 @@ ngspice run time 335.2 s; 0 failures.
 | ils_hd__maj3_1 | maj3_1 | 315.0 | 305.9 | 1.03 | 510.0 | 496.3 | 1.03 |
 | ils_hd__maji3_1 | maj3_1 | 386.1 | 305.9 | 1.26 | 640.4 | 496.3 | 1.29 |
 | ils_hd__tw211_1 | a21o_1 | 241.1 | 183.7 | 1.31 | 373.8 | 263.6 | 1.42 |
-| ils_hd__maj3lp_1 | maj3_1 | 815.1 | 305.9 | 2.66 | 1246.2 | 496.3 | 2.51 |
-| ils_hd__maji3lp_1 | maj3_1 | 853.4 | 305.9 | 2.79 | 1252.9 | 496.3 | 2.52 |
-| ils_hd__tw211lp_1 | a21o_1 | 595.1 | 183.7 | 3.24 | 887.5 | 263.6 | 3.37 |
+| ils_hd__maj3lp_1 | maj3_1 | 429.6 | 305.9 | 1.40 | 683.1 | 496.3 | 1.38 |
+| ils_hd__maji3lp_1 | maj3_1 | 279.8 | 305.9 | 0.91 | 449.7 | 496.3 | 0.91 |
+| ils_hd__tw211lp_1 | a21o_1 | 284.1 | 183.7 | 1.55 | 442.3 | 263.6 | 1.68 |
 | ils_hd__fa_1 | fa_1 | 720.9 | 408.0 | 1.77 | 1207.4 | 671.0 | 1.80 |
-| ils_hd__ha_1 | ha_1 | 302.5 | 261.9 | 1.16 | 477.1 | 413.7 | 1.15 |
+| ils_hd__ha_1 | ha_1 | 293.6 | 261.9 | 1.12 | 461.6 | 413.7 | 1.12 |
 | ils_hd__tiehi_1 | conb_1 | - | - | - | - | - | - |
 | ils_hd__tielo_1 | conb_1 | - | - | - | - | - | - |
-| ils_hd__th2of4_1 | maj3_1 | 471.8 | - | - | 787.5 | - | - |
-| ils_hd__th3of4_1 | maj3_1 | 403.3 | - | - | 664.4 | - | - |
-| ils_hd__maj5_1 | maj3_1 | 632.4 | - | - | 1068.2 | - | - |
-| ils_hd__th2of4lp_1 | maj3_1 | 1157.0 | - | - | 1797.6 | - | - |
-| ils_hd__th3of4lp_1 | maj3_1 | 954.0 | - | - | 1468.4 | - | - |
+| ils_hd__th2of4_1 | maj3_1 | 474.4 | - | - | 794.5 | - | - |
+| ils_hd__th3of4_1 | maj3_1 | 393.7 | - | - | 643.5 | - | - |
+| ils_hd__maj5_1 | maj3_1 | 648.0 | - | - | 1098.6 | - | - |
+| ils_hd__th2of4lp_1 | maj3_1 | 430.2 | - | - | 706.5 | - | - |
+| ils_hd__th3of4lp_1 | maj3_1 | 515.8 | - | - | 839.6 | - | - |
+| ils_hd__maj5lp_1 | maj3_1 | 600.4 | - | - | 1029.2 | - | - |
 | ils_hd__inv_4 | inv_4 | 57.0 | 53.3 | 1.07 | 72.1 | 68.3 | 1.06 |
-| ils_hd__buf_2 | buf_2 | 130.9 | 144.1 | 0.91 | 179.8 | 207.8 | 0.87 |
-| ils_hd__buf_4 | buf_4 | 146.8 | 141.5 | 1.04 | 202.9 | 196.8 | 1.03 |
-| ils_hd__maj3_2 | maj3_2 | 338.2 | 274.1 | 1.23 | 558.4 | 428.6 | 1.30 |
+| ils_hd__buf_2 | buf_2 | 130.5 | 144.1 | 0.91 | 179.2 | 207.8 | 0.86 |
+| ils_hd__buf_4 | buf_4 | 146.8 | 141.5 | 1.04 | 202.8 | 196.8 | 1.03 |
+| ils_hd__maj3_2 | maj3_2 | 339.1 | 274.1 | 1.24 | 559.9 | 428.6 | 1.31 |
 | ils_hd__maj3_4 | maj3_4 | 414.1 | 268.8 | 1.54 | 694.4 | 405.7 | 1.71 |
 | ils_hd__maji3_2 | maj3_2 | 351.5 | 274.1 | 1.28 | 582.5 | 428.6 | 1.36 |
-| ils_hd__tw211_2 | a21o_2 | 279.8 | 183.5 | 1.52 | 452.3 | 265.3 | 1.70 |
+| ils_hd__tw211_2 | a21o_2 | 279.7 | 183.5 | 1.52 | 448.7 | 265.3 | 1.69 |
+| ils_hd__tw22111_1 | maj3_1 | 489.3 | - | - | 813.4 | - | - |
+| ils_hd__tw2111_1 | maj3_1 | 319.5 | - | - | 514.9 | - | - |
+| ils_hd__fa_2 | fa_2 | 732.7 | 382.4 | 1.92 | 1242.7 | 600.2 | 2.07 |
 
 ## Tie cells: DC test
 
@@ -765,53 +1121,61 @@ here: its reference is the smallest kit network, reports/kitnet.md.
 | ils_hd__buf_1 | tt | 1.532 | 95% | buf_1 | 1.532 | 1.00 | <= 0.5 missed | 1.550 | 1.550 | 0.99 |
 | ils_hd__maj3_1 | tt | 3.403 | 97% | maj3_1 | 3.402 | 1.00 | <= 0.5 missed | 3.462 | 3.463 | 0.98 |
 | ils_hd__maji3_1 | tt | 2.590 | 99% | maj3_1 | 3.402 | 0.76 | <= 0.5 missed | 2.641 | 3.463 | 0.75 |
-| ils_hd__tw211_1 | tt | 1.800 | 95% | a21o_1 | 1.476 | 1.22 | <= 0.5 missed | 1.830 | 1.506 | 1.20 |
-| ils_hd__maj3lp_1 | tt | 1.551 | 86% | maj3_1 | 3.402 | 0.46 | <= 0.25 missed | 1.608 | 3.463 | 0.45 |
-| ils_hd__maji3lp_1 | tt | 1.448 | 89% | maj3_1 | 3.402 | 0.43 | <= 0.25 missed | 1.495 | 3.463 | 0.42 |
-| ils_hd__tw211lp_1 | tt | 0.787 | 77% | a21o_1 | 1.476 | 0.53 | <= 0.25 missed | 0.815 | 1.506 | 0.52 |
+| ils_hd__tw211_1 | tt | 1.801 | 95% | a21o_1 | 1.476 | 1.22 | <= 0.5 missed | 1.830 | 1.506 | 1.20 |
+| ils_hd__maj3lp_1 | tt | 0.334 | 97% | maj3_1 | 3.402 | 0.10 | <= 0.25 met | 0.388 | 3.463 | 0.10 |
+| ils_hd__maji3lp_1 | tt | 0.387 | 98% | maj3_1 | 3.402 | 0.11 | <= 0.25 met | 0.431 | 3.463 | 0.11 |
+| ils_hd__tw211lp_1 | tt | 0.064 | 89% | a21o_1 | 1.476 | 0.04 | <= 0.25 met | 0.093 | 1.506 | 0.04 |
 | ils_hd__fa_1 | tt | 9.452 | 98% | fa_1 | 4.838 | 1.95 | <= 0.5 missed | 9.619 | 4.947 | 1.91 |
-| ils_hd__ha_1 | tt | 4.840 | 97% | ha_1 | 4.839 | 1.00 | <= 0.5 missed | 4.908 | 4.908 | 0.99 |
+| ils_hd__ha_1 | tt | 4.842 | 97% | ha_1 | 4.836 | 1.00 | <= 0.5 missed | 4.911 | 4.908 | 0.99 |
 | ils_hd__tiehi_1 | tt | 0.000 | - | conb_1 | 0.000 | -0.65 | <= 0.5 met | 0.000 | 0.000 | - |
 | ils_hd__tielo_1 | tt | 0.000 | - | conb_1 | 0.000 | -0.04 | <= 0.5 met | 0.000 | 0.000 | - |
-| ils_hd__th2of4_1 | tt | 2.594 | 96% | - | - | - | <= 0.5 no kit figure | 2.654 | - | - |
-| ils_hd__th3of4_1 | tt | 3.383 | 98% | - | - | - | <= 0.5 no kit figure | 3.445 | - | - |
-| ils_hd__maj5_1 | tt | 4.006 | 98% | - | - | - | <= 0.5 no kit figure | 4.106 | - | - |
-| ils_hd__th2of4lp_1 | tt | 1.251 | 83% | - | - | - | <= 0.25 no kit figure | 1.309 | - | - |
-| ils_hd__th3of4lp_1 | tt | 1.411 | 86% | - | - | - | <= 0.25 no kit figure | 1.468 | - | - |
+| ils_hd__th2of4_1 | tt | 2.592 | 96% | - | - | - | <= 0.5 no kit figure | 2.648 | - | - |
+| ils_hd__th3of4_1 | tt | 3.384 | 98% | - | - | - | <= 0.5 no kit figure | 3.445 | - | - |
+| ils_hd__maj5_1 | tt | 4.011 | 98% | - | - | - | <= 0.5 no kit figure | 4.109 | - | - |
+| ils_hd__th2of4lp_1 | tt | 0.416 | 97% | - | - | - | <= 0.25 no kit figure | 0.471 | - | - |
+| ils_hd__th3of4lp_1 | tt | 0.351 | 96% | - | - | - | <= 0.25 no kit figure | 0.409 | - | - |
+| ils_hd__maj5lp_1 | tt | 0.636 | 100% | - | - | - | <= 0.25 no kit figure | 0.726 | - | - |
 | ils_hd__inv_4 | tt | 3.242 | 93% | inv_4 | 3.222 | 1.01 | <= 0.5 missed | 3.279 | 3.281 | 0.99 |
 | ils_hd__buf_2 | tt | 2.433 | 93% | buf_2 | 2.351 | 1.03 | <= 0.5 missed | 2.461 | 2.384 | 1.02 |
 | ils_hd__buf_4 | tt | 4.057 | 93% | buf_4 | 4.065 | 1.00 | <= 0.5 missed | 4.102 | 4.101 | 0.99 |
-| ils_hd__maj3_2 | tt | 4.220 | 96% | maj3_2 | 3.290 | 1.28 | <= 0.5 missed | 4.291 | 3.360 | 1.26 |
-| ils_hd__maj3_4 | tt | 5.831 | 95% | maj3_4 | 5.037 | 1.16 | <= 0.5 missed | 5.919 | 5.140 | 1.13 |
+| ils_hd__maj3_2 | tt | 4.222 | 96% | maj3_2 | 3.290 | 1.28 | <= 0.5 missed | 4.291 | 3.361 | 1.26 |
+| ils_hd__maj3_4 | tt | 5.831 | 95% | maj3_4 | 5.036 | 1.16 | <= 0.5 missed | 5.919 | 5.140 | 1.13 |
 | ils_hd__maji3_2 | tt | 5.351 | 97% | maj3_2 | 3.290 | 1.63 | <= 0.5 missed | 5.431 | 3.360 | 1.59 |
-| ils_hd__tw211_2 | tt | 3.032 | 94% | a21o_2 | 2.107 | 1.44 | <= 0.5 missed | 3.083 | 2.152 | 1.41 |
+| ils_hd__tw211_2 | tt | 3.033 | 94% | a21o_2 | 2.107 | 1.44 | <= 0.5 missed | 3.085 | 2.152 | 1.41 |
+| ils_hd__tw22111_1 | tt | 3.443 | 97% | - | - | - | <= 0.5 no kit figure | 3.516 | - | - |
+| ils_hd__tw2111_1 | tt | 2.546 | 97% | - | - | - | <= 0.5 no kit figure | 2.592 | - | - |
+| ils_hd__fa_2 | tt | 11.874 | 97% | fa_2 | 5.318 | 2.23 | <= 0.5 missed | 12.074 | 5.458 | 2.18 |
 | ils_hd__inv_1 | ss | 3.255 | 30% | inv_1 | 3.242 | 1.00 | <= 1.0 met | 1.769 | 1.769 | 1.84 |
 | ils_hd__inv_2 | ss | 6.511 | 30% | inv_2 | 4.262 | 1.53 | <= 1.0 missed | 3.538 | 3.538 | 1.84 |
 | ils_hd__buf_1 | ss | 4.283 | 41% | buf_1 | 4.258 | 1.01 | <= 1.0 missed | 1.734 | 1.734 | 2.47 |
 | ils_hd__maj3_1 | ss | 6.332 | 44% | maj3_1 | 6.442 | 0.98 | <= 1.0 met | 2.649 | 2.648 | 2.39 |
 | ils_hd__maji3_1 | ss | 3.071 | 58% | maj3_1 | 6.442 | 0.48 | <= 1.0 met | 0.875 | 2.648 | 1.16 |
 | ils_hd__tw211_1 | ss | 5.112 | 37% | a21o_1 | 7.467 | 0.68 | <= 1.0 met | 2.462 | 4.192 | 1.22 |
-| ils_hd__maj3lp_1 | ss | 12.092 | 25% | maj3_1 | 6.442 | 1.88 | <= 1.0 missed | 6.556 | 2.648 | 4.57 |
-| ils_hd__maji3lp_1 | ss | 8.640 | 24% | maj3_1 | 6.442 | 1.34 | <= 1.0 missed | 4.909 | 2.648 | 3.26 |
-| ils_hd__tw211lp_1 | ss | 8.777 | 23% | a21o_1 | 7.467 | 1.18 | <= 1.0 missed | 5.192 | 4.192 | 2.09 |
+| ils_hd__maj3lp_1 | ss | 3.990 | 53% | maj3_1 | 6.442 | 0.62 | <= 1.0 met | 0.186 | 2.648 | 1.51 |
+| ils_hd__maji3lp_1 | ss | 2.814 | 55% | maj3_1 | 6.442 | 0.44 | <= 1.0 met | 0.279 | 2.648 | 1.06 |
+| ils_hd__tw211lp_1 | ss | 3.437 | 60% | a21o_1 | 7.467 | 0.46 | <= 1.0 met | 0.093 | 4.192 | 0.82 |
 | ils_hd__fa_1 | ss | 16.932 | 50% | fa_1 | 10.466 | 1.62 | <= 1.0 missed | 4.762 | 4.764 | 3.55 |
-| ils_hd__ha_1 | ss | 9.359 | 41% | ha_1 | 9.433 | 0.99 | <= 1.0 met | 4.022 | 4.016 | 2.33 |
+| ils_hd__ha_1 | ss | 9.361 | 41% | ha_1 | 9.433 | 0.99 | <= 1.0 met | 4.023 | 4.016 | 2.33 |
 | ils_hd__tiehi_1 | ss | 0.000 | - | conb_1 | 0.000 | 2.06 | <= 1.0 missed | 0.000 | 0.000 | - |
 | ils_hd__tielo_1 | ss | 0.000 | - | conb_1 | 0.000 | 0.20 | <= 1.0 met | 0.000 | 0.000 | - |
-| ils_hd__th2of4_1 | ss | 7.158 | 39% | - | - | - | <= 1.0 no kit figure | 2.899 | - | - |
-| ils_hd__th3of4_1 | ss | 7.397 | 47% | - | - | - | <= 1.0 no kit figure | 2.170 | - | - |
-| ils_hd__maj5_1 | ss | 9.598 | 45% | - | - | - | <= 1.0 no kit figure | 2.885 | - | - |
-| ils_hd__th2of4lp_1 | ss | 11.550 | 23% | - | - | - | <= 1.0 no kit figure | 6.634 | - | - |
-| ils_hd__th3of4lp_1 | ss | 11.149 | 26% | - | - | - | <= 1.0 no kit figure | 5.973 | - | - |
+| ils_hd__th2of4_1 | ss | 7.428 | 38% | - | - | - | <= 1.0 no kit figure | 2.896 | - | - |
+| ils_hd__th3of4_1 | ss | 5.929 | 49% | - | - | - | <= 1.0 no kit figure | 2.169 | - | - |
+| ils_hd__maj5_1 | ss | 10.598 | 45% | - | - | - | <= 1.0 no kit figure | 2.885 | - | - |
+| ils_hd__th2of4lp_1 | ss | 5.055 | 50% | - | - | - | <= 1.0 no kit figure | 0.369 | - | - |
+| ils_hd__th3of4lp_1 | ss | 5.108 | 44% | - | - | - | <= 1.0 no kit figure | 0.198 | - | - |
+| ils_hd__maj5lp_1 | ss | 9.008 | 49% | - | - | - | <= 1.0 no kit figure | 0.509 | - | - |
 | ils_hd__inv_4 | ss | 9.419 | 12% | inv_4 | 8.503 | 1.11 | <= 1.0 missed | 7.080 | 7.076 | 1.33 |
 | ils_hd__buf_2 | ss | 8.138 | 22% | buf_2 | 5.794 | 1.40 | <= 1.0 missed | 5.308 | 3.966 | 2.05 |
 | ils_hd__buf_4 | ss | 11.836 | 18% | buf_4 | 11.771 | 1.01 | <= 1.0 missed | 8.847 | 8.845 | 1.34 |
-| ils_hd__maj3_2 | ss | 8.209 | 29% | maj3_2 | 7.366 | 1.11 | <= 1.0 missed | 4.425 | 4.419 | 1.86 |
-| ils_hd__maj3_4 | ss | 12.490 | 23% | maj3_4 | 14.648 | 0.85 | <= 1.0 met | 7.953 | 9.960 | 1.25 |
-| ils_hd__maji3_2 | ss | 9.588 | 33% | maj3_2 | 7.366 | 1.30 | <= 1.0 missed | 4.806 | 4.419 | 2.17 |
-| ils_hd__tw211_2 | ss | 8.184 | 31% | a21o_2 | 9.200 | 0.89 | <= 1.0 met | 4.670 | 6.226 | 1.31 |
+| ils_hd__maj3_2 | ss | 8.210 | 29% | maj3_2 | 7.366 | 1.11 | <= 1.0 missed | 4.425 | 4.419 | 1.86 |
+| ils_hd__maj3_4 | ss | 12.490 | 23% | maj3_4 | 14.647 | 0.85 | <= 1.0 met | 7.952 | 9.960 | 1.25 |
+| ils_hd__maji3_2 | ss | 9.589 | 33% | maj3_2 | 7.366 | 1.30 | <= 1.0 missed | 4.806 | 4.419 | 2.17 |
+| ils_hd__tw211_2 | ss | 7.858 | 24% | a21o_2 | 9.200 | 0.85 | <= 1.0 met | 4.675 | 6.226 | 1.26 |
+| ils_hd__tw22111_1 | ss | 8.264 | 44% | - | - | - | <= 1.0 no kit figure | 2.692 | - | - |
+| ils_hd__tw2111_1 | ss | 5.040 | 40% | - | - | - | <= 1.0 no kit figure | 2.387 | - | - |
+| ils_hd__fa_2 | ss | 23.016 | 36% | fa_2 | 13.211 | 1.74 | <= 1.0 missed | 10.064 | 8.552 | 2.69 |
 
-Leakage goal against the kit cell extracted: missed by ils_hd__inv_1 tt (1.00 > 0.5), ils_hd__inv_2 tt (1.00 > 0.5), ils_hd__buf_1 tt (1.00 > 0.5), ils_hd__maj3_1 tt (1.00 > 0.5), ils_hd__maji3_1 tt (0.76 > 0.5), ils_hd__tw211_1 tt (1.22 > 0.5), ils_hd__maj3lp_1 tt (0.46 > 0.25), ils_hd__maji3lp_1 tt (0.43 > 0.25), ils_hd__tw211lp_1 tt (0.53 > 0.25), ils_hd__fa_1 tt (1.95 > 0.5), ils_hd__ha_1 tt (1.00 > 0.5), ils_hd__inv_4 tt (1.01 > 0.5), ils_hd__buf_2 tt (1.03 > 0.5), ils_hd__buf_4 tt (1.00 > 0.5), ils_hd__maj3_2 tt (1.28 > 0.5), ils_hd__maj3_4 tt (1.16 > 0.5), ils_hd__maji3_2 tt (1.63 > 0.5), ils_hd__tw211_2 tt (1.44 > 0.5), ils_hd__inv_2 ss (1.53 > 1.0), ils_hd__buf_1 ss (1.01 > 1.0), ils_hd__maj3lp_1 ss (1.88 > 1.0), ils_hd__maji3lp_1 ss (1.34 > 1.0), ils_hd__tw211lp_1 ss (1.18 > 1.0), ils_hd__fa_1 ss (1.62 > 1.0), ils_hd__tiehi_1 ss (2.06 > 1.0), ils_hd__inv_4 ss (1.11 > 1.0), ils_hd__buf_2 ss (1.40 > 1.0), ils_hd__buf_4 ss (1.01 > 1.0), ils_hd__maj3_2 ss (1.11 > 1.0), ils_hd__maji3_2 ss (1.30 > 1.0); no kit figure for ils_hd__th2of4_1 tt, ils_hd__th3of4_1 tt, ils_hd__maj5_1 tt, ils_hd__th2of4lp_1 tt, ils_hd__th3of4lp_1 tt, ils_hd__th2of4_1 ss, ils_hd__th3of4_1 ss, ils_hd__maj5_1 ss, ils_hd__th2of4lp_1 ss, ils_hd__th3of4lp_1 ss.
+Leakage goal against the kit cell extracted: missed by ils_hd__inv_1 tt (1.00 > 0.5), ils_hd__inv_2 tt (1.00 > 0.5), ils_hd__buf_1 tt (1.00 > 0.5), ils_hd__maj3_1 tt (1.00 > 0.5), ils_hd__maji3_1 tt (0.76 > 0.5), ils_hd__tw211_1 tt (1.22 > 0.5), ils_hd__fa_1 tt (1.95 > 0.5), ils_hd__ha_1 tt (1.00 > 0.5), ils_hd__inv_4 tt (1.01 > 0.5), ils_hd__buf_2 tt (1.03 > 0.5), ils_hd__buf_4 tt (1.00 > 0.5), ils_hd__maj3_2 tt (1.28 > 0.5), ils_hd__maj3_4 tt (1.16 > 0.5), ils_hd__maji3_2 tt (1.63 > 0.5), ils_hd__tw211_2 tt (1.44 > 0.5), ils_hd__fa_2 tt (2.23 > 0.5), ils_hd__inv_2 ss (1.53 > 1.0), ils_hd__buf_1 ss (1.01 > 1.0), ils_hd__fa_1 ss (1.62 > 1.0), ils_hd__tiehi_1 ss (2.06 > 1.0), ils_hd__inv_4 ss (1.11 > 1.0), ils_hd__buf_2 ss (1.40 > 1.0), ils_hd__buf_4 ss (1.01 > 1.0), ils_hd__maj3_2 ss (1.11 > 1.0), ils_hd__maji3_2 ss (1.30 > 1.0), ils_hd__fa_2 ss (1.74 > 1.0); no kit figure for ils_hd__th2of4_1 tt, ils_hd__th3of4_1 tt, ils_hd__maj5_1 tt, ils_hd__th2of4lp_1 tt, ils_hd__th3of4lp_1 tt, ils_hd__maj5lp_1 tt, ils_hd__tw22111_1 tt, ils_hd__tw2111_1 tt, ils_hd__th2of4_1 ss, ils_hd__th3of4_1 ss, ils_hd__maj5_1 ss, ils_hd__th2of4lp_1 ss, ils_hd__th3of4lp_1 ss, ils_hd__maj5lp_1 ss, ils_hd__tw22111_1 ss, ils_hd__tw2111_1 ss.
 
 ### The kit's inv_1, extracted and from its netlist
 
@@ -832,7 +1196,7 @@ inv_1 extracted from its layout and from its SPICE netlist must agree at tt with
 
 scripts/sim/vmin.tcl: tt, 25 C, every supply and every input at 1 on one node
 swept from 1.80 V down in 25 mV steps (one ngspice session, one DC sweep per
-input state, 124.0 s). The lowest supply is the lowest
+input state, 86.1 s). The lowest supply is the lowest
 step from which every higher one gives every input state's output within 10 % of
 the rail it should be at; ours and the nearest kit cell both extracted. Goal for
 the lp variants (issue 17): no higher than the kit cell's plus 25 mV.
@@ -845,22 +1209,26 @@ the lp variants (issue 17): no higher than the kit cell's plus 25 mV.
 | ils_hd__maj3_1 | 150 | maj3_1 | 150 | 0 | A=0 B=1 C=1 gives X 0.105 V |
 | ils_hd__maji3_1 | 150 | maj3_1 | 150 | 0 | A=0 B=0 C=1 gives Y 0.104 V |
 | ils_hd__tw211_1 | 150 | a21o_1 | 150 | 0 | A=0 B=1 C=1 gives X 0.105 V |
-| ils_hd__maj3lp_1 | 350 | maj3_1 | 150 | 200 | A=0 B=1 C=1 gives X 0.042 V |
-| ils_hd__maji3lp_1 | 375 | maj3_1 | 150 | 225 | A=0 B=0 C=1 gives Y 0.076 V |
-| ils_hd__tw211lp_1 | 350 | a21o_1 | 150 | 200 | A=0 B=1 C=1 gives X 0.042 V |
+| ils_hd__maj3lp_1 | 175 | maj3_1 | 150 | 25 | A=0 B=0 C=1 gives X 0.037 V |
+| ils_hd__maji3lp_1 | 150 | maj3_1 | 150 | 0 | A=0 B=0 C=1 gives Y 0.108 V |
+| ils_hd__tw211lp_1 | 150 | a21o_1 | 150 | 0 | A=0 B=1 C=0 gives X 0.019 V |
 | ils_hd__fa_1 | 150 | fa_1 | 150 | 0 | A=0 B=0 CIN=1 gives SUM 0.108 V |
 | ils_hd__ha_1 | 150 | ha_1 | 150 | 0 | A=0 B=1 gives SUM 0.105 V |
 | ils_hd__tiehi_1 | 25 | conb_1 | 25 | 0 | - |
 | ils_hd__tielo_1 | 25 | conb_1 | 25 | 0 | - |
 | ils_hd__th2of4_1 | 150 | - | - | - | A=0 B=0 C=1 D=1 gives X 0.104 V |
-| ils_hd__th3of4_1 | 150 | - | - | - | A=0 B=1 C=1 D=1 gives X 0.096 V |
-| ils_hd__maj5_1 | 150 | - | - | - | A=0 B=0 C=1 D=1 E=1 gives X 0.096 V |
-| ils_hd__th2of4lp_1 | 350 | - | - | - | A=0 B=0 C=1 D=1 gives X 0.042 V |
-| ils_hd__th3of4lp_1 | 350 | - | - | - | A=0 B=1 C=1 D=1 gives X 0.042 V |
+| ils_hd__th3of4_1 | 150 | - | - | - | A=0 B=1 C=1 D=1 gives X 0.099 V |
+| ils_hd__maj5_1 | 150 | - | - | - | A=0 B=0 C=1 D=1 E=1 gives X 0.095 V |
+| ils_hd__th2of4lp_1 | 150 | - | - | - | A=0 B=1 C=0 D=0 gives X 0.017 V |
+| ils_hd__th3of4lp_1 | 200 | - | - | - | A=1 B=1 C=0 D=0 gives X 0.025 V |
+| ils_hd__maj5lp_1 | 150 | - | - | - | A=0 B=1 C=1 D=0 E=0 gives X 0.039 V |
 | ils_hd__inv_4 | 150 | inv_4 | 150 | 0 | A=0 gives Y 0.107 V |
 | ils_hd__buf_2 | 150 | buf_2 | 150 | 0 | A=1 gives X 0.107 V |
 | ils_hd__buf_4 | 150 | buf_4 | 150 | 0 | A=1 gives X 0.107 V |
 | ils_hd__maj3_2 | 150 | maj3_2 | 150 | 0 | A=0 B=1 C=1 gives X 0.103 V |
 | ils_hd__maj3_4 | 150 | maj3_4 | 150 | 0 | A=0 B=1 C=1 gives X 0.104 V |
 | ils_hd__maji3_2 | 150 | maj3_2 | 150 | 0 | A=0 B=0 C=0 gives Y 0.106 V |
-| ils_hd__tw211_2 | 150 | a21o_2 | 150 | 0 | A=0 B=1 C=1 gives X 0.106 V |
+| ils_hd__tw211_2 | 150 | a21o_2 | 150 | 0 | A=0 B=1 C=1 gives X 0.105 V |
+| ils_hd__tw22111_1 | 150 | - | - | - | A=0 B=1 C=0 D=1 E=1 gives X 0.099 V |
+| ils_hd__tw2111_1 | 150 | - | - | - | A=0 B=1 C=1 D=1 gives X 0.102 V |
+| ils_hd__fa_2 | 150 | fa_2 | 150 | 0 | A=0 B=0 CIN=1 gives SUM 0.102 V |

@@ -91,22 +91,22 @@ charge bookkeeping gives some back.
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | A -> X | positive | 119.2 / 100.0 | 112.7 / 100.2 | 96.6 / 70.6 | 45.0 / 39.1 | 13.16 / 12.51 | 2.86 / 3.63 |
+| A -> X | A -> X | positive | 108.4 / 100.0 | 104.2 / 100.2 | 83.9 / 70.6 | 40.0 / 39.1 | 13.33 / 12.51 | 3.13 / 3.63 |
 
 ### ss: 100 C, VDD 1.60 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | A -> X | positive | 167.5 / 170.7 | 159.4 / 171.1 | 132.2 / 114.6 | 67.6 / 74.9 | 10.73 / 10.41 | 2.48 / 3.40 |
+| A -> X | A -> X | positive | 155.1 / 170.7 | 149.1 / 171.1 | 118.7 / 114.6 | 61.9 / 74.9 | 10.84 / 10.41 | 2.65 / 3.40 |
 
 ### ff: -40 C, VDD 1.95 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | A -> X | positive | 93.2 / 68.6 | 87.5 / 71.7 | 80.6 / 52.2 | 33.6 / 27.1 | 15.02 / 14.10 | 3.06 / 3.70 |
+| A -> X | A -> X | positive | 83.8 / 68.6 | 80.3 / 71.7 | 69.2 / 52.2 | 29.1 / 27.1 | 15.24 / 14.10 | 3.42 / 3.70 |
 
 ### Input pin capacitance, fF (ours / kit)
 
 | pin | kit pin | tt | ss | ff |
 |---|---|---|---|---|
-| A | A | 2.09 / 2.10 | 2.04 / 2.06 | 2.13 / 2.16 |
+| A | A | 2.09 / 2.10 | 2.05 / 2.06 | 2.13 / 2.16 |

@@ -71,8 +71,8 @@ layout like ours, the same arc through the pin map, same input edge.
 
 | arc | other inputs | tt: 25 C, VDD 1.80 V: ours ps | kit extracted ps | ours/kit | ss: 100 C, VDD 1.60 V: ours ps | kit extracted ps | ours/kit |
 |---|---|---|---|---|---|---|---|
-| A rise -> X rise | - | 124.6 | 131.6 | 0.95 | 171.6 | 192.0 | 0.89 |
-| A fall -> X fall | - | 137.1 | 156.5 | 0.88 | 188.0 | 223.6 | 0.84 |
+| A rise -> X rise | - | 124.1 | 131.6 | 0.94 | 171.0 | 192.0 | 0.89 |
+| A fall -> X fall | - | 136.8 | 156.5 | 0.87 | 187.5 | 223.6 | 0.84 |
 
 ## Timing and energy from the Liberty
 
@@ -91,22 +91,22 @@ charge bookkeeping gives some back.
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | A -> X | positive | 97.6 / 101.3 | 119.5 / 123.0 | 51.8 / 37.4 | 32.0 / 29.4 | 19.98 / 19.07 | 10.51 / 7.40 |
+| A -> X | A -> X | positive | 85.7 / 101.3 | 106.5 / 123.0 | 40.8 / 37.4 | 26.3 / 29.4 | 20.13 / 19.07 | 10.72 / 7.40 |
 
 ### ss: 100 C, VDD 1.60 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | A -> X | positive | 136.3 / 174.2 | 164.5 / 227.9 | 69.9 / 62.9 | 45.5 / 54.8 | 16.39 / 15.90 | 8.50 / 6.41 |
+| A -> X | A -> X | positive | 122.4 / 174.2 | 148.7 / 227.9 | 57.8 / 62.9 | 38.7 / 54.8 | 16.50 / 15.90 | 8.65 / 6.41 |
 
 ### ff: -40 C, VDD 1.95 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | A -> X | positive | 77.8 / 70.4 | 98.3 / 84.0 | 45.4 / 26.9 | 25.9 / 21.2 | 22.55 / 21.38 | 12.05 / 7.94 |
+| A -> X | A -> X | positive | 67.5 / 70.4 | 87.7 / 84.0 | 36.0 / 26.9 | 21.2 / 21.2 | 22.70 / 21.38 | 12.28 / 7.94 |
 
 ### Input pin capacitance, fF (ours / kit)
 
 | pin | kit pin | tt | ss | ff |
 |---|---|---|---|---|
-| A | A | 2.50 / 1.73 | 2.44 / 1.69 | 2.54 / 1.80 |
+| A | A | 2.49 / 1.73 | 2.44 / 1.69 | 2.53 / 1.80 |

@@ -71,8 +71,8 @@ layout like ours, the same arc through the pin map, same input edge.
 
 | arc | other inputs | tt: 25 C, VDD 1.80 V: ours ps | kit extracted ps | ours/kit | ss: 100 C, VDD 1.60 V: ours ps | kit extracted ps | ours/kit |
 |---|---|---|---|---|---|---|---|
-| A rise -> X rise | - | 125.8 | 121.3 | 1.04 | 174.9 | 170.2 | 1.03 |
-| A fall -> X fall | - | 167.9 | 161.7 | 1.04 | 230.9 | 223.3 | 1.03 |
+| A rise -> X rise | - | 125.8 | 121.3 | 1.04 | 174.8 | 170.2 | 1.03 |
+| A fall -> X fall | - | 167.8 | 161.7 | 1.04 | 230.9 | 223.3 | 1.03 |
 
 ## Timing and energy from the Liberty
 
@@ -91,22 +91,22 @@ charge bookkeeping gives some back.
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | A -> X | positive | 107.7 / 99.1 | 153.8 / 131.6 | 40.7 / 29.8 | 35.3 / 27.3 | 31.77 / 29.64 | 20.09 / 17.97 |
+| A -> X | A -> X | positive | 94.3 / 99.1 | 136.2 / 131.6 | 30.5 / 29.8 | 29.0 / 27.3 | 31.90 / 29.64 | 20.28 / 17.97 |
 
 ### ss: 100 C, VDD 1.60 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | A -> X | positive | 152.3 / 173.1 | 212.5 / 227.4 | 55.8 / 51.7 | 48.2 / 46.1 | 25.82 / 24.74 | 15.77 / 15.36 |
+| A -> X | A -> X | positive | 136.8 / 173.1 | 191.3 / 227.4 | 44.6 / 51.7 | 40.7 / 46.1 | 25.94 / 24.74 | 15.91 / 15.36 |
 
 ### ff: -40 C, VDD 1.95 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | A -> X | positive | 83.7 / 68.6 | 127.9 / 91.1 | 34.6 / 21.4 | 30.3 / 20.4 | 36.18 / 33.32 | 23.86 / 20.33 |
+| A -> X | A -> X | positive | 72.0 / 68.6 | 113.3 / 91.1 | 25.7 / 21.4 | 25.0 / 20.4 | 36.31 / 33.32 | 24.07 / 20.33 |
 
 ### Input pin capacitance, fF (ours / kit)
 
 | pin | kit pin | tt | ss | ff |
 |---|---|---|---|---|
-| A | A | 2.51 / 2.40 | 2.46 / 2.41 | 2.56 / 2.43 |
+| A | A | 2.48 / 2.40 | 2.42 / 2.41 | 2.52 / 2.43 |

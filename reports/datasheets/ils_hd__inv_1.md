@@ -91,22 +91,22 @@ charge bookkeeping gives some back.
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> Y | A -> Y | negative | 90.2 / 63.4 | 47.4 / 44.8 | 86.0 / 51.8 | 34.5 / 30.6 | 16.35 / 14.92 | -9.66 / -9.35 |
+| A -> Y | A -> Y | negative | 77.7 / 63.4 | 43.7 / 44.8 | 69.0 / 51.8 | 30.9 / 30.6 | 16.30 / 14.92 | -9.71 / -9.35 |
 
 ### ss: 100 C, VDD 1.60 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> Y | A -> Y | negative | 116.5 / 87.7 | 63.7 / 72.5 | 114.5 / 78.7 | 48.8 / 55.0 | 13.24 / 12.39 | -7.55 / -7.15 |
+| A -> Y | A -> Y | negative | 101.8 / 87.7 | 59.6 / 72.5 | 95.5 / 78.7 | 44.0 / 55.0 | 13.21 / 12.39 | -7.58 / -7.15 |
 
 ### ff: -40 C, VDD 1.95 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> Y | A -> Y | negative | 79.8 / 51.1 | 36.0 / 30.1 | 77.2 / 40.5 | 28.6 / 25.7 | 18.71 / 16.95 | -11.39 / -10.89 |
+| A -> Y | A -> Y | negative | 69.2 / 51.1 | 32.2 / 30.1 | 63.3 / 40.5 | 25.7 / 25.7 | 18.64 / 16.95 | -11.46 / -10.89 |
 
 ### Input pin capacitance, fF (ours / kit)
 
 | pin | kit pin | tt | ss | ff |
 |---|---|---|---|---|
-| A | A | 2.55 / 2.30 | 2.50 / 2.24 | 2.58 / 2.30 |
+| A | A | 2.55 / 2.30 | 2.49 / 2.24 | 2.58 / 2.30 |

@@ -91,22 +91,22 @@ charge bookkeeping gives some back.
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> Y | A -> Y | negative | 70.9 / 49.9 | 39.4 / 32.7 | 57.2 / 32.3 | 25.3 / 20.2 | 24.41 / 20.17 | -11.33 / -12.32 |
+| A -> Y | A -> Y | negative | 59.2 / 49.9 | 34.7 / 32.7 | 43.3 / 32.3 | 22.4 / 20.2 | 24.31 / 20.17 | -11.51 / -12.32 |
 
 ### ss: 100 C, VDD 1.60 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> Y | A -> Y | negative | 90.1 / 69.0 | 52.1 / 52.6 | 76.0 / 49.5 | 32.9 / 29.7 | 19.95 / 16.82 | -8.78 / -9.55 |
+| A -> Y | A -> Y | negative | 76.0 / 69.0 | 47.4 / 52.6 | 59.9 / 49.5 | 28.7 / 29.7 | 19.88 / 16.82 | -8.87 / -9.55 |
 
 ### ff: -40 C, VDD 1.95 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> Y | A -> Y | negative | 62.1 / 40.9 | 29.6 / 20.1 | 51.2 / 27.0 | 22.2 / 18.2 | 27.73 / 22.78 | -13.39 / -14.19 |
+| A -> Y | A -> Y | negative | 52.3 / 40.9 | 24.7 / 20.1 | 40.4 / 27.0 | 19.5 / 18.2 | 27.60 / 22.78 | -13.65 / -14.19 |
 
 ### Input pin capacitance, fF (ours / kit)
 
 | pin | kit pin | tt | ss | ff |
 |---|---|---|---|---|
-| A | A | 5.02 / 4.46 | 4.92 / 4.46 | 5.10 / 4.47 |
+| A | A | 5.01 / 4.46 | 4.91 / 4.46 | 5.09 / 4.47 |

@@ -91,22 +91,22 @@ charge bookkeeping gives some back.
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> Y | A -> Y | negative | 55.3 / 45.7 | 32.6 / 27.3 | 36.2 / 25.8 | 19.6 / 16.5 | 35.96 / 32.56 | -15.46 / -16.58 |
+| A -> Y | A -> Y | negative | 47.1 / 45.7 | 27.4 / 27.3 | 28.2 / 25.8 | 17.1 / 16.5 | 35.86 / 32.56 | -15.66 / -16.58 |
 
 ### ss: 100 C, VDD 1.60 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> Y | A -> Y | negative | 68.5 / 62.1 | 43.4 / 44.5 | 47.0 / 38.2 | 23.0 / 21.6 | 29.38 / 27.42 | -11.84 / -12.81 |
+| A -> Y | A -> Y | negative | 59.1 / 62.1 | 38.6 / 44.5 | 36.9 / 38.2 | 20.1 / 21.6 | 29.32 / 27.42 | -11.92 / -12.81 |
 
 ### ff: -40 C, VDD 1.95 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> Y | A -> Y | negative | 48.8 / 37.1 | 24.0 / 15.4 | 33.8 / 22.8 | 17.5 / 15.2 | 40.97 / 37.04 | -18.30 / -18.84 |
+| A -> Y | A -> Y | negative | 41.5 / 37.1 | 18.3 / 15.4 | 27.6 / 22.8 | 15.3 / 15.2 | 40.87 / 37.04 | -18.54 / -18.84 |
 
 ### Input pin capacitance, fF (ours / kit)
 
 | pin | kit pin | tt | ss | ff |
 |---|---|---|---|---|
-| A | A | 9.82 / 9.00 | 9.61 / 8.97 | 9.97 / 9.04 |
+| A | A | 9.81 / 9.00 | 9.60 / 8.97 | 9.96 / 9.04 |

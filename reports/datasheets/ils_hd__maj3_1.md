@@ -121,38 +121,38 @@ charge bookkeeping gives some back.
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | A -> X | positive | 182.3 / 163.8 | 395.4 / 358.6 | 92.9 / 70.4 | 83.2 / 74.1 | 14.22 / 19.68 | 13.54 / 7.29 |
-| B -> X | B -> X | positive | 177.6 / 158.9 | 397.7 / 341.7 | 95.4 / 71.3 | 83.3 / 79.4 | 14.19 / 19.75 | 12.71 / 4.07 |
-| C -> X | C -> X | positive | 177.6 / 169.5 | 349.9 / 363.8 | 95.3 / 70.4 | 85.0 / 74.2 | 15.05 / 20.68 | 10.78 / 6.76 |
+| A -> X | A -> X | positive | 164.1 / 163.8 | 376.4 / 358.6 | 78.1 / 70.4 | 76.2 / 74.1 | 14.20 / 19.68 | 13.51 / 7.29 |
+| B -> X | B -> X | positive | 161.2 / 158.9 | 380.5 / 341.7 | 80.3 / 71.3 | 76.4 / 79.4 | 14.42 / 19.75 | 12.70 / 4.07 |
+| C -> X | C -> X | positive | 162.3 / 169.5 | 334.7 / 363.8 | 80.1 / 70.4 | 77.9 / 74.2 | 15.23 / 20.68 | 10.78 / 6.76 |
 
 ### ss: 100 C, VDD 1.60 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | A -> X | positive | 290.7 / 308.7 | 663.2 / 768.8 | 130.9 / 119.7 | 127.2 / 165.9 | 11.61 / 15.98 | 10.70 / 4.93 |
-| B -> X | B -> X | positive | 282.6 / 293.2 | 670.0 / 767.8 | 135.7 / 127.5 | 127.3 / 161.2 | 11.64 / 15.42 | 10.11 / 3.86 |
-| C -> X | C -> X | positive | 279.5 / 315.4 | 591.7 / 790.0 | 135.5 / 119.7 | 131.9 / 146.6 | 12.24 / 16.75 | 8.64 / 5.73 |
+| A -> X | A -> X | positive | 269.8 / 308.7 | 640.6 / 768.8 | 115.0 / 119.7 | 119.2 / 165.9 | 11.61 / 15.98 | 10.69 / 4.93 |
+| B -> X | B -> X | positive | 263.5 / 293.2 | 649.4 / 767.8 | 118.9 / 127.5 | 119.2 / 161.2 | 11.76 / 15.42 | 10.11 / 3.86 |
+| C -> X | C -> X | positive | 262.3 / 315.4 | 573.4 / 790.0 | 119.1 / 119.7 | 123.7 / 146.6 | 12.33 / 16.75 | 8.65 / 5.73 |
 
 ### ff: -40 C, VDD 1.95 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | A -> X | positive | 135.5 / 106.4 | 270.1 / 210.9 | 79.7 / 50.7 | 62.4 / 55.0 | 16.13 / 21.60 | 15.79 / 6.28 |
-| B -> X | B -> X | positive | 131.7 / 103.7 | 270.9 / 182.3 | 81.3 / 52.1 | 62.4 / 53.9 | 16.00 / 21.15 | 14.72 / 1.77 |
-| C -> X | C -> X | positive | 133.0 / 105.0 | 238.7 / 186.6 | 81.2 / 52.1 | 62.4 / 54.1 | 17.09 / 20.58 | 12.43 / 2.58 |
+| A -> X | A -> X | positive | 119.8 / 106.4 | 253.8 / 210.9 | 67.1 / 50.7 | 56.3 / 55.0 | 16.09 / 21.60 | 15.73 / 6.28 |
+| B -> X | B -> X | positive | 118.0 / 103.7 | 256.0 / 182.3 | 68.1 / 52.1 | 56.2 / 53.9 | 16.37 / 21.15 | 14.67 / 1.77 |
+| C -> X | C -> X | positive | 119.8 / 105.0 | 225.3 / 186.6 | 68.2 / 52.1 | 56.2 / 54.1 | 17.39 / 20.58 | 12.41 / 2.58 |
 
 ### Input pin capacitance, fF (ours / kit)
 
 | pin | kit pin | tt | ss | ff |
 |---|---|---|---|---|
-| A | A | 3.19 / 2.75 | 3.10 / 2.63 | 3.27 / 2.88 |
-| B | B | 3.84 / 2.54 | 3.74 / 2.45 | 3.92 / 2.71 |
-| C | C | 3.26 / 3.05 | 3.16 / 2.96 | 3.34 / 3.19 |
+| A | A | 3.19 / 2.75 | 3.09 / 2.63 | 3.26 / 2.88 |
+| B | B | 3.84 / 2.54 | 3.73 / 2.45 | 3.91 / 2.71 |
+| C | C | 3.26 / 3.05 | 3.16 / 2.96 | 3.33 / 3.19 |
 
 ## Variant
 
-ils_hd__maj3lp_1 is the long-L variant of this cell: the same schematic and
-function with every device at L = 0.35 um.
+ils_hd__maj3lp_1 is the lp variant of this cell: the same schematic and
+function with every pfet at W = 0.79, L = 0.25 um; every nfet at W = 0.42, L = 0.18 um.
 The table shows the trade: area and delay against standby leakage at tt and ss
 (the long channel need not leak less at every corner).
 Leakage: mean over input states (reports/leakage.csv); delay: mean of cell_rise and
@@ -161,5 +161,5 @@ mean of the ngspice 10 fF delays. reports/longl.md compares every pair.
 
 | cell | sites | area um2 | leak tt pA | leak ss pA | tt delay ps (Liberty) | tt delay ps (ngspice 10 fF) |
 |---|---|---|---|---|---|---|
-| **ils_hd__maj3_1** (this) | 8 | 10.010 | 3.403 | 6.332 | 280.1 | 315.0 |
-| ils_hd__maj3lp_1 | 15 | 18.768 | 1.551 | 12.092 | 773.7 | 815.1 |
+| **ils_hd__maj3_1** (this) | 8 | 10.010 | 3.403 | 6.332 | 263.2 | 315.0 |
+| ils_hd__maj3lp_1 | 10 | 12.512 | 0.334 | 3.990 | 341.5 | 429.6 |

@@ -34,7 +34,7 @@ the build and the simulation results. Nearest kit cell: sky130_fd_sc_hd__maj3_1.
 
 ## Size
 
-15 sites (0.46 um), width 6.90 um, height 2.72 um, area 18.768 um2, 14 devices; kit maj3_1: 8 sites, 10.010 um2.
+10 sites (0.46 um), width 4.60 um, height 2.72 um, area 12.512 um2, 14 devices; kit maj3_1: 8 sites, 10.010 um2.
 
 ![ils_hd__maj3lp_1 layout](ils_hd__maj3lp_1.png)
 
@@ -51,24 +51,24 @@ ss, 100 C, where junction leakage is a large part). Goal against the kit extract
 
 | state | corner | ours pA | VPB share | kit extracted pA | ours/kit extracted | kit netlist pA | ours/kit netlist |
 |---|---|---|---|---|---|---|---|
-| A=0 B=0 C=0 | tt | 0.267 | 36% | 1.520 | 0.18 | 1.587 | 0.17 |
-| A=0 B=0 C=1 | tt | 0.457 | 21% | 1.571 | 0.29 | 1.638 | 0.28 |
-| A=0 B=1 C=0 | tt | 0.474 | 21% | 1.567 | 0.30 | 1.653 | 0.29 |
-| A=0 B=1 C=1 | tt | 3.522 | 97% | 6.872 | 0.51 | 6.913 | 0.51 |
-| A=1 B=0 C=0 | tt | 0.490 | 20% | 1.575 | 0.31 | 1.623 | 0.30 |
-| A=1 B=0 C=1 | tt | 2.401 | 95% | 2.539 | 0.95 | 2.612 | 0.92 |
-| A=1 B=1 C=0 | tt | 1.279 | 91% | 4.706 | 0.27 | 4.762 | 0.27 |
-| A=1 B=1 C=1 | tt | 3.522 | 97% | 6.869 | 0.51 | 6.912 | 0.51 |
-| **mean** | tt | **1.551** | | **3.402** | **0.46** | **3.463** | **0.45** |
-| A=0 B=0 C=0 | ss | 10.907 | 18% | 4.502 | 2.42 | 0.812 | 13.43 |
-| A=0 B=0 C=1 | ss | 17.222 | 12% | 5.057 | 3.41 | 0.958 | 17.97 |
-| A=0 B=1 C=0 | ss | 16.315 | 12% | 5.575 | 2.93 | 0.960 | 17.00 |
-| A=0 B=1 C=1 | ss | 8.655 | 40% | 8.061 | 1.07 | 4.809 | 1.80 |
-| A=1 B=0 C=0 | ss | 15.410 | 13% | 4.538 | 3.40 | 0.957 | 16.10 |
-| A=1 B=0 C=1 | ss | 9.422 | 46% | 7.818 | 1.21 | 3.701 | 2.55 |
-| A=1 B=1 C=0 | ss | 10.189 | 50% | 7.940 | 1.28 | 4.255 | 2.39 |
-| A=1 B=1 C=1 | ss | 8.613 | 43% | 8.041 | 1.07 | 4.730 | 1.82 |
-| **mean** | ss | **12.092** | | **6.442** | **1.88** | **2.648** | **4.57** |
+| A=0 B=0 C=0 | tt | 0.206 | 96% | 1.520 | 0.14 | 1.587 | 0.13 |
+| A=0 B=0 C=1 | tt | 0.218 | 91% | 1.571 | 0.14 | 1.638 | 0.13 |
+| A=0 B=1 C=0 | tt | 0.214 | 93% | 1.567 | 0.14 | 1.653 | 0.13 |
+| A=0 B=1 C=1 | tt | 0.598 | 99% | 6.872 | 0.09 | 6.913 | 0.09 |
+| A=1 B=0 C=0 | tt | 0.211 | 94% | 1.575 | 0.13 | 1.623 | 0.13 |
+| A=1 B=0 C=1 | tt | 0.408 | 99% | 2.539 | 0.16 | 2.612 | 0.16 |
+| A=1 B=1 C=0 | tt | 0.217 | 98% | 4.706 | 0.05 | 4.762 | 0.05 |
+| A=1 B=1 C=1 | tt | 0.598 | 99% | 6.869 | 0.09 | 6.912 | 0.09 |
+| **mean** | tt | **0.334** | | **3.402** | **0.10** | **3.463** | **0.10** |
+| A=0 B=0 C=0 | ss | 3.505 | 43% | 4.502 | 0.78 | 0.812 | 4.32 |
+| A=0 B=0 C=1 | ss | 5.313 | 29% | 5.057 | 1.05 | 0.958 | 5.54 |
+| A=0 B=1 C=0 | ss | 4.409 | 34% | 5.575 | 0.79 | 0.960 | 4.59 |
+| A=0 B=1 C=1 | ss | 3.366 | 67% | 8.061 | 0.42 | 4.809 | 0.70 |
+| A=1 B=0 C=0 | ss | 3.505 | 43% | 4.538 | 0.77 | 0.957 | 3.66 |
+| A=1 B=0 C=1 | ss | 3.942 | 72% | 7.818 | 0.50 | 3.701 | 1.07 |
+| A=1 B=1 C=0 | ss | 4.518 | 76% | 7.940 | 0.57 | 4.255 | 1.06 |
+| A=1 B=1 C=1 | ss | 3.364 | 69% | 8.041 | 0.42 | 4.730 | 0.71 |
+| **mean** | ss | **3.990** | | **6.442** | **0.62** | **2.648** | **1.51** |
 
 ## DC lowest supply
 
@@ -78,10 +78,10 @@ extracted).
 
 | | lowest supply mV | 25 mV lower, the first state that fails |
 |---|---|---|
-| ours | 350 | A=0 B=1 C=1 gives X 0.042 V |
+| ours | 175 | A=0 B=0 C=1 gives X 0.037 V |
 | sky130_fd_sc_hd__maj3_1 (extracted) | 150 | A=0 B=1 C=1 gives X 0.105 V |
 
-Ours minus the kit cell's: +200 mV (goal for an lp variant: at most +25 mV).
+Ours minus the kit cell's: +25 mV (goal for an lp variant: at most +25 mV).
 
 ## Delays (ngspice)
 
@@ -91,18 +91,18 @@ layout like ours, the same arc through the pin map, same input edge.
 
 | arc | other inputs | tt: 25 C, VDD 1.80 V: ours ps | kit extracted ps | ours/kit | ss: 100 C, VDD 1.60 V: ours ps | kit extracted ps | ours/kit |
 |---|---|---|---|---|---|---|---|
-| A rise -> X rise | B=0 C=1 | 571.4 | 222.0 | 2.57 | 918.1 | 344.8 | 2.66 |
-| A fall -> X fall | B=0 C=1 | 1200.0 | 395.7 | 3.03 | 1779.9 | 655.9 | 2.71 |
-| B rise -> X rise | A=0 C=1 | 577.8 | 222.0 | 2.60 | 929.3 | 344.2 | 2.70 |
-| B fall -> X fall | A=0 C=1 | 1251.3 | 385.4 | 3.25 | 1844.8 | 642.1 | 2.87 |
-| A rise -> X rise | B=1 C=0 | 554.4 | 223.8 | 2.48 | 886.0 | 349.0 | 2.54 |
-| A fall -> X fall | B=1 C=0 | 1058.4 | 425.5 | 2.49 | 1578.6 | 703.9 | 2.24 |
-| C rise -> X rise | A=0 B=1 | 572.5 | 222.4 | 2.57 | 918.3 | 347.6 | 2.64 |
-| C fall -> X fall | A=0 B=1 | 1076.5 | 430.0 | 2.50 | 1601.6 | 713.8 | 2.24 |
-| B rise -> X rise | A=1 C=0 | 552.2 | 221.4 | 2.49 | 879.4 | 341.3 | 2.58 |
-| B fall -> X fall | A=1 C=0 | 886.2 | 349.3 | 2.54 | 1338.9 | 585.5 | 2.29 |
-| C rise -> X rise | A=1 B=0 | 559.8 | 223.7 | 2.50 | 892.2 | 344.2 | 2.59 |
-| C fall -> X fall | A=1 B=0 | 921.0 | 349.7 | 2.63 | 1386.8 | 583.0 | 2.38 |
+| A rise -> X rise | B=0 C=1 | 386.4 | 222.0 | 1.74 | 621.1 | 344.8 | 1.80 |
+| A fall -> X fall | B=0 C=1 | 517.9 | 395.7 | 1.31 | 794.8 | 655.9 | 1.21 |
+| B rise -> X rise | A=0 C=1 | 375.8 | 222.0 | 1.69 | 601.9 | 344.2 | 1.75 |
+| B fall -> X fall | A=0 C=1 | 507.3 | 385.4 | 1.32 | 783.7 | 642.1 | 1.22 |
+| A rise -> X rise | B=1 C=0 | 391.2 | 223.8 | 1.75 | 631.1 | 349.0 | 1.81 |
+| A fall -> X fall | B=1 C=0 | 492.4 | 425.5 | 1.16 | 772.3 | 703.9 | 1.10 |
+| C rise -> X rise | A=0 B=1 | 379.0 | 222.4 | 1.70 | 606.1 | 347.6 | 1.74 |
+| C fall -> X fall | A=0 B=1 | 457.5 | 430.0 | 1.06 | 725.5 | 713.8 | 1.02 |
+| B rise -> X rise | A=1 C=0 | 396.7 | 221.4 | 1.79 | 639.5 | 341.3 | 1.87 |
+| B fall -> X fall | A=1 C=0 | 438.0 | 349.3 | 1.25 | 708.2 | 585.5 | 1.21 |
+| C rise -> X rise | A=1 B=0 | 387.8 | 223.7 | 1.73 | 620.6 | 344.2 | 1.80 |
+| C fall -> X fall | A=1 B=0 | 424.7 | 349.7 | 1.21 | 693.0 | 583.0 | 1.19 |
 
 ## Timing and energy from the Liberty
 
@@ -121,38 +121,38 @@ charge bookkeeping gives some back.
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | A -> X | positive | 456.3 / 163.8 | 1114.8 / 358.6 | 194.5 / 70.4 | 183.0 / 74.1 | 15.74 / 19.68 | 26.35 / 7.29 |
-| B -> X | B -> X | positive | 455.5 / 158.9 | 1165.6 / 341.7 | 201.2 / 71.3 | 183.2 / 79.4 | 15.76 / 19.75 | 25.88 / 4.07 |
-| C -> X | C -> X | positive | 451.6 / 169.5 | 998.4 / 363.8 | 200.6 / 70.4 | 171.0 / 74.2 | 17.48 / 20.68 | 22.12 / 6.76 |
+| A -> X | A -> X | positive | 269.9 / 163.8 | 438.2 / 358.6 | 139.3 / 70.4 | 90.4 / 74.1 | 11.18 / 19.68 | 21.31 / 7.29 |
+| B -> X | B -> X | positive | 260.5 / 158.9 | 432.7 / 341.7 | 140.8 / 71.3 | 90.4 / 79.4 | 11.59 / 19.75 | 18.66 / 4.07 |
+| C -> X | C -> X | positive | 266.6 / 169.5 | 381.4 / 363.8 | 140.8 / 70.4 | 96.8 / 74.2 | 13.52 / 20.68 | 16.42 / 6.76 |
 
 ### ss: 100 C, VDD 1.60 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | A -> X | positive | 747.0 / 308.7 | 1659.9 / 768.8 | 297.5 / 119.7 | 269.5 / 165.9 | 12.90 / 15.98 | 21.40 / 4.93 |
-| B -> X | B -> X | positive | 744.7 / 293.2 | 1720.4 / 767.8 | 308.9 / 127.5 | 269.7 / 161.2 | 12.92 / 15.42 | 20.89 / 3.86 |
-| C -> X | C -> X | positive | 735.5 / 315.4 | 1486.3 / 790.0 | 308.7 / 119.7 | 262.0 / 146.6 | 14.18 / 16.75 | 17.93 / 5.73 |
+| A -> X | A -> X | positive | 462.9 / 308.7 | 681.6 / 768.8 | 210.6 / 119.7 | 151.5 / 165.9 | 9.20 / 15.98 | 17.16 / 4.93 |
+| B -> X | B -> X | positive | 441.0 / 293.2 | 674.7 / 767.8 | 214.9 / 127.5 | 151.4 / 161.2 | 9.50 / 15.42 | 15.03 / 3.86 |
+| C -> X | C -> X | positive | 448.5 / 315.4 | 612.2 / 790.0 | 215.1 / 119.7 | 168.6 / 146.6 | 10.97 / 16.75 | 13.36 / 5.73 |
 
 ### ff: -40 C, VDD 1.95 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | A -> X | positive | 305.9 / 106.4 | 758.9 / 210.9 | 138.4 / 50.7 | 129.1 / 55.0 | 17.88 / 21.60 | 30.32 / 6.28 |
-| B -> X | B -> X | positive | 305.2 / 103.7 | 792.1 / 182.3 | 142.9 / 52.1 | 129.0 / 53.9 | 17.85 / 21.15 | 29.82 / 1.77 |
-| C -> X | C -> X | positive | 304.7 / 105.0 | 678.7 / 186.6 | 142.9 / 52.1 | 118.0 / 54.1 | 19.96 / 20.58 | 25.31 / 2.58 |
+| A -> X | A -> X | positive | 179.7 / 106.4 | 301.3 / 210.9 | 98.7 / 50.7 | 62.9 / 55.0 | 12.55 / 21.60 | 24.61 / 6.28 |
+| B -> X | B -> X | positive | 174.4 / 103.7 | 295.9 / 182.3 | 99.6 / 52.1 | 62.9 / 53.9 | 13.06 / 21.15 | 21.42 / 1.77 |
+| C -> X | C -> X | positive | 180.2 / 105.0 | 259.0 / 186.6 | 99.7 / 52.1 | 64.7 / 54.1 | 15.46 / 20.58 | 18.71 / 2.58 |
 
 ### Input pin capacitance, fF (ours / kit)
 
 | pin | kit pin | tt | ss | ff |
 |---|---|---|---|---|
-| A | A | 5.34 / 2.75 | 5.25 / 2.63 | 5.41 / 2.88 |
-| B | B | 6.37 / 2.54 | 6.28 / 2.45 | 6.45 / 2.71 |
-| C | C | 5.44 / 3.05 | 5.35 / 2.96 | 5.53 / 3.19 |
+| A | A | 4.70 / 2.75 | 4.59 / 2.63 | 4.80 / 2.88 |
+| B | B | 5.45 / 2.54 | 5.34 / 2.45 | 5.56 / 2.71 |
+| C | C | 4.91 / 3.05 | 4.79 / 2.96 | 5.02 / 3.19 |
 
 ## Variant
 
-This is the long-L variant of ils_hd__maj3_1: the same schematic and function
-with every device at L = 0.35 um.
+This is the lp variant of ils_hd__maj3_1: the same schematic and function
+with every pfet at W = 0.79, L = 0.25 um; every nfet at W = 0.42, L = 0.18 um.
 The table shows the trade: area and delay against standby leakage at tt and ss
 (the long channel need not leak less at every corner).
 Leakage: mean over input states (reports/leakage.csv); delay: mean of cell_rise and
@@ -161,5 +161,5 @@ mean of the ngspice 10 fF delays. reports/longl.md compares every pair.
 
 | cell | sites | area um2 | leak tt pA | leak ss pA | tt delay ps (Liberty) | tt delay ps (ngspice 10 fF) |
 |---|---|---|---|---|---|---|
-| **ils_hd__maj3lp_1** (this) | 15 | 18.768 | 1.551 | 12.092 | 773.7 | 815.1 |
-| ils_hd__maj3_1 | 8 | 10.010 | 3.403 | 6.332 | 280.1 | 315.0 |
+| **ils_hd__maj3lp_1** (this) | 10 | 12.512 | 0.334 | 3.990 | 341.5 | 429.6 |
+| ils_hd__maj3_1 | 8 | 10.010 | 3.403 | 6.332 | 263.2 | 315.0 |

@@ -122,38 +122,38 @@ charge bookkeeping gives some back.
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> Y | A -> X | negative / positive | 450.6 / 163.8 | 111.3 / 358.6 | 495.6 / 70.4 | 118.0 / 74.1 | 26.55 / 19.68 | -9.24 / 7.29 |
-| B -> Y | B -> X | negative / positive | 463.3 / 158.9 | 104.7 / 341.7 | 495.2 / 71.3 | 119.7 / 79.4 | 26.24 / 19.75 | -9.12 / 4.07 |
-| C -> Y | C -> X | negative / positive | 405.9 / 169.5 | 102.0 / 363.8 | 493.0 / 70.4 | 119.3 / 74.2 | 23.90 / 20.68 | -8.23 / 6.76 |
+| A -> Y | A -> X | negative / positive | 432.2 / 163.8 | 104.7 / 358.6 | 472.5 / 70.4 | 109.4 / 74.1 | 26.53 / 19.68 | -9.26 / 7.29 |
+| B -> Y | B -> X | negative / positive | 445.8 / 158.9 | 98.9 / 341.7 | 472.6 / 71.3 | 110.7 / 79.4 | 26.21 / 19.75 | -9.11 / 4.07 |
+| C -> Y | C -> X | negative / positive | 391.1 / 169.5 | 97.8 / 363.8 | 470.2 / 70.4 | 110.7 / 74.2 | 23.92 / 20.68 | -8.20 / 6.76 |
 
 ### ss: 100 C, VDD 1.60 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> Y | A -> X | negative / positive | 743.6 / 308.7 | 188.9 / 768.8 | 801.0 / 119.7 | 208.1 / 165.9 | 21.15 / 15.98 | -7.14 / 4.93 |
-| B -> Y | B -> X | negative / positive | 767.1 / 293.2 | 176.6 / 767.8 | 801.1 / 127.5 | 211.1 / 161.2 | 20.94 / 15.42 | -7.07 / 3.86 |
-| C -> Y | C -> X | negative / positive | 670.4 / 315.4 | 169.0 / 790.0 | 795.8 / 119.7 | 210.7 / 146.6 | 19.12 / 16.75 | -6.44 / 5.73 |
+| A -> Y | A -> X | negative / positive | 722.2 / 308.7 | 181.1 / 768.8 | 775.9 / 119.7 | 198.3 / 165.9 | 21.14 / 15.98 | -7.16 / 4.93 |
+| B -> Y | B -> X | negative / positive | 746.9 / 293.2 | 169.5 / 767.8 | 776.2 / 127.5 | 200.8 / 161.2 | 20.94 / 15.42 | -7.07 / 3.86 |
+| C -> Y | C -> X | negative / positive | 652.9 / 315.4 | 164.2 / 790.0 | 770.4 / 119.7 | 200.7 / 146.6 | 19.13 / 16.75 | -6.43 / 5.73 |
 
 ### ff: -40 C, VDD 1.95 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> Y | A -> X | negative / positive | 320.1 / 106.4 | 76.8 / 210.9 | 359.5 / 50.7 | 78.9 / 55.0 | 30.78 / 21.60 | -11.02 / 6.28 |
-| B -> Y | B -> X | negative / positive | 328.3 / 103.7 | 72.9 / 182.3 | 359.2 / 52.1 | 80.0 / 53.9 | 30.29 / 21.15 | -10.86 / 1.77 |
-| C -> Y | C -> X | negative / positive | 289.6 / 105.0 | 72.0 / 186.6 | 358.8 / 52.1 | 79.6 / 54.1 | 27.59 / 20.58 | -9.73 / 2.58 |
+| A -> Y | A -> X | negative / positive | 304.2 / 106.4 | 70.9 / 210.9 | 338.7 / 50.7 | 71.2 / 55.0 | 30.72 / 21.60 | -11.06 / 6.28 |
+| B -> Y | B -> X | negative / positive | 313.1 / 103.7 | 67.6 / 182.3 | 338.8 / 52.1 | 72.0 / 53.9 | 30.23 / 21.15 | -10.85 / 1.77 |
+| C -> Y | C -> X | negative / positive | 276.5 / 105.0 | 67.9 / 186.6 | 337.8 / 52.1 | 72.0 / 54.1 | 27.60 / 20.58 | -9.69 / 2.58 |
 
 ### Input pin capacitance, fF (ours / kit)
 
 | pin | kit pin | tt | ss | ff |
 |---|---|---|---|---|
-| A | A | 3.36 / 2.75 | 3.27 / 2.63 | 3.44 / 2.88 |
+| A | A | 3.36 / 2.75 | 3.27 / 2.63 | 3.43 / 2.88 |
 | B | B | 4.31 / 2.54 | 4.21 / 2.45 | 4.38 / 2.71 |
 | C | C | 3.46 / 3.05 | 3.37 / 2.96 | 3.54 / 3.19 |
 
 ## Variant
 
-ils_hd__maji3lp_1 is the long-L variant of this cell: the same schematic and
-function with every device at L = 0.35 um.
+ils_hd__maji3lp_1 is the lp variant of this cell: the same schematic and
+function with every pfet at W = 1.0, L = 0.18 um; every nfet at W = 0.42, L = 0.18 um.
 The table shows the trade: area and delay against standby leakage at tt and ss
 (the long channel need not leak less at every corner).
 Leakage: mean over input states (reports/leakage.csv); delay: mean of cell_rise and
@@ -162,5 +162,5 @@ mean of the ngspice 10 fF delays. reports/longl.md compares every pair.
 
 | cell | sites | area um2 | leak tt pA | leak ss pA | tt delay ps (Liberty) | tt delay ps (ngspice 10 fF) |
 |---|---|---|---|---|---|---|
-| **ils_hd__maji3_1** (this) | 7 | 8.758 | 2.590 | 3.071 | 273.0 | 386.1 |
-| ils_hd__maji3lp_1 | 13 | 16.266 | 1.448 | 8.640 | 670.1 | 853.4 |
+| **ils_hd__maji3_1** (this) | 7 | 8.758 | 2.590 | 3.071 | 261.7 | 386.1 |
+| ils_hd__maji3lp_1 | 8 | 10.010 | 0.387 | 2.814 | 187.2 | 279.8 |

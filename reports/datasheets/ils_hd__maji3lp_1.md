@@ -34,7 +34,7 @@ the build and the simulation results. Nearest kit cell: sky130_fd_sc_hd__maj3_1.
 
 ## Size
 
-13 sites (0.46 um), width 5.98 um, height 2.72 um, area 16.266 um2, 12 devices; kit maj3_1: 8 sites, 10.010 um2.
+8 sites (0.46 um), width 3.68 um, height 2.72 um, area 10.010 um2, 12 devices; kit maj3_1: 8 sites, 10.010 um2.
 
 ![ils_hd__maji3lp_1 layout](ils_hd__maji3lp_1.png)
 
@@ -51,24 +51,24 @@ ss, 100 C, where junction leakage is a large part). Goal against the kit extract
 
 | state | corner | ours pA | VPB share | kit extracted pA | ours/kit extracted | kit netlist pA | ours/kit netlist |
 |---|---|---|---|---|---|---|---|
-| A=0 B=0 C=0 | tt | 0.167 | 0% | 1.520 | 0.11 | 1.587 | 0.11 |
-| A=0 B=0 C=1 | tt | 0.362 | 0% | 1.571 | 0.23 | 1.638 | 0.22 |
-| A=0 B=1 C=0 | tt | 0.380 | 0% | 1.567 | 0.24 | 1.653 | 0.23 |
-| A=0 B=1 C=1 | tt | 3.411 | 100% | 6.872 | 0.50 | 6.913 | 0.49 |
-| A=1 B=0 C=0 | tt | 0.394 | 0% | 1.575 | 0.25 | 1.623 | 0.24 |
-| A=1 B=0 C=1 | tt | 2.290 | 100% | 2.539 | 0.90 | 2.612 | 0.88 |
-| A=1 B=1 C=0 | tt | 1.168 | 100% | 4.706 | 0.25 | 4.762 | 0.25 |
-| A=1 B=1 C=1 | tt | 3.411 | 100% | 6.869 | 0.50 | 6.912 | 0.49 |
-| **mean** | tt | **1.448** | | **3.402** | **0.43** | **3.463** | **0.42** |
-| A=0 B=0 C=0 | ss | 8.917 | 0% | 4.502 | 1.98 | 0.812 | 10.98 |
-| A=0 B=0 C=1 | ss | 15.231 | 0% | 5.057 | 3.01 | 0.958 | 15.89 |
-| A=0 B=1 C=0 | ss | 14.321 | 0% | 5.575 | 2.57 | 0.960 | 14.92 |
-| A=0 B=1 C=1 | ss | 3.743 | 92% | 8.061 | 0.46 | 4.809 | 0.78 |
-| A=1 B=0 C=0 | ss | 13.419 | 0% | 4.538 | 2.96 | 0.957 | 14.02 |
-| A=1 B=0 C=1 | ss | 4.512 | 95% | 7.818 | 0.58 | 3.701 | 1.22 |
-| A=1 B=1 C=0 | ss | 5.276 | 97% | 7.940 | 0.66 | 4.255 | 1.24 |
-| A=1 B=1 C=1 | ss | 3.703 | 100% | 8.041 | 0.46 | 4.730 | 0.78 |
-| **mean** | ss | **8.640** | | **6.442** | **1.34** | **2.648** | **3.26** |
+| A=0 B=0 C=0 | tt | 0.009 | 0% | 1.520 | 0.01 | 1.587 | 0.01 |
+| A=0 B=0 C=1 | tt | 0.018 | 0% | 1.571 | 0.01 | 1.638 | 0.01 |
+| A=0 B=1 C=0 | tt | 0.016 | 0% | 1.567 | 0.01 | 1.653 | 0.01 |
+| A=0 B=1 C=1 | tt | 0.995 | 100% | 6.872 | 0.14 | 6.913 | 0.14 |
+| A=1 B=0 C=0 | tt | 0.012 | 0% | 1.575 | 0.01 | 1.623 | 0.01 |
+| A=1 B=0 C=1 | tt | 0.681 | 100% | 2.539 | 0.27 | 2.612 | 0.26 |
+| A=1 B=1 C=0 | tt | 0.368 | 100% | 4.706 | 0.08 | 4.762 | 0.08 |
+| A=1 B=1 C=1 | tt | 0.995 | 100% | 6.869 | 0.14 | 6.912 | 0.14 |
+| **mean** | tt | **0.387** | | **3.402** | **0.11** | **3.463** | **0.11** |
+| A=0 B=0 C=0 | ss | 1.695 | 0% | 4.502 | 0.38 | 0.812 | 2.09 |
+| A=0 B=0 C=1 | ss | 3.141 | 0% | 5.057 | 0.62 | 0.958 | 3.28 |
+| A=0 B=1 C=0 | ss | 2.416 | 0% | 5.575 | 0.43 | 0.960 | 2.52 |
+| A=0 B=1 C=1 | ss | 2.998 | 85% | 8.061 | 0.37 | 4.809 | 0.62 |
+| A=1 B=0 C=0 | ss | 1.693 | 0% | 4.538 | 0.37 | 0.957 | 1.77 |
+| A=1 B=0 C=1 | ss | 3.563 | 89% | 7.818 | 0.46 | 3.701 | 0.96 |
+| A=1 B=1 C=0 | ss | 4.125 | 91% | 7.940 | 0.52 | 4.255 | 0.97 |
+| A=1 B=1 C=1 | ss | 2.881 | 98% | 8.041 | 0.36 | 4.730 | 0.61 |
+| **mean** | ss | **2.814** | | **6.442** | **0.44** | **2.648** | **1.06** |
 
 ## DC lowest supply
 
@@ -78,10 +78,10 @@ extracted).
 
 | | lowest supply mV | 25 mV lower, the first state that fails |
 |---|---|---|
-| ours | 375 | A=0 B=0 C=1 gives Y 0.076 V |
+| ours | 150 | A=0 B=0 C=1 gives Y 0.108 V |
 | sky130_fd_sc_hd__maj3_1 (extracted) | 150 | A=0 B=1 C=1 gives X 0.105 V |
 
-Ours minus the kit cell's: +225 mV (goal for an lp variant: at most +25 mV).
+Ours minus the kit cell's: +0 mV (goal for an lp variant: at most +25 mV).
 
 ## Delays (ngspice)
 
@@ -91,18 +91,18 @@ layout like ours, the same arc through the pin map, same input edge.
 
 | arc | other inputs | tt: 25 C, VDD 1.80 V: ours ps | kit extracted ps | ours/kit | ss: 100 C, VDD 1.60 V: ours ps | kit extracted ps | ours/kit |
 |---|---|---|---|---|---|---|---|
-| A rise -> Y fall | B=0 C=1 | 285.5 | 222.0 | 1.29 | 483.7 | 344.8 | 1.40 |
-| A fall -> Y rise | B=0 C=1 | 1524.5 | 395.7 | 3.85 | 2180.0 | 655.9 | 3.32 |
-| B rise -> Y fall | A=0 C=1 | 277.0 | 222.0 | 1.25 | 466.4 | 344.2 | 1.36 |
-| B fall -> Y rise | A=0 C=1 | 1626.7 | 385.4 | 4.22 | 2311.5 | 642.1 | 3.60 |
-| A rise -> Y fall | B=1 C=0 | 298.9 | 223.8 | 1.34 | 509.4 | 349.0 | 1.46 |
-| A fall -> Y rise | B=1 C=0 | 1387.6 | 425.5 | 3.26 | 1981.0 | 703.9 | 2.81 |
-| C rise -> Y fall | A=0 B=1 | 264.2 | 222.4 | 1.19 | 442.7 | 347.6 | 1.27 |
-| C fall -> Y rise | A=0 B=1 | 1431.3 | 430.0 | 3.33 | 2033.0 | 713.8 | 2.85 |
-| B rise -> Y fall | A=1 C=0 | 305.1 | 221.4 | 1.38 | 517.4 | 341.3 | 1.52 |
-| B fall -> Y rise | A=1 C=0 | 1269.7 | 349.3 | 3.63 | 1808.9 | 585.5 | 3.09 |
-| C rise -> Y fall | A=1 B=0 | 280.6 | 223.7 | 1.25 | 471.8 | 344.2 | 1.37 |
-| C fall -> Y rise | A=1 B=0 | 1289.1 | 349.7 | 3.69 | 1829.0 | 583.0 | 3.14 |
+| A rise -> Y fall | B=0 C=1 | 208.9 | 222.0 | 0.94 | 384.1 | 344.8 | 1.11 |
+| A fall -> Y rise | B=0 C=1 | 370.2 | 395.7 | 0.94 | 544.0 | 655.9 | 0.83 |
+| B rise -> Y fall | A=0 C=1 | 194.7 | 222.0 | 0.88 | 355.7 | 344.2 | 1.03 |
+| B fall -> Y rise | A=0 C=1 | 370.9 | 385.4 | 0.96 | 546.1 | 642.1 | 0.85 |
+| A rise -> Y fall | B=1 C=0 | 227.9 | 223.8 | 1.02 | 422.1 | 349.0 | 1.21 |
+| A fall -> Y rise | B=1 C=0 | 350.9 | 425.5 | 0.82 | 515.6 | 703.9 | 0.73 |
+| C rise -> Y fall | A=0 B=1 | 196.2 | 222.4 | 0.88 | 356.1 | 347.6 | 1.02 |
+| C fall -> Y rise | A=0 B=1 | 330.8 | 430.0 | 0.77 | 484.4 | 713.8 | 0.68 |
+| B rise -> Y fall | A=1 C=0 | 240.1 | 221.4 | 1.08 | 442.9 | 341.3 | 1.30 |
+| B fall -> Y rise | A=1 C=0 | 333.6 | 349.3 | 0.95 | 487.4 | 585.5 | 0.83 |
+| C rise -> Y fall | A=1 B=0 | 216.2 | 223.7 | 0.97 | 395.1 | 344.2 | 1.15 |
+| C fall -> Y rise | A=1 B=0 | 317.7 | 349.7 | 0.91 | 463.1 | 583.0 | 0.79 |
 
 ## Timing and energy from the Liberty
 
@@ -122,38 +122,38 @@ charge bookkeeping gives some back.
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> Y | A -> X | negative / positive | 1147.9 / 163.8 | 206.6 / 358.6 | 1155.8 / 70.4 | 238.8 / 74.1 | 38.12 / 19.68 | -10.44 / 7.29 |
-| B -> Y | B -> X | negative / positive | 1241.9 / 158.9 | 194.2 / 341.7 | 1156.7 / 71.3 | 250.0 / 79.4 | 39.02 / 19.75 | -10.68 / 4.07 |
-| C -> Y | C -> X | negative / positive | 1047.6 / 169.5 | 182.4 / 363.8 | 1113.3 / 70.4 | 248.6 / 74.2 | 34.32 / 20.68 | -8.73 / 6.76 |
+| A -> Y | A -> X | negative / positive | 249.7 / 163.8 | 143.2 / 358.6 | 250.4 / 70.4 | 146.2 / 74.1 | 36.00 / 19.68 | -11.54 / 7.29 |
+| B -> Y | B -> X | negative / positive | 252.6 / 158.9 | 128.9 / 341.7 | 250.4 / 71.3 | 141.7 / 79.4 | 33.87 / 19.75 | -11.23 / 4.07 |
+| C -> Y | C -> X | negative / positive | 216.5 / 169.5 | 132.2 / 363.8 | 260.0 / 70.4 | 141.8 / 74.2 | 31.01 / 20.68 | -8.99 / 6.76 |
 
 ### ss: 100 C, VDD 1.60 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> Y | A -> X | negative / positive | 1647.9 / 308.7 | 349.8 / 768.8 | 1732.1 / 119.7 | 419.1 / 165.9 | 30.93 / 15.98 | -8.06 / 4.93 |
-| B -> Y | B -> X | negative / positive | 1767.8 / 293.2 | 326.4 / 767.8 | 1733.9 / 127.5 | 436.9 / 161.2 | 31.51 / 15.42 | -8.30 / 3.86 |
-| C -> Y | C -> X | negative / positive | 1497.5 / 315.4 | 304.4 / 790.0 | 1679.7 / 119.7 | 435.4 / 146.6 | 27.74 / 16.75 | -6.84 / 5.73 |
+| A -> Y | A -> X | negative / positive | 374.5 / 308.7 | 269.3 / 768.8 | 382.6 / 119.7 | 287.7 / 165.9 | 28.84 / 15.98 | -8.84 / 4.93 |
+| B -> Y | B -> X | negative / positive | 378.7 / 293.2 | 239.2 / 767.8 | 382.8 / 127.5 | 278.1 / 161.2 | 27.10 / 15.42 | -8.66 / 3.86 |
+| C -> Y | C -> X | negative / positive | 323.6 / 315.4 | 241.2 / 790.0 | 398.0 / 119.7 | 278.4 / 146.6 | 24.89 / 16.75 | -6.99 / 5.73 |
 
 ### ff: -40 C, VDD 1.95 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> Y | A -> X | negative / positive | 794.9 / 106.4 | 135.0 / 210.9 | 805.5 / 50.7 | 149.9 / 55.0 | 43.84 / 21.60 | -12.45 / 6.28 |
-| B -> Y | B -> X | negative / positive | 858.0 / 103.7 | 128.4 / 182.3 | 806.2 / 52.1 | 156.9 / 53.9 | 44.89 / 21.15 | -12.69 / 1.77 |
-| C -> Y | C -> X | negative / positive | 725.3 / 105.0 | 122.6 / 186.6 | 776.1 / 52.1 | 155.7 / 54.1 | 39.38 / 20.58 | -10.30 / 2.58 |
+| A -> Y | A -> X | negative / positive | 181.9 / 106.4 | 91.8 / 210.9 | 180.3 / 50.7 | 90.0 / 55.0 | 41.52 / 21.60 | -13.79 / 6.28 |
+| B -> Y | B -> X | negative / positive | 183.9 / 103.7 | 83.8 / 182.3 | 180.2 / 52.1 | 87.1 / 53.9 | 38.99 / 21.15 | -13.42 / 1.77 |
+| C -> Y | C -> X | negative / positive | 159.0 / 105.0 | 87.7 / 186.6 | 187.4 / 52.1 | 87.2 / 54.1 | 35.62 / 20.58 | -10.70 / 2.58 |
 
 ### Input pin capacitance, fF (ours / kit)
 
 | pin | kit pin | tt | ss | ff |
 |---|---|---|---|---|
-| A | A | 5.60 / 2.75 | 5.52 / 2.63 | 5.68 / 2.88 |
-| B | B | 7.38 / 2.54 | 7.29 / 2.45 | 7.46 / 2.71 |
-| C | C | 5.95 / 3.05 | 5.85 / 2.96 | 6.03 / 3.19 |
+| A | A | 4.62 / 2.75 | 4.51 / 2.63 | 4.69 / 2.88 |
+| B | B | 5.85 / 2.54 | 5.75 / 2.45 | 5.93 / 2.71 |
+| C | C | 4.90 / 3.05 | 4.78 / 2.96 | 4.97 / 3.19 |
 
 ## Variant
 
-This is the long-L variant of ils_hd__maji3_1: the same schematic and function
-with every device at L = 0.35 um.
+This is the lp variant of ils_hd__maji3_1: the same schematic and function
+with every pfet at W = 1.0, L = 0.18 um; every nfet at W = 0.42, L = 0.18 um.
 The table shows the trade: area and delay against standby leakage at tt and ss
 (the long channel need not leak less at every corner).
 Leakage: mean over input states (reports/leakage.csv); delay: mean of cell_rise and
@@ -162,5 +162,5 @@ mean of the ngspice 10 fF delays. reports/longl.md compares every pair.
 
 | cell | sites | area um2 | leak tt pA | leak ss pA | tt delay ps (Liberty) | tt delay ps (ngspice 10 fF) |
 |---|---|---|---|---|---|---|
-| **ils_hd__maji3lp_1** (this) | 13 | 16.266 | 1.448 | 8.640 | 670.1 | 853.4 |
-| ils_hd__maji3_1 | 7 | 8.758 | 2.590 | 3.071 | 273.0 | 386.1 |
+| **ils_hd__maji3lp_1** (this) | 8 | 10.010 | 0.387 | 2.814 | 187.2 | 279.8 |
+| ils_hd__maji3_1 | 7 | 8.758 | 2.590 | 3.071 | 261.7 | 386.1 |

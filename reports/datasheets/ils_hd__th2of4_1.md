@@ -62,40 +62,40 @@ ss, 100 C, where junction leakage is a large part). Goal against the kit extract
 
 | state | corner | ours pA | VPB share | kit extracted pA | ours/kit extracted | kit netlist pA | ours/kit netlist |
 |---|---|---|---|---|---|---|---|
-| A=0 B=0 C=0 D=0 | tt | 1.527 | 98% | - | - | - | - |
+| A=0 B=0 C=0 D=0 | tt | 1.526 | 98% | - | - | - | - |
 | A=0 B=0 C=0 D=1 | tt | 1.608 | 93% | - | - | - | - |
 | A=0 B=0 C=1 D=0 | tt | 1.605 | 94% | - | - | - | - |
-| A=0 B=0 C=1 D=1 | tt | 2.492 | 95% | - | - | - | - |
-| A=0 B=1 C=0 D=0 | tt | 1.598 | 94% | - | - | - | - |
-| A=0 B=1 C=0 D=1 | tt | 0.290 | 58% | - | - | - | - |
-| A=0 B=1 C=1 D=0 | tt | 2.456 | 95% | - | - | - | - |
-| A=0 B=1 C=1 D=1 | tt | 2.454 | 95% | - | - | - | - |
-| A=1 B=0 C=0 D=0 | tt | 1.598 | 94% | - | - | - | - |
-| A=1 B=0 C=0 D=1 | tt | 2.456 | 95% | - | - | - | - |
-| A=1 B=0 C=1 D=0 | tt | 4.622 | 97% | - | - | - | - |
-| A=1 B=0 C=1 D=1 | tt | 4.620 | 97% | - | - | - | - |
-| A=1 B=1 C=0 D=0 | tt | 2.492 | 95% | - | - | - | - |
-| A=1 B=1 C=0 D=1 | tt | 2.454 | 95% | - | - | - | - |
-| A=1 B=1 C=1 D=0 | tt | 4.619 | 97% | - | - | - | - |
-| A=1 B=1 C=1 D=1 | tt | 4.620 | 97% | - | - | - | - |
-| **mean** | tt | **2.594** | | **-** | **-** | **-** | **-** |
-| A=0 B=0 C=0 D=0 | ss | 5.307 | 37% | - | - | - | - |
-| A=0 B=0 C=0 D=1 | ss | 5.328 | 37% | - | - | - | - |
-| A=0 B=0 C=1 D=0 | ss | 6.582 | 30% | - | - | - | - |
-| A=0 B=0 C=1 D=1 | ss | 9.253 | 54% | - | - | - | - |
-| A=0 B=1 C=0 D=0 | ss | 7.833 | 25% | - | - | - | - |
+| A=0 B=0 C=1 D=1 | tt | 2.488 | 95% | - | - | - | - |
+| A=0 B=1 C=0 D=0 | tt | 1.601 | 94% | - | - | - | - |
+| A=0 B=1 C=0 D=1 | tt | 0.287 | 59% | - | - | - | - |
+| A=0 B=1 C=1 D=0 | tt | 2.453 | 95% | - | - | - | - |
+| A=0 B=1 C=1 D=1 | tt | 2.450 | 95% | - | - | - | - |
+| A=1 B=0 C=0 D=0 | tt | 1.594 | 94% | - | - | - | - |
+| A=1 B=0 C=0 D=1 | tt | 2.453 | 95% | - | - | - | - |
+| A=1 B=0 C=1 D=0 | tt | 4.619 | 97% | - | - | - | - |
+| A=1 B=0 C=1 D=1 | tt | 4.616 | 98% | - | - | - | - |
+| A=1 B=1 C=0 D=0 | tt | 2.488 | 95% | - | - | - | - |
+| A=1 B=1 C=0 D=1 | tt | 2.450 | 95% | - | - | - | - |
+| A=1 B=1 C=1 D=0 | tt | 4.616 | 98% | - | - | - | - |
+| A=1 B=1 C=1 D=1 | tt | 4.616 | 98% | - | - | - | - |
+| **mean** | tt | **2.592** | | **-** | **-** | **-** | **-** |
+| A=0 B=0 C=0 D=0 | ss | 5.861 | 33% | - | - | - | - |
+| A=0 B=0 C=0 D=1 | ss | 5.882 | 33% | - | - | - | - |
+| A=0 B=0 C=1 D=0 | ss | 7.137 | 27% | - | - | - | - |
+| A=0 B=0 C=1 D=1 | ss | 9.250 | 54% | - | - | - | - |
+| A=0 B=1 C=0 D=0 | ss | 8.941 | 22% | - | - | - | - |
 | A=0 B=1 C=0 D=1 | ss | 7.555 | 44% | - | - | - | - |
-| A=0 B=1 C=1 D=0 | ss | 7.047 | 40% | - | - | - | - |
-| A=0 B=1 C=1 D=1 | ss | 7.045 | 42% | - | - | - | - |
-| A=1 B=0 C=0 D=0 | ss | 9.091 | 22% | - | - | - | - |
-| A=1 B=0 C=0 D=1 | ss | 7.047 | 40% | - | - | - | - |
-| A=1 B=0 C=1 D=0 | ss | 6.539 | 35% | - | - | - | - |
-| A=1 B=0 C=1 D=1 | ss | 6.538 | 37% | - | - | - | - |
-| A=1 B=1 C=0 D=0 | ss | 9.253 | 54% | - | - | - | - |
-| A=1 B=1 C=0 D=1 | ss | 7.045 | 42% | - | - | - | - |
-| A=1 B=1 C=1 D=0 | ss | 6.537 | 37% | - | - | - | - |
-| A=1 B=1 C=1 D=1 | ss | 6.534 | 37% | - | - | - | - |
-| **mean** | ss | **7.158** | | **-** | **-** | **-** | **-** |
+| A=0 B=1 C=1 D=0 | ss | 7.044 | 40% | - | - | - | - |
+| A=0 B=1 C=1 D=1 | ss | 7.041 | 42% | - | - | - | - |
+| A=1 B=0 C=0 D=0 | ss | 10.192 | 19% | - | - | - | - |
+| A=1 B=0 C=0 D=1 | ss | 7.044 | 40% | - | - | - | - |
+| A=1 B=0 C=1 D=0 | ss | 6.536 | 35% | - | - | - | - |
+| A=1 B=0 C=1 D=1 | ss | 6.534 | 37% | - | - | - | - |
+| A=1 B=1 C=0 D=0 | ss | 9.727 | 57% | - | - | - | - |
+| A=1 B=1 C=0 D=1 | ss | 7.042 | 42% | - | - | - | - |
+| A=1 B=1 C=1 D=0 | ss | 6.534 | 37% | - | - | - | - |
+| A=1 B=1 C=1 D=1 | ss | 6.527 | 37% | - | - | - | - |
+| **mean** | ss | **7.428** | | **-** | **-** | **-** | **-** |
 
 ## DC lowest supply
 
@@ -114,30 +114,30 @@ held at the values given (reports/sim.md).
 
 | arc | other inputs | tt: 25 C, VDD 1.80 V: ours ps | kit extracted ps | ours/kit | ss: 100 C, VDD 1.60 V: ours ps | kit extracted ps | ours/kit |
 |---|---|---|---|---|---|---|---|
-| A rise -> X rise | B=0 C=0 D=1 | 252.8 | - | - | 385.4 | - | - |
-| A fall -> X fall | B=0 C=0 D=1 | 545.6 | - | - | 949.1 | - | - |
-| B rise -> X rise | A=0 C=0 D=1 | 246.5 | - | - | 380.7 | - | - |
-| B fall -> X fall | A=0 C=0 D=1 | 559.1 | - | - | 968.2 | - | - |
-| C rise -> X rise | A=0 B=0 D=1 | 252.7 | - | - | 391.0 | - | - |
-| C fall -> X fall | A=0 B=0 D=1 | 565.3 | - | - | 968.2 | - | - |
-| A rise -> X rise | B=0 C=1 D=0 | 248.4 | - | - | 382.4 | - | - |
-| A fall -> X fall | B=0 C=1 D=0 | 621.1 | - | - | 1071.7 | - | - |
-| B rise -> X rise | A=0 C=1 D=0 | 257.5 | - | - | 395.7 | - | - |
-| B fall -> X fall | A=0 C=1 D=0 | 636.7 | - | - | 1091.7 | - | - |
-| D rise -> X rise | A=0 B=0 C=1 | 253.9 | - | - | 395.4 | - | - |
-| D fall -> X fall | A=0 B=0 C=1 | 666.2 | - | - | 1134.0 | - | - |
-| A rise -> X rise | B=1 C=0 D=0 | 288.6 | - | - | 451.9 | - | - |
-| A fall -> X fall | B=1 C=0 D=0 | 765.8 | - | - | 1303.1 | - | - |
-| C rise -> X rise | A=0 B=1 D=0 | 271.6 | - | - | 419.4 | - | - |
-| C fall -> X fall | A=0 B=1 D=0 | 698.7 | - | - | 1201.5 | - | - |
-| D rise -> X rise | A=0 B=1 C=0 | 265.9 | - | - | 415.1 | - | - |
-| D fall -> X fall | A=0 B=1 C=0 | 709.0 | - | - | 1214.8 | - | - |
-| B rise -> X rise | A=1 C=0 D=0 | 289.9 | - | - | 457.0 | - | - |
-| B fall -> X fall | A=1 C=0 D=0 | 853.7 | - | - | 1454.0 | - | - |
-| C rise -> X rise | A=1 B=0 D=0 | 267.6 | - | - | 416.5 | - | - |
-| C fall -> X fall | A=1 B=0 D=0 | 760.3 | - | - | 1306.0 | - | - |
-| D rise -> X rise | A=1 B=0 C=0 | 276.5 | - | - | 429.7 | - | - |
-| D fall -> X fall | A=1 B=0 C=0 | 769.6 | - | - | 1317.8 | - | - |
+| A rise -> X rise | B=0 C=0 D=1 | 251.7 | - | - | 385.1 | - | - |
+| A fall -> X fall | B=0 C=0 D=1 | 549.3 | - | - | 958.2 | - | - |
+| B rise -> X rise | A=0 C=0 D=1 | 246.5 | - | - | 381.7 | - | - |
+| B fall -> X fall | A=0 C=0 D=1 | 562.6 | - | - | 976.9 | - | - |
+| C rise -> X rise | A=0 B=0 D=1 | 252.9 | - | - | 392.6 | - | - |
+| C fall -> X fall | A=0 B=0 D=1 | 572.4 | - | - | 981.8 | - | - |
+| A rise -> X rise | B=0 C=1 D=0 | 249.0 | - | - | 384.0 | - | - |
+| A fall -> X fall | B=0 C=1 D=0 | 624.0 | - | - | 1079.7 | - | - |
+| B rise -> X rise | A=0 C=1 D=0 | 257.5 | - | - | 396.6 | - | - |
+| B fall -> X fall | A=0 C=1 D=0 | 639.1 | - | - | 1099.1 | - | - |
+| D rise -> X rise | A=0 B=0 C=1 | 253.8 | - | - | 396.8 | - | - |
+| D fall -> X fall | A=0 B=0 C=1 | 671.6 | - | - | 1145.5 | - | - |
+| A rise -> X rise | B=1 C=0 D=0 | 289.0 | - | - | 454.2 | - | - |
+| A fall -> X fall | B=1 C=0 D=0 | 775.4 | - | - | 1323.3 | - | - |
+| C rise -> X rise | A=0 B=1 D=0 | 271.8 | - | - | 421.2 | - | - |
+| C fall -> X fall | A=0 B=1 D=0 | 704.1 | - | - | 1215.5 | - | - |
+| D rise -> X rise | A=0 B=1 C=0 | 266.2 | - | - | 417.1 | - | - |
+| D fall -> X fall | A=0 B=1 C=0 | 714.5 | - | - | 1228.8 | - | - |
+| B rise -> X rise | A=1 C=0 D=0 | 290.5 | - | - | 459.4 | - | - |
+| B fall -> X fall | A=1 C=0 D=0 | 861.8 | - | - | 1472.3 | - | - |
+| C rise -> X rise | A=1 B=0 D=0 | 268.6 | - | - | 419.1 | - | - |
+| C fall -> X fall | A=1 B=0 D=0 | 764.3 | - | - | 1318.3 | - | - |
+| D rise -> X rise | A=1 B=0 C=0 | 276.0 | - | - | 430.7 | - | - |
+| D fall -> X fall | A=1 B=0 C=0 | 773.6 | - | - | 1330.0 | - | - |
 
 ## Timing and energy from the Liberty
 
@@ -156,42 +156,42 @@ charge bookkeeping gives some back.
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | none | positive | 195.8 / - | 492.5 / - | 101.8 / - | 116.5 / - | 14.35 / - | 13.82 / - |
-| B -> X | none | positive | 194.1 / - | 505.3 / - | 97.7 / - | 116.5 / - | 14.35 / - | 14.74 / - |
-| C -> X | none | positive | 199.7 / - | 512.6 / - | 99.1 / - | 115.2 / - | 15.42 / - | 15.97 / - |
-| D -> X | none | positive | 199.5 / - | 615.0 / - | 99.2 / - | 116.6 / - | 14.44 / - | 18.24 / - |
+| A -> X | none | positive | 170.4 / - | 473.5 / - | 81.9 / - | 106.4 / - | 14.29 / - | 13.76 / - |
+| B -> X | none | positive | 175.3 / - | 487.1 / - | 79.3 / - | 106.4 / - | 13.93 / - | 15.13 / - |
+| C -> X | none | positive | 180.2 / - | 495.8 / - | 81.2 / - | 105.2 / - | 15.24 / - | 16.36 / - |
+| D -> X | none | positive | 179.4 / - | 578.9 / - | 81.1 / - | 105.1 / - | 14.35 / - | 18.53 / - |
 
 ### ss: 100 C, VDD 1.60 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | none | positive | 305.9 / - | 866.5 / - | 144.1 / - | 186.2 / - | 11.63 / - | 11.10 / - |
-| B -> X | none | positive | 309.0 / - | 886.6 / - | 137.2 / - | 186.4 / - | 11.65 / - | 11.79 / - |
-| C -> X | none | positive | 318.6 / - | 892.9 / - | 138.7 / - | 184.0 / - | 12.46 / - | 12.75 / - |
-| D -> X | none | positive | 321.6 / - | 1061.4 / - | 138.5 / - | 182.6 / - | 11.77 / - | 14.54 / - |
+| A -> X | none | positive | 278.4 / - | 847.8 / - | 121.7 / - | 174.4 / - | 11.59 / - | 11.12 / - |
+| B -> X | none | positive | 288.6 / - | 868.5 / - | 116.7 / - | 174.5 / - | 11.33 / - | 12.15 / - |
+| C -> X | none | positive | 297.5 / - | 878.0 / - | 118.9 / - | 172.7 / - | 12.33 / - | 13.11 / - |
+| D -> X | none | positive | 299.6 / - | 1021.9 / - | 119.0 / - | 168.8 / - | 11.71 / - | 14.80 / - |
 
 ### ff: -40 C, VDD 1.95 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | none | positive | 147.5 / - | 325.2 / - | 86.6 / - | 82.7 / - | 16.37 / - | 15.98 / - |
-| B -> X | none | positive | 144.3 / - | 334.6 / - | 83.8 / - | 82.7 / - | 16.36 / - | 17.12 / - |
-| C -> X | none | positive | 147.9 / - | 342.9 / - | 85.1 / - | 81.8 / - | 17.64 / - | 18.62 / - |
-| D -> X | none | positive | 146.6 / - | 412.2 / - | 85.1 / - | 85.2 / - | 16.40 / - | 21.30 / - |
+| A -> X | none | positive | 124.8 / - | 306.7 / - | 69.2 / - | 73.9 / - | 16.29 / - | 15.75 / - |
+| B -> X | none | positive | 127.6 / - | 317.2 / - | 68.0 / - | 73.9 / - | 15.85 / - | 17.42 / - |
+| C -> X | none | positive | 130.6 / - | 326.5 / - | 69.4 / - | 73.1 / - | 17.42 / - | 18.99 / - |
+| D -> X | none | positive | 128.9 / - | 380.3 / - | 69.4 / - | 75.0 / - | 16.27 / - | 21.51 / - |
 
 ### Input pin capacitance, fF (ours / kit)
 
 | pin | kit pin | tt | ss | ff |
 |---|---|---|---|---|
-| A | - | 4.02 / - | 3.92 / - | 4.09 / - |
-| B | - | 4.21 / - | 4.13 / - | 4.29 / - |
-| C | - | 4.65 / - | 4.56 / - | 4.72 / - |
-| D | - | 4.62 / - | 4.53 / - | 4.70 / - |
+| A | - | 4.54 / - | 4.44 / - | 4.61 / - |
+| B | - | 4.08 / - | 4.00 / - | 4.16 / - |
+| C | - | 4.19 / - | 4.10 / - | 4.26 / - |
+| D | - | 4.77 / - | 4.67 / - | 4.84 / - |
 
 ## Variant
 
-ils_hd__th2of4lp_1 is the long-L variant of this cell: the same schematic and
-function with every device at L = 0.35 um.
+ils_hd__th2of4lp_1 is the lp variant of this cell: the same schematic and
+function with every pfet at W = 1.0, L = 0.18 um; every nfet at W = 0.42, L = 0.18 um.
 The table shows the trade: area and delay against standby leakage at tt and ss
 (the long channel need not leak less at every corner).
 Leakage: mean over input states (reports/leakage.csv); delay: mean of cell_rise and
@@ -200,5 +200,5 @@ mean of the ngspice 10 fF delays. reports/longl.md compares every pair.
 
 | cell | sites | area um2 | leak tt pA | leak ss pA | tt delay ps (Liberty) | tt delay ps (ngspice 10 fF) |
 |---|---|---|---|---|---|---|
-| **ils_hd__th2of4_1** (this) | 15 | 18.768 | 2.594 | 7.158 | 364.3 | 471.8 |
-| ils_hd__th2of4lp_1 | 20 | 25.024 | 1.251 | 11.550 | 899.5 | 1157.0 |
+| **ils_hd__th2of4_1** (this) | 15 | 18.768 | 2.592 | 7.428 | 342.6 | 474.4 |
+| ils_hd__th2of4lp_1 | 17 | 21.270 | 0.416 | 5.055 | 307.5 | 430.2 |

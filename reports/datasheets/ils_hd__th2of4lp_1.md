@@ -45,7 +45,7 @@ leakage per state, delay); kit columns below are "-".
 
 ## Size
 
-20 sites (0.46 um), width 9.20 um, height 2.72 um, area 25.024 um2, 18 devices.
+17 sites (0.46 um), width 7.82 um, height 2.72 um, area 21.270 um2, 18 devices.
 
 ![ils_hd__th2of4lp_1 layout](ils_hd__th2of4lp_1.png)
 
@@ -62,40 +62,40 @@ ss, 100 C, where junction leakage is a large part). Goal against the kit extract
 
 | state | corner | ours pA | VPB share | kit extracted pA | ours/kit extracted | kit netlist pA | ours/kit netlist |
 |---|---|---|---|---|---|---|---|
-| A=0 B=0 C=0 D=0 | tt | 0.318 | 31% | - | - | - | - |
-| A=0 B=0 C=0 D=1 | tt | 0.652 | 15% | - | - | - | - |
-| A=0 B=0 C=1 D=0 | tt | 0.637 | 15% | - | - | - | - |
-| A=0 B=0 C=1 D=1 | tt | 1.264 | 92% | - | - | - | - |
-| A=0 B=1 C=0 D=0 | tt | 0.620 | 16% | - | - | - | - |
-| A=0 B=1 C=0 D=1 | tt | 0.134 | 23% | - | - | - | - |
-| A=0 B=1 C=1 D=0 | tt | 1.255 | 92% | - | - | - | - |
-| A=0 B=1 C=1 D=1 | tt | 1.255 | 92% | - | - | - | - |
-| A=1 B=0 C=0 D=0 | tt | 0.598 | 16% | - | - | - | - |
-| A=1 B=0 C=0 D=1 | tt | 1.255 | 92% | - | - | - | - |
-| A=1 B=0 C=1 D=0 | tt | 2.377 | 96% | - | - | - | - |
-| A=1 B=0 C=1 D=1 | tt | 2.377 | 96% | - | - | - | - |
-| A=1 B=1 C=0 D=0 | tt | 1.263 | 92% | - | - | - | - |
-| A=1 B=1 C=0 D=1 | tt | 1.255 | 92% | - | - | - | - |
-| A=1 B=1 C=1 D=0 | tt | 2.377 | 96% | - | - | - | - |
-| A=1 B=1 C=1 D=1 | tt | 2.377 | 96% | - | - | - | - |
-| **mean** | tt | **1.251** | | **-** | **-** | **-** | **-** |
-| A=0 B=0 C=0 D=0 | ss | 13.074 | 15% | - | - | - | - |
-| A=0 B=0 C=0 D=1 | ss | 19.832 | 10% | - | - | - | - |
-| A=0 B=0 C=1 D=0 | ss | 20.738 | 10% | - | - | - | - |
-| A=0 B=0 C=1 D=1 | ss | 10.166 | 51% | - | - | - | - |
-| A=0 B=1 C=0 D=0 | ss | 21.576 | 9% | - | - | - | - |
-| A=0 B=1 C=0 D=1 | ss | 8.460 | 40% | - | - | - | - |
-| A=0 B=1 C=1 D=0 | ss | 7.691 | 33% | - | - | - | - |
-| A=0 B=1 C=1 D=1 | ss | 7.666 | 36% | - | - | - | - |
-| A=1 B=0 C=0 D=0 | ss | 22.486 | 9% | - | - | - | - |
-| A=1 B=0 C=0 D=1 | ss | 7.691 | 33% | - | - | - | - |
-| A=1 B=0 C=1 D=0 | ss | 6.923 | 25% | - | - | - | - |
-| A=1 B=0 C=1 D=1 | ss | 6.893 | 29% | - | - | - | - |
-| A=1 B=1 C=0 D=0 | ss | 10.166 | 51% | - | - | - | - |
-| A=1 B=1 C=0 D=1 | ss | 7.666 | 36% | - | - | - | - |
-| A=1 B=1 C=1 D=0 | ss | 6.893 | 29% | - | - | - | - |
-| A=1 B=1 C=1 D=1 | ss | 6.882 | 29% | - | - | - | - |
-| **mean** | ss | **11.550** | | **-** | **-** | **-** | **-** |
+| A=0 B=0 C=0 D=0 | tt | 0.349 | 95% | - | - | - | - |
+| A=0 B=0 C=0 D=1 | tt | 0.356 | 93% | - | - | - | - |
+| A=0 B=0 C=1 D=0 | tt | 0.356 | 93% | - | - | - | - |
+| A=0 B=0 C=1 D=1 | tt | 0.366 | 98% | - | - | - | - |
+| A=0 B=1 C=0 D=0 | tt | 0.360 | 92% | - | - | - | - |
+| A=0 B=1 C=0 D=1 | tt | 0.042 | 83% | - | - | - | - |
+| A=0 B=1 C=1 D=0 | tt | 0.356 | 98% | - | - | - | - |
+| A=0 B=1 C=1 D=1 | tt | 0.356 | 98% | - | - | - | - |
+| A=1 B=0 C=0 D=0 | tt | 0.363 | 91% | - | - | - | - |
+| A=1 B=0 C=0 D=1 | tt | 0.356 | 98% | - | - | - | - |
+| A=1 B=0 C=1 D=0 | tt | 0.669 | 99% | - | - | - | - |
+| A=1 B=0 C=1 D=1 | tt | 0.670 | 99% | - | - | - | - |
+| A=1 B=1 C=0 D=0 | tt | 0.366 | 98% | - | - | - | - |
+| A=1 B=1 C=0 D=1 | tt | 0.356 | 98% | - | - | - | - |
+| A=1 B=1 C=1 D=0 | tt | 0.670 | 99% | - | - | - | - |
+| A=1 B=1 C=1 D=1 | tt | 0.670 | 99% | - | - | - | - |
+| **mean** | tt | **0.416** | | **-** | **-** | **-** | **-** |
+| A=0 B=0 C=0 D=0 | ss | 5.073 | 34% | - | - | - | - |
+| A=0 B=0 C=0 D=1 | ss | 5.073 | 34% | - | - | - | - |
+| A=0 B=0 C=1 D=0 | ss | 6.348 | 27% | - | - | - | - |
+| A=0 B=0 C=1 D=1 | ss | 7.503 | 82% | - | - | - | - |
+| A=0 B=1 C=0 D=0 | ss | 8.736 | 20% | - | - | - | - |
+| A=0 B=1 C=0 D=1 | ss | 5.134 | 74% | - | - | - | - |
+| A=0 B=1 C=1 D=0 | ss | 4.092 | 67% | - | - | - | - |
+| A=0 B=1 C=1 D=1 | ss | 4.037 | 76% | - | - | - | - |
+| A=1 B=0 C=0 D=0 | ss | 10.569 | 16% | - | - | - | - |
+| A=1 B=0 C=0 D=1 | ss | 3.610 | 62% | - | - | - | - |
+| A=1 B=0 C=1 D=0 | ss | 2.571 | 46% | - | - | - | - |
+| A=1 B=0 C=1 D=1 | ss | 2.514 | 61% | - | - | - | - |
+| A=1 B=1 C=0 D=0 | ss | 7.031 | 81% | - | - | - | - |
+| A=1 B=1 C=0 D=1 | ss | 3.569 | 72% | - | - | - | - |
+| A=1 B=1 C=1 D=0 | ss | 2.522 | 61% | - | - | - | - |
+| A=1 B=1 C=1 D=1 | ss | 2.496 | 61% | - | - | - | - |
+| **mean** | ss | **5.055** | | **-** | **-** | **-** | **-** |
 
 ## DC lowest supply
 
@@ -105,7 +105,7 @@ extracted).
 
 | | lowest supply mV | 25 mV lower, the first state that fails |
 |---|---|---|
-| ours | 350 | A=0 B=0 C=1 D=1 gives X 0.042 V |
+| ours | 150 | A=0 B=1 C=0 D=0 gives X 0.017 V |
 
 ## Delays (ngspice)
 
@@ -114,30 +114,30 @@ held at the values given (reports/sim.md).
 
 | arc | other inputs | tt: 25 C, VDD 1.80 V: ours ps | kit extracted ps | ours/kit | ss: 100 C, VDD 1.60 V: ours ps | kit extracted ps | ours/kit |
 |---|---|---|---|---|---|---|---|
-| A rise -> X rise | B=0 C=0 D=1 | 575.0 | - | - | 910.0 | - | - |
-| A fall -> X fall | B=0 C=0 D=1 | 1383.5 | - | - | 2134.0 | - | - |
-| B rise -> X rise | A=0 C=0 D=1 | 553.4 | - | - | 883.2 | - | - |
-| B fall -> X fall | A=0 C=0 D=1 | 1359.1 | - | - | 2107.3 | - | - |
-| C rise -> X rise | A=0 B=0 D=1 | 569.1 | - | - | 909.8 | - | - |
-| C fall -> X fall | A=0 B=0 D=1 | 1358.9 | - | - | 2108.6 | - | - |
-| A rise -> X rise | B=0 C=1 D=0 | 580.5 | - | - | 927.7 | - | - |
-| A fall -> X fall | B=0 C=1 D=0 | 1640.3 | - | - | 2503.8 | - | - |
-| B rise -> X rise | A=0 C=1 D=0 | 583.2 | - | - | 927.6 | - | - |
-| B fall -> X fall | A=0 C=1 D=0 | 1613.7 | - | - | 2472.7 | - | - |
-| D rise -> X rise | A=0 B=0 C=1 | 570.3 | - | - | 915.3 | - | - |
-| D fall -> X fall | A=0 B=0 C=1 | 1641.3 | - | - | 2519.2 | - | - |
-| A rise -> X rise | B=1 C=0 D=0 | 667.4 | - | - | 1082.2 | - | - |
-| A fall -> X fall | B=1 C=0 D=0 | 1947.0 | - | - | 2987.6 | - | - |
-| C rise -> X rise | A=0 B=1 D=0 | 608.2 | - | - | 967.1 | - | - |
-| C fall -> X fall | A=0 B=1 D=0 | 1763.9 | - | - | 2706.0 | - | - |
-| D rise -> X rise | A=0 B=1 C=0 | 587.4 | - | - | 941.2 | - | - |
-| D fall -> X fall | A=0 B=1 C=0 | 1719.3 | - | - | 2656.5 | - | - |
-| B rise -> X rise | A=1 C=0 D=0 | 669.8 | - | - | 1089.3 | - | - |
-| B fall -> X fall | A=1 C=0 D=0 | 2212.6 | - | - | 3384.4 | - | - |
-| C rise -> X rise | A=1 B=0 D=0 | 613.7 | - | - | 984.6 | - | - |
-| C fall -> X fall | A=1 B=0 D=0 | 1991.9 | - | - | 3047.4 | - | - |
-| D rise -> X rise | A=1 B=0 C=0 | 616.3 | - | - | 984.4 | - | - |
-| D fall -> X fall | A=1 B=0 C=0 | 1941.4 | - | - | 2992.6 | - | - |
+| A rise -> X rise | B=0 C=0 D=1 | 317.2 | - | - | 522.2 | - | - |
+| A fall -> X fall | B=0 C=0 D=1 | 418.3 | - | - | 702.4 | - | - |
+| B rise -> X rise | A=0 C=0 D=1 | 324.7 | - | - | 547.9 | - | - |
+| B fall -> X fall | A=0 C=0 D=1 | 453.0 | - | - | 756.4 | - | - |
+| C rise -> X rise | A=0 B=0 D=1 | 339.2 | - | - | 577.1 | - | - |
+| C fall -> X fall | A=0 B=0 D=1 | 454.6 | - | - | 750.8 | - | - |
+| A rise -> X rise | B=0 C=1 D=0 | 299.9 | - | - | 492.2 | - | - |
+| A fall -> X fall | B=0 C=1 D=0 | 459.1 | - | - | 743.8 | - | - |
+| B rise -> X rise | A=0 C=1 D=0 | 326.9 | - | - | 540.3 | - | - |
+| B fall -> X fall | A=0 C=1 D=0 | 500.1 | - | - | 803.9 | - | - |
+| D rise -> X rise | A=0 B=0 C=1 | 332.7 | - | - | 567.6 | - | - |
+| D fall -> X fall | A=0 B=0 C=1 | 530.7 | - | - | 848.2 | - | - |
+| A rise -> X rise | B=1 C=0 D=0 | 390.4 | - | - | 660.5 | - | - |
+| A fall -> X fall | B=1 C=0 D=0 | 577.2 | - | - | 928.2 | - | - |
+| C rise -> X rise | A=0 B=1 D=0 | 346.6 | - | - | 574.8 | - | - |
+| C fall -> X fall | A=0 B=1 D=0 | 522.3 | - | - | 854.8 | - | - |
+| D rise -> X rise | A=0 B=1 C=0 | 351.2 | - | - | 594.6 | - | - |
+| D fall -> X fall | A=0 B=1 C=0 | 553.4 | - | - | 901.4 | - | - |
+| B rise -> X rise | A=1 C=0 D=0 | 386.5 | - | - | 655.7 | - | - |
+| B fall -> X fall | A=1 C=0 D=0 | 640.4 | - | - | 1013.5 | - | - |
+| C rise -> X rise | A=1 B=0 D=0 | 327.5 | - | - | 541.9 | - | - |
+| C fall -> X fall | A=1 B=0 D=0 | 545.3 | - | - | 873.0 | - | - |
+| D rise -> X rise | A=1 B=0 C=0 | 350.9 | - | - | 583.5 | - | - |
+| D fall -> X fall | A=1 B=0 C=0 | 577.1 | - | - | 920.4 | - | - |
 
 ## Timing and energy from the Liberty
 
@@ -156,42 +156,42 @@ charge bookkeeping gives some back.
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | none | positive | 456.4 / - | 1289.5 / - | 203.7 / - | 214.2 / - | 15.62 / - | 22.98 / - |
-| B -> X | none | positive | 443.7 / - | 1264.9 / - | 195.3 / - | 213.6 / - | 15.73 / - | 23.43 / - |
-| C -> X | none | positive | 457.8 / - | 1277.8 / - | 199.0 / - | 212.0 / - | 17.76 / - | 24.37 / - |
-| D -> X | none | positive | 457.4 / - | 1548.2 / - | 198.8 / - | 234.6 / - | 16.25 / - | 27.87 / - |
+| A -> X | none | positive | 222.8 / - | 336.1 / - | 90.0 / - | 103.5 / - | 10.95 / - | 22.52 / - |
+| B -> X | none | positive | 242.1 / - | 368.8 / - | 87.1 / - | 103.5 / - | 10.95 / - | 26.23 / - |
+| C -> X | none | positive | 255.1 / - | 369.5 / - | 89.7 / - | 101.0 / - | 13.79 / - | 27.71 / - |
+| D -> X | none | positive | 246.9 / - | 419.1 / - | 89.8 / - | 92.5 / - | 11.54 / - | 30.05 / - |
 
 ### ss: 100 C, VDD 1.60 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | none | positive | 733.7 / - | 1982.5 / - | 310.4 / - | 342.5 / - | 12.65 / - | 18.42 / - |
-| B -> X | none | positive | 721.6 / - | 1964.2 / - | 295.9 / - | 341.4 / - | 12.74 / - | 18.88 / - |
-| C -> X | none | positive | 745.6 / - | 2001.6 / - | 302.0 / - | 338.3 / - | 14.35 / - | 19.83 / - |
-| D -> X | none | positive | 748.8 / - | 2393.6 / - | 301.9 / - | 359.4 / - | 13.28 / - | 22.63 / - |
+| A -> X | none | positive | 392.4 / - | 575.6 / - | 148.9 / - | 187.7 / - | 8.91 / - | 18.32 / - |
+| B -> X | none | positive | 434.9 / - | 628.6 / - | 142.3 / - | 188.2 / - | 8.94 / - | 21.41 / - |
+| C -> X | none | positive | 461.7 / - | 628.3 / - | 145.9 / - | 181.7 / - | 11.17 / - | 22.80 / - |
+| D -> X | none | positive | 450.9 / - | 696.4 / - | 146.0 / - | 161.8 / - | 9.54 / - | 24.59 / - |
 
 ### ff: -40 C, VDD 1.95 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | none | positive | 312.9 / - | 865.2 / - | 145.9 / - | 145.1 / - | 17.88 / - | 26.40 / - |
-| B -> X | none | positive | 300.4 / - | 850.5 / - | 140.4 / - | 144.5 / - | 18.00 / - | 26.95 / - |
-| C -> X | none | positive | 309.8 / - | 862.2 / - | 143.2 / - | 143.9 / - | 20.38 / - | 28.00 / - |
-| D -> X | none | positive | 307.3 / - | 1047.5 / - | 143.3 / - | 163.0 / - | 18.48 / - | 32.05 / - |
+| A -> X | none | positive | 148.5 / - | 223.1 / - | 62.9 / - | 67.4 / - | 12.50 / - | 25.45 / - |
+| B -> X | none | positive | 159.3 / - | 245.5 / - | 61.4 / - | 67.4 / - | 12.47 / - | 29.66 / - |
+| C -> X | none | positive | 167.0 / - | 248.3 / - | 63.4 / - | 66.3 / - | 15.74 / - | 31.29 / - |
+| D -> X | none | positive | 159.8 / - | 283.2 / - | 63.3 / - | 62.5 / - | 12.97 / - | 34.09 / - |
 
 ### Input pin capacitance, fF (ours / kit)
 
 | pin | kit pin | tt | ss | ff |
 |---|---|---|---|---|
-| A | - | 6.30 / - | 6.21 / - | 6.38 / - |
-| B | - | 6.71 / - | 6.62 / - | 6.79 / - |
-| C | - | 6.58 / - | 6.49 / - | 6.66 / - |
-| D | - | 7.21 / - | 7.13 / - | 7.29 / - |
+| A | - | 5.51 / - | 5.40 / - | 5.58 / - |
+| B | - | 5.98 / - | 5.88 / - | 6.05 / - |
+| C | - | 5.70 / - | 5.60 / - | 5.78 / - |
+| D | - | 6.37 / - | 6.27 / - | 6.45 / - |
 
 ## Variant
 
-This is the long-L variant of ils_hd__th2of4_1: the same schematic and function
-with every device at L = 0.35 um.
+This is the lp variant of ils_hd__th2of4_1: the same schematic and function
+with every pfet at W = 1.0, L = 0.18 um; every nfet at W = 0.42, L = 0.18 um.
 The table shows the trade: area and delay against standby leakage at tt and ss
 (the long channel need not leak less at every corner).
 Leakage: mean over input states (reports/leakage.csv); delay: mean of cell_rise and
@@ -200,5 +200,5 @@ mean of the ngspice 10 fF delays. reports/longl.md compares every pair.
 
 | cell | sites | area um2 | leak tt pA | leak ss pA | tt delay ps (Liberty) | tt delay ps (ngspice 10 fF) |
 |---|---|---|---|---|---|---|
-| **ils_hd__th2of4lp_1** (this) | 20 | 25.024 | 1.251 | 11.550 | 899.5 | 1157.0 |
-| ils_hd__th2of4_1 | 15 | 18.768 | 2.594 | 7.158 | 364.3 | 471.8 |
+| **ils_hd__th2of4lp_1** (this) | 17 | 21.270 | 0.416 | 5.055 | 307.5 | 430.2 |
+| ils_hd__th2of4_1 | 15 | 18.768 | 2.592 | 7.428 | 342.6 | 474.4 |

@@ -45,7 +45,7 @@ leakage per state, delay); kit columns below are "-".
 
 ## Size
 
-17 sites (0.46 um), width 7.82 um, height 2.72 um, area 21.270 um2, 18 devices.
+14 sites (0.46 um), width 6.44 um, height 2.72 um, area 17.517 um2, 18 devices.
 
 ![ils_hd__th3of4_1 layout](ils_hd__th3of4_1.png)
 
@@ -63,39 +63,39 @@ ss, 100 C, where junction leakage is a large part). Goal against the kit extract
 | state | corner | ours pA | VPB share | kit extracted pA | ours/kit extracted | kit netlist pA | ours/kit netlist |
 |---|---|---|---|---|---|---|---|
 | A=0 B=0 C=0 D=0 | tt | 1.512 | 99% | - | - | - | - |
-| A=0 B=0 C=0 D=1 | tt | 1.519 | 99% | - | - | - | - |
+| A=0 B=0 C=0 D=1 | tt | 1.516 | 99% | - | - | - | - |
 | A=0 B=0 C=1 D=0 | tt | 1.519 | 99% | - | - | - | - |
 | A=0 B=0 C=1 D=1 | tt | 1.562 | 96% | - | - | - | - |
 | A=0 B=1 C=0 D=0 | tt | 1.516 | 99% | - | - | - | - |
 | A=0 B=1 C=0 D=1 | tt | 1.569 | 96% | - | - | - | - |
 | A=0 B=1 C=1 D=0 | tt | 1.566 | 96% | - | - | - | - |
-| A=0 B=1 C=1 D=1 | tt | 4.900 | 98% | - | - | - | - |
+| A=0 B=1 C=1 D=1 | tt | 4.899 | 98% | - | - | - | - |
 | A=1 B=0 C=0 D=0 | tt | 1.519 | 99% | - | - | - | - |
 | A=1 B=0 C=0 D=1 | tt | 1.566 | 96% | - | - | - | - |
 | A=1 B=0 C=1 D=0 | tt | 1.562 | 96% | - | - | - | - |
-| A=1 B=0 C=1 D=1 | tt | 7.066 | 98% | - | - | - | - |
+| A=1 B=0 C=1 D=1 | tt | 7.065 | 98% | - | - | - | - |
 | A=1 B=1 C=0 D=0 | tt | 1.562 | 96% | - | - | - | - |
-| A=1 B=1 C=0 D=1 | tt | 6.955 | 98% | - | - | - | - |
-| A=1 B=1 C=1 D=0 | tt | 9.121 | 99% | - | - | - | - |
-| A=1 B=1 C=1 D=1 | tt | 9.118 | 99% | - | - | - | - |
-| **mean** | tt | **3.383** | | **-** | **-** | **-** | **-** |
-| A=0 B=0 C=0 D=0 | ss | 3.854 | 51% | - | - | - | - |
-| A=0 B=0 C=0 D=1 | ss | 3.861 | 51% | - | - | - | - |
-| A=0 B=0 C=1 D=0 | ss | 5.112 | 38% | - | - | - | - |
-| A=0 B=0 C=1 D=1 | ss | 8.522 | 23% | - | - | - | - |
-| A=0 B=1 C=0 D=0 | ss | 3.854 | 51% | - | - | - | - |
-| A=0 B=1 C=0 D=1 | ss | 3.868 | 51% | - | - | - | - |
-| A=0 B=1 C=1 D=0 | ss | 5.119 | 38% | - | - | - | - |
-| A=0 B=1 C=1 D=1 | ss | 13.462 | 68% | - | - | - | - |
-| A=1 B=0 C=0 D=0 | ss | 6.216 | 31% | - | - | - | - |
-| A=1 B=0 C=0 D=1 | ss | 6.227 | 31% | - | - | - | - |
-| A=1 B=0 C=1 D=0 | ss | 7.478 | 26% | - | - | - | - |
-| A=1 B=0 C=1 D=1 | ss | 12.004 | 64% | - | - | - | - |
-| A=1 B=1 C=0 D=0 | ss | 8.515 | 23% | - | - | - | - |
-| A=1 B=1 C=0 D=1 | ss | 10.428 | 59% | - | - | - | - |
-| A=1 B=1 C=1 D=0 | ss | 9.921 | 56% | - | - | - | - |
-| A=1 B=1 C=1 D=1 | ss | 9.904 | 58% | - | - | - | - |
-| **mean** | ss | **7.397** | | **-** | **-** | **-** | **-** |
+| A=1 B=1 C=0 D=1 | tt | 6.958 | 98% | - | - | - | - |
+| A=1 B=1 C=1 D=0 | tt | 9.123 | 99% | - | - | - | - |
+| A=1 B=1 C=1 D=1 | tt | 9.121 | 99% | - | - | - | - |
+| **mean** | tt | **3.384** | | **-** | **-** | **-** | **-** |
+| A=0 B=0 C=0 D=0 | ss | 3.289 | 59% | - | - | - | - |
+| A=0 B=0 C=0 D=1 | ss | 3.292 | 59% | - | - | - | - |
+| A=0 B=0 C=1 D=0 | ss | 4.547 | 43% | - | - | - | - |
+| A=0 B=0 C=1 D=1 | ss | 6.849 | 29% | - | - | - | - |
+| A=0 B=1 C=0 D=0 | ss | 3.300 | 59% | - | - | - | - |
+| A=0 B=1 C=0 D=1 | ss | 3.310 | 59% | - | - | - | - |
+| A=0 B=1 C=1 D=0 | ss | 4.564 | 43% | - | - | - | - |
+| A=0 B=1 C=1 D=1 | ss | 10.124 | 58% | - | - | - | - |
+| A=1 B=0 C=0 D=0 | ss | 3.996 | 49% | - | - | - | - |
+| A=1 B=0 C=0 D=1 | ss | 4.007 | 49% | - | - | - | - |
+| A=1 B=0 C=1 D=0 | ss | 5.261 | 37% | - | - | - | - |
+| A=1 B=0 C=1 D=1 | ss | 10.088 | 57% | - | - | - | - |
+| A=1 B=1 C=0 D=0 | ss | 6.302 | 31% | - | - | - | - |
+| A=1 B=1 C=0 D=1 | ss | 8.988 | 52% | - | - | - | - |
+| A=1 B=1 C=1 D=0 | ss | 8.480 | 49% | - | - | - | - |
+| A=1 B=1 C=1 D=1 | ss | 8.464 | 51% | - | - | - | - |
+| **mean** | ss | **5.929** | | **-** | **-** | **-** | **-** |
 
 ## DC lowest supply
 
@@ -105,7 +105,7 @@ extracted).
 
 | | lowest supply mV | 25 mV lower, the first state that fails |
 |---|---|---|
-| ours | 150 | A=0 B=1 C=1 D=1 gives X 0.096 V |
+| ours | 150 | A=0 B=1 C=1 D=1 gives X 0.099 V |
 
 ## Delays (ngspice)
 
@@ -114,30 +114,30 @@ held at the values given (reports/sim.md).
 
 | arc | other inputs | tt: 25 C, VDD 1.80 V: ours ps | kit extracted ps | ours/kit | ss: 100 C, VDD 1.60 V: ours ps | kit extracted ps | ours/kit |
 |---|---|---|---|---|---|---|---|
-| A rise -> X rise | B=0 C=1 D=1 | 352.8 | - | - | 569.0 | - | - |
-| A fall -> X fall | B=0 C=1 D=1 | 563.6 | - | - | 938.8 | - | - |
-| B rise -> X rise | A=0 C=1 D=1 | 363.7 | - | - | 590.7 | - | - |
-| B fall -> X fall | A=0 C=1 D=1 | 565.7 | - | - | 941.1 | - | - |
-| A rise -> X rise | B=1 C=0 D=1 | 289.9 | - | - | 464.9 | - | - |
-| A fall -> X fall | B=1 C=0 D=1 | 366.7 | - | - | 615.8 | - | - |
-| C rise -> X rise | A=0 B=1 D=1 | 323.2 | - | - | 520.4 | - | - |
-| C fall -> X fall | A=0 B=1 D=1 | 420.2 | - | - | 700.1 | - | - |
-| A rise -> X rise | B=1 C=1 D=0 | 296.4 | - | - | 473.8 | - | - |
-| A fall -> X fall | B=1 C=1 D=0 | 417.2 | - | - | 694.2 | - | - |
-| D rise -> X rise | A=0 B=1 C=1 | 330.9 | - | - | 536.4 | - | - |
-| D fall -> X fall | A=0 B=1 C=1 | 489.2 | - | - | 810.2 | - | - |
-| B rise -> X rise | A=1 C=0 D=1 | 301.9 | - | - | 489.5 | - | - |
-| B fall -> X fall | A=1 C=0 D=1 | 451.8 | - | - | 756.0 | - | - |
-| C rise -> X rise | A=1 B=0 D=1 | 325.3 | - | - | 525.2 | - | - |
-| C fall -> X fall | A=1 B=0 D=1 | 479.9 | - | - | 795.9 | - | - |
-| B rise -> X rise | A=1 C=1 D=0 | 308.4 | - | - | 498.2 | - | - |
-| B fall -> X fall | A=1 C=1 D=0 | 477.6 | - | - | 804.0 | - | - |
-| D rise -> X rise | A=1 B=0 C=1 | 332.7 | - | - | 540.8 | - | - |
-| D fall -> X fall | A=1 B=0 C=1 | 522.1 | - | - | 873.2 | - | - |
-| C rise -> X rise | A=1 B=1 D=0 | 317.3 | - | - | 510.2 | - | - |
-| C fall -> X fall | A=1 B=1 D=0 | 533.7 | - | - | 893.7 | - | - |
-| D rise -> X rise | A=1 B=1 C=0 | 318.2 | - | - | 516.6 | - | - |
-| D fall -> X fall | A=1 B=1 C=0 | 530.7 | - | - | 887.0 | - | - |
+| A rise -> X rise | B=0 C=1 D=1 | 352.1 | - | - | 564.3 | - | - |
+| A fall -> X fall | B=0 C=1 D=1 | 550.2 | - | - | 912.1 | - | - |
+| B rise -> X rise | A=0 C=1 D=1 | 353.8 | - | - | 569.6 | - | - |
+| B fall -> X fall | A=0 C=1 D=1 | 543.8 | - | - | 900.2 | - | - |
+| A rise -> X rise | B=1 C=0 D=1 | 285.8 | - | - | 457.5 | - | - |
+| A fall -> X fall | B=1 C=0 D=1 | 376.8 | - | - | 628.3 | - | - |
+| C rise -> X rise | A=0 B=1 D=1 | 316.7 | - | - | 504.8 | - | - |
+| C fall -> X fall | A=0 B=1 D=1 | 411.2 | - | - | 681.0 | - | - |
+| A rise -> X rise | B=1 C=1 D=0 | 294.1 | - | - | 469.0 | - | - |
+| A fall -> X fall | B=1 C=1 D=0 | 428.4 | - | - | 707.8 | - | - |
+| D rise -> X rise | A=0 B=1 C=1 | 324.2 | - | - | 520.2 | - | - |
+| D fall -> X fall | A=0 B=1 C=1 | 480.9 | - | - | 791.4 | - | - |
+| B rise -> X rise | A=1 C=0 D=1 | 290.9 | - | - | 468.6 | - | - |
+| B fall -> X fall | A=1 C=0 D=1 | 435.5 | - | - | 720.3 | - | - |
+| C rise -> X rise | A=1 B=0 D=1 | 319.1 | - | - | 509.0 | - | - |
+| C fall -> X fall | A=1 B=0 D=1 | 456.4 | - | - | 749.5 | - | - |
+| B rise -> X rise | A=1 C=1 D=0 | 299.4 | - | - | 480.2 | - | - |
+| B fall -> X fall | A=1 C=1 D=0 | 459.9 | - | - | 766.3 | - | - |
+| D rise -> X rise | A=1 B=0 C=1 | 326.6 | - | - | 524.4 | - | - |
+| D fall -> X fall | A=1 B=0 C=1 | 497.6 | - | - | 825.5 | - | - |
+| C rise -> X rise | A=1 B=1 D=0 | 308.7 | - | - | 492.6 | - | - |
+| C fall -> X fall | A=1 B=1 D=0 | 516.0 | - | - | 856.0 | - | - |
+| D rise -> X rise | A=1 B=1 C=0 | 306.8 | - | - | 495.2 | - | - |
+| D fall -> X fall | A=1 B=1 C=0 | 513.2 | - | - | 849.7 | - | - |
 
 ## Timing and energy from the Liberty
 
@@ -156,42 +156,42 @@ charge bookkeeping gives some back.
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | none | positive | 281.2 / - | 510.4 / - | 112.7 / - | 110.9 / - | 14.98 / - | 23.75 / - |
-| B -> X | none | positive | 298.4 / - | 512.4 / - | 108.5 / - | 111.1 / - | 14.82 / - | 25.01 / - |
-| C -> X | none | positive | 266.8 / - | 371.0 / - | 108.3 / - | 97.1 / - | 14.84 / - | 17.32 / - |
-| D -> X | none | positive | 271.9 / - | 440.8 / - | 108.5 / - | 99.5 / - | 13.95 / - | 19.50 / - |
+| A -> X | none | positive | 246.7 / - | 475.0 / - | 90.7 / - | 97.7 / - | 15.37 / - | 22.16 / - |
+| B -> X | none | positive | 251.9 / - | 467.8 / - | 87.3 / - | 97.6 / - | 15.16 / - | 22.84 / - |
+| C -> X | none | positive | 228.0 / - | 343.8 / - | 87.3 / - | 86.8 / - | 14.86 / - | 15.97 / - |
+| D -> X | none | positive | 230.7 / - | 397.9 / - | 87.3 / - | 85.9 / - | 14.31 / - | 17.79 / - |
 
 ### ss: 100 C, VDD 1.60 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | none | positive | 465.9 / - | 859.5 / - | 164.4 / - | 169.3 / - | 12.10 / - | 18.85 / - |
-| B -> X | none | positive | 498.9 / - | 863.0 / - | 155.1 / - | 169.3 / - | 12.02 / - | 19.87 / - |
-| C -> X | none | positive | 441.2 / - | 629.1 / - | 155.2 / - | 153.4 / - | 12.01 / - | 13.85 / - |
-| D -> X | none | positive | 453.9 / - | 740.8 / - | 155.2 / - | 153.7 / - | 11.40 / - | 15.53 / - |
+| A -> X | none | positive | 423.1 / - | 806.1 / - | 137.9 / - | 152.8 / - | 12.41 / - | 17.48 / - |
+| B -> X | none | positive | 435.2 / - | 793.8 / - | 131.1 / - | 152.9 / - | 12.28 / - | 17.97 / - |
+| C -> X | none | positive | 389.7 / - | 587.5 / - | 131.2 / - | 139.6 / - | 12.04 / - | 12.63 / - |
+| D -> X | none | positive | 398.3 / - | 679.6 / - | 131.1 / - | 136.5 / - | 11.69 / - | 14.08 / - |
 
 ### ff: -40 C, VDD 1.95 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | none | positive | 198.8 / - | 346.5 / - | 93.1 / - | 82.4 / - | 17.17 / - | 27.58 / - |
-| B -> X | none | positive | 209.5 / - | 347.5 / - | 91.0 / - | 82.4 / - | 16.95 / - | 29.08 / - |
-| C -> X | none | positive | 190.9 / - | 253.1 / - | 90.8 / - | 69.4 / - | 16.99 / - | 20.14 / - |
-| D -> X | none | positive | 193.1 / - | 301.8 / - | 90.8 / - | 72.9 / - | 15.85 / - | 22.64 / - |
+| A -> X | none | positive | 170.2 / - | 320.4 / - | 74.9 / - | 71.1 / - | 17.61 / - | 25.89 / - |
+| B -> X | none | positive | 173.2 / - | 315.4 / - | 72.9 / - | 71.1 / - | 17.34 / - | 26.78 / - |
+| C -> X | none | positive | 159.5 / - | 232.5 / - | 72.9 / - | 61.2 / - | 16.97 / - | 18.72 / - |
+| D -> X | none | positive | 160.3 / - | 268.2 / - | 73.0 / - | 61.7 / - | 16.26 / - | 20.85 / - |
 
 ### Input pin capacitance, fF (ours / kit)
 
 | pin | kit pin | tt | ss | ff |
 |---|---|---|---|---|
-| A | - | 4.94 / - | 4.85 / - | 5.02 / - |
-| B | - | 4.40 / - | 4.31 / - | 4.48 / - |
-| C | - | 5.04 / - | 4.95 / - | 5.11 / - |
-| D | - | 4.47 / - | 4.38 / - | 4.55 / - |
+| A | - | 4.77 / - | 4.67 / - | 4.85 / - |
+| B | - | 4.20 / - | 4.11 / - | 4.27 / - |
+| C | - | 4.74 / - | 4.65 / - | 4.81 / - |
+| D | - | 3.92 / - | 3.83 / - | 3.99 / - |
 
 ## Variant
 
-ils_hd__th3of4lp_1 is the long-L variant of this cell: the same schematic and
-function with every device at L = 0.35 um.
+ils_hd__th3of4lp_1 is the lp variant of this cell: the same schematic and
+function with every pfet at W = 0.79, L = 0.25 um; every nfet at W = 0.42, L = 0.18 um.
 The table shows the trade: area and delay against standby leakage at tt and ss
 (the long channel need not leak less at every corner).
 Leakage: mean over input states (reports/leakage.csv); delay: mean of cell_rise and
@@ -200,5 +200,5 @@ mean of the ngspice 10 fF delays. reports/longl.md compares every pair.
 
 | cell | sites | area um2 | leak tt pA | leak ss pA | tt delay ps (Liberty) | tt delay ps (ngspice 10 fF) |
 |---|---|---|---|---|---|---|
-| **ils_hd__th3of4_1** (this) | 17 | 21.270 | 3.383 | 7.396 | 369.1 | 403.3 |
-| ils_hd__th3of4lp_1 | 20 | 25.024 | 1.411 | 11.149 | 878.9 | 954.0 |
+| **ils_hd__th3of4_1** (this) | 14 | 17.517 | 3.384 | 5.929 | 330.2 | 393.7 |
+| ils_hd__th3of4lp_1 | 16 | 20.019 | 0.351 | 5.108 | 429.2 | 515.8 |

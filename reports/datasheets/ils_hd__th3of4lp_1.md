@@ -45,7 +45,7 @@ leakage per state, delay); kit columns below are "-".
 
 ## Size
 
-20 sites (0.46 um), width 9.20 um, height 2.72 um, area 25.024 um2, 18 devices.
+16 sites (0.46 um), width 7.36 um, height 2.72 um, area 20.019 um2, 18 devices.
 
 ![ils_hd__th3of4lp_1 layout](ils_hd__th3of4lp_1.png)
 
@@ -62,40 +62,40 @@ ss, 100 C, where junction leakage is a large part). Goal against the kit extract
 
 | state | corner | ours pA | VPB share | kit extracted pA | ours/kit extracted | kit netlist pA | ours/kit netlist |
 |---|---|---|---|---|---|---|---|
-| A=0 B=0 C=0 D=0 | tt | 0.186 | 52% | - | - | - | - |
-| A=0 B=0 C=0 D=1 | tt | 0.241 | 40% | - | - | - | - |
-| A=0 B=0 C=1 D=0 | tt | 0.239 | 41% | - | - | - | - |
-| A=0 B=0 C=1 D=1 | tt | 0.454 | 21% | - | - | - | - |
-| A=0 B=1 C=0 D=0 | tt | 0.241 | 40% | - | - | - | - |
-| A=0 B=1 C=0 D=1 | tt | 0.437 | 22% | - | - | - | - |
-| A=0 B=1 C=1 D=0 | tt | 0.417 | 23% | - | - | - | - |
-| A=0 B=1 C=1 D=1 | tt | 2.433 | 95% | - | - | - | - |
-| A=1 B=0 C=0 D=0 | tt | 0.239 | 41% | - | - | - | - |
-| A=1 B=0 C=0 D=1 | tt | 0.417 | 23% | - | - | - | - |
-| A=1 B=0 C=1 D=0 | tt | 0.401 | 24% | - | - | - | - |
-| A=1 B=0 C=1 D=1 | tt | 3.554 | 97% | - | - | - | - |
-| A=1 B=1 C=0 D=0 | tt | 0.453 | 22% | - | - | - | - |
-| A=1 B=1 C=0 D=1 | tt | 3.538 | 97% | - | - | - | - |
-| A=1 B=1 C=1 D=0 | tt | 4.660 | 98% | - | - | - | - |
-| A=1 B=1 C=1 D=1 | tt | 4.660 | 98% | - | - | - | - |
-| **mean** | tt | **1.411** | | **-** | **-** | **-** | **-** |
-| A=0 B=0 C=0 D=0 | ss | 7.095 | 28% | - | - | - | - |
-| A=0 B=0 C=0 D=1 | ss | 8.396 | 24% | - | - | - | - |
-| A=0 B=0 C=1 D=0 | ss | 9.406 | 21% | - | - | - | - |
-| A=0 B=0 C=1 D=1 | ss | 17.087 | 12% | - | - | - | - |
-| A=0 B=1 C=0 D=0 | ss | 8.396 | 24% | - | - | - | - |
-| A=0 B=1 C=0 D=1 | ss | 12.043 | 17% | - | - | - | - |
-| A=0 B=1 C=1 D=0 | ss | 12.947 | 15% | - | - | - | - |
-| A=0 B=1 C=1 D=1 | ss | 11.505 | 56% | - | - | - | - |
-| A=1 B=0 C=0 D=0 | ss | 9.406 | 21% | - | - | - | - |
-| A=1 B=0 C=0 D=1 | ss | 12.948 | 15% | - | - | - | - |
-| A=1 B=0 C=1 D=0 | ss | 13.854 | 14% | - | - | - | - |
-| A=1 B=0 C=1 D=1 | ss | 10.738 | 52% | - | - | - | - |
-| A=1 B=1 C=0 D=0 | ss | 17.087 | 12% | - | - | - | - |
-| A=1 B=1 C=0 D=1 | ss | 9.689 | 45% | - | - | - | - |
-| A=1 B=1 C=1 D=0 | ss | 8.923 | 40% | - | - | - | - |
-| A=1 B=1 C=1 D=1 | ss | 8.860 | 44% | - | - | - | - |
-| **mean** | ss | **11.149** | | **-** | **-** | **-** | **-** |
+| A=0 B=0 C=0 D=0 | tt | 0.209 | 95% | - | - | - | - |
+| A=0 B=0 C=0 D=1 | tt | 0.209 | 95% | - | - | - | - |
+| A=0 B=0 C=1 D=0 | tt | 0.216 | 92% | - | - | - | - |
+| A=0 B=0 C=1 D=1 | tt | 0.223 | 89% | - | - | - | - |
+| A=0 B=1 C=0 D=0 | tt | 0.209 | 95% | - | - | - | - |
+| A=0 B=1 C=0 D=1 | tt | 0.212 | 93% | - | - | - | - |
+| A=0 B=1 C=1 D=0 | tt | 0.216 | 92% | - | - | - | - |
+| A=0 B=1 C=1 D=1 | tt | 0.426 | 97% | - | - | - | - |
+| A=1 B=0 C=0 D=0 | tt | 0.212 | 93% | - | - | - | - |
+| A=1 B=0 C=0 D=1 | tt | 0.219 | 90% | - | - | - | - |
+| A=1 B=0 C=1 D=0 | tt | 0.216 | 92% | - | - | - | - |
+| A=1 B=0 C=1 D=1 | tt | 0.616 | 98% | - | - | - | - |
+| A=1 B=1 C=0 D=0 | tt | 0.223 | 89% | - | - | - | - |
+| A=1 B=1 C=0 D=1 | tt | 0.611 | 98% | - | - | - | - |
+| A=1 B=1 C=1 D=0 | tt | 0.801 | 99% | - | - | - | - |
+| A=1 B=1 C=1 D=1 | tt | 0.801 | 99% | - | - | - | - |
+| **mean** | tt | **0.351** | | **-** | **-** | **-** | **-** |
+| A=0 B=0 C=0 D=0 | ss | 3.566 | 43% | - | - | - | - |
+| A=0 B=0 C=0 D=1 | ss | 3.562 | 43% | - | - | - | - |
+| A=0 B=0 C=1 D=0 | ss | 5.019 | 30% | - | - | - | - |
+| A=0 B=0 C=1 D=1 | ss | 6.980 | 22% | - | - | - | - |
+| A=0 B=1 C=0 D=0 | ss | 3.566 | 43% | - | - | - | - |
+| A=0 B=1 C=0 D=1 | ss | 3.562 | 43% | - | - | - | - |
+| A=0 B=1 C=1 D=0 | ss | 5.019 | 30% | - | - | - | - |
+| A=0 B=1 C=1 D=1 | ss | 7.261 | 85% | - | - | - | - |
+| A=1 B=0 C=0 D=0 | ss | 5.580 | 27% | - | - | - | - |
+| A=1 B=0 C=0 D=1 | ss | 5.573 | 27% | - | - | - | - |
+| A=1 B=0 C=1 D=0 | ss | 7.033 | 22% | - | - | - | - |
+| A=1 B=0 C=1 D=1 | ss | 5.726 | 80% | - | - | - | - |
+| A=1 B=1 C=0 D=0 | ss | 7.531 | 20% | - | - | - | - |
+| A=1 B=1 C=0 D=1 | ss | 4.619 | 76% | - | - | - | - |
+| A=1 B=1 C=1 D=0 | ss | 3.567 | 68% | - | - | - | - |
+| A=1 B=1 C=1 D=1 | ss | 3.564 | 70% | - | - | - | - |
+| **mean** | ss | **5.108** | | **-** | **-** | **-** | **-** |
 
 ## DC lowest supply
 
@@ -105,7 +105,7 @@ extracted).
 
 | | lowest supply mV | 25 mV lower, the first state that fails |
 |---|---|---|
-| ours | 350 | A=0 B=1 C=1 D=1 gives X 0.042 V |
+| ours | 200 | A=1 B=1 C=0 D=0 gives X 0.025 V |
 
 ## Delays (ngspice)
 
@@ -114,30 +114,30 @@ held at the values given (reports/sim.md).
 
 | arc | other inputs | tt: 25 C, VDD 1.80 V: ours ps | kit extracted ps | ours/kit | ss: 100 C, VDD 1.60 V: ours ps | kit extracted ps | ours/kit |
 |---|---|---|---|---|---|---|---|
-| A rise -> X rise | B=0 C=1 D=1 | 810.5 | - | - | 1329.6 | - | - |
-| A fall -> X fall | B=0 C=1 D=1 | 1392.8 | - | - | 2050.5 | - | - |
-| B rise -> X rise | A=0 C=1 D=1 | 800.4 | - | - | 1316.6 | - | - |
-| B fall -> X fall | A=0 C=1 D=1 | 1331.4 | - | - | 1975.9 | - | - |
-| A rise -> X rise | B=1 C=0 D=1 | 665.2 | - | - | 1082.9 | - | - |
-| A fall -> X fall | B=1 C=0 D=1 | 872.7 | - | - | 1311.2 | - | - |
-| C rise -> X rise | A=0 B=1 D=1 | 721.0 | - | - | 1178.3 | - | - |
-| C fall -> X fall | A=0 B=1 D=1 | 952.7 | - | - | 1428.2 | - | - |
-| A rise -> X rise | B=1 C=1 D=0 | 702.0 | - | - | 1137.0 | - | - |
-| A fall -> X fall | B=1 C=1 D=0 | 1038.2 | - | - | 1536.7 | - | - |
-| D rise -> X rise | A=0 B=1 C=1 | 735.3 | - | - | 1207.9 | - | - |
-| D fall -> X fall | A=0 B=1 C=1 | 1147.2 | - | - | 1694.8 | - | - |
-| B rise -> X rise | A=1 C=0 D=1 | 679.7 | - | - | 1112.8 | - | - |
-| B fall -> X fall | A=1 C=0 D=1 | 1067.9 | - | - | 1578.3 | - | - |
-| C rise -> X rise | A=1 B=0 D=1 | 742.3 | - | - | 1216.0 | - | - |
-| C fall -> X fall | A=1 B=0 D=1 | 1118.0 | - | - | 1653.5 | - | - |
-| B rise -> X rise | A=1 C=1 D=0 | 717.1 | - | - | 1167.4 | - | - |
-| B fall -> X fall | A=1 C=1 D=0 | 1189.3 | - | - | 1758.9 | - | - |
-| D rise -> X rise | A=1 B=0 C=1 | 756.5 | - | - | 1245.4 | - | - |
-| D fall -> X fall | A=1 B=0 C=1 | 1265.8 | - | - | 1872.9 | - | - |
-| C rise -> X rise | A=1 B=1 D=0 | 742.8 | - | - | 1204.1 | - | - |
-| C fall -> X fall | A=1 B=1 D=0 | 1396.2 | - | - | 2041.9 | - | - |
-| D rise -> X rise | A=1 B=1 C=0 | 716.1 | - | - | 1173.6 | - | - |
-| D fall -> X fall | A=1 B=1 C=0 | 1334.2 | - | - | 1966.6 | - | - |
+| A rise -> X rise | B=0 C=1 D=1 | 550.6 | - | - | 931.7 | - | - |
+| A fall -> X fall | B=0 C=1 D=1 | 602.4 | - | - | 952.6 | - | - |
+| B rise -> X rise | A=0 C=1 D=1 | 566.0 | - | - | 970.0 | - | - |
+| B fall -> X fall | A=0 C=1 D=1 | 614.6 | - | - | 969.5 | - | - |
+| A rise -> X rise | B=1 C=0 D=1 | 460.7 | - | - | 775.1 | - | - |
+| A fall -> X fall | B=1 C=0 D=1 | 415.6 | - | - | 683.1 | - | - |
+| C rise -> X rise | A=0 B=1 D=1 | 517.7 | - | - | 881.1 | - | - |
+| C fall -> X fall | A=0 B=1 D=1 | 475.8 | - | - | 768.3 | - | - |
+| A rise -> X rise | B=1 C=1 D=0 | 462.7 | - | - | 766.5 | - | - |
+| A fall -> X fall | B=1 C=1 D=0 | 462.3 | - | - | 735.1 | - | - |
+| D rise -> X rise | A=0 B=1 C=1 | 516.2 | - | - | 880.7 | - | - |
+| D fall -> X fall | A=0 B=1 C=1 | 553.5 | - | - | 867.1 | - | - |
+| B rise -> X rise | A=1 C=0 D=1 | 464.2 | - | - | 784.0 | - | - |
+| B fall -> X fall | A=1 C=0 D=1 | 508.7 | - | - | 803.5 | - | - |
+| C rise -> X rise | A=1 B=0 D=1 | 513.1 | - | - | 865.4 | - | - |
+| C fall -> X fall | A=1 B=0 D=1 | 531.1 | - | - | 831.1 | - | - |
+| B rise -> X rise | A=1 C=1 D=0 | 467.0 | - | - | 776.5 | - | - |
+| B fall -> X fall | A=1 C=1 D=0 | 516.4 | - | - | 806.0 | - | - |
+| D rise -> X rise | A=1 B=0 C=1 | 512.4 | - | - | 866.2 | - | - |
+| D fall -> X fall | A=1 B=0 C=1 | 566.8 | - | - | 877.9 | - | - |
+| C rise -> X rise | A=1 B=1 D=0 | 474.2 | - | - | 786.2 | - | - |
+| C fall -> X fall | A=1 B=1 D=0 | 570.0 | - | - | 876.3 | - | - |
+| D rise -> X rise | A=1 B=1 C=0 | 478.6 | - | - | 808.7 | - | - |
+| D fall -> X fall | A=1 B=1 C=0 | 579.9 | - | - | 889.0 | - | - |
 
 ## Timing and energy from the Liberty
 
@@ -156,42 +156,42 @@ charge bookkeeping gives some back.
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | none | positive | 668.5 / - | 1297.2 / - | 224.1 / - | 204.2 / - | 17.32 / - | 34.95 / - |
-| B -> X | none | positive | 670.6 / - | 1237.6 / - | 213.8 / - | 204.3 / - | 17.14 / - | 35.27 / - |
-| C -> X | none | positive | 602.4 / - | 876.4 / - | 213.4 / - | 166.3 / - | 17.08 / - | 24.71 / - |
-| D -> X | none | positive | 614.1 / - | 1064.4 / - | 213.8 / - | 180.9 / - | 15.64 / - | 28.16 / - |
+| A -> X | none | positive | 395.2 / - | 509.0 / - | 152.6 / - | 115.2 / - | 13.42 / - | 29.97 / - |
+| B -> X | none | positive | 416.3 / - | 517.9 / - | 148.6 / - | 115.2 / - | 13.03 / - | 33.12 / - |
+| C -> X | none | positive | 382.5 / - | 387.0 / - | 148.5 / - | 106.4 / - | 12.56 / - | 25.49 / - |
+| D -> X | none | positive | 376.7 / - | 449.0 / - | 148.5 / - | 102.4 / - | 10.98 / - | 27.44 / - |
 
 ### ss: 100 C, VDD 1.60 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | none | positive | 1112.9 / - | 1910.2 / - | 347.8 / - | 306.9 / - | 13.98 / - | 28.06 / - |
-| B -> X | none | positive | 1121.6 / - | 1841.6 / - | 329.9 / - | 306.5 / - | 13.88 / - | 28.51 / - |
-| C -> X | none | positive | 1000.7 / - | 1320.5 / - | 329.8 / - | 264.5 / - | 13.82 / - | 20.05 / - |
-| D -> X | none | positive | 1025.4 / - | 1577.2 / - | 328.6 / - | 275.7 / - | 12.82 / - | 22.81 / - |
+| A -> X | none | positive | 716.7 / - | 805.6 / - | 240.0 / - | 208.9 / - | 10.82 / - | 24.09 / - |
+| B -> X | none | positive | 766.8 / - | 821.2 / - | 229.7 / - | 209.0 / - | 10.55 / - | 26.75 / - |
+| C -> X | none | positive | 697.4 / - | 637.1 / - | 230.2 / - | 194.4 / - | 10.17 / - | 20.95 / - |
+| D -> X | none | positive | 691.4 / - | 717.9 / - | 230.0 / - | 180.8 / - | 9.07 / - | 22.41 / - |
 
 ### ff: -40 C, VDD 1.95 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | none | positive | 441.5 / - | 883.5 / - | 158.0 / - | 142.7 / - | 19.89 / - | 40.38 / - |
-| B -> X | none | positive | 441.1 / - | 842.4 / - | 151.4 / - | 142.6 / - | 19.63 / - | 40.64 / - |
-| C -> X | none | positive | 399.7 / - | 600.7 / - | 151.2 / - | 113.0 / - | 19.58 / - | 28.53 / - |
-| D -> X | none | positive | 404.7 / - | 732.2 / - | 151.5 / - | 125.9 / - | 17.76 / - | 32.56 / - |
+| A -> X | none | positive | 253.8 / - | 345.4 / - | 106.3 / - | 76.7 / - | 15.39 / - | 34.24 / - |
+| B -> X | none | positive | 264.9 / - | 352.1 / - | 104.1 / - | 76.7 / - | 14.90 / - | 37.88 / - |
+| C -> X | none | positive | 246.5 / - | 261.6 / - | 104.0 / - | 68.8 / - | 14.36 / - | 29.02 / - |
+| D -> X | none | positive | 240.9 / - | 304.4 / - | 104.0 / - | 68.0 / - | 12.35 / - | 31.32 / - |
 
 ### Input pin capacitance, fF (ours / kit)
 
 | pin | kit pin | tt | ss | ff |
 |---|---|---|---|---|
-| A | - | 6.73 / - | 6.64 / - | 6.81 / - |
-| B | - | 6.19 / - | 6.10 / - | 6.27 / - |
-| C | - | 7.01 / - | 6.92 / - | 7.10 / - |
-| D | - | 6.55 / - | 6.47 / - | 6.63 / - |
+| A | - | 6.03 / - | 5.91 / - | 6.13 / - |
+| B | - | 5.24 / - | 5.12 / - | 5.34 / - |
+| C | - | 6.42 / - | 6.31 / - | 6.52 / - |
+| D | - | 5.98 / - | 5.86 / - | 6.08 / - |
 
 ## Variant
 
-This is the long-L variant of ils_hd__th3of4_1: the same schematic and function
-with every device at L = 0.35 um.
+This is the lp variant of ils_hd__th3of4_1: the same schematic and function
+with every pfet at W = 0.79, L = 0.25 um; every nfet at W = 0.42, L = 0.18 um.
 The table shows the trade: area and delay against standby leakage at tt and ss
 (the long channel need not leak less at every corner).
 Leakage: mean over input states (reports/leakage.csv); delay: mean of cell_rise and
@@ -200,5 +200,5 @@ mean of the ngspice 10 fF delays. reports/longl.md compares every pair.
 
 | cell | sites | area um2 | leak tt pA | leak ss pA | tt delay ps (Liberty) | tt delay ps (ngspice 10 fF) |
 |---|---|---|---|---|---|---|
-| **ils_hd__th3of4lp_1** (this) | 20 | 25.024 | 1.411 | 11.149 | 878.9 | 954.0 |
-| ils_hd__th3of4_1 | 17 | 21.270 | 3.383 | 7.396 | 369.1 | 403.3 |
+| **ils_hd__th3of4lp_1** (this) | 16 | 20.019 | 0.351 | 5.108 | 429.2 | 515.8 |
+| ils_hd__th3of4_1 | 14 | 17.517 | 3.384 | 5.929 | 330.2 | 393.7 |

@@ -59,7 +59,7 @@ ss, 100 C, where junction leakage is a large part). Goal against the kit extract
 | A=1 B=0 C=1 | tt | 2.368 | 95% | 1.622 | 1.46 | 1.640 | 1.44 |
 | A=1 B=1 C=0 | tt | 2.368 | 95% | 1.622 | 1.46 | 1.640 | 1.44 |
 | A=1 B=1 C=1 | tt | 2.367 | 95% | 1.619 | 1.46 | 1.640 | 1.44 |
-| **mean** | tt | **1.800** | | **1.476** | **1.22** | **1.506** | **1.20** |
+| **mean** | tt | **1.801** | | **1.476** | **1.22** | **1.506** | **1.20** |
 | A=0 B=0 C=0 | ss | 3.298 | 59% | 6.979 | 0.47 | 3.933 | 0.84 |
 | A=0 B=0 C=1 | ss | 3.312 | 59% | 8.925 | 0.37 | 6.367 | 0.52 |
 | A=0 B=1 C=0 | ss | 4.010 | 49% | 9.136 | 0.44 | 5.706 | 0.70 |
@@ -119,38 +119,38 @@ charge bookkeeping gives some back.
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | B1 -> X | positive | 120.7 / 90.6 | 198.7 / 160.7 | 86.2 / 54.0 | 57.7 / 43.8 | 15.33 / 15.75 | 2.84 / 6.09 |
-| B -> X | A1 -> X | positive | 154.1 / 114.0 | 270.6 / 162.7 | 90.3 / 56.5 | 66.4 / 42.1 | 15.13 / 20.37 | 5.59 / 4.23 |
-| C -> X | A2 -> X | positive | 157.2 / 118.5 | 315.7 / 184.1 | 90.5 / 56.5 | 70.6 / 43.8 | 15.13 / 20.73 | 7.41 / 7.29 |
+| A -> X | B1 -> X | positive | 105.0 / 90.6 | 185.5 / 160.7 | 69.1 / 54.0 | 51.5 / 43.8 | 15.30 / 15.75 | 2.80 / 6.09 |
+| B -> X | A1 -> X | positive | 137.4 / 114.0 | 257.0 / 162.7 | 73.3 / 56.5 | 60.6 / 42.1 | 15.10 / 20.37 | 5.54 / 4.23 |
+| C -> X | A2 -> X | positive | 140.0 / 118.5 | 291.4 / 184.1 | 73.3 / 56.5 | 62.9 / 43.8 | 15.12 / 20.73 | 7.33 / 7.29 |
 
 ### ss: 100 C, VDD 1.60 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | B1 -> X | positive | 172.0 / 151.1 | 321.2 / 290.0 | 115.7 / 87.0 | 88.4 / 80.6 | 12.42 / 13.19 | 2.27 / 4.76 |
-| B -> X | A1 -> X | positive | 236.0 / 215.8 | 447.4 / 295.6 | 123.6 / 93.8 | 102.7 / 78.5 | 12.23 / 16.88 | 4.43 / 4.14 |
-| C -> X | A2 -> X | positive | 243.8 / 225.6 | 516.0 / 325.8 | 123.6 / 93.9 | 107.3 / 80.9 | 12.23 / 17.14 | 5.81 / 6.37 |
+| A -> X | B1 -> X | positive | 153.8 / 151.1 | 305.3 / 290.0 | 96.4 / 87.0 | 81.2 / 80.6 | 12.41 / 13.19 | 2.25 / 4.76 |
+| B -> X | A1 -> X | positive | 217.1 / 215.8 | 431.4 / 295.6 | 104.9 / 93.8 | 96.0 / 78.5 | 12.23 / 16.88 | 4.42 / 4.14 |
+| C -> X | A2 -> X | positive | 224.2 / 225.6 | 487.1 / 325.8 | 105.0 / 93.9 | 98.6 / 80.9 | 12.24 / 17.14 | 5.78 / 6.37 |
 
 ### ff: -40 C, VDD 1.95 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | B1 -> X | positive | 98.2 / 59.5 | 141.4 / 81.5 | 76.8 / 40.2 | 42.5 / 26.2 | 17.51 / 17.48 | 3.30 / 3.87 |
-| B -> X | A1 -> X | positive | 119.0 / 75.9 | 188.3 / 109.5 | 78.9 / 41.5 | 48.7 / 29.2 | 17.28 / 22.91 | 6.53 / 4.13 |
-| C -> X | A2 -> X | positive | 120.1 / 79.3 | 220.9 / 124.6 | 79.0 / 41.5 | 53.0 / 31.6 | 17.30 / 23.26 | 8.65 / 7.91 |
+| A -> X | B1 -> X | positive | 84.8 / 59.5 | 130.3 / 81.5 | 62.2 / 40.2 | 37.1 / 26.2 | 17.43 / 17.48 | 3.23 / 3.87 |
+| B -> X | A1 -> X | positive | 104.7 / 75.9 | 176.5 / 109.5 | 64.4 / 41.5 | 43.6 / 29.2 | 17.22 / 22.91 | 6.46 / 4.13 |
+| C -> X | A2 -> X | positive | 105.4 / 79.3 | 200.2 / 124.6 | 64.4 / 41.5 | 46.1 / 31.6 | 17.26 / 23.26 | 8.59 / 7.91 |
 
 ### Input pin capacitance, fF (ours / kit)
 
 | pin | kit pin | tt | ss | ff |
 |---|---|---|---|---|
-| A | B1 | 1.86 / 2.42 | 1.82 / 2.43 | 1.90 / 2.50 |
+| A | B1 | 1.86 / 2.42 | 1.81 / 2.43 | 1.90 / 2.50 |
 | B | A1 | 1.89 / 2.39 | 1.84 / 2.40 | 1.93 / 2.41 |
-| C | A2 | 1.73 / 2.33 | 1.68 / 2.34 | 1.77 / 2.34 |
+| C | A2 | 1.73 / 2.33 | 1.68 / 2.34 | 1.76 / 2.34 |
 
 ## Variant
 
-ils_hd__tw211lp_1 is the long-L variant of this cell: the same schematic and
-function with every device at L = 0.35 um.
+ils_hd__tw211lp_1 is the lp variant of this cell: the same schematic and
+function with every pfet at W = 1.0, L = 0.22 um; every nfet at W = 0.42, L = 0.18 um.
 The table shows the trade: area and delay against standby leakage at tt and ss
 (the long channel need not leak less at every corner).
 Leakage: mean over input states (reports/leakage.csv); delay: mean of cell_rise and
@@ -159,5 +159,5 @@ mean of the ngspice 10 fF delays. reports/longl.md compares every pair.
 
 | cell | sites | area um2 | leak tt pA | leak ss pA | tt delay ps (Liberty) | tt delay ps (ngspice 10 fF) |
 |---|---|---|---|---|---|---|
-| **ils_hd__tw211_1** (this) | 6 | 7.507 | 1.801 | 5.112 | 202.8 | 241.1 |
-| ils_hd__tw211lp_1 | 10 | 12.512 | 0.787 | 8.777 | 519.4 | 595.1 |
+| **ils_hd__tw211_1** (this) | 6 | 7.507 | 1.801 | 5.112 | 186.1 | 241.1 |
+| ils_hd__tw211lp_1 | 8 | 10.010 | 0.064 | 3.437 | 215.3 | 284.1 |

@@ -34,7 +34,7 @@ the build and the simulation results. Nearest kit cell: sky130_fd_sc_hd__a21o_1.
 
 ## Size
 
-10 sites (0.46 um), width 4.60 um, height 2.72 um, area 12.512 um2, 8 devices; kit a21o_1: 6 sites, 7.507 um2.
+8 sites (0.46 um), width 3.68 um, height 2.72 um, area 10.010 um2, 8 devices; kit a21o_1: 6 sites, 7.507 um2.
 
 ![ils_hd__tw211lp_1 layout](ils_hd__tw211lp_1.png)
 
@@ -51,24 +51,24 @@ ss, 100 C, where junction leakage is a large part). Goal against the kit extract
 
 | state | corner | ours pA | VPB share | kit extracted pA | ours/kit extracted | kit netlist pA | ours/kit netlist |
 |---|---|---|---|---|---|---|---|
-| A=0 B=0 C=0 | tt | 0.322 | 30% | 1.633 | 0.20 | 1.675 | 0.19 |
-| A=0 B=0 C=1 | tt | 0.433 | 22% | 1.736 | 0.25 | 1.765 | 0.25 |
-| A=0 B=1 C=0 | tt | 0.416 | 23% | 1.713 | 0.24 | 1.761 | 0.24 |
-| A=0 B=1 C=1 | tt | 0.135 | 18% | 0.242 | 0.56 | 0.284 | 0.47 |
-| A=1 B=0 C=0 | tt | 1.247 | 91% | 1.622 | 0.77 | 1.640 | 0.76 |
-| A=1 B=0 C=1 | tt | 1.247 | 91% | 1.622 | 0.77 | 1.640 | 0.76 |
-| A=1 B=1 C=0 | tt | 1.247 | 91% | 1.622 | 0.77 | 1.640 | 0.76 |
-| A=1 B=1 C=1 | tt | 1.247 | 91% | 1.619 | 0.77 | 1.640 | 0.76 |
-| **mean** | tt | **0.787** | | **1.476** | **0.53** | **1.506** | **0.52** |
-| A=0 B=0 C=0 | ss | 9.788 | 20% | 6.979 | 1.40 | 3.933 | 2.49 |
-| A=0 B=0 C=1 | ss | 12.039 | 17% | 8.925 | 1.35 | 6.367 | 1.89 |
-| A=0 B=1 C=0 | ss | 12.946 | 15% | 9.136 | 1.42 | 5.706 | 2.27 |
-| A=0 B=1 C=1 | ss | 8.802 | 43% | 8.837 | 1.00 | 3.636 | 2.42 |
-| A=1 B=0 C=0 | ss | 6.663 | 24% | 6.484 | 1.03 | 3.538 | 1.88 |
-| A=1 B=0 C=1 | ss | 6.663 | 24% | 6.484 | 1.03 | 3.538 | 1.88 |
-| A=1 B=1 C=0 | ss | 6.663 | 24% | 6.484 | 1.03 | 3.538 | 1.88 |
-| A=1 B=1 C=1 | ss | 6.651 | 26% | 6.409 | 1.04 | 3.278 | 2.03 |
-| **mean** | ss | **8.777** | | **7.467** | **1.18** | **4.192** | **2.09** |
+| A=0 B=0 C=0 | tt | 0.072 | 88% | 1.633 | 0.04 | 1.675 | 0.04 |
+| A=0 B=0 C=1 | tt | 0.074 | 86% | 1.736 | 0.04 | 1.765 | 0.04 |
+| A=0 B=1 C=0 | tt | 0.076 | 84% | 1.713 | 0.04 | 1.761 | 0.04 |
+| A=0 B=1 C=1 | tt | 0.015 | 64% | 0.242 | 0.06 | 0.284 | 0.05 |
+| A=1 B=0 C=0 | tt | 0.069 | 92% | 1.622 | 0.04 | 1.640 | 0.04 |
+| A=1 B=0 C=1 | tt | 0.069 | 92% | 1.622 | 0.04 | 1.640 | 0.04 |
+| A=1 B=1 C=0 | tt | 0.069 | 92% | 1.622 | 0.04 | 1.640 | 0.04 |
+| A=1 B=1 C=1 | tt | 0.069 | 92% | 1.619 | 0.04 | 1.640 | 0.04 |
+| **mean** | tt | **0.064** | | **1.476** | **0.04** | **1.506** | **0.04** |
+| A=0 B=0 C=0 | ss | 3.145 | 55% | 6.979 | 0.45 | 3.933 | 0.80 |
+| A=0 B=0 C=1 | ss | 3.145 | 55% | 8.925 | 0.35 | 6.367 | 0.49 |
+| A=0 B=1 C=0 | ss | 4.525 | 38% | 9.136 | 0.50 | 5.706 | 0.79 |
+| A=0 B=1 C=1 | ss | 5.596 | 81% | 8.837 | 0.63 | 3.636 | 1.54 |
+| A=1 B=0 C=0 | ss | 2.772 | 62% | 6.484 | 0.43 | 3.538 | 0.78 |
+| A=1 B=0 C=1 | ss | 2.772 | 62% | 6.484 | 0.43 | 3.538 | 0.78 |
+| A=1 B=1 C=0 | ss | 2.772 | 62% | 6.484 | 0.43 | 3.538 | 0.78 |
+| A=1 B=1 C=1 | ss | 2.770 | 63% | 6.409 | 0.43 | 3.278 | 0.85 |
+| **mean** | ss | **3.437** | | **7.467** | **0.46** | **4.192** | **0.82** |
 
 ## DC lowest supply
 
@@ -78,10 +78,10 @@ extracted).
 
 | | lowest supply mV | 25 mV lower, the first state that fails |
 |---|---|---|
-| ours | 350 | A=0 B=1 C=1 gives X 0.042 V |
+| ours | 150 | A=0 B=1 C=0 gives X 0.019 V |
 | sky130_fd_sc_hd__a21o_1 (extracted) | 150 | A=0 B=0 C=1 gives X 0.020 V |
 
-Ours minus the kit cell's: +200 mV (goal for an lp variant: at most +25 mV).
+Ours minus the kit cell's: +0 mV (goal for an lp variant: at most +25 mV).
 
 ## Delays (ngspice)
 
@@ -91,16 +91,16 @@ layout like ours, the same arc through the pin map, same input edge.
 
 | arc | other inputs | tt: 25 C, VDD 1.80 V: ours ps | kit extracted ps | ours/kit | ss: 100 C, VDD 1.60 V: ours ps | kit extracted ps | ours/kit |
 |---|---|---|---|---|---|---|---|
-| A rise -> X rise | B=0 C=0 | 373.8 | 151.0 | 2.48 | 556.2 | 208.4 | 2.67 |
-| A fall -> X fall | B=0 C=0 | 564.3 | 158.3 | 3.57 | 820.6 | 226.9 | 3.62 |
-| A rise -> X rise | B=0 C=1 | 374.0 | 151.2 | 2.47 | 556.4 | 208.6 | 2.67 |
-| A fall -> X fall | B=0 C=1 | 696.5 | 180.5 | 3.86 | 1035.7 | 264.0 | 3.92 |
-| B rise -> X rise | A=0 C=1 | 475.9 | 186.3 | 2.55 | 745.1 | 270.0 | 2.76 |
-| B fall -> X fall | A=0 C=1 | 779.0 | 208.6 | 3.73 | 1153.4 | 304.3 | 3.79 |
-| A rise -> X rise | B=1 C=0 | 395.2 | 156.8 | 2.52 | 594.1 | 218.1 | 2.72 |
-| A fall -> X fall | B=1 C=0 | 871.0 | 213.2 | 4.08 | 1277.8 | 309.5 | 4.13 |
-| C rise -> X rise | A=0 B=1 | 489.8 | 191.2 | 2.56 | 770.3 | 279.6 | 2.75 |
-| C fall -> X fall | A=0 B=1 | 931.2 | 239.9 | 3.88 | 1365.0 | 346.6 | 3.94 |
+| A rise -> X rise | B=0 C=0 | 227.8 | 151.0 | 1.51 | 338.5 | 208.4 | 1.62 |
+| A fall -> X fall | B=0 C=0 | 245.2 | 158.3 | 1.55 | 383.4 | 226.9 | 1.69 |
+| A rise -> X rise | B=0 C=1 | 228.1 | 151.2 | 1.51 | 338.9 | 208.6 | 1.62 |
+| A fall -> X fall | B=0 C=1 | 280.0 | 180.5 | 1.55 | 445.3 | 264.0 | 1.69 |
+| B rise -> X rise | A=0 C=1 | 297.4 | 186.3 | 1.60 | 480.9 | 270.0 | 1.78 |
+| B fall -> X fall | A=0 C=1 | 323.6 | 208.6 | 1.55 | 507.1 | 304.3 | 1.67 |
+| A rise -> X rise | B=1 C=0 | 237.7 | 156.8 | 1.52 | 355.9 | 218.1 | 1.63 |
+| A fall -> X fall | B=1 C=0 | 328.6 | 213.2 | 1.54 | 511.1 | 309.5 | 1.65 |
+| C rise -> X rise | A=0 B=1 | 304.1 | 191.2 | 1.59 | 495.0 | 279.6 | 1.77 |
+| C fall -> X fall | A=0 B=1 | 368.8 | 239.9 | 1.54 | 567.3 | 346.6 | 1.64 |
 
 ## Timing and energy from the Liberty
 
@@ -119,38 +119,38 @@ charge bookkeeping gives some back.
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | B1 -> X | positive | 271.2 / 90.6 | 508.9 / 160.7 | 171.9 / 54.0 | 107.2 / 43.8 | 18.14 / 15.75 | 8.68 / 6.09 |
-| B -> X | A1 -> X | positive | 369.9 / 114.0 | 719.2 / 162.7 | 182.9 / 56.5 | 126.7 / 42.1 | 17.58 / 20.37 | 12.71 / 4.23 |
-| C -> X | A2 -> X | positive | 381.9 / 118.5 | 865.4 / 184.1 | 182.8 / 56.5 | 142.1 / 43.8 | 17.57 / 20.73 | 16.00 / 7.29 |
+| A -> X | B1 -> X | positive | 142.9 / 90.6 | 185.4 / 160.7 | 91.2 / 54.0 | 61.6 / 43.8 | 14.18 / 15.75 | 7.09 / 6.09 |
+| B -> X | A1 -> X | positive | 207.6 / 114.0 | 259.0 / 162.7 | 98.1 / 56.5 | 69.2 / 42.1 | 13.94 / 20.37 | 13.53 / 4.23 |
+| C -> X | A2 -> X | positive | 212.1 / 118.5 | 284.7 / 184.1 | 98.2 / 56.5 | 70.3 / 43.8 | 13.98 / 20.73 | 15.73 / 7.29 |
 
 ### ss: 100 C, VDD 1.60 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | B1 -> X | positive | 408.2 / 151.1 | 737.2 / 290.0 | 252.1 / 87.0 | 166.7 / 80.6 | 14.62 / 13.19 | 7.00 / 4.76 |
-| B -> X | A1 -> X | positive | 590.4 / 215.8 | 1063.8 / 295.6 | 273.5 / 93.8 | 198.4 / 78.5 | 14.20 / 16.88 | 10.30 / 4.14 |
-| C -> X | A2 -> X | positive | 613.1 / 225.6 | 1270.9 / 325.8 | 273.9 / 93.9 | 214.1 / 80.9 | 14.19 / 17.14 | 12.96 / 6.37 |
+| A -> X | B1 -> X | positive | 224.6 / 151.1 | 295.2 / 290.0 | 138.4 / 87.0 | 108.1 / 80.6 | 11.49 / 13.19 | 5.78 / 4.76 |
+| B -> X | A1 -> X | positive | 359.1 / 215.8 | 414.1 / 295.6 | 152.6 / 93.8 | 120.8 / 78.5 | 11.27 / 16.88 | 10.98 / 4.14 |
+| C -> X | A2 -> X | positive | 371.1 / 225.6 | 451.8 / 325.8 | 152.6 / 93.9 | 122.7 / 80.9 | 11.28 / 17.14 | 12.71 / 6.37 |
 
 ### ff: -40 C, VDD 1.95 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | B1 -> X | positive | 196.3 / 59.5 | 353.9 / 81.5 | 126.8 / 40.2 | 73.9 / 26.2 | 20.79 / 17.48 | 9.97 / 3.87 |
-| B -> X | A1 -> X | positive | 255.0 / 75.9 | 494.7 / 109.5 | 132.7 / 41.5 | 87.1 / 29.2 | 20.16 / 22.91 | 14.54 / 4.13 |
-| C -> X | A2 -> X | positive | 260.9 / 79.3 | 599.4 / 124.6 | 132.7 / 41.5 | 100.8 / 31.6 | 20.16 / 23.26 | 18.41 / 7.91 |
+| A -> X | B1 -> X | positive | 100.6 / 59.5 | 129.9 / 81.5 | 64.5 / 40.2 | 41.1 / 26.2 | 16.18 / 17.48 | 8.04 / 3.87 |
+| B -> X | A1 -> X | positive | 138.6 / 75.9 | 178.6 / 109.5 | 68.4 / 41.5 | 46.1 / 29.2 | 15.95 / 22.91 | 15.42 / 4.13 |
+| C -> X | A2 -> X | positive | 139.7 / 79.3 | 196.3 / 124.6 | 68.4 / 41.5 | 47.3 / 31.6 | 15.98 / 23.26 | 17.98 / 7.91 |
 
 ### Input pin capacitance, fF (ours / kit)
 
 | pin | kit pin | tt | ss | ff |
 |---|---|---|---|---|
-| A | B1 | 2.79 / 2.42 | 2.74 / 2.43 | 2.83 / 2.50 |
-| B | A1 | 2.85 / 2.39 | 2.80 / 2.40 | 2.89 / 2.41 |
-| C | A2 | 2.75 / 2.33 | 2.70 / 2.34 | 2.79 / 2.34 |
+| A | B1 | 2.74 / 2.42 | 2.65 / 2.43 | 2.80 / 2.50 |
+| B | A1 | 2.66 / 2.39 | 2.58 / 2.40 | 2.72 / 2.41 |
+| C | A2 | 2.51 / 2.33 | 2.44 / 2.34 | 2.58 / 2.34 |
 
 ## Variant
 
-This is the long-L variant of ils_hd__tw211_1: the same schematic and function
-with every device at L = 0.35 um.
+This is the lp variant of ils_hd__tw211_1: the same schematic and function
+with every pfet at W = 1.0, L = 0.22 um; every nfet at W = 0.42, L = 0.18 um.
 The table shows the trade: area and delay against standby leakage at tt and ss
 (the long channel need not leak less at every corner).
 Leakage: mean over input states (reports/leakage.csv); delay: mean of cell_rise and
@@ -159,5 +159,5 @@ mean of the ngspice 10 fF delays. reports/longl.md compares every pair.
 
 | cell | sites | area um2 | leak tt pA | leak ss pA | tt delay ps (Liberty) | tt delay ps (ngspice 10 fF) |
 |---|---|---|---|---|---|---|
-| **ils_hd__tw211lp_1** (this) | 10 | 12.512 | 0.787 | 8.777 | 519.4 | 595.1 |
-| ils_hd__tw211_1 | 6 | 7.507 | 1.801 | 5.112 | 202.8 | 241.1 |
+| **ils_hd__tw211lp_1** (this) | 8 | 10.010 | 0.064 | 3.437 | 215.3 | 284.1 |
+| ils_hd__tw211_1 | 6 | 7.507 | 1.801 | 5.112 | 186.1 | 241.1 |
