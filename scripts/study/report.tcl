@@ -176,6 +176,28 @@ proc vmin_of {cell} {
     list [dict get $V subject $cell vmin_mv] [expr {[dict exists $V subject $k vmin_mv] ? [dict get $V subject $k vmin_mv] : ""}]
 }
 proc fmt {x f} { if {$x eq ""} { return - }; format $f $x }
+# one row of a family's table (the long-L and the size sections): its
+# first two columns C1 C2, then sites, area, leakage and delay ratios,
+# lowest supply, goals met and notes (NOTBUILT when not built, the models'
+# rejection at ss, VNOTE, each corner's first failure)
+proc study_row {o c1 c2 e notbuilt vnote} {
+    set notes {}
+    if {![dict get $e built]} { lappend notes $notbuilt }
+    if {[dict get $e name] in $::ssrej} { lappend notes "not simulated at ss: the models reject a size" }
+    if {$vnote ne ""} { lappend notes $vnote }
+    foreach corner {tt ss} {
+        set x [dict get $e $corner]
+        if {$x ne "" && [llength [dict get $x fails]]} { lappend notes "$corner: [lindex [dict get $x fails] 0]" }
+    }
+    set tt [dict get $e tt]; set ss [dict get $e ss]
+    puts $o [format "| %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %d/4 | %s |" \
+        $c1 $c2 [expr {[dict exists $e sites] ? [dict get $e sites] : "-"}] \
+        [expr {[dict exists $e area_ratio] ? [format %.2f [dict get $e area_ratio]] : "-"}] \
+        [expr {$tt eq "" ? "-" : [fmt [expr {[dict get $tt leak] * 1e12}] %.3f]}] [expr {$tt eq "" ? "-" : [fmt [dict get $tt ratio] %.2f]}] \
+        [expr {$ss eq "" ? "-" : [fmt [expr {[dict get $ss leak] * 1e12}] %.3f]}] [expr {$ss eq "" ? "-" : [fmt [dict get $ss ratio] %.2f]}] \
+        [expr {$tt eq "" ? "-" : [fmt [dict get $tt dratio] %.2f]}] \
+        "[fmt [dict get $e vmin] %s] ([fmt [dict get $e vmin_kit] %s])" [dict get $e goals] [join $notes {; }]]
+}
 
 set rows {}
 foreach fam [lsort -unique [lmap v $variants {dict get $v family}]] {
@@ -319,21 +341,8 @@ foreach fam [lsort -unique [lmap e $table {dict get $e family}]] {
     puts $o "|---|---|---|---|---|---|---|---|---|---|---|---|"
     foreach e $table {
         if {[dict get $e family] ne $fam} continue
-        set notes {}
-        if {![dict get $e built]} { lappend notes "not built ([dict get $e name]: see build/study/cells/log)" }
-        if {[dict get $e name] in $::ssrej} { lappend notes "not simulated at ss: the models reject a size" }
-        foreach corner {tt ss} {
-            set x [dict get $e $corner]
-            if {$x ne "" && [llength [dict get $x fails]]} { lappend notes "$corner: [lindex [dict get $x fails] 0]" }
-        }
-        set tt [dict get $e tt]; set ss [dict get $e ss]
-        puts $o [format "| %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %d/4 | %s |" \
-            [dict get $e subset] [dict get $e l] [expr {[dict exists $e sites] ? [dict get $e sites] : "-"}] \
-            [expr {[dict exists $e area_ratio] ? [format %.2f [dict get $e area_ratio]] : "-"}] \
-            [expr {$tt eq "" ? "-" : [fmt [expr {[dict get $tt leak] * 1e12}] %.3f]}] [expr {$tt eq "" ? "-" : [fmt [dict get $tt ratio] %.2f]}] \
-            [expr {$ss eq "" ? "-" : [fmt [expr {[dict get $ss leak] * 1e12}] %.3f]}] [expr {$ss eq "" ? "-" : [fmt [dict get $ss ratio] %.2f]}] \
-            [expr {$tt eq "" ? "-" : [fmt [dict get $tt dratio] %.2f]}] \
-            "[fmt [dict get $e vmin] %s] ([fmt [dict get $e vmin_kit] %s])" [dict get $e goals] [join $notes {; }]]
+        study_row $o [dict get $e subset] [dict get $e l] $e \
+            "not built ([dict get $e name]: see build/study/cells/log)" {}
     }
     # the best point: most goals, then lowest tt, then lowest ss ratio
     set cand {}
@@ -410,22 +419,10 @@ foreach fam [dict keys $lpvar] {
     set cand {}
     foreach e $lptable {
         if {[dict get $e family] ne $fam} continue
-        set notes {}
-        if {![dict get $e built]} { lappend notes "not built (see build/study/lp/log)" }
-        if {[dict get $e name] in $::ssrej} { lappend notes "not simulated at ss: the models reject a size" }
-        if {[dict get $e vmin] eq ""} { lappend notes "lowest supply not measured: its session drew an ngspice convergence message, alone too (build/study/lp/vmin)" } elseif {$fam in $::vmin_failed} { lappend notes "lowest supply from a session of its own (its family's drew a convergence message)" }
-        foreach corner {tt ss} {
-            set x [dict get $e $corner]
-            if {$x ne "" && [llength [dict get $x fails]]} { lappend notes "$corner: [lindex [dict get $x fails] 0]" }
-        }
+        set vnote {}
+        if {[dict get $e vmin] eq ""} { set vnote "lowest supply not measured: its session drew an ngspice convergence message, alone too (build/study/lp/vmin)" } elseif {$fam in $::vmin_failed} { set vnote "lowest supply from a session of its own (its family's drew a convergence message)" }
+        study_row $o [dict get $e pfet] [dict get $e nfet] $e "not built (see build/study/lp/log)" $vnote
         set tt [dict get $e tt]; set ss [dict get $e ss]
-        puts $o [format "| %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %d/4 | %s |" \
-            [dict get $e pfet] [dict get $e nfet] [expr {[dict exists $e sites] ? [dict get $e sites] : "-"}] \
-            [expr {[dict exists $e area_ratio] ? [format %.2f [dict get $e area_ratio]] : "-"}] \
-            [expr {$tt eq "" ? "-" : [fmt [expr {[dict get $tt leak] * 1e12}] %.3f]}] [expr {$tt eq "" ? "-" : [fmt [dict get $tt ratio] %.2f]}] \
-            [expr {$ss eq "" ? "-" : [fmt [expr {[dict get $ss leak] * 1e12}] %.3f]}] [expr {$ss eq "" ? "-" : [fmt [dict get $ss ratio] %.2f]}] \
-            [expr {$tt eq "" ? "-" : [fmt [dict get $tt dratio] %.2f]}] \
-            "[fmt [dict get $e vmin] %s] ([fmt [dict get $e vmin_kit] %s])" [dict get $e goals] [join $notes {; }]]
         if {[dict get $e pfet] eq "(base)"} continue
         set t [expr {$tt eq "" || [dict get $tt ratio] eq "" ? 1e9 : [dict get $tt ratio]}]
         set ssr [expr {$ss eq "" || [dict get $ss ratio] eq "" ? 1e9 : [dict get $ss ratio]}]
