@@ -344,3 +344,10 @@ target adders_cla_faster {
     source  "issue 19 (the lookahead faster than the ripple-carry adder at every supply)"
     report  reports/adders.md
 }
+target adders_sta_lv {
+    figure  "OpenSTA with lib/ils_hd__tt_025C_0v60.lib on the routed adders against their transistor-level delay at tt 0.6 V (longest carry: S7 and COUT), |difference|"
+    measure {kind adders stat sta_lv}
+    cmp le bound 15 unit " %"
+    source  "issue 16 (validation at low supply: OpenSTA on the routed adder block against ngspice, goal within 15 %)"
+    report  reports/adders.md
+}

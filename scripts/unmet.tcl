@@ -78,8 +78,8 @@ proc unmet::declare_target {name body} {
     foreach k [dict get $need $kind] { if {![dict exists $m $k]} { error "target $name: measure $kind needs $k" } }
     if {$kind eq "sites" && ![dict exists $body bounds]} { error "target $name: sites needs bounds" }
     if {$kind eq "adders"} {
-        set st [dict create vmin {corner adders} leak {corner mv adders reference} faster {adder than}]
-        if {![dict exists $st [dict get $m stat]]} { error "target $name: adders stat must be vmin, leak or faster" }
+        set st [dict create vmin {corner adders} leak {corner mv adders reference} faster {adder than} sta_lv {}]
+        if {![dict exists $st [dict get $m stat]]} { error "target $name: adders stat must be vmin, leak, faster or sta_lv" }
         foreach k [dict get $st [dict get $m stat]] { if {![dict exists $m $k]} { error "target $name: adders [dict get $m stat] needs $k" } }
     }
     if {[dict exists $m cells] && [dict get $m cells] ni {standard lp}} { error "target $name: cells must be standard or lp" }
@@ -553,6 +553,17 @@ proc unmet::adders_s7 {r name} {
 proc unmet::adders_measure {m ctx} {
     set out {}
     switch [dict get $m stat] {
+        sta_lv {
+            # scripts/adders/sta_lv.tcl: OpenSTA at tt_025C_0v60 against the
+            # bench at 0.6 V, |difference| in % per adder and output
+            set f [file join [dict get $ctx adders] sta_lv.tsv]
+            if {![file exists $f]} { return [list [list "rca, cla" "" "not measured ($f absent: tests/checks/55_adders.sh)"]] }
+            foreach line [lrange [split [string trim [read_file $f]] \n] 1 end] {
+                lassign [split $line \t] a o sta spice err
+                if {![string is double -strict $err]} { error "$f: $a $o difference '$err' is not a number" }
+                lappend out [list "$a $o" [expr {abs($err)}] [format "%+.1f %% (OpenSTA %.0f ns, ngspice %.0f ns)" $err $sta $spice]]
+            }
+        }
         vmin {
             set corner [dict get $m corner]
             set f [dict get $ctx adders_sweep]

@@ -53,6 +53,10 @@ adders_job dc_tt scripts/adders/dcsweep.tcl "$BUILD" tt --adders rca,cla --vecto
 wait -n
 # ss 100 C 1.6 V: the longest carry and the leakage (the sweep runs every vector there)
 adders_job ss_1600 scripts/adders/bench.tcl "$BUILD" ss 1600 --adders rca,cla,kit --vectors longest --step-frac "$ADDERS_STEP" &
+wait -n
+# tt 0.6 V, the longest carry: the transistor-level delay OpenSTA's
+# tt_025C_0v60 timing is held against (issue 16)
+adders_job tt_600 scripts/adders/bench.tcl "$BUILD" tt 600 --adders rca,cla --vectors longest --step-frac "$ADDERS_STEP" &
 wait
 echo "adders simulation, two sessions at a time: $(( $(date +%s) - adders_sim_t0 )) s"
 # adders_result NAME CHECK-ARGS...: the session's own output, then the verdict
@@ -64,6 +68,9 @@ adders_result() {
 }
 run adders_tt_1800 adders_result tt_1800 "$ADDERS_SIM" tt 1800 pass rca cla kit
 run adders_ss_1600 adders_result ss_1600 "$ADDERS_SIM" ss 1600 pass rca cla kit
+run adders_tt_600 adders_result tt_600 "$ADDERS_SIM" tt 600 pass rca cla
+rm -f "$ADDERS_SIM/sta_lv.tsv"
+run adders_sta_lv tclsh scripts/adders/sta_lv.tcl "$BUILD" "$ADDERS_DESIGN" "$ADDERS_SIM/tt_600.result"
 for a in rca cla; do
   low=$(eval echo "\$adders_low_$a")
   run "adders_tt_lowest_${a}_$low" adders_result "tt_$low" "$ADDERS_SIM" tt "$low" pass $a

@@ -94,7 +94,25 @@ lassign [write_case --targets $bt] rc msg rows
 check "target without mv and reference: error names it" {$rc != 0 && [string match "*target t1: adders leak needs mv*" $msg]}
 set h [open $bt w]; puts $h {target t2 { figure f measure {kind adders stat speed} cmp le bound 1 source s report r }}; close $h
 lassign [write_case --targets $bt] rc msg rows
-check "unknown adders stat: error" {$rc != 0 && [string match "*adders stat must be vmin, leak or faster*" $msg]}
+check "unknown adders stat: error" {$rc != 0 && [string match "*adders stat must be vmin, leak, faster or sta_lv*" $msg]}
+
+# --- sta_lv: OpenSTA at 0.6 V against the bench (issue 16), |difference|
+# from sta_lv.tsv beside the results; within 15 % no row, over it a row,
+# absent not measured, malformed an error
+set h [open $bt w]; puts $h {target s1 { figure f measure {kind adders stat sta_lv} cmp le bound 15 unit " %" source s report r }}; close $h
+set d [variant sta_ok tt_1800.result {}]
+set h [open [file join $d sta_lv.tsv] w]; puts -nonewline $h "adder\toutput\tsta_ns\tspice_ns\terr_pct\nrca\ts7\t8008.0\t8187.1\t-2.19\ncla\ts7\t3223.8\t3666.8\t-12.08\n"; close $h
+lassign [write_case --targets $bt --adders $d] rc msg rows
+check "sta_lv within 15 %: no row" {$rc == 0 && ![llength [row_of $rows s1]]}
+set h [open [file join $d sta_lv.tsv] w]; puts -nonewline $h "adder\toutput\tsta_ns\tspice_ns\terr_pct\ncla\ts7\t3000.0\t3666.8\t-18.18\n"; close $h
+lassign [write_case --targets $bt --adders $d] rc msg rows
+check "sta_lv over 15 %: a row naming the adder and output" {$rc == 0 && [llength [row_of $rows s1]] == 1 && [string match "*cla s7*" [row_of $rows s1]]}
+file delete [file join $d sta_lv.tsv]
+lassign [write_case --targets $bt --adders $d] rc msg rows
+check "sta_lv absent: not measured" {$rc == 0 && [string match "*not measured*" [row_of $rows s1]]}
+set h [open [file join $d sta_lv.tsv] w]; puts -nonewline $h "adder\toutput\tsta_ns\tspice_ns\terr_pct\ncla\ts7\t3000.0\t3666.8\tx\n"; close $h
+lassign [write_case --targets $bt --adders $d] rc msg rows
+check "sta_lv malformed: error" {$rc != 0 && [string match "*is not a number*" $msg]}
 
 # --- the library's targets declare the four, with the issue's bounds
 set lib [unmet::load_targets [file join $root cells targets.tcl]]

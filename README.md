@@ -308,7 +308,13 @@ one of them.
   corner's Liberty only when they fail for the declared reason, and rows of
   `reports/unmet.md`: at ss_n40C_0v60 fa_1 and maji3_1 (SUM/Y settle 2-3 %
   short of the rail), maj3lp_1, maji3lp_1, tw211lp_1, th3of4lp_1 (do not
-  settle) and maj5lp_1 (over max_transition). An output's
+  settle) and maj5lp_1 (over max_transition).
+  **Validated at 0.6 V** (`scripts/adders/sta_lv.tcl`, in make test):
+  OpenSTA with the tt_025C_0v60 Liberty and the routed SPEF on the adders
+  block, the longest carry's edges (b0 rises, S7 falls, COUT rises) with
+  the bench's input ramp and load, against the transistor-level bench at
+  tt 0.6 V: RCA S7 -2.2 %, COUT -1.0 %; CLA S7 -12.1 %, COUT -5.8 %
+  (goal within 15 %: target `adders_sta_lv`). An output's
   `max_capacitance` is the load at which its slowest transition reaches
   `max_transition` (1.5 ns), so a router or resizer that keeps to it keeps
   both. The lp cells are weak: `ils_hd__maji3lp_1` reaches 1.5 ns at about
