@@ -1041,6 +1041,10 @@ takes 13 to 15 s with today's three corners, about 20 s with five.
   (12), inv_chain_5 10 (11), every other as before. atleast_2of5 orders in
   seconds now (`euler_step_cap`), but its placement does not route within
   120 CPU s (2 of 196 candidates and 8 widenings tried).
+- **Re-measured on idle cores** (2026-12-17, `make bench` on cores 2 to
+  7, load under 4): every library cell within 60 s wall on one core (fa_1
+  42 s, fa_2 41 s, maj5_1 33 s), the library make 149 s on 2 cores, 49 of
+  50 scaling cells within 120 CPU s; so the wall-time rows are gone.
 - **Not reached**: maj5_1 is two sites wider than its layout without
-  access (25 against 23, the kit network 21); atleast_2of5; the wall-time
-  rows above. maj5_1 and maj5lp_1 are in no block yet (flow/ils_vote).
+  access (25 against 23, the kit network 21); tw22111_1 came out at 17
+  sites with this router (13 before it); atleast_2of5. maj5_1 and maj5lp_1 are in no block yet (flow/ils_vote).
