@@ -22,7 +22,10 @@ synthesis report (21 s), the three routed blocks at once with their
 sign-off (114 s), the adders at transistor level (122 s), the fault
 campaign (184 s), the kit networks and the list of figures not yet met.
 The largest parts are the Liberty (five corners, one ngspice session each,
-on two cores) and the simulation.
+on two cores) and the simulation. The same machine is not always as fast:
+the next run (8e59d5d, the 0.6 V STA check added, 232 passed, 0 failed)
+took 42.6 minutes (2556 s), every stage about 1.5 times slower with
+nothing else running on the machine.
 
 To build one cell:
 
