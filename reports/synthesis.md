@@ -21,11 +21,11 @@ Every `lib/ils_hd__*.lib` is a corner. Each is paired with the kit Liberty of th
 
 | ils_hd Liberty | kit Liberty | pairing | Yosys run (s) |
 |---|---|---|---|
-| `ils_hd__tt_025C_1v80.lib` | `sky130_fd_sc_hd__tt_025C_1v80.lib` | same corner | 6.8 |
-| `ils_hd__tt_025C_0v60.lib` | `sky130_fd_sc_hd__ss_n40C_1v28.lib` | none at this corner: nearest supply | 6.1 |
-| `ils_hd__ff_n40C_1v95.lib` | `sky130_fd_sc_hd__ff_n40C_1v95.lib` | same corner | 5.8 |
-| `ils_hd__ss_100C_1v60.lib` | `sky130_fd_sc_hd__ss_100C_1v60.lib` | same corner | 5.4 |
-| `ils_hd__ss_n40C_0v60.lib` | `sky130_fd_sc_hd__ss_n40C_1v28.lib` | none at this corner: nearest supply | 5.9 |
+| `ils_hd__tt_025C_1v80.lib` | `sky130_fd_sc_hd__tt_025C_1v80.lib` | same corner | 7.1 |
+| `ils_hd__tt_025C_0v60.lib` | `sky130_fd_sc_hd__ss_n40C_1v28.lib` | none at this corner: nearest supply | 6.8 |
+| `ils_hd__ff_n40C_1v95.lib` | `sky130_fd_sc_hd__ff_n40C_1v95.lib` | same corner | 6.2 |
+| `ils_hd__ss_100C_1v60.lib` | `sky130_fd_sc_hd__ss_100C_1v60.lib` | same corner | 6.5 |
+| `ils_hd__ss_n40C_0v60.lib` | `sky130_fd_sc_hd__ss_n40C_1v28.lib` | none at this corner: nearest supply | 6.5 |
 
 ## ABC scripts
 
@@ -258,15 +258,15 @@ Instances over every design and script (ils mappings only). Nearest kit cell: th
 | `ils_hd__th3of4lp_1` | 1 | 16 | 0.62 | network nand2_1 + o211ai_1 + o211ai_1 | no | 15 | - | 0 | 0 | 0 | 0 | 0 |
 | `ils_hd__tiehi_1` | 1 | 3 | 0.00 | conb_1 | yes | 3 | 3.24 | 0 | 0 | 0 | 0 | 0 |
 | `ils_hd__tielo_1` | 1 | 3 | 0.00 | conb_1 | yes | 3 | 3.24 | 0 | 0 | 0 | 0 | 0 |
-| `ils_hd__tw2111_1` | 1 | 9 | 4.59 | - | no | - | - | 0 | 0 | 0 | 0 | 0 |
+| `ils_hd__tw2111_1` | 1 | 9 | 4.59 | network a31oi_1 + nor2_1 + nor3_1 | no | 12 | - | 0 | 0 | 0 | 0 | 0 |
 | `ils_hd__tw211_1` | 1 | 6 | 3.24 | a21o_1 | yes | 6 | 5.90 | 0 | 0 | 0 | 0 | 0 |
 | `ils_hd__tw211_2` | 1 | 7 | 5.46 | a21o_2 | yes | 7 | 5.10 | 0 | 0 | 0 | 0 | 0 |
 | `ils_hd__tw211lp_1` | 1 | 8 | 0.11 | a21o_1 | yes | 6 | 5.90 | 0 | 0 | 0 | 0 | 0 |
-| `ils_hd__tw22111_1` | 1 | 17 | 6.19 | - | no | - | - | 1 | 1 | 1 | 1 | 1 |
+| `ils_hd__tw22111_1` | 1 | 17 | 6.19 | network a21oi_1 + nand2_1 + o21ai_0 + o22ai_1 | no | 16 | - | 1 | 1 | 1 | 1 | 1 |
 
 ## Equivalence
 
-One Icarus run (0.6 s): per design a testbench (`build/synthesis/sim/tb_*.v`) drives every input state into the RTL and every mapping (kit cells: the kit's functional models, `-DFUNCTIONAL -DUNIT_DELAY=#1`; ours: `lib/ils_hd.v`) and counts the states where an output differs, x included. 240 of 240 mappings equal their RTL in all 188160 input states simulated. The control, a copy with one of our cells wrong: add4__tt_025C_1v80__ils__nf with its first ils_hd__maji3_1's Y inverted: 512 of 512 input states differ (must be > 0).
+One Icarus run (0.7 s): per design a testbench (`build/synthesis/sim/tb_*.v`) drives every input state into the RTL and every mapping (kit cells: the kit's functional models, `-DFUNCTIONAL -DUNIT_DELAY=#1`; ours: `lib/ils_hd.v`) and counts the states where an output differs, x included. 240 of 240 mappings equal their RTL in all 188160 input states simulated. The control, a copy with one of our cells wrong: add4__tt_025C_1v80__ils__nf with its first ils_hd__maji3_1's Y inverted: 512 of 512 input states differ (must be > 0).
 
 ## Why ABC picks what it picks
 
@@ -280,4 +280,4 @@ One Icarus run (0.6 s): per design a testbench (`build/synthesis/sim/tb_*.v`) dr
 
 ## Time
 
-5 Yosys runs, at most 2 at once: tt_025C_1v80 6.8 s, tt_025C_0v60 6.1 s, ff_n40C_1v95 5.8 s, ss_100C_1v60 5.4 s, ss_n40C_0v60 5.9 s; the Yosys runs 17.9 s from the start; Liberty and log reading 1.1 s; Icarus 0.6 s; the whole script 20.8 s.
+5 Yosys runs, at most 2 at once: tt_025C_1v80 7.1 s, tt_025C_0v60 6.8 s, ff_n40C_1v95 6.2 s, ss_100C_1v60 6.5 s, ss_n40C_0v60 6.5 s; the Yosys runs 19.6 s from the start; Liberty and log reading 1.3 s; Icarus 0.7 s; the whole script 22.9 s.

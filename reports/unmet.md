@@ -2,7 +2,7 @@
 
 Written by `make test` (`scripts/unmet.tcl`, `tests/checks/90_unmet.sh`) from the figures it measured, against the targets declared in `cells/targets.tcl`; never edited by hand. One row per figure not met; a figure that could not be measured is not met. `.ci/run` prints this list before its last line, adding the CI time when it misses its target, and `make release` refuses while the list holds a row.
 
-**129 figures not yet met.**
+**121 figures not yet met.**
 
 | target | cell or design | target value | measured | detail | source |
 |---|---|---|---|---|---|
@@ -115,15 +115,7 @@ Written by `make test` (`scripts/unmet.tcl`, `tests/checks/90_unmet.sh`) from th
 | kitnet_leak_ss_lp | ils_hd__maj5lp_1 | <= 0.25x | 0.759x (9.008 pA vs kit network 11.870 pA: a222oi_1 nor2_1 nor2_1 o22a_1, 32 states) | reports/kitnet.md | issue 14 (leakage against the same reference) with issue 13's bound (lp variants at most 0.25x at tt and ss) |
 | char_mean | kit inv_1,maj3_1,fa_1 (ext) | <= 5 % | 5.3 % | reports/characterisation.md | issue 16 (mean at most 5 %) |
 | char_worst | kit inv_1,maj3_1,fa_1 (ext) | <= 20 % | 133.3 % | reports/characterisation.md | issue 16 (worst at most 20 %) |
-| synth_cell | ils_hd__fa_1 | <= 60 s | 71.2 s | reports/bench.md | issue 12 (every release-2 cell at most 60 s, one core) |
-| synth_cell | ils_hd__tw22111_1 | <= 60 s | not measured (no row in reports/bench.tsv) | reports/bench.md | issue 12 (every release-2 cell at most 60 s, one core) |
-| synth_cell | ils_hd__tw2111_1 | <= 60 s | not measured (no row in reports/bench.tsv) | reports/bench.md | issue 12 (every release-2 cell at most 60 s, one core) |
-| synth_cell | ils_hd__fa_2 | <= 60 s | not measured (no row in reports/bench.tsv) | reports/bench.md | issue 12 (every release-2 cell at most 60 s, one core) |
-| synth_scaling | atleast_2of4 | <= 120 s | 246.6 s | reports/bench.md | issue 12 (a generator that scales to 20- to 50-device and multi-stage cells; the bench's budget per cell) |
 | synth_scaling | atleast_2of5 | <= 120 s | not measured (reports/bench_scaling.tsv gives 'not-routed') | reports/bench.md | issue 12 (a generator that scales to 20- to 50-device and multi-stage cells; the bench's budget per cell) |
-| synth_scaling | fa_maj | <= 120 s | 137.1 s | reports/bench.md | issue 12 (a generator that scales to 20- to 50-device and multi-stage cells; the bench's budget per cell) |
-| synth_scaling | inv_chain_26 | <= 120 s | 126.9 s | reports/bench.md | issue 12 (a generator that scales to 20- to 50-device and multi-stage cells; the bench's budget per cell) |
-| synth_scaling | inv_chain_28 | <= 120 s | 122.0 s | reports/bench.md | issue 12 (a generator that scales to 20- to 50-device and multi-stage cells; the bench's budget per cell) |
 | liberty_lv_cells_ss | ils_hd__maji3_1 | <= 0 | not in ils_hd__ss_n40C_0v60.lib: does not settle at ss_n40C_0v60: arc A->Y (slew 120 ns, load 0.0005000000 pF, window 114.8 s) | reports/characterisation.md | issue 16 (two new corners beside tt/ss/ff at nominal supply) |
 | liberty_lv_cells_ss | ils_hd__maj3lp_1 | <= 0 | not in ils_hd__ss_n40C_0v60.lib: does not settle at ss_n40C_0v60: arc A->X (slew 120 ns, load 0.0005000000 pF, window 191.333 s) | reports/characterisation.md | issue 16 (two new corners beside tt/ss/ff at nominal supply) |
 | liberty_lv_cells_ss | ils_hd__maji3lp_1 | <= 0 | not in ils_hd__ss_n40C_0v60.lib: does not settle at ss_n40C_0v60: arc A->Y (slew 120 ns, load 0.0005000000 pF, window 137.76 s) | reports/characterisation.md | issue 16 (two new corners beside tt/ss/ff at nominal supply) |
@@ -165,9 +157,9 @@ Written by `make test` (`scripts/unmet.tcl`, `tests/checks/90_unmet.sh`) from th
 | char_mean | characteriser on the kit's own cells (layout extracted as ours) vs the kit Liberty: delay mean \|error\| | <= 5 % | 1 | 0 |
 | char_worst | characteriser on the kit's own cells (layout extracted as ours) vs the kit Liberty: delay worst \|error\| | <= 20 % | 1 | 0 |
 | synth_maj3_1 | synthesis of ils_hd__maj3_1, one core, wall time | <= 15 s | 1 | 1 |
-| synth_cell | synthesis of each library cell, one core, wall time | <= 60 s | 29 | 25 |
+| synth_cell | synthesis of each library cell, one core, wall time | <= 60 s | 29 | 29 |
 | synth_library | the whole make of the library on 2 cores, wall time | <= 300 s | 1 | 1 |
-| synth_scaling | each cell of the scaling series (tests/cases/scaling, 2 to 62 devices) placed and routed within the bench budget, one core | <= 120 s | 50 | 45 |
+| synth_scaling | each cell of the scaling series (tests/cases/scaling, 2 to 62 devices) placed and routed within the bench budget, one core | <= 120 s | 50 | 49 |
 | ci_time | wall time of .ci/run (clean make test) on 2 cores | <= 3600 s | by .ci/run | - |
 | liberty_lv_cells_tt | every cell in the tt_025C_0v60 Liberty (1 = left out: cannot drive even the smallest load within the corner's max_transition) | <= 0 | 29 | 29 |
 | liberty_lv_cells_ss | every cell in the ss_n40C_0v60 Liberty (1 = left out: its output does not settle within 1 % of the rail) | <= 0 | 29 | 22 |
@@ -175,3 +167,4 @@ Written by `make test` (`scripts/unmet.tcl`, `tests/checks/90_unmet.sh`) from th
 | adders_leak_tt | adder standby leakage at tt 25 C 1.8 V, mean over the bench's input states, / the kit RCA's (eight kit fa_1, kit SPICE netlist) | <= 0.5x | 2 | 0 |
 | adders_leak_ss | adder standby leakage at ss 100 C 1.6 V, mean over the bench's input states, / the kit RCA's (kit SPICE netlist) | <= 0.5x | 2 | 0 |
 | adders_cla_faster | longest-carry S7 delay, lookahead / ripple-carry, worst over every supply measured (make test's and the sweep's) | <= 1.0x | 1 | 1 |
+| adders_sta_lv | OpenSTA with lib/ils_hd__tt_025C_0v60.lib on the routed adders against their transistor-level delay at tt 0.6 V (longest carry: S7 and COUT), \|difference\| | <= 15 % | 4 | 4 |
