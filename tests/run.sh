@@ -13,11 +13,7 @@ start=$(date +%s)
 ok()  { pass=$((pass+1)); echo "ok   $*"; }
 bad() { fail=$((fail+1)); echo "FAIL $*"; }
 # run NAME CMD...: passes when CMD exits 0; its output goes to OUT/NAME.log
-run() {
-  local name=$1; shift
-  if "$@" >"$OUT/$name.log" 2>&1; then ok "$name: $(tail -1 "$OUT/$name.log")"
-  else bad "$name: $(grep -m3 -E 'FAIL|error|[1-9][0-9]* (errors|items)' "$OUT/$name.log" | tr '\n' ' ')"; tail -20 "$OUT/$name.log"; fi
-}
+run() { logged "$@"; report_run "$1"; }
 # run_bg NAME CMD...: as run, started in the background; run_wait waits for
 # every one started and reports them in the order they were started
 BG_RUNS=()

@@ -36,7 +36,7 @@ rm -f "$ADDERS_SIM"/*.result
 # sessions, two at once: "tclsh SCRIPT ARGS" with a name each
 adders_job() {
   local name=$1; shift
-  tclsh "$@" >"$OUT/adders_$name.run" 2>&1; echo $? >"$OUT/adders_$name.rc"
+  tclsh "$@" >"$OUT/adders_$name.run" 2>&1; echo $? >"$OUT/adders_$name.run.rc"
 }
 adders_sim_t0=$(date +%s)
 # the two longest sessions first, then the other two as slots free
@@ -63,7 +63,7 @@ echo "adders simulation, two sessions at a time: $(( $(date +%s) - adders_sim_t0
 adders_result() {
   local name=$1; shift
   cat "$OUT/adders_$name.run"
-  [ "$(cat "$OUT/adders_$name.rc")" = 0 ] || { echo "FAIL: session $name"; return 1; }
+  [ "$(cat "$OUT/adders_$name.run.rc")" = 0 ] || { echo "FAIL: session $name"; return 1; }
   tclsh scripts/adders/check.tcl "$@"
 }
 run adders_tt_1800 adders_result tt_1800 "$ADDERS_SIM" tt 1800 pass rca cla kit
