@@ -473,11 +473,10 @@ target flow_kit_corner {
 target todo_every_state {
     figure  "Liberty that holds in every input state: parts not built"
     measure {kind not_built items {
-        "state-dependent Liberty" "each timing group from the first sensitising side state only; the when-less group must be the worst state. Characterising every side state (the worst as the default, when groups past 5 %) takes 2.6x the transients (679 to 1785 at tt_025C_1v80) and make views-build 704 s to 1777 s on 2 cores, past what the CI time allows; probing every state at the smallest and largest load chose every state and saved nothing"
         "second simulation of the reports' figures" "hysteresis, lowest supply, the adders' delay and lowest supply and csth3_1's static current have none (reports/libcheck.md)"
     }}
     cmp le bound 0
-    source  "\"Liberty that holds in every input state\" (work item, What to build, 1 and 2)"
+    source  "\"Liberty that holds in every input state\" (work item, What to build, 2)"
     report  reports/unmet.md
 }
 target todo_always_on {
@@ -562,6 +561,23 @@ target todo_folders {
     cmp le bound 0
     source  "\"The folders show the architecture, and one cell can be signed off alone\" (work item, What to build, 1 to 4)"
     report  reports/unmet.md
+}
+# --- state-dependent timing ---------------------------------------------------
+# The Liberty's group without `when` holds the worst sensitising side state
+# at every point (as STA reads a group that names no state).  The
+# characteriser runs every state at the smallest, middle and largest slew
+# and load, one state in full, and scales it to the worst between those
+# points (scripts/liberty/characterise.tcl); checks/views_states.tcl holds
+# the result against every state run in full on three cells at tt: the
+# largest shortfall under the reference, per cell and entry type.  5 %:
+# the gap past which a state gets its own group (the spread the
+# characteriser itself tells apart).
+target liberty_states {
+    figure  "Liberty group without `when` under the worst side state run in full (maj3_1, tw211_1, th2of4_1 at tt_025C_1v80), largest shortfall over the table, per cell and entry type"
+    measure {kind lib_states}
+    cmp le bound 5 unit " %"
+    source  "\"Liberty that holds in every input state\" (work item, What to build, 1: the group without `when` holds the worst state)"
+    report  reports/characterisation.md
 }
 # --- the Liberty against an independent bench ------------------------------
 # Every Liberty entry type of every cell at every corner of lib/, re-measured

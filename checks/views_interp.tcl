@@ -1,8 +1,10 @@
 # tclsh checks/views_interp.tcl LIB NETDIR MAGDIR WORK CELL...
 # One arc per cell re-simulated at a slew and a load between grid points
 # (geometric means of index points 3,4 and 4,5) with the characteriser's
-# own decks; cell_rise, cell_fall, rise/fall_transition must agree with the
-# bilinear interpolation of LIB's tables within 10 %.  The corner is LIB's
+# own decks, in every sensitising side state of its sense; the worst
+# (largest) over the states of cell_rise, cell_fall, rise/fall_transition
+# must agree with the bilinear interpolation of LIB's tables of the group
+# without `when` within 10 %.  The corner is LIB's
 # (library name ils_hd__<corner>).  Prints one line per cell and
 # "INTERP: N arcs, worst X %"; exit 1 if any is over 10 %.
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -36,26 +38,47 @@ foreach c $cells {
     set i1 [dict get $ci index1]; set i2 [dict get $ci index2]
     set slew [expr {sqrt([lindex $i1 2] * [lindex $i1 3])}]
     set load [expr {sqrt([lindex $i2 3] * [lindex $i2 4])}]
-    set job [dict create id [incr id] cell $c pin [dict get $arc pin] out [dict get $arc out] \
-        dir $dir side [lindex [dict get $arc $dir] 0] slews [list $slew] load $load j 0 window [dict get $ci window]]
-    lappend jobs $job
-    foreach a [lib_cell_arcs [dict get $lcells $c]] {
-        if {[dict get $a related] eq [dict get $arc pin] && [dict get $a pin] eq [dict get $arc out]} { dict set expect $c $a }
+    # every sensitising side state of the arc's sense: the when-less group
+    # holds the worst of them
+    foreach side [dict get $arc $dir] {
+        lappend jobs [dict create id [incr id] cell $c pin [dict get $arc pin] out [dict get $arc out] \
+            dir $dir side $side slews [list $slew] load $load j 0 window [dict get $ci window]]
     }
+    foreach a [lib_cell_arcs [dict get $lcells $c]] {
+        if {[dict get $a related] eq [dict get $arc pin] && [dict get $a pin] eq [dict get $arc out] && [dict get $a when] eq ""} {
+            if {[dict exists $expect $c]} { puts "INTERP: FAIL: $c: two timing groups without `when` for [dict get $arc pin]->[dict get $arc out]"; exit 1 }
+            dict set expect $c $a
+        }
+    }
+    if {![dict exists $expect $c]} { puts "INTERP: FAIL: $c: no timing group without `when` for [dict get $arc pin]->[dict get $arc out] in $libfile"; exit 1 }
 }
 if {[catch {
     set run [sim_run $corner $cis $jobs {} $work interp]
     lassign [sim_results $corner $jobs {} $run] res problems
     if {[dict size $problems]} { error [lindex [dict values $problems] 0] }
 } msg]} { puts "INTERP: FAIL: $msg"; exit 1 }
-set worst 0; set bad 0
+set worst 0; set bad 0; set narcs 0
+set nstates [dict create]; set at [dict create]
+# the worst (largest) simulated value over the side states of each cell
+set simmax [dict create]
 foreach job $jobs {
     set c [dict get $job cell]
     set r [dict get $res [dict get $job id],0]
-    set a [dict get $expect $c]
-    set line [format "%-20s %s->%s slew %.4f ns load %.5f pF:" $c [dict get $job pin] [dict get $job out] [lindex [dict get $job slews] 0] [dict get $job load]]
     foreach k {cell_rise cell_fall rise_transition fall_transition} {
-        set sim [dict get $r $k]
+        set v [dict get $r $k]
+        if {[dict exists $simmax $c $k]} { set v [expr {max($v, [dict get $simmax $c $k])}] }
+        dict set simmax $c $k $v
+    }
+    dict lappend nstates $c [dict get $job side]
+    dict set at $c $job
+}
+dict for {c job} $at {
+    incr narcs
+    set a [dict get $expect $c]
+    set line [format "%-20s %s->%s slew %.4f ns load %.5f pF, worst of %d side states:" $c [dict get $job pin] [dict get $job out] \
+        [lindex [dict get $job slews] 0] [dict get $job load] [llength [dict get $nstates $c]]]
+    foreach k {cell_rise cell_fall rise_transition fall_transition} {
+        set sim [dict get $simmax $c $k]
         set tab [lib_lookup [dict get $a tables $k] [lindex [dict get $job slews] 0] [dict get $job load]]
         lassign [interp_entry $worst $sim $tab] e worst
         if {$e > $limit} { incr bad }
@@ -63,5 +86,5 @@ foreach job $jobs {
     }
     puts $line
 }
-puts [format "INTERP %s: %d arcs (simulated/table), worst %.1f %% (limit %.0f %%)" $corner_name [llength $jobs] $worst $limit]
+puts [format "INTERP %s: %d arcs (simulated/table), worst %.1f %% (limit %.0f %%)" $corner_name $narcs $worst $limit]
 exit [expr {$bad > 0}]

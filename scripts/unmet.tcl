@@ -82,7 +82,7 @@ proc unmet::declare_target {name body} {
         sites {} char_error {netlist stat} bench {cell column} ci_time {cores} unmeasured {subject why} not_built {items} \
         drive_vs_kit {drives stat} area_vs_kitnet {cells} leakage_vs_kitnet {corner cells} vmin {cells} \
         pin_access {} adders {stat} lib_corner_cells {corner} hysteresis {corners} csth {point} \
-        flow_corners {} libcheck {corners}]
+        flow_corners {} libcheck {corners} lib_states {}]
     set kind [dict get $m kind]
     if {![dict exists $need $kind]} { error "target $name: unknown measure kind $kind" }
     foreach k [dict get $need $kind] { if {![dict exists $m $k]} { error "target $name: measure $kind needs $k" } }
@@ -424,6 +424,8 @@ proc unmet::measure {name t ctx} {
                 set map [expr {[dict exists $pinmap $c pins] ? [dict get $pinmap $c pins] : {}}]
                 set worst ""; set wtext ""
                 foreach a [lib_cell_arcs $ours] {
+                    # the group without `when` (the worst side state)
+                    if {[dict get $a when] ne ""} continue
                     set kp [dict get $a pin]; set kr [dict get $a related]
                     if {[dict exists $map $kp]} { set kp [dict get $map $kp] }
                     if {[dict exists $map $kr]} { set kr [dict get $map $kr] }
@@ -629,6 +631,26 @@ proc unmet::measure {name t ctx} {
                 lassign [dict get $r $pt mean] sc sm sk n
                 set ratio [expr {$sc / $sk}]
                 lappend out [list $c $ratio [format "%.3gx (%.3g nA vs %.3g pA, %d states, %s)" $ratio [expr {$sc / $n * 1e9}] [expr {$sk / $n * 1e12}] $n $pt]]
+            }
+        }
+        lib_states {
+            # the Liberty's groups without `when` against every side state
+            # run in full (checks/views_states.tcl): BUILD/views/states/
+            # states.tsv, per cell and entry type the largest shortfall
+            # under the reference, in %
+            set f [file join [dict get $ctx build] views states states.tsv]
+            set why [stale $f $since]
+            if {$why ne ""} { lappend out [list "the state reference's cells" "" $why]; return $out }
+            set lines [split [string trim [read_file $f]] \n]
+            set head [split [lindex $lines 0] \t]
+            foreach k {cell entry worst_under_pct worst_over_pct at_under} { if {$k ni $head} { error "$f: no column $k" } }
+            if {[llength $lines] < 2} { lappend out [list "the state reference's cells" "" "not measured ($f holds no entry)"]; return $out }
+            foreach line [lrange $lines 1 end] {
+                set r [split $line \t]
+                foreach k {cell entry worst_under_pct worst_over_pct at_under} { set $k [lindex $r [lsearch $head $k]] }
+                foreach v [list $worst_under_pct $worst_over_pct] { if {![string is double -strict $v]} { error "$f: $cell $entry: '$v' is not a number" } }
+                lappend out [list "$cell $entry" $worst_under_pct \
+                    "[format %.1f $worst_under_pct] % under every state in full at worst ($at_under), [format %.1f $worst_over_pct] % over"]
             }
         }
         libcheck {

@@ -76,6 +76,7 @@ run unit_ci_tools bash tests/unit/test_ci_tools.sh
 run unit_writes bash tests/unit/test_writes.sh
 run unit_writes_paths tclsh tests/unit/test_writes.tcl
 run unit_worst tclsh tests/unit/test_worst.tcl
+run unit_char_states tclsh tests/unit/test_char_states.tcl
 
 echo "== per cell: Magic drc(full) between taps, extraction, netgen LVS"
 # every cell's three tool runs (checks/cell_drc_lvs.sh), cells dealt over

@@ -21,14 +21,20 @@ proc lib_unquote {t} {
     return $t
 }
 
-# Parse statements from token list starting at index (var); stops at "}" or end.
-proc lib_parse_body {tokens iVar} {
+# Parse statements from token list starting at index (var); stops at the
+# "}" that closes a group (DEPTH > 0) or at the end of the text (DEPTH 0).
+# A text cut short (a group or a parenthesis never closed) and a "}" that
+# closes nothing are errors, never a shorter library.
+proc lib_parse_body {tokens iVar {depth 0}} {
     upvar 1 $iVar i
     set n [llength $tokens]
     set out {}
     while {$i < $n} {
         set t [lindex $tokens $i]
-        if {$t eq "\}"} { incr i; return $out }
+        if {$t eq "\}"} {
+            if {!$depth} { error "liberty: '\}' that closes no group" }
+            incr i; return $out
+        }
         if {$t eq ";"} { incr i; continue }
         set name $t; incr i
         set nx [lindex $tokens $i]
@@ -48,10 +54,11 @@ proc lib_parse_body {tokens iVar} {
                 if {$a ne ","} { lappend args [lib_unquote $a] }
                 incr i
             }
+            if {$i >= $n} { error "liberty: '$name (' not closed: the text ends first" }
             incr i
             if {[lindex $tokens $i] eq "\{"} {
                 incr i
-                set body [lib_parse_body $tokens i]
+                set body [lib_parse_body $tokens i [expr {$depth + 1}]]
                 lappend out [list group $name $args $body]
             } else {
                 lappend out [list complex $name $args {}]
@@ -60,6 +67,7 @@ proc lib_parse_body {tokens iVar} {
             error "liberty: unexpected token '$nx' after '$name'"
         }
     }
+    if {$depth} { error "liberty: a group not closed: the text ends inside it (cut short?)" }
     return $out
 }
 

@@ -45,6 +45,9 @@ proc val_compare {ours kit floor} {
     # -> dict table -> {mean_abs max_abs mean_signed n worst}
     set out [dict create]
     foreach a [lib_cell_arcs $ours] {
+        # the group without `when` (the worst side state); a state's own
+        # group is not the kit's figure
+        if {[dict get $a when] ne ""} continue
         lassign [val_kit_tables $kit [dict get $a related] [dict get $a pin]] ktables
         foreach k {cell_rise cell_fall rise_transition fall_transition} {
             set ta [dict get $a tables $k]; set tb [dict get $ktables $k]

@@ -65,6 +65,10 @@ proc max_load_for_transition {cell {out ""}} {
     return $best
 }
 
+# The state-dependent groups of an arc (none in a cell dict written before
+# they were characterised)
+proc lib_whens {a} { expr {[dict exists $a whens] ? [dict get $a whens] : {}} }
+
 proc lib_write_text {lib} {
     set c [dict get $lib corner]
     set vdd [dict get $c vdd]
@@ -76,6 +80,28 @@ proc lib_write_text {lib} {
     if {[dict exists $lib excluded] && [dict size [dict get $lib excluded]]} {
         append s "   Not in this corner (declared in scripts/liberty/sim.tcl ::sim_unusable,\n   checked on every run):\n"
         dict for {cn why} [dict get $lib excluded] { append s "     $cn: [string map {*/ * /* *} $why]\n" }
+    }
+    if {[dict exists $lib states]} {
+        set tol [w_num [expr {100 * [dict get $lib states tol]}]]
+        set gap [w_num [expr {100 * [dict get $lib states gap]}]]
+        if {[dict exists $lib states mode] && [dict get $lib states mode] eq "full"} {
+        append s "   Timing and internal power: every sensitising side-input state of every\n\
+   arc simulated at every point; the group without `when` holds the largest\n\
+   over the states and both senses at every point.  A state more than $gap %\n\
+   under it at the smallest, middle or largest slew and load has its own\n\
+   group with `when` and `sdf_cond`.\n"
+        } else {
+        append s "   Timing and internal power: every sensitising side-input state of every\n\
+   arc simulated at the smallest, middle and largest slew and load, and one\n\
+   state, nearest the worst there (within $tol %) at the most of those points,\n\
+   at every point.  The group without `when` holds the worst over the states\n\
+   and both senses: at those points the worst state's own value, between\n\
+   them the full state's table times the worst state's factor over it,\n\
+   linear between those points; the worst state governs a path that names\n\
+   none.  A state more than $gap % under it at one of those points has its\n\
+   own group with `when` and `sdf_cond` (its 3x3 points on their own\n\
+   indices; the full state its full table).\n"
+        }
     }
     append s "   Written by scripts/liberty/characterise.tcl; do not edit. */\n"
     append s "library (\"[dict get $lib name]\") \{\n"
@@ -128,6 +154,16 @@ proc lib_write_text {lib} {
     append s "        variable_1 : input_transition_time;\n"
     append s "        variable_2 : total_output_net_capacitance;\n"
     append s "        index_1(\"$seven\");\n        index_2(\"$seven\");\n    \}\n"
+    # the tables of a side state run at the probe points only
+    set three "1, 2, 3"
+    append s "    lu_table_template (\"ils_delay_3x3\") \{\n"
+    append s "        variable_1 : input_net_transition;\n"
+    append s "        variable_2 : total_output_net_capacitance;\n"
+    append s "        index_1(\"$three\");\n        index_2(\"$three\");\n    \}\n"
+    append s "    power_lut_template (\"ils_power_3x3\") \{\n"
+    append s "        variable_1 : input_transition_time;\n"
+    append s "        variable_2 : total_output_net_capacitance;\n"
+    append s "        index_1(\"$three\");\n        index_2(\"$three\");\n    \}\n"
     foreach cell [dict get $lib cells] { append s [lib_write_cell $cell] }
     append s "\}\n"
     return $s
@@ -217,6 +253,16 @@ proc lib_write_cell {cell} {
             append s [w_table "                " $k ils_power_7x7 $i1 $i2 [dict get $a power $k]]
         }
         append s "            \}\n"
+        foreach w [lib_whens $a] {
+            set t [expr {[dict get $w full] ? "ils_power_7x7" : "ils_power_3x3"}]
+            append s "            internal_power () \{\n"
+            append s "                related_pin : \"[dict get $a pin]\";\n"
+            append s "                when : \"[dict get $w when]\";\n"
+            foreach k {rise_power fall_power} {
+                append s [w_table "                " $k $t [dict get $w index1] [dict get $w index2] [dict get $w power $k]]
+            }
+            append s "            \}\n"
+        }
     }
     foreach a $oarcs {
         append s "            timing () \{\n"
@@ -228,6 +274,20 @@ proc lib_write_cell {cell} {
             append s [w_table "                " $k ils_delay_7x7 $i1 $i2 [dict get $a tables $k]]
         }
         append s "            \}\n"
+        foreach w [lib_whens $a] {
+            set t [expr {[dict get $w full] ? "ils_delay_7x7" : "ils_delay_3x3"}]
+            append s "            timing () \{\n"
+            append s "                /* arc [dict get $a pin]->$o, [dict get $w note] */\n"
+            append s "                related_pin : \"[dict get $a pin]\";\n"
+            append s "                timing_sense : \"[dict get $w sense]\";\n"
+            append s "                timing_type : \"combinational\";\n"
+            append s "                when : \"[dict get $w when]\";\n"
+            append s "                sdf_cond : \"[dict get $w sdf]\";\n"
+            foreach k {cell_rise rise_transition cell_fall fall_transition} {
+                append s [w_table "                " $k $t [dict get $w index1] [dict get $w index2] [dict get $w tables $k]]
+            }
+            append s "            \}\n"
+        }
     }
     append s "        \}\n"
     }

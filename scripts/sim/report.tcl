@@ -430,6 +430,9 @@ proc lib_arc {figs related pin {when ""}} {
 proc lib_mean_delay {figs} {
     set s 0.0; set n 0
     foreach a [dict get $figs arcs] {
+        # the groups without `when` (our worst side state; a state's own
+        # group is not a further arc)
+        if {[dict get $a when] ne ""} continue
         foreach k {cell_rise cell_fall} {
             if {[dict get $a $k] ne ""} { set s [expr {$s + [dict get $a $k]}]; incr n }
         }
@@ -562,7 +565,8 @@ foreach cell $cells {
     puts $o "transition 20%-80% (both libraries). Energy: the output pin's internal_power for"
     puts $o "that input (rise_power when the output rises, fall_power when it falls), in fJ per"
     puts $o "transition; it leaves out the load's own C*V^2 and can be negative where the table's"
-    puts $o "charge bookkeeping gives some back.\n"
+    puts $o "charge bookkeeping gives some back. Each row of ours is the Liberty's group without"
+    puts $o "`when`, the worst sensitising side state; the groups of the faster states are in the Liberty.\n"
     foreach lc $lib_corners {
         set ours [dict get $LIB $lc $cell]; set theirs [expr {$kitsub eq "" ? {caps {} arcs {}} : [dict get $LIB $lc $kitsub]}]
         puts $o "### [lib_corner_line $lc]\n"
@@ -570,6 +574,9 @@ foreach cell $cells {
         puts $o "|---|---|---|---|---|---|---|---|---|"
         foreach a [dict get $ours arcs] {
             set w [dict get $a when]
+            # our groups with `when` (a side state more than a few percent
+            # faster than the worst) are in the Liberty, not here
+            if {$w ne ""} continue
             set kr [dict get $map [dict get $a related]]; set kp [dict get $map [dict get $a pin]]
             set k [lib_arc $theirs $kr $kp $w]
             set arc "[dict get $a related] -> [dict get $a pin][expr {$w eq "" ? "" : " when $w"}]"

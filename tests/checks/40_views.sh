@@ -65,6 +65,44 @@ run views_sessions views_sessions
 # one arc per cell re-simulated between grid points vs the tt tables
 run views_interp tclsh checks/views_interp.tcl "$VIEWS/ils_hd__tt_025C_1v80.lib" "$BUILD/rc" "$BUILD/mag" "$VIEWS/work" $CELLS
 
+# the groups without `when` against every side state run in full: three
+# cells at tt characterised with --states full (the reference), entry by
+# entry; the largest shortfall per cell and entry type is judged by the list
+# of figures not yet met (liberty_states); a reference that cannot be made
+# or compared fails
+STATE_CELLS="ils_hd__maj3_1 ils_hd__tw211_1 ils_hd__th2of4_1"
+views_states() {
+  local d=$VIEWS/states
+  rm -rf "$d"; mkdir -p "$d"
+  tclsh scripts/liberty/characterise.tcl --corner tt_025C_1v80 --netdir "$BUILD/rc" --magdir "$BUILD/mag" \
+    --work "$d/work" --out "$d/ref.lib" --states full $STATE_CELLS || return 1
+  tclsh checks/views_states.tcl "$VIEWS/ils_hd__tt_025C_1v80.lib" "$d/ref.lib" "$d/states.tsv" $STATE_CELLS
+}
+run views_states views_states
+# its inputs removed or garbled: each must fail with one line naming why
+views_states_bad() {
+  local d=$VIEWS/states_bad n=0 out
+  rm -rf "$d"; mkdir -p "$d"
+  vs_fail() {  # NAME PATTERN LIB REF CELL...
+    local name=$1 pattern=$2; shift 2
+    out=$(tclsh checks/views_states.tcl "$1" "$2" "$d/x.tsv" "${@:3}" 2>&1)
+    if [ $? -ne 0 ] && [ "$(printf '%s\n' "$out" | grep -c .)" -eq 1 ] && printf '%s' "$out" | grep -q "^FAIL views_states: .*$pattern"; then
+      n=$((n+1)); echo "fails as it must ($name): $out"
+    else echo "FAIL: $name passed or failed otherwise: $(printf '%s' "$out" | head -2)"; return 1; fi
+  }
+  local lib=$VIEWS/ils_hd__tt_025C_1v80.lib ref=$VIEWS/states/ref.lib
+  vs_fail "reference removed" "no Liberty" "$lib" "$d/absent.lib" ils_hd__maj3_1 || return 1
+  head -c 30000 "$ref" > "$d/cut.lib"
+  vs_fail "reference cut short" "unreadable Liberty" "$lib" "$d/cut.lib" ils_hd__maj3_1 || return 1
+  vs_fail "a cell absent from the reference" "ils_hd__inv_1: not in" "$lib" "$ref" ils_hd__inv_1 || return 1
+  # one delay of the reference garbled: maj3_1's first cell_rise value
+  awk '/cell \("ils_hd__maj3_1"\)/ { c=1 } c && /cell_rise \(/ { t=1 } c && t && !done && /values\("/ { sub(/values\("[-0-9.e]+/, "values(\"x1"); done=1 } { print }' "$ref" > "$d/garbled.lib"
+  grep -q 'values("x1' "$d/garbled.lib" || { echo "FAIL: no value to garble in $ref"; return 1; }
+  vs_fail "one value garbled" "not a number" "$lib" "$d/garbled.lib" ils_hd__maj3_1 || return 1
+  echo "views_states: $n damaged inputs fail"
+}
+run views_states_bad views_states_bad
+
 # the characteriser on the kit's own inv_1 and maj3_1 vs the kit's Liberty
 run views_validation tclsh scripts/liberty/validate.tcl "$VIEWS/kit" reports/characterisation.md \
   $(for c in $VIEWS_CORNERS; do echo "$VIEWS/$c.log"; done)

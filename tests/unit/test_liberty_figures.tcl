@@ -85,4 +85,11 @@ check "when: the arc's own internal_power" {[dict get $a rise_energy] == 5 && [d
 check "interpolates along the slew axis" {[near [dict get $a cell_rise] 3.0]}
 check "a table the arc lacks is empty" {[dict get $a cell_fall] eq ""}
 
+# a text cut short or with a stray brace is an error, never a shorter library
+set whole "library (\"t\") \{\n cell (\"c\") \{\n  area : 1.0;\n  pin (\"A\") \{ direction : \"input\"; \}\n \}\n\}\n"
+check "parse: a whole library" {[llength [lib_parse_text $whole]] == 1}
+fails "parse: cut inside a group" {lib_parse_text [string range $whole 0 end-4]} "liberty: a group not closed*"
+fails "parse: cut inside a parenthesis" {lib_parse_text "library (\"t\""} "liberty: 'library (' not closed*"
+fails "parse: a brace that closes nothing" {lib_parse_text "$whole\}"} "liberty: '\}' that closes no group"
+
 unit_done liberty_figures

@@ -451,7 +451,7 @@ foreach n {synth_maj3_1 synth_cell synth_library} {
     check "library targets: $n is a ratio to inv_1's" {[dict get $lib $n measure column] eq "ratio_inv1"}
 }
 check "library targets: the scaling series is a ratio to inv_1's" {[dict get $lib synth_scaling measure column] eq "ratio_inv1"}
-check "library targets: every measure kind used" {$kinds eq [lsort {leakage width_vs_kit area_vs_kit sites char_error bench ci_time drive_vs_kit area_vs_kitnet leakage_vs_kitnet vmin pin_access adders lib_corner_cells hysteresis csth flow_corners not_built libcheck}]}
+check "library targets: every measure kind used" {$kinds eq [lsort {leakage width_vs_kit area_vs_kit sites char_error bench ci_time drive_vs_kit area_vs_kitnet leakage_vs_kitnet vmin pin_access adders lib_corner_cells hysteresis csth flow_corners not_built libcheck lib_states}]}
 
 # --- kind csth (issue 18): a cell with a bias pin, its own bench's result
 set cb [file join $tmp csth_build]
@@ -467,6 +467,24 @@ check "csth: a point the bench did not run is not measured" {[lindex $r 0 1] eq 
 file delete [file join $cb sim csth_unm_cs.result]
 set r [unmet::measure csth_t $ct [dict create since "" manifest $cman build $cb]]
 check "csth: no result file is not measured" {[lindex $r 0 1] eq "" && [string match "not measured*absent*" [lindex $r 0 2]]}
+# lib_states: BUILD/views/states/states.tsv (checks/views_states.tcl)
+set sb [file join $tmp states_build]; file mkdir [file join $sb views states]
+set st [dict create measure {kind lib_states} cmp le bound 5 unit " %"]
+set r [unmet::measure st_t $st [dict create since "" manifest $cman build $sb]]
+check "lib_states: no table is not measured" {[lindex $r 0 1] eq "" && [string match "not measured*absent*" [lindex $r 0 2]]}
+set f [open [file join $sb views states states.tsv] w]
+puts $f "cell\tentry\tarcs\tworst_under_pct\tworst_over_pct\tat_under\tat_over"
+puts $f "c1\tcell_rise\t3\t6.60\t1.00\tB->X slew 5 load 4\t-"
+puts $f "c1\tcell_fall\t3\t0.00\t4.20\t-\tB->X slew 3 load 2"
+close $f
+set r [unmet::measure st_t $st [dict create since "" manifest $cman build $sb]]
+check "lib_states: one value a cell and entry, the shortfall (not the excess)" \
+    {[llength $r] == 2 && [lindex $r 0 0] eq "c1 cell_rise" && [lindex $r 0 1] == 6.60 && [lindex $r 1 1] == 0.00}
+set f [open [file join $sb views states states.tsv] w]
+puts $f "cell\tentry\tarcs\tworst_under_pct\tworst_over_pct\tat_under\tat_over"
+puts $f "c1\tcell_rise\t3\tsix\t1.00\t-\t-"
+close $f
+fails "lib_states: a value not a number is an error" {unmet::measure st_t $st [dict create since "" manifest $cman build $sb]} "*'six' is not a number*"
 check "library targets: vmin_lp measured, bound 25 mV" {[dict get $lib vmin_lp measure] eq {kind vmin cells lp} && [dict get $lib vmin_lp bound] == 25}
 # (its issue by number, its work item by title in quotes and its section,
 # or the document it comes from by title and section)
