@@ -568,12 +568,12 @@ target todo_folders {
 # characteriser runs every state at the smallest, middle and largest slew
 # and load, one state in full, and scales it to the worst between those
 # points (scripts/liberty/characterise.tcl); checks/views_states.tcl holds
-# the result against every state run in full on three cells at tt: the
+# the result against every state run in full on four cells at tt: the
 # largest shortfall under the reference, per cell and entry type.  5 %:
 # the gap past which a state gets its own group (the spread the
 # characteriser itself tells apart).
 target liberty_states {
-    figure  "Liberty group without `when` under the worst side state run in full (maj3_1, tw211_1, th2of4_1 at tt_025C_1v80), largest shortfall over the table, per cell and entry type"
+    figure  "Liberty group without `when` under the worst side state run in full (maj3_1, tw211_1, th2of4_1, maj5_1 at tt_025C_1v80), largest shortfall over the table, per cell and entry type"
     measure {kind lib_states}
     cmp le bound 5 unit " %"
     source  "\"Liberty that holds in every input state\" (work item, What to build, 1: the group without `when` holds the worst state)"

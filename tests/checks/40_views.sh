@@ -65,12 +65,12 @@ run views_sessions views_sessions
 # one arc per cell re-simulated between grid points vs the tt tables
 run views_interp tclsh checks/views_interp.tcl "$VIEWS/ils_hd__tt_025C_1v80.lib" "$BUILD/rc" "$BUILD/mag" "$VIEWS/work" $CELLS
 
-# the groups without `when` against every side state run in full: three
+# the groups without `when` against every side state run in full: four
 # cells at tt characterised with --states full (the reference), entry by
 # entry; the largest shortfall per cell and entry type is judged by the list
 # of figures not yet met (liberty_states); a reference that cannot be made
 # or compared fails
-STATE_CELLS="ils_hd__maj3_1 ils_hd__tw211_1 ils_hd__th2of4_1"
+STATE_CELLS="ils_hd__maj3_1 ils_hd__tw211_1 ils_hd__th2of4_1 ils_hd__maj5_1"
 views_states() {
   local d=$VIEWS/states
   rm -rf "$d"; mkdir -p "$d"

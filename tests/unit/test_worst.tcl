@@ -131,7 +131,7 @@ proc body_of {groups} { lindex [dict values [lib_cells [lib_parse_text [lib_one_
 set kit [body_of {B 0.10 0.10}]
 foreach {o at} [list {0.11 0.07} {slew 0.01, load 0.1: 0.0700 vs 0.1000 ns} {0.07 0.11} {slew 0.01, load 0.001: 0.0700 vs 0.1000 ns}] {
     # our cell_rise: row 0 the two entries o, the rest the kit's
-    set ours [body_of [list B [list $o {0.10 0.10}] 0.10]]
+    set ours [body_of [list "" [list $o {0.10 0.10}] 0.10]]
     set ::val_outliers {}
     set cmp [val_compare $ours $kit 0.005]
     lassign [dict get $cmp {A->Y cell_rise}] mean max bias n worst

@@ -452,6 +452,31 @@ one of them.
   `O`), transistors as `M` devices named by the kit's models (`nfet_01v8`,
   `pfet_01v8_hvt`) with `m w l mult` in um (`scripts/cdl.tcl`).
 
+**Every side-input state.** An arc's delay depends on the other inputs'
+state (maj3_1 A->X rises slowest with B=0 C=1 and falls slowest with B=1
+C=0). The characteriser simulates every sensitising side state of every
+arc at the smallest, middle and largest slew and load, picks per arc and
+sense the state nearest the worst at the most of those points, runs that
+one at all 49 points, and writes the group without `when` as its table
+scaled to the worst state: at those nine points the worst state's own
+value, in between the full state's table times the worst state's factor
+over it, linear between the nine points. A state more than 5 % under the
+worst at one of them gets its own group beside it, with `when` and
+`sdf_cond` (its 3x3 points on their own indices), as OpenSTA reads
+state-dependent arcs; internal power the same way. Every state in full
+would cost 2.6x the transients of one state and push `make test` past
+its hour on 2 cores; this costs 1.4x (tt, 5 cells: 64 s to 90 s on one
+core, commit ee26dca, `characterise.tcl --corner tt_025C_1v80`,
+2026-12-17). What the scaling leaves out is measured in `make test`
+(`checks/views_states.tcl`): maj3_1, tw211_1, th2of4_1 and maj5_1 at tt
+are characterised again with every state in full (`--states full`) and
+the group without `when` compared entry by entry; on this session's run
+(2026-12-17, the same commit) the delays are within 2.4 % of it except
+maj5_1's cell_rise (6.1 % under at one point) and the fall transitions
+up to 12.6 % under (maj5_1 B->X at the largest slew, between the middle
+and largest load, where the worst state changes). Each entry type more
+than 5 % under is a row of `reports/unmet.md` (`liberty_states`).
+
 Multi-output cells (ha_1) get every input-to-output arc in the Liberty,
 each with its `timing_sense` (`non_unate` where an input moves the output
 both ways, as A and B do SUM; the table is the worse of the two senses),
