@@ -113,9 +113,9 @@ module ils_hd__maj3_1 (
     assign X = (B & C) | (A & C) | (A & B);
 
     specify
-        (A => X) = (0.1641, 0.3764);  // positive unate
-        (B => X) = (0.1612, 0.3805);  // positive unate
-        (C => X) = (0.1623, 0.3347);  // positive unate
+        (A => X) = (0.1645, 0.3764);  // positive unate
+        (B => X) = (0.1665, 0.3805);  // positive unate
+        (C => X) = (0.1628, 0.3347);  // positive unate
     endspecify
 endmodule
 `endcelldefine
@@ -143,9 +143,9 @@ module ils_hd__maji3_1 (
     assign Y = (!A & !B) | (!A & !C) | (!B & !C);
 
     specify
-        (A => Y) = (0.4322, 0.1047);  // negative unate
-        (B => Y) = (0.4458, 0.0989);  // negative unate
-        (C => Y) = (0.3911, 0.0978);  // negative unate
+        (A => Y) = (0.4322, 0.1106);  // negative unate
+        (B => Y) = (0.4458, 0.1144);  // negative unate
+        (C => Y) = (0.3911, 0.1046);  // negative unate
     endspecify
 endmodule
 `endcelldefine
@@ -173,7 +173,7 @@ module ils_hd__tw211_1 (
     assign X = (B & C) | A;
 
     specify
-        (A => X) = (0.1050, 0.1855);  // positive unate
+        (A => X) = (0.1097, 0.2643);  // positive unate
         (B => X) = (0.1374, 0.2570);  // positive unate
         (C => X) = (0.1400, 0.2914);  // positive unate
     endspecify
@@ -203,9 +203,9 @@ module ils_hd__maj3lp_1 (
     assign X = (B & C) | (A & C) | (A & B);
 
     specify
-        (A => X) = (0.2699, 0.4382);  // positive unate
-        (B => X) = (0.2605, 0.4327);  // positive unate
-        (C => X) = (0.2666, 0.3814);  // positive unate
+        (A => X) = (0.2763, 0.4340);  // positive unate
+        (B => X) = (0.2845, 0.4276);  // positive unate
+        (C => X) = (0.2742, 0.3780);  // positive unate
     endspecify
 endmodule
 `endcelldefine
@@ -233,9 +233,9 @@ module ils_hd__maji3lp_1 (
     assign Y = (!A & !B) | (!A & !C) | (!B & !C);
 
     specify
-        (A => Y) = (0.2497, 0.1432);  // negative unate
-        (B => Y) = (0.2526, 0.1289);  // negative unate
-        (C => Y) = (0.2165, 0.1322);  // negative unate
+        (A => Y) = (0.2483, 0.1618);  // negative unate
+        (B => Y) = (0.2528, 0.1757);  // negative unate
+        (C => Y) = (0.2169, 0.1513);  // negative unate
     endspecify
 endmodule
 `endcelldefine
@@ -263,7 +263,7 @@ module ils_hd__tw211lp_1 (
     assign X = (B & C) | A;
 
     specify
-        (A => X) = (0.1429, 0.1854);  // positive unate
+        (A => X) = (0.1507, 0.2497);  // positive unate
         (B => X) = (0.2076, 0.2590);  // positive unate
         (C => X) = (0.2121, 0.2847);  // positive unate
     endspecify
@@ -295,12 +295,12 @@ module ils_hd__fa_1 (
     assign SUM = (!A & !B & CIN) | (!A & B & !CIN) | (A & !B & !CIN) | (A & B & CIN);
 
     specify
-        (A => COUT) = (0.2712, 0.5341);  // positive unate
-        (B => COUT) = (0.2752, 0.5320);  // positive unate
-        (CIN => COUT) = (0.2735, 0.5810);  // positive unate
-        (A => SUM) = (0.8916, 0.5250);  // non-unate
-        (B => SUM) = (0.8896, 0.5284);  // non-unate
-        (CIN => SUM) = (1.0894, 0.7105);  // non-unate
+        (A => COUT) = (0.2713, 0.5673);  // positive unate
+        (B => COUT) = (0.2757, 0.6196);  // positive unate
+        (CIN => COUT) = (0.2739, 0.6183);  // positive unate
+        (A => SUM) = (0.9742, 0.5507);  // non-unate
+        (B => SUM) = (1.0299, 0.6071);  // non-unate
+        (CIN => SUM) = (1.1203, 0.7466);  // non-unate
     endspecify
 endmodule
 `endcelldefine
@@ -403,10 +403,10 @@ module ils_hd__th2of4_1 (
     assign X = (C & D) | (B & D) | (B & C) | (A & D) | (A & C) | (A & B);
 
     specify
-        (A => X) = (0.1704, 0.4735);  // positive unate
-        (B => X) = (0.1753, 0.4871);  // positive unate
-        (C => X) = (0.1802, 0.4958);  // positive unate
-        (D => X) = (0.1794, 0.5789);  // positive unate
+        (A => X) = (0.2052, 0.6752);  // positive unate
+        (B => X) = (0.2046, 0.7596);  // positive unate
+        (C => X) = (0.1836, 0.6678);  // positive unate
+        (D => X) = (0.1879, 0.6750);  // positive unate
     endspecify
 endmodule
 `endcelldefine
@@ -437,8 +437,8 @@ module ils_hd__th3of4_1 (
     specify
         (A => X) = (0.2467, 0.4750);  // positive unate
         (B => X) = (0.2519, 0.4678);  // positive unate
-        (C => X) = (0.2280, 0.3438);  // positive unate
-        (D => X) = (0.2307, 0.3979);  // positive unate
+        (C => X) = (0.2283, 0.4452);  // positive unate
+        (D => X) = (0.2310, 0.4425);  // positive unate
     endspecify
 endmodule
 `endcelldefine
@@ -468,11 +468,11 @@ module ils_hd__maj5_1 (
     assign X = (C & D & E) | (B & D & E) | (B & C & E) | (B & C & D) | (A & D & E) | (A & C & E) | (A & C & D) | (A & B & E) | (A & B & D) | (A & B & C);
 
     specify
-        (A => X) = (0.2695, 0.5297);  // positive unate
-        (B => X) = (0.2806, 0.5464);  // positive unate
-        (C => X) = (0.2928, 0.5349);  // positive unate
-        (D => X) = (0.2980, 0.6651);  // positive unate
-        (E => X) = (0.2947, 0.7208);  // positive unate
+        (A => X) = (0.2746, 0.8296);  // positive unate
+        (B => X) = (0.2816, 0.9295);  // positive unate
+        (C => X) = (0.2918, 1.0098);  // positive unate
+        (D => X) = (0.3118, 1.0677);  // positive unate
+        (E => X) = (0.3032, 1.0093);  // positive unate
     endspecify
 endmodule
 `endcelldefine
@@ -501,10 +501,10 @@ module ils_hd__th2of4lp_1 (
     assign X = (C & D) | (B & D) | (B & C) | (A & D) | (A & C) | (A & B);
 
     specify
-        (A => X) = (0.2228, 0.3361);  // positive unate
-        (B => X) = (0.2421, 0.3688);  // positive unate
-        (C => X) = (0.2551, 0.3695);  // positive unate
-        (D => X) = (0.2469, 0.4191);  // positive unate
+        (A => X) = (0.2879, 0.4587);  // positive unate
+        (B => X) = (0.2812, 0.5189);  // positive unate
+        (C => X) = (0.2551, 0.4321);  // positive unate
+        (D => X) = (0.2575, 0.4579);  // positive unate
     endspecify
 endmodule
 `endcelldefine
@@ -535,8 +535,8 @@ module ils_hd__th3of4lp_1 (
     specify
         (A => X) = (0.3947, 0.4169);  // positive unate
         (B => X) = (0.4266, 0.4299);  // positive unate
-        (C => X) = (0.3906, 0.3351);  // positive unate
-        (D => X) = (0.3818, 0.3780);  // positive unate
+        (C => X) = (0.3906, 0.3941);  // positive unate
+        (D => X) = (0.3818, 0.4030);  // positive unate
     endspecify
 endmodule
 `endcelldefine
@@ -566,11 +566,11 @@ module ils_hd__maj5lp_1 (
     assign X = (C & D & E) | (B & D & E) | (B & C & E) | (B & C & D) | (A & D & E) | (A & C & E) | (A & C & D) | (A & B & E) | (A & B & D) | (A & B & C);
 
     specify
-        (A => X) = (0.4819, 0.4926);  // positive unate
-        (B => X) = (0.5098, 0.5290);  // positive unate
-        (C => X) = (0.5239, 0.5039);  // positive unate
-        (D => X) = (0.5191, 0.6052);  // positive unate
-        (E => X) = (0.5042, 0.6503);  // positive unate
+        (A => X) = (0.4819, 0.6486);  // positive unate
+        (B => X) = (0.5098, 0.7221);  // positive unate
+        (C => X) = (0.5239, 0.7705);  // positive unate
+        (D => X) = (0.5563, 0.8625);  // positive unate
+        (E => X) = (0.5213, 0.8356);  // positive unate
     endspecify
 endmodule
 `endcelldefine
@@ -676,9 +676,9 @@ module ils_hd__maj3_2 (
     assign X = (B & C) | (A & C) | (A & B);
 
     specify
-        (A => X) = (0.1828, 0.2369);  // positive unate
-        (B => X) = (0.1922, 0.2418);  // positive unate
-        (C => X) = (0.1875, 0.2695);  // positive unate
+        (A => X) = (0.1828, 0.2521);  // positive unate
+        (B => X) = (0.1922, 0.2795);  // positive unate
+        (C => X) = (0.1875, 0.2845);  // positive unate
     endspecify
 endmodule
 `endcelldefine
@@ -706,9 +706,9 @@ module ils_hd__maj3_4 (
     assign X = (B & C) | (A & C) | (A & B);
 
     specify
-        (A => X) = (0.1620, 0.2620);  // positive unate
-        (B => X) = (0.1694, 0.2647);  // positive unate
-        (C => X) = (0.1662, 0.2957);  // positive unate
+        (A => X) = (0.1620, 0.2817);  // positive unate
+        (B => X) = (0.1694, 0.3124);  // positive unate
+        (C => X) = (0.1662, 0.3152);  // positive unate
     endspecify
 endmodule
 `endcelldefine
@@ -736,9 +736,9 @@ module ils_hd__maji3_2 (
     assign Y = (!A & !B) | (!A & !C) | (!B & !C);
 
     specify
-        (A => Y) = (0.1994, 0.2836);  // negative unate
-        (B => Y) = (0.2076, 0.2950);  // negative unate
-        (C => Y) = (0.2282, 0.2887);  // negative unate
+        (A => Y) = (0.2095, 0.2836);  // negative unate
+        (B => Y) = (0.2297, 0.2950);  // negative unate
+        (C => Y) = (0.2361, 0.2887);  // negative unate
     endspecify
 endmodule
 `endcelldefine
@@ -766,7 +766,7 @@ module ils_hd__tw211_2 (
     assign X = (B & C) | A;
 
     specify
-        (A => X) = (0.0854, 0.1500);  // positive unate
+        (A => X) = (0.0897, 0.2107);  // positive unate
         (B => X) = (0.1186, 0.2086);  // positive unate
         (C => X) = (0.1212, 0.2339);  // positive unate
     endspecify
@@ -798,11 +798,11 @@ module ils_hd__tw22111_1 (
     assign X = (B & D & E) | (B & C & E) | (B & C & D) | (A & D & E) | (A & C & E) | (A & C & D) | (A & B);
 
     specify
-        (A => X) = (0.2372, 0.3506);  // positive unate
-        (B => X) = (0.2232, 0.3181);  // positive unate
-        (C => X) = (0.2318, 0.6263);  // positive unate
-        (D => X) = (0.2400, 0.6341);  // positive unate
-        (E => X) = (0.2368, 0.6831);  // positive unate
+        (A => X) = (0.2372, 0.6567);  // positive unate
+        (B => X) = (0.2206, 0.6911);  // positive unate
+        (C => X) = (0.2531, 0.7227);  // positive unate
+        (D => X) = (0.2611, 0.7848);  // positive unate
+        (E => X) = (0.2588, 0.7680);  // positive unate
     endspecify
 endmodule
 `endcelldefine
@@ -831,10 +831,10 @@ module ils_hd__tw2111_1 (
     assign X = (B & C & D) | (A & D) | (A & C) | (A & B);
 
     specify
-        (A => X) = (0.1546, 0.2238);  // positive unate
-        (B => X) = (0.1951, 0.2993);  // positive unate
-        (C => X) = (0.1964, 0.3448);  // positive unate
-        (D => X) = (0.1988, 0.3750);  // positive unate
+        (A => X) = (0.1527, 0.3406);  // positive unate
+        (B => X) = (0.1921, 0.5150);  // positive unate
+        (C => X) = (0.1938, 0.5201);  // positive unate
+        (D => X) = (0.1957, 0.5331);  // positive unate
     endspecify
 endmodule
 `endcelldefine
@@ -865,11 +865,11 @@ module ils_hd__fa_2 (
 
     specify
         (A => COUT) = (0.1668, 0.3811);  // positive unate
-        (B => COUT) = (0.1568, 0.3467);  // positive unate
-        (CIN => COUT) = (0.1482, 0.2942);  // positive unate
+        (B => COUT) = (0.1680, 0.3456);  // positive unate
+        (CIN => COUT) = (0.1646, 0.3294);  // positive unate
         (A => SUM) = (0.6041, 0.4582);  // non-unate
-        (B => SUM) = (0.5684, 0.4438);  // non-unate
-        (CIN => SUM) = (0.5191, 0.4247);  // non-unate
+        (B => SUM) = (0.5865, 0.4438);  // non-unate
+        (CIN => SUM) = (0.5773, 0.4247);  // non-unate
     endspecify
 endmodule
 `endcelldefine
@@ -952,9 +952,9 @@ module ils_hd__csth3_1 (
     assign X = (B & C) | (A & C) | (A & B);
 
     specify
-        (A => X) = (418.3513, 443.7342);  // positive unate
-        (B => X) = (417.9178, 443.9639);  // positive unate
-        (C => X) = (418.7191, 444.3362);  // positive unate
+        (A => X) = (418.2824, 443.7342);  // positive unate
+        (B => X) = (417.9234, 443.9634);  // positive unate
+        (C => X) = (418.7191, 444.3367);  // positive unate
     endspecify
 endmodule
 `endcelldefine

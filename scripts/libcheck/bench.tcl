@@ -80,6 +80,22 @@ set ::lc_ef 2e-3
 set ::lc_cid 0
 
 proc lc_die {msg} { puts "FAIL libcheck: $msg"; exit 1 }
+# The value of table T ({index_1 index_2 values}) at the point measured:
+# places A B of the cell's index IDX ({index_1 index_2}); a table on
+# indices of its own (a state's group with fewer points) at the grid point
+# of the same slew and load, which it must hold (else the bench dies:
+# WHAT names the table)
+proc lc_table_at {t idx a b what} {
+    lassign $t t1 t2 vals
+    lassign $idx i1 i2
+    if {$t1 eq $i1 && $t2 eq $i2} { return [lindex $vals $a $b] }
+    set x [lindex $i1 $a]; set y [lindex $i2 $b]
+    set ka -1; set kb -1
+    for {set k 0} {$k < [llength $t1]} {incr k} { if {abs([lindex $t1 $k] - $x) <= 1e-9 * abs($x)} { set ka $k } }
+    for {set k 0} {$k < [llength $t2]} {incr k} { if {abs([lindex $t2 $k] - $y) <= 1e-9 * abs($y)} { set kb $k } }
+    if {$ka < 0 || $kb < 0} { lc_die "$what: its index holds no point at the slew $x ns and load $y pF measured" }
+    return [lindex $vals $ka $kb]
+}
 proc lc_g {x} { format %.4g $x }
 # times and values in a deck: 12 digits (4 would move an edge of a 0.6 V
 # corner's millisecond window by more than its ramp)
@@ -451,6 +467,9 @@ proc lc_plan_cell {c cnode dcl corner ports net models work ctlv nv} {
         foreach oo $outs {
             foreach g [lr::kids [dict get $pins $oo] timing] {
                 foreach {dt tt} {cell_rise rise_transition cell_fall fall_transition} {
+                    # the groups without `when` (a state's own group may
+                    # hold fewer points, on its own indices)
+                    if {[lr::has $g when]} continue
                     set T1 [lr::sub_table $g $dt]; set T2 [lr::sub_table $g $tt]
                     if {$T1 eq "" || $T2 eq ""} continue
                     set tv [expr {abs([lindex $T2 2 $a $bb])}]
@@ -729,10 +748,7 @@ proc lc_judge {opts} {
                     foreach ent {cell_rise cell_fall rise_transition fall_transition} {
                         set t [lr::sub_table $g $ent]
                         if {$t eq ""} { lc_die "$c $p->$o: no $ent table" }
-                        if {[lindex $t 0] ne [lindex [dict get $cp index] 0] || [lindex $t 1] ne [lindex [dict get $cp index] 1]} {
-                            lc_die "$c $p->$o $ent: its index is not the one measured"
-                        }
-                        set lv [lindex $t 2 $a $b]
+                        set lv [lc_table_at $t [dict get $cp index] $a $b "$c $p->$o $ent[expr {$w eq {} ? {} : " when $w"}]"]
                         lassign [lc_pick $worst bystate $o $ent $w] bv bs
                         lc_row $ent $c "$p->$o [lindex [split $pt .] 0] ([dict get $tp slew] ns, $load pF) [expr {$w eq {} ? "worst of the states: $bs" : "when $w"}]" $lv [lc_g $bv]
                     }
@@ -743,7 +759,7 @@ proc lc_judge {opts} {
                     foreach ent {rise_power fall_power} {
                         set t [lr::sub_table $g $ent]
                         if {$t eq ""} { lc_die "$c $p->$o: no $ent table" }
-                        set lv [lindex $t 2 $a $b]
+                        set lv [lc_table_at $t [dict get $cp index] $a $b "$c $p->$o $ent[expr {$w eq {} ? {} : " when $w"}]"]
                         lassign [lc_pick $worst bystate $o $ent $w] bv bs
                         lc_row $ent $c "$p->$o [lindex [split $pt .] 0] ([dict get $tp slew] ns, $load pF) [expr {$w eq {} ? "worst of the states: $bs" : "when $w"}]" $lv [lc_g $bv]
                     }

@@ -606,7 +606,10 @@ proc char_library {corner_name cells nets magdir work libname {sessions 1}} {
             dict set slow [dict get $cd name] [list $msg]
         }
     }
-    char_unusable $corner $slow "over max_transition"
+    set slow [char_unusable $corner $slow "over max_transition"]
+    if {[dict size $slow]} {
+        error "over max_transition at the smallest load, not declared unusable here: [join [lmap {c why} $slow {string cat $c ": " [lindex $why 0]}] {; }]"
+    }
     set out [lmap cd $out {if {[dict exists $::char_excluded [dict get $cd name]]} continue; set cd}]
     # a declaration that no longer holds is an error (the cell works here)
     if {[dict exists $::sim_unusable $corner_name]} {

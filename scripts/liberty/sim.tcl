@@ -76,6 +76,7 @@ set ::sim_unusable {
         ils_hd__th3of4lp_1 "does not settle within 191 s (first estimate)"
         ils_hd__maj5lp_1   "does not settle (pfets L 0.22 since its sweep, as tw211lp_1)"
         ils_hd__maj5_1     "over max_transition: C->X fall_transition 4.15 ms at the smallest load and the largest slew (4.1 ms) in its worst side state"
+        ils_hd__tw22111_1  "over max_transition: E->X fall_transition 4.12 ms at the smallest load and the largest slew (4.1 ms) in its worst side state"
     }
 }
 

@@ -54,6 +54,13 @@ libcheck_bad_input() {
   head -c 20000 lib/ils_hd__tt_025C_1v80.lib > "$d/cut.lib"
   expect_fail "Liberty cut short" "not closed" \
     tclsh scripts/libcheck/bench.tcl judge --corner tt_025C_1v80 --lib "$d/cut.lib" --work "$LC/work" --out "$d/x.tsv" || return 1
+  # the states' own groups (3x3, on their own indices) on indices that lack
+  # the point measured: the first slew of every such table moved off it
+  awk '/"ils_delay_3x3"/ && !/lu_table_template/ { w=1 } w && /index_1\("0.01, / { sub(/index_1\("0.01, /, "index_1(\"0.011, "); w=0 } { print }' \
+    lib/ils_hd__tt_025C_1v80.lib > "$d/offgrid.lib"
+  grep -q 'index_1("0.011, ' "$d/offgrid.lib" || { echo "FAIL: no state group to move off the grid"; return 1; }
+  expect_fail "a state's group off the points measured" "holds no point" \
+    tclsh scripts/libcheck/bench.tcl judge --corner tt_025C_1v80 --lib "$d/offgrid.lib" --work "$LC/work" --out "$d/x.tsv" || return 1
   expect_fail "netlist removed" "no netlist" \
     tclsh scripts/libcheck/bench.tcl sim --corner tt_025C_1v80 --lib lib/ils_hd__tt_025C_1v80.lib --netdir "$d/rc" --work "$d/simwork" ils_hd__inv_1 || return 1
   # one measurement garbled, one removed, the session cut before its end
