@@ -11,6 +11,10 @@
 #   tclsh scripts/libcheck/bench.tcl sim   --corner C --lib F --netdir D --work W [--cells-file F] [CELL...]
 #   tclsh scripts/libcheck/bench.tcl judge --corner C --lib F --work W --out TSV
 #   tclsh scripts/libcheck/bench.tcl run   (sim, then judge; the same options)
+#   tclsh scripts/libcheck/bench.tcl figures-sim --model M --netdir D --work W REPORTS
+#   tclsh scripts/libcheck/bench.tcl figures-judge --work W --out TSV REPORTS
+#   tclsh scripts/libcheck/bench.tcl figures --netdir D --work W --out TSV REPORTS
+#     REPORTS: --sim-report F --hysteresis-report F --csth-report F (below)
 #
 # sim writes W/C/plan.tcl (what is measured, and for which Liberty points)
 # and W/C/ngspice.log; judge reads both and any Liberty with the same cells
@@ -59,13 +63,45 @@
 #   report_leakage (--leakage-csv reports/leakage.csv --leakage-corner tt):
 #       the report's leakage per state (A) against this simulation's
 #       (VPWR plus VPB current): 0.80 to 1.25
-# The other figures the reports state have no second simulation here: the
-# Schmitt cells' hysteresis, the lowest supply (DC), the adders' delay and
-# lowest supply, the current-summing gate's static current.
+#
+# The reports' figures (figures-sim, figures-judge, figures: figures.tcl,
+# sourced here, its own decks and measurements; one session per model,
+# the extracted netlists as they are, R kept, as the reports state them;
+# every state's analysis from the circuit as parsed, `reset`, never from
+# the last state's solution).  Rows in the same TSV format; the subject
+# names the report's line.
+#   report_lowest_supply (reports/sim.md, "DC lowest supply"): tt 25 C,
+#       VPWR, VPB and every input at 1 on one node swept 1.80 V down to
+#       25 mV in 25 mV steps, one DC sweep per input state; a step passes
+#       when every state's every output is within 10 % of the rail the
+#       declared function gives; the lowest supply is the lowest step from
+#       which every step above passes.  Limit: equal (ratio 1 to 1, the
+#       same 25 mV step): x2 is 2.0, one step low (a supply where a state
+#       fails) 0.80 to 0.89 for the stated 125 to 225 mV
+#   report_vt_plus, report_vt_minus, report_hysteresis (VT+ - VT-),
+#       report_hysteresis_vdd (over VDD) per Schmitt cell and corner of
+#       reports/hysteresis.md (the corner, temperature and VDD read from
+#       the row): the input swept 0 -> VDD then VDD -> 0 in 1 mV steps,
+#       VT+ and VT- where the output crosses VDD/2 (ngspice meas,
+#       interpolated): 0.95 to 1.05 (each threshold is known to a step on
+#       either bench, 2 mV and 1 mV: 3 mV is 2.5 % of the smallest
+#       hysteresis stated, 0.118 V); report_least_hysteresis, the least
+#       (VT+ - VT-) / VDD over a cell's corners (the report's rows against
+#       the bench's): 0.95 to 1.05 (the largest in its place is 1.12 and
+#       1.26 for the two cells)
+#   report_static_current per input state and report_static_mean (the
+#       mean over the states) of the current-summing gate at each
+#       operating point of its report (reports/csth_CELL.md: corner, VDD
+#       and VGG read from the section's title): what VPWR and VPB deliver
+#       in an operating point, nA: 0.80 to 1.25 (x2; the smallest state's
+#       current in place of the largest's is under 1e-3 of it)
+# The adders' delay and lowest supply (reports/adders.md) have no second
+# simulation here.
 # The limits are fixed: a miss is never closed by widening one.
 
 set ::lc_dir [file dirname [file normalize [info script]]]
 source [file join $::lc_dir libread.tcl]
+source [file join $::lc_dir figures.tcl]
 
 set ::lc_limits {
     cell_rise {0.80 1.25} cell_fall {0.80 1.25}
@@ -110,7 +146,8 @@ proc lc_declare {corner name out exprs kit args} {
     foreach p $out e $exprs { dict set o $p $e }
     set bias {}
     if {[dict exists $args bias_v $corner]} { set bias [dict get $args bias_v $corner] }
-    dict set ::lc_decl $name [dict create outputs $o bias $bias]
+    set bp [expr {[dict exists $args bias] ? [dict get $args bias] : {}}]
+    dict set ::lc_decl $name [dict create outputs $o bias $bias biaspins $bp]
 }
 proc lc_declared_value {e state} {
     foreach {k v} $state { set $k $v }
@@ -806,14 +843,26 @@ proc lc_main {argv} {
             set rest [lrange $rest 2 end]
         } else { dict lappend opts cells $a; set rest [lrange $rest 1 end] }
     }
+    if {![info exists ::env(PDK_ROOT)]} { set ::env(PDK_ROOT) /opt/pdk }
+    if {[string match figures* $cmd]} {
+        foreach k [expr {$cmd eq "figures-judge" ? {work out} : ($cmd eq "figures-sim" ? {work netdir model} : {work netdir out})}] {
+            if {![dict exists $opts $k]} { lc_die "usage: bench.tcl figures-sim --model M --netdir D --work W | figures-judge --work W --out TSV | figures --netdir D --work W --out TSV, with --sim-report F --hysteresis-report F --csth-report F" }
+        }
+        switch $cmd {
+            figures-sim { lf_sim $opts [dict get $opts model] }
+            figures-judge { lf_judge $opts }
+            figures { foreach m [lf_models [lf_reports $opts]] { lf_sim $opts $m }; lf_judge $opts }
+            default { lc_die "unknown command '$cmd' (figures-sim, figures-judge, figures)" }
+        }
+        return
+    }
     foreach k {corner lib work} { if {![dict exists $opts $k]} { lc_die "usage: bench.tcl sim|judge|run --corner C --lib F --work W ..." } }
     if {![file readable [dict get $opts lib]]} { lc_die "no Liberty [dict get $opts lib]" }
-    if {![info exists ::env(PDK_ROOT)]} { set ::env(PDK_ROOT) /opt/pdk }
     switch $cmd {
         sim { lc_sim $opts }
         judge { lc_judge $opts }
         run { lc_sim $opts; lc_judge $opts }
-        default { lc_die "unknown command '$cmd' (sim, judge, run)" }
+        default { lc_die "unknown command '$cmd' (sim, judge, run, figures-sim, figures-judge, figures)" }
     }
 }
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
