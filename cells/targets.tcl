@@ -62,7 +62,11 @@
 #                outside the bench's limits (its header states them), the
 #                worst ratio Liberty / bench in the text; corner "planted":
 #                DIR/planted.tsv, the planted Liberty copies the bench must
-#                reject (tests/libcheck/planted.tcl), one not rejected a row
+#                reject (tests/libcheck/planted.tcl), one not rejected a row;
+#                corner "reports": DIR/reports.tsv, the figures of the
+#                reports against the bench's second simulation of them
+#                (ratio report / bench); "planted_figures": the planted
+#                copies of the reports (tests/libcheck/planted_figures.tcl)
 #   leakage_vs_kitnet corner C, cells S: for the same cells, the mean over
 #                input states of leakage_A (ours, R+C, reports/leakage.csv)
 #                over the kit network's mean (kit SPICE netlist, the network
@@ -474,7 +478,7 @@ target todo_every_state {
     figure  "Liberty that holds in every input state: parts not built"
     measure {kind not_built items {
         "state-dependent Liberty" "each timing group from the first sensitising side state only; the when-less group must be the worst state. Characterising every side state (the worst as the default, when groups past 5 %) takes 2.6x the transients (679 to 1785 at tt_025C_1v80) and make views-build 704 s to 1777 s on 2 cores, past what the CI time allows; probing every state at the smallest and largest load chose every state and saved nothing"
-        "second simulation of the reports' figures" "hysteresis, lowest supply, the adders' delay and lowest supply and csth3_1's static current have none (reports/libcheck.md)"
+        "second simulation of the reports' figures" "the adders' lowest passing supply as a transient figure (its static part has one), their delays below the nominal supply, energy and leakage have none (reports/libcheck.md)"
     }}
     cmp le bound 0
     source  "\"Liberty that holds in every input state\" (work item, What to build, 1 and 2)"
@@ -575,5 +579,20 @@ target liberty_vs_bench {
     measure {kind libcheck corners {tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95 tt_025C_0v60 ss_n40C_0v60 planted}}
     cmp le bound 0 unit " points"
     source  "'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2"
+    report  reports/libcheck.md
+}
+# The figures the reports state (the lowest supply, the Schmitt cells'
+# hysteresis, the current-summing gate's static current, the adders'
+# longest-carry delays and lowest supply with right static levels),
+# simulated a second time by the same bench with its own decks and
+# measurements (figures-sim, figures-judge); its limits are in its
+# header.  Corner
+# "reports": BUILD/libcheck/reports.tsv; "planted_figures": the planted
+# copies of the reports it must reject (tests/libcheck/planted_figures.tcl).
+target reports_vs_bench {
+    figure  "figures of the reports outside the independent bench's limits (lowest supply, VT+, VT-, hysteresis, its least over the corners, static current per state and mean, the adders' longest-carry delays and lowest supply with right static levels), rows per cell and figure"
+    measure {kind libcheck corners {reports planted_figures}}
+    cmp le bound 0 unit " rows"
+    source  "\"Liberty that holds in every input state\" (work item, What to build, 2: each figure the reports state checked against a second simulation)"
     report  reports/libcheck.md
 }

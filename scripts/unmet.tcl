@@ -663,7 +663,8 @@ proc unmet::measure {name t ctx} {
                         } else { set far 1e9 }
                         if {$worst eq "" || $far > $worst} {
                             set worst $far
-                            set wtext "ratio $ratio (limits $lo to $hi): $subject, Liberty $lib, bench $bench"
+                            # a report's figure (entries report_*) or the Liberty's
+                            set wtext "ratio $ratio (limits $lo to $hi): $subject, [expr {[string match report_* $entry] ? "report" : "Liberty"}] $lib, bench $bench"
                         }
                     }
                     dict set agg $key [list $n $worst $wtext]

@@ -11,10 +11,10 @@
 #   tclsh scripts/libcheck/bench.tcl sim   --corner C --lib F --netdir D --work W [--cells-file F] [CELL...]
 #   tclsh scripts/libcheck/bench.tcl judge --corner C --lib F --work W --out TSV
 #   tclsh scripts/libcheck/bench.tcl run   (sim, then judge; the same options)
-#   tclsh scripts/libcheck/bench.tcl figures-sim --model M --netdir D --work W REPORTS
+#   tclsh scripts/libcheck/bench.tcl figures-sim --model M --netdir D --adders-netdir D --work W REPORTS
 #   tclsh scripts/libcheck/bench.tcl figures-judge --work W --out TSV REPORTS
-#   tclsh scripts/libcheck/bench.tcl figures --netdir D --work W --out TSV REPORTS
-#     REPORTS: --sim-report F --hysteresis-report F --csth-report F (below)
+#   tclsh scripts/libcheck/bench.tcl figures --netdir D --adders-netdir D --work W --out TSV REPORTS
+#     REPORTS: --sim-report F --hysteresis-report F --csth-report F --adders-report F (below)
 #
 # sim writes W/C/plan.tcl (what is measured, and for which Liberty points)
 # and W/C/ngspice.log; judge reads both and any Liberty with the same cells
@@ -95,8 +95,36 @@
 #       and VGG read from the section's title): what VPWR and VPB deliver
 #       in an operating point, nA: 0.80 to 1.25 (x2; the smallest state's
 #       current in place of the largest's is under 1e-3 of it)
-# The adders' delay and lowest supply (reports/adders.md) have no second
-# simulation here.
+#   report_adder_delay (reports/adders.md, the table at tt 25 C 1.8 V and
+#       ss 100 C 1.6 V): our two adders (ripple-carry, carry-lookahead;
+#       BUILD/adders/net/adder_NAME.spice, devices and C), every output
+#       loaded by the kit's inv_1 (its SPICE netlist), the longest carry
+#       (the report's state of role "longest", from the state before it):
+#       the changing inputs ramp in 50 ps, the time step at most 20 ps, the
+#       run 12 ns; delay from the first changing input's VDD/2 to the last
+#       VDD/2 crossing of S7 and of COUT, each settled within 10 % of its
+#       rail at the end: 0.90 to 1.11 (x2; COUT's delay in S7's place is
+#       0.72 to 0.85)
+#   report_adder_static_supply (its table "the lowest supply with right
+#       static levels"): every distinct input state of the report's
+#       sequence, a DC sweep of the supply from the corner's VDD down in
+#       25 mV steps, every output within 10 % of the rail A + B gives; the
+#       lowest step from which every step above passes.  Limit: equal
+#       (ratio 1 to 1)
+# No second simulation here (the reports state them, this bench does not
+# simulate them): the adders' lowest passing supply as a transient
+# figure (the report's headline: every vector of its sequence passing a
+# transient at that supply; a window there is 530 ms at tt, 3.4 CPU
+# seconds for the ripple-carry adder's longest carry in a deck like this
+# bench's with a 1 ms step, so the sequence's 12 windows for both adders at
+# the supply and the step below at two corners come to about 300 CPU
+# seconds, past this bench's budget; its static part is
+# report_adder_static_supply), the adders'
+# delays below the nominal supply, energy, leakage and worst vector, the
+# kit cells' and kit adders' figures (the reports' references), the
+# Schmitt cells' noisy-input edges, the current-summing gate's output and
+# summing-line levels, and the datasheets (reports/datasheets), which
+# repeat these figures from the same result files.
 # The limits are fixed: a miss is never closed by widening one.
 
 set ::lc_dir [file dirname [file normalize [info script]]]
@@ -846,7 +874,7 @@ proc lc_main {argv} {
     if {![info exists ::env(PDK_ROOT)]} { set ::env(PDK_ROOT) /opt/pdk }
     if {[string match figures* $cmd]} {
         foreach k [expr {$cmd eq "figures-judge" ? {work out} : ($cmd eq "figures-sim" ? {work netdir model} : {work netdir out})}] {
-            if {![dict exists $opts $k]} { lc_die "usage: bench.tcl figures-sim --model M --netdir D --work W | figures-judge --work W --out TSV | figures --netdir D --work W --out TSV, with --sim-report F --hysteresis-report F --csth-report F" }
+            if {![dict exists $opts $k]} { lc_die "usage: bench.tcl figures-sim --model M --netdir D --adders-netdir D --work W | figures-judge --work W --out TSV | figures --netdir D --adders-netdir D --work W --out TSV, with --sim-report F --hysteresis-report F --csth-report F --adders-report F" }
         }
         switch $cmd {
             figures-sim { lf_sim $opts [dict get $opts model] }

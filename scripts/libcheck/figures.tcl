@@ -1,19 +1,22 @@
 # The figures the reports state, simulated a second time by the bench
 # (sourced by scripts/libcheck/bench.tcl, whose header states the method
 # and the limits).  Written apart from the benches that wrote the reports
-# (scripts/sim/vmin.tcl, scripts/sim/hysteresis.tcl, scripts/sim/csth.tcl):
+# (scripts/sim/vmin.tcl, scripts/sim/hysteresis.tcl, scripts/sim/csth.tcl,
+# scripts/adders):
 # its own reading of the reports' tables, its own decks (the bench's cut
 # of the kit's models, the extracted netlists BUILD/rc/CELL.spice as they
 # are, R kept, as the reports state their figures) and its own
 # measurements (ngspice `meas`, `print` and `echo` of whole vectors,
 # parsed here).
 #
-#   bench.tcl figures-sim   --model M --netdir D --work W REPORTS
+#   bench.tcl figures-sim   --model M --netdir D --adders-netdir D --work W REPORTS
 #   bench.tcl figures-judge --work W --out TSV REPORTS
-#   bench.tcl figures       --netdir D --work W --out TSV REPORTS (every model, then judge)
+#   bench.tcl figures       --netdir D --adders-netdir D --work W --out TSV REPORTS (every model, then judge)
 #   REPORTS: --sim-report F (its section "DC lowest supply")
 #            --hysteresis-report F (its table of VT+ and VT-)
 #            --csth-report F (the current-summing gate's operating points)
+#            --adders-report F (the longest carry's delays, the lowest
+#            supply with right static levels, of our two adders)
 #
 # figures-sim reads the reports for what to simulate (which cells, which
 # corner and supply), never for a figure; figures-judge reads them again
@@ -27,7 +30,15 @@ set ::lf_limits {
     report_hysteresis {0.95 1.05} report_hysteresis_vdd {0.95 1.05}
     report_least_hysteresis {0.95 1.05}
     report_static_current {0.80 1.25} report_static_mean {0.80 1.25}
+    report_adder_delay {0.90 1.11} report_adder_static_supply {1 1}
 }
+# our adders by the name the report gives them (the netlists
+# ADDERS_NET/adder_NAME.spice); the kit's adders are the report's
+# references, not simulated here
+set ::lf_adders {{ripple-carry (ours)} rca {carry-lookahead (ours)} cla}
+# the longest carry's transient: the changing inputs ramp in 50 ps from
+# 0.1 ns, the run ends 12 ns later, the time step at most 20 ps
+set ::lf_add_t0 0.1e-9; set ::lf_add_ramp 50e-12; set ::lf_add_window 12e-9; set ::lf_add_step 20e-12
 # the lowest supply's grid (mV): the bench's own, the report must state it
 set ::lf_vmin_top 1800
 set ::lf_vmin_step 25
@@ -135,7 +146,8 @@ proc lf_read_hyst {f} {
 # reports/csth_CELL.md: {cell C points {NAME {model M temp T vdd V vgg G states {STATE {nA LINE}} mean {nA LINE}} ...}}
 proc lf_read_csth {f} {
     set lines [lf_lines $f "current-summing report"]
-    if {![regexp {^# (ils_hd__[a-z0-9_]+): } [lindex $lines 0] -> cell]} { lc_die "$f: line 1 names no cell (\"# ils_hd__CELL: ...\")" }
+    set t [lsearch -glob $lines "# *"]
+    if {$t < 0 || ![regexp {^# (ils_hd__[a-z0-9_]+): } [lindex $lines $t] -> cell]} { lc_die "$f: its title names no cell (\"# ils_hd__CELL: ...\")" }
     set points [dict create]
     set n [llength $lines]
     for {set i 0} {$i < $n} {incr i} {
@@ -166,19 +178,78 @@ proc lf_read_csth {f} {
     return [dict create cell $cell points $points]
 }
 
+# reports/adders.md: {corners {MODEL {temp T vdd V}} seq {{A B} ...} longest {FROM TO}
+#   delays {KEY {adder N model M temp T vdd V s7 NS cout NS line L}} static {KEY {adder N model M temp T top V mv MV line L}}}
+proc lf_time_ns {f ln what v} {
+    if {![regexp {^([0-9.]+) (ps|ns|us|ms)$} $v -> x u] || ![string is double -strict $x]} { lc_die "$f: line $ln: $what '$v' is not a time (like \"3.16 ns\")" }
+    return [expr {$x * [dict get {ps 1e-3 ns 1 us 1e3 ms 1e6} $u]}]
+}
+proc lf_read_adders {f} {
+    set lines [lf_lines $f "adders report"]
+    # the corners of the delay table: its section's title, "At tt 25 C 1.8 V and ss 100 C 1.6 V"
+    set a [lsearch -regexp $lines {^## At }]
+    if {$a < 0} { lc_die "$f: no section \"At CORNER T C V V ...\"" }
+    set corners [dict create]
+    foreach {- m t v} [regexp -all -inline {\m(tt|ss|ff) (-?[0-9]+) C ([0-9.]+) V\M} [lindex $lines $a]] {
+        dict set corners $m [dict create temp [scan $t %d] vdd $v]
+    }
+    if {![dict size $corners]} { lc_die "$f: line [expr {$a + 1}]: no corner (\"tt 25 C 1.8 V\")" }
+    # the vector sequence
+    lassign [lf_table $lines 0 {state {A + B} role} $f] hdr rows
+    set seq {}; set longest ""
+    foreach r $rows {
+        lassign $r ln c
+        if {![regexp {^([01]{8}) \+ ([01]{8})\M} [lindex $c 1] -> x y]} { lc_die "$f: line $ln: '[lindex $c 1]' is not like \"11111111 + 00000001\"" }
+        if {[lindex $c 2] eq "longest" && $longest eq "" && [llength $seq]} { set longest [list [lindex $seq end] [list $x $y]] }
+        lappend seq [list $x $y]
+    }
+    if {$longest eq ""} { lc_die "$f: no state of role \"longest\" after another" }
+    # the longest carry's delays
+    lassign [lf_table $lines $a {corner adder correct} $f] hdr rows
+    set i7 [lf_col $hdr {S7, longest carry} $f]; set ic [lf_col $hdr {COUT, longest carry} $f]
+    set delays [dict create]
+    foreach r $rows {
+        lassign $r ln c
+        if {![regexp {^(tt|ss|ff) ([0-9.]+) V$} [lindex $c 0] -> m v]} { lc_die "$f: line $ln: corner '[lindex $c 0]' is not like \"tt 1.8 V\"" }
+        set s7 [lf_time_ns $f $ln "S7 delay" [lindex $c $i7]]; set co [lf_time_ns $f $ln "COUT delay" [lindex $c $ic]]
+        if {![dict exists $::lf_adders [lindex $c 1]]} continue
+        if {![dict exists $corners $m] || [dict get $corners $m vdd] != $v} { lc_die "$f: line $ln: $m $v V is not a corner of its section's title" }
+        set n [dict get $::lf_adders [lindex $c 1]]
+        dict set delays "$n $m $v" [dict create adder $n model $m temp [dict get $corners $m temp] vdd $v s7 $s7 cout $co line $ln]
+    }
+    if {![dict size $delays]} { lc_die "$f: no delay of our adders" }
+    # the lowest supply with right static levels
+    lassign [lf_table $lines 0 [list corner [lindex $::lf_adders 0]] $f] hdr rows
+    set static [dict create]
+    foreach r $rows {
+        lassign $r ln c
+        set m [lindex $c 0]
+        if {![dict exists $corners $m]} { lc_die "$f: line $ln: corner '$m' is not one of its delay table's" }
+        foreach {label n} $::lf_adders {
+            set v [lindex $c [lf_col $hdr $label $f]]
+            if {![regexp {^([0-9.]+) V\M} $v -> x] || ![string is double -strict $x]} { lc_die "$f: line $ln: the lowest supply '$v' of $n is not like \"0.150 V\"" }
+            dict set static "$n $m" [dict create adder $n model $m temp [dict get $corners $m temp] top [dict get $corners $m vdd] mv [expr {round($x * 1000)}] line $ln]
+        }
+    }
+    return [dict create corners $corners seq [lsort -unique $seq] longest $longest delays $delays static $static]
+}
+
 proc lf_reports {opts} {
-    foreach k {sim_report hysteresis_report csth_report} {
-        if {![dict exists $opts $k]} { lc_die "usage: figures needs --sim-report, --hysteresis-report and --csth-report" }
+    foreach k {sim_report hysteresis_report csth_report adders_report} {
+        if {![dict exists $opts $k]} { lc_die "usage: figures needs --sim-report, --hysteresis-report, --csth-report and --adders-report" }
     }
     return [dict create vmin [lf_read_vmin [dict get $opts sim_report]] \
         hyst [lf_read_hyst [dict get $opts hysteresis_report]] \
-        csth [lf_read_csth [dict get $opts csth_report]]]
+        csth [lf_read_csth [dict get $opts csth_report]] \
+        adders [lf_read_adders [dict get $opts adders_report]]]
 }
 # the models the reports' figures need
 proc lf_models {rep} {
     set m [list [dict get $rep vmin model]]
     dict for {k h} [dict get $rep hyst] { lappend m [dict get $h model] }
     dict for {k p} [dict get $rep csth points] { lappend m [dict get $p model] }
+    dict for {k p} [dict get $rep adders delays] { lappend m [dict get $p model] }
+    dict for {k p} [dict get $rep adders static] { lappend m [dict get $p model] }
     return [lsort -unique $m]
 }
 
@@ -220,11 +291,27 @@ proc lf_sim {opts model} {
     dict for {k h} [dict get $rep hyst] { if {[dict get $h model] eq $model} { lappend cells [dict get $h cell] } }
     dict for {pt p} [dict get $rep csth points] { if {[dict get $p model] eq $model} { lappend cells [dict get $rep csth cell] } }
     set cells [lsort -unique $cells]
-    if {![llength $cells]} { lc_die "no figure of the reports is at model $model" }
     set rcs [dict create]
     foreach c $cells { dict set rcs $c [file normalize [file join $netdir $c.spice]] }
+    # the adders of this session, their netlists and the kit's inv_1 (the
+    # load on every output, as the report states)
+    set adders {}
+    foreach part {delays static} {
+        dict for {k p} [dict get $rep adders $part] { if {[dict get $p model] eq $model} { lappend adders [dict get $p adder] } }
+    }
+    set adders [lsort -unique $adders]
+    if {![llength $cells] && ![llength $adders]} { lc_die "no figure of the reports is at model $model" }
+    set nets [dict values $rcs]
+    set anets [dict create]
+    if {[llength $adders]} {
+        if {![dict exists $opts adders_netdir]} { lc_die "usage: the adders' figures need --adders-netdir D" }
+        foreach n $adders { dict set anets $n [file normalize [file join [dict get $opts adders_netdir] adder_$n.spice]]; lappend nets [dict get $anets $n] }
+        set kinv $work/kit_inv_1.spice
+        lf_kit_inv $kinv
+        lappend nets $kinv
+    }
     set models [file join $work models.spice]
-    lc_models [dict create model $model] $models [lc_sizes [dict values $rcs]]
+    lc_models [dict create model $model] $models [lc_sizes $nets]
     set ctl "* libcheck figures, model $model\n.control\nset noaskquit\nset num_threads=1\n"
     set id 0
     # ---- the lowest supply: per cell one circuit, VPWR, VPB and every
@@ -326,6 +413,79 @@ proc lf_sim {opts model} {
         append ctl "echo ZEND csth $pt\nremcirc\n"
         dict set items "csth $c $pt" [dict create key $k states $sts]
     }
+    # ---- the adders: the longest carry (a transient from the state
+    # before it, its delays to S7 and COUT), and per state of the sequence
+    # a DC sweep of the supply (every input at 1 a VCVS of it) from the
+    # corner's VDD down in 25 mV steps; every output loaded by a kit inv_1
+    set ar [dict get $rep adders]
+    dict for {dk dp} [dict get $ar delays] {
+        if {[dict get $dp model] ne $model} continue
+        set n [dict get $dp adder]; set vdd [dict get $dp vdd]
+        set net [dict get $anets $n]
+        set ports [lc_subckt_ports $net adder_$n]
+        lassign [dict get $ar longest] from to
+        set t0 $::lf_add_t0; set t1 [expr {$t0 + $::lf_add_ramp}]; set tend [expr {$t0 + $::lf_add_window}]
+        set d [lf_head $models $net [dict get $dp temp]]
+        append d ".include $kinv\nVSUP sup 0 $vdd\nVL lsup 0 $vdd\n"
+        set trig ""
+        foreach w {a b} x [list [lindex $from 0] [lindex $from 1]] y [list [lindex $to 0] [lindex $to 1]] {
+            for {set i 0} {$i < 8} {incr i} {
+                set v0 [expr {[string index $x [expr {7 - $i}]] ? $vdd : 0}]; set v1 [expr {[string index $y [expr {7 - $i}]] ? $vdd : 0}]
+                if {$v0 == $v1} { append d "V$w$i $w$i 0 $v0\n"; continue }
+                append d "V$w$i $w$i 0 PWL(0 $v0 [lc_t $t0] $v0 [lc_t $t1] $v1)\n"
+                if {$trig eq ""} { set trig $w$i }
+            }
+        }
+        if {$trig eq ""} { lc_die "the adders report's longest carry changes no input" }
+        append d [lf_adder_inst $n $ports sup] "\n" [lf_adder_loads lsup] ".end\n"
+        set k z${model}a[incr id]
+        set cf $work/adder_${n}_$vdd.cir
+        lf_write $cf $d
+        set half [lc_t [expr {$vdd / 2.0}]]
+        append ctl "source $cf\ntran [lc_t $::lf_add_step] [lc_t $tend] 0 [lc_t $::lf_add_step]\n"
+        foreach o {s7 cout} {
+            append ctl "meas tran ${k}d$o trig v($trig) val=$half cross=1 targ v($o) val=$half cross=last\n"
+            append ctl "meas tran ${k}e$o find v($o) at=[lc_t [expr {$tend - $::lf_add_step}]]\n"
+        }
+        append ctl "destroy all\necho ZEND adder $dk\nremcirc\n"
+        set sum [expr {"0b[lindex $to 0]" + "0b[lindex $to 1]"}]
+        dict set items "adly $dk" [dict create key $k want [dict create s7 [expr {($sum >> 7) & 1}] cout [expr {($sum >> 8) & 1}]]]
+    }
+    dict for {sk sp} [dict get $ar static] {
+        if {[dict get $sp model] ne $model} continue
+        set n [dict get $sp adder]; set top [dict get $sp top]
+        set net [dict get $anets $n]
+        set ports [lc_subckt_ports $net adder_$n]
+        set d [lf_head $models $net [dict get $sp temp]]
+        append d ".include $kinv\nVSUP sup 0 $top\n"
+        foreach w {a b} { for {set i 0} {$i < 8} {incr i} { append d "E$w$i $w$i 0 sup 0 0\n" } }
+        append d [lf_adder_inst $n $ports sup] "\n" [lf_adder_loads sup] ".end\n"
+        set k z${model}w[incr id]
+        set cf $work/adder_static_${n}.cir
+        lf_write $cf $d
+        append ctl "source $cf\n"
+        set sts {}; set j 0
+        foreach st [dict get $ar seq] {
+            lassign $st x y
+            if {$j} { append ctl "reset\n" }
+            foreach w {a b} z [list $x $y] {
+                for {set i 0} {$i < 8} {incr i} { append ctl "alter @e$w$i\[gain\] = [string index $z [expr {7 - $i}]]\n" }
+            }
+            append ctl "dc VSUP $top 0.025 -0.025\n"
+            if {!$j} { append ctl "echo ${k}sup \$&v(sup)\n" }
+            set sum [expr {"0b$x" + "0b$y"}]
+            set want [dict create]
+            foreach o $::lf_add_outs {
+                append ctl "echo ${k}s${j}o$o \$&v($o)\n"
+                dict set want $o [expr {$o eq "cout" ? ($sum >> 8) & 1 : ($sum >> [string range $o 1 end]) & 1}]
+            }
+            append ctl "destroy all\n"
+            lappend sts [list ${k}s$j "$x + $y" $want]
+            incr j
+        }
+        append ctl "echo ZEND adder static $sk\nremcirc\n"
+        dict set items "astat $sk" [dict create key $k states $sts outs $::lf_add_outs top $top]
+    }
     append ctl "echo ZDONE\nquit\n.endc\n.end\n"
     lf_write $work/session.cir $ctl
     set f [open $work/plan.tcl w]; puts $f [dict create model $model items $items]; close $f
@@ -335,13 +495,59 @@ proc lf_sim {opts model} {
     puts "libcheck figures $model: [dict size $items] circuits simulated"
 }
 
+# the adders' outputs; an instance of adder_N (its ports a0..a7 b0..b7
+# s0..s7 cout vpwr vgnd by name) on supply node SUP; one kit inv_1 on
+# every output, on supply node LSUP
+set ::lf_add_outs {s0 s1 s2 s3 s4 s5 s6 s7 cout}
+proc lf_adder_inst {n ports sup} {
+    set l "XADD"
+    foreach p $ports {
+        switch -regexp -- $p {
+            {^[ab][0-7]$} - {^s[0-7]$} - {^cout$} { append l " $p" }
+            {^vpwr$} { append l " $sup" }
+            {^vgnd$} { append l " 0" }
+            default { lc_die "adder_$n: port $p is not one of a0..a7 b0..b7 s0..s7 cout vpwr vgnd" }
+        }
+    }
+    foreach p [concat $::lf_add_outs vpwr vgnd] { if {$p ni $ports} { lc_die "adder_$n has no port $p" } }
+    return "$l adder_$n"
+}
+proc lf_adder_loads {lsup} {
+    set o ""
+    foreach p $::lf_add_outs { append o "XL$p $p 0 0 $lsup $lsup load_$p sky130_fd_sc_hd__inv_1\n" }
+    return $o
+}
+# the kit's inv_1 from the kit's SPICE netlist (libs.ref/sky130_fd_sc_hd),
+# its sizes written in um as the extracted netlists have them (650000u is
+# 0.65), pins in the kit's order A VGND VNB VPB VPWR Y
+proc lf_kit_inv {out} {
+    set f [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    if {![file readable $f]} { lc_die "no kit netlist $f" }
+    set h [open $f]; set t [read $h]; close $h
+    set a [string first "\n.subckt sky130_fd_sc_hd__inv_1 " $t]
+    if {$a < 0} { lc_die "$f: no subcircuit sky130_fd_sc_hd__inv_1" }
+    set b [string first "\n.ends" $t $a]
+    set body [string range $t [expr {$a + 1}] [expr {$b + 5}]]
+    if {![string match "*sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n*" $body]} { lc_die "$f: inv_1's pins are not A VGND VNB VPB VPWR Y" }
+    set o "* the kit's inv_1 ([file tail $f]), sizes in um (scripts/libcheck)\n"
+    foreach line [split $body \n] {
+        set w {}
+        foreach x [split [string trim $line] " "] {
+            if {[regexp {^([wl])=([-+0-9.eE]+)u$} $x -> k v]} { set x "$k=[format %.6g [expr {$v * 1e-6}]]" }
+            lappend w $x
+        }
+        append o [join $w " "] \n
+    }
+    lf_write $out $o
+}
+
 # ---------------------------------------------------------------- judge
 # the whole vectors a session echoed: name -> list of numbers
 proc lf_vectors {log} {
     set h [open $log]; set t [read $h]; close $h
     set out [dict create]
     foreach line [split $t \n] {
-        if {[regexp {^(z[a-z]+v[0-9]+[a-z0-9A-Z]*) (.*)$} $line -> k rest]} { dict set out [string tolower $k] $rest }
+        if {[regexp {^(z[a-z]+[vw][0-9]+[a-z0-9A-Z]*) (.*)$} $line -> k rest]} { dict set out [string tolower $k] $rest }
     }
     return $out
 }
@@ -468,13 +674,65 @@ proc lf_judge {opts} {
         lassign [dict get $pp mean] rv ln
         lf_row $pt report_static_mean $c "mean of $ns states, nA (report line $ln)" $rv [lc_g [expr {$sum / $ns}]]
     }
+    # -- the adders: the longest carry's delays to S7 and COUT, and the
+    # lowest supply with right static levels (every state of the sequence)
+    set ar [dict get $rep adders]
+    dict for {dk dp} [dict get $ar delays] {
+        if {![dict exists $items "adly $dk"]} { lc_die "adder $dk: its longest carry was not simulated (figures-sim with this report)" }
+        set it [dict get $items "adly $dk"]; set k [dict get $it key]
+        set n [dict get $dp adder]; set vdd [dict get $dp vdd]
+        set corner "[dict get $dp model] [dict get $dp temp] C $vdd V"
+        foreach o {s7 cout} name {S7 COUT} {
+            set e [lc_get $vals ${k}e$o "adder_$n $name at the end of the window, $dk"]
+            set want [dict get $it want $o]
+            if {abs($e - ($want ? $vdd : 0)) > 0.1 * $vdd} { lc_die "adder_$n $name at $dk ends at [lc_g $e] V, not settled at its rail in [lc_g [expr {$::lf_add_window * 1e9}]] ns" }
+            set dl [expr {[lc_get $vals ${k}d$o "adder_$n $name delay, $dk"] * 1e9}]
+            lf_row $corner report_adder_delay adder_$n "$name, longest carry, ns (report line [dict get $dp line])" [dict get $dp $o] [format %.4g $dl]
+        }
+    }
+    dict for {sk sp} [dict get $ar static] {
+        if {![dict exists $items "astat $sk"]} { lc_die "adder $sk: its static levels were not simulated (figures-sim with this report)" }
+        set it [dict get $items "astat $sk"]; set k [dict get $it key]
+        set n [dict get $sp adder]
+        set topmv [expr {round([dict get $it top] * 1000)}]
+        set np [expr {($topmv - 25) / 25 + 1}]
+        set sup [lf_vector $vecs ${k}sup "adder_$n supply sweep"]
+        if {[llength $sup] != $np} { lc_die "adder_$n: the supply sweep has [llength $sup] points, not $np" }
+        set i 0
+        foreach x $sup {
+            if {abs($x * 1000 - ($topmv - $i * 25)) > 0.01} { lc_die "adder_$n: supply point $i is $x V, not [expr {($topmv - $i * 25) / 1000.0}] V" }
+            incr i
+        }
+        set pass [lrepeat $np 1]; set why [lrepeat $np ""]
+        foreach st [dict get $it states] {
+            lassign $st stk sn want
+            foreach o [dict get $it outs] {
+                set v [lf_vector $vecs ${stk}o$o "adder_$n $o at $sn"]
+                if {[llength $v] != $np} { lc_die "adder_$n: $o at $sn has [llength $v] points, not $np" }
+                for {set i 0} {$i < $np} {incr i} {
+                    set vdd [expr {($topmv - $i * 25) / 1000.0}]
+                    set x [lindex $v $i]
+                    set ok [expr {[dict get $want $o] ? $x >= 0.9 * $vdd : $x <= 0.1 * $vdd}]
+                    if {!$ok && [lindex $pass $i]} { lset pass $i 0; lset why $i "$sn: $o [format %.3f $x] V" }
+                }
+            }
+        }
+        set corner "[dict get $sp model] [dict get $sp temp] C"
+        set subj "mV, static levels, 25 mV steps from [dict get $it top] V (report line [dict get $sp line])"
+        if {![lindex $pass 0]} { lf_row $corner report_adder_static_supply adder_$n "$subj: fails at the top, [lindex $why 0]" [dict get $sp mv] none; continue }
+        set low 0
+        while {$low + 1 < $np && [lindex $pass $low+1]} { incr low }
+        set below [expr {$low + 1 < $np ? "; 25 mV lower: [lindex $why $low+1]" : ""}]
+        lf_row $corner report_adder_static_supply adder_$n "$subj$below" [dict get $sp mv] [expr {$topmv - $low * 25}]
+    }
     set f [open [dict get $opts out] w]
     puts $f [join {corner cell entry subject lib bench ratio lo hi verdict} \t]
     foreach r $rows { puts $f [join $r \t] }
     close $f
     set summ {}
     foreach {e name} {report_lowest_supply "lowest supply" report_vt_plus "VT+" report_vt_minus "VT-" report_hysteresis "hysteresis" \
-                      report_hysteresis_vdd "hysteresis/VDD" report_least_hysteresis "least hysteresis" report_static_current "static current" report_static_mean "mean static current"} {
+                      report_hysteresis_vdd "hysteresis/VDD" report_least_hysteresis "least hysteresis" report_static_current "static current" report_static_mean "mean static current" \
+                      report_adder_delay "adders' longest carry" report_adder_static_supply "adders' static lowest supply"} {
         set r [lsearch -all -inline -index 2 $rows $e]
         lappend summ "$name [llength [lsearch -all -index end $r ok]]/[llength $r]"
     }

@@ -6,11 +6,26 @@
 # the reason).  A miss is a row of the list (cells/targets.tcl,
 # liberty_vs_bench), not a failure; a bench that cannot judge (a missing
 # Liberty or netlist, an ngspice measurement missing or not a number, no
-# entry) fails.  Then the planted copies the bench must reject, and the
-# bench's own inputs removed or garbled, which must fail.
+# entry) fails.  The figures of the reports with a second simulation
+# (figures-sim, one session per model, beside the corners; figures-judge:
+# LC/reports.tsv, a miss a row of the list, target reports_vs_bench).  Then
+# the planted copies the bench must reject, and the bench's own inputs
+# removed or garbled, which must fail.
 LC=$BUILD/libcheck
 rm -rf "$LC"; mkdir -p "$LC"
 LC_CORNERS="tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95 tt_025C_0v60 ss_n40C_0v60"
+# the reports whose figures it simulates again, and their models
+LC_SIM_MD=reports/sim.md
+LC_HYST_MD=reports/hysteresis.md
+LC_CSTH_MD=reports/csth_ils_hd__csth3_1.md
+LC_ADD_MD=reports/adders.md
+LC_MODELS="tt ss ff"
+lc_reports() { echo --sim-report "$1" --hysteresis-report "$2" --csth-report "$3" --adders-report "$4"; }
+# the adders' netlists: written by 55_adders.sh (the routed block, split)
+for m in $LC_MODELS; do
+  run_bg "libcheck_figures_$m" tclsh scripts/libcheck/bench.tcl figures-sim --model "$m" --netdir "$BUILD/rc" --work "$LC/work" \
+    --adders-netdir "$BUILD/adders/net" $(lc_reports "$LC_SIM_MD" "$LC_HYST_MD" "$LC_CSTH_MD" "$LC_ADD_MD")
+done
 # reports/leakage.csv's corners tt and ss (tt_025C_1v80, ss_100C_1v60) are
 # checked against the same runs (report_leakage rows)
 for corner in $LC_CORNERS; do
@@ -23,6 +38,8 @@ for corner in $LC_CORNERS; do
     --netdir "$BUILD/rc" --work "$LC/work" --out "$LC/$corner.tsv" $rep $CELLS
 done
 run_wait
+run libcheck_figures tclsh scripts/libcheck/bench.tcl figures-judge --work "$LC/work" --out "$LC/reports.tsv" \
+  $(lc_reports "$LC_SIM_MD" "$LC_HYST_MD" "$LC_CSTH_MD" "$LC_ADD_MD")
 
 # planted copies of the tt Liberty (patches applied here, on copies), judged
 # against the tt run's measurements; the list reads planted.tsv (a copy not
@@ -32,6 +49,14 @@ libcheck_planted() {
   cp "$LC/planted/planted.tsv" "$LC/planted.tsv"
 }
 run libcheck_planted libcheck_planted
+# planted copies of the reports, judged against the figures run's
+# measurements; the list reads planted_figures.tsv
+libcheck_planted_figures() {
+  tclsh tests/libcheck/planted_figures.tcl "$LC/work" "$LC/reports.tsv" "$LC/planted_figures" \
+    "$LC_SIM_MD" "$LC_HYST_MD" "$LC_CSTH_MD" "$LC_ADD_MD" || return 1
+  cp "$LC/planted_figures/planted.tsv" "$LC/planted_figures.tsv"
+}
+run libcheck_planted_figures libcheck_planted_figures
 
 # a check that cannot run fails with one line: each case must exit non-zero
 # with exactly one line, "FAIL libcheck: ..." naming the cause
@@ -66,6 +91,24 @@ libcheck_bad_input() {
   grep -v '^ZDONE' "$LC/work/tt_025C_1v80/ngspice.log" > "$d/work/tt_025C_1v80/ngspice.log"
   expect_fail "session cut short" "did not reach its end" \
     tclsh scripts/libcheck/bench.tcl judge --corner tt_025C_1v80 --lib lib/ils_hd__tt_025C_1v80.lib --work "$d/work" --out "$d/x.tsv" || return 1
-  echo "libcheck bad input: $n of 6 cases fail with one line"
+  # the reports whose figures it judges: each removed, and one line of
+  # each garbled (a figure that is no number)
+  local fj="tclsh scripts/libcheck/bench.tcl figures-judge --work $LC/work --out $d/f.tsv"
+  local S=$LC_SIM_MD H=$LC_HYST_MD C=$LC_CSTH_MD A=$LC_ADD_MD
+  expect_fail "lowest-supply report removed" "no lowest-supply report" $fj $(lc_reports "$d/absent.md" "$H" "$C" "$A") || return 1
+  expect_fail "hysteresis report removed" "no hysteresis report" $fj $(lc_reports "$S" "$d/absent.md" "$C" "$A") || return 1
+  expect_fail "current-summing report removed" "no current-summing report" $fj $(lc_reports "$S" "$H" "$d/absent.md" "$A") || return 1
+  expect_fail "adders report removed" "no adders report" $fj $(lc_reports "$S" "$H" "$C" "$d/absent.md") || return 1
+  sed '/^## DC lowest supply/,/^## /s/^\(| ils_hd__inv_1 | \)[0-9]*/\1garbled/' "$S" > "$d/sim.md"
+  expect_fail "lowest-supply line garbled" "not a number of mV" $fj $(lc_reports "$d/sim.md" "$H" "$C" "$A") || return 1
+  sed '0,/(ours) | [0-9.]* |/s/(ours) | [0-9.]* |/(ours) | garbled |/' "$H" > "$d/hyst.md"
+  expect_fail "hysteresis line garbled" "VT+ 'garbled' is not a number" $fj $(lc_reports "$S" "$d/hyst.md" "$C" "$A") || return 1
+  sed '0,/^| A=0 B=0 C=0 |/s/^\(| A=0 B=0 C=0 |[^|]*|[^|]*|[^|]*| \)[^ |]*/\1garbled/' "$C" > "$d/csth.md"
+  expect_fail "current-summing line garbled" "static current of A=0 B=0 C=0 'garbled' is not a number" $fj $(lc_reports "$S" "$H" "$d/csth.md" "$A") || return 1
+  sed '0,/^| tt [0-9.]* V | ripple-carry (ours) | [a-z]* | /s/^\(| tt [0-9.]* V | ripple-carry (ours) | [a-z]* | \)[^|]*/\1garbled /' "$A" > "$d/adders.md"
+  expect_fail "adders line garbled" "S7 delay 'garbled' is not a time" $fj $(lc_reports "$S" "$H" "$C" "$d/adders.md") || return 1
+  expect_fail "adder netlist removed" "no netlist" tclsh scripts/libcheck/bench.tcl figures-sim --model ss --netdir "$BUILD/rc" \
+    --work "$d/simwork" --adders-netdir "$d/rc" $(lc_reports "$S" "$H" "$C" "$A") || return 1
+  echo "libcheck bad input: $n of 15 cases fail with one line"
 }
 run libcheck_bad_input libcheck_bad_input
