@@ -604,7 +604,15 @@ the time per cell, corner and arc.
   Liberty (a table x2, rise and fall swapped, a sense flipped, the least
   state in place of the worst) must be rejected, and its inputs removed or
   garbled must fail with one line. About 200 s on 2 cores, not yet in the
-  CI time above.
+  CI time above. The same bench simulates the reports' figures a second
+  time (`bench.tcl figures-sim` and `figures-judge`): every cell's lowest
+  supply, the Schmitt cells' VT+, VT- and hysteresis at four corners,
+  csth3_1's static current per state, and our adders' longest-carry delays
+  and lowest supply with right static levels, against the committed
+  reports (rows of target `reports_vs_bench`); planted copies of the
+  reports (a figure x2, the other extreme in the place of a least or worst
+  value) must be rejected. What still has no second simulation is listed
+  in `reports/libcheck.md`.
 - The routed blocks (`tests/checks/50_block.sh`, also `make block`, or
   `make block-DESIGN`): every ORFS design `flow/DESIGN/config.mk` runs
   sky130hd to 6_final.gds; Magic drc(full), the kit KLayout deck, netgen

@@ -77,13 +77,81 @@ least side state's values in place of the worst): each rejected (new misses
 of the planted cell and entry). A copy not rejected would be a row of the
 list (`planted`).
 
+## Figures of the reports, simulated a second time
+
+The same bench (`bench.tcl figures-sim`, one ngspice session per model, and
+`figures-judge`; `scripts/libcheck/figures.tcl`, written apart from the
+benches that wrote the reports) reads each report's table, simulates the
+same cell or adder at the same corner with its own decks and measurements,
+and writes `BUILD/libcheck/reports.tsv` (ratio report / bench, the report's
+line named); a row outside its limit is a row of `reports/unmet.md`
+(target `reports_vs_bench`). Every state's analysis starts from the
+circuit as parsed (ngspice `reset`), never from the last state's solution.
+
+| figure (report) | what the bench simulates | limit | rows | report / bench |
+|---|---|---|---|---|
+| lowest supply (reports/sim.md, "DC lowest supply") | tt 25 C, supply and inputs at 1 on one node, 1.80 V down to 25 mV in 25 mV steps, a DC sweep per input state, every output within 10 % of its rail | equal (the same 25 mV step) | 31 cells | equal at all 31 (25 to 225 mV) |
+| VT+, VT-, VT+ - VT-, (VT+ - VT-) / VDD (reports/hysteresis.md) | the input swept up, then down, in 1 mV steps; crossings of VDD/2 (ngspice `meas`) | 0.95 to 1.05 | 2 cells x 4 corners x 4 | 0.9922 to 1.0043 |
+| least (VT+ - VT-) / VDD over the corners | the same rows | 0.95 to 1.05 | 2 cells | schmittinv_1 0.9949 (ss 100 C), schmittbuf_1 0.9922 (tt 0.60 V) |
+| csth3_1 static current per state and mean (reports/csth_ils_hd__csth3_1.md) | an operating point per state at the section's corner, VDD and VGG; what VPWR and VPB deliver | 0.80 to 1.25 | 24 states, 3 means | 0.9988 to 1.0043 |
+| the adders' longest-carry delay to S7 and to COUT (reports/adders.md, tt 1.8 V and ss 1.6 V) | our ripple-carry and lookahead adders (devices and C, every output loaded by the kit's inv_1), a transient from the state before the longest carry, 20 ps step at most | 0.90 to 1.11 | 2 adders x 2 corners x 2 | 0.9985 to 1.0016 (rca S7 3.156 ns against 3.16 at tt) |
+| the adders' lowest supply with right static levels (reports/adders.md) | every distinct state of the report's sequence, a DC sweep from the corner's VDD down in 25 mV steps | equal | 2 adders x 2 corners | equal at all 4 (150 mV at tt, 275 mV at ss) |
+
+Per cell: the lowest supply of every cell equal to the report's; the
+Schmitt cells' thresholds within 1 mV of the report's at every corner
+(the bench's VT+ and VT- fall midway between two 1 mV points, where the
+stage snaps); csth3_1 within 0.5 % at every state of the three operating
+points.
+
+Found on the way: fa_1's SUM at 150 mV in state A=1 B=0 CIN=0 depends on
+the solution the DC sweep starts from. From the circuit as parsed it is
+0.1390 V (over 90 % of 150 mV: the step passes, as the report states); run
+right after a sweep in state A=0 B=1 CIN=0 it is 0.1336 V (the step fails,
+and the lowest supply would read 175 mV). The difference starts at the node
+between two series pfets that are both off in that state (a_1382_413 of the
+extraction), which the sweep's first point, at 1.80 V, leaves at 1.77 V or
+0.92 V by where Newton starts. Hence the bench's `reset` before every
+state; the report's figure holds from that start.
+
+## Planted copies of the reports (tests/libcheck/planted_figures.tcl)
+
+Each a copy of the committed report with one patch, its first line saying
+it is a deliberate test bug, judged against this run's measurements; each
+must be rejected (new misses of the planted cell and figure): lowest supply
+x2 and one step lower (inv_1, 150 to 300 and to 125 mV); hysteresis x2
+(schmittinv_1 at tt 1.8 V) and the largest corner's figures in the least's
+place (schmittinv_1: tt 0.6 V's in ss 100 C's row); csth3_1's mean static
+current x2 and the smallest state's current in the largest's place (tt
+0.625 V); the ripple-carry adder's S7 delay x2 and its COUT delay in S7's
+place (tt 1.8 V), its lowest supply with right static levels x2 and one step
+lower. All 10 rejected. The reports removed or one line garbled fail the
+bench with one line (`libcheck_bad_input`, 15 cases in all).
+
 ## Figures of the reports with no second simulation here
 
-Hysteresis of the Schmitt cells, the lowest supply, the adders' delay and
-lowest supply, the current-summing gate's static current: none (the bench
-checks the leakage report only).
+- The adders' lowest passing supply as a transient figure (the headline of
+  reports/adders.md: every vector of its sequence passing a transient at
+  that supply): only its static part is simulated again. A transient
+  window there is 530 ms at tt; the ripple-carry adder's longest carry over
+  one window took 3.4 CPU seconds in a deck like the bench's (1 ms step),
+  so the sequence's 12 windows for both adders, at the supply and the step
+  below, at two corners, come to about 300 CPU seconds.
+- The adders' delays below the nominal supply (0.6 V, at the lowest
+  supply), their energy per addition, standby leakage and worst vector.
+- The reports' references: the kit cells' lowest supply, the kit
+  controls' and the I/O cell's hysteresis, the kit adders.
+- The Schmitt cells' noisy-input edges; csth3_1's output and summing-line
+  levels and its unit current.
+- The datasheets (reports/datasheets), which repeat these figures from the
+  same result files as the reports.
 
 ## Cost
 
-The whole check (5 corners, planted copies, bad inputs): 200 s on 2 cores
-(`taskset -c 5,6`), 340 CPU seconds.
+The Liberty part (5 corners, planted copies, bad inputs): 200 s on 2 cores
+(`taskset -c 5,6`), 340 CPU seconds. The reports' figures add about 80 CPU
+seconds (the tt session 47, of which the adders 28; ss 31, of which the
+adders 30; ff 1; the judge, the planted copies of the reports and their
+bad-input cases 2), measured one session at a time on one core while the
+machine's load average was about 7. The whole check with them: 360 s on 2
+cores (`taskset -c 6,7`), 627 CPU seconds, with the machine's load average
+about 8 (the same Liberty part ran in 340 CPU seconds on a quieter one).
