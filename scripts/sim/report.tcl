@@ -163,10 +163,41 @@ proc variant_sizes {fn} {
 }
 # lp variants (declared with base) have their own goals (issue 17)
 proc is_lp {cell} { dict exists [cell_function $cell] base }
+# The leakage goal against the kit cell extracted like ours: the bound of
+# the library's target leakx_CORNER_standard or leakx_CORNER_lp
+# (cells/targets.tcl, read by scripts/unmet.tcl), never a figure of its own
+source [file join $::ils_root scripts unmet.tcl]
+set ::TARGETS [unmet::load_targets [file join $::ils_root cells targets.tcl]]
+proc leak_goal_target {cell corner} { string cat leakx_ $corner _ [expr {[is_lp $cell] ? "lp" : "standard"}] }
 proc leak_goal {cell corner} {
-    if {$corner eq "ss"} { return 1.0 }
-    expr {[is_lp $cell] ? 0.25 : 0.5}
+    set t [leak_goal_target $cell $corner]
+    if {![dict exists $::TARGETS $t]} { error "no target $t in cells/targets.tcl (the leakage goal of $cell at $corner)" }
+    dict get $::TARGETS $t bound
 }
+# An lp variant's standard twin (its base cell), and the twin's leakage per
+# input state at CORNER (dict state -> A)
+proc twin_of {cell} { dict get [cell_function $cell] base }
+proc twin_leak {corner cell} {
+    set out [dict create]
+    foreach r [leak $corner [twin_of $cell] rc] { dict set out [lindex $r 0] [lindex $r 1] }
+    if {![dict size $out]} { error "$cell: its twin [twin_of $cell] was not simulated at $corner" }
+    return $out
+}
+# When to choose an lp variant, from this run's figures: its mean leakage
+# and mean delay (ngspice, tt) over its twin's, and the swap family that
+# keeps a resizer from trading it for the twin
+proc lp_choice {o cell} {
+    set tw [twin_of $cell]
+    set lt [ratio [mean [leak tt $cell rc]] [mean [leak tt $tw rc]]]
+    set ls [ratio [mean [leak ss $cell rc]] [mean [leak ss $tw rc]]]
+    set dt [ratio [mean_delay_of tt $cell] [mean_delay_of tt $tw]]
+    puts $o "\n**When to choose it.** This run: [format %s $lt]x its twin's mean leakage at tt and [format %s $ls]x at ss,"
+    puts $o "[format %s $dt]x its mean delay at tt (ngspice, the arcs below). For the always-on domain, which"
+    puts $o "sleeps almost all the time and where standby leakage decides; elsewhere its twin. Its"
+    puts $o "footprint and user_function_class are its own family (ils_[regsub {_[0-9]+$} [regsub {^.*__} $tw {}] {}]lp), so a resizer swaps it"
+    puts $o "only among lp drives, never for its twin."
+}
+proc mean_delay_of {corner cell} { lindex [mean_delays $corner $cell] 0 }
 proc vmin_row {cell} {
     global VMIN
     set r [dict get $VMIN subject $cell]
@@ -514,18 +545,36 @@ foreach cell $cells {
     puts $o "own layout extracted exactly as ours (the like-for-like reference), and kit"
     puts $o "netlist, the kit's SPICE netlist, which has no junction areas (so it reads low at"
     puts $o "ss, 100 C, where junction leakage is a large part). Goal against the kit extracted"
-    puts $o "(issue 17): [expr {[is_lp $cell] ? "at most 0.25x at tt" : "at most 0.5x at tt"}] and 1.0x at ss.\n"
-    puts $o "| state | corner | ours pA | VPB share | kit extracted pA | ours/kit extracted | kit netlist pA | ours/kit netlist |"
-    puts $o "|---|---|---|---|---|---|---|---|"
+    puts $o "([leak_goal_target $cell tt] and [leak_goal_target $cell ss] in cells/targets.tcl): at most [leak_goal $cell tt]x at tt and [leak_goal $cell ss]x at ss.[expr {[is_lp $cell] ? " Beside it the standard twin [twin_of $cell], the same function at the base sizes, at the same input state." : ""}]\n"
+    if {[is_lp $cell]} {
+        set tw [twin_of $cell]
+        puts $o "| state | corner | ours pA | VPB share | twin $tw pA | ours/twin | kit extracted pA | ours/kit extracted | kit netlist pA | ours/kit netlist |"
+        puts $o "|---|---|---|---|---|---|---|---|---|---|"
+    } else {
+        puts $o "| state | corner | ours pA | VPB share | kit extracted pA | ours/kit extracted | kit netlist pA | ours/kit netlist |"
+        puts $o "|---|---|---|---|---|---|---|---|"
+    }
     foreach c $corners {
+        set twrows [expr {[is_lp $cell] ? [twin_leak $c $cell] : {}}]
         foreach r [leak $c $cell rc] k [leak $c $cell kit] x [leak $c $cell kitx] {
             lassign $r st tot vpb
-            puts $o [format "| %s | %s | %s | %s | %s | %s | %s | %s |" [expr {$st eq "" ? "(none)" : [ils_state_label $st]}] $c [pa $tot] \
-                [share $vpb $tot] [pa [lindex $x 1]] [ratio $tot [lindex $x 1]] [pa [lindex $k 1]] [ratio $tot [lindex $k 1]]]
+            set tcols ""
+            if {[is_lp $cell]} {
+                set tv [expr {[dict exists $twrows $st] ? [dict get $twrows $st] : ""}]
+                set tcols [format " %s | %s |" [pa $tv] [ratio $tot $tv]]
+            }
+            puts $o [format "| %s | %s | %s | %s |%s %s | %s | %s | %s |" [expr {$st eq "" ? "(none)" : [ils_state_label $st]}] $c [pa $tot] \
+                [share $vpb $tot] $tcols [pa [lindex $x 1]] [ratio $tot [lindex $x 1]] [pa [lindex $k 1]] [ratio $tot [lindex $k 1]]]
         }
         set m [mean [leak $c $cell rc]]; set mx [mean [leak $c $cell kitx]]; set mk [mean [leak $c $cell kit]]
-        puts $o [format "| **mean** | %s | **%s** | | **%s** | **%s** | **%s** | **%s** |" $c [pa $m] [pa $mx] [ratio $m $mx] [pa $mk] [ratio $m $mk]]
+        set tcols ""
+        if {[is_lp $cell]} {
+            set mt [mean [leak $c [twin_of $cell] rc]]
+            set tcols [format " **%s** | **%s** |" [pa $mt] [ratio $m $mt]]
+        }
+        puts $o [format "| **mean** | %s | **%s** | |%s **%s** | **%s** | **%s** | **%s** |" $c [pa $m] $tcols [pa $mx] [ratio $m $mx] [pa $mk] [ratio $m $mk]]
     }
+    if {[is_lp $cell]} { lp_choice $o $cell }
     puts $o "\n## DC lowest supply\n"
     lassign [vmin_row $cell] vo kit vk why kwhy
     puts $o "tt, 25 C, every supply and input at 1 on one node, 25 mV steps, every input state's"
