@@ -39,7 +39,7 @@ next to the kit cell at the same input state (pins as above): **kit extracted**,
 own layout extracted exactly as ours (the like-for-like reference), and kit
 netlist, the kit's SPICE netlist, which has no junction areas (so it reads low at
 ss, 100 C, where junction leakage is a large part). Goal against the kit extracted
-(issue 17): at most 0.5x at tt and 1.0x at ss.
+(leakx_tt_standard and leakx_ss_standard in cells/targets.tcl): at most 0.5x at tt and 1.0x at ss.
 
 | state | corner | ours pA | VPB share | kit extracted pA | ours/kit extracted | kit netlist pA | ours/kit netlist |
 |---|---|---|---|---|---|---|---|
@@ -85,7 +85,8 @@ bilinear interpolation in the 7x7 tables (neither is a grid point). Delay 50%-50
 transition 20%-80% (both libraries). Energy: the output pin's internal_power for
 that input (rise_power when the output rises, fall_power when it falls), in fJ per
 transition; it leaves out the load's own C*V^2 and can be negative where the table's
-charge bookkeeping gives some back.
+charge bookkeeping gives some back. Each row of ours is the Liberty's group without
+`when`, the worst sensitising side state; the groups of the faster states are in the Liberty.
 
 ### tt: 25 C, VDD 1.80 V
 

@@ -45,7 +45,7 @@ next to the kit cell at the same input state (pins as above): **kit extracted**,
 own layout extracted exactly as ours (the like-for-like reference), and kit
 netlist, the kit's SPICE netlist, which has no junction areas (so it reads low at
 ss, 100 C, where junction leakage is a large part). Goal against the kit extracted
-(issue 17): at most 0.5x at tt and 1.0x at ss.
+(leakx_tt_standard and leakx_ss_standard in cells/targets.tcl): at most 0.5x at tt and 1.0x at ss.
 
 | state | corner | ours pA | VPB share | kit extracted pA | ours/kit extracted | kit netlist pA | ours/kit netlist |
 |---|---|---|---|---|---|---|---|
@@ -54,18 +54,18 @@ ss, 100 C, where junction leakage is a large part). Goal against the kit extract
 | A=0 B=1 CIN=0 | tt | 4.068 | 96% | 4.011 | 1.01 | 4.115 | 0.99 |
 | A=0 B=1 CIN=1 | tt | 9.428 | 98% | 6.177 | 1.53 | 6.287 | 1.50 |
 | A=1 B=0 CIN=0 | tt | 6.234 | 98% | 4.002 | 1.56 | 4.106 | 1.52 |
-| A=1 B=0 CIN=1 | tt | 11.594 | 99% | 4.007 | 2.89 | 4.115 | 2.82 |
+| A=1 B=0 CIN=1 | tt | 11.591 | 99% | 4.007 | 2.89 | 4.115 | 2.82 |
 | A=1 B=1 CIN=0 | tt | 20.399 | 99% | 4.073 | 5.01 | 4.167 | 4.89 |
 | A=1 B=1 CIN=1 | tt | 15.923 | 99% | 7.175 | 2.22 | 7.280 | 2.19 |
-| **mean** | tt | **9.453** | | **4.838** | **1.95** | **4.947** | **1.91** |
+| **mean** | tt | **9.452** | | **4.838** | **1.95** | **4.947** | **1.91** |
 | A=0 B=0 CIN=0 | ss | 13.605 | 51% | 8.232 | 1.65 | 1.800 | 7.56 |
-| A=0 B=0 CIN=1 | ss | 11.645 | 31% | 11.092 | 1.05 | 5.108 | 2.28 |
+| A=0 B=0 CIN=1 | ss | 11.648 | 31% | 11.092 | 1.05 | 5.108 | 2.28 |
 | A=0 B=1 CIN=0 | ss | 16.527 | 48% | 10.050 | 1.64 | 4.545 | 3.64 |
 | A=0 B=1 CIN=1 | ss | 19.458 | 55% | 10.809 | 1.80 | 5.119 | 3.80 |
 | A=1 B=0 CIN=0 | ss | 16.799 | 41% | 10.026 | 1.68 | 4.558 | 3.69 |
-| A=1 B=0 CIN=1 | ss | 20.755 | 49% | 10.037 | 2.07 | 4.545 | 4.57 |
+| A=1 B=0 CIN=1 | ss | 20.751 | 49% | 10.037 | 2.07 | 4.545 | 4.57 |
 | A=1 B=1 CIN=0 | ss | 17.562 | 68% | 10.545 | 1.67 | 4.589 | 3.83 |
-| A=1 B=1 CIN=1 | ss | 19.096 | 51% | 12.940 | 1.48 | 7.849 | 2.43 |
+| A=1 B=1 CIN=1 | ss | 19.099 | 51% | 12.940 | 1.48 | 7.849 | 2.43 |
 | **mean** | ss | **16.931** | | **10.466** | **1.62** | **4.764** | **3.55** |
 
 ## DC lowest supply
@@ -137,45 +137,46 @@ bilinear interpolation in the 7x7 tables (neither is a grid point). Delay 50%-50
 transition 20%-80% (both libraries). Energy: the output pin's internal_power for
 that input (rise_power when the output rises, fall_power when it falls), in fJ per
 transition; it leaves out the load's own C*V^2 and can be negative where the table's
-charge bookkeeping gives some back.
+charge bookkeeping gives some back. Each row of ours is the Liberty's group without
+`when`, the worst sensitising side state; the groups of the faster states are in the Liberty.
 
 ### tt: 25 C, VDD 1.80 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> COUT | A -> COUT | positive | 271.2 / 175.6 | 534.1 / 428.1 | 142.3 / 69.0 | 148.6 / 83.1 | 47.69 / 3.51 | 43.19 / 14.28 |
-| B -> COUT | B -> COUT | positive | 275.2 / 174.1 | 532.0 / 400.0 | 139.8 / 72.6 | 148.4 / 83.1 | 48.76 / 3.57 | 45.45 / 13.94 |
-| CIN -> COUT | CIN -> COUT | positive | 273.5 / 168.9 | 581.0 / 373.5 | 135.7 / 72.9 | 144.3 / 81.2 | 62.62 / 4.51 | 61.65 / 13.09 |
-| A -> SUM | A -> SUM | non | 891.6 / 545.6 | 525.0 / 484.3 | 525.6 / 74.0 | 168.4 / 88.2 | 59.77 / 10.66 | 31.58 / 6.79 |
-| B -> SUM | B -> SUM | non | 889.6 / 515.0 | 528.4 / 464.2 | 525.6 / 74.0 | 168.7 / 89.3 | 62.09 / 10.33 | 32.67 / 6.85 |
-| CIN -> SUM | CIN -> SUM | non | 1089.4 / 491.6 | 710.5 / 445.1 | 521.1 / 71.5 | 171.6 / 88.8 | 77.95 / 9.50 | 46.56 / 7.78 |
+| A -> COUT | A -> COUT | positive | 271.2 / 175.6 | 567.3 / 428.1 | 146.7 / 69.0 | 148.7 / 83.1 | 48.11 / 3.51 | 50.53 / 14.28 |
+| B -> COUT | B -> COUT | positive | 275.7 / 174.1 | 619.6 / 400.0 | 146.7 / 72.6 | 149.1 / 83.1 | 48.68 / 3.57 | 56.88 / 13.94 |
+| CIN -> COUT | CIN -> COUT | positive | 273.9 / 168.9 | 618.3 / 373.5 | 138.2 / 72.9 | 144.8 / 81.2 | 63.11 / 4.51 | 62.03 / 13.09 |
+| A -> SUM | A -> SUM | non | 969.1 / 545.6 | 550.7 / 484.3 | 527.3 / 74.0 | 169.4 / 88.2 | 67.04 / 10.66 | 31.58 / 6.79 |
+| B -> SUM | B -> SUM | non | 1020.9 / 515.0 | 607.1 / 464.2 | 527.3 / 74.0 | 168.2 / 89.3 | 73.31 / 10.33 | 32.67 / 6.85 |
+| CIN -> SUM | CIN -> SUM | non | 1120.3 / 491.6 | 746.6 / 445.1 | 523.8 / 71.5 | 171.5 / 88.8 | 78.31 / 9.50 | 46.99 / 7.78 |
 
 ### ss: 100 C, VDD 1.60 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> COUT | A -> COUT | positive | 441.4 / 328.7 | 912.2 / 948.9 | 203.7 / 115.7 | 235.7 / 163.8 | 36.71 / 0.91 | 34.22 / 10.46 |
-| B -> COUT | B -> COUT | positive | 450.1 / 319.3 | 908.6 / 884.7 | 198.6 / 122.4 | 235.4 / 163.6 | 37.61 / 0.90 | 36.03 / 10.20 |
-| CIN -> COUT | CIN -> COUT | positive | 451.0 / 309.3 | 993.3 / 828.2 | 195.3 / 123.7 | 226.9 / 162.9 | 49.99 / 1.45 | 48.95 / 9.68 |
-| A -> SUM | A -> SUM | non | 1528.2 / 1149.3 | 943.7 / 1091.7 | 866.7 / 126.0 | 294.4 / 175.5 | 47.32 / 5.17 | 24.00 / 5.95 |
-| B -> SUM | B -> SUM | non | 1524.9 / 1080.2 | 949.3 / 1037.3 | 866.8 / 125.2 | 295.3 / 176.6 | 49.14 / 4.90 | 24.89 / 5.92 |
-| CIN -> SUM | CIN -> SUM | non | 1914.1 / 1034.0 | 1287.0 / 1017.7 | 857.4 / 121.1 | 300.3 / 176.6 | 61.86 / 4.40 | 37.29 / 6.49 |
+| A -> COUT | A -> COUT | positive | 441.9 / 328.7 | 968.8 / 948.9 | 211.0 / 115.7 | 235.8 / 163.8 | 37.02 / 0.91 | 39.69 / 10.46 |
+| B -> COUT | B -> COUT | positive | 449.1 / 319.3 | 1058.9 / 884.7 | 211.0 / 122.4 | 236.1 / 163.6 | 37.51 / 0.90 | 44.57 / 10.20 |
+| CIN -> COUT | CIN -> COUT | positive | 452.3 / 309.3 | 1056.3 / 828.2 | 200.7 / 123.7 | 227.4 / 162.9 | 50.43 / 1.45 | 49.25 / 9.68 |
+| A -> SUM | A -> SUM | non | 1665.3 / 1149.3 | 982.1 / 1091.7 | 869.9 / 126.0 | 295.8 / 175.5 | 52.71 / 5.17 | 24.00 / 5.95 |
+| B -> SUM | B -> SUM | non | 1753.9 / 1080.2 | 1077.2 / 1037.3 | 870.0 / 125.2 | 293.6 / 176.6 | 57.61 / 4.90 | 24.89 / 5.92 |
+| CIN -> SUM | CIN -> SUM | non | 1963.2 / 1034.0 | 1346.7 / 1017.7 | 863.0 / 121.1 | 299.8 / 176.6 | 62.14 / 4.40 | 37.69 / 6.49 |
 
 ### ff: -40 C, VDD 1.95 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> COUT | A -> COUT | positive | 200.5 / 114.6 | 359.8 / 256.5 | 126.7 / 50.3 | 106.4 / 56.9 | 56.92 / 2.36 | 50.44 / 16.39 |
-| B -> COUT | B -> COUT | positive | 202.8 / 109.5 | 358.0 / 222.1 | 125.3 / 50.3 | 106.4 / 56.9 | 57.94 / 2.77 | 53.14 / 15.42 |
-| CIN -> COUT | CIN -> COUT | positive | 200.2 / 107.8 | 390.5 / 210.5 | 119.1 / 49.9 | 104.6 / 57.5 | 72.58 / 3.64 | 71.87 / 14.67 |
-| A -> SUM | A -> SUM | non | 608.7 / 339.1 | 350.4 / 220.1 | 375.3 / 51.9 | 115.6 / 49.7 | 69.97 / 10.88 | 38.01 / 7.54 |
-| B -> SUM | B -> SUM | non | 607.0 / 304.6 | 352.5 / 214.5 | 375.2 / 51.6 | 115.7 / 48.9 | 72.69 / 9.83 | 39.05 / 7.95 |
-| CIN -> SUM | CIN -> SUM | non | 738.4 / 293.6 | 467.2 / 227.0 | 373.4 / 51.8 | 117.4 / 48.0 | 91.05 / 9.06 | 53.73 / 8.90 |
+| A -> COUT | A -> COUT | positive | 200.3 / 114.6 | 381.9 / 256.5 | 129.8 / 50.3 | 106.7 / 56.9 | 57.64 / 2.36 | 59.37 / 16.39 |
+| B -> COUT | B -> COUT | positive | 204.0 / 109.5 | 416.4 / 222.1 | 129.8 / 50.3 | 107.2 / 56.9 | 58.15 / 2.77 | 66.77 / 15.42 |
+| CIN -> COUT | CIN -> COUT | positive | 200.1 / 107.8 | 415.5 / 210.5 | 120.2 / 49.9 | 105.3 / 57.5 | 73.02 / 3.64 | 72.25 / 14.67 |
+| A -> SUM | A -> SUM | non | 660.6 / 339.1 | 368.5 / 220.1 | 376.1 / 51.9 | 116.5 / 49.7 | 78.85 / 10.88 | 38.01 / 7.54 |
+| B -> SUM | B -> SUM | non | 695.5 / 304.6 | 405.7 / 214.5 | 376.1 / 51.6 | 116.1 / 48.9 | 86.15 / 9.83 | 39.05 / 7.95 |
+| CIN -> SUM | CIN -> SUM | non | 758.9 / 293.6 | 491.0 / 227.0 | 373.5 / 51.8 | 117.5 / 48.0 | 91.44 / 9.06 | 54.11 / 8.90 |
 
 ### Input pin capacitance, fF (ours / kit)
 
 | pin | kit pin | tt | ss | ff |
 |---|---|---|---|---|
-| A | A | 8.35 / 6.73 | 8.23 / 6.50 | 8.47 / 6.99 |
-| B | B | 9.16 / 6.03 | 9.01 / 5.85 | 9.28 / 6.27 |
-| CIN | CIN | 8.81 / 4.52 | 8.68 / 4.40 | 8.92 / 4.68 |
+| A | A | 8.35 / 6.73 | 8.22 / 6.50 | 8.47 / 6.99 |
+| B | B | 9.20 / 6.03 | 9.04 / 5.85 | 9.33 / 6.27 |
+| CIN | CIN | 8.81 / 4.52 | 8.67 / 4.40 | 8.92 / 4.68 |

@@ -45,11 +45,11 @@ next to the kit cell at the same input state (pins as above): **kit extracted**,
 own layout extracted exactly as ours (the like-for-like reference), and kit
 netlist, the kit's SPICE netlist, which has no junction areas (so it reads low at
 ss, 100 C, where junction leakage is a large part). Goal against the kit extracted
-(issue 17): at most 0.5x at tt and 1.0x at ss.
+(leakx_tt_standard and leakx_ss_standard in cells/targets.tcl): at most 0.5x at tt and 1.0x at ss.
 
 | state | corner | ours pA | VPB share | kit extracted pA | ours/kit extracted | kit netlist pA | ours/kit netlist |
 |---|---|---|---|---|---|---|---|
-| A=0 B=0 CIN=0 | tt | 6.104 | 98% | 6.089 | 1.00 | 6.260 | 0.98 |
+| A=0 B=0 CIN=0 | tt | 6.100 | 98% | 6.089 | 1.00 | 6.260 | 0.97 |
 | A=0 B=0 CIN=1 | tt | 6.324 | 94% | 6.150 | 1.03 | 6.287 | 1.01 |
 | A=0 B=1 CIN=0 | tt | 4.979 | 91% | 4.795 | 1.04 | 4.932 | 1.01 |
 | A=0 B=1 CIN=1 | tt | 6.200 | 95% | 6.150 | 1.01 | 6.290 | 0.99 |
@@ -57,15 +57,15 @@ ss, 100 C, where junction leakage is a large part). Goal against the kit extract
 | A=1 B=0 CIN=1 | tt | 4.812 | 94% | 4.790 | 1.00 | 4.930 | 0.98 |
 | A=1 B=1 CIN=0 | tt | 4.868 | 94% | 4.851 | 1.00 | 4.978 | 0.98 |
 | A=1 B=1 CIN=1 | tt | 4.990 | 91% | 4.918 | 1.01 | 5.061 | 0.99 |
-| **mean** | tt | **5.403** | | **5.317** | **1.02** | **5.458** | **0.99** |
+| **mean** | tt | **5.402** | | **5.317** | **1.02** | **5.458** | **0.99** |
 | A=0 B=0 CIN=0 | ss | 14.305 | 16% | 7.610 | 1.88 | 3.219 | 4.44 |
 | A=0 B=0 CIN=1 | ss | 25.086 | 19% | 13.555 | 1.85 | 8.800 | 2.85 |
 | A=0 B=1 CIN=0 | ss | 22.622 | 24% | 13.028 | 1.74 | 8.429 | 2.68 |
 | A=0 B=1 CIN=1 | ss | 17.919 | 19% | 13.270 | 1.35 | 8.808 | 2.03 |
 | A=1 B=0 CIN=0 | ss | 24.617 | 27% | 13.077 | 1.88 | 8.438 | 2.92 |
 | A=1 B=0 CIN=1 | ss | 17.863 | 26% | 12.681 | 1.41 | 8.427 | 2.12 |
-| A=1 B=1 CIN=0 | ss | 17.846 | 33% | 13.561 | 1.32 | 8.488 | 2.10 |
-| A=1 B=1 CIN=1 | ss | 27.093 | 35% | 18.881 | 1.43 | 13.809 | 1.96 |
+| A=1 B=1 CIN=0 | ss | 17.846 | 33% | 13.562 | 1.32 | 8.488 | 2.10 |
+| A=1 B=1 CIN=1 | ss | 27.094 | 35% | 18.881 | 1.43 | 13.809 | 1.96 |
 | **mean** | ss | **20.919** | | **13.208** | **1.58** | **8.552** | **2.45** |
 
 ## DC lowest supply
@@ -137,45 +137,46 @@ bilinear interpolation in the 7x7 tables (neither is a grid point). Delay 50%-50
 transition 20%-80% (both libraries). Energy: the output pin's internal_power for
 that input (rise_power when the output rises, fall_power when it falls), in fJ per
 transition; it leaves out the load's own C*V^2 and can be negative where the table's
-charge bookkeeping gives some back.
+charge bookkeeping gives some back. Each row of ours is the Liberty's group without
+`when`, the worst sensitising side state; the groups of the faster states are in the Liberty.
 
 ### tt: 25 C, VDD 1.80 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> COUT | A -> COUT | positive | 166.8 / 192.5 | 381.1 / 379.9 | 57.2 / 53.3 | 67.4 / 67.4 | 44.15 / 3.70 | 55.52 / 17.66 |
-| B -> COUT | B -> COUT | positive | 156.8 / 187.9 | 346.7 / 352.2 | 54.0 / 57.1 | 67.3 / 67.4 | 45.97 / 3.61 | 50.52 / 17.26 |
-| CIN -> COUT | CIN -> COUT | positive | 148.2 / 183.0 | 294.2 / 333.0 | 53.9 / 57.3 | 62.8 / 65.5 | 48.11 / 4.77 | 44.40 / 16.37 |
-| A -> SUM | A -> SUM | non | 604.1 / 564.5 | 458.2 / 461.7 | 66.8 / 60.4 | 79.0 / 79.9 | 71.81 / 11.58 | 36.34 / 9.26 |
-| B -> SUM | B -> SUM | non | 568.4 / 534.5 | 443.8 / 441.2 | 66.7 / 60.2 | 79.0 / 79.8 | 66.88 / 11.19 | 32.62 / 9.19 |
-| CIN -> SUM | CIN -> SUM | non | 519.1 / 525.0 | 424.7 / 428.8 | 63.3 / 58.2 | 79.0 / 79.5 | 60.65 / 10.33 | 31.67 / 10.35 |
+| A -> COUT | A -> COUT | positive | 166.8 / 192.5 | 381.1 / 379.9 | 57.2 / 53.3 | 67.4 / 67.4 | 45.78 / 3.70 | 55.52 / 17.66 |
+| B -> COUT | B -> COUT | positive | 168.0 / 187.9 | 345.6 / 352.2 | 54.6 / 57.1 | 68.2 / 67.4 | 48.65 / 3.61 | 53.37 / 17.26 |
+| CIN -> COUT | CIN -> COUT | positive | 164.6 / 183.0 | 329.4 / 333.0 | 57.4 / 57.3 | 68.2 / 65.5 | 48.66 / 4.77 | 53.42 / 16.37 |
+| A -> SUM | A -> SUM | non | 604.1 / 564.5 | 458.2 / 461.7 | 70.7 / 60.4 | 79.0 / 79.9 | 71.81 / 11.58 | 36.34 / 9.26 |
+| B -> SUM | B -> SUM | non | 586.5 / 534.5 | 443.8 / 441.2 | 70.6 / 60.2 | 79.0 / 79.8 | 69.66 / 11.19 | 32.62 / 9.19 |
+| CIN -> SUM | CIN -> SUM | non | 577.3 / 525.0 | 424.7 / 428.8 | 70.6 / 58.2 | 79.0 / 79.5 | 69.71 / 10.33 | 32.22 / 10.35 |
 
 ### ss: 100 C, VDD 1.60 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> COUT | A -> COUT | positive | 264.7 / 375.2 | 583.6 / 772.9 | 85.9 / 95.4 | 97.4 / 125.4 | 35.48 / 0.93 | 44.36 / 12.59 |
-| B -> COUT | B -> COUT | positive | 248.3 / 357.8 | 531.9 / 717.7 | 80.0 / 102.4 | 97.4 / 124.6 | 36.68 / 0.81 | 40.30 / 12.31 |
-| CIN -> COUT | CIN -> COUT | positive | 232.6 / 348.3 | 451.7 / 678.9 | 79.9 / 103.5 | 92.8 / 122.2 | 38.00 / 1.52 | 35.50 / 11.75 |
-| A -> SUM | A -> SUM | non | 960.2 / 1107.0 | 710.5 / 957.3 | 103.4 / 108.9 | 115.3 / 150.0 | 57.25 / 5.53 | 28.86 / 7.60 |
-| B -> SUM | B -> SUM | non | 906.0 / 1047.5 | 688.9 / 912.8 | 102.8 / 107.8 | 115.4 / 151.0 | 53.16 / 5.23 | 25.85 / 7.51 |
-| CIN -> SUM | CIN -> SUM | non | 834.2 / 1033.9 | 659.2 / 881.4 | 97.4 / 107.1 | 115.4 / 151.0 | 48.28 / 4.75 | 25.08 / 8.21 |
+| A -> COUT | A -> COUT | positive | 264.7 / 375.2 | 583.6 / 772.9 | 85.9 / 95.4 | 97.4 / 125.4 | 36.95 / 0.93 | 44.36 / 12.59 |
+| B -> COUT | B -> COUT | positive | 267.4 / 357.8 | 528.5 / 717.7 | 80.9 / 102.4 | 100.7 / 124.6 | 39.03 / 0.81 | 42.77 / 12.31 |
+| CIN -> COUT | CIN -> COUT | positive | 260.5 / 348.3 | 507.5 / 678.9 | 86.4 / 103.5 | 101.8 / 122.2 | 38.45 / 1.52 | 42.86 / 11.75 |
+| A -> SUM | A -> SUM | non | 960.2 / 1107.0 | 710.5 / 957.3 | 112.0 / 108.9 | 115.3 / 150.0 | 57.25 / 5.53 | 28.86 / 7.60 |
+| B -> SUM | B -> SUM | non | 943.0 / 1047.5 | 688.9 / 912.8 | 112.1 / 107.8 | 115.4 / 151.0 | 55.58 / 5.23 | 26.17 / 7.51 |
+| CIN -> SUM | CIN -> SUM | non | 930.8 / 1033.9 | 659.2 / 881.4 | 112.0 / 107.1 | 115.4 / 151.0 | 55.65 / 4.75 | 25.52 / 8.21 |
 
 ### ff: -40 C, VDD 1.95 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> COUT | A -> COUT | positive | 118.3 / 122.5 | 275.8 / 222.9 | 46.5 / 36.7 | 52.2 / 45.0 | 51.39 / 2.51 | 64.73 / 20.32 |
-| B -> COUT | B -> COUT | positive | 111.7 / 117.9 | 250.6 / 202.0 | 44.4 / 36.7 | 52.2 / 45.2 | 53.66 / 3.03 | 59.26 / 19.57 |
-| CIN -> COUT | CIN -> COUT | positive | 106.6 / 115.3 | 213.0 / 191.7 | 44.5 / 36.4 | 47.6 / 45.4 | 56.65 / 3.88 | 51.76 / 18.72 |
-| A -> SUM | A -> SUM | non | 435.3 / 348.7 | 325.5 / 242.7 | 54.0 / 40.0 | 60.2 / 42.1 | 84.33 / 11.72 | 42.67 / 10.43 |
-| B -> SUM | B -> SUM | non | 409.4 / 330.3 | 315.0 / 237.9 | 54.0 / 39.9 | 60.3 / 41.8 | 78.85 / 10.82 | 38.39 / 10.95 |
-| CIN -> SUM | CIN -> SUM | non | 372.5 / 321.4 | 300.1 / 241.5 | 51.6 / 40.2 | 60.2 / 41.4 | 71.15 / 9.94 | 36.92 / 11.88 |
+| A -> COUT | A -> COUT | positive | 118.4 / 122.5 | 275.8 / 222.9 | 46.5 / 36.7 | 52.2 / 45.0 | 53.13 / 2.51 | 64.73 / 20.32 |
+| B -> COUT | B -> COUT | positive | 119.0 / 117.9 | 250.7 / 202.0 | 45.0 / 36.7 | 52.0 / 45.2 | 56.67 / 3.03 | 62.36 / 19.57 |
+| CIN -> COUT | CIN -> COUT | positive | 116.8 / 115.3 | 237.5 / 191.7 | 46.7 / 36.4 | 51.7 / 45.4 | 57.25 / 3.88 | 62.20 / 18.72 |
+| A -> SUM | A -> SUM | non | 435.3 / 348.7 | 325.5 / 242.7 | 55.3 / 40.0 | 60.2 / 42.1 | 84.33 / 11.72 | 42.67 / 10.43 |
+| B -> SUM | B -> SUM | non | 421.2 / 330.3 | 315.0 / 237.9 | 55.2 / 39.9 | 60.3 / 41.8 | 81.83 / 10.82 | 38.39 / 10.95 |
+| CIN -> SUM | CIN -> SUM | non | 412.5 / 321.4 | 300.1 / 241.5 | 55.1 / 40.2 | 60.2 / 41.4 | 81.72 / 9.94 | 37.51 / 11.88 |
 
 ### Input pin capacitance, fF (ours / kit)
 
 | pin | kit pin | tt | ss | ff |
 |---|---|---|---|---|
 | A | A | 10.65 / 7.70 | 10.47 / 7.58 | 10.78 / 7.85 |
-| B | B | 11.20 / 6.95 | 11.06 / 6.88 | 11.31 / 7.04 |
-| CIN | CIN | 8.19 / 5.09 | 8.09 / 5.03 | 8.26 / 5.17 |
+| B | B | 11.12 / 6.95 | 10.97 / 6.88 | 11.23 / 7.04 |
+| CIN | CIN | 8.18 / 5.09 | 8.08 / 5.03 | 8.24 / 5.17 |

@@ -44,7 +44,7 @@ next to the kit cell at the same input state (pins as above): **kit extracted**,
 own layout extracted exactly as ours (the like-for-like reference), and kit
 netlist, the kit's SPICE netlist, which has no junction areas (so it reads low at
 ss, 100 C, where junction leakage is a large part). Goal against the kit extracted
-(issue 17): at most 0.5x at tt and 1.0x at ss.
+(leakx_tt_standard and leakx_ss_standard in cells/targets.tcl): at most 0.5x at tt and 1.0x at ss.
 
 | state | corner | ours pA | VPB share | kit extracted pA | ours/kit extracted | kit netlist pA | ours/kit netlist |
 |---|---|---|---|---|---|---|---|
@@ -56,8 +56,8 @@ ss, 100 C, where junction leakage is a large part). Goal against the kit extract
 | A=0 B=0 | ss | 6.750 | 58% | 8.524 | 0.79 | 1.644 | 4.11 |
 | A=0 B=1 | ss | 9.545 | 40% | 9.974 | 0.96 | 4.993 | 1.91 |
 | A=1 B=0 | ss | 10.212 | 37% | 9.743 | 1.05 | 4.437 | 2.30 |
-| A=1 B=1 | ss | 10.937 | 34% | 9.493 | 1.15 | 4.991 | 2.19 |
-| **mean** | ss | **9.361** | | **9.433** | **0.99** | **4.016** | **2.33** |
+| A=1 B=1 | ss | 10.935 | 34% | 9.493 | 1.15 | 4.991 | 2.19 |
+| **mean** | ss | **9.360** | | **9.433** | **0.99** | **4.016** | **2.33** |
 
 ## DC lowest supply
 
@@ -104,7 +104,8 @@ bilinear interpolation in the 7x7 tables (neither is a grid point). Delay 50%-50
 transition 20%-80% (both libraries). Energy: the output pin's internal_power for
 that input (rise_power when the output rises, fall_power when it falls), in fJ per
 transition; it leaves out the load's own C*V^2 and can be negative where the table's
-charge bookkeeping gives some back.
+charge bookkeeping gives some back. Each row of ours is the Liberty's group without
+`when`, the worst sensitising side state; the groups of the faster states are in the Liberty.
 
 ### tt: 25 C, VDD 1.80 V
 

@@ -47,7 +47,7 @@ next to the kit cell at the same input state (pins as above): **kit extracted**,
 own layout extracted exactly as ours (the like-for-like reference), and kit
 netlist, the kit's SPICE netlist, which has no junction areas (so it reads low at
 ss, 100 C, where junction leakage is a large part). Goal against the kit extracted
-(issue 17): at most 0.5x at tt and 1.0x at ss.
+(leakx_tt_standard and leakx_ss_standard in cells/targets.tcl): at most 0.5x at tt and 1.0x at ss.
 
 | state | corner | ours pA | VPB share | kit extracted pA | ours/kit extracted | kit netlist pA | ours/kit netlist |
 |---|---|---|---|---|---|---|---|
@@ -115,31 +115,32 @@ bilinear interpolation in the 7x7 tables (neither is a grid point). Delay 50%-50
 transition 20%-80% (both libraries). Energy: the output pin's internal_power for
 that input (rise_power when the output rises, fall_power when it falls), in fJ per
 transition; it leaves out the load's own C*V^2 and can be negative where the table's
-charge bookkeeping gives some back.
+charge bookkeeping gives some back. Each row of ours is the Liberty's group without
+`when`, the worst sensitising side state; the groups of the faster states are in the Liberty.
 
 ### tt: 25 C, VDD 1.80 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | A -> X | positive | 164.1 / 163.8 | 376.4 / 358.6 | 78.1 / 70.4 | 76.2 / 74.1 | 14.20 / 19.68 | 13.51 / 7.29 |
-| B -> X | B -> X | positive | 161.2 / 158.9 | 380.5 / 341.7 | 80.3 / 71.3 | 76.4 / 79.4 | 14.42 / 19.75 | 12.70 / 4.07 |
-| C -> X | C -> X | positive | 162.3 / 169.5 | 334.7 / 363.8 | 80.1 / 70.4 | 77.9 / 74.2 | 15.23 / 20.68 | 10.78 / 6.76 |
+| A -> X | A -> X | positive | 164.5 / 163.8 | 376.4 / 358.6 | 78.1 / 70.4 | 79.9 / 74.1 | 14.20 / 19.68 | 13.51 / 7.29 |
+| B -> X | B -> X | positive | 166.5 / 158.9 | 380.5 / 341.7 | 80.3 / 71.3 | 82.7 / 79.4 | 15.01 / 19.75 | 12.70 / 4.07 |
+| C -> X | C -> X | positive | 162.8 / 169.5 | 334.7 / 363.8 | 80.1 / 70.4 | 81.5 / 74.2 | 15.26 / 20.68 | 10.78 / 6.76 |
 
 ### ss: 100 C, VDD 1.60 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | A -> X | positive | 269.8 / 308.7 | 640.6 / 768.8 | 115.0 / 119.7 | 119.2 / 165.9 | 11.61 / 15.98 | 10.69 / 4.93 |
-| B -> X | B -> X | positive | 263.5 / 293.2 | 649.4 / 767.8 | 118.9 / 127.5 | 119.2 / 161.2 | 11.76 / 15.42 | 10.11 / 3.86 |
-| C -> X | C -> X | positive | 262.3 / 315.4 | 573.4 / 790.0 | 119.1 / 119.7 | 123.7 / 146.6 | 12.33 / 16.75 | 8.65 / 5.73 |
+| A -> X | A -> X | positive | 270.5 / 308.7 | 640.6 / 768.8 | 115.0 / 119.7 | 126.6 / 165.9 | 11.61 / 15.98 | 10.69 / 4.93 |
+| B -> X | B -> X | positive | 268.7 / 293.2 | 649.4 / 767.8 | 118.9 / 127.5 | 131.3 / 161.2 | 12.20 / 15.42 | 10.11 / 3.86 |
+| C -> X | C -> X | positive | 263.2 / 315.4 | 573.4 / 790.0 | 119.1 / 119.7 | 130.5 / 146.6 | 12.34 / 16.75 | 8.65 / 5.73 |
 
 ### ff: -40 C, VDD 1.95 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | A -> X | positive | 119.8 / 106.4 | 253.8 / 210.9 | 67.1 / 50.7 | 56.3 / 55.0 | 16.09 / 21.60 | 15.73 / 6.28 |
-| B -> X | B -> X | positive | 118.0 / 103.7 | 256.0 / 182.3 | 68.1 / 52.1 | 56.2 / 53.9 | 16.37 / 21.15 | 14.67 / 1.77 |
-| C -> X | C -> X | positive | 119.8 / 105.0 | 225.3 / 186.6 | 68.2 / 52.1 | 56.2 / 54.1 | 17.39 / 20.58 | 12.41 / 2.58 |
+| A -> X | A -> X | positive | 120.4 / 106.4 | 253.8 / 210.9 | 67.1 / 50.7 | 58.2 / 55.0 | 16.10 / 21.60 | 15.73 / 6.28 |
+| B -> X | B -> X | positive | 123.9 / 103.7 | 256.0 / 182.3 | 68.1 / 52.1 | 59.2 / 53.9 | 17.11 / 21.15 | 14.67 / 1.77 |
+| C -> X | C -> X | positive | 120.6 / 105.0 | 225.3 / 186.6 | 68.2 / 52.1 | 57.9 / 54.1 | 17.43 / 20.58 | 12.41 / 2.58 |
 
 ### Input pin capacitance, fF (ours / kit)
 
@@ -161,5 +162,5 @@ mean of the ngspice 10 fF delays. reports/longl.md compares every pair.
 
 | cell | sites | area um2 | leak tt pA | leak ss pA | tt delay ps (Liberty) | tt delay ps (ngspice 10 fF) |
 |---|---|---|---|---|---|---|
-| **ils_hd__maj3_1** (this) | 8 | 10.010 | 3.403 | 6.332 | 263.2 | 315.0 |
-| ils_hd__maj3lp_1 | 10 | 12.512 | 0.334 | 3.990 | 341.5 | 429.6 |
+| **ils_hd__maj3_1** (this) | 8 | 10.010 | 3.403 | 6.332 | 264.2 | 315.0 |
+| ils_hd__maj3lp_1 | 10 | 12.512 | 0.334 | 3.990 | 344.6 | 429.6 |

@@ -47,7 +47,7 @@ next to the kit cell at the same input state (pins as above): **kit extracted**,
 own layout extracted exactly as ours (the like-for-like reference), and kit
 netlist, the kit's SPICE netlist, which has no junction areas (so it reads low at
 ss, 100 C, where junction leakage is a large part). Goal against the kit extracted
-(issue 17): at most 0.5x at tt and 1.0x at ss.
+(leakx_tt_standard and leakx_ss_standard in cells/targets.tcl): at most 0.5x at tt and 1.0x at ss.
 
 | state | corner | ours pA | VPB share | kit extracted pA | ours/kit extracted | kit netlist pA | ours/kit netlist |
 |---|---|---|---|---|---|---|---|
@@ -65,7 +65,7 @@ ss, 100 C, where junction leakage is a large part). Goal against the kit extract
 | A=0 B=1 C=0 | ss | 4.692 | 24% | 4.959 | 0.95 | 1.669 | 2.81 |
 | A=0 B=1 C=1 | ss | 12.843 | 30% | 10.458 | 1.23 | 7.619 | 1.69 |
 | A=1 B=0 C=0 | ss | 5.392 | 21% | 3.921 | 1.38 | 1.667 | 3.24 |
-| A=1 B=0 C=1 | ss | 12.587 | 28% | 10.615 | 1.19 | 6.901 | 1.82 |
+| A=1 B=0 C=1 | ss | 12.590 | 28% | 10.615 | 1.19 | 6.901 | 1.82 |
 | A=1 B=1 C=0 | ss | 12.330 | 26% | 10.538 | 1.17 | 7.260 | 1.70 |
 | A=1 B=1 C=1 | ss | 11.999 | 30% | 10.113 | 1.19 | 7.043 | 1.70 |
 | **mean** | ss | **8.475** | | **7.366** | **1.15** | **4.419** | **1.92** |
@@ -115,31 +115,32 @@ bilinear interpolation in the 7x7 tables (neither is a grid point). Delay 50%-50
 transition 20%-80% (both libraries). Energy: the output pin's internal_power for
 that input (rise_power when the output rises, fall_power when it falls), in fJ per
 transition; it leaves out the load's own C*V^2 and can be negative where the table's
-charge bookkeeping gives some back.
+charge bookkeeping gives some back. Each row of ours is the Liberty's group without
+`when`, the worst sensitising side state; the groups of the faster states are in the Liberty.
 
 ### tt: 25 C, VDD 1.80 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | A -> X | positive | 182.8 / 180.3 | 236.9 / 309.8 | 59.1 / 50.7 | 58.9 / 57.0 | 21.48 / 26.01 | 19.94 / 10.50 |
-| B -> X | B -> X | positive | 192.2 / 171.8 | 241.8 / 298.5 | 57.2 / 51.3 | 59.0 / 60.1 | 21.04 / 26.16 | 22.20 / 6.29 |
-| C -> X | C -> X | positive | 187.5 / 187.5 | 269.5 / 310.6 | 57.2 / 50.6 | 57.9 / 57.0 | 19.66 / 28.11 | 23.89 / 9.39 |
+| A -> X | A -> X | positive | 182.8 / 180.3 | 252.1 / 309.8 | 60.8 / 50.7 | 59.1 / 57.0 | 21.49 / 26.01 | 19.94 / 10.50 |
+| B -> X | B -> X | positive | 192.2 / 171.8 | 278.5 / 298.5 | 60.6 / 51.3 | 59.4 / 60.1 | 21.04 / 26.16 | 22.20 / 6.29 |
+| C -> X | C -> X | positive | 187.5 / 187.5 | 284.5 / 310.6 | 59.1 / 50.6 | 58.1 / 57.0 | 19.67 / 28.11 | 23.89 / 9.39 |
 
 ### ss: 100 C, VDD 1.60 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | A -> X | positive | 307.8 / 356.2 | 366.3 / 632.0 | 91.4 / 91.7 | 91.0 / 121.0 | 17.39 / 21.32 | 15.95 / 7.59 |
-| B -> X | B -> X | positive | 326.9 / 317.8 | 373.5 / 615.9 | 87.6 / 98.0 | 91.0 / 118.2 | 17.07 / 20.38 | 17.75 / 5.83 |
-| C -> X | C -> X | positive | 321.5 / 370.5 | 412.4 / 626.3 | 87.6 / 92.0 | 87.3 / 105.9 | 16.04 / 22.85 | 19.04 / 8.02 |
+| A -> X | A -> X | positive | 307.8 / 356.2 | 386.2 / 632.0 | 95.2 / 91.7 | 91.0 / 121.0 | 17.40 / 21.32 | 15.95 / 7.59 |
+| B -> X | B -> X | positive | 326.9 / 317.8 | 422.6 / 615.9 | 94.8 / 98.0 | 91.0 / 118.2 | 17.07 / 20.38 | 17.75 / 5.83 |
+| C -> X | C -> X | positive | 321.5 / 370.5 | 431.8 / 626.3 | 91.7 / 92.0 | 87.3 / 105.9 | 16.06 / 22.85 | 19.04 / 8.02 |
 
 ### ff: -40 C, VDD 1.95 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | A -> X | positive | 127.9 / 110.9 | 169.9 / 191.1 | 47.8 / 34.8 | 42.8 / 41.6 | 24.56 / 28.54 | 23.23 / 10.09 |
-| B -> X | B -> X | positive | 133.4 / 106.6 | 173.7 / 165.0 | 46.5 / 36.2 | 42.9 / 40.4 | 24.02 / 28.18 | 25.90 / 4.97 |
-| C -> X | C -> X | positive | 129.7 / 108.7 | 194.0 / 174.9 | 46.5 / 36.2 | 43.2 / 40.0 | 22.32 / 27.92 | 27.91 / 5.75 |
+| A -> X | A -> X | positive | 127.9 / 110.9 | 181.5 / 191.1 | 48.9 / 34.8 | 43.2 / 41.6 | 24.57 / 28.54 | 23.23 / 10.09 |
+| B -> X | B -> X | positive | 133.4 / 106.6 | 201.4 / 165.0 | 48.7 / 36.2 | 43.8 / 40.4 | 24.02 / 28.18 | 25.90 / 4.97 |
+| C -> X | C -> X | positive | 129.7 / 108.7 | 205.7 / 174.9 | 47.6 / 36.2 | 43.6 / 40.0 | 22.34 / 27.92 | 27.91 / 5.75 |
 
 ### Input pin capacitance, fF (ours / kit)
 

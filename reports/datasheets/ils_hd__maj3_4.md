@@ -47,7 +47,7 @@ next to the kit cell at the same input state (pins as above): **kit extracted**,
 own layout extracted exactly as ours (the like-for-like reference), and kit
 netlist, the kit's SPICE netlist, which has no junction areas (so it reads low at
 ss, 100 C, where junction leakage is a large part). Goal against the kit extracted
-(issue 17): at most 0.5x at tt and 1.0x at ss.
+(leakx_tt_standard and leakx_ss_standard in cells/targets.tcl): at most 0.5x at tt and 1.0x at ss.
 
 | state | corner | ours pA | VPB share | kit extracted pA | ours/kit extracted | kit netlist pA | ours/kit netlist |
 |---|---|---|---|---|---|---|---|
@@ -115,36 +115,37 @@ bilinear interpolation in the 7x7 tables (neither is a grid point). Delay 50%-50
 transition 20%-80% (both libraries). Energy: the output pin's internal_power for
 that input (rise_power when the output rises, fall_power when it falls), in fJ per
 transition; it leaves out the load's own C*V^2 and can be negative where the table's
-charge bookkeeping gives some back.
+charge bookkeeping gives some back. Each row of ours is the Liberty's group without
+`when`, the worst sensitising side state; the groups of the faster states are in the Liberty.
 
 ### tt: 25 C, VDD 1.80 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | A -> X | positive | 162.0 / 169.1 | 262.0 / 334.8 | 44.3 / 42.1 | 54.6 / 59.0 | 32.54 / 40.31 | 34.27 / 22.80 |
-| B -> X | B -> X | positive | 169.4 / 160.9 | 264.7 / 318.5 | 42.5 / 42.6 | 54.6 / 60.4 | 31.98 / 40.29 | 36.94 / 16.43 |
-| C -> X | C -> X | positive | 166.2 / 172.9 | 295.7 / 329.5 | 42.5 / 42.2 | 55.6 / 59.5 | 30.14 / 42.65 | 39.68 / 21.76 |
+| A -> X | A -> X | positive | 162.0 / 169.1 | 281.7 / 334.8 | 45.9 / 42.1 | 55.1 / 59.0 | 32.55 / 40.31 | 34.27 / 22.80 |
+| B -> X | B -> X | positive | 169.4 / 160.9 | 311.3 / 318.5 | 45.7 / 42.6 | 55.8 / 60.4 | 31.98 / 40.29 | 36.94 / 16.43 |
+| C -> X | C -> X | positive | 166.2 / 172.9 | 315.2 / 329.5 | 44.3 / 42.2 | 56.2 / 59.5 | 30.15 / 42.65 | 39.68 / 21.76 |
 
 ### ss: 100 C, VDD 1.60 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | A -> X | positive | 257.4 / 349.0 | 398.4 / 623.2 | 68.3 / 79.9 | 82.0 / 108.5 | 26.40 / 32.96 | 27.14 / 16.75 |
-| B -> X | B -> X | positive | 270.7 / 310.4 | 402.0 / 608.3 | 65.0 / 86.3 | 82.0 / 106.6 | 25.99 / 31.54 | 29.26 / 14.10 |
-| C -> X | C -> X | positive | 267.3 / 357.5 | 447.0 / 616.4 | 65.0 / 80.0 | 81.2 / 98.6 | 24.64 / 34.97 | 31.39 / 17.83 |
+| A -> X | A -> X | positive | 257.4 / 349.0 | 426.4 / 623.2 | 71.5 / 79.9 | 82.1 / 108.5 | 26.41 / 32.96 | 27.14 / 16.75 |
+| B -> X | B -> X | positive | 270.7 / 310.4 | 468.3 / 608.3 | 70.9 / 86.3 | 82.4 / 106.6 | 25.99 / 31.54 | 29.26 / 14.10 |
+| C -> X | C -> X | positive | 267.3 / 357.5 | 474.7 / 616.4 | 68.5 / 80.0 | 81.3 / 98.6 | 24.66 / 34.97 | 31.39 / 17.83 |
 
 ### ff: -40 C, VDD 1.95 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | A -> X | positive | 113.1 / 103.9 | 199.9 / 209.6 | 34.4 / 28.4 | 42.6 / 42.6 | 37.23 / 43.74 | 41.11 / 25.57 |
-| B -> X | B -> X | positive | 117.5 / 99.0 | 203.2 / 176.9 | 33.3 / 29.6 | 42.6 / 39.7 | 36.51 / 43.22 | 44.27 / 17.16 |
-| C -> X | C -> X | positive | 115.1 / 101.0 | 227.1 / 185.9 | 33.3 / 29.6 | 44.2 / 39.7 | 34.33 / 42.12 | 47.54 / 18.80 |
+| A -> X | A -> X | positive | 112.4 / 103.9 | 217.2 / 209.6 | 35.6 / 28.4 | 44.0 / 42.6 | 37.24 / 43.74 | 41.32 / 25.57 |
+| B -> X | B -> X | positive | 117.2 / 99.0 | 241.5 / 176.9 | 35.6 / 29.6 | 45.9 / 39.7 | 36.39 / 43.22 | 44.56 / 17.16 |
+| C -> X | C -> X | positive | 114.5 / 101.0 | 243.9 / 185.9 | 34.6 / 29.6 | 45.9 / 39.7 | 34.31 / 42.12 | 47.57 / 18.80 |
 
 ### Input pin capacitance, fF (ours / kit)
 
 | pin | kit pin | tt | ss | ff |
 |---|---|---|---|---|
 | A | A | 4.92 / 4.38 | 4.82 / 4.42 | 5.00 / 4.36 |
-| B | B | 5.23 / 4.14 | 5.14 / 4.18 | 5.31 / 4.19 |
+| B | B | 5.23 / 4.14 | 5.14 / 4.18 | 5.38 / 4.19 |
 | C | C | 4.49 / 4.96 | 4.41 / 5.00 | 4.57 / 4.88 |

@@ -47,28 +47,34 @@ next to the kit cell at the same input state (pins as above): **kit extracted**,
 own layout extracted exactly as ours (the like-for-like reference), and kit
 netlist, the kit's SPICE netlist, which has no junction areas (so it reads low at
 ss, 100 C, where junction leakage is a large part). Goal against the kit extracted
-(issue 17): at most 0.25x at tt and 1.0x at ss.
+(leakx_tt_lp and leakx_ss_lp in cells/targets.tcl): at most 0.25x at tt and 1.0x at ss. Beside it the standard twin ils_hd__maj3_1, the same function at the base sizes, at the same input state.
 
-| state | corner | ours pA | VPB share | kit extracted pA | ours/kit extracted | kit netlist pA | ours/kit netlist |
-|---|---|---|---|---|---|---|---|
-| A=0 B=0 C=0 | tt | 0.206 | 96% | 1.520 | 0.14 | 1.587 | 0.13 |
-| A=0 B=0 C=1 | tt | 0.218 | 91% | 1.571 | 0.14 | 1.638 | 0.13 |
-| A=0 B=1 C=0 | tt | 0.214 | 93% | 1.567 | 0.14 | 1.653 | 0.13 |
-| A=0 B=1 C=1 | tt | 0.598 | 99% | 6.872 | 0.09 | 6.913 | 0.09 |
-| A=1 B=0 C=0 | tt | 0.211 | 94% | 1.575 | 0.13 | 1.623 | 0.13 |
-| A=1 B=0 C=1 | tt | 0.408 | 99% | 2.539 | 0.16 | 2.612 | 0.16 |
-| A=1 B=1 C=0 | tt | 0.217 | 98% | 4.706 | 0.05 | 4.762 | 0.05 |
-| A=1 B=1 C=1 | tt | 0.598 | 99% | 6.869 | 0.09 | 6.912 | 0.09 |
-| **mean** | tt | **0.334** | | **3.402** | **0.10** | **3.463** | **0.10** |
-| A=0 B=0 C=0 | ss | 3.505 | 43% | 4.502 | 0.78 | 0.812 | 4.32 |
-| A=0 B=0 C=1 | ss | 5.313 | 29% | 5.057 | 1.05 | 0.959 | 5.54 |
-| A=0 B=1 C=0 | ss | 4.409 | 34% | 5.575 | 0.79 | 0.960 | 4.59 |
-| A=0 B=1 C=1 | ss | 3.366 | 67% | 8.061 | 0.42 | 4.809 | 0.70 |
-| A=1 B=0 C=0 | ss | 3.505 | 43% | 4.538 | 0.77 | 0.957 | 3.66 |
-| A=1 B=0 C=1 | ss | 3.942 | 72% | 7.818 | 0.50 | 3.701 | 1.07 |
-| A=1 B=1 C=0 | ss | 4.518 | 76% | 7.940 | 0.57 | 4.255 | 1.06 |
-| A=1 B=1 C=1 | ss | 3.364 | 69% | 8.041 | 0.42 | 4.730 | 0.71 |
-| **mean** | ss | **3.990** | | **6.442** | **0.62** | **2.648** | **1.51** |
+| state | corner | ours pA | VPB share | twin ils_hd__maj3_1 pA | ours/twin | kit extracted pA | ours/kit extracted | kit netlist pA | ours/kit netlist |
+|---|---|---|---|---|---|---|---|---|---|
+| A=0 B=0 C=0 | tt | 0.206 | 96% | 1.520 | 0.14 | 1.520 | 0.14 | 1.587 | 0.13 |
+| A=0 B=0 C=1 | tt | 0.218 | 91% | 1.567 | 0.14 | 1.571 | 0.14 | 1.638 | 0.13 |
+| A=0 B=1 C=0 | tt | 0.214 | 93% | 1.571 | 0.14 | 1.567 | 0.14 | 1.653 | 0.13 |
+| A=0 B=1 C=1 | tt | 0.598 | 99% | 6.873 | 0.09 | 6.872 | 0.09 | 6.913 | 0.09 |
+| A=1 B=0 C=0 | tt | 0.211 | 94% | 1.576 | 0.13 | 1.575 | 0.13 | 1.623 | 0.13 |
+| A=1 B=0 C=1 | tt | 0.408 | 99% | 4.707 | 0.09 | 2.539 | 0.16 | 2.612 | 0.16 |
+| A=1 B=1 C=0 | tt | 0.217 | 98% | 2.541 | 0.09 | 4.706 | 0.05 | 4.762 | 0.05 |
+| A=1 B=1 C=1 | tt | 0.598 | 99% | 6.872 | 0.09 | 6.869 | 0.09 | 6.912 | 0.09 |
+| **mean** | tt | **0.334** | | **3.403** | **0.10** | **3.402** | **0.10** | **3.463** | **0.10** |
+| A=0 B=0 C=0 | ss | 3.505 | 43% | 4.328 | 0.81 | 4.502 | 0.78 | 0.812 | 4.32 |
+| A=0 B=0 C=1 | ss | 5.313 | 29% | 5.754 | 0.92 | 5.057 | 1.05 | 0.959 | 5.54 |
+| A=0 B=1 C=0 | ss | 4.409 | 34% | 5.055 | 0.87 | 5.575 | 0.79 | 0.960 | 4.59 |
+| A=0 B=1 C=1 | ss | 3.366 | 67% | 7.770 | 0.43 | 8.061 | 0.42 | 4.809 | 0.70 |
+| A=1 B=0 C=0 | ss | 3.505 | 43% | 4.356 | 0.80 | 4.538 | 0.77 | 0.957 | 3.66 |
+| A=1 B=0 C=1 | ss | 3.942 | 72% | 7.803 | 0.51 | 7.818 | 0.50 | 3.701 | 1.07 |
+| A=1 B=1 C=0 | ss | 4.518 | 76% | 7.837 | 0.58 | 7.940 | 0.57 | 4.255 | 1.06 |
+| A=1 B=1 C=1 | ss | 3.364 | 69% | 7.754 | 0.43 | 8.041 | 0.42 | 4.730 | 0.71 |
+| **mean** | ss | **3.990** | | **6.332** | **0.63** | **6.442** | **0.62** | **2.648** | **1.51** |
+
+**When to choose it.** This run: 0.10x its twin's mean leakage at tt and 0.63x at ss,
+1.36x its mean delay at tt (ngspice, the arcs below). For the always-on domain, which
+sleeps almost all the time and where standby leakage decides; elsewhere its twin. Its
+footprint and user_function_class are its own family (ils_maj3lp), so a resizer swaps it
+only among lp drives, never for its twin.
 
 ## DC lowest supply
 
@@ -115,39 +121,40 @@ bilinear interpolation in the 7x7 tables (neither is a grid point). Delay 50%-50
 transition 20%-80% (both libraries). Energy: the output pin's internal_power for
 that input (rise_power when the output rises, fall_power when it falls), in fJ per
 transition; it leaves out the load's own C*V^2 and can be negative where the table's
-charge bookkeeping gives some back.
+charge bookkeeping gives some back. Each row of ours is the Liberty's group without
+`when`, the worst sensitising side state; the groups of the faster states are in the Liberty.
 
 ### tt: 25 C, VDD 1.80 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | A -> X | positive | 269.9 / 163.8 | 438.2 / 358.6 | 139.3 / 70.4 | 90.4 / 74.1 | 11.18 / 19.68 | 21.31 / 7.29 |
-| B -> X | B -> X | positive | 260.5 / 158.9 | 432.7 / 341.7 | 140.8 / 71.3 | 90.4 / 79.4 | 11.59 / 19.75 | 18.66 / 4.07 |
-| C -> X | C -> X | positive | 266.6 / 169.5 | 381.4 / 363.8 | 140.8 / 70.4 | 96.8 / 74.2 | 13.52 / 20.68 | 16.42 / 6.76 |
+| A -> X | A -> X | positive | 276.3 / 163.8 | 434.0 / 358.6 | 138.7 / 70.4 | 98.5 / 74.1 | 11.18 / 19.68 | 22.78 / 7.29 |
+| B -> X | B -> X | positive | 284.5 / 158.9 | 421.9 / 341.7 | 140.5 / 71.3 | 104.0 / 79.4 | 13.28 / 19.75 | 20.63 / 4.07 |
+| C -> X | C -> X | positive | 274.2 / 169.5 | 376.4 / 363.8 | 140.8 / 70.4 | 103.4 / 74.2 | 13.63 / 20.68 | 17.78 / 6.76 |
 
 ### ss: 100 C, VDD 1.60 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | A -> X | positive | 462.9 / 308.7 | 681.6 / 768.8 | 210.6 / 119.7 | 151.5 / 165.9 | 9.20 / 15.98 | 17.16 / 4.93 |
-| B -> X | B -> X | positive | 441.0 / 293.2 | 674.7 / 767.8 | 214.9 / 127.5 | 151.4 / 161.2 | 9.50 / 15.42 | 15.03 / 3.86 |
-| C -> X | C -> X | positive | 448.5 / 315.4 | 612.2 / 790.0 | 215.1 / 119.7 | 168.6 / 146.6 | 10.97 / 16.75 | 13.36 / 5.73 |
+| A -> X | A -> X | positive | 476.4 / 308.7 | 675.7 / 768.8 | 210.1 / 119.7 | 172.7 / 165.9 | 9.19 / 15.98 | 18.39 / 4.93 |
+| B -> X | B -> X | positive | 487.4 / 293.2 | 661.2 / 767.8 | 213.9 / 127.5 | 187.0 / 161.2 | 10.75 / 15.42 | 16.80 / 3.86 |
+| C -> X | C -> X | positive | 464.3 / 315.4 | 606.5 / 790.0 | 214.4 / 119.7 | 186.9 / 146.6 | 11.01 / 16.75 | 14.53 / 5.73 |
 
 ### ff: -40 C, VDD 1.95 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | A -> X | positive | 179.7 / 106.4 | 301.3 / 210.9 | 98.7 / 50.7 | 62.9 / 55.0 | 12.55 / 21.60 | 24.61 / 6.28 |
-| B -> X | B -> X | positive | 174.4 / 103.7 | 295.9 / 182.3 | 99.6 / 52.1 | 62.9 / 53.9 | 13.06 / 21.15 | 21.42 / 1.77 |
-| C -> X | C -> X | positive | 180.2 / 105.0 | 259.0 / 186.6 | 99.7 / 52.1 | 64.7 / 54.1 | 15.46 / 20.58 | 18.71 / 2.58 |
+| A -> X | A -> X | positive | 183.9 / 106.4 | 298.3 / 210.9 | 98.7 / 50.7 | 66.4 / 55.0 | 12.53 / 21.60 | 26.29 / 6.28 |
+| B -> X | B -> X | positive | 191.0 / 103.7 | 288.7 / 182.3 | 99.8 / 52.1 | 68.9 / 53.9 | 15.19 / 21.15 | 23.69 / 1.77 |
+| C -> X | C -> X | positive | 185.2 / 105.0 | 254.8 / 186.6 | 99.6 / 52.1 | 67.8 / 54.1 | 15.64 / 20.58 | 20.24 / 2.58 |
 
 ### Input pin capacitance, fF (ours / kit)
 
 | pin | kit pin | tt | ss | ff |
 |---|---|---|---|---|
 | A | A | 4.70 / 2.75 | 4.59 / 2.63 | 4.80 / 2.88 |
-| B | B | 5.45 / 2.54 | 5.34 / 2.45 | 5.56 / 2.71 |
-| C | C | 4.91 / 3.05 | 4.79 / 2.96 | 5.02 / 3.19 |
+| B | B | 5.42 / 2.54 | 5.30 / 2.45 | 5.52 / 2.71 |
+| C | C | 4.91 / 3.05 | 4.79 / 2.96 | 5.01 / 3.19 |
 
 ## Variant
 
@@ -161,5 +168,5 @@ mean of the ngspice 10 fF delays. reports/longl.md compares every pair.
 
 | cell | sites | area um2 | leak tt pA | leak ss pA | tt delay ps (Liberty) | tt delay ps (ngspice 10 fF) |
 |---|---|---|---|---|---|---|
-| **ils_hd__maj3lp_1** (this) | 10 | 12.512 | 0.334 | 3.990 | 341.5 | 429.6 |
-| ils_hd__maj3_1 | 8 | 10.010 | 3.403 | 6.332 | 263.2 | 315.0 |
+| **ils_hd__maj3lp_1** (this) | 10 | 12.512 | 0.334 | 3.990 | 344.6 | 429.6 |
+| ils_hd__maj3_1 | 8 | 10.010 | 3.403 | 6.332 | 264.2 | 315.0 |

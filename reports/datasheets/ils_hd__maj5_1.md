@@ -71,7 +71,7 @@ next to the kit cell at the same input state (pins as above): **kit extracted**,
 own layout extracted exactly as ours (the like-for-like reference), and kit
 netlist, the kit's SPICE netlist, which has no junction areas (so it reads low at
 ss, 100 C, where junction leakage is a large part). Goal against the kit extracted
-(issue 17): at most 0.5x at tt and 1.0x at ss.
+(leakx_tt_standard and leakx_ss_standard in cells/targets.tcl): at most 0.5x at tt and 1.0x at ss.
 
 | state | corner | ours pA | VPB share | kit extracted pA | ours/kit extracted | kit netlist pA | ours/kit netlist |
 |---|---|---|---|---|---|---|---|
@@ -231,47 +231,48 @@ bilinear interpolation in the 7x7 tables (neither is a grid point). Delay 50%-50
 transition 20%-80% (both libraries). Energy: the output pin's internal_power for
 that input (rise_power when the output rises, fall_power when it falls), in fJ per
 transition; it leaves out the load's own C*V^2 and can be negative where the table's
-charge bookkeeping gives some back.
+charge bookkeeping gives some back. Each row of ours is the Liberty's group without
+`when`, the worst sensitising side state; the groups of the faster states are in the Liberty.
 
 ### tt: 25 C, VDD 1.80 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | none | positive | 269.5 / - | 529.7 / - | 101.6 / - | 124.3 / - | 15.17 / - | 25.18 / - |
-| B -> X | none | positive | 280.6 / - | 546.4 / - | 97.3 / - | 124.5 / - | 15.03 / - | 26.44 / - |
-| C -> X | none | positive | 292.8 / - | 534.9 / - | 95.3 / - | 119.1 / - | 14.91 / - | 28.55 / - |
-| D -> X | none | positive | 298.0 / - | 665.1 / - | 95.3 / - | 123.9 / - | 13.93 / - | 31.27 / - |
-| E -> X | none | positive | 294.7 / - | 720.8 / - | 95.4 / - | 129.2 / - | 12.26 / - | 34.07 / - |
+| A -> X | none | positive | 274.6 / - | 829.6 / - | 119.3 / - | 140.4 / - | 15.19 / - | 28.10 / - |
+| B -> X | none | positive | 281.6 / - | 929.5 / - | 119.2 / - | 142.4 / - | 15.04 / - | 30.55 / - |
+| C -> X | none | positive | 287.8 / - | 1009.8 / - | 114.4 / - | 144.4 / - | 14.88 / - | 33.89 / - |
+| D -> X | none | positive | 311.3 / - | 1067.7 / - | 110.0 / - | 145.2 / - | 13.91 / - | 38.98 / - |
+| E -> X | none | positive | 302.9 / - | 1009.3 / - | 106.5 / - | 145.3 / - | 12.26 / - | 38.28 / - |
 
 ### ss: 100 C, VDD 1.60 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | none | positive | 466.8 / - | 951.7 / - | 157.0 / - | 206.1 / - | 12.23 / - | 20.16 / - |
-| B -> X | none | positive | 490.9 / - | 980.0 / - | 148.3 / - | 206.1 / - | 12.14 / - | 21.15 / - |
-| C -> X | none | positive | 512.5 / - | 960.3 / - | 145.5 / - | 197.8 / - | 12.07 / - | 22.72 / - |
-| D -> X | none | positive | 525.5 / - | 1182.0 / - | 145.5 / - | 203.1 / - | 11.38 / - | 24.89 / - |
-| E -> X | none | positive | 522.4 / - | 1277.7 / - | 145.2 / - | 208.3 / - | 10.24 / - | 26.97 / - |
+| A -> X | none | positive | 472.9 / - | 1464.2 / - | 196.1 / - | 221.7 / - | 12.25 / - | 22.32 / - |
+| B -> X | none | positive | 489.5 / - | 1642.6 / - | 196.1 / - | 223.0 / - | 12.16 / - | 24.24 / - |
+| C -> X | none | positive | 497.8 / - | 1765.6 / - | 182.3 / - | 225.6 / - | 12.04 / - | 26.71 / - |
+| D -> X | none | positive | 544.5 / - | 1873.5 / - | 175.2 / - | 222.6 / - | 11.38 / - | 30.77 / - |
+| E -> X | none | positive | 535.6 / - | 1779.8 / - | 170.9 / - | 226.9 / - | 10.21 / - | 30.26 / - |
 
 ### ff: -40 C, VDD 1.95 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | none | positive | 184.2 / - | 342.3 / - | 81.9 / - | 85.2 / - | 17.46 / - | 29.31 / - |
-| B -> X | none | positive | 190.5 / - | 353.9 / - | 79.4 / - | 85.2 / - | 17.26 / - | 30.80 / - |
-| C -> X | none | positive | 198.8 / - | 347.3 / - | 78.3 / - | 81.6 / - | 17.09 / - | 33.44 / - |
-| D -> X | none | positive | 201.1 / - | 434.9 / - | 78.3 / - | 86.3 / - | 15.84 / - | 36.59 / - |
-| E -> X | none | positive | 197.0 / - | 471.2 / - | 78.3 / - | 91.1 / - | 13.67 / - | 39.99 / - |
+| A -> X | none | positive | 186.6 / - | 537.5 / - | 91.3 / - | 104.2 / - | 17.48 / - | 32.71 / - |
+| B -> X | none | positive | 191.2 / - | 599.8 / - | 91.4 / - | 107.4 / - | 17.25 / - | 35.48 / - |
+| C -> X | none | positive | 197.9 / - | 658.1 / - | 88.9 / - | 109.1 / - | 17.04 / - | 39.70 / - |
+| D -> X | none | positive | 210.9 / - | 695.9 / - | 86.3 / - | 108.8 / - | 15.79 / - | 45.64 / - |
+| E -> X | none | positive | 202.6 / - | 655.7 / - | 84.3 / - | 108.9 / - | 13.69 / - | 44.89 / - |
 
 ### Input pin capacitance, fF (ours / kit)
 
 | pin | kit pin | tt | ss | ff |
 |---|---|---|---|---|
-| A | - | 3.18 / - | 3.09 / - | 3.26 / - |
-| B | - | 3.73 / - | 3.64 / - | 3.80 / - |
-| C | - | 6.81 / - | 6.69 / - | 6.93 / - |
-| D | - | 8.06 / - | 7.89 / - | 8.19 / - |
-| E | - | 7.67 / - | 7.50 / - | 7.81 / - |
+| A | - | 3.23 / - | 3.13 / - | 3.32 / - |
+| B | - | 3.83 / - | 3.73 / - | 3.91 / - |
+| C | - | 6.89 / - | 6.75 / - | 7.02 / - |
+| D | - | 8.18 / - | 8.01 / - | 8.33 / - |
+| E | - | 7.65 / - | 7.48 / - | 7.79 / - |
 
 ## Variant
 
@@ -285,5 +286,5 @@ mean of the ngspice 10 fF delays. reports/longl.md compares every pair.
 
 | cell | sites | area um2 | leak tt pA | leak ss pA | tt delay ps (Liberty) | tt delay ps (ngspice 10 fF) |
 |---|---|---|---|---|---|---|
-| **ils_hd__maj5_1** (this) | 25 | 31.280 | 4.012 | 10.598 | 443.3 | 648.0 |
-| ils_hd__maj5lp_1 | 26 | 32.531 | 0.129 | 8.554 | 532.0 | 709.3 |
+| **ils_hd__maj5_1** (this) | 25 | 31.280 | 4.012 | 10.598 | 630.4 | 648.0 |
+| ils_hd__maj5lp_1 | 26 | 32.531 | 0.129 | 8.554 | 640.3 | 709.3 |

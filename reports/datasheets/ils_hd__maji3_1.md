@@ -47,7 +47,7 @@ next to the kit cell at the same input state (pins as above): **kit extracted**,
 own layout extracted exactly as ours (the like-for-like reference), and kit
 netlist, the kit's SPICE netlist, which has no junction areas (so it reads low at
 ss, 100 C, where junction leakage is a large part). Goal against the kit extracted
-(issue 17): at most 0.5x at tt and 1.0x at ss.
+(leakx_tt_standard and leakx_ss_standard in cells/targets.tcl): at most 0.5x at tt and 1.0x at ss.
 
 | state | corner | ours pA | VPB share | kit extracted pA | ours/kit extracted | kit netlist pA | ours/kit netlist |
 |---|---|---|---|---|---|---|---|
@@ -116,31 +116,32 @@ bilinear interpolation in the 7x7 tables (neither is a grid point). Delay 50%-50
 transition 20%-80% (both libraries). Energy: the output pin's internal_power for
 that input (rise_power when the output rises, fall_power when it falls), in fJ per
 transition; it leaves out the load's own C*V^2 and can be negative where the table's
-charge bookkeeping gives some back.
+charge bookkeeping gives some back. Each row of ours is the Liberty's group without
+`when`, the worst sensitising side state; the groups of the faster states are in the Liberty.
 
 ### tt: 25 C, VDD 1.80 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> Y | A -> X | negative / positive | 432.2 / 163.8 | 104.7 / 358.6 | 472.5 / 70.4 | 109.4 / 74.1 | 26.53 / 19.68 | -9.26 / 7.29 |
-| B -> Y | B -> X | negative / positive | 445.8 / 158.9 | 98.9 / 341.7 | 472.6 / 71.3 | 110.7 / 79.4 | 26.21 / 19.75 | -9.11 / 4.07 |
-| C -> Y | C -> X | negative / positive | 391.1 / 169.5 | 97.8 / 363.8 | 470.2 / 70.4 | 110.7 / 74.2 | 23.92 / 20.68 | -8.20 / 6.76 |
+| A -> Y | A -> X | negative / positive | 432.2 / 163.8 | 110.4 / 358.6 | 475.2 / 70.4 | 109.4 / 74.1 | 26.53 / 19.68 | -9.26 / 7.29 |
+| B -> Y | B -> X | negative / positive | 445.8 / 158.9 | 113.5 / 341.7 | 472.6 / 71.3 | 110.7 / 79.4 | 26.21 / 19.75 | -8.46 / 4.07 |
+| C -> Y | C -> X | negative / positive | 391.1 / 169.5 | 103.4 / 363.8 | 472.4 / 70.4 | 110.7 / 74.2 | 23.92 / 20.68 | -8.19 / 6.76 |
 
 ### ss: 100 C, VDD 1.60 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> Y | A -> X | negative / positive | 722.2 / 308.7 | 181.1 / 768.8 | 775.9 / 119.7 | 198.3 / 165.9 | 21.14 / 15.98 | -7.16 / 4.93 |
-| B -> Y | B -> X | negative / positive | 746.9 / 293.2 | 169.5 / 767.8 | 776.2 / 127.5 | 200.8 / 161.2 | 20.94 / 15.42 | -7.07 / 3.86 |
-| C -> Y | C -> X | negative / positive | 652.9 / 315.4 | 164.2 / 790.0 | 770.4 / 119.7 | 200.7 / 146.6 | 19.13 / 16.75 | -6.43 / 5.73 |
+| A -> Y | A -> X | negative / positive | 722.2 / 308.7 | 191.1 / 768.8 | 780.9 / 119.7 | 198.3 / 165.9 | 21.14 / 15.98 | -7.16 / 4.93 |
+| B -> Y | B -> X | negative / positive | 746.9 / 293.2 | 192.3 / 767.8 | 776.2 / 127.5 | 200.8 / 161.2 | 20.94 / 15.42 | -6.59 / 3.86 |
+| C -> Y | C -> X | negative / positive | 652.9 / 315.4 | 173.9 / 790.0 | 774.3 / 119.7 | 200.7 / 146.6 | 19.13 / 16.75 | -6.43 / 5.73 |
 
 ### ff: -40 C, VDD 1.95 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> Y | A -> X | negative / positive | 304.2 / 106.4 | 70.9 / 210.9 | 338.7 / 50.7 | 71.2 / 55.0 | 30.72 / 21.60 | -11.06 / 6.28 |
-| B -> Y | B -> X | negative / positive | 313.1 / 103.7 | 67.6 / 182.3 | 338.8 / 52.1 | 72.0 / 53.9 | 30.23 / 21.15 | -10.85 / 1.77 |
-| C -> Y | C -> X | negative / positive | 276.5 / 105.0 | 67.9 / 186.6 | 337.8 / 52.1 | 72.0 / 54.1 | 27.60 / 20.58 | -9.69 / 2.58 |
+| A -> Y | A -> X | negative / positive | 304.2 / 106.4 | 74.6 / 210.9 | 340.8 / 50.7 | 71.2 / 55.0 | 30.72 / 21.60 | -11.06 / 6.28 |
+| B -> Y | B -> X | negative / positive | 313.1 / 103.7 | 78.0 / 182.3 | 339.5 / 52.1 | 72.0 / 53.9 | 30.23 / 21.15 | -10.05 / 1.77 |
+| C -> Y | C -> X | negative / positive | 276.5 / 105.0 | 71.6 / 186.6 | 339.4 / 52.1 | 72.0 / 54.1 | 27.60 / 20.58 | -9.67 / 2.58 |
 
 ### Input pin capacitance, fF (ours / kit)
 
@@ -162,5 +163,5 @@ mean of the ngspice 10 fF delays. reports/longl.md compares every pair.
 
 | cell | sites | area um2 | leak tt pA | leak ss pA | tt delay ps (Liberty) | tt delay ps (ngspice 10 fF) |
 |---|---|---|---|---|---|---|
-| **ils_hd__maji3_1** (this) | 7 | 8.758 | 2.590 | 3.071 | 261.7 | 386.1 |
-| ils_hd__maji3lp_1 | 8 | 10.010 | 0.387 | 2.814 | 187.2 | 279.8 |
+| **ils_hd__maji3_1** (this) | 7 | 8.758 | 2.590 | 3.071 | 266.0 | 386.1 |
+| ils_hd__maji3lp_1 | 8 | 10.010 | 0.387 | 2.814 | 199.8 | 279.8 |

@@ -47,7 +47,7 @@ next to the kit cell at the same input state (pins as above): **kit extracted**,
 own layout extracted exactly as ours (the like-for-like reference), and kit
 netlist, the kit's SPICE netlist, which has no junction areas (so it reads low at
 ss, 100 C, where junction leakage is a large part). Goal against the kit extracted
-(issue 17): at most 0.5x at tt and 1.0x at ss.
+(leakx_tt_standard and leakx_ss_standard in cells/targets.tcl): at most 0.5x at tt and 1.0x at ss.
 
 | state | corner | ours pA | VPB share | kit extracted pA | ours/kit extracted | kit netlist pA | ours/kit netlist |
 |---|---|---|---|---|---|---|---|
@@ -116,31 +116,32 @@ bilinear interpolation in the 7x7 tables (neither is a grid point). Delay 50%-50
 transition 20%-80% (both libraries). Energy: the output pin's internal_power for
 that input (rise_power when the output rises, fall_power when it falls), in fJ per
 transition; it leaves out the load's own C*V^2 and can be negative where the table's
-charge bookkeeping gives some back.
+charge bookkeeping gives some back. Each row of ours is the Liberty's group without
+`when`, the worst sensitising side state; the groups of the faster states are in the Liberty.
 
 ### tt: 25 C, VDD 1.80 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> Y | A -> X | negative / positive | 199.4 / 180.3 | 283.6 / 309.8 | 41.8 / 50.7 | 45.8 / 57.0 | 45.02 / 26.01 | 3.52 / 10.50 |
-| B -> Y | B -> X | negative / positive | 207.6 / 171.8 | 295.0 / 298.5 | 41.8 / 51.3 | 45.6 / 60.1 | 48.26 / 26.16 | 3.11 / 6.29 |
-| C -> Y | C -> X | negative / positive | 228.2 / 187.5 | 288.7 / 310.6 | 41.5 / 50.6 | 45.6 / 57.0 | 50.08 / 28.11 | 1.31 / 9.39 |
+| A -> Y | A -> X | negative / positive | 207.8 / 180.3 | 283.6 / 309.8 | 41.8 / 50.7 | 45.9 / 57.0 | 45.02 / 26.01 | 3.52 / 10.50 |
+| B -> Y | B -> X | negative / positive | 228.0 / 171.8 | 295.0 / 298.5 | 41.8 / 51.3 | 45.8 / 60.1 | 48.26 / 26.16 | 3.11 / 6.29 |
+| C -> Y | C -> X | negative / positive | 236.1 / 187.5 | 288.7 / 310.6 | 41.5 / 50.6 | 45.7 / 57.0 | 50.08 / 28.11 | 1.32 / 9.39 |
 
 ### ss: 100 C, VDD 1.60 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> Y | A -> X | negative / positive | 304.4 / 356.2 | 495.1 / 632.0 | 59.5 / 91.7 | 75.4 / 121.0 | 36.41 / 21.32 | 2.78 / 7.59 |
-| B -> Y | B -> X | negative / positive | 316.2 / 317.8 | 516.8 / 615.9 | 59.5 / 98.0 | 75.2 / 118.2 | 39.02 / 20.38 | 2.48 / 5.83 |
-| C -> Y | C -> X | negative / positive | 342.8 / 370.5 | 508.2 / 626.3 | 58.8 / 92.0 | 75.3 / 105.9 | 40.38 / 22.85 | 1.16 / 8.02 |
+| A -> Y | A -> X | negative / positive | 313.5 / 356.2 | 495.1 / 632.0 | 59.5 / 91.7 | 75.5 / 121.0 | 36.41 / 21.32 | 2.79 / 7.59 |
+| B -> Y | B -> X | negative / positive | 339.3 / 317.8 | 516.8 / 615.9 | 59.5 / 98.0 | 75.3 / 118.2 | 39.02 / 20.38 | 2.48 / 5.83 |
+| C -> Y | C -> X | negative / positive | 350.5 / 370.5 | 508.2 / 626.3 | 58.8 / 92.0 | 75.4 / 105.9 | 40.38 / 22.85 | 1.16 / 8.02 |
 
 ### ff: -40 C, VDD 1.95 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> Y | A -> X | negative / positive | 151.7 / 110.9 | 190.9 / 191.1 | 36.8 / 34.8 | 32.8 / 41.6 | 51.61 / 28.54 | 4.13 / 10.09 |
-| B -> Y | B -> X | negative / positive | 159.2 / 106.6 | 197.7 / 165.0 | 36.7 / 36.2 | 32.9 / 40.4 | 55.36 / 28.18 | 3.59 / 4.97 |
-| C -> Y | C -> X | negative / positive | 176.5 / 108.7 | 192.9 / 174.9 | 36.5 / 36.2 | 32.9 / 40.0 | 57.47 / 27.92 | 1.50 / 5.75 |
+| A -> Y | A -> X | negative / positive | 159.7 / 110.9 | 190.9 / 191.1 | 36.8 / 34.8 | 32.9 / 41.6 | 51.61 / 28.54 | 4.13 / 10.09 |
+| B -> Y | B -> X | negative / positive | 176.6 / 106.6 | 197.7 / 165.0 | 36.8 / 36.2 | 33.0 / 40.4 | 55.36 / 28.18 | 3.59 / 4.97 |
+| C -> Y | C -> X | negative / positive | 184.4 / 108.7 | 192.9 / 174.9 | 36.6 / 36.2 | 32.9 / 40.0 | 57.47 / 27.92 | 1.50 / 5.75 |
 
 ### Input pin capacitance, fF (ours / kit)
 

@@ -47,28 +47,34 @@ next to the kit cell at the same input state (pins as above): **kit extracted**,
 own layout extracted exactly as ours (the like-for-like reference), and kit
 netlist, the kit's SPICE netlist, which has no junction areas (so it reads low at
 ss, 100 C, where junction leakage is a large part). Goal against the kit extracted
-(issue 17): at most 0.25x at tt and 1.0x at ss.
+(leakx_tt_lp and leakx_ss_lp in cells/targets.tcl): at most 0.25x at tt and 1.0x at ss. Beside it the standard twin ils_hd__maji3_1, the same function at the base sizes, at the same input state.
 
-| state | corner | ours pA | VPB share | kit extracted pA | ours/kit extracted | kit netlist pA | ours/kit netlist |
-|---|---|---|---|---|---|---|---|
-| A=0 B=0 C=0 | tt | 0.009 | 0% | 1.520 | 0.01 | 1.587 | 0.01 |
-| A=0 B=0 C=1 | tt | 0.018 | 0% | 1.571 | 0.01 | 1.638 | 0.01 |
-| A=0 B=1 C=0 | tt | 0.016 | 0% | 1.567 | 0.01 | 1.653 | 0.01 |
-| A=0 B=1 C=1 | tt | 0.995 | 100% | 6.872 | 0.14 | 6.913 | 0.14 |
-| A=1 B=0 C=0 | tt | 0.012 | 0% | 1.575 | 0.01 | 1.623 | 0.01 |
-| A=1 B=0 C=1 | tt | 0.681 | 100% | 2.539 | 0.27 | 2.612 | 0.26 |
-| A=1 B=1 C=0 | tt | 0.368 | 100% | 4.706 | 0.08 | 4.762 | 0.08 |
-| A=1 B=1 C=1 | tt | 0.995 | 100% | 6.869 | 0.14 | 6.912 | 0.14 |
-| **mean** | tt | **0.387** | | **3.402** | **0.11** | **3.463** | **0.11** |
-| A=0 B=0 C=0 | ss | 1.695 | 0% | 4.502 | 0.38 | 0.812 | 2.09 |
-| A=0 B=0 C=1 | ss | 3.141 | 0% | 5.057 | 0.62 | 0.958 | 3.28 |
-| A=0 B=1 C=0 | ss | 2.416 | 0% | 5.575 | 0.43 | 0.960 | 2.52 |
-| A=0 B=1 C=1 | ss | 2.998 | 85% | 8.061 | 0.37 | 4.809 | 0.62 |
-| A=1 B=0 C=0 | ss | 1.693 | 0% | 4.538 | 0.37 | 0.957 | 1.77 |
-| A=1 B=0 C=1 | ss | 3.563 | 89% | 7.818 | 0.46 | 3.701 | 0.96 |
-| A=1 B=1 C=0 | ss | 4.125 | 91% | 7.940 | 0.52 | 4.255 | 0.97 |
-| A=1 B=1 C=1 | ss | 2.881 | 98% | 8.041 | 0.36 | 4.730 | 0.61 |
-| **mean** | ss | **2.814** | | **6.442** | **0.44** | **2.648** | **1.06** |
+| state | corner | ours pA | VPB share | twin ils_hd__maji3_1 pA | ours/twin | kit extracted pA | ours/kit extracted | kit netlist pA | ours/kit netlist |
+|---|---|---|---|---|---|---|---|---|---|
+| A=0 B=0 C=0 | tt | 0.009 | 0% | 0.011 | 0.83 | 1.520 | 0.01 | 1.587 | 0.01 |
+| A=0 B=0 C=1 | tt | 0.018 | 0% | 0.057 | 0.31 | 1.571 | 0.01 | 1.638 | 0.01 |
+| A=0 B=1 C=0 | tt | 0.016 | 0% | 0.061 | 0.26 | 1.567 | 0.01 | 1.653 | 0.01 |
+| A=0 B=1 C=1 | tt | 0.995 | 100% | 6.756 | 0.15 | 6.872 | 0.14 | 6.913 | 0.14 |
+| A=1 B=0 C=0 | tt | 0.012 | 0% | 0.068 | 0.18 | 1.575 | 0.01 | 1.623 | 0.01 |
+| A=1 B=0 C=1 | tt | 0.681 | 100% | 4.590 | 0.15 | 2.539 | 0.27 | 2.612 | 0.26 |
+| A=1 B=1 C=0 | tt | 0.368 | 100% | 2.424 | 0.15 | 4.706 | 0.08 | 4.762 | 0.08 |
+| A=1 B=1 C=1 | tt | 0.995 | 100% | 6.753 | 0.15 | 6.869 | 0.14 | 6.912 | 0.14 |
+| **mean** | tt | **0.387** | | **2.590** | **0.15** | **3.402** | **0.11** | **3.463** | **0.11** |
+| A=0 B=0 C=0 | ss | 1.695 | 0% | 1.922 | 0.88 | 4.502 | 0.38 | 0.812 | 2.09 |
+| A=0 B=0 C=1 | ss | 3.141 | 0% | 3.354 | 0.94 | 5.057 | 0.62 | 0.958 | 3.28 |
+| A=0 B=1 C=0 | ss | 2.416 | 0% | 2.654 | 0.91 | 5.575 | 0.43 | 0.960 | 2.52 |
+| A=0 B=1 C=1 | ss | 2.998 | 85% | 3.649 | 0.82 | 8.061 | 0.37 | 4.809 | 0.62 |
+| A=1 B=0 C=0 | ss | 1.693 | 0% | 1.954 | 0.87 | 4.538 | 0.37 | 0.957 | 1.77 |
+| A=1 B=0 C=1 | ss | 3.563 | 89% | 3.685 | 0.97 | 7.818 | 0.46 | 3.701 | 0.96 |
+| A=1 B=1 C=0 | ss | 4.125 | 91% | 3.718 | 1.11 | 7.940 | 0.52 | 4.255 | 0.97 |
+| A=1 B=1 C=1 | ss | 2.881 | 98% | 3.635 | 0.79 | 8.041 | 0.36 | 4.730 | 0.61 |
+| **mean** | ss | **2.814** | | **3.071** | **0.92** | **6.442** | **0.44** | **2.648** | **1.06** |
+
+**When to choose it.** This run: 0.15x its twin's mean leakage at tt and 0.92x at ss,
+0.72x its mean delay at tt (ngspice, the arcs below). For the always-on domain, which
+sleeps almost all the time and where standby leakage decides; elsewhere its twin. Its
+footprint and user_function_class are its own family (ils_maji3lp), so a resizer swaps it
+only among lp drives, never for its twin.
 
 ## DC lowest supply
 
@@ -116,39 +122,40 @@ bilinear interpolation in the 7x7 tables (neither is a grid point). Delay 50%-50
 transition 20%-80% (both libraries). Energy: the output pin's internal_power for
 that input (rise_power when the output rises, fall_power when it falls), in fJ per
 transition; it leaves out the load's own C*V^2 and can be negative where the table's
-charge bookkeeping gives some back.
+charge bookkeeping gives some back. Each row of ours is the Liberty's group without
+`when`, the worst sensitising side state; the groups of the faster states are in the Liberty.
 
 ### tt: 25 C, VDD 1.80 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> Y | A -> X | negative / positive | 249.7 / 163.8 | 143.2 / 358.6 | 250.4 / 70.4 | 146.2 / 74.1 | 36.00 / 19.68 | -11.54 / 7.29 |
-| B -> Y | B -> X | negative / positive | 252.6 / 158.9 | 128.9 / 341.7 | 250.4 / 71.3 | 141.7 / 79.4 | 33.87 / 19.75 | -11.23 / 4.07 |
-| C -> Y | C -> X | negative / positive | 216.5 / 169.5 | 132.2 / 363.8 | 260.0 / 70.4 | 141.8 / 74.2 | 31.01 / 20.68 | -8.99 / 6.76 |
+| A -> Y | A -> X | negative / positive | 247.7 / 163.8 | 161.8 / 358.6 | 268.0 / 70.4 | 148.2 / 74.1 | 37.89 / 19.68 | -11.55 / 7.29 |
+| B -> Y | B -> X | negative / positive | 248.4 / 158.9 | 175.7 / 341.7 | 277.9 / 71.3 | 148.2 / 79.4 | 36.63 / 19.75 | -9.42 / 4.07 |
+| C -> Y | C -> X | negative / positive | 214.1 / 169.5 | 151.3 / 363.8 | 277.5 / 70.4 | 144.5 / 74.2 | 32.84 / 20.68 | -8.88 / 6.76 |
 
 ### ss: 100 C, VDD 1.60 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> Y | A -> X | negative / positive | 374.5 / 308.7 | 269.3 / 768.8 | 382.6 / 119.7 | 287.7 / 165.9 | 28.84 / 15.98 | -8.84 / 4.93 |
-| B -> Y | B -> X | negative / positive | 378.7 / 293.2 | 239.2 / 767.8 | 382.8 / 127.5 | 278.1 / 161.2 | 27.10 / 15.42 | -8.66 / 3.86 |
-| C -> Y | C -> X | negative / positive | 323.6 / 315.4 | 241.2 / 790.0 | 398.0 / 119.7 | 278.4 / 146.6 | 24.89 / 16.75 | -6.99 / 5.73 |
+| A -> Y | A -> X | negative / positive | 371.8 / 308.7 | 306.1 / 768.8 | 412.6 / 119.7 | 292.1 / 165.9 | 30.45 / 15.98 | -8.86 / 4.93 |
+| B -> Y | B -> X | negative / positive | 372.2 / 293.2 | 328.2 / 767.8 | 428.6 / 127.5 | 292.2 / 161.2 | 29.61 / 15.42 | -7.31 / 3.86 |
+| C -> Y | C -> X | negative / positive | 320.8 / 315.4 | 278.6 / 790.0 | 428.0 / 119.7 | 284.0 / 146.6 | 26.47 / 16.75 | -6.94 / 5.73 |
 
 ### ff: -40 C, VDD 1.95 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> Y | A -> X | negative / positive | 181.9 / 106.4 | 91.8 / 210.9 | 180.3 / 50.7 | 90.0 / 55.0 | 41.52 / 21.60 | -13.79 / 6.28 |
-| B -> Y | B -> X | negative / positive | 183.9 / 103.7 | 83.8 / 182.3 | 180.2 / 52.1 | 87.1 / 53.9 | 38.99 / 21.15 | -13.42 / 1.77 |
-| C -> Y | C -> X | negative / positive | 159.0 / 105.0 | 87.7 / 186.6 | 187.4 / 52.1 | 87.2 / 54.1 | 35.62 / 20.58 | -10.70 / 2.58 |
+| A -> Y | A -> X | negative / positive | 180.4 / 106.4 | 103.2 / 210.9 | 192.1 / 50.7 | 91.5 / 55.0 | 43.60 / 21.60 | -13.78 / 6.28 |
+| B -> Y | B -> X | negative / positive | 181.4 / 103.7 | 113.6 / 182.3 | 199.3 / 52.1 | 91.7 / 53.9 | 41.95 / 21.15 | -11.24 / 1.77 |
+| C -> Y | C -> X | negative / positive | 157.1 / 105.0 | 99.3 / 186.6 | 199.1 / 52.1 | 89.6 / 54.1 | 37.62 / 20.58 | -10.55 / 2.58 |
 
 ### Input pin capacitance, fF (ours / kit)
 
 | pin | kit pin | tt | ss | ff |
 |---|---|---|---|---|
 | A | A | 4.62 / 2.75 | 4.51 / 2.63 | 4.69 / 2.88 |
-| B | B | 5.85 / 2.54 | 5.75 / 2.45 | 5.93 / 2.71 |
-| C | C | 4.90 / 3.05 | 4.78 / 2.96 | 4.97 / 3.19 |
+| B | B | 5.83 / 2.54 | 5.72 / 2.45 | 5.90 / 2.71 |
+| C | C | 4.90 / 3.05 | 4.79 / 2.96 | 4.98 / 3.19 |
 
 ## Variant
 
@@ -162,5 +169,5 @@ mean of the ngspice 10 fF delays. reports/longl.md compares every pair.
 
 | cell | sites | area um2 | leak tt pA | leak ss pA | tt delay ps (Liberty) | tt delay ps (ngspice 10 fF) |
 |---|---|---|---|---|---|---|
-| **ils_hd__maji3lp_1** (this) | 8 | 10.010 | 0.387 | 2.814 | 187.2 | 279.8 |
-| ils_hd__maji3_1 | 7 | 8.758 | 2.590 | 3.071 | 261.7 | 386.1 |
+| **ils_hd__maji3lp_1** (this) | 8 | 10.010 | 0.387 | 2.814 | 199.8 | 279.8 |
+| ils_hd__maji3_1 | 7 | 8.758 | 2.590 | 3.071 | 266.0 | 386.1 |

@@ -58,7 +58,7 @@ next to the kit cell at the same input state (pins as above): **kit extracted**,
 own layout extracted exactly as ours (the like-for-like reference), and kit
 netlist, the kit's SPICE netlist, which has no junction areas (so it reads low at
 ss, 100 C, where junction leakage is a large part). Goal against the kit extracted
-(issue 17): at most 0.5x at tt and 1.0x at ss.
+(leakx_tt_standard and leakx_ss_standard in cells/targets.tcl): at most 0.5x at tt and 1.0x at ss.
 
 | state | corner | ours pA | VPB share | kit extracted pA | ours/kit extracted | kit netlist pA | ours/kit netlist |
 |---|---|---|---|---|---|---|---|
@@ -150,43 +150,44 @@ bilinear interpolation in the 7x7 tables (neither is a grid point). Delay 50%-50
 transition 20%-80% (both libraries). Energy: the output pin's internal_power for
 that input (rise_power when the output rises, fall_power when it falls), in fJ per
 transition; it leaves out the load's own C*V^2 and can be negative where the table's
-charge bookkeeping gives some back.
+charge bookkeeping gives some back. Each row of ours is the Liberty's group without
+`when`, the worst sensitising side state; the groups of the faster states are in the Liberty.
 
 ### tt: 25 C, VDD 1.80 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | none | positive | 170.4 / - | 473.5 / - | 81.9 / - | 106.4 / - | 14.29 / - | 13.76 / - |
-| B -> X | none | positive | 175.3 / - | 487.1 / - | 79.3 / - | 106.4 / - | 13.93 / - | 15.13 / - |
-| C -> X | none | positive | 180.2 / - | 495.8 / - | 81.2 / - | 105.2 / - | 15.24 / - | 16.36 / - |
-| D -> X | none | positive | 179.4 / - | 578.9 / - | 81.1 / - | 105.1 / - | 14.35 / - | 18.53 / - |
+| A -> X | none | positive | 205.2 / - | 675.2 / - | 89.7 / - | 115.2 / - | 15.25 / - | 22.91 / - |
+| B -> X | none | positive | 204.6 / - | 759.6 / - | 89.6 / - | 115.7 / - | 14.19 / - | 25.31 / - |
+| C -> X | none | positive | 183.6 / - | 667.8 / - | 84.1 / - | 118.7 / - | 15.21 / - | 19.21 / - |
+| D -> X | none | positive | 187.9 / - | 675.0 / - | 82.0 / - | 118.9 / - | 14.34 / - | 20.20 / - |
 
 ### ss: 100 C, VDD 1.60 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | none | positive | 278.4 / - | 847.8 / - | 121.7 / - | 174.4 / - | 11.59 / - | 11.12 / - |
-| B -> X | none | positive | 288.6 / - | 868.5 / - | 116.7 / - | 174.5 / - | 11.33 / - | 12.15 / - |
-| C -> X | none | positive | 297.5 / - | 878.0 / - | 118.9 / - | 172.7 / - | 12.33 / - | 13.11 / - |
-| D -> X | none | positive | 299.6 / - | 1021.9 / - | 119.0 / - | 168.8 / - | 11.71 / - | 14.80 / - |
+| A -> X | none | positive | 340.9 / - | 1190.6 / - | 137.6 / - | 183.6 / - | 12.34 / - | 18.38 / - |
+| B -> X | none | positive | 343.0 / - | 1338.4 / - | 137.7 / - | 181.1 / - | 11.60 / - | 20.18 / - |
+| C -> X | none | positive | 302.8 / - | 1184.1 / - | 127.2 / - | 188.2 / - | 12.33 / - | 15.46 / - |
+| D -> X | none | positive | 312.9 / - | 1195.0 / - | 122.5 / - | 188.3 / - | 11.69 / - | 16.18 / - |
 
 ### ff: -40 C, VDD 1.95 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | none | positive | 124.8 / - | 306.7 / - | 69.2 / - | 73.9 / - | 16.29 / - | 15.75 / - |
-| B -> X | none | positive | 127.6 / - | 317.2 / - | 68.0 / - | 73.9 / - | 15.85 / - | 17.42 / - |
-| C -> X | none | positive | 130.6 / - | 326.5 / - | 69.4 / - | 73.1 / - | 17.42 / - | 18.99 / - |
-| D -> X | none | positive | 128.9 / - | 380.3 / - | 69.4 / - | 75.0 / - | 16.27 / - | 21.51 / - |
+| A -> X | none | positive | 146.0 / - | 442.0 / - | 74.1 / - | 82.8 / - | 17.43 / - | 26.49 / - |
+| B -> X | none | positive | 144.5 / - | 496.1 / - | 74.1 / - | 84.8 / - | 16.08 / - | 29.23 / - |
+| C -> X | none | positive | 134.2 / - | 432.0 / - | 70.6 / - | 85.7 / - | 17.37 / - | 22.03 / - |
+| D -> X | none | positive | 134.9 / - | 438.1 / - | 69.6 / - | 85.6 / - | 16.29 / - | 23.29 / - |
 
 ### Input pin capacitance, fF (ours / kit)
 
 | pin | kit pin | tt | ss | ff |
 |---|---|---|---|---|
-| A | - | 4.54 / - | 4.44 / - | 4.61 / - |
-| B | - | 4.08 / - | 4.00 / - | 4.16 / - |
-| C | - | 4.19 / - | 4.10 / - | 4.26 / - |
-| D | - | 4.77 / - | 4.67 / - | 4.84 / - |
+| A | - | 4.63 / - | 4.53 / - | 4.71 / - |
+| B | - | 4.22 / - | 4.13 / - | 4.31 / - |
+| C | - | 4.24 / - | 4.14 / - | 4.32 / - |
+| D | - | 4.76 / - | 4.67 / - | 4.83 / - |
 
 ## Variant
 
@@ -200,5 +201,5 @@ mean of the ngspice 10 fF delays. reports/longl.md compares every pair.
 
 | cell | sites | area um2 | leak tt pA | leak ss pA | tt delay ps (Liberty) | tt delay ps (ngspice 10 fF) |
 |---|---|---|---|---|---|---|
-| **ils_hd__th2of4_1** (this) | 15 | 18.768 | 2.592 | 7.428 | 342.6 | 474.4 |
-| ils_hd__th2of4lp_1 | 17 | 21.270 | 0.416 | 5.055 | 307.5 | 430.2 |
+| **ils_hd__th2of4_1** (this) | 15 | 18.768 | 2.592 | 7.428 | 444.9 | 474.4 |
+| ils_hd__th2of4lp_1 | 17 | 21.270 | 0.416 | 5.055 | 368.3 | 430.2 |

@@ -58,44 +58,50 @@ next to the kit cell at the same input state (pins as above): **kit extracted**,
 own layout extracted exactly as ours (the like-for-like reference), and kit
 netlist, the kit's SPICE netlist, which has no junction areas (so it reads low at
 ss, 100 C, where junction leakage is a large part). Goal against the kit extracted
-(issue 17): at most 0.25x at tt and 1.0x at ss.
+(leakx_tt_lp and leakx_ss_lp in cells/targets.tcl): at most 0.25x at tt and 1.0x at ss. Beside it the standard twin ils_hd__th2of4_1, the same function at the base sizes, at the same input state.
 
-| state | corner | ours pA | VPB share | kit extracted pA | ours/kit extracted | kit netlist pA | ours/kit netlist |
-|---|---|---|---|---|---|---|---|
-| A=0 B=0 C=0 D=0 | tt | 0.349 | 95% | - | - | - | - |
-| A=0 B=0 C=0 D=1 | tt | 0.356 | 93% | - | - | - | - |
-| A=0 B=0 C=1 D=0 | tt | 0.356 | 93% | - | - | - | - |
-| A=0 B=0 C=1 D=1 | tt | 0.366 | 98% | - | - | - | - |
-| A=0 B=1 C=0 D=0 | tt | 0.360 | 92% | - | - | - | - |
-| A=0 B=1 C=0 D=1 | tt | 0.042 | 83% | - | - | - | - |
-| A=0 B=1 C=1 D=0 | tt | 0.356 | 98% | - | - | - | - |
-| A=0 B=1 C=1 D=1 | tt | 0.356 | 98% | - | - | - | - |
-| A=1 B=0 C=0 D=0 | tt | 0.363 | 91% | - | - | - | - |
-| A=1 B=0 C=0 D=1 | tt | 0.356 | 98% | - | - | - | - |
-| A=1 B=0 C=1 D=0 | tt | 0.669 | 99% | - | - | - | - |
-| A=1 B=0 C=1 D=1 | tt | 0.670 | 99% | - | - | - | - |
-| A=1 B=1 C=0 D=0 | tt | 0.366 | 98% | - | - | - | - |
-| A=1 B=1 C=0 D=1 | tt | 0.356 | 98% | - | - | - | - |
-| A=1 B=1 C=1 D=0 | tt | 0.670 | 99% | - | - | - | - |
-| A=1 B=1 C=1 D=1 | tt | 0.670 | 99% | - | - | - | - |
-| **mean** | tt | **0.416** | | **-** | **-** | **-** | **-** |
-| A=0 B=0 C=0 D=0 | ss | 5.073 | 34% | - | - | - | - |
-| A=0 B=0 C=0 D=1 | ss | 5.073 | 34% | - | - | - | - |
-| A=0 B=0 C=1 D=0 | ss | 6.348 | 27% | - | - | - | - |
-| A=0 B=0 C=1 D=1 | ss | 7.503 | 82% | - | - | - | - |
-| A=0 B=1 C=0 D=0 | ss | 8.736 | 20% | - | - | - | - |
-| A=0 B=1 C=0 D=1 | ss | 5.134 | 74% | - | - | - | - |
-| A=0 B=1 C=1 D=0 | ss | 4.092 | 67% | - | - | - | - |
-| A=0 B=1 C=1 D=1 | ss | 4.037 | 76% | - | - | - | - |
-| A=1 B=0 C=0 D=0 | ss | 10.569 | 16% | - | - | - | - |
-| A=1 B=0 C=0 D=1 | ss | 3.610 | 62% | - | - | - | - |
-| A=1 B=0 C=1 D=0 | ss | 2.571 | 46% | - | - | - | - |
-| A=1 B=0 C=1 D=1 | ss | 2.514 | 61% | - | - | - | - |
-| A=1 B=1 C=0 D=0 | ss | 7.031 | 81% | - | - | - | - |
-| A=1 B=1 C=0 D=1 | ss | 3.569 | 72% | - | - | - | - |
-| A=1 B=1 C=1 D=0 | ss | 2.522 | 61% | - | - | - | - |
-| A=1 B=1 C=1 D=1 | ss | 2.496 | 61% | - | - | - | - |
-| **mean** | ss | **5.055** | | **-** | **-** | **-** | **-** |
+| state | corner | ours pA | VPB share | twin ils_hd__th2of4_1 pA | ours/twin | kit extracted pA | ours/kit extracted | kit netlist pA | ours/kit netlist |
+|---|---|---|---|---|---|---|---|---|---|
+| A=0 B=0 C=0 D=0 | tt | 0.349 | 95% | 1.526 | 0.23 | - | - | - | - |
+| A=0 B=0 C=0 D=1 | tt | 0.356 | 93% | 1.608 | 0.22 | - | - | - | - |
+| A=0 B=0 C=1 D=0 | tt | 0.356 | 93% | 1.605 | 0.22 | - | - | - | - |
+| A=0 B=0 C=1 D=1 | tt | 0.366 | 98% | 2.488 | 0.15 | - | - | - | - |
+| A=0 B=1 C=0 D=0 | tt | 0.360 | 92% | 1.601 | 0.22 | - | - | - | - |
+| A=0 B=1 C=0 D=1 | tt | 0.042 | 83% | 0.287 | 0.15 | - | - | - | - |
+| A=0 B=1 C=1 D=0 | tt | 0.356 | 98% | 2.453 | 0.15 | - | - | - | - |
+| A=0 B=1 C=1 D=1 | tt | 0.356 | 98% | 2.450 | 0.15 | - | - | - | - |
+| A=1 B=0 C=0 D=0 | tt | 0.363 | 91% | 1.594 | 0.23 | - | - | - | - |
+| A=1 B=0 C=0 D=1 | tt | 0.356 | 98% | 2.453 | 0.15 | - | - | - | - |
+| A=1 B=0 C=1 D=0 | tt | 0.669 | 99% | 4.619 | 0.14 | - | - | - | - |
+| A=1 B=0 C=1 D=1 | tt | 0.670 | 99% | 4.616 | 0.15 | - | - | - | - |
+| A=1 B=1 C=0 D=0 | tt | 0.366 | 98% | 2.488 | 0.15 | - | - | - | - |
+| A=1 B=1 C=0 D=1 | tt | 0.356 | 98% | 2.450 | 0.15 | - | - | - | - |
+| A=1 B=1 C=1 D=0 | tt | 0.670 | 99% | 4.616 | 0.15 | - | - | - | - |
+| A=1 B=1 C=1 D=1 | tt | 0.670 | 99% | 4.616 | 0.15 | - | - | - | - |
+| **mean** | tt | **0.416** | | **2.592** | **0.16** | **-** | **-** | **-** | **-** |
+| A=0 B=0 C=0 D=0 | ss | 5.073 | 34% | 5.861 | 0.87 | - | - | - | - |
+| A=0 B=0 C=0 D=1 | ss | 5.073 | 34% | 5.882 | 0.86 | - | - | - | - |
+| A=0 B=0 C=1 D=0 | ss | 6.348 | 27% | 7.137 | 0.89 | - | - | - | - |
+| A=0 B=0 C=1 D=1 | ss | 7.503 | 82% | 9.250 | 0.81 | - | - | - | - |
+| A=0 B=1 C=0 D=0 | ss | 8.736 | 20% | 8.941 | 0.98 | - | - | - | - |
+| A=0 B=1 C=0 D=1 | ss | 5.134 | 74% | 7.555 | 0.68 | - | - | - | - |
+| A=0 B=1 C=1 D=0 | ss | 4.092 | 67% | 7.044 | 0.58 | - | - | - | - |
+| A=0 B=1 C=1 D=1 | ss | 4.037 | 76% | 7.041 | 0.57 | - | - | - | - |
+| A=1 B=0 C=0 D=0 | ss | 10.569 | 16% | 10.192 | 1.04 | - | - | - | - |
+| A=1 B=0 C=0 D=1 | ss | 3.610 | 62% | 7.044 | 0.51 | - | - | - | - |
+| A=1 B=0 C=1 D=0 | ss | 2.571 | 46% | 6.536 | 0.39 | - | - | - | - |
+| A=1 B=0 C=1 D=1 | ss | 2.514 | 61% | 6.534 | 0.38 | - | - | - | - |
+| A=1 B=1 C=0 D=0 | ss | 7.031 | 81% | 9.727 | 0.72 | - | - | - | - |
+| A=1 B=1 C=0 D=1 | ss | 3.569 | 72% | 7.042 | 0.51 | - | - | - | - |
+| A=1 B=1 C=1 D=0 | ss | 2.522 | 61% | 6.534 | 0.39 | - | - | - | - |
+| A=1 B=1 C=1 D=1 | ss | 2.496 | 61% | 6.527 | 0.38 | - | - | - | - |
+| **mean** | ss | **5.055** | | **7.428** | **0.68** | **-** | **-** | **-** | **-** |
+
+**When to choose it.** This run: 0.16x its twin's mean leakage at tt and 0.68x at ss,
+0.91x its mean delay at tt (ngspice, the arcs below). For the always-on domain, which
+sleeps almost all the time and where standby leakage decides; elsewhere its twin. Its
+footprint and user_function_class are its own family (ils_th2of4lp), so a resizer swaps it
+only among lp drives, never for its twin.
 
 ## DC lowest supply
 
@@ -150,43 +156,44 @@ bilinear interpolation in the 7x7 tables (neither is a grid point). Delay 50%-50
 transition 20%-80% (both libraries). Energy: the output pin's internal_power for
 that input (rise_power when the output rises, fall_power when it falls), in fJ per
 transition; it leaves out the load's own C*V^2 and can be negative where the table's
-charge bookkeeping gives some back.
+charge bookkeeping gives some back. Each row of ours is the Liberty's group without
+`when`, the worst sensitising side state; the groups of the faster states are in the Liberty.
 
 ### tt: 25 C, VDD 1.80 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | none | positive | 222.8 / - | 336.1 / - | 90.0 / - | 103.5 / - | 10.95 / - | 22.52 / - |
-| B -> X | none | positive | 242.1 / - | 368.8 / - | 87.1 / - | 103.5 / - | 10.95 / - | 26.23 / - |
-| C -> X | none | positive | 255.1 / - | 369.5 / - | 89.7 / - | 101.0 / - | 13.79 / - | 27.71 / - |
-| D -> X | none | positive | 246.9 / - | 419.1 / - | 89.8 / - | 92.5 / - | 11.54 / - | 30.05 / - |
+| A -> X | none | positive | 287.9 / - | 458.7 / - | 100.2 / - | 105.6 / - | 13.56 / - | 34.87 / - |
+| B -> X | none | positive | 281.2 / - | 518.9 / - | 100.2 / - | 104.4 / - | 11.67 / - | 37.23 / - |
+| C -> X | none | positive | 255.1 / - | 429.3 / - | 92.3 / - | 108.5 / - | 13.79 / - | 28.08 / - |
+| D -> X | none | positive | 257.5 / - | 457.9 / - | 90.1 / - | 108.0 / - | 11.54 / - | 31.62 / - |
 
 ### ss: 100 C, VDD 1.60 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | none | positive | 392.4 / - | 575.6 / - | 148.9 / - | 187.7 / - | 8.91 / - | 18.32 / - |
-| B -> X | none | positive | 434.9 / - | 628.6 / - | 142.3 / - | 188.2 / - | 8.94 / - | 21.41 / - |
-| C -> X | none | positive | 461.7 / - | 628.3 / - | 145.9 / - | 181.7 / - | 11.17 / - | 22.80 / - |
-| D -> X | none | positive | 450.9 / - | 696.4 / - | 146.0 / - | 161.8 / - | 9.54 / - | 24.59 / - |
+| A -> X | none | positive | 517.9 / - | 764.2 / - | 172.2 / - | 188.9 / - | 11.00 / - | 28.46 / - |
+| B -> X | none | positive | 510.1 / - | 850.3 / - | 172.5 / - | 184.5 / - | 9.65 / - | 30.27 / - |
+| C -> X | none | positive | 461.7 / - | 709.4 / - | 154.2 / - | 193.8 / - | 11.17 / - | 22.82 / - |
+| D -> X | none | positive | 466.0 / - | 754.9 / - | 150.1 / - | 195.4 / - | 9.49 / - | 25.69 / - |
 
 ### ff: -40 C, VDD 1.95 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | none | positive | 148.5 / - | 223.1 / - | 62.9 / - | 67.4 / - | 12.50 / - | 25.45 / - |
-| B -> X | none | positive | 159.3 / - | 245.5 / - | 61.4 / - | 67.4 / - | 12.47 / - | 29.66 / - |
-| C -> X | none | positive | 167.0 / - | 248.3 / - | 63.4 / - | 66.3 / - | 15.74 / - | 31.29 / - |
-| D -> X | none | positive | 159.8 / - | 283.2 / - | 63.3 / - | 62.5 / - | 12.97 / - | 34.09 / - |
+| A -> X | none | positive | 188.0 / - | 309.1 / - | 68.7 / - | 70.3 / - | 15.45 / - | 39.47 / - |
+| B -> X | none | positive | 181.7 / - | 350.5 / - | 68.7 / - | 70.2 / - | 13.07 / - | 42.21 / - |
+| C -> X | none | positive | 167.0 / - | 289.5 / - | 64.4 / - | 72.2 / - | 15.74 / - | 31.71 / - |
+| D -> X | none | positive | 167.5 / - | 308.7 / - | 63.2 / - | 71.9 / - | 13.06 / - | 35.80 / - |
 
 ### Input pin capacitance, fF (ours / kit)
 
 | pin | kit pin | tt | ss | ff |
 |---|---|---|---|---|
-| A | - | 5.51 / - | 5.40 / - | 5.58 / - |
-| B | - | 5.98 / - | 5.88 / - | 6.05 / - |
+| A | - | 5.61 / - | 5.50 / - | 5.69 / - |
+| B | - | 6.09 / - | 5.98 / - | 6.17 / - |
 | C | - | 5.70 / - | 5.60 / - | 5.78 / - |
-| D | - | 6.37 / - | 6.27 / - | 6.45 / - |
+| D | - | 6.39 / - | 6.30 / - | 6.46 / - |
 
 ## Variant
 
@@ -200,5 +207,5 @@ mean of the ngspice 10 fF delays. reports/longl.md compares every pair.
 
 | cell | sites | area um2 | leak tt pA | leak ss pA | tt delay ps (Liberty) | tt delay ps (ngspice 10 fF) |
 |---|---|---|---|---|---|---|
-| **ils_hd__th2of4lp_1** (this) | 17 | 21.270 | 0.416 | 5.055 | 307.5 | 430.2 |
-| ils_hd__th2of4_1 | 15 | 18.768 | 2.592 | 7.428 | 342.6 | 474.4 |
+| **ils_hd__th2of4lp_1** (this) | 17 | 21.270 | 0.416 | 5.055 | 368.3 | 430.2 |
+| ils_hd__th2of4_1 | 15 | 18.768 | 2.592 | 7.428 | 444.9 | 474.4 |

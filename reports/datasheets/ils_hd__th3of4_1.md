@@ -58,7 +58,7 @@ next to the kit cell at the same input state (pins as above): **kit extracted**,
 own layout extracted exactly as ours (the like-for-like reference), and kit
 netlist, the kit's SPICE netlist, which has no junction areas (so it reads low at
 ss, 100 C, where junction leakage is a large part). Goal against the kit extracted
-(issue 17): at most 0.5x at tt and 1.0x at ss.
+(leakx_tt_standard and leakx_ss_standard in cells/targets.tcl): at most 0.5x at tt and 1.0x at ss.
 
 | state | corner | ours pA | VPB share | kit extracted pA | ours/kit extracted | kit netlist pA | ours/kit netlist |
 |---|---|---|---|---|---|---|---|
@@ -150,34 +150,35 @@ bilinear interpolation in the 7x7 tables (neither is a grid point). Delay 50%-50
 transition 20%-80% (both libraries). Energy: the output pin's internal_power for
 that input (rise_power when the output rises, fall_power when it falls), in fJ per
 transition; it leaves out the load's own C*V^2 and can be negative where the table's
-charge bookkeeping gives some back.
+charge bookkeeping gives some back. Each row of ours is the Liberty's group without
+`when`, the worst sensitising side state; the groups of the faster states are in the Liberty.
 
 ### tt: 25 C, VDD 1.80 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
 | A -> X | none | positive | 246.7 / - | 475.0 / - | 90.7 / - | 97.7 / - | 15.37 / - | 22.16 / - |
-| B -> X | none | positive | 251.9 / - | 467.8 / - | 87.3 / - | 97.6 / - | 15.16 / - | 22.84 / - |
-| C -> X | none | positive | 228.0 / - | 343.8 / - | 87.3 / - | 86.8 / - | 14.86 / - | 15.97 / - |
-| D -> X | none | positive | 230.7 / - | 397.9 / - | 87.3 / - | 85.9 / - | 14.31 / - | 17.79 / - |
+| B -> X | none | positive | 251.9 / - | 467.8 / - | 89.2 / - | 97.6 / - | 15.16 / - | 22.84 / - |
+| C -> X | none | positive | 228.3 / - | 441.8 / - | 90.5 / - | 88.9 / - | 14.86 / - | 18.13 / - |
+| D -> X | none | positive | 231.0 / - | 442.5 / - | 90.5 / - | 87.1 / - | 14.32 / - | 18.83 / - |
 
 ### ss: 100 C, VDD 1.60 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | none | positive | 423.1 / - | 806.1 / - | 137.9 / - | 152.8 / - | 12.41 / - | 17.48 / - |
-| B -> X | none | positive | 435.2 / - | 793.8 / - | 131.1 / - | 152.9 / - | 12.28 / - | 17.97 / - |
-| C -> X | none | positive | 389.7 / - | 587.5 / - | 131.2 / - | 139.6 / - | 12.04 / - | 12.63 / - |
-| D -> X | none | positive | 398.3 / - | 679.6 / - | 131.1 / - | 136.5 / - | 11.69 / - | 14.08 / - |
+| A -> X | none | positive | 423.1 / - | 806.1 / - | 138.2 / - | 152.8 / - | 12.41 / - | 17.48 / - |
+| B -> X | none | positive | 435.2 / - | 793.8 / - | 136.3 / - | 152.9 / - | 12.28 / - | 17.97 / - |
+| C -> X | none | positive | 390.5 / - | 749.5 / - | 138.1 / - | 141.3 / - | 12.04 / - | 14.27 / - |
+| D -> X | none | positive | 397.7 / - | 755.8 / - | 138.3 / - | 137.9 / - | 11.70 / - | 14.78 / - |
 
 ### ff: -40 C, VDD 1.95 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
 | A -> X | none | positive | 170.2 / - | 320.4 / - | 74.9 / - | 71.1 / - | 17.61 / - | 25.89 / - |
-| B -> X | none | positive | 173.2 / - | 315.4 / - | 72.9 / - | 71.1 / - | 17.34 / - | 26.78 / - |
-| C -> X | none | positive | 159.5 / - | 232.5 / - | 72.9 / - | 61.2 / - | 16.97 / - | 18.72 / - |
-| D -> X | none | positive | 160.3 / - | 268.2 / - | 73.0 / - | 61.7 / - | 16.26 / - | 20.85 / - |
+| B -> X | none | positive | 173.2 / - | 315.4 / - | 73.8 / - | 71.1 / - | 17.34 / - | 26.78 / - |
+| C -> X | none | positive | 161.4 / - | 304.3 / - | 74.5 / - | 64.4 / - | 16.95 / - | 21.24 / - |
+| D -> X | none | positive | 161.9 / - | 301.4 / - | 74.5 / - | 63.6 / - | 16.29 / - | 21.95 / - |
 
 ### Input pin capacitance, fF (ours / kit)
 
@@ -185,8 +186,8 @@ charge bookkeeping gives some back.
 |---|---|---|---|---|
 | A | - | 4.77 / - | 4.67 / - | 4.85 / - |
 | B | - | 4.20 / - | 4.11 / - | 4.27 / - |
-| C | - | 4.74 / - | 4.65 / - | 4.81 / - |
-| D | - | 3.92 / - | 3.83 / - | 3.99 / - |
+| C | - | 4.74 / - | 4.65 / - | 4.86 / - |
+| D | - | 3.92 / - | 3.83 / - | 3.98 / - |
 
 ## Variant
 
@@ -200,5 +201,5 @@ mean of the ngspice 10 fF delays. reports/longl.md compares every pair.
 
 | cell | sites | area um2 | leak tt pA | leak ss pA | tt delay ps (Liberty) | tt delay ps (ngspice 10 fF) |
 |---|---|---|---|---|---|---|
-| **ils_hd__th3of4_1** (this) | 14 | 17.517 | 3.383 | 5.929 | 330.2 | 393.7 |
-| ils_hd__th3of4lp_1 | 18 | 22.522 | 0.119 | 5.953 | 394.2 | 470.1 |
+| **ils_hd__th3of4_1** (this) | 14 | 17.517 | 3.383 | 5.929 | 348.1 | 393.7 |
+| ils_hd__th3of4lp_1 | 18 | 22.522 | 0.119 | 5.953 | 404.1 | 470.1 |

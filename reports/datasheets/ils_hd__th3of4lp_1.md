@@ -58,44 +58,50 @@ next to the kit cell at the same input state (pins as above): **kit extracted**,
 own layout extracted exactly as ours (the like-for-like reference), and kit
 netlist, the kit's SPICE netlist, which has no junction areas (so it reads low at
 ss, 100 C, where junction leakage is a large part). Goal against the kit extracted
-(issue 17): at most 0.25x at tt and 1.0x at ss.
+(leakx_tt_lp and leakx_ss_lp in cells/targets.tcl): at most 0.25x at tt and 1.0x at ss. Beside it the standard twin ils_hd__th3of4_1, the same function at the base sizes, at the same input state.
 
-| state | corner | ours pA | VPB share | kit extracted pA | ours/kit extracted | kit netlist pA | ours/kit netlist |
-|---|---|---|---|---|---|---|---|
-| A=0 B=0 C=0 D=0 | tt | 0.071 | 90% | - | - | - | - |
-| A=0 B=0 C=0 D=1 | tt | 0.071 | 90% | - | - | - | - |
-| A=0 B=0 C=1 D=0 | tt | 0.074 | 86% | - | - | - | - |
-| A=0 B=0 C=1 D=1 | tt | 0.081 | 78% | - | - | - | - |
-| A=0 B=1 C=0 D=0 | tt | 0.071 | 90% | - | - | - | - |
-| A=0 B=1 C=0 D=1 | tt | 0.074 | 86% | - | - | - | - |
-| A=0 B=1 C=1 D=0 | tt | 0.074 | 86% | - | - | - | - |
-| A=0 B=1 C=1 D=1 | tt | 0.151 | 95% | - | - | - | - |
-| A=1 B=0 C=0 D=0 | tt | 0.074 | 86% | - | - | - | - |
-| A=1 B=0 C=0 D=1 | tt | 0.074 | 86% | - | - | - | - |
-| A=1 B=0 C=1 D=0 | tt | 0.081 | 78% | - | - | - | - |
-| A=1 B=0 C=1 D=1 | tt | 0.207 | 97% | - | - | - | - |
-| A=1 B=1 C=0 D=0 | tt | 0.081 | 78% | - | - | - | - |
-| A=1 B=1 C=0 D=1 | tt | 0.202 | 96% | - | - | - | - |
-| A=1 B=1 C=1 D=0 | tt | 0.259 | 97% | - | - | - | - |
-| A=1 B=1 C=1 D=1 | tt | 0.259 | 97% | - | - | - | - |
-| **mean** | tt | **0.119** | | **-** | **-** | **-** | **-** |
-| A=0 B=0 C=0 D=0 | ss | 4.251 | 40% | - | - | - | - |
-| A=0 B=0 C=0 D=1 | ss | 4.251 | 40% | - | - | - | - |
-| A=0 B=0 C=1 D=0 | ss | 5.637 | 30% | - | - | - | - |
-| A=0 B=0 C=1 D=1 | ss | 7.477 | 23% | - | - | - | - |
-| A=0 B=1 C=0 D=0 | ss | 4.251 | 40% | - | - | - | - |
-| A=0 B=1 C=0 D=1 | ss | 4.255 | 40% | - | - | - | - |
-| A=0 B=1 C=1 D=0 | ss | 5.637 | 30% | - | - | - | - |
-| A=0 B=1 C=1 D=1 | ss | 8.668 | 87% | - | - | - | - |
-| A=1 B=0 C=0 D=0 | ss | 6.742 | 25% | - | - | - | - |
-| A=1 B=0 C=0 D=1 | ss | 6.742 | 25% | - | - | - | - |
-| A=1 B=0 C=1 D=0 | ss | 8.127 | 21% | - | - | - | - |
-| A=1 B=0 C=1 D=1 | ss | 6.613 | 83% | - | - | - | - |
-| A=1 B=1 C=0 D=0 | ss | 9.694 | 18% | - | - | - | - |
-| A=1 B=1 C=0 D=1 | ss | 5.029 | 78% | - | - | - | - |
-| A=1 B=1 C=1 D=0 | ss | 3.943 | 71% | - | - | - | - |
-| A=1 B=1 C=1 D=1 | ss | 3.934 | 74% | - | - | - | - |
-| **mean** | ss | **5.953** | | **-** | **-** | **-** | **-** |
+| state | corner | ours pA | VPB share | twin ils_hd__th3of4_1 pA | ours/twin | kit extracted pA | ours/kit extracted | kit netlist pA | ours/kit netlist |
+|---|---|---|---|---|---|---|---|---|---|
+| A=0 B=0 C=0 D=0 | tt | 0.071 | 90% | 1.512 | 0.05 | - | - | - | - |
+| A=0 B=0 C=0 D=1 | tt | 0.071 | 90% | 1.516 | 0.05 | - | - | - | - |
+| A=0 B=0 C=1 D=0 | tt | 0.074 | 86% | 1.519 | 0.05 | - | - | - | - |
+| A=0 B=0 C=1 D=1 | tt | 0.081 | 78% | 1.562 | 0.05 | - | - | - | - |
+| A=0 B=1 C=0 D=0 | tt | 0.071 | 90% | 1.516 | 0.05 | - | - | - | - |
+| A=0 B=1 C=0 D=1 | tt | 0.074 | 86% | 1.569 | 0.05 | - | - | - | - |
+| A=0 B=1 C=1 D=0 | tt | 0.074 | 86% | 1.566 | 0.05 | - | - | - | - |
+| A=0 B=1 C=1 D=1 | tt | 0.151 | 95% | 4.899 | 0.03 | - | - | - | - |
+| A=1 B=0 C=0 D=0 | tt | 0.074 | 86% | 1.519 | 0.05 | - | - | - | - |
+| A=1 B=0 C=0 D=1 | tt | 0.074 | 86% | 1.562 | 0.05 | - | - | - | - |
+| A=1 B=0 C=1 D=0 | tt | 0.081 | 78% | 1.562 | 0.05 | - | - | - | - |
+| A=1 B=0 C=1 D=1 | tt | 0.207 | 97% | 7.065 | 0.03 | - | - | - | - |
+| A=1 B=1 C=0 D=0 | tt | 0.081 | 78% | 1.562 | 0.05 | - | - | - | - |
+| A=1 B=1 C=0 D=1 | tt | 0.202 | 96% | 6.954 | 0.03 | - | - | - | - |
+| A=1 B=1 C=1 D=0 | tt | 0.259 | 97% | 9.120 | 0.03 | - | - | - | - |
+| A=1 B=1 C=1 D=1 | tt | 0.259 | 97% | 9.121 | 0.03 | - | - | - | - |
+| **mean** | tt | **0.119** | | **3.383** | **0.04** | **-** | **-** | **-** | **-** |
+| A=0 B=0 C=0 D=0 | ss | 4.251 | 40% | 3.289 | 1.29 | - | - | - | - |
+| A=0 B=0 C=0 D=1 | ss | 4.251 | 40% | 3.292 | 1.29 | - | - | - | - |
+| A=0 B=0 C=1 D=0 | ss | 5.637 | 30% | 4.547 | 1.24 | - | - | - | - |
+| A=0 B=0 C=1 D=1 | ss | 7.477 | 23% | 6.849 | 1.09 | - | - | - | - |
+| A=0 B=1 C=0 D=0 | ss | 4.251 | 40% | 3.300 | 1.29 | - | - | - | - |
+| A=0 B=1 C=0 D=1 | ss | 4.255 | 40% | 3.310 | 1.29 | - | - | - | - |
+| A=0 B=1 C=1 D=0 | ss | 5.637 | 30% | 4.564 | 1.24 | - | - | - | - |
+| A=0 B=1 C=1 D=1 | ss | 8.668 | 87% | 10.124 | 0.86 | - | - | - | - |
+| A=1 B=0 C=0 D=0 | ss | 6.742 | 25% | 3.996 | 1.69 | - | - | - | - |
+| A=1 B=0 C=0 D=1 | ss | 6.742 | 25% | 4.010 | 1.68 | - | - | - | - |
+| A=1 B=0 C=1 D=0 | ss | 8.127 | 21% | 5.261 | 1.54 | - | - | - | - |
+| A=1 B=0 C=1 D=1 | ss | 6.613 | 83% | 10.088 | 0.66 | - | - | - | - |
+| A=1 B=1 C=0 D=0 | ss | 9.694 | 18% | 6.302 | 1.54 | - | - | - | - |
+| A=1 B=1 C=0 D=1 | ss | 5.029 | 78% | 8.988 | 0.56 | - | - | - | - |
+| A=1 B=1 C=1 D=0 | ss | 3.943 | 71% | 8.480 | 0.46 | - | - | - | - |
+| A=1 B=1 C=1 D=1 | ss | 3.934 | 74% | 8.464 | 0.46 | - | - | - | - |
+| **mean** | ss | **5.953** | | **5.929** | **1.00** | **-** | **-** | **-** | **-** |
+
+**When to choose it.** This run: 0.04x its twin's mean leakage at tt and 1.00x at ss,
+1.19x its mean delay at tt (ngspice, the arcs below). For the always-on domain, which
+sleeps almost all the time and where standby leakage decides; elsewhere its twin. Its
+footprint and user_function_class are its own family (ils_th3of4lp), so a resizer swaps it
+only among lp drives, never for its twin.
 
 ## DC lowest supply
 
@@ -150,34 +156,35 @@ bilinear interpolation in the 7x7 tables (neither is a grid point). Delay 50%-50
 transition 20%-80% (both libraries). Energy: the output pin's internal_power for
 that input (rise_power when the output rises, fall_power when it falls), in fJ per
 transition; it leaves out the load's own C*V^2 and can be negative where the table's
-charge bookkeeping gives some back.
+charge bookkeeping gives some back. Each row of ours is the Liberty's group without
+`when`, the worst sensitising side state; the groups of the faster states are in the Liberty.
 
 ### tt: 25 C, VDD 1.80 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
 | A -> X | none | positive | 394.7 / - | 416.9 / - | 122.1 / - | 108.3 / - | 13.95 / - | 35.67 / - |
-| B -> X | none | positive | 426.6 / - | 429.9 / - | 117.0 / - | 108.5 / - | 13.57 / - | 39.92 / - |
-| C -> X | none | positive | 390.6 / - | 335.1 / - | 117.2 / - | 100.8 / - | 13.07 / - | 31.83 / - |
-| D -> X | none | positive | 381.8 / - | 378.0 / - | 117.1 / - | 95.5 / - | 10.88 / - | 33.98 / - |
+| B -> X | none | positive | 426.6 / - | 429.9 / - | 118.0 / - | 108.5 / - | 13.57 / - | 39.92 / - |
+| C -> X | none | positive | 390.6 / - | 389.6 / - | 121.9 / - | 101.3 / - | 13.08 / - | 31.83 / - |
+| D -> X | none | positive | 381.8 / - | 403.0 / - | 121.6 / - | 95.9 / - | 10.89 / - | 33.98 / - |
 
 ### ss: 100 C, VDD 1.60 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | none | positive | 739.7 / - | 683.3 / - | 203.1 / - | 199.3 / - | 11.26 / - | 28.63 / - |
-| B -> X | none | positive | 812.5 / - | 705.1 / - | 191.8 / - | 199.2 / - | 11.02 / - | 32.18 / - |
-| C -> X | none | positive | 739.2 / - | 564.2 / - | 191.8 / - | 185.6 / - | 10.61 / - | 26.01 / - |
-| D -> X | none | positive | 727.9 / - | 622.8 / - | 191.8 / - | 172.1 / - | 9.05 / - | 27.61 / - |
+| A -> X | none | positive | 739.7 / - | 683.3 / - | 203.1 / - | 199.3 / - | 11.27 / - | 28.63 / - |
+| B -> X | none | positive | 812.5 / - | 705.1 / - | 195.7 / - | 199.2 / - | 11.02 / - | 32.18 / - |
+| C -> X | none | positive | 739.2 / - | 627.9 / - | 203.8 / - | 185.6 / - | 10.61 / - | 26.01 / - |
+| D -> X | none | positive | 727.9 / - | 648.1 / - | 203.3 / - | 172.1 / - | 9.07 / - | 27.61 / - |
 
 ### ff: -40 C, VDD 1.95 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
 | A -> X | none | positive | 247.8 / - | 278.6 / - | 82.1 / - | 70.5 / - | 15.96 / - | 40.80 / - |
-| B -> X | none | positive | 265.2 / - | 287.6 / - | 79.4 / - | 70.5 / - | 15.48 / - | 45.65 / - |
-| C -> X | none | positive | 245.3 / - | 223.7 / - | 79.4 / - | 64.7 / - | 14.88 / - | 36.27 / - |
-| D -> X | none | positive | 237.9 / - | 252.7 / - | 79.4 / - | 62.6 / - | 12.13 / - | 38.80 / - |
+| B -> X | none | positive | 265.2 / - | 287.6 / - | 79.7 / - | 70.5 / - | 15.48 / - | 45.65 / - |
+| C -> X | none | positive | 245.3 / - | 262.9 / - | 81.8 / - | 66.1 / - | 14.89 / - | 36.27 / - |
+| D -> X | none | positive | 237.9 / - | 271.5 / - | 81.9 / - | 63.4 / - | 12.14 / - | 38.80 / - |
 
 ### Input pin capacitance, fF (ours / kit)
 
@@ -200,5 +207,5 @@ mean of the ngspice 10 fF delays. reports/longl.md compares every pair.
 
 | cell | sites | area um2 | leak tt pA | leak ss pA | tt delay ps (Liberty) | tt delay ps (ngspice 10 fF) |
 |---|---|---|---|---|---|---|
-| **ils_hd__th3of4lp_1** (this) | 18 | 22.522 | 0.119 | 5.953 | 394.2 | 470.1 |
-| ils_hd__th3of4_1 | 14 | 17.517 | 3.383 | 5.929 | 330.2 | 393.7 |
+| **ils_hd__th3of4lp_1** (this) | 18 | 22.522 | 0.119 | 5.953 | 404.1 | 470.1 |
+| ils_hd__th3of4_1 | 14 | 17.517 | 3.383 | 5.929 | 348.1 | 393.7 |

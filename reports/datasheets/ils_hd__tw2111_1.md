@@ -58,7 +58,7 @@ next to the kit cell at the same input state (pins as above): **kit extracted**,
 own layout extracted exactly as ours (the like-for-like reference), and kit
 netlist, the kit's SPICE netlist, which has no junction areas (so it reads low at
 ss, 100 C, where junction leakage is a large part). Goal against the kit extracted
-(issue 17): at most 0.5x at tt and 1.0x at ss.
+(leakx_tt_standard and leakx_ss_standard in cells/targets.tcl): at most 0.5x at tt and 1.0x at ss.
 
 | state | corner | ours pA | VPB share | kit extracted pA | ours/kit extracted | kit netlist pA | ours/kit netlist |
 |---|---|---|---|---|---|---|---|
@@ -150,40 +150,41 @@ bilinear interpolation in the 7x7 tables (neither is a grid point). Delay 50%-50
 transition 20%-80% (both libraries). Energy: the output pin's internal_power for
 that input (rise_power when the output rises, fall_power when it falls), in fJ per
 transition; it leaves out the load's own C*V^2 and can be negative where the table's
-charge bookkeeping gives some back.
+charge bookkeeping gives some back. Each row of ours is the Liberty's group without
+`when`, the worst sensitising side state; the groups of the faster states are in the Liberty.
 
 ### tt: 25 C, VDD 1.80 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | none | positive | 154.6 / - | 223.8 / - | 76.5 / - | 64.0 / - | 15.35 / - | 9.32 / - |
-| B -> X | none | positive | 195.1 / - | 299.3 / - | 82.8 / - | 73.7 / - | 15.10 / - | 10.56 / - |
-| C -> X | none | positive | 196.4 / - | 344.8 / - | 82.8 / - | 71.7 / - | 15.07 / - | 11.58 / - |
-| D -> X | none | positive | 198.8 / - | 375.0 / - | 82.8 / - | 74.1 / - | 14.24 / - | 14.13 / - |
+| A -> X | none | positive | 152.7 / - | 340.6 / - | 77.2 / - | 76.6 / - | 15.47 / - | 9.79 / - |
+| B -> X | none | positive | 191.5 / - | 515.0 / - | 82.0 / - | 97.0 / - | 15.09 / - | 12.27 / - |
+| C -> X | none | positive | 193.1 / - | 520.1 / - | 81.9 / - | 96.8 / - | 15.03 / - | 13.20 / - |
+| D -> X | none | positive | 193.8 / - | 533.1 / - | 82.1 / - | 96.9 / - | 14.25 / - | 14.70 / - |
 
 ### ss: 100 C, VDD 1.60 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | none | positive | 247.9 / - | 372.7 / - | 110.7 / - | 101.4 / - | 12.39 / - | 7.35 / - |
-| B -> X | none | positive | 327.4 / - | 505.5 / - | 122.3 / - | 117.5 / - | 12.24 / - | 8.29 / - |
-| C -> X | none | positive | 332.8 / - | 580.8 / - | 122.4 / - | 112.6 / - | 12.19 / - | 9.13 / - |
-| D -> X | none | positive | 339.1 / - | 630.2 / - | 122.4 / - | 115.3 / - | 11.63 / - | 11.04 / - |
+| A -> X | none | positive | 243.9 / - | 574.9 / - | 113.5 / - | 122.1 / - | 12.49 / - | 7.73 / - |
+| B -> X | none | positive | 318.2 / - | 894.9 / - | 121.4 / - | 151.8 / - | 12.22 / - | 9.63 / - |
+| C -> X | none | positive | 325.4 / - | 899.1 / - | 121.0 / - | 151.3 / - | 12.18 / - | 10.28 / - |
+| D -> X | none | positive | 331.1 / - | 920.0 / - | 121.0 / - | 150.9 / - | 11.62 / - | 11.43 / - |
 
 ### ff: -40 C, VDD 1.95 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | none | positive | 115.4 / - | 154.9 / - | 66.5 / - | 45.7 / - | 17.57 / - | 10.90 / - |
-| B -> X | none | positive | 139.4 / - | 204.9 / - | 70.1 / - | 52.6 / - | 17.24 / - | 12.49 / - |
-| C -> X | none | positive | 139.4 / - | 235.4 / - | 70.1 / - | 52.2 / - | 17.24 / - | 13.57 / - |
-| D -> X | none | positive | 139.4 / - | 256.4 / - | 70.2 / - | 54.6 / - | 16.16 / - | 16.71 / - |
+| A -> X | none | positive | 115.4 / - | 231.4 / - | 66.5 / - | 55.3 / - | 17.67 / - | 11.41 / - |
+| B -> X | none | positive | 139.1 / - | 340.6 / - | 69.3 / - | 71.2 / - | 17.20 / - | 14.45 / - |
+| C -> X | none | positive | 138.0 / - | 346.1 / - | 69.6 / - | 71.3 / - | 17.20 / - | 15.60 / - |
+| D -> X | none | positive | 136.1 / - | 355.0 / - | 69.7 / - | 71.2 / - | 16.18 / - | 17.38 / - |
 
 ### Input pin capacitance, fF (ours / kit)
 
 | pin | kit pin | tt | ss | ff |
 |---|---|---|---|---|
-| A | - | 1.97 / - | 1.93 / - | 2.01 / - |
-| B | - | 3.62 / - | 3.53 / - | 3.70 / - |
-| C | - | 3.69 / - | 3.61 / - | 3.75 / - |
-| D | - | 3.53 / - | 3.44 / - | 3.60 / - |
+| A | - | 1.98 / - | 1.93 / - | 2.02 / - |
+| B | - | 3.66 / - | 3.56 / - | 3.74 / - |
+| C | - | 3.59 / - | 3.51 / - | 3.63 / - |
+| D | - | 3.51 / - | 3.42 / - | 3.59 / - |

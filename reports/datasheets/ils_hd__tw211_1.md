@@ -47,7 +47,7 @@ next to the kit cell at the same input state (pins as above): **kit extracted**,
 own layout extracted exactly as ours (the like-for-like reference), and kit
 netlist, the kit's SPICE netlist, which has no junction areas (so it reads low at
 ss, 100 C, where junction leakage is a large part). Goal against the kit extracted
-(issue 17): at most 0.5x at tt and 1.0x at ss.
+(leakx_tt_standard and leakx_ss_standard in cells/targets.tcl): at most 0.5x at tt and 1.0x at ss.
 
 | state | corner | ours pA | VPB share | kit extracted pA | ours/kit extracted | kit netlist pA | ours/kit netlist |
 |---|---|---|---|---|---|---|---|
@@ -113,13 +113,14 @@ bilinear interpolation in the 7x7 tables (neither is a grid point). Delay 50%-50
 transition 20%-80% (both libraries). Energy: the output pin's internal_power for
 that input (rise_power when the output rises, fall_power when it falls), in fJ per
 transition; it leaves out the load's own C*V^2 and can be negative where the table's
-charge bookkeeping gives some back.
+charge bookkeeping gives some back. Each row of ours is the Liberty's group without
+`when`, the worst sensitising side state; the groups of the faster states are in the Liberty.
 
 ### tt: 25 C, VDD 1.80 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | B1 -> X | positive | 105.0 / 90.6 | 185.5 / 160.7 | 69.1 / 54.0 | 51.5 / 43.8 | 15.30 / 15.75 | 2.80 / 6.09 |
+| A -> X | B1 -> X | positive | 109.7 / 90.6 | 264.3 / 160.7 | 69.8 / 54.0 | 63.0 / 43.8 | 15.34 / 15.75 | 4.67 / 6.09 |
 | B -> X | A1 -> X | positive | 137.4 / 114.0 | 257.0 / 162.7 | 73.3 / 56.5 | 60.6 / 42.1 | 15.10 / 20.37 | 5.54 / 4.23 |
 | C -> X | A2 -> X | positive | 140.0 / 118.5 | 291.4 / 184.1 | 73.3 / 56.5 | 62.9 / 43.8 | 15.12 / 20.73 | 7.33 / 7.29 |
 
@@ -127,7 +128,7 @@ charge bookkeeping gives some back.
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | B1 -> X | positive | 153.8 / 151.1 | 305.3 / 290.0 | 96.4 / 87.0 | 81.2 / 80.6 | 12.41 / 13.19 | 2.25 / 4.76 |
+| A -> X | B1 -> X | positive | 162.1 / 151.1 | 444.0 / 290.0 | 98.1 / 87.0 | 98.6 / 80.6 | 12.44 / 13.19 | 3.72 / 4.76 |
 | B -> X | A1 -> X | positive | 217.1 / 215.8 | 431.4 / 295.6 | 104.9 / 93.8 | 96.0 / 78.5 | 12.23 / 16.88 | 4.42 / 4.14 |
 | C -> X | A2 -> X | positive | 224.2 / 225.6 | 487.1 / 325.8 | 105.0 / 93.9 | 98.6 / 80.9 | 12.24 / 17.14 | 5.78 / 6.37 |
 
@@ -135,7 +136,7 @@ charge bookkeeping gives some back.
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | B1 -> X | positive | 84.8 / 59.5 | 130.3 / 81.5 | 62.2 / 40.2 | 37.1 / 26.2 | 17.43 / 17.48 | 3.23 / 3.87 |
+| A -> X | B1 -> X | positive | 87.9 / 59.5 | 181.3 / 81.5 | 62.5 / 40.2 | 46.1 / 26.2 | 17.49 / 17.48 | 5.42 / 3.87 |
 | B -> X | A1 -> X | positive | 104.7 / 75.9 | 176.5 / 109.5 | 64.4 / 41.5 | 43.6 / 29.2 | 17.22 / 22.91 | 6.46 / 4.13 |
 | C -> X | A2 -> X | positive | 105.4 / 79.3 | 200.2 / 124.6 | 64.4 / 41.5 | 46.1 / 31.6 | 17.26 / 23.26 | 8.59 / 7.91 |
 
@@ -159,5 +160,5 @@ mean of the ngspice 10 fF delays. reports/longl.md compares every pair.
 
 | cell | sites | area um2 | leak tt pA | leak ss pA | tt delay ps (Liberty) | tt delay ps (ngspice 10 fF) |
 |---|---|---|---|---|---|---|
-| **ils_hd__tw211_1** (this) | 6 | 7.507 | 1.801 | 5.112 | 186.1 | 241.1 |
-| ils_hd__tw211lp_1 | 8 | 10.010 | 0.064 | 3.437 | 215.3 | 284.1 |
+| **ils_hd__tw211_1** (this) | 6 | 7.507 | 1.801 | 5.112 | 200.0 | 241.1 |
+| ils_hd__tw211lp_1 | 8 | 10.010 | 0.064 | 3.436 | 227.3 | 284.1 |

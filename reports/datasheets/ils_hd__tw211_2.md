@@ -47,7 +47,7 @@ next to the kit cell at the same input state (pins as above): **kit extracted**,
 own layout extracted exactly as ours (the like-for-like reference), and kit
 netlist, the kit's SPICE netlist, which has no junction areas (so it reads low at
 ss, 100 C, where junction leakage is a large part). Goal against the kit extracted
-(issue 17): at most 0.5x at tt and 1.0x at ss.
+(leakx_tt_standard and leakx_ss_standard in cells/targets.tcl): at most 0.5x at tt and 1.0x at ss.
 
 | state | corner | ours pA | VPB share | kit extracted pA | ours/kit extracted | kit netlist pA | ours/kit netlist |
 |---|---|---|---|---|---|---|---|
@@ -113,13 +113,14 @@ bilinear interpolation in the 7x7 tables (neither is a grid point). Delay 50%-50
 transition 20%-80% (both libraries). Energy: the output pin's internal_power for
 that input (rise_power when the output rises, fall_power when it falls), in fJ per
 transition; it leaves out the load's own C*V^2 and can be negative where the table's
-charge bookkeeping gives some back.
+charge bookkeeping gives some back. Each row of ours is the Liberty's group without
+`when`, the worst sensitising side state; the groups of the faster states are in the Liberty.
 
 ### tt: 25 C, VDD 1.80 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | B1 -> X | positive | 85.4 / 89.5 | 150.0 / 190.1 | 39.2 / 36.7 | 35.1 / 40.7 | 19.46 / 20.87 | 10.52 / 9.78 |
+| A -> X | B1 -> X | positive | 89.7 / 89.5 | 210.7 / 190.1 | 40.3 / 36.7 | 44.1 / 40.7 | 19.55 / 20.87 | 13.46 / 9.78 |
 | B -> X | A1 -> X | positive | 118.6 / 116.6 | 208.6 / 191.4 | 44.8 / 40.7 | 42.3 / 38.2 | 19.08 / 25.05 | 15.40 / 7.28 |
 | C -> X | A2 -> X | positive | 121.2 / 121.5 | 233.9 / 213.9 | 44.8 / 40.6 | 44.2 / 40.4 | 19.12 / 25.53 | 18.18 / 10.34 |
 
@@ -127,7 +128,7 @@ charge bookkeeping gives some back.
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | B1 -> X | positive | 121.8 / 151.6 | 221.4 / 344.5 | 55.4 / 61.3 | 51.7 / 70.7 | 15.81 / 17.49 | 8.42 / 7.71 |
+| A -> X | B1 -> X | positive | 129.1 / 151.6 | 316.2 / 344.5 | 57.5 / 61.3 | 64.0 / 70.7 | 15.87 / 17.49 | 10.77 / 7.71 |
 | B -> X | A1 -> X | positive | 182.7 / 229.7 | 313.1 / 348.6 | 65.3 / 71.5 | 62.0 / 68.2 | 15.43 / 20.74 | 12.40 / 6.77 |
 | C -> X | A2 -> X | positive | 188.8 / 239.9 | 349.7 / 379.8 | 65.3 / 71.6 | 64.1 / 70.5 | 15.46 / 21.01 | 14.63 / 9.10 |
 
@@ -135,7 +136,7 @@ charge bookkeeping gives some back.
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | B1 -> X | positive | 67.3 / 59.2 | 113.9 / 93.0 | 34.7 / 26.5 | 27.3 / 23.6 | 22.15 / 23.10 | 12.22 / 8.03 |
+| A -> X | B1 -> X | positive | 70.2 / 59.2 | 156.9 / 93.0 | 35.2 / 26.5 | 35.0 / 23.6 | 22.28 / 23.10 | 15.69 / 8.03 |
 | B -> X | A1 -> X | positive | 87.3 / 75.9 | 156.1 / 126.3 | 37.8 / 28.8 | 32.7 / 27.2 | 21.81 / 28.26 | 17.79 / 7.68 |
 | C -> X | A2 -> X | positive | 88.5 / 79.6 | 175.2 / 141.8 | 37.9 / 28.8 | 35.1 / 30.0 | 21.87 / 28.72 | 21.12 / 11.55 |
 

@@ -47,28 +47,34 @@ next to the kit cell at the same input state (pins as above): **kit extracted**,
 own layout extracted exactly as ours (the like-for-like reference), and kit
 netlist, the kit's SPICE netlist, which has no junction areas (so it reads low at
 ss, 100 C, where junction leakage is a large part). Goal against the kit extracted
-(issue 17): at most 0.25x at tt and 1.0x at ss.
+(leakx_tt_lp and leakx_ss_lp in cells/targets.tcl): at most 0.25x at tt and 1.0x at ss. Beside it the standard twin ils_hd__tw211_1, the same function at the base sizes, at the same input state.
 
-| state | corner | ours pA | VPB share | kit extracted pA | ours/kit extracted | kit netlist pA | ours/kit netlist |
-|---|---|---|---|---|---|---|---|
-| A=0 B=0 C=0 | tt | 0.072 | 88% | 1.633 | 0.04 | 1.675 | 0.04 |
-| A=0 B=0 C=1 | tt | 0.074 | 86% | 1.736 | 0.04 | 1.765 | 0.04 |
-| A=0 B=1 C=0 | tt | 0.076 | 84% | 1.713 | 0.04 | 1.761 | 0.04 |
-| A=0 B=1 C=1 | tt | 0.015 | 64% | 0.242 | 0.06 | 0.284 | 0.05 |
-| A=1 B=0 C=0 | tt | 0.069 | 92% | 1.622 | 0.04 | 1.640 | 0.04 |
-| A=1 B=0 C=1 | tt | 0.069 | 92% | 1.622 | 0.04 | 1.640 | 0.04 |
-| A=1 B=1 C=0 | tt | 0.069 | 92% | 1.622 | 0.04 | 1.640 | 0.04 |
-| A=1 B=1 C=1 | tt | 0.069 | 92% | 1.619 | 0.04 | 1.640 | 0.04 |
-| **mean** | tt | **0.064** | | **1.476** | **0.04** | **1.506** | **0.04** |
-| A=0 B=0 C=0 | ss | 3.145 | 55% | 6.979 | 0.45 | 3.933 | 0.80 |
-| A=0 B=0 C=1 | ss | 3.145 | 55% | 8.925 | 0.35 | 6.367 | 0.49 |
-| A=0 B=1 C=0 | ss | 4.525 | 38% | 9.136 | 0.50 | 5.706 | 0.79 |
-| A=0 B=1 C=1 | ss | 5.596 | 81% | 8.837 | 0.63 | 3.636 | 1.54 |
-| A=1 B=0 C=0 | ss | 2.772 | 62% | 6.484 | 0.43 | 3.538 | 0.78 |
-| A=1 B=0 C=1 | ss | 2.772 | 62% | 6.484 | 0.43 | 3.538 | 0.78 |
-| A=1 B=1 C=0 | ss | 2.770 | 62% | 6.484 | 0.43 | 3.538 | 0.78 |
-| A=1 B=1 C=1 | ss | 2.770 | 63% | 6.409 | 0.43 | 3.278 | 0.85 |
-| **mean** | ss | **3.437** | | **7.467** | **0.46** | **4.192** | **0.82** |
+| state | corner | ours pA | VPB share | twin ils_hd__tw211_1 pA | ours/twin | kit extracted pA | ours/kit extracted | kit netlist pA | ours/kit netlist |
+|---|---|---|---|---|---|---|---|---|---|
+| A=0 B=0 C=0 | tt | 0.072 | 88% | 1.541 | 0.05 | 1.633 | 0.04 | 1.675 | 0.04 |
+| A=0 B=0 C=1 | tt | 0.074 | 86% | 1.567 | 0.05 | 1.736 | 0.04 | 1.765 | 0.04 |
+| A=0 B=1 C=0 | tt | 0.076 | 84% | 1.564 | 0.05 | 1.713 | 0.04 | 1.761 | 0.04 |
+| A=0 B=1 C=1 | tt | 0.015 | 64% | 0.261 | 0.06 | 0.242 | 0.06 | 0.284 | 0.05 |
+| A=1 B=0 C=0 | tt | 0.069 | 92% | 2.368 | 0.03 | 1.622 | 0.04 | 1.640 | 0.04 |
+| A=1 B=0 C=1 | tt | 0.069 | 92% | 2.368 | 0.03 | 1.622 | 0.04 | 1.640 | 0.04 |
+| A=1 B=1 C=0 | tt | 0.069 | 92% | 2.368 | 0.03 | 1.622 | 0.04 | 1.640 | 0.04 |
+| A=1 B=1 C=1 | tt | 0.069 | 92% | 2.367 | 0.03 | 1.619 | 0.04 | 1.640 | 0.04 |
+| **mean** | tt | **0.064** | | **1.801** | **0.04** | **1.476** | **0.04** | **1.506** | **0.04** |
+| A=0 B=0 C=0 | ss | 3.145 | 55% | 3.298 | 0.95 | 6.979 | 0.45 | 3.933 | 0.80 |
+| A=0 B=0 C=1 | ss | 3.145 | 55% | 3.312 | 0.95 | 8.925 | 0.35 | 6.367 | 0.49 |
+| A=0 B=1 C=0 | ss | 4.525 | 38% | 4.010 | 1.13 | 9.136 | 0.50 | 5.706 | 0.79 |
+| A=0 B=1 C=1 | ss | 5.596 | 81% | 6.973 | 0.80 | 8.837 | 0.63 | 3.636 | 1.54 |
+| A=1 B=0 C=0 | ss | 2.772 | 62% | 5.826 | 0.48 | 6.484 | 0.43 | 3.538 | 0.78 |
+| A=1 B=0 C=1 | ss | 2.772 | 62% | 5.826 | 0.48 | 6.484 | 0.43 | 3.538 | 0.78 |
+| A=1 B=1 C=0 | ss | 2.772 | 62% | 5.826 | 0.48 | 6.484 | 0.43 | 3.538 | 0.78 |
+| A=1 B=1 C=1 | ss | 2.770 | 63% | 5.824 | 0.48 | 6.409 | 0.43 | 3.278 | 0.85 |
+| **mean** | ss | **3.437** | | **5.112** | **0.67** | **7.467** | **0.46** | **4.192** | **0.82** |
+
+**When to choose it.** This run: 0.04x its twin's mean leakage at tt and 0.67x at ss,
+1.18x its mean delay at tt (ngspice, the arcs below). For the always-on domain, which
+sleeps almost all the time and where standby leakage decides; elsewhere its twin. Its
+footprint and user_function_class are its own family (ils_tw211lp), so a resizer swaps it
+only among lp drives, never for its twin.
 
 ## DC lowest supply
 
@@ -113,13 +119,14 @@ bilinear interpolation in the 7x7 tables (neither is a grid point). Delay 50%-50
 transition 20%-80% (both libraries). Energy: the output pin's internal_power for
 that input (rise_power when the output rises, fall_power when it falls), in fJ per
 transition; it leaves out the load's own C*V^2 and can be negative where the table's
-charge bookkeeping gives some back.
+charge bookkeeping gives some back. Each row of ours is the Liberty's group without
+`when`, the worst sensitising side state; the groups of the faster states are in the Liberty.
 
 ### tt: 25 C, VDD 1.80 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | B1 -> X | positive | 142.9 / 90.6 | 185.4 / 160.7 | 91.2 / 54.0 | 61.6 / 43.8 | 14.18 / 15.75 | 7.09 / 6.09 |
+| A -> X | B1 -> X | positive | 150.7 / 90.6 | 249.7 / 160.7 | 92.4 / 54.0 | 70.4 / 43.8 | 14.29 / 15.75 | 9.45 / 6.09 |
 | B -> X | A1 -> X | positive | 207.6 / 114.0 | 259.0 / 162.7 | 98.1 / 56.5 | 69.2 / 42.1 | 13.94 / 20.37 | 13.53 / 4.23 |
 | C -> X | A2 -> X | positive | 212.1 / 118.5 | 284.7 / 184.1 | 98.2 / 56.5 | 70.3 / 43.8 | 13.98 / 20.73 | 15.73 / 7.29 |
 
@@ -127,7 +134,7 @@ charge bookkeeping gives some back.
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | B1 -> X | positive | 224.6 / 151.1 | 295.2 / 290.0 | 138.4 / 87.0 | 108.1 / 80.6 | 11.49 / 13.19 | 5.78 / 4.76 |
+| A -> X | B1 -> X | positive | 239.1 / 151.1 | 399.4 / 290.0 | 140.7 / 87.0 | 122.6 / 80.6 | 11.55 / 13.19 | 7.63 / 4.76 |
 | B -> X | A1 -> X | positive | 359.1 / 215.8 | 414.1 / 295.6 | 152.6 / 93.8 | 120.8 / 78.5 | 11.27 / 16.88 | 10.98 / 4.14 |
 | C -> X | A2 -> X | positive | 371.1 / 225.6 | 451.8 / 325.8 | 152.6 / 93.9 | 122.7 / 80.9 | 11.28 / 17.14 | 12.71 / 6.37 |
 
@@ -135,7 +142,7 @@ charge bookkeeping gives some back.
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | B1 -> X | positive | 100.6 / 59.5 | 129.9 / 81.5 | 64.5 / 40.2 | 41.1 / 26.2 | 16.18 / 17.48 | 8.04 / 3.87 |
+| A -> X | B1 -> X | positive | 105.6 / 59.5 | 171.8 / 81.5 | 64.9 / 40.2 | 47.2 / 26.2 | 16.35 / 17.48 | 10.74 / 3.87 |
 | B -> X | A1 -> X | positive | 138.6 / 75.9 | 178.6 / 109.5 | 68.4 / 41.5 | 46.1 / 29.2 | 15.95 / 22.91 | 15.42 / 4.13 |
 | C -> X | A2 -> X | positive | 139.7 / 79.3 | 196.3 / 124.6 | 68.4 / 41.5 | 47.3 / 31.6 | 15.98 / 23.26 | 17.98 / 7.91 |
 
@@ -143,7 +150,7 @@ charge bookkeeping gives some back.
 
 | pin | kit pin | tt | ss | ff |
 |---|---|---|---|---|
-| A | B1 | 2.74 / 2.42 | 2.65 / 2.43 | 2.80 / 2.50 |
+| A | B1 | 2.74 / 2.42 | 2.66 / 2.43 | 2.80 / 2.50 |
 | B | A1 | 2.66 / 2.39 | 2.58 / 2.40 | 2.72 / 2.41 |
 | C | A2 | 2.51 / 2.33 | 2.44 / 2.34 | 2.58 / 2.34 |
 
@@ -159,5 +166,5 @@ mean of the ngspice 10 fF delays. reports/longl.md compares every pair.
 
 | cell | sites | area um2 | leak tt pA | leak ss pA | tt delay ps (Liberty) | tt delay ps (ngspice 10 fF) |
 |---|---|---|---|---|---|---|
-| **ils_hd__tw211lp_1** (this) | 8 | 10.010 | 0.064 | 3.437 | 215.3 | 284.1 |
-| ils_hd__tw211_1 | 6 | 7.507 | 1.801 | 5.112 | 186.1 | 241.1 |
+| **ils_hd__tw211lp_1** (this) | 8 | 10.010 | 0.064 | 3.436 | 227.3 | 284.1 |
+| ils_hd__tw211_1 | 6 | 7.507 | 1.801 | 5.112 | 200.0 | 241.1 |

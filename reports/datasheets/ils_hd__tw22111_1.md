@@ -75,7 +75,7 @@ next to the kit cell at the same input state (pins as above): **kit extracted**,
 own layout extracted exactly as ours (the like-for-like reference), and kit
 netlist, the kit's SPICE netlist, which has no junction areas (so it reads low at
 ss, 100 C, where junction leakage is a large part). Goal against the kit extracted
-(issue 17): at most 0.5x at tt and 1.0x at ss.
+(leakx_tt_standard and leakx_ss_standard in cells/targets.tcl): at most 0.5x at tt and 1.0x at ss.
 
 | state | corner | ours pA | VPB share | kit extracted pA | ours/kit extracted | kit netlist pA | ours/kit netlist |
 |---|---|---|---|---|---|---|---|
@@ -231,44 +231,45 @@ bilinear interpolation in the 7x7 tables (neither is a grid point). Delay 50%-50
 transition 20%-80% (both libraries). Energy: the output pin's internal_power for
 that input (rise_power when the output rises, fall_power when it falls), in fJ per
 transition; it leaves out the load's own C*V^2 and can be negative where the table's
-charge bookkeeping gives some back.
+charge bookkeeping gives some back. Each row of ours is the Liberty's group without
+`when`, the worst sensitising side state; the groups of the faster states are in the Liberty.
 
 ### tt: 25 C, VDD 1.80 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | none | positive | 237.2 / - | 350.6 / - | 94.2 / - | 86.2 / - | 14.92 / - | 18.94 / - |
-| B -> X | none | positive | 223.2 / - | 318.1 / - | 90.5 / - | 86.2 / - | 15.21 / - | 16.34 / - |
-| C -> X | none | positive | 231.8 / - | 626.3 / - | 89.2 / - | 107.1 / - | 15.30 / - | 18.42 / - |
-| D -> X | none | positive | 240.0 / - | 634.1 / - | 90.4 / - | 107.1 / - | 14.96 / - | 20.65 / - |
-| E -> X | none | positive | 236.8 / - | 683.1 / - | 90.3 / - | 110.1 / - | 14.20 / - | 22.54 / - |
+| A -> X | none | positive | 237.2 / - | 645.4 / - | 94.5 / - | 109.7 / - | 15.00 / - | 19.01 / - |
+| B -> X | none | positive | 220.6 / - | 691.1 / - | 91.4 / - | 122.1 / - | 15.31 / - | 20.56 / - |
+| C -> X | none | positive | 253.1 / - | 722.7 / - | 93.4 / - | 120.2 / - | 15.30 / - | 22.55 / - |
+| D -> X | none | positive | 261.1 / - | 784.8 / - | 94.4 / - | 122.9 / - | 14.94 / - | 25.99 / - |
+| E -> X | none | positive | 258.8 / - | 768.0 / - | 94.2 / - | 122.9 / - | 14.22 / - | 26.70 / - |
 
 ### ss: 100 C, VDD 1.60 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | none | positive | 404.6 / - | 601.2 / - | 143.6 / - | 138.3 / - | 12.10 / - | 14.96 / - |
-| B -> X | none | positive | 381.4 / - | 546.5 / - | 135.4 / - | 138.5 / - | 12.29 / - | 12.93 / - |
-| C -> X | none | positive | 398.8 / - | 1094.7 / - | 133.6 / - | 168.6 / - | 12.33 / - | 14.56 / - |
-| D -> X | none | positive | 413.9 / - | 1103.3 / - | 135.3 / - | 168.5 / - | 12.12 / - | 16.22 / - |
-| E -> X | none | positive | 411.3 / - | 1186.6 / - | 135.2 / - | 171.9 / - | 11.60 / - | 17.68 / - |
+| A -> X | none | positive | 404.6 / - | 1128.2 / - | 144.1 / - | 169.7 / - | 12.18 / - | 14.99 / - |
+| B -> X | none | positive | 374.1 / - | 1205.7 / - | 141.5 / - | 187.3 / - | 12.36 / - | 16.21 / - |
+| C -> X | none | positive | 436.3 / - | 1258.9 / - | 142.5 / - | 185.8 / - | 12.33 / - | 17.79 / - |
+| D -> X | none | positive | 448.6 / - | 1362.2 / - | 143.5 / - | 189.0 / - | 12.11 / - | 20.38 / - |
+| E -> X | none | positive | 448.5 / - | 1332.9 / - | 143.7 / - | 188.8 / - | 11.59 / - | 20.93 / - |
 
 ### ff: -40 C, VDD 1.95 V
 
 | arc | kit arc | sense | cell_rise ps | cell_fall ps | rise_transition ps | fall_transition ps | rise energy fJ | fall energy fJ |
 |---|---|---|---|---|---|---|---|---|
-| A -> X | none | positive | 165.2 / - | 235.2 / - | 77.5 / - | 60.5 / - | 17.08 / - | 22.10 / - |
-| B -> X | none | positive | 155.8 / - | 213.8 / - | 75.3 / - | 60.5 / - | 17.44 / - | 19.12 / - |
-| C -> X | none | positive | 160.9 / - | 414.3 / - | 74.3 / - | 78.0 / - | 17.55 / - | 21.61 / - |
-| D -> X | none | positive | 165.9 / - | 421.4 / - | 75.2 / - | 78.0 / - | 17.09 / - | 24.32 / - |
-| E -> X | none | positive | 162.2 / - | 453.2 / - | 75.3 / - | 81.3 / - | 16.14 / - | 26.57 / - |
+| A -> X | none | positive | 163.2 / - | 434.4 / - | 76.4 / - | 84.0 / - | 17.10 / - | 22.37 / - |
+| B -> X | none | positive | 156.5 / - | 452.8 / - | 75.1 / - | 91.3 / - | 17.50 / - | 24.19 / - |
+| C -> X | none | positive | 174.6 / - | 475.9 / - | 76.6 / - | 89.0 / - | 17.56 / - | 26.45 / - |
+| D -> X | none | positive | 180.6 / - | 518.2 / - | 77.4 / - | 91.8 / - | 17.06 / - | 30.64 / - |
+| E -> X | none | positive | 176.8 / - | 507.1 / - | 77.6 / - | 91.8 / - | 16.17 / - | 31.57 / - |
 
 ### Input pin capacitance, fF (ours / kit)
 
 | pin | kit pin | tt | ss | ff |
 |---|---|---|---|---|
-| A | - | 4.18 / - | 4.08 / - | 4.26 / - |
-| B | - | 3.81 / - | 3.73 / - | 3.89 / - |
-| C | - | 1.81 / - | 1.76 / - | 1.84 / - |
-| D | - | 4.09 / - | 3.99 / - | 4.16 / - |
-| E | - | 2.95 / - | 2.85 / - | 3.02 / - |
+| A | - | 4.18 / - | 4.08 / - | 4.31 / - |
+| B | - | 3.95 / - | 3.84 / - | 4.03 / - |
+| C | - | 1.81 / - | 1.76 / - | 1.85 / - |
+| D | - | 4.13 / - | 4.03 / - | 4.20 / - |
+| E | - | 2.94 / - | 2.85 / - | 3.01 / - |
