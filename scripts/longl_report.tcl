@@ -8,11 +8,24 @@ lassign $argv build out
 proc read_file {f} { set h [open $f]; set t [read $h]; close $h; return $t }
 # mean leakage per cell and corner
 set sum {}; set cnt {}
-foreach line [lrange [split [read_file reports/leakage.csv] \n] 1 end] {
+# (and of the nearest kit cell extracted like ours, column
+# kit_extracted_leakage_A, where the cell has one)
+set ksum {}; set kname {}
+set lines [split [read_file reports/leakage.csv] \n]
+set head [split [lindex $lines 0] ,]
+foreach k {cell state corner leakage_A kit_cell kit_extracted_leakage_A} {
+    if {$k ni $head} { error "longl: reports/leakage.csv has no column $k" }
+}
+foreach line [lrange $lines 1 end] {
     if {$line eq ""} continue
-    lassign [split $line ,] cell state corner leak
+    set r [split $line ,]
+    foreach k {cell state corner leakage_A kit_cell kit_extracted_leakage_A} { set $k [lindex $r [lsearch $head $k]] }
     dict incr cnt $cell,$corner
-    dict set sum $cell,$corner [expr {([dict exists $sum $cell,$corner] ? [dict get $sum $cell,$corner] : 0) + $leak}]
+    dict set sum $cell,$corner [expr {([dict exists $sum $cell,$corner] ? [dict get $sum $cell,$corner] : 0) + $leakage_A}]
+    if {[string is double -strict $kit_extracted_leakage_A]} {
+        dict set kname $cell $kit_cell
+        dict set ksum $cell,$corner [expr {([dict exists $ksum $cell,$corner] ? [dict get $ksum $cell,$corner] : 0) + $kit_extracted_leakage_A}]
+    }
 }
 # delays per cell and corner from the tables of reports/sim.md
 set corner ""; set delays {}
@@ -36,9 +49,12 @@ set o [open $out w]
 puts $o "# The long-L trade\n"
 puts $o "Each lp variant (long-L or size option, see README) next to its base cell. Leakage:"
 puts $o "mean over input states from reports/leakage.csv; delay: mean and worst over"
-puts $o "the arcs of reports/sim.md (10 fF load); area from the build.\n"
-puts $o "| cell | W/L um | sites | area um2 | leak tt pA | leak ss pA | delay tt mean/worst ps | delay ss mean/worst ps |"
-puts $o "|---|---|---|---|---|---|---|---|"
+puts $o "the arcs of reports/sim.md (10 fF load); area from the build. Beside each, the"
+puts $o "nearest kit cell extracted like ours (its mean leakage over the same states, and ours"
+puts $o "over it); a threshold cell no kit cell matches has its kit network instead"
+puts $o "(reports/kitnet.md): \"-\" here.\n"
+puts $o "| cell | W/L um | sites | area um2 | leak tt pA | leak ss pA | delay tt mean/worst ps | delay ss mean/worst ps | kit cell | kit leak tt / ss pA | ours/kit tt / ss |"
+puts $o "|---|---|---|---|---|---|---|---|---|---|---|"
 set rows 0
 dict for {name f} $::declared {
     if {![dict exists $f base]} continue
@@ -53,6 +69,13 @@ dict for {name f} $::declared {
             if {![dict exists $delays $cell,$c]} { error "longl: no delays for $cell at $c" }
             set ds [dict get $delays $cell,$c]
             append row " | [format %.0f [expr {[tcl::mathop::+ {*}$ds] / [llength $ds]}]] / [format %.0f [tcl::mathfunc::max {*}$ds]]"
+        }
+        if {[dict exists $kname $cell] && [dict exists $ksum $cell,tt] && [dict exists $ksum $cell,ss]} {
+            set kt [expr {[dict get $ksum $cell,tt] / [dict get $cnt $cell,tt]}]; set ks [expr {[dict get $ksum $cell,ss] / [dict get $cnt $cell,ss]}]
+            set ot [expr {[dict get $sum $cell,tt] / [dict get $cnt $cell,tt]}]; set os [expr {[dict get $sum $cell,ss] / [dict get $cnt $cell,ss]}]
+            append row " | [dict get $kname $cell] | [format %.3f [expr {$kt * 1e12}]] / [format %.3f [expr {$ks * 1e12}]] | [format %.2f [expr {$ot / $kt}]] / [format %.2f [expr {$os / $ks}]]"
+        } else {
+            append row " | - | - | -"
         }
         puts $o "$row |"
         incr rows

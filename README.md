@@ -443,6 +443,17 @@ one of them.
   back where slack allows. To keep one instance low-leakage whatever the
   Liberty says, set dont_touch on it (as flow/ils_adder8 does for every
   ils_hd instance).
+  **Choosing lp.** An lp variant is for the always-on domain: the logic
+  that stays powered while the tile sleeps, where standby leakage decides
+  and the clock is slow. Everywhere else its standard twin is faster and
+  smaller. `reports/longl.md` gives each lp cell beside its twin and the
+  kit cell (mean leakage at tt and ss, delay, sites and area; `make test`
+  writes it), and each lp cell's datasheet (`reports/datasheets/`) gives
+  its leakage per input state beside the twin's and the kit cell's. To keep
+  a block's lp cells lp, leave the swap family alone (the resizer then
+  never trades one for its twin) and list the cells a design must not use
+  in `DONT_USE_CELLS` (the lp cells outside the always-on domain's logic,
+  the standard twins inside it).
 - `lib/ils_hd.v`: behavioural models from the declared functions, with
   specify delays from the tt Liberty (0.05 ns slew, 5 fF load).
 - `lib/ils_hd.cdl`: every cell's schematic netlist (the xschem netlist the

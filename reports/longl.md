@@ -2,19 +2,22 @@
 
 Each lp variant (long-L or size option, see README) next to its base cell. Leakage:
 mean over input states from reports/leakage.csv; delay: mean and worst over
-the arcs of reports/sim.md (10 fF load); area from the build.
+the arcs of reports/sim.md (10 fF load); area from the build. Beside each, the
+nearest kit cell extracted like ours (its mean leakage over the same states, and ours
+over it); a threshold cell no kit cell matches has its kit network instead
+(reports/kitnet.md): "-" here.
 
-| cell | W/L um | sites | area um2 | leak tt pA | leak ss pA | delay tt mean/worst ps | delay ss mean/worst ps |
-|---|---|---|---|---|---|---|---|
-| ils_hd__maj3_1 | schematic | 8 | 10.010 | 3.403 | 6.332 | 315 / 438 | 510 / 730 |
-| ils_hd__maj3lp_1 | pfet 0.79/0.25, nfet 0.42/0.18 | 10 | 12.512 | 0.334 | 3.990 | 430 / 518 | 683 / 795 |
-| ils_hd__maji3_1 | schematic | 7 | 8.758 | 2.590 | 3.071 | 386 / 661 | 640 / 1093 |
-| ils_hd__maji3lp_1 | pfet 1.0/0.18, nfet 0.42/0.18 | 8 | 10.010 | 0.387 | 2.814 | 280 / 371 | 450 / 546 |
-| ils_hd__tw211_1 | schematic | 6 | 7.507 | 1.801 | 5.112 | 241 / 351 | 374 / 567 |
-| ils_hd__tw211lp_1 | pfet 1.0/0.22, nfet 0.42/0.18 | 8 | 10.010 | 0.064 | 3.436 | 284 / 369 | 442 / 567 |
-| ils_hd__th2of4_1 | schematic | 15 | 18.768 | 2.592 | 7.428 | 474 / 862 | 794 / 1472 |
-| ils_hd__th2of4lp_1 | pfet 1.0/0.18, nfet 0.42/0.18 | 17 | 21.270 | 0.416 | 5.055 | 430 / 640 | 706 / 1013 |
-| ils_hd__th3of4_1 | schematic | 14 | 17.517 | 3.383 | 5.929 | 394 / 550 | 643 / 912 |
-| ils_hd__th3of4lp_1 | pfet 1.0/0.22, nfet 0.42/0.18 | 18 | 22.522 | 0.119 | 5.953 | 470 / 561 | 791 / 998 |
-| ils_hd__maj5_1 | schematic | 25 | 31.280 | 4.012 | 10.598 | 648 / 1180 | 1099 / 2021 |
-| ils_hd__maj5lp_1 | pfet 1.0/0.22, nfet 0.42/0.18 | 26 | 32.531 | 0.129 | 8.554 | 709 / 1003 | 1203 / 1578 |
+| cell | W/L um | sites | area um2 | leak tt pA | leak ss pA | delay tt mean/worst ps | delay ss mean/worst ps | kit cell | kit leak tt / ss pA | ours/kit tt / ss |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ils_hd__maj3_1 | schematic | 8 | 10.010 | 3.403 | 6.332 | 315 / 438 | 510 / 730 | sky130_fd_sc_hd__maj3_1 | 3.403 / 6.442 | 1.00 / 0.98 |
+| ils_hd__maj3lp_1 | pfet 0.79/0.25, nfet 0.42/0.18 | 10 | 12.512 | 0.334 | 3.990 | 430 / 518 | 683 / 795 | sky130_fd_sc_hd__maj3_1 | 3.403 / 6.442 | 0.10 / 0.62 |
+| ils_hd__maji3_1 | schematic | 7 | 8.758 | 2.590 | 3.071 | 386 / 661 | 640 / 1093 | sky130_fd_sc_hd__maj3_1 | 3.403 / 6.442 | 0.76 / 0.48 |
+| ils_hd__maji3lp_1 | pfet 1.0/0.18, nfet 0.42/0.18 | 8 | 10.010 | 0.387 | 2.814 | 280 / 371 | 450 / 546 | sky130_fd_sc_hd__maj3_1 | 3.403 / 6.442 | 0.11 / 0.44 |
+| ils_hd__tw211_1 | schematic | 6 | 7.507 | 1.801 | 5.112 | 241 / 351 | 374 / 567 | sky130_fd_sc_hd__a21o_1 | 1.476 / 7.467 | 1.22 / 0.68 |
+| ils_hd__tw211lp_1 | pfet 1.0/0.22, nfet 0.42/0.18 | 8 | 10.010 | 0.064 | 3.436 | 284 / 369 | 442 / 567 | sky130_fd_sc_hd__a21o_1 | 1.476 / 7.467 | 0.04 / 0.46 |
+| ils_hd__th2of4_1 | schematic | 15 | 18.768 | 2.592 | 7.428 | 474 / 862 | 794 / 1472 | - | - | - |
+| ils_hd__th2of4lp_1 | pfet 1.0/0.18, nfet 0.42/0.18 | 17 | 21.270 | 0.416 | 5.055 | 430 / 640 | 706 / 1013 | - | - | - |
+| ils_hd__th3of4_1 | schematic | 14 | 17.517 | 3.383 | 5.929 | 394 / 550 | 643 / 912 | - | - | - |
+| ils_hd__th3of4lp_1 | pfet 1.0/0.22, nfet 0.42/0.18 | 18 | 22.522 | 0.119 | 5.953 | 470 / 561 | 791 / 998 | - | - | - |
+| ils_hd__maj5_1 | schematic | 25 | 31.280 | 4.012 | 10.598 | 648 / 1180 | 1099 / 2021 | - | - | - |
+| ils_hd__maj5lp_1 | pfet 1.0/0.22, nfet 0.42/0.18 | 26 | 32.531 | 0.129 | 8.554 | 709 / 1003 | 1203 / 1578 | - | - | - |
