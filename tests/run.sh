@@ -50,13 +50,29 @@ report_run() {
   if [ "$(cat "$OUT/$name.rc" 2>/dev/null)" = 0 ]; then ok "$name: $(tail -1 "$OUT/$name.log")"
   else bad "$name: $(grep -m3 -E 'FAIL|error|[1-9][0-9]* (errors|items)' "$OUT/$name.log" | tr '\n' ' ')"; tail -20 "$OUT/$name.log"; fi
 }
-# logged NAME CMD...: CMD's output to OUT/NAME.log, its status to OUT/NAME.rc
+# logged NAME CMD...: CMD's output to OUT/NAME.log, its status to OUT/NAME.rc,
+# its wall seconds to OUT/NAME.sec (a figure printed, never a verdict)
 logged() {
-  local name=$1; shift
+  local name=$1 t0=$(date +%s); shift
   "$@" >"$OUT/$name.log" 2>&1; echo $? >"$OUT/$name.rc"
+  echo $(( $(date +%s) - t0 )) >"$OUT/$name.sec"
+}
+# stage TITLE: prints "== TITLE" and starts timing the stage; the stage
+# before it ends here.  OUT/stages.tsv: a row per stage (title, wall s),
+# printed as a table at the end
+STAGES=$OUT/stages.tsv; : > "$STAGES"
+STAGE_NAME="" STAGE_T0=0
+stage_end() {
+  [ -n "$STAGE_NAME" ] && printf '%s\t%s\n' "$STAGE_NAME" $(( $(date +%s) - STAGE_T0 )) >>"$STAGES"
+  STAGE_NAME=""
+}
+stage() {
+  stage_end
+  echo "== $*"
+  STAGE_NAME=$1 STAGE_T0=$(date +%s)
 }
 
-echo "== unit tests (no tools)"
+stage "unit tests (no tools)"
 run unit_order tclsh tests/unit/test_order.tcl
 run unit_core  tclsh tests/unit/test_core.tcl
 run unit_views tclsh tests/unit/test_views.tcl
@@ -77,7 +93,7 @@ run unit_writes bash tests/unit/test_writes.sh
 run unit_writes_paths tclsh tests/unit/test_writes.tcl
 run unit_worst tclsh tests/unit/test_worst.tcl
 
-echo "== per cell: Magic drc(full) between taps, extraction, netgen LVS"
+stage "per cell: Magic drc(full) between taps, extraction, netgen LVS"
 # every cell's three tool runs (checks/cell_drc_lvs.sh), cells dealt over
 # the cores (each run has its own work folder and writes only its cell's
 # files); reported in order after
@@ -99,7 +115,7 @@ for c in $CELLS; do
   fi
 done
 
-echo "== abutment array (with kit neighbours): Magic drc(full) and the kit KLayout deck (feol beol offgrid)"
+stage "abutment array (with kit neighbours): Magic drc(full) and the kit KLayout deck (feol beol offgrid)"
 # two kit cells join the array, so our cells are also checked against kit
 # neighbours (npc, implants and wells at a shared edge); o2bb2a_1 and conb_1
 # run their npc to the edge in other y bands than inv_1
@@ -115,11 +131,11 @@ done
 run_wait
 run library_gds test -s "$BUILD/gds/ils_hd.gds"
 
-echo "== diffusion breaks: ilsynth against the exhaustive minimum"
+stage "diffusion breaks: ilsynth against the exhaustive minimum"
 # every schematic in cells/, including those not yet routed
 run euler tclsh scripts/euler_report.tcl reports/euler.csv cells/*.sch
 
-echo "== bad input: one-line error, non-zero exit, no partial cell"
+stage "bad input: one-line error, non-zero exit, no partial cell"
 CASES=$BUILD/cases
 # expect_error NAME PATTERN SCH [ARGS...]
 expect_error() {
@@ -163,17 +179,21 @@ expect_error bad_budget_zero "budget must be a positive whole number of tries, n
 if bin/ilsynth build tests/cases/nand2.sch --build "$CASES" --manifest tests/cases/cases.tcl >"$OUT/case_nand2.log" 2>&1 &&
    [ -s "$CASES/gds/nand2.gds" ]; then ok "case good nand2: builds"; else bad "case good nand2"; cat "$OUT/case_nand2.log"; fi
 
-echo "== reports"
+stage "reports"
 run cells_report tclsh scripts/cells_report.tcl "$BUILD" reports/cells.md $CELLS
 
 # further checks, one file per area (views, simulation, ...), sourced in
 # name order; each uses run/ok/bad and the variables above
 for part in tests/checks/*.sh; do
   [ -e "$part" ] || continue
-  echo "== $(basename "$part" .sh)"
+  stage "$(basename "$part" .sh)"
   source "$part"
 done
 
+stage_end
+# where the time went: each stage's wall seconds (its first 60 characters)
+echo "stage wall times:"
+awk -F'\t' '{ printf "  %6d s  %s\n", $2, substr($1, 1, 60) }' "$STAGES"
 echo "test time: $(( $(date +%s) - start )) s"
 echo "$pass passed, $fail failed"
 [ $fail -eq 0 ]

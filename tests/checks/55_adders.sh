@@ -40,10 +40,12 @@ rm -f "$ADDERS_SIM"/*.result
 # tt's stack-current table (the windows) once, before the sessions that
 # share ADDERS_SIM start: none of them writes it while another reads it
 run adders_stack_tt tclsh scripts/adders/bench.tcl "$BUILD" tt stack
-# sessions, two at once: "tclsh SCRIPT ARGS" with a name each
+# sessions, two at once: "tclsh SCRIPT ARGS" with a name each (its output
+# in OUT/adders_NAME.run, its status in .run.rc, its wall seconds in .run.sec)
 adders_job() {
-  local name=$1; shift
+  local name=$1 t0=$(date +%s); shift
   tclsh "$@" >"$OUT/adders_$name.run" 2>&1; echo $? >"$OUT/adders_$name.run.rc"
+  echo $(( $(date +%s) - t0 )) >"$OUT/adders_$name.run.sec"
 }
 adders_sim_t0=$(date +%s)
 # the two longest sessions first, then the other two as slots free
