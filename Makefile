@@ -17,7 +17,15 @@ all: $(BUILD)/gds/ils_hd.gds
 $(BUILD)/gds/%.gds: $(SRC) $(wildcard cells/*.sch)
 	@bin/ilsynth build $* --build $(BUILD) --tag "[$*]"
 
-$(BUILD)/gds/ils_hd.gds: $(CELLS:%=$(BUILD)/gds/%.gds)
+# the same cells in the order make -j starts them, the costliest build
+# first (scripts/cells_list.tcl build), so that the longest build does not
+# run alone at the end; the library GDS keeps the manifest order
+BUILD_ORDER := $(shell tclsh scripts/cells_list.tcl build)
+ifneq ($(sort $(BUILD_ORDER)),$(sort $(CELLS)))
+$(error scripts/cells_list.tcl build does not list the library's cells)
+endif
+
+$(BUILD)/gds/ils_hd.gds: $(BUILD_ORDER:%=$(BUILD)/gds/%.gds)
 	@checks/library_gds.sh $(BUILD) $(CELLS)
 
 # more targets, one file per area (views, simulation, ...)
