@@ -3,6 +3,10 @@
 # (the cores: nproc reads OMP_NUM_THREADS as a limit, which tests/run.sh
 # sets to 1 for OpenMP programs, so it is asked without it)
 MAKEFLAGS += -j$(shell env -u OMP_NUM_THREADS nproc) --no-print-directory
+# a recipe that make test may run (make views-build) starts its tool under
+# SLOT: it then holds one of make test's job slots (scripts/slot.sh); run
+# by hand, SLOT runs the tool at once
+SLOT := scripts/slot.sh
 BUILD  := build
 # The library: every cell declared in cells/cells.tcl, read from it.  The
 # lp cells are long-L variants built from their base cell's schematic.

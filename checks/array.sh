@@ -20,15 +20,20 @@ done
 WORK=$(mktemp -d /tmp/ils_array.XXXXXX); trap 'rm -rf "$WORK"' EXIT
 # ILS_ARRAY_PARTS=N (default 1): the ordered pairs dealt over N Magic runs
 # at once (the array grows as the square of the cells), written to
-# BUILD/gds/ils_hd_array_pK.gds; one part: BUILD/gds/ils_hd_array.gds
+# BUILD/gds/ils_hd_array_pK.gds; one part: BUILD/gds/ils_hd_array.gds.
+# Under make test each run holds a job slot (scripts/slot.sh).
 PARTS=${ILS_ARRAY_PARTS:-1}
+source "$(dirname "$CHECKS")/scripts/slot.sh"
 rm -f "$BUILD"/gds/ils_hd_array.gds "$BUILD"/gds/ils_hd_array_p*.gds
 rc=0
 for ((k = 0; k < PARTS; k++)); do
   if [ "$PARTS" -eq 1 ]; then g=$BUILD/gds/ils_hd_array.gds; else g=$BUILD/gds/ils_hd_array_p$k.gds; fi
   mkdir -p "$WORK/$k"
-  ( ILS_BUILD=$BUILD ILS_CELLS="$*" ILS_PART=$k ILS_PARTS=$PARTS ILS_ARRAY_GDS=$g \
-      ils_magic "$CHECKS/array.tcl" "$WORK/$k/log"; echo $MAGIC_RC >"$WORK/$k/rc" ) &
+  ( slot_take 1 || { echo 1 >"$WORK/$k/rc"; exit; }
+    ( unset ILS_SLOTS ILS_SLOT_PRIO
+      ILS_BUILD=$BUILD ILS_CELLS="$*" ILS_PART=$k ILS_PARTS=$PARTS ILS_ARRAY_GDS=$g \
+        ils_magic "$CHECKS/array.tcl" "$WORK/$k/log"; echo $MAGIC_RC >"$WORK/$k/rc" )
+    slot_give 1 ) &
 done
 wait
 for ((k = 0; k < PARTS; k++)); do

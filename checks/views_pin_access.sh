@@ -19,9 +19,10 @@ WORK=$(mktemp -d /tmp/ils_pa.XXXXXX); trap 'rm -rf "$WORK"' EXIT
 rm -f "$OUT"; mkdir -p "$(dirname "$OUT")"
 printf 'cell\tpins_without_access\tdetail\n' >"$WORK/out.tsv"
 bad=0; ok=0; n=0
-# one OpenROAD per cell (each in its own directory), two at a time
+# one OpenROAD per cell (each in its own directory), two at a time, each
+# holding a job slot under make test (scripts/slot.sh)
 CELLS="sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__inv_1 $*"
-for c in $CELLS; do echo "$c"; done | xargs -P 2 -I{} sh -c \
+for c in $CELLS; do echo "$c"; done | xargs -P 2 -I{} "$(dirname "$CHECKS")/scripts/slot.sh" sh -c \
   'mkdir -p "$1/$2" && cd "$1/$2" && ILS_LEF="$3" ILS_CELL="$2" openroad -no_init -no_splash -exit "$4" >"$1/$2.log" 2>&1' \
   sh "$WORK" {} "$LEF" "$CHECKS/views_pin_access.tcl"
 for c in $CELLS; do

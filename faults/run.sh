@@ -40,17 +40,24 @@ JOBS=${FAULT_JOBS:-$(env -u OMP_NUM_THREADS nproc)}
 [[ $JOBS =~ ^[1-9][0-9]*$ ]] || { echo "FAIL: FAULT_JOBS=$JOBS is not a positive count" >&2; exit 2; }
 
 # slots: JOBS tokens in a pipe; slot CMD... takes one, runs CMD, gives it
-# back (a slot is never taken inside another: no holder waits for a second)
-SLOTS=$(mktemp -u /tmp/ils_fault_slots.XXXXXX)
-mkfifo "$SLOTS" && exec 9<>"$SLOTS" && rm -f "$SLOTS" || { echo "FAIL: no slot pipe" >&2; exit 2; }
-for ((k = 0; k < JOBS; k++)); do printf x >&9; done
-slot() {
-  local tok rc
-  read -r -n1 -u9 tok || { echo "FAIL: slot pipe closed"; return 1; }
-  "$@"; rc=$?
-  printf x >&9
-  return $rc
-}
+# back (a slot is never taken inside another: no holder waits for a second).
+# Under make test (ILS_SLOTS set) the slots are make test's own, shared
+# with the stages that run beside the campaign (scripts/slot.sh).
+if [ -n "${ILS_SLOTS:-}" ]; then
+  source "$ROOT/scripts/slot.sh"
+  slot() { slot_run "$@"; }
+else
+  SLOTS=$(mktemp -u /tmp/ils_fault_slots.XXXXXX)
+  mkfifo "$SLOTS" && exec 9<>"$SLOTS" && rm -f "$SLOTS" || { echo "FAIL: no slot pipe" >&2; exit 2; }
+  for ((k = 0; k < JOBS; k++)); do printf x >&9; done
+  slot() {
+    local tok rc
+    read -r -n1 -u9 tok || { echo "FAIL: slot pipe closed"; return 1; }
+    "$@"; rc=$?
+    printf x >&9
+    return $rc
+  }
+fi
 
 # --- helpers ---------------------------------------------------------------
 # copy DIR CELL: fresh copy of CELL's .mag and schematic netlist in DIR

@@ -26,7 +26,7 @@ lib/ils_hd.v: $(CELL_GDS) scripts/verilog.tcl scripts/sim/common.tcl scripts/sim
 
 # the gds rule also writes BUILD/mag/CELL.mag and BUILD/netlist/CELL.spice
 $(BUILD)/rc/%.spice: $(BUILD)/gds/%.gds checks/extract_rc.sh checks/extract_rc.tcl checks/rc_canon.tcl
-	@checks/extract_rc.sh $(BUILD) $*
+	@$(SLOT) checks/extract_rc.sh $(BUILD) $*
 
 # a kit cell's own layout extracted exactly as ours (BUILD/kit, never committed)
 $(BUILD)/kit/rc/%.spice: checks/extract_kit_rc.sh checks/extract_rc.sh checks/extract_rc.tcl checks/rc_canon.tcl

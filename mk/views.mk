@@ -5,7 +5,8 @@
 #   make views-build  BUILD/views/ils_hd.lef and BUILD/views/ils_hd__<corner>.lib
 # Liberty: one ngspice session per corner for every cell (CHAR_SESSIONS=N:
 # N sessions at once, the cells dealt over them), corners in parallel
-# (make -j); netlists: BUILD/rc (R+C, checks/extract_rc.sh, the
+# (make -j; under make test each corner holds a job slot, Makefile's SLOT);
+# netlists: BUILD/rc (R+C, checks/extract_rc.sh, the
 # rule in mk/sim.mk).
 # the three nominal corners, and two at 0.6 V (issue 16: the always-on
 # domain's supply; their own slew index, every table point its own
@@ -21,19 +22,19 @@ VIEWS_LIBSRC  := $(wildcard scripts/liberty/*.tcl) cells/cells.tcl src/function.
 VIEWS_BUILT   := $(VIEWS_DIR)/ils_hd.lef $(VIEWS_CORNERS:%=$(VIEWS_DIR)/ils_hd__%.lib) $(VIEWS_DIR)/ils_hd.cdl
 
 $(VIEWS_DIR)/ils_hd.lef: $(VIEWS_CELLGDS) scripts/lef.tcl
-	@tclsh scripts/lef.tcl $@ $(BUILD)/mag $(CELLS)
+	@$(SLOT) tclsh scripts/lef.tcl $@ $(BUILD)/mag $(CELLS)
 
 # the cells' schematic netlists (BUILD/netlist, written with the GDS) in the
 # kit's CDL conventions
 $(VIEWS_DIR)/ils_hd.cdl: $(VIEWS_CELLGDS) scripts/cdl.tcl scripts/sim/common.tcl cells/cells.tcl src/function.tcl
 	@mkdir -p $(VIEWS_DIR)
-	@tclsh scripts/cdl.tcl $(BUILD) $@ $(CELLS)
+	@$(SLOT) tclsh scripts/cdl.tcl $(BUILD) $@ $(CELLS)
 
 # A corner's log keeps the time per cell (TIME lines) for the report.
 # A cell whose devices the kit's models reject at a corner is an error.
 $(VIEWS_DIR)/ils_hd__%.lib: $(VIEWS_NETS) $(VIEWS_CELLGDS) $(VIEWS_LIBSRC)
 	@mkdir -p $(VIEWS_DIR)
-	@tclsh scripts/liberty/characterise.tcl --corner $* --netdir $(VIEWS_NETDIR) \
+	@$(SLOT) tclsh scripts/liberty/characterise.tcl --corner $* --netdir $(VIEWS_NETDIR) \
 	    --magdir $(BUILD)/mag --work $(VIEWS_DIR)/work --out $@ --sessions $(CHAR_SESSIONS) \
 	    $(CELLS) > $(VIEWS_DIR)/$*.log 2>&1; rc=$$?; \
 	  grep -E '^(LIB|characterise)' $(VIEWS_DIR)/$*.log; exit $$rc

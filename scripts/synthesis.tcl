@@ -176,17 +176,20 @@ foreach c $corners {
 }
 # ABC hangs where TMPDIR is long (shared/notes/toolchain.md)
 set ::env(TMPDIR) /tmp
+# under make test every tool run holds a job slot (scripts/slot.sh, when
+# ILS_SLOTS is set)
+set slot [expr {[info exists ::env(ILS_SLOTS)] && $::env(ILS_SLOTS) ne "" ? [list [file join $root scripts slot.sh]] : {}}]
 # a queue: JOBS Yosys runs at once, the next corner started as one ends
 set pending $corners
 set running 0
 set yosys_s [dict create]
 set yosys_fail ""
 proc yosys_start {} {
-    global pending running out t0
+    global pending running out t0 slot
     set c [lindex $pending 0]
     set pending [lrange $pending 1 end]
     set t0($c) [clock milliseconds]
-    set p [open "|yosys -q -l [file join $out $c yosys.log] -s [file join $out $c synth.ys] 2>@1" r]
+    set p [open "|$slot yosys -q -l [file join $out $c yosys.log] -s [file join $out $c synth.ys] 2>@1" r]
     fconfigure $p -blocking 0
     fileevent $p readable [list yosys_output $c $p]
     incr running
@@ -309,10 +312,10 @@ foreach d $designs {
     lappend tops -s tb_$d
 }
 set t_sim [clock milliseconds]
-if {[catch {exec iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o [file join $simdir sim.vvp] {*}$tops {*}$files 2>@1} msg]} {
+if {[catch {exec {*}$slot iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o [file join $simdir sim.vvp] {*}$tops {*}$files 2>@1} msg]} {
     fail "iverilog: [lindex [split $msg \n] 0]"
 }
-if {[catch {exec vvp -n [file join $simdir sim.vvp] 2>@1} simlog]} { fail "vvp: [lindex [split $simlog \n] 0]" }
+if {[catch {exec {*}$slot vvp -n [file join $simdir sim.vvp] 2>@1} simlog]} { fail "vvp: [lindex [split $simlog \n] 0]" }
 ils_write [file join $simdir sim.log] $simlog
 set sim_s [expr {([clock milliseconds] - $t_sim) / 1000.0}]
 set sim [dict create]

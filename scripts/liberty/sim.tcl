@@ -692,6 +692,10 @@ proc sim_read_raw {path} {
     return $cols
 }
 
+# scripts/slot.sh, which a session runs under when ILS_SLOTS is set (make
+# test's job slots)
+set ::sim_slot_sh [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] scripts slot.sh]
+
 # Run the session; returns dict vals (op values) cols (cell -> transient
 # columns).  A failed run is an error naming the cell and arc: from the
 # first error line (or the line before it) that names an instance, else
@@ -714,13 +718,15 @@ proc sim_run {corner cis jobs leaks work name {sessions 1}} {
         lappend runs [list [sim_session $corner $scis $sjobs $sleaks $work $sname] $scis $sjobs $sleaks]
     }
     # the sessions run side by side; each leaves its log and exit code
+    # (under make test, each holding a job slot: scripts/slot.sh)
+    set slot [expr {[info exists ::env(ILS_SLOTS)] && $::env(ILS_SLOTS) ne "" ? "'$::sim_slot_sh' " : ""}]
     set sh ""
     foreach r $runs {
         set dir [dict get [lindex $r 0] dir]
         # stderr apart: ngspice's model warnings interleaved with stdout
         # split its printed values ("lb68#branch" for "vlb68#branch")
         # in the session's own folder (its .spiceinit, bsim4v5.out), one thread
-        append sh "([ngspice_sh $dir $dir/session.spice] > '$dir/session.log' 2> '$dir/session.err'; echo \$? > '$dir/session.rc') &\n"
+        append sh "($slot[ngspice_sh $dir $dir/session.spice] > '$dir/session.log' 2> '$dir/session.err'; echo \$? > '$dir/session.rc') &\n"
     }
     append sh "wait\n"
     # a session's outcome is in its rc file and log, read below

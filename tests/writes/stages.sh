@@ -26,11 +26,12 @@ case "$BUILD $WORK" in *" "*" "*) echo "FAIL writes: a path with a space ($BUILD
 LISTS=()
 # worker NAME: its command (CMDS, one string, split back into words: no
 # path here holds a space) under trace.sh, the paths it wrote in
-# lists/NAME
+# lists/NAME; under make test it holds a job slot (scripts/slot.sh, outside
+# the trace)
 worker() {
   local name=$1
   # shellcheck disable=SC2086
-  "$HERE/trace.sh" "$WORK/lists/$name" -- ${CMDS[$name]} >"$WORK/$name.log" 2>&1; echo $? >"$WORK/$name.rc"
+  "$ROOT/scripts/slot.sh" "$HERE/trace.sh" "$WORK/lists/$name" -- ${CMDS[$name]} >"$WORK/$name.log" 2>&1; echo $? >"$WORK/$name.rc"
 }
 # two workers at a time (CI's cores); every one must pass
 pool() {
@@ -69,7 +70,7 @@ case $stage in
     out=$WORK/adders
     [ -s "$BUILD/adders/net/adder_rca.spice" ] || { echo "FAIL writes adders: no $BUILD/adders/net (55_adders.sh)"; exit 1; }
     # the table the sessions share, first (tests/checks/55_adders.sh)
-    tclsh scripts/adders/bench.tcl "$BUILD" tt stack --out "$out" >"$WORK/stack.log" 2>&1 ||
+    scripts/slot.sh tclsh scripts/adders/bench.tcl "$BUILD" tt stack --out "$out" >"$WORK/stack.log" 2>&1 ||
       { echo "FAIL writes adders: the stack table"; tail -5 "$WORK/stack.log"; exit 1; }
     for mv in 1800 1600; do
       add "adders_tt_$mv" tclsh scripts/adders/bench.tcl "$BUILD" tt $mv --out "$out" --adders rca --vectors longest --step-frac 0.004
