@@ -16,4 +16,6 @@ met1_check() {
   checks/klayout_drc.sh "$M/gds/ils_hd_array.gds" ils_hd_array || return 1
   echo "met1 straps: $(grep -m1 '^met1:' "$OUT/met1.log" | sed 's/^met1: //; s/ -> .*//'); Magic DRC, KLayout and LVS clean"
 }
-run met1 met1_check
+# (every slot: checks/klayout_drc.sh runs KLayout in as many threads as
+# cores)
+run -k "$CORES" met1 met1_check

@@ -46,6 +46,9 @@ for k in $(printf '%s\n' $(tclsh scripts/cells_list.tcl kit) sky130_fd_sc_hd__in
   run "extract_kit_rc_$k" checks/extract_kit_rc.sh "$BUILD" "$k"
 done
 echo "kit extraction: $(( $(date +%s) - kit_t0 )) s"
+# the stages that read BUILD/rc and BUILD/kit/rc alone may start
+# (tests/run.sh, STAGE_NEEDS)
+milestone rc
 
 # ngspice, one session per corner: levels, arcs, delays, leakage (ours and
 # the kit cells, extracted and from the kit netlist), the DC lowest supply

@@ -1,24 +1,26 @@
 # Views (issue 4): LEF and Liberty.  Sourced by tests/run.sh (run/ok/bad,
 # $BUILD $CELLS $OUT).  Regenerates every view into $BUILD/views (make
-# views-build: LEF, then the five corners in parallel, one ngspice session
-# each), then checks them and that the committed lib/ files equal them.
+# views-build: the LEF, the CDL and the five corners, one ngspice session
+# each, every one holding a job slot: mk/views.mk), then checks them and
+# that the committed lib/ files equal them.
 VIEWS=$BUILD/views
 VIEWS_CORNERS="tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95 tt_025C_0v60 ss_n40C_0v60"
 
 views_build() {
   local t0; t0=$(date +%s)
-  make --no-print-directory BUILD="$BUILD" CELLS="$CELLS" views-build || return 1
+  # (make starts every view at once; each waits for its slot)
+  make --no-print-directory -j BUILD="$BUILD" CELLS="$CELLS" views-build || return 1
   grep -h '^TIME' "$VIEWS"/*_*C_*.log | sort -k3,3 -k2,2
   echo "views built in $(( $(date +%s) - t0 )) s"
 }
-run views_build views_build
+run_pool views_build views_build
 
 # LEF: against Magic's own `lef write -toplayer`, and read by OpenROAD
 run views_lef_magic checks/views_lef.sh "$BUILD" "$VIEWS/ils_hd.lef" $CELLS
 run views_lef_openroad checks/views_openroad.sh "$VIEWS/ils_hd.lef" $CELLS
 # the block router's pin access on each cell alone (a cell without it is a
 # row of reports/unmet.md, target pin_access; the kit controls must pass)
-run views_pin_access checks/views_pin_access.sh "$VIEWS/ils_hd.lef" "$VIEWS/pin_access.tsv" $CELLS
+run_pool views_pin_access checks/views_pin_access.sh "$VIEWS/ils_hd.lef" "$VIEWS/pin_access.tsv" $CELLS
 
 # committed views equal the regenerated ones (a date line may differ)
 run views_same_lef checks/views_same.sh lib/ils_hd.lef "$VIEWS/ils_hd.lef"
@@ -48,19 +50,19 @@ run views_equiv checks/views_equiv.sh "$VIEWS/ils_hd.lef" "$VIEWS/ils_hd__tt_025
 # declared functions on every input state
 run views_functions tclsh checks/views_functions.tcl lib/ils_hd.v $(for c in $VIEWS_CORNERS; do echo "$VIEWS/ils_hd__$c.lib"; done)
 
-# cells dealt over two ngspice sessions at once give the same tables as the
-# committed single-session Liberty
+# cells dealt over two ngspice sessions at once (a slot each) give the same
+# tables as the committed single-session Liberty
 views_sessions() {
   local cells="ils_hd__inv_1 ils_hd__inv_2 ils_hd__tw211_1" d=$VIEWS/sessions c
   rm -rf "$d"
   tclsh scripts/liberty/characterise.tcl --corner tt_025C_1v80 --netdir "$BUILD/rc" --magdir "$BUILD/mag" \
     --work "$d/work" --out "$d/tt.lib" --sessions 2 $cells || return 1
   for c in $cells; do
-    tclsh faults/lib_check.tcl regen lib/ils_hd__tt_025C_1v80.lib "$d/tt.lib" $c || return 1
+    slot_run tclsh faults/lib_check.tcl regen lib/ils_hd__tt_025C_1v80.lib "$d/tt.lib" $c || return 1
   done
   echo "SESSIONS: 3 cells over 2 ngspice sessions equal lib/ils_hd__tt_025C_1v80.lib"
 }
-run views_sessions views_sessions
+run_pool views_sessions views_sessions
 
 # one arc per cell re-simulated between grid points vs the tt tables
 run views_interp tclsh checks/views_interp.tcl "$VIEWS/ils_hd__tt_025C_1v80.lib" "$BUILD/rc" "$BUILD/mag" "$VIEWS/work" $CELLS
@@ -73,7 +75,7 @@ run views_validation tclsh scripts/liberty/validate.tcl "$VIEWS/kit" reports/cha
 views_case() {  # NAME PATTERN CELL [CORNER]
   local name=$1 pattern=$2 cell=$3 corner=${4:-tt_025C_1v80} lib=$VIEWS/cases/$1.lib
   rm -f "$lib"; mkdir -p "$VIEWS/cases"
-  tclsh scripts/liberty/characterise.tcl --corner "$corner" --netdir tests/cases \
+  slot_run tclsh scripts/liberty/characterise.tcl --corner "$corner" --netdir tests/cases \
     --manifest tests/cases/views_cases.tcl --area "$cell=1.8768" --work "$VIEWS/cases/work" \
     --out "$lib" "$cell" >"$OUT/views_case_$name.out" 2>"$OUT/views_case_$name.err"
   local rc=$? lines; lines=$(wc -l <"$OUT/views_case_$name.err")
@@ -90,7 +92,7 @@ views_case ngspice_fails "cell views_ngfail arc A->Y.*ngspice failed" views_ngfa
 # first estimate names the cell, arc and point
 views_case lv_never_settles "cell views_stuck: output does not settle to its rail (first estimate): arc A->Y (slew 6.4 ns, load" views_stuck tt_025C_0v60
 # the same harness accepts a good cell (so the cases above fail for their reason)
-if tclsh scripts/liberty/characterise.tcl --corner tt_025C_1v80 --netdir tests/cases \
+if slot_run tclsh scripts/liberty/characterise.tcl --corner tt_025C_1v80 --netdir tests/cases \
      --manifest tests/cases/views_cases.tcl --area views_good=1.8768 --work "$VIEWS/cases/work" \
      --out "$VIEWS/cases/good.lib" views_good >"$OUT/views_case_good.log" 2>&1 && [ -s "$VIEWS/cases/good.lib" ]; then
   ok "views case good XOR2 (non-unate arcs): $(tail -1 "$OUT/views_case_good.log")"

@@ -14,4 +14,5 @@ puts "synthesis procs: [synth_selftest] cases pass"
 TCL
 }
 run synthesis_procs synthesis_procs
-run synthesis tclsh scripts/synthesis.tcl --out "$BUILD/synthesis"
+# (its Yosys and Icarus runs each hold a job slot)
+run_pool synthesis tclsh scripts/synthesis.tcl --out "$BUILD/synthesis"

@@ -5,8 +5,9 @@
 # The designs run at once, each its flow then its checks in order (ORFS's
 # steps are mostly single-threaded on blocks this small), at most nproc of
 # them, each given nproc over that many cores (ORFS's NUM_CORES, KLayout's
-# THREADS); every design writes under its own BUILD/block/DESIGN (and its
-# reports/block_DESIGN.md); reported in order.
+# THREADS) and holding as many job slots; every design writes under its
+# own BUILD/block/DESIGN (and its reports/block_DESIGN.md); reported in
+# order.
 BLOCK_CHECKS="netlist drc klayout lvs lvs_cdl sta sim instances report"
 # a design with a bias net (ILS_BIAS_NET) also checks that net (issue 18)
 block_checks() {
@@ -29,8 +30,8 @@ block_n=$(echo $designs | wc -w); block_jobs=$CORES
 [ "$block_jobs" -gt "$block_n" ] && block_jobs=$block_n
 block_cores=$(( CORES / block_jobs ))
 for design in $designs; do
-  while [ "$(jobs -rp | wc -l)" -ge "$block_jobs" ]; do wait -n; done
-  block_chain "$design" &
+  slot_take "$block_cores" || { echo "FAIL: no job slot" >"$OUT/block_flow_$design.log"; echo 1 >"$OUT/block_flow_$design.rc"; continue; }
+  { ( unset ILS_SLOTS ILS_SLOT_PRIO; block_chain "$design" ); slot_give "$block_cores"; } &
 done
 wait
 for design in $designs; do

@@ -40,34 +40,37 @@ rm -f "$ADDERS_SIM"/*.result
 # tt's stack-current table (the windows) once, before the sessions that
 # share ADDERS_SIM start: none of them writes it while another reads it
 run adders_stack_tt tclsh scripts/adders/bench.tcl "$BUILD" tt stack
-# sessions, two at once: "tclsh SCRIPT ARGS" with a name each (its output
-# in OUT/adders_NAME.run, its status in .run.rc, its wall seconds in .run.sec)
+# sessions: "tclsh SCRIPT ARGS" with a name each (its output in
+# OUT/adders_NAME.run, its status in .run.rc, its wall seconds in .run.sec),
+# each holding a job slot; adders_bg starts one in the background once its
+# slot is free
 adders_job() {
   local name=$1 t0=$(date +%s); shift
-  tclsh "$@" >"$OUT/adders_$name.run" 2>&1; echo $? >"$OUT/adders_$name.run.rc"
+  slot_run tclsh "$@" >"$OUT/adders_$name.run" 2>&1; echo $? >"$OUT/adders_$name.run.rc"
   echo $(( $(date +%s) - t0 )) >"$OUT/adders_$name.run.sec"
 }
+adders_bg() {
+  local name=$1; shift
+  slot_take 1 || { echo "FAIL: no job slot" >"$OUT/adders_$name.run"; echo 1 >"$OUT/adders_$name.run.rc"; return; }
+  { ( unset ILS_SLOTS ILS_SLOT_PRIO; adders_job "$name" "$@" ); slot_give 1; } &
+}
 adders_sim_t0=$(date +%s)
-# the two longest sessions first, then the other two as slots free
-adders_job tt_1800 scripts/adders/bench.tcl "$BUILD" tt 1800 --adders rca,cla,kit --vectors short --step-frac "$ADDERS_STEP" &
+# the two longest sessions first, then the others as slots free
+adders_bg tt_1800 scripts/adders/bench.tcl "$BUILD" tt 1800 --adders rca,cla,kit --vectors short --step-frac "$ADDERS_STEP"
 if [ "$adders_low_rca" = "$adders_low_cla" ]; then
-  adders_job "tt_$adders_low_rca" scripts/adders/bench.tcl "$BUILD" tt "$adders_low_rca" --adders rca,cla --vectors short --step-frac "$ADDERS_STEP" &
+  adders_bg "tt_$adders_low_rca" scripts/adders/bench.tcl "$BUILD" tt "$adders_low_rca" --adders rca,cla --vectors short --step-frac "$ADDERS_STEP"
 else
-  adders_job "tt_$adders_low_rca" scripts/adders/bench.tcl "$BUILD" tt "$adders_low_rca" --adders rca --vectors short --step-frac "$ADDERS_STEP" &
-  wait -n
-  adders_job "tt_$adders_low_cla" scripts/adders/bench.tcl "$BUILD" tt "$adders_low_cla" --adders cla --vectors short --step-frac "$ADDERS_STEP" &
+  adders_bg "tt_$adders_low_rca" scripts/adders/bench.tcl "$BUILD" tt "$adders_low_rca" --adders rca --vectors short --step-frac "$ADDERS_STEP"
+  adders_bg "tt_$adders_low_cla" scripts/adders/bench.tcl "$BUILD" tt "$adders_low_cla" --adders cla --vectors short --step-frac "$ADDERS_STEP"
 fi
-wait -n
-adders_job dc_tt scripts/adders/dcsweep.tcl "$BUILD" tt --adders rca,cla --vectors short &
-wait -n
+adders_bg dc_tt scripts/adders/dcsweep.tcl "$BUILD" tt --adders rca,cla --vectors short
 # ss 100 C 1.6 V: the longest carry and the leakage (the sweep runs every vector there)
-adders_job ss_1600 scripts/adders/bench.tcl "$BUILD" ss 1600 --adders rca,cla,kit --vectors longest --step-frac "$ADDERS_STEP" &
-wait -n
+adders_bg ss_1600 scripts/adders/bench.tcl "$BUILD" ss 1600 --adders rca,cla,kit --vectors longest --step-frac "$ADDERS_STEP"
 # tt 0.6 V, the longest carry: the transistor-level delay OpenSTA's
 # tt_025C_0v60 timing is held against (issue 16)
-adders_job tt_600 scripts/adders/bench.tcl "$BUILD" tt 600 --adders rca,cla --vectors longest --step-frac "$ADDERS_STEP" &
+adders_bg tt_600 scripts/adders/bench.tcl "$BUILD" tt 600 --adders rca,cla --vectors longest --step-frac "$ADDERS_STEP"
 wait
-echo "adders simulation, two sessions at a time: $(( $(date +%s) - adders_sim_t0 )) s"
+echo "adders simulation, as many sessions at a time as slots are free: $(( $(date +%s) - adders_sim_t0 )) s"
 # adders_result NAME CHECK-ARGS...: the session's own output, then the verdict
 adders_result() {
   local name=$1; shift
@@ -118,15 +121,15 @@ adders_rc_job() {
   adders_job "rc_tt_${mv}_${list/,/_}" scripts/adders/bench.tcl "$BUILD" tt "$mv" --net "$BUILD/adders/net_wire" --out "$ADDERS_SIM_RC" \
     --adders "$list" --vectors longest --step-frac "$ADDERS_STEP"
 }
-adders_rc_job 1800 rca,cla &
+adders_rc_bg() { slot_take 1 || return; { ( unset ILS_SLOTS ILS_SLOT_PRIO; adders_rc_job "$@" ); slot_give 1; } & }
+adders_rc_bg 1800 rca,cla
 if [ "$adders_low_rca" = "$adders_low_cla" ]; then
-  adders_rc_job "$adders_low_rca" rca,cla &
+  adders_rc_bg "$adders_low_rca" rca,cla
   wait
   run "adders_rc_tt_lowest_$adders_low_rca" adders_result "rc_tt_${adders_low_rca}_rca_cla" "$ADDERS_SIM_RC" tt "$adders_low_rca" pass rca cla
 else
-  adders_rc_job "$adders_low_rca" rca &
-  wait -n
-  adders_rc_job "$adders_low_cla" cla &
+  adders_rc_bg "$adders_low_rca" rca
+  adders_rc_bg "$adders_low_cla" cla
   wait
   run "adders_rc_tt_lowest_rca_$adders_low_rca" adders_result "rc_tt_${adders_low_rca}_rca" "$ADDERS_SIM_RC" tt "$adders_low_rca" pass rca
   run "adders_rc_tt_lowest_cla_$adders_low_cla" adders_result "rc_tt_${adders_low_cla}_cla" "$ADDERS_SIM_RC" tt "$adders_low_cla" pass cla

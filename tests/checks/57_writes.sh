@@ -7,6 +7,7 @@
 # after its extraction).  A path two workers wrote fails the check.
 writes_t0=$(date +%s)
 for stage in sim views adders; do
-  run "writes_$stage" tests/writes/stages.sh "$stage" "$BUILD" "$BUILD/writes/$stage"
+  # (its workers each hold a job slot: tests/writes/stages.sh)
+  run_pool "writes_$stage" tests/writes/stages.sh "$stage" "$BUILD" "$BUILD/writes/$stage"
 done
 echo "parallel workers' writes: $(( $(date +%s) - writes_t0 )) s"

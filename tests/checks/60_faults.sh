@@ -1,11 +1,12 @@
 # Fault campaign (issue 6); sourced by tests/run.sh (run/ok/bad, $BUILD
 # $OUT).  The faults run at once (faults/run.sh: each in its own folder,
-# at most nproc tool runs at a time); one test line per fault, in fault
-# order, from its folder: it passes only if the fault's check fails on the
-# damaged copy with the expected rule and passes on the undamaged one.
+# every tool run holding one of make test's job slots); one test line per
+# fault, in fault order, from its folder: it passes only if the fault's
+# check fails on the damaged copy with the expected rule and passes on the
+# undamaged one.
 fault_ids=$(faults/run.sh --list)
 fault_t0=$(date +%s)
-logged faults_campaign faults/run.sh "$BUILD" $fault_ids
+ILS_SLOTS=$ILS_SLOTS ILS_SLOT_PRIO=$ILS_SLOT_PRIO logged faults_campaign faults/run.sh "$BUILD" $fault_ids
 for f in $fault_ids; do
   # a fault with no log or status (the campaign stopped) fails
   rm -f "$OUT/fault_$f.log" "$OUT/fault_$f.rc"

@@ -9,15 +9,17 @@
 W=$BUILD/writes
 rm -rf "$W"; mkdir -p "$W"
 # writes_pair NAME [--shared GLOB]... -- CMD_A -- CMD_B: CMD_A and CMD_B (each
-# one bash command line) at once, traced to W/NAME.a and W/NAME.b
+# one bash command line) at once, traced to W/NAME.a and W/NAME.b, each
+# holding a job slot (scripts/slot.sh, outside the trace: run it with
+# run_pool)
 writes_pair() {
   local name=$1; shift
   local shared=() a b pa pb rca rcb
   while [ "$1" = --shared ]; do shared+=(--shared "$2"); shift 2; done
   [ "$1" = -- ] && [ "$3" = -- ] || { echo "FAIL writes_pair $name: usage"; return 2; }
   a=$2 b=$4
-  tests/writes/trace.sh "$W/$name.a" -- bash -c "$a" >"$W/$name.a.log" 2>&1 & pa=$!
-  tests/writes/trace.sh "$W/$name.b" -- bash -c "$b" >"$W/$name.b.log" 2>&1 & pb=$!
+  scripts/slot.sh tests/writes/trace.sh "$W/$name.a" -- bash -c "$a" >"$W/$name.a.log" 2>&1 & pa=$!
+  scripts/slot.sh tests/writes/trace.sh "$W/$name.b" -- bash -c "$b" >"$W/$name.b.log" 2>&1 & pb=$!
   wait $pa; rca=$?; wait $pb; rcb=$?
   [ $rca -eq 0 ] || { echo "FAIL $name: worker A failed (rc=$rca): $a"; tail -5 "$W/$name.a.log"; return 1; }
   [ $rcb -eq 0 ] || { echo "FAIL $name: worker B failed (rc=$rcb): $b"; tail -5 "$W/$name.b.log"; return 1; }
@@ -31,7 +33,7 @@ WF=$W/faults; mkdir -p "$WF/mag" "$WF/netlist"
 for c in ils_hd__inv_1 ils_hd__inv_4; do
   cp "$BUILD/mag/$c.mag" "$WF/mag/" && cp "$BUILD/netlist/$c.spice" "$WF/netlist/"
 done
-run writes_faults writes_pair faults \
+run_pool writes_faults writes_pair faults \
   -- "FAULT_JOBS=1 faults/run.sh '$WF' 2" \
   -- "FAULT_JOBS=1 faults/run.sh '$WF' 5"
 
@@ -41,19 +43,19 @@ WC=$W/cells; mkdir -p "$WC/build/mag" "$WC/build/netlist" "$WC/out"
 for c in ils_hd__inv_1 ils_hd__buf_1; do
   cp "$BUILD/mag/$c.mag" "$WC/build/mag/" && cp "$BUILD/netlist/$c.spice" "$WC/build/netlist/"
 done
-run writes_cells writes_pair cells \
+run_pool writes_cells writes_pair cells \
   -- "checks/cell_drc_lvs.sh '$WC/build' '$WC/out' ils_hd__inv_1 && [ \$(cat '$WC/out/drc_ils_hd__inv_1.rc')\$(cat '$WC/out/lvs_ils_hd__inv_1.rc') = 00 ]" \
   -- "checks/cell_drc_lvs.sh '$WC/build' '$WC/out' ils_hd__buf_1 && [ \$(cat '$WC/out/drc_ils_hd__buf_1.rc')\$(cat '$WC/out/lvs_ils_hd__buf_1.rc') = 00 ]"
 
 # two corners of the independent bench of the Liberty (scripts/libcheck,
 # as tests/checks/85_libcheck.sh deals them) into one work folder, one
 # small cell each
-run writes_libcheck writes_pair libcheck \
+run_pool writes_libcheck writes_pair libcheck \
   -- "tclsh scripts/libcheck/bench.tcl run --corner tt_025C_1v80 --lib lib/ils_hd__tt_025C_1v80.lib --netdir '$BUILD/rc' --work '$W/libcheck' --out '$W/libcheck/tt_025C_1v80.tsv' ils_hd__inv_1" \
   -- "tclsh scripts/libcheck/bench.tcl run --corner ss_100C_1v60 --lib lib/ils_hd__ss_100C_1v60.lib --netdir '$BUILD/rc' --work '$W/libcheck' --out '$W/libcheck/ss_100C_1v60.tsv' ils_hd__inv_1"
 
 # two bin/ilsynth builds of different cells into one build folder
-run writes_ilsynth writes_pair ilsynth \
+run_pool writes_ilsynth writes_pair ilsynth \
   -- "bin/ilsynth build ils_hd__inv_1 --build '$W/ilsynth'" \
   -- "bin/ilsynth build ils_hd__buf_1 --build '$W/ilsynth'"
 
@@ -61,8 +63,8 @@ run writes_ilsynth writes_pair ilsynth \
 # of a small array: two cells and a kit neighbour, dealt over two parts
 WA=$W/array; mkdir -p "$WA/mag" "$WA/gds"
 for c in ils_hd__inv_1 ils_hd__buf_1; do cp "$BUILD/mag/$c.mag" "$WA/mag/"; done
-if ILS_ARRAY_PARTS=2 checks/array.sh "$WA" ils_hd__inv_1 ils_hd__buf_1 sky130_fd_sc_hd__inv_1 >"$W/array.log" 2>&1; then
-  run writes_klayout_array writes_pair klayout_array \
+if ILS_SLOTS=$ILS_SLOTS ILS_SLOT_PRIO=$ILS_SLOT_PRIO ILS_ARRAY_PARTS=2 checks/array.sh "$WA" ils_hd__inv_1 ils_hd__buf_1 sky130_fd_sc_hd__inv_1 >"$W/array.log" 2>&1; then
+  run_pool writes_klayout_array writes_pair klayout_array \
     -- "THREADS=1 checks/klayout_drc.sh '$WA/gds/ils_hd_array_p0.gds' ils_hd_array '$WA/gds/ils_hd_array_p0_klayout.lyrdb'" \
     -- "THREADS=1 checks/klayout_drc.sh '$WA/gds/ils_hd_array_p1.gds' ils_hd_array '$WA/gds/ils_hd_array_p1_klayout.lyrdb'"
 else
@@ -73,14 +75,14 @@ fi
 # CDL and the ORFS work folder written before it), into a scratch build
 # with the library GDS; one core each
 WB=$W/block; mkdir -p "$WB/gds"; cp "$BUILD/gds/ils_hd.gds" "$WB/gds/"
-run writes_block_flows writes_pair block_flows \
+run_pool writes_block_flows writes_pair block_flows \
   -- "ILS_FLOW_TARGET=synth NUM_CORES=1 checks/block_flow.sh '$WB' ils_adder8" \
   -- "ILS_FLOW_TARGET=synth NUM_CORES=1 checks/block_flow.sh '$WB' ils_csth"
 
 # the quick sign-off checks (checks/block_check.sh) of two blocks the
 # block stage routed, at once
 writes_checks="netlist lvs_cdl sta sim instances"
-run writes_block_checks writes_pair block_checks \
+run_pool writes_block_checks writes_pair block_checks \
   -- "for k in $writes_checks; do checks/block_check.sh '$BUILD' \$k ils_adder8 || exit 1; done" \
   -- "for k in $writes_checks; do checks/block_check.sh '$BUILD' \$k ils_csth || exit 1; done"
 echo "parallel writes: $(( $(date +%s) - writes_t0 )) s"

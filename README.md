@@ -19,8 +19,19 @@ tool that cannot be installed (the EDA tools, the kit in `$PDK_ROOT`, ORFS
 in `$FLOW_HOME`). It then runs the suite with an empty `HOME` and
 `OMP_NUM_THREADS=1` (one thread per ngspice run; every count of the cores
 is `env -u OMP_NUM_THREADS nproc`, as GNU nproc takes that variable as a
-limit). Every parallel job has its own working folder, and the jobs of a
-stage never hold more tool threads than there are cores.
+limit). Every parallel job has its own working folder. The stages of
+`tests/run.sh` (its own sections and each `tests/checks/*.sh`) run side by
+side, each once the stages whose files it reads have ended (its table
+`STAGE_NEEDS`), and every tool run holds one of as many job slots as cores
+(`scripts/slot.sh`), so the cores stay busy while no more tool threads run
+than there are cores; a freed slot goes to the waiting stage that comes
+first (25_met1 and 30_sim, then the report's order). Each stage's output
+is printed whole, the stages in their order, so the report reads as when
+they ran one after another; it ends with each stage's start, end and wall
+seconds and how busy the slots were.
+`make` builds the costliest cells first (`scripts/cells_list.tcl build`,
+from `reports/bench.tsv`), so the longest build does not run alone at the
+end.
 
 On 2 cores (`taskset -c 0,1 bash .ci/run`, a clean clone, `HOME` empty,
 the machine's other cores idle) a run of a254ae9 on 2026-12-17 took
@@ -565,9 +576,10 @@ the time per cell, corner and arc.
   The faults run at once (`faults/run.sh`, the longest first, at most
   nproc of them), each in its own folder `build/faults/fN` with its own
   results, times, log and status; every tool run holds one of nproc slots
-  (a check's undamaged and damaged copies are two), so no more than nproc
-  tools run. `faults/report.sh` merges the folders in fault order and fails
-  when a fault has no row.
+  (a check's undamaged and damaged copies are two; under `make test` the
+  suite's own job slots, shared with the stages beside the campaign), so
+  no more than nproc tools run. `faults/report.sh` merges the folders in
+  fault order and fails when a fault has no row.
 - Parallel stages write no common file (`tests/checks/65_writes.sh`): two
   workers of each stage that runs them at once (two faults, two per-cell
   DRC/LVS workers, two `bin/ilsynth build` runs into one folder, the two
@@ -646,12 +658,12 @@ the time per cell, corner and arc.
   own `.spiceinit`, so none is read from HOME; its own `bsim4v5.out`).
   `tests/run.sh` exports `OMP_NUM_THREADS=1` (GNU `nproc` reads that
   variable as a limit, so the scripts count cores with
-  `env -u OMP_NUM_THREADS nproc`) and `run_bg` is a job pool of as many
-  slots as cores. `tests/checks/88_decks.sh` reads back every deck the
-  benches left in the build (`tests/ngspice/decks.tcl` names the deck
-  writers) and fails on one without `num_threads=1`, on a writer that left
-  none and on no deck at all, with a planted copy of a deck that lost the
-  line. `tests/checks/57_writes.sh` runs the parallel workers of the
+  `env -u OMP_NUM_THREADS nproc`) and every tool run holds one of as many
+  job slots as cores (`scripts/slot.sh`). `tests/checks/88_decks.sh` reads
+  back every deck the benches left in the build (`tests/ngspice/decks.tcl`
+  names the deck writers) and fails on one without `num_threads=1`, on a
+  writer that left none and on no deck at all, with a planted copy of a
+  deck that lost the line. `tests/checks/57_writes.sh` runs the parallel workers of the
   simulation, characterisation and adders stages on small inputs under
   strace (`tests/writes/stages.sh`) and fails where two wrote one file.
 
