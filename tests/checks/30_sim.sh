@@ -33,19 +33,21 @@ run verilog_regen verilog_regen
 run verilog_iverilog verilog_iverilog
 run verilog_yosys verilog_yosys
 
-# Magic R+C extraction, ports in schematic order
+# Magic R+C extraction, ports in schematic order, one run a cell at once
+# (each writes only its cell's files in BUILD/rc: tests/checks/65_writes.sh)
+extract_t0=$(date +%s)
 for c in $CELLS; do
-  run "extract_rc_$c" checks/extract_rc.sh "$BUILD" "$c"
+  run_bg "extract_rc_$c" checks/extract_rc.sh "$BUILD" "$c"
 done
 
 # the nearest kit cells (and the kit's inv_1) extracted from their own
 # layouts exactly as ours, into $BUILD/kit: the like-for-like reference
 # (issue 17)
-kit_t0=$(date +%s)
 for k in $(printf '%s\n' $(tclsh scripts/cells_list.tcl kit) sky130_fd_sc_hd__inv_1 | sort -u); do
-  run "extract_kit_rc_$k" checks/extract_kit_rc.sh "$BUILD" "$k"
+  run_bg "extract_kit_rc_$k" checks/extract_kit_rc.sh "$BUILD" "$k"
 done
-echo "kit extraction: $(( $(date +%s) - kit_t0 )) s"
+run_wait
+echo "extraction (ours and the kit cells): $(( $(date +%s) - extract_t0 )) s"
 # the stages that read BUILD/rc and BUILD/kit/rc alone may start
 # (tests/run.sh, STAGE_NEEDS)
 milestone rc

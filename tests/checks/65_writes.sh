@@ -3,8 +3,8 @@
 # of them run at once, each under tests/writes/trace.sh (strace: the files
 # it and its children wrote), and tests/writes/disjoint.tcl fails where one
 # path is in both lists.  Small inputs: two quick faults, two cells, two
-# parts of a small abutment array, two block flows to ORFS synthesis and
-# the quick sign-off checks of two routed blocks.  Each worker must also
+# R+C extractions, two parts of a small abutment array, two block flows to
+# ORFS synthesis and the quick sign-off checks of two routed blocks.  Each worker must also
 # pass (a worker that failed did not do its work).
 W=$BUILD/writes
 rm -rf "$W"; mkdir -p "$W"
@@ -53,6 +53,16 @@ run_pool writes_cells writes_pair cells \
 run_pool writes_libcheck writes_pair libcheck \
   -- "tclsh scripts/libcheck/bench.tcl run --corner tt_025C_1v80 --lib lib/ils_hd__tt_025C_1v80.lib --netdir '$BUILD/rc' --work '$W/libcheck' --out '$W/libcheck/tt_025C_1v80.tsv' ils_hd__inv_1" \
   -- "tclsh scripts/libcheck/bench.tcl run --corner ss_100C_1v60 --lib lib/ils_hd__ss_100C_1v60.lib --netdir '$BUILD/rc' --work '$W/libcheck' --out '$W/libcheck/ss_100C_1v60.tsv' ils_hd__inv_1"
+
+# two R+C extractions of different cells, ours and a kit cell each (as
+# tests/checks/30_sim.sh runs them at once), into one build folder
+WX=$W/extract; mkdir -p "$WX/mag" "$WX/netlist" "$WX/rc" "$WX/kit/mag" "$WX/kit/netlist" "$WX/kit/rc"
+for c in ils_hd__inv_1 ils_hd__buf_1; do
+  cp "$BUILD/mag/$c.mag" "$WX/mag/" && cp "$BUILD/netlist/$c.spice" "$WX/netlist/"
+done
+run_pool writes_extract_rc writes_pair extract_rc \
+  -- "checks/extract_rc.sh '$WX' ils_hd__inv_1 && checks/extract_kit_rc.sh '$WX' sky130_fd_sc_hd__inv_1" \
+  -- "checks/extract_rc.sh '$WX' ils_hd__buf_1 && checks/extract_kit_rc.sh '$WX' sky130_fd_sc_hd__buf_1"
 
 # two bin/ilsynth builds of different cells into one build folder
 run_pool writes_ilsynth writes_pair ilsynth \

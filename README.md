@@ -582,7 +582,8 @@ the time per cell, corner and arc.
   fault order and fails when a fault has no row.
 - Parallel stages write no common file (`tests/checks/65_writes.sh`): two
   workers of each stage that runs them at once (two faults, two per-cell
-  DRC/LVS workers, two `bin/ilsynth build` runs into one folder, the two
+  DRC/LVS workers, two R+C extractions of ours and kit cells into one
+  folder, two `bin/ilsynth build` runs into one folder, the two
   KLayout parts of an abutment array, two block flows to synthesis, the
   quick sign-off checks of two routed blocks) run at once under
   `tests/writes/trace.sh` (strace), and `tests/writes/disjoint.tcl` fails
