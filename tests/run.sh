@@ -260,16 +260,19 @@ declare -A STAGE_NEEDS=(
   [88_decks]="30_sim 32_csth 40_views 55_adders 70_kitnet 85_libcheck"
   [90_unmet]="ALL"                    # every stage's figures
 )
-# STAGE_FIRST: served first when slots are scarce, in this order; then
-# every other stage in report order.  25_met1 holds every slot at once
-# (KLayout's deck in as many threads as cores): it gets them at the start,
-# when they are all free, not by waiting for every run to end; 30_sim
-# starts the longest runs of the suite (a simulation corner of the whole
-# library) and the extraction the views and faults wait for.
-STAGE_FIRST="25_met1 30_sim"
+# STAGE_ALONE: run first, one after another, before any other stage
+# starts: 25_met1 holds every slot at once (KLayout's deck in as many
+# threads as cores), so it takes them while they are all free rather than
+# keep one idle until the runs on the others end.  STAGE_FIRST: served
+# first when slots are scarce, in this order; then every other stage in
+# report order.  30_sim starts the longest runs of the suite (a simulation
+# corner of the whole library) and the extraction the views and faults
+# wait for.
+STAGE_ALONE="25_met1"
+STAGE_FIRST="30_sim"
 declare -A RANK
 rank=0
-for name in $STAGE_FIRST "${STAGES[@]}"; do
+for name in $STAGE_ALONE $STAGE_FIRST "${STAGES[@]}"; do
   [ -n "${RANK[$name]:-}" ] || { RANK[$name]=$rank; rank=$((rank + 1)); }
 done
 # a stage not in STAGE_NEEDS: after every stage before it, and every stage
@@ -284,6 +287,17 @@ for name in "${STAGES[@]}"; do
     done
   fi
   prev="$prev $name"
+done
+# a STAGE_ALONE stage: after the one before it, and every other stage
+# after it
+prev=""
+for name in $STAGE_ALONE; do
+  [ -n "${TITLE[$name]+set}" ] || continue
+  for other in "${STAGES[@]}"; do
+    [[ " $STAGE_ALONE " == *" $other "* ]] || STAGE_NEEDS[$other]="${STAGE_NEEDS[$other]} $name"
+  done
+  [ -z "$prev" ] || STAGE_NEEDS[$name]="${STAGE_NEEDS[$name]} $prev"
+  prev=$name
 done
 
 # stage_start NAME: the stage in a shell of its own, in the background; its

@@ -25,7 +25,8 @@ side, each once the stages whose files it reads have ended (its table
 `STAGE_NEEDS`), and every tool run holds one of as many job slots as cores
 (`scripts/slot.sh`), so the cores stay busy while no more tool threads run
 than there are cores; a freed slot goes to the waiting stage that comes
-first (25_met1 and 30_sim, then the report's order). Each stage's output
+first (30_sim, then the report's order; 25_met1, which holds every slot,
+runs alone before the others start). Each stage's output
 is printed whole, the stages in their order, so the report reads as when
 they ran one after another; it ends with each stage's start, end and wall
 seconds and how busy the slots were.
