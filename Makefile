@@ -3,6 +3,10 @@
 # (the cores: nproc reads OMP_NUM_THREADS as a limit, which tests/run.sh
 # sets to 1 for OpenMP programs, so it is asked without it)
 MAKEFLAGS += -j$(shell env -u OMP_NUM_THREADS nproc) --no-print-directory
+# a recipe that make test may run (make views-build) starts its tool under
+# SLOT: it then holds one of make test's job slots (scripts/slot.sh); run
+# by hand, SLOT runs the tool at once
+SLOT := scripts/slot.sh
 BUILD  := build
 # The library: every cell declared in cells/cells.tcl, read from it.  The
 # lp cells are long-L variants built from their base cell's schematic.
@@ -17,7 +21,15 @@ all: $(BUILD)/gds/ils_hd.gds
 $(BUILD)/gds/%.gds: $(SRC) $(wildcard cells/*.sch)
 	@bin/ilsynth build $* --build $(BUILD) --tag "[$*]"
 
-$(BUILD)/gds/ils_hd.gds: $(CELLS:%=$(BUILD)/gds/%.gds)
+# the same cells in the order make -j starts them, the costliest build
+# first (scripts/cells_list.tcl build), so that the longest build does not
+# run alone at the end; the library GDS keeps the manifest order
+BUILD_ORDER := $(shell tclsh scripts/cells_list.tcl build)
+ifneq ($(sort $(BUILD_ORDER)),$(sort $(CELLS)))
+$(error scripts/cells_list.tcl build does not list the library's cells)
+endif
+
+$(BUILD)/gds/ils_hd.gds: $(BUILD_ORDER:%=$(BUILD)/gds/%.gds)
 	@checks/library_gds.sh $(BUILD) $(CELLS)
 
 # more targets, one file per area (views, simulation, ...)
