@@ -486,11 +486,11 @@ target todo_every_state {
 target todo_always_on {
     figure  "The always-on family: parts not built"
     measure {kind not_built items {
-        "ils_hd__inv_1 lp" "no lp variant" "ils_hd__buf_1 lp" "no lp variant" "ils_hd__fa_1 lp" "no lp variant"
-        "ils_hd__ha_1 lp" "no lp variant" "ils_hd__tw22111_1 lp" "no lp variant" "ils_hd__tw2111_1 lp" "no lp variant"
-        "lp goals" "0.1x at tt, 0.5x at ss 100 C, lowest supply within 25 mV, area 1.25x: not declared as targets"
+        "ils_hd__inv_1 lp" "no lp variant in the library (sized, not yet through every gate: invlp_1 does not settle at ss_n40C_0v60)" "ils_hd__buf_1 lp" "no lp variant in the library (sized, not yet through every gate)" "ils_hd__fa_1 lp" "no lp variant in the library (sized, not yet through every gate)"
+        "ils_hd__ha_1 lp" "no lp variant in the library (sized, not yet through every gate)" "ils_hd__tw22111_1 lp" "no lp variant in the library (sized, not yet through every gate)" "ils_hd__tw2111_1 lp" "no lp variant in the library (sized, not yet through every gate)"
+        "lp goals" "0.1x at tt, 0.5x at ss 100 C, lowest supply within 25 mV, area 1.25x: not declared as targets (they come with the six cells above)"
         "lp adders" "the 8-bit ripple-carry and lookahead adders from lp cells: no block, bench or leakage figure"
-        "lp datasheets" "leakage per input state beside the standard twin and the kit cell: not written"
+        "lp datasheets" "leakage per input state beside the standard twin and the kit cell: written for the six lp cells in the library, not for the six above"
     }}
     cmp le bound 0
     source  "\"The always-on family\" (work item, What to build, 1 to 4)"

@@ -23,18 +23,7 @@ lassign $argv corner lib work base outdir
 set bench [file join $root scripts libcheck bench.tcl]
 file mkdir $outdir
 
-proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
-proc tsv {f} {
-    set lines [split [string trim [slurp $f]] \n]
-    set head [split [lindex $lines 0] \t]
-    set out {}
-    foreach l [lrange $lines 1 end] {
-        set r [dict create]
-        foreach k $head v [split $l \t] { dict set r $k $v }
-        lappend out $r
-    }
-    return $out
-}
+source [file join $root tests libcheck tsv.tcl]
 # the misses of (cell, entry) in a result file
 proc misses {rows cell entry} {
     set n 0

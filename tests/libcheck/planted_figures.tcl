@@ -40,18 +40,7 @@ lassign $argv work base outdir simmd hystmd csthmd addmd
 set bench [file join $root scripts libcheck bench.tcl]
 file mkdir $outdir
 
-proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
-proc tsv {f} {
-    set lines [split [string trim [slurp $f]] \n]
-    set head [split [lindex $lines 0] \t]
-    set out {}
-    foreach l [lrange $lines 1 end] {
-        set r [dict create]
-        foreach k $head v [split $l \t] { dict set r $k $v }
-        lappend out $r
-    }
-    return $out
-}
+source [file join $root tests libcheck tsv.tcl]
 proc misses {rows cell entries} {
     set n 0
     foreach r $rows {
