@@ -15,9 +15,15 @@ proc netlist_xschem {sch outdir} {
     # each run gets its own HOME
     set home [file join $outdir home]
     file mkdir $home
+    # and its own folder for the undo and web folders xschem makes at start:
+    # their names come from the clock, so two runs started in the same
+    # second made the same /tmp/xschem_undo_* (its TMPDIR is not read; the
+    # variable is set before xschemrc with --preinit)
+    set tmp [file normalize [file join $outdir tmp]]
+    file mkdir $tmp
     set oldhome [expr {[info exists ::env(HOME)] ? $::env(HOME) : ""}]
     set ::env(HOME) [file normalize $home]
-    if {[catch {exec xschem -n -s -q -x --rcfile $rc -o $outdir \
+    if {[catch {exec xschem -n -s -q -x --preinit "set XSCHEM_TMP_DIR {$tmp}" --rcfile $rc -o $outdir \
             --tcl "set lvs_netlist 1; set top_subckt 1" $sch 2>@1} msg]} {
         # xschem prints warnings on stderr; only a missing netlist is fatal
     }
