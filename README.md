@@ -34,16 +34,23 @@ seconds and how busy the slots were.
 from `reports/bench.tsv`), so the longest build does not run alone at the
 end.
 
-On 2 cores (`taskset -c 0,1 bash .ci/run`, a clean clone, `HOME` empty,
-the machine's other cores idle) a run of a254ae9 on 2026-12-17 took
-**2900 s (48.3 minutes; 300 passed, 0 failed)**: the build and tool check
-316 s, simulation at tt, ss, the lowest supply and the hysteresis corners
-519 s, LEF and Liberty at five corners 581 s, the blocks 182 s, the adders
-173 s, the fault campaign 191 s (its faults at once; one after another it
-took 453 to 571 s), the checks that parallel workers write no common file
-83 + 39 s, and the independent Liberty bench at five corners 252 s.
-An earlier run of the same suite without that bench (3695a0e) took 2491 s
-with other work on the six other cores. The goal of 35 minutes on an
+On 2 cores (`taskset -c 0,1 bash .ci/run`, a clean clone, `HOME` empty) a
+run of 2a4d84e on 2026-12-17 took **4159 s (69.3 minutes; 308 passed,
+1 failed)**, with other work on two to four of the machine's other six
+cores for its first 40 minutes (an lp-cell characterisation and another test
+run; they slow a run's memory-bound stages). It is the first run with every side state
+characterised (1.4x the Liberty's transients) and the second simulation of
+the reports' figures, and with the scheduler above. Its one failure was
+`writes_ilsynth`: two builds started in the same second had xschem make
+the same `/tmp/xschem_undo_*` folder (its name comes from the clock). Each
+netlist run now gives xschem a folder of its own (`src/netlist.tcl`); that
+fix came after the run, and only its own check was run again (two traced
+builds, disjoint), not the whole suite. The time is over the 60 minutes of
+the target `ci_time`, with the other cores busy. An earlier run of
+1612046 (every side state, before the scheduler) took 4307 s with three
+other jobs' work on the six other cores; a run of a254ae9 (one side state,
+no scheduler) took 2900 s with the other cores idle. `tests/run.sh` prints
+each stage's wall seconds at its end. The goal of 35 minutes on an
 otherwise idle machine is missed: it is the target `ci_time_goal` of the
 list of figures not yet met, which `.ci/run` prints.
 

@@ -27,19 +27,19 @@ Notes:
 ## Flow (wall time per stage)
 
 ```
-[block] ORFS sky130hd ils_adder8, WORK_HOME=/work/ci3/build/block/ils_adder8/orfs, NUM_CORES=1
-        LEF /work/ci3/lib/ils_hd.lef
-        LIB /work/ci3/lib/ils_hd__tt_025C_1v80.lib
-  synth        3.5 s   1_1_yosys_canonicalize 1_2_yosys 1_synth 
-  floorplan    3.3 s   2_1_floorplan 2_2_floorplan_macro 2_3_floorplan_tapcell 2_4_floorplan_pdn 
-  place        4.4 s   3_1_place_gp_skip_io 3_2_place_iop 3_3_place_gp 3_4_place_resized 3_5_place_dp 
-  cts          3.8 s   4_1_cts 
-  route       14.3 s   5_1_grt 5_2_route 5_3_fillcell 
-  finish       5.8 s   6_1_fill 6_1_merge 6_report 
+[block] ORFS sky130hd ils_adder8, WORK_HOME=/work/ci_clone/build/block/ils_adder8/orfs, NUM_CORES=1
+        LEF /work/ci_clone/lib/ils_hd.lef
+        LIB /work/ci_clone/lib/ils_hd__tt_025C_1v80.lib
+  synth        4.4 s   1_1_yosys_canonicalize 1_2_yosys 1_synth 
+  floorplan    5.9 s   2_1_floorplan 2_2_floorplan_macro 2_3_floorplan_tapcell 2_4_floorplan_pdn 
+  place        5.9 s   3_1_place_gp_skip_io 3_2_place_iop 3_3_place_gp 3_4_place_resized 3_5_place_dp 
+  cts          6.6 s   4_1_cts 
+  route       20.9 s   5_1_grt 5_2_route 5_3_fillcell 
+  finish       8.7 s   6_1_fill 6_1_merge 6_report 
   ils: dont_touch 0 on 17 ils_hd instances: u_c1 u_c2 u_c3 u_c4 u_c5 u_c6 u_c7 u_c8 u_co u_g6 u_h0 u_hi u_lo u_na2 u_nb2 u_nc5 u_p6
   ils: dont_touch 0 on u_nc5 for repair_design
   ils: dont_touch 1 on 17 ils_hd instances: u_c1 u_c2 u_c3 u_c4 u_c5 u_c6 u_c7 u_c8 u_co u_g6 u_h0 u_hi u_lo u_na2 u_nb2 u_nc5 u_p6
-block flow: 59 s wall to 6_final.gds (NUM_CORES=1)
+block flow: 83 s wall to 6_final.gds (NUM_CORES=1)
 ```
 
 ## Sign-off of 6_final.gds
@@ -49,7 +49,7 @@ block flow: 59 s wall to 6_final.gds (NUM_CORES=1)
 - **klayout**: KLayout DRC ils_adder8: 0 items (kit deck sky130A_mr.drc, feol beol offgrid)
 - **lvs**: LVS ils_adder8: Circuits match uniquely, 0 property errors; 12 ils_hd cells equivalent to their schematic netlists (Circuit 1 contains 27 devices)
 - **lvs_cdl**: LVS ils_adder8: Circuits match uniquely, 0 property errors; 12 ils_hd cells equivalent to lib/ils_hd.cdl (in the kit's CDL + ours, the design's CDL_FILE) (Circuit 1 contains 27 devices)
-- **sta**: STA ils_adder8: worst path b[0] -> cout arrival 5.558 ns, slack 2.442 ns (tt_025C_1v80: ils_hd__tt_025C_1v80.lib + sky130_fd_sc_hd__tt_025C_1v80.lib; routed SPEF, sky130hd's one RC corner)
+- **sta**: STA ils_adder8: worst path b[0] -> cout arrival 5.588 ns, slack 2.412 ns (tt_025C_1v80: ils_hd__tt_025C_1v80.lib + sky130_fd_sc_hd__tt_025C_1v80.lib; routed SPEF, sky130hd's one RC corner)
 - **sim**: SIM ils_adder8: 131078 vectors, 0 errors (routed netlist, lib/ils_hd.v + kit models; vectors: flow/ils_adder8/tb.v)
 - **instances**: instances ils_adder8: 17 of 17 hand-written ils_hd instances in the routed netlist, 17 as written (12 cell types written), none added
 
@@ -72,25 +72,25 @@ Fanout      Cap     Slew    Delay     Time   Description
                    0.075    0.000    2.287 v u_c1/B (ils_hd__tw211_1)
      2    0.010    0.082    0.294    2.581 v u_c1/X (ils_hd__tw211_1)
                    0.082    0.000    2.582 v u_c2/C (ils_hd__maji3_1)
-     2    0.009    0.653    0.554    3.135 ^ u_c2/Y (ils_hd__maji3_1)
-                   0.653    0.000    3.136 ^ u_c3/C (ils_hd__maji3_1)
-     2    0.011    0.270    0.326    3.462 v u_c3/Y (ils_hd__maji3_1)
-                   0.270    0.000    3.462 v u_c4/C (ils_hd__maj3lp_1)
-     2    0.012    0.155    0.545    4.008 v u_c4/X (ils_hd__maj3lp_1)
-                   0.155    0.000    4.008 v u_c5/C (ils_hd__maji3lp_1)
-     1    0.008    0.325    0.318    4.326 ^ u_c5/Y (ils_hd__maji3lp_1)
-                   0.325    0.000    4.326 ^ u_nc5/A (ils_hd__inv_1)
-     2    0.010    0.103    0.129    4.455 v u_nc5/Y (ils_hd__inv_1)
-                   0.103    0.000    4.455 v u_c6/C (ils_hd__maj3_1)
-     2    0.009    0.098    0.385    4.840 v u_c6/X (ils_hd__maj3_1)
-                   0.098    0.000    4.840 v u_c7/C (ils_hd__tw211_1)
-     2    0.008    0.074    0.327    5.168 v u_c7/X (ils_hd__tw211_1)
-                   0.074    0.000    5.168 v u_c8/C (ils_hd__tw211lp_1)
-     1    0.003    0.052    0.277    5.445 v u_c8/X (ils_hd__tw211lp_1)
-                   0.052    0.000    5.445 v u_co/A (ils_hd__buf_1)
-     1    0.007    0.047    0.112    5.557 v u_co/X (ils_hd__buf_1)
-                   0.047    0.000    5.558 v cout (out)
-                                     5.558   data arrival time
+     2    0.009    0.654    0.554    3.135 ^ u_c2/Y (ils_hd__maji3_1)
+                   0.654    0.000    3.136 ^ u_c3/C (ils_hd__maji3_1)
+     2    0.011    0.270    0.340    3.475 v u_c3/Y (ils_hd__maji3_1)
+                   0.270    0.000    3.476 v u_c4/C (ils_hd__maj3lp_1)
+     2    0.012    0.169    0.550    4.025 v u_c4/X (ils_hd__maj3lp_1)
+                   0.169    0.000    4.026 v u_c5/C (ils_hd__maji3lp_1)
+     1    0.008    0.345    0.324    4.350 ^ u_c5/Y (ils_hd__maji3lp_1)
+                   0.345    0.000    4.350 ^ u_nc5/A (ils_hd__inv_1)
+     2    0.010    0.106    0.131    4.481 v u_nc5/Y (ils_hd__inv_1)
+                   0.106    0.000    4.481 v u_c6/C (ils_hd__maj3_1)
+     2    0.009    0.105    0.386    4.868 v u_c6/X (ils_hd__maj3_1)
+                   0.105    0.000    4.868 v u_c7/C (ils_hd__tw211_1)
+     2    0.008    0.074    0.330    5.198 v u_c7/X (ils_hd__tw211_1)
+                   0.074    0.000    5.198 v u_c8/C (ils_hd__tw211lp_1)
+     1    0.003    0.052    0.277    5.475 v u_c8/X (ils_hd__tw211lp_1)
+                   0.052    0.000    5.475 v u_co/A (ils_hd__buf_1)
+     1    0.007    0.047    0.112    5.588 v u_co/X (ils_hd__buf_1)
+                   0.047    0.000    5.588 v cout (out)
+                                     5.588   data arrival time
 
                    0.000   10.000   10.000   clock vclk (rise edge)
                             0.000   10.000   clock network delay (ideal)
@@ -99,9 +99,9 @@ Fanout      Cap     Slew    Delay     Time   Description
                                      8.000   data required time
 ---------------------------------------------------------------------------------
                                      8.000   data required time
-                                    -5.558   data arrival time
+                                    -5.588   data arrival time
 ---------------------------------------------------------------------------------
-                                     2.442   slack (MET)
+                                     2.412   slack (MET)
 ```
 
 ## Cells

@@ -103,18 +103,18 @@ inverters are not counted.
 ## Flow (wall time per stage)
 
 ```
-[block] ORFS sky130hd ils_adders, WORK_HOME=/work/ci3/build/block/ils_adders/orfs, NUM_CORES=1
-        LEF /work/ci3/lib/ils_hd.lef
-        LIB /work/ci3/lib/ils_hd__tt_025C_1v80.lib
-  synth        3.4 s   1_1_yosys_canonicalize 1_2_yosys 1_synth 
-  floorplan    3.6 s   2_1_floorplan 2_2_floorplan_macro 2_3_floorplan_tapcell 2_4_floorplan_pdn 
-  place        4.3 s   3_1_place_gp_skip_io 3_2_place_iop 3_3_place_gp 3_4_place_resized 3_5_place_dp 
-  cts          3.1 s   4_1_cts 
-  route       38.1 s   5_1_grt 5_2_route 5_3_fillcell 
-  finish       6.1 s   6_1_fill 6_1_merge 6_report 
+[block] ORFS sky130hd ils_adders, WORK_HOME=/work/ci_clone/build/block/ils_adders/orfs, NUM_CORES=1
+        LEF /work/ci_clone/lib/ils_hd.lef
+        LIB /work/ci_clone/lib/ils_hd__tt_025C_1v80.lib
+  synth        4.5 s   1_1_yosys_canonicalize 1_2_yosys 1_synth 
+  floorplan    7.2 s   2_1_floorplan 2_2_floorplan_macro 2_3_floorplan_tapcell 2_4_floorplan_pdn 
+  place        7.0 s   3_1_place_gp_skip_io 3_2_place_iop 3_3_place_gp 3_4_place_resized 3_5_place_dp 
+  cts          6.7 s   4_1_cts 
+  route       68.7 s   5_1_grt 5_2_route 5_3_fillcell 
+  finish       7.7 s   6_1_fill 6_1_merge 6_report 
   ils: dont_touch 0 on 39 ils_hd instances: u_cla_c3 u_cla_c4 u_cla_c5 u_cla_c6 u_cla_c7 u_cla_c8 u_cla_g0 u_cla_g1 u_cla_g2 u_cla_g3 u_cla_h0 u_cla_hi u_cla_lo u_cla_n2 u_cla_n3 u_cla_n4 u_cla_n5 u_cla_n6 u_cla_n7 u_cla_n8 u_cla_p1 u_cla_p2 u_cla_p3 u_cla_s1 u_cla_s2 u_cla_s3 u_cla_s4 u_cla_s5 u_cla_s6 u_cla_s7 u_rca_fa0 u_rca_fa1 u_rca_fa2 u_rca_fa3 u_rca_fa4 u_rca_fa5 u_rca_fa6 u_rca_fa7 u_rca_lo
   ils: dont_touch 1 on 39 ils_hd instances: u_cla_c3 u_cla_c4 u_cla_c5 u_cla_c6 u_cla_c7 u_cla_c8 u_cla_g0 u_cla_g1 u_cla_g2 u_cla_g3 u_cla_h0 u_cla_hi u_cla_lo u_cla_n2 u_cla_n3 u_cla_n4 u_cla_n5 u_cla_n6 u_cla_n7 u_cla_n8 u_cla_p1 u_cla_p2 u_cla_p3 u_cla_s1 u_cla_s2 u_cla_s3 u_cla_s4 u_cla_s5 u_cla_s6 u_cla_s7 u_rca_fa0 u_rca_fa1 u_rca_fa2 u_rca_fa3 u_rca_fa4 u_rca_fa5 u_rca_fa6 u_rca_fa7 u_rca_lo
-block flow: 83 s wall to 6_final.gds (NUM_CORES=1)
+block flow: 135 s wall to 6_final.gds (NUM_CORES=1)
 ```
 
 ## Sign-off of 6_final.gds
@@ -124,14 +124,14 @@ block flow: 83 s wall to 6_final.gds (NUM_CORES=1)
 - **klayout**: KLayout DRC ils_adders: 0 items (kit deck sky130A_mr.drc, feol beol offgrid)
 - **lvs**: LVS ils_adders: Circuits match uniquely, 0 property errors; 9 ils_hd cells equivalent to their schematic netlists (Circuit 1 contains 39 devices)
 - **lvs_cdl**: LVS ils_adders: Circuits match uniquely, 0 property errors; 9 ils_hd cells equivalent to lib/ils_hd.cdl (in the kit's CDL + ours, the design's CDL_FILE) (Circuit 1 contains 39 devices)
-- **sta**: STA ils_adders: worst path a_rca[0] -> s_rca[7] arrival 8.116 ns, slack 1.484 ns (tt_025C_1v80: ils_hd__tt_025C_1v80.lib + sky130_fd_sc_hd__tt_025C_1v80.lib; routed SPEF, sky130hd's one RC corner)
+- **sta**: STA ils_adders: worst path b_rca[0] -> s_rca[7] arrival 8.448 ns, slack 1.152 ns (tt_025C_1v80: ils_hd__tt_025C_1v80.lib + sky130_fd_sc_hd__tt_025C_1v80.lib; routed SPEF, sky130hd's one RC corner)
 - **sim**: SIM ils_adders: 65543 vectors (rca 0 errors, cla 0), 0 errors (routed netlist, lib/ils_hd.v + kit models; vectors: flow/ils_adders/tb.v)
 - **instances**: instances ils_adders: 39 of 39 hand-written ils_hd instances in the routed netlist, 39 as written (9 cell types written), none added
 
 ## Worst path (OpenSTA, the block's corner)
 
 ```
-Startpoint: a_rca[0] (input port clocked by vclk)
+Startpoint: b_rca[0] (input port clocked by vclk)
 Endpoint: s_rca[7] (output port clocked by vclk)
 Path Group: vclk
 Path Type: max
@@ -141,25 +141,25 @@ Fanout      Cap     Slew    Delay     Time   Description
                    0.000    0.000    0.000   clock vclk (rise edge)
                             0.000    0.000   clock network delay (ideal)
                             2.400    2.400 v input external delay
-     1    0.011    0.000    0.000    2.400 v a_rca[0] (in)
-                   0.001    0.000    2.400 v u_rca_fa0/A (ils_hd__fa_1)
-     1    0.010    0.172    0.556    2.956 v u_rca_fa0/COUT (ils_hd__fa_1)
-                   0.172    0.000    2.957 v u_rca_fa1/CIN (ils_hd__fa_1)
-     1    0.010    0.174    0.667    3.624 v u_rca_fa1/COUT (ils_hd__fa_1)
-                   0.174    0.000    3.624 v u_rca_fa2/CIN (ils_hd__fa_1)
-     1    0.009    0.170    0.662    4.286 v u_rca_fa2/COUT (ils_hd__fa_1)
-                   0.170    0.000    4.286 v u_rca_fa3/CIN (ils_hd__fa_1)
-     1    0.009    0.169    0.658    4.945 v u_rca_fa3/COUT (ils_hd__fa_1)
-                   0.169    0.000    4.945 v u_rca_fa4/CIN (ils_hd__fa_1)
-     1    0.009    0.170    0.660    5.605 v u_rca_fa4/COUT (ils_hd__fa_1)
-                   0.170    0.000    5.605 v u_rca_fa5/CIN (ils_hd__fa_1)
-     1    0.009    0.169    0.659    6.264 v u_rca_fa5/COUT (ils_hd__fa_1)
-                   0.169    0.000    6.264 v u_rca_fa6/CIN (ils_hd__fa_1)
-     1    0.009    0.170    0.660    6.924 v u_rca_fa6/COUT (ils_hd__fa_1)
-                   0.170    0.000    6.924 v u_rca_fa7/CIN (ils_hd__fa_1)
-     1    0.007    0.611    1.192    8.116 ^ u_rca_fa7/SUM (ils_hd__fa_1)
-                   0.611    0.000    8.116 ^ s_rca[7] (out)
-                                     8.116   data arrival time
+     1    0.012    0.000    0.000    2.400 v b_rca[0] (in)
+                   0.000    0.000    2.400 v u_rca_fa0/B (ils_hd__fa_1)
+     1    0.010    0.174    0.638    3.039 v u_rca_fa0/COUT (ils_hd__fa_1)
+                   0.174    0.000    3.039 v u_rca_fa1/CIN (ils_hd__fa_1)
+     1    0.010    0.176    0.703    3.742 v u_rca_fa1/COUT (ils_hd__fa_1)
+                   0.176    0.000    3.742 v u_rca_fa2/CIN (ils_hd__fa_1)
+     1    0.009    0.172    0.698    4.440 v u_rca_fa2/COUT (ils_hd__fa_1)
+                   0.172    0.000    4.440 v u_rca_fa3/CIN (ils_hd__fa_1)
+     1    0.009    0.171    0.695    5.135 v u_rca_fa3/COUT (ils_hd__fa_1)
+                   0.171    0.000    5.136 v u_rca_fa4/CIN (ils_hd__fa_1)
+     1    0.009    0.172    0.696    5.832 v u_rca_fa4/COUT (ils_hd__fa_1)
+                   0.172    0.000    5.832 v u_rca_fa5/CIN (ils_hd__fa_1)
+     1    0.009    0.171    0.696    6.528 v u_rca_fa5/COUT (ils_hd__fa_1)
+                   0.171    0.000    6.528 v u_rca_fa6/CIN (ils_hd__fa_1)
+     1    0.009    0.172    0.696    7.224 v u_rca_fa6/COUT (ils_hd__fa_1)
+                   0.172    0.000    7.224 v u_rca_fa7/CIN (ils_hd__fa_1)
+     1    0.007    0.608    1.223    8.448 ^ u_rca_fa7/SUM (ils_hd__fa_1)
+                   0.608    0.000    8.448 ^ s_rca[7] (out)
+                                     8.448   data arrival time
 
                    0.000   12.000   12.000   clock vclk (rise edge)
                             0.000   12.000   clock network delay (ideal)
@@ -168,9 +168,9 @@ Fanout      Cap     Slew    Delay     Time   Description
                                      9.600   data required time
 ---------------------------------------------------------------------------------
                                      9.600   data required time
-                                    -8.116   data arrival time
+                                    -8.448   data arrival time
 ---------------------------------------------------------------------------------
-                                     1.484   slack (MET)
+                                     1.152   slack (MET)
 ```
 
 ## Cells

@@ -52,18 +52,18 @@ as a row (target flow_kit_corner).
 ## Flow (wall time per stage)
 
 ```
-[block] ORFS sky130hd ils_csth, WORK_HOME=/work/ci3/build/block/ils_csth/orfs, NUM_CORES=1
-        LEF /work/ci3/lib/ils_hd.lef
-        LIB /work/ci3/lib/ils_hd__tt_025C_0v60.lib
-  synth        3.0 s   1_1_yosys_canonicalize 1_2_yosys 1_synth 
-  floorplan    3.3 s   2_1_floorplan 2_2_floorplan_macro 2_3_floorplan_tapcell 2_4_floorplan_pdn 
-  place        3.8 s   3_1_place_gp_skip_io 3_2_place_iop 3_3_place_gp 3_4_place_resized 3_5_place_dp 
-  cts          3.5 s   4_1_cts 
-  route        4.6 s   5_1_grt 5_2_route 5_3_fillcell 
-  finish       6.6 s   6_1_fill 6_1_merge 6_report 
+[block] ORFS sky130hd ils_csth, WORK_HOME=/work/ci_clone/build/block/ils_csth/orfs, NUM_CORES=1
+        LEF /work/ci_clone/lib/ils_hd.lef
+        LIB /work/ci_clone/lib/ils_hd__tt_025C_0v60.lib
+  synth        3.7 s   1_1_yosys_canonicalize 1_2_yosys 1_synth 
+  floorplan    4.5 s   2_1_floorplan 2_2_floorplan_macro 2_3_floorplan_tapcell 2_4_floorplan_pdn 
+  place        5.7 s   3_1_place_gp_skip_io 3_2_place_iop 3_3_place_gp 3_4_place_resized 3_5_place_dp 
+  cts          6.0 s   4_1_cts 
+  route        6.2 s   5_1_grt 5_2_route 5_3_fillcell 
+  finish       6.8 s   6_1_fill 6_1_merge 6_report 
   ils: dont_touch 0 on 4 ils_hd instances: u_m0 u_m1 u_m2 u_top
   ils: dont_touch 1 on 4 ils_hd instances: u_m0 u_m1 u_m2 u_top
-block flow: 49 s wall to 6_final.gds (NUM_CORES=1)
+block flow: 59 s wall to 6_final.gds (NUM_CORES=1)
 ```
 
 ## Sign-off of 6_final.gds
@@ -73,7 +73,7 @@ block flow: 49 s wall to 6_final.gds (NUM_CORES=1)
 - **klayout**: KLayout DRC ils_csth: 0 items (kit deck sky130A_mr.drc, feol beol offgrid)
 - **lvs**: LVS ils_csth: Circuits match uniquely, 0 property errors; 1 ils_hd cells equivalent to their schematic netlists (Circuit 1 contains 4 devices)
 - **lvs_cdl**: LVS ils_csth: Circuits match uniquely, 0 property errors; 1 ils_hd cells equivalent to lib/ils_hd.cdl (in the kit's CDL + ours, the design's CDL_FILE) (Circuit 1 contains 4 devices)
-- **sta**: STA ils_csth: worst path v[8] -> vote arrival 3221.316 ns, slack 4778.684 ns (tt_025C_0v60: ils_hd__tt_025C_0v60.lib alone: the kit has no Liberty at tt_025C_0v60, so its cells are not timed (in the block: 54 fill_1, 46 fill_2, 25 fill_4, 360 fill_8, 50 tapvpwrvgnd_1, physical only); routed SPEF, sky130hd's one RC corner)
+- **sta**: STA ils_csth: worst path v[8] -> vote arrival 3221.319 ns, slack 4778.681 ns (tt_025C_0v60: ils_hd__tt_025C_0v60.lib alone: the kit has no Liberty at tt_025C_0v60, so its cells are not timed (in the block: 54 fill_1, 46 fill_2, 25 fill_4, 360 fill_8, 50 tapvpwrvgnd_1, physical only); routed SPEF, sky130hd's one RC corner)
 - **sim**: SIM ils_csth: 512 vectors, 0 errors (routed netlist, lib/ils_hd.v + kit models; vectors: flow/ils_csth/tb.v)
 - **instances**: instances ils_csth: 4 of 4 hand-written ils_hd instances in the routed netlist, 4 as written (1 cell types written), none added
 - **bias**: BIAS vgg: met2 only, 0 vias (1 on met2; 4 instance pins and 1 port shapes on met2)
@@ -93,11 +93,11 @@ Fanout      Cap     Slew    Delay     Time   Description
                          2000.000 2000.000 v input external delay
      1    0.008    0.000    0.000 2000.000 v v[8] (in)
                    0.001    0.000 2000.000 v u_m2/C (ils_hd__csth3_1)
-     2    0.016  195.549  536.008 2536.008 v u_m2/X (ils_hd__csth3_1)
-                 195.549    0.000 2536.009 v u_top/C (ils_hd__csth3_1)
-     1    0.018  211.001  685.306 3221.315 v u_top/X (ils_hd__csth3_1)
-                 211.001    0.001 3221.316 v vote (out)
-                                  3221.316   data arrival time
+     2    0.016  195.549  536.011 2536.011 v u_m2/X (ils_hd__csth3_1)
+                 195.549    0.000 2536.011 v u_top/C (ils_hd__csth3_1)
+     1    0.018  211.001  685.306 3221.318 v u_top/X (ils_hd__csth3_1)
+                 211.001    0.001 3221.319 v vote (out)
+                                  3221.319   data arrival time
 
                    0.000 10000.000 10000.000   clock vclk (rise edge)
                             0.000 10000.000   clock network delay (ideal)
@@ -106,9 +106,9 @@ Fanout      Cap     Slew    Delay     Time   Description
                                   8000.000   data required time
 ---------------------------------------------------------------------------------
                                   8000.000   data required time
-                                  -3221.316   data arrival time
+                                  -3221.319   data arrival time
 ---------------------------------------------------------------------------------
-                                  4778.684   slack (MET)
+                                  4778.681   slack (MET)
 ```
 
 ## Cells

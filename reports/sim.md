@@ -20,7 +20,7 @@ session, so delay and leakage compare extracted against extracted.
 
 ### tt: 25 C, VDD 1.80 V
 
-ngspice run time 400.6 s; 0 failures.
+ngspice run time 479.5 s; 0 failures.
 
 | cell | arc | other inputs | delay ps | kit extracted ps | ours/kit |
 |---|---|---|---|---|---|
@@ -537,7 +537,7 @@ ngspice run time 400.6 s; 0 failures.
 
 ### ss: 100 C, VDD 1.60 V
 
-ngspice run time 387.2 s; 0 failures.
+ngspice run time 479.2 s; 0 failures.
 
 | cell | arc | other inputs | delay ps | kit extracted ps | ours/kit |
 |---|---|---|---|---|---|
@@ -1131,16 +1131,16 @@ here: its reference is the smallest kit network, reports/kitnet.md.
 | ils_hd__buf_1 | tt | 1.532 | 95% | buf_1 | 1.532 | 1.00 | <= 0.5 missed | 1.550 | 1.550 | 0.99 |
 | ils_hd__maj3_1 | tt | 3.403 | 97% | maj3_1 | 3.402 | 1.00 | <= 0.5 missed | 3.462 | 3.463 | 0.98 |
 | ils_hd__maji3_1 | tt | 2.590 | 99% | maj3_1 | 3.402 | 0.76 | <= 0.5 missed | 2.641 | 3.463 | 0.75 |
-| ils_hd__tw211_1 | tt | 1.800 | 95% | a21o_1 | 1.476 | 1.22 | <= 0.5 missed | 1.830 | 1.506 | 1.20 |
+| ils_hd__tw211_1 | tt | 1.801 | 95% | a21o_1 | 1.476 | 1.22 | <= 0.5 missed | 1.830 | 1.506 | 1.20 |
 | ils_hd__maj3lp_1 | tt | 0.334 | 97% | maj3_1 | 3.402 | 0.10 | <= 0.25 met | 0.388 | 3.463 | 0.10 |
 | ils_hd__maji3lp_1 | tt | 0.387 | 98% | maj3_1 | 3.402 | 0.11 | <= 0.25 met | 0.431 | 3.463 | 0.11 |
 | ils_hd__tw211lp_1 | tt | 0.064 | 89% | a21o_1 | 1.476 | 0.04 | <= 0.25 met | 0.093 | 1.506 | 0.04 |
-| ils_hd__fa_1 | tt | 9.452 | 98% | fa_1 | 4.838 | 1.95 | <= 0.5 missed | 9.618 | 4.947 | 1.91 |
+| ils_hd__fa_1 | tt | 9.452 | 98% | fa_1 | 4.838 | 1.95 | <= 0.5 missed | 9.619 | 4.947 | 1.91 |
 | ils_hd__ha_1 | tt | 4.842 | 97% | ha_1 | 4.836 | 1.00 | <= 0.5 missed | 4.911 | 4.908 | 0.99 |
 | ils_hd__tiehi_1 | tt | 0.000 | - | conb_1 | 0.000 | -0.65 | <= 0.5 met | 0.000 | 0.000 | - |
 | ils_hd__tielo_1 | tt | 0.000 | - | conb_1 | 0.000 | -0.04 | <= 0.5 met | 0.000 | 0.000 | - |
 | ils_hd__th2of4_1 | tt | 2.592 | 96% | - | - | - | <= 0.5 no kit figure | 2.648 | - | - |
-| ils_hd__th3of4_1 | tt | 3.383 | 98% | - | - | - | <= 0.5 no kit figure | 3.446 | - | - |
+| ils_hd__th3of4_1 | tt | 3.383 | 98% | - | - | - | <= 0.5 no kit figure | 3.445 | - | - |
 | ils_hd__maj5_1 | tt | 4.012 | 98% | - | - | - | <= 0.5 no kit figure | 4.109 | - | - |
 | ils_hd__th2of4lp_1 | tt | 0.416 | 97% | - | - | - | <= 0.25 no kit figure | 0.471 | - | - |
 | ils_hd__th3of4lp_1 | tt | 0.119 | 91% | - | - | - | <= 0.25 no kit figure | 0.175 | - | - |
@@ -1154,7 +1154,7 @@ here: its reference is the smallest kit network, reports/kitnet.md.
 | ils_hd__tw211_2 | tt | 2.101 | 89% | a21o_2 | 2.107 | 1.00 | <= 0.5 missed | 2.140 | 2.152 | 0.98 |
 | ils_hd__tw22111_1 | tt | 3.431 | 97% | - | - | - | <= 0.5 no kit figure | 3.505 | - | - |
 | ils_hd__tw2111_1 | tt | 2.546 | 97% | - | - | - | <= 0.5 no kit figure | 2.592 | - | - |
-| ils_hd__fa_2 | tt | 5.403 | 94% | fa_2 | 5.317 | 1.02 | <= 0.5 missed | 5.521 | 5.458 | 0.99 |
+| ils_hd__fa_2 | tt | 5.402 | 94% | fa_2 | 5.317 | 1.02 | <= 0.5 missed | 5.521 | 5.458 | 0.99 |
 | ils_hd__schmittinv_1 | tt | 2.829 | 96% | inv_1 | 0.811 | 3.49 | <= 0.5 missed | 2.909 | 0.820 | 3.45 |
 | ils_hd__schmittbuf_1 | tt | 3.173 | 97% | buf_1 | 1.531 | 2.07 | <= 0.5 missed | 3.239 | 1.550 | 2.05 |
 | ils_hd__inv_1 | ss | 3.255 | 30% | inv_1 | 3.242 | 1.00 | <= 1.0 met | 1.769 | 1.769 | 1.84 |
@@ -1165,8 +1165,8 @@ here: its reference is the smallest kit network, reports/kitnet.md.
 | ils_hd__tw211_1 | ss | 5.112 | 37% | a21o_1 | 7.467 | 0.68 | <= 1.0 met | 2.462 | 4.192 | 1.22 |
 | ils_hd__maj3lp_1 | ss | 3.990 | 53% | maj3_1 | 6.442 | 0.62 | <= 1.0 met | 0.186 | 2.648 | 1.51 |
 | ils_hd__maji3lp_1 | ss | 2.814 | 55% | maj3_1 | 6.442 | 0.44 | <= 1.0 met | 0.279 | 2.648 | 1.06 |
-| ils_hd__tw211lp_1 | ss | 3.436 | 60% | a21o_1 | 7.467 | 0.46 | <= 1.0 met | 0.093 | 4.192 | 0.82 |
-| ils_hd__fa_1 | ss | 16.932 | 50% | fa_1 | 10.466 | 1.62 | <= 1.0 missed | 4.762 | 4.764 | 3.55 |
+| ils_hd__tw211lp_1 | ss | 3.437 | 60% | a21o_1 | 7.467 | 0.46 | <= 1.0 met | 0.093 | 4.192 | 0.82 |
+| ils_hd__fa_1 | ss | 16.931 | 50% | fa_1 | 10.466 | 1.62 | <= 1.0 missed | 4.762 | 4.764 | 3.55 |
 | ils_hd__ha_1 | ss | 9.360 | 41% | ha_1 | 9.433 | 0.99 | <= 1.0 met | 4.024 | 4.016 | 2.33 |
 | ils_hd__tiehi_1 | ss | 0.000 | - | conb_1 | 0.000 | 2.06 | <= 1.0 missed | 0.000 | 0.000 | - |
 | ils_hd__tielo_1 | ss | 0.000 | - | conb_1 | 0.000 | 0.20 | <= 1.0 met | 0.000 | 0.000 | - |
@@ -1181,7 +1181,7 @@ here: its reference is the smallest kit network, reports/kitnet.md.
 | ils_hd__buf_4 | ss | 11.836 | 18% | buf_4 | 11.771 | 1.01 | <= 1.0 missed | 8.847 | 8.845 | 1.34 |
 | ils_hd__maj3_2 | ss | 8.475 | 28% | maj3_2 | 7.366 | 1.15 | <= 1.0 missed | 4.418 | 4.419 | 1.92 |
 | ils_hd__maj3_4 | ss | 15.563 | 19% | maj3_4 | 14.647 | 1.06 | <= 1.0 missed | 9.957 | 9.960 | 1.56 |
-| ils_hd__maji3_2 | ss | 8.417 | 39% | maj3_2 | 7.366 | 1.14 | <= 1.0 missed | 3.383 | 4.419 | 1.90 |
+| ils_hd__maji3_2 | ss | 8.415 | 39% | maj3_2 | 7.366 | 1.14 | <= 1.0 missed | 3.383 | 4.419 | 1.90 |
 | ils_hd__tw211_2 | ss | 8.771 | 21% | a21o_2 | 9.200 | 0.95 | <= 1.0 met | 6.240 | 6.226 | 1.41 |
 | ils_hd__tw22111_1 | ss | 7.028 | 44% | - | - | - | <= 1.0 no kit figure | 2.682 | - | - |
 | ils_hd__tw2111_1 | ss | 5.040 | 40% | - | - | - | <= 1.0 no kit figure | 2.387 | - | - |
@@ -1210,7 +1210,7 @@ inv_1 extracted from its layout and from its SPICE netlist must agree at tt with
 
 scripts/sim/vmin.tcl: tt, 25 C, every supply and every input at 1 on one node
 swept from 1.80 V down in 25 mV steps (one ngspice session, one DC sweep per
-input state, 125.6 s). The lowest supply is the lowest
+input state, 146.1 s). The lowest supply is the lowest
 step from which every higher one gives every input state's output within 10 % of
 the rail it should be at; ours and the nearest kit cell both extracted. Goal for
 the lp variants (issue 17): no higher than the kit cell's plus 25 mV.

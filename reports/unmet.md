@@ -2,7 +2,7 @@
 
 Written by `make test` (`scripts/unmet.tcl`, `tests/checks/90_unmet.sh`) from the figures it measured, against the targets declared in `cells/targets.tcl`; never edited by hand. One row per figure not met; a figure that could not be measured is not met. `.ci/run` prints this list before its last line, adding the CI time when it misses its target, and `make release` refuses while the list holds a row.
 
-**312 figures not yet met.**
+**225 figures not yet met.**
 
 | target | cell or design | target value | measured | detail | source |
 |---|---|---|---|---|---|
@@ -12,7 +12,7 @@ Written by `make test` (`scripts/unmet.tcl`, `tests/checks/90_unmet.sh`) from th
 | leak_tt_standard | ils_hd__maj3_1 | <= 0.5x | 0.983x (3.403 pA vs 3.463 pA, 8 states) | reports/sim.md | "Standby leakage" (the library's specification: standard cells at most 0.5x the nearest kit cell at tt and ss, against the kit's netlist and like for like) |
 | leak_tt_standard | ils_hd__maji3_1 | <= 0.5x | 0.748x (2.590 pA vs 3.463 pA, 8 states) | reports/sim.md | "Standby leakage" (the library's specification: standard cells at most 0.5x the nearest kit cell at tt and ss, against the kit's netlist and like for like) |
 | leak_tt_standard | ils_hd__tw211_1 | <= 0.5x | 1.196x (1.801 pA vs 1.506 pA, 8 states) | reports/sim.md | "Standby leakage" (the library's specification: standard cells at most 0.5x the nearest kit cell at tt and ss, against the kit's netlist and like for like) |
-| leak_tt_standard | ils_hd__fa_1 | <= 0.5x | 1.910x (9.452 pA vs 4.947 pA, 8 states) | reports/sim.md | "Standby leakage" (the library's specification: standard cells at most 0.5x the nearest kit cell at tt and ss, against the kit's netlist and like for like) |
+| leak_tt_standard | ils_hd__fa_1 | <= 0.5x | 1.911x (9.452 pA vs 4.947 pA, 8 states) | reports/sim.md | "Standby leakage" (the library's specification: standard cells at most 0.5x the nearest kit cell at tt and ss, against the kit's netlist and like for like) |
 | leak_tt_standard | ils_hd__ha_1 | <= 0.5x | 0.987x (4.842 pA vs 4.908 pA, 4 states) | reports/sim.md | "Standby leakage" (the library's specification: standard cells at most 0.5x the nearest kit cell at tt and ss, against the kit's netlist and like for like) |
 | leak_tt_standard | ils_hd__tiehi_1 | <= 0.5x | not measured (the reference leaks 0 pA in its netlist: no ratio; ours -5.64e-06 pA) | reports/sim.md | "Standby leakage" (the library's specification: standard cells at most 0.5x the nearest kit cell at tt and ss, against the kit's netlist and like for like) |
 | leak_tt_standard | ils_hd__tielo_1 | <= 0.5x | not measured (the reference leaks 0 pA in its netlist: no ratio; ours -1.3e-06 pA) | reports/sim.md | "Standby leakage" (the library's specification: standard cells at most 0.5x the nearest kit cell at tt and ss, against the kit's netlist and like for like) |
@@ -23,7 +23,7 @@ Written by `make test` (`scripts/unmet.tcl`, `tests/checks/90_unmet.sh`) from th
 | leak_tt_standard | ils_hd__maj3_4 | <= 0.5x | 0.981x (5.044 pA vs 5.140 pA, 8 states) | reports/sim.md | "Standby leakage" (the library's specification: standard cells at most 0.5x the nearest kit cell at tt and ss, against the kit's netlist and like for like) |
 | leak_tt_standard | ils_hd__maji3_2 | <= 0.5x | 1.328x (4.462 pA vs 3.360 pA, 8 states) | reports/sim.md | "Standby leakage" (the library's specification: standard cells at most 0.5x the nearest kit cell at tt and ss, against the kit's netlist and like for like) |
 | leak_tt_standard | ils_hd__tw211_2 | <= 0.5x | 0.976x (2.101 pA vs 2.152 pA, 8 states) | reports/sim.md | "Standby leakage" (the library's specification: standard cells at most 0.5x the nearest kit cell at tt and ss, against the kit's netlist and like for like) |
-| leak_tt_standard | ils_hd__fa_2 | <= 0.5x | 0.990x (5.403 pA vs 5.458 pA, 8 states) | reports/sim.md | "Standby leakage" (the library's specification: standard cells at most 0.5x the nearest kit cell at tt and ss, against the kit's netlist and like for like) |
+| leak_tt_standard | ils_hd__fa_2 | <= 0.5x | 0.990x (5.402 pA vs 5.458 pA, 8 states) | reports/sim.md | "Standby leakage" (the library's specification: standard cells at most 0.5x the nearest kit cell at tt and ss, against the kit's netlist and like for like) |
 | leak_tt_standard | ils_hd__schmittinv_1 | <= 0.5x | 3.449x (2.829 pA vs 0.820 pA, 2 states) | reports/sim.md | "Standby leakage" (the library's specification: standard cells at most 0.5x the nearest kit cell at tt and ss, against the kit's netlist and like for like) |
 | leak_tt_standard | ils_hd__schmittbuf_1 | <= 0.5x | 2.047x (3.173 pA vs 1.550 pA, 2 states) | reports/sim.md | "Standby leakage" (the library's specification: standard cells at most 0.5x the nearest kit cell at tt and ss, against the kit's netlist and like for like) |
 | leak_ss_standard | ils_hd__inv_1 | <= 0.5x | 1.840x (3.255 pA vs 1.769 pA, 2 states) | reports/sim.md | "Standby leakage" (the library's specification: standard cells at most 0.5x the nearest kit cell at tt and ss) |
@@ -32,7 +32,7 @@ Written by `make test` (`scripts/unmet.tcl`, `tests/checks/90_unmet.sh`) from th
 | leak_ss_standard | ils_hd__maj3_1 | <= 0.5x | 2.392x (6.332 pA vs 2.648 pA, 8 states) | reports/sim.md | "Standby leakage" (the library's specification: standard cells at most 0.5x the nearest kit cell at tt and ss) |
 | leak_ss_standard | ils_hd__maji3_1 | <= 0.5x | 1.160x (3.071 pA vs 2.648 pA, 8 states) | reports/sim.md | "Standby leakage" (the library's specification: standard cells at most 0.5x the nearest kit cell at tt and ss) |
 | leak_ss_standard | ils_hd__tw211_1 | <= 0.5x | 1.220x (5.112 pA vs 4.192 pA, 8 states) | reports/sim.md | "Standby leakage" (the library's specification: standard cells at most 0.5x the nearest kit cell at tt and ss) |
-| leak_ss_standard | ils_hd__fa_1 | <= 0.5x | 3.554x (16.932 pA vs 4.764 pA, 8 states) | reports/sim.md | "Standby leakage" (the library's specification: standard cells at most 0.5x the nearest kit cell at tt and ss) |
+| leak_ss_standard | ils_hd__fa_1 | <= 0.5x | 3.554x (16.931 pA vs 4.764 pA, 8 states) | reports/sim.md | "Standby leakage" (the library's specification: standard cells at most 0.5x the nearest kit cell at tt and ss) |
 | leak_ss_standard | ils_hd__ha_1 | <= 0.5x | 2.331x (9.360 pA vs 4.016 pA, 4 states) | reports/sim.md | "Standby leakage" (the library's specification: standard cells at most 0.5x the nearest kit cell at tt and ss) |
 | leak_ss_standard | ils_hd__tiehi_1 | <= 0.5x | not measured (the reference leaks 0 pA in its netlist: no ratio; ours 1.43e-05 pA) | reports/sim.md | "Standby leakage" (the library's specification: standard cells at most 0.5x the nearest kit cell at tt and ss) |
 | leak_ss_standard | ils_hd__tielo_1 | <= 0.5x | not measured (the reference leaks 0 pA in its netlist: no ratio; ours 1.73e-06 pA) | reports/sim.md | "Standby leakage" (the library's specification: standard cells at most 0.5x the nearest kit cell at tt and ss) |
@@ -41,14 +41,14 @@ Written by `make test` (`scripts/unmet.tcl`, `tests/checks/90_unmet.sh`) from th
 | leak_ss_standard | ils_hd__buf_4 | <= 0.5x | 1.338x (11.837 pA vs 8.845 pA, 2 states) | reports/sim.md | "Standby leakage" (the library's specification: standard cells at most 0.5x the nearest kit cell at tt and ss) |
 | leak_ss_standard | ils_hd__maj3_2 | <= 0.5x | 1.918x (8.475 pA vs 4.419 pA, 8 states) | reports/sim.md | "Standby leakage" (the library's specification: standard cells at most 0.5x the nearest kit cell at tt and ss) |
 | leak_ss_standard | ils_hd__maj3_4 | <= 0.5x | 1.563x (15.563 pA vs 9.960 pA, 8 states) | reports/sim.md | "Standby leakage" (the library's specification: standard cells at most 0.5x the nearest kit cell at tt and ss) |
-| leak_ss_standard | ils_hd__maji3_2 | <= 0.5x | 1.905x (8.416 pA vs 4.419 pA, 8 states) | reports/sim.md | "Standby leakage" (the library's specification: standard cells at most 0.5x the nearest kit cell at tt and ss) |
+| leak_ss_standard | ils_hd__maji3_2 | <= 0.5x | 1.904x (8.415 pA vs 4.419 pA, 8 states) | reports/sim.md | "Standby leakage" (the library's specification: standard cells at most 0.5x the nearest kit cell at tt and ss) |
 | leak_ss_standard | ils_hd__tw211_2 | <= 0.5x | 1.409x (8.771 pA vs 6.226 pA, 8 states) | reports/sim.md | "Standby leakage" (the library's specification: standard cells at most 0.5x the nearest kit cell at tt and ss) |
 | leak_ss_standard | ils_hd__fa_2 | <= 0.5x | 2.446x (20.919 pA vs 8.552 pA, 8 states) | reports/sim.md | "Standby leakage" (the library's specification: standard cells at most 0.5x the nearest kit cell at tt and ss) |
 | leak_ss_standard | ils_hd__schmittinv_1 | <= 0.5x | 5.470x (9.676 pA vs 1.769 pA, 2 states) | reports/sim.md | "Standby leakage" (the library's specification: standard cells at most 0.5x the nearest kit cell at tt and ss) |
 | leak_ss_standard | ils_hd__schmittbuf_1 | <= 0.5x | 5.620x (9.743 pA vs 1.734 pA, 2 states) | reports/sim.md | "Standby leakage" (the library's specification: standard cells at most 0.5x the nearest kit cell at tt and ss) |
 | leak_ss_lp | ils_hd__maj3lp_1 | <= 0.25x | 1.507x (3.990 pA vs 2.648 pA, 8 states) | reports/longl.md | "Standby leakage" (the library's specification: lp variants at most 0.25x the nearest kit cell at tt and ss) |
 | leak_ss_lp | ils_hd__maji3lp_1 | <= 0.25x | 1.063x (2.814 pA vs 2.648 pA, 8 states) | reports/longl.md | "Standby leakage" (the library's specification: lp variants at most 0.25x the nearest kit cell at tt and ss) |
-| leak_ss_lp | ils_hd__tw211lp_1 | <= 0.25x | 0.820x (3.436 pA vs 4.192 pA, 8 states) | reports/longl.md | "Standby leakage" (the library's specification: lp variants at most 0.25x the nearest kit cell at tt and ss) |
+| leak_ss_lp | ils_hd__tw211lp_1 | <= 0.25x | 0.820x (3.437 pA vs 4.192 pA, 8 states) | reports/longl.md | "Standby leakage" (the library's specification: lp variants at most 0.25x the nearest kit cell at tt and ss) |
 | leakx_tt_standard | ils_hd__inv_1 | <= 0.5x | 1.000x (0.811 pA vs 0.811 pA, 2 states) | reports/sim.md | issue 17 goal 4 (standard cells at most 0.5x the kit-extracted cell at tt) |
 | leakx_tt_standard | ils_hd__inv_2 | <= 0.5x | 1.001x (1.622 pA vs 1.621 pA, 2 states) | reports/sim.md | issue 17 goal 4 (standard cells at most 0.5x the kit-extracted cell at tt) |
 | leakx_tt_standard | ils_hd__buf_1 | <= 0.5x | 1.000x (1.532 pA vs 1.532 pA, 2 states) | reports/sim.md | issue 17 goal 4 (standard cells at most 0.5x the kit-extracted cell at tt) |
@@ -64,20 +64,20 @@ Written by `make test` (`scripts/unmet.tcl`, `tests/checks/90_unmet.sh`) from th
 | leakx_tt_standard | ils_hd__maj3_4 | <= 0.5x | 1.002x (5.044 pA vs 5.036 pA, 8 states) | reports/sim.md | issue 17 goal 4 (standard cells at most 0.5x the kit-extracted cell at tt) |
 | leakx_tt_standard | ils_hd__maji3_2 | <= 0.5x | 1.356x (4.462 pA vs 3.290 pA, 8 states) | reports/sim.md | issue 17 goal 4 (standard cells at most 0.5x the kit-extracted cell at tt) |
 | leakx_tt_standard | ils_hd__tw211_2 | <= 0.5x | 0.997x (2.101 pA vs 2.107 pA, 8 states) | reports/sim.md | issue 17 goal 4 (standard cells at most 0.5x the kit-extracted cell at tt) |
-| leakx_tt_standard | ils_hd__fa_2 | <= 0.5x | 1.016x (5.403 pA vs 5.317 pA, 8 states) | reports/sim.md | issue 17 goal 4 (standard cells at most 0.5x the kit-extracted cell at tt) |
+| leakx_tt_standard | ils_hd__fa_2 | <= 0.5x | 1.016x (5.402 pA vs 5.317 pA, 8 states) | reports/sim.md | issue 17 goal 4 (standard cells at most 0.5x the kit-extracted cell at tt) |
 | leakx_tt_standard | ils_hd__schmittinv_1 | <= 0.5x | 3.489x (2.829 pA vs 0.811 pA, 2 states) | reports/sim.md | issue 17 goal 4 (standard cells at most 0.5x the kit-extracted cell at tt) |
 | leakx_tt_standard | ils_hd__schmittbuf_1 | <= 0.5x | 2.072x (3.173 pA vs 1.531 pA, 2 states) | reports/sim.md | issue 17 goal 4 (standard cells at most 0.5x the kit-extracted cell at tt) |
 | leakx_ss_standard | ils_hd__inv_1 | <= 1.0x | 1.004x (3.255 pA vs 3.242 pA, 2 states) | reports/sim.md | "Standby leakage, like for like" (the library's specification: standard cells at most 1.0x the kit cell extracted like ours at ss) |
 | leakx_ss_standard | ils_hd__inv_2 | <= 1.0x | 1.528x (6.511 pA vs 4.262 pA, 2 states) | reports/sim.md | "Standby leakage, like for like" (the library's specification: standard cells at most 1.0x the kit cell extracted like ours at ss) |
 | leakx_ss_standard | ils_hd__buf_1 | <= 1.0x | 1.006x (4.284 pA vs 4.258 pA, 2 states) | reports/sim.md | "Standby leakage, like for like" (the library's specification: standard cells at most 1.0x the kit cell extracted like ours at ss) |
-| leakx_ss_standard | ils_hd__fa_1 | <= 1.0x | 1.618x (16.932 pA vs 10.466 pA, 8 states) | reports/sim.md | "Standby leakage, like for like" (the library's specification: standard cells at most 1.0x the kit cell extracted like ours at ss) |
+| leakx_ss_standard | ils_hd__fa_1 | <= 1.0x | 1.618x (16.931 pA vs 10.466 pA, 8 states) | reports/sim.md | "Standby leakage, like for like" (the library's specification: standard cells at most 1.0x the kit cell extracted like ours at ss) |
 | leakx_ss_standard | ils_hd__tiehi_1 | <= 1.0x | 2.062x (0.000 pA vs 0.000 pA, 1 states) | reports/sim.md | "Standby leakage, like for like" (the library's specification: standard cells at most 1.0x the kit cell extracted like ours at ss) |
 | leakx_ss_standard | ils_hd__inv_4 | <= 1.0x | 1.108x (9.419 pA vs 8.503 pA, 2 states) | reports/sim.md | "Standby leakage, like for like" (the library's specification: standard cells at most 1.0x the kit cell extracted like ours at ss) |
 | leakx_ss_standard | ils_hd__buf_2 | <= 1.0x | 1.021x (5.917 pA vs 5.794 pA, 2 states) | reports/sim.md | "Standby leakage, like for like" (the library's specification: standard cells at most 1.0x the kit cell extracted like ours at ss) |
 | leakx_ss_standard | ils_hd__buf_4 | <= 1.0x | 1.006x (11.837 pA vs 11.771 pA, 2 states) | reports/sim.md | "Standby leakage, like for like" (the library's specification: standard cells at most 1.0x the kit cell extracted like ours at ss) |
 | leakx_ss_standard | ils_hd__maj3_2 | <= 1.0x | 1.151x (8.475 pA vs 7.366 pA, 8 states) | reports/sim.md | "Standby leakage, like for like" (the library's specification: standard cells at most 1.0x the kit cell extracted like ours at ss) |
 | leakx_ss_standard | ils_hd__maj3_4 | <= 1.0x | 1.062x (15.563 pA vs 14.647 pA, 8 states) | reports/sim.md | "Standby leakage, like for like" (the library's specification: standard cells at most 1.0x the kit cell extracted like ours at ss) |
-| leakx_ss_standard | ils_hd__maji3_2 | <= 1.0x | 1.143x (8.416 pA vs 7.366 pA, 8 states) | reports/sim.md | "Standby leakage, like for like" (the library's specification: standard cells at most 1.0x the kit cell extracted like ours at ss) |
+| leakx_ss_standard | ils_hd__maji3_2 | <= 1.0x | 1.142x (8.415 pA vs 7.366 pA, 8 states) | reports/sim.md | "Standby leakage, like for like" (the library's specification: standard cells at most 1.0x the kit cell extracted like ours at ss) |
 | leakx_ss_standard | ils_hd__fa_2 | <= 1.0x | 1.584x (20.919 pA vs 13.208 pA, 8 states) | reports/sim.md | "Standby leakage, like for like" (the library's specification: standard cells at most 1.0x the kit cell extracted like ours at ss) |
 | leakx_ss_standard | ils_hd__schmittinv_1 | <= 1.0x | 2.985x (9.676 pA vs 3.242 pA, 2 states) | reports/sim.md | "Standby leakage, like for like" (the library's specification: standard cells at most 1.0x the kit cell extracted like ours at ss) |
 | leakx_ss_standard | ils_hd__schmittbuf_1 | <= 1.0x | 2.288x (9.743 pA vs 4.258 pA, 2 states) | reports/sim.md | "Standby leakage, like for like" (the library's specification: standard cells at most 1.0x the kit cell extracted like ours at ss) |
@@ -92,12 +92,12 @@ Written by `make test` (`scripts/unmet.tcl`, `tests/checks/90_unmet.sh`) from th
 | width_standard | ils_hd__csth3_1 | <= 1.0x | 1.375x (11 sites vs kit maj3_1 8 sites) | reports/cells.md | issue 13 (area no wider than the nearest kit cell); issues 15 and 17 |
 | sites_release2 | ils_hd__fa_1 | <= 20 sites | 32 sites | reports/cells.md | issue 14 (fa_1 at most 20 sites, ha_1 at most 10, ties at most 3) |
 | drive_delay | ils_hd__inv_2 | <= 1.1x | 1.136x A->Y cell_rise 0.1222 vs kit inv_2 0.1075 ns (0.122 ns, 0.0129 pF) | lib/ils_hd__tt_025C_1v80.lib | issue 15 (delay at the kit's middle load within 1.1x of the kit's) |
-| drive_delay | ils_hd__maji3_2 | <= 1.1x | 1.161x C->Y cell_rise 0.2850 vs kit maj3_2 0.2454 ns (0.122 ns, 0.0123 pF) | lib/ils_hd__tt_025C_1v80.lib | issue 15 (delay at the kit's middle load within 1.1x of the kit's) |
+| drive_delay | ils_hd__maji3_2 | <= 1.1x | 1.245x B->Y cell_rise 0.2857 vs kit maj3_2 0.2295 ns (0.122 ns, 0.0123 pF) | lib/ils_hd__tt_025C_1v80.lib | issue 15 (delay at the kit's middle load within 1.1x of the kit's) |
 | drive_transition | ils_hd__inv_2 | <= 10 % | +20.7 % A->Y rise_transition 0.0873 vs kit inv_2 0.0723 ns (0.122 ns, 0.0129 pF) | lib/ils_hd__tt_025C_1v80.lib | issue 15 (rise and fall transitions at the kit cell's middle load within 10 % of the kit cell's) |
 | drive_transition | ils_hd__buf_2 | <= 10 % | +11.4 % A->X rise_transition 0.0797 vs kit buf_2 0.0716 ns (0.122 ns, 0.0126 pF) | lib/ils_hd__tt_025C_1v80.lib | issue 15 (rise and fall transitions at the kit cell's middle load within 10 % of the kit cell's) |
-| drive_transition | ils_hd__maj3_2 | <= 10 % | +13.1 % A->X rise_transition 0.0947 vs kit maj3_2 0.0838 ns (0.122 ns, 0.0123 pF) | lib/ils_hd__tt_025C_1v80.lib | issue 15 (rise and fall transitions at the kit cell's middle load within 10 % of the kit cell's) |
-| drive_transition | ils_hd__maji3_2 | <= 10 % | -17.6 % B->Y fall_transition 0.0692 vs kit maj3_2 0.0840 ns (0.122 ns, 0.0123 pF) | lib/ils_hd__tt_025C_1v80.lib | issue 15 (rise and fall transitions at the kit cell's middle load within 10 % of the kit cell's) |
-| drive_transition | ils_hd__tw211_2 | <= 10 % | -12.2 % A->X fall_transition 0.0515 vs kit a21o_2 0.0587 ns (0.122 ns, 0.0124 pF) | lib/ils_hd__tt_025C_1v80.lib | issue 15 (rise and fall transitions at the kit cell's middle load within 10 % of the kit cell's) |
+| drive_transition | ils_hd__maj3_2 | <= 10 % | +15.7 % A->X rise_transition 0.0969 vs kit maj3_2 0.0838 ns (0.122 ns, 0.0123 pF) | lib/ils_hd__tt_025C_1v80.lib | issue 15 (rise and fall transitions at the kit cell's middle load within 10 % of the kit cell's) |
+| drive_transition | ils_hd__maji3_2 | <= 10 % | -17.2 % B->Y fall_transition 0.0695 vs kit maj3_2 0.0840 ns (0.122 ns, 0.0123 pF) | lib/ils_hd__tt_025C_1v80.lib | issue 15 (rise and fall transitions at the kit cell's middle load within 10 % of the kit cell's) |
+| drive_transition | ils_hd__fa_2 | <= 10 % | +17.0 % CIN->SUM rise_transition 0.1075 vs kit fa_2 0.0919 ns (0.122 ns, 0.0120 pF) | lib/ils_hd__tt_025C_1v80.lib | issue 15 (rise and fall transitions at the kit cell's middle load within 10 % of the kit cell's) |
 | kitnet_area_standard | ils_hd__th2of4_1 | <= 0.7x | 1.000x (15 sites vs kit network 15 sites: a211oi_1 a211oi_1 nor2_1) | reports/kitnet.md | issue 14 (cells with no kit counterpart: area at most 0.7x the smallest kit-cell network) |
 | kitnet_area_standard | ils_hd__th3of4_1 | <= 0.7x | 0.933x (14 sites vs kit network 15 sites: nand2_1 o211ai_1 o211ai_1) | reports/kitnet.md | issue 14 (cells with no kit counterpart: area at most 0.7x the smallest kit-cell network) |
 | kitnet_area_standard | ils_hd__maj5_1 | <= 0.7x | 1.190x (25 sites vs kit network 21 sites: a222oi_1 nor2_1 nor2_1 o22a_1) | reports/kitnet.md | issue 14 (cells with no kit counterpart: area at most 0.7x the smallest kit-cell network) |
@@ -116,7 +116,7 @@ Written by `make test` (`scripts/unmet.tcl`, `tests/checks/90_unmet.sh`) from th
 | kitnet_leak_ss_lp | ils_hd__th2of4lp_1 | <= 0.25x | 0.661x (5.055 pA vs kit network 7.650 pA: a211oi_1 a211oi_1 nor2_1, 16 states) | reports/kitnet.md | issue 14 (leakage against the same reference) with issue 13's bound (lp variants at most 0.25x at tt and ss) |
 | kitnet_leak_ss_lp | ils_hd__th3of4lp_1 | <= 0.25x | 1.171x (5.953 pA vs kit network 5.083 pA: nand2_1 o211ai_1 o211ai_1, 16 states) | reports/kitnet.md | issue 14 (leakage against the same reference) with issue 13's bound (lp variants at most 0.25x at tt and ss) |
 | kitnet_leak_ss_lp | ils_hd__maj5lp_1 | <= 0.25x | 0.721x (8.554 pA vs kit network 11.870 pA: a222oi_1 nor2_1 nor2_1 o22a_1, 32 states) | reports/kitnet.md | issue 14 (leakage against the same reference) with issue 13's bound (lp variants at most 0.25x at tt and ss) |
-| char_mean | kit inv_1,maj3_1,fa_1 (ext) | <= 5 % | 5.3 % | reports/characterisation.md | issue 16 (mean at most 5 %) |
+| char_mean | kit inv_1,maj3_1,fa_1 (ext) | <= 5 % | 5.2 % | reports/characterisation.md | issue 16 (mean at most 5 %) |
 | char_worst | kit inv_1,maj3_1,fa_1 (ext) | <= 20 % | 133.3 % | reports/characterisation.md | issue 16 (worst at most 20 %) |
 | synth_cell | ils_hd__schmittinv_1 | <= 171x inv_1 | 342.74x inv_1 (234.67 s wall) | reports/bench.md | "Synthesis time" (the library's specification: every release-2 cell at most 60 s on one core, as a ratio: 60 s / inv_1's 0.35 s) |
 | liberty_lv_cells_ss | ils_hd__maji3_1 | <= 0 | not in ils_hd__ss_n40C_0v60.lib: does not settle at ss_n40C_0v60: arc A->Y (slew 120 ns, load 0.0005000000 pF, window 114.8 s) | reports/characterisation.md | issue 16 (two new corners beside tt/ss/ff at nominal supply) |
@@ -124,8 +124,10 @@ Written by `make test` (`scripts/unmet.tcl`, `tests/checks/90_unmet.sh`) from th
 | liberty_lv_cells_ss | ils_hd__maji3lp_1 | <= 0 | not in ils_hd__ss_n40C_0v60.lib: does not settle at ss_n40C_0v60: arc A->Y (slew 120 ns, load 0.0005000000 pF, window 137.76 s) | reports/characterisation.md | issue 16 (two new corners beside tt/ss/ff at nominal supply) |
 | liberty_lv_cells_ss | ils_hd__tw211lp_1 | <= 0 | not in ils_hd__ss_n40C_0v60.lib: does not settle at ss_n40C_0v60: arc A->X (slew 120 ns, load 0.0005000000 pF, window 168.373 s) | reports/characterisation.md | issue 16 (two new corners beside tt/ss/ff at nominal supply) |
 | liberty_lv_cells_ss | ils_hd__fa_1 | <= 0 | not in ils_hd__ss_n40C_0v60.lib: does not settle at ss_n40C_0v60: arc A->SUM (slew 120 ns, load 0.0005000000 pF, window 114.8 s) | reports/characterisation.md | issue 16 (two new corners beside tt/ss/ff at nominal supply) |
+| liberty_lv_cells_ss | ils_hd__maj5_1 | <= 0 | not in ils_hd__ss_n40C_0v60.lib: over max_transition at ss_n40C_0v60: cell ils_hd__maj5_1 arc C: fall_transition 4151917.6088372776 ns at the smallest loa | reports/characterisation.md | issue 16 (two new corners beside tt/ss/ff at nominal supply) |
 | liberty_lv_cells_ss | ils_hd__th3of4lp_1 | <= 0 | not in ils_hd__ss_n40C_0v60.lib: does not settle at ss_n40C_0v60: arc A->X (slew 120 ns, load 0.0005000000 pF, window 168.373 s) | reports/characterisation.md | issue 16 (two new corners beside tt/ss/ff at nominal supply) |
 | liberty_lv_cells_ss | ils_hd__maj5lp_1 | <= 0 | not in ils_hd__ss_n40C_0v60.lib: does not settle at ss_n40C_0v60: arc A->X (slew 120 ns, load 0.0005000000 pF, window 168.373 s) | reports/characterisation.md | issue 16 (two new corners beside tt/ss/ff at nominal supply) |
+| liberty_lv_cells_ss | ils_hd__tw22111_1 | <= 0 | not in ils_hd__ss_n40C_0v60.lib: over max_transition at ss_n40C_0v60: cell ils_hd__tw22111_1 arc E: fall_transition 4123190.9510434633 ns at the smallest  | reports/characterisation.md | issue 16 (two new corners beside tt/ss/ff at nominal supply) |
 | csth_static_tt | ils_hd__csth3_1 | <= 0.5x | 6.18e+05x (17.4 nA vs 0.0281 pA, 8 states, tt_0v625) | reports/csth_ils_hd__csth3_1.md | issue 18 (current beside the kit maj3_1's leakage); issue 13 (standard cells at most 0.5x the kit cell) |
 | csth_static_ss | ils_hd__csth3_1 | <= 0.5x | 8.55e+03x (38.6 nA vs 4.51 pA, 8 states, ss_100C_0v625) | reports/csth_ils_hd__csth3_1.md | issue 18; issue 13 (standard cells at most 0.5x the kit cell) |
 | liberty_nominal_cells_tt | ils_hd__csth3_1 | <= 0 | not in ils_hd__tt_025C_1v80.lib: does not start at its rail at tt_025C_1v80: cell ils_hd__csth3_1 arc A->X: output does not start at its rail (rise after  | reports/characterisation.md | issue 18 (every gate release-1 cells pass: Liberty at tt, ss, ff) |
@@ -136,17 +138,16 @@ Written by `make test` (`scripts/unmet.tcl`, `tests/checks/90_unmet.sh`) from th
 | adders_leak_ss | rca | <= 0.5x | 4.085x (148.75 pA vs kit 36.42 pA, mean of 2 states) | reports/adders.md | issue 19 (standby leakage at most half the kit RCA's) |
 | adders_leak_ss | cla | <= 0.5x | 4.783x (174.17 pA vs kit 36.42 pA, mean of 2 states) | reports/adders.md | issue 19 (standby leakage at most half the kit RCA's) |
 | flow_kit_corner | ils_csth | <= 0 | 1 of 1 corners with no kit Liberty (tt_025C_0v60): its kit cells cannot be timed there; signed off through its ils_hd cells alone | reports/block_DESIGN.md | "Flow settings against the specification" (work item, What to build, 4): every block timed only with corner pairs that exist for every cell in it |
-| todo_every_state | state-dependent Liberty | <= 0 | not built (each timing group from the first sensitising side state only; the when-less group must be the worst state. Characterising every side state (the worst as the default, when groups past 5 %) takes 2.6x the transients (679 to 1785 at tt_025C_1v80) and make views-build 704 s to 1777 s on 2 cores, past what the CI time allows; probing every state at the smallest and largest load chose every state and saved nothing) | reports/unmet.md | "Liberty that holds in every input state" (work item, What to build, 1 and 2) |
-| todo_every_state | second simulation of the reports' figures | <= 0 | not built (hysteresis, lowest supply, the adders' delay and lowest supply and csth3_1's static current have none (reports/libcheck.md)) | reports/unmet.md | "Liberty that holds in every input state" (work item, What to build, 1 and 2) |
-| todo_always_on | ils_hd__inv_1 lp | <= 0 | not built (no lp variant) | reports/unmet.md | "The always-on family" (work item, What to build, 1 to 4) |
-| todo_always_on | ils_hd__buf_1 lp | <= 0 | not built (no lp variant) | reports/unmet.md | "The always-on family" (work item, What to build, 1 to 4) |
-| todo_always_on | ils_hd__fa_1 lp | <= 0 | not built (no lp variant) | reports/unmet.md | "The always-on family" (work item, What to build, 1 to 4) |
-| todo_always_on | ils_hd__ha_1 lp | <= 0 | not built (no lp variant) | reports/unmet.md | "The always-on family" (work item, What to build, 1 to 4) |
-| todo_always_on | ils_hd__tw22111_1 lp | <= 0 | not built (no lp variant) | reports/unmet.md | "The always-on family" (work item, What to build, 1 to 4) |
-| todo_always_on | ils_hd__tw2111_1 lp | <= 0 | not built (no lp variant) | reports/unmet.md | "The always-on family" (work item, What to build, 1 to 4) |
-| todo_always_on | lp goals | <= 0 | not built (0.1x at tt, 0.5x at ss 100 C, lowest supply within 25 mV, area 1.25x: not declared as targets) | reports/unmet.md | "The always-on family" (work item, What to build, 1 to 4) |
+| todo_every_state | second simulation of the reports' figures | <= 0 | not built (the adders' lowest passing supply as a transient figure (its static part has one), their delays below the nominal supply, energy and leakage have none (reports/libcheck.md)) | reports/unmet.md | "Liberty that holds in every input state" (work item, What to build, 2) |
+| todo_always_on | ils_hd__inv_1 lp | <= 0 | not built (no lp variant in the library (sized, not yet through every gate: invlp_1 does not settle at ss_n40C_0v60)) | reports/unmet.md | "The always-on family" (work item, What to build, 1 to 4) |
+| todo_always_on | ils_hd__buf_1 lp | <= 0 | not built (no lp variant in the library (sized, not yet through every gate)) | reports/unmet.md | "The always-on family" (work item, What to build, 1 to 4) |
+| todo_always_on | ils_hd__fa_1 lp | <= 0 | not built (no lp variant in the library (sized, not yet through every gate)) | reports/unmet.md | "The always-on family" (work item, What to build, 1 to 4) |
+| todo_always_on | ils_hd__ha_1 lp | <= 0 | not built (no lp variant in the library (sized, not yet through every gate)) | reports/unmet.md | "The always-on family" (work item, What to build, 1 to 4) |
+| todo_always_on | ils_hd__tw22111_1 lp | <= 0 | not built (no lp variant in the library (sized, not yet through every gate)) | reports/unmet.md | "The always-on family" (work item, What to build, 1 to 4) |
+| todo_always_on | ils_hd__tw2111_1 lp | <= 0 | not built (no lp variant in the library (sized, not yet through every gate)) | reports/unmet.md | "The always-on family" (work item, What to build, 1 to 4) |
+| todo_always_on | lp goals | <= 0 | not built (0.1x at tt, 0.5x at ss 100 C, lowest supply within 25 mV, area 1.25x: not declared as targets (they come with the six cells above)) | reports/unmet.md | "The always-on family" (work item, What to build, 1 to 4) |
 | todo_always_on | lp adders | <= 0 | not built (the 8-bit ripple-carry and lookahead adders from lp cells: no block, bench or leakage figure) | reports/unmet.md | "The always-on family" (work item, What to build, 1 to 4) |
-| todo_always_on | lp datasheets | <= 0 | not built (leakage per input state beside the standard twin and the kit cell: not written) | reports/unmet.md | "The always-on family" (work item, What to build, 1 to 4) |
+| todo_always_on | lp datasheets | <= 0 | not built (leakage per input state beside the standard twin and the kit cell: written for the six lp cells in the library, not for the six above) | reports/unmet.md | "The always-on family" (work item, What to build, 1 to 4) |
 | todo_user_flow | README's ORFS lines | <= 0 | not built (the CDL they name is written only by make block; no test copies them out of the README) | reports/unmet.md | "ils_hd in a user's ORFS design" (work item, What to build, 1 to 5) |
 | todo_user_flow | a block on the user's path | <= 0 | not built (every block keeps ils_hd out of synthesis (DONT_USE_CELLS, dont_touch)) | reports/unmet.md | "ils_hd in a user's ORFS design" (work item, What to build, 1 to 5) |
 | todo_user_flow | dont_use on special cells | <= 0 | not built (the Schmitt cells and csth3_1 carry no dont_use) | reports/unmet.md | "ils_hd in a user's ORFS design" (work item, What to build, 1 to 5) |
@@ -169,144 +170,56 @@ Written by `make test` (`scripts/unmet.tcl`, `tests/checks/90_unmet.sh`) from th
 | todo_density | within 1.1x of the lower bound | <= 0 | not built (not measured without the bound) | reports/cells.md | "Cells as dense as the kit's, and drives as strong" (work item, What to build, 1 and 2) |
 | todo_folders | rooms by kind of work | <= 0 | not built (scripts/ and checks/ hold views, benches, sign-off and tools side by side) | reports/unmet.md | "The folders show the architecture, and one cell can be signed off alone" (work item, What to build, 1 to 4) |
 | todo_folders | make cell | <= 0 | not built (no target signs off one cell alone) | reports/unmet.md | "The folders show the architecture, and one cell can be signed off alone" (work item, What to build, 1 to 4) |
-| liberty_vs_bench | ils_hd__maji3_1 tt_025C_1v80 report_leakage | <= 0 points | 1 outside the limits, worst ratio 0.7771 (limits 0.80 to 1.25): state A=0 B=0 C=0 (reports/leakage.csv, A), Liberty 1.0802e-14, bench 1.39e-14 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__tw211_1 tt_025C_1v80 cell_fall | <= 0 points | 2 outside the limits, worst ratio 0.6538 (limits 0.80 to 1.25): A->X small (0.01 ns, 0.0005 pF) worst of the states: B=1 C=0, Liberty 0.140837, bench 0.2154 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__tw211_1 tt_025C_1v80 fall_transition | <= 0 points | 1 outside the limits, worst ratio 0.7600 (limits 0.80 to 1.25): A->X small (0.01 ns, 0.0005 pF) worst of the states: B=1 C=0, Liberty 0.0295333, bench 0.03886 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__tw211_1 tt_025C_1v80 fall_power | <= 0 points | 1 outside the limits, worst ratio -0.7116 (limits -0.30 to 0.30): A->X middle (0.122474 ns, 0.00942396 pF) worst of the states: B=1 C=0, Liberty -0.00432005, bench -0.002524 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__tw211lp_1 tt_025C_1v80 cell_fall | <= 0 points | 2 outside the limits, worst ratio 0.6858 (limits 0.80 to 1.25): A->X small (0.01 ns, 0.0005 pF) worst of the states: B=1 C=0, Liberty 0.130575, bench 0.1904 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__tw211lp_1 tt_025C_1v80 fall_power | <= 0 points | 1 outside the limits, worst ratio -1.0489 (limits -0.30 to 0.30): A->X middle (0.122474 ns, 0.00942396 pF) worst of the states: B=1 C=0, Liberty -0.000108293, bench 0.002215 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__th2of4_1 tt_025C_1v80 cell_fall | <= 0 points | 2 outside the limits, worst ratio 0.6103 (limits 0.80 to 1.25): B->X small (0.01 ns, 0.0005 pF) worst of the states: A=1 C=0 D=0, Liberty 0.416352, bench 0.6822 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__th2of4_1 tt_025C_1v80 rise_transition | <= 0 points | 1 outside the limits, worst ratio 0.7280 (limits 0.80 to 1.25): B->X small (0.01 ns, 0.0005 pF) worst of the states: A=1 C=0 D=0, Liberty 0.03503, bench 0.04812 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__th2of4_1 tt_025C_1v80 fall_power | <= 0 points | 2 outside the limits, worst ratio -0.3014 (limits -0.30 to 0.30): B->X small (0.01 ns, 0.0005 pF) worst of the states: A=1 C=0 D=0, Liberty 0.0226147, bench 0.03237 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__maj5_1 tt_025C_1v80 cell_fall | <= 0 points | 2 outside the limits, worst ratio 0.4898 (limits 0.80 to 1.25): C->X small (0.01 ns, 0.0005 pF) worst of the states: A=1 B=1 D=0 E=0, Liberty 0.448293, bench 0.9153 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__maj5_1 tt_025C_1v80 rise_transition | <= 0 points | 1 outside the limits, worst ratio 0.7272 (limits 0.80 to 1.25): C->X small (0.01 ns, 0.0005 pF) worst of the states: A=1 B=1 D=0 E=0, Liberty 0.0475566, bench 0.0654 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__maj5_1 tt_025C_1v80 fall_transition | <= 0 points | 1 outside the limits, worst ratio 0.6794 (limits 0.80 to 1.25): C->X small (0.01 ns, 0.0005 pF) worst of the states: A=1 B=1 D=0 E=0, Liberty 0.0711344, bench 0.1047 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__th2of4lp_1 tt_025C_1v80 cell_fall | <= 0 points | 1 outside the limits, worst ratio 0.7934 (limits 0.80 to 1.25): C->X small (0.01 ns, 0.0005 pF) worst of the states: A=1 B=0 D=0, Liberty 0.288386, bench 0.3635 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__th3of4lp_1 tt_025C_1v80 cell_fall | <= 0 points | 1 outside the limits, worst ratio 0.7666 (limits 0.80 to 1.25): C->X small (0.01 ns, 0.0005 pF) worst of the states: A=1 B=1 D=0, Liberty 0.250383, bench 0.3266 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__maj5lp_1 tt_025C_1v80 cell_fall | <= 0 points | 2 outside the limits, worst ratio 0.6585 (limits 0.80 to 1.25): D->X small (0.01 ns, 0.0005 pF) worst of the states: A=1 B=0 C=1 E=0, Liberty 0.502942, bench 0.7638 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__maj5lp_1 tt_025C_1v80 rise_transition | <= 0 points | 1 outside the limits, worst ratio 0.7689 (limits 0.80 to 1.25): D->X small (0.01 ns, 0.0005 pF) worst of the states: A=1 B=1 C=0 E=0, Liberty 0.0632605, bench 0.08227 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__tw211_2 tt_025C_1v80 cell_fall | <= 0 points | 2 outside the limits, worst ratio 0.6653 (limits 0.80 to 1.25): A->X small (0.01 ns, 0.0005 pF) worst of the states: B=1 C=0, Liberty 0.116619, bench 0.1753 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__tw211_2 tt_025C_1v80 fall_transition | <= 0 points | 1 outside the limits, worst ratio 0.7483 (limits 0.80 to 1.25): A->X small (0.01 ns, 0.0005 pF) worst of the states: B=1 C=0, Liberty 0.0228171, bench 0.03049 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__tw211_2 tt_025C_1v80 fall_power | <= 0 points | 1 outside the limits, worst ratio -1.3758 (limits -0.30 to 0.30): A->X middle (0.122474 ns, 0.012439 pF) worst of the states: B=1 C=0, Liberty -0.0013136, bench 0.001438 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__tw22111_1 tt_025C_1v80 cell_fall | <= 0 points | 3 outside the limits, worst ratio 0.4162 (limits 0.80 to 1.25): B->X small (0.01 ns, 0.0005 pF) worst of the states: A=1 C=1 D=0 E=0, Liberty 0.25611, bench 0.6153 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__tw22111_1 tt_025C_1v80 fall_transition | <= 0 points | 2 outside the limits, worst ratio 0.5782 (limits 0.80 to 1.25): B->X small (0.01 ns, 0.0005 pF) worst of the states: A=1 C=1 D=0 E=0, Liberty 0.0487273, bench 0.08428 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__tw2111_1 tt_025C_1v80 cell_fall | <= 0 points | 2 outside the limits, worst ratio 0.6044 (limits 0.80 to 1.25): A->X small (0.01 ns, 0.0005 pF) worst of the states: B=1 C=1 D=0, Liberty 0.171964, bench 0.2845 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__tw2111_1 tt_025C_1v80 fall_transition | <= 0 points | 1 outside the limits, worst ratio 0.7559 (limits 0.80 to 1.25): A->X small (0.01 ns, 0.0005 pF) worst of the states: B=1 C=1 D=0, Liberty 0.035852, bench 0.04743 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__tw211_1 ss_100C_1v60 cell_fall | <= 0 points | 2 outside the limits, worst ratio 0.6502 (limits 0.80 to 1.25): A->X small (0.01 ns, 0.0005 pF) worst of the states: B=1 C=0, Liberty 0.243573, bench 0.3746 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__tw211_1 ss_100C_1v60 fall_transition | <= 0 points | 1 outside the limits, worst ratio 0.7771 (limits 0.80 to 1.25): A->X small (0.01 ns, 0.0005 pF) worst of the states: B=1 C=0, Liberty 0.0475833, bench 0.06123 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__tw211_1 ss_100C_1v60 fall_power | <= 0 points | 1 outside the limits, worst ratio -0.6984 (limits -0.30 to 0.30): A->X middle (0.122474 ns, 0.00942396 pF) worst of the states: B=1 C=0, Liberty -0.0033748, bench -0.001987 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__tw211lp_1 ss_100C_1v60 cell_fall | <= 0 points | 2 outside the limits, worst ratio 0.6918 (limits 0.80 to 1.25): A->X small (0.01 ns, 0.0005 pF) worst of the states: B=1 C=0, Liberty 0.214122, bench 0.3095 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__tw211lp_1 ss_100C_1v60 fall_power | <= 0 points | 1 outside the limits, worst ratio -0.9370 (limits -0.30 to 0.30): A->X middle (0.122474 ns, 0.00942396 pF) worst of the states: B=1 C=0, Liberty 0.000121131, bench 0.001922 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__maj5_1 ss_100C_1v60 cell_fall | <= 0 points | 2 outside the limits, worst ratio 0.5086 (limits 0.80 to 1.25): C->X small (0.01 ns, 0.0005 pF) worst of the states: A=1 B=1 D=0 E=0, Liberty 0.825531, bench 1.623 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__maj5_1 ss_100C_1v60 rise_transition | <= 0 points | 1 outside the limits, worst ratio 0.7245 (limits 0.80 to 1.25): C->X small (0.01 ns, 0.0005 pF) worst of the states: A=1 B=1 D=0 E=0, Liberty 0.0778883, bench 0.1075 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__maj5_1 ss_100C_1v60 fall_transition | <= 0 points | 1 outside the limits, worst ratio 0.7858 (limits 0.80 to 1.25): C->X small (0.01 ns, 0.0005 pF) worst of the states: A=1 B=1 D=0 E=0, Liberty 0.123446, bench 0.1571 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__maj5lp_1 ss_100C_1v60 cell_fall | <= 0 points | 1 outside the limits, worst ratio 0.7710 (limits 0.80 to 1.25): E->X small (0.01 ns, 0.0005 pF) worst of the states: A=1 B=0 C=1 D=0, Liberty 0.922886, bench 1.197 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__maj5lp_1 ss_100C_1v60 rise_transition | <= 0 points | 1 outside the limits, worst ratio 0.7156 (limits 0.80 to 1.25): E->X small (0.01 ns, 0.0005 pF) worst of the states: A=1 B=1 C=0 D=0, Liberty 0.112776, bench 0.1576 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__tw211_2 ss_100C_1v60 cell_fall | <= 0 points | 2 outside the limits, worst ratio 0.6632 (limits 0.80 to 1.25): A->X small (0.01 ns, 0.0005 pF) worst of the states: B=1 C=0, Liberty 0.179267, bench 0.2703 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__tw211_2 ss_100C_1v60 fall_transition | <= 0 points | 1 outside the limits, worst ratio 0.7658 (limits 0.80 to 1.25): A->X small (0.01 ns, 0.0005 pF) worst of the states: B=1 C=0, Liberty 0.033312, bench 0.0435 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__tw211_2 ss_100C_1v60 fall_power | <= 0 points | 1 outside the limits, worst ratio -1.3642 (limits -0.30 to 0.30): A->X middle (0.122474 ns, 0.012439 pF) worst of the states: B=1 C=0, Liberty -0.000905717, bench 0.00125 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__tw22111_1 ss_100C_1v60 cell_fall | <= 0 points | 2 outside the limits, worst ratio 0.4823 (limits 0.80 to 1.25): A->X small (0.01 ns, 0.0005 pF) worst of the states: B=1 C=1 D=0 E=0, Liberty 0.505455, bench 1.048 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__tw22111_1 ss_100C_1v60 fall_transition | <= 0 points | 1 outside the limits, worst ratio 0.6606 (limits 0.80 to 1.25): A->X small (0.01 ns, 0.0005 pF) worst of the states: B=1 C=1 D=0 E=0, Liberty 0.0808557, bench 0.1224 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__tw2111_1 ss_100C_1v60 cell_fall | <= 0 points | 2 outside the limits, worst ratio 0.6035 (limits 0.80 to 1.25): A->X small (0.01 ns, 0.0005 pF) worst of the states: B=1 C=1 D=0, Liberty 0.297894, bench 0.4936 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__tw2111_1 ss_100C_1v60 fall_transition | <= 0 points | 1 outside the limits, worst ratio 0.7830 (limits 0.80 to 1.25): A->X small (0.01 ns, 0.0005 pF) worst of the states: B=1 C=1 D=0, Liberty 0.0582012, bench 0.07433 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__maji3_1 ff_n40C_1v95 fall_power | <= 0 points | 1 outside the limits, worst ratio -0.3351 (limits -0.30 to 0.30): B->Y small (0.01 ns, 0.0005 pF) worst of the states: A=1 C=0, Liberty -0.00211152, bench -0.001325 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__tw211_1 ff_n40C_1v95 cell_fall | <= 0 points | 2 outside the limits, worst ratio 0.6619 (limits 0.80 to 1.25): A->X small (0.01 ns, 0.0005 pF) worst of the states: B=1 C=0, Liberty 0.0941186, bench 0.1422 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__tw211_1 ff_n40C_1v95 fall_transition | <= 0 points | 1 outside the limits, worst ratio 0.7395 (limits 0.80 to 1.25): A->X small (0.01 ns, 0.0005 pF) worst of the states: B=1 C=0, Liberty 0.0209582, bench 0.02834 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__tw211_1 ff_n40C_1v95 fall_power | <= 0 points | 1 outside the limits, worst ratio -0.7069 (limits -0.30 to 0.30): A->X middle (0.122474 ns, 0.00942396 pF) worst of the states: B=1 C=0, Liberty -0.00510023, bench -0.002988 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__tw211lp_1 ff_n40C_1v95 cell_fall | <= 0 points | 1 outside the limits, worst ratio 0.6887 (limits 0.80 to 1.25): A->X small (0.01 ns, 0.0005 pF) worst of the states: B=1 C=0, Liberty 0.0869191, bench 0.1262 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__tw211lp_1 ff_n40C_1v95 fall_transition | <= 0 points | 1 outside the limits, worst ratio 0.7814 (limits 0.80 to 1.25): A->X small (0.01 ns, 0.0005 pF) worst of the states: B=1 C=0, Liberty 0.0179811, bench 0.02301 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__tw211lp_1 ff_n40C_1v95 fall_power | <= 0 points | 1 outside the limits, worst ratio -1.1285 (limits -0.30 to 0.30): A->X middle (0.122474 ns, 0.00942396 pF) worst of the states: B=1 C=0, Liberty -0.000370917, bench 0.002278 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__th2of4_1 ff_n40C_1v95 cell_rise | <= 0 points | 1 outside the limits, worst ratio 0.7994 (limits 0.80 to 1.25): A->X small (0.01 ns, 0.0005 pF) worst of the states: B=1 C=0 D=0, Liberty 0.0771048, bench 0.09645 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__th2of4_1 ff_n40C_1v95 cell_fall | <= 0 points | 2 outside the limits, worst ratio 0.6789 (limits 0.80 to 1.25): A->X small (0.01 ns, 0.0005 pF) worst of the states: B=1 C=0 D=0, Liberty 0.26411, bench 0.389 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__th2of4_1 ff_n40C_1v95 fall_power | <= 0 points | 1 outside the limits, worst ratio -0.5604 (limits -0.30 to 0.30): A->X middle (0.122474 ns, 0.00882184 pF) worst of the states: B=1 C=0 D=0, Liberty 0.0080627, bench 0.01834 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__maj5_1 ff_n40C_1v95 cell_fall | <= 0 points | 3 outside the limits, worst ratio 0.4843 (limits 0.80 to 1.25): C->X small (0.01 ns, 0.0005 pF) worst of the states: A=1 B=1 D=0 E=0, Liberty 0.286774, bench 0.5922 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__maj5_1 ff_n40C_1v95 rise_transition | <= 0 points | 1 outside the limits, worst ratio 0.7872 (limits 0.80 to 1.25): C->X small (0.01 ns, 0.0005 pF) worst of the states: A=1 B=1 D=0 E=0, Liberty 0.0357714, bench 0.04544 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__maj5_1 ff_n40C_1v95 fall_transition | <= 0 points | 1 outside the limits, worst ratio 0.6218 (limits 0.80 to 1.25): C->X small (0.01 ns, 0.0005 pF) worst of the states: A=1 B=1 D=0 E=0, Liberty 0.048551, bench 0.07808 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__th2of4lp_1 ff_n40C_1v95 cell_rise | <= 0 points | 1 outside the limits, worst ratio 0.7329 (limits 0.80 to 1.25): A->X small (0.01 ns, 0.0005 pF) worst of the states: B=1 C=0 D=0, Liberty 0.101366, bench 0.1383 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__th2of4lp_1 ff_n40C_1v95 cell_fall | <= 0 points | 2 outside the limits, worst ratio 0.6929 (limits 0.80 to 1.25): A->X small (0.01 ns, 0.0005 pF) worst of the states: B=1 C=0 D=0, Liberty 0.169764, bench 0.245 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__th2of4lp_1 ff_n40C_1v95 rise_power | <= 0 points | 1 outside the limits, worst ratio -0.4807 (limits -0.30 to 0.30): A->X small (0.01 ns, 0.0005 pF) worst of the states: B=1 C=0 D=0, Liberty 0.00370157, bench 0.007128 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__th2of4lp_1 ff_n40C_1v95 fall_power | <= 0 points | 1 outside the limits, worst ratio -0.4293 (limits -0.30 to 0.30): A->X middle (0.122474 ns, 0.00882184 pF) worst of the states: B=1 C=0 D=0, Liberty 0.0178346, bench 0.03125 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__th3of4lp_1 ff_n40C_1v95 cell_fall | <= 0 points | 1 outside the limits, worst ratio 0.7585 (limits 0.80 to 1.25): C->X small (0.01 ns, 0.0005 pF) worst of the states: A=1 B=1 D=0, Liberty 0.162778, bench 0.2146 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__maj5lp_1 ff_n40C_1v95 cell_fall | <= 0 points | 2 outside the limits, worst ratio 0.6712 (limits 0.80 to 1.25): B->X small (0.01 ns, 0.0005 pF) worst of the states: A=1 C=1 D=0 E=0, Liberty 0.272505, bench 0.406 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__maj5lp_1 ff_n40C_1v95 rise_transition | <= 0 points | 1 outside the limits, worst ratio 0.7578 (limits 0.80 to 1.25): B->X small (0.01 ns, 0.0005 pF) worst of the states: A=1 C=1 D=0 E=0, Liberty 0.0425753, bench 0.05618 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__maj5lp_1 ff_n40C_1v95 fall_transition | <= 0 points | 1 outside the limits, worst ratio 0.7467 (limits 0.80 to 1.25): B->X small (0.01 ns, 0.0005 pF) worst of the states: A=1 C=1 D=0 E=0, Liberty 0.0441346, bench 0.05911 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__tw211_2 ff_n40C_1v95 cell_fall | <= 0 points | 2 outside the limits, worst ratio 0.6741 (limits 0.80 to 1.25): A->X small (0.01 ns, 0.0005 pF) worst of the states: B=1 C=0, Liberty 0.086009, bench 0.1276 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__tw211_2 ff_n40C_1v95 fall_transition | <= 0 points | 1 outside the limits, worst ratio 0.7382 (limits 0.80 to 1.25): A->X small (0.01 ns, 0.0005 pF) worst of the states: B=1 C=0, Liberty 0.0178638, bench 0.0242 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__tw211_2 ff_n40C_1v95 fall_power | <= 0 points | 1 outside the limits, worst ratio -1.3591 (limits -0.30 to 0.30): A->X middle (0.122474 ns, 0.012439 pF) worst of the states: B=1 C=0, Liberty -0.00160108, bench 0.001589 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__tw22111_1 ff_n40C_1v95 cell_fall | <= 0 points | 3 outside the limits, worst ratio 0.4987 (limits 0.80 to 1.25): A->X small (0.01 ns, 0.0005 pF) worst of the states: B=1 C=1 D=0 E=0, Liberty 0.192946, bench 0.3869 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__tw22111_1 ff_n40C_1v95 fall_transition | <= 0 points | 1 outside the limits, worst ratio 0.5813 (limits 0.80 to 1.25): A->X small (0.01 ns, 0.0005 pF) worst of the states: B=1 C=1 D=0 E=0, Liberty 0.0336463, bench 0.05788 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__tw2111_1 ff_n40C_1v95 cell_fall | <= 0 points | 2 outside the limits, worst ratio 0.6112 (limits 0.80 to 1.25): A->X small (0.01 ns, 0.0005 pF) worst of the states: B=1 C=1 D=0, Liberty 0.11496, bench 0.1881 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__tw2111_1 ff_n40C_1v95 fall_transition | <= 0 points | 1 outside the limits, worst ratio 0.7262 (limits 0.80 to 1.25): A->X small (0.01 ns, 0.0005 pF) worst of the states: B=1 C=1 D=0, Liberty 0.0252353, bench 0.03475 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_states | ils_hd__maj3_1 fall_transition | <= 5 % | 6.6 % under every state in full at worst (B->X slew 5 load 4: 0.1611 vs 0.1725 ns), 4.2 % over | reports/characterisation.md | "Liberty that holds in every input state" (work item, What to build, 1: the group without `when` holds the worst state) |
+| liberty_states | ils_hd__maj5_1 cell_rise | <= 5 % | 6.1 % under every state in full at worst (C->X slew 1 load 1: 0.2277 vs 0.2423 ns), 5.1 % over | reports/characterisation.md | "Liberty that holds in every input state" (work item, What to build, 1: the group without `when` holds the worst state) |
+| liberty_states | ils_hd__maj5_1 fall_transition | <= 5 % | 12.6 % under every state in full at worst (B->X slew 6 load 5: 0.4238 vs 0.4851 ns), 2.1 % over | reports/characterisation.md | "Liberty that holds in every input state" (work item, What to build, 1: the group without `when` holds the worst state) |
+| liberty_vs_bench | ils_hd__maji3_1 tt_025C_1v80 report_leakage | <= 0 points | 1 outside the limits, worst ratio 0.7771 (limits 0.80 to 1.25): state A=0 B=0 C=0 (reports/leakage.csv, A), report 1.0802e-14, bench 1.39e-14 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
 | liberty_vs_bench | ils_hd__schmittinv_1 ff_n40C_1v95 fall_power | <= 0 points | 1 outside the limits, worst ratio 0.3199 (limits -0.30 to 0.30): A->Y middle (0.122474 ns, 0.00952062 pF) worst of the states: , Liberty -0.00221565, bench -0.003258 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__tw211_1 tt_025C_0v60 cell_fall | <= 0 points | 2 outside the limits, worst ratio 0.7084 (limits 0.80 to 1.25): A->X small (6.4 ns, 0.0005 pF) worst of the states: B=1 C=0, Liberty 336.548, bench 475.1 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__tw211_1 tt_025C_0v60 fall_transition | <= 0 points | 1 outside the limits, worst ratio 0.7663 (limits 0.80 to 1.25): A->X small (6.4 ns, 0.0005 pF) worst of the states: B=1 C=0, Liberty 52.0268, bench 67.89 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__tw211lp_1 tt_025C_0v60 cell_fall | <= 0 points | 2 outside the limits, worst ratio 0.6722 (limits 0.80 to 1.25): A->X small (6.4 ns, 0.0005 pF) worst of the states: B=1 C=0, Liberty 1819.67, bench 2707 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__tw211lp_1 tt_025C_0v60 fall_transition | <= 0 points | 2 outside the limits, worst ratio 0.7423 (limits 0.80 to 1.25): A->X small (6.4 ns, 0.0005 pF) worst of the states: B=1 C=0, Liberty 223.13, bench 300.6 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__tw211lp_1 tt_025C_0v60 fall_power | <= 0 points | 1 outside the limits, worst ratio -0.6820 (limits -0.30 to 0.30): A->X middle (200 ns, 0.00942396 pF) worst of the states: B=1 C=0, Liberty -0.000337059, bench -0.0001855 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__th2of4_1 tt_025C_0v60 fall_power | <= 0 points | 1 outside the limits, worst ratio -0.5474 (limits -0.30 to 0.30): A->X middle (200 ns, 0.00882184 pF) worst of the states: B=1 C=0 D=0, Liberty 0.000508254, bench 0.001123 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__maj5_1 tt_025C_0v60 rise_transition | <= 0 points | 1 outside the limits, worst ratio 0.6883 (limits 0.80 to 1.25): E->X small (6.4 ns, 0.0005 pF) worst of the states: A=1 B=1 C=0 D=0, Liberty 84.6604, bench 123 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__th2of4lp_1 tt_025C_0v60 fall_transition | <= 0 points | 1 outside the limits, worst ratio 0.7899 (limits 0.80 to 1.25): D->X middle (200 ns, 0.00882184 pF) worst of the states: A=0 B=1 C=0, Liberty 219.044, bench 277.3 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__maj5lp_1 tt_025C_0v60 cell_fall | <= 0 points | 2 outside the limits, worst ratio 0.7140 (limits 0.80 to 1.25): D->X small (6.4 ns, 0.0005 pF) worst of the states: A=1 B=0 C=1 E=0, Liberty 8781.71, bench 1.23e+04 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__tw211_2 tt_025C_0v60 cell_fall | <= 0 points | 2 outside the limits, worst ratio 0.6769 (limits 0.80 to 1.25): A->X small (6.4 ns, 0.0005 pF) worst of the states: B=1 C=0, Liberty 334.476, bench 494.1 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__tw211_2 tt_025C_0v60 fall_transition | <= 0 points | 2 outside the limits, worst ratio 0.7478 (limits 0.80 to 1.25): A->X small (6.4 ns, 0.0005 pF) worst of the states: B=1 C=0, Liberty 57.802, bench 77.3 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__tw211_2 tt_025C_0v60 fall_power | <= 0 points | 1 outside the limits, worst ratio -0.8174 (limits -0.30 to 0.30): A->X middle (200 ns, 0.012439 pF) worst of the states: B=1 C=0, Liberty -0.000406004, bench -0.0002234 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__tw22111_1 tt_025C_0v60 cell_fall | <= 0 points | 2 outside the limits, worst ratio 0.5819 (limits 0.80 to 1.25): A->X small (6.4 ns, 0.0005 pF) worst of the states: B=1 C=1 D=0 E=0, Liberty 733.226, bench 1260 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__tw22111_1 tt_025C_0v60 fall_transition | <= 0 points | 1 outside the limits, worst ratio 0.7414 (limits 0.80 to 1.25): A->X small (6.4 ns, 0.0005 pF) worst of the states: B=1 C=1 D=0 E=0, Liberty 110.832, bench 149.5 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__tw2111_1 tt_025C_0v60 cell_fall | <= 0 points | 2 outside the limits, worst ratio 0.6916 (limits 0.80 to 1.25): A->X small (6.4 ns, 0.0005 pF) worst of the states: B=1 C=1 D=0, Liberty 442.018, bench 639.1 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__tw2111_1 tt_025C_0v60 fall_transition | <= 0 points | 1 outside the limits, worst ratio 0.7867 (limits 0.80 to 1.25): A->X small (6.4 ns, 0.0005 pF) worst of the states: B=0 C=1 D=1, Liberty 70.6191, bench 89.77 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__csth3_1 tt_025C_0v60 rise_power | <= 0 points | 3 outside the limits, worst ratio 1415.9459 (limits -0.30 to 0.30): C->X small (6.4 ns, 0.0005 pF) worst of the states: A=0 B=1, Liberty 15.7281, bench 0.0111 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__csth3_1 tt_025C_0v60 fall_power | <= 0 points | 3 outside the limits, worst ratio 1621.6402 (limits -0.30 to 0.30): C->X small (6.4 ns, 0.0005 pF) worst of the states: A=0 B=1, Liberty 36.7528, bench 0.02265 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__csth3_1 tt_025C_0v60 rise_power | <= 0 points | 3 outside the limits, worst ratio 1415.6216 (limits -0.30 to 0.30): A->X small (6.4 ns, 0.0005 pF) worst of the states: B=0 C=1, Liberty 15.7245, bench 0.0111 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__csth3_1 tt_025C_0v60 fall_power | <= 0 points | 3 outside the limits, worst ratio 1621.9682 (limits -0.30 to 0.30): A->X small (6.4 ns, 0.0005 pF) worst of the states: B=0 C=1, Liberty 36.744, bench 0.02264 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
 | liberty_vs_bench | ils_hd__buf_1 ss_n40C_0v60 fall_transition | <= 0 points | 1 outside the limits, worst ratio 2.1117 (limits 0.80 to 1.25): A->X largest (4.1e+06 ns, 0.130015 pF) worst of the states: , Liberty 124337, bench 5.888e+04 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
 | liberty_vs_bench | ils_hd__buf_1 ss_n40C_0v60 fall_power | <= 0 points | 1 outside the limits, worst ratio 0.6549 (limits -0.30 to 0.30): A->X middle (22000 ns, 0.00806272 pF) worst of the states: , Liberty -0.000148524, bench -0.0004304 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__maj3_1 ss_n40C_0v60 fall_transition | <= 0 points | 3 outside the limits, worst ratio 2.0658 (limits 0.80 to 1.25): A->X largest (4.1e+06 ns, 0.15565 pF) worst of the states: B=1 C=0, Liberty 154110, bench 7.46e+04 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__maj3_1 ss_n40C_0v60 rise_power | <= 0 points | 1 outside the limits, worst ratio 0.4598 (limits -0.30 to 0.30): A->X small (120 ns, 0.0005 pF) worst of the states: B=1 C=0, Liberty 0.00106596, bench 0.0007302 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__maj3_1 ss_n40C_0v60 fall_power | <= 0 points | 3 outside the limits, worst ratio 7.5608 (limits -0.30 to 0.30): A->X middle (22000 ns, 0.00882184 pF) worst of the states: B=0 C=1, Liberty 0.00227118, bench 0.0002653 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__tw211_1 ss_n40C_0v60 cell_fall | <= 0 points | 2 outside the limits, worst ratio 0.6792 (limits 0.80 to 1.25): A->X small (120 ns, 0.0005 pF) worst of the states: B=1 C=0, Liberty 209929, bench 3.091e+05 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__tw211_1 ss_n40C_0v60 fall_transition | <= 0 points | 1 outside the limits, worst ratio 1.5170 (limits 0.80 to 1.25): A->X largest (4.1e+06 ns, 0.177622 pF) worst of the states: B=0 C=1, Liberty 102020, bench 6.725e+04 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__tw211_1 ss_n40C_0v60 fall_power | <= 0 points | 2 outside the limits, worst ratio 1.2696 (limits -0.30 to 0.30): A->X middle (22000 ns, 0.00942396 pF) worst of the states: B=1 C=0, Liberty 0.000140541, bench -0.0005213 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__maj3_1 ss_n40C_0v60 fall_transition | <= 0 points | 9 outside the limits, worst ratio 2.3037 (limits 0.80 to 1.25): A->X largest (4.1e+06 ns, 0.15565 pF) worst of the states: B=1 C=0, Liberty 173008, bench 7.51e+04 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__maj3_1 ss_n40C_0v60 rise_power | <= 0 points | 3 outside the limits, worst ratio 0.4591 (limits -0.30 to 0.30): A->X small (120 ns, 0.0005 pF) worst of the states: B=1 C=0, Liberty 0.00106617, bench 0.0007307 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__maj3_1 ss_n40C_0v60 fall_power | <= 0 points | 8 outside the limits, worst ratio 7.5608 (limits -0.30 to 0.30): A->X middle (22000 ns, 0.00882184 pF) worst of the states: B=0 C=1, Liberty 0.00227118, bench 0.0002653 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__tw211_1 ss_n40C_0v60 fall_transition | <= 0 points | 10 outside the limits, worst ratio 1.6643 (limits 0.80 to 1.25): A->X largest (4.1e+06 ns, 0.177622 pF) when !B&!C, Liberty 102020, bench 6.13e+04 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__tw211_1 ss_n40C_0v60 fall_power | <= 0 points | 8 outside the limits, worst ratio 1.6164 (limits -0.30 to 0.30): A->X middle (22000 ns, 0.00942396 pF) worst of the states: B=1 C=0, Liberty 0.00032151, bench -0.0005216 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__tw211_1 ss_n40C_0v60 max_capacitance | <= 0 points | 1 outside the limits, worst ratio 0.0212 (limits 0.8 to 1.10): A->X worst transition at (4.1e+06 ns, max_capacitance 0.000902394 pF), Liberty 4.1e+06, bench 8.699e+04 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
 | liberty_vs_bench | ils_hd__ha_1 ss_n40C_0v60 fall_transition | <= 0 points | 3 outside the limits, worst ratio 3.3180 (limits 0.80 to 1.25): B->SUM largest (4.1e+06 ns, 0.157481 pF) worst of the states: A=0, Liberty 201699, bench 6.079e+04 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
 | liberty_vs_bench | ils_hd__ha_1 ss_n40C_0v60 rise_power | <= 0 points | 3 outside the limits, worst ratio 0.8815 (limits -0.30 to 0.30): B->COUT largest (4.1e+06 ns, 0.157481 pF) worst of the states: A=1, Liberty 0.0575727, bench 0.0306 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
 | liberty_vs_bench | ils_hd__ha_1 ss_n40C_0v60 fall_power | <= 0 points | 5 outside the limits, worst ratio 3.0568 (limits -0.30 to 0.30): B->SUM middle (22000 ns, 0.00887357 pF) worst of the states: A=1, Liberty 0.00241826, bench 0.0005961 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__th2of4_1 ss_n40C_0v60 cell_fall | <= 0 points | 2 outside the limits, worst ratio 0.6837 (limits 0.80 to 1.25): B->X small (120 ns, 0.0005 pF) worst of the states: A=1 C=0 D=0, Liberty 706212, bench 1.033e+06 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__th2of4_1 ss_n40C_0v60 fall_transition | <= 0 points | 3 outside the limits, worst ratio 2.2437 (limits 0.80 to 1.25): B->X largest (4.1e+06 ns, 0.15565 pF) worst of the states: A=0 C=0 D=1, Liberty 281804, bench 1.256e+05 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__th2of4_1 ss_n40C_0v60 rise_power | <= 0 points | 2 outside the limits, worst ratio 0.7791 (limits -0.30 to 0.30): B->X small (120 ns, 0.0005 pF) worst of the states: A=1 C=0 D=0, Liberty 0.0012918, bench 0.0007261 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__th2of4_1 ss_n40C_0v60 fall_power | <= 0 points | 2 outside the limits, worst ratio 0.8410 (limits -0.30 to 0.30): B->X middle (22000 ns, 0.00882184 pF) worst of the states: A=1 C=0 D=0, Liberty 0.00205827, bench 0.001118 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__th3of4_1 ss_n40C_0v60 cell_fall | <= 0 points | 1 outside the limits, worst ratio 0.7830 (limits 0.80 to 1.25): B->X small (120 ns, 0.0005 pF) worst of the states: A=0 C=1 D=1, Liberty 460431, bench 5.88e+05 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__th3of4_1 ss_n40C_0v60 fall_transition | <= 0 points | 2 outside the limits, worst ratio 3.4345 (limits 0.80 to 1.25): B->X largest (4.1e+06 ns, 0.15565 pF) worst of the states: A=0 C=1 D=1, Liberty 312335, bench 9.094e+04 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__th3of4_1 ss_n40C_0v60 rise_power | <= 0 points | 1 outside the limits, worst ratio 0.4386 (limits -0.30 to 0.30): B->X small (120 ns, 0.0005 pF) worst of the states: A=0 C=1 D=1, Liberty 0.00109317, bench 0.0007599 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__th3of4_1 ss_n40C_0v60 fall_power | <= 0 points | 2 outside the limits, worst ratio 0.8561 (limits -0.30 to 0.30): B->X middle (22000 ns, 0.00882184 pF) worst of the states: A=0 C=1 D=1, Liberty 0.00157288, bench 0.0008474 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__maj5_1 ss_n40C_0v60 cell_fall | <= 0 points | 3 outside the limits, worst ratio 0.4560 (limits 0.80 to 1.25): B->X small (120 ns, 0.0005 pF) worst of the states: A=1 C=1 D=0 E=0, Liberty 595078, bench 1.305e+06 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__maj5_1 ss_n40C_0v60 fall_transition | <= 0 points | 1 outside the limits, worst ratio 6.9885 (limits 0.80 to 1.25): B->X largest (4.1e+06 ns, 0.15565 pF) worst of the states: A=0 C=0 D=1 E=1, Liberty 1.07553e+06, bench 1.539e+05 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__maj5_1 ss_n40C_0v60 rise_power | <= 0 points | 1 outside the limits, worst ratio 0.6339 (limits -0.30 to 0.30): B->X small (120 ns, 0.0005 pF) worst of the states: A=0 C=0 D=1 E=1, Liberty 0.00120857, bench 0.0007397 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__maj5_1 ss_n40C_0v60 fall_power | <= 0 points | 2 outside the limits, worst ratio -0.3185 (limits -0.30 to 0.30): B->X small (120 ns, 0.0005 pF) worst of the states: A=1 C=1 D=0 E=0, Liberty 0.00215023, bench 0.003155 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__th2of4lp_1 ss_n40C_0v60 fall_transition | <= 0 points | 3 outside the limits, worst ratio 2.0041 (limits 0.80 to 1.25): C->X small (120 ns, 0.0005 pF) worst of the states: A=0 B=1 D=0, Liberty 93889.9, bench 4.685e+04 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__th2of4lp_1 ss_n40C_0v60 rise_power | <= 0 points | 1 outside the limits, worst ratio 0.6428 (limits -0.30 to 0.30): C->X small (120 ns, 0.0005 pF) worst of the states: A=0 B=0 D=1, Liberty 0.00110726, bench 0.000674 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__th2of4lp_1 ss_n40C_0v60 fall_power | <= 0 points | 2 outside the limits, worst ratio 1.0347 (limits -0.30 to 0.30): C->X middle (22000 ns, 0.00882184 pF) worst of the states: A=0 B=1 D=0, Liberty 0.00243757, bench 0.001198 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__th2of4_1 ss_n40C_0v60 cell_fall | <= 0 points | 2 outside the limits, worst ratio 1.3631 (limits 0.80 to 1.25): D->X middle (22000 ns, 0.00882184 pF) worst of the states: A=1 B=0 C=0, Liberty 1.4381e+06, bench 1.055e+06 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__th2of4_1 ss_n40C_0v60 fall_transition | <= 0 points | 12 outside the limits, worst ratio 6.9222 (limits 0.80 to 1.25): D->X largest (4.1e+06 ns, 0.15565 pF) when A&!B&!C, Liberty 897813, bench 1.297e+05 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__th2of4_1 ss_n40C_0v60 rise_power | <= 0 points | 8 outside the limits, worst ratio 0.9873 (limits -0.30 to 0.30): D->X small (120 ns, 0.0005 pF) when !A&B&!C, Liberty 0.00145136, bench 0.0007303 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__th2of4_1 ss_n40C_0v60 fall_power | <= 0 points | 12 outside the limits, worst ratio 3.0064 (limits -0.30 to 0.30): D->X middle (22000 ns, 0.00882184 pF) when !A&!B&C, Liberty 0.00287781, bench 0.0007183 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__th2of4_1 ss_n40C_0v60 max_capacitance | <= 0 points | 1 outside the limits, worst ratio 0.0286 (limits 0.8 to 1.10): D->X worst transition at (4.1e+06 ns, max_capacitance 0.000685159 pF), Liberty 4.1e+06, bench 1.173e+05 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__th3of4_1 ss_n40C_0v60 cell_fall | <= 0 points | 3 outside the limits, worst ratio 0.7829 (limits 0.80 to 1.25): B->X small (120 ns, 0.0005 pF) worst of the states: A=0 C=1 D=1, Liberty 460431, bench 5.881e+05 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__th3of4_1 ss_n40C_0v60 fall_transition | <= 0 points | 9 outside the limits, worst ratio 4.3115 (limits 0.80 to 1.25): B->X largest (4.1e+06 ns, 0.15565 pF) when A&!C&D, Liberty 423303, bench 9.818e+04 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__th3of4_1 ss_n40C_0v60 rise_power | <= 0 points | 4 outside the limits, worst ratio 0.4483 (limits -0.30 to 0.30): B->X small (120 ns, 0.0005 pF) when A&C&!D, Liberty 0.00108682, bench 0.0007504 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__th3of4_1 ss_n40C_0v60 fall_power | <= 0 points | 8 outside the limits, worst ratio 2.1278 (limits -0.30 to 0.30): B->X middle (22000 ns, 0.00882184 pF) when A&C&!D, Liberty 0.00154325, bench 0.0004934 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__th2of4lp_1 ss_n40C_0v60 fall_transition | <= 0 points | 12 outside the limits, worst ratio 3.2397 (limits 0.80 to 1.25): B->X small (120 ns, 0.0005 pF) worst of the states: A=1 C=0 D=0, Liberty 150579, bench 4.648e+04 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__th2of4lp_1 ss_n40C_0v60 rise_power | <= 0 points | 4 outside the limits, worst ratio 0.7158 (limits -0.30 to 0.30): B->X small (120 ns, 0.0005 pF) when !A&C&!D, Liberty 0.00105607, bench 0.0006155 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__th2of4lp_1 ss_n40C_0v60 fall_power | <= 0 points | 12 outside the limits, worst ratio 2.0612 (limits -0.30 to 0.30): B->X middle (22000 ns, 0.00882184 pF) when !A&C&!D, Liberty 0.00295007, bench 0.0009637 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__th2of4lp_1 ss_n40C_0v60 max_capacitance | <= 0 points | 1 outside the limits, worst ratio 0.0141 (limits 0.8 to 1.10): B->X worst transition at (4.1e+06 ns, max_capacitance 0.000524362 pF), Liberty 4.1e+06, bench 5.764e+04 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
 | liberty_vs_bench | ils_hd__buf_2 ss_n40C_0v60 fall_transition | <= 0 points | 1 outside the limits, worst ratio 1.8588 (limits 0.80 to 1.25): A->X largest (4.1e+06 ns, 0.315867 pF) worst of the states: , Liberty 124021, bench 6.672e+04 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
 | liberty_vs_bench | ils_hd__buf_2 ss_n40C_0v60 fall_power | <= 0 points | 1 outside the limits, worst ratio 0.5077 (limits -0.30 to 0.30): A->X middle (22000 ns, 0.0125672 pF) worst of the states: , Liberty -0.000248192, bench -0.0005041 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
 | liberty_vs_bench | ils_hd__buf_4 ss_n40C_0v60 fall_transition | <= 0 points | 1 outside the limits, worst ratio 1.5183 (limits 0.80 to 1.25): A->X largest (4.1e+06 ns, 0.561228 pF) worst of the states: , Liberty 112964, bench 7.44e+04 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
 | liberty_vs_bench | ils_hd__buf_4 ss_n40C_0v60 fall_power | <= 0 points | 1 outside the limits, worst ratio 1.3012 (limits -0.30 to 0.30): A->X middle (22000 ns, 0.0167515 pF) worst of the states: , Liberty 6.85019e-05, bench -0.0002274 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__maj3_2 ss_n40C_0v60 fall_transition | <= 0 points | 1 outside the limits, worst ratio 3.5495 (limits 0.80 to 1.25): B->X largest (4.1e+06 ns, 0.30488 pF) worst of the states: A=0 C=1, Liberty 283323, bench 7.982e+04 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__maj3_2 ss_n40C_0v60 rise_power | <= 0 points | 1 outside the limits, worst ratio 0.3509 (limits -0.30 to 0.30): B->X small (120 ns, 0.0005 pF) worst of the states: A=0 C=1, Liberty 0.00175616, bench 0.0013 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__maj3_2 ss_n40C_0v60 fall_power | <= 0 points | 1 outside the limits, worst ratio 1.5029 (limits -0.30 to 0.30): B->X middle (22000 ns, 0.0123467 pF) worst of the states: A=1 C=0, Liberty 0.000930314, bench 0.0003717 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__maj3_4 ss_n40C_0v60 fall_transition | <= 0 points | 3 outside the limits, worst ratio 1.5364 (limits 0.80 to 1.25): C->X small (120 ns, 0.0005 pF) worst of the states: A=1 B=0, Liberty 152414, bench 9.92e+04 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__maj3_4 ss_n40C_0v60 rise_power | <= 0 points | 2 outside the limits, worst ratio 0.7958 (limits -0.30 to 0.30): C->X small (120 ns, 0.0005 pF) worst of the states: A=0 B=1, Liberty 0.00392929, bench 0.002188 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__maj3_4 ss_n40C_0v60 fall_power | <= 0 points | 1 outside the limits, worst ratio 0.7404 (limits -0.30 to 0.30): C->X middle (22000 ns, 0.0163505 pF) worst of the states: A=1 B=0, Liberty 0.00203626, bench 0.00117 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__maji3_2 ss_n40C_0v60 rise_power | <= 0 points | 1 outside the limits, worst ratio 0.3395 (limits -0.30 to 0.30): A->Y largest (4.1e+06 ns, 0.30488 pF) worst of the states: B=1 C=0, Liberty 0.0774911, bench 0.05785 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__maji3_2 ss_n40C_0v60 fall_power | <= 0 points | 1 outside the limits, worst ratio 0.4877 (limits -0.30 to 0.30): A->Y middle (22000 ns, 0.0123467 pF) worst of the states: B=1 C=0, Liberty -0.000438226, bench -0.0008554 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__tw211_2 ss_n40C_0v60 cell_fall | <= 0 points | 2 outside the limits, worst ratio 0.6395 (limits 0.80 to 1.25): A->X small (120 ns, 0.0005 pF) worst of the states: B=1 C=0, Liberty 201768, bench 3.155e+05 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__tw211_2 ss_n40C_0v60 fall_transition | <= 0 points | 1 outside the limits, worst ratio 1.3834 (limits 0.80 to 1.25): A->X largest (4.1e+06 ns, 0.309458 pF) worst of the states: B=0 C=1, Liberty 108151, bench 7.818e+04 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__tw211_2 ss_n40C_0v60 fall_power | <= 0 points | 1 outside the limits, worst ratio 1.6235 (limits -0.30 to 0.30): A->X middle (22000 ns, 0.012439 pF) worst of the states: B=1 C=0, Liberty 0.000148134, bench -0.0002376 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__tw22111_1 ss_n40C_0v60 cell_fall | <= 0 points | 3 outside the limits, worst ratio 0.4127 (limits 0.80 to 1.25): A->X small (120 ns, 0.0005 pF) worst of the states: B=1 C=1 D=0 E=0, Liberty 377301, bench 9.143e+05 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__tw22111_1 ss_n40C_0v60 fall_transition | <= 0 points | 3 outside the limits, worst ratio 7.5781 (limits 0.80 to 1.25): A->X largest (4.1e+06 ns, 0.15565 pF) worst of the states: B=1 C=1 D=0 E=0, Liberty 895734, bench 1.182e+05 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__tw22111_1 ss_n40C_0v60 rise_power | <= 0 points | 1 outside the limits, worst ratio 0.3518 (limits -0.30 to 0.30): A->X small (120 ns, 0.0005 pF) worst of the states: B=0 C=1 D=1 E=1, Liberty 0.00100519, bench 0.0007436 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__tw22111_1 ss_n40C_0v60 fall_power | <= 0 points | 2 outside the limits, worst ratio 0.9256 (limits -0.30 to 0.30): A->X middle (22000 ns, 0.00882184 pF) worst of the states: B=1 C=1 D=0 E=0, Liberty 0.00138007, bench 0.0007167 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__tw2111_1 ss_n40C_0v60 cell_fall | <= 0 points | 2 outside the limits, worst ratio 0.5966 (limits 0.80 to 1.25): A->X small (120 ns, 0.0005 pF) worst of the states: B=1 C=1 D=0, Liberty 249124, bench 4.176e+05 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__tw2111_1 ss_n40C_0v60 fall_transition | <= 0 points | 1 outside the limits, worst ratio 3.9544 (limits 0.80 to 1.25): A->X largest (4.1e+06 ns, 0.15565 pF) worst of the states: B=0 C=1 D=1, Liberty 285188, bench 7.212e+04 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__tw2111_1 ss_n40C_0v60 fall_power | <= 0 points | 2 outside the limits, worst ratio 3.4541 (limits -0.30 to 0.30): A->X middle (22000 ns, 0.00882184 pF) worst of the states: B=1 C=1 D=0, Liberty 0.0007862, bench 1.862e-05 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__fa_2 ss_n40C_0v60 fall_transition | <= 0 points | 6 outside the limits, worst ratio 1.8764 (limits 0.80 to 1.25): A->SUM small (120 ns, 0.0005 pF) worst of the states: B=0 CIN=0, Liberty 191766, bench 1.022e+05 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__fa_2 ss_n40C_0v60 rise_power | <= 0 points | 6 outside the limits, worst ratio 0.4957 (limits -0.30 to 0.30): A->COUT largest (4.1e+06 ns, 0.292979 pF) worst of the states: B=0 CIN=1, Liberty 0.0849414, bench 0.05679 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__fa_2 ss_n40C_0v60 fall_power | <= 0 points | 5 outside the limits, worst ratio 1.7764 (limits -0.30 to 0.30): A->SUM middle (22000 ns, 0.0121033 pF) worst of the states: B=1 CIN=0, Liberty 0.00516407, bench 0.00186 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__maj3_2 ss_n40C_0v60 fall_transition | <= 0 points | 7 outside the limits, worst ratio 3.5495 (limits 0.80 to 1.25): B->X largest (4.1e+06 ns, 0.30488 pF) worst of the states: A=0 C=1, Liberty 283323, bench 7.982e+04 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__maj3_2 ss_n40C_0v60 rise_power | <= 0 points | 3 outside the limits, worst ratio 0.3715 (limits -0.30 to 0.30): B->X small (120 ns, 0.0005 pF) when A&!C, Liberty 0.00173629, bench 0.001266 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__maj3_2 ss_n40C_0v60 fall_power | <= 0 points | 5 outside the limits, worst ratio 2.9900 (limits -0.30 to 0.30): B->X middle (22000 ns, 0.0123467 pF) worst of the states: A=1 C=0, Liberty 0.00148347, bench 0.0003718 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__maj3_4 ss_n40C_0v60 fall_transition | <= 0 points | 8 outside the limits, worst ratio 1.8072 (limits 0.80 to 1.25): B->X small (120 ns, 0.0005 pF) worst of the states: A=1 C=0, Liberty 179261, bench 9.919e+04 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__maj3_4 ss_n40C_0v60 rise_power | <= 0 points | 6 outside the limits, worst ratio 0.7172 (limits -0.30 to 0.30): B->X small (120 ns, 0.0005 pF) when A&!C, Liberty 0.00372974, bench 0.002172 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__maj3_4 ss_n40C_0v60 fall_power | <= 0 points | 3 outside the limits, worst ratio 1.1006 (limits -0.30 to 0.30): B->X middle (22000 ns, 0.0163505 pF) worst of the states: A=1 C=0, Liberty 0.00238423, bench 0.001135 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__maji3_2 ss_n40C_0v60 rise_power | <= 0 points | 3 outside the limits, worst ratio 0.3879 (limits -0.30 to 0.30): A->Y largest (4.1e+06 ns, 0.30488 pF) when B&!C, Liberty 0.0802892, bench 0.05785 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__maji3_2 ss_n40C_0v60 fall_power | <= 0 points | 3 outside the limits, worst ratio 0.4898 (limits -0.30 to 0.30): A->Y middle (22000 ns, 0.0123467 pF) worst of the states: B=1 C=0, Liberty -0.00043706, bench -0.0008567 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__tw211_2 ss_n40C_0v60 fall_transition | <= 0 points | 7 outside the limits, worst ratio 1.5109 (limits 0.80 to 1.25): A->X largest (4.1e+06 ns, 0.309458 pF) when !B&!C, Liberty 108151, bench 7.158e+04 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__tw211_2 ss_n40C_0v60 fall_power | <= 0 points | 6 outside the limits, worst ratio 2.7304 (limits -0.30 to 0.30): A->X middle (22000 ns, 0.012439 pF) worst of the states: B=1 C=0, Liberty 0.00041131, bench -0.0002377 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__tw2111_1 ss_n40C_0v60 fall_transition | <= 0 points | 14 outside the limits, worst ratio 4.3454 (limits 0.80 to 1.25): A->X largest (4.1e+06 ns, 0.15565 pF) when !B&!C&D, Liberty 285188, bench 6.563e+04 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__tw2111_1 ss_n40C_0v60 fall_power | <= 0 points | 14 outside the limits, worst ratio 5.6999 (limits -0.30 to 0.30): A->X middle (22000 ns, 0.00882184 pF) worst of the states: B=1 C=1 D=0, Liberty 0.00129255, bench 2.591e-05 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__fa_2 ss_n40C_0v60 fall_transition | <= 0 points | 18 outside the limits, worst ratio 1.8764 (limits 0.80 to 1.25): A->SUM small (120 ns, 0.0005 pF) worst of the states: B=0 CIN=0, Liberty 191766, bench 1.022e+05 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__fa_2 ss_n40C_0v60 rise_power | <= 0 points | 20 outside the limits, worst ratio 1.9808 (limits -0.30 to 0.30): A->SUM small (120 ns, 0.0005 pF) when !B&!CIN, Liberty 0.00396747, bench 0.001331 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__fa_2 ss_n40C_0v60 fall_power | <= 0 points | 18 outside the limits, worst ratio 2.6541 (limits -0.30 to 0.30): A->SUM middle (22000 ns, 0.0121033 pF) when B&CIN, Liberty 0.00435564, bench 0.001192 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
 | liberty_vs_bench | ils_hd__schmittinv_1 ss_n40C_0v60 fall_transition | <= 0 points | 1 outside the limits, worst ratio 1.3600 (limits 0.80 to 1.25): A->Y largest (4.1e+06 ns, 0.181284 pF) worst of the states: , Liberty 458586, bench 3.372e+05 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
 | liberty_vs_bench | ils_hd__schmittinv_1 ss_n40C_0v60 rise_power | <= 0 points | 1 outside the limits, worst ratio 0.5824 (limits -0.30 to 0.30): A->Y largest (4.1e+06 ns, 0.181284 pF) worst of the states: , Liberty 0.0585472, bench 0.037 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
 | liberty_vs_bench | ils_hd__schmittinv_1 ss_n40C_0v60 fall_power | <= 0 points | 2 outside the limits, worst ratio 1.0229 (limits -0.30 to 0.30): A->Y small (120 ns, 0.0005 pF) worst of the states: , Liberty 0.000184114, bench -4.319e-05 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
@@ -314,10 +227,10 @@ Written by `make test` (`scripts/unmet.tcl`, `tests/checks/90_unmet.sh`) from th
 | liberty_vs_bench | ils_hd__schmittbuf_1 ss_n40C_0v60 rise_power | <= 0 points | 2 outside the limits, worst ratio 0.6246 (limits -0.30 to 0.30): A->X small (120 ns, 0.0005 pF) worst of the states: , Liberty 0.00151935, bench 0.0009352 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
 | liberty_vs_bench | ils_hd__schmittbuf_1 ss_n40C_0v60 fall_power | <= 0 points | 2 outside the limits, worst ratio 2.1382 (limits -0.30 to 0.30): A->X middle (22000 ns, 0.00806272 pF) worst of the states: , Liberty 0.00142569, bench 0.0004543 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
 | liberty_vs_bench | ils_hd__csth3_1 ss_n40C_0v60 cell_rise | <= 0 points | 1 outside the limits, worst ratio 0.7509 (limits 0.80 to 1.25): C->X largest (4.1e+06 ns, 0.15565 pF) worst of the states: A=0 B=1, Liberty 1.60833e+06, bench 2.142e+06 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__csth3_1 ss_n40C_0v60 cell_fall | <= 0 points | 1 outside the limits, worst ratio 0.7922 (limits 0.80 to 1.25): C->X small (120 ns, 0.0005 pF) worst of the states: A=0 B=1, Liberty 109083, bench 1.377e+05 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__csth3_1 ss_n40C_0v60 cell_fall | <= 0 points | 1 outside the limits, worst ratio 0.7922 (limits 0.80 to 1.25): C->X small (120 ns, 0.0005 pF) worst of the states: A=0 B=1, Liberty 109089, bench 1.377e+05 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
 | liberty_vs_bench | ils_hd__csth3_1 ss_n40C_0v60 rise_power | <= 0 points | 2 outside the limits, worst ratio -0.5030 (limits -0.30 to 0.30): C->X small (120 ns, 0.0005 pF) worst of the states: A=0 B=1, Liberty 0.00688854, bench 0.01386 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__csth3_1 ss_n40C_0v60 fall_power | <= 0 points | 3 outside the limits, worst ratio -0.4636 (limits -0.30 to 0.30): C->X small (120 ns, 0.0005 pF) worst of the states: A=0 B=1, Liberty 0.0150259, bench 0.02801 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | ils_hd__csth3_1 ss_n40C_0v60 max_capacitance | <= 0 points | 1 outside the limits, worst ratio 1.2118 (limits 0.8 to 1.10): C->X worst transition at (4.1e+06 ns, max_capacitance 0.0968155 pF), Liberty 4.1e+06, bench 4.968e+06 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__csth3_1 ss_n40C_0v60 fall_power | <= 0 points | 3 outside the limits, worst ratio -0.4636 (limits -0.30 to 0.30): C->X small (120 ns, 0.0005 pF) worst of the states: A=1 B=0, Liberty 0.0150259, bench 0.02801 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__csth3_1 ss_n40C_0v60 max_capacitance | <= 0 points | 1 outside the limits, worst ratio 1.2118 (limits 0.8 to 1.10): C->X worst transition at (4.1e+06 ns, max_capacitance 0.0968117 pF), Liberty 4.1e+06, bench 4.968e+06 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
 
 ## Every target
 
@@ -354,7 +267,7 @@ Written by `make test` (`scripts/unmet.tcl`, `tests/checks/90_unmet.sh`) from th
 | ci_time | wall time of .ci/run (clean make test) on 2 cores | <= 3600 s | by .ci/run | - |
 | ci_time_goal | wall time of .ci/run (clean make test) on 2 cores, the goal that leaves room to grow | <= 2100 s | by .ci/run | - |
 | liberty_lv_cells_tt | every cell in the tt_025C_0v60 Liberty (1 = left out: cannot drive even the smallest load within the corner's max_transition) | <= 0 | 32 | 32 |
-| liberty_lv_cells_ss | every cell in the ss_n40C_0v60 Liberty (1 = left out: its output does not settle within 1 % of the rail) | <= 0 | 32 | 25 |
+| liberty_lv_cells_ss | every cell in the ss_n40C_0v60 Liberty (1 = left out: its output does not settle within 1 % of the rail) | <= 0 | 32 | 23 |
 | csth_static_tt | static current of a cell with a bias pin at tt 25 C, VDD 0.625 V (I0 = 10 nA), mean over input states / kit maj3_1 extracted, same supply | <= 0.5x | 1 | 0 |
 | csth_static_ss | static current of a cell with a bias pin at ss 100 C, VDD 0.625 V, mean over input states / kit maj3_1 extracted, same supply | <= 0.5x | 1 | 0 |
 | liberty_nominal_cells_tt | every cell in the tt_025C_1v80 Liberty (1 = left out: its output does not start at its rail) | <= 0 | 32 | 31 |
@@ -367,7 +280,7 @@ Written by `make test` (`scripts/unmet.tcl`, `tests/checks/90_unmet.sh`) from th
 | adders_sta_lv | OpenSTA with lib/ils_hd__tt_025C_0v60.lib on the routed adders against their transistor-level delay at tt 0.6 V (longest carry: S7 and COUT), \|difference\| | <= 15 % | 4 | 4 |
 | schmitt_hysteresis | Schmitt cells: smallest VT+ - VT- over the corners (tt 25 C 1.8 V, ss 100 C 1.6 V, ff -40 C 1.95 V, tt 25 C 0.6 V), in VDD | >= 0.1VDD | 2 | 2 |
 | flow_kit_corner | corner triples of a block with no kit Liberty at its corner (flow/spec.tcl: kit none) | <= 0 | 4 | 3 |
-| todo_every_state | Liberty that holds in every input state: parts not built | <= 0 | 2 | 0 |
+| todo_every_state | Liberty that holds in every input state: parts not built | <= 0 | 1 | 0 |
 | todo_always_on | The always-on family: parts not built | <= 0 | 9 | 0 |
 | todo_user_flow | ils_hd in a user's ORFS design: parts not built | <= 0 | 5 | 0 |
 | todo_fail_closed | Checks that fail closed: parts not built | <= 0 | 4 | 0 |
@@ -375,4 +288,6 @@ Written by `make test` (`scripts/unmet.tcl`, `tests/checks/90_unmet.sh`) from th
 | todo_specification | The library's specification in one place: parts not built | <= 0 | 4 | 0 |
 | todo_density | Cells as dense as the kit's: parts not built | <= 0 | 2 | 0 |
 | todo_folders | The folders show the architecture: parts not built | <= 0 | 2 | 0 |
-| liberty_vs_bench | Liberty entries outside the independent bench's limits (cell_rise/fall, transitions, internal power, leakage per state, pin capacitance, timing_sense, function, max_capacitance, max_transition; the worst side state governs), points per cell, corner and entry | <= 0 points | 2196 | 2047 |
+| liberty_states | Liberty group without `when` under the worst side state run in full (maj3_1, tw211_1, th2of4_1, maj5_1 at tt_025C_1v80), largest shortfall over the table, per cell and entry type | <= 5 % | 16 | 13 |
+| liberty_vs_bench | Liberty entries outside the independent bench's limits (cell_rise/fall, transitions, internal power, leakage per state, pin capacitance, timing_sense, function, max_capacitance, max_transition; the worst side state governs), points per cell, corner and entry | <= 0 points | 2166 | 2108 |
+| reports_vs_bench | figures of the reports outside the independent bench's limits (lowest supply, VT+, VT-, hysteresis, its least over the corners, static current per state and mean, the adders' longest-carry delays and lowest supply with right static levels), rows per cell and figure | <= 0 rows | 57 | 57 |
