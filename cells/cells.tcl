@@ -78,6 +78,71 @@ declare_cell ils_hd__tw211_2 X {2*$A + $B + $C >= 1.5}           a21o_2
 # either function: the reference is the kit network (reports/kitnet.md).
 declare_cell ils_hd__tw22111_1 X {2*$A + 2*$B + $C + $D + $E >= 4} maj3_1
 declare_cell ils_hd__tw2111_1  X {2*$A + $B + $C + $D >= 3}       maj3_1
+# The always-on family: lp variants of the cells a block needs (inverter,
+# buffer, adders, the carry-lookahead gates), so a block can be built from
+# lp cells alone.  Each at the point of its family's lp sweep
+# (scripts/study/lp_sweep.sh build 2 FAMILY, 2026-12-17: tt 25 C 1.8 V and
+# ss 100 C 1.6 V leakage, mean over input states, against the kit cell
+# extracted like ours, or for a cell no kit cell matches its kit network
+# extracted like ours, scripts/kitnet.tcl; the DC lowest supply; sites) or
+# of the levers beyond it (scripts/study/lp_levers.sh, stacks, pfet widths,
+# per-stage sizes: reports/lp_always_on.md), judged by the lp goals of
+# cells/targets.tcl: tt <= 0.1x, ss <= 0.5x, lowest supply <= the
+# reference's + 25 mV, area <= 1.25x.  The rule: the most goals met; then
+# the lowest max(tt/0.1, ss/0.5), points within 5 % of it taken as equal;
+# then the lowest supply; then the area.  At ss junctions dominate: a
+# reverse-biased drain leaks about 0.7 pA per um of its extracted
+# perimeter at ss 100 C (an nfet's of W 0.42 1.04 pA, a pfet's of W 1.0
+# 1.69 pA; the off devices themselves 0.01 to 0.04 pA), the same drains
+# as the kit's at the widths that keep tt low.
+# invlp_1: pfet W 1.0 L 0.22, nfet W 0.42 L 0.18: tt 0.034 pA (0.042x),
+# ss 1.385 pA (0.427x), 150 mV (kit 150), 3 sites (1.0x): all four goals,
+# as do four other points (pfet W 0.9 L 0.25, a lever, is 3 % lower on the
+# rule's figure, 0.053x and 0.414x, but needs 175 mV and 1.14x the delay).
+# Its nfet at L 0.15 (off the nfet's bin edge) meets them too (0.059x,
+# 0.448x, 175 mV): the goals do not rest on that bin.
+declare_cell ils_hd__invlp_1 Y {!$A}                              inv_1  base ils_hd__inv_1  size {pfet {w 1.0 l 0.22} nfet {w 0.42 l 0.18}}
+# buflp_1: pfet W 1.0 L 0.22, nfet W 0.42 L 0.18: tt 0.069 pA (0.045x),
+# ss 2.770 pA (0.651x), 150 mV (kit 125), 4 sites (1.33x): tt and lowest
+# supply met, the sweep's best.  ss missed at every point: each state
+# reverse-biases one pfet drain and one nfet drain (2.6 pA at the least,
+# pfets W 0.79: then tt 0.13x to 0.22x); the levers give 0.61x to 0.63x (pfets
+# W 0.84 to 0.9 at L 0.25, the first stage's pfet at W 0.79).  Area
+# missed: no long-L pfet fits the kit's 3 sites (only the schematic's
+# L 0.15 pfets do).
+declare_cell ils_hd__buflp_1 X {$A}                               buf_1  base ils_hd__buf_1  size {pfet {w 1.0 l 0.22} nfet {w 0.42 l 0.18}}
+# halp_1: pfet W 0.9 L 0.25, nfet W 0.42 L 0.18 (a lever): tt 0.215 pA
+# (0.044x), ss 5.467 pA (0.579x), 175 mV (kit 150), 11 sites (1.1x): tt,
+# lowest supply and area met; ss missed at every point (the sweep's best,
+# pfet W 1.0 L 0.22: 0.035x, 0.666x, 150 mV, 12 sites; the inner stages'
+# pfets at W 0.79: 0.596x).
+declare_cell ils_hd__halp_1 {COUT SUM} {{$A && $B} {($A + $B) % 2 == 1}} ha_1 base ils_hd__ha_1 size {pfet {w 0.9 l 0.25} nfet {w 0.42 l 0.18}}
+# falp_1: the paper's 40-device structure (fa_1's schematic), pfet W 1.0
+# L 0.22, nfet W 0.42 L 0.18: tt 0.274 pA (0.057x), ss 13.51 pA (1.29x),
+# 200 mV (kit 150), 33 sites (2.06x): tt met, as at every point with W 1.0
+# pfets from L 0.22 (one goal at best); within 2 % of the lowest leakage
+# (pfet L 0.25: 0.020x, 1.27x) and 25 mV lower.  Its five stages have about
+# twice the kit fa_1's reverse-biased drains (ss 1.27x at best) and area
+# (fa_1 itself is 32 sites, 2.0x; 27 sites at the least, pfet L 0.20 with
+# the drawn nfets); 150 mV only with its pfets at L 0.18, where tt is
+# 0.29x.
+declare_cell ils_hd__falp_1 {COUT SUM} {{$A + $B + $CIN >= 2} {($A + $B + $CIN) % 2 == 1}} fa_1 base ils_hd__fa_1 size {pfet {w 1.0 l 0.22} nfet {w 0.42 l 0.18}}
+# tw2111lp_1: pfet W 1.0 L 0.25, nfet W 0.42 L 0.18: tt 0.040 pA (0.016x
+# its kit network extracted, 2.44 pA), ss 3.543 pA (0.294x of 12.07 pA),
+# 200 mV (network 200), 12 sites (1.0x the network's): all four goals,
+# the sweep's best; pfet W 0.9 L 0.25 (a lever) 0.046x, 0.290x, 13 sites.
+declare_cell ils_hd__tw2111lp_1 X {2*$A + $B + $C + $D >= 3}      maj3_1 base ils_hd__tw2111_1 size {pfet {w 1.0 l 0.25} nfet {w 0.42 l 0.18}}
+# tw22111lp_1: the output pfet XM19 W 1.0 L 0.25, the network's pfets
+# XM10 to XM18 (three in series on its longest path) W 0.9 L 0.20, nfets
+# W 0.42 L 0.18 (a per-stage lever, scripts/study/lp_levers_vmin.tcl): tt
+# 0.350 pA (0.084x its kit network extracted, 4.16 pA), ss 6.633 pA
+# (0.487x of 13.61 pA), 175 mV (network 150), 18 sites (1.12x): all four
+# goals, by thin margins, the only point of 28 that meets them.  With
+# every pfet at one size each point misses one (W 1.0 L 0.25, the sweep's
+# best, 20 sites: 225 mV; L 0.20: ss 0.505x); of the other per-stage
+# points, the network's pfets at W 0.79 L 0.25 need 225 mV, at W 0.79
+# L 0.20 give tt 0.142x.
+declare_cell ils_hd__tw22111lp_1 X {2*$A + 2*$B + $C + $D + $E >= 4} maj3_1 base ils_hd__tw22111_1 size {pfet {w 1.0 l 0.25} nfet {w 0.42 l 0.18} {XM10 XM11 XM12 XM13 XM14 XM15 XM16 XM17 XM18} {w 0.9 l 0.20}}
 # fa_2 (issue 15): a mirror adder, three stages on every path: Cb =
 # MAJI(A, B, CIN) (A B in series, CIN in series with A||B; p 0.79,
 # n 0.65), Sb = !(Cb (A + B + CIN) + A B CIN) (p 0.79, n 0.42), COUT = !Cb

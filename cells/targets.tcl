@@ -67,10 +67,13 @@
 #                reports against the bench's second simulation of them
 #                (ratio report / bench); "planted_figures": the planted
 #                copies of the reports (tests/libcheck/planted_figures.tcl)
-#   leakage_vs_kitnet corner C, cells S: for the same cells, the mean over
-#                input states of leakage_A (ours, R+C, reports/leakage.csv)
-#                over the kit network's mean (kit SPICE netlist, the network
-#                simulated as a whole, reports/kitnet.tsv)
+#   leakage_vs_kitnet corner C, cells S ?reference netlist|extracted?: for
+#                the same cells, the mean over input states of leakage_A
+#                (ours, R+C, reports/leakage.csv) over the kit network's mean
+#                (the network simulated as a whole, reports/kitnet.tsv; its
+#                kit cells from the kit's SPICE netlist, column leakage_A,
+#                or with reference extracted from their own layouts
+#                extracted like ours, column extracted_leakage_A)
 
 # --- standby leakage (the user's first criterion) -------------------------
 # Against the kit's SPICE netlist (kit_leakage_A), as reports/sim.md has
@@ -106,6 +109,14 @@ target leak_ss_lp {
 # Like for like (issue 17): against the kit cell's own layout extracted as
 # ours are (checks/extract_kit_rc.sh), the column kit_extracted_leakage_A of
 # reports/leakage.csv (scripts/sim/sim.tcl, scripts/sim/report.tcl).
+# The lp goals are the always-on family's (its work item, What to build, 2):
+# a user of the always-on domain judges every cell first on standby
+# leakage against the kit's own cell extracted the same way, so an lp cell
+# must leak at most 0.1x of it at tt and 0.5x at ss 100 C (issue 17's
+# first goals were 0.25x and 1.0x), need no more than 25 mV above its DC
+# lowest supply, and take at most 1.25x its area (issue 17: 1.5x).  The
+# same goals against the kit network for a cell no kit cell matches are
+# kitnet_leakx_*_lp and kitnet_area_lp below.
 target leakx_tt_standard {
     figure  "standby leakage at tt, ours / nearest kit cell extracted from its layout like ours"
     measure {kind leakage corner tt cells standard reference kit_extracted_leakage_A}
@@ -123,22 +134,22 @@ target leakx_ss_standard {
 target leakx_tt_lp {
     figure  "standby leakage at tt, ours / nearest kit cell extracted from its layout like ours"
     measure {kind leakage corner tt cells lp reference kit_extracted_leakage_A}
-    cmp le bound 0.25 unit x
-    source  "issue 17 goal 4 (lp variants at most 0.25x the kit-extracted cell at tt)"
+    cmp le bound 0.1 unit x
+    source  "\"The always-on family\" (work item, What to build, 2: lp cells at most 0.1x the kit cell extracted like ours at tt; issue 17 goal 4 asked 0.25x)"
     report  reports/longl.md
 }
 target leakx_ss_lp {
     figure  "standby leakage at ss, ours / nearest kit cell extracted from its layout like ours"
     measure {kind leakage corner ss cells lp reference kit_extracted_leakage_A}
-    cmp le bound 1.0 unit x
-    source  "issue 17 goal 4 (lp variants at most 1.0x the kit-extracted cell at ss)"
+    cmp le bound 0.5 unit x
+    source  "\"The always-on family\" (work item, What to build, 2: lp cells at most 0.5x the kit cell extracted like ours at ss 100 C; issue 17 goal 4 asked 1.0x)"
     report  reports/longl.md
 }
 target vmin_lp {
     figure  "DC lowest supply (tt 25 C, 25 mV steps, every state within 10 % of the rails), lp variant minus its kit cell, both extracted"
     measure {kind vmin cells lp}
     cmp le bound 25 unit " mV"
-    source  "issue 17 goal 4 (lp variants no higher than the kit cell's plus 25 mV)"
+    source  "issue 17 goal 4 and \"The always-on family\" (work item, What to build, 2): lp variants no higher than the kit cell's (or kit network's) plus 25 mV"
     report  reports/sim.md
 }
 
@@ -153,8 +164,8 @@ target width_standard {
 target area_lp {
     figure  "lp variant area / nearest kit cell's area (kit LEF)"
     measure {kind area_vs_kit cells lp}
-    cmp le bound 1.5 unit x
-    source  "issue 17 goal 4 (lp variants: area at most 1.5x)"
+    cmp le bound 1.25 unit x
+    source  "\"The always-on family\" (work item, What to build, 2: lp cells at most 1.25x the kit cell's area; issue 17 goal 4 asked 1.5x)"
     report  reports/cells.md
 }
 target sites_release1 {
@@ -215,8 +226,8 @@ target kitnet_area_standard {
 target kitnet_area_lp {
     figure  "lp variant area / the smallest kit-cell network of the same function"
     measure {kind area_vs_kitnet cells lp}
-    cmp le bound 1.5 unit x
-    source  "issue 17 goal 4 (lp variants: area at most 1.5x the nearest kit reference), which for these cells is issue 14's kit network"
+    cmp le bound 1.25 unit x
+    source  "\"The always-on family\" (work item, What to build, 2: lp cells at most 1.25x the area of the nearest kit reference, which for these cells is issue 14's kit network; issue 17 goal 4 asked 1.5x)"
     report  reports/kitnet.md
 }
 target kitnet_leak_tt_standard {
@@ -245,6 +256,25 @@ target kitnet_leak_ss_lp {
     measure {kind leakage_vs_kitnet corner ss cells lp}
     cmp le bound 0.25 unit x
     source  "issue 14 (leakage against the same reference) with issue 13's bound (lp variants at most 0.25x at tt and ss)"
+    report  reports/kitnet.md
+}
+# Like for like: the kit network with its kit cells extracted from their
+# own layouts as ours are (scripts/kitnet.tcl, column extracted_leakage_A
+# of reports/kitnet.tsv), at the always-on family's lp goals, as leakx_*_lp
+# judges a cell with a kit counterpart (the kit netlist has no junction
+# areas: at ss it reads low against an extracted cell).
+target kitnet_leakx_tt_lp {
+    figure  "standby leakage at tt 25 C, mean over input states, lp variant (R+C) / the kit network, its kit cells extracted like ours"
+    measure {kind leakage_vs_kitnet corner tt cells lp reference extracted}
+    cmp le bound 0.1 unit x
+    source  "\"The always-on family\" (work item, What to build, 2: lp cells at most 0.1x the kit cell, or for a cell no kit cell matches its kit network, extracted like ours at tt)"
+    report  reports/kitnet.md
+}
+target kitnet_leakx_ss_lp {
+    figure  "standby leakage at ss 100 C, mean over input states, lp variant (R+C) / the kit network, its kit cells extracted like ours"
+    measure {kind leakage_vs_kitnet corner ss cells lp reference extracted}
+    cmp le bound 0.5 unit x
+    source  "\"The always-on family\" (work item, What to build, 2: lp cells at most 0.5x the kit cell, or its kit network, extracted like ours at ss 100 C)"
     report  reports/kitnet.md
 }
 
@@ -486,11 +516,8 @@ target todo_every_state {
 target todo_always_on {
     figure  "The always-on family: parts not built"
     measure {kind not_built items {
-        "ils_hd__inv_1 lp" "no lp variant in the library (sized, not yet through every gate: invlp_1 does not settle at ss_n40C_0v60)" "ils_hd__buf_1 lp" "no lp variant in the library (sized, not yet through every gate)" "ils_hd__fa_1 lp" "no lp variant in the library (sized, not yet through every gate)"
-        "ils_hd__ha_1 lp" "no lp variant in the library (sized, not yet through every gate)" "ils_hd__tw22111_1 lp" "no lp variant in the library (sized, not yet through every gate)" "ils_hd__tw2111_1 lp" "no lp variant in the library (sized, not yet through every gate)"
-        "lp goals" "0.1x at tt, 0.5x at ss 100 C, lowest supply within 25 mV, area 1.25x: not declared as targets (they come with the six cells above)"
         "lp adders" "the 8-bit ripple-carry and lookahead adders from lp cells: no block, bench or leakage figure"
-        "lp datasheets" "leakage per input state beside the standard twin and the kit cell: written for the six lp cells in the library, not for the six above"
+        "lp datasheets" "leakage per input state beside the standard twin and the kit cell: written for the older six lp cells, not yet for invlp_1, buflp_1, halp_1, falp_1, tw2111lp_1, tw22111lp_1"
     }}
     cmp le bound 0
     source  "\"The always-on family\" (work item, What to build, 1 to 4)"

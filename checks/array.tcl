@@ -19,11 +19,14 @@
 # (default BUILD/gds/ils_hd_array.gds).
 # Exit 1 on DRC errors, 2 on setup failure.
 #
-# A pair wider than twice the latch-up distance (tech LU.2, LU.3: 15 um)
-# leaves diffusion in its middle out of reach of the segment's taps; a row
-# reaches it with the taps of the rows above and below (ORFS sky130hd puts
-# taps 14 um apart in a checkerboard).  Such a pair's row, and its Y-mirrored
-# row, are each placed between rows of taps (tap strips) of the same width.
+# A pair wider than twice the reach of its segment's taps (tech LU.2, LU.3:
+# 15 um from the tap diffusion, which sits 0.145 um inside the tap cell:
+# 29.71 um, 64 sites) leaves diffusion in its middle out of reach of the
+# segment's taps; a row reaches it with the taps of the rows above and below
+# (ORFS sky130hd puts taps 14 um apart in a checkerboard, so no row holds
+# such a pair between two taps of its own).  Such a pair's row, and its
+# Y-mirrored row, are each placed between rows of taps (tap strips) of the
+# same width.
 source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] .. src tech.tcl]
 ils_setup
@@ -65,6 +68,29 @@ proc cell_width {c} {
 }
 # latch-up reach in internal units (5 nm)
 set lu_reach [expr {round(min($tech::rule(LU.2), $tech::rule(LU.3)) / 0.005)}]
+# How far the tap cell's own tap diffusion (psubdiff, nsubdiff) sits inside
+# its edges (internal units, from its .mag as cell_width reads it; the
+# kit's tapvpwrvgnd_1: 0.145 um of its 0.46): the reach of a segment's
+# taps into the cells beside them is the latch-up distance less this.
+proc tap_inset {c} {
+    foreach d [path search] {
+        set f [file join $d $c.mag]
+        if {![file readable $f]} continue
+        set h [open $f]; set t [read $h]; close $h
+        regexp {string FIXED_BBOX (-?\d+) -?\d+ (-?\d+) -?\d+} $t -> x1 x2
+        set in {}
+        foreach {- layer body} [regexp -all -inline {<< (\w+) >>\n((?:rect [^\n]*\n)*)} $t] {
+            if {$layer ni {psubdiff nsubdiff}} continue
+            foreach {- a b} [regexp -all -inline {rect (-?\d+) -?\d+ (-?\d+) -?\d+} $body] {
+                lappend in [expr {$a - $x1}] [expr {$x2 - $b}]
+            }
+        }
+        if {[llength $in]} { return [tcl::mathfunc::min {*}$in] }
+    }
+    puts "FAIL: no tap diffusion in $c.mag on the search path"
+    exit 2
+}
+set tap_reach [expr {$lu_reach - [tap_inset [lindex $T 0]]}]
 set nlong 0
 # A row of taps as wide as the segments SEGS with their taps
 proc tap_strip {segs} {
@@ -125,7 +151,7 @@ foreach a $cells {
             lappend segs [list [list $a ""] [list $b h]] [list [list $a h] [list $b ""]]
         }
         incr y [expr {2 * $ils_rowh}]
-        if {[cell_width $a] + [cell_width $b] > 2 * $lu_reach} {
+        if {[cell_width $a] + [cell_width $b] > 2 * $tap_reach} {
             set y [long_pair_rows $segs $y]
             incr nlong
         } else {
@@ -133,7 +159,7 @@ foreach a $cells {
         }
     }
 }
-puts "\[array\] [expr {$y / $ils_rowh + 2}] rows ($nlong pairs wider than twice the latch-up reach between tap strips); DRC ..."
+puts "\[array\] [expr {$y / $ils_rowh + 2}] rows ($nlong pairs wider than twice the reach of their taps between tap strips); DRC ..."
 set n [ils_drc array]
 file mkdir [file dirname $gds]
 gds write $gds

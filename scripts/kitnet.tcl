@@ -46,6 +46,9 @@
 #     beside our cells on scripts/sim/vmin.tcl's bench (--kitnet), written
 #     to OUT/vmin/vmin.result, which scripts/unmet.tcl reads for the cells no
 #     kit cell matches.  Needs BUILD/rc/CELL.spice (make test's simulation).
+#     The leakage sessions of step 4 then run again with those extracted
+#     kit cells (OUT/tt_x.spice, OUT/ss_x.spice): the like-for-like
+#     reference, column extracted_leakage_A of REPORTS/kitnet.tsv.
 # Exit 1 with "FAIL" lines on any failure; the last line carries the
 # figures.
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -258,110 +261,120 @@ foreach cell $cells {
         }
     }
 }
-set leak [dict create]
-foreach {corner cs} $corners {
-    set temp [dict get $cs temp]; set vdd [dict get $cs vdd]
-    set d [list "* kit networks of the cells with no kit counterpart, corner $corner: $temp C, VDD $vdd V (scripts/kitnet.tcl)"]
-    lappend d ".lib $pdk/sky130A/libs.tech/combined/sky130.lib.spice $corner"
-    lappend d ".option [ils_spice_options]" ".temp $temp"
-    dict for {type t} $subtext { lappend d "* from [ils_kit_spice]" $t }
-    set k 0
-    foreach cell $cells {
-        set id "k[incr k]"
-        dict set ids $cell $id
-        set fn [cell_function $cell]
-        foreach p [dict get $fn inputs] { lappend d "v${id}_[string tolower $p] [node $id $p] 0 0" }
-        # a tie to 1 (none today) has its own source, outside the leakage
-        lappend d "v${id}_tie1 [node $id tie1] 0 $vdd"
-        # each kit cell has its own VPWR VPB VGND VNB sources: the network's
-        # leakage is their sum, and each cell's share is known
-        foreach i [dict get $net $cell insts] {
-            lassign $i name type conns
-            foreach p [ils_power_pins] {
-                lappend d "v${id}_${name}_[string tolower $p] [node $id ${name}_$p] 0 [expr {$p in {VPWR VPB} ? $vdd : 0}]"
-            }
-            set nodes {}
-            foreach p [dict get $subports $type] {
-                if {$p in [ils_power_pins]} { lappend nodes [node $id ${name}_$p]
-                } elseif {[dict exists $conns $p]} {
-                    set x [dict get $conns $p]
-                    lappend nodes [expr {$x eq "CONST0" ? 0 : ($x eq "CONST1" ? [node $id tie1] : [node $id $x])}]
-                } else { fail "$cell: $type pin $p is not connected" }
-            }
-            lappend d "x${id}_$name [join $nodes] $type"
-        }
-    }
-    set ctl {}
-    for {set s 0} {$s < $nstates} {incr s} {
+# The networks' leakage and levels, one ngspice session per corner: each
+# kit cell's subckt from SUBTEXT (type -> text: the kit's SPICE netlist, or
+# its layout extracted like ours), WHAT naming them in the decks and
+# errors, TAG in the file names (OUT/CORNER$TAG.spice, .log).  Returns
+# cell -> corner -> state -> {label outputs total vpb_share per-cell}.
+proc network_leakage {subtext what tag} {
+    global corners pdk cells net subports nstates out ids
+    set leak [dict create]
+    foreach {corner cs} $corners {
+        set temp [dict get $cs temp]; set vdd [dict get $cs vdd]
+        set d [list "* kit networks of the cells with no kit counterpart, corner $corner: $temp C, VDD $vdd V, kit cells $what (scripts/kitnet.tcl)"]
+        lappend d ".lib $pdk/sky130A/libs.tech/combined/sky130.lib.spice $corner"
+        lappend d ".option [ils_spice_options]" ".temp $temp"
+        dict for {type t} $subtext { lappend d "* $type, $what" $t }
+        set k 0
         foreach cell $cells {
-            set states [function_states [cell_function $cell]]
-            set st [lindex $states [expr {$s % [llength $states]}]]
-            set id [dict get $ids $cell]
-            dict for {p x} $st { lappend ctl "alter v${id}_[string tolower $p] dc = [expr {$x ? $vdd : 0}]" }
+            set id "k[incr k]"
+            dict set ids $cell $id
+            set fn [cell_function $cell]
+            foreach p [dict get $fn inputs] { lappend d "v${id}_[string tolower $p] [node $id $p] 0 0" }
+            # a tie to 1 (none today) has its own source, outside the leakage
+            lappend d "v${id}_tie1 [node $id tie1] 0 $vdd"
+            # each kit cell has its own VPWR VPB VGND VNB sources: the network's
+            # leakage is their sum, and each cell's share is known
+            foreach i [dict get $net $cell insts] {
+                lassign $i name type conns
+                foreach p [ils_power_pins] {
+                    lappend d "v${id}_${name}_[string tolower $p] [node $id ${name}_$p] 0 [expr {$p in {VPWR VPB} ? $vdd : 0}]"
+                }
+                set nodes {}
+                foreach p [dict get $subports $type] {
+                    if {$p in [ils_power_pins]} { lappend nodes [node $id ${name}_$p]
+                    } elseif {[dict exists $conns $p]} {
+                        set x [dict get $conns $p]
+                        lappend nodes [expr {$x eq "CONST0" ? 0 : ($x eq "CONST1" ? [node $id tie1] : [node $id $x])}]
+                    } else { fail "$cell: $type pin $p is not connected" }
+                }
+                lappend d "x${id}_$name [join $nodes] $type"
+            }
         }
-        lappend ctl "op"
+        set ctl {}
+        for {set s 0} {$s < $nstates} {incr s} {
+            foreach cell $cells {
+                set states [function_states [cell_function $cell]]
+                set st [lindex $states [expr {$s % [llength $states]}]]
+                set id [dict get $ids $cell]
+                dict for {p x} $st { lappend ctl "alter v${id}_[string tolower $p] dc = [expr {$x ? $vdd : 0}]" }
+            }
+            lappend ctl "op"
+            foreach cell $cells {
+                set fn [cell_function $cell]
+                if {$s >= [llength [function_states $fn]]} continue
+                set id [dict get $ids $cell]
+                set key "${id}s$s"
+                set names [lmap i [dict get $net $cell insts] {lindex $i 0}]
+                foreach q {vpwr vpb} {
+                    lappend ctl "let ${key}_i$q = [join [lmap nm $names {string cat "i(v${id}_${nm}_$q)"}] { + }]"
+                }
+                foreach nm $names { lappend ctl "let ${key}_$nm = i(v${id}_${nm}_vpwr) + i(v${id}_${nm}_vpb)" }
+                set is [lmap nm $names {string cat "\$&" $key "_" $nm}]
+                set ys [lmap o [function_outputs $fn] {string cat "\$&" $key "_y_" [string tolower $o]}]
+                foreach o [function_outputs $fn] { lappend ctl "let ${key}_y_[string tolower $o] = v([node $id $o])" }
+                lappend ctl "echo STATIC $key \$&${key}_ivpwr \$&${key}_ivpb [join $is] [join $ys]"
+            }
+        }
+        lappend d ".control" {*}[ngspice_control] {*}$ctl "echo BENCH DONE" ".endc" ".end"
+        set deck [file join $out $corner$tag.spice]
+        ils_write $deck [join $d \n]\n
+        set log [file join $out $corner$tag.log]
+        # the corner's own working folder (.spiceinit, bsim4v5.out), one thread
+        catch {exec {*}[ngspice_cmd [file join $out $corner$tag.run]] $deck > $log 2> $log.err}
+        set text [ils_read $log]; set errtext [ils_read $log.err]
+        if {![regexp -line {^BENCH DONE} $text]} { fail "ngspice $corner ($what) did not finish, see $log" }
+        foreach line [split "$text\n$errtext" \n] {
+            if {[regexp -nocase {timestep too small|singular matrix|no convergence|convergence problem|gmin stepping failed|source stepping failed|failed to converge|Error|fatal|aborted} $line] && ![string match "STATIC *" $line]} {
+                fail "ngspice $corner ($what): [string trim $line] (see $log)"
+            }
+        }
+        set got [dict create]
+        foreach line [split $text \n] {
+            if {[regexp {^STATIC (\S+) (.*)$} $line -> key rest]} { dict set got $key $rest }
+        }
+        set lo [expr {0.1 * $vdd}]; set hi [expr {0.9 * $vdd}]
         foreach cell $cells {
             set fn [cell_function $cell]
-            if {$s >= [llength [function_states $fn]]} continue
             set id [dict get $ids $cell]
-            set key "${id}s$s"
-            set names [lmap i [dict get $net $cell insts] {lindex $i 0}]
-            foreach q {vpwr vpb} {
-                lappend ctl "let ${key}_i$q = [join [lmap nm $names {string cat "i(v${id}_${nm}_$q)"}] { + }]"
-            }
-            foreach nm $names { lappend ctl "let ${key}_$nm = i(v${id}_${nm}_vpwr) + i(v${id}_${nm}_vpb)" }
-            set is [lmap nm $names {string cat "\$&" $key "_" $nm}]
-            set ys [lmap o [function_outputs $fn] {string cat "\$&" $key "_y_" [string tolower $o]}]
-            foreach o [function_outputs $fn] { lappend ctl "let ${key}_y_[string tolower $o] = v([node $id $o])" }
-            lappend ctl "echo STATIC $key \$&${key}_ivpwr \$&${key}_ivpb [join $is] [join $ys]"
-        }
-    }
-    lappend d ".control" {*}[ngspice_control] {*}$ctl "echo BENCH DONE" ".endc" ".end"
-    set deck [file join $out $corner.spice]
-    ils_write $deck [join $d \n]\n
-    set log [file join $out $corner.log]
-    # the corner's own working folder (.spiceinit, bsim4v5.out), one thread
-    catch {exec {*}[ngspice_cmd [file join $out $corner.run]] $deck > $log 2> $log.err}
-    set text [ils_read $log]; set errtext [ils_read $log.err]
-    if {![regexp -line {^BENCH DONE} $text]} { fail "ngspice $corner did not finish, see $log" }
-    foreach line [split "$text\n$errtext" \n] {
-        if {[regexp -nocase {timestep too small|singular matrix|no convergence|convergence problem|gmin stepping failed|source stepping failed|failed to converge|Error|fatal|aborted} $line] && ![string match "STATIC *" $line]} {
-            fail "ngspice $corner: [string trim $line] (see $log)"
-        }
-    }
-    set got [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^STATIC (\S+) (.*)$} $line -> key rest]} { dict set got $key $rest }
-    }
-    set lo [expr {0.1 * $vdd}]; set hi [expr {0.9 * $vdd}]
-    foreach cell $cells {
-        set fn [cell_function $cell]
-        set id [dict get $ids $cell]
-        set s 0
-        foreach st [function_states $fn] {
-            set key "${id}s$s"
-            if {![dict exists $got $key]} { fail "$corner $cell [ils_state_label $st]: no operating point" }
-            set vals [dict get $got $key]
-            foreach x $vals { if {![string is double -strict $x]} { fail "$corner $cell [ils_state_label $st]: ngspice gave '$x'" } }
-            set ys [lassign $vals ipwr ipb]
-            set ninst [llength [dict get $net $cell insts]]
-            set per [lmap x [lrange $ys 0 $ninst-1] {expr {-$x}}]
-            set ys [lrange $ys $ninst end]
-            if {[llength $ys] != [llength [function_outputs $fn]]} { fail "$corner $cell [ils_state_label $st]: ngspice gave [llength $vals] values" }
-            set outs {}
-            foreach o [function_outputs $fn] y $ys {
-                set want [eval_function [output_function $fn $o] $st]
-                if {$want ? $y < $hi : $y > $lo} {
-                    fail [format "%s %s %s: kit network output %s = %.3f V, the declared function gives %d: wrong mapping" $corner $cell [ils_state_label $st] $o $y $want]
+            set s 0
+            foreach st [function_states $fn] {
+                set key "${id}s$s"
+                if {![dict exists $got $key]} { fail "$corner $cell [ils_state_label $st]: no operating point" }
+                set vals [dict get $got $key]
+                foreach x $vals { if {![string is double -strict $x]} { fail "$corner $cell [ils_state_label $st]: ngspice gave '$x'" } }
+                set ys [lassign $vals ipwr ipb]
+                set ninst [llength [dict get $net $cell insts]]
+                set per [lmap x [lrange $ys 0 $ninst-1] {expr {-$x}}]
+                set ys [lrange $ys $ninst end]
+                if {[llength $ys] != [llength [function_outputs $fn]]} { fail "$corner $cell [ils_state_label $st]: ngspice gave [llength $vals] values" }
+                set outs {}
+                foreach o [function_outputs $fn] y $ys {
+                    set want [eval_function [output_function $fn $o] $st]
+                    if {$want ? $y < $hi : $y > $lo} {
+                        fail [format "%s %s %s: kit network output %s = %.3f V (%s), the declared function gives %d: wrong mapping" $corner $cell [ils_state_label $st] $o $y $what $want]
+                    }
+                    lappend outs $want
                 }
-                lappend outs $want
+                set total [expr {-($ipwr + $ipb)}]
+                dict set leak $cell $corner $s [list [ils_state_label $st] [join $outs ""] $total [expr {$total > 0 ? -$ipb / $total : 0}] $per]
+                incr s
             }
-            set total [expr {-($ipwr + $ipb)}]
-            dict set leak $cell $corner $s [list [ils_state_label $st] [join $outs ""] $total [expr {$total > 0 ? -$ipb / $total : 0}] $per]
-            incr s
         }
     }
+    return $leak
 }
+set leak [network_leakage $subtext "from [ils_kit_spice]" ""]
 
 # --- 5. OpenSTA: worst input-to-output delay at the datasheet point ---------
 set sta "# written by scripts/kitnet.tcl\nread_liberty $lib_tt\n"
@@ -428,6 +441,18 @@ foreach t $types {
         fail "extracting $t: [lindex [split $msg \n] end]"
     }
 }
+# the same networks' leakage with their kit cells extracted like ours (the
+# like-for-like reference, as reports/leakage.csv's kit_extracted_leakage_A
+# is for a cell with a kit counterpart: the kit netlist has no junction
+# areas, and at ss junctions are about half of an extracted cell's leakage)
+set subtext_x [dict create]
+dict for {type t} $subtext {
+    dict set subtext_x $type [ils_subckt_text [file join $build kit rc $type.spice] $type]
+    if {[ils_subckt_ports [file join $build kit rc $type.spice] $type] ne [dict get $subports $type]} {
+        fail "$type: the extracted subckt's ports differ from the kit netlist's"
+    }
+}
+set leakx [network_leakage $subtext_x "extracted from their layouts ([ils_rel [file join $build kit rc]])" _x]
 set vout [file join $out vmin]
 set vargs [list --kitnet $out --out $vout]
 if {$manifest ne ""} { lappend vargs --manifest $manifest }
@@ -437,9 +462,9 @@ if {[catch {exec tclsh [file join $root scripts sim vmin.tcl] $build {*}$vargs {
 set vmin [ils_read [file join $vout vmin.result]]
 
 # --- reports ------------------------------------------------------------------
-proc mean_leak {cell corner} {
+proc mean_leak {cell corner {which leak}} {
     set sum 0.0; set n 0
-    dict for {s r} [dict get $::leak $cell $corner] { set sum [expr {$sum + [lindex $r 2]}]; incr n }
+    dict for {s r} [dict get [set ::$which] $cell $corner] { set sum [expr {$sum + [lindex $r 2]}]; incr n }
     return [expr {$sum / $n}]
 }
 # ours beside the network, where the build and this make test's leakage
@@ -468,7 +493,7 @@ proc our_mean {cell corner} {
     return [expr {[tcl::mathop::+ {*}$v] / [llength $v]}]
 }
 
-set tsv [list [join {cell network kit_cells n_cells sites delay_ns verilog_form abc_script corner state out leakage_A vpb_share} \t]]
+set tsv [list [join {cell network kit_cells n_cells sites delay_ns verilog_form abc_script corner state out leakage_A vpb_share extracted_leakage_A} \t]]
 foreach cell $all {
     set b [dict get $netof $cell]
     set n [dict get $net $b]
@@ -477,7 +502,7 @@ foreach cell $all {
             lassign $r lbl o total share
             lappend tsv [join [list $cell [modname $b] [join [dict get $n cells] " "] [llength [dict get $n insts]] \
                 [dict get $n sites] [format %.4f [dict get $n delay]] [dict get $n form] [dict get $n script] $corner $lbl $o \
-                [format %.4e $total] [format %.3f $share]] \t]
+                [format %.4e $total] [format %.3f $share] [format %.4e [lindex [dict get $leakx $b $corner $s] 2]]] \t]
         }
     }
 }
@@ -499,22 +524,26 @@ append md "\nArea: the kit cells' LEF widths summed, in sites of 0.46 um. Leakag
     `.lib combined/sky130.lib.spice`, gmin 1e-15, each kit cell on its own VPWR VPB VGND VNB sources, one\
     session per corner: the current out of VPWR and VPB, mean over every input state. The kit netlist has\
     no junction areas, so at ss (where junctions are about half of an extracted cell's leakage, issue 17)\
-    a ratio of ours (R+C extracted) to the network reads high, as `leak_ss_*` against the kit cell does. In every state at both\
-    corners the network's output is at the level of the declared function (a wrong mapping fails the check).\
+    a ratio of ours (R+C extracted) to the network reads high, as `leak_ss_*` against the kit cell does. So the same\
+    sessions run once more with each kit cell extracted from its own layout exactly as ours are\
+    (`checks/extract_kit_rc.sh`, R and C): the like-for-like reference (\"extracted\" columns, the `kitnet_leakx_*`\
+    targets), as a cell with a kit counterpart is judged against `kit_extracted_leakage_A`. In every state at both\
+    corners, from the netlist and extracted, the network's output is at the level of the declared function (a wrong mapping fails the check).\
     Delay: OpenSTA with the kit tt Liberty, worst input-to-output arrival at 0.05 ns input transition and\
     5 fF load (the datasheets' point). lp variants share their base cell's network. Ours beside it: sites\
     from the build, leakage (R+C extracted) from `reports/leakage.csv` where the leakage bench has the\
-    cell (`-` where not). Targets (area at most 0.7x the network, lp 1.5x; leakage 0.5x, lp 0.25x): `kitnet_*` in `cells/targets.tcl`,\
+    cell (`-` where not). Targets (area at most 0.7x the network, lp 1.25x; leakage 0.5x, lp 0.25x against the netlist;\
+    lp 0.1x at tt and 0.5x at ss against the network extracted): `kitnet_*` in `cells/targets.tcl`,\
     rows not met in `reports/unmet.md`. Per state: `reports/kitnet.tsv`.\n\n"
-append md "| cell | kit network | kit cells | sites | ours (sites) | leakage tt (pA) | ours tt (pA) | leakage ss (pA) | ours ss (pA) | delay tt (ns) | worst path | form, ABC script |\n"
-append md "|---|---|---|---|---|---|---|---|---|---|---|---|\n"
+append md "| cell | kit network | kit cells | sites | ours (sites) | leakage tt (pA) | extracted tt (pA) | ours tt (pA) | leakage ss (pA) | extracted ss (pA) | ours ss (pA) | delay tt (ns) | worst path | form, ABC script |\n"
+append md "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n"
 foreach cell $all {
     set b [dict get $netof $cell]; set n [dict get $net $b]
     set os [our_sites $cell]
     set ot [our_mean $cell tt]; set oss [our_mean $cell ss]
     append md "| $cell | [modname $b] | [join [dict get $n cells] {, }] | [dict get $n sites] | [expr {$os eq "" ? "-" : $os}] |\
-        [format %.2f [expr {[mean_leak $b tt]*1e12}]] | [expr {$ot eq "" ? "-" : [format %.2f [expr {$ot*1e12}]]}] |\
-        [format %.2f [expr {[mean_leak $b ss]*1e12}]] | [expr {$oss eq "" ? "-" : [format %.2f [expr {$oss*1e12}]]}] |\
+        [format %.2f [expr {[mean_leak $b tt]*1e12}]] | [format %.2f [expr {[mean_leak $b tt leakx]*1e12}]] | [expr {$ot eq "" ? "-" : [format %.2f [expr {$ot*1e12}]]}] |\
+        [format %.2f [expr {[mean_leak $b ss]*1e12}]] | [format %.2f [expr {[mean_leak $b ss leakx]*1e12}]] | [expr {$oss eq "" ? "-" : [format %.2f [expr {$oss*1e12}]]}] |\
         [format %.3f [dict get $n delay]] | [dict get $n path] | [dict get $n form], [dict get $n script] |\n"
 }
 append md "\n## Every form and ABC script (sites / cells)\n\n| network | form | [join [dict keys $kitnet_scripts] { | }] |\n|---|---[string repeat |--- [dict size $kitnet_scripts]]|\n"
@@ -541,10 +570,11 @@ foreach cell $cells {
         incr k
     }
     append md "[join $parts {; }] (tt / ss).\n\n"
-    append md "| state | [join [function_outputs $fn] {, }] | tt | ss |\n|---|---|---|---|\n"
+    append md "| state | [join [function_outputs $fn] {, }] | tt | ss | tt extracted | ss extracted |\n|---|---|---|---|---|---|\n"
     dict for {s r} [dict get $leak $cell tt] {
         set rs [dict get $leak $cell ss $s]
-        append md "| [lindex $r 0] | [lindex $r 1] | [format %.3f [expr {[lindex $r 2]*1e12}]] | [format %.3f [expr {[lindex $rs 2]*1e12}]] |\n"
+        append md "| [lindex $r 0] | [lindex $r 1] | [format %.3f [expr {[lindex $r 2]*1e12}]] | [format %.3f [expr {[lindex $rs 2]*1e12}]] |\
+            [format %.3f [expr {[lindex [dict get $leakx $cell tt $s] 2]*1e12}]] | [format %.3f [expr {[lindex [dict get $leakx $cell ss $s] 2]*1e12}]] |\n"
     }
 }
 append md "\n## DC lowest supply\n\nThe lowest supply at which every input state gives the declared levels (within 10 % of the rails), tt 25 C,\
@@ -561,9 +591,10 @@ ils_write [file join $reports kitnet.md] $md
 
 foreach cell $cells {
     set n [dict get $net $cell]
-    puts [format "KITNET %s: %s (%d cells, %d sites, ABC %s), leakage tt %.2f pA ss %.2f pA (mean of %d states, levels ok), delay %.3f ns (%s)" \
+    puts [format "KITNET %s: %s (%d cells, %d sites, ABC %s), leakage tt %.2f pA ss %.2f pA, extracted %.2f / %.2f pA (mean of %d states, levels ok), delay %.3f ns (%s)" \
         $cell [join [dict get $n cells] " "] [llength [dict get $n insts]] [dict get $n sites] "[dict get $n form] [dict get $n script]" \
-        [expr {[mean_leak $cell tt]*1e12}] [expr {[mean_leak $cell ss]*1e12}] [dict size [dict get $leak $cell tt]] \
+        [expr {[mean_leak $cell tt]*1e12}] [expr {[mean_leak $cell ss]*1e12}] \
+        [expr {[mean_leak $cell tt leakx]*1e12}] [expr {[mean_leak $cell ss leakx]*1e12}] [dict size [dict get $leak $cell tt]] \
         [dict get $n delay] [dict get $n path]]
 }
 set vs [lmap cell $all {format "%s %d/%d" [regsub {^ils_hd__} $cell {}] [dict get $vmin subject $cell vmin_mv] [dict get $vmin subject [dict get $nd $cell sub] vmin_mv]}]

@@ -93,6 +93,9 @@ proc unmet::declare_target {name body} {
         foreach k [dict get $st [dict get $m stat]] { if {![dict exists $m $k]} { error "target $name: adders [dict get $m stat] needs $k" } }
     }
     if {[dict exists $m cells] && [dict get $m cells] ni {standard lp}} { error "target $name: cells must be standard or lp" }
+    if {$kind eq "leakage_vs_kitnet" && [dict exists $m reference] && [dict get $m reference] ni {netlist extracted}} {
+        error "target $name: leakage_vs_kitnet reference must be netlist or extracted"
+    }
     if {![dict exists $body unit]} { dict set body unit "" }
     dict set ::unmet::loaded $name $body
     return
@@ -149,6 +152,9 @@ proc unmet::kitnet_rows {f} {
         if {$k ni $head} { error "$f: no column $k" }
     }
     set rows [dict create]
+    # the network with its kit cells extracted like ours (a later column:
+    # leakx_CORNER only where the table has it)
+    set ix [lsearch $head extracted_leakage_A]
     foreach line [lrange $lines 1 end] {
         set r [split $line \t]
         foreach k {cell kit_cells sites corner leakage_A} { set $k [lindex $r [lsearch $head $k]] }
@@ -159,6 +165,12 @@ proc unmet::kitnet_rows {f} {
         dict set rows $cell cells $kit_cells
         set l [expr {[dict exists $rows $cell leak_$corner] ? [dict get $rows $cell leak_$corner] : {}}]
         dict set rows $cell leak_$corner [lappend l $leakage_A]
+        if {$ix >= 0} {
+            set v [lindex $r $ix]
+            if {![string is double -strict $v]} { error "$f: $cell extracted_leakage_A '$v' is not a number" }
+            set l [expr {[dict exists $rows $cell leakx_$corner] ? [dict get $rows $cell leakx_$corner] : {}}]
+            dict set rows $cell leakx_$corner [lappend l $v]
+        }
     }
     return $rows
 }
@@ -314,20 +326,24 @@ proc unmet::measure {name t ctx} {
                     lappend out [list $c $r [format "%.3fx (%d sites vs kit network %d sites: %s)" $r [dict get $s sites] $ks $kcells]]
                     continue
                 }
-                if {![dict exists $kn $c leak_$corner]} {
-                    lappend out [list $c "" "not measured (no $corner rows for $c in $f)"]; continue
+                # reference netlist (the kit's SPICE netlist, the default) or
+                # extracted (the kit cells extracted like ours)
+                set key [expr {[dict exists $m reference] && [dict get $m reference] eq "extracted" ? "leakx" : "leak"}]
+                set what [expr {$key eq "leakx" ? "extracted " : ""}]
+                if {![dict exists $kn $c ${key}_$corner]} {
+                    lappend out [list $c "" "not measured (no $what$corner figures for $c in $f)"]; continue
                 }
                 if {![dict exists $ours $c,$corner]} {
                     lappend out [list $c "" "not measured (no $corner rows for $c in $csv)"]; continue
                 }
-                set o [dict get $ours $c,$corner]; set k [dict get $kn $c leak_$corner]
+                set o [dict get $ours $c,$corner]; set k [dict get $kn $c ${key}_$corner]
                 if {[llength $o] != [llength $k]} {
                     lappend out [list $c "" "not measured ([llength $o] $corner states in $csv, [llength $k] in $f)"]; continue
                 }
                 set km [mean $k]
                 if {$km <= 0} { error "$f: $c network leakage $km is not positive" }
                 set r [expr {[mean $o] / $km}]
-                lappend out [list $c $r [format "%.3fx (%.3f pA vs kit network %.3f pA: %s, %d states)" $r [expr {[mean $o]*1e12}] [expr {$km*1e12}] $kcells [llength $o]]]
+                lappend out [list $c $r [format "%.3fx (%.3f pA vs kit network %s%.3f pA: %s, %d states)" $r [expr {[mean $o]*1e12}] $what [expr {$km*1e12}] $kcells [llength $o]]]
             }
         }
         char_error {

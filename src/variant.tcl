@@ -20,10 +20,17 @@ proc size_selects {dev selector} {
 
 # The size option: SIZES is a list of SELECTOR SIZE pairs, applied in order
 # (a later pair overrides an earlier one on the devices both pick), SIZE a
-# dict of l (channel length), w (width) and m (parallel devices), any of
-# them; what a pair leaves out stays the schematic's.  The models are binned
-# in W and L, so the lp variants choose both per device type (issue 17,
-# reports/leakage_study.md), e.g. {pfet {w 1.0 l 0.25} nfet {w 0.42 l 0.18}}.
+# dict of l (channel length), w (width), m (parallel devices) and stack
+# (devices in series), any of them; what a pair leaves out stays the
+# schematic's.  The models are binned in W and L, so the lp variants choose
+# both per device type (issue 17, reports/leakage_study.md), e.g.
+# {pfet {w 1.0 l 0.25} nfet {w 0.42 l 0.18}}.  stack N replaces each picked
+# device by N in series between its drain and source, all on its gate, each
+# of the pair's size (the stack effect: an off stack leaks less than one
+# device, without a longer L's model bin); the first keeps the device's
+# name and its drain, the others are NAME_2 .. NAME_N, and the nodes between
+# them NAME_s1 .. (lower case).  A stack is applied after the pair's other
+# keys, so a later pair that picks the devices by type resizes each one.
 proc resize_devices {cell sizes} {
     set name [dict get $cell name]
     if {[llength $sizes] % 2} { error "$name: size option '$sizes' is not a list of SELECTOR SIZE pairs" }
@@ -38,7 +45,9 @@ proc resize_devices {cell sizes} {
                         error "$name: width '$v' is not a width of at least $::tech::min_w um" } }
                 m { if {![string is integer -strict $v] || $v < 1} {
                         error "$name: m '$v' is not a count of at least 1" } }
-                default { error "$name: size key '$k' is none of l, w, m" }
+                stack { if {![string is integer -strict $v] || $v < 1} {
+                        error "$name: stack '$v' is not a count of at least 1" } }
+                default { error "$name: size key '$k' is none of l, w, m, stack" }
             }
         }
         set hit 0
@@ -47,7 +56,12 @@ proc resize_devices {cell sizes} {
             if {[size_selects $dev $selector]} {
                 incr hit
                 dict for {k v} $size {
+                    if {$k eq "stack"} continue
                     dict set dev [expr {$k eq "m" ? "mult" : $k}] [expr {$k eq "m" ? $v : [tech::snap $v]}]
+                }
+                if {[dict exists $size stack] && [dict get $size stack] > 1} {
+                    lappend out {*}[stack_device $dev [dict get $size stack] $devs]
+                    continue
                 }
             }
             lappend out $dev
@@ -56,6 +70,24 @@ proc resize_devices {cell sizes} {
         set devs $out
     }
     return [dict replace $cell devices $devs]
+}
+
+# DEV as N devices in series from its drain to its source (the size
+# option's stack key); DEVS: the cell's devices, whose nets the new nodes
+# must not meet.
+proc stack_device {dev n devs} {
+    set name [dict get $dev name]
+    set nets {}
+    foreach x $devs { foreach t {d g s} { lappend nets [dict get $x $t] } }
+    set out {}
+    set top [dict get $dev d]
+    for {set i 1} {$i <= $n} {incr i} {
+        set bottom [expr {$i == $n ? [dict get $dev s] : [string tolower "${name}_s$i"]}]
+        if {$i < $n && $bottom in $nets} { error "$name: stack node $bottom is already a net of the cell" }
+        lappend out [dict replace $dev name [expr {$i == 1 ? $name : "${name}_$i"}] d $top s $bottom]
+        set top $bottom
+    }
+    return $out
 }
 
 # The base cells of the declared variants (declare_cell ... base CELL), in

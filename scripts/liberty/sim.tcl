@@ -75,6 +75,12 @@ set ::sim_unusable {
         ils_hd__tw211lp_1  "does not settle within 168 s (first estimate)"
         ils_hd__th3of4lp_1 "does not settle within 191 s (first estimate)"
         ils_hd__maj5lp_1   "does not settle (pfets L 0.22 since its sweep, as tw211lp_1)"
+        ils_hd__invlp_1    "does not settle within 168 s (first estimate, A->Y at the smallest load); at DC Y is at its rail in both states"
+        ils_hd__buflp_1    "does not settle within 168 s (first estimate, A->X at the smallest load); at DC X is at its rail in both states"
+        ils_hd__halp_1     "does not settle within 191 s (first estimate, A->COUT at the smallest load); at DC both outputs are at their rails in every state"
+        ils_hd__falp_1     "does not settle within 168 s (first estimate, A->COUT at the smallest load); at DC both outputs are at their rails in every state"
+        ils_hd__tw2111lp_1 "does not settle within 191 s (first estimate, A->X at the smallest load); at DC X is at its rail in every state"
+        ils_hd__tw22111lp_1 "does not settle within 191 s (first estimate, A->X at the smallest load); at DC X is at its rail in every state"
         ils_hd__maj5_1     "over max_transition: C->X fall_transition 4.15 ms at the smallest load and the largest slew (4.1 ms) in its worst side state"
         ils_hd__tw22111_1  "over max_transition: E->X fall_transition 4.12 ms at the smallest load and the largest slew (4.1 ms) in its worst side state"
     }

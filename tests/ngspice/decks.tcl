@@ -17,7 +17,7 @@ set writers {
     adders_stack  {adders/sim/stack_tt.spice}
     adders_bench  {adders/sim/bench_*.spice adders/sim_wire/bench_*.spice}
     adders_dc     {adders/sim/dc_tt.spice}
-    kitnet        {kitnet/tt.spice kitnet/ss.spice}
+    kitnet        {kitnet/tt.spice kitnet/ss.spice kitnet/tt_x.spice kitnet/ss_x.spice}
     kitnet_vmin   {kitnet/vmin/vmin.spice}
     libcheck      {libcheck/work/*/session.cir}
 }

@@ -214,6 +214,16 @@ fails "size option: a width below the template's" {resize_devices $back {pfet {w
 fails "size option: an unknown key" {resize_devices $back {pfet {x 0.3}}} {*none of l, w, m*}
 fails "size option: a selector matching nothing" {resize_devices $back {XM7 {l 0.3}}} {*matches no device*}
 fails "size option: an odd list" {resize_devices $back {pfet}} {*SELECTOR SIZE pairs*}
+# stack: each picked device as N in series on its gate, drain to source,
+# each of the pair's size; the written netlist parses back to the same
+set sized [resize_devices $back {nfet {w 0.42 stack 2}}]
+check "size option: nfet stack of 2" {[lmap d [dict get $sized devices] {list [dict get $d name] [dict get $d d] [dict get $d g] [dict get $d s] [dict get $d w]}] eq
+    {{XM1 Y A VPWR 2} {XM2 Y A xm2_s1 0.42} {XM2_2 xm2_s1 A VGND 0.42}}}
+set sback [parse_spice [write_spice [dict replace $sized source t_inv]] t_inv]
+check "size option: a stack round trip" {[lmap d [dict get $sback devices] {list [dict get $d d] [dict get $d s]}] eq {{Y VPWR} {Y xm2_s1} {xm2_s1 VGND}}}
+check "size option: stack 1 is the device" {[dict get [resize_devices $back {nfet {stack 1}}] devices] eq [dict get $back devices]}
+check "size option: a later pair resizes every device of a stack" {[lmap d [dict get [resize_devices $back {nfet {stack 3} nfet {l 0.18}}] devices] {dict get $d l}] eq {0.5 0.18 0.18 0.18}}
+fails "size option: a stack of 0" {resize_devices $back {nfet {stack 0}}} {*not a count of at least 1*}
 # a pin pad keeps li.3 from a flat power strip, whose li1 reaches li.5
 # beyond its cut (maj3_2 had its X pad, on the track at 3.45, 0.09 um from
 # the VGND strip of the output stage at 3.79): nodes 0.215 um apart

@@ -351,6 +351,46 @@ set h [open [file join $kd kitnet.tsv] w]
 puts -nonewline $h [string map {5.0000e-12 x} [unmet::read_file $kn]]; close $h
 lassign [write_case targets_kitnet.tcl --reports $kd] rc msg md rows
 check "malformed kitnet.tsv: error naming the value" {$rc != 0 && [string match "*unm_inv leakage_A 'x' is not a number*" $msg]}
+# against the network with its kit cells extracted like ours (column
+# extracted_leakage_A, reference extracted): the lp cell's 0.5 pA at tt
+# against 8 pA (0.0625x), 1 pA at ss against 20 pA (0.05x); without the
+# column not measured, never the netlist's figure instead
+set kx [file join $tmp kitnet_x]; file delete -force $kx; file mkdir $kx
+file copy [file join $m bench.tsv] [file join $m leakage.csv] $kx
+set lines [split [string trim [unmet::read_file $kn]] \n]
+set h [open [file join $kx kitnet.tsv] w]
+puts $h "[lindex $lines 0]\textracted_leakage_A"
+foreach l [lrange $lines 1 end] { puts $h "$l\t[expr {[lindex [split $l \t] 7] eq "tt" ? "8.0000e-12" : "2.0000e-11"}]" }
+close $h
+set tx [file join $tmp targets_kitnet_x.tcl]
+set h [open $tx w]
+foreach {c b} {tt 0.1 ss 0.05} {
+    puts $h "target kitnet_leakx_${c}_lp {\n figure \"lp leakage at $c, ours / kit network extracted\"\n measure {kind leakage_vs_kitnet corner $c cells lp reference extracted}\n cmp le bound $b unit x\n source \"case\"\n report reports/kitnet.md\n}"
+}
+close $h
+set st [catch {exec tclsh [file join $root scripts unmet.tcl] write --targets $tx \
+    --manifest [file join $case manifest.tcl] --build $m --reports $kx --kit-lef [file join $m kit.lef] \
+    --char [file join $m views characterisation.tsv] --out [file join $tmp unmet.md] --rows [file join $tmp rows.tsv]} msg]
+set rows [unmet::read_rows [file join $tmp rows.tsv]]
+set md [unmet::read_file [file join $tmp unmet.md]]
+check "kitnet extracted: the ss bound 0.05x met at 0.05x, tt met" {$st == 0 && [llength $rows] == 0 &&
+    [regexp {\| kitnet_leakx_tt_lp \| [^\n]* \| 1 \| 1 \|} $md] && [regexp {\| kitnet_leakx_ss_lp \| [^\n]* \| 1 \| 1 \|} $md]}
+set text [unmet::read_file $tx]
+set h [open $tx w]; puts -nonewline $h [string map {"bound 0.05" "bound 0.04"} $text]; close $h
+catch {exec tclsh [file join $root scripts unmet.tcl] write --targets $tx \
+    --manifest [file join $case manifest.tcl] --build $m --reports $kx --kit-lef [file join $m kit.lef] \
+    --char [file join $m views characterisation.tsv] --out [file join $tmp unmet.md] --rows [file join $tmp rows.tsv]} msg
+set rows [unmet::read_rows [file join $tmp rows.tsv]]
+check "kitnet extracted: 0.04x unreachable, the row against the extracted network" {[llength $rows] == 1 &&
+    [lindex $rows 0 0] eq "kitnet_leakx_ss_lp" && [lindex $rows 0 3] eq "0.050x (1.000 pA vs kit network extracted 20.000 pA: nand2_1 nor2_1, 2 states)"}
+file copy -force $kn [file join $kx kitnet.tsv]
+catch {exec tclsh [file join $root scripts unmet.tcl] write --targets $tx \
+    --manifest [file join $case manifest.tcl] --build $m --reports $kx --kit-lef [file join $m kit.lef] \
+    --char [file join $m views characterisation.tsv] --out [file join $tmp unmet.md] --rows [file join $tmp rows.tsv]} msg
+set rows [unmet::read_rows [file join $tmp rows.tsv]]
+check "kitnet extracted: no column, not measured" {[llength $rows] == 2 &&
+    [string match "not measured (no extracted tt figures for unm_invlp in *)" [lindex [row_of $rows kitnet_leakx_tt_lp] 0 3]]}
+bad_targets "kitnet reference neither netlist nor extracted" "target t {[dict replace $nb measure {kind leakage_vs_kitnet corner tt cells lp reference layout}]}" "*reference must be netlist or extracted"
 
 # --- the Schmitt cells' hysteresis (issue 18): the smallest (VT+ - VT-) /
 # VDD over the corners of BUILD/sim/hyst_CORNER.result, for the cells

@@ -359,8 +359,11 @@ instead. `--long-l L` sets L (in um) on the devices that `--long-l-devices`
 selects: `all` (the default), `nfet`, `pfet`, or a list of schematic device
 names, such as the off-stack nfets. `--size SIZES` is the general form:
 SELECTOR SIZE pairs applied in order (a later pair overrides an earlier one),
-SIZE a dict of `l`, `w` and `m`, e.g. `--size "pfet {w 1.0 l 0.25} nfet
-{w 0.42 l 0.18}"` (`resize_devices` in `src/variant.tcl`). The result is a
+SIZE a dict of `l`, `w`, `m` and `stack`, e.g. `--size "pfet {w 1.0 l 0.25} nfet
+{w 0.42 l 0.18}"` (`resize_devices` in `src/variant.tcl`). `stack N` puts
+N devices in series in place of each picked one, all on its gate (the
+stack effect, at the schematic's L if no `l` is given): `nfet {w 0.42
+stack 2}` draws an inverter's nfet as two in series. The result is a
 variant with its own name (`--name`), built from the same schematic (the
 schematic stays the only source of the topology). A long gate sits one node
 from its contacts, as a short one does, that node just far enough for
@@ -375,7 +378,22 @@ The library ships these variants, declared in `cells/cells.tcl`
 (`base ... size {...}`) and named in the kit's style with an `lp` suffix,
 as in `clkinvlp`: `ils_hd__maj3lp_1`, `ils_hd__maji3lp_1`,
 `ils_hd__tw211lp_1`, `ils_hd__th2of4lp_1`, `ils_hd__th3of4lp_1` and
-`ils_hd__maj5lp_1`. Their sizes come from the leakage study's size sweep
+`ils_hd__maj5lp_1`, and the always-on family's `ils_hd__invlp_1`,
+`ils_hd__buflp_1`, `ils_hd__halp_1`, `ils_hd__falp_1` (fa_1's 40-device
+structure), `ils_hd__tw2111lp_1` and `ils_hd__tw22111lp_1`, with which a
+block can be built from lp cells alone. The latter six were sized by
+`scripts/study/lp_sweep.sh` and by the levers beyond one size per device
+type (`scripts/study/lp_levers.sh`: stacks, pfet widths, per-stage sizes;
+`reports/lp_always_on.md`, which gives each lever's measured effect and
+whether it is a trend or a model bin). Against the always-on goals
+(`cells/targets.tcl`: at most 0.1x the kit cell, or kit network,
+extracted like ours at tt and 0.5x at ss 100 C, a lowest supply at most
+25 mV above it, at most 1.25x its area), invlp_1, tw2111lp_1 and
+tw22111lp_1 meet all four, halp_1 misses ss (0.58x), buflp_1 ss (0.65x)
+and area (4 sites against 3), falp_1 ss (1.29x), the lowest supply
+(+50 mV) and area (33 sites against 16). At ss an lp cell's leakage is its
+reverse-biased drain junctions (about 0.7 pA per um of drain perimeter at
+100 C), the kit's own drain shapes at the widths that keep tt low. Their sizes come from the leakage study's size sweep
 (`reports/leakage_study.md`, "The lp sizes"): every nfet at W = 0.42,
 L = 0.18 and the pfets at W 0.79 to 1.0, L 0.18 to 0.25 (the table under
 "Status (issue 17)"; the rerun of 2026-12-17 finds th2of4lp_1 and
@@ -390,7 +408,11 @@ the 0.25 bin edge, while at W = 0.42 the same L gains 1.2x. The nfet gain
 is a single model bin: one nfet_01v8 of W = 0.42 leaks least at exactly
 L = 0.18, the first point of the 0.18 bin (ss 0.0138 pA, against 0.107
 at 0.15 and 0.195 at 0.19, 14x more 0.01 um longer; tt 2.9x below 0.15),
-and a wider nfet at that L leaks 19x to 352x more at ss. Silicon need not
+and a wider nfet at that L leaks 19x to 352x more at ss. The pfet's W = 1.0
+is the first point of a W bin too ([1.0, 1.12) um): its off current at tt
+is lowest at exactly that width and grows either side (L 0.22: 0.081,
+0.073, 0.075 pA at W 0.99, 1.0, 1.01; 0.173 at 0.9), continuous across
+the bin edge but a minimum the bins' fits place there. Silicon need not
 follow the bins; the standard cells' figures do not rest on them. For pfet_01v8_hvt at
 W = 0.42 the ss model bins are unusable at L = 0.4 (8 uA off current) and
 at 0.45 to 0.6 (ngspice model check fails). Each lp variant passes the same
@@ -422,7 +444,11 @@ one of them.
   corner's Liberty only when they fail for the declared reason, and rows of
   `reports/unmet.md`: at ss_n40C_0v60 fa_1 and maji3_1 (SUM/Y settle 2-3 %
   short of the rail), maj3lp_1, maji3lp_1, tw211lp_1, th3of4lp_1 and
-  maj5lp_1 (do not settle: pfets at L 0.22 or 0.25).
+  maj5lp_1 (do not settle: pfets at L 0.22 or 0.25), and the always-on
+  family's invlp_1, buflp_1, halp_1, falp_1, tw2111lp_1 and tw22111lp_1
+  (no settling within the first estimate's 168 to 191 s at the smallest
+  load, though at DC every output is at its rail in every state; every
+  one has long-L pfets, as the lp cells above).
   **Validated at 0.6 V** (`scripts/adders/sta_lv.tcl`, in make test):
   OpenSTA with the tt_025C_0v60 Liberty and the routed SPEF on the adders
   block, the longest carry's edges (b0 rises, S7 falls, COUT rises) with
@@ -544,13 +570,18 @@ the time per cell, corner and arc.
   image in X of another ([a flipped][b flipped] is [b][a] mirrored) is
   placed once: the rules do not change under reflection, and the array
   holds 2n^2 + n placements of n cells instead of 4n^2 (Magic's time on
-  31 cells: 146 CPU s instead of 386). A pair wider than twice the
-  latch-up reach (LU.2/LU.3, 15 um: fa_1|fa_2, fa_2|fa_1, fa_2|fa_2 while
-  fa_2 was 34 sites; none since it is 28, the check says how many) leaves
-  diffusion in its middle out of reach of its end taps; a real row reaches it
-  from the taps of the rows above and below (ORFS sky130hd's checkerboard),
-  so the array places such a pair's row, and its mirrored row, each between
-  rows of taps.
+  31 cells: 146 CPU s instead of 386). A pair wider than twice the reach
+  of its end taps (LU.2/LU.3: 15 um from the tap diffusion, which sits
+  0.145 um inside the tap cell, so 29.71 um: over 64 sites; fa_1|fa_2,
+  fa_2|fa_1, fa_2|fa_2 while fa_2 was 34 sites; now falp_1 with itself and
+  with fa_1, 33 + 32 sites, the check says how many) leaves diffusion in
+  its middle out of reach of its end taps; a real row reaches it from the
+  taps of the rows above and below (ORFS sky130hd's checkerboard of taps
+  14 um apart, so no row holds such a pair between two taps of its own),
+  so the array places such a pair's row, and its mirrored row, each
+  between rows of taps. The bound was twice the 15 um until falp_1|fa_1
+  (29.9 um) drew LU.2/LU.3 errors between its own taps, 0.19 um past the
+  taps' reach.
 - `reports/euler.csv`: the breaks ilsynth finds against the exhaustive
   minimum, for every schematic in `cells/`.
 - Bad input (`tests/cases/`): a missing schematic, an lvt nfet, a resistor,
@@ -787,7 +818,12 @@ our cells on the lowest-supply bench (`scripts/sim/vmin.tcl --kitnet`, tt,
 `BUILD/kitnet/vmin/vmin.result`; `reports/kitnet.md` gives both, and the
 target `vmin_lp` judges an lp variant with no kit cell against its network
 (the networks of th2of4, maj5 and tw2111 need 200 mV, of th3of4 and
-tw22111 150 mV). It adds about 25 s of ngspice and a few kit-cell extractions.
+tw22111 150 mV). The leakage sessions then run once more with those
+extracted kit cells (column `extracted_leakage_A` of `reports/kitnet.tsv`):
+at ss a network extracted leaks 1.7x to 2.4x its netlist's figure (the
+junctions), and the lp goals (`kitnet_leakx_tt_lp`, `kitnet_leakx_ss_lp`)
+judge against it, as `leakx_*` judges a cell with a kit counterpart. It
+adds about 25 s of ngspice, two more sessions and a few kit-cell extractions.
 Today's networks: th2of4 `a211oi_1 x2 + nor2_1` and th3of4
 `o211ai_1 x2 + nand2_1`, 15 sites each; maj5 `a222oi_1 + nor2_1 x2 +
 o22a_1`, 21 sites. The targets (area at most 0.7x the network, and leakage against
@@ -815,11 +851,13 @@ does: `ils_ha`, `ils_tiehi`, ...).
 Every figure the library is meant to reach is declared once, with the issue
 it comes from, in `cells/targets.tcl`: standby leakage against the nearest
 kit cell (standard cells at most 0.5x, lp variants at most 0.25x, at tt and
-at ss, against the kit netlist; and issue 17's like-for-like goals
-against the kit cell extracted like ours: standard cells at most 0.5x at
-tt and 1.0x at ss, lp variants at most 0.25x and 1.0x, and an lp
-variant's DC lowest supply at most 25 mV above its kit cell's), area (no wider than the kit cell; lp
-variants at most 1.5x its area; no release-1 cell wider than today), the
+at ss, against the kit netlist; and the like-for-like goals against the
+kit cell, or for a cell no kit cell matches its kit network, extracted
+like ours: standard cells at most 0.5x at tt and 1.0x at ss, lp variants
+at most 0.1x and 0.5x (the always-on family's goals; issue 17 asked 0.25x
+and 1.0x), and an lp variant's DC lowest supply at most 25 mV above its
+reference's), area (no wider than the kit cell; lp
+variants at most 1.25x its area; no release-1 cell wider than today), the
 characteriser's delay error on the kit's own cells (mean at most 5 %, worst
 at most 20 %), synthesis time from `make bench` (maj3_1 at most 15 s and
 every cell at most 60 s on one core, the whole library at most 5 minutes on

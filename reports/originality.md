@@ -39,9 +39,15 @@ cells that have poly (fill and tap cells are compared but not listed).
 | ils_hd__tw211_2 | 7 | 46 | a221oi_1 | R0 | 0.370 | 0.635 | 2.967 | 0.000 | 3.973 |
 | ils_hd__tw22111_1 | 14 | 12 | dlrtp_2 | R0 | 2.875 | 6.720 | 6.668 | 2.309 | 18.572 |
 | ils_hd__tw2111_1 | 9 | 35 | or3b_4 | R0 | 2.456 | 1.392 | 4.301 | 1.578 | 9.728 |
+| ils_hd__invlp_1 | 3 | 12 | inv_1 | R0 | 0.623 | 0.827 | 1.095 | 0.000 | 2.544 |
+| ils_hd__buflp_1 | 4 | 15 | clkbuf_2 | R0 | 0.454 | 0.827 | 1.726 | 0.000 | 3.007 |
+| ils_hd__halp_1 | 11 | 12 | mux2i_2 | MY | 2.614 | 4.240 | 4.751 | 1.535 | 13.140 |
+| ils_hd__falp_1 | 33 | 2 | sedfxbp_2 | R0 | 8.751 | 16.439 | 17.068 | 7.211 | 49.468 |
+| ils_hd__tw2111lp_1 | 12 | 21 | o2bb2ai_2 | R0 | 1.326 | 4.175 | 5.898 | 1.658 | 13.057 |
+| ils_hd__tw22111lp_1 | 18 | 10 | mux2i_4 | MY | 4.311 | 6.756 | 8.875 | 2.964 | 22.906 |
 | ils_hd__fa_2 | 28 | 4 | dfbbn_2 | R0 | 6.251 | 11.793 | 14.630 | 5.325 | 37.999 |
 | ils_hd__schmittinv_1 | 9 | 35 | o2111a_1 | MY | 1.855 | 1.737 | 4.494 | 1.060 | 9.146 |
 | ils_hd__schmittbuf_1 | 9 | 35 | mux2_1 | R0 | 2.357 | 2.962 | 4.233 | 1.177 | 10.729 |
 | ils_hd__csth3_1 | 11 | 12 | lpflow_inputisolatch_1 | MX | 2.983 | 4.575 | 5.230 | 0.565 | 13.353 |
 
-Equal pairs: 0. Pairs compared: 664. Control (kit inv_1 mirrored in Y found equal to itself): ok.
+Equal pairs: 0. Pairs compared: 736. Control (kit inv_1 mirrored in Y found equal to itself): ok.

@@ -20,7 +20,7 @@ session, so delay and leakage compare extracted against extracted.
 
 ### tt: 25 C, VDD 1.80 V
 
-ngspice run time 479.5 s; 0 failures.
+ngspice run time 618.7 s; 0 failures.
 
 | cell | arc | other inputs | delay ps | kit extracted ps | ours/kit |
 |---|---|---|---|---|---|
@@ -30,29 +30,29 @@ ngspice run time 479.5 s; 0 failures.
 | ils_hd__inv_2 | A fall -> Y rise | - | 99.4 | 84.1 | 1.18 |
 | ils_hd__buf_1 | A rise -> X rise | - | 175.4 | 169.4 | 1.04 |
 | ils_hd__buf_1 | A fall -> X fall | - | 141.7 | 139.9 | 1.01 |
-| ils_hd__maj3_1 | A rise -> X rise | B=0 C=1 | 235.2 | 222.0 | 1.06 |
+| ils_hd__maj3_1 | A rise -> X rise | B=0 C=1 | 235.2 | 222.1 | 1.06 |
 | ils_hd__maj3_1 | A fall -> X fall | B=0 C=1 | 435.9 | 395.7 | 1.10 |
 | ils_hd__maj3_1 | B rise -> X rise | A=0 C=1 | 232.9 | 222.0 | 1.05 |
 | ils_hd__maj3_1 | B fall -> X fall | A=0 C=1 | 437.6 | 385.4 | 1.14 |
 | ils_hd__maj3_1 | A rise -> X rise | B=1 C=0 | 232.2 | 223.8 | 1.04 |
 | ils_hd__maj3_1 | A fall -> X fall | B=1 C=0 | 404.8 | 425.5 | 0.95 |
-| ils_hd__maj3_1 | C rise -> X rise | A=0 B=1 | 232.0 | 222.4 | 1.04 |
+| ils_hd__maj3_1 | C rise -> X rise | A=0 B=1 | 232.0 | 222.5 | 1.04 |
 | ils_hd__maj3_1 | C fall -> X fall | A=0 B=1 | 392.1 | 430.0 | 0.91 |
-| ils_hd__maj3_1 | B rise -> X rise | A=1 C=0 | 231.6 | 221.4 | 1.05 |
+| ils_hd__maj3_1 | B rise -> X rise | A=1 C=0 | 231.6 | 221.5 | 1.05 |
 | ils_hd__maj3_1 | B fall -> X fall | A=1 C=0 | 357.7 | 349.3 | 1.02 |
-| ils_hd__maj3_1 | C rise -> X rise | A=1 B=0 | 231.8 | 223.7 | 1.04 |
+| ils_hd__maj3_1 | C rise -> X rise | A=1 B=0 | 231.8 | 223.8 | 1.04 |
 | ils_hd__maj3_1 | C fall -> X fall | A=1 B=0 | 356.4 | 349.7 | 1.02 |
-| ils_hd__maji3_1 | A rise -> Y fall | B=0 C=1 | 162.2 | 222.0 | 0.73 |
+| ils_hd__maji3_1 | A rise -> Y fall | B=0 C=1 | 162.2 | 222.1 | 0.73 |
 | ils_hd__maji3_1 | A fall -> Y rise | B=0 C=1 | 645.7 | 395.7 | 1.63 |
 | ils_hd__maji3_1 | B rise -> Y fall | A=0 C=1 | 157.6 | 222.0 | 0.71 |
 | ils_hd__maji3_1 | B fall -> Y rise | A=0 C=1 | 660.8 | 385.4 | 1.71 |
 | ils_hd__maji3_1 | A rise -> Y fall | B=1 C=0 | 167.9 | 223.8 | 0.75 |
 | ils_hd__maji3_1 | A fall -> Y rise | B=1 C=0 | 610.2 | 425.5 | 1.43 |
-| ils_hd__maji3_1 | C rise -> Y fall | A=0 B=1 | 154.3 | 222.4 | 0.69 |
+| ils_hd__maji3_1 | C rise -> Y fall | A=0 B=1 | 154.3 | 222.5 | 0.69 |
 | ils_hd__maji3_1 | C fall -> Y rise | A=0 B=1 | 604.2 | 430.0 | 1.41 |
-| ils_hd__maji3_1 | B rise -> Y fall | A=1 C=0 | 169.8 | 221.4 | 0.77 |
+| ils_hd__maji3_1 | B rise -> Y fall | A=1 C=0 | 169.8 | 221.5 | 0.77 |
 | ils_hd__maji3_1 | B fall -> Y rise | A=1 C=0 | 572.1 | 349.3 | 1.64 |
-| ils_hd__maji3_1 | C rise -> Y fall | A=1 B=0 | 160.8 | 223.7 | 0.72 |
+| ils_hd__maji3_1 | C rise -> Y fall | A=1 B=0 | 160.8 | 223.8 | 0.72 |
 | ils_hd__maji3_1 | C fall -> Y rise | A=1 B=0 | 567.3 | 349.7 | 1.62 |
 | ils_hd__tw211_1 | A rise -> X rise | B=0 C=0 | 170.1 | 151.0 | 1.13 |
 | ils_hd__tw211_1 | A fall -> X fall | B=0 C=0 | 230.1 | 158.3 | 1.45 |
@@ -62,31 +62,31 @@ ngspice run time 479.5 s; 0 failures.
 | ils_hd__tw211_1 | B fall -> X fall | A=0 C=1 | 304.8 | 208.6 | 1.46 |
 | ils_hd__tw211_1 | A rise -> X rise | B=1 C=0 | 176.2 | 156.8 | 1.12 |
 | ils_hd__tw211_1 | A fall -> X fall | B=1 C=0 | 322.4 | 213.2 | 1.51 |
-| ils_hd__tw211_1 | C rise -> X rise | A=0 B=1 | 208.6 | 191.2 | 1.09 |
+| ils_hd__tw211_1 | C rise -> X rise | A=0 B=1 | 208.6 | 191.1 | 1.09 |
 | ils_hd__tw211_1 | C fall -> X fall | A=0 B=1 | 351.4 | 239.9 | 1.46 |
-| ils_hd__maj3lp_1 | A rise -> X rise | B=0 C=1 | 386.4 | 222.0 | 1.74 |
+| ils_hd__maj3lp_1 | A rise -> X rise | B=0 C=1 | 386.4 | 222.1 | 1.74 |
 | ils_hd__maj3lp_1 | A fall -> X fall | B=0 C=1 | 517.9 | 395.7 | 1.31 |
 | ils_hd__maj3lp_1 | B rise -> X rise | A=0 C=1 | 375.8 | 222.0 | 1.69 |
 | ils_hd__maj3lp_1 | B fall -> X fall | A=0 C=1 | 507.3 | 385.4 | 1.32 |
 | ils_hd__maj3lp_1 | A rise -> X rise | B=1 C=0 | 391.2 | 223.8 | 1.75 |
 | ils_hd__maj3lp_1 | A fall -> X fall | B=1 C=0 | 492.4 | 425.5 | 1.16 |
-| ils_hd__maj3lp_1 | C rise -> X rise | A=0 B=1 | 379.0 | 222.4 | 1.70 |
+| ils_hd__maj3lp_1 | C rise -> X rise | A=0 B=1 | 379.0 | 222.5 | 1.70 |
 | ils_hd__maj3lp_1 | C fall -> X fall | A=0 B=1 | 457.5 | 430.0 | 1.06 |
-| ils_hd__maj3lp_1 | B rise -> X rise | A=1 C=0 | 396.7 | 221.4 | 1.79 |
+| ils_hd__maj3lp_1 | B rise -> X rise | A=1 C=0 | 396.7 | 221.5 | 1.79 |
 | ils_hd__maj3lp_1 | B fall -> X fall | A=1 C=0 | 438.0 | 349.3 | 1.25 |
-| ils_hd__maj3lp_1 | C rise -> X rise | A=1 B=0 | 387.8 | 223.7 | 1.73 |
+| ils_hd__maj3lp_1 | C rise -> X rise | A=1 B=0 | 387.8 | 223.8 | 1.73 |
 | ils_hd__maj3lp_1 | C fall -> X fall | A=1 B=0 | 424.7 | 349.7 | 1.21 |
-| ils_hd__maji3lp_1 | A rise -> Y fall | B=0 C=1 | 208.9 | 222.0 | 0.94 |
+| ils_hd__maji3lp_1 | A rise -> Y fall | B=0 C=1 | 208.9 | 222.1 | 0.94 |
 | ils_hd__maji3lp_1 | A fall -> Y rise | B=0 C=1 | 370.2 | 395.7 | 0.94 |
 | ils_hd__maji3lp_1 | B rise -> Y fall | A=0 C=1 | 194.7 | 222.0 | 0.88 |
 | ils_hd__maji3lp_1 | B fall -> Y rise | A=0 C=1 | 370.9 | 385.4 | 0.96 |
 | ils_hd__maji3lp_1 | A rise -> Y fall | B=1 C=0 | 227.9 | 223.8 | 1.02 |
 | ils_hd__maji3lp_1 | A fall -> Y rise | B=1 C=0 | 350.9 | 425.5 | 0.82 |
-| ils_hd__maji3lp_1 | C rise -> Y fall | A=0 B=1 | 196.2 | 222.4 | 0.88 |
+| ils_hd__maji3lp_1 | C rise -> Y fall | A=0 B=1 | 196.2 | 222.5 | 0.88 |
 | ils_hd__maji3lp_1 | C fall -> Y rise | A=0 B=1 | 330.8 | 430.0 | 0.77 |
-| ils_hd__maji3lp_1 | B rise -> Y fall | A=1 C=0 | 240.1 | 221.4 | 1.08 |
+| ils_hd__maji3lp_1 | B rise -> Y fall | A=1 C=0 | 240.1 | 221.5 | 1.08 |
 | ils_hd__maji3lp_1 | B fall -> Y rise | A=1 C=0 | 333.6 | 349.3 | 0.95 |
-| ils_hd__maji3lp_1 | C rise -> Y fall | A=1 B=0 | 216.2 | 223.7 | 0.97 |
+| ils_hd__maji3lp_1 | C rise -> Y fall | A=1 B=0 | 216.2 | 223.8 | 0.97 |
 | ils_hd__maji3lp_1 | C fall -> Y rise | A=1 B=0 | 317.7 | 349.7 | 0.91 |
 | ils_hd__tw211lp_1 | A rise -> X rise | B=0 C=0 | 227.8 | 151.0 | 1.51 |
 | ils_hd__tw211lp_1 | A fall -> X fall | B=0 C=0 | 245.2 | 158.3 | 1.55 |
@@ -96,29 +96,29 @@ ngspice run time 479.5 s; 0 failures.
 | ils_hd__tw211lp_1 | B fall -> X fall | A=0 C=1 | 323.6 | 208.6 | 1.55 |
 | ils_hd__tw211lp_1 | A rise -> X rise | B=1 C=0 | 237.7 | 156.8 | 1.52 |
 | ils_hd__tw211lp_1 | A fall -> X fall | B=1 C=0 | 328.6 | 213.2 | 1.54 |
-| ils_hd__tw211lp_1 | C rise -> X rise | A=0 B=1 | 304.1 | 191.2 | 1.59 |
+| ils_hd__tw211lp_1 | C rise -> X rise | A=0 B=1 | 304.1 | 191.1 | 1.59 |
 | ils_hd__tw211lp_1 | C fall -> X fall | A=0 B=1 | 368.8 | 239.9 | 1.54 |
 | ils_hd__fa_1 | A rise -> COUT rise | B=0 CIN=1 | 355.4 | 246.2 | 1.44 |
 | ils_hd__fa_1 | A fall -> COUT fall | B=0 CIN=1 | 611.7 | 477.5 | 1.28 |
 | ils_hd__fa_1 | B rise -> COUT rise | A=0 CIN=1 | 353.8 | 252.6 | 1.40 |
 | ils_hd__fa_1 | B fall -> COUT fall | A=0 CIN=1 | 610.0 | 480.5 | 1.27 |
-| ils_hd__fa_1 | A rise -> COUT rise | B=1 CIN=0 | 357.0 | 242.3 | 1.47 |
+| ils_hd__fa_1 | A rise -> COUT rise | B=1 CIN=0 | 357.0 | 242.4 | 1.47 |
 | ils_hd__fa_1 | A fall -> COUT fall | B=1 CIN=0 | 645.1 | 465.8 | 1.38 |
 | ils_hd__fa_1 | CIN rise -> COUT rise | A=0 B=1 | 354.4 | 245.4 | 1.44 |
 | ils_hd__fa_1 | CIN fall -> COUT fall | A=0 B=1 | 662.6 | 441.5 | 1.50 |
-| ils_hd__fa_1 | B rise -> COUT rise | A=1 CIN=0 | 358.0 | 242.4 | 1.48 |
+| ils_hd__fa_1 | B rise -> COUT rise | A=1 CIN=0 | 358.0 | 242.5 | 1.48 |
 | ils_hd__fa_1 | B fall -> COUT fall | A=1 CIN=0 | 697.3 | 434.5 | 1.60 |
 | ils_hd__fa_1 | CIN rise -> COUT rise | A=1 B=0 | 360.1 | 236.7 | 1.52 |
 | ils_hd__fa_1 | CIN fall -> COUT fall | A=1 B=0 | 697.2 | 421.4 | 1.65 |
-| ils_hd__fa_1 | A rise -> SUM rise | B=0 CIN=0 | 780.6 | 222.9 | 3.50 |
+| ils_hd__fa_1 | A rise -> SUM rise | B=0 CIN=0 | 780.6 | 223.0 | 3.50 |
 | ils_hd__fa_1 | A fall -> SUM fall | B=0 CIN=0 | 612.7 | 547.9 | 1.12 |
-| ils_hd__fa_1 | B rise -> SUM rise | A=0 CIN=0 | 782.6 | 222.1 | 3.52 |
+| ils_hd__fa_1 | B rise -> SUM rise | A=0 CIN=0 | 782.6 | 222.2 | 3.52 |
 | ils_hd__fa_1 | B fall -> SUM fall | A=0 CIN=0 | 618.1 | 529.8 | 1.17 |
 | ils_hd__fa_1 | CIN rise -> SUM rise | A=0 B=0 | 640.5 | 226.8 | 2.82 |
 | ils_hd__fa_1 | CIN fall -> SUM fall | A=0 B=0 | 322.3 | 525.5 | 0.61 |
-| ils_hd__fa_1 | A rise -> SUM fall | B=0 CIN=1 | 614.3 | 460.1 | 1.34 |
+| ils_hd__fa_1 | A rise -> SUM fall | B=0 CIN=1 | 614.3 | 460.0 | 1.34 |
 | ils_hd__fa_1 | A fall -> SUM rise | B=0 CIN=1 | 1261.7 | 627.6 | 2.01 |
-| ils_hd__fa_1 | B rise -> SUM fall | A=0 CIN=1 | 614.4 | 488.7 | 1.26 |
+| ils_hd__fa_1 | B rise -> SUM fall | A=0 CIN=1 | 614.4 | 488.6 | 1.26 |
 | ils_hd__fa_1 | B fall -> SUM rise | A=0 CIN=1 | 1260.2 | 629.3 | 2.00 |
 | ils_hd__fa_1 | A rise -> SUM fall | B=1 CIN=0 | 597.0 | 429.6 | 1.39 |
 | ils_hd__fa_1 | A fall -> SUM rise | B=1 CIN=0 | 1342.5 | 615.7 | 2.18 |
@@ -130,7 +130,7 @@ ngspice run time 479.5 s; 0 failures.
 | ils_hd__fa_1 | B fall -> SUM rise | A=1 CIN=0 | 1394.2 | 586.7 | 2.38 |
 | ils_hd__fa_1 | CIN rise -> SUM fall | A=1 B=0 | 853.0 | 448.5 | 1.90 |
 | ils_hd__fa_1 | CIN fall -> SUM rise | A=1 B=0 | 1408.7 | 566.8 | 2.49 |
-| ils_hd__fa_1 | B rise -> SUM rise | A=1 CIN=1 | 821.9 | 249.1 | 3.30 |
+| ils_hd__fa_1 | B rise -> SUM rise | A=1 CIN=1 | 821.9 | 249.0 | 3.30 |
 | ils_hd__fa_1 | B fall -> SUM fall | A=1 CIN=1 | 692.9 | 381.1 | 1.82 |
 | ils_hd__fa_1 | CIN rise -> SUM rise | A=1 B=1 | 729.3 | 245.3 | 2.97 |
 | ils_hd__fa_1 | CIN fall -> SUM fall | A=1 B=1 | 291.2 | 339.5 | 0.86 |
@@ -142,7 +142,7 @@ ngspice run time 479.5 s; 0 failures.
 | ils_hd__ha_1 | A fall -> SUM fall | B=0 | 310.9 | 343.6 | 0.90 |
 | ils_hd__ha_1 | B rise -> SUM rise | A=0 | 212.0 | 190.6 | 1.11 |
 | ils_hd__ha_1 | B fall -> SUM fall | A=0 | 328.3 | 325.7 | 1.01 |
-| ils_hd__ha_1 | A rise -> SUM fall | B=1 | 352.9 | 258.4 | 1.37 |
+| ils_hd__ha_1 | A rise -> SUM fall | B=1 | 352.9 | 258.5 | 1.37 |
 | ils_hd__ha_1 | A fall -> SUM rise | B=1 | 391.6 | 346.4 | 1.13 |
 | ils_hd__ha_1 | B rise -> SUM fall | A=1 | 357.9 | 253.8 | 1.41 |
 | ils_hd__ha_1 | B fall -> SUM rise | A=1 | 403.0 | 338.5 | 1.19 |
@@ -364,9 +364,9 @@ ngspice run time 479.5 s; 0 failures.
 | ils_hd__maj5lp_1 | E fall -> X fall | A=1 B=1 C=0 D=0 | 916.0 | - | - |
 | ils_hd__inv_4 | A rise -> Y fall | - | 42.1 | 40.0 | 1.05 |
 | ils_hd__inv_4 | A fall -> Y rise | - | 71.9 | 66.7 | 1.08 |
-| ils_hd__buf_2 | A rise -> X rise | - | 142.2 | 131.6 | 1.08 |
+| ils_hd__buf_2 | A rise -> X rise | - | 142.2 | 131.8 | 1.08 |
 | ils_hd__buf_2 | A fall -> X fall | - | 151.0 | 156.5 | 0.97 |
-| ils_hd__buf_4 | A rise -> X rise | - | 125.8 | 121.3 | 1.04 |
+| ils_hd__buf_4 | A rise -> X rise | - | 125.8 | 121.2 | 1.04 |
 | ils_hd__buf_4 | A fall -> X fall | - | 167.8 | 161.7 | 1.04 |
 | ils_hd__maj3_2 | A rise -> X rise | B=0 C=1 | 233.9 | 219.4 | 1.07 |
 | ils_hd__maj3_2 | A fall -> X fall | B=0 C=1 | 286.6 | 341.9 | 0.84 |
@@ -386,11 +386,11 @@ ngspice run time 479.5 s; 0 failures.
 | ils_hd__maj3_4 | B fall -> X fall | A=0 C=1 | 317.1 | 334.4 | 0.95 |
 | ils_hd__maj3_4 | A rise -> X rise | B=1 C=0 | 200.5 | 200.4 | 1.00 |
 | ils_hd__maj3_4 | A fall -> X fall | B=1 C=0 | 329.2 | 371.2 | 0.89 |
-| ils_hd__maj3_4 | C rise -> X rise | A=0 B=1 | 207.4 | 194.4 | 1.07 |
+| ils_hd__maj3_4 | C rise -> X rise | A=0 B=1 | 207.4 | 194.3 | 1.07 |
 | ils_hd__maj3_4 | C fall -> X fall | A=0 B=1 | 346.5 | 366.3 | 0.95 |
-| ils_hd__maj3_4 | B rise -> X rise | A=1 C=0 | 199.3 | 199.3 | 1.00 |
+| ils_hd__maj3_4 | B rise -> X rise | A=1 C=0 | 199.3 | 199.2 | 1.00 |
 | ils_hd__maj3_4 | B fall -> X fall | A=1 C=0 | 364.7 | 300.9 | 1.21 |
-| ils_hd__maj3_4 | C rise -> X rise | A=1 B=0 | 204.6 | 205.0 | 1.00 |
+| ils_hd__maj3_4 | C rise -> X rise | A=1 B=0 | 204.6 | 205.1 | 1.00 |
 | ils_hd__maj3_4 | C fall -> X fall | A=1 B=0 | 369.5 | 305.6 | 1.21 |
 | ils_hd__maji3_2 | A rise -> Y fall | B=0 C=1 | 331.6 | 219.4 | 1.51 |
 | ils_hd__maji3_2 | A fall -> Y rise | B=0 C=1 | 251.8 | 341.9 | 0.74 |
@@ -404,13 +404,13 @@ ngspice run time 479.5 s; 0 failures.
 | ils_hd__maji3_2 | B fall -> Y rise | A=1 C=0 | 282.9 | 301.2 | 0.94 |
 | ils_hd__maji3_2 | C rise -> Y fall | A=1 B=0 | 330.1 | 221.7 | 1.49 |
 | ils_hd__maji3_2 | C fall -> Y rise | A=1 B=0 | 293.8 | 305.0 | 0.96 |
-| ils_hd__tw211_2 | A rise -> X rise | B=0 C=0 | 127.4 | 123.8 | 1.03 |
+| ils_hd__tw211_2 | A rise -> X rise | B=0 C=0 | 127.4 | 123.7 | 1.03 |
 | ils_hd__tw211_2 | A fall -> X fall | B=0 C=0 | 187.9 | 174.5 | 1.08 |
-| ils_hd__tw211_2 | A rise -> X rise | B=0 C=1 | 127.6 | 124.0 | 1.03 |
+| ils_hd__tw211_2 | A rise -> X rise | B=0 C=1 | 127.6 | 123.9 | 1.03 |
 | ils_hd__tw211_2 | A fall -> X fall | B=0 C=1 | 219.4 | 204.6 | 1.07 |
 | ils_hd__tw211_2 | B rise -> X rise | A=0 C=1 | 163.6 | 165.6 | 0.99 |
 | ils_hd__tw211_2 | B fall -> X fall | A=0 C=1 | 248.1 | 234.0 | 1.06 |
-| ils_hd__tw211_2 | A rise -> X rise | B=1 C=0 | 133.6 | 129.9 | 1.03 |
+| ils_hd__tw211_2 | A rise -> X rise | B=1 C=0 | 133.6 | 130.0 | 1.03 |
 | ils_hd__tw211_2 | A fall -> X fall | B=1 C=0 | 267.0 | 240.0 | 1.11 |
 | ils_hd__tw211_2 | C rise -> X rise | A=0 B=1 | 168.1 | 171.5 | 0.98 |
 | ils_hd__tw211_2 | C fall -> X fall | A=0 B=1 | 293.3 | 266.9 | 1.10 |
@@ -435,7 +435,7 @@ ngspice run time 479.5 s; 0 failures.
 | ils_hd__tw22111_1 | A rise -> X rise | B=1 C=0 D=0 E=1 | 253.5 | - | - |
 | ils_hd__tw22111_1 | A fall -> X fall | B=1 C=0 D=0 E=1 | 626.0 | - | - |
 | ils_hd__tw22111_1 | C rise -> X rise | A=0 B=1 D=0 E=1 | 329.3 | - | - |
-| ils_hd__tw22111_1 | C fall -> X fall | A=0 B=1 D=0 E=1 | 711.5 | - | - |
+| ils_hd__tw22111_1 | C fall -> X fall | A=0 B=1 D=0 E=1 | 711.6 | - | - |
 | ils_hd__tw22111_1 | D rise -> X rise | A=0 B=1 C=0 E=1 | 332.4 | - | - |
 | ils_hd__tw22111_1 | D fall -> X fall | A=0 B=1 C=0 E=1 | 720.5 | - | - |
 | ils_hd__tw22111_1 | A rise -> X rise | B=1 C=0 D=1 E=0 | 263.4 | - | - |
@@ -477,7 +477,7 @@ ngspice run time 479.5 s; 0 failures.
 | ils_hd__tw2111_1 | A rise -> X rise | B=0 C=1 D=1 | 198.6 | - | - |
 | ils_hd__tw2111_1 | A fall -> X fall | B=0 C=1 D=1 | 326.3 | - | - |
 | ils_hd__tw2111_1 | B rise -> X rise | A=0 C=1 D=1 | 261.2 | - | - |
-| ils_hd__tw2111_1 | B fall -> X fall | A=0 C=1 D=1 | 353.4 | - | - |
+| ils_hd__tw2111_1 | B fall -> X fall | A=0 C=1 D=1 | 353.5 | - | - |
 | ils_hd__tw2111_1 | A rise -> X rise | B=1 C=0 D=0 | 213.4 | - | - |
 | ils_hd__tw2111_1 | A fall -> X fall | B=1 C=0 D=0 | 304.6 | - | - |
 | ils_hd__tw2111_1 | A rise -> X rise | B=1 C=0 D=1 | 196.2 | - | - |
@@ -494,15 +494,147 @@ ngspice run time 479.5 s; 0 failures.
 | ils_hd__tw2111_1 | C fall -> X fall | A=1 B=0 D=0 | 584.9 | - | - |
 | ils_hd__tw2111_1 | D rise -> X rise | A=1 B=0 C=0 | 236.7 | - | - |
 | ils_hd__tw2111_1 | D fall -> X fall | A=1 B=0 C=0 | 600.0 | - | - |
+| ils_hd__invlp_1 | A rise -> Y fall | - | 101.1 | 67.6 | 1.50 |
+| ils_hd__invlp_1 | A fall -> Y rise | - | 182.1 | 127.1 | 1.43 |
+| ils_hd__buflp_1 | A rise -> X rise | - | 215.1 | 169.4 | 1.27 |
+| ils_hd__buflp_1 | A fall -> X fall | - | 187.6 | 139.9 | 1.34 |
+| ils_hd__halp_1 | A rise -> COUT rise | B=1 | 359.9 | 214.1 | 1.68 |
+| ils_hd__halp_1 | A fall -> COUT fall | B=1 | 291.6 | 238.9 | 1.22 |
+| ils_hd__halp_1 | B rise -> COUT rise | A=1 | 366.4 | 210.0 | 1.75 |
+| ils_hd__halp_1 | B fall -> COUT fall | A=1 | 303.8 | 220.9 | 1.37 |
+| ils_hd__halp_1 | A rise -> SUM rise | B=0 | 311.6 | 201.6 | 1.55 |
+| ils_hd__halp_1 | A fall -> SUM fall | B=0 | 358.3 | 343.6 | 1.04 |
+| ils_hd__halp_1 | B rise -> SUM rise | A=0 | 338.6 | 190.6 | 1.78 |
+| ils_hd__halp_1 | B fall -> SUM fall | A=0 | 390.8 | 325.7 | 1.20 |
+| ils_hd__halp_1 | A rise -> SUM fall | B=1 | 418.7 | 258.5 | 1.62 |
+| ils_hd__halp_1 | A fall -> SUM rise | B=1 | 520.2 | 346.4 | 1.50 |
+| ils_hd__halp_1 | B rise -> SUM fall | A=1 | 425.7 | 253.8 | 1.68 |
+| ils_hd__halp_1 | B fall -> SUM rise | A=1 | 516.0 | 338.5 | 1.52 |
+| ils_hd__falp_1 | A rise -> COUT rise | B=0 CIN=1 | 569.2 | 246.2 | 2.31 |
+| ils_hd__falp_1 | A fall -> COUT fall | B=0 CIN=1 | 650.5 | 477.5 | 1.36 |
+| ils_hd__falp_1 | B rise -> COUT rise | A=0 CIN=1 | 582.8 | 252.6 | 2.31 |
+| ils_hd__falp_1 | B fall -> COUT fall | A=0 CIN=1 | 667.6 | 480.5 | 1.39 |
+| ils_hd__falp_1 | A rise -> COUT rise | B=1 CIN=0 | 564.5 | 242.4 | 2.33 |
+| ils_hd__falp_1 | A fall -> COUT fall | B=1 CIN=0 | 648.2 | 465.8 | 1.39 |
+| ils_hd__falp_1 | CIN rise -> COUT rise | A=0 B=1 | 573.8 | 245.4 | 2.34 |
+| ils_hd__falp_1 | CIN fall -> COUT fall | A=0 B=1 | 690.8 | 441.5 | 1.56 |
+| ils_hd__falp_1 | B rise -> COUT rise | A=1 CIN=0 | 561.7 | 242.5 | 2.32 |
+| ils_hd__falp_1 | B fall -> COUT fall | A=1 CIN=0 | 691.0 | 434.5 | 1.59 |
+| ils_hd__falp_1 | CIN rise -> COUT rise | A=1 B=0 | 566.7 | 236.7 | 2.39 |
+| ils_hd__falp_1 | CIN fall -> COUT fall | A=1 B=0 | 703.2 | 421.4 | 1.67 |
+| ils_hd__falp_1 | A rise -> SUM rise | B=0 CIN=0 | 695.1 | 223.0 | 3.12 |
+| ils_hd__falp_1 | A fall -> SUM fall | B=0 CIN=0 | 635.6 | 547.9 | 1.16 |
+| ils_hd__falp_1 | B rise -> SUM rise | A=0 CIN=0 | 710.9 | 222.2 | 3.20 |
+| ils_hd__falp_1 | B fall -> SUM fall | A=0 CIN=0 | 647.5 | 529.8 | 1.22 |
+| ils_hd__falp_1 | CIN rise -> SUM rise | A=0 B=0 | 512.2 | 226.8 | 2.26 |
+| ils_hd__falp_1 | CIN fall -> SUM fall | A=0 B=0 | 405.8 | 525.5 | 0.77 |
+| ils_hd__falp_1 | A rise -> SUM fall | B=0 CIN=1 | 923.6 | 460.0 | 2.01 |
+| ils_hd__falp_1 | A fall -> SUM rise | B=0 CIN=1 | 1150.8 | 627.6 | 1.83 |
+| ils_hd__falp_1 | B rise -> SUM fall | A=0 CIN=1 | 939.4 | 488.6 | 1.92 |
+| ils_hd__falp_1 | B fall -> SUM rise | A=0 CIN=1 | 1167.7 | 629.3 | 1.86 |
+| ils_hd__falp_1 | A rise -> SUM fall | B=1 CIN=0 | 891.3 | 429.6 | 2.07 |
+| ils_hd__falp_1 | A fall -> SUM rise | B=1 CIN=0 | 1167.9 | 615.7 | 1.90 |
+| ils_hd__falp_1 | CIN rise -> SUM fall | A=0 B=1 | 982.2 | 481.3 | 2.04 |
+| ils_hd__falp_1 | CIN fall -> SUM rise | A=0 B=1 | 1229.5 | 588.9 | 2.09 |
+| ils_hd__falp_1 | A rise -> SUM rise | B=1 CIN=1 | 722.6 | 255.2 | 2.83 |
+| ils_hd__falp_1 | A fall -> SUM fall | B=1 CIN=1 | 621.7 | 403.2 | 1.54 |
+| ils_hd__falp_1 | B rise -> SUM fall | A=1 CIN=0 | 888.4 | 428.9 | 2.07 |
+| ils_hd__falp_1 | B fall -> SUM rise | A=1 CIN=0 | 1206.9 | 586.7 | 2.06 |
+| ils_hd__falp_1 | CIN rise -> SUM fall | A=1 B=0 | 977.0 | 448.5 | 2.18 |
+| ils_hd__falp_1 | CIN fall -> SUM rise | A=1 B=0 | 1236.2 | 566.8 | 2.18 |
+| ils_hd__falp_1 | B rise -> SUM rise | A=1 CIN=1 | 715.6 | 249.0 | 2.87 |
+| ils_hd__falp_1 | B fall -> SUM fall | A=1 CIN=1 | 655.9 | 381.1 | 1.72 |
+| ils_hd__falp_1 | CIN rise -> SUM rise | A=1 B=1 | 559.8 | 245.3 | 2.28 |
+| ils_hd__falp_1 | CIN fall -> SUM fall | A=1 B=1 | 340.5 | 339.5 | 1.00 |
+| ils_hd__tw2111lp_1 | A rise -> X rise | B=0 C=0 D=1 | 346.2 | - | - |
+| ils_hd__tw2111lp_1 | A fall -> X fall | B=0 C=0 D=1 | 292.0 | - | - |
+| ils_hd__tw2111lp_1 | A rise -> X rise | B=0 C=1 D=0 | 326.6 | - | - |
+| ils_hd__tw2111lp_1 | A fall -> X fall | B=0 C=1 D=0 | 291.1 | - | - |
+| ils_hd__tw2111lp_1 | A rise -> X rise | B=0 C=1 D=1 | 296.6 | - | - |
+| ils_hd__tw2111lp_1 | A fall -> X fall | B=0 C=1 D=1 | 336.8 | - | - |
+| ils_hd__tw2111lp_1 | B rise -> X rise | A=0 C=1 D=1 | 410.3 | - | - |
+| ils_hd__tw2111lp_1 | B fall -> X fall | A=0 C=1 D=1 | 360.6 | - | - |
+| ils_hd__tw2111lp_1 | A rise -> X rise | B=1 C=0 D=0 | 308.5 | - | - |
+| ils_hd__tw2111lp_1 | A fall -> X fall | B=1 C=0 D=0 | 315.9 | - | - |
+| ils_hd__tw2111lp_1 | A rise -> X rise | B=1 C=0 D=1 | 283.0 | - | - |
+| ils_hd__tw2111lp_1 | A fall -> X fall | B=1 C=0 D=1 | 373.4 | - | - |
+| ils_hd__tw2111lp_1 | C rise -> X rise | A=0 B=1 D=1 | 405.5 | - | - |
+| ils_hd__tw2111lp_1 | C fall -> X fall | A=0 B=1 D=1 | 428.1 | - | - |
+| ils_hd__tw2111lp_1 | A rise -> X rise | B=1 C=1 D=0 | 294.8 | - | - |
+| ils_hd__tw2111lp_1 | A fall -> X fall | B=1 C=1 D=0 | 408.4 | - | - |
+| ils_hd__tw2111lp_1 | D rise -> X rise | A=0 B=1 C=1 | 412.5 | - | - |
+| ils_hd__tw2111lp_1 | D fall -> X fall | A=0 B=1 C=1 | 461.9 | - | - |
+| ils_hd__tw2111lp_1 | B rise -> X rise | A=1 C=0 D=0 | 322.4 | - | - |
+| ils_hd__tw2111lp_1 | B fall -> X fall | A=1 C=0 D=0 | 534.9 | - | - |
+| ils_hd__tw2111lp_1 | C rise -> X rise | A=1 B=0 D=0 | 347.4 | - | - |
+| ils_hd__tw2111lp_1 | C fall -> X fall | A=1 B=0 D=0 | 582.4 | - | - |
+| ils_hd__tw2111lp_1 | D rise -> X rise | A=1 B=0 C=0 | 364.5 | - | - |
+| ils_hd__tw2111lp_1 | D fall -> X fall | A=1 B=0 C=0 | 607.0 | - | - |
+| ils_hd__tw22111lp_1 | A rise -> X rise | B=0 C=0 D=1 E=1 | 548.3 | - | - |
+| ils_hd__tw22111lp_1 | A fall -> X fall | B=0 C=0 D=1 E=1 | 433.7 | - | - |
+| ils_hd__tw22111lp_1 | B rise -> X rise | A=0 C=0 D=1 E=1 | 502.1 | - | - |
+| ils_hd__tw22111lp_1 | B fall -> X fall | A=0 C=0 D=1 E=1 | 389.6 | - | - |
+| ils_hd__tw22111lp_1 | A rise -> X rise | B=0 C=1 D=0 E=1 | 551.6 | - | - |
+| ils_hd__tw22111lp_1 | A fall -> X fall | B=0 C=1 D=0 E=1 | 434.3 | - | - |
+| ils_hd__tw22111lp_1 | B rise -> X rise | A=0 C=1 D=0 E=1 | 503.9 | - | - |
+| ils_hd__tw22111lp_1 | B fall -> X fall | A=0 C=1 D=0 E=1 | 390.1 | - | - |
+| ils_hd__tw22111lp_1 | A rise -> X rise | B=0 C=1 D=1 E=0 | 513.1 | - | - |
+| ils_hd__tw22111lp_1 | A fall -> X fall | B=0 C=1 D=1 E=0 | 432.7 | - | - |
+| ils_hd__tw22111lp_1 | B rise -> X rise | A=0 C=1 D=1 E=0 | 467.5 | - | - |
+| ils_hd__tw22111lp_1 | B fall -> X fall | A=0 C=1 D=1 E=0 | 388.6 | - | - |
+| ils_hd__tw22111lp_1 | A rise -> X rise | B=0 C=1 D=1 E=1 | 406.6 | - | - |
+| ils_hd__tw22111lp_1 | A fall -> X fall | B=0 C=1 D=1 E=1 | 431.1 | - | - |
+| ils_hd__tw22111lp_1 | B rise -> X rise | A=0 C=1 D=1 E=1 | 376.2 | - | - |
+| ils_hd__tw22111lp_1 | B fall -> X fall | A=0 C=1 D=1 E=1 | 387.4 | - | - |
+| ils_hd__tw22111lp_1 | A rise -> X rise | B=1 C=0 D=0 E=0 | 384.1 | - | - |
+| ils_hd__tw22111lp_1 | A fall -> X fall | B=1 C=0 D=0 E=0 | 427.9 | - | - |
+| ils_hd__tw22111lp_1 | A rise -> X rise | B=1 C=0 D=0 E=1 | 384.0 | - | - |
+| ils_hd__tw22111lp_1 | A fall -> X fall | B=1 C=0 D=0 E=1 | 567.9 | - | - |
+| ils_hd__tw22111lp_1 | C rise -> X rise | A=0 B=1 D=0 E=1 | 525.3 | - | - |
+| ils_hd__tw22111lp_1 | C fall -> X fall | A=0 B=1 D=0 E=1 | 682.1 | - | - |
+| ils_hd__tw22111lp_1 | D rise -> X rise | A=0 B=1 C=0 E=1 | 537.2 | - | - |
+| ils_hd__tw22111lp_1 | D fall -> X fall | A=0 B=1 C=0 E=1 | 694.0 | - | - |
+| ils_hd__tw22111lp_1 | A rise -> X rise | B=1 C=0 D=1 E=0 | 398.1 | - | - |
+| ils_hd__tw22111lp_1 | A fall -> X fall | B=1 C=0 D=1 E=0 | 653.6 | - | - |
+| ils_hd__tw22111lp_1 | C rise -> X rise | A=0 B=1 D=1 E=0 | 502.6 | - | - |
+| ils_hd__tw22111lp_1 | C fall -> X fall | A=0 B=1 D=1 E=0 | 719.2 | - | - |
+| ils_hd__tw22111lp_1 | E rise -> X rise | A=0 B=1 C=0 D=1 | 524.9 | - | - |
+| ils_hd__tw22111lp_1 | E fall -> X fall | A=0 B=1 C=0 D=1 | 745.1 | - | - |
+| ils_hd__tw22111lp_1 | A rise -> X rise | B=1 C=1 D=0 E=0 | 411.2 | - | - |
+| ils_hd__tw22111lp_1 | A fall -> X fall | B=1 C=1 D=0 E=0 | 656.7 | - | - |
+| ils_hd__tw22111lp_1 | D rise -> X rise | A=0 B=1 C=1 E=0 | 513.7 | - | - |
+| ils_hd__tw22111lp_1 | D fall -> X fall | A=0 B=1 C=1 E=0 | 734.2 | - | - |
+| ils_hd__tw22111lp_1 | E rise -> X rise | A=0 B=1 C=1 D=0 | 537.2 | - | - |
+| ils_hd__tw22111lp_1 | E fall -> X fall | A=0 B=1 C=1 D=0 | 728.8 | - | - |
+| ils_hd__tw22111lp_1 | B rise -> X rise | A=1 C=0 D=0 E=0 | 402.3 | - | - |
+| ils_hd__tw22111lp_1 | B fall -> X fall | A=1 C=0 D=0 E=0 | 437.8 | - | - |
+| ils_hd__tw22111lp_1 | B rise -> X rise | A=1 C=0 D=0 E=1 | 402.3 | - | - |
+| ils_hd__tw22111lp_1 | B fall -> X fall | A=1 C=0 D=0 E=1 | 576.9 | - | - |
+| ils_hd__tw22111lp_1 | C rise -> X rise | A=1 B=0 D=0 E=1 | 587.7 | - | - |
+| ils_hd__tw22111lp_1 | C fall -> X fall | A=1 B=0 D=0 E=1 | 746.3 | - | - |
+| ils_hd__tw22111lp_1 | D rise -> X rise | A=1 B=0 C=0 E=1 | 597.9 | - | - |
+| ils_hd__tw22111lp_1 | D fall -> X fall | A=1 B=0 C=0 E=1 | 758.3 | - | - |
+| ils_hd__tw22111lp_1 | B rise -> X rise | A=1 C=0 D=1 E=0 | 416.5 | - | - |
+| ils_hd__tw22111lp_1 | B fall -> X fall | A=1 C=0 D=1 E=0 | 661.6 | - | - |
+| ils_hd__tw22111lp_1 | C rise -> X rise | A=1 B=0 D=1 E=0 | 562.5 | - | - |
+| ils_hd__tw22111lp_1 | C fall -> X fall | A=1 B=0 D=1 E=0 | 786.2 | - | - |
+| ils_hd__tw22111lp_1 | E rise -> X rise | A=1 B=0 C=0 D=1 | 585.6 | - | - |
+| ils_hd__tw22111lp_1 | E fall -> X fall | A=1 B=0 C=0 D=1 | 812.0 | - | - |
+| ils_hd__tw22111lp_1 | B rise -> X rise | A=1 C=1 D=0 E=0 | 429.6 | - | - |
+| ils_hd__tw22111lp_1 | B fall -> X fall | A=1 C=1 D=0 E=0 | 664.8 | - | - |
+| ils_hd__tw22111lp_1 | D rise -> X rise | A=1 B=0 C=1 E=0 | 573.6 | - | - |
+| ils_hd__tw22111lp_1 | D fall -> X fall | A=1 B=0 C=1 E=0 | 798.2 | - | - |
+| ils_hd__tw22111lp_1 | E rise -> X rise | A=1 B=0 C=1 D=0 | 599.7 | - | - |
+| ils_hd__tw22111lp_1 | E fall -> X fall | A=1 B=0 C=1 D=0 | 792.5 | - | - |
 | ils_hd__fa_2 | A rise -> COUT rise | B=0 CIN=1 | 234.2 | 234.4 | 1.00 |
 | ils_hd__fa_2 | A fall -> COUT fall | B=0 CIN=1 | 447.2 | 397.5 | 1.13 |
 | ils_hd__fa_2 | B rise -> COUT rise | A=0 CIN=1 | 211.9 | 236.8 | 0.89 |
 | ils_hd__fa_2 | B fall -> COUT fall | A=0 CIN=1 | 408.8 | 394.4 | 1.04 |
-| ils_hd__fa_2 | A rise -> COUT rise | B=1 CIN=0 | 211.2 | 232.5 | 0.91 |
+| ils_hd__fa_2 | A rise -> COUT rise | B=1 CIN=0 | 211.2 | 232.6 | 0.91 |
 | ils_hd__fa_2 | A fall -> COUT fall | B=1 CIN=0 | 377.9 | 393.2 | 0.96 |
 | ils_hd__fa_2 | CIN rise -> COUT rise | A=0 B=1 | 198.2 | 229.7 | 0.86 |
 | ils_hd__fa_2 | CIN fall -> COUT fall | A=0 B=1 | 346.2 | 369.6 | 0.94 |
-| ils_hd__fa_2 | B rise -> COUT rise | A=1 CIN=0 | 223.0 | 234.3 | 0.95 |
+| ils_hd__fa_2 | B rise -> COUT rise | A=1 CIN=0 | 223.0 | 234.4 | 0.95 |
 | ils_hd__fa_2 | B fall -> COUT fall | A=1 CIN=0 | 415.4 | 376.2 | 1.10 |
 | ils_hd__fa_2 | CIN rise -> COUT rise | A=1 B=0 | 227.8 | 225.4 | 1.01 |
 | ils_hd__fa_2 | CIN fall -> COUT fall | A=1 B=0 | 411.4 | 364.2 | 1.13 |
@@ -515,13 +647,13 @@ ngspice run time 479.5 s; 0 failures.
 | ils_hd__fa_2 | A rise -> SUM fall | B=0 CIN=1 | 480.1 | 462.5 | 1.04 |
 | ils_hd__fa_2 | A fall -> SUM rise | B=0 CIN=1 | 696.5 | 595.9 | 1.17 |
 | ils_hd__fa_2 | B rise -> SUM fall | A=0 CIN=1 | 449.2 | 477.3 | 0.94 |
-| ils_hd__fa_2 | B fall -> SUM rise | A=0 CIN=1 | 656.7 | 591.9 | 1.11 |
+| ils_hd__fa_2 | B fall -> SUM rise | A=0 CIN=1 | 656.7 | 591.8 | 1.11 |
 | ils_hd__fa_2 | A rise -> SUM fall | B=1 CIN=0 | 434.8 | 445.7 | 0.98 |
 | ils_hd__fa_2 | A fall -> SUM rise | B=1 CIN=0 | 635.7 | 600.1 | 1.06 |
 | ils_hd__fa_2 | CIN rise -> SUM fall | A=0 B=1 | 433.6 | 470.1 | 0.92 |
 | ils_hd__fa_2 | CIN fall -> SUM rise | A=0 B=1 | 595.9 | 572.2 | 1.04 |
 | ils_hd__fa_2 | A rise -> SUM rise | B=1 CIN=1 | 334.8 | 260.6 | 1.28 |
-| ils_hd__fa_2 | A fall -> SUM fall | B=1 CIN=1 | 372.1 | 347.5 | 1.07 |
+| ils_hd__fa_2 | A fall -> SUM fall | B=1 CIN=1 | 372.1 | 347.4 | 1.07 |
 | ils_hd__fa_2 | B rise -> SUM fall | A=1 CIN=0 | 446.7 | 447.4 | 1.00 |
 | ils_hd__fa_2 | B fall -> SUM rise | A=1 CIN=0 | 694.2 | 593.2 | 1.17 |
 | ils_hd__fa_2 | CIN rise -> SUM fall | A=1 B=0 | 468.6 | 452.0 | 1.04 |
@@ -529,7 +661,7 @@ ngspice run time 479.5 s; 0 failures.
 | ils_hd__fa_2 | B rise -> SUM rise | A=1 CIN=1 | 326.7 | 253.7 | 1.29 |
 | ils_hd__fa_2 | B fall -> SUM fall | A=1 CIN=1 | 374.1 | 336.8 | 1.11 |
 | ils_hd__fa_2 | CIN rise -> SUM rise | A=1 B=1 | 324.8 | 252.9 | 1.28 |
-| ils_hd__fa_2 | CIN fall -> SUM fall | A=1 B=1 | 338.9 | 308.8 | 1.10 |
+| ils_hd__fa_2 | CIN fall -> SUM fall | A=1 B=1 | 338.9 | 308.7 | 1.10 |
 | ils_hd__schmittinv_1 | A rise -> Y fall | - | 98.8 | 67.6 | 1.46 |
 | ils_hd__schmittinv_1 | A fall -> Y rise | - | 201.1 | 127.1 | 1.58 |
 | ils_hd__schmittbuf_1 | A rise -> X rise | - | 235.5 | 169.4 | 1.39 |
@@ -537,7 +669,7 @@ ngspice run time 479.5 s; 0 failures.
 
 ### ss: 100 C, VDD 1.60 V
 
-ngspice run time 479.2 s; 0 failures.
+ngspice run time 618.0 s; 0 failures.
 
 | cell | arc | other inputs | delay ps | kit extracted ps | ours/kit |
 |---|---|---|---|---|---|
@@ -1011,6 +1143,138 @@ ngspice run time 479.2 s; 0 failures.
 | ils_hd__tw2111_1 | C fall -> X fall | A=1 B=0 D=0 | 989.8 | - | - |
 | ils_hd__tw2111_1 | D rise -> X rise | A=1 B=0 C=0 | 362.3 | - | - |
 | ils_hd__tw2111_1 | D fall -> X fall | A=1 B=0 C=0 | 1012.0 | - | - |
+| ils_hd__invlp_1 | A rise -> Y fall | - | 161.3 | 93.0 | 1.73 |
+| ils_hd__invlp_1 | A fall -> Y rise | - | 250.7 | 167.1 | 1.50 |
+| ils_hd__buflp_1 | A rise -> X rise | - | 319.9 | 237.6 | 1.35 |
+| ils_hd__buflp_1 | A fall -> X fall | - | 288.1 | 198.1 | 1.45 |
+| ils_hd__halp_1 | A rise -> COUT rise | B=1 | 570.2 | 329.3 | 1.73 |
+| ils_hd__halp_1 | A fall -> COUT fall | B=1 | 441.7 | 368.2 | 1.20 |
+| ils_hd__halp_1 | B rise -> COUT rise | A=1 | 583.4 | 319.4 | 1.83 |
+| ils_hd__halp_1 | B fall -> COUT fall | A=1 | 459.3 | 341.2 | 1.35 |
+| ils_hd__halp_1 | A rise -> SUM rise | B=0 | 494.1 | 305.9 | 1.62 |
+| ils_hd__halp_1 | A fall -> SUM fall | B=0 | 567.6 | 561.7 | 1.01 |
+| ils_hd__halp_1 | B rise -> SUM rise | A=0 | 540.0 | 289.8 | 1.86 |
+| ils_hd__halp_1 | B fall -> SUM fall | A=0 | 611.3 | 533.3 | 1.15 |
+| ils_hd__halp_1 | A rise -> SUM fall | B=1 | 686.7 | 428.0 | 1.60 |
+| ils_hd__halp_1 | A fall -> SUM rise | B=1 | 806.7 | 541.6 | 1.49 |
+| ils_hd__halp_1 | B rise -> SUM fall | A=1 | 701.0 | 417.8 | 1.68 |
+| ils_hd__halp_1 | B fall -> SUM rise | A=1 | 797.2 | 527.9 | 1.51 |
+| ils_hd__falp_1 | A rise -> COUT rise | B=0 CIN=1 | 946.3 | 382.6 | 2.47 |
+| ils_hd__falp_1 | A fall -> COUT fall | B=0 CIN=1 | 1049.0 | 791.1 | 1.33 |
+| ils_hd__falp_1 | B rise -> COUT rise | A=0 CIN=1 | 979.6 | 388.9 | 2.52 |
+| ils_hd__falp_1 | B fall -> COUT fall | A=0 CIN=1 | 1073.0 | 798.9 | 1.34 |
+| ils_hd__falp_1 | A rise -> COUT rise | B=1 CIN=0 | 931.1 | 378.7 | 2.46 |
+| ils_hd__falp_1 | A fall -> COUT fall | B=1 CIN=0 | 1037.0 | 769.3 | 1.35 |
+| ils_hd__falp_1 | CIN rise -> COUT rise | A=0 B=1 | 966.4 | 376.3 | 2.57 |
+| ils_hd__falp_1 | CIN fall -> COUT fall | A=0 B=1 | 1102.8 | 731.8 | 1.51 |
+| ils_hd__falp_1 | B rise -> COUT rise | A=1 CIN=0 | 928.2 | 376.2 | 2.47 |
+| ils_hd__falp_1 | B fall -> COUT fall | A=1 CIN=0 | 1095.0 | 711.5 | 1.54 |
+| ils_hd__falp_1 | CIN rise -> COUT rise | A=1 B=0 | 947.5 | 364.7 | 2.60 |
+| ils_hd__falp_1 | CIN fall -> COUT fall | A=1 B=0 | 1109.8 | 693.9 | 1.60 |
+| ils_hd__falp_1 | A rise -> SUM rise | B=0 CIN=0 | 1134.2 | 341.6 | 3.32 |
+| ils_hd__falp_1 | A fall -> SUM fall | B=0 CIN=0 | 1097.5 | 927.1 | 1.18 |
+| ils_hd__falp_1 | B rise -> SUM rise | A=0 CIN=0 | 1164.3 | 338.6 | 3.44 |
+| ils_hd__falp_1 | B fall -> SUM fall | A=0 CIN=0 | 1111.9 | 900.8 | 1.23 |
+| ils_hd__falp_1 | CIN rise -> SUM rise | A=0 B=0 | 778.8 | 348.1 | 2.24 |
+| ils_hd__falp_1 | CIN fall -> SUM fall | A=0 B=0 | 687.1 | 899.6 | 0.76 |
+| ils_hd__falp_1 | A rise -> SUM fall | B=0 CIN=1 | 1584.8 | 775.4 | 2.04 |
+| ils_hd__falp_1 | A fall -> SUM rise | B=0 CIN=1 | 1829.6 | 1040.6 | 1.76 |
+| ils_hd__falp_1 | B rise -> SUM fall | A=0 CIN=1 | 1621.6 | 821.6 | 1.97 |
+| ils_hd__falp_1 | B fall -> SUM rise | A=0 CIN=1 | 1853.1 | 1046.3 | 1.77 |
+| ils_hd__falp_1 | A rise -> SUM fall | B=1 CIN=0 | 1520.7 | 727.7 | 2.09 |
+| ils_hd__falp_1 | A fall -> SUM rise | B=1 CIN=0 | 1846.5 | 1018.3 | 1.81 |
+| ils_hd__falp_1 | CIN rise -> SUM fall | A=0 B=1 | 1713.4 | 808.8 | 2.12 |
+| ils_hd__falp_1 | CIN fall -> SUM rise | A=0 B=1 | 1960.3 | 977.0 | 2.01 |
+| ils_hd__falp_1 | A rise -> SUM rise | B=1 CIN=1 | 1166.0 | 410.6 | 2.84 |
+| ils_hd__falp_1 | A fall -> SUM fall | B=1 CIN=1 | 1054.1 | 660.9 | 1.59 |
+| ils_hd__falp_1 | B rise -> SUM fall | A=1 CIN=0 | 1517.8 | 724.0 | 2.10 |
+| ils_hd__falp_1 | B fall -> SUM rise | A=1 CIN=0 | 1898.4 | 969.8 | 1.96 |
+| ils_hd__falp_1 | CIN rise -> SUM fall | A=1 B=0 | 1688.1 | 753.8 | 2.24 |
+| ils_hd__falp_1 | CIN fall -> SUM rise | A=1 B=0 | 1955.3 | 941.5 | 2.08 |
+| ils_hd__falp_1 | B rise -> SUM rise | A=1 CIN=1 | 1155.7 | 398.2 | 2.90 |
+| ils_hd__falp_1 | B fall -> SUM fall | A=1 CIN=1 | 1096.6 | 620.8 | 1.77 |
+| ils_hd__falp_1 | CIN rise -> SUM rise | A=1 B=1 | 849.7 | 389.0 | 2.18 |
+| ils_hd__falp_1 | CIN fall -> SUM fall | A=1 B=1 | 573.3 | 552.5 | 1.04 |
+| ils_hd__tw2111lp_1 | A rise -> X rise | B=0 C=0 D=1 | 566.4 | - | - |
+| ils_hd__tw2111lp_1 | A fall -> X fall | B=0 C=0 D=1 | 477.6 | - | - |
+| ils_hd__tw2111lp_1 | A rise -> X rise | B=0 C=1 D=0 | 530.1 | - | - |
+| ils_hd__tw2111lp_1 | A fall -> X fall | B=0 C=1 D=0 | 473.0 | - | - |
+| ils_hd__tw2111lp_1 | A rise -> X rise | B=0 C=1 D=1 | 468.6 | - | - |
+| ils_hd__tw2111lp_1 | A fall -> X fall | B=0 C=1 D=1 | 557.6 | - | - |
+| ils_hd__tw2111lp_1 | B rise -> X rise | A=0 C=1 D=1 | 707.3 | - | - |
+| ils_hd__tw2111lp_1 | B fall -> X fall | A=0 C=1 D=1 | 586.7 | - | - |
+| ils_hd__tw2111lp_1 | A rise -> X rise | B=1 C=0 D=0 | 502.2 | - | - |
+| ils_hd__tw2111lp_1 | A fall -> X fall | B=1 C=0 D=0 | 494.3 | - | - |
+| ils_hd__tw2111lp_1 | A rise -> X rise | B=1 C=0 D=1 | 448.4 | - | - |
+| ils_hd__tw2111lp_1 | A fall -> X fall | B=1 C=0 D=1 | 592.7 | - | - |
+| ils_hd__tw2111lp_1 | C rise -> X rise | A=0 B=1 D=1 | 700.7 | - | - |
+| ils_hd__tw2111lp_1 | C fall -> X fall | A=0 B=1 D=1 | 670.4 | - | - |
+| ils_hd__tw2111lp_1 | A rise -> X rise | B=1 C=1 D=0 | 468.8 | - | - |
+| ils_hd__tw2111lp_1 | A fall -> X fall | B=1 C=1 D=0 | 641.3 | - | - |
+| ils_hd__tw2111lp_1 | D rise -> X rise | A=0 B=1 C=1 | 714.2 | - | - |
+| ils_hd__tw2111lp_1 | D fall -> X fall | A=0 B=1 C=1 | 716.7 | - | - |
+| ils_hd__tw2111lp_1 | B rise -> X rise | A=1 C=0 D=0 | 526.3 | - | - |
+| ils_hd__tw2111lp_1 | B fall -> X fall | A=1 C=0 D=0 | 867.0 | - | - |
+| ils_hd__tw2111lp_1 | C rise -> X rise | A=1 B=0 D=0 | 567.7 | - | - |
+| ils_hd__tw2111lp_1 | C fall -> X fall | A=1 B=0 D=0 | 934.3 | - | - |
+| ils_hd__tw2111lp_1 | D rise -> X rise | A=1 B=0 C=0 | 600.1 | - | - |
+| ils_hd__tw2111lp_1 | D fall -> X fall | A=1 B=0 C=0 | 966.7 | - | - |
+| ils_hd__tw22111lp_1 | A rise -> X rise | B=0 C=0 D=1 E=1 | 971.3 | - | - |
+| ils_hd__tw22111lp_1 | A fall -> X fall | B=0 C=0 D=1 E=1 | 706.7 | - | - |
+| ils_hd__tw22111lp_1 | B rise -> X rise | A=0 C=0 D=1 E=1 | 882.7 | - | - |
+| ils_hd__tw22111lp_1 | B fall -> X fall | A=0 C=0 D=1 E=1 | 644.1 | - | - |
+| ils_hd__tw22111lp_1 | A rise -> X rise | B=0 C=1 D=0 E=1 | 965.1 | - | - |
+| ils_hd__tw22111lp_1 | A fall -> X fall | B=0 C=1 D=0 E=1 | 707.4 | - | - |
+| ils_hd__tw22111lp_1 | B rise -> X rise | A=0 C=1 D=0 E=1 | 875.3 | - | - |
+| ils_hd__tw22111lp_1 | B fall -> X fall | A=0 C=1 D=0 E=1 | 644.8 | - | - |
+| ils_hd__tw22111lp_1 | A rise -> X rise | B=0 C=1 D=1 E=0 | 899.0 | - | - |
+| ils_hd__tw22111lp_1 | A fall -> X fall | B=0 C=1 D=1 E=0 | 701.5 | - | - |
+| ils_hd__tw22111lp_1 | B rise -> X rise | A=0 C=1 D=1 E=0 | 812.2 | - | - |
+| ils_hd__tw22111lp_1 | B fall -> X fall | A=0 C=1 D=1 E=0 | 638.9 | - | - |
+| ils_hd__tw22111lp_1 | A rise -> X rise | B=0 C=1 D=1 E=1 | 678.0 | - | - |
+| ils_hd__tw22111lp_1 | A fall -> X fall | B=0 C=1 D=1 E=1 | 700.8 | - | - |
+| ils_hd__tw22111lp_1 | B rise -> X rise | A=0 C=1 D=1 E=1 | 621.7 | - | - |
+| ils_hd__tw22111lp_1 | B fall -> X fall | A=0 C=1 D=1 E=1 | 638.2 | - | - |
+| ils_hd__tw22111lp_1 | A rise -> X rise | B=1 C=0 D=0 E=0 | 636.6 | - | - |
+| ils_hd__tw22111lp_1 | A fall -> X fall | B=1 C=0 D=0 E=0 | 666.4 | - | - |
+| ils_hd__tw22111lp_1 | A rise -> X rise | B=1 C=0 D=0 E=1 | 636.6 | - | - |
+| ils_hd__tw22111lp_1 | A fall -> X fall | B=1 C=0 D=0 E=1 | 905.4 | - | - |
+| ils_hd__tw22111lp_1 | C rise -> X rise | A=0 B=1 D=0 E=1 | 912.7 | - | - |
+| ils_hd__tw22111lp_1 | C fall -> X fall | A=0 B=1 D=0 E=1 | 1069.0 | - | - |
+| ils_hd__tw22111lp_1 | D rise -> X rise | A=0 B=1 C=0 E=1 | 946.8 | - | - |
+| ils_hd__tw22111lp_1 | D fall -> X fall | A=0 B=1 C=0 E=1 | 1082.4 | - | - |
+| ils_hd__tw22111lp_1 | A rise -> X rise | B=1 C=0 D=1 E=0 | 660.2 | - | - |
+| ils_hd__tw22111lp_1 | A fall -> X fall | B=1 C=0 D=1 E=0 | 1018.0 | - | - |
+| ils_hd__tw22111lp_1 | C rise -> X rise | A=0 B=1 D=1 E=0 | 877.1 | - | - |
+| ils_hd__tw22111lp_1 | C fall -> X fall | A=0 B=1 D=1 E=0 | 1110.9 | - | - |
+| ils_hd__tw22111lp_1 | E rise -> X rise | A=0 B=1 C=0 D=1 | 925.1 | - | - |
+| ils_hd__tw22111lp_1 | E fall -> X fall | A=0 B=1 C=0 D=1 | 1144.4 | - | - |
+| ils_hd__tw22111lp_1 | A rise -> X rise | B=1 C=1 D=0 E=0 | 680.8 | - | - |
+| ils_hd__tw22111lp_1 | A fall -> X fall | B=1 C=1 D=0 E=0 | 1027.3 | - | - |
+| ils_hd__tw22111lp_1 | D rise -> X rise | A=0 B=1 C=1 E=0 | 895.9 | - | - |
+| ils_hd__tw22111lp_1 | D fall -> X fall | A=0 B=1 C=1 E=0 | 1141.4 | - | - |
+| ils_hd__tw22111lp_1 | E rise -> X rise | A=0 B=1 C=1 D=0 | 934.2 | - | - |
+| ils_hd__tw22111lp_1 | E fall -> X fall | A=0 B=1 C=1 D=0 | 1130.4 | - | - |
+| ils_hd__tw22111lp_1 | B rise -> X rise | A=1 C=0 D=0 E=0 | 671.0 | - | - |
+| ils_hd__tw22111lp_1 | B fall -> X fall | A=1 C=0 D=0 E=0 | 689.1 | - | - |
+| ils_hd__tw22111lp_1 | B rise -> X rise | A=1 C=0 D=0 E=1 | 671.1 | - | - |
+| ils_hd__tw22111lp_1 | B fall -> X fall | A=1 C=0 D=0 E=1 | 929.9 | - | - |
+| ils_hd__tw22111lp_1 | C rise -> X rise | A=1 B=0 D=0 E=1 | 1030.3 | - | - |
+| ils_hd__tw22111lp_1 | C fall -> X fall | A=1 B=0 D=0 E=1 | 1180.5 | - | - |
+| ils_hd__tw22111lp_1 | D rise -> X rise | A=1 B=0 C=0 E=1 | 1062.7 | - | - |
+| ils_hd__tw22111lp_1 | D fall -> X fall | A=1 B=0 C=0 E=1 | 1193.9 | - | - |
+| ils_hd__tw22111lp_1 | B rise -> X rise | A=1 C=0 D=1 E=0 | 694.7 | - | - |
+| ils_hd__tw22111lp_1 | B fall -> X fall | A=1 C=0 D=1 E=0 | 1042.4 | - | - |
+| ils_hd__tw22111lp_1 | C rise -> X rise | A=1 B=0 D=1 E=0 | 991.1 | - | - |
+| ils_hd__tw22111lp_1 | C fall -> X fall | A=1 B=0 D=1 E=0 | 1226.7 | - | - |
+| ils_hd__tw22111lp_1 | E rise -> X rise | A=1 B=0 C=0 D=1 | 1040.9 | - | - |
+| ils_hd__tw22111lp_1 | E fall -> X fall | A=1 B=0 C=0 D=1 | 1260.0 | - | - |
+| ils_hd__tw22111lp_1 | B rise -> X rise | A=1 C=1 D=0 E=0 | 715.2 | - | - |
+| ils_hd__tw22111lp_1 | B fall -> X fall | A=1 C=1 D=0 E=0 | 1051.8 | - | - |
+| ils_hd__tw22111lp_1 | D rise -> X rise | A=1 B=0 C=1 E=0 | 1009.9 | - | - |
+| ils_hd__tw22111lp_1 | D fall -> X fall | A=1 B=0 C=1 E=0 | 1253.4 | - | - |
+| ils_hd__tw22111lp_1 | E rise -> X rise | A=1 B=0 C=1 D=0 | 1051.7 | - | - |
+| ils_hd__tw22111lp_1 | E fall -> X fall | A=1 B=0 C=1 D=0 | 1242.3 | - | - |
 | ils_hd__fa_2 | A rise -> COUT rise | B=0 CIN=1 | 350.1 | 381.4 | 0.92 |
 | ils_hd__fa_2 | A fall -> COUT fall | B=0 CIN=1 | 667.5 | 600.9 | 1.11 |
 | ils_hd__fa_2 | B rise -> COUT rise | A=0 CIN=1 | 318.0 | 378.8 | 0.84 |
@@ -1077,13 +1341,19 @@ ngspice run time 479.2 s; 0 failures.
 | ils_hd__maj5lp_1 | maj3_1 | 709.3 | - | - | 1203.2 | - | - |
 | ils_hd__inv_4 | inv_4 | 57.0 | 53.3 | 1.07 | 72.1 | 68.3 | 1.06 |
 | ils_hd__buf_2 | buf_2 | 146.6 | 144.1 | 1.02 | 208.5 | 207.8 | 1.00 |
-| ils_hd__buf_4 | buf_4 | 146.8 | 141.5 | 1.04 | 202.8 | 196.8 | 1.03 |
+| ils_hd__buf_4 | buf_4 | 146.8 | 141.4 | 1.04 | 202.8 | 196.8 | 1.03 |
 | ils_hd__maj3_2 | maj3_2 | 272.6 | 274.1 | 0.99 | 421.3 | 428.6 | 0.98 |
 | ils_hd__maj3_4 | maj3_4 | 271.8 | 268.8 | 1.01 | 406.7 | 405.7 | 1.00 |
 | ils_hd__maji3_2 | maj3_2 | 301.6 | 274.1 | 1.10 | 478.4 | 428.6 | 1.12 |
 | ils_hd__tw211_2 | a21o_2 | 193.6 | 183.5 | 1.06 | 278.7 | 265.3 | 1.05 |
 | ils_hd__tw22111_1 | maj3_1 | 477.1 | - | - | 789.0 | - | - |
 | ils_hd__tw2111_1 | maj3_1 | 319.5 | - | - | 514.9 | - | - |
+| ils_hd__invlp_1 | inv_1 | 141.6 | 97.4 | 1.45 | 206.0 | 130.0 | 1.58 |
+| ils_hd__buflp_1 | buf_1 | 201.4 | 154.7 | 1.30 | 304.0 | 217.9 | 1.40 |
+| ils_hd__halp_1 | ha_1 | 383.5 | 261.9 | 1.46 | 604.9 | 413.7 | 1.46 |
+| ils_hd__falp_1 | fa_1 | 762.6 | 408.0 | 1.87 | 1250.7 | 671.0 | 1.86 |
+| ils_hd__tw2111lp_1 | maj3_1 | 379.6 | - | - | 615.8 | - | - |
+| ils_hd__tw22111lp_1 | maj3_1 | 547.8 | - | - | 901.7 | - | - |
 | ils_hd__fa_2 | fa_2 | 410.1 | 382.4 | 1.07 | 632.1 | 600.2 | 1.05 |
 | ils_hd__schmittinv_1 | inv_1 | 149.9 | 97.4 | 1.54 | 206.3 | 130.0 | 1.59 |
 | ils_hd__schmittbuf_1 | buf_1 | 315.2 | 154.7 | 2.04 | 500.2 | 217.9 | 2.30 |
@@ -1135,26 +1405,32 @@ here: its reference is the smallest kit network, reports/kitnet.md.
 | ils_hd__maj3lp_1 | tt | 0.334 | 97% | maj3_1 | 3.402 | 0.10 | <= 0.25 met | 0.388 | 3.463 | 0.10 |
 | ils_hd__maji3lp_1 | tt | 0.387 | 98% | maj3_1 | 3.402 | 0.11 | <= 0.25 met | 0.431 | 3.463 | 0.11 |
 | ils_hd__tw211lp_1 | tt | 0.064 | 89% | a21o_1 | 1.476 | 0.04 | <= 0.25 met | 0.093 | 1.506 | 0.04 |
-| ils_hd__fa_1 | tt | 9.452 | 98% | fa_1 | 4.838 | 1.95 | <= 0.5 missed | 9.619 | 4.947 | 1.91 |
-| ils_hd__ha_1 | tt | 4.842 | 97% | ha_1 | 4.836 | 1.00 | <= 0.5 missed | 4.911 | 4.908 | 0.99 |
+| ils_hd__fa_1 | tt | 9.453 | 98% | fa_1 | 4.839 | 1.95 | <= 0.5 missed | 9.620 | 4.947 | 1.91 |
+| ils_hd__ha_1 | tt | 4.843 | 97% | ha_1 | 4.839 | 1.00 | <= 0.5 missed | 4.912 | 4.908 | 0.99 |
 | ils_hd__tiehi_1 | tt | 0.000 | - | conb_1 | 0.000 | -0.65 | <= 0.5 met | 0.000 | 0.000 | - |
 | ils_hd__tielo_1 | tt | 0.000 | - | conb_1 | 0.000 | -0.04 | <= 0.5 met | 0.000 | 0.000 | - |
 | ils_hd__th2of4_1 | tt | 2.592 | 96% | - | - | - | <= 0.5 no kit figure | 2.648 | - | - |
-| ils_hd__th3of4_1 | tt | 3.383 | 98% | - | - | - | <= 0.5 no kit figure | 3.445 | - | - |
-| ils_hd__maj5_1 | tt | 4.012 | 98% | - | - | - | <= 0.5 no kit figure | 4.109 | - | - |
+| ils_hd__th3of4_1 | tt | 3.384 | 98% | - | - | - | <= 0.5 no kit figure | 3.445 | - | - |
+| ils_hd__maj5_1 | tt | 4.011 | 98% | - | - | - | <= 0.5 no kit figure | 4.110 | - | - |
 | ils_hd__th2of4lp_1 | tt | 0.416 | 97% | - | - | - | <= 0.25 no kit figure | 0.471 | - | - |
-| ils_hd__th3of4lp_1 | tt | 0.119 | 91% | - | - | - | <= 0.25 no kit figure | 0.175 | - | - |
-| ils_hd__maj5lp_1 | tt | 0.129 | 96% | - | - | - | <= 0.25 no kit figure | 0.220 | - | - |
+| ils_hd__th3of4lp_1 | tt | 0.116 | 94% | - | - | - | <= 0.25 no kit figure | 0.173 | - | - |
+| ils_hd__maj5lp_1 | tt | 0.129 | 96% | - | - | - | <= 0.25 no kit figure | 0.221 | - | - |
 | ils_hd__inv_4 | tt | 3.242 | 93% | inv_4 | 3.222 | 1.01 | <= 0.5 missed | 3.279 | 3.281 | 0.99 |
 | ils_hd__buf_2 | tt | 2.370 | 94% | buf_2 | 2.351 | 1.01 | <= 0.5 missed | 2.399 | 2.384 | 0.99 |
 | ils_hd__buf_4 | tt | 4.057 | 93% | buf_4 | 4.065 | 1.00 | <= 0.5 missed | 4.102 | 4.101 | 0.99 |
-| ils_hd__maj3_2 | tt | 3.324 | 95% | maj3_2 | 3.290 | 1.01 | <= 0.5 missed | 3.393 | 3.360 | 0.99 |
+| ils_hd__maj3_2 | tt | 3.321 | 95% | maj3_2 | 3.290 | 1.01 | <= 0.5 missed | 3.393 | 3.361 | 0.99 |
 | ils_hd__maj3_4 | tt | 5.044 | 94% | maj3_4 | 5.036 | 1.00 | <= 0.5 missed | 5.135 | 5.140 | 0.98 |
-| ils_hd__maji3_2 | tt | 4.462 | 97% | maj3_2 | 3.290 | 1.36 | <= 0.5 missed | 4.542 | 3.360 | 1.33 |
+| ils_hd__maji3_2 | tt | 4.460 | 97% | maj3_2 | 3.290 | 1.36 | <= 0.5 missed | 4.542 | 3.360 | 1.33 |
 | ils_hd__tw211_2 | tt | 2.101 | 89% | a21o_2 | 2.107 | 1.00 | <= 0.5 missed | 2.140 | 2.152 | 0.98 |
-| ils_hd__tw22111_1 | tt | 3.431 | 97% | - | - | - | <= 0.5 no kit figure | 3.505 | - | - |
+| ils_hd__tw22111_1 | tt | 3.432 | 97% | - | - | - | <= 0.5 no kit figure | 3.503 | - | - |
 | ils_hd__tw2111_1 | tt | 2.546 | 97% | - | - | - | <= 0.5 no kit figure | 2.592 | - | - |
-| ils_hd__fa_2 | tt | 5.402 | 94% | fa_2 | 5.317 | 1.02 | <= 0.5 missed | 5.521 | 5.458 | 0.99 |
+| ils_hd__invlp_1 | tt | 0.034 | 92% | inv_1 | 0.811 | 0.04 | <= 0.25 met | 0.044 | 0.820 | 0.04 |
+| ils_hd__buflp_1 | tt | 0.069 | 92% | buf_1 | 1.531 | 0.04 | <= 0.25 met | 0.087 | 1.550 | 0.04 |
+| ils_hd__halp_1 | tt | 0.215 | 95% | ha_1 | 4.843 | 0.04 | <= 0.25 met | 0.282 | 4.908 | 0.04 |
+| ils_hd__falp_1 | tt | 0.274 | 101% | fa_1 | 4.837 | 0.06 | <= 0.25 met | 0.429 | 4.947 | 0.06 |
+| ils_hd__tw2111lp_1 | tt | 0.040 | 78% | - | - | - | <= 0.25 no kit figure | 0.083 | - | - |
+| ils_hd__tw22111lp_1 | tt | 0.350 | 99% | - | - | - | <= 0.25 no kit figure | 0.420 | - | - |
+| ils_hd__fa_2 | tt | 5.403 | 94% | fa_2 | 5.318 | 1.02 | <= 0.5 missed | 5.522 | 5.458 | 0.99 |
 | ils_hd__schmittinv_1 | tt | 2.829 | 96% | inv_1 | 0.811 | 3.49 | <= 0.5 missed | 2.909 | 0.820 | 3.45 |
 | ils_hd__schmittbuf_1 | tt | 3.173 | 97% | buf_1 | 1.531 | 2.07 | <= 0.5 missed | 3.239 | 1.550 | 2.05 |
 | ils_hd__inv_1 | ss | 3.255 | 30% | inv_1 | 3.242 | 1.00 | <= 1.0 met | 1.769 | 1.769 | 1.84 |
@@ -1166,30 +1442,36 @@ here: its reference is the smallest kit network, reports/kitnet.md.
 | ils_hd__maj3lp_1 | ss | 3.990 | 53% | maj3_1 | 6.442 | 0.62 | <= 1.0 met | 0.186 | 2.648 | 1.51 |
 | ils_hd__maji3lp_1 | ss | 2.814 | 55% | maj3_1 | 6.442 | 0.44 | <= 1.0 met | 0.279 | 2.648 | 1.06 |
 | ils_hd__tw211lp_1 | ss | 3.437 | 60% | a21o_1 | 7.467 | 0.46 | <= 1.0 met | 0.093 | 4.192 | 0.82 |
-| ils_hd__fa_1 | ss | 16.931 | 50% | fa_1 | 10.466 | 1.62 | <= 1.0 missed | 4.762 | 4.764 | 3.55 |
+| ils_hd__fa_1 | ss | 16.932 | 50% | fa_1 | 10.467 | 1.62 | <= 1.0 missed | 4.762 | 4.764 | 3.55 |
 | ils_hd__ha_1 | ss | 9.360 | 41% | ha_1 | 9.433 | 0.99 | <= 1.0 met | 4.024 | 4.016 | 2.33 |
 | ils_hd__tiehi_1 | ss | 0.000 | - | conb_1 | 0.000 | 2.06 | <= 1.0 missed | 0.000 | 0.000 | - |
 | ils_hd__tielo_1 | ss | 0.000 | - | conb_1 | 0.000 | 0.20 | <= 1.0 met | 0.000 | 0.000 | - |
 | ils_hd__th2of4_1 | ss | 7.428 | 38% | - | - | - | <= 1.0 no kit figure | 2.896 | - | - |
-| ils_hd__th3of4_1 | ss | 5.929 | 49% | - | - | - | <= 1.0 no kit figure | 2.169 | - | - |
+| ils_hd__th3of4_1 | ss | 5.930 | 49% | - | - | - | <= 1.0 no kit figure | 2.169 | - | - |
 | ils_hd__maj5_1 | ss | 10.598 | 45% | - | - | - | <= 1.0 no kit figure | 2.885 | - | - |
 | ils_hd__th2of4lp_1 | ss | 5.055 | 50% | - | - | - | <= 1.0 no kit figure | 0.369 | - | - |
 | ils_hd__th3of4lp_1 | ss | 5.953 | 44% | - | - | - | <= 1.0 no kit figure | 0.161 | - | - |
-| ils_hd__maj5lp_1 | ss | 8.554 | 48% | - | - | - | <= 1.0 no kit figure | 0.211 | - | - |
+| ils_hd__maj5lp_1 | ss | 8.554 | 48% | - | - | - | <= 1.0 no kit figure | 0.212 | - | - |
 | ils_hd__inv_4 | ss | 9.419 | 12% | inv_4 | 8.503 | 1.11 | <= 1.0 missed | 7.080 | 7.076 | 1.33 |
 | ils_hd__buf_2 | ss | 5.917 | 25% | buf_2 | 5.794 | 1.02 | <= 1.0 missed | 3.964 | 3.966 | 1.49 |
 | ils_hd__buf_4 | ss | 11.836 | 18% | buf_4 | 11.771 | 1.01 | <= 1.0 missed | 8.847 | 8.845 | 1.34 |
-| ils_hd__maj3_2 | ss | 8.475 | 28% | maj3_2 | 7.366 | 1.15 | <= 1.0 missed | 4.418 | 4.419 | 1.92 |
-| ils_hd__maj3_4 | ss | 15.563 | 19% | maj3_4 | 14.647 | 1.06 | <= 1.0 missed | 9.957 | 9.960 | 1.56 |
-| ils_hd__maji3_2 | ss | 8.415 | 39% | maj3_2 | 7.366 | 1.14 | <= 1.0 missed | 3.383 | 4.419 | 1.90 |
+| ils_hd__maj3_2 | ss | 8.474 | 28% | maj3_2 | 7.366 | 1.15 | <= 1.0 missed | 4.418 | 4.419 | 1.92 |
+| ils_hd__maj3_4 | ss | 15.563 | 19% | maj3_4 | 14.648 | 1.06 | <= 1.0 missed | 9.957 | 9.960 | 1.56 |
+| ils_hd__maji3_2 | ss | 8.414 | 39% | maj3_2 | 7.366 | 1.14 | <= 1.0 missed | 3.383 | 4.419 | 1.90 |
 | ils_hd__tw211_2 | ss | 8.771 | 21% | a21o_2 | 9.200 | 0.95 | <= 1.0 met | 6.240 | 6.226 | 1.41 |
-| ils_hd__tw22111_1 | ss | 7.028 | 44% | - | - | - | <= 1.0 no kit figure | 2.682 | - | - |
+| ils_hd__tw22111_1 | ss | 7.028 | 44% | - | - | - | <= 1.0 no kit figure | 2.681 | - | - |
 | ils_hd__tw2111_1 | ss | 5.040 | 40% | - | - | - | <= 1.0 no kit figure | 2.387 | - | - |
-| ils_hd__fa_2 | ss | 20.919 | 25% | fa_2 | 13.208 | 1.58 | <= 1.0 missed | 10.484 | 8.552 | 2.45 |
-| ils_hd__schmittinv_1 | ss | 9.677 | 44% | inv_1 | 3.242 | 2.99 | <= 1.0 missed | 3.009 | 1.769 | 5.47 |
+| ils_hd__invlp_1 | ss | 1.385 | 62% | inv_1 | 3.242 | 0.43 | <= 1.0 met | 0.040 | 1.769 | 0.78 |
+| ils_hd__buflp_1 | ss | 2.770 | 62% | buf_1 | 4.258 | 0.65 | <= 1.0 met | 0.081 | 1.734 | 1.60 |
+| ils_hd__halp_1 | ss | 5.467 | 49% | ha_1 | 9.444 | 0.58 | <= 1.0 met | 0.188 | 4.016 | 1.36 |
+| ils_hd__falp_1 | ss | 13.514 | 54% | fa_1 | 10.466 | 1.29 | <= 1.0 missed | 0.412 | 4.764 | 2.84 |
+| ils_hd__tw2111lp_1 | ss | 3.543 | 50% | - | - | - | <= 1.0 no kit figure | 0.097 | - | - |
+| ils_hd__tw22111lp_1 | ss | 6.633 | 52% | - | - | - | <= 1.0 no kit figure | 0.237 | - | - |
+| ils_hd__fa_2 | ss | 20.919 | 25% | fa_2 | 13.209 | 1.58 | <= 1.0 missed | 10.484 | 8.552 | 2.45 |
+| ils_hd__schmittinv_1 | ss | 9.677 | 44% | inv_1 | 3.242 | 2.99 | <= 1.0 missed | 3.012 | 1.769 | 5.47 |
 | ils_hd__schmittbuf_1 | ss | 9.743 | 46% | buf_1 | 4.258 | 2.29 | <= 1.0 missed | 2.604 | 1.734 | 5.62 |
 
-Leakage goal against the kit cell extracted: missed by ils_hd__inv_1 tt (1.00 > 0.5), ils_hd__inv_2 tt (1.00 > 0.5), ils_hd__buf_1 tt (1.00 > 0.5), ils_hd__maj3_1 tt (1.00 > 0.5), ils_hd__maji3_1 tt (0.76 > 0.5), ils_hd__tw211_1 tt (1.22 > 0.5), ils_hd__fa_1 tt (1.95 > 0.5), ils_hd__ha_1 tt (1.00 > 0.5), ils_hd__inv_4 tt (1.01 > 0.5), ils_hd__buf_2 tt (1.01 > 0.5), ils_hd__buf_4 tt (1.00 > 0.5), ils_hd__maj3_2 tt (1.01 > 0.5), ils_hd__maj3_4 tt (1.00 > 0.5), ils_hd__maji3_2 tt (1.36 > 0.5), ils_hd__tw211_2 tt (1.00 > 0.5), ils_hd__fa_2 tt (1.02 > 0.5), ils_hd__schmittinv_1 tt (3.49 > 0.5), ils_hd__schmittbuf_1 tt (2.07 > 0.5), ils_hd__inv_2 ss (1.53 > 1.0), ils_hd__buf_1 ss (1.01 > 1.0), ils_hd__fa_1 ss (1.62 > 1.0), ils_hd__tiehi_1 ss (2.06 > 1.0), ils_hd__inv_4 ss (1.11 > 1.0), ils_hd__buf_2 ss (1.02 > 1.0), ils_hd__buf_4 ss (1.01 > 1.0), ils_hd__maj3_2 ss (1.15 > 1.0), ils_hd__maj3_4 ss (1.06 > 1.0), ils_hd__maji3_2 ss (1.14 > 1.0), ils_hd__fa_2 ss (1.58 > 1.0), ils_hd__schmittinv_1 ss (2.99 > 1.0), ils_hd__schmittbuf_1 ss (2.29 > 1.0); no kit figure for ils_hd__th2of4_1 tt, ils_hd__th3of4_1 tt, ils_hd__maj5_1 tt, ils_hd__th2of4lp_1 tt, ils_hd__th3of4lp_1 tt, ils_hd__maj5lp_1 tt, ils_hd__tw22111_1 tt, ils_hd__tw2111_1 tt, ils_hd__th2of4_1 ss, ils_hd__th3of4_1 ss, ils_hd__maj5_1 ss, ils_hd__th2of4lp_1 ss, ils_hd__th3of4lp_1 ss, ils_hd__maj5lp_1 ss, ils_hd__tw22111_1 ss, ils_hd__tw2111_1 ss.
+Leakage goal against the kit cell extracted: missed by ils_hd__inv_1 tt (1.00 > 0.5), ils_hd__inv_2 tt (1.00 > 0.5), ils_hd__buf_1 tt (1.00 > 0.5), ils_hd__maj3_1 tt (1.00 > 0.5), ils_hd__maji3_1 tt (0.76 > 0.5), ils_hd__tw211_1 tt (1.22 > 0.5), ils_hd__fa_1 tt (1.95 > 0.5), ils_hd__ha_1 tt (1.00 > 0.5), ils_hd__inv_4 tt (1.01 > 0.5), ils_hd__buf_2 tt (1.01 > 0.5), ils_hd__buf_4 tt (1.00 > 0.5), ils_hd__maj3_2 tt (1.01 > 0.5), ils_hd__maj3_4 tt (1.00 > 0.5), ils_hd__maji3_2 tt (1.36 > 0.5), ils_hd__tw211_2 tt (1.00 > 0.5), ils_hd__fa_2 tt (1.02 > 0.5), ils_hd__schmittinv_1 tt (3.49 > 0.5), ils_hd__schmittbuf_1 tt (2.07 > 0.5), ils_hd__inv_2 ss (1.53 > 1.0), ils_hd__buf_1 ss (1.01 > 1.0), ils_hd__fa_1 ss (1.62 > 1.0), ils_hd__tiehi_1 ss (2.06 > 1.0), ils_hd__inv_4 ss (1.11 > 1.0), ils_hd__buf_2 ss (1.02 > 1.0), ils_hd__buf_4 ss (1.01 > 1.0), ils_hd__maj3_2 ss (1.15 > 1.0), ils_hd__maj3_4 ss (1.06 > 1.0), ils_hd__maji3_2 ss (1.14 > 1.0), ils_hd__falp_1 ss (1.29 > 1.0), ils_hd__fa_2 ss (1.58 > 1.0), ils_hd__schmittinv_1 ss (2.99 > 1.0), ils_hd__schmittbuf_1 ss (2.29 > 1.0); no kit figure for ils_hd__th2of4_1 tt, ils_hd__th3of4_1 tt, ils_hd__maj5_1 tt, ils_hd__th2of4lp_1 tt, ils_hd__th3of4lp_1 tt, ils_hd__maj5lp_1 tt, ils_hd__tw22111_1 tt, ils_hd__tw2111_1 tt, ils_hd__tw2111lp_1 tt, ils_hd__tw22111lp_1 tt, ils_hd__th2of4_1 ss, ils_hd__th3of4_1 ss, ils_hd__maj5_1 ss, ils_hd__th2of4lp_1 ss, ils_hd__th3of4lp_1 ss, ils_hd__maj5lp_1 ss, ils_hd__tw22111_1 ss, ils_hd__tw2111_1 ss, ils_hd__tw2111lp_1 ss, ils_hd__tw22111lp_1 ss.
 
 ### The kit's inv_1, extracted and from its netlist
 
@@ -1210,7 +1492,7 @@ inv_1 extracted from its layout and from its SPICE netlist must agree at tt with
 
 scripts/sim/vmin.tcl: tt, 25 C, every supply and every input at 1 on one node
 swept from 1.80 V down in 25 mV steps (one ngspice session, one DC sweep per
-input state, 146.1 s). The lowest supply is the lowest
+input state, 200.9 s). The lowest supply is the lowest
 step from which every higher one gives every input state's output within 10 % of
 the rail it should be at; ours and the nearest kit cell both extracted. Goal for
 the lp variants (issue 17): no higher than the kit cell's plus 25 mV.
@@ -1245,6 +1527,12 @@ the lp variants (issue 17): no higher than the kit cell's plus 25 mV.
 | ils_hd__tw211_2 | 150 | a21o_2 | 150 | 0 | A=0 B=1 C=1 gives X 0.107 V |
 | ils_hd__tw22111_1 | 150 | - | - | - | A=0 B=1 C=0 D=1 E=1 gives X 0.100 V |
 | ils_hd__tw2111_1 | 150 | - | - | - | A=0 B=1 C=1 D=1 gives X 0.102 V |
+| ils_hd__invlp_1 | 150 | inv_1 | 150 | 0 | A=0 gives Y 0.112 V |
+| ils_hd__buflp_1 | 150 | buf_1 | 125 | 25 | A=1 gives X 0.111 V |
+| ils_hd__halp_1 | 175 | ha_1 | 150 | 25 | A=0 B=1 gives SUM 0.134 V |
+| ils_hd__falp_1 | 200 | fa_1 | 150 | 50 | A=0 B=1 CIN=0 gives SUM 0.154 V |
+| ils_hd__tw2111lp_1 | 200 | - | - | - | A=1 B=0 C=0 D=0 gives X 0.131 V |
+| ils_hd__tw22111lp_1 | 175 | - | - | - | A=0 B=1 C=0 D=1 E=1 gives X 0.131 V |
 | ils_hd__fa_2 | 150 | fa_2 | 150 | 0 | A=0 B=0 CIN=1 gives COUT 0.014 V |
 | ils_hd__schmittinv_1 | 125 | inv_1 | 150 | -25 | A=0 gives Y 0.077 V |
 | ils_hd__schmittbuf_1 | 150 | buf_1 | 125 | 25 | A=1 gives X 0.105 V |
