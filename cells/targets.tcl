@@ -112,9 +112,9 @@ target leak_ss_lp {
 # The lp goals are the always-on family's (its work item, What to build, 2):
 # a user of the always-on domain judges every cell first on standby
 # leakage against the kit's own cell extracted the same way, so an lp cell
-# must leak at most 0.1x of it at tt and 0.5x at ss 100 C (issue 17's
-# first goals were 0.25x and 1.0x), need no more than 25 mV above its DC
-# lowest supply, and take at most 1.25x its area (issue 17: 1.5x).  The
+# must leak at most 0.1x of it at tt and 0.5x at ss 100 C (the first
+# like-for-like goals were 0.25x and 1.0x), need no more than 25 mV above
+# its DC lowest supply, and take at most 1.25x its area (first 1.5x).  The
 # same goals against the kit network for a cell no kit cell matches are
 # kitnet_leakx_*_lp and kitnet_area_lp below.
 target leakx_tt_standard {
@@ -135,21 +135,21 @@ target leakx_tt_lp {
     figure  "standby leakage at tt, ours / nearest kit cell extracted from its layout like ours"
     measure {kind leakage corner tt cells lp reference kit_extracted_leakage_A}
     cmp le bound 0.1 unit x
-    source  "\"The always-on family\" (work item, What to build, 2: lp cells at most 0.1x the kit cell extracted like ours at tt; issue 17 goal 4 asked 0.25x)"
+    source  "\"The always-on family\" (work item, What to build, 2: lp cells at most 0.1x the kit cell extracted like ours at tt; \"Standby leakage: compare like for like\" asked 0.25x)"
     report  reports/longl.md
 }
 target leakx_ss_lp {
     figure  "standby leakage at ss, ours / nearest kit cell extracted from its layout like ours"
     measure {kind leakage corner ss cells lp reference kit_extracted_leakage_A}
     cmp le bound 0.5 unit x
-    source  "\"The always-on family\" (work item, What to build, 2: lp cells at most 0.5x the kit cell extracted like ours at ss 100 C; issue 17 goal 4 asked 1.0x)"
+    source  "\"The always-on family\" (work item, What to build, 2: lp cells at most 0.5x the kit cell extracted like ours at ss 100 C; \"Standby leakage: compare like for like\" asked 1.0x)"
     report  reports/longl.md
 }
 target vmin_lp {
     figure  "DC lowest supply (tt 25 C, 25 mV steps, every state within 10 % of the rails), lp variant minus its kit cell, both extracted"
     measure {kind vmin cells lp}
     cmp le bound 25 unit " mV"
-    source  "issue 17 goal 4 and \"The always-on family\" (work item, What to build, 2): lp variants no higher than the kit cell's (or kit network's) plus 25 mV"
+    source  "\"Standby leakage: compare like for like\" (goal 4) and \"The always-on family\" (work item, What to build, 2): lp variants no higher than the kit cell's (or kit network's) plus 25 mV"
     report  reports/sim.md
 }
 
@@ -165,7 +165,7 @@ target area_lp {
     figure  "lp variant area / nearest kit cell's area (kit LEF)"
     measure {kind area_vs_kit cells lp}
     cmp le bound 1.25 unit x
-    source  "\"The always-on family\" (work item, What to build, 2: lp cells at most 1.25x the kit cell's area; issue 17 goal 4 asked 1.5x)"
+    source  "\"The always-on family\" (work item, What to build, 2: lp cells at most 1.25x the kit cell's area; \"Standby leakage: compare like for like\" asked 1.5x)"
     report  reports/cells.md
 }
 target sites_release1 {
@@ -227,7 +227,7 @@ target kitnet_area_lp {
     figure  "lp variant area / the smallest kit-cell network of the same function"
     measure {kind area_vs_kitnet cells lp}
     cmp le bound 1.25 unit x
-    source  "\"The always-on family\" (work item, What to build, 2: lp cells at most 1.25x the area of the nearest kit reference, which for these cells is issue 14's kit network; issue 17 goal 4 asked 1.5x)"
+    source  "\"The always-on family\" (work item, What to build, 2: lp cells at most 1.25x the area of the nearest kit reference, which for these cells is its kit network; \"Standby leakage: compare like for like\" asked 1.5x)"
     report  reports/kitnet.md
 }
 target kitnet_leak_tt_standard {

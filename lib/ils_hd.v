@@ -839,6 +839,191 @@ module ils_hd__tw2111_1 (
 endmodule
 `endcelldefine
 
+// ils_hd__invlp_1: Y = !A  (declared, Tcl expr)
+`celldefine
+module ils_hd__invlp_1 (
+`ifdef USE_POWER_PINS
+    A, Y, VGND, VNB, VPB, VPWR
+`else
+    A, Y
+`endif
+);
+    input  A;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout  VGND;
+    inout  VNB;
+    inout  VPB;
+    inout  VPWR;
+`endif
+
+    assign Y = !A;
+
+    specify
+        (A => Y) = (0.1011, 0.0635);  // negative unate
+    endspecify
+endmodule
+`endcelldefine
+
+// ils_hd__buflp_1: X = A  (declared, Tcl expr)
+`celldefine
+module ils_hd__buflp_1 (
+`ifdef USE_POWER_PINS
+    A, X, VGND, VNB, VPB, VPWR
+`else
+    A, X
+`endif
+);
+    input  A;
+    output X;
+`ifdef USE_POWER_PINS
+    inout  VGND;
+    inout  VNB;
+    inout  VPB;
+    inout  VPWR;
+`endif
+
+    assign X = A;
+
+    specify
+        (A => X) = (0.1381, 0.1393);  // positive unate
+    endspecify
+endmodule
+`endcelldefine
+
+// ils_hd__halp_1: COUT = A && B; SUM = (A + B) % 2 == 1  (declared, Tcl expr)
+`celldefine
+module ils_hd__halp_1 (
+`ifdef USE_POWER_PINS
+    A, B, COUT, SUM, VGND, VNB, VPB, VPWR
+`else
+    A, B, COUT, SUM
+`endif
+);
+    input  A;
+    input  B;
+    output COUT;
+    output SUM;
+`ifdef USE_POWER_PINS
+    inout  VGND;
+    inout  VNB;
+    inout  VPB;
+    inout  VPWR;
+`endif
+
+    assign COUT = A & B;
+    assign SUM = (!A & B) | (A & !B);
+
+    specify
+        (A => COUT) = (0.2438, 0.2202);  // positive unate
+        (B => COUT) = (0.2476, 0.2337);  // positive unate
+        (A => SUM) = (0.3873, 0.3409);  // non-unate
+        (B => SUM) = (0.3895, 0.3453);  // non-unate
+    endspecify
+endmodule
+`endcelldefine
+
+// ils_hd__falp_1: COUT = A + B + CIN >= 2; SUM = (A + B + CIN) % 2 == 1  (declared, Tcl expr)
+`celldefine
+module ils_hd__falp_1 (
+`ifdef USE_POWER_PINS
+    A, B, CIN, COUT, SUM, VGND, VNB, VPB, VPWR
+`else
+    A, B, CIN, COUT, SUM
+`endif
+);
+    input  A;
+    input  B;
+    input  CIN;
+    output COUT;
+    output SUM;
+`ifdef USE_POWER_PINS
+    inout  VGND;
+    inout  VNB;
+    inout  VPB;
+    inout  VPWR;
+`endif
+
+    assign COUT = (B & CIN) | (A & CIN) | (A & B);
+    assign SUM = (!A & !B & CIN) | (!A & B & !CIN) | (A & !B & !CIN) | (A & B & CIN);
+
+    specify
+        (A => COUT) = (0.4561, 0.5589);  // positive unate
+        (B => COUT) = (0.4746, 0.6055);  // positive unate
+        (CIN => COUT) = (0.4629, 0.6104);  // positive unate
+        (A => SUM) = (0.8389, 0.6175);  // non-unate
+        (B => SUM) = (0.8893, 0.6409);  // non-unate
+        (CIN => SUM) = (0.9811, 0.8155);  // non-unate
+    endspecify
+endmodule
+`endcelldefine
+
+// ils_hd__tw2111lp_1: X = 2*A + B + C + D >= 3  (declared, Tcl expr)
+`celldefine
+module ils_hd__tw2111lp_1 (
+`ifdef USE_POWER_PINS
+    A, B, C, D, X, VGND, VNB, VPB, VPWR
+`else
+    A, B, C, D, X
+`endif
+);
+    input  A;
+    input  B;
+    input  C;
+    input  D;
+    output X;
+`ifdef USE_POWER_PINS
+    inout  VGND;
+    inout  VNB;
+    inout  VPB;
+    inout  VPWR;
+`endif
+
+    assign X = (B & C & D) | (A & D) | (A & C) | (A & B);
+
+    specify
+        (A => X) = (0.2428, 0.3177);  // positive unate
+        (B => X) = (0.3111, 0.4587);  // positive unate
+        (C => X) = (0.3025, 0.5013);  // positive unate
+        (D => X) = (0.3021, 0.5276);  // positive unate
+    endspecify
+endmodule
+`endcelldefine
+
+// ils_hd__tw22111lp_1: X = 2*A + 2*B + C + D + E >= 4  (declared, Tcl expr)
+`celldefine
+module ils_hd__tw22111lp_1 (
+`ifdef USE_POWER_PINS
+    A, B, C, D, E, X, VGND, VNB, VPB, VPWR
+`else
+    A, B, C, D, E, X
+`endif
+);
+    input  A;
+    input  B;
+    input  C;
+    input  D;
+    input  E;
+    output X;
+`ifdef USE_POWER_PINS
+    inout  VGND;
+    inout  VNB;
+    inout  VPB;
+    inout  VPWR;
+`endif
+
+    assign X = (B & D & E) | (B & C & E) | (B & C & D) | (A & D & E) | (A & C & E) | (A & C & D) | (A & B);
+
+    specify
+        (A => X) = (0.4186, 0.5460);  // positive unate
+        (B => X) = (0.3741, 0.5561);  // positive unate
+        (C => X) = (0.4310, 0.6320);  // positive unate
+        (D => X) = (0.4537, 0.6755);  // positive unate
+        (E => X) = (0.4382, 0.6711);  // positive unate
+    endspecify
+endmodule
+`endcelldefine
+
 // ils_hd__fa_2: COUT = A + B + CIN >= 2; SUM = (A + B + CIN) % 2 == 1  (declared, Tcl expr)
 `celldefine
 module ils_hd__fa_2 (

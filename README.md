@@ -854,8 +854,8 @@ kit cell (standard cells at most 0.5x, lp variants at most 0.25x, at tt and
 at ss, against the kit netlist; and the like-for-like goals against the
 kit cell, or for a cell no kit cell matches its kit network, extracted
 like ours: standard cells at most 0.5x at tt and 1.0x at ss, lp variants
-at most 0.1x and 0.5x (the always-on family's goals; issue 17 asked 0.25x
-and 1.0x), and an lp variant's DC lowest supply at most 25 mV above its
+at most 0.1x and 0.5x (the always-on family's goals; the like-for-like
+leakage goals before them asked 0.25x and 1.0x), and an lp variant's DC lowest supply at most 25 mV above its
 reference's), area (no wider than the kit cell; lp
 variants at most 1.25x its area; no release-1 cell wider than today), the
 characteriser's delay error on the kit's own cells (mean at most 5 %, worst
