@@ -103,18 +103,18 @@ inverters are not counted.
 ## Flow (wall time per stage)
 
 ```
-[block] ORFS sky130hd ils_adders, WORK_HOME=/work/ci_clone/build/block/ils_adders/orfs, NUM_CORES=1
-        LEF /work/ci_clone/lib/ils_hd.lef
-        LIB /work/ci_clone/lib/ils_hd__tt_025C_1v80.lib
-  synth        4.5 s   1_1_yosys_canonicalize 1_2_yosys 1_synth 
-  floorplan    7.2 s   2_1_floorplan 2_2_floorplan_macro 2_3_floorplan_tapcell 2_4_floorplan_pdn 
-  place        7.0 s   3_1_place_gp_skip_io 3_2_place_iop 3_3_place_gp 3_4_place_resized 3_5_place_dp 
-  cts          6.7 s   4_1_cts 
-  route       68.7 s   5_1_grt 5_2_route 5_3_fillcell 
-  finish       7.7 s   6_1_fill 6_1_merge 6_report 
+[block] ORFS sky130hd ils_adders, WORK_HOME=/work/wt_lp/build/block/ils_adders/orfs, NUM_CORES=1
+        LEF /work/wt_lp/lib/ils_hd.lef
+        LIB /work/wt_lp/lib/ils_hd__tt_025C_1v80.lib
+  synth        3.7 s   1_1_yosys_canonicalize 1_2_yosys 1_synth 
+  floorplan    5.4 s   2_1_floorplan 2_2_floorplan_macro 2_3_floorplan_tapcell 2_4_floorplan_pdn 
+  place        5.7 s   3_1_place_gp_skip_io 3_2_place_iop 3_3_place_gp 3_4_place_resized 3_5_place_dp 
+  cts          5.0 s   4_1_cts 
+  route       62.7 s   5_1_grt 5_2_route 5_3_fillcell 
+  finish       9.7 s   6_1_fill 6_1_merge 6_report 
   ils: dont_touch 0 on 39 ils_hd instances: u_cla_c3 u_cla_c4 u_cla_c5 u_cla_c6 u_cla_c7 u_cla_c8 u_cla_g0 u_cla_g1 u_cla_g2 u_cla_g3 u_cla_h0 u_cla_hi u_cla_lo u_cla_n2 u_cla_n3 u_cla_n4 u_cla_n5 u_cla_n6 u_cla_n7 u_cla_n8 u_cla_p1 u_cla_p2 u_cla_p3 u_cla_s1 u_cla_s2 u_cla_s3 u_cla_s4 u_cla_s5 u_cla_s6 u_cla_s7 u_rca_fa0 u_rca_fa1 u_rca_fa2 u_rca_fa3 u_rca_fa4 u_rca_fa5 u_rca_fa6 u_rca_fa7 u_rca_lo
   ils: dont_touch 1 on 39 ils_hd instances: u_cla_c3 u_cla_c4 u_cla_c5 u_cla_c6 u_cla_c7 u_cla_c8 u_cla_g0 u_cla_g1 u_cla_g2 u_cla_g3 u_cla_h0 u_cla_hi u_cla_lo u_cla_n2 u_cla_n3 u_cla_n4 u_cla_n5 u_cla_n6 u_cla_n7 u_cla_n8 u_cla_p1 u_cla_p2 u_cla_p3 u_cla_s1 u_cla_s2 u_cla_s3 u_cla_s4 u_cla_s5 u_cla_s6 u_cla_s7 u_rca_fa0 u_rca_fa1 u_rca_fa2 u_rca_fa3 u_rca_fa4 u_rca_fa5 u_rca_fa6 u_rca_fa7 u_rca_lo
-block flow: 135 s wall to 6_final.gds (NUM_CORES=1)
+block flow: 121 s wall to 6_final.gds (NUM_CORES=1)
 ```
 
 ## Sign-off of 6_final.gds

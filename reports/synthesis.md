@@ -21,11 +21,11 @@ Every `lib/ils_hd__*.lib` is a corner. Each is paired with the kit Liberty of th
 
 | ils_hd Liberty | kit Liberty | pairing | Yosys run (s) |
 |---|---|---|---|
-| `ils_hd__tt_025C_1v80.lib` | `sky130_fd_sc_hd__tt_025C_1v80.lib` | same corner | 119.6 |
-| `ils_hd__tt_025C_0v60.lib` | `sky130_fd_sc_hd__ss_n40C_1v28.lib` | none at this corner: nearest supply | 110.0 |
-| `ils_hd__ff_n40C_1v95.lib` | `sky130_fd_sc_hd__ff_n40C_1v95.lib` | same corner | 18.0 |
-| `ils_hd__ss_100C_1v60.lib` | `sky130_fd_sc_hd__ss_100C_1v60.lib` | same corner | 17.9 |
-| `ils_hd__ss_n40C_0v60.lib` | `sky130_fd_sc_hd__ss_n40C_1v28.lib` | none at this corner: nearest supply | 18.3 |
+| `ils_hd__tt_025C_1v80.lib` | `sky130_fd_sc_hd__tt_025C_1v80.lib` | same corner | 16.5 |
+| `ils_hd__tt_025C_0v60.lib` | `sky130_fd_sc_hd__ss_n40C_1v28.lib` | none at this corner: nearest supply | 9.5 |
+| `ils_hd__ff_n40C_1v95.lib` | `sky130_fd_sc_hd__ff_n40C_1v95.lib` | same corner | 13.4 |
+| `ils_hd__ss_100C_1v60.lib` | `sky130_fd_sc_hd__ss_100C_1v60.lib` | same corner | 13.5 |
+| `ils_hd__ss_n40C_0v60.lib` | `sky130_fd_sc_hd__ss_n40C_1v28.lib` | none at this corner: nearest supply | 14.6 |
 
 ## ABC scripts
 
@@ -268,7 +268,7 @@ Instances over every design and script (ils mappings only). Nearest kit cell: th
 
 ## Equivalence
 
-One Icarus run (219.7 s): per design a testbench (`build/synthesis/sim/tb_*.v`) drives every input state into the RTL and every mapping (kit cells: the kit's functional models, `-DFUNCTIONAL -DUNIT_DELAY=#1`; ours: `lib/ils_hd.v`) and counts the states where an output differs, x included. 240 of 240 mappings equal their RTL in all 188160 input states simulated. The control, a copy with one of our cells wrong: add4__tt_025C_1v80__ils__nf with its first ils_hd__maji3_1's Y inverted: 512 of 512 input states differ (must be > 0).
+One Icarus run (95.3 s): per design a testbench (`build/synthesis/sim/tb_*.v`) drives every input state into the RTL and every mapping (kit cells: the kit's functional models, `-DFUNCTIONAL -DUNIT_DELAY=#1`; ours: `lib/ils_hd.v`) and counts the states where an output differs, x included. 240 of 240 mappings equal their RTL in all 188160 input states simulated. The control, a copy with one of our cells wrong: add4__tt_025C_1v80__ils__nf with its first ils_hd__maji3_1's Y inverted: 512 of 512 input states differ (must be > 0).
 
 ## Why ABC picks what it picks
 
@@ -282,4 +282,4 @@ One Icarus run (219.7 s): per design a testbench (`build/synthesis/sim/tb_*.v`) 
 
 ## Time
 
-5 Yosys runs, at most 2 at once: tt_025C_1v80 119.6 s, tt_025C_0v60 110.0 s, ff_n40C_1v95 18.0 s, ss_100C_1v60 17.9 s, ss_n40C_0v60 18.3 s; the Yosys runs 146.3 s from the start; Liberty and log reading 4.3 s; Icarus 219.7 s; the whole script 371.9 s.
+5 Yosys runs, at most 2 at once: tt_025C_1v80 16.5 s, tt_025C_0v60 9.5 s, ff_n40C_1v95 13.4 s, ss_100C_1v60 13.5 s, ss_n40C_0v60 14.6 s; the Yosys runs 37.6 s from the start; Liberty and log reading 2.0 s; Icarus 95.3 s; the whole script 136.9 s.

@@ -111,3 +111,18 @@ charge bookkeeping gives some back. Each row of ours is the Liberty's group with
 | pin | kit pin | tt | ss | ff |
 |---|---|---|---|---|
 | A | A | 2.09 / 2.10 | 2.05 / 2.06 | 2.13 / 2.16 |
+
+## Variant
+
+ils_hd__buflp_1 is the lp variant of this cell: the same schematic and
+function with every pfet at W = 1.0, L = 0.22 um; every nfet at W = 0.42, L = 0.18 um.
+The table shows the trade: area and delay against standby leakage at tt and ss
+(the long channel need not leak less at every corner).
+Leakage: mean over input states (reports/leakage.csv); delay: mean of cell_rise and
+cell_fall over the arcs of the tt Liberty at the operating point above, and the
+mean of the ngspice 10 fF delays. reports/longl.md compares every pair.
+
+| cell | sites | area um2 | leak tt pA | leak ss pA | tt delay ps (Liberty) | tt delay ps (ngspice 10 fF) |
+|---|---|---|---|---|---|---|
+| **ils_hd__buf_1** (this) | 3 | 3.754 | 1.532 | 4.284 | 106.3 | 158.6 |
+| ils_hd__buflp_1 | 4 | 5.005 | 0.069 | 2.770 | 138.7 | 201.4 |

@@ -71,7 +71,7 @@ layout like ours, the same arc through the pin map, same input edge.
 
 | arc | other inputs | tt: 25 C, VDD 1.80 V: ours ps | kit extracted ps | ours/kit | ss: 100 C, VDD 1.60 V: ours ps | kit extracted ps | ours/kit |
 |---|---|---|---|---|---|---|---|
-| A rise -> X rise | - | 142.2 | 131.6 | 1.08 | 206.4 | 192.0 | 1.08 |
+| A rise -> X rise | - | 142.2 | 131.8 | 1.08 | 206.4 | 192.0 | 1.08 |
 | A fall -> X fall | - | 151.0 | 156.5 | 0.97 | 210.5 | 223.6 | 0.94 |
 
 ## Timing and energy from the Liberty

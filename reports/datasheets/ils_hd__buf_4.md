@@ -71,7 +71,7 @@ layout like ours, the same arc through the pin map, same input edge.
 
 | arc | other inputs | tt: 25 C, VDD 1.80 V: ours ps | kit extracted ps | ours/kit | ss: 100 C, VDD 1.60 V: ours ps | kit extracted ps | ours/kit |
 |---|---|---|---|---|---|---|---|
-| A rise -> X rise | - | 125.8 | 121.3 | 1.04 | 174.8 | 170.2 | 1.03 |
+| A rise -> X rise | - | 125.8 | 121.2 | 1.04 | 174.8 | 170.2 | 1.03 |
 | A fall -> X fall | - | 167.8 | 161.7 | 1.04 | 230.9 | 223.3 | 1.03 |
 
 ## Timing and energy from the Liberty

@@ -50,23 +50,23 @@ ss, 100 C, where junction leakage is a large part). Goal against the kit extract
 | state | corner | ours pA | VPB share | kit extracted pA | ours/kit extracted | kit netlist pA | ours/kit netlist |
 |---|---|---|---|---|---|---|---|
 | A=0 B=0 CIN=0 | tt | 4.025 | 97% | 3.088 | 1.30 | 3.229 | 1.25 |
-| A=0 B=0 CIN=1 | tt | 3.948 | 95% | 6.173 | 0.64 | 6.280 | 0.63 |
-| A=0 B=1 CIN=0 | tt | 4.068 | 96% | 4.011 | 1.01 | 4.115 | 0.99 |
+| A=0 B=0 CIN=1 | tt | 3.944 | 95% | 6.173 | 0.64 | 6.280 | 0.63 |
+| A=0 B=1 CIN=0 | tt | 4.075 | 96% | 4.011 | 1.02 | 4.115 | 0.99 |
 | A=0 B=1 CIN=1 | tt | 9.428 | 98% | 6.177 | 1.53 | 6.287 | 1.50 |
 | A=1 B=0 CIN=0 | tt | 6.234 | 98% | 4.002 | 1.56 | 4.106 | 1.52 |
-| A=1 B=0 CIN=1 | tt | 11.591 | 99% | 4.007 | 2.89 | 4.115 | 2.82 |
+| A=1 B=0 CIN=1 | tt | 11.594 | 99% | 4.011 | 2.89 | 4.115 | 2.82 |
 | A=1 B=1 CIN=0 | tt | 20.399 | 99% | 4.073 | 5.01 | 4.167 | 4.89 |
-| A=1 B=1 CIN=1 | tt | 15.923 | 99% | 7.175 | 2.22 | 7.280 | 2.19 |
-| **mean** | tt | **9.452** | | **4.838** | **1.95** | **4.947** | **1.91** |
+| A=1 B=1 CIN=1 | tt | 15.920 | 99% | 7.175 | 2.22 | 7.280 | 2.19 |
+| **mean** | tt | **9.453** | | **4.839** | **1.95** | **4.947** | **1.91** |
 | A=0 B=0 CIN=0 | ss | 13.605 | 51% | 8.232 | 1.65 | 1.800 | 7.56 |
 | A=0 B=0 CIN=1 | ss | 11.648 | 31% | 11.092 | 1.05 | 5.108 | 2.28 |
 | A=0 B=1 CIN=0 | ss | 16.527 | 48% | 10.050 | 1.64 | 4.545 | 3.64 |
-| A=0 B=1 CIN=1 | ss | 19.458 | 55% | 10.809 | 1.80 | 5.119 | 3.80 |
-| A=1 B=0 CIN=0 | ss | 16.799 | 41% | 10.026 | 1.68 | 4.558 | 3.69 |
-| A=1 B=0 CIN=1 | ss | 20.751 | 49% | 10.037 | 2.07 | 4.545 | 4.57 |
+| A=0 B=1 CIN=1 | ss | 19.458 | 55% | 10.813 | 1.80 | 5.119 | 3.80 |
+| A=1 B=0 CIN=0 | ss | 16.799 | 41% | 10.023 | 1.68 | 4.558 | 3.69 |
+| A=1 B=0 CIN=1 | ss | 20.755 | 49% | 10.040 | 2.07 | 4.545 | 4.57 |
 | A=1 B=1 CIN=0 | ss | 17.562 | 68% | 10.545 | 1.67 | 4.589 | 3.83 |
 | A=1 B=1 CIN=1 | ss | 19.099 | 51% | 12.940 | 1.48 | 7.849 | 2.43 |
-| **mean** | ss | **16.931** | | **10.466** | **1.62** | **4.764** | **3.55** |
+| **mean** | ss | **16.932** | | **10.467** | **1.62** | **4.764** | **3.55** |
 
 ## DC lowest supply
 
@@ -93,23 +93,23 @@ layout like ours, the same arc through the pin map, same input edge.
 | A fall -> COUT fall | B=0 CIN=1 | 611.7 | 477.5 | 1.28 | 1019.5 | 791.1 | 1.29 |
 | B rise -> COUT rise | A=0 CIN=1 | 353.8 | 252.6 | 1.40 | 551.8 | 388.9 | 1.42 |
 | B fall -> COUT fall | A=0 CIN=1 | 610.0 | 480.5 | 1.27 | 1016.0 | 798.9 | 1.27 |
-| A rise -> COUT rise | B=1 CIN=0 | 357.0 | 242.3 | 1.47 | 554.0 | 378.7 | 1.46 |
+| A rise -> COUT rise | B=1 CIN=0 | 357.0 | 242.4 | 1.47 | 554.0 | 378.7 | 1.46 |
 | A fall -> COUT fall | B=1 CIN=0 | 645.1 | 465.8 | 1.38 | 1076.1 | 769.3 | 1.40 |
 | CIN rise -> COUT rise | A=0 B=1 | 354.4 | 245.4 | 1.44 | 557.0 | 376.3 | 1.48 |
 | CIN fall -> COUT fall | A=0 B=1 | 662.6 | 441.5 | 1.50 | 1104.6 | 731.8 | 1.51 |
-| B rise -> COUT rise | A=1 CIN=0 | 358.0 | 242.4 | 1.48 | 558.3 | 376.2 | 1.48 |
+| B rise -> COUT rise | A=1 CIN=0 | 358.0 | 242.5 | 1.48 | 558.3 | 376.2 | 1.48 |
 | B fall -> COUT fall | A=1 CIN=0 | 697.3 | 434.5 | 1.60 | 1166.4 | 711.5 | 1.64 |
 | CIN rise -> COUT rise | A=1 B=0 | 360.1 | 236.7 | 1.52 | 564.3 | 364.7 | 1.55 |
 | CIN fall -> COUT fall | A=1 B=0 | 697.2 | 421.4 | 1.65 | 1163.9 | 693.9 | 1.68 |
-| A rise -> SUM rise | B=0 CIN=0 | 780.6 | 222.9 | 3.50 | 1317.8 | 341.6 | 3.86 |
+| A rise -> SUM rise | B=0 CIN=0 | 780.6 | 223.0 | 3.50 | 1317.8 | 341.6 | 3.86 |
 | A fall -> SUM fall | B=0 CIN=0 | 612.7 | 547.9 | 1.12 | 1081.9 | 927.1 | 1.17 |
-| B rise -> SUM rise | A=0 CIN=0 | 782.6 | 222.1 | 3.52 | 1322.4 | 338.6 | 3.91 |
+| B rise -> SUM rise | A=0 CIN=0 | 782.6 | 222.2 | 3.52 | 1322.4 | 338.6 | 3.91 |
 | B fall -> SUM fall | A=0 CIN=0 | 618.1 | 529.8 | 1.17 | 1088.8 | 900.8 | 1.21 |
 | CIN rise -> SUM rise | A=0 B=0 | 640.5 | 226.8 | 2.82 | 1057.6 | 348.1 | 3.04 |
 | CIN fall -> SUM fall | A=0 B=0 | 322.3 | 525.5 | 0.61 | 532.8 | 899.6 | 0.59 |
-| A rise -> SUM fall | B=0 CIN=1 | 614.3 | 460.1 | 1.34 | 993.2 | 775.4 | 1.28 |
+| A rise -> SUM fall | B=0 CIN=1 | 614.3 | 460.0 | 1.34 | 993.2 | 775.4 | 1.28 |
 | A fall -> SUM rise | B=0 CIN=1 | 1261.7 | 627.6 | 2.01 | 2106.2 | 1040.6 | 2.02 |
-| B rise -> SUM fall | A=0 CIN=1 | 614.4 | 488.7 | 1.26 | 997.0 | 821.6 | 1.21 |
+| B rise -> SUM fall | A=0 CIN=1 | 614.4 | 488.6 | 1.26 | 997.0 | 821.6 | 1.21 |
 | B fall -> SUM rise | A=0 CIN=1 | 1260.2 | 629.3 | 2.00 | 2102.9 | 1046.3 | 2.01 |
 | A rise -> SUM fall | B=1 CIN=0 | 597.0 | 429.6 | 1.39 | 961.5 | 727.7 | 1.32 |
 | A fall -> SUM rise | B=1 CIN=0 | 1342.5 | 615.7 | 2.18 | 2243.3 | 1018.3 | 2.20 |
@@ -121,7 +121,7 @@ layout like ours, the same arc through the pin map, same input edge.
 | B fall -> SUM rise | A=1 CIN=0 | 1394.2 | 586.7 | 2.38 | 2332.4 | 969.8 | 2.41 |
 | CIN rise -> SUM fall | A=1 B=0 | 853.0 | 448.5 | 1.90 | 1509.9 | 753.8 | 2.00 |
 | CIN fall -> SUM rise | A=1 B=0 | 1408.7 | 566.8 | 2.49 | 2379.1 | 941.5 | 2.53 |
-| B rise -> SUM rise | A=1 CIN=1 | 821.9 | 249.1 | 3.30 | 1393.8 | 398.2 | 3.50 |
+| B rise -> SUM rise | A=1 CIN=1 | 821.9 | 249.0 | 3.30 | 1393.8 | 398.2 | 3.50 |
 | B fall -> SUM fall | A=1 CIN=1 | 692.9 | 381.1 | 1.82 | 1213.3 | 620.8 | 1.95 |
 | CIN rise -> SUM rise | A=1 B=1 | 729.3 | 245.3 | 2.97 | 1209.7 | 389.0 | 3.11 |
 | CIN fall -> SUM fall | A=1 B=1 | 291.2 | 339.5 | 0.86 | 484.7 | 552.5 | 0.88 |
@@ -180,3 +180,18 @@ charge bookkeeping gives some back. Each row of ours is the Liberty's group with
 | A | A | 8.35 / 6.73 | 8.22 / 6.50 | 8.47 / 6.99 |
 | B | B | 9.20 / 6.03 | 9.04 / 5.85 | 9.33 / 6.27 |
 | CIN | CIN | 8.81 / 4.52 | 8.67 / 4.40 | 8.92 / 4.68 |
+
+## Variant
+
+ils_hd__falp_1 is the lp variant of this cell: the same schematic and
+function with every pfet at W = 1.0, L = 0.22 um; every nfet at W = 0.42, L = 0.18 um.
+The table shows the trade: area and delay against standby leakage at tt and ss
+(the long channel need not leak less at every corner).
+Leakage: mean over input states (reports/leakage.csv); delay: mean of cell_rise and
+cell_fall over the arcs of the tt Liberty at the operating point above, and the
+mean of the ngspice 10 fF delays. reports/longl.md compares every pair.
+
+| cell | sites | area um2 | leak tt pA | leak ss pA | tt delay ps (Liberty) | tt delay ps (ngspice 10 fF) |
+|---|---|---|---|---|---|---|
+| **ils_hd__fa_1** (this) | 32 | 40.038 | 9.453 | 16.932 | 636.7 | 720.9 |
+| ils_hd__falp_1 | 33 | 41.290 | 0.274 | 13.514 | 661.7 | 762.6 |

@@ -48,13 +48,13 @@ ss, 100 C, where junction leakage is a large part). Goal against the kit extract
 
 | state | corner | ours pA | VPB share | kit extracted pA | ours/kit extracted | kit netlist pA | ours/kit netlist |
 |---|---|---|---|---|---|---|---|
-| A=0 B=0 | tt | 3.076 | 98% | 3.060 | 1.01 | 3.145 | 0.98 |
-| A=0 B=1 | tt | 3.988 | 96% | 6.145 | 0.65 | 6.223 | 0.64 |
-| A=1 B=0 | tt | 6.150 | 98% | 3.979 | 1.55 | 4.057 | 1.52 |
+| A=0 B=0 | tt | 3.076 | 98% | 3.060 | 1.01 | 3.144 | 0.98 |
+| A=0 B=1 | tt | 3.989 | 96% | 6.145 | 0.65 | 6.223 | 0.64 |
+| A=1 B=0 | tt | 6.150 | 98% | 3.993 | 1.54 | 4.057 | 1.52 |
 | A=1 B=1 | tt | 6.156 | 98% | 6.159 | 1.00 | 6.208 | 0.99 |
-| **mean** | tt | **4.842** | | **4.836** | **1.00** | **4.908** | **0.99** |
+| **mean** | tt | **4.843** | | **4.839** | **1.00** | **4.908** | **0.99** |
 | A=0 B=0 | ss | 6.750 | 58% | 8.524 | 0.79 | 1.644 | 4.11 |
-| A=0 B=1 | ss | 9.545 | 40% | 9.974 | 0.96 | 4.993 | 1.91 |
+| A=0 B=1 | ss | 9.545 | 40% | 9.974 | 0.96 | 4.992 | 1.91 |
 | A=1 B=0 | ss | 10.212 | 37% | 9.743 | 1.05 | 4.437 | 2.30 |
 | A=1 B=1 | ss | 10.935 | 34% | 9.493 | 1.15 | 4.991 | 2.19 |
 | **mean** | ss | **9.360** | | **9.433** | **0.99** | **4.016** | **2.33** |
@@ -88,7 +88,7 @@ layout like ours, the same arc through the pin map, same input edge.
 | A fall -> SUM fall | B=0 | 310.9 | 343.6 | 0.90 | 513.2 | 561.7 | 0.91 |
 | B rise -> SUM rise | A=0 | 212.0 | 190.6 | 1.11 | 316.8 | 289.8 | 1.09 |
 | B fall -> SUM fall | A=0 | 328.3 | 325.7 | 1.01 | 540.4 | 533.3 | 1.01 |
-| A rise -> SUM fall | B=1 | 352.9 | 258.4 | 1.37 | 570.2 | 428.0 | 1.33 |
+| A rise -> SUM fall | B=1 | 352.9 | 258.5 | 1.37 | 570.2 | 428.0 | 1.33 |
 | A fall -> SUM rise | B=1 | 391.6 | 346.4 | 1.13 | 610.8 | 541.6 | 1.13 |
 | B rise -> SUM fall | A=1 | 357.9 | 253.8 | 1.41 | 581.3 | 417.8 | 1.39 |
 | B fall -> SUM rise | A=1 | 403.0 | 338.5 | 1.19 | 628.5 | 527.9 | 1.19 |
@@ -140,3 +140,18 @@ charge bookkeeping gives some back. Each row of ours is the Liberty's group with
 |---|---|---|---|---|
 | A | A | 3.35 / 3.03 | 3.31 / 2.90 | 3.40 / 3.17 |
 | B | B | 3.70 / 2.84 | 3.63 / 2.74 | 3.76 / 2.95 |
+
+## Variant
+
+ils_hd__halp_1 is the lp variant of this cell: the same schematic and
+function with every pfet at W = 0.9, L = 0.25 um; every nfet at W = 0.42, L = 0.18 um.
+The table shows the trade: area and delay against standby leakage at tt and ss
+(the long channel need not leak less at every corner).
+Leakage: mean over input states (reports/leakage.csv); delay: mean of cell_rise and
+cell_fall over the arcs of the tt Liberty at the operating point above, and the
+mean of the ngspice 10 fF delays. reports/longl.md compares every pair.
+
+| cell | sites | area um2 | leak tt pA | leak ss pA | tt delay ps (Liberty) | tt delay ps (ngspice 10 fF) |
+|---|---|---|---|---|---|---|
+| **ils_hd__ha_1** (this) | 10 | 12.512 | 4.843 | 9.360 | 241.7 | 293.6 |
+| ils_hd__halp_1 | 11 | 13.763 | 0.215 | 5.467 | 301.0 | 383.5 |

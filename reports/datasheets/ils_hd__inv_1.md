@@ -111,3 +111,18 @@ charge bookkeeping gives some back. Each row of ours is the Liberty's group with
 | pin | kit pin | tt | ss | ff |
 |---|---|---|---|---|
 | A | A | 2.55 / 2.30 | 2.49 / 2.24 | 2.58 / 2.30 |
+
+## Variant
+
+ils_hd__invlp_1 is the lp variant of this cell: the same schematic and
+function with every pfet at W = 1.0, L = 0.22 um; every nfet at W = 0.42, L = 0.18 um.
+The table shows the trade: area and delay against standby leakage at tt and ss
+(the long channel need not leak less at every corner).
+Leakage: mean over input states (reports/leakage.csv); delay: mean of cell_rise and
+cell_fall over the arcs of the tt Liberty at the operating point above, and the
+mean of the ngspice 10 fF delays. reports/longl.md compares every pair.
+
+| cell | sites | area um2 | leak tt pA | leak ss pA | tt delay ps (Liberty) | tt delay ps (ngspice 10 fF) |
+|---|---|---|---|---|---|---|
+| **ils_hd__inv_1** (this) | 3 | 3.754 | 0.811 | 3.255 | 60.7 | 104.5 |
+| ils_hd__invlp_1 | 3 | 3.754 | 0.034 | 1.385 | 82.3 | 141.6 |

@@ -91,17 +91,17 @@ layout like ours, the same arc through the pin map, same input edge.
 
 | arc | other inputs | tt: 25 C, VDD 1.80 V: ours ps | kit extracted ps | ours/kit | ss: 100 C, VDD 1.60 V: ours ps | kit extracted ps | ours/kit |
 |---|---|---|---|---|---|---|---|
-| A rise -> X rise | B=0 C=1 | 235.2 | 222.0 | 1.06 | 363.6 | 344.8 | 1.05 |
+| A rise -> X rise | B=0 C=1 | 235.2 | 222.1 | 1.06 | 363.6 | 344.8 | 1.05 |
 | A fall -> X fall | B=0 C=1 | 435.9 | 395.7 | 1.10 | 723.3 | 655.9 | 1.10 |
 | B rise -> X rise | A=0 C=1 | 232.9 | 222.0 | 1.05 | 360.7 | 344.2 | 1.05 |
 | B fall -> X fall | A=0 C=1 | 437.6 | 385.4 | 1.14 | 729.7 | 642.1 | 1.14 |
 | A rise -> X rise | B=1 C=0 | 232.2 | 223.8 | 1.04 | 357.7 | 349.0 | 1.02 |
 | A fall -> X fall | B=1 C=0 | 404.8 | 425.5 | 0.95 | 672.4 | 703.9 | 0.96 |
-| C rise -> X rise | A=0 B=1 | 232.0 | 222.4 | 1.04 | 356.5 | 347.6 | 1.03 |
+| C rise -> X rise | A=0 B=1 | 232.0 | 222.5 | 1.04 | 356.5 | 347.6 | 1.03 |
 | C fall -> X fall | A=0 B=1 | 392.1 | 430.0 | 0.91 | 654.2 | 713.8 | 0.92 |
-| B rise -> X rise | A=1 C=0 | 231.6 | 221.4 | 1.05 | 354.8 | 341.3 | 1.04 |
+| B rise -> X rise | A=1 C=0 | 231.6 | 221.5 | 1.05 | 354.8 | 341.3 | 1.04 |
 | B fall -> X fall | A=1 C=0 | 357.7 | 349.3 | 1.02 | 596.5 | 585.5 | 1.02 |
-| C rise -> X rise | A=1 B=0 | 231.8 | 223.7 | 1.04 | 353.9 | 344.2 | 1.03 |
+| C rise -> X rise | A=1 B=0 | 231.8 | 223.8 | 1.04 | 353.9 | 344.2 | 1.03 |
 | C fall -> X fall | A=1 B=0 | 356.4 | 349.7 | 1.02 | 597.2 | 583.0 | 1.02 |
 
 ## Timing and energy from the Liberty

@@ -47,7 +47,7 @@ next to the kit cell at the same input state (pins as above): **kit extracted**,
 own layout extracted exactly as ours (the like-for-like reference), and kit
 netlist, the kit's SPICE netlist, which has no junction areas (so it reads low at
 ss, 100 C, where junction leakage is a large part). Goal against the kit extracted
-(leakx_tt_lp and leakx_ss_lp in cells/targets.tcl): at most 0.25x at tt and 1.0x at ss. Beside it the standard twin ils_hd__maj3_1, the same function at the base sizes, at the same input state.
+(leakx_tt_lp and leakx_ss_lp in cells/targets.tcl): at most 0.1x at tt and 0.5x at ss. Beside it the standard twin ils_hd__maj3_1, the same function at the base sizes, at the same input state.
 
 | state | corner | ours pA | VPB share | twin ils_hd__maj3_1 pA | ours/twin | kit extracted pA | ours/kit extracted | kit netlist pA | ours/kit netlist |
 |---|---|---|---|---|---|---|---|---|---|
@@ -61,7 +61,7 @@ ss, 100 C, where junction leakage is a large part). Goal against the kit extract
 | A=1 B=1 C=1 | tt | 0.598 | 99% | 6.872 | 0.09 | 6.869 | 0.09 | 6.912 | 0.09 |
 | **mean** | tt | **0.334** | | **3.403** | **0.10** | **3.402** | **0.10** | **3.463** | **0.10** |
 | A=0 B=0 C=0 | ss | 3.505 | 43% | 4.328 | 0.81 | 4.502 | 0.78 | 0.812 | 4.32 |
-| A=0 B=0 C=1 | ss | 5.313 | 29% | 5.754 | 0.92 | 5.057 | 1.05 | 0.959 | 5.54 |
+| A=0 B=0 C=1 | ss | 5.313 | 29% | 5.754 | 0.92 | 5.057 | 1.05 | 0.958 | 5.54 |
 | A=0 B=1 C=0 | ss | 4.409 | 34% | 5.055 | 0.87 | 5.575 | 0.79 | 0.960 | 4.59 |
 | A=0 B=1 C=1 | ss | 3.366 | 67% | 7.770 | 0.43 | 8.061 | 0.42 | 4.809 | 0.70 |
 | A=1 B=0 C=0 | ss | 3.505 | 43% | 4.356 | 0.80 | 4.538 | 0.77 | 0.957 | 3.66 |
@@ -97,17 +97,17 @@ layout like ours, the same arc through the pin map, same input edge.
 
 | arc | other inputs | tt: 25 C, VDD 1.80 V: ours ps | kit extracted ps | ours/kit | ss: 100 C, VDD 1.60 V: ours ps | kit extracted ps | ours/kit |
 |---|---|---|---|---|---|---|---|
-| A rise -> X rise | B=0 C=1 | 386.4 | 222.0 | 1.74 | 621.1 | 344.8 | 1.80 |
+| A rise -> X rise | B=0 C=1 | 386.4 | 222.1 | 1.74 | 621.1 | 344.8 | 1.80 |
 | A fall -> X fall | B=0 C=1 | 517.9 | 395.7 | 1.31 | 794.8 | 655.9 | 1.21 |
 | B rise -> X rise | A=0 C=1 | 375.8 | 222.0 | 1.69 | 601.9 | 344.2 | 1.75 |
 | B fall -> X fall | A=0 C=1 | 507.3 | 385.4 | 1.32 | 783.7 | 642.1 | 1.22 |
 | A rise -> X rise | B=1 C=0 | 391.2 | 223.8 | 1.75 | 631.1 | 349.0 | 1.81 |
 | A fall -> X fall | B=1 C=0 | 492.4 | 425.5 | 1.16 | 772.3 | 703.9 | 1.10 |
-| C rise -> X rise | A=0 B=1 | 379.0 | 222.4 | 1.70 | 606.1 | 347.6 | 1.74 |
+| C rise -> X rise | A=0 B=1 | 379.0 | 222.5 | 1.70 | 606.1 | 347.6 | 1.74 |
 | C fall -> X fall | A=0 B=1 | 457.5 | 430.0 | 1.06 | 725.5 | 713.8 | 1.02 |
-| B rise -> X rise | A=1 C=0 | 396.7 | 221.4 | 1.79 | 639.5 | 341.3 | 1.87 |
+| B rise -> X rise | A=1 C=0 | 396.7 | 221.5 | 1.79 | 639.5 | 341.3 | 1.87 |
 | B fall -> X fall | A=1 C=0 | 438.0 | 349.3 | 1.25 | 708.2 | 585.5 | 1.21 |
-| C rise -> X rise | A=1 B=0 | 387.8 | 223.7 | 1.73 | 620.6 | 344.2 | 1.80 |
+| C rise -> X rise | A=1 B=0 | 387.8 | 223.8 | 1.73 | 620.6 | 344.2 | 1.80 |
 | C fall -> X fall | A=1 B=0 | 424.7 | 349.7 | 1.21 | 693.0 | 583.0 | 1.19 |
 
 ## Timing and energy from the Liberty

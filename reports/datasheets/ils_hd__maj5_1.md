@@ -78,7 +78,7 @@ ss, 100 C, where junction leakage is a large part). Goal against the kit extract
 | A=0 B=0 C=0 D=0 E=0 | tt | 1.509 | 100% | - | - | - | - |
 | A=0 B=0 C=0 D=0 E=1 | tt | 1.509 | 100% | - | - | - | - |
 | A=0 B=0 C=0 D=1 E=0 | tt | 1.509 | 100% | - | - | - | - |
-| A=0 B=0 C=0 D=1 E=1 | tt | 1.594 | 94% | - | - | - | - |
+| A=0 B=0 C=0 D=1 E=1 | tt | 1.590 | 94% | - | - | - | - |
 | A=0 B=0 C=1 D=0 E=0 | tt | 1.512 | 99% | - | - | - | - |
 | A=0 B=0 C=1 D=0 E=1 | tt | 1.583 | 95% | - | - | - | - |
 | A=0 B=0 C=1 D=1 E=0 | tt | 1.590 | 94% | - | - | - | - |
@@ -87,11 +87,11 @@ ss, 100 C, where junction leakage is a large part). Goal against the kit extract
 | A=0 B=1 C=0 D=0 E=1 | tt | 1.583 | 95% | - | - | - | - |
 | A=0 B=1 C=0 D=1 E=0 | tt | 1.583 | 95% | - | - | - | - |
 | A=0 B=1 C=0 D=1 E=1 | tt | 2.761 | 96% | - | - | - | - |
-| A=0 B=1 C=1 D=0 E=0 | tt | 1.594 | 94% | - | - | - | - |
+| A=0 B=1 C=1 D=0 E=0 | tt | 1.590 | 94% | - | - | - | - |
 | A=0 B=1 C=1 D=0 E=1 | tt | 4.886 | 98% | - | - | - | - |
 | A=0 B=1 C=1 D=1 E=0 | tt | 4.890 | 98% | - | - | - | - |
 | A=0 B=1 C=1 D=1 E=1 | tt | 4.884 | 98% | - | - | - | - |
-| A=1 B=0 C=0 D=0 E=0 | tt | 1.527 | 98% | - | - | - | - |
+| A=1 B=0 C=0 D=0 E=0 | tt | 1.526 | 98% | - | - | - | - |
 | A=1 B=0 C=0 D=0 E=1 | tt | 1.580 | 95% | - | - | - | - |
 | A=1 B=0 C=0 D=1 E=0 | tt | 1.583 | 95% | - | - | - | - |
 | A=1 B=0 C=0 D=1 E=1 | tt | 4.927 | 98% | - | - | - | - |
@@ -107,7 +107,7 @@ ss, 100 C, where junction leakage is a large part). Goal against the kit extract
 | A=1 B=1 C=1 D=0 E=1 | tt | 9.104 | 99% | - | - | - | - |
 | A=1 B=1 C=1 D=1 E=0 | tt | 9.104 | 99% | - | - | - | - |
 | A=1 B=1 C=1 D=1 E=1 | tt | 9.104 | 99% | - | - | - | - |
-| **mean** | tt | **4.012** | | **-** | **-** | **-** | **-** |
+| **mean** | tt | **4.011** | | **-** | **-** | **-** | **-** |
 | A=0 B=0 C=0 D=0 E=0 | ss | 5.847 | 33% | - | - | - | - |
 | A=0 B=0 C=0 D=0 E=1 | ss | 5.843 | 33% | - | - | - | - |
 | A=0 B=0 C=0 D=1 E=0 | ss | 5.854 | 33% | - | - | - | - |
@@ -125,7 +125,7 @@ ss, 100 C, where junction leakage is a large part). Goal against the kit extract
 | A=0 B=1 C=1 D=1 E=0 | ss | 12.488 | 66% | - | - | - | - |
 | A=0 B=1 C=1 D=1 E=1 | ss | 12.481 | 67% | - | - | - | - |
 | A=1 B=0 C=0 D=0 E=0 | ss | 10.718 | 18% | - | - | - | - |
-| A=1 B=0 C=0 D=0 E=1 | ss | 10.728 | 18% | - | - | - | - |
+| A=1 B=0 C=0 D=0 E=1 | ss | 10.732 | 18% | - | - | - | - |
 | A=1 B=0 C=0 D=1 E=0 | ss | 11.457 | 17% | - | - | - | - |
 | A=1 B=0 C=0 D=1 E=1 | ss | 14.693 | 71% | - | - | - | - |
 | A=1 B=0 C=1 D=0 E=0 | ss | 14.828 | 13% | - | - | - | - |
@@ -133,7 +133,7 @@ ss, 100 C, where junction leakage is a large part). Goal against the kit extract
 | A=1 B=0 C=1 D=1 E=0 | ss | 11.504 | 63% | - | - | - | - |
 | A=1 B=0 C=1 D=1 E=1 | ss | 11.497 | 64% | - | - | - | - |
 | A=1 B=1 C=0 D=0 E=0 | ss | 14.512 | 13% | - | - | - | - |
-| A=1 B=1 C=0 D=0 E=1 | ss | 11.501 | 63% | - | - | - | - |
+| A=1 B=1 C=0 D=0 E=1 | ss | 11.504 | 63% | - | - | - | - |
 | A=1 B=1 C=0 D=1 E=0 | ss | 10.405 | 59% | - | - | - | - |
 | A=1 B=1 C=0 D=1 E=1 | ss | 10.398 | 61% | - | - | - | - |
 | A=1 B=1 C=1 D=0 E=0 | ss | 9.420 | 54% | - | - | - | - |
@@ -286,5 +286,5 @@ mean of the ngspice 10 fF delays. reports/longl.md compares every pair.
 
 | cell | sites | area um2 | leak tt pA | leak ss pA | tt delay ps (Liberty) | tt delay ps (ngspice 10 fF) |
 |---|---|---|---|---|---|---|
-| **ils_hd__maj5_1** (this) | 25 | 31.280 | 4.012 | 10.598 | 630.4 | 648.0 |
+| **ils_hd__maj5_1** (this) | 25 | 31.280 | 4.011 | 10.598 | 630.4 | 648.0 |
 | ils_hd__maj5lp_1 | 26 | 32.531 | 0.129 | 8.554 | 640.3 | 709.3 |

@@ -91,17 +91,17 @@ layout like ours, the same arc through the pin map, same input edge.
 
 | arc | other inputs | tt: 25 C, VDD 1.80 V: ours ps | kit extracted ps | ours/kit | ss: 100 C, VDD 1.60 V: ours ps | kit extracted ps | ours/kit |
 |---|---|---|---|---|---|---|---|
-| A rise -> Y fall | B=0 C=1 | 162.2 | 222.0 | 0.73 | 276.3 | 344.8 | 0.80 |
+| A rise -> Y fall | B=0 C=1 | 162.2 | 222.1 | 0.73 | 276.3 | 344.8 | 0.80 |
 | A fall -> Y rise | B=0 C=1 | 645.7 | 395.7 | 1.63 | 1066.1 | 655.9 | 1.63 |
 | B rise -> Y fall | A=0 C=1 | 157.6 | 222.0 | 0.71 | 267.4 | 344.2 | 0.78 |
 | B fall -> Y rise | A=0 C=1 | 660.8 | 385.4 | 1.71 | 1092.8 | 642.1 | 1.70 |
 | A rise -> Y fall | B=1 C=0 | 167.9 | 223.8 | 0.75 | 287.4 | 349.0 | 0.82 |
 | A fall -> Y rise | B=1 C=0 | 610.2 | 425.5 | 1.43 | 1005.8 | 703.9 | 1.43 |
-| C rise -> Y fall | A=0 B=1 | 154.3 | 222.4 | 0.69 | 258.7 | 347.6 | 0.74 |
+| C rise -> Y fall | A=0 B=1 | 154.3 | 222.5 | 0.69 | 258.7 | 347.6 | 0.74 |
 | C fall -> Y rise | A=0 B=1 | 604.2 | 430.0 | 1.41 | 995.3 | 713.8 | 1.39 |
-| B rise -> Y fall | A=1 C=0 | 169.8 | 221.4 | 0.77 | 288.7 | 341.3 | 0.85 |
+| B rise -> Y fall | A=1 C=0 | 169.8 | 221.5 | 0.77 | 288.7 | 341.3 | 0.85 |
 | B fall -> Y rise | A=1 C=0 | 572.1 | 349.3 | 1.64 | 941.8 | 585.5 | 1.61 |
-| C rise -> Y fall | A=1 B=0 | 160.8 | 223.7 | 0.72 | 270.8 | 344.2 | 0.79 |
+| C rise -> Y fall | A=1 B=0 | 160.8 | 223.8 | 0.72 | 270.8 | 344.2 | 0.79 |
 | C fall -> Y rise | A=1 B=0 | 567.3 | 349.7 | 1.62 | 933.7 | 583.0 | 1.60 |
 
 ## Timing and energy from the Liberty

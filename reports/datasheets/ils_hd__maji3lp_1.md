@@ -47,7 +47,7 @@ next to the kit cell at the same input state (pins as above): **kit extracted**,
 own layout extracted exactly as ours (the like-for-like reference), and kit
 netlist, the kit's SPICE netlist, which has no junction areas (so it reads low at
 ss, 100 C, where junction leakage is a large part). Goal against the kit extracted
-(leakx_tt_lp and leakx_ss_lp in cells/targets.tcl): at most 0.25x at tt and 1.0x at ss. Beside it the standard twin ils_hd__maji3_1, the same function at the base sizes, at the same input state.
+(leakx_tt_lp and leakx_ss_lp in cells/targets.tcl): at most 0.1x at tt and 0.5x at ss. Beside it the standard twin ils_hd__maji3_1, the same function at the base sizes, at the same input state.
 
 | state | corner | ours pA | VPB share | twin ils_hd__maji3_1 pA | ours/twin | kit extracted pA | ours/kit extracted | kit netlist pA | ours/kit netlist |
 |---|---|---|---|---|---|---|---|---|---|
@@ -97,17 +97,17 @@ layout like ours, the same arc through the pin map, same input edge.
 
 | arc | other inputs | tt: 25 C, VDD 1.80 V: ours ps | kit extracted ps | ours/kit | ss: 100 C, VDD 1.60 V: ours ps | kit extracted ps | ours/kit |
 |---|---|---|---|---|---|---|---|
-| A rise -> Y fall | B=0 C=1 | 208.9 | 222.0 | 0.94 | 384.1 | 344.8 | 1.11 |
+| A rise -> Y fall | B=0 C=1 | 208.9 | 222.1 | 0.94 | 384.1 | 344.8 | 1.11 |
 | A fall -> Y rise | B=0 C=1 | 370.2 | 395.7 | 0.94 | 544.0 | 655.9 | 0.83 |
 | B rise -> Y fall | A=0 C=1 | 194.7 | 222.0 | 0.88 | 355.7 | 344.2 | 1.03 |
 | B fall -> Y rise | A=0 C=1 | 370.9 | 385.4 | 0.96 | 546.1 | 642.1 | 0.85 |
 | A rise -> Y fall | B=1 C=0 | 227.9 | 223.8 | 1.02 | 422.1 | 349.0 | 1.21 |
 | A fall -> Y rise | B=1 C=0 | 350.9 | 425.5 | 0.82 | 515.6 | 703.9 | 0.73 |
-| C rise -> Y fall | A=0 B=1 | 196.2 | 222.4 | 0.88 | 356.1 | 347.6 | 1.02 |
+| C rise -> Y fall | A=0 B=1 | 196.2 | 222.5 | 0.88 | 356.1 | 347.6 | 1.02 |
 | C fall -> Y rise | A=0 B=1 | 330.8 | 430.0 | 0.77 | 484.4 | 713.8 | 0.68 |
-| B rise -> Y fall | A=1 C=0 | 240.1 | 221.4 | 1.08 | 442.9 | 341.3 | 1.30 |
+| B rise -> Y fall | A=1 C=0 | 240.1 | 221.5 | 1.08 | 442.9 | 341.3 | 1.30 |
 | B fall -> Y rise | A=1 C=0 | 333.6 | 349.3 | 0.95 | 487.4 | 585.5 | 0.83 |
-| C rise -> Y fall | A=1 B=0 | 216.2 | 223.7 | 0.97 | 395.1 | 344.2 | 1.15 |
+| C rise -> Y fall | A=1 B=0 | 216.2 | 223.8 | 0.97 | 395.1 | 344.2 | 1.15 |
 | C fall -> Y rise | A=1 B=0 | 317.7 | 349.7 | 0.91 | 463.1 | 583.0 | 0.79 |
 
 ## Timing and energy from the Liberty

@@ -58,7 +58,7 @@ next to the kit cell at the same input state (pins as above): **kit extracted**,
 own layout extracted exactly as ours (the like-for-like reference), and kit
 netlist, the kit's SPICE netlist, which has no junction areas (so it reads low at
 ss, 100 C, where junction leakage is a large part). Goal against the kit extracted
-(leakx_tt_lp and leakx_ss_lp in cells/targets.tcl): at most 0.25x at tt and 1.0x at ss. Beside it the standard twin ils_hd__th2of4_1, the same function at the base sizes, at the same input state.
+(leakx_tt_lp and leakx_ss_lp in cells/targets.tcl): at most 0.1x at tt and 0.5x at ss. Beside it the standard twin ils_hd__th2of4_1, the same function at the base sizes, at the same input state.
 
 | state | corner | ours pA | VPB share | twin ils_hd__th2of4_1 pA | ours/twin | kit extracted pA | ours/kit extracted | kit netlist pA | ours/kit netlist |
 |---|---|---|---|---|---|---|---|---|---|
@@ -80,7 +80,7 @@ ss, 100 C, where junction leakage is a large part). Goal against the kit extract
 | A=1 B=1 C=1 D=1 | tt | 0.670 | 99% | 4.616 | 0.15 | - | - | - | - |
 | **mean** | tt | **0.416** | | **2.592** | **0.16** | **-** | **-** | **-** | **-** |
 | A=0 B=0 C=0 D=0 | ss | 5.073 | 34% | 5.861 | 0.87 | - | - | - | - |
-| A=0 B=0 C=0 D=1 | ss | 5.073 | 34% | 5.882 | 0.86 | - | - | - | - |
+| A=0 B=0 C=0 D=1 | ss | 5.069 | 34% | 5.882 | 0.86 | - | - | - | - |
 | A=0 B=0 C=1 D=0 | ss | 6.348 | 27% | 7.137 | 0.89 | - | - | - | - |
 | A=0 B=0 C=1 D=1 | ss | 7.503 | 82% | 9.250 | 0.81 | - | - | - | - |
 | A=0 B=1 C=0 D=0 | ss | 8.736 | 20% | 8.941 | 0.98 | - | - | - | - |

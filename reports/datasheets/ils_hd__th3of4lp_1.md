@@ -58,46 +58,46 @@ next to the kit cell at the same input state (pins as above): **kit extracted**,
 own layout extracted exactly as ours (the like-for-like reference), and kit
 netlist, the kit's SPICE netlist, which has no junction areas (so it reads low at
 ss, 100 C, where junction leakage is a large part). Goal against the kit extracted
-(leakx_tt_lp and leakx_ss_lp in cells/targets.tcl): at most 0.25x at tt and 1.0x at ss. Beside it the standard twin ils_hd__th3of4_1, the same function at the base sizes, at the same input state.
+(leakx_tt_lp and leakx_ss_lp in cells/targets.tcl): at most 0.1x at tt and 0.5x at ss. Beside it the standard twin ils_hd__th3of4_1, the same function at the base sizes, at the same input state.
 
 | state | corner | ours pA | VPB share | twin ils_hd__th3of4_1 pA | ours/twin | kit extracted pA | ours/kit extracted | kit netlist pA | ours/kit netlist |
 |---|---|---|---|---|---|---|---|---|---|
-| A=0 B=0 C=0 D=0 | tt | 0.071 | 90% | 1.512 | 0.05 | - | - | - | - |
-| A=0 B=0 C=0 D=1 | tt | 0.071 | 90% | 1.516 | 0.05 | - | - | - | - |
-| A=0 B=0 C=1 D=0 | tt | 0.074 | 86% | 1.519 | 0.05 | - | - | - | - |
+| A=0 B=0 C=0 D=0 | tt | 0.067 | 95% | 1.512 | 0.04 | - | - | - | - |
+| A=0 B=0 C=0 D=1 | tt | 0.067 | 95% | 1.519 | 0.04 | - | - | - | - |
+| A=0 B=0 C=1 D=0 | tt | 0.071 | 90% | 1.519 | 0.05 | - | - | - | - |
 | A=0 B=0 C=1 D=1 | tt | 0.081 | 78% | 1.562 | 0.05 | - | - | - | - |
-| A=0 B=1 C=0 D=0 | tt | 0.071 | 90% | 1.516 | 0.05 | - | - | - | - |
-| A=0 B=1 C=0 D=1 | tt | 0.074 | 86% | 1.569 | 0.05 | - | - | - | - |
+| A=0 B=1 C=0 D=0 | tt | 0.067 | 95% | 1.519 | 0.04 | - | - | - | - |
+| A=0 B=1 C=0 D=1 | tt | 0.071 | 90% | 1.569 | 0.04 | - | - | - | - |
 | A=0 B=1 C=1 D=0 | tt | 0.074 | 86% | 1.566 | 0.05 | - | - | - | - |
-| A=0 B=1 C=1 D=1 | tt | 0.151 | 95% | 4.899 | 0.03 | - | - | - | - |
-| A=1 B=0 C=0 D=0 | tt | 0.074 | 86% | 1.519 | 0.05 | - | - | - | - |
-| A=1 B=0 C=0 D=1 | tt | 0.074 | 86% | 1.562 | 0.05 | - | - | - | - |
-| A=1 B=0 C=1 D=0 | tt | 0.081 | 78% | 1.562 | 0.05 | - | - | - | - |
-| A=1 B=0 C=1 D=1 | tt | 0.207 | 97% | 7.065 | 0.03 | - | - | - | - |
+| A=0 B=1 C=1 D=1 | tt | 0.147 | 98% | 4.899 | 0.03 | - | - | - | - |
+| A=1 B=0 C=0 D=0 | tt | 0.071 | 90% | 1.519 | 0.05 | - | - | - | - |
+| A=1 B=0 C=0 D=1 | tt | 0.074 | 86% | 1.566 | 0.05 | - | - | - | - |
+| A=1 B=0 C=1 D=0 | tt | 0.074 | 86% | 1.562 | 0.05 | - | - | - | - |
+| A=1 B=0 C=1 D=1 | tt | 0.203 | 98% | 7.069 | 0.03 | - | - | - | - |
 | A=1 B=1 C=0 D=0 | tt | 0.081 | 78% | 1.562 | 0.05 | - | - | - | - |
-| A=1 B=1 C=0 D=1 | tt | 0.202 | 96% | 6.954 | 0.03 | - | - | - | - |
-| A=1 B=1 C=1 D=0 | tt | 0.259 | 97% | 9.120 | 0.03 | - | - | - | - |
-| A=1 B=1 C=1 D=1 | tt | 0.259 | 97% | 9.121 | 0.03 | - | - | - | - |
-| **mean** | tt | **0.119** | | **3.383** | **0.04** | **-** | **-** | **-** | **-** |
+| A=1 B=1 C=0 D=1 | tt | 0.199 | 98% | 6.958 | 0.03 | - | - | - | - |
+| A=1 B=1 C=1 D=0 | tt | 0.259 | 97% | 9.123 | 0.03 | - | - | - | - |
+| A=1 B=1 C=1 D=1 | tt | 0.252 | 100% | 9.121 | 0.03 | - | - | - | - |
+| **mean** | tt | **0.116** | | **3.384** | **0.03** | **-** | **-** | **-** | **-** |
 | A=0 B=0 C=0 D=0 | ss | 4.251 | 40% | 3.289 | 1.29 | - | - | - | - |
-| A=0 B=0 C=0 D=1 | ss | 4.251 | 40% | 3.292 | 1.29 | - | - | - | - |
+| A=0 B=0 C=0 D=1 | ss | 4.255 | 40% | 3.292 | 1.29 | - | - | - | - |
 | A=0 B=0 C=1 D=0 | ss | 5.637 | 30% | 4.547 | 1.24 | - | - | - | - |
-| A=0 B=0 C=1 D=1 | ss | 7.477 | 23% | 6.849 | 1.09 | - | - | - | - |
+| A=0 B=0 C=1 D=1 | ss | 7.477 | 23% | 6.852 | 1.09 | - | - | - | - |
 | A=0 B=1 C=0 D=0 | ss | 4.251 | 40% | 3.300 | 1.29 | - | - | - | - |
 | A=0 B=1 C=0 D=1 | ss | 4.255 | 40% | 3.310 | 1.29 | - | - | - | - |
 | A=0 B=1 C=1 D=0 | ss | 5.637 | 30% | 4.564 | 1.24 | - | - | - | - |
 | A=0 B=1 C=1 D=1 | ss | 8.668 | 87% | 10.124 | 0.86 | - | - | - | - |
-| A=1 B=0 C=0 D=0 | ss | 6.742 | 25% | 3.996 | 1.69 | - | - | - | - |
-| A=1 B=0 C=0 D=1 | ss | 6.742 | 25% | 4.010 | 1.68 | - | - | - | - |
-| A=1 B=0 C=1 D=0 | ss | 8.127 | 21% | 5.261 | 1.54 | - | - | - | - |
-| A=1 B=0 C=1 D=1 | ss | 6.613 | 83% | 10.088 | 0.66 | - | - | - | - |
+| A=1 B=0 C=0 D=0 | ss | 6.742 | 25% | 3.999 | 1.69 | - | - | - | - |
+| A=1 B=0 C=0 D=1 | ss | 6.742 | 25% | 4.007 | 1.68 | - | - | - | - |
+| A=1 B=0 C=1 D=0 | ss | 8.127 | 21% | 5.264 | 1.54 | - | - | - | - |
+| A=1 B=0 C=1 D=1 | ss | 6.613 | 83% | 10.091 | 0.66 | - | - | - | - |
 | A=1 B=1 C=0 D=0 | ss | 9.694 | 18% | 6.302 | 1.54 | - | - | - | - |
 | A=1 B=1 C=0 D=1 | ss | 5.029 | 78% | 8.988 | 0.56 | - | - | - | - |
-| A=1 B=1 C=1 D=0 | ss | 3.943 | 71% | 8.480 | 0.46 | - | - | - | - |
+| A=1 B=1 C=1 D=0 | ss | 3.936 | 71% | 8.480 | 0.46 | - | - | - | - |
 | A=1 B=1 C=1 D=1 | ss | 3.934 | 74% | 8.464 | 0.46 | - | - | - | - |
-| **mean** | ss | **5.953** | | **5.929** | **1.00** | **-** | **-** | **-** | **-** |
+| **mean** | ss | **5.953** | | **5.930** | **1.00** | **-** | **-** | **-** | **-** |
 
-**When to choose it.** This run: 0.04x its twin's mean leakage at tt and 1.00x at ss,
+**When to choose it.** This run: 0.03x its twin's mean leakage at tt and 1.00x at ss,
 1.19x its mean delay at tt (ngspice, the arcs below). For the always-on domain, which
 sleeps almost all the time and where standby leakage decides; elsewhere its twin. Its
 footprint and user_function_class are its own family (ils_th3of4lp), so a resizer swaps it
@@ -207,5 +207,5 @@ mean of the ngspice 10 fF delays. reports/longl.md compares every pair.
 
 | cell | sites | area um2 | leak tt pA | leak ss pA | tt delay ps (Liberty) | tt delay ps (ngspice 10 fF) |
 |---|---|---|---|---|---|---|
-| **ils_hd__th3of4lp_1** (this) | 18 | 22.522 | 0.119 | 5.953 | 404.1 | 470.1 |
-| ils_hd__th3of4_1 | 14 | 17.517 | 3.383 | 5.929 | 348.1 | 393.7 |
+| **ils_hd__th3of4lp_1** (this) | 18 | 22.522 | 0.116 | 5.953 | 404.1 | 470.1 |
+| ils_hd__th3of4_1 | 14 | 17.517 | 3.384 | 5.930 | 348.1 | 393.7 |

@@ -77,7 +77,7 @@ ss, 100 C, where junction leakage is a large part). Goal against the kit extract
 | A=1 B=1 C=0 D=0 | tt | 4.615 | 98% | - | - | - | - |
 | A=1 B=1 C=0 D=1 | tt | 4.615 | 98% | - | - | - | - |
 | A=1 B=1 C=1 D=0 | tt | 4.615 | 98% | - | - | - | - |
-| A=1 B=1 C=1 D=1 | tt | 4.615 | 98% | - | - | - | - |
+| A=1 B=1 C=1 D=1 | tt | 4.616 | 98% | - | - | - | - |
 | **mean** | tt | **2.546** | | **-** | **-** | **-** | **-** |
 | A=0 B=0 C=0 D=0 | ss | 3.282 | 60% | - | - | - | - |
 | A=0 B=0 C=0 D=1 | ss | 3.289 | 59% | - | - | - | - |
@@ -121,7 +121,7 @@ held at the values given (reports/sim.md).
 | A rise -> X rise | B=0 C=1 D=1 | 198.6 | - | - | 291.2 | - | - |
 | A fall -> X fall | B=0 C=1 D=1 | 326.3 | - | - | 541.3 | - | - |
 | B rise -> X rise | A=0 C=1 D=1 | 261.2 | - | - | 415.5 | - | - |
-| B fall -> X fall | A=0 C=1 D=1 | 353.4 | - | - | 579.9 | - | - |
+| B fall -> X fall | A=0 C=1 D=1 | 353.5 | - | - | 579.9 | - | - |
 | A rise -> X rise | B=1 C=0 D=0 | 213.4 | - | - | 325.2 | - | - |
 | A fall -> X fall | B=1 C=0 D=0 | 304.6 | - | - | 488.9 | - | - |
 | A rise -> X rise | B=1 C=0 D=1 | 196.2 | - | - | 290.4 | - | - |
@@ -188,3 +188,18 @@ charge bookkeeping gives some back. Each row of ours is the Liberty's group with
 | B | - | 3.66 / - | 3.56 / - | 3.74 / - |
 | C | - | 3.59 / - | 3.51 / - | 3.63 / - |
 | D | - | 3.51 / - | 3.42 / - | 3.59 / - |
+
+## Variant
+
+ils_hd__tw2111lp_1 is the lp variant of this cell: the same schematic and
+function with every pfet at W = 1.0, L = 0.25 um; every nfet at W = 0.42, L = 0.18 um.
+The table shows the trade: area and delay against standby leakage at tt and ss
+(the long channel need not leak less at every corner).
+Leakage: mean over input states (reports/leakage.csv); delay: mean of cell_rise and
+cell_fall over the arcs of the tt Liberty at the operating point above, and the
+mean of the ngspice 10 fF delays. reports/longl.md compares every pair.
+
+| cell | sites | area um2 | leak tt pA | leak ss pA | tt delay ps (Liberty) | tt delay ps (ngspice 10 fF) |
+|---|---|---|---|---|---|---|
+| **ils_hd__tw2111_1** (this) | 9 | 11.261 | 2.546 | 5.040 | 330.0 | 319.5 |
+| ils_hd__tw2111lp_1 | 12 | 15.014 | 0.040 | 3.543 | 366.9 | 379.6 |

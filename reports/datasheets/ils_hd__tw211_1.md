@@ -99,7 +99,7 @@ layout like ours, the same arc through the pin map, same input edge.
 | B fall -> X fall | A=0 C=1 | 304.8 | 208.6 | 1.46 | 496.7 | 304.3 | 1.63 |
 | A rise -> X rise | B=1 C=0 | 176.2 | 156.8 | 1.12 | 247.7 | 218.1 | 1.14 |
 | A fall -> X fall | B=1 C=0 | 322.4 | 213.2 | 1.51 | 523.0 | 309.5 | 1.69 |
-| C rise -> X rise | A=0 B=1 | 208.6 | 191.2 | 1.09 | 312.6 | 279.6 | 1.12 |
+| C rise -> X rise | A=0 B=1 | 208.6 | 191.1 | 1.09 | 312.6 | 279.6 | 1.12 |
 | C fall -> X fall | A=0 B=1 | 351.4 | 239.9 | 1.46 | 567.2 | 346.6 | 1.64 |
 
 ## Timing and energy from the Liberty
@@ -161,4 +161,4 @@ mean of the ngspice 10 fF delays. reports/longl.md compares every pair.
 | cell | sites | area um2 | leak tt pA | leak ss pA | tt delay ps (Liberty) | tt delay ps (ngspice 10 fF) |
 |---|---|---|---|---|---|---|
 | **ils_hd__tw211_1** (this) | 6 | 7.507 | 1.801 | 5.112 | 200.0 | 241.1 |
-| ils_hd__tw211lp_1 | 8 | 10.010 | 0.064 | 3.436 | 227.3 | 284.1 |
+| ils_hd__tw211lp_1 | 8 | 10.010 | 0.064 | 3.437 | 227.3 | 284.1 |

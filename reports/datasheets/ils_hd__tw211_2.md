@@ -91,13 +91,13 @@ layout like ours, the same arc through the pin map, same input edge.
 
 | arc | other inputs | tt: 25 C, VDD 1.80 V: ours ps | kit extracted ps | ours/kit | ss: 100 C, VDD 1.60 V: ours ps | kit extracted ps | ours/kit |
 |---|---|---|---|---|---|---|---|
-| A rise -> X rise | B=0 C=0 | 127.4 | 123.8 | 1.03 | 174.3 | 171.9 | 1.01 |
+| A rise -> X rise | B=0 C=0 | 127.4 | 123.7 | 1.03 | 174.3 | 171.9 | 1.01 |
 | A fall -> X fall | B=0 C=0 | 187.9 | 174.5 | 1.08 | 270.3 | 250.4 | 1.08 |
-| A rise -> X rise | B=0 C=1 | 127.6 | 124.0 | 1.03 | 174.5 | 172.0 | 1.01 |
+| A rise -> X rise | B=0 C=1 | 127.6 | 123.9 | 1.03 | 174.5 | 172.0 | 1.01 |
 | A fall -> X fall | B=0 C=1 | 219.4 | 204.6 | 1.07 | 322.4 | 299.6 | 1.08 |
 | B rise -> X rise | A=0 C=1 | 163.6 | 165.6 | 0.99 | 239.1 | 245.6 | 0.97 |
 | B fall -> X fall | A=0 C=1 | 248.1 | 234.0 | 1.06 | 363.6 | 340.9 | 1.07 |
-| A rise -> X rise | B=1 C=0 | 133.6 | 129.9 | 1.03 | 184.1 | 181.8 | 1.01 |
+| A rise -> X rise | B=1 C=0 | 133.6 | 130.0 | 1.03 | 184.1 | 181.8 | 1.01 |
 | A fall -> X fall | B=1 C=0 | 267.0 | 240.0 | 1.11 | 387.0 | 348.4 | 1.11 |
 | C rise -> X rise | A=0 B=1 | 168.1 | 171.5 | 0.98 | 248.0 | 256.5 | 0.97 |
 | C fall -> X fall | A=0 B=1 | 293.3 | 266.9 | 1.10 | 423.8 | 385.8 | 1.10 |

@@ -47,7 +47,7 @@ next to the kit cell at the same input state (pins as above): **kit extracted**,
 own layout extracted exactly as ours (the like-for-like reference), and kit
 netlist, the kit's SPICE netlist, which has no junction areas (so it reads low at
 ss, 100 C, where junction leakage is a large part). Goal against the kit extracted
-(leakx_tt_lp and leakx_ss_lp in cells/targets.tcl): at most 0.25x at tt and 1.0x at ss. Beside it the standard twin ils_hd__tw211_1, the same function at the base sizes, at the same input state.
+(leakx_tt_lp and leakx_ss_lp in cells/targets.tcl): at most 0.1x at tt and 0.5x at ss. Beside it the standard twin ils_hd__tw211_1, the same function at the base sizes, at the same input state.
 
 | state | corner | ours pA | VPB share | twin ils_hd__tw211_1 pA | ours/twin | kit extracted pA | ours/kit extracted | kit netlist pA | ours/kit netlist |
 |---|---|---|---|---|---|---|---|---|---|
@@ -58,13 +58,13 @@ ss, 100 C, where junction leakage is a large part). Goal against the kit extract
 | A=1 B=0 C=0 | tt | 0.069 | 92% | 2.368 | 0.03 | 1.622 | 0.04 | 1.640 | 0.04 |
 | A=1 B=0 C=1 | tt | 0.069 | 92% | 2.368 | 0.03 | 1.622 | 0.04 | 1.640 | 0.04 |
 | A=1 B=1 C=0 | tt | 0.069 | 92% | 2.368 | 0.03 | 1.622 | 0.04 | 1.640 | 0.04 |
-| A=1 B=1 C=1 | tt | 0.069 | 92% | 2.367 | 0.03 | 1.619 | 0.04 | 1.640 | 0.04 |
+| A=1 B=1 C=1 | tt | 0.069 | 92% | 2.367 | 0.03 | 1.620 | 0.04 | 1.640 | 0.04 |
 | **mean** | tt | **0.064** | | **1.801** | **0.04** | **1.476** | **0.04** | **1.506** | **0.04** |
 | A=0 B=0 C=0 | ss | 3.145 | 55% | 3.298 | 0.95 | 6.979 | 0.45 | 3.933 | 0.80 |
 | A=0 B=0 C=1 | ss | 3.145 | 55% | 3.312 | 0.95 | 8.925 | 0.35 | 6.367 | 0.49 |
 | A=0 B=1 C=0 | ss | 4.525 | 38% | 4.010 | 1.13 | 9.136 | 0.50 | 5.706 | 0.79 |
 | A=0 B=1 C=1 | ss | 5.596 | 81% | 6.973 | 0.80 | 8.837 | 0.63 | 3.636 | 1.54 |
-| A=1 B=0 C=0 | ss | 2.772 | 62% | 5.826 | 0.48 | 6.484 | 0.43 | 3.538 | 0.78 |
+| A=1 B=0 C=0 | ss | 2.770 | 62% | 5.826 | 0.48 | 6.484 | 0.43 | 3.538 | 0.78 |
 | A=1 B=0 C=1 | ss | 2.772 | 62% | 5.826 | 0.48 | 6.484 | 0.43 | 3.538 | 0.78 |
 | A=1 B=1 C=0 | ss | 2.772 | 62% | 5.826 | 0.48 | 6.484 | 0.43 | 3.538 | 0.78 |
 | A=1 B=1 C=1 | ss | 2.770 | 63% | 5.824 | 0.48 | 6.409 | 0.43 | 3.278 | 0.85 |
@@ -105,7 +105,7 @@ layout like ours, the same arc through the pin map, same input edge.
 | B fall -> X fall | A=0 C=1 | 323.6 | 208.6 | 1.55 | 507.1 | 304.3 | 1.67 |
 | A rise -> X rise | B=1 C=0 | 237.7 | 156.8 | 1.52 | 355.9 | 218.1 | 1.63 |
 | A fall -> X fall | B=1 C=0 | 328.6 | 213.2 | 1.54 | 511.1 | 309.5 | 1.65 |
-| C rise -> X rise | A=0 B=1 | 304.1 | 191.2 | 1.59 | 495.0 | 279.6 | 1.77 |
+| C rise -> X rise | A=0 B=1 | 304.1 | 191.1 | 1.59 | 495.0 | 279.6 | 1.77 |
 | C fall -> X fall | A=0 B=1 | 368.8 | 239.9 | 1.54 | 567.3 | 346.6 | 1.64 |
 
 ## Timing and energy from the Liberty
@@ -166,5 +166,5 @@ mean of the ngspice 10 fF delays. reports/longl.md compares every pair.
 
 | cell | sites | area um2 | leak tt pA | leak ss pA | tt delay ps (Liberty) | tt delay ps (ngspice 10 fF) |
 |---|---|---|---|---|---|---|
-| **ils_hd__tw211lp_1** (this) | 8 | 10.010 | 0.064 | 3.436 | 227.3 | 284.1 |
+| **ils_hd__tw211lp_1** (this) | 8 | 10.010 | 0.064 | 3.437 | 227.3 | 284.1 |
 | ils_hd__tw211_1 | 6 | 7.507 | 1.801 | 5.112 | 200.0 | 241.1 |
