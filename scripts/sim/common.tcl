@@ -6,6 +6,33 @@ set ::ils_root [file dirname [file dirname [file dirname [file normalize [info s
 source [file join $::ils_root src function.tcl]
 source [file join $::ils_root scripts sim kitmap.tcl]
 source [file join $::ils_root scripts ngspice.tcl]
+source [file join $::ils_root scripts sim models.tcl]
+
+# The kit's models for a deck: the .include line of a file holding the
+# .lib section CORNER (tt, ss, ff) of libs.tech/combined cut to the FETs
+# and size bins that TEXT (the deck's own lines) and the files it
+# .includes use (scripts/sim/models.tcl), written in DIR (the run's own
+# folder).  Any other device (not a FET of the kit's models) is an error.
+proc ils_models_line {corner text dir} {
+    # the deck's text and every file it includes, at any depth
+    set todo [list $text ""]; set seen {}
+    while {[llength $todo]} {
+        set todo [lassign $todo t from]
+        foreach {- f} [regexp -all -inline -line {^\.include\s+"?([^"\s]+)"?} $t] {
+            if {$from ne ""} { set f [file join [file dirname $from] $f] }
+            set f [file normalize $f]
+            if {$f in $seen} continue
+            lappend seen $f
+            if {![file readable $f]} { error "the deck includes $f, which cannot be read" }
+            lappend todo [ils_read $f] $f
+            append text \n [ils_read $f]
+        }
+    }
+    set devs [sim_devices_text $text]
+    if {![dict size $devs]} { error "no kit device in the deck: no models to cut" }
+    lassign [sim_models_file [dict create model $corner] $devs $dir] path
+    return ".include $path"
+}
 
 # the ngspice options every bench of ours uses: gmin and abstol at leakage
 # scale

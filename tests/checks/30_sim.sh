@@ -66,9 +66,10 @@ milestone rc
 # 32_csth.sh)
 SIM_CELLS=$(tclsh scripts/cells_list.tcl logic)
 sim_t0=$(date +%s)
-# (one thread each, measured on 2 cores: sim tt and ss about 500 s each,
-# the lowest supply 180 s, a hysteresis corner 25 s; 678 s in all, where
-# the seven at once with ngspice's two threads each took 1061 s)
+# (one thread each; with the whole .lib section in each deck, measured on
+# 2 cores: sim tt and ss about 500 s each, the lowest supply 180 s, a
+# hysteresis corner 25 s; the models cut to each deck's bins take a third
+# of the time for sim tt and ss, 0.7x for the lowest supply)
 for corner in tt ss; do
   run_bg "sim_$corner" tclsh scripts/sim/sim.tcl "$BUILD" "$corner" $SIM_CELLS
 done
@@ -79,6 +80,10 @@ if [ -n "$SCHMITT" ]; then
     run_bg "hysteresis_$corner" tclsh scripts/sim/hysteresis.tcl "$BUILD" "$corner" $SCHMITT
   done
 fi
+# the kit models cut to each deck's devices and bins (scripts/sim/models.tcl),
+# which these benches and the characteriser read: the same numbers as the
+# whole .lib section, at tt and ss
+run_bg models_cut tclsh tests/ngspice/models_cut.tcl "$BUILD" "$BUILD/models_cut"
 run_wait
 echo "simulation, tt, ss, the lowest supply and the hysteresis corners, $CORES at a time: $(( $(date +%s) - sim_t0 )) s"
 [ -n "$SCHMITT" ] && run hysteresis_report tclsh scripts/sim/hysteresis.tcl report "$BUILD" reports/hysteresis.md $SCHMITT

@@ -20,6 +20,7 @@ set writers {
     kitnet        {kitnet/tt.spice kitnet/ss.spice}
     kitnet_vmin   {kitnet/vmin/vmin.spice}
     libcheck      {libcheck/work/*/session.cir}
+    models_cut    {models_cut/*.spice}
 }
 # the analyses a .control block may run
 set analyses {op dc tran ac noise tf sens pz disto}
