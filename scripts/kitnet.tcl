@@ -272,7 +272,9 @@ proc network_leakage {subtext what tag} {
     foreach {corner cs} $corners {
         set temp [dict get $cs temp]; set vdd [dict get $cs vdd]
         set d [list "* kit networks of the cells with no kit counterpart, corner $corner: $temp C, VDD $vdd V, kit cells $what (scripts/kitnet.tcl)"]
-        lappend d ".lib $pdk/sky130A/libs.tech/combined/sky130.lib.spice $corner"
+        # the kit models: the .lib section cut to what the deck uses, once
+        # every subckt is in (ils_models_line, below)
+        lappend d "MODELS"
         lappend d ".option [ils_spice_options]" ".temp $temp"
         dict for {type t} $subtext { lappend d "* $type, $what" $t }
         set k 0
@@ -327,6 +329,7 @@ proc network_leakage {subtext what tag} {
             }
         }
         lappend d ".control" {*}[ngspice_control] {*}$ctl "echo BENCH DONE" ".endc" ".end"
+        set d [lreplace $d 1 1 [ils_models_line $corner [join $d \n] [file join $out $corner$tag.run]]]
         set deck [file join $out $corner$tag.spice]
         ils_write $deck [join $d \n]\n
         set log [file join $out $corner$tag.log]
