@@ -517,7 +517,6 @@ target todo_always_on {
     figure  "The always-on family: parts not built"
     measure {kind not_built items {
         "lp adders" "the 8-bit ripple-carry and lookahead adders from lp cells: no block, bench or leakage figure"
-        "lp datasheets" "leakage per input state beside the standard twin and the kit cell: written for the older six lp cells, not yet for invlp_1, buflp_1, halp_1, falp_1, tw2111lp_1, tw22111lp_1"
     }}
     cmp le bound 0
     source  "\"The always-on family\" (work item, What to build, 1 to 4)"

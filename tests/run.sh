@@ -106,6 +106,7 @@ stage_unit() {
   run_bg unit_liberty_figures tclsh tests/unit/test_liberty_figures.tcl
   run_bg unit_unmet tclsh tests/unit/test_unmet.tcl
   run_bg unit_kitnet tclsh tests/unit/test_kitnet.tcl
+  run_bg unit_datasheets tclsh tests/unit/test_datasheets.tcl
   run_bg unit_study_report tclsh tests/unit/test_study_report.tcl
   run_bg unit_stages tclsh tests/unit/test_stages.tcl
   run_bg unit_budget tclsh tests/unit/test_budget.tcl
