@@ -2,8 +2,9 @@
 
 How the lp variants of inv_1, buf_1, fa_1, ha_1, tw22111_1 and tw2111_1
 (`cells/cells.tcl`, `ils_hd__invlp_1` ... `ils_hd__tw22111lp_1`) were sized,
-measured on 2026-12-17 on branch lpcells (the generator of 486abfe with the
-size option's `stack` key, a1d6823) on 2 cores:
+measured on 2026-12-17 on 2 cores with the generator of 486abfe and the
+size option's `stack` key (a working tree since committed as 023620d,
+whose generator and sizes it is):
 
     scripts/study/lp_sweep.sh build 2 ils_hd__inv_1 ils_hd__buf_1 ils_hd__ha_1 ils_hd__tw2111_1 ils_hd__tw22111_1 ils_hd__fa_1
     scripts/study/lp_levers.sh build 2 scripts/study/lp_levers_points.tcl
