@@ -1,6 +1,6 @@
 Design: `flow/ils_vote/`: detection over five sensor flags
 (`ils_vote.v`): the release-2 threshold cells (th2of4_1, th3of4_1,
-maj5_1 and their lp variants; an lp output drives one inv_1), the paper's full adder in both drives (fa_1, fa_2) and the
+maj5_1 and their lp variants; an lp output drives one invlp_1, and maj5lp_1 also a buflp_1: the always-on path lp end to end), the paper's full adder in both drives (fa_1, fa_2) and the
 x2/x4 drives (inv_4, buf_2, buf_4, maj3_2, maj3_4, maji3_2, tw211_2) written by
 hand (instances.txt),
 beside a parity bit synthesised from kit cells, and the Schmitt-trigger
