@@ -73,34 +73,6 @@ proc kit_width {kit} {
     return $w
 }
 proc mean {l} { expr {[llength $l] ? [tcl::mathop::+ {*}$l] / double([llength $l]) : ""} }
-# {leak kitleak delay kitdelay fails} of CELL at CORNER, or ""
-proc figures {corner cell} {
-    global R
-    if {![dict exists $R $corner]} { return "" }
-    dict for {sess r} [dict get $R $corner] {
-        set o {}; set k {}; set hit 0
-        dict for {id s} [dict get $r static] {
-            if {[dict get $s cell] ne $cell} continue
-            set hit 1
-            if {[dict get $s kind] eq "rc"} { lappend o [dict get $s total] }
-            if {[dict get $s kind] eq "kitx"} { lappend k [dict get $s total] }
-        }
-        if {!$hit} continue
-        set d {}; set kd {}
-        dict for {id a} [dict get $r arc] {
-            if {[dict get $a cell] ne $cell} continue
-            foreach q {d1 d2} { if {[dict get $a $q] ne ""} { lappend d [dict get $a $q] } }
-            dict for {kid ka} [expr {[dict exists $r kitarc] ? [dict get $r kitarc] : {}}] {
-                if {[dict get $ka cell] eq [dict get $a kitsub] && [dict get $ka key] eq [dict get $a kitkey]} {
-                    foreach q {d1 d2} { if {[dict get $ka $q] ne ""} { lappend kd [dict get $ka $q] } }
-                }
-            }
-        }
-        set mine [lsearch -all -inline -glob [dict get $r fails] "$cell *"]
-        return [list [mean $o] [mean $k] [mean $d] [mean $kd] $mine]
-    }
-    return ""
-}
 proc fmt {x f} { if {$x eq ""} { return - }; format $f $x }
 
 set fams {}

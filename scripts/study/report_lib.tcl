@@ -76,3 +76,47 @@ proc study_build_error {logdir c {shown ""}} {
     }
     return "no error line in $shown"
 }
+
+# the figures of one cell at one corner: {leak kitleak delay kitdelay fails}
+# or "", from the global R (corner -> session -> a scripts/sim/sim.tcl
+# result), read by scripts/study/report.tcl and lp_table.tcl
+proc figures {corner cell} {
+    global R
+    if {![dict exists $R $corner]} { return "" }
+    dict for {sess r} [dict get $R $corner] {
+        set o {}; set k {}; set hit 0
+        dict for {id s} [dict get $r static] {
+            if {[dict get $s cell] ne $cell} continue
+            set hit 1
+            if {[dict get $s kind] eq "rc"} { lappend o [dict get $s total] }
+            if {[dict get $s kind] eq "kitx"} { lappend k [dict get $s total] }
+        }
+        if {!$hit} continue
+        set d {}; set kd {}
+        dict for {id a} [dict get $r arc] {
+            if {[dict get $a cell] ne $cell} continue
+            foreach q {d1 d2} { if {[dict get $a $q] ne ""} { lappend d [dict get $a $q] } }
+            dict for {kid ka} [expr {[dict exists $r kitarc] ? [dict get $r kitarc] : {}}] {
+                if {[dict get $ka cell] eq [dict get $a kitsub] && [dict get $ka key] eq [dict get $a kitkey]} {
+                    foreach q {d1 d2} { if {[dict get $ka $q] ne ""} { lappend kd [dict get $ka $q] } }
+                }
+            }
+        }
+        # a cell the bench pairs with no kit cell (no pin map: the threshold
+        # cells): the manifest's nearest kit cell extracted, as measured
+        # beside another cell at this corner
+        if {![llength $k]} {
+            set want "sky130_fd_sc_hd__[dict get [cell_function $cell] kit]__x"
+            dict for {sess2 r2} [dict get $R $corner] {
+                dict for {id s} [dict get $r2 static] {
+                    if {[dict get $s kind] eq "kitx" && [dict get $s sub] eq $want} { dict set kst [dict get $s state] [dict get $s total] }
+                }
+            }
+            if {[info exists kst]} { set k [dict values $kst] }
+        }
+        set mine [lsearch -all -inline -glob [dict get $r fails] "$cell *"]
+        set mean [list apply {{l} { expr {[llength $l] ? [tcl::mathop::+ {*}$l] / [llength $l] : ""} }}]
+        return [list [{*}$mean $o] [{*}$mean $k] [{*}$mean $d] [{*}$mean $kd] $mine]
+    }
+    return ""
+}
