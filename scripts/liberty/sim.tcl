@@ -495,15 +495,22 @@ proc sim_session {corner cis jobs leaks work name} {
     set dir [file normalize [file join $work $name]]
     file delete -force $dir
     file mkdir $dir
-    set nets [lsort -unique [lmap {c ci} $cis {dict get $ci netfile}]]
-    set models [sim_models_file $corner [sim_devices $nets] $dir]
+    # each cell's circuits read the models cut to that cell's own bins:
+    # ngspice copies every kept bin into every FET instance, so the union
+    # of the session's bins cost each circuit more to load and expand (tt,
+    # 37 cells: 544 s of ngspice with the union, 518 s with a cut per cell,
+    # the Liberty identical to the byte)
+    set models [dict create]
+    dict for {c ci} $cis {
+        dict set models $c [sim_models_file $corner [sim_devices [list [dict get $ci netfile]]] $dir $c]
+    }
     set ctl "* ilsynth characterisation session [dict get $corner name]\n.control\n[ngspice_control_text]set filetype=binary\n"
     # small circuits: ngspice's subckt expansion grows faster than linearly
     # (54 leakage states in one circuit: 5.2 s; per cell: 0.3 s in all)
     set lcells [lsort -unique [lmap lk $leaks {dict get $lk cell}]]
     foreach c $lcells {
         set cl [lmap lk $leaks {if {[dict get $lk cell] ne $c} continue; set lk}]
-        set f [open $dir/$c.leak.cir w]; puts -nonewline $f [sim_leak_circuit $corner $models $cis $cl]; close $f
+        set f [open $dir/$c.leak.cir w]; puts -nonewline $f [sim_leak_circuit $corner [dict get $models $c] $cis $cl]; close $f
         append ctl "source $dir/$c.leak.cir\noption gmin=1e-15\nop\n"
         foreach lk $cl {
             set id [dict get $lk id]
@@ -518,7 +525,7 @@ proc sim_session {corner cis jobs leaks work name} {
     foreach j $jobs { dict lappend groups [sim_group $j] $j }
     dict for {g gj} $groups {
         set ci [dict get $cis [dict get [lindex $gj 0] cell]]
-        lassign [sim_cell_circuit $corner $models $ci $gj] text save tstop
+        lassign [sim_cell_circuit $corner [dict get $models [dict get $ci name]] $ci $gj] text save tstop
         set f [open $dir/$g.cir w]; puts -nonewline $f $text; close $f
         if {[dict get $corner perpoint]} {
             # one circuit, one transient per edge: its input altered
