@@ -728,7 +728,11 @@ the time per cell, corner and arc.
   one kit buffer there (`hook_pre_resize.tcl`, `hook_post_resize.tcl`),
   and the instances check still finds every hand-written cell unchanged;
   `flow/ils_vote`: voting over five sensor flags with the release-2
-  threshold cells and the x2/x4 drives, beside synthesised kit logic.
+  threshold cells and the x2/x4 drives, beside synthesised kit logic;
+  its always-on outputs are lp end to end (th2of4lp_1, th3of4lp_1 and
+  maj5lp_1 each into an invlp_1, maj5lp_1 also into a buflp_1), so every
+  lp cell of the library sits in a routed, signed-off block (the others
+  in `flow/ils_adder8` and the lp adders of `flow/ils_adders`).
   Both share the dont_touch and padding hooks of `flow/common`.
   `flow/ils_csth` (issue 18): four current-summing gates, their bias VGG
   a top-level port brought to each on met2 alone, with one more check,
