@@ -393,7 +393,18 @@ tw22111lp_1 meet all four, halp_1 misses ss (0.58x), buflp_1 ss (0.65x)
 and area (4 sites against 3), falp_1 ss (1.29x), the lowest supply
 (+50 mV) and area (33 sites against 16). At ss an lp cell's leakage is its
 reverse-biased drain junctions (about 0.7 pA per um of drain perimeter at
-100 C), the kit's own drain shapes at the widths that keep tt low. Their sizes come from the leakage study's size sweep
+100 C), the kit's own drain shapes at the widths that keep tt low.
+Gain by gain (`reports/lp_always_on.md`, "The levers, gain by gain"):
+the pfet's L from 0.15 to 0.25 um (tt 10x to 15x lower, the lowest
+supply up 50 to 75 mV) is a smooth trend of the models inside one L bin;
+the pfet's W of 1.0 is a minimum of the off current where two W bins
+meet, **a modelling risk**; a narrower pfet (0.84, 0.9) lowers ss by its
+smaller drain, a physical trend, while raising tt 3x to 5x (each width
+its own bin); the nfet's L of 0.18 is **one model bin's** first point,
+which no declared cell needs for a goal it meets; a stack of two nfets at
+L 0.15 leaks as one at L 0.18 (the stack effect, a trend, without the
+bin edge) but the generator lays it out 1.7x to 3x wider; a pfet stack
+gives nothing at tt (the output device's GIDL does not depend on it). Their sizes come from the leakage study's size sweep
 (`reports/leakage_study.md`, "The lp sizes"): every nfet at W = 0.42,
 L = 0.18 and the pfets at W 0.79 to 1.0, L 0.18 to 0.25 (the table under
 "Status (issue 17)"; the rerun of 2026-12-17 finds th2of4lp_1 and
