@@ -463,6 +463,36 @@ target adders_cla_faster {
     source  "issue 19 (the lookahead faster than the ripple-carry adder at every supply)"
     report  reports/adders.md
 }
+# The lp adders (flow/ils_adders about.md, "The lp adders"): the same two
+# adders, each cell its lp twin, the tie cells the standard ones.  Their
+# leakage against the kit RCA extracted from the kit's layout like ours
+# (kitx of scripts/adders/lib.tcl: eight sky130_fd_sc_hd__fa_1, each
+# extracted by scripts/adders/extract.sh as our cells are, devices and C),
+# the reference the lp cells' own goals take (a cell's kit twin extracted
+# like ours); the existing adders_leak_* targets take the kit SPICE
+# netlist's RCA instead.  Measured at make test's tt 1.8 V and ss 1.6 V
+# sessions (tests/checks/55_adders.sh), which run kitx beside them.
+target adders_lp_leak_tt {
+    figure  "lp adder standby leakage at tt 25 C 1.8 V, mean over the bench's input states, / the kit RCA's extracted like ours (eight kit fa_1 from the kit's layout, devices and C)"
+    measure {kind adders stat leak corner tt mv 1800 adders {rcalp clalp} reference kitx}
+    cmp le bound 0.25 unit x
+    source  "\"The always-on family\" (work item): the paper's two 8-bit adders (\"Threshold-logic systems consisting of subthreshold MOS circuits\", section 6, Fig. 9) from lp cells, standby leakage at most 0.25x the kit RCA's at tt"
+    report  reports/adders.md
+}
+target adders_lp_leak_ss {
+    figure  "lp adder standby leakage at ss 100 C 1.6 V, mean over the bench's input states, / the kit RCA's extracted like ours"
+    measure {kind adders stat leak corner ss mv 1600 adders {rcalp clalp} reference kitx}
+    cmp le bound 0.5 unit x
+    source  "\"The always-on family\" (work item): the paper's two 8-bit adders from lp cells, standby leakage at most 0.5x the kit RCA's at ss 100 C"
+    report  reports/adders.md
+}
+target adders_lp_vmin_tt {
+    figure  "lowest supply at tt 25 C at which the lp adder is correct (every vector within 10 % of the rails, settling time scaled with the supply, 25 mV steps)"
+    measure {kind adders stat vmin corner tt adders {rcalp clalp}}
+    cmp le bound 175 unit " mV"
+    source  "\"The always-on family\" (work item): the paper's two 8-bit adders from lp cells, correct at 0.175 V or below"
+    report  reports/adders.md
+}
 target adders_sta_lv {
     figure  "OpenSTA with lib/ils_hd__tt_025C_0v60.lib on the routed adders against their transistor-level delay at tt 0.6 V (longest carry: S7 and COUT), |difference|"
     measure {kind adders stat sta_lv}
@@ -516,7 +546,6 @@ target todo_every_state {
 target todo_always_on {
     figure  "The always-on family: parts not built"
     measure {kind not_built items {
-        "lp adders" "the 8-bit ripple-carry and lookahead adders from lp cells: no block, bench or leakage figure"
         "lp datasheets" "leakage per input state beside the standard twin and the kit cell: written for the older six lp cells, not yet for invlp_1, buflp_1, halp_1, falp_1, tw2111lp_1, tw22111lp_1"
     }}
     cmp le bound 0

@@ -1,6 +1,7 @@
 # The 8-bit adders at transistor level (issue 19): the routed block
-# flow/ils_adders extracted (devices and C), split into its two adders,
-# simulated with the kit's RCA beside them (scripts/adders/).
+# flow/ils_adders extracted (devices and C), split into its four adders
+# (rca, cla and their lp twins rcalp, clalp), simulated with the kit's RCA
+# beside them (scripts/adders/).
 #   make adders-sweep    tt from 1.8 V and ss from 1.6 V down in 25 mV steps,
 #                        each adder until it fails, two sessions at once
 #                        (BUILD/adders/sweep), then reports/adders_sweep.tsv
@@ -38,9 +39,9 @@ adders-rc: $(ADDERS_NET_RC)
 	@rm -rf $(BUILD)/adders/sweep_rc; mkdir -p $(BUILD)/adders/sweep_rc
 	@for c in tt ss; do \
 	   top=$$( [ $$c = tt ] && echo 1800 || echo 1600 ); \
-	   lows=$$(for a in rca cla; do tclsh scripts/adders/report.tcl stated reports/adders_sweep.tsv $$c $$a; done | sort -u); \
+	   lows=$$(for a in rca cla rcalp clalp; do tclsh scripts/adders/report.tcl stated reports/adders_sweep.tsv $$c $$a; done | sort -u); \
 	   ( tclsh scripts/adders/bench.tcl $(BUILD) $$c $$top $$lows --net $(BUILD)/adders/net_wire --out $(BUILD)/adders/sweep_rc \
-	       --adders rca,cla --vectors longest > $(BUILD)/adders/sweep_rc_$$c.log 2>&1; echo $$? > $(BUILD)/adders/sweep_rc_$$c.rc ) & \
+	       --adders rca,cla,rcalp,clalp --vectors longest > $(BUILD)/adders/sweep_rc_$$c.log 2>&1; echo $$? > $(BUILD)/adders/sweep_rc_$$c.rc ) & \
 	 done; wait; grep -h -E '^(step|ADDERS|FAIL)' $(BUILD)/adders/sweep_rc_tt.log $(BUILD)/adders/sweep_rc_ss.log; \
 	 [ "$$(cat $(BUILD)/adders/sweep_rc_tt.rc)" = 0 ] && [ "$$(cat $(BUILD)/adders/sweep_rc_ss.rc)" = 0 ]
 	@tclsh scripts/adders/report.tcl rc $(BUILD)/adders/sweep_rc $(BUILD)/adders/sweep reports/adders_rc.tsv

@@ -16,12 +16,27 @@ namespace eval adders {
     # figures; ss is 100 C at 1.60 V, as scripts/sim/sim.tcl)
     variable corners {tt {temp 25 vnom 1.80} ss {temp 100 vnom 1.60}}
     # the adders of the bench, in report order, and what each is
-    variable names {rca cla kit kitx}
+    variable names {rca cla rcalp clalp kit kitx}
     variable what {
-        rca  "ours, ripple-carry: eight ils_hd__fa_1"
-        cla  "ours, carry-lookahead from threshold cells"
-        kit  "kit RCA: eight sky130_fd_sc_hd__fa_1 from the kit SPICE netlist"
-        kitx "kit RCA, each fa_1 extracted from the kit's layout like ours (devices and C)"
+        rca   "ours, ripple-carry: eight ils_hd__fa_1"
+        cla   "ours, carry-lookahead from threshold cells"
+        rcalp "ours, ripple-carry from lp cells: eight ils_hd__falp_1"
+        clalp "ours, carry-lookahead from lp cells (each cell of cla's lp twin)"
+        kit   "kit RCA: eight sky130_fd_sc_hd__fa_1 from the kit SPICE netlist"
+        kitx  "kit RCA, each fa_1 extracted from the kit's layout like ours (devices and C)"
+    }
+    # the adders of the routed block flow/ils_adders (its ports a_NAME,
+    # b_NAME, s_NAME, cout_NAME): each one is split out of its extraction
+    # (scripts/adders/split.tcl), and a block without one of them fails
+    variable block {rca cla rcalp clalp}
+    # the names the reports give them
+    variable label {
+        rca   "ripple-carry (ours)"
+        cla   "carry-lookahead (ours)"
+        rcalp "ripple-carry, lp cells (ours)"
+        clalp "carry-lookahead, lp cells (ours)"
+        kit   "kit RCA (kit SPICE)"
+        kitx  "kit RCA (kit layout extracted)"
     }
     # The vector sequence: {A B role label}, applied in order, each held for
     # one window.  role: init (the state before the first), named (the

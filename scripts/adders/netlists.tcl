@@ -8,9 +8,11 @@
 #   kitx  the same chain, each fa_1 extracted from the kit's own layout
 #         (devices and C) exactly as ours are (BUILD/adders/cells,
 #         scripts/adders/extract.sh)
-#   rca, cla  with --block DIR: the routed adders split out of the block's
-#         extraction (DIR/adder_rca.spice, DIR/adder_cla.spice written by
-#         scripts/adders/split.tcl); without it, rca only, composed from
+#   rca, cla, rcalp, clalp  with --block DIR: the routed adders (adders::block:
+#         the two adders and their lp twins) split out of the block's
+#         extraction (DIR/adder_NAME.spice written by
+#         scripts/adders/split.tcl), each one needed: a block dir without
+#         one of them fails; without --block, rca only, composed from
 #         eight ils_hd__fa_1 extracted (devices and C, BUILD/adders/cells,
 #         scripts/adders/extract.sh): the development stand-in, said so in
 #         its header and in every result.
@@ -75,9 +77,10 @@ $t
 .ends"
 
 if {$block ne ""} {
-    foreach n {rca cla} {
+    # every adder of the block there before one is copied
+    foreach n $adders::block { need [file join $block adder_$n.spice] }
+    foreach n $adders::block {
         set f [file join $block adder_$n.spice]
-        need $f
         file copy -force $f [file join $out adder_$n.spice]
         puts "adder_$n: [file join $out adder_$n.spice] (from the routed block, $block)"
     }
@@ -92,7 +95,7 @@ if {$block ne ""} {
 .subckt adder_rca [iface]
 [chain $sub $ports]
 .ends"
-    file delete -force [file join $out adder_cla.spice]
-    set h [open [file join $out composed] w]; puts $h "rca composed from BUILD/adders/cells; no cla"; close $h
+    foreach n $adders::block { if {$n ne "rca"} { file delete -force [file join $out adder_$n.spice] } }
+    set h [open [file join $out composed] w]; puts $h "rca composed from BUILD/adders/cells; no [join [lrange $adders::block 1 end] {, }]"; close $h
 }
 exit 0

@@ -134,7 +134,7 @@ proc ft {s} {
 proc fe {j} { if {$j eq "" || $j eq "-"} { return "-" }; format "%.3g fJ" [expr {$j * 1e15}] }
 proc fa {a} { if {$a eq "" || $a eq "-"} { return "-" }; format "%.3g pA" [expr {$a * 1e12}] }
 
-# --- the plot: S0..S7 of both adders over the longest-carry window --------
+# --- the plot: S0..S7 of the adders over the longest-carry window --------
 # Written as ImageMagick's own vector format (MVG), which convert turns into
 # PNG (its SVG reader leaves strokes out on this machine).
 proc plot_waves {file panels} {
@@ -236,7 +236,7 @@ proc wave_panel {dir corner mv title names} {
             }
             lappend traces [list [string toupper $o] $pts]
         }
-        lappend prows [list "[dict get {rca "ripple-carry (ours)" cla "carry-lookahead (ours)" kit "kit RCA" kitx "kit RCA extracted"} $n]" $traces]
+        lappend prows [list [dict get $adders::label $n] $traces]
     }
     return [dict create title $title t0 0 span $span unit $unit vdd $v rows $prows]
 }

@@ -14,15 +14,21 @@ set top [dict create tt 1800 ss 1600]
 foreach c {tt ss} { if {![dict exists $all $c [dict get $top $c]]} { fail "no $c [dict get $top $c] mV result in $sweep" } }
 set names {}
 foreach n $adders::names { if {[dict exists $all tt 1800 adder $n]} { lappend names $n } }
-set label [dict create rca "ripple-carry (ours)" cla "carry-lookahead (ours)" kit "kit RCA (kit SPICE)" kitx "kit RCA (kit layout extracted)"]
+set label $adders::label
 set composed [dict get $all tt 1800 composed]
 
+# the run that made the figures: the commit of the tree the report is
+# written from, the command, the sweep's date (its tt 1.8 V result)
+set commit [expr {[catch {exec git -C $::ils_root describe --always --dirty --abbrev=12} c] ? "unknown" : $c}]
+set swdate [clock format [file mtime [file join $sweep tt_1800.result]] -format %Y-%m-%d -gmt 1]
+set run "the run of `make adders-sweep` of $swdate, report written at commit $commit"
 set md {}
 lappend md "# The 8-bit adders at transistor level (issue 19)" ""
 lappend md "Written by `make adders-sweep` (`scripts/adders/report.tcl md`) from the sweep's results\
 (`BUILD/adders/sweep`, every row in [file tail $tsv]); never edited by hand. `make test`\
 (`tests/checks/55_adders.sh`) runs the issue's vectors at tt 1.8 V, ss 1.6 V and the lowest\
-supplies stated here, and the list of figures not yet met (`reports/unmet.md`) takes the goals from it."
+supplies stated here, and the list of figures not yet met (`reports/unmet.md`) takes the goals from it.\
+Every figure and the plot here: $run."
 if {$composed} { lappend md "" "**The ripple-carry adder here is the stand-in composed from eight extracted fa_1, not the routed block.**" }
 lappend md ""
 
@@ -178,16 +184,57 @@ proc lowtext {c n} {
 foreach {f issue c mv what} {
     "S7 at 1.8 V, tt" "1.04 ns" tt 1800 s7
     "S7 at 0.6 V, tt" "2.02 us" tt 600 s7
+    "S7 at the adder's lowest supply, tt" "-" tt low s7
     "energy per addition at 1.8 V, tt" "230 fJ" tt 1800 e
+    "energy per addition at 0.6 V, tt" "-" tt 600 e
+    "energy per addition at the adder's lowest supply, tt" "-" tt low e
     "standby leakage, tt 1.8 V" "44 pA" tt 1800 leak
+    "standby leakage, ss 100 C 1.6 V" "-" ss 1600 leak
 } {
     set line "| $f | $issue |"
-    foreach n $names { append line " [fig $c $mv $n $what] |" }
+    foreach n $names {
+        set m $mv
+        # the adder's own lowest passing supply (the table above; the kit
+        # layout extracted runs the transient at the top only)
+        if {$mv eq "low"} { set m [expr {[dict exists $lows $c $n] ? [dict get $lows $c $n] : ""}] }
+        append line " [expr {$m eq "" ? "-" : [fig $c $m $n $what]}] |"
+    }
     lappend md $line
 }
 set line "| correct down to, tt | 0.175 V |"; foreach n $names { append line " [lowtext tt $n] |" }; lappend md $line
 set line "| correct down to, ss 100 C | 0.16 V |"; foreach n $names { append line " [lowtext ss $n] |" }; lappend md $line
 lappend md ""
+
+# --- the lp adders against their goals -----------------------------------------
+# cells/targets.tcl adders_lp_*: leakage against the kit RCA extracted like
+# ours (kitx, the reference of the lp cells' own goals), the lowest supply
+set lp [lmap n {rcalp clalp} {expr {$n in $names ? $n : [continue]}}]
+if {[llength $lp]} {
+    lappend md "## The lp adders" ""
+    lappend md "The two adders again, each cell its lp twin (flow/ils_adders/about.md, \"The lp adders\"; the tie\
+cells are the standard tielo_1/tiehi_1: the library has no lp tie). Their goals (cells/targets.tcl,\
+adders_lp_*): standby leakage at most 0.25x the kit RCA's at tt 25 C 1.8 V and 0.5x at ss 100 C 1.6 V,\
+against the kit RCA extracted from the kit's layout like ours (the reference the lp cells' own goals\
+take, `[dict get $label kitx]` here), and correct at 0.175 V or lower at tt. Beside them the\
+standard adders and the kit SPICE netlist's RCA:" ""
+    set hdr "| figure |"; set sep "|---|"
+    foreach n $names { if {$n ne "kitx"} { append hdr " [dict get $label $n] |"; append sep "---|" } }
+    lappend md $hdr $sep
+    foreach {c mv} {tt 1800 ss 1600} {
+        if {![dict exists $all $c $mv adder kitx]} continue
+        set res [dict get $all $c $mv]
+        set ref [dict get $res adder kitx leak_mean]
+        set line "| standby leakage / the kit RCA extracted's ([fa $ref]), $c [format %.1f [expr {$mv / 1000.0}]] V |"
+        foreach n $names {
+            if {$n eq "kitx"} continue
+            append line [expr {[dict exists $res adder $n] ? [format " %.3fx |" [expr {[dict get $res adder $n leak_mean] / $ref}]] : " - |"}]
+        }
+        lappend md $line
+    }
+    set line "| lowest passing supply, tt (25 mV steps) |"
+    foreach n $names { if {$n ne "kitx"} { append line " [lowtext tt $n] |" } }
+    lappend md $line ""
+}
 set notes [file join [file dirname [file normalize [info script]]] report_notes.md]
 if {[file exists $notes]} { lappend md [string trim [ils_read $notes]] "" }
 
@@ -195,7 +242,7 @@ if {[file exists $notes]} { lappend md [string trim [ils_read $notes]] "" }
 lappend md "## Longest-carry S7 delay over the supply (tt)" ""
 set hdr "| supply | window |"; set sep "|---|---|"
 foreach n $names { append hdr " [dict get $label $n] |"; append sep "---|" }
-append hdr " lookahead / ripple |"; append sep "---|"
+append hdr " lookahead / ripple | lp lookahead / lp ripple |"; append sep "---|---|"
 lappend md $hdr $sep
 set mvs [lsort -integer -decreasing [dict keys [dict get $all tt]]]
 foreach mv $mvs {
@@ -207,21 +254,23 @@ foreach mv $mvs {
         set a [dict get $res adder $n]
         append line " [expr {[dict get $a pass] ? [ft [dict get $a vectors $k delay s7]] : "fails"}] |"
     }
-    if {[dict exists $res adder rca] && [dict exists $res adder cla] && [dict get $res adder rca pass] && [dict get $res adder cla pass]} {
-        append line [format " %.2f |" [expr {[dict get $res adder cla vectors $k delay s7] / [dict get $res adder rca vectors $k delay s7]}]]
-    } else { append line " - |" }
+    foreach {r c} {rca cla rcalp clalp} {
+        if {[dict exists $res adder $r] && [dict exists $res adder $c] && [dict get $res adder $r pass] && [dict get $res adder $c pass]} {
+            append line [format " %.2f |" [expr {[dict get $res adder $c vectors $k delay s7] / [dict get $res adder $r vectors $k delay s7]}]]
+        } else { append line " - |" }
+    }
     lappend md $line
 }
-lappend md "" "Standby leakage over the supply (tt, mean of the states; the goal of half the kit RCA's is judged at 1.8 V):" ""
+lappend md "" "Standby leakage over the supply (tt, mean of the states; the goals, half the kit RCA's for ours and 0.25x the kit RCA extracted's for the lp adders, are judged at 1.8 V):" ""
 set hdr "| supply |"; set sep "|---|"
 foreach n $names { if {$n ne "kitx"} { append hdr " [dict get $label $n] |"; append sep "---|" } }
-append hdr " ripple / kit | lookahead / kit |"; append sep "---|---|"
+append hdr " ripple / kit | lookahead / kit | lp ripple / kit | lp lookahead / kit |"; append sep "---|---|---|---|"
 lappend md $hdr $sep
 foreach mv $mvs {
     set res [dict get $all tt $mv]
     set line "| [format %.3f [expr {$mv / 1000.0}]] V |"
     foreach n $names { if {$n ne "kitx"} { append line " [expr {[dict exists $res adder $n] ? [fa [dict get $res adder $n leak_mean]] : "-"}] |" } }
-    foreach n {rca cla} {
+    foreach n {rca cla rcalp clalp} {
         append line [expr {[dict exists $res adder $n] && [dict exists $res adder kit] ? [format " %.2fx |" [expr {[dict get $res adder $n leak_mean] / [dict get $res adder kit leak_mean]}]] : " - |"}]
     }
     lappend md $line
@@ -265,26 +314,35 @@ lappend md "## The paper's figures (reported only)" ""
 lappend md "The paper (section 6, Fig. 10) simulates the longest carry, 11111111 + 00000001, in its 0.35 um\
 process at a monitor current of 10 nA (about 0.6 V, as the issue reads it): S7 after 5.1 us for its ripple-carry adder and\
 3.4 us for its lookahead adder, with 9 and 5 threshold gates from X0, Y0 to S7 (ours: 10 and 4,\
-flow/ils_adders/about.md). Beside them, ours at tt 0.6 V:\
-ripple-carry [fig tt 600 rca s7], lookahead [fig tt 600 cla s7]. Different process, device sizes and\
+flow/ils_adders/about.md; their lp twins the same). Beside them, ours at tt 0.6 V:\
+ripple-carry [fig tt 600 rca s7], lookahead [fig tt 600 cla s7]; from lp cells, ripple-carry\
+[fig tt 600 rcalp s7], lookahead [fig tt 600 clalp s7]. Different process, device sizes and\
 supply definition: no figure here is judged against the paper's." ""
 
 # --- plot ------------------------------------------------------------------
-set low [lowest_of_both [list [dict get $lows tt rca] [dict get $lows tt cla]]]
-if {$low == 1800} { set low "" }
+# panels: tt 1.8 V with every adder of ours, then each pair (the standard
+# adders, the lp ones) at the lowest supply at which both of the pair pass
 set outdir [file join $build adders report]
 file mkdir $outdir
-set panels [list [wave_panel $sweep tt 1800 "tt 1.8 V: 11111111 + 00000001" {rca cla}]]
-if {$low ne "" && [file exists [file join $sweep tt_$low.data]]} {
-    lappend panels [wave_panel $sweep tt $low "tt [format %.3f [expr {$low / 1000.0}]] V (the lowest supply of both): 11111111 + 00000001" {rca cla}]
+set ours [lmap n {rca cla rcalp clalp} {expr {$n in $names ? $n : [continue]}}]
+set panels [list [wave_panel $sweep tt 1800 "tt 1.8 V: 11111111 + 00000001" $ours]]
+set pairs {}
+foreach {r c what} {rca cla "" rcalp clalp ", lp cells"} {
+    if {$r ni $names || $c ni $names} continue
+    set low [lowest_of_both [list [dict get $lows tt $r] [dict get $lows tt $c]]]
+    if {$low eq "" || $low == 1800} continue
+    if {![file exists [file join $sweep tt_$low.data]]} continue
+    lappend panels [wave_panel $sweep tt $low "tt [format %.3f [expr {$low / 1000.0}]] V, the lowest of both$what: 11111111 + 00000001" [list $r $c]]
+    lappend pairs "[format %.3f [expr {$low / 1000.0}]] V ($r and $c)"
 }
 plot_waves [file join $outdir adders_waves.mvg] $panels
 set png [file join $reports adders_waves.png]
 if {[catch {exec convert mvg:[file join $outdir adders_waves.mvg] $png} err]} { fail "convert: $err" }
 lappend md "## Waveforms" ""
-lappend md "S0..S7 and COUT of both adders on the longest carry, at tt 1.8 V and at the lowest supply at\
-which both pass, as the paper's Fig. 10 (drawn by scripts/adders/report.tcl in ImageMagick's vector\
-format, PNG by its convert; the waveforms stay in BUILD/adders/sweep):" "" "!\[longest-carry waveforms\](adders_waves.png)" ""
+lappend md "S0..S7 and COUT of our adders on the longest carry, at tt 1.8 V (all [llength $ours]) and, for the\
+standard pair and the lp pair, at the lowest supply at which both of the pair pass\
+([join $pairs {, }]), as the paper's Fig. 10 (drawn by scripts/adders/report.tcl in ImageMagick's vector\
+format, PNG by its convert; the waveforms stay in BUILD/adders/sweep; $run):" "" "!\[longest-carry waveforms\](adders_waves.png)" ""
 
 # --- times -----------------------------------------------------------------
 lappend md "## Time" ""

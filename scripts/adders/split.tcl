@@ -1,7 +1,8 @@
 # Split the extraction of the adders block (flow/ils_adders, about.md:
-# ports a_rca b_rca s_rca cout_rca, a_cla b_cla s_cla cout_cla) into one
-# subckt per adder, each on its own supply, for the bench:
-#   OUTDIR/adder_rca.spice, OUTDIR/adder_cla.spice
+# ports a_NAME b_NAME s_NAME cout_NAME for each NAME of adders::block:
+# rca, cla and their lp twins rcalp, clalp) into one subckt per adder, each
+# on its own supply, for the bench:
+#   OUTDIR/adder_NAME.spice (adder_rca.spice, adder_cla.spice, ...)
 #   .subckt adder_NAME a0 .. a7 b0 .. b7 s0 .. s7 cout vpwr vgnd
 #
 # Usage: tclsh scripts/adders/split.tcl EXTRACTED.spice TOP OUTDIR ?--rmin OHM?
@@ -13,7 +14,7 @@
 # scripts/adders/extract.tcl with ILS_R: the top holds the devices, the
 # resistors that cut each net into pieces, and the capacitances).  A net
 # is the set of nodes the top's resistors join (without resistors, one
-# node).  The two adders share only the power nets, so each is a connected
+# node).  The adders share only the power nets, so each is a connected
 # part of the top's netlist once the power nets are left out: the
 # instances, devices and nets reached from the adder's own ports.  Power
 # nets are those on an instance pin named VPWR or VPB (the adder's vpwr)
@@ -22,11 +23,12 @@
 # counted: each adder has an ideal supply of its own, as without R.  The
 # top's wiring capacitances go with the adder of their nets; one to a
 # power net or the substrate goes to that adder's vpwr or vgnd; one
-# between the two adders (coupling across them) is kept in each, its far
-# side at that adder's vgnd, and counted.  Instances or devices in neither
+# between two adders (coupling across them) is kept in each, its far
+# side at that adder's vgnd, and counted.  Instances or devices in no
 # adder (the flow's tap, fill and decap cells) are left out and counted;
-# any one with a signal pin, or an adder port not found, is an error (one
-# line, exit 1).
+# any one with a signal pin, an adder port not found (a block without one
+# of the adders, the lp ones too) or an instance in two adders is an error
+# (one line, exit 1).
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
 set rmin 1.0
@@ -184,15 +186,21 @@ proc flood {name} {
     }
     return [list [dict keys $inst] [dict keys $seen]]
 }
-lassign [flood rca] rca_i rca_n
-lassign [flood cla] cla_i cla_n
-foreach i $rca_i { if {$i in $cla_i} { fail "instance $i is in both adders" } }
+# instance -> its adder
+set owner [dict create]
+foreach name $adders::block {
+    lassign [flood $name] ${name}_i ${name}_n
+    foreach i [set ${name}_i] {
+        if {[dict exists $owner $i]} { fail "instance $i is in both the [dict get $owner $i] and the $name adder" }
+        dict set owner $i $name
+    }
+}
 set rest {}
 foreach i $insts {
     set n [lindex $i 0]
-    if {$n in $rca_i || $n in $cla_i} continue
+    if {[dict exists $owner $n]} continue
     foreach p [pin_names [lindex $i 2] [llength [lindex $i 1]]] node [lindex $i 1] {
-        if {[power_of $node] eq ""} { fail "instance $n ([lindex $i 2]) is in neither adder but has signal net $node (pin $p)" }
+        if {[power_of $node] eq ""} { fail "instance $n ([lindex $i 2]) is in no adder but has signal net $node (pin $p)" }
     }
     lappend rest [lindex $i 2]
 }
@@ -212,7 +220,7 @@ dict for {n v} $subs {
 set shorted 0
 foreach r $res { if {[power_of [lindex $r 1]] ne ""} { incr shorted } }
 set what [expr {[llength $res] ? "devices, parasitic C and R (the power nets' R shorted)" : "devices and parasitic C"}]
-foreach name {rca cla} {
+foreach name $adders::block {
     set insts_n [set ${name}_i]; set nets_n [set ${name}_n]
     set pm [port_map $name]
     set l [list "* adder_$name: the $name adder of the routed block $top, split from" \
@@ -263,8 +271,8 @@ foreach name {rca cla} {
     set f [open [file join $outdir adder_$name.spice] w]; puts $f [join $l \n]; close $f
     set count [dict create]
     foreach i $insts_n { dict incr count [regsub {^(ils_hd__|sky130_fd_pr__)} [lindex [dict get $byname $i] 2] {}] }
-    puts "split $name: [llength $insts_n] instances ([join [lmap {k v} $count {string cat $v x $k}] {, }]), [llength $nets_n] nets, [expr {[llength $res] ? "$nres wiring R ($nshort under $rmin ohm shorted), " : ""}]$kept wiring C ($cross across to the other adder)"
+    puts "split $name: [llength $insts_n] instances ([join [lmap {k v} $count {string cat $v x $k}] {, }]), [llength $nets_n] nets, [expr {[llength $res] ? "$nres wiring R ($nshort under $rmin ohm shorted), " : ""}]$kept wiring C ($cross across to other adders)"
 }
 set count [dict create]
 foreach c $rest { dict incr count [regsub {^(sky130_fd_sc_hd__|sky130_fd_pr__)} $c {}] }
-puts "split: [llength $rest] instances in neither adder, power pins only ([join [lmap {k v} $count {string cat $v x $k}] {, }])[expr {[llength $res] ? ", $shorted power-net R shorted" : ""}]"
+puts "split: [llength $rest] instances in no adder, power pins only ([join [lmap {k v} $count {string cat $v x $k}] {, }])[expr {[llength $res] ? ", $shorted power-net R shorted" : ""}]"

@@ -15,8 +15,8 @@
 #
 # Usage: tclsh scripts/adders/sweep.tcl BUILD CORNER ?--out DIR? ?--chunk N? ?--adders A,...?
 #   OUT defaults to BUILD/adders/sweep; N supplies a session (default 3);
-#   --adders: the transient's adders (default rca,cla,kit; the DC part
-#   runs every adder of BUILD/adders/net).  Prints each step's time.
+#   --adders: the transient's adders (default rca,cla,rcalp,clalp,kit; the
+#   DC part runs every adder of BUILD/adders/net).  Prints each step's time.
 #   Exit 1 if a bench fails or an adder fails at the top.
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
@@ -25,7 +25,7 @@ if {[llength $argv] < 2} usage
 set argv [lassign $argv build corner]
 if {![dict exists $adders::corners $corner]} usage
 set build [file normalize $build]
-set out [file join $build adders sweep]; set chunk 3; set tran_adders {rca cla kit}
+set out [file join $build adders sweep]; set chunk 3; set tran_adders {rca cla rcalp clalp kit}
 foreach {k v} $argv {
     switch -- $k {
         --out { set out [file normalize $v] }

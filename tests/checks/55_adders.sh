@@ -1,20 +1,25 @@
 # The 8-bit adders at transistor level (issue 19), sourced by tests/run.sh
 # (run/ok/bad, $BUILD $OUT) after the blocks (50_block.sh routes
 # flow/ils_adders).  The routed block's merged GDS extracted with Magic
-# (devices and C), split into its two adders, each on its own supply, with
-# the kit's RCA beside them (scripts/adders/*, reports/adders.md):
+# (devices and C), split into its four adders (rca, cla and their lp twins
+# rcalp, clalp), each on its own supply, with the kit's RCA beside them
+# (scripts/adders/*, reports/adders.md):
 #   - tt 25 C 1.8 V: every adder correct on the issue's vectors (11111111 +
 #     00000001, the longest carry, and the others, each from its own
 #     previous state), its delays, energy and leakage; ss 100 C 1.6 V: the
 #     longest carry and the leakage (the sweep runs every vector there);
+#     the kit RCA extracted like ours (kitx) in both, the reference of the
+#     lp adders' leakage goals (cells/targets.tcl adders_lp_*);
 #   - tt at each adder's stated lowest supply (the committed sweep,
 #     reports/adders_sweep.tsv, make adders-sweep): the transient passes
 #     there and the static levels are right at every 25 mV step above it
 #     (one DC sweep a state); the step below must fail: by its static
 #     levels when they are wrong there, else by a transient run there;
+#     adders whose stated lowest supply is the same share one session;
 #   - with R: the block extracted again, flat, with its wiring R
 #     (scripts/adders/extract.sh ... wire), split the same way; the longest
-#     carry at tt 1.8 V and at each adder's stated lowest supply must pass.
+#     carry at tt 1.8 V and at each adder's stated lowest supply must pass
+#     (one session a supply, every adder stated there in it).
 # Each check prints its ngspice time; the total is printed last.
 ADDERS_DESIGN=ils_adders
 adders_t0=$(date +%s)
@@ -25,7 +30,10 @@ ADDERS_SIM=$BUILD/adders/sim
 ADDERS_STEP=0.004
 run unit_unmet_adders tclsh tests/unit/test_unmet_adders.tcl
 run unit_split_rc tclsh tests/unit/test_split_rc.tcl
+run unit_adders_missing tclsh tests/unit/test_adders_missing.tcl
 
+# every adder of the block (scripts/adders/lib.tcl adders::block), in order
+ADDERS_OURS="rca cla rcalp clalp"
 adders_extract() {
   [ -f "flow/$ADDERS_DESIGN/config.mk" ] || { echo "FAIL: no flow/$ADDERS_DESIGN (the adders block of issue 19)"; return 1; }
   scripts/adders/extract.sh "$BUILD" "$ADDERS_DESIGN" &&
@@ -33,9 +41,15 @@ adders_extract() {
 }
 run adders_extract adders_extract
 
-# the stated lowest supplies (tt)
-adders_low_rca=$(tclsh scripts/adders/report.tcl stated reports/adders_sweep.tsv tt rca)
-adders_low_cla=$(tclsh scripts/adders/report.tcl stated reports/adders_sweep.tsv tt cla)
+# the stated lowest supplies (tt), and the adders stated at each (one
+# session a supply); one that cannot be read fails its checks below
+declare -A adders_at=()
+for a in $ADDERS_OURS; do
+  low=$(tclsh scripts/adders/report.tcl stated reports/adders_sweep.tsv tt $a 2>&1)
+  [[ $low =~ ^[0-9]+$ ]] || { echo "FAIL: no stated lowest supply of $a at tt: $low"; low=none; }
+  eval "adders_low_$a=$low"
+  [ "$low" = none ] || adders_at[$low]="${adders_at[$low]:+${adders_at[$low]},}$a"
+done
 rm -f "$ADDERS_SIM"/*.result
 # tt's stack-current table (the windows) once, before the sessions that
 # share ADDERS_SIM start: none of them writes it while another reads it
@@ -56,16 +70,13 @@ adders_bg() {
 }
 adders_sim_t0=$(date +%s)
 # the two longest sessions first, then the others as slots free
-adders_bg tt_1800 scripts/adders/bench.tcl "$BUILD" tt 1800 --adders rca,cla,kit --vectors short --step-frac "$ADDERS_STEP"
-if [ "$adders_low_rca" = "$adders_low_cla" ]; then
-  adders_bg "tt_$adders_low_rca" scripts/adders/bench.tcl "$BUILD" tt "$adders_low_rca" --adders rca,cla --vectors short --step-frac "$ADDERS_STEP"
-else
-  adders_bg "tt_$adders_low_rca" scripts/adders/bench.tcl "$BUILD" tt "$adders_low_rca" --adders rca --vectors short --step-frac "$ADDERS_STEP"
-  adders_bg "tt_$adders_low_cla" scripts/adders/bench.tcl "$BUILD" tt "$adders_low_cla" --adders cla --vectors short --step-frac "$ADDERS_STEP"
-fi
-adders_bg dc_tt scripts/adders/dcsweep.tcl "$BUILD" tt --adders rca,cla --vectors short
+adders_bg tt_1800 scripts/adders/bench.tcl "$BUILD" tt 1800 --adders rca,cla,rcalp,clalp,kit,kitx --vectors short --step-frac "$ADDERS_STEP"
+for low in $(printf '%s\n' "${!adders_at[@]}" | sort -n); do
+  adders_bg "tt_$low" scripts/adders/bench.tcl "$BUILD" tt "$low" --adders "${adders_at[$low]}" --vectors short --step-frac "$ADDERS_STEP"
+done
+adders_bg dc_tt scripts/adders/dcsweep.tcl "$BUILD" tt --adders rca,cla,rcalp,clalp --vectors short
 # ss 100 C 1.6 V: the longest carry and the leakage (the sweep runs every vector there)
-adders_bg ss_1600 scripts/adders/bench.tcl "$BUILD" ss 1600 --adders rca,cla,kit --vectors longest --step-frac "$ADDERS_STEP"
+adders_bg ss_1600 scripts/adders/bench.tcl "$BUILD" ss 1600 --adders rca,cla,rcalp,clalp,kit,kitx --vectors longest --step-frac "$ADDERS_STEP"
 # tt 0.6 V, the longest carry: the transistor-level delay OpenSTA's
 # tt_025C_0v60 timing is held against (issue 16)
 adders_bg tt_600 scripts/adders/bench.tcl "$BUILD" tt 600 --adders rca,cla --vectors longest --step-frac "$ADDERS_STEP"
@@ -78,19 +89,25 @@ adders_result() {
   [ "$(cat "$OUT/adders_$name.run.rc")" = 0 ] || { echo "FAIL: session $name"; return 1; }
   tclsh scripts/adders/check.tcl "$@"
 }
-run adders_tt_1800 adders_result tt_1800 "$ADDERS_SIM" tt 1800 pass rca cla kit
-run adders_ss_1600 adders_result ss_1600 "$ADDERS_SIM" ss 1600 pass rca cla kit
+run adders_tt_1800 adders_result tt_1800 "$ADDERS_SIM" tt 1800 pass rca cla rcalp clalp kit kitx
+run adders_ss_1600 adders_result ss_1600 "$ADDERS_SIM" ss 1600 pass rca cla rcalp clalp kit kitx
 run adders_tt_600 adders_result tt_600 "$ADDERS_SIM" tt 600 pass rca cla
 rm -f "$ADDERS_SIM/sta_lv.tsv"
 run adders_sta_lv tclsh scripts/adders/sta_lv.tcl "$BUILD" "$ADDERS_DESIGN" "$ADDERS_SIM/tt_600.result"
-for a in rca cla; do
+for a in $ADDERS_OURS; do
   low=$(eval echo "\$adders_low_$a")
+  if [ "$low" = none ]; then bad "adders_tt_lowest_$a: no stated lowest supply of $a at tt in reports/adders_sweep.tsv"; continue; fi
   run "adders_tt_lowest_${a}_$low" adders_result "tt_$low" "$ADDERS_SIM" tt "$low" pass $a
   run "adders_tt_dc_${a}_$low" adders_result dc_tt --dc "$ADDERS_SIM" tt "$low" $a
-  # the step below: wrong static levels there, or a transient run there
+  # the step below: wrong static levels there, or a transient run there,
+  # in a folder of its own (the step below one adder can be another's
+  # stated lowest supply, whose result the list of figures reads), with
+  # the windows of the folder above
   if ! grep -q "^$a tt: .* at $((low - 25)) mV wrong" "$OUT/adders_tt_dc_${a}_$low.log"; then
-    adders_job "tt_$((low - 25))_$a" scripts/adders/bench.tcl "$BUILD" tt "$((low - 25))" --adders $a --vectors short --step-frac "$ADDERS_STEP"
-    run "adders_tt_below_${a}_$((low - 25))" adders_result "tt_$((low - 25))_$a" "$ADDERS_SIM" tt "$((low - 25))" fail $a
+    mkdir -p "$ADDERS_SIM/below_$a"; rm -f "$ADDERS_SIM/below_$a"/*.result
+    cp "$ADDERS_SIM/stack_tt.tsv" "$ADDERS_SIM/below_$a/"
+    adders_job "tt_$((low - 25))_$a" scripts/adders/bench.tcl "$BUILD" tt "$((low - 25))" --adders $a --vectors short --step-frac "$ADDERS_STEP" --out "$ADDERS_SIM/below_$a"
+    run "adders_tt_below_${a}_$((low - 25))" adders_result "tt_$((low - 25))_$a" "$ADDERS_SIM/below_$a" tt "$((low - 25))" fail $a
   fi
 done
 
@@ -118,22 +135,17 @@ adders_stack_rc() {
 run adders_stack_tt_rc adders_stack_rc
 adders_rc_job() {
   local mv=$1 list=$2
-  adders_job "rc_tt_${mv}_${list/,/_}" scripts/adders/bench.tcl "$BUILD" tt "$mv" --net "$BUILD/adders/net_wire" --out "$ADDERS_SIM_RC" \
+  adders_job "rc_tt_${mv}_${list//,/_}" scripts/adders/bench.tcl "$BUILD" tt "$mv" --net "$BUILD/adders/net_wire" --out "$ADDERS_SIM_RC" \
     --adders "$list" --vectors longest --step-frac "$ADDERS_STEP"
 }
 adders_rc_bg() { slot_take 1 || return; { ( unset ILS_SLOTS ILS_SLOT_PRIO; adders_rc_job "$@" ); slot_give 1; } & }
-adders_rc_bg 1800 rca,cla
-if [ "$adders_low_rca" = "$adders_low_cla" ]; then
-  adders_rc_bg "$adders_low_rca" rca,cla
-  wait
-  run "adders_rc_tt_lowest_$adders_low_rca" adders_result "rc_tt_${adders_low_rca}_rca_cla" "$ADDERS_SIM_RC" tt "$adders_low_rca" pass rca cla
-else
-  adders_rc_bg "$adders_low_rca" rca
-  adders_rc_bg "$adders_low_cla" cla
-  wait
-  run "adders_rc_tt_lowest_rca_$adders_low_rca" adders_result "rc_tt_${adders_low_rca}_rca" "$ADDERS_SIM_RC" tt "$adders_low_rca" pass rca
-  run "adders_rc_tt_lowest_cla_$adders_low_cla" adders_result "rc_tt_${adders_low_cla}_cla" "$ADDERS_SIM_RC" tt "$adders_low_cla" pass cla
-fi
-run adders_rc_tt_1800 adders_result rc_tt_1800_rca_cla "$ADDERS_SIM_RC" tt 1800 pass rca cla
+adders_rc_bg 1800 rca,cla,rcalp,clalp
+for low in "${!adders_at[@]}"; do adders_rc_bg "$low" "${adders_at[$low]}"; done
+wait
+for low in $(printf '%s\n' "${!adders_at[@]}" | sort -n); do
+  list=${adders_at[$low]}
+  run "adders_rc_tt_lowest_${list//,/_}_$low" adders_result "rc_tt_${low}_${list//,/_}" "$ADDERS_SIM_RC" tt "$low" pass ${list//,/ }
+done
+run adders_rc_tt_1800 adders_result rc_tt_1800_rca_cla_rcalp_clalp "$ADDERS_SIM_RC" tt 1800 pass rca cla rcalp clalp
 echo "adders with R: $(( $(date +%s) - adders_rc_t0 )) s"
 echo "adders (issue 19): $(( $(date +%s) - adders_t0 )) s"

@@ -1,7 +1,8 @@
 # Unit tests of scripts/adders/split.tcl on a flat extraction with R (issue
 # 19, the adders with R), no tool but tclsh.  The netlist is written here:
-# two "adders" of the block's ports (a_NAME[i], b_NAME[i], s_NAME[i],
-# cout_NAME), each bit an nfet from s to VSS gated by a through a cut net
+# four "adders" of the block's ports (a_NAME[i], b_NAME[i], s_NAME[i],
+# cout_NAME; rca, cla and the lp twins rcalp, clalp: scripts/adders/lib.tcl
+# adders::block), each bit an nfet from s to VSS gated by a through a cut net
 # (a 10 ohm piece, a 1 milliohm piece), a pfet from VDD to s gated by b,
 # the nets' capacitances on their pieces, the power nets cut by resistors
 # (as Magic's R extraction does), and one capacitance across the adders.
@@ -10,10 +11,10 @@ set root [file dirname [file dirname [file dirname [file normalize [info script]
 set split [file join $root scripts adders split.tcl]
 set tmp [exec mktemp -d /tmp/ils_split_rc.XXXXXX]
 
-proc netlist {{drop ""}} {
+proc netlist {{drop ""} {names {rca cla rcalp clalp}}} {
     set ports {VDD VSS}; set l {}
     set k 0
-    foreach n {rca cla} {
+    foreach n $names {
         for {set i 0} {$i < 8} {incr i} {
             lappend ports "a_${n}\[$i\]" "b_${n}\[$i\]" "s_${n}\[$i\]"
             set a "a_${n}\[$i\]"
@@ -34,7 +35,7 @@ proc run_split {text args} {
     global tmp split
     set f [file join $tmp in.spice]
     set h [open $f w]; puts -nonewline $h $text; close $h
-    foreach n {rca cla} { file delete -force [file join $tmp adder_$n.spice] }
+    foreach n {rca cla rcalp clalp} { file delete -force [file join $tmp adder_$n.spice] }
     set rc [catch {exec tclsh $split $f top_flat $tmp {*}$args} out]
     return [list $rc $out]
 }
@@ -46,9 +47,11 @@ proc body {name} {
 
 lassign [run_split [netlist]] rc out
 check "split with R: exit 0 ($out)" {$rc == 0}
-check "split with R: 17 devices an adder" {[regexp {split rca: 17 instances} $out] && [regexp {split cla: 17 instances} $out]}
+check "split with R: 17 devices an adder, the four adders" {[regexp {split rca: 17 instances} $out] && [regexp {split cla: 17 instances} $out] &&
+    [regexp {split rcalp: 17 instances} $out] && [regexp {split clalp: 17 instances} $out] &&
+    [file exists [file join $tmp adder_rcalp.spice]] && [file exists [file join $tmp adder_clalp.spice]]}
 check "split with R: 8 wiring R kept and 8 under 1 ohm shorted an adder" {[regexp {split rca: [^\n]* 8 wiring R \(8 under 1.0 ohm shorted\)} $out]}
-check "split with R: the power nets' 32 R shorted" {[regexp {32 power-net R shorted} $out]}
+check "split with R: the power nets' 64 R shorted" {[regexp {64 power-net R shorted} $out]}
 set t [body rca]
 check "split with R: the 10.5 ohm piece from port a0 kept" {[regexp -line {^R\d+ a0 n_a_rca_0__n1 10.5$} $t]}
 check "split with R: the milliohm piece shorted, the gate on the piece beyond" {[regexp -line {^X\d+ s0 n_a_rca_0__n1 vgnd vgnd sky130_fd_pr__nfet_01v8 ad=0.1} $t]}
@@ -65,6 +68,13 @@ check "split --rmin 1e9: fails, no wiring R ($out)" {$rc == 1 && [regexp {FAIL s
 # a port no element reaches (Magic's R extraction can lose one): fails
 lassign [run_split [netlist {cout_cla s_cla[7]}]] rc out
 check "split: a lost port fails ($out)" {$rc == 1 && [regexp {FAIL split: port cout_cla of the cla adder is on no instance} $out]}
+lassign [run_split [netlist {cout_clalp s_clalp[7]}]] rc out
+check "split: a lost port of an lp adder fails ($out)" {$rc == 1 && [regexp {FAIL split: port cout_clalp of the clalp adder is on no instance} $out]}
+# a block without the lp adders (the block of before them): fails, no
+# netlist written
+lassign [run_split [netlist "" {rca cla}]] rc out
+check "split: a block without the lp adders fails ($out)" {$rc == 1 && [regexp {FAIL split: port a_rcalp\[0\] of the rcalp adder is on no instance} $out] &&
+    ![file exists [file join $tmp adder_rca.spice]]}
 # a net on a pfet's body and an nfet's: both supply and ground
 lassign [run_split [string map {"VDD.t3 sky130_fd_pr__pfet" "VSS sky130_fd_pr__pfet"} [netlist]]] rc out
 check "split: a net on both a supply and a ground pin fails ($out)" {$rc == 1 && [regexp {FAIL split: net \S+ is on both a supply and a ground pin} $out]}

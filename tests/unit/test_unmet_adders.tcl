@@ -3,8 +3,11 @@
 # tests/cases/unmet_adders/: the four adders targets (targets.tcl) and bench
 # results as scripts/adders/bench.tcl writes them (measured/adders) with a
 # committed sweep table (measured/adders_sweep.tsv).  All met, then each
-# figure made to miss, be stale, absent or malformed; and the library's own
-# cells/targets.tcl declares the four.
+# figure made to miss, be stale, absent or malformed; the lp adders' targets
+# (leakage against the kit RCA extracted, kitx; the lowest supply) on a copy
+# of the results with rcalp, clalp and kitx added, met, missed and with an
+# adder or the reference missing; and the library's own cells/targets.tcl
+# declares the four and the lp three.
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root scripts unmet.tcl]
 source [file join [file dirname [file normalize [info script]]] harness.tcl]
@@ -114,6 +117,68 @@ set h [open [file join $d sta_lv.tsv] w]; puts -nonewline $h "adder\toutput\tsta
 lassign [write_case --targets $bt --adders $d] rc msg rows
 check "sta_lv malformed: error" {$rc != 0 && [string match "*is not a number*" $msg]}
 
+# --- the lp adders: leakage against the kit RCA extracted like ours (kitx),
+# the lowest supply; a copy of the results with rcalp, clalp and kitx added
+# (tt: leak 2e-12 A against kitx 1e-11; ss: 4e-10 against 1e-09), each
+# adder passing; LPADD overrides an adder's figures: {FILE ADDER KEY VALUE}
+proc lp_results {name {over {}}} {
+    global m tmp
+    set d [file join $tmp $name]
+    file delete -force $d; file copy [file join $m adders] $d
+    set add {tt_1800.result {rcalp 2e-12 clalp 2e-12 kitx 1e-11} ss_1600.result {rcalp 4e-10 clalp 4e-10 kitx 1e-09}
+             tt_175.result {rcalp 1e-13 clalp 1e-13}}
+    dict for {f l} $add {
+        set h [open [file join $d $f]]; set r [read $h]; close $h
+        dict for {a lk} $l {
+            dict set r adder $a [dict create pass 1 fails {} leak [list 0 $lk 1 $lk] leak_mean $lk \
+                vectors {1 {delay {s7 4e-09 cout 3.6e-09} settle 4.4e-09 energy 1e-13}}]
+        }
+        foreach {of oa k v} $over { if {$of eq $f} { if {$v eq "-"} { dict unset r adder $oa } else { dict set r adder $oa $k $v } } }
+        set h [open [file join $d $f] w]; puts $h $r; close $h
+    }
+    return $d
+}
+set lpt [file join $tmp lp_targets.tcl]
+set h [open $lpt w]
+puts $h {target l1 { figure f measure {kind adders stat leak corner tt mv 1800 adders {rcalp clalp} reference kitx} cmp le bound 0.25 unit x source s report r }}
+puts $h {target l2 { figure f measure {kind adders stat leak corner ss mv 1600 adders {rcalp clalp} reference kitx} cmp le bound 0.5 unit x source s report r }}
+puts $h {target l3 { figure f measure {kind adders stat vmin corner tt adders {rcalp clalp}} cmp le bound 175 unit " mV" source s report r }}
+close $h
+# the sweep table with the lp adders' rows (passing down to 175 mV)
+set lpsw [file join $tmp sweep_lp.tsv]
+set h [open [file join $m adders_sweep.tsv]]; set st [read $h]; close $h
+set lprows ""
+foreach line [lrange [split [string trim $st] \n] 1 end] {
+    lassign [split $line \t] c mv a
+    if {$a eq "rca"} { foreach x {rcalp clalp} { append lprows [join [lreplace [split $line \t] 2 2 $x] \t] \n } }
+}
+set h [open $lpsw w]; puts -nonewline $h "[string trim $st]\n$lprows"; close $h
+lassign [write_case --targets $lpt --adders [lp_results lp_met] --adders-sweep $lpsw] rc msg rows
+check "lp: 0.2x and 0.4x the kit RCA extracted, 175 mV: no row ($msg)" {$rc == 0 && ![llength $rows] &&
+    [string match "unmet: 0 figures not yet met of 6 measured*" $msg]}
+lassign [write_case --targets $lpt --adders [lp_results lp_tt {tt_1800.result clalp leak_mean 3e-12}] --adders-sweep $lpsw] rc msg rows
+check "lp: clalp at 0.3x the kit RCA extracted at tt: a row against kitx" {$rc == 0 && [llength $rows] == 1 &&
+    [lindex $rows 0 0] eq "l1" && [lindex $rows 0 1] eq "clalp" && [string match "0.300x (3.00 pA vs kitx 10.00 pA, mean of 2 states)" [lindex $rows 0 3]]}
+lassign [write_case --targets $lpt --adders [lp_results lp_ss {ss_1600.result rcalp leak_mean 1.3e-09}] --adders-sweep $lpsw] rc msg rows
+check "lp: rcalp at 1.3x at ss: a row" {[llength $rows] == 1 && [lindex $rows 0 0] eq "l2" && [lindex $rows 0 1] eq "rcalp" && [string match "1.300x *" [lindex $rows 0 3]]}
+# the reference not run (make test without kitx), an lp adder missing from
+# the result (its netlist missing): rows, not measured
+lassign [write_case --targets $lpt --adders [lp_results lp_nokitx {tt_1800.result kitx - -}] --adders-sweep $lpsw] rc msg rows
+check "lp: no kitx at tt: both adders not measured" {[llength [row_of $rows l1]] == 2 &&
+    [llength [lsearch -all -glob -index 3 [row_of $rows l1] "not measured (no leakage of * or kitx at tt 1800 mV)"]] == 2}
+lassign [write_case --targets $lpt --adders [lp_results lp_norcalp {tt_1800.result rcalp - - ss_1600.result rcalp - - tt_175.result rcalp - -}] --adders-sweep $lpsw] rc msg rows
+check "lp: rcalp missing from every result: three rows for rcalp, none for clalp" {[llength $rows] == 3 &&
+    [llength [lsearch -all -index 1 $rows rcalp]] == 3 && [llength [lsearch -all -glob -index 3 $rows "not measured*"]] == 3}
+# the lowest supply: the sweep stating 200 mV for rcalp (fails at 175)
+set sw200 [file join $tmp sweep_lp200.tsv]
+set h [open $sw200 w]; puts -nonewline $h [string map {"tt\t175\trcalp\t1" "tt\t175\trcalp\t0"} "[string trim $st]\n$lprows"]; close $h
+set d [lp_results lp_v200]
+set h [open [file join $d tt_175.result]]; set r [read $h]; close $h
+set h [open [file join $d tt_200.result] w]; puts $h [string map {"mv 175" "mv 200"} $r]; close $h
+lassign [write_case --targets $lpt --adders $d --adders-sweep $sw200] rc msg rows
+check "lp: rcalp stated at 200 mV: a row" {[llength $rows] == 1 && [lindex $rows 0 0] eq "l3" && [lindex $rows 0 1] eq "rcalp" &&
+    [string match "200 mV (tt*" [lindex $rows 0 3]]}
+
 # --- the library's targets declare the four, with the issue's bounds
 set lib [unmet::load_targets [file join $root cells targets.tcl]]
 check "library: adders_vmin_tt <= 175 mV for rca and cla" {[dict get $lib adders_vmin_tt bound] == 175 &&
@@ -122,6 +187,16 @@ check "library: leakage at most 0.5x the kit RCA's at tt and ss" {[dict get $lib
     [dict get $lib adders_leak_ss bound] == 0.5 && [dict get $lib adders_leak_tt measure reference] eq "kit"}
 check "library: lookahead / ripple-carry <= 1" {[dict get $lib adders_cla_faster bound] == 1.0 &&
     [dict get $lib adders_cla_faster measure adder] eq "cla" && [dict get $lib adders_cla_faster measure than] eq "rca"}
+
+# ... and the lp adders' three, against the kit RCA extracted (kitx); the
+# not-built row of the lp adders is gone
+check "library: lp adders' leakage at most 0.25x (tt) and 0.5x (ss) the kit RCA extracted's" {
+    [dict get $lib adders_lp_leak_tt bound] == 0.25 && [dict get $lib adders_lp_leak_ss bound] == 0.5 &&
+    [dict get $lib adders_lp_leak_tt measure reference] eq "kitx" && [dict get $lib adders_lp_leak_ss measure reference] eq "kitx" &&
+    [dict get $lib adders_lp_leak_tt measure adders] eq {rcalp clalp} && [dict get $lib adders_lp_leak_ss measure mv] == 1600}
+check "library: lp adders correct at 175 mV or below at tt" {[dict get $lib adders_lp_vmin_tt bound] == 175 &&
+    [dict get $lib adders_lp_vmin_tt measure adders] eq {rcalp clalp} && [dict get $lib adders_lp_vmin_tt measure corner] eq "tt"}
+check "library: no not-built row of the lp adders" {[lsearch -exact [dict get $lib todo_always_on measure items] "lp adders"] < 0}
 
 file delete -force $tmp
 unit_done "unit_unmet_adders"

@@ -1,8 +1,9 @@
 Design: `flow/ils_adders/`: the paper's two 8-bit adders (section 6,
-Fig. 9(b)-(d); issue 19), side by side in one block, each written by hand
-from ils_hd cells only (no synthesised logic, `instances.txt`), each with
-its own ports, its own tie cells and its own instance prefix, so that a
-bench can drive, load and supply each adder apart from the other.
+Fig. 9(b)-(d); issue 19) and the same two built from lp cells (the
+always-on family), four adders side by side in one block, each written by
+hand from ils_hd cells only (no synthesised logic, `instances.txt`), each
+with its own ports, its own tie cells and its own instance prefix, so that
+a bench can drive, load and supply each adder apart from the others.
 
 ## Interface (agreed with the transistor-level bench, scripts/adders/)
 
@@ -12,15 +13,23 @@ bench can drive, load and supply each adder apart from the other.
         output wire       cout_rca,
         input  wire [7:0] a_cla, b_cla,   // carry-lookahead adder
         output wire [7:0] s_cla,
-        output wire       cout_cla
+        output wire       cout_cla,
+        input  wire [7:0] a_rcalp, b_rcalp,   // ripple-carry, lp cells
+        output wire [7:0] s_rcalp,
+        output wire       cout_rcalp,
+        input  wire [7:0] a_clalp, b_clalp,   // carry-lookahead, lp cells
+        output wire [7:0] s_clalp,
+        output wire       cout_clalp
     );
 
-- No carry-in port: both adders add with carry-in 0 (the paper's vectors).
-  The ripple-carry adder's bit-0 CIN is tied low by its own tielo_1.
+- No carry-in port: every adder adds with carry-in 0 (the paper's vectors).
+  Each ripple-carry adder's bit-0 CIN is tied low by its own tielo_1.
 - Every instance of the ripple-carry adder is named `u_rca_*`, every
-  instance of the lookahead adder `u_cla_*`; no cell is shared between
-  them (each has its own ties).  Nets inside each adder are named
-  `rca_*` and `cla_*` (carries `rca_c1`..`rca_c7`, `cla_c1`..`cla_c8`).
+  instance of the lookahead adder `u_cla_*`, and of their lp twins
+  `u_rcalp_*` and `u_clalp_*`; no cell is shared between adders (each has
+  its own ties).  Nets inside each adder are named `rca_*`, `cla_*`,
+  `rcalp_*` and `clalp_*` (carries `rca_c1`..`rca_c7`, `cla_c1`..`cla_c8`,
+  and the same with `rcalp_`, `clalp_`).
   A bench that gives each prefix its own VPWR/VPB (and VGND/VNB) measures
   each adder's supply current alone; everything else in the block is
   ORFS's tap and fill cells (kit tapvpwrvgnd_1 and fill_1/2/4/8, no logic:
@@ -29,6 +38,29 @@ bench can drive, load and supply each adder apart from the other.
   other than these).
 - Bits: index 0 is the least significant (X0, Y0 of the paper are
   a_*[0], b_*[0]); S7 is s_*[7], the carry out cout_*.
+
+## The lp adders
+
+`u_rcalp_*` and `u_clalp_*` are the two adders below, netlist for netlist,
+with every logic cell replaced by its lp twin (cells/cells.tcl: the base
+cell's schematic with long-L devices, the always-on family):
+
+| standard cell | lp twin | in |
+|---|---|---|
+| fa_1 | falp_1 | `u_rcalp_fa0`..`u_rcalp_fa7` |
+| ha_1 | halp_1 | `u_clalp_h0` |
+| tw22111_1 | tw22111lp_1 | `u_clalp_g*`, `u_clalp_p*`, `u_clalp_c5`, `u_clalp_c6`, `u_clalp_c8` |
+| maj3_1 | maj3lp_1 | `u_clalp_c3`, `u_clalp_c7` |
+| tw211_1 | tw211lp_1 | `u_clalp_c4` |
+| inv_1 | invlp_1 | `u_clalp_n2`..`u_clalp_n8` |
+| tw2111_1 | tw2111lp_1 | `u_clalp_s1`..`u_clalp_s7` |
+
+The tie cells stay the standard tielo_1 and tiehi_1 (`u_rcalp_lo`,
+`u_clalp_lo`, `u_clalp_hi`): the library has no lp tie cell.  A tie
+drives its output through a pfet or nfet whose gate a diode-connected
+device holds off its rail (cells/cells.tcl); its leakage is counted in its
+adder's supply like every other cell's.  The equations, the gate levels and the ports' meaning are those of
+the two sections below.
 
 ## The ripple-carry adder (Fig. 9(c))
 
@@ -85,6 +117,8 @@ Counted as the paper counts gates (section 6: "the number of threshold
 gates from the least significant inputs X0, Y0 to the most significant
 output S7": 9 for its ripple-carry adder, 5 for its lookahead adder);
 inverters are not counted.
+
+The lp twins have the same levels (the same netlists).
 
 - Ripple-carry, ours: **10**.  Each fa_1 carries through one majority gate
   (Cb = MAJI(A, B, CIN), then an inverter), bits 0..6: 7 gates to the carry
