@@ -137,14 +137,14 @@ proc fa {a} { if {$a eq "" || $a eq "-"} { return "-" }; format "%.3g pA" [expr 
 # --- the plot: S0..S7 of the adders over the longest-carry window --------
 # Written as ImageMagick's own vector format (MVG), which convert turns into
 # PNG (its SVG reader leaves strokes out on this machine).
-proc plot_waves {file panels} {
+proc plot_waves {file panels {caption ""}} {
     # panels: list of dicts title, t0, span (s), unit (scale, label), vdd,
     # rows: list of {label traces}, traces: list of {name points {t v ...}}
     set pw 420; set ml 60; set mr 20; set th 22; set mt 50; set gap 26
     set nrows [llength [dict get [lindex $panels 0] rows]]
     set ntr 0
     foreach row [dict get [lindex $panels 0] rows] { incr ntr [llength [lindex $row 1]] }
-    set H [expr {$mt + $ntr * $th + $nrows * $gap + 50}]
+    set H [expr {$mt + $ntr * $th + $nrows * $gap + 50 + ($caption ne "" ? 20 : 0)}]
     set W [expr {[llength $panels] * ($pw + $ml + $mr)}]
     set o [list "viewbox 0 0 $W $H" "fill white" "rectangle 0,0 $W,$H" "font DejaVu-Sans" "font-size 11"]
     proc txt {x y s {anchor start} {size 11}} {
@@ -196,6 +196,8 @@ proc plot_waves {file panels} {
         lappend o {*}[txt [expr {$L + $pw / 2}] [expr {$yb + 32}] "time after the inputs change ($ul)" middle]
         incr x0 [expr {$pw + $ml + $mr}]
     }
+    # the run that made it, at the foot
+    if {$caption ne ""} { lappend o {*}[txt 10 [expr {$H - 18}] $caption start 10] }
     set f [open $file w]; puts $f [join $o \n]; close $f
 }
 # the traces of one result's longest-carry window from its waveforms

@@ -335,13 +335,12 @@ foreach {r c what} {rca cla "" rcalp clalp ", lp cells"} {
     lappend panels [wave_panel $sweep tt $low "tt [format %.3f [expr {$low / 1000.0}]] V, the lowest of both$what: 11111111 + 00000001" [list $r $c]]
     lappend pairs "[format %.3f [expr {$low / 1000.0}]] V ($r and $c)"
 }
-plot_waves [file join $outdir adders_waves.mvg] $panels
+plot_waves [file join $outdir adders_waves.mvg] $panels [string map {` ""} $run]
 set png [file join $reports adders_waves.png]
 if {[catch {exec convert mvg:[file join $outdir adders_waves.mvg] $png} err]} { fail "convert: $err" }
 lappend md "## Waveforms" ""
-lappend md "S0..S7 and COUT of our adders on the longest carry, at tt 1.8 V (all [llength $ours]) and, for the\
-standard pair and the lp pair, at the lowest supply at which both of the pair pass\
-([join $pairs {, }]), as the paper's Fig. 10 (drawn by scripts/adders/report.tcl in ImageMagick's vector\
+lappend md "S0..S7 and COUT of our adders on the longest carry, at tt 1.8 V (all [llength $ours])[expr {[llength $pairs] ? " and, for the\
+standard pair and the lp pair, at the lowest supply at which both of the pair pass ([join $pairs {, }])" : ""}], as the paper's Fig. 10 (drawn by scripts/adders/report.tcl in ImageMagick's vector\
 format, PNG by its convert; the waveforms stay in BUILD/adders/sweep; $run):" "" "!\[longest-carry waveforms\](adders_waves.png)" ""
 
 # --- times -----------------------------------------------------------------
