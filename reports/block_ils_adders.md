@@ -4,10 +4,11 @@ Written by `checks/block_check.sh BUILD report ils_adders` from the last
 `make block` (`checks/block_flow.sh`, then `checks/block_check.sh BUILD all ils_adders`).
 
 Design: `flow/ils_adders/`: the paper's two 8-bit adders (section 6,
-Fig. 9(b)-(d); issue 19), side by side in one block, each written by hand
-from ils_hd cells only (no synthesised logic, `instances.txt`), each with
-its own ports, its own tie cells and its own instance prefix, so that a
-bench can drive, load and supply each adder apart from the other.
+Fig. 9(b)-(d); issue 19) and the same two built from lp cells (the
+always-on family), four adders side by side in one block, each written by
+hand from ils_hd cells only (no synthesised logic, `instances.txt`), each
+with its own ports, its own tie cells and its own instance prefix, so that
+a bench can drive, load and supply each adder apart from the others.
 
 ## Interface (agreed with the transistor-level bench, scripts/adders/)
 
@@ -17,15 +18,23 @@ bench can drive, load and supply each adder apart from the other.
         output wire       cout_rca,
         input  wire [7:0] a_cla, b_cla,   // carry-lookahead adder
         output wire [7:0] s_cla,
-        output wire       cout_cla
+        output wire       cout_cla,
+        input  wire [7:0] a_rcalp, b_rcalp,   // ripple-carry, lp cells
+        output wire [7:0] s_rcalp,
+        output wire       cout_rcalp,
+        input  wire [7:0] a_clalp, b_clalp,   // carry-lookahead, lp cells
+        output wire [7:0] s_clalp,
+        output wire       cout_clalp
     );
 
-- No carry-in port: both adders add with carry-in 0 (the paper's vectors).
-  The ripple-carry adder's bit-0 CIN is tied low by its own tielo_1.
+- No carry-in port: every adder adds with carry-in 0 (the paper's vectors).
+  Each ripple-carry adder's bit-0 CIN is tied low by its own tielo_1.
 - Every instance of the ripple-carry adder is named `u_rca_*`, every
-  instance of the lookahead adder `u_cla_*`; no cell is shared between
-  them (each has its own ties).  Nets inside each adder are named
-  `rca_*` and `cla_*` (carries `rca_c1`..`rca_c7`, `cla_c1`..`cla_c8`).
+  instance of the lookahead adder `u_cla_*`, and of their lp twins
+  `u_rcalp_*` and `u_clalp_*`; no cell is shared between adders (each has
+  its own ties).  Nets inside each adder are named `rca_*`, `cla_*`,
+  `rcalp_*` and `clalp_*` (carries `rca_c1`..`rca_c7`, `cla_c1`..`cla_c8`,
+  and the same with `rcalp_`, `clalp_`).
   A bench that gives each prefix its own VPWR/VPB (and VGND/VNB) measures
   each adder's supply current alone; everything else in the block is
   ORFS's tap and fill cells (kit tapvpwrvgnd_1 and fill_1/2/4/8, no logic:
@@ -34,6 +43,35 @@ bench can drive, load and supply each adder apart from the other.
   other than these).
 - Bits: index 0 is the least significant (X0, Y0 of the paper are
   a_*[0], b_*[0]); S7 is s_*[7], the carry out cout_*.
+
+## The lp adders
+
+`u_rcalp_*` and `u_clalp_*` are the two adders below, netlist for netlist,
+with every logic cell replaced by its lp twin (cells/cells.tcl: the base
+cell's schematic with long-L devices, the always-on family):
+
+| standard cell | lp twin | in |
+|---|---|---|
+| fa_1 | falp_1 | `u_rcalp_fa0`..`u_rcalp_fa7` |
+| ha_1 | halp_1 | `u_clalp_h0` |
+| tw22111_1 | tw22111lp_1 | `u_clalp_g*`, `u_clalp_p*`, `u_clalp_c5`, `u_clalp_c6`, `u_clalp_c8` |
+| maj3_1 | maj3lp_1 | `u_clalp_c3`, `u_clalp_c7` |
+| tw211_1 | tw211lp_1 | `u_clalp_c4` |
+| inv_1 | invlp_1 | `u_clalp_n2`..`u_clalp_n8` |
+| tw2111_1 | tw2111lp_1 | `u_clalp_s1`..`u_clalp_s7` |
+
+The tie cells stay the standard tielo_1 and tiehi_1 (`u_rcalp_lo`,
+`u_clalp_lo`, `u_clalp_hi`): the library has no lp tie cell.  A tie
+drives its output through a pfet or nfet whose gate a diode-connected
+device holds off its rail (cells/cells.tcl); its leakage is counted in its
+adder's supply like every other cell's.  The equations, the gate levels and the ports' meaning are those of
+the two sections below.  The four adders fit the die and core every block
+shares (flow/common/ils.mk: core 64.4 x 62.56 um): 1399 um^2 of cells
+(1118 sites; the standard pair 521, the lp pair 597), 35 % of the core
+against the placement density of 0.45, so config.mk keeps them; and the
+12 ns period (constraint.sdc) holds the lp ripple-carry adder, the block's
+worst path (routed: b_rcalp[0] -> s_rcalp[7] 6.2 ns, slack 0.97 ns;
+make block-ils_adders, 2026-12-17).
 
 ## The ripple-carry adder (Fig. 9(c))
 
@@ -91,6 +129,8 @@ gates from the least significant inputs X0, Y0 to the most significant
 output S7": 9 for its ripple-carry adder, 5 for its lookahead adder);
 inverters are not counted.
 
+The lp twins have the same levels (the same netlists).
+
 - Ripple-carry, ours: **10**.  Each fa_1 carries through one majority gate
   (Cb = MAJI(A, B, CIN), then an inverter), bits 0..6: 7 gates to the carry
   into bit 7; bit 7's SUM is three majority gates after its CIN
@@ -103,36 +143,36 @@ inverters are not counted.
 ## Flow (wall time per stage)
 
 ```
-[block] ORFS sky130hd ils_adders, WORK_HOME=/work/ci_clone/build/block/ils_adders/orfs, NUM_CORES=1
-        LEF /work/ci_clone/lib/ils_hd.lef
-        LIB /work/ci_clone/lib/ils_hd__tt_025C_1v80.lib
-  synth        4.5 s   1_1_yosys_canonicalize 1_2_yosys 1_synth 
-  floorplan    7.2 s   2_1_floorplan 2_2_floorplan_macro 2_3_floorplan_tapcell 2_4_floorplan_pdn 
-  place        7.0 s   3_1_place_gp_skip_io 3_2_place_iop 3_3_place_gp 3_4_place_resized 3_5_place_dp 
-  cts          6.7 s   4_1_cts 
-  route       68.7 s   5_1_grt 5_2_route 5_3_fillcell 
-  finish       7.7 s   6_1_fill 6_1_merge 6_report 
-  ils: dont_touch 0 on 39 ils_hd instances: u_cla_c3 u_cla_c4 u_cla_c5 u_cla_c6 u_cla_c7 u_cla_c8 u_cla_g0 u_cla_g1 u_cla_g2 u_cla_g3 u_cla_h0 u_cla_hi u_cla_lo u_cla_n2 u_cla_n3 u_cla_n4 u_cla_n5 u_cla_n6 u_cla_n7 u_cla_n8 u_cla_p1 u_cla_p2 u_cla_p3 u_cla_s1 u_cla_s2 u_cla_s3 u_cla_s4 u_cla_s5 u_cla_s6 u_cla_s7 u_rca_fa0 u_rca_fa1 u_rca_fa2 u_rca_fa3 u_rca_fa4 u_rca_fa5 u_rca_fa6 u_rca_fa7 u_rca_lo
-  ils: dont_touch 1 on 39 ils_hd instances: u_cla_c3 u_cla_c4 u_cla_c5 u_cla_c6 u_cla_c7 u_cla_c8 u_cla_g0 u_cla_g1 u_cla_g2 u_cla_g3 u_cla_h0 u_cla_hi u_cla_lo u_cla_n2 u_cla_n3 u_cla_n4 u_cla_n5 u_cla_n6 u_cla_n7 u_cla_n8 u_cla_p1 u_cla_p2 u_cla_p3 u_cla_s1 u_cla_s2 u_cla_s3 u_cla_s4 u_cla_s5 u_cla_s6 u_cla_s7 u_rca_fa0 u_rca_fa1 u_rca_fa2 u_rca_fa3 u_rca_fa4 u_rca_fa5 u_rca_fa6 u_rca_fa7 u_rca_lo
-block flow: 135 s wall to 6_final.gds (NUM_CORES=1)
+[block] ORFS sky130hd ils_adders, WORK_HOME=/work/wt_adders/build/block/ils_adders/orfs, NUM_CORES=4
+        LEF /work/wt_adders/lib/ils_hd.lef
+        LIB /work/wt_adders/lib/ils_hd__tt_025C_1v80.lib
+  synth        3.3 s   1_1_yosys_canonicalize 1_2_yosys 1_synth 
+  floorplan    4.0 s   2_1_floorplan 2_2_floorplan_macro 2_3_floorplan_tapcell 2_4_floorplan_pdn 
+  place       31.1 s   3_1_place_gp_skip_io 3_2_place_iop 3_3_place_gp 3_4_place_resized 3_5_place_dp 
+  cts          5.2 s   4_1_cts 
+  route       33.4 s   5_1_grt 5_2_route 5_3_fillcell 
+  finish       6.2 s   6_1_fill 6_1_merge 6_report 
+  ils: dont_touch 0 on 78 ils_hd instances: u_cla_c3 u_cla_c4 u_cla_c5 u_cla_c6 u_cla_c7 u_cla_c8 u_cla_g0 u_cla_g1 u_cla_g2 u_cla_g3 u_cla_h0 u_cla_hi u_cla_lo u_cla_n2 u_cla_n3 u_cla_n4 u_cla_n5 u_cla_n6 u_cla_n7 u_cla_n8 u_cla_p1 u_cla_p2 u_cla_p3 u_cla_s1 u_cla_s2 u_cla_s3 u_cla_s4 u_cla_s5 u_cla_s6 u_cla_s7 u_clalp_c3 u_clalp_c4 u_clalp_c5 u_clalp_c6 u_clalp_c7 u_clalp_c8 u_clalp_g0 u_clalp_g1 u_clalp_g2 u_clalp_g3 u_clalp_h0 u_clalp_hi u_clalp_lo u_clalp_n2 u_clalp_n3 u_clalp_n4 u_clalp_n5 u_clalp_n6 u_clalp_n7 u_clalp_n8 u_clalp_p1 u_clalp_p2 u_clalp_p3 u_clalp_s1 u_clalp_s2 u_clalp_s3 u_clalp_s4 u_clalp_s5 u_clalp_s6 u_clalp_s7 u_rca_fa0 u_rca_fa1 u_rca_fa2 u_rca_fa3 u_rca_fa4 u_rca_fa5 u_rca_fa6 u_rca_fa7 u_rca_lo u_rcalp_fa0 u_rcalp_fa1 u_rcalp_fa2 u_rcalp_fa3 u_rcalp_fa4 u_rcalp_fa5 u_rcalp_fa6 u_rcalp_fa7 u_rcalp_lo
+  ils: dont_touch 1 on 78 ils_hd instances: u_cla_c3 u_cla_c4 u_cla_c5 u_cla_c6 u_cla_c7 u_cla_c8 u_cla_g0 u_cla_g1 u_cla_g2 u_cla_g3 u_cla_h0 u_cla_hi u_cla_lo u_cla_n2 u_cla_n3 u_cla_n4 u_cla_n5 u_cla_n6 u_cla_n7 u_cla_n8 u_cla_p1 u_cla_p2 u_cla_p3 u_cla_s1 u_cla_s2 u_cla_s3 u_cla_s4 u_cla_s5 u_cla_s6 u_cla_s7 u_clalp_c3 u_clalp_c4 u_clalp_c5 u_clalp_c6 u_clalp_c7 u_clalp_c8 u_clalp_g0 u_clalp_g1 u_clalp_g2 u_clalp_g3 u_clalp_h0 u_clalp_hi u_clalp_lo u_clalp_n2 u_clalp_n3 u_clalp_n4 u_clalp_n5 u_clalp_n6 u_clalp_n7 u_clalp_n8 u_clalp_p1 u_clalp_p2 u_clalp_p3 u_clalp_s1 u_clalp_s2 u_clalp_s3 u_clalp_s4 u_clalp_s5 u_clalp_s6 u_clalp_s7 u_rca_fa0 u_rca_fa1 u_rca_fa2 u_rca_fa3 u_rca_fa4 u_rca_fa5 u_rca_fa6 u_rca_fa7 u_rca_lo u_rcalp_fa0 u_rcalp_fa1 u_rcalp_fa2 u_rcalp_fa3 u_rcalp_fa4 u_rcalp_fa5 u_rcalp_fa6 u_rcalp_fa7 u_rcalp_lo
+block flow: 105 s wall to 6_final.gds (NUM_CORES=4)
 ```
 
 ## Sign-off of 6_final.gds
 
-- **netlist**: netlist ils_adders: 531 instances with power pins, 0 unconnected
+- **netlist**: netlist ils_adders: 516 instances with power pins, 0 unconnected
 - **drc**: Magic drc(full) DRC ils_adders: 0 errors
 - **klayout**: KLayout DRC ils_adders: 0 items (kit deck sky130A_mr.drc, feol beol offgrid)
-- **lvs**: LVS ils_adders: Circuits match uniquely, 0 property errors; 9 ils_hd cells equivalent to their schematic netlists (Circuit 1 contains 39 devices)
-- **lvs_cdl**: LVS ils_adders: Circuits match uniquely, 0 property errors; 9 ils_hd cells equivalent to lib/ils_hd.cdl (in the kit's CDL + ours, the design's CDL_FILE) (Circuit 1 contains 39 devices)
-- **sta**: STA ils_adders: worst path b_rca[0] -> s_rca[7] arrival 8.448 ns, slack 1.152 ns (tt_025C_1v80: ils_hd__tt_025C_1v80.lib + sky130_fd_sc_hd__tt_025C_1v80.lib; routed SPEF, sky130hd's one RC corner)
-- **sim**: SIM ils_adders: 65543 vectors (rca 0 errors, cla 0), 0 errors (routed netlist, lib/ils_hd.v + kit models; vectors: flow/ils_adders/tb.v)
-- **instances**: instances ils_adders: 39 of 39 hand-written ils_hd instances in the routed netlist, 39 as written (9 cell types written), none added
+- **lvs**: LVS ils_adders: Circuits match uniquely, 0 property errors; 16 ils_hd cells equivalent to their schematic netlists (Circuit 1 contains 78 devices)
+- **lvs_cdl**: LVS ils_adders: Circuits match uniquely, 0 property errors; 16 ils_hd cells equivalent to lib/ils_hd.cdl (in the kit's CDL + ours, the design's CDL_FILE) (Circuit 1 contains 78 devices)
+- **sta**: STA ils_adders: worst path b_rcalp[0] -> s_rcalp[7] arrival 8.635 ns, slack 0.965 ns (tt_025C_1v80: ils_hd__tt_025C_1v80.lib + sky130_fd_sc_hd__tt_025C_1v80.lib; routed SPEF, sky130hd's one RC corner)
+- **sim**: SIM ils_adders: 65543 vectors (rca 0 errors, cla 0, rcalp 0, clalp 0), 0 errors (routed netlist, lib/ils_hd.v + kit models; vectors: flow/ils_adders/tb.v)
+- **instances**: instances ils_adders: 78 of 78 hand-written ils_hd instances in the routed netlist, 78 as written (16 cell types written), none added
 
 ## Worst path (OpenSTA, the block's corner)
 
 ```
-Startpoint: b_rca[0] (input port clocked by vclk)
-Endpoint: s_rca[7] (output port clocked by vclk)
+Startpoint: b_rcalp[0] (input port clocked by vclk)
+Endpoint: s_rcalp[7] (output port clocked by vclk)
 Path Group: vclk
 Path Type: max
 
@@ -141,25 +181,25 @@ Fanout      Cap     Slew    Delay     Time   Description
                    0.000    0.000    0.000   clock vclk (rise edge)
                             0.000    0.000   clock network delay (ideal)
                             2.400    2.400 v input external delay
-     1    0.012    0.000    0.000    2.400 v b_rca[0] (in)
-                   0.000    0.000    2.400 v u_rca_fa0/B (ils_hd__fa_1)
-     1    0.010    0.174    0.638    3.039 v u_rca_fa0/COUT (ils_hd__fa_1)
-                   0.174    0.000    3.039 v u_rca_fa1/CIN (ils_hd__fa_1)
-     1    0.010    0.176    0.703    3.742 v u_rca_fa1/COUT (ils_hd__fa_1)
-                   0.176    0.000    3.742 v u_rca_fa2/CIN (ils_hd__fa_1)
-     1    0.009    0.172    0.698    4.440 v u_rca_fa2/COUT (ils_hd__fa_1)
-                   0.172    0.000    4.440 v u_rca_fa3/CIN (ils_hd__fa_1)
-     1    0.009    0.171    0.695    5.135 v u_rca_fa3/COUT (ils_hd__fa_1)
-                   0.171    0.000    5.136 v u_rca_fa4/CIN (ils_hd__fa_1)
-     1    0.009    0.172    0.696    5.832 v u_rca_fa4/COUT (ils_hd__fa_1)
-                   0.172    0.000    5.832 v u_rca_fa5/CIN (ils_hd__fa_1)
-     1    0.009    0.171    0.696    6.528 v u_rca_fa5/COUT (ils_hd__fa_1)
-                   0.171    0.000    6.528 v u_rca_fa6/CIN (ils_hd__fa_1)
-     1    0.009    0.172    0.696    7.224 v u_rca_fa6/COUT (ils_hd__fa_1)
-                   0.172    0.000    7.224 v u_rca_fa7/CIN (ils_hd__fa_1)
-     1    0.007    0.608    1.223    8.448 ^ u_rca_fa7/SUM (ils_hd__fa_1)
-                   0.608    0.000    8.448 ^ s_rca[7] (out)
-                                     8.448   data arrival time
+     1    0.015    0.000    0.000    2.400 v b_rcalp[0] (in)
+                   0.000    0.000    2.400 v u_rcalp_fa0/B (ils_hd__falp_1)
+     1    0.012    0.235    0.642    3.042 v u_rcalp_fa0/COUT (ils_hd__falp_1)
+                   0.235    0.000    3.043 v u_rcalp_fa1/CIN (ils_hd__falp_1)
+     1    0.012    0.236    0.748    3.791 v u_rcalp_fa1/COUT (ils_hd__falp_1)
+                   0.236    0.000    3.791 v u_rcalp_fa2/CIN (ils_hd__falp_1)
+     1    0.012    0.237    0.749    4.541 v u_rcalp_fa2/COUT (ils_hd__falp_1)
+                   0.237    0.000    4.541 v u_rcalp_fa3/CIN (ils_hd__falp_1)
+     1    0.011    0.234    0.747    5.288 v u_rcalp_fa3/COUT (ils_hd__falp_1)
+                   0.234    0.000    5.288 v u_rcalp_fa4/CIN (ils_hd__falp_1)
+     1    0.011    0.234    0.746    6.034 v u_rcalp_fa4/COUT (ils_hd__falp_1)
+                   0.234    0.000    6.034 v u_rcalp_fa5/CIN (ils_hd__falp_1)
+     1    0.012    0.236    0.748    6.783 v u_rcalp_fa5/COUT (ils_hd__falp_1)
+                   0.236    0.000    6.783 v u_rcalp_fa6/CIN (ils_hd__falp_1)
+     1    0.011    0.234    0.746    7.529 v u_rcalp_fa6/COUT (ils_hd__falp_1)
+                   0.234    0.000    7.529 v u_rcalp_fa7/CIN (ils_hd__falp_1)
+     1    0.007    0.433    1.106    8.635 ^ u_rcalp_fa7/SUM (ils_hd__falp_1)
+                   0.433    0.000    8.635 ^ s_rcalp[7] (out)
+                                     8.635   data arrival time
 
                    0.000   12.000   12.000   clock vclk (rise edge)
                             0.000   12.000   clock network delay (ideal)
@@ -168,23 +208,30 @@ Fanout      Cap     Slew    Delay     Time   Description
                                      9.600   data required time
 ---------------------------------------------------------------------------------
                                      9.600   data required time
-                                    -8.448   data arrival time
+                                    -8.635   data arrival time
 ---------------------------------------------------------------------------------
-                                     1.152   slack (MET)
+                                     0.965   slack (MET)
 ```
 
 ## Cells
 
 ```
-       39  651.875 cells
+       78  1.4E+03 cells
         8  320.307   ils_hd__fa_1
+        8  330.317   ils_hd__falp_1
         1   12.512   ils_hd__ha_1
+        1   13.763   ils_hd__halp_1
         7   26.275   ils_hd__inv_1
+        7   26.275   ils_hd__invlp_1
         2   20.019   ils_hd__maj3_1
-        1    3.754   ils_hd__tiehi_1
-        2    7.507   ils_hd__tielo_1
+        2   25.024   ils_hd__maj3lp_1
+        2    7.507   ils_hd__tiehi_1
+        4   15.014   ils_hd__tielo_1
         7   78.826   ils_hd__tw2111_1
+        7  105.101   ils_hd__tw2111lp_1
         1    7.507   ils_hd__tw211_1
+        1    10.01   ils_hd__tw211lp_1
        10  175.168   ils_hd__tw22111_1
-   Chip area for module '\ils_adders': 651.875200
+       10  225.216   ils_hd__tw22111lp_1
+   Chip area for module '\ils_adders': 1398.841600
 ```

@@ -60,7 +60,13 @@ The tie cells stay the standard tielo_1 and tiehi_1 (`u_rcalp_lo`,
 drives its output through a pfet or nfet whose gate a diode-connected
 device holds off its rail (cells/cells.tcl); its leakage is counted in its
 adder's supply like every other cell's.  The equations, the gate levels and the ports' meaning are those of
-the two sections below.
+the two sections below.  The four adders fit the die and core every block
+shares (flow/common/ils.mk: core 64.4 x 62.56 um): 1399 um^2 of cells
+(1118 sites; the standard pair 521, the lp pair 597), 35 % of the core
+against the placement density of 0.45, so config.mk keeps them; and the
+12 ns period (constraint.sdc) holds the lp ripple-carry adder, the block's
+worst path (routed: b_rcalp[0] -> s_rcalp[7] 6.2 ns, slack 0.97 ns;
+make block-ils_adders, 2026-12-17).
 
 ## The ripple-carry adder (Fig. 9(c))
 
