@@ -7,7 +7,11 @@
 #      vectors at 0.6 (tt) and 0.3 V and, for each adder, at its lowest supply
 #      with right DC levels and 25 mV either side (a transient costs
 #      minutes: it runs where the lowest supply is, the DC levels cover
-#      every step of the grid).
+#      every step of the grid);
+#   3. for an adder whose transient fails above its lowest supply with
+#      right static levels, the supplies between its lowest passing run
+#      and its first failing one, halved on the 25 mV grid until 25 mV
+#      apart (below).
 # An adder's lowest supply (scripts/adders/report.tcl) is the lowest grid
 # point L at which the transient ran and passed, with the transient passing
 # at every supply it ran above L and the DC levels right at every 25 mV
@@ -83,5 +87,45 @@ set mvs [lmap mv $mvs {expr {[done $mv] ? [continue] : $mv}}]
 while {[llength $mvs]} {
     set part [lrange $mvs 0 $chunk-1]; set mvs [lrange $mvs $chunk end]
     step "transient $corner [join $part ,] mV" [file join $here bench.tcl] $build $corner {*}$part --adders [join $tran_adders ,] --vectors short --out $out
+}
+# 3. An adder whose transient fails above its lowest supply with right
+# static levels (its window too short there, as the lp adders' at tt
+# 0.3 V): the supplies between its lowest passing run (every run above it
+# passing) and the first failing one are halved on the 25 mV grid until
+# the two are 25 mV apart, so that its lowest passing supply is found to a
+# step.  Each refining supply runs the adders that need it (with those a
+# result there already holds, whose figures it would otherwise drop).
+proc ran {mv} {
+    global out corner
+    set f [file join $out ${corner}_$mv.result]
+    expr {[file exists $f] ? [ils_read $f] : ""}
+}
+proc refine_need {} {
+    global out corner tran_adders
+    set need [dict create]
+    set runs [dict create]
+    foreach f [glob -nocomplain -directory $out ${corner}_*.result] {
+        if {![regexp "/${corner}_(\\d+)\\.result\$" $f -> mv]} continue
+        set r [ils_read $f]
+        foreach n $tran_adders { if {[dict exists $r adder $n pass]} { dict set runs $n $mv [dict get $r adder $n pass] } }
+    }
+    foreach n $tran_adders {
+        if {![dict exists $runs $n]} continue
+        set pass ""; set fail ""
+        foreach mv [lsort -integer -decreasing [dict keys [dict get $runs $n]]] {
+            if {[dict get $runs $n $mv]} { set pass $mv } else { set fail $mv; break }
+        }
+        if {$pass eq "" || $fail eq "" || $pass - $fail <= 25} continue
+        dict lappend need [expr {$fail + 25 * (($pass - $fail) / 50)}] $n
+    }
+    return $need
+}
+for {set need [refine_need]} {[dict size $need]} {set need [refine_need]} {
+    dict for {mv names} $need {
+        set r [ran $mv]
+        if {$r ne ""} { foreach n [dict keys [dict get $r adder]] { if {$n ni $names} { lappend names $n } } }
+        step "transient $corner $mv mV (the lowest passing supply of [join [dict get $need $mv] {, }] between two runs)" \
+            [file join $here bench.tcl] $build $corner $mv --adders [join $names ,] --vectors short --out $out
+    }
 }
 puts "SWEEP $corner: done in [expr {[clock seconds] - $t0}] s"
