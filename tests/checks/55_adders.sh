@@ -94,21 +94,30 @@ run adders_ss_1600 adders_result ss_1600 "$ADDERS_SIM" ss 1600 pass rca cla rcal
 run adders_tt_600 adders_result tt_600 "$ADDERS_SIM" tt 600 pass rca cla
 rm -f "$ADDERS_SIM/sta_lv.tsv"
 run adders_sta_lv tclsh scripts/adders/sta_lv.tcl "$BUILD" "$ADDERS_DESIGN" "$ADDERS_SIM/tt_600.result"
+declare -A adders_below=()
 for a in $ADDERS_OURS; do
   low=$(eval echo "\$adders_low_$a")
   if [ "$low" = none ]; then bad "adders_tt_lowest_$a: no stated lowest supply of $a at tt in reports/adders_sweep.tsv"; continue; fi
   run "adders_tt_lowest_${a}_$low" adders_result "tt_$low" "$ADDERS_SIM" tt "$low" pass $a
   run "adders_tt_dc_${a}_$low" adders_result dc_tt --dc "$ADDERS_SIM" tt "$low" $a
-  # the step below: wrong static levels there, or a transient run there,
-  # in a folder of its own (the step below one adder can be another's
-  # stated lowest supply, whose result the list of figures reads), with
-  # the windows of the folder above
+  # the step below: wrong static levels there, or a transient run there
   if ! grep -q "^$a tt: .* at $((low - 25)) mV wrong" "$OUT/adders_tt_dc_${a}_$low.log"; then
-    mkdir -p "$ADDERS_SIM/below_$a"; rm -f "$ADDERS_SIM/below_$a"/*.result
-    cp "$ADDERS_SIM/stack_tt.tsv" "$ADDERS_SIM/below_$a/"
-    adders_job "tt_$((low - 25))_$a" scripts/adders/bench.tcl "$BUILD" tt "$((low - 25))" --adders $a --vectors short --step-frac "$ADDERS_STEP" --out "$ADDERS_SIM/below_$a"
-    run "adders_tt_below_${a}_$((low - 25))" adders_result "tt_$((low - 25))_$a" "$ADDERS_SIM/below_$a" tt "$((low - 25))" fail $a
+    b=$((low - 25)); adders_below[$b]="${adders_below[$b]:+${adders_below[$b]},}$a"
   fi
+done
+# the transients the step below needs: one session a supply, every adder
+# whose static levels are right there in it, in a folder of its own (the
+# step below one adder can be another's stated lowest supply, whose
+# result the list of figures reads) with the windows of the folder above
+for b in "${!adders_below[@]}"; do
+  mkdir -p "$ADDERS_SIM/below_$b"; rm -f "$ADDERS_SIM/below_$b"/*.result
+  cp "$ADDERS_SIM/stack_tt.tsv" "$ADDERS_SIM/below_$b/"
+  adders_bg "tt_${b}_below" scripts/adders/bench.tcl "$BUILD" tt "$b" --adders "${adders_below[$b]}" --vectors short --step-frac "$ADDERS_STEP" --out "$ADDERS_SIM/below_$b"
+done
+wait
+for b in $(printf '%s\n' "${!adders_below[@]}" | sort -n); do
+  list=${adders_below[$b]}
+  run "adders_tt_below_${list//,/_}_$b" adders_result "tt_${b}_below" "$ADDERS_SIM/below_$b" tt "$b" fail ${list//,/ }
 done
 
 # With R (issue 19: "and R where it runs in budget"): the block extracted

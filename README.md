@@ -1437,6 +1437,12 @@ takes 13 to 15 s with today's three corners, about 20 s with five.
   lookahead's worst b_cla[0] -> s_cla[7] 2.47 ns), Icarus on all 65536
   operand pairs (both adders, 0 errors), 39 of 39 instances in the routed
   netlist (reports/block_ils_adders.md).
+  The same block now holds the two adders again from lp cells
+  (`u_rcalp_*`: eight falp_1; `u_clalp_*`: each cell of the lookahead
+  its lp twin; the tie cells the standard tielo_1/tiehi_1, the library
+  having no lp tie; about.md, "The lp adders"): 78 instances, the same
+  die, core and 12 ns period (worst path b_rcalp[0] -> s_rcalp[7], slack
+  0.97 ns), DRC and KLayout 0, LVS unique, Icarus 0 errors on all four.
 - **Fault 13**: u_cla_c6's weight-2 input B (P_2) swapped with its
   weight-1 input C (G_1) in a copy of the routed netlist
   (`faults/netlist_swap.tcl`): the gate-level simulation of the named

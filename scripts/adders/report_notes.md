@@ -40,3 +40,23 @@ Why the figures differ (written from the measurements above; `scripts/adders/rep
   At ss 100 C 1.6 V our adders leak about 4x the kit netlist's RCA (139 and 168 pA against
   35 pA), which at 100 C lacks the junction leakage our extraction has (toolchain notes: the kit
   netlist reads 45-59 % low at ss 100 C against its own layout extracted).
+- **The lp adders** (the same two netlists, each cell its lp twin; measured by this sweep,
+  `make adders-sweep` at the commit named above, 2026-12-17/18): at tt 1.8 V they leak 2.09 pA
+  (ripple-carry) and 4.17 pA (lookahead), 0.060x and 0.119x the kit RCA extracted like ours
+  (35.1 pA; 0.058x and 0.116x the kit netlist's), within the goal of 0.25x; at ss 100 C 1.6 V
+  113 and 129 pA, 1.41x and 1.60x the kit RCA extracted (80.4 pA), far over the goal of 0.5x,
+  as their cells are (falp_1 alone is 1.29x the kit fa_1 extracted at ss, cells/cells.tcl): at
+  100 C the leakage is the drains' junctions, and the lp cells keep the kit's drain shapes at
+  wider pfets. At 1.8 V they are 1.5x (ripple-carry, S7 4.95 ns) and 1.6x (lookahead, 2.17 ns)
+  slower than our standard pair and take 1.3x and 1.1x its energy.
+- **Their lowest supply is the window's, not their levels'.** Their static levels are right
+  down to 0.200 V at tt (ours 0.150 V) and 0.325 V at ss (ours 0.275 V), but the transient, with
+  the window every adder here gets (scaled with the on-current of a standard nfet and hvt pfet
+  2-stack at L 0.15), passes only down to the lowest supplies in the table above (tt: the
+  lookahead 0.750 V, the ripple-carry 1.050 V; at ss in the table too). At 0.6 V both fail in the 23 us window where our standard lookahead settles in
+  3.6 us: the lp cells' long-L devices (pfets L 0.20 to 0.25, nfets L 0.18) lose more on-current
+  at a low supply than they save in leakage there (at tt 0.6 V they leak 0.171 and 0.199 pA
+  against our 0.458 and 0.737 pA, 0.37x and 0.27x, where at 1.8 V it is 0.033x and 0.066x). The
+  bench keeps one window for every adder; a window scaled with the lp devices' own stack current
+  would state a lower supply, and is not used here. The goal of 0.175 V stays missed (a row of
+  reports/unmet.md).
