@@ -101,13 +101,19 @@ proc ran {mv} {
     expr {[file exists $f] ? [ils_read $f] : ""}
 }
 proc refine_need {} {
-    global out corner tran_adders
+    global out corner tran_adders dc
     set need [dict create]
     set runs [dict create]
     foreach f [glob -nocomplain -directory $out ${corner}_*.result] {
         if {![regexp "/${corner}_(\\d+)\\.result\$" $f -> mv]} continue
         set r [ils_read $f]
-        foreach n $tran_adders { if {[dict exists $r adder $n pass]} { dict set runs $n $mv [dict get $r adder $n pass] } }
+        # a run below the adder's lowest supply with right static levels
+        # counts as failing (no supply there can be its lowest)
+        foreach n $tran_adders {
+            if {![dict exists $r adder $n pass]} continue
+            set dl [dict get $dc lowest $n]
+            dict set runs $n $mv [expr {[dict get $r adder $n pass] && $dl ne "" && $mv >= $dl}]
+        }
     }
     foreach n $tran_adders {
         if {![dict exists $runs $n]} continue

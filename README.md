@@ -1483,6 +1483,25 @@ takes 13 to 15 s with today's three corners, about 20 s with five.
   100 C. Met: correct at 0.175 V or below, the lookahead faster at every
   supply (worst ratio 0.43). Not met: leakage at most half the kit RCA's
   (rows of `reports/unmet.md`).
+- **The lp adders** (`rcalp`, `clalp`: the same block, the same bench,
+  each on its own supply; `make adders-sweep` run 2026-12-17/18 on cores
+  4-7, its steps side by side, then `scripts/adders/sweep.tcl` per corner,
+  which found one supply left at each corner and ran it): at tt 1.8 V S7
+  4.95 ns (ripple-carry) and 2.17 ns (lookahead), 786 and 489 fJ an
+  addition, leakage 2.09 and 4.17 pA, 0.060x and 0.119x the kit RCA
+  extracted like ours (35.1 pA): the goal of 0.25x met (`adders_lp_leak_tt`).
+  At ss 100 C 1.6 V 113 and 129 pA, 1.41x and 1.60x the kit RCA extracted
+  (80.4 pA): the goal of 0.5x missed (`adders_lp_leak_ss`, a row), as
+  falp_1 alone misses it. Static levels right down to 0.200 V (tt), but
+  with the bench's one window (scaled with a standard device stack's
+  current) the transient passes only down to 1.050 V (ripple-carry, S7
+  48 ns, 240 fJ) and 0.725 V (lookahead, S7 2.65 us, 65 fJ); both fail
+  at 0.6 V, where our standard lookahead settles in 3.6 us of the 23 us
+  window: the lp devices lose more on-current there than they save in
+  leakage. Correct at 0.175 V or below is missed (`adders_lp_vmin_tt`, a
+  row). The sweep halves the supplies between an adder's lowest passing
+  and first failing transient (`scripts/adders/sweep.tcl`, step 3) to
+  find that supply to 25 mV.
 
 ## Status (issue 19: the adders with R as well as C)
 - **How.** `scripts/adders/extract.sh BUILD ils_adders wire` extracts the routed block's merged

@@ -53,7 +53,7 @@ Why the figures differ (written from the measurements above; `scripts/adders/rep
   down to 0.200 V at tt (ours 0.150 V) and 0.325 V at ss (ours 0.275 V), but the transient, with
   the window every adder here gets (scaled with the on-current of a standard nfet and hvt pfet
   2-stack at L 0.15), passes only down to the lowest supplies in the table above (tt: the
-  lookahead 0.750 V, the ripple-carry 1.050 V; at ss in the table too). At 0.6 V both fail in the 23 us window where our standard lookahead settles in
+  lookahead 0.725 V, the ripple-carry 1.050 V; ss 100 C: 0.550 V and 0.800 V). At 0.6 V both fail in the 23 us window where our standard lookahead settles in
   3.6 us: the lp cells' long-L devices (pfets L 0.20 to 0.25, nfets L 0.18) lose more on-current
   at a low supply than they save in leakage there (at tt 0.6 V they leak 0.171 and 0.199 pA
   against our 0.458 and 0.737 pA, 0.37x and 0.27x, where at 1.8 V it is 0.033x and 0.066x). The
