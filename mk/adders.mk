@@ -33,15 +33,22 @@ $(ADDERS_NET_RC): $(ADDERS_GDS) $(ADDERS_NET) scripts/adders/extract.sh scripts/
 	@scripts/adders/extract.sh $(BUILD) $(ADDERS_DESIGN) wire
 	@tclsh scripts/adders/netlists.tcl $(BUILD) --out $(BUILD)/adders/net_wire --block $(BUILD)/adders/block_wire
 
-# one session a corner: the longest carry with R at its top supply and at
-# each adder's stated lowest one
+# one job a corner: the longest carry with R at its top supply (every
+# adder), then at each adder's stated lowest one (the adders stated there
+# together; an adder far below its own lowest supply is not run: the lp
+# adders' operating point at tt 150 mV does not converge with R)
 adders-rc: $(ADDERS_NET_RC)
 	@rm -rf $(BUILD)/adders/sweep_rc; mkdir -p $(BUILD)/adders/sweep_rc
 	@for c in tt ss; do \
 	   top=$$( [ $$c = tt ] && echo 1800 || echo 1600 ); \
-	   lows=$$(for a in rca cla rcalp clalp; do tclsh scripts/adders/report.tcl stated reports/adders_sweep.tsv $$c $$a; done | sort -u); \
-	   ( tclsh scripts/adders/bench.tcl $(BUILD) $$c $$top $$lows --net $(BUILD)/adders/net_wire --out $(BUILD)/adders/sweep_rc \
-	       --adders rca,cla,rcalp,clalp --vectors longest > $(BUILD)/adders/sweep_rc_$$c.log 2>&1; echo $$? > $(BUILD)/adders/sweep_rc_$$c.rc ) & \
+	   ( ( set -e; tclsh scripts/adders/bench.tcl $(BUILD) $$c $$top --net $(BUILD)/adders/net_wire --out $(BUILD)/adders/sweep_rc \
+	       --adders rca,cla,rcalp,clalp --vectors longest; \
+	     for a in rca cla rcalp clalp; do tclsh scripts/adders/report.tcl stated reports/adders_sweep.tsv $$c $$a > $(BUILD)/adders/sweep_rc/low_$${c}_$$a; done; \
+	     for mv in $$(cat $(BUILD)/adders/sweep_rc/low_$${c}_* | sort -un); do \
+	       list=$$(for a in rca cla rcalp clalp; do [ "$$(cat $(BUILD)/adders/sweep_rc/low_$${c}_$$a)" = $$mv ] && printf '%s,' $$a; done; true); \
+	       tclsh scripts/adders/bench.tcl $(BUILD) $$c $$mv --net $(BUILD)/adders/net_wire --out $(BUILD)/adders/sweep_rc \
+	         --adders $${list%,} --vectors longest; \
+	     done ) > $(BUILD)/adders/sweep_rc_$$c.log 2>&1; echo $$? > $(BUILD)/adders/sweep_rc_$$c.rc ) & \
 	 done; wait; grep -h -E '^(step|ADDERS|FAIL)' $(BUILD)/adders/sweep_rc_tt.log $(BUILD)/adders/sweep_rc_ss.log; \
 	 [ "$$(cat $(BUILD)/adders/sweep_rc_tt.rc)" = 0 ] && [ "$$(cat $(BUILD)/adders/sweep_rc_ss.rc)" = 0 ]
 	@tclsh scripts/adders/report.tcl rc $(BUILD)/adders/sweep_rc $(BUILD)/adders/sweep reports/adders_rc.tsv
