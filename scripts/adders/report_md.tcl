@@ -332,15 +332,27 @@ foreach {r c what} {rca cla "" rcalp clalp ", lp cells"} {
     set low [lowest_of_both [list [dict get $lows tt $r] [dict get $lows tt $c]]]
     if {$low eq "" || $low == 1800} continue
     if {![file exists [file join $sweep tt_$low.data]]} continue
-    lappend panels [wave_panel $sweep tt $low "tt [format %.3f [expr {$low / 1000.0}]] V, the lowest of both$what: 11111111 + 00000001" [list $r $c]]
-    lappend pairs "[format %.3f [expr {$low / 1000.0}]] V ($r and $c)"
+    if {[dict exists $all tt $low adder $r] && [dict exists $all tt $low adder $c]} {
+        lappend panels [wave_panel $sweep tt $low "tt [format %.3f [expr {$low / 1000.0}]] V, the lowest of both$what: 11111111 + 00000001" [list $r $c]]
+        lappend pairs "[format %.3f [expr {$low / 1000.0}]] V ($r and $c)"
+        continue
+    }
+    # the pair's lowest supplies were found apart (the sweep's refinement
+    # runs an adder alone): each at its own
+    foreach n [list $r $c] {
+        set l [dict get $lows tt $n]
+        if {$l eq "" || ![dict exists $all tt $l adder $n] || ![file exists [file join $sweep tt_$l.data]]} continue
+        lappend panels [wave_panel $sweep tt $l "tt [format %.3f [expr {$l / 1000.0}]] V, the lowest of $n: 11111111 + 00000001" [list $n]]
+        lappend pairs "[format %.3f [expr {$l / 1000.0}]] V ($n)"
+    }
 }
 plot_waves [file join $outdir adders_waves.mvg] $panels [string map {` ""} $run]
 set png [file join $reports adders_waves.png]
 if {[catch {exec convert mvg:[file join $outdir adders_waves.mvg] $png} err]} { fail "convert: $err" }
 lappend md "## Waveforms" ""
 lappend md "S0..S7 and COUT of our adders on the longest carry, at tt 1.8 V (all [llength $ours])[expr {[llength $pairs] ? " and, for the\
-standard pair and the lp pair, at the lowest supply at which both of the pair pass ([join $pairs {, }])" : ""}], as the paper's Fig. 10 (drawn by scripts/adders/report.tcl in ImageMagick's vector\
+standard pair and the lp pair, at the lowest supply at which both of the pair pass, or each at its own where\
+the sweep found them apart ([join $pairs {, }])" : ""}], as the paper's Fig. 10 (drawn by scripts/adders/report.tcl in ImageMagick's vector\
 format, PNG by its convert; the waveforms stay in BUILD/adders/sweep; $run):" "" "!\[longest-carry waveforms\](adders_waves.png)" ""
 
 # --- times -----------------------------------------------------------------
