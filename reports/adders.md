@@ -1,6 +1,6 @@
 # The 8-bit adders at transistor level (issue 19)
 
-Written by `make adders-sweep` (`scripts/adders/report.tcl md`) from the sweep's results (`BUILD/adders/sweep`, every row in adders_sweep.tsv); never edited by hand. `make test` (`tests/checks/55_adders.sh`) runs the issue's vectors at tt 1.8 V, ss 1.6 V and the lowest supplies stated here, and the list of figures not yet met (`reports/unmet.md`) takes the goals from it.
+Written by `make adders-sweep` (`scripts/adders/report.tcl md`) from the sweep's results (`BUILD/adders/sweep`, every row in adders_sweep.tsv); never edited by hand. `make test` (`tests/checks/55_adders.sh`) runs the issue's vectors at tt 1.8 V, ss 1.6 V and the lowest supplies stated here, and the list of figures not yet met (`reports/unmet.md`) takes the goals from it. Every figure and the plot here: the run of `make adders-sweep` of 2026-12-17, report written at commit 618b51c58019.
 
 ## What is simulated
 
@@ -8,13 +8,17 @@ Written by `make adders-sweep` (`scripts/adders/report.tcl md`) from the sweep's
 |---|---|
 | ripple-carry (ours) | ours, ripple-carry: eight ils_hd__fa_1 |
 | carry-lookahead (ours) | ours, carry-lookahead from threshold cells |
+| ripple-carry, lp cells (ours) | ours, ripple-carry from lp cells: eight ils_hd__falp_1 |
+| carry-lookahead, lp cells (ours) | ours, carry-lookahead from lp cells (each cell of cla's lp twin) |
 | kit RCA (kit SPICE) | kit RCA: eight sky130_fd_sc_hd__fa_1 from the kit SPICE netlist |
 | kit RCA (kit layout extracted) | kit RCA, each fa_1 extracted from the kit's layout like ours (devices and C) |
 
 - Our adders come from the routed block `flow/ils_adders` (its about.md gives the design): the merged `6_final.gds` extracted by Magic (`scripts/adders/extract.tcl`: devices and parasitic C, hierarchical, no R), then split into the two adders by connectivity (`scripts/adders/split.tcl`): each adder is what its own ports reach once the power nets are left out; every VPWR/VPB pin of its instances goes to its own supply, VGND/VNB to ground. A wiring capacitance between the two adders (they are placed side by side and interleave) stays in each with its far end at ground.
-  `split rca: 9 instances (8xfa_1, 1xtielo_1), 202 nets, 1590 wiring C (355 across to the other adder)`
-  `split cla: 30 instances (10xtw22111_1, 1xha_1, 7xtw2111_1, 2xmaj3_1, 7xinv_1, 1xtielo_1, 1xtw211_1, 1xtiehi_1), 210 nets, 2483 wiring C (355 across to the other adder)`
-  `split: 0 instances in neither adder, power pins only ()`
+  `split rca: 9 instances (8xfa_1, 1xtielo_1), 202 nets, 1876 wiring C (286 across to other adders)`
+  `split cla: 30 instances (10xtw22111_1, 1xha_1, 7xtw2111_1, 2xmaj3_1, 7xinv_1, 1xtielo_1, 1xtw211_1, 1xtiehi_1), 210 nets, 2355 wiring C (364 across to other adders)`
+  `split rcalp: 9 instances (8xfalp_1, 1xtielo_1), 202 nets, 1960 wiring C (757 across to other adders)`
+  `split clalp: 30 instances (1xhalp_1, 10xtw22111lp_1, 7xtw2111lp_1, 2xmaj3lp_1, 7xinvlp_1, 1xtielo_1, 1xtw211lp_1, 1xtiehi_1), 210 nets, 3056 wiring C (897 across to other adders)`
+  `split: 0 instances in no adder, power pins only ()`
 - Each adder has its own supply source (its energy and leakage are that source's); every output (S0..S7, COUT) is loaded by one kit inv_1 (kit SPICE) on a supply of its own, not counted. Inputs are ideal ramps (0.5 % of the window), the same for every adder; carry-in 0.
 - ngspice 45, `combined/sky130.lib.spice`, method gear (the trapezoidal method rings in the supply current), gmin 1e-15, abstol 1e-15, the time step capped at 0.2 % of the window.
 - **Settling time (the window)** scales with the supply as a gate's C V / I: T(V) = 10 ns x (V / 1.8 V) x I(1.8 V) / I(V), I the on-current of the slower of an nfet and an hvt pfet 2-stack (W 0.42, L 0.15, gates at the rail) at the corner. Each state is held one window.
@@ -46,12 +50,16 @@ The vector sequence (each state from the one before; make test runs states 0 to 
 
 | corner | adder | correct | S7, longest carry | COUT, longest carry | worst vector (settle) | energy, longest carry | energy, mean of the issue's 4 | standby leakage (min..max over states) |
 |---|---|---|---|---|---|---|---|---|
-| tt 1.8 V | ripple-carry (ours) | yes | 3.16 ns | 2.68 ns | 11111111 + 00000000 after 11111111 + 00000001 (falling carry) (6.55 ns) | 603 fJ | 532 fJ | 63.6 pA (32.3 pA..132 pA) |
-| tt 1.8 V | carry-lookahead (ours) | yes | 1.32 ns | 967 ps | 11111111 + 00000000 after 11111111 + 00000001 (falling carry) (2.37 ns) | 442 fJ | 451 fJ | 63.3 pA (34.8 pA..120 pA) |
+| tt 1.8 V | ripple-carry (ours) | yes | 3.23 ns | 2.75 ns | 11111111 + 00000000 after 11111111 + 00000001 (falling carry) (6.63 ns) | 616 fJ | 536 fJ | 63.6 pA (32.3 pA..132 pA) |
+| tt 1.8 V | carry-lookahead (ours) | yes | 1.32 ns | 969 ps | 11111111 + 00000000 after 11111111 + 00000001 (falling carry) (2.37 ns) | 427 fJ | 432 fJ | 63.3 pA (34.8 pA..120 pA) |
+| tt 1.8 V | ripple-carry, lp cells (ours) | yes | 4.95 ns | 4.6 ns | 11111111 + 00000000 after 11111111 + 00000001 (falling carry) (6.43 ns) | 786 fJ | 709 fJ | 2.09 pA (1.26 pA..3.8 pA) |
+| tt 1.8 V | carry-lookahead, lp cells (ours) | yes | 2.17 ns | 1.77 ns | 11111111 + 00000000 after 11111111 + 00000001 (falling carry) (2.69 ns) | 489 fJ | 502 fJ | 4.17 pA (1.37 pA..11 pA) |
 | tt 1.8 V | kit RCA (kit SPICE) | yes | 1.03 ns | 879 ps | 00000000 + 11111111 after 00000001 + 11111111 (falling carry) (2.07 ns) | 156 fJ | 159 fJ | 35.9 pA (25.7 pA..55.1 pA) |
 | tt 1.8 V | kit RCA (kit layout extracted) | yes | 1.74 ns | 1.52 ns | 00000000 + 11111111 after 00000001 + 11111111 (falling carry) (3.49 ns) | 266 fJ | 258 fJ | 35.1 pA (24.7 pA..54.3 pA) |
-| ss 1.6 V | ripple-carry (ours) | yes | 5.42 ns | 4.51 ns | 11111111 + 00000000 after 11111111 + 00000001 (falling carry) (11.4 ns) | 478 fJ | 421 fJ | 136 pA (109 pA..163 pA) |
-| ss 1.6 V | carry-lookahead (ours) | yes | 2.23 ns | 1.61 ns | 11111111 + 00000000 after 11111111 + 00000001 (falling carry) (4.08 ns) | 349 fJ | 355 fJ | 162 pA (125 pA..178 pA) |
+| ss 1.6 V | ripple-carry (ours) | yes | 5.53 ns | 4.61 ns | 11111111 + 00000000 after 11111111 + 00000001 (falling carry) (11.5 ns) | 488 fJ | 425 fJ | 136 pA (109 pA..163 pA) |
+| ss 1.6 V | carry-lookahead (ours) | yes | 2.24 ns | 1.61 ns | 11111111 + 00000000 after 11111111 + 00000001 (falling carry) (4.08 ns) | 337 fJ | 340 fJ | 162 pA (125 pA..178 pA) |
+| ss 1.6 V | ripple-carry, lp cells (ours) | yes | 8.79 ns | 8.16 ns | 11111111 + 00000000 after 11111111 + 00000001 (falling carry) (10.6 ns) | 622 fJ | 560 fJ | 113 pA (106 pA..121 pA) |
+| ss 1.6 V | carry-lookahead, lp cells (ours) | yes | 3.84 ns | 3.15 ns | 11111111 + 00000000 after 11111111 + 00000001 (falling carry) (4.47 ns) | 387 fJ | 396 fJ | 129 pA (102 pA..161 pA) |
 | ss 1.6 V | kit RCA (kit SPICE) | yes | 1.71 ns | 1.44 ns | 00000000 + 11111111 after 00000001 + 11111111 (falling carry) (3.5 ns) | 122 fJ | 124 fJ | 34.6 pA (14.4 pA..59.5 pA) |
 | ss 1.6 V | kit RCA (kit layout extracted) | yes | 2.94 ns | 2.54 ns | 00000000 + 11111111 after 00000001 + 11111111 (falling carry) (6.05 ns) | 211 fJ | 204 fJ | 80.4 pA (65.9 pA..101 pA) |
 
@@ -59,32 +67,50 @@ The vector sequence (each state from the one before; make test runs states 0 to 
 
 | corner | adder | lowest passing supply | below it | window there | S7 there | energy there (less leakage) | standby leakage there |
 |---|---|---|---|---|---|---|---|
-| tt | ripple-carry (ours) | **0.150 V** | 0.125 V fails: 11111111 + 00000001 (longest carry): s5 s6 s7 cout wrong; 10101010 + 01010101: s0 s1 s2 s3 s4 s5 s6 s7 wrong | 530 ms | 446 ms | 21.8 fJ (2.24 fJ) | 0.213 pA |
-| tt | carry-lookahead (ours) | **0.150 V** | 0.125 V fails: 11111111 + 00000001 (longest carry): cout wrong; 10101010 + 01010101: s0 s1 s2 s3 s4 s5 s6 s7 wrong | 530 ms | 158 ms | 28.3 fJ (4.13 fJ) | 0.317 pA |
-| tt | kit RCA (kit SPICE) | **0.175 V** | 0.150 V fails: 11111111 + 00000001 (longest carry): s3 s4 s5 s6 s7 cout wrong; 10101010 + 01010101: s0 s1 s2 s3 s4 s5 s6 s7 wrong | 350 ms | 64.4 ms | 57.2 fJ (0.406 fJ) | 0.907 pA |
-| ss | ripple-carry (ours) | **0.275 V** | 0.250 V fails: 11111111 + 00000001 (longest carry): s1 s2 s3 s4 s5 s6 s7 wrong; 10101010 + 01010101: s0 s2 s4 s6 wrong | 3.7 ms | 2.64 ms | 122 fJ (7.45 fJ) | 103 pA |
-| ss | carry-lookahead (ours) | **0.275 V** | 0.250 V: the transient passes, but a static level is wrong (00000001 + 11111111: cout 0.223 V) | 3.7 ms | 1.03 ms | 132 fJ (7.25 fJ) | 105 pA |
+| tt | ripple-carry (ours) | **0.150 V** | 0.125 V fails: 11111111 + 00000001 (longest carry): s5 s6 s7 cout wrong; 10101010 + 01010101: s0 s1 s2 s3 s4 s5 s6 s7 wrong | 530 ms | 459 ms | 21.9 fJ (2.33 fJ) | 0.213 pA |
+| tt | carry-lookahead (ours) | **0.150 V** | 0.125 V fails: 11111111 + 00000001 (longest carry): cout wrong; 10101010 + 01010101: s0 s1 s2 s3 s4 s5 s6 s7 wrong | 530 ms | 160 ms | 28.4 fJ (4.12 fJ) | 0.318 pA |
+| tt | ripple-carry, lp cells (ours) | **1.050 V** | 1.025 V fails: 10101010 + 01010101: s7 wrong; 10101010 + 01010101 after 11111111 + 11111111 (falling carry): s7 wrong | 85 ns | 48 ns | 240 fJ (240 fJ) | 0.237 pA |
+| tt | carry-lookahead, lp cells (ours) | **0.725 V** | 0.700 V fails: 11111111 + 00000001 (longest carry): s6 wrong | 3.3 us | 2.65 us | 64.9 fJ (64.9 fJ) | 0.272 pA |
+| tt | kit RCA (kit SPICE) | **0.175 V** | 0.150 V fails: 11111111 + 00000001 (longest carry): s3 s4 s5 s6 s7 cout wrong; 10101010 + 01010101: s0 s1 s2 s3 s4 s5 s6 s7 wrong | 350 ms | 64.4 ms | 57.2 fJ (0.409 fJ) | 0.907 pA |
+| ss | ripple-carry (ours) | **0.275 V** | 0.250 V fails: 11111111 + 00000001 (longest carry): s1 s2 s3 s4 s5 s6 s7 wrong; 10101010 + 01010101: s0 s2 s4 s6 wrong | 3.7 ms | 2.67 ms | 122 fJ (7.7 fJ) | 103 pA |
+| ss | carry-lookahead (ours) | **0.275 V** | 0.250 V: the transient passes, but a static level is wrong (00000001 + 11111111: cout 0.223 V) | 3.7 ms | 1.03 ms | 132 fJ (6.93 fJ) | 105 pA |
+| ss | ripple-carry, lp cells (ours) | **0.800 V** | 0.775 V fails: 10101010 + 01010101: s7 wrong; 10101010 + 01010101 after 11111111 + 11111111 (falling carry): s7 wrong | 610 ns | 419 ns | 136 fJ (136 fJ) | 112 pA |
+| ss | carry-lookahead, lp cells (ours) | **0.550 V** | 0.525 V fails: 11111111 + 00000001 (longest carry): s6 wrong | 16 us | 14 us | 39.2 fJ (37.8 fJ) | 124 pA |
 | ss | kit RCA (kit SPICE) | **0.175 V** | 0.150 V fails: 11111111 + 11111111: s1 s2 s3 s4 s5 s6 s7 wrong | 33 ms | 7.49 ms | 45.8 fJ (2.83 fJ) | 6.99 pA |
 
 The lowest supply with right static levels (every state of the sequence, one DC sweep a state, every 25 mV step; the transient's window cannot make up for a wrong static level):
 
-| corner | ripple-carry (ours) | carry-lookahead (ours) | kit RCA (kit SPICE) | kit RCA (kit layout extracted) |
-|---|---|---|---|---|
-| tt | 0.150 V (11111111 + 00000000: s0 0.101 V at 0.125 V) | 0.150 V (11111111 + 00000000: s0 0.105 V at 0.125 V) | 0.175 V (11111111 + 00000000: s0 0.113 V at 0.150 V) | 0.150 V (11111111 + 00000000: s0 0.104 V at 0.125 V) |
-| ss | 0.275 V (11111111 + 00000001: s1 0.032 V at 0.250 V) | 0.275 V (00000001 + 11111111: cout 0.223 V at 0.250 V) | 0.175 V (11111111 + 11111111: s1 0.110 V at 0.150 V) | 0.225 V (11111111 + 00000000: s0 0.177 V at 0.200 V) |
+| corner | ripple-carry (ours) | carry-lookahead (ours) | ripple-carry, lp cells (ours) | carry-lookahead, lp cells (ours) | kit RCA (kit SPICE) | kit RCA (kit layout extracted) |
+|---|---|---|---|---|---|---|
+| tt | 0.150 V (11111111 + 00000000: s0 0.101 V at 0.125 V) | 0.150 V (11111111 + 00000000: s0 0.105 V at 0.125 V) | 0.200 V (11111111 + 00000000: s0 0.153 V at 0.175 V) | 0.200 V (00000000 + 00000000: s1 0.131 V at 0.175 V) | 0.175 V (11111111 + 00000000: s0 0.113 V at 0.150 V) | 0.150 V (11111111 + 00000000: s0 0.104 V at 0.125 V) |
+| ss | 0.275 V (11111111 + 00000001: s1 0.032 V at 0.250 V) | 0.275 V (00000001 + 11111111: cout 0.223 V at 0.250 V) | 0.325 V (00000000 + 00000000: s0 0.135 V at 0.300 V) | 0.325 V (11111111 + 00000001: s3 0.296 V at 0.300 V) | 0.175 V (11111111 + 11111111: s1 0.110 V at 0.150 V) | 0.225 V (11111111 + 00000000: s0 0.177 V at 0.200 V) |
 
 ## Beside the kit RCA and the issue's figures
 
 The issue gives what a new user measured on the kit RCA (eight kit fa_1 from the kit SPICE, each output loaded by an inv_1). Measured here:
 
-| figure | the issue (kit RCA) | ripple-carry (ours) | carry-lookahead (ours) | kit RCA (kit SPICE) | kit RCA (kit layout extracted) |
+| figure | the issue (kit RCA) | ripple-carry (ours) | carry-lookahead (ours) | ripple-carry, lp cells (ours) | carry-lookahead, lp cells (ours) | kit RCA (kit SPICE) | kit RCA (kit layout extracted) |
+|---|---|---|---|---|---|---|---|
+| S7 at 1.8 V, tt | 1.04 ns | 3.23 ns | 1.32 ns | 4.95 ns | 2.17 ns | 1.03 ns | 1.74 ns |
+| S7 at 0.6 V, tt | 2.02 us | 8.46 us | 3.57 us | - | - | 1.94 us | - |
+| S7 at the adder's lowest supply, tt | - | 459 ms | 160 ms | 48 ns | 2.65 us | 64.4 ms | - |
+| energy per addition at 1.8 V, tt | 230 fJ | 616 fJ | 427 fJ | 786 fJ | 489 fJ | 156 fJ | 266 fJ |
+| energy per addition at 0.6 V, tt | - | 61.1 fJ | 41.4 fJ | 34.4 fJ | 16.6 fJ | 13.2 fJ | - |
+| energy per addition at the adder's lowest supply, tt | - | 21.9 fJ | 28.4 fJ | 240 fJ | 64.9 fJ | 57.2 fJ | - |
+| standby leakage, tt 1.8 V | 44 pA | 63.6 pA | 63.3 pA | 2.09 pA | 4.17 pA | 35.9 pA | 35.1 pA |
+| standby leakage, ss 100 C 1.6 V | - | 136 pA | 162 pA | 113 pA | 129 pA | 34.6 pA | 80.4 pA |
+| correct down to, tt | 0.175 V | 0.150 V | 0.150 V | 1.050 V | 0.725 V | 0.175 V | 0.150 V (static levels) |
+| correct down to, ss 100 C | 0.16 V | 0.275 V | 0.275 V | 0.800 V | 0.550 V | 0.175 V | 0.225 V (static levels) |
+
+## The lp adders
+
+The two adders again, each cell its lp twin (flow/ils_adders/about.md, "The lp adders"; the tie cells are the standard tielo_1/tiehi_1: the library has no lp tie). Their goals (cells/targets.tcl, adders_lp_*): standby leakage at most 0.25x the kit RCA's at tt 25 C 1.8 V and 0.5x at ss 100 C 1.6 V, against the kit RCA extracted from the kit's layout like ours (the reference the lp cells' own goals take, `kit RCA (kit layout extracted)` here), and correct at 0.175 V or lower at tt. Beside them the standard adders and the kit SPICE netlist's RCA:
+
+| figure | ripple-carry (ours) | carry-lookahead (ours) | ripple-carry, lp cells (ours) | carry-lookahead, lp cells (ours) | kit RCA (kit SPICE) |
 |---|---|---|---|---|---|
-| S7 at 1.8 V, tt | 1.04 ns | 3.16 ns | 1.32 ns | 1.03 ns | 1.74 ns |
-| S7 at 0.6 V, tt | 2.02 us | 8.16 us | 3.58 us | 1.94 us | - |
-| energy per addition at 1.8 V, tt | 230 fJ | 603 fJ | 442 fJ | 156 fJ | 266 fJ |
-| standby leakage, tt 1.8 V | 44 pA | 63.6 pA | 63.3 pA | 35.9 pA | 35.1 pA |
-| correct down to, tt | 0.175 V | 0.150 V | 0.150 V | 0.175 V | 0.150 V (static levels) |
-| correct down to, ss 100 C | 0.16 V | 0.275 V | 0.275 V | 0.175 V | 0.225 V (static levels) |
+| standby leakage / the kit RCA extracted's (35.1 pA), tt 1.8 V | 1.815x | 1.805x | 0.060x | 0.119x | 1.023x |
+| standby leakage / the kit RCA extracted's (80.4 pA), ss 1.6 V | 1.694x | 2.009x | 1.406x | 1.605x | 0.431x |
+| lowest passing supply, tt (25 mV steps) | 0.150 V | 0.150 V | 1.050 V | 0.725 V | 0.175 V |
 
 Why the figures differ (written from the measurements above; `scripts/adders/report_notes.md`):
 
@@ -128,30 +154,73 @@ Why the figures differ (written from the measurements above; `scripts/adders/rep
   At ss 100 C 1.6 V our adders leak about 4x the kit netlist's RCA (139 and 168 pA against
   35 pA), which at 100 C lacks the junction leakage our extraction has (toolchain notes: the kit
   netlist reads 45-59 % low at ss 100 C against its own layout extracted).
+- **The lp adders** (the same two netlists, each cell its lp twin; measured by this sweep,
+  `make adders-sweep` at the commit named above, 2026-12-17/18): at tt 1.8 V they leak 2.09 pA
+  (ripple-carry) and 4.17 pA (lookahead), 0.060x and 0.119x the kit RCA extracted like ours
+  (35.1 pA; 0.058x and 0.116x the kit netlist's), within the goal of 0.25x; at ss 100 C 1.6 V
+  113 and 129 pA, 1.41x and 1.60x the kit RCA extracted (80.4 pA), far over the goal of 0.5x,
+  as their cells are (falp_1 alone is 1.29x the kit fa_1 extracted at ss, cells/cells.tcl): at
+  100 C the leakage is the drains' junctions, and the lp cells keep the kit's drain shapes at
+  wider pfets. At 1.8 V they are 1.5x (ripple-carry, S7 4.95 ns) and 1.6x (lookahead, 2.17 ns)
+  slower than our standard pair and take 1.3x and 1.1x its energy.
+- **Their lowest supply is the window's, not their levels'.** Their static levels are right
+  down to 0.200 V at tt (ours 0.150 V) and 0.325 V at ss (ours 0.275 V), but the transient, with
+  the window every adder here gets (scaled with the on-current of a standard nfet and hvt pfet
+  2-stack at L 0.15), passes only down to the lowest supplies in the table above (tt: the
+  lookahead 0.725 V, the ripple-carry 1.050 V; ss 100 C: 0.550 V and 0.800 V). At 0.6 V both fail in the 23 us window where our standard lookahead settles in
+  3.6 us: the lp cells' long-L devices (pfets L 0.20 to 0.25, nfets L 0.18) lose more on-current
+  at a low supply than they save in leakage there (at tt 0.6 V they leak 0.171 and 0.199 pA
+  against our 0.458 and 0.737 pA, 0.37x and 0.27x, where at 1.8 V it is 0.033x and 0.066x). The
+  bench keeps one window for every adder; a window scaled with the lp devices' own stack current
+  would state a lower supply, and is not used here. The goal of 0.175 V stays missed (a row of
+  reports/unmet.md).
 
 ## Longest-carry S7 delay over the supply (tt)
 
-| supply | window | ripple-carry (ours) | carry-lookahead (ours) | kit RCA (kit SPICE) | kit RCA (kit layout extracted) | lookahead / ripple |
-|---|---|---|---|---|---|---|
-| 1.800 V | 10 ns | 3.16 ns | 1.32 ns | 1.03 ns | 1.74 ns | 0.42 |
-| 0.600 V | 23 us | 8.16 us | 3.58 us | 1.94 us | - | 0.44 |
-| 0.300 V | 18 ms | 10.5 ms | 4.14 ms | 2.46 ms | - | 0.39 |
-| 0.200 V | 210 ms | 132 ms | 49.3 ms | 32 ms | - | 0.37 |
-| 0.175 V | 350 ms | 242 ms | 88.6 ms | 64.4 ms | - | 0.37 |
-| 0.150 V | 530 ms | 446 ms | 158 ms | fails | - | 0.35 |
-| 0.125 V | 700 ms | fails | fails | fails | - | - |
+| supply | window | ripple-carry (ours) | carry-lookahead (ours) | ripple-carry, lp cells (ours) | carry-lookahead, lp cells (ours) | kit RCA (kit SPICE) | kit RCA (kit layout extracted) | lookahead / ripple | lp lookahead / lp ripple |
+|---|---|---|---|---|---|---|---|---|---|
+| 1.800 V | 10 ns | 3.23 ns | 1.32 ns | 4.95 ns | 2.17 ns | 1.03 ns | 1.74 ns | 0.41 | 0.44 |
+| 1.500 V | 16 ns | - | - | 7.8 ns | 3.49 ns | - | - | - | 0.45 |
+| 1.200 V | 39 ns | - | - | 19 ns | 9.14 ns | - | - | - | 0.48 |
+| 1.050 V | 85 ns | - | - | 48 ns | - | - | - | - | - |
+| 1.000 V | 120 ns | - | - | fails | - | - | - | - | - |
+| 0.900 V | 310 ns | - | - | fails | 151 ns | - | - | - | - |
+| 0.725 V | 3.3 us | - | - | - | 2.65 us | - | - | - | - |
+| 0.700 V | 4.8 us | - | - | - | fails | - | - | - | - |
+| 0.600 V | 23 us | 8.46 us | 3.57 us | fails | fails | 1.94 us | - | 0.42 | - |
+| 0.300 V | 18 ms | 10.8 ms | 4.16 ms | fails | fails | 2.46 ms | - | 0.38 | - |
+| 0.225 V | 120 ms | 73.1 ms | 27.2 ms | fails | fails | 16.8 ms | - | 0.37 | - |
+| 0.200 V | 210 ms | 136 ms | 49.7 ms | fails | fails | 32 ms | - | 0.37 | - |
+| 0.175 V | 350 ms | 250 ms | 89.5 ms | fails | fails | 64.4 ms | - | 0.36 | - |
+| 0.150 V | 530 ms | 459 ms | 160 ms | fails | fails | fails | - | 0.35 | - |
+| 0.125 V | 700 ms | fails | fails | fails | fails | fails | - | - | - |
 
-Standby leakage over the supply (tt, mean of the states; the goal of half the kit RCA's is judged at 1.8 V):
+Standby leakage over the supply (tt, mean of the states; the goals, half the kit RCA's for ours and 0.25x the kit RCA extracted's for the lp adders, are judged at 1.8 V):
 
-| supply | ripple-carry (ours) | carry-lookahead (ours) | kit RCA (kit SPICE) | ripple / kit | lookahead / kit |
-|---|---|---|---|---|---|
-| 1.800 V | 63.6 pA | 63.3 pA | 35.9 pA | 1.77x | 1.76x |
-| 0.600 V | 0.458 pA | 0.74 pA | 1.2 pA | 0.38x | 0.62x |
-| 0.300 V | 0.292 pA | 0.449 pA | 1.02 pA | 0.29x | 0.44x |
-| 0.200 V | 0.233 pA | 0.361 pA | 0.94 pA | 0.25x | 0.38x |
-| 0.175 V | 0.22 pA | 0.332 pA | 0.907 pA | 0.24x | 0.37x |
-| 0.150 V | 0.213 pA | 0.317 pA | 0.844 pA | 0.25x | 0.38x |
-| 0.125 V | 0.206 pA | 0.306 pA | 0.692 pA | 0.30x | 0.44x |
+| supply | ripple-carry (ours) | carry-lookahead (ours) | ripple-carry, lp cells (ours) | carry-lookahead, lp cells (ours) | kit RCA (kit SPICE) | ripple / kit | lookahead / kit | lp ripple / kit | lp lookahead / kit |
+|---|---|---|---|---|---|---|---|---|---|
+| 1.800 V | 63.6 pA | 63.3 pA | 2.09 pA | 4.17 pA | 35.9 pA | 1.77x | 1.76x | 0.06x | 0.12x |
+| 1.500 V | - | - | 0.398 pA | 0.563 pA | - | - | - | - | - |
+| 1.200 V | - | - | 0.289 pA | 0.341 pA | - | - | - | - | - |
+| 1.125 V | - | - | 0.217 pA | - | - | - | - | - | - |
+| 1.050 V | - | - | 0.237 pA | - | - | - | - | - | - |
+| 1.025 V | - | - | 0.206 pA | - | - | - | - | - | - |
+| 1.000 V | - | - | 0.301 pA | - | - | - | - | - | - |
+| 0.975 V | - | - | 0.273 pA | - | - | - | - | - | - |
+| 0.900 V | - | - | 0.193 pA | 0.248 pA | - | - | - | - | - |
+| 0.825 V | - | - | - | 0.279 pA | - | - | - | - | - |
+| 0.750 V | - | - | - | 0.152 pA | - | - | - | - | - |
+| 0.725 V | - | - | - | 0.272 pA | - | - | - | - | - |
+| 0.700 V | - | - | - | 0.19 pA | - | - | - | - | - |
+| 0.675 V | - | - | - | 0.278 pA | - | - | - | - | - |
+| 0.650 V | - | - | - | 0.18 pA | - | - | - | - | - |
+| 0.600 V | 0.458 pA | 0.737 pA | 0.171 pA | 0.199 pA | 1.2 pA | 0.38x | 0.61x | 0.14x | 0.17x |
+| 0.300 V | 0.292 pA | 0.45 pA | 0.117 pA | 0.129 pA | 1.02 pA | 0.29x | 0.44x | 0.11x | 0.13x |
+| 0.225 V | 0.246 pA | 0.382 pA | 0.103 pA | 0.119 pA | 0.964 pA | 0.25x | 0.40x | 0.11x | 0.12x |
+| 0.200 V | 0.233 pA | 0.361 pA | 0.0901 pA | 0.112 pA | 0.94 pA | 0.25x | 0.38x | 0.10x | 0.12x |
+| 0.175 V | 0.22 pA | 0.332 pA | 0.0851 pA | 0.0939 pA | 0.907 pA | 0.24x | 0.37x | 0.09x | 0.10x |
+| 0.150 V | 0.213 pA | 0.318 pA | 0.0798 pA | 0.0845 pA | 0.844 pA | 0.25x | 0.38x | 0.09x | 0.10x |
+| 0.125 V | 0.206 pA | 0.305 pA | 0.0737 pA | 0.081 pA | 0.692 pA | 0.30x | 0.44x | 0.11x | 0.12x |
 
 Every supply of the sweep, both corners, with energy and leakage: adders_sweep.tsv.
 
@@ -159,20 +228,30 @@ Every supply of the sweep, both corners, with energy and leakage: adders_sweep.t
 
 The routed block extracted again by Magic with R as well as C (`scripts/adders/extract.sh BUILD ils_adders wire`, `extract.tcl` with `ILS_R=wire`: flattened first, `extract do resistance`, `extresist tolerance 10`, `ext2spice extresist on`, the diffusion and licon R left to the kit's FET models), split the same way (`split.tcl`: a net is the nodes its resistors join; the power nets' R shorted, each adder on its own ideal supply as above; R under 1 ohm shorted), simulated on the same bench with the longest carry alone (from its previous state), the step cap as the sweep's. C-only: the sweep's figures at the same corner and supply (every row: adders_rc.tsv). At the lowest supplies the wiring R is nothing against the devices' resistance: what moves there is the R+C netlist's capacitance (below).
 
-  `split rca: 322 instances (161xpfet_01v8_hvt, 161xnfet_01v8), 202 nets, 805 wiring R (273 under 1.0 ohm shorted), 1625 wiring C (140 across to the other adder)`
-  `split cla: 380 instances (190xnfet_01v8, 190xpfet_01v8_hvt), 210 nets, 1047 wiring R (386 under 1.0 ohm shorted), 2121 wiring C (140 across to the other adder)`
-  `split: 0 instances in neither adder, power pins only (), 13550 power-net R shorted`
+  `split rca: 322 instances (161xpfet_01v8_hvt, 161xnfet_01v8), 202 nets, 811 wiring R (265 under 1.0 ohm shorted), 1659 wiring C (98 across to other adders)`
+  `split cla: 380 instances (190xpfet_01v8_hvt, 190xnfet_01v8), 210 nets, 1047 wiring R (383 under 1.0 ohm shorted), 2092 wiring C (160 across to other adders)`
+  `split rcalp: 322 instances (161xpfet_01v8_hvt, 161xnfet_01v8), 202 nets, 820 wiring R (258 under 1.0 ohm shorted), 1698 wiring C (237 across to other adders)`
+  `split clalp: 380 instances (190xpfet_01v8_hvt, 190xnfet_01v8), 210 nets, 1093 wiring R (376 under 1.0 ohm shorted), 2326 wiring C (329 across to other adders)`
+  `split: 0 instances in no adder, power pins only (), 15375 power-net R shorted`
 
 | corner | supply | adder | passes C / R+C | S7 C | S7 R+C | COUT C | COUT R+C | energy C | energy R+C | S7 R+C / C | energy R+C / C | ngspice with R |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.800 V | ripple-carry (ours) | yes / yes | 3.16 ns | 3.3 ns | 2.68 ns | 2.86 ns | 603 fJ | 651 fJ | 1.043 | 1.080 | 12.9 s |
-| tt | 1.800 V | carry-lookahead (ours) | yes / yes | 1.32 ns | 1.52 ns | 967 ps | 1.13 ns | 442 fJ | 548 fJ | 1.153 | 1.239 | 12.9 s |
-| tt | 0.150 V | ripple-carry (ours) | yes / yes | 446 ms | 490 ms | 418 ms | 464 ms | 21.8 fJ | 21.8 fJ | 1.099 | 0.999 | 15.0 s |
-| tt | 0.150 V | carry-lookahead (ours) | yes / yes | 158 ms | 193 ms | 148 ms | 183 ms | 28.3 fJ | 28.9 fJ | 1.227 | 1.023 | 15.0 s |
-| ss | 1.600 V | ripple-carry (ours) | yes / yes | 5.42 ns | 5.53 ns | 4.51 ns | 4.72 ns | 478 fJ | 515 fJ | 1.021 | 1.077 | 9.3 s |
-| ss | 1.600 V | carry-lookahead (ours) | yes / yes | 2.23 ns | 2.53 ns | 1.61 ns | 1.85 ns | 349 fJ | 432 fJ | 1.134 | 1.240 | 9.3 s |
-| ss | 0.275 V | ripple-carry (ours) | yes / yes | 2.64 ms | 2.44 ms | 2.29 ms | 2.11 ms | 122 fJ | 123 fJ | 0.924 | 1.011 | 9.9 s |
-| ss | 0.275 V | carry-lookahead (ours) | yes / yes | 1.03 ms | 1.08 ms | 906 us | 946 us | 132 fJ | 134 fJ | 1.054 | 1.016 | 9.9 s |
+| tt | 1.800 V | ripple-carry (ours) | yes / yes | 3.23 ns | 3.41 ns | 2.75 ns | 2.98 ns | 616 fJ | 682 fJ | 1.056 | 1.108 | 66.0 s |
+| tt | 1.800 V | carry-lookahead (ours) | yes / yes | 1.32 ns | 1.52 ns | 969 ps | 1.13 ns | 427 fJ | 520 fJ | 1.15 | 1.218 | 66.0 s |
+| tt | 1.800 V | ripple-carry, lp cells (ours) | yes / yes | 4.95 ns | 5.21 ns | 4.6 ns | 4.87 ns | 786 fJ | 868 fJ | 1.052 | 1.105 | 66.0 s |
+| tt | 1.800 V | carry-lookahead, lp cells (ours) | yes / yes | 2.16 ns | 2.5 ns | 1.77 ns | 2.04 ns | 489 fJ | 585 fJ | 1.154 | 1.197 | 66.0 s |
+| tt | 1.050 V | ripple-carry, lp cells (ours) | yes / yes | 48 ns | 53.8 ns | 43 ns | 49.3 ns | 240 fJ | 266 fJ | 1.121 | 1.110 | 9.0 s |
+| tt | 0.725 V | carry-lookahead, lp cells (ours) | yes / no | 2.65 us | - | 1.96 us | 2.65 us | 64.9 fJ | 73.8 fJ | - | 1.137 | 16.8 s |
+| tt | 0.150 V | ripple-carry (ours) | yes / no | 459 ms | 513 ms | 431 ms | 487 ms | 21.9 fJ | 21.9 fJ | 1.119 | 1.001 | 31.4 s |
+| tt | 0.150 V | carry-lookahead (ours) | yes / yes | 160 ms | 196 ms | 148 ms | 183 ms | 28.4 fJ | 28.7 fJ | 1.224 | 1.011 | 31.4 s |
+| ss | 1.600 V | ripple-carry (ours) | yes / yes | 5.53 ns | 5.71 ns | 4.61 ns | 4.89 ns | 488 fJ | 539 fJ | 1.033 | 1.105 | 63.5 s |
+| ss | 1.600 V | carry-lookahead (ours) | yes / yes | 2.24 ns | 2.53 ns | 1.61 ns | 1.86 ns | 337 fJ | 411 fJ | 1.131 | 1.219 | 63.5 s |
+| ss | 1.600 V | ripple-carry, lp cells (ours) | yes / yes | 8.79 ns | 9.11 ns | 8.16 ns | 8.51 ns | 622 fJ | 685 fJ | 1.037 | 1.102 | 63.5 s |
+| ss | 1.600 V | carry-lookahead, lp cells (ours) | yes / yes | 3.84 ns | 4.39 ns | 3.15 ns | 3.59 ns | 388 fJ | 463 fJ | 1.143 | 1.196 | 63.5 s |
+| ss | 0.800 V | ripple-carry, lp cells (ours) | yes / yes | 419 ns | 468 ns | 380 ns | 432 ns | 136 fJ | 151 fJ | 1.115 | 1.108 | 9.8 s |
+| ss | 0.550 V | carry-lookahead, lp cells (ours) | yes / no | 14 us | - | 10.7 us | 13.6 us | 39.2 fJ | 43.6 fJ | - | 1.113 | 15.6 s |
+| ss | 0.275 V | ripple-carry (ours) | yes / yes | 2.67 ms | 2.49 ms | 2.31 ms | 2.15 ms | 122 fJ | 124 fJ | 0.934 | 1.014 | 27.9 s |
+| ss | 0.275 V | carry-lookahead (ours) | yes / yes | 1.03 ms | 1.08 ms | 900 us | 943 us | 132 fJ | 134 fJ | 1.054 | 1.015 | 27.9 s |
 
 **Why flat, why the wiring R alone, and what the R+C netlist adds** (measured 2026-12-17 on the
 longest carry at tt 1.8 V, the step cap at 0.4 % of the window, both adders in one session; the
@@ -215,17 +294,17 @@ C-only figures of this table come from the sweep at 0.2 %, so they differ from t
 
 ## The paper's figures (reported only)
 
-The paper (section 6, Fig. 10) simulates the longest carry, 11111111 + 00000001, in its 0.35 um process at a monitor current of 10 nA (about 0.6 V, as the issue reads it): S7 after 5.1 us for its ripple-carry adder and 3.4 us for its lookahead adder, with 9 and 5 threshold gates from X0, Y0 to S7 (ours: 10 and 4, flow/ils_adders/about.md). Beside them, ours at tt 0.6 V: ripple-carry 8.16 us, lookahead 3.58 us. Different process, device sizes and supply definition: no figure here is judged against the paper's.
+The paper (section 6, Fig. 10) simulates the longest carry, 11111111 + 00000001, in its 0.35 um process at a monitor current of 10 nA (about 0.6 V, as the issue reads it): S7 after 5.1 us for its ripple-carry adder and 3.4 us for its lookahead adder, with 9 and 5 threshold gates from X0, Y0 to S7 (ours: 10 and 4, flow/ils_adders/about.md; their lp twins the same). Beside them, ours at tt 0.6 V: ripple-carry 8.46 us, lookahead 3.57 us; from lp cells, ripple-carry -, lookahead -. Different process, device sizes and supply definition: no figure here is judged against the paper's.
 
 ## Waveforms
 
-S0..S7 and COUT of both adders on the longest carry, at tt 1.8 V and at the lowest supply at which both pass, as the paper's Fig. 10 (drawn by scripts/adders/report.tcl in ImageMagick's vector format, PNG by its convert; the waveforms stay in BUILD/adders/sweep):
+S0..S7 and COUT of our adders on the longest carry, at tt 1.8 V (all 4) and, for the standard pair and the lp pair, at the lowest supply at which both of the pair pass, or each at its own where the sweep found them apart (0.150 V (rca and cla), 1.050 V (rcalp), 0.725 V (clalp)), as the paper's Fig. 10 (drawn by scripts/adders/report.tcl in ImageMagick's vector format, PNG by its convert; the waveforms stay in BUILD/adders/sweep; the run of `make adders-sweep` of 2026-12-17, report written at commit 618b51c58019):
 
 ![longest-carry waveforms](adders_waves.png)
 
 ## Time
 
-The sweep: 14 supplies at two corners, ngspice analysis 586 s in all (two sessions at once).
+The sweep: 43 supplies at two corners, ngspice analysis 5430 s in all (two sessions at once).
 
 **The step cap.** The kit RCA's S7 at tt 1.8 V with the time step capped at 0.05 % of the
 window (5 ps): 1.011 ns; at the sweep's 0.2 % (20 ps): 1.027 ns (+1.6 %); at make test's 0.4 %
