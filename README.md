@@ -1501,7 +1501,13 @@ takes 13 to 15 s with today's three corners, about 20 s with five.
   leakage. Correct at 0.175 V or below is missed (`adders_lp_vmin_tt`, a
   row). The sweep halves the supplies between an adder's lowest passing
   and first failing transient (`scripts/adders/sweep.tcl`, step 3) to
-  find that supply to 25 mV.
+  find that supply to 25 mV. `make test` runs them at tt 1.8 V, ss 1.6 V
+  (with the kit RCA extracted, their leakage goals' reference), at their
+  stated lowest supplies and the step below, and with R: 363 s more on 2
+  cores (55_adders 620 s against 257 s, scripts/adders/report_ci.md).
+  With R two stated lowest supplies fail: the lp lookahead at 0.725 V
+  and, on the block routed with the four adders, our ripple-carry adder at
+  0.150 V (its longest carry settles 0.528 s into the 0.53 s window).
 
 ## Status (issue 19: the adders with R as well as C)
 - **How.** `scripts/adders/extract.sh BUILD ils_adders wire` extracts the routed block's merged
