@@ -1,6 +1,6 @@
 # The 8-bit adders at transistor level (issue 19)
 
-Written by `make adders-sweep` (`scripts/adders/report.tcl md`) from the sweep's results (`BUILD/adders/sweep`, every row in adders_sweep.tsv); never edited by hand. `make test` (`tests/checks/55_adders.sh`) runs the issue's vectors at tt 1.8 V, ss 1.6 V and the lowest supplies stated here, and the list of figures not yet met (`reports/unmet.md`) takes the goals from it. Every figure and the plot here: the run of `make adders-sweep` of 2026-12-17, report written at commit 618b51c58019.
+Written by `make adders-sweep` (`scripts/adders/report.tcl md`) from the sweep's results (`BUILD/adders/sweep`, every row in adders_sweep.tsv); never edited by hand. `make test` (`tests/checks/55_adders.sh`) runs the issue's vectors at tt 1.8 V, ss 1.6 V and the lowest supplies stated here, and the list of figures not yet met (`reports/unmet.md`) takes the goals from it. Every figure and the plot here: the run of `make adders-sweep` of 2026-12-17, report written at commit 6743745edf86.
 
 ## What is simulated
 
@@ -298,7 +298,7 @@ The paper (section 6, Fig. 10) simulates the longest carry, 11111111 + 00000001,
 
 ## Waveforms
 
-S0..S7 and COUT of our adders on the longest carry, at tt 1.8 V (all 4) and, for the standard pair and the lp pair, at the lowest supply at which both of the pair pass, or each at its own where the sweep found them apart (0.150 V (rca and cla), 1.050 V (rcalp), 0.725 V (clalp)), as the paper's Fig. 10 (drawn by scripts/adders/report.tcl in ImageMagick's vector format, PNG by its convert; the waveforms stay in BUILD/adders/sweep; the run of `make adders-sweep` of 2026-12-17, report written at commit 618b51c58019):
+S0..S7 and COUT of our adders on the longest carry, at tt 1.8 V (all 4) and, for the standard pair and the lp pair, at the lowest supply at which both of the pair pass, or each at its own where the sweep found them apart (0.150 V (rca and cla), 1.050 V (rcalp), 0.725 V (clalp)), as the paper's Fig. 10 (drawn by scripts/adders/report.tcl in ImageMagick's vector format, PNG by its convert; the waveforms stay in BUILD/adders/sweep; the run of `make adders-sweep` of 2026-12-17, report written at commit 6743745edf86):
 
 ![longest-carry waveforms](adders_waves.png)
 
@@ -327,3 +327,17 @@ with R at tt 1.8 V and at 0.150 V, two sessions at once (ngspice 46 and 51 s): *
 the whole file 359 s wall, 350 s CPU, 14 checks. With the two sweep sessions on the same two
 cores the R part took 170 s. `make adders-rc`: the two corners at once, 183 s (tt) and 165 s
 (ss) of ngspice, about 4 minutes wall, on the same cores.
+
+**make test with the lp adders** (`tests/checks/55_adders.sh` at the lp adders' commit,
+2026-12-18, run by hand with tests/run.sh's slot broker on 2 slots, `taskset -c 4,5`; cores 6
+and 7 ran the same file as it was before the lp adders, on the same routed block, at the same
+time; cores 0 to 3 busy with other work): **620 s wall** (23 passed, 2 failed), against
+**257 s** for the file before them (15 passed, 1 failed): **363 s added** on 2 cores. By session
+(wall s, before -> after): tt 1.8 V 92 -> 252 (rcalp, clalp, kitx added), ss 1.6 V 63 -> 164,
+static levels at tt 38 -> 114 (ngspice), R at 1.8 V 41 -> 102; new: tt 1.050 V 31 and
+0.725 V 41 (the lp adders' stated lowest supplies), the steps below 29 and 37 (their static
+levels are right there, so a transient must fail), with R at 1.050 and 0.725 V 15 and 21. The
+two failures are the with-R checks at the stated lowest supplies: our ripple-carry adder at
+tt 0.150 V (its longest carry settles 0.528 s into the 0.53 s window with the re-routed
+block's R; it failed in the file before the lp adders too, on the same block) and the lp
+lookahead at 0.725 V.
