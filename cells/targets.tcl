@@ -493,6 +493,18 @@ target adders_lp_vmin_tt {
     source  "\"The always-on family\" (work item): the paper's two 8-bit adders from lp cells, correct at 0.175 V or below"
     report  reports/adders.md
 }
+# With wiring R (the block extracted again with its wiring R,
+# tests/checks/55_adders.sh): the longest carry at each adder's stated
+# lowest supply (reports/adders_sweep.tsv), in its own window; a miss is a
+# row (adder, corner, supply; its settle and window), the record missing
+# or garbled a failure of the list (scripts/unmet.tcl rc_lowest).
+target adders_rc_lowest {
+    figure  "longest carry (11111111 + 00000001) with the block's wiring R at the adder's stated lowest supply at tt: passes (1) or not (0), every output within 10 % of its rail at the end of its window"
+    measure {kind adders stat rc_lowest}
+    cmp ge bound 1
+    source  "issue 19 (post-extraction ngspice, \"and R where it runs in budget\"): each adder correct at its stated lowest supply with R as without"
+    report  reports/adders.md
+}
 target adders_sta_lv {
     figure  "OpenSTA with lib/ils_hd__tt_025C_0v60.lib on the routed adders against their transistor-level delay at tt 0.6 V (longest carry: S7 and COUT), |difference|"
     measure {kind adders stat sta_lv}

@@ -88,8 +88,8 @@ proc unmet::declare_target {name body} {
     foreach k [dict get $need $kind] { if {![dict exists $m $k]} { error "target $name: measure $kind needs $k" } }
     if {$kind eq "sites" && ![dict exists $body bounds]} { error "target $name: sites needs bounds" }
     if {$kind eq "adders"} {
-        set st [dict create vmin {corner adders} leak {corner mv adders reference} faster {adder than} sta_lv {}]
-        if {![dict exists $st [dict get $m stat]]} { error "target $name: adders stat must be vmin, leak, faster or sta_lv" }
+        set st [dict create vmin {corner adders} leak {corner mv adders reference} faster {adder than} sta_lv {} rc_lowest {}]
+        if {![dict exists $st [dict get $m stat]]} { error "target $name: adders stat must be vmin, leak, faster, sta_lv or rc_lowest" }
         foreach k [dict get $st [dict get $m stat]] { if {![dict exists $m $k]} { error "target $name: adders [dict get $m stat] needs $k" } }
     }
     if {[dict exists $m cells] && [dict get $m cells] ni {standard lp}} { error "target $name: cells must be standard or lp" }
@@ -738,6 +738,11 @@ proc unmet::measure {name t ctx} {
 #   faster adder A, than B: the longest-carry S7 delay of A over B's, the
 #          worst over every supply and corner this make test ran where both
 #          pass and every supply of the committed sweep (its s7_s column)
+#   rc_lowest  the longest carry with wiring R at each adder's stated
+#          lowest supply (tests/checks/55_adders.sh writes DIR/rc_lowest.tsv:
+#          adder, corner, mv, pass, settle_s, window_s; scripts/adders/check.tcl
+#          --record): 1 where it passes, 0 where not; the file missing, empty
+#          or garbled is an error (the check could not run)
 proc unmet::adders_result {ctx corner mv} {
     set f [file join [dict get $ctx adders] ${corner}_$mv.result]
     set why [stale $f [dict get $ctx since]]
@@ -778,6 +783,22 @@ proc unmet::adders_measure {m ctx} {
                 lassign [split $line \t] a o sta spice err
                 if {![string is double -strict $err]} { error "$f: $a $o difference '$err' is not a number" }
                 lappend out [list "$a $o" [expr {abs($err)}] [format "%+.1f %% (OpenSTA %.0f ns, ngspice %.0f ns)" $err $sta $spice]]
+            }
+        }
+        rc_lowest {
+            set f [file join [dict get $ctx adders] rc_lowest.tsv]
+            if {![file exists $f]} { error "$f absent: the with-R check at the stated lowest supplies did not run (tests/checks/55_adders.sh)" }
+            set why [stale $f [dict get $ctx since]]
+            if {$why ne ""} { error "$f: $why" }
+            set lines [split [string trim [read_file $f]] \n]
+            if {[lindex $lines 0] ne [join {adder corner mv pass settle_s window_s} \t] || [llength $lines] < 2} { error "$f: not a with-R record (header or rows missing)" }
+            foreach line [lrange $lines 1 end] {
+                set r [split $line \t]
+                lassign $r a c mv pass st w
+                if {[llength $r] != 6 || $c ni {tt ss} || ![string is integer -strict $mv] || $pass ni {0 1} ||
+                    ![string is double -strict $st] || ![string is double -strict $w]} { error "$f: bad row '$line'" }
+                lappend out [list "$a $c $mv mV" $pass [format "%s with wiring R at %s %d mV (its stated lowest supply): longest carry settles %.4g s into its %s s window" \
+                    [expr {$pass ? "passes" : "fails"}] $c $mv $st $w]]
             }
         }
         vmin {

@@ -116,22 +116,120 @@ proc adders::check_sequence {seq} {
     return $bad
 }
 
-# The window (one vector's hold time) at supply V, from the on-current of
-# the slower of two 2-stacks (nfet_01v8 and pfet_01v8_hvt, W 0.42 L 0.15,
-# gates at the rail, the stack across the supply): T(V) = t_nom *
-# (V / 1.8) * I(1.8) / I(V), i.e. a gate's C V / I.  cur: dict mV -> A.
+# The window (one vector's hold time) at supply V, per adder: T(V) =
+# t_nom * (V / 1.8) * I(1.8) / I(V), i.e. a gate's C V / I, I the
+# on-current of the slower of the 2-stacks of that adder's own devices
+# (gates at the rail, the stack across the supply).  The rule: for each
+# device type (model) in the adder's extracted netlist, counting only the
+# devices of the subckts adder_NAME reaches, one stack of two devices of
+# that type at the longest L and the narrowest W found among them (the
+# two need not be one device's); I(V) is the smallest of those stacks'
+# currents at V.  The standard adders and the kit RCA have nfet_01v8 and
+# pfet_01v8_hvt at W 0.42 L 0.15 only (their longest L, narrowest W), so
+# the rule gives them the one window every adder had before: the stacks
+# nfet_01v8 and pfet_01v8_hvt W 0.42 L 0.15.  The lp adders (falp_1 etc.:
+# pfets L up to 0.25, nfets L 0.18) get their own, slower stacks.  Adders
+# with different windows at a supply never share an ngspice session
+# (bench.tcl runs one a window).
 # The current that sets the window at a supply: the slower (smaller) of
-# the nfet and the hvt pfet stack's on-currents
-proc adders::slower_current {in ip} { expr {min($in, $ip)} }
-# The stack table's text (mv, nfet_stack_A, pfet_hvt_stack_A, ...; a
-# header line) -> mv -> the slower current
-proc adders::stack_currents {text} {
+# the stacks' on-currents
+proc adders::slower_current {args} { tcl::mathfunc::min {*}$args }
+# a SPICE number with its scale suffix (420000u, 1e+06u, 0.42) -> number
+proc adders::spice_num {s} {
+    if {![regexp -nocase {^([-+0-9.eE]+?)(meg|[tgkmunpf])?$} $s -> x u]} { error "not a SPICE number: '$s'" }
+    if {![string is double -strict $x]} { error "not a SPICE number: '$s'" }
+    set m [dict get {"" 1 t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15} [string tolower $u]]
+    expr {$x * $m}
+}
+# An adder netlist's (scripts/adders/netlists.tcl) stacks: dict model ->
+# {w W l L}, W the narrowest and L the longest of that model's devices in
+# the subckts adder_NAME reaches; W, L in um (the kit netlist's 420000u
+# with its scale 1e-6 and the extraction's 0.42 alike)
+proc adders::stacks_of {text name} {
+    set sub [dict create]; set cur ""
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> cur]} { dict set sub $cur {}; continue }
+        if {[regexp -nocase {^\.ends} $line]} { set cur ""; continue }
+        if {$cur eq "" || ![regexp -nocase {^x} $line]} continue
+        dict lappend sub $cur $line
+    }
+    if {![dict exists $sub adder_$name]} { error "no subckt adder_$name" }
+    set st [dict create]; set seen {}; set todo [list adder_$name]
+    while {[llength $todo]} {
+        set todo [lassign $todo s]
+        if {$s in $seen} continue
+        lappend seen $s
+        foreach line [dict get $sub $s] {
+            set f [regexp -all -inline {\S+} $line]
+            set pos [lsearch -all -regexp $f {=}]
+            set last [expr {[llength $pos] ? [lindex $pos 0] - 1 : [llength $f] - 1}]
+            set model [lindex $f $last]
+            if {[string match -nocase sky130_fd_pr__* $model]} {
+                set p [dict create]
+                foreach kv [lrange $f $last+1 end] { if {[regexp {^(\w+)=(\S+)$} $kv -> k v]} { dict set p [string tolower $k] $v } }
+                if {![dict exists $p w] || ![dict exists $p l]} { error "adder_$name: device without w or l: $line" }
+                set w [spice_num [dict get $p w]]; set l [spice_num [dict get $p l]]
+                # the kit netlist's 420000u is 0.42 um (scale 1e-6): in um
+                if {$w < 1e-3} { set w [expr {$w * 1e6}] }
+                if {$l < 1e-3} { set l [expr {$l * 1e6}] }
+                set m [string range $model 14 end]
+                if {[dict exists $st $m]} {
+                    set w [expr {min($w, [dict get $st $m w])}]; set l [expr {max($l, [dict get $st $m l])}]
+                }
+                dict set st $m [dict create w [format %.4g $w] l [format %.4g $l]]
+            } elseif {[dict exists $sub $model]} {
+                lappend todo $model
+            } else { error "adder_$name: '$model' is neither a device nor a subckt of the netlist" }
+        }
+    }
+    if {![dict size $st]} { error "adder_$name: no device" }
+    return $st
+}
+# a stack's name in the stack table: MODEL_wW_lL
+proc adders::stack_name {model g} { return "${model}_w[dict get $g w]_l[dict get $g l]" }
+proc adders::stack_names {st} {
+    set l {}
+    dict for {m g} $st { lappend l [stack_name $m $g] }
+    lsort $l
+}
+# The stack table's text (mv, then one column per stack, NAME_A; a header
+# line) -> dict stack -> mv -> current
+proc adders::stack_table {text} {
+    set lines [split [string trim $text] \n]
+    set head [split [lindex $lines 0] \t]
+    if {[lindex $head 0] ne "mv"} { error "stack table: no mv column" }
+    set t [dict create]
+    foreach line [lrange $lines 1 end] {
+        set r [split $line \t]
+        if {[llength $r] != [llength $head]} { error "stack table: bad line '$line'" }
+        foreach h [lrange $head 1 end] x [lrange $r 1 end] {
+            if {![regexp {^(.*)_A$} $h -> s]} continue
+            if {![string is double -strict $x]} { error "stack table: '$x' is not a number" }
+            dict set t $s [lindex $r 0] $x
+        }
+    }
+    return $t
+}
+# the currents of an adder's stacks (names) from the table -> mv -> the
+# slower current
+proc adders::stack_currents {table names} {
     set cur [dict create]
-    foreach line [lrange [split [string trim $text] \n] 1 end] {
-        lassign [split $line \t] mv in ip
-        dict set cur $mv [slower_current $in $ip]
+    foreach s $names { if {![dict exists $table $s]} { error "no stack $s in the stack table" } }
+    dict for {mv -} [dict get $table [lindex $names 0]] {
+        dict set cur $mv [slower_current {*}[lmap s $names {dict get $table $s $mv}]]
     }
     return $cur
+}
+# an adder's window in a result (its own, or the result's where every
+# adder had one window: results written before windows were per adder)
+proc adders::window_of {res name} {
+    if {[dict exists $res adder $name window]} { return [dict get $res adder $name window] }
+    dict get $res window
+}
+proc adders::ramp_of {res name} {
+    if {[dict exists $res adder $name ramp]} { return [dict get $res adder $name ramp] }
+    dict get $res ramp
 }
 proc adders::window {cur mv} {
     variable t_nom

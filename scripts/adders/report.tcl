@@ -35,7 +35,7 @@ proc e_less_leak {res name k} {
     set v [expr {[dict get $res mv] / 1000.0}]
     set e [dict get $res adder $name vectors $k energy]
     set l [dict get $res adder $name leak [state_index $res $k]]
-    expr {$e - $v * $l * [dict get $res window]}
+    expr {$e - $v * $l * [adders::window_of $res $name]}
 }
 # the worst vector of a result: the largest settle time over the judged ones
 proc worst {res name} {
@@ -76,7 +76,7 @@ proc sweep_rows {dir} {
                 if {![dict exists $dc lowest $name]} { fail "no static levels of $name in $f" }
                 set dl [dict get $dc lowest $name]
                 set ok [expr {[dict get $a pass] && $dl ne "" && $dl <= $mv}]
-                lappend rows [join [list $corner $mv $name $ok [dict get $a pass] [expr {$dl eq "" ? "-" : $dl}] [dict get $res window] \
+                lappend rows [join [list $corner $mv $name $ok [dict get $a pass] [expr {$dl eq "" ? "-" : $dl}] [adders::window_of $res $name] \
                     [expr {$s7 eq "" ? "-" : [format %.4g $s7]}] [expr {$co eq "" ? "-" : [format %.4g $co]}] \
                     [format %.4g [dict get $x settle]] [format %.4g $ws] [lindex [dict get $res sequence] $wk 3] \
                     [format %.4g [dict get $x energy]] [format %.4g [e_less_leak $res $name $k]] \
@@ -203,25 +203,37 @@ proc plot_waves {file panels {caption ""}} {
 # the traces of one result's longest-carry window from its waveforms
 proc wave_panel {dir corner mv title names} {
     set res [ils_read [file join $dir ${corner}_$mv.result]]
-    set data [file join $dir ${corner}_$mv.data]
-    if {![file exists $data]} { fail "no $data (waveforms)" }
-    lassign [adders::read_data $data] cols rows
     set k [longest $res]
-    set w [dict get $res window]; set r [dict get $res ramp]
-    set t0 [expr {$k * $w}]; set t1 [expr {($k + 1) * $w}]
     set v [expr {$mv / 1000.0}]
-    # the span: the slowest settle of the plotted adders, rounded up
-    set span 0
-    foreach n $names { set span [expr {max($span, [dict get $res adder $n vectors $k settle])}] }
-    set span [expr {min($w, 1.5 * $span + $r)}]
+    # each adder's own waveforms, window and ramp (adders with different
+    # windows ran in sessions of their own); time from each one's window
+    # start.  The span: the slowest settle of the plotted adders, rounded
+    # up, never past the shortest window (the next state starts there)
+    set span 0; set wmin ""; set rmax 0
+    foreach n $names {
+        set span [expr {max($span, [dict get $res adder $n vectors $k settle])}]
+        set w [adders::window_of $res $n]
+        set wmin [expr {$wmin eq "" ? $w : min($wmin, $w)}]
+        set rmax [expr {max($rmax, [adders::ramp_of $res $n])}]
+    }
+    set r $rmax
+    set span [expr {min($wmin, 1.5 * $span + $r)}]
     set e [expr {floor(log10($span))}]
-    # rounded up, but never past the window (the next state starts there)
-    set span [expr {min($w, ceil($span / 10 ** $e) * 10 ** $e)}]
+    set span [expr {min($wmin, ceil($span / 10 ** $e) * 10 ** $e)}]
     set unit [expr {$span >= 1e-3 ? {1e-3 ms} : ($span >= 1e-6 ? {1e-6 us} : {1e-9 ns})}]
     set prows {}
     # the inputs: b0 rises (11111111 + 00000000 -> + 00000001)
     lappend prows [list "inputs" [list [list "b0" [list 0 0 $r $v $span $v]] [list "a0..a7" [list 0 $v $span $v]]]]
+    set loaded [dict create]
     foreach n $names {
+        set df [expr {[dict exists $res adder $n data] ? [dict get $res adder $n data] : "${corner}_$mv.data"}]
+        set data [file join $dir $df]
+        if {![dict exists $loaded $df]} {
+            if {![file exists $data]} { fail "no $data (waveforms)" }
+            dict set loaded $df [adders::read_data $data]
+        }
+        lassign [dict get $loaded $df] cols rows
+        set t0 [expr {$k * [adders::window_of $res $n]}]
         set traces {}
         foreach o [concat [lmap i {0 1 2 3 4 5 6 7} {string cat s $i}] cout] {
             set c [lsearch $cols "v(${n}_$o)"]
@@ -275,7 +287,7 @@ switch -- $cmd {
                     lappend rows [join [list $corner $mv $name $pc $prc [apply $f4 $s7c] [apply $f4 $s7r] [apply $f4 $coc] [apply $f4 $cor] \
                         [apply $f4 $ec] [apply $f4 $er] \
                         [expr {$s7c eq "" || $s7r eq "" ? "-" : [format %.3f [expr {$s7r / $s7c}]]}] [format %.3f [expr {$er / $ec}]] \
-                        [dict get $r window] [format %.1f [dict get $r seconds]]] \t]
+                        [adders::window_of $r $name] [format %.1f [dict get $r seconds]]] \t]
                 }
             }
         }

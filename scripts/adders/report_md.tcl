@@ -52,18 +52,35 @@ output (S0..S7, COUT) is loaded by one kit inv_1 (kit SPICE) on a supply of its 
 Inputs are ideal ramps (0.5 % of the window), the same for every adder; carry-in 0."
 lappend md "- ngspice 45, `combined/sky130.lib.spice`, method gear (the trapezoidal method rings in\
 the supply current), gmin 1e-15, abstol 1e-15, the time step capped at [format %.2g [expr {$adders::step_frac * 100}]] % of the window."
-lappend md "- **Settling time (the window)** scales with the supply as a gate's C V / I: T(V) =\
-[ft $adders::t_nom] x (V / 1.8 V) x I(1.8 V) / I(V), I the on-current of the slower of an nfet and\
-an hvt pfet 2-stack (W 0.42, L 0.15, gates at the rail) at the corner. Each state is held one window."
+lappend md "- **Settling time (the window)** is each adder's own and scales with the supply as a gate's C V / I: T(V) =\
+[ft $adders::t_nom] x (V / 1.8 V) x I(1.8 V) / I(V), I the smaller on-current of the 2-stacks of the adder's own\
+devices (gates at the rail) at the corner: for each device type in the adder's extracted netlist (the subckts it\
+reaches), a stack at the longest L and the narrowest W found there (`scripts/adders/lib.tcl`). Our standard\
+adders and both kit RCAs have nfet_01v8 and pfet_01v8_hvt at W 0.42 L 0.15 only: their stacks and windows are the\
+ones every adder had before the windows were per adder. Adders with different windows run in ngspice sessions of\
+their own. Each state is held one window."
+# the stacks of each adder, from the netlists the sweep ran
+set stk [dict create]
+foreach n $names {
+    set nf [file join $build adders net adder_$n.spice]
+    if {![file exists $nf]} { fail "no $nf" }
+    dict set stk $n [adders::stacks_of [ils_read $nf] $n]
+}
+set bykey [dict create]
+dict for {n st} $stk { dict lappend bykey [adders::stack_names $st] $n }
 foreach c {tt ss} {
     set f [file join $sweep stack_$c.tsv]
-    if {![file exists $f]} continue
-    set cur [adders::stack_currents [ils_read $f]]
-    set wl {}
-    foreach mv {1800 1600 1200 900 600 400 300 250 200 175 150} {
-        if {[dict exists $cur $mv]} { lappend wl "[format %.3f [expr {$mv / 1000.0}]] V [ft [adders::window $cur $mv]]" }
+    if {![file exists $f]} { fail "no $f (the stack currents of the sweep)" }
+    set table [adders::stack_table [ils_read $f]]
+    dict for {key ns} $bykey {
+        set cur [adders::stack_currents $table $key]
+        set wl {}
+        foreach mv {1800 1600 1200 900 600 400 300 250 200 175 150} {
+            if {[dict exists $cur $mv]} { lappend wl "[format %.3f [expr {$mv / 1000.0}]] V [ft [adders::window $cur $mv]]" }
+        }
+        set what [join [lmap x $key {regsub {^(.*)_w(.*)_l(.*)$} $x {\1 W \2 L \3}}] ", "]
+        lappend md "  At $c, [join $ns {, }] (stacks $what): [join $wl {, }]."
     }
-    lappend md "  At $c: [join $wl {, }]."
 }
 lappend md "- **Correct**: at the end of every window each sum bit and the carry out is within 10 % of\
 the rail A + B wants; a transient passes for an adder when every state of the sequence does.\
@@ -132,7 +149,7 @@ foreach c {tt ss} {
             set dc [ils_read [file join $sweep dc_$c.result]]
             set why "[format %.3f [expr {$below / 1000.0}]] V: the transient passes, but a static level is wrong ([lindex [dict get $dc adder $n $below wrong] 0])"
         } elseif {$below eq ""} { set why "no transient run below it" }
-        lappend md "| $c | [dict get $label $n] | **[format %.3f [expr {$low / 1000.0}]] V** | $why | [ft [dict get $res window]] |\
+        lappend md "| $c | [dict get $label $n] | **[format %.3f [expr {$low / 1000.0}]] V** | $why | [ft [adders::window_of $res $n]] |\
 [ft [dict get $res adder $n vectors $k delay s7]] | [fe [dict get $res adder $n vectors $k energy]] ([fe [e_less_leak $res $n $k]]) | [fa [dict get $res adder $n leak_mean]] |"
     }
 }
@@ -159,6 +176,8 @@ proc fig {c mv n what} {
     global all
     if {![dict exists $all $c $mv adder $n]} { return "-" }
     set res [dict get $all $c $mv]; set k [longest $res]
+    # a delay or an energy where the adder fails there is no figure
+    if {$what in {s7 e} && ![dict get $res adder $n pass]} { return "fails" }
     switch $what {
         s7 { ft [dict get $res adder $n vectors $k delay s7] }
         e { fe [dict get $res adder $n vectors $k energy] }
@@ -240,7 +259,7 @@ if {[file exists $notes]} { lappend md [string trim [ils_read $notes]] "" }
 
 # --- over the supply ---------------------------------------------------------
 lappend md "## Longest-carry S7 delay over the supply (tt)" ""
-set hdr "| supply | window |"; set sep "|---|---|"
+set hdr "| supply | windows (each adder's own) |"; set sep "|---|---|"
 foreach n $names { append hdr " [dict get $label $n] |"; append sep "---|" }
 append hdr " lookahead / ripple | lp lookahead / lp ripple |"; append sep "---|---|"
 lappend md $hdr $sep
@@ -248,7 +267,9 @@ set mvs [lsort -integer -decreasing [dict keys [dict get $all tt]]]
 foreach mv $mvs {
     if {$mv % 100 && [lsearch [dict values [dict get $lows tt]] $mv] < 0 && $mv > 400} continue
     set res [dict get $all tt $mv]; set k [longest $res]
-    set line "| [format %.3f [expr {$mv / 1000.0}]] V | [ft [dict get $res window]] |"
+    set wins {}
+    foreach n $names { if {[dict exists $res adder $n]} { set w [ft [adders::window_of $res $n]]; if {$w ni $wins} { lappend wins $w } } }
+    set line "| [format %.3f [expr {$mv / 1000.0}]] V | [join $wins {, }] |"
     foreach n $names {
         if {![dict exists $res adder $n]} { append line " - |"; continue }
         set a [dict get $res adder $n]

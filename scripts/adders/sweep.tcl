@@ -50,16 +50,19 @@ proc step {what args} {
     if {$rc} { puts "FAIL sweep: $what"; exit 1 }
     puts [format "step: %s: %.1f s" $what [expr {([clock milliseconds] - $t0) / 1000.0}]]
 }
-# a supply whose result is there with every adder is not run again (a
-# sweep stopped half-way goes on where it was)
-proc done {mv} {
-    global out corner tran_adders
+# the adders of LIST whose result at a supply is not there yet: a sweep
+# stopped half-way goes on where it was, and a sweep of some adders
+# (--adders) adds them to the results of the others (bench.tcl --merge:
+# each adder keeps its own window, lib.tcl; adders with different windows
+# run in sessions of their own)
+proc missing {mv list} {
+    global out corner
     set f [file join $out ${corner}_$mv.result]
-    if {![file exists $f]} { return 0 }
+    if {![file exists $f]} { return $list }
     set r [ils_read $f]
-    foreach n $tran_adders { if {![dict exists $r adder $n]} { return 0 } }
-    return 1
+    lmap n $list {expr {[dict exists $r adder $n] ? [continue] : $n}}
 }
+proc done {mv} { global tran_adders; expr {![llength [missing $mv $tran_adders]]} }
 set t0 [clock seconds]
 if {![file exists [file join $out dc_$corner.result]]} {
     step "DC levels $corner" [file join $here dcsweep.tcl] $build $corner --out $out
@@ -76,25 +79,30 @@ foreach n $tran_adders {
     }
 }
 set mvs [lsort -integer -decreasing $mvs]
-if {![done $top]} {
-    # the kit layout extracted joins at the top (its leakage and delay like
-    # for like)
-    set top_adders $tran_adders
-    if {[file exists [file join $build adders net adder_kitx.spice]] && "kitx" ni $top_adders} { lappend top_adders kitx }
-    step "transient $corner $top mV, full sequence" [file join $here bench.tcl] $build $corner $top --adders [join $top_adders ,] --vectors full --out $out
+# the kit layout extracted joins at the top (its leakage and delay like
+# for like)
+set top_adders $tran_adders
+if {[file exists [file join $build adders net adder_kitx.spice]] && "kitx" ni $top_adders} { lappend top_adders kitx }
+set top_adders [missing $top $top_adders]
+if {[llength $top_adders]} {
+    step "transient $corner $top mV, full sequence" [file join $here bench.tcl] $build $corner $top --adders [join $top_adders ,] --vectors full --out $out --merge
 }
-set mvs [lmap mv $mvs {expr {[done $mv] ? [continue] : $mv}}]
-while {[llength $mvs]} {
-    set part [lrange $mvs 0 $chunk-1]; set mvs [lrange $mvs $chunk end]
-    step "transient $corner [join $part ,] mV" [file join $here bench.tcl] $build $corner {*}$part --adders [join $tran_adders ,] --vectors short --out $out
+# supplies grouped by the adders they lack, a chunk a session
+set todo [dict create]
+foreach mv $mvs { set l [missing $mv $tran_adders]; if {[llength $l]} { dict lappend todo $l $mv } }
+dict for {list ms} $todo {
+    while {[llength $ms]} {
+        set part [lrange $ms 0 $chunk-1]; set ms [lrange $ms $chunk end]
+        step "transient $corner [join $part ,] mV ([join $list ,])" [file join $here bench.tcl] $build $corner {*}$part --adders [join $list ,] --vectors short --out $out --merge
+    }
 }
 # 3. An adder whose transient fails above its lowest supply with right
 # static levels (its window too short there, as the lp adders' at tt
 # 0.3 V): the supplies between its lowest passing run (every run above it
 # passing) and the first failing one are halved on the 25 mV grid until
 # the two are 25 mV apart, so that its lowest passing supply is found to a
-# step.  Each refining supply runs the adders that need it (with those a
-# result there already holds, whose figures it would otherwise drop).
+# step.  Each refining supply runs the adders that need it (bench.tcl
+# --merge keeps those a result there already holds).
 proc ran {mv} {
     global out corner
     set f [file join $out ${corner}_$mv.result]
@@ -128,10 +136,8 @@ proc refine_need {} {
 }
 for {set need [refine_need]} {[dict size $need]} {set need [refine_need]} {
     dict for {mv names} $need {
-        set r [ran $mv]
-        if {$r ne ""} { foreach n [dict keys [dict get $r adder]] { if {$n ni $names} { lappend names $n } } }
         step "transient $corner $mv mV (the lowest passing supply of [join [dict get $need $mv] {, }] between two runs)" \
-            [file join $here bench.tcl] $build $corner $mv --adders [join $names ,] --vectors short --out $out
+            [file join $here bench.tcl] $build $corner $mv --adders [join $names ,] --vectors short --out $out --merge
     }
 }
 puts "SWEEP $corner: done in [expr {[clock seconds] - $t0}] s"

@@ -97,7 +97,7 @@ lassign [write_case --targets $bt] rc msg rows
 check "target without mv and reference: error names it" {$rc != 0 && [string match "*target t1: adders leak needs mv*" $msg]}
 set h [open $bt w]; puts $h {target t2 { figure f measure {kind adders stat speed} cmp le bound 1 source s report r }}; close $h
 lassign [write_case --targets $bt] rc msg rows
-check "unknown adders stat: error" {$rc != 0 && [string match "*adders stat must be vmin, leak, faster or sta_lv*" $msg]}
+check "unknown adders stat: error" {$rc != 0 && [string match "*adders stat must be vmin, leak, faster, sta_lv or rc_lowest*" $msg]}
 
 # --- sta_lv: OpenSTA at 0.6 V against the bench (issue 16), |difference|
 # from sta_lv.tsv beside the results; within 15 % no row, over it a row,
@@ -116,6 +116,33 @@ check "sta_lv absent: not measured" {$rc == 0 && [string match "*not measured*" 
 set h [open [file join $d sta_lv.tsv] w]; puts -nonewline $h "adder\toutput\tsta_ns\tspice_ns\terr_pct\ncla\ts7\t3000.0\t3666.8\tx\n"; close $h
 lassign [write_case --targets $bt --adders $d] rc msg rows
 check "sta_lv malformed: error" {$rc != 0 && [string match "*is not a number*" $msg]}
+
+# --- rc_lowest: the with-R longest carry at each stated lowest supply
+# (rc_lowest.tsv beside the results, scripts/adders/check.tcl --record):
+# every one passing no row, one failing a row with its settle and window,
+# the record absent, empty or garbled a failure of the write
+set h [open $bt w]; puts $h {target r1 { figure f measure {kind adders stat rc_lowest} cmp ge bound 1 source s report r }}; close $h
+set rh [join {adder corner mv pass settle_s window_s} \t]
+set d [variant rc_ok tt_1800.result {}]
+set h [open [file join $d rc_lowest.tsv] w]; puts $h "$rh\nrca\ttt\t150\t1\t0.4778\t0.53\ncla\ttt\t150\t1\t0.1757\t0.53"; close $h
+lassign [write_case --targets $bt --adders $d] rc msg rows
+check "rc_lowest all passing: no row ($msg)" {$rc == 0 && ![llength [row_of $rows r1]] && [string match "unmet: 0 figures not yet met of 2 measured*" $msg]}
+set h [open [file join $d rc_lowest.tsv] w]; puts $h "$rh\nrca\ttt\t150\t0\t0.528\t0.53\ncla\ttt\t150\t1\t0.1757\t0.53"; close $h
+lassign [write_case --targets $bt --adders $d] rc msg rows
+check "rc_lowest rca failing: one row naming it, its settle and window" {$rc == 0 && [llength [row_of $rows r1]] == 1 &&
+    [lindex [row_of $rows r1] 0 1] eq "rca tt 150 mV" && [string match "fails with wiring R at tt 150 mV*settles 0.528 s into its 0.53 s window" [lindex [row_of $rows r1] 0 3]]}
+file delete [file join $d rc_lowest.tsv]
+lassign [write_case --targets $bt --adders $d] rc msg rows
+check "rc_lowest record absent: write fails" {$rc != 0 && [string match "*rc_lowest.tsv absent*" $msg]}
+set h [open [file join $d rc_lowest.tsv] w]; puts $h "$rh"; close $h
+lassign [write_case --targets $bt --adders $d] rc msg rows
+check "rc_lowest record without rows: write fails" {$rc != 0 && [string match "*not a with-R record*" $msg]}
+set h [open [file join $d rc_lowest.tsv] w]; puts $h "$rh\nrca\ttt\t150\tyes\t0.528\t0.53"; close $h
+lassign [write_case --targets $bt --adders $d] rc msg rows
+check "rc_lowest garbled row: write fails" {$rc != 0 && [string match "*bad row*" $msg]}
+set h [open [file join $d rc_lowest.tsv] w]; puts $h "adder\tmv\nrca\t150"; close $h
+lassign [write_case --targets $bt --adders $d] rc msg rows
+check "rc_lowest garbled header: write fails" {$rc != 0 && [string match "*not a with-R record*" $msg]}
 
 # --- the lp adders: leakage against the kit RCA extracted like ours (kitx),
 # the lowest supply; a copy of the results with rcalp, clalp and kitx added
@@ -196,6 +223,8 @@ check "library: lp adders' leakage at most 0.25x (tt) and 0.5x (ss) the kit RCA 
     [dict get $lib adders_lp_leak_tt measure adders] eq {rcalp clalp} && [dict get $lib adders_lp_leak_ss measure mv] == 1600}
 check "library: lp adders correct at 175 mV or below at tt" {[dict get $lib adders_lp_vmin_tt bound] == 175 &&
     [dict get $lib adders_lp_vmin_tt measure adders] eq {rcalp clalp} && [dict get $lib adders_lp_vmin_tt measure corner] eq "tt"}
+check "library: the with-R longest carry at the stated lowest supplies, 1 = passes" {
+    [dict get $lib adders_rc_lowest measure stat] eq "rc_lowest" && [dict get $lib adders_rc_lowest cmp] eq "ge" && [dict get $lib adders_rc_lowest bound] == 1}
 check "library: no not-built row of the lp adders" {[lsearch -exact [dict get $lib todo_always_on measure items] "lp adders"] < 0}
 
 file delete -force $tmp
