@@ -103,7 +103,8 @@ set r [ils_read $f]
 set k [lsearch -index 2 [dict get $r sequence] longest]
 set bad 0; set parts {}
 foreach n $adders_list {
-    if {![dict exists $r adder $n pass]} { puts "FAIL: no transient of $n in $f"; incr bad; continue }
+    if {![dict exists $r adder $n]} { puts "FAIL: no $n in $f"; incr bad; continue }
+    if {![dict exists $r adder $n pass]} { puts "FAIL: no transient of $n in $f (leakage ops alone)"; incr bad; continue }
     set a [dict get $r adder $n]
     set x [dict get $a vectors $k]
     set ws 0; set wl ""
