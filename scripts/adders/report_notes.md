@@ -49,14 +49,15 @@ Why the figures differ (written from the measurements above; `scripts/adders/rep
   100 C the leakage is the drains' junctions, and the lp cells keep the kit's drain shapes at
   wider pfets. At 1.8 V they are 1.5x (ripple-carry, S7 4.95 ns) and 1.6x (lookahead, 2.17 ns)
   slower than our standard pair and take 1.3x and 1.1x its energy.
-- **Their lowest supply is the window's, not their levels'.** Their static levels are right
-  down to 0.200 V at tt (ours 0.150 V) and 0.325 V at ss (ours 0.275 V), but the transient, with
-  the window every adder here gets (scaled with the on-current of a standard nfet and hvt pfet
-  2-stack at L 0.15), passes only down to the lowest supplies in the table above (tt: the
-  lookahead 0.725 V, the ripple-carry 1.050 V; ss 100 C: 0.550 V and 0.800 V). At 0.6 V both fail in the 23 us window where our standard lookahead settles in
-  3.6 us: the lp cells' long-L devices (pfets L 0.20 to 0.25, nfets L 0.18) lose more on-current
-  at a low supply than they save in leakage there (at tt 0.6 V they leak 0.171 and 0.199 pA
-  against our 0.458 and 0.737 pA, 0.37x and 0.27x, where at 1.8 V it is 0.033x and 0.066x). The
-  bench keeps one window for every adder; a window scaled with the lp devices' own stack current
-  would state a lower supply, and is not used here. The goal of 0.175 V stays missed (a row of
-  reports/unmet.md).
+- **Their windows are their own.** Each adder's window scales with the on-current of the
+  2-stacks of its own devices (the longest L and narrowest W of each device type in its
+  netlist): for the lp ripple-carry adder nfet_01v8 W 0.42 L 0.18 and pfet_01v8_hvt W 0.42
+  L 0.22, for the lp lookahead L 0.18 and L 0.25 (the narrowest pfet, W 0.42, is the standard
+  tie cell's); at tt 0.6 V that is 62 us and 84 us against the standard adders' 23 us, at
+  0.3 V 84 ms and 130 ms against 18 ms. With the windows of the standard devices (before
+  2026-12-18) the lp adders passed only down to 1.050 V (ripple-carry) and 0.725 V (lookahead)
+  at tt; with their own, the lowest supplies are the ones in the table above. The goal of
+  0.175 V is judged there (reports/unmet.md).
+- **OpenSTA at 0.6 V** (`scripts/adders/sta_lv.tcl`, adders_sta_lv) covers the standard
+  adders (rca, cla) only: lib/ils_hd__tt_025C_0v60.lib is held against the bench's delay of
+  those two; the lp adders are not part of that comparison.
