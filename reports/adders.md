@@ -1,6 +1,6 @@
 # The 8-bit adders at transistor level (issue 19)
 
-Written by `make adders-sweep` (`scripts/adders/report.tcl md`) from the sweep's results (`BUILD/adders/sweep`, every row in adders_sweep.tsv); never edited by hand. `make test` (`tests/checks/55_adders.sh`) runs the issue's vectors at tt 1.8 V, ss 1.6 V and the lowest supplies stated here, and the list of figures not yet met (`reports/unmet.md`) takes the goals from it. Every figure and the plot here: the run of `make adders-sweep` of 2026-12-17, report written at commit 6743745edf86.
+Written by `make adders-sweep` (`scripts/adders/report.tcl md`) from the sweep's results (`BUILD/adders/sweep`, every row in adders_sweep.tsv); never edited by hand. `make test` (`tests/checks/55_adders.sh`) runs the issue's vectors at tt 1.8 V, ss 1.6 V and the lowest supplies stated here, and the list of figures not yet met (`reports/unmet.md`) takes the goals from it. Every figure and the plot here: the run of `make adders-sweep` of 2026-12-17, report written at commit 0642fcf5f3ff-dirty.
 
 ## What is simulated
 
@@ -21,9 +21,13 @@ Written by `make adders-sweep` (`scripts/adders/report.tcl md`) from the sweep's
   `split: 0 instances in no adder, power pins only ()`
 - Each adder has its own supply source (its energy and leakage are that source's); every output (S0..S7, COUT) is loaded by one kit inv_1 (kit SPICE) on a supply of its own, not counted. Inputs are ideal ramps (0.5 % of the window), the same for every adder; carry-in 0.
 - ngspice 45, `combined/sky130.lib.spice`, method gear (the trapezoidal method rings in the supply current), gmin 1e-15, abstol 1e-15, the time step capped at 0.2 % of the window.
-- **Settling time (the window)** scales with the supply as a gate's C V / I: T(V) = 10 ns x (V / 1.8 V) x I(1.8 V) / I(V), I the on-current of the slower of an nfet and an hvt pfet 2-stack (W 0.42, L 0.15, gates at the rail) at the corner. Each state is held one window.
-  At tt: 1.800 V 10 ns, 1.600 V 13 ns, 1.200 V 39 ns, 0.900 V 310 ns, 0.600 V 23 us, 0.400 V 1.4 ms, 0.300 V 18 ms, 0.250 V 65 ms, 0.200 V 210 ms, 0.175 V 350 ms, 0.150 V 530 ms.
-  At ss: 1.800 V 10 ns, 1.600 V 13 ns, 1.200 V 36 ns, 0.900 V 220 ns, 0.600 V 7.6 us, 0.400 V 230 us, 0.300 V 2.1 ms, 0.250 V 6.6 ms, 0.200 V 20 ms, 0.175 V 33 ms, 0.150 V 54 ms.
+- **Settling time (the window)** is each adder's own and scales with the supply as a gate's C V / I: T(V) = 10 ns x (V / 1.8 V) x I(1.8 V) / I(V), I the smaller on-current of the 2-stacks of the adder's own devices (gates at the rail) at the corner: for each device type in the adder's extracted netlist (the subckts it reaches), a stack at the longest L and the narrowest W found there (`scripts/adders/lib.tcl`). Our standard adders and both kit RCAs have nfet_01v8 and pfet_01v8_hvt at W 0.42 L 0.15 only: their stacks and windows are the ones every adder had before the windows were per adder. Adders with different windows run in ngspice sessions of their own. Each state is held one window.
+  At tt, rca, cla, kit, kitx (stacks nfet_01v8 W 0.42 L 0.15, pfet_01v8_hvt W 0.42 L 0.15): 1.800 V 10 ns, 1.600 V 13 ns, 1.200 V 39 ns, 0.900 V 310 ns, 0.600 V 23 us, 0.400 V 1.4 ms, 0.300 V 18 ms, 0.250 V 65 ms, 0.200 V 210 ms, 0.175 V 350 ms, 0.150 V 530 ms.
+  At tt, rcalp (stacks nfet_01v8 W 0.42 L 0.18, pfet_01v8_hvt W 0.42 L 0.22): 1.800 V 10 ns, 1.600 V 14 ns, 1.200 V 48 ns, 0.900 V 620 ns, 0.600 V 62 us, 0.400 V 6.2 ms, 0.300 V 84 ms, 0.250 V 270 ms, 0.200 V 670 ms, 0.175 V 880 ms, 0.150 V 1 s.
+  At tt, clalp (stacks nfet_01v8 W 0.42 L 0.18, pfet_01v8_hvt W 0.42 L 0.25): 1.800 V 10 ns, 1.600 V 14 ns, 1.200 V 51 ns, 0.900 V 760 ns, 0.600 V 84 us, 0.400 V 9.6 ms, 0.300 V 130 ms, 0.250 V 390 ms, 0.200 V 820 ms, 0.175 V 990 ms, 0.150 V 1.1 s.
+  At ss, rca, cla, kit, kitx (stacks nfet_01v8 W 0.42 L 0.15, pfet_01v8_hvt W 0.42 L 0.15): 1.800 V 10 ns, 1.600 V 13 ns, 1.200 V 36 ns, 0.900 V 220 ns, 0.600 V 7.6 us, 0.400 V 230 us, 0.300 V 2.1 ms, 0.250 V 6.6 ms, 0.200 V 20 ms, 0.175 V 33 ms, 0.150 V 54 ms.
+  At ss, rcalp (stacks nfet_01v8 W 0.42 L 0.18, pfet_01v8_hvt W 0.42 L 0.22): 1.800 V 10 ns, 1.600 V 13 ns, 1.200 V 39 ns, 0.900 V 260 ns, 0.600 V 9.4 us, 0.400 V 350 us, 0.300 V 6.9 ms, 0.250 V 30 ms, 0.200 V 120 ms, 0.175 V 220 ms, 0.150 V 350 ms.
+  At ss, clalp (stacks nfet_01v8 W 0.42 L 0.18, pfet_01v8_hvt W 0.42 L 0.25): 1.800 V 10 ns, 1.600 V 13 ns, 1.200 V 40 ns, 0.900 V 280 ns, 0.600 V 10 us, 0.400 V 340 us, 0.300 V 6.4 ms, 0.250 V 28 ms, 0.200 V 110 ms, 0.175 V 200 ms, 0.150 V 320 ms.
 - **Correct**: at the end of every window each sum bit and the carry out is within 10 % of the rail A + B wants; a transient passes for an adder when every state of the sequence does. **The sweep** (`scripts/adders/sweep.tcl`): the static levels at every 25 mV step from the top down (one DC sweep a state, every state of the sequence, every adder: seconds), and the transient (minutes a supply) at the top with every vector, at 0.6 V (tt) and 0.3 V, and at each adder's lowest supply with right static levels and 25 mV either side. **The lowest supply** of an adder is the lowest supply L at which the transient ran and passed, with every transient above it passing and the static levels right at every 25 mV step from the top down to L.
 - **Delay**: from the inputs' 50 % point to the output's last 50 % crossing in the window; **settle**: to the last time any output is outside 10 % of the rail it ends at (the worst vector is the one with the largest settle).
 - **Energy per addition**: VDD times the charge the adder's supply gives over the window of that addition (its inputs changing, the outputs settling, the rest of the window's hold), leakage over the window included. Below about 0.3 V the window's leakage is most of it, so the tables also give it less the standby leakage of the new state times the window (the switching energy alone).
@@ -69,13 +73,13 @@ The vector sequence (each state from the one before; make test runs states 0 to 
 |---|---|---|---|---|---|---|---|
 | tt | ripple-carry (ours) | **0.150 V** | 0.125 V fails: 11111111 + 00000001 (longest carry): s5 s6 s7 cout wrong; 10101010 + 01010101: s0 s1 s2 s3 s4 s5 s6 s7 wrong | 530 ms | 459 ms | 21.9 fJ (2.33 fJ) | 0.213 pA |
 | tt | carry-lookahead (ours) | **0.150 V** | 0.125 V fails: 11111111 + 00000001 (longest carry): cout wrong; 10101010 + 01010101: s0 s1 s2 s3 s4 s5 s6 s7 wrong | 530 ms | 160 ms | 28.4 fJ (4.12 fJ) | 0.318 pA |
-| tt | ripple-carry, lp cells (ours) | **1.050 V** | 1.025 V fails: 10101010 + 01010101: s7 wrong; 10101010 + 01010101 after 11111111 + 11111111 (falling carry): s7 wrong | 85 ns | 48 ns | 240 fJ (240 fJ) | 0.237 pA |
-| tt | carry-lookahead, lp cells (ours) | **0.725 V** | 0.700 V fails: 11111111 + 00000001 (longest carry): s6 wrong | 3.3 us | 2.65 us | 64.9 fJ (64.9 fJ) | 0.272 pA |
+| tt | ripple-carry, lp cells (ours) | **0.675 V** | 0.650 V fails: 10101010 + 01010101: s7 wrong; 10101010 + 01010101 after 11111111 + 11111111 (falling carry): s7 wrong | 17 us | 9.49 us | 90.6 fJ (90.6 fJ) | 0.224 pA |
+| tt | carry-lookahead, lp cells (ours) | **0.225 V** | 0.200 V fails: 11111111 + 00000001 (longest carry): s6 wrong; 00000000 + 00000000: s6 s7 wrong | 600 ms | 438 ms | 25 fJ (6.78 fJ) | 0.119 pA |
 | tt | kit RCA (kit SPICE) | **0.175 V** | 0.150 V fails: 11111111 + 00000001 (longest carry): s3 s4 s5 s6 s7 cout wrong; 10101010 + 01010101: s0 s1 s2 s3 s4 s5 s6 s7 wrong | 350 ms | 64.4 ms | 57.2 fJ (0.409 fJ) | 0.907 pA |
 | ss | ripple-carry (ours) | **0.275 V** | 0.250 V fails: 11111111 + 00000001 (longest carry): s1 s2 s3 s4 s5 s6 s7 wrong; 10101010 + 01010101: s0 s2 s4 s6 wrong | 3.7 ms | 2.67 ms | 122 fJ (7.7 fJ) | 103 pA |
 | ss | carry-lookahead (ours) | **0.275 V** | 0.250 V: the transient passes, but a static level is wrong (00000001 + 11111111: cout 0.223 V) | 3.7 ms | 1.03 ms | 132 fJ (6.93 fJ) | 105 pA |
-| ss | ripple-carry, lp cells (ours) | **0.800 V** | 0.775 V fails: 10101010 + 01010101: s7 wrong; 10101010 + 01010101 after 11111111 + 11111111 (falling carry): s7 wrong | 610 ns | 419 ns | 136 fJ (136 fJ) | 112 pA |
-| ss | carry-lookahead, lp cells (ours) | **0.550 V** | 0.525 V fails: 11111111 + 00000001 (longest carry): s6 wrong | 16 us | 14 us | 39.2 fJ (37.8 fJ) | 124 pA |
+| ss | ripple-carry, lp cells (ours) | **0.700 V** | 0.675 V fails: 10101010 + 01010101: s7 wrong; 10101010 + 01010101 after 11111111 + 11111111 (falling carry): s7 wrong | 2.4 us | 1.67 us | 102 fJ (102 fJ) | 111 pA |
+| ss | carry-lookahead, lp cells (ours) | **0.450 V** | 0.425 V fails: 11111111 + 00000001 (longest carry): s6 s7 wrong | 130 us | 117 us | 32.9 fJ (23.7 fJ) | 124 pA |
 | ss | kit RCA (kit SPICE) | **0.175 V** | 0.150 V fails: 11111111 + 11111111: s1 s2 s3 s4 s5 s6 s7 wrong | 33 ms | 7.49 ms | 45.8 fJ (2.83 fJ) | 6.99 pA |
 
 The lowest supply with right static levels (every state of the sequence, one DC sweep a state, every 25 mV step; the transient's window cannot make up for a wrong static level):
@@ -92,15 +96,15 @@ The issue gives what a new user measured on the kit RCA (eight kit fa_1 from the
 | figure | the issue (kit RCA) | ripple-carry (ours) | carry-lookahead (ours) | ripple-carry, lp cells (ours) | carry-lookahead, lp cells (ours) | kit RCA (kit SPICE) | kit RCA (kit layout extracted) |
 |---|---|---|---|---|---|---|---|
 | S7 at 1.8 V, tt | 1.04 ns | 3.23 ns | 1.32 ns | 4.95 ns | 2.17 ns | 1.03 ns | 1.74 ns |
-| S7 at 0.6 V, tt | 2.02 us | 8.46 us | 3.57 us | - | - | 1.94 us | - |
-| S7 at the adder's lowest supply, tt | - | 459 ms | 160 ms | 48 ns | 2.65 us | 64.4 ms | - |
+| S7 at 0.6 V, tt | 2.02 us | 8.46 us | 3.57 us | fails | 40.2 us | 1.94 us | - |
+| S7 at the adder's lowest supply, tt | - | 459 ms | 160 ms | 9.49 us | 438 ms | 64.4 ms | - |
 | energy per addition at 1.8 V, tt | 230 fJ | 616 fJ | 427 fJ | 786 fJ | 489 fJ | 156 fJ | 266 fJ |
-| energy per addition at 0.6 V, tt | - | 61.1 fJ | 41.4 fJ | 34.4 fJ | 16.6 fJ | 13.2 fJ | - |
-| energy per addition at the adder's lowest supply, tt | - | 21.9 fJ | 28.4 fJ | 240 fJ | 64.9 fJ | 57.2 fJ | - |
+| energy per addition at 0.6 V, tt | - | 61.1 fJ | 41.4 fJ | fails | 43.7 fJ | 13.2 fJ | - |
+| energy per addition at the adder's lowest supply, tt | - | 21.9 fJ | 28.4 fJ | 90.6 fJ | 25 fJ | 57.2 fJ | - |
 | standby leakage, tt 1.8 V | 44 pA | 63.6 pA | 63.3 pA | 2.09 pA | 4.17 pA | 35.9 pA | 35.1 pA |
 | standby leakage, ss 100 C 1.6 V | - | 136 pA | 162 pA | 113 pA | 129 pA | 34.6 pA | 80.4 pA |
-| correct down to, tt | 0.175 V | 0.150 V | 0.150 V | 1.050 V | 0.725 V | 0.175 V | 0.150 V (static levels) |
-| correct down to, ss 100 C | 0.16 V | 0.275 V | 0.275 V | 0.800 V | 0.550 V | 0.175 V | 0.225 V (static levels) |
+| correct down to, tt | 0.175 V | 0.150 V | 0.150 V | 0.675 V | 0.225 V | 0.175 V | 0.150 V (static levels) |
+| correct down to, ss 100 C | 0.16 V | 0.275 V | 0.275 V | 0.700 V | 0.450 V | 0.175 V | 0.225 V (static levels) |
 
 ## The lp adders
 
@@ -110,7 +114,7 @@ The two adders again, each cell its lp twin (flow/ils_adders/about.md, "The lp a
 |---|---|---|---|---|---|
 | standby leakage / the kit RCA extracted's (35.1 pA), tt 1.8 V | 1.815x | 1.805x | 0.060x | 0.119x | 1.023x |
 | standby leakage / the kit RCA extracted's (80.4 pA), ss 1.6 V | 1.694x | 2.009x | 1.406x | 1.605x | 0.431x |
-| lowest passing supply, tt (25 mV steps) | 0.150 V | 0.150 V | 1.050 V | 0.725 V | 0.175 V |
+| lowest passing supply, tt (25 mV steps) | 0.150 V | 0.150 V | 0.675 V | 0.225 V | 0.175 V |
 
 Why the figures differ (written from the measurements above; `scripts/adders/report_notes.md`):
 
@@ -163,64 +167,53 @@ Why the figures differ (written from the measurements above; `scripts/adders/rep
   100 C the leakage is the drains' junctions, and the lp cells keep the kit's drain shapes at
   wider pfets. At 1.8 V they are 1.5x (ripple-carry, S7 4.95 ns) and 1.6x (lookahead, 2.17 ns)
   slower than our standard pair and take 1.3x and 1.1x its energy.
-- **Their lowest supply is the window's, not their levels'.** Their static levels are right
-  down to 0.200 V at tt (ours 0.150 V) and 0.325 V at ss (ours 0.275 V), but the transient, with
-  the window every adder here gets (scaled with the on-current of a standard nfet and hvt pfet
-  2-stack at L 0.15), passes only down to the lowest supplies in the table above (tt: the
-  lookahead 0.725 V, the ripple-carry 1.050 V; ss 100 C: 0.550 V and 0.800 V). At 0.6 V both fail in the 23 us window where our standard lookahead settles in
-  3.6 us: the lp cells' long-L devices (pfets L 0.20 to 0.25, nfets L 0.18) lose more on-current
-  at a low supply than they save in leakage there (at tt 0.6 V they leak 0.171 and 0.199 pA
-  against our 0.458 and 0.737 pA, 0.37x and 0.27x, where at 1.8 V it is 0.033x and 0.066x). The
-  bench keeps one window for every adder; a window scaled with the lp devices' own stack current
-  would state a lower supply, and is not used here. The goal of 0.175 V stays missed (a row of
-  reports/unmet.md).
+- **Their windows are their own.** Each adder's window scales with the on-current of the
+  2-stacks of its own devices (the longest L and narrowest W of each device type in its
+  netlist): for the lp ripple-carry adder nfet_01v8 W 0.42 L 0.18 and pfet_01v8_hvt W 0.42
+  L 0.22, for the lp lookahead L 0.18 and L 0.25 (the narrowest pfet, W 0.42, is the standard
+  tie cell's); at tt 0.6 V that is 62 us and 84 us against the standard adders' 23 us, at
+  0.3 V 84 ms and 130 ms against 18 ms. With the windows of the standard devices (before
+  2026-12-18) the lp adders passed only down to 1.050 V (ripple-carry) and 0.725 V (lookahead)
+  at tt; with their own, the lowest supplies are the ones in the table above. The goal of
+  0.175 V is judged there (reports/unmet.md).
+- **OpenSTA at 0.6 V** (`scripts/adders/sta_lv.tcl`, adders_sta_lv) covers the standard
+  adders (rca, cla) only: lib/ils_hd__tt_025C_0v60.lib is held against the bench's delay of
+  those two; the lp adders are not part of that comparison.
 
 ## Longest-carry S7 delay over the supply (tt)
 
-| supply | window | ripple-carry (ours) | carry-lookahead (ours) | ripple-carry, lp cells (ours) | carry-lookahead, lp cells (ours) | kit RCA (kit SPICE) | kit RCA (kit layout extracted) | lookahead / ripple | lp lookahead / lp ripple |
+| supply | windows (each adder's own) | ripple-carry (ours) | carry-lookahead (ours) | ripple-carry, lp cells (ours) | carry-lookahead, lp cells (ours) | kit RCA (kit SPICE) | kit RCA (kit layout extracted) | lookahead / ripple | lp lookahead / lp ripple |
 |---|---|---|---|---|---|---|---|---|---|
 | 1.800 V | 10 ns | 3.23 ns | 1.32 ns | 4.95 ns | 2.17 ns | 1.03 ns | 1.74 ns | 0.41 | 0.44 |
-| 1.500 V | 16 ns | - | - | 7.8 ns | 3.49 ns | - | - | - | 0.45 |
-| 1.200 V | 39 ns | - | - | 19 ns | 9.14 ns | - | - | - | 0.48 |
-| 1.050 V | 85 ns | - | - | 48 ns | - | - | - | - | - |
-| 1.000 V | 120 ns | - | - | fails | - | - | - | - | - |
-| 0.900 V | 310 ns | - | - | fails | 151 ns | - | - | - | - |
-| 0.725 V | 3.3 us | - | - | - | 2.65 us | - | - | - | - |
-| 0.700 V | 4.8 us | - | - | - | fails | - | - | - | - |
-| 0.600 V | 23 us | 8.46 us | 3.57 us | fails | fails | 1.94 us | - | 0.42 | - |
-| 0.300 V | 18 ms | 10.8 ms | 4.16 ms | fails | fails | 2.46 ms | - | 0.38 | - |
-| 0.225 V | 120 ms | 73.1 ms | 27.2 ms | fails | fails | 16.8 ms | - | 0.37 | - |
-| 0.200 V | 210 ms | 136 ms | 49.7 ms | fails | fails | 32 ms | - | 0.37 | - |
-| 0.175 V | 350 ms | 250 ms | 89.5 ms | fails | fails | 64.4 ms | - | 0.36 | - |
-| 0.150 V | 530 ms | 459 ms | 160 ms | fails | fails | fails | - | 0.35 | - |
-| 0.125 V | 700 ms | fails | fails | fails | fails | fails | - | - | - |
+| 1.200 V | 48 ns | - | - | 19 ns | - | - | - | - | - |
+| 0.900 V | 620 ns | - | - | 257 ns | - | - | - | - | - |
+| 0.675 V | 17 us | - | - | 9.49 us | - | - | - | - | - |
+| 0.600 V | 23 us, 62 us, 84 us | 8.46 us | 3.57 us | fails | 40.2 us | 1.94 us | - | 0.42 | - |
+| 0.300 V | 18 ms, 84 ms, 130 ms | 10.8 ms | 4.16 ms | fails | 74.8 ms | 2.46 ms | - | 0.38 | - |
+| 0.225 V | 120 ms, 450 ms, 600 ms | 73.1 ms | 27.2 ms | fails | 438 ms | 16.8 ms | - | 0.37 | - |
+| 0.200 V | 210 ms, 670 ms, 820 ms | 136 ms | 49.7 ms | fails | fails | 32 ms | - | 0.37 | - |
+| 0.175 V | 350 ms, 880 ms, 990 ms | 250 ms | 89.5 ms | fails | fails | 64.4 ms | - | 0.36 | - |
+| 0.150 V | 530 ms | 459 ms | 160 ms | - | - | fails | - | 0.35 | - |
+| 0.125 V | 700 ms | fails | fails | - | - | fails | - | - | - |
 
 Standby leakage over the supply (tt, mean of the states; the goals, half the kit RCA's for ours and 0.25x the kit RCA extracted's for the lp adders, are judged at 1.8 V):
 
 | supply | ripple-carry (ours) | carry-lookahead (ours) | ripple-carry, lp cells (ours) | carry-lookahead, lp cells (ours) | kit RCA (kit SPICE) | ripple / kit | lookahead / kit | lp ripple / kit | lp lookahead / kit |
 |---|---|---|---|---|---|---|---|---|---|
 | 1.800 V | 63.6 pA | 63.3 pA | 2.09 pA | 4.17 pA | 35.9 pA | 1.77x | 1.76x | 0.06x | 0.12x |
-| 1.500 V | - | - | 0.398 pA | 0.563 pA | - | - | - | - | - |
-| 1.200 V | - | - | 0.289 pA | 0.341 pA | - | - | - | - | - |
-| 1.125 V | - | - | 0.217 pA | - | - | - | - | - | - |
-| 1.050 V | - | - | 0.237 pA | - | - | - | - | - | - |
-| 1.025 V | - | - | 0.206 pA | - | - | - | - | - | - |
-| 1.000 V | - | - | 0.301 pA | - | - | - | - | - | - |
-| 0.975 V | - | - | 0.273 pA | - | - | - | - | - | - |
-| 0.900 V | - | - | 0.193 pA | 0.248 pA | - | - | - | - | - |
-| 0.825 V | - | - | - | 0.279 pA | - | - | - | - | - |
-| 0.750 V | - | - | - | 0.152 pA | - | - | - | - | - |
-| 0.725 V | - | - | - | 0.272 pA | - | - | - | - | - |
-| 0.700 V | - | - | - | 0.19 pA | - | - | - | - | - |
-| 0.675 V | - | - | - | 0.278 pA | - | - | - | - | - |
-| 0.650 V | - | - | - | 0.18 pA | - | - | - | - | - |
-| 0.600 V | 0.458 pA | 0.737 pA | 0.171 pA | 0.199 pA | 1.2 pA | 0.38x | 0.61x | 0.14x | 0.17x |
-| 0.300 V | 0.292 pA | 0.45 pA | 0.117 pA | 0.129 pA | 1.02 pA | 0.29x | 0.44x | 0.11x | 0.13x |
+| 1.200 V | - | - | 0.289 pA | - | - | - | - | - | - |
+| 0.900 V | - | - | 0.194 pA | - | - | - | - | - | - |
+| 0.750 V | - | - | 0.15 pA | - | - | - | - | - | - |
+| 0.675 V | - | - | 0.224 pA | - | - | - | - | - | - |
+| 0.650 V | - | - | 0.163 pA | - | - | - | - | - | - |
+| 0.625 V | - | - | 0.225 pA | - | - | - | - | - | - |
+| 0.600 V | 0.458 pA | 0.737 pA | 0.172 pA | 0.198 pA | 1.2 pA | 0.38x | 0.61x | 0.14x | 0.17x |
+| 0.300 V | 0.292 pA | 0.45 pA | 0.116 pA | 0.129 pA | 1.02 pA | 0.29x | 0.44x | 0.11x | 0.13x |
 | 0.225 V | 0.246 pA | 0.382 pA | 0.103 pA | 0.119 pA | 0.964 pA | 0.25x | 0.40x | 0.11x | 0.12x |
-| 0.200 V | 0.233 pA | 0.361 pA | 0.0901 pA | 0.112 pA | 0.94 pA | 0.25x | 0.38x | 0.10x | 0.12x |
-| 0.175 V | 0.22 pA | 0.332 pA | 0.0851 pA | 0.0939 pA | 0.907 pA | 0.24x | 0.37x | 0.09x | 0.10x |
-| 0.150 V | 0.213 pA | 0.318 pA | 0.0798 pA | 0.0845 pA | 0.844 pA | 0.25x | 0.38x | 0.09x | 0.10x |
-| 0.125 V | 0.206 pA | 0.305 pA | 0.0737 pA | 0.081 pA | 0.692 pA | 0.30x | 0.44x | 0.11x | 0.12x |
+| 0.200 V | 0.233 pA | 0.361 pA | 0.0901 pA | 0.111 pA | 0.94 pA | 0.25x | 0.38x | 0.10x | 0.12x |
+| 0.175 V | 0.22 pA | 0.332 pA | 0.0852 pA | 0.0933 pA | 0.907 pA | 0.24x | 0.37x | 0.09x | 0.10x |
+| 0.150 V | 0.213 pA | 0.318 pA | - | - | 0.844 pA | 0.25x | 0.38x | - | - |
+| 0.125 V | 0.206 pA | 0.305 pA | - | - | 0.692 pA | 0.30x | 0.44x | - | - |
 
 Every supply of the sweep, both corners, with energy and leakage: adders_sweep.tsv.
 
@@ -294,17 +287,17 @@ C-only figures of this table come from the sweep at 0.2 %, so they differ from t
 
 ## The paper's figures (reported only)
 
-The paper (section 6, Fig. 10) simulates the longest carry, 11111111 + 00000001, in its 0.35 um process at a monitor current of 10 nA (about 0.6 V, as the issue reads it): S7 after 5.1 us for its ripple-carry adder and 3.4 us for its lookahead adder, with 9 and 5 threshold gates from X0, Y0 to S7 (ours: 10 and 4, flow/ils_adders/about.md; their lp twins the same). Beside them, ours at tt 0.6 V: ripple-carry 8.46 us, lookahead 3.57 us; from lp cells, ripple-carry -, lookahead -. Different process, device sizes and supply definition: no figure here is judged against the paper's.
+The paper (section 6, Fig. 10) simulates the longest carry, 11111111 + 00000001, in its 0.35 um process at a monitor current of 10 nA (about 0.6 V, as the issue reads it): S7 after 5.1 us for its ripple-carry adder and 3.4 us for its lookahead adder, with 9 and 5 threshold gates from X0, Y0 to S7 (ours: 10 and 4, flow/ils_adders/about.md; their lp twins the same). Beside them, ours at tt 0.6 V: ripple-carry 8.46 us, lookahead 3.57 us; from lp cells, ripple-carry fails, lookahead 40.2 us. Different process, device sizes and supply definition: no figure here is judged against the paper's.
 
 ## Waveforms
 
-S0..S7 and COUT of our adders on the longest carry, at tt 1.8 V (all 4) and, for the standard pair and the lp pair, at the lowest supply at which both of the pair pass, or each at its own where the sweep found them apart (0.150 V (rca and cla), 1.050 V (rcalp), 0.725 V (clalp)), as the paper's Fig. 10 (drawn by scripts/adders/report.tcl in ImageMagick's vector format, PNG by its convert; the waveforms stay in BUILD/adders/sweep; the run of `make adders-sweep` of 2026-12-17, report written at commit 6743745edf86):
+S0..S7 and COUT of our adders on the longest carry, at tt 1.8 V (all 4) and, for the standard pair and the lp pair, at the lowest supply at which both of the pair pass, or each at its own where the sweep found them apart (0.150 V (rca and cla), 0.675 V (rcalp), 0.225 V (clalp)), as the paper's Fig. 10 (drawn by scripts/adders/report.tcl in ImageMagick's vector format, PNG by its convert; the waveforms stay in BUILD/adders/sweep; the run of `make adders-sweep` of 2026-12-17, report written at commit 0642fcf5f3ff-dirty):
 
 ![longest-carry waveforms](adders_waves.png)
 
 ## Time
 
-The sweep: 43 supplies at two corners, ngspice analysis 5430 s in all (two sessions at once).
+The sweep: 32 supplies at two corners, ngspice analysis 9477 s in all (two sessions at once).
 
 **The step cap.** The kit RCA's S7 at tt 1.8 V with the time step capped at 0.05 % of the
 window (5 ps): 1.011 ns; at the sweep's 0.2 % (20 ps): 1.027 ns (+1.6 %); at make test's 0.4 %
