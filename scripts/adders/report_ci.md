@@ -33,3 +33,17 @@ two failures are the with-R checks at the stated lowest supplies: our ripple-car
 tt 0.150 V (its longest carry settles 0.528 s into the 0.53 s window with the re-routed
 block's R; it failed in the file before the lp adders too, on the same block) and the lp
 lookahead at 0.725 V.
+
+**make test with per-adder windows** (`tests/checks/55_adders.sh` at the commit of this
+report's per-adder windows, 2026-12-18, run by hand with tests/run.sh's slot broker on 2 slots,
+`taskset -c 4,5`, cores 6 and 7 running other ngspice work): **440 s wall**, 27 passed, 0
+failed (against 620 s with the lp adders before, 257 s without them: 183 s added). The lp
+adders run their longest carry alone at tt 1.8 V and at their stated lowest supplies, and
+their and the kit RCA extracted's leakage by .op alone at tt 1.8 V and ss 1.6 V (the states
+of the session). By session (wall s): tt 1.8 V 136, ss 1.6 V 90, static levels at tt 106,
+tt 0.150 V 63, 0.675 V 16, 0.225 V 24, the steps below 26 and 35, tt 0.6 V 36; with R
+1.8 V 103, at the stated lowest supplies 38, 17 and 22. The with-R longest carry at the
+stated lowest supplies is recorded (BUILD/adders/sim/rc_lowest.tsv; reports/unmet.md,
+adders_rc_lowest): in that run our ripple-carry adder at 0.150 V (settles 0.5275 s into
+0.53 s) and the lp lookahead at 0.225 V (0.597 s into 0.6 s) fail with R, the lp
+ripple-carry at 0.675 V and our lookahead at 0.150 V pass.
