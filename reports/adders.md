@@ -1,6 +1,6 @@
 # The 8-bit adders at transistor level (issue 19)
 
-Written by `make adders-sweep` (`scripts/adders/report.tcl md`) from the sweep's results (`BUILD/adders/sweep`, every row in adders_sweep.tsv); never edited by hand. `make test` (`tests/checks/55_adders.sh`) runs the issue's vectors at tt 1.8 V, ss 1.6 V and the lowest supplies stated here, and the list of figures not yet met (`reports/unmet.md`) takes the goals from it. Every figure and the plot here: the run of `make adders-sweep` of 2026-12-17, report written at commit 0642fcf5f3ff-dirty.
+Written by `make adders-sweep` (`scripts/adders/report.tcl md`) from the sweep's results (`BUILD/adders/sweep`, every row in adders_sweep.tsv); never edited by hand. `make test` (`tests/checks/55_adders.sh`) runs the issue's vectors at tt 1.8 V, ss 1.6 V and the lowest supplies stated here, and the list of figures not yet met (`reports/unmet.md`) takes the goals from it. Every figure and the plot here: the run of `make adders-sweep` of 2026-12-17, report written at commit 62fe60d50ab5.
 
 ## What is simulated
 
@@ -291,7 +291,7 @@ The paper (section 6, Fig. 10) simulates the longest carry, 11111111 + 00000001,
 
 ## Waveforms
 
-S0..S7 and COUT of our adders on the longest carry, at tt 1.8 V (all 4) and, for the standard pair and the lp pair, at the lowest supply at which both of the pair pass, or each at its own where the sweep found them apart (0.150 V (rca and cla), 0.675 V (rcalp), 0.225 V (clalp)), as the paper's Fig. 10 (drawn by scripts/adders/report.tcl in ImageMagick's vector format, PNG by its convert; the waveforms stay in BUILD/adders/sweep; the run of `make adders-sweep` of 2026-12-17, report written at commit 0642fcf5f3ff-dirty):
+S0..S7 and COUT of our adders on the longest carry, at tt 1.8 V (all 4) and, for the standard pair and the lp pair, at the lowest supply at which both of the pair pass, or each at its own where the sweep found them apart (0.150 V (rca and cla), 0.675 V (rcalp), 0.225 V (clalp)), as the paper's Fig. 10 (drawn by scripts/adders/report.tcl in ImageMagick's vector format, PNG by its convert; the waveforms stay in BUILD/adders/sweep; the run of `make adders-sweep` of 2026-12-17, report written at commit 62fe60d50ab5):
 
 ![longest-carry waveforms](adders_waves.png)
 
@@ -334,3 +334,17 @@ two failures are the with-R checks at the stated lowest supplies: our ripple-car
 tt 0.150 V (its longest carry settles 0.528 s into the 0.53 s window with the re-routed
 block's R; it failed in the file before the lp adders too, on the same block) and the lp
 lookahead at 0.725 V.
+
+**make test with per-adder windows** (`tests/checks/55_adders.sh` at the commit of this
+report's per-adder windows, 2026-12-18, run by hand with tests/run.sh's slot broker on 2 slots,
+`taskset -c 4,5`, cores 6 and 7 running other ngspice work): **440 s wall**, 27 passed, 0
+failed (against 620 s with the lp adders before, 257 s without them: 183 s added). The lp
+adders run their longest carry alone at tt 1.8 V and at their stated lowest supplies, and
+their and the kit RCA extracted's leakage by .op alone at tt 1.8 V and ss 1.6 V (the states
+of the session). By session (wall s): tt 1.8 V 136, ss 1.6 V 90, static levels at tt 106,
+tt 0.150 V 63, 0.675 V 16, 0.225 V 24, the steps below 26 and 35, tt 0.6 V 36; with R
+1.8 V 103, at the stated lowest supplies 38, 17 and 22. The with-R longest carry at the
+stated lowest supplies is recorded (BUILD/adders/sim/rc_lowest.tsv; reports/unmet.md,
+adders_rc_lowest): in that run our ripple-carry adder at 0.150 V (settles 0.5275 s into
+0.53 s) and the lp lookahead at 0.225 V (0.597 s into 0.6 s) fail with R, the lp
+ripple-carry at 0.675 V and our lookahead at 0.150 V pass.
