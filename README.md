@@ -1452,6 +1452,12 @@ takes 13 to 15 s with today's three corners, about 20 s with five.
   lookahead's worst b_cla[0] -> s_cla[7] 2.47 ns), Icarus on all 65536
   operand pairs (both adders, 0 errors), 39 of 39 instances in the routed
   netlist (reports/block_ils_adders.md).
+  The same block now holds the two adders again from lp cells
+  (`u_rcalp_*`: eight falp_1; `u_clalp_*`: each cell of the lookahead
+  its lp twin; the tie cells the standard tielo_1/tiehi_1, the library
+  having no lp tie; about.md, "The lp adders"): 78 instances, the same
+  die, core and 12 ns period (worst path b_rcalp[0] -> s_rcalp[7], slack
+  0.97 ns), DRC and KLayout 0, LVS unique, Icarus 0 errors on all four.
 - **Fault 13**: u_cla_c6's weight-2 input B (P_2) swapped with its
   weight-1 input C (G_1) in a copy of the routed netlist
   (`faults/netlist_swap.tcl`): the gate-level simulation of the named
@@ -1492,6 +1498,31 @@ takes 13 to 15 s with today's three corners, about 20 s with five.
   100 C. Met: correct at 0.175 V or below, the lookahead faster at every
   supply (worst ratio 0.43). Not met: leakage at most half the kit RCA's
   (rows of `reports/unmet.md`).
+- **The lp adders** (`rcalp`, `clalp`: the same block, the same bench,
+  each on its own supply; `make adders-sweep` run 2026-12-17/18 on cores
+  4-7, its steps side by side, then `scripts/adders/sweep.tcl` per corner,
+  which found one supply left at each corner and ran it): at tt 1.8 V S7
+  4.95 ns (ripple-carry) and 2.17 ns (lookahead), 786 and 489 fJ an
+  addition, leakage 2.09 and 4.17 pA, 0.060x and 0.119x the kit RCA
+  extracted like ours (35.1 pA): the goal of 0.25x met (`adders_lp_leak_tt`).
+  At ss 100 C 1.6 V 113 and 129 pA, 1.41x and 1.60x the kit RCA extracted
+  (80.4 pA): the goal of 0.5x missed (`adders_lp_leak_ss`, a row), as
+  falp_1 alone misses it. Static levels right down to 0.200 V (tt), but
+  with the bench's one window (scaled with a standard device stack's
+  current) the transient passes only down to 1.050 V (ripple-carry, S7
+  48 ns, 240 fJ) and 0.725 V (lookahead, S7 2.65 us, 65 fJ); both fail
+  at 0.6 V, where our standard lookahead settles in 3.6 us of the 23 us
+  window: the lp devices lose more on-current there than they save in
+  leakage. Correct at 0.175 V or below is missed (`adders_lp_vmin_tt`, a
+  row). The sweep halves the supplies between an adder's lowest passing
+  and first failing transient (`scripts/adders/sweep.tcl`, step 3) to
+  find that supply to 25 mV. `make test` runs them at tt 1.8 V, ss 1.6 V
+  (with the kit RCA extracted, their leakage goals' reference), at their
+  stated lowest supplies and the step below, and with R: 363 s more on 2
+  cores (55_adders 620 s against 257 s, scripts/adders/report_ci.md).
+  With R two stated lowest supplies fail: the lp lookahead at 0.725 V
+  and, on the block routed with the four adders, our ripple-carry adder at
+  0.150 V (its longest carry settles 0.528 s into the 0.53 s window).
 
 ## Status (issue 19: the adders with R as well as C)
 - **How.** `scripts/adders/extract.sh BUILD ils_adders wire` extracts the routed block's merged

@@ -40,3 +40,24 @@ Why the figures differ (written from the measurements above; `scripts/adders/rep
   At ss 100 C 1.6 V our adders leak about 4x the kit netlist's RCA (139 and 168 pA against
   35 pA), which at 100 C lacks the junction leakage our extraction has (toolchain notes: the kit
   netlist reads 45-59 % low at ss 100 C against its own layout extracted).
+- **The lp adders** (the same two netlists, each cell its lp twin; measured by this sweep,
+  `make adders-sweep` at the commit named above, 2026-12-17/18): at tt 1.8 V they leak 2.09 pA
+  (ripple-carry) and 4.17 pA (lookahead), 0.060x and 0.119x the kit RCA extracted like ours
+  (35.1 pA; 0.058x and 0.116x the kit netlist's), within the goal of 0.25x; at ss 100 C 1.6 V
+  113 and 129 pA, 1.41x and 1.60x the kit RCA extracted (80.4 pA), far over the goal of 0.5x,
+  as their cells are (falp_1 alone is 1.29x the kit fa_1 extracted at ss, cells/cells.tcl): at
+  100 C the leakage is the drains' junctions, and the lp cells keep the kit's drain shapes at
+  wider pfets. At 1.8 V they are 1.5x (ripple-carry, S7 4.95 ns) and 1.6x (lookahead, 2.17 ns)
+  slower than our standard pair and take 1.3x and 1.1x its energy.
+- **Their windows are their own.** Each adder's window scales with the on-current of the
+  2-stacks of its own devices (the longest L and narrowest W of each device type in its
+  netlist): for the lp ripple-carry adder nfet_01v8 W 0.42 L 0.18 and pfet_01v8_hvt W 0.42
+  L 0.22, for the lp lookahead L 0.18 and L 0.25 (the narrowest pfet, W 0.42, is the standard
+  tie cell's); at tt 0.6 V that is 62 us and 84 us against the standard adders' 23 us, at
+  0.3 V 84 ms and 130 ms against 18 ms. With the windows of the standard devices (before
+  2026-12-18) the lp adders passed only down to 1.050 V (ripple-carry) and 0.725 V (lookahead)
+  at tt; with their own, the lowest supplies are the ones in the table above. The goal of
+  0.175 V is judged there (reports/unmet.md).
+- **OpenSTA at 0.6 V** (`scripts/adders/sta_lv.tcl`, adders_sta_lv) covers the standard
+  adders (rca, cla) only: lib/ils_hd__tt_025C_0v60.lib is held against the bench's delay of
+  those two; the lp adders are not part of that comparison.
