@@ -1507,22 +1507,30 @@ takes 13 to 15 s with today's three corners, about 20 s with five.
   extracted like ours (35.1 pA): the goal of 0.25x met (`adders_lp_leak_tt`).
   At ss 100 C 1.6 V 113 and 129 pA, 1.41x and 1.60x the kit RCA extracted
   (80.4 pA): the goal of 0.5x missed (`adders_lp_leak_ss`, a row), as
-  falp_1 alone misses it. Static levels right down to 0.200 V (tt), but
-  with the bench's one window (scaled with a standard device stack's
-  current) the transient passes only down to 1.050 V (ripple-carry, S7
-  48 ns, 240 fJ) and 0.725 V (lookahead, S7 2.65 us, 65 fJ); both fail
-  at 0.6 V, where our standard lookahead settles in 3.6 us of the 23 us
-  window: the lp devices lose more on-current there than they save in
-  leakage. Correct at 0.175 V or below is missed (`adders_lp_vmin_tt`, a
-  row). The sweep halves the supplies between an adder's lowest passing
-  and first failing transient (`scripts/adders/sweep.tcl`, step 3) to
-  find that supply to 25 mV. `make test` runs them at tt 1.8 V, ss 1.6 V
-  (with the kit RCA extracted, their leakage goals' reference), at their
-  stated lowest supplies and the step below, and with R: 363 s more on 2
-  cores (55_adders 620 s against 257 s, scripts/adders/report_ci.md).
-  With R two stated lowest supplies fail: the lp lookahead at 0.725 V
-  and, on the block routed with the four adders, our ripple-carry adder at
-  0.150 V (its longest carry settles 0.528 s into the 0.53 s window).
+  falp_1 alone misses it. Each adder's window (the time one vector is
+  held) scales with the on-current of its own devices' slowest 2-stacks
+  (`scripts/adders/lib.tcl`: the longest L and narrowest W of each device
+  type in its netlist), so the lp adders get longer windows at low supply
+  than the standard ones (tt 0.6 V: 62 and 84 us against 23 us), and the
+  standard adders' windows are today's. With them the lowest supply
+  (25 mV steps, `reports/adders_sweep.tsv`) is at tt 0.675 V (lp
+  ripple-carry: below it the falling carry leaves S7 wrong) and 0.225 V
+  (lp lookahead: S6 wrong at 0.200 V), at ss 0.700 V and 0.450 V, against
+  0.150 V for our standard adders. Correct at 0.175 V or below is missed
+  (`adders_lp_vmin_tt`, a row); the lp ripple-carry fails even at 0.6 V
+  (its falling-carry vectors leave S7 wrong at the end of the window),
+  where the lp lookahead settles in 40 us. The sweep halves the supplies between an adder's lowest passing
+  and first failing transient (`scripts/adders/sweep.tcl`, step 3) to find
+  that supply to 25 mV. `make test` runs the lp adders' longest carry at tt
+  1.8 V and at their stated lowest supplies and the step below, their
+  leakage and the kit RCA extracted's by operating points at tt 1.8 V and
+  ss 1.6 V, and with R the longest carry at 1.8 V (must pass) and at each
+  stated lowest supply (`BUILD/adders/sim/rc_lowest.tsv`; a failure there is
+  a row, target `adders_rc_lowest`: today our ripple-carry at 0.150 V,
+  0.5275 s into its 0.53 s window on the block routed with four adders,
+  and the lp lookahead at 0.225 V, 0.597 s into 0.6 s). 55_adders took
+  440 s on 2 slots against 257 s before the lp adders
+  (`scripts/adders/report_ci.md`).
 
 ## Status (issue 19: the adders with R as well as C)
 - **How.** `scripts/adders/extract.sh BUILD ils_adders wire` extracts the routed block's merged
