@@ -26,17 +26,6 @@ if {[lindex $argv 0] eq "--reports"} { set reports [lindex $argv 1]; set argv [l
 set families $argv
 set goal {tt 0.1 ss 0.5 vmin 25 area 1.25}
 ils_load_manifest [file join $dir manifest.tcl]
-proc tsv {f} {
-    set rows {}
-    set lines [split [string trim [ils_read $f]] \n]
-    set head [split [lindex $lines 0] \t]
-    foreach l [lrange $lines 1 end] {
-        set r {}
-        foreach k $head v [split $l \t] { dict set r $k $v }
-        lappend rows $r
-    }
-    return $rows
-}
 set variants [tsv [file join $dir variants.tsv]]
 # the sim results by corner and session
 set R [dict create]

@@ -13,18 +13,6 @@ source [file join $here report_lib.tcl]
 lassign $argv build reports
 if {$reports eq ""} { puts stderr "usage: tclsh scripts/study/report.tcl BUILD REPORTS"; exit 2 }
 set S [file join $build study]; set C [file join $S cells]
-proc tsv {f} {
-    if {![file exists $f]} { puts "FAIL: no $f (scripts/study/run.sh)"; exit 1 }
-    set rows {}
-    set lines [split [string trim [ils_read $f]] \n]
-    set head [split [lindex $lines 0] \t]
-    foreach l [lrange $lines 1 end] {
-        set r {}
-        foreach k $head v [split $l \t] { dict set r $k $v }
-        lappend rows $r
-    }
-    return $rows
-}
 # the library's cells (cells/cells.tcl): an lp variant is looked for among
 # these only, never among a part's variants (std__*, lp__*)
 ils_load_manifest

@@ -120,3 +120,18 @@ proc figures {corner cell} {
     }
     return ""
 }
+
+# the rows of a study TSV (a header line, then tab-separated rows) as dicts;
+# a missing file stops the report
+proc tsv {f} {
+    if {![file exists $f]} { puts "FAIL: no $f (the study run that writes it)"; exit 1 }
+    set rows {}
+    set lines [split [string trim [ils_read $f]] \n]
+    set head [split [lindex $lines 0] \t]
+    foreach l [lrange $lines 1 end] {
+        set r {}
+        foreach k $head v [split $l \t] { dict set r $k $v }
+        lappend rows $r
+    }
+    return $rows
+}
