@@ -1,6 +1,6 @@
 # The 8-bit adders at transistor level (issue 19)
 
-Written by `make adders-sweep` (`scripts/adders/report.tcl md`) from the sweep's results (`BUILD/adders/sweep`, every row in adders_sweep.tsv); never edited by hand. `make test` (`tests/checks/55_adders.sh`) runs the issue's vectors at tt 1.8 V, ss 1.6 V and the lowest supplies stated here, and the list of figures not yet met (`reports/unmet.md`) takes the goals from it. Every figure and the plot here: the run of `make adders-sweep` of 2026-12-17, report written at commit 62fe60d50ab5.
+Written by `make adders-sweep` (`scripts/adders/report.tcl md`) from the sweep's results (`BUILD/adders/sweep`, every row in adders_sweep.tsv); never edited by hand. `make test` (`tests/checks/55_adders.sh`) runs the issue's vectors at tt 1.8 V, ss 1.6 V and the lowest supplies stated here, and the list of figures not yet met (`reports/unmet.md`) takes the goals from it. Every figure and the plot here: the run of `make adders-sweep` of 2026-12-17, report written at commit 5b85c3aeec01.
 
 ## What is simulated
 
@@ -229,22 +229,22 @@ The routed block extracted again by Magic with R as well as C (`scripts/adders/e
 
 | corner | supply | adder | passes C / R+C | S7 C | S7 R+C | COUT C | COUT R+C | energy C | energy R+C | S7 R+C / C | energy R+C / C | ngspice with R |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.800 V | ripple-carry (ours) | yes / yes | 3.23 ns | 3.41 ns | 2.75 ns | 2.98 ns | 616 fJ | 682 fJ | 1.056 | 1.108 | 66.0 s |
-| tt | 1.800 V | carry-lookahead (ours) | yes / yes | 1.32 ns | 1.52 ns | 969 ps | 1.13 ns | 427 fJ | 520 fJ | 1.15 | 1.218 | 66.0 s |
-| tt | 1.800 V | ripple-carry, lp cells (ours) | yes / yes | 4.95 ns | 5.21 ns | 4.6 ns | 4.87 ns | 786 fJ | 868 fJ | 1.052 | 1.105 | 66.0 s |
-| tt | 1.800 V | carry-lookahead, lp cells (ours) | yes / yes | 2.16 ns | 2.5 ns | 1.77 ns | 2.04 ns | 489 fJ | 585 fJ | 1.154 | 1.197 | 66.0 s |
-| tt | 1.050 V | ripple-carry, lp cells (ours) | yes / yes | 48 ns | 53.8 ns | 43 ns | 49.3 ns | 240 fJ | 266 fJ | 1.121 | 1.110 | 9.0 s |
-| tt | 0.725 V | carry-lookahead, lp cells (ours) | yes / no | 2.65 us | - | 1.96 us | 2.65 us | 64.9 fJ | 73.8 fJ | - | 1.137 | 16.8 s |
-| tt | 0.150 V | ripple-carry (ours) | yes / no | 459 ms | 513 ms | 431 ms | 487 ms | 21.9 fJ | 21.9 fJ | 1.119 | 1.001 | 31.4 s |
-| tt | 0.150 V | carry-lookahead (ours) | yes / yes | 160 ms | 196 ms | 148 ms | 183 ms | 28.4 fJ | 28.7 fJ | 1.224 | 1.011 | 31.4 s |
-| ss | 1.600 V | ripple-carry (ours) | yes / yes | 5.53 ns | 5.71 ns | 4.61 ns | 4.89 ns | 488 fJ | 539 fJ | 1.033 | 1.105 | 63.5 s |
-| ss | 1.600 V | carry-lookahead (ours) | yes / yes | 2.24 ns | 2.53 ns | 1.61 ns | 1.86 ns | 337 fJ | 411 fJ | 1.131 | 1.219 | 63.5 s |
-| ss | 1.600 V | ripple-carry, lp cells (ours) | yes / yes | 8.79 ns | 9.11 ns | 8.16 ns | 8.51 ns | 622 fJ | 685 fJ | 1.037 | 1.102 | 63.5 s |
-| ss | 1.600 V | carry-lookahead, lp cells (ours) | yes / yes | 3.84 ns | 4.39 ns | 3.15 ns | 3.59 ns | 388 fJ | 463 fJ | 1.143 | 1.196 | 63.5 s |
-| ss | 0.800 V | ripple-carry, lp cells (ours) | yes / yes | 419 ns | 468 ns | 380 ns | 432 ns | 136 fJ | 151 fJ | 1.115 | 1.108 | 9.8 s |
-| ss | 0.550 V | carry-lookahead, lp cells (ours) | yes / no | 14 us | - | 10.7 us | 13.6 us | 39.2 fJ | 43.6 fJ | - | 1.113 | 15.6 s |
-| ss | 0.275 V | ripple-carry (ours) | yes / yes | 2.67 ms | 2.49 ms | 2.31 ms | 2.15 ms | 122 fJ | 124 fJ | 0.934 | 1.014 | 27.9 s |
-| ss | 0.275 V | carry-lookahead (ours) | yes / yes | 1.03 ms | 1.08 ms | 900 us | 943 us | 132 fJ | 134 fJ | 1.054 | 1.015 | 27.9 s |
+| tt | 1.800 V | ripple-carry (ours) | yes / yes | 3.23 ns | 3.41 ns | 2.75 ns | 2.98 ns | 616 fJ | 682 fJ | 1.056 | 1.108 | 53.2 s |
+| tt | 1.800 V | carry-lookahead (ours) | yes / yes | 1.32 ns | 1.52 ns | 969 ps | 1.13 ns | 427 fJ | 520 fJ | 1.15 | 1.218 | 53.2 s |
+| tt | 1.800 V | ripple-carry, lp cells (ours) | yes / yes | 4.95 ns | 5.21 ns | 4.6 ns | 4.87 ns | 786 fJ | 868 fJ | 1.052 | 1.105 | 53.2 s |
+| tt | 1.800 V | carry-lookahead, lp cells (ours) | yes / yes | 2.16 ns | 2.5 ns | 1.77 ns | 2.04 ns | 489 fJ | 585 fJ | 1.154 | 1.197 | 53.2 s |
+| tt | 0.675 V | ripple-carry, lp cells (ours) | yes / yes | 9.49 us | 11.2 us | 8.52 us | 10.3 us | 90.6 fJ | 102 fJ | 1.175 | 1.121 | 7.7 s |
+| tt | 0.225 V | carry-lookahead, lp cells (ours) | yes / no | 438 ms | 557 ms | 339 ms | 444 ms | 25 fJ | 24.4 fJ | 1.27 | 0.977 | 14.0 s |
+| tt | 0.150 V | ripple-carry (ours) | yes / no | 459 ms | 513 ms | 431 ms | 487 ms | 21.9 fJ | 21.9 fJ | 1.119 | 1.001 | 23.1 s |
+| tt | 0.150 V | carry-lookahead (ours) | yes / yes | 160 ms | 196 ms | 148 ms | 183 ms | 28.4 fJ | 28.7 fJ | 1.224 | 1.011 | 23.1 s |
+| ss | 1.600 V | ripple-carry (ours) | yes / yes | 5.53 ns | 5.71 ns | 4.61 ns | 4.89 ns | 488 fJ | 539 fJ | 1.033 | 1.105 | 53.3 s |
+| ss | 1.600 V | carry-lookahead (ours) | yes / yes | 2.24 ns | 2.53 ns | 1.61 ns | 1.86 ns | 337 fJ | 411 fJ | 1.131 | 1.219 | 53.3 s |
+| ss | 1.600 V | ripple-carry, lp cells (ours) | yes / yes | 8.79 ns | 9.11 ns | 8.16 ns | 8.51 ns | 622 fJ | 685 fJ | 1.037 | 1.102 | 53.3 s |
+| ss | 1.600 V | carry-lookahead, lp cells (ours) | yes / yes | 3.84 ns | 4.39 ns | 3.15 ns | 3.59 ns | 388 fJ | 463 fJ | 1.143 | 1.196 | 53.3 s |
+| ss | 0.700 V | ripple-carry, lp cells (ours) | yes / yes | 1.67 us | 1.86 us | 1.51 us | 1.73 us | 102 fJ | 114 fJ | 1.119 | 1.109 | 8.2 s |
+| ss | 0.450 V | carry-lookahead, lp cells (ours) | yes / no | 117 us | - | 91.2 us | 112 us | 33 fJ | 36.1 fJ | - | 1.095 | 13.1 s |
+| ss | 0.275 V | ripple-carry (ours) | yes / yes | 2.67 ms | 2.49 ms | 2.31 ms | 2.15 ms | 122 fJ | 124 fJ | 0.934 | 1.014 | 20.4 s |
+| ss | 0.275 V | carry-lookahead (ours) | yes / yes | 1.03 ms | 1.08 ms | 900 us | 943 us | 132 fJ | 134 fJ | 1.054 | 1.015 | 20.4 s |
 
 **Why flat, why the wiring R alone, and what the R+C netlist adds** (measured 2026-12-17 on the
 longest carry at tt 1.8 V, the step cap at 0.4 % of the window, both adders in one session; the
@@ -291,7 +291,7 @@ The paper (section 6, Fig. 10) simulates the longest carry, 11111111 + 00000001,
 
 ## Waveforms
 
-S0..S7 and COUT of our adders on the longest carry, at tt 1.8 V (all 4) and, for the standard pair and the lp pair, at the lowest supply at which both of the pair pass, or each at its own where the sweep found them apart (0.150 V (rca and cla), 0.675 V (rcalp), 0.225 V (clalp)), as the paper's Fig. 10 (drawn by scripts/adders/report.tcl in ImageMagick's vector format, PNG by its convert; the waveforms stay in BUILD/adders/sweep; the run of `make adders-sweep` of 2026-12-17, report written at commit 62fe60d50ab5):
+S0..S7 and COUT of our adders on the longest carry, at tt 1.8 V (all 4) and, for the standard pair and the lp pair, at the lowest supply at which both of the pair pass, or each at its own where the sweep found them apart (0.150 V (rca and cla), 0.675 V (rcalp), 0.225 V (clalp)), as the paper's Fig. 10 (drawn by scripts/adders/report.tcl in ImageMagick's vector format, PNG by its convert; the waveforms stay in BUILD/adders/sweep; the run of `make adders-sweep` of 2026-12-17, report written at commit 5b85c3aeec01):
 
 ![longest-carry waveforms](adders_waves.png)
 
