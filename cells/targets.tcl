@@ -502,7 +502,7 @@ target adders_rc_lowest {
     figure  "longest carry (11111111 + 00000001) with the block's wiring R at the adder's stated lowest supply at tt: passes (1) or not (0), every output within 10 % of its rail at the end of its window"
     measure {kind adders stat rc_lowest}
     cmp ge bound 1
-    source  "issue 19 (post-extraction ngspice, \"and R where it runs in budget\"): each adder correct at its stated lowest supply with R as without"
+    source  "\"The paper's 8-bit adders\" (post-extraction ngspice, \"and R where it runs in budget\"): each adder correct at its stated lowest supply with R as without"
     report  reports/adders.md
 }
 target adders_sta_lv {

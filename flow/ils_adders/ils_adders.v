@@ -1,4 +1,4 @@
-// ils_adders: the paper's two 8-bit adders (section 6, Fig. 9; issue 19)
+// ils_adders: the paper's two 8-bit adders (section 6, Fig. 9)
 // and their lp twins, every cell written here by hand (instances.txt);
 // interface, equations and gate levels: flow/ils_adders/about.md.  Carry-in
 // 0 for every adder.

@@ -1,5 +1,5 @@
 Design: `flow/ils_adders/`: the paper's two 8-bit adders (section 6,
-Fig. 9(b)-(d); issue 19) and the same two built from lp cells (the
+Fig. 9(b)-(d)) and the same two built from lp cells (the
 always-on family), four adders side by side in one block, each written by
 hand from ils_hd cells only (no synthesised logic, `instances.txt`), each
 with its own ports, its own tie cells and its own instance prefix, so that
