@@ -310,7 +310,8 @@ check "adders: the lowest supply of both, one without" {[lowest_of_both {"" 600}
 # the nfet's or the pfet's
 source [file join $root scripts adders lib.tcl]
 foreach {in ip} {2e-6 5e-7 5e-7 2e-6} {
-    set cur [adders::stack_currents "mv\tnfet_stack_A\tpfet_hvt_stack_A\twindow_s\n1800\t$in\t$ip\t1e-9\n"]
+    # (the stack table: stack -> mV -> current; the adder's stacks by name)
+    set cur [adders::stack_currents [dict create nfet [dict create 1800 $in] pfet [dict create 1800 $ip]] {nfet pfet}]
     check "adders window: the slower stack's current (nfet $in, pfet $ip)" {[dict get $cur 1800] == 5e-7}
 }
 # a vector's settle: the last time any output is outside 10 % of its final
