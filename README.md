@@ -35,24 +35,28 @@ from `reports/bench.tsv`), so the longest build does not run alone at the
 end.
 
 On 2 cores (`taskset -c 0,1 bash .ci/run`, a clean clone, `HOME` empty) a
-run of 2a4d84e on 2026-12-17 took **4159 s (69.3 minutes; 308 passed,
-1 failed)**, with other work on two to four of the machine's other six
-cores for its first 40 minutes (an lp-cell characterisation and another test
-run; they slow a run's memory-bound stages). It is the first run with every side state
-characterised (1.4x the Liberty's transients) and the second simulation of
-the reports' figures, and with the scheduler above. Its one failure was
-`writes_ilsynth`: two builds started in the same second had xschem make
-the same `/tmp/xschem_undo_*` folder (its name comes from the clock). Each
-netlist run now gives xschem a folder of its own (`src/netlist.tcl`); that
-fix came after the run, and only its own check was run again (two traced
-builds, disjoint), not the whole suite. The time is over the 60 minutes of
-the target `ci_time`, with the other cores busy. An earlier run of
-1612046 (every side state, before the scheduler) took 4307 s with three
-other jobs' work on the six other cores; a run of a254ae9 (one side state,
-no scheduler) took 2900 s with the other cores idle. `tests/run.sh` prints
-each stage's wall seconds at its end. The goal of 35 minutes on an
-otherwise idle machine is missed: it is the target `ci_time_goal` of the
-list of figures not yet met, which `.ci/run` prints.
+run of 9a1fd88 on 2026-12-18 took **4033 s (67.2 minutes; 340 passed,
+0 failed)**: over the 60 minutes of the target `ci_time`. It was not
+alone: for its first 37 minutes a `make test` of the same commit ran on
+the machine's other six cores (to find failures sooner), so its memory-bound
+stages ran slower than on an idle machine; no run of this commit on an
+otherwise idle machine was made. Its slots were busy 7126 of 7162
+slot-seconds; the longest stage is the views' (2860 s of wall time, the
+five corners' characterisation holding the slots one after another),
+then 55_adders (611 s, the four adders). Earlier runs on 2 cores, each
+with other work on the other cores: 7b11534 (32 cells) 3900 s, 309
+passed; the lp cells before the lp adders (7821142, 38 cells) 3668 s,
+328 passed. Between 7b11534 and 7821142 the benches' decks began to read
+the kit models cut to their own FETs and size bins instead of the whole
+`.lib` section (`scripts/sim/models.tcl`: the library bench at tt and ss
+745 s to 239 s each, the lowest-supply bench 290 s to 211 s, kitnet 151 s
+to 68 s, with the same numbers to the last digit; the check
+`models_cut`, `tests/ngspice/models_cut.tcl`, compares them with the
+whole section at tt and ss in every run); after 7821142 the
+characteriser took a cut per cell (5 % of its ngspice time at tt, the
+Liberty identical). The goal of
+35 minutes is missed too: both are rows of the list of figures not yet
+met (`ci_time`, `ci_time_goal`), which `.ci/run` prints.
 
 To build one cell:
 

@@ -52,18 +52,18 @@ as a row (target flow_kit_corner).
 ## Flow (wall time per stage)
 
 ```
-[block] ORFS sky130hd ils_csth, WORK_HOME=/work/wt_lp/build/block/ils_csth/orfs, NUM_CORES=1
-        LEF /work/wt_lp/lib/ils_hd.lef
-        LIB /work/wt_lp/lib/ils_hd__tt_025C_0v60.lib
-  synth        3.7 s   1_1_yosys_canonicalize 1_2_yosys 1_synth 
-  floorplan    4.9 s   2_1_floorplan 2_2_floorplan_macro 2_3_floorplan_tapcell 2_4_floorplan_pdn 
-  place        5.9 s   3_1_place_gp_skip_io 3_2_place_iop 3_3_place_gp 3_4_place_resized 3_5_place_dp 
-  cts          7.7 s   4_1_cts 
-  route        7.9 s   5_1_grt 5_2_route 5_3_fillcell 
-  finish       8.2 s   6_1_fill 6_1_merge 6_report 
+[block] ORFS sky130hd ils_csth, WORK_HOME=/work/ci4/build/block/ils_csth/orfs, NUM_CORES=1
+        LEF /work/ci4/lib/ils_hd.lef
+        LIB /work/ci4/lib/ils_hd__tt_025C_0v60.lib
+  synth        3.1 s   1_1_yosys_canonicalize 1_2_yosys 1_synth 
+  floorplan    4.0 s   2_1_floorplan 2_2_floorplan_macro 2_3_floorplan_tapcell 2_4_floorplan_pdn 
+  place        5.0 s   3_1_place_gp_skip_io 3_2_place_iop 3_3_place_gp 3_4_place_resized 3_5_place_dp 
+  cts          5.0 s   4_1_cts 
+  route        5.7 s   5_1_grt 5_2_route 5_3_fillcell 
+  finish       6.0 s   6_1_fill 6_1_merge 6_report 
   ils: dont_touch 0 on 4 ils_hd instances: u_m0 u_m1 u_m2 u_top
   ils: dont_touch 1 on 4 ils_hd instances: u_m0 u_m1 u_m2 u_top
-block flow: 70 s wall to 6_final.gds (NUM_CORES=1)
+block flow: 50 s wall to 6_final.gds (NUM_CORES=1)
 ```
 
 ## Sign-off of 6_final.gds

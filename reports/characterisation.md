@@ -6,7 +6,7 @@ Written by `scripts/liberty/validate.tcl` (run by `tests/checks/40_views.sh`).
 
 The kit's `inv_1`, `maj3_1`, `fa_1` characterised at tt_025C_1v80 by `scripts/liberty/characterise.tcl` exactly as our cells (same decks, models `libs.tech/combined` cut to the FETs used, thresholds 20/50/80 %, the kit's 7x7 index), from two netlists: **extracted** = our extraction flow (R+C, checks/extract_rc.sh, its resistors then shorted by the characteriser as for our cells) on the kit's layout (`libs.ref/sky130_fd_sc_hd/mag`), as our cells are; **schematic** = the kit's SPICE (`libs.ref/sky130_fd_sc_hd/spice`, no parasitics).  Each table entry is compared with `sky130_fd_sc_hd__tt_025C_1v80.lib`: error = (ours - kit) / max(|kit|, 5 ps); mean |error|, max |error| and mean signed error (bias) over the 49 entries.
 
-### Extracted kit layout (43.9 s)
+### Extracted kit layout (44.2 s)
 
 | cell | arc | table | mean abs % | max abs % | bias % | worst entry |
 |---|---|---|---|---|---|---|
@@ -55,7 +55,7 @@ Delay (cell_rise, cell_fall): mean |error| 5.2 %, max 133.3 %; by cell: inv_1 19
 
 Delay entries over 20 %: 50 of 980 (by cell and table: inv_1 cell_rise 46, inv_1 cell_fall 4; 6 where the kit's delay is under a tenth of the input's full ramp, slew/0.6); the five worst: inv_1 A->Y cell_fall at slew 1.5 ns, load 0.0005 pF: -0.0106 vs 0.0317 ns (|error| 133 %); inv_1 A->Y cell_fall at slew 1.5 ns, load 0.00133517 pF: 0.0181 vs 0.0591 ns (|error| 69 %); inv_1 A->Y cell_rise at slew 1.5 ns, load 0.0005 pF: 0.3087 vs 0.1833 ns (|error| 68 %); inv_1 A->Y cell_rise at slew 1.5 ns, load 0.00133517 pF: 0.3450 vs 0.2166 ns (|error| 59 %); inv_1 A->Y cell_rise at slew 0.650743 ns, load 0.0005 pF: 0.1839 vs 0.1184 ns (|error| 55 %).
 
-### Kit schematic netlist (35.8 s)
+### Kit schematic netlist (37.9 s)
 
 | cell | arc | table | mean abs % | max abs % | bias % | worst entry |
 |---|---|---|---|---|---|---|
@@ -122,47 +122,47 @@ ngspice seconds per cell (its transients and leakage states), one ngspice sessio
 
 | cell | arcs | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 | tt_025C_0v60 | ss_n40C_0v60 | s per arc |
 |---|---|---|---|---|---|---|---|
-| ils_hd__buf_1 | 1 | 0.6 | 0.6 | 0.8 | 1.2 | 0.8 | 0.6 |
-| ils_hd__buf_2 | 1 | 0.9 | 1.2 | 0.9 | 1.0 | 1.3 | 0.9 |
-| ils_hd__buf_4 | 1 | 1.3 | 1.8 | 1.2 | 1.5 | 1.8 | 1.3 |
-| ils_hd__buflp_1 | 1 | 0.8 | 1.4 | 0.8 | 0.8 | 0.0 | 0.8 |
-| ils_hd__csth3_1 | 3 | 2.1 | 5.0 | 2.7 | 5.7 | 6.2 | 0.7 |
-| ils_hd__fa_1 | 6 | 88.6 | 87.1 | 86.9 | 89.0 | 0.7 | 14.77 |
-| ils_hd__fa_2 | 6 | 58.5 | 74.2 | 59.6 | 65.0 | 82.4 | 9.75 |
-| ils_hd__falp_1 | 6 | 87.2 | 91.8 | 83.2 | 108.8 | 0.7 | 14.53 |
-| ils_hd__ha_1 | 4 | 10.3 | 15.6 | 11.9 | 14.7 | 18.4 | 2.58 |
-| ils_hd__halp_1 | 4 | 12.8 | 14.3 | 11.6 | 19.1 | 0.1 | 3.2 |
-| ils_hd__inv_1 | 1 | 0.4 | 0.4 | 0.5 | 0.7 | 0.6 | 0.4 |
-| ils_hd__inv_2 | 1 | 0.7 | 0.5 | 0.7 | 0.9 | 0.9 | 0.7 |
-| ils_hd__inv_4 | 1 | 1.7 | 1.5 | 1.0 | 1.2 | 1.5 | 1.7 |
-| ils_hd__invlp_1 | 1 | 0.6 | 0.9 | 0.6 | 0.6 | 0.0 | 0.6 |
-| ils_hd__maj3_1 | 3 | 7.0 | 6.9 | 7.1 | 8.8 | 11.4 | 2.33 |
-| ils_hd__maj3_2 | 3 | 7.7 | 9.5 | 9.8 | 13.2 | 11.3 | 2.57 |
-| ils_hd__maj3_4 | 3 | 9.6 | 14.9 | 14.7 | 14.6 | 12.8 | 3.2 |
-| ils_hd__maj3lp_1 | 3 | 7.5 | 11.8 | 10.6 | 9.3 | 0.2 | 2.5 |
-| ils_hd__maj5_1 | 5 | 50.0 | 54.2 | 56.4 | 65.5 | 80.9 | 10.0 |
-| ils_hd__maj5lp_1 | 5 | 63.5 | 58.0 | 49.3 | 67.1 | 3.1 | 12.7 |
-| ils_hd__maji3_1 | 3 | 7.1 | 7.5 | 8.2 | 6.7 | 0.2 | 2.37 |
-| ils_hd__maji3_2 | 3 | 10.2 | 12.0 | 13.9 | 15.1 | 15.7 | 3.4 |
-| ils_hd__maji3lp_1 | 3 | 6.6 | 9.4 | 8.0 | 7.0 | 0.2 | 2.2 |
-| ils_hd__schmittbuf_1 | 1 | 1.5 | 2.6 | 1.6 | 1.4 | 1.6 | 1.5 |
-| ils_hd__schmittinv_1 | 1 | 1.4 | 1.8 | 1.9 | 1.8 | 1.7 | 1.4 |
-| ils_hd__th2of4_1 | 4 | 15.4 | 17.9 | 17.7 | 16.8 | 23.0 | 3.85 |
-| ils_hd__th2of4lp_1 | 4 | 20.0 | 20.8 | 18.9 | 18.7 | 22.4 | 5.0 |
-| ils_hd__th3of4_1 | 4 | 15.0 | 15.4 | 17.5 | 16.9 | 29.4 | 3.75 |
-| ils_hd__th3of4lp_1 | 4 | 18.9 | 19.9 | 19.1 | 19.8 | 0.7 | 4.72 |
-| ils_hd__tiehi_1 | 0 | 0.1 | 0.1 | 0.0 | 0.1 | 0.0 | - |
-| ils_hd__tielo_1 | 0 | 0.1 | 0.0 | 0.0 | 0.0 | 0.0 | - |
-| ils_hd__tw2111_1 | 4 | 14.2 | 16.3 | 14.0 | 16.9 | 21.0 | 3.55 |
-| ils_hd__tw2111lp_1 | 4 | 16.4 | 19.7 | 18.1 | 18.0 | 0.8 | 4.1 |
-| ils_hd__tw211_1 | 3 | 3.6 | 5.2 | 5.4 | 5.2 | 5.9 | 1.2 |
-| ils_hd__tw211_2 | 3 | 5.0 | 6.0 | 7.0 | 5.5 | 7.3 | 1.67 |
-| ils_hd__tw211lp_1 | 3 | 4.5 | 6.3 | 4.8 | 4.8 | 0.2 | 1.5 |
-| ils_hd__tw22111_1 | 5 | 30.7 | 31.6 | 33.5 | 37.7 | 44.5 | 6.14 |
-| ils_hd__tw22111lp_1 | 5 | 37.9 | 41.0 | 37.9 | 40.9 | 2.6 | 7.58 |
+| ils_hd__buf_1 | 1 | 0.4 | 0.5 | 0.4 | 0.7 | 0.6 | 0.4 |
+| ils_hd__buf_2 | 1 | 0.8 | 0.8 | 0.7 | 0.9 | 1.0 | 0.8 |
+| ils_hd__buf_4 | 1 | 1.1 | 1.2 | 1.0 | 1.2 | 1.3 | 1.1 |
+| ils_hd__buflp_1 | 1 | 0.7 | 0.8 | 0.6 | 0.7 | 0.0 | 0.7 |
+| ils_hd__csth3_1 | 3 | 1.6 | 2.0 | 1.8 | 4.9 | 4.4 | 0.53 |
+| ils_hd__fa_1 | 6 | 71.0 | 71.3 | 76.3 | 76.1 | 0.5 | 11.83 |
+| ils_hd__fa_2 | 6 | 61.9 | 54.6 | 50.9 | 58.4 | 58.7 | 10.32 |
+| ils_hd__falp_1 | 6 | 83.8 | 79.9 | 74.0 | 83.5 | 0.5 | 13.97 |
+| ils_hd__ha_1 | 4 | 9.0 | 14.6 | 9.2 | 11.4 | 12.1 | 2.25 |
+| ils_hd__halp_1 | 4 | 10.5 | 11.6 | 11.3 | 12.6 | 0.1 | 2.62 |
+| ils_hd__inv_1 | 1 | 0.3 | 0.3 | 0.3 | 0.4 | 0.5 | 0.3 |
+| ils_hd__inv_2 | 1 | 0.4 | 0.4 | 0.4 | 0.5 | 0.5 | 0.4 |
+| ils_hd__inv_4 | 1 | 0.8 | 0.9 | 0.8 | 1.0 | 0.9 | 0.8 |
+| ils_hd__invlp_1 | 1 | 0.5 | 0.6 | 0.4 | 0.5 | 0.0 | 0.5 |
+| ils_hd__maj3_1 | 3 | 5.4 | 5.7 | 5.7 | 7.1 | 8.2 | 1.8 |
+| ils_hd__maj3_2 | 3 | 7.1 | 8.0 | 7.2 | 8.3 | 9.6 | 2.37 |
+| ils_hd__maj3_4 | 3 | 8.7 | 9.4 | 9.6 | 10.4 | 10.7 | 2.9 |
+| ils_hd__maj3lp_1 | 3 | 6.2 | 6.7 | 6.5 | 7.5 | 0.2 | 2.07 |
+| ils_hd__maj5_1 | 5 | 37.3 | 61.0 | 38.6 | 45.9 | 51.9 | 7.46 |
+| ils_hd__maj5lp_1 | 5 | 40.7 | 45.3 | 42.1 | 49.4 | 2.0 | 8.14 |
+| ils_hd__maji3_1 | 3 | 5.5 | 5.4 | 5.9 | 5.6 | 0.2 | 1.83 |
+| ils_hd__maji3_2 | 3 | 8.7 | 9.4 | 9.8 | 11.8 | 11.8 | 2.9 |
+| ils_hd__maji3lp_1 | 3 | 5.3 | 5.0 | 5.4 | 6.1 | 0.2 | 1.77 |
+| ils_hd__schmittbuf_1 | 1 | 1.1 | 1.1 | 1.2 | 1.4 | 1.6 | 1.1 |
+| ils_hd__schmittinv_1 | 1 | 1.2 | 1.3 | 1.3 | 1.4 | 1.4 | 1.2 |
+| ils_hd__th2of4_1 | 4 | 11.5 | 16.8 | 11.9 | 14.7 | 15.3 | 2.88 |
+| ils_hd__th2of4lp_1 | 4 | 12.9 | 13.8 | 13.5 | 15.5 | 15.9 | 3.23 |
+| ils_hd__th3of4_1 | 4 | 13.7 | 16.9 | 13.0 | 14.8 | 16.3 | 3.42 |
+| ils_hd__th3of4lp_1 | 4 | 13.2 | 14.8 | 13.9 | 15.8 | 0.5 | 3.3 |
+| ils_hd__tiehi_1 | 0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | - |
+| ils_hd__tielo_1 | 0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | - |
+| ils_hd__tw2111_1 | 4 | 14.1 | 14.1 | 11.8 | 14.4 | 14.4 | 3.52 |
+| ils_hd__tw2111lp_1 | 4 | 13.7 | 14.7 | 13.2 | 14.7 | 0.6 | 3.42 |
+| ils_hd__tw211_1 | 3 | 2.8 | 3.0 | 3.2 | 3.6 | 4.2 | 0.93 |
+| ils_hd__tw211_2 | 3 | 4.1 | 4.5 | 4.3 | 4.8 | 4.7 | 1.37 |
+| ils_hd__tw211lp_1 | 3 | 3.1 | 3.3 | 3.3 | 3.9 | 0.1 | 1.03 |
+| ils_hd__tw22111_1 | 5 | 24.1 | 29.1 | 25.1 | 28.3 | 31.9 | 4.82 |
+| ils_hd__tw22111lp_1 | 5 | 33.9 | 33.2 | 28.6 | 32.9 | 1.4 | 6.78 |
 
-- tt_025C_1v80: build/views/ils_hd__tt_025C_1v80.lib (37 cells, 1740 transient points, 366 leakage states; ngspice 630.9 s, total 634.1 s)
-- ss_100C_1v60: build/views/ils_hd__ss_100C_1v60.lib (37 cells, 1740 transient points, 366 leakage states; ngspice 699.9 s, total 703.0 s)
-- ff_n40C_1v95: build/views/ils_hd__ff_n40C_1v95.lib (37 cells, 1740 transient points, 366 leakage states; ngspice 650.3 s, total 652.7 s)
-- tt_025C_0v60: build/views/ils_hd__tt_025C_0v60.lib (38 cells, 1779 transient points, 366 leakage states; ngspice 778.1 s, total 781.1 s)
-- ss_n40C_0v60: build/views/ils_hd__ss_n40C_0v60.lib (23 cells, 970 transient points, 366 leakage states; ngspice 515.4 s, total 519.0 s)
+- tt_025C_1v80: build/views/ils_hd__tt_025C_1v80.lib (37 cells, 1740 transient points, 366 leakage states; ngspice 534.0 s, total 535.9 s)
+- ss_100C_1v60: build/views/ils_hd__ss_100C_1v60.lib (37 cells, 1740 transient points, 366 leakage states; ngspice 579.7 s, total 581.6 s)
+- ff_n40C_1v95: build/views/ils_hd__ff_n40C_1v95.lib (37 cells, 1740 transient points, 366 leakage states; ngspice 521.5 s, total 523.4 s)
+- tt_025C_0v60: build/views/ils_hd__tt_025C_0v60.lib (38 cells, 1779 transient points, 366 leakage states; ngspice 628.1 s, total 630.1 s)
+- ss_n40C_0v60: build/views/ils_hd__ss_n40C_0v60.lib (23 cells, 970 transient points, 366 leakage states; ngspice 371.1 s, total 372.7 s)

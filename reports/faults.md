@@ -12,9 +12,9 @@ rule or message and PASSES on the undamaged copy.
 | 1 li1 spacing 0.16 um | ils_hd__inv_1 | klayout_drc | caught | 1 li.3 | KLayout DRC ils_hd__inv_1: 0 items |
 | 2 input contact removed | ils_hd__inv_1 | lvs | caught | LVS ils_hd__inv_1: FAIL (Top level cell failed pin matching); A \|(no matching pin)  | LVS ils_hd__inv_1: match uniquely, 0 property errors |
 | 3 tw211 A<->B swapped | ils_hd__tw211_1 | lvs | caught | LVS ils_hd__tw211_1: FAIL (Top level cell failed pin matching) | LVS ils_hd__tw211_1: match uniquely, 0 property errors |
-| 3 tw211 A<->B swapped | ils_hd__tw211_1 | sim_tt | caught | FAIL tt: ils_hd__tw211_1 A=0 B=1 C=0 (rc, 1.80 V): output X 1.800 V, want 0 (<= 0.18 V); FAIL tt: ils_hd__tw211_1 A=0 B=1 C=0 (noj, 1.80 V): output X 1.800 V, want 0 (<= 0.18 V); FAIL tt: ils_hd__tw211_1 A=1 B=0 C=0 (rc, 1.80 V): output X 0.000 V, want 1 (>= 1.62 V) | SIM tt (25 C, 1.80 V): 1 cells, 36/36 levels ok, 5/5 arcs ok, 5/5 kit-extracted arcs ok, 0 ngspice messages, 0 failures, ngspice 16.0 s |
+| 3 tw211 A<->B swapped | ils_hd__tw211_1 | sim_tt | caught | FAIL tt: ils_hd__tw211_1 A=0 B=1 C=0 (rc, 1.80 V): output X 1.800 V, want 0 (<= 0.18 V); FAIL tt: ils_hd__tw211_1 A=0 B=1 C=0 (noj, 1.80 V): output X 1.800 V, want 0 (<= 0.18 V); FAIL tt: ils_hd__tw211_1 A=1 B=0 C=0 (rc, 1.80 V): output X 0.000 V, want 1 (>= 1.62 V) | SIM tt (25 C, 1.80 V): 1 cells, 36/36 levels ok, 5/5 arcs ok, 5/5 kit-extracted arcs ok, 0 ngspice messages, 0 failures, ngspice 0.9 s |
 | 4 maj3 series node cut | ils_hd__maj3_1 | lvs | caught | LVS ils_hd__maj3_1: FAIL (Netlists do not match) | LVS ils_hd__maj3_1: match uniquely, 0 property errors |
-| 4 maj3 series node cut | ils_hd__maj3_1 | sim_tt | caught | FAIL tt: ils_hd__maj3_1 A=1 B=1 C=0 (noj, 1.80 V): output X 0.000 V, want 1 (>= 1.62 V); FAIL tt: ils_hd__maj3_1 A->X (B=1 C=0): output does not flip (X = 0.0 V after the input rises, 0.0 V after it falls; want 1 then 0); FAIL tt: ils_hd__maj3_1 A->X (B=1 C=0): no delay measured ( / ) | SIM tt (25 C, 1.80 V): 1 cells, 36/36 levels ok, 6/6 arcs ok, 6/6 kit-extracted arcs ok, 0 ngspice messages, 0 failures, ngspice 20.6 s |
+| 4 maj3 series node cut | ils_hd__maj3_1 | sim_tt | caught | FAIL tt: ils_hd__maj3_1 A=1 B=1 C=0 (noj, 1.80 V): output X 0.000 V, want 1 (>= 1.62 V); FAIL tt: ils_hd__maj3_1 A->X (B=1 C=0): output does not flip (X = 0.0 V after the input rises, 0.0 V after it falls; want 1 then 0); FAIL tt: ils_hd__maj3_1 A->X (B=1 C=0): no delay measured ( / ) | SIM tt (25 C, 1.80 V): 1 cells, 36/36 levels ok, 6/6 arcs ok, 6/6 kit-extracted arcs ok, 0 ngspice messages, 0 failures, ngspice 1.8 s |
 | 5 inv_4 finger unconnected | ils_hd__inv_4 | lvs | caught | LVS ils_hd__inv_4: FAIL (Netlists do not match); Number of devices: 3 **Mismatch** \|Number of devices: 2 **Mismatch**  | LVS ils_hd__inv_4: match uniquely, 0 property errors |
 | 6 Euler order break | ils_hd__maj3_1 | euler_breaks | caught | FAIL euler ils_hd__maj3_1: Euler order with XM5 (n row, column 1) turned round at net n3: 2 breaks, exhaustive minimum 0 | euler ils_hd__maj3_1: ilsynth's Euler order: 0 breaks, exhaustive minimum 0 ok |
 | 7 LEF pin A moved 0.46 um | ils_hd__tw211_1 | views_lef | caught | MISMATCH ils_hd__tw211_1/A li1: bbox {1.495 1.445 2.270 1.615} vs Magic {1.035 1.445 1.810 1.615} | LEF vs Magic: 0 mismatches (1 cells, 8 pins; 0 pins with other rectangles) |
@@ -22,17 +22,17 @@ rule or message and PASSES on the undamaged copy.
 | 8 Liberty cell_rise halved | ils_hd__inv_1 | lib_resim | caught | FAIL LIB resim ils_hd__inv_1 A->Y cell_rise: committed 1.0276 ns, re-simulated 2.0553 ns (-50 %) | LIB resim ils_hd__inv_1: 98 delays within 5 % of the re-simulation |
 | 9 lp pfet L 0.22 -> 0.18 um | ils_hd__tw211lp_1 | lvs | caught | LVS ils_hd__tw211lp_1: FAIL (property errors: 1 mismatched values); l circuit1: 0.18 circuit2: 0.22 (delta=20%, cutoff=1%) | LVS ils_hd__tw211lp_1: match uniquely, 0 property errors |
 | 10 maj5 series node cut | ils_hd__maj5_1 | lvs | caught | LVS ils_hd__maj5_1: FAIL (Netlists do not match) | LVS ils_hd__maj5_1: match uniquely, 0 property errors |
-| 10 maj5 series node cut | ils_hd__maj5_1 | sim_tt | caught | FAIL tt: ils_hd__maj5_1 A=0 B=1 C=0 D=1 E=1 (noj, 1.80 V): output X 0.000 V, want 1 (>= 1.62 V); FAIL tt: ils_hd__maj5_1 A=1 B=0 C=0 D=1 E=1 (noj, 1.80 V): output X 0.279 V, want 1 (>= 1.62 V); FAIL tt: ils_hd__maj5_1 A->X (B=0 C=0 D=1 E=1): output does not flip (X = -0.0 V after the input rises, 0.0 V after it falls; want 1 then 0) | SIM tt (25 C, 1.80 V): 1 cells, 68/68 levels ok, 30/30 arcs ok, 0/0 kit-extracted arcs ok, 0 ngspice messages, 0 failures, ngspice 52.4 s |
+| 10 maj5 series node cut | ils_hd__maj5_1 | sim_tt | caught | FAIL tt: ils_hd__maj5_1 A=0 B=1 C=0 D=1 E=1 (noj, 1.80 V): output X 0.000 V, want 1 (>= 1.62 V); FAIL tt: ils_hd__maj5_1 A=1 B=0 C=0 D=1 E=1 (noj, 1.80 V): output X 0.279 V, want 1 (>= 1.62 V); FAIL tt: ils_hd__maj5_1 A->X (B=0 C=0 D=1 E=1): output does not flip (X = -0.0 V after the input rises, 0.0 V after it falls; want 1 then 0) | SIM tt (25 C, 1.80 V): 1 cells, 68/68 levels ok, 30/30 arcs ok, 0/0 kit-extracted arcs ok, 0 ngspice messages, 0 failures, ngspice 15.7 s |
 | 11 th3of4 series node cut | ils_hd__th3of4_1 | lvs | caught | LVS ils_hd__th3of4_1: FAIL (Netlists do not match) | LVS ils_hd__th3of4_1: match uniquely, 0 property errors |
-| 11 th3of4 series node cut | ils_hd__th3of4_1 | sim_tt | caught | FAIL tt: ils_hd__th3of4_1 A=1 B=1 C=0 D=1 (rc, 1.80 V): output X 0.757 V, want 1 (>= 1.62 V); FAIL tt: ils_hd__th3of4_1 A=1 B=1 C=0 D=1 (noj, 1.80 V): output X 0.000 V, want 1 (>= 1.62 V); FAIL tt: ils_hd__th3of4_1 A->X (B=1 C=0 D=1): output does not flip (X = -0.0 V after the input rises, 0.0 V after it falls; want 1 then 0) | SIM tt (25 C, 1.80 V): 1 cells, 36/36 levels ok, 12/12 arcs ok, 0/0 kit-extracted arcs ok, 0 ngspice messages, 0 failures, ngspice 22.9 s |
+| 11 th3of4 series node cut | ils_hd__th3of4_1 | sim_tt | caught | FAIL tt: ils_hd__th3of4_1 A=1 B=1 C=0 D=1 (rc, 1.80 V): output X 0.757 V, want 1 (>= 1.62 V); FAIL tt: ils_hd__th3of4_1 A=1 B=1 C=0 D=1 (noj, 1.80 V): output X 0.000 V, want 1 (>= 1.62 V); FAIL tt: ils_hd__th3of4_1 A->X (B=1 C=0 D=1): output does not flip (X = -0.0 V after the input rises, 0.0 V after it falls; want 1 then 0) | SIM tt (25 C, 1.80 V): 1 cells, 36/36 levels ok, 12/12 arcs ok, 0/0 kit-extracted arcs ok, 0 ngspice messages, 0 failures, ngspice 2.4 s |
 | 12 fa_1 SUM<->COUT swapped | ils_hd__fa_1 | lvs | caught | LVS ils_hd__fa_1: FAIL (Top level cell failed pin matching) | LVS ils_hd__fa_1: match uniquely, 0 property errors |
-| 12 fa_1 SUM<->COUT swapped | ils_hd__fa_1 | sim_tt | caught | FAIL tt: ils_hd__fa_1 A=0 B=0 CIN=1 (rc, 1.80 V): output COUT 1.800 V, want 0 (<= 0.18 V); FAIL tt: ils_hd__fa_1 A=0 B=0 CIN=1 (rc, 1.80 V): output SUM 0.000 V, want 1 (>= 1.62 V); FAIL tt: ils_hd__fa_1 A=0 B=0 CIN=1 (noj, 1.80 V): output COUT 1.800 V, want 0 (<= 0.18 V) | SIM tt (25 C, 1.80 V): 1 cells, 36/36 levels ok, 18/18 arcs ok, 18/18 kit-extracted arcs ok, 0 ngspice messages, 0 failures, ngspice 79.7 s |
-| 13 cla gate weight-2<->weight-1 input | ils_adders/u_cla_c6 | gate_sim | caught | FAIL cla 11111111 + 00000001: got 1 01100000, want 1 00000000; FAIL cla 11111111 + 00000001: got 1 01100000, want 1 00000000 | SIM ils_adders: 7 vectors (rca 0 errors, cla 0), 0 errors |
-| 14 schmittinv_1 feedback removed | ils_hd__schmittinv_1 | hysteresis | caught | FAIL hysteresis tt: ils_hd__schmittinv_1: hysteresis -0.0000 V, not above 1 % of VDD (what the bench gives a plain inverter) | HYSTERESIS tt (tt 25 C, 1.80 V): VT+ - VT-: schmittinv_1 0.340 V 1 edges, kit inv_1 0.000 V 19 edges, kit xres_buf_hys 0.035 V 5 edges; ripple 0.223 V p-p; 0 failures, 22.9 s |
+| 12 fa_1 SUM<->COUT swapped | ils_hd__fa_1 | sim_tt | caught | FAIL tt: ils_hd__fa_1 A=0 B=0 CIN=1 (rc, 1.80 V): output COUT 1.800 V, want 0 (<= 0.18 V); FAIL tt: ils_hd__fa_1 A=0 B=0 CIN=1 (rc, 1.80 V): output SUM 0.000 V, want 1 (>= 1.62 V); FAIL tt: ils_hd__fa_1 A=0 B=0 CIN=1 (noj, 1.80 V): output COUT 1.800 V, want 0 (<= 0.18 V) | SIM tt (25 C, 1.80 V): 1 cells, 36/36 levels ok, 18/18 arcs ok, 18/18 kit-extracted arcs ok, 0 ngspice messages, 0 failures, ngspice 25.4 s |
+| 13 cla gate weight-2<->weight-1 input | ils_adders/u_cla_c6 | gate_sim | caught | FAIL cla 11111111 + 00000001: got 1 01100000, want 1 00000000; FAIL cla 11111111 + 00000001: got 1 01100000, want 1 00000000 | SIM ils_adders: 7 vectors (rca 0 errors, cla 0, rcalp 0, clalp 0), 0 errors |
+| 14 schmittinv_1 feedback removed | ils_hd__schmittinv_1 | hysteresis | caught | FAIL hysteresis tt: ils_hd__schmittinv_1: hysteresis -0.0000 V, not above 1 % of VDD (what the bench gives a plain inverter) | HYSTERESIS tt (tt 25 C, 1.80 V): VT+ - VT-: schmittinv_1 0.340 V 1 edges, kit inv_1 0.000 V 19 edges, kit xres_buf_hys 0.035 V 5 edges; ripple 0.223 V p-p; 0 failures, 18.6 s |
 | 15 csth3 threshold device at k = 1 | ils_hd__csth3_1 | csth_states | caught | FAIL tt_0v625 A=0 B=1 C=1: summing line 0.3124 V above the stated low 0.2 V; FAIL tt_0v625 A=1 B=0 C=1: summing line 0.3124 V above the stated low 0.2 V; FAIL tt_0v625 A=1 B=1 C=0: summing line 0.3124 V above the stated low 0.2 V | csth ils_hd__csth3_1: 24 states at 3 operating points pass |
 
-Campaign time: 266.7 s wall on 6 cores, the faults at once (2026-12-17); each fault's wall time (s, waits for a free core included):
-f1 182.6, f2 54.3, f3 185.5, f4 183.2, f5 6.6, f6 1.8, f7 3.5, f8 76.8, f9 33.7, f10 260.0, f11 207.1, f12 232.6, f13 3.1, f14 80.2, f15 83.1.
+Campaign time: 508.9 s wall on 2 cores, the faults at once (2026-12-18); each fault's wall time (s, waits for a free core included):
+f1 16.5, f2 2.9, f3 32.2, f4 34.7, f5 4.5, f6 1.0, f7 1.4, f8 13.0, f9 3.8, f10 335.9, f11 48.2, f12 388.2, f13 1.0, f14 66.1, f15 68.1.
 
 ## Edits and sources
 - f1 edit: li1 edge of VGND moved 0.065 um towards Y: spacing 0.225 -> 0.160 um at x=0.445 y=0.425..0.595

@@ -38,4 +38,4 @@ A ramp 0 -> VDD over 4.0 us with a 20.0 MHz sine ripple (at 0.60 V 10^4 times sl
 | ff -40 C | 1.95 | 0.242 | 0.302 | 1 | 25 | 1 | 25 | 11 |
 | tt 25 C | 0.60 | 0.064 | 0.080 | 1 | 13 | 1 | 17 | 1 |
 
-ngspice seconds per corner (DC and transient): tt 38.6, ss 35.3, ff 36.1, tt0v60 31.6.
+ngspice seconds per corner (DC and transient): tt 25.4, ss 22.6, ff 22.9, tt0v60 20.4.

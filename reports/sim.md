@@ -20,7 +20,7 @@ session, so delay and leakage compare extracted against extracted.
 
 ### tt: 25 C, VDD 1.80 V
 
-ngspice run time 745.3 s; 0 failures.
+ngspice run time 210.7 s; 0 failures.
 
 | cell | arc | other inputs | delay ps | kit extracted ps | ours/kit |
 |---|---|---|---|---|---|
@@ -669,7 +669,7 @@ ngspice run time 745.3 s; 0 failures.
 
 ### ss: 100 C, VDD 1.60 V
 
-ngspice run time 739.4 s; 0 failures.
+ngspice run time 213.0 s; 0 failures.
 
 | cell | arc | other inputs | delay ps | kit extracted ps | ours/kit |
 |---|---|---|---|---|---|
@@ -1405,7 +1405,7 @@ here: its reference is the smallest kit network, reports/kitnet.md.
 | ils_hd__maj3lp_1 | tt | 0.334 | 97% | maj3_1 | 3.402 | 0.10 | <= 0.1 met | 0.388 | 3.463 | 0.10 |
 | ils_hd__maji3lp_1 | tt | 0.387 | 98% | maj3_1 | 3.402 | 0.11 | <= 0.1 missed | 0.431 | 3.463 | 0.11 |
 | ils_hd__tw211lp_1 | tt | 0.064 | 89% | a21o_1 | 1.476 | 0.04 | <= 0.1 met | 0.093 | 1.506 | 0.04 |
-| ils_hd__fa_1 | tt | 9.453 | 98% | fa_1 | 4.839 | 1.95 | <= 0.5 missed | 9.620 | 4.947 | 1.91 |
+| ils_hd__fa_1 | tt | 9.453 | 98% | fa_1 | 4.837 | 1.95 | <= 0.5 missed | 9.620 | 4.947 | 1.91 |
 | ils_hd__ha_1 | tt | 4.843 | 97% | ha_1 | 4.839 | 1.00 | <= 0.5 missed | 4.912 | 4.908 | 0.99 |
 | ils_hd__tiehi_1 | tt | 0.000 | - | conb_1 | 0.000 | -0.65 | <= 0.5 met | 0.000 | 0.000 | - |
 | ils_hd__tielo_1 | tt | 0.000 | - | conb_1 | 0.000 | -0.04 | <= 0.5 met | 0.000 | 0.000 | - |
@@ -1427,10 +1427,10 @@ here: its reference is the smallest kit network, reports/kitnet.md.
 | ils_hd__invlp_1 | tt | 0.034 | 92% | inv_1 | 0.811 | 0.04 | <= 0.1 met | 0.044 | 0.820 | 0.04 |
 | ils_hd__buflp_1 | tt | 0.069 | 92% | buf_1 | 1.531 | 0.04 | <= 0.1 met | 0.087 | 1.550 | 0.04 |
 | ils_hd__halp_1 | tt | 0.215 | 95% | ha_1 | 4.843 | 0.04 | <= 0.1 met | 0.282 | 4.908 | 0.04 |
-| ils_hd__falp_1 | tt | 0.274 | 101% | fa_1 | 4.837 | 0.06 | <= 0.1 met | 0.429 | 4.947 | 0.06 |
+| ils_hd__falp_1 | tt | 0.274 | 101% | fa_1 | 4.838 | 0.06 | <= 0.1 met | 0.429 | 4.947 | 0.06 |
 | ils_hd__tw2111lp_1 | tt | 0.040 | 78% | - | - | - | <= 0.1 no kit figure | 0.083 | - | - |
 | ils_hd__tw22111lp_1 | tt | 0.350 | 99% | - | - | - | <= 0.1 no kit figure | 0.420 | - | - |
-| ils_hd__fa_2 | tt | 5.403 | 94% | fa_2 | 5.318 | 1.02 | <= 0.5 missed | 5.522 | 5.458 | 0.99 |
+| ils_hd__fa_2 | tt | 5.403 | 94% | fa_2 | 5.316 | 1.02 | <= 0.5 missed | 5.522 | 5.458 | 0.99 |
 | ils_hd__schmittinv_1 | tt | 2.829 | 96% | inv_1 | 0.811 | 3.49 | <= 0.5 missed | 2.909 | 0.820 | 3.45 |
 | ils_hd__schmittbuf_1 | tt | 3.173 | 97% | buf_1 | 1.531 | 2.07 | <= 0.5 missed | 3.239 | 1.550 | 2.05 |
 | ils_hd__inv_1 | ss | 3.255 | 30% | inv_1 | 3.242 | 1.00 | <= 1.0 met | 1.769 | 1.769 | 1.84 |
@@ -1442,12 +1442,12 @@ here: its reference is the smallest kit network, reports/kitnet.md.
 | ils_hd__maj3lp_1 | ss | 3.990 | 53% | maj3_1 | 6.442 | 0.62 | <= 0.5 missed | 0.186 | 2.648 | 1.51 |
 | ils_hd__maji3lp_1 | ss | 2.814 | 55% | maj3_1 | 6.442 | 0.44 | <= 0.5 met | 0.279 | 2.648 | 1.06 |
 | ils_hd__tw211lp_1 | ss | 3.437 | 60% | a21o_1 | 7.467 | 0.46 | <= 0.5 met | 0.093 | 4.192 | 0.82 |
-| ils_hd__fa_1 | ss | 16.932 | 50% | fa_1 | 10.467 | 1.62 | <= 1.0 missed | 4.762 | 4.764 | 3.55 |
+| ils_hd__fa_1 | ss | 16.932 | 50% | fa_1 | 10.466 | 1.62 | <= 1.0 missed | 4.762 | 4.764 | 3.55 |
 | ils_hd__ha_1 | ss | 9.360 | 41% | ha_1 | 9.433 | 0.99 | <= 1.0 met | 4.024 | 4.016 | 2.33 |
 | ils_hd__tiehi_1 | ss | 0.000 | - | conb_1 | 0.000 | 2.06 | <= 1.0 missed | 0.000 | 0.000 | - |
 | ils_hd__tielo_1 | ss | 0.000 | - | conb_1 | 0.000 | 0.20 | <= 1.0 met | 0.000 | 0.000 | - |
 | ils_hd__th2of4_1 | ss | 7.428 | 38% | - | - | - | <= 1.0 no kit figure | 2.896 | - | - |
-| ils_hd__th3of4_1 | ss | 5.930 | 49% | - | - | - | <= 1.0 no kit figure | 2.169 | - | - |
+| ils_hd__th3of4_1 | ss | 5.929 | 49% | - | - | - | <= 1.0 no kit figure | 2.169 | - | - |
 | ils_hd__maj5_1 | ss | 10.598 | 45% | - | - | - | <= 1.0 no kit figure | 2.885 | - | - |
 | ils_hd__th2of4lp_1 | ss | 5.055 | 50% | - | - | - | <= 0.5 no kit figure | 0.369 | - | - |
 | ils_hd__th3of4lp_1 | ss | 5.953 | 44% | - | - | - | <= 0.5 no kit figure | 0.161 | - | - |
@@ -1456,7 +1456,7 @@ here: its reference is the smallest kit network, reports/kitnet.md.
 | ils_hd__buf_2 | ss | 5.917 | 25% | buf_2 | 5.794 | 1.02 | <= 1.0 missed | 3.964 | 3.966 | 1.49 |
 | ils_hd__buf_4 | ss | 11.836 | 18% | buf_4 | 11.771 | 1.01 | <= 1.0 missed | 8.847 | 8.845 | 1.34 |
 | ils_hd__maj3_2 | ss | 8.474 | 28% | maj3_2 | 7.366 | 1.15 | <= 1.0 missed | 4.418 | 4.419 | 1.92 |
-| ils_hd__maj3_4 | ss | 15.563 | 19% | maj3_4 | 14.648 | 1.06 | <= 1.0 missed | 9.957 | 9.960 | 1.56 |
+| ils_hd__maj3_4 | ss | 15.563 | 19% | maj3_4 | 14.648 | 1.06 | <= 1.0 missed | 9.958 | 9.960 | 1.56 |
 | ils_hd__maji3_2 | ss | 8.414 | 39% | maj3_2 | 7.366 | 1.14 | <= 1.0 missed | 3.383 | 4.419 | 1.90 |
 | ils_hd__tw211_2 | ss | 8.771 | 21% | a21o_2 | 9.200 | 0.95 | <= 1.0 met | 6.240 | 6.226 | 1.41 |
 | ils_hd__tw22111_1 | ss | 7.028 | 44% | - | - | - | <= 1.0 no kit figure | 2.681 | - | - |
@@ -1467,7 +1467,7 @@ here: its reference is the smallest kit network, reports/kitnet.md.
 | ils_hd__falp_1 | ss | 13.514 | 54% | fa_1 | 10.466 | 1.29 | <= 0.5 missed | 0.412 | 4.764 | 2.84 |
 | ils_hd__tw2111lp_1 | ss | 3.543 | 50% | - | - | - | <= 0.5 no kit figure | 0.097 | - | - |
 | ils_hd__tw22111lp_1 | ss | 6.633 | 52% | - | - | - | <= 0.5 no kit figure | 0.237 | - | - |
-| ils_hd__fa_2 | ss | 20.919 | 25% | fa_2 | 13.209 | 1.58 | <= 1.0 missed | 10.484 | 8.552 | 2.45 |
+| ils_hd__fa_2 | ss | 20.919 | 25% | fa_2 | 13.206 | 1.58 | <= 1.0 missed | 10.484 | 8.552 | 2.45 |
 | ils_hd__schmittinv_1 | ss | 9.677 | 44% | inv_1 | 3.242 | 2.99 | <= 1.0 missed | 3.012 | 1.769 | 5.47 |
 | ils_hd__schmittbuf_1 | ss | 9.743 | 46% | buf_1 | 4.258 | 2.29 | <= 1.0 missed | 2.604 | 1.734 | 5.62 |
 
@@ -1492,7 +1492,7 @@ inv_1 extracted from its layout and from its SPICE netlist must agree at tt with
 
 scripts/sim/vmin.tcl: tt, 25 C, every supply and every input at 1 on one node
 swept from 1.80 V down in 25 mV steps (one ngspice session, one DC sweep per
-input state, 290.4 s). The lowest supply is the lowest
+input state, 157.9 s). The lowest supply is the lowest
 step from which every higher one gives every input state's output within 10 % of
 the rail it should be at; ours and the nearest kit cell both extracted. Goal for
 the lp variants (issue 17): no higher than the kit cell's plus 25 mV.

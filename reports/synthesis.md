@@ -21,11 +21,11 @@ Every `lib/ils_hd__*.lib` is a corner. Each is paired with the kit Liberty of th
 
 | ils_hd Liberty | kit Liberty | pairing | Yosys run (s) |
 |---|---|---|---|
-| `ils_hd__tt_025C_1v80.lib` | `sky130_fd_sc_hd__tt_025C_1v80.lib` | same corner | 16.5 |
-| `ils_hd__tt_025C_0v60.lib` | `sky130_fd_sc_hd__ss_n40C_1v28.lib` | none at this corner: nearest supply | 9.5 |
-| `ils_hd__ff_n40C_1v95.lib` | `sky130_fd_sc_hd__ff_n40C_1v95.lib` | same corner | 13.4 |
-| `ils_hd__ss_100C_1v60.lib` | `sky130_fd_sc_hd__ss_100C_1v60.lib` | same corner | 13.5 |
-| `ils_hd__ss_n40C_0v60.lib` | `sky130_fd_sc_hd__ss_n40C_1v28.lib` | none at this corner: nearest supply | 14.6 |
+| `ils_hd__tt_025C_1v80.lib` | `sky130_fd_sc_hd__tt_025C_1v80.lib` | same corner | 87.8 |
+| `ils_hd__tt_025C_0v60.lib` | `sky130_fd_sc_hd__ss_n40C_1v28.lib` | none at this corner: nearest supply | 80.8 |
+| `ils_hd__ff_n40C_1v95.lib` | `sky130_fd_sc_hd__ff_n40C_1v95.lib` | same corner | 12.9 |
+| `ils_hd__ss_100C_1v60.lib` | `sky130_fd_sc_hd__ss_100C_1v60.lib` | same corner | 12.1 |
+| `ils_hd__ss_n40C_0v60.lib` | `sky130_fd_sc_hd__ss_n40C_1v28.lib` | none at this corner: nearest supply | 12.0 |
 
 ## ABC scripts
 
@@ -192,7 +192,7 @@ Kit-only cells, per design and script: `add4` nf: maj3_1 x4, xnor2_1 x8; map: a2
 | `voter5` | deep_nf_a | 22 | 11222.2 | 1198 | 21 | 4729.4 | 978 | 0.95 | ils_hd__inv_1, ils_hd__maji3_1 | a22oi_1, o22ai_1 |
 | `wvote5` | nf | 33 | 17724.2 | 1248 | 33 | 14060.4 | 1095 | 1.00 | ils_hd__maj3_1 | a21oi_1 x2, nor2_1, xnor2_1, xor2_1 |
 | `wvote5` | map | 57 | 42677.0 | 897 | 57 | 25577.7 | 876 | 1.00 | ils_hd__inv_1 x4 | a21oi_1, a22oi_1, nand2_1 x4, nand3_1, nand3b_1, nor2_1, o21a_1, o21ai_0 |
-| `wvote5` | map_a | 37 | 25295.4 | 1277 | 33 | 10408.6 | 2334 | 0.89 | ils_hd__tw22111_1 | or2_2, xnor2_1 x2 |
+| `wvote5` | map_a | 37 | 25295.4 | 1277 | 33 | 10408.6 | 2401 | 0.89 | ils_hd__tw22111_1 | or2_2, xnor2_1 x2 |
 | `wvote5` | deep_nf_a | 19 | 10218.7 | 462 | 19 | 10218.7 | 462 | 1.00 | none | a21oi_1 x2, nor2_1 x2, o22ai_1 |
 
 Kit-only cells, per design and script: `add4` nf: maj3_1 x4, xnor2_1 x8; map: a21oi_1, clkinv_1 x5, nand2_1 x8, nor2_1 x4, o211ai_1, o21ai_0, o21bai_1, xnor2_1 x2, xor2_1 x4; map_a: a21oi_1 x2, clkinv_1 x3, maj3_1, nand2_1, nor2_1 x2, o21ai_0, xnor2_1, xor2_1 x7; deep_nf_a: maj3_1 x4, xnor2_1 x8. `det2of4` nf: a211oi_1 x2, nor2_1; map: a22oi_1, nand2_1 x2, nor2_1 x2; map_a: a211oi_1 x2, nor2_1; deep_nf_a: a211oi_1 x2, nor2_1. `sort4` nf: a21o_1, and4_1, maj3_1, o21a_1, or3_1, xor3_1; map: a31oi_1, clkinv_1 x5, nand2_1 x4, nand3_1 x3, nand3b_1 x2, nand4_1 x2, nor2_1, o21a_1; map_a: a21oi_1, clkinv_1 x2, nand2_1 x3, nor2_1 x5, nor3_1, xor2_1; deep_nf_a: a22oi_1, nand2_1 x3, nor2_1 x3, o22ai_1. `tmr4` nf: maj3_1 x4; map: nand2_1 x8, o21ai_0 x4; map_a: maj3_1 x4; deep_nf_a: maj3_1 x4. `voter5` nf: a21oi_1, and2_0, maj3_1, nand2_1, nor2_1, o22a_1, xor3_1; map: a21oi_1 x2, a22oi_1, clkinv_1 x4, nand2_1 x5, nand3_1 x3, nand4_1, nor2_1, nor3b_1, o21bai_1; map_a: a21oi_1 x2, a2bb2oi_1, and2_2, nand2_1, nand3_1, nor2_1 x4, or2_2; deep_nf_a: a22o_1, maj3_1, o22a_1. `wvote5` nf: a21oi_1 x2, maj3_1, nor2_1, xnor2_1, xor2_1; map: a21oi_1, a22oi_1, clkinv_1 x4, nand2_1 x4, nand3_1, nand3b_1, nor2_1, o21a_1, o21ai_0; map_a: a21oi_1 x3, and2_2, clkinv_1, nor2_1 x3, xnor2_1; deep_nf_a: a21oi_1 x2, nor2_1 x2, o22ai_1.
@@ -237,12 +237,16 @@ Instances over every design and script (ils mappings only). Nearest kit cell: th
 | `ils_hd__buf_1` | 1 | 3 | 2.76 | buf_1 | yes | 3 | 1.18 | 0 | 0 | 0 | 0 | 0 |
 | `ils_hd__buf_2` | 1 | 5 | 4.26 | buf_2 | yes | 4 | 3.93 | 0 | 0 | 0 | 0 | 0 |
 | `ils_hd__buf_4` | 1 | 6 | 7.29 | buf_4 | yes | 6 | 4.80 | 0 | 0 | 0 | 0 | 0 |
+| `ils_hd__buflp_1` | 1 | 4 | 0.12 | buf_1 | yes | 3 | 1.18 | 0 | 0 | 0 | 0 | 0 |
 | `ils_hd__fa_1` | 2 | 32 | 17.05 | fa_1 | yes | 16 | 7.30 | 0 | 0 | 0 | 0 | 0 |
 | `ils_hd__fa_2` | 2 | 28 | 9.79 | fa_2 | yes | 18 | 6.48 | 0 | 0 | 0 | 0 | 0 |
+| `ils_hd__falp_1` | 2 | 33 | 0.55 | fa_1 | yes | 16 | 7.30 | 0 | 0 | 0 | 0 | 0 |
 | `ils_hd__ha_1` | 2 | 10 | 8.73 | ha_1 | yes | 10 | 7.81 | 0 | 0 | 0 | 0 | 0 |
+| `ils_hd__halp_1` | 2 | 11 | 0.39 | ha_1 | yes | 10 | 7.81 | 0 | 0 | 0 | 0 | 0 |
 | `ils_hd__inv_1` | 1 | 3 | 1.46 | inv_1 | yes | 3 | 5.33 | 19 | 3 | 20 | 21 | 6 |
 | `ils_hd__inv_2` | 1 | 3 | 2.92 | inv_2 | yes | 3 | 4.25 | 0 | 0 | 0 | 0 | 0 |
 | `ils_hd__inv_4` | 1 | 5 | 5.84 | inv_4 | yes | 5 | 4.46 | 0 | 0 | 0 | 0 | 0 |
+| `ils_hd__invlp_1` | 1 | 3 | 0.06 | inv_1 | yes | 3 | 5.33 | 0 | 0 | 0 | 0 | 0 |
 | `ils_hd__maj3_1` | 1 | 8 | 6.12 | maj3_1 | yes | 8 | 2.09 | 9 | 9 | 9 | 9 | 19 |
 | `ils_hd__maj3_2` | 1 | 10 | 5.96 | maj3_2 | yes | 9 | 3.18 | 0 | 0 | 0 | 0 | 0 |
 | `ils_hd__maj3_4` | 1 | 12 | 9.08 | maj3_4 | yes | 11 | 3.77 | 0 | 0 | 0 | 0 | 0 |
@@ -261,25 +265,27 @@ Instances over every design and script (ils mappings only). Nearest kit cell: th
 | `ils_hd__tiehi_1` | 1 | 3 | 0.00 | conb_1 | yes | 3 | 3.24 | 0 | 0 | 0 | 0 | 0 |
 | `ils_hd__tielo_1` | 1 | 3 | 0.00 | conb_1 | yes | 3 | 3.24 | 0 | 0 | 0 | 0 | 0 |
 | `ils_hd__tw2111_1` | 1 | 9 | 4.59 | network a31oi_1 + nor2_1 + nor3_1 | no | 12 | - | 0 | 0 | 0 | 0 | 0 |
+| `ils_hd__tw2111lp_1` | 1 | 12 | 0.07 | network a31oi_1 + nor2_1 + nor3_1 | no | 12 | - | 0 | 0 | 0 | 0 | 0 |
 | `ils_hd__tw211_1` | 1 | 6 | 3.24 | a21o_1 | yes | 6 | 5.90 | 0 | 0 | 0 | 0 | 1 |
 | `ils_hd__tw211_2` | 1 | 7 | 3.78 | a21o_2 | yes | 7 | 5.10 | 0 | 0 | 0 | 0 | 0 |
 | `ils_hd__tw211lp_1` | 1 | 8 | 0.11 | a21o_1 | yes | 6 | 5.90 | 0 | 0 | 0 | 0 | 0 |
 | `ils_hd__tw22111_1` | 1 | 14 | 6.19 | network a21oi_1 + nand2_1 + o21ai_0 + o22ai_1 | no | 16 | - | 1 | 1 | 1 | 2 | 0 |
+| `ils_hd__tw22111lp_1` | 1 | 18 | 0.64 | network a21oi_1 + nand2_1 + o21ai_0 + o22ai_1 | no | 16 | - | 0 | 0 | 0 | 0 | 0 |
 
 ## Equivalence
 
-One Icarus run (95.3 s): per design a testbench (`build/synthesis/sim/tb_*.v`) drives every input state into the RTL and every mapping (kit cells: the kit's functional models, `-DFUNCTIONAL -DUNIT_DELAY=#1`; ours: `lib/ils_hd.v`) and counts the states where an output differs, x included. 240 of 240 mappings equal their RTL in all 188160 input states simulated. The control, a copy with one of our cells wrong: add4__tt_025C_1v80__ils__nf with its first ils_hd__maji3_1's Y inverted: 512 of 512 input states differ (must be > 0).
+One Icarus run (205.8 s): per design a testbench (`build/synthesis/sim/tb_*.v`) drives every input state into the RTL and every mapping (kit cells: the kit's functional models, `-DFUNCTIONAL -DUNIT_DELAY=#1`; ours: `lib/ils_hd.v`) and counts the states where an output differs, x included. 240 of 240 mappings equal their RTL in all 188160 input states simulated. The control, a copy with one of our cells wrong: add4__tt_025C_1v80__ils__nf with its first ils_hd__maji3_1's Y inverted: 512 of 512 input states differ (must be > 0).
 
 ## Why ABC picks what it picks
 
 - **Ties.** inv_1 (3 sites, as the kit's inv_1; by deep_nf_a, map, map_a); maj3_1 (8 sites, as the kit's maj3_1; by deep_nf_a, nf); tw211_1 (6 sites, as the kit's a21o_1; by nf): each has the area of the kit cell of its function, so an area-driven pick between the two saves nothing; which one ABC takes is how it breaks the tie (or a few ps of Liberty delay).
 - **Cells with no kit cell of the same area and function.** maj5_1 (25 sites; no kit cell of its function; by map_a, nf); maji3_1 (7 sites; the kit's maj3_1 has 8; by deep_nf_a, map_a, nf); th2of4_1 (15 sites; no kit cell of its function; by deep_nf_a, nf); th3of4_1 (14 sites; no kit cell of its function; by map, nf); tw22111_1 (14 sites; no kit cell of its function; by map_a, nf). ABC takes a 4- or 5-input threshold cell only where one cut of its mapper holds the whole function: `nf` and `deep_nf_a` (cut-based Boolean matching, cuts of up to 6 inputs) and `map`/`map_a` (supergates of up to 5 inputs) can; how often they do depends on the structure `synth` hands over (an adder tree for the voter, a comparison for the detector). With the same script, the mapping with ils_hd was smaller than kit-only in 32 cases and larger in 16 (add4 nf at tt_025C_1v80 (94 sites, kit 88); sort4 map at tt_025C_1v80 (76 sites, kit 75); add4 nf at tt_025C_0v60 (94 sites, kit 88); add4 map at tt_025C_0v60 (115 sites, kit 110); sort4 map_a at tt_025C_0v60 (45 sites, kit 44); wvote5 map at tt_025C_0v60 (71 sites, kit 59); add4 nf at ff_n40C_1v95 (94 sites, kit 88); add4 map at ff_n40C_1v95 (148 sites, kit 143); add4 nf at ss_100C_1v60 (94 sites, kit 88); add4 map_a at ss_n40C_0v60 (99 sites, kit 88); sort4 map at ss_n40C_0v60 (75 sites, kit 66); sort4 map_a at ss_n40C_0v60 (48 sites, kit 44); tmr4 map_a at ss_n40C_0v60 (40 sites, kit 32); voter5 nf at ss_n40C_0v60 (52 sites, kit 49); voter5 map at ss_n40C_0v60 (76 sites, kit 61); wvote5 map_a at ss_n40C_0v60 (34 sites, kit 33)): ABC's area recovery is a heuristic, and more cells to choose from can lead it to a larger cover. Over the scripts, the smallest kit-only mapping is within a few sites of the smallest with ils_hd (summary above): where ABC first restructures the logic (`deep_nf_a`), small kit networks come close to or beat a single threshold cell (reports/kitnet.md: the smallest kit network of maj5 is 21 sites, our maj5_1 23).
 - **Speed.** In the 76 mappings holding an ils_hd cell, ABC's delay was lower than the kit-only mapping's with the same script in 19, higher in 56 and equal in 1. Our threshold cells are one complex stage and an inverter with tall series stacks: slower in the Liberty than a shallow network of small kit cells, faster than a deep one. Against the kit-only mapping of the same script at tt_025C_1v80: add4 nf with tw22111_1 1628 ps against 1545 ps kit-only; det2of4 nf with th2of4_1 759 ps against 293 ps kit-only; det2of4 deep_nf_a with th2of4_1 759 ps against 293 ps kit-only; sort4 nf with th2of4_1 and th3of4_1 773 ps against 783 ps kit-only; voter5 nf with maj5_1 1072 ps against 859 ps kit-only; voter5 map_a with maj5_1 1072 ps against 782 ps kit-only. The delay-oriented `map` took a threshold cell in 1 of its 30 mappings (sort4 at ss_100C_1v60); elsewhere it takes our inv_1 where its Liberty delay is a little below clkinv_1's.
-- **Multi-output cells.** The libraries hold 13 combinational multi-output cells (ils_hd__fa_1, ils_hd__fa_2, ils_hd__ha_1, sky130_fd_sc_hd__conb_1, sky130_fd_sc_hd__fa_1, sky130_fd_sc_hd__fa_2, sky130_fd_sc_hd__fa_4, sky130_fd_sc_hd__fah_1, sky130_fd_sc_hd__fahcin_1, sky130_fd_sc_hd__fahcon_1, sky130_fd_sc_hd__ha_1, sky130_fd_sc_hd__ha_2, sky130_fd_sc_hd__ha_4), which ABC reads ("Detected 12 multi-output cells (for example, "sky130_fd_sc_hd__fa_1").") but its mappers cover one output per gate: in the probe, a full adder mapped at tt_025C_1v80 (Yosys's default script) with every cell but nand2, the inverters, the buffers and the multi-output cells dont_use (`*xor* *xnor* *maj* *th* *tw* *__a2* *__a3* *__a4* *__o2* *__o3* *__o4* *__and* *__or* *__nor* *mux* *nand3* *nand4* *nand2b* *lpflow*`), ABC built it from ils_hd__inv_1 x5, nand2_1 x7 (36 sites) and took no fa or ha, where the kit's fa_1 alone (16 sites) gives both outputs. Using fa_1 or ha_1 takes an explicit techmap (Yosys `extract_fa`, then a map of `$fa` to a cell), which would be choosing for ABC, so it is not done here.
-- **Never picked:** buf_1, buf_2, buf_4, fa_1, fa_2, ha_1, inv_2, inv_4, maj3_2, maj3_4, maj3lp_1, maj5lp_1, maji3_2, maji3lp_1, schmittbuf_1, schmittinv_1, th2of4lp_1, th3of4lp_1, tiehi_1, tielo_1, tw2111_1, tw211_2, tw211lp_1. The lp variants and the x2/x4 drives are larger (and the lp slower) than the x1 cell of the same function; these scripts neither size nor buffer; the tie cells are for constants, which these designs do not need; fa_1 and ha_1 are multi-output (above).
+- **Multi-output cells.** The libraries hold 15 combinational multi-output cells (ils_hd__fa_1, ils_hd__fa_2, ils_hd__falp_1, ils_hd__ha_1, ils_hd__halp_1, sky130_fd_sc_hd__conb_1, sky130_fd_sc_hd__fa_1, sky130_fd_sc_hd__fa_2, sky130_fd_sc_hd__fa_4, sky130_fd_sc_hd__fah_1, sky130_fd_sc_hd__fahcin_1, sky130_fd_sc_hd__fahcon_1, sky130_fd_sc_hd__ha_1, sky130_fd_sc_hd__ha_2, sky130_fd_sc_hd__ha_4), which ABC reads ("Detected 14 multi-output cells (for example, "sky130_fd_sc_hd__fa_1").") but its mappers cover one output per gate: in the probe, a full adder mapped at tt_025C_1v80 (Yosys's default script) with every cell but nand2, the inverters, the buffers and the multi-output cells dont_use (`*xor* *xnor* *maj* *th* *tw* *__a2* *__a3* *__a4* *__o2* *__o3* *__o4* *__and* *__or* *__nor* *mux* *nand3* *nand4* *nand2b* *lpflow*`), ABC built it from ils_hd__inv_1 x5, nand2_1 x7 (36 sites) and took no fa or ha, where the kit's fa_1 alone (16 sites) gives both outputs. Using fa_1 or ha_1 takes an explicit techmap (Yosys `extract_fa`, then a map of `$fa` to a cell), which would be choosing for ABC, so it is not done here.
+- **Never picked:** buf_1, buf_2, buf_4, buflp_1, fa_1, fa_2, falp_1, ha_1, halp_1, inv_2, inv_4, invlp_1, maj3_2, maj3_4, maj3lp_1, maj5lp_1, maji3_2, maji3lp_1, schmittbuf_1, schmittinv_1, th2of4lp_1, th3of4lp_1, tiehi_1, tielo_1, tw2111_1, tw2111lp_1, tw211_2, tw211lp_1, tw22111lp_1. The lp variants and the x2/x4 drives are larger (and the lp slower) than the x1 cell of the same function; these scripts neither size nor buffer; the tie cells are for constants, which these designs do not need; fa_1 and ha_1 are multi-output (above).
 - **Leakage** is summed from each Liberty, ours characterised by ngspice from our extracted layouts, the kit's from its own characterisation; they are not like for like. For the kit's maj3_1, tt_025C_1v80: Liberty 2.09 pW, ngspice 6.23 pW; ss_100C_1v60: Liberty 3673.97 pW, ngspice 4.24 pW on the kit's own netlist (reports/leakage.csv, mean over states): at ss 100 C the kit's Liberty leakage is orders of magnitude above what the same models give, so every ss leakage ratio here says more about the two Liberty files than about the cells. reports/leakage.csv compares them like for like.
 - **Nothing forced, nothing forbidden.** No ils_hd cell is dont_use but those with a bias pin (their Liberty says so), none is instantiated by hand; ABC's choice is its own.
 
 ## Time
 
-5 Yosys runs, at most 2 at once: tt_025C_1v80 16.5 s, tt_025C_0v60 9.5 s, ff_n40C_1v95 13.4 s, ss_100C_1v60 13.5 s, ss_n40C_0v60 14.6 s; the Yosys runs 37.6 s from the start; Liberty and log reading 2.0 s; Icarus 95.3 s; the whole script 136.9 s.
+5 Yosys runs, at most 2 at once: tt_025C_1v80 87.8 s, tt_025C_0v60 80.8 s, ff_n40C_1v95 12.9 s, ss_100C_1v60 12.1 s, ss_n40C_0v60 12.0 s; the Yosys runs 105.8 s from the start; Liberty and log reading 2.5 s; Icarus 205.8 s; the whole script 315.1 s.

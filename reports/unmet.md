@@ -2,7 +2,7 @@
 
 Written by `make test` (`scripts/unmet.tcl`, `tests/checks/90_unmet.sh`) from the figures it measured, against the targets declared in `cells/targets.tcl`; never edited by hand. One row per figure not met; a figure that could not be measured is not met. `.ci/run` prints this list before its last line, adding the CI time when it misses its target, and `make release` refuses while the list holds a row.
 
-**194 figures not yet met.**
+**251 figures not yet met.**
 
 | target | cell or design | target value | measured | detail | source |
 |---|---|---|---|---|---|
@@ -59,22 +59,22 @@ Written by `make test` (`scripts/unmet.tcl`, `tests/checks/90_unmet.sh`) from th
 | leakx_tt_standard | ils_hd__maj3_1 | <= 0.5x | 1.000x (3.403 pA vs 3.403 pA, 8 states) | reports/sim.md | issue 17 goal 4 (standard cells at most 0.5x the kit-extracted cell at tt) |
 | leakx_tt_standard | ils_hd__maji3_1 | <= 0.5x | 0.761x (2.590 pA vs 3.403 pA, 8 states) | reports/sim.md | issue 17 goal 4 (standard cells at most 0.5x the kit-extracted cell at tt) |
 | leakx_tt_standard | ils_hd__tw211_1 | <= 0.5x | 1.220x (1.801 pA vs 1.476 pA, 8 states) | reports/sim.md | issue 17 goal 4 (standard cells at most 0.5x the kit-extracted cell at tt) |
-| leakx_tt_standard | ils_hd__fa_1 | <= 0.5x | 1.954x (9.453 pA vs 4.839 pA, 8 states) | reports/sim.md | issue 17 goal 4 (standard cells at most 0.5x the kit-extracted cell at tt) |
+| leakx_tt_standard | ils_hd__fa_1 | <= 0.5x | 1.954x (9.453 pA vs 4.837 pA, 8 states) | reports/sim.md | issue 17 goal 4 (standard cells at most 0.5x the kit-extracted cell at tt) |
 | leakx_tt_standard | ils_hd__ha_1 | <= 0.5x | 1.001x (4.843 pA vs 4.839 pA, 4 states) | reports/sim.md | issue 17 goal 4 (standard cells at most 0.5x the kit-extracted cell at tt) |
 | leakx_tt_standard | ils_hd__inv_4 | <= 0.5x | 1.006x (3.242 pA vs 3.222 pA, 2 states) | reports/sim.md | issue 17 goal 4 (standard cells at most 0.5x the kit-extracted cell at tt) |
 | leakx_tt_standard | ils_hd__buf_2 | <= 0.5x | 1.008x (2.370 pA vs 2.351 pA, 2 states) | reports/sim.md | issue 17 goal 4 (standard cells at most 0.5x the kit-extracted cell at tt) |
 | leakx_tt_standard | ils_hd__buf_4 | <= 0.5x | 0.998x (4.057 pA vs 4.065 pA, 2 states) | reports/sim.md | issue 17 goal 4 (standard cells at most 0.5x the kit-extracted cell at tt) |
 | leakx_tt_standard | ils_hd__maj3_2 | <= 0.5x | 1.009x (3.321 pA vs 3.290 pA, 8 states) | reports/sim.md | issue 17 goal 4 (standard cells at most 0.5x the kit-extracted cell at tt) |
 | leakx_tt_standard | ils_hd__maj3_4 | <= 0.5x | 1.002x (5.044 pA vs 5.036 pA, 8 states) | reports/sim.md | issue 17 goal 4 (standard cells at most 0.5x the kit-extracted cell at tt) |
-| leakx_tt_standard | ils_hd__maji3_2 | <= 0.5x | 1.355x (4.460 pA vs 3.290 pA, 8 states) | reports/sim.md | issue 17 goal 4 (standard cells at most 0.5x the kit-extracted cell at tt) |
+| leakx_tt_standard | ils_hd__maji3_2 | <= 0.5x | 1.356x (4.460 pA vs 3.290 pA, 8 states) | reports/sim.md | issue 17 goal 4 (standard cells at most 0.5x the kit-extracted cell at tt) |
 | leakx_tt_standard | ils_hd__tw211_2 | <= 0.5x | 0.997x (2.101 pA vs 2.107 pA, 8 states) | reports/sim.md | issue 17 goal 4 (standard cells at most 0.5x the kit-extracted cell at tt) |
-| leakx_tt_standard | ils_hd__fa_2 | <= 0.5x | 1.016x (5.403 pA vs 5.318 pA, 8 states) | reports/sim.md | issue 17 goal 4 (standard cells at most 0.5x the kit-extracted cell at tt) |
+| leakx_tt_standard | ils_hd__fa_2 | <= 0.5x | 1.016x (5.403 pA vs 5.316 pA, 8 states) | reports/sim.md | issue 17 goal 4 (standard cells at most 0.5x the kit-extracted cell at tt) |
 | leakx_tt_standard | ils_hd__schmittinv_1 | <= 0.5x | 3.489x (2.829 pA vs 0.811 pA, 2 states) | reports/sim.md | issue 17 goal 4 (standard cells at most 0.5x the kit-extracted cell at tt) |
 | leakx_tt_standard | ils_hd__schmittbuf_1 | <= 0.5x | 2.072x (3.173 pA vs 1.531 pA, 2 states) | reports/sim.md | issue 17 goal 4 (standard cells at most 0.5x the kit-extracted cell at tt) |
 | leakx_ss_standard | ils_hd__inv_1 | <= 1.0x | 1.004x (3.255 pA vs 3.242 pA, 2 states) | reports/sim.md | "Standby leakage, like for like" (the library's specification: standard cells at most 1.0x the kit cell extracted like ours at ss) |
 | leakx_ss_standard | ils_hd__inv_2 | <= 1.0x | 1.528x (6.511 pA vs 4.262 pA, 2 states) | reports/sim.md | "Standby leakage, like for like" (the library's specification: standard cells at most 1.0x the kit cell extracted like ours at ss) |
 | leakx_ss_standard | ils_hd__buf_1 | <= 1.0x | 1.006x (4.284 pA vs 4.258 pA, 2 states) | reports/sim.md | "Standby leakage, like for like" (the library's specification: standard cells at most 1.0x the kit cell extracted like ours at ss) |
-| leakx_ss_standard | ils_hd__fa_1 | <= 1.0x | 1.618x (16.932 pA vs 10.467 pA, 8 states) | reports/sim.md | "Standby leakage, like for like" (the library's specification: standard cells at most 1.0x the kit cell extracted like ours at ss) |
+| leakx_ss_standard | ils_hd__fa_1 | <= 1.0x | 1.618x (16.932 pA vs 10.466 pA, 8 states) | reports/sim.md | "Standby leakage, like for like" (the library's specification: standard cells at most 1.0x the kit cell extracted like ours at ss) |
 | leakx_ss_standard | ils_hd__tiehi_1 | <= 1.0x | 2.062x (0.000 pA vs 0.000 pA, 1 states) | reports/sim.md | "Standby leakage, like for like" (the library's specification: standard cells at most 1.0x the kit cell extracted like ours at ss) |
 | leakx_ss_standard | ils_hd__inv_4 | <= 1.0x | 1.108x (9.419 pA vs 8.503 pA, 2 states) | reports/sim.md | "Standby leakage, like for like" (the library's specification: standard cells at most 1.0x the kit cell extracted like ours at ss) |
 | leakx_ss_standard | ils_hd__buf_2 | <= 1.0x | 1.021x (5.917 pA vs 5.794 pA, 2 states) | reports/sim.md | "Standby leakage, like for like" (the library's specification: standard cells at most 1.0x the kit cell extracted like ours at ss) |
@@ -82,7 +82,7 @@ Written by `make test` (`scripts/unmet.tcl`, `tests/checks/90_unmet.sh`) from th
 | leakx_ss_standard | ils_hd__maj3_2 | <= 1.0x | 1.150x (8.474 pA vs 7.366 pA, 8 states) | reports/sim.md | "Standby leakage, like for like" (the library's specification: standard cells at most 1.0x the kit cell extracted like ours at ss) |
 | leakx_ss_standard | ils_hd__maj3_4 | <= 1.0x | 1.062x (15.563 pA vs 14.648 pA, 8 states) | reports/sim.md | "Standby leakage, like for like" (the library's specification: standard cells at most 1.0x the kit cell extracted like ours at ss) |
 | leakx_ss_standard | ils_hd__maji3_2 | <= 1.0x | 1.142x (8.414 pA vs 7.366 pA, 8 states) | reports/sim.md | "Standby leakage, like for like" (the library's specification: standard cells at most 1.0x the kit cell extracted like ours at ss) |
-| leakx_ss_standard | ils_hd__fa_2 | <= 1.0x | 1.584x (20.919 pA vs 13.209 pA, 8 states) | reports/sim.md | "Standby leakage, like for like" (the library's specification: standard cells at most 1.0x the kit cell extracted like ours at ss) |
+| leakx_ss_standard | ils_hd__fa_2 | <= 1.0x | 1.584x (20.919 pA vs 13.206 pA, 8 states) | reports/sim.md | "Standby leakage, like for like" (the library's specification: standard cells at most 1.0x the kit cell extracted like ours at ss) |
 | leakx_ss_standard | ils_hd__schmittinv_1 | <= 1.0x | 2.985x (9.676 pA vs 3.242 pA, 2 states) | reports/sim.md | "Standby leakage, like for like" (the library's specification: standard cells at most 1.0x the kit cell extracted like ours at ss) |
 | leakx_ss_standard | ils_hd__schmittbuf_1 | <= 1.0x | 2.288x (9.743 pA vs 4.258 pA, 2 states) | reports/sim.md | "Standby leakage, like for like" (the library's specification: standard cells at most 1.0x the kit cell extracted like ours at ss) |
 | leakx_tt_lp | ils_hd__maji3lp_1 | <= 0.1x | 0.114x (0.387 pA vs 3.403 pA, 8 states) | reports/longl.md | "The always-on family" (work item, What to build, 2: lp cells at most 0.1x the kit cell extracted like ours at tt; "Standby leakage: compare like for like" asked 0.25x) |
@@ -122,7 +122,7 @@ Written by `make test` (`scripts/unmet.tcl`, `tests/checks/90_unmet.sh`) from th
 | kitnet_leak_tt_standard | ils_hd__tw22111_1 | <= 0.5x | 0.805x (3.432 pA vs kit network 4.266 pA: a21oi_1 nand2_1 o21ai_0 o22ai_1, 32 states) | reports/kitnet.md | issue 14 (leakage against the same reference) with issue 13's bound (standard cells at most 0.5x at tt and ss) |
 | kitnet_leak_tt_standard | ils_hd__tw2111_1 | <= 0.5x | 1.020x (2.546 pA vs kit network 2.497 pA: a31oi_1 nor2_1 nor3_1, 16 states) | reports/kitnet.md | issue 14 (leakage against the same reference) with issue 13's bound (standard cells at most 0.5x at tt and ss) |
 | kitnet_leak_ss_standard | ils_hd__th2of4_1 | <= 0.5x | 0.971x (7.428 pA vs kit network 7.650 pA: a211oi_1 a211oi_1 nor2_1, 16 states) | reports/kitnet.md | issue 14 (leakage against the same reference) with issue 13's bound (standard cells at most 0.5x at tt and ss) |
-| kitnet_leak_ss_standard | ils_hd__th3of4_1 | <= 0.5x | 1.166x (5.930 pA vs kit network 5.083 pA: nand2_1 o211ai_1 o211ai_1, 16 states) | reports/kitnet.md | issue 14 (leakage against the same reference) with issue 13's bound (standard cells at most 0.5x at tt and ss) |
+| kitnet_leak_ss_standard | ils_hd__th3of4_1 | <= 0.5x | 1.166x (5.929 pA vs kit network 5.083 pA: nand2_1 o211ai_1 o211ai_1, 16 states) | reports/kitnet.md | issue 14 (leakage against the same reference) with issue 13's bound (standard cells at most 0.5x at tt and ss) |
 | kitnet_leak_ss_standard | ils_hd__maj5_1 | <= 0.5x | 0.893x (10.598 pA vs kit network 11.870 pA: a222oi_1 nor2_1 nor2_1 o22a_1, 32 states) | reports/kitnet.md | issue 14 (leakage against the same reference) with issue 13's bound (standard cells at most 0.5x at tt and ss) |
 | kitnet_leak_ss_standard | ils_hd__tw22111_1 | <= 0.5x | 0.994x (7.028 pA vs kit network 7.067 pA: a21oi_1 nand2_1 o21ai_0 o22ai_1, 32 states) | reports/kitnet.md | issue 14 (leakage against the same reference) with issue 13's bound (standard cells at most 0.5x at tt and ss) |
 | kitnet_leak_ss_standard | ils_hd__tw2111_1 | <= 0.5x | 0.747x (5.040 pA vs kit network 6.750 pA: a31oi_1 nor2_1 nor3_1, 16 states) | reports/kitnet.md | issue 14 (leakage against the same reference) with issue 13's bound (standard cells at most 0.5x at tt and ss) |
@@ -165,10 +165,14 @@ Written by `make test` (`scripts/unmet.tcl`, `tests/checks/90_unmet.sh`) from th
 | adders_leak_tt | cla | <= 0.5x | 1.811x (62.18 pA vs kit 34.33 pA, mean of 6 states) | reports/adders.md | issue 19 (standby leakage at most half the kit RCA's) |
 | adders_leak_ss | rca | <= 0.5x | 4.085x (148.75 pA vs kit 36.42 pA, mean of 2 states) | reports/adders.md | issue 19 (standby leakage at most half the kit RCA's) |
 | adders_leak_ss | cla | <= 0.5x | 4.783x (174.17 pA vs kit 36.42 pA, mean of 2 states) | reports/adders.md | issue 19 (standby leakage at most half the kit RCA's) |
+| adders_lp_leak_ss | rcalp | <= 0.5x | 1.455x (117.29 pA vs kitx 80.59 pA, mean of 2 states) | reports/adders.md | "The always-on family" (work item): the paper's two 8-bit adders from lp cells, standby leakage at most 0.5x the kit RCA's at ss 100 C |
+| adders_lp_leak_ss | clalp | <= 0.5x | 1.849x (148.98 pA vs kitx 80.59 pA, mean of 2 states) | reports/adders.md | "The always-on family" (work item): the paper's two 8-bit adders from lp cells, standby leakage at most 0.5x the kit RCA's at ss 100 C |
+| adders_lp_vmin_tt | rcalp | <= 175 mV | 675 mV (tt, 25 mV steps, every vector within 10 % of the rails; stated in adders_sweep.tsv, passing in this make test) | reports/adders.md | "The always-on family" (work item): the paper's two 8-bit adders from lp cells, correct at 0.175 V or below |
+| adders_lp_vmin_tt | clalp | <= 175 mV | 225 mV (tt, 25 mV steps, every vector within 10 % of the rails; stated in adders_sweep.tsv, passing in this make test) | reports/adders.md | "The always-on family" (work item): the paper's two 8-bit adders from lp cells, correct at 0.175 V or below |
+| adders_rc_lowest | rca tt 150 mV | >= 1 | fails with wiring R at tt 150 mV (its stated lowest supply): longest carry settles 0.5275 s into its 0.53 s window | reports/adders.md | "The paper's 8-bit adders" (post-extraction ngspice, "and R where it runs in budget"): each adder correct at its stated lowest supply with R as without |
+| adders_rc_lowest | clalp tt 225 mV | >= 1 | fails with wiring R at tt 225 mV (its stated lowest supply): longest carry settles 0.5972 s into its 0.6 s window | reports/adders.md | "The paper's 8-bit adders" (post-extraction ngspice, "and R where it runs in budget"): each adder correct at its stated lowest supply with R as without |
 | flow_kit_corner | ils_csth | <= 0 | 1 of 1 corners with no kit Liberty (tt_025C_0v60): its kit cells cannot be timed there; signed off through its ils_hd cells alone | reports/block_DESIGN.md | "Flow settings against the specification" (work item, What to build, 4): every block timed only with corner pairs that exist for every cell in it |
 | todo_every_state | second simulation of the reports' figures | <= 0 | not built (the adders' lowest passing supply as a transient figure (its static part has one), their delays below the nominal supply, energy and leakage have none (reports/libcheck.md)) | reports/unmet.md | "Liberty that holds in every input state" (work item, What to build, 2) |
-| todo_always_on | lp adders | <= 0 | not built (the 8-bit ripple-carry and lookahead adders from lp cells: no block, bench or leakage figure) | reports/unmet.md | "The always-on family" (work item, What to build, 1 to 4) |
-| todo_always_on | lp datasheets | <= 0 | not built (leakage per input state beside the standard twin and the kit cell: written for the older six lp cells, not yet for invlp_1, buflp_1, halp_1, falp_1, tw2111lp_1, tw22111lp_1) | reports/unmet.md | "The always-on family" (work item, What to build, 1 to 4) |
 | todo_user_flow | README's ORFS lines | <= 0 | not built (the CDL they name is written only by make block; no test copies them out of the README) | reports/unmet.md | "ils_hd in a user's ORFS design" (work item, What to build, 1 to 5) |
 | todo_user_flow | a block on the user's path | <= 0 | not built (every block keeps ils_hd out of synthesis (DONT_USE_CELLS, dont_touch)) | reports/unmet.md | "ils_hd in a user's ORFS design" (work item, What to build, 1 to 5) |
 | todo_user_flow | dont_use on special cells | <= 0 | not built (the Schmitt cells and csth3_1 carry no dont_use) | reports/unmet.md | "ils_hd in a user's ORFS design" (work item, What to build, 1 to 5) |
@@ -194,12 +198,65 @@ Written by `make test` (`scripts/unmet.tcl`, `tests/checks/90_unmet.sh`) from th
 | liberty_states | ils_hd__maj3_1 fall_transition | <= 5 % | 6.6 % under every state in full at worst (B->X slew 5 load 4: 0.1611 vs 0.1725 ns), 4.2 % over | reports/characterisation.md | "Liberty that holds in every input state" (work item, What to build, 1: the group without `when` holds the worst state) |
 | liberty_states | ils_hd__maj5_1 cell_rise | <= 5 % | 6.1 % under every state in full at worst (C->X slew 1 load 1: 0.2277 vs 0.2423 ns), 5.1 % over | reports/characterisation.md | "Liberty that holds in every input state" (work item, What to build, 1: the group without `when` holds the worst state) |
 | liberty_states | ils_hd__maj5_1 fall_transition | <= 5 % | 12.6 % under every state in full at worst (B->X slew 6 load 5: 0.4238 vs 0.4851 ns), 2.1 % over | reports/characterisation.md | "Liberty that holds in every input state" (work item, What to build, 1: the group without `when` holds the worst state) |
-| liberty_vs_bench | every cell at tt_025C_1v80 | <= 0 points | not measured (build/libcheck/tt_025C_1v80.tsv absent) | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | every cell at ss_100C_1v60 | <= 0 points | not measured (build/libcheck/ss_100C_1v60.tsv absent) | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | every cell at ff_n40C_1v95 | <= 0 points | not measured (build/libcheck/ff_n40C_1v95.tsv absent) | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | every cell at tt_025C_0v60 | <= 0 points | not measured (build/libcheck/tt_025C_0v60.tsv absent) | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | every cell at ss_n40C_0v60 | <= 0 points | not measured (build/libcheck/ss_n40C_0v60.tsv absent) | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
-| liberty_vs_bench | every cell at planted | <= 0 points | not measured (build/libcheck/planted.tsv absent) | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__maji3_1 tt_025C_1v80 report_leakage | <= 0 points | 1 outside the limits, worst ratio 0.7770 (limits 0.80 to 1.25): state A=0 B=0 C=0 (reports/leakage.csv, A), report 1.0800e-14, bench 1.39e-14 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__tw22111lp_1 tt_025C_1v80 report_leakage | <= 0 points | 7 outside the limits, worst ratio 0.7158 (limits 0.80 to 1.25): state A=0 B=0 C=1 D=0 E=0 (reports/leakage.csv, A), report 2.3556e-14, bench 3.291e-14 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__schmittinv_1 ff_n40C_1v95 fall_power | <= 0 points | 1 outside the limits, worst ratio 0.3199 (limits -0.30 to 0.30): A->Y middle (0.122474 ns, 0.00952062 pF) worst of the states: , Liberty -0.00221565, bench -0.003258 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__csth3_1 tt_025C_0v60 rise_power | <= 0 points | 3 outside the limits, worst ratio 1415.6216 (limits -0.30 to 0.30): A->X small (6.4 ns, 0.0005 pF) worst of the states: B=0 C=1, Liberty 15.7245, bench 0.0111 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__csth3_1 tt_025C_0v60 fall_power | <= 0 points | 3 outside the limits, worst ratio 1621.9682 (limits -0.30 to 0.30): A->X small (6.4 ns, 0.0005 pF) worst of the states: B=0 C=1, Liberty 36.744, bench 0.02264 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__buf_1 ss_n40C_0v60 fall_transition | <= 0 points | 1 outside the limits, worst ratio 2.1117 (limits 0.80 to 1.25): A->X largest (4.1e+06 ns, 0.130015 pF) worst of the states: , Liberty 124337, bench 5.888e+04 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__buf_1 ss_n40C_0v60 fall_power | <= 0 points | 1 outside the limits, worst ratio 0.6549 (limits -0.30 to 0.30): A->X middle (22000 ns, 0.00806272 pF) worst of the states: , Liberty -0.000148524, bench -0.0004304 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__maj3_1 ss_n40C_0v60 fall_transition | <= 0 points | 9 outside the limits, worst ratio 2.3037 (limits 0.80 to 1.25): A->X largest (4.1e+06 ns, 0.15565 pF) worst of the states: B=1 C=0, Liberty 173008, bench 7.51e+04 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__maj3_1 ss_n40C_0v60 rise_power | <= 0 points | 3 outside the limits, worst ratio 0.4591 (limits -0.30 to 0.30): A->X small (120 ns, 0.0005 pF) worst of the states: B=1 C=0, Liberty 0.00106617, bench 0.0007307 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__maj3_1 ss_n40C_0v60 fall_power | <= 0 points | 8 outside the limits, worst ratio 7.5608 (limits -0.30 to 0.30): A->X middle (22000 ns, 0.00882184 pF) worst of the states: B=0 C=1, Liberty 0.00227118, bench 0.0002653 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__tw211_1 ss_n40C_0v60 fall_transition | <= 0 points | 10 outside the limits, worst ratio 1.6643 (limits 0.80 to 1.25): A->X largest (4.1e+06 ns, 0.177622 pF) when !B&!C, Liberty 102020, bench 6.13e+04 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__tw211_1 ss_n40C_0v60 fall_power | <= 0 points | 8 outside the limits, worst ratio 1.6164 (limits -0.30 to 0.30): A->X middle (22000 ns, 0.00942396 pF) worst of the states: B=1 C=0, Liberty 0.00032151, bench -0.0005216 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__tw211_1 ss_n40C_0v60 max_capacitance | <= 0 points | 1 outside the limits, worst ratio 0.0212 (limits 0.8 to 1.10): A->X worst transition at (4.1e+06 ns, max_capacitance 0.000902394 pF), Liberty 4.1e+06, bench 8.699e+04 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__ha_1 ss_n40C_0v60 fall_transition | <= 0 points | 3 outside the limits, worst ratio 3.3180 (limits 0.80 to 1.25): B->SUM largest (4.1e+06 ns, 0.157481 pF) worst of the states: A=0, Liberty 201699, bench 6.079e+04 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__ha_1 ss_n40C_0v60 rise_power | <= 0 points | 3 outside the limits, worst ratio 0.8815 (limits -0.30 to 0.30): B->COUT largest (4.1e+06 ns, 0.157481 pF) worst of the states: A=1, Liberty 0.0575727, bench 0.0306 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__ha_1 ss_n40C_0v60 fall_power | <= 0 points | 5 outside the limits, worst ratio 3.0568 (limits -0.30 to 0.30): B->SUM middle (22000 ns, 0.00887357 pF) worst of the states: A=1, Liberty 0.00241826, bench 0.0005961 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__th2of4_1 ss_n40C_0v60 cell_fall | <= 0 points | 2 outside the limits, worst ratio 1.3631 (limits 0.80 to 1.25): D->X middle (22000 ns, 0.00882184 pF) worst of the states: A=1 B=0 C=0, Liberty 1.4381e+06, bench 1.055e+06 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__th2of4_1 ss_n40C_0v60 fall_transition | <= 0 points | 12 outside the limits, worst ratio 6.9222 (limits 0.80 to 1.25): D->X largest (4.1e+06 ns, 0.15565 pF) when A&!B&!C, Liberty 897813, bench 1.297e+05 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__th2of4_1 ss_n40C_0v60 rise_power | <= 0 points | 8 outside the limits, worst ratio 0.9873 (limits -0.30 to 0.30): D->X small (120 ns, 0.0005 pF) when !A&B&!C, Liberty 0.00145136, bench 0.0007303 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__th2of4_1 ss_n40C_0v60 fall_power | <= 0 points | 12 outside the limits, worst ratio 3.0064 (limits -0.30 to 0.30): D->X middle (22000 ns, 0.00882184 pF) when !A&!B&C, Liberty 0.00287781, bench 0.0007183 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__th2of4_1 ss_n40C_0v60 max_capacitance | <= 0 points | 1 outside the limits, worst ratio 0.0286 (limits 0.8 to 1.10): D->X worst transition at (4.1e+06 ns, max_capacitance 0.000685159 pF), Liberty 4.1e+06, bench 1.173e+05 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__th3of4_1 ss_n40C_0v60 cell_fall | <= 0 points | 3 outside the limits, worst ratio 0.7829 (limits 0.80 to 1.25): B->X small (120 ns, 0.0005 pF) worst of the states: A=0 C=1 D=1, Liberty 460431, bench 5.881e+05 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__th3of4_1 ss_n40C_0v60 fall_transition | <= 0 points | 9 outside the limits, worst ratio 4.3115 (limits 0.80 to 1.25): B->X largest (4.1e+06 ns, 0.15565 pF) when A&!C&D, Liberty 423303, bench 9.818e+04 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__th3of4_1 ss_n40C_0v60 rise_power | <= 0 points | 4 outside the limits, worst ratio 0.4483 (limits -0.30 to 0.30): B->X small (120 ns, 0.0005 pF) when A&C&!D, Liberty 0.00108682, bench 0.0007504 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__th3of4_1 ss_n40C_0v60 fall_power | <= 0 points | 8 outside the limits, worst ratio 2.1278 (limits -0.30 to 0.30): B->X middle (22000 ns, 0.00882184 pF) when A&C&!D, Liberty 0.00154325, bench 0.0004934 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__th2of4lp_1 ss_n40C_0v60 fall_transition | <= 0 points | 12 outside the limits, worst ratio 3.2397 (limits 0.80 to 1.25): B->X small (120 ns, 0.0005 pF) worst of the states: A=1 C=0 D=0, Liberty 150579, bench 4.648e+04 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__th2of4lp_1 ss_n40C_0v60 rise_power | <= 0 points | 4 outside the limits, worst ratio 0.7158 (limits -0.30 to 0.30): B->X small (120 ns, 0.0005 pF) when !A&C&!D, Liberty 0.00105607, bench 0.0006155 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__th2of4lp_1 ss_n40C_0v60 fall_power | <= 0 points | 12 outside the limits, worst ratio 2.0612 (limits -0.30 to 0.30): B->X middle (22000 ns, 0.00882184 pF) when !A&C&!D, Liberty 0.00295007, bench 0.0009637 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__th2of4lp_1 ss_n40C_0v60 max_capacitance | <= 0 points | 1 outside the limits, worst ratio 0.0141 (limits 0.8 to 1.10): B->X worst transition at (4.1e+06 ns, max_capacitance 0.000524362 pF), Liberty 4.1e+06, bench 5.764e+04 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__buf_2 ss_n40C_0v60 fall_transition | <= 0 points | 1 outside the limits, worst ratio 1.8588 (limits 0.80 to 1.25): A->X largest (4.1e+06 ns, 0.315867 pF) worst of the states: , Liberty 124021, bench 6.672e+04 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__buf_2 ss_n40C_0v60 fall_power | <= 0 points | 1 outside the limits, worst ratio 0.5077 (limits -0.30 to 0.30): A->X middle (22000 ns, 0.0125672 pF) worst of the states: , Liberty -0.000248192, bench -0.0005041 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__buf_4 ss_n40C_0v60 fall_transition | <= 0 points | 1 outside the limits, worst ratio 1.5183 (limits 0.80 to 1.25): A->X largest (4.1e+06 ns, 0.561228 pF) worst of the states: , Liberty 112964, bench 7.44e+04 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__buf_4 ss_n40C_0v60 fall_power | <= 0 points | 1 outside the limits, worst ratio 1.3012 (limits -0.30 to 0.30): A->X middle (22000 ns, 0.0167515 pF) worst of the states: , Liberty 6.85019e-05, bench -0.0002274 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__maj3_2 ss_n40C_0v60 fall_transition | <= 0 points | 7 outside the limits, worst ratio 3.5495 (limits 0.80 to 1.25): B->X largest (4.1e+06 ns, 0.30488 pF) worst of the states: A=0 C=1, Liberty 283323, bench 7.982e+04 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__maj3_2 ss_n40C_0v60 rise_power | <= 0 points | 3 outside the limits, worst ratio 0.3715 (limits -0.30 to 0.30): B->X small (120 ns, 0.0005 pF) when A&!C, Liberty 0.00173629, bench 0.001266 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__maj3_2 ss_n40C_0v60 fall_power | <= 0 points | 5 outside the limits, worst ratio 2.9900 (limits -0.30 to 0.30): B->X middle (22000 ns, 0.0123467 pF) worst of the states: A=1 C=0, Liberty 0.00148347, bench 0.0003718 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__maj3_4 ss_n40C_0v60 fall_transition | <= 0 points | 8 outside the limits, worst ratio 1.8072 (limits 0.80 to 1.25): B->X small (120 ns, 0.0005 pF) worst of the states: A=1 C=0, Liberty 179261, bench 9.919e+04 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__maj3_4 ss_n40C_0v60 rise_power | <= 0 points | 6 outside the limits, worst ratio 0.7172 (limits -0.30 to 0.30): B->X small (120 ns, 0.0005 pF) when A&!C, Liberty 0.00372974, bench 0.002172 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__maj3_4 ss_n40C_0v60 fall_power | <= 0 points | 3 outside the limits, worst ratio 1.1006 (limits -0.30 to 0.30): B->X middle (22000 ns, 0.0163505 pF) worst of the states: A=1 C=0, Liberty 0.00238423, bench 0.001135 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__maji3_2 ss_n40C_0v60 rise_power | <= 0 points | 3 outside the limits, worst ratio 0.3879 (limits -0.30 to 0.30): A->Y largest (4.1e+06 ns, 0.30488 pF) when B&!C, Liberty 0.0802892, bench 0.05785 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__maji3_2 ss_n40C_0v60 fall_power | <= 0 points | 3 outside the limits, worst ratio 0.4898 (limits -0.30 to 0.30): A->Y middle (22000 ns, 0.0123467 pF) worst of the states: B=1 C=0, Liberty -0.00043706, bench -0.0008567 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__tw211_2 ss_n40C_0v60 fall_transition | <= 0 points | 7 outside the limits, worst ratio 1.5109 (limits 0.80 to 1.25): A->X largest (4.1e+06 ns, 0.309458 pF) when !B&!C, Liberty 108151, bench 7.158e+04 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__tw211_2 ss_n40C_0v60 fall_power | <= 0 points | 6 outside the limits, worst ratio 2.7304 (limits -0.30 to 0.30): A->X middle (22000 ns, 0.012439 pF) worst of the states: B=1 C=0, Liberty 0.00041131, bench -0.0002377 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__tw2111_1 ss_n40C_0v60 fall_transition | <= 0 points | 14 outside the limits, worst ratio 4.3454 (limits 0.80 to 1.25): A->X largest (4.1e+06 ns, 0.15565 pF) when !B&!C&D, Liberty 285188, bench 6.563e+04 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__tw2111_1 ss_n40C_0v60 fall_power | <= 0 points | 14 outside the limits, worst ratio 5.6999 (limits -0.30 to 0.30): A->X middle (22000 ns, 0.00882184 pF) worst of the states: B=1 C=1 D=0, Liberty 0.00129255, bench 2.591e-05 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__fa_2 ss_n40C_0v60 fall_transition | <= 0 points | 18 outside the limits, worst ratio 1.8764 (limits 0.80 to 1.25): A->SUM small (120 ns, 0.0005 pF) worst of the states: B=0 CIN=0, Liberty 191766, bench 1.022e+05 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__fa_2 ss_n40C_0v60 rise_power | <= 0 points | 20 outside the limits, worst ratio 1.9808 (limits -0.30 to 0.30): A->SUM small (120 ns, 0.0005 pF) when !B&!CIN, Liberty 0.00396747, bench 0.001331 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__fa_2 ss_n40C_0v60 fall_power | <= 0 points | 18 outside the limits, worst ratio 2.6541 (limits -0.30 to 0.30): A->SUM middle (22000 ns, 0.0121033 pF) when B&CIN, Liberty 0.00435564, bench 0.001192 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__schmittinv_1 ss_n40C_0v60 fall_transition | <= 0 points | 1 outside the limits, worst ratio 1.3600 (limits 0.80 to 1.25): A->Y largest (4.1e+06 ns, 0.181284 pF) worst of the states: , Liberty 458586, bench 3.372e+05 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__schmittinv_1 ss_n40C_0v60 rise_power | <= 0 points | 1 outside the limits, worst ratio 0.5824 (limits -0.30 to 0.30): A->Y largest (4.1e+06 ns, 0.181284 pF) worst of the states: , Liberty 0.0585472, bench 0.037 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__schmittinv_1 ss_n40C_0v60 fall_power | <= 0 points | 2 outside the limits, worst ratio 1.0229 (limits -0.30 to 0.30): A->Y small (120 ns, 0.0005 pF) worst of the states: , Liberty 0.000184114, bench -4.319e-05 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__schmittbuf_1 ss_n40C_0v60 fall_transition | <= 0 points | 1 outside the limits, worst ratio 2.0452 (limits 0.80 to 1.25): A->X largest (4.1e+06 ns, 0.130015 pF) worst of the states: , Liberty 123082, bench 6.018e+04 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__schmittbuf_1 ss_n40C_0v60 rise_power | <= 0 points | 2 outside the limits, worst ratio 0.6246 (limits -0.30 to 0.30): A->X small (120 ns, 0.0005 pF) worst of the states: , Liberty 0.00151935, bench 0.0009352 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__schmittbuf_1 ss_n40C_0v60 fall_power | <= 0 points | 2 outside the limits, worst ratio 2.1382 (limits -0.30 to 0.30): A->X middle (22000 ns, 0.00806272 pF) worst of the states: , Liberty 0.00142569, bench 0.0004543 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__csth3_1 ss_n40C_0v60 cell_rise | <= 0 points | 1 outside the limits, worst ratio 0.7509 (limits 0.80 to 1.25): C->X largest (4.1e+06 ns, 0.15565 pF) worst of the states: A=0 B=1, Liberty 1.60833e+06, bench 2.142e+06 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__csth3_1 ss_n40C_0v60 cell_fall | <= 0 points | 1 outside the limits, worst ratio 0.7922 (limits 0.80 to 1.25): C->X small (120 ns, 0.0005 pF) worst of the states: A=0 B=1, Liberty 109089, bench 1.377e+05 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__csth3_1 ss_n40C_0v60 rise_power | <= 0 points | 2 outside the limits, worst ratio -0.5030 (limits -0.30 to 0.30): C->X small (120 ns, 0.0005 pF) worst of the states: A=0 B=1, Liberty 0.00688854, bench 0.01386 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__csth3_1 ss_n40C_0v60 fall_power | <= 0 points | 3 outside the limits, worst ratio -0.4636 (limits -0.30 to 0.30): C->X small (120 ns, 0.0005 pF) worst of the states: A=1 B=0, Liberty 0.0150259, bench 0.02801 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
+| liberty_vs_bench | ils_hd__csth3_1 ss_n40C_0v60 max_capacitance | <= 0 points | 1 outside the limits, worst ratio 1.2118 (limits 0.8 to 1.10): C->X worst transition at (4.1e+06 ns, max_capacitance 0.0968117 pF), Liberty 4.1e+06, bench 4.968e+06 | reports/libcheck.md | 'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2 |
 
 ## Every target
 
@@ -248,11 +305,14 @@ Written by `make test` (`scripts/unmet.tcl`, `tests/checks/90_unmet.sh`) from th
 | adders_leak_tt | adder standby leakage at tt 25 C 1.8 V, mean over the bench's input states, / the kit RCA's (eight kit fa_1, kit SPICE netlist) | <= 0.5x | 2 | 0 |
 | adders_leak_ss | adder standby leakage at ss 100 C 1.6 V, mean over the bench's input states, / the kit RCA's (kit SPICE netlist) | <= 0.5x | 2 | 0 |
 | adders_cla_faster | longest-carry S7 delay, lookahead / ripple-carry, worst over every supply measured (make test's and the sweep's) | <= 1.0x | 1 | 1 |
+| adders_lp_leak_tt | lp adder standby leakage at tt 25 C 1.8 V, mean over the bench's input states, / the kit RCA's extracted like ours (eight kit fa_1 from the kit's layout, devices and C) | <= 0.25x | 2 | 2 |
+| adders_lp_leak_ss | lp adder standby leakage at ss 100 C 1.6 V, mean over the bench's input states, / the kit RCA's extracted like ours | <= 0.5x | 2 | 0 |
+| adders_lp_vmin_tt | lowest supply at tt 25 C at which the lp adder is correct (every vector within 10 % of the rails, settling time scaled with the supply, 25 mV steps) | <= 175 mV | 2 | 0 |
+| adders_rc_lowest | longest carry (11111111 + 00000001) with the block's wiring R at the adder's stated lowest supply at tt: passes (1) or not (0), every output within 10 % of its rail at the end of its window | >= 1 | 4 | 2 |
 | adders_sta_lv | OpenSTA with lib/ils_hd__tt_025C_0v60.lib on the routed adders against their transistor-level delay at tt 0.6 V (longest carry: S7 and COUT), \|difference\| | <= 15 % | 4 | 4 |
 | schmitt_hysteresis | Schmitt cells: smallest VT+ - VT- over the corners (tt 25 C 1.8 V, ss 100 C 1.6 V, ff -40 C 1.95 V, tt 25 C 0.6 V), in VDD | >= 0.1VDD | 2 | 2 |
 | flow_kit_corner | corner triples of a block with no kit Liberty at its corner (flow/spec.tcl: kit none) | <= 0 | 4 | 3 |
 | todo_every_state | Liberty that holds in every input state: parts not built | <= 0 | 1 | 0 |
-| todo_always_on | The always-on family: parts not built | <= 0 | 2 | 0 |
 | todo_user_flow | ils_hd in a user's ORFS design: parts not built | <= 0 | 5 | 0 |
 | todo_fail_closed | Checks that fail closed: parts not built | <= 0 | 4 | 0 |
 | todo_limits | A case just past every limit: parts not built | <= 0 | 5 | 0 |
@@ -260,5 +320,5 @@ Written by `make test` (`scripts/unmet.tcl`, `tests/checks/90_unmet.sh`) from th
 | todo_density | Cells as dense as the kit's: parts not built | <= 0 | 2 | 0 |
 | todo_folders | The folders show the architecture: parts not built | <= 0 | 2 | 0 |
 | liberty_states | Liberty group without `when` under the worst side state run in full (maj3_1, tw211_1, th2of4_1, maj5_1 at tt_025C_1v80), largest shortfall over the table, per cell and entry type | <= 5 % | 16 | 13 |
-| liberty_vs_bench | Liberty entries outside the independent bench's limits (cell_rise/fall, transitions, internal power, leakage per state, pin capacitance, timing_sense, function, max_capacitance, max_transition; the worst side state governs), points per cell, corner and entry | <= 0 points | 6 | 0 |
+| liberty_vs_bench | Liberty entries outside the independent bench's limits (cell_rise/fall, transitions, internal power, leakage per state, pin capacitance, timing_sense, function, max_capacitance, max_transition; the worst side state governs), points per cell, corner and entry | <= 0 points | 2538 | 2479 |
 | reports_vs_bench | figures of the reports outside the independent bench's limits (lowest supply, VT+, VT-, hysteresis, its least over the corners, static current per state and mean, the adders' longest-carry delays and lowest supply with right static levels), rows per cell and figure | <= 0 rows | 63 | 63 |
