@@ -121,7 +121,7 @@ target leakx_tt_standard {
     figure  "standby leakage at tt, ours / nearest kit cell extracted from its layout like ours"
     measure {kind leakage corner tt cells standard reference kit_extracted_leakage_A}
     cmp le bound 0.5 unit x
-    source  "issue 17 goal 4 (standard cells at most 0.5x the kit-extracted cell at tt)"
+    source  "\"Standby leakage: compare like for like\" (standard cells at most 0.5x the kit-extracted cell at tt)"
     report  reports/sim.md
 }
 target leakx_ss_standard {
@@ -234,14 +234,14 @@ target kitnet_leak_tt_standard {
     figure  "standby leakage at tt 25 C, mean over input states, ours (R+C) / the kit network (kit SPICE netlist, simulated as a whole)"
     measure {kind leakage_vs_kitnet corner tt cells standard}
     cmp le bound 0.5 unit x
-    source  "issue 14 (leakage against the same reference) with issue 13's bound (standard cells at most 0.5x at tt and ss)"
+    source  "\"Release 2 cells\" (the kit network as the reference of a cell no kit cell matches) with the library's leakage bound (standard cells at most 0.5x at tt and ss)"
     report  reports/kitnet.md
 }
 target kitnet_leak_ss_standard {
     figure  "standby leakage at ss 100 C, mean over input states, ours (R+C) / the kit network (kit SPICE netlist, simulated as a whole)"
     measure {kind leakage_vs_kitnet corner ss cells standard}
     cmp le bound 0.5 unit x
-    source  "issue 14 (leakage against the same reference) with issue 13's bound (standard cells at most 0.5x at tt and ss)"
+    source  "\"Release 2 cells\" (the kit network as the reference of a cell no kit cell matches) with the library's leakage bound (standard cells at most 0.5x at tt and ss)"
     report  reports/kitnet.md
 }
 target kitnet_leak_tt_lp {
@@ -255,7 +255,7 @@ target kitnet_leak_ss_lp {
     figure  "standby leakage at ss 100 C, mean over input states, lp variant (R+C) / the kit network"
     measure {kind leakage_vs_kitnet corner ss cells lp}
     cmp le bound 0.25 unit x
-    source  "issue 14 (leakage against the same reference) with issue 13's bound (lp variants at most 0.25x at tt and ss)"
+    source  "\"Release 2 cells\" (the kit network as the reference of a cell no kit cell matches) with the library's leakage bound (lp variants at most 0.25x at tt and ss)"
     report  reports/kitnet.md
 }
 # Like for like: the kit network with its kit cells extracted from their
@@ -373,14 +373,14 @@ target liberty_lv_cells_tt {
     figure  "every cell in the tt_025C_0v60 Liberty (1 = left out: cannot drive even the smallest load within the corner's max_transition)"
     measure {kind lib_corner_cells corner tt_025C_0v60}
     cmp le bound 0
-    source  "issue 16 (two new corners beside tt/ss/ff at nominal supply)"
+    source  "\"Views for release 2\" (low-voltage corners the kit does not have: tt_025C_0v60 and ss_n40C_0v60 beside tt/ss/ff at nominal supply)"
     report  reports/characterisation.md
 }
 target liberty_lv_cells_ss {
     figure  "every cell in the ss_n40C_0v60 Liberty (1 = left out: its output does not settle within 1 % of the rail)"
     measure {kind lib_corner_cells corner ss_n40C_0v60}
     cmp le bound 0
-    source  "issue 16 (two new corners beside tt/ss/ff at nominal supply)"
+    source  "\"Views for release 2\" (low-voltage corners the kit does not have: tt_025C_0v60 and ss_n40C_0v60 beside tt/ss/ff at nominal supply)"
     report  reports/characterisation.md
 }
 
