@@ -124,24 +124,25 @@ check "sta_lv malformed: error" {$rc != 0 && [string match "*is not a number*" $
 set h [open $bt w]; puts $h {target r1 { figure f measure {kind adders stat rc_lowest} cmp ge bound 1 source s report r }}; close $h
 set rh [join {adder corner mv pass settle_s window_s} \t]
 set d [variant rc_ok tt_1800.result {}]
-set h [open [file join $d rc_lowest.tsv] w]; puts $h "$rh\nrca\ttt\t150\t1\t0.4778\t0.53\ncla\ttt\t150\t1\t0.1757\t0.53"; close $h
-lassign [write_case --targets $bt --adders $d] rc msg rows
+# the with-R record holding TEXT, then unmet write on it
+proc rc_record {text} {
+    global d bt
+    set h [open [file join $d rc_lowest.tsv] w]; puts $h $text; close $h
+    write_case --targets $bt --adders $d
+}
+lassign [rc_record "$rh\nrca\ttt\t150\t1\t0.4778\t0.53\ncla\ttt\t150\t1\t0.1757\t0.53"] rc msg rows
 check "rc_lowest all passing: no row ($msg)" {$rc == 0 && ![llength [row_of $rows r1]] && [string match "unmet: 0 figures not yet met of 2 measured*" $msg]}
-set h [open [file join $d rc_lowest.tsv] w]; puts $h "$rh\nrca\ttt\t150\t0\t0.528\t0.53\ncla\ttt\t150\t1\t0.1757\t0.53"; close $h
-lassign [write_case --targets $bt --adders $d] rc msg rows
+lassign [rc_record "$rh\nrca\ttt\t150\t0\t0.528\t0.53\ncla\ttt\t150\t1\t0.1757\t0.53"] rc msg rows
 check "rc_lowest rca failing: one row naming it, its settle and window" {$rc == 0 && [llength [row_of $rows r1]] == 1 &&
     [lindex [row_of $rows r1] 0 1] eq "rca tt 150 mV" && [string match "fails with wiring R at tt 150 mV*settles 0.528 s into its 0.53 s window" [lindex [row_of $rows r1] 0 3]]}
 file delete [file join $d rc_lowest.tsv]
 lassign [write_case --targets $bt --adders $d] rc msg rows
 check "rc_lowest record absent: write fails" {$rc != 0 && [string match "*rc_lowest.tsv absent*" $msg]}
-set h [open [file join $d rc_lowest.tsv] w]; puts $h "$rh"; close $h
-lassign [write_case --targets $bt --adders $d] rc msg rows
+lassign [rc_record "$rh"] rc msg rows
 check "rc_lowest record without rows: write fails" {$rc != 0 && [string match "*not a with-R record*" $msg]}
-set h [open [file join $d rc_lowest.tsv] w]; puts $h "$rh\nrca\ttt\t150\tyes\t0.528\t0.53"; close $h
-lassign [write_case --targets $bt --adders $d] rc msg rows
+lassign [rc_record "$rh\nrca\ttt\t150\tyes\t0.528\t0.53"] rc msg rows
 check "rc_lowest garbled row: write fails" {$rc != 0 && [string match "*bad row*" $msg]}
-set h [open [file join $d rc_lowest.tsv] w]; puts $h "adder\tmv\nrca\t150"; close $h
-lassign [write_case --targets $bt --adders $d] rc msg rows
+lassign [rc_record "adder\tmv\nrca\t150"] rc msg rows
 check "rc_lowest garbled header: write fails" {$rc != 0 && [string match "*not a with-R record*" $msg]}
 
 # --- the lp adders: leakage against the kit RCA extracted like ours (kitx),
