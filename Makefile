@@ -16,7 +16,7 @@ $(error no cells: scripts/cells_list.tcl could not read cells/cells.tcl)
 endif
 SRC    := $(wildcard src/*.tcl) cells/cells.tcl bin/ilsynth
 
-all: $(BUILD)/gds/ils_hd.gds
+all: $(BUILD)/gds/ils_hd.gds $(BUILD)/orfs/sky130hd_ils_hd.cdl
 
 $(BUILD)/gds/%.gds: $(SRC) $(wildcard cells/*.sch)
 	@bin/ilsynth build $* --build $(BUILD) --tag "[$*]"
@@ -32,6 +32,16 @@ endif
 $(BUILD)/gds/ils_hd.gds: $(BUILD_ORDER:%=$(BUILD)/gds/%.gds)
 	@checks/library_gds.sh $(BUILD) $(CELLS)
 
+# the CDL an ORFS sky130hd design gives its LVS (README, "Using ils_hd in
+# an ORFS sky130hd design": CDL_FILE): the platform's, the kit's cells, with
+# the committed lib/ils_hd.cdl appended as it is (written each time: naming
+# lib/ils_hd.cdl as a prerequisite would have make rebuild it from the
+# views, mk/views.mk, which only make views may do)
+FLOW_HOME ?= /opt/orfs/flow
+$(BUILD)/orfs/sky130hd_ils_hd.cdl: $(FLOW_HOME)/platforms/sky130hd/cdl/sky130hd.cdl FORCE
+	@mkdir -p $(@D) && cat $< lib/ils_hd.cdl >$@.tmp && mv $@.tmp $@
+FORCE:
+
 # more targets, one file per area (views, simulation, ...)
 -include mk/*.mk
 
@@ -41,4 +51,4 @@ test: all
 clean:
 	rm -rf $(BUILD)
 
-.PHONY: all test clean
+.PHONY: all test clean FORCE

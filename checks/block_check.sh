@@ -105,13 +105,15 @@ lvs_run() {
   local ncell; ncell=$(routed_ils_cells | wc -l)
   rm -f "$S/$name.rpt"
   ( cd "$S" && ILS_EXT=$S/ext/$TOP.spice ILS_VLOG=$S/$TOP.pwr.v ILS_TOP=$TOP ILS_CELL_SPICE="$files" ILS_REF_ONLY=${ILS_REF_ONLY:-0} \
-      ILS_REPORT=$S/$name.rpt netgen -batch source "$ROOT/checks/block_lvs.tcl" ) >"$S/$name.log" 2>&1
+      ILS_SETUP=${ILS_SETUP:-} ILS_PRELUDE=${ILS_PRELUDE:-} ILS_REPORT=$S/$name.rpt netgen -batch source "$ROOT/checks/block_lvs.tcl" ) >"$S/$name.log" 2>&1
   [ -s "$S/$name.rpt" ] || { echo "$name: FAIL (no netgen report)"; tail -10 "$S/$name.log"; return 1; }
   local final; final=$(grep '^Final result:' -A1 "$S/$name.log" | tr '\n' ' ' | sed 's/Final result: *//; s/\. *$//; s/ *$//')
   local ours; ours=$(grep -cE '^Device classes ils_hd__[a-z0-9_]+ and ils_hd__[a-z0-9_]+ are equivalent' "$S/$name.rpt")
   local pins; pins=$(grep -E '^Cell pin lists' "$S/$name.rpt" | tail -1)
-  if [[ $final != "Circuits match uniquely"* ]] || grep -q 'Property errors were found' "$S/$name.rpt"; then
-    echo "$name: FAIL ($final)"; grep -E 'Mismatch|no matching|Property errors' "$S/$name.rpt" | head -8; return 1
+  # property errors: "Property errors were found" (the top cell's) or
+  # "... with property errors" / "cells had property errors" (a subcell's)
+  if [[ $final != "Circuits match uniquely"* ]] || grep -qi 'property errors' "$S/$name.rpt"; then
+    echo "$name: FAIL ($final)"; grep -iE 'Mismatch|no matching|property errors|circuit1:' "$S/$name.rpt" | head -8; return 1
   fi
   [ "$ours" -eq "$ncell" ] || { echo "$name: FAIL (only $ours of $ncell ils_hd cells compared against $what)"; return 1; }
   echo "$pins"
@@ -132,20 +134,20 @@ check_lvs() {
   lvs_run lvs "$cells" "their schematic netlists"
 }
 
-# The CDL view: netgen reads the kit's devices as the subcircuits Magic
-# extracts (sky130_fd_pr__nfet_01v8 ...), while the CDL writes them as the
-# kit's CDL does, M devices named by model (nfet_01v8 ...): each CDL
-# transistor is read as that subcircuit, nothing else changes
+# The CDL view, as a user's netgen reads it: the CDL the design gives ORFS
+# (the kit's CDL with lib/ils_hd.cdl appended) read as it is, M devices
+# named by model (nfet_01v8 ...), against the extraction read after
+# lib/netgen_ils_hd_fets.spice (its FETs then transistors too), with
+# lib/netgen_ils_hd.tcl, which makes the two names one class
 check_lvs_cdl() {
   local cdl=$BLK/sky130hd_ils_hd.cdl
-  need "$cdl"
+  need "$cdl" "$ROOT/lib/netgen_ils_hd.tcl" "$ROOT/lib/netgen_ils_hd_fets.spice"
   # it must hold the committed lib/ils_hd.cdl as written
   if ! tail -n "$(wc -l <"$ROOT/lib/ils_hd.cdl")" "$cdl" | cmp -s - "$ROOT/lib/ils_hd.cdl"; then
     echo "lvs_cdl: FAIL ($cdl does not end with lib/ils_hd.cdl: make block again)"; return 1
   fi
-  awk 'toupper(substr($1,1,1)) == "M" { $1 = "X" substr($1, 2); $6 = "sky130_fd_pr__" $6 } { print }' \
-    "$cdl" >"$S/sky130hd_ils_hd_cdl.spice"
-  ILS_REF_ONLY=1 lvs_run lvs_cdl "$S/sky130hd_ils_hd_cdl.spice" "lib/ils_hd.cdl (in the kit's CDL + ours, the design's CDL_FILE)"
+  ILS_REF_ONLY=1 ILS_SETUP=$ROOT/lib/netgen_ils_hd.tcl ILS_PRELUDE=$ROOT/lib/netgen_ils_hd_fets.spice \
+    lvs_run lvs_cdl "$cdl" "lib/ils_hd.cdl as written (in the kit's CDL + ours, the design's CDL_FILE; lib/netgen_ils_hd.tcl)"
 }
 
 check_sta() {
@@ -194,11 +196,30 @@ check_sim() {
 # instances.txt, swapped by the resizer within its own family (the tt
 # Liberty's cell_footprint): checks/block_instances.tcl
 check_instances() {
+  # a design on the user's path (its config.mk includes the README's lines,
+  # no instance written by hand): what synthesis picked and the resizer did
+  if grep -q '^include \$(ILS_README_MK)' "$DESIGN/config.mk"; then check_picked; return; fi
   need "$RES/6_final.v" "$DESIGN/instances.txt" "$ILS_LIB"
   tclsh "$ROOT/checks/block_instances.tcl" "$DESIGN/instances.txt" "$RES/6_final.v" "$ILS_LIB" "$TOP" >"$S/instances.log" 2>&1
   local rc=$?
   grep -vE '^instances' "$S/instances.log"
   local line; line=$(grep -m1 -E '^instances' "$S/instances.log")
+  [ -n "$line" ] || { echo "instances: FAIL (no result)"; tail -5 "$S/instances.log"; return 1; }
+  [ $rc -eq 0 ] || { echo "$line"; return 1; }
+  result instances "$line"
+}
+
+# the user's path: the ils_hd cells Yosys and ABC picked (1_2_yosys.v) and
+# what the resizer did to them by 6_final.v; with the README's adder map in
+# its lines, at least one of our adders (checks/block_picked.tcl)
+check_picked() {
+  need "$RES/1_2_yosys.v" "$RES/6_final.v" "$ILS_LIB" "$BLK/readme.mk"
+  local adders=""
+  grep -qE '^ *(export +)?ADDER_MAP_FILE *[:?]?= *\$\(ILS_HD\)/lib/ils_hd_adders\.v' "$BLK/readme.mk" && adders=--adders
+  tclsh "$ROOT/checks/block_picked.tcl" "$RES/1_2_yosys.v" "$RES/6_final.v" "$ILS_LIB" "$TOP" $adders >"$S/instances.log" 2>&1
+  local rc=$?
+  grep -vE '^picked' "$S/instances.log"
+  local line; line=$(grep -m1 -E '^picked' "$S/instances.log")
   [ -n "$line" ] || { echo "instances: FAIL (no result)"; tail -5 "$S/instances.log"; return 1; }
   [ $rc -eq 0 ] || { echo "$line"; return 1; }
   result instances "$line"
@@ -248,6 +269,14 @@ check_report() {
     [ -s "$S/sta.log" ] && sed -n '/^Startpoint/,/slack/p' "$S/sta.log" | sed -n '1,/slack/p'
     echo '```'
     echo
+    if grep -q '^include \$(ILS_README_MK)' "$DESIGN/config.mk"; then
+      echo "## The ils_hd cells synthesis picked, and what the resizer did"
+      echo
+      echo '```'
+      [ -s "$S/instances.log" ] && cat "$S/instances.log"
+      echo '```'
+      echo
+    fi
     echo "## Cells"
     echo
     echo '```'

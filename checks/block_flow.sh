@@ -30,6 +30,19 @@ for f in "$ILS_LEF" "$ILS_LIB" "$BUILD/gds/ils_hd.gds"; do
   [ -s "$f" ] || { echo "block flow: FAIL (no $f)"; exit 1; }
 done
 rm -rf "$WORK"; mkdir -p "$WORK"
+# a design on the user's path (its config.mk includes $(ILS_README_MK))
+# takes its ils_hd settings from the README's lines as they stand
+# (scripts/readme_lines.tcl), with ILS_HD this repository: every file they
+# name must exist (make writes them), or the README is wrong
+README_MK= README_NOTE=
+if grep -q '^include \$(ILS_README_MK)' "$ROOT/flow/$DESIGN/config.mk"; then
+  README_MK=$BLK/readme.mk
+  tclsh "$ROOT/scripts/readme_lines.tcl" "$ROOT/README.md" "$README_MK" || { echo "block flow: FAIL (the README's ORFS lines)"; exit 1; }
+  for f in $(grep -o '\$(ILS_HD)/[^ ]*' "$README_MK" | sed "s|\$(ILS_HD)|$ROOT|" | sort -u); do
+    [ -s "$f" ] || { echo "block flow: FAIL (the README's lines name $f, which does not exist: run make)"; exit 1; }
+  done
+  README_NOTE="README lines: $(grep -c '^ *[^# ]' "$README_MK") settings (BUILD/block/$DESIGN/readme.mk), every file they name present"
+fi
 # the CDL the design's config.mk gives ORFS (CDL_FILE): the kit's with ours
 # appended, the design's own copy (designs run at once)
 ILS_CDL=$BLK/sky130hd_ils_hd.cdl
@@ -40,6 +53,7 @@ exec > >(tee "$BLK/flow.txt") 2>&1
 LOG=$WORK/flow.log; : >"$LOG"
 echo "[block] ORFS sky130hd $DESIGN, WORK_HOME=$WORK, NUM_CORES=$NUM_CORES"
 echo "        LEF $ILS_LEF"; echo "        LIB $ILS_LIB"
+[ -z "$README_NOTE" ] || echo "        $README_NOTE"
 # one make run (each make start re-reads ORFS's variables: ~4 s), then the
 # wall time of every step from its log, summed per stage
 t0=$(date +%s.%N)
@@ -51,7 +65,7 @@ t0=$(date +%s.%N)
 mkdir -p "$BLK/state"
 TMPDIR=/tmp XDG_STATE_HOME="$BLK/state" env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL -u MAKEOVERRIDES make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$ROOT/flow/$DESIGN/config.mk" \
   WORK_HOME="$WORK" ILS_ROOT="$ROOT" ILS_LEF="$ILS_LEF" ILS_LIB="$ILS_LIB" \
-  ILS_GDS="$BUILD/gds/ils_hd.gds" ILS_CDL="$ILS_CDL" NUM_CORES="$NUM_CORES" "$TARGET" >>"$LOG" 2>&1
+  ILS_GDS="$BUILD/gds/ils_hd.gds" ILS_CDL="$ILS_CDL" ILS_README_MK="$README_MK" NUM_CORES="$NUM_CORES" "$TARGET" >>"$LOG" 2>&1
 rc=$?
 wall=$(awk "BEGIN{print $(date +%s.%N) - $t0}")
 LOGS=$WORK/logs/sky130hd/$DESIGN/base

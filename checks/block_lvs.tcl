@@ -5,12 +5,23 @@
 # Env: ILS_EXT (extracted .spice), ILS_VLOG (write_verilog -include_pwr_gnd),
 #      ILS_TOP, ILS_CELL_SPICE (our cells' netlists, space separated),
 #      ILS_REF_ONLY (1: ILS_CELL_SPICE is the whole reference, kit cells too),
-#      ILS_REPORT, PDK_ROOT.
+#      ILS_REPORT, PDK_ROOT, ILS_SETUP (netgen setup; default the kit's),
+#      ILS_PRELUDE (read into the extraction's netlist first; default none).
 set pdk $env(PDK_ROOT)/sky130A
+# the netgen setup: the kit's, or ILS_SETUP (lib/netgen_ils_hd.tcl for a
+# reference in the kit's CDL conventions)
 set setup $pdk/libs.tech/netgen/sky130A_setup.tcl
+if {[info exists env(ILS_SETUP)] && $env(ILS_SETUP) ne ""} { set setup $env(ILS_SETUP) }
 set kit   $pdk/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 set top $env(ILS_TOP)
-set lay [readnet spice $env(ILS_EXT)]
+# ILS_PRELUDE: a netlist read into the extraction's first
+# (lib/netgen_ils_hd_fets.spice: its FETs then read as transistors)
+if {[info exists env(ILS_PRELUDE)] && $env(ILS_PRELUDE) ne ""} {
+    set lay [readnet spice $env(ILS_PRELUDE)]
+    readnet spice $env(ILS_EXT) $lay
+} else {
+    set lay [readnet spice $env(ILS_EXT)]
+}
 # ILS_REF_ONLY=1: ILS_CELL_SPICE holds the kit cells too (a whole CDL)
 set files $env(ILS_CELL_SPICE)
 if {[info exists env(ILS_REF_ONLY)] && $env(ILS_REF_ONLY)} {

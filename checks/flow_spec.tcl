@@ -78,6 +78,18 @@ proc fspec::spec_design {name body} {
     dict set ::fspec::S design $name $d
 }
 
+# the README's ORFS lines in a file of their own (made once a run)
+proc fspec::readme_mk {} {
+    variable root
+    variable readme_mk
+    if {[info exists readme_mk]} { return $readme_mk }
+    source [file join $root scripts readme_lines.tcl]
+    set lines [readme_orfs_lines [read_file [file join $root README.md]]]
+    set readme_mk [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] flow_spec_readme_[pid].mk]
+    set h [open $readme_mk w]; puts -nonewline $h $lines; close $h
+    return $readme_mk
+}
+
 # --- make: the assignments of a config.mk, includes followed ----------------
 # VARS is the dict of variables set so far; returns it updated.  A line
 # that is not a comment, an assignment or an include is an error.
@@ -354,8 +366,11 @@ proc fspec::design_check {o d s spec headers sta_derate hook_derate} {
     set cfg [file join $flow $d config.mk]
     set common [file join $flow common ils.mk]
     # make's view: ILS_ROOT and ILS_DIR resolve to the flow's folders
+    # and $(ILS_README_MK), the user's path, to the README's ORFS lines
+    # (scripts/readme_lines.tcl, as checks/block_flow.sh writes them)
     set resolve [list apply {{flow f} {
         if {[regexp {^\$\(ILS_ROOT\)/flow/(.*)$} $f -> rest]} { return [file join $flow $rest] }
+        if {$f eq {$(ILS_README_MK)}} { return [fspec::readme_mk] }
         return ""
     }} $flow]
     if {[catch {read_make $cfg {} $resolve} v]} { diff "$d settings" "readable" "'$v'" $cfg; return }
@@ -493,6 +508,8 @@ proc fspec::main {argv} {
         dict set o $k $v
     }
     run $o
+    variable readme_mk
+    if {[info exists readme_mk]} { file delete $readme_mk }
     variable diffs; variable compared
     foreach l $diffs { puts $l }
     set nd [expr {[catch {dict size [dict get $::fspec::S design]} n] ? 0 : $n}]

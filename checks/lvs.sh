@@ -25,7 +25,9 @@ echo "[lvs] $CELL ..."
 final=$(grep '^Final result:' "$OUT" | tail -1 | sed 's/^Final result: *//; s/\.$//')
 [ -n "$final" ] || fail "no final result in report"
 [ "$final" = "Circuits match uniquely" ] || fail "$final"
-grep -q 'Property errors were found' "$OUT" && fail "property errors: $(grep -c 'circuit1:' "$OUT") mismatched values"
+# ("Property errors were found" for the top cell's, "with property errors"
+# and "cells had property errors" for a subcell's)
+grep -qi 'property errors' "$OUT" && fail "property errors: $(grep -c 'circuit1:' "$OUT") mismatched values"
 # Top-level pins (last "Cell pin lists" line) must be equivalent, not altered.
 pins=$(grep -E '^Cell pin lists' "$OUT" | tail -1)
 [[ $pins == *"are equivalent"* ]] || fail "pins: $pins"

@@ -155,6 +155,19 @@ design ils_adders {
     pin_limits {}
     why "every cell of the block (ours and the kit's) has a Liberty at tt 1.8 V"
 }
+design ils_tally {
+    clock vclk  period 10.0
+    input_delay  {* 2.0}
+    output_delay {* 2.0}
+    load         {* 0.005}
+    input_transition none  driving_cell none
+    derate none
+    setup_slack_margin 0  hold_slack_margin 0
+    corners {{ils tt_025C_1v80 kit tt_025C_1v80 rc nominal}}
+    limits {ils {default_max_transition 1.5} kit {default_max_transition 1.5}}
+    pin_limits {}
+    why "the user's path: the README's lines give ORFS our tt 1.8 V Liberty beside the kit's"
+}
 # wake_n's 80 fF must stay under the max_capacitance of u_wake's smallest
 # drive, inv_1 (the resizer sizes it up from there)
 design ils_vote {

@@ -376,7 +376,7 @@ append r "Yosys [lindex [split [exec yosys -V] { }] 1] maps each design of `[ils
 append r "twice at every corner: to the kit's `sky130_fd_sc_hd` Liberty alone (**kit**) and to the kit plus `ils_hd` (**ils**), "
 append r "with the same ABC script, both without the [llength $dont_use] cells of ORFS sky130hd's `DONT_USE_CELLS`. "
 append r "Nothing steers ABC towards or away from our cells: no `dont_use` of ours, no techmap, no hand-written instance "
-append r "(a cell with a bias pin, the current-summing gate, is `dont_use` in its own Liberty: its bias must be wired by hand). "
+append r "(the cells that are `dont_use` in their own Liberty, to be instantiated by hand only: the current-summing gate, whose bias must be wired, and the Schmitt triggers, whose functions are a plain inverter's and buffer's). "
 append r "Area is the Liberty `area` summed (sites of 0.46 x 2.72 um); leakage the Liberty `cell_leakage_power` summed (pW); "
 append r "delay is ABC's own timer (`stime -p`, the Liberty tables, `$driving_cell` driving every input, $load_ff fF on every output). "
 append r "Ratios are ils / kit.\n\n"

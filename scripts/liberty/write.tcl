@@ -184,6 +184,11 @@ proc lib_footprint {cell} {
     return "[lib_family [dict get $fn base]]lp"
 }
 
+# whether a cell is written dont_use (see lib_write_cell)
+proc lib_dont_use {fn} {
+    expr {[llength [function_bias $fn]] > 0 || ([dict exists $fn schmitt] && [dict get $fn schmitt])}
+}
+
 proc lib_write_cell {cell} {
     set fn [dict get $cell fn]
     set i1 [dict get $cell index1]; set i2 [dict get $cell index2]
@@ -192,10 +197,12 @@ proc lib_write_cell {cell} {
     set fp [lib_footprint $cell]
     append s "        cell_footprint : \"$fp\";\n"
     append s "        user_function_class : \"$fp\";\n"
-    # a cell with a bias pin works only with its bias wired to the level it
-    # was characterised at (bias_v): never for synthesis or the resizer to
-    # pick, only instantiated by hand
-    if {[llength [function_bias $fn]]} { append s "        dont_use : true;\n" }
+    # cells for synthesis and the resizer never to pick, only instantiated
+    # by hand: a cell with a bias pin works only with its bias wired to the
+    # level it was characterised at (bias_v); a Schmitt trigger's function
+    # is a plain inverter's or buffer's, and what it adds (hysteresis) is
+    # nothing a mapper sees
+    if {[lib_dont_use $fn]} { append s "        dont_use : true;\n" }
     set leak [dict get $cell leak]
     set sum 0.0
     foreach l $leak { set sum [expr {$sum + [lindex $l 1]}] }

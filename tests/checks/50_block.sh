@@ -1,6 +1,8 @@
-# Blocks (issues 5, 14, 15), sourced by tests/run.sh: for every ORFS design
-# under flow/ (sky130hd + hand-instantiated ils_hd cells), the flow to
-# 6_final.gds and the sign-off of its merged GDS.
+# Blocks, sourced by tests/run.sh: for every ORFS design under flow/
+# (sky130hd with ils_hd cells written by hand, or, for a design on the
+# user's path such as flow/ils_tally, picked by synthesis through the
+# README's lines), the flow to 6_final.gds and the sign-off of its merged
+# GDS.
 # Each check's last line is its result (a count or a time).
 # The designs run at once, each its flow then its checks in order (ORFS's
 # steps are mostly single-threaded on blocks this small), at most nproc of

@@ -12,6 +12,8 @@ set plat [file join $fh platforms sky130hd]
 set tmp [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] flow_spec_[pid]]
 file delete -force $tmp; file mkdir $tmp
 
+# the designs under flow/ (each flow/DESIGN/config.mk)
+set ndesigns [llength [glob -directory [file join $root flow] */config.mk]]
 proc rd {f} { set h [open $f]; set t [read $h]; close $h; return $t }
 proc wr {f t} { file mkdir [file dirname $f]; set h [open $f w]; puts -nonewline $h $t; close $h }
 # patch F OLD NEW: replace text in a copied file; the text must be there
@@ -60,7 +62,7 @@ proc run {c} {
 # planted NAME CASE PATTERN...: the case must fail with every line PATTERN
 proc planted {name c args} {
     lassign [run $c] rc out
-    set ok [expr {$rc == 1 && [regexp {flow spec: 4 designs, \d+ settings compared, [1-9]\d* differences} $out]}]
+    set ok [expr {$rc == 1 && [regexp "flow spec: $::ndesigns designs, \\d+ settings compared, \[1-9\]\\d* differences" $out]}]
     foreach p $args { if {[string first $p $out] < 0} { set ok 0 } }
     if {!$ok} { incr ::fail; puts "FAIL: $name must fail with: $args\n  got (rc $rc): $out" } else { incr ::pass }
 }
@@ -68,7 +70,7 @@ proc planted {name c args} {
 # --- the library's own flows agree with the table (the check against the
 # real files, not a copy: what make test signs off)
 set rc [catch {exec tclsh [file join $root checks flow_spec.tcl]} out]
-check "the flows agree with flow/spec.tcl ($out)" {$rc == 0 && [regexp {flow spec: 4 designs, (\d+) settings compared, 0 differences} $out -> n] && $n >= 100}
+check "the flows agree with flow/spec.tcl ($out)" {$rc == 0 && [regexp "flow spec: $ndesigns designs, (\\d+) settings compared, 0 differences" $out -> n] && $n >= 100}
 # ... and so does an untouched copy (the cases below differ from it by one patch)
 lassign [run [fresh]] rc out
 check "an untouched copy agrees ($out)" {$rc == 0 && [string match "*0 differences" $out]}

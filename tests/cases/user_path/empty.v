@@ -1,0 +1,4 @@
+// no cell instance
+module blk (a);
+  input a;
+endmodule

@@ -1,0 +1,6 @@
+// a synthesised netlist (1_2_yosys.v form) for checks/block_picked.tcl
+module blk (a, b, x, y, s, c);
+  input a, b;
+  output x, y, s, c;
+  sky130_fd_sc_hd__nand2_1 _1_ (.A(a), .B(b), .Y(n1));
+endmodule

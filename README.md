@@ -481,10 +481,11 @@ one of them.
   same family is written as `user_function_class`: OpenROAD's resizer
   (ORFS `repair_design`, `repair_timing`) swaps any two cells of one
   function and one `user_function_class`, and looks at footprints only with
-  `MATCH_CELL_FOOTPRINT=1` (ORFS's default is 0). Without the class a new
-  user's ORFS run (issue 17) had it take maj3lp_1, maji3lp_1 and tw211lp_1
-  for their standard twins after global route, and the block silently lost
-  its low-leakage cells.
+  `MATCH_CELL_FOOTPRINT=1`, which the sky130hd platform sets but ORFS's
+  global-route stage erases (see "Using ils_hd in an ORFS sky130hd
+  design"). Without the class an ORFS run had the resizer take maj3lp_1,
+  maji3lp_1 and tw211lp_1 for their standard twins after global route, and
+  the block silently lost its low-leakage cells.
   `checks/views_equiv.sh` (in `make test`) reads the Liberty in OpenROAD and
   checks with `report_equiv_cells` that no lp cell shares a class with a
   cell of another family (and, as a control, that without the class lines
@@ -497,7 +498,8 @@ one of them.
       sed 's/user_function_class : "\(ils_[a-z0-9]*\)lp"/user_function_class : "\1"/' \
           lib/ils_hd__tt_025C_1v80.lib > build/ils_hd_trade__tt_025C_1v80.lib
 
-  as `ADDITIONAL_LIBS` (with `MATCH_CELL_FOOTPRINT` left at 0, the cells
+  as `ADDITIONAL_LIBS` (with `override export MATCH_CELL_FOOTPRINT = 0` in the
+  design's config.mk, as the platform sets it to 1 after yours is read, the cells
   neither in `DONT_USE_CELLS` nor dont_touch); `repair_timing` may then swap
   an lp cell for its twin on a failing path, and `RECOVER_POWER` may swap
   back where slack allows. To keep one instance low-leakage whatever the
@@ -849,22 +851,102 @@ o22a_1`, 21 sites. The targets (area at most 0.7x the network, and leakage again
 it) are `kitnet_*` in `cells/targets.tcl`.
 
 ## Using ils_hd in an ORFS sky130hd design
-The lines flow/ils_adder8/config.mk uses (`ILS_HD` is this repository,
-after `make` and with the committed `lib/`):
+`make` writes what these lines name outside `lib/`: the library GDS
+(`build/gds/ils_hd.gds`) and the CDL for ORFS's LVS,
+`build/orfs/sky130hd_ils_hd.cdl` (the platform's `cdl/sky130hd.cdl` with
+`lib/ils_hd.cdl` appended). Put the lines in your design's `config.mk`
+after `DESIGN_NAME`, with `ILS_HD` the path of this repository:
 
-    export ADDITIONAL_LEFS = $(ILS_HD)/lib/ils_hd.lef
-    export ADDITIONAL_LIBS = $(ILS_HD)/lib/ils_hd__tt_025C_1v80.lib
-    export ADDITIONAL_GDS  = $(ILS_HD)/build/gds/ils_hd.gds
-    # LVS: ORFS reads one CDL; the kit's with ours appended (the platform's
-    # config.mk is read after yours, hence override)
-    override export CDL_FILE = $(ILS_HD)/build/block/$(DESIGN_NAME)/sky130hd_ils_hd.cdl
+```make
+# ils_hd beside the kit: views, GDS, and the CDL for LVS (override: the
+# platform's config.mk, read after yours, sets CDL_FILE)
+export ADDITIONAL_LEFS += $(ILS_HD)/lib/ils_hd.lef
+export ADDITIONAL_LIBS += $(ILS_HD)/lib/ils_hd__tt_025C_1v80.lib
+export ADDITIONAL_GDS  += $(ILS_HD)/build/gds/ils_hd.gds
+override export CDL_FILE = $(ILS_HD)/build/orfs/sky130hd_ils_hd.cdl
+```
 
-where `build/block/DESIGN/sky130hd_ils_hd.cdl` is
-`cat $(PLATFORM_DIR)/cdl/sky130hd.cdl lib/ils_hd.cdl` (checks/block_flow.sh
-writes it before the flow, each design its own: designs run at once). Add
-`DONT_USE_CELLS` for the ils_hd cells you instantiate by hand if synthesis
-must not pick them, and give them their own `cell_footprint` (the Liberty
-does: `ils_ha`, `ils_tiehi`, ...).
+and, to have Yosys's full and half adders built from ours (`ils_hd__fa_1`,
+`ils_hd__ha_1`) rather than the kit's, the adder map (the platform sets its
+own with `?=`, so yours wins):
+
+```make
+export ADDER_MAP_FILE = $(ILS_HD)/lib/ils_hd_adders.v
+```
+
+This README is the one file that holds them: `flow/ils_tally` (plain RTL,
+`make test`) takes both blocks from here as they stand
+(`scripts/readme_lines.tcl` copies them into
+`build/block/ils_tally/readme.mk`, which its `config.mk` includes, and the
+flow fails if a file they name is missing), with nothing else of ours: no
+`DONT_USE_CELLS` on the library, no dont_touch, no hand-written instance.
+Its report (`reports/block_ils_tally.md`) lists the ils_hd cells Yosys and
+ABC picked and what the resizer did to them, and it is signed off like
+every block (Magic DRC, the kit's KLayout deck, netgen LVS against the
+schematics and against the CDL as written, STA, a gate-level simulation of
+every input vector).
+
+**Multi-output cells.** ABC maps single-output functions only, so it never
+picks fa_1, fa_2, ha_1 or their lp forms; they come from the adder map
+(whose `extract_fa` finds the full and half adders in the synthesised
+logic), or written by hand.
+
+**Cells synthesis must not pick.** The Schmitt triggers (`schmittinv_1`,
+`schmittbuf_1`: their functions are a plain inverter's and buffer's, and
+their hysteresis is nothing a mapper sees) and the current-summing gate
+`csth3_1` (its `VGG` bias must be wired to the level of its corner) carry
+`dont_use : true` in every Liberty. Instantiate them by name in your RTL
+(`ils_hd__schmittbuf_1 u_st (.A(flag), .X(flag_st));`): a written
+instance stays, `dont_use` keeps synthesis and the resizer from adding or
+swapping one. `csth3_1` works only at a low supply: it is characterised at
+the 0.6 V corners alone, and each other Liberty says so in its header, so
+with the tt 1.8 V Liberty OpenROAD warns that the LEF's
+`ils_hd__csth3_1` has no Liberty cell; that warning is expected (the lp
+cells are absent at `ss_n40C_0v60` the same way: they do not settle there).
+
+**Keeping lp cells in or out.** ABC may pick an lp cell by itself where
+its area and delay suit (it did in a user's 10 ns design). To keep them out
+of a block, add `export DONT_USE_CELLS += ils_hd__*lp_*`. To keep them in
+(the always-on domain), write them by hand: every lp cell has its own swap
+family (its `cell_footprint` and `user_function_class`, `ils_maj3lp`), so
+neither `repair_design` nor `repair_timing` swaps it for its faster,
+leakier twin, and dont_touch (as `flow/common/hook_pre_floorplan.tcl` sets
+on every hand-written instance of the project's other blocks) keeps even
+its drive.
+
+**`MATCH_CELL_FOOTPRINT`.** The sky130hd platform sets it to 1 (ORFS's
+own default, in its `variables.yaml`, is 0), but ORFS erases a variable in
+every stage its `variables.yaml` does not list it for, and it lists
+floorplan, place, cts and route, not global route (`grt`): the repairs
+after global route (`repair_design`, `repair_timing`, `recover_power`)
+run with `-match_cell_footprint 0`. There the `user_function_class` alone
+keeps an lp cell in its family.
+
+**LVS with your own tools.** ORFS's `make lvs` fails as installed; sign
+off with Magic's extraction and netgen. `lib/ils_hd.cdl` follows the kit's
+CDL conventions (`M` devices named by model, `nfet_01v8`,
+`pfet_01v8_hvt`), which netgen reads as transistors, while Magic extracts
+the kit's devices as subcircuit instances (`X ... sky130_fd_pr__nfet_01v8
+w= l=`), which netgen, with no such subcircuit defined, reads as black boxes
+with pins 1 to 4: the kit's setup alone then reports "Top level cell failed
+pin matching". Read `lib/netgen_ils_hd_fets.spice` into the extraction's
+netlist first (it defines the two FETs as transistors) and use
+`lib/netgen_ils_hd.tcl` (the kit's setup, then the kit's FET rules for both
+names on both sides: parallel devices merged, W and L within 1 %), and
+netgen compares the CDL as it is:
+
+    set lay [readnet spice $ILS_HD/lib/netgen_ils_hd_fets.spice]
+    readnet spice extracted.spice $lay
+    set ref [readnet spice $ILS_HD/build/orfs/sky130hd_ils_hd.cdl]
+    readnet verilog routed_with_power_pins.v $ref
+    lvs "$lay TOP" "$ref TOP" $ILS_HD/lib/netgen_ils_hd.tcl lvs.rpt
+
+(`netgen -batch source` of those lines, `ILS_HD` set as a Tcl variable;
+the Verilog from OpenROAD's `write_verilog -include_pwr_gnd`). `make test`
+runs exactly this on every routed block (`lvs_cdl`,
+`checks/block_lvs.tcl`), the CDL unchanged, and fails on any property
+error: netgen writes a subcell's as "with property errors", not the top
+cell's "Property errors were found".
 
 ## Figures not yet met and releases
 Every figure the library is meant to reach is declared once, with the issue

@@ -1,0 +1,15 @@
+# a README
+## Using ils_hd in an ORFS sky130hd design
+text
+
+
+more text, and a block of another kind:
+
+```
+not make
+```
+
+## Next section
+```make
+export NOT_THIS = 1
+```

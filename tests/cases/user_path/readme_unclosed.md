@@ -1,0 +1,18 @@
+# a README
+## Using ils_hd in an ORFS sky130hd design
+text
+
+```make
+# a comment
+export ADDITIONAL_LEFS += $(ILS_HD)/lib/ils_hd.lef
+override export CDL_FILE = $(ILS_HD)/build/orfs/x.cdl
+```
+
+more text, and a block of another kind:
+
+```
+not make
+```
+
+```make
+export ADDER_MAP_FILE = $(ILS_HD)/lib/ils_hd_adders.v
