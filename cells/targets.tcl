@@ -190,6 +190,15 @@ target sites_release2 {
     report  reports/cells.md
 }
 
+# --- the Euler ordering: a minimum proven, never assumed ---------------------
+target euler_proven {
+    figure  "diffusion breaks of ilsynth's Euler ordering proven minimal (exhaustive, or the networks' lower bound reached): 1 when not proven"
+    measure {kind euler}
+    cmp le bound 0 unit ""
+    source  "\"Checks that fail closed\" (work item, What to build, 3: an undecided proof is not a pass)"
+    report  reports/euler.csv
+}
+
 # --- drive strength (issue 15) --------------------------------------------
 # The x2/x4 cells (and inv_2) against their kit cell's Liberty at tt, at the
 # middle point of the kit cell's tables.

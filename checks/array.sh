@@ -15,7 +15,8 @@ for c in "$@"; do
   [ -f "$BUILD/mag/$c.mag" ] || { echo "DRC array: FAIL (no $BUILD/mag/$c.mag)"; exit 1; }
   # A GDS_FILE property makes "gds write" copy bytes from that file instead of
   # writing the .mag geometry (and corrupts the GDS if the cell was renamed).
-  grep -q '^string GDS_FILE' "$BUILD/mag/$c.mag" && echo "[array] WARNING: $c has GDS_FILE: GDS is not from its .mag"
+  # A GDS not made from the checked .mag is not what was checked: a failure
+  grep -q '^string GDS_FILE' "$BUILD/mag/$c.mag" && { echo "DRC array: FAIL ($c has GDS_FILE: its GDS would not be written from its .mag)"; exit 1; }
 done
 WORK=$(mktemp -d /tmp/ils_array.XXXXXX); trap 'rm -rf "$WORK"' EXIT
 # ILS_ARRAY_PARTS=N (default 1): the ordered pairs dealt over N Magic runs

@@ -240,7 +240,7 @@ check_bias() {
 }
 
 check_report() {
-  local md=$ROOT/reports/block_$TOP.md f
+  local md=$ROOT/reports/block_$TOP.md f notrun=""
   need "$DESIGN/about.md"
   {
     echo "# Block: $TOP (ORFS, sky130hd + ils_hd)"
@@ -260,7 +260,7 @@ check_report() {
     echo
     for f in netlist drc klayout lvs lvs_cdl sta sim instances bias; do
       [ $f = bias ] && [ ! -s "$S/result_bias.txt" ] && continue
-      if [ -s "$S/result_$f.txt" ]; then echo "- **$f**: $(cat "$S/result_$f.txt")"; else echo "- **$f**: not run"; fi
+      if [ -s "$S/result_$f.txt" ]; then echo "- **$f**: $(cat "$S/result_$f.txt")"; else echo "- **$f**: not run (no result: the report fails)"; notrun="$notrun $f"; fi
     done
     echo
     echo "## Worst path (OpenSTA, the block's corner)"
@@ -285,6 +285,8 @@ check_report() {
     echo '```'
   } >"$md"
   echo "report: $md"
+  # a check with no result did not pass
+  [ -z "$notrun" ] || { echo "report: FAIL (no result from:$notrun)"; return 1; }
 }
 
 rc=0

@@ -37,6 +37,19 @@ proc ils_place {cell x y {orient ""}} {
     return $w
 }
 
+# The proof that a DRC ran on something: drc(full) in force and the top
+# cell's bounding box not empty (exits 1 with a FAIL line otherwise).
+proc ils_drc_ran {label} {
+    set style [drc list style]
+    if {$style ne "drc(full)"} { puts "DRC $label: FAIL (style in force '$style', not drc(full))"; exit 1 }
+    select top cell
+    set b [box values]
+    if {[llength $b] != 4 || [lindex $b 2] <= [lindex $b 0] || [lindex $b 3] <= [lindex $b 1]} {
+        puts "DRC $label: FAIL (the checked area is empty: top cell box '$b')"; exit 1
+    }
+    puts "DRC $label: style drc(full), area [lindex $b 0] [lindex $b 1] [lindex $b 2] [lindex $b 3]"
+}
+
 # Place a row segment: list of {cell orient} pairs, left to right from x.
 # Returns the x after the last cell.
 proc ils_row {items x y} {
@@ -47,7 +60,10 @@ proc ils_row {items x y} {
 }
 
 # Full DRC of the current (top) cell.  Prints "DRC LABEL: N errors" and
-# one line per distinct rule message with its count; returns N.
+# one line per distinct rule message with its count; returns N.  It proves
+# that it ran: the style in force must be drc(full), the checked area (the
+# top cell's bounding box) not empty, and Magic's count a whole number;
+# otherwise it prints "DRC LABEL: FAIL (why)" and exits 1.
 proc ils_drc {label} {
     select top cell
     expand
@@ -55,11 +71,14 @@ proc ils_drc {label} {
     drc style drc(full)
     drc check
     drc catchup
+    ils_drc_ran $label
     # "drc list count total" counts merged error tiles, and "drc listall why"
     # may repeat a box (once per hierarchy level): count distinct boxes per
     # rule and report the larger of the two numbers.
     set tiles [drc list count total]
-    if {$tiles eq ""} {set tiles 0}
+    if {![string is integer -strict $tiles]} {
+        puts "DRC $label: FAIL (Magic's error count is '$tiles', not a number)"; exit 1
+    }
     set n 0
     set lines {}
     foreach {why boxes} [drc listall why] {

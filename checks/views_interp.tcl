@@ -25,7 +25,12 @@ set corner [sim_corner $corner_name]
 set lcells [lib_cells $lib]
 set cis [dict create]; set jobs {}; set id 0; set expect [dict create]
 foreach c $cells {
-    if {![dict exists $lcells $c]} { puts "$c: not in $libfile (skipped)"; continue }
+    # a cell absent from the Liberty: only one declared unusable at this
+    # corner (scripts/liberty/sim.tcl ::sim_unusable) may be
+    if {![dict exists $lcells $c]} {
+        if {[dict exists $::sim_unusable $corner_name $c]} { puts "$c: not in $libfile (declared unusable at $corner_name)"; continue }
+        puts "INTERP: FAIL: $c is not in $libfile and not declared unusable at $corner_name"; exit 1
+    }
     # the characteriser's own netlist of the cell (resistors shorted, sim_canonical)
     set net [sim_canonical [file join $netdir $c.spice] [file join $work interp.net]]
     set ci [char_cell_info $c $net $magdir $corner]
@@ -57,6 +62,7 @@ if {[catch {
     lassign [sim_results $corner $jobs {} $run] res problems
     if {[dict size $problems]} { error [lindex [dict values $problems] 0] }
 } msg]} { puts "INTERP: FAIL: $msg"; exit 1 }
+if {![llength $jobs]} { puts "INTERP: FAIL: no arc to re-simulate in $libfile (cells: [join $cells { }])"; exit 1 }
 set worst 0; set bad 0; set narcs 0
 set nstates [dict create]; set at [dict create]
 # the worst (largest) simulated value over the side states of each cell
@@ -86,5 +92,6 @@ dict for {c job} $at {
     }
     puts $line
 }
+if {$narcs != [dict size $cis]} { puts "INTERP: FAIL: [dict size $cis] cells with an arc, $narcs compared"; exit 1 }
 puts [format "INTERP %s: %d arcs (simulated/table), worst %.1f %% (limit %.0f %%)" $corner_name $narcs $worst $limit]
 exit [expr {$bad > 0}]

@@ -1,9 +1,10 @@
 # tclsh checks/views_lef_compare.tcl OURS.lef MAGICDIR CELL...
 # Compares our LEF with Magic's `lef write -toplayer` of each cell: SIZE,
-# pin names, pin layers and the bounding box of each pin's shapes on each
-# layer.  Prints one line per mismatch and "LEF vs Magic: N mismatches";
-# exit 1 if N > 0.  Rectangles that differ (same bounding box) are counted
-# apart, as information.
+# pin names, pin layers, the bounding box of each pin's shapes on each
+# layer and the shape itself (the area covered by one side's rectangles and
+# not the other's must be 0).  Prints one line per mismatch and "LEF vs
+# Magic: N mismatches"; exit 1 if N > 0.  The same shape split into other
+# rectangles is counted apart, as information.
 source [file join [file dirname [file dirname [file normalize [info script]]]] scripts lef.tcl]
 set cells [lassign $argv ours magicdir]
 set ol [lef_read $ours]
@@ -30,9 +31,13 @@ foreach c $cells {
             set ba [lef_bbox $rects]; set bb [lef_bbox [dict get $b $layer]]
             if {$ba ne $bb} {
                 puts "MISMATCH $c/$p $layer: bbox {$ba} vs Magic {$bb}"; incr bad
+            } elseif {[set xa [lef_xor_area $rects [dict get $b $layer]]] > 1e-6} {
+                # the same bounding box, another shape: a rectangle moved
+                # or missing inside it
+                puts [format "MISMATCH %s/%s %s: same bbox, shapes differ by %.4f um^2" $c $p $layer $xa]; incr bad
             } elseif {[lsort $rects] ne [lsort [dict get $b $layer]]} {
                 incr rectdiff
-                puts "info $c/$p $layer: same bbox, rectangles differ"
+                puts "info $c/$p $layer: the same shape, split into other rectangles"
             }
         }
         foreach k {dir use} {
@@ -42,5 +47,6 @@ foreach c $cells {
         }
     }
 }
-puts "LEF vs Magic: $bad mismatches ([llength $cells] cells, $npins pins; $rectdiff pins with other rectangles)"
+if {!$npins} { puts "LEF vs Magic: FAIL (no pin compared)"; exit 1 }
+puts "LEF vs Magic: $bad mismatches ([llength $cells] cells, $npins pins; $rectdiff pins with the same shape in other rectangles)"
 exit [expr {$bad > 0}]

@@ -16,6 +16,8 @@ TLEF=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tle
 WORK=$(mktemp -d /tmp/ils_sta.XXXXXX); trap 'rm -rf "$WORK"' EXIT
 tclsh "$CHECKS/views_netlist.tcl" "$LIB" "$WORK/top.v" > "$WORK/insts" || { echo "STA: FAIL (netlist)"; exit 1; }
 n=$(wc -l < "$WORK/insts")
+# a Liberty whose cells give no output to time proves nothing
+[ "$n" -gt 0 ] || { echo "STA $(basename "$LIB"): FAIL (no cell output with an input in $LIB)"; exit 1; }
 paths() {
   while read -r inst cell pin; do
     echo "puts \"PATH $inst $cell\""

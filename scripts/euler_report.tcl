@@ -7,12 +7,14 @@
 #    its stages of up to 16 devices the stage's exhaustive minimum against
 #    the stage's own Euler order.
 # Exits 1 on any cell or stage where ilsynth's breaks exceed the proved
-# minimum.  Usage: tclsh scripts/euler_report.tcl OUT.csv SCH...
+# minimum; a cell whose breaks stay above the lower bound is "undecided"
+# (its minimum is not proven) and a row of the list of figures not yet met
+# (cells/targets.tcl euler_proven), never a pass.  Usage: tclsh scripts/euler_report.tcl OUT.csv SCH...
 source [file join [file dirname [file dirname [file normalize [info script]]]] src ilsynth.tcl]
 source [file join $::ilsynth_root cells cells.tcl]
 set out [lindex $argv 0]
 set limit 16
-set bad 0
+set bad 0; set undecided 0
 set f [open $out w]
 puts $f "cell,devices,stages,breaks_ilsynth,proof,breaks_min_or_bound,orderings_enumerated,stages_proved"
 foreach sch [lrange $argv 1 end] {
@@ -47,11 +49,16 @@ foreach sch [lrange $argv 1 end] {
             lappend proved "stage $i ([llength $sdevs] devices): $sb = exhaustive [dict get $x breaks]"
         }
         puts $f "$name,[llength $devs],[llength $stages],$breaks,$proof,$bound,$enumerated,\"[join $proved {; }]\""
-        puts "euler $name: $breaks breaks, $proof $bound; [join $proved {; }] [expr {$ok ? "ok" : "FAIL"}]"
+        # the lower bound not reached: the cell's minimum is not proven
+        # (its stages' minima say nothing of the breaks between them), a
+        # row of the list of figures not yet met (target euler_proven)
+        set verdict [expr {!$ok ? "FAIL" : ($breaks == $bound ? "ok" : "undecided: minimum not proven")}]
+        if {$ok && $breaks != $bound} { incr undecided }
+        puts "euler $name: $breaks breaks, $proof $bound; [join $proved {; }] $verdict"
     }
     if {!$ok} { incr bad }
 }
 close $f
 file delete -force /tmp/ils_euler_[pid]
-puts "euler: [expr {[llength $argv] - 1}] cells, $bad over the proved minimum"
+puts "euler: [expr {[llength $argv] - 1}] cells, $bad over the proved minimum, $undecided undecided (minimum not proven: rows of reports/unmet.md)"
 exit [expr {$bad > 0}]

@@ -342,6 +342,37 @@ proc lef_bbox {rects} {
     return [lmap v [list $x1 $y1 $x2 $y2] {format %.3f $v}]
 }
 
+# The area (um^2) covered by one set of rectangles and not the other:
+# 0 when the two sets cover the same shape however they split it.  The
+# coordinates are compressed to the edges of both sets, each cell of that
+# grid tested once.
+proc lef_xor_area {ra rb} {
+    set xs {}; set ys {}
+    foreach r [concat $ra $rb] {
+        lassign $r a b c d
+        lappend xs [format %.4f $a] [format %.4f $c]; lappend ys [format %.4f $b] [format %.4f $d]
+    }
+    set xs [lsort -real -unique $xs]; set ys [lsort -real -unique $ys]
+    set area 0.0
+    for {set i 0} {$i < [llength $xs] - 1} {incr i} {
+        set x0 [lindex $xs $i]; set x1 [lindex $xs [expr {$i + 1}]]; set xm [expr {($x0 + $x1) / 2.0}]
+        for {set j 0} {$j < [llength $ys] - 1} {incr j} {
+            set y0 [lindex $ys $j]; set y1 [lindex $ys [expr {$j + 1}]]; set ym [expr {($y0 + $y1) / 2.0}]
+            set in {}
+            foreach rs [list $ra $rb] {
+                set hit 0
+                foreach r $rs {
+                    lassign $r a b c d
+                    if {$xm > $a && $xm < $c && $ym > $b && $ym < $d} { set hit 1; break }
+                }
+                lappend in $hit
+            }
+            if {[lindex $in 0] != [lindex $in 1]} { set area [expr {$area + ($x1 - $x0) * ($y1 - $y0)}] }
+        }
+    }
+    return $area
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] < 3} {
         puts stderr "usage: lef.tcl OUT.lef MAGDIR CELL..."; exit 2

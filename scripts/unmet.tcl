@@ -82,7 +82,7 @@ proc unmet::declare_target {name body} {
         sites {} char_error {netlist stat} bench {cell column} ci_time {cores} unmeasured {subject why} not_built {items} \
         drive_vs_kit {drives stat} area_vs_kitnet {cells} leakage_vs_kitnet {corner cells} vmin {cells} \
         pin_access {} adders {stat} lib_corner_cells {corner} hysteresis {corners} csth {point} \
-        flow_corners {} libcheck {corners} lib_states {}]
+        flow_corners {} libcheck {corners} lib_states {} euler {}]
     set kind [dict get $m kind]
     if {![dict exists $need $kind]} { error "target $name: unknown measure kind $kind" }
     foreach k [dict get $need $kind] { if {![dict exists $m $k]} { error "target $name: measure $kind needs $k" } }
@@ -649,6 +649,30 @@ proc unmet::measure {name t ctx} {
                 lappend out [list $c $ratio [format "%.3gx (%.3g nA vs %.3g pA, %d states, %s)" $ratio [expr {$sc / $n * 1e9}] [expr {$sk / $n * 1e12}] $n $pt]]
             }
         }
+        euler {
+            # reports/euler.csv (scripts/euler_report.tcl): per cell 1 when
+            # its Euler minimum is not proven (a cell over the exhaustive
+            # limit whose breaks stay above the networks' lower bound), 0
+            # when proven (exhaustive, or the lower bound reached)
+            set f [dict get $ctx euler]
+            set why [stale $f $since]
+            if {$why ne ""} { lappend out [list "every cell" "" $why]; return $out }
+            set lines [split [string trim [read_file $f]] \n]
+            set head [split [lindex $lines 0] ,]
+            foreach k {cell breaks_ilsynth proof breaks_min_or_bound} { if {$k ni $head} { error "$f: no column $k" } }
+            if {[llength $lines] < 2} { lappend out [list "every cell" "" "not measured ($f holds no cell)"]; return $out }
+            foreach line [lrange $lines 1 end] {
+                set r [split $line ,]
+                foreach k {cell breaks_ilsynth proof breaks_min_or_bound} { set $k [lindex $r [lsearch $head $k]] }
+                foreach v [list $breaks_ilsynth $breaks_min_or_bound] { if {![string is integer -strict $v]} { error "$f: $cell: '$v' is not a whole number" } }
+                switch -- $proof {
+                    exhaustive { lappend out [list $cell 0 "$breaks_ilsynth breaks, the exhaustive minimum"] }
+                    "lower bound reached" { lappend out [list $cell 0 "$breaks_ilsynth breaks, the lower bound reached"] }
+                    "lower bound" { lappend out [list $cell 1 "$breaks_ilsynth breaks against a lower bound of $breaks_min_or_bound: the minimum is not proven"] }
+                    default { error "$f: $cell: proof '$proof' is none of exhaustive, lower bound reached, lower bound" }
+                }
+            }
+        }
         lib_states {
             # the Liberty's groups without `when` against every side state
             # run in full (checks/views_states.tcl): BUILD/views/states/
@@ -1007,7 +1031,7 @@ proc unmet::main {argv} {
                 manifest [file join $root cells cells.tcl] build build reports reports \
                 kit-lef [file join $pdk sky130A libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef] \
                 kit-lib [file join $pdk sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib] \
-                char "" bench "" kitnet "" vmin "" vmin-kitnet "" adders "" adders-sweep "" libcheck "" since "" out "" rows "" \
+                char "" bench "" kitnet "" vmin "" vmin-kitnet "" adders "" adders-sweep "" libcheck "" euler "" since "" out "" rows "" \
                 flow-spec [file join $root flow spec.tcl]]]
             foreach {k d} [list char [file join [dict get $o build] views kit characterisation.tsv] \
                     vmin [file join [dict get $o build] sim vmin.result] \
@@ -1017,6 +1041,7 @@ proc unmet::main {argv} {
                     adders-sweep [file join [dict get $o reports] adders_sweep.tsv] \
                     bench [file join [dict get $o reports] bench.tsv] \
                     kitnet [file join [dict get $o reports] kitnet.tsv] \
+                    euler [file join [dict get $o reports] euler.csv] \
                     out [file join [dict get $o reports] unmet.md] \
                     rows [file join [dict get $o build] unmet rows.tsv]] {
                 if {[dict get $o $k] eq ""} { dict set o $k $d }
@@ -1026,7 +1051,7 @@ proc unmet::main {argv} {
                 build [dict get $o build] leakage [file join [dict get $o reports] leakage.csv] \
                 kit_lef [dict get $o kit-lef] char [dict get $o char] bench [dict get $o bench] \
                 kit_lib [dict get $o kit-lib] kitnet [dict get $o kitnet] vmin [dict get $o vmin] vmin_kitnet [dict get $o vmin-kitnet] \
-                adders [dict get $o adders] adders_sweep [dict get $o adders-sweep] flow_spec [dict get $o flow-spec] libcheck [dict get $o libcheck]]
+                adders [dict get $o adders] adders_sweep [dict get $o adders-sweep] flow_spec [dict get $o flow-spec] libcheck [dict get $o libcheck] euler [dict get $o euler]]
             lassign [evaluate $targets $ctx] rows summary
             set tfile [dict get $o targets]
             if {[string first $root/ [file normalize $tfile]] == 0} { set tfile [string range [file normalize $tfile] [string length $root/] end] }

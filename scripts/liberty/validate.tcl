@@ -333,8 +333,11 @@ if {[file normalize $argv0] eq [file normalize [info script]]} {
     # times per cell per corner, from the characterise.tcl outputs
     set times [dict create]; set corners {}
     foreach log $logs {
-        if {![file readable $log]} continue
+        # a corner's log that cannot be read is an error, never a corner
+        # dropped from the table
+        if {![file readable $log]} { error "validate: cannot read the characterisation log $log" }
         set f [open $log]; set t [read $f]; close $f
+        if {![regexp -line {^TIME \S+ \S+ [0-9.]+ s$} $t]} { error "validate: no TIME line in the characterisation log $log" }
         foreach {- co c s} [regexp -all -inline -line {^TIME (\S+) (\S+) ([0-9.]+) s$} $t] {
             dict set times $c $co $s
             if {$co ni $corners} { lappend corners $co }

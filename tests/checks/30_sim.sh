@@ -13,10 +13,14 @@ verilog_regen() {
 # iverilog compiles it, with and without power pins, and the truth-table
 # testbench (declared function, every state) passes
 verilog_iverilog() {
-  local d
+  local d rc
   for d in "" "-DUSE_POWER_PINS"; do
     iverilog -g2012 -gspecify $d -o "$OUT/ils_hd_tb.vvp" lib/ils_hd.v "$OUT/ils_hd_tb.v" || return 1
-    vvp -n "$OUT/ils_hd_tb.vvp" | tee "$OUT/ils_hd_tb.out" || return 1
+    # (vvp's own status, not tee's)
+    vvp -n "$OUT/ils_hd_tb.vvp" >"$OUT/ils_hd_tb.out" 2>&1
+    rc=$?
+    cat "$OUT/ils_hd_tb.out"
+    [ $rc -eq 0 ] || { echo "FAIL: vvp rc $rc"; return 1; }
     grep -q ', 0 errors' "$OUT/ils_hd_tb.out" || return 1
   done
   grep 'truth table' "$OUT/ils_hd_tb.out"

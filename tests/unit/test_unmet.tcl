@@ -491,7 +491,7 @@ foreach n {synth_maj3_1 synth_cell synth_library} {
     check "library targets: $n is a ratio to inv_1's" {[dict get $lib $n measure column] eq "ratio_inv1"}
 }
 check "library targets: the scaling series is a ratio to inv_1's" {[dict get $lib synth_scaling measure column] eq "ratio_inv1"}
-check "library targets: every measure kind used" {$kinds eq [lsort {leakage width_vs_kit area_vs_kit sites char_error bench ci_time drive_vs_kit area_vs_kitnet leakage_vs_kitnet vmin pin_access adders lib_corner_cells hysteresis csth flow_corners not_built libcheck lib_states}]}
+check "library targets: every measure kind used" {$kinds eq [lsort {leakage width_vs_kit area_vs_kit sites char_error bench ci_time drive_vs_kit area_vs_kitnet leakage_vs_kitnet vmin pin_access adders lib_corner_cells hysteresis csth flow_corners not_built libcheck lib_states euler}]}
 
 # --- kind csth (issue 18): a cell with a bias pin, its own bench's result
 set cb [file join $tmp csth_build]
@@ -525,6 +525,31 @@ puts $f "cell\tentry\tarcs\tworst_under_pct\tworst_over_pct\tat_under\tat_over"
 puts $f "c1\tcell_rise\t3\tsix\t1.00\t-\t-"
 close $f
 fails "lib_states: a value not a number is an error" {unmet::measure st_t $st [dict create since "" manifest $cman build $sb]} "*'six' is not a number*"
+# euler: reports/euler.csv (scripts/euler_report.tcl), 1 per cell whose
+# minimum is not proven
+set ef [file join $tmp euler.csv]
+set et [dict create measure {kind euler} cmp le bound 0 unit ""]
+set r [unmet::measure eu_t $et [dict create since "" manifest $cman euler $ef]]
+check "euler: no file is not measured" {[lindex $r 0 1] eq "" && [string match "not measured*absent*" [lindex $r 0 2]]}
+set f [open $ef w]
+puts $f "cell,devices,stages,breaks_ilsynth,proof,breaks_min_or_bound,orderings_enumerated,stages_proved"
+puts $f "c1,4,2,0,exhaustive,0,1,"
+puts $f "c2,40,5,4,lower bound reached,4,5,\"stage 1 (12 devices): 0 = exhaustive 0\""
+puts $f "c3,32,4,5,lower bound,0,5,\"stage 1 (10 devices): 0 = exhaustive 0\""
+close $f
+set r [unmet::measure eu_t $et [dict create since "" manifest $cman euler $ef]]
+check "euler: proven 0 (exhaustive, bound reached), not proven 1 ($r)" {[llength $r] == 3 && [lindex $r 0 1] == 0 && [lindex $r 1 1] == 0
+    && [lindex $r 2 0] eq "c3" && [lindex $r 2 1] == 1 && [string match "*lower bound of 0: the minimum is not proven*" [lindex $r 2 2]]}
+set f [open $ef w]
+puts $f "cell,devices,stages,breaks_ilsynth,proof,breaks_min_or_bound,orderings_enumerated,stages_proved"
+puts $f "c1,4,2,0,guessed,0,1,"
+close $f
+fails "euler: an unknown proof is an error" {unmet::measure eu_t $et [dict create since "" manifest $cman euler $ef]} "*proof 'guessed' is none of*"
+set f [open $ef w]
+puts $f "cell,devices,stages,breaks_ilsynth,proof,breaks_min_or_bound,orderings_enumerated,stages_proved"
+close $f
+set r [unmet::measure eu_t $et [dict create since "" manifest $cman euler $ef]]
+check "euler: a file with no cell is not measured" {[lindex $r 0 1] eq "" && [string match "not measured*no cell*" [lindex $r 0 2]]}
 check "library targets: vmin_lp measured, bound 25 mV" {[dict get $lib vmin_lp measure] eq {kind vmin cells lp} && [dict get $lib vmin_lp bound] == 25}
 # (its issue by number, its work item by title in quotes and its section,
 # or the document it comes from by title and section)
