@@ -24,7 +24,12 @@ if {[info exists env(ILS_PRELUDE)] && $env(ILS_PRELUDE) ne ""} {
 }
 # ILS_REF_ONLY=1: ILS_CELL_SPICE holds the kit cells too (a whole CDL)
 set files $env(ILS_CELL_SPICE)
-if {[info exists env(ILS_REF_ONLY)] && $env(ILS_REF_ONLY)} {
+# (checks/block_check.sh passes it on every run: 0 or 1, never a default)
+if {![info exists env(ILS_REF_ONLY)] || $env(ILS_REF_ONLY) ni {0 1}} {
+    puts "LVS: FAIL (ILS_REF_ONLY must be 0 or 1)"; exit 1
+}
+puts "\[lvs\] reference: [expr {$env(ILS_REF_ONLY) ? "ILS_CELL_SPICE alone (kit cells too)" : "the kit's SPICE + ILS_CELL_SPICE"}]; setup [expr {[info exists env(ILS_SETUP)] && $env(ILS_SETUP) ne "" ? $env(ILS_SETUP) : "the kit's"}]"
+if {$env(ILS_REF_ONLY)} {
     set ref [readnet spice [lindex $files 0]]
     set files [lrange $files 1 end]
 } else {

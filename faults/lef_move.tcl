@@ -15,5 +15,6 @@ foreach l $lines {
     lappend res $l
 }
 if {!$n} { puts "FAIL: no RECT of $cell/$pin in $in"; exit 1 }
-set f [open $out w]; puts -nonewline $f [join $res \n]; close $f
+# the damaged copy says what it is (a LEF comment line first)
+set f [open $out w]; puts $f "# DELIBERATE TEST BUG (faults/lef_move.tcl): pin $pin of $cell moved by $dx um"; puts -nonewline $f [join $res \n]; close $f
 puts "LEF fault: $cell/$pin: $n rects moved by $dx um"

@@ -21,5 +21,6 @@ foreach m [regexp -all -inline -indices -- {-?[0-9]+(?:\.[0-9]*)?(?:[eE]-?[0-9]+
 }
 append new [string range $vals $pos end]
 set text "[string range $text 0 [expr {$v0 - 1}]]$new[string range $text [expr {$v1 + 1}] end]"
-set f [open $out w]; puts -nonewline $f $text; close $f
+# the damaged copy says what it is (a Liberty comment first)
+set f [open $out w]; puts $f "/* DELIBERATE TEST BUG (faults/lib_halve.tcl): $cell $rel $table halved */"; puts -nonewline $f $text; close $f
 puts "LIB fault: $cell $rel: $table halved ($n values)"

@@ -80,7 +80,10 @@ prepare() {
   WHAT=$(tclsh <(echo 'puts [dict get [read stdin] what]') <<<"$g")
   OPS=$(tclsh <(echo 'puts [dict get [read stdin] ops]') <<<"$g")
   copy "$d/good" "$2" && copy "$d/bad" "$2" || return 1
-  apply "$d/good" "$2" "" && apply "$d/bad" "$2" "$OPS"
+  apply "$d/good" "$2" "" && apply "$d/bad" "$2" "$OPS" || return 1
+  # the damaged copy says what it is (Magic reads a "#" line of a .mag as
+  # a comment; the GDS written from it is binary and carries none)
+  sed -i "1a # DELIBERATE TEST BUG (fault $1): $WHAT" "$d/bad/mag/$2.mag"
 }
 # expect NAME CELL CHECK PATTERN -- CMD...: CMD is run on the good copy
 # (placeholder @ = copy dir) and must pass, then on the bad copy and must
@@ -224,9 +227,16 @@ f15() {  # the current-summing gate's threshold device at the unit width (k = 1,
   grep -A3 'name=M24' "$d/bad/$c.sch" | grep -q '^W=0.42$' || { echo "FAIL: no M24 W in $c.sch"; return 1; }
   WHAT="M24 (threshold device, gate VGG) W 0.63 -> 0.42 um in the schematic copy, built and extracted (k = 1)"
   echo "  edit: $WHAT"
+  # the bench on the operating points alone: a copy of the manifest with
+  # the cell's Liberty biases (bias_v, bias_rule) left out (those are the
+  # library bench's check, run on the library's own cell)
+  { cat cells/cells.tcl
+    echo "# fault 15: the Liberty biases of $c left out of this copy (the bench then runs its operating points alone)"
+    echo "dict set ::declared $c [dict remove [dict get \$::declared $c] bias_v bias_rule]"
+  } >"$d/cells_no_bias_v.tcl"
   cbench() { bin/ilsynth build "$1/$c.sch" --build "$1" >"$1/build.log" 2>&1 || { tail -1 "$1/build.log"; return 1; }
              checks/extract_rc.sh "$1" $c >/dev/null || return 1
-             tclsh scripts/sim/csth.tcl "$BUILD" "$1/csth.md" $c --rc "$1/rc/$c.spice" --result "$1/csth.result" --liberty-check 0; }
+             tclsh scripts/sim/csth.tcl "$BUILD" "$1/csth.md" $c --manifest "$d/cells_no_bias_v.tcl" --rc "$1/rc/$c.spice" --result "$1/csth.result"; }
   expect "15 csth3 threshold device at k = 1" $c csth_states "^FAIL .*(summing line|X) " -- cbench @
 }
 # --- run -------------------------------------------------------------------

@@ -4,13 +4,10 @@
 # built from the declared function (cells/cells.tcl), never by hand.
 #
 # Usage: tclsh scripts/kitnet.tcl BUILD ?--manifest F? ?--reports DIR? ?--out DIR?
-#                                        ?--cells "C ..."? ?--swap "C1 C2"?
+#                                        ?--cells "C ..."?
 #   Writes OUT (default BUILD/kitnet: Verilog, Yosys script and log,
 #   netlists, ngspice decks and logs, STA script and log) and
 #   REPORTS/kitnet.md and REPORTS/kitnet.tsv (REPORTS defaults to reports/).
-#   --swap (a damaged run, for the check that a wrong network fails): C1
-#   gets C2's network and C2 gets C1's (same ports); the level check must
-#   then fail.
 #
 # Which cells: every cell whose declared function is not its nearest kit
 # cell's (the kit Liberty's function, pins mapped by scripts/sim/kitmap.tcl,
@@ -81,21 +78,20 @@ set load_pf 0.005
 set site_um 0.46
 
 proc usage {} {
-    puts stderr "usage: tclsh scripts/kitnet.tcl BUILD ?--manifest F? ?--reports DIR? ?--out DIR? ?--cells \"CELL ...\"? ?--swap \"C1 C2\"?"
+    puts stderr "usage: tclsh scripts/kitnet.tcl BUILD ?--manifest F? ?--reports DIR? ?--out DIR? ?--cells \"CELL ...\"?"
     exit 2
 }
 proc fail {msg} { puts "FAIL kitnet: $msg"; exit 1 }
 
 if {[llength $argv] < 1} usage
 set argv [lassign $argv build]
-set manifest ""; set reports [file join $root reports]; set only {}; set out ""; set swap {}
+set manifest ""; set reports [file join $root reports]; set only {}; set out ""
 foreach {k v} $argv {
     switch -- $k {
         --manifest { set manifest $v }
         --reports  { set reports $v }
         --out      { set out $v }
         --cells    { set only $v }
-        --swap     { set swap $v }
         default    { usage }
     }
 }
@@ -212,16 +208,6 @@ foreach cell $cells {
         }
     }
     dict set net $cell $best
-}
-
-if {[llength $swap]} {
-    lassign $swap c1 c2
-    if {[llength $swap] != 2 || $c1 ni $cells || $c2 ni $cells} { fail "--swap needs two of: [join $cells {, }]" }
-    if {[dict get $net $c1 ports] ne [dict get $net $c2 ports]} { fail "--swap: $c1 and $c2 have other ports" }
-    set n1 [dict get $net $c1]
-    dict set net $c1 [dict get $net $c2]
-    dict set net $c2 $n1
-    puts "kitnet: damaged run: $c1 and $c2 swap their networks"
 }
 
 # the chosen networks as Verilog (for OpenSTA and the reader), one file each

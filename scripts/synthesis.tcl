@@ -31,9 +31,9 @@
 # state into the RTL and into every mapped netlist (kit cells: the kit's
 # functional Verilog models with unit delays; ils_hd cells: lib/ils_hd.v)
 # and counts the states where an output differs (x included).  A mapping
-# with one error fails the run.  The control: a copy of the first mapping
-# that holds an ils_hd cell, with that cell's output inverted, must show
-# errors, or the run fails (a check that cannot see a wrong cell).
+# with one error fails the run.  Its control (a copy of a mapping with one
+# of our cells' outputs inverted must show errors) is a test's:
+# tests/synthesis_control.tcl, run after this by make test.
 #
 # Exit 1 with FAIL lines on any failure; the last line carries the figures.
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -271,23 +271,6 @@ set parse_s [expr {([clock milliseconds] - $t_parse) / 1000.0}]
 # --- 3. equivalence: every mapping against its RTL, every input state -----
 set simdir [file join $out sim]
 file mkdir $simdir
-set damaged ""
-foreach c $corners {
-    foreach d $designs {
-        foreach {s - -} $abc_scripts {
-            set v [variant $d $c ils $s]
-            if {$damaged eq "" && [llength [dict get $results $v ils]]} {
-                set cell [lindex [dict get $results $v ils] 0]
-                set fn [cell_function $cell]
-                set o [lindex [function_outputs $fn] 0]
-                set dtext [synth_damage [ils_read [file join $out $c $v.v]] ${v}__damaged $cell \
-                    [dict get $fn inputs] [function_outputs $fn] $o]
-                ils_write [file join $simdir ${v}__damaged.v] $dtext
-                set damaged [dict create variant ${v}__damaged design $d of $v cell $cell out $o]
-            }
-        }
-    }
-}
 set files [list [file join $kitv primitives.v] [file join $kitv sky130_fd_sc_hd.v] $ils_verilog]
 set tops {}
 foreach d $designs {
@@ -300,10 +283,6 @@ foreach d $designs {
                 lappend files [file join $out $c [variant $d $c $ls $s].v]
             }
         }
-    }
-    if {$damaged ne "" && [dict get $damaged design] eq $d} {
-        lappend vs [dict get $damaged variant]
-        lappend files [file join $simdir [dict get $damaged variant].v]
     }
     # ports from the first mapping (Yosys keeps the RTL's)
     if {[catch {synth_testbench $d [dict get $results [lindex $vs 0] ports] $vs} tb]} { fail $tb }
@@ -330,19 +309,6 @@ dict for {v r} $results {
     if {$n != $want} { lappend bad "$v: $n vectors simulated, want $want" }
     if {$e != 0} { lappend bad "$v: $e of $n input states differ from the RTL: wrong mapping" }
     incr vectors $n
-}
-if {$damaged eq ""} {
-    set control "none: ABC put no ils_hd cell in any mapping, so no damaged copy could be made"
-} else {
-    set dv [dict get $damaged variant]
-    if {![dict exists $sim $dv]} { lappend bad "$dv (the control): not simulated"
-    } else {
-        lassign [dict get $sim $dv] n e
-        if {$e == 0} { lappend bad "$dv (the control, [dict get $damaged cell]'s output inverted): 0 errors, the simulation cannot see a wrong cell" }
-        set control "[dict get $damaged of] with its first [dict get $damaged cell]'s [dict get $damaged out] inverted: $e of $n input states differ (must be > 0)"
-        dict set damaged errors $e
-        dict set damaged vectors $n
-    }
 }
 foreach b $bad { puts "FAIL synthesis: $b" }
 
@@ -489,7 +455,7 @@ append r "and every mapping (kit cells: the kit's functional models, `-DFUNCTION
 append r "and counts the states where an output differs, x included. "
 set nmaps [dict size $results]
 append r "[expr {$nmaps - [llength [lsearch -all -glob $bad *differ*]]}] of $nmaps mappings equal their RTL in all $vectors input states simulated. "
-append r "The control, a copy with one of our cells wrong: $control.\n"
+append r "That the simulation sees a wrong cell is shown by its control, run beside this by `make test` on a copy: `tests/synthesis_control.tcl` (a mapping with one of our cells' outputs inverted must differ from its RTL).\n"
 if {[llength $bad]} { append r "\n**Failed:**\n\n[join [lmap b $bad {string cat "- " $b}] \n]\n" }
 
 # --- why: figures for the reasons ---------------------------------------
@@ -616,5 +582,5 @@ ils_write $report $r
 
 set rmin [fmt [tcl::mathfunc::min {*}$ratios]]; set rmax [fmt [tcl::mathfunc::max {*}$ratios]]
 if {[llength $bad]} { exit 1 }
-if {$damaged eq ""} { puts "FAIL synthesis: no mapping holds an ils_hd cell, so the control could not be made"; exit 1 }
-puts "SYNTHESIS [llength $designs] designs x [llength $corners] corners x [expr {[llength $abc_scripts] / 3}] scripts x 2 libraries: $nmaps mappings equal their RTL ($vectors input states); ils_hd cells in $picked_maps of $ils_maps ils mappings; smallest-area ratio ils/kit $rmin to $rmax; control caught ([dict get $damaged errors] errors); [fmt $total_s 1] s"
+if {!$picked_maps} { puts "FAIL synthesis: no mapping holds an ils_hd cell"; exit 1 }
+puts "SYNTHESIS [llength $designs] designs x [llength $corners] corners x [expr {[llength $abc_scripts] / 3}] scripts x 2 libraries: $nmaps mappings equal their RTL ($vectors input states); ils_hd cells in $picked_maps of $ils_maps ils mappings; smallest-area ratio ils/kit $rmin to $rmax; [fmt $total_s 1] s"

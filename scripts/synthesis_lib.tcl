@@ -142,24 +142,6 @@ proc synth_testbench {design ports variants {settle 200}} {
     return $v
 }
 
-# A damaged copy of a mapped netlist (the check's control): module renamed
-# NEWNAME, the first instance of CELL replaced by a wrapper that inverts
-# the cell's output OUT; the wrapper module is returned with it (PORTS: the
-# cell's {inputs outputs}).  -> Verilog text
-proc synth_damage {text newname cell inputs outputs out} {
-    if {![regsub {module\s+\\?[A-Za-z0-9_$]+\s*\(} $text "module $newname\(" text]} { error "no module header to rename" }
-    set wrap damaged__$cell
-    if {![regsub -line "^(\\s*)${cell}(\\s)" $text "\\1$wrap\\2" text]} { error "no instance of $cell to damage" }
-    set ports [concat $inputs $outputs]
-    set w "module $wrap\([join $ports {, }]);\n"
-    foreach p $inputs { append w "    input $p;\n" }
-    foreach p $outputs { append w "    output $p;\n" }
-    append w "    wire good_$out;\n"
-    set conn [lmap p $ports {expr {$p eq $out ? ".$p\(good_$p\)" : ".$p\($p\)"}}]
-    append w "    $cell u_good ([join $conn {, }]);\n    assign $out = !good_$out;\nendmodule\n"
-    return "$text\n$w"
-}
-
 # Self-test of the procs above (no tools); returns the number of cases.
 proc synth_selftest {} {
     set n 0
@@ -182,7 +164,5 @@ proc synth_selftest {} {
     expect "netlist ports" [synth_netlist_ports $net] {{a input 1} {b input 2} {y output 1}}; incr n
     if {![catch {synth_netlist_cells "  \\\$_AND_ _3_ (\n"}]} { error "synth_selftest: an unmapped \$_AND_ passed" }; incr n
     expect "counts" [synth_counts {b a b}] {{a 1} {b 2}}; incr n
-    set d [synth_damage $net m_bad ils_hd__maj3_1 {A B C} X X]
-    if {![string match "*module m_bad(*damaged__ils_hd__maj3_1 _1_ (*assign X = !good_X;*" $d]} { error "synth_selftest: damage: $d" }; incr n
     return $n
 }

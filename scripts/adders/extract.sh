@@ -31,7 +31,7 @@ mkdir -p "$A/cells" "$A/kitmag"
 
 # ext NAME SRC FILE TOP OUT [RMODE]: one extraction in a scratch folder
 ext() {
-  local name=$1 src=$2 file=$3 top=$4 out=$5 rmode=${6:-} t0 w
+  local name=$1 src=$2 file=$3 top=$4 out=$5 rmode=${6:-none} t0 w
   [ -s "$file" ] || { echo "EXT $name: FAIL (no $file)"; return 1; }
   t0=$(date +%s)
   w=$(mktemp -d /tmp/ils_addext.XXXXXX)

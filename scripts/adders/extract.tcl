@@ -22,8 +22,12 @@
 #         characteriser's finding, reports/characterisation.md).
 # Prints "EXT TOP: ok OUT (N devices, M C[, K R (MODE)])" or "EXT TOP: FAIL ..."; exit 1 on failure.
 set src $env(ILS_SRC); set file $env(ILS_FILE); set top $env(ILS_TOP); set out $env(ILS_OUT)
-set rmode [expr {[info exists env(ILS_R)] && $env(ILS_R) ne "" ? $env(ILS_R) : "none"}]
+# ILS_R (scripts/adders/extract.sh passes it for every extraction): the
+# mode must be named, never taken by default from an unset variable
+if {![info exists env(ILS_R)]} { puts "EXT $top: FAIL (ILS_R not set: none, wire or full)"; exit 1 }
+set rmode $env(ILS_R)
 if {$rmode ni {none wire full}} { puts "EXT $top: FAIL (ILS_R '$rmode': none, wire or full)"; exit 1 }
+puts "\[extract\] $top: R mode $rmode"
 set dir [file dirname $out]
 if {$rmode eq "wire"} {
     set kit [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.tech]

@@ -33,10 +33,11 @@ set ::sim_t1 0.1e-9
 # are fast but up to 8x off on fast output edges under slow inputs (the
 # edge falls between two wide steps); chgtol=1e-16 with trtol=1 brings the
 # mean delay/transition error to 0.19 % (max 5 %, on a -9 ps delay) for
-# 1.7x the time; KLU saves 30 %.  ILS_TSTEP / ILS_OPTIONS override them
-# (for such studies only: the committed Liberty uses the defaults).
-set ::sim_tstep [expr {[info exists ::env(ILS_TSTEP)] ? $::env(ILS_TSTEP) : "0.5n"}]
-set ::sim_options [expr {[info exists ::env(ILS_OPTIONS)] ? $::env(ILS_OPTIONS) : "klu trtol=1 chgtol=1e-16"}]
+# 1.7x the time; KLU saves 30 %.  Fixed: no environment changes them (a
+# study sets ::sim_tstep or ::sim_options after sourcing this file, and
+# says so in its own output).
+set ::sim_tstep "0.5n"
+set ::sim_options "klu trtol=1 chgtol=1e-16"
 
 # Slew index (ns) of each low-supply corner, the kit's having none below
 # 1.28 V: from our inv_1's fastest edge (fall at the smallest load) to its
@@ -102,7 +103,6 @@ set ::sim_unusable {
 # load, scaled per point by sim_edges); its currents are pA to nA, so
 # abstol and gmin (1 pA, 1 pS by default: 5 % of an ss -40 C pull-up at
 # 0.6 V) go to 1e-15 and the charge tolerance scales with the supply.
-# ILS_PERPOINT=1 runs a nominal corner point by point too (for studies).
 proc sim_corner {name} {
     if {![regexp {^(tt|ss|ff|sf|fs)_(n?)([0-9]+)C_([0-9])v([0-9]+)$} $name -> model neg t vi vf]} {
         error "corner '$name' is not like tt_025C_1v80"
@@ -111,14 +111,12 @@ proc sim_corner {name} {
     set vdd "$vi.$vf"
     set window [dict get {tt 8e-9 ff 6e-9 ss 14e-9 sf 10e-9 fs 10e-9} $model]
     set slews ""; set tstep $::sim_tstep; set options $::sim_options; set gmin 1e-12
-    set perpoint [expr {[info exists ::env(ILS_PERPOINT)] && $::env(ILS_PERPOINT)}]
+    set perpoint 0
     if {[dict exists $::sim_lv_slews $name]} {
         set slews [dict get $::sim_lv_slews $name]
         set window [expr {$window * [lindex $slews end] / 1.5}]
         set perpoint 1
-        if {![info exists ::env(ILS_OPTIONS)]} {
-            set options "klu trtol=1 chgtol=[sim_g [expr {1e-16 * $vdd / 1.8}]] abstol=1e-15"
-        }
+        set options "klu trtol=1 chgtol=[sim_g [expr {1e-16 * $vdd / 1.8}]] abstol=1e-15"
         set gmin 1e-15
     } elseif {$vdd < 1.2} {
         error "corner $name: no slew index for a supply of $vdd V (measure one with scripts/liberty/lv_index.tcl into ::sim_lv_slews)"
@@ -345,8 +343,7 @@ proc sim_pulses {job} {
 # Time points a point-by-point transient takes at least: ngspice's
 # largest step is tstop/50 (tmax = min(tstep, tstop/50)), as a nominal
 # job's 0.5 ns step is 1/16 to 1/21 of its pulse.
-# (ILS_POINTS overrides it, for accuracy studies only.)
-set ::sim_points [expr {[info exists ::env(ILS_POINTS)] ? $::env(ILS_POINTS) : 50}]
+set ::sim_points 50
 
 # The measured edges of a job: list of dicts k (slew index), w (1: the
 # input rises, 2: it falls), ramp (s), key (the transient's waveforms:

@@ -4,7 +4,7 @@
 # operating points the manifest states (`operating`), each check a number
 # that can fail.
 #
-#   tclsh scripts/sim/csth.tcl BUILD REPORT.md CELL ?--manifest F? ?--rc FILE? ?--result FILE? ?--liberty-check 0|1?
+#   tclsh scripts/sim/csth.tcl BUILD REPORT.md CELL ?--manifest F? ?--rc FILE? ?--result FILE?
 # (--rc: another extraction of the cell, e.g. a damaged copy's; --result:
 # where its results go, default BUILD/sim/csth_CELL.result)
 #
@@ -37,15 +37,14 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here common.tcl]
 
 set argv [lassign $argv build report cell]
-set manifest ""; set rcfile ""; set resfile ""; set liberty_check 1
+set manifest ""; set rcfile ""; set resfile ""
 while {[llength $argv]} {
     set argv [lassign $argv a v]
     switch -- $a {
         --manifest { set manifest $v }
         --rc { set rcfile $v }
         --result { set resfile $v }
-        --liberty-check { set liberty_check $v }
-        default { puts stderr "usage: tclsh scripts/sim/csth.tcl BUILD REPORT.md CELL ?--manifest F? ?--rc FILE? ?--result FILE? ?--liberty-check 0|1?"; exit 2 }
+        default { puts stderr "usage: tclsh scripts/sim/csth.tcl BUILD REPORT.md CELL ?--manifest F? ?--rc FILE? ?--result FILE?"; exit 2 }
     }
 }
 if {$cell eq ""} { puts stderr "usage: tclsh scripts/sim/csth.tcl BUILD REPORT.md CELL"; exit 2 }
@@ -128,9 +127,7 @@ set g {%.4g}
 set points [dict get $fn operating]
 set want {}
 dict for {pn pt} $points { dict lappend want "[dict get $pt corner] [dict get $pt temp]" [format %g [dict get $pt vdd]] }
-# (--liberty-check 0: the operating points only, as fault 14's copies
-# need; the Liberty biases are the library bench's check)
-set biasv [expr {[dict exists $fn bias_v] && $liberty_check ? [dict get $fn bias_v] : {}}]
+set biasv [expr {[dict exists $fn bias_v] ? [dict get $fn bias_v] : {}}]
 dict for {lc v} $biasv {
     regexp {^(tt|ss|ff)_(n?)([0-9]+)C_([0-9])v([0-9]+)$} $lc -> c neg t vi vf
     dict lappend want "$c [expr {$neg eq "n" ? -[scan $t %d] : [scan $t %d]}]" [format %g $vi.$vf]

@@ -1,3 +1,4 @@
+* DELIBERATE TEST BUG: net nfloat is left floating (one diffusion terminal, no gate, not a port): the netlist check must refuse it
 v {xschem version=3.4.7 file_version=1.2
 }
 G {}

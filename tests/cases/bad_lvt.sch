@@ -1,3 +1,4 @@
+* DELIBERATE TEST BUG: a device outside the template (an lvt fet): the netlist check must refuse it
 v {xschem version=3.4.7 file_version=1.2
 }
 G {}

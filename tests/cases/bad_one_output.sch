@@ -1,3 +1,4 @@
+* DELIBERATE TEST BUG: the function declares two outputs, the schematic draws one: the netlist check must refuse it
 v {xschem version=3.4.7 file_version=1.2
 }
 G {}

@@ -1,3 +1,4 @@
+* DELIBERATE TEST BUG: its manifest (bad_pin_layer.tcl) puts a pin on met3: the manifest check must refuse it
 v {xschem version=3.4.7 file_version=1.2
 }
 G {}

@@ -1,3 +1,4 @@
+* DELIBERATE TEST BUG: its manifest puts VGG on met2, which is not a signal port of this schematic: refused
 v {xschem version=3.4.7 file_version=1.2
 }
 G {}

@@ -1,3 +1,4 @@
+* DELIBERATE TEST BUG: a NAND2 whose port B is missing from its declared function: the netlist check must refuse it
 v {xschem version=3.4.7 file_version=1.2
 }
 G {}

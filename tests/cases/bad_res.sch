@@ -1,3 +1,4 @@
+* DELIBERATE TEST BUG: a poly resistor (res_generic_po), outside the template: the netlist check must refuse it
 v {xschem version=3.4.7 file_version=1.2
 }
 G {}

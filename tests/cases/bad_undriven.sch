@@ -1,3 +1,4 @@
+* DELIBERATE TEST BUG: internal net Cb drives only gates (undriven): the netlist check must refuse it
 v {xschem version=3.4.7 file_version=1.2
 }
 G {}

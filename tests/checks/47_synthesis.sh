@@ -16,3 +16,6 @@ TCL
 run synthesis_procs synthesis_procs
 # (its Yosys and Icarus runs each hold a job slot)
 run_pool synthesis tclsh scripts/synthesis.tcl --out "$BUILD/synthesis"
+# its control, on a copy: a mapping with one of our cells' outputs inverted
+# must differ from its RTL (tests/synthesis_control.tcl)
+run synthesis_control tclsh tests/synthesis_control.tcl "$BUILD/synthesis" "$BUILD/synthesis_control"

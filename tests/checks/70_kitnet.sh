@@ -28,12 +28,14 @@ TCL
   tail -1 "$OUT/kitnet.log"
 }
 run kitnet kitnet_report
-# the same run with two networks swapped (th2of4's and th3of4's, same
-# ports) must fail the level check: a wrong mapping cannot pass
+# a copy of scripts/kitnet.tcl with a deliberate test bug, th2of4's and
+# th3of4's networks (same ports) swapped (tests/patches/kitnet_swap.tcl),
+# must fail the level check: a wrong mapping cannot pass
 kitnet_wrong_network() {
-  local log=$OUT/kitnet_swapped.out
-  if tclsh scripts/kitnet.tcl "$BUILD" --out "$BUILD/kitnet_swapped" --reports "$BUILD/kitnet_swapped/reports" \
-      --cells "ils_hd__th2of4_1 ils_hd__th3of4_1" --swap "ils_hd__th2of4_1 ils_hd__th3of4_1" >"$log" 2>&1; then
+  local log=$OUT/kitnet_swapped.out copy=$BUILD/kitnet_swapped/kitnet_swap.tcl
+  tclsh tests/patches/patch.tcl tests/patches/kitnet_swap.tcl "$copy" || return 1
+  if tclsh "$copy" "$BUILD" --out "$BUILD/kitnet_swapped/out" --reports "$BUILD/kitnet_swapped/reports" \
+      --cells "ils_hd__th2of4_1 ils_hd__th3of4_1" >"$log" 2>&1; then
     echo "FAIL: th2of4's and th3of4's kit networks swapped, and scripts/kitnet.tcl passed"; cat "$log"; return 1
   fi
   if ! grep -q 'wrong mapping$' "$log"; then echo "FAIL: the swapped run failed for another reason:"; cat "$log"; return 1; fi

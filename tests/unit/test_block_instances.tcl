@@ -25,5 +25,5 @@ foreach {routed why} {
     check "$routed fails ($out)" {$rc == 1 && [string match "*instances: FAIL*" $out] && [string match $why $out]}
 }
 lassign [run instances_bad.txt routed_swapped.v] rc out
-check "a malformed line fails ($out)" {$rc == 1 && [string match "*line 1: want 'NAME ils_hd__CELL' or 'NAME ils_hd__CELL sized'*" $out]}
+check "a malformed line fails ($out)" {$rc == 1 && [string match "*line 2: want 'NAME ils_hd__CELL' or 'NAME ils_hd__CELL sized'*" $out]}
 unit_done "unit block_instances"

@@ -1,3 +1,4 @@
+// DELIBERATE TEST BUG (routed_kit.v): a routed netlist the instances check must refuse
 module blk (y);
  output y;
  sky130_fd_sc_hd__inv_4 u_drv (.A(n), .Y(y));

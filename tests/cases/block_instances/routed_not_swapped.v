@@ -1,3 +1,4 @@
+// DELIBERATE TEST BUG (routed_not_swapped.v): a routed netlist the instances check must refuse
 module blk (y);
  output y;
  ils_hd__inv_1 u_drv (.A(n), .Y(y));

@@ -1,3 +1,4 @@
+// DELIBERATE TEST BUG (routed_other_family.v): a routed netlist the instances check must refuse
 module blk (y);
  output y;
  ils_hd__buf_2 u_drv (.A(n), .Y(y));

@@ -1,3 +1,4 @@
+// DELIBERATE TEST BUG (synth_none.v): a synthesised netlist checks/block_picked.tcl must refuse
 // a synthesised netlist (1_2_yosys.v form) for checks/block_picked.tcl
 module blk (a, b, x, y, s, c);
   input a, b;

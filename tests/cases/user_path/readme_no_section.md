@@ -1,3 +1,4 @@
+<!-- DELIBERATE TEST BUG (readme_no_section.md): README lines scripts/readme_lines.tcl must refuse -->
 # a README
 ## Using ils_hd elsewhere
 text

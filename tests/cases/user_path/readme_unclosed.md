@@ -1,3 +1,4 @@
+<!-- DELIBERATE TEST BUG (readme_unclosed.md): README lines scripts/readme_lines.tcl must refuse -->
 # a README
 ## Using ils_hd in an ORFS sky130hd design
 text
