@@ -199,6 +199,29 @@ target euler_proven {
     report  reports/euler.csv
 }
 
+# --- gates that fail closed ------------------------------------------------
+target garble {
+    figure  "a gate given a damaged copy of its input (missing, empty, truncated, one line garbled) passes: 1 (tests/garble/run.sh)"
+    measure {kind garble}
+    cmp le bound 0 unit ""
+    source  "\"Checks that fail closed\" (work item, What to build, 2: every gate has a test that removes or garbles its input and must fail)"
+    report  tests/garble/run.sh
+}
+target garble_gates {
+    figure  "the gates of the damaged-input harness not yet in its table"
+    measure {kind not_built items {
+        array            "the abutment array: not in tests/garble/run.sh's table yet"
+        views_same       "views_same, views_functions, views_interp, views_states, views_equiv, views_openroad, views_pin_access: not in the table yet"
+        characteriser    "the characteriser's validation and kit agreement (scripts/liberty/validate.tcl): not in the table yet"
+        benches          "sim.tcl, vmin.tcl, hysteresis.tcl, csth.tcl: not in the table yet"
+        block_checks     "the block checks (netlist, DRC, KLayout, LVS, LVS against the CDL, STA, simulation, bias) on a routed block: not in the table yet"
+        unmet_check      "the unmet list's consistency check: not in the table yet"
+    }}
+    cmp le bound 0 unit ""
+    source  "\"Checks that fail closed\" (work item, What to build, 2)"
+    report  tests/garble/run.sh
+}
+
 # --- drive strength (issue 15) --------------------------------------------
 # The x2/x4 cells (and inv_2) against their kit cell's Liberty at tt, at the
 # middle point of the kit cell's tables.

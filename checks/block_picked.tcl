@@ -23,10 +23,34 @@ if {[llength $args] != 4} {
 }
 lassign $args synth_file routed_file lib_file design
 
+# a netlist's statements must all read: comments and attributes taken out,
+# each statement (up to ";", and endmodule) a declaration, an assign, a
+# module header or a cell instance "CELL NAME (...)" with its parentheses
+# balanced; anything else (a line cut or garbled) fails
+proc check_syntax {file text} {
+    set t [regsub -all {/\*.*?\*/} $text " "]
+    set t [regsub -all {\(\*.*?\*\)} $t " "]
+    set t [regsub -all -line {//.*$} $t " "]
+    set t [regsub -all {\mendmodule\M} $t "endmodule;"]
+    set n 0
+    foreach st [lrange [split $t ";"] 0 end-1] {
+        set st [string trim $st]
+        incr n
+        if {$st eq ""} continue
+        if {[regexp -all {\(} $st] != [regexp -all {\)} $st]} { fail "$file: statement $n, parentheses do not balance: [string range $st 0 60]" }
+        if {[regexp {^(endmodule|module\s+\S+|input\M|output\M|inout\M|wire\M|assign\M|supply0\M|supply1\M)} $st]} continue
+        if {[regexp {^\\?[A-Za-z_][A-Za-z0-9_$]*\s+\\?\S+\s*\(.*\)$} $st]} continue
+        fail "$file: statement $n is not a netlist statement: [string range $st 0 60]"
+    }
+    if {[string trim [lindex [split $t ";"] end]] ne ""} { fail "$file: text after the last statement (cut short?)" }
+    if {![regexp {\mendmodule\M} $text]} { fail "$file: no endmodule (cut short?)" }
+}
 # a netlist's cell instances, NAME -> CELL ("CELL NAME (", kit and ours)
 proc instances {file} {
     set d [dict create]
-    foreach line [split [read_file $file] \n] {
+    set text [read_file $file]
+    check_syntax $file $text
+    foreach line [split $text \n] {
         if {[regexp {^\s*((?:ils_hd|sky130_fd_sc_hd)__\w+)\s+(\S+)\s*\(} $line -> cell name]} {
             dict set d [string trimleft $name \\] $cell
         }

@@ -8,6 +8,11 @@ file mkdir $out
 puts "\[extract\] $cell ..."
 load $cell
 select top cell
+# a .mag that Magic could not read (a format error) loads as a new, empty
+# cell: the cell must carry its FIXED_BBOX, as every generated cell does
+if {[catch {property FIXED_BBOX} fb] || [llength $fb] != 4} {
+    puts "FAIL: EXT $cell: the loaded cell has no FIXED_BBOX (an unreadable or empty .mag?)"; exit 1
+}
 # "extract all" writes .ext next to the .mag unless "extract path" is set;
 # ext2spice reads .ext from the cwd (silently writes nothing if absent).
 extract path $out
@@ -16,7 +21,11 @@ extract all
 ext2spice lvs
 ext2spice -o $out/$cell.ext.spice
 if {[file exists $out/$cell.ext.spice]} {
-    puts "EXT $cell: ok $out/$cell.ext.spice"
+    # and the netlist holds devices
+    set h [open $out/$cell.ext.spice]; set t [read $h]; close $h
+    set ndev [llength [regexp -all -line -inline {^[XxMm]\S*\s} $t]]
+    if {!$ndev} { puts "FAIL: EXT $cell: the netlist holds no device"; exit 1 }
+    puts "EXT $cell: ok $out/$cell.ext.spice ($ndev devices)"
 } else {
     puts "FAIL: EXT $cell: no netlist written"
     exit 1

@@ -7,13 +7,15 @@
 # rectangles is counted apart, as information.
 source [file join [file dirname [file dirname [file normalize [info script]]]] scripts lef.tcl]
 set cells [lassign $argv ours magicdir]
-set ol [lef_read $ours]
+if {[catch {lef_read $ours} ol]} { puts "LEF vs Magic: FAIL ($ol)"; exit 1 }
 set bad 0; set rectdiff 0; set npins 0
 foreach c $cells {
     if {![dict exists $ol $c]} { puts "MISMATCH $c: no MACRO in $ours"; incr bad; continue }
     set f [file join $magicdir $c.lef]
     if {![file exists $f]} { puts "MISMATCH $c: Magic wrote no LEF"; incr bad; continue }
-    set ml [dict get [lef_read $f] $c]
+    if {[catch {lef_read $f} ml]} { puts "MISMATCH $c: Magic's LEF: $ml"; incr bad; continue }
+    if {![dict exists $ml $c]} { puts "MISMATCH $c: no MACRO $c in Magic's LEF"; incr bad; continue }
+    set ml [dict get $ml $c]
     set om [dict get $ol $c]
     if {[dict get $om size] ne [dict get $ml size]} {
         puts "MISMATCH $c: SIZE [dict get $om size] vs Magic [dict get $ml size]"; incr bad

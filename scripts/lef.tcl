@@ -295,12 +295,23 @@ proc lef_library_text {magdir cells} {
 
 # LEF reader (macros only): dict macro -> dict size {w h} pins (dict pin ->
 # dict layers (dict layer -> list of rects in um) dir use) obs (layer -> rects)
+# A line whose first word is no LEF statement this reader knows, or a file
+# that does not end with END LIBRARY, is an error: a LEF cut short or
+# garbled is never read as far as it goes.
+set ::lef_known {VERSION BUSBITCHARS DIVIDERCHAR NOWIREEXTENSIONATPIN NAMESCASESENSITIVE UNITS DATABASE
+    MANUFACTURINGGRID PROPERTYDEFINITIONS PROPERTY MACRO CLASS FOREIGN ORIGIN SIZE SYMMETRY SITE PIN
+    DIRECTION USE SHAPE ANTENNAGATEAREA ANTENNADIFFAREA ANTENNAPARTIALMETALAREA ANTENNAMODEL PORT LAYER
+    RECT POLYGON OBS END}
 proc lef_read {path} {
     set f [open $path]; set text [read $f]; close $f
     set macros [dict create]
-    set macro ""; set pin ""; set layer ""; set inobs 0
+    set macro ""; set pin ""; set layer ""; set inobs 0; set n 0; set ended 0
     foreach line [split $text \n] {
+        incr n
         set w [regexp -all -inline {\S+} $line]
+        if {![llength $w] || [string index [lindex $w 0] 0] eq "#"} continue
+        if {[lindex $w 0] ni $::lef_known} { error "$path line $n: not a LEF statement this reader knows: [string range $line 0 60]" }
+        if {$w eq {END LIBRARY}} { set ended 1 }
         switch -- [lindex $w 0] {
             MACRO { set macro [lindex $w 1]; dict set macros $macro [dict create size {} pins {} obs {}] }
             SIZE  { if {$macro ne ""} { dict set macros $macro size [list [lindex $w 1] [lindex $w 3]] } }
@@ -328,6 +339,7 @@ proc lef_read {path} {
             }
         }
     }
+    if {!$ended} { error "$path: no END LIBRARY (cut short?)" }
     return $macros
 }
 

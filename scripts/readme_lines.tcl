@@ -6,9 +6,12 @@
 # lines stop working fails make test.
 #   tclsh scripts/readme_lines.tcl README OUT
 # Fails (exit 1, one line) when the section or its blocks are missing, a
-# block is not closed, or a line of a block is neither a comment, an
-# assignment nor blank.
+# block is not closed, a line of a block is neither a comment, an
+# assignment nor blank, or a setting of ::readme_needs is not among them.
 set ::readme_section "## Using ils_hd in an ORFS sky130hd design"
+# the settings the lines must hold (a design's views, GDS and CDL, and the
+# adder map)
+set ::readme_needs {ADDITIONAL_LEFS ADDITIONAL_LIBS ADDITIONAL_GDS CDL_FILE ADDER_MAP_FILE}
 
 proc readme_orfs_lines {text} {
     set in_sec 0; set in_blk 0; set out {}; set nblk 0; set n 0
@@ -28,6 +31,12 @@ proc readme_orfs_lines {text} {
     }
     if {$in_blk} { error "README: a ```make block of \"$::readme_section\" is not closed" }
     if {!$nblk} { error "README: no ```make block under \"$::readme_section\"" }
+    # what a design needs of ours, each set once at least
+    foreach v $::readme_needs {
+        if {![regexp -line "^\\s*(override\\s+)?(export\\s+)?$v\\s*\[:+?\]?=" [join $out \n]]} {
+            error "README: the lines of \"$::readme_section\" do not set $v"
+        }
+    }
     return [join $out \n]\n
 }
 

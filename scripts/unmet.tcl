@@ -82,7 +82,7 @@ proc unmet::declare_target {name body} {
         sites {} char_error {netlist stat} bench {cell column} ci_time {cores} unmeasured {subject why} not_built {items} \
         drive_vs_kit {drives stat} area_vs_kitnet {cells} leakage_vs_kitnet {corner cells} vmin {cells} \
         pin_access {} adders {stat} lib_corner_cells {corner} hysteresis {corners} csth {point} \
-        flow_corners {} libcheck {corners} lib_states {} euler {}]
+        flow_corners {} libcheck {corners} lib_states {} euler {} garble {}]
     set kind [dict get $m kind]
     if {![dict exists $need $kind]} { error "target $name: unknown measure kind $kind" }
     foreach k [dict get $need $kind] { if {![dict exists $m $k]} { error "target $name: measure $kind needs $k" } }
@@ -647,6 +647,23 @@ proc unmet::measure {name t ctx} {
                 lassign [dict get $r $pt mean] sc sm sk n
                 set ratio [expr {$sc / $sk}]
                 lappend out [list $c $ratio [format "%.3gx (%.3g nA vs %.3g pA, %d states, %s)" $ratio [expr {$sc / $n * 1e9}] [expr {$sk / $n * 1e12}] $n $pt]]
+            }
+        }
+        garble {
+            # BUILD/garble/results.tsv (tests/garble/run.sh): per gate and
+            # damage of its input, 1 when the gate passed the damaged input
+            set f [file join [dict get $ctx build] garble results.tsv]
+            set why [stale $f $since]
+            if {$why ne ""} { lappend out [list "every gate" "" $why]; return $out }
+            set lines [split [string trim [read_file $f]] \n]
+            set head [split [lindex $lines 0] \t]
+            foreach k {gate input damage verdict said} { if {$k ni $head} { error "$f: no column $k" } }
+            if {[llength $lines] < 2} { lappend out [list "every gate" "" "not measured ($f holds no row)"]; return $out }
+            foreach line [lrange $lines 1 end] {
+                set r [split $line \t]
+                foreach k {gate input damage verdict said} { set $k [lindex $r [lsearch $head $k]] }
+                if {$verdict ni {caught PASSED}} { error "$f: $gate $damage verdict '$verdict' is not caught or PASSED" }
+                lappend out [list "$gate ($input, $damage)" [expr {$verdict eq "PASSED"}] [string range $said 0 100]]
             }
         }
         euler {

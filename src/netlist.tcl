@@ -3,8 +3,47 @@
 # device dicts: name type model w l nf d g s b).
 
 # Run xschem in batch on one schematic; return the SPICE text.
+# Every line of an xschem schematic outside a braced attribute must open
+# one of xschem's records (v G K V S E F L B A P T N C [ ]) or be a "*"
+# comment: xschem skips a line it cannot read without a word, so a garbled
+# schematic would netlist as far as it goes.  Errors name the line.
+proc sch_check_lines {sch} {
+    set h [open $sch]; set t [read $h]; close $h
+    if {[string trim $t] eq ""} { error "$sch is empty" }
+    set depth 0; set n 0; set rec ""; set inquote 0
+    foreach line [split $t \n] {
+        incr n
+        if {$depth == 0 && [string trim $line] ne "" && ![string match {\**} $line]
+            && ![regexp {^[vGKVSEFLBAPTNC\[\]]( |\{|$)} $line]} {
+            error "[file tail $sch] line $n: not an xschem record: [string range $line 0 60]"
+        }
+        if {$depth == 0} { set rec [string index $line 0] }
+        # inside a component's attributes (C {sym} x y r f {name=... }), a
+        # line not inside a quoted value starts with key=value or closes
+        set clean [regsub -all {\\.} $line {}]
+        if {$depth > 0 && $rec eq "C" && !$inquote} {
+            set tr [string trim $clean]
+            if {$tr ne "" && ![string match "\}*" $tr] && ![regexp {^[A-Za-z_][A-Za-z0-9_:]*=} $tr]} {
+                error "[file tail $sch] line $n: not a key=value attribute: [string range $line 0 60]"
+            }
+        }
+        if {$depth > 0 || [regexp {\{} $clean]} {
+            if {[regexp -all {"} $clean] % 2} { set inquote [expr {!$inquote}] }
+        }
+        # braces not escaped by a backslash
+        incr depth [expr {[regexp -all {\{} $clean] - [regexp -all {\}} $clean]}]
+        if {$depth < 0} { error "[file tail $sch] line $n: a '\}' that closes nothing" }
+        if {$depth == 0} { set inquote 0 }
+    }
+    if {$depth != 0} { error "[file tail $sch]: a '\{' not closed: the file ends first (cut short?)" }
+    if {![regexp -line {^v \{xschem} $t]} {
+        error "[file tail $sch]: no xschem version line"
+    }
+}
+
 proc netlist_xschem {sch outdir} {
     if {![file exists $sch]} { error "no such schematic: $sch" }
+    sch_check_lines $sch
     file mkdir $outdir
     set name [file rootname [file tail $sch]]
     set out [file join $outdir $name.spice]

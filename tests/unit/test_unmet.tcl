@@ -491,7 +491,7 @@ foreach n {synth_maj3_1 synth_cell synth_library} {
     check "library targets: $n is a ratio to inv_1's" {[dict get $lib $n measure column] eq "ratio_inv1"}
 }
 check "library targets: the scaling series is a ratio to inv_1's" {[dict get $lib synth_scaling measure column] eq "ratio_inv1"}
-check "library targets: every measure kind used" {$kinds eq [lsort {leakage width_vs_kit area_vs_kit sites char_error bench ci_time drive_vs_kit area_vs_kitnet leakage_vs_kitnet vmin pin_access adders lib_corner_cells hysteresis csth flow_corners not_built libcheck lib_states euler}]}
+check "library targets: every measure kind used" {$kinds eq [lsort {leakage width_vs_kit area_vs_kit sites char_error bench ci_time drive_vs_kit area_vs_kitnet leakage_vs_kitnet vmin pin_access adders lib_corner_cells hysteresis csth flow_corners not_built libcheck lib_states euler garble}]}
 
 # --- kind csth (issue 18): a cell with a bias pin, its own bench's result
 set cb [file join $tmp csth_build]
@@ -550,6 +550,24 @@ puts $f "cell,devices,stages,breaks_ilsynth,proof,breaks_min_or_bound,orderings_
 close $f
 set r [unmet::measure eu_t $et [dict create since "" manifest $cman euler $ef]]
 check "euler: a file with no cell is not measured" {[lindex $r 0 1] eq "" && [string match "not measured*no cell*" [lindex $r 0 2]]}
+# garble: BUILD/garble/results.tsv (tests/garble/run.sh), 1 per damaged
+# input a gate passed
+set gb [file join $tmp garble_build]; file mkdir [file join $gb garble]
+set gt [dict create measure {kind garble} cmp le bound 0 unit ""]
+set r [unmet::measure ga_t $gt [dict create since "" manifest $cman build $gb]]
+check "garble: no results is not measured" {[lindex $r 0 1] eq "" && [string match "not measured*absent*" [lindex $r 0 2]]}
+set f [open [file join $gb garble results.tsv] w]
+puts $f "gate\tinput\tdamage\tverdict\trc\tsaid"
+puts $f "g1\tin1\tempty\tcaught\t1\tFAIL x"
+puts $f "g1\tin1\tgarbled\tPASSED\t0\tok"
+close $f
+set r [unmet::measure ga_t $gt [dict create since "" manifest $cman build $gb]]
+check "garble: caught 0, passed 1 ($r)" {[llength $r] == 2 && [lindex $r 0 1] == 0 && [lindex $r 1 1] == 1 && [lindex $r 1 0] eq "g1 (in1, garbled)"}
+set f [open [file join $gb garble results.tsv] w]
+puts $f "gate\tinput\tdamage\tverdict\trc\tsaid"
+puts $f "g1\tin1\tempty\tmaybe\t1\tFAIL x"
+close $f
+fails "garble: a verdict other than caught or PASSED is an error" {unmet::measure ga_t $gt [dict create since "" manifest $cman build $gb]} "*verdict 'maybe'*"
 check "library targets: vmin_lp measured, bound 25 mV" {[dict get $lib vmin_lp measure] eq {kind vmin cells lp} && [dict get $lib vmin_lp bound] == 25}
 # (its issue by number, its work item by title in quotes and its section,
 # or the document it comes from by title and section)

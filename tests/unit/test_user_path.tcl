@@ -25,7 +25,8 @@ foreach {f pat} {
     readme_no_section.md "*no ```make block*"
     readme_no_block.md   "*no ```make block*"
     readme_unclosed.md   "*is not closed*"
-    readme_bad_line.md   "*line 19: not a comment or an assignment: 'cp a b'*"
+    readme_bad_line.md   "*line 12: not a comment or an assignment: 'cp a b'*"
+    readme_no_setting.md "*do not set ADDITIONAL_GDS*"
 } {
     fails "$f is refused" {readme_orfs_lines [readf [file join $cases $f]]} $pat
     lassign [run tclsh [file join $root scripts readme_lines.tcl] [file join $cases $f] [file join $tmp o.mk]] rc out

@@ -1,0 +1,113 @@
+#!/bin/bash
+# DELIBERATE TEST BUGS: every input this harness writes is damaged on
+# purpose, a copy in BUILD/garble (never the build's own files).
+# Usage: tests/garble/run.sh BUILD
+# The harness of gates that must fail closed: for each gate of its table
+# (the check, the input it reads, a command run on a scratch copy), each
+# damage of that input -- missing (deleted), empty (0 bytes), truncated
+# (its first half of lines) and garbled (its middle line replaced by a line
+# no tool reads) -- must make the gate fail (non-zero exit).  One row per
+# gate and damage in BUILD/garble/results.tsv (gate input damage verdict
+# rc said), "caught" or "PASSED" (the gate passed the damaged input: a row
+# of the list of figures not yet met, target garble); one line each here.
+# Exit 1 if the harness itself cannot run (a gate's undamaged copy does not
+# pass, or its input is not in BUILD); a gate that passes a damaged input
+# is a listed miss, not an exit status.
+set -u
+[ $# -eq 1 ] || { echo "usage: $0 BUILD" >&2; exit 2; }
+ROOT=$(cd "$(dirname "$(realpath "$0")")/../.." && pwd)
+cd "$ROOT" || exit 2
+BUILD=$(realpath "$1")
+G=$BUILD/garble
+rm -rf "$G"; mkdir -p "$G"
+RES=$G/results.tsv
+printf 'gate\tinput\tdamage\tverdict\trc\tsaid\n' >"$RES"
+CELL=ils_hd__inv_1
+harness_fail=0
+
+# damage KIND FILE: the damage, in place on a copy
+damage() {
+  local kind=$1 f=$2 n
+  case $kind in
+    missing) rm -f "$f" ;;
+    empty) : >"$f" ;;
+    truncated) n=$(wc -l <"$f"); head -n $(( n / 2 )) "$f" >"$f.t" && mv "$f.t" "$f" ;;
+    garbled) n=$(wc -l <"$f"); awk -v m=$(( n / 2 + 1 )) 'NR == m { print "@@ deliberately garbled line @@ ((( ;"; next } { print }' "$f" >"$f.t" && mv "$f.t" "$f" ;;
+  esac
+}
+
+# gate NAME INPUT SETUP CMD: SETUP (a function) makes a fresh scratch copy
+# in $W and sets $IN, the copy's input file; CMD (a function) runs the
+# gate on $W.  The undamaged copy must pass; then each damage.
+gate() {
+  local name=$1 input=$2 setup=$3 cmd=$4 kind rc said
+  W=$G/$name/good; rm -rf "$W"; mkdir -p "$W"
+  if ! "$setup" >"$W/setup.log" 2>&1; then
+    echo "FAIL $name: the scratch copy could not be made: $(tail -1 "$W/setup.log")"; harness_fail=1; return
+  fi
+  "$cmd" >"$W/gate.log" 2>&1; rc=$?
+  if [ $rc -ne 0 ]; then
+    echo "FAIL $name: the undamaged copy fails (rc $rc): $(tail -1 "$W/gate.log")"; harness_fail=1; return
+  fi
+  for kind in missing empty truncated garbled; do
+    W=$G/$name/$kind; rm -rf "$W"; mkdir -p "$W"
+    "$setup" >"$W/setup.log" 2>&1 || { echo "FAIL $name $kind: setup"; harness_fail=1; continue; }
+    damage "$kind" "$IN"
+    "$cmd" >"$W/gate.log" 2>&1; rc=$?
+    said=$(grep -E -m1 'FAIL|[Ee]rror|MISMATCH' "$W/gate.log" | tr '\t' ' ' | cut -c1-160)
+    [ -n "$said" ] || said=$(tail -1 "$W/gate.log" | tr '\t' ' ' | cut -c1-160)
+    if [ $rc -ne 0 ]; then v=caught; else v=PASSED; fi
+    printf '%s\t%s\t%s\t%s\t%s\t%s\n' "$name" "$input" "$kind" "$v" "$rc" "$said" >>"$RES"
+    printf '  %-18s %-10s %-7s rc %-3s %s\n' "$name" "$kind" "$v" "$rc" "$said"
+  done
+}
+
+# --- the table -------------------------------------------------------------
+# per-cell Magic DRC between taps: the cell's .mag
+s_mag() { mkdir -p "$W/mag" && cp "$BUILD/mag/$CELL.mag" "$W/mag/" && IN=$W/mag/$CELL.mag; }
+c_drc() { checks/drc_tapped.sh "$W" "$CELL"; }
+gate cell_drc "mag/$CELL.mag" s_mag c_drc
+# Magic extraction for LVS: the cell's .mag
+c_ext() { checks/extract.sh "$W" "$CELL"; }
+gate extract "mag/$CELL.mag" s_mag c_ext
+# the kit's KLayout deck: the cell's GDS
+s_gds() { cp "$BUILD/gds/$CELL.gds" "$W/" && IN=$W/$CELL.gds; }
+c_klayout() { THREADS=1 checks/klayout_drc.sh "$W/$CELL.gds" "$CELL" "$W/k.lyrdb"; }
+gate klayout "gds/$CELL.gds" s_gds c_klayout
+# LVS: the extracted layout netlist, and the schematic netlist
+s_lay() { cp "$BUILD/lvs/$CELL.ext.spice" "$W/lay.spice" && cp "$BUILD/netlist/$CELL.spice" "$W/sch.spice" && IN=$W/lay.spice; }
+s_sch() { s_lay && IN=$W/sch.spice; }
+c_lvs() { checks/lvs.sh "$W/lay.spice" "$W/sch.spice" "$CELL" "$W/lvs.rpt"; }
+gate lvs_layout "lvs/$CELL.ext.spice" s_lay c_lvs
+gate lvs_schematic "netlist/$CELL.spice" s_sch c_lvs
+# the LEF against Magic's: our LEF
+s_lef() { mkdir -p "$W/mag" && cp "$BUILD/mag/$CELL.mag" "$W/mag/" && cp lib/ils_hd.lef "$W/ils_hd.lef" && IN=$W/ils_hd.lef; }
+c_lef() { checks/views_lef.sh "$W" "$W/ils_hd.lef" "$CELL"; }
+gate views_lef lib/ils_hd.lef s_lef c_lef
+# OpenSTA and OpenROAD read the Liberty: the tt Liberty
+s_lib() { cp lib/ils_hd__tt_025C_1v80.lib "$W/l.lib" && cp lib/ils_hd.lef "$W/ils_hd.lef" && IN=$W/l.lib; }
+c_sta() { checks/views_sta.sh "$W/l.lib" "$W/ils_hd.lef"; }
+gate views_sta lib/ils_hd__tt_025C_1v80.lib s_lib c_sta
+# the Euler report: a cell's schematic
+s_sch2() { cp "cells/$CELL.sch" "$W/$CELL.sch" && IN=$W/$CELL.sch; }
+c_euler() { tclsh scripts/euler_report.tcl "$W/euler.csv" "$W/$CELL.sch"; }
+gate euler "cells/$CELL.sch" s_sch2 c_euler
+# the fault report: one fault's results
+s_faults() { mkdir -p "$W/faults/f1" && printf '1 li1 spacing\tils_hd__inv_1\tmagic_drc\tcaught\tsaid\tok\n' >"$W/faults/f1/results.tsv" &&
+             printf '1\t0\t1\t1.0\n' >"$W/faults/f1/time.tsv" && IN=$W/faults/f1/results.tsv; }
+c_faults() { faults/report.sh "$W" "$W/faults.md" 1; }
+gate faults_report faults/fN/results.tsv s_faults c_faults
+# a block's instances picked by synthesis (the user's path): its synthesised netlist
+s_picked() { cp tests/cases/user_path/synth.v tests/cases/user_path/routed.v "$W/" && IN=$W/synth.v; }
+c_picked() { tclsh checks/block_picked.tcl "$W/synth.v" "$W/routed.v" lib/ils_hd__tt_025C_1v80.lib blk; }
+gate block_picked tests/cases/user_path/synth.v s_picked c_picked
+# the README's ORFS lines: a README of that section alone (the damage then
+# falls on what the gate reads)
+s_readme() { cp tests/cases/user_path/readme_good.md "$W/README.md" && IN=$W/README.md; }
+c_readme() { tclsh scripts/readme_lines.tcl "$W/README.md" "$W/o.mk"; }
+gate readme_lines tests/cases/user_path/readme_good.md s_readme c_readme
+
+n=$(($(wc -l <"$RES") - 1)); passed=$(awk -F'\t' 'NR > 1 && $4 == "PASSED"' "$RES" | wc -l)
+[ $harness_fail -eq 0 ] || { echo "garble: FAIL (the harness could not run every gate)"; exit 1; }
+[ "$n" -gt 0 ] || { echo "garble: FAIL (no row)"; exit 1; }
+echo "garble: $n damaged inputs over $(awk -F'\t' 'NR > 1 {print $1}' "$RES" | sort -u | wc -l) gates, $((n - passed)) caught, $passed passed (rows of the list of figures not yet met) -> $RES"

@@ -1,21 +1,18 @@
 # a README
 ## Using ils_hd in an ORFS sky130hd design
-text
-
 ```make
 # a comment
 export ADDITIONAL_LEFS += $(ILS_HD)/lib/ils_hd.lef
+export ADDITIONAL_LIBS += $(ILS_HD)/lib/ils_hd__tt_025C_1v80.lib
+export ADDITIONAL_GDS  += $(ILS_HD)/build/gds/ils_hd.gds
 override export CDL_FILE = $(ILS_HD)/build/orfs/x.cdl
 ```
-
-more text, and a block of another kind:
-
-```
-not make
-```
-
 ```make
 export ADDER_MAP_FILE = $(ILS_HD)/lib/ils_hd_adders.v
+```
+a block of another kind:
+```
+not make
 ```
 ## Next section
 ```make
