@@ -211,7 +211,7 @@ target garble_gates {
     figure  "the gates of the damaged-input harness not yet in its table"
     measure {kind not_built items {
         array            "the abutment array: not in tests/garble/run.sh's table yet"
-        views_same       "views_same, views_functions, views_interp, views_states, views_equiv, views_openroad, views_pin_access: not in the table yet"
+        views_sim        "views_interp, views_states, views_pin_access: not in the table yet"
         characteriser    "the characteriser's validation and kit agreement (scripts/liberty/validate.tcl): not in the table yet"
         benches          "sim.tcl, vmin.tcl, hysteresis.tcl, csth.tcl: not in the table yet"
         block_checks     "the block checks (netlist, DRC, KLayout, LVS, LVS against the CDL, STA, simulation, bias) on a routed block: not in the table yet"

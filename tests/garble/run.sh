@@ -23,6 +23,7 @@ rm -rf "$G"; mkdir -p "$G"
 RES=$G/results.tsv
 printf 'gate\tinput\tdamage\tverdict\trc\tsaid\n' >"$RES"
 CELL=ils_hd__inv_1
+CELLS_ALL=$(tclsh scripts/cells_list.tcl)
 harness_fail=0
 
 # damage KIND FILE: the damage, in place on a copy
@@ -88,6 +89,21 @@ gate views_lef lib/ils_hd.lef s_lef c_lef
 s_lib() { cp lib/ils_hd__tt_025C_1v80.lib "$W/l.lib" && cp lib/ils_hd.lef "$W/ils_hd.lef" && IN=$W/l.lib; }
 c_sta() { checks/views_sta.sh "$W/l.lib" "$W/ils_hd.lef"; }
 gate views_sta lib/ils_hd__tt_025C_1v80.lib s_lib c_sta
+# the committed Liberty equals the regenerated one: the regenerated copy
+s_same() { cp lib/ils_hd__tt_025C_1v80.lib "$W/regen.lib" && IN=$W/regen.lib; }
+c_same() { checks/views_same.sh lib/ils_hd__tt_025C_1v80.lib "$W/regen.lib"; }
+gate views_same lib/ils_hd__tt_025C_1v80.lib s_same c_same
+# the Liberty functions and the Verilog models against the declared
+# functions: the tt Liberty
+c_functions() { tclsh checks/views_functions.tcl lib/ils_hd.v "$W/l.lib"; }
+gate views_functions lib/ils_hd__tt_025C_1v80.lib s_lib c_functions
+# the resizer's swap classes (OpenROAD): the tt Liberty
+c_equiv() { checks/views_equiv.sh "$W/ils_hd.lef" "$W/l.lib" $CELLS_ALL; }
+gate views_equiv lib/ils_hd__tt_025C_1v80.lib s_lib c_equiv
+# OpenROAD reads the LEF: our LEF
+s_lef2() { cp lib/ils_hd.lef "$W/ils_hd.lef" && IN=$W/ils_hd.lef; }
+c_openroad() { checks/views_openroad.sh "$W/ils_hd.lef" $CELLS_ALL; }
+gate views_openroad lib/ils_hd.lef s_lef2 c_openroad
 # the Euler report: a cell's schematic
 s_sch2() { cp "cells/$CELL.sch" "$W/$CELL.sch" && IN=$W/$CELL.sch; }
 c_euler() { tclsh scripts/euler_report.tcl "$W/euler.csv" "$W/$CELL.sch"; }
