@@ -587,26 +587,11 @@ target todo_every_state {
     source  "\"Liberty that holds in every input state\" (work item, What to build, 2)"
     report  reports/unmet.md
 }
-target todo_user_flow {
-    figure  "ils_hd in a user's ORFS design: parts not built"
-    measure {kind not_built items {
-        "README's ORFS lines" "the CDL they name is written only by make block; no test copies them out of the README"
-        "a block on the user's path" "every block keeps ils_hd out of synthesis (DONT_USE_CELLS, dont_touch)"
-        "dont_use on special cells" "the Schmitt cells and csth3_1 carry no dont_use"
-        "adder map" "no map file sends Yosys's full and half adders to ils_hd__fa_*/ha_1"
-        "LVS with the user's tools" "lib/ils_hd.cdl is rewritten before netgen; no set-up reads it as it is"
-    }}
-    cmp le bound 0
-    source  "\"ils_hd in a user's ORFS design\" (work item, What to build, 1 to 5)"
-    report  reports/unmet.md
-}
 target todo_fail_closed {
     figure  "Checks that fail closed: parts not built"
     measure {kind not_built items {
-        "fail-closed gates" "an empty DRC answer, a Liberty with no cell, a truncated Liberty, 'not run' and more still pass"
-        "damaged-input harness" "no table of gate, input and damage (missing, empty, truncated, garbled) runs in make test"
-        "undecided Euler proofs" "a stage not enumerated or a lower bound not reached passes"
-        "planted bugs out of the product" "kitnet --swap, csth --liberty-check 0, synth_damage and the ILS_* environment knobs live in product code"
+        "fail-closed sweep" "the rows the work item names are fixed; the same pattern was looked for in checks/, scripts/ and faults/ (defaults to 0, || true, continue on a missing input, warnings): the benches (sim.tcl, vmin.tcl, hysteresis.tcl, csth.tcl) and the characteriser were not read line by line for it"
+        "proof that a simulation ran" "not every bench checks that its measured values are present and numeric before its verdict (not audited bench by bench)"
     }}
     cmp le bound 0
     source  "\"Checks that fail closed\" (work item, What to build, 1 to 4)"
@@ -615,9 +600,7 @@ target todo_fail_closed {
 target todo_limits {
     figure  "A case just past every limit: parts not built"
     measure {kind not_built items {
-        "LVS that sees port order" "netgen matches pins by name: two ports swapped in a .subckt line pass"
-        "fault: W or L just past netgen's tolerance" "the property fault changes L by 18 % against a 1 % tolerance; no W is damaged"
-        "fault: two ports swapped in the .subckt line" "not in the fixed fault list"
+        "port order beyond LVS" "the cell LVS compares the layout's and the schematic's port order; the CDL's, LEF's, Liberty's and Verilog's port order against them is not compared"
         "just past every limit" "no case one grid step past (and inside) each DRC, LEF, Liberty, interpolation, level, hysteresis and tap-reach limit"
         "one bad item among good ones" "no planted case where one corner, port, layer or design fails while the rest pass"
     }}

@@ -1,7 +1,7 @@
 #!/bin/bash
 # Fault campaign (issue 6).  Usage: faults/run.sh BUILD FAULT...
 #                                   faults/run.sh --list
-#   FAULT: a number of --list (1..15) or "all"; --list prints every fault
+#   FAULT: a number of --list (1..18) or "all"; --list prints every fault
 #   of the campaign (what `make faults`, tests/checks/60_faults.sh and
 #   faults/report.sh take as the whole campaign).  Copies cells from BUILD
 #   into BUILD/faults/fN/{good,bad}, damages the bad copy (faults/apply.tcl
@@ -22,7 +22,7 @@
 # "FAIL fault N ..." line per fault and the check outputs it matched.
 # Exit 0 only if every fault asked for was caught.
 set -u
-ALL_FAULTS="1 2 3 4 5 6 7 8 9 10 11 12 13 14 15"
+ALL_FAULTS="1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18"
 [ "${1:-}" = --list ] && { echo "$ALL_FAULTS"; exit 0; }
 [ $# -ge 2 ] || { echo "usage: $0 BUILD FAULT... | $0 --list" >&2; exit 2; }
 ROOT=$(cd "$(dirname "$(realpath "$0")")/.." && pwd)
@@ -238,6 +238,57 @@ f15() {  # the current-summing gate's threshold device at the unit width (k = 1,
              checks/extract_rc.sh "$1" $c >/dev/null || return 1
              tclsh scripts/sim/csth.tcl "$BUILD" "$1/csth.md" $c --manifest "$d/cells_no_bias_v.tcl" --rc "$1/rc/$c.spice" --result "$1/csth.result"; }
   expect "15 csth3 threshold device at k = 1" $c csth_states "^FAIL .*(summing line|X) " -- cbench @
+}
+# Faults 16 to 18: LVS alone must fail them, each just past its limit, with
+# the "undamaged" copy a change just inside it that must pass.  The
+# schematic netlist copy of inv_1 is edited (its extraction is the
+# build's); the layout is not touched.
+# netedit DIR CELL AWK: the copy's schematic netlist rewritten by AWK, the
+# copy's first line saying what it is
+netedit() {
+  local d=$1 c=$2 prog=$3 what=$4
+  awk "$prog" "$BUILD/netlist/$c.spice" >"$d/netlist/$c.spice.t" || return 1
+  { echo "* DELIBERATE TEST BUG (fault $F): $what"; cat "$d/netlist/$c.spice.t"; } >"$d/netlist/$c.spice"
+  rm -f "$d/netlist/$c.spice.t"
+  cmp -s "$BUILD/netlist/$c.spice" <(tail -n +2 "$d/netlist/$c.spice") && { echo "  the edit changed nothing: $what"; return 1; }
+  return 0
+}
+# the W or L of inv_1's nfet (XM2, W 0.65 L 0.15) set to VALUE
+fetparam() { echo '/^XM2 / { sub(/ '"$1"'=[0-9.]+/, " '"$1"'='"$2"'") } { print }'; }
+f16() {  # one device's W just past netgen's 1 % tolerance: LVS property error
+  local c=ils_hd__inv_1 d=$FB/f16
+  rm -rf "$d"; mkdir -p "$d"
+  copy "$d/good" $c && copy "$d/bad" $c || return 1
+  # the grid is 5 nm: W 0.65 -> 0.655 um is +0.77 % (inside), 0.66 um +1.54 %
+  # (the smallest grid step past 1 %)
+  netedit "$d/good" $c "$(fetparam W 0.655)" "nfet XM2 W 0.65 -> 0.655 um (+0.77 %, inside netgen's 1 %)" &&
+  netedit "$d/bad" $c "$(fetparam W 0.66)" "nfet XM2 W 0.65 -> 0.66 um (+1.54 %, one grid step past netgen's 1 %)" || return 1
+  echo "  edit: schematic nfet XM2 W 0.65 -> 0.66 um (+1.54 %); control 0.655 um (+0.77 %) must pass"
+  expect "16 inv_1 nfet W +1.54 % (control +0.77 %)" $c lvs "LVS $c: FAIL \(property errors|^ *w circuit1: " -- lvs @ $c
+}
+f17() {  # one device's L just past netgen's 1 % tolerance: LVS property error
+  local c=ils_hd__inv_1 d=$FB/f17
+  rm -rf "$d"; mkdir -p "$d"
+  copy "$d/good" $c && copy "$d/bad" $c || return 1
+  # L 0.15 -> 0.155 um (+3.3 %) is the smallest grid step, past 1 %; the
+  # control 0.1501 um (+0.07 %) is off the grid but inside the tolerance
+  netedit "$d/good" $c "$(fetparam L 0.1501)" "nfet XM2 L 0.15 -> 0.1501 um (+0.07 %, inside netgen's 1 %)" &&
+  netedit "$d/bad" $c "$(fetparam L 0.155)" "nfet XM2 L 0.15 -> 0.155 um (+3.3 %, one grid step, past netgen's 1 %)" || return 1
+  echo "  edit: schematic nfet XM2 L 0.15 -> 0.155 um (+3.3 %); control 0.1501 um (+0.07 %) must pass"
+  expect "17 inv_1 nfet L +3.3 % (control +0.07 %)" $c lvs "LVS $c: FAIL \(property errors|^ *l circuit1: " -- lvs @ $c
+}
+f18() {  # two ports swapped in the schematic's .subckt line: netgen matches pins by name and passes; the project's LVS compares the order
+  local c=ils_hd__fa_1 d=$FB/f18
+  rm -rf "$d"; mkdir -p "$d"
+  copy "$d/good" $c && copy "$d/bad" $c || return 1
+  cp "$BUILD/netlist/$c.spice" "$d/good/netlist/$c.spice"
+  netedit "$d/bad" $c '/^\.subckt ils_hd__fa_1 / { sub(/ COUT SUM /, " SUM COUT ") } { print }' "COUT and SUM swapped in the .subckt line" || return 1
+  echo "  edit: schematic .subckt ils_hd__fa_1 ports COUT and SUM swapped (the devices unchanged)"
+  expect "18 fa_1 .subckt COUT<->SUM" $c lvs "LVS $c: FAIL \(port order" -- lvs @ $c || return 1
+  # netgen alone passed the swap: its own verdict on the damaged copy
+  grep -A1 '^Final result:' "$d/bad/lvs/$c.lvs" | grep -q 'Circuits match uniquely' ||
+    { echo "  netgen's own verdict on the swap is not a match: $(grep -A1 '^Final result:' "$d/bad/lvs/$c.lvs" | tail -1)"; return 1; }
+  echo "  netgen alone on the damaged copy: Circuits match uniquely (pins matched by name); the port order check fails it"
 }
 # --- run -------------------------------------------------------------------
 # run_fault ID: fault ID in its own folder FB/fID, the folder made afresh;
