@@ -5,6 +5,7 @@
 # Usage: tclsh faults/geom.tcl KIND CELL.mag ?ARG?
 #   li3      two li1 shapes of different nets: an edge of one is moved to
 #            ARG internal units (default 32 = 0.16 um) from the other
+#   li_width a new li1 sliver ARG internal units wide (default 33), alone
 #   contact  the only poly contact (licon) of input ARG (default A)
 #   cut      inner series node: the middle of the first uncontacted
 #            n-diffusion strip between two series gates is erased
@@ -160,6 +161,36 @@ switch -- $kind {
         lassign $new - x1 y1 x2 y2
         puts [dict create ops [list [list paint locali $x1 $y1 $x2 $y2]] \
             what "li1 edge of $na moved [um [expr {$x2 - $x1}]] um towards $nb: spacing [um $gap] -> [um $want] um at x=[um $x2] y=[um $y1]..[um $y2]"]
+    }
+    li_width {
+        # a new li1 sliver ARG internal units wide (default 33 = 0.165 um,
+        # one grid step under li.1's 0.17 um) and 0.5 um long, in free
+        # space: at least 0.17 um (34) from every li1 shape and from the
+        # cell's edges, so li.1 is the only rule it can break
+        set w [expr {$arg eq "" ? 33 : $arg}]
+        set h 100
+        # inside the cell's abutment box (FIXED_BBOX)
+        set f [open $mag]; set t [read $f]; close $f
+        if {![regexp -line {^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $t -> a b c d]} { fail "no FIXED_BBOX in $mag" }
+        set bb [list $a $b $c $d]
+        set li [lmap r $rects {expr {[on [lindex $r 0] li] ? $r : [continue]}}]
+        set found ""
+        for {set y [expr {[lindex $bb 1] + 34}]} {$y + $h <= [lindex $bb 3] - 34 && $found eq ""} {incr y 2} {
+            for {set x [expr {[lindex $bb 0] + 34}]} {$x + $w <= [lindex $bb 2] - 34} {incr x 2} {
+                set ok 1
+                foreach r $li {
+                    lassign $r - x1 y1 x2 y2
+                    set dx [expr {max($x1 - ($x + $w), $x - $x2, 0)}]
+                    set dy [expr {max($y1 - ($y + $h), $y - $y2, 0)}]
+                    if {$dx < 34 && $dy < 34} { set ok 0; break }
+                }
+                if {$ok} { set found [list $x $y]; break }
+            }
+        }
+        if {$found eq ""} { fail "no free space for an li1 sliver" }
+        lassign $found x y
+        puts [dict create ops [list [list paint locali $x $y [expr {$x + $w}] [expr {$y + $h}]]] \
+            what "li1 sliver [um $w] um wide, [um $h] um long, alone at x=[um $x] y=[um $y]"]
     }
     contact {
         set pin [expr {$arg eq "" ? "A" : $arg}]

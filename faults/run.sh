@@ -1,7 +1,7 @@
 #!/bin/bash
 # Fault campaign (issue 6).  Usage: faults/run.sh BUILD FAULT...
 #                                   faults/run.sh --list
-#   FAULT: a number of --list (1..18) or "all"; --list prints every fault
+#   FAULT: a number of --list (1..19) or "all"; --list prints every fault
 #   of the campaign (what `make faults`, tests/checks/60_faults.sh and
 #   faults/report.sh take as the whole campaign).  Copies cells from BUILD
 #   into BUILD/faults/fN/{good,bad}, damages the bad copy (faults/apply.tcl
@@ -22,7 +22,7 @@
 # "FAIL fault N ..." line per fault and the check outputs it matched.
 # Exit 0 only if every fault asked for was caught.
 set -u
-ALL_FAULTS="1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18"
+ALL_FAULTS="1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19"
 [ "${1:-}" = --list ] && { echo "$ALL_FAULTS"; exit 0; }
 [ $# -ge 2 ] || { echo "usage: $0 BUILD FAULT... | $0 --list" >&2; exit 2; }
 ROOT=$(cd "$(dirname "$(realpath "$0")")/.." && pwd)
@@ -73,14 +73,23 @@ apply() {
 }
 # prepare F CELL KIND [ARG]: good and bad copies of CELL in FB/F, the bad
 # one damaged by the geom.tcl edit KIND; sets WHAT
+# A fifth argument CONTROL: the good copy gets the same edit with that
+# argument (a change just inside the limit, which must pass) instead of
+# none; CONTROL_WHAT says what it is
 prepare() {
-  local d=$FB/$1 g
+  local d=$FB/$1 g gops=""
   rm -rf "$d"; mkdir -p "$d"
   g=$(tclsh faults/geom.tcl "$3" "$BUILD/mag/$2.mag" "${4:-}") || { echo "$g"; return 1; }
   WHAT=$(tclsh <(echo 'puts [dict get [read stdin] what]') <<<"$g")
   OPS=$(tclsh <(echo 'puts [dict get [read stdin] ops]') <<<"$g")
+  CONTROL_WHAT=""
+  if [ -n "${5:-}" ]; then
+    g=$(tclsh faults/geom.tcl "$3" "$BUILD/mag/$2.mag" "$5") || { echo "$g"; return 1; }
+    CONTROL_WHAT=$(tclsh <(echo 'puts [dict get [read stdin] what]') <<<"$g")
+    gops=$(tclsh <(echo 'puts [dict get [read stdin] ops]') <<<"$g")
+  fi
   copy "$d/good" "$2" && copy "$d/bad" "$2" || return 1
-  apply "$d/good" "$2" "" && apply "$d/bad" "$2" "$OPS" || return 1
+  apply "$d/good" "$2" "$gops" && apply "$d/bad" "$2" "$OPS" || return 1
   # the damaged copy says what it is (Magic reads a "#" line of a .mag as
   # a comment; the GDS written from it is binary and carries none)
   sed -i "1a # DELIBERATE TEST BUG (fault $1): $WHAT" "$d/bad/mag/$2.mag"
@@ -118,11 +127,11 @@ kdrc()  { THREADS=1 checks/klayout_drc.sh "$1/gds/$2.gds" "$2" "$1/gds/$2.lyrdb"
 mdrc()  { checks/drc_tapped.sh "$1" "$2"; }
 
 # --- the faults ------------------------------------------------------------
-f1() {  # li1 spacing cut to 0.16 um: Magic drc(full) and the KLayout deck, li.3
+f1() {  # li1 spacing cut to 0.165 um, one grid step under li.3's 0.17 (the control at 0.17 must pass): Magic drc(full) and the KLayout deck
   local c=ils_hd__inv_1
-  prepare f1 $c li3 32 || return 1; echo "  edit: $WHAT"
-  expect "1 li1 spacing 0.16 um" $c magic_drc '\(li\.3\)' -- mdrc @ $c || return 1
-  expect "1 li1 spacing 0.16 um" $c klayout_drc '^ +[0-9]+ +li\.3$' -- kdrc @ $c
+  prepare f1 $c li3 33 34 || return 1; echo "  edit: $WHAT"; echo "  control: $CONTROL_WHAT"
+  expect "1 li1 spacing 0.165 um (control 0.17)" $c magic_drc '\(li\.3\)' -- mdrc @ $c || return 1
+  expect "1 li1 spacing 0.165 um (control 0.17)" $c klayout_drc '^ +[0-9]+ +li\.3$' -- kdrc @ $c
 }
 f2() {  # the only licon of input A removed: LVS
   local c=ils_hd__inv_1
@@ -238,6 +247,12 @@ f15() {  # the current-summing gate's threshold device at the unit width (k = 1,
              checks/extract_rc.sh "$1" $c >/dev/null || return 1
              tclsh scripts/sim/csth.tcl "$BUILD" "$1/csth.md" $c --manifest "$d/cells_no_bias_v.tcl" --rc "$1/rc/$c.spice" --result "$1/csth.result"; }
   expect "15 csth3 threshold device at k = 1" $c csth_states "^FAIL .*(summing line|X) " -- cbench @
+}
+f19() {  # an li1 sliver 0.165 um wide, one grid step under li.1's 0.17 (the control 0.17 wide must pass): Magic drc(full) and the KLayout deck
+  local c=ils_hd__maj5_1
+  prepare f19 $c li_width 33 34 || return 1; echo "  edit: $WHAT"; echo "  control: $CONTROL_WHAT"
+  expect "19 li1 width 0.165 um (control 0.17)" $c magic_drc '\(li\.1\)' -- mdrc @ $c || return 1
+  expect "19 li1 width 0.165 um (control 0.17)" $c klayout_drc '^ +[0-9]+ +li\.1$' -- kdrc @ $c
 }
 # Faults 16 to 18: LVS alone must fail them, each just past its limit, with
 # the "undamaged" copy a change just inside it that must pass.  The

@@ -1,7 +1,7 @@
 # Faults 7 and 8 (views), sourced by faults/run.sh inside f7/f8: use its
 # helpers expect, copy, slot (a tool run holds one), $BUILD, $FB, $F.
 
-# 7: a LEF pin moved off its layout shape, caught by checks/views_lef.sh
+# 7: a LEF pin moved off its layout shape by one grid step (0.005 um), caught by checks/views_lef.sh
 # (our LEF against Magic's lef write of the same .mag).  The LEF copied is
 # the committed lib/ils_hd.lef.
 fault_lef() {
@@ -10,9 +10,9 @@ fault_lef() {
   grep -q "MACRO $c\$" lib/ils_hd.lef || { echo "  no MACRO $c in lib/ils_hd.lef"; return 1; }
   src="lib/ils_hd.lef (committed)"; cp lib/ils_hd.lef "$d/good.lef"
   echo "  LEF: $src"
-  echo "  edit: $(tclsh faults/lef_move.tcl "$d/good.lef" "$d/bad.lef" $c A 0.46)" || return 1
+  echo "  edit: $(tclsh faults/lef_move.tcl "$d/good.lef" "$d/bad.lef" $c A 0.005)" || return 1
   lefchk() { checks/views_lef.sh "$BUILD" "$1.lef" $c; }
-  expect "7 LEF pin A moved 0.46 um" $c views_lef "MISMATCH $c/A " -- lefchk @
+  expect "7 LEF pin A moved 0.005 um (one grid step)" $c views_lef "MISMATCH $c/A " -- lefchk @
 }
 
 # 8: a Liberty delay halved (cell_rise of A->Y of inv_1).  Checks: the
