@@ -1,6 +1,9 @@
 #!/bin/bash
 # DELIBERATE TEST BUGS: every input this harness writes is damaged on
-# purpose, a copy in BUILD/garble (never the build's own files).
+# purpose, a copy in BUILD/garble/GATE/DAMAGE (never the build's own
+# files); the copies carry no line saying so (a missing or empty file
+# cannot, and a line added would itself be a damage the gate sees), their
+# folders and names do.
 # Usage: tests/garble/run.sh BUILD
 # The harness of gates that must fail closed: for each gate of its table
 # (the check, the input it reads, a command run on a scratch copy), each
@@ -122,6 +125,44 @@ gate block_picked tests/cases/user_path/synth.v s_picked c_picked
 s_readme() { cp tests/cases/user_path/readme_good.md "$W/README.md" && IN=$W/README.md; }
 c_readme() { tclsh scripts/readme_lines.tcl "$W/README.md" "$W/o.mk"; }
 gate readme_lines tests/cases/user_path/readme_good.md s_readme c_readme
+
+# --- one bad item among good ones ------------------------------------------
+# A check over the five Liberty corners with one corner damaged and four
+# as committed: the damaged one must fail and the other four pass (verdict
+# "caught"); anything else is "PASSED" (the check missed it or blamed a
+# good corner).
+CORNERS="tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95 tt_025C_0v60 ss_n40C_0v60"
+# one_bad NAME BADCORNER DAMAGE_AWK CHECKFN: CHECKFN CORNER LIBCOPY runs the
+# check on one corner's copy
+one_bad() {
+  local name=$1 badc=$2 prog=$3 fn=$4 c rc fails="" passes="" v said
+  W=$G/$name; rm -rf "$W"; mkdir -p "$W"
+  for c in $CORNERS; do
+    # (the damaged copy's name says what it is: a comment line in it would
+    # itself be a difference views_same sees)
+    local f=$W/$c.lib
+    if [ "$c" = "$badc" ]; then
+      f=$W/$c.DELIBERATE_TEST_BUG.lib
+      awk "$prog" "lib/ils_hd__$c.lib" >"$f"
+      cmp -s "$f" "lib/ils_hd__$c.lib" && { echo "FAIL $name: the damage changed nothing"; harness_fail=1; return; }
+    else cp "lib/ils_hd__$c.lib" "$f"; fi
+    "$fn" "$c" "$f" >"$W/$c.log" 2>&1; rc=$?
+    if [ $rc -ne 0 ]; then fails="$fails $c"; else passes="$passes $c"; fi
+  done
+  if [ "$fails" = " $badc" ]; then v=caught; said="only $badc failed: $(grep -E -m1 'FAIL|MISMATCH' "$W/$badc.log" | cut -c1-120)"
+  else v=PASSED; said="failed:${fails:- none}; passed:$passes"; fi
+  printf '%s\t%s\t%s\t%s\t%s\t%s\n' "$name" "lib/ils_hd__CORNER.lib x5" "one of five ($badc)" "$v" "-" "$said" >>"$RES"
+  printf '  %-18s %-10s %-7s %s\n' "$name" "$badc" "$v" "$said"
+}
+# the committed corner against a regenerated one with one table value changed
+f_same() { checks/views_same.sh "lib/ils_hd__$1.lib" "$2"; }
+one_bad views_same_5 ss_100C_1v60 '/^ *values\(/ && !done { sub(/[0-9]\.[0-9]/, "9.9"); done = 1 } { print }' f_same
+# every corner's functions: one corner's inv_1 made a buffer
+f_func() { tclsh checks/views_functions.tcl lib/ils_hd.v "$2"; }
+one_bad views_functions_5 ff_n40C_1v95 '/function : "\(!A\)";/ && !done { sub(/\(!A\)/, "(A)"); done = 1 } { print }' f_func
+# OpenSTA and OpenROAD read every corner: one corner's one line garbled
+f_sta() { checks/views_sta.sh "$2" lib/ils_hd.lef; }
+one_bad views_sta_5 tt_025C_0v60 'NR == 400 { print "@@ deliberately garbled line @@ ((( ;"; next } { print }' f_sta
 
 n=$(($(wc -l <"$RES") - 1)); passed=$(awk -F'\t' 'NR > 1 && $4 == "PASSED"' "$RES" | wc -l)
 [ $harness_fail -eq 0 ] || { echo "garble: FAIL (the harness could not run every gate)"; exit 1; }
