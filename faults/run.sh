@@ -1,7 +1,7 @@
 #!/bin/bash
 # Fault campaign (issue 6).  Usage: faults/run.sh BUILD FAULT...
 #                                   faults/run.sh --list
-#   FAULT: a number of --list (1..19) or "all"; --list prints every fault
+#   FAULT: a number of --list (1..20) or "all"; --list prints every fault
 #   of the campaign (what `make faults`, tests/checks/60_faults.sh and
 #   faults/report.sh take as the whole campaign).  Copies cells from BUILD
 #   into BUILD/faults/fN/{good,bad}, damages the bad copy (faults/apply.tcl
@@ -22,7 +22,7 @@
 # "FAIL fault N ..." line per fault and the check outputs it matched.
 # Exit 0 only if every fault asked for was caught.
 set -u
-ALL_FAULTS="1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19"
+ALL_FAULTS="1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20"
 [ "${1:-}" = --list ] && { echo "$ALL_FAULTS"; exit 0; }
 [ $# -ge 2 ] || { echo "usage: $0 BUILD FAULT... | $0 --list" >&2; exit 2; }
 ROOT=$(cd "$(dirname "$(realpath "$0")")/.." && pwd)
@@ -253,6 +253,25 @@ f19() {  # an li1 sliver 0.165 um wide, one grid step under li.1's 0.17 (the con
   prepare f19 $c li_width 33 34 || return 1; echo "  edit: $WHAT"; echo "  control: $CONTROL_WHAT"
   expect "19 li1 width 0.165 um (control 0.17)" $c magic_drc '\(li\.1\)' -- mdrc @ $c || return 1
   expect "19 li1 width 0.165 um (control 0.17)" $c klayout_drc '^ +[0-9]+ +li\.1$' -- kdrc @ $c
+}
+f20() {  # views_interp's 10 %: inv_1's cell_rise table scaled so the interpolation is 10.3 % off the re-simulation, above and below (controls at 9.7 %, which must pass; 0.3 % from the limit as the check prints its values to 0.1 ps)
+  local c=ils_hd__inv_1 d=$FB/f20 lib=lib/ils_hd__tt_025C_1v80.lib line sim tab side k kc
+  rm -rf "$d"; mkdir -p "$d"
+  # the committed table against the re-simulation at the check's own point
+  slot tclsh checks/views_interp.tcl "$lib" "$BUILD/rc" "$BUILD/mag" "$d/work0" $c >"$d/interp0.log" 2>&1 ||
+    { echo "  the committed Liberty fails views_interp: $(tail -1 "$d/interp0.log")"; return 1; }
+  line=$(grep "^$c " "$d/interp0.log")
+  [[ $line =~ cell_rise\ ([0-9.]+)/([0-9.]+) ]] || { echo "  no cell_rise in: $line"; return 1; }
+  sim=${BASH_REMATCH[1]}; tab=${BASH_REMATCH[2]}
+  interp() { tclsh checks/views_interp.tcl "$1.lib" "$BUILD/rc" "$BUILD/mag" "$1.work" $c; }
+  for side in above below; do
+    if [ $side = above ]; then k=$(echo "1.103 * $sim / $tab" | bc -l); kc=$(echo "1.097 * $sim / $tab" | bc -l)
+    else k=$(echo "0.897 * $sim / $tab" | bc -l); kc=$(echo "0.903 * $sim / $tab" | bc -l); fi
+    tclsh faults/lib_halve.tcl "$lib" "$d/bad_$side.lib" $c A cell_rise "$k" >/dev/null &&
+    tclsh faults/lib_halve.tcl "$lib" "$d/good_$side.lib" $c A cell_rise "$kc" >/dev/null || { echo "  the table could not be scaled"; return 1; }
+    echo "  edit ($side): $c A->Y cell_rise table times $k (the interpolation $( [ $side = above ] && echo 10.3 % over || echo 10.3 % under ) the re-simulation $sim ns); control times $kc (9.7 %)"
+    expect "20 views_interp 10.3 % $side (control 9.7 %)" $c "views_interp_$side" "worst 10\.[0-9] %" -- interp "@_$side" || return 1
+  done
 }
 # Faults 16 to 18: LVS alone must fail them, each just past its limit, with
 # the "undamaged" copy a change just inside it that must pass.  The
