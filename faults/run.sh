@@ -289,27 +289,28 @@ netedit() {
 }
 # the W or L of inv_1's nfet (XM2, W 0.65 L 0.15) set to VALUE
 fetparam() { echo '/^XM2 / { sub(/ '"$1"'=[0-9.]+/, " '"$1"'='"$2"'") } { print }'; }
-f16() {  # one device's W just past netgen's 1 % tolerance: LVS property error
-  local c=ils_hd__inv_1 d=$FB/f16
+# fet_fault ID PARAM GOOD BAD NAME WHY: inv_1's nfet XM2's PARAM (W 0.65,
+# L 0.15 um) set to BAD in the damaged copy (past netgen's 1 %) and to GOOD
+# in the control (inside it), the schematic netlists edited
+fet_fault() {
+  local id=$1 par=$2 good=$3 bad=$4 name=$5 why=$6 c=ils_hd__inv_1 d=$FB/f$1 lc was
+  lc=$(tr 'WL' 'wl' <<<"$par"); was=$(sed -n "s/^XM2 .* $par=\([0-9.]*\).*/\1/p" "$BUILD/netlist/$c.spice")
   rm -rf "$d"; mkdir -p "$d"
   copy "$d/good" $c && copy "$d/bad" $c || return 1
+  netedit "$d/good" $c "$(fetparam "$par" "$good")" "nfet XM2 $par $was -> $good um (inside netgen's 1 %)" &&
+  netedit "$d/bad" $c "$(fetparam "$par" "$bad")" "nfet XM2 $par $was -> $bad um ($why)" || return 1
+  echo "  edit: schematic nfet XM2 $par $was -> $bad um ($why); control $good um must pass"
+  expect "$name" $c lvs "LVS $c: FAIL \\(property errors|^ *$lc circuit1: " -- lvs @ $c
+}
+f16() {  # one device's W just past netgen's 1 % tolerance: LVS property error
   # the grid is 5 nm: W 0.65 -> 0.655 um is +0.77 % (inside), 0.66 um +1.54 %
   # (the smallest grid step past 1 %)
-  netedit "$d/good" $c "$(fetparam W 0.655)" "nfet XM2 W 0.65 -> 0.655 um (+0.77 %, inside netgen's 1 %)" &&
-  netedit "$d/bad" $c "$(fetparam W 0.66)" "nfet XM2 W 0.65 -> 0.66 um (+1.54 %, one grid step past netgen's 1 %)" || return 1
-  echo "  edit: schematic nfet XM2 W 0.65 -> 0.66 um (+1.54 %); control 0.655 um (+0.77 %) must pass"
-  expect "16 inv_1 nfet W +1.54 % (control +0.77 %)" $c lvs "LVS $c: FAIL \(property errors|^ *w circuit1: " -- lvs @ $c
+  fet_fault 16 W 0.655 0.66 "16 inv_1 nfet W +1.54 % (control +0.77 %)" "+1.54 %, one grid step past netgen's 1 %"
 }
 f17() {  # one device's L just past netgen's 1 % tolerance: LVS property error
-  local c=ils_hd__inv_1 d=$FB/f17
-  rm -rf "$d"; mkdir -p "$d"
-  copy "$d/good" $c && copy "$d/bad" $c || return 1
   # L 0.15 -> 0.155 um (+3.3 %) is the smallest grid step, past 1 %; the
   # control 0.1501 um (+0.07 %) is off the grid but inside the tolerance
-  netedit "$d/good" $c "$(fetparam L 0.1501)" "nfet XM2 L 0.15 -> 0.1501 um (+0.07 %, inside netgen's 1 %)" &&
-  netedit "$d/bad" $c "$(fetparam L 0.155)" "nfet XM2 L 0.15 -> 0.155 um (+3.3 %, one grid step, past netgen's 1 %)" || return 1
-  echo "  edit: schematic nfet XM2 L 0.15 -> 0.155 um (+3.3 %); control 0.1501 um (+0.07 %) must pass"
-  expect "17 inv_1 nfet L +3.3 % (control +0.07 %)" $c lvs "LVS $c: FAIL \(property errors|^ *l circuit1: " -- lvs @ $c
+  fet_fault 17 L 0.1501 0.155 "17 inv_1 nfet L +3.3 % (control +0.07 %)" "+3.3 %, one grid step, past netgen's 1 %"
 }
 f18() {  # two ports swapped in the schematic's .subckt line: netgen matches pins by name and passes; the project's LVS compares the order
   local c=ils_hd__fa_1 d=$FB/f18

@@ -136,6 +136,23 @@ proc unmet::cells_of {manifest which} {
 }
 
 # is file F written by this make test (mtime >= since)? -> "" or why not
+# The rows of a table file F (a header line naming COLS among its columns,
+# SEP between fields): a list of dicts COL -> value, {} when it holds no
+# row; an error when a column is missing
+proc unmet::table_rows {f sep cols} {
+    set lines [split [string trim [read_file $f]] \n]
+    set head [split [lindex $lines 0] $sep]
+    foreach k $cols { if {$k ni $head} { error "$f: no column $k" } }
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        set r [split $line $sep]
+        set d [dict create]
+        foreach k $cols { dict set d $k [lindex $r [lsearch $head $k]] }
+        lappend rows $d
+    }
+    return $rows
+}
+
 proc unmet::stale {f since} {
     if {![file exists $f]} { return "not measured ($f absent)" }
     if {$since ne "" && [file mtime $f] < $since} { return "not measured ($f not written by this make test)" }
@@ -655,13 +672,10 @@ proc unmet::measure {name t ctx} {
             set f [file join [dict get $ctx build] garble results.tsv]
             set why [stale $f $since]
             if {$why ne ""} { lappend out [list "every gate" "" $why]; return $out }
-            set lines [split [string trim [read_file $f]] \n]
-            set head [split [lindex $lines 0] \t]
-            foreach k {gate input damage verdict said} { if {$k ni $head} { error "$f: no column $k" } }
-            if {[llength $lines] < 2} { lappend out [list "every gate" "" "not measured ($f holds no row)"]; return $out }
-            foreach line [lrange $lines 1 end] {
-                set r [split $line \t]
-                foreach k {gate input damage verdict said} { set $k [lindex $r [lsearch $head $k]] }
+            set rows [table_rows $f \t {gate input damage verdict said}]
+            if {![llength $rows]} { lappend out [list "every gate" "" "not measured ($f holds no row)"]; return $out }
+            foreach r $rows {
+                dict with r {}
                 if {$verdict ni {caught PASSED}} { error "$f: $gate $damage verdict '$verdict' is not caught or PASSED" }
                 lappend out [list "$gate ($input, $damage)" [expr {$verdict eq "PASSED"}] [string range $said 0 100]]
             }
@@ -674,13 +688,10 @@ proc unmet::measure {name t ctx} {
             set f [dict get $ctx euler]
             set why [stale $f $since]
             if {$why ne ""} { lappend out [list "every cell" "" $why]; return $out }
-            set lines [split [string trim [read_file $f]] \n]
-            set head [split [lindex $lines 0] ,]
-            foreach k {cell breaks_ilsynth proof breaks_min_or_bound} { if {$k ni $head} { error "$f: no column $k" } }
-            if {[llength $lines] < 2} { lappend out [list "every cell" "" "not measured ($f holds no cell)"]; return $out }
-            foreach line [lrange $lines 1 end] {
-                set r [split $line ,]
-                foreach k {cell breaks_ilsynth proof breaks_min_or_bound} { set $k [lindex $r [lsearch $head $k]] }
+            set rows [table_rows $f , {cell breaks_ilsynth proof breaks_min_or_bound}]
+            if {![llength $rows]} { lappend out [list "every cell" "" "not measured ($f holds no cell)"]; return $out }
+            foreach r $rows {
+                dict with r {}
                 foreach v [list $breaks_ilsynth $breaks_min_or_bound] { if {![string is integer -strict $v]} { error "$f: $cell: '$v' is not a whole number" } }
                 switch -- $proof {
                     exhaustive { lappend out [list $cell 0 "$breaks_ilsynth breaks, the exhaustive minimum"] }
@@ -698,13 +709,10 @@ proc unmet::measure {name t ctx} {
             set f [file join [dict get $ctx build] views states states.tsv]
             set why [stale $f $since]
             if {$why ne ""} { lappend out [list "the state reference's cells" "" $why]; return $out }
-            set lines [split [string trim [read_file $f]] \n]
-            set head [split [lindex $lines 0] \t]
-            foreach k {cell entry worst_under_pct worst_over_pct at_under} { if {$k ni $head} { error "$f: no column $k" } }
-            if {[llength $lines] < 2} { lappend out [list "the state reference's cells" "" "not measured ($f holds no entry)"]; return $out }
-            foreach line [lrange $lines 1 end] {
-                set r [split $line \t]
-                foreach k {cell entry worst_under_pct worst_over_pct at_under} { set $k [lindex $r [lsearch $head $k]] }
+            set rows [table_rows $f \t {cell entry worst_under_pct worst_over_pct at_under}]
+            if {![llength $rows]} { lappend out [list "the state reference's cells" "" "not measured ($f holds no entry)"]; return $out }
+            foreach r $rows {
+                dict with r {}
                 foreach v [list $worst_under_pct $worst_over_pct] { if {![string is double -strict $v]} { error "$f: $cell $entry: '$v' is not a number" } }
                 lappend out [list "$cell $entry" $worst_under_pct \
                     "[format %.1f $worst_under_pct] % under every state in full at worst ($at_under), [format %.1f $worst_over_pct] % over"]

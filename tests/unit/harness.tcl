@@ -28,3 +28,9 @@ proc grid_clashes {grid} {
     }
     return $clash
 }
+
+# File and command helpers for the tests that run the project's scripts:
+# readf F, writef F TEXT, run_cmd CMD... -> {rc output} (stderr with stdout)
+proc readf {f} { set h [open $f]; set t [read $h]; close $h; return $t }
+proc writef {f t} { set h [open $f w]; puts -nonewline $h $t; close $h }
+proc run_cmd {args} { list [catch {exec {*}$args 2>@1} out] $out }

@@ -6,9 +6,6 @@ source [file join [file dirname [file normalize [info script]]] harness.tcl]
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 set tmp [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] unit_fail_closed_[pid]]
 file delete -force $tmp; file mkdir $tmp
-proc readf {f} { set h [open $f]; set t [read $h]; close $h; return $t }
-proc writef {f t} { set h [open $f w]; puts -nonewline $h $t; close $h }
-proc run {args} { list [catch {exec {*}$args 2>@1} out] $out }
 
 # --- the LEF's pin shapes (checks/views_lef_compare.tcl): the same shape
 # split into other rectangles is the same; a rectangle moved inside the

@@ -10,10 +10,6 @@ set root [file dirname [file dirname [file dirname [file normalize [info script]
 set cases [file join $root tests cases user_path]
 set tmp [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] unit_user_path_[pid]]
 file delete -force $tmp; file mkdir $tmp
-proc readf {f} { set h [open $f]; set t [read $h]; close $h; return $t }
-proc writef {f t} { set h [open $f w]; puts -nonewline $h $t; close $h }
-# run CMD... -> {rc output}
-proc run {args} { list [catch {exec {*}$args 2>@1} out] $out }
 
 # --- the README's lines ------------------------------------------------------
 source [file join $root scripts readme_lines.tcl]
@@ -29,10 +25,10 @@ foreach {f pat} {
     readme_no_setting.md "*do not set ADDITIONAL_GDS*"
 } {
     fails "$f is refused" {readme_orfs_lines [readf [file join $cases $f]]} $pat
-    lassign [run tclsh [file join $root scripts readme_lines.tcl] [file join $cases $f] [file join $tmp o.mk]] rc out
+    lassign [run_cmd tclsh [file join $root scripts readme_lines.tcl] [file join $cases $f] [file join $tmp o.mk]] rc out
     check "$f: the command fails with one line ($out)" {$rc == 1 && [string match "readme lines: FAIL*" $out]}
 }
-lassign [run tclsh [file join $root scripts readme_lines.tcl] [file join $root nosuch.md] [file join $tmp o.mk]] rc out
+lassign [run_cmd tclsh [file join $root scripts readme_lines.tcl] [file join $root nosuch.md] [file join $tmp o.mk]] rc out
 check "a missing README fails ($out)" {$rc == 1 && [string match "readme lines: FAIL*" $out]}
 # the project's README: every setting the user's path needs, each naming a
 # file under ILS_HD
@@ -78,7 +74,7 @@ writef [file join $copy README.md] [string map {ils_hd__tt_025C_1v80.lib ils_hd_
 file mkdir [file join $copy lib] [file join $copy build gds] [file join $copy build orfs] [file join $tmp build gds]
 foreach f {lib/ils_hd.lef lib/ils_hd_adders.v build/gds/ils_hd.gds build/orfs/sky130hd_ils_hd.cdl} { writef [file join $copy $f] "x\n" }
 writef [file join $tmp build gds ils_hd.gds] "x\n"
-lassign [run env ILS_LEF=[file join $root lib ils_hd.lef] ILS_LIB=[file join $root lib ils_hd__tt_025C_1v80.lib] \
+lassign [run_cmd env ILS_LEF=[file join $root lib ils_hd.lef] ILS_LIB=[file join $root lib ils_hd__tt_025C_1v80.lib] \
     bash [file join $copy checks block_flow.sh] [file join $tmp build] ils_tally] rc out
 check "a README naming a missing Liberty stops the flow ($out)" {$rc == 1 &&
     [string match "*block flow: FAIL (the README's lines name */lib/ils_hd__nokit.lib, which does not exist: run make)*" $out]}
@@ -86,7 +82,7 @@ check "... before ORFS ran" {![file exists [file join $tmp build block ils_tally
 
 # --- what synthesis picked ---------------------------------------------------
 proc picked {synth routed args} {
-    run tclsh [file join $::root checks block_picked.tcl] [file join $::cases $synth] [file join $::cases $routed] \
+    run_cmd tclsh [file join $::root checks block_picked.tcl] [file join $::cases $synth] [file join $::cases $routed] \
         [file join $::root lib ils_hd__tt_025C_1v80.lib] blk {*}$args
 }
 lassign [picked synth.v routed.v --adders] rc out
@@ -152,7 +148,7 @@ opt -fast -purge
 tee -o [file join $tmp stat.txt] stat
 write_verilog -noattr [file join $tmp add_map.v]
 "
-lassign [run yosys -q -s [file join $tmp add.ys]] rc out
+lassign [run_cmd yosys -q -s [file join $tmp add.ys]] rc out
 set stat [expr {[file exists [file join $tmp stat.txt]] ? [readf [file join $tmp stat.txt]] : ""}]
 set nfa [expr {[regexp {(\d+)\s+ils_hd__fa_1} $stat -> n] ? $n : 0}]
 set nha [expr {[regexp {(\d+)\s+ils_hd__ha_1} $stat -> n] ? $n : 0}]
@@ -170,9 +166,9 @@ writef [file join $tmp tb.v] "module tb; reg \[8:0\] i; wire \[4:0\] s; wire \[3
   end
 endmodule
 "
-lassign [run iverilog -g2012 -DFUNCTIONAL -o [file join $tmp sim.vvp] [file join $root lib ils_hd.v] [file join $tmp add_map.v] [file join $tmp tb.v]] rc out
+lassign [run_cmd iverilog -g2012 -DFUNCTIONAL -o [file join $tmp sim.vvp] [file join $root lib ils_hd.v] [file join $tmp add_map.v] [file join $tmp tb.v]] rc out
 check "the mapped adder compiles ($out)" {$rc == 0}
-lassign [run vvp -n [file join $tmp sim.vvp]] rc out
+lassign [run_cmd vvp -n [file join $tmp sim.vvp]] rc out
 check "the mapped adder equals its RTL in every input state ($out)" {$rc == 0 && [string match "*ADD 512 vectors, 0 errors*" $out]}
 
 file delete -force $tmp
