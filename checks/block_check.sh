@@ -201,11 +201,16 @@ check_instances() {
   if grep -q '^include \$(ILS_README_MK)' "$DESIGN/config.mk"; then check_picked; return; fi
   need "$RES/6_final.v" "$DESIGN/instances.txt" "$ILS_LIB"
   tclsh "$ROOT/checks/block_instances.tcl" "$DESIGN/instances.txt" "$RES/6_final.v" "$ILS_LIB" "$TOP" >"$S/instances.log" 2>&1
-  local rc=$?
-  grep -vE '^instances' "$S/instances.log"
-  local line; line=$(grep -m1 -E '^instances' "$S/instances.log")
+  instances_result $? instances
+}
+# instances_result RC PREFIX: S/instances.log's lines, its result line (the
+# first that starts with PREFIX) kept when RC is 0
+instances_result() {
+  local rc=$1 line
+  grep -vE "^$2" "$S/instances.log"
+  line=$(grep -m1 -E "^$2" "$S/instances.log")
   [ -n "$line" ] || { echo "instances: FAIL (no result)"; tail -5 "$S/instances.log"; return 1; }
-  [ $rc -eq 0 ] || { echo "$line"; return 1; }
+  [ "$rc" -eq 0 ] || { echo "$line"; return 1; }
   result instances "$line"
 }
 
@@ -217,12 +222,7 @@ check_picked() {
   local adders=""
   grep -qE '^ *(export +)?ADDER_MAP_FILE *[:?]?= *\$\(ILS_HD\)/lib/ils_hd_adders\.v' "$BLK/readme.mk" && adders=--adders
   tclsh "$ROOT/checks/block_picked.tcl" "$RES/1_2_yosys.v" "$RES/6_final.v" "$ILS_LIB" "$TOP" $adders >"$S/instances.log" 2>&1
-  local rc=$?
-  grep -vE '^picked' "$S/instances.log"
-  local line; line=$(grep -m1 -E '^picked' "$S/instances.log")
-  [ -n "$line" ] || { echo "instances: FAIL (no result)"; tail -5 "$S/instances.log"; return 1; }
-  [ $rc -eq 0 ] || { echo "$line"; return 1; }
-  result instances "$line"
+  instances_result $? picked
 }
 
 # a design with a bias net (ILS_BIAS_NET in its config.mk, issue 18): the
