@@ -12,7 +12,7 @@ declare_cell ils_hd__tw211_1 X {2*$A + $B + $C >= 1.5}        a21o_1
 # point of the leakage study's size sweep (reports/leakage_study.md, "The lp
 # sizes"; issue 17).  The gains live in particular model bins (pfet_01v8_hvt
 # W 0.79 to 1.0 at L 0.18 to 0.25, nfet_01v8 W 0.42 at L 0.18): a modelling
-# risk, see README
+# risk, see docs/guide.md
 declare_cell ils_hd__maj3lp_1  X {($A&&$B)||($A&&$C)||($B&&$C)} maj3_1 base ils_hd__maj3_1  size {pfet {w 0.79 l 0.25} nfet {w 0.42 l 0.18}}
 declare_cell ils_hd__maji3lp_1 Y {!(($A&&$B)||($A&&$C)||($B&&$C))} maj3_1 base ils_hd__maji3_1 size {pfet {w 1.0 l 0.18} nfet {w 0.42 l 0.18}}
 declare_cell ils_hd__tw211lp_1 X {2*$A + $B + $C >= 1.5}        a21o_1 base ils_hd__tw211_1 size {pfet {w 1.0 l 0.22} nfet {w 0.42 l 0.18}}
@@ -156,7 +156,7 @@ declare_cell ils_hd__fa_2 {COUT SUM} {{$A + $B + $CIN >= 2} {($A + $B + $CIN) % 
 # and a feedback pfet from the pfet stack's middle node to VGND, both gated
 # by the stage output).  schmittinv_1 drives Y straight from the stage, its
 # stacks twice inv_1's widths (the lower leakage of the two ways to drive
-# like inv_1, README); schmittbuf_1 is a minimum-width stage then an inverter
+# like inv_1, docs/history.md, "the Schmitt-trigger cells"); schmittbuf_1 is a minimum-width stage then an inverter
 # of inv_1's size.
 # `schmitt 1`: the hysteresis bench (scripts/sim/hysteresis.tcl) takes it
 declare_cell ils_hd__schmittinv_1 Y {!$A} inv_1 schmitt 1
@@ -169,7 +169,7 @@ declare_cell ils_hd__schmittbuf_1 X {$A}  buf_1 schmitt 1
 # pseudo-nMOS inverter (load pfet W 0.42 L 0.15, its gate held low by a
 # diode-connected nfet as in tiehi_1; driver nfet W 0.42 L 0.5, so its
 # inversion voltage is VGG) gives X.  VGG is a bias input, not part of the
-# function, and enters on met2 on its own track (README, "The
+# function, and enters on met2 on its own track (docs/guide.md, "The
 # current-summing gate").
 # Operating points (scripts/sim/csth.tcl, make test): VGG "unit" is the
 # paper's rule (the unit nfet carries the unit source's current I0); VDD

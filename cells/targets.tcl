@@ -316,7 +316,7 @@ target pin_access {
     measure {kind pin_access}
     cmp le bound 0 unit " pins"
     source  "issues 14 and 16 (every release-2 cell in the routed block; ORFS's global route stops at the first pin without access, DRT-0073)"
-    report  "the make test log (views_pin_access); README"
+    report  "the make test log (views_pin_access); docs/guide.md"
 }
 
 # --- characterisation accuracy --------------------------------------------
@@ -613,7 +613,7 @@ target todo_specification {
     measure {kind not_built items {
         "docs/specification.md" "the targets cite work items, not numbered sections of a specification"
         "no work-item numbers in the files" "tracked files still name them"
-        "README as a user's guide" "over 400 lines, with the history of the work in it"
+        "README as a user's guide" "built: the README is a user's guide (the two commands first, under 400 lines), the history moved to docs/history.md and the reference to docs/guide.md; not built: no test holds it under 400 lines, and those two documents still speak of work items by number"
         "reports name their run" "most generated reports name no commit, date and command"
     }}
     cmp le bound 0

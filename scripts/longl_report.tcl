@@ -47,7 +47,7 @@ proc sizes_text {f} {
 }
 set o [open $out w]
 puts $o "# The long-L trade\n"
-puts $o "Each lp variant (long-L or size option, see README) next to its base cell. Leakage:"
+puts $o "Each lp variant (long-L or size option, see docs/guide.md) next to its base cell. Leakage:"
 puts $o "mean over input states from reports/leakage.csv; delay: mean and worst over"
 puts $o "the arcs of reports/sim.md (10 fF load); area from the build. Beside each, the"
 puts $o "nearest kit cell extracted like ours (its mean leakage over the same states, and ours"

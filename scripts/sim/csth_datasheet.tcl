@@ -48,7 +48,7 @@ foreach p $ports {
 append md "\n## Size and devices\n\n[expr {round($w / 0.46)}] sites, width [format %.2f $w] um, height [format %.2f $h] um, area [format %.3f [expr {$w * $h}]] um2, [llength $devs] devices.\n\n"
 append md "| device | drain | gate | source | model | W um | L um |\n|---|---|---|---|---|---|---|\n"
 foreach d $devs { append md "| [join $d { | }] |\n" }
-append md "\nSizes (README, \"The current-summing gate\"): the unit source is the narrowest\
+append md "\nSizes (docs/guide.md, \"The current-summing gate\"): the unit source is the narrowest\
 pfet_01v8_hvt (W 0.42, L 0.15), which carries I0 = 10 nA at VDD 0.625 V with its gate at 0\
 (the paper: 600 mV); the nfets on the summing line and the threshold device are L 0.5: at\
 L 0.15 their drain-induced barrier lowering kept the summing line below $vb with two\

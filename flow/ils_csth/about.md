@@ -23,7 +23,7 @@ wire, pin and port of `vgg` on met2 and no via: 1 met2 segment, 0 vias.
 
 **Timing corner.** csth3_1 works only at a low supply (its pseudo-nMOS
 output reaches neither rail at 1.6 to 1.95 V with any VGG that keeps the
-function: README, "The current-summing gate"), so it is characterised at
+function: docs/guide.md, "The current-summing gate"), so it is characterised at
 0.6 V only; this block is built and timed with `lib/ils_hd__tt_025C_0v60.lib`
 (`ILS_CORNER` in config.mk), VGG 0.464 V there.
 
