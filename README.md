@@ -23,6 +23,26 @@ Liberty at five corners, Verilog models, CDL), its GDS is written by `make`
 the cells, their sites and areas against the kit's are in
 `reports/cells.md`.
 
+## The lp cells: the always-on domain
+
+Every function has an lp form (`ils_hd__maj3lp_1`, `ils_hd__invlp_1`,
+`ils_hd__falp_1`, ...): the same schematic built with longer pfets (L 0.18
+to 0.25 um) and every nfet at W 0.42, L 0.18. Choose an lp cell for the
+always-on domain, the logic that stays powered while the tile sleeps, where
+standby leakage decides and the clock is slow; everywhere else its standard
+twin is faster and smaller. Each lp cell's datasheet
+(`reports/datasheets/CELL.md`) gives its leakage per input state beside its
+standard twin's and the kit cell's, its delay and its area;
+`reports/longl.md` puts them side by side and `reports/lp_always_on.md`
+weighs each lever (how much of a gain is a smooth trend of the models and
+how much one model bin's parameters: a modelling risk a user must know).
+An lp cell has its own swap family (`cell_footprint` and
+`user_function_class` `ils_maj3lp`), so OpenROAD's resizer swaps it only
+among its own drives, never for its leakier twin (see "Keeping lp cells in
+or out" below). The goals of the family (at most 0.1x the kit cell's
+leakage at tt and 0.5x at ss 100 C, a lowest supply at most 25 mV above
+the kit's, at most 1.25x its area) and the misses are in `reports/unmet.md`.
+
 ## Running the checks
 
 `.ci/run` does a clean `make test` and stands alone: it first checks every
