@@ -25,9 +25,10 @@ the cells, their sites and areas against the kit's are in
 
 ## The lp cells: the always-on domain
 
-Every function has an lp form (`ils_hd__maj3lp_1`, `ils_hd__invlp_1`,
-`ils_hd__falp_1`, ...): the same schematic built with longer pfets (L 0.18
-to 0.25 um) and every nfet at W 0.42, L 0.18. Choose an lp cell for the
+Twelve functions have an lp form, `ils_hd__NAMElp_1` for maj3, maji3,
+tw211, th2of4, th3of4, maj5, inv, buf, ha, fa, tw2111 and tw22111: the
+same schematic built with longer pfets (L 0.18 to 0.25 um) and every nfet
+at W 0.42, L 0.18 (`cells/cells.tcl` declares each size). Choose an lp cell for the
 always-on domain, the logic that stays powered while the tile sleeps, where
 standby leakage decides and the clock is slow; everywhere else its standard
 twin is faster and smaller. Each lp cell's datasheet
