@@ -156,15 +156,20 @@ stage_array() {
   # neighbours (npc, implants and wells at a shared edge); o2bb2a_1 and conb_1
   # run their npc to the edge in other y bands than inv_1
   local KIT_NEIGHBOURS="sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__xnor3_1 sky130_fd_sc_hd__o2bb2a_1 sky130_fd_sc_hd__conb_1"
-  # the ordered pairs dealt over two Magic runs (checks/array.sh: a slot
-  # each), each part checked by the KLayout deck, the two in threads that
-  # share the cores (as many slots each)
-  run_pool array_magic_drc env ILS_ARRAY_PARTS=2 checks/array.sh "$BUILD" $CELLS $KIT_NEIGHBOURS
-  local array_threads part
+  # the ordered pairs dealt over sixteen Magic runs (checks/array.sh: a slot
+  # each; Magic's DRC time grows faster than the array, so sixteen small
+  # arrays take a quarter of the time of two large ones, the same
+  # placements checked), then the parts joined into two GDS files
+  # (checks/array_merge.py, every part once, apart) for the KLayout deck,
+  # the two in threads that share the cores (as many slots each)
+  local array_parts=16 array_threads part k parts
+  run_pool array_magic_drc env ILS_ARRAY_PARTS=$array_parts checks/array.sh "$BUILD" $CELLS $KIT_NEIGHBOURS
   array_threads=$(( CORES / 2 )); [ "$array_threads" -ge 1 ] || array_threads=1
   for part in 0 1; do
-    run_bg -k "$array_threads" "array_klayout_drc_p$part" env THREADS=$array_threads checks/klayout_drc.sh "$BUILD/gds/ils_hd_array_p$part.gds" ils_hd_array \
-      "$BUILD/gds/ils_hd_array_p${part}_klayout.lyrdb"
+    parts=""; for ((k = part; k < array_parts; k += 2)); do parts="$parts $BUILD/gds/ils_hd_array_p$k.gds"; done
+    run "array_merge_h$part" klayout -b -r checks/array_merge.py -rd out="$BUILD/gds/ils_hd_array_h$part.gds" -rd top=ils_hd_array -rd parts="$parts"
+    run_bg -k "$array_threads" "array_klayout_drc_h$part" env THREADS=$array_threads checks/klayout_drc.sh "$BUILD/gds/ils_hd_array_h$part.gds" ils_hd_array \
+      "$BUILD/gds/ils_hd_array_h${part}_klayout.lyrdb"
   done
   run_wait
   run library_gds test -s "$BUILD/gds/ils_hd.gds"
