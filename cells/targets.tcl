@@ -10,7 +10,9 @@
 #       measure {kind KIND ...}   how scripts/unmet.tcl measures it (below)
 #       cmp le  bound B  unit U   met when measured <= B (cmp ge: >= B)
 #                                 (bounds {CELL B ...}: one bound per cell)
-#       source  the issue (or reason) the target comes from
+#       source  its section of the library's specification
+#               (docs/specification.md): "specification S4.1 (reason,
+#               with the bound)"
 #       report  the report that holds the detail
 #   }
 #
@@ -77,39 +79,40 @@
 
 # --- standby leakage (the user's first criterion) -------------------------
 # Against the kit's SPICE netlist (kit_leakage_A), as reports/sim.md has
-# measured it since issue 3.
+# measured it since the first leakage datasheets.
 target leak_tt_standard {
     figure  "standby leakage at tt 25 C, mean over input states, ours (R+C) / nearest kit cell (kit SPICE netlist)"
     measure {kind leakage corner tt cells standard reference kit_leakage_A}
     cmp le bound 0.5 unit x
-    source  "\"Standby leakage\" (the library's specification: standard cells at most 0.5x the nearest kit cell at tt and ss, against the kit's netlist and like for like)"
+    source  "specification S4.1 (standard cells at most 0.5x the nearest kit cell at tt and ss, against the kit's netlist)"
     report  reports/sim.md
 }
 target leak_ss_standard {
     figure  "standby leakage at ss 100 C, mean over input states, ours (R+C) / nearest kit cell (kit SPICE netlist)"
     measure {kind leakage corner ss cells standard reference kit_leakage_A}
     cmp le bound 0.5 unit x
-    source  "\"Standby leakage\" (the library's specification: standard cells at most 0.5x the nearest kit cell at tt and ss)"
+    source  "specification S4.1 (standard cells at most 0.5x the nearest kit cell at tt and ss, against the kit's netlist)"
     report  reports/sim.md
 }
 target leak_tt_lp {
     figure  "standby leakage at tt 25 C, mean over input states, ours (R+C) / nearest kit cell (kit SPICE netlist)"
     measure {kind leakage corner tt cells lp reference kit_leakage_A}
     cmp le bound 0.25 unit x
-    source  "issue 13 (lp variants at most 0.25x at tt and ss); issue 17 goal 4"
+    source  "specification S4.3 (lp variants at most 0.25x the nearest kit cell at tt and ss, against the kit's netlist)"
     report  reports/longl.md
 }
 target leak_ss_lp {
     figure  "standby leakage at ss 100 C, mean over input states, ours (R+C) / nearest kit cell (kit SPICE netlist)"
     measure {kind leakage corner ss cells lp reference kit_leakage_A}
     cmp le bound 0.25 unit x
-    source  "\"Standby leakage\" (the library's specification: lp variants at most 0.25x the nearest kit cell at tt and ss)"
+    source  "specification S4.3 (lp variants at most 0.25x the nearest kit cell at tt and ss, against the kit's netlist)"
     report  reports/longl.md
 }
-# Like for like (issue 17): against the kit cell's own layout extracted as
-# ours are (checks/extract_kit_rc.sh), the column kit_extracted_leakage_A of
-# reports/leakage.csv (scripts/sim/sim.tcl, scripts/sim/report.tcl).
-# The lp goals are the always-on family's (its work item, What to build, 2):
+# Like for like (specification S4.2, S4.4): against the kit cell's own
+# layout extracted as ours are (checks/extract_kit_rc.sh), the column
+# kit_extracted_leakage_A of reports/leakage.csv (scripts/sim/sim.tcl,
+# scripts/sim/report.tcl).
+# The lp goals are the always-on family's (specification S4.4, S4.7, S5.2):
 # a user of the always-on domain judges every cell first on standby
 # leakage against the kit's own cell extracted the same way, so an lp cell
 # must leak at most 0.1x of it at tt and 0.5x at ss 100 C (the first
@@ -121,35 +124,35 @@ target leakx_tt_standard {
     figure  "standby leakage at tt, ours / nearest kit cell extracted from its layout like ours"
     measure {kind leakage corner tt cells standard reference kit_extracted_leakage_A}
     cmp le bound 0.5 unit x
-    source  "\"Standby leakage: compare like for like\" (standard cells at most 0.5x the kit-extracted cell at tt)"
+    source  "specification S4.2 (standard cells at most 0.5x the kit cell extracted like ours at tt)"
     report  reports/sim.md
 }
 target leakx_ss_standard {
     figure  "standby leakage at ss, ours / nearest kit cell extracted from its layout like ours"
     measure {kind leakage corner ss cells standard reference kit_extracted_leakage_A}
     cmp le bound 1.0 unit x
-    source  "\"Standby leakage, like for like\" (the library's specification: standard cells at most 1.0x the kit cell extracted like ours at ss)"
+    source  "specification S4.2 (standard cells at most 1.0x the kit cell extracted like ours at ss 100 C)"
     report  reports/sim.md
 }
 target leakx_tt_lp {
     figure  "standby leakage at tt, ours / nearest kit cell extracted from its layout like ours"
     measure {kind leakage corner tt cells lp reference kit_extracted_leakage_A}
     cmp le bound 0.1 unit x
-    source  "\"The always-on family\" (work item, What to build, 2: lp cells at most 0.1x the kit cell extracted like ours at tt; \"Standby leakage: compare like for like\" asked 0.25x)"
+    source  "specification S4.4 (the always-on family: lp cells at most 0.1x the kit cell extracted like ours at tt)"
     report  reports/longl.md
 }
 target leakx_ss_lp {
     figure  "standby leakage at ss, ours / nearest kit cell extracted from its layout like ours"
     measure {kind leakage corner ss cells lp reference kit_extracted_leakage_A}
     cmp le bound 0.5 unit x
-    source  "\"The always-on family\" (work item, What to build, 2: lp cells at most 0.5x the kit cell extracted like ours at ss 100 C; \"Standby leakage: compare like for like\" asked 1.0x)"
+    source  "specification S4.4 (the always-on family: lp cells at most 0.5x the kit cell extracted like ours at ss 100 C)"
     report  reports/longl.md
 }
 target vmin_lp {
     figure  "DC lowest supply (tt 25 C, 25 mV steps, every state within 10 % of the rails), lp variant minus its kit cell, both extracted"
     measure {kind vmin cells lp}
     cmp le bound 25 unit " mV"
-    source  "\"Standby leakage: compare like for like\" (goal 4) and \"The always-on family\" (work item, What to build, 2): lp variants no higher than the kit cell's (or kit network's) plus 25 mV"
+    source  "specification S4.7 (an lp variant's DC lowest supply at most 25 mV above its kit cell's or kit network's)"
     report  reports/sim.md
 }
 
@@ -158,14 +161,14 @@ target width_standard {
     figure  "cell width / nearest kit cell's width (kit LEF)"
     measure {kind width_vs_kit cells standard}
     cmp le bound 1.0 unit x
-    source  "issue 13 (area no wider than the nearest kit cell); issues 15 and 17"
+    source  "specification S5.1 (standard cells no wider than the nearest kit cell: at most 1.0x)"
     report  reports/cells.md
 }
 target area_lp {
     figure  "lp variant area / nearest kit cell's area (kit LEF)"
     measure {kind area_vs_kit cells lp}
     cmp le bound 1.25 unit x
-    source  "\"The always-on family\" (work item, What to build, 2: lp cells at most 1.25x the kit cell's area; \"Standby leakage: compare like for like\" asked 1.5x)"
+    source  "specification S5.2 (the always-on family: lp cells at most 1.25x the nearest kit cell's area)"
     report  reports/cells.md
 }
 target sites_release1 {
@@ -176,7 +179,7 @@ target sites_release1 {
         ils_hd__maji3_1 7 ils_hd__tw211_1 6
         ils_hd__maj3lp_1 15 ils_hd__maji3lp_1 13 ils_hd__tw211lp_1 10
     } unit " sites"
-    source  "issue 12 (no regression: every release-1 cell keeps its width, lp variants no wider than today)"
+    source  "specification S5.4 (no regression: every release-1 cell and its lp variant at most its stated sites)"
     report  reports/cells.md
 }
 
@@ -186,7 +189,7 @@ target sites_release2 {
     cmp le bounds {
         ils_hd__fa_1 20 ils_hd__ha_1 10 ils_hd__tiehi_1 3 ils_hd__tielo_1 3
     } unit " sites"
-    source  "issue 14 (fa_1 at most 20 sites, ha_1 at most 10, ties at most 3)"
+    source  "specification S5.5 (fa_1 at most 20 sites, ha_1 at most 10, the tie cells at most 3)"
     report  reports/cells.md
 }
 
@@ -195,7 +198,7 @@ target euler_proven {
     figure  "diffusion breaks of ilsynth's Euler ordering proven minimal (exhaustive, or the networks' lower bound reached): 1 when not proven"
     measure {kind euler}
     cmp le bound 0 unit ""
-    source  "\"Checks that fail closed\" (work item, What to build, 3: an undecided proof is not a pass)"
+    source  "specification S10.5 (checks fail closed: 0 Euler orderings whose minimum is not proven)"
     report  reports/euler.csv
 }
 
@@ -204,7 +207,7 @@ target garble {
     figure  "a gate given a damaged copy of its input (missing, empty, truncated, one line garbled) passes: 1 (tests/garble/run.sh)"
     measure {kind garble}
     cmp le bound 0 unit ""
-    source  "\"Checks that fail closed\" (work item, What to build, 2: every gate has a test that removes or garbles its input and must fail)"
+    source  "specification S10.6 (checks fail closed: 0 damaged inputs passed by a gate)"
     report  tests/garble/run.sh
 }
 target garble_gates {
@@ -218,11 +221,11 @@ target garble_gates {
         unmet_check      "the unmet list's consistency check: not in the table yet"
     }}
     cmp le bound 0 unit ""
-    source  "\"Checks that fail closed\" (work item, What to build, 2)"
+    source  "specification S15.1 (every gate in the damaged-input harness: 0 parts not built)"
     report  tests/garble/run.sh
 }
 
-# --- drive strength (issue 15) --------------------------------------------
+# --- drive strength (release 2's drives, specification S6) ------------------
 # The x2/x4 cells (and inv_2) against their kit cell's Liberty at tt, at the
 # middle point of the kit cell's tables.
 target drive_delay {
@@ -231,7 +234,7 @@ target drive_delay {
         ils_hd__inv_2 ils_hd__inv_4 ils_hd__buf_2 ils_hd__buf_4 ils_hd__maj3_2
         ils_hd__maj3_4 ils_hd__maji3_2 ils_hd__tw211_2 ils_hd__fa_2}}
     cmp le bound 1.1 unit x
-    source  "issue 15 (delay at the kit's middle load within 1.1x of the kit's)"
+    source  "specification S6.1 (drives: delay at the kit cell's middle slew and load at most 1.1x the kit cell's)"
     report  lib/ils_hd__tt_025C_1v80.lib
 }
 target drive_transition {
@@ -240,11 +243,11 @@ target drive_transition {
         ils_hd__inv_2 ils_hd__inv_4 ils_hd__buf_2 ils_hd__buf_4 ils_hd__maj3_2
         ils_hd__maj3_4 ils_hd__maji3_2 ils_hd__tw211_2 ils_hd__fa_2}}
     cmp le bound 10 unit " %"
-    source  "issue 15 (rise and fall transitions at the kit cell's middle load within 10 % of the kit cell's)"
+    source  "specification S6.2 (drives: rise and fall transitions at the kit cell's middle slew and load within 10 % of the kit cell's)"
     report  lib/ils_hd__tt_025C_1v80.lib
 }
 
-# --- cells with no kit counterpart (issue 14) -------------------------------
+# --- cells with no kit counterpart (release 2, specification S4.5, S5.3) ----
 # The nearest kit reference of th2of4, th3of4 and maj5 (and their lp
 # variants) is the smallest network of kit cells with the same function:
 # reports/kitnet.md (scripts/kitnet.tcl, tests/checks/70_kitnet.sh).
@@ -252,42 +255,42 @@ target kitnet_area_standard {
     figure  "cell area / the smallest kit-cell network of the same function (sum of kit LEF widths)"
     measure {kind area_vs_kitnet cells standard}
     cmp le bound 0.7 unit x
-    source  "issue 14 (cells with no kit counterpart: area at most 0.7x the smallest kit-cell network)"
+    source  "specification S5.3 (a cell no kit cell matches: area at most 0.7x its kit network's)"
     report  reports/kitnet.md
 }
 target kitnet_area_lp {
     figure  "lp variant area / the smallest kit-cell network of the same function"
     measure {kind area_vs_kitnet cells lp}
     cmp le bound 1.25 unit x
-    source  "\"The always-on family\" (work item, What to build, 2: lp cells at most 1.25x the area of the nearest kit reference, which for these cells is its kit network; \"Standby leakage: compare like for like\" asked 1.5x)"
+    source  "specification S5.3 (the always-on family: lp cells at most 1.25x their kit network's area)"
     report  reports/kitnet.md
 }
 target kitnet_leak_tt_standard {
     figure  "standby leakage at tt 25 C, mean over input states, ours (R+C) / the kit network (kit SPICE netlist, simulated as a whole)"
     measure {kind leakage_vs_kitnet corner tt cells standard}
     cmp le bound 0.5 unit x
-    source  "\"Release 2 cells\" (the kit network as the reference of a cell no kit cell matches) with the library's leakage bound (standard cells at most 0.5x at tt and ss)"
+    source  "specification S4.5 (a cell no kit cell matches: standard cells at most 0.5x its kit network at tt and ss)"
     report  reports/kitnet.md
 }
 target kitnet_leak_ss_standard {
     figure  "standby leakage at ss 100 C, mean over input states, ours (R+C) / the kit network (kit SPICE netlist, simulated as a whole)"
     measure {kind leakage_vs_kitnet corner ss cells standard}
     cmp le bound 0.5 unit x
-    source  "\"Release 2 cells\" (the kit network as the reference of a cell no kit cell matches) with the library's leakage bound (standard cells at most 0.5x at tt and ss)"
+    source  "specification S4.5 (a cell no kit cell matches: standard cells at most 0.5x its kit network at tt and ss)"
     report  reports/kitnet.md
 }
 target kitnet_leak_tt_lp {
     figure  "standby leakage at tt 25 C, mean over input states, lp variant (R+C) / the kit network"
     measure {kind leakage_vs_kitnet corner tt cells lp}
     cmp le bound 0.25 unit x
-    source  "issue 14 (leakage against the same reference) with issues 13 and 17's bound (lp variants at most 0.25x at tt)"
+    source  "specification S4.5 (a cell no kit cell matches: lp variants at most 0.25x its kit network at tt and ss)"
     report  reports/kitnet.md
 }
 target kitnet_leak_ss_lp {
     figure  "standby leakage at ss 100 C, mean over input states, lp variant (R+C) / the kit network"
     measure {kind leakage_vs_kitnet corner ss cells lp}
     cmp le bound 0.25 unit x
-    source  "\"Release 2 cells\" (the kit network as the reference of a cell no kit cell matches) with the library's leakage bound (lp variants at most 0.25x at tt and ss)"
+    source  "specification S4.5 (a cell no kit cell matches: lp variants at most 0.25x its kit network at tt and ss)"
     report  reports/kitnet.md
 }
 # Like for like: the kit network with its kit cells extracted from their
@@ -299,14 +302,14 @@ target kitnet_leakx_tt_lp {
     figure  "standby leakage at tt 25 C, mean over input states, lp variant (R+C) / the kit network, its kit cells extracted like ours"
     measure {kind leakage_vs_kitnet corner tt cells lp reference extracted}
     cmp le bound 0.1 unit x
-    source  "\"The always-on family\" (work item, What to build, 2: lp cells at most 0.1x the kit cell, or for a cell no kit cell matches its kit network, extracted like ours at tt)"
+    source  "specification S4.6 (the always-on family: lp cells at most 0.1x their kit network extracted like ours at tt)"
     report  reports/kitnet.md
 }
 target kitnet_leakx_ss_lp {
     figure  "standby leakage at ss 100 C, mean over input states, lp variant (R+C) / the kit network, its kit cells extracted like ours"
     measure {kind leakage_vs_kitnet corner ss cells lp reference extracted}
     cmp le bound 0.5 unit x
-    source  "\"The always-on family\" (work item, What to build, 2: lp cells at most 0.5x the kit cell, or its kit network, extracted like ours at ss 100 C)"
+    source  "specification S4.6 (the always-on family: lp cells at most 0.5x their kit network extracted like ours at ss 100 C)"
     report  reports/kitnet.md
 }
 
@@ -315,7 +318,7 @@ target pin_access {
     figure  "signal pins without an access point for the block router (OpenROAD pin_access on the cell alone, met1-met5)"
     measure {kind pin_access}
     cmp le bound 0 unit " pins"
-    source  "issues 14 and 16 (every release-2 cell in the routed block; ORFS's global route stops at the first pin without access, DRT-0073)"
+    source  "specification S8.6 (every cell usable in a routed block: 0 signal pins without an access point)"
     report  "the make test log (views_pin_access); docs/guide.md"
 }
 
@@ -324,14 +327,14 @@ target char_mean {
     figure  "characteriser on the kit's own cells (layout extracted as ours) vs the kit Liberty: delay mean |error|"
     measure {kind char_error netlist ext stat mean}
     cmp le bound 5 unit " %"
-    source  "issue 16 (mean at most 5 %)"
+    source  "specification S9.1 (the characteriser on the kit's own cells: mean delay error at most 5 %)"
     report  reports/characterisation.md
 }
 target char_worst {
     figure  "characteriser on the kit's own cells (layout extracted as ours) vs the kit Liberty: delay worst |error|"
     measure {kind char_error netlist ext stat max}
     cmp le bound 20 unit " %"
-    source  "issue 16 (worst at most 20 %)"
+    source  "specification S9.1 (the characteriser on the kit's own cells: worst delay error at most 20 %)"
     report  reports/characterisation.md
 }
 
@@ -342,30 +345,30 @@ target char_worst {
 # first, the median of three builds: column ratio_inv1), or a count of the
 # search's tries (column tries, the unit of --budget).  The ratio bounds
 # are the specification's seconds over inv_1's 0.35 s in the bench the
-# seconds were last judged by (one core, the release-2 library), rounded
-# down: 15 s -> 42, 60 s -> 171, 300 s -> 857, the scaling series' 120 s ->
-# 342.  The scaling series is built with --budget BENCH_BUDGET (tries, the
+# seconds were last judged by (one core, the release-2 library), taken
+# down to a whole number: 15 s -> 42, 60 s -> 171, 300 s -> 857, the
+# scaling series' 120 s -> 342.  The scaling series is built with --budget BENCH_BUDGET (tries, the
 # library's default): a cell its search cannot finish in that count is not
 # routed, a row.
 target synth_maj3_1 {
     figure  "synthesis of ils_hd__maj3_1, one core, time over inv_1's (same run, same core)"
     measure {kind bench cell ils_hd__maj3_1 column ratio_inv1 seconds total_s}
     cmp le bound 42 unit "x inv_1"
-    source  "issue 12 (maj3_1 at most 15 s, one core: 15 s / inv_1's 0.35 s)"
+    source  "specification S14.1 (maj3_1 at most 15 s on one core: 42x inv_1's 0.35 s)"
     report  reports/bench.md
 }
 target synth_cell {
     figure  "synthesis of each library cell, one core, time over inv_1's (same run, same core)"
     measure {kind bench cell every column ratio_inv1 seconds total_s}
     cmp le bound 171 unit "x inv_1"
-    source  "\"Synthesis time\" (the library's specification: every release-2 cell at most 60 s on one core, as a ratio: 60 s / inv_1's 0.35 s)"
+    source  "specification S14.2 (every cell at most 60 s on one core: 171x inv_1's 0.35 s)"
     report  reports/bench.md
 }
 target synth_library {
     figure  "the whole make of the library on 2 cores, wall time over inv_1's one-core time (same run)"
     measure {kind bench cell make_library_2cores column ratio_inv1 seconds total_s}
     cmp le bound 857 unit "x inv_1"
-    source  "issue 12 (the whole make of the library at most 5 minutes on 2 cores: 300 s / inv_1's 0.35 s)"
+    source  "specification S14.3 (the whole make of the library at most 5 minutes on 2 cores: 857x inv_1's 0.35 s)"
     report  reports/bench.md
 }
 
@@ -373,7 +376,7 @@ target synth_scaling {
     figure  "each cell of the scaling series (tests/cases/scaling, 2 to 62 devices) placed and routed within the bench budget (BENCH_BUDGET tries), one core, time over inv_1's (same run, same core)"
     measure {kind bench cell every column ratio_inv1 file bench_scaling.tsv seconds total_s}
     cmp le bound 342 unit "x inv_1"
-    source  "issue 12 (a generator that scales to 20- to 50-device and multi-stage cells; the bench's 120 s per cell: 120 s / inv_1's 0.35 s)"
+    source  "specification S14.4 (each scaling-series cell within the bench budget and 120 s on one core: 342x inv_1's 0.35 s)"
     report  reports/bench.md
 }
 
@@ -382,7 +385,7 @@ target ci_time {
     figure  "wall time of .ci/run (clean make test) on 2 cores"
     measure {kind ci_time cores 2}
     cmp le bound 3600 unit " s"
-    source  "issues 12, 14, 16 and 19 (CI within 60 minutes on 2 cores)"
+    source  "specification S14.5 (CI within 60 minutes on 2 cores: 3600 s)"
     report  "the CI log (.ci/run); README"
 }
 # room to grow: CI within 35 minutes on 2 cores of an otherwise idle machine
@@ -390,77 +393,78 @@ target ci_time_goal {
     figure  "wall time of .ci/run (clean make test) on 2 cores, the goal that leaves room to grow"
     measure {kind ci_time cores 2}
     cmp le bound 2100 unit " s"
-    source  "\"Runs that depend only on their inputs\" (work item, What to build, 6: within 35 minutes on 2 cores of an otherwise idle machine)"
+    source  "specification S14.5 (the goal: CI within 35 minutes on 2 cores of an otherwise idle machine: 2100 s)"
     report  "the CI log (.ci/run); README"
 }
 
-# Targets of open issues for cells and designs that do not exist yet are
-# declared here when the cell or design (and the check measuring it) lands:
-# issue 16 (0.6 V STA within 15 % of
-# ngspice on the adder block); issue 19's are at the end.  New cells
-# of cells/cells.tcl fall under the per-cell targets above at once.
+# A figure of the specification for a cell or design that does not exist
+# yet is declared here once the cell or design (and the check measuring
+# it) is built; until then it is a part not built (specification S15).
+# New cells of cells/cells.tcl fall under the per-cell targets above at
+# once.
 
-# --- low-supply Liberty (issue 16) -----------------------------------------
+# --- low-supply Liberty (specification S7.3) ---------------------------------
 target liberty_lv_cells_tt {
     figure  "every cell in the tt_025C_0v60 Liberty (1 = left out: cannot drive even the smallest load within the corner's max_transition)"
     measure {kind lib_corner_cells corner tt_025C_0v60}
     cmp le bound 0
-    source  "\"Views for release 2\" (low-voltage corners the kit does not have: tt_025C_0v60 and ss_n40C_0v60 beside tt/ss/ff at nominal supply)"
+    source  "specification S7.3 (every cell in the low-supply Liberty files tt_025C_0v60 and ss_n40C_0v60: 0 left out)"
     report  reports/characterisation.md
 }
 target liberty_lv_cells_ss {
     figure  "every cell in the ss_n40C_0v60 Liberty (1 = left out: its output does not settle within 1 % of the rail)"
     measure {kind lib_corner_cells corner ss_n40C_0v60}
     cmp le bound 0
-    source  "\"Views for release 2\" (low-voltage corners the kit does not have: tt_025C_0v60 and ss_n40C_0v60 beside tt/ss/ff at nominal supply)"
+    source  "specification S7.3 (every cell in the low-supply Liberty files tt_025C_0v60 and ss_n40C_0v60: 0 left out)"
     report  reports/characterisation.md
 }
 
-# --- the current-summing threshold gate (issue 18) ---------------------------
+# --- the current-summing threshold gate (release 3, specification S12.3) -----
 # Its static current is the cost of the style (the paper, section 5: 28 nA
-# at I0 = 10 nA); the library's standby goal for standard cells (issue 13:
-# at most 0.5x the nearest kit cell) applied to it, against the kit's
-# maj3_1 extracted, at the cell's own supply (scripts/sim/csth.tcl).
+# at I0 = 10 nA); the library's standby goal for standard cells
+# (specification S4.1: at most 0.5x the nearest kit cell) applied to it,
+# against the kit's maj3_1 extracted, at the cell's own supply
+# (scripts/sim/csth.tcl).
 target csth_static_tt {
     figure  "static current of a cell with a bias pin at tt 25 C, VDD 0.625 V (I0 = 10 nA), mean over input states / kit maj3_1 extracted, same supply"
     measure {kind csth point tt_0v625}
     cmp le bound 0.5 unit x
-    source  "issue 18 (current beside the kit maj3_1's leakage); issue 13 (standard cells at most 0.5x the kit cell)"
+    source  "specification S12.3 (a bias cell's static current at most 0.5x the kit maj3_1's standby leakage at 0.625 V, tt and ss 100 C)"
     report  reports/csth_ils_hd__csth3_1.md
 }
 target csth_static_ss {
     figure  "static current of a cell with a bias pin at ss 100 C, VDD 0.625 V, mean over input states / kit maj3_1 extracted, same supply"
     measure {kind csth point ss_100C_0v625}
     cmp le bound 0.5 unit x
-    source  "issue 18; issue 13 (standard cells at most 0.5x the kit cell)"
+    source  "specification S12.3 (a bias cell's static current at most 0.5x the kit maj3_1's standby leakage at 0.625 V, tt and ss 100 C)"
     report  reports/csth_ils_hd__csth3_1.md
 }
-# every cell in the nominal-supply Liberty files (issue 18 asks the new
-# cells through every gate release-1 cells pass: those are characterised
-# at tt, ss and ff at nominal supply)
+# every cell in the nominal-supply Liberty files (specification S7.2: every
+# new cell passes every gate the release-1 cells pass, among them a
+# Liberty at tt, ss and ff at nominal supply)
 target liberty_nominal_cells_tt {
     figure  "every cell in the tt_025C_1v80 Liberty (1 = left out: its output does not start at its rail)"
     measure {kind lib_corner_cells corner tt_025C_1v80}
     cmp le bound 0
-    source  "issue 18 (every gate release-1 cells pass: Liberty at tt, ss, ff)"
+    source  "specification S7.2 (every cell in the nominal-supply Liberty files at tt, ss and ff: 0 left out)"
     report  reports/characterisation.md
 }
 target liberty_nominal_cells_ss {
     figure  "every cell in the ss_100C_1v60 Liberty (1 = left out: its output does not start at its rail)"
     measure {kind lib_corner_cells corner ss_100C_1v60}
     cmp le bound 0
-    source  "issue 18 (every gate release-1 cells pass: Liberty at tt, ss, ff)"
+    source  "specification S7.2 (every cell in the nominal-supply Liberty files at tt, ss and ff: 0 left out)"
     report  reports/characterisation.md
 }
 target liberty_nominal_cells_ff {
     figure  "every cell in the ff_n40C_1v95 Liberty (1 = left out: its output does not start at its rail)"
     measure {kind lib_corner_cells corner ff_n40C_1v95}
     cmp le bound 0
-    source  "issue 18 (every gate release-1 cells pass: Liberty at tt, ss, ff)"
+    source  "specification S7.2 (every cell in the nominal-supply Liberty files at tt, ss and ff: 0 left out)"
     report  reports/characterisation.md
 }
 
-# --- the 8-bit adders (issue 19) ---------------------------------------------
+# --- the paper's 8-bit adders (specification S13) ----------------------------
 # Transistor level, the routed block flow/ils_adders extracted (devices and
 # C): scripts/adders/bench.tcl, tests/checks/55_adders.sh; the sweep
 # (make adders-sweep) writes reports/adders_sweep.tsv, whose lowest passing
@@ -471,28 +475,28 @@ target adders_vmin_tt {
     figure  "lowest supply at tt 25 C at which the adder is correct (every vector within 10 % of the rails, settling time scaled with the supply, 25 mV steps)"
     measure {kind adders stat vmin corner tt adders {rca cla}}
     cmp le bound 175 unit " mV"
-    source  "issue 19 (both adders correct at 0.175 V or below)"
+    source  "specification S13.2 (the paper's two 8-bit adders correct at tt at 175 mV or below)"
     report  reports/adders.md
 }
 target adders_leak_tt {
     figure  "adder standby leakage at tt 25 C 1.8 V, mean over the bench's input states, / the kit RCA's (eight kit fa_1, kit SPICE netlist)"
     measure {kind adders stat leak corner tt mv 1800 adders {rca cla} reference kit}
     cmp le bound 0.5 unit x
-    source  "issue 19 (standby leakage at most half the kit RCA's)"
+    source  "specification S13.3 (adder standby leakage at most 0.5x the kit RCA's at tt 1.8 V and ss 100 C 1.6 V)"
     report  reports/adders.md
 }
 target adders_leak_ss {
     figure  "adder standby leakage at ss 100 C 1.6 V, mean over the bench's input states, / the kit RCA's (kit SPICE netlist)"
     measure {kind adders stat leak corner ss mv 1600 adders {rca cla} reference kit}
     cmp le bound 0.5 unit x
-    source  "issue 19 (standby leakage at most half the kit RCA's)"
+    source  "specification S13.3 (adder standby leakage at most 0.5x the kit RCA's at tt 1.8 V and ss 100 C 1.6 V)"
     report  reports/adders.md
 }
 target adders_cla_faster {
     figure  "longest-carry S7 delay, lookahead / ripple-carry, worst over every supply measured (make test's and the sweep's)"
     measure {kind adders stat faster adder cla than rca}
     cmp le bound 1.0 unit x
-    source  "issue 19 (the lookahead faster than the ripple-carry adder at every supply)"
+    source  "specification S13.5 (the lookahead adder no slower than the ripple-carry adder at every supply: at most 1.0x)"
     report  reports/adders.md
 }
 # The lp adders (flow/ils_adders about.md, "The lp adders"): the same two
@@ -502,27 +506,27 @@ target adders_cla_faster {
 # extracted by scripts/adders/extract.sh as our cells are, devices and C),
 # the reference the lp cells' own goals take (a cell's kit twin extracted
 # like ours); the existing adders_leak_* targets take the kit SPICE
-# netlist's RCA instead.  Measured at make test's tt 1.8 V and ss 1.6 V
-# sessions (tests/checks/55_adders.sh), which run kitx beside them.
+# netlist's RCA instead.  Measured in make test's tt 1.8 V and ss 1.6 V
+# ngspice sessions (tests/checks/55_adders.sh), which run kitx beside them.
 target adders_lp_leak_tt {
     figure  "lp adder standby leakage at tt 25 C 1.8 V, mean over the bench's input states, / the kit RCA's extracted like ours (eight kit fa_1 from the kit's layout, devices and C)"
     measure {kind adders stat leak corner tt mv 1800 adders {rcalp clalp} reference kitx}
     cmp le bound 0.25 unit x
-    source  "\"The always-on family\" (work item): the paper's two 8-bit adders (\"Threshold-logic systems consisting of subthreshold MOS circuits\", section 6, Fig. 9) from lp cells, standby leakage at most 0.25x the kit RCA's at tt"
+    source  "specification S13.4 (the lp adders at most 0.25x the kit RCA extracted like ours at tt)"
     report  reports/adders.md
 }
 target adders_lp_leak_ss {
     figure  "lp adder standby leakage at ss 100 C 1.6 V, mean over the bench's input states, / the kit RCA's extracted like ours"
     measure {kind adders stat leak corner ss mv 1600 adders {rcalp clalp} reference kitx}
     cmp le bound 0.5 unit x
-    source  "\"The always-on family\" (work item): the paper's two 8-bit adders from lp cells, standby leakage at most 0.5x the kit RCA's at ss 100 C"
+    source  "specification S13.4 (the lp adders at most 0.5x the kit RCA extracted like ours at ss 100 C)"
     report  reports/adders.md
 }
 target adders_lp_vmin_tt {
     figure  "lowest supply at tt 25 C at which the lp adder is correct (every vector within 10 % of the rails, settling time scaled with the supply, 25 mV steps)"
     measure {kind adders stat vmin corner tt adders {rcalp clalp}}
     cmp le bound 175 unit " mV"
-    source  "\"The always-on family\" (work item): the paper's two 8-bit adders from lp cells, correct at 0.175 V or below"
+    source  "specification S13.2 (the lp adders correct at tt at 175 mV or below)"
     report  reports/adders.md
 }
 # With wiring R (the block extracted again with its wiring R,
@@ -534,18 +538,18 @@ target adders_rc_lowest {
     figure  "longest carry (11111111 + 00000001) with the block's wiring R at the adder's stated lowest supply at tt: passes (1) or not (0), every output within 10 % of its rail at the end of its window"
     measure {kind adders stat rc_lowest}
     cmp ge bound 1
-    source  "\"The paper's 8-bit adders\" (post-extraction ngspice, \"and R where it runs in budget\"): each adder correct at its stated lowest supply with R as without"
+    source  "specification S13.6 (each adder correct at its stated lowest supply with wiring R as without: passes)"
     report  reports/adders.md
 }
 target adders_sta_lv {
     figure  "OpenSTA with lib/ils_hd__tt_025C_0v60.lib on the routed adders against their transistor-level delay at tt 0.6 V (longest carry: S7 and COUT), |difference|"
     measure {kind adders stat sta_lv}
     cmp le bound 15 unit " %"
-    source  "issue 16 (validation at low supply: OpenSTA on the routed adder block against ngspice, goal within 15 %)"
+    source  "specification S13.7 (OpenSTA at 0.6 V on the routed adders within 15 % of the transistor-level delay)"
     report  reports/adders.md
 }
 
-# --- Schmitt triggers (issue 18) -------------------------------------------
+# --- Schmitt triggers (release 3, specification S12.1) ----------------------
 # A useful hysteresis: VT+ - VT- at least a tenth of the supply at every
 # corner, post-extraction (a ripple of that size on a slow input gives one
 # output edge).  The bench itself fails on a hysteresis that is not
@@ -555,7 +559,7 @@ target schmitt_hysteresis {
     figure  "Schmitt cells: smallest VT+ - VT- over the corners (tt 25 C 1.8 V, ss 100 C 1.6 V, ff -40 C 1.95 V, tt 25 C 0.6 V), in VDD"
     measure {kind hysteresis corners {tt ss ff tt0v60}}
     cmp ge bound 0.10 unit VDD
-    source  "issue 18 (hysteresis from a slow DC sweep up and down of the extracted cell at four corners)"
+    source  "specification S12.1 (Schmitt cells: hysteresis at least 0.10 VDD at every corner)"
     report  reports/hysteresis.md
 }
 
@@ -571,20 +575,20 @@ target flow_kit_corner {
     figure  "corner triples of a block with no kit Liberty at its corner (flow/spec.tcl: kit none)"
     measure {kind flow_corners}
     cmp le bound 0
-    source  "\"Flow settings against the specification\" (work item, What to build, 4): every block timed only with corner pairs that exist for every cell in it"
+    source  "specification S10.4 (every block timed only with corner pairs that exist for every cell in it: 0 without)"
     report  reports/block_DESIGN.md
 }
 
 # --- parts of the specification not built yet --------------------------------
-# One target a work item; each part a row ("not built") until it is built,
-# when its own target and check replace it here.
+# One target a subsection of specification S15; each part a row ("not
+# built") until it is built, when its own target and check replace it here.
 target todo_every_state {
     figure  "Liberty that holds in every input state: parts not built"
     measure {kind not_built items {
         "second simulation of the reports' figures" "the adders' lowest passing supply as a transient figure (its static part has one), their delays below the nominal supply, energy and leakage have none (reports/libcheck.md)"
     }}
     cmp le bound 0
-    source  "\"Liberty that holds in every input state\" (work item, What to build, 2)"
+    source  "specification S15.2 (Liberty that holds in every input state: 0 parts not built)"
     report  reports/unmet.md
 }
 target todo_fail_closed {
@@ -594,7 +598,7 @@ target todo_fail_closed {
         "proof that a simulation ran" "not every bench checks that its measured values are present and numeric before its verdict (not audited bench by bench)"
     }}
     cmp le bound 0
-    source  "\"Checks that fail closed\" (work item, What to build, 1 to 4)"
+    source  "specification S15.3 (checks that fail closed: 0 parts not built)"
     report  reports/unmet.md
 }
 target todo_limits {
@@ -605,7 +609,7 @@ target todo_limits {
         "one bad item among good ones" "built (tests/garble/run.sh): one Liberty corner of five differing from its regeneration, one corner's function wrong, one corner unreadable by OpenSTA; not built: ss failing while tt passes in sim and hysteresis, one block of several with a planted DRC, LVS or STA failure"
     }}
     cmp le bound 0
-    source  "\"A case just past every limit, port order in LVS, and one bad item among good ones\" (work item, What to build, 1 to 4)"
+    source  "specification S15.4 (a case just past every limit, port order, one bad item among good ones: 0 parts not built)"
     report  reports/unmet.md
 }
 target todo_specification {
@@ -617,7 +621,7 @@ target todo_specification {
         "reports name their run" "most generated reports name no commit, date and command"
     }}
     cmp le bound 0
-    source  "\"The library's specification in one place, and a README that a new user reads\" (work item, What to build, 1 to 4)"
+    source  "specification S15.5 (the specification in one place: 0 parts not built)"
     report  reports/unmet.md
 }
 target todo_density {
@@ -627,7 +631,7 @@ target todo_density {
         "within 1.1x of the lower bound" "not measured without the bound"
     }}
     cmp le bound 0
-    source  "\"Cells as dense as the kit's, and drives as strong\" (work item, What to build, 1 and 2)"
+    source  "specification S15.6 (cells as dense as the kit's: 0 parts not built)"
     report  reports/cells.md
 }
 target todo_folders {
@@ -637,7 +641,7 @@ target todo_folders {
         "make cell" "no target signs off one cell alone"
     }}
     cmp le bound 0
-    source  "\"The folders show the architecture, and one cell can be signed off alone\" (work item, What to build, 1 to 4)"
+    source  "specification S15.7 (the folders show the architecture, one cell signed off alone: 0 parts not built)"
     report  reports/unmet.md
 }
 # --- state-dependent timing ---------------------------------------------------
@@ -654,7 +658,7 @@ target liberty_states {
     figure  "Liberty group without `when` under the worst side state run in full (maj3_1, tw211_1, th2of4_1, maj5_1 at tt_025C_1v80), largest shortfall over the table, per cell and entry type"
     measure {kind lib_states}
     cmp le bound 5 unit " %"
-    source  "\"Liberty that holds in every input state\" (work item, What to build, 1: the group without `when` holds the worst state)"
+    source  "specification S9.2 (the group without when at most 5 % under the worst side state run in full)"
     report  reports/characterisation.md
 }
 # --- the Liberty against an independent bench ------------------------------
@@ -668,7 +672,7 @@ target liberty_vs_bench {
     figure  "Liberty entries outside the independent bench's limits (cell_rise/fall, transitions, internal power, leakage per state, pin capacitance, timing_sense, function, max_capacitance, max_transition; the worst side state governs), points per cell, corner and entry"
     measure {kind libcheck corners {tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95 tt_025C_0v60 ss_n40C_0v60 planted}}
     cmp le bound 0 unit " points"
-    source  "'Liberty that holds in every input state, checked entry by entry by an independent bench', section 'What to build', item 2"
+    source  "specification S9.3 (0 Liberty points outside the independent bench's limits)"
     report  reports/libcheck.md
 }
 # The figures the reports state (the lowest supply, the Schmitt cells'
@@ -683,6 +687,6 @@ target reports_vs_bench {
     figure  "figures of the reports outside the independent bench's limits (lowest supply, VT+, VT-, hysteresis, its least over the corners, static current per state and mean, the adders' longest-carry delays and lowest supply with right static levels), rows per cell and figure"
     measure {kind libcheck corners {reports planted_figures}}
     cmp le bound 0 unit " rows"
-    source  "\"Liberty that holds in every input state\" (work item, What to build, 2: each figure the reports state checked against a second simulation)"
+    source  "specification S9.4 (0 report figures outside the independent bench's limits)"
     report  reports/libcheck.md
 }

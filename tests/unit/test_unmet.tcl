@@ -9,7 +9,8 @@
 # missing, stale or not measured, the CI time, the release decision on
 # failed runs, malformed targets, and the library's own cells/targets.tcl.
 # Then the targets against the kit network of a cell with no kit
-# counterpart (issue 14, targets_kitnet.tcl and measured/kitnet.tsv): met,
+# counterpart (specification S4.5, S5.3: targets_kitnet.tcl and
+# measured/kitnet.tsv): met,
 # one made unreachable, and the network's figures absent, stale or
 # unmatched.
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
@@ -77,7 +78,7 @@ check "unreachable: one row" {[llength $rows] == 1}
 lassign [lindex $rows 0] t subj bound meas rep src
 check "unreachable: the row is leak_tt_standard unm_inv" {$t eq "leak_tt_standard" && $subj eq "unm_inv"}
 check "unreachable: target and measured value" {$bound eq "<= 0.1x" && [string match "0.375x (1.500 pA vs 4.000 pA, 2 states)" $meas]}
-check "unreachable: detail and source" {$rep eq "reports/sim.md" && $src eq "case: issue 13"}
+check "unreachable: detail and source" {$rep eq "reports/sim.md" && $src eq "case: specification S4.1"}
 check "unreachable: md says 1 and holds the row" {[string first "**1 figure not yet met.**" $md] >= 0 &&
     [string first "| leak_tt_standard | unm_inv | <= 0.1x | 0.375x" $md] >= 0}
 set log [ci_log unreachable {--ci-seconds 100 --cores 2} "14 passed, 0 failed"]
@@ -158,7 +159,7 @@ lassign [write_case targets_met.tcl --reports $tmp --bench [file join $tmp bench
 check "no kit-extracted column: one not-measured row" {[llength $rows] == 1 && [lindex $rows 0 0] eq "leakx_ss_standard" &&
     [string match "not measured (*no column kit_extracted_leakage_A)" [lindex $rows 0 3]]}
 
-# --- drive strength (issue 15): our tt Liberty against the kit cell's at
+# --- drive strength (specification S6): our tt Liberty against the kit cell's at
 # the middle of the kit's tables (measured/views/ils_hd__tt_025C_1v80.lib
 # and measured/kit_tt.lib: cell_rise 0.105 vs 0.100 ns, rise_transition
 # 0.126 vs 0.120, fall_transition 0.095 vs 0.100 at the middle point)
@@ -166,7 +167,7 @@ proc drive_targets {dbound tbound} {
     set f [file join $::tmp drive.tcl]; set h [open $f w]
     foreach {n stat b u} [list drive_delay delay $dbound x drive_transition transition $tbound " %"] {
         puts $h [list target $n [list figure "$stat vs kit" measure [list kind drive_vs_kit stat $stat drives {unm_inv unm_none}] \
-            cmp le bound $b unit $u source "case: issue 15" report lib/ils_hd__tt_025C_1v80.lib]]
+            cmp le bound $b unit $u source "case: specification S6.1" report lib/ils_hd__tt_025C_1v80.lib]]
     }
     close $h
     return $f
@@ -192,7 +193,7 @@ check "drive transition 5 % over 4 %: a row, the worst edge" {[llength $t] == 2 
 set rows [drive_case 1.1 10 --since [expr {[clock seconds] + 3600}]]
 check "drive stale Liberty: not measured" {[llength $rows] == 4 &&
     [llength [lsearch -all -glob -index 3 $rows "not measured (*not written by this make test)"]] == 4}
-# --- the DC lowest supply (vmin, issue 17): ours minus the kit cell's, from
+# --- the DC lowest supply (vmin, specification S4.7): ours minus the kit cell's, from
 # BUILD/sim/vmin.result; +25 mV meets the 25 mV bound, +50 is a row; a
 # result absent, with failures, or without the cell or its kit cell is
 # "not measured", never met
@@ -292,7 +293,7 @@ lassign [unmet::evaluate [unmet::load_targets $f] {since "" manifest {}}] r s
 check "not built: an odd list is not measured" {[llength $r] == 1 && [string match "not measured*" [lindex $r 0 3]]}
 bad_targets "not built without items" "target t {[dict replace $nb measure {kind not_built}]}" "*measure not_built needs items"
 
-# --- against the kit network (cells with no kit counterpart, issue 14)
+# --- against the kit network (cells with no kit counterpart, specification S4.5)
 # the case's kit networks are measured/kitnet_case.tsv (not the default
 # REPORTS/kitnet.tsv: with it, unm_inv would leave the cases above, whose
 # targets are against its kit cell)
@@ -392,7 +393,7 @@ check "kitnet extracted: no column, not measured" {[llength $rows] == 2 &&
     [string match "not measured (no extracted tt figures for unm_invlp in *)" [lindex [row_of $rows kitnet_leakx_tt_lp] 0 3]]}
 bad_targets "kitnet reference neither netlist nor extracted" "target t {[dict replace $nb measure {kind leakage_vs_kitnet corner tt cells lp reference layout}]}" "*reference must be netlist or extracted"
 
-# --- the Schmitt cells' hysteresis (issue 18): the smallest (VT+ - VT-) /
+# --- the Schmitt cells' hysteresis (specification S12.1): the smallest (VT+ - VT-) /
 # VDD over the corners of BUILD/sim/hyst_CORNER.result, for the cells
 # declared `schmitt 1` only; a corner absent, with failures, or without the
 # cell is "not measured", never met
@@ -404,7 +405,7 @@ puts $h {target schmitt_hysteresis {
     figure  "smallest VT+ - VT-"
     measure {kind hysteresis corners {tt ss}}
     cmp ge bound 0.10 unit VDD
-    source  "issue 18"
+    source  "case: specification S12.1"
     report  reports/hysteresis.md
 }}
 close $h
@@ -493,7 +494,7 @@ foreach n {synth_maj3_1 synth_cell synth_library} {
 check "library targets: the scaling series is a ratio to inv_1's" {[dict get $lib synth_scaling measure column] eq "ratio_inv1"}
 check "library targets: every measure kind used" {$kinds eq [lsort {leakage width_vs_kit area_vs_kit sites char_error bench ci_time drive_vs_kit area_vs_kitnet leakage_vs_kitnet vmin pin_access adders lib_corner_cells hysteresis csth flow_corners not_built libcheck lib_states euler garble}]}
 
-# --- kind csth (issue 18): a cell with a bias pin, its own bench's result
+# --- kind csth (specification S12.3): a cell with a bias pin, its own bench's result
 set cb [file join $tmp csth_build]
 file mkdir [file join $cb sim]
 set cman [dict create unm_cs [dict create bias VGG kit maj3_1] unm_inv [dict create kit inv_1]]
@@ -569,12 +570,65 @@ puts $f "g1\tin1\tempty\tmaybe\t1\tFAIL x"
 close $f
 fails "garble: a verdict other than caught or PASSED is an error" {unmet::measure ga_t $gt [dict create since "" manifest $cman build $gb]} "*verdict 'maybe'*"
 check "library targets: vmin_lp measured, bound 25 mV" {[dict get $lib vmin_lp measure] eq {kind vmin cells lp} && [dict get $lib vmin_lp bound] == 25}
-# (its issue by number, its work item by title in quotes and its section,
-# or the document it comes from by title and section)
-check "library targets: each names its source" {[llength [lmap t [dict values $lib] {if {[regexp {issue[s]? [0-9]|^"[^"]+" \([^)]+\)|'[^']+', section '[^']+'} [dict get $t source]]} {set t} else continue}]] == [dict size $lib]}
+# Each target names its section of the library's specification: its
+# source starts "specification S<N>" or "specification S<N>.<M>", that
+# section is a heading of docs/specification.md ("## S<N> Title" or
+# "### S<N>.<M> Title"), and the section (up to the next heading of its
+# level or above) names the target in backquotes.  spec_source_misses
+# TARGETS SPEC -> {"NAME: why" ...}, one for each target that does not.
+proc spec_source_misses {targets spec} {
+    set body [dict create]; set sec ""; set sub ""
+    foreach line [split $spec \n] {
+        if {[regexp {^## S([0-9]+) \S} $line -> n]} {
+            set sec $n; set sub ""; dict set body $sec ""; continue
+        }
+        if {[regexp {^### S([0-9]+\.[0-9]+) \S} $line -> n]} {
+            set sub $n; dict set body $sub ""; continue
+        }
+        if {[regexp {^#{1,3} } $line]} { set sec ""; set sub ""; continue }
+        foreach k [list $sec $sub] { if {$k ne ""} { dict append body $k "$line\n" } }
+    }
+    set out {}
+    dict for {name t} $targets {
+        set src [dict get $t source]
+        if {![regexp {^specification S([0-9]+(?:\.[0-9]+)?)(?: |$)} $src -> n]} {
+            lappend out "$name: source does not start with a section of the specification ($src)"
+        } elseif {![dict exists $body $n]} {
+            lappend out "$name: section S$n is not a heading of the specification"
+        } elseif {[string first "`$name`" [dict get $body $n]] < 0} {
+            lappend out "$name: section S$n does not name the target"
+        }
+    }
+    return $out
+}
+set spec [unmet::read_file [file join $root docs specification.md]]
+set sm [spec_source_misses $lib $spec]
+check "library targets: each names its section of the specification ($sm)" {[llength $sm] == 0}
+set heads [regexp -all -inline -line {^#{2,3} S[0-9.]+ } $spec]
+check "specification: every section heading once" {[llength $heads] > 0 && [llength $heads] == [llength [lsort -unique $heads]]}
+# DELIBERATE TEST BUG: copies of the library's targets, made here and never
+# written to cells/targets.tcl, each with one target's source damaged; the
+# check must name exactly that target
+set planted $lib
+dict set planted garble source "specification S99.9 (a section that does not exist)"
+set sm [spec_source_misses $planted $spec]
+check "planted: a section that does not exist fails the check ($sm)" {[llength $sm] == 1 &&
+    [string match "garble: section S99.9 is not a heading*" [lindex $sm 0]]}
+set planted $lib
+dict set planted garble source "Checks that fail closed (a title, no section)"
+set sm [spec_source_misses $planted $spec]
+check "planted: a source that cites no section fails the check ($sm)" {[llength $sm] == 1 && [string match "garble: source does not start*" [lindex $sm 0]]}
+set planted $lib
+dict set planted garble source "specification S4.1 (a section that does not cover this target)"
+set sm [spec_source_misses $planted $spec]
+check "planted: a section that does not name the target fails the check ($sm)" {[llength $sm] == 1 &&
+    [string match "garble: section S4.1 does not name the target" [lindex $sm 0]]}
+set planted $lib
+dict set planted garble source "specification S10 (the whole section that names it)"
+check "a whole section that names the target passes" {[llength [spec_source_misses $planted $spec]] == 0}
 check "library targets: leakage at tt and ss, standard and lp" {[dict exists $lib leak_tt_standard] && [dict exists $lib leak_ss_standard] &&
     [dict exists $lib leak_tt_lp] && [dict exists $lib leak_ss_lp]}
-check "library targets: issue 14's area against the kit network, 0.7x" {[dict get $lib kitnet_area_standard bound] == 0.7 &&
+check "library targets: the area against the kit network (specification S5.3), 0.7x" {[dict get $lib kitnet_area_standard bound] == 0.7 &&
     [dict get $lib kitnet_area_standard measure] eq {kind area_vs_kitnet cells standard}}
 check "library targets: leakage against the kit network at tt and ss, standard and lp" {
     [dict get $lib kitnet_leak_tt_standard bound] == 0.5 && [dict get $lib kitnet_leak_ss_standard bound] == 0.5 &&

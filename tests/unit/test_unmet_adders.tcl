@@ -1,5 +1,5 @@
 # Unit tests of the adders measure of the list of figures not yet met
-# (scripts/unmet.tcl, kind adders; issue 19), no tool but tclsh.  The case,
+# (scripts/unmet.tcl, kind adders; specification S13), no tool but tclsh.  The case,
 # tests/cases/unmet_adders/: the four adders targets (targets.tcl) and bench
 # results as scripts/adders/bench.tcl writes them (measured/adders) with a
 # committed sweep table (measured/adders_sweep.tsv).  All met, then each
@@ -99,7 +99,7 @@ set h [open $bt w]; puts $h {target t2 { figure f measure {kind adders stat spee
 lassign [write_case --targets $bt] rc msg rows
 check "unknown adders stat: error" {$rc != 0 && [string match "*adders stat must be vmin, leak, faster, sta_lv or rc_lowest*" $msg]}
 
-# --- sta_lv: OpenSTA at 0.6 V against the bench (issue 16), |difference|
+# --- sta_lv: OpenSTA at 0.6 V against the bench (specification S13.7), |difference|
 # from sta_lv.tsv beside the results; within 15 % no row, over it a row,
 # absent not measured, malformed an error
 set h [open $bt w]; puts $h {target s1 { figure f measure {kind adders stat sta_lv} cmp le bound 15 unit " %" source s report r }}; close $h
@@ -207,7 +207,7 @@ lassign [write_case --targets $lpt --adders $d --adders-sweep $sw200] rc msg row
 check "lp: rcalp stated at 200 mV: a row" {[llength $rows] == 1 && [lindex $rows 0 0] eq "l3" && [lindex $rows 0 1] eq "rcalp" &&
     [string match "200 mV (tt*" [lindex $rows 0 3]]}
 
-# --- the library's targets declare the four, with the issue's bounds
+# --- the library's targets declare the four, with the specification's bounds
 set lib [unmet::load_targets [file join $root cells targets.tcl]]
 check "library: adders_vmin_tt <= 175 mV for rca and cla" {[dict get $lib adders_vmin_tt bound] == 175 &&
     [dict get $lib adders_vmin_tt measure adders] eq {rca cla} && [dict get $lib adders_vmin_tt cmp] eq "le"}

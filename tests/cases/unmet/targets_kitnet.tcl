@@ -8,41 +8,41 @@ target kitnet_area_standard {
     figure  "area / kit network"
     measure {kind area_vs_kitnet cells standard}
     cmp le bound 0.7 unit x
-    source  "case: issue 14"
+    source  "case: specification S5.3"
     report  reports/kitnet.md
 }
 target kitnet_area_lp {
     figure  "lp area / kit network"
     measure {kind area_vs_kitnet cells lp}
     cmp le bound 1.5 unit x
-    source  "case: issue 17"
+    source  "case: specification S5.3"
     report  reports/kitnet.md
 }
 target kitnet_leak_tt_standard {
     figure  "leakage at tt, ours / kit network"
     measure {kind leakage_vs_kitnet corner tt cells standard}
     cmp le bound 0.5 unit x
-    source  "case: issue 14"
+    source  "case: specification S4.5"
     report  reports/kitnet.md
 }
 target kitnet_leak_ss_standard {
     figure  "leakage at ss, ours / kit network"
     measure {kind leakage_vs_kitnet corner ss cells standard}
     cmp le bound 0.5 unit x
-    source  "case: issue 14"
+    source  "case: specification S4.5"
     report  reports/kitnet.md
 }
 target kitnet_leak_tt_lp {
     figure  "lp leakage at tt, ours / kit network"
     measure {kind leakage_vs_kitnet corner tt cells lp}
     cmp le bound 0.25 unit x
-    source  "case: issue 14"
+    source  "case: specification S4.5"
     report  reports/kitnet.md
 }
 target kitnet_leak_ss_lp {
     figure  "lp leakage at ss, ours / kit network"
     measure {kind leakage_vs_kitnet corner ss cells lp}
     cmp le bound 0.25 unit x
-    source  "case: issue 14"
+    source  "case: specification S4.5"
     report  reports/kitnet.md
 }

@@ -238,7 +238,10 @@ fail, beside controls it must pass) and the damaged-input harness
 garbled input). Each check is described in `docs/guide.md`.
 
 Every figure the library is meant to reach is declared once in
-`cells/targets.tcl`. `make test` measures each and writes the ones not met
+`cells/targets.tcl`, each citing its section of the library's
+specification, `docs/specification.md` (the template, the cells, the
+corners, the views, the sign-off, the faults and every target with its
+bound and reason). `make test` measures each and writes the ones not met
 to `reports/unmet.md` (a figure that could not be measured is not met),
 with the cells, checks and faults of the specification not built yet;
 `.ci/run` prints it, and `make release` refuses while it holds a row.

@@ -759,8 +759,9 @@ o22a_1`, 21 sites. The targets (area at most 0.7x the network, and leakage again
 it) are `kitnet_*` in `cells/targets.tcl`.
 
 ## Figures not yet met and releases
-Every figure the library is meant to reach is declared once, with the issue
-it comes from, in `cells/targets.tcl`: standby leakage against the nearest
+Every figure the library is meant to reach is declared once, with its
+section of the library's specification (`docs/specification.md`), in
+`cells/targets.tcl`: standby leakage against the nearest
 kit cell (standard cells at most 0.5x, lp variants at most 0.25x, at tt and
 at ss, against the kit netlist; and the like-for-like goals against the
 kit cell, or for a cell no kit cell matches its kit network, extracted
