@@ -172,7 +172,7 @@ target area_lp {
     report  reports/cells.md
 }
 target sites_release1 {
-    figure  "sites of each release-1 cell, no wider than when issue 12 was filed"
+    figure  "sites of each release-1 cell, no wider than its release-1 width"
     measure {kind sites}
     cmp le bounds {
         ils_hd__inv_1 3 ils_hd__inv_2 3 ils_hd__buf_1 3 ils_hd__maj3_1 8
@@ -594,7 +594,7 @@ target todo_every_state {
 target todo_fail_closed {
     figure  "Checks that fail closed: parts not built"
     measure {kind not_built items {
-        "fail-closed sweep" "the rows the work item names are fixed; the same pattern was looked for in checks/, scripts/ and faults/ (defaults to 0, || true, continue on a missing input, warnings): the benches (sim.tcl, vmin.tcl, hysteresis.tcl, csth.tcl) and the characteriser were not read line by line for it"
+        "fail-closed sweep" "the rows of the first sweep are fixed; the same pattern was looked for in checks/, scripts/ and faults/ (defaults to 0, || true, continue on a missing input, warnings): the benches (sim.tcl, vmin.tcl, hysteresis.tcl, csth.tcl) and the characteriser were not read line by line for it"
         "proof that a simulation ran" "not every bench checks that its measured values are present and numeric before its verdict (not audited bench by bench)"
     }}
     cmp le bound 0
@@ -615,10 +615,8 @@ target todo_limits {
 target todo_specification {
     figure  "The library's specification in one place: parts not built"
     measure {kind not_built items {
-        "docs/specification.md" "the targets cite work items, not numbered sections of a specification"
-        "no work-item numbers in the files" "tracked files still name them"
-        "README as a user's guide" "built: the README is a user's guide (the two commands first, under 400 lines), the history moved to docs/history.md and the reference to docs/guide.md; not built: no test holds it under 400 lines, and those two documents still speak of work items by number"
-        "reports name their run" "most generated reports name no commit, date and command"
+        "no numbers of the work in the files" "tracked files (docs/history.md, docs/guide.md, code comments, tests) still name the work by number, and no test greps for it"
+        "reports name their run" "most generated reports name no commit, date and command, and no test checks that each begins with its run"
     }}
     cmp le bound 0
     source  "specification S15.5 (the specification in one place: 0 parts not built)"

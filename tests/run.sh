@@ -116,6 +116,7 @@ stage_unit() {
   run_bg unit_block_instances tclsh tests/unit/test_block_instances.tcl
   run_bg unit_user_path tclsh tests/unit/test_user_path.tcl
   run_bg unit_fail_closed tclsh tests/unit/test_fail_closed.tcl
+  run_bg unit_docs tclsh tests/unit/test_docs.tcl
   run_bg unit_flow_spec tclsh tests/unit/test_flow_spec.tcl
   run_bg unit_tool_flags tclsh tests/unit/test_tool_flags.tcl
   run_bg unit_ci_tools bash tests/unit/test_ci_tools.sh
