@@ -10,16 +10,17 @@ declare_cell ils_hd__tw211_1 X {2*$A + $B + $C >= 1.5}        a21o_1
 # lp variants (kit style: the "lp" suffix, as in clkinvlp): the base cell's
 # schematic built with the size option, W and L per device type, at the best
 # point of the leakage study's size sweep (reports/leakage_study.md, "The lp
-# sizes"; issue 17).  The gains live in particular model bins (pfet_01v8_hvt
+# sizes"; specification S3.9).  The gains live in particular model bins (pfet_01v8_hvt
 # W 0.79 to 1.0 at L 0.18 to 0.25, nfet_01v8 W 0.42 at L 0.18): a modelling
 # risk, see docs/guide.md
 declare_cell ils_hd__maj3lp_1  X {($A&&$B)||($A&&$C)||($B&&$C)} maj3_1 base ils_hd__maj3_1  size {pfet {w 0.79 l 0.25} nfet {w 0.42 l 0.18}}
 declare_cell ils_hd__maji3lp_1 Y {!(($A&&$B)||($A&&$C)||($B&&$C))} maj3_1 base ils_hd__maji3_1 size {pfet {w 1.0 l 0.18} nfet {w 0.42 l 0.18}}
 declare_cell ils_hd__tw211lp_1 X {2*$A + $B + $C >= 1.5}        a21o_1 base ils_hd__tw211_1 size {pfet {w 1.0 l 0.22} nfet {w 0.42 l 0.18}}
-# release 2 (issue 14): a half adder (NAND2 -> Cb, inverter -> COUT; OAI21
-# (A+B)·Cb -> Sb, inverter -> SUM: SUM = [A + B - 2·COUT >= 1], a threshold
-# gate of weights 1, 1, -2) and the tie cells (the output driven through a
-# pfet or nfet whose gate a diode-connected device holds off its rail)
+# release 2 (specification S3.4, S3.5): a half adder (NAND2 -> Cb,
+# inverter -> COUT; OAI21 (A+B)·Cb -> Sb, inverter -> SUM: SUM =
+# [A + B - 2·COUT >= 1], a threshold gate of weights 1, 1, -2) and the tie
+# cells (the output driven through a pfet or nfet whose gate a
+# diode-connected device holds off its rail)
 # the full adder as the paper builds it (section 6, Fig. 9(a)): three
 # majority gates and two inverters, five stages: Cb = MAJI(A, B, CIN),
 # COUT = !Cb, Mb = MAJI(A, B, Cb), Cn = !CIN, SUM = MAJI(COUT, Cn, Mb)
@@ -46,12 +47,12 @@ declare_cell ils_hd__th3of4lp_1 X {$A + $B + $C + $D >= 3}      maj3_1 base ils_
 # pfets W 1.0 L 0.22 give tt 0.13 pA mean (L 0.18: 0.64), ss 8.55 pA, 26
 # sites, lowest supply 225 mV against its kit network's 200 (L 0.18: 150)
 declare_cell ils_hd__maj5lp_1   X {$A + $B + $C + $D + $E >= 3} maj3_1 base ils_hd__maj5_1   size {pfet {w 1.0 l 0.22} nfet {w 0.42 l 0.18}}
-# release-2 drives (issue 15): the output stage two and four times the
+# release-2 drives (specification S3.6): the output stage two and four times the
 # _1 cell's (p 2.0/4.0 um, n 1.3/2.6 um, folded into 1.0/0.65 um fingers,
 # as the kit's x2/x4 cells), and the stage driving it sized for it at the
-# kit cell's middle slew and load (scripts/study/drive_bench.tcl; README,
-# issue-15 status): buf_2's inverter p 0.79/n 0.42; maj3_2's majority
-# network p 0.75/n 0.42, maj3_4's p 1.0/n 0.65; tw211_2 p 0.85/n 0.65,
+# kit cell's middle slew and load (scripts/study/drive_bench.tcl; the
+# history of the work, "Status (release 2: drive sizing)"): buf_2's
+# inverter p 0.79/n 0.42; maj3_2's majority network p 0.75/n 0.42, maj3_4's p 1.0/n 0.65; tw211_2 p 0.85/n 0.65,
 # its A pfet next to Xb (as A + BC's dual wants: A's own arc leaves the
 # B||C node out of its edge); maji3_2 drives through two inverters after
 # its majority network (an inverting network cannot be widened without
@@ -68,7 +69,7 @@ declare_cell ils_hd__maj3_2  X {($A&&$B)||($A&&$C)||($B&&$C)}    maj3_2
 declare_cell ils_hd__maj3_4  X {($A&&$B)||($A&&$C)||($B&&$C)}    maj3_4
 declare_cell ils_hd__maji3_2 Y {!(($A&&$B)||($A&&$C)||($B&&$C))} maj3_2
 declare_cell ils_hd__tw211_2 X {2*$A + $B + $C >= 1.5}           a21o_2
-# issue 19: the carry-lookahead adder's weighted threshold gates
+# the carry-lookahead adder's weighted threshold gates (specification S3.3)
 # (flow/ils_adders/about.md).  tw22111: the carry out of two bits,
 # 2*a1 + 2*b1 + a0 + b0 + c >= 4, i.e. MAJ(A, B, MAJ(C, D, E)); self-dual
 # (weights sum to 7), so both networks have one topology, 9 devices each.
@@ -143,14 +144,14 @@ declare_cell ils_hd__tw2111lp_1 X {2*$A + $B + $C + $D >= 3}      maj3_1 base il
 # points, the network's pfets at W 0.79 L 0.25 need 225 mV, at W 0.79
 # L 0.20 give tt 0.142x.
 declare_cell ils_hd__tw22111lp_1 X {2*$A + 2*$B + $C + $D + $E >= 4} maj3_1 base ils_hd__tw22111_1 size {pfet {w 1.0 l 0.25} nfet {w 0.42 l 0.18} {XM10 XM11 XM12 XM13 XM14 XM15 XM16 XM17 XM18} {w 0.9 l 0.20}}
-# fa_2 (issue 15): a mirror adder, three stages on every path: Cb =
+# fa_2 (specification S3.4): a mirror adder, three stages on every path: Cb =
 # MAJI(A, B, CIN) (A B in series, CIN in series with A||B; p 0.79,
 # n 0.65), Sb = !(Cb (A + B + CIN) + A B CIN) (p 0.79, n 0.42), COUT = !Cb
 # and SUM = !Sb through x2 inverters (p 2.0 um, n 1.3 um, folded into
 # 1.0/0.65 um fingers).  fa_1's threshold form (Fig. 9(a)) at x2 needed six
 # stages on SUM's path (CIN->SUM 2.2x the kit's fa_2 on the same bench)
 declare_cell ils_hd__fa_2 {COUT SUM} {{$A + $B + $CIN >= 2} {($A + $B + $CIN) % 2 == 1}} fa_2
-# release 3 (issue 18): Schmitt triggers, the six-transistor static CMOS
+# release 3 (specification S3.7): Schmitt triggers, the six-transistor static CMOS
 # stage (two pfets in series VPWR to the output, two nfets output to VGND,
 # all gated by A; a feedback nfet from the nfet stack's middle node to VPWR
 # and a feedback pfet from the pfet stack's middle node to VGND, both gated
@@ -161,7 +162,7 @@ declare_cell ils_hd__fa_2 {COUT SUM} {{$A + $B + $CIN >= 2} {($A + $B + $CIN) % 
 # `schmitt 1`: the hysteresis bench (scripts/sim/hysteresis.tcl) takes it
 declare_cell ils_hd__schmittinv_1 Y {!$A} inv_1 schmitt 1
 declare_cell ils_hd__schmittbuf_1 X {$A}  buf_1 schmitt 1
-# issue 18: the paper's current-summing threshold gate (section 4, Fig. 7;
+# release 3, the paper's current-summing threshold gate (section 4, Fig. 7;
 # section 5, k = 1.5: the three-input majority).  Inputs A B C switch
 # unit current sources (pfet_01v8_hvt W 0.42 L 0.15, on when the input is
 # 0) into the summing line S; the threshold device (nfet_01v8, gate VGG,

@@ -1,5 +1,5 @@
 # openroad -no_init -exit -no_splash checks/block_bias.tcl (env ILS_ODB, ILS_NET)
-# The routed block's bias net (issue 18, flow/common/ils_bias.tcl): every
+# The routed block's bias net (specification S10.3, flow/common/ils_bias.tcl): every
 # wire and via of it, routed or special, in 6_final.odb, the layer of its
 # port and of its instances' pins.  Passes only when all of them are met2
 # (no via at all) and the wire overlaps every instance's pin and the port.

@@ -225,7 +225,7 @@ check_picked() {
   instances_result $? picked
 }
 
-# a design with a bias net (ILS_BIAS_NET in its config.mk, issue 18): the
+# a design with a bias net (ILS_BIAS_NET in its config.mk, specification S10.3): the
 # net's wires, vias, pins and port on met2 alone (checks/block_bias.tcl)
 check_bias() {
   need "$RES/6_final.odb"

@@ -2,7 +2,7 @@
 # The hand-written ils_hd instances of a block (INSTANCES.txt) against the
 # routed netlist (ROUTED.v, ORFS's 6_final.v).  A line "NAME CELL" must be
 # in the routed netlist as written.  A line "NAME CELL sized" is one the
-# resizer is let size (issue 15): it must be there as another cell of the
+# resizer is let size (specification S3.10): it must be there as another cell of the
 # same family, i.e. an ils_hd cell of LIBERTY with CELL's cell_footprint
 # (never CELL itself, a kit cell or another family).  No other ils_hd
 # instance may be in the routed netlist.  Prints each swap, then one result

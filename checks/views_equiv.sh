@@ -1,6 +1,6 @@
 #!/bin/bash
 # Usage: checks/views_equiv.sh LEF LIB CELL...
-# The resizer's swap classes (issue 17): OpenROAD reads the kit tech LEF,
+# The resizer's swap classes (specification S3.10): OpenROAD reads the kit tech LEF,
 # LEF and the Liberty LIB, links a design with one instance of every CELL
 # and prints report_equiv_cells for each (ORFS's default,
 # MATCH_CELL_FOOTPRINT=0: function and user_function_class, no footprint).

@@ -1,5 +1,5 @@
 #!/bin/bash
-# Fault campaign (issue 6).  Usage: faults/run.sh BUILD FAULT...
+# Fault campaign (specification S11).  Usage: faults/run.sh BUILD FAULT...
 #                                   faults/run.sh --list
 #   FAULT: a number of --list (1..20) or "all"; --list prints every fault
 #   of the campaign (what `make faults`, tests/checks/60_faults.sh and
@@ -150,19 +150,19 @@ f4() {  # inner series node of maj3 cut: LVS and simulation
   expect "4 maj3 series node cut" $c lvs "LVS $c: FAIL|no matching pin|Number of devices" -- lvs @ $c || return 1
   expect "4 maj3 series node cut" $c sim_tt "FAIL tt: $c .*(output|flip|delay)" -- sim @ $c
 }
-f10() {  # inner series node of maj5 cut (issue 14): LVS and simulation
+f10() {  # inner series node of maj5 cut (release 2): LVS and simulation
   local c=ils_hd__maj5_1
   prepare f10 $c cut || return 1; echo "  edit: $WHAT"
   expect "10 maj5 series node cut" $c lvs "LVS $c: FAIL|no matching pin|Number of devices" -- lvs @ $c || return 1
   expect "10 maj5 series node cut" $c sim_tt "FAIL tt: $c .*(output|flip|delay)" -- sim @ $c
 }
-f11() {  # inner series node of th3of4 cut (issue 14): LVS and simulation
+f11() {  # inner series node of th3of4 cut (release 2): LVS and simulation
   local c=ils_hd__th3of4_1
   prepare f11 $c cut || return 1; echo "  edit: $WHAT"
   expect "11 th3of4 series node cut" $c lvs "LVS $c: FAIL|no matching pin|Number of devices" -- lvs @ $c || return 1
   expect "11 th3of4 series node cut" $c sim_tt "FAIL tt: $c .*(output|flip|delay)" -- sim @ $c
 }
-f12() {  # SUM and COUT of fa_1 swapped in the layout (issue 14): LVS and simulation
+f12() {  # SUM and COUT of fa_1 swapped in the layout (release 2): LVS and simulation
   local c=ils_hd__fa_1
   prepare f12 $c swap "COUT SUM" || return 1; echo "  edit: $WHAT"
   expect "12 fa_1 SUM<->COUT swapped" $c lvs "LVS $c: FAIL|no matching pin|Number of devices" -- lvs @ $c || return 1
@@ -195,7 +195,7 @@ f9() {  # one pfet of an lp variant built with the wrong L: LVS property error
   expect "9 lp pfet L 0.22 -> 0.18 um" $c lvs "LVS $c: FAIL \(property errors|^ *l circuit1: " -- lvs @ $c
 }
 
-f13() {  # a lookahead carry gate's weight-2 input swapped with a weight-1 input in the routed netlist (issue 19): gate-level simulation, longest carry
+f13() {  # a lookahead carry gate's weight-2 input swapped with a weight-1 input in the routed netlist (the paper's adders, specification S13): gate-level simulation, longest carry
   local top=ils_adders d=$FB/f13 kitv=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog
   local v=$BUILD/block/$top/orfs/results/sky130hd/$top/base/6_final.v
   [ -s "$v" ] || { echo "FAIL: no routed netlist $v (make block-$top first)"; return 1; }
@@ -213,7 +213,7 @@ f13() {  # a lookahead carry gate's weight-2 input swapped with a weight-1 input
            grep -E "^(FAIL|SIM)" "$1/sim.log"; grep -q "^SIM $top: .*, 0 errors\$" "$1/sim.log"; }
   expect "13 cla gate weight-2<->weight-1 input" ils_adders/u_cla_c6 gate_sim "^FAIL cla 11111111 \+ 00000001" -- gsim @
 }
-f14() {  # the feedback devices of schmittinv_1 removed (issue 18): the hysteresis bench
+f14() {  # the feedback devices of schmittinv_1 removed (release 3): the hysteresis bench
   local c=ils_hd__schmittinv_1 d=$FB/f14
   rm -rf "$d"; mkdir -p "$d/sch"
   copy "$d/good" $c || return 1
@@ -226,7 +226,7 @@ f14() {  # the feedback devices of schmittinv_1 removed (issue 18): the hysteres
   hyst() { checks/extract_rc.sh "$1" "$2" && tclsh scripts/sim/hysteresis.tcl "$1" tt --out "$1/sim" --kit-rc "$BUILD/kit/rc" "$2"; }
   expect "14 schmittinv_1 feedback removed" $c hysteresis "FAIL hysteresis tt: $c: hysteresis .* not above" -- hyst @ $c
 }
-f15() {  # the current-summing gate's threshold device at the unit width (k = 1, issue 18): its eight-state bench
+f15() {  # the current-summing gate's threshold device at the unit width (k = 1, release 3): its eight-state bench
   local c=ils_hd__csth3_1 d=$FB/f15
   rm -rf "$d"; mkdir -p "$d/good" "$d/bad"
   # a copy of the schematic with M24's W (1.5 x the unit 0.42) set to 0.42,

@@ -1,4 +1,4 @@
-# The 8-bit adders at transistor level (issue 19): the routed block
+# The 8-bit adders at transistor level (specification S13): the routed block
 # flow/ils_adders extracted (devices and C), split into its four adders
 # (rca, cla and their lp twins rcalp, clalp), simulated with the kit's RCA
 # beside them (scripts/adders/).

@@ -1,4 +1,4 @@
-# Benchmark (issue 12): synthesis time per cell and stage, the scaling
+# Benchmark (specification S14): synthesis time per cell and stage, the scaling
 # series and the library make on 2 cores, into reports/bench.md and
 # reports/bench.tsv (scripts/bench.sh).  Not part of make test: speed is
 # measured here, never by a timed test.

@@ -1,4 +1,4 @@
-# Blocks (issues 5, 14, 15): ORFS designs under flow/ (sky130hd + ils_hd
+# Blocks (specification S10.3): ORFS designs under flow/ (sky130hd + ils_hd
 # cells hand-instantiated), each flow/DESIGN/config.mk a design.
 #   make block         for every design: ORFS synth..finish into
 #                      build/block/DESIGN/orfs (stage times), then the

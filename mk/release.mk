@@ -1,4 +1,4 @@
-# Releases (issue 13): `make release VERSION=x.y` tags HEAD as vx.y only when
+# Releases (specification S1.3): `make release VERSION=x.y` tags HEAD as vx.y only when
 # a clean `make test` (.ci/run, on 2 cores) passes on a clean tree and the
 # list of figures not yet met (reports/unmet.md) is empty; otherwise it
 # refuses with the list and exits non-zero (scripts/release.sh).

@@ -1,11 +1,11 @@
-# Views and simulation (issue 3): behavioural Verilog, R+C extraction,
+# Views and simulation: behavioural Verilog, R+C extraction,
 # ngspice per corner (levels, arcs, delays, leakage), reports, datasheets.
 #   make lib/ils_hd.v   behavioural Verilog from the declared functions
 #   make sim            reports/sim.md and reports/leakage.csv (with the
 #                       nearest kit cells extracted from their own layouts
 #                       like ours, BUILD/kit/rc, and the DC lowest supply)
 #   make hysteresis     reports/hysteresis.md: the Schmitt cells' VT+, VT-
-#                       and noisy-input edges at four corners (issue 18)
+#                       and noisy-input edges at four corners (specification S12.1)
 #   make datasheets     reports/datasheets/CELL.md (+ PNG if < 60 kB)
 SIM_CORNERS := tt ss
 SIM_SRC := scripts/sim/sim.tcl scripts/sim/common.tcl scripts/sim/kitmap.tcl cells/cells.tcl src/function.tcl
@@ -47,7 +47,7 @@ reports/sim.md reports/leakage.csv &: $(SIM_CORNERS:%=$(BUILD)/sim/%.result) $(B
 
 sim: reports/sim.md reports/leakage.csv
 
-# the Schmitt-trigger cells' hysteresis and noisy-input bench (issue 18):
+# the Schmitt-trigger cells' hysteresis and noisy-input bench (specification S12.1):
 # one run per corner (DC up and down, then the noisy ramp), then the report
 SCHMITT_CELLS := $(shell tclsh scripts/cells_list.tcl schmitt)
 HYST_CORNERS := tt ss ff tt0v60
@@ -88,7 +88,7 @@ datasheets: $(BUILD)/datasheets/png.stamp $(SIM_CORNERS:%=$(BUILD)/sim/%.result)
 	@for c in $(BIAS_CELLS); do tclsh scripts/sim/csth_datasheet.tcl $(BUILD) reports/datasheets $$c || exit 1; done
 
 # a cell with a bias pin: its own bench at its stated operating points
-# (issue 18), reports/csth_CELL.md and BUILD/sim/csth_CELL.result
+# (specification S12.2), reports/csth_CELL.md and BUILD/sim/csth_CELL.result
 $(BUILD)/sim/csth_%.result: $(BUILD)/rc/%.spice $(BUILD)/rc/ils_hd__maj3_1.spice $(BUILD)/kit/rc/sky130_fd_sc_hd__maj3_1.spice scripts/sim/csth.tcl scripts/sim/common.tcl cells/cells.tcl
 	@mkdir -p $(BUILD)/sim
 	@tclsh scripts/sim/csth.tcl $(BUILD) reports/csth_$*.md $*
@@ -96,8 +96,9 @@ csth: $(BIAS_CELLS:%=$(BUILD)/sim/csth_%.result)
 
 .PHONY: sim datasheets kit-rc csth
 
-# the leakage study (issue 17 part 3): not part of make test; hours on 2
-# cores (README, "Status (issue 17)"); reports/leakage_study.md and plots
+# the leakage study (the lp sizes of specification S3.9): not part of make
+# test; hours on 2 cores (the history of the work, "Status (standby
+# leakage like for like)"); reports/leakage_study.md and plots
 study: $(CELL_GDS) $(KIT_RC)
 	@scripts/study/run.sh $(BUILD)
 

@@ -1,4 +1,4 @@
-# Synthesis with ils_hd (issue 16): Yosys and ABC map the designs of
+# Synthesis with ils_hd: Yosys and ABC map the designs of
 # tests/cases/synthesis to the kit Liberty alone and to the kit plus
 # ils_hd, at every corner lib/ holds an ils_hd Liberty for; every mapping
 # is simulated against its RTL in every input state.  Writes

@@ -1,4 +1,4 @@
-# Views (issue 4): LEF and NLDM Liberty of the library; CDL (issue 16).
+# Views (specification S8): LEF and NLDM Liberty of the library; CDL.
 #   make views        lib/ils_hd.lef, lib/ils_hd__<corner>.lib (5 corners) and
 #                     lib/ils_hd.cdl, copied from BUILD/views after
 #                     regenerating them there
@@ -8,7 +8,7 @@
 # (make -j; under make test each corner holds a job slot, Makefile's SLOT);
 # netlists: BUILD/rc (R+C, checks/extract_rc.sh, the
 # rule in mk/sim.mk).
-# the three nominal corners, and two at 0.6 V (issue 16: the always-on
+# the three nominal corners, and two at 0.6 V (specification S7.1: the always-on
 # domain's supply; their own slew index, every table point its own
 # transient: scripts/liberty/sim.tcl)
 VIEWS_CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95 tt_025C_0v60 ss_n40C_0v60

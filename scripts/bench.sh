@@ -1,5 +1,5 @@
 #!/bin/bash
-# make bench (issue 12): synthesis time, measured, never a timed test.
+# make bench (specification S14): synthesis time, measured, never a timed test.
 #   1. every library cell on one core: the seconds of each stage (netlist,
 #      order, place, route, layout) and the search's tries from the cell's
 #      build record; first, on each core, inv_1 three times: the reference

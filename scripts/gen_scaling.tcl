@@ -1,4 +1,4 @@
-# The scaling series of the benchmark (issue 12): generated xschem
+# The scaling series of the benchmark (specification S14.4): generated xschem
 # schematics of growing cells, 2 to 62 devices, and their declared
 # functions, written to tests/cases/scaling/ (committed; regenerate with
 # `tclsh scripts/gen_scaling.tcl tests/cases/scaling`).

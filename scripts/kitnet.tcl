@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# The nearest kit reference of a cell with no kit counterpart (issue 14):
+# The nearest kit reference of a cell with no kit counterpart (specification S1.2):
 # the smallest network of sky130_fd_sc_hd cells with the same function,
 # built from the declared function (cells/cells.tcl), never by hand.
 #
@@ -37,7 +37,7 @@
 #     mapping fails loud.  Leakage = current out of VPWR and VPB.
 #  5. Delay: OpenSTA with the kit tt Liberty: worst input-to-output arrival
 #     at 0.05 ns input transition and 5 fF load (the datasheets' point).
-#  6. DC lowest supply (issue 17, target vmin_lp): each network as a subckt
+#  6. DC lowest supply (specification S4.7, target vmin_lp): each network as a subckt
 #     of kit cells (OUT/networks.spice, OUT/networks.dict), the kit cells
 #     extracted from their own layouts like ours (checks/extract_kit_rc.sh),
 #     beside our cells on scripts/sim/vmin.tcl's bench (--kitnet), written
@@ -499,7 +499,7 @@ ils_write [file join $reports kitnet.tsv] [join $tsv \n]\n
 
 set md "# The nearest kit reference of the cells with no kit counterpart\n\n"
 append md "Written by `make test` (`scripts/kitnet.tcl`, `tests/checks/70_kitnet.sh`); never edited by hand.\
-    Issue 14: a cell whose declared function no kit cell has is compared with the smallest network of\
+    As specification S1.2 has it, a cell whose declared function no kit cell has is compared with the smallest network of\
     `sky130_fd_sc_hd` cells with that function. Each network is built from the declared function\
     (`cells/cells.tcl`): a sum of products (`function_sum_of_products`) in Verilog, written twice (`sop`: its\
     terms in order, `sop_rev`: reversed, since ABC's result depends on the structure it starts from), mapped by\
@@ -512,7 +512,7 @@ append md "\nArea: the kit cells' LEF widths summed, in sites of 0.46 um. Leakag
     whole, each kit cell from the kit's SPICE netlist, at tt (25 C, 1.80 V) and ss (100 C, 1.60 V),\
     `.lib combined/sky130.lib.spice`, gmin 1e-15, each kit cell on its own VPWR VPB VGND VNB sources, one\
     session per corner: the current out of VPWR and VPB, mean over every input state. The kit netlist has\
-    no junction areas, so at ss (where junctions are about half of an extracted cell's leakage, issue 17)\
+    no junction areas, so at ss (where junctions are about half of an extracted cell's leakage, specification S4.2)\
     a ratio of ours (R+C extracted) to the network reads high, as `leak_ss_*` against the kit cell does. So the same\
     sessions run once more with each kit cell extracted from its own layout exactly as ours are\
     (`checks/extract_kit_rc.sh`, R and C): the like-for-like reference (\"extracted\" columns, the `kitnet_leakx_*`\

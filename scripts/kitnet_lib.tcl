@@ -1,5 +1,5 @@
 # Procs of scripts/kitnet.tcl (the kit network of a cell with no kit
-# counterpart, issue 14) that need no tool: which cells have no kit
+# counterpart, specification S1.2) that need no tool: which cells have no kit
 # counterpart, the Verilog of their functions, the flow's dont_use list.
 # Plain data in, plain data out; errors are one line.  Unit tests:
 # tests/unit/test_kitnet.tcl.  Needs src/function.tcl (declare_cell ...).

@@ -1,5 +1,5 @@
 #!/bin/bash
-# make release VERSION=x.y (issue 13): tag HEAD as vx.y only when
+# make release VERSION=x.y (specification S1.3): tag HEAD as vx.y only when
 #   - the working tree is clean (what is tested is what is tagged),
 #   - a clean make test (.ci/run, on 2 cores where the machine has them)
 #     passes: its log ends with "N passed, 0 failed" and it exits 0,

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Synthesis with ils_hd (issue 16): Yosys and ABC map small threshold-logic
+# Synthesis with ils_hd: Yosys and ABC map small threshold-logic
 # designs (tests/cases/synthesis/*.v) to the kit's sky130_fd_sc_hd Liberty
 # alone and to the kit plus ils_hd, at every corner lib/ holds a Liberty
 # for; nothing steers ABC towards our cells.  Writes which cells ABC picks,
@@ -325,7 +325,7 @@ set kit_tt [file join $kitlibdir sky130_fd_sc_hd__tt_025C_1v80.lib]
 set kit_tt_text [ils_read $kit_tt]
 set kit_tt_cells [lib_cells $kit_tt]
 set ilscorner0 [lindex $corners 0]
-# the kit networks of the cells no kit cell matches (issue 14): cell -> {sites cells}
+# the kit networks of the cells no kit cell matches (specification S1.2): cell -> {sites cells}
 set kitnet [dict create]
 set ktsv [file join $root reports kitnet.tsv]
 if {[file readable $ktsv]} {
@@ -336,7 +336,7 @@ if {[file readable $ktsv]} {
 }
 set ils0 [lib_cells $ilslib($ilscorner0)]
 
-set r "# Synthesis with ils_hd beside the kit (issue 16)\n\n"
+set r "# Synthesis with ils_hd beside the kit\n\n"
 append r "Written by `scripts/synthesis.tcl` (`make synthesis`; `tests/checks/47_synthesis.sh` in `make test`); do not edit.\n\n"
 append r "Yosys [lindex [split [exec yosys -V] { }] 1] maps each design of `[ils_rel $designdir]` (`synth -flatten`, then `abc -liberty`) "
 append r "twice at every corner: to the kit's `sky130_fd_sc_hd` Liberty alone (**kit**) and to the kit plus `ils_hd` (**ils**), "
@@ -426,7 +426,7 @@ foreach c $corners {
 append r "\n## ils_hd cells: how often ABC picked each\n\n"
 append r "Instances over every design and script (ils mappings only). Nearest kit cell: the manifest's (`cells/cells.tcl`); "
 append r "same function: its tt Liberty function equals ours (pins mapped as `scripts/sim/kitmap.tcl`); where none does, "
-append r "the smallest kit network of the function (`reports/kitnet.tsv`, issue 14). "
+append r "the smallest kit network of the function (`reports/kitnet.tsv`, specification S1.2). "
 append r "Areas and leakage from `ils_hd__$ilscorner0.lib` and `sky130_fd_sc_hd__tt_025C_1v80.lib`.\n\n"
 append r "| cell | outputs | sites | leakage pW | nearest kit cell | same function | kit sites | kit leakage pW | [join [lmap c $corners {string cat "picked at $c"}] { | }] |\n"
 append r "|---|---|---|---|---|---|---|---|[string repeat ---| [llength $corners]]\n"

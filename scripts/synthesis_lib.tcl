@@ -1,4 +1,4 @@
-# Tool-free procs of scripts/synthesis.tcl (issue 16, Synthesis): corner
+# Tool-free procs of scripts/synthesis.tcl: corner
 # names and the kit Liberty each ils_hd corner is paired with, a Liberty's
 # cells (area, leakage, outputs), the cells of a mapped netlist, and the
 # testbench that compares every mapping with its RTL in every input state.

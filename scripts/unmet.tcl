@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# The list of figures not yet met (issue 13): every target of
+# The list of figures not yet met (specification S1.3): every target of
 # cells/targets.tcl measured from the files `make test` writes; the ones not
 # met are rows of reports/unmet.md (and BUILD/unmet/rows.tsv, which .ci/run
 # prints).  Usage:
@@ -649,7 +649,7 @@ proc unmet::measure {name t ctx} {
             }
         }
         csth {
-            # a cell with a bias pin (issue 18): at operating point P of its
+            # a cell with a bias pin (specification S12.3): at operating point P of its
             # own bench (BUILD/sim/csth_CELL.result, scripts/sim/csth.tcl),
             # its static current, mean over input states, over the kit
             # maj3_1's standby leakage in the same session and supply
@@ -774,7 +774,7 @@ proc unmet::measure {name t ctx} {
     return $out
 }
 
-# The 8-bit adders' bench (issue 19, scripts/adders/bench.tcl): one result
+# The 8-bit adders' bench (specification S13, scripts/adders/bench.tcl): one result
 # file per corner and supply, DIR/CORNER_MV.result (a Tcl dict: adder NAME
 # {pass 0|1 leak_mean A vectors {K {delay {s7 S ...} ...}}} and sequence
 # {{A B role label} ...}).  stat:

@@ -23,7 +23,7 @@ proc size_selects {dev selector} {
 # dict of l (channel length), w (width), m (parallel devices) and stack
 # (devices in series), any of them; what a pair leaves out stays the
 # schematic's.  The models are binned in W and L, so the lp variants choose
-# both per device type (issue 17, reports/leakage_study.md), e.g.
+# both per device type (specification S3.9, reports/leakage_study.md), e.g.
 # {pfet {w 1.0 l 0.25} nfet {w 0.42 l 0.18}}.  stack N replaces each picked
 # device by N in series between its drain and source, all on its gate, each
 # of the pair's size (the stack effect: an off stack leaks less than one

@@ -207,7 +207,7 @@ expect_error cannot_fit  "over the limit of 6" tests/cases/too_wide.sch --max-si
 expect_error one_of_two_outputs "declared function has 2 outputs {COUT SUM}, the schematic draws 1 (COUT)" tests/cases/bad_one_output.sch
 expect_error undriven_internal "net Cb drives only gates (undriven)" tests/cases/bad_undriven.sch
 expect_error tie_wired_to_rail "tie output HI is wired to the rail VPWR" tests/cases/bad_tie_rail.sch
-# issue 18: a pin layer for a port the schematic lacks, and a pin layer the
+# pin layers: a pin layer for a port the schematic lacks, and a pin layer the
 # generator does not draw (its own manifest: the error is the manifest's)
 expect_error pin_layer_port "pin_layer names VGG, not a signal port of the schematic" tests/cases/bad_pin_port.sch
 expect_error pin_layer_met3 "pin layer of A is met3 (li1 or met2)" tests/cases/bad_pin_layer.sch --manifest tests/cases/bad_pin_layer.tcl

@@ -1,4 +1,4 @@
-# A bias net on met2 (issue 18): a design whose config.mk sets
+# A bias net on met2 (specification S10.3): a design whose config.mk sets
 # ILS_BIAS_NET (the current-summing gates' VGG) gets that net brought from
 # its top-level port to every instance's pin on met2 alone, the layer the
 # cells' LEF gives the pin.  The router has no per-net layer range, so the

@@ -1,4 +1,4 @@
-# ORFS design: ils_adder8 on sky130hd with the ils_hd library (issue 5).
+# ORFS design: ils_adder8 on sky130hd with the ils_hd library.
 #   make -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=flow/ils_adder8/config.mk \
 #        WORK_HOME=build/block/ils_adder8/orfs ILS_ROOT=$(PWD)
 # (checks/block_flow.sh does this; results, logs, objects, reports go to

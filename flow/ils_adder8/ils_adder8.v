@@ -1,5 +1,5 @@
 // ils_adder8: 8-bit ripple-carry adder whose carry chain is built by hand
-// from the ils_hd cells (issue 5).  Sum bits are left to synthesis (kit
+// from the ils_hd cells.  Sum bits are left to synthesis (kit
 // XOR/XNOR cells); ils_hd cells are DONT_USE for synthesis, so every ils_hd
 // instance below is one written here (flow/ils_adder8/instances.txt).
 //

@@ -1,4 +1,4 @@
-# ORFS design: ils_adders on sky130hd with the ils_hd library (issue 19):
+# ORFS design: ils_adders on sky130hd with the ils_hd library (specification S13.1):
 # the paper's 8-bit ripple-carry and carry-lookahead adders side by side,
 # every cell hand-instantiated (flow/ils_adders/about.md).
 # checks/block_flow.sh runs it like every flow/DESIGN; the settings every

@@ -1,4 +1,4 @@
-# ORFS design: ils_csth on sky130hd with the ils_hd library (issue 18): the
+# ORFS design: ils_csth on sky130hd with the ils_hd library (release 3): the
 # paper's current-summing threshold gate, four instances, their bias VGG a
 # top-level port brought to each on met2 (flow/ils_csth/about.md).  The
 # settings every block shares: flow/common/ils.mk.

@@ -1,4 +1,4 @@
-// ils_csth (issue 18): a two-level vote over nine sensor flags with the
+// ils_csth (release 3): a two-level vote over nine sensor flags with the
 // paper's current-summing threshold gate (ils_hd__csth3_1, section 5:
 // k = 1.5, the three-input majority) alone: three first-level majorities
 // of three flags each, and their majority.  Every instance shares the bias

@@ -1,4 +1,4 @@
-# ORFS design: ils_vote on sky130hd with the ils_hd library (issues 14, 15):
+# ORFS design: ils_vote on sky130hd with the ils_hd library (release 2):
 # the release-2 threshold cells, fa_1 and the drives hand-instantiated
 # beside synthesised kit logic.  checks/block_flow.sh runs it like every
 # flow/DESIGN; the settings every block shares: flow/common/ils.mk.
@@ -13,7 +13,7 @@ export SDC_FILE      = $(ILS_DIR)/constraint.sdc
 include $(ILS_ROOT)/flow/common/ils.mk
 
 # the resizer sizes u_wake (instances.txt: "sized") within its own family,
-# in repair_design and repair_timing after global route (issue 15); the
+# in repair_design and repair_timing after global route (specification S3.10); the
 # pre hook keeps the placement padding of flow/common/hook_pad.tcl
 export PRE_GLOBAL_ROUTE_TCL  = $(ILS_DIR)/hook_size_pre.tcl
 export POST_GLOBAL_ROUTE_TCL = $(ILS_DIR)/hook_size_post.tcl

@@ -1,7 +1,7 @@
 # PRE_GLOBAL_ROUTE hook of ils_vote (config.mk): the resizer's repair_design
 # and repair_timing after global route (ORFS global_route.tcl, with global
 # route parasitics) may size the instances that instances.txt marks "sized"
-# (u_wake, issue 15), each only within its own ils_hd family: the cells of
+# (u_wake), each only within its own ils_hd family: the cells of
 # the ils_hd Liberty with its cell_footprint.  global_route.tcl sets
 # dont_use from DONT_USE_CELLS after this hook, so the hook narrows this
 # stage's copy of it: every ils_hd cell stays dont_use but that family's,

@@ -20,7 +20,7 @@
 //   maj5lp   majority of v              maj5lp_1 -> buflp_1 (the same net
 //            buffered, lp)
 //   v4_st    v[4] through a Schmitt buffer, v0_st_n v[0] through a Schmitt
-//            inverter (issue 18: a slow or noisy sensor flag cleaned up)
+//            inverter (release 3: a slow or noisy sensor flag cleaned up)
 //   par      parity of v (kit cells)
 `default_nettype none
 module ils_vote (

@@ -1,4 +1,4 @@
-# The adders' transistor-level bench (issue 19): every adder of
+# The adders' transistor-level bench (specification S13): every adder of
 # BUILD/adders/net (scripts/adders/netlists.tcl) at one corner and a list
 # of supplies, in one ngspice session.
 #

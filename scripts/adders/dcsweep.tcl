@@ -1,4 +1,4 @@
-# The adders' static levels over the supply (issue 19): every adder of
+# The adders' static levels over the supply (specification S13): every adder of
 # BUILD/adders/net at one corner, every state of the vector sequence, the
 # supply swept from the corner's top down to 25 mV in 25 mV steps, in one
 # ngspice session (as scripts/sim/vmin.tcl does for the cells).

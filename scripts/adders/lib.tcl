@@ -1,5 +1,5 @@
-# The 8-bit adder bench (issue 19, "Post-extraction ngspice, transistor
-# level"): procs shared by scripts/adders/*.tcl.  Plain tclsh; ngspice is
+# The 8-bit adder bench (specification S13: the adders at transistor
+# level): procs shared by scripts/adders/*.tcl.  Plain tclsh; ngspice is
 # run by bench.tcl only.
 #
 # An adder is a subckt with one interface, whatever it is built from:

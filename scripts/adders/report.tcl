@@ -1,4 +1,4 @@
-# Reports of the adders' bench (issue 19).
+# Reports of the adders' bench (specification S13).
 #
 #   tclsh scripts/adders/report.tcl table SWEEPDIR TSV
 #       the sweep's results (SWEEPDIR/CORNER_MV.result, make adders-sweep)

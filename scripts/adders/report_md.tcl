@@ -23,7 +23,7 @@ set commit [expr {[catch {exec git -C $::ils_root describe --always --dirty --ab
 set swdate [clock format [file mtime [file join $sweep tt_1800.result]] -format %Y-%m-%d -gmt 1]
 set run "the run of `make adders-sweep` of $swdate, report written at commit $commit"
 set md {}
-lappend md "# The 8-bit adders at transistor level (issue 19)" ""
+lappend md "# The 8-bit adders at transistor level (specification S13)" ""
 lappend md "Written by `make adders-sweep` (`scripts/adders/report.tcl md`) from the sweep's results\
 (`BUILD/adders/sweep`, every row in [file tail $tsv]); never edited by hand. `make test`\
 (`tests/checks/55_adders.sh`) runs the issue's vectors at tt 1.8 V, ss 1.6 V and the lowest\

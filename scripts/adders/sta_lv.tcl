@@ -1,4 +1,4 @@
-# Issue 16's validation of the low-supply Liberty: OpenSTA on the routed
+# The validation of the low-supply Liberty (specification S13.7): OpenSTA on the routed
 # adders block (tests/checks/55_adders.sh) with lib/ils_hd__tt_025C_0v60.lib
 # against the transistor-level delay of the same adders at tt 0.6 V
 # (scripts/adders/bench.tcl, its longest carry: 11111111 + 00000000, then

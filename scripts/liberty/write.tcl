@@ -169,7 +169,7 @@ proc lib_write_text {lib} {
     return $s
 }
 
-# The swap family of a cell (issue 17): its footprint, ils_ and the name
+# The swap family of a cell (specification S3.10): its footprint, ils_ and the name
 # without library prefix and drive (ils_maj3 for ils_hd__maj3_1).  A long-L
 # variant (declared with base) has its own family, its base cell's plus
 # "lp" (ils_maj3lp), so a resizer swaps an lp cell only among the drives of

@@ -1,4 +1,4 @@
-# The current-summing threshold gate's own bench (issue 18; the paper,
+# The current-summing threshold gate's own bench (specification S12.2; the paper,
 # sections 4 and 5, Fig. 7 and 8): every input state of a cell with a bias
 # pin (declare_cell ... bias {VGG}), post-extraction (BUILD/rc, R+C), at the
 # operating points the manifest states (`operating`), each check a number

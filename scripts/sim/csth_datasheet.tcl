@@ -1,4 +1,4 @@
-# Datasheet of a cell with a bias pin (the current-summing gate, issue 18):
+# Datasheet of a cell with a bias pin (the current-summing gate, release 3):
 #   tclsh scripts/sim/csth_datasheet.tcl BUILD OUTDIR CELL
 # From the declaration (cells/cells.tcl), the build (BUILD/netlist, mag),
 # its own bench's results (BUILD/sim/csth_CELL.result, scripts/sim/csth.tcl)

@@ -1,4 +1,4 @@
-# Hysteresis of the Schmitt-trigger cells (issue 18), post-extraction, one
+# Hysteresis of the Schmitt-trigger cells (specification S12.1), post-extraction, one
 # corner per run, and the report over the corners.
 #
 # Usage: tclsh scripts/sim/hysteresis.tcl BUILD CORNER ?--manifest F? ?--out DIR? ?--kit-rc DIR? CELL...
@@ -189,7 +189,7 @@ if {[lindex $argv 0] eq "report"} {
         dict set res $c [ils_read $f]
     }
     set L {}
-    lappend L "# Hysteresis of the Schmitt-trigger cells (issue 18)" ""
+    lappend L "# Hysteresis of the Schmitt-trigger cells (specification S12.1)" ""
     lappend L "Written by \`scripts/sim/hysteresis.tcl report\` (\`make hysteresis\`, part of \`make test\`) from one ngspice run per corner; every cell post-extraction (R+C), the kit controls extracted from the kit's own layouts exactly as ours, 10 fF on every output, models \`libs.tech/combined/sky130.lib.spice\`. DC: the input swept up then down in 2 mV steps; VT+ and VT- are the inputs where the output crosses VDD/2. The bound asked of our cells is target \`schmitt_hysteresis\` (VT+ - VT- >= 0.10 VDD at every corner, \`reports/unmet.md\` if missed); the bench fails if a kit control shows more than 1 % of VDD." ""
     lappend L "The installed hd library has no Schmitt cell: its LEF, Liberty, SPICE and CDL (\`libs.ref/sky130_fd_sc_hd/{lef,lib,spice,cdl}\`) hold no cell or text matching \"schmitt\" or \"hyst\" ([dict get $res tt hd_matches] matches, counted by this run). The one Schmitt input structure the kit holds is \`$io_cell\` in \`libs.ref/sky130_fd_io/spice/sky130_fd_io.spice\` (the XRES pad's hysteresis buffer: a six-transistor stage whose feedback devices, gated by the buffered output, bypass the outer device of each stack, then an inverter; g5v0d10v5 devices, L 0.5 to 1 um); it is simulated from the kit netlist on the same bench at the corner's VDD (it is meant for the 3.3 V I/O supply: at tt 3.30 V it gives [dict get $res tt io33 text])." ""
     lappend L "| corner | VDD | cell | VT+ (V) | VT- (V) | VT+ - VT- (V) | / VDD |" "|---|---|---|---|---|---|---|"

@@ -1,4 +1,4 @@
-# The bench's soundness check (issue 17): the kit's inv_1, simulated from its
+# The bench's soundness check (like for like, specification S1.2): the kit's inv_1, simulated from its
 # own layout extracted like ours (checks/extract_kit_rc.sh) and from the
 # kit's SPICE netlist in the same session (scripts/sim/sim.tcl, cell
 # "sanity"), must agree at tt: mean standby leakage over the input states

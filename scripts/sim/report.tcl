@@ -161,7 +161,7 @@ proc variant_sizes {fn} {
     }
     return "every device at L = [dict get $fn long_l] um"
 }
-# lp variants (declared with base) have their own goals (issue 17)
+# lp variants (declared with base) have their own goals (specification S3.9)
 proc is_lp {cell} { dict exists [cell_function $cell] base }
 # The leakage goal against the kit cell extracted like ours: the bound of
 # the library's target leakx_CORNER_standard or leakx_CORNER_lp
@@ -294,7 +294,7 @@ if {$mode eq "sim"} {
     puts $o "areas (ad/as/pd/ps); \"kit extracted\": the nearest sky130_fd_sc_hd cell's own"
     puts $o "layout extracted the same way, at the same input state (pins mapped by"
     puts $o "scripts/sim/kitmap.tcl): the like-for-like reference, and \"ours/kit x\" is ours"
-    puts $o "(R+C) over it. Goals (issue 17, cells/targets.tcl): standard cells at most 0.5x at"
+    puts $o "(R+C) over it. Goals (cells/targets.tcl): standard cells at most 0.5x at"
     puts $o "tt and 1.0x at ss, lp variants at most 0.25x at tt and 1.0x at ss."
     puts $o "\"kit netlist\": the same kit cell from the kit's SPICE netlist, which has no"
     puts $o "junction areas, and \"ours (no junctions)\": ours without them, its like; at ss"
@@ -346,7 +346,7 @@ if {$mode eq "sim"} {
     puts $o "input state, [format %.1f [dict get $VMIN seconds]] s). The lowest supply is the lowest"
     puts $o "step from which every higher one gives every input state's output within 10 % of"
     puts $o "the rail it should be at; ours and the nearest kit cell both extracted. Goal for"
-    puts $o "the lp variants (issue 17): no higher than the kit cell's plus 25 mV.\n"
+    puts $o "the lp variants (specification S4.7): no higher than the kit cell's plus 25 mV.\n"
     puts $o "| cell | ours mV | kit cell | kit mV | ours - kit mV | first failing state 25 mV lower (ours) |"
     puts $o "|---|---|---|---|---|---|"
     foreach cell $cells {

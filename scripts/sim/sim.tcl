@@ -28,7 +28,7 @@
 #    kit network of scripts/kitnet.tcl) has no kit instances;
 #  - a tie cell (no inputs, a constant output) has one state: its DC test is
 #    the output level of that state at the corner's supply, and again at the
-#    low supply VLOW (0.60 V, issue 16's low-voltage corners) on a fifth
+#    low supply VLOW (0.60 V, the low-supply corners of specification S7.1) on a fifth
 #    instance, within 10 % of the rail in both;
 #  - transient part: for every arc (a single-input change that flips an
 #    output, the other inputs held; a multi-output cell has arcs to each

@@ -1,5 +1,5 @@
 # DC lowest supply of every cell and of its nearest kit cell, both
-# extracted (issue 17), in one ngspice session for the whole library.
+# extracted (specification S4.7), in one ngspice session for the whole library.
 #
 # Usage: tclsh scripts/sim/vmin.tcl BUILD ?--manifest F? ?--out DIR? ?--kit-rc DIR? ?--kitnet DIR? CELL...
 #   Needs BUILD/rc/CELL.spice, BUILD/netlist/CELL.spice and the nearest kit

@@ -1,5 +1,5 @@
 #!/bin/bash
-# The leakage study's cell level (issue 17 part 3), shared by its parts.
+# The leakage study's cell level, shared by its parts.
 # Usage: scripts/study/cells.sh DIR BUILD JOBS DEVICE_SS_TSV
 #   DIR holds manifest.tcl and variants.tsv (name family ... devices: the
 #   type/w/l of every device of a variant).  Each variant and its family's

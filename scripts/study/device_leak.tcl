@@ -1,4 +1,4 @@
-# Leakage study, device level (issue 17 part 3): the off-state current of
+# Leakage study, device level: the off-state current of
 # one sky130_fd_pr__nfet_01v8 and one sky130_fd_pr__pfet_01v8_hvt against
 # channel length, at the widths the cells use, at tt (25 C, 1.80 V) and ss
 # (100 C, 1.60 V), to show whether a long-L gain follows a smooth trend or

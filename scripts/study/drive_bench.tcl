@@ -1,4 +1,4 @@
-# Drive sizing bench (issue 15): the characteriser's own code
+# Drive sizing bench (release 2's drives, specification S6): the characteriser's own code
 # (scripts/liberty/characterise.tcl, unchanged: same decks, models,
 # windows and thresholds) run at ONE point, the middle slew and load of
 # the kit cell's tables, the point the targets drive_delay and

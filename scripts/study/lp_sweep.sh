@@ -1,5 +1,5 @@
 #!/bin/bash
-# The leakage study's lp sizes (issue 17 part 3): per device type W and L.
+# The leakage study's lp sizes: per device type W and L.
 # Usage: scripts/study/lp_sweep.sh BUILD [JOBS] [FAMILY ...]
 #   1. device level: scripts/study/device_leak.tcl at the widths the models
 #      bin (nfet 0.42 to 0.84, pfet 0.42 to 1.0) and L 0.15 to 0.35 ->

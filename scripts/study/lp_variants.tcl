@@ -1,4 +1,4 @@
-# Leakage study, the lp sizes (issue 17 part 3): per device type W and L.
+# Leakage study, the lp sizes: per device type W and L.
 # Usage: tclsh scripts/study/lp_variants.tcl NETLISTDIR OUTDIR ?FAMILY ...?
 #   The models are binned in W and L (device level: the one-device table of
 #   reports/leakage_study.md): a pfet_01v8_hvt of W = 1.0 leaks least at

@@ -1,5 +1,5 @@
 #!/bin/bash
-# The leakage study (issue 17 part 3), `make study`: not part of make test
+# The leakage study, `make study`: not part of make test
 # (2.5 to 3 hours on 2 cores, estimated from its parts; docs/guide.md).  Usage:
 # scripts/study/run.sh BUILD [JOBS]
 #   1. device level: scripts/study/device_leak.tcl -> BUILD/study/device

@@ -1,4 +1,4 @@
-# Leakage study, the standard cells at one long L (issue 17 part 3, report
+# Leakage study, the standard cells at one long L (report
 # only: the standard cells are not changed).  Would every device at L =
 # 0.18 um (the nfet_01v8 bin where W = 0.42 leaks least at both corners)
 # meet the standard cells' goals, at most 0.5x the kit cell extracted at

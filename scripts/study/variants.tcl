@@ -1,4 +1,4 @@
-# Leakage study, cell level (issue 17 part 3): the long-L variants to build.
+# Leakage study, cell level: the long-L variants to build.
 # Usage: tclsh scripts/study/variants.tcl NETLISTDIR OUTDIR ?FAMILY ...?
 #   For each family (default: every base cell of a declared lp variant in
 #   cells/cells.tcl, as scripts/study/lp_variants.tcl takes them) and each

@@ -15,6 +15,6 @@ source [file join [file dirname [info script]] scaling scaling.tcl]
 declare_cell bad_one_output {COUT SUM} {{$A && $B} {($A + $B) % 2 == 1}} ha_1
 declare_cell bad_undriven   {COUT SUM} {{$A && $B} {($A + $B) % 2 == 1}} ha_1
 declare_cell bad_tie_rail   HI 1 conb_1
-# issue 18 bad input: a pin layer for a port the schematic does not have
+# bad input: a pin layer for a port the schematic does not have
 # (bad_pin_port is a NAND2)
 declare_cell bad_pin_port Y {!($A&&$B)} nand2_1 pin_layer {VGG met2}

@@ -1,4 +1,4 @@
-** th3of4 (at least 3 of A B C D): one 16-device stage and an inverter, xschem netlist of /work/wt/newcells/ils_hd__th3of4_1.sch
+** th3of4 (at least 3 of A B C D): one 16-device stage and an inverter, xschem netlist of ils_hd__th3of4_1.sch
 .subckt ils_hd__th3of4_1 A B C D X VGND VNB VPB VPWR
 *.PININFO A:I B:I C:I D:I X:O VGND:B VNB:B VPB:B VPWR:B
 XM1 Xb A a_0_1 VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1

@@ -1,4 +1,4 @@
-# Determinism (issue 12), sourced by tests/run.sh: the same schematic built
+# Determinism (specification S10.7), sourced by tests/run.sh: the same schematic built
 # twice gives byte-identical GDS, also identical to the library build's,
 # and spends the same count of tries.  Three cells: ha_1 (four stages),
 # maj3_1 (routed by negotiation) and th3of4_1 (routed by rip-up and

@@ -1,4 +1,4 @@
-# met1 straps (issue 12: multi-input cells as the kit's fa_1 routes them),
+# met1 straps (specification S2.4: multi-input cells as the kit's fa_1 routes them),
 # sourced by tests/run.sh: a layout routed with met1 straps is clean in
 # Magic drc(full) between taps and in the kit's KLayout deck, and LVS-clean
 # against the cell's xschem netlist, and clean in an abutment array with kit

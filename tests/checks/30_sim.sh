@@ -1,4 +1,4 @@
-# Views and simulation (issue 3); sourced by tests/run.sh (run/ok/bad,
+# Views and simulation (specification S10.1); sourced by tests/run.sh (run/ok/bad,
 # $BUILD $CELLS $OUT).  Each check's last line carries a number.
 
 # behavioural Verilog: regenerate into $OUT, compare with the committed file
@@ -46,7 +46,7 @@ done
 
 # the nearest kit cells (and the kit's inv_1) extracted from their own
 # layouts exactly as ours, into $BUILD/kit: the like-for-like reference
-# (issue 17)
+# (specification S1.2)
 for k in $(printf '%s\n' $(tclsh scripts/cells_list.tcl kit) sky130_fd_sc_hd__inv_1 | sort -u); do
   run_bg "extract_kit_rc_$k" checks/extract_kit_rc.sh "$BUILD" "$k"
 done

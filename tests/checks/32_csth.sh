@@ -1,4 +1,4 @@
-# The current-summing threshold gate (issue 18; sourced by tests/run.sh:
+# The current-summing threshold gate (specification S12.2; sourced by tests/run.sh:
 # run/ok/bad, $BUILD $OUT).  Every cell with a bias pin gets its own bench
 # (scripts/sim/csth.tcl): every input state, post-extraction (R+C), at the
 # operating points its declaration states (VDD, VGG, the output swing, the

@@ -1,4 +1,4 @@
-# Views (issue 4): LEF and Liberty.  Sourced by tests/run.sh (run/ok/bad,
+# Views (specification S8): LEF and Liberty.  Sourced by tests/run.sh (run/ok/bad,
 # $BUILD $CELLS $OUT).  Regenerates every view into $BUILD/views (make
 # views-build: the LEF, the CDL and the five corners, one ngspice session
 # each, every one holding a job slot: mk/views.mk), then checks them and
@@ -42,7 +42,7 @@ for c in $VIEWS_CORNERS; do
   run "views_sta_$c" checks/views_sta.sh "$VIEWS/ils_hd__$c.lib" "$VIEWS/ils_hd.lef"
 done
 
-# the resizer's swap classes (issue 17): an lp cell swaps only among its own
+# the resizer's swap classes (specification S3.10): an lp cell swaps only among its own
 # family's drives, never for its standard twin (user_function_class)
 run views_equiv checks/views_equiv.sh "$VIEWS/ils_hd.lef" "$VIEWS/ils_hd__tt_025C_1v80.lib" $CELLS
 

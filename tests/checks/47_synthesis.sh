@@ -1,4 +1,4 @@
-# Synthesis with ils_hd (issue 16), sourced by tests/run.sh (run/ok/bad,
+# Synthesis with ils_hd, sourced by tests/run.sh (run/ok/bad,
 # $BUILD $OUT).  scripts/synthesis.tcl maps tests/cases/synthesis/*.v with
 # Yosys and ABC to the kit alone and to the kit plus ils_hd at every corner
 # of lib/, and writes reports/synthesis.md.  It fails on any tool error, on

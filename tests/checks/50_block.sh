@@ -11,7 +11,7 @@
 # own BUILD/block/DESIGN (and its reports/block_DESIGN.md); reported in
 # order.
 BLOCK_CHECKS="netlist drc klayout lvs lvs_cdl sta sim instances report"
-# a design with a bias net (ILS_BIAS_NET) also checks that net (issue 18)
+# a design with a bias net (ILS_BIAS_NET) also checks that net (specification S10.3)
 block_checks() {
   local c
   for c in $BLOCK_CHECKS; do

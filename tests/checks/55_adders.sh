@@ -1,4 +1,4 @@
-# The 8-bit adders at transistor level (issue 19), sourced by tests/run.sh
+# The 8-bit adders at transistor level (specification S13), sourced by tests/run.sh
 # (run/ok/bad, $BUILD $OUT) after the blocks (50_block.sh routes
 # flow/ils_adders).  The routed block's merged GDS extracted with Magic
 # (devices and C), split into its four adders (rca, cla and their lp twins
@@ -51,7 +51,7 @@ adders_lp_of() {
   [ ${#l[@]} -gt 0 ] && echo "--vectors-of $(IFS=,; echo "${l[*]}")=longest"
 }
 adders_extract() {
-  [ -f "flow/$ADDERS_DESIGN/config.mk" ] || { echo "FAIL: no flow/$ADDERS_DESIGN (the adders block of issue 19)"; return 1; }
+  [ -f "flow/$ADDERS_DESIGN/config.mk" ] || { echo "FAIL: no flow/$ADDERS_DESIGN (the adders block of specification S13.1)"; return 1; }
   scripts/adders/extract.sh "$BUILD" "$ADDERS_DESIGN" &&
     tclsh scripts/adders/netlists.tcl "$BUILD" --block "$BUILD/adders/block"
 }
@@ -97,7 +97,7 @@ adders_bg dc_tt scripts/adders/dcsweep.tcl "$BUILD" tt --adders rca,cla,rcalp,cl
 adders_bg ss_1600 scripts/adders/bench.tcl "$BUILD" ss 1600 --adders rca,cla,rcalp,clalp,kit,kitx --vectors longest \
   --op-only rcalp,clalp,kitx --step-frac "$ADDERS_STEP"
 # tt 0.6 V, the longest carry: the transistor-level delay OpenSTA's
-# tt_025C_0v60 timing is held against (issue 16)
+# tt_025C_0v60 timing is held against (specification S13.7)
 adders_bg tt_600 scripts/adders/bench.tcl "$BUILD" tt 600 --adders rca,cla --vectors longest --step-frac "$ADDERS_STEP"
 wait
 echo "adders simulation, as many sessions at a time as slots are free: $(( $(date +%s) - adders_sim_t0 )) s"
@@ -141,7 +141,7 @@ for b in $(printf '%s\n' "${!adders_below[@]}" | sort -n); do
   run "adders_tt_below_${list//,/_}_$b" adders_result "tt_${b}_below" "$ADDERS_SIM/below_$b" tt "$b" fail ${list//,/ }
 done
 
-# With R (issue 19: "and R where it runs in budget"): the block extracted
+# With R (specification S13.6): the block extracted
 # flat with its wiring R (scripts/adders/extract.sh ... wire: the diffusion
 # and licon R left to the kit's FET models, which carry it), split the same
 # way (the extraction fails without R, the split when an adder has none);
@@ -186,4 +186,4 @@ for low in $(printf '%s\n' "${!adders_at[@]}" | sort -n); do
 done
 run adders_rc_tt_1800 adders_result rc_tt_1800_rca_cla_rcalp_clalp "$ADDERS_SIM_RC" tt 1800 pass rca cla rcalp clalp
 echo "adders with R: $(( $(date +%s) - adders_rc_t0 )) s"
-echo "adders (issue 19): $(( $(date +%s) - adders_t0 )) s"
+echo "adders (specification S13): $(( $(date +%s) - adders_t0 )) s"

@@ -1,4 +1,4 @@
-# Fault campaign (issue 6); sourced by tests/run.sh (run/ok/bad, $BUILD
+# Fault campaign (specification S11); sourced by tests/run.sh (run/ok/bad, $BUILD
 # $OUT).  The faults run at once (faults/run.sh: each in its own folder,
 # every tool run holding one of make test's job slots); one test line per
 # fault, in fault order, from its folder: it passes only if the fault's

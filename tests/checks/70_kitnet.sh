@@ -1,4 +1,4 @@
-# The nearest kit reference of the cells with no kit counterpart (issue 14;
+# The nearest kit reference of the cells with no kit counterpart (specification S1.2;
 # its tool-free procs, scripts/kitnet_lib.tcl, in tests/unit/test_kitnet.tcl),
 # sourced by tests/run.sh (run/ok/bad, $BUILD $OUT).  One Yosys run (every
 # area-oriented ABC script of scripts/kitnet.tcl on a copy of the design),

@@ -1,4 +1,4 @@
-# The list of figures not yet met (issue 13), sourced by tests/run.sh last
+# The list of figures not yet met (specification S1.3), sourced by tests/run.sh last
 # (run/ok/bad, $BUILD $OUT $start).  Measures every target of
 # cells/targets.tcl from the figures this make test wrote (leakage and
 # characterisation older than the test's start are "not measured") and

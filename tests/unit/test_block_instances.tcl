@@ -1,5 +1,5 @@
 # Unit tests of the block's instances check (checks/block_instances.tcl,
-# issue 15), without ORFS: a hand-written instance marked "sized" must come
+# specification S3.10), without ORFS: a hand-written instance marked "sized" must come
 # out of the flow as another drive of its own ils_hd family (its Liberty
 # cell_footprint), every other one as written, and nothing added.
 source [file join [file dirname [file normalize [info script]]] harness.tcl]

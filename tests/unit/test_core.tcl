@@ -204,7 +204,7 @@ check "long-L pfet on parsed devices" {![dict exists [lindex [dict get $back dev
     [lmap d [dict get [lengthen_l $back 0.3 pfet] devices] {dict get $d l}] eq {0.3 0.15}}
 check "long-L nfet on parsed devices" {[lmap d [dict get [lengthen_l $back 0.3 nfet] devices] {dict get $d l}] eq {0.5 0.3}}
 check "a long gate sits one node from its slots, licon.11 from them" {[gate_step 0.15] == 0.215 && abs([gate_step 0.25] - 0.265) < 1e-9 && abs([gate_step 0.18] - 0.23) < 1e-9}
-# the size option (issue 17's lp variants): per device type, in order, the
+# the size option (the lp variants, specification S3.9): per device type, in order, the
 # later pair overriding; w, l and m; what a pair leaves out stays
 set sized [resize_devices $back {all {l 0.18} pfet {w 1.0 l 0.25}}]
 check "size option: pfet W and L, nfet L" {[lmap d [dict get $sized devices] {list [dict get $d l] [dict get $d w]}] eq {{0.25 1.0} {0.18 1.3}}}

@@ -1,7 +1,8 @@
 # Unit tests of the documents a user reads first: the README begins with
 # the two commands (`make` builds the library, `make test` runs every check)
-# and stays a user's guide, under 400 lines; each rule is also run on a
-# planted copy that breaks it, which must fail.
+# and stays a user's guide, under 400 lines; no tracked file names the work
+# by the numbers of its past requests or by how it was organised.  Each rule
+# is also run on a planted copy that breaks it, which must fail.
 source [file join [file dirname [file normalize [info script]]] harness.tcl]
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 # readme_problems TEXT -> the rules TEXT breaks (none: {})
@@ -25,4 +26,52 @@ append moved "\n    make          # builds\n    make test     # checks\n"
 check "a README whose commands come later fails" {[llength [readme_problems $moved]] == 1 && [string match "*not the two commands*" [lindex [readme_problems $moved] 0]]}
 set long "$t[string repeat "a line\n" 400]"
 check "a README of 400 lines or more fails" {[string match "*lines (a user's guide stays under 400)*" [lindex [readme_problems $long] 0]]}
+# No tracked file names the work by the numbers of its past requests or by
+# the way it was organised (specification S15.5): a release, a section of
+# the specification, a cell or a check is named instead.  The patterns are
+# built in pieces so that this file does not hold them; it is also skipped.
+# process_words TEXT -> the matches in TEXT, each {LINE MATCH} (none: {})
+proc process_words {text} {
+    set pats [list \
+        "issue" "s?\[-\\s#/*\]+\[0-9\]+" \
+        "work" "tree" \
+        "\\mlan" "ding\\M" \
+        "(?:first|second|third)\[\\s#/*\]+ro" "und" \
+        "work\[\\s#/*\]+it" "ems?"]
+    set found {}
+    foreach {a b} $pats {
+        foreach m [regexp -all -inline -indices -nocase -- "$a$b" $text] {
+            lassign $m from to
+            set line [expr {[regexp -all {\n} [string range $text 0 $from]] + 1}]
+            lappend found [list $line [string range $text $from $to]]
+        }
+    }
+    return [lsort -integer -index 0 $found]
+}
+set self [file join tests unit test_docs.tcl]
+set offending {}
+lassign [run_cmd git -C $root ls-files] rc files
+check "git ls-files runs ([string range $files 0 200])" {$rc == 0 && [llength [split $files \n]] > 0}
+set read 0
+foreach f [split [string trim $files] \n] {
+    # reports/unmet.md is rewritten by make test from cells/targets.tcl
+    if {$f in [list reports/unmet.md $self]} continue
+    set path [file join $root $f]
+    if {![file isfile $path]} continue
+    set h [open $path rb]; set t [read $h]; close $h
+    if {[string first \x00 $t] >= 0} continue  ;# a binary file
+    incr read
+    foreach m [process_words $t] { lappend offending "$f:[lindex $m 0]: [string map {\n { }} [lindex $m 1]]" }
+}
+check "tracked files name no past request by number and no way the work was organised ($read files read): [join $offending {; }]" {$read > 100 && [llength $offending] == 0}
+# a deliberate test bug: a planted text naming a request by number must be
+# found, on its line
+set planted "a line\nthe bench of iss[string cat ue " " 12], as asked\n"
+set got [process_words $planted]
+check "a planted request number is found ($got)" {[llength $got] == 1 && [lindex $got 0 0] == 2 && [string equal -nocase [lindex $got 0 1] "iss[string cat ue " " 12]"]}
+# and each other word, also across a wrapped comment line
+foreach {w n} [list "work[string cat tree]" 1 "the CI lan[string cat ding]" 1 "sec[string cat ond " " round]" 1 "a work[string cat " " item]" 1 \
+        "iss[string cat ue "\n# " 19]" 1 "iss[string cat ue - 15] status" 1 "the lan[string cat ding] gear" 1 "landings, outlandish" 0 "an ngspice session" 0] {
+    check "process_words on '$w' finds $n" {[llength [process_words $w]] == $n}
+}
 unit_done "unit docs"

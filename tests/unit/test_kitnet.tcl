@@ -1,5 +1,5 @@
 # Unit tests of scripts/kitnet_lib.tcl (the kit network of a cell with no
-# kit counterpart, issue 14), no tool but tclsh.  The case,
+# kit counterpart, specification S1.2), no tool but tclsh.  The case,
 # tests/cases/kitnet/: a hand-written Liberty of five cells (kit.lib), a
 # manifest of cells with and without a kit counterpart (manifest.tcl) and a
 # platform config.mk (dont_use.mk).

@@ -1,4 +1,4 @@
-# Unit tests of met1 straps in the router (issue 12), without Magic:
+# Unit tests of met1 straps in the router (specification S2.4), without Magic:
 # maj3's order B A A C C B Xb in 8 sites without short strips routes only
 # with met1, and the straps keep the met1 and mcon rules in real
 # coordinates.

@@ -1,4 +1,4 @@
-# Unit tests of a rail net in the other row's diffusion (issue 18: the
+# Unit tests of a rail net in the other row's diffusion (release 3: the
 # Schmitt trigger's feedback nfet to VPWR in the n row, feedback pfet to
 # VGND in the p row).  Such a slot gets a contact like a signal slot and its
 # net is routed on li1 to its rail, greedily and by negotiation; no met1,

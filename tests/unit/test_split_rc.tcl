@@ -1,5 +1,5 @@
-# Unit tests of scripts/adders/split.tcl on a flat extraction with R (issue
-# 19, the adders with R), no tool but tclsh.  The netlist is written here:
+# Unit tests of scripts/adders/split.tcl on a flat extraction with R
+# (specification S13.6), no tool but tclsh.  The netlist is written here:
 # four "adders" of the block's ports (a_NAME[i], b_NAME[i], s_NAME[i],
 # cout_NAME; rca, cla and the lp twins rcalp, clalp: scripts/adders/lib.tcl
 # adders::block), each bit an nfet from s to VSS gated by a through a cut net

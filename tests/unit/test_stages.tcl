@@ -1,5 +1,5 @@
 # Unit tests of the stage model and of the order of multi-stage cells
-# (issue 12), on plain data, without Magic.
+# (specification S14.4, a generator that scales), on plain data, without Magic.
 source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] src ilsynth.tcl]
 source [file join [file dirname [file normalize [info script]]] harness.tcl]
 proc dev {name type d g s} {

@@ -1,5 +1,5 @@
 # Unit tests of scripts/study/report_lib.tcl (the leakage study report's
-# choices, issue 17): the lowest-supply reference of a cell with and
+# choices, specification S3.9): the lowest-supply reference of a cell with and
 # without a kit counterpart, the kit networks' result read as
 # scripts/unmet.tcl reads it, the library's lp variant of a family, and the
 # generator's error line of a variant not built (tests/cases/study/log).

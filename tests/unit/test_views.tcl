@@ -53,7 +53,7 @@ set rc2 ".subckt x A Y\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\nC
 check "canonical R+C: two orders give one text" {[canonical_rc $rc1] eq [canonical_rc $rc2]}
 check "canonical R+C: elements kept, devices untouched" {[llength [split [canonical_rc $rc2] \n]] == 7 && [string match "*X0 Y A VGND*" [canonical_rc $rc2]] && [string match "*C1 Y VGND 0.200f*" [canonical_rc $rc2]]}
 check "canonical R+C: capacitance to 1 aF" {[canonical_rc "C0 a b 0.14003f"] eq [canonical_rc "C5 a b 0.14004f"] && [canonical_rc "C0 a b 0.14003f"] eq "C0 a b 0.140f"}
-# multi-output and tie cells (issue 16): arcs to every output with their
+# multi-output and tie cells (specification S8.2): arcs to every output with their
 # sense, a Liberty function per output, constants as the kit's conb_1 writes
 # them, max_capacitance over one output's arcs only
 declare_cell t_ha {COUT SUM} {{$A && $B} {($A + $B) % 2 == 1}} ha_1

@@ -1,4 +1,4 @@
-# Unit tests of rip-up and widen (issue 12), without Magic: th3of4's
+# Unit tests of rip-up and widen (specification S14.4), without Magic: th3of4's
 # placement with no boundary widened does not route (li1 and met1), its
 # failure says where the negotiation got stuck, and pnr_widen widens only
 # the column boundaries beside those conflicts until it routes, narrower

@@ -239,7 +239,7 @@ files.
    met1 (`cell_pin_access`) and reports a pin without access, but no
    second search follows.
    **A rail in the other row.** A VPWR slot in the n row or a VGND slot
-   in the p row (the Schmitt trigger's feedback devices, issue 18) is
+   in the p row (the Schmitt trigger's feedback devices, release 3) is
    contacted like a signal slot (its strip two rows clear of the other
    rail), and its net is routed like a signal from its rail: the rail row
    is the net's first terminal (`route_rail_nets`, `route_fixed_grid`),
@@ -263,7 +263,7 @@ schematic; the Makefile reads its cell list from there
 (`scripts/cells_list.tcl`). A cell of several outputs names them all with one
 expression each (`declare_cell NAME {COUT SUM} {EXPR1 EXPR2} fa_1`), and
 the schematic check, placement and layout take every output; the views of
-such cells are issue 16's.
+such cells follow specification S8.2.
 
 ## The long-L and size options
 No high-Vt nfet exists in sky130A, so ilsynth can lengthen the channel
@@ -319,7 +319,7 @@ bin edge) but the generator lays it out 1.7x to 3x wider; a pfet stack
 gives nothing at tt (the output device's GIDL does not depend on it). Their sizes come from the leakage study's size sweep
 (`reports/leakage_study.md`, "The lp sizes"): every nfet at W = 0.42,
 L = 0.18 and the pfets at W 0.79 to 1.0, L 0.18 to 0.25 (the table under
-"Status (issue 17)"; the rerun of 2026-12-17 finds th2of4lp_1 and
+the history's "Status (standby leakage like for like)"; the rerun of 2026-12-17 finds th2of4lp_1 and
 th3of4lp_1 declared off their family's best point by the study's rule).
 **A modelling risk a user must know:** the two gains differ in kind
 (`reports/leakage_study.md`, one device against L and W, 0.01 um steps).
@@ -353,7 +353,7 @@ one of them.
   resistors shorted, since the kit's FET models carry their own source and
   drain resistance and Magic's diffusion and licon R counted it twice:
   `reports/characterisation.md`), one ngspice session per corner.
-- `lib/ils_hd__tt_025C_0v60.lib`, `ils_hd__ss_n40C_0v60.lib` (issue 16):
+- `lib/ils_hd__tt_025C_0v60.lib`, `ils_hd__ss_n40C_0v60.lib` (specification S7.1):
   the always-on domain's low supply, which the kit's Liberty (down to
   1.28 V) does not reach. Slew index from our inv_1's fastest to slowest
   edge at that corner, 7 points geometric, as the kit's 0.01-1.5 ns sits
@@ -471,7 +471,7 @@ the kit's own fa_1 do; the li1 under it goes to OBS.
 
 `make views` regenerates LEF, Liberty and CDL from `build/`; `make test` fails if
 the committed files differ from the regenerated ones. The five corners (tt,
-ss and ff at nominal supply; tt_025C_0v60 and ss_n40C_0v60, issue 16) run
+ss and ff at nominal supply; tt_025C_0v60 and ss_n40C_0v60, specification S7.1) run
 in parallel, one ngspice session each; `make views CHAR_SESSIONS=4` deals
 each corner's cells over four sessions run at once (the same tables, 38 s
 down to 16 s for tt on this machine). `reports/characterisation.md` gives
@@ -529,7 +529,7 @@ the time per cell, corner and arc.
 - Verilog model, RC extraction and ngspice at tt and ss (`tests/checks/30_sim.sh`),
   producing `reports/sim.md`, `reports/leakage.csv` and `reports/longl.md`
   (each lp variant next to its base cell). The reference is like for like
-  (issue 17): each nearest kit cell's own layout
+  (specification S1.2): each nearest kit cell's own layout
   (`libs.ref/sky130_fd_sc_hd/mag`) is extracted exactly as ours
   (`checks/extract_kit_rc.sh` runs `checks/extract_rc.sh` on a copy in
   `build/kit`, never committed) and simulated in the same session, per
@@ -562,7 +562,7 @@ the time per cell, corner and arc.
 - CDL (`lib/ils_hd.cdl`): it must equal the regenerated file.
 - Originality: every cell is XORed against the same-width kit cells
   (`reports/originality.md`).
-- A cell with a bias pin (`ils_hd__csth3_1`, issue 18) has its own bench
+- A cell with a bias pin (`ils_hd__csth3_1`, specification S3.8) has its own bench
   (`tests/checks/32_csth.sh`, `scripts/sim/csth.tcl`): every input state,
   post-extraction, at its stated operating points (see "The
   current-summing gate").
@@ -595,7 +595,7 @@ the time per cell, corner and arc.
   `tests/checks/30_sim.sh`): the cells declared `schmitt 1`, post-extraction,
   at tt 25 C 1.8 V, ss 100 C 1.6 V, ff -40 C 1.95 V and tt 25 C 0.6 V, next
   to their nearest kit cells extracted like ours and to the kit's
-  `sky130_fd_io__xres_buf_hys`; see "Status (issue 18)".
+  `sky130_fd_io__xres_buf_hys`; see the history, "Status (release 3: the Schmitt-trigger cells)".
 
 - Liberty (`tests/checks/40_views.sh`): the five corners are regenerated
   (one ngspice session per corner, corners in parallel) and must equal the
@@ -659,7 +659,7 @@ the time per cell, corner and arc.
   lp cell of the library sits in a routed, signed-off block (the others
   in `flow/ils_adder8` and the lp adders of `flow/ils_adders`).
   Both share the dont_touch and padding hooks of `flow/common`.
-  `flow/ils_csth` (issue 18): four current-summing gates, their bias VGG
+  `flow/ils_csth` (release 3): four current-summing gates, their bias VGG
   a top-level port brought to each on met2 alone, with one more check,
   `bias` (`checks/block_bias.tcl`: every wire, via, pin and port of the
   net on met2); built and timed with the tt_025C_0v60 Liberty
@@ -716,7 +716,7 @@ limit, the platform's Liberty or RC model, ...), each of which must fail
 with its line.  Change a flow and the table together, never the table to
 make the check pass.
 
-## Kit networks: the reference of a cell no kit cell matches (issue 14)
+## Kit networks: the reference of a cell no kit cell matches
 th2of4_1, th3of4_1 and maj5_1 (and their lp variants) have no kit
 counterpart. Their reference is the smallest network of `sky130_fd_sc_hd`
 cells with the same function, made by `scripts/kitnet.tcl`
@@ -739,7 +739,7 @@ leakage in every input state. In every state the network's output must
 match the declared function, or the check fails. The check also runs once
 more with two networks swapped and must see that fail. OpenSTA with the kit
 Liberty gives the worst delay at 0.05 ns slew and 5 fF. Last, the DC
-lowest supply (issue 17): each network is written as a subckt of kit cells
+lowest supply (specification S4.7): each network is written as a subckt of kit cells
 (`BUILD/kitnet/networks.spice`), its kit cells extracted from their own
 layouts exactly as ours are (`checks/extract_kit_rc.sh`), and swept beside
 our cells on the lowest-supply bench (`scripts/sim/vmin.tcl --kitnet`, tt,
@@ -805,7 +805,7 @@ the release decision on a two-cell case (`tests/cases/unmet/`) whose
 targets are met, and again with one target made unreachable: the row
 appears and the release refuses with it.
 
-## Synthesis with ils_hd (issue 16)
+## Synthesis with ils_hd
 `make synthesis` (`scripts/synthesis.tcl`, in `make test` as
 `tests/checks/47_synthesis.sh`) maps six small threshold-logic designs
 (`tests/cases/synthesis/*.v`: a 5-input voter, a weighted 3-of-5 vote, a

@@ -2,7 +2,7 @@
 
 What each release and change of the library brought, as the README recorded it at the time (moved here from the README, which is now a user's guide). Figures here are those of the runs named in each part; the current figures are in `reports/` and the list of figures not yet met, `reports/unmet.md`.
 
-## Status (release 1, issue 2)
+## Status (release 1)
 All six release-1 cells build, pass Magic drc(full) between taps, pass the
 KLayout deck in the abutment array, and are LVS-clean against their xschem
 netlists. `reports/cells.md` has the figures.
@@ -32,11 +32,11 @@ these cells fails without the option that makes it fit.
 The lp variants are wider than their bases by design (long gates sit
 licon.11 from their contacts, further than the node pitch).
 
-## Status (issues 3 to 6)
+## Status (release 1: views, simulation, a block, the fault campaign)
 - Post-extraction simulation at tt and ss, leakage datasheets, the long-L
   lp variants: `reports/sim.md`, `reports/leakage.csv`, `reports/longl.md`,
   `reports/datasheets/`.
-- Views: LEF, Liberty at three corners (five since issue 16), Verilog with Liberty delays
+- Views: LEF, Liberty at three corners (five since the low-supply corners of specification S7.1), Verilog with Liberty delays
   (`lib/`), validated against the kit's own cells
   (`reports/characterisation.md`).
 - A routed block, flow/ils_adder8, with every ils_hd cell, signed off from
@@ -44,7 +44,7 @@ licon.11 from their contacts, further than the node pitch).
   (`reports/originality.md`).
 - The fault campaign (`reports/faults.md`).
 
-## Status (issue 12: a generator that scales)
+## Status (a generator that scales)
 - Placement and routing were reworked as described under "How it works"
   (stages, the stage and flow orders, cheap candidates routed by width and
   score, the bisection over widths, the cheaper router, met1 straps). The
@@ -55,7 +55,7 @@ licon.11 from their contacts, further than the node pitch).
   release-1 cells keep their widths (inv_1 3, inv_2 3, buf_1 3, maj3_1 8,
   maji3_1 7, tw211_1 6 sites; lp variants 15, 13, 10) and pass every check.
 - Rip-up and widen (see "The search"): the release-2 cells
-  (/work/wt/newcells) no longer route only with every boundary widened.
+  no longer route only with every boundary widened.
   Built one at a time (CPU seconds of the whole build, on a shared
   machine at a load of 4 to 6), before and after; every layout is clean
   in Magic drc(full) between taps and the kit KLayout deck, and netgen
@@ -85,7 +85,7 @@ licon.11 from their contacts, further than the node pitch).
   62 conflict nodes short), which is what widening gives.
 - `make bench` (`reports/bench.md`, `reports/bench.tsv`,
   `reports/bench_scaling.tsv`): every library cell takes 0.6 to 4.4 s on
-  one core (maj3_1 about 2 s, was 258 s before issue 12). Of the scaling
+  one core (maj3_1 about 2 s, was 258 s before this rework). Of the scaling
   series (2 to 62 devices) 49 of 50 cells route within 120 s (41 before
   rip-up and widen): every inverter chain up to 30 stages (inv_chain_20 in
   31 sites, was 42; the even chains from 22 stages did not route), NAND-n
@@ -99,7 +99,7 @@ licon.11 from their contacts, further than the node pitch).
 - What is not reached yet (each row is in `reports/unmet.md`): the
   40-device at-least-2-of-5 network does not route within the bench's
   120 s. The widened cells are still wide against the kit: fa_1 32 sites
-  (the kit's is 16; issue 14 asks 20, but the narrowest placement of the
+  (the kit's is 16; specification S5.5 asks 20, but the narrowest placement of the
   current order is already 23 sites, 4 diffusion breaks), ha_1 11 (its
   10-site placements end 6 conflict nodes short with met1). Widening is by
   whole boundaries, one node at a time, where the best failed round had
@@ -109,7 +109,7 @@ licon.11 from their contacts, further than the node pitch).
   running vertically, or a router that moves a conflict instead of
   widening beside it.
 
-## Status (release 2: issues 14 and 15, the cells)
+## Status (release 2: the cells)
 The library holds 26 cells: release 1's nine, and
 
 | cell | function | devices | sites | kit reference |
@@ -156,9 +156,9 @@ The library holds 26 cells: release 1's nine, and
   th3of4lp_1, tw211_2 (same widths but maj5_1, th3of4_1 and tw211_2);
   every release-1 cell, fa_1, maj3_4, maji3_2, inv_4 and the ties are
   byte-identical.
-- **fa_2** (issue 15): at first fa_1's stages with both outputs through
+- **fa_2** (a release-2 drive): at first fa_1's stages with both outputs through
   an x2 inverter (six stages on SUM's path, 34 sites); since the drive
-  sizing (below, "Status (issue 15, second round: drive sizing)") a
+  sizing (below, "Status (release 2: drive sizing)") a
   three-stage mirror adder: Cb = MAJI(A, B, CIN), Sb = !(Cb (A + B + CIN)
   + A B CIN), COUT = !Cb and SUM = !Sb through x2 inverters (p 2.0 um,
   n 1.3 um, folded into 1.0/0.65 um fingers, as the kit's fa_2); 28
@@ -167,7 +167,7 @@ The library holds 26 cells: release 1's nine, and
   as one class.
 - **Blocks.** `flow/ils_vote` holds th2of4_1, th3of4_1, both lp variants,
   fa_1, fa_2 and every drive; `flow/ils_adder8` holds ha_1 and both ties.
-  **The resizer's swap** (issue 15): ils_vote's `u_wake` is written as
+  **The resizer's swap** (specification S3.10): ils_vote's `u_wake` is written as
   inv_1 on an 80 fF wake line that must settle within 1.1 ns, marked
   `sized` in `instances.txt`; its hooks let global route's repair_design
   and repair_timing size it within its own footprint family only (dont_use
@@ -198,10 +198,10 @@ The library holds 26 cells: release 1's nine, and
   23 sites), maj3_2/maj3_4/maji3_2 one to three sites over their kit
   cells and buf_2 one over, maj5_1 and maj5lp_1 in no block yet, the drive
   delay and transition figures (what is left of them after the drive
-  sizing: "Status (issue 15, second round: drive sizing)"), leakage, and
+  sizing: "Status (release 2: drive sizing)"), leakage, and
   fa_2's 28 sites (the kit's 18).
 
-## Status (issue 15, second round: drive sizing)
+## Status (release 2: drive sizing)
 Every x2/x4 cell had its output stage at the kit cell's widths but missed
 the drive figures (`drive_delay`: within 1.1x of the kit cell's delay,
 `drive_transition`: within 10 % of its transitions, both at the middle
@@ -267,7 +267,7 @@ network (no narrower); a balanced maji3_2 network (15 sites).
 VPB), so wider network pfets cost nothing at tt and save; an nfet_01v8
 leaks 0.11 pA at ss at W 0.42, 0.99 at 0.52 and 2.83 at 0.65, so every
 nfet widened costs ss leakage. Both are properties of particular bins
-(see issue 17's notes), not of the devices' physics.
+(see "Status (standby leakage like for like)", below), not of the devices' physics.
 
 | cell | sites before/after (kit) | worst transition vs kit Liberty | worst delay vs kit Liberty | leakage tt, pA | leakage ss, pA |
 |---|---|---|---|---|---|
@@ -315,7 +315,7 @@ mirror adder computes Sb from the inputs and Cb in one complex stage
 kit's fa_2: the SUM arcs 1.01x to 1.11x of the kit's own layout, and the cell
 is 6 sites narrower and leaks half as much at tt.
 
-## Status (issue 17: standby leakage like for like)
+## Status (standby leakage like for like)
 - **Like-for-like reference.** The simulation bench extracts each nearest
   kit cell's own layout exactly as ours (`checks/extract_kit_rc.sh`, into
   `build/kit`) and runs it beside ours in the same session, per input state
@@ -347,10 +347,10 @@ is 6 sites narrower and leaks half as much at tt.
   (`taskset -c 0,1`), with the tt and ss sessions 51.7 and 56.7 s, the
   lowest supply 8.0 s, the kit extraction 3 s and the fault campaign 74 s.
 - **The leakage study** (`make study`, `reports/leakage_study.md` and its
-  three SVG plots, not in `make test`). Rerun on 2026-12-17 on main
-  3fc5b60 (the generator with the gen branch's chain order), on 2 cores
-  (`taskset -c 4,5`, shared with another helper's jobs at nice 10). Its
-  parts: one off device against L from 0.15 to 0.5 um (64 s); long-L
+  three SVG plots, not in `make test`). Rerun on 2026-12-17 at commit
+  3fc5b60 (the generator with the chain order of "Status (chain order,
+  widening probes)"), on 2 cores (`taskset -c 4,5`, shared with other
+  jobs at nice 10). Its parts: one off device against L from 0.15 to 0.5 um (64 s); long-L
   variants of each family (all devices, nfets, pfets, or the pfets of one
   stage, at L 0.18, 0.25, 0.35, 0.5); the lp sizes (W and L per device
   type, every base of a declared lp variant: maj3, maji3, tw211, th2of4,
@@ -363,7 +363,7 @@ is 6 sites narrower and leaks half as much at tt.
   (the report says it in each section): the long-L part for maj3, maji3
   and tw211 (55 cells, 626 s; th2of4, th3of4 and maj5 built but not
   simulated for lack of time); the lp sizes of all six families, where the
-  th3of4_1 and maj5_1 tt and ss sessions are the coordinator's family
+  th3of4_1 and maj5_1 tt and ss sessions are separate family
   sweeps of the same morning (their base cells rebuilt here are
   byte-identical after extraction; their lowest supply measured here); the
   standard cells at L = 0.18 (46 cells, 942 s: 2 of 23 would meet tt 0.5x,
@@ -391,8 +391,8 @@ is 6 sites narrower and leaks half as much at tt.
   microamps at L 0.39 to 0.42 and is rejected by the models from 0.43. So
   every lp variant's ss figure rests on the nfet bin edge, a modelling risk;
   its tt figure on a trend of the pfet models.
-- **The lp variants and the study's best points** (issue 17 part 3, goal
-  4). The size option (`size {pfet {w W l L} nfet {w W l L}}`, see "The
+- **The lp variants and the study's best points** (specification S3.9). The
+  size option (`size {pfet {w W l L} nfet {w W l L}}`, see "The
   long-L and size options") gives each device type its own W and L. The
   sweep's rule per family: most goals met, then the lowest of tt/0.25 and
   ss/1.0, then the smallest area. Lowest supply: against the kit cell, or
@@ -426,7 +426,7 @@ is 6 sites narrower and leaks half as much at tt.
   L 0.25; its base 1.65x). Not built: th3of4 at pfets W 1.0 L 0.18 with its
   nfets as drawn or at L 0.18 alone, rebuilt with today's generator:
   `cannot be routed on li1 in 19 sites (8 attempts)`. The declared sizes
-  were not changed here (the coordinator decides).
+  were not changed here.
   Before the study every device of an lp variant sat at L = 0.35 (tt 0.37
   to 0.53x, ss 1.18 to 1.88x, 350 to 375 mV, 10 to 20 sites). Area:
   th2of4lp_1 and th3of4lp_1 miss 1.5x against kit maj3_1 (target
@@ -446,7 +446,7 @@ is 6 sites narrower and leaks half as much at tt.
   cell study's `std__maj3_1__l180`), and the generator's error line of a
   variant not built. Each fails with the old behaviour.
 
-## Status (release-2 views: issue 16's multi-output and tie support, issue 14's ha_1 and ties)
+## Status (release-2 views: multi-output and tie support, ha_1 and the ties)
 - `ils_hd__ha_1` (A B -> COUT SUM, 14 devices): a NAND2 (A, B -> Cb) and an
   inverter (Cb -> COUT); an OAI21 ((A + B)·Cb -> Sb) and an inverter
   (Sb -> SUM), i.e. SUM = [A + B - 2·COUT >= 1], a threshold gate of
@@ -475,7 +475,7 @@ is 6 sites narrower and leaks half as much at tt.
   three bad-input cases.
 - Not reached (rows of `reports/unmet.md`): its ss leakage is 2.5x the kit netlist's; the ties have
   no leakage ratio; the characteriser's accuracy on the kit's cells (now
-  inv_1, maj3_1 and fa_1) stays over issue 16's 5 % mean and 20 % worst
+  inv_1, maj3_1 and fa_1) stays over specification S9.1's 5 % mean and 20 % worst
   (9.9 % and 119 % on the extracted layouts), with the worst points
   explained in `reports/characterisation.md`; `make bench` has not yet
   timed the three new cells (synth_cell rows "not measured").
@@ -483,7 +483,7 @@ is 6 sites narrower and leaks half as much at tt.
   1348 s when the machine was loaded by other sessions); the routed block
   runs in 64 to 515 s of it.
 
-## Status (issue 19: the paper's two 8-bit adders, design side)
+## Status (the paper's two 8-bit adders, design side)
 - **Two weighted threshold cells** (cells/cells.tcl): `ils_hd__tw22111_1`,
   X = [2A + 2B + C + D + E >= 4] = MAJ(A, B, MAJ(C, D, E)), the carry out
   of two bits (2 a1 + 2 b1 + a0 + b0 + c >= 4), 20 devices, 13 sites, 2
@@ -545,7 +545,7 @@ is 6 sites narrower and leaks half as much at tt.
   hold a new cell), the block flow 63 s, its sign-off 9.4 s, fault 13
   0.2 s: about 200 s in all.
 
-## Status (issue 19: the adders at transistor level)
+## Status (the paper's 8-bit adders at transistor level)
 - `scripts/adders/` extracts the routed ils_adders block from its merged
   GDS with Magic (devices and C; with R as well: the next section), splits it by connectivity into the
   two adders, each on its own supply (energy and leakage are each adder's
@@ -605,7 +605,7 @@ is 6 sites narrower and leaks half as much at tt.
   440 s on 2 slots against 257 s before the lp adders
   (`scripts/adders/report_ci.md`).
 
-## Status (issue 19: the adders with R as well as C)
+## Status (the paper's 8-bit adders with R as well as C)
 - **How.** `scripts/adders/extract.sh BUILD ils_adders wire` extracts the routed block's merged
   GDS again with R (`extract.tcl`, `ILS_R=wire`; `full` keeps every R): flattened first
   (`ils_adders_flat`), then toolchain.md's recipe (`extract do resistance`, `extresist tolerance
@@ -643,7 +643,7 @@ is 6 sites narrower and leaks half as much at tt.
   than the same flat extraction without the R pass, whose delays agree with the hierarchical
   C-only ones within about 2 %): `extresist` spreads each net's C, its coupling moved to the
   substrate, over the pieces while `ext2spice` keeps the original capacitors of nets whose
-  piece keeps the name (Magic issue 550). The R+C figures are therefore a pessimistic bound
+  piece keeps the name (Magic's issue tracker, number 550). The R+C figures are therefore a pessimistic bound
   and the C-only ones stay the report's; details in `scripts/adders/report_rc.md` (part of
   reports/adders.md). ngspice with R: 1.24x the C-only time for the same session (33.4 s
   against 26.9 s, the longest carry at tt 1.8 V, both adders).
@@ -659,7 +659,7 @@ is 6 sites narrower and leaks half as much at tt.
   `make adders-rc` (run by `make adders-sweep` before its report) adds ss 1.6 V and ss's lowest
   supply and writes `reports/adders_rc.tsv` beside the sweep's C-only figures.
 
-## Status (issues 12 and 14, second round: pin access by construction, speed)
+## Status (pin access by construction, speed)
 - **Pin access.** Every cell reaches every signal pin from the block's
   met1 on the first search (OpenROAD `pin_access` on each cell alone:
   26 of 26, and every one of the 18 scaling cells with met1); the second,
@@ -707,9 +707,9 @@ is 6 sites narrower and leaks half as much at tt.
 - **Not reached**: maj5_1 is two sites wider than its layout without
   access (25 against 23, the kit network 21); tw22111_1 came out at 17
   sites with this router (13 before it); atleast_2of5 (both reached in
-  the third round, below).
+  "Status (chain order, widening probes)", below).
 
-## Status (issue 12, third round: chain order, widening probes)
+## Status (chain order, widening probes)
 - **atleast_2of5 routes**: 34 sites, 48.8 CPU s in `make bench` (budget
   120), every pin with an access point (OpenROAD `pin_access`), clean in
   Magic drc(full) between taps (0 errors), the kit KLayout deck (0 items)
@@ -743,7 +743,7 @@ is 6 sites narrower and leaks half as much at tt.
   ils_hd__tw22111_1.gds differs (17 -> 14 sites); no cell got wider.
   Every gate on it: `make test` on cores 6 and 7, 231 passed, 1 failed
   (verilog_regen: lib/ils_hd.v was regenerated for tw22111_1's delays
-  after the run began; run again on the final branch: 232 passed, 0
+  after the run began; run again on the final code: 232 passed, 0
   failed, 1692 s): drc(full) between taps 0 errors, LVS match
   uniquely, the abutment array 0 errors in Magic and 0 items in the
   KLayout deck, simulation after extraction, views and pin access, the
@@ -759,7 +759,7 @@ is 6 sites narrower and leaks half as much at tt.
   its placement routed, the probes on tw22111_1) add about 17 s on one
   core (test_stages 0.3 -> 10.1 s, test_widen 3.3 -> 10.8 s); the
   library build is unchanged but for tw22111_1 (+2.5 s of probes).
-- Procs changed, for merging: `src/stages.tcl` `stage_order` and
+- Procs changed: `src/stages.tcl` `stage_order` and
   `flow_order` (one line each: `stage_best_order` instead of
   `euler_order`), new `chain_row_chains`, `chain_order`, `chain_turned`,
   `chain_align`, `chain_row_options`, `order_split_nets`,
@@ -767,7 +767,7 @@ is 6 sites narrower and leaks half as much at tt.
   after the bisection), new `pnr_widen_probe` with `widen_close` and
   `widen_probes`. Nothing in `src/place.tcl` or `src/route.tcl`.
 
-## Status (issue 18, first part: the Schmitt-trigger cells)
+## Status (release 3: the Schmitt-trigger cells)
 `ils_hd__schmittinv_1` (A -> Y) and `ils_hd__schmittbuf_1` (A -> X),
 declared in `cells/cells.tcl` with `schmitt 1` (nearest kit cells inv_1
 and buf_1), schematics `cells/ils_hd__schmitt{inv,buf}_1.sch`.
@@ -888,7 +888,7 @@ CDL (19 ils_hd cell types), OpenSTA slack 0.234 ns (tt, routed SPEF),
 Icarus 32 vectors 0 errors, 21 of 21 hand-written instances (u_wake
 sized to inv_2 as intended).
 
-**CI.** `taskset -c 0,1 bash .ci/run` on this branch (cores 0 and 1,
+**CI.** `taskset -c 0,1 bash .ci/run` with the two cells (cores 0 and 1,
 2026-12-17): 2366 s, 245 passed, 0 failed (the previous runs: 1889 s and
 2556 s, 232 passed, on the same machine at other loads). What this adds:
 the two cells' build (schmittinv_1 143 CPU s, schmittbuf_1 7), their

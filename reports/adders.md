@@ -1,4 +1,4 @@
-# The 8-bit adders at transistor level (issue 19)
+# The 8-bit adders at transistor level (specification S13)
 
 Written by `make adders-sweep` (`scripts/adders/report.tcl md`) from the sweep's results (`BUILD/adders/sweep`, every row in adders_sweep.tsv); never edited by hand. `make test` (`tests/checks/55_adders.sh`) runs the issue's vectors at tt 1.8 V, ss 1.6 V and the lowest supplies stated here, and the list of figures not yet met (`reports/unmet.md`) takes the goals from it. Every figure and the plot here: the run of `make adders-sweep` of 2026-12-17, report written at commit 5b85c3aeec01.
 
@@ -281,7 +281,7 @@ C-only figures of this table come from the sweep at 0.2 %, so they differ from t
   against 271 fF, every C of the adder summed): `extresist` spreads each cut net's capacitance,
   its coupling capacitances moved to the substrate on both sides, over the pieces, while
   `ext2spice` keeps the original capacitors of a net whose piece keeps the net's name (the
-  behaviour reported as Magic issue 550). Dropping the pieces' C instead leaves too little (S7
+  behaviour reported in Magic's issue tracker as number 550). Dropping the pieces' C instead leaves too little (S7
   2.25 ns, 1.17 ns): neither is exact, so the R+C figures here are Magic's netlist as it is, a
   pessimistic bound on capacitance, and the C-only figures stay the report's.
 

@@ -9,13 +9,13 @@ maj5_1 and their lp variants; an lp output drives one invlp_1, and maj5lp_1 also
 x2/x4 drives (inv_4, buf_2, buf_4, maj3_2, maj3_4, maji3_2, tw211_2) written by
 hand (instances.txt),
 beside a parity bit synthesised from kit cells, and the Schmitt-trigger
-cells of issue 18 cleaning two sensor flags (u_sbuf: schmittbuf_1 on v[4]
+cells of release 3 cleaning two sensor flags (u_sbuf: schmittbuf_1 on v[4]
 -> v4_st; u_sinv: schmittinv_1 on v[0] -> v0_st_n).  The testbench (`tb.v`)
 applies all 32 input vectors and checks every output against its function.
 The hooks (dont_touch, placement padding) are flow/common's, as for
 ils_adder8.
 
-**The resizer's swap (issue 15).** `u_wake` drives `wake_n`, the tile's
+**The resizer's swap (specification S3.10).** `u_wake` drives `wake_n`, the tile's
 wake line: 80 fF off the block (under inv_1's max_capacitance, 110 fF) that
 must settle within 1.1 ns of `v` (`constraint.sdc`).  It is written as
 `ils_hd__inv_1`, which cannot meet that (tt, before wires: th3of4_1 and

@@ -1,4 +1,4 @@
-# Hysteresis of the Schmitt-trigger cells (issue 18)
+# Hysteresis of the Schmitt-trigger cells (specification S12.1)
 
 Written by `scripts/sim/hysteresis.tcl report` (`make hysteresis`, part of `make test`) from one ngspice run per corner; every cell post-extraction (R+C), the kit controls extracted from the kit's own layouts exactly as ours, 10 fF on every output, models `libs.tech/combined/sky130.lib.spice`. DC: the input swept up then down in 2 mV steps; VT+ and VT- are the inputs where the output crosses VDD/2. The bound asked of our cells is target `schmitt_hysteresis` (VT+ - VT- >= 0.10 VDD at every corner, `reports/unmet.md` if missed); the bench fails if a kit control shows more than 1 % of VDD.
 

@@ -1,6 +1,6 @@
 # The nearest kit reference of the cells with no kit counterpart
 
-Written by `make test` (`scripts/kitnet.tcl`, `tests/checks/70_kitnet.sh`); never edited by hand. Issue 14: a cell whose declared function no kit cell has is compared with the smallest network of `sky130_fd_sc_hd` cells with that function. Each network is built from the declared function (`cells/cells.tcl`): a sum of products (`function_sum_of_products`) in Verilog, written twice (`sop`: its terms in order, `sop_rev`: reversed, since ABC's result depends on the structure it starts from), mapped by one Yosys run with ABC to the kit tt Liberty without the cells of ORFS sky130hd's `DONT_USE_CELLS` (36 cells, read from `$FLOW_HOME/platforms/sky130hd/config.mk`). Five area-oriented ABC scripts run on each form and the network of fewest sites is kept (then fewest cells, then the first form and script). It is the smallest network this search finds, not a proven minimum:
+Written by `make test` (`scripts/kitnet.tcl`, `tests/checks/70_kitnet.sh`); never edited by hand. As specification S1.2 has it, a cell whose declared function no kit cell has is compared with the smallest network of `sky130_fd_sc_hd` cells with that function. Each network is built from the declared function (`cells/cells.tcl`): a sum of products (`function_sum_of_products`) in Verilog, written twice (`sop`: its terms in order, `sop_rev`: reversed, since ABC's result depends on the structure it starts from), mapped by one Yosys run with ABC to the kit tt Liberty without the cells of ORFS sky130hd's `DONT_USE_CELLS` (36 cells, read from `$FLOW_HOME/platforms/sky130hd/config.mk`). Five area-oriented ABC scripts run on each form and the network of fewest sites is kept (then fewest cells, then the first form and script). It is the smallest network this search finds, not a proven minimum:
 
 - `map_a`: `strash; dch -f; map -a; topo`
 - `amap`: `strash; dch -f; amap; topo`
@@ -8,7 +8,7 @@ Written by `make test` (`scripts/kitnet.tcl`, `tests/checks/70_kitnet.sh`); neve
 - `deep_amap`: `strash; &get -n; &deepsyn -I 1 -J 50 -S 1; &put; dch -f; amap; topo`
 - `deep_nf_a`: `strash; &get -n; &deepsyn -I 1 -J 50 -S 1; &dch -f; &nf -a -R 1000; &put`
 
-Area: the kit cells' LEF widths summed, in sites of 0.46 um. Leakage: ngspice on the network as a whole, each kit cell from the kit's SPICE netlist, at tt (25 C, 1.80 V) and ss (100 C, 1.60 V), `.lib combined/sky130.lib.spice`, gmin 1e-15, each kit cell on its own VPWR VPB VGND VNB sources, one session per corner: the current out of VPWR and VPB, mean over every input state. The kit netlist has no junction areas, so at ss (where junctions are about half of an extracted cell's leakage, issue 17) a ratio of ours (R+C extracted) to the network reads high, as `leak_ss_*` against the kit cell does. So the same sessions run once more with each kit cell extracted from its own layout exactly as ours are (`checks/extract_kit_rc.sh`, R and C): the like-for-like reference ("extracted" columns, the `kitnet_leakx_*` targets), as a cell with a kit counterpart is judged against `kit_extracted_leakage_A`. In every state at both corners, from the netlist and extracted, the network's output is at the level of the declared function (a wrong mapping fails the check). Delay: OpenSTA with the kit tt Liberty, worst input-to-output arrival at 0.05 ns input transition and 5 fF load (the datasheets' point). lp variants share their base cell's network. Ours beside it: sites from the build, leakage (R+C extracted) from `reports/leakage.csv` where the leakage bench has the cell (`-` where not). Targets (area at most 0.7x the network, lp 1.25x; leakage 0.5x, lp 0.25x against the netlist; lp 0.1x at tt and 0.5x at ss against the network extracted): `kitnet_*` in `cells/targets.tcl`, rows not met in `reports/unmet.md`. Per state: `reports/kitnet.tsv`.
+Area: the kit cells' LEF widths summed, in sites of 0.46 um. Leakage: ngspice on the network as a whole, each kit cell from the kit's SPICE netlist, at tt (25 C, 1.80 V) and ss (100 C, 1.60 V), `.lib combined/sky130.lib.spice`, gmin 1e-15, each kit cell on its own VPWR VPB VGND VNB sources, one session per corner: the current out of VPWR and VPB, mean over every input state. The kit netlist has no junction areas, so at ss (where junctions are about half of an extracted cell's leakage, specification S4.2) a ratio of ours (R+C extracted) to the network reads high, as `leak_ss_*` against the kit cell does. So the same sessions run once more with each kit cell extracted from its own layout exactly as ours are (`checks/extract_kit_rc.sh`, R and C): the like-for-like reference ("extracted" columns, the `kitnet_leakx_*` targets), as a cell with a kit counterpart is judged against `kit_extracted_leakage_A`. In every state at both corners, from the netlist and extracted, the network's output is at the level of the declared function (a wrong mapping fails the check). Delay: OpenSTA with the kit tt Liberty, worst input-to-output arrival at 0.05 ns input transition and 5 fF load (the datasheets' point). lp variants share their base cell's network. Ours beside it: sites from the build, leakage (R+C extracted) from `reports/leakage.csv` where the leakage bench has the cell (`-` where not). Targets (area at most 0.7x the network, lp 1.25x; leakage 0.5x, lp 0.25x against the netlist; lp 0.1x at tt and 0.5x at ss against the network extracted): `kitnet_*` in `cells/targets.tcl`, rows not met in `reports/unmet.md`. Per state: `reports/kitnet.tsv`.
 
 | cell | kit network | kit cells | sites | ours (sites) | leakage tt (pA) | extracted tt (pA) | ours tt (pA) | leakage ss (pA) | extracted ss (pA) | ours ss (pA) | delay tt (ns) | worst path | form, ABC script |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|

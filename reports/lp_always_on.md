@@ -74,7 +74,7 @@ itself is written by the next whole `make test`), the lp rows:
 | kitnet_leakx_tt_lp | th2of4lp_1 | 0.1x | 0.197x |
 
 The last four are the earlier lp cells under the stronger goals (their
-sizes are not changed here). Against the kit's netlist (issue 13's 0.25x
+sizes are not changed here). Against the kit's netlist (specification S4.3's 0.25x
 at ss, targets kept as they were) every lp cell misses at ss: the netlist
 has no junction areas, which are what an lp cell leaks at ss.
 
@@ -285,7 +285,7 @@ meets (at ss the junctions dominate) but which lowers tt by about half.
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | (base) | (base) | 14 | 0.88 | 3.431 | 0.824 | 7.028 | 0.516 | - | 150 (150) | 2/4 | tt, ss |
 | - | w 0.42 | 14 | 0.88 | 3.390 | 0.814 | 5.499 | 0.404 | - | 125 (150) | 3/4 | tt |
-| - | w 0.42 l 0.18 | - | - | - | - | - | - | - | - | - | not built: ilsynth: error: lp__tw22111__ps_nw042l018: pin access not measured (OpenROAD, see /work/wt_lp/build/study/lp/pinaccess/lp__tw22111__ps_nw042l018/pa.log) (build/study/lp/log/lp__tw22111__ps_nw042l018.build) |
+| - | w 0.42 l 0.18 | - | - | - | - | - | - | - | - | - | not built: ilsynth: error: lp__tw22111__ps_nw042l018: pin access not measured (OpenROAD, see build/study/lp/pinaccess/lp__tw22111__ps_nw042l018/pa.log) (build/study/lp/log/lp__tw22111__ps_nw042l018.build) |
 | w 1.0 | - | 17 | 1.06 | 2.589 | 0.622 | 8.720 | 0.641 | - | 150 (150) | 2/4 | tt, ss |
 | w 1.0 | w 0.42 | 17 | 1.06 | 2.548 | 0.612 | 7.191 | 0.528 | - | 150 (150) | 2/4 | tt, ss |
 | w 1.0 | w 0.42 l 0.18 | 17 | 1.06 | 2.503 | 0.601 | 7.138 | 0.524 | - | 125 (150) | 2/4 | tt, ss |

@@ -1382,7 +1382,7 @@ Current out of the supplies (VPWR + VPB), each supply on its own source,
 areas (ad/as/pd/ps); "kit extracted": the nearest sky130_fd_sc_hd cell's own
 layout extracted the same way, at the same input state (pins mapped by
 scripts/sim/kitmap.tcl): the like-for-like reference, and "ours/kit x" is ours
-(R+C) over it. Goals (issue 17, cells/targets.tcl): standard cells at most 0.5x at
+(R+C) over it. Goals (cells/targets.tcl): standard cells at most 0.5x at
 tt and 1.0x at ss, lp variants at most 0.25x at tt and 1.0x at ss.
 "kit netlist": the same kit cell from the kit's SPICE netlist, which has no
 junction areas, and "ours (no junctions)": ours without them, its like; at ss
@@ -1495,7 +1495,7 @@ swept from 1.80 V down in 25 mV steps (one ngspice session, one DC sweep per
 input state, 157.9 s). The lowest supply is the lowest
 step from which every higher one gives every input state's output within 10 % of
 the rail it should be at; ours and the nearest kit cell both extracted. Goal for
-the lp variants (issue 17): no higher than the kit cell's plus 25 mV.
+the lp variants (specification S4.7): no higher than the kit cell's plus 25 mV.
 
 | cell | ours mV | kit cell | kit mV | ours - kit mV | first failing state 25 mV lower (ours) |
 |---|---|---|---|---|---|

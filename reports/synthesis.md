@@ -1,4 +1,4 @@
-# Synthesis with ils_hd beside the kit (issue 16)
+# Synthesis with ils_hd beside the kit
 
 Written by `scripts/synthesis.tcl` (`make synthesis`; `tests/checks/47_synthesis.sh` in `make test`); do not edit.
 
@@ -230,7 +230,7 @@ Kit-only cells, per design and script: `add4` nf: maj3_1 x4, xnor2_1 x8; map: a2
 
 ## ils_hd cells: how often ABC picked each
 
-Instances over every design and script (ils mappings only). Nearest kit cell: the manifest's (`cells/cells.tcl`); same function: its tt Liberty function equals ours (pins mapped as `scripts/sim/kitmap.tcl`); where none does, the smallest kit network of the function (`reports/kitnet.tsv`, issue 14). Areas and leakage from `ils_hd__tt_025C_1v80.lib` and `sky130_fd_sc_hd__tt_025C_1v80.lib`.
+Instances over every design and script (ils mappings only). Nearest kit cell: the manifest's (`cells/cells.tcl`); same function: its tt Liberty function equals ours (pins mapped as `scripts/sim/kitmap.tcl`); where none does, the smallest kit network of the function (`reports/kitnet.tsv`, specification S1.2). Areas and leakage from `ils_hd__tt_025C_1v80.lib` and `sky130_fd_sc_hd__tt_025C_1v80.lib`.
 
 | cell | outputs | sites | leakage pW | nearest kit cell | same function | kit sites | kit leakage pW | picked at tt_025C_1v80 | picked at tt_025C_0v60 | picked at ff_n40C_1v95 | picked at ss_100C_1v60 | picked at ss_n40C_0v60 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|

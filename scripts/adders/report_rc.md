@@ -33,6 +33,6 @@ C-only figures of this table come from the sweep at 0.2 %, so they differ from t
   against 271 fF, every C of the adder summed): `extresist` spreads each cut net's capacitance,
   its coupling capacitances moved to the substrate on both sides, over the pieces, while
   `ext2spice` keeps the original capacitors of a net whose piece keeps the net's name (the
-  behaviour reported as Magic issue 550). Dropping the pieces' C instead leaves too little (S7
+  behaviour reported in Magic's issue tracker as number 550). Dropping the pieces' C instead leaves too little (S7
   2.25 ns, 1.17 ns): neither is exact, so the R+C figures here are Magic's netlist as it is, a
   pessimistic bound on capacitance, and the C-only figures stay the report's.
