@@ -12,7 +12,7 @@
 #   supply, read by scripts/adders/report.tcl and scripts/unmet.tcl),
 #   OUT/CORNER_MV.data (the waveforms); --adders picks adders of
 #   BUILD/adders/net (default every one there), --vectors short runs the
-#   sequence up to the issue's vectors and its falling-carry case, longest
+#   sequence up to the named vectors and its falling-carry case, longest
 #   the longest carry alone (from its previous state), full
 #   (default) adds the worst-vector candidates; --step-frac overrides the
 #   step cap (a fraction of the window: the cap study), OUT/stack_CORNER.tsv (the

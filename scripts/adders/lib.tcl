@@ -40,7 +40,7 @@ namespace eval adders {
     }
     # The vector sequence: {A B role label}, applied in order, each held for
     # one window.  role: init (the state before the first), named (the
-    # issue's vectors, each from its own previous state and toggling every
+    # vectors stated for the adders, each from its own previous state and toggling every
     # sum bit), setup (a previous state, not judged for delay), candidate
     # (a worst-vector candidate: a rising or falling carry through every
     # bit).  Every state is judged for its levels at the end of its window.

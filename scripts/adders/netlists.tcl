@@ -4,7 +4,7 @@
 #
 # Usage: tclsh scripts/adders/netlists.tcl BUILD ?--out DIR? ?--block DIR?
 #   kit   eight sky130_fd_sc_hd__fa_1 from the kit's SPICE netlist in a
-#         chain, CIN of bit 0 at VGND (the reference the issue names)
+#         chain, CIN of bit 0 at VGND (the reference of specification S13.1)
 #   kitx  the same chain, each fa_1 extracted from the kit's own layout
 #         (devices and C) exactly as ours are (BUILD/adders/cells,
 #         scripts/adders/extract.sh)

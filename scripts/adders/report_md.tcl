@@ -26,7 +26,7 @@ set md {}
 lappend md "# The 8-bit adders at transistor level (specification S13)" ""
 lappend md "Written by `make adders-sweep` (`scripts/adders/report.tcl md`) from the sweep's results\
 (`BUILD/adders/sweep`, every row in [file tail $tsv]); never edited by hand. `make test`\
-(`tests/checks/55_adders.sh`) runs the issue's vectors at tt 1.8 V, ss 1.6 V and the lowest\
+(`tests/checks/55_adders.sh`) runs the named vectors (roles longest and named, below) at tt 1.8 V, ss 1.6 V and the lowest\
 supplies stated here, and the list of figures not yet met (`reports/unmet.md`) takes the goals from it.\
 Every figure and the plot here: $run."
 if {$composed} { lappend md "" "**The ripple-carry adder here is the stand-in composed from eight extracted fa_1, not the routed block.**" }
@@ -109,7 +109,7 @@ lappend md ""
 
 # --- nominal -----------------------------------------------------------------
 lappend md "## At tt 25 C 1.8 V and ss 100 C 1.6 V" ""
-lappend md "| corner | adder | correct | S7, longest carry | COUT, longest carry | worst vector (settle) | energy, longest carry | energy, mean of the issue's 4 | standby leakage (min..max over states) |"
+lappend md "| corner | adder | correct | S7, longest carry | COUT, longest carry | worst vector (settle) | energy, longest carry | energy, mean of the 4 named vectors | standby leakage (min..max over states) |"
 lappend md "|---|---|---|---|---|---|---|---|---|"
 foreach c {tt ss} {
     set res [dict get $all $c [dict get $top $c]]
@@ -171,7 +171,7 @@ foreach c {tt ss} {
 }
 lappend md ""
 
-# --- against the kit RCA, the issue's figures --------------------------------
+# --- against the kit RCA, a user's figures -----------------------------------
 proc fig {c mv n what} {
     global all
     if {![dict exists $all $c $mv adder $n]} { return "-" }
@@ -184,10 +184,10 @@ proc fig {c mv n what} {
         leak { fa [dict get $res adder $n leak_mean] }
     }
 }
-lappend md "## Beside the kit RCA and the issue's figures" ""
-lappend md "The issue gives what a new user measured on the kit RCA (eight kit fa_1 from the kit SPICE,\
+lappend md "## Beside the kit RCA and a user's figures" ""
+lappend md "The column \"a user (kit RCA)\" is what a new user measured on the kit RCA (eight kit fa_1 from the kit SPICE,\
 each output loaded by an inv_1). Measured here:" ""
-set hdr "| figure | the issue (kit RCA) |"; set sep "|---|---|"
+set hdr "| figure | a user (kit RCA) |"; set sep "|---|---|"
 foreach n $names { append hdr " [dict get $label $n] |"; append sep "---|" }
 lappend md $hdr $sep
 proc lowtext {c n} {
@@ -200,7 +200,7 @@ proc lowtext {c n} {
     if {![dict exists $lows $c $n]} { return "-" }
     set l [dict get $lows $c $n]; expr {$l eq "" ? "-" : [format "%.3f V" [expr {$l / 1000.0}]]}
 }
-foreach {f issue c mv what} {
+foreach {f theirs c mv what} {
     "S7 at 1.8 V, tt" "1.04 ns" tt 1800 s7
     "S7 at 0.6 V, tt" "2.02 us" tt 600 s7
     "S7 at the adder's lowest supply, tt" "-" tt low s7
@@ -210,7 +210,7 @@ foreach {f issue c mv what} {
     "standby leakage, tt 1.8 V" "44 pA" tt 1800 leak
     "standby leakage, ss 100 C 1.6 V" "-" ss 1600 leak
 } {
-    set line "| $f | $issue |"
+    set line "| $f | $theirs |"
     foreach n $names {
         set m $mv
         # the adder's own lowest passing supply (the table above; the kit
@@ -333,7 +333,7 @@ if {[file exists $rcnotes]} { lappend md [string trim [ils_read $rcnotes]] "" }
 # --- the paper -------------------------------------------------------------
 lappend md "## The paper's figures (reported only)" ""
 lappend md "The paper (section 6, Fig. 10) simulates the longest carry, 11111111 + 00000001, in its 0.35 um\
-process at a monitor current of 10 nA (about 0.6 V, as the issue reads it): S7 after 5.1 us for its ripple-carry adder and\
+process at a monitor current of 10 nA (about 0.6 V, as the user reads it): S7 after 5.1 us for its ripple-carry adder and\
 3.4 us for its lookahead adder, with 9 and 5 threshold gates from X0, Y0 to S7 (ours: 10 and 4,\
 flow/ils_adders/about.md; their lp twins the same). Beside them, ours at tt 0.6 V:\
 ripple-carry [fig tt 600 rca s7], lookahead [fig tt 600 cla s7]; from lp cells, ripple-carry\

@@ -15,7 +15,7 @@
 #   RESULT: the bench's tt 600 mV result (BUILD/adders/sim/tt_600.result).
 # Prints one line per adder and output and "STA-LV ..." last, writes the
 # differences to RESULT's folder, sta_lv.tsv (the list of figures not yet
-# met holds them against the issue's goal, 15 %: cells/targets.tcl
+# met holds them against the bound of specification S13.7, 15 %: cells/targets.tcl
 # adders_sta_lv); exit 1 when a figure is missing.
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 if {[llength $argv] != 3} { puts stderr "usage: tclsh scripts/adders/sta_lv.tcl BUILD DESIGN RESULT"; exit 2 }

@@ -3,7 +3,7 @@
 #      ss 1.6 V) down to 25 mV, every state of the sequence, every adder
 #      (scripts/adders/dcsweep.tcl, one DC sweep a state: seconds);
 #   2. the transient bench (scripts/adders/bench.tcl) at the top with the
-#      full sequence (the worst-vector search), then with the issue's
+#      full sequence (the worst-vector search), then with the named
 #      vectors at 0.6 (tt) and 0.3 V and, for each adder, at its lowest supply
 #      with right DC levels and 25 mV either side (a transient costs
 #      minutes: it runs where the lowest supply is, the DC levels cover
@@ -69,7 +69,7 @@ if {![file exists [file join $out dc_$corner.result]]} {
 }
 set dc [ils_read [file join $out dc_$corner.result]]
 set mvs {}
-# 0.6 V at tt: the issue's and the paper's other supply
+# 0.6 V at tt: the user's and the paper's other supply
 foreach mv [expr {$corner eq "tt" ? {600 300} : {300}}] { if {$mv < $top} { lappend mvs $mv } }
 foreach n $tran_adders {
     set low [dict get $dc lowest $n]

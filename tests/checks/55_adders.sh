@@ -5,7 +5,7 @@
 # rcalp, clalp), each on its own supply, with the kit's RCA beside them
 # (scripts/adders/*, reports/adders.md):
 #   - tt 25 C 1.8 V: the standard adders and the kit RCA correct on the
-#     issue's vectors (11111111 + 00000001, the longest carry, and the
+#     named vectors (11111111 + 00000001, the longest carry, and the
 #     others, each from its own previous state), their delays, energy and
 #     leakage; the lp adders the longest carry (their own session: the
 #     sequence differs); ss 100 C 1.6 V: the standard adders' longest carry

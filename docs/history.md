@@ -555,7 +555,7 @@ is 6 sites narrower and leaks half as much at tt.
   own: gear, the step capped at a fraction of the window, the window
   scaled with the supply (C V / I: 10 ns at 1.8 V, 0.53 s at 0.15 V),
   leakage from an operating point per input state. `make test`
-  (`tests/checks/55_adders.sh`) runs the issue's vectors at tt 1.8 V, the
+  (`tests/checks/55_adders.sh`) runs the named vectors at tt 1.8 V, the
   longest carry at ss 100 C 1.6 V, and each adder's stated lowest supply
   (static levels at every 25 mV step above it, the transient there, the
   step below failing); `make adders-sweep` runs the sweep

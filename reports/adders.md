@@ -1,6 +1,6 @@
 # The 8-bit adders at transistor level (specification S13)
 
-Written by `make adders-sweep` (`scripts/adders/report.tcl md`) from the sweep's results (`BUILD/adders/sweep`, every row in adders_sweep.tsv); never edited by hand. `make test` (`tests/checks/55_adders.sh`) runs the issue's vectors at tt 1.8 V, ss 1.6 V and the lowest supplies stated here, and the list of figures not yet met (`reports/unmet.md`) takes the goals from it. Every figure and the plot here: the run of `make adders-sweep` of 2026-12-17, report written at commit 5b85c3aeec01.
+Written by `make adders-sweep` (`scripts/adders/report.tcl md`) from the sweep's results (`BUILD/adders/sweep`, every row in adders_sweep.tsv); never edited by hand. `make test` (`tests/checks/55_adders.sh`) runs the named vectors (roles longest and named, below) at tt 1.8 V, ss 1.6 V and the lowest supplies stated here, and the list of figures not yet met (`reports/unmet.md`) takes the goals from it. Every figure and the plot here: the run of `make adders-sweep` of 2026-12-17, report written at commit 5b85c3aeec01.
 
 ## What is simulated
 
@@ -52,7 +52,7 @@ The vector sequence (each state from the one before; make test runs states 0 to 
 
 ## At tt 25 C 1.8 V and ss 100 C 1.6 V
 
-| corner | adder | correct | S7, longest carry | COUT, longest carry | worst vector (settle) | energy, longest carry | energy, mean of the issue's 4 | standby leakage (min..max over states) |
+| corner | adder | correct | S7, longest carry | COUT, longest carry | worst vector (settle) | energy, longest carry | energy, mean of the 4 named vectors | standby leakage (min..max over states) |
 |---|---|---|---|---|---|---|---|---|
 | tt 1.8 V | ripple-carry (ours) | yes | 3.23 ns | 2.75 ns | 11111111 + 00000000 after 11111111 + 00000001 (falling carry) (6.63 ns) | 616 fJ | 536 fJ | 63.6 pA (32.3 pA..132 pA) |
 | tt 1.8 V | carry-lookahead (ours) | yes | 1.32 ns | 969 ps | 11111111 + 00000000 after 11111111 + 00000001 (falling carry) (2.37 ns) | 427 fJ | 432 fJ | 63.3 pA (34.8 pA..120 pA) |
@@ -89,11 +89,11 @@ The lowest supply with right static levels (every state of the sequence, one DC 
 | tt | 0.150 V (11111111 + 00000000: s0 0.101 V at 0.125 V) | 0.150 V (11111111 + 00000000: s0 0.105 V at 0.125 V) | 0.200 V (11111111 + 00000000: s0 0.153 V at 0.175 V) | 0.200 V (00000000 + 00000000: s1 0.131 V at 0.175 V) | 0.175 V (11111111 + 00000000: s0 0.113 V at 0.150 V) | 0.150 V (11111111 + 00000000: s0 0.104 V at 0.125 V) |
 | ss | 0.275 V (11111111 + 00000001: s1 0.032 V at 0.250 V) | 0.275 V (00000001 + 11111111: cout 0.223 V at 0.250 V) | 0.325 V (00000000 + 00000000: s0 0.135 V at 0.300 V) | 0.325 V (11111111 + 00000001: s3 0.296 V at 0.300 V) | 0.175 V (11111111 + 11111111: s1 0.110 V at 0.150 V) | 0.225 V (11111111 + 00000000: s0 0.177 V at 0.200 V) |
 
-## Beside the kit RCA and the issue's figures
+## Beside the kit RCA and a user's figures
 
-The issue gives what a new user measured on the kit RCA (eight kit fa_1 from the kit SPICE, each output loaded by an inv_1). Measured here:
+The column "a user (kit RCA)" is what a new user measured on the kit RCA (eight kit fa_1 from the kit SPICE, each output loaded by an inv_1). Measured here:
 
-| figure | the issue (kit RCA) | ripple-carry (ours) | carry-lookahead (ours) | ripple-carry, lp cells (ours) | carry-lookahead, lp cells (ours) | kit RCA (kit SPICE) | kit RCA (kit layout extracted) |
+| figure | a user (kit RCA) | ripple-carry (ours) | carry-lookahead (ours) | ripple-carry, lp cells (ours) | carry-lookahead, lp cells (ours) | kit RCA (kit SPICE) | kit RCA (kit layout extracted) |
 |---|---|---|---|---|---|---|---|
 | S7 at 1.8 V, tt | 1.04 ns | 3.23 ns | 1.32 ns | 4.95 ns | 2.17 ns | 1.03 ns | 1.74 ns |
 | S7 at 0.6 V, tt | 2.02 us | 8.46 us | 3.57 us | fails | 40.2 us | 1.94 us | - |
@@ -118,22 +118,22 @@ The two adders again, each cell its lp twin (flow/ils_adders/about.md, "The lp a
 
 Why the figures differ (written from the measurements above; `scripts/adders/report_notes.md`):
 
-- **Kit RCA, S7 at 1.8 V**: the kit SPICE chain here gives the issue's figure (1.03 ns against
+- **Kit RCA, S7 at 1.8 V**: the kit SPICE chain here gives the user's figure (1.03 ns against
   1.04 ns): same netlist, same load; the step cap and the ramps account for the rest. The same
   chain extracted from the kit's own layout (devices and wiring C inside each fa_1) is about 1.7x
   slower: the kit netlist has no parasitic capacitance at all. Our adders carry their cells' and
   the block's wiring C, so the like-for-like reference for our delay and energy is the extracted
   column, not the kit netlist's.
-- **Kit RCA, energy per addition**: 156 fJ here against the issue's 230 fJ. Here only the adder's
+- **Kit RCA, energy per addition**: 156 fJ here against the user's 230 fJ. Here only the adder's
   own supply is counted, over one window; the nine load inverters are on a supply of their own and
   the inputs are ideal sources. Counting the load inverters' switching (and the drivers of the
-  inputs' gate charge) as well gives more; the issue does not say what its 230 fJ counts.
+  inputs' gate charge) as well gives more; the user does not say what the 230 fJ counts.
 - **Kit RCA, standby leakage**: 35.9 pA, the mean over the bench's 8 input states (25.7 to
-  55.1 pA by state) of the adder's supply alone; the issue's 44 pA is within that range, and the
+  55.1 pA by state) of the adder's supply alone; the user's 44 pA is within that range, and the
   nine load inverters (0.82 pA each, reports/sim.md) would add about 7 pA to a measurement that
   counts them.
-- **Kit RCA, lowest supply**: its static levels are right down to 0.175 V at tt, as the issue
-  found; at ss 100 C this bench steps by 25 mV, so the issue's 0.16 V falls between our 0.175 V
+- **Kit RCA, lowest supply**: its static levels are right down to 0.175 V at tt, as the user
+  found; at ss 100 C this bench steps by 25 mV, so the user's 0.16 V falls between our 0.175 V
   and 0.150 V.
 - **Our ripple-carry adder is about 3x slower than the kit's netlist (1.8x its extracted
   layout)**: in our fa_1 (cells/ils_hd__fa_1.sch) the carry Cb = MAJI(A, B, CIN) pulls up
@@ -287,7 +287,7 @@ C-only figures of this table come from the sweep at 0.2 %, so they differ from t
 
 ## The paper's figures (reported only)
 
-The paper (section 6, Fig. 10) simulates the longest carry, 11111111 + 00000001, in its 0.35 um process at a monitor current of 10 nA (about 0.6 V, as the issue reads it): S7 after 5.1 us for its ripple-carry adder and 3.4 us for its lookahead adder, with 9 and 5 threshold gates from X0, Y0 to S7 (ours: 10 and 4, flow/ils_adders/about.md; their lp twins the same). Beside them, ours at tt 0.6 V: ripple-carry 8.46 us, lookahead 3.57 us; from lp cells, ripple-carry fails, lookahead 40.2 us. Different process, device sizes and supply definition: no figure here is judged against the paper's.
+The paper (section 6, Fig. 10) simulates the longest carry, 11111111 + 00000001, in its 0.35 um process at a monitor current of 10 nA (about 0.6 V, as the user reads it): S7 after 5.1 us for its ripple-carry adder and 3.4 us for its lookahead adder, with 9 and 5 threshold gates from X0, Y0 to S7 (ours: 10 and 4, flow/ils_adders/about.md; their lp twins the same). Beside them, ours at tt 0.6 V: ripple-carry 8.46 us, lookahead 3.57 us; from lp cells, ripple-carry fails, lookahead 40.2 us. Different process, device sizes and supply definition: no figure here is judged against the paper's.
 
 ## Waveforms
 
@@ -307,8 +307,8 @@ not depend on it.
 
 **make test** (`tests/checks/55_adders.sh`, measured on cores 2 and 3 with
 `taskset -c 2,3`, other jobs on the machine, load average about 12): extraction of the block
-15 s, then four sessions two at a time (tt 1.8 V the issue's vectors, rca + cla + kit; tt 0.150 V
-the issue's vectors, rca + cla; the static levels at tt, every 25 mV; ss 1.6 V the longest carry
+15 s, then four sessions two at a time (tt 1.8 V the named vectors, rca + cla + kit; tt 0.150 V
+the named vectors, rca + cla; the static levels at tt, every 25 mV; ss 1.6 V the longest carry
 and the leakage) 231 s; **250 s wall, 255 s CPU** in all, 8 checks. The two cores were shared
 (CPU time about equal to wall time: one core's worth), so on two free cores it should take
 about 130 to 190 s: at or over the 3 minutes given to it. The full sweep (make adders-sweep):

@@ -6,8 +6,8 @@ not depend on it.
 
 **make test** (`tests/checks/55_adders.sh`, measured on cores 2 and 3 with
 `taskset -c 2,3`, other jobs on the machine, load average about 12): extraction of the block
-15 s, then four sessions two at a time (tt 1.8 V the issue's vectors, rca + cla + kit; tt 0.150 V
-the issue's vectors, rca + cla; the static levels at tt, every 25 mV; ss 1.6 V the longest carry
+15 s, then four sessions two at a time (tt 1.8 V the named vectors, rca + cla + kit; tt 0.150 V
+the named vectors, rca + cla; the static levels at tt, every 25 mV; ss 1.6 V the longest carry
 and the leakage) 231 s; **250 s wall, 255 s CPU** in all, 8 checks. The two cores were shared
 (CPU time about equal to wall time: one core's worth), so on two free cores it should take
 about 130 to 190 s: at or over the 3 minutes given to it. The full sweep (make adders-sweep):

@@ -1,21 +1,21 @@
 Why the figures differ (written from the measurements above; `scripts/adders/report_notes.md`):
 
-- **Kit RCA, S7 at 1.8 V**: the kit SPICE chain here gives the issue's figure (1.03 ns against
+- **Kit RCA, S7 at 1.8 V**: the kit SPICE chain here gives the user's figure (1.03 ns against
   1.04 ns): same netlist, same load; the step cap and the ramps account for the rest. The same
   chain extracted from the kit's own layout (devices and wiring C inside each fa_1) is about 1.7x
   slower: the kit netlist has no parasitic capacitance at all. Our adders carry their cells' and
   the block's wiring C, so the like-for-like reference for our delay and energy is the extracted
   column, not the kit netlist's.
-- **Kit RCA, energy per addition**: 156 fJ here against the issue's 230 fJ. Here only the adder's
+- **Kit RCA, energy per addition**: 156 fJ here against the user's 230 fJ. Here only the adder's
   own supply is counted, over one window; the nine load inverters are on a supply of their own and
   the inputs are ideal sources. Counting the load inverters' switching (and the drivers of the
-  inputs' gate charge) as well gives more; the issue does not say what its 230 fJ counts.
+  inputs' gate charge) as well gives more; the user does not say what the 230 fJ counts.
 - **Kit RCA, standby leakage**: 35.9 pA, the mean over the bench's 8 input states (25.7 to
-  55.1 pA by state) of the adder's supply alone; the issue's 44 pA is within that range, and the
+  55.1 pA by state) of the adder's supply alone; the user's 44 pA is within that range, and the
   nine load inverters (0.82 pA each, reports/sim.md) would add about 7 pA to a measurement that
   counts them.
-- **Kit RCA, lowest supply**: its static levels are right down to 0.175 V at tt, as the issue
-  found; at ss 100 C this bench steps by 25 mV, so the issue's 0.16 V falls between our 0.175 V
+- **Kit RCA, lowest supply**: its static levels are right down to 0.175 V at tt, as the user
+  found; at ss 100 C this bench steps by 25 mV, so the user's 0.16 V falls between our 0.175 V
   and 0.150 V.
 - **Our ripple-carry adder is about 3x slower than the kit's netlist (1.8x its extracted
   layout)**: in our fa_1 (cells/ils_hd__fa_1.sch) the carry Cb = MAJI(A, B, CIN) pulls up
