@@ -615,7 +615,6 @@ target todo_limits {
 target todo_specification {
     figure  "The library's specification in one place: parts not built"
     measure {kind not_built items {
-        "no numbers of the work in the files" "tracked files (docs/history.md, docs/guide.md, code comments, tests) still name the work by number, and no test greps for it"
         "reports name their run" "most generated reports name no commit, date and command, and no test checks that each begins with its run"
     }}
     cmp le bound 0

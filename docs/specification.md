@@ -1051,7 +1051,7 @@ Target `todo_specification`.
   tracked file naming the project's past requests by number; the README
   as a user's guide held under 400 lines by a test, the guide and the
   history in the project's terms; every generated report naming the
-  commit, date and command of its run.
+  commit, date and command of its run (the one part not built yet).
 - Reason: a user reads what the library must be in one document, and
   each report says which run it comes from.
 - Report: `reports/unmet.md`.
