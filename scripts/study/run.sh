@@ -49,4 +49,5 @@ tclsh scripts/study/std_variants.tcl "$BUILD/netlist" "$T" 0.18 || exit 1
 scripts/study/cells.sh "$T" "$BUILD" "$JOBS" "$S/device/ss.tsv" || exit 1
 step "standard cells at L = 0.18"
 tclsh scripts/study/report.tcl "$BUILD" reports || exit 1
+scripts/report_stamp.sh "make study" reports/leakage_study.md || exit 1
 step "report"

@@ -74,4 +74,22 @@ foreach {w n} [list "work[string cat tree]" 1 "the CI lan[string cat ding]" 1 "s
         "iss[string cat ue "\n# " 19]" 1 "iss[string cat ue - 15] status" 1 "the lan[string cat ding] gear" 1 "landings, outlandish" 0 "an ngspice session" 0] {
     check "process_words on '$w' finds $n" {[llength [process_words $w]] == $n}
 }
+# every Markdown report under reports/ names its run in its first lines
+# (scripts/report_stamp.sh: "Run: commit C, DATE (UTC), `COMMAND`.")
+proc stamped {text} {
+    foreach l [lrange [split $text \n] 0 4] {
+        if {[regexp {^Run: commit \S+.*, [0-9]{4}-[0-9]{2}-[0-9]{2} \(UTC\), `[^`]+`} $l]} { return 1 }
+    }
+    return 0
+}
+set unstamped {}
+foreach f [lsort [concat [glob -nocomplain -directory [file join $root reports] *.md] \
+        [glob -nocomplain -directory [file join $root reports datasheets] *.md]]] {
+    if {![stamped [readf $f]]} { lappend unstamped [string range $f [string length $root/] end] }
+}
+check "every report names its run in its first lines (not: [join $unstamped {, }])" {[llength $unstamped] == 0}
+# a deliberate test bug: a report whose stamp line is taken out
+set rep [readf [file join $root reports cells.md]]
+set cut [join [lmap l [split $rep \n] {expr {[string match "Run: commit *" $l] ? [continue] : $l}}] \n]
+check "a report without its run stamp is found" {![stamped $cut]}
 unit_done "unit docs"

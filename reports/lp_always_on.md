@@ -1,5 +1,7 @@
 # The always-on family's lp cells: sizes, levers and goals
 
+Run: commit 023620d, 2026-12-17 (UTC), `scripts/study/lp_sweep.sh`, `scripts/study/lp_levers.sh` and `scripts/study/lp_table.tcl` (below; written from their tables, not by make test).
+
 How the lp variants of inv_1, buf_1, fa_1, ha_1, tw22111_1 and tw2111_1
 (`cells/cells.tcl`, `ils_hd__invlp_1` ... `ils_hd__tw22111lp_1`) were sized,
 measured on 2026-12-17 on 2 cores with the generator of 486abfe and the
