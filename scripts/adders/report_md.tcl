@@ -25,7 +25,7 @@ set run "the run of `make adders-sweep` of $swdate, report written at commit $co
 set md {}
 lappend md "# The 8-bit adders at transistor level (specification S13)" ""
 lappend md "Written by `make adders-sweep` (`scripts/adders/report.tcl md`) from the sweep's results\
-(`BUILD/adders/sweep`, every row in [file tail $tsv]); never edited by hand. `make test`\
+(`BUILD/adders/sweep`, every row in [file tail $tsv]); every figure in it is this run's. `make test`\
 (`tests/checks/55_adders.sh`) runs the named vectors (roles longest and named, below) at tt 1.8 V, ss 1.6 V and the lowest\
 supplies stated here, and the list of figures not yet met (`reports/unmet.md`) takes the goals from it.\
 Every figure and the plot here: $run."
@@ -254,8 +254,11 @@ standard adders and the kit SPICE netlist's RCA:" ""
     foreach n $names { if {$n ne "kitx"} { append line " [lowtext tt $n] |" } }
     lappend md $line ""
 }
-set notes [file join [file dirname [file normalize [info script]]] report_notes.md]
-if {[file exists $notes]} { lappend md [string trim [ils_read $notes]] "" }
+# (why the figures differ from a user's: notes written from the run of
+# 2026-12-17, in docs/guide.md, never pasted here as this run's figures)
+lappend md "Why these figures differ from a user's (the kit netlist's missing parasitics, what an energy\
+counts, the states a leakage is the mean of): docs/guide.md, \"The adders' figures: notes from the run of\
+2026-12-17\" (its figures are that run's, not this one's)." ""
 
 # --- over the supply ---------------------------------------------------------
 lappend md "## Longest-carry S7 delay over the supply (tt)" ""
@@ -327,8 +330,8 @@ foreach r [read_tsv $rctsv] {
  [dict get $r s7_ratio] | [dict get $r energy_ratio] | [dict get $r ngspice_rc_s] s |"
 }
 lappend md ""
-set rcnotes [file join [file dirname [file normalize [info script]]] report_rc.md]
-if {[file exists $rcnotes]} { lappend md [string trim [ils_read $rcnotes]] "" }
+lappend md "Why the extraction with R is flattened and keeps the wiring R alone, and what the R+C netlist\
+adds: docs/guide.md, \"The adders with R: notes from the run of 2026-12-17\"." ""
 
 # --- the paper -------------------------------------------------------------
 lappend md "## The paper's figures (reported only)" ""

@@ -233,102 +233,20 @@ if {[file normalize $argv0] eq [file normalize [info script]]} {
         }
         append md ".\n\n"
     }
-    append md "**Where the worst points came from, and what was fixed.** (1) *Resistance counted\
-        twice (ours, fixed).* The kit's FET models carry their own source and drain series\
-        resistance (`rsh = swx_nrds` times `nrs`/`nrd`, by default 0.14/w squares: about 125 ohm a\
-        side for an nfet of W 0.65, 259 ohm for a pfet_01v8_hvt of W 1), calibrated on contacted\
-        devices; Magic's R+C extraction added the same diffusion and licon resistance again (licon\
-        on pdiff 585 ohm a cut, on ndiff 185 ohm, plus the diffusion's sheet R), so every edge, and\
-        the pfet's rise most, came out slow. The characterisation netlist now has the extraction's\
-        capacitances and junction areas with its resistors shorted (`sim_canonical` in\
-        scripts/liberty/sim.tcl): on the extracted kit cells the delay mean |error| went from\
-        9.9 % to 5.3 % and the transitions' from 18.8 % to 8.0 % (max 119 % -> 133 %, the same\
-        point, below); taking Magic's resistance instead of the models' (nrs = nrd = 0) gave 6.2 %\
-        and 10.9 %. What goes with it is the cells' li1 and poly wiring resistance, a few hundred\
-        ohm at most against a drive of several kilohm. (2) *The kit's inv_1 itself.* Nearly all\
-        entries over 20 % are inv_1's. The kit's inv_1 tables imply a pull-up 15 % stronger than\
-        the identical output pfet (W 1, L 0.15) of the kit's own maj3_1 and fa_1: rise_transition\
-        grows with load by 8.0 ns/pF at the fastest slew for inv_1 against 9.5 ns/pF (maj3_1 X)\
-        and 9.4 ns/pF (fa_1 COUT); the fall slopes agree (4.4, 4.2, 4.2 ns/pF). Ours is 10.5 ns/pF\
-        for all three, the same device giving the same drive. A stronger pull-up also raises the\
-        switching threshold, which is what the slow-slew corner measures: inv_1 cell_fall at slew\
-        1.5 ns and 0.0005 pF is -11 ps (ours) against 32 ps (kit), a 43 ps shift on a 2.5 ns\
-        ramp, 133 % against the 5 ps floor; cell_rise at the same point moves the other way. No\
-        setting of ours makes inv_1 agree without making maj3_1 and fa_1 disagree. (3) *The rest*:\
-        the rise tables of maj3_1 and fa_1 stay about 10 % slow (rise_transition bias +9 to\
-        +14 %), the fall tables within a few %: the pfet_01v8_hvt of `libs.tech/combined` is\
-        weaker than what the kit was characterised with (its provenance is not documented). The\
-        thresholds are the kit's (20/50/80 %, slew_derate 1) and so is the input (the kit's\
-        normalized_driver_waveform is a linear ramp of slew/0.6, as ours). Input capacitance\
-        stays 13 to 38 % over the kit's: Magic's wiring capacitance of a pin (fa_1 A: 4.8 fF, 3.1 fF\
-        of it to the substrate) is about 1.7 times what the kit's pin capacitances leave over the\
-        gates (the schematic netlist's pin capacitance), an extraction matter, not the\
-        characteriser's. The accuracy targets (mean 5 %, worst 20 %) stay rows of\
-        reports/unmet.md until the kit's inv_1 is explained.\n\n"
-    append md "Where the two netlists disagree with the kit, the schematic (no parasitics, no\
-        junction areas) is fast on every multi-stage cell, as it should be; our own accuracy (time\
-        step, interpolation) is within 0.3 % mean (max 4 %, on a 13 ps delay) of a 2 ps,\
-        reltol 1e-4 reference (inv_1, buf_1, maj3_1, ha_1), and re-simulation between grid points\
-        agrees with the tables (views_interp).\n\n"
-    append md "## Low-supply corners (tt_025C_0v60, ss_n40C_0v60)\n\n"
-    append md "The kit's hd Liberty stops at 1.28 V; its model corners (tt, ss, ff, sf, fs of\
-        `libs.tech/combined`) take any temperature, so both corners run on the kit's own tt and\
-        ss models at 25 C and -40 C. Both are built by `make views` and checked by make test\
-        like the nominal ones (committed equals regenerated, Yosys, OpenSTA and OpenROAD with\
-        a path through every cell, functions). **Index.** The kit's slew index (0.01 to 1.5 ns)\
-        spans its inv_1's fastest edge (fall at the smallest load, 7.8 ps) to its slowest (rise\
-        at the largest load, 1.47 ns); `scripts/liberty/lv_index.tcl` measures the same two edges\
-        of our inv_1 at a corner (each input ramp as slow as the edge it drives) and takes the\
-        7-point geometric series between them (at tt_025C_1v80 it gives 0.0087 to 1.9 ns, next to\
-        the kit's 0.01 to 1.5). Measured: tt_025C_0v60 fall 6.4 ns, rise 6.2 us: slews 6.4 to\
-        6200 ns; ss_n40C_0v60 fall 116 ns, rise 4.1 ms (the pfet_01v8_hvt is in weak inversion\
-        at 0.6 V; cold is the slow corner, by 660x on the rise against tt): slews 120 ns to\
-        4.1 ms. Loads stay the kit's (a net's capacitance does not change with the supply).\
-        **max_transition** is the top of the slew index (6200 ns, 4.1 ms), chosen as the kit's\
-        1.5 ns is: the slowest edge of the library's inv_1, so that every slew a cell may see is\
-        in its tables; max_capacitance is then found as at nominal (the load where the slowest\
-        transition of any arc at any slew reaches it). abstol and gmin are 1e-15 (an ss -40 C\
-        pull-up is 20 pA).\n\n"
-    append md "**Time step per table point.** One time step per corner (set by the fastest edge)\
-        across 3 (tt) to 5 (ss) decades of edge speed cost 2.1 to 3.1x a nominal corner's time\
-        points per arc at tt_025C_0v60 and 113x for inv_1 at ss_n40C_0v60. Now\
-        (scripts/liberty/sim.tcl, sim_edges; characterise.tcl, char_probe) every table point\
-        and edge of a low-supply corner is its own transient in the same circuit (the input\
-        source altered between runs, each from its own operating point), ending 2x the arc's\
-        settling time after the input ramp, its largest step 1/50 of its length: about 100\
-        time points each at any supply (tt_025C_0v60: 7 938 transients, 816 000 points, 102\
-        each; ss_n40C_0v60: 95 each; a nominal corner's 7-pulse transient takes 1 053, 75 an\
-        edge). The settling time comes from a first estimate per arc: at its smallest and\
-        largest load and fastest slew, both edges with a long window (30x a load-scaled guess,\
-        200 steps), the time the output takes to come within 1 % of its rail; linear in the\
-        load between them. Why per arc: at 0.6 V the cells' own delays differ by 100x at one\
-        load (the lp cells' long channels in weak inversion are 20x slower than their length\
-        says), so a corner-wide rule left 40 % of the jobs to retries. Every point is still\
-        settle-checked (output within 1 % of its rail at the window's end, and at its start);\
-        one that does not settle runs again with 3x its window, up to 4 times, then is an\
-        error naming cell, arc and point. The nominal corners keep their rule (one 7-pulse\
-        transient per load, 0.5 ns step): their tables are byte-equal to before. **Accuracy**\
-        against a reference of 500 steps per transient and reltol 1e-4 (inv_1, buf_1, maj3_1,\
-        ha_1, tw211_1; 1 176 delay entries a corner): tt_025C_0v60 delay mean |difference|\
-        0.08 % (max 0.6 %), transitions 0.6 % mean (max 5.5 %, tw211_1 C->X fall_transition,\
-        549 vs 581 ns); ss_n40C_0v60 delay 0.07 % (max 2.9 %), transitions 0.4 % mean. **Cost** (make\
-        views-build on 2 cores, `taskset -c 2,3`, make -j2 as CI, 2026-12-17, same machine\
-        load): the three nominal corners 291 s, all five 414 s (+123 s); per corner\
-        tt_025C_1v80 138 s, ss_100C_1v60 147 s, ff_n40C_1v95 137 s, tt_025C_0v60 186 s (first\
-        estimate 15 s), ss_n40C_0v60 139 s (first estimate 27 s, three rounds for the cells\
-        that never settle).\n\n"
-    append md "**Cells that cannot work there** (declared in sim.tcl `::sim_unusable`, still\
-        characterised on every run and left out of that corner's Liberty only when they fail\
-        for the declared reason, named in the Liberty's header; a declaration that no longer\
-        holds is an error; rows liberty_lv_cells_tt and liberty_lv_cells_ss of\
-        reports/unmet.md). tt_025C_0v60: the five lp cells (maj3lp_1, maji3lp_1, th2of4lp_1,\
-        th3of4lp_1, tw211lp_1) switch, but their rise at the smallest load is 8.3 to 18 us,\
-        over max_transition (6.2 us; about 590 us at the largest load against inv_1's 6.2 us).\
-        ss_n40C_0v60: the same five and maji3_1 and fa_1 do not bring their output within 1 % of\
-        the rail: the lp cells' outputs stay between 0.09 and 0.33 V at DC (not a logic level; why\
-        was not studied here: the long-L devices in weak inversion at -40 C), fa_1's SUM\
-        stops at 0.587 V and maji3_1's Y at 0.580 V (2 and 3 % short of the rail, logic levels\
-        but not settled by the characteriser's 1 % rule, which is not widened).\n\n"
+    append md "How the characteriser works, what was found and fixed on the way, and the\
+        low-supply corners' method, with the runs that measured them: docs/guide.md, \"The\
+        characteriser: method notes and the measurements behind them\".\n\n"
+    # the cells each corner's Liberty leaves out, as declared (sim.tcl
+    # ::sim_unusable, which the characteriser checks on every run)
+    append md "## Cells a corner leaves out\n\n"
+    append md "Declared in scripts/liberty/sim.tcl `::sim_unusable` (each still characterised on every\
+        run and left out of that corner's Liberty only when it fails for the declared reason, named\
+        in the Liberty's header; rows liberty_lv_cells_* and liberty_nominal_cells_* of reports/unmet.md):\n\n"
+    dict for {co decl} $::sim_unusable {
+        if {![dict size $decl]} { append md "- $co: none\n"; continue }
+        dict for {c why} $decl { append md "- $co: `$c`: $why\n" }
+    }
+    append md "\n"
 
     # times per cell per corner, from the characterise.tcl outputs
     set times [dict create]; set corners {}

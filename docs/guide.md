@@ -969,3 +969,127 @@ there); its width (11 sites, kit maj3_1 8); and its synthesis time in
 `make bench` (not rerun: the bench rebuilds the library and its wall-time
 rows need idle cores).
 
+## The characteriser: method notes and the measurements behind them
+
+These notes were written into `reports/characterisation.md` by its writer until the report kept to what each run measures; their figures come from the runs of 2026-12-16 and 2026-12-17 that they name (the history of the work, `docs/history.md`), not from the current run.
+
+**Where the worst points came from, and what was fixed.** (1) *Resistance counted twice (ours, fixed).* The kit's FET models carry their own source and drain series resistance (`rsh = swx_nrds` times `nrs`/`nrd`, by default 0.14/w squares: about 125 ohm a side for an nfet of W 0.65, 259 ohm for a pfet_01v8_hvt of W 1), calibrated on contacted devices; Magic's R+C extraction added the same diffusion and licon resistance again (licon on pdiff 585 ohm a cut, on ndiff 185 ohm, plus the diffusion's sheet R), so every edge, and the pfet's rise most, came out slow. The characterisation netlist now has the extraction's capacitances and junction areas with its resistors shorted (`sim_canonical` in scripts/liberty/sim.tcl): on the extracted kit cells the delay mean |error| went from 9.9 % to 5.3 % and the transitions' from 18.8 % to 8.0 % (max 119 % -> 133 %, the same point, below); taking Magic's resistance instead of the models' (nrs = nrd = 0) gave 6.2 % and 10.9 %. What goes with it is the cells' li1 and poly wiring resistance, a few hundred ohm at most against a drive of several kilohm. (2) *The kit's inv_1 itself.* Nearly all entries over 20 % are inv_1's. The kit's inv_1 tables imply a pull-up 15 % stronger than the identical output pfet (W 1, L 0.15) of the kit's own maj3_1 and fa_1: rise_transition grows with load by 8.0 ns/pF at the fastest slew for inv_1 against 9.5 ns/pF (maj3_1 X) and 9.4 ns/pF (fa_1 COUT); the fall slopes agree (4.4, 4.2, 4.2 ns/pF). Ours is 10.5 ns/pF for all three, the same device giving the same drive. A stronger pull-up also raises the switching threshold, which is what the slow-slew corner measures: inv_1 cell_fall at slew 1.5 ns and 0.0005 pF is -11 ps (ours) against 32 ps (kit), a 43 ps shift on a 2.5 ns ramp, 133 % against the 5 ps floor; cell_rise at the same point moves the other way. No setting of ours makes inv_1 agree without making maj3_1 and fa_1 disagree. (3) *The rest*: the rise tables of maj3_1 and fa_1 stay about 10 % slow (rise_transition bias +9 to +14 %), the fall tables within a few %: the pfet_01v8_hvt of `libs.tech/combined` is weaker than what the kit was characterised with (its provenance is not documented). The thresholds are the kit's (20/50/80 %, slew_derate 1) and so is the input (the kit's normalized_driver_waveform is a linear ramp of slew/0.6, as ours). Input capacitance stays 13 to 38 % over the kit's: Magic's wiring capacitance of a pin (fa_1 A: 4.8 fF, 3.1 fF of it to the substrate) is about 1.7 times what the kit's pin capacitances leave over the gates (the schematic netlist's pin capacitance), an extraction matter, not the characteriser's. The accuracy targets (mean 5 %, worst 20 %) stay rows of reports/unmet.md until the kit's inv_1 is explained.
+
+Where the two netlists disagree with the kit, the schematic (no parasitics, no junction areas) is fast on every multi-stage cell, as it should be; our own accuracy (time step, interpolation) is within 0.3 % mean (max 4 %, on a 13 ps delay) of a 2 ps, reltol 1e-4 reference (inv_1, buf_1, maj3_1, ha_1), and re-simulation between grid points agrees with the tables (views_interp).
+
+## Low-supply corners (tt_025C_0v60, ss_n40C_0v60)
+
+The kit's hd Liberty stops at 1.28 V; its model corners (tt, ss, ff, sf, fs of `libs.tech/combined`) take any temperature, so both corners run on the kit's own tt and ss models at 25 C and -40 C. Both are built by `make views` and checked by make test like the nominal ones (committed equals regenerated, Yosys, OpenSTA and OpenROAD with a path through every cell, functions). **Index.** The kit's slew index (0.01 to 1.5 ns) spans its inv_1's fastest edge (fall at the smallest load, 7.8 ps) to its slowest (rise at the largest load, 1.47 ns); `scripts/liberty/lv_index.tcl` measures the same two edges of our inv_1 at a corner (each input ramp as slow as the edge it drives) and takes the 7-point geometric series between them (at tt_025C_1v80 it gives 0.0087 to 1.9 ns, next to the kit's 0.01 to 1.5). Measured: tt_025C_0v60 fall 6.4 ns, rise 6.2 us: slews 6.4 to 6200 ns; ss_n40C_0v60 fall 116 ns, rise 4.1 ms (the pfet_01v8_hvt is in weak inversion at 0.6 V; cold is the slow corner, by 660x on the rise against tt): slews 120 ns to 4.1 ms. Loads stay the kit's (a net's capacitance does not change with the supply). **max_transition** is the top of the slew index (6200 ns, 4.1 ms), chosen as the kit's 1.5 ns is: the slowest edge of the library's inv_1, so that every slew a cell may see is in its tables; max_capacitance is then found as at nominal (the load where the slowest transition of any arc at any slew reaches it). abstol and gmin are 1e-15 (an ss -40 C pull-up is 20 pA).
+
+**Time step per table point.** One time step per corner (set by the fastest edge) across 3 (tt) to 5 (ss) decades of edge speed cost 2.1 to 3.1x a nominal corner's time points per arc at tt_025C_0v60 and 113x for inv_1 at ss_n40C_0v60. Now (scripts/liberty/sim.tcl, sim_edges; characterise.tcl, char_probe) every table point and edge of a low-supply corner is its own transient in the same circuit (the input source altered between runs, each from its own operating point), ending 2x the arc's settling time after the input ramp, its largest step 1/50 of its length: about 100 time points each at any supply (tt_025C_0v60: 7 938 transients, 816 000 points, 102 each; ss_n40C_0v60: 95 each; a nominal corner's 7-pulse transient takes 1 053, 75 an edge). The settling time comes from a first estimate per arc: at its smallest and largest load and fastest slew, both edges with a long window (30x a load-scaled guess, 200 steps), the time the output takes to come within 1 % of its rail; linear in the load between them. Why per arc: at 0.6 V the cells' own delays differ by 100x at one load (the lp cells' long channels in weak inversion are 20x slower than their length says), so a corner-wide rule left 40 % of the jobs to retries. Every point is still settle-checked (output within 1 % of its rail at the window's end, and at its start); one that does not settle runs again with 3x its window, up to 4 times, then is an error naming cell, arc and point. The nominal corners keep their rule (one 7-pulse transient per load, 0.5 ns step): their tables are byte-equal to before. **Accuracy** against a reference of 500 steps per transient and reltol 1e-4 (inv_1, buf_1, maj3_1, ha_1, tw211_1; 1 176 delay entries a corner): tt_025C_0v60 delay mean |difference| 0.08 % (max 0.6 %), transitions 0.6 % mean (max 5.5 %, tw211_1 C->X fall_transition, 549 vs 581 ns); ss_n40C_0v60 delay 0.07 % (max 2.9 %), transitions 0.4 % mean. **Cost** (make views-build on 2 cores, `taskset -c 2,3`, make -j2 as CI, 2026-12-17, same machine load): the three nominal corners 291 s, all five 414 s (+123 s); per corner tt_025C_1v80 138 s, ss_100C_1v60 147 s, ff_n40C_1v95 137 s, tt_025C_0v60 186 s (first estimate 15 s), ss_n40C_0v60 139 s (first estimate 27 s, three rounds for the cells that never settle).
+
+**Cells that cannot work there**: `reports/characterisation.md` lists them from `::sim_unusable` in each run (an earlier version of this note named cells at tt_025C_0v60 that that corner's Liberty now holds).
+
+## The adders' figures: notes from the run of 2026-12-17
+
+Written from the adders' sweep of 2026-12-17 (`make adders-sweep`, then pasted into `reports/adders.md`; moved here so that the report holds only its own run's figures). Every figure below is that run's.
+
+Why the figures differ (written from the measurements above; `scripts/adders/report_notes.md`):
+
+- **Kit RCA, S7 at 1.8 V**: the kit SPICE chain here gives the user's figure (1.03 ns against
+  1.04 ns): same netlist, same load; the step cap and the ramps account for the rest. The same
+  chain extracted from the kit's own layout (devices and wiring C inside each fa_1) is about 1.7x
+  slower: the kit netlist has no parasitic capacitance at all. Our adders carry their cells' and
+  the block's wiring C, so the like-for-like reference for our delay and energy is the extracted
+  column, not the kit netlist's.
+- **Kit RCA, energy per addition**: 156 fJ here against the user's 230 fJ. Here only the adder's
+  own supply is counted, over one window; the nine load inverters are on a supply of their own and
+  the inputs are ideal sources. Counting the load inverters' switching (and the drivers of the
+  inputs' gate charge) as well gives more; the user does not say what the 230 fJ counts.
+- **Kit RCA, standby leakage**: 35.9 pA, the mean over the bench's 8 input states (25.7 to
+  55.1 pA by state) of the adder's supply alone; the user's 44 pA is within that range, and the
+  nine load inverters (0.82 pA each, reports/sim.md) would add about 7 pA to a measurement that
+  counts them.
+- **Kit RCA, lowest supply**: its static levels are right down to 0.175 V at tt, as the user
+  found; at ss 100 C this bench steps by 25 mV, so the user's 0.16 V falls between our 0.175 V
+  and 0.150 V.
+- **Our ripple-carry adder is about 3x slower than the kit's netlist (1.8x its extracted
+  layout)**: in our fa_1 (cells/ils_hd__fa_1.sch) the carry Cb = MAJI(A, B, CIN) pulls up
+  through two minimum hvt pfets in series (W 0.42), and Cb drives six gates (the COUT inverter
+  and the Mb stage); COUT drives four gates of the cell's own SUM stage besides the next bit's
+  six CIN gates. A falling carry waits on those series pfets, so the falling ripple (11111111 +
+  00000000 after 11111111 + 00000001) is the worst vector for both RCAs, about twice the rising
+  one for ours.
+- **Energy**: our fa_1 has 40 transistors against the kit's 28, the block adds its routing, and
+  a carry through a bit switches Cb, COUT, Mb and SUM.
+- **Leakage**: at tt 1.8 V both our adders leak about 1.8x the kit RCA (mean of the states),
+  so the goal of half is missed there; at 0.6 V and below the order turns: the ripple-carry adder
+  leaks 0.38x the kit RCA at 0.6 V and 0.25x at 0.2 V, the lookahead 0.62x and 0.39x (the table
+  above). At 1.8 V the off current of our cells' many minimum hvt pfets grows with the drain
+  voltage (GIDL into VPB, toolchain notes) where the kit's fa_1 has fewer such devices; at the
+  supplies the adders are for, their stacks leak less. The kit layout extracted like ours leaks
+  about as its netlist at tt, so the gap at 1.8 V is not the extraction's.
+- **Our adders at ss 100 C** keep their static levels only down to 0.275 V, where the kit layout
+  extracted keeps them to 0.225 V and the kit netlist to 0.175 V: at 100 C the junction and off
+  currents of our minimum-width series pfets against their on-current set the level; part of the
+  kit netlist's margin is its missing junction leakage.
+  At ss 100 C 1.6 V our adders leak about 4x the kit netlist's RCA (139 and 168 pA against
+  35 pA), which at 100 C lacks the junction leakage our extraction has (toolchain notes: the kit
+  netlist reads 45-59 % low at ss 100 C against its own layout extracted).
+- **The lp adders** (the same two netlists, each cell its lp twin; measured by this sweep,
+  `make adders-sweep` at the commit named above, 2026-12-17/18): at tt 1.8 V they leak 2.09 pA
+  (ripple-carry) and 4.17 pA (lookahead), 0.060x and 0.119x the kit RCA extracted like ours
+  (35.1 pA; 0.058x and 0.116x the kit netlist's), within the goal of 0.25x; at ss 100 C 1.6 V
+  113 and 129 pA, 1.41x and 1.60x the kit RCA extracted (80.4 pA), far over the goal of 0.5x,
+  as their cells are (falp_1 alone is 1.29x the kit fa_1 extracted at ss, cells/cells.tcl): at
+  100 C the leakage is the drains' junctions, and the lp cells keep the kit's drain shapes at
+  wider pfets. At 1.8 V they are 1.5x (ripple-carry, S7 4.95 ns) and 1.6x (lookahead, 2.17 ns)
+  slower than our standard pair and take 1.3x and 1.1x its energy.
+- **Their windows are their own.** Each adder's window scales with the on-current of the
+  2-stacks of its own devices (the longest L and narrowest W of each device type in its
+  netlist): for the lp ripple-carry adder nfet_01v8 W 0.42 L 0.18 and pfet_01v8_hvt W 0.42
+  L 0.22, for the lp lookahead L 0.18 and L 0.25 (the narrowest pfet, W 0.42, is the standard
+  tie cell's); at tt 0.6 V that is 62 us and 84 us against the standard adders' 23 us, at
+  0.3 V 84 ms and 130 ms against 18 ms. With the windows of the standard devices (before
+  2026-12-18) the lp adders passed only down to 1.050 V (ripple-carry) and 0.725 V (lookahead)
+  at tt; with their own, the lowest supplies are the ones in the table above. The goal of
+  0.175 V is judged there (reports/unmet.md).
+- **OpenSTA at 0.6 V** (`scripts/adders/sta_lv.tcl`, adders_sta_lv) covers the standard
+  adders (rca, cla) only: lib/ils_hd__tt_025C_0v60.lib is held against the bench's delay of
+  those two; the lp adders are not part of that comparison.
+
+## The adders with R: notes from the run of 2026-12-17
+
+**Why flat, why the wiring R alone, and what the R+C netlist adds** (measured 2026-12-17 on the
+longest carry at tt 1.8 V, the step cap at 0.4 % of the window, both adders in one session; the
+C-only figures of this table come from the sweep at 0.2 %, so they differ from these by the step):
+
+| extraction of the block | ripple-carry S7 / COUT / energy | lookahead S7 / COUT / energy |
+|---|---|---|
+| devices and C, hierarchical (the sweep's netlist) | 3.180 ns / 2.711 ns / 601 fJ | 1.379 ns / 0.997 ns / 451 fJ |
+| devices and C, flattened first, no R pass | 3.188 ns / 2.719 ns / 606 fJ | 1.408 ns / 1.018 ns / 464 fJ |
+| R+C, wiring R (`wire`, the one used) | 3.300 ns / 2.889 ns / 648 fJ | 1.535 ns / 1.138 ns / 536 fJ |
+| the same netlist, every R shorted (`split.tcl --rmin Inf`) | 3.283 ns / 2.873 ns / 648 fJ | 1.528 ns / 1.131 ns / 536 fJ |
+| R+C, every R Magic finds (`full`: diffusion and licon too) | 3.382 ns / 2.968 ns / 648 fJ | 1.590 ns / 1.178 ns / 536 fJ |
+
+- **Flat.** Magic's R extraction (`extresist`) cuts only nets between device terminals (or a port) of one
+  cell: on the hierarchical block it put resistors on the top's port nets (dangling beside the
+  instance pins, which stay on the port node) and on the power nets, none on a net between two
+  cells (52 of the top's 1036 nets), and the R extraction of the hierarchy reports 11061 errors
+  ("check feedback entries"): every one "Illegal overlap between pwell and nwell (types do not
+  connect)", slivers at the row boundaries where a cell's nwell meets its neighbour's pwell
+  (the fill and tap cells' among them). The C-only extraction of the same GDS reports none, and
+  so does the flattened R extraction (it fails on any). Flattened, every one of the 414 nets is
+  cut (16074 resistors, 13551 of them in the power grid and wells, shorted).
+- **The wiring R alone.** The kit's FET models carry the source and drain resistance (rsh times
+  nrs, nrd), so Magic's diffusion and licon R counts it twice (the characteriser's finding,
+  reports/characterisation.md). `wire` sets those (the `resist` of the diffusion types and the
+  `contact` R of their licon cuts) to 1 milliohm in a copy of the kit's extraction rules and keeps
+  poly, li1, mcon, met1..met5 and the vias; the milliohm pieces are shorted by the split (ngspice's
+  operating point does not converge with them). `full` keeps them: 2.5 % (ripple) and 3.6 %
+  (lookahead) more S7 than `wire`, the twice-counted part.
+- **What the R+C netlist changes.** The wiring R itself, with its capacitances as they are, moves
+  S7 by 0.5 % for both adders (the same netlist with every R shorted). The rest of the change
+  against the C-only figures is capacitance: Magic's R+C netlist carries 73 % (ripple) and 77 %
+  (lookahead) more C than the same flat extraction without the R pass (338 against 196 fF, 478
+  against 271 fF, every C of the adder summed): `extresist` spreads each cut net's capacitance,
+  its coupling capacitances moved to the substrate on both sides, over the pieces, while
+  `ext2spice` keeps the original capacitors of a net whose piece keeps the net's name (the
+  behaviour reported in Magic's issue tracker as number 550). Dropping the pieces' C instead leaves too little (S7
+  2.25 ns, 1.17 ns): neither is exact, so the R+C figures here are Magic's netlist as it is, a
+  pessimistic bound on capacitance, and the C-only figures stay the report's.

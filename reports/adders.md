@@ -1,6 +1,8 @@
 # The 8-bit adders at transistor level (specification S13)
 
-Written by `make adders-sweep` (`scripts/adders/report.tcl md`) from the sweep's results (`BUILD/adders/sweep`, every row in adders_sweep.tsv); never edited by hand. `make test` (`tests/checks/55_adders.sh`) runs the named vectors (roles longest and named, below) at tt 1.8 V, ss 1.6 V and the lowest supplies stated here, and the list of figures not yet met (`reports/unmet.md`) takes the goals from it. Every figure and the plot here: the run of `make adders-sweep` of 2026-12-17, report written at commit 5b85c3aeec01.
+Run: commit 5b85c3aeec01, 2026-12-17 (UTC), `make adders-sweep`.
+
+Written by `make adders-sweep` (`scripts/adders/report.tcl md`) from the sweep's results (`BUILD/adders/sweep`, every row in adders_sweep.tsv); its wording since edited by hand (the project's terms, this note and the run line above; no figure changed), until the next `make adders-sweep` writes it again. `make test` (`tests/checks/55_adders.sh`) runs the named vectors (roles longest and named, below) at tt 1.8 V, ss 1.6 V and the lowest supplies stated here, and the list of figures not yet met (`reports/unmet.md`) takes the goals from it. Every figure and the plot here: the run of `make adders-sweep` of 2026-12-17, report written at commit 5b85c3aeec01.
 
 ## What is simulated
 
