@@ -1,7 +1,7 @@
 #!/bin/bash
 # Fault campaign (specification S11).  Usage: faults/run.sh BUILD FAULT...
 #                                   faults/run.sh --list
-#   FAULT: a number of --list (1..20) or "all"; --list prints every fault
+#   FAULT: a number of --list (1..21) or "all"; --list prints every fault
 #   of the campaign (what `make faults`, tests/checks/60_faults.sh and
 #   faults/report.sh take as the whole campaign).  Copies cells from BUILD
 #   into BUILD/faults/fN/{good,bad}, damages the bad copy (faults/apply.tcl
@@ -22,7 +22,7 @@
 # "FAIL fault N ..." line per fault and the check outputs it matched.
 # Exit 0 only if every fault asked for was caught.
 set -u
-ALL_FAULTS="1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20"
+ALL_FAULTS="1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21"
 [ "${1:-}" = --list ] && { echo "$ALL_FAULTS"; exit 0; }
 [ $# -ge 2 ] || { echo "usage: $0 BUILD FAULT... | $0 --list" >&2; exit 2; }
 ROOT=$(cd "$(dirname "$(realpath "$0")")/.." && pwd)
@@ -272,6 +272,24 @@ f20() {  # views_interp's 10 %: inv_1's cell_rise table scaled so the interpolat
     echo "  edit ($side): $c A->Y cell_rise table times $k (the interpolation $( [ $side = above ] && echo 10.3 % over || echo 10.3 % under ) the re-simulation $sim ns); control times $kc (9.7 %)"
     expect "20 views_interp 10.3 % $side (control 9.7 %)" $c "views_interp_$side" "worst 10\.[0-9] %" -- interp "@_$side" || return 1
   done
+}
+f21() {  # one routed block of several damaged: an li1 sliver 0.165 um wide (li.1) in ils_tally's merged GDS, caught by the block's Magic DRC and the kit deck; every other block signs off in make test
+  local top=ils_tally d=$FB/f21 g k
+  local gds=$BUILD/block/$top/orfs/results/sky130hd/$top/base/6_final.gds
+  [ -s "$gds" ] || { echo "FAIL: no routed $gds (make block-$top first)"; return 1; }
+  rm -rf "$d"; mkdir -p "$d"
+  for k in good bad; do
+    g=$d/$k/block/$top/orfs/results/sky130hd/$top/base
+    mkdir -p "$g"
+    klayout -b -r faults/gds_paint.py -rd src="$gds" -rd out="$g/6_final.gds" -rd top=$top \
+      -rd box="$( [ $k = bad ] && echo '67 20 2.0 2.0 2.165 2.5' )" >"$d/$k.paint.log" 2>&1 ||
+      { cat "$d/$k.paint.log"; return 1; }
+  done
+  echo "  edit: $(tail -1 "$d/bad.paint.log")"
+  bdrc() { checks/block_check.sh "$1" drc $top; }
+  bklayout() { THREADS=1 checks/block_check.sh "$1" klayout $top; }
+  expect "21 block ils_tally: li1 width 0.165 um" $top block_magic_drc '\(li\.1\)' -- bdrc @ || return 1
+  expect "21 block ils_tally: li1 width 0.165 um" $top block_klayout '^ +[0-9]+ +li\.1$' -- bklayout @
 }
 # Faults 16 to 18: LVS alone must fail them, each just past its limit, with
 # the "undamaged" copy a change just inside it that must pass.  The

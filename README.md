@@ -57,29 +57,19 @@ side by side on as many job slots as cores, each once the stages whose
 files it reads have ended; the report ends with each stage's start, end and
 wall seconds.
 
-On 2 cores (`taskset -c 0,1 bash .ci/run`, a clean clone, `HOME` empty) a
-run of 9a1fd88 on 2026-12-18 took **4033 s (67.2 minutes; 340 passed,
-0 failed)**: over the 60 minutes of the target `ci_time`. It was not
-alone: for its first 37 minutes a `make test` of the same commit ran on
-the machine's other six cores (to find failures sooner), so its memory-bound
-stages ran slower than on an idle machine; no run of this commit on an
-otherwise idle machine was made. Its slots were busy 7126 of 7162
-slot-seconds; the longest stage is the views' (2860 s of wall time, the
-five corners' characterisation holding the slots one after another),
-then 55_adders (611 s, the four adders). Earlier runs on 2 cores, each
-with other work on the other cores: 7b11534 (32 cells) 3900 s, 309
-passed; the lp cells before the lp adders (7821142, 38 cells) 3668 s,
-328 passed. Between 7b11534 and 7821142 the benches' decks began to read
-the kit models cut to their own FETs and size bins instead of the whole
-`.lib` section (`scripts/sim/models.tcl`: the library bench at tt and ss
-745 s to 239 s each, the lowest-supply bench 290 s to 211 s, kitnet 151 s
-to 68 s, with the same numbers to the last digit; the check
-`models_cut`, `tests/ngspice/models_cut.tcl`, compares them with the
-whole section at tt and ss in every run); after 7821142 the
-characteriser took a cut per cell (5 % of its ngspice time at tt, the
-Liberty identical). The goal of
-35 minutes is missed too: both are rows of the list of figures not yet
-met (`ci_time`, `ci_time_goal`), which `.ci/run` prints.
+On 2 cores of an otherwise idle machine (`taskset -c 0,1 bash .ci/run`,
+a clean clone, `HOME` empty) the run of 6610186 on 2026-12-18 took
+**3211 s (53.5 minutes; 340 passed, 0 failed)**, within the 60 minutes of
+the target `ci_time` (the goal of 35 minutes, `ci_time_goal`, is a row of
+the list of figures not yet met): the library build 249 s, then the checks
+2962 s with the two job slots busy 5861 of 5924 slot-seconds. The longest
+stage is the views' (2175 s of wall time: the five corners'
+characterisation), then the blocks (the routed designs, 2223 s of wall
+time beside it). Later commits split the abutment array's Magic DRC into
+sixteen parts (its time grows faster than the array: about 230
+slot-seconds instead of about 980 for the same placements) and added the
+user's-path block, the damaged-input harness and faults 16 to 20; their
+2-core time is stated below when measured.
 
 ## Building one cell
 
