@@ -217,7 +217,6 @@ target garble_gates {
         views_sim        "views_interp, views_states, views_pin_access: not in the table yet"
         characteriser    "the characteriser's validation and kit agreement (scripts/liberty/validate.tcl): not in the table yet"
         benches          "sim.tcl, vmin.tcl, hysteresis.tcl, csth.tcl: not in the table yet"
-        block_checks     "the block checks (netlist, DRC, KLayout, LVS, LVS against the CDL, STA, simulation, bias) on a routed block: not in the table yet"
         unmet_check      "the unmet list's consistency check: not in the table yet"
     }}
     cmp le bound 0 unit ""

@@ -146,6 +146,11 @@ check_lvs_cdl() {
   if ! tail -n "$(wc -l <"$ROOT/lib/ils_hd.cdl")" "$cdl" | cmp -s - "$ROOT/lib/ils_hd.cdl"; then
     echo "lvs_cdl: FAIL ($cdl does not end with lib/ils_hd.cdl: make block again)"; return 1
   fi
+  # and every line of it read by netgen (which skips a line it cannot
+  # read without a word): a comment, a dot command, a continuation or a
+  # device of the kinds the CDL holds
+  local badl; badl=$(awk 'NF && $0 !~ /^[*.+MXRrCcDd]/ { print FILENAME ":" FNR ": " substr($0, 1, 60); exit }' "$cdl")
+  [ -z "$badl" ] || { echo "lvs_cdl: FAIL (a line of the CDL netgen would skip: $badl)"; return 1; }
   ILS_REF_ONLY=1 ILS_SETUP=$ROOT/lib/netgen_ils_hd.tcl ILS_PRELUDE=$ROOT/lib/netgen_ils_hd_fets.spice \
     lvs_run lvs_cdl "$cdl" "lib/ils_hd.cdl as written (in the kit's CDL + ours, the design's CDL_FILE; lib/netgen_ils_hd.tcl)"
 }

@@ -126,6 +126,50 @@ s_readme() { cp tests/cases/user_path/readme_good.md "$W/README.md" && IN=$W/REA
 c_readme() { tclsh scripts/readme_lines.tcl "$W/README.md" "$W/o.mk"; }
 gate readme_lines tests/cases/user_path/readme_good.md s_readme c_readme
 
+# --- the block checks (checks/block_check.sh) on a routed block -----------
+# ils_csth (the smallest block, and the one with a bias net): each check on
+# a scratch copy of the files it reads, one of them damaged.  The
+# undamaged inputs are the ones the block's own sign-off passed in make
+# test (tests/checks/50_block.sh), so each gate's undamaged run is not
+# repeated here (gate_b: the damaged runs only).
+BT=ils_csth
+BRES=block/$BT/orfs/results/sky130hd/$BT/base
+# a scratch BUILD: the block's results copied, the library's netlists and
+# GDS linked
+s_block() {
+  mkdir -p "$W/$BRES" "$W/block/$BT/signoff" &&
+  cp "$BUILD/$BRES"/6_final.{gds,odb,v,sdc,spef,def} "$W/$BRES/" &&
+  cp "$BUILD/block/$BT/sky130hd_ils_hd.cdl" "$W/block/$BT/" &&
+  ln -s "$BUILD/netlist" "$W/netlist" && ln -s "$BUILD/gds" "$W/gds"
+}
+gate_b() {
+  local name=$1 input=$2 chk=$3 kind rc said
+  [ -s "$BUILD/block/$BT/signoff/result_$chk.txt" ] || { echo "FAIL $name: the block's own $chk check has no result in $BUILD/block/$BT/signoff"; harness_fail=1; return; }
+  for kind in missing empty truncated garbled; do
+    W=$G/$name/$kind; rm -rf "$W"; mkdir -p "$W"
+    s_block >"$W/setup.log" 2>&1 || { echo "FAIL $name $kind: setup"; harness_fail=1; continue; }
+    IN=$W/$input
+    # the netlist check's output, read by the LVS checks: made from the
+    # undamaged database first
+    if [ "$chk" = lvs ] || [ "$chk" = lvs_cdl ]; then THREADS=1 checks/block_check.sh "$W" netlist $BT >"$W/netlist.log" 2>&1; fi
+    damage "$kind" "$IN"
+    THREADS=1 checks/block_check.sh "$W" "$chk" $BT >"$W/gate.log" 2>&1; rc=$?
+    said=$(grep -E -m1 'FAIL|[Ee]rror|MISMATCH' "$W/gate.log" | tr '\t' ' ' | cut -c1-160)
+    [ -n "$said" ] || said=$(tail -1 "$W/gate.log" | tr '\t' ' ' | cut -c1-160)
+    if [ $rc -ne 0 ]; then v=caught; else v=PASSED; fi
+    printf '%s\t%s\t%s\t%s\t%s\t%s\n' "$name" "$input" "$kind" "$v" "$rc" "$said" >>"$RES"
+    printf '  %-18s %-10s %-7s rc %-3s %s\n' "$name" "$kind" "$v" "$rc" "$said"
+  done
+}
+gate_b block_netlist "$BRES/6_final.odb" netlist
+gate_b block_drc "$BRES/6_final.gds" drc
+gate_b block_klayout "$BRES/6_final.gds" klayout
+gate_b block_lvs "$BRES/6_final.gds" lvs
+gate_b block_lvs_cdl "block/$BT/sky130hd_ils_hd.cdl" lvs_cdl
+gate_b block_sta "$BRES/6_final.spef" sta
+gate_b block_sim "$BRES/6_final.v" sim
+gate_b block_bias "$BRES/6_final.odb" bias
+
 # --- one bad item among good ones ------------------------------------------
 # A check over the five Liberty corners with one corner damaged and four
 # as committed: the damaged one must fail and the other four pass (verdict

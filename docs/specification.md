@@ -1000,9 +1000,9 @@ Target `garble_gates`.
 
 - Parts: the abutment array; views_interp, views_states and
   views_pin_access; the characteriser's validation and kit agreement;
-  the benches (sim, vmin, hysteresis, csth); the block checks (netlist,
-  DRC, KLayout, LVS, LVS against the CDL, STA, simulation, bias) on a
-  routed block; the unmet list's consistency check.
+  the benches (sim, vmin, hysteresis, csth); the unmet list's
+  consistency check (the block checks on a routed block are in the
+  harness).
 - Reason: every gate has a case that removes or garbles its input and
   must fail (S10.6).
 - Report: `tests/garble/run.sh`.
