@@ -254,7 +254,7 @@ done
 # the library build (make test's prerequisite `all`).
 declare -A STAGE_NEEDS=(
   [unit]="" [cells]="" [array]="" [euler]="" [cases]="" [reports]=""
-  [20_determinism]="" [25_met1]="" [30_sim]=""
+  [20_determinism]="" [22_cell]="" [25_met1]="" [30_sim]=""
   [32_csth]="30_sim:rc"               # BUILD/rc, BUILD/kit/rc
   [35_longl]="30_sim"                 # reports/leakage.csv, reports/sim.md
   [40_views]="30_sim:rc"              # BUILD/rc

@@ -73,6 +73,20 @@ user's-path block, the damaged-input harness and faults 16 to 20; their
 
 ## Building one cell
 
+A new cell is a schematic (`cells/NAME.sch`, drawn in xschem with the
+kit's `sky130_fd_pr` devices) and one line of the manifest,
+`cells/cells.tcl` (`declare_cell NAME OUTPUT FUNCTION NEAREST_KIT_CELL`).
+Then sign it off alone, in under a minute for a small cell:
+
+    make cell CELL=ils_hd__maj3_1
+
+which builds it into `build/cell/CELL` and prints one line per gate:
+build, Magic DRC between taps, the kit's KLayout deck, LVS against its
+schematic (with the port order), extraction with R and C, its function and
+arcs at tt and ss, its standby leakage beside the kit cell extracted the
+same way, its lowest supply, and its Liberty at tt. `make test` then
+judges it with the whole library. The generator alone:
+
     bin/ilsynth build cells/ils_hd__inv_1.sch [--build DIR] [--manifest FILE] [--max-sites N] [--budget TRIES]
 
 The cell's function is declared once, in `cells/cells.tcl` (the manifest):
