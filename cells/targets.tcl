@@ -634,7 +634,6 @@ target todo_folders {
     figure  "The folders show the architecture: parts not built"
     measure {kind not_built items {
         "rooms by kind of work" "scripts/ and checks/ hold views, benches, sign-off and tools side by side"
-        "make cell" "no target signs off one cell alone"
     }}
     cmp le bound 0
     source  "specification S15.7 (the folders show the architecture, one cell signed off alone: 0 parts not built)"

@@ -1072,8 +1072,8 @@ Target `todo_density`.
 Target `todo_folders`.
 
 - Parts: folders by kind of work (views, benches, sign-off and tools are
-  side by side in `scripts/` and `checks/`); a `make` target that signs
-  off one cell alone.
+  side by side in `scripts/` and `checks/`). (A `make` target that signs
+  off one cell alone, `make cell`, is built.)
 - Reason: a new reader finds each part where its kind says, and a cell
   can be signed off by itself.
 - Report: `reports/unmet.md`.
