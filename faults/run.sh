@@ -1,7 +1,7 @@
 #!/bin/bash
 # Fault campaign (specification S11).  Usage: faults/run.sh BUILD FAULT...
 #                                   faults/run.sh --list
-#   FAULT: a number of --list (1..21) or "all"; --list prints every fault
+#   FAULT: a number of --list (1..22) or "all"; --list prints every fault
 #   of the campaign (what `make faults`, tests/checks/60_faults.sh and
 #   faults/report.sh take as the whole campaign).  Copies cells from BUILD
 #   into BUILD/faults/fN/{good,bad}, damages the bad copy (faults/apply.tcl
@@ -22,7 +22,7 @@
 # "FAIL fault N ..." line per fault and the check outputs it matched.
 # Exit 0 only if every fault asked for was caught.
 set -u
-ALL_FAULTS="1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21"
+ALL_FAULTS="1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22"
 [ "${1:-}" = --list ] && { echo "$ALL_FAULTS"; exit 0; }
 [ $# -ge 2 ] || { echo "usage: $0 BUILD FAULT... | $0 --list" >&2; exit 2; }
 ROOT=$(cd "$(dirname "$(realpath "$0")")/.." && pwd)
@@ -290,6 +290,38 @@ f21() {  # one routed block of several damaged: an li1 sliver 0.165 um wide (li.
   bklayout() { THREADS=1 checks/block_check.sh "$1" klayout $top; }
   expect "21 block ils_tally: li1 width 0.165 um" $top block_magic_drc '\(li\.1\)' -- bdrc @ || return 1
   expect "21 block ils_tally: li1 width 0.165 um" $top block_klayout '^ +[0-9]+ +li\.1$' -- bklayout @
+}
+f22() {  # a logic level just outside 10 % of the rail, the control just inside: inv_1's low output pulled up by a resistor to 11 % and 9 % of VDD, the library bench at tt
+  local c=ils_hd__inv_1 d=$FB/f22 r0=20000 v0 ron rb rg k
+  rm -rf "$d"; mkdir -p "$d"
+  # a scratch BUILD: the cell's R+C netlist with a resistor from Y to VPWR
+  # (its first line says what it is), the schematic netlists and the kit
+  # cells' extractions linked
+  rcopy() {
+    mkdir -p "$1/rc" && ln -s "$BUILD/netlist" "$1/netlist" && ln -s "$BUILD/kit" "$1/kit" &&
+    { echo "* DELIBERATE TEST BUG (fault 22): Rfault $2 ohm from Y to VPWR"
+      awk -v r="$2" '/^\.ends/ && !done { print "Rfault Y VPWR " r; done = 1 } { print }' "$BUILD/rc/$c.spice"; } >"$1/rc/$c.spice"
+  }
+  # the low level (A = 1) through a known resistor gives the nfet's
+  # resistance there; the resistors for 11 % and 9 % follow from it
+  lowlevel() { tclsh <(cat <<'TCL'
+set f [open [lindex $argv 0]]; set r [read $f]; close $f
+dict for {id p} [dict get $r static] {
+    if {[dict get $p cell] eq [lindex $argv 1] && [dict get $p kind] eq "rc" && [dict get $p want] eq "0"} { puts [dict get $p y]; exit 0 }
+}
+exit 1
+TCL
+) "$@"; }
+  rcopy "$d/probe" $r0 || return 1
+  slot tclsh scripts/sim/sim.tcl "$d/probe" tt --out "$d/probe/sim" $c >"$d/probe.log" 2>&1
+  v0=$(lowlevel "$d/probe/sim/tt.result" $c) || { echo "  no low level read from the probe run"; return 1; }
+  ron=$(echo "$r0 * $v0 / (1.8 - $v0)" | bc -l)
+  rb=$(printf '%.0f' "$(echo "$ron * 0.89 / 0.11" | bc -l)"); rg=$(printf '%.0f' "$(echo "$ron * 0.91 / 0.09" | bc -l)")
+  rcopy "$d/bad" $rb && rcopy "$d/good" $rg || return 1
+  echo "  edit: Rfault $rb ohm from Y to VPWR (the low level near 11 % of 1.8 V; the nfet's ${ron%.*} ohm from the probe's $v0 V through $r0 ohm); control $rg ohm (near 9 %)"
+  simtt() { tclsh scripts/sim/sim.tcl "$1" tt --out "$1/sim" $c; }
+  expect "22 inv_1 low level 11 % of the rail (control 9 %)" $c sim_levels "output Y 0\.(19|20|21)[0-9]* V, want 0 \(<= 0\.18 V\)" -- simtt @ || return 1
+  for k in good bad; do echo "  $k: low level $(lowlevel "$d/$k/sim/tt.result" $c) V"; done
 }
 # Faults 16 to 18: LVS alone must fail them, each just past its limit, with
 # the "undamaged" copy a change just inside it that must pass.  The
