@@ -8,7 +8,9 @@
 #
 #   tclsh tests/libcheck/planted.tcl CORNER LIB WORK BASELINE.tsv OUTDIR
 #
-# Copies: x2 (one cell_fall table times 2), swap (one group's rise and
+# Copies: edge (one cell_fall table scaled so its farthest point is 0.2 %
+# past the bench's upper and lower limits, each beside a control 0.2 %
+# inside, which must pass), x2 (one cell_fall table times 2), swap (one group's rise and
 # fall tables exchanged: cell_, _transition and _power), sense (one
 # timing_sense flipped), state (the least state's values, as the bench
 # measured them, in place of the worst in one group's table at the points
@@ -203,10 +205,59 @@ if {$pick eq ""} {
     judge_copy state [write_copy state $t5 "$c $p->$o $ent: the least side state's values (as measured by the bench) in place of the worst"] $c [list $ent] "$c $p->$o $ent least state for worst" 0
 }
 
+# --- edge: one cell_fall table scaled so that its farthest point sits just
+# past the bench's limit, 0.2 % above its upper bound and 0.2 % under its
+# lower one (each must be rejected), beside a control 0.2 % inside it
+# (which must not be); the factors come from the corner run's own ratios
+# (Liberty over bench at the points it checks)
+proc judge_control {name f cell entries what} {
+    global bench corner work outdir rows results hard_fail
+    set out [file join $outdir $name.tsv]
+    set rc [catch {exec tclsh $bench judge --corner $corner --lib $f --work [file dirname $work/x] --out $out} msg]
+    if {$rc} { puts "FAIL planted $name: the judge did not run: [lindex [split $msg \n] end]"; set hard_fail 1; return }
+    set got [tsv $out]
+    set new 0
+    foreach e $entries { incr new [expr {[misses $got $cell $e] - [misses $rows $cell $e]}] }
+    set ok [expr {$new == 0}]
+    puts "[expr {$ok ? "passed" : "REJECTED"}] control $name: $what ($new new misses of $cell [join $entries /])"
+    lappend results [list planted $cell planted_$name $what 1 $ok $ok 1 1 [expr {$ok ? "ok" : "miss"}]]
+    if {!$ok} { set hard_fail 1 }
+}
+set cand [candidates {cell_fall}]
+lassign [lindex $cand 0] c o p
+set rs {}; set lo ""; set hi ""
+foreach r $rows {
+    if {[dict get $r cell] ne $c || [dict get $r entry] ne "cell_fall" || ![string match "$p->$o *" [dict get $r subject]]} continue
+    set b [dict get $r bench]
+    if {![string is double -strict $b] || $b <= 0} continue
+    lappend rs [expr {[dict get $r lib] / $b}]
+    set lo [dict get $r lo]; set hi [dict get $r hi]
+}
+if {![llength $rs]} { puts "FAIL planted edge: no cell_fall ratio of $c $p->$o at $corner"; exit 1 }
+set rmax [tcl::mathfunc::max {*}$rs]; set rmin [tcl::mathfunc::min {*}$rs]
+set g [arc_group $text $c $o $p timing]
+lassign [table_of $text $g cell_fall] r vals
+foreach {name k must what} [list \
+    edge_hi [expr {$hi * 1.002 / $rmax}] 1 "0.2 % over the upper limit $hi" \
+    edge_hi_ok [expr {$hi * 0.998 / $rmax}] 0 "0.2 % under the upper limit $hi" \
+    edge_lo [expr {$lo * 0.998 / $rmin}] 1 "0.2 % under the lower limit $lo" \
+    edge_lo_ok [expr {$lo * 1.002 / $rmin}] 0 "0.2 % over the lower limit $lo"] {
+    set tk [string replace $text {*}$r [values_text [lmap row $vals {lmap v $row {expr {$k * $v}}}]]]
+    set desc "$c $p->$o cell_fall times [format %.5f $k]: its farthest point $what"
+    if {$must} {
+        judge_copy $name [write_copy $name $tk $desc] $c {cell_fall} $desc 1
+    } else {
+        set h [open [file join $outdir $name.lib] w]
+        puts $h "/* a control of tests/libcheck/planted.tcl ('$name'): $desc; it must pass */"
+        puts -nonewline $h $tk; close $h
+        judge_control $name [file join $outdir $name.lib] $c {cell_fall} $desc
+    }
+}
+
 set f [open [file join $outdir planted.tsv] w]
 puts $f [join {corner cell entry subject lib bench ratio lo hi verdict} \t]
 foreach r $results { puts $f [join $r \t] }
 close $f
 set nrej [llength [lsearch -all -index end $results ok]]
-puts "planted copies: $nrej of [llength $results] rejected"
+puts "planted copies: $nrej of [llength $results] as they must be (the damaged rejected, the controls passed)"
 exit $hard_fail
