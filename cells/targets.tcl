@@ -213,14 +213,11 @@ target garble {
 target garble_gates {
     figure  "the gates of the damaged-input harness not yet in its table"
     measure {kind not_built items {
-        array            "the abutment array: not in tests/garble/run.sh's table yet"
-        views_sim        "views_interp, views_states, views_pin_access: not in the table yet"
-        characteriser    "the characteriser's validation and kit agreement (scripts/liberty/validate.tcl): not in the table yet"
-        benches          "sim.tcl, vmin.tcl, hysteresis.tcl, csth.tcl: not in the table yet"
-        unmet_check      "the unmet list's consistency check: not in the table yet"
+        characteriser_validation "the characteriser's validation against the kit's cells (scripts/liberty/validate.tcl: it simulates the kit cells before it reads its inputs, a minute a run): not in tests/garble/run.sh's table yet"
+        unmet_check      "the unmet list's consistency check (tests/checks/90_unmet.sh): not in the table yet"
     }}
     cmp le bound 0 unit ""
-    source  "specification S15.1 (every gate in the damaged-input harness: 0 parts not built)"
+    source  "specification S15.1 (the gates of the damaged-input harness: 0 not in its table)"
     report  tests/garble/run.sh
 }
 

@@ -126,6 +126,39 @@ s_readme() { cp tests/cases/user_path/readme_good.md "$W/README.md" && IN=$W/REA
 c_readme() { tclsh scripts/readme_lines.tcl "$W/README.md" "$W/o.mk"; }
 gate readme_lines tests/cases/user_path/readme_good.md s_readme c_readme
 
+# the abutment array (checks/array.sh, Magic drc(full)): a cell's .mag
+c_array() { checks/array.sh "$W" "$CELL"; }
+s_mag_gds() { s_mag && mkdir -p "$W/gds"; }
+gate array "mag/$CELL.mag" s_mag_gds c_array
+# the re-simulation between grid points (checks/views_interp.tcl): the tt
+# Liberty (the cell's R+C extraction as the build's)
+c_interp() { tclsh checks/views_interp.tcl "$W/l.lib" "$BUILD/rc" "$BUILD/mag" "$W/work" "$CELL"; }
+gate views_interp lib/ils_hd__tt_025C_1v80.lib s_lib c_interp
+# the router's pin access on the cell alone (checks/views_pin_access.sh): our LEF
+c_pin() { checks/views_pin_access.sh "$W/ils_hd.lef" "$W/pin_access.tsv" "$CELL"; }
+gate views_pin_access lib/ils_hd.lef s_lef2 c_pin
+# the benches read the cell's R+C extraction: a scratch BUILD with it
+# copied, the schematic netlists and the kit cells' extractions linked
+s_rc() { mkdir -p "$W/rc" && cp "$BUILD/rc/$1.spice" "$W/rc/" && ln -s "$BUILD/netlist" "$W/netlist" &&
+         ln -s "$BUILD/kit" "$W/kit" && ln -s "$BUILD/mag" "$W/mag" && IN=$W/rc/$1.spice; }
+s_rc_inv() { s_rc "$CELL"; }
+# the characteriser (scripts/liberty/characterise.tcl), one cell at tt
+c_char() { tclsh scripts/liberty/characterise.tcl --corner tt_025C_1v80 --netdir "$W/rc" --magdir "$W/mag" --work "$W/work" --out "$W/o.lib" "$CELL"; }
+gate characterise "rc/$CELL.spice" s_rc_inv c_char
+# the library bench (scripts/sim/sim.tcl) at tt, and the lowest supply
+c_sim() { tclsh scripts/sim/sim.tcl "$W" tt --out "$W/sim" "$CELL"; }
+gate sim "rc/$CELL.spice" s_rc_inv c_sim
+c_vmin() { tclsh scripts/sim/vmin.tcl "$W" --out "$W/sim" "$CELL"; }
+gate vmin "rc/$CELL.spice" s_rc_inv c_vmin
+# the hysteresis bench (scripts/sim/hysteresis.tcl) at tt: a Schmitt cell's
+s_rc_st() { s_rc ils_hd__schmittinv_1; }
+c_hyst() { tclsh scripts/sim/hysteresis.tcl "$W" tt --out "$W/sim" ils_hd__schmittinv_1; }
+gate hysteresis "rc/ils_hd__schmittinv_1.spice" s_rc_st c_hyst
+# the current-summing gate's bench (scripts/sim/csth.tcl)
+s_rc_cs() { s_rc ils_hd__csth3_1 && cp "$BUILD/rc/ils_hd__maj3_1.spice" "$W/rc/" && IN=$W/rc/ils_hd__csth3_1.spice; }
+c_csth() { tclsh scripts/sim/csth.tcl "$W" "$W/csth.md" ils_hd__csth3_1 --rc "$W/rc/ils_hd__csth3_1.spice" --result "$W/csth.result"; }
+gate csth "rc/ils_hd__csth3_1.spice" s_rc_cs c_csth
+
 # --- the block checks (checks/block_check.sh) on a routed block -----------
 # ils_csth (the smallest block, and the one with a bias net): each check on
 # a scratch copy of the files it reads, one of them damaged.  The
