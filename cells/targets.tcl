@@ -214,7 +214,6 @@ target garble_gates {
     figure  "the gates of the damaged-input harness not yet in its table"
     measure {kind not_built items {
         characteriser_validation "the characteriser's validation against the kit's cells (scripts/liberty/validate.tcl: it simulates the kit cells before it reads its inputs, a minute a run): not in tests/garble/run.sh's table yet"
-        unmet_check      "the unmet list's consistency check (tests/checks/90_unmet.sh): not in the table yet"
     }}
     cmp le bound 0 unit ""
     source  "specification S15.1 (the gates of the damaged-input harness: 0 not in its table)"

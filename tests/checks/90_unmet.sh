@@ -8,13 +8,8 @@
 unmet_list() {
   local n m
   tclsh scripts/unmet.tcl write --build "$BUILD" --since "$start" || return 1
+  checks/unmet_consistent.sh "$BUILD/unmet/rows.tsv" reports/unmet.md || return 1
   n=$(grep -c . "$BUILD/unmet/rows.tsv")
-  m=$(sed -n 's/^\*\*\([0-9]*\) figures\? not yet met\.\*\*$/\1/p' reports/unmet.md)
-  if [ "$n" != "$m" ]; then echo "FAIL: $BUILD/unmet/rows.tsv has $n rows, reports/unmet.md says '$m'"; return 1; fi
-  # the row table: from its header to the first blank line
-  if [ "$(awk '/^\| target \| cell or design \|/{t=1; next} t && /^$/{t=0} t && /^\| [a-z]/' reports/unmet.md | wc -l)" != "$n" ]; then
-    echo "FAIL: reports/unmet.md does not hold the $n rows"; return 1
-  fi
   tclsh scripts/unmet.tcl print --rows "$BUILD/unmet/rows.tsv" || return 1
   echo "unmet: $n figures not yet met -> reports/unmet.md"
 }

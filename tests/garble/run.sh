@@ -159,6 +159,13 @@ s_rc_cs() { s_rc ils_hd__csth3_1 && cp "$BUILD/rc/ils_hd__maj3_1.spice" "$W/rc/"
 c_csth() { tclsh scripts/sim/csth.tcl "$W" "$W/csth.md" ils_hd__csth3_1 --rc "$W/rc/ils_hd__csth3_1.spice" --result "$W/csth.result"; }
 gate csth "rc/ils_hd__csth3_1.spice" s_rc_cs c_csth
 
+# the unmet list's consistency (checks/unmet_consistent.sh): the list's
+# Markdown against a row file of as many rows as its table holds
+s_unmet() { cp reports/unmet.md "$W/unmet.md" &&
+  awk '/^\| target \| cell or design \|/{t=1; next} t && /^$/{t=0} t && /^\| [a-z]/ {print "row"}' "$W/unmet.md" >"$W/rows.tsv" && IN=$W/unmet.md; }
+c_unmet() { checks/unmet_consistent.sh "$W/rows.tsv" "$W/unmet.md"; }
+gate unmet_consistent reports/unmet.md s_unmet c_unmet
+
 # --- the block checks (checks/block_check.sh) on a routed block -----------
 # ils_csth (the smallest block, and the one with a bias net): each check on
 # a scratch copy of the files it reads, one of them damaged.  The

@@ -999,11 +999,11 @@ Bound: 0 parts not built.
 
 Target `garble_gates`.
 
-- Parts: the characteriser's validation against the kit's cells; the
-  unmet list's consistency check. (Every other gate is in the harness,
+- Parts: the characteriser's validation against the kit's cells. (Every
+  other gate is in the harness,
   `tests/garble/run.sh`: the cell's DRC, extraction, KLayout and LVS, the
   abutment array, the views' checks, the characteriser, the benches, the
-  eight block checks; views_states has its own damaged-input cases in
+  eight block checks, the unmet list's consistency; views_states has its own damaged-input cases in
   `tests/checks/40_views.sh`.)
 - Reason: every gate has a case that removes or garbles its input and
   must fail (S10.6).
