@@ -1048,16 +1048,13 @@ Target `todo_limits`.
 
 ### S15.5 The specification in one place
 
-Target `todo_specification`.
-
-- Parts: this specification, with every target citing its section; no
-  tracked file naming the project's past requests by number; the README
-  as a user's guide held under 400 lines by a test, the guide and the
-  history in the project's terms; every generated report naming the
-  commit, date and command of its run (the one part not built yet).
-- Reason: a user reads what the library must be in one document, and
-  each report says which run it comes from.
-- Report: `reports/unmet.md`.
+Built: this specification, every target citing its section
+(`tests/unit/test_unmet.tcl`); no tracked file naming the project's past
+requests by number (`tests/unit/test_docs.tcl`); the README a user's
+guide under 400 lines, the two commands first (`tests/unit/test_docs.tcl`);
+every Markdown report naming the commit, date and command of its run
+(`scripts/report_stamp.sh`, checked by `tests/unit/test_docs.tcl`). No
+target remains for it.
 
 ### S15.6 Cells as dense as the kit's
 
