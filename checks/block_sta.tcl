@@ -40,11 +40,34 @@ if {[llength $untimed]} {
 puts "every instance has a Liberty cell: [llength [get_cells *]] instances"
 read_sdc $env(ILS_SDC)
 read_spef $env(ILS_SPEF)
-# every net must carry the routed parasitics
-sta::redirect_string_begin; report_parasitic_annotation; set ann [sta::redirect_string_end]
+# every net must carry the routed parasitics; an output that drives no
+# load has no wire (the router draws none) and so no parasitics: such a
+# driver is counted and named apart, never as annotated
+sta::redirect_string_begin; report_parasitic_annotation -report_unannotated; set ann [sta::redirect_string_end]
 puts $ann
 set unann -1
-regexp {Found (\d+) unannotated drivers} $ann -> unann
+regexp {Found (\d+) unannotated drivers} $ann -> found
+if {[info exists found]} {
+    set unann 0; set dangling {}
+    # the listed driver pins: the lines between "Found N unannotated
+    # drivers." and the next "Found"
+    set in 0
+    foreach l [split $ann \n] {
+        if {[regexp {^Found \d+ unannotated drivers} $l]} { set in 1; continue }
+        if {[regexp {^Found } $l]} { set in 0; continue }
+        if {!$in || [string trim $l] eq ""} continue
+        set pin [get_pins -quiet [string trim $l]]
+        set loads 0
+        if {[llength $pin]} {
+            foreach n [get_nets -quiet -of_objects $pin] {
+                foreach q [get_pins -quiet -of_objects $n] { if {[get_property $q direction] eq "input"} { incr loads } }
+                incr loads [llength [get_ports -quiet -of_objects $n]]
+            }
+        }
+        if {$loads} { incr unann } else { lappend dangling [string trim $l] }
+    }
+    if {[llength $dangling]} { puts "outputs driving no load (no wire, no parasitics): [llength $dangling] ([join $dangling { }])" }
+}
 report_checks -path_delay max -fields {slew cap input_pins fanout} -digits 3
 report_checks -path_delay min -digits 3
 set pe [least_slack_path [find_timing_paths -path_delay max -group_path_count 1]]

@@ -61,4 +61,24 @@ block_sta_planted() {
 for design in $designs; do
   grep -q '^ILS_KIT_CORNER *= *none' "flow/$design/config.mk" && run "block_sta_planted_$design" block_sta_planted "$design"
 done
+# the sign-off STA counts a driver whose net has loads but no parasitics
+# (an output that drives no load has no wire and is named apart): a copy of
+# ils_tally's routed SPEF with its first net's parasitics taken out must
+# fail (planted on a copy; the design is not touched)
+block_sta_unannotated() {
+  local design=ils_tally res=$BUILD/block/ils_tally/orfs/results/sky130hd/ils_tally/base dir=$OUT/planted_spef f
+  for f in 6_final.v 6_final.sdc 6_final.spef; do [ -s "$res/$f" ] || { echo "FAIL (no $res/$f)"; return 1; }; done
+  mkdir -p "$dir"
+  { echo "// DELIBERATE TEST BUG: the first *D_NET section of ils_tally's SPEF taken out"
+    awk '/^\*D_NET/ && !done { skip = 1 } skip && /^\*END/ { skip = 0; done = 1; next } !skip' "$res/6_final.spef"; } >"$dir/planted.spef"
+  cmp -s <(tail -n +2 "$dir/planted.spef") "$res/6_final.spef" && { echo "FAIL: the SPEF copy is not damaged"; return 1; }
+  if ILS_LIB=lib/ils_hd__tt_025C_1v80.lib ILS_KIT_LIB=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib \
+     ILS_VLOG=$res/6_final.v ILS_SDC=$res/6_final.sdc ILS_SPEF=$dir/planted.spef ILS_TOP=$design \
+     sta -no_init -no_splash -exit checks/block_sta.tcl >"$dir/sta.log" 2>&1; then
+    echo "FAIL: the sign-off STA passed a SPEF without a net's parasitics"; tail -3 "$dir/sta.log"; return 1
+  fi
+  grep -q '^SPEF: [1-9][0-9]* unannotated drivers' "$dir/sta.log" || { echo "FAIL: the sign-off STA failed for another reason"; tail -3 "$dir/sta.log"; return 1; }
+  echo "planted: $design's sign-off STA refuses a SPEF without a net's parasitics ($(grep '^SPEF:' "$dir/sta.log"))"
+}
+run block_sta_unannotated block_sta_unannotated
 echo "blocks, $block_n designs, $block_jobs at once on $block_cores cores each: $(( $(date +%s) - block_t0 )) s"
