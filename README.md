@@ -166,7 +166,11 @@ every input vector).
 **Multi-output cells.** ABC maps single-output functions only, so it never
 picks fa_1, fa_2, ha_1 or their lp forms; they come from the adder map
 (whose `extract_fa` finds the full and half adders in the synthesised
-logic), or written by hand.
+logic), or written by hand. `extract_fa` also takes a lone carry (an AND
+of two bits inside a count) for a half adder, so a design may hold ha_1
+cells whose SUM drives nothing (flow/ils_tally's report lists them; the
+sign-off STA names such outputs apart): where area counts, leave the map
+out of logic that only counts.
 
 **Cells synthesis must not pick.** The Schmitt triggers (`schmittinv_1`,
 `schmittbuf_1`: their functions are a plain inverter's and buffer's, and
