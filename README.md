@@ -168,7 +168,7 @@ picks fa_1, fa_2, ha_1 or their lp forms; they come from the adder map
 (whose `extract_fa` finds the full and half adders in the synthesised
 logic), or written by hand. `extract_fa` also takes a lone carry (an AND
 of two bits inside a count) for a half adder, so a design may hold ha_1
-cells whose SUM drives nothing (flow/ils_tally's report lists them; the
+cells whose SUM drives nothing (flow/ils_tally holds ten; the
 sign-off STA names such outputs apart): where area counts, leave the map
 out of logic that only counts.
 
