@@ -86,6 +86,7 @@ datasheets: $(BUILD)/datasheets/png.stamp $(SIM_CORNERS:%=$(BUILD)/sim/%.result)
 	done
 	@tclsh scripts/sim/report.tcl datasheets $(BUILD) reports/datasheets $(SIM_CELLS)
 	@for c in $(BIAS_CELLS); do tclsh scripts/sim/csth_datasheet.tcl $(BUILD) reports/datasheets $$c || exit 1; done
+	@scripts/report_stamp.sh "make datasheets" $(CELLS:%=reports/datasheets/%.md)
 
 # a cell with a bias pin: its own bench at its stated operating points
 # (specification S12.2), reports/csth_CELL.md and BUILD/sim/csth_CELL.result
