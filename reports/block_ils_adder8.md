@@ -1,5 +1,7 @@
 # Block: ils_adder8 (ORFS, sky130hd + ils_hd)
 
+Run: commit a10c30b, 2026-12-18 (UTC), `make test`.
+
 Written by `checks/block_check.sh BUILD report ils_adder8` from the last
 `make block` (`checks/block_flow.sh`, then `checks/block_check.sh BUILD all ils_adder8`).
 
@@ -27,19 +29,19 @@ Notes:
 ## Flow (wall time per stage)
 
 ```
-[block] ORFS sky130hd ils_adder8, WORK_HOME=/work/ci4/build/block/ils_adder8/orfs, NUM_CORES=1
-        LEF /work/ci4/lib/ils_hd.lef
-        LIB /work/ci4/lib/ils_hd__tt_025C_1v80.lib
-  synth        3.4 s   1_1_yosys_canonicalize 1_2_yosys 1_synth 
-  floorplan    4.0 s   2_1_floorplan 2_2_floorplan_macro 2_3_floorplan_tapcell 2_4_floorplan_pdn 
-  place        5.1 s   3_1_place_gp_skip_io 3_2_place_iop 3_3_place_gp 3_4_place_resized 3_5_place_dp 
-  cts          5.0 s   4_1_cts 
-  route       16.9 s   5_1_grt 5_2_route 5_3_fillcell 
-  finish       6.7 s   6_1_fill 6_1_merge 6_report 
+[block] ORFS sky130hd ils_adder8, WORK_HOME=/work/val/build/block/ils_adder8/orfs, NUM_CORES=1
+        LEF /work/val/lib/ils_hd.lef
+        LIB /work/val/lib/ils_hd__tt_025C_1v80.lib
+  synth        4.4 s   1_1_yosys_canonicalize 1_2_yosys 1_synth 
+  floorplan    3.8 s   2_1_floorplan 2_2_floorplan_macro 2_3_floorplan_tapcell 2_4_floorplan_pdn 
+  place        5.6 s   3_1_place_gp_skip_io 3_2_place_iop 3_3_place_gp 3_4_place_resized 3_5_place_dp 
+  cts          5.6 s   4_1_cts 
+  route       17.5 s   5_1_grt 5_2_route 5_3_fillcell 
+  finish       6.8 s   6_1_fill 6_1_merge 6_report 
   ils: dont_touch 0 on 17 ils_hd instances: u_c1 u_c2 u_c3 u_c4 u_c5 u_c6 u_c7 u_c8 u_co u_g6 u_h0 u_hi u_lo u_na2 u_nb2 u_nc5 u_p6
   ils: dont_touch 0 on u_nc5 for repair_design
   ils: dont_touch 1 on 17 ils_hd instances: u_c1 u_c2 u_c3 u_c4 u_c5 u_c6 u_c7 u_c8 u_co u_g6 u_h0 u_hi u_lo u_na2 u_nb2 u_nc5 u_p6
-block flow: 63 s wall to 6_final.gds (NUM_CORES=1)
+block flow: 80 s wall to 6_final.gds (NUM_CORES=1)
 ```
 
 ## Sign-off of 6_final.gds
@@ -48,7 +50,7 @@ block flow: 63 s wall to 6_final.gds (NUM_CORES=1)
 - **drc**: Magic drc(full) DRC ils_adder8: 0 errors
 - **klayout**: KLayout DRC ils_adder8: 0 items (kit deck sky130A_mr.drc, feol beol offgrid)
 - **lvs**: LVS ils_adder8: Circuits match uniquely, 0 property errors; 12 ils_hd cells equivalent to their schematic netlists (Circuit 1 contains 27 devices)
-- **lvs_cdl**: LVS ils_adder8: Circuits match uniquely, 0 property errors; 12 ils_hd cells equivalent to lib/ils_hd.cdl (in the kit's CDL + ours, the design's CDL_FILE) (Circuit 1 contains 27 devices)
+- **lvs_cdl**: LVS ils_adder8: Circuits match uniquely, 0 property errors; 12 ils_hd cells equivalent to lib/ils_hd.cdl as written (in the kit's CDL + ours, the design's CDL_FILE; lib/netgen_ils_hd.tcl) (Circuit 1 contains 27 devices)
 - **sta**: STA ils_adder8: worst path b[0] -> cout arrival 5.588 ns, slack 2.412 ns (tt_025C_1v80: ils_hd__tt_025C_1v80.lib + sky130_fd_sc_hd__tt_025C_1v80.lib; routed SPEF, sky130hd's one RC corner)
 - **sim**: SIM ils_adder8: 131078 vectors, 0 errors (routed netlist, lib/ils_hd.v + kit models; vectors: flow/ils_adder8/tb.v)
 - **instances**: instances ils_adder8: 17 of 17 hand-written ils_hd instances in the routed netlist, 17 as written (12 cell types written), none added

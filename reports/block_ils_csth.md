@@ -1,5 +1,7 @@
 # Block: ils_csth (ORFS, sky130hd + ils_hd)
 
+Run: commit a10c30b, 2026-12-18 (UTC), `make test`.
+
 Written by `checks/block_check.sh BUILD report ils_csth` from the last
 `make block` (`checks/block_flow.sh`, then `checks/block_check.sh BUILD all ils_csth`).
 
@@ -28,7 +30,7 @@ wire, pin and port of `vgg` on met2 and no via: 1 met2 segment, 0 vias.
 
 **Timing corner.** csth3_1 works only at a low supply (its pseudo-nMOS
 output reaches neither rail at 1.6 to 1.95 V with any VGG that keeps the
-function: README, "The current-summing gate"), so it is characterised at
+function: docs/guide.md, "The current-summing gate"), so it is characterised at
 0.6 V only; this block is built and timed with `lib/ils_hd__tt_025C_0v60.lib`
 (`ILS_CORNER` in config.mk), VGG 0.464 V there.
 
@@ -52,18 +54,18 @@ as a row (target flow_kit_corner).
 ## Flow (wall time per stage)
 
 ```
-[block] ORFS sky130hd ils_csth, WORK_HOME=/work/ci4/build/block/ils_csth/orfs, NUM_CORES=1
-        LEF /work/ci4/lib/ils_hd.lef
-        LIB /work/ci4/lib/ils_hd__tt_025C_0v60.lib
-  synth        3.1 s   1_1_yosys_canonicalize 1_2_yosys 1_synth 
-  floorplan    4.0 s   2_1_floorplan 2_2_floorplan_macro 2_3_floorplan_tapcell 2_4_floorplan_pdn 
-  place        5.0 s   3_1_place_gp_skip_io 3_2_place_iop 3_3_place_gp 3_4_place_resized 3_5_place_dp 
-  cts          5.0 s   4_1_cts 
-  route        5.7 s   5_1_grt 5_2_route 5_3_fillcell 
-  finish       6.0 s   6_1_fill 6_1_merge 6_report 
+[block] ORFS sky130hd ils_csth, WORK_HOME=/work/val/build/block/ils_csth/orfs, NUM_CORES=1
+        LEF /work/val/lib/ils_hd.lef
+        LIB /work/val/lib/ils_hd__tt_025C_0v60.lib
+  synth        3.0 s   1_1_yosys_canonicalize 1_2_yosys 1_synth 
+  floorplan    3.7 s   2_1_floorplan 2_2_floorplan_macro 2_3_floorplan_tapcell 2_4_floorplan_pdn 
+  place        4.4 s   3_1_place_gp_skip_io 3_2_place_iop 3_3_place_gp 3_4_place_resized 3_5_place_dp 
+  cts          4.7 s   4_1_cts 
+  route        4.7 s   5_1_grt 5_2_route 5_3_fillcell 
+  finish       6.2 s   6_1_fill 6_1_merge 6_report 
   ils: dont_touch 0 on 4 ils_hd instances: u_m0 u_m1 u_m2 u_top
   ils: dont_touch 1 on 4 ils_hd instances: u_m0 u_m1 u_m2 u_top
-block flow: 50 s wall to 6_final.gds (NUM_CORES=1)
+block flow: 51 s wall to 6_final.gds (NUM_CORES=1)
 ```
 
 ## Sign-off of 6_final.gds
@@ -72,7 +74,7 @@ block flow: 50 s wall to 6_final.gds (NUM_CORES=1)
 - **drc**: Magic drc(full) DRC ils_csth: 0 errors
 - **klayout**: KLayout DRC ils_csth: 0 items (kit deck sky130A_mr.drc, feol beol offgrid)
 - **lvs**: LVS ils_csth: Circuits match uniquely, 0 property errors; 1 ils_hd cells equivalent to their schematic netlists (Circuit 1 contains 4 devices)
-- **lvs_cdl**: LVS ils_csth: Circuits match uniquely, 0 property errors; 1 ils_hd cells equivalent to lib/ils_hd.cdl (in the kit's CDL + ours, the design's CDL_FILE) (Circuit 1 contains 4 devices)
+- **lvs_cdl**: LVS ils_csth: Circuits match uniquely, 0 property errors; 1 ils_hd cells equivalent to lib/ils_hd.cdl as written (in the kit's CDL + ours, the design's CDL_FILE; lib/netgen_ils_hd.tcl) (Circuit 1 contains 4 devices)
 - **sta**: STA ils_csth: worst path v[8] -> vote arrival 3221.319 ns, slack 4778.681 ns (tt_025C_0v60: ils_hd__tt_025C_0v60.lib alone: the kit has no Liberty at tt_025C_0v60, so its cells are not timed (in the block: 54 fill_1, 46 fill_2, 25 fill_4, 360 fill_8, 50 tapvpwrvgnd_1, physical only); routed SPEF, sky130hd's one RC corner)
 - **sim**: SIM ils_csth: 512 vectors, 0 errors (routed netlist, lib/ils_hd.v + kit models; vectors: flow/ils_csth/tb.v)
 - **instances**: instances ils_csth: 4 of 4 hand-written ils_hd instances in the routed netlist, 4 as written (1 cell types written), none added

@@ -1,5 +1,7 @@
 # Block: ils_tally (ORFS, sky130hd + ils_hd)
 
+Run: commit a10c30b, 2026-12-18 (UTC), `make test`.
+
 Written by `checks/block_check.sh BUILD report ils_tally` from the last
 `make block` (`checks/block_flow.sh`, then `checks/block_check.sh BUILD all ils_tally`).
 
@@ -25,17 +27,17 @@ its function.
 ## Flow (wall time per stage)
 
 ```
-[block] ORFS sky130hd ils_tally, WORK_HOME=/work/main/build/block/ils_tally/orfs, NUM_CORES=1
-        LEF /work/main/lib/ils_hd.lef
-        LIB /work/main/lib/ils_hd__tt_025C_1v80.lib
+[block] ORFS sky130hd ils_tally, WORK_HOME=/work/val/build/block/ils_tally/orfs, NUM_CORES=1
+        LEF /work/val/lib/ils_hd.lef
+        LIB /work/val/lib/ils_hd__tt_025C_1v80.lib
         README lines: 5 settings (BUILD/block/ils_tally/readme.mk), every file they name present
-  synth        3.2 s   1_1_yosys_canonicalize 1_2_yosys 1_synth 
-  floorplan    2.7 s   2_1_floorplan 2_2_floorplan_macro 2_3_floorplan_tapcell 2_4_floorplan_pdn 
-  place        4.1 s   3_1_place_gp_skip_io 3_2_place_iop 3_3_place_gp 3_4_place_resized 3_5_place_dp 
-  cts          5.1 s   4_1_cts 
-  route       23.0 s   5_1_grt 5_2_route 5_3_fillcell 
-  finish       4.7 s   6_1_fill 6_1_merge 6_report 
-block flow: 66 s wall to 6_final.gds (NUM_CORES=1)
+  synth        4.4 s   1_1_yosys_canonicalize 1_2_yosys 1_synth 
+  floorplan    4.1 s   2_1_floorplan 2_2_floorplan_macro 2_3_floorplan_tapcell 2_4_floorplan_pdn 
+  place        5.2 s   3_1_place_gp_skip_io 3_2_place_iop 3_3_place_gp 3_4_place_resized 3_5_place_dp 
+  cts          4.0 s   4_1_cts 
+  route       32.2 s   5_1_grt 5_2_route 5_3_fillcell 
+  finish       6.6 s   6_1_fill 6_1_merge 6_report 
+block flow: 83 s wall to 6_final.gds (NUM_CORES=1)
 ```
 
 ## Sign-off of 6_final.gds
@@ -44,7 +46,7 @@ block flow: 66 s wall to 6_final.gds (NUM_CORES=1)
 - **drc**: Magic drc(full) DRC ils_tally: 0 errors
 - **klayout**: KLayout DRC ils_tally: 0 items (kit deck sky130A_mr.drc, feol beol offgrid)
 - **lvs**: LVS ils_tally: Circuits match uniquely, 0 property errors; 3 ils_hd cells equivalent to their schematic netlists (Circuit 1 contains 69 devices)
-- **lvs_cdl**: not run
+- **lvs_cdl**: LVS ils_tally: Circuits match uniquely, 0 property errors; 3 ils_hd cells equivalent to lib/ils_hd.cdl as written (in the kit's CDL + ours, the design's CDL_FILE; lib/netgen_ils_hd.tcl) (Circuit 1 contains 69 devices)
 - **sta**: STA ils_tally: worst path b[0] -> sum[3] arrival 6.268 ns, slack 1.732 ns (tt_025C_1v80: ils_hd__tt_025C_1v80.lib + sky130_fd_sc_hd__tt_025C_1v80.lib; routed SPEF, sky130hd's one RC corner)
 - **sim**: SIM ils_tally: 16384 vectors, 0 errors (routed netlist, lib/ils_hd.v + kit models; vectors: flow/ils_tally/tb.v)
 - **instances**: picked ils_tally: synthesis picked 17 ils_hd instances of 3 cells, routed 17; the resizer swapped 0, removed 0, added 0

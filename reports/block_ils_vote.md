@@ -1,5 +1,7 @@
 # Block: ils_vote (ORFS, sky130hd + ils_hd)
 
+Run: commit a10c30b, 2026-12-18 (UTC), `make test`.
+
 Written by `checks/block_check.sh BUILD report ils_vote` from the last
 `make block` (`checks/block_flow.sh`, then `checks/block_check.sh BUILD all ils_vote`).
 
@@ -33,18 +35,18 @@ cell, not another family) and every other instance as written.
 ## Flow (wall time per stage)
 
 ```
-[block] ORFS sky130hd ils_vote, WORK_HOME=/work/ci4/build/block/ils_vote/orfs, NUM_CORES=1
-        LEF /work/ci4/lib/ils_hd.lef
-        LIB /work/ci4/lib/ils_hd__tt_025C_1v80.lib
-  synth        2.8 s   1_1_yosys_canonicalize 1_2_yosys 1_synth 
-  floorplan    3.9 s   2_1_floorplan 2_2_floorplan_macro 2_3_floorplan_tapcell 2_4_floorplan_pdn 
-  place        4.9 s   3_1_place_gp_skip_io 3_2_place_iop 3_3_place_gp 3_4_place_resized 3_5_place_dp 
-  cts          5.0 s   4_1_cts 
-  route      330.2 s   5_1_grt 5_2_route 5_3_fillcell 
-  finish       6.2 s   6_1_fill 6_1_merge 6_report 
+[block] ORFS sky130hd ils_vote, WORK_HOME=/work/val/build/block/ils_vote/orfs, NUM_CORES=1
+        LEF /work/val/lib/ils_hd.lef
+        LIB /work/val/lib/ils_hd__tt_025C_1v80.lib
+  synth        2.9 s   1_1_yosys_canonicalize 1_2_yosys 1_synth 
+  floorplan    4.5 s   2_1_floorplan 2_2_floorplan_macro 2_3_floorplan_tapcell 2_4_floorplan_pdn 
+  place        5.5 s   3_1_place_gp_skip_io 3_2_place_iop 3_3_place_gp 3_4_place_resized 3_5_place_dp 
+  cts          4.9 s   4_1_cts 
+  route      261.6 s   5_1_grt 5_2_route 5_3_fillcell 
+  finish       6.8 s   6_1_fill 6_1_merge 6_report 
   ils: dont_touch 0 on 22 ils_hd instances: u_b5lp u_ball3 u_bfaco u_fa u_fa2 u_i2lp u_i3lp u_i5lp u_iany2 u_m2 u_m4 u_maj5 u_maj5lp u_mi2 u_sbuf u_sinv u_th2 u_th2lp u_th3 u_th3lp u_tw2 u_wake
   ils: dont_touch 1 on 22 ils_hd instances: u_b5lp u_ball3 u_bfaco u_fa u_fa2 u_i2lp u_i3lp u_i5lp u_iany2 u_m2 u_m4 u_maj5 u_maj5lp u_mi2 u_sbuf u_sinv u_th2 u_th2lp u_th3 u_th3lp u_tw2 u_wake
-block flow: 374 s wall to 6_final.gds (NUM_CORES=1)
+block flow: 313 s wall to 6_final.gds (NUM_CORES=1)
 ```
 
 ## Sign-off of 6_final.gds
@@ -53,7 +55,7 @@ block flow: 374 s wall to 6_final.gds (NUM_CORES=1)
 - **drc**: Magic drc(full) DRC ils_vote: 0 errors
 - **klayout**: KLayout DRC ils_vote: 0 items (kit deck sky130A_mr.drc, feol beol offgrid)
 - **lvs**: LVS ils_vote: Circuits match uniquely, 0 property errors; 20 ils_hd cells equivalent to their schematic netlists (Circuit 1 contains 25 devices)
-- **lvs_cdl**: LVS ils_vote: Circuits match uniquely, 0 property errors; 20 ils_hd cells equivalent to lib/ils_hd.cdl (in the kit's CDL + ours, the design's CDL_FILE) (Circuit 1 contains 25 devices)
+- **lvs_cdl**: LVS ils_vote: Circuits match uniquely, 0 property errors; 20 ils_hd cells equivalent to lib/ils_hd.cdl as written (in the kit's CDL + ours, the design's CDL_FILE; lib/netgen_ils_hd.tcl) (Circuit 1 contains 25 devices)
 - **sta**: STA ils_vote: worst path v[0] -> wake_n arrival 2.874 ns, slack 0.226 ns (tt_025C_1v80: ils_hd__tt_025C_1v80.lib + sky130_fd_sc_hd__tt_025C_1v80.lib; routed SPEF, sky130hd's one RC corner)
 - **sim**: SIM ils_vote: 32 vectors, 0 errors (routed netlist, lib/ils_hd.v + kit models; vectors: flow/ils_vote/tb.v)
 - **instances**: instances ils_vote: 22 of 22 hand-written ils_hd instances in the routed netlist, 21 as written (20 cell types written), 1 sized by the resizer within its family as expected (u_wake ils_hd__inv_1 -> ils_hd__inv_2), none added

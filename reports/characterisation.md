@@ -1,12 +1,14 @@
 # Characterisation
 
+Run: commit a10c30b, 2026-12-18 (UTC), `make test`.
+
 Written by `scripts/liberty/validate.tcl` (run by `tests/checks/40_views.sh`).
 
 ## Validation against the kit
 
 The kit's `inv_1`, `maj3_1`, `fa_1` characterised at tt_025C_1v80 by `scripts/liberty/characterise.tcl` exactly as our cells (same decks, models `libs.tech/combined` cut to the FETs used, thresholds 20/50/80 %, the kit's 7x7 index), from two netlists: **extracted** = our extraction flow (R+C, checks/extract_rc.sh, its resistors then shorted by the characteriser as for our cells) on the kit's layout (`libs.ref/sky130_fd_sc_hd/mag`), as our cells are; **schematic** = the kit's SPICE (`libs.ref/sky130_fd_sc_hd/spice`, no parasitics).  Each table entry is compared with `sky130_fd_sc_hd__tt_025C_1v80.lib`: error = (ours - kit) / max(|kit|, 5 ps); mean |error|, max |error| and mean signed error (bias) over the 49 entries.
 
-### Extracted kit layout (44.2 s)
+### Extracted kit layout (37.3 s)
 
 | cell | arc | table | mean abs % | max abs % | bias % | worst entry |
 |---|---|---|---|---|---|---|
@@ -55,7 +57,7 @@ Delay (cell_rise, cell_fall): mean |error| 5.2 %, max 133.3 %; by cell: inv_1 19
 
 Delay entries over 20 %: 50 of 980 (by cell and table: inv_1 cell_rise 46, inv_1 cell_fall 4; 6 where the kit's delay is under a tenth of the input's full ramp, slew/0.6); the five worst: inv_1 A->Y cell_fall at slew 1.5 ns, load 0.0005 pF: -0.0106 vs 0.0317 ns (|error| 133 %); inv_1 A->Y cell_fall at slew 1.5 ns, load 0.00133517 pF: 0.0181 vs 0.0591 ns (|error| 69 %); inv_1 A->Y cell_rise at slew 1.5 ns, load 0.0005 pF: 0.3087 vs 0.1833 ns (|error| 68 %); inv_1 A->Y cell_rise at slew 1.5 ns, load 0.00133517 pF: 0.3450 vs 0.2166 ns (|error| 59 %); inv_1 A->Y cell_rise at slew 0.650743 ns, load 0.0005 pF: 0.1839 vs 0.1184 ns (|error| 55 %).
 
-### Kit schematic netlist (37.9 s)
+### Kit schematic netlist (36.5 s)
 
 | cell | arc | table | mean abs % | max abs % | bias % | worst entry |
 |---|---|---|---|---|---|---|
@@ -104,17 +106,31 @@ Delay (cell_rise, cell_fall): mean |error| 19.9 %, max 297.1 %; by cell: inv_1 2
 
 Delay entries over 20 %: 499 of 980 (by cell and table: inv_1 cell_rise 23, inv_1 cell_fall 16, maj3_1 cell_rise 68, maj3_1 cell_fall 67, fa_1 cell_rise 143, fa_1 cell_fall 182; 10 where the kit's delay is under a tenth of the input's full ramp, slew/0.6); the five worst: inv_1 A->Y cell_fall at slew 1.5 ns, load 0.0005 pF: -0.0626 vs 0.0317 ns (|error| 297 %); inv_1 A->Y cell_fall at slew 1.5 ns, load 0.00133517 pF: -0.0230 vs 0.0591 ns (|error| 139 %); inv_1 A->Y cell_fall at slew 0.650743 ns, load 0.0005 pF: 0.0011 vs 0.0467 ns (|error| 98 %); inv_1 A->Y cell_fall at slew 0.650743 ns, load 0.00133517 pF: 0.0266 vs 0.0653 ns (|error| 59 %); inv_1 A->Y cell_fall at slew 1.5 ns, load 0.00356533 pF: 0.0493 vs 0.1189 ns (|error| 59 %).
 
-**Where the worst points came from, and what was fixed.** (1) *Resistance counted twice (ours, fixed).* The kit's FET models carry their own source and drain series resistance (`rsh = swx_nrds` times `nrs`/`nrd`, by default 0.14/w squares: about 125 ohm a side for an nfet of W 0.65, 259 ohm for a pfet_01v8_hvt of W 1), calibrated on contacted devices; Magic's R+C extraction added the same diffusion and licon resistance again (licon on pdiff 585 ohm a cut, on ndiff 185 ohm, plus the diffusion's sheet R), so every edge, and the pfet's rise most, came out slow. The characterisation netlist now has the extraction's capacitances and junction areas with its resistors shorted (`sim_canonical` in scripts/liberty/sim.tcl): on the extracted kit cells the delay mean |error| went from 9.9 % to 5.3 % and the transitions' from 18.8 % to 8.0 % (max 119 % -> 133 %, the same point, below); taking Magic's resistance instead of the models' (nrs = nrd = 0) gave 6.2 % and 10.9 %. What goes with it is the cells' li1 and poly wiring resistance, a few hundred ohm at most against a drive of several kilohm. (2) *The kit's inv_1 itself.* Nearly all entries over 20 % are inv_1's. The kit's inv_1 tables imply a pull-up 15 % stronger than the identical output pfet (W 1, L 0.15) of the kit's own maj3_1 and fa_1: rise_transition grows with load by 8.0 ns/pF at the fastest slew for inv_1 against 9.5 ns/pF (maj3_1 X) and 9.4 ns/pF (fa_1 COUT); the fall slopes agree (4.4, 4.2, 4.2 ns/pF). Ours is 10.5 ns/pF for all three, the same device giving the same drive. A stronger pull-up also raises the switching threshold, which is what the slow-slew corner measures: inv_1 cell_fall at slew 1.5 ns and 0.0005 pF is -11 ps (ours) against 32 ps (kit), a 43 ps shift on a 2.5 ns ramp, 133 % against the 5 ps floor; cell_rise at the same point moves the other way. No setting of ours makes inv_1 agree without making maj3_1 and fa_1 disagree. (3) *The rest*: the rise tables of maj3_1 and fa_1 stay about 10 % slow (rise_transition bias +9 to +14 %), the fall tables within a few %: the pfet_01v8_hvt of `libs.tech/combined` is weaker than what the kit was characterised with (its provenance is not documented). The thresholds are the kit's (20/50/80 %, slew_derate 1) and so is the input (the kit's normalized_driver_waveform is a linear ramp of slew/0.6, as ours). Input capacitance stays 13 to 38 % over the kit's: Magic's wiring capacitance of a pin (fa_1 A: 4.8 fF, 3.1 fF of it to the substrate) is about 1.7 times what the kit's pin capacitances leave over the gates (the schematic netlist's pin capacitance), an extraction matter, not the characteriser's. The accuracy targets (mean 5 %, worst 20 %) stay rows of reports/unmet.md until the kit's inv_1 is explained.
+How the characteriser works, what was found and fixed on the way, and the low-supply corners' method, with the runs that measured them: docs/guide.md, "The characteriser: method notes and the measurements behind them".
 
-Where the two netlists disagree with the kit, the schematic (no parasitics, no junction areas) is fast on every multi-stage cell, as it should be; our own accuracy (time step, interpolation) is within 0.3 % mean (max 4 %, on a 13 ps delay) of a 2 ps, reltol 1e-4 reference (inv_1, buf_1, maj3_1, ha_1), and re-simulation between grid points agrees with the tables (views_interp).
+## Cells a corner leaves out
 
-## Low-supply corners (tt_025C_0v60, ss_n40C_0v60)
+Declared in scripts/liberty/sim.tcl `::sim_unusable` (each still characterised on every run and left out of that corner's Liberty only when it fails for the declared reason, named in the Liberty's header; rows liberty_lv_cells_* and liberty_nominal_cells_* of reports/unmet.md):
 
-The kit's hd Liberty stops at 1.28 V; its model corners (tt, ss, ff, sf, fs of `libs.tech/combined`) take any temperature, so both corners run on the kit's own tt and ss models at 25 C and -40 C. Both are built by `make views` and checked by make test like the nominal ones (committed equals regenerated, Yosys, OpenSTA and OpenROAD with a path through every cell, functions). **Index.** The kit's slew index (0.01 to 1.5 ns) spans its inv_1's fastest edge (fall at the smallest load, 7.8 ps) to its slowest (rise at the largest load, 1.47 ns); `scripts/liberty/lv_index.tcl` measures the same two edges of our inv_1 at a corner (each input ramp as slow as the edge it drives) and takes the 7-point geometric series between them (at tt_025C_1v80 it gives 0.0087 to 1.9 ns, next to the kit's 0.01 to 1.5). Measured: tt_025C_0v60 fall 6.4 ns, rise 6.2 us: slews 6.4 to 6200 ns; ss_n40C_0v60 fall 116 ns, rise 4.1 ms (the pfet_01v8_hvt is in weak inversion at 0.6 V; cold is the slow corner, by 660x on the rise against tt): slews 120 ns to 4.1 ms. Loads stay the kit's (a net's capacitance does not change with the supply). **max_transition** is the top of the slew index (6200 ns, 4.1 ms), chosen as the kit's 1.5 ns is: the slowest edge of the library's inv_1, so that every slew a cell may see is in its tables; max_capacitance is then found as at nominal (the load where the slowest transition of any arc at any slew reaches it). abstol and gmin are 1e-15 (an ss -40 C pull-up is 20 pA).
-
-**Time step per table point.** One time step per corner (set by the fastest edge) across 3 (tt) to 5 (ss) decades of edge speed cost 2.1 to 3.1x a nominal corner's time points per arc at tt_025C_0v60 and 113x for inv_1 at ss_n40C_0v60. Now (scripts/liberty/sim.tcl, sim_edges; characterise.tcl, char_probe) every table point and edge of a low-supply corner is its own transient in the same circuit (the input source altered between runs, each from its own operating point), ending 2x the arc's settling time after the input ramp, its largest step 1/50 of its length: about 100 time points each at any supply (tt_025C_0v60: 7 938 transients, 816 000 points, 102 each; ss_n40C_0v60: 95 each; a nominal corner's 7-pulse transient takes 1 053, 75 an edge). The settling time comes from a first estimate per arc: at its smallest and largest load and fastest slew, both edges with a long window (30x a load-scaled guess, 200 steps), the time the output takes to come within 1 % of its rail; linear in the load between them. Why per arc: at 0.6 V the cells' own delays differ by 100x at one load (the lp cells' long channels in weak inversion are 20x slower than their length says), so a corner-wide rule left 40 % of the jobs to retries. Every point is still settle-checked (output within 1 % of its rail at the window's end, and at its start); one that does not settle runs again with 3x its window, up to 4 times, then is an error naming cell, arc and point. The nominal corners keep their rule (one 7-pulse transient per load, 0.5 ns step): their tables are byte-equal to before. **Accuracy** against a reference of 500 steps per transient and reltol 1e-4 (inv_1, buf_1, maj3_1, ha_1, tw211_1; 1 176 delay entries a corner): tt_025C_0v60 delay mean |difference| 0.08 % (max 0.6 %), transitions 0.6 % mean (max 5.5 %, tw211_1 C->X fall_transition, 549 vs 581 ns); ss_n40C_0v60 delay 0.07 % (max 2.9 %), transitions 0.4 % mean. **Cost** (make views-build on 2 cores, `taskset -c 2,3`, make -j2 as CI, 2026-12-17, same machine load): the three nominal corners 291 s, all five 414 s (+123 s); per corner tt_025C_1v80 138 s, ss_100C_1v60 147 s, ff_n40C_1v95 137 s, tt_025C_0v60 186 s (first estimate 15 s), ss_n40C_0v60 139 s (first estimate 27 s, three rounds for the cells that never settle).
-
-**Cells that cannot work there** (declared in sim.tcl `::sim_unusable`, still characterised on every run and left out of that corner's Liberty only when they fail for the declared reason, named in the Liberty's header; a declaration that no longer holds is an error; rows liberty_lv_cells_tt and liberty_lv_cells_ss of reports/unmet.md). tt_025C_0v60: the five lp cells (maj3lp_1, maji3lp_1, th2of4lp_1, th3of4lp_1, tw211lp_1) switch, but their rise at the smallest load is 8.3 to 18 us, over max_transition (6.2 us; about 590 us at the largest load against inv_1's 6.2 us). ss_n40C_0v60: the same five and maji3_1 and fa_1 do not bring their output within 1 % of the rail: the lp cells' outputs stay between 0.09 and 0.33 V at DC (not a logic level; why was not studied here: the long-L devices in weak inversion at -40 C), fa_1's SUM stops at 0.587 V and maji3_1's Y at 0.580 V (2 and 3 % short of the rail, logic levels but not settled by the characteriser's 1 % rule, which is not widened).
+- tt_025C_1v80: `ils_hd__csth3_1`: does not start at its rail: X low at 0.610 V, a reduced swing (VGG 1.25 V; reports/csth_ils_hd__csth3_1.md)
+- ss_100C_1v60: `ils_hd__csth3_1`: does not start at its rail: X low at 1.305 V (the unit-match VGG 1.3275 V)
+- ff_n40C_1v95: `ils_hd__csth3_1`: does not start at its rail: X low at 0.994 V (the unit-match VGG 1.4195 V)
+- tt_025C_0v60: none
+- ss_n40C_0v60: `ils_hd__fa_1`: does not settle: SUM high at 0.587 V
+- ss_n40C_0v60: `ils_hd__maji3_1`: does not settle: Y high at 0.580 V
+- ss_n40C_0v60: `ils_hd__maj3lp_1`: does not settle within 191 s (first estimate)
+- ss_n40C_0v60: `ils_hd__maji3lp_1`: does not settle within 138 s (first estimate)
+- ss_n40C_0v60: `ils_hd__tw211lp_1`: does not settle within 168 s (first estimate)
+- ss_n40C_0v60: `ils_hd__th3of4lp_1`: does not settle within 191 s (first estimate)
+- ss_n40C_0v60: `ils_hd__maj5lp_1`: does not settle (pfets L 0.22 since its sweep, as tw211lp_1)
+- ss_n40C_0v60: `ils_hd__invlp_1`: does not settle within 168 s (first estimate, A->Y at the smallest load); at DC Y is at its rail in both states
+- ss_n40C_0v60: `ils_hd__buflp_1`: does not settle within 168 s (first estimate, A->X at the smallest load); at DC X is at its rail in both states
+- ss_n40C_0v60: `ils_hd__halp_1`: does not settle within 191 s (first estimate, A->COUT at the smallest load); at DC both outputs are at their rails in every state
+- ss_n40C_0v60: `ils_hd__falp_1`: does not settle within 168 s (first estimate, A->COUT at the smallest load); at DC both outputs are at their rails in every state
+- ss_n40C_0v60: `ils_hd__tw2111lp_1`: does not settle within 191 s (first estimate, A->X at the smallest load); at DC X is at its rail in every state
+- ss_n40C_0v60: `ils_hd__tw22111lp_1`: does not settle within 191 s (first estimate, A->X at the smallest load); at DC X is at its rail in every state
+- ss_n40C_0v60: `ils_hd__maj5_1`: over max_transition: C->X fall_transition 4.15 ms at the smallest load and the largest slew (4.1 ms) in its worst side state
+- ss_n40C_0v60: `ils_hd__tw22111_1`: over max_transition: E->X fall_transition 4.12 ms at the smallest load and the largest slew (4.1 ms) in its worst side state
 
 ## Characterisation time per cell and corner
 
@@ -122,47 +138,47 @@ ngspice seconds per cell (its transients and leakage states), one ngspice sessio
 
 | cell | arcs | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 | tt_025C_0v60 | ss_n40C_0v60 | s per arc |
 |---|---|---|---|---|---|---|---|
-| ils_hd__buf_1 | 1 | 0.4 | 0.5 | 0.4 | 0.7 | 0.6 | 0.4 |
-| ils_hd__buf_2 | 1 | 0.8 | 0.8 | 0.7 | 0.9 | 1.0 | 0.8 |
-| ils_hd__buf_4 | 1 | 1.1 | 1.2 | 1.0 | 1.2 | 1.3 | 1.1 |
-| ils_hd__buflp_1 | 1 | 0.7 | 0.8 | 0.6 | 0.7 | 0.0 | 0.7 |
-| ils_hd__csth3_1 | 3 | 1.6 | 2.0 | 1.8 | 4.9 | 4.4 | 0.53 |
-| ils_hd__fa_1 | 6 | 71.0 | 71.3 | 76.3 | 76.1 | 0.5 | 11.83 |
-| ils_hd__fa_2 | 6 | 61.9 | 54.6 | 50.9 | 58.4 | 58.7 | 10.32 |
-| ils_hd__falp_1 | 6 | 83.8 | 79.9 | 74.0 | 83.5 | 0.5 | 13.97 |
-| ils_hd__ha_1 | 4 | 9.0 | 14.6 | 9.2 | 11.4 | 12.1 | 2.25 |
-| ils_hd__halp_1 | 4 | 10.5 | 11.6 | 11.3 | 12.6 | 0.1 | 2.62 |
-| ils_hd__inv_1 | 1 | 0.3 | 0.3 | 0.3 | 0.4 | 0.5 | 0.3 |
-| ils_hd__inv_2 | 1 | 0.4 | 0.4 | 0.4 | 0.5 | 0.5 | 0.4 |
-| ils_hd__inv_4 | 1 | 0.8 | 0.9 | 0.8 | 1.0 | 0.9 | 0.8 |
-| ils_hd__invlp_1 | 1 | 0.5 | 0.6 | 0.4 | 0.5 | 0.0 | 0.5 |
-| ils_hd__maj3_1 | 3 | 5.4 | 5.7 | 5.7 | 7.1 | 8.2 | 1.8 |
-| ils_hd__maj3_2 | 3 | 7.1 | 8.0 | 7.2 | 8.3 | 9.6 | 2.37 |
-| ils_hd__maj3_4 | 3 | 8.7 | 9.4 | 9.6 | 10.4 | 10.7 | 2.9 |
-| ils_hd__maj3lp_1 | 3 | 6.2 | 6.7 | 6.5 | 7.5 | 0.2 | 2.07 |
-| ils_hd__maj5_1 | 5 | 37.3 | 61.0 | 38.6 | 45.9 | 51.9 | 7.46 |
-| ils_hd__maj5lp_1 | 5 | 40.7 | 45.3 | 42.1 | 49.4 | 2.0 | 8.14 |
-| ils_hd__maji3_1 | 3 | 5.5 | 5.4 | 5.9 | 5.6 | 0.2 | 1.83 |
-| ils_hd__maji3_2 | 3 | 8.7 | 9.4 | 9.8 | 11.8 | 11.8 | 2.9 |
-| ils_hd__maji3lp_1 | 3 | 5.3 | 5.0 | 5.4 | 6.1 | 0.2 | 1.77 |
-| ils_hd__schmittbuf_1 | 1 | 1.1 | 1.1 | 1.2 | 1.4 | 1.6 | 1.1 |
-| ils_hd__schmittinv_1 | 1 | 1.2 | 1.3 | 1.3 | 1.4 | 1.4 | 1.2 |
-| ils_hd__th2of4_1 | 4 | 11.5 | 16.8 | 11.9 | 14.7 | 15.3 | 2.88 |
-| ils_hd__th2of4lp_1 | 4 | 12.9 | 13.8 | 13.5 | 15.5 | 15.9 | 3.23 |
-| ils_hd__th3of4_1 | 4 | 13.7 | 16.9 | 13.0 | 14.8 | 16.3 | 3.42 |
-| ils_hd__th3of4lp_1 | 4 | 13.2 | 14.8 | 13.9 | 15.8 | 0.5 | 3.3 |
-| ils_hd__tiehi_1 | 0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | - |
+| ils_hd__buf_1 | 1 | 0.7 | 0.5 | 0.3 | 0.8 | 0.6 | 0.7 |
+| ils_hd__buf_2 | 1 | 1.0 | 0.9 | 0.6 | 0.9 | 0.9 | 1.0 |
+| ils_hd__buf_4 | 1 | 1.3 | 1.3 | 1.2 | 1.2 | 1.5 | 1.3 |
+| ils_hd__buflp_1 | 1 | 0.7 | 0.5 | 0.5 | 0.6 | 0.0 | 0.7 |
+| ils_hd__csth3_1 | 3 | 1.7 | 1.2 | 1.1 | 4.0 | 4.1 | 0.57 |
+| ils_hd__fa_1 | 6 | 69.8 | 61.0 | 68.2 | 72.4 | 0.5 | 11.63 |
+| ils_hd__fa_2 | 6 | 47.1 | 53.0 | 50.0 | 55.3 | 52.0 | 7.85 |
+| ils_hd__falp_1 | 6 | 73.7 | 67.1 | 67.3 | 73.7 | 0.5 | 12.28 |
+| ils_hd__ha_1 | 4 | 7.1 | 7.7 | 10.8 | 11.7 | 12.8 | 1.77 |
+| ils_hd__halp_1 | 4 | 9.3 | 11.5 | 7.9 | 13.2 | 0.1 | 2.33 |
+| ils_hd__inv_1 | 1 | 0.3 | 0.4 | 0.2 | 0.5 | 0.4 | 0.3 |
+| ils_hd__inv_2 | 1 | 0.4 | 0.5 | 0.3 | 0.4 | 0.6 | 0.4 |
+| ils_hd__inv_4 | 1 | 1.0 | 0.9 | 0.6 | 0.7 | 0.9 | 1.0 |
+| ils_hd__invlp_1 | 1 | 0.5 | 0.4 | 0.3 | 0.4 | 0.0 | 0.5 |
+| ils_hd__maj3_1 | 3 | 5.2 | 5.1 | 4.4 | 8.0 | 7.0 | 1.73 |
+| ils_hd__maj3_2 | 3 | 5.5 | 8.6 | 9.3 | 7.0 | 10.4 | 1.83 |
+| ils_hd__maj3_4 | 3 | 7.5 | 8.5 | 9.0 | 7.8 | 9.3 | 2.5 |
+| ils_hd__maj3lp_1 | 3 | 5.3 | 6.1 | 5.3 | 9.0 | 0.1 | 1.77 |
+| ils_hd__maj5_1 | 5 | 36.5 | 40.0 | 39.8 | 48.3 | 51.4 | 7.3 |
+| ils_hd__maj5lp_1 | 5 | 44.5 | 48.4 | 37.9 | 48.4 | 1.5 | 8.9 |
+| ils_hd__maji3_1 | 3 | 5.4 | 4.9 | 4.7 | 5.0 | 0.2 | 1.8 |
+| ils_hd__maji3_2 | 3 | 8.9 | 9.1 | 8.1 | 9.4 | 10.3 | 2.97 |
+| ils_hd__maji3lp_1 | 3 | 4.9 | 4.5 | 5.1 | 6.3 | 0.2 | 1.63 |
+| ils_hd__schmittbuf_1 | 1 | 1.0 | 0.7 | 0.8 | 1.2 | 1.0 | 1.0 |
+| ils_hd__schmittinv_1 | 1 | 0.8 | 0.8 | 0.9 | 1.0 | 1.0 | 0.8 |
+| ils_hd__th2of4_1 | 4 | 8.8 | 10.4 | 12.9 | 13.7 | 12.9 | 2.2 |
+| ils_hd__th2of4lp_1 | 4 | 13.2 | 13.2 | 11.8 | 16.8 | 15.9 | 3.3 |
+| ils_hd__th3of4_1 | 4 | 10.3 | 10.2 | 14.8 | 16.3 | 16.2 | 2.58 |
+| ils_hd__th3of4lp_1 | 4 | 14.5 | 14.4 | 12.3 | 18.4 | 0.5 | 3.62 |
+| ils_hd__tiehi_1 | 0 | 0.0 | 0.0 | 0.0 | 0.1 | 0.0 | - |
 | ils_hd__tielo_1 | 0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | - |
-| ils_hd__tw2111_1 | 4 | 14.1 | 14.1 | 11.8 | 14.4 | 14.4 | 3.52 |
-| ils_hd__tw2111lp_1 | 4 | 13.7 | 14.7 | 13.2 | 14.7 | 0.6 | 3.42 |
-| ils_hd__tw211_1 | 3 | 2.8 | 3.0 | 3.2 | 3.6 | 4.2 | 0.93 |
-| ils_hd__tw211_2 | 3 | 4.1 | 4.5 | 4.3 | 4.8 | 4.7 | 1.37 |
-| ils_hd__tw211lp_1 | 3 | 3.1 | 3.3 | 3.3 | 3.9 | 0.1 | 1.03 |
-| ils_hd__tw22111_1 | 5 | 24.1 | 29.1 | 25.1 | 28.3 | 31.9 | 4.82 |
-| ils_hd__tw22111lp_1 | 5 | 33.9 | 33.2 | 28.6 | 32.9 | 1.4 | 6.78 |
+| ils_hd__tw2111_1 | 4 | 9.0 | 10.2 | 10.0 | 12.2 | 14.3 | 2.25 |
+| ils_hd__tw2111lp_1 | 4 | 12.0 | 12.2 | 12.3 | 13.7 | 0.5 | 3.0 |
+| ils_hd__tw211_1 | 3 | 3.2 | 2.9 | 2.4 | 3.8 | 4.0 | 1.07 |
+| ils_hd__tw211_2 | 3 | 4.3 | 4.0 | 3.2 | 4.3 | 3.8 | 1.43 |
+| ils_hd__tw211lp_1 | 3 | 2.5 | 3.3 | 3.8 | 3.6 | 0.1 | 0.83 |
+| ils_hd__tw22111_1 | 5 | 23.5 | 27.1 | 23.1 | 24.7 | 29.5 | 4.7 |
+| ils_hd__tw22111lp_1 | 5 | 23.5 | 28.4 | 25.5 | 28.6 | 1.4 | 4.7 |
 
-- tt_025C_1v80: build/views/ils_hd__tt_025C_1v80.lib (37 cells, 1740 transient points, 366 leakage states; ngspice 534.0 s, total 535.9 s)
-- ss_100C_1v60: build/views/ils_hd__ss_100C_1v60.lib (37 cells, 1740 transient points, 366 leakage states; ngspice 579.7 s, total 581.6 s)
-- ff_n40C_1v95: build/views/ils_hd__ff_n40C_1v95.lib (37 cells, 1740 transient points, 366 leakage states; ngspice 521.5 s, total 523.4 s)
-- tt_025C_0v60: build/views/ils_hd__tt_025C_0v60.lib (38 cells, 1779 transient points, 366 leakage states; ngspice 628.1 s, total 630.1 s)
-- ss_n40C_0v60: build/views/ils_hd__ss_n40C_0v60.lib (23 cells, 970 transient points, 366 leakage states; ngspice 371.1 s, total 372.7 s)
+- tt_025C_1v80: build/views/ils_hd__tt_025C_1v80.lib (37 cells, 1740 transient points, 366 leakage states; ngspice 480.4 s, total 482.5 s)
+- ss_100C_1v60: build/views/ils_hd__ss_100C_1v60.lib (37 cells, 1740 transient points, 366 leakage states; ngspice 492.4 s, total 493.8 s)
+- ff_n40C_1v95: build/views/ils_hd__ff_n40C_1v95.lib (37 cells, 1740 transient points, 366 leakage states; ngspice 479.8 s, total 481.3 s)
+- tt_025C_0v60: build/views/ils_hd__tt_025C_0v60.lib (38 cells, 1779 transient points, 366 leakage states; ngspice 602.9 s, total 605.4 s)
+- ss_n40C_0v60: build/views/ils_hd__ss_n40C_0v60.lib (23 cells, 970 transient points, 366 leakage states; ngspice 372.4 s, total 374.4 s)

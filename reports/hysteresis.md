@@ -1,5 +1,7 @@
 # Hysteresis of the Schmitt-trigger cells (specification S12.1)
 
+Run: commit a10c30b, 2026-12-18 (UTC), `make test`.
+
 Written by `scripts/sim/hysteresis.tcl report` (`make hysteresis`, part of `make test`) from one ngspice run per corner; every cell post-extraction (R+C), the kit controls extracted from the kit's own layouts exactly as ours, 10 fF on every output, models `libs.tech/combined/sky130.lib.spice`. DC: the input swept up then down in 2 mV steps; VT+ and VT- are the inputs where the output crosses VDD/2. The bound asked of our cells is target `schmitt_hysteresis` (VT+ - VT- >= 0.10 VDD at every corner, `reports/unmet.md` if missed); the bench fails if a kit control shows more than 1 % of VDD.
 
 The installed hd library has no Schmitt cell: its LEF, Liberty, SPICE and CDL (`libs.ref/sky130_fd_sc_hd/{lef,lib,spice,cdl}`) hold no cell or text matching "schmitt" or "hyst" (0 matches, counted by this run). The one Schmitt input structure the kit holds is `sky130_fd_io__xres_buf_hys` in `libs.ref/sky130_fd_io/spice/sky130_fd_io.spice` (the XRES pad's hysteresis buffer: a six-transistor stage whose feedback devices, gated by the buffered output, bypass the outer device of each stack, then an inverter; g5v0d10v5 devices, L 0.5 to 1 um); it is simulated from the kit netlist on the same bench at the corner's VDD (it is meant for the 3.3 V I/O supply: at tt 3.30 V it gives VT+ 1.657 V, VT- 1.553 V, hysteresis 0.105 V).
@@ -38,4 +40,4 @@ A ramp 0 -> VDD over 4.0 us with a 20.0 MHz sine ripple (at 0.60 V 10^4 times sl
 | ff -40 C | 1.95 | 0.242 | 0.302 | 1 | 25 | 1 | 25 | 11 |
 | tt 25 C | 0.60 | 0.064 | 0.080 | 1 | 13 | 1 | 17 | 1 |
 
-ngspice seconds per corner (DC and transient): tt 25.4, ss 22.6, ff 22.9, tt0v60 20.4.
+ngspice seconds per corner (DC and transient): tt 22.9, ss 19.1, ff 21.5, tt0v60 17.8.

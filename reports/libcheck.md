@@ -1,5 +1,7 @@
 # The Liberty against an independent bench
 
+Run: commit 4525b60, 2026-12-17 (UTC), `make test` (tests/checks/85_libcheck.sh; this page written by hand from that run's result files).
+
 Written from the run of `tests/checks/85_libcheck.sh` (`make test`) on the
 committed `lib/ils_hd__CORNER.lib`; the bench is `scripts/libcheck/bench.tcl`
 (its header states the method and every limit), its result files

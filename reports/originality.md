@@ -1,5 +1,7 @@
 # Originality of the ils_hd layouts
 
+Run: commit a10c30b, 2026-12-18 (UTC), `make test`.
+
 Written by `checks/originality.py` (KLayout batch). Each ils_hd cell
 (`build/gds/CELL.gds`) is compared with every `sky130_fd_sc_hd` cell
 of the same width and height in the kit's GDS: boundaries (prBoundary
