@@ -44,7 +44,7 @@ damage() {
 # in $W and sets $IN, the copy's input file; CMD (a function) runs the
 # gate on $W.  The undamaged copy must pass; then each damage.
 gate() {
-  local name=$1 input=$2 setup=$3 cmd=$4 kind rc said
+  local name=$1 input=$2 setup=$3 cmd=$4 kind rc
   W=$G/$name/good; rm -rf "$W"; mkdir -p "$W"
   if ! "$setup" >"$W/setup.log" 2>&1; then
     echo "FAIL $name: the scratch copy could not be made: $(tail -1 "$W/setup.log")"; harness_fail=1; return
@@ -57,13 +57,19 @@ gate() {
     W=$G/$name/$kind; rm -rf "$W"; mkdir -p "$W"
     "$setup" >"$W/setup.log" 2>&1 || { echo "FAIL $name $kind: setup"; harness_fail=1; continue; }
     damage "$kind" "$IN"
-    "$cmd" >"$W/gate.log" 2>&1; rc=$?
-    said=$(grep -E -m1 'FAIL|[Ee]rror|MISMATCH' "$W/gate.log" | tr '\t' ' ' | cut -c1-160)
-    [ -n "$said" ] || said=$(tail -1 "$W/gate.log" | tr '\t' ' ' | cut -c1-160)
-    if [ $rc -ne 0 ]; then v=caught; else v=PASSED; fi
-    printf '%s\t%s\t%s\t%s\t%s\t%s\n' "$name" "$input" "$kind" "$v" "$rc" "$said" >>"$RES"
-    printf '  %-18s %-10s %-7s rc %-3s %s\n' "$name" "$kind" "$v" "$rc" "$said"
+    "$cmd" >"$W/gate.log" 2>&1
+    record "$name" "$input" "$kind" $?
   done
+}
+# record NAME INPUT DAMAGE RC: the row of a damaged run (its output in
+# $W/gate.log): "caught" when the gate failed, else "PASSED"
+record() {
+  local said v
+  said=$(grep -E -m1 'FAIL|[Ee]rror|MISMATCH' "$W/gate.log" | tr '\t' ' ' | cut -c1-160)
+  [ -n "$said" ] || said=$(tail -1 "$W/gate.log" | tr '\t' ' ' | cut -c1-160)
+  if [ "$4" -ne 0 ]; then v=caught; else v=PASSED; fi
+  printf '%s\t%s\t%s\t%s\t%s\t%s\n' "$1" "$2" "$3" "$v" "$4" "$said" >>"$RES"
+  printf '  %-18s %-10s %-7s rc %-3s %s\n' "$1" "$3" "$v" "$4" "$said"
 }
 
 # --- the table -------------------------------------------------------------
@@ -183,7 +189,7 @@ s_block() {
   ln -s "$BUILD/netlist" "$W/netlist" && ln -s "$BUILD/gds" "$W/gds"
 }
 gate_b() {
-  local name=$1 input=$2 chk=$3 kind rc said
+  local name=$1 input=$2 chk=$3 kind
   [ -s "$BUILD/block/$BT/signoff/result_$chk.txt" ] || { echo "FAIL $name: the block's own $chk check has no result in $BUILD/block/$BT/signoff"; harness_fail=1; return; }
   for kind in missing empty truncated garbled; do
     W=$G/$name/$kind; rm -rf "$W"; mkdir -p "$W"
@@ -193,12 +199,8 @@ gate_b() {
     # undamaged database first
     if [ "$chk" = lvs ] || [ "$chk" = lvs_cdl ]; then THREADS=1 checks/block_check.sh "$W" netlist $BT >"$W/netlist.log" 2>&1; fi
     damage "$kind" "$IN"
-    THREADS=1 checks/block_check.sh "$W" "$chk" $BT >"$W/gate.log" 2>&1; rc=$?
-    said=$(grep -E -m1 'FAIL|[Ee]rror|MISMATCH' "$W/gate.log" | tr '\t' ' ' | cut -c1-160)
-    [ -n "$said" ] || said=$(tail -1 "$W/gate.log" | tr '\t' ' ' | cut -c1-160)
-    if [ $rc -ne 0 ]; then v=caught; else v=PASSED; fi
-    printf '%s\t%s\t%s\t%s\t%s\t%s\n' "$name" "$input" "$kind" "$v" "$rc" "$said" >>"$RES"
-    printf '  %-18s %-10s %-7s rc %-3s %s\n' "$name" "$kind" "$v" "$rc" "$said"
+    THREADS=1 checks/block_check.sh "$W" "$chk" $BT >"$W/gate.log" 2>&1
+    record "$name" "$input" "$kind" $?
   done
 }
 gate_b block_netlist "$BRES/6_final.odb" netlist

@@ -104,14 +104,23 @@ proc candidates {entries} {
 }
 set results {}
 set hard_fail 0
-proc judge_copy {name f cell entries what must} {
-    global bench corner work outdir rows results hard_fail
+# judge_new NAME FILE CELL ENTRIES: the new misses the judge finds in the
+# copy FILE for CELL's ENTRIES (beside the corner run's own), -1 when it
+# did not run (a failure)
+proc judge_new {name f cell entries} {
+    global bench corner work outdir rows hard_fail
     set out [file join $outdir $name.tsv]
     set rc [catch {exec tclsh $bench judge --corner $corner --lib $f --work [file dirname $work/x] --out $out} msg]
-    if {$rc} { puts "FAIL planted $name: the judge did not run: [lindex [split $msg \n] end]"; set hard_fail 1; return }
+    if {$rc} { puts "FAIL planted $name: the judge did not run: [lindex [split $msg \n] end]"; set hard_fail 1; return -1 }
     set got [tsv $out]
     set new 0
     foreach e $entries { incr new [expr {[misses $got $cell $e] - [misses $rows $cell $e]}] }
+    return $new
+}
+proc judge_copy {name f cell entries what must} {
+    global results hard_fail
+    set new [judge_new $name $f $cell $entries]
+    if {$new < 0} return
     set rej [expr {$new > 0}]
     puts "[expr {$rej ? "rejected" : "NOT rejected"}] planted $name: $what ($new new misses of $cell [join $entries /])"
     lappend results [list planted $cell planted_$name $what 1 $rej $rej 1 1 [expr {$rej ? "ok" : "miss"}]]
@@ -211,13 +220,9 @@ if {$pick eq ""} {
 # (which must not be); the factors come from the corner run's own ratios
 # (Liberty over bench at the points it checks)
 proc judge_control {name f cell entries what} {
-    global bench corner work outdir rows results hard_fail
-    set out [file join $outdir $name.tsv]
-    set rc [catch {exec tclsh $bench judge --corner $corner --lib $f --work [file dirname $work/x] --out $out} msg]
-    if {$rc} { puts "FAIL planted $name: the judge did not run: [lindex [split $msg \n] end]"; set hard_fail 1; return }
-    set got [tsv $out]
-    set new 0
-    foreach e $entries { incr new [expr {[misses $got $cell $e] - [misses $rows $cell $e]}] }
+    global results hard_fail
+    set new [judge_new $name $f $cell $entries]
+    if {$new < 0} return
     set ok [expr {$new == 0}]
     puts "[expr {$ok ? "passed" : "REJECTED"}] control $name: $what ($new new misses of $cell [join $entries /])"
     lappend results [list planted $cell planted_$name $what 1 $ok $ok 1 1 [expr {$ok ? "ok" : "miss"}]]
