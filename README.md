@@ -58,18 +58,16 @@ files it reads have ended; the report ends with each stage's start, end and
 wall seconds.
 
 On 2 cores of an otherwise idle machine (`taskset -c 0,1 bash .ci/run`,
-a clean clone, `HOME` empty) the run of 6610186 on 2026-12-18 took
-**3211 s (53.5 minutes; 340 passed, 0 failed)**, within the 60 minutes of
-the target `ci_time` (the goal of 35 minutes, `ci_time_goal`, is a row of
-the list of figures not yet met): the library build 249 s, then the checks
-2962 s with the two job slots busy 5861 of 5924 slot-seconds. The longest
-stage is the views' (2175 s of wall time: the five corners'
-characterisation), then the blocks (the routed designs, 2223 s of wall
-time beside it). Later commits split the abutment array's Magic DRC into
-sixteen parts (its time grows faster than the array: about 230
-slot-seconds instead of about 980 for the same placements) and added the
-user's-path block, the damaged-input harness and faults 16 to 20; their
-2-core time is stated below when measured.
+a clean clone, `HOME` empty) the run of 87521d8 on 2026-12-18 took
+**2435 s (40.6 minutes; 368 passed, 0 failed)**, within the 60 minutes of
+the target `ci_time`; the goal of 35 minutes (`ci_time_goal`) is missed, a
+row of the list of figures not yet met. The library build took 204 s,
+then the checks 2231 s with the two job slots busy 4450 of 4461
+slot-seconds. The longest stage is the views' (1703 s of wall time: the
+five corners' characterisation), with the routed blocks beside it (1580
+s). An earlier run on the same machine, of 6610186 before the abutment
+array's Magic DRC was split into sixteen parts (its time grows faster
+than the array), took 3211 s with 340 checks.
 
 ## Building one cell
 

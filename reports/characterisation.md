@@ -1,6 +1,6 @@
 # Characterisation
 
-Run: commit a10c30b, 2026-12-18 (UTC), `make test`.
+Run: commit 87521d8, 2026-12-18 (UTC), `make test`.
 
 Written by `scripts/liberty/validate.tcl` (run by `tests/checks/40_views.sh`).
 
@@ -8,7 +8,7 @@ Written by `scripts/liberty/validate.tcl` (run by `tests/checks/40_views.sh`).
 
 The kit's `inv_1`, `maj3_1`, `fa_1` characterised at tt_025C_1v80 by `scripts/liberty/characterise.tcl` exactly as our cells (same decks, models `libs.tech/combined` cut to the FETs used, thresholds 20/50/80 %, the kit's 7x7 index), from two netlists: **extracted** = our extraction flow (R+C, checks/extract_rc.sh, its resistors then shorted by the characteriser as for our cells) on the kit's layout (`libs.ref/sky130_fd_sc_hd/mag`), as our cells are; **schematic** = the kit's SPICE (`libs.ref/sky130_fd_sc_hd/spice`, no parasitics).  Each table entry is compared with `sky130_fd_sc_hd__tt_025C_1v80.lib`: error = (ours - kit) / max(|kit|, 5 ps); mean |error|, max |error| and mean signed error (bias) over the 49 entries.
 
-### Extracted kit layout (37.3 s)
+### Extracted kit layout (29.0 s)
 
 | cell | arc | table | mean abs % | max abs % | bias % | worst entry |
 |---|---|---|---|---|---|---|
@@ -57,7 +57,7 @@ Delay (cell_rise, cell_fall): mean |error| 5.2 %, max 133.3 %; by cell: inv_1 19
 
 Delay entries over 20 %: 50 of 980 (by cell and table: inv_1 cell_rise 46, inv_1 cell_fall 4; 6 where the kit's delay is under a tenth of the input's full ramp, slew/0.6); the five worst: inv_1 A->Y cell_fall at slew 1.5 ns, load 0.0005 pF: -0.0106 vs 0.0317 ns (|error| 133 %); inv_1 A->Y cell_fall at slew 1.5 ns, load 0.00133517 pF: 0.0181 vs 0.0591 ns (|error| 69 %); inv_1 A->Y cell_rise at slew 1.5 ns, load 0.0005 pF: 0.3087 vs 0.1833 ns (|error| 68 %); inv_1 A->Y cell_rise at slew 1.5 ns, load 0.00133517 pF: 0.3450 vs 0.2166 ns (|error| 59 %); inv_1 A->Y cell_rise at slew 0.650743 ns, load 0.0005 pF: 0.1839 vs 0.1184 ns (|error| 55 %).
 
-### Kit schematic netlist (36.5 s)
+### Kit schematic netlist (24.1 s)
 
 | cell | arc | table | mean abs % | max abs % | bias % | worst entry |
 |---|---|---|---|---|---|---|
@@ -138,47 +138,47 @@ ngspice seconds per cell (its transients and leakage states), one ngspice sessio
 
 | cell | arcs | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 | tt_025C_0v60 | ss_n40C_0v60 | s per arc |
 |---|---|---|---|---|---|---|---|
-| ils_hd__buf_1 | 1 | 0.7 | 0.5 | 0.3 | 0.8 | 0.6 | 0.7 |
-| ils_hd__buf_2 | 1 | 1.0 | 0.9 | 0.6 | 0.9 | 0.9 | 1.0 |
-| ils_hd__buf_4 | 1 | 1.3 | 1.3 | 1.2 | 1.2 | 1.5 | 1.3 |
-| ils_hd__buflp_1 | 1 | 0.7 | 0.5 | 0.5 | 0.6 | 0.0 | 0.7 |
-| ils_hd__csth3_1 | 3 | 1.7 | 1.2 | 1.1 | 4.0 | 4.1 | 0.57 |
-| ils_hd__fa_1 | 6 | 69.8 | 61.0 | 68.2 | 72.4 | 0.5 | 11.63 |
-| ils_hd__fa_2 | 6 | 47.1 | 53.0 | 50.0 | 55.3 | 52.0 | 7.85 |
-| ils_hd__falp_1 | 6 | 73.7 | 67.1 | 67.3 | 73.7 | 0.5 | 12.28 |
-| ils_hd__ha_1 | 4 | 7.1 | 7.7 | 10.8 | 11.7 | 12.8 | 1.77 |
-| ils_hd__halp_1 | 4 | 9.3 | 11.5 | 7.9 | 13.2 | 0.1 | 2.33 |
-| ils_hd__inv_1 | 1 | 0.3 | 0.4 | 0.2 | 0.5 | 0.4 | 0.3 |
-| ils_hd__inv_2 | 1 | 0.4 | 0.5 | 0.3 | 0.4 | 0.6 | 0.4 |
-| ils_hd__inv_4 | 1 | 1.0 | 0.9 | 0.6 | 0.7 | 0.9 | 1.0 |
-| ils_hd__invlp_1 | 1 | 0.5 | 0.4 | 0.3 | 0.4 | 0.0 | 0.5 |
-| ils_hd__maj3_1 | 3 | 5.2 | 5.1 | 4.4 | 8.0 | 7.0 | 1.73 |
-| ils_hd__maj3_2 | 3 | 5.5 | 8.6 | 9.3 | 7.0 | 10.4 | 1.83 |
-| ils_hd__maj3_4 | 3 | 7.5 | 8.5 | 9.0 | 7.8 | 9.3 | 2.5 |
-| ils_hd__maj3lp_1 | 3 | 5.3 | 6.1 | 5.3 | 9.0 | 0.1 | 1.77 |
-| ils_hd__maj5_1 | 5 | 36.5 | 40.0 | 39.8 | 48.3 | 51.4 | 7.3 |
-| ils_hd__maj5lp_1 | 5 | 44.5 | 48.4 | 37.9 | 48.4 | 1.5 | 8.9 |
-| ils_hd__maji3_1 | 3 | 5.4 | 4.9 | 4.7 | 5.0 | 0.2 | 1.8 |
-| ils_hd__maji3_2 | 3 | 8.9 | 9.1 | 8.1 | 9.4 | 10.3 | 2.97 |
-| ils_hd__maji3lp_1 | 3 | 4.9 | 4.5 | 5.1 | 6.3 | 0.2 | 1.63 |
-| ils_hd__schmittbuf_1 | 1 | 1.0 | 0.7 | 0.8 | 1.2 | 1.0 | 1.0 |
-| ils_hd__schmittinv_1 | 1 | 0.8 | 0.8 | 0.9 | 1.0 | 1.0 | 0.8 |
-| ils_hd__th2of4_1 | 4 | 8.8 | 10.4 | 12.9 | 13.7 | 12.9 | 2.2 |
-| ils_hd__th2of4lp_1 | 4 | 13.2 | 13.2 | 11.8 | 16.8 | 15.9 | 3.3 |
-| ils_hd__th3of4_1 | 4 | 10.3 | 10.2 | 14.8 | 16.3 | 16.2 | 2.58 |
-| ils_hd__th3of4lp_1 | 4 | 14.5 | 14.4 | 12.3 | 18.4 | 0.5 | 3.62 |
-| ils_hd__tiehi_1 | 0 | 0.0 | 0.0 | 0.0 | 0.1 | 0.0 | - |
+| ils_hd__buf_1 | 1 | 0.4 | 0.3 | 0.3 | 0.4 | 0.4 | 0.4 |
+| ils_hd__buf_2 | 1 | 0.5 | 0.5 | 0.5 | 0.6 | 0.5 | 0.5 |
+| ils_hd__buf_4 | 1 | 0.7 | 0.7 | 0.7 | 0.8 | 0.8 | 0.7 |
+| ils_hd__buflp_1 | 1 | 0.5 | 0.4 | 0.4 | 0.5 | 0.0 | 0.5 |
+| ils_hd__csth3_1 | 3 | 0.9 | 1.2 | 1.0 | 3.1 | 2.6 | 0.3 |
+| ils_hd__fa_1 | 6 | 46.7 | 48.6 | 47.5 | 51.2 | 0.3 | 7.78 |
+| ils_hd__fa_2 | 6 | 31.9 | 33.5 | 32.5 | 38.7 | 36.6 | 5.32 |
+| ils_hd__falp_1 | 6 | 50.4 | 46.6 | 48.3 | 59.2 | 0.3 | 8.4 |
+| ils_hd__ha_1 | 4 | 6.0 | 6.7 | 6.0 | 7.3 | 8.0 | 1.5 |
+| ils_hd__halp_1 | 4 | 7.1 | 7.2 | 6.7 | 8.8 | 0.1 | 1.77 |
+| ils_hd__inv_1 | 1 | 0.2 | 0.2 | 0.2 | 0.3 | 0.2 | 0.2 |
+| ils_hd__inv_2 | 1 | 0.3 | 0.3 | 0.3 | 0.3 | 0.3 | 0.3 |
+| ils_hd__inv_4 | 1 | 0.5 | 0.6 | 0.5 | 0.7 | 0.6 | 0.5 |
+| ils_hd__invlp_1 | 1 | 0.3 | 0.3 | 0.3 | 0.3 | 0.0 | 0.3 |
+| ils_hd__maj3_1 | 3 | 3.5 | 3.8 | 3.6 | 6.6 | 4.6 | 1.17 |
+| ils_hd__maj3_2 | 3 | 4.7 | 4.9 | 4.5 | 5.5 | 5.5 | 1.57 |
+| ils_hd__maj3_4 | 3 | 5.9 | 6.0 | 5.7 | 6.8 | 6.4 | 1.97 |
+| ils_hd__maj3lp_1 | 3 | 4.0 | 4.4 | 4.1 | 5.8 | 0.1 | 1.33 |
+| ils_hd__maj5_1 | 5 | 24.9 | 27.1 | 23.8 | 31.0 | 32.8 | 4.98 |
+| ils_hd__maj5lp_1 | 5 | 27.2 | 30.2 | 26.1 | 34.3 | 1.1 | 5.44 |
+| ils_hd__maji3_1 | 3 | 3.7 | 3.6 | 3.7 | 4.7 | 0.1 | 1.23 |
+| ils_hd__maji3_2 | 3 | 5.8 | 5.9 | 5.6 | 7.1 | 7.0 | 1.93 |
+| ils_hd__maji3lp_1 | 3 | 3.5 | 3.3 | 3.4 | 4.6 | 0.1 | 1.17 |
+| ils_hd__schmittbuf_1 | 1 | 0.7 | 0.8 | 0.7 | 0.9 | 0.8 | 0.7 |
+| ils_hd__schmittinv_1 | 1 | 0.7 | 0.8 | 0.7 | 0.9 | 0.8 | 0.7 |
+| ils_hd__th2of4_1 | 4 | 7.7 | 8.5 | 7.5 | 9.6 | 9.3 | 1.93 |
+| ils_hd__th2of4lp_1 | 4 | 8.6 | 9.1 | 8.1 | 10.7 | 10.0 | 2.15 |
+| ils_hd__th3of4_1 | 4 | 7.9 | 8.5 | 7.9 | 9.9 | 9.6 | 1.98 |
+| ils_hd__th3of4lp_1 | 4 | 8.8 | 10.2 | 8.5 | 10.7 | 0.3 | 2.2 |
+| ils_hd__tiehi_1 | 0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | - |
 | ils_hd__tielo_1 | 0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | - |
-| ils_hd__tw2111_1 | 4 | 9.0 | 10.2 | 10.0 | 12.2 | 14.3 | 2.25 |
-| ils_hd__tw2111lp_1 | 4 | 12.0 | 12.2 | 12.3 | 13.7 | 0.5 | 3.0 |
-| ils_hd__tw211_1 | 3 | 3.2 | 2.9 | 2.4 | 3.8 | 4.0 | 1.07 |
-| ils_hd__tw211_2 | 3 | 4.3 | 4.0 | 3.2 | 4.3 | 3.8 | 1.43 |
-| ils_hd__tw211lp_1 | 3 | 2.5 | 3.3 | 3.8 | 3.6 | 0.1 | 0.83 |
-| ils_hd__tw22111_1 | 5 | 23.5 | 27.1 | 23.1 | 24.7 | 29.5 | 4.7 |
-| ils_hd__tw22111lp_1 | 5 | 23.5 | 28.4 | 25.5 | 28.6 | 1.4 | 4.7 |
+| ils_hd__tw2111_1 | 4 | 7.3 | 7.5 | 7.1 | 8.9 | 9.0 | 1.82 |
+| ils_hd__tw2111lp_1 | 4 | 8.2 | 8.8 | 8.7 | 9.8 | 0.3 | 2.05 |
+| ils_hd__tw211_1 | 3 | 1.9 | 2.0 | 2.0 | 2.6 | 2.5 | 0.63 |
+| ils_hd__tw211_2 | 3 | 2.7 | 2.8 | 2.6 | 3.3 | 3.0 | 0.9 |
+| ils_hd__tw211lp_1 | 3 | 2.0 | 2.3 | 2.2 | 2.5 | 0.1 | 0.67 |
+| ils_hd__tw22111_1 | 5 | 15.7 | 16.4 | 15.0 | 19.6 | 19.8 | 3.14 |
+| ils_hd__tw22111lp_1 | 5 | 17.5 | 19.2 | 18.1 | 23.0 | 0.8 | 3.5 |
 
-- tt_025C_1v80: build/views/ils_hd__tt_025C_1v80.lib (37 cells, 1740 transient points, 366 leakage states; ngspice 480.4 s, total 482.5 s)
-- ss_100C_1v60: build/views/ils_hd__ss_100C_1v60.lib (37 cells, 1740 transient points, 366 leakage states; ngspice 492.4 s, total 493.8 s)
-- ff_n40C_1v95: build/views/ils_hd__ff_n40C_1v95.lib (37 cells, 1740 transient points, 366 leakage states; ngspice 479.8 s, total 481.3 s)
-- tt_025C_0v60: build/views/ils_hd__tt_025C_0v60.lib (38 cells, 1779 transient points, 366 leakage states; ngspice 602.9 s, total 605.4 s)
-- ss_n40C_0v60: build/views/ils_hd__ss_n40C_0v60.lib (23 cells, 970 transient points, 366 leakage states; ngspice 372.4 s, total 374.4 s)
+- tt_025C_1v80: build/views/ils_hd__tt_025C_1v80.lib (37 cells, 1740 transient points, 366 leakage states; ngspice 329.0 s, total 330.2 s)
+- ss_100C_1v60: build/views/ils_hd__ss_100C_1v60.lib (37 cells, 1740 transient points, 366 leakage states; ngspice 342.6 s, total 343.8 s)
+- ff_n40C_1v95: build/views/ils_hd__ff_n40C_1v95.lib (37 cells, 1740 transient points, 366 leakage states; ngspice 323.9 s, total 325.0 s)
+- tt_025C_0v60: build/views/ils_hd__tt_025C_0v60.lib (38 cells, 1779 transient points, 366 leakage states; ngspice 427.3 s, total 428.4 s)
+- ss_n40C_0v60: build/views/ils_hd__ss_n40C_0v60.lib (23 cells, 970 transient points, 366 leakage states; ngspice 227.3 s, total 228.3 s)

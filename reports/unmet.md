@@ -1,10 +1,10 @@
 # Figures not yet met
 
-Run: commit a10c30b, 2026-12-18 (UTC), `make test`.
+Run: commit 87521d8, 2026-12-18 (UTC), `make test`.
 
 Written by `make test` (`scripts/unmet.tcl`, `tests/checks/90_unmet.sh`) from the figures it measured, against the targets declared in `cells/targets.tcl`; never edited by hand. One row per figure not met; a figure that could not be measured is not met. `.ci/run` prints this list before its last line, adding the CI time when it misses its target, and `make release` refuses while the list holds a row.
 
-**248 figures not yet met.**
+**238 figures not yet met.**
 
 | target | cell or design | target value | measured | detail | source |
 |---|---|---|---|---|---|
@@ -109,12 +109,9 @@ Written by `make test` (`scripts/unmet.tcl`, `tests/checks/90_unmet.sh`) from th
 | euler_proven | ils_hd__fa_2 | <= 0 | 5 breaks against a lower bound of 0: the minimum is not proven | reports/euler.csv | specification S10.5 (checks fail closed: 0 Euler orderings whose minimum is not proven) |
 | euler_proven | ils_hd__maj3_4 | <= 0 | 1 breaks against a lower bound of 0: the minimum is not proven | reports/euler.csv | specification S10.5 (checks fail closed: 0 Euler orderings whose minimum is not proven) |
 | euler_proven | ils_hd__maji3_2 | <= 0 | 2 breaks against a lower bound of 0: the minimum is not proven | reports/euler.csv | specification S10.5 (checks fail closed: 0 Euler orderings whose minimum is not proven) |
-| garble_gates | array | <= 0 | not built (the abutment array: not in tests/garble/run.sh's table yet) | tests/garble/run.sh | specification S15.1 (every gate in the damaged-input harness: 0 parts not built) |
-| garble_gates | views_sim | <= 0 | not built (views_interp, views_states, views_pin_access: not in the table yet) | tests/garble/run.sh | specification S15.1 (every gate in the damaged-input harness: 0 parts not built) |
-| garble_gates | characteriser | <= 0 | not built (the characteriser's validation and kit agreement (scripts/liberty/validate.tcl): not in the table yet) | tests/garble/run.sh | specification S15.1 (every gate in the damaged-input harness: 0 parts not built) |
-| garble_gates | benches | <= 0 | not built (sim.tcl, vmin.tcl, hysteresis.tcl, csth.tcl: not in the table yet) | tests/garble/run.sh | specification S15.1 (every gate in the damaged-input harness: 0 parts not built) |
-| garble_gates | block_checks | <= 0 | not built (the block checks (netlist, DRC, KLayout, LVS, LVS against the CDL, STA, simulation, bias) on a routed block: not in the table yet) | tests/garble/run.sh | specification S15.1 (every gate in the damaged-input harness: 0 parts not built) |
-| garble_gates | unmet_check | <= 0 | not built (the unmet list's consistency check: not in the table yet) | tests/garble/run.sh | specification S15.1 (every gate in the damaged-input harness: 0 parts not built) |
+| garble | block_netlist (block/ils_csth/orfs/results/sky130hd/ils_csth/base/6_final.odb, garbled) | <= 0 | netlist ils_csth: 539 instances with power pins, 0 unconnected | tests/garble/run.sh | specification S10.6 (checks fail closed: 0 damaged inputs passed by a gate) |
+| garble | block_bias (block/ils_csth/orfs/results/sky130hd/ils_csth/base/6_final.odb, garbled) | <= 0 | BIAS vgg: met2 only, 0 vias (1 on met2; 4 instance pins and 1 port shapes on met2) | tests/garble/run.sh | specification S10.6 (checks fail closed: 0 damaged inputs passed by a gate) |
+| garble_gates | characteriser_validation | <= 0 | not built (the characteriser's validation against the kit's cells (scripts/liberty/validate.tcl: it simulates the kit cells before it reads its inputs, a minute a run): not in tests/garble/run.sh's table yet) | tests/garble/run.sh | specification S15.1 (the gates of the damaged-input harness: 0 not in its table) |
 | drive_delay | ils_hd__inv_2 | <= 1.1x | 1.136x A->Y cell_rise 0.1222 vs kit inv_2 0.1075 ns (0.122 ns, 0.0129 pF) | lib/ils_hd__tt_025C_1v80.lib | specification S6.1 (drives: delay at the kit cell's middle slew and load at most 1.1x the kit cell's) |
 | drive_delay | ils_hd__maji3_2 | <= 1.1x | 1.245x B->Y cell_rise 0.2857 vs kit maj3_2 0.2295 ns (0.122 ns, 0.0123 pF) | lib/ils_hd__tt_025C_1v80.lib | specification S6.1 (drives: delay at the kit cell's middle slew and load at most 1.1x the kit cell's) |
 | drive_transition | ils_hd__inv_2 | <= 10 % | +20.7 % A->Y rise_transition 0.0873 vs kit inv_2 0.0723 ns (0.122 ns, 0.0129 pF) | lib/ils_hd__tt_025C_1v80.lib | specification S6.2 (drives: rise and fall transitions at the kit cell's middle slew and load within 10 % of the kit cell's) |
@@ -145,13 +142,7 @@ Written by `make test` (`scripts/unmet.tcl`, `tests/checks/90_unmet.sh`) from th
 | kitnet_leakx_tt_lp | ils_hd__th2of4lp_1 | <= 0.1x | 0.197x (0.416 pA vs kit network extracted 2.117 pA: a211oi_1 a211oi_1 nor2_1, 16 states) | reports/kitnet.md | specification S4.6 (the always-on family: lp cells at most 0.1x their kit network extracted like ours at tt) |
 | char_mean | kit inv_1,maj3_1,fa_1 (ext) | <= 5 % | 5.2 % | reports/characterisation.md | specification S9.1 (the characteriser on the kit's own cells: mean delay error at most 5 %) |
 | char_worst | kit inv_1,maj3_1,fa_1 (ext) | <= 20 % | 133.3 % | reports/characterisation.md | specification S9.1 (the characteriser on the kit's own cells: worst delay error at most 20 %) |
-| synth_cell | ils_hd__invlp_1 | <= 171x inv_1 | not measured (no row in reports/bench.tsv) | reports/bench.md | specification S14.2 (every cell at most 60 s on one core: 171x inv_1's 0.35 s) |
-| synth_cell | ils_hd__buflp_1 | <= 171x inv_1 | not measured (no row in reports/bench.tsv) | reports/bench.md | specification S14.2 (every cell at most 60 s on one core: 171x inv_1's 0.35 s) |
-| synth_cell | ils_hd__halp_1 | <= 171x inv_1 | not measured (no row in reports/bench.tsv) | reports/bench.md | specification S14.2 (every cell at most 60 s on one core: 171x inv_1's 0.35 s) |
-| synth_cell | ils_hd__falp_1 | <= 171x inv_1 | not measured (no row in reports/bench.tsv) | reports/bench.md | specification S14.2 (every cell at most 60 s on one core: 171x inv_1's 0.35 s) |
-| synth_cell | ils_hd__tw2111lp_1 | <= 171x inv_1 | not measured (no row in reports/bench.tsv) | reports/bench.md | specification S14.2 (every cell at most 60 s on one core: 171x inv_1's 0.35 s) |
-| synth_cell | ils_hd__tw22111lp_1 | <= 171x inv_1 | not measured (no row in reports/bench.tsv) | reports/bench.md | specification S14.2 (every cell at most 60 s on one core: 171x inv_1's 0.35 s) |
-| synth_cell | ils_hd__schmittinv_1 | <= 171x inv_1 | 342.74x inv_1 (234.67 s wall) | reports/bench.md | specification S14.2 (every cell at most 60 s on one core: 171x inv_1's 0.35 s) |
+| synth_cell | ils_hd__schmittinv_1 | <= 171x inv_1 | 310.44x inv_1 (191.58 s wall) | reports/bench.md | specification S14.2 (every cell at most 60 s on one core: 171x inv_1's 0.35 s) |
 | liberty_lv_cells_ss | ils_hd__maji3_1 | <= 0 | not in ils_hd__ss_n40C_0v60.lib: does not settle at ss_n40C_0v60: arc A->Y (slew 120 ns, load 0.0005000000 pF, window 114.8 s) | reports/characterisation.md | specification S7.3 (every cell in the low-supply Liberty files tt_025C_0v60 and ss_n40C_0v60: 0 left out) |
 | liberty_lv_cells_ss | ils_hd__maj3lp_1 | <= 0 | not in ils_hd__ss_n40C_0v60.lib: does not settle at ss_n40C_0v60: arc A->X (slew 120 ns, load 0.0005000000 pF, window 191.333 s) | reports/characterisation.md | specification S7.3 (every cell in the low-supply Liberty files tt_025C_0v60 and ss_n40C_0v60: 0 left out) |
 | liberty_lv_cells_ss | ils_hd__maji3lp_1 | <= 0 | not in ils_hd__ss_n40C_0v60.lib: does not settle at ss_n40C_0v60: arc A->Y (slew 120 ns, load 0.0005000000 pF, window 137.76 s) | reports/characterisation.md | specification S7.3 (every cell in the low-supply Liberty files tt_025C_0v60 and ss_n40C_0v60: 0 left out) |
@@ -187,13 +178,12 @@ Written by `make test` (`scripts/unmet.tcl`, `tests/checks/90_unmet.sh`) from th
 | todo_fail_closed | fail-closed sweep | <= 0 | not built (the rows of the first sweep are fixed; the same pattern was looked for in checks/, scripts/ and faults/ (defaults to 0, \|\| true, continue on a missing input, warnings): the benches (sim.tcl, vmin.tcl, hysteresis.tcl, csth.tcl) and the characteriser were not read line by line for it) | reports/unmet.md | specification S15.3 (checks that fail closed: 0 parts not built) |
 | todo_fail_closed | proof that a simulation ran | <= 0 | not built (not every bench checks that its measured values are present and numeric before its verdict (not audited bench by bench)) | reports/unmet.md | specification S15.3 (checks that fail closed: 0 parts not built) |
 | todo_limits | port order beyond LVS | <= 0 | not built (the cell LVS compares the layout's and the schematic's port order; the CDL's, LEF's, Liberty's and Verilog's port order against them is not compared) | reports/unmet.md | specification S15.4 (a case just past every limit, port order, one bad item among good ones: 0 parts not built) |
-| todo_limits | just past every limit | <= 0 | not built (built: li1 spacing and width one grid step under the rule (each beside a control at the rule), the LEF pin one grid step, W and L one step past netgen's 1 %, views_interp at 10.3 % above and below (controls at 9.7 %); not built: an enclosure rule, a Liberty entry at (1 + tolerance) plus and minus a step, a logic level just outside and inside 10 % of the rail, hysteresis just under and over its bound, the array's tap reach) | reports/unmet.md | specification S15.4 (a case just past every limit, port order, one bad item among good ones: 0 parts not built) |
-| todo_limits | one bad item among good ones | <= 0 | not built (built (tests/garble/run.sh): one Liberty corner of five differing from its regeneration, one corner's function wrong, one corner unreadable by OpenSTA; not built: ss failing while tt passes in sim and hysteresis, one block of several with a planted DRC, LVS or STA failure) | reports/unmet.md | specification S15.4 (a case just past every limit, port order, one bad item among good ones: 0 parts not built) |
-| todo_specification | reports name their run | <= 0 | not built (most generated reports name no commit, date and command, and no test checks that each begins with its run) | reports/unmet.md | specification S15.5 (the specification in one place: 0 parts not built) |
+| todo_limits | just past every limit | <= 0 | not built (built: li1 spacing and width one grid step under the rule (each beside a control at the rule), the LEF pin one grid step, W and L one step past netgen's 1 %, views_interp at 10.3 % above and below (controls at 9.7 %), a logic level at 11 % of the rail (control at 9 %); a Liberty entry 0.2 % past the independent bench's limits above and below (controls 0.2 % inside); not built: an enclosure rule, hysteresis just under and over its bound, the array's tap reach) | reports/unmet.md | specification S15.4 (a case just past every limit, port order, one bad item among good ones: 0 parts not built) |
+| todo_limits | one bad item among good ones | <= 0 | not built (built (tests/garble/run.sh): one Liberty corner of five differing from its regeneration, one corner's function wrong, one corner unreadable by OpenSTA; one block of several with a planted DRC failure (fault 21: ils_tally's merged GDS, Magic and the kit deck); not built: ss failing while tt passes in sim and hysteresis, a planted LVS or STA failure in one block) | reports/unmet.md | specification S15.4 (a case just past every limit, port order, one bad item among good ones: 0 parts not built) |
+| todo_specification | tables name their run | <= 0 | not built (the generated tables (reports/leakage.csv, kitnet.tsv, euler.csv, bench.tsv, adders_sweep.tsv, adders_rc.tsv) name no commit, date and command: their readers take the first line for the header) | reports/unmet.md | specification S15.5 (the specification in one place: 0 parts not built) |
 | todo_density | width lower bound | <= 0 | not built (no proved lower bound of each cell's width in reports/cells.md) | reports/cells.md | specification S15.6 (cells as dense as the kit's: 0 parts not built) |
 | todo_density | within 1.1x of the lower bound | <= 0 | not built (not measured without the bound) | reports/cells.md | specification S15.6 (cells as dense as the kit's: 0 parts not built) |
 | todo_folders | rooms by kind of work | <= 0 | not built (scripts/ and checks/ hold views, benches, sign-off and tools side by side) | reports/unmet.md | specification S15.7 (the folders show the architecture, one cell signed off alone: 0 parts not built) |
-| todo_folders | make cell | <= 0 | not built (no target signs off one cell alone) | reports/unmet.md | specification S15.7 (the folders show the architecture, one cell signed off alone: 0 parts not built) |
 | liberty_states | ils_hd__maj3_1 fall_transition | <= 5 % | 6.6 % under every state in full at worst (B->X slew 5 load 4: 0.1611 vs 0.1725 ns), 4.2 % over | reports/characterisation.md | specification S9.2 (the group without when at most 5 % under the worst side state run in full) |
 | liberty_states | ils_hd__maj5_1 cell_rise | <= 5 % | 6.1 % under every state in full at worst (C->X slew 1 load 1: 0.2277 vs 0.2423 ns), 5.1 % over | reports/characterisation.md | specification S9.2 (the group without when at most 5 % under the worst side state run in full) |
 | liberty_states | ils_hd__maj5_1 fall_transition | <= 5 % | 12.6 % under every state in full at worst (B->X slew 6 load 5: 0.4238 vs 0.4851 ns), 2.1 % over | reports/characterisation.md | specification S9.2 (the group without when at most 5 % under the worst side state run in full) |
@@ -275,8 +265,8 @@ Written by `make test` (`scripts/unmet.tcl`, `tests/checks/90_unmet.sh`) from th
 | sites_release1 | sites of each release-1 cell, no wider than its release-1 width | <= per cell sites | 9 | 9 |
 | sites_release2 | sites of the release-2 adders and tie cells | <= per cell sites | 4 | 3 |
 | euler_proven | diffusion breaks of ilsynth's Euler ordering proven minimal (exhaustive, or the networks' lower bound reached): 1 when not proven | <= 0 | 26 | 23 |
-| garble | a gate given a damaged copy of its input (missing, empty, truncated, one line garbled) passes: 1 (tests/garble/run.sh) | <= 0 | 63 | 63 |
-| garble_gates | the gates of the damaged-input harness not yet in its table | <= 0 | 6 | 0 |
+| garble | a gate given a damaged copy of its input (missing, empty, truncated, one line garbled) passes: 1 (tests/garble/run.sh) | <= 0 | 131 | 129 |
+| garble_gates | the gates of the damaged-input harness not yet in its table | <= 0 | 1 | 0 |
 | drive_delay | delay at the kit cell's middle slew and load, ours / kit cell's (tt Liberty), worst arc and edge | <= 1.1x | 9 | 7 |
 | drive_transition | output transition at the kit cell's middle slew and load, \|ours / kit cell's - 1\| (tt Liberty), worst arc and edge | <= 10 % | 9 | 4 |
 | kitnet_area_standard | cell area / the smallest kit-cell network of the same function (sum of kit LEF widths) | <= 0.7x | 5 | 0 |
@@ -291,7 +281,7 @@ Written by `make test` (`scripts/unmet.tcl`, `tests/checks/90_unmet.sh`) from th
 | char_mean | characteriser on the kit's own cells (layout extracted as ours) vs the kit Liberty: delay mean \|error\| | <= 5 % | 1 | 0 |
 | char_worst | characteriser on the kit's own cells (layout extracted as ours) vs the kit Liberty: delay worst \|error\| | <= 20 % | 1 | 0 |
 | synth_maj3_1 | synthesis of ils_hd__maj3_1, one core, time over inv_1's (same run, same core) | <= 42x inv_1 | 1 | 1 |
-| synth_cell | synthesis of each library cell, one core, time over inv_1's (same run, same core) | <= 171x inv_1 | 38 | 31 |
+| synth_cell | synthesis of each library cell, one core, time over inv_1's (same run, same core) | <= 171x inv_1 | 38 | 37 |
 | synth_library | the whole make of the library on 2 cores, wall time over inv_1's one-core time (same run) | <= 857x inv_1 | 1 | 1 |
 | synth_scaling | each cell of the scaling series (tests/cases/scaling, 2 to 62 devices) placed and routed within the bench budget (BENCH_BUDGET tries), one core, time over inv_1's (same run, same core) | <= 342x inv_1 | 50 | 50 |
 | ci_time | wall time of .ci/run (clean make test) on 2 cores | <= 3600 s | by .ci/run | - |
@@ -319,7 +309,7 @@ Written by `make test` (`scripts/unmet.tcl`, `tests/checks/90_unmet.sh`) from th
 | todo_limits | A case just past every limit: parts not built | <= 0 | 3 | 0 |
 | todo_specification | The library's specification in one place: parts not built | <= 0 | 1 | 0 |
 | todo_density | Cells as dense as the kit's: parts not built | <= 0 | 2 | 0 |
-| todo_folders | The folders show the architecture: parts not built | <= 0 | 2 | 0 |
+| todo_folders | The folders show the architecture: parts not built | <= 0 | 1 | 0 |
 | liberty_states | Liberty group without `when` under the worst side state run in full (maj3_1, tw211_1, th2of4_1, maj5_1 at tt_025C_1v80), largest shortfall over the table, per cell and entry type | <= 5 % | 16 | 13 |
-| liberty_vs_bench | Liberty entries outside the independent bench's limits (cell_rise/fall, transitions, internal power, leakage per state, pin capacitance, timing_sense, function, max_capacitance, max_transition; the worst side state governs), points per cell, corner and entry | <= 0 points | 2538 | 2479 |
+| liberty_vs_bench | Liberty entries outside the independent bench's limits (cell_rise/fall, transitions, internal power, leakage per state, pin capacitance, timing_sense, function, max_capacitance, max_transition; the worst side state governs), points per cell, corner and entry | <= 0 points | 2542 | 2483 |
 | reports_vs_bench | figures of the reports outside the independent bench's limits (lowest supply, VT+, VT-, hysteresis, its least over the corners, static current per state and mean, the adders' longest-carry delays and lowest supply with right static levels), rows per cell and figure | <= 0 rows | 63 | 63 |
