@@ -607,15 +607,6 @@ target todo_limits {
     source  "specification S15.4 (a case just past every limit, port order, one bad item among good ones: 0 parts not built)"
     report  reports/unmet.md
 }
-target todo_specification {
-    figure  "The library's specification in one place: parts not built"
-    measure {kind not_built items {
-        "tables name their run" "the generated tables (reports/leakage.csv, kitnet.tsv, euler.csv, bench.tsv, adders_sweep.tsv, adders_rc.tsv) name no commit, date and command: their readers take the first line for the header"
-    }}
-    cmp le bound 0
-    source  "specification S15.5 (the specification in one place: 0 parts not built)"
-    report  reports/unmet.md
-}
 target todo_density {
     figure  "Cells as dense as the kit's: parts not built"
     measure {kind not_built items {

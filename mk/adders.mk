@@ -52,6 +52,7 @@ adders-rc: $(ADDERS_NET_RC)
 	 done; wait; grep -h -E '^(step|ADDERS|FAIL)' $(BUILD)/adders/sweep_rc_tt.log $(BUILD)/adders/sweep_rc_ss.log; \
 	 [ "$$(cat $(BUILD)/adders/sweep_rc_tt.rc)" = 0 ] && [ "$$(cat $(BUILD)/adders/sweep_rc_ss.rc)" = 0 ]
 	@tclsh scripts/adders/report.tcl rc $(BUILD)/adders/sweep_rc $(BUILD)/adders/sweep reports/adders_rc.tsv
+	@scripts/report_stamp.sh "make adders-rc" reports/adders_rc.tsv
 
 adders-sweep: $(ADDERS_NET)
 	@rm -rf $(BUILD)/adders/sweep
@@ -60,10 +61,13 @@ adders-sweep: $(ADDERS_NET)
 	 wait; grep -h -E '^(step|sweep|SWEEP|FAIL)' $(BUILD)/adders/sweep_tt.log $(BUILD)/adders/sweep_ss.log; \
 	 [ "$$(cat $(BUILD)/adders/sweep_tt.rc)" = 0 ] && [ "$$(cat $(BUILD)/adders/sweep_ss.rc)" = 0 ]
 	@tclsh scripts/adders/report.tcl table $(BUILD)/adders/sweep reports/adders_sweep.tsv
+	@scripts/report_stamp.sh "make adders-sweep" reports/adders_sweep.tsv
 	@$(MAKE) --no-print-directory adders-rc
 	@tclsh scripts/adders/report.tcl md $(BUILD) reports
+	@scripts/report_stamp.sh "make adders-sweep" reports/adders.md
 
 adders-report:
 	@tclsh scripts/adders/report.tcl md $(BUILD) reports
+	@scripts/report_stamp.sh "make adders-report" reports/adders.md
 
 .PHONY: adders-sweep adders-rc adders-report

@@ -92,4 +92,4 @@ echo "$rc $wall $(echo "$usr + $sys" | bc)" >"$OUT/make2.time"
 echo "bench: make on 2 cores: rc $rc, $wall s ($(echo "$usr + $sys" | bc) CPU s)"
 fi
 tclsh scripts/bench_report.tcl "$OUT" reports/bench.md reports/bench.tsv "$BUDGET" $CELLS || exit 1
-scripts/report_stamp.sh "make bench" reports/bench.md || exit 1
+scripts/report_stamp.sh "make bench" reports/bench.md reports/bench.tsv reports/bench_scaling.tsv || exit 1

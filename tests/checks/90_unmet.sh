@@ -14,11 +14,12 @@ unmet_list() {
   echo "unmet: $n figures not yet met -> reports/unmet.md"
 }
 run unmet_list unmet_list
-# every Markdown report this make test wrote names its run (commit, date,
-# command) after its title (scripts/report_stamp.sh)
+# every report and table this make test wrote names its run (commit, date,
+# command): a Markdown report after its title, a table in a last column
+# (scripts/report_stamp.sh)
 report_stamps() {
   local files
-  files=$(find reports -name '*.md' -newermt "@$start" | sort)
+  files=$(find reports \( -name '*.md' -o -name '*.csv' -o -name '*.tsv' \) -newermt "@$start" | sort)
   [ -n "$files" ] || { echo "FAIL: no report under reports/ written by this make test"; return 1; }
   scripts/report_stamp.sh "make test" $files
 }

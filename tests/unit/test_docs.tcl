@@ -92,4 +92,23 @@ check "every report names its run in its first lines (not: [join $unstamped {, }
 set rep [readf [file join $root reports cells.md]]
 set cut [join [lmap l [split $rep \n] {expr {[string match "Run: commit *" $l] ? [continue] : $l}}] \n]
 check "a report without its run stamp is found" {![stamped $cut]}
+# every table under reports/ names its run in a last column `run`
+# (scripts/report_stamp.sh: "commit C DATE (UTC) COMMAND" on every row)
+proc table_stamped {text sep} {
+    set lines [lmap l [split [string trim $text] \n] {expr {$l eq "" ? [continue] : $l}}]
+    if {[lindex [split [lindex $lines 0] $sep] end] ne "run"} { return 0 }
+    foreach l [lrange $lines 1 end] {
+        if {![regexp {^commit \S+.* [0-9]{4}-[0-9]{2}-[0-9]{2} \(UTC\) .+$} [lindex [split $l $sep] end]]} { return 0 }
+    }
+    return [expr {[llength $lines] > 1}]
+}
+set untabled {}
+foreach f [lsort [concat [glob -nocomplain -directory [file join $root reports] *.csv] [glob -nocomplain -directory [file join $root reports] *.tsv]]] {
+    if {![table_stamped [readf $f] [expr {[string match *.csv $f] ? "," : "\t"}]]} { lappend untabled [file tail $f] }
+}
+check "every table names its run in a last column (not: [join $untabled {, }])" {[llength $untabled] == 0}
+# a deliberate test bug: a table whose run column is taken out
+set tab [readf [file join $root reports euler.csv]]
+set cut [join [lmap l [split [string trim $tab] \n] {join [lrange [split $l ,] 0 end-1] ,}] \n]
+check "a table without its run column is found" {![table_stamped $cut ,]}
 unit_done "unit docs"

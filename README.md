@@ -262,7 +262,9 @@ against an independent bench), `kitnet.md` (the kit networks), `adders.md`
 (the paper's adders), `hysteresis.md`, `csth_ils_hd__csth3_1.md`,
 `synthesis.md`, `faults.md`, `originality.md`, `euler.csv`, one
 `block_DESIGN.md` per routed design, the datasheets, and `unmet.md`.
-`make bench` writes `bench.md`.
+`make bench` writes `bench.md`. Each report names the run that made it
+(commit, date, command) under its title, each table (`.csv`, `.tsv`) in a
+last column `run`.
 
 ## References
 

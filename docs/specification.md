@@ -1053,9 +1053,9 @@ Built: this specification, every target citing its section
 requests by number (`tests/unit/test_docs.tcl`); the README a user's
 guide under 400 lines, the two commands first (`tests/unit/test_docs.tcl`);
 every Markdown report naming the commit, date and command of its run
-(`scripts/report_stamp.sh`, checked by `tests/unit/test_docs.tcl`).
-Target `todo_specification`: not built, the generated tables (TSV and
-CSV) naming their run.
+and every generated table naming it in a last column `run`
+(`scripts/report_stamp.sh`, both checked by `tests/unit/test_docs.tcl`).
+No target remains for it.
 
 ### S15.6 Cells as dense as the kit's
 
