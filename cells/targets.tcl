@@ -210,15 +210,6 @@ target garble {
     source  "specification S10.6 (checks fail closed: 0 damaged inputs passed by a gate)"
     report  tests/garble/run.sh
 }
-target garble_gates {
-    figure  "the gates of the damaged-input harness not yet in its table"
-    measure {kind not_built items {
-        characteriser_validation "the characteriser's validation against the kit's cells (scripts/liberty/validate.tcl: it simulates the kit cells before it reads its inputs, a minute a run): not in tests/garble/run.sh's table yet"
-    }}
-    cmp le bound 0 unit ""
-    source  "specification S15.1 (the gates of the damaged-input harness: 0 not in its table)"
-    report  tests/garble/run.sh
-}
 
 # --- drive strength (release 2's drives, specification S6) ------------------
 # The x2/x4 cells (and inv_2) against their kit cell's Liberty at tt, at the

@@ -266,7 +266,7 @@ declare -A STAGE_NEEDS=(
   [65_writes]="30_sim:rc 50_block 57_writes"  # BUILD/rc, the routed ils_adder8 and ils_csth
   [70_kitnet]="30_sim"                # BUILD/kit/rc, reports/leakage.csv
   [85_libcheck]="30_sim 55_adders"    # BUILD/rc, reports/leakage.csv, BUILD/adders/net
-  [87_garble]="cells 30_sim:rc 50_block"  # BUILD/lvs, BUILD/rc and BUILD/kit (the extractions), the routed ils_csth
+  [87_garble]="cells 30_sim:rc 40_views 50_block"  # BUILD/lvs, BUILD/rc, BUILD/kit, the corners' logs (BUILD/views), the routed ils_csth
   # (the decks every bench leaves in BUILD)
   [88_decks]="30_sim 32_csth 40_views 55_adders 70_kitnet 85_libcheck"
   [90_unmet]="ALL"                    # every stage's figures

@@ -93,6 +93,26 @@ proc val_worst_outliers {outl n} {
 if {[file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] < 2} { puts stderr "usage: validate.tcl WORK REPORT.md ?CORNER_LOG...?"; exit 2 }
     set logs [lassign $argv work report]
+    # every corner's characterisation log is read before anything runs: one
+    # that cannot be read or holds no TIME line fails at once
+    # A log (scripts/liberty/characterise.tcl's output) holds a TIME line
+    # per cell, an EXCLUDED line per cell the corner leaves out and, last,
+    # its LIB line naming the cells written: as many TIME lines as the two
+    foreach log $logs {
+        if {![file readable $log]} { puts "validate: FAIL (cannot read the characterisation log $log)"; exit 1 }
+        set h [open $log]; set t [read $h]; close $h
+        set nt 0; set nx 0; set lib ""; set n 0
+        foreach l [split [string trimright $t \n] \n] {
+            incr n
+            if {$lib ne ""} { puts "validate: FAIL ($log line $n: a line after its LIB line)"; exit 1 }
+            if {[regexp {^TIME \S+ \S+ [0-9.]+ s$} $l]} { incr nt
+            } elseif {[regexp {^EXCLUDED \S+ \S+: } $l]} { incr nx
+            } elseif {[regexp {^LIB \S+: ok \S+ \(([0-9]+) cells,} $l -> nc]} { set lib $nc
+            } else { puts "validate: FAIL ($log line $n: not a line of the characteriser's log: [string range $l 0 60])"; exit 1 }
+        }
+        if {$lib eq ""} { puts "validate: FAIL (no LIB line in the characterisation log $log: cut short?)"; exit 1 }
+        if {$nt != $lib + $nx} { puts "validate: FAIL ($log: $nt TIME lines for $lib cells written and $nx left out)"; exit 1 }
+    }
     set kitdir [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd]
     set corner tt_025C_1v80
     # the delay errors, machine-readable, for the list of figures not yet

@@ -151,6 +151,12 @@ s_rc_inv() { s_rc "$CELL"; }
 # the characteriser (scripts/liberty/characterise.tcl), one cell at tt
 c_char() { tclsh scripts/liberty/characterise.tcl --corner tt_025C_1v80 --netdir "$W/rc" --magdir "$W/mag" --work "$W/work" --out "$W/o.lib" "$CELL"; }
 gate characterise "rc/$CELL.spice" s_rc_inv c_char
+# the characteriser's validation against the kit's cells
+# (scripts/liberty/validate.tcl): the corners' characterisation logs, the
+# tt one damaged (the report and work in the scratch folder)
+s_val() { local c; for c in tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95 tt_025C_0v60 ss_n40C_0v60; do cp "$BUILD/views/$c.log" "$W/$c.log" || return 1; done; IN=$W/tt_025C_1v80.log; }
+c_val() { tclsh scripts/liberty/validate.tcl "$W/work" "$W/characterisation.md" "$W"/tt_025C_1v80.log "$W"/ss_100C_1v60.log "$W"/ff_n40C_1v95.log "$W"/tt_025C_0v60.log "$W"/ss_n40C_0v60.log; }
+gate validate views/tt_025C_1v80.log s_val c_val
 # the library bench (scripts/sim/sim.tcl) at tt, and the lowest supply
 c_sim() { tclsh scripts/sim/sim.tcl "$W" tt --out "$W/sim" "$CELL"; }
 gate sim "rc/$CELL.spice" s_rc_inv c_sim

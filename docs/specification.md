@@ -997,17 +997,13 @@ Bound: 0 parts not built.
 
 ### S15.1 The gates of the damaged-input harness
 
-Target `garble_gates`.
-
-- Parts: the characteriser's validation against the kit's cells. (Every
-  other gate is in the harness,
-  `tests/garble/run.sh`: the cell's DRC, extraction, KLayout and LVS, the
-  abutment array, the views' checks, the characteriser, the benches, the
-  eight block checks, the unmet list's consistency; views_states has its own damaged-input cases in
-  `tests/checks/40_views.sh`.)
-- Reason: every gate has a case that removes or garbles its input and
-  must fail (S10.6).
-- Report: `tests/garble/run.sh`.
+Built: every gate is in the harness (`tests/garble/run.sh`): the cell's
+DRC, extraction, KLayout and LVS, the abutment array, the views' checks,
+the characteriser and its validation against the kit's cells, the
+benches, the eight block checks, the unmet list's consistency;
+views_states has its own damaged-input cases in
+`tests/checks/40_views.sh`. A gate that passes a damaged input is a row
+of target `garble` (S10.6). No target remains for it.
 
 ### S15.2 Liberty that holds in every input state
 
