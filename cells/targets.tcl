@@ -580,8 +580,7 @@ target todo_every_state {
 target todo_fail_closed {
     figure  "Checks that fail closed: parts not built"
     measure {kind not_built items {
-        "fail-closed sweep" "the rows of the first sweep are fixed; the same pattern was looked for in checks/, scripts/ and faults/ (defaults to 0, || true, continue on a missing input, warnings): the benches (sim.tcl, vmin.tcl, hysteresis.tcl, csth.tcl) and the characteriser were not read line by line for it"
-        "proof that a simulation ran" "not every bench checks that its measured values are present and numeric before its verdict (not audited bench by bench)"
+        "proof that a simulation ran" "the readers of sim.tcl, vmin.tcl, hysteresis.tcl and csth.tcl fail on a missing or short row of values (read); the adders' bench, the independent Liberty bench and the kit networks' bench were not read for it"
     }}
     cmp le bound 0
     source  "specification S15.3 (checks that fail closed: 0 parts not built)"
