@@ -1019,11 +1019,13 @@ Target `todo_every_state`.
 
 Target `todo_fail_closed`.
 
-- Parts: a sweep of every check for silent defaults (a default of 0,
-  `|| true`, going on past a missing input, warnings), the benches and
-  the characteriser read line by line; every bench proving that its
-  simulation ran (its measured values present and numeric before its
-  verdict).
+- Parts: every bench proving that its simulation ran (its measured
+  values present and numeric before its verdict): done for the library
+  bench, the lowest supply, the hysteresis and the current-summing
+  gate's benches; not yet read for the adders' bench, the independent
+  Liberty bench and the kit networks' bench. (The sweep for silent
+  defaults, the damaged-input harness, undecided proofs as rows and the
+  planted bugs out of the product are built.)
 - Reason: a check that cannot decide must fail.
 - Report: `reports/unmet.md`.
 
