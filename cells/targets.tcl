@@ -577,15 +577,6 @@ target todo_every_state {
     source  "specification S15.2 (Liberty that holds in every input state: 0 parts not built)"
     report  reports/unmet.md
 }
-target todo_fail_closed {
-    figure  "Checks that fail closed: parts not built"
-    measure {kind not_built items {
-        "proof that a simulation ran" "the readers of sim.tcl, vmin.tcl, hysteresis.tcl and csth.tcl fail on a missing or short row of values (read); the adders' bench, the independent Liberty bench and the kit networks' bench were not read for it"
-    }}
-    cmp le bound 0
-    source  "specification S15.3 (checks that fail closed: 0 parts not built)"
-    report  reports/unmet.md
-}
 target todo_limits {
     figure  "A case just past every limit: parts not built"
     measure {kind not_built items {

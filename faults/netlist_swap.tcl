@@ -23,5 +23,6 @@ set new [regsub -- "\\.$p1\\s*\\(\[^()\]*\\)" $conns "\x01"]
 set new [regsub -- "\\.$p2\\s*\\(\[^()\]*\\)" $new "\x02"]
 set new [string map [list "\x01" ".$p1\($net($p2)\)" "\x02" ".$p2\($net($p1)\)"] $new]
 set text [string replace $text {*}$body $new]
-set f [open $out w]; puts -nonewline $f $text; close $f
+# the damaged copy says what it is (a Verilog comment first)
+set f [open $out w]; puts $f "// DELIBERATE TEST BUG (faults/netlist_swap.tcl): $inst's pins $p1 and $p2 exchanged"; puts -nonewline $f $text; close $f
 puts "$inst: .${p1}($net($p1)) .${p2}($net($p2)) -> .${p1}($net($p2)) .${p2}($net($p1))"

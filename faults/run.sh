@@ -232,7 +232,8 @@ f15() {  # the current-summing gate's threshold device at the unit width (k = 1,
   # a copy of the schematic with M24's W (1.5 x the unit 0.42) set to 0.42,
   # built, extracted and benched exactly as the good copy
   cp cells/$c.sch "$d/good/$c.sch"
-  awk '/name=M24/ {m=1} m && /^W=/ {print "W=0.42"; m=0; next} {print}' cells/$c.sch >"$d/bad/$c.sch"
+  { echo "* DELIBERATE TEST BUG (fault 15): M24's W 0.63 -> 0.42 um"
+    awk '/name=M24/ {m=1} m && /^W=/ {print "W=0.42"; m=0; next} {print}' cells/$c.sch; } >"$d/bad/$c.sch"
   grep -A3 'name=M24' "$d/bad/$c.sch" | grep -q '^W=0.42$' || { echo "FAIL: no M24 W in $c.sch"; return 1; }
   WHAT="M24 (threshold device, gate VGG) W 0.63 -> 0.42 um in the schematic copy, built and extracted (k = 1)"
   echo "  edit: $WHAT"

@@ -18,4 +18,6 @@ foreach line $lines {
     lappend out $line
 }
 foreach n $names { if {$n ni $found} { puts stderr "sch_remove: no device $n in $in"; exit 1 } }
+# the damaged copy says what it is (xschem reads a "*" line as a comment)
+puts "* DELIBERATE TEST BUG (faults/sch_remove.tcl): devices [join $names {, }] removed from [file tail $in]"
 puts -nonewline [join $out \n]

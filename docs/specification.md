@@ -1017,17 +1017,14 @@ Target `todo_every_state`.
 
 ### S15.3 Checks that fail closed
 
-Target `todo_fail_closed`.
-
-- Parts: every bench proving that its simulation ran (its measured
-  values present and numeric before its verdict): done for the library
-  bench, the lowest supply, the hysteresis and the current-summing
-  gate's benches; not yet read for the adders' bench, the independent
-  Liberty bench and the kit networks' bench. (The sweep for silent
-  defaults, the damaged-input harness, undecided proofs as rows and the
-  planted bugs out of the product are built.)
-- Reason: a check that cannot decide must fail.
-- Report: `reports/unmet.md`.
+Built: the sweep for silent defaults (a default of 0, `|| true`, going on
+past a missing input, warnings), every bench proving that its simulation
+ran (the library bench, the lowest supply, the hysteresis, the
+current-summing gate's, the adders', the independent Liberty bench and
+the kit networks' bench fail on a measured value missing, short or not a
+number), the damaged-input harness (S15.1), an undecided Euler proof as a
+row (S10.5), and every planted bug a patch on a copy whose first line says
+so (S11). No target remains for it.
 
 ### S15.4 A case just past every limit, port order, one bad item among good ones
 
