@@ -1,10 +1,10 @@
 # Figures not yet met
 
-Run: commit 87521d8, 2026-12-18 (UTC), `make test`.
+Run: commit 1c46758, 2026-12-18 (UTC), `make test`.
 
 Written by `make test` (`scripts/unmet.tcl`, `tests/checks/90_unmet.sh`) from the figures it measured, against the targets declared in `cells/targets.tcl`; never edited by hand. One row per figure not met; a figure that could not be measured is not met. `.ci/run` prints this list before its last line, adding the CI time when it misses its target, and `make release` refuses while the list holds a row.
 
-**238 figures not yet met.**
+**234 figures not yet met.**
 
 | target | cell or design | target value | measured | detail | source |
 |---|---|---|---|---|---|
@@ -111,7 +111,6 @@ Written by `make test` (`scripts/unmet.tcl`, `tests/checks/90_unmet.sh`) from th
 | euler_proven | ils_hd__maji3_2 | <= 0 | 2 breaks against a lower bound of 0: the minimum is not proven | reports/euler.csv | specification S10.5 (checks fail closed: 0 Euler orderings whose minimum is not proven) |
 | garble | block_netlist (block/ils_csth/orfs/results/sky130hd/ils_csth/base/6_final.odb, garbled) | <= 0 | netlist ils_csth: 539 instances with power pins, 0 unconnected | tests/garble/run.sh | specification S10.6 (checks fail closed: 0 damaged inputs passed by a gate) |
 | garble | block_bias (block/ils_csth/orfs/results/sky130hd/ils_csth/base/6_final.odb, garbled) | <= 0 | BIAS vgg: met2 only, 0 vias (1 on met2; 4 instance pins and 1 port shapes on met2) | tests/garble/run.sh | specification S10.6 (checks fail closed: 0 damaged inputs passed by a gate) |
-| garble_gates | characteriser_validation | <= 0 | not built (the characteriser's validation against the kit's cells (scripts/liberty/validate.tcl: it simulates the kit cells before it reads its inputs, a minute a run): not in tests/garble/run.sh's table yet) | tests/garble/run.sh | specification S15.1 (the gates of the damaged-input harness: 0 not in its table) |
 | drive_delay | ils_hd__inv_2 | <= 1.1x | 1.136x A->Y cell_rise 0.1222 vs kit inv_2 0.1075 ns (0.122 ns, 0.0129 pF) | lib/ils_hd__tt_025C_1v80.lib | specification S6.1 (drives: delay at the kit cell's middle slew and load at most 1.1x the kit cell's) |
 | drive_delay | ils_hd__maji3_2 | <= 1.1x | 1.245x B->Y cell_rise 0.2857 vs kit maj3_2 0.2295 ns (0.122 ns, 0.0123 pF) | lib/ils_hd__tt_025C_1v80.lib | specification S6.1 (drives: delay at the kit cell's middle slew and load at most 1.1x the kit cell's) |
 | drive_transition | ils_hd__inv_2 | <= 10 % | +20.7 % A->Y rise_transition 0.0873 vs kit inv_2 0.0723 ns (0.122 ns, 0.0129 pF) | lib/ils_hd__tt_025C_1v80.lib | specification S6.2 (drives: rise and fall transitions at the kit cell's middle slew and load within 10 % of the kit cell's) |
@@ -175,12 +174,9 @@ Written by `make test` (`scripts/unmet.tcl`, `tests/checks/90_unmet.sh`) from th
 | adders_rc_lowest | clalp tt 225 mV | >= 1 | fails with wiring R at tt 225 mV (its stated lowest supply): longest carry settles 0.5972 s into its 0.6 s window | reports/adders.md | specification S13.6 (each adder correct at its stated lowest supply with wiring R as without: passes) |
 | flow_kit_corner | ils_csth | <= 0 | 1 of 1 corners with no kit Liberty (tt_025C_0v60): its kit cells cannot be timed there; signed off through its ils_hd cells alone | reports/block_DESIGN.md | specification S10.4 (every block timed only with corner pairs that exist for every cell in it: 0 without) |
 | todo_every_state | second simulation of the reports' figures | <= 0 | not built (the adders' lowest passing supply as a transient figure (its static part has one), their delays below the nominal supply, energy and leakage have none (reports/libcheck.md)) | reports/unmet.md | specification S15.2 (Liberty that holds in every input state: 0 parts not built) |
-| todo_fail_closed | fail-closed sweep | <= 0 | not built (the rows of the first sweep are fixed; the same pattern was looked for in checks/, scripts/ and faults/ (defaults to 0, \|\| true, continue on a missing input, warnings): the benches (sim.tcl, vmin.tcl, hysteresis.tcl, csth.tcl) and the characteriser were not read line by line for it) | reports/unmet.md | specification S15.3 (checks that fail closed: 0 parts not built) |
-| todo_fail_closed | proof that a simulation ran | <= 0 | not built (not every bench checks that its measured values are present and numeric before its verdict (not audited bench by bench)) | reports/unmet.md | specification S15.3 (checks that fail closed: 0 parts not built) |
 | todo_limits | port order beyond LVS | <= 0 | not built (the cell LVS compares the layout's and the schematic's port order; the CDL's, LEF's, Liberty's and Verilog's port order against them is not compared) | reports/unmet.md | specification S15.4 (a case just past every limit, port order, one bad item among good ones: 0 parts not built) |
 | todo_limits | just past every limit | <= 0 | not built (built: li1 spacing and width one grid step under the rule (each beside a control at the rule), the LEF pin one grid step, W and L one step past netgen's 1 %, views_interp at 10.3 % above and below (controls at 9.7 %), a logic level at 11 % of the rail (control at 9 %); a Liberty entry 0.2 % past the independent bench's limits above and below (controls 0.2 % inside); not built: an enclosure rule, hysteresis just under and over its bound, the array's tap reach) | reports/unmet.md | specification S15.4 (a case just past every limit, port order, one bad item among good ones: 0 parts not built) |
 | todo_limits | one bad item among good ones | <= 0 | not built (built (tests/garble/run.sh): one Liberty corner of five differing from its regeneration, one corner's function wrong, one corner unreadable by OpenSTA; one block of several with a planted DRC failure (fault 21: ils_tally's merged GDS, Magic and the kit deck); not built: ss failing while tt passes in sim and hysteresis, a planted LVS or STA failure in one block) | reports/unmet.md | specification S15.4 (a case just past every limit, port order, one bad item among good ones: 0 parts not built) |
-| todo_specification | tables name their run | <= 0 | not built (the generated tables (reports/leakage.csv, kitnet.tsv, euler.csv, bench.tsv, adders_sweep.tsv, adders_rc.tsv) name no commit, date and command: their readers take the first line for the header) | reports/unmet.md | specification S15.5 (the specification in one place: 0 parts not built) |
 | todo_density | width lower bound | <= 0 | not built (no proved lower bound of each cell's width in reports/cells.md) | reports/cells.md | specification S15.6 (cells as dense as the kit's: 0 parts not built) |
 | todo_density | within 1.1x of the lower bound | <= 0 | not built (not measured without the bound) | reports/cells.md | specification S15.6 (cells as dense as the kit's: 0 parts not built) |
 | todo_folders | rooms by kind of work | <= 0 | not built (scripts/ and checks/ hold views, benches, sign-off and tools side by side) | reports/unmet.md | specification S15.7 (the folders show the architecture, one cell signed off alone: 0 parts not built) |
@@ -265,8 +261,7 @@ Written by `make test` (`scripts/unmet.tcl`, `tests/checks/90_unmet.sh`) from th
 | sites_release1 | sites of each release-1 cell, no wider than its release-1 width | <= per cell sites | 9 | 9 |
 | sites_release2 | sites of the release-2 adders and tie cells | <= per cell sites | 4 | 3 |
 | euler_proven | diffusion breaks of ilsynth's Euler ordering proven minimal (exhaustive, or the networks' lower bound reached): 1 when not proven | <= 0 | 26 | 23 |
-| garble | a gate given a damaged copy of its input (missing, empty, truncated, one line garbled) passes: 1 (tests/garble/run.sh) | <= 0 | 131 | 129 |
-| garble_gates | the gates of the damaged-input harness not yet in its table | <= 0 | 1 | 0 |
+| garble | a gate given a damaged copy of its input (missing, empty, truncated, one line garbled) passes: 1 (tests/garble/run.sh) | <= 0 | 135 | 133 |
 | drive_delay | delay at the kit cell's middle slew and load, ours / kit cell's (tt Liberty), worst arc and edge | <= 1.1x | 9 | 7 |
 | drive_transition | output transition at the kit cell's middle slew and load, \|ours / kit cell's - 1\| (tt Liberty), worst arc and edge | <= 10 % | 9 | 4 |
 | kitnet_area_standard | cell area / the smallest kit-cell network of the same function (sum of kit LEF widths) | <= 0.7x | 5 | 0 |
@@ -305,9 +300,7 @@ Written by `make test` (`scripts/unmet.tcl`, `tests/checks/90_unmet.sh`) from th
 | schmitt_hysteresis | Schmitt cells: smallest VT+ - VT- over the corners (tt 25 C 1.8 V, ss 100 C 1.6 V, ff -40 C 1.95 V, tt 25 C 0.6 V), in VDD | >= 0.1VDD | 2 | 2 |
 | flow_kit_corner | corner triples of a block with no kit Liberty at its corner (flow/spec.tcl: kit none) | <= 0 | 5 | 4 |
 | todo_every_state | Liberty that holds in every input state: parts not built | <= 0 | 1 | 0 |
-| todo_fail_closed | Checks that fail closed: parts not built | <= 0 | 2 | 0 |
 | todo_limits | A case just past every limit: parts not built | <= 0 | 3 | 0 |
-| todo_specification | The library's specification in one place: parts not built | <= 0 | 1 | 0 |
 | todo_density | Cells as dense as the kit's: parts not built | <= 0 | 2 | 0 |
 | todo_folders | The folders show the architecture: parts not built | <= 0 | 1 | 0 |
 | liberty_states | Liberty group without `when` under the worst side state run in full (maj3_1, tw211_1, th2of4_1, maj5_1 at tt_025C_1v80), largest shortfall over the table, per cell and entry type | <= 5 % | 16 | 13 |
