@@ -1,7 +1,7 @@
 #!/bin/bash
 # Fault campaign (specification S11).  Usage: faults/run.sh BUILD FAULT...
 #                                   faults/run.sh --list
-#   FAULT: a number of --list (1..22) or "all"; --list prints every fault
+#   FAULT: a number of --list (1..24) or "all"; --list prints every fault
 #   of the campaign (what `make faults`, tests/checks/60_faults.sh and
 #   faults/report.sh take as the whole campaign).  Copies cells from BUILD
 #   into BUILD/faults/fN/{good,bad}, damages the bad copy (faults/apply.tcl
@@ -22,7 +22,7 @@
 # "FAIL fault N ..." line per fault and the check outputs it matched.
 # Exit 0 only if every fault asked for was caught.
 set -u
-ALL_FAULTS="1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22"
+ALL_FAULTS="1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24"
 [ "${1:-}" = --list ] && { echo "$ALL_FAULTS"; exit 0; }
 [ $# -ge 2 ] || { echo "usage: $0 BUILD FAULT... | $0 --list" >&2; exit 2; }
 ROOT=$(cd "$(dirname "$(realpath "$0")")/.." && pwd)
@@ -323,6 +323,59 @@ TCL
   simtt() { tclsh scripts/sim/sim.tcl "$1" tt --out "$1/sim" $c; }
   expect "22 inv_1 low level 11 % of the rail (control 9 %)" $c sim_levels "output Y 0\.(19|20|21)[0-9]* V, want 0 \(<= 0\.18 V\)" -- simtt @ || return 1
   for k in good bad; do echo "  $k: low level $(lowlevel "$d/$k/sim/tt.result" $c) V"; done
+}
+f23() {  # one routed block of several damaged for LVS: the nets on COUT and SUM of ils_tally's first fa_1 exchanged in its power-aware routed netlist, caught by the block's LVS; every other block signs off in make test
+  local top=ils_tally d=$FB/f23 k inst
+  local res=$BUILD/block/$top/orfs/results/sky130hd/$top/base
+  for k in 6_final.gds 6_final.odb 6_final.v; do [ -s "$res/$k" ] || { echo "FAIL: no routed $res/$k (make block-$top first)"; return 1; }; done
+  rm -rf "$d"; mkdir -p "$d"
+  # two scratch copies of the block (its results, the library's netlists
+  # and GDS linked), each with the power-aware netlist the block's own
+  # netlist check writes
+  for k in good bad; do
+    mkdir -p "$d/$k/block/$top/orfs/results/sky130hd/$top/base" "$d/$k/block/$top/signoff" &&
+    cp "$res"/6_final.{gds,odb,v} "$d/$k/block/$top/orfs/results/sky130hd/$top/base/" &&
+    ln -s "$BUILD/netlist" "$d/$k/netlist" && ln -s "$BUILD/gds" "$d/$k/gds" || return 1
+    checks/block_check.sh "$d/$k" netlist $top >"$d/$k.netlist.log" 2>&1 || { tail -2 "$d/$k.netlist.log"; return 1; }
+  done
+  local pv=$d/bad/block/$top/signoff/$top.pwr.v
+  inst=$(awk '$1 == "ils_hd__fa_1" { print $2; exit }' "$pv")
+  [ -n "$inst" ] || { echo "FAIL: no fa_1 in $top's routed netlist"; return 1; }
+  WHAT=$(tclsh faults/netlist_swap.tcl "$pv" "$pv.t" "$inst" COUT SUM) && mv "$pv.t" "$pv" || { echo "$WHAT"; return 1; }
+  echo "  edit: $top's power-aware routed netlist, $WHAT"
+  blvs() { checks/block_check.sh "$1" lvs $top; }
+  expect "23 block ils_tally: fa_1 COUT<->SUM in the netlist" $top block_lvs "lvs: FAIL" -- blvs @
+}
+f24() {  # one corner of two failing: inv_1's low output pulled up by one resistor to about 8 % of VDD at tt (the library bench passes there) and over 10 % at ss 100 C (it must fail there)
+  local c=ils_hd__inv_1 d=$FB/f24 r0=20000 vt vs rt rs r k
+  rm -rf "$d"; mkdir -p "$d"
+  rcopy() {
+    mkdir -p "$1/rc" && ln -s "$BUILD/netlist" "$1/netlist" && ln -s "$BUILD/kit" "$1/kit" &&
+    { echo "* DELIBERATE TEST BUG (fault 24): Rfault $2 ohm from Y to VPWR"
+      awk -v r="$2" '/^\.ends/ && !done { print "Rfault Y VPWR " r; done = 1 } { print }' "$BUILD/rc/$c.spice"; } >"$1/rc/$c.spice"
+  }
+  lowlevel() { tclsh <(cat <<'TCL'
+set f [open [lindex $argv 0]]; set r [read $f]; close $f
+dict for {id p} [dict get $r static] {
+    if {[dict get $p cell] eq [lindex $argv 1] && [dict get $p kind] eq "rc" && [dict get $p want] eq "0"} { puts [dict get $p y]; exit 0 }
+}
+exit 1
+TCL
+) "$@"; }
+  # the nfet's resistance at each corner from a probe through r0
+  rcopy "$d/probe" $r0 || return 1
+  slot tclsh scripts/sim/sim.tcl "$d/probe" tt --out "$d/probe/tt" $c >"$d/probe_tt.log" 2>&1
+  slot tclsh scripts/sim/sim.tcl "$d/probe" ss --out "$d/probe/ss" $c >"$d/probe_ss.log" 2>&1
+  vt=$(lowlevel "$d/probe/tt/tt.result" $c) && vs=$(lowlevel "$d/probe/ss/ss.result" $c) || { echo "  no low level read from the probes"; return 1; }
+  rt=$(echo "$r0 * $vt / (1.8 - $vt)" | bc -l); rs=$(echo "$r0 * $vs / (1.6 - $vs)" | bc -l)
+  # the resistor that puts the tt level at 8 % of VDD
+  r=$(printf '%.0f' "$(echo "$rt * 0.92 / 0.08" | bc -l)")
+  for k in good bad; do rcopy "$d/$k" $r || return 1; done
+  echo "  edit: Rfault $r ohm from Y to VPWR (the nfet ${rt%.*} ohm at tt, ${rs%.*} ohm at ss, from the probes): the same copy at tt (the undamaged run, which must pass) and at ss (which must fail)"
+  # the "undamaged" run is the copy at tt, the damaged one the same copy at ss
+  simc() { case $1 in */good) tclsh scripts/sim/sim.tcl "$1" tt --out "$1/sim" $c ;; *) tclsh scripts/sim/sim.tcl "$1" ss --out "$1/sim" $c ;; esac; }
+  expect "24 inv_1 low level: tt passes, ss fails" $c sim_corners "FAIL ss: $c A=1 \(rc, 1\.60 V\): output Y" -- simc @ || return 1
+  echo "  tt low level $(lowlevel "$d/good/sim/tt.result" $c) V of 1.8, ss $(lowlevel "$d/bad/sim/ss.result" $c) V of 1.6"
 }
 # Faults 16 to 18: LVS alone must fail them, each just past its limit, with
 # the "undamaged" copy a change just inside it that must pass.  The

@@ -772,7 +772,7 @@ damaged copy and on an undamaged copy written the same way. A fault is
 caught only when every named check fails on the damaged copy with the
 expected rule or message and passes on the undamaged one; where a fault
 sits just past a limit, the undamaged copy is a control just inside it.
-The campaign is fixed: twenty-two faults, each with its check
+The campaign is fixed: twenty-four faults, each with its check
 (`reports/faults.md`).
 
 ### S11.2 The faults
@@ -801,6 +801,8 @@ The campaign is fixed: twenty-two faults, each with its check
 | 20 | the cell_rise table scaled so the interpolation is 10.3 % above and below the re-simulation (controls at 9.7 %) | inv_1 | the interpolation check (views_interp, 10 %) |
 | 21 | one routed block of several damaged: an li1 sliver 0.165 um wide in ils_tally's merged GDS | ils_tally | the block's Magic drc(full) and the KLayout deck |
 | 22 | a logic level just outside 10 % of the rail: inv_1's low output pulled to 11 % of VDD by a resistor (control at 9 %) | inv_1 | the library bench's levels at tt (scripts/sim/sim.tcl) |
+| 23 | one routed block of several damaged for LVS: COUT and SUM of ils_tally's first fa_1 exchanged in its power-aware routed netlist | ils_tally | the block's LVS |
+| 24 | one corner of two failing: inv_1's low output pulled up by one resistor to 8 % of VDD at tt (passes) and over 10 % at ss 100 C (fails) | inv_1 | the library bench's levels at tt and ss |
 
 ## S12 The Schmitt triggers and the current-summing gate
 
