@@ -580,7 +580,6 @@ target todo_every_state {
 target todo_limits {
     figure  "A case just past every limit: parts not built"
     measure {kind not_built items {
-        "port order beyond LVS" "the cell LVS compares the layout's and the schematic's port order; the CDL's, LEF's, Liberty's and Verilog's port order against them is not compared"
         "just past every limit" "built: li1 spacing and width one grid step under the rule (each beside a control at the rule), the LEF pin one grid step, W and L one step past netgen's 1 %, views_interp at 10.3 % above and below (controls at 9.7 %), a logic level at 11 % of the rail (control at 9 %); a Liberty entry 0.2 % past the independent bench's limits above and below (controls 0.2 % inside); not built: an enclosure rule, hysteresis just under and over its bound, the array's tap reach"
         "one bad item among good ones" "built (tests/garble/run.sh): one Liberty corner of five differing from its regeneration, one corner's function wrong, one corner unreadable by OpenSTA; one block of several with a planted DRC failure (fault 21), LVS failure (fault 23) and STA failures (a kit buffer in ils_csth's netlist, a net's parasitics out of ils_tally's SPEF: tests/checks/50_block.sh), ss failing while tt passes in the library bench (fault 24); not built: ss failing while tt passes in the hysteresis bench"
     }}

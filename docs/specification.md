@@ -1032,13 +1032,16 @@ so (S11). No target remains for it.
 
 Target `todo_limits`.
 
-- Parts: the port order of the CDL, LEF, Liberty and Verilog compared
-  with the layout's and the schematic's; a case one step past and one
-  step inside every limit (an enclosure rule, a Liberty entry at its
-  tolerance, a logic level at 10 % of the rail, the hysteresis at its
-  bound, the array's tap reach); one bad item among good ones (ss failing
-  while tt passes in the simulation and the hysteresis benches, one block
-  of several with a planted DRC, LVS or STA failure).
+- Parts not built: a case one step past and one step inside an
+  enclosure rule, the hysteresis bound and the array's tap reach; ss
+  failing while tt passes in the hysteresis bench.
+- Built: the port order (the cell LVS holds the layout's to the
+  schematic's, a unit test the CDL's to the Verilog's; LEF and Liberty
+  name their pins), the spacing and width rules, the LEF pin, W and L,
+  views_interp's 10 %, the independent bench's limits, a logic level at
+  10 % of the rail, and one bad item among good ones: a Liberty corner of
+  five, one block of several with a planted DRC, LVS or STA failure, ss
+  failing while tt passes in the library bench.
 - Reason: a check is trusted only where a case just past its limit fails
   and one just inside passes.
 - Report: `reports/unmet.md`.
