@@ -58,13 +58,13 @@ files it reads have ended; the report ends with each stage's start, end and
 wall seconds.
 
 On 2 cores of an otherwise idle machine (`taskset -c 0,1 bash .ci/run`,
-a clean clone, `HOME` empty) the run of 1c46758 on 2026-12-18 took
-**2488 s (41.5 minutes; 368 passed, 0 failed)**, within the 60 minutes of
+a clean clone, `HOME` empty) the run of 07975de on 2026-12-18 took
+**2461 s (41.0 minutes; 370 passed, 0 failed)**, within the 60 minutes of
 the target `ci_time`; the goal of 35 minutes (`ci_time_goal`) is missed, a
-row of the list of figures not yet met. The library build took 193 s,
-then the checks 2295 s with the two job slots busy 4545 of 4590
-slot-seconds. The longest stage is the views' (1618 s of wall time: the
-five corners' characterisation), with the routed blocks beside it (1537
+row of the list of figures not yet met. The library build took 212 s,
+then the checks 2249 s with the two job slots busy 4489 of 4497
+slot-seconds. The longest stage is the views' (1601 s of wall time: the
+five corners' characterisation), with the routed blocks beside it (1613
 s). An earlier run on the same machine, of 6610186 before the abutment
 array's Magic DRC was split into sixteen parts (its time grows faster
 than the array), took 3211 s with 340 checks.

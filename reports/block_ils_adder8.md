@@ -1,6 +1,6 @@
 # Block: ils_adder8 (ORFS, sky130hd + ils_hd)
 
-Run: commit 1c46758, 2026-12-18 (UTC), `make test`.
+Run: commit 07975de, 2026-12-18 (UTC), `make test`.
 
 Written by `checks/block_check.sh BUILD report ils_adder8` from the last
 `make block` (`checks/block_flow.sh`, then `checks/block_check.sh BUILD all ils_adder8`).
@@ -29,19 +29,19 @@ Notes:
 ## Flow (wall time per stage)
 
 ```
-[block] ORFS sky130hd ils_adder8, WORK_HOME=/work/ci8/build/block/ils_adder8/orfs, NUM_CORES=1
-        LEF /work/ci8/lib/ils_hd.lef
-        LIB /work/ci8/lib/ils_hd__tt_025C_1v80.lib
-  synth        2.5 s   1_1_yosys_canonicalize 1_2_yosys 1_synth 
-  floorplan    2.6 s   2_1_floorplan 2_2_floorplan_macro 2_3_floorplan_tapcell 2_4_floorplan_pdn 
-  place        3.3 s   3_1_place_gp_skip_io 3_2_place_iop 3_3_place_gp 3_4_place_resized 3_5_place_dp 
-  cts          3.5 s   4_1_cts 
-  route        9.4 s   5_1_grt 5_2_route 5_3_fillcell 
+[block] ORFS sky130hd ils_adder8, WORK_HOME=/work/ci9/build/block/ils_adder8/orfs, NUM_CORES=1
+        LEF /work/ci9/lib/ils_hd.lef
+        LIB /work/ci9/lib/ils_hd__tt_025C_1v80.lib
+  synth        2.4 s   1_1_yosys_canonicalize 1_2_yosys 1_synth 
+  floorplan    2.4 s   2_1_floorplan 2_2_floorplan_macro 2_3_floorplan_tapcell 2_4_floorplan_pdn 
+  place        3.1 s   3_1_place_gp_skip_io 3_2_place_iop 3_3_place_gp 3_4_place_resized 3_5_place_dp 
+  cts          2.7 s   4_1_cts 
+  route        9.1 s   5_1_grt 5_2_route 5_3_fillcell 
   finish       4.2 s   6_1_fill 6_1_merge 6_report 
   ils: dont_touch 0 on 17 ils_hd instances: u_c1 u_c2 u_c3 u_c4 u_c5 u_c6 u_c7 u_c8 u_co u_g6 u_h0 u_hi u_lo u_na2 u_nb2 u_nc5 u_p6
   ils: dont_touch 0 on u_nc5 for repair_design
   ils: dont_touch 1 on 17 ils_hd instances: u_c1 u_c2 u_c3 u_c4 u_c5 u_c6 u_c7 u_c8 u_co u_g6 u_h0 u_hi u_lo u_na2 u_nb2 u_nc5 u_p6
-block flow: 44 s wall to 6_final.gds (NUM_CORES=1)
+block flow: 42 s wall to 6_final.gds (NUM_CORES=1)
 ```
 
 ## Sign-off of 6_final.gds

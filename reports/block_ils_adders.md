@@ -1,6 +1,6 @@
 # Block: ils_adders (ORFS, sky130hd + ils_hd)
 
-Run: commit 1c46758, 2026-12-18 (UTC), `make test`.
+Run: commit 07975de, 2026-12-18 (UTC), `make test`.
 
 Written by `checks/block_check.sh BUILD report ils_adders` from the last
 `make block` (`checks/block_flow.sh`, then `checks/block_check.sh BUILD all ils_adders`).
@@ -145,18 +145,18 @@ The lp twins have the same levels (the same netlists).
 ## Flow (wall time per stage)
 
 ```
-[block] ORFS sky130hd ils_adders, WORK_HOME=/work/ci8/build/block/ils_adders/orfs, NUM_CORES=1
-        LEF /work/ci8/lib/ils_hd.lef
-        LIB /work/ci8/lib/ils_hd__tt_025C_1v80.lib
-  synth        2.4 s   1_1_yosys_canonicalize 1_2_yosys 1_synth 
-  floorplan    2.8 s   2_1_floorplan 2_2_floorplan_macro 2_3_floorplan_tapcell 2_4_floorplan_pdn 
-  place        4.2 s   3_1_place_gp_skip_io 3_2_place_iop 3_3_place_gp 3_4_place_resized 3_5_place_dp 
-  cts          3.3 s   4_1_cts 
-  route       47.9 s   5_1_grt 5_2_route 5_3_fillcell 
-  finish       4.6 s   6_1_fill 6_1_merge 6_report 
+[block] ORFS sky130hd ils_adders, WORK_HOME=/work/ci9/build/block/ils_adders/orfs, NUM_CORES=1
+        LEF /work/ci9/lib/ils_hd.lef
+        LIB /work/ci9/lib/ils_hd__tt_025C_1v80.lib
+  synth        2.1 s   1_1_yosys_canonicalize 1_2_yosys 1_synth 
+  floorplan    2.6 s   2_1_floorplan 2_2_floorplan_macro 2_3_floorplan_tapcell 2_4_floorplan_pdn 
+  place        3.4 s   3_1_place_gp_skip_io 3_2_place_iop 3_3_place_gp 3_4_place_resized 3_5_place_dp 
+  cts          2.8 s   4_1_cts 
+  route       44.8 s   5_1_grt 5_2_route 5_3_fillcell 
+  finish       4.1 s   6_1_fill 6_1_merge 6_report 
   ils: dont_touch 0 on 78 ils_hd instances: u_cla_c3 u_cla_c4 u_cla_c5 u_cla_c6 u_cla_c7 u_cla_c8 u_cla_g0 u_cla_g1 u_cla_g2 u_cla_g3 u_cla_h0 u_cla_hi u_cla_lo u_cla_n2 u_cla_n3 u_cla_n4 u_cla_n5 u_cla_n6 u_cla_n7 u_cla_n8 u_cla_p1 u_cla_p2 u_cla_p3 u_cla_s1 u_cla_s2 u_cla_s3 u_cla_s4 u_cla_s5 u_cla_s6 u_cla_s7 u_clalp_c3 u_clalp_c4 u_clalp_c5 u_clalp_c6 u_clalp_c7 u_clalp_c8 u_clalp_g0 u_clalp_g1 u_clalp_g2 u_clalp_g3 u_clalp_h0 u_clalp_hi u_clalp_lo u_clalp_n2 u_clalp_n3 u_clalp_n4 u_clalp_n5 u_clalp_n6 u_clalp_n7 u_clalp_n8 u_clalp_p1 u_clalp_p2 u_clalp_p3 u_clalp_s1 u_clalp_s2 u_clalp_s3 u_clalp_s4 u_clalp_s5 u_clalp_s6 u_clalp_s7 u_rca_fa0 u_rca_fa1 u_rca_fa2 u_rca_fa3 u_rca_fa4 u_rca_fa5 u_rca_fa6 u_rca_fa7 u_rca_lo u_rcalp_fa0 u_rcalp_fa1 u_rcalp_fa2 u_rcalp_fa3 u_rcalp_fa4 u_rcalp_fa5 u_rcalp_fa6 u_rcalp_fa7 u_rcalp_lo
   ils: dont_touch 1 on 78 ils_hd instances: u_cla_c3 u_cla_c4 u_cla_c5 u_cla_c6 u_cla_c7 u_cla_c8 u_cla_g0 u_cla_g1 u_cla_g2 u_cla_g3 u_cla_h0 u_cla_hi u_cla_lo u_cla_n2 u_cla_n3 u_cla_n4 u_cla_n5 u_cla_n6 u_cla_n7 u_cla_n8 u_cla_p1 u_cla_p2 u_cla_p3 u_cla_s1 u_cla_s2 u_cla_s3 u_cla_s4 u_cla_s5 u_cla_s6 u_cla_s7 u_clalp_c3 u_clalp_c4 u_clalp_c5 u_clalp_c6 u_clalp_c7 u_clalp_c8 u_clalp_g0 u_clalp_g1 u_clalp_g2 u_clalp_g3 u_clalp_h0 u_clalp_hi u_clalp_lo u_clalp_n2 u_clalp_n3 u_clalp_n4 u_clalp_n5 u_clalp_n6 u_clalp_n7 u_clalp_n8 u_clalp_p1 u_clalp_p2 u_clalp_p3 u_clalp_s1 u_clalp_s2 u_clalp_s3 u_clalp_s4 u_clalp_s5 u_clalp_s6 u_clalp_s7 u_rca_fa0 u_rca_fa1 u_rca_fa2 u_rca_fa3 u_rca_fa4 u_rca_fa5 u_rca_fa6 u_rca_fa7 u_rca_lo u_rcalp_fa0 u_rcalp_fa1 u_rcalp_fa2 u_rcalp_fa3 u_rcalp_fa4 u_rcalp_fa5 u_rcalp_fa6 u_rcalp_fa7 u_rcalp_lo
-block flow: 86 s wall to 6_final.gds (NUM_CORES=1)
+block flow: 78 s wall to 6_final.gds (NUM_CORES=1)
 ```
 
 ## Sign-off of 6_final.gds

@@ -1,6 +1,6 @@
 # Block: ils_csth (ORFS, sky130hd + ils_hd)
 
-Run: commit 1c46758, 2026-12-18 (UTC), `make test`.
+Run: commit 07975de, 2026-12-18 (UTC), `make test`.
 
 Written by `checks/block_check.sh BUILD report ils_csth` from the last
 `make block` (`checks/block_flow.sh`, then `checks/block_check.sh BUILD all ils_csth`).
@@ -54,18 +54,18 @@ as a row (target flow_kit_corner).
 ## Flow (wall time per stage)
 
 ```
-[block] ORFS sky130hd ils_csth, WORK_HOME=/work/ci8/build/block/ils_csth/orfs, NUM_CORES=1
-        LEF /work/ci8/lib/ils_hd.lef
-        LIB /work/ci8/lib/ils_hd__tt_025C_0v60.lib
+[block] ORFS sky130hd ils_csth, WORK_HOME=/work/ci9/build/block/ils_csth/orfs, NUM_CORES=1
+        LEF /work/ci9/lib/ils_hd.lef
+        LIB /work/ci9/lib/ils_hd__tt_025C_0v60.lib
   synth        2.6 s   1_1_yosys_canonicalize 1_2_yosys 1_synth 
-  floorplan    2.7 s   2_1_floorplan 2_2_floorplan_macro 2_3_floorplan_tapcell 2_4_floorplan_pdn 
-  place        3.4 s   3_1_place_gp_skip_io 3_2_place_iop 3_3_place_gp 3_4_place_resized 3_5_place_dp 
+  floorplan    2.5 s   2_1_floorplan 2_2_floorplan_macro 2_3_floorplan_tapcell 2_4_floorplan_pdn 
+  place        3.2 s   3_1_place_gp_skip_io 3_2_place_iop 3_3_place_gp 3_4_place_resized 3_5_place_dp 
   cts          2.8 s   4_1_cts 
-  route        3.7 s   5_1_grt 5_2_route 5_3_fillcell 
-  finish       4.3 s   6_1_fill 6_1_merge 6_report 
+  route        3.6 s   5_1_grt 5_2_route 5_3_fillcell 
+  finish       4.1 s   6_1_fill 6_1_merge 6_report 
   ils: dont_touch 0 on 4 ils_hd instances: u_m0 u_m1 u_m2 u_top
   ils: dont_touch 1 on 4 ils_hd instances: u_m0 u_m1 u_m2 u_top
-block flow: 38 s wall to 6_final.gds (NUM_CORES=1)
+block flow: 37 s wall to 6_final.gds (NUM_CORES=1)
 ```
 
 ## Sign-off of 6_final.gds

@@ -1,6 +1,6 @@
 # Block: ils_tally (ORFS, sky130hd + ils_hd)
 
-Run: commit 1c46758, 2026-12-18 (UTC), `make test`.
+Run: commit 07975de, 2026-12-18 (UTC), `make test`.
 
 Written by `checks/block_check.sh BUILD report ils_tally` from the last
 `make block` (`checks/block_flow.sh`, then `checks/block_check.sh BUILD all ils_tally`).
@@ -27,17 +27,17 @@ its function.
 ## Flow (wall time per stage)
 
 ```
-[block] ORFS sky130hd ils_tally, WORK_HOME=/work/ci8/build/block/ils_tally/orfs, NUM_CORES=1
-        LEF /work/ci8/lib/ils_hd.lef
-        LIB /work/ci8/lib/ils_hd__tt_025C_1v80.lib
+[block] ORFS sky130hd ils_tally, WORK_HOME=/work/ci9/build/block/ils_tally/orfs, NUM_CORES=1
+        LEF /work/ci9/lib/ils_hd.lef
+        LIB /work/ci9/lib/ils_hd__tt_025C_1v80.lib
         README lines: 5 settings (BUILD/block/ils_tally/readme.mk), every file they name present
   synth        2.7 s   1_1_yosys_canonicalize 1_2_yosys 1_synth 
   floorplan    2.6 s   2_1_floorplan 2_2_floorplan_macro 2_3_floorplan_tapcell 2_4_floorplan_pdn 
   place        3.3 s   3_1_place_gp_skip_io 3_2_place_iop 3_3_place_gp 3_4_place_resized 3_5_place_dp 
-  cts          3.1 s   4_1_cts 
-  route       20.2 s   5_1_grt 5_2_route 5_3_fillcell 
-  finish       4.5 s   6_1_fill 6_1_merge 6_report 
-block flow: 55 s wall to 6_final.gds (NUM_CORES=1)
+  cts          2.8 s   4_1_cts 
+  route       19.7 s   5_1_grt 5_2_route 5_3_fillcell 
+  finish       4.0 s   6_1_fill 6_1_merge 6_report 
+block flow: 53 s wall to 6_final.gds (NUM_CORES=1)
 ```
 
 ## Sign-off of 6_final.gds

@@ -1,6 +1,6 @@
 # Block: ils_vote (ORFS, sky130hd + ils_hd)
 
-Run: commit 1c46758, 2026-12-18 (UTC), `make test`.
+Run: commit 07975de, 2026-12-18 (UTC), `make test`.
 
 Written by `checks/block_check.sh BUILD report ils_vote` from the last
 `make block` (`checks/block_flow.sh`, then `checks/block_check.sh BUILD all ils_vote`).
@@ -35,18 +35,18 @@ cell, not another family) and every other instance as written.
 ## Flow (wall time per stage)
 
 ```
-[block] ORFS sky130hd ils_vote, WORK_HOME=/work/ci8/build/block/ils_vote/orfs, NUM_CORES=1
-        LEF /work/ci8/lib/ils_hd.lef
-        LIB /work/ci8/lib/ils_hd__tt_025C_1v80.lib
-  synth        2.3 s   1_1_yosys_canonicalize 1_2_yosys 1_synth 
-  floorplan    2.8 s   2_1_floorplan 2_2_floorplan_macro 2_3_floorplan_tapcell 2_4_floorplan_pdn 
-  place        3.4 s   3_1_place_gp_skip_io 3_2_place_iop 3_3_place_gp 3_4_place_resized 3_5_place_dp 
-  cts          3.1 s   4_1_cts 
-  route      188.7 s   5_1_grt 5_2_route 5_3_fillcell 
+[block] ORFS sky130hd ils_vote, WORK_HOME=/work/ci9/build/block/ils_vote/orfs, NUM_CORES=1
+        LEF /work/ci9/lib/ils_hd.lef
+        LIB /work/ci9/lib/ils_hd__tt_025C_1v80.lib
+  synth        2.2 s   1_1_yosys_canonicalize 1_2_yosys 1_synth 
+  floorplan    2.5 s   2_1_floorplan 2_2_floorplan_macro 2_3_floorplan_tapcell 2_4_floorplan_pdn 
+  place        3.2 s   3_1_place_gp_skip_io 3_2_place_iop 3_3_place_gp 3_4_place_resized 3_5_place_dp 
+  cts          2.7 s   4_1_cts 
+  route      179.8 s   5_1_grt 5_2_route 5_3_fillcell 
   finish       4.0 s   6_1_fill 6_1_merge 6_report 
   ils: dont_touch 0 on 22 ils_hd instances: u_b5lp u_ball3 u_bfaco u_fa u_fa2 u_i2lp u_i3lp u_i5lp u_iany2 u_m2 u_m4 u_maj5 u_maj5lp u_mi2 u_sbuf u_sinv u_th2 u_th2lp u_th3 u_th3lp u_tw2 u_wake
   ils: dont_touch 1 on 22 ils_hd instances: u_b5lp u_ball3 u_bfaco u_fa u_fa2 u_i2lp u_i3lp u_i5lp u_iany2 u_m2 u_m4 u_maj5 u_maj5lp u_mi2 u_sbuf u_sinv u_th2 u_th2lp u_th3 u_th3lp u_tw2 u_wake
-block flow: 223 s wall to 6_final.gds (NUM_CORES=1)
+block flow: 212 s wall to 6_final.gds (NUM_CORES=1)
 ```
 
 ## Sign-off of 6_final.gds

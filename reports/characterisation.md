@@ -1,6 +1,6 @@
 # Characterisation
 
-Run: commit 1c46758, 2026-12-18 (UTC), `make test`.
+Run: commit 07975de, 2026-12-18 (UTC), `make test`.
 
 Written by `scripts/liberty/validate.tcl` (run by `tests/checks/40_views.sh`).
 
@@ -8,7 +8,7 @@ Written by `scripts/liberty/validate.tcl` (run by `tests/checks/40_views.sh`).
 
 The kit's `inv_1`, `maj3_1`, `fa_1` characterised at tt_025C_1v80 by `scripts/liberty/characterise.tcl` exactly as our cells (same decks, models `libs.tech/combined` cut to the FETs used, thresholds 20/50/80 %, the kit's 7x7 index), from two netlists: **extracted** = our extraction flow (R+C, checks/extract_rc.sh, its resistors then shorted by the characteriser as for our cells) on the kit's layout (`libs.ref/sky130_fd_sc_hd/mag`), as our cells are; **schematic** = the kit's SPICE (`libs.ref/sky130_fd_sc_hd/spice`, no parasitics).  Each table entry is compared with `sky130_fd_sc_hd__tt_025C_1v80.lib`: error = (ours - kit) / max(|kit|, 5 ps); mean |error|, max |error| and mean signed error (bias) over the 49 entries.
 
-### Extracted kit layout (29.0 s)
+### Extracted kit layout (28.5 s)
 
 | cell | arc | table | mean abs % | max abs % | bias % | worst entry |
 |---|---|---|---|---|---|---|
@@ -57,7 +57,7 @@ Delay (cell_rise, cell_fall): mean |error| 5.2 %, max 133.3 %; by cell: inv_1 19
 
 Delay entries over 20 %: 50 of 980 (by cell and table: inv_1 cell_rise 46, inv_1 cell_fall 4; 6 where the kit's delay is under a tenth of the input's full ramp, slew/0.6); the five worst: inv_1 A->Y cell_fall at slew 1.5 ns, load 0.0005 pF: -0.0106 vs 0.0317 ns (|error| 133 %); inv_1 A->Y cell_fall at slew 1.5 ns, load 0.00133517 pF: 0.0181 vs 0.0591 ns (|error| 69 %); inv_1 A->Y cell_rise at slew 1.5 ns, load 0.0005 pF: 0.3087 vs 0.1833 ns (|error| 68 %); inv_1 A->Y cell_rise at slew 1.5 ns, load 0.00133517 pF: 0.3450 vs 0.2166 ns (|error| 59 %); inv_1 A->Y cell_rise at slew 0.650743 ns, load 0.0005 pF: 0.1839 vs 0.1184 ns (|error| 55 %).
 
-### Kit schematic netlist (24.0 s)
+### Kit schematic netlist (24.1 s)
 
 | cell | arc | table | mean abs % | max abs % | bias % | worst entry |
 |---|---|---|---|---|---|---|
@@ -138,47 +138,47 @@ ngspice seconds per cell (its transients and leakage states), one ngspice sessio
 
 | cell | arcs | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 | tt_025C_0v60 | ss_n40C_0v60 | s per arc |
 |---|---|---|---|---|---|---|---|
-| ils_hd__buf_1 | 1 | 0.3 | 0.3 | 0.6 | 0.5 | 0.4 | 0.3 |
+| ils_hd__buf_1 | 1 | 0.3 | 0.3 | 0.3 | 0.5 | 0.4 | 0.3 |
 | ils_hd__buf_2 | 1 | 0.5 | 0.5 | 0.5 | 0.6 | 0.6 | 0.5 |
-| ils_hd__buf_4 | 1 | 0.7 | 0.8 | 0.7 | 0.8 | 0.9 | 0.7 |
-| ils_hd__buflp_1 | 1 | 0.4 | 0.5 | 0.4 | 0.5 | 0.0 | 0.4 |
-| ils_hd__csth3_1 | 3 | 1.0 | 1.2 | 1.0 | 3.0 | 2.9 | 0.33 |
-| ils_hd__fa_1 | 6 | 47.2 | 48.1 | 47.9 | 49.2 | 0.3 | 7.87 |
-| ils_hd__fa_2 | 6 | 35.5 | 40.6 | 31.8 | 37.9 | 39.4 | 5.92 |
-| ils_hd__falp_1 | 6 | 55.3 | 49.5 | 47.7 | 56.0 | 0.3 | 9.22 |
-| ils_hd__ha_1 | 4 | 5.9 | 6.1 | 6.5 | 7.5 | 7.9 | 1.48 |
-| ils_hd__halp_1 | 4 | 6.8 | 7.6 | 6.6 | 8.1 | 0.1 | 1.7 |
-| ils_hd__inv_1 | 1 | 0.2 | 0.2 | 0.4 | 0.3 | 0.3 | 0.2 |
-| ils_hd__inv_2 | 1 | 0.2 | 0.3 | 0.4 | 0.3 | 0.3 | 0.2 |
+| ils_hd__buf_4 | 1 | 0.7 | 0.7 | 0.7 | 0.8 | 0.8 | 0.7 |
+| ils_hd__buflp_1 | 1 | 0.4 | 0.4 | 0.4 | 0.5 | 0.0 | 0.4 |
+| ils_hd__csth3_1 | 3 | 1.0 | 1.2 | 0.9 | 3.0 | 2.7 | 0.33 |
+| ils_hd__fa_1 | 6 | 46.9 | 48.4 | 46.7 | 50.7 | 0.3 | 7.82 |
+| ils_hd__fa_2 | 6 | 32.2 | 35.1 | 31.6 | 37.6 | 37.3 | 5.37 |
+| ils_hd__falp_1 | 6 | 51.9 | 47.0 | 47.5 | 55.5 | 0.3 | 8.65 |
+| ils_hd__ha_1 | 4 | 6.2 | 6.8 | 6.0 | 7.6 | 7.7 | 1.55 |
+| ils_hd__halp_1 | 4 | 6.8 | 7.4 | 7.0 | 7.9 | 0.1 | 1.7 |
+| ils_hd__inv_1 | 1 | 0.2 | 0.2 | 0.2 | 0.3 | 0.3 | 0.2 |
+| ils_hd__inv_2 | 1 | 0.3 | 0.3 | 0.3 | 0.3 | 0.3 | 0.3 |
 | ils_hd__inv_4 | 1 | 0.5 | 0.5 | 0.5 | 0.6 | 0.6 | 0.5 |
 | ils_hd__invlp_1 | 1 | 0.3 | 0.3 | 0.3 | 0.3 | 0.0 | 0.3 |
-| ils_hd__maj3_1 | 3 | 3.6 | 3.9 | 3.8 | 4.7 | 5.0 | 1.2 |
-| ils_hd__maj3_2 | 3 | 4.7 | 4.8 | 4.7 | 5.4 | 6.2 | 1.57 |
-| ils_hd__maj3_4 | 3 | 5.7 | 5.9 | 5.7 | 6.7 | 7.8 | 1.9 |
-| ils_hd__maj3lp_1 | 3 | 4.0 | 4.6 | 4.2 | 5.2 | 0.1 | 1.33 |
-| ils_hd__maj5_1 | 5 | 24.7 | 26.0 | 24.3 | 30.3 | 34.9 | 4.94 |
-| ils_hd__maj5lp_1 | 5 | 27.3 | 29.3 | 26.2 | 32.4 | 1.2 | 5.46 |
-| ils_hd__maji3_1 | 3 | 3.7 | 3.7 | 3.8 | 4.1 | 0.1 | 1.23 |
-| ils_hd__maji3_2 | 3 | 5.8 | 6.0 | 5.7 | 6.7 | 8.0 | 1.93 |
-| ils_hd__maji3lp_1 | 3 | 3.6 | 3.3 | 3.2 | 4.2 | 0.1 | 1.2 |
-| ils_hd__schmittbuf_1 | 1 | 0.7 | 0.7 | 0.7 | 0.8 | 0.9 | 0.7 |
-| ils_hd__schmittinv_1 | 1 | 0.7 | 0.8 | 0.7 | 0.9 | 0.9 | 0.7 |
-| ils_hd__th2of4_1 | 4 | 7.5 | 8.0 | 8.4 | 9.3 | 9.5 | 1.88 |
-| ils_hd__th2of4lp_1 | 4 | 8.2 | 9.7 | 8.4 | 10.2 | 11.2 | 2.05 |
-| ils_hd__th3of4_1 | 4 | 7.7 | 8.3 | 8.1 | 9.6 | 10.0 | 1.93 |
-| ils_hd__th3of4lp_1 | 4 | 8.9 | 9.5 | 8.7 | 10.5 | 0.3 | 2.23 |
+| ils_hd__maj3_1 | 3 | 4.0 | 3.8 | 3.7 | 4.6 | 4.8 | 1.33 |
+| ils_hd__maj3_2 | 3 | 4.7 | 4.9 | 4.7 | 5.4 | 5.6 | 1.57 |
+| ils_hd__maj3_4 | 3 | 5.8 | 5.8 | 5.7 | 6.7 | 6.3 | 1.93 |
+| ils_hd__maj3lp_1 | 3 | 4.0 | 4.6 | 4.1 | 5.0 | 0.1 | 1.33 |
+| ils_hd__maj5_1 | 5 | 24.4 | 27.2 | 23.8 | 29.9 | 32.8 | 4.88 |
+| ils_hd__maj5lp_1 | 5 | 27.6 | 29.9 | 26.1 | 33.0 | 1.2 | 5.52 |
+| ils_hd__maji3_1 | 3 | 3.8 | 3.6 | 3.7 | 3.6 | 0.1 | 1.27 |
+| ils_hd__maji3_2 | 3 | 5.7 | 5.8 | 5.7 | 6.9 | 7.0 | 1.9 |
+| ils_hd__maji3lp_1 | 3 | 3.4 | 3.4 | 3.1 | 3.8 | 0.1 | 1.13 |
+| ils_hd__schmittbuf_1 | 1 | 0.7 | 1.0 | 0.7 | 0.8 | 0.8 | 0.7 |
+| ils_hd__schmittinv_1 | 1 | 0.9 | 1.4 | 0.7 | 0.9 | 0.9 | 0.9 |
+| ils_hd__th2of4_1 | 4 | 7.5 | 8.2 | 7.6 | 9.7 | 9.4 | 1.88 |
+| ils_hd__th2of4lp_1 | 4 | 8.7 | 9.0 | 8.1 | 10.1 | 10.3 | 2.17 |
+| ils_hd__th3of4_1 | 4 | 7.8 | 8.5 | 7.8 | 9.5 | 10.6 | 1.95 |
+| ils_hd__th3of4lp_1 | 4 | 10.6 | 9.6 | 8.4 | 10.5 | 0.3 | 2.65 |
 | ils_hd__tiehi_1 | 0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | - |
 | ils_hd__tielo_1 | 0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | - |
-| ils_hd__tw2111_1 | 4 | 7.2 | 8.0 | 7.1 | 8.6 | 9.0 | 1.8 |
-| ils_hd__tw2111lp_1 | 4 | 8.3 | 9.3 | 8.1 | 10.5 | 0.3 | 2.08 |
-| ils_hd__tw211_1 | 3 | 1.8 | 2.0 | 2.0 | 2.7 | 2.6 | 0.6 |
-| ils_hd__tw211_2 | 3 | 2.7 | 2.7 | 2.6 | 3.0 | 3.4 | 0.9 |
-| ils_hd__tw211lp_1 | 3 | 2.3 | 2.2 | 2.2 | 3.0 | 0.1 | 0.77 |
-| ils_hd__tw22111_1 | 5 | 15.6 | 17.0 | 15.5 | 18.3 | 21.3 | 3.12 |
-| ils_hd__tw22111lp_1 | 5 | 18.2 | 20.5 | 17.4 | 21.3 | 0.8 | 3.64 |
+| ils_hd__tw2111_1 | 4 | 7.2 | 7.8 | 7.5 | 8.7 | 8.7 | 1.8 |
+| ils_hd__tw2111lp_1 | 4 | 8.0 | 8.8 | 7.8 | 9.2 | 0.3 | 2.0 |
+| ils_hd__tw211_1 | 3 | 1.9 | 2.1 | 2.0 | 2.5 | 2.5 | 0.63 |
+| ils_hd__tw211_2 | 3 | 2.6 | 2.7 | 2.7 | 3.2 | 2.9 | 0.87 |
+| ils_hd__tw211lp_1 | 3 | 2.1 | 2.3 | 2.0 | 2.5 | 0.1 | 0.7 |
+| ils_hd__tw22111_1 | 5 | 15.4 | 16.2 | 15.4 | 18.4 | 19.7 | 3.08 |
+| ils_hd__tw22111lp_1 | 5 | 17.6 | 20.1 | 17.0 | 20.6 | 0.8 | 3.52 |
 
-- tt_025C_1v80: build/views/ils_hd__tt_025C_1v80.lib (37 cells, 1740 transient points, 366 leakage states; ngspice 336.8 s, total 337.9 s)
-- ss_100C_1v60: build/views/ils_hd__ss_100C_1v60.lib (37 cells, 1740 transient points, 366 leakage states; ngspice 353.1 s, total 354.2 s)
-- ff_n40C_1v95: build/views/ils_hd__ff_n40C_1v95.lib (37 cells, 1740 transient points, 366 leakage states; ngspice 326.1 s, total 327.3 s)
-- tt_025C_0v60: build/views/ils_hd__tt_025C_0v60.lib (38 cells, 1779 transient points, 366 leakage states; ngspice 411.1 s, total 412.5 s)
-- ss_n40C_0v60: build/views/ils_hd__ss_n40C_0v60.lib (23 cells, 970 transient points, 366 leakage states; ngspice 242.2 s, total 243.2 s)
+- tt_025C_1v80: build/views/ils_hd__tt_025C_1v80.lib (37 cells, 1740 transient points, 366 leakage states; ngspice 331.5 s, total 332.6 s)
+- ss_100C_1v60: build/views/ils_hd__ss_100C_1v60.lib (37 cells, 1740 transient points, 366 leakage states; ngspice 345.2 s, total 346.4 s)
+- ff_n40C_1v95: build/views/ils_hd__ff_n40C_1v95.lib (37 cells, 1740 transient points, 366 leakage states; ngspice 319.7 s, total 320.8 s)
+- tt_025C_0v60: build/views/ils_hd__tt_025C_0v60.lib (38 cells, 1779 transient points, 366 leakage states; ngspice 406.4 s, total 407.5 s)
+- ss_n40C_0v60: build/views/ils_hd__ss_n40C_0v60.lib (23 cells, 970 transient points, 366 leakage states; ngspice 229.3 s, total 230.2 s)

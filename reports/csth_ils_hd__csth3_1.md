@@ -1,6 +1,6 @@
 # ils_hd__csth3_1: the current-summing gate at its operating points
 
-Run: commit 1c46758, 2026-12-18 (UTC), `make test`.
+Run: commit 07975de, 2026-12-18 (UTC), `make test`.
 
 Written by `scripts/sim/csth.tcl` (make test, `tests/checks/32_csth.sh`) from the R+C extraction `build/rc/ils_hd__csth3_1.spice`; kit models `sky130.lib.spice` (combined). The summing line is `a_34_413` of the extraction (the drain of the device gated by VGG). Static current: what VPWR and VPB deliver in the state (an operating point per state, gmin 1e-15). Beside it, the standby leakage of ils_hd__maj3_1 and of the kit's maj3_1, both extracted from their layouts, same session, same supply.
 

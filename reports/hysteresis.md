@@ -1,6 +1,6 @@
 # Hysteresis of the Schmitt-trigger cells (specification S12.1)
 
-Run: commit 1c46758, 2026-12-18 (UTC), `make test`.
+Run: commit 07975de, 2026-12-18 (UTC), `make test`.
 
 Written by `scripts/sim/hysteresis.tcl report` (`make hysteresis`, part of `make test`) from one ngspice run per corner; every cell post-extraction (R+C), the kit controls extracted from the kit's own layouts exactly as ours, 10 fF on every output, models `libs.tech/combined/sky130.lib.spice`. DC: the input swept up then down in 2 mV steps; VT+ and VT- are the inputs where the output crosses VDD/2. The bound asked of our cells is target `schmitt_hysteresis` (VT+ - VT- >= 0.10 VDD at every corner, `reports/unmet.md` if missed); the bench fails if a kit control shows more than 1 % of VDD.
 
@@ -40,4 +40,4 @@ A ramp 0 -> VDD over 4.0 us with a 20.0 MHz sine ripple (at 0.60 V 10^4 times sl
 | ff -40 C | 1.95 | 0.242 | 0.302 | 1 | 25 | 1 | 25 | 11 |
 | tt 25 C | 0.60 | 0.064 | 0.080 | 1 | 13 | 1 | 17 | 1 |
 
-ngspice seconds per corner (DC and transient): tt 13.5, ss 12.7, ff 13.0, tt0v60 12.5.
+ngspice seconds per corner (DC and transient): tt 18.8, ss 16.4, ff 18.5, tt0v60 14.9.

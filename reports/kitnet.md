@@ -1,6 +1,6 @@
 # The nearest kit reference of the cells with no kit counterpart
 
-Run: commit 1c46758, 2026-12-18 (UTC), `make test`.
+Run: commit 07975de, 2026-12-18 (UTC), `make test`.
 
 Written by `make test` (`scripts/kitnet.tcl`, `tests/checks/70_kitnet.sh`); never edited by hand. As specification S1.2 has it, a cell whose declared function no kit cell has is compared with the smallest network of `sky130_fd_sc_hd` cells with that function. Each network is built from the declared function (`cells/cells.tcl`): a sum of products (`function_sum_of_products`) in Verilog, written twice (`sop`: its terms in order, `sop_rev`: reversed, since ABC's result depends on the structure it starts from), mapped by one Yosys run with ABC to the kit tt Liberty without the cells of ORFS sky130hd's `DONT_USE_CELLS` (36 cells, read from `$FLOW_HOME/platforms/sky130hd/config.mk`). Five area-oriented ABC scripts run on each form and the network of fewest sites is kept (then fewest cells, then the first form and script). It is the smallest network this search finds, not a proven minimum:
 

@@ -1,6 +1,6 @@
 # The long-L trade
 
-Run: commit 1c46758, 2026-12-18 (UTC), `make test`.
+Run: commit 07975de, 2026-12-18 (UTC), `make test`.
 
 Each lp variant (long-L or size option, see docs/guide.md) next to its base cell. Leakage:
 mean over input states from reports/leakage.csv; delay: mean and worst over

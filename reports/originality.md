@@ -1,6 +1,6 @@
 # Originality of the ils_hd layouts
 
-Run: commit 1c46758, 2026-12-18 (UTC), `make test`.
+Run: commit 07975de, 2026-12-18 (UTC), `make test`.
 
 Written by `checks/originality.py` (KLayout batch). Each ils_hd cell
 (`build/gds/CELL.gds`) is compared with every `sky130_fd_sc_hd` cell

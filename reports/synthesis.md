@@ -1,6 +1,6 @@
 # Synthesis with ils_hd beside the kit
 
-Run: commit 1c46758, 2026-12-18 (UTC), `make test`.
+Run: commit 07975de, 2026-12-18 (UTC), `make test`.
 
 Written by `scripts/synthesis.tcl` (`make synthesis`; `tests/checks/47_synthesis.sh` in `make test`); do not edit.
 
@@ -23,11 +23,11 @@ Every `lib/ils_hd__*.lib` is a corner. Each is paired with the kit Liberty of th
 
 | ils_hd Liberty | kit Liberty | pairing | Yosys run (s) |
 |---|---|---|---|
-| `ils_hd__tt_025C_1v80.lib` | `sky130_fd_sc_hd__tt_025C_1v80.lib` | same corner | 61.8 |
-| `ils_hd__tt_025C_0v60.lib` | `sky130_fd_sc_hd__ss_n40C_1v28.lib` | none at this corner: nearest supply | 57.2 |
-| `ils_hd__ff_n40C_1v95.lib` | `sky130_fd_sc_hd__ff_n40C_1v95.lib` | same corner | 9.0 |
-| `ils_hd__ss_100C_1v60.lib` | `sky130_fd_sc_hd__ss_100C_1v60.lib` | same corner | 8.9 |
-| `ils_hd__ss_n40C_0v60.lib` | `sky130_fd_sc_hd__ss_n40C_1v28.lib` | none at this corner: nearest supply | 9.1 |
+| `ils_hd__tt_025C_1v80.lib` | `sky130_fd_sc_hd__tt_025C_1v80.lib` | same corner | 53.8 |
+| `ils_hd__tt_025C_0v60.lib` | `sky130_fd_sc_hd__ss_n40C_1v28.lib` | none at this corner: nearest supply | 58.0 |
+| `ils_hd__ff_n40C_1v95.lib` | `sky130_fd_sc_hd__ff_n40C_1v95.lib` | same corner | 8.5 |
+| `ils_hd__ss_100C_1v60.lib` | `sky130_fd_sc_hd__ss_100C_1v60.lib` | same corner | 8.5 |
+| `ils_hd__ss_n40C_0v60.lib` | `sky130_fd_sc_hd__ss_n40C_1v28.lib` | none at this corner: nearest supply | 8.4 |
 
 ## ABC scripts
 
@@ -276,7 +276,7 @@ Instances over every design and script (ils mappings only). Nearest kit cell: th
 
 ## Equivalence
 
-One Icarus run (80.2 s): per design a testbench (`build/synthesis/sim/tb_*.v`) drives every input state into the RTL and every mapping (kit cells: the kit's functional models, `-DFUNCTIONAL -DUNIT_DELAY=#1`; ours: `lib/ils_hd.v`) and counts the states where an output differs, x included. 240 of 240 mappings equal their RTL in all 188160 input states simulated. That the simulation sees a wrong cell is shown by its control, run beside this by `make test` on a copy: `tests/synthesis_control.tcl` (a mapping with one of our cells' outputs inverted must differ from its RTL).
+One Icarus run (86.1 s): per design a testbench (`build/synthesis/sim/tb_*.v`) drives every input state into the RTL and every mapping (kit cells: the kit's functional models, `-DFUNCTIONAL -DUNIT_DELAY=#1`; ours: `lib/ils_hd.v`) and counts the states where an output differs, x included. 240 of 240 mappings equal their RTL in all 188160 input states simulated. That the simulation sees a wrong cell is shown by its control, run beside this by `make test` on a copy: `tests/synthesis_control.tcl` (a mapping with one of our cells' outputs inverted must differ from its RTL).
 
 ## Why ABC picks what it picks
 
@@ -290,4 +290,4 @@ One Icarus run (80.2 s): per design a testbench (`build/synthesis/sim/tb_*.v`) d
 
 ## Time
 
-5 Yosys runs, at most 2 at once: tt_025C_1v80 61.8 s, tt_025C_0v60 57.2 s, ff_n40C_1v95 9.0 s, ss_100C_1v60 8.9 s, ss_n40C_0v60 9.1 s; the Yosys runs 75.3 s from the start; Liberty and log reading 2.4 s; Icarus 80.2 s; the whole script 159.2 s.
+5 Yosys runs, at most 2 at once: tt_025C_1v80 53.8 s, tt_025C_0v60 58.0 s, ff_n40C_1v95 8.5 s, ss_100C_1v60 8.5 s, ss_n40C_0v60 8.4 s; the Yosys runs 70.7 s from the start; Liberty and log reading 2.2 s; Icarus 86.1 s; the whole script 159.9 s.

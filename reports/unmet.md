@@ -1,10 +1,10 @@
 # Figures not yet met
 
-Run: commit 1c46758, 2026-12-18 (UTC), `make test`.
+Run: commit 07975de, 2026-12-18 (UTC), `make test`.
 
 Written by `make test` (`scripts/unmet.tcl`, `tests/checks/90_unmet.sh`) from the figures it measured, against the targets declared in `cells/targets.tcl`; never edited by hand. One row per figure not met; a figure that could not be measured is not met. `.ci/run` prints this list before its last line, adding the CI time when it misses its target, and `make release` refuses while the list holds a row.
 
-**234 figures not yet met.**
+**233 figures not yet met.**
 
 | target | cell or design | target value | measured | detail | source |
 |---|---|---|---|---|---|
@@ -174,9 +174,8 @@ Written by `make test` (`scripts/unmet.tcl`, `tests/checks/90_unmet.sh`) from th
 | adders_rc_lowest | clalp tt 225 mV | >= 1 | fails with wiring R at tt 225 mV (its stated lowest supply): longest carry settles 0.5972 s into its 0.6 s window | reports/adders.md | specification S13.6 (each adder correct at its stated lowest supply with wiring R as without: passes) |
 | flow_kit_corner | ils_csth | <= 0 | 1 of 1 corners with no kit Liberty (tt_025C_0v60): its kit cells cannot be timed there; signed off through its ils_hd cells alone | reports/block_DESIGN.md | specification S10.4 (every block timed only with corner pairs that exist for every cell in it: 0 without) |
 | todo_every_state | second simulation of the reports' figures | <= 0 | not built (the adders' lowest passing supply as a transient figure (its static part has one), their delays below the nominal supply, energy and leakage have none (reports/libcheck.md)) | reports/unmet.md | specification S15.2 (Liberty that holds in every input state: 0 parts not built) |
-| todo_limits | port order beyond LVS | <= 0 | not built (the cell LVS compares the layout's and the schematic's port order; the CDL's, LEF's, Liberty's and Verilog's port order against them is not compared) | reports/unmet.md | specification S15.4 (a case just past every limit, port order, one bad item among good ones: 0 parts not built) |
 | todo_limits | just past every limit | <= 0 | not built (built: li1 spacing and width one grid step under the rule (each beside a control at the rule), the LEF pin one grid step, W and L one step past netgen's 1 %, views_interp at 10.3 % above and below (controls at 9.7 %), a logic level at 11 % of the rail (control at 9 %); a Liberty entry 0.2 % past the independent bench's limits above and below (controls 0.2 % inside); not built: an enclosure rule, hysteresis just under and over its bound, the array's tap reach) | reports/unmet.md | specification S15.4 (a case just past every limit, port order, one bad item among good ones: 0 parts not built) |
-| todo_limits | one bad item among good ones | <= 0 | not built (built (tests/garble/run.sh): one Liberty corner of five differing from its regeneration, one corner's function wrong, one corner unreadable by OpenSTA; one block of several with a planted DRC failure (fault 21: ils_tally's merged GDS, Magic and the kit deck); not built: ss failing while tt passes in sim and hysteresis, a planted LVS or STA failure in one block) | reports/unmet.md | specification S15.4 (a case just past every limit, port order, one bad item among good ones: 0 parts not built) |
+| todo_limits | one bad item among good ones | <= 0 | not built (built (tests/garble/run.sh): one Liberty corner of five differing from its regeneration, one corner's function wrong, one corner unreadable by OpenSTA; one block of several with a planted DRC failure (fault 21), LVS failure (fault 23) and STA failures (a kit buffer in ils_csth's netlist, a net's parasitics out of ils_tally's SPEF: tests/checks/50_block.sh), ss failing while tt passes in the library bench (fault 24); not built: ss failing while tt passes in the hysteresis bench) | reports/unmet.md | specification S15.4 (a case just past every limit, port order, one bad item among good ones: 0 parts not built) |
 | todo_density | width lower bound | <= 0 | not built (no proved lower bound of each cell's width in reports/cells.md) | reports/cells.md | specification S15.6 (cells as dense as the kit's: 0 parts not built) |
 | todo_density | within 1.1x of the lower bound | <= 0 | not built (not measured without the bound) | reports/cells.md | specification S15.6 (cells as dense as the kit's: 0 parts not built) |
 | todo_folders | rooms by kind of work | <= 0 | not built (scripts/ and checks/ hold views, benches, sign-off and tools side by side) | reports/unmet.md | specification S15.7 (the folders show the architecture, one cell signed off alone: 0 parts not built) |
@@ -300,7 +299,7 @@ Written by `make test` (`scripts/unmet.tcl`, `tests/checks/90_unmet.sh`) from th
 | schmitt_hysteresis | Schmitt cells: smallest VT+ - VT- over the corners (tt 25 C 1.8 V, ss 100 C 1.6 V, ff -40 C 1.95 V, tt 25 C 0.6 V), in VDD | >= 0.1VDD | 2 | 2 |
 | flow_kit_corner | corner triples of a block with no kit Liberty at its corner (flow/spec.tcl: kit none) | <= 0 | 5 | 4 |
 | todo_every_state | Liberty that holds in every input state: parts not built | <= 0 | 1 | 0 |
-| todo_limits | A case just past every limit: parts not built | <= 0 | 3 | 0 |
+| todo_limits | A case just past every limit: parts not built | <= 0 | 2 | 0 |
 | todo_density | Cells as dense as the kit's: parts not built | <= 0 | 2 | 0 |
 | todo_folders | The folders show the architecture: parts not built | <= 0 | 1 | 0 |
 | liberty_states | Liberty group without `when` under the worst side state run in full (maj3_1, tw211_1, th2of4_1, maj5_1 at tt_025C_1v80), largest shortfall over the table, per cell and entry type | <= 5 % | 16 | 13 |
