@@ -292,20 +292,19 @@ f21() {  # one routed block of several damaged: an li1 sliver 0.165 um wide (li.
   expect "21 block ils_tally: li1 width 0.165 um" $top block_magic_drc '\(li\.1\)' -- bdrc @ || return 1
   expect "21 block ils_tally: li1 width 0.165 um" $top block_klayout '^ +[0-9]+ +li\.1$' -- bklayout @
 }
-f22() {  # a logic level just outside 10 % of the rail, the control just inside: inv_1's low output pulled up by a resistor to 11 % and 9 % of VDD, the library bench at tt
-  local c=ils_hd__inv_1 d=$FB/f22 r0=20000 v0 ron rb rg k
-  rm -rf "$d"; mkdir -p "$d"
-  # a scratch BUILD: the cell's R+C netlist with a resistor from Y to VPWR
-  # (its first line says what it is), the schematic netlists and the kit
-  # cells' extractions linked
-  rcopy() {
-    mkdir -p "$1/rc" && ln -s "$BUILD/netlist" "$1/netlist" && ln -s "$BUILD/kit" "$1/kit" &&
-    { echo "* DELIBERATE TEST BUG (fault 22): Rfault $2 ohm from Y to VPWR"
-      awk -v r="$2" '/^\.ends/ && !done { print "Rfault Y VPWR " r; done = 1 } { print }' "$BUILD/rc/$c.spice"; } >"$1/rc/$c.spice"
-  }
-  # the low level (A = 1) through a known resistor gives the nfet's
-  # resistance there; the resistors for 11 % and 9 % follow from it
-  lowlevel() { tclsh <(cat <<'TCL'
+# Faults 22 and 24: inv_1's R+C netlist with a resistor from Y to VPWR.
+# rcopy DIR R: a scratch BUILD in DIR, the netlist with Rfault R ohm (its
+# first line says what it is, fault $F), the schematic netlists and the kit
+# cells' extractions linked
+rcopy() {
+  local c=ils_hd__inv_1
+  mkdir -p "$1/rc" && ln -s "$BUILD/netlist" "$1/netlist" && ln -s "$BUILD/kit" "$1/kit" &&
+  { echo "* DELIBERATE TEST BUG (fault ${F#f}): Rfault $2 ohm from Y to VPWR"
+    awk -v r="$2" '/^\.ends/ && !done { print "Rfault Y VPWR " r; done = 1 } { print }' "$BUILD/rc/$c.spice"; } >"$1/rc/$c.spice"
+}
+# lowlevel RESULT CELL: CELL's low output level (A = 1, its R+C netlist) in
+# a result of scripts/sim/sim.tcl; exit 1 if there is none
+lowlevel() { tclsh <(cat <<'TCL'
 set f [open [lindex $argv 0]]; set r [read $f]; close $f
 dict for {id p} [dict get $r static] {
     if {[dict get $p cell] eq [lindex $argv 1] && [dict get $p kind] eq "rc" && [dict get $p want] eq "0"} { puts [dict get $p y]; exit 0 }
@@ -313,6 +312,11 @@ dict for {id p} [dict get $r static] {
 exit 1
 TCL
 ) "$@"; }
+f22() {  # a logic level just outside 10 % of the rail, the control just inside: inv_1's low output pulled up by a resistor to 11 % and 9 % of VDD, the library bench at tt
+  local c=ils_hd__inv_1 d=$FB/f22 r0=20000 v0 ron rb rg k
+  rm -rf "$d"; mkdir -p "$d"
+  # the low level (A = 1) through a known resistor gives the nfet's
+  # resistance there; the resistors for 11 % and 9 % follow from it
   rcopy "$d/probe" $r0 || return 1
   slot tclsh scripts/sim/sim.tcl "$d/probe" tt --out "$d/probe/sim" $c >"$d/probe.log" 2>&1
   v0=$(lowlevel "$d/probe/sim/tt.result" $c) || { echo "  no low level read from the probe run"; return 1; }
@@ -349,19 +353,6 @@ f23() {  # one routed block of several damaged for LVS: the nets on COUT and SUM
 f24() {  # one corner of two failing: inv_1's low output pulled up by one resistor to about 8 % of VDD at tt (the library bench passes there) and over 10 % at ss 100 C (it must fail there)
   local c=ils_hd__inv_1 d=$FB/f24 r0=20000 vt vs rt rs r k
   rm -rf "$d"; mkdir -p "$d"
-  rcopy() {
-    mkdir -p "$1/rc" && ln -s "$BUILD/netlist" "$1/netlist" && ln -s "$BUILD/kit" "$1/kit" &&
-    { echo "* DELIBERATE TEST BUG (fault 24): Rfault $2 ohm from Y to VPWR"
-      awk -v r="$2" '/^\.ends/ && !done { print "Rfault Y VPWR " r; done = 1 } { print }' "$BUILD/rc/$c.spice"; } >"$1/rc/$c.spice"
-  }
-  lowlevel() { tclsh <(cat <<'TCL'
-set f [open [lindex $argv 0]]; set r [read $f]; close $f
-dict for {id p} [dict get $r static] {
-    if {[dict get $p cell] eq [lindex $argv 1] && [dict get $p kind] eq "rc" && [dict get $p want] eq "0"} { puts [dict get $p y]; exit 0 }
-}
-exit 1
-TCL
-) "$@"; }
   # the nfet's resistance at each corner from a probe through r0
   rcopy "$d/probe" $r0 || return 1
   slot tclsh scripts/sim/sim.tcl "$d/probe" tt --out "$d/probe/tt" $c >"$d/probe_tt.log" 2>&1
