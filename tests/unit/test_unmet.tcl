@@ -609,20 +609,16 @@ check "specification: every section heading once" {[llength $heads] > 0 && [llen
 # DELIBERATE TEST BUG: copies of the library's targets, made here and never
 # written to cells/targets.tcl, each with one target's source damaged; the
 # check must name exactly that target
-set planted $lib
-dict set planted garble source "specification S99.9 (a section that does not exist)"
-set sm [spec_source_misses $planted $spec]
-check "planted: a section that does not exist fails the check ($sm)" {[llength $sm] == 1 &&
-    [string match "garble: section S99.9 is not a heading*" [lindex $sm 0]]}
-set planted $lib
-dict set planted garble source "Checks that fail closed (a title, no section)"
-set sm [spec_source_misses $planted $spec]
-check "planted: a source that cites no section fails the check ($sm)" {[llength $sm] == 1 && [string match "garble: source does not start*" [lindex $sm 0]]}
-set planted $lib
-dict set planted garble source "specification S4.1 (a section that does not cover this target)"
-set sm [spec_source_misses $planted $spec]
-check "planted: a section that does not name the target fails the check ($sm)" {[llength $sm] == 1 &&
-    [string match "garble: section S4.1 does not name the target" [lindex $sm 0]]}
+foreach {what src pat} {
+    "a section that does not exist" "specification S99.9 (a section that does not exist)" "garble: section S99.9 is not a heading*"
+    "a source that cites no section" "Checks that fail closed (a title, no section)" "garble: source does not start*"
+    "a section that does not name the target" "specification S4.1 (a section that does not cover this target)" "garble: section S4.1 does not name the target"
+} {
+    set planted $lib
+    dict set planted garble source $src
+    set sm [spec_source_misses $planted $spec]
+    check "planted: $what fails the check ($sm)" {[llength $sm] == 1 && [string match $pat [lindex $sm 0]]}
+}
 set planted $lib
 dict set planted garble source "specification S10 (the whole section that names it)"
 check "a whole section that names the target passes" {[llength [spec_source_misses $planted $spec]] == 0}
