@@ -73,6 +73,8 @@ check_drc() {
   need "$RES/6_final.gds"
   ( cd "$S" && ILS_GDS=$RES/6_final.gds ILS_TOP=$TOP ILS_MODE=drc \
       magic -dnull -noconsole -rcfile "$MAGICRC" "$ROOT/checks/block_magic.tcl" </dev/null >"$S/drc.log" 2>&1 )
+  # a GDS Magic could not read whole is no layout to check
+  grep -q '^Error while reading' "$S/drc.log" && { echo "drc: FAIL (Magic could not read $RES/6_final.gds: $(grep -m1 '^Error while reading' "$S/drc.log"))"; return 1; }
   local line; line=$(grep -E "^DRC $TOP: [0-9]+ errors" "$S/drc.log")
   [ -n "$line" ] || { echo "drc: FAIL (no result line)"; tail -10 "$S/drc.log"; return 1; }
   grep -E '^  +[0-9]+  ' "$S/drc.log" | head -20

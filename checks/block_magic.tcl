@@ -3,6 +3,7 @@
 # drc:     drc(full) over the whole top cell; prints "DRC TOP: N errors"
 #          and one line per rule; exit 1 on errors.
 # extract: extract do local; extract all; ext2spice lvs -> ILS_OUT.
+source [file join [file dirname [info script]] common.tcl]
 set gds $env(ILS_GDS); set top $env(ILS_TOP); set mode $env(ILS_MODE)
 drc off
 gds readonly true
@@ -17,17 +18,9 @@ if {$mode eq "drc"} {
   drc check
   drc catchup
   # the proof that it ran: drc(full) in force, a non-empty top cell, and
-  # Magic's count a whole number
-  set style [drc list style]
-  if {$style ne "drc(full)"} { puts "DRC $top: FAIL (style in force '$style', not drc(full))"; quit -noprompt; exit 1 }
-  select top cell
-  set b [box values]
-  if {[llength $b] != 4 || [lindex $b 2] <= [lindex $b 0] || [lindex $b 3] <= [lindex $b 1]} {
-    puts "DRC $top: FAIL (the checked area is empty: top cell box '$b')"; quit -noprompt; exit 1
-  }
-  puts "DRC $top: style drc(full), area $b"
-  set n [drc list count total]
-  if {![string is integer -strict $n]} { puts "DRC $top: FAIL (Magic's error count is '$n', not a number)"; quit -noprompt; exit 1 }
+  # Magic's count a whole number (checks/common.tcl)
+  ils_drc_ran $top
+  set n [ils_drc_count $top]
   puts "DRC $top: $n errors"
   if {$n > 0} {
     foreach {why boxes} [drc listall why] { puts "  [llength $boxes]  $why" }

@@ -44,10 +44,20 @@ proc ils_drc_ran {label} {
     if {$style ne "drc(full)"} { puts "DRC $label: FAIL (style in force '$style', not drc(full))"; exit 1 }
     select top cell
     set b [box values]
-    if {[llength $b] != 4 || [lindex $b 2] <= [lindex $b 0] || [lindex $b 3] <= [lindex $b 1]} {
+    # (an empty cell, one Magic made anew for a name it could not read, has
+    # the box 0 0 1 1)
+    if {[llength $b] != 4 || [lindex $b 2] <= [lindex $b 0] || [lindex $b 3] <= [lindex $b 1] || $b eq {0 0 1 1}} {
         puts "DRC $label: FAIL (the checked area is empty: top cell box '$b')"; exit 1
     }
     puts "DRC $label: style drc(full), area [lindex $b 0] [lindex $b 1] [lindex $b 2] [lindex $b 3]"
+}
+
+# Magic's count of error tiles after a DRC, which must be a whole number
+# (exits 1 with a FAIL line otherwise)
+proc ils_drc_count {label} {
+    set n [drc list count total]
+    if {![string is integer -strict $n]} { puts "DRC $label: FAIL (Magic's error count is '$n', not a number)"; exit 1 }
+    return $n
 }
 
 # Place a row segment: list of {cell orient} pairs, left to right from x.
@@ -75,10 +85,7 @@ proc ils_drc {label} {
     # "drc list count total" counts merged error tiles, and "drc listall why"
     # may repeat a box (once per hierarchy level): count distinct boxes per
     # rule and report the larger of the two numbers.
-    set tiles [drc list count total]
-    if {![string is integer -strict $tiles]} {
-        puts "DRC $label: FAIL (Magic's error count is '$tiles', not a number)"; exit 1
-    }
+    set tiles [ils_drc_count $label]
     set n 0
     set lines {}
     foreach {why boxes} [drc listall why] {
